@@ -1,0 +1,40 @@
+# saved-band: build, benches and sign-off.
+#   make          the main job: the typical-corner loop (bench loop at tt) and its plots
+#   make test     the test command: build everything, `signoff run` on each configuration in signoff/, print
+#                 signoff/pending
+#   make tables   the gm/ID and delay tables that the blocks are sized from, at tt, ss and ff (build/tables/)
+#   make sim-B    one bench B at tt through `signoff sim` (CORNER=ss for another corner)
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+CONFIGS := $(wildcard signoff/*.toml)
+TOPS := $(filter-out %.limits.toml,$(foreach c,$(CONFIGS),$(if $(shell grep -l '^include' $(c)),$(c))))
+CORNER ?= tt
+CORNERS := tt ss ff
+
+.PHONY: all test tables plots behavioural signoff pending clean
+all: tables
+	signoff sim signoff/saved_band.toml loop --corner tt
+	$(MAKE) plots
+
+tables: $(foreach c,$(CORNERS),build/tables/gmid-$(c).txt build/tables/delay-$(c).txt)
+
+build/tables/gmid-%.txt: tables/gmid.sp tools/hand
+	tools/hand $* $<
+	mkdir -p $(@D)
+	cp build/hand/gmid-$*/gmid.txt $@
+	grep -E '^(id_|gmid_)' build/hand/gmid-$*/run.log > $@.anchors
+
+build/tables/delay-%.txt: tables/delay.sp tools/hand
+	tools/hand $* $<
+	mkdir -p $(@D)
+	grep -E '^(tpd|tr)_' build/hand/delay-$*/run.log | awk '{print $$1, $$3}' > $@
+
+sim-%:
+	signoff sim signoff/saved_band.toml $* --corner $(CORNER)
+
+test: tables
+	status=0; for c in $(TOPS); do signoff run $$c || status=1; done; \
+	echo "== signoff/pending (open items, each with its reason) =="; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,142 @@
+* div: the divider chain at N = 16, 20 and 31 at the slow and fast ends, release timing, power at 5 GHz
+* One divider, run three times by .control (alterparam, reset):
+*   slow: fin = f_slow, the slowest oscillator rate it must divide (design point 2.0 GHz, f(63, vctrl = 0)
+*         at ss and below, where the dynamic nodes hold longest: DR8; the ring bench's figure replaces it)
+*   fast: fin = f_fast, 1.2 x the fastest oscillator rate (design point 10 GHz: 1.2 x f(1, vctrl = vdd) at ff)
+*   5g:   fin = 5 GHz, N = 20, for the power
+* Both ends are run at every corner. rst is high for nrel input cycles and falls at a falling edge of fin,
+* so the first rising edge after release comes half a cycle later. In the slow and fast runs the divider
+* starts at N = 16; p is changed half a cycle after the first and the second fb rising edges (before the
+* next fin edge, so the next fb period is the new N): N = 16, then 20, then 31. Printed:
+*   div_err_slow, div_err_fast: sum over N = 16, 20, 31 of |fin cycles counted in that fb period - N|
+*     (counted: the fb period over the input period, rounded); 0 when the divider divides right
+*   div_err_5g: the same for the N = 20 period of the 5 GHz run
+*   div_rel_err: sum over the three runs of |fin rising edges from rst falling to the first fb rise - 16|
+*   div_rel_edges_min, div_rel_edges_max: that number of edges, counting the first rising edge after
+*     release as edge 1 (16 for every N)
+*   div_power_uw: supply power of the divider at 5 GHz, N = 20, over one fb period
+*   div_cin_ff: charge drawn from the fin source on one rising edge over vdd (the tap buffer's load)
+*   div_fb_delay_ps: fb's rising edge after the 50% point of the fin edge that makes it (5 GHz run)
+*   div_f_slow_ghz, div_f_fast_ghz: the input frequencies used
+* A failed measure leaves its sentinel (0), which makes the error figures large, never zero.
+.param mm=0
+.param f_slow=2.0e9 f_fast=10.0e9 f_pwr=5.0e9
+.param fin=f_slow pw=0
+* release after nrel input cycles; p changes at nrel + 32.1 and nrel + 52.1 cycles (after fb edges 2, 3)
+.param nrel=2
+.param tr=15p
+.param t1={(nrel+32.1)/fin} t2={(nrel+52.1)/fin}
+.include spice/div23.sp
+.include spice/divider.sp
+vdd vdd 0 {vdd}
+* input: ideal full-swing clock with 15 ps edges, rising edges at (k + 0.5)/fin (k = 0, 1, ...)
+vin fin 0 pulse(0 {vdd} {0.5/fin} {tr} {tr} {0.5/fin-tr} {1/fin})
+vrst rst 0 pwl(0 {vdd} {nrel/fin-tr} {vdd} {nrel/fin} 0)
+* N = 16 + p: 16 (p = 0000), then 20 (p = 0100) from t1, then 31 (p = 1111) from t2; the 5 GHz run
+* (pw = 1) has N = 20 from the start
+vp0 p0 0 pwl(0 0 {t2} 0 {t2+5p} {vdd})
+vp1 p1 0 pwl(0 0 {t2} 0 {t2+5p} {vdd})
+vp2 p2 0 pwl(0 {pw*vdd} {t1} {pw*vdd} {t1+5p} {vdd})
+vp3 p3 0 pwl(0 0 {t2} 0 {t2+5p} {vdd})
+Xdut fin p0 p1 p2 p3 rst fb vdd 0 divider
+* fb load: a pfd input and its wire, about 0.5 fF
+Cl fb 0 0.5f
+.control
+set num_threads=1
+set relsum = 0
+set relmin = 100
+set relmax = 0
+foreach k 1 2 3
+  if $k = 1
+    alterparam fin=f_slow
+    alterparam pw=0
+  end
+  if $k = 2
+    alterparam fin=f_fast
+    alterparam pw=0
+  end
+  if $k = 3
+    alterparam fin=f_pwr
+    alterparam pw=1
+  end
+  reset
+  let pv = @vin[pulse]
+  let tp = pv[6]
+  let vsup = pv[1]
+  let vh = pv[1]/2
+  set vh = "$&vh"
+  if $k = 3
+    let tstop = (2 + 16 + 20 + 1) * tp
+  else
+    let tstop = (2 + 16 + 16 + 20 + 31 + 1) * tp
+  end
+  * at most 50 steps a cycle and 5 ps (larger steps have stopped ngspice with "timestep too small" here)
+  let tmx = tp/50
+  if tmx > 5e-12
+    let tmx = 5e-12
+  end
+  set ts = "$&tstop"
+  set tm = "$&tmx"
+  tran 0.2p $ts 0 $tm
+  let trel = 2 * tp
+  let a1 = 0
+  let a2 = 0
+  let a3 = 0
+  let a4 = 0
+  meas tran a1 when v(fb)=$vh rise=1
+  meas tran a2 when v(fb)=$vh rise=2
+  * fin rising edges in (release, first fb rise]: the k-th is at trel + (k - 0.5) tp
+  let rel = floor((a1 - trel) / tp + 0.5)
+  let x = $relsum + abs(rel - 16)
+  set relsum = "$&x"
+  if rel < $relmin
+    set relmin = "$&rel"
+  end
+  if rel > $relmax
+    set relmax = "$&rel"
+  end
+  if $k = 3
+    let err = abs(floor((a2 - a1) / tp + 0.5) - 20)
+    set e = "$&err"
+    echo "div_err_5g = $e"
+    let ia = 0
+    let qin = 0
+    set a1 = "$&a1"
+    set a2 = "$&a2"
+    meas tran ia avg i(vdd) from=$a1 to=$a2
+    let pwr = -ia * vsup * 1e6
+    set pwr = "$&pwr"
+    echo "div_power_uw = $pwr"
+    * charge drawn by fin on its 10th rising edge after release, over half a cycle
+    let te0 = trel + 9.5 * tp
+    let te1 = te0 + 0.5 * tp
+    set te0 = "$&te0"
+    set te1 = "$&te1"
+    meas tran qin integ i(vin) from=$te0 to=$te1
+    let cin = -qin / vsup * 1e15
+    set cin = "$&cin"
+    echo "div_cin_ff = $cin"
+    let dly = (a1 - trel - 15.5 * tp - pv[3]/2) * 1e12
+    set dly = "$&dly"
+    echo "div_fb_delay_ps = $dly"
+  else
+    meas tran a3 when v(fb)=$vh rise=3
+    meas tran a4 when v(fb)=$vh rise=4
+    let err = abs(floor((a2 - a1) / tp + 0.5) - 16) + abs(floor((a3 - a2) / tp + 0.5) - 20) + abs(floor((a4 - a3) / tp + 0.5) - 31)
+    let fg = 1e-9 / tp
+    set e = "$&err"
+    set fg = "$&fg"
+    if $k = 1
+      echo "div_err_slow = $e"
+      echo "div_f_slow_ghz = $fg"
+    else
+      echo "div_err_fast = $e"
+      echo "div_f_fast_ghz = $fg"
+    end
+  end
+end
+echo "div_rel_err = $relsum"
+echo "div_rel_edges_min = $relmin"
+echo "div_rel_edges_max = $relmax"
+.endc
+.end

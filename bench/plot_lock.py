@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Plot of the lock transient at tt: phase error fb - ref at each reference edge, and vctrl, against time, from
+the settling run (run settle, run (a) of bench loop: transistor bias, pfd, cp and lpf with the fitted behavioural
+oscillator and divider), read from the lock.csv and vctrl.csv that bench/loop.py writes in its run folder.
+
+    python3 bench/plot_lock.py [RUN_FOLDER] [OUT.png]
+
+RUN_FOLDER defaults to the newest folder under build/ holding a lock.csv made at tt (as `signoff sim
+signoff/saved_band.toml loop --corner tt` leaves it); OUT.png defaults to docs/plots/lock_tt.png.
+"""
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def read(path):
+    lines = path.read_text().splitlines()
+    title = lines[0].lstrip("# ").strip()
+    names = lines[1].split(",")
+    data = np.loadtxt(lines[2:], delimiter=",", ndmin=2)
+    return title, {n: data[:, i] for i, n in enumerate(names)}
+
+
+def find_run():
+    found = [p for p in ROOT.glob("build/**/lock.csv") if " at tt:" in p.read_text().split("\n", 1)[0]]
+    if not found:
+        sys.exit("plot_lock.py: no lock.csv from a tt run under build/: run `signoff sim signoff/saved_band.toml loop --corner tt`")
+    return max(found, key=lambda p: p.stat().st_mtime).parent
+
+
+def main():
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else find_run()
+    out = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "docs/plots/lock_tt.png"
+    title, lock = read(folder / "lock.csv")
+    _, trace = read(folder / "vctrl.csv")
+    fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 4.6), dpi=100, sharex=True)
+    ax1.plot(lock["t_ns"], lock["err_ps"], "o-", ms=2.5, lw=1, color="C0")
+    for y in (-20, 20):
+        ax1.axhline(y, color="0.5", lw=0.8, ls="--")
+    ax1.axhline(0, color="0.7", lw=0.6)
+    ax1.set_ylabel("fb - ref (ps)")
+    ax1.text(0.99, 0.93, "lock window +-20 ps", transform=ax1.transAxes, ha="right", va="top", fontsize=8, color="0.4")
+    ax2.plot(trace["t_ns"], trace["vctrl_v"] * 1e3, lw=0.8, color="C1")
+    ax2.set_ylabel("vctrl (mV)")
+    ax2.set_xlabel("time (ns)")
+    fig.suptitle(f"Lock transient, N = 20, 5.0 GHz: bench loop, {title.split(':')[0]}", fontsize=9)
+    for ax in (ax1, ax2):
+        ax.grid(True, lw=0.4, color="0.85")
+        ax.tick_params(labelsize=8)
+    fig.tight_layout()
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out, dpi=100)
+    size = out.stat().st_size
+    print(f"plot_lock.py: {out} ({size / 1024:.0f} kB) from {folder}")
+    if size > 100 * 1024:
+        sys.exit(f"plot_lock.py: {out} is {size / 1024:.0f} kB, over 100 kB")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,89 @@
+* div23: TSPC 2/3 cell of the modulus chain (Vaucher's 2/3 cell, as two TSPC flip-flops clocked on fin)
+* Ports: fin (clock, rising edges) mod_in p rst fout mod_out vdd vss
+*
+* Function, at each rising edge of fin (F = fout, M = mod_out):
+*   F+ = NOR(F, M.p)      prescaler: divides by 2, or by 3 once when M and p are both high (swallow)
+*   M+ = F.mod_in         end of cycle: mod_in (from the next cell, high for one fout period) is passed on
+*                         for exactly one fin period, in the period after F falls
+* A chain of four (mod_in of the last tied high, each fin from the previous fout) divides by
+* N = 16 + 8 p3 + 4 p2 + 2 p1 + p0; fb = mod_out of the first cell, one fin period wide.
+* rst = 1 (asynchronous) forces the stage-2 node y low in both flops, so F = 0 and M = 0 at once and the
+* chain is held whatever fin does; the first fin rising edge after rst falls starts counting from that state.
+*
+* Each flip-flop is the positive-edge TSPC register: stage 1 (x) is transparent while fin is low and holds
+* the logic's inverse, stage 2 (y) precharges while fin is low and evaluates on the rising edge, stage 3 (z)
+* holds while fin is low. z is the inverted output (Fb, Mb); a static inverter gives F and M.
+* Dynamic nodes: x floats high while fin is high, y while fin is high, z while fin is low; the last cell of
+* the chain holds for up to about 5 ns at 2 GHz input; the leakage of a one-fin off device at ss 125 C is
+* 2 nA (n) and 5.7 nA (p) (own op sweep), about 10 mV/ns on a 0.5 fF node: no keepers needed (DR8; the div
+* deck measures the slowest working input).
+* Sizes: delay table (tables/delay.sp, build/tables/delay-ss.txt): a 2-fin inverter into 2 fF is 19 ps at ss,
+* 10 ps at ff; the first cell at 10 GHz (ff) has 100 ps a cycle for stage 1 + 2 + 3 + inverter of F, then
+* the next cell's M path, so 2 fins everywhere in the clocked stages, 1 fin where only a level is held.
+.subckt div23 fin mod_in p rst fout mod_out vdd vss
+* --- g = NAND(M, p), a static gate (no node held between two off p-devices: those stopped the operating
+* point at ff -40 C with NaN in the model; see docs/failures.md)
+Ng_p1 g mod_out vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ g has a whole fin cycle to settle: smallest
+Ng_p2 g p vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ p is static: smallest
+Ng_n1 g mod_out hg vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ two in series: 2 fins so g falls as fast as a 1-fin inverter
+Ng_n2 hg p vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ second of the stack
+* --- flip-flop F, stage 1: x_f = F + M.p = NOT(Fb.g) while fin is low
+Nf_p1 af zf vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ Fb leg: x_f must rise within half a 100 ps cycle at ff
+Nf_p2 af g vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ g leg, as the Fb leg
+Nf_p4 xf fin af vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clocked pull-up, next to x_f so it is cut while fin is high
+Nf_n1 xf zf bf vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ Fb in series with g: 2 fins for the 10 GHz cycle
+Nf_n2 bf g vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ g leg of the stack
+* --- flip-flop F, stage 2: y_f precharged while fin is low, y_f = NOT(x_f) on the rising edge; rst forces y_f low
+Nf_p5 gf rst vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ cuts the precharge in reset; sized as the clock device it is in series with
+Nf_p6 yf fin gf vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ precharge within the half cycle of fin low (50 ps at 10 GHz)
+Nf_n4 yf xf cf vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ evaluation must beat stage 3's clocked pull-down (output glitch), so as strong as it
+Nf_n5 cf fin vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ evaluation, clocked foot
+Nf_n6 yf rst vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ reset pull-down of y_f, a level: smallest
+* --- flip-flop F, stage 3: z_f = Fb = NOT(y_f) while fin is high, holds while fin is low
+Nf_p7 zf yf vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ raises Fb within a quarter cycle at 10 GHz
+Nf_n7 zf fin df vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ clocked, next to z_f; one fin so z_f dips little while y_f is still falling
+Nf_n8 df yf vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ y_f-driven foot
+* --- F out: the next cell's clock (about 8 gates of 1-2 fins and a wire)
+Nf_po fout zf vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ drives the next cell's clock and this cell's M stage 1: 2 fins, about 20 ps into 2 fF at ss
+Nf_no fout zf vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the pull-up
+* --- flip-flop M, stage 1: x_m = NOT(F.mod_in) while fin is low
+Nm_p1 am fout vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ F leg of the NAND
+Nm_p2 am mod_in vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ mod_in leg of the NAND
+Nm_p3 xm fin am vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clocked pull-up next to x_m
+Nm_n1 xm fout bm vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NAND stack: 2 fins each, F arrives late in the cycle at 10 GHz
+Nm_n2 bm mod_in vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NAND stack, second device
+* --- flip-flop M, stage 2
+Nm_p5 gm rst vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ cuts the precharge in reset
+Nm_p6 ym fin gm vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ precharge within half a cycle
+Nm_n4 ym xm cm vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ evaluation, as strong as stage 3's pull-down
+Nm_n5 cm fin vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ evaluation, clocked foot
+Nm_n6 ym rst vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ reset pull-down, a level
+* --- flip-flop M, stage 3: z_m = Mb
+Nm_p7 zm ym vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ raises Mb within a quarter cycle
+Nm_n7 zm fin dm vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ clocked, one fin: M holds low at most edges, z_m must not dip
+Nm_n8 dm ym vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ y_m-driven foot
+* --- M out: mod_out, to the previous cell's M stage 1 (two gates), or fb to the pfd
+Nm_po mod_out zm vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ 2 fins: drives the pfd's input as fb in the first cell
+Nm_no mod_out zm vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the pull-up
+* --- wire loads, every internal node and output
+Cw_g g vss {0.15f*wirex*cscale}
+Cw_hg hg vss {0.15f*wirex*cscale}
+Cw_af af vss {0.15f*wirex*cscale}
+Cw_xf xf vss {0.15f*wirex*cscale}
+Cw_bf bf vss {0.15f*wirex*cscale}
+Cw_gf gf vss {0.15f*wirex*cscale}
+Cw_yf yf vss {0.15f*wirex*cscale}
+Cw_cf cf vss {0.15f*wirex*cscale}
+Cw_zf zf vss {0.15f*wirex*cscale}
+Cw_df df vss {0.15f*wirex*cscale}
+Cw_fout fout vss {0.15f*wirex*cscale}
+Cw_am am vss {0.15f*wirex*cscale}
+Cw_xm xm vss {0.15f*wirex*cscale}
+Cw_bm bm vss {0.15f*wirex*cscale}
+Cw_gm gm vss {0.15f*wirex*cscale}
+Cw_ym ym vss {0.15f*wirex*cscale}
+Cw_cm cm vss {0.15f*wirex*cscale}
+Cw_zm zm vss {0.15f*wirex*cscale}
+Cw_dm dm vss {0.15f*wirex*cscale}
+Cw_mod_out mod_out vss {0.15f*wirex*cscale}
+.ends div23

@@ -1,0 +1,15 @@
+* divider: four div23 cells in a modulus chain, N = 16 + p[3:0] (16..31; the register allows 16..20)
+* Ports: fin p0 p1 p2 p3 rst fb vdd vss
+* fin: the ring's tap (full swing, rising edges). fb: mod_out of the first cell, one fin period high per
+* N fin cycles (rises one clock-to-output delay after a fin rising edge).
+* rst = 1 holds every cell with F = 0 and M = 0 (fb low) whatever fin does. Release: counting the first
+* fin rising edge after rst falls as edge 1, fb rises just after edge 16 for every N, then after every N
+* more (16 + N, 16 + 2N, ...). The first edge is the first one that comes at least a reset-recovery time
+* after rst falls; the div deck prints that time.
+* Only instantiates (the leaf is spice/div23.sp).
+.subckt divider fin p0 p1 p2 p3 rst fb vdd vss
+X1 fin m2  p0 rst f1 fb vdd vss div23
+X2 f1  m3  p1 rst f2 m2 vdd vss div23
+X3 f2  m4  p2 rst f3 m3 vdd vss div23
+X4 f3  vdd p3 rst f4 m4 vdd vss div23
+.ends divider

@@ -1,0 +1,11 @@
+* tap_buf: the divider's and counter's tap on a ring node (tap0 on ck0's node, tap4 on ck4's), and the same
+* cell as a dummy on each of the other six nodes so that all eight ring nodes carry one identical load.
+* Non-inverting, two inverters.
+.subckt tap_buf in out vdd vss
+Npi mid in vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ first stage: 2 fins, small load on the ring node (0.17 fF)
+Nni mid in vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ first stage pull-down
+Npo out mid vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ output: 4 fins for a divider/counter input of about 1 fF plus wire
+Nno out mid vss vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ output pull-down
+Cw_mid mid vss {0.15f*wirex*cscale}
+Cw_out out vss {0.15f*wirex*cscale}
+.ends tap_buf
