@@ -41,6 +41,9 @@ vp3 p3 0 pwl(0 0 {t2} 0 {t2+5p} {vdd})
 Xdut fin p0 p1 p2 p3 rst fb vdd 0 divider
 * fb load: a pfd input and its wire, about 0.5 fF
 Cl fb 0 0.5f
+* charges of these sub-fF nodes lie far below ngspice's default chgtol (1e-14 C); with the default, runs at ff
+* stopped with 'timestep too small' (docs/failures.md, Counting)
+.option chgtol=1e-17
 .control
 set num_threads=1
 set relsum = 0

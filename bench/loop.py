@@ -50,7 +50,7 @@ TREF = 1 / FREF
 FTARGET = N * FREF       # 5.0 GHz
 ISEL = (1, 0)            # (isel0, isel1): Icp = 25 uA x (1 + 2 isel1 + isel0) = 50 uA
 LANE_C = 8e-15           # four lanes' 2 fF clock inputs on each phase (the bench's load)
-TR_REF = 10e-12          # reference edge, 0 to 100%
+EDGE_K = 100             # ref (and the fitted fb) = vdd/2 (1 + tanh(EDGE_K sin(2 pi f_ref t))): 14 ps 10-90% edges
 
 # ---- the runs ----
 # The ring runs (cal, fit) hold bias, vco_vi and ring with the lanes' loads. The divider (held during a
@@ -60,7 +60,7 @@ CAL_COARSE = [1, 12, 32, 62]  # cal: first run, codes across the bank; 1/f(code)
 T_START = 1.5e-9         # ring runs: time at the first level (the ring starts from the op within 0.3 ns)
 T_LEVEL = 1.0e-9         # ring runs: time at each further level (code or vctrl)
 T_MEAS = 0.7e-9          # ring runs: f is taken from the rising edges of ck0..ck7 over the last T_MEAS of a level
-T_RAMP = 20e-12          # ring runs: a code or vctrl step takes 20 ps
+T_RAMP = 20e-12          # a code, vctrl or reset step takes 20 ps (10-90%), a tanh
 FIT_DV = [-0.10, -0.05, 0.0, 0.05, 0.10]   # fit: vctrl levels about vcal (V)
 SETTLE_PHASE = 100e-12   # settle: fb starts 100 ps behind ref
 SETTLE_PERIODS = 60      # settle: reference periods compared (240 ns)
@@ -72,7 +72,7 @@ T_DIV_RELEASE = 1.0e-9   # align/tran: the divider is released once the ring run
 TRAN_OFFSET = 15e-12     # tran: the first compared fb edge is 15 ps from the settled phase error
 TRAN_PERIODS = 10        # tran: ten reference periods
 TMAX_RING = 1e-12        # largest step with the transistor ring running (2 ps moved f by 0.05 % at tt)
-TMAX_SETTLE = 20e-12     # largest step in the settling run (no oscillator waveform in it)
+TMAX_SETTLE = 5e-12         # largest step in the settling run: 20 ps stalled ngspice on this kit (docs/failures.md, Loop)
 
 
 class BenchError(Exception):
@@ -206,6 +206,12 @@ class Bench:
     def p_sources(self):
         return [f"vp{i} p{i} 0 {self.level((P >> i) & 1)}" for i in range(4)]
 
+    def ref_source(self, t0):
+        """The reference: rising through vdd/2 at t0 + k T. A smooth source: the corners of a pulse or pwl
+        source are breakpoints, and at those the kit's models stalled ngspice (timestep too small) in runs of
+        this bench (docs/failures.md, Loop)."""
+        return (f"bref ref 0 v = {self.vdd / 2:.6g}*(1+tanh({EDGE_K}*sin(2*pi*{FREF:g}*(time-{t0:.9g}))))")
+
     def lane_loads(self):
         return "\n".join(f"clane{k} ck{k} 0 {LANE_C:g}" for k in range(8))
 
@@ -221,11 +227,14 @@ class Bench:
         return starts, windows, t
 
     @staticmethod
-    def pwl(starts, values):
-        pts = [(0.0, values[0])]
+    def steps(node, values, starts):
+        """A source that steps through values at the given starts, each step a tanh of T_RAMP (10-90%): no
+        breakpoints, which stalled ngspice on this kit (see ref_source)."""
+        terms = [f"{values[0]:.6g}"]
         for t, prev, v in zip(starts[1:], values[:-1], values[1:]):
-            pts += [(t - T_RAMP, prev), (t, v)]
-        return "pwl(" + " ".join(f"{a:.6g} {b:.6g}" for a, b in pts) + ")"
+            if v != prev:
+                terms.append(f"{(v - prev) / 2:.6g}*(1+tanh((time-{t:.9g})/{T_RAMP / 2.2:.4g}))")
+        return f"b{node} {node} 0 v = " + "+".join(terms)
 
     def ring_circuit(self, vctrl_line, code_lines):
         """bias, vco_vi and ring with the lanes' loads (no divider or ripple: see the note at T_START)."""
@@ -244,9 +253,8 @@ xring vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap4 vdd 0 
     def ring_run(self, name, title, codes, dvs):
         """One ring run through levels of (code, vctrl - vcal); vctrl follows the bias's vcal. Returns f at each."""
         starts, windows, stop = self.schedule(codes)
-        bits = [self.pwl(starts, [self.level((c >> i) & 1) for c in codes]) for i in range(6)]
-        code_lines = "\n".join(f"vb{i} b{i} 0 {bits[i]}" for i in range(6))
-        vctrl = f"vdv dv 0 {self.pwl(starts, dvs)}\nevc vctrl 0 vol='v(vcal)+v(dv)'"
+        code_lines = "\n".join(self.steps(f"b{i}", [self.level((c >> i) & 1) for c in codes], starts) for i in range(6))
+        vctrl = f"{self.steps('dv', dvs, starts)}\nevc vctrl 0 vol='v(vcal)+v(dv)'"
         body = self.ring_circuit(vctrl, code_lines)
         phases = [f"v(ck{k})" for k in range(8)]
         ctl = self.control(stop, TMAX_RING, phases + ["v(vctrl)"], f"{name}.dat")
@@ -335,9 +343,9 @@ vcpen cp_en 0 {self.vdd}
 visel0 isel0 0 {self.vdd if ISEL[0] else 0}
 visel1 isel1 0 {self.vdd if ISEL[1] else 0}
 * reference: rising through vdd/2 at k x {TREF * 1e9:g} ns
-vref ref 0 pulse(0 {{vdd}} {TREF - TR_REF / 2:.6g} {TR_REF:.3g} {TR_REF:.3g} {TREF / 2 - TR_REF:.6g} {TREF:.6g})
+{self.ref_source(0.0)}
 * the pfd is released at 2 ns, between edges
-vrst pfd_rst 0 pwl(0 {self.vdd} 1.99n {self.vdd} 2.01n 0)
+{self.steps("pfd_rst", [self.vdd, 0], [0, 2e-9])}
 xbias pd i_cp i_amp i_vco vcal vdd 0 bias
 xpfd ref fb pfd_rst up upb dn dnb upl dnl vdd 0 pfd
 xcp up upb dn dnb cp_en isel0 isel1 i_cp i_amp vctrl vdd 0 cp
@@ -349,7 +357,7 @@ xvi vctrl i_vco vtp vtn vdd 0 vco_vi
 * after the oscillator phase crosses a multiple of N
 bth 0 th i = 1e-12*({c2:.8g}*(v(vctrl)-{vcal:.6g})^2+{c1:.8g}*(v(vctrl)-{vcal:.6g})+{c0 - FTARGET:.8g})/{N}
 cth th 0 1p
-bfb fb 0 v = {self.vdd / 2:.6g}*(1+tanh(40*sin(2*pi*({FREF:g}*(time-{tdiv:.6g})+v(th)))))
+bfb fb 0 v = {self.vdd / 2:.6g}*(1+tanh({EDGE_K}*sin(2*pi*({FREF:g}*(time-{tdiv:.6g})+v(th)))))
 * start: vctrl at its locked value (the op puts the R1-C1 node there too), fb {SETTLE_PHASE * 1e12:g} ps behind ref
 .ic v(vctrl)={fit['vlock']:.6f} v(th)={th0:.8g}"""
         ctl = self.control(stop, TMAX_SETTLE, ["v(ref)", "v(fb)", "v(vctrl)", "v(up)", "v(dn)"], f"{name}.dat",
@@ -411,7 +419,7 @@ vcnten cnt_en 0 0
 vcntclr cnt_clr 0 0
 {ref_line}
 {rst_line}
-vdivrst div_rst 0 pwl(0 {self.vdd} {T_DIV_RELEASE:.6g} {self.vdd} {T_DIV_RELEASE + T_RAMP:.6g} 0)
+{self.steps("div_rst", [self.vdd, 0], [0, T_DIV_RELEASE])}
 {self.code_sources(code)}
 xdut ref pd cal cp_en pfd_rst div_rst cnt_en cnt_clr isel0 isel1 b0 b1 b2 b3 b4 b5 p0 p1 p2 p3
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb up dn upl dnl qh q0 q1 q2 q3 cnt_clk vctrl vdd 0 saved_band
@@ -425,7 +433,7 @@ xdut ref pd cal cp_en pfd_rst div_rst cnt_en cnt_clr isel0 isel1 b0 b1 b2 b3 b4 
         edge comes N ring cycles after the one before, whatever the first period after a reset was."""
         name = "align"
         stop = T_DIV_RELEASE + 1.15 * (N + 3) / FTARGET + 0.2e-9
-        body = self.top_circuit(code, "vref ref 0 0", f"vrst pfd_rst 0 {self.vdd}", vlock)
+        body = self.top_circuit(code, "vref ref 0 0", f"vpfdrst pfd_rst 0 {self.vdd}", vlock)
         ctl = self.control(stop, TMAX_RING, ["v(fb)", "v(xdut.tap0)", "v(vctrl)"], f"{name}.dat")
         self.run(name, self.deck("whole saved_band, pfd held: the first fb edge after the divider's release", body, ctl),
                  stop)
@@ -450,10 +458,9 @@ xdut ref pd cal cp_en pfd_rst div_rst cnt_en cnt_clr isel0 isel1 b0 b1 b2 b3 b4 
         for `periods` reference periods after fb0."""
         t_ref0 = fb0 - offset
         stop = fb0 + periods * TREF + 0.3e-9
-        ref = (f"vref ref 0 pulse(0 {{vdd}} {t_ref0 - TR_REF / 2:.9g} {TR_REF:.3g} {TR_REF:.3g} "
-               f"{TREF / 2 - TR_REF:.6g} {TREF:.6g})")
+        ref = self.ref_source(t_ref0)
         t_rel = fb0 - TREF / 2
-        rst = f"vrst pfd_rst 0 pwl(0 {self.vdd} {t_rel:.6g} {self.vdd} {t_rel + T_RAMP:.6g} 0)"
+        rst = self.steps("pfd_rst", [self.vdd, 0], [0, t_rel])
         body = self.top_circuit(code, ref, rst, vlock)
         ctl = self.control(stop, TMAX_RING, ["v(ref)", "v(fb)", "v(xdut.tap0)", "v(vctrl)", "i(vdd)"], f"{name}.dat")
         seconds = self.run(name, self.deck(f"whole saved_band on transistors, {periods} reference periods", body, ctl), stop)

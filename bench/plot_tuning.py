@@ -4,7 +4,8 @@
     python3 bench/plot_tuning.py [RUN_FOLDER] [OUT_PNG]
 RUN_FOLDER holds osc_table.csv, written by bench/osc_post.py (default build/hand/osc-tt, the folder of
 `tools/hand tt bench/osc.sp`); OUT_PNG defaults to docs/plots/tuning_tt.png. Plots f against vctrl for the
-codes that carry five levels (0.20, vcal -+ 50 mV, vcal, vdd - 0.20) and marks 4.0 and 5.0 GHz.
+codes that carry five levels (0.20, vcal -+ 50 mV, vcal, vdd - 0.20: the control window) and marks
+4.0 and 5.0 GHz.
 Needs matplotlib (pip install matplotlib).
 """
 import csv
@@ -24,17 +25,16 @@ def main():
     for r in rows:
         by_code.setdefault(int(r['code']), []).append((float(r['vctrl_v']), float(r['f_ghz'])))
     codes = sorted(c for c, pts in by_code.items() if len(pts) >= 5)
-    fig, ax = plt.subplots(figsize=(5.0, 3.6), dpi=100)
+    fig, ax = plt.subplots(figsize=(5.6, 3.6), dpi=100)
     for c in codes:
         pts = sorted(by_code[c])
         ax.plot([p[0] for p in pts], [p[1] for p in pts], marker='.', lw=1.0, label=f'code {c}')
     for f in (4.0, 5.0):
         ax.axhline(f, color='0.5', lw=0.6, ls='--')
-    ax.axvspan(0.2, max(p[0] for p in by_code[codes[0]]), color='0.92', zorder=0)
     ax.set_xlabel('vctrl (V)')
     ax.set_ylabel('f (GHz)')
     ax.set_title('saved-band oscillator tuning, bench osc at tt', fontsize=9)
-    ax.legend(fontsize=6, ncol=3, loc='upper left')
+    ax.legend(fontsize=6, loc='center left', bbox_to_anchor=(1.01, 0.5))
     ax.grid(lw=0.3)
     fig.tight_layout()
     os.makedirs(os.path.dirname(out) or '.', exist_ok=True)

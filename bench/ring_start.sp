@@ -93,10 +93,10 @@ foreach v 0 1
     let sd = (dmax - dmin) / vd
     echo "case vctrl=$&vcx code=$c x 63: swing a $&sa b $&sb d $&sd"
     let ncase = ncase + 3
-    let nok = nok + (sa > 0.8) + (sb > 0.8) + (sd > 0.8)
-    let swmin = swmin - (swmin > sa) * (swmin - sa)
-    let swmin = swmin - (swmin > sb) * (swmin - sb)
-    let swmin = swmin - (swmin > sd) * (swmin - sd)
+    let nok = nok + (sa gt 0.8) + (sb gt 0.8) + (sd gt 0.8)
+    let swmin = swmin - (swmin gt sa) * (swmin - sa)
+    let swmin = swmin - (swmin gt sb) * (swmin - sb)
+    let swmin = swmin - (swmin gt sd) * (swmin - sd)
   end
 end
 echo "start_cases = $&ncase"

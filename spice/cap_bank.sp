@@ -1,20 +1,25 @@
 * cap_bank: six binary-weighted capacitors on one ring node, each switched to ground by an NMOS.
-* bi = 1 connects the capacitor of weight 2^i: the node's load rises and f falls with the code.
-* Each switch scales with its capacitor (2^i fins), so the on resistance times capacitance and the
-* off-state series division are the same for every bit and the weights stay binary (f monotonic in code).
+* bi = 1 connects the capacitor of bit i: the node's load rises and f falls with the code.
+* Weights: what bit i adds when its switch closes is C_i^2 / (C_i + Cp_i), Cp_i being its bottom plate's wire
+* (0.15 fF x wirex) and its switch's drain (0.011 fF a fin, AC run of an off 10-fin NMOS at tt). With Cp_i fixed
+* by the wire, plain 2^i capacitors gave bit 5 more than 32 x bit 0 and a 7% step at 31 -> 32 (docs/failures.md).
+* So C_i solves C_i^2 / (C_i + Cp_i) = 2^i x 0.22 fF with the wire taken at 1.3 x 0.15 fF: steps at the carries
+* are 0.4..0.9 LSB at wirex = 1 (monotonic) and 1.2..3.1 LSB at wirex = 2 (overlap kept, bench osc at ss).
+* Sized from the corners (DR8): 0.22 fF an LSB puts f(63, vcal) below 3.969 GHz at ff and f(1, vcal) above
+* 5.031 GHz at ss with doubled wires (bench osc).
 .subckt cap_bank node b0 b1 b2 b3 b4 b5 vss
-C0 node p0 {0.308f*cscale}
-C1 node p1 {0.526f*cscale}
-C2 node p2 {0.941f*cscale}
-C3 node p3 {1.752f*cscale}
-C4 node p4 {3.362f*cscale}
-C5 node p5 {6.572f*cscale}
-Nsw0 p0 b0 vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ unit switch: ~6 k on, 6k x CU << 25 ps stage delay
-Nsw1 p1 b1 vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ 2 x unit, scales with C1
-Nsw2 p2 b2 vss vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ 4 x unit, scales with C2
-Nsw3 p3 b3 vss vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ 8 x unit, scales with C3
-Nsw4 p4 b4 vss vss nmos_lvt nfin=16 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ 16 x unit, scales with C4
-Nsw5 p5 b5 vss vss nmos_lvt nfin=32 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ 32 x unit, scales with C5
+C0 node p0 {0.4f*cscale} $ see the weights above
+C1 node p1 {0.693f*cscale} $ see the weights above
+C2 node p2 {1.257f*cscale} $ see the weights above
+C3 node p3 {2.365f*cscale} $ see the weights above
+C4 node p4 {4.567f*cscale} $ see the weights above
+C5 node p5 {8.964f*cscale} $ see the weights above
+Nsw0 p0 b0 vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ unit switch: 1 fin, about 8 k on: 3 ps with C0, against 25 ps a stage
+Nsw1 p1 b1 vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ 2 fins: switches scale with their bit, so Ron x C is alike
+Nsw2 p2 b2 vss vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ 4 fins
+Nsw3 p3 b3 vss vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ 8 fins
+Nsw4 p4 b4 vss vss nmos_lvt nfin=16 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ 16 fins
+Nsw5 p5 b5 vss vss nmos_lvt nfin=32 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ 32 fins: 250 ohm x 7.6 fF = 2 ps
 Cw_p0 p0 vss {0.15f*wirex*cscale}
 Cw_p1 p1 vss {0.15f*wirex*cscale}
 Cw_p2 p2 vss {0.15f*wirex*cscale}

@@ -14,10 +14,10 @@
 * A FinFET with its gate at vdd/3 conducts more hot than cold (ss 125 C: 0.66 uA a fin, tt 0.47, ff -40 C: 0.45,
 * gm/ID table at vgs = vdd/3), so a stage starved by it is faster at ss than at ff: it offsets the plain gates,
 * which are 1.4x slower at ss and 0.73x at ff (delay table). Used in the reset NAND and in the t_ld chains.
-Rvb1 vdd vbm {300k*rscale}
-Rvb2 vbm vb {300k*rscale}
-Rvb3 vb vss {300k*rscale}
-Cvb vb vss {20f*cscale}
+Rvb1 vdd vbm {300k*rscale} $ divider of 0.9 Mohm: 0.8 uA; only gates hang on vb
+Rvb2 vbm vb {300k*rscale} $ upper two thirds
+Rvb3 vb vss {300k*rscale} $ lower third: vb = vdd/3
+Cvb vb vss {20f*cscale} $ holds vb against the starving devices' drain kicks (4 ns with 200 kohm)
 * ---- reset: r = (up and dn, through a starved NAND) or rst ----
 Nrbp rstb rst vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ rst inverter: static control, one fin
 Nrbn rstb rst vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ rst inverter

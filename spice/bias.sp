@@ -1,0 +1,87 @@
+* bias: reference currents and vcal for the loop. A beta multiplier (NMOS 2 : 16 fins, ideal Rs) gives the core
+* current (2.5 uA a branch) that biases the two amplifiers here and, through NMOS mirror outputs, sinks i_amp (5 uA)
+* and i_vco (10 uA). i_cp is alpha x vdd / R_b: amplifier Ab holds node x, at the foot of R_b (ideal, of R1's kind),
+* at vref = vdd/2, so R_b carries vdd / (2 R_b) = 5 uA at tt, mirrored 1:2 to i_cp = vdd / R_b = 10 uA, and
+* Icp x R1 does not move with R, process or temperature (DR5). vcal = vdd/2 from a low-impedance source (DR3):
+* amplifier Ac drives a class-AB inverter (4 fins each side, 13-22 uA idle, about 50 uA or more when slewing) whose
+* output is vcal; the loop is compensated by vcal's own load (Cv 1 pF, plus the filter while cal is high). A
+* replica inverter with its input tied to its output gives the first stage a load of 220 kohm to the inverter's
+* trip point, which sets the gain of Ac (about 10) and keeps the loop stable with and without the filter.
+* Start-up: a sense NMOS on the core's gate vn pulls node s low while the core runs; with the core off, s rises to
+* vdd through Rst and the kick NMOS pulls the PMOS gate vp low. This is a state, not an edge: it starts the core
+* from the zero-current state after a supply ramp and after pd falls on a settled supply alike.
+* pd = 1: vp to vdd, vn and the i_cp gate to vss, vref to 0, the vcal inverter cut from the supplies, s to 0
+* (Rst hangs from pdb): every current is off and vcal is left to the filter's own state.
+* Sizes: gm/ID table (build/tables/gmid-*.txt): core and mirrors at 1.25 uA a fin at l = 42n (gm/ID about 20,
+* weak to moderate inversion, so a PMOS diode plus an NMOS gate fit 0.665 V with room).
+.subckt bias pd i_cp i_amp i_vco vcal vdd vss
+* ---- pd inverter ----
+Npdp pdb pd vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd inverter, static
+Npdn pdb pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd inverter
+* ---- beta multiplier core ----
+Nc1 vn vn vss vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ core diode: 2.5 uA, 1.25 uA a fin
+Nc2 vp vn cs vss nmos_lvt nfin=16 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ core: 8x the diode's fins; its source sits n VT ln 8 (about 70 mV) up on Rs
+Rs cs vss {30k*rscale} $ sets the core current, n VT ln 8 / Rs: 2.7 uA at tt (a sweep of 28k and 30k by bench/bias.sp)
+Nc3 vp vp vdd vdd pmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ PMOS diode of the core, 1.25 uA a fin
+Nc4 vn vp vdd vdd pmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ PMOS mirror into the NMOS diode, 1:1
+* ---- start-up ----
+Rst pdb s {1Meg*rscale} $ 0.7 uA at most, below the sense NMOS's 1.25 uA, so s sits near 0 V while the core runs
+Nst1 s vn vss vss nmos_lvt nfin=1 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ sense: 1.25 uA when the core runs, above Rst's 0.7 uA, so s sits near 0
+Nst2 vp s vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ kick: with s high it pulls vp low and the PMOS mirror feeds the NMOS diode
+Npd1 vp pdb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 holds vp at vdd
+Npd2 vn pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 holds vn at vss
+* ---- vref = vdd/2: divider cut from vdd by pd, so that vref falls to 0 and turns both amplifiers' inputs off ----
+Ndvp dt pd vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ top switch of the divider, 4 fins: about 0.5 kohm, 0.2 mV of vref at 0.7 uA
+Rd1 dt vref {500k*rscale} $ divider of 1 Mohm: 0.7 uA; only gates hang on vref
+Rd2 vref vss {500k*rscale} $ lower half of the divider
+* ---- outputs from the core: i_amp, i_vco ----
+Noa i_amp vn vss vss nmos_lvt nfin=4 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ i_amp = 2x the core diode: 5 uA
+Nov i_vco vn vss vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ i_vco = 4x the core diode: 10 uA
+* ---- i_cp: Ab holds x = vref, so R_b carries vdd / (2 R_b) ----
+Nabt abt vn vss vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ tail: 2.5 uA from the core
+Nab1 aba x abt vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ + input: weak inversion for gm/ID near 25
+Nab2 gb vref abt vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ - input
+Nab3 aba aba vdd vdd pmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ PMOS mirror diode
+Nab4 gb aba vdd vdd pmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ PMOS mirror output
+Rb vdd x {70k*rscale} $ R_b: 0.35 V / 70 kohm = 5 uA at tt, doubled at the output; of R1's kind, so i_cp x R1 = (R1 / R_b) vdd
+Nb1 x gb vss vss nmos_lvt nfin=4 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ carries R_b's current (5 uA); drain at vdd/2, near the output's (the user's diode, about 0.39 V)
+Nb2 i_cp gb vss vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ i_cp output: twice the fins of the device under R_b, the same gate: 10 uA
+Ccb gb vss {50f*cscale} $ dominant pole of the i_cp loop: Ab (about 60 uS) into 50 fF; slews 0.3 V in 6 ns at start-up
+Nb3 gb pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 holds the i_cp gate at vss
+* ---- vcal: Ac drives the class-AB inverter whose output is vcal ----
+Nact act vn vss vss nmos_lvt nfin=4 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ tail: 5.0 uA from the core
+Nac1 aca vcal act vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ + input: weak inversion for gm/ID near 25
+Nac2 go vref act vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ - input
+Nac3 aca aca vdd vdd pmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ PMOS mirror diode
+Nac4 go aca vdd vdd pmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ PMOS mirror output
+Rl go vtr {220k*rscale} $ first-stage load to the trip point: sets Ac's gain near 10, with its output pole far above the loop's crossing
+Ni1 vcal go pv vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ vcal inverter, pull-up: 4 fins give 50 uA or more at ss when slewing to charge the filter
+Ni2 vcal go nv vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ vcal inverter, pull-down
+Nr1 vtr vtr pv vdd pmos_lvt nfin=1 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ replica inverter, input tied to output: the trip point for Rl; l = 84n keeps its current near 2 uA
+Nr2 vtr vtr nv vss nmos_lvt nfin=1 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ replica inverter, n side
+Npv pv pd vdd vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ pd switch of the inverters' supply: 8 fins keep its drop small at the slewing current
+Nnv nv pdb vss vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ pd switch of the inverters' ground
+Cv vcal vss {1p*cscale} $ vcal's own load: keeps the vcal loop stable with the filter disconnected (cal = 0)
+* ---- wire loads ----
+Cw_abt abt vss {0.15f*wirex*cscale}
+Cw_aba aba vss {0.15f*wirex*cscale}
+Cw_act act vss {0.15f*wirex*cscale}
+Cw_aca aca vss {0.15f*wirex*cscale}
+Cw_pdb pdb vss {0.15f*wirex*cscale}
+Cw_vn vn vss {0.15f*wirex*cscale}
+Cw_vp vp vss {0.15f*wirex*cscale}
+Cw_cs cs vss {0.15f*wirex*cscale}
+Cw_s s vss {0.15f*wirex*cscale}
+Cw_dt dt vss {0.15f*wirex*cscale}
+Cw_vref vref vss {0.15f*wirex*cscale}
+Cw_x x vss {0.15f*wirex*cscale}
+Cw_gb gb vss {0.15f*wirex*cscale}
+Cw_go go vss {0.15f*wirex*cscale}
+Cw_vtr vtr vss {0.15f*wirex*cscale}
+Cw_pv pv vss {0.15f*wirex*cscale}
+Cw_nv nv vss {0.15f*wirex*cscale}
+Cw_vcal vcal vss {0.15f*wirex*cscale}
+Cw_i_cp i_cp vss {0.15f*wirex*cscale}
+Cw_i_amp i_amp vss {0.15f*wirex*cscale}
+Cw_i_vco i_vco vss {0.15f*wirex*cscale}
+.ends bias
