@@ -7,13 +7,13 @@ the edges of the eight phases, and prints the figures as `name = number`. It als
 vctrl, f) beside the waveforms, for bench/plot_tuning.py and the model.
 
     f(code, v)        mean period of the eight phases' rising and falling edges, each edge against the same
-                      edge of the same phase one period later, after the level's first 60 ps
+                      edge of the same phase one period later, after the level's first 50 ps
     f_lo_ghz          f(63, vcal)                      f_hi_ghz       f(1, vcal)
     lo_guard_mhz      3969 - f(63, vcal) in MHz (DR8)  hi_guard_mhz   f(1, vcal) - 5031 in MHz (DR8)
     overlap_min_mhz   least f(k+1, vdd - 0.20) - f(k, 0.20) over the adjacent bands k, k+1 of 1..62
     mono_min_mhz      least f(k, vcal) - f(k+1, vcal) over k = 0..62 (f falls with the code when > 0)
     kvf_min, kvf_max  least and greatest Kv/f = (f(vcal + 50 mV) - f(vcal - 50 mV)) / (0.1 V x f(vcal)), in /V,
-                      over the codes that carry those levels (1 9 17 25 33 41 49 57 62)
+                      over the codes that carry those levels (1 11 21 31 41 51 62)
     kvf_c5g, kvf_c4g  Kv/f of the measured codes nearest to 5.0 and 4.0 GHz at vcal
     idd_5g_ua         supply current of vco_vi, ring and phase buffers at vcal in the band nearest 5.0 GHz
 Exits non-zero when the run did not reach its stop time or a level has too few edges to measure.
@@ -23,7 +23,7 @@ import sys
 
 import numpy as np
 
-SETTLE = 60e-12     # after each step of code or vctrl
+SETTLE = 50e-12     # after each step of code or vctrl (vtp and vtn settle in about 7 ps)
 TAIL = 5e-12        # before the next step's edge
 
 

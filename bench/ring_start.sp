@@ -6,7 +6,9 @@ saved-band ring_start: the ring starts from its common-mode states and from its 
 *   a: started by .ic in common-mode state A (stages 0 and 2 high, 1 and 3 low)
 *   b: started by .ic in common-mode state B (stages 0 and 2 low, 1 and 3 high)
 *   d: started from the DC operating point, no .ic and no kick
-* at vctrl = 0 and vdd, and band codes 0 and 63: 12 cases. A case oscillates when its ck0 swings over more
+* at vctrl = 0 and vdd, and band codes 0 and 63: 12 cases. Stage 0's two outputs start 10 mV apart, the seed
+* that noise or mismatch gives a real ring: a perfectly symmetric simulation can rest on an unstable state, so
+* without it the check would pass or fail by rounding. A case oscillates when its ck0 swings over more
 * than 80% of vdd within the last 0.6 ns of a 2.5 ns run (one whole period at 1.7 GHz or faster).
 * Prints start_cases, start_ok (cases that oscillate) and start_swing_min (least swing of ck0 / vdd).
 .param mm=0
@@ -65,9 +67,9 @@ Ctd0 dtap0 0 {1f*cscale}
 Ctd4 dtap4 0 {1f*cscale}
 
 * common-mode state A on copy a (stage k's outputs: stage 0 r5 r1, stage 1 r2 r6, stage 2 r7 r3, stage 3 r4 r0)
-.ic v(xra.r5)={vdd} v(xra.r1)={vdd} v(xra.r2)=0 v(xra.r6)=0 v(xra.r7)={vdd} v(xra.r3)={vdd} v(xra.r4)=0 v(xra.r0)=0
+.ic v(xra.r5)={vdd} v(xra.r1)={vdd-0.01} v(xra.r2)=0 v(xra.r6)=0 v(xra.r7)={vdd} v(xra.r3)={vdd} v(xra.r4)=0 v(xra.r0)=0
 * common-mode state B on copy b
-.ic v(xrb.r5)=0 v(xrb.r1)=0 v(xrb.r2)={vdd} v(xrb.r6)={vdd} v(xrb.r7)=0 v(xrb.r3)=0 v(xrb.r4)={vdd} v(xrb.r0)={vdd}
+.ic v(xrb.r5)=0 v(xrb.r1)=0.01 v(xrb.r2)={vdd} v(xrb.r6)={vdd} v(xrb.r7)=0 v(xrb.r3)=0 v(xrb.r4)={vdd} v(xrb.r0)={vdd}
 
 .control
 set num_threads=1

@@ -8,12 +8,12 @@
 * Sized from the corners (DR8): 0.22 fF an LSB puts f(63, vcal) below 3.969 GHz at ff and f(1, vcal) above
 * 5.031 GHz at ss with doubled wires (bench osc).
 .subckt cap_bank node b0 b1 b2 b3 b4 b5 vss
-C0 node p0 {0.4f*cscale} $ see the weights above
-C1 node p1 {0.693f*cscale} $ see the weights above
-C2 node p2 {1.257f*cscale} $ see the weights above
-C3 node p3 {2.365f*cscale} $ see the weights above
-C4 node p4 {4.567f*cscale} $ see the weights above
-C5 node p5 {8.964f*cscale} $ see the weights above
+C0 node p0 {0.421f*cscale} $ see the weights above
+C1 node p1 {0.728f*cscale} $ see the weights above
+C2 node p2 {1.317f*cscale} $ see the weights above
+C3 node p3 {2.474f*cscale} $ see the weights above
+C4 node p4 {4.773f*cscale} $ see the weights above
+C5 node p5 {9.362f*cscale} $ see the weights above
 Nsw0 p0 b0 vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ unit switch: 1 fin, about 8 k on: 3 ps with C0, against 25 ps a stage
 Nsw1 p1 b1 vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ 2 fins: switches scale with their bit, so Ron x C is alike
 Nsw2 p2 b2 vss vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ 4 fins

@@ -15,7 +15,8 @@
 *   cycle, so the count of half cycles is within one of twice the window's length in cycles.
 *   The two samplers sample en at different edges; each one's set of counted edges is contiguous because
 *   en rises and falls once, so the counted half-cycle edges are contiguous too.
-* All flip-flops are static master-slave with transmission gates, cleared by clr to 0 (the count holds
+* All flip-flops are static master-slave with transmission gates (slave q = NOT(s), s forced high in clear;
+* no node between two p-devices in series), cleared by clr to 0 (the count holds
 * while the gate is stopped: >= 8 ns at ss). Each has the structure of spice/tff.sp, written out here.
 * Sizes: as spice/tff.sp (delay table tables/delay.sp: 1-fin inverter into 1 fF 19 ps at ss); the gating
 * NANDs and the XOR gates have 2 fins (they carry the oscillator-rate clocks, 100 ps half cycles at 5 GHz).
@@ -39,10 +40,9 @@ Na_tmf_n a_m clkb a_mf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/s
 Na_tmf_p a_m ckbn a_mf vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the clock is high
 Na_ts_n a_s clkb a_m1 vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ slave gate, open while the clock is high
 Na_ts_p a_s ckbn a_m1 vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ slave gate, open while the clock is high
-Na_q_p1 a_xq a_s vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NOR pull-up, two in series: 2 fins
-Na_q_p2 ena clr a_xq vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ second of the stack
-Na_q_n1 ena a_s vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward path: 2 fins
-Na_q_n2 ena clr vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ clear leg: a level
+Na_sc_p a_s clrb vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clear: s = 1; 2 fins beat the 1-fin gate and 1-fin feedback in series while q flips
+Na_q_p ena a_s vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward path: 2 fins
+Na_q_n ena a_s vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward path: 2 fins
 Na_sf_p a_sf ena vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds s only
 Na_sf_n a_sf ena vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds s only
 Na_tsf_n a_s ckbn a_sf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the clock is low
@@ -60,10 +60,9 @@ Nb_tmf_n b_m clk b_mf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sq
 Nb_tmf_p b_m ckn b_mf vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the clock is high
 Nb_ts_n b_s clk b_m1 vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ slave gate, open while the clock is high
 Nb_ts_p b_s ckn b_m1 vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ slave gate, open while the clock is high
-Nb_q_p1 b_xq b_s vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NOR pull-up, two in series: 2 fins
-Nb_q_p2 enb clr b_xq vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ second of the stack
-Nb_q_n1 enb b_s vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward path: 2 fins
-Nb_q_n2 enb clr vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ clear leg: a level
+Nb_sc_p b_s clrb vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clear: s = 1; 2 fins beat the 1-fin gate and 1-fin feedback in series while q flips
+Nb_q_p enb b_s vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward path: 2 fins
+Nb_q_n enb b_s vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward path: 2 fins
 Nb_sf_p b_sf enb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds s only
 Nb_sf_n b_sf enb vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds s only
 Nb_tsf_n b_s ckn b_sf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the clock is low
@@ -94,10 +93,9 @@ Nta_tmf_n ta_m ga ta_mf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/
 Nta_tmf_p ta_m gan ta_mf vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the clock is high
 Nta_ts_n ta_s ga ta_m1 vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ slave gate, open while the clock is high
 Nta_ts_p ta_s gan ta_m1 vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ slave gate, open while the clock is high
-Nta_q_p1 ta_xq ta_s vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NOR pull-up, two in series: 2 fins
-Nta_q_p2 ta clr ta_xq vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ second of the stack
-Nta_q_n1 ta ta_s vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward path: 2 fins
-Nta_q_n2 ta clr vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ clear leg: a level
+Nta_sc_p ta_s clrb vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clear: s = 1; 2 fins beat the 1-fin gate and 1-fin feedback in series while q flips
+Nta_q_p ta ta_s vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward path: 2 fins
+Nta_q_n ta ta_s vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward path: 2 fins
 Nta_sf_p ta_sf ta vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds s only
 Nta_sf_n ta_sf ta vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds s only
 Nta_tsf_n ta_s gan ta_sf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the clock is low
@@ -117,10 +115,9 @@ Ntb_tmf_n tb_m gb tb_mf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/
 Ntb_tmf_p tb_m gbn tb_mf vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the clock is high
 Ntb_ts_n tb_s gb tb_m1 vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ slave gate, open while the clock is high
 Ntb_ts_p tb_s gbn tb_m1 vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ slave gate, open while the clock is high
-Ntb_q_p1 tb_xq tb_s vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NOR pull-up, two in series: 2 fins
-Ntb_q_p2 tb clr tb_xq vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ second of the stack
-Ntb_q_n1 tb tb_s vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward path: 2 fins
-Ntb_q_n2 tb clr vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ clear leg: a level
+Ntb_sc_p tb_s clrb vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clear: s = 1; 2 fins beat the 1-fin gate and 1-fin feedback in series while q flips
+Ntb_q_p tb tb_s vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward path: 2 fins
+Ntb_q_n tb tb_s vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward path: 2 fins
 Ntb_sf_p tb_sf tb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds s only
 Ntb_sf_n tb_sf tb vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds s only
 Ntb_tsf_n tb_s gbn tb_sf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the clock is low
@@ -154,7 +151,6 @@ Cw_a_m1 a_m1 vss {0.15f*wirex*cscale}
 Cw_a_xm1 a_xm1 vss {0.15f*wirex*cscale}
 Cw_a_mf a_mf vss {0.15f*wirex*cscale}
 Cw_a_s a_s vss {0.15f*wirex*cscale}
-Cw_a_xq a_xq vss {0.15f*wirex*cscale}
 Cw_a_sf a_sf vss {0.15f*wirex*cscale}
 Cw_ena ena vss {0.15f*wirex*cscale}
 Cw_b_m b_m vss {0.15f*wirex*cscale}
@@ -162,7 +158,6 @@ Cw_b_m1 b_m1 vss {0.15f*wirex*cscale}
 Cw_b_xm1 b_xm1 vss {0.15f*wirex*cscale}
 Cw_b_mf b_mf vss {0.15f*wirex*cscale}
 Cw_b_s b_s vss {0.15f*wirex*cscale}
-Cw_b_xq b_xq vss {0.15f*wirex*cscale}
 Cw_b_sf b_sf vss {0.15f*wirex*cscale}
 Cw_enb enb vss {0.15f*wirex*cscale}
 Cw_gan gan vss {0.15f*wirex*cscale}
@@ -176,7 +171,6 @@ Cw_ta_m1 ta_m1 vss {0.15f*wirex*cscale}
 Cw_ta_xm1 ta_xm1 vss {0.15f*wirex*cscale}
 Cw_ta_mf ta_mf vss {0.15f*wirex*cscale}
 Cw_ta_s ta_s vss {0.15f*wirex*cscale}
-Cw_ta_xq ta_xq vss {0.15f*wirex*cscale}
 Cw_ta_sf ta_sf vss {0.15f*wirex*cscale}
 Cw_ta ta vss {0.15f*wirex*cscale}
 Cw_tab tab vss {0.15f*wirex*cscale}
@@ -185,7 +179,6 @@ Cw_tb_m1 tb_m1 vss {0.15f*wirex*cscale}
 Cw_tb_xm1 tb_xm1 vss {0.15f*wirex*cscale}
 Cw_tb_mf tb_mf vss {0.15f*wirex*cscale}
 Cw_tb_s tb_s vss {0.15f*wirex*cscale}
-Cw_tb_xq tb_xq vss {0.15f*wirex*cscale}
 Cw_tb_sf tb_sf vss {0.15f*wirex*cscale}
 Cw_tb tb vss {0.15f*wirex*cscale}
 Cw_tbb tbb vss {0.15f*wirex*cscale}

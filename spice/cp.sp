@@ -28,8 +28,8 @@ Ngu1pa upg up vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2
 Ngu1pb upg en vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NAND(up, en)
 Ngu1na upg up gu1m vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NAND stack, up next to the output
 Ngu1nb gu1m en vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NAND stack, en (static)
-Nbu11p upgm upg vdd vdd pmos_lvt nfin=3 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(3), 1)} $ buffer stage 1
-Nbu11n upgm upg vss vss nmos_lvt nfin=3 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(3), 1)} $ buffer stage 1
+Nbu11p upgm upg vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ buffer stage 1 after the NAND, one fin: slower than the NOR path's 3 fins by the pfd's up-to-upb inverter, so the gate's n and p sides switch together (skew 4.2 ps with 3 fins, 0.35 fC a period at d = 0, pfd + cp hand run)
+Nbu11n upgm upg vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ buffer stage 1 after the NAND, one fin: slower than the NOR path's 3 fins by the pfd's up-to-upb inverter, so the gate's n and p sides switch together (skew 4.2 ps with 3 fins, 0.35 fC a period at d = 0, pfd + cp hand run)
 Nbu12p upib upgm vdd vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ buffer stage 2: drives 32 fins of gates in the cells (16 n, 16 p)
 Nbu12n upib upgm vss vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ buffer stage 2
 Ngu2pa gu2m enb vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NOR stack, enb (static)
@@ -44,8 +44,8 @@ Ngd1pa dng dn vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2
 Ngd1pb dng en vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NAND(dn, en)
 Ngd1na dng dn gd1m vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NAND stack, dn next to the output
 Ngd1nb gd1m en vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NAND stack, en (static)
-Nbd11p dngm dng vdd vdd pmos_lvt nfin=3 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(3), 1)} $ buffer stage 1
-Nbd11n dngm dng vss vss nmos_lvt nfin=3 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(3), 1)} $ buffer stage 1
+Nbd11p dngm dng vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ buffer stage 1 after the NAND, one fin: slower than the NOR path's 3 fins by the pfd's up-to-upb inverter, so the gate's n and p sides switch together (skew 4.2 ps with 3 fins, 0.35 fC a period at d = 0, pfd + cp hand run)
+Nbd11n dngm dng vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ buffer stage 1 after the NAND, one fin: slower than the NOR path's 3 fins by the pfd's up-to-upb inverter, so the gate's n and p sides switch together (skew 4.2 ps with 3 fins, 0.35 fC a period at d = 0, pfd + cp hand run)
 Nbd12p dnib dngm vdd vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ buffer stage 2: drives 32 fins of gates in the cells (16 n, 16 p)
 Nbd12n dnib dngm vss vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ buffer stage 2
 Ngd2pa gd2m enb vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NOR stack, enb (static)

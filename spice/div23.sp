@@ -21,21 +21,23 @@
 * 10 ps at ff; the first cell at 10 GHz (ff) has 100 ps a cycle for stage 1 + 2 + 3 + inverter of F, then
 * the next cell's M path, so 2 fins everywhere in the clocked stages, 1 fin where only a level is held.
 .subckt div23 fin mod_in p rst fout mod_out vdd vss
-* --- g = NAND(M, p), a static gate (no node held between two off p-devices: those stopped the operating
-* point at ff -40 C with NaN in the model; see docs/failures.md)
+* --- local supplies of the clocked pull-ups: finb = NOT(fin) feeds stage 1, rstb = NOT(rst) feeds the precharge
+Nfb_p finb fin vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ sources both stage-1 pull-ups (2 fins each) and cuts them one inverter delay after fin rises
+Nfb_n finb fin vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ pulls the stage-1 supply down within the first quarter cycle
+Nrb_p rstb rst vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ sources both precharges (2 fins each), in series with them as a header
+Nrb_n rstb rst vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ reset is a level: smallest
+* --- g = NAND(M, p), a static gate
 Ng_p1 g mod_out vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ g has a whole fin cycle to settle: smallest
 Ng_p2 g p vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ p is static: smallest
 Ng_n1 g mod_out hg vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ two in series: 2 fins so g falls as fast as a 1-fin inverter
 Ng_n2 hg p vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ second of the stack
-* --- flip-flop F, stage 1: x_f = F + M.p = NOT(Fb.g) while fin is low
-Nf_p1 af zf vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ Fb leg: x_f must rise within half a 100 ps cycle at ff
-Nf_p2 af g vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ g leg, as the Fb leg
-Nf_p4 xf fin af vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clocked pull-up, next to x_f so it is cut while fin is high
+* --- flip-flop F, stage 1: x_f = NOT(Fb.g) = F + M.p, pulled up from finb (only while fin is low)
+Nf_p1 xf zf finb vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ Fb leg: x_f must rise within half a 100 ps cycle at ff
+Nf_p2 xf g finb vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ g leg, as the Fb leg
 Nf_n1 xf zf bf vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ Fb in series with g: 2 fins for the 10 GHz cycle
 Nf_n2 bf g vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ g leg of the stack
-* --- flip-flop F, stage 2: y_f precharged while fin is low, y_f = NOT(x_f) on the rising edge; rst forces y_f low
-Nf_p5 gf rst vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ cuts the precharge in reset; sized as the clock device it is in series with
-Nf_p6 yf fin gf vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ precharge within the half cycle of fin low (50 ps at 10 GHz)
+* --- flip-flop F, stage 2: y_f precharged from rstb while fin is low, y_f = NOT(x_f) on the rising edge; rst forces y_f low
+Nf_p6 yf fin rstb vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ precharge within the half cycle of fin low (50 ps at 10 GHz)
 Nf_n4 yf xf cf vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ evaluation must beat stage 3's clocked pull-down (output glitch), so as strong as it
 Nf_n5 cf fin vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ evaluation, clocked foot
 Nf_n6 yf rst vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ reset pull-down of y_f, a level: smallest
@@ -46,15 +48,13 @@ Nf_n8 df yf vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2),
 * --- F out: the next cell's clock (about 8 gates of 1-2 fins and a wire)
 Nf_po fout zf vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ drives the next cell's clock and this cell's M stage 1: 2 fins, about 20 ps into 2 fF at ss
 Nf_no fout zf vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the pull-up
-* --- flip-flop M, stage 1: x_m = NOT(F.mod_in) while fin is low
-Nm_p1 am fout vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ F leg of the NAND
-Nm_p2 am mod_in vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ mod_in leg of the NAND
-Nm_p3 xm fin am vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clocked pull-up next to x_m
+* --- flip-flop M, stage 1: x_m = NOT(F.mod_in), pulled up from finb
+Nm_p1 xm fout finb vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ F leg of the NAND
+Nm_p2 xm mod_in finb vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ mod_in leg of the NAND
 Nm_n1 xm fout bm vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NAND stack: 2 fins each, F arrives late in the cycle at 10 GHz
 Nm_n2 bm mod_in vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NAND stack, second device
 * --- flip-flop M, stage 2
-Nm_p5 gm rst vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ cuts the precharge in reset
-Nm_p6 ym fin gm vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ precharge within half a cycle
+Nm_p6 ym fin rstb vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ precharge within half a cycle
 Nm_n4 ym xm cm vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ evaluation, as strong as stage 3's pull-down
 Nm_n5 cm fin vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ evaluation, clocked foot
 Nm_n6 ym rst vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ reset pull-down, a level
@@ -66,21 +66,19 @@ Nm_n8 dm ym vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2),
 Nm_po mod_out zm vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ 2 fins: drives the pfd's input as fb in the first cell
 Nm_no mod_out zm vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the pull-up
 * --- wire loads, every internal node and output
+Cw_finb finb vss {0.15f*wirex*cscale}
+Cw_rstb rstb vss {0.15f*wirex*cscale}
 Cw_g g vss {0.15f*wirex*cscale}
 Cw_hg hg vss {0.15f*wirex*cscale}
-Cw_af af vss {0.15f*wirex*cscale}
 Cw_xf xf vss {0.15f*wirex*cscale}
 Cw_bf bf vss {0.15f*wirex*cscale}
-Cw_gf gf vss {0.15f*wirex*cscale}
 Cw_yf yf vss {0.15f*wirex*cscale}
 Cw_cf cf vss {0.15f*wirex*cscale}
 Cw_zf zf vss {0.15f*wirex*cscale}
 Cw_df df vss {0.15f*wirex*cscale}
 Cw_fout fout vss {0.15f*wirex*cscale}
-Cw_am am vss {0.15f*wirex*cscale}
 Cw_xm xm vss {0.15f*wirex*cscale}
 Cw_bm bm vss {0.15f*wirex*cscale}
-Cw_gm gm vss {0.15f*wirex*cscale}
 Cw_ym ym vss {0.15f*wirex*cscale}
 Cw_cm cm vss {0.15f*wirex*cscale}
 Cw_zm zm vss {0.15f*wirex*cscale}

@@ -41,6 +41,69 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
 
 ## Pump: bias, pfd, cp, lpf
 
+- **pfd reset pulse out of 30-60 ps at ss.** bench/pfd.sp (tools/hand, three corners), all-plain reset path (NAND,
+  inverters, NOR with rst): 32.7 / 43.8 / 62.3 ps at ff / tt / ss. Cause: plain gates are 1.42x slower at ss and
+  0.73x at ff than at tt (delay table), a spread of 1.9 that the 30-60 ps window cannot hold with margin. Fix: the
+  reset NAND's pull-down is starved by a 20-fin NMOS with its gate at vdd/3 (ideal divider); a FinFET at vgs =
+  vdd/3 conducts more hot than cold, so that stage is faster at ss: 39.0 / 42.9 / 50.2 ps (signoff sim, pfd).
+- **pfd t_ld spread 64-176 ps, lock window 34 ps at ff.** Same deck, t_ld from four inverters into 2 fF ideal caps:
+  64 / 107 / 176 ps (ff / tt / ss); the lock window (t_ld less the reset pulse) fell to 34 ps at ff, next to the
+  30 ps readings that must stay 0. Cause: gate spread and cscale together. Fix: stages 1 and 3 starved at vdd/3 as
+  above, 1 fF on stage 2: 91 / 99 / 102 ps.
+- **Step collapse on ASAP7 (ngspice "Timestep too small", step 1e-23 s).** pfd deck with trapezoidal integration
+  and a 4 ps largest step stopped at 31.93 ns at every corner (trouble with node vfbs#branch, a source driving
+  only gates); bias_lpf at ff on pd's 20 ps fall (node xb.pdb); bias at ff on a 100 ps pd fall. The place moves
+  with any change of step or edge; Newton fails at a quiet moment or mid-edge, not on the physics. Cause: not
+  found; the 1 pA current tolerance on sources and gate-driven nodes is involved (abstol = 1 nA cures the pfd
+  deck; chgtol = 1e-16 cures bias and bias_lpf). Fix: pfd deck trapezoidal with abstol = 1e-9; bias and bias_lpf
+  Gear with chgtol = 1e-16 (bias_lpf also abstol = 1e-9, it reads voltages only); pd and cal edges of 100 ps. A
+  deck that stops short prints run_complete = 0 and fails its row.
+- **Current probes 30% off after an edge (trapezoidal ringing).** bench/bias.sp at ff, trapezoidal: i_amp read
+  5.15 uA before a pd cycle and 3.59 uA after, with every node voltage equal to 6 digits. Cause: the trapezoidal
+  rule leaves an undamped current alternating in sign in the FinFETs' capacitances after a step; a probe samples
+  it. Fix: Gear integration in every deck that reads a current (bias, cp, lpf); the same probe then reads 5.147 uA
+  throughout. The loop bench's power and pump-current readings should do the same.
+- **bias drew 14 uA with pd = 1.** Hand op at pd = 1 (tt). Cause: the divider was cut at both ends, so vref
+  floated at 0.43 V; with x at vdd, Ab's input pair conducted backward into the grounded i_cp gate. Fix: the
+  divider is cut at the top only, so vref falls to 0 with pd: 5.4 / 123 / 1.6 nA at tt / ss / ff (bench bias).
+- **bias: i_cp started 40 ns late and vcal dipped up to 100 mV at each pd restart.** bench/bias.sp at ff, first cut:
+  start-up after pd 25-37 ns. Causes: Ab (1.25 uA tail) slewing 200 fF on the i_cp gate; vref rising through a
+  20 fF filter (5 ns) while Ac pulled vcal toward it. Fix: Ab tail 2.5 uA into 50 fF, the vref filter removed:
+  start-up after pd 4.7 / 5.3 / 3.6 ns (tt / ss / ff), vcal dip about 1 mV.
+- **vcal time constant 6.3 ns at ss (budget 5 ns).** Hand DR3 run (bias + lpf, pd released at the ramp's end),
+  first cut: Ac gain about 4 (150 kohm load, 2.5 uA tail), C1 switch 64 fins (0.30 kohm at ss). Fix: Ac tail
+  5 uA, load 220 kohm (gain about 10; the cal = 0 loop still settles with 13% undershoot at ff), C1 switch 96
+  fins (0.20 kohm): 3.57 ns at ss, 1.66 at tt, 0.75 at ff (bench bias).
+- **bias power 59-61 uW at ff (budget 60, output currents counted).** Hand op, after the faster Ac. Fix: R_b
+  carries 5 uA, mirrored 1:2 to i_cp, and the trip-point replica inverter at l = 84n: 53.2 uW at ff.
+- **cp amplifier offset 10.9 mV at the top of the window.** bench/cp.sp at tt, first cut with l = 42n input pairs
+  and l = 84n mirrors: A2 10.9 mV, A1 8.1 mV at vctrl = vdd - 0.2 (ss worse). Cause: drain-induced barrier
+  lowering of short input devices whose drains sit at different levels when only the NMOS pair is alive. Fix:
+  pairs and mirrors at l = 252n: A1 / A2 at most 6.0 / 6.7 mV (ss), 4.1 / 4.2 mV (tt).
+
 ## Counting: div23, divider, cnt_gate, tff, ripple
+
+- **Plain TSPC divider fails below 0.85 GHz at ss (a limit, kept).** Run: bench/div_limits.sp by hand at ss
+  (`tools/hand ss bench/div_limits.sp`): N = 31 divides right from 0.85 to 14 GHz, wrong at 0.7 GHz. Cause: in
+  the last cells a clock phase lasts up to about 12 input cycles; stage 1's node x floats low while the clock is
+  high, leaks up through the clocked p-device (0.1 V in a few ns at 125 C), turns the stage-2 n-device partly on
+  and lets y droop, so z flips. Decision: the design point is 2.0 GHz (2.35 x margin), so no keepers. Tried: a
+  clocked n keeper on x driven by y (both flip-flops): 0.7 GHz then worked, 0.5 GHz still failed, and the
+  fast limit at ss fell below 15 GHz (the keeper fights x at each evaluation); not kept.
+- **Operating point failed at ff -40 C (NaN in the model).** Runs: bench/div.sp at ff (first cut of div23),
+  bench/cnt.sp at ff (first cut of tff). Cause: a node between two p-devices in series that are both off (the
+  Mb.pb leg of div23's stage 1 with p = 0; the pull-up stack of a NOR(s, clr) in the tff's slave while clear);
+  at -40 C its leakage conductance is near 1e-11 S and Newton steps it far outside the rails. Fix: no such
+  stacks: div23 forms g = NAND(M, p) in a static gate and stage 1 takes NOT(Fb.g); the tff's slave is
+  q = NOT(s) with s forced high by a p-device in clear (cnt_gate's flip-flops alike).
+- **'Timestep too small' at ff and ss with 5-10 ps steps.** Runs: bench/div.sp at ss (step 10 ps) and ff
+  (steps 4-5 ps), a scratch ripple deck at tt (8-10 ps). Cause: trapezoidal ringing on sub-fF nodes (node
+  voltages alternate by 5-10 mV step to step), then Newton fails near a static node; ngspice's default chgtol
+  (1e-14 C) is 30 times the charge of such a node, so the step control does not see it. Fix: div deck steps at
+  most 5 ps and 50 a cycle with `.option chgtol=1e-17`; cnt decks at most 4 ps (tested at tt, ss, ff).
+- **A failed computation printed e = 2.718 as a figure (bench).** Run: bench/cnt.sp at ff while the operating
+  point failed. Cause: ngspice's constants (e, c, i, h) answer for a vector whose `let` failed. Fix: no
+  vector named as a constant; every error figure starts at 1000 and is set to 0 only when the run reached its
+  stop time.
 
 ## Loop
