@@ -1,8 +1,9 @@
 pfd deck: reset pulse, up/dn path match, t_ld, rst hold, and the DR1 sweep of fb - ref over +-1 ns
 * ref rises every 4 ns from 2 ns; fb = ref + d, one d a period. Period 0: rst = 1, and up and dn must stay low
 * through both edges. Period 1: d = 0: the reset pulse (width of up and of dn at vdd/2, ref and fb together), the
-* path match (ref -> up against fb -> dn, at the 50% points) and t_ld (ref -> refd, fb -> fbd). Periods 2..16: the DR1
-* sweep, d = -1000 .. +1000 ps (d < 0: fb leads). upl is read 2 ns after each ref edge and dnl 2 ns after each fb
+* path match (ref -> up against fb -> dn, at the 50% points) and t_ld (ref -> refd, fb -> fbd). Periods 2..16:
+* the DR1 sweep, d = -1000, -300, -150, -100, -50, -30, -15, 0, 15, 30, 50, 100, 150, 300, 1000 ps (d < 0: fb
+* leads). upl is read 2 ns after each ref edge and dnl 2 ns after each fb
 * edge: each is then the level sampled at that edge + t_ld and held (the next sample comes 3.1 ns or more after).
 * Expected: |d| <= 30 ps both 0; d >= +150 ps (fb lags) upl = 1, dnl = 0; d <= -150 ps (fb leads) upl = 0,
 * dnl = 1. 50..100 ps is the window's edge (t_ld less the reset pulse, about 50 ps): printed, not judged.

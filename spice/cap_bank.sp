@@ -2,18 +2,18 @@
 * bi = 1 connects the capacitor of bit i: the node's load rises and f falls with the code.
 * Weights: what bit i adds when its switch closes is C_i^2 / (C_i + Cp_i), Cp_i being its bottom plate's wire
 * (0.15 fF x wirex) and its switch's drain (0.011 fF a fin, AC run of an off 10-fin NMOS at tt). With Cp_i fixed
-* by the wire, plain 2^i capacitors gave bit 5 more than 32 x bit 0 and a 7% step at 31 -> 32 (docs/failures.md).
-* So C_i solves C_i^2 / (C_i + Cp_i) = 2^i x 0.22 fF with the wire taken at 1.3 x 0.15 fF: steps at the carries
-* are 0.4..0.9 LSB at wirex = 1 (monotonic) and 1.2..3.1 LSB at wirex = 2 (overlap kept, bench osc at ss).
-* Sized from the corners (DR8): 0.22 fF an LSB puts f(63, vcal) below 3.969 GHz at ff and f(1, vcal) above
+* by the wire, plain 2^i capacitors gave bit 5 over 70 x bit 0 and a 7% step at 31 -> 32 (docs/failures.md).
+* So C_i solves C_i^2 / (C_i + Cp_i) = 2^i x 0.276 fF with the wire taken at 1.5 x 0.15 fF: the steps at the
+* carries are 0.3..0.9 LSB with single wires (monotonic) and 1.1..1.8 LSB with doubled ones (overlap kept).
+* Sized from the corners (DR8): 0.276 fF an LSB puts f(63, vcal) below 3.969 GHz at ff and f(1, vcal) above
 * 5.031 GHz at ss with doubled wires (bench osc).
 .subckt cap_bank node b0 b1 b2 b3 b4 b5 vss
-C0 node p0 {0.421f*cscale} $ see the weights above
-C1 node p1 {0.728f*cscale} $ see the weights above
-C2 node p2 {1.317f*cscale} $ see the weights above
-C3 node p3 {2.474f*cscale} $ see the weights above
-C4 node p4 {4.773f*cscale} $ see the weights above
-C5 node p5 {9.362f*cscale} $ see the weights above
+C0 node p0 {0.428f*cscale} $ see the weights above
+C1 node p1 {0.737f*cscale} $ see the weights above
+C2 node p2 {1.328f*cscale} $ see the weights above
+C3 node p3 {2.486f*cscale} $ see the weights above
+C4 node p4 {4.786f*cscale} $ see the weights above
+C5 node p5 {9.376f*cscale} $ see the weights above
 Nsw0 p0 b0 vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ unit switch: 1 fin, about 8 k on: 3 ps with C0, against 25 ps a stage
 Nsw1 p1 b1 vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ 2 fins: switches scale with their bit, so Ron x C is alike
 Nsw2 p2 b2 vss vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ 4 fins

@@ -10,20 +10,24 @@
 * rst = 1 (asynchronous) forces the stage-2 node y low in both flops, so F = 0 and M = 0 at once and the
 * chain is held whatever fin does; the first fin rising edge after rst falls starts counting from that state.
 *
-* Each flip-flop is the positive-edge TSPC register: stage 1 (x) is transparent while fin is low and holds
-* the logic's inverse, stage 2 (y) precharges while fin is low and evaluates on the rising edge, stage 3 (z)
-* holds while fin is low. z is the inverted output (Fb, Mb); a static inverter gives F and M.
-* Dynamic nodes: x floats high while fin is high, y while fin is high, z while fin is low; the last cell of
-* the chain holds for up to about 5 ns at 2 GHz input; the leakage of a one-fin off device at ss 125 C is
-* 2 nA (n) and 5.7 nA (p) (own op sweep), about 10 mV/ns on a 0.5 fF node: no keepers needed (DR8; the div
-* deck measures the slowest working input).
+* Each flip-flop is a positive-edge TSPC register: stage 1 (x) takes the logic's inverse while fin is low,
+* through a p-device from a static gate (l = NAND of the inputs), and its n stack can pull it low at any
+* time; stage 2 (y) precharges while fin is low and evaluates on the rising edge; stage 3 (z) holds while
+* fin is low. z is the inverted output (Fb, Mb); a static inverter gives F and M. The precharge is fed from
+* rstb = NOT(rst), so reset needs no p-device in series: no node sits between two p-devices in series
+* (with both off, such nodes stopped the operating point at ff -40 C; docs/failures.md). In reset every
+* node is driven (x_m is held low), so the operating point converges with fin high or low, any p, at every
+* corner; with rst = 0 at the operating point the dynamic nodes have no defined state (start a deck with
+* rst = 1).
+* Dynamic nodes: x floats while fin is high, y while fin is high, z while fin is low; in the last cell a
+* phase lasts up to 11 input cycles at N = 31 (8 at N = 20; 5.5 ns at 2 GHz). The leakage of a one-fin off device at ss 125 C is 2 nA (n) and
+* 5.7 nA (p) (own op sweep): a low x drifts up through its off pass device, turns the stage-2 n-device
+* partly on and ends the hold; bench/div_limits.sp measures the slowest working input (DR8).
 * Sizes: delay table (tables/delay.sp, build/tables/delay-ss.txt): a 2-fin inverter into 2 fF is 19 ps at ss,
 * 10 ps at ff; the first cell at 10 GHz (ff) has 100 ps a cycle for stage 1 + 2 + 3 + inverter of F, then
-* the next cell's M path, so 2 fins everywhere in the clocked stages, 1 fin where only a level is held.
+* the next cell's M path, so 2 fins in the clocked stages, 1 fin where only a level is held or steered.
 .subckt div23 fin mod_in p rst fout mod_out vdd vss
-* --- local supplies of the clocked pull-ups: finb = NOT(fin) feeds stage 1, rstb = NOT(rst) feeds the precharge
-Nfb_p finb fin vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ sources both stage-1 pull-ups (2 fins each) and cuts them one inverter delay after fin rises
-Nfb_n finb fin vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ pulls the stage-1 supply down within the first quarter cycle
+* --- rstb = NOT(rst): the supply of both precharge devices (so no node sits between two p-devices in series)
 Nrb_p rstb rst vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ sources both precharges (2 fins each), in series with them as a header
 Nrb_n rstb rst vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ reset is a level: smallest
 * --- g = NAND(M, p), a static gate
@@ -31,9 +35,13 @@ Ng_p1 g mod_out vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt
 Ng_p2 g p vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ p is static: smallest
 Ng_n1 g mod_out hg vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ two in series: 2 fins so g falls as fast as a 1-fin inverter
 Ng_n2 hg p vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ second of the stack
-* --- flip-flop F, stage 1: x_f = NOT(Fb.g) = F + M.p, pulled up from finb (only while fin is low)
-Nf_p1 xf zf finb vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ Fb leg: x_f must rise within half a 100 ps cycle at ff
-Nf_p2 xf g finb vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ g leg, as the Fb leg
+* --- flip-flop F, stage 1: l_f = NAND(Fb, g) = F + M.p, a static gate; x_f = l_f through a p-device while fin
+* is low (cut while fin is high); x_f's own n stack pulls it low at any time
+Nf_l1 lf zf vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ Fb leg: l_f must rise within half a 100 ps cycle at ff
+Nf_l2 lf g vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ g leg, as the Fb leg
+Nf_l3 lf zf hf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ l_f low only steers the pass device: 1 fin
+Nf_l4 hf g vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ second of the stack
+Nf_p4 xf fin lf vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clocked pull-up of x_f from l_f: as the legs, so x_f rises in a quarter cycle
 Nf_n1 xf zf bf vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ Fb in series with g: 2 fins for the 10 GHz cycle
 Nf_n2 bf g vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ g leg of the stack
 * --- flip-flop F, stage 2: y_f precharged from rstb while fin is low, y_f = NOT(x_f) on the rising edge; rst forces y_f low
@@ -48,11 +56,15 @@ Nf_n8 df yf vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2),
 * --- F out: the next cell's clock (about 8 gates of 1-2 fins and a wire)
 Nf_po fout zf vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ drives the next cell's clock and this cell's M stage 1: 2 fins, about 20 ps into 2 fF at ss
 Nf_no fout zf vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the pull-up
-* --- flip-flop M, stage 1: x_m = NOT(F.mod_in), pulled up from finb
-Nm_p1 xm fout finb vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ F leg of the NAND
-Nm_p2 xm mod_in finb vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ mod_in leg of the NAND
+* --- flip-flop M, stage 1: l_m = NAND(F, mod_in) static; x_m = l_m through a p-device while fin is low
+Nm_l1 lm fout vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ F leg of the NAND
+Nm_l2 lm mod_in vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ mod_in leg of the NAND
+Nm_l3 lm fout hm vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ l_m low only steers the pass device: 1 fin
+Nm_l4 hm mod_in vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ second of the stack
+Nm_p3 xm fin lm vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clocked pull-up of x_m from l_m
 Nm_n1 xm fout bm vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NAND stack: 2 fins each, F arrives late in the cycle at 10 GHz
 Nm_n2 bm mod_in vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NAND stack, second device
+Nm_n3 xm rst vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ holds x_m low in reset (y_m is low anyway), so no node floats in reset: a level, smallest
 * --- flip-flop M, stage 2
 Nm_p6 ym fin rstb vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ precharge within half a cycle
 Nm_n4 ym xm cm vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ evaluation, as strong as stage 3's pull-down
@@ -66,8 +78,11 @@ Nm_n8 dm ym vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2),
 Nm_po mod_out zm vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ 2 fins: drives the pfd's input as fb in the first cell
 Nm_no mod_out zm vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the pull-up
 * --- wire loads, every internal node and output
-Cw_finb finb vss {0.15f*wirex*cscale}
 Cw_rstb rstb vss {0.15f*wirex*cscale}
+Cw_lf lf vss {0.15f*wirex*cscale}
+Cw_hf hf vss {0.15f*wirex*cscale}
+Cw_lm lm vss {0.15f*wirex*cscale}
+Cw_hm hm vss {0.15f*wirex*cscale}
 Cw_g g vss {0.15f*wirex*cscale}
 Cw_hg hg vss {0.15f*wirex*cscale}
 Cw_xf xf vss {0.15f*wirex*cscale}

@@ -14,9 +14,9 @@ Nmnr nr nr vss vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 
 Nmnf vtp nr vss vss nmos_lvt nfin=13 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(13), 1)} $ I0 = 6.5 x 10 uA, a third of I at tt
 Nmnt vtp vdd vss vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ It: about 30 uA a fin at vgs = vdd (gm/ID table, n42), half of I at tt
 Nmng vtp vctrl sg vss nmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ NMOS transconductor: 32 fins sit near 0.24 V at 5 uA, gm/ID about 30 /V (table), 1/gm << Rdeg
-Rdeg sg vss {9k*rscale} $ degeneration sets the gain: Kv/f 0.25 /V at tt with both transconductors
+Rdeg sg vss {8.7k*rscale} $ degeneration sets the gain: Kv/f 0.25 /V at tt with both transconductors
 Nmpg vtp vctrl sp vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ PMOS transconductor, the NMOS's mirror image: on in the lower half of the window
-Rdep vdd sp {9k*rscale} $ as Rdeg
+Rdep vdd sp {8.7k*rscale} $ as Rdeg
 Nmpd vtp vtp vdd vdd pmos_lvt nfin=24 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(24), 1)} $ vtp diode: 24 fins for the ring's 32-fin starving PMOS, so the ring is starved
 Nmpm vtn vtp vdd vdd pmos_lvt nfin=24 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(24), 1)} $ copies I into the vtn diode
 Nmnd vtn vtn vss vss nmos_lvt nfin=24 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(24), 1)} $ vtn diode: 24 fins for the ring's 32-fin starving NMOS

@@ -80,22 +80,39 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   and l = 84n mirrors: A2 10.9 mV, A1 8.1 mV at vctrl = vdd - 0.2 (ss worse). Cause: drain-induced barrier
   lowering of short input devices whose drains sit at different levels when only the NMOS pair is alive. Fix:
   pairs and mirrors at l = 252n: A1 / A2 at most 6.0 / 6.7 mV (ss), 4.1 / 4.2 mV (tt).
+- **pfd + cp delivered 0.35 fC a period at zero phase error (a 7 ps static phase error).** Hand run of pfd into
+  cp (now bench/pfd_cp.sp), tt and ss, isel = 01. Cause: each transmission gate's n side switched 4.2 ps after its
+  p side: the n side's drive comes from upb through a NOR, the p side's from up through a NAND, and upb trails up
+  by the pfd's output inverter. With ideal aligned inputs the pump delivered -0.01 fC, with 6 ps of skew 0.57 fC. Fix: the NAND paths' first buffer stage
+  is one fin instead of three, so both sides of each gate switch together (-1.7 ps left): offset 0.07 / 0.02 /
+  0.01 ps at tt / ss / ff (bench pfd_cp).
+- **No operating point for bias + pfd + cp at ff with rst = 0.** Hand run; gmin and source stepping fail. Cause:
+  at DC the pfd's reset loop (up and dn set, reset clears them) has a mid-rail equilibrium (pfd alone: up = dn =
+  0.41 V at tt), which the solver cannot leave. Fix (benches): hold rst = 1 at the start, as the sequencer does;
+  the loop bench should do the same or set the pfd's nodes by .ic.
 
 ## Counting: div23, divider, cnt_gate, tff, ripple
 
 - **Plain TSPC divider fails below 0.85 GHz at ss (a limit, kept).** Run: bench/div_limits.sp by hand at ss
-  (`tools/hand ss bench/div_limits.sp`): N = 31 divides right from 0.85 to 14 GHz, wrong at 0.7 GHz. Cause: in
-  the last cells a clock phase lasts up to about 12 input cycles; stage 1's node x floats low while the clock is
+  (`tools/hand ss bench/div_limits.sp`): N = 31 divides right down to 0.85 GHz, wrong at 0.7 GHz (first cut and
+  final cell alike). Cause: in the last cell a clock phase lasts up to 11 input cycles (15.7 ns at 0.7 GHz);
+  stage 1's node x floats low while the clock is
   high, leaks up through the clocked p-device (0.1 V in a few ns at 125 C), turns the stage-2 n-device partly on
   and lets y droop, so z flips. Decision: the design point is 2.0 GHz (2.35 x margin), so no keepers. Tried: a
   clocked n keeper on x driven by y (both flip-flops): 0.7 GHz then worked, 0.5 GHz still failed, and the
   fast limit at ss fell below 15 GHz (the keeper fights x at each evaluation); not kept.
 - **Operating point failed at ff -40 C (NaN in the model).** Runs: bench/div.sp at ff (first cut of div23),
-  bench/cnt.sp at ff (first cut of tff). Cause: a node between two p-devices in series that are both off (the
-  Mb.pb leg of div23's stage 1 with p = 0; the pull-up stack of a NOR(s, clr) in the tff's slave while clear);
-  at -40 C its leakage conductance is near 1e-11 S and Newton steps it far outside the rails. Fix: no such
-  stacks: div23 forms g = NAND(M, p) in a static gate and stage 1 takes NOT(Fb.g); the tff's slave is
-  q = NOT(s) with s forced high by a p-device in clear (cnt_gate's flip-flops alike).
+  bench/cnt.sp at ff (first cut of tff), and an operating point of the divider with fin high in reset (scratch
+  deck at ff). Cause: high-impedance nodes whose voltage only leakage sets (near 1e-11 S at -40 C): nodes
+  between two p-devices in series that are both off (div23's Mb.pb leg with p = 0, its precharge p-device in
+  series with the reset p-device, its clocked p-device in series with the logic's; the pull-up stack of a
+  NOR(s, clr) in the tff's slave while clear), and x_m floating in reset; ideal 10 G bleeders on those nodes
+  made it converge, which located them. Fix: no such stacks and no floating node in reset: div23's stage 1
+  takes x = l (a static NAND) through one clocked p-device, the precharge is fed from rstb = NOT(rst), g =
+  NAND(M, p) is a static gate and x_m is held low in reset; the tff's slave is q = NOT(s) with s forced high
+  by a p-device in clear (cnt_gate's flip-flops alike). The divider's operating point now converges in reset
+  with fin high or low and any p at tt, ss and ff; with rst = 0 it has no defined state, so decks start with
+  rst = 1. Cost: the fast limit at ss fell from 14 to 12 GHz (bench/div_limits.sp).
 - **'Timestep too small' at ff and ss with 5-10 ps steps.** Runs: bench/div.sp at ss (step 10 ps) and ff
   (steps 4-5 ps), a scratch ripple deck at tt (8-10 ps). Cause: trapezoidal ringing on sub-fF nodes (node
   voltages alternate by 5-10 mV step to step), then Newton fails near a static node; ngspice's default chgtol
