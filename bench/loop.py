@@ -7,27 +7,27 @@ folder) and SIGNOFF_CORNER, _VDD, _TEMP, _RSCALE, _CSCALE, _WIREX. Every deck it
 the netlist by path, and the parents (ring, divider, ripple, saved_band) from spice/ by path. A later issue
 extends this script into bench `model`.
 
-A full closed-loop settling run on transistors (about 400 devices at 1 ps steps) takes longer than 30 minutes
-a corner (timed: see docs/failures.md, Loop), so the loop is judged by the two runs of architecture.md:
+A full closed-loop settling run on transistors (775 devices at 1 ps steps) takes far longer than 30 minutes a
+corner (timed: see docs/failures.md, Loop), so the loop is judged by the two runs of architecture.md:
 
-  cal     short ring runs (bias, vco_vi, ring, held divider, idle ripple; vctrl = vcal): the calibration's
-          binary search over the bank, then both neighbours; the code of least |f - 5.0 GHz| is chosen.
-  fit     the same circuit at the chosen code with the divider running and vctrl stepped over vcal +-100 mV:
-          f(vctrl) (a quadratic), Kv at the locked point, the divider's delay and its count.
-  settle  run (a): transistor bias, pfd, cp and lpf with the FITTED behavioural oscillator and divider, from
-          vctrl at its locked value and fb 100 ps behind ref, until settled: locked_settle, spe_ps, spur_dbc.
-  align   the whole saved_band on transistors with the pfd held: the first fb edge after the divider's release.
+  cal     short ring runs (bias, vco_vi, ring and the lanes' loads; vctrl = vcal), the code stepped within a
+          run: codes across the bank, then the predicted code for 5.0 GHz and its neighbours; the code of least
+          |f - 5.0 GHz| is chosen, as the calibration's search would choose it.
+  fit     the same ring at the chosen code with vctrl stepped over vcal +-100 mV, and the divider running:
+          f(vctrl) (a quadratic), Kv at the locked point, the divider's delay.
+  settle  run (a): transistor bias, pfd, cp and lpf (with vco_vi loading vctrl) around the FITTED behavioural
+          oscillator and divider, from vctrl at its locked value and fb 100 ps behind ref, for 100 periods:
+          locked_settle, spe_ps, spur_dbc.
   tran    run (b): the whole saved_band on transistors (ring, divider, ripple idle, bias, pfd, cp, lpf) for ten
-          reference periods, started in lock with a 15 ps offset from the settled phase: ring cycles per
-          period, the sign of the pump's correction, and the supply power at 5 GHz: locked_tran, n_per_period,
-          power_mw.
+          reference periods, started in lock, fb 15 ps from the settled phase error: ring cycles per period,
+          the sign of the pump's correction, and the supply power at 5 GHz: locked_tran, n_per_period, power_mw.
 
 `locked` is 1 only when both runs say so. Each figure's run is named in loop.log in $SIGNOFF_DIR; the settling
 run's phase error and vctrl are written to lock.csv there for bench/plot_lock.py.
 
     python3 bench/loop.py            the bench (signoff runs it so)
-    python3 bench/loop.py --full     also the whole closed loop on transistors from a 100 ps error (the
-                                     reference run that the two runs stand in for; not for CI: ~1 hour)
+    python3 bench/loop.py --full     also the whole closed loop on transistors from a 100 ps error for 100
+                                     periods (the run that the two stand in for; hours: not for CI)
 """
 import math
 import os
@@ -54,8 +54,9 @@ EDGE_K = 100             # ref (and the fitted fb) = vdd/2 (1 + tanh(EDGE_K sin(
 
 # ---- the runs ----
 # The ring runs (cal, fit) hold bias, vco_vi and ring with the lanes' loads. The divider (held during a
-# calibration) and the idle ripple sit behind tap_buf: leaving them out moved f(4, vcal) by 0.02 MHz in a
-# 4 ns run at tt and halved the run's time, so the ring runs leave them out; align and tran have them.
+# calibration) and the idle ripple sit behind tap_buf: leaving the held divider out moved f(4, vcal) by
+# 0.02 MHz in a 4 ns run at tt and halved the run's time, so cal leaves them out; fit runs the divider for
+# its delay; tran has the whole saved_band.
 CAL_COARSE = [1, 12, 32, 62]  # cal: first run, codes across the bank; 1/f(code) is fitted to predict 5.0 GHz
 T_START = 1.5e-9         # ring runs: time at the first level (the ring starts from the op within 0.3 ns)
 T_LEVEL = 1.0e-9         # ring runs: time at each further level (code or vctrl)
@@ -68,7 +69,7 @@ LOCK_WINDOW = 20e-12     # lock: the phase error stays within +-20 ps (architect
 LOCK_PERIODS = 32        # over the last 32 periods, as the lock detector counts
 SPE_PERIODS = 10         # static phase error: mean over the last 10 locked periods
 SETTLED_DRIFT = 1e-12    # settled: the last two 10-period means differ by less than 1 ps
-T_DIV_RELEASE = 1.0e-9   # align/tran: the divider is released once the ring runs
+T_DIV_RELEASE = 0.6e-9   # fit/tran: the divider is released once the ring runs (it starts within 0.3 ns)
 TRAN_OFFSET = 15e-12     # tran: the first compared fb edge is 15 ps from the settled phase error
 TRAN_PERIODS = 10        # tran: ten reference periods
 TMAX_RING = 1e-12        # largest step with the transistor ring running (2 ps moved f by 0.05 % at tt)
@@ -149,6 +150,11 @@ class Bench:
         if not m:
             raise BenchError(f"run {name} printed no end time; see {logf}")
         tend = float(m[-1])
+        if stop is None:
+            need = re.findall(r"^tneed_s = (\S+)", log, re.M)
+            if not need:
+                raise BenchError(f"run {name} printed no stop time; see {logf}")
+            stop = float(need[-1])
         if tend < stop * 0.999:
             raise BenchError(f"run {name} stopped at {tend * 1e9:.3f} ns, short of its {stop * 1e9:.3f} ns; see {logf}")
         self.note(f"run {name}: {deck.name}, {stop * 1e9:.2f} ns simulated in {seconds:.1f} s; log {logf.name}")
@@ -236,8 +242,9 @@ class Bench:
                 terms.append(f"{(v - prev) / 2:.6g}*(1+tanh((time-{t:.9g})/{T_RAMP / 2.2:.4g}))")
         return f"b{node} {node} 0 v = " + "+".join(terms)
 
-    def ring_circuit(self, vctrl_line, code_lines):
-        """bias, vco_vi and ring with the lanes' loads (no divider or ripple: see the note at T_START)."""
+    def ring_circuit(self, vctrl_line, code_lines, divider=False):
+        """bias, vco_vi and ring with the lanes' loads; the divider (released at T_DIV_RELEASE) when asked. The
+        ripple is left out, and the divider unless asked: see the note at CAL_COARSE."""
         return f"""vdd vdd 0 {{vdd}}
 vpd pd 0 0
 * the pump's and its amplifier's mirror inputs, held as a diode-connected PMOS would hold them (bench loads)
@@ -248,16 +255,20 @@ xbias pd i_cp i_amp i_vco vcal vdd 0 bias
 xvi vctrl i_vco vtp vtn vdd 0 vco_vi
 xring vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap4 vdd 0 ring
 {self.lane_loads()}
-{code_lines}"""
+{code_lines}""" + (f"""
+{self.steps("div_rst", [self.vdd, 0], [0, T_DIV_RELEASE])}
+{chr(10).join(self.p_sources())}
+xdiv tap0 p0 p1 p2 p3 div_rst fb vdd 0 divider""" if divider else "")
 
-    def ring_run(self, name, title, codes, dvs):
+    def ring_run(self, name, title, codes, dvs, divider=False):
         """One ring run through levels of (code, vctrl - vcal); vctrl follows the bias's vcal. Returns f at each."""
         starts, windows, stop = self.schedule(codes)
         code_lines = "\n".join(self.steps(f"b{i}", [self.level((c >> i) & 1) for c in codes], starts) for i in range(6))
         vctrl = f"{self.steps('dv', dvs, starts)}\nevc vctrl 0 vol='v(vcal)+v(dv)'"
-        body = self.ring_circuit(vctrl, code_lines)
+        body = self.ring_circuit(vctrl, code_lines, divider)
         phases = [f"v(ck{k})" for k in range(8)]
-        ctl = self.control(stop, TMAX_RING, phases + ["v(vctrl)"], f"{name}.dat")
+        extra = ["v(tap0)", "v(fb)"] if divider else []
+        ctl = self.control(stop, TMAX_RING, phases + ["v(vctrl)"] + extra, f"{name}.dat")
         self.run(name, self.deck(title, body, ctl), stop)
         d = self.data(f"{name}.dat")
         out = []
@@ -266,7 +277,7 @@ xring vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap4 vdd 0 
             v = float(np.mean(d["v(vctrl)"][(d["time"] > a) & (d["time"] < b)]))
             self.note(f"  f(code {c}, vctrl = {v:.4f} V) = {f / 1e9:.5f} GHz")
             out.append((f, v))
-        return out
+        return out, d
 
     # ---- cal: the code that the calibration would pick for 5.0 GHz ----
     def calibrate(self):
@@ -275,7 +286,7 @@ xring vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap4 vdd 0 
         capacitance is), predicts the code for 5.0 GHz; a second run measures it and both neighbours, and a
         further run goes on along the bank until the nearest code has a measured neighbour on each side."""
         f = {}
-        coarse = self.ring_run("cal_coarse", "ring across the bank, vctrl = vcal", CAL_COARSE, [0.0] * len(CAL_COARSE))
+        coarse, _ = self.ring_run("cal_coarse", "ring across the bank, vctrl = vcal", CAL_COARSE, [0.0] * len(CAL_COARSE))
         for c, (fc, _) in zip(CAL_COARSE, coarse):
             f[c] = fc
         cs = np.array(CAL_COARSE, float)
@@ -290,7 +301,8 @@ xring vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap4 vdd 0 
         while todo:
             runs += 1
             name = f"cal_fine{runs}"
-            for c, (fc, _) in zip(todo, self.ring_run(name, f"ring at codes {todo}, vctrl = vcal", todo, [0.0] * len(todo))):
+            fine, _ = self.ring_run(name, f"ring at codes {todo}, vctrl = vcal", todo, [0.0] * len(todo))
+            for c, (fc, _) in zip(todo, fine):
                 f[c] = fc
             best = min(f, key=lambda c: (abs(f[c] - FTARGET), -c))
             todo = [c for c in (best - 1, best + 1) if 0 <= c <= 63 and c not in f]
@@ -307,7 +319,15 @@ xring vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap4 vdd 0 
     # ---- fit: f(vctrl) of the chosen code ----
     def fit(self, code):
         name = "fit"
-        res = self.ring_run(name, f"ring at code {code}, vctrl stepped about vcal", [code] * len(FIT_DV), FIT_DV)
+        res, d = self.ring_run(name, f"ring at code {code}, vctrl stepped about vcal, divider running", [code] * len(FIT_DV),
+                               FIT_DV, divider=True)
+        # the divider's delay: its first fb edge after the release, from the tap0 edge that makes it
+        half = self.vdd / 2
+        fb = self.rises(d["time"], d["v(fb)"], half, T_DIV_RELEASE, math.inf)
+        taps = self.rises(d["time"], d["v(tap0)"], half, 0, fb[0] if len(fb) else 0)
+        if len(fb) < 1 or len(taps) < 1:
+            raise BenchError(f"run {name}: the divider gave no fb edge after its release at {T_DIV_RELEASE * 1e9:g} ns")
+        tdiv = float(fb[0] - taps[-1])
         fs = np.array([r[0] for r in res])
         vs = np.array([r[1] for r in res])
         vcal = float(vs[FIT_DV.index(0.0)])
@@ -325,14 +345,14 @@ xring vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap4 vdd 0 
         kv = float(np.polyval(np.polyder(coef), vlock - vcal))
         self.note(f"fit: f(v) = {coef[0]:.5g} x^2 + {coef[1]:.5g} x + {coef[2]:.6g} Hz, x = vctrl - {vcal:.4f} V "
                   f"(largest residual {resid / 1e6:.3f} MHz); locked vctrl {vlock:.4f} V, Kv {kv / 1e9:.4f} GHz/V "
-                  f"(Kv/f {kv / FTARGET:.3f} /V)")
-        return dict(coef=coef, vcal=vcal, vlock=vlock, kv=kv, resid=resid, code=code)
+                  f"(Kv/f {kv / FTARGET:.3f} /V); divider delay {tdiv * 1e12:.1f} ps (fb at {fb[0] * 1e9:.4f} ns)")
+        return dict(coef=coef, vcal=vcal, vlock=vlock, kv=kv, resid=resid, code=code, tdiv=tdiv)
 
     # ---- settle: run (a) ----
-    def settle(self, fit, tdiv):
+    def settle(self, fit):
         name = "settle"
         c2, c1, c0 = fit["coef"]
-        vcal = fit["vcal"]
+        vcal, tdiv = fit["vcal"], fit["tdiv"]
         periods = SETTLE_PERIODS
         stop = (periods + 1) * TREF + 0.5e-9
         th0 = (tdiv - SETTLE_PHASE) * FREF
@@ -353,7 +373,7 @@ xlpf vctrl vcal cal 0 lpf
 * the oscillator's starving-bias input: vco_vi loads vctrl as it does in saved_band
 xvi vctrl i_vco vtp vtn vdd 0 vco_vi
 * behavioural oscillator and divider FITTED at this corner: f(vctrl) of code {fit['code']} (run fit),
-* excess phase th in fb cycles integrates (f - N f_ref)/N; fb rises {tdiv * 1e12:.1f} ps (the divider's delay, run align)
+* excess phase th in fb cycles integrates (f - N f_ref)/N; fb rises {tdiv * 1e12:.1f} ps (the divider's delay, run fit)
 * after the oscillator phase crosses a multiple of N
 bth 0 th i = 1e-12*({c2:.8g}*(v(vctrl)-{vcal:.6g})^2+{c1:.8g}*(v(vctrl)-{vcal:.6g})+{c0 - FTARGET:.8g})/{N}
 cth th 0 1p
@@ -407,9 +427,18 @@ bfb fb 0 v = {self.vdd / 2:.6g}*(1+tanh({EDGE_K}*sin(2*pi*({FREF:g}*(time-{tdiv:
                 f.write(f"{tg * 1e9:.2f},{np.interp(tg, t, d['v(vctrl)']):.6f}\n")
         return dict(err=err, spe=spe, locked=locked, spur=spur, settle_ns=settle_ns, drift=drift, amp=amp)
 
-    # ---- align and tran: run (b), the whole saved_band on transistors ----
-    def top_circuit(self, code, ref_line, rst_line, vlock):
-        return f"""vdd vdd 0 {{vdd}}
+    # ---- tran: run (b), the whole saved_band on transistors ----
+    def tran(self, code, vlock, offset, periods, name):
+        """The whole saved_band on transistors, from vctrl at its locked value, started in lock. The ring starts
+        from the op and the divider is released at T_DIV_RELEASE while the pfd is held and ref is quiet. The run
+        stops at the first fb edge F0 (`stop when`), sets the reference from it (ref edge k at F0 + k T - offset,
+        k >= 1, through the source vt0), releases the pfd 0.8 T before the first ref edge, and resumes until
+        F0 + periods T: fb edges F1..F_periods against ref edges 1..periods, and N ring cycles in each of the
+        periods F0..F_periods. One run, so that the ring's phase at F0 is the same one the reference follows."""
+        half = self.vdd / 2
+        f0_max = T_DIV_RELEASE + 1.15 * (N + 3) / FTARGET + 0.2e-9    # the first fb edge comes within N + 3 cycles
+        stop_max = f0_max + periods * TREF + 0.3e-9
+        body = f"""vdd vdd 0 {{vdd}}
 vpd pd 0 0
 vcal_sw cal 0 0
 vcpen cp_en 0 {self.vdd}
@@ -417,77 +446,64 @@ visel0 isel0 0 {self.level(ISEL[0])}
 visel1 isel1 0 {self.level(ISEL[1])}
 vcnten cnt_en 0 0
 vcntclr cnt_clr 0 0
-{ref_line}
-{rst_line}
-{self.steps("div_rst", [self.vdd, 0], [0, T_DIV_RELEASE])}
 {self.code_sources(code)}
+{self.steps("div_rst", [self.vdd, 0], [0, T_DIV_RELEASE])}
+* the reference's first rising edge t0 is set during the run (vt0, alter); until then t0 = 1 s: ref is 0 and the
+* pfd held. ref is gated on 0.3 T before t0 (ref low there), and the pfd released 0.2 T before t0
+vt0 t0 0 1
+bref ref 0 v = 0.5*(1+tanh((time-v(t0)+{0.3 * TREF:.6g})/{T_RAMP / 2.2:.4g}))*{half:.6g}*(1+tanh({EDGE_K}*sin(2*pi*{FREF:g}*(time-v(t0)))))
+bpfdrst pfd_rst 0 v = {self.vdd:.6g}*0.5*(1-tanh((time-v(t0)+{0.2 * TREF:.6g})/{T_RAMP / 2.2:.4g}))
 xdut ref pd cal cp_en pfd_rst div_rst cnt_en cnt_clr isel0 isel1 b0 b1 b2 b3 b4 b5 p0 p1 p2 p3
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb up dn upl dnl qh q0 q1 q2 q3 cnt_clk vctrl vdd 0 saved_band
 {self.lane_loads()}
 * start: vctrl at its locked value (run fit); the op puts the R1-C1 node there too
 .ic v(vctrl)={vlock:.6f}"""
-
-    def align(self, code, vlock):
-        """The whole saved_band with the pfd held, until the first fb edge after the divider's release: that edge,
-        the ring's period, and the divider's delay (fb's edge after the tap0 edge that makes it). Every later fb
-        edge comes N ring cycles after the one before, whatever the first period after a reset was."""
-        name = "align"
-        stop = T_DIV_RELEASE + 1.15 * (N + 3) / FTARGET + 0.2e-9
-        body = self.top_circuit(code, "vref ref 0 0", f"vpfdrst pfd_rst 0 {self.vdd}", vlock)
-        ctl = self.control(stop, TMAX_RING, ["v(fb)", "v(xdut.tap0)", "v(vctrl)"], f"{name}.dat")
-        self.run(name, self.deck("whole saved_band, pfd held: the first fb edge after the divider's release", body, ctl),
-                 stop)
+        vectors = ["v(ref)", "v(fb)", "v(xdut.tap0)", "v(vctrl)", "i(vdd)"]
+        ctl = (f"stop when v(fb) > {half:.6g}\n"
+               f"tran {TMAX_RING / 2:.4g} {stop_max:.6g} 0 {TMAX_RING:.4g}\n"
+               f"meas tran f0 when v(fb)={half:.6g} rise=1\n"
+               f"let t0 = f0 + {TREF - offset:.9g}\n"
+               f"let tneed = f0 + {periods * TREF + 0.3e-9:.9g}\n"
+               f"echo f0_s = $&f0\necho tneed_s = $&tneed\n"
+               f"alter vt0 dc = $&t0\n"
+               f"delete all\n"
+               f"stop when time > $&tneed\n"
+               f"resume\n"
+               f"let tend = time[length(time)-1]\n"
+               f"echo tend_s = $&tend\n"
+               f"set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+               f"wrdata {name}.dat {' '.join(vectors)}")
+        seconds = self.run(name, self.deck(f"whole saved_band on transistors, {periods} reference periods", body, ctl),
+                           None)
+        log = (self.dir / f"{name}.log").read_text(errors="replace")
+        f0 = float(re.findall(r"^f0_s = (\S+)", log, re.M)[-1])
         d = self.data(f"{name}.dat")
-        t, half = d["time"], self.vdd / 2
-        fb = self.rises(t, d["v(fb)"], half, T_DIV_RELEASE, stop)
-        if len(fb) < 1:
-            raise BenchError(f"run {name}: no fb edge within {stop * 1e9:.2f} ns of a run that releases the divider at "
-                             f"{T_DIV_RELEASE * 1e9:g} ns")
-        taps = self.rises(t, d["v(xdut.tap0)"], half, 0, fb[0])
-        if len(taps) < 4:
-            raise BenchError(f"run {name}: tap0 has {len(taps)} rising edges before the first fb edge")
-        tdiv = float(fb[0] - taps[-1])
-        f = self.frequency(t, [d["v(xdut.tap0)"]], T_DIV_RELEASE, stop, name, "tap0")
-        self.note(f"align: first fb edge at {fb[0] * 1e9:.4f} ns, {tdiv * 1e12:.1f} ps after its tap0 edge; ring at "
-                  f"{f / 1e9:.5f} GHz with vctrl at {vlock:.4f} V")
-        return float(fb[0]), tdiv, f
-
-    def tran(self, code, vlock, fb0, offset, periods, name):
-        """The whole saved_band; the pfd is released half a period before the fb edge fb0 (run align), and the ref
-        edge k (k = 0, 1, ...) is at fb0 + k T - offset, so the first compared error fb - ref is offset. It runs
-        for `periods` reference periods after fb0."""
-        t_ref0 = fb0 - offset
-        stop = fb0 + periods * TREF + 0.3e-9
-        ref = self.ref_source(t_ref0)
-        t_rel = fb0 - TREF / 2
-        rst = self.steps("pfd_rst", [self.vdd, 0], [0, t_rel])
-        body = self.top_circuit(code, ref, rst, vlock)
-        ctl = self.control(stop, TMAX_RING, ["v(ref)", "v(fb)", "v(xdut.tap0)", "v(vctrl)", "i(vdd)"], f"{name}.dat")
-        seconds = self.run(name, self.deck(f"whole saved_band on transistors, {periods} reference periods", body, ctl), stop)
-        d = self.data(f"{name}.dat")
-        t, half = d["time"], self.vdd / 2
-        refs = self.rises(t, d["v(ref)"], half, t_rel, stop)
-        fbs = self.rises(t, d["v(fb)"], half, t_rel, stop)
+        t = d["time"]
+        stop = t[-1]
+        refs = self.rises(t, d["v(ref)"], half, f0, stop)
+        fbs = self.rises(t, d["v(fb)"], half, T_DIV_RELEASE, stop)
         taps = self.rises(t, d["v(xdut.tap0)"], half, 0, stop)
-        if len(fbs) < periods + 1 or len(refs) < periods + 1:
-            raise BenchError(f"run {name}: {len(fbs)} fb and {len(refs)} ref edges after the pfd's release, for {periods} periods")
-        fbs, refs = fbs[:periods + 1], refs[:periods + 1]
-        if abs(fbs[0] - fb0) > 1e-12:
-            raise BenchError(f"run {name}: the first fb edge came at {fbs[0] * 1e9:.4f} ns, not at {fb0 * 1e9:.4f} ns as in run align")
-        if np.max(np.abs(fbs - refs)) > TREF / 4:
-            raise BenchError(f"run {name}: fb and ref edges are not paired (fb - ref up to {np.max(np.abs(fbs - refs)) * 1e9:.3f} ns)")
+        if len(fbs) < periods + 1 or len(refs) < periods:
+            raise BenchError(f"run {name}: {len(fbs)} fb and {len(refs)} ref edges, for {periods} periods")
+        if abs(fbs[0] - f0) > 0.1e-12:
+            raise BenchError(f"run {name}: the first fb edge is at {fbs[0] * 1e9:.4f} ns, the reference was set from "
+                             f"{f0 * 1e9:.4f} ns")
+        fbs, refs = fbs[:periods + 1], refs[:periods]
+        if np.max(np.abs(fbs[1:] - refs)) > TREF / 4:
+            raise BenchError(f"run {name}: fb and ref edges are not paired (fb - ref up to "
+                             f"{np.max(np.abs(fbs[1:] - refs)) * 1e9:.3f} ns)")
         counts = [int(np.sum((taps > a) & (taps <= b))) for a, b in zip(fbs[:-1], fbs[1:])]
-        err = fbs - refs
-        vc = [float(np.interp(r - 0.2e-9, t, d["v(vctrl)"])) for r in refs]
+        err = fbs[1:] - refs
+        vc = [float(np.interp(r - 0.2e-9, t, d["v(vctrl)"])) for r in refs] + [float(np.interp(stop, t, d["v(vctrl)"]))]
         a, b = fbs[0], fbs[periods]
         sel = (t >= a) & (t <= b)
         power = abs(np.trapezoid(d["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0])) * self.vdd
-        self.note(f"{name}: fb - ref (ps): {' '.join(f'{e * 1e12:.2f}' for e in err)}")
+        self.note(f"{name}: first fb edge at {f0 * 1e9:.4f} ns; fb - ref (ps): {' '.join(f'{e * 1e12:.2f}' for e in err)}")
         self.note(f"{name}: ring cycles per fb period: {counts}")
-        self.note(f"{name}: vctrl before each ref edge (V): {' '.join(f'{v:.5f}' for v in vc)}")
-        self.note(f"{name}: supply power {power * 1e3:.3f} mW over {(b - a) * 1e9:.2f} ns; {seconds:.1f} s for "
-                  f"{stop * 1e9:.2f} ns ({seconds / (stop * 1e9):.1f} s a ns)")
-        return dict(err=err, counts=counts, vc=vc, power=power, seconds=seconds)
+        self.note(f"{name}: vctrl before each ref edge and at the end (V): {' '.join(f'{v:.5f}' for v in vc)}")
+        self.note(f"{name}: supply power {power * 1e3:.3f} mW over {(b - a) * 1e9:.2f} ns (F0 to F{periods}); "
+                  f"{seconds:.1f} s for {stop * 1e9:.2f} ns ({seconds / (stop * 1e9):.1f} s a ns)")
+        return dict(err=err, counts=counts, vc=vc, power=power, seconds=seconds, s_per_ns=seconds / (stop * 1e9))
 
 
 def main():
@@ -501,9 +517,8 @@ def main():
         fit = b.fit(code)
         b.figure("kv_ghz_per_v", fit["kv"] / 1e9, "fit")
         b.figure("vctrl_lock_v", fit["vlock"], "fit")
-        fb0, tdiv, fring = b.align(code, fit["vlock"])
-        b.figure("div_delay_ps", tdiv * 1e12, "align", "{:.1f}")
-        a = b.settle(fit, tdiv)
+        b.figure("div_delay_ps", fit["tdiv"] * 1e12, "fit", "{:.1f}")
+        a = b.settle(fit)
         b.figure("locked_settle", a["locked"], "settle", "{:d}")
         b.figure("spe_ps", abs(a["spe"]) * 1e12, "settle", "{:.3f}")
         b.figure("settle_ns", a["settle_ns"], "settle", "{:.1f}")
@@ -511,7 +526,7 @@ def main():
         # start in lock: fb TRAN_OFFSET from the settled error, on the side of zero
         e_eq = a["spe"]
         offset = e_eq + (TRAN_OFFSET if e_eq <= 0 else -TRAN_OFFSET)
-        r = b.tran(code, fit["vlock"], fb0, offset, TRAN_PERIODS, "tran")
+        r = b.tran(code, fit["vlock"], offset, TRAN_PERIODS, "tran")
         counts_ok = all(c == N for c in r["counts"])
         e1, e_last = r["err"][0] - e_eq, r["err"][-1] - e_eq
         dv1 = r["vc"][1] - r["vc"][0]
@@ -530,9 +545,10 @@ def main():
         b.figure("tran_err_first_ps", r["err"][0] * 1e12, "tran", "{:.2f}")
         b.figure("tran_err_last_ps", r["err"][-1] * 1e12, "tran", "{:.2f}")
         b.figure("power_mw", r["power"] * 1e3, "tran", "{:.3f}")
+        b.figure("tran_s_per_ns", r["s_per_ns"], "tran", "{:.2f}")
         b.figure("locked", int(a["locked"] and locked_tran), "settle and tran", "{:d}")
         if full:
-            g = b.tran(code, fit["vlock"], fb0, SETTLE_PHASE, SETTLE_PERIODS, "full")
+            g = b.tran(code, fit["vlock"], SETTLE_PHASE, SETTLE_PERIODS, "full")
             b.figure("full_spe_ps", abs(np.mean(g["err"][-SPE_PERIODS:])) * 1e12, "full", "{:.3f}")
         b.note(f"bench loop: {time.time() - t0:.0f} s in all")
     except BenchError as error:

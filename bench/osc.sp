@@ -134,7 +134,8 @@ Vc vctrl 0 PWL(0.000n {vdd/2} 1.770n {vdd/2} 1.780n {0.2} 2.050n {0.2} 2.060n {v
 
 .control
 set num_threads=1
-* 2 ps steps at most: about 50 a period at 7.5 GHz, 100 at 4 GHz (this kit aborts on i_vco at 4 ps)
+* 2 ps steps at most: 44 a period at the fastest band (11.3 GHz, ff), 100 or more below 5 GHz; at 4 ps
+* this kit aborts with "timestep too small" (docs/failures.md)
 tran 1p 122.648n 0 2p
 set wr_singlescale
 set wr_vecnames

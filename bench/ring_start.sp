@@ -93,7 +93,8 @@ foreach v 0 1
     let sa = (amax - amin) / vd
     let sb = (bmax - bmin) / vd
     let sd = (dmax - dmin) / vd
-    echo "case vctrl=$&vcx code=$c x 63: swing a $&sa b $&sb d $&sd"
+    let code = $c * 63
+    echo "case vctrl = $&vcx V, code $&code: swing / vdd of ck0: a $&sa, b $&sb, d $&sd"
     let ncase = ncase + 3
     let nok = nok + (sa gt 0.8) + (sb gt 0.8) + (sd gt 0.8)
     let swmin = swmin - (swmin gt sa) * (swmin - sa)

@@ -14,12 +14,12 @@ C2 node p2 {1.328f*cscale} $ see the weights above
 C3 node p3 {2.486f*cscale} $ see the weights above
 C4 node p4 {4.786f*cscale} $ see the weights above
 C5 node p5 {9.376f*cscale} $ see the weights above
-Nsw0 p0 b0 vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ unit switch: 1 fin, about 8 k on: 3 ps with C0, against 25 ps a stage
+Nsw0 p0 b0 vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ unit switch: 1 fin, 5.3 k on (op run, tt): 2.3 ps with C0, against 25 ps a stage at 5 GHz
 Nsw1 p1 b1 vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ 2 fins: switches scale with their bit, so Ron x C is alike
 Nsw2 p2 b2 vss vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ 4 fins
 Nsw3 p3 b3 vss vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ 8 fins
 Nsw4 p4 b4 vss vss nmos_lvt nfin=16 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ 16 fins
-Nsw5 p5 b5 vss vss nmos_lvt nfin=32 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ 32 fins: 250 ohm x 7.6 fF = 2 ps
+Nsw5 p5 b5 vss vss nmos_lvt nfin=32 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ 32 fins: 170 ohm x 9.4 fF = 1.6 ps
 Cw_p0 p0 vss {0.15f*wirex*cscale}
 Cw_p1 p1 vss {0.15f*wirex*cscale}
 Cw_p2 p2 vss {0.15f*wirex*cscale}

@@ -4,40 +4,49 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
 
 ## Oscillator: ring, vco_vi, vco_stage, cap_bank, phase_buf, tap_buf
 
-- **Unstarved latch froze the ring** (prototype ring of 1-fin-scale stages, tt, ideal starving current 20 uA: no
-  oscillation in 6 ns). Cause: the cross-coupled pair ran from the rails while the main inverters were starved, so
-  at low current the latch out-drove them. Fix: the latch shares each output's starved rails (xa/ya, xb/yb), so the
-  main : latch ratio (now 32 : 8 fins) holds at any current; the same prototype then ran at 2.3 GHz at 20 uA.
+- **Unstarved latch froze the ring** (prototype ring of small stages, tt, ideal starving current 20 uA: no
+  oscillation in 6 ns). Cause: the cross-coupled pair ran from the rails while the main inverters were starved,
+  so at low current the latch out-drove them. Fix: the latch shares each output's starved rails (xa/ya, xb/yb),
+  so the main : latch ratio holds at any current; the same prototype then ran at 2.3 GHz at 20 uA.
 - **Plain 2^i bank steps 7% at the major carry** (first full ring, tt, codes 31 and 32 at vcal: 3.617 and
-  3.372 GHz, against a window span of 5.4%). Cause: every bottom plate carries the same 0.15 fF wire, so the small
-  bits' capacitors are divided down far more than the large ones' when off: bit 5 added over 70 x bit 0. Fix:
-  capacitor values that solve C^2 / (C + Cp) = 2^i x LSB (cap_bank.sp), taken with the wire at 1.3 x so that
-  doubled wires leave at most 3.1 LSB at a carry and single wires no less than 0.4 LSB (bench osc: least step
-  27 MHz at tt, 15.7 MHz at ss with doubled wires).
-- **Gain and speed spread over the corners** (quick corner runs with a fixed 190 uA from i_vco: Kv/f at code 32
-  0.27 /V at tt, 0.155 at ss, 0.45 at ff; f(1) at ff below tt). Cause: with a corner-fixed current, the ring is
-  current-limited at ff (d ln f / d ln I above 1) and device-limited at ss, and the 1/R transconductor adds the
-  same tilt. Fix: about half of the ring's current from an NMOS at vgs = vdd, which tracks the devices (less
-  current at ss, more at ff), and the ring starved harder (24-fin diodes for 32-fin starving devices). Bench osc:
-  Kv/f 0.21 (ss, doubled wires), 0.25 (tt), 0.28 (ff), within the 20% of DR5.
+  3.372 GHz, against a window span of 5.4%). Cause: every bottom plate carries the same 0.15 fF wire, so the
+  small bits' capacitors are divided down far more than the large ones' when off: bit 5 added over 70 x bit 0.
+  Fix: capacitor values that solve C^2 / (C + Cp) = 2^i x LSB (cap_bank.sp), with the wire taken at 1.5 x so
+  that doubled wires leave at most 1.8 LSB at a carry and single wires at least 0.3 LSB.
+- **Gain and speed spread over the corners** (quick corner runs with a corner-fixed 190 uA from i_vco: Kv/f at
+  code 32 0.27 /V at tt, 0.155 at ss, 0.45 at ff; f(1) at ff below tt). Cause: with a fixed current the ring is
+  current-limited at ff (d ln f / d ln I above 1) and device-limited at ss, and the 1/R transconductor tilts the
+  same way. Fix: three quarters of the ring's current from an NMOS at vgs = vdd, which tracks the devices (less
+  current at ss, more at ff). Bench osc: Kv/f 0.248..0.255 /V at ss with doubled wires, 0.265..0.270 at tt,
+  0.282..0.289 at ff.
 - **No overlap at ss with doubled wires** (first run of bench osc, ss, wirex = 2: overlap_min_mhz = 0.6 at codes 15
-  and 16; the window spanned 172 MHz there). Cause: a single NMOS transconductor is off below about 0.3 V, so the
+  and 16, where the window spanned 172 MHz). Cause: a single NMOS transconductor is off below about 0.3 V, so the
   lower part of the window tuned almost nothing, and the carries grew with the wires (above). Fix: a PMOS
-  transconductor, the NMOS's mirror image, that tunes the lower half of the window; the bank's weights taken at
-  1.3 x the wire. Bench osc, ss, wirex = 2: overlap_min_mhz = 37.0.
+  transconductor, the NMOS's mirror image, that tunes the lower half of the window. After the latch change
+  (below) the same run gave 14.3 MHz at codes 7 and 8; the wire taken at 1.5 x (was 1.3 x) in the bank's
+  weights and 8.7k (was 9k) of degeneration gave 24.8 MHz.
 - **Band 0 at vcal not measured at start-up** (first run of bench osc at ss with doubled wires: "too few edges at
   code 0"). Cause: the ring needs about 1 ns to start from its DC operating point, longer than the first level.
   Fix: the first level has 1.5 ns more; the ring still starts with no kick.
+- **A weak latch let the common-mode state hold** (first runs of bench ring_start at tt and ss, latch 8 fins
+  against a 32-fin main: both common-mode copies static, ck0 swinging 3e-11 of vdd; the stage outputs rested at
+  0.556 V and 0.096 V). Cause: in that state the fighting main and latch hold each output near a rail, where the
+  latch has no gain to pull the two outputs apart. Probes at ss, code 63, with stage 0's outputs 10 mV apart:
+  latch 8 and 12 fins held the state, 16 broke it. Fix: the latch at half the main. With the main at 32 fins that
+  cost a third of the speed (f(1, vcal) 7.1 to 4.9 GHz at tt), so the main went to 16 fins and the latch to 8: the
+  starving devices set the current, and the ring's own load per node halved. Bench ring_start: 12 of 12 cases
+  oscillate at tt, ss and ff. Also found: without the 10 mV seed, a symmetric simulation stayed on the unstable
+  common-mode state (32 : 16 ring, ss, code 63), so the deck keeps the seed.
 - **Floating bottom plates drift after a switch opens** (ring at tt, code 1 from the DC point: f fell 0.3% over the
   first ns). Cause: an off switch's plate swings below ground, the switch conducts backwards and pumps the plate
   up until leakage balances it. A resistor from each plate to its node (400 k / 2^i) stopped the drift but
-  shunted the bank (f(63, vcal) rose from 3.75 to 4.45 GHz) and was taken out. Left as it is: the drift after a
-  code step is under 0.05% a period after the first; the calibration's windows of k = 16 reference periods are
-  far longer. Open: a plate bias that does not load the node.
+  shunted the bank (f(63, vcal) rose from 3.75 to 4.45 GHz) and was taken out. Left as it is: after a code step
+  the drift is under 0.02% a period from the second period on (tt, codes 31 and 32), and the calibration's
+  windows of k = 16 reference periods are far longer. Open: a plate bias that does not load the node.
 - **Transients abort at 4 ps steps** (bench osc drafts at tt and ff: "timestep too small ... trouble with node
   i_vco", the same with a resistive sink, gear integration, KLU or looser tolerances). Not a circuit fault found:
-  the decks run with 2 ps steps at most (about 60 a period at 8 GHz), which sets bench osc at 5 to 6 minutes a
-  corner.
+  the decks run with 2 ps steps at most (about 60 a period at 8 GHz), which sets bench osc at about 4 to 6
+  minutes a corner.
 
 ## Pump: bias, pfd, cp, lpf
 
