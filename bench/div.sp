@@ -1,8 +1,10 @@
 * div: the divider chain at N = 16, 20 and 31 at the slow and fast ends, release timing, power at 5 GHz
 * One divider, run three times by .control (alterparam, reset):
-*   slow: fin = f_slow, the slowest oscillator rate it must divide (design point 2.0 GHz, f(63, vctrl = 0)
-*         at ss and below, where the dynamic nodes hold longest: DR8; the ring bench's figure replaces it)
-*   fast: fin = f_fast, 1.2 x the fastest oscillator rate (design point 10 GHz: 1.2 x f(1, vctrl = vdd) at ff)
+*   slow: fin = f_slow = 1.3 GHz, below the slowest oscillator rate at any corner: f(63, vctrl = 0) at ss with
+*         doubled wires, about 1.33 GHz (osc-style run at ss, wirex = 2); the dynamic nodes hold longest there (DR8)
+*   fast: fin = f_fast, 1.2 x the fastest oscillator rate f(1, vctrl = vdd) at the corner, chosen by vdd:
+*         ff 14.5 GHz (f(1, vdd) about 11.8 GHz, ring run at ff), tt 12 GHz, ss 9 GHz (f(1, vcal) is 8.63 and
+*         6.29 GHz there, bench osc; about 8% more at vctrl = vdd)
 *   5g:   fin = 5 GHz, N = 20, for the power
 * Both ends are run at every corner. rst is high for nrel input cycles and falls at a falling edge of fin,
 * so the first rising edge after release comes half a cycle later. In the slow and fast runs the divider
@@ -20,7 +22,8 @@
 *   div_f_slow_ghz, div_f_fast_ghz: the input frequencies used
 * A failed measure leaves its sentinel (0), which makes the error figures large, never zero.
 .param mm=0
-.param f_slow=2.0e9 f_fast=10.0e9 f_pwr=5.0e9
+.param f_slow=1.3e9 f_pwr=5.0e9
+.param f_fast={vdd > 0.72 ? 14.5e9 : (vdd > 0.68 ? 12.0e9 : 9.0e9)}
 .param fin=f_slow pw=0
 * release after nrel input cycles; p changes at nrel + 32.1 and nrel + 52.1 cycles (after fb edges 2, 3)
 .param nrel=2
