@@ -4,6 +4,8 @@
 #                 signoff/pending
 #   make tables   the gm/ID and delay tables that the blocks are sized from, at tt, ss and ff (build/tables/)
 #   make sim-B    one bench B at tt through `signoff sim` (CORNER=ss for another corner)
+#   make times    every bench timed with `signoff sim ... --corner ss`, one after another (DR9): build/times-ss.txt
+#   make results  the figures of the last whole `signoff run`, as a table (tools/results.py)
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 CONFIGS := $(wildcard signoff/*.toml)
@@ -11,7 +13,7 @@ TOPS := $(filter-out %.limits.toml,$(foreach c,$(CONFIGS),$(if $(shell grep -l '
 CORNER ?= tt
 CORNERS := tt ss ff
 
-.PHONY: all test tables plots behavioural signoff pending clean
+.PHONY: all test tables plots behavioural times results clean
 all: tables
 	signoff sim signoff/saved_band.toml loop --corner tt
 	$(MAKE) plots
@@ -35,6 +37,16 @@ sim-%:
 test: tables
 	status=0; for c in $(TOPS); do signoff run $$c || status=1; done; \
 	echo "== signoff/pending (open items, each with its reason) =="; cat signoff/pending; exit $$status
+
+BENCHES = $(shell awk '/^\[\[bench\]\]/{b=1; next} b && /^name =/{gsub(/"/, "", $$3); print $$3; b=0}' signoff/saved_band.*.toml)
+times:
+	mkdir -p build
+	: > build/times-ss.txt
+	for b in $(BENCHES); do s=$$(date +%s); signoff sim signoff/saved_band.toml $$b --corner ss > build/times-ss-$$b.log 2>&1 || echo "$$b failed, see build/times-ss-$$b.log"; \
+	  echo "$$b $$(( $$(date +%s) - s )) s" | tee -a build/times-ss.txt; done
+
+results:
+	tools/results.py build/signoff/saved_band
 
 clean:
 	rm -rf build

@@ -16,7 +16,7 @@ corner (timed: see docs/failures.md, Loop), so the loop is judged by the two run
   fit     the same ring at the chosen code with vctrl stepped over vcal +-100 mV, and the divider running:
           f(vctrl) (a quadratic), Kv at the locked point, the divider's delay.
   settle  run (a): transistor bias, pfd, cp and lpf (with vco_vi loading vctrl) around the FITTED behavioural
-          oscillator and divider, from vctrl at its locked value and fb 100 ps behind ref, for 100 periods:
+          oscillator and divider, from vctrl at its locked value and fb 100 ps behind ref, for 80 periods:
           locked_settle, spe_ps, spur_dbc.
   tran    run (b): the whole saved_band on transistors (ring, divider, ripple idle, bias, pfd, cp, lpf) for ten
           reference periods, started in lock, fb 15 ps from the settled phase error: ring cycles per period,
@@ -26,8 +26,8 @@ corner (timed: see docs/failures.md, Loop), so the loop is judged by the two run
 run's phase error and vctrl are written to lock.csv there for bench/plot_lock.py.
 
     python3 bench/loop.py            the bench (signoff runs it so)
-    python3 bench/loop.py --full     also the whole closed loop on transistors from a 100 ps error for 100
-                                     periods (the run that the two stand in for; hours: not for CI)
+    python3 bench/loop.py --full     also the whole closed loop on transistors from a 100 ps error, as long
+                                     as the settling run (the run that the two stand in for; hours: not CI)
 """
 import math
 import os
@@ -61,10 +61,11 @@ CAL_COARSE = [1, 12, 32, 62]  # cal: first run, codes across the bank; 1/f(code)
 T_START = 1.5e-9         # ring runs: time at the first level (the ring starts from the op within 0.3 ns)
 T_LEVEL = 1.0e-9         # ring runs: time at each further level (code or vctrl)
 T_MEAS = 0.7e-9          # ring runs: f is taken from the rising edges of ck0..ck7 over the last T_MEAS of a level
+T_COARSE = (1.6e-9, 1.3e-9)  # cal's first run: level and window, long enough for code 62 at ss (about 1.4 GHz)
 T_RAMP = 20e-12          # a code, vctrl or reset step takes 20 ps (10-90%), a tanh
 FIT_DV = [-0.10, -0.05, 0.0, 0.05, 0.10]   # fit: vctrl levels about vcal (V)
 SETTLE_PHASE = 100e-12   # settle: fb starts 100 ps behind ref
-SETTLE_PERIODS = 100     # settle: reference periods compared (400 ns: the tail of the R1-C1 zero, 82 ns, decays)
+SETTLE_PERIODS = 80      # settle: reference periods compared (320 ns: the tail of the R1-C1 zero, 82 ns, decays)
 LOCK_WINDOW = 20e-12     # lock: the phase error stays within +-20 ps (architecture.md, Conventions)
 LOCK_PERIODS = 32        # over the last 32 periods, as the lock detector counts
 SPE_PERIODS = 10         # static phase error: mean over the last 10 locked periods
@@ -73,7 +74,7 @@ T_DIV_RELEASE = 0.6e-9   # fit/tran: the divider is released once the ring runs 
 TRAN_OFFSET = 15e-12     # tran: the first compared fb edge is 15 ps from the settled phase error
 TRAN_PERIODS = 10        # tran: ten reference periods
 TMAX_RING = 1e-12        # largest step with the transistor ring running (2 ps moved f by 0.05 % at tt)
-TMAX_SETTLE = 5e-12         # largest step in the settling run: 20 ps stalled ngspice on this kit (docs/failures.md, Loop)
+TMAX_SETTLE = 5e-12      # largest step in the settling run: 10 and 20 ps stalled ngspice (docs/failures.md, Loop)
 
 
 class BenchError(Exception):
@@ -96,7 +97,6 @@ class Bench:
         self.dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
         self.corner = os.environ["SIGNOFF_CORNER"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.figures = {}        # name -> (value, run)
         self.dir.mkdir(parents=True, exist_ok=True)
         self.log = open(self.dir / "loop.log", "w")
         self.note(f"bench loop at {self.corner}: vdd = {self.vdd} V, temp = {os.environ.get('SIGNOFF_TEMP')} C, "
@@ -105,14 +105,12 @@ class Bench:
         for parent in PARENTS:
             if not (ROOT / "spice" / f"{parent}.sp").is_file():
                 raise BenchError(f"spice/{parent}.sp is missing")
-        self.netlist_text = self.netlist.read_text()
 
     def note(self, text):
         self.log.write(text + "\n")
         self.log.flush()
 
     def figure(self, name, value, run, fmt="{:.4g}"):
-        self.figures[name] = (value, run)
         self.note(f"figure {name} = {fmt.format(value)}   (run {run})")
         print(f"{name} = {fmt.format(value)}", flush=True)
 
@@ -222,14 +220,14 @@ class Bench:
         return "\n".join(f"clane{k} ck{k} 0 {LANE_C:g}" for k in range(8))
 
     @staticmethod
-    def schedule(values):
-        """Levels held one after another: T_START for the first, T_LEVEL for each next, T_RAMP steps. Returns the
-        PWL points of each level's index, the windows in which f is measured, and the stop time."""
+    def schedule(values, t_level=T_LEVEL, t_meas=T_MEAS):
+        """Levels held one after another: T_START for the first, T_LEVEL for each next. Returns each level's start
+        (the middle of its step), the window in which f is measured at each, and the stop time."""
         t, windows, starts = 0.0, [], []
         for k in range(len(values)):
             starts.append(t)
-            t += T_START if k == 0 else T_LEVEL
-            windows.append((t - T_MEAS, t - T_RAMP))
+            t += max(T_START, t_level) if k == 0 else t_level
+            windows.append((t - t_meas, t - T_RAMP))
         return starts, windows, t
 
     @staticmethod
@@ -260,9 +258,9 @@ xring vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap4 vdd 0 
 {chr(10).join(self.p_sources())}
 xdiv tap0 p0 p1 p2 p3 div_rst fb vdd 0 divider""" if divider else "")
 
-    def ring_run(self, name, title, codes, dvs, divider=False):
+    def ring_run(self, name, title, codes, dvs, divider=False, timing=(T_LEVEL, T_MEAS)):
         """One ring run through levels of (code, vctrl - vcal); vctrl follows the bias's vcal. Returns f at each."""
-        starts, windows, stop = self.schedule(codes)
+        starts, windows, stop = self.schedule(codes, *timing)
         code_lines = "\n".join(self.steps(f"b{i}", [self.level((c >> i) & 1) for c in codes], starts) for i in range(6))
         vctrl = f"{self.steps('dv', dvs, starts)}\nevc vctrl 0 vol='v(vcal)+v(dv)'"
         body = self.ring_circuit(vctrl, code_lines, divider)
@@ -286,7 +284,8 @@ xdiv tap0 p0 p1 p2 p3 div_rst fb vdd 0 divider""" if divider else "")
         capacitance is), predicts the code for 5.0 GHz; a second run measures it and both neighbours, and a
         further run goes on along the bank until the nearest code has a measured neighbour on each side."""
         f = {}
-        coarse, _ = self.ring_run("cal_coarse", "ring across the bank, vctrl = vcal", CAL_COARSE, [0.0] * len(CAL_COARSE))
+        coarse, _ = self.ring_run("cal_coarse", "ring across the bank, vctrl = vcal", CAL_COARSE, [0.0] * len(CAL_COARSE),
+                                  timing=T_COARSE)
         for c, (fc, _) in zip(CAL_COARSE, coarse):
             f[c] = fc
         cs = np.array(CAL_COARSE, float)
@@ -386,6 +385,10 @@ bfb fb 0 v = {self.vdd / 2:.6g}*(1+tanh({EDGE_K}*sin(2*pi*({FREF:g}*(time-{tdiv:
                                            body, ctl), stop)
         d = self.data(f"{name}.dat")
         t = d["time"]
+        lo, hi = float(d["v(vctrl)"].min()), float(d["v(vctrl)"].max())
+        if lo < vcal + FIT_DV[0] or hi > vcal + FIT_DV[-1]:
+            raise BenchError(f"run {name}: vctrl went from {lo:.4f} to {hi:.4f} V, outside the fitted span "
+                             f"{vcal + FIT_DV[0]:.4f} .. {vcal + FIT_DV[-1]:.4f} V")
         refs = self.rises(t, d["v(ref)"], self.vdd / 2, 0.5 * TREF, stop)
         fbs = self.rises(t, d["v(fb)"], self.vdd / 2, 0.5 * TREF, stop)
         err = []
@@ -415,7 +418,7 @@ bfb fb 0 v = {self.vdd / 2:.6g}*(1+tanh({EDGE_K}*sin(2*pi*({FREF:g}*(time-{tdiv:
         self.note(f"settle: phase error fb - ref (ps) by period: {' '.join(f'{e * 1e12:.2f}' for e in err)}")
         self.note(f"settle: last {LOCK_PERIODS} periods within {np.max(np.abs(last)) * 1e12:.2f} ps; mean of the last "
                   f"{SPE_PERIODS} {spe * 1e12:+.3f} ps, drift from the {SPE_PERIODS} before {drift * 1e12:.3f} ps; "
-                  f"vctrl ripple at f_ref {amp * 1e6:.2f} uV; {seconds:.1f} s")
+                  f"vctrl from {lo:.4f} to {hi:.4f} V; vctrl ripple at f_ref {amp * 1e6:.2f} uV; {seconds:.1f} s")
         with open(self.dir / "lock.csv", "w") as f:
             f.write(f"# run settle at {self.corner}: fb - ref at each reference edge, and vctrl there\n")
             f.write("t_ns,err_ps,vctrl_v\n")

@@ -50,7 +50,8 @@ def main():
     ax2.plot(trace["t_ns"], trace["vctrl_v"] * 1e3, lw=0.8, color="C1")
     ax2.set_ylabel("vctrl (mV)")
     ax2.set_xlabel("time (ns)")
-    fig.suptitle(f"Lock transient, N = 20, 5.0 GHz: bench loop, {title.split(':')[0]}", fontsize=9)
+    fig.suptitle(f"Lock from a 100 ps phase error, N = 20 (5.0 GHz): bench loop, {title.split(':')[0]}\n"
+                 "transistor bias, pfd, cp and lpf; ring and divider fitted at that corner", fontsize=9)
     for ax in (ax1, ax2):
         ax.grid(True, lw=0.4, color="0.85")
         ax.tick_params(labelsize=8)

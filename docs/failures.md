@@ -133,3 +133,44 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   stop time.
 
 ## Loop
+
+Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/saved_band.sp. Runs are named
+`deck@corner` (tools/hand) or `loop@corner` with the run inside the bench (cal, fit, settle, tran).
+
+- **The behavioural loop swung by -940 and +520 ps before settling.** Run: loop_behavioural@tt, first version.
+  Cause: the deck did not hold the pfd at the start, so the fb edge at 0.1 ns, 3.9 ns before the first ref edge,
+  set dn for 3.9 ns and pulled vctrl far down. Fix: rst holds the pfd until 2 ns, between edges, as the
+  sequencer releases it; the 100 ps step then stays within +-20 ps from 20 ns on (spe_ps 0.22).
+- **A full transistor settling run does not fit the CI budget.** Run: loop@tt, run tran (the whole saved_band,
+  775 FinFETs, 1 ps steps): 994 s for 44.5 ns, 22 s a simulated ns on the shared machine (22 to 26 s a ns
+  in the whole-saved_band runs of that day). From a 100 ps error the loop needs 80 to 100 periods to settle to
+  its static error (320 to 400 ns): 2 to 2.5 hours a corner. Fix: the two runs of architecture.md (settling
+  with the fitted oscillator and divider; ten periods on transistors alone). The whole saved_band has 775
+  devices against the 400 that the plan assumed: cnt_gate (114) and cp (110) are the largest leaves.
+- **ngspice stalled at the corners of pulse and pwl sources.** Runs: loop@tt runs fit and tran with behavioural
+  stand-ins, settle with the transistor pfd and bias. "Timestep too small" at 35.995 ns (the start of a ref
+  edge), 14.18 ns (the start of a ref falling edge), 3.98 ns (a vctrl step) and 2.02 ns (the pfd_rst release).
+  Cause: the step is cut to land on each breakpoint, and Newton then fails on the kit's models. Fix: every
+  time-varying source of the bench (ref, the fitted fb, resets, code bits, vctrl steps) is a B-source with tanh
+  edges and no breakpoints.
+- **ngspice stalled with steps above 5 ps in the settling run.** Run: loop@tt, run settle with the transistor
+  pfd and bias: tmax 20 ps gave "timestep too small" at 0.22 ns with trap, a silent stop (exit 0) at 0.12 ns
+  with gear, and a silent stop at 2.01 ns with chgtol = 1e-17; tmax 10 ps stopped at 2.01 ns. Fix: tmax 5 ps
+  (400 ns in 360 to 440 s at tt); every run is checked against its stop time, which caught the silent stops.
+- **The ten transistor periods did not start in lock.** Run: loop@tt, run tran: the first fb edge came 78 ps
+  earlier than in the separate run (align) that had measured it to place the reference. Cause: the ring starts
+  from the op's metastable point, so its phase follows the step sequence, which the reference source changed.
+  Fix: one run: it stops at the first fb edge (`stop when`), sets the reference from it (alter of a source that
+  the reference reads), and resumes; the bench checks that the first fb edge is the one the reference follows.
+- **The first fb period after a divider reset is 16 ring cycles, not N.** Run: loop@tt with the transistor
+  divider (as spice/divider.sp says: fb rises after edge 16, then every N). A reference placed at the first fb
+  edge plus 4 ns assumed N. Fix: the reference is placed from the first fb edge F0 and the periods are counted
+  from F0 on, where every period is N cycles.
+- **A ring-frequency measure found too few edges.** Run: loop@tt, run cal (coarse), after the ring was slowed:
+  ck0 alone had 2 rising edges in the 0.7 ns window at code 62 (3.1 GHz). Fix: f from the rising edges of all
+  eight phases.
+- **The settling run's static error read 0.7 to 1.3 ps off after 240 ns.** Runs: loop@tt, run settle, 60 and
+  100 periods: the 10-period mean was -9.6 ps at 240 ns against -8.9 ps at 400 ns (an earlier cp), and -1.19
+  against +0.13 ps (the cp of the final run), still drifting 2 ps a 10 periods at 240 ns. Cause: the slow
+  tail of the R1-C1 zero (R1 C1 = 82 ns). Fix: 80 periods (320 ns), where the mean was within 0.4 ps of its
+  400 ns value and drifted 0.4 ps a 10 periods; settled means the last two 10-period means within 1 ps.
