@@ -14,7 +14,7 @@ corner (timed: see docs/failures.md, Loop), so the loop is judged by the two run
           run: codes across the bank, then the predicted code for 5.0 GHz and its neighbours; the code of least
           |f - 5.0 GHz| is chosen, as the calibration's search would choose it.
   fit     the same ring at the chosen code with vctrl stepped over vcal +-100 mV, and the divider running:
-          f(vctrl) (a quadratic), Kv at the locked point, the divider's delay.
+          f(vctrl) (a cubic through five levels), Kv at the locked point, the divider's delay.
   settle  run (a): transistor bias, pfd, cp and lpf (with vco_vi loading vctrl) around the FITTED behavioural
           oscillator and divider, from vctrl at its locked value and fb 100 ps behind ref, for 80 periods:
           locked_settle, spe_ps, spur_dbc.
@@ -63,7 +63,8 @@ T_LEVEL = 1.0e-9         # ring runs: time at each further level (code or vctrl)
 T_MEAS = 0.7e-9          # ring runs: f is taken from the rising edges of ck0..ck7 over the last T_MEAS of a level
 T_COARSE = (1.6e-9, 1.3e-9)  # cal's first run: level and window, long enough for code 62 at ss (about 1.4 GHz)
 T_RAMP = 20e-12          # a code, vctrl or reset step takes 20 ps (10-90%), a tanh
-FIT_DV = [-0.10, -0.05, 0.0, 0.05, 0.10]   # fit: vctrl levels about vcal (V)
+FIT_DV = [-0.12, -0.06, 0.0, 0.06, 0.12]   # fit: vctrl levels about vcal (V), inside the window [0.2, vdd - 0.2]
+FIT_DEG = 3              # fit: f(vctrl) is a cubic (a quadratic left 2.3 MHz at ss); used only inside the span
 SETTLE_PHASE = 100e-12   # settle: fb starts 100 ps behind ref
 SETTLE_PERIODS = 80      # settle: reference periods compared (320 ns: the tail of the R1-C1 zero, 82 ns, decays)
 LOCK_WINDOW = 20e-12     # lock: the phase error stays within +-20 ps (architecture.md, Conventions)
@@ -200,6 +201,13 @@ class Bench:
         return count / spans
 
     # ---- common circuit pieces ----
+    @staticmethod
+    def poly(coef, x):
+        """A polynomial (numpy's order, highest power first) as an expression in x, powers as products (ngspice's
+        x^3 is |x|^3)."""
+        n = len(coef) - 1
+        return "+".join("*".join([f"{c:.10g}"] + [x] * (n - k)) for k, c in enumerate(coef)).replace("+-", "-")
+
     def level(self, bit):
         return self.vdd if bit else 0
 
@@ -332,17 +340,17 @@ xdiv tap0 p0 p1 p2 p3 div_rst fb vdd 0 divider""" if divider else "")
         vcal = float(vs[FIT_DV.index(0.0)])
         if np.any(np.diff(fs) <= 0):
             raise BenchError(f"run {name}: f does not rise with vctrl at code {code}: {fs / 1e9} GHz")
-        coef = np.polyfit(vs - vcal, fs, 2)            # f = c2 x^2 + c1 x + c0, x = vctrl - vcal
+        coef = np.polyfit(vs - vcal, fs, FIT_DEG)      # f = sum of c_k x^k, x = vctrl - vcal
         resid = float(np.max(np.abs(np.polyval(coef, vs - vcal) - fs)))
         # the locked vctrl: f(vctrl) = 5.0 GHz, the root inside the fitted span
-        roots = [r.real + vcal for r in np.roots(coef - np.array([0, 0, FTARGET]))
+        roots = [r.real + vcal for r in np.roots(coef - np.array([0] * FIT_DEG + [FTARGET]))
                  if abs(r.imag) < 1e-9 and FIT_DV[0] - 0.05 <= r.real <= FIT_DV[-1] + 0.05]
         if not roots:
             raise BenchError(f"run {name}: 5.0 GHz is not reached within vcal {FIT_DV[0]:+} .. {FIT_DV[-1]:+} V at code "
                              f"{code} (f from {fs[0] / 1e9:.4f} to {fs[-1] / 1e9:.4f} GHz)")
         vlock = float(min(roots, key=lambda r: abs(r - vcal)))
         kv = float(np.polyval(np.polyder(coef), vlock - vcal))
-        self.note(f"fit: f(v) = {coef[0]:.5g} x^2 + {coef[1]:.5g} x + {coef[2]:.6g} Hz, x = vctrl - {vcal:.4f} V "
+        self.note(f"fit: f(v) = {self.poly(coef, 'x')} Hz, x = vctrl - {vcal:.4f} V "
                   f"(largest residual {resid / 1e6:.3f} MHz); locked vctrl {vlock:.4f} V, Kv {kv / 1e9:.4f} GHz/V "
                   f"(Kv/f {kv / FTARGET:.3f} /V); divider delay {tdiv * 1e12:.1f} ps (fb at {fb[0] * 1e9:.4f} ns)")
         return dict(coef=coef, vcal=vcal, vlock=vlock, kv=kv, resid=resid, code=code, tdiv=tdiv)
@@ -350,21 +358,23 @@ xdiv tap0 p0 p1 p2 p3 div_rst fb vdd 0 divider""" if divider else "")
     # ---- settle: run (a) ----
     def settle(self, fit):
         name = "settle"
-        c2, c1, c0 = fit["coef"]
         vcal, tdiv = fit["vcal"], fit["tdiv"]
         periods = SETTLE_PERIODS
         stop = (periods + 1) * TREF + 0.5e-9
         th0 = (tdiv - SETTLE_PHASE) * FREF
+        t0 = TREF / 4                  # ref and fb edges at t0 + k T: both low at t = 0
+        t_rel = t0 + 0.625 * TREF      # the pfd's release, in the low half of ref's first period
         body = f"""vdd vdd 0 {{vdd}}
 vpd pd 0 0
 vcal_sw cal 0 0
 vcpen cp_en 0 {self.vdd}
 visel0 isel0 0 {self.vdd if ISEL[0] else 0}
 visel1 isel1 0 {self.vdd if ISEL[1] else 0}
-* reference: rising through vdd/2 at k x {TREF * 1e9:g} ns
-{self.ref_source(0.0)}
-* the pfd is released at 2 ns, between edges
-{self.steps("pfd_rst", [self.vdd, 0], [0, 2e-9])}
+* reference: rising through vdd/2 at {t0 * 1e9:g} + k x {TREF * 1e9:g} ns, low at t = 0 (at vdd/2 there, the pfd's
+* input made the op fail at ff)
+{self.ref_source(t0)}
+* the pfd is released at {t_rel * 1e9:g} ns, while ref is low
+{self.steps("pfd_rst", [self.vdd, 0], [0, t_rel])}
 xbias pd i_cp i_amp i_vco vcal vdd 0 bias
 xpfd ref fb pfd_rst up upb dn dnb upl dnl vdd 0 pfd
 xcp up upb dn dnb cp_en isel0 isel1 i_cp i_amp vctrl vdd 0 cp
@@ -374,9 +384,9 @@ xvi vctrl i_vco vtp vtn vdd 0 vco_vi
 * behavioural oscillator and divider FITTED at this corner: f(vctrl) of code {fit['code']} (run fit),
 * excess phase th in fb cycles integrates (f - N f_ref)/N; fb rises {tdiv * 1e12:.1f} ps (the divider's delay, run fit)
 * after the oscillator phase crosses a multiple of N
-bth 0 th i = 1e-12*({c2:.8g}*(v(vctrl)-{vcal:.6g})^2+{c1:.8g}*(v(vctrl)-{vcal:.6g})+{c0 - FTARGET:.8g})/{N}
+bth 0 th i = 1e-12*({self.poly(fit["coef"] - np.array([0] * FIT_DEG + [FTARGET]), f"(v(vctrl)-{vcal:.6g})")})/{N}
 cth th 0 1p
-bfb fb 0 v = {self.vdd / 2:.6g}*(1+tanh({EDGE_K}*sin(2*pi*({FREF:g}*(time-{tdiv:.6g})+v(th)))))
+bfb fb 0 v = {self.vdd / 2:.6g}*(1+tanh({EDGE_K}*sin(2*pi*({FREF:g}*(time-{tdiv + t0:.6g})+v(th)))))
 * start: vctrl at its locked value (the op puts the R1-C1 node there too), fb {SETTLE_PHASE * 1e12:g} ps behind ref
 .ic v(vctrl)={fit['vlock']:.6f} v(th)={th0:.8g}"""
         ctl = self.control(stop, TMAX_SETTLE, ["v(ref)", "v(fb)", "v(vctrl)", "v(up)", "v(dn)"], f"{name}.dat",

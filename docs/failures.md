@@ -166,9 +166,10 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   divider (as spice/divider.sp says: fb rises after edge 16, then every N). A reference placed at the first fb
   edge plus 4 ns assumed N. Fix: the reference is placed from the first fb edge F0 and the periods are counted
   from F0 on, where every period is N cycles.
-- **A ring-frequency measure found too few edges.** Run: loop@tt, run cal (coarse), after the ring was slowed:
-  ck0 alone had 2 rising edges in the 0.7 ns window at code 62 (3.1 GHz). Fix: f from the rising edges of all
-  eight phases.
+- **A ring-frequency measure found too few edges.** Runs: loop@tt, run cal (coarse), after the ring was
+  slowed: ck0 alone had 2 rising edges in the 0.7 ns window at code 62 (3.1 GHz); loop@ss: no phase had two
+  rising edges in it at code 62 (1.46 GHz). Fix: f from the rising edges of all eight phases, and the coarse
+  run's levels 1.6 ns with a 1.3 ns window.
 - **The settling run's static error read 0.7 to 1.3 ps off after 240 ns.** Runs: loop@tt, run settle, 60 and
   100 periods: the 10-period mean was -9.6 ps at 240 ns against -8.9 ps at 400 ns (an earlier cp), and -1.19
   against +0.13 ps (the cp of the final run), still drifting 2 ps a 10 periods at 240 ns. Cause: the slow
