@@ -391,8 +391,17 @@ bfb fb 0 v = {self.vdd / 2:.6g}*(1+tanh({EDGE_K}*sin(2*pi*({FREF:g}*(time-{tdiv 
 .ic v(vctrl)={fit['vlock']:.6f} v(th)={th0:.8g}"""
         ctl = self.control(stop, TMAX_SETTLE, ["v(ref)", "v(fb)", "v(vctrl)", "v(up)", "v(dn)"], f"{name}.dat",
                            tstep=1e-12)
-        seconds = self.run(name, self.deck("run (a): transistor bias, pfd, cp, lpf; fitted oscillator and divider",
-                                           body, ctl), stop)
+        title = "run (a): transistor bias, pfd, cp, lpf; fitted oscillator and divider"
+        try:
+            seconds = self.run(name, self.deck(title, body, ctl), stop)
+        except BenchError as error:
+            # trap stalled at ff inside bias (docs/failures.md, Loop); gear with a charge tolerance of 1e-17 C
+            # runs there, at nearly twice the time, so it is the second try (no oscillator is in this run for
+            # gear to damp). Any other failure stands.
+            if not re.search(r"timestep too small|stopped at", str(error), re.I):
+                raise
+            self.note(f"run {name} with trap: {error}; run again with gear and chgtol = 1e-17")
+            seconds = self.run(name, self.deck(title + ", gear", body + "\n.option method=gear chgtol=1e-17", ctl), stop)
         d = self.data(f"{name}.dat")
         t = d["time"]
         lo, hi = float(d["v(vctrl)"].min()), float(d["v(vctrl)"].max())

@@ -157,6 +157,15 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   pfd and bias: tmax 20 ps gave "timestep too small" at 0.22 ns with trap, a silent stop (exit 0) at 0.12 ns
   with gear, and a silent stop at 2.01 ns with chgtol = 1e-17; tmax 10 ps stopped at 2.01 ns. Fix: tmax 5 ps
   (400 ns in 360 to 440 s at tt); every run is checked against its stop time, which caught the silent stops.
+- **The settling run's operating point failed at ff.** Run: bench/loop.py at ff through the corner's header
+  (by hand): gmin and source stepping failed. Cause: the smooth reference sat at vdd/2 at t = 0 (a sine at
+  zero), so the pfd's ref input was at its threshold in the op. Fix: ref and fb edges at T/4 + k T, both low at
+  t = 0; the op then converged (by gmin stepping).
+- **The settling run stalled at ff with trap.** Same run: "timestep too small" at 7.09 ns (trap), 3.52 ns (gear),
+  51 ns (trap, chgtol = 1e-17) and 17 ns (trap, rshunt = 1e12), the trouble node each time inside bias (pdb,
+  vn). Fix: gear with chgtol = 1e-17 (the charge tolerance the counting decks use), tmax 5 ps: the 324.5 ns
+  run completes at ff. Gear took 480 s against trap's 276 s at ss, so the settling run tries trap first and
+  runs again with gear when trap stalls; the log says which; the ring runs keep trap (gear damps an oscillator).
 - **The ten transistor periods did not start in lock.** Run: loop@tt, run tran: the first fb edge came 78 ps
   earlier than in the separate run (align) that had measured it to place the reference. Cause: the ring starts
   from the op's metastable point, so its phase follows the step sequence, which the reference source changed.
