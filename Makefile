@@ -16,7 +16,13 @@ CORNERS := tt ss ff
 .PHONY: all test tables plots behavioural times results clean
 all: tables
 	signoff sim signoff/saved_band.toml loop --corner tt
+	signoff sim signoff/saved_band.toml osc --corner tt
 	$(MAKE) plots
+
+# The committed plots (docs/plots/) are made by these scripts from the tt runs that `make` leaves.
+plots:
+	python3 bench/plot_tuning.py build/signoff/saved_band.sim.osc/spec/osc/tt docs/plots/tuning_tt.png
+	python3 bench/plot_lock.py build/signoff/saved_band.sim.loop/spec/loop/tt docs/plots/lock_tt.png
 
 tables: $(foreach c,$(CORNERS),build/tables/gmid-$(c).txt build/tables/delay-$(c).txt)
 

@@ -10,7 +10,48 @@ is a fast band calibration: the oscillator's cycles are counted over k reference
 over the bank keeps the code of least difference, in 6(k+2)+3 reference periods (444 ns at k = 16). It is a
 pre-layout design on the kit's predictive models.
 
-RESULTS_AND_STATUS
+## Status and results
+
+Status (issue: close the loop at typical): every analog block is first-cut transistors, and the closed loop of
+transistors locks at typical (`loop.locked = 1` at tt, row `lock_typical` met). `signoff run` ends **SIGNOFF OPEN**:
+not signed off; everything still failing is on `signoff/pending` with its reason. Not built yet: the SystemVerilog
+logic, the C++17 loop model (and with it the lock-time, bandwidth, margin, code-choice and jitter rows), the ring's
+mismatch bench, the logic's flow, the four faults and the datasheet.
+
+The figures below are from the CI run of 2026-12-20 (`.ci/run` on a clean clone: `make test`, `signoff run signoff/saved_band.toml` on 8 cores, 29 minutes). Each names its bench (the row's figure is `bench.name`) and the corner; the
+whole table, row by row, comes from `tools/results.py` (`make results`) on that run's folder.
+
+Binding rows of the specification:
+
+| row (bench.figure) | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| range_low (osc.f_lo_ghz) | at most 4.0 GHz | 2.324 | 1.427 | 3.797 | met |
+| range_high (osc.f_hi_ghz) | at least 5.0 GHz | 8.632 | 6.288 | 11.333 | met |
+| band_overlap (osc.overlap_min_mhz) | at least 15.6 MHz | 145.9 | 38.5 | 288.1 | met |
+| range_low_wire2x | at most 4.0 GHz | 2.310 | 1.419 | 3.777 | met |
+| range_high_wire2x | at least 5.0 GHz | 7.751 | 5.496 | 10.473 | met |
+| band_overlap_wire2x | at least 15.6 MHz | 145.5 | 24.8 | 288.4 | met |
+| lock_typical (loop.locked) | 1 | 1 | - | - | met |
+| lock (loop.locked) | 1 | 1 | 1 | no figure | pending: at ff the ten transistor periods fail their operating point |
+| static_phase_error (loop.spe_ps) | at most 15 ps | 0.106 | 1.759 | no figure | pending (ff) |
+| reference_spur (loop.spur_dbc) | at most -32 dBc | -82.0 | -74.8 | no figure | pending (ff) |
+| power (loop.power_mw, tt) | at most 20 mW | 1.020 | - | - | met |
+| phase_spacing, duty_low, duty_high (ring.*), and their _wire2x | 2.5 ps, 47 %, 53 % | | | | pending: bench ring not built |
+| lock_time, relock_time, code_choice, calibration_time, bandwidth_*, phase_margin, jitter (model.*) | | | | | pending: the model is not built |
+| model_agreement (loop.step_err_pct) | at most 20 % | | | | pending: the model is not built |
+| logic_bench, logic_reset, flow_* | | | | | pending: the logic is not built |
+
+The loop bench (`bench/loop.py`) runs the closed loop at N = 20 (5.0 GHz) in the two runs of the architecture, since
+the whole saved_band (775 FinFETs) on transistors takes about 22 to 26 s a simulated ns, over two hours a corner for
+the 320 ns that a 100 ps phase error needs to settle: (a) the settling run, transistor bias, pfd, cp and lpf around
+an oscillator and divider fitted at that corner from short transistor runs of the ring and divider; (b) ten reference
+periods of the whole saved_band on transistors, started in lock. `locked` is 1 only when both runs say so; spe_ps and
+spur_dbc come from run (a), power_mw from run (b). Its log in the run folder names the run of each figure.
+
+Block rows of the project (budgets of the architecture) are met at tt, ss and ff except where `signoff/pending`
+says otherwise; `docs/review.md` has the tests of the design reviews with their figures and bench times.
+
+![tuning curves at tt](docs/plots/tuning_tt.png) ![lock transient at tt](docs/plots/lock_tt.png)
 
 ## Block diagram
 
