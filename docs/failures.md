@@ -184,3 +184,9 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   against +0.13 ps (the cp of the final run), still drifting 2 ps a 10 periods at 240 ns. Cause: the slow
   tail of the R1-C1 zero (R1 C1 = 82 ns). Fix: 80 periods (320 ns), where the mean was within 0.4 ps of its
   400 ns value and drifted 0.4 ps a 10 periods; settled means the last two 10-period means within 1 ps.
+- **Open: the ten transistor periods fail their operating point at ff.** Run: bench loop at ff in the CI run of
+  2026-12-20 (run tran): "Transient op failed, timestep too small ... trouble with node xdut.xbias.pdb", the
+  bias's power-down node, where run (a) at ff had also stalled with trap (above). Run (a) locks at ff (spe
+  0.24 ps, spur -106 dBc). Not mended in this issue, which closes the loop at typical: rows lock,
+  static_phase_error and reference_spur stand on signoff/pending for ff. A likely way: an initial state for the
+  bias's start-up nodes, or the whole run under gear and chgtol = 1e-17 as run (a), to be tried next.
