@@ -18,8 +18,9 @@ not signed off; everything still failing is on `signoff/pending` with its reason
 logic, the C++17 loop model (and with it the lock-time, bandwidth, margin, code-choice and jitter rows), the ring's
 mismatch bench, the logic's flow, the four faults and the datasheet.
 
-The figures below are from the CI run of 2026-12-20 (`.ci/run` on a clean clone: `make test`, `signoff run signoff/saved_band.toml` on 8 cores, 29 minutes). Each names its bench (the row's figure is `bench.name`) and the corner; the
-whole table, row by row, comes from `tools/results.py` (`make results`) on that run's folder.
+The figures below are from the CI run of 2026-12-20 (`.ci/run` on a clean clone: `make test`, `signoff run signoff/saved_band.toml` on 8 cores, 29 minutes). Each names its bench (the row's figure is `bench.name`) and the corner. The
+full table of every row, the project's block rows included, is printed by `make results` (`tools/results.py`) from
+a run's folder. The two plots are from `signoff sim` runs at tt of benches osc and loop (run settle).
 
 Binding rows of the specification:
 
