@@ -19,6 +19,11 @@ all: tables
 	signoff sim signoff/saved_band.toml osc --corner tt
 	$(MAKE) plots
 
+# The behavioural loop (behavioural pfd, pump, oscillator, divider) at tt, N = 20
+behavioural:
+	tools/hand tt bench/loop_behavioural.sp
+	grep -E '^(spe_ps|settle_ns|locked)' build/hand/loop_behavioural-tt/run.log
+
 # The committed plots (docs/plots/) are made by these scripts from the tt runs that `make` leaves.
 plots:
 	python3 bench/plot_tuning.py build/signoff/saved_band.sim.osc/spec/osc/tt docs/plots/tuning_tt.png
