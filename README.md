@@ -13,8 +13,10 @@ pre-layout design on the kit's predictive models.
 ## Status and results
 
 Status (issue: close the loop at typical): every analog block is first-cut transistors, and the closed loop of
-transistors locks at typical (`loop.locked = 1` at tt, row `lock_typical` met). `signoff run` ends **SIGNOFF OPEN**:
-not signed off; everything still failing is on `signoff/pending` with its reason. Not built yet: the SystemVerilog
+transistors locks at typical (`loop.locked = 1` at tt, row `lock_typical` met). Not signed off: the CI run of 2026-12-20 ended
+SIGNOFF FAIL only on the loop rows at ff (lock, static_phase_error, reference_spur), which were then put on
+`signoff/pending` with their reason; with them a whole run is expected to end **SIGNOFF OPEN**, which was not yet
+seen in a whole run. Everything else still failing is on `signoff/pending` with its reason. Not built yet: the SystemVerilog
 logic, the C++17 loop model (and with it the lock-time, bandwidth, margin, code-choice and jitter rows), the ring's
 mismatch bench, the logic's flow, the four faults and the datasheet.
 
