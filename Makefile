@@ -24,10 +24,10 @@ behavioural:
 	tools/hand tt bench/loop_behavioural.sp
 	grep -E '^(spe_ps|settle_ns|locked)' build/hand/loop_behavioural-tt/run.log
 
-# The committed plots (docs/plots/) are made by these scripts from the tt runs that `make` leaves.
+# The committed plots (doc/plots/) are made by these scripts from the tt runs that `make` leaves.
 plots:
-	python3 bench/plot_tuning.py build/signoff/saved_band.sim.osc/spec/osc/tt docs/plots/tuning_tt.png
-	python3 bench/plot_lock.py build/signoff/saved_band.sim.loop/spec/loop/tt docs/plots/lock_tt.png
+	python3 bench/plot_tuning.py build/signoff/saved_band.sim.osc/spec/osc/tt doc/plots/tuning_tt.png
+	python3 bench/plot_lock.py build/signoff/saved_band.sim.loop/spec/loop/tt doc/plots/lock_tt.png
 
 tables: $(foreach c,$(CORNERS),build/tables/gmid-$(c).txt build/tables/delay-$(c).txt)
 

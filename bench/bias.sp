@@ -11,9 +11,9 @@ bias deck: start-up from a 0 V supply ramp and from pd falling (twice), currents
 * own (3.5 mV). tau_vcal_ns is the time constant of the last part of vcal's settling after cal rises: the time the
 * R1-C1 node's error takes to fall from 10 mV to 10/e mV, so it holds (R_vcal + Ron) x (C1 + C2) and the 1 pF on
 * vcal inside bias (budget 5 ns, DR3). power_uw counts the bias supply and the three output currents at vdd.
-* pd and cal switch in 100 ps (with 20 ps edges the step can collapse on this kit, docs/failures.md, Pump).
+* pd and cal switch in 100 ps (with 20 ps edges the step can collapse on this kit, doc/failures.md, Pump).
 * Gear integration: trapezoidal integration leaves an undamped, alternating current in the FinFETs' capacitances
-* after each edge, which read 30% off in a current probe at constant node voltages (docs/failures.md, Pump).
+* after each edge, which read 30% off in a current probe at constant node voltages (doc/failures.md, Pump).
 .param mm=0
 .include spice/bias.sp
 .include spice/lpf.sp

@@ -15,7 +15,7 @@ bias_lpf deck (DR3): bias and filter from a 0 V supply ramp with cal = 1 from re
 * t_settle_ns: from the reset release to the last moment either error exceeds 2 mV, the later of the two runs (the
 * first window opens 72 ns after the release).
 * Gear integration (no trapezoidal ringing); abstol = 1 nA and a 100 ps pd edge: with 1 pA, or with a 20 ps edge,
-* the step collapses on pd's edge on this kit (docs/failures.md, Pump); this deck reads voltages only.
+* the step collapses on pd's edge on this kit (doc/failures.md, Pump); this deck reads voltages only.
 .param mm=0
 .include spice/bias.sp
 .include spice/lpf.sp

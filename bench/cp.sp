@@ -11,7 +11,7 @@ cp deck: Icp at isel 00..11, up/dn mismatch over the window, leakage with en low
 * period, vctrl = vdd/2), which counts the switching with the DC currents (i_cp and i_amp flow from the pump's
 * supply through its diodes); dummy_ripple_mv is the dummy node's swing over those periods.
 * Gear integration: trapezoidal integration leaves an undamped alternating current in the FinFETs' capacitances
-* that a current reading picks up (docs/failures.md, Pump).
+* that a current reading picks up (doc/failures.md, Pump).
 .param mm=0
 .include spice/bias.sp
 .include spice/cp.sp

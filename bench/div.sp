@@ -45,7 +45,7 @@ Xdut fin p0 p1 p2 p3 rst fb vdd 0 divider
 * fb load: a pfd input and its wire, about 0.5 fF
 Cl fb 0 0.5f
 * charges of these sub-fF nodes lie far below ngspice's default chgtol (1e-14 C); with the default, runs at ff
-* stopped with 'timestep too small' (docs/failures.md, Counting)
+* stopped with 'timestep too small' (doc/failures.md, Counting)
 .option chgtol=1e-17
 .control
 set num_threads=1

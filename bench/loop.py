@@ -8,7 +8,7 @@ the netlist by path, and the parents (ring, divider, ripple, saved_band) from sp
 extends this script into bench `model`.
 
 A full closed-loop settling run on transistors (775 devices at 1 ps steps) takes far longer than 30 minutes a
-corner (timed: see docs/failures.md, Loop), so the loop is judged by the two runs of architecture.md:
+corner (timed: see doc/failures.md, Loop), so the loop is judged by the two runs of architecture.md:
 
   cal     short ring runs (bias, vco_vi, ring and the lanes' loads; vctrl = vcal), the code stepped within a
           run: codes across the bank, then the predicted code for 5.0 GHz and its neighbours; the code of least
@@ -75,7 +75,7 @@ T_DIV_RELEASE = 0.6e-9   # fit/tran: the divider is released once the ring runs 
 TRAN_OFFSET = 15e-12     # tran: the first compared fb edge is 15 ps from the settled phase error
 TRAN_PERIODS = 10        # tran: ten reference periods
 TMAX_RING = 1e-12        # largest step with the transistor ring running (2 ps moved f by 0.05 % at tt)
-TMAX_SETTLE = 5e-12      # largest step in the settling run: 10 and 20 ps stalled ngspice (docs/failures.md, Loop)
+TMAX_SETTLE = 5e-12      # largest step in the settling run: 10 and 20 ps stalled ngspice (doc/failures.md, Loop)
 
 
 class BenchError(Exception):
@@ -221,7 +221,7 @@ class Bench:
     def ref_source(self, t0):
         """The reference: rising through vdd/2 at t0 + k T. A smooth source: the corners of a pulse or pwl
         source are breakpoints, and at those the kit's models stalled ngspice (timestep too small) in runs of
-        this bench (docs/failures.md, Loop)."""
+        this bench (doc/failures.md, Loop)."""
         return (f"bref ref 0 v = {self.vdd / 2:.6g}*(1+tanh({EDGE_K}*sin(2*pi*{FREF:g}*(time-{t0:.9g}))))")
 
     def lane_loads(self):
@@ -258,8 +258,8 @@ rlcp vdd i_cp 30k
 rlamp vdd i_amp 60k
 xbias pd i_cp i_amp i_vco vcal vdd 0 bias
 {vctrl_line}
-xvi vctrl i_vco vtp vtn vdd 0 vco_vi
-xring vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap4 vdd 0 ring
+xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
+xring vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vdd 0 ring
 {self.lane_loads()}
 {code_lines}""" + (f"""
 {self.steps("div_rst", [self.vdd, 0], [0, T_DIV_RELEASE])}
@@ -380,7 +380,7 @@ xpfd ref fb pfd_rst up upb dn dnb upl dnl vdd 0 pfd
 xcp up upb dn dnb cp_en isel0 isel1 i_cp i_amp vctrl vdd 0 cp
 xlpf vctrl vcal cal 0 lpf
 * the oscillator's starving-bias input: vco_vi loads vctrl as it does in saved_band
-xvi vctrl i_vco vtp vtn vdd 0 vco_vi
+xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
 * behavioural oscillator and divider FITTED at this corner: f(vctrl) of code {fit['code']} (run fit),
 * excess phase th in fb cycles integrates (f - N f_ref)/N; fb rises {tdiv * 1e12:.1f} ps (the divider's delay, run fit)
 * after the oscillator phase crosses a multiple of N
@@ -395,7 +395,7 @@ bfb fb 0 v = {self.vdd / 2:.6g}*(1+tanh({EDGE_K}*sin(2*pi*({FREF:g}*(time-{tdiv 
         try:
             seconds = self.run(name, self.deck(title, body, ctl), stop)
         except BenchError as error:
-            # trap stalled at ff inside bias (docs/failures.md, Loop); gear with a charge tolerance of 1e-17 C
+            # trap stalled at ff inside bias (doc/failures.md, Loop); gear with a charge tolerance of 1e-17 C
             # runs there, at nearly twice the time, so it is the second try (no oscillator is in this run for
             # gear to damp). Any other failure stands.
             if not re.search(r"timestep too small|stopped at", str(error), re.I):

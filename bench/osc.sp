@@ -20,8 +20,8 @@ saved-band osc: 64 bands over the control window, ring + vco_vi + banks in one t
 Vdd vdd 0 {vdd}
 Ivco i_vco 0 10u
 Cw_ivco i_vco 0 {0.15f*wirex*cscale}
-Xvi vctrl i_vco vtp vtn vdd 0 vco_vi
-Xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap4 vdd 0 ring
+Xvi 0 vctrl i_vco vtp vtn vdd 0 vco_vi
+Xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vdd 0 ring
 Cl0 ck0 0 {4*2f*cscale}
 Cl1 ck1 0 {4*2f*cscale}
 Cl2 ck2 0 {4*2f*cscale}
@@ -31,7 +31,9 @@ Cl5 ck5 0 {4*2f*cscale}
 Cl6 ck6 0 {4*2f*cscale}
 Cl7 ck7 0 {4*2f*cscale}
 Ct0 tap0 0 {1f*cscale}
+Ct2 tap2 0 {1f*cscale}
 Ct4 tap4 0 {1f*cscale}
+Ct6 tap6 0 {1f*cscale}
 
 * band code and control voltage
 Vb0 b0 0 PWL(0.000n 0 1.770n 0 1.780n {vdd} 3.170n {vdd} 3.180n 0 4.043n 0 4.053n {vdd} 4.946n {vdd} 4.956n 0 5.882n 0
@@ -135,7 +137,7 @@ Vc vctrl 0 PWL(0.000n {vdd/2} 1.770n {vdd/2} 1.780n {0.2} 2.050n {0.2} 2.060n {v
 .control
 set num_threads=1
 * 2 ps steps at most: 44 a period at the fastest band (11.3 GHz, ff), 100 or more below 5 GHz; at 4 ps
-* this kit aborts with "timestep too small" (docs/failures.md)
+* this kit aborts with "timestep too small" (doc/failures.md)
 tran 1p 122.648n 0 2p
 set wr_singlescale
 set wr_vecnames

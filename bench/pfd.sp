@@ -10,7 +10,7 @@ pfd deck: reset pulse, up/dn path match, t_ld, rst hold, and the DR1 sweep of fb
 * wrong_readings counts the judged misses (0 required), and 100 more if the run stopped short of its end.
 * One run, trapezoidal, 4 ps largest step: the timing figures are within 0.5 ps of a 1 ps run (ss: reset pulse
 * 50.18 against 49.71 ps, path match 0.04 ps in both). abstol = 1 nA: at the default 1 pA the step collapses at
-* the sources' breakpoints on this kit (docs/failures.md, Pump); no current is measured here.
+* the sources' breakpoints on this kit (doc/failures.md, Pump); no current is measured here.
 * The pump's inputs are stood in for by one 2-fin inverter on each of up, upb, dn and dnb, the load each sees in cp.
 .param mm=0
 .include spice/pfd.sp

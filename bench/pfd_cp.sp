@@ -8,7 +8,7 @@ pfd_cp deck: pfd into cp, net charge into vctrl a period against small phase err
 * (this pair's part of the static phase error, budget 5 ps for the whole); pump_lin_pct, the largest departure of
 * q(d) from the line through q(0) with that slope, in % of the slope x 20 ps (a dead zone shows here).
 * 4 ps largest step: within 2% (gain) and 0.03 ps (offset) of a 2 ps run at tt. Gear integration; abstol = 1 nA
-* (the step collapses at 1 pA on this kit, docs/failures.md, Pump): 1 nA x 4 ns is 0.004 fC against 0.2-1.3 fC.
+* (the step collapses at 1 pA on this kit, doc/failures.md, Pump): 1 nA x 4 ns is 0.004 fC against 0.2-1.3 fC.
 .param mm=0
 .include spice/bias.sp
 .include spice/pfd.sp

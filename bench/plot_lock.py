@@ -6,7 +6,7 @@ oscillator and divider), read from the lock.csv and vctrl.csv that bench/loop.py
     python3 bench/plot_lock.py [RUN_FOLDER] [OUT.png]
 
 RUN_FOLDER defaults to the newest folder under build/ holding a lock.csv made at tt (as `signoff sim
-signoff/saved_band.toml loop --corner tt` leaves it); OUT.png defaults to docs/plots/lock_tt.png.
+signoff/saved_band.toml loop --corner tt` leaves it); OUT.png defaults to doc/plots/lock_tt.png.
 """
 import sys
 from pathlib import Path
@@ -37,7 +37,7 @@ def find_run():
 
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else find_run()
-    out = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "docs/plots/lock_tt.png"
+    out = Path(sys.argv[2]) if len(sys.argv) > 2 else ROOT / "doc/plots/lock_tt.png"
     title, lock = read(folder / "lock.csv")
     _, trace = read(folder / "vctrl.csv")
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 4.6), dpi=100, sharex=True)

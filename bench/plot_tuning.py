@@ -3,7 +3,7 @@
 
     python3 bench/plot_tuning.py [RUN_FOLDER] [OUT_PNG]
 RUN_FOLDER holds osc_table.csv, written by bench/osc_post.py (default build/hand/osc-tt, the folder of
-`tools/hand tt bench/osc.sp`); OUT_PNG defaults to docs/plots/tuning_tt.png. Plots f against vctrl for the
+`tools/hand tt bench/osc.sp`); OUT_PNG defaults to doc/plots/tuning_tt.png. Plots f against vctrl for the
 codes that carry five levels (0.20, vcal -+ 50 mV, vcal, vdd - 0.20: the control window) and marks
 4.0 and 5.0 GHz.
 Needs matplotlib (pip install matplotlib).
@@ -19,7 +19,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else 'build/hand/osc-tt'
-    out = sys.argv[2] if len(sys.argv) > 2 else 'docs/plots/tuning_tt.png'
+    out = sys.argv[2] if len(sys.argv) > 2 else 'doc/plots/tuning_tt.png'
     rows = list(csv.DictReader(open(os.path.join(folder, 'osc_table.csv'))))
     by_code = {}
     for r in rows:

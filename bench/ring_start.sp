@@ -29,12 +29,12 @@ Ivd ivd 0 10u
 Cwa iva 0 {0.15f*wirex*cscale}
 Cwb ivb 0 {0.15f*wirex*cscale}
 Cwd ivd 0 {0.15f*wirex*cscale}
-Xvia vctrl iva vtpa vtna vdd 0 vco_vi
-Xvib vctrl ivb vtpb vtnb vdd 0 vco_vi
-Xvid vctrl ivd vtpd vtnd vdd 0 vco_vi
-Xra vtpa vtna b b b b b b ack0 ack1 ack2 ack3 ack4 ack5 ack6 ack7 atap0 atap4 vdd 0 ring
-Xrb vtpb vtnb b b b b b b bck0 bck1 bck2 bck3 bck4 bck5 bck6 bck7 btap0 btap4 vdd 0 ring
-Xrd vtpd vtnd b b b b b b dck0 dck1 dck2 dck3 dck4 dck5 dck6 dck7 dtap0 dtap4 vdd 0 ring
+Xvia 0 vctrl iva vtpa vtna vdd 0 vco_vi
+Xvib 0 vctrl ivb vtpb vtnb vdd 0 vco_vi
+Xvid 0 vctrl ivd vtpd vtnd vdd 0 vco_vi
+Xra vtpa vtna b b b b b b ack0 ack1 ack2 ack3 ack4 ack5 ack6 ack7 atap0 atap2 atap4 atap6 vdd 0 ring
+Xrb vtpb vtnb b b b b b b bck0 bck1 bck2 bck3 bck4 bck5 bck6 bck7 btap0 btap2 btap4 btap6 vdd 0 ring
+Xrd vtpd vtnd b b b b b b dck0 dck1 dck2 dck3 dck4 dck5 dck6 dck7 dtap0 dtap2 dtap4 dtap6 vdd 0 ring
 Cla0 ack0 0 {4*2f*cscale}
 Cla1 ack1 0 {4*2f*cscale}
 Cla2 ack2 0 {4*2f*cscale}
@@ -60,11 +60,17 @@ Cld5 dck5 0 {4*2f*cscale}
 Cld6 dck6 0 {4*2f*cscale}
 Cld7 dck7 0 {4*2f*cscale}
 Cta0 atap0 0 {1f*cscale}
+Cta2 atap2 0 {1f*cscale}
 Cta4 atap4 0 {1f*cscale}
+Cta6 atap6 0 {1f*cscale}
 Ctb0 btap0 0 {1f*cscale}
+Ctb2 btap2 0 {1f*cscale}
 Ctb4 btap4 0 {1f*cscale}
+Ctb6 btap6 0 {1f*cscale}
 Ctd0 dtap0 0 {1f*cscale}
+Ctd2 dtap2 0 {1f*cscale}
 Ctd4 dtap4 0 {1f*cscale}
+Ctd6 dtap6 0 {1f*cscale}
 
 * common-mode state A on copy a (stage k's outputs: stage 0 r5 r1, stage 1 r2 r6, stage 2 r7 r3, stage 3 r4 r0)
 .ic v(xra.r5)={vdd} v(xra.r1)={vdd-0.01} v(xra.r2)=0 v(xra.r6)=0 v(xra.r7)={vdd} v(xra.r3)={vdd} v(xra.r4)=0 v(xra.r0)=0

@@ -2,7 +2,7 @@
 * bi = 1 connects the capacitor of bit i: the node's load rises and f falls with the code.
 * Weights: what bit i adds when its switch closes is C_i^2 / (C_i + Cp_i), Cp_i being its bottom plate's wire
 * (0.15 fF x wirex) and its switch's drain (0.011 fF a fin, AC run of an off 10-fin NMOS at tt). With Cp_i fixed
-* by the wire, plain 2^i capacitors gave bit 5 over 70 x bit 0 and a 7% step at 31 -> 32 (docs/failures.md).
+* by the wire, plain 2^i capacitors gave bit 5 over 70 x bit 0 and a 7% step at 31 -> 32 (doc/failures.md).
 * So C_i solves C_i^2 / (C_i + Cp_i) = 2^i x 0.276 fF with the wire taken at 1.5 x 0.15 fF: the steps at the
 * carries are 0.3..0.9 LSB with single wires (monotonic) and 1.1..1.8 LSB with doubled ones (overlap kept).
 * Sized from the corners (DR8): 0.276 fF an LSB puts f(63, vcal) below 3.969 GHz at ff and f(1, vcal) above

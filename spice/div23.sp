@@ -15,7 +15,7 @@
 * time; stage 2 (y) precharges while fin is low and evaluates on the rising edge; stage 3 (z) holds while
 * fin is low. z is the inverted output (Fb, Mb); a static inverter gives F and M. The precharge is fed from
 * rstb = NOT(rst), so reset needs no p-device in series: no node sits between two p-devices in series
-* (with both off, such nodes stopped the operating point at ff -40 C; docs/failures.md). In reset every
+* (with both off, such nodes stopped the operating point at ff -40 C; doc/failures.md). In reset every
 * node is driven (x_m is held low), so the operating point converges with fin high or low, any p, at every
 * corner; with rst = 0 at the operating point the dynamic nodes have no defined state (start a deck with
 * rst = 1).

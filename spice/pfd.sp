@@ -7,7 +7,7 @@
 * upb and dnb are the complements for the pump's transmission-gate switches.
 * Sizes: delay table (build/tables/delay-*.txt, 1 fin into 1 fF: 13.6 ps tt, 19.3 ps ss, 9.8 ps ff): plain gates
 * alone gave a reset pulse of 32.7 / 43.8 / 62.3 ps (ff / tt / ss), so part of the reset and of t_ld comes from
-* stages starved at vgs = vdd/3, which are faster hot (docs/failures.md, Pump). Fins of the starving devices and
+* stages starved at vgs = vdd/3, which are faster hot (doc/failures.md, Pump). Fins of the starving devices and
 * the 1 fF of the t_ld chains were set by a sweep of bench/pfd.sp at the three corners.
 .subckt pfd ref fb rst up upb dn dnb upl dnl vdd vss
 * ---- starving bias: vb = vdd/3 from an ideal divider ----

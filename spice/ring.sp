@@ -4,7 +4,7 @@
 * tap0 = r0 and tap4 = r4 through tap_buf; the other six tap_buf are the dummies that load every node alike.
 *   stage 0: r0, r4 -> r5, r1 (the crossing: r0 is stage 3's outn)    stage 2: r2, r6 -> r7, r3
 *   stage 1: r5, r1 -> r2, r6                                          stage 3: r7, r3 -> r4, r0
-.subckt ring vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap4 vdd vss
+.subckt ring vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vdd vss
 Xs0 r0 r4 r5 r1 vtp vtn vdd vss vco_stage
 Xs1 r5 r1 r2 r6 vtp vtn vdd vss vco_stage
 Xs2 r2 r6 r7 r3 vtp vtn vdd vss vco_stage
@@ -27,10 +27,10 @@ Xp6 r6 ck6 vdd vss phase_buf
 Xp7 r7 ck7 vdd vss phase_buf
 Xt0 r0 tap0 vdd vss tap_buf
 Xt1 r1 d1 vdd vss tap_buf
-Xt2 r2 d2 vdd vss tap_buf
+Xt2 r2 tap2 vdd vss tap_buf
 Xt3 r3 d3 vdd vss tap_buf
 Xt4 r4 tap4 vdd vss tap_buf
 Xt5 r5 d5 vdd vss tap_buf
-Xt6 r6 d6 vdd vss tap_buf
+Xt6 r6 tap6 vdd vss tap_buf
 Xt7 r7 d7 vdd vss tap_buf
 .ends ring

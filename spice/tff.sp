@@ -14,7 +14,7 @@
 * half a clock period at the first stage's rate, 5 GHz (100 ps): the forward path has 2 fins, the
 * feedback devices and the transmission gates 1 fin (they only hold or pass one gate's load).
 * No node sits between two p-devices in series: with both off (as a NOR's stack is in clear) the operating
-* point at ff -40 C failed (docs/failures.md, Counting).
+* point at ff -40 C failed (doc/failures.md, Counting).
 .subckt tff clk clr q qb vdd vss
 * --- local clock complement and clear complement
 Nck_p ckb clk vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ drives four transmission-gate gates: 2 fins keep the clk/ckb skew near one 2-fin FO2 delay (about 12 ps at ss)

@@ -5,7 +5,7 @@
 * corner. Upper bound on the latch: the main pair must overturn it (an unstarved latch froze the ring at low
 * current). Lower bound: it must break the loop's static common-mode state, in which both outputs of a stage are
 * equal; a latch of a quarter (8 : 32) or three eighths (12 : 32) of the main let that state hold at ss, half
-* breaks it (docs/failures.md; bench ring_start at every corner).
+* breaks it (doc/failures.md; bench ring_start at every corner).
 * Inverting: outp falls as inp rises.
 .subckt vco_stage inp inn outp outn vtp vtn vdd vss
 * starving devices: 32 fins against the 24-fin diodes of vco_vi (4 : 3); they, not the switches, set the current

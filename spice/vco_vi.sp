@@ -4,12 +4,12 @@
 *   I0    a fixed copy of i_vco (10 uA sunk by bias, held here by a diode PMOS): 60 uA;
 *   It    a device-tracking part, an NMOS with its gate at vdd: 209 uA. It gives a slow corner less current
 *         and a fast one more, which holds Kv/f within -7%..+8% of tt where a corner-fixed I gave -43%..+64%
-*         (docs/failures.md, Oscillator);
+*         (doc/failures.md, Oscillator);
 *   Igm   two source-degenerated transconductors, the NMOS adding and the PMOS subtracting current as vctrl
 *         rises (12 uA each at vcal), so the gain holds over the whole window 0.2..vdd-0.2 (an NMOS alone was
 *         off below 0.3 V).
 * Kv/f = S gm_eff / I, gm_eff about 2 / (8.7k + 1/gm) at vcal: 0.27 /V at tt (bench osc). f rises with vctrl.
-.subckt vco_vi vctrl i_vco vtp vtn vdd vss
+.subckt vco_vi pd vctrl i_vco vtp vtn vdd vss
 Nmpr i_vco i_vco vdd vdd pmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ diode that holds i_vco at 5 uA a fin; l=42n for less flicker
 Nmpc nr i_vco vdd vdd pmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ 1:1 copy of i_vco into the NMOS reference
 Nmnr nr nr vss vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NMOS reference diode, 10 uA

@@ -5,7 +5,7 @@
 
 It reads RUN_FOLDER/spec/values.csv (written by `signoff run` or `signoff sim`) and, where there is one,
 RUN_FOLDER/report.json (signoff run's verdict on each row), and prints one line a row: its figure at tt, ss and ff
-(a row with `at` conditions shows them in the corner's column) and signoff's status of the row. The README's and docs/review.md's tables of results are made with it.
+(a row with `at` conditions shows them in the corner's column) and signoff's status of the row. The README's and doc/review.md's tables of results are made with it.
 """
 import csv
 import json

@@ -52,9 +52,9 @@ periods of the whole saved_band on transistors, started in lock. `locked` is 1 o
 spur_dbc come from run (a), power_mw from run (b). Its log in the run folder names the run of each figure.
 
 Block rows of the project (budgets of the architecture) are met at tt, ss and ff except where `signoff/pending`
-says otherwise; `docs/review.md` has the tests of the design reviews with their figures and bench times.
+says otherwise; `doc/review.md` has the tests of the design reviews with their figures and bench times.
 
-![tuning curves at tt](docs/plots/tuning_tt.png) ![lock transient at tt](docs/plots/lock_tt.png)
+![tuning curves at tt](doc/plots/tuning_tt.png) ![lock transient at tt](doc/plots/lock_tt.png)
 
 ## Block diagram
 
@@ -71,7 +71,7 @@ says otherwise; `docs/review.md` has the tests of the design reviews with their 
                         bias: beta multiplier, i_cp = alpha vdd / R_b, vcal = vdd / 2 ──► cp, vco_vi, lpf
 ```
 
-The blocks, their ports and the current convention between them are in `docs/interfaces.md`; each block is one
+The blocks, their ports and the current convention between them are in `doc/interfaces.md`; each block is one
 file in `spice/`, each device with the reason for its size.
 
 ## Use
@@ -107,5 +107,5 @@ The project needs these tools of the machine, which no package registry carries:
 | `bench/` | the benches: plain ngspice decks, and the command bench `loop.py` |
 | `tables/` | the decks that generate the gm/ID and delay tables (the tables are built, not committed) |
 | `signoff/` | the sign-off configuration, the locked limits, and `pending`, the open items |
-| `docs/` | `review.md` (the review table), `failures.md` (design failures), `interfaces.md`, plots |
+| `doc/` | `review.md` (the review table), `failures.md` (design failures), `interfaces.md`, plots |
 | `tools/` | `hand`, to run a deck at a corner by hand |
