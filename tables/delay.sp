@@ -1,4 +1,7 @@
-* saved-band delay table: ASAP7 LVT inverters (equal n and p fins) into a load, input edge from a like inverter
+* ----------------------------------------------------------------------------
+* delay: delay table of ASAP7 LVT inverters
+* ----------------------------------------------------------------------------
+* rows: ASAP7 LVT inverters (equal n and p fins) into a load, input edge from a like inverter
 * Generates build/tables/delay-CORNER.txt (by `make tables`); the table is built, never committed.
 * Printed: tpd_nK_cL (mean of rise and fall, s) and tr_nK_cL (20-80% output transition, s) for K fins and L fF.
 .param mm=0

@@ -1,4 +1,7 @@
-* saved-band gm/ID table: ASAP7 LVT FinFETs, one fin, l = 21n and 42n, swept in |vgs| at |vds| = vdd/2
+* ----------------------------------------------------------------------------
+* gmid: gm/ID table of ASAP7 LVT FinFETs
+* ----------------------------------------------------------------------------
+* swept: ASAP7 LVT FinFETs, one fin, l = 21n and 42n, swept in |vgs| at |vds| = vdd/2
 * Generates build/tables/gmid-CORNER.txt (by `make tables`); the table is built, never committed.
 * Columns of the file: |vgs| V, then for each of n21 n42 p21 p42: id (A a fin), gm/id (1/V), gm/gds, cgg (F a fin).
 .param mm=0
