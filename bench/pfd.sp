@@ -9,8 +9,10 @@ pfd deck: reset pulse, up/dn path match, t_ld, rst hold, and the DR1 sweep of fb
 * dnl = 1. 50..100 ps is the window's edge (t_ld less the reset pulse, about 50 ps): printed, not judged.
 * wrong_readings counts the judged misses (0 required), and 100 more if the run stopped short of its end.
 * One run, trapezoidal, 4 ps largest step: the timing figures are within 0.5 ps of a 1 ps run (ss: reset pulse
-* 50.18 against 49.71 ps, path match 0.04 ps in both). abstol = 1 nA: at the default 1 pA the step collapses at
-* the sources' breakpoints on this kit (doc/failures.md, Pump); no current is measured here.
+* 50.18 against 49.71 ps, path match 0.04 ps in both). abstol = 1 nA and chgtol = 1e-16: with the defaults the
+* step collapses at the sources' breakpoints on this kit (doc/failures.md, Pump); no current is measured here.
+* The deck's ideal loads and wires spread with cscale and rscale, as every ideal C and R; the pfd's own R and C
+* take the same global parameters.
 * The pump's inputs are stood in for by one 2-fin inverter on each of up, upb, dn and dnb, the load each sees in cp.
 .param mm=0
 .include spice/pfd.sp
@@ -35,16 +37,19 @@ vfbs fbs 0 pwl(
 * ref and fb reach the pfd through two inverters each, as from the logic: real edges, not the sources' corners
 Nr1p ref1 refs vdd vdd pmos_lvt nfin=2 l=21n
 Nr1n ref1 refs 0 0 nmos_lvt nfin=2 l=21n
-Nr2p ref ref1 vdd vdd pmos_lvt nfin=4 l=21n
-Nr2n ref ref1 0 0 nmos_lvt nfin=4 l=21n
+Nr2p refw ref1 vdd vdd pmos_lvt nfin=4 l=21n
+Nr2n refw ref1 0 0 nmos_lvt nfin=4 l=21n
 Nf1p fb1 fbs vdd vdd pmos_lvt nfin=2 l=21n
 Nf1n fb1 fbs 0 0 nmos_lvt nfin=2 l=21n
-Nf2p fb fb1 vdd vdd pmos_lvt nfin=4 l=21n
-Nf2n fb fb1 0 0 nmos_lvt nfin=4 l=21n
-Cr1 ref1 0 0.5f
-Cf1 fb1 0 0.5f
-Cr2 ref 0 0.5f
-Cf2 fb 0 0.5f
+Nf2p fbw fb1 vdd vdd pmos_lvt nfin=4 l=21n
+Nf2n fbw fb1 0 0 nmos_lvt nfin=4 l=21n
+* wires from the logic: 100 ohm each, ideal, with rscale as every ideal R
+Rwr refw ref {100*rscale}
+Rwf fbw fb {100*rscale}
+Cr1 ref1 0 {0.5f*cscale}
+Cf1 fb1 0 {0.5f*cscale}
+Cr2 ref 0 {0.5f*cscale}
+Cf2 fb 0 {0.5f*cscale}
 xdut ref fb rst up upb dn dnb upl dnl vdd 0 pfd
 * pump-input stand-ins, alike on all four outputs
 Nlupp lup up vdd vdd pmos_lvt nfin=2 l=21n
@@ -55,11 +60,11 @@ Nldnp ldn dn vdd vdd pmos_lvt nfin=2 l=21n
 Nldnn ldn dn 0 0 nmos_lvt nfin=2 l=21n
 Nldbp ldb dnb vdd vdd pmos_lvt nfin=2 l=21n
 Nldbn ldb dnb 0 0 nmos_lvt nfin=2 l=21n
-Clup lup 0 0.5f
-Club lub 0 0.5f
-Cldn ldn 0 0.5f
-Cldb ldb 0 0.5f
-.options method=trap abstol=1e-9
+Clup lup 0 {0.5f*cscale}
+Club lub 0 {0.5f*cscale}
+Cldn ldn 0 {0.5f*cscale}
+Cldb ldb 0 {0.5f*cscale}
+.options method=trap abstol=1e-9 chgtol=1e-16
 .control
 set num_threads=1
 tran 1p 69.5n 0 4p

@@ -1,35 +1,21 @@
-* pfd: tri-state phase-frequency detector, dead-zone free. Two resettable flip-flops with D = 1, one on the
-* rising edge of ref (up) and one on fb (dn), each a true-single-phase cell (precharged node n1, evaluated node n2,
-* output inverter) with a weak jam keeper on n2 so that no node floats while a clock is stopped. The NAND of up and
-* dn, starved, and a NAND with not rst (rst = 1 holds both low) form the reset r. Two identical samplers: upl = up
-* at ref + t_ld and dnl = dn at fb + t_ld (DR1, DR2), static master-slave flip-flops on ref and fb delayed by
-* t_ld, so upl and dnl are levels valid for a whole period. Both halves are the same circuit with the same loads;
-* upb and dnb are the complements for the pump's transmission-gate switches.
-* Sizes: delay table (build/tables/delay-*.txt, 1 fin into 1 fF: 13.6 ps tt, 19.3 ps ss, 9.8 ps ff): plain gates
-* alone gave a reset pulse of 32.7 / 43.8 / 62.3 ps (ff / tt / ss), so part of the reset and of t_ld comes from
-* stages starved at vgs = vdd/3, which are faster hot (doc/failures.md, Pump). Fins of the starving devices and
-* the 1 fF of the t_ld chains were set by a sweep of bench/pfd.sp at the three corners.
+* ----------------------------------------------------------------------------
+* pfd: tri-state phase detector with t_ld samplers
+* ----------------------------------------------------------------------------
+* reset pulse and t_ld: part gate delay, part ideal R into gate loads
+* (doc/failures.md, Pump: the starved stages at vdd/3 failed at the crossings)
 .subckt pfd ref fb rst up upb dn dnb upl dnl vdd vss
-* ---- starving bias: vb = vdd/3 from an ideal divider ----
-* A FinFET with its gate at vdd/3 conducts more hot than cold (ss 125 C: 0.66 uA a fin, tt 0.47, ff -40 C: 0.45,
-* gm/ID table at vgs = vdd/3), so a stage starved by it is faster at ss than at ff: it offsets the plain gates,
-* which are 1.4x slower at ss and 0.73x at ff (delay table). Used in the reset NAND and in the t_ld chains.
-Rvb1 vdd vbm {300k*rscale} $ divider of 0.9 Mohm: 0.8 uA; only gates hang on vb
-Rvb2 vbm vb {300k*rscale} $ upper two thirds
-Rvb3 vb vss {300k*rscale} $ lower third: vb = vdd/3
-Cvb vb vss {20f*cscale} $ holds vb against the starving devices' drain kicks (4 ns with 200 kohm)
-* ---- reset: r = (up and dn, through a starved NAND) or rst ----
+* ---- reset: r = NAND(g1 through the reset delay, not rst), g1 = NAND(up, dn) ----
 Nrbp rstb rst vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ rst inverter: static control, one fin
 Nrbn rstb rst vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ rst inverter
-Ng1pa g1 up vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NAND(up, dn): 2 fins, the same gate load on up and dn
-Ng1pb g1 dn vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NAND(up, dn)
-Ng1na g1 up g1m vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NAND stack, up side
-Ng1nb g1m dn g1s vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NAND stack, dn side
-Ng1st g1s vb vss vss nmos_lvt nfin=20 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(20), 1)} $ starving device of the reset's asserting edge: sets about a third of the reset pulse, faster hot
-Nrpa r g1 vdd vdd pmos_lvt nfin=3 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(3), 1)} $ NAND(g1, rstb) = r: 3 fins drive both flip-flops' reset gates
-Nrpb r rstb vdd vdd pmos_lvt nfin=3 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(3), 1)} $ NAND(g1, rstb)
-Nrna r g1 rm vss nmos_lvt nfin=3 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(3), 1)} $ NAND stack, g1 next to the output
-Nrnb rm rstb vss vss nmos_lvt nfin=3 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(3), 1)} $ NAND stack, rstb (static)
+Ng1pa g1 up vdd vdd pmos_lvt nfin=3 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(3), 1)} $ NAND(up, dn): 3 fins, the same gate load on up and dn; 3 not 2 cuts the reset path's device part (g1 fall 6.5 ps at tt)
+Ng1pb g1 dn vdd vdd pmos_lvt nfin=3 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(3), 1)} $ NAND(up, dn)
+Ng1na g1 up g1m vss nmos_lvt nfin=3 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(3), 1)} $ NAND stack, up side
+Ng1nb g1m dn vss vss nmos_lvt nfin=3 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(3), 1)} $ NAND stack, dn side
+Rrd g1 g1d {22k*rscale} $ reset delay: 22k into the 8 fin-gates of r's NAND, 10 ps of the 42 ps reset pulse at tt; an ideal R spreads 0.8-1.2 against the gates' 0.7-1.45, so the pulse stays in 30-60 ps at the crossings too
+Nrpa r g1d vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ NAND(g1d, rstb) = r: 4 fins drive both flip-flops' reset gates (r rise 7.7 ps at tt)
+Nrpb r rstb vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ NAND(g1d, rstb)
+Nrna r g1d rm vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ NAND stack, g1d next to the output
+Nrnb rm rstb vss vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ NAND stack, rstb (static)
 * ---- up flip-flop on ref ----
 Nuap ua r vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ precharge of n1, off while r = 1
 Nubp un1 ref ua vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ precharge of n1 while ref is low
@@ -56,28 +42,37 @@ Ndkp dn2 dn vdd vdd pmos_lvt nfin=1 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(1),
 Ndkn dn2 dn vss vss nmos_lvt nfin=1 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the up side
 Ndbpp dnb dn vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the up side
 Ndbpn dnb dn vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the up side
-* ---- t_ld delay of ref and fb: four inverters, the first and third with a starved pull-down ----
-* Only the rising edge of ref (fb) is delayed, by the two starved falls; the plain stages restore the edges.
-Nlu1p lu1 ref vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ t_ld stage 1
-Nlu1n lu1 ref lu1s vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ t_ld stage 1
-Nlu1s lu1s vb vss vss nmos_lvt nfin=5 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(5), 1)} $ starving device: about half of t_ld, faster hot
-Nlu2p lu2 lu1 vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ t_ld stage 2, plain
-Nlu2n lu2 lu1 vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ t_ld stage 2
-Clu2 lu2 vss {1f*cscale} $ plain delay of stage 2, so that t_ld tracks the reset pulse over the corners
-Nlu3p lu3 lu2 vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ t_ld stage 3
-Nlu3n lu3 lu2 lu3s vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ t_ld stage 3
-Nlu3s lu3s vb vss vss nmos_lvt nfin=5 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(5), 1)} $ starving device, as stage 1
-Nlu4p refd lu3 vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ t_ld stage 4: refd rises with ref
+* ---- t_ld delay of ref and fb: four inverters, two RC segments with gate loads ----
+Nlu1p lu1 ref vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ t_ld stage 1: one fin into segment 1
+Nlu1n lu1 ref vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ t_ld stage 1
+Rlu1 lu1 lu1r {21k*rscale} $ t_ld segment 1: 21k into 16 fin-gates and stage 2; the two segments give about 40 ps of t_ld at tt beyond the reset path, which holds the 30 ps readings at RC -20%
+Nclu1n vss lu1r vss vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ gate load of segment 1: 8 fins each side keep the 0.15 fF wire (cscale) a small part of the RC
+Nclu1p vdd lu1r vdd vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ gate load of segment 1, p side: holds the load when lu1r is high
+Nlu2p lu2 lu1r vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ t_ld stage 2: one fin into segment 2
+Nlu2n lu2 lu1r vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ t_ld stage 2
+Rlu2 lu2 lu2r {21k*rscale} $ t_ld segment 2, as segment 1
+Nclu2n vss lu2r vss vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ gate load of segment 2, as segment 1
+Nclu2p vdd lu2r vdd vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ gate load of segment 2, p side
+Nlu3p lu3 lu2r vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ t_ld stage 3: one fin into a gate load
+Nlu3n lu3 lu2r vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ t_ld stage 3
+Nclu3n vss lu3 vss vss nmos_lvt nfin=10 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(10), 1)} $ load of stage 3: device delay that tracks the flip-flop and reset gates (t_ld less reset pulse less ref->up >= 35 ps at every corner and crossing)
+Nclu3p vdd lu3 vdd vdd pmos_lvt nfin=10 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(10), 1)} $ load of stage 3, p side
+Nlu4p refd lu3 vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ t_ld stage 4: refd rises with ref, a sharp edge for the sampler's clock
 Nlu4n refd lu3 vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ t_ld stage 4
 Nld1p ld1 fb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the ref chain
-Nld1n ld1 fb ld1s vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the ref chain
-Nld1s ld1s vb vss vss nmos_lvt nfin=5 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(5), 1)} $ as the ref chain
-Nld2p ld2 ld1 vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the ref chain
-Nld2n ld2 ld1 vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the ref chain
-Cld2 ld2 vss {1f*cscale} $ as the ref chain
-Nld3p ld3 ld2 vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the ref chain
-Nld3n ld3 ld2 ld3s vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the ref chain
-Nld3s ld3s vb vss vss nmos_lvt nfin=5 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(5), 1)} $ as the ref chain
+Nld1n ld1 fb vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the ref chain
+Rld1 ld1 ld1r {21k*rscale} $ as the ref chain
+Ncld1n vss ld1r vss vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ as the ref chain
+Ncld1p vdd ld1r vdd vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ as the ref chain
+Nld2p ld2 ld1r vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the ref chain
+Nld2n ld2 ld1r vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the ref chain
+Rld2 ld2 ld2r {21k*rscale} $ as the ref chain
+Ncld2n vss ld2r vss vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ as the ref chain
+Ncld2p vdd ld2r vdd vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ as the ref chain
+Nld3p ld3 ld2r vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the ref chain
+Nld3n ld3 ld2r vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the ref chain
+Ncld3n vss ld3 vss vss nmos_lvt nfin=10 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(10), 1)} $ as the ref chain
+Ncld3p vdd ld3 vdd vdd pmos_lvt nfin=10 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(10), 1)} $ as the ref chain
 Nld4p fbd ld3 vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the ref chain
 Nld4n fbd ld3 vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the ref chain
 * ---- sampler of up on refd: static master-slave flip-flop, rising edge ----
@@ -125,12 +120,10 @@ Nsdf2p sdsf sdkk sds vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqr
 * ---- wire loads ----
 Cw_g1 g1 vss {0.15f*wirex*cscale}
 Cw_g1m g1m vss {0.15f*wirex*cscale}
+Cw_g1d g1d vss {0.15f*wirex*cscale}
 Cw_rstb rstb vss {0.15f*wirex*cscale}
-Cw_g1s g1s vss {0.15f*wirex*cscale}
 Cw_r r vss {0.15f*wirex*cscale}
 Cw_rm rm vss {0.15f*wirex*cscale}
-Cw_vbm vbm vss {0.15f*wirex*cscale}
-Cw_vb vb vss {0.15f*wirex*cscale}
 Cw_ua ua vss {0.15f*wirex*cscale}
 Cw_un1 un1 vss {0.15f*wirex*cscale}
 Cw_un2 un2 vss {0.15f*wirex*cscale}
@@ -144,16 +137,16 @@ Cw_dc dc vss {0.15f*wirex*cscale}
 Cw_dn dn vss {0.15f*wirex*cscale}
 Cw_dnb dnb vss {0.15f*wirex*cscale}
 Cw_lu1 lu1 vss {0.15f*wirex*cscale}
+Cw_lu1r lu1r vss {0.15f*wirex*cscale}
 Cw_lu2 lu2 vss {0.15f*wirex*cscale}
+Cw_lu2r lu2r vss {0.15f*wirex*cscale}
 Cw_lu3 lu3 vss {0.15f*wirex*cscale}
-Cw_lu1s lu1s vss {0.15f*wirex*cscale}
-Cw_lu3s lu3s vss {0.15f*wirex*cscale}
 Cw_refd refd vss {0.15f*wirex*cscale}
 Cw_ld1 ld1 vss {0.15f*wirex*cscale}
+Cw_ld1r ld1r vss {0.15f*wirex*cscale}
 Cw_ld2 ld2 vss {0.15f*wirex*cscale}
+Cw_ld2r ld2r vss {0.15f*wirex*cscale}
 Cw_ld3 ld3 vss {0.15f*wirex*cscale}
-Cw_ld1s ld1s vss {0.15f*wirex*cscale}
-Cw_ld3s ld3s vss {0.15f*wirex*cscale}
 Cw_fbd fbd vss {0.15f*wirex*cscale}
 Cw_suk suk vss {0.15f*wirex*cscale}
 Cw_sukk sukk vss {0.15f*wirex*cscale}

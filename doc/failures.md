@@ -99,6 +99,20 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   at DC the pfd's reset loop (up and dn set, reset clears them) has a mid-rail equilibrium (pfd alone: up = dn =
   0.41 V at tt), which the solver cannot leave. Fix (benches): hold rst = 1 at the start, as the sequencer does;
   the loop bench should do the same or set the pfd's nodes by .ic.
+- **pfd delays broke at the crossings of the corners (R3-12).** bench/pfd.sp outside CI (tools/crossings.py, base
+  commit 075ca7a, 2026-12-20): slow devices cold (SS, -40 C, 0.665 V) reset pulse 105 ps, t_ld 475 ps, 4 wrong
+  readings; fast devices hot (FF, 125 C, 0.665 V) t_ld 49 ps, 5 wrong readings. Cause: the stages starved at
+  vgs = vdd/3 run in weak inversion, whose current moves 14x from slow-cold to fast-hot (1-fin NMOS at
+  vgs = 0.24 V, hand dc run: 0.17 against 2.33 uA); it offset the plain gates only along ss-hot and ff-cold. Fix: no starved stage. The reset delay is an ideal 22 k
+  into the gates of r's NAND, t_ld two 21 k segments into 16 fin-gates each plus a gate-loaded inverter; an
+  ideal R spreads 0.8-1.2 where gates spread 0.7-1.5, and nothing hangs on weak inversion. t_ld holds the
+  reset path's gate delay plus about 40 ps of R: t_ld less the reset pulse less ref -> up is 35 ps or more
+  everywhere, so at fb - ref = +-30 ps the sampler's edge comes 5.7 ps or more after up or dn has fallen (ff and
+  SS at 125 C with R and C -20% are the closest; hand runs of the deck with those edges measured). signoff sim pfd, all corners and both crossing rows (2026-12-20): reset pulse 33.2-55.6 ps, t_ld
+  79.6-123.9 ps, 0 wrong readings at tt, ss, ff and the four crossings.
+- **pfd deck stopped at 10.07 ns at ff ("Timestep too small", node ref1).** First run of the new pfd, by hand,
+  abstol = 1 nA alone. Cause: the kit's step collapse (above). Fix: chgtol = 1e-16 beside abstol = 1 nA; the
+  run reaches its end at every corner and crossing.
 
 ## Counting: div23, divider, cnt_gate, tff, ripple
 
