@@ -4,8 +4,10 @@
 # ----------------------------------------------------------------------------
 """Runs the block decks at the four crossings of the corners, outside CI, and writes doc/crossings.md.
 
-    tools/crossings.py run [--jobs 3] [BENCH ...]    run (again) the benches named, or all of BENCHES
-    tools/crossings.py table                          write doc/crossings.md from the runs kept in build/crossings/
+    tools/crossings.py run [--jobs 3] [--set NAME] [--src DIR --rev COMMIT] [BENCH ...]
+                                                      run (again) the benches named, or all of BENCHES
+    tools/crossings.py table --set NAME[=SRC[:TITLE]] ...   write doc/crossings.md from the sets of runs kept in
+                                                      build/crossings/NAME/, each set a section
 
 crossings (design review R3-12; the corner's other parameters as in signoff/saved_band.limits.toml):
     sc   slow-cold   SS devices, -40 C, 0.665 V, R and C +20% (corner ss at temp = -40)
@@ -15,7 +17,7 @@ crossings (design review R3-12; the corner's other parameters as in signoff/save
 Each run is written as tools/hand writes one (models, .temp, .param, then the deck), in
 build/crossings/BENCH-X/, with ngspice one-threaded; a bench's post script runs with SIGNOFF_DIR on that folder.
 A run whose log shows an abort, a too-small time step or an error counts as failed, whatever it printed.
-results.json in build/crossings/ keeps each run's figures, its date and the commit of the files it read.
+results.json in build/crossings/SET/ keeps each run's figures, its date and the commit of the files it read.
 """
 import argparse
 import concurrent.futures as cf
@@ -32,6 +34,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 OUT = os.path.join(ROOT, "build", "crossings")
 RESULTS = os.path.join(OUT, "results.json")
+CORNER_PARAMS = {"temp", "vdd", "rscale", "cscale", "wirex"}   # rows at these are corners of their own, not re-run
 
 # name: (label, models, vdd, temp, rscale, cscale)
 CROSSINGS = {
@@ -66,7 +69,7 @@ def runs_of(bench, rows):
         if r["figure"].split(".")[0] != bench:
             continue
         at = {k: v for k, v in r.get("at", {}).items()}
-        if not at or "wirex" in at or at in sets:
+        if not at or CORNER_PARAMS & set(at) or at in sets:
             continue
         sets.append(at)
     return sets
@@ -138,6 +141,12 @@ def run_one(bench, deck, post, x, at):
         timespec="minutes"), "commit": commit(), "seconds": round(secs), "folder": os.path.relpath(d, ROOT)}
 
 
+def use_set(name):
+    global OUT, RESULTS
+    OUT = os.path.join(ROOT, "build", "crossings", name)
+    RESULTS = os.path.join(OUT, "results.json")
+
+
 def load():
     if os.path.exists(RESULTS):
         with open(RESULTS) as f:
@@ -147,6 +156,7 @@ def load():
 
 def cmd_run(args):
     global SRC, REV
+    use_set(args.set)
     if args.src:
         SRC, REV = os.path.abspath(args.src), args.rev
     benches, rows = config()
@@ -177,25 +187,20 @@ def fmt(v):
     return f"{v:.4g}"
 
 
-def cmd_table(args):
-    benches, rows = config()
+def section(name, src, benches):
+    """one set's table, its runs and its misses, as markdown lines"""
+    global SRC
+    SRC = src
+    _, rows = config()
+    use_set(name)
     res = load()
-    out = ["# saved-band: block benches at the crossings of the corners", "",
-           "Each block's shortest bench, run once outside CI at the four crossings of the corners (design review,",
-           "R3-12), by `tools/crossings.py run`; this table is written from those runs by `tools/crossings.py table`.",
-           "A row passes where its figure is within its limits; `fail` marks a miss, `no run` a bench whose run",
-           "failed (abort, too-small step, error) or printed no such figure. Rows with `at = {wirex = 2}` are not",
-           "crossings and are left out; rows restricted to tt by `corners` are shown and marked.", "",
-           "| crossing | devices | temp | vdd | R, C |", "|---|---|---|---|---|"]
-    for x, (label, proc, vdd, temp, rs, cs) in CROSSINGS.items():
-        out.append(f"| {x}: {label.split(':')[0]} | {proc} | {temp} C | {vdd} V | x{rs} |")
-    out += ["", "| bench | row | figure | limit | sc | fh | slr | fhr |", "|---|---|---|---|---|---|---|---|"]
+    out = ["| bench | row | figure | limit | sc | fh | slr | fhr |", "|---|---|---|---|---|---|---|---|"]
     missed = {}
     runs_used = {}
-    for b in args.benches or BENCHES:
+    for b in benches:
         for r in rows:
             bench, fig = r["figure"].split(".", 1)
-            if bench != b or "wirex" in r.get("at", {}) or r.get("stretch"):
+            if bench != b or CORNER_PARAMS & set(r.get("at", {})) or r.get("stretch"):
                 continue
             at = r.get("at", {})
             lim = []
@@ -216,27 +221,50 @@ def cmd_table(args):
                 v = run["figures"].get(fig)
                 if run["failed"] or v is None:
                     cells.append("**no run**")
-                    missed.setdefault(b, set()).add(x)
+                    missed.setdefault(b, {})[x] = "no run"
                     continue
                 ok = ("min" not in r or v >= r["min"]) and ("max" not in r or v <= r["max"])
                 if not ok and not r.get("corners"):
-                    missed.setdefault(b, set()).add(x)
+                    missed.setdefault(b, {}).setdefault(x, set()).add(r["name"]) if not isinstance(
+                        missed.get(b, {}).get(x), str) else None
                 cells.append(fmt(v) if ok else f"**{fmt(v)} fail**")
             name = r["name"] + (f" ({tag(at)})" if at else "")
             out.append(f"| {b} | {name} | {fig} | {limit} | " + " | ".join(cells) + " |")
-    out += ["", "## Runs", "", "| bench | crossing | parameters | date | commit | wall time | result |",
+    out += ["", "Runs:", "", "| bench | crossing | parameters | date | commit | wall time | result |",
             "|---|---|---|---|---|---|---|"]
     for (b, x, t), run in sorted(runs_used.items()):
-        out.append(f"| {b} | {x} | {t} | {run['date']} | {run['commit']} | {run['seconds']} s | "
+        out.append(f"| {b} | {x} | {t} | {run['date'].replace('T', ' ')} | {run['commit']} | {run['seconds']} s | "
                    f"{'failed: ' + run['failed'] if run['failed'] else 'ran to its end'} |")
-    out += ["", "## Blocks that stop working or miss a row at a crossing", ""]
+    out += ["", "Blocks that stop working or miss a row:", ""]
     if missed:
         for b, xs in missed.items():
-            out.append(f"- {b}: {', '.join(sorted(xs))}")
+            parts = []
+            for x in CROSSINGS:
+                if x in xs:
+                    parts.append(f"{x} ({xs[x] if isinstance(xs[x], str) else ', '.join(sorted(xs[x]))})")
+            out.append(f"- {b}: " + "; ".join(parts))
     else:
         out.append("- none")
+    return out + [""]
+
+
+def cmd_table(args):
+    out = ["# saved-band: block benches at the crossings of the corners", "",
+           "Each block's shortest bench, run once outside CI at the four crossings of the corners (design review,",
+           "R3-12), by `tools/crossings.py run`; the tables are written from those runs by `tools/crossings.py table`.",
+           "A figure in bold missed its row; `no run` marks a run that stopped (abort, too-small step, error) or",
+           "printed no such figure. Rows with `at` on a corner parameter (wirex = 2, the pfd's own crossing rows)",
+           "are left out; rows that the configuration holds at tt only are shown, marked, and not counted as misses.",
+           "", "| crossing | devices | temp | vdd | R and C |", "|---|---|---|---|---|"]
+    for x, (label, proc, vdd, temp, rs, cs) in CROSSINGS.items():
+        out.append(f"| {x}: {label.split(':')[0]} | {proc} | {temp} C | {vdd} V | x{rs} |")
     out.append("")
-    with open(os.path.join(ROOT, "doc", "crossings.md"), "w") as f:
+    for spec in args.set:
+        name, _, rest = spec.partition("=")
+        src, _, title = rest.partition(":")
+        out += [f"## {title or name}", ""]
+        out += section(name, os.path.abspath(src) if src else ROOT, args.benches or BENCHES)
+    with open(os.path.join(ROOT, args.out), "w") as f:
         f.write("\n".join(out))
     print("\n".join(out))
 
@@ -250,9 +278,13 @@ def main():
     a.add_argument("-x", action="append", choices=list(CROSSINGS))
     a.add_argument("--src", help="read decks and blocks from this snapshot (git archive of --rev)")
     a.add_argument("--rev", help="the commit of the snapshot")
+    a.add_argument("--set", default="current", help="name of the set of runs (build/crossings/SET/)")
     a.set_defaults(fn=cmd_run)
     t = sub.add_parser("table")
     t.add_argument("benches", nargs="*")
+    t.add_argument("--set", action="append", required=True,
+                   help="NAME[=SRC[:TITLE]]: a set of runs (build/crossings/NAME/), its rows read from SRC")
+    t.add_argument("--out", default="doc/crossings.md")
     t.set_defaults(fn=cmd_table)
     args = ap.parse_args()
     args.fn(args)
