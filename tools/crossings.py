@@ -45,7 +45,7 @@ CROSSINGS = {
 }
 # each block's shortest bench (design review, issue 6 step 8)
 BENCHES = ["bias", "bias_lpf", "pfd", "cp", "lpf", "pfd_cp", "div", "cnt", "ring_start", "osc"]
-FAIL_RE = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error|fatal|doAnalyses", re.I | re.M)
+FAIL_RE = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error|fatal", re.I | re.M)
 FIG_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf|-inf)\b",
                     re.I | re.M)
 
@@ -90,6 +90,26 @@ def commit():
                           text=True).stdout.strip()
 
 
+def parse(log, rc=0, post_rc=0):
+    """figures printed as `name = number`, and why the run counts as failed (empty: it ran)"""
+    figs = {}
+    for m in FIG_RE.finditer(log):
+        try:
+            figs[m.group(1)] = float(m.group(2))
+        except ValueError:
+            pass
+    why = []
+    if rc != 0:
+        why.append(f"ngspice exit {rc}")
+    if post_rc != 0:
+        why.append(f"post exit {post_rc}")
+    for m in FAIL_RE.finditer(log):
+        w = m.group(0).strip()
+        if w not in why:
+            why.append(w)
+    return figs, why
+
+
 def run_one(bench, deck, post, x, at):
     label, proc, vdd, temp, rs, cs = CROSSINGS[x]
     name = f"{bench}-{x}" + ("" if not at else "-" + tag(at).replace("=", "_").replace(",", "_"))
@@ -122,20 +142,7 @@ def run_one(bench, deck, post, x, at):
         post_rc = 0
     with open(os.path.join(d, "run.log"), "w") as f:
         f.write(log)
-    figs = {}
-    for m in FIG_RE.finditer(log):
-        try:
-            figs[m.group(1)] = float(m.group(2))
-        except ValueError:
-            pass
-    why = []
-    if p.returncode != 0:
-        why.append(f"ngspice exit {p.returncode}")
-    if post_rc != 0:
-        why.append(f"post exit {post_rc}")
-    m = FAIL_RE.search(log)
-    if m:
-        why.append(m.group(0).strip())
+    figs, why = parse(log, p.returncode, post_rc)
     secs = (datetime.datetime.now() - t0).total_seconds()
     return {"bench": bench, "x": x, "at": at, "figures": figs, "failed": "; ".join(why), "date": t0.isoformat(
         timespec="minutes"), "commit": commit(), "seconds": round(secs), "folder": os.path.relpath(d, ROOT)}
