@@ -1,0 +1,10 @@
+# ----------------------------------------------------------------------------
+# sb: measurement code of the command benches loop and model
+# ----------------------------------------------------------------------------
+# params    the loop's operating point and the shared run timing
+# bench     environment, decks, ngspice runs, the run log
+# measure   edges, frequency, phase error, spur, power, counts
+# circuit   sources and the ring circuit as deck text
+# blocks    ring runs: cal, fit, the divider's delay
+# runs      the loop runs: settle (a) and tran (b)
+# figures   bench loop: the runs in order and its printed rows

@@ -1,0 +1,129 @@
+# ----------------------------------------------------------------------------
+# bench: environment, decks, ngspice runs and the run log
+# ----------------------------------------------------------------------------
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(os.path.abspath(os.path.dirname(__file__))).parent.parent
+PARENTS = ["ring", "divider", "ripple", "saved_band"]  # parents only instantiate; the leaves come from the netlist
+
+
+class BenchError(Exception):
+    pass
+
+
+def fail(message, script="loop.py"):
+    print(f"{script}: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+class Bench:
+    """One bench run at one corner: signoff's environment, the run folder and its log."""
+
+    def __init__(self, name="loop"):
+        need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"]
+        missing = [n for n in need if not os.environ.get(n)]
+        if missing:
+            raise BenchError(f"{', '.join(missing)} not set: run me through `signoff sim signoff/saved_band.toml {name}`")
+        self.name = name
+        self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        self.dir = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        self.corner = os.environ["SIGNOFF_CORNER"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = os.environ.get("SIGNOFF_TEMP")
+        self.rscale = os.environ.get("SIGNOFF_RSCALE")
+        self.cscale = os.environ.get("SIGNOFF_CSCALE")
+        self.wirex = os.environ.get("SIGNOFF_WIREX")
+        self.dir.mkdir(parents=True, exist_ok=True)
+        self.log = open(self.dir / f"{name}.log", "w")
+        for parent in PARENTS:
+            if not (ROOT / "spice" / f"{parent}.sp").is_file():
+                raise BenchError(f"spice/{parent}.sp is missing")
+
+    def note(self, text):
+        self.log.write(text + "\n")
+        self.log.flush()
+
+    def figure(self, name, value, run, fmt="{:.4g}"):
+        self.note(f"figure {name} = {fmt.format(value)}   (run {run})")
+        print(f"{name} = {fmt.format(value)}", flush=True)
+
+    # decks
+    def deck(self, title, body, control):
+        """A deck: the header and the netlist by path, the parents from spice/ by path, a body and a .control."""
+        parents = "\n".join(f'.include "{ROOT / "spice" / (p + ".sp")}"' for p in PARENTS)
+        return (f"* saved-band bench {self.name}, {title}, at {self.corner}\n"
+                f'.include "{self.header}"\n'
+                f".param mm=0\n"
+                f'.include "{self.netlist}"\n'
+                f"{parents}\n"
+                f"{body}\n"
+                f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
+
+    def run(self, name, text, stop, minutes=40):
+        """Run one deck in $SIGNOFF_DIR; check that ngspice finished without error and reached its stop time."""
+        deck = self.dir / f"{name}.sp"
+        logf = self.dir / f"{name}.log"
+        deck.write_text(text)
+        start = time.time()
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=open(logf, "w"),
+                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"run {name} took more than {minutes} minutes; see {logf}")
+        seconds = time.time() - start
+        log = logf.read_text(errors="replace")
+        check_log(name, log, done.returncode, logf)
+        m = re.findall(r"^tend_s = (\S+)", log, re.M)
+        if not m:
+            raise BenchError(f"run {name} printed no end time; see {logf}")
+        tend = float(m[-1])
+        if stop is None:
+            need = re.findall(r"^tneed_s = (\S+)", log, re.M)
+            if not need:
+                raise BenchError(f"run {name} printed no stop time; see {logf}")
+            stop = float(need[-1])
+        if tend < stop * 0.999:
+            raise BenchError(f"run {name} stopped at {tend * 1e9:.3f} ns, short of its {stop * 1e9:.3f} ns; see {logf}")
+        self.note(f"run {name}: {deck.name}, {stop * 1e9:.2f} ns simulated in {seconds:.1f} s; log {logf.name}")
+        return seconds
+
+    @staticmethod
+    def control(stop, tmax, vectors, datafile, tstep=None):
+        tstep = tstep or tmax / 2
+        return (f"tran {tstep:.4g} {stop:.6g} 0 {tmax:.4g}\n"
+                f"let tend = time[length(time)-1]\n"
+                f"echo tend_s = $&tend\n"
+                f"set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
+                f"wrdata {datafile} {' '.join(vectors)}")
+
+    def data(self, name):
+        return read_data(self.dir / name)
+
+
+# ngspice's log: errors that fail a run
+BAD_LINE = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
+                      r"no such vector|undefined parameter|unable to open|too (few|many) parameters", re.I)
+
+
+def check_log(name, log, returncode, logf="the log"):
+    bad = [line.strip() for line in log.splitlines() if BAD_LINE.search(line)]
+    if returncode != 0 or bad:
+        raise BenchError(f"run {name} failed (exit {returncode}): {'; '.join(bad[:3]) or 'see the log'}; see {logf}")
+
+
+def read_data(path):
+    """wrdata with wr_singlescale and wr_vecnames: a header of names, then columns."""
+    with open(path) as f:
+        names = f.readline().split()
+    values = np.loadtxt(path, skiprows=1, ndmin=2)
+    if not names or values.shape[1] != len(names):
+        raise BenchError(f"{path}: {len(names)} names and {values.shape[1]} columns")
+    return {n: values[:, i] for i, n in enumerate(names)}

@@ -1,0 +1,64 @@
+# ----------------------------------------------------------------------------
+# figures: bench loop's runs in order and its rows
+# ----------------------------------------------------------------------------
+# `locked` is 1 only when both runs say so. Each figure's run is named in loop.log in $SIGNOFF_DIR; the
+# settling run's phase error and vctrl are written to lock.csv there for bench/plot_lock.py.
+import time
+
+import numpy as np
+
+from . import blocks, runs
+from .params import FREF, N
+
+
+def tran_verdict(err, vc, counts, e_eq, n=N, window=runs.LOCK_WINDOW):
+    """Run (b) in lock: every period counts N, the pump's first correction has the error's sign and the error
+    shrinks, and every error stays within the lock window."""
+    counts_ok = all(c == n for c in counts)
+    e1, e_last = err[0] - e_eq, err[-1] - e_eq
+    dv1 = vc[1] - vc[0]
+    sign_ok = (dv1 > 0) == (e1 > 0) and abs(e_last) < abs(e1)
+    in_window = bool(np.all(np.abs(err) < window))
+    return dict(counts_ok=counts_ok, sign_ok=sign_ok, in_window=in_window, e1=e1, dv1=dv1,
+                locked=int(counts_ok and sign_ok and in_window))
+
+
+def loop(b, full=False):
+    b.note(f"bench loop at {b.corner}: vdd = {b.vdd} V, temp = {b.temp} C, rscale = {b.rscale}, "
+           f"cscale = {b.cscale}, wirex = {b.wirex}; N = {N}, f_ref = {FREF / 1e6:g} MHz")
+    t0 = time.time()
+    code, fcal = blocks.calibrate(b)
+    b.figure("code", code, "cal", "{:d}")
+    b.figure("f_code_ghz", fcal[code] / 1e9, "cal", "{:.5f}")
+    fit = blocks.fit(b, code)
+    b.figure("kv_ghz_per_v", fit["kv"] / 1e9, "fit")
+    b.figure("vctrl_lock_v", fit["vlock"], "fit")
+    b.figure("div_delay_ps", fit["tdiv"] * 1e12, "fit", "{:.1f}")
+    a = runs.settle(b, fit)
+    b.figure("locked_settle", a["locked"], "settle", "{:d}")
+    b.figure("spe_ps", abs(a["spe"]) * 1e12, "settle", "{:.3f}")
+    b.figure("settle_ns", a["settle_ns"], "settle", "{:.1f}")
+    b.figure("spur_dbc", a["spur"], "settle", "{:.2f}")
+    # start in lock: fb TRAN_OFFSET from the settled error, on the side of zero
+    e_eq = a["spe"]
+    offset = e_eq + (runs.TRAN_OFFSET if e_eq <= 0 else -runs.TRAN_OFFSET)
+    r = runs.tran(b, code, fit["vlock"], offset, runs.TRAN_PERIODS, "tran")
+    v = tran_verdict(r["err"], r["vc"], r["counts"], e_eq)
+    b.note(f"tran: first error {r['err'][0] * 1e12:+.2f} ps ({v['e1'] * 1e12:+.2f} from the settled {e_eq * 1e12:+.2f}), "
+           f"last {r['err'][-1] * 1e12:+.2f} ps; vctrl moved {v['dv1'] * 1e3:+.3f} mV over the first period "
+           f"({'right' if v['sign_ok'] else 'WRONG'} sign); counts {'all' if v['counts_ok'] else 'NOT all'} {N}; "
+           f"{'within' if v['in_window'] else 'NOT within'} +-20 ps")
+    b.figure("locked_tran", v["locked"], "tran", "{:d}")
+    b.figure("n_per_period", float(np.mean(r["counts"])), "tran", "{:.3f}")
+    b.figure("n_per_period_min", min(r["counts"]), "tran", "{:d}")
+    b.figure("n_per_period_max", max(r["counts"]), "tran", "{:d}")
+    b.figure("tran_dv1_mv", v["dv1"] * 1e3, "tran", "{:.4f}")
+    b.figure("tran_err_first_ps", r["err"][0] * 1e12, "tran", "{:.2f}")
+    b.figure("tran_err_last_ps", r["err"][-1] * 1e12, "tran", "{:.2f}")
+    b.figure("power_mw", r["power"] * 1e3, "tran", "{:.3f}")
+    b.figure("tran_s_per_ns", r["s_per_ns"], "tran", "{:.2f}")
+    b.figure("locked", int(a["locked"] and v["locked"]), "settle and tran", "{:d}")
+    if full:
+        g = runs.tran(b, code, fit["vlock"], runs.SETTLE_PHASE, runs.SETTLE_PERIODS, "full")
+        b.figure("full_spe_ps", abs(np.mean(g["err"][-runs.SPE_PERIODS:])) * 1e12, "full", "{:.3f}")
+    b.note(f"bench loop: {time.time() - t0:.0f} s in all")

@@ -1,0 +1,21 @@
+# ----------------------------------------------------------------------------
+# params: the loop's operating point and shared run timing
+# ----------------------------------------------------------------------------
+
+# the loop (architecture.md, "Loop budget")
+N = 20                   # N = 16 + p: the top of the range, 5.0 GHz
+P = N - 16               # p[3:0] = 4
+FREF = 250e6
+TREF = 1 / FREF
+FTARGET = N * FREF       # 5.0 GHz
+ISEL = (1, 0)            # (isel0, isel1): Icp = 25 uA x (1 + 2 isel1 + isel0) = 50 uA
+LANE_C = 8e-15           # four lanes' 2 fF clock inputs on each phase (the bench's load)
+EDGE_K = 100             # ref (and the fitted fb) = vdd/2 (1 + tanh(EDGE_K sin(2 pi f_ref t))): 14 ps 10-90% edges
+
+# ring runs
+T_START = 1.5e-9         # time at the first level (the ring starts from the op within 0.3 ns)
+T_LEVEL = 1.0e-9         # time at each further level (code or vctrl)
+T_MEAS = 0.7e-9          # f is taken from the rising edges of ck0..ck7 over the last T_MEAS of a level
+T_RAMP = 20e-12          # a code, vctrl or reset step takes 20 ps (10-90%), a tanh
+T_DIV_RELEASE = 0.6e-9   # fit/tran: the divider is released once the ring runs (it starts within 0.3 ns)
+TMAX_RING = 1e-12        # largest step with the transistor ring running (2 ps moved f by 0.05 % at tt)
