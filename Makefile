@@ -1,7 +1,8 @@
 # saved-band: build, benches and sign-off.
 #   make          the main job: the typical-corner loop (bench loop at tt) and its plots
-#   make test     the test command: build everything, `signoff run` on each configuration in signoff/, print
-#                 signoff/pending
+#   make test     the test command: build everything, the tests of the measurement code (tests/), `signoff run`
+#                 on each configuration in signoff/, print signoff/pending
+#   make cases    tests/cases/: the model's parameters at tt from a bench model run, and the shifted band tables
 #   make tables   the gm/ID and delay tables that the blocks are sized from, at tt, ss and ff (build/tables/)
 #   make sim-B    one bench B at tt through `signoff sim` (CORNER=ss for another corner)
 #   make times    every bench timed with `signoff sim ... --corner ss`, one after another (DR9): build/times-ss.txt
@@ -13,7 +14,7 @@ TOPS := $(filter-out %.limits.toml,$(foreach c,$(CONFIGS),$(if $(shell grep -l '
 CORNER ?= tt
 CORNERS := tt ss ff
 
-.PHONY: all test tables plots behavioural times results clean
+.PHONY: all test tests cases tables plots behavioural times results clean
 all: tables
 	signoff sim signoff/saved_band.toml loop --corner tt
 	signoff sim signoff/saved_band.toml osc --corner tt
@@ -45,7 +46,11 @@ build/tables/delay-%.txt: tables/delay.sp tools/hand
 sim-%:
 	signoff sim signoff/saved_band.toml $* --corner $(CORNER)
 
-test: tables
+# the tests of the measurement code, before the sign-off run
+tests:
+	python3 -m pytest -q tests
+
+test: tables tests
 	status=0; for c in $(TOPS); do signoff run $$c || status=1; done; \
 	echo "== signoff/pending (open items, each with its reason) =="; cat signoff/pending; exit $$status
 
@@ -55,6 +60,12 @@ times:
 	: > build/times-ss.txt
 	for b in $(BENCHES); do s=$$(date +%s); signoff sim signoff/saved_band.toml $$b --corner ss > build/times-ss-$$b.log 2>&1 || echo "$$b failed, see build/times-ss-$$b.log"; \
 	  echo "$$b $$(( $$(date +%s) - s )) s" | tee -a build/times-ss.txt; done
+
+# tests/cases/model_tt.json from a bench model run at tt, and the band tables shifted out of the bank
+MODEL_TT_RUN := build/signoff/saved_band.sim.model/spec/model/tt
+cases:
+	signoff sim signoff/saved_band.toml model --corner tt || test -f $(MODEL_TT_RUN)/params.json
+	python3 tools/cases.py $(MODEL_TT_RUN)/params.json tests/cases
 
 results:
 	tools/results.py build/signoff/saved_band

@@ -68,7 +68,8 @@ class Bench:
                 f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
 
     def run(self, name, text, stop, minutes=40):
-        """Run one deck in $SIGNOFF_DIR; check that ngspice finished without error and reached its stop time."""
+        """Run one deck in $SIGNOFF_DIR; check that ngspice finished without error and reached its stop time
+        (stop None: the time the deck echoes as tneed_s; stop 0: a deck with no transient)."""
         deck = self.dir / f"{name}.sp"
         logf = self.dir / f"{name}.log"
         deck.write_text(text)
@@ -81,6 +82,12 @@ class Bench:
         seconds = time.time() - start
         log = logf.read_text(errors="replace")
         check_log(name, log, done.returncode, logf)
+        if stop == 0:
+            # no transient: the deck's last line echoes analyses_done = 1
+            if not re.search(r"^analyses_done = 1", log, re.M):
+                raise BenchError(f"run {name} did not reach its last analysis; see {logf}")
+            self.note(f"run {name}: {deck.name}, no transient, {seconds:.1f} s; log {logf.name}")
+            return seconds
         m = re.findall(r"^tend_s = (\S+)", log, re.M)
         if not m:
             raise BenchError(f"run {name} printed no end time; see {logf}")

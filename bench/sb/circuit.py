@@ -46,6 +46,17 @@ def schedule(values, t_level=T_LEVEL, t_meas=T_MEAS, t_start=T_START):
     return starts, windows, t
 
 
+def levels(durations, windows):
+    """Levels of given durations one after another, f measured over the last `window` of each (less T_RAMP).
+    Returns each level's start, its measuring window and the stop time."""
+    t, starts, spans = 0.0, [], []
+    for d, w in zip(durations, windows):
+        starts.append(t)
+        t += d
+        spans.append((t - w, t - T_RAMP))
+    return starts, spans, t
+
+
 def steps(node, values, starts, ramp=T_RAMP):
     """A source that steps through values at the given starts, each step a tanh of `ramp` (10-90%): no
     breakpoints, which stalled ngspice on this kit (see ref_source)."""

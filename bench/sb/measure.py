@@ -34,6 +34,30 @@ def frequency(t, waves, level, after, before, run, what):
     return count / spans
 
 
+def falls(t, v, level, after=0.0, before=math.inf):
+    """Times where v crosses level going down, by linear interpolation."""
+    return rises(t, -v, -level, after, before)
+
+
+def frequency_short(t, waves, level, after, before, run, what, least=6):
+    """The mean frequency of one oscillator's phases in a window of 1.5 periods or more: every interval between
+    two rising, or two falling, edges of one waveform counts once (the ring's eight phases give 16 edge trains)."""
+    spans, count, periods = 0.0, 0, []
+    for v in waves:
+        for edges in (rises(t, v, level, after, before), falls(t, v, level, after, before)):
+            if len(edges) >= 2:
+                spans += edges[-1] - edges[0]
+                count += len(edges) - 1
+                periods += list(np.diff(edges))
+    if count < least:
+        raise BenchError(f"run {run}: {what} has {count} whole periods between {after * 1e9:.3f} and "
+                         f"{before * 1e9:.3f} ns (fewer than {least})")
+    if max(periods) > 1.2 * min(periods):
+        raise BenchError(f"run {run}: {what}'s periods range from {min(periods) * 1e12:.1f} to "
+                         f"{max(periods) * 1e12:.1f} ps between {after * 1e9:.3f} and {before * 1e9:.3f} ns: not settled")
+    return count / spans
+
+
 def phase_errors(refs, fbs, tref, run):
     """fb - ref at each ref edge: the one fb edge within half a period of it."""
     err = []

@@ -1,0 +1,514 @@
+# ----------------------------------------------------------------------------
+# model: bench model, block parameters and the loop model's rows
+# ----------------------------------------------------------------------------
+# Runs at the corner, at most two ngspice processes at a time:
+#   vcal_a, vcal_b   bias, vco_vi and ring with the lanes' loads, vctrl = the bias's vcal: every code 0..63
+#   window_a, _b     the same ring, vctrl stepped over 0, the window grid [0.20, vdd - 0.20] and vdd, for the
+#                    codes that N = 16..20 choose at vcal and their neighbours
+#   div              the ring at the N = 20 code and the divider: tap0 rise -> fb rise
+#   pump             pump currents over vctrl, sourced and sunk (DC sweeps)
+#   lpf              lpf R1 C1 C2 and the bias's R_vcal (AC), the lpf switches (op)
+#   pfd              pfd reset pulse and t_ld (transient); pump, lpf and pfd run one after another
+# Then params.json in $SIGNOFF_DIR, and `model/build/sbmodel params.json figures` for the rows.
+import json
+import math
+import os
+import re
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from . import circuit, measure
+from .bench import ROOT, BenchError
+from .blocks import divider_delay, nearest_code
+from .params import FREF, ISEL, T_DIV_RELEASE, T_RAMP
+
+N_RANGE = range(16, 21)  # the register's N (DR4)
+N_DEFAULT = 20
+K_DEFAULT = 16
+CODES = range(64)
+WINDOW_POINTS = 7        # grid over [0.20, vdd - 0.20]: vdd/2 is its middle point
+TMAX_OSC = 2e-12         # largest step with the ring running: bench osc's (4 ps aborts on this kit)
+T_FIRST = 0.5e-9         # added to a run's first level: the ring starts from the op within 0.3 ns
+SETTLE_CODE = 60e-12     # after a code step (vtp and vtn settle in about 7 ps; bench osc waits 50 ps)
+SETTLE_VCTRL = 100e-12   # after a vctrl step (vco_vi's mirrors)
+MEAS_PERIODS = 1.6       # measuring window in periods of the level's slowest estimate: 16 edge trains give >= 8
+DIV_PERIODS = 1.3        # div run: room for N + 3 ring periods before the first fb edge
+PUMP_STEPS = 12          # pump sweep: steps across the window, continued at that step to 0 and vdd
+PUMP_DV = 0.01           # lpf switches: vctrl forced 10 mV above vcal
+SBMODEL = ROOT / "model" / "build" / "sbmodel"
+MODEL_ROWS = ["lock_ns", "relock_ns", "code_excess_mhz", "cal_ns", "bw_min_mhz", "bw_max_mhz", "pm_min_deg",
+              "span_bw_min_mhz", "span_bw_max_mhz", "span_pm_min_deg", "gain_span_min", "gain_span_max"]
+
+
+def f_floor(code):
+    """A floor on f(code, vctrl >= 0.20) at every corner: bench osc's estimate for ss with doubled wires at
+    vctrl = 0.20 (5.0 GHz / (1 + 3 code / 63)); the measured tt band table is about twice it."""
+    return 5.0e9 / (1 + 3 * code / 63)
+
+
+def window_grid(vdd, points=WINDOW_POINTS):
+    return [round(v, 6) for v in np.linspace(0.20, vdd - 0.20, points)]
+
+
+def pump_grid(vdd, steps=PUMP_STEPS):
+    """vctrl for the pump sweep as x in vctrl = 0.20 + x (vdd - 0.40), clipped to [0, vdd]: the window in
+    `steps` steps and the same step on to both rails."""
+    step = 1 / steps
+    extra = math.ceil(0.20 / ((vdd - 0.40) * step) - 1e-9)
+    return -extra * step, 1 + extra * step, step
+
+
+def split(items, weights, parts):
+    """Cut a list in order into `parts` runs of near-equal weight."""
+    total, acc, out, cur = sum(weights), 0.0, [], []
+    for item, w in zip(items, weights):
+        cur.append(item)
+        acc += w
+        if acc >= total * (len(out) + 1) / parts and len(out) < parts - 1:
+            out.append(cur)
+            cur = []
+    if cur:
+        out.append(cur)
+    return out
+
+
+def window_codes(f_vcal, n_range=N_RANGE):
+    """The codes that N = 16..20 choose at vcal (the nearest, as the search picks it) and their neighbours."""
+    chosen = {n: nearest_code(f_vcal, n * FREF) for n in n_range}
+    codes = sorted({c + d for c in chosen.values() for d in (-1, 0, 1) if 0 <= c + d <= 63})
+    return chosen, codes
+
+
+def osc_run(b, name, title, codes, vctrls, durations, windows, divider=None):
+    """One ring run through levels (code, vctrl); vctrl None: the bias's vcal. Returns f and vctrl at each, and
+    the data. divider: (p, hold) releases the divider at T_DIV_RELEASE and holds it again at `hold`."""
+    starts, spans, stop = circuit.levels(durations, windows)
+    code_lines = "\n".join(circuit.steps(f"b{i}", [circuit.level(b.vdd, (c >> i) & 1) for c in codes], starts)
+                           for i in range(6))
+    if all(v is None for v in vctrls):
+        vctrl = "evc vctrl 0 vol='v(vcal)'"
+    else:
+        vctrl = circuit.steps("vctrl", vctrls, starts)
+    body = circuit.ring_circuit(b.vdd, vctrl, code_lines)
+    extra = []
+    if divider:
+        p, hold = divider
+        body += (f"\n{circuit.steps('div_rst', [b.vdd, 0, b.vdd], [0, T_DIV_RELEASE, hold])}\n"
+                 f"{chr(10).join(circuit.p_sources(b.vdd, p))}\n"
+                 f"xdiv tap0 p0 p1 p2 p3 div_rst fb vdd 0 divider")
+        extra = ["v(tap0)", "v(fb)"]
+    phases = [f"v(ck{k})" for k in range(8)]
+    ctl = b.control(stop, TMAX_OSC, phases + ["v(vctrl)", "v(vcal)"] + extra, f"{name}.dat")
+    seconds = b.run(name, b.deck(title, body, ctl), stop)
+    d = b.data(f"{name}.dat")
+    out = []
+    for (lo, hi), c in zip(spans, codes):
+        f = measure.frequency_short(d["time"], [d[p] for p in phases], b.vdd / 2, lo, hi, name, f"the ring at code {c}")
+        sel = (d["time"] > lo) & (d["time"] < hi)
+        out.append((f, float(np.mean(d["v(vctrl)"][sel])), float(np.mean(d["v(vcal)"][sel]))))
+    b.note(f"run {name}: {len(codes)} levels, {stop * 1e9:.2f} ns, {seconds:.1f} s")
+    return out, d, seconds
+
+
+def vcal_plan(codes):
+    durations, windows = [], []
+    for k, c in enumerate(codes):
+        w = MEAS_PERIODS / f_floor(c)
+        durations.append(SETTLE_CODE + w + T_RAMP + (T_FIRST if k == 0 else 0))
+        windows.append(w)
+    return durations, windows
+
+
+def window_plan(vdd, codes, f_vcal):
+    """Per code the levels 0, the grid, vdd, in a snake order (each code's first level is next to the last
+    one's). The slowest estimate of a level: 0.8 f(code, vcal) in the window, 0.4 f at vctrl = 0."""
+    grid = [0.0] + window_grid(vdd) + [round(vdd, 6)]
+    levels = []
+    for k, c in enumerate(codes):
+        for v in (grid if k % 2 == 0 else grid[::-1]):
+            levels.append((c, v))
+    durations, windows = [], []
+    for k, (c, v) in enumerate(levels):
+        w = MEAS_PERIODS / ((0.4 if v < 0.2 else 0.8) * f_vcal[c])
+        code_step = k == 0 or levels[k - 1][0] != c
+        durations.append((SETTLE_CODE if code_step else SETTLE_VCTRL) + w + T_RAMP + (T_FIRST if k == 0 else 0))
+        windows.append(w)
+    return levels, durations, windows
+
+
+def pump_deck(b):
+    """Pump currents over vctrl at the default isel: bias, vco_vi on i_vco as in the loop, vctrl forced."""
+    lo, hi, step = pump_grid(b.vdd)
+    body = f"""vdd vdd 0 {{vdd}}
+vpd pd 0 0
+xbias pd i_cp i_amp i_vco vcal vdd 0 bias
+xvi pd vcal i_vco vtp vtn vdd 0 vco_vi
+vup up 0 {b.vdd}
+vupb upb 0 0
+vdn dn 0 0
+vdnb dnb 0 {b.vdd}
+ven en 0 {b.vdd}
+visel0 isel0 0 {circuit.level(b.vdd, ISEL[0])}
+visel1 isel1 0 {circuit.level(b.vdd, ISEL[1])}
+* vctrl = 0.2 + x (vdd - 0.4), clipped to the rails
+vx x 0 0.5
+bvc vcs 0 v = min(max(0.2 + v(x)*({b.vdd:.6g} - 0.4), 0), {b.vdd:.6g})
+vm vcp vcs 0
+xcp up upb dn dnb en isel0 isel1 i_cp i_amp vcp vdd 0 cp"""
+    sweep = f"dc vx {lo:.6g} {hi + step / 2:.6g} {step:.6g}"
+    ctl = f"""{sweep}
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata pump_up.dat v(vcp) i(vm)
+alter vup dc = 0
+alter vupb dc = {b.vdd}
+alter vdn dc = {b.vdd}
+alter vdnb dc = 0
+{sweep}
+wrdata pump_dn.dat v(vcp) i(vm)
+echo analyses_done = 1"""
+    return body, ctl
+
+
+def lpf_deck(b):
+    """The filter's admittance (cal low, AC), its switches (cal high, op) and the bias's vcal resistance (AC)."""
+    half = b.vdd / 2
+    body = f"""vdd vdd 0 {{vdd}}
+vpd pd 0 0
+xbias pd i_cp i_amp i_vco vcal vdd 0 bias
+xvi pd vcal i_vco vtp vtn vdd 0 vco_vi
+* the pump's and its amplifier's mirror inputs, held as a diode-connected PMOS would hold them (bench loads)
+rlcp vdd i_cp 30k
+rlamp vdd i_amp 60k
+* bias's vcal: output resistance (AC current in)
+ivcal 0 vcal dc 0 ac 1
+* cal low: admittance at vctrl (AC current in; 1 Gohm gives the op a DC path)
+vla lcal_a 0 {half:.6g}
+xlpfa lva lcal_a 0 0 lpf
+rla lva lcal_a 1g
+ila 0 lva dc 0 ac 1
+* cal high: vctrl forced {PUMP_DV * 1e3:g} mV above vcal
+vlb lcal_b 0 {half:.6g}
+vlf lvb 0 {half + PUMP_DV:.6g}
+xlpfb lvb lcal_b vdd 0 lpf"""
+    ctl = """op
+let ib = abs(i(vlf))
+let vn1 = v(xlpfb.n1) - v(lcal_b)
+echo lpfb_i = $&ib
+echo lpfb_vn1 = $&vn1
+ac lin 1 1e3 1e3
+let zv = mag(v(vcal))
+let ylo = 1/v(lva)
+let ylo_im = imag(ylo)
+echo r_vcal_ohm = $&zv
+echo ylo_im = $&ylo_im
+ac lin 1 100e9 100e9
+let yhi = 1/v(lva)
+let yhi_re = real(yhi)
+let yhi_im = imag(yhi)
+echo yhi_re = $&yhi_re
+echo yhi_im = $&yhi_im
+echo analyses_done = 1"""
+    return body, ctl
+
+
+def pfd_deck(b):
+    """The pfd's reset pulse (ref and fb rising together) and t_ld, the pump with its own bias as its load."""
+    half = b.vdd / 2
+    t_rst, t_edge, stop = 0.4e-9, 1.0e-9, 2.0e-9
+    body = f"""vdd vdd 0 {{vdd}}
+vpd pd 0 0
+xbias pd i_cp i_amp i_vco vcal vdd 0 bias
+xvi pd vcal i_vco vtp vtn vdd 0 vco_vi
+ven en 0 {b.vdd}
+visel0 isel0 0 {circuit.level(b.vdd, ISEL[0])}
+visel1 isel1 0 {circuit.level(b.vdd, ISEL[1])}
+vcp vcp 0 {half:.6g}
+xcp up upb dn dnb en isel0 isel1 i_cp i_amp vcp vdd 0 cp
+* pfd released at {t_rst * 1e9:g} ns; ref and fb rise together at {t_edge * 1e9:g} ns
+{circuit.steps("rst", [b.vdd, 0], [0, t_rst])}
+{circuit.steps("ref", [0, b.vdd], [0, t_edge])}
+{circuit.steps("fb", [0, b.vdd], [0, t_edge])}
+xpfd ref fb rst up upb dn dnb upl dnl vdd 0 pfd"""
+    ctl = f"""tran 1e-12 {stop:.6g} 0 {TMAX_OSC:.4g}
+meas tran t_ref when v(ref)={half:.6g} rise=1
+meas tran t_upr when v(up)={half:.6g} rise=1
+meas tran t_upf when v(up)={half:.6g} fall=1
+meas tran t_dnr when v(dn)={half:.6g} rise=1
+meas tran t_dnf when v(dn)={half:.6g} fall=1
+meas tran t_refd when v(xpfd.refd)={half:.6g} rise=1
+let reset_up = t_upf - t_upr
+let reset_dn = t_dnf - t_dnr
+let t_ld = t_refd - t_ref
+let t_ref_up = t_upr - t_ref
+echo reset_up_s = $&reset_up
+echo reset_dn_s = $&reset_dn
+echo t_ld_s = $&t_ld
+echo t_ref_up_s = $&t_ref_up
+let tend = time[length(time)-1]
+echo tend_s = $&tend"""
+    return body, ctl, stop
+
+
+def echoed(log, name, run):
+    m = re.findall(rf"^{name} = (\S+)", log, re.M)
+    if not m:
+        raise BenchError(f"run {run} printed no {name}")
+    try:
+        value = float(m[-1])
+    except ValueError:
+        raise BenchError(f"run {run}: {name} = {m[-1]} is not a number")
+    if not math.isfinite(value):
+        raise BenchError(f"run {run}: {name} = {m[-1]}")
+    return value
+
+
+def pump_table(up, dn, vdd):
+    """Pump currents by vctrl from the two sweeps: sourced (up) and sunk (dn), A > 0, the same vctrl points."""
+    vu, iu = up["v(vcp)"], up["i(vm)"]
+    vd, idn = dn["v(vcp)"], -dn["i(vm)"]
+    if len(vu) != len(vd) or np.max(np.abs(vu - vd)) > 1e-6:
+        raise BenchError("pump sweeps: the up and down sweeps differ in vctrl")
+    keep = np.concatenate(([True], np.diff(vu) > 1e-6))        # the clipped ends repeat 0 and vdd
+    v, iu, idn = vu[keep], iu[keep], idn[keep]
+    if v[0] > 1e-6 or abs(v[-1] - vdd) > 1e-6:
+        raise BenchError(f"pump sweeps: vctrl from {v[0]:.4f} to {v[-1]:.4f} V, not 0 to vdd")
+    inside = (v >= 0.2 - 1e-6) & (v <= vdd - 0.2 + 1e-6)
+    if np.any(iu[inside] <= 0) or np.any(idn[inside] <= 0):
+        raise BenchError("pump sweeps: a current in the window has the wrong sign")
+    return v, iu, idn
+
+
+def lpf_values(ylo_im, yhi_re, yhi_im, i_b, vn1, r1_guess=None):
+    """R1, C1, C2 from the filter's admittance at vctrl (cal low) at 1 kHz and 100 GHz, and the two switches'
+    on-resistances from vctrl forced PUMP_DV above vcal (cal high): v(n1) - vcal = dv Ron_c1 / (R1 + Ron_c1),
+    i = dv / Ron_vctrl + dv / (R1 + Ron_c1)."""
+    w_lo, w_hi = 2 * math.pi * 1e3, 2 * math.pi * 100e9
+    r1 = 1 / yhi_re                       # C1 a short at 100 GHz, C2 in parallel
+    c2 = yhi_im / w_hi
+    c1 = ylo_im / w_lo - c2               # both capacitors at 1 kHz (omega R1 C1 ~ 5e-4)
+    if min(r1, c1, c2) <= 0:
+        raise BenchError(f"lpf: R1 {r1:.4g} ohm, C1 {c1:.4g} F, C2 {c2:.4g} F from the AC run")
+    r = vn1 / PUMP_DV
+    if not 0 < r < 1:
+        raise BenchError(f"lpf: the R1-C1 node is {vn1 * 1e3:.3f} mV above vcal for {PUMP_DV * 1e3:g} mV at vctrl")
+    ron_c1 = r1 * r / (1 - r)
+    g = i_b / PUMP_DV - 1 / (r1 + ron_c1)
+    if g <= 0:
+        raise BenchError(f"lpf: {i_b * 1e6:.3f} uA into vctrl is no more than through R1 alone")
+    return dict(r1_ohm=r1, c1_f=c1, c2_f=c2, ron_vctrl_ohm=1 / g, ron_c1_ohm=ron_c1)
+
+
+def gain_at_vcal(params, code):
+    """Icp R1 Kv/f at vcal for one code (V x 1/V): Icp the mean of up and down, Kv/f the slope of the window
+    table across vdd/2 (the grid's middle point and its neighbours) over f there."""
+    w = params["osc"]["window"]
+    v = np.array(w["vctrl_v"])
+    f = np.array(w["f_hz"][str(code)])
+    vdd = params["vdd"]
+    k = int(np.argmin(np.abs(v - vdd / 2)))
+    if not 0 < k < len(v) - 1:
+        raise BenchError("the window grid has no point on each side of vdd/2")
+    kvf = (f[k + 1] - f[k - 1]) / (v[k + 1] - v[k - 1]) / f[k]
+    pump = params["pump"]
+    icp = 0.5 * (np.interp(v[k], pump["vctrl_v"], pump["i_up_a"]) + np.interp(v[k], pump["vctrl_v"], pump["i_dn_a"]))
+    return float(icp * params["lpf"]["r1_ohm"] * kvf), float(kvf), float(icp)
+
+
+def run_pool(jobs, workers=2):
+    """Jobs (name, function) at most `workers` at a time, in order of submission; the first failure stands."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [(name, pool.submit(fn)) for name, fn in jobs]
+        return {name: fut.result() for name, fut in futures}
+
+
+def parse_figures(text, names=MODEL_ROWS):
+    """`name = number` lines; every name asked for must be there, once, and a finite number."""
+    found = {}
+    for line in text.splitlines():
+        m = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", line)
+        if not m:
+            continue
+        try:
+            value = float(m.group(2))
+        except ValueError:
+            raise BenchError(f"sbmodel: {m.group(1)} = {m.group(2)} is not a number")
+        if m.group(1) in found:
+            raise BenchError(f"sbmodel printed {m.group(1)} twice")
+        found[m.group(1)] = value
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise BenchError(f"sbmodel printed no {', '.join(missing)}")
+    bad = [n for n in names if not math.isfinite(found[n])]
+    if bad:
+        raise BenchError(f"sbmodel printed {', '.join(f'{n} = {found[n]}' for n in bad)}")
+    return found
+
+
+def sbmodel(b, params_path, program=SBMODEL):
+    if not program.is_file():
+        b.note(f"{program} is missing: make model")
+        done = subprocess.run(["make", "model"], cwd=ROOT, stdout=open(b.dir / "make_model.log", "w"),
+                              stderr=subprocess.STDOUT)
+        if done.returncode != 0 or not program.is_file():
+            raise BenchError(f"make model failed (exit {done.returncode}); see {b.dir / 'make_model.log'}")
+    start = time.time()
+    done = subprocess.run([str(program), str(params_path), "figures", "--log", str(b.dir / "sbmodel.log")],
+                          cwd=b.dir, capture_output=True, text=True, timeout=30 * 60)
+    (b.dir / "sbmodel.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"sbmodel failed (exit {done.returncode}); see {b.dir / 'sbmodel.out'}")
+    b.note(f"sbmodel figures: {time.time() - start:.1f} s")
+    return parse_figures(done.stdout)
+
+
+def model(b, jobs=2):
+    t_all = time.time()
+    b.note(f"bench model at {b.corner}: vdd = {b.vdd} V, temp = {b.temp} C, rscale = {b.rscale}, "
+           f"cscale = {b.cscale}, wirex = {b.wirex}")
+    cost = {}
+
+    # every code at vcal, in two runs, beside the blocks deck
+    codes = list(CODES)
+    dur, _ = vcal_plan(codes)
+    parts = split(codes, dur, 2)
+
+    def vcal_job(k, part):
+        def job():
+            d, w = vcal_plan(part)
+            out, _, s = osc_run(b, f"vcal_{'ab'[k]}", f"ring at codes {part[0]}..{part[-1]}, vctrl = vcal",
+                                part, [None] * len(part), d, w)
+            cost[f"vcal_{'ab'[k]}"] = s
+            return out
+        return job
+
+    def blocks_job():
+        logs = {}
+        body, ctl = pump_deck(b)
+        cost["pump"] = b.run("pump", b.deck("pump currents over vctrl", body, ctl), 0)
+        body, ctl = lpf_deck(b)
+        cost["lpf"] = b.run("lpf", b.deck("lpf and vcal", body, ctl), 0)
+        logs["lpf"] = (b.dir / "lpf.log").read_text(errors="replace")
+        body, ctl, stop = pfd_deck(b)
+        cost["pfd"] = b.run("pfd", b.deck("pfd reset pulse and t_ld", body, ctl), stop)
+        logs["pfd"] = (b.dir / "pfd.log").read_text(errors="replace")
+        return logs
+
+    first = run_pool([("vcal_a", vcal_job(0, parts[0])), ("vcal_b", vcal_job(1, parts[1])), ("blocks", blocks_job)], jobs)
+    res = first["vcal_a"] + first["vcal_b"]
+    f_vcal = {c: r[0] for c, r in zip(codes, res)}
+    vcal = float(np.mean([r[2] for r in res]))
+    if any(f_vcal[c + 1] >= f_vcal[c] for c in range(63)):
+        raise BenchError("vcal runs: f does not fall with the code: "
+                         + " ".join(f"{f_vcal[c] / 1e9:.4f}" for c in codes))
+    for c in codes:
+        b.note(f"  f(code {c}, vcal {res[c][2]:.4f} V) = {f_vcal[c] / 1e9:.5f} GHz")
+
+    # the window of the codes N = 16..20 choose, and the divider, two at a time
+    chosen, wcodes = window_codes(f_vcal)
+    b.note(f"chosen at vcal: {', '.join(f'N = {n}: code {c}' for n, c in chosen.items())}; window codes {wcodes}")
+    levels, wdur, _ = window_plan(b.vdd, wcodes, f_vcal)
+    code_weight = [sum(d for (c, _), d in zip(levels, wdur) if c == code) for code in wcodes]
+    wparts = split(wcodes, code_weight, 2)
+
+    def window_job(k, part):
+        def job():
+            lv, d, w = window_plan(b.vdd, part, f_vcal)
+            out, _, s = osc_run(b, f"window_{'ab'[k]}", f"ring at codes {part}, vctrl over 0 .. vdd",
+                                [c for c, _ in lv], [v for _, v in lv], d, w)
+            cost[f"window_{'ab'[k]}"] = s
+            return list(zip(lv, out))
+        return job
+
+    c20 = chosen[N_DEFAULT]
+    t_hold = T_DIV_RELEASE + DIV_PERIODS * (N_DEFAULT + 3) / f_vcal[c20] + 0.1e-9
+
+    def div_job():
+        w = MEAS_PERIODS / f_floor(c20)
+        stop = t_hold + 0.1e-9
+        out, d, s = osc_run(b, "div", f"ring at code {c20}, vctrl = vcal, divider at N = {N_DEFAULT}", [c20], [None],
+                            [stop], [w], divider=(N_DEFAULT - 16, t_hold))
+        cost["div"] = s
+        tdiv, fbs = divider_delay(d["time"], d["v(tap0)"], d["v(fb)"], b.vdd / 2, T_DIV_RELEASE, "div")
+        return tdiv, fbs, out
+
+    work = [(f"window_{'ab'[k]}", window_job(k, part)) for k, part in enumerate(wparts)] + [("div", div_job)]
+    second = run_pool(work, jobs)
+    grid = [0.0] + window_grid(b.vdd) + [round(b.vdd, 6)]
+    table = {c: {} for c in wcodes}
+    for k in range(len(wparts)):
+        for (c, v), (f, vm, _) in second[f"window_{'ab'[k]}"]:
+            if abs(vm - v) > 1e-3:
+                raise BenchError(f"window run: vctrl {vm:.4f} V at a level set to {v:.4f} V")
+            table[c][v] = f
+    for c in wcodes:
+        fs = [table[c][v] for v in grid]
+        if any(f2 <= f1 for f1, f2 in zip(fs, fs[1:])):
+            raise BenchError(f"window run: f does not rise with vctrl at code {c}: "
+                             + " ".join(f"{f / 1e9:.4f}" for f in fs))
+        b.note(f"  code {c}: f over vctrl {grid} = {' '.join(f'{f / 1e9:.5f}' for f in fs)} GHz")
+    tdiv, fbs, _ = second["div"]
+    b.note(f"div: delay tap0 -> fb {tdiv * 1e12:.2f} ps (first fb edge at {fbs[0] * 1e9:.4f} ns)")
+
+    # the blocks deck's figures
+    logs = first["blocks"]
+    up = b.data("pump_up.dat")
+    dn = b.data("pump_dn.dat")
+    pv, iu, idn = pump_table(up, dn, b.vdd)
+    lg = logs["lpf"]
+    lpf = lpf_values(echoed(lg, "ylo_im", "lpf"), echoed(lg, "yhi_re", "lpf"), echoed(lg, "yhi_im", "lpf"),
+                     echoed(lg, "lpfb_i", "lpf"), echoed(lg, "lpfb_vn1", "lpf"))
+    lpf["r_vcal_ohm"] = echoed(lg, "r_vcal_ohm", "lpf")
+    lg = logs["pfd"]
+    reset_up, reset_dn = echoed(lg, "reset_up_s", "pfd"), echoed(lg, "reset_dn_s", "pfd")
+    t_ld, t_ref_up = echoed(lg, "t_ld_s", "pfd"), echoed(lg, "t_ref_up_s", "pfd")
+    if not (0 < reset_up < 0.5e-9 and 0 < reset_dn < 0.5e-9 and 0 < t_ld < 1e-9):
+        raise BenchError(f"pfd: reset pulses {reset_up * 1e12:.1f} / {reset_dn * 1e12:.1f} ps, t_ld {t_ld * 1e12:.1f} ps")
+    b.note(f"pump: vctrl {' '.join(f'{v:.4f}' for v in pv)} V; up {' '.join(f'{i * 1e6:.3f}' for i in iu)} uA; "
+           f"down {' '.join(f'{i * 1e6:.3f}' for i in idn)} uA")
+    b.note("lpf: " + ", ".join(f"{k} {v:.5g}" for k, v in lpf.items()))
+    b.note(f"pfd: reset pulse up {reset_up * 1e12:.2f} ps, down {reset_dn * 1e12:.2f} ps; t_ld {t_ld * 1e12:.2f} ps; "
+           f"ref -> up {t_ref_up * 1e12:.2f} ps")
+
+    params = {
+        "generated": f"bench model (bench/loop.py model) at {b.corner}, {time.strftime('%Y-%m-%d %H:%M')}",
+        "corner": b.corner, "vdd": b.vdd, "temp": float(b.temp) if b.temp else None,
+        "rscale": float(b.rscale) if b.rscale else None, "cscale": float(b.cscale) if b.cscale else None,
+        "wirex": float(b.wirex) if b.wirex else None,
+        "fref_hz": FREF, "n_default": N_DEFAULT, "k_default": K_DEFAULT,
+        "osc": {"vcal_v": vcal, "f_vcal_hz": [f_vcal[c] for c in codes],
+                "window": {"vctrl_v": grid, "f_hz": {str(c): [table[c][v] for v in grid] for c in wcodes}},
+                "chosen_at_vcal": {str(n): c for n, c in chosen.items()}},
+        "pump": {"isel": ISEL[0] + 2 * ISEL[1], "vctrl_v": [float(v) for v in pv],
+                 "i_up_a": [float(i) for i in iu], "i_dn_a": [float(i) for i in idn]},
+        "pfd": {"t_reset_s": 0.5 * (reset_up + reset_dn), "t_ld_s": t_ld},
+        "divider": {"delay_s": tdiv},
+        "lpf": lpf,
+    }
+    path = b.dir / "params.json"
+    path.write_text(json.dumps(params, indent=1) + "\n")
+    b.note(f"params: {path}")
+
+    gain, kvf, icp = gain_at_vcal(params, c20)
+    b.figure("f_lo_ghz", f_vcal[63] / 1e9, "vcal", "{:.4f}")
+    b.figure("f_hi_ghz", f_vcal[1] / 1e9, "vcal", "{:.4f}")
+    b.figure("code_n20", c20, "vcal", "{:d}")
+    b.figure("kvf_n20", kvf, "window", "{:.4f}")
+    b.figure("icp_ua", icp * 1e6, "pump", "{:.3f}")
+    b.figure("r1_kohm", lpf["r1_ohm"] / 1e3, "lpf", "{:.4f}")
+    b.figure("gain_vcal", gain, "vcal, window, pump, lpf", "{:.5f}")
+    b.figure("t_reset_ps", params["pfd"]["t_reset_s"] * 1e12, "pfd", "{:.2f}")
+    b.figure("t_ld_ps", t_ld * 1e12, "pfd", "{:.2f}")
+    b.figure("div_delay_ps", tdiv * 1e12, "div", "{:.2f}")
+    for name, s in sorted(cost.items()):
+        b.note(f"cost: run {name} {s:.1f} s")
+    b.note(f"measurements: {time.time() - t_all:.0f} s")
+
+    figs = sbmodel(b, path)
+    for name in MODEL_ROWS:
+        b.figure(name, figs[name], "sbmodel figures")
+    b.note(f"bench model: {time.time() - t_all:.0f} s in all")
