@@ -50,7 +50,7 @@ def f_floor(code):
 
 
 def window_grid(vdd, points=WINDOW_POINTS):
-    return [round(v, 6) for v in np.linspace(0.20, vdd - 0.20, points)]
+    return [round(float(v), 6) for v in np.linspace(0.20, vdd - 0.20, points)]
 
 
 def pump_grid(vdd, steps=PUMP_STEPS):

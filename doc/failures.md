@@ -190,3 +190,14 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   0.24 ps, spur -106 dBc). Not mended in this issue, which closes the loop at typical: rows lock,
   static_phase_error and reference_spur stand on signoff/pending for ff. A likely way: an initial state for the
   bias's start-up nodes, or the whole run under gear and chgtol = 1e-17 as run (a), to be tried next.
+
+## Model bench
+
+Bench model (bench/loop.py model, bench/sb/model.py): the blocks measured at the corner for the loop model. Runs
+are named `model@corner` with the run inside the bench (vcal_a, vcal_b, window_a, window_b, div, pump, lpf, pfd).
+
+- **One deck of pump, filter, vcal and pfd found no operating point.** Run: model@tt, first version (one deck
+  with the pump's DC sweeps, the filter's and vcal's AC runs, the switches' op and the pfd's transient, two
+  bias instances): gmin and source stepping failed at the second sweep's start and ngspice fell back to a
+  transient op that had not ended after 2 minutes. Fix: three decks run one after another, pump (DC sweeps
+  over vctrl), lpf (op and AC) and pfd (transient), each with its own bias: 1.0, 0.2 and 4.5 s at tt.
