@@ -61,3 +61,29 @@ results:
 
 clean:
 	rm -rf build
+
+# ---- model: the C++17 loop model around the Verilated sb_ctrl (built in model/build/, not committed) ----
+#   make model        model/build/sbmodel (modes in doc/interfaces.md, section "Loop model")
+#   make model-test   the model's tests with known answers (model/test_model.cpp, tests/cases/model_*)
+MODEL_RTL = $(if $(wildcard rtl/sb_ctrl.sv),$(wildcard rtl/*.sv),model/standin/sb_ctrl.sv)
+MODEL_CXX = g++ -std=c++17 -O2 -Wall
+VL_ROOT = $(shell verilator --getenv VERILATOR_ROOT)
+VL_INC = -isystem model/build/vl -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd
+.PHONY: model model-test
+model: model/build/sbmodel
+
+model/build/vl/Vsb_ctrl__ALL.a: $(MODEL_RTL)
+	rm -rf model/build/vl && mkdir -p model/build/vl
+	verilator --cc --build -j 2 --top-module sb_ctrl -Wno-fatal -Mdir model/build/vl \
+	  -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" -CFLAGS -std=c++17 $(MODEL_RTL)
+
+model/build/sbmodel: model/sbmodel.cpp $(wildcard model/*.hpp) model/build/vl/Vsb_ctrl__ALL.a
+	$(MODEL_CXX) -I model $(VL_INC) model/sbmodel.cpp model/build/vl/Vsb_ctrl__ALL.a \
+	  model/build/vl/libverilated.a -pthread -o $@
+
+model/build/test_model: model/test_model.cpp $(wildcard model/*.hpp)
+	mkdir -p model/build
+	$(MODEL_CXX) -I model model/test_model.cpp -o $@
+
+model-test: model/build/sbmodel model/build/test_model
+	model/build/test_model model/build/sbmodel tests/cases

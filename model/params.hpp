@@ -1,0 +1,211 @@
+// ----------------------------------------------------------------------------
+// params: the loop's parameters from the bench's JSON file
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "json.hpp"
+
+namespace sb {
+
+struct ParamError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+// log: every assumption once, every case line
+class Log {
+public:
+    explicit Log(std::FILE* out = stderr) : out_(out) {}
+    void line(const std::string& s) { std::fprintf(out_, "%s\n", s.c_str()); std::fflush(out_); }
+    void assume(const std::string& s) {
+        if (said_.insert(s).second) line("assumption: " + s);
+    }
+private:
+    std::FILE* out_;
+    std::set<std::string> said_;
+};
+
+struct Params {
+    std::string corner;
+    double vdd = 0, temp = 0, fref_hz = 0;
+    int n_default = 20, k_default = 16;
+
+    // osc
+    double vcal_v = 0;
+    std::vector<double> f_vcal_hz;             // codes 0..63 at vcal
+    std::vector<double> window_vctrl_v;        // grid
+    std::map<int, std::vector<double>> window_f_hz;  // code -> f at each grid point
+
+    // pump
+    int pump_isel = 1;
+    std::vector<double> pump_vctrl_v, i_up_a, i_dn_a;
+
+    // pfd
+    double t_reset_s = 0, t_ld_s = 0;
+
+    // divider
+    double div_delay_s = 0;
+
+    // lpf
+    double r1_ohm = 0, c1_f = 0, c2_f = 0, ron_vctrl_ohm = 0, ron_c1_ohm = 0, r_vcal_ohm = 0;
+
+    // settle (optional)
+    bool has_bank_step = false;
+    double bank_step_hz = 0;
+};
+
+namespace detail {
+
+inline const json::Value& need(const json::Value& obj, const std::string& key, const std::string& where) {
+    if (!obj.is_object()) throw ParamError("parameters: " + where + " is not an object");
+    auto it = obj.obj.find(key);
+    if (it == obj.obj.end()) throw ParamError("parameters: missing key " + where + "." + key);
+    return it->second;
+}
+
+inline double number(const json::Value& obj, const std::string& key, const std::string& where) {
+    const json::Value& v = need(obj, key, where);
+    if (!v.is_number() || !std::isfinite(v.num))
+        throw ParamError("parameters: " + where + "." + key + " is not a finite number");
+    return v.num;
+}
+
+inline double positive(const json::Value& obj, const std::string& key, const std::string& where) {
+    double x = number(obj, key, where);
+    if (!(x > 0)) throw ParamError("parameters: " + where + "." + key + " must be > 0");
+    return x;
+}
+
+inline std::vector<double> numbers(const json::Value& v, const std::string& name) {
+    if (!v.is_array()) throw ParamError("parameters: " + name + " is not an array");
+    std::vector<double> out;
+    for (const auto& e : v.arr) {
+        if (!e.is_number() || !std::isfinite(e.num))
+            throw ParamError("parameters: " + name + " holds a value that is not a finite number");
+        out.push_back(e.num);
+    }
+    return out;
+}
+
+inline void rising_grid(const std::vector<double>& g, const std::string& name) {
+    if (g.size() < 2) throw ParamError("parameters: " + name + " needs at least two points");
+    for (size_t i = 1; i < g.size(); ++i)
+        if (!(g[i] > g[i - 1])) throw ParamError("parameters: " + name + " is not strictly rising");
+}
+
+inline void all_positive(const std::vector<double>& v, const std::string& name) {
+    for (double x : v)
+        if (!(x > 0)) throw ParamError("parameters: " + name + " holds a value that is not > 0");
+}
+
+}  // namespace detail
+
+inline Params parse_params(const std::string& text) {
+    using namespace detail;
+    json::Value root;
+    try {
+        root = json::parse(text);
+    } catch (const json::Error& e) {
+        throw ParamError(std::string("parameters: ") + e.what());
+    }
+    if (!root.is_object()) throw ParamError("parameters: the document is not an object");
+
+    Params p;
+    const json::Value& corner = need(root, "corner", "top");
+    if (corner.kind != json::Value::Kind::String) throw ParamError("parameters: corner is not a string");
+    p.corner = corner.str;
+    p.vdd = positive(root, "vdd", "top");
+    p.temp = number(root, "temp", "top");
+    p.fref_hz = positive(root, "fref_hz", "top");
+    p.n_default = static_cast<int>(number(root, "n_default", "top"));
+    p.k_default = static_cast<int>(number(root, "k_default", "top"));
+
+    // osc
+    const json::Value& osc = need(root, "osc", "top");
+    p.vcal_v = positive(osc, "vcal_v", "osc");
+    p.f_vcal_hz = numbers(need(osc, "f_vcal_hz", "osc"), "osc.f_vcal_hz");
+    if (p.f_vcal_hz.size() != 64) throw ParamError("parameters: osc.f_vcal_hz needs 64 numbers, codes 0..63");
+    all_positive(p.f_vcal_hz, "osc.f_vcal_hz");
+    const json::Value& win = need(osc, "window", "osc");
+    p.window_vctrl_v = numbers(need(win, "vctrl_v", "osc.window"), "osc.window.vctrl_v");
+    rising_grid(p.window_vctrl_v, "osc.window.vctrl_v");
+    const json::Value& fw = need(win, "f_hz", "osc.window");
+    if (!fw.is_object() || fw.obj.empty()) throw ParamError("parameters: osc.window.f_hz needs at least one code");
+    for (const auto& [key, val] : fw.obj) {
+        char* end = nullptr;
+        long code = std::strtol(key.c_str(), &end, 10);
+        if (key.empty() || *end != '\0' || code < 0 || code > 63)
+            throw ParamError("parameters: osc.window.f_hz key \"" + key + "\" is not a code 0..63");
+        std::vector<double> f = numbers(val, "osc.window.f_hz." + key);
+        if (f.size() != p.window_vctrl_v.size())
+            throw ParamError("parameters: osc.window.f_hz." + key + " is not as long as the vctrl grid");
+        all_positive(f, "osc.window.f_hz." + key);
+        p.window_f_hz[static_cast<int>(code)] = f;
+    }
+
+    // pump
+    const json::Value& pump = need(root, "pump", "top");
+    p.pump_isel = static_cast<int>(number(pump, "isel", "pump"));
+    if (p.pump_isel < 0 || p.pump_isel > 3) throw ParamError("parameters: pump.isel must be 0..3");
+    p.pump_vctrl_v = numbers(need(pump, "vctrl_v", "pump"), "pump.vctrl_v");
+    rising_grid(p.pump_vctrl_v, "pump.vctrl_v");
+    p.i_up_a = numbers(need(pump, "i_up_a", "pump"), "pump.i_up_a");
+    p.i_dn_a = numbers(need(pump, "i_dn_a", "pump"), "pump.i_dn_a");
+    if (p.i_up_a.size() != p.pump_vctrl_v.size() || p.i_dn_a.size() != p.pump_vctrl_v.size())
+        throw ParamError("parameters: pump.i_up_a and pump.i_dn_a must be as long as pump.vctrl_v");
+    all_positive(p.i_up_a, "pump.i_up_a");
+    all_positive(p.i_dn_a, "pump.i_dn_a");
+
+    // pfd
+    const json::Value& pfd = need(root, "pfd", "top");
+    p.t_reset_s = positive(pfd, "t_reset_s", "pfd");
+    p.t_ld_s = positive(pfd, "t_ld_s", "pfd");
+
+    // divider
+    const json::Value& div = need(root, "divider", "top");
+    p.div_delay_s = number(div, "delay_s", "divider");
+    if (p.div_delay_s < 0) throw ParamError("parameters: divider.delay_s must be >= 0");
+
+    // lpf
+    const json::Value& lpf = need(root, "lpf", "top");
+    p.r1_ohm = positive(lpf, "r1_ohm", "lpf");
+    p.c1_f = positive(lpf, "c1_f", "lpf");
+    p.c2_f = positive(lpf, "c2_f", "lpf");
+    p.ron_vctrl_ohm = positive(lpf, "ron_vctrl_ohm", "lpf");
+    p.ron_c1_ohm = positive(lpf, "ron_c1_ohm", "lpf");
+    p.r_vcal_ohm = number(lpf, "r_vcal_ohm", "lpf");
+    if (p.r_vcal_ohm < 0) throw ParamError("parameters: lpf.r_vcal_ohm must be >= 0");
+
+    // settle (optional)
+    if (root.has("settle")) {
+        const json::Value& st = root.obj.at("settle");
+        if (st.has("bank_step_hz")) {
+            p.has_bank_step = true;
+            p.bank_step_hz = number(st, "bank_step_hz", "settle");
+        }
+    }
+
+    // ranges the model relies on
+    if (p.n_default < 16 || p.n_default > 20) throw ParamError("parameters: n_default must be 16..20");
+    if (p.k_default < 1 || p.k_default > 31) throw ParamError("parameters: k_default must be 1..31");
+    if (p.vcal_v >= p.vdd) throw ParamError("parameters: osc.vcal_v must lie below vdd");
+    return p;
+}
+
+inline Params load_params(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw ParamError("parameters: cannot read " + path);
+    std::stringstream ss;
+    ss << in.rdbuf();
+    return parse_params(ss.str());
+}
+
+}  // namespace sb

@@ -1,0 +1,324 @@
+// ----------------------------------------------------------------------------
+// sbmodel: the loop model's program (figures, step, coldstart)
+// ----------------------------------------------------------------------------
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <cstring>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+#include "cases.hpp"
+
+using namespace sb;
+
+namespace {
+
+const char* kUsage =
+    "usage: sbmodel PARAMS.json figures [--log FILE]\n"
+    "       sbmodel PARAMS.json step --n N --code C --vctrl V --phase-ps PS --periods P [--csv FILE] [--log FILE]\n"
+    "       sbmodel PARAMS.json coldstart --n N --k K [--phase P] [--csv FILE] [--log FILE]\n"
+    "       sbmodel PARAMS.json refloss --n N --level high|low [--shift-ps S] [--csv FILE] [--log FILE]\n";
+
+struct Args {
+    std::map<std::string, std::string> opt;
+    bool has(const std::string& k) const { return opt.count(k) != 0; }
+    double num(const std::string& k) const {
+        auto it = opt.find(k);
+        if (it == opt.end()) throw std::runtime_error("missing option --" + k);
+        char* end = nullptr;
+        double x = std::strtod(it->second.c_str(), &end);
+        if (it->second.empty() || *end != '\0' || !std::isfinite(x))
+            throw std::runtime_error("option --" + k + " is not a number: " + it->second);
+        return x;
+    }
+    double num(const std::string& k, double dflt) const { return has(k) ? num(k) : dflt; }
+    int integer(const std::string& k, int lo, int hi) const {
+        double x = num(k);
+        if (x != std::floor(x) || x < lo || x > hi)
+            throw std::runtime_error("option --" + k + " must be an integer " + std::to_string(lo) + ".." + std::to_string(hi));
+        return static_cast<int>(x);
+    }
+};
+
+void row(const char* name, double x) { std::printf("%s = %.4f\n", name, x); }
+
+// ---- figures ----
+int figures(const Params& P, Log& log) {
+    const double T = 1 / P.fref_hz;
+    int status = 0;
+    log.line("figures: corner " + P.corner + ", f_ref " + fmt("%.6g", P.fref_hz) + " Hz");
+
+    // cold starts: N = 16..20, eight start phases, k = 16
+    double lock_worst = 0, excess_worst = 0, cal_worst = 0;
+    bool lock_all = true;
+    std::map<int, std::set<int>> chosen;  // N -> codes
+    for (int n = 16; n <= 20; ++n) {
+        double target = n * P.fref_hz;
+        double best_err = kInf;
+        for (int c = 0; c < 64; ++c) best_err = std::min(best_err, std::fabs(P.f_vcal_hz[c] - target));
+        for (int ph = 0; ph < 8; ++ph) {
+            ColdStart cs;
+            cs.n = n;
+            cs.k = 16;
+            cs.phase = ph / 8.0;
+            run_cold(cs, P, log);
+            double excess = cs.code >= 0 ? std::fabs(P.f_vcal_hz[cs.code] - target) - best_err : kInf;
+            double lock_ns = cs.lock.ok ? cs.lock.t * 1e9 : cs.t_end * 1e9;
+            log.line("cold start N " + std::to_string(n) + " phase " + fmt("%.3f", cs.phase) + ": code " +
+                     std::to_string(cs.code) + ", excess " + fmt("%.2f", excess / 1e6) + " MHz, cal " +
+                     fmt("%.1f", cs.cal_s * 1e9) + " ns, lock " +
+                     (cs.lock.ok ? fmt("%.1f", lock_ns) + " ns" : "none (" + cs.lock.why + ")") +
+                     (cs.cal_err ? ", cal_err" : ""));
+            if (!cs.lock.ok) lock_all = false;
+            lock_worst = std::max(lock_worst, lock_ns);
+            excess_worst = std::max(excess_worst, excess);
+            cal_worst = std::max(cal_worst, cs.cal_s * 1e9);
+            if (cs.code >= 0 && !cs.cal_err) chosen[n].insert(cs.code);
+        }
+    }
+    if (!lock_all) log.line("lock_ns: some cold start did not lock; the figure is that run's length");
+
+    // reference losses: 1 us, held high and low, four phases, N = 16 and 20
+    double relock_worst = 0;
+    for (int n : {16, 20})
+        for (bool high : {true, false})
+            for (int ph = 0; ph < 4; ++ph) {
+                RefLoss rl;
+                rl.n = n;
+                rl.held_high = high;
+                rl.shift = ph * T / 4;
+                run_loss(rl, P, log);
+                double ns = rl.relock.ok ? (rl.relock.t - rl.t_back) * 1e9 : rl.t_after * 1e9;
+                if (!rl.locked_before) ns = rl.t_after * 1e9;
+                log.line("reference loss N " + std::to_string(n) + (high ? " held high" : " held low") +
+                         " shift " + fmt("%.0f", rl.shift * 1e12) + " ps: " +
+                         (rl.locked_before ? "" : "not locked before the loss; ") +
+                         (rl.relock.ok ? "relock " + fmt("%.1f", ns) + " ns" : "no relock (" + rl.relock.why + ")") +
+                         (rl.searched ? ", a new search" : "") + (rl.band_kept ? "" : ", band changed"));
+                relock_worst = std::max(relock_worst, ns);
+            }
+
+    row("lock_ns", lock_worst);
+    row("relock_ns", relock_worst);
+    row("code_excess_mhz", excess_worst / 1e6);
+    row("cal_ns", cal_worst);
+
+    // bandwidth and margin at each N's lock points
+    Osc osc(P, log);
+    Pump pump(P, log);
+    const int isel = P.pump_isel;
+    double bw_min = kInf, bw_max = 0, pm_min = kInf;
+    bool bw_all = true;
+    for (int n = 16; n <= 20; ++n) {
+        if (chosen[n].empty()) {
+            log.line("bandwidth N " + std::to_string(n) + ": no code chosen by a cold start");
+            bw_all = false;
+            continue;
+        }
+        for (int code : chosen[n]) {
+            LockPoint lp = lock_point(osc, pump, P, code, n * P.fref_hz, isel);
+            if (!lp.ok) {
+                log.line("bandwidth N " + std::to_string(n) + " code " + std::to_string(code) +
+                         ": f = N f_ref not reached for vctrl in 0..vdd");
+                bw_all = false;
+                continue;
+            }
+            OpenLoop ol = open_loop(P, lp, n);
+            double fc = ol.fc_hz(), pm = ol.pm_deg();
+            log.line("lock point N " + std::to_string(n) + " code " + std::to_string(code) + ": vctrl " +
+                     fmt("%.4f", lp.v) + " V" + (lp.outside_window ? " (outside the measured window)" : "") +
+                     ", Kv " + fmt("%.4g", lp.kv) + " Hz/V, Icp " + fmt("%.3g", lp.icp) + " A, fc " +
+                     fmt("%.3f", fc / 1e6) + " MHz, pm " + fmt("%.2f", pm) + " deg");
+            bw_min = std::min(bw_min, fc);
+            bw_max = std::max(bw_max, fc);
+            pm_min = std::min(pm_min, pm);
+        }
+    }
+    if (bw_all) {
+        row("bw_min_mhz", bw_min / 1e6);
+        row("bw_max_mhz", bw_max / 1e6);
+        row("pm_min_deg", pm_min);
+    } else {
+        log.line("bw_min_mhz, bw_max_mhz, pm_min_deg: not printed, a lock point is missing");
+        status = 3;
+    }
+
+    // span: every band with a decision point in 3.95..5.05 GHz, from its lower to its upper decision point
+    // +- 7.8 MHz; N taken as f / f_ref
+    const double half_step = P.fref_hz / 16 / 2;  // 7.8 MHz at 250 MHz
+    double sbw_min = kInf, sbw_max = 0, spm_min = kInf, g_min = kInf, g_max = 0;
+    int n_points = 0, n_out = 0;
+    std::string codes;
+    for (int c = 1; c <= 62; ++c) {
+        double dp_hi = 0.5 * (P.f_vcal_hz[c - 1] + P.f_vcal_hz[c]);  // with the faster neighbour
+        double dp_lo = 0.5 * (P.f_vcal_hz[c] + P.f_vcal_hz[c + 1]);  // with the slower neighbour
+        bool in_range = (dp_hi >= 3.95e9 && dp_hi <= 5.05e9) || (dp_lo >= 3.95e9 && dp_lo <= 5.05e9);
+        if (!in_range) continue;
+        codes += " " + std::to_string(c);
+        double f_lo = dp_lo - half_step, f_hi = dp_hi + half_step;
+        for (int i = 0; i <= 8; ++i) {
+            double f = f_lo + (f_hi - f_lo) * i / 8.0;
+            LockPoint lp = lock_point(osc, pump, P, c, f, isel);
+            if (!lp.ok || lp.outside_window) { ++n_out; continue; }
+            OpenLoop ol = open_loop(P, lp, f / P.fref_hz);
+            double fc = ol.fc_hz(), pm = ol.pm_deg(), g = lp.icp * P.r1_ohm * lp.kv / f;
+            sbw_min = std::min(sbw_min, fc); sbw_max = std::max(sbw_max, fc); spm_min = std::min(spm_min, pm);
+            g_min = std::min(g_min, g); g_max = std::max(g_max, g);
+            ++n_points;
+        }
+    }
+    log.line("span: codes" + codes + "; " + std::to_string(n_points) + " lock points, " + std::to_string(n_out) +
+             " outside the measured window (left to the band-headroom row)");
+    if (n_points > 0) {
+        row("span_bw_min_mhz", sbw_min / 1e6);
+        row("span_bw_max_mhz", sbw_max / 1e6);
+        row("span_pm_min_deg", spm_min);
+        row("gain_span_min", g_min);
+        row("gain_span_max", g_max);
+    } else {
+        log.line("span rows: not printed, no lock point inside the measured window");
+        status = 3;
+    }
+    return status;
+}
+
+// ---- step: the loop held locked, from vctrl V at code C, fb phase-ps behind ref ----
+int step(const Params& P, const Args& a, Log& log) {
+    int n = a.integer("n", 16, 20), code = a.integer("code", 0, 63), periods = a.integer("periods", 1, 100000);
+    double v = a.num("vctrl"), phase = a.num("phase-ps") * 1e-12;
+    Params Q = P;
+    Q.n_default = n;
+    HeldLocked logic(code, n, P.pump_isel);
+    Loop L(Q, logic, log);
+    double T = 1 / P.fref_hz;
+    L.ref.period = T;
+    L.ref.t_first_rise = T;
+    L.set_state(v, v, 0.0);
+    L.start();
+    L.set_divider_running_at(T + phase);
+    L.run(T * (periods + 0.5));
+    const Record& r = L.record();
+    std::FILE* csv = a.has("csv") ? std::fopen(a.opt.at("csv").c_str(), "w") : nullptr;
+    if (a.has("csv") && !csv) throw std::runtime_error("cannot write " + a.opt.at("csv"));
+    if (csv) std::fprintf(csv, "period,t_ref_ns,fb_minus_ref_ps\n");
+    std::printf("# period t_ref_ns fb_minus_ref_ps\n");
+    for (size_t i = 0; i < r.ref_rise.size(); ++i) {
+        double t_ref = r.ref_rise[i];
+        // the fb edge nearest this reference edge
+        auto it = std::lower_bound(r.fb_rise.begin(), r.fb_rise.end(), t_ref);
+        double e = kInf;
+        if (it != r.fb_rise.end()) e = *it - t_ref;
+        if (it != r.fb_rise.begin() && std::fabs(*(it - 1) - t_ref) < std::fabs(e)) e = *(it - 1) - t_ref;
+        std::printf("%zu %.4f %.4f\n", i, t_ref * 1e9, e * 1e12);
+        if (csv) std::fprintf(csv, "%zu,%.6f,%.6f\n", i, t_ref * 1e9, e * 1e12);
+    }
+    if (csv) std::fclose(csv);
+    return 0;
+}
+
+// fb - ref of the fb edge nearest a reference edge (empty when fb has no edge within a period)
+double nearest_fb(const Record& r, double t_ref, double period) {
+    auto it = std::lower_bound(r.fb_rise.begin(), r.fb_rise.end(), t_ref);
+    double e = kInf;
+    if (it != r.fb_rise.end()) e = *it - t_ref;
+    if (it != r.fb_rise.begin() && std::fabs(*(it - 1) - t_ref) < std::fabs(e)) e = *(it - 1) - t_ref;
+    return std::fabs(e) < period ? e : std::nan("");
+}
+
+void write_traces(const std::string& path, const std::vector<Trace>& tr, const Record& r, double period) {
+    std::FILE* csv = std::fopen(path.c_str(), "w");
+    if (!csv) throw std::runtime_error("cannot write " + path);
+    std::fprintf(csv, "t_ns,vctrl_v,v_c1_v,f_ghz,band,cal,lock,ref_lost,fb_minus_ref_ps\n");
+    for (const auto& t : tr)
+        std::fprintf(csv, "%.4f,%.6f,%.6f,%.6f,%d,%d,%d,%d,%.3f\n", t.t * 1e9, t.vctrl, t.v1, t.f_hz / 1e9, t.band,
+                     t.cal, t.lock, t.ref_lost, nearest_fb(r, t.t, period) * 1e12);
+    std::fclose(csv);
+}
+
+// ---- refloss: one 1 us reference loss after a cold start, traces at each reference edge ----
+int refloss(const Params& P, const Args& a, Log& log) {
+    RefLoss rl;
+    rl.n = a.integer("n", 16, 20);
+    std::string level = a.opt.count("level") ? a.opt.at("level") : "";
+    if (level != "high" && level != "low") throw std::runtime_error("option --level must be high or low");
+    rl.held_high = level == "high";
+    rl.shift = a.num("shift-ps", 0.0) * 1e-12;
+    std::vector<Trace> tr;
+    run_loss(rl, P, log, [&](const Trace& t) { tr.push_back(t); });
+    if (a.has("csv")) write_traces(a.opt.at("csv"), tr, rl.rec, 1 / P.fref_hz);
+    std::printf("locked_before = %d\n", rl.locked_before ? 1 : 0);
+    std::printf("t_back_ns = %.4f\n", rl.t_back * 1e9);
+    std::printf("searched = %d\n", rl.searched ? 1 : 0);
+    std::printf("band_kept = %d\n", rl.band_kept ? 1 : 0);
+    if (rl.locked_before && rl.relock.ok) {
+        std::printf("relock_ns = %.4f\n", (rl.relock.t - rl.t_back) * 1e9);
+        return 0;
+    }
+    log.line("refloss: no relock (" + (rl.locked_before ? rl.relock.why : "not locked before the loss") + ")");
+    return 1;
+}
+
+// ---- coldstart: one cold start, traces at each reference edge ----
+int coldstart(const Params& P, const Args& a, Log& log) {
+    ColdStart cs;
+    cs.n = a.integer("n", 16, 20);
+    cs.k = a.integer("k", 1, 31);
+    cs.phase = a.num("phase", 0.0);
+    std::vector<Trace> tr;
+    run_cold(cs, P, log, [&](const Trace& t) { tr.push_back(t); });
+    if (a.has("csv")) write_traces(a.opt.at("csv"), tr, cs.rec, 1 / P.fref_hz);
+    std::printf("code = %d\n", cs.code);
+    std::printf("cal_ns = %.4f\n", cs.cal_s * 1e9);
+    std::printf("cal_err = %d\n", cs.cal_err ? 1 : 0);
+    if (cs.lock.ok) {
+        std::printf("lock_ns = %.4f\n", cs.lock.t * 1e9);
+        return 0;
+    }
+    log.line("coldstart: no lock (" + cs.lock.why + ")");
+    return 1;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 3) {
+        std::fputs(kUsage, stderr);
+        return 2;
+    }
+    std::string path = argv[1], mode = argv[2];
+    Args a;
+    for (int i = 3; i < argc; ++i) {
+        if (std::strncmp(argv[i], "--", 2) != 0 || i + 1 >= argc) {
+            std::fprintf(stderr, "sbmodel: bad argument %s\n%s", argv[i], kUsage);
+            return 2;
+        }
+        a.opt[argv[i] + 2] = argv[i + 1];
+        ++i;
+    }
+    std::FILE* logf = stderr;
+    if (a.has("log")) {
+        logf = std::fopen(a.opt["log"].c_str(), "w");
+        if (!logf) {
+            std::fprintf(stderr, "sbmodel: cannot write %s\n", a.opt["log"].c_str());
+            return 2;
+        }
+    }
+    Log log(logf);
+    try {
+        Params P = load_params(path);
+        log.line("parameters: " + path + " (corner " + P.corner + ")");
+        if (mode == "figures") return figures(P, log);
+        if (mode == "step") return step(P, a, log);
+        if (mode == "coldstart") return coldstart(P, a, log);
+        if (mode == "refloss") return refloss(P, a, log);
+        std::fprintf(stderr, "sbmodel: unknown mode %s\n%s", mode.c_str(), kUsage);
+        return 2;
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "sbmodel: %s\n", e.what());
+        if (logf != stderr) log.line(std::string("error: ") + e.what());
+        return 2;
+    }
+}

@@ -1,0 +1,54 @@
+# ----------------------------------------------------------------------------
+# make_model_params: synthetic parameter files for the model's tests
+# ----------------------------------------------------------------------------
+# Writes tests/cases/model_params_synthetic.json: a made-up oscillator, pump and filter shaped like the
+# architecture's budgets (not a measured corner), so that the model's tests run without ngspice.
+# Run from the repository's root: python3 tests/cases/make_model_params.py
+import json
+import math
+
+VDD, VCAL, FREF = 0.70, 0.35, 250e6
+KVF = 0.34          # Kv/f at vcal, 1/V (architecture: 0.33-0.40 at tt)
+
+
+def f_vcal(code):
+    # bank: f falls with the code, about 3.7 : 1 over codes 1..63
+    return 8.9e9 / math.sqrt(1 + 0.258 * code)
+
+
+def f_window(code, v):
+    # window: Kv/f falling a little towards both ends
+    x = v - VCAL
+    return f_vcal(code) * (1 + KVF * x - 0.25 * x * x)
+
+
+grid = [round(0.20 + 0.025 * i, 3) for i in range(13)]          # 0.20 .. 0.50 V
+targets = [n * FREF for n in range(16, 21)]
+measured = set()
+for t in targets:
+    nearest = min(range(64), key=lambda c: abs(f_vcal(c) - t))
+    measured.update(c for c in (nearest - 1, nearest, nearest + 1) if 0 <= c <= 63)
+
+pump_grid = [round(0.05 * i, 3) for i in range(15)]            # 0 .. 0.70 V
+i_up = [50e-6 * (1 - 0.06 * ((v - VCAL) / 0.35) ** 2 - 0.02 * (v - VCAL) / 0.35) for v in pump_grid]
+i_dn = [50e-6 * (1 - 0.06 * ((v - VCAL) / 0.35) ** 2 + 0.02 * (v - VCAL) / 0.35) for v in pump_grid]
+
+params = {
+    "generated_by": "tests/cases/make_model_params.py (synthetic, not a measured corner)",
+    "corner": "tt", "vdd": VDD, "temp": 25, "fref_hz": FREF, "n_default": 20, "k_default": 16,
+    "osc": {
+        "vcal_v": VCAL,
+        "f_vcal_hz": [f_vcal(c) for c in range(64)],
+        "window": {"vctrl_v": grid,
+                   "f_hz": {str(c): [f_window(c, v) for v in grid] for c in sorted(measured)}},
+    },
+    "pump": {"isel": 1, "vctrl_v": pump_grid, "i_up_a": i_up, "i_dn_a": i_dn},
+    "pfd": {"t_reset_s": 45e-12, "t_ld_s": 100e-12},
+    "divider": {"delay_s": 40e-12},
+    "lpf": {"r1_ohm": 15.8e3, "c1_f": 5.1e-12, "c2_f": 0.2e-12, "ron_vctrl_ohm": 700.0,
+            "ron_c1_ohm": 180.0, "r_vcal_ohm": 600.0},
+}
+
+with open("tests/cases/model_params_synthetic.json", "w") as out:
+    json.dump(params, out, indent=1)
+    out.write("\n")
