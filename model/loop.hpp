@@ -316,6 +316,7 @@ public:
     const LogicOut& out() const { return out_; }
     double t() const { return t_; }
     double vctrl() const { return x_.v2; }
+    double charge() const { return P.c1_f * x_.v1 + P.c2_f * x_.v2; }  // on C1 and C2
 
     // start: logic in reset, then released at t = 0
     void start() {

@@ -53,7 +53,7 @@ int figures(const Params& P, Log& log) {
 
     // cold starts: N = 16..20, eight start phases, k = 16
     double lock_worst = 0, excess_worst = 0, cal_worst = 0;
-    bool lock_all = true;
+    bool lock_all = true, cal_missing = false;
     std::map<int, std::set<int>> chosen;  // N -> codes
     for (int n = 16; n <= 20; ++n) {
         double target = n * P.fref_hz;
@@ -75,7 +75,8 @@ int figures(const Params& P, Log& log) {
             if (!cs.lock.ok) lock_all = false;
             lock_worst = std::max(lock_worst, lock_ns);
             excess_worst = std::max(excess_worst, excess);
-            cal_worst = std::max(cal_worst, cs.cal_s * 1e9);
+            if (std::isfinite(cs.cal_s)) cal_worst = std::max(cal_worst, cs.cal_s * 1e9);
+            else cal_missing = true;
             if (cs.code >= 0 && !cs.cal_err) chosen[n].insert(cs.code);
         }
     }
@@ -104,7 +105,12 @@ int figures(const Params& P, Log& log) {
     row("lock_ns", lock_worst);
     row("relock_ns", relock_worst);
     row("code_excess_mhz", excess_worst / 1e6);
-    row("cal_ns", cal_worst);
+    if (cal_missing) {
+        log.line("cal_ns: not printed, a calibration did not close the loop");
+        status = 3;
+    } else {
+        row("cal_ns", cal_worst);
+    }
 
     // bandwidth and margin at each N's lock points
     Osc osc(P, log);

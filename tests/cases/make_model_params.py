@@ -1,8 +1,9 @@
 # ----------------------------------------------------------------------------
 # make_model_params: synthetic parameter files for the model's tests
 # ----------------------------------------------------------------------------
-# Writes tests/cases/model_params_synthetic.json: a made-up oscillator, pump and filter shaped like the
-# architecture's budgets (not a measured corner), so that the model's tests run without ngspice.
+# Writes tests/cases/model_params_*.json: a made-up oscillator, pump and filter shaped like the
+# architecture's budgets (not a measured corner), so that the model's tests run without ngspice;
+# the same with the bank shifted past 5 GHz (no code reaches N = 20: cal_err), and three broken files.
 # Run from the repository's root: python3 tests/cases/make_model_params.py
 import json
 import math
@@ -52,3 +53,26 @@ params = {
 with open("tests/cases/model_params_synthetic.json", "w") as out:
     json.dump(params, out, indent=1)
     out.write("\n")
+
+# the bank shifted up: every code at vcal above 5.0 GHz
+shifted = json.loads(json.dumps(params))
+shifted["generated_by"] = params["generated_by"] + ", bank shifted up by 2.5"
+shifted["osc"]["f_vcal_hz"] = [2.5 * f for f in params["osc"]["f_vcal_hz"]]
+shifted["osc"]["window"]["f_hz"] = {c: [2.5 * f for f in fs] for c, fs in params["osc"]["window"]["f_hz"].items()}
+with open("tests/cases/model_params_shifted.json", "w") as out:
+    json.dump(shifted, out, indent=1)
+    out.write("\n")
+
+# broken files: cut short, a key missing, a table too short
+text = json.dumps(params, indent=1)
+with open("tests/cases/model_params_garbled.json", "w") as out:
+    out.write(text[: len(text) // 2])
+missing = json.loads(text)
+del missing["lpf"]["c1_f"]
+with open("tests/cases/model_params_missing_key.json", "w") as out:
+    json.dump(missing, out, indent=1)
+short = json.loads(text)
+short["osc"]["f_vcal_hz"] = short["osc"]["f_vcal_hz"][:63]
+with open("tests/cases/model_params_short_table.json", "w") as out:
+    json.dump(short, out, indent=1)
+

@@ -1,0 +1,270 @@
+// ----------------------------------------------------------------------------
+// test_model: the model's equations against known answers
+// ----------------------------------------------------------------------------
+// usage: test_model SBMODEL CASES_DIR
+#include <cmath>
+#include <cstdio>
+#include <string>
+#include <vector>
+
+#include "loop.hpp"
+
+using namespace sb;
+
+namespace {
+
+int failures = 0;
+
+void check(bool ok, const std::string& what) {
+    std::printf("%s  %s\n", ok ? "pass" : "FAIL", what.c_str());
+    if (!ok) ++failures;
+}
+
+std::string num(double x) {
+    char b[48];
+    std::snprintf(b, sizeof b, "%.4g", x);
+    return b;
+}
+
+// a loop of flat tables: f linear in vctrl, pumps constant
+Params flat_params(double i_up, double i_dn) {
+    Params p;
+    p.corner = "test";
+    p.vdd = 0.7;
+    p.fref_hz = 250e6;
+    p.n_default = 20;
+    p.vcal_v = 0.35;
+    p.f_vcal_hz.assign(64, 5e9);
+    p.window_vctrl_v = {0.2, 0.35, 0.5};
+    p.window_f_hz[20] = {4.75e9, 5e9, 5.25e9};
+    p.pump_isel = 1;
+    p.pump_vctrl_v = {0.0, 0.7};
+    p.i_up_a = {i_up, i_up};
+    p.i_dn_a = {i_dn, i_dn};
+    p.t_reset_s = 45e-12;
+    p.t_ld_s = 100e-12;
+    p.div_delay_s = 40e-12;
+    p.r1_ohm = 15.8e3;
+    p.c1_f = 5.1e-12;
+    p.c2_f = 0.2e-12;
+    p.ron_vctrl_ohm = 700;
+    p.ron_c1_ohm = 180;
+    p.r_vcal_ohm = 600;
+    return p;
+}
+
+// ---- R1 C1 C2 update against a fine fourth-order Runge-Kutta integration ----
+void test_filter() {
+    Params p = flat_params(50e-6, 50e-6);
+    Filter f(p);
+    struct Case { const char* name; double i; bool cal, vcal_on; FilterState x0; double t; };
+    std::vector<Case> cases = {
+        {"switches open, 50 uA for 2 ns", 50e-6, false, false, {0.30, 0.32}, 2e-9},
+        {"switches open, -37 uA for 40 ps", -37e-6, false, false, {0.41, 0.35}, 40e-12},
+        {"switches open, no current, 30 ns", 0.0, false, false, {0.45, 0.25}, 30e-9},
+        {"cal from a cold start, 50 ns", 0.0, true, true, {0.0, 0.0}, 50e-9},
+        {"cal with 20 uA, 3 ns", 20e-6, true, true, {0.2, 0.5}, 3e-9},
+        {"cal switches with vcal undriven, 5 ns", 0.0, true, false, {0.1, 0.6}, 5e-9},
+    };
+    for (const auto& c : cases) {
+        Filter::Linear m = f.linear(c.i, c.cal, c.vcal_on);
+        FilterState exact = Filter::at(m, c.x0, c.t);
+        // reference: RK4 with a step far below the smallest time constant
+        auto deriv = [&](const FilterState& x) {
+            return FilterState{m.a11 * x.v2 + m.a12 * x.v1 + m.b1, m.a21 * x.v2 + m.a22 * x.v1 + m.b2};
+        };
+        const int steps = 200000;
+        double h = c.t / steps;
+        FilterState x = c.x0;
+        for (int i = 0; i < steps; ++i) {
+            FilterState k1 = deriv(x);
+            FilterState k2 = deriv({x.v2 + 0.5 * h * k1.v2, x.v1 + 0.5 * h * k1.v1});
+            FilterState k3 = deriv({x.v2 + 0.5 * h * k2.v2, x.v1 + 0.5 * h * k2.v1});
+            FilterState k4 = deriv({x.v2 + h * k3.v2, x.v1 + h * k3.v1});
+            x.v2 += h / 6 * (k1.v2 + 2 * k2.v2 + 2 * k3.v2 + k4.v2);
+            x.v1 += h / 6 * (k1.v1 + 2 * k2.v1 + 2 * k3.v1 + k4.v1);
+        }
+        double err = std::max(std::fabs(exact.v2 - x.v2), std::fabs(exact.v1 - x.v1));
+        check(err < 1e-9, std::string("filter: ") + c.name + ": |closed form - RK4| = " + num(err) + " V");
+    }
+    // the network's own check: with the switches open the charge only integrates I
+    Filter::Linear m = f.linear(50e-6, false, false);
+    FilterState x = Filter::at(m, {0.3, 0.3}, 1e-9);
+    double dq = p.c1_f * (x.v1 - 0.3) + p.c2_f * (x.v2 - 0.3);
+    check(std::fabs(dq - 50e-15) < 1e-20, "filter: charge after 1 ns of 50 uA = " + num(dq) + " C (50 fC)");
+    // cal from 0 V reaches vcal with (r_vcal + ron) (C1 + C2) as the slow time constant
+    Filter::Linear mc = f.linear(0.0, true, true);
+    double tau = -1 / mc.l1;
+    check(tau > 0 && tau < (p.r_vcal_ohm + p.ron_c1_ohm) * (p.c1_f + p.c2_f) * 1.05,
+          "filter: slow time constant in cal " + num(tau * 1e9) + " ns, at most (R_vcal + Ron)(C1 + C2)");
+}
+
+// ---- the pfd's charge for a given phase error ----
+void test_pfd_charge() {
+    const double i_up = 50e-6, i_dn = 40e-6;
+    Params p = flat_params(i_up, i_dn);
+    for (double phase : {100e-12, 5e-12, -50e-12, -1e-9, 1e-9}) {
+        HeldLocked logic(20, 20, 1);
+        static std::FILE* quiet = std::fopen("/dev/null", "w");
+        Log log(quiet);
+        Loop L(p, logic, log);
+        double T = 1 / p.fref_hz;
+        L.ref.period = T;
+        L.ref.t_first_rise = T;
+        L.set_state(0.35, 0.35, 0.0);
+        L.start();
+        L.set_divider_running_at(T + phase);
+        double q0 = p.c1_f * 0.35 + p.c2_f * 0.35;
+        L.run(T + std::fabs(phase) + 0.5e-9);
+        const Record& r = L.record();
+        if (r.fb_rise.empty() || r.ref_rise.empty()) { check(false, "pfd: no edges"); continue; }
+        double dt = r.fb_rise[0] - r.ref_rise[0];  // fb - ref as the run made it
+        // up from the first edge to t_reset after the later; dn likewise
+        double t_up = dt > 0 ? dt + p.t_reset_s : p.t_reset_s;
+        double t_dn = dt > 0 ? p.t_reset_s : -dt + p.t_reset_s;
+        double q_expect = i_up * t_up - i_dn * t_dn;
+        // charge on the filter (switches open, no other path)
+        double q = L.charge() - q0;
+        check(std::fabs(q - q_expect) < 1e-6 * std::fabs(q_expect) + 1e-21,
+              "pfd: fb - ref = " + num(dt * 1e12) + " ps: charge " + num(q * 1e15) + " fC, expected " +
+                  num(q_expect * 1e15) + " fC");
+    }
+}
+
+// ---- bandwidth and margin of a textbook loop against the closed form ----
+void test_open_loop() {
+    // R1 C1 | C2, b = C1/C2 = 25: the largest margin is at wc = 1/sqrt(tz tp), where it is
+    // atan(sqrt(b + 1)) - atan(1/sqrt(b + 1)) (Banerjee, "PLL Performance, Simulation and Design",
+    // the chapter on loop filter design), less wc T/2 for the reference-sampling delay
+    const double r1 = 15.8e3, c1 = 5.0e-12, c2 = 0.2e-12, kv = 1.7e9, n = 20, T = 4e-9;
+    const double c = c1 + c2, tz = r1 * c1, tp = r1 * c1 * c2 / c, wc = 1 / std::sqrt(tz * tp);
+    const double icp = n * c * wc * wc * std::sqrt(1 + wc * wc * tp * tp) / (kv * std::sqrt(1 + wc * wc * tz * tz));
+    OpenLoop ol{icp, r1, c1, c2, kv, n, T};
+    double fc = ol.fc_hz(), pm = ol.pm_deg();
+    double b = c1 / c2;
+    double pm_closed = (std::atan(std::sqrt(b + 1)) - std::atan(1 / std::sqrt(b + 1)) - wc * T / 2) * 180 / M_PI;
+    check(std::fabs(fc - wc / (2 * M_PI)) < 1e-6 * fc,
+          "open loop: fc " + num(fc / 1e6) + " MHz against " + num(wc / (2 * M_PI) / 1e6) + " MHz");
+    check(std::fabs(pm - pm_closed) < 1e-6, "open loop: margin " + num(pm) + " deg against " + num(pm_closed) + " deg");
+    // far from the optimum: the gain halved moves fc down and the margin by the closed form too
+    OpenLoop half{icp / 2, r1, c1, c2, kv, n, T};
+    double w2 = half.wc();
+    double mag = icp / 2 * kv / (n * c * w2 * w2) * std::sqrt(1 + w2 * w2 * tz * tz) / std::sqrt(1 + w2 * w2 * tp * tp);
+    check(std::fabs(mag - 1) < 1e-9, "open loop: |L| = 1 at the halved gain's fc " + num(w2 / 2 / M_PI / 1e6) + " MHz");
+}
+
+// ---- the counter's bits by the contract's quarter-cycle rule, against the cycles in the window ----
+// logic that clears the counter, opens the gate for k reference periods and counts cnt_clk itself
+class CountLogic : public Logic {
+public:
+    CountLogic(int code, int k) : k_(k) { out_.band = code; out_.pd = false; out_.cal = true; }
+    LogicOut eval(const LogicIn& in) override {
+        if (in.ref_clk && !ref_) {
+            ++edges_;
+            out_.cnt_clr = edges_ == 1;
+            out_.cnt_en = edges_ >= 2 && edges_ < 2 + k_;
+        }
+        if (in.cnt_clk && !cnt_ && !out_.cnt_clr) ++c_;
+        if (out_.cnt_clr) c_ = 0;
+        ref_ = in.ref_clk;
+        cnt_ = in.cnt_clk;
+        bits_ = in.cnt_bits;
+        return out_;
+    }
+    // n = 2 h_a + d, h_a = 2 (16 c + q) + qa
+    long quarters() const {
+        long q = (bits_ >> 3) & 15, qa = (bits_ >> 2) & 1, qb = (bits_ >> 1) & 1, qf = bits_ & 1;
+        long h_a = 2 * (16 * c_ + q) + qa;
+        long d = qa == qb ? 0 : (qf ? 1 : -1);
+        return 2 * h_a + d;
+    }
+private:
+    int k_;
+    LogicOut out_;
+    bool ref_ = false, cnt_ = true;
+    long edges_ = 0, c_ = 0;
+    uint8_t bits_ = 0;
+};
+
+void test_count() {
+    static std::FILE* quiet = std::fopen("/dev/null", "w");
+    int worst = 0, cases = 0;
+    bool all = true;
+    for (double f : {4.0e9, 4.2371e9, 4.5000012e9, 4.9999992e9, 5.031e9})
+        for (double phase : {0.0, 0.13, 0.37, 0.5, 0.91})
+            for (int k : {1, 16, 31}) {
+                Params p = flat_params(50e-6, 50e-6);
+                p.f_vcal_hz[7] = f;
+                CountLogic logic(7, k);
+                Log log(quiet);
+                Loop L(p, logic, log);
+                double T = 1 / p.fref_hz;
+                L.ref.period = T;
+                L.ref.t_first_rise = 0.3 * T;
+                L.set_state(p.vcal_v, p.vcal_v, phase);
+                L.start();
+                L.run(T * (k + 4));
+                double truth = 4 * f * k * T;
+                long n = logic.quarters();
+                double err = n - truth;
+                if (!(std::fabs(err) < 1)) {
+                    all = false;
+                    check(false, "count: f " + num(f) + " phase " + num(phase) + " k " + std::to_string(k) +
+                                     ": n " + std::to_string(n) + " against " + num(truth));
+                }
+                worst = std::max(worst, static_cast<int>(std::ceil(std::fabs(err))));
+                ++cases;
+            }
+    check(all, "count: " + std::to_string(cases) + " windows, the rule's count within one quarter cycle of 4 f k T");
+}
+
+// ---- a bank that no code of which reaches N f_ref ends calibration with cal_err, and no lock ----
+void test_cal_err(const std::string& sbmodel, const std::string& cases) {
+    std::string cmd = sbmodel + " " + cases + "/model_params_shifted.json coldstart --n 20 --k 16 2>/dev/null";
+    std::FILE* pipe = popen(cmd.c_str(), "r");
+    std::string out;
+    char buf[256];
+    while (pipe && std::fgets(buf, sizeof buf, pipe)) out += buf;
+    int rc = pipe ? pclose(pipe) : -1;
+    check(rc != 0 && out.find("cal_err = 1") != std::string::npos && out.find("lock_ns") == std::string::npos,
+          "bank past 5 GHz: cal_err = 1, no lock, exit status " + std::to_string(rc));
+}
+
+// ---- a garbled or missing parameter file fails ----
+void test_bad_params(const std::string& sbmodel, const std::string& cases) {
+    struct Case { std::string file, expect; };
+    std::vector<Case> bad = {
+        {cases + "/model_params_garbled.json", "JSON"},
+        {cases + "/model_params_missing_key.json", "missing key lpf.c1_f"},
+        {cases + "/model_params_short_table.json", "64 numbers"},
+        {cases + "/no_such_file.json", "cannot read"},
+    };
+    for (const auto& c : bad) {
+        std::string cmd = sbmodel + " " + c.file + " figures 2>&1";
+        std::FILE* pipe = popen(cmd.c_str(), "r");
+        std::string out;
+        char buf[256];
+        while (pipe && std::fgets(buf, sizeof buf, pipe)) out += buf;
+        int rc = pipe ? pclose(pipe) : -1;
+        bool ok = rc != 0 && out.find(c.expect) != std::string::npos && out.find(" = ") == std::string::npos;
+        check(ok, "bad parameters " + c.file.substr(c.file.rfind('/') + 1) + ": exit status " + std::to_string(rc) +
+                      ", message has \"" + c.expect + "\"");
+    }
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 3) {
+        std::fprintf(stderr, "usage: test_model SBMODEL CASES_DIR\n");
+        return 2;
+    }
+    test_filter();
+    test_pfd_charge();
+    test_open_loop();
+    test_count();
+    test_cal_err(argv[1], argv[2]);
+    test_bad_params(argv[1], argv[2]);
+    std::printf("%d failed\n", failures);
+    return failures == 0 ? 0 : 1;
+}
