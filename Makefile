@@ -65,7 +65,7 @@ clean:
 # ---- model: the C++17 loop model around the Verilated sb_ctrl (built in model/build/, not committed) ----
 #   make model        model/build/sbmodel (modes in doc/interfaces.md, section "Loop model")
 #   make model-test   the model's tests with known answers (model/test_model.cpp, tests/cases/model_*)
-MODEL_RTL = $(if $(wildcard rtl/sb_ctrl.sv),$(wildcard rtl/*.sv),model/standin/sb_ctrl.sv)
+MODEL_RTL = $(wildcard rtl/*.sv)
 MODEL_CXX = g++ -std=c++17 -O2 -Wall
 VL_ROOT = $(shell verilator --getenv VERILATOR_ROOT)
 VL_INC = -isystem model/build/vl -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd

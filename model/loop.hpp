@@ -285,12 +285,15 @@ public:
         log_.assume("the oscillator stops at once with pd and starts at once from the phase it held");
         log_.assume("vcal is an ideal source behind r_vcal while pd = 0 and undriven while pd = 1");
         log_.assume("a band change moves f at once (no settling of the bank)");
+        log_.assume("APB writes start after the reference's second rising edge (the logic's reset "
+                    "synchroniser), one write each two periods");
         if (p.has_bank_step) log_.assume("settle.bank_step_hz is read and not used");
     }
 
     // ---- set-up ----
     RefSource ref;
     std::vector<ApbWrite> apb_writes;
+    long apb_first_edge = 2;           // setup after this reference rising edge (reset synchroniser)
     double max_step_s = 0.5e-9;        // without pump current
     double max_step_pump_s = 25e-12;   // while the pump drives vctrl
     std::function<void(const Trace&)> on_ref_edge;  // traces
@@ -326,7 +329,6 @@ public:
         in_.rst_n = false;
         out_ = logic_.eval(in_);
         in_.rst_n = true;
-        apb_next();
         settle_logic();
         schedule_ref(0);
     }
@@ -381,6 +383,7 @@ private:
     LogicOut out_;
     size_t apb_i_ = 0;
     int apb_phase_ = 0;  // 0 idle, 1 setup, 2 access
+    long ref_rises_ = 0;
 
     // reference
     long ref_m_ = 0;
@@ -570,6 +573,11 @@ private:
         }
     }
     void apb_after_edge() {
+        if (++ref_rises_ == apb_first_edge) {
+            apb_next();
+            settle_logic();
+            return;
+        }
         if (apb_phase_ == 1) {
             in_.penable = true;
             apb_phase_ = 2;
