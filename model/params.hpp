@@ -123,7 +123,8 @@ inline Params parse_params(const std::string& text) {
     if (corner.kind != json::Value::Kind::String) throw ParamError("parameters: corner is not a string");
     p.corner = corner.str;
     p.vdd = positive(root, "vdd", "top");
-    p.temp = number(root, "temp", "top");
+    if (!(root.has("temp") && root.obj.at("temp").kind == json::Value::Kind::Null))
+        p.temp = number(root, "temp", "top");  // not used by the equations; null allowed
     p.fref_hz = positive(root, "fref_hz", "top");
     p.n_default = static_cast<int>(number(root, "n_default", "top"));
     p.k_default = static_cast<int>(number(root, "k_default", "top"));

@@ -59,3 +59,86 @@ Parents:
 
 In `ring`, ckK is the phase at K x 45 degrees (K x T/8), after its `phase_buf`; tap0 and tap4 are ck0's and
 ck4's ring nodes through `tap_buf`. `ripple`'s count in half cycles is defined in `spice/ripple.sp`.
+
+## Loop model (`model/`)
+
+`model/build/sbmodel`, built by `make model` (g++ -std=c++17 -O2, Verilator 5 on `rtl/*.sv` with top
+`sb_ctrl`); `make model-test` runs its tests with known answers. Sources: `model/loop.hpp` (the equations),
+`model/cases.hpp` (cold start, reference loss, lock points), `model/ctrl.hpp` (the Verilated logic),
+`model/params.hpp` and `model/json.hpp` (the parameter file), `model/sbmodel.cpp` (the modes).
+
+### Parameter file
+
+One JSON object, written by bench model in its run folder. Units SI. Keys not listed are ignored.
+
+| key | unit | meaning | used as |
+|---|---|---|---|
+| `corner` | text | corner name | log only |
+| `vdd` | V | supply | pump currents fall to 0 at vdd (up) and 0 V (down) past their grid |
+| `temp` | C | temperature (number or null) | log only |
+| `fref_hz` | Hz | reference | period T = 1/fref; resolution fref/16 |
+| `n_default`, `k_default` | | 16..20, 1..31 | step mode's N |
+| `osc.vcal_v` | V | vcal | the cal switches' source; scale point of borrowed window shapes |
+| `osc.f_vcal_hz` | Hz | 64 numbers, f(code, vcal) for codes 0..63 | code choice, scale of each code |
+| `osc.window.vctrl_v` | V | rising grid of vctrl | knots of f(code, vctrl) |
+| `osc.window.f_hz.CODE` | Hz | f at each grid point, for the measured codes | monotone cubic in vctrl, straight past the ends with the end slope, at least 1% of f(code, vcal) |
+| `pump.isel` | | the isel the pump was measured at (0..3) | other isel: currents x (1 + isel) / (1 + measured) |
+| `pump.vctrl_v` | V | rising grid | knots of the pump tables |
+| `pump.i_up_a`, `pump.i_dn_a` | A | sourced and sunk current, > 0 | monotone cubic; held past the grid, then straight to 0 at the rail |
+| `pfd.t_reset_s` | s | reset pulse: up and dn both high this long after the later edge | pfd |
+| `pfd.t_ld_s` | s | samplers: upl = up at ref + t_ld, dn at fb + t_ld | upl, dnl to the logic |
+| `divider.delay_s` | s | tap0 rise to fb rise | fb edges |
+| `lpf.r1_ohm`, `lpf.c1_f`, `lpf.c2_f` | ohm, F | R1 + C1 from vctrl to ground, C2 from vctrl to ground | filter |
+| `lpf.ron_vctrl_ohm`, `lpf.ron_c1_ohm` | ohm | the two cal switches, on | filter while cal = 1 |
+| `lpf.r_vcal_ohm` | ohm | vcal's source resistance (0 allowed) | filter while cal = 1 and pd = 0 |
+| `settle.bank_step_hz` | Hz | optional | read, not used (logged) |
+
+A code with no window table takes the nearest measured code's f(vctrl) (the lower one on a tie) scaled to
+its own f at vcal. A missing key, a value that is not a finite number, a table of the wrong length, a grid
+that does not rise, a current or frequency that is not positive, or text that is not JSON ends the program
+with exit status 2 and a message naming the key.
+
+### Modes
+
+| command | prints (stdout) | exit |
+|---|---|---|
+| `sbmodel P.json figures [--log F]` | `name = number` rows: lock_ns, relock_ns, code_excess_mhz, cal_ns, bw_min_mhz, bw_max_mhz, pm_min_deg, span_bw_min_mhz, span_bw_max_mhz, span_pm_min_deg, gain_span_min, gain_span_max | 0; 3 when a row could not be formed (the row is left out and the log says why) |
+| `sbmodel P.json step --n N --code C --vctrl V --phase-ps PS --periods P [--csv F]` | `period t_ref_ns fb_minus_ref_ps` at each reference edge (header line starts with `#`) | 0 |
+| `sbmodel P.json coldstart --n N --k K [--phase PH] [--csv F]` | code, cal_ns, cal_err, lock_ns (absent when it did not lock) | 0 locked, 1 not |
+| `sbmodel P.json refloss --n N --level high\|low [--shift-ps S] [--csv F]` | locked_before, t_back_ns, searched, band_kept, relock_ns | 0 relocked, 1 not |
+
+The log (stderr, or `--log F`) states every assumption once and one line per case. `--csv` traces (coldstart,
+refloss) hold at each reference rising edge: t_ns, vctrl_v, v_c1_v, f_ghz, band, cal, lock, ref_lost and
+fb_minus_ref_ps (the nearest fb edge within a period).
+
+### Definitions of the figures
+
+| figure | definition |
+|---|---|
+| lock_ns | worst over N = 16..20 and 8 oscillator start phases (0, 1/8, .. 7/8 cycle), k = 16: cold start (C1, C2 at 0 V, reset released at t = 0; APB writes N, K, then CTRL = enable + auto_recal, from the reference's second rising edge); the later of the lock flag's last rise and the moment after which every fb edge is within 20 ps of its nearest reference edge. Run 4 us; a run not settled 500 ns before its end gives its length (fails the row). |
+| relock_ns | worst over N = 16 and 20, reference held high and held low, returning at 0, T/4, T/2, 3T/4 after its old grid: lost 1 us after 2.5 us of a cold start; from the first returning reference edge, same definition, run 3 us after it. |
+| code_excess_mhz | worst over the cold starts: \|f(chosen, vcal) - N fref\| - min over codes \|f(code, vcal) - N fref\|; chosen = the code in use when cal falls. |
+| cal_ns | worst over the cold starts: cal's fall - pd's fall - 16 T (6(k+2)+3 periods, 444 ns at k = 16, for a logic that closes the loop as the calibration ends). |
+| bw_min_mhz, bw_max_mhz, pm_min_deg | for each N and each code its cold starts chose: vctrl where f(code, vctrl) = N fref, Kv = df/dvctrl there, Icp = (i_up + i_dn)/2 there; L(s) = Icp Z(s) Kv / (N s) exp(-s T/2), Z(s) = (1 + s R1 C1) / (s (C1 + C2)(1 + s R1 C1 C2/(C1 + C2))); bandwidth: \|L(j 2 pi f)\| = 1; margin: 180 deg + arg L there. |
+| span_* , gain_span_* | every band c = 1..62 with a decision point (mean of f at vcal of c and a neighbour) in 3.95..5.05 GHz, from its lower to its upper decision point +- fref/32 (7.8 MHz), 9 points a band, N taken as f/fref; points whose vctrl falls outside the measured window are left out and counted in the log (the band-headroom row covers them); gain = Icp R1 Kv / f (V x 1/V). |
+
+### The equations (model/loop.hpp)
+
+- pfd: a reference edge sets up, a fb edge sets dn; with both set, both clear t_reset after the later edge;
+  pfd_rst clears both and holds them. upl = up at ref + t_ld, dnl = dn at fb + t_ld, held as levels.
+- pump: I = cp_en (up i_up(vctrl) - dn i_dn(vctrl)), taken at the middle of each interval (predicted).
+- filter: C2 dv2/dt = I - (v2 - v1)/R1 + cal ga (vs - v2), C1 dv1/dt = (v2 - v1)/R1 + cal gb (vs - v1), vs the
+  switches' common node fed from vcal through r_vcal (no source while pd = 1); stepped exactly for constant I:
+  x(t) = x0 + t phi1(tA)(A x0 + b), phi1(z) = (e^z - 1)/z, from A's two real eigenvalues.
+- oscillator: phase (cycles) = integral of f(band, vctrl(t)) dt (5-point Gauss-Legendre on the exact vctrl(t));
+  held while pd = 1. Taps ph0, ph2, ph4, ph6 rise at phase 0, 1/4, 1/2, 3/4 (mod 1).
+- divider: after div_rst falls, fb rises div.delay_s after the 16th tap0 edge, then after every N = 16 + p more;
+  falls one oscillator period after it rises; div_rst holds fb low.
+- counter: the gate is open while cnt_en = 1 and cnt_clr = 0; counted: every tap edge inside. qa = parity of
+  ph0/ph4 edges since the clear, q = (their count / 2) mod 16, qb = parity of ph2/ph6 edges, qf = 1 when the
+  first counted edge was ph2/ph6; cnt_clk = not q3, so it falls at the 16th ph0/ph4 edge and rises at every
+  32nd (the wrap); cnt_clr sets every bit to 0 and cnt_clk to 1. The bits reach the logic when the gate closes.
+- events: reference edges, fb edges, pfd reset ends, sampler times and cnt_clk edges, in time order; between
+  them the analog state moves in steps of at most 0.5 ns (25 ps while the pump drives vctrl); a phase crossing
+  (divider, counter) is found inside a step by Newton's method on the phase.
+- logic: the Verilated sb_ctrl, evaluated at each change of its inputs; reset asserted and released at t = 0.
