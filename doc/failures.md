@@ -190,3 +190,19 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   0.24 ps, spur -106 dBc). Not mended in this issue, which closes the loop at typical: rows lock,
   static_phase_error and reference_spur stand on signoff/pending for ff. A likely way: an initial state for the
   bias's start-up nodes, or the whole run under gear and chgtol = 1e-17 as run (a), to be tried next.
+
+## Model: model/ (C++17 loop model)
+
+- **The logic's asynchronous resets never acted** (first cold start, synthetic parameters, stand-in logic: cal = 0
+  and the pump on from t = 0, vctrl ramped past vdd). Cause: the Verilated flops reset on `negedge rst_n`, and a
+  model that starts with rst_n already 0 gives no edge. Fix: the model drives rst_n 1, 0, then 1 at t = 0.
+- **Past the pump's grid the current held its end value** (same run: vctrl 8.8 V). Cause: the tables were held
+  flat beyond their last point, so a pump pushing into a rail never ran out of headroom. Fix: past the grid the
+  up current falls straight to 0 at vdd and the down current to 0 at 0 V (logged as an assumption).
+- **Every relock after a reference held low read as not settled** (figures, synthetic parameters: 8 of 16 cases).
+  Cause: the run's last fb edge came after the last reference edge the run reached, and was paired with the
+  one before it (4 ns off). Fix: fb edges after the last reached reference edge are not judged.
+- **Every cold start with h-rtl's logic locked at N = 20** (figures after the merge: code 8 chosen for N = 16..20,
+  code excess up to 1051 MHz). Cause: the first APB write (N) came before the logic's reset synchroniser had
+  released its ref_clk domain, and was lost. Fix: the model's APB writes start after the reference's second
+  rising edge.
