@@ -4,6 +4,7 @@
 // usage: test_model SBMODEL CASES_DIR
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <string>
 #include <vector>
 
@@ -230,6 +231,19 @@ void test_cal_err(const std::string& sbmodel, const std::string& cases) {
           "bank past 5 GHz: cal_err = 1, no lock, exit status " + std::to_string(rc));
 }
 
+// ---- code choice: each N f_ref 8 MHz off a decision point, the wrong neighbour 16 MHz worse ----
+void test_code_choice(const std::string& sbmodel, const std::string& cases) {
+    std::string cmd = sbmodel + " " + cases + "/model_params_midpoint.json figures 2>/dev/null";
+    std::FILE* pipe = popen(cmd.c_str(), "r");
+    std::string out;
+    char buf[256];
+    while (pipe && std::fgets(buf, sizeof buf, pipe)) out += buf;
+    if (pipe) pclose(pipe);
+    size_t at = out.find("code_excess_mhz = ");
+    double excess = at == std::string::npos ? kInf : std::atof(out.c_str() + at + 18);
+    check(excess < 15.6, "code choice, 40 cold starts 8 MHz off the decision points: excess " + num(excess) + " MHz");
+}
+
 // ---- a garbled or missing parameter file fails ----
 void test_bad_params(const std::string& sbmodel, const std::string& cases) {
     struct Case { std::string file, expect; };
@@ -264,6 +278,7 @@ int main(int argc, char** argv) {
     test_open_loop();
     test_count();
     test_cal_err(argv[1], argv[2]);
+    test_code_choice(argv[1], argv[2]);
     test_bad_params(argv[1], argv[2]);
     std::printf("%d failed\n", failures);
     return failures == 0 ? 0 : 1;

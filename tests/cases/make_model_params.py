@@ -3,7 +3,8 @@
 # ----------------------------------------------------------------------------
 # Writes tests/cases/model_params_*.json: a made-up oscillator, pump and filter shaped like the
 # architecture's budgets (not a measured corner), so that the model's tests run without ngspice;
-# the same with the bank shifted past 5 GHz (no code reaches N = 20: cal_err), and three broken files.
+# the same with the bank shifted past 5 GHz (no code reaches N = 20: cal_err); a bank of even 125 MHz steps
+# with each N f_ref 8 MHz above a decision point (the wrong neighbour would miss by 16 MHz); three broken files.
 # Run from the repository's root: python3 tests/cases/make_model_params.py
 import json
 import math
@@ -75,4 +76,16 @@ short = json.loads(text)
 short["osc"]["f_vcal_hz"] = short["osc"]["f_vcal_hz"][:63]
 with open("tests/cases/model_params_short_table.json", "w") as out:
     json.dump(short, out, indent=1)
+
+# even steps: f(c) = 4062.5 MHz + 125 MHz (40 - c) - 8 MHz, so N f_ref lies 8 MHz above the mean of codes
+# 2 (20 - N) + 32 and 2 (20 - N) + 33, nearer the faster (lower) code by 16 MHz
+mid = json.loads(text)
+mid["generated_by"] = params["generated_by"] + ", even 125 MHz steps, targets 8 MHz off the decision points"
+f_even = [4062.5e6 + 125e6 * (40 - c) - 8e6 for c in range(64)]
+mid["osc"]["f_vcal_hz"] = f_even
+mid["osc"]["window"]["f_hz"] = {str(c): [f_even[c] * (1 + KVF * (v - VCAL) - 0.25 * (v - VCAL) ** 2) for v in grid]
+                                for c in range(1, 63)}
+with open("tests/cases/model_params_midpoint.json", "w") as out:
+    json.dump(mid, out, indent=1)
+    out.write("\n")
 
