@@ -162,8 +162,14 @@ inline Params parse_params(const std::string& text) {
     p.i_dn_a = numbers(need(pump, "i_dn_a", "pump"), "pump.i_dn_a");
     if (p.i_up_a.size() != p.pump_vctrl_v.size() || p.i_dn_a.size() != p.pump_vctrl_v.size())
         throw ParamError("parameters: pump.i_up_a and pump.i_dn_a must be as long as pump.vctrl_v");
-    all_positive(p.i_up_a, "pump.i_up_a");
-    all_positive(p.i_dn_a, "pump.i_dn_a");
+    // inside the control window both currents flow the right way; at the rails they may not
+    for (size_t i = 0; i < p.pump_vctrl_v.size(); ++i) {
+        double v = p.pump_vctrl_v[i];
+        if (v < 0.2 - 1e-9 || v > p.vdd - 0.2 + 1e-9) continue;
+        if (!(p.i_up_a[i] > 0) || !(p.i_dn_a[i] > 0))
+            throw ParamError("parameters: pump current not > 0 at vctrl = " + std::to_string(v) +
+                             " V, inside the control window");
+    }
 
     // pfd
     const json::Value& pfd = need(root, "pfd", "top");

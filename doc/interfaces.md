@@ -84,7 +84,7 @@ One JSON object, written by bench model in its run folder. Units SI. Keys not li
 | `osc.window.f_hz.CODE` | Hz | f at each grid point, for the measured codes | monotone cubic in vctrl, straight past the ends with the end slope, at least 1% of f(code, vcal) |
 | `pump.isel` | | the isel the pump was measured at (0..3) | other isel: currents x (1 + isel) / (1 + measured) |
 | `pump.vctrl_v` | V | rising grid | knots of the pump tables |
-| `pump.i_up_a`, `pump.i_dn_a` | A | sourced and sunk current, > 0 | monotone cubic; held past the grid, then straight to 0 at the rail |
+| `pump.i_up_a`, `pump.i_dn_a` | A | sourced and sunk current, > 0 inside the control window 0.20 .. vdd - 0.20 V | monotone cubic; held past the grid, then straight to 0 at the rail |
 | `pfd.t_reset_s` | s | reset pulse: up and dn both high this long after the later edge | pfd |
 | `pfd.t_ld_s` | s | samplers: upl = up at ref + t_ld, dn at fb + t_ld | upl, dnl to the logic |
 | `divider.delay_s` | s | tap0 rise to fb rise | fb edges |
