@@ -65,11 +65,13 @@ clean:
 # ---- model: the C++17 loop model around the Verilated sb_ctrl (built in model/build/, not committed) ----
 #   make model        model/build/sbmodel (modes in doc/interfaces.md, section "Loop model")
 #   make model-test   the model's tests with known answers (model/test_model.cpp, tests/cases/model_*)
+#   make model-plot PARAMS=RUN/params.json [MODEL_N=20]   doc/plots/coldstart_CORNER.png from bench model's file
 MODEL_RTL = $(wildcard rtl/*.sv)
 MODEL_CXX = g++ -std=c++17 -O2 -Wall
 VL_ROOT = $(shell verilator --getenv VERILATOR_ROOT)
 VL_INC = -isystem model/build/vl -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd
-.PHONY: model model-test
+.PHONY: model model-test model-plot
+MODEL_N ?= 20
 model: model/build/sbmodel
 
 model/build/vl/Vsb_ctrl__ALL.a: $(MODEL_RTL)
@@ -87,3 +89,12 @@ model/build/test_model: model/test_model.cpp $(wildcard model/*.hpp)
 
 model-test: model/build/sbmodel model/build/test_model
 	model/build/test_model model/build/sbmodel tests/cases
+
+model-plot: model/build/sbmodel
+	test -n "$(PARAMS)" || { echo "make model-plot PARAMS=RUN/params.json (bench model's run folder)"; exit 1; }
+	mkdir -p build/model
+	c=$$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["corner"])' $(PARAMS)); \
+	model/build/sbmodel $(PARAMS) coldstart --n $(MODEL_N) --k 16 --csv build/model/coldstart-$$c.csv \
+	  --log build/model/coldstart-$$c.log; \
+	python3 model/plot_coldstart.py build/model/coldstart-$$c.csv doc/plots/coldstart_$$c.png \
+	  "model cold start at $$c, N = $(MODEL_N), k = 16 ($(PARAMS))"
