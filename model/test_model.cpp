@@ -154,6 +154,45 @@ void test_open_loop() {
     check(std::fabs(mag - 1) < 1e-9, "open loop: |L| = 1 at the halved gain's fc " + num(w2 / 2 / M_PI / 1e6) + " MHz");
 }
 
+// ---- the loop's step response against the discrete-time charge-pump loop ----
+// Gardner's sampled model: at each reference edge the pump's charge Icp e_k lands on C2 at once, the filter
+// relaxes exactly over the period, and e_{k+1} = e_k + (N - cycles gained over the period) / (N f_ref).
+// It differs from the event model only by the pulse's width, so they agree to well under 1% of the step.
+void test_step_response() {
+    static std::FILE* quiet = std::fopen("/dev/null", "w");
+    const double icp = 50e-6;
+    for (double step : {10e-12, 100e-12, -50e-12}) {
+        Params p = flat_params(icp, icp);
+        Log log(quiet);
+        HeldLocked logic(20, 20, 1);
+        Loop L(p, logic, log);
+        const double T = 1 / p.fref_hz, f0 = 20 * p.fref_hz;
+        L.ref.period = T;
+        L.ref.t_first_rise = T;
+        L.set_state(0.35, 0.35, 0.0);
+        L.start();
+        L.set_divider_running_at(T + step);
+        L.run(T * 80.5);
+        const Record& r = L.record();
+        Filter filter(p);
+        Osc osc(p, log);
+        Filter::Linear m = filter.linear(0.0, false, false);
+        FilterState x{0.35, 0.35};
+        double e = r.fb_rise[0] - r.ref_rise[0], worst = 0;
+        for (size_t k = 0; k < 80 && k < r.fb_rise.size(); ++k) {
+            worst = std::max(worst, std::fabs((r.fb_rise[k] - r.ref_rise[k]) - e));
+            x.v2 += icp * e / p.c2_f;
+            double cycles = 0;
+            const int M = 400;
+            for (int i = 0; i < M; ++i) cycles += osc.f(20, Filter::at(m, x, (i + 0.5) * T / M).v2) * T / M;
+            x = Filter::at(m, x, T);
+            e += (20 - cycles) / f0;
+        }
+        check(worst < 0.01 * std::fabs(step), "step " + num(step * 1e12) + " ps: event model against the sampled loop, " +
+                                                   "80 periods, worst " + num(worst * 1e12) + " ps");
+    }
+}
+
 // ---- the counter's bits by the contract's quarter-cycle rule, against the cycles in the window ----
 // logic that clears the counter, opens the gate for k reference periods and counts cnt_clk itself
 class CountLogic : public Logic {
@@ -276,6 +315,7 @@ int main(int argc, char** argv) {
     test_filter();
     test_pfd_charge();
     test_open_loop();
+    test_step_response();
     test_count();
     test_cal_err(argv[1], argv[2]);
     test_code_choice(argv[1], argv[2]);
