@@ -260,14 +260,16 @@ void test_count() {
 
 // ---- a bank that no code of which reaches N f_ref ends calibration with cal_err, and no lock ----
 void test_cal_err(const std::string& sbmodel, const std::string& cases) {
-    std::string cmd = sbmodel + " " + cases + "/model_params_shifted.json coldstart --n 20 --k 16 2>/dev/null";
-    std::FILE* pipe = popen(cmd.c_str(), "r");
-    std::string out;
-    char buf[256];
-    while (pipe && std::fgets(buf, sizeof buf, pipe)) out += buf;
-    int rc = pipe ? pclose(pipe) : -1;
-    check(rc != 0 && out.find("cal_err = 1") != std::string::npos && out.find("lock_ns") == std::string::npos,
-          "bank past 5 GHz: cal_err = 1, no lock, exit status " + std::to_string(rc));
+    for (const char* file : {"model_params_shifted.json", "model_params_shifted_low.json"}) {
+        std::string cmd = sbmodel + " " + cases + "/" + file + " coldstart --n 20 --k 16 2>/dev/null";
+        std::FILE* pipe = popen(cmd.c_str(), "r");
+        std::string out;
+        char buf[256];
+        while (pipe && std::fgets(buf, sizeof buf, pipe)) out += buf;
+        int rc = pipe ? pclose(pipe) : -1;
+        check(rc != 0 && out.find("cal_err = 1") != std::string::npos && out.find("lock_ns") == std::string::npos,
+              std::string(file) + ": cal_err = 1, no lock, exit status " + std::to_string(rc));
+    }
 }
 
 // ---- code choice: each N f_ref 8 MHz off a decision point, the wrong neighbour 16 MHz worse ----

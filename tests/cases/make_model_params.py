@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 # Writes tests/cases/model_params_*.json: a made-up oscillator, pump and filter shaped like the
 # architecture's budgets (not a measured corner), so that the model's tests run without ngspice;
-# the same with the bank shifted past 5 GHz (no code reaches N = 20: cal_err); a bank of even 125 MHz steps
+# the same with the bank shifted past 5 GHz and below 4 GHz (no code reaches N = 20: cal_err); a bank of even 125 MHz steps
 # with each N f_ref 8 MHz above a decision point (the wrong neighbour would miss by 16 MHz); three broken files.
 # Run from the repository's root: python3 tests/cases/make_model_params.py
 import json
@@ -62,6 +62,15 @@ shifted["osc"]["f_vcal_hz"] = [2.5 * f for f in params["osc"]["f_vcal_hz"]]
 shifted["osc"]["window"]["f_hz"] = {c: [2.5 * f for f in fs] for c, fs in params["osc"]["window"]["f_hz"].items()}
 with open("tests/cases/model_params_shifted.json", "w") as out:
     json.dump(shifted, out, indent=1)
+    out.write("\n")
+
+# the bank shifted down: every code at vcal below 4.0 GHz
+low = json.loads(json.dumps(params))
+low["generated_by"] = params["generated_by"] + ", bank shifted down by 0.4"
+low["osc"]["f_vcal_hz"] = [0.4 * f for f in params["osc"]["f_vcal_hz"]]
+low["osc"]["window"]["f_hz"] = {c: [0.4 * f for f in fs] for c, fs in params["osc"]["window"]["f_hz"].items()}
+with open("tests/cases/model_params_shifted_low.json", "w") as out:
+    json.dump(low, out, indent=1)
     out.write("\n")
 
 # broken files: cut short, a key missing, a table too short
