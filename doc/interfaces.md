@@ -116,7 +116,7 @@ fb_minus_ref_ps (the nearest fb edge within a period).
 | figure | definition |
 |---|---|
 | lock_ns | worst over N = 16..20 and 8 oscillator start phases (0, 1/8, .. 7/8 cycle), k = 16: cold start (C1, C2 at 0 V, reset released at t = 0; APB writes N, K, then CTRL = enable + auto_recal, from the reference's second rising edge); the later of the lock flag's last rise and the moment after which every fb edge is within 20 ps of its nearest reference edge. Run 4 us; a run not settled 500 ns before its end gives its length (fails the row). |
-| relock_ns | worst over N = 16 and 20, reference held high and held low, returning at 0, T/4, T/2, 3T/4 after its old grid: lost 1 us after 2.5 us of a cold start; from the first returning reference edge, same definition, run 3 us after it. |
+| relock_ns | worst over N = 16 and 20, reference held high and held low, and four phases of its return: a cold start (phase 0); the reference's last edge is the first rising edge after 2.5 us (held high) or the falling edge after it (held low); its next edge comes 1 us + 0, T/4, T/2 or 3T/4 later than it would have. From that first returning edge, the same definition as lock_ns, over a run of 3 us after it; a loop not locked before the loss gives 3000. |
 | code_excess_mhz | worst over the cold starts: \|f(chosen, vcal) - N fref\| - min over codes \|f(code, vcal) - N fref\|; chosen = the code in use when cal falls. |
 | cal_ns | worst over the cold starts: cal's fall - pd's fall - 16 T (6(k+2)+3 periods, 444 ns at k = 16, for a logic that closes the loop as the calibration ends). |
 | bw_min_mhz, bw_max_mhz, pm_min_deg | for each N and each code its cold starts chose: vctrl where f(code, vctrl) = N fref, Kv = df/dvctrl there, Icp = (i_up + i_dn)/2 there; L(s) = Icp Z(s) Kv / (N s) exp(-s T/2), Z(s) = (1 + s R1 C1) / (s (C1 + C2)(1 + s R1 C1 C2/(C1 + C2))); bandwidth: \|L(j 2 pi f)\| = 1; margin: 180 deg + arg L there. |
