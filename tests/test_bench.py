@@ -381,6 +381,7 @@ def test_window_codes_and_neighbours():
         target = n * 250e6
         assert all(abs(f[c] - target) <= abs(f[k] - target) for k in f)
         assert {c - 1, c, c + 1} <= set(codes)
+    assert codes == list(range(codes[0], codes[-1] + 1))    # no gap between the chosen codes
     assert chosen[20] < chosen[16]                         # a higher target is a faster band: a lower code
 
 

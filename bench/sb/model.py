@@ -76,9 +76,10 @@ def split(items, weights, parts):
 
 
 def window_codes(f_vcal, n_range=N_RANGE):
-    """The codes that N = 16..20 choose at vcal (the nearest, as the search picks it) and their neighbours."""
+    """The codes that N = 16..20 choose at vcal (the nearest, as the search picks it), every code between them
+    and one more on each side: every band of the span of lock points (R3-2) gets a measured window."""
     chosen = {n: nearest_code(f_vcal, n * FREF) for n in n_range}
-    codes = sorted({c + d for c in chosen.values() for d in (-1, 0, 1) if 0 <= c + d <= 63})
+    codes = list(range(max(min(chosen.values()) - 1, 0), min(max(chosen.values()) + 1, 63) + 1))
     return chosen, codes
 
 
