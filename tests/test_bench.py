@@ -74,10 +74,11 @@ def test_frequency_too_few_periods_fails():
         measure.frequency(t, flat, HALF, 0, 2e-9, "r", "w")
 
 
-def test_frequency_unsettled_fails():
+@pytest.mark.parametrize("f1, f2", [(4e9, 5e9), (5e9, 4e9)])
+def test_frequency_unsettled_fails(f1, f2):
     t = np.arange(0, 4e-9, 0.5e-12)
-    # 4 GHz, then 5 GHz from 2 ns: phase continuous
-    ph = np.where(t < 2e-9, 4e9 * t, 4e9 * 2e-9 + 5e9 * (t - 2e-9))
+    # f1, then f2 from 2 ns: phase continuous
+    ph = np.where(t < 2e-9, f1 * t, f1 * 2e-9 + f2 * (t - 2e-9))
     waves = [HALF * (1 + np.tanh(50 * np.sin(2 * np.pi * (ph - j / 8)))) for j in range(8)]
     with pytest.raises(BenchError, match="not settled"):
         measure.frequency(t, waves, HALF, 1e-9, 3e-9, "r", "w")
