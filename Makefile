@@ -50,7 +50,7 @@ sim-%:
 tests:
 	python3 -m pytest -q tests
 
-test: tables tests
+test: tables tests model
 	status=0; for c in $(TOPS); do signoff run $$c || status=1; done; \
 	echo "== signoff/pending (open items, each with its reason) =="; cat signoff/pending; exit $$status
 
@@ -61,7 +61,8 @@ times:
 	for b in $(BENCHES); do s=$$(date +%s); signoff sim signoff/saved_band.toml $$b --corner ss > build/times-ss-$$b.log 2>&1 || echo "$$b failed, see build/times-ss-$$b.log"; \
 	  echo "$$b $$(( $$(date +%s) - s )) s" | tee -a build/times-ss.txt; done
 
-# tests/cases/model_tt.json from a bench model run at tt, and the band tables shifted out of the bank
+# tests/cases/model_tt.json from a bench model run at tt, and the band tables shifted out of the bank; the
+# parameter file is written once every measurement has passed, so it stands when only a row is missed (jitter)
 MODEL_TT_RUN := build/signoff/saved_band.sim.model/spec/model/tt
 cases:
 	signoff sim signoff/saved_band.toml model --corner tt || test -f $(MODEL_TT_RUN)/params.json
