@@ -481,3 +481,18 @@ def test_cases_shift_bank_out_of_span(tmp_path):
     params["osc"]["f_vcal_hz"] = f[:63]
     src.write_text(json.dumps(params))
     assert subprocess.run([sys.executable, str(ROOT / "tools" / "cases.py"), str(src), str(out)]).returncode != 0
+
+
+def test_op_retry_only_for_a_failed_op(signoff_env, fake_ngspice, program, tmp_path):
+    b = bench.Bench("model")
+    program("bin/ngspice", "#!/bin/sh\nif grep -q '^.nodeset' \"$2\"; then echo 'tend_s = 2e-09'; "
+            "else echo 'Error: The operating point could not be simulated successfully.'; fi\n")
+    assert model.run_op_retry(b, "x", "t", "* body", "* ctl", 2e-9) >= 0
+    assert ".nodeset v(vcal)=0.35" in (b.dir / "x.sp").read_text()
+    program("bin/ngspice", "#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small'\necho 'tend_s = 2e-09'\n")
+    with pytest.raises(BenchError, match="Timestep"):
+        model.run_op_retry(b, "y", "t", "* body", "* ctl", 2e-9)
+    assert ".nodeset" not in (b.dir / "y.sp").read_text()
+    program("bin/ngspice", "#!/bin/sh\necho 'Error: The operating point could not be simulated successfully.'\n")
+    with pytest.raises(BenchError, match="operating point"):
+        model.run_op_retry(b, "z", "t", "* body", "* ctl", 2e-9)

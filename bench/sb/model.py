@@ -83,6 +83,23 @@ def window_codes(f_vcal, n_range=N_RANGE):
     return chosen, codes
 
 
+OP_FAILED = re.compile(r"operating point could not|Transient op failed|DC solution failed", re.I)
+
+
+def run_op_retry(b, name, title, body, ctl, stop):
+    """One deck; when its operating point fails, once more with vcal's node set to vdd/2 for the op's first
+    solution: at ff (-40 C) the op of the ring and bias turned NaN for one deck and converged for a near-identical
+    one (doc/failures.md, Model bench). Any other failure stands."""
+    try:
+        return b.run(name, b.deck(title, body, ctl), stop)
+    except BenchError as error:
+        if not OP_FAILED.search(str(error)):
+            raise
+        b.note(f"run {name}: {error}; run again with .nodeset v(vcal) = vdd/2")
+        return b.run(name, b.deck(title + ", op from vcal = vdd/2", body + f"\n.nodeset v(vcal)={b.vdd / 2:.6g}", ctl),
+                     stop)
+
+
 def osc_run(b, name, title, codes, vctrls, durations, windows, divider=None):
     """One ring run through levels (code, vctrl); vctrl None: the bias's vcal. Returns f and vctrl at each, and
     the data. divider: (p, hold) releases the divider at T_DIV_RELEASE and holds it again at `hold`."""
@@ -103,7 +120,7 @@ def osc_run(b, name, title, codes, vctrls, durations, windows, divider=None):
         extra = ["v(tap0)", "v(fb)"]
     phases = [f"v(ck{k})" for k in range(8)]
     ctl = b.control(stop, TMAX_OSC, phases + ["v(vctrl)", "v(vcal)"] + extra, f"{name}.dat")
-    seconds = b.run(name, b.deck(title, body, ctl), stop)
+    seconds = run_op_retry(b, name, title, body, ctl, stop)
     d = b.data(f"{name}.dat")
     out = []
     for (lo, hi), c in zip(spans, codes):
@@ -390,12 +407,12 @@ def model(b, jobs=2):
     def blocks_job():
         logs = {}
         body, ctl = pump_deck(b)
-        cost["pump"] = b.run("pump", b.deck("pump currents over vctrl", body, ctl), 0)
+        cost["pump"] = run_op_retry(b, "pump", "pump currents over vctrl", body, ctl, 0)
         body, ctl = lpf_deck(b)
-        cost["lpf"] = b.run("lpf", b.deck("lpf and vcal", body, ctl), 0)
+        cost["lpf"] = run_op_retry(b, "lpf", "lpf and vcal", body, ctl, 0)
         logs["lpf"] = (b.dir / "lpf.log").read_text(errors="replace")
         body, ctl, stop = pfd_deck(b)
-        cost["pfd"] = b.run("pfd", b.deck("pfd reset pulse and t_ld", body, ctl), stop)
+        cost["pfd"] = run_op_retry(b, "pfd", "pfd reset pulse and t_ld", body, ctl, stop)
         logs["pfd"] = (b.dir / "pfd.log").read_text(errors="replace")
         return logs
 

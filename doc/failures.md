@@ -217,3 +217,11 @@ are named `model@corner` with the run inside the bench (vcal_a, vcal_b, window_a
   bias instances): gmin and source stepping failed at the second sweep's start and ngspice fell back to a
   transient op that had not ended after 2 minutes. Fix: three decks run one after another, pump (DC sweeps
   over vctrl), lpf (op and AC) and pfd (transient), each with its own bias: 1.0, 0.2 and 4.5 s at tt.
+- **The divider run's operating point turned NaN at ff.** Run: model@ff, run div (ring at code 41, vctrl = vcal,
+  divider; -40 C): gmin, source stepping and the transient op all failed, every bias node NaN. The run vcal_b,
+  the same ring at the same code without the divider, had converged by gmin stepping, and so did the div deck
+  by hand with the divider taken out but two held sources left, with vctrl from a B-source in place of an
+  E-source, with `.option noopiter`, or with `.nodeset v(vcal)=vdd/2`: a convergence path, not a circuit state
+  (the tool notes' cold-corner NaN). Fix: a run whose operating point fails runs once more with vcal's node set
+  to vdd/2 for the op (the log says so); the div run then completes at ff (32 s by hand). Any other failure
+  stands.
