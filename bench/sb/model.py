@@ -4,7 +4,7 @@
 # Runs at the corner, at most two ngspice processes at a time:
 #   vcal_a, vcal_b   bias, vco_vi and ring with the lanes' loads, vctrl = the bias's vcal: every code 0..63
 #   window_a, _b     the same ring, vctrl stepped over 0, the window grid [0.20, vdd - 0.20] and vdd, for the
-#                    codes that N = 16..20 choose at vcal and their neighbours
+#                    codes that N = 16..20 choose at vcal, every code between and one more each side
 #   div              the ring at the N = 20 code and the divider: tap0 rise -> fb rise
 #   pump             pump currents over vctrl, sourced and sunk (DC sweeps)
 #   lpf              lpf R1 C1 C2 and the bias's R_vcal (AC), the lpf switches (op)
@@ -12,7 +12,6 @@
 # Then params.json in $SIGNOFF_DIR, and `model/build/sbmodel params.json figures` for the rows.
 import json
 import math
-import os
 import re
 import subprocess
 import time
@@ -44,8 +43,8 @@ MODEL_ROWS = ["lock_ns", "relock_ns", "code_excess_mhz", "cal_ns", "bw_min_mhz",
 
 
 def f_floor(code):
-    """A floor on f(code, vctrl >= 0.20) at every corner: bench osc's estimate for ss with doubled wires at
-    vctrl = 0.20 (5.0 GHz / (1 + 3 code / 63)); the measured tt band table is about twice it."""
+    """A floor on f(code, vcal) at every corner: bench osc's estimate for ss with doubled wires at vctrl = 0.20
+    (5.0 GHz / (1 + 3 code / 63)); measured f(63, vcal) is 1.86 times it at tt and 1.15 times at ss."""
     return 5.0e9 / (1 + 3 * code / 63)
 
 
