@@ -1,0 +1,677 @@
+// ----------------------------------------------------------------------------
+// bench: self-checking bench of sb_ctrl closed around the loop model
+// ----------------------------------------------------------------------------
+#include <algorithm>
+#include <chrono>
+#include <cmath>
+#include <cstdarg>
+#include <cstdio>
+#include <cstdlib>
+#include <functional>
+#include <map>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "Vsb_ctrl.h"
+#include "Vsb_ctrl___024root.h"
+#include "verilated.h"
+
+#include "loop.hpp"
+#include "params.hpp"
+
+namespace {
+
+using sb::Params;
+
+// ---- register map ----
+enum Reg : uint8_t { CTRL = 0, NREG = 1, KREG = 2, BAND = 3, ICP = 4, STATUS = 5, LEASTDIFF = 6 };
+constexpr uint8_t EN = 0x01, RECAL = 0x02, FORCE = 0x04, AUTO = 0x08;
+constexpr uint8_t ST_LOCK = 0x01, ST_DONE = 0x02, ST_ERR = 0x04, ST_LOST = 0x08, ST_LOL = 0x10, ST_BAD = 0x20;
+
+// ---- the Verilated sb_ctrl as the model's logic, with an APB master of its own ----
+class VLogic : public sb::Logic {
+public:
+    struct Apb {
+        double t;
+        bool write;
+        uint8_t addr, data;
+    };
+    struct Read {
+        double t;
+        uint8_t addr, data;
+    };
+    using Trace = std::vector<std::pair<double, int>>;
+
+    std::function<double()> now = [] { return 0.0; };
+    std::vector<Apb> apb;                 // in time order
+    std::vector<Read> reads;
+    std::map<std::string, Trace> trace;   // output changes
+    struct CalRun {
+        double t0, t1;   // busy rise and fall
+        int periods;     // reference periods busy
+    };
+    std::vector<CalRun> cal_runs;
+    long ref_edges = 0;
+
+    explicit VLogic(uint64_t seed) : ctx_(new VerilatedContext), top_(new Vsb_ctrl(ctx_.get())) {
+        ctx_->randReset(2);
+        ctx_->randSeed(static_cast<int>(seed));
+        top_->rst_n = 1;
+        top_->eval();
+        top_->rst_n = 0;   // a true falling edge: flops start from random values
+        top_->eval();
+        record();
+    }
+    ~VLogic() override { top_->final(); }
+
+    sb::LogicOut eval(const sb::LogicIn& in) override {
+        bool rise = in.ref_clk && !top_->ref_clk;
+        Vsb_ctrl& m = *top_;
+        if (rise) {
+            ++ref_edges;
+            if (state_ == 2 && !apb[i_].write) reads.push_back({now(), apb[i_].addr, m.prdata});
+            if (busy()) ++busy_n_;
+        }
+        m.rst_n = in.rst_n;
+        m.ref_clk = in.ref_clk;
+        m.fb_clk = in.fb_clk;
+        m.cnt_clk = in.cnt_clk;
+        m.upl = in.upl;
+        m.dnl = in.dnl;
+        m.cnt_bits = in.cnt_bits;
+        m.eval();
+        if (rise) {
+            apb_step();
+            m.eval();
+        }
+        if (busy() && !busy_was_) { busy_t0_ = now(); busy_n_ = 0; }
+        if (!busy() && busy_was_) cal_runs.push_back({busy_t0_, now(), busy_n_});
+        busy_was_ = busy();
+        record();
+        sb::LogicOut o;
+        o.prdata = m.prdata; o.pready = m.pready;
+        o.band = m.band; o.p = m.p; o.isel = m.isel;
+        o.pd = m.pd; o.cal = m.cal; o.cp_en = m.cp_en; o.pfd_rst = m.pfd_rst; o.div_rst = m.div_rst;
+        o.cnt_en = m.cnt_en; o.cnt_clr = m.cnt_clr;
+        o.lock = m.lock; o.cal_done = m.cal_done; o.cal_err = m.cal_err; o.ref_lost = m.ref_lost;
+        return o;
+    }
+
+    void write(double t, uint8_t addr, uint8_t data) { apb.push_back({t, true, addr, data}); }
+    void read(double t, uint8_t addr) { apb.push_back({t, false, addr, 0}); }
+    bool apb_idle() const { return i_ >= apb.size(); }
+
+    // value of an output at time t (after the changes at t)
+    int at(const std::string& sig, double t) const {
+        const Trace& tr = trace.at(sig);
+        int v = tr.front().second;
+        for (const auto& [tc, vc] : tr) {
+            if (tc > t) break;
+            v = vc;
+        }
+        return v;
+    }
+    // times of changes to a value, at or after t0
+    std::vector<double> edges(const std::string& sig, int to, double t0 = -1) const {
+        std::vector<double> out;
+        const Trace& tr = trace.at(sig);
+        for (size_t i = 1; i < tr.size(); ++i)
+            if (tr[i].second == to && tr[i - 1].second != to && tr[i].first >= t0) out.push_back(tr[i].first);
+        return out;
+    }
+    size_t changes(const std::string& sig, double t0, double t1) const {
+        size_t n = 0;
+        for (const auto& [tc, vc] : trace.at(sig))
+            if (tc > t0 && tc <= t1) ++n;
+        return n;
+    }
+    int last_read(uint8_t addr) const {
+        for (auto it = reads.rbegin(); it != reads.rend(); ++it)
+            if (it->addr == addr) return it->data;
+        return -1;
+    }
+
+private:
+    std::unique_ptr<VerilatedContext> ctx_;
+    std::unique_ptr<Vsb_ctrl> top_;
+    size_t i_ = 0;
+    int state_ = 0;   // 0 idle, 1 setup, 2 access
+    bool busy_was_ = false;
+    double busy_t0_ = 0;
+    int busy_n_ = 0;
+
+    bool busy() const { return top_->rootp->sb_ctrl__DOT__cal_busy; }
+
+    void apb_step() {
+        Vsb_ctrl& m = *top_;
+        if (state_ == 2) { ++i_; state_ = 0; }
+        else if (state_ == 1) { state_ = 2; }
+        if (state_ == 0 && i_ < apb.size() && apb[i_].t <= now()) state_ = 1;
+        m.psel = state_ != 0;
+        m.penable = state_ == 2;
+        m.pwrite = state_ != 0 && apb[i_].write;
+        m.paddr = state_ != 0 ? apb[i_].addr : 0;
+        m.pwdata = state_ != 0 ? apb[i_].data : 0;
+    }
+
+    void put(const char* name, double t, int v) {
+        Trace& tr = trace[name];
+        if (tr.empty() || tr.back().second != v) tr.push_back({t, v});
+    }
+    void record() {
+        const Vsb_ctrl& m = *top_;
+        double t = now();
+        put("lock", t, m.lock); put("cal", t, m.cal); put("cp_en", t, m.cp_en); put("pfd_rst", t, m.pfd_rst);
+        put("div_rst", t, m.div_rst); put("cal_done", t, m.cal_done); put("cal_err", t, m.cal_err);
+        put("ref_lost", t, m.ref_lost); put("band", t, m.band); put("p", t, m.p); put("pd", t, m.pd);
+        put("isel", t, m.isel); put("busy", t, busy());
+    }
+};
+
+// ---- one closed-loop run ----
+struct Run {
+    Params P;
+    sb::Log log;
+    VLogic logic;
+    sb::Loop loop;
+
+    Run(const Params& p, std::FILE* logf, uint64_t seed = 1) : P(p), log(logf), logic(seed), loop(P, logic, log) {
+        logic.now = [this] { return loop.t(); };
+    }
+    void start() { loop.start(); }
+    void run_to(double t) { loop.run(t); }
+    // run until pred holds after an event, or t_max; true when it held
+    bool run_until(double t_max, const std::function<bool()>& pred) {
+        bool held = false;
+        loop.run(t_max, [&] { held = pred(); return held; });
+        return held;
+    }
+    bool run_until_lock(double t_max) {
+        return run_until(t_max, [&] { return loop.out().lock; });
+    }
+
+    // fb - ref at each reference rise in [t0, t1], fb edge the nearest
+    std::vector<double> phase_errors(double t0, double t1) const {
+        const auto& r = loop.record().ref_rise;
+        const auto& f = loop.record().fb_rise;
+        std::vector<double> out;
+        for (double tr : r) {
+            if (tr < t0 || tr > t1) continue;
+            auto it = std::lower_bound(f.begin(), f.end(), tr);
+            double best = sb::kInf;
+            if (it != f.end()) best = *it - tr;
+            if (it != f.begin() && std::fabs(*(it - 1) - tr) < std::fabs(best)) best = *(it - 1) - tr;
+            out.push_back(best);
+        }
+        return out;
+    }
+    double max_abs_error(double t0, double t1) const {
+        double m = 0;
+        for (double e : phase_errors(t0, t1)) m = std::max(m, std::fabs(e));
+        return m;
+    }
+    // |fb - ref| over the last n periods before t
+    double final_error(double t, int n = 10) const {
+        auto e = phase_errors(t - n * 4e-9 - 1e-12, t);
+        if (e.empty()) return sb::kInf;
+        double m = 0;
+        for (double x : e) m = std::max(m, std::fabs(x));
+        return m;
+    }
+    size_t fb_rises(double t0, double t1) const {
+        size_t n = 0;
+        for (double t : loop.record().fb_rise) n += t > t0 && t <= t1;
+        return n;
+    }
+};
+
+// ---- cases ----
+struct Bench {
+    Params base;
+    std::FILE* logf;
+    int failures = 0, cases = 0;
+
+    double fref() const { return base.fref_hz; }
+
+    void report(const std::string& name, bool ok, const std::string& detail) {
+        ++cases;
+        if (!ok) ++failures;
+        std::printf("case %-34s %s  %s\n", name.c_str(), ok ? "pass" : "FAIL", detail.c_str());
+        std::fflush(stdout);
+    }
+
+    static std::string fmt(const char* f, ...) __attribute__((format(printf, 2, 3))) {
+        char buf[512];
+        va_list ap;
+        va_start(ap, f);
+        std::vsnprintf(buf, sizeof buf, f, ap);
+        va_end(ap);
+        return buf;
+    }
+
+    static int nearest(const Params& p, double f) {
+        int best = 0;
+        for (int c = 1; c < 64; ++c)
+            if (std::fabs(p.f_vcal_hz[c] - f) < std::fabs(p.f_vcal_hz[best] - f)) best = c;
+        return best;
+    }
+    static double excess(const Params& p, int code, double f) {
+        return std::fabs(p.f_vcal_hz[code] - f) - std::fabs(p.f_vcal_hz[nearest(p, f)] - f);
+    }
+
+    // bank scaled by s
+    static Params scaled(const Params& p, double s) {
+        Params q = p;
+        for (double& f : q.f_vcal_hz) f *= s;
+        for (auto& [c, v] : q.window_f_hz)
+            for (double& f : v) f *= s;
+        return q;
+    }
+
+    // enable with N and K written first; returns the run started
+    std::unique_ptr<Run> cold(const Params& p, int n, int k, uint64_t seed = 1) {
+        auto r = std::make_unique<Run>(p, logf, seed);
+        r->logic.write(0, NREG, static_cast<uint8_t>(n));
+        r->logic.write(0, KREG, static_cast<uint8_t>(k));
+        r->logic.write(0, CTRL, EN | AUTO);
+        r->start();
+        return r;
+    }
+
+    // locked at N with k: common checks
+    struct LockResult {
+        bool ok;
+        std::string why;
+        double t_lock;
+        int code;
+    };
+    LockResult check_lock(Run& r, int n, int k, double t_max, double t_hold, bool ref_ran = true) {
+        LockResult res{true, "", sb::kInf, -1};
+        auto fail = [&](const std::string& s) { res.ok = false; res.why += (res.why.empty() ? "" : "; ") + s; };
+        if (!r.run_until_lock(t_max)) { fail(fmt("no lock by %.0f ns", t_max * 1e9)); return res; }
+        res.t_lock = r.loop.t();
+        r.run_to(res.t_lock + t_hold);
+        const VLogic& L = r.logic;
+        res.code = r.loop.out().band;
+        double target = n * fref();
+        if (L.cal_runs.empty()) fail("no calibration seen");
+        else if (ref_ran && L.cal_runs.back().periods != 6 * (k + 2) + 3)
+            fail(fmt("calibration %d periods, not %d", L.cal_runs.back().periods, 6 * (k + 2) + 3));
+        double ex = excess(r.P, res.code, target);
+        if (ex > fref() / k + 1) fail(fmt("code %d is %.1f MHz past the nearest %d", res.code, ex / 1e6, nearest(r.P, target)));
+        if (r.loop.out().p != n - 16) fail(fmt("p = %d", r.loop.out().p));
+        if (!L.edges("lock", 0, res.t_lock).empty()) fail("lock fell while held");
+        double e_lock = r.max_abs_error(res.t_lock, res.t_lock + t_hold);
+        if (e_lock > r.P.t_ld_s) fail(fmt("|fb - ref| %.0f ps after lock rose", e_lock * 1e12));
+        double e_end = r.final_error(res.t_lock + t_hold);
+        if (e_end > 20e-12) fail(fmt("|fb - ref| %.1f ps at the end", e_end * 1e12));
+        if (!r.loop.out().cal_done || r.loop.out().cal_err) fail("cal_done/cal_err wrong");
+        return res;
+    }
+
+    // ---- lock at N = 16..20, k = 1, 16, 31 ----
+    void lock_cases() {
+        for (int k : {1, 16, 31})
+            for (int n = 16; n <= 20; ++n) {
+                auto r = cold(base, n, k);
+                LockResult res = check_lock(*r, n, k, 6e-6, 1.0e-6);
+                int cal_n = r->logic.cal_runs.empty() ? 0 : r->logic.cal_runs.back().periods;
+                report(fmt("lock N=%d k=%d", n, k), res.ok,
+                       fmt("code %d (nearest %d), calibration %d periods, lock at %.0f ns%s%s", res.code,
+                           nearest(base, n * fref()), cal_n, res.t_lock * 1e9, res.ok ? "" : ": ", res.why.c_str()));
+            }
+    }
+
+    // ---- DR4: target outside the bank ----
+    void outside_cases() {
+        struct C { const char* name; int n; double f_edge; int edge; };
+        // all bands faster than 4.0 GHz (band 63 at 4.4 GHz); all slower than 5.0 GHz (band 1 at 4.6 GHz)
+        for (const C& c : {C{"bank above target N=16", 16, 4.4e9, 63}, C{"bank below target N=20", 20, 4.6e9, 1}}) {
+            Params p = scaled(base, c.f_edge / base.f_vcal_hz[c.edge]);
+            auto r = cold(p, c.n, 16);
+            std::string why;
+            auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+            bool err = r->run_until(3e-6, [&] { return r->loop.out().cal_err; });
+            double t_err = r->loop.t();
+            if (!err) fail("no cal_err");
+            r->run_to(t_err + 10e-6);
+            const VLogic& L = r->logic;
+            double t1 = t_err + 10e-6;
+            if (err) {
+                for (const char* s : {"cal", "cp_en", "pfd_rst", "div_rst", "lock", "cal_err", "busy", "band"})
+                    if (L.changes(s, t_err + 1e-12, t1)) fail(std::string(s) + " moved after cal_err");
+                if (!L.at("cal", t1) || L.at("cp_en", t1) || !L.at("pfd_rst", t1) || !L.at("div_rst", t1) || L.at("lock", t1))
+                    fail("not held: cal 1, pump off, pfd and divider held, lock 0");
+                if (!L.edges("lock", 1).empty()) fail("lock rose");
+                if (L.cal_runs.size() != 1) fail(fmt("%zu calibrations in 10 us", L.cal_runs.size()));
+            }
+            // CTRL.recal: one new calibration, ending in cal_err again
+            r->logic.write(t1, CTRL, EN | AUTO | RECAL);
+            r->run_to(t1 + 2e-6);
+            if (r->logic.cal_runs.size() != 2) fail(fmt("CTRL.recal gave %zu calibrations", r->logic.cal_runs.size() - 1));
+            if (!r->loop.out().cal_err) fail("no cal_err after CTRL.recal");
+            report(fmt("cal_err: %s", c.name), why.empty(),
+                   fmt("cal_err at %.0f ns, band %d, held 10 us; CTRL.recal: %zu calibrations%s%s", t_err * 1e9,
+                       r->loop.out().band, r->logic.cal_runs.size(), why.empty() ? "" : ": ", why.c_str()));
+        }
+    }
+
+    // ---- DR4: writes out of range refused ----
+    void refused_case() {
+        auto r = cold(base, 20, 16);
+        std::string why;
+        auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+        if (!r->run_until_lock(3e-6)) fail("no lock");
+        double t = r->loop.t() + 100e-9;
+        struct W { uint8_t addr, data; };
+        std::string seen;
+        for (W w : {W{NREG, 15}, W{NREG, 21}, W{NREG, 31}, W{KREG, 0}, W{KREG, 32}}) {
+            r->logic.write(t, STATUS, ST_BAD);   // clear bad_write
+            r->logic.write(t, w.addr, w.data);
+            r->logic.read(t, STATUS);
+            r->logic.read(t, w.addr);
+            r->run_to(t + 100e-9);
+            int st = r->logic.last_read(STATUS), v = r->logic.last_read(w.addr);
+            int keep = w.addr == NREG ? 20 : 16;
+            seen += fmt(" %s=%d: status 0x%02x, read %d;", w.addr == NREG ? "N" : "K", w.data, st, v);
+            if (st < 0 || !(st & ST_BAD)) fail(fmt("%s=%d not flagged", w.addr == NREG ? "N" : "K", w.data));
+            if (v != keep) fail(fmt("%s=%d taken", w.addr == NREG ? "N" : "K", w.data));
+            t += 100e-9;
+        }
+        r->logic.write(t, STATUS, ST_BAD);
+        r->logic.read(t, STATUS);
+        r->run_to(t + 200e-9);
+        if (r->logic.last_read(STATUS) & ST_BAD) fail("bad_write not cleared by writing 1");
+        if (r->logic.cal_runs.size() != 1) fail("a refused write started a calibration");
+        if (!r->logic.edges("lock", 0, 1e-9).empty()) fail("lock fell");
+        report("refused writes N=15,21,31 K=0,32", why.empty(), seen + (why.empty() ? "" : " ") + why);
+    }
+
+    // ---- DR1: the faster neighbouring band ----
+    void faster_case() {
+        int n = 20;
+        double target = n * fref();
+        int c0 = nearest(base, target);
+        double step = base.f_vcal_hz[c0] / base.f_vcal_hz[c0 + 1] - 1;
+        Params p = scaled(base, target * (1 + 0.35 * step) / base.f_vcal_hz[c0]);
+        auto r = cold(p, n, 16);
+        LockResult res = check_lock(*r, n, 16, 3e-6, 1e-6);
+        double lead = 0;
+        for (double e : r->phase_errors(0, res.t_lock)) lead = std::min(lead, e);
+        if (res.ok && res.code != c0) { res.ok = false; res.why = fmt("code %d, not the faster %d", res.code, c0); }
+        report("faster neighbour N=20", res.ok,
+               fmt("code %d (f %.1f MHz over target), fb led by up to %.0f ps, lock at %.0f ns%s%s", res.code,
+                   (p.f_vcal_hz[res.code >= 0 ? res.code : 0] - target) / 1e6, -lead * 1e12, res.t_lock * 1e9,
+                   res.ok ? "" : ": ", res.why.c_str()));
+    }
+
+    // ---- DR1: N changed while locked ----
+    void n_change_case() {
+        auto r = cold(base, 20, 16);
+        std::string why;
+        auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+        if (!r->run_until_lock(3e-6)) fail("no first lock");
+        double t_w = r->loop.t() + 500e-9;
+        r->logic.write(t_w, NREG, 18);
+        bool fell = r->run_until(t_w + 100e-9, [&] { return !r->loop.out().lock; });
+        double t_fell = r->loop.t();
+        if (!fell) fail("lock held after N changed");
+        else if (t_fell - t_w > 3 * 4e-9) fail(fmt("lock fell %.0f ns after the write", (t_fell - t_w) * 1e9));
+        LockResult res = check_lock(*r, 18, 16, t_w + 3e-6, 1e-6);
+        if (!res.ok) fail(res.why);
+        if (r->logic.cal_runs.size() != 2) fail(fmt("%zu calibrations", r->logic.cal_runs.size()));
+        report("N 20 -> 18 while locked", why.empty(),
+               fmt("lock fell %.0f ns after the write, code %d (nearest %d), relock %.0f ns after%s%s",
+                   (t_fell - t_w) * 1e9, res.code, nearest(base, 18 * fref()), (res.t_lock - t_w) * 1e9,
+                   why.empty() ? "" : ": ", why.c_str()));
+    }
+
+    // ---- DR1, R2-2: loss of lock, sticky flag, auto_recal after 2 us ----
+    void loss_case() {
+        auto r = cold(base, 20, 16);
+        std::string why;
+        auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+        if (!r->run_until_lock(3e-6)) fail("no first lock");
+        int c0 = r->loop.out().band;
+        double t_w = r->loop.t() + 300e-9;
+        // force a band four steps slower, then hand the band back to the calibration
+        r->logic.write(t_w, BAND, static_cast<uint8_t>(c0 + 4));
+        r->logic.write(t_w, CTRL, EN | AUTO | FORCE);
+        r->logic.write(t_w + 40e-9, CTRL, EN | AUTO);
+        bool fell = r->run_until(t_w + 1e-6, [&] { return !r->loop.out().lock; });
+        double t_fell = r->loop.t();
+        if (!fell) fail("lock held on a wrong band");
+        r->logic.read(t_fell + 20e-9, STATUS);
+        bool recal = r->run_until(t_fell + 3e-6, [&] { return r->logic.cal_runs.size() == 1 && r->loop.out().cal; });
+        double t_recal = r->loop.t();
+        if (!recal) fail("no auto_recal");
+        else if (std::fabs(t_recal - t_fell - 2e-6) > 20e-9)
+            fail(fmt("auto_recal %.0f ns after the loss, not 2000", (t_recal - t_fell) * 1e9));
+        int st = r->logic.last_read(STATUS);
+        if (st < 0 || !(st & ST_LOL)) fail("lol_sticky not set");
+        LockResult res = check_lock(*r, 20, 16, t_recal + 3e-6, 1e-6);
+        if (!res.ok) fail(res.why);
+        report("loss of lock, auto_recal", why.empty(),
+               fmt("lock fell %.0f ns after band %d -> %d, status 0x%02x, auto_recal %.0f ns after, code %d%s%s",
+                   (t_fell - t_w) * 1e9, c0, c0 + 4, st, (t_recal - t_fell) * 1e9, res.code,
+                   why.empty() ? "" : ": ", why.c_str()));
+    }
+
+    // ---- DR2: 1 us reference losses ----
+    void refloss_cases() {
+        for (int n : {16, 20})
+            for (int held_high = 1; held_high >= 0; --held_high)
+                for (int ph = 0; ph < 4; ++ph) {
+                    std::string why;
+                    auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+                    auto r = std::make_unique<Run>(base, logf);
+                    r->logic.write(0, NREG, static_cast<uint8_t>(n));
+                    r->logic.write(0, CTRL, EN | AUTO);
+                    // loss after edge m at 2.5 us; back after 1 us, one of four phases of a period later
+                    long m = 2 * 625 + (held_high ? 0 : 1);
+                    r->loop.ref.loss_after = m;
+                    r->loop.ref.gap = 1e-6;
+                    r->loop.ref.shift = ph * 1e-9;
+                    r->start();
+                    double t_loss = r->loop.ref.time(m);
+                    double t_back = r->loop.ref.time(m + 1);
+                    r->run_to(t_back + 1.5e-6);
+                    const VLogic& L = r->logic;
+                    auto lk = L.edges("lock", 1);
+                    if (lk.empty() || lk.front() > t_loss) { fail("not locked before the loss"); }
+                    int code = L.at("band", t_loss);
+                    auto rl = L.edges("ref_lost", 1);
+                    double t_rl = rl.empty() ? sb::kInf : rl.front();
+                    if (rl.size() != 1) fail(fmt("ref_lost rose %zu times", rl.size()));
+                    // the first missing rising edge
+                    double t_miss = t_loss + (held_high ? 4e-9 : 2e-9);
+                    if (t_rl - t_miss > 3 * 4.2e-9) fail(fmt("ref_lost %.1f ns after the missing edge", (t_rl - t_miss) * 1e9));
+                    if (!rl.empty()) {
+                        if (L.at("cp_en", t_rl) || !L.at("pfd_rst", t_rl) || L.at("lock", t_rl))
+                            fail("pump, pfd or lock not forced with ref_lost");
+                        // held for the whole loss, without ref_clk
+                        if (L.changes("cp_en", t_rl, t_back) || L.changes("pfd_rst", t_rl, t_back) ||
+                            L.changes("lock", t_rl, t_back))
+                            fail("pump, pfd or lock moved during the loss");
+                    }
+                    if (L.changes("band", t_loss - 1e-9, t_back + 1.5e-6)) fail("band moved");
+                    if (L.cal_runs.size() != 1 || L.changes("cal", t_loss, t_back + 1.5e-6)) fail("a new search");
+                    size_t fb_n = r->fb_rises(t_rl + 8e-9, t_back - 8e-9);
+                    double expect = (t_back - t_rl - 16e-9) / 4e-9;
+                    if (fb_n < 0.9 * expect) fail(fmt("divider stopped: %zu fb edges in the loss", fb_n));
+                    auto rl_off = L.edges("ref_lost", 0, t_back);
+                    auto relock = L.edges("lock", 1, t_back);
+                    double t_relock = relock.empty() ? sb::kInf : relock.front();
+                    if (rl_off.empty()) fail("ref_lost never cleared");
+                    if (t_relock - t_back > 0.6e-6) fail(fmt("relock %.0f ns after the return", (t_relock - t_back) * 1e9));
+                    double e_end = r->final_error(t_back + 1.5e-6);
+                    if (e_end > 20e-12) fail(fmt("|fb - ref| %.1f ps at the end", e_end * 1e12));
+                    report(fmt("ref loss N=%d %s phase %d ns", n, held_high ? "high" : "low", ph), why.empty(),
+                           fmt("ref_lost %.1f ns after the missing edge, %zu fb edges in the loss, band %d kept, "
+                               "relock %.0f ns after the return%s%s",
+                               (t_rl - t_miss) * 1e9, fb_n, code, (t_relock - t_back) * 1e9,
+                               why.empty() ? "" : ": ", why.c_str()));
+                }
+    }
+
+    // ---- R2-2: reference stops inside each trial window ----
+    void stop_cases() {
+        // the undisturbed run: its code and its windows
+        auto r0 = cold(base, 20, 16);
+        check_lock(*r0, 20, 16, 3e-6, 0.2e-6);
+        int right = r0->loop.out().band;
+        // window starts: the start period, then (k + 2) a bit, the apply period first
+        std::vector<double> t_win;
+        double t_busy = r0->logic.cal_runs.front().t0;
+        for (int i = 0; i < 6; ++i) t_win.push_back(t_busy + (1 + i * 18 + 1) * 4e-9);
+        r0.reset();   // one Verilated model alive at a time: destroying one beside another hangs in Verilator 5.046
+        for (int i = 0; i < 6; ++i) {
+            std::string why;
+            auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+            auto r = std::make_unique<Run>(base, logf);
+            r->logic.write(0, NREG, 20);
+            r->logic.write(0, CTRL, EN | AUTO);
+            // stop in the window's middle, held high for even bits, low for odd
+            long m = std::lround((t_win[i] + 8 * 4e-9) / 2e-9);
+            m = (m / 2) * 2 + (i % 2);
+            r->loop.ref.loss_after = m;
+            r->loop.ref.gap = 1e-6;
+            r->start();
+            LockResult res = check_lock(*r, 20, 16, 8e-6, 0.5e-6, false);
+            if (!res.ok) fail(res.why);
+            if (res.code != right) fail(fmt("code %d, not %d", res.code, right));
+            int periods = r->logic.cal_runs.empty() ? 0 : r->logic.cal_runs.front().periods;
+            // the window read past its range: the search starts again from b5 after 1 + (i + 1)(k + 2) periods
+            int expect = 1 + (i + 1) * 18 + 111;
+            if (periods != expect) fail(fmt("calibration %d periods, not %d", periods, expect));
+            report(fmt("ref stop in window b%d", 5 - i), why.empty(),
+                   fmt("stop at %.0f ns, %zu calibration of %d periods, code %d (undisturbed %d), lock at %.0f ns%s%s",
+                       r->loop.ref.time(m) * 1e9, r->logic.cal_runs.size(), periods, res.code, right, res.t_lock * 1e9,
+                       why.empty() ? "" : ": ", why.c_str()));
+        }
+        // a short stop that the counter's range does not catch: the first wait for lock times out
+        {
+            std::string why;
+            auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+            auto r = std::make_unique<Run>(base, logf);
+            r->logic.write(0, NREG, 20);
+            r->logic.write(0, CTRL, EN | AUTO);
+            long m = 2 * std::lround((t_win[0] + 8 * 4e-9) / 4e-9);
+            r->loop.ref.loss_after = m;
+            r->loop.ref.gap = 100e-9;
+            r->start();
+            LockResult res = check_lock(*r, 20, 16, 8e-6, 0.5e-6);
+            if (!res.ok) fail(res.why);
+            if (res.code != right) fail(fmt("code %d, not %d", res.code, right));
+            const auto& runs = r->logic.cal_runs;
+            // close, then 2 us in the wait for lock, 16 periods of settling, the calibration's start
+            double gap = runs.size() >= 2 ? runs[1].t0 - runs[0].t1 : 0;
+            if (runs.size() != 2) fail(fmt("%zu calibrations, not 2", runs.size()));
+            else if (std::fabs(gap - (4e-9 + 2e-6 + 16 * 4e-9)) > 1e-9) fail("the second calibration is not the timeout's");
+            report("short ref stop in b5: first wait times out", why.empty(),
+                   fmt("%zu calibrations, the second %.0f ns after the first closed, code %d, lock at %.0f ns%s%s",
+                       runs.size(), gap * 1e9, res.code, res.t_lock * 1e9, why.empty() ? "" : ": ", why.c_str()));
+        }
+    }
+
+    // ---- registers: reset values and read-back ----
+    void register_case() {
+        auto r = std::make_unique<Run>(base, logf);
+        std::string why;
+        auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+        VLogic& L = r->logic;
+        struct E { uint8_t addr; int want; const char* name; };
+        std::vector<E> reset_vals = {{CTRL, AUTO, "CTRL"}, {NREG, 20, "N"}, {KREG, 16, "K"}, {BAND, 32, "BAND"},
+                                     {ICP, 1, "ICP"}, {STATUS, 0, "STATUS"}, {LEASTDIFF, 255, "LEASTDIFF"}};
+        for (const E& e : reset_vals) L.read(0, e.addr);
+        r->start();
+        r->run_to(200e-9);
+        std::string seen = "reset:";
+        size_t i = 0;
+        for (const E& e : reset_vals) {
+            int v = i < L.reads.size() ? L.reads[i].data : -1;
+            ++i;
+            seen += fmt(" %s=%d", e.name, v);
+            if (v != e.want) fail(fmt("%s reset %d, not %d", e.name, v, e.want));
+        }
+        // writes and reads
+        double t = 200e-9;
+        struct W { uint8_t addr, data; int want; const char* name; };
+        std::vector<W> ws = {{KREG, 7, 7, "K"},     {KREG, 16, 16, "K"}, {NREG, 17, 17, "N"}, {ICP, 2, 2, "ICP"},
+                             {ICP, 1, 1, "ICP"},    {BAND, 41, 32, "BAND (not forced: the code in use)"},
+                             {CTRL, AUTO | RECAL, AUTO, "CTRL (recal reads 0)"}, {CTRL, 0, 0, "CTRL"}};
+        for (const W& w : ws) {
+            L.write(t, w.addr, w.data);
+            L.read(t, w.addr);
+            r->run_to(t + 50e-9);
+            int v = L.last_read(w.addr);
+            if (v != w.want) fail(fmt("%s wrote %d read %d, not %d", w.name, w.data, v, w.want));
+            if (w.addr == ICP && L.at("isel", t + 50e-9) != w.want) fail("isel output");
+            t += 50e-9;
+        }
+        // forced band: BAND reads the forced code in use
+        L.write(t, CTRL, FORCE);
+        L.read(t + 20e-9, BAND);
+        r->run_to(t + 60e-9);
+        if (L.last_read(BAND) != 41) fail(fmt("forced BAND reads %d", L.last_read(BAND)));
+        t += 60e-9;
+        // a calibration at N = 17: STATUS and LEASTDIFF
+        L.write(t, CTRL, EN | AUTO);
+        r->run_until_lock(t + 3e-6);
+        double tl = r->loop.t() + 100e-9;
+        L.read(tl, STATUS);
+        L.read(tl, LEASTDIFF);
+        L.read(tl, BAND);
+        L.read(tl, CTRL);
+        r->run_to(tl + 100e-9);
+        int st = L.last_read(STATUS), ld = L.last_read(LEASTDIFF), band = L.last_read(BAND);
+        if (st != (ST_LOCK | ST_DONE)) fail(fmt("STATUS 0x%02x locked", st));
+        if (band != r->loop.out().band) fail("BAND is not the code in use");
+        if (L.last_read(CTRL) != (EN | AUTO)) fail("CTRL");
+        // least difference from the chosen code's f at vcal: 4 k f / f_ref quarter counts against 4 N k
+        double expect = std::fabs(4.0 * 16 * base.f_vcal_hz[band] / fref() - 4.0 * 17 * 16);
+        if (ld < 0 || std::fabs(ld - expect) > 2.5) fail(fmt("LEASTDIFF %d, expected %.1f", ld, expect));
+        seen += fmt("; read back K N ICP BAND CTRL; locked: STATUS 0x%02x, BAND %d, LEASTDIFF %d (%.1f from f)", st,
+                    band, ld, expect);
+        report("registers", why.empty(), seen + (why.empty() ? "" : ": ") + why);
+    }
+};
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc < 3) {
+        std::fprintf(stderr, "usage: %s PARAMS.json LOG [GROUP]\n", argv[0]);
+        return 2;
+    }
+    std::FILE* logf = std::fopen(argv[2], "w");
+    if (!logf) {
+        std::fprintf(stderr, "bench: cannot write %s\n", argv[2]);
+        return 2;
+    }
+    try {
+        Bench b{sb::load_params(argv[1]), logf};
+        std::printf("params %s (corner %s)\n", argv[1], b.base.corner.c_str());
+        std::string only = argc > 3 ? argv[3] : "";
+        std::vector<std::pair<const char*, void (Bench::*)()>> groups = {
+            {"lock", &Bench::lock_cases},       {"outside", &Bench::outside_cases}, {"refused", &Bench::refused_case},
+            {"faster", &Bench::faster_case},    {"nchange", &Bench::n_change_case}, {"loss", &Bench::loss_case},
+            {"refloss", &Bench::refloss_cases}, {"stop", &Bench::stop_cases},       {"registers", &Bench::register_case}};
+        for (const auto& [name, fn] : groups) {
+            if (!only.empty() && only != name) continue;
+            auto t0 = std::chrono::steady_clock::now();
+            (b.*fn)();
+            double s = std::chrono::duration<double>(std::chrono::steady_clock::now() - t0).count();
+            std::fprintf(logf, "group %s: %.1f s\n", name, s);
+            std::fflush(logf);
+        }
+        std::printf("cases run: %d\n", b.cases);
+        std::printf("failures = %d\n", b.failures);
+    } catch (const std::exception& e) {
+        std::fprintf(stderr, "bench: %s\n", e.what());
+        return 1;
+    }
+    std::fclose(logf);
+    return 0;
+}
