@@ -107,5 +107,6 @@ model-plot: model/build/sbmodel
 	c=$$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["corner"])' $(PARAMS)); \
 	model/build/sbmodel $(PARAMS) coldstart --n $(MODEL_N) --k 16 --csv build/model/coldstart-$$c.csv \
 	  --log build/model/coldstart-$$c.log; \
+	g=$$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1])).get("generated", "parameters"))' $(PARAMS)); \
 	python3 model/plot_coldstart.py build/model/coldstart-$$c.csv doc/plots/coldstart_$$c.png \
-	  "model cold start at $$c, N = $(MODEL_N), k = 16 ($(PARAMS))"
+	  "model cold start, N = $(MODEL_N), k = 16, phase 0: $$g"

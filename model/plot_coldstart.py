@@ -45,8 +45,11 @@ def main():
     a3.set_ylim(-400, 400)
     a3.set_ylabel("fb - ref (ps)")
     a3.set_xlabel("time from reset release (ns)")
+    a3.set_xlim(0, min(t[-1], 1600))
+    for ax in (a1, a2, a3):
+        ax.axvline(1500, color="0.6", lw=0.6, ls="--")  # lock_time row
     if len(sys.argv) > 3:
-        a1.set_title(sys.argv[3], fontsize=9)
+        a1.set_title(sys.argv[3].replace(": ", "\n", 1), fontsize=8)
     fig.tight_layout()
     fig.savefig(sys.argv[2], dpi=90)
 
