@@ -1,7 +1,8 @@
 # saved-band: build, benches and sign-off.
 #   make          the main job: the typical-corner loop (bench loop at tt) and its plots
-#   make test     the test command: build everything, `signoff run` on each configuration in signoff/, print
-#                 signoff/pending
+#   make test     the test command: build everything, the tests of the measurement code (tests/), `signoff run`
+#                 on each configuration in signoff/, print signoff/pending
+#   make cases    tests/cases/: the model's parameters at tt from a bench model run, and the shifted band tables
 #   make tables   the gm/ID and delay tables that the blocks are sized from, at tt, ss and ff (build/tables/)
 #   make sim-B    one bench B at tt through `signoff sim` (CORNER=ss for another corner)
 #   make times    every bench timed with `signoff sim ... --corner ss`, one after another (DR9): build/times-ss.txt
@@ -13,7 +14,7 @@ TOPS := $(filter-out %.limits.toml,$(foreach c,$(CONFIGS),$(if $(shell grep -l '
 CORNER ?= tt
 CORNERS := tt ss ff
 
-.PHONY: all test tables plots behavioural times results clean
+.PHONY: all test tests cases tables plots behavioural times results clean
 all: tables
 	signoff sim signoff/saved_band.toml loop --corner tt
 	signoff sim signoff/saved_band.toml osc --corner tt
@@ -45,7 +46,11 @@ build/tables/delay-%.txt: tables/delay.sp tools/hand
 sim-%:
 	signoff sim signoff/saved_band.toml $* --corner $(CORNER)
 
-test: tables
+# the tests of the measurement code, before the sign-off run
+tests:
+	python3 -m pytest -q tests
+
+test: tables tests
 	status=0; for c in $(TOPS); do signoff run $$c || status=1; done; \
 	echo "== signoff/pending (open items, each with its reason) =="; cat signoff/pending; exit $$status
 
@@ -55,6 +60,12 @@ times:
 	: > build/times-ss.txt
 	for b in $(BENCHES); do s=$$(date +%s); signoff sim signoff/saved_band.toml $$b --corner ss > build/times-ss-$$b.log 2>&1 || echo "$$b failed, see build/times-ss-$$b.log"; \
 	  echo "$$b $$(( $$(date +%s) - s )) s" | tee -a build/times-ss.txt; done
+
+# tests/cases/model_tt.json from a bench model run at tt, and the band tables shifted out of the bank
+MODEL_TT_RUN := build/signoff/saved_band.sim.model/spec/model/tt
+cases:
+	signoff sim signoff/saved_band.toml model --corner tt || test -f $(MODEL_TT_RUN)/params.json
+	python3 tools/cases.py $(MODEL_TT_RUN)/params.json tests/cases
 
 results:
 	tools/results.py build/signoff/saved_band
@@ -85,3 +96,41 @@ logic-build: build/logic/bench/logic_bench
 
 logic: logic-build
 	signoff sim signoff/saved_band.toml logic --corner tt
+
+# ---- model: the C++17 loop model around the Verilated sb_ctrl (built in model/build/, not committed) ----
+#   make model        model/build/sbmodel (modes in doc/interfaces.md, section "Loop model")
+#   make model-test   the model's tests with known answers (model/test_model.cpp, tests/cases/model_*)
+#   make model-plot PARAMS=RUN/params.json [MODEL_N=20]   doc/plots/coldstart_CORNER.png from bench model's file
+MODEL_RTL = $(wildcard rtl/*.sv)
+MODEL_CXX = g++ -std=c++17 -O2 -Wall
+VL_ROOT = $(shell verilator --getenv VERILATOR_ROOT)
+VL_INC = -isystem model/build/vl -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd
+.PHONY: model model-test model-plot
+MODEL_N ?= 20
+model: model/build/sbmodel
+
+model/build/vl/Vsb_ctrl__ALL.a: $(MODEL_RTL)
+	rm -rf model/build/vl && mkdir -p model/build/vl
+	verilator --cc --build -j 2 --top-module sb_ctrl -Wno-fatal -Mdir model/build/vl \
+	  -MAKEFLAGS "OPT_FAST=-O2 OPT_SLOW=-O2 OPT_GLOBAL=-O2" -CFLAGS -std=c++17 $(MODEL_RTL)
+
+model/build/sbmodel: model/sbmodel.cpp $(wildcard model/*.hpp) model/build/vl/Vsb_ctrl__ALL.a
+	$(MODEL_CXX) -I model $(VL_INC) model/sbmodel.cpp model/build/vl/Vsb_ctrl__ALL.a \
+	  model/build/vl/libverilated.a -pthread -o $@
+
+model/build/test_model: model/test_model.cpp $(wildcard model/*.hpp)
+	mkdir -p model/build
+	$(MODEL_CXX) -I model model/test_model.cpp -o $@
+
+model-test: model/build/sbmodel model/build/test_model
+	model/build/test_model model/build/sbmodel tests/cases
+
+model-plot: model/build/sbmodel
+	test -n "$(PARAMS)" || { echo "make model-plot PARAMS=RUN/params.json (bench model's run folder)"; exit 1; }
+	mkdir -p build/model
+	c=$$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["corner"])' $(PARAMS)); \
+	model/build/sbmodel $(PARAMS) coldstart --n $(MODEL_N) --k 16 --csv build/model/coldstart-$$c.csv \
+	  --log build/model/coldstart-$$c.log; \
+	g=$$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1])).get("generated", "parameters"))' $(PARAMS)); \
+	python3 model/plot_coldstart.py build/model/coldstart-$$c.csv doc/plots/coldstart_$$c.png \
+	  "model cold start, N = $(MODEL_N), k = 16, phase 0: $$g"
