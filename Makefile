@@ -78,7 +78,6 @@ clean:
 #   make logic        the logic bench as signoff runs it: Icarus reset test and the bench around the model
 RTL_SRCS := $(addprefix rtl/,sb_sync2.sv sb_rstsync.sv sb_wraps.sv sb_regs.sv sb_lockdet.sv sb_refloss.sv sb_cal.sv sb_seq.sv sb_ctrl.sv)
 MODEL_INC ?= model
-LOGIC_PARAMS ?= $(firstword $(wildcard tests/cases/model_tt.json) tests/cases/logic_review_tt.json)
 .PHONY: rtl logic logic-build
 rtl: $(RTL_SRCS)
 	mkdir -p build/logic
@@ -86,13 +85,14 @@ rtl: $(RTL_SRCS)
 	yosys -q -l build/logic/synth.log -p "read_slang $(RTL_SRCS) --top sb_ctrl; synth -top sb_ctrl -flatten; check -assert; stat"
 	grep -A3 'cells$$' build/logic/synth.log | head -4
 
-build/logic/bench/logic_bench: $(RTL_SRCS) bench/logic/bench.cpp $(wildcard $(MODEL_INC)/*.hpp)
-	mkdir -p build/logic/bench
+LOGIC_OBJ ?= build/logic/bench
+$(LOGIC_OBJ)/logic_bench: $(RTL_SRCS) bench/logic/bench.cpp $(wildcard $(MODEL_INC)/*.hpp)
+	mkdir -p $(LOGIC_OBJ)
 	verilator --cc --exe --build -j 2 --x-assign unique --x-initial unique --top-module sb_ctrl \
-	  --Mdir build/logic/bench -o logic_bench -CFLAGS "-std=c++17 -O2 -I$(abspath $(MODEL_INC))" \
-	  $(RTL_SRCS) bench/logic/bench.cpp > build/logic/bench/build.log 2>&1 || { tail -30 build/logic/bench/build.log; exit 1; }
+	  --Mdir $(LOGIC_OBJ) -o logic_bench -CFLAGS "-std=c++17 -O2 -I$(abspath $(MODEL_INC))" \
+	  $(RTL_SRCS) bench/logic/bench.cpp > $(LOGIC_OBJ)/build.log 2>&1 || { tail -30 $(LOGIC_OBJ)/build.log; exit 1; }
 
-logic-build: build/logic/bench/logic_bench
+logic-build: $(LOGIC_OBJ)/logic_bench
 
 logic: logic-build
 	signoff sim signoff/saved_band.toml logic --corner tt
