@@ -96,7 +96,7 @@ module sb_seq #(
       S_WAIT:    if (rl)                st_d = S_HOLD;
                  else if (pend_in)      st_d = S_SETTLE;
                  else if (lock_det)     st_d = S_LOCKED;
-                 else if (tmr == WAIT_LAST && auto_recal) st_d = S_SETTLE;
+                 else if (tmr >= WAIT_LAST && auto_recal) st_d = S_SETTLE;
       S_LOCKED:  if (rl) begin
                    st_d    = S_HOLD;
                    lol_set = 1'b1;

@@ -302,6 +302,10 @@ struct Bench {
         if (ex > fref() / k + 1) fail(fmt("code %d is %.1f MHz past the nearest %d", res.code, ex / 1e6, nearest(r.P, target)));
         if (r.loop.out().p != n - 16) fail(fmt("p = %d", r.loop.out().p));
         if (!L.edges("lock", 0, res.t_lock).empty()) fail("lock fell while held");
+        // late low for 32 periods in a row before the rise: |fb - ref| under t_ld - t_reset in them (DR1)
+        double e_before = r.max_abs_error(res.t_lock - 31 * 4e-9, res.t_lock - 4 * 4e-9);
+        if (e_before > r.P.t_ld_s - r.P.t_reset_s + 5e-12)
+            fail(fmt("lock rose with |fb - ref| up to %.0f ps in the periods before", e_before * 1e12));
         double e_lock = r.max_abs_error(res.t_lock, res.t_lock + t_hold);
         if (e_lock > r.P.t_ld_s) fail(fmt("|fb - ref| %.0f ps after lock rose", e_lock * 1e12));
         double e_end = r.final_error(res.t_lock + t_hold);
@@ -575,6 +579,34 @@ struct Bench {
         }
     }
 
+    // ---- R2-2: with auto_recal off the wait for lock never times out; set again, it does at once ----
+    void auto_off_case() {
+        std::string why;
+        auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+        auto r = std::make_unique<Run>(base, logf);
+        r->logic.write(0, NREG, 20);
+        r->logic.write(0, CTRL, EN);
+        // a 100 ns stop in b5's window: a wrong code, no lock
+        long m = 2 * std::lround((17 * 4e-9 + 2 * 4e-9 + 8 * 4e-9) / 4e-9);
+        r->loop.ref.loss_after = m;
+        r->loop.ref.gap = 100e-9;
+        r->start();
+        r->run_to(6e-6);
+        const auto& runs = r->logic.cal_runs;
+        if (runs.size() != 1) fail(fmt("%zu calibrations with auto_recal off", runs.size()));
+        if (!r->logic.edges("lock", 1).empty()) fail("locked on the wrong code");
+        int wrong = r->loop.out().band;
+        r->logic.write(6e-6, CTRL, EN | AUTO);
+        bool again = r->run_until(6.2e-6, [&] { return r->logic.cal_runs.size() == 1 && r->loop.out().cal; });
+        if (!again) fail("no calibration when auto_recal was set after the timeout");
+        double t_again = r->loop.t();
+        LockResult res = check_lock(*r, 20, 16, t_again + 3e-6, 0.5e-6);
+        if (!res.ok) fail(res.why);
+        report("auto_recal off, then on", why.empty(),
+               fmt("code %d held 4 us unlocked with auto_recal off; set at 6000 ns: calibration at %.0f ns, code %d%s%s",
+                   wrong, t_again * 1e9, res.code, why.empty() ? "" : ": ", why.c_str()));
+    }
+
     // ---- registers: reset values and read-back ----
     void register_case() {
         auto r = std::make_unique<Run>(base, logf);
@@ -657,7 +689,8 @@ int main(int argc, char** argv) {
         std::vector<std::pair<const char*, void (Bench::*)()>> groups = {
             {"lock", &Bench::lock_cases},       {"outside", &Bench::outside_cases}, {"refused", &Bench::refused_case},
             {"faster", &Bench::faster_case},    {"nchange", &Bench::n_change_case}, {"loss", &Bench::loss_case},
-            {"refloss", &Bench::refloss_cases}, {"stop", &Bench::stop_cases},       {"registers", &Bench::register_case}};
+            {"refloss", &Bench::refloss_cases}, {"stop", &Bench::stop_cases},       {"autooff", &Bench::auto_off_case},
+            {"registers", &Bench::register_case}};
         for (const auto& [name, fn] : groups) {
             if (!only.empty() && only != name) continue;
             auto t0 = std::chrono::steady_clock::now();

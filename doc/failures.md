@@ -206,3 +206,22 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   code excess up to 1051 MHz). Cause: the first APB write (N) came before the logic's reset synchroniser had
   released its ref_clk domain, and was lost. Fix: the model's APB writes start after the reference's second
   rising edge.
+
+## Logic: sb_ctrl and bench logic
+
+- **auto_recal set during a long wait never fired** (bench logic, case "auto_recal off, then on", by hand on
+  2026-12-20: no calibration after CTRL.auto_recal was set 4 us into an unlocked wait). Cause: the wait's timer
+  saturates at 511 and the timeout compared it for equality with 499, which a saturated timer never meets
+  again. Fix: the timeout compares with >= (sb_seq); the case passes.
+- **The bench's lock check missed DR1's slip** (bench logic with late = upl only planted by hand: only the case
+  of N changed while locked failed). Cause: the check looked at fb - ref only after lock rose, by which time the
+  loop had pulled in. Fix: the check also requires |fb - ref| under t_ld - t_reset over the periods the detector
+  counted before the rise; the same slip fails 8 cases, and it is the logic's [[fault]].
+- **A Verilated model destroyed beside another hung** (bench logic, the reference-stop group: the run stopped in
+  ~Vsb_ctrl, a mutex wait in VerilatedContextImp::scopeErase, Verilator 5.046). Cause not found; seen only with
+  two models with public scopes alive at once. Fix: the bench keeps one model alive at a time.
+- **Icarus refused an enum from a conditional** (first `iverilog -g2012` of sb_seq: "This assignment requires an
+  explicit cast"). Cause: Icarus types `cal_bad ? S_ERR : S_CLOSE` as a plain vector. Fix: an if/else.
+- **The reset test read every bit as unknown** (first parse of the Icarus dump). Cause: a `$dumpoff` section
+  lists every variable as x. Fix: values are read from the `$dumpall` sections only; a planted missing reset
+  (sb_cal's best_q) then reads 342 unknown bits, the clean design 0.
