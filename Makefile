@@ -83,7 +83,7 @@ rtl: $(RTL_SRCS)
 	mkdir -p build/logic
 	verilator --lint-only -Wall --top-module sb_ctrl $(RTL_SRCS)
 	yosys -q -l build/logic/synth.log -p "read_slang $(RTL_SRCS) --top sb_ctrl; synth -top sb_ctrl -flatten; check -assert; stat"
-	grep -A3 'cells$$' build/logic/synth.log | head -4
+	grep -E '^ +[0-9]+ +cells$$' build/logic/synth.log | tail -1
 
 LOGIC_OBJ ?= build/logic/bench
 $(LOGIC_OBJ)/logic_bench: $(RTL_SRCS) bench/logic/bench.cpp $(wildcard $(MODEL_INC)/*.hpp)

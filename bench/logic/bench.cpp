@@ -165,7 +165,7 @@ private:
         put("lock", t, m.lock); put("cal", t, m.cal); put("cp_en", t, m.cp_en); put("pfd_rst", t, m.pfd_rst);
         put("div_rst", t, m.div_rst); put("cal_done", t, m.cal_done); put("cal_err", t, m.cal_err);
         put("ref_lost", t, m.ref_lost); put("band", t, m.band); put("p", t, m.p); put("pd", t, m.pd);
-        put("isel", t, m.isel); put("busy", t, busy());
+        put("isel", t, m.isel); put("busy", t, busy()); put("cnt_en", t, m.cnt_en); put("cnt_clr", t, m.cnt_clr);
     }
 };
 
@@ -298,6 +298,19 @@ struct Bench {
         if (L.cal_runs.empty()) fail("no calibration seen");
         else if (ref_ran && L.cal_runs.back().periods != 6 * (k + 2) + 3)
             fail(fmt("calibration %d periods, not %d", L.cal_runs.back().periods, 6 * (k + 2) + 3));
+        if (ref_ran && !L.cal_runs.empty()) {
+            // six windows of exactly k periods, each after an apply period with cnt_clr high
+            const auto& c = L.cal_runs.back();
+            auto on = L.edges("cnt_en", 1, c.t0), off = L.edges("cnt_en", 0, c.t0);
+            int good = 0;
+            for (size_t i = 0; i < on.size() && i < off.size(); ++i)
+                if (on[i] < c.t1 && std::fabs(off[i] - on[i] - k * 4e-9) < 1e-12 && L.at("cnt_clr", on[i] - 2e-9) &&
+                    !L.at("cnt_clr", on[i] + 1e-12))
+                    ++good;
+            size_t n_on = 0;
+            for (double t : on) n_on += t < c.t1;
+            if (good != 6 || n_on != 6) fail(fmt("%zu windows, %d of k periods after a clear", n_on, good));
+        }
         double ex = excess(r.P, res.code, target);
         if (ex > fref() / k + 1) fail(fmt("code %d is %.1f MHz past the nearest %d", res.code, ex / 1e6, nearest(r.P, target)));
         if (r.loop.out().p != n - 16) fail(fmt("p = %d", r.loop.out().p));
