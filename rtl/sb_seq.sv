@@ -19,7 +19,7 @@ module sb_seq #(
   input  logic       cal_bad,       // with cal_fin: R = 0 or 63
   output logic       cal_start,
   output logic       cal_abort,
-  output logic [3:0] p,             // N - 16, latched when a calibration starts
+  output logic [3:0] p,             // N - 16, taken through SETTLE: fixed when a calibration starts
   output logic [4:0] k,
   // lock detector
   input  logic       lock_det,
@@ -49,7 +49,6 @@ module sb_seq #(
   state_t     st, st_d;
   logic [8:0] tmr, tmr_d;
   logic       pend, pend_in, pend_d;
-  logic       latch;
   logic       prst_p, prst_n;       // pfd reset: set on a rising edge, released on a falling edge
 
   assign pend_in = pend | recal_req;
@@ -69,7 +68,6 @@ module sb_seq #(
     st_d      = st;
     tmr_d     = tmr == 9'h1ff ? tmr : tmr + 9'd1;
     pend_d    = pend_in;
-    latch     = 1'b0;
     cal_start = 1'b0;
     cal_abort = 1'b0;
     lol_set   = 1'b0;
@@ -77,7 +75,6 @@ module sb_seq #(
       S_OFF:     if (enable) st_d = S_SETTLE;
       S_SETTLE:  if (pend_in) tmr_d = 9'd0;           // settle again from the start
                  else if (tmr == SETTLE_LAST) begin
-                   latch = 1'b1;
                    if (force_band) st_d = S_CLOSE;
                    else begin
                      st_d      = S_CAL;
@@ -139,7 +136,7 @@ module sb_seq #(
       st     <= st_d;
       tmr    <= tmr_d;
       pend   <= pend_d;
-      if (latch) begin
+      if (st == S_SETTLE) begin         // divider held: p settles before its release
         p <= 4'(n_reg - 5'd16);
         k <= k_reg;
       end

@@ -220,7 +220,7 @@ hold would otherwise freeze.
 | prdata | out | 8 | register at paddr | read data, a mux of registers by paddr |
 | pready | out | 1 | 1 | always 1: no wait states |
 | band | out | 6 | 32 | bank code in use: the trial code during calibration, then the chosen code; the forced code with CTRL.force_band |
-| p | out | 4 | 4 | N - 16 of the N latched at the calibration's start |
+| p | out | 4 | 4 | N - 16: taken from N through SETTLE while the divider is held, fixed at the calibration's start |
 | isel | out | 2 | 01 | pump current, ICP register |
 | pd | out | 1 | 1 | power-down: 1 until CTRL.enable |
 | cal | out | 1 | 1 | loop tied to vcal: from reset through settling and calibration, and in cal_err |
@@ -246,8 +246,8 @@ STATUS.bad_write is set.
 | | | force_band | 2 | 0 | no calibration: BAND's written code is used, loaded while no search runs |
 | | | auto_recal | 3 | 1 | a new calibration when the wait for lock lasts 2 us |
 | | | | 7:4 | 0 | written non-zero: refused |
-| 1 | N | N | 4:0 | 20 | 16..20; latched at the calibration's start; an accepted write while enabled starts a new calibration |
-| 2 | K | k | 4:0 | 16 | 1..31 reference periods a trial window; latched at the calibration's start |
+| 1 | N | N | 4:0 | 20 | 16..20; taken through SETTLE, fixed at the calibration's start; an accepted write while enabled starts a new calibration |
+| 2 | K | k | 4:0 | 16 | 1..31 reference periods a trial window; taken through SETTLE, fixed at the calibration's start |
 | 3 | BAND | code | 5:0 | 32 | write: the forced code (0..63); read: the code in use (band) |
 | 4 | ICP | isel | 1:0 | 01 | pump current setting (25, 50, 75, 100 uA) |
 | 5 | STATUS | lock | 0 | 0 | lock and no reference loss (read only) |
@@ -263,7 +263,7 @@ STATUS.bad_write is set.
 | state | periods | pd | cal | cp_en | pfd_rst | div_rst | leaves for |
 |---|---|---|---|---|---|---|---|
 | OFF | until CTRL.enable | 1 | 1 | 0 | 1 | 1 | SETTLE |
-| SETTLE | 16 (bias, ring, vcal: DR3) | 0 | 1 | 0 | 1 | 1 | CAL (N, K latched), or CLOSE with force_band |
+| SETTLE | 16 (bias, ring, vcal: DR3); N and K taken each period | 0 | 1 | 0 | 1 | 1 | CAL, or CLOSE with force_band |
 | CAL | 6(k+2)+3: 111 at k = 16, 444 ns | 0 | 1 | 0 | 1 | 1 | CLOSE, or ERR when R = 0 or 63 |
 | CLOSE | 1: divider released on its first rising edge, pfd on the falling edge after it | 0 | 0 | 1 | 1 -> 0 | 0 | WAIT |
 | WAIT | until lock; 500 (2 us) then SETTLE when auto_recal (R2-2): the timer starts at every entry | 0 | 0 | 1 | 0 | 0 | LOCKED, SETTLE |
