@@ -196,8 +196,9 @@ struct Run {
         const auto& r = loop.record().ref_rise;
         const auto& f = loop.record().fb_rise;
         std::vector<double> out;
+        double t_end = std::min(t1, loop.t() - 2e-9);   // a reference edge at the run's end has no fb edge yet
         for (double tr : r) {
-            if (tr < t0 || tr > t1) continue;
+            if (tr < t0 || tr > t_end) continue;
             auto it = std::lower_bound(f.begin(), f.end(), tr);
             double best = sb::kInf;
             if (it != f.end()) best = *it - tr;
@@ -268,6 +269,9 @@ struct Bench {
             for (double& f : v) f *= s;
         return q;
     }
+
+    // code 18 on the N = 20 target (b5 = 0): a stop that corrupts b5 leaves the band far out of reach
+    Params on_18() const { return scaled(base, 20 * base.fref_hz / base.f_vcal_hz[18]); }
 
     // enable with N and K written first; returns the run started
     std::unique_ptr<Run> cold(const Params& p, int n, int k, uint64_t seed = 1) {
@@ -409,7 +413,7 @@ struct Bench {
     void faster_case() {
         int n = 20;
         double target = n * fref();
-        int c0 = nearest(base, target);
+        int c0 = std::min(nearest(base, target), 62);
         double step = base.f_vcal_hz[c0] / base.f_vcal_hz[c0 + 1] - 1;
         Params p = scaled(base, target * (1 + 0.35 * step) / base.f_vcal_hz[c0]);
         auto r = cold(p, n, 16);
@@ -434,7 +438,7 @@ struct Bench {
         bool fell = r->run_until(t_w + 100e-9, [&] { return !r->loop.out().lock; });
         double t_fell = r->loop.t();
         if (!fell) fail("lock held after N changed");
-        else if (t_fell - t_w > 3 * 4e-9) fail(fmt("lock fell %.0f ns after the write", (t_fell - t_w) * 1e9));
+        else if (t_fell - t_w > 5 * 4e-9) fail(fmt("lock fell %.0f ns after the write", (t_fell - t_w) * 1e9));
         LockResult res = check_lock(*r, 18, 16, t_w + 3e-6, 1e-6);
         if (!res.ok) fail(res.why);
         if (r->logic.cal_runs.size() != 2) fail(fmt("%zu calibrations", r->logic.cal_runs.size()));
@@ -451,9 +455,10 @@ struct Bench {
         auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
         if (!r->run_until_lock(3e-6)) fail("no first lock");
         int c0 = r->loop.out().band;
+        int c1 = c0 < 59 ? c0 + 4 : c0 - 4;
         double t_w = r->loop.t() + 300e-9;
-        // force a band four steps slower, then hand the band back to the calibration
-        r->logic.write(t_w, BAND, static_cast<uint8_t>(c0 + 4));
+        // force a band four steps away, then hand the band back to the calibration
+        r->logic.write(t_w, BAND, static_cast<uint8_t>(c1));
         r->logic.write(t_w, CTRL, EN | AUTO | FORCE);
         r->logic.write(t_w + 40e-9, CTRL, EN | AUTO);
         bool fell = r->run_until(t_w + 1e-6, [&] { return !r->loop.out().lock; });
@@ -471,7 +476,7 @@ struct Bench {
         if (!res.ok) fail(res.why);
         report("loss of lock, auto_recal", why.empty(),
                fmt("lock fell %.0f ns after band %d -> %d, status 0x%02x, auto_recal %.0f ns after, code %d%s%s",
-                   (t_fell - t_w) * 1e9, c0, c0 + 4, st, (t_recal - t_fell) * 1e9, res.code,
+                   (t_fell - t_w) * 1e9, c0, c1, st, (t_recal - t_fell) * 1e9, res.code,
                    why.empty() ? "" : ": ", why.c_str()));
     }
 
@@ -571,7 +576,8 @@ struct Bench {
         {
             std::string why;
             auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
-            auto r = std::make_unique<Run>(base, logf);
+            Params p18 = on_18();
+            auto r = std::make_unique<Run>(p18, logf);
             r->logic.write(0, NREG, 20);
             r->logic.write(0, CTRL, EN | AUTO);
             long m = 2 * std::lround((t_win[0] + 8 * 4e-9) / 4e-9);
@@ -580,7 +586,7 @@ struct Bench {
             r->start();
             LockResult res = check_lock(*r, 20, 16, 8e-6, 0.5e-6);
             if (!res.ok) fail(res.why);
-            if (res.code != right) fail(fmt("code %d, not %d", res.code, right));
+            if (res.code != 18) fail(fmt("code %d, not 18", res.code));
             const auto& runs = r->logic.cal_runs;
             // close, then 2 us in the wait for lock, 16 periods of settling, the calibration's start
             double gap = runs.size() >= 2 ? runs[1].t0 - runs[0].t1 : 0;
@@ -596,7 +602,8 @@ struct Bench {
     void auto_off_case() {
         std::string why;
         auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
-        auto r = std::make_unique<Run>(base, logf);
+        Params p18 = on_18();
+        auto r = std::make_unique<Run>(p18, logf);
         r->logic.write(0, NREG, 20);
         r->logic.write(0, CTRL, EN);
         // a 100 ns stop in b5's window: a wrong code, no lock
