@@ -57,10 +57,16 @@ public:
     explicit VLogic(uint64_t seed) : ctx_(new VerilatedContext), top_(new Vsb_ctrl(ctx_.get())) {
         ctx_->randReset(2);
         ctx_->randSeed(static_cast<int>(seed));
+        // flops start from random values; reset is a level in silicon and an edge in simulation, so
+        // two edges of each clock with rst_n low reach every flop whatever its start
         top_->rst_n = 1;
         top_->eval();
-        top_->rst_n = 0;   // a true falling edge: flops start from random values
+        top_->rst_n = 0;
         top_->eval();
+        for (int i = 0; i < 4; ++i) {
+            top_->ref_clk = top_->fb_clk = top_->cnt_clk = !top_->ref_clk;
+            top_->eval();
+        }
         record();
     }
     ~VLogic() override { top_->final(); }
@@ -638,8 +644,16 @@ struct Bench {
                                      {ICP, 1, "ICP"}, {STATUS, 0, "STATUS"}, {LEASTDIFF, 255, "LEASTDIFF"}};
         for (const E& e : reset_vals) L.read(0, e.addr);
         r->start();
+        // outputs in reset and after it, before CTRL.enable (doc/interfaces.md, Logic, Ports)
+        struct O { const char* sig; int want; };
+        for (O o : {O{"pd", 1}, O{"cal", 1}, O{"cp_en", 0}, O{"pfd_rst", 1}, O{"div_rst", 1}, O{"cnt_en", 0},
+                    O{"cnt_clr", 1}, O{"lock", 0}, O{"band", 32}, O{"p", 4}, O{"isel", 1}, O{"cal_done", 0},
+                    O{"cal_err", 0}, O{"ref_lost", 0}})
+            if (L.at(o.sig, 0) != o.want) fail(fmt("%s = %d at reset", o.sig, L.at(o.sig, 0)));
         r->run_to(200e-9);
-        std::string seen = "reset:";
+        for (const char* sig : {"pd", "cal", "cp_en", "pfd_rst", "div_rst", "cnt_en", "cnt_clr", "band", "p"})
+            if (L.changes(sig, 0, 200e-9)) fail(std::string(sig) + " moved before CTRL.enable");
+        std::string seen = "outputs at reset as documented; registers at reset:";
         size_t i = 0;
         for (const E& e : reset_vals) {
             int v = i < L.reads.size() ? L.reads[i].data : -1;

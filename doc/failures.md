@@ -225,3 +225,9 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
 - **The reset test read every bit as unknown** (first parse of the Icarus dump). Cause: a `$dumpoff` section
   lists every variable as x. Fix: values are read from the `$dumpall` sections only; a planted missing reset
   (sb_cal's best_q) then reads 342 unknown bits, the clean design 0.
+- **Outputs read 0 before the first clock edge in the Verilated model** (bench logic, the new check of the
+  outputs at reset: pd, cal, pfd_rst, div_rst, cnt_clr 0 at t = 0). Cause: Verilator starts every flop from a
+  value (random here) and applies an asynchronous reset on an edge; a reset synchroniser that started at 0
+  gives its domain no edge, so the flops keep their start values until the first clock edge. In silicon the
+  reset is a level and holds them. Fix: the bench's wrapper gives two edges of each clock with rst_n low before
+  the model starts; the Icarus reset test, which starts from X, is unaffected.
