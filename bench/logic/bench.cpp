@@ -633,6 +633,30 @@ struct Bench {
                    wrong, t_again * 1e9, res.code, why.empty() ? "" : ": ", why.c_str()));
     }
 
+    // ---- CTRL.enable cleared while locked, then set again: power-down at once, a fresh start ----
+    void disable_case() {
+        std::string why;
+        auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+        auto r = cold(base, 19, 16);
+        if (!r->run_until_lock(3e-6)) fail("no first lock");
+        double t_off = r->loop.t() + 200e-9;
+        r->logic.write(t_off, CTRL, AUTO);
+        r->logic.write(t_off + 400e-9, CTRL, EN | AUTO);
+        bool off = r->run_until(t_off + 100e-9, [&] { return r->loop.out().pd; });
+        double t_pd = r->loop.t();
+        const VLogic& L = r->logic;
+        if (!off) fail("pd did not rise");
+        else if (L.at("cal", t_pd) != 1 || L.at("cp_en", t_pd) || !L.at("pfd_rst", t_pd) || !L.at("div_rst", t_pd) ||
+                 L.at("lock", t_pd))
+            fail("not in power-down at once");
+        LockResult res = check_lock(*r, 19, 16, t_off + 3e-6, 0.5e-6);
+        if (!res.ok) fail(res.why);
+        if (L.cal_runs.size() != 2) fail(fmt("%zu calibrations", L.cal_runs.size()));
+        report("enable cleared and set while locked", why.empty(),
+               fmt("power-down %.0f ns after the write, relock %.0f ns after enable, code %d%s%s", (t_pd - t_off) * 1e9,
+                   (res.t_lock - t_off - 400e-9) * 1e9, res.code, why.empty() ? "" : ": ", why.c_str()));
+    }
+
     // ---- registers: reset values and read-back ----
     void register_case() {
         auto r = std::make_unique<Run>(base, logf);
@@ -724,6 +748,7 @@ int main(int argc, char** argv) {
             {"lock", &Bench::lock_cases},       {"outside", &Bench::outside_cases}, {"refused", &Bench::refused_case},
             {"faster", &Bench::faster_case},    {"nchange", &Bench::n_change_case}, {"loss", &Bench::loss_case},
             {"refloss", &Bench::refloss_cases}, {"stop", &Bench::stop_cases},       {"autooff", &Bench::auto_off_case},
+            {"disable", &Bench::disable_case},
             {"registers", &Bench::register_case}};
         for (const auto& [name, fn] : groups) {
             if (!only.empty() && only != name) continue;
