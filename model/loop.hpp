@@ -385,9 +385,6 @@ private:
     int apb_phase_ = 0;  // 0 idle, 1 setup, 2 access
     long ref_rises_ = 0;
 
-    // reference
-    long ref_m_ = 0;
-
     Record rec_;
 
     // ---- events ----
