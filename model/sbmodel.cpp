@@ -157,7 +157,7 @@ int figures(const Params& P, Log& log) {
     const double half_step = P.fref_hz / 16 / 2;  // 7.8 MHz at 250 MHz
     double sbw_min = kInf, sbw_max = 0, spm_min = kInf, g_min = kInf, g_max = 0;
     int n_points = 0, n_out = 0;
-    std::string codes;
+    std::string codes, at_bw_min, at_bw_max, at_pm_min, at_g_min, at_g_max;
     for (int c = 1; c <= 62; ++c) {
         double dp_hi = 0.5 * (P.f_vcal_hz[c - 1] + P.f_vcal_hz[c]);  // with the faster neighbour
         double dp_lo = 0.5 * (P.f_vcal_hz[c] + P.f_vcal_hz[c + 1]);  // with the slower neighbour
@@ -171,6 +171,15 @@ int figures(const Params& P, Log& log) {
             if (!lp.ok || lp.outside_window) { ++n_out; continue; }
             OpenLoop ol = open_loop(P, lp, f / P.fref_hz);
             double fc = ol.fc_hz(), pm = ol.pm_deg(), g = lp.icp * P.r1_ohm * lp.kv / f;
+            auto where = [&](double x, const char* unit) {
+                return fmt("%.3f ", x) + unit + " at code " + std::to_string(c) + ", f " + fmt("%.4f", f / 1e9) +
+                       " GHz, vctrl " + fmt("%.4f", lp.v) + " V";
+            };
+            if (fc < sbw_min) at_bw_min = where(fc / 1e6, "MHz");
+            if (fc > sbw_max) at_bw_max = where(fc / 1e6, "MHz");
+            if (pm < spm_min) at_pm_min = where(pm, "deg");
+            if (g < g_min) at_g_min = where(g, "");
+            if (g > g_max) at_g_max = where(g, "");
             sbw_min = std::min(sbw_min, fc); sbw_max = std::max(sbw_max, fc); spm_min = std::min(spm_min, pm);
             g_min = std::min(g_min, g); g_max = std::max(g_max, g);
             ++n_points;
@@ -179,6 +188,8 @@ int figures(const Params& P, Log& log) {
     log.line("span: codes" + codes + "; " + std::to_string(n_points) + " lock points, " + std::to_string(n_out) +
              " outside the measured window (left to the band-headroom row)");
     if (n_points > 0) {
+        log.line("span: least fc " + at_bw_min + "; greatest fc " + at_bw_max + "; least margin " + at_pm_min);
+        log.line("span: least gain " + at_g_min + "; greatest gain " + at_g_max);
         row("span_bw_min_mhz", sbw_min / 1e6);
         row("span_bw_max_mhz", sbw_max / 1e6);
         row("span_pm_min_deg", spm_min);
