@@ -292,7 +292,7 @@ public:
 
     // ---- set-up ----
     RefSource ref;
-    std::vector<ApbWrite> apb_writes;
+    std::vector<ApbWrite> apb_writes;  // in order; more may be queued between runs (written from the next edge)
     long apb_first_edge = 2;           // setup after this reference rising edge (reset synchroniser)
     double max_step_s = 0.5e-9;        // without pump current
     double max_step_pump_s = 25e-12;   // while the pump drives vctrl
@@ -581,6 +581,8 @@ private:
         } else if (apb_phase_ == 2 && out_.pready) {
             ++apb_i_;
             apb_next();
+        } else if (apb_phase_ == 0 && ref_rises_ > apb_first_edge && apb_i_ < apb_writes.size()) {
+            apb_next();  // a write queued while the bus was idle
         } else {
             return;
         }

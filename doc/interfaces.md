@@ -143,6 +143,15 @@ fb_minus_ref_ps (the nearest fb edge within a period).
   (divider, counter) is found inside a step by Newton's method on the phase.
 - logic: the Verilated sb_ctrl, evaluated at each change of its inputs; reset asserted and released at t = 0.
 
+### Use from C++ (a bench around the model)
+
+`#include "cases.hpp"` (with `-I model` and the Verilated `Vsb_ctrl`), then: `sb::Params P = sb::load_params(path);
+sb::Log log(stderr); sb::VerilatedCtrl ctrl; sb::Loop L(P, ctrl, log);` set `L.ref` (period, first rising edge;
+`loss_after`, `gap`, `shift` for a loss), `L.apb_writes` (address, data; written from the reference's second
+rising edge, one every two periods, and queued writes go out from the next edge), `L.set_state(vctrl, v_c1,
+phase)`; then `L.start()` (reset at t = 0) and `L.run(t_end)` as often as needed; `L.record()` holds the edges
+and the logic's flag changes, `L.out()` the logic's outputs. Any `sb::Logic` may stand in for the Verilated one.
+
 ### Tests (`make model-test`)
 
 | test | known answer | tolerance |
