@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------------
 # reset: Icarus reset test of sb_ctrl, unknown bits after reset
 # ----------------------------------------------------------------------------
-"""Runs reset_tb.sv in Icarus and counts the X or Z bits of every variable of the three sb_ctrl copies
-(outputs, state and nets, walked from the dump's own list) at each checkpoint."""
+"""Runs reset_tb.sv in Icarus and counts the X or Z bits of every variable of the four sb_ctrl copies
+(outputs, state and nets, walked from the dump's own list) at each checkpoint: clocks running through
+reset, clocks never running, all clocks starting after the release, and the reference running with fb_clk and
+cnt_clk starting after it."""
 import os
 import subprocess
 import sys
@@ -10,7 +12,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 RTL = ["sb_sync2", "sb_rstsync", "sb_wraps", "sb_regs", "sb_lockdet", "sb_refloss", "sb_cal", "sb_seq",
        "sb_ctrl"]
-COPIES = ["dut_run", "dut_stop", "dut_late"]
+COPIES = ["dut_run", "dut_stop", "dut_late", "dut_mix"]
 CHECKS = ["in reset", "after release", "clocks started"]
 
 

@@ -1,9 +1,10 @@
 // ----------------------------------------------------------------------------
-// reset_tb: sb_ctrl reset with clocks running, stopped, and late
+// reset_tb: sb_ctrl reset with clocks running, stopped, late, mixed
 // ----------------------------------------------------------------------------
 `timescale 1ps / 1ps
 module reset_tb;
-  // three copies: clocks running through reset; clocks never running; clocks starting after release
+  // four copies: clocks running through reset; clocks never running; clocks starting after release;
+  // the reference running and fb_clk, cnt_clk starting after release (power-up with the divider held)
   logic rst_n = 1'b1;
   logic ref_clk = 1'b0, fb_clk = 1'b0, cnt_clk = 1'b0;
   logic late_run = 1'b0;
@@ -27,17 +28,18 @@ module reset_tb;
   `SB_DUT(dut_run,  ref_clk, fb_clk, cnt_clk)
   `SB_DUT(dut_stop, 1'b0, 1'b0, 1'b0)
   `SB_DUT(dut_late, ref_late, fb_late, cnt_late)
+  `SB_DUT(dut_mix,  ref_clk, fb_late, cnt_late)
 
   // checkpoints: every variable of the three copies, dumped at once
   initial begin
     $dumpfile(`VCD);
-    $dumpvars(0, dut_run, dut_stop, dut_late);
+    $dumpvars(0, dut_run, dut_stop, dut_late, dut_mix);
     $dumpoff;
     #1000   rst_n = 1'b0;                 // power-up: reset asserted
     #30000  $dumpon; $dumpall; $dumpoff;  // checkpoint "in reset"
     #1000   rst_n = 1'b1;                 // release
     #40000  $dumpon; $dumpall; $dumpoff;  // checkpoint "after release"
-    late_run = 1'b1;                      // dut_late's clocks start
+    late_run = 1'b1;                      // dut_late's and dut_mix's clocks start
     #40000  $dumpon; $dumpall; $dumpoff;  // checkpoint "clocks started"
     $display("reset_tb done");
     $finish;
