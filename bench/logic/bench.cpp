@@ -378,9 +378,15 @@ struct Bench {
             r->run_to(t1 + 2e-6);
             if (r->logic.cal_runs.size() != 2) fail(fmt("CTRL.recal gave %zu calibrations", r->logic.cal_runs.size() - 1));
             if (!r->loop.out().cal_err) fail("no cal_err after CTRL.recal");
+            // a new N: one more calibration, cal_err again
+            r->logic.write(t1 + 2e-6, NREG, static_cast<uint8_t>(c.n == 16 ? 17 : 19));
+            r->run_to(t1 + 4e-6);
+            if (r->logic.cal_runs.size() != 3) fail(fmt("a new N gave %zu calibrations", r->logic.cal_runs.size() - 2));
+            if (!r->loop.out().cal_err) fail("no cal_err after a new N");
             report(fmt("cal_err: %s", c.name), why.empty(),
-                   fmt("cal_err at %.0f ns, band %d, held 10 us; CTRL.recal: %zu calibrations%s%s", t_err * 1e9,
-                       r->loop.out().band, r->logic.cal_runs.size(), why.empty() ? "" : ": ", why.c_str()));
+                   fmt("cal_err at %.0f ns, band %d, held 10 us; then CTRL.recal and a new N: %zu calibrations, "
+                       "cal_err each%s%s", t_err * 1e9, r->loop.out().band, r->logic.cal_runs.size(),
+                       why.empty() ? "" : ": ", why.c_str()));
         }
     }
 
