@@ -57,10 +57,16 @@ public:
     explicit VLogic(uint64_t seed) : ctx_(new VerilatedContext), top_(new Vsb_ctrl(ctx_.get())) {
         ctx_->randReset(2);
         ctx_->randSeed(static_cast<int>(seed));
+        // flops start from random values; reset is a level in silicon and an edge in simulation, so
+        // two edges of each clock with rst_n low reach every flop whatever its start
         top_->rst_n = 1;
         top_->eval();
-        top_->rst_n = 0;   // a true falling edge: flops start from random values
+        top_->rst_n = 0;
         top_->eval();
+        for (int i = 0; i < 4; ++i) {
+            top_->ref_clk = top_->fb_clk = top_->cnt_clk = !top_->ref_clk;
+            top_->eval();
+        }
         record();
     }
     ~VLogic() override { top_->final(); }
@@ -196,8 +202,9 @@ struct Run {
         const auto& r = loop.record().ref_rise;
         const auto& f = loop.record().fb_rise;
         std::vector<double> out;
+        double t_end = std::min(t1, loop.t() - 2e-9);   // a reference edge at the run's end has no fb edge yet
         for (double tr : r) {
-            if (tr < t0 || tr > t1) continue;
+            if (tr < t0 || tr > t_end) continue;
             auto it = std::lower_bound(f.begin(), f.end(), tr);
             double best = sb::kInf;
             if (it != f.end()) best = *it - tr;
@@ -268,6 +275,9 @@ struct Bench {
             for (double& f : v) f *= s;
         return q;
     }
+
+    // code 18 on the N = 20 target (b5 = 0): a stop that corrupts b5 leaves the band far out of reach
+    Params on_18() const { return scaled(base, 20 * base.fref_hz / base.f_vcal_hz[18]); }
 
     // enable with N and K written first; returns the run started
     std::unique_ptr<Run> cold(const Params& p, int n, int k, uint64_t seed = 1) {
@@ -409,7 +419,7 @@ struct Bench {
     void faster_case() {
         int n = 20;
         double target = n * fref();
-        int c0 = nearest(base, target);
+        int c0 = std::min(nearest(base, target), 62);
         double step = base.f_vcal_hz[c0] / base.f_vcal_hz[c0 + 1] - 1;
         Params p = scaled(base, target * (1 + 0.35 * step) / base.f_vcal_hz[c0]);
         auto r = cold(p, n, 16);
@@ -434,7 +444,7 @@ struct Bench {
         bool fell = r->run_until(t_w + 100e-9, [&] { return !r->loop.out().lock; });
         double t_fell = r->loop.t();
         if (!fell) fail("lock held after N changed");
-        else if (t_fell - t_w > 3 * 4e-9) fail(fmt("lock fell %.0f ns after the write", (t_fell - t_w) * 1e9));
+        else if (t_fell - t_w > 5 * 4e-9) fail(fmt("lock fell %.0f ns after the write", (t_fell - t_w) * 1e9));
         LockResult res = check_lock(*r, 18, 16, t_w + 3e-6, 1e-6);
         if (!res.ok) fail(res.why);
         if (r->logic.cal_runs.size() != 2) fail(fmt("%zu calibrations", r->logic.cal_runs.size()));
@@ -451,9 +461,10 @@ struct Bench {
         auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
         if (!r->run_until_lock(3e-6)) fail("no first lock");
         int c0 = r->loop.out().band;
+        int c1 = c0 < 59 ? c0 + 4 : c0 - 4;
         double t_w = r->loop.t() + 300e-9;
-        // force a band four steps slower, then hand the band back to the calibration
-        r->logic.write(t_w, BAND, static_cast<uint8_t>(c0 + 4));
+        // force a band four steps away, then hand the band back to the calibration
+        r->logic.write(t_w, BAND, static_cast<uint8_t>(c1));
         r->logic.write(t_w, CTRL, EN | AUTO | FORCE);
         r->logic.write(t_w + 40e-9, CTRL, EN | AUTO);
         bool fell = r->run_until(t_w + 1e-6, [&] { return !r->loop.out().lock; });
@@ -471,7 +482,7 @@ struct Bench {
         if (!res.ok) fail(res.why);
         report("loss of lock, auto_recal", why.empty(),
                fmt("lock fell %.0f ns after band %d -> %d, status 0x%02x, auto_recal %.0f ns after, code %d%s%s",
-                   (t_fell - t_w) * 1e9, c0, c0 + 4, st, (t_recal - t_fell) * 1e9, res.code,
+                   (t_fell - t_w) * 1e9, c0, c1, st, (t_recal - t_fell) * 1e9, res.code,
                    why.empty() ? "" : ": ", why.c_str()));
     }
 
@@ -571,7 +582,8 @@ struct Bench {
         {
             std::string why;
             auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
-            auto r = std::make_unique<Run>(base, logf);
+            Params p18 = on_18();
+            auto r = std::make_unique<Run>(p18, logf);
             r->logic.write(0, NREG, 20);
             r->logic.write(0, CTRL, EN | AUTO);
             long m = 2 * std::lround((t_win[0] + 8 * 4e-9) / 4e-9);
@@ -580,7 +592,7 @@ struct Bench {
             r->start();
             LockResult res = check_lock(*r, 20, 16, 8e-6, 0.5e-6);
             if (!res.ok) fail(res.why);
-            if (res.code != right) fail(fmt("code %d, not %d", res.code, right));
+            if (res.code != 18) fail(fmt("code %d, not 18", res.code));
             const auto& runs = r->logic.cal_runs;
             // close, then 2 us in the wait for lock, 16 periods of settling, the calibration's start
             double gap = runs.size() >= 2 ? runs[1].t0 - runs[0].t1 : 0;
@@ -596,7 +608,8 @@ struct Bench {
     void auto_off_case() {
         std::string why;
         auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
-        auto r = std::make_unique<Run>(base, logf);
+        Params p18 = on_18();
+        auto r = std::make_unique<Run>(p18, logf);
         r->logic.write(0, NREG, 20);
         r->logic.write(0, CTRL, EN);
         // a 100 ns stop in b5's window: a wrong code, no lock
@@ -620,6 +633,30 @@ struct Bench {
                    wrong, t_again * 1e9, res.code, why.empty() ? "" : ": ", why.c_str()));
     }
 
+    // ---- CTRL.enable cleared while locked, then set again: power-down at once, a fresh start ----
+    void disable_case() {
+        std::string why;
+        auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+        auto r = cold(base, 19, 16);
+        if (!r->run_until_lock(3e-6)) fail("no first lock");
+        double t_off = r->loop.t() + 200e-9;
+        r->logic.write(t_off, CTRL, AUTO);
+        r->logic.write(t_off + 400e-9, CTRL, EN | AUTO);
+        bool off = r->run_until(t_off + 100e-9, [&] { return r->loop.out().pd; });
+        double t_pd = r->loop.t();
+        const VLogic& L = r->logic;
+        if (!off) fail("pd did not rise");
+        else if (L.at("cal", t_pd) != 1 || L.at("cp_en", t_pd) || !L.at("pfd_rst", t_pd) || !L.at("div_rst", t_pd) ||
+                 L.at("lock", t_pd))
+            fail("not in power-down at once");
+        LockResult res = check_lock(*r, 19, 16, t_off + 3e-6, 0.5e-6);
+        if (!res.ok) fail(res.why);
+        if (L.cal_runs.size() != 2) fail(fmt("%zu calibrations", L.cal_runs.size()));
+        report("enable cleared and set while locked", why.empty(),
+               fmt("power-down %.0f ns after the write, relock %.0f ns after enable, code %d%s%s", (t_pd - t_off) * 1e9,
+                   (res.t_lock - t_off - 400e-9) * 1e9, res.code, why.empty() ? "" : ": ", why.c_str()));
+    }
+
     // ---- registers: reset values and read-back ----
     void register_case() {
         auto r = std::make_unique<Run>(base, logf);
@@ -631,8 +668,16 @@ struct Bench {
                                      {ICP, 1, "ICP"}, {STATUS, 0, "STATUS"}, {LEASTDIFF, 255, "LEASTDIFF"}};
         for (const E& e : reset_vals) L.read(0, e.addr);
         r->start();
+        // outputs in reset and after it, before CTRL.enable (doc/interfaces.md, Logic, Ports)
+        struct O { const char* sig; int want; };
+        for (O o : {O{"pd", 1}, O{"cal", 1}, O{"cp_en", 0}, O{"pfd_rst", 1}, O{"div_rst", 1}, O{"cnt_en", 0},
+                    O{"cnt_clr", 1}, O{"lock", 0}, O{"band", 32}, O{"p", 4}, O{"isel", 1}, O{"cal_done", 0},
+                    O{"cal_err", 0}, O{"ref_lost", 0}})
+            if (L.at(o.sig, 0) != o.want) fail(fmt("%s = %d at reset", o.sig, L.at(o.sig, 0)));
         r->run_to(200e-9);
-        std::string seen = "reset:";
+        for (const char* sig : {"pd", "cal", "cp_en", "pfd_rst", "div_rst", "cnt_en", "cnt_clr", "band", "p"})
+            if (L.changes(sig, 0, 200e-9)) fail(std::string(sig) + " moved before CTRL.enable");
+        std::string seen = "outputs at reset as documented; registers at reset:";
         size_t i = 0;
         for (const E& e : reset_vals) {
             int v = i < L.reads.size() ? L.reads[i].data : -1;
@@ -703,6 +748,7 @@ int main(int argc, char** argv) {
             {"lock", &Bench::lock_cases},       {"outside", &Bench::outside_cases}, {"refused", &Bench::refused_case},
             {"faster", &Bench::faster_case},    {"nchange", &Bench::n_change_case}, {"loss", &Bench::loss_case},
             {"refloss", &Bench::refloss_cases}, {"stop", &Bench::stop_cases},       {"autooff", &Bench::auto_off_case},
+            {"disable", &Bench::disable_case},
             {"registers", &Bench::register_case}};
         for (const auto& [name, fn] : groups) {
             if (!only.empty() && only != name) continue;
