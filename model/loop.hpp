@@ -327,6 +327,17 @@ public:
         in_.rst_n = true;  // a falling edge of rst_n, so that asynchronous resets act
         logic_.eval(in_);
         in_.rst_n = false;
+        logic_.eval(in_);
+        // two edges of each clock with rst_n low: a flop whose reset comes through a synchroniser that
+        // starts low sees no reset edge, and a level reset acts only on a clock edge in the Verilated logic
+        for (int i = 0; i < 2; ++i) {
+            for (bool* clk : {&in_.ref_clk, &in_.fb_clk}) {
+                *clk = true; logic_.eval(in_);
+                *clk = false; logic_.eval(in_);
+            }
+            in_.cnt_clk = false; logic_.eval(in_);
+            in_.cnt_clk = true; logic_.eval(in_);
+        }
         out_ = logic_.eval(in_);
         in_.rst_n = true;
         settle_logic();

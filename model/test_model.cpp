@@ -199,6 +199,12 @@ class CountLogic : public Logic {
 public:
     CountLogic(int code, int k) : k_(k) { out_.band = code; out_.pd = false; out_.cal = true; }
     LogicOut eval(const LogicIn& in) override {
+        if (!in.rst_n) {  // held in reset: no edge counts
+            edges_ = c_ = 0;
+            ref_ = in.ref_clk;
+            cnt_ = in.cnt_clk;
+            return out_;
+        }
         if (in.ref_clk && !ref_) {
             ++edges_;
             out_.cnt_clr = edges_ == 1;

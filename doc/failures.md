@@ -206,6 +206,12 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   code excess up to 1051 MHz). Cause: the first APB write (N) came before the logic's reset synchroniser had
   released its ref_clk domain, and was lost. Fix: the model's APB writes start after the reference's second
   rising edge.
+- **The logic's outputs were 0 until the reference's first edge** (model with h-rtl's sb_ctrl, after h-rtl's note
+  on the same Verilator behaviour: pd, cal, div_rst and pfd_rst 0 after the release at t = 0, so the oscillator
+  and divider ran for the first 2 ns). Cause: the ref_clk domain's reset comes through a synchroniser that starts
+  low, so the falling rst_n gives its flops no edge, and they take their reset only at a clock edge. Fix: the
+  model gives two edges of each clock with rst_n low before t = 0; pd, cal, div_rst, pfd_rst and cnt_clr then
+  read 1 from the start. The figures at tt and ss did not move.
 
 ## Logic: sb_ctrl and bench logic
 

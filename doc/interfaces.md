@@ -141,7 +141,8 @@ fb_minus_ref_ps (the nearest fb edge within a period).
 - events: reference edges, fb edges, pfd reset ends, sampler times and cnt_clk edges, in time order; between
   them the analog state moves in steps of at most 0.5 ns (25 ps while the pump drives vctrl); a phase crossing
   (divider, counter) is found inside a step by Newton's method on the phase.
-- logic: the Verilated sb_ctrl, evaluated at each change of its inputs; reset asserted and released at t = 0.
+- logic: the Verilated sb_ctrl, evaluated at each change of its inputs; rst_n falls, two edges of each clock
+  pass with it low, and it rises at t = 0.
 
 ### Use from C++ (a bench around the model)
 
