@@ -74,6 +74,8 @@ public:
     sb::LogicOut eval(const sb::LogicIn& in) override {
         bool rise = in.ref_clk && !top_->ref_clk;
         Vsb_ctrl& m = *top_;
+        if (rise && in.rst_n) ++since_release_;
+        if (!in.rst_n) since_release_ = 0;
         if (rise) {
             ++ref_edges;
             if (state_ == 2 && !apb[i_].write) reads.push_back({now(), apb[i_].addr, m.prdata});
@@ -143,6 +145,7 @@ private:
     std::unique_ptr<Vsb_ctrl> top_;
     size_t i_ = 0;
     int state_ = 0;   // 0 idle, 1 setup, 2 access
+    long since_release_ = 0;   // ref rising edges with rst_n high
     bool busy_was_ = false;
     double busy_t0_ = 0;
     int busy_n_ = 0;
@@ -153,7 +156,8 @@ private:
         Vsb_ctrl& m = *top_;
         if (state_ == 2) { ++i_; state_ = 0; }
         else if (state_ == 1) { state_ = 2; }
-        if (state_ == 0 && i_ < apb.size() && apb[i_].t <= now()) state_ = 1;
+        // a transfer starts once the reset synchroniser has released the registers (two edges)
+        if (state_ == 0 && since_release_ >= 2 && i_ < apb.size() && apb[i_].t <= now()) state_ = 1;
         m.psel = state_ != 0;
         m.penable = state_ == 2;
         m.pwrite = state_ != 0 && apb[i_].write;

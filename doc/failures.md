@@ -237,6 +237,11 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   gives its domain no edge, so the flops keep their start values until the first clock edge. In silicon the
   reset is a level and holds them. Fix: the bench's wrapper gives two edges of each clock with rst_n low before
   the model starts; the Icarus reset test, which starts from X, is unaffected.
+- **Fourteen cases failed after the model's reset with clock edges was merged** (bench logic at tt and ss,
+  2026-12-20: every case that writes N or K chose the N = 20 code, p = 4). Cause: the model now gives reference
+  edges with rst_n low before t = 0, and the bench's APB master counted them, so its first writes fell inside
+  the logic's reset. Fix: a transfer starts only after two reference edges with rst_n high (the registers'
+  reset synchroniser); 49 of 49 cases pass again.
 
 ## Model bench
 
