@@ -292,7 +292,7 @@ public:
 
     // ---- set-up ----
     RefSource ref;
-    std::vector<ApbWrite> apb_writes;
+    std::vector<ApbWrite> apb_writes;  // in order; more may be queued between runs (written from the next edge)
     long apb_first_edge = 2;           // setup after this reference rising edge (reset synchroniser)
     double max_step_s = 0.5e-9;        // without pump current
     double max_step_pump_s = 25e-12;   // while the pump drives vctrl
@@ -327,6 +327,17 @@ public:
         in_.rst_n = true;  // a falling edge of rst_n, so that asynchronous resets act
         logic_.eval(in_);
         in_.rst_n = false;
+        logic_.eval(in_);
+        // two edges of each clock with rst_n low: a flop whose reset comes through a synchroniser that
+        // starts low sees no reset edge, and a level reset acts only on a clock edge in the Verilated logic
+        for (int i = 0; i < 2; ++i) {
+            for (bool* clk : {&in_.ref_clk, &in_.fb_clk}) {
+                *clk = true; logic_.eval(in_);
+                *clk = false; logic_.eval(in_);
+            }
+            in_.cnt_clk = false; logic_.eval(in_);
+            in_.cnt_clk = true; logic_.eval(in_);
+        }
         out_ = logic_.eval(in_);
         in_.rst_n = true;
         settle_logic();
@@ -384,9 +395,6 @@ private:
     size_t apb_i_ = 0;
     int apb_phase_ = 0;  // 0 idle, 1 setup, 2 access
     long ref_rises_ = 0;
-
-    // reference
-    long ref_m_ = 0;
 
     Record rec_;
 
@@ -584,6 +592,8 @@ private:
         } else if (apb_phase_ == 2 && out_.pready) {
             ++apb_i_;
             apb_next();
+        } else if (apb_phase_ == 0 && ref_rises_ > apb_first_edge && apb_i_ < apb_writes.size()) {
+            apb_next();  // a write queued while the bus was idle
         } else {
             return;
         }

@@ -206,6 +206,42 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   code excess up to 1051 MHz). Cause: the first APB write (N) came before the logic's reset synchroniser had
   released its ref_clk domain, and was lost. Fix: the model's APB writes start after the reference's second
   rising edge.
+- **The logic's outputs were 0 until the reference's first edge** (model with h-rtl's sb_ctrl, after h-rtl's note
+  on the same Verilator behaviour: pd, cal, div_rst and pfd_rst 0 after the release at t = 0, so the oscillator
+  and divider ran for the first 2 ns). Cause: the ref_clk domain's reset comes through a synchroniser that starts
+  low, so the falling rst_n gives its flops no edge, and they take their reset only at a clock edge. Fix: the
+  model gives two edges of each clock with rst_n low before t = 0; pd, cal, div_rst, pfd_rst and cnt_clr then
+  read 1 from the start. The figures at tt and ss did not move.
+
+## Logic: sb_ctrl and bench logic
+
+- **auto_recal set during a long wait never fired** (bench logic, case "auto_recal off, then on", by hand on
+  2026-12-20: no calibration after CTRL.auto_recal was set 4 us into an unlocked wait). Cause: the wait's timer
+  saturates at 511 and the timeout compared it for equality with 499, which a saturated timer never meets
+  again. Fix: the timeout compares with >= (sb_seq); the case passes.
+- **The bench's lock check missed DR1's slip** (bench logic with late = upl only planted by hand: only the case
+  of N changed while locked failed). Cause: the check looked at fb - ref only after lock rose, by which time the
+  loop had pulled in. Fix: the check also requires |fb - ref| under t_ld - t_reset over the periods the detector
+  counted before the rise; the same slip fails 8 cases, and it is the logic's [[fault]].
+- **A Verilated model destroyed beside another hung** (bench logic, the reference-stop group: the run stopped in
+  ~Vsb_ctrl, a mutex wait in VerilatedContextImp::scopeErase, Verilator 5.046). Cause not found; seen only with
+  two models with public scopes alive at once. Fix: the bench keeps one model alive at a time.
+- **Icarus refused an enum from a conditional** (first `iverilog -g2012` of sb_seq: "This assignment requires an
+  explicit cast"). Cause: Icarus types `cal_bad ? S_ERR : S_CLOSE` as a plain vector. Fix: an if/else.
+- **The reset test read every bit as unknown** (first parse of the Icarus dump). Cause: a `$dumpoff` section
+  lists every variable as x. Fix: values are read from the `$dumpall` sections only; a planted missing reset
+  (sb_cal's best_q) then reads 342 unknown bits, the clean design 0.
+- **Outputs read 0 before the first clock edge in the Verilated model** (bench logic, the new check of the
+  outputs at reset: pd, cal, pfd_rst, div_rst, cnt_clr 0 at t = 0). Cause: Verilator starts every flop from a
+  value (random here) and applies an asynchronous reset on an edge; a reset synchroniser that started at 0
+  gives its domain no edge, so the flops keep their start values until the first clock edge. In silicon the
+  reset is a level and holds them. Fix: the bench's wrapper gives two edges of each clock with rst_n low before
+  the model starts; the Icarus reset test, which starts from X, is unaffected.
+- **Fourteen cases failed after the model's reset with clock edges was merged** (bench logic at tt and ss,
+  2026-12-20: every case that writes N or K chose the N = 20 code, p = 4). Cause: the model now gives reference
+  edges with rst_n low before t = 0, and the bench's APB master counted them, so its first writes fell inside
+  the logic's reset. Fix: a transfer starts only after two reference edges with rst_n high (the registers'
+  reset synchroniser); 49 of 49 cases pass again.
 
 ## Model bench
 
