@@ -110,6 +110,22 @@ def parse(log, rc=0, post_rc=0):
     return figs, why
 
 
+def inputs_hash(deck, post):
+    """hash of the deck, the files it includes from the project and its post script"""
+    import hashlib
+    h = hashlib.sha1()
+    files = [deck] + ([post.split()[-1]] if post else [])
+    with open(os.path.join(SRC, deck)) as f:
+        files += re.findall(r"^\s*\.include\s+(spice/\S+)", f.read(), re.M | re.I)
+    for name in files:
+        path = os.path.join(SRC, name)
+        h.update(name.encode())
+        if os.path.exists(path):
+            with open(path, "rb") as f:
+                h.update(f.read())
+    return h.hexdigest()[:12]
+
+
 def run_one(bench, deck, post, x, at):
     label, proc, vdd, temp, rs, cs = CROSSINGS[x]
     name = f"{bench}-{x}" + ("" if not at else "-" + tag(at).replace("=", "_").replace(",", "_"))
@@ -144,7 +160,7 @@ def run_one(bench, deck, post, x, at):
         f.write(log)
     figs, why = parse(log, p.returncode, post_rc)
     secs = (datetime.datetime.now() - t0).total_seconds()
-    return {"bench": bench, "x": x, "at": at, "figures": figs, "failed": "; ".join(why), "date": t0.isoformat(
+    return {"bench": bench, "x": x, "at": at, "inputs": inputs_hash(deck, post), "figures": figs, "failed": "; ".join(why), "date": t0.isoformat(
         timespec="minutes"), "commit": commit(), "seconds": round(secs), "folder": os.path.relpath(d, ROOT)}
 
 
@@ -168,10 +184,16 @@ def cmd_run(args):
         SRC, REV = os.path.abspath(args.src), args.rev
     benches, rows = config()
     todo = []
+    old = load()
     for b in args.benches or BENCHES:
         cfg = benches[b]
         for x in args.x or CROSSINGS:
             for at in runs_of(b, rows):
+                prev = old.get(f"{b}|{x}|{tag(at)}")
+                if args.changed and prev and not prev["failed"] and prev.get("inputs") == inputs_hash(
+                        cfg["deck"], cfg.get("post")):
+                    print(f"{b:10s} {x:4s} {tag(at):12s} unchanged since {prev['commit']}, kept", flush=True)
+                    continue
                 todo.append((b, cfg["deck"], cfg.get("post"), x, at))
     os.makedirs(OUT, exist_ok=True)
     with cf.ThreadPoolExecutor(args.jobs) as pool:
@@ -285,6 +307,8 @@ def main():
     a.add_argument("-x", action="append", choices=list(CROSSINGS))
     a.add_argument("--src", help="read decks and blocks from this snapshot (git archive of --rev)")
     a.add_argument("--rev", help="the commit of the snapshot")
+    a.add_argument("--changed", action="store_true",
+                   help="run only where the deck, its included blocks or its post script changed since the kept run")
     a.add_argument("--set", default="current", help="name of the set of runs (build/crossings/SET/)")
     a.set_defaults(fn=cmd_run)
     t = sub.add_parser("table")
