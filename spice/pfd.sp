@@ -46,7 +46,7 @@ Ndbpn dnb dn vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2)
 Nlu1p lu1 ref vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ t_ld stage 1: one fin into segment 1
 Nlu1n lu1 ref vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ t_ld stage 1
 Rlu1 lu1 lu1r {21k*rscale} $ t_ld segment 1: 21k into 16 fin-gates and stage 2; the two segments give about 40 ps of t_ld at tt beyond the reset path, which holds the 30 ps readings at RC -20%
-Nclu1n vss lu1r vss vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ gate load of segment 1: 8 fins each side keep the 0.15 fF wire (cscale) a small part of the RC
+Nclu1n vss lu1r vss vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ gate load of segment 1: 8 fins each side, a load that follows the devices, not cscale
 Nclu1p vdd lu1r vdd vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ gate load of segment 1, p side: holds the load when lu1r is high
 Nlu2p lu2 lu1r vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ t_ld stage 2: one fin into segment 2
 Nlu2n lu2 lu1r vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ t_ld stage 2
