@@ -77,7 +77,7 @@ clean:
 # ---- logic (h-rtl): sb_ctrl lint, synthesis check, benches ----
 #   make rtl          verilator --lint-only -Wall and a Yosys synth run of sb_ctrl (build/logic/)
 #   make logic        the logic bench as signoff runs it: Icarus reset test and the bench around the model
-RTL_SRCS := $(addprefix rtl/,sb_sync2.sv sb_rstsync.sv sb_wraps.sv sb_regs.sv sb_lockdet.sv sb_refloss.sv sb_cal.sv sb_seq.sv sb_ctrl.sv)
+RTL_SRCS := $(addprefix rtl/,sb_sync2.sv sb_rstsync.sv sb_wraps.sv sb_refwd.sv sb_regs.sv sb_lockdet.sv sb_refloss.sv sb_cal.sv sb_seq.sv sb_ctrl.sv)
 MODEL_INC ?= model
 .PHONY: rtl logic logic-build
 rtl: $(RTL_SRCS)

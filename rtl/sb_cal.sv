@@ -13,6 +13,7 @@ module sb_cal #(
   input  logic          force_band,
   input  logic [5:0]    band_force,
   input  logic [WC-1:0] c,          // wraps, cnt_clk: still for the read period
+  input  logic          quiet,      // sb_refwd, cnt_clk: the reference stopped in the window; still likewise
   input  logic [6:0]    cnt_bits,   // {q3, q2, q1, q0, qa, qb, qf}: still once the gate stopped
   output logic [5:0]    band,
   output logic          cnt_en,
@@ -35,13 +36,16 @@ module sb_cal #(
   logic [9:0]  nk;
   logic [12:0] best_q;              // least |count - target|
   logic [5:0]  best_code_q;
+  logic [1:0]  tries_q;             // searches left for a coarse result
+  logic [12:0] n_keep_q, n_drop_q;  // counts of the last trial kept (R) and the last dropped (R + 1)
 
   // count in quarter cycles (contract): n = 4 (16 c + q) + 2 qa + d
   logic [3:0]  q;
   logic        qa, qb, qf;
   logic [12:0] n1, n, diff;
-  logic        keep, overrun, better;
+  logic        keep, overrun, better, coarse;
   logic [5:0]  trial;
+  logic [12:0] bound, best_d, n_keep_d, n_drop_d, step;
 
   assign {q, qa, qb, qf} = cnt_bits;
   assign nk      = {5'd0, 1'b1, p} * {5'd0, k};   // N = 16 + p, p = 0..4
@@ -49,9 +53,20 @@ module sb_cal #(
   assign n       = (qa != qb && !qf && n1 != 13'd0) ? n1 - 13'd1 : n1;
   assign diff    = n > target_q ? n - target_q : target_q - n;
   assign keep    = n > target_q;            // f too high: keep the bit, more capacitance
-  assign overrun = &c;                      // window far past k periods: the reference stopped
+  assign overrun = &c | quiet;              // the reference stopped in the window: a void count
   assign trial   = band;
   assign better  = diff < best_q || (diff == best_q && trial > best_code_q);   // tie to the higher code
+  // coarse: a decision spoilt by a reference stop too short for sb_refwd (R2-2). A stop only lengthens a
+  // window, so the spoilt trial reads fast, is kept, and every later trial (slower) is dropped: it is R.
+  //   least difference above bound: target/64 (1.6%) + 2 counts, half the bank's largest step in 4..5 GHz
+  //     (2.6% at tt) with the count's quantisation
+  //   step n(R) - n(R + 1) above 2 bound: more than the bank's largest step
+  assign bound    = {6'd0, target_q[12:6]} + 13'd2;
+  assign best_d   = better ? diff : best_q;
+  assign n_keep_d = keep ? n : n_keep_q;
+  assign n_drop_d = keep ? n_drop_q : n;
+  assign step     = n_keep_d - n_drop_d;
+  assign coarse   = best_d > bound || step > {bound[11:0], 1'b0};
 
   // next state
   always_comb begin
@@ -68,8 +83,12 @@ module sb_cal #(
                 else begin
                   sar_d = keep ? trial : sar_q;
                   if (bit_q == 3'd0) begin
-                    st_d   = S_LOAD;
-                    code_d = better ? trial : best_code_q;
+                    if (sar_d != 6'd0 && sar_d != 6'd63 && coarse && tries_q != 2'd0)
+                      st_d = S_START;                    // search again from b5, at most twice
+                    else begin
+                      st_d   = S_LOAD;
+                      code_d = better ? trial : best_code_q;
+                    end
                   end else begin
                     st_d   = S_APPLY;
                     code_d = sar_d | (6'd1 << (bit_q - 3'd1));
@@ -91,6 +110,9 @@ module sb_cal #(
       target_q    <= 13'd0;
       best_q      <= '1;
       best_code_q <= 6'd0;
+      tries_q     <= 2'd0;
+      n_keep_q    <= 13'd0;
+      n_drop_q    <= 13'd0;
       band        <= 6'd32;
       cnt_en      <= 1'b0;
       cnt_clr     <= 1'b1;
@@ -102,12 +124,16 @@ module sb_cal #(
       cnt_en  <= st_d == S_COUNT;           // exactly k periods
       cnt_clr <= st_d != S_COUNT && st_d != S_READ;
       per_q   <= st == S_COUNT ? per_q + 5'd1 : 5'd0;
+      if (st == S_IDLE && st_d == S_START)                    tries_q <= 2'd2;
+      else if (st == S_READ && st_d == S_START && !overrun)   tries_q <= tries_q - 2'd1;
       case (st)
         S_START: begin
           bit_q    <= 3'd5;
           target_q <= {1'b0, nk, 2'b00};
           best_q   <= '1;
           best_code_q <= 6'd0;
+          n_keep_q <= '0;
+          n_drop_q <= '0;
           err      <= 1'b0;
         end
         S_READ: if (!overrun) begin
@@ -115,6 +141,8 @@ module sb_cal #(
             best_q      <= diff;
             best_code_q <= trial;
           end
+          if (keep) n_keep_q <= n;
+          else      n_drop_q <= n;
           bit_q <= bit_q - 3'd1;
         end
         S_LOAD: err <= sar_q == 6'd0 || sar_q == 6'd63;

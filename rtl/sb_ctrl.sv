@@ -48,6 +48,7 @@ module sb_ctrl (
   logic cp_en_seq, pfd_rst_seq;
   logic ref_tog, rl_fb, back_fb, rl_ref, back_ref;
   logic [WC-1:0] wraps;
+  logic ref_quiet;
   logic cal_busy /* verilator public_flat_rd */;   // the calibration's periods, for the bench
 
   // ref_clk: released on the clock; a stopped reference keeps it in reset
@@ -78,18 +79,19 @@ module sb_ctrl (
   sb_cal #(.WC(WC)) u_cal (
     .clk(ref_clk), .rst_n(rst_ref_n),
     .start(cal_start), .abort(cal_abort), .p, .k(k_lat),
-    .force_band, .band_force, .c(wraps), .cnt_bits,
+    .force_band, .band_force, .c(wraps), .quiet(ref_quiet), .cnt_bits,
     .band, .cnt_en, .cnt_clr, .busy(cal_busy), .done(cal_fin), .err(cal_bad), .least_diff
   );
 
   sb_wraps #(.W(WC)) u_wraps (.cnt_clk, .clr_n(rst_cnt_n), .c(wraps));
+  sb_refwd u_refwd (.cnt_clk, .clr_n(rst_cnt_n), .ref_tog, .quiet(ref_quiet));
 
   sb_lockdet u_lockdet (
     .clk(ref_clk), .rst_n(rst_ref_n), .upl, .dnl, .run,
     .clr(pfd_rst_seq | cal | rl_ref), .lock(lock_det)
   );
 
-  // reference toggle for the return, on its falling edge
+  // reference toggle for the return and the window's watchdog, on its falling edge
   always_ff @(negedge ref_clk or negedge rst_ref_n)
     if (!rst_ref_n) ref_tog <= 1'b0;
     else            ref_tog <= ~ref_tog;

@@ -280,9 +280,6 @@ struct Bench {
         return q;
     }
 
-    // code 18 on the N = 20 target (b5 = 0): a stop that corrupts b5 leaves the band far out of reach
-    Params on_18() const { return scaled(base, 20 * base.fref_hz / base.f_vcal_hz[18]); }
-
     // enable with N and K written first; returns the run started
     std::unique_ptr<Run> cold(const Params& p, int n, int k, uint64_t seed = 1) {
         auto r = std::make_unique<Run>(p, logf, seed);
@@ -303,7 +300,12 @@ struct Bench {
     LockResult check_lock(Run& r, int n, int k, double t_max, double t_hold, bool ref_ran = true) {
         LockResult res{true, "", sb::kInf, -1};
         auto fail = [&](const std::string& s) { res.ok = false; res.why += (res.why.empty() ? "" : "; ") + s; };
-        if (!r.run_until_lock(t_max)) { fail(fmt("no lock by %.0f ns", t_max * 1e9)); return res; }
+        if (!r.run_until_lock(t_max)) {
+            const sb::LogicOut& o = r.loop.out();
+            fail(fmt("no lock by %.0f ns (band %d, cal %d, cal_done %d, cal_err %d, vctrl %.3f V)", t_max * 1e9, o.band, o.cal,
+                     o.cal_done, o.cal_err, r.loop.vctrl()));
+            return res;
+        }
         res.t_lock = r.loop.t();
         r.run_to(res.t_lock + t_hold);
         const VLogic& L = r.logic;
@@ -588,59 +590,122 @@ struct Bench {
                        r->loop.ref.time(m) * 1e9, r->logic.cal_runs.size(), periods, res.code, right, res.t_lock * 1e9,
                        why.empty() ? "" : ": ", why.c_str()));
         }
-        // a short stop that the counter's range does not catch: the first wait for lock times out
-        {
-            std::string why;
-            auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
-            Params p18 = on_18();
-            auto r = std::make_unique<Run>(p18, logf);
-            r->logic.write(0, NREG, 20);
-            r->logic.write(0, CTRL, EN | AUTO);
-            long m = 2 * std::lround((t_win[0] + 8 * 4e-9) / 4e-9);
-            r->loop.ref.loss_after = m;
-            r->loop.ref.gap = 100e-9;
-            r->start();
-            LockResult res = check_lock(*r, 20, 16, 8e-6, 0.5e-6);
-            if (!res.ok) fail(res.why);
-            if (res.code != 18) fail(fmt("code %d, not 18", res.code));
-            const auto& runs = r->logic.cal_runs;
-            // close, then 2 us in the wait for lock, 16 periods of settling, the calibration's start
-            double gap = runs.size() >= 2 ? runs[1].t0 - runs[0].t1 : 0;
-            if (runs.size() != 2) fail(fmt("%zu calibrations, not 2", runs.size()));
-            else if (std::fabs(gap - (4e-9 + 2e-6 + 16 * 4e-9)) > 1e-9) fail("the second calibration is not the timeout's");
-            report("short ref stop in b5: first wait times out", why.empty(),
-                   fmt("%zu calibrations, the second %.0f ns after the first closed, code %d, lock at %.0f ns%s%s",
-                       runs.size(), gap * 1e9, res.code, res.t_lock * 1e9, why.empty() ? "" : ": ", why.c_str()));
+        // R2-2: short stops (10 .. 250 ns) in each window, held high and held low: the watchdog (sb_refwd) voids
+        // the window, or the coarse least difference searches again; never a wrong code, one calibration
+        for (int i = 0; i < 6; ++i)
+            for (double len : {10e-9, 30e-9, 60e-9, 120e-9, 250e-9}) {
+                std::string why, seen;
+                auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+                for (int held_high = 1; held_high >= 0; --held_high) {
+                    auto r = std::make_unique<Run>(base, logf);
+                    r->logic.write(0, NREG, 20);
+                    r->logic.write(0, CTRL, EN | AUTO);
+                    long m = 2 * std::lround((t_win[i] + 8 * 4e-9) / 4e-9) + (held_high ? 0 : 1);
+                    r->loop.ref.loss_after = m;
+                    r->loop.ref.gap = len;
+                    r->start();
+                    LockResult res = check_lock(*r, 20, 16, 3e-6, 0.5e-6, false);
+                    std::string lvl = held_high ? "high" : "low";
+                    if (!res.ok) fail(lvl + ": " + res.why);
+                    if (res.code != right) fail(fmt("%s: code %d, not %d", lvl.c_str(), res.code, right));
+                    const auto& runs = r->logic.cal_runs;
+                    if (runs.size() != 1) fail(fmt("%s: %zu calibrations", lvl.c_str(), runs.size()));
+                    double v = r->loop.vctrl(), lo = 0.20, hi = r->P.vdd - 0.20;
+                    if (v < lo || v > hi) fail(fmt("%s: locked at vctrl %.3f V, outside %.2f .. %.2f V", lvl.c_str(), v, lo, hi));
+                    int periods = runs.empty() ? 0 : runs.front().periods;
+                    // undisturbed; the window voided, from b5 again; or the whole search again (coarse)
+                    if (periods != 111 && periods != 1 + (i + 1) * 18 + 111 && periods != 111 + 1 + 6 * 18)
+                        fail(fmt("%s: calibration %d periods", lvl.c_str(), periods));
+                    seen += fmt("%s%s: %d periods, code %d, vctrl %.3f V", seen.empty() ? "" : "; ", lvl.c_str(), periods,
+                                res.code, v);
+                }
+                report(fmt("ref stop %.0f ns in window b%d", len * 1e9, 5 - i), why.empty(),
+                       seen + (why.empty() ? "" : ": ") + why);
+            }
+    }
+
+    // ---- a bank of flat tuning curves: the band chosen never locks ----
+    // f(code, vctrl) = f(code, vcal) (1 + 0.001 (vctrl - vcal)/V): code 18 is 21 MHz off 20 f_ref and vctrl
+    // moves f by 0.04% at most
+    Params flat() const {
+        Params q = base;
+        for (auto& [c, v] : q.window_f_hz) {
+            double f0 = q.f_vcal_hz[c];
+            for (size_t j = 0; j < v.size(); ++j) v[j] = f0 * (1 + 0.001 * (q.window_vctrl_v[j] - q.vcal_v));
         }
+        return q;
+    }
+
+    // ---- R2-2: a band that does not lock: the wait for lock times out after 2 us, a new calibration ----
+    void timeout_case() {
+        std::string why;
+        auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+        auto r = cold(flat(), 20, 16);
+        r->run_to(6e-6);
+        const auto& runs = r->logic.cal_runs;
+        // close, then 2 us in the wait for lock, 16 periods of settling, the calibration's start
+        std::vector<double> gaps;
+        for (size_t j = 1; j < runs.size(); ++j) gaps.push_back(runs[j].t0 - runs[j - 1].t1);
+        if (runs.size() != 3) fail(fmt("%zu calibrations in 6 us, not 3", runs.size()));
+        for (double g : gaps)
+            if (std::fabs(g - (4e-9 + 2e-6 + 16 * 4e-9)) > 1e-9) fail(fmt("a calibration %.0f ns after the last", g * 1e9));
+        if (!r->logic.edges("lock", 1).empty()) fail("lock rose");
+        report("band that never locks: 2 us timeout", why.empty(),
+               fmt("%zu calibrations in 6 us, each %.0f ns after the last closed, code %d%s%s", runs.size(),
+                   gaps.empty() ? 0.0 : gaps.front() * 1e9, r->loop.out().band, why.empty() ? "" : ": ", why.c_str()));
+    }
+
+    // ---- R2-2: a bank with a gap of 5% at the target: three searches, then the code of least difference ----
+    void coarse_case() {
+        std::string why;
+        auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+        Params q = base;
+        // codes 0..17 to 5.13 GHz and up, 18..63 to 4.88 GHz and down: 20 f_ref 2.6% and 2.4% away
+        double up = 5.13e9 / base.f_vcal_hz[17], dn = 4.88e9 / base.f_vcal_hz[18];
+        for (int c = 0; c < 64; ++c) q.f_vcal_hz[c] *= c <= 17 ? up : dn;
+        for (auto& [c, v] : q.window_f_hz)
+            for (double& f : v) f *= c <= 17 ? up : dn;
+        auto r = cold(q, 20, 16);
+        LockResult res = check_lock(*r, 20, 16, 4e-6, 0.5e-6, false);
+        if (!res.ok) fail(res.why);
+        r->logic.read(r->loop.t(), LEASTDIFF);
+        r->run_to(r->loop.t() + 40e-9);
+        int ld = r->logic.last_read(LEASTDIFF);
+        const auto& runs = r->logic.cal_runs;
+        int periods = runs.empty() ? 0 : runs.front().periods;
+        int expect = 111 + 2 * (1 + 6 * 18);   // a search again from the start period, twice
+        if (runs.size() != 1 || periods != expect) fail(fmt("%zu calibrations, %d periods, not %d", runs.size(), periods, expect));
+        int bound = 4 * 20 * 16 / 64 + 2;
+        if (ld <= bound) fail(fmt("LEASTDIFF %d, not above %d", ld, bound));
+        if (res.code != nearest(q, 20 * fref())) fail(fmt("code %d, not the nearest %d", res.code, nearest(q, 20 * fref())));
+        report("bank gap of 5%: three searches", why.empty(),
+               fmt("one calibration of %d periods, LEASTDIFF %d (bound %d), code %d, lock at %.0f ns%s%s", periods, ld, bound,
+                   res.code, res.t_lock * 1e9, why.empty() ? "" : ": ", why.c_str()));
     }
 
     // ---- R2-2: with auto_recal off the wait for lock never times out; set again, it does at once ----
     void auto_off_case() {
         std::string why;
         auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
-        Params p18 = on_18();
-        auto r = std::make_unique<Run>(p18, logf);
+        auto r = std::make_unique<Run>(flat(), logf);
         r->logic.write(0, NREG, 20);
         r->logic.write(0, CTRL, EN);
-        // a 100 ns stop in b5's window: a wrong code, no lock
-        long m = 2 * std::lround((17 * 4e-9 + 2 * 4e-9 + 8 * 4e-9) / 4e-9);
-        r->loop.ref.loss_after = m;
-        r->loop.ref.gap = 100e-9;
         r->start();
         r->run_to(6e-6);
         const auto& runs = r->logic.cal_runs;
         if (runs.size() != 1) fail(fmt("%zu calibrations with auto_recal off", runs.size()));
-        if (!r->logic.edges("lock", 1).empty()) fail("locked on the wrong code");
-        int wrong = r->loop.out().band;
+        if (!r->logic.edges("lock", 1).empty()) fail("locked on a flat band");
+        int code = r->loop.out().band;
         r->logic.write(6e-6, CTRL, EN | AUTO);
         bool again = r->run_until(6.2e-6, [&] { return r->logic.cal_runs.size() == 1 && r->loop.out().cal; });
         if (!again) fail("no calibration when auto_recal was set after the timeout");
         double t_again = r->loop.t();
-        LockResult res = check_lock(*r, 20, 16, t_again + 3e-6, 0.5e-6);
-        if (!res.ok) fail(res.why);
+        r->run_to(t_again + 3.2e-6);
+        if (runs.size() != 3) fail(fmt("%zu calibrations, not 3 (the one set off, then the timeout's)", runs.size()));
         report("auto_recal off, then on", why.empty(),
-               fmt("code %d held 4 us unlocked with auto_recal off; set at 6000 ns: calibration at %.0f ns, code %d%s%s",
-                   wrong, t_again * 1e9, res.code, why.empty() ? "" : ": ", why.c_str()));
+               fmt("code %d held 4 us unlocked with auto_recal off; set at 6000 ns: calibration at %.0f ns, "
+                   "%zu calibrations by %.0f ns%s%s", code, t_again * 1e9, runs.size(), (t_again + 3.2e-6) * 1e9,
+                   why.empty() ? "" : ": ", why.c_str()));
     }
 
     // ---- CTRL.enable cleared while locked, then set again: power-down at once, a fresh start ----
@@ -757,7 +822,8 @@ int main(int argc, char** argv) {
         std::vector<std::pair<const char*, void (Bench::*)()>> groups = {
             {"lock", &Bench::lock_cases},       {"outside", &Bench::outside_cases}, {"refused", &Bench::refused_case},
             {"faster", &Bench::faster_case},    {"nchange", &Bench::n_change_case}, {"loss", &Bench::loss_case},
-            {"refloss", &Bench::refloss_cases}, {"stop", &Bench::stop_cases},       {"autooff", &Bench::auto_off_case},
+            {"refloss", &Bench::refloss_cases}, {"stop", &Bench::stop_cases},       {"timeout", &Bench::timeout_case},
+            {"coarse", &Bench::coarse_case},    {"autooff", &Bench::auto_off_case},
             {"disable", &Bench::disable_case},
             {"registers", &Bench::register_case}};
         for (const auto& [name, fn] : groups) {

@@ -10,7 +10,7 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-RTL = ["sb_sync2", "sb_rstsync", "sb_wraps", "sb_regs", "sb_lockdet", "sb_refloss", "sb_cal", "sb_seq",
+RTL = ["sb_sync2", "sb_rstsync", "sb_wraps", "sb_refwd", "sb_regs", "sb_lockdet", "sb_refloss", "sb_cal", "sb_seq",
        "sb_ctrl"]
 COPIES = ["dut_run", "dut_stop", "dut_late", "dut_mix"]
 CHECKS = ["in reset", "after release", "clocks started"]
