@@ -244,11 +244,15 @@ struct RefSource {
     // would have, plus `shift`
     long loss_after = -1;
     double gap = 0, shift = 0;
+    // one edge late: edge `late_edge` comes `late_by` later, the rest on time
+    long late_edge = -1;
+    double late_by = 0;
 
     // edge m: even rising, odd falling
     double time(long m) const {
         double t = t_first_rise + 0.5 * period * static_cast<double>(m);
         if (loss_after >= 0 && m > loss_after) t += gap + shift;
+        if (m == late_edge) t += late_by;
         return t;
     }
     bool rising(long m) const { return m % 2 == 0; }

@@ -81,6 +81,8 @@ public:
             if (state_ == 2 && !apb[i_].write) reads.push_back({now(), apb[i_].addr, m.prdata});
             if (busy()) ++busy_n_;
         }
+        put("upl", now(), in.upl);
+        put("dnl", now(), in.dnl);
         m.rst_n = in.rst_n;
         m.ref_clk = in.ref_clk;
         m.fb_clk = in.fb_clk;
@@ -230,6 +232,23 @@ struct Run {
         for (double x : e) m = std::max(m, std::fabs(x));
         return m;
     }
+    // the last close before t: divider released on a reference rising edge, pfd on the falling edge after it
+    std::string close_fault(double t) const {
+        double t_div = -1, t_pfd = -1;
+        for (double x : logic.edges("div_rst", 0)) if (x <= t) t_div = x;
+        for (double x : logic.edges("pfd_rst", 0)) if (x <= t) t_pfd = x;
+        if (t_div < 0 || t_pfd < 0) return "no close seen";
+        const auto& r = loop.record().ref_rise;
+        bool on_rise = std::any_of(r.begin(), r.end(), [&](double x) { return std::fabs(x - t_div) < 1e-12; });
+        char b[160];
+        if (!on_rise) { std::snprintf(b, sizeof b, "divider released at %.3f ns, not on a reference rise", t_div * 1e9); return b; }
+        if (std::fabs(t_pfd - t_div - 2e-9) > 1e-12) {
+            std::snprintf(b, sizeof b, "pfd released %.3f ns after the divider, not on the falling edge after it",
+                          (t_pfd - t_div) * 1e9);
+            return b;
+        }
+        return "";
+    }
     size_t fb_rises(double t0, double t1) const {
         size_t n = 0;
         for (double t : loop.record().fb_rise) n += t > t0 && t <= t1;
@@ -340,6 +359,8 @@ struct Bench {
         double e_end = r.final_error(res.t_lock + t_hold);
         if (e_end > 20e-12) fail(fmt("|fb - ref| %.1f ps at the end", e_end * 1e12));
         if (!r.loop.out().cal_done || r.loop.out().cal_err) fail("cal_done/cal_err wrong");
+        std::string cf = r.close_fault(res.t_lock);
+        if (!cf.empty()) fail(cf);
         return res;
     }
 
@@ -482,6 +503,16 @@ struct Bench {
         bool fell = r->run_until(t_w + 1e-6, [&] { return !r->loop.out().lock; });
         double t_fell = r->loop.t();
         if (!fell) fail("lock held on a wrong band");
+        // DR1: lock falls at the 4th period in a row with late high, 2 more for dnl's synchroniser
+        double t_band = r->logic.edges("band", c1, t_w).empty() ? sb::kInf : r->logic.edges("band", c1, t_w).front();
+        auto u = r->logic.edges("upl", 1, t_band), d = r->logic.edges("dnl", 1, t_band);
+        double t_late = std::min(u.empty() ? sb::kInf : u.front(), d.empty() ? sb::kInf : d.front());
+        bool by_up = !u.empty() && u.front() == t_late;
+        // upl at ref + t_ld: the 4th late period ends 4 periods on, the sequencer takes one more
+        double late_periods = (t_fell - t_late) / 4e-9, lo = 4.5, hi = by_up ? 5.5 : 7.5;
+        if (fell && !(late_periods > lo && late_periods < hi))
+            fail(fmt("lock fell %.2f periods after the first late %s, not %.0f..%.0f", late_periods, by_up ? "up" : "dn",
+                     lo + 0.5, hi - 0.5));
         r->logic.read(t_fell + 20e-9, STATUS);
         bool recal = r->run_until(t_fell + 3e-6, [&] { return r->logic.cal_runs.size() == 1 && r->loop.out().cal; });
         double t_recal = r->loop.t();
@@ -493,8 +524,8 @@ struct Bench {
         LockResult res = check_lock(*r, 20, 16, t_recal + 3e-6, 1e-6);
         if (!res.ok) fail(res.why);
         report("loss of lock, auto_recal", why.empty(),
-               fmt("lock fell %.0f ns after band %d -> %d, status 0x%02x, auto_recal %.0f ns after, code %d%s%s",
-                   (t_fell - t_w) * 1e9, c0, c1, st, (t_recal - t_fell) * 1e9, res.code,
+               fmt("lock fell %.0f ns after band %d -> %d, %.2f periods after the first late sample, status 0x%02x, "
+                   "auto_recal %.0f ns after, code %d%s%s", (t_fell - t_w) * 1e9, c0, c1, late_periods, st, (t_recal - t_fell) * 1e9, res.code,
                    why.empty() ? "" : ": ", why.c_str()));
     }
 
@@ -544,15 +575,55 @@ struct Bench {
                     auto relock = L.edges("lock", 1, t_back);
                     double t_relock = relock.empty() ? sb::kInf : relock.front();
                     if (rl_off.empty()) fail("ref_lost never cleared");
+                    double t_clear = rl_off.empty() ? sb::kInf : rl_off.front();
+                    // return: the 4th toggle change 3 periods after the first returning falling edge (at t_back
+                    // held high, half a period later held low); seen 2..3 fb edges on (back), 1..2 ref edges to
+                    // ack, 2..3 fb edges to the clear: over 9 periods (N_BACK = 1: 9 at most)
+                    double clear_p = (t_clear - t_back) / 4e-9, c_lo = held_high ? 9.0 : 9.5;
+                    if (!(clear_p > c_lo && clear_p <= c_lo + 4.0))
+                        fail(fmt("ref_lost cleared %.2f periods after the return, not %.1f..%.1f", clear_p, c_lo, c_lo + 4));
+                    // realign: the divider held one period after the return, then the close
+                    auto dr = L.edges("div_rst", 1, t_back);
+                    auto df = L.edges("div_rst", 0, t_back);
+                    if (dr.size() != 1 || df.size() != 1 || std::fabs(df.front() - dr.front() - 4e-9) > 1e-12 ||
+                        dr.front() < t_clear || dr.front() > t_relock)
+                        fail(fmt("divider held %zu times after the return, not once for a period before relock", dr.size()));
+                    std::string cf = r->close_fault(t_relock);
+                    if (!cf.empty()) fail(cf);
                     if (t_relock - t_back > 0.6e-6) fail(fmt("relock %.0f ns after the return", (t_relock - t_back) * 1e9));
                     double e_end = r->final_error(t_back + 1.5e-6);
                     if (e_end > 20e-12) fail(fmt("|fb - ref| %.1f ps at the end", e_end * 1e12));
                     report(fmt("ref loss N=%d %s phase %d ns", n, held_high ? "high" : "low", ph), why.empty(),
                            fmt("ref_lost %.1f ns after the missing edge, %zu fb edges in the loss, band %d kept, "
-                               "relock %.0f ns after the return%s%s",
-                               (t_rl - t_miss) * 1e9, fb_n, code, (t_relock - t_back) * 1e9,
+                               "cleared %.2f periods and relock %.0f ns after the return%s%s",
+                               (t_rl - t_miss) * 1e9, fb_n, code, (t_clear - t_back) / 4e-9, (t_relock - t_back) * 1e9,
                                why.empty() ? "" : ": ", why.c_str()));
                 }
+    }
+
+    // ---- DR2: one reference edge 1 ns late while locked: dnl high at one fb edge only, no ref_lost; the dn
+    // pulse's 50 fC moves vctrl, so lock may fall and come back without a search ----
+    void late_edge_case() {
+        std::string why;
+        auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+        auto r = cold(base, 20, 16);
+        if (!r->run_until_lock(3e-6)) fail("no first lock");
+        long m = 2 * std::lround((r->loop.t() + 400e-9) / 4e-9);   // a rising edge
+        r->loop.ref.late_edge = m;
+        r->loop.ref.late_by = 1e-9;
+        double t_edge = r->loop.ref.time(m);
+        r->run_to(t_edge + 1e-6);
+        const VLogic& L = r->logic;
+        // dnl high at the one fb edge before the late reference edge
+        size_t dn_n = L.edges("dnl", 1, t_edge - 4e-9).size();
+        if (dn_n < 1) fail("dnl never rose: no test");
+        if (!L.edges("ref_lost", 1).empty()) fail("ref_lost rose");
+        bool held = L.edges("lock", 0, t_edge - 4e-9).empty();
+        if (!r->loop.out().lock) fail("not locked 1 us after");
+        if (L.cal_runs.size() != 1) fail("a new search");
+        report("one reference edge 1 ns late", why.empty(),
+               fmt("dnl rose %zu time(s), no ref_lost, lock %s%s%s", dn_n, held ? "held" : "fell and came back",
+                   why.empty() ? "" : ": ", why.c_str()));
     }
 
     // ---- R2-2: reference stops inside each trial window ----
@@ -613,9 +684,11 @@ struct Bench {
                     double v = r->loop.vctrl(), lo = 0.20, hi = r->P.vdd - 0.20;
                     if (v < lo || v > hi) fail(fmt("%s: locked at vctrl %.3f V, outside %.2f .. %.2f V", lvl.c_str(), v, lo, hi));
                     int periods = runs.empty() ? 0 : runs.front().periods;
-                    // undisturbed; the window voided, from b5 again; or the whole search again (coarse)
-                    if (periods != 111 && periods != 1 + (i + 1) * 18 + 111 && periods != 111 + 1 + 6 * 18)
-                        fail(fmt("%s: calibration %d periods", lvl.c_str(), periods));
+                    // 30 ns and longer: the window voided (sb_refwd: 5 cnt_clk edges are 27 ns at most, at code 32),
+                    // the search from b5 again; 10 ns: undisturbed, or the whole search again (coarse)
+                    int voided = 1 + (i + 1) * 18 + 111, again = 111 + 1 + 6 * 18;
+                    if (len >= 30e-9 ? periods != voided : (periods != 111 && periods != again))
+                        fail(fmt("%s: calibration %d periods, not %d", lvl.c_str(), periods, len >= 30e-9 ? voided : again));
                     seen += fmt("%s%s: %d periods, code %d, vctrl %.3f V", seen.empty() ? "" : "; ", lvl.c_str(), periods,
                                 res.code, v);
                 }
@@ -732,6 +805,109 @@ struct Bench {
                    (res.t_lock - t_off - 400e-9) * 1e9, res.code, why.empty() ? "" : ": ", why.c_str()));
     }
 
+    // ---- DR7: N f_ref 9 MHz past the 17/18 midpoint, on each side, 32 oscillator start phases ----
+    // the measured bank scaled (its steps kept): the wrong neighbour is 18 MHz worse, past f_ref/k
+    void midpoint_cases() {
+        const int n = 20, k = 16;
+        double target = n * fref(), mid = 0.5 * (base.f_vcal_hz[17] + base.f_vcal_hz[18]);
+        for (int side : {18, 17}) {
+            // toward 18 (slower): target below the midpoint; toward 17: above it
+            Params p = scaled(base, (target + (side == 18 ? 9e6 : -9e6)) / mid);
+            int want = nearest(p, target);
+            std::string why;
+            auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+            if (want != side) fail(fmt("set-up: nearest %d", want));
+            double worst = 0;
+            for (int ph = 0; ph < 32; ++ph) {
+                auto r = std::make_unique<Run>(p, logf);
+                r->loop.set_state(0.0, 0.0, ph / 32.0);
+                r->logic.write(0, NREG, n);
+                r->logic.write(0, KREG, k);
+                r->logic.write(0, CTRL, EN | AUTO);
+                r->start();
+                bool closed = r->run_until(1.5e-6, [&] { return r->loop.out().cal_done; });
+                int code = r->loop.out().band;
+                double ex = excess(p, code, target);
+                worst = std::max(worst, ex);
+                if (!closed) fail(fmt("phase %d/32: no close", ph));
+                else if (code != want) fail(fmt("phase %d/32: code %d (%.1f MHz past the nearest)", ph, code, ex / 1e6));
+            }
+            report(fmt("midpoint +9 MHz toward %d, 32 phases", side), why.empty(),
+                   fmt("code %d (f %.1f MHz from N f_ref) every phase, worst excess %.1f MHz%s%s", want,
+                       (p.f_vcal_hz[want] - target) / 1e6, worst / 1e6, why.empty() ? "" : ": ", why.c_str()));
+        }
+    }
+
+    // ---- count rule, keep rule and tie rule, directed: the logic alone, its counter inputs forced ----
+    // Every trial window gets c cnt_clk rises (one a half period at most, so the watchdog stays quiet) and
+    // then the bits {q, qa, qb, qf}; all six trials read the same n, so the search ends at R = 63 (n above
+    // 4 N k: every bit kept) or R = 0, both cal_err, with LEASTDIFF = |n - 4 N k| and BAND the highest trial
+    // code (all tied: the tie goes to the higher code): 63 when kept, 32 when dropped.
+    void count_case() {
+        const int n_reg = 20, k = 16, target = 4 * n_reg * k;
+        int runs = 0;
+        std::string why;
+        auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+        for (int c : {19, 20, 24})
+            for (int q : {0, 5, 15})
+                for (int bits = 0; bits < 8; ++bits) {
+                    int qa = bits >> 2 & 1, qb = bits >> 1 & 1, qf = bits & 1;
+                    if (c == 24 && q != 0) continue;
+                    // the contract's rule: h_a = 2 (16 c + q) + qa, n = 2 h_a + d
+                    int h_a = 2 * (16 * c + q) + qa;
+                    int d = qa == qb ? 0 : (qf ? 1 : -1);
+                    int n = 2 * h_a + d;
+                    int want_ld = std::min(255, std::abs(n - target));
+                    int want_band = n > target ? 63 : 32;
+                    uint8_t cnt_bits = static_cast<uint8_t>(q << 3 | qa << 2 | qb << 1 | qf);
+                    double t = 0;
+                    VLogic L(7);
+                    L.now = [&] { return t; };
+                    L.write(0, NREG, n_reg);
+                    L.write(0, KREG, k);
+                    L.write(0, CTRL, EN);
+                    sb::LogicIn in;
+                    in.rst_n = true;
+                    in.cnt_clk = true;
+                    sb::LogicOut o = L.eval(in);
+                    int w = -1;            // half periods into the window
+                    bool read_queued = false;
+                    for (int h = 0; h < 2 * 400; ++h) {
+                        t = h * 2e-9;
+                        in.ref_clk = h % 2 == 0;
+                        bool open_before = o.cnt_en && !o.cnt_clr;
+                        o = L.eval(in);
+                        bool open = o.cnt_en && !o.cnt_clr;
+                        if (o.cnt_clr) { in.cnt_bits = 0; in.cnt_clk = true; o = L.eval(in); }
+                        if (open && !open_before) w = 0;
+                        if (!open && open_before) { in.cnt_bits = cnt_bits; o = L.eval(in); w = -1; }
+                        if (open && w >= 0) {
+                            // c rises over the 2k half periods of the window
+                            if ((c * (w + 1)) / (2 * k) > (c * w) / (2 * k)) {
+                                t += 0.5e-9; in.cnt_clk = false; o = L.eval(in);
+                                t += 0.5e-9; in.cnt_clk = true; o = L.eval(in);
+                            }
+                            ++w;
+                        }
+                        if (o.cal_err && !read_queued) {
+                            L.read(t, LEASTDIFF);
+                            L.read(t, BAND);
+                            read_queued = true;
+                        }
+                        if (read_queued && L.apb_idle()) break;
+                    }
+                    ++runs;
+                    int ld = L.last_read(LEASTDIFF), band = L.last_read(BAND);
+                    if (!read_queued) fail(fmt("c %d q %d qa qb qf %d%d%d: no cal_err", c, q, qa, qb, qf));
+                    else if (ld != want_ld || band != want_band)
+                        fail(fmt("c %d q %d qa qb qf %d%d%d: LEASTDIFF %d BAND %d, not %d %d", c, q, qa, qb, qf, ld, band,
+                                 want_ld, want_band));
+                }
+        report("count, keep and tie rules, directed", why.empty(),
+               fmt("%d calibrations, c 19, 20, 24, q 0, 5, 15, every qa qb qf: LEASTDIFF |n - 4 N k| and BAND (63 kept, "
+                   "32 dropped) as the rule%s%s", runs, why.empty() ? "" : ": ", why.c_str()));
+    }
+
     // ---- registers: reset values and read-back ----
     void register_case() {
         auto r = std::make_unique<Run>(base, logf);
@@ -822,9 +998,11 @@ int main(int argc, char** argv) {
         std::vector<std::pair<const char*, void (Bench::*)()>> groups = {
             {"lock", &Bench::lock_cases},       {"outside", &Bench::outside_cases}, {"refused", &Bench::refused_case},
             {"faster", &Bench::faster_case},    {"nchange", &Bench::n_change_case}, {"loss", &Bench::loss_case},
-            {"refloss", &Bench::refloss_cases}, {"stop", &Bench::stop_cases},       {"timeout", &Bench::timeout_case},
+            {"refloss", &Bench::refloss_cases},
+            {"lateedge", &Bench::late_edge_case}, {"stop", &Bench::stop_cases},       {"timeout", &Bench::timeout_case},
             {"coarse", &Bench::coarse_case},    {"autooff", &Bench::auto_off_case},
-            {"disable", &Bench::disable_case},
+            {"disable", &Bench::disable_case},  {"count", &Bench::count_case},
+            {"midpoint", &Bench::midpoint_cases},
             {"registers", &Bench::register_case}};
         for (const auto& [name, fn] : groups) {
             if (!only.empty() && only != name) continue;
