@@ -46,6 +46,8 @@ module sb_cal #(
   logic        keep, overrun, better, coarse;
   logic [5:0]  trial;
   logic [12:0] bound, best_d, n_keep_d, n_drop_d, step;
+  logic [5:0]  best_code_d;
+  logic        off_r;
 
   assign {q, qa, qb, qf} = cnt_bits;
   assign nk      = {5'd0, 1'b1, p} * {5'd0, k};   // N = 16 + p, p = 0..4
@@ -57,16 +59,20 @@ module sb_cal #(
   assign trial   = band;
   assign better  = diff < best_q || (diff == best_q && trial > best_code_q);   // tie to the higher code
   // coarse: a decision spoilt by a reference stop too short for sb_refwd (R2-2). A stop only lengthens a
-  // window, so the spoilt trial reads fast, is kept, and every later trial (slower) is dropped: it is R.
+  // window, so the spoilt trial reads high: kept, it is R (every later trial is slower, dropped); dropped
+  // with a count near the target, it wins the least difference away from R and R + 1.
   //   least difference above bound: target/64 (1.6%) + 2 counts, half the bank's largest step in 4..5 GHz
   //     (2.6% at tt) with the count's quantisation
   //   step n(R) - n(R + 1) above 2 bound: more than the bank's largest step
+  //   least-difference code neither R nor R + 1: in a monotonic bank the nearest code is one of them
   assign bound    = {6'd0, target_q[12:6]} + 13'd2;
   assign best_d   = better ? diff : best_q;
   assign n_keep_d = keep ? n : n_keep_q;
   assign n_drop_d = keep ? n_drop_q : n;
   assign step     = n_keep_d - n_drop_d;
-  assign coarse   = best_d > bound || step > {bound[11:0], 1'b0};
+  assign best_code_d = better ? trial : best_code_q;
+  assign off_r    = best_code_d != sar_d && best_code_d != sar_d + 6'd1;
+  assign coarse   = best_d > bound || step > {bound[11:0], 1'b0} || off_r;
 
   // next state
   always_comb begin
@@ -87,7 +93,7 @@ module sb_cal #(
                       st_d = S_START;                    // search again from b5, at most twice
                     else begin
                       st_d   = S_LOAD;
-                      code_d = better ? trial : best_code_q;
+                      code_d = best_code_d;
                     end
                   end else begin
                     st_d   = S_APPLY;

@@ -661,10 +661,10 @@ struct Bench {
                        r->loop.ref.time(m) * 1e9, r->logic.cal_runs.size(), periods, res.code, right, res.t_lock * 1e9,
                        why.empty() ? "" : ": ", why.c_str()));
         }
-        // R2-2: short stops (10 .. 250 ns) in each window, held high and held low: the watchdog (sb_refwd) voids
+        // R2-2: short stops (3 .. 250 ns) in each window, held high and held low: the watchdog (sb_refwd) voids
         // the window, or the coarse least difference searches again; never a wrong code, one calibration
         for (int i = 0; i < 6; ++i)
-            for (double len : {10e-9, 30e-9, 60e-9, 120e-9, 250e-9}) {
+            for (double len : {3e-9, 6e-9, 10e-9, 15e-9, 20e-9, 30e-9, 60e-9, 120e-9, 250e-9}) {
                 std::string why, seen;
                 auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
                 for (int held_high = 1; held_high >= 0; --held_high) {
@@ -685,9 +685,9 @@ struct Bench {
                     if (v < lo || v > hi) fail(fmt("%s: locked at vctrl %.3f V, outside %.2f .. %.2f V", lvl.c_str(), v, lo, hi));
                     int periods = runs.empty() ? 0 : runs.front().periods;
                     // 30 ns and longer: the window voided (sb_refwd: 5 cnt_clk edges are 27 ns at most, at code 32),
-                    // the search from b5 again; 10 ns: undisturbed, or the whole search again (coarse)
+                    // the search from b5 again; shorter: undisturbed, voided, or the whole search again (coarse)
                     int voided = 1 + (i + 1) * 18 + 111, again = 111 + 1 + 6 * 18;
-                    if (len >= 30e-9 ? periods != voided : (periods != 111 && periods != again))
+                    if (len >= 30e-9 ? periods != voided : (periods != 111 && periods != voided && periods != again))
                         fail(fmt("%s: calibration %d periods, not %d", lvl.c_str(), periods, len >= 30e-9 ? voided : again));
                     seen += fmt("%s%s: %d periods, code %d, vctrl %.3f V", seen.empty() ? "" : "; ", lvl.c_str(), periods,
                                 res.code, v);
