@@ -661,22 +661,26 @@ struct Bench {
                        r->loop.ref.time(m) * 1e9, r->logic.cal_runs.size(), periods, res.code, right, res.t_lock * 1e9,
                        why.empty() ? "" : ": ", why.c_str()));
         }
-        // R2-2: short stops (3 .. 250 ns) in each window, held high and held low: the watchdog (sb_refwd) voids
+        // R2-2: short stops (3 .. 250 ns) in each window, 2, 8 and 14 periods in, held high and held low: the watchdog (sb_refwd) voids
         // the window, or the coarse least difference searches again; never a wrong code, one calibration
         for (int i = 0; i < 6; ++i)
             for (double len : {3e-9, 6e-9, 10e-9, 15e-9, 20e-9, 30e-9, 60e-9, 120e-9, 250e-9}) {
                 std::string why, seen;
                 auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+                int worst_periods = 0;
+                for (int at : {2, 8, 14})
                 for (int held_high = 1; held_high >= 0; --held_high) {
+                    // the undisturbed run's writes, so that its window times hold
                     auto r = std::make_unique<Run>(base, logf);
                     r->logic.write(0, NREG, 20);
+                    r->logic.write(0, KREG, 16);
                     r->logic.write(0, CTRL, EN | AUTO);
-                    long m = 2 * std::lround((t_win[i] + 8 * 4e-9) / 4e-9) + (held_high ? 0 : 1);
+                    long m = 2 * std::lround((t_win[i] + at * 4e-9) / 4e-9) + (held_high ? 0 : 1);
                     r->loop.ref.loss_after = m;
                     r->loop.ref.gap = len;
                     r->start();
                     LockResult res = check_lock(*r, 20, 16, 3e-6, 0.5e-6, false);
-                    std::string lvl = held_high ? "high" : "low";
+                    std::string lvl = fmt("%s at period %d", held_high ? "high" : "low", at);
                     if (!res.ok) fail(lvl + ": " + res.why);
                     if (res.code != right) fail(fmt("%s: code %d, not %d", lvl.c_str(), res.code, right));
                     const auto& runs = r->logic.cal_runs;
@@ -689,9 +693,11 @@ struct Bench {
                     int voided = 1 + (i + 1) * 18 + 111, again = 111 + 1 + 6 * 18;
                     if (len >= 30e-9 ? periods != voided : (periods != 111 && periods != voided && periods != again))
                         fail(fmt("%s: calibration %d periods, not %d", lvl.c_str(), periods, len >= 30e-9 ? voided : again));
-                    seen += fmt("%s%s: %d periods, code %d, vctrl %.3f V", seen.empty() ? "" : "; ", lvl.c_str(), periods,
-                                res.code, v);
+                    worst_periods = std::max(worst_periods, periods);
+                    if (at == 8) seen += fmt("%s%s: %d periods, code %d, vctrl %.3f V", seen.empty() ? "" : "; ", lvl.c_str(),
+                                             periods, res.code, v);
                 }
+                seen += fmt("; at periods 2, 8, 14 of the window: at most %d periods", worst_periods);
                 report(fmt("ref stop %.0f ns in window b%d", len * 1e9, 5 - i), why.empty(),
                        seen + (why.empty() ? "" : ": ") + why);
             }
