@@ -45,7 +45,7 @@ module sb_cal #(
   logic [12:0] n1, n, diff;
   logic        keep, overrun, better, coarse;
   logic [5:0]  trial;
-  logic [12:0] bound, best_d, n_keep_d, n_drop_d, step;
+  logic [12:0] bound, best_d, n_keep_d, n_drop_d, step, diff_r, diff_r1;
   logic [5:0]  best_code_d;
   logic        off_r;
 
@@ -64,14 +64,17 @@ module sb_cal #(
   //   least difference above bound: target/64 (1.6%) + 2 counts, half the bank's largest step in 4..5 GHz
   //     (2.6% at tt) with the count's quantisation
   //   step n(R) - n(R + 1) above 2 bound: more than the bank's largest step
-  //   least-difference code neither R nor R + 1: in a monotonic bank the nearest code is one of them
+  //   least difference below both R's and R + 1's: in a monotonic bank no code is nearer than both (a tie
+  //     of equal counts away from them, at small k, is not coarse)
   assign bound    = {6'd0, target_q[12:6]} + 13'd2;
   assign best_d   = better ? diff : best_q;
   assign n_keep_d = keep ? n : n_keep_q;
   assign n_drop_d = keep ? n_drop_q : n;
   assign step     = n_keep_d - n_drop_d;
   assign best_code_d = better ? trial : best_code_q;
-  assign off_r    = best_code_d != sar_d && best_code_d != sar_d + 6'd1;
+  assign diff_r   = n_keep_d - target_q;
+  assign diff_r1  = target_q - n_drop_d;
+  assign off_r    = best_d < diff_r && best_d < diff_r1;
   assign coarse   = best_d > bound || step > {bound[11:0], 1'b0} || off_r;
 
   // next state

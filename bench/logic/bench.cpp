@@ -844,20 +844,80 @@ struct Bench {
         }
     }
 
-    // ---- count rule, keep rule and tie rule, directed: the logic alone, its counter inputs forced ----
-    // Every trial window gets c cnt_clk rises (one a half period at most, so the watchdog stays quiet) and
-    // then the bits {q, qa, qb, qf}; all six trials read the same n, so the search ends at R = 63 (n above
-    // 4 N k: every bit kept) or R = 0, both cal_err, with LEASTDIFF = |n - 4 N k| and BAND the highest trial
-    // code (all tied: the tie goes to the higher code): 63 when kept, 32 when dropped.
+    // ---- the logic alone through one calibration (N = 20, k = 16), its counter inputs forced ----
+    // count(code, trial) gives each window's n (trial 0, 1, .. in order); it goes out as c cnt_clk rises, one a
+    // half period at most (so the watchdog stays quiet), and then the bits, by the contract's rule
+    struct Directed {
+        bool ended = false, err = false;
+        int ld = -1, band = -1, periods = 0, trials = 0;
+    };
+    Directed directed_cal(const std::function<int(int, int)>& count, const std::function<uint8_t(int)>& bits_of = nullptr) {
+        const int k = 16;
+        Directed res;
+        double t = 0;
+        VLogic L(7);
+        L.now = [&] { return t; };
+        L.write(0, NREG, 20);
+        L.write(0, KREG, k);
+        L.write(0, CTRL, EN);
+        sb::LogicIn in;
+        in.rst_n = true;
+        in.cnt_clk = true;
+        sb::LogicOut o = L.eval(in);
+        int w = -1, c = 0;
+        uint8_t bits = 0;
+        bool read_queued = false;
+        for (int h = 0; h < 2 * 1200; ++h) {
+            t = h * 2e-9;
+            in.ref_clk = h % 2 == 0;
+            bool open_before = o.cnt_en && !o.cnt_clr;
+            o = L.eval(in);
+            bool open = o.cnt_en && !o.cnt_clr;
+            if (o.cnt_clr) { in.cnt_bits = 0; in.cnt_clk = true; o = L.eval(in); }
+            if (open && !open_before) {
+                int n = count(o.band, res.trials++);
+                // n = 64 c + 4 q + 2 qa + d, d = +1 (qa != qb, qf = 1) for an odd n
+                c = n / 64;
+                int rem = n % 64, q = rem / 4, qa = rem % 4 / 2, odd = rem % 2;
+                bits = bits_of ? bits_of(n) : static_cast<uint8_t>(q << 3 | qa << 2 | (odd ? !qa : qa) << 1 | odd);
+                w = 0;
+            }
+            if (!open && open_before) { in.cnt_bits = bits; o = L.eval(in); w = -1; }
+            if (open && w >= 0) {
+                if ((c * (w + 1)) / (2 * k) > (c * w) / (2 * k)) {
+                    t += 0.5e-9; in.cnt_clk = false; o = L.eval(in);
+                    t += 0.5e-9; in.cnt_clk = true; o = L.eval(in);
+                }
+                ++w;
+            }
+            if ((o.cal_err || o.cal_done) && !read_queued) {
+                L.read(t, LEASTDIFF);
+                L.read(t, BAND);
+                read_queued = true;
+                res.err = o.cal_err;
+            }
+            if (read_queued && L.apb_idle()) break;
+        }
+        res.ended = read_queued;
+        res.ld = L.last_read(LEASTDIFF);
+        res.band = L.last_read(BAND);
+        res.periods = L.cal_runs.empty() ? 0 : L.cal_runs.front().periods;
+        return res;
+    }
+
+    // ---- count rule, keep rule and tie rule, directed ----
+    // All six trials read the same n, so the search ends at R = 63 (n above 4 N k: every bit kept) or R = 0,
+    // both cal_err, with LEASTDIFF = |n - 4 N k| and BAND the highest trial code (all tied: the tie goes to the
+    // higher code): 63 when kept, 32 when dropped.
     void count_case() {
-        const int n_reg = 20, k = 16, target = 4 * n_reg * k;
+        const int target = 4 * 20 * 16;
         int runs = 0;
         std::string why;
         auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
         for (int c : {19, 20, 24})
             for (int q : {0, 5, 15})
-                for (int bits = 0; bits < 8; ++bits) {
-                    int qa = bits >> 2 & 1, qb = bits >> 1 & 1, qf = bits & 1;
+                for (int b3 = 0; b3 < 8; ++b3) {
+                    int qa = b3 >> 2 & 1, qb = b3 >> 1 & 1, qf = b3 & 1;
                     if (c == 24 && q != 0) continue;
                     // the contract's rule: h_a = 2 (16 c + q) + qa, n = 2 h_a + d
                     int h_a = 2 * (16 * c + q) + qa;
@@ -866,52 +926,34 @@ struct Bench {
                     int want_ld = std::min(255, std::abs(n - target));
                     int want_band = n > target ? 63 : 32;
                     uint8_t cnt_bits = static_cast<uint8_t>(q << 3 | qa << 2 | qb << 1 | qf);
-                    double t = 0;
-                    VLogic L(7);
-                    L.now = [&] { return t; };
-                    L.write(0, NREG, n_reg);
-                    L.write(0, KREG, k);
-                    L.write(0, CTRL, EN);
-                    sb::LogicIn in;
-                    in.rst_n = true;
-                    in.cnt_clk = true;
-                    sb::LogicOut o = L.eval(in);
-                    int w = -1;            // half periods into the window
-                    bool read_queued = false;
-                    for (int h = 0; h < 2 * 400; ++h) {
-                        t = h * 2e-9;
-                        in.ref_clk = h % 2 == 0;
-                        bool open_before = o.cnt_en && !o.cnt_clr;
-                        o = L.eval(in);
-                        bool open = o.cnt_en && !o.cnt_clr;
-                        if (o.cnt_clr) { in.cnt_bits = 0; in.cnt_clk = true; o = L.eval(in); }
-                        if (open && !open_before) w = 0;
-                        if (!open && open_before) { in.cnt_bits = cnt_bits; o = L.eval(in); w = -1; }
-                        if (open && w >= 0) {
-                            // c rises over the 2k half periods of the window
-                            if ((c * (w + 1)) / (2 * k) > (c * w) / (2 * k)) {
-                                t += 0.5e-9; in.cnt_clk = false; o = L.eval(in);
-                                t += 0.5e-9; in.cnt_clk = true; o = L.eval(in);
-                            }
-                            ++w;
-                        }
-                        if (o.cal_err && !read_queued) {
-                            L.read(t, LEASTDIFF);
-                            L.read(t, BAND);
-                            read_queued = true;
-                        }
-                        if (read_queued && L.apb_idle()) break;
-                    }
+                    // c rises, then these bits, whatever n the helper would split
+                    Directed r = directed_cal([&](int, int) { return 64 * c; }, [&](int) { return cnt_bits; });
                     ++runs;
-                    int ld = L.last_read(LEASTDIFF), band = L.last_read(BAND);
-                    if (!read_queued) fail(fmt("c %d q %d qa qb qf %d%d%d: no cal_err", c, q, qa, qb, qf));
-                    else if (ld != want_ld || band != want_band)
-                        fail(fmt("c %d q %d qa qb qf %d%d%d: LEASTDIFF %d BAND %d, not %d %d", c, q, qa, qb, qf, ld, band,
-                                 want_ld, want_band));
+                    if (!r.ended || !r.err) fail(fmt("c %d q %d qa qb qf %d%d%d: no cal_err", c, q, qa, qb, qf));
+                    else if (r.ld != want_ld || r.band != want_band)
+                        fail(fmt("c %d q %d qa qb qf %d%d%d: LEASTDIFF %d BAND %d, not %d %d", c, q, qa, qb, qf, r.ld,
+                                 r.band, want_ld, want_band));
                 }
         report("count, keep and tie rules, directed", why.empty(),
                fmt("%d calibrations, c 19, 20, 24, q 0, 5, 15, every qa qb qf: LEASTDIFF |n - 4 N k| and BAND (63 kept, "
                    "32 dropped) as the rule%s%s", runs, why.empty() ? "" : ": ", why.c_str()));
+    }
+
+    // ---- R2-2, directed: a spoilt trial dropped just under the target wins the least difference off R ----
+    // counts of the measured bank, n = 4 k f / f_ref; in the first search trial 24 reads 1279 (a stop in its
+    // window), so R = 17 and code 24 has the least difference: the search runs again and ends on the nearest
+    void spoilt_case() {
+        std::string why;
+        auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+        auto honest = [&](int code) { return static_cast<int>(std::lround(64 * base.f_vcal_hz[code] / fref())); };
+        Directed r = directed_cal([&](int code, int trial) { return trial == 2 && code == 24 ? 1279 : honest(code); });
+        int want = nearest(base, 20 * fref());
+        if (!r.ended || r.err) fail("no code");
+        if (r.band != want) fail(fmt("BAND %d, not %d", r.band, want));
+        if (r.periods != 111 + 1 + 6 * 18) fail(fmt("%d periods, not one search more", r.periods));
+        report("spoilt trial off R, directed", why.empty(),
+               fmt("trial 24 read 1279 once: %d trials, %d periods, BAND %d, LEASTDIFF %d%s%s", r.trials, r.periods, r.band,
+                   r.ld, why.empty() ? "" : ": ", why.c_str()));
     }
 
     // ---- registers: reset values and read-back ----
@@ -1008,6 +1050,7 @@ int main(int argc, char** argv) {
             {"lateedge", &Bench::late_edge_case}, {"stop", &Bench::stop_cases},       {"timeout", &Bench::timeout_case},
             {"coarse", &Bench::coarse_case},    {"autooff", &Bench::auto_off_case},
             {"disable", &Bench::disable_case},  {"count", &Bench::count_case},
+            {"spoilt", &Bench::spoilt_case},
             {"midpoint", &Bench::midpoint_cases},
             {"registers", &Bench::register_case}};
         for (const auto& [name, fn] : groups) {

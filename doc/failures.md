@@ -212,6 +212,12 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   low, so the falling rst_n gives its flops no edge, and they take their reset only at a clock edge. Fix: the
   model gives two edges of each clock with rst_n low before t = 0; pd, cal, div_rst, pfd_rst and cnt_clr then
   read 1 from the start. The figures at tt and ss did not move.
+- **The control window was the grid's ends** (review, finding 7: window_lo/hi 0 V and vdd). Fix: [0.20, vdd -
+  0.20] V from the architecture; lock points of chosen codes outside it are marked and counted in the log.
+- **relock_ns covered N = 16 and 20 only** (review, finding 8). Fix: N = 16..20.
+- **code_excess_mhz saw no target near a midpoint** (review, finding 2: every tt target 20 MHz or more from one).
+  Fix: the row also takes 32 start phases a N (runs until the close) on the measured table; the model's code-choice
+  test runs both sides of the midpoint banks.
 
 ## Logic: sb_ctrl and bench logic
 
@@ -242,6 +248,36 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   edges with rst_n low before t = 0, and the bench's APB master counted them, so its first writes fell inside
   the logic's reset. Fix: a transfer starts only after two reference edges with rst_n high (the registers'
   reset synchroniser); 49 of 49 cases pass again.
+- **A short reference stop in a trial window left a wrong band that locked** (review at main ca3f388, finding 1;
+  bench logic with the review's sweep on a copy, 2026-12-20: 12 of 30 stops of 10..250 ns at N = 20 ended on code
+  16 or 19, locked, no flag). Cause: the only stop detector was the wraps counter saturating (about 340 ns at
+  N = 20); the 2 us timeout catches only a band that does not lock. Fix: `sb_refwd`, the reference toggle through
+  a synchroniser on cnt_clk, voids a window after 5 cnt_clk edges with no change (stops of 15 ns and more), and
+  sb_cal searches again, at most twice, when the result is coarse. The sweep on the main RTL: 28 of 54 sweep
+  cases fail (wrong codes and no lock); with the fix, all pass.
+- **The least-difference bound alone missed a 10 ns stop in b3** (bench logic, the sweep, 2026-12-20: code 24,
+  4.4 GHz, chosen, no lock; the timeout recalibrated). Cause: the spoilt window of trial 24 read 1302 against a
+  target of 1280, within the bound of 22. Fix: a step n(R) - n(R + 1) above twice the bound is coarse too (the
+  spoilt trial is R).
+- **The step check missed the same stop when the spoilt count fell just below the target** (bench logic, a copy
+  with qf inverted, 2026-12-20: trial 24 dropped with a difference of 1, won the least difference, R = 17). Cause:
+  a spoilt trial that reads at or under the target is dropped, not kept, and is then not R. Fix: a
+  least-difference code other than R or R + 1 is coarse too; the sweep now places stops of 3..250 ns 2, 8 and
+  14 periods into each window, held high and low (324 runs), all ending on the right code.
+- **The bench's stops fell outside the windows they were meant for** (bench logic, the sweep's stops 14 periods in:
+  no effect on the count). Cause: the stop runs wrote N and CTRL, the undisturbed run N, K and CTRL, so their
+  calibration began two periods earlier than the window times taken from it. Fix: the stop runs write the same
+  three registers.
+- **upl and dnl were sampled on the edge that changes them** (review, finding 5: both change t_ld after the pfd's
+  own edge, 99 ps at tt, 55 ps fast-hot, with no hold constraint). Fix: upl is taken on ref_clk's falling edge,
+  dnl in sb_refloss on fb_clk's falling edge (one oscillator period after its rise); the rules read the same
+  periods as before, and the case "loss of lock" measures lock falling 4.98 periods after the first late sample.
+- **Rules the bench did not test** (review, finding 6: N_LOSS 2 and 16, ref_lost on one dnl, return after one
+  toggle change, REALIGN removed, pfd released on the rising edge, ties to the lower code, keep on >=, qb/qf
+  correction dropped, qf inverted, whole-cycle count: each passed the 47 cases). Fix: checks of lock's fall 4
+  (+2) periods after the first late sample, one reference edge 1 ns late (no ref_lost), ref_lost's clear 9 to 13
+  periods after the return, one realign period, the pfd's release 2 ns after the divider's, and a directed test
+  of the count, keep and tie rules; each of these patched copies now fails bench logic.
 
 ## Model bench
 

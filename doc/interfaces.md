@@ -116,11 +116,11 @@ fb_minus_ref_ps (the nearest fb edge within a period).
 | figure | definition |
 |---|---|
 | lock_ns | worst over N = 16..20 and 8 oscillator start phases (0, 1/8, .. 7/8 cycle), k = 16: cold start (C1, C2 at 0 V, reset released at t = 0; APB writes N, K, then CTRL = enable + auto_recal, from the reference's second rising edge); the later of the lock flag's last rise and the moment after which every fb edge is within 20 ps of its nearest reference edge. Run 4 us; a run not settled 500 ns before its end gives its length (fails the row). |
-| relock_ns | worst over N = 16 and 20, reference held high and held low, and four phases of its return: a cold start (phase 0); the reference's last edge is the first rising edge after 2.5 us (held high) or the falling edge after it (held low); its next edge comes 1 us + 0, T/4, T/2 or 3T/4 later than it would have. From that first returning edge, the same definition as lock_ns, over a run of 3 us after it; a loop not locked before the loss gives 3000. |
-| code_excess_mhz | worst over the cold starts: \|f(chosen, vcal) - N fref\| - min over codes \|f(code, vcal) - N fref\|; chosen = the code in use when cal falls. |
+| relock_ns | worst over N = 16..20, reference held high and held low, and four phases of its return: a cold start (phase 0); the reference's last edge is the first rising edge after 2.5 us (held high) or the falling edge after it (held low); its next edge comes 1 us + 0, T/4, T/2 or 3T/4 later than it would have. From that first returning edge, the same definition as lock_ns, over a run of 3 us after it; a loop not locked before the loss gives 3000. |
+| code_excess_mhz | worst over the cold starts and over code-choice runs (N = 16..20, 32 oscillator start phases 0, 1/32, .. 31/32, k = 16, each a cold start run until the loop closes): \|f(chosen, vcal) - N fref\| - min over codes \|f(code, vcal) - N fref\|; chosen = the code in use when cal falls. On the measured table only. |
 | cal_ns | worst over the cold starts: cal's fall - pd's fall - 16 T (6(k+2)+3 periods, 444 ns at k = 16, for a logic that closes the loop as the calibration ends). |
-| bw_min_mhz, bw_max_mhz, pm_min_deg | for each N and each code its cold starts chose: vctrl where f(code, vctrl) = N fref, Kv = df/dvctrl there, Icp = (i_up + i_dn)/2 there; L(s) = Icp Z(s) Kv / (N s) exp(-s T/2), Z(s) = (1 + s R1 C1) / (s (C1 + C2)(1 + s R1 C1 C2/(C1 + C2))); bandwidth: \|L(j 2 pi f)\| = 1; margin: 180 deg + arg L there. |
-| span_* , gain_span_* | every band c = 1..62 with a decision point (mean of f at vcal of c and a neighbour) in 3.95..5.05 GHz, from its lower to its upper decision point +- fref/32 (7.8 MHz), 9 points a band, N taken as f/fref; points whose vctrl falls outside the measured window are left out and counted in the log (the band-headroom row covers them); gain = Icp R1 Kv / f (V x 1/V). |
+| bw_min_mhz, bw_max_mhz, pm_min_deg | for each N and each code its cold starts and code-choice runs chose: vctrl where f(code, vctrl) = N fref, Kv = df/dvctrl there, Icp = (i_up + i_dn)/2 there; L(s) = Icp Z(s) Kv / (N s) exp(-s T/2), Z(s) = (1 + s R1 C1) / (s (C1 + C2)(1 + s R1 C1 C2/(C1 + C2))); bandwidth: \|L(j 2 pi f)\| = 1; margin: 180 deg + arg L there. A lock point outside the control window [0.20, vdd - 0.20] V (architecture) is taken from 0..vdd, marked OUTSIDE in the log, and counted in the log's line "lock points of the chosen codes outside the control window". |
+| span_* , gain_span_* | every band c = 1..62 with a decision point (mean of f at vcal of c and a neighbour) in 3.95..5.05 GHz, from its lower to its upper decision point +- fref/32 (7.8 MHz), 9 points a band, N taken as f/fref; points whose vctrl falls outside the control window [0.20, vdd - 0.20] V are left out and counted in the log (the band-headroom row covers them); gain = Icp R1 Kv / f (V x 1/V). |
 
 ### The equations (model/loop.hpp)
 
@@ -148,7 +148,7 @@ fb_minus_ref_ps (the nearest fb edge within a period).
 
 `#include "cases.hpp"` (with `-I model` and the Verilated `Vsb_ctrl`), then: `sb::Params P = sb::load_params(path);
 sb::Log log(stderr); sb::VerilatedCtrl ctrl; sb::Loop L(P, ctrl, log);` set `L.ref` (period, first rising edge;
-`loss_after`, `gap`, `shift` for a loss), `L.apb_writes` (address, data; written from the reference's second
+`loss_after`, `gap`, `shift` for a loss or a stop; `late_edge`, `late_by` for one edge late), `L.apb_writes` (address, data; written from the reference's second
 rising edge, one every two periods, and queued writes go out from the next edge), `L.set_state(vctrl, v_c1,
 phase)`; then `L.start()` (reset at t = 0) and `L.run(t_end)` as often as needed; `L.record()` holds the edges
 and the logic's flag changes, `L.out()` the logic's outputs. Any `sb::Logic` may stand in for the Verilated one.
@@ -163,7 +163,7 @@ and the logic's flag changes, `L.out()` the logic's outputs. Any `sb::Logic` may
 | open loop | b = 25 at wc = 1/sqrt(tz tp): margin atan(sqrt(b + 1)) - atan(1/sqrt(b + 1)) - wc T/2; unity gain at wc, and at half the gain | 1e-6 |
 | step response | the event loop against the sampled charge-pump loop (charge as an impulse at each reference edge), steps of 10, 100 and -50 ps over 80 periods | 1% of the step |
 | count | the quarter-cycle rule's n from the bits and cnt_clk edges against 4 f k T: 5 frequencies x 5 start phases x k = 1, 16, 31 | under 1 quarter cycle |
-| code choice | figures on a bank of 125 MHz steps with every N f_ref 8 MHz off a decision point: code_excess_mhz | below 15.6 MHz |
+| code choice | figures on two banks of 125 MHz steps with every N f_ref 8 MHz off a decision point, nearer the faster code on one and the slower on the other (8 cold starts and 32 code-choice runs a N): code_excess_mhz | below 15.6 MHz |
 | cal_err | coldstart on a bank above 5 GHz at every code, and on one below 4 GHz: cal_err = 1, no lock, non-zero exit | |
 | bad parameters | text cut short, a missing key, a short table, a missing file: non-zero exit, a message naming the fault, no rows | |
 
@@ -177,7 +177,7 @@ The test inputs are `tests/cases/model_params_*.json`, generated by `tests/cases
 synthesised by Yosys (`make rtl`). Bench `logic` (`bench/logic/run.py`, about 25 s) checks it: an Icarus reset
 test (reset_unknown: X or Z bits of every variable after reset, with clocks running, stopped, started after
 the release, and the reference alone running at the release) and a self-checking bench of the Verilated `sb_ctrl` closed around the loop model
-(failures: 47 cases, a line each, plus the lint and the synthesis), on tests/cases/model_tt.json when it
+(failures: 82 cases, a line each, plus the lint and the synthesis), on tests/cases/model_tt.json when it
 exists, else on tests/cases/logic_review_tt.json, written from the review's numbers by
 bench/logic/review_params.py.
 
@@ -187,6 +187,7 @@ bench/logic/review_params.py.
 | `sb_seq` | ref_clk | sequencer: power-up, settling, calibration, close, wait for lock, locked, reference-loss hold, cal_err |
 | `sb_cal` | ref_clk | band calibration: binary search from b5 down, least-difference register, count in quarter cycles |
 | `sb_wraps` | cnt_clk | wraps of the ripple (c), 7 bits, saturating, cleared by cnt_clr |
+| `sb_refwd` | cnt_clk | reference watchdog of a counting window: quiet when 5 cnt_clk edges see no change of the reference toggle, cleared by cnt_clr |
 | `sb_lockdet` | ref_clk | lock and loss-of-lock detector (DR1) |
 | `sb_refloss` | fb_clk | reference-loss detector and its return (DR2) |
 | `sb_regs` | ref_clk | APB registers |
@@ -196,8 +197,8 @@ bench/logic/review_params.py.
 
 | domain | clock | reset (asynchronous assert) | release |
 |---|---|---|---|
-| ref | ref_clk rising (pfd_rst's release flop and the reference toggle on its falling edge) | rst_n through `sb_rstsync` | two ref_clk edges after rst_n rises; a stopped reference keeps the domain in reset |
-| fb | fb_clk rising | rst_n and div_rst | div_rst falls on a ref_clk edge while the divider is held, so fb_clk is stopped at the release; its first edge comes 16 oscillator cycles later |
+| ref | ref_clk rising (pfd_rst's release flop, the reference toggle and upl's sampling flop on its falling edge) | rst_n through `sb_rstsync` | two ref_clk edges after rst_n rises; a stopped reference keeps the domain in reset |
+| fb | fb_clk rising (dnl's sampling flop on its falling edge) | rst_n and div_rst | div_rst falls on a ref_clk edge while the divider is held, so fb_clk is stopped at the release; its first edge comes 16 oscillator cycles later |
 | cnt | cnt_clk rising | rst_n and cnt_clr | cnt_clr falls on a ref_clk edge while the ripple is held clear, so cnt_clk is stopped at the release; its first edge comes 16 ph0 cycles later |
 
 div_rst and cnt_clr are 1 from reset, so rst_n rising never releases the fb and cnt domains while their clocks
@@ -209,12 +210,14 @@ hold would otherwise freeze.
 | from | to | signal | how |
 |---|---|---|---|
 | fb (pfd sampler) | ref | dnl | `sb_sync2` in `sb_lockdet` |
-| ref (pfd sampler) | ref | upl | read directly: set at ref + t_ld, still for the rest of the period |
+| ref (pfd sampler) | ref | upl | taken on ref_clk's falling edge: set at ref + t_ld, still until the next ref + t_ld, so the flop has 2 ns - t_ld of set-up and 2 ns + t_ld of hold; read on the next rising edge |
 | fb | ref | ref_lost, back | `sb_sync2` each |
 | ref | fb | locked, ack, reference toggle | `sb_sync2` each, in `sb_refloss` |
+| ref | cnt | reference toggle | `sb_sync2` in `sb_refwd` |
+| cnt | ref | quiet (sb_refwd) | still for the read period, as c |
 | cnt | ref | c (7 bits) | word still for the read period: the gate stops at the period's start |
 | ripple | ref | cnt_bits (7 bits) | word still once the gate has stopped, read at the read period's end |
-| fb (pfd sampler) | fb | dnl | read on the next fb edge: set at fb + t_ld, a level for the period |
+| fb (pfd sampler) | fb | dnl | taken on fb_clk's falling edge, one oscillator period after its rise (the divider's fb is high one fin period): set at fb + t_ld, still until the next fb + t_ld, so T_osc - t_ld of set-up (about 100 ps at tt) and (N - 1) T_osc + t_ld of hold; read on the next rising edge |
 | fb | outputs | cp_en, pfd_rst, lock | forced by ref_lost without any clock (DR2) |
 
 ### Ports
@@ -225,8 +228,8 @@ hold would otherwise freeze.
 | ref_clk | in | 1 | | reference, 250 MHz |
 | fb_clk | in | 1 | | divider output |
 | cnt_clk | in | 1 | | ripple wrap (qb3), rises at 15 -> 0 |
-| upl | in | 1 | | up sampled at ref + t_ld, a level for the period |
-| dnl | in | 1 | | dn sampled at fb + t_ld, a level for the period |
+| upl | in | 1 | | up sampled at ref + t_ld, a level for the period; taken on ref_clk's falling edge |
+| dnl | in | 1 | | dn sampled at fb + t_ld, a level for the period; taken on fb_clk's falling edge in sb_refloss, through `sb_sync2` on ref_clk in sb_lockdet |
 | cnt_bits | in | 7 | | {q3, q2, q1, q0, qa, qb, qf}, read after the gate has stopped |
 | psel, penable, pwrite | in | 1 each | | APB, on ref_clk |
 | paddr | in | 3 | | register address |
@@ -278,7 +281,7 @@ STATUS.bad_write is set.
 |---|---|---|---|---|---|---|---|
 | OFF | until CTRL.enable | 1 | 1 | 0 | 1 | 1 | SETTLE |
 | SETTLE | 16 (bias, ring, vcal: DR3); N and K taken each period | 0 | 1 | 0 | 1 | 1 | CAL, or CLOSE with force_band |
-| CAL | 6(k+2)+3: 111 at k = 16, 444 ns | 0 | 1 | 0 | 1 | 1 | CLOSE, or ERR when R = 0 or 63 |
+| CAL | 6(k+2)+3: 111 at k = 16, 444 ns; more after a reference stop (see Calibration) | 0 | 1 | 0 | 1 | 1 | CLOSE, or ERR when R = 0 or 63 |
 | CLOSE | 1: divider released on its first rising edge, pfd on the falling edge after it | 0 | 0 | 1 | 1 -> 0 | 0 | WAIT |
 | WAIT | until lock; 500 (2 us) then SETTLE when auto_recal (R2-2): the timer starts at every entry | 0 | 0 | 1 | 0 | 0 | LOCKED, SETTLE |
 | LOCKED | while the detector holds lock | 0 | 0 | 1 | 0 | 0 | WAIT (loss: lol_sticky), HOLD (ref_lost) |
@@ -307,18 +310,31 @@ Count in quarter cycles (the contract's rule): n = 4 (16 c + q) + 2 qa + d, d = 
 and qf = 1, -1 when qa != qb and qf = 0. A bit is kept when n > 4 N k (f too high: more capacitance). The
 least-difference register keeps the trial code of least |n - 4 N k|, a tie going to the higher code; the search
 result R is the bits kept, and with a monotonic bank R and R + 1 are both among the trials, except at R = 0 or
-63, where cal_err ends the calibration. A window whose wraps counter saturated (127 wraps, 2032 cycles: twice the
-longest true window, 31 periods at 8 GHz) means the reference stopped inside it: the search starts again from
-its start period, so a reference stop of a microsecond inside a trial window costs one search more and no wrong
-code; a shorter stop that the range does not catch is caught by the 2 us timeout of the wait for lock (R2-2).
+63, where cal_err ends the calibration.
+
+Reference stops (R2-2). A stop only lengthens a window, so its trial reads fast and is kept; every later trial
+is then slower than the target and dropped, so the spoilt trial is R itself. Three checks, in order:
+
+| check | where | rule | then |
+|---|---|---|---|
+| void window | read period | the wraps counter saturated (127 wraps, 2032 cycles: twice the longest true window, 31 periods at 8 GHz), or `sb_refwd` saw 5 cnt_clk edges in a row with no change of the reference toggle (7 ns at the 1.4 ns cnt_clk of the flow, 27 ns at code 32 at tt; a running reference changes it every 4 ns, so 3 edges at most) | the search starts again from its start period: 1 + (b + 1)(k + 2) periods more for a stop in the window of bit b5 - b |
+| coarse result | the last read | least difference above bound = 4 N k / 64 + 2 (1.6% of the target and the count's quantisation: half the bank's largest step between 4 and 5 GHz, 2.6% at tt, with margin), or n(R) - n(R + 1) above 2 bound (more than the bank's largest step) | the whole search again, 1 + 6(k + 2) periods more; at most twice, then the code of least difference is loaded |
+| target outside the bank | the last read | R = 0 or 63 | cal_err (first: no search again) |
+
+So any stop inside a window ends in the right code and one calibration: a stop of 30 ns or more voids its
+window; a shorter one (10 ns: 40 to 50 quarter counts at 5 GHz) spoils R and the coarse check searches again.
+Bench logic sweeps stops of 10, 30, 60, 120 and 250 ns, held high and held low, in each of the six windows, and
+1 us stops in each. The 2 us timeout of the wait for lock (R2-2) is the last guard, for a band that does not
+lock for any other reason. A bank with a step wider than 2 bound at the target closes after three searches on
+its code of least difference, LEASTDIFF above bound: a sign for software that the band is coarse.
 
 ### Lock detector (`sb_lockdet`) and reference loss (`sb_refloss`)
 
-- late = upl or dnl (dnl through `sb_sync2`). The detector counts only in WAIT and LOCKED and is cleared while
+- late = upl or dnl (upl taken on ref_clk's falling edge, dnl through `sb_sync2`). The detector counts only in WAIT and LOCKED and is cleared while
   pfd_rst or cal is high, or ref_lost is seen: lock after 32 periods in a row with late low, loss after 4 in a
   row with late high (DR1).
 - ref_lost (fb_clk): while the synchronised locked state is high and no ack is pending, dnl high at two fb
-  edges in a row. It forces cp_en = 0, pfd_rst = 1 and lock = 0 at once. The divider keeps running and the band
+  edges in a row (dnl taken on each fb falling edge). It forces cp_en = 0, pfd_rst = 1 and lock = 0 at once. The divider keeps running and the band
   is kept. Return: the reference toggle (a flop toggled on each falling reference edge), synchronised to fb_clk,
   changes four times; then `back` rises. The sequencer, on ref_clk again, sees ref_lost and enters HOLD (its own
   pump off and pfd held), sees back and raises ack; the fb domain clears ref_lost and back; the sequencer drops
