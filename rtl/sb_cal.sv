@@ -61,12 +61,12 @@ module sb_cal #(
   // coarse: a decision spoilt by a reference stop too short for sb_refwd (R2-2). A stop only lengthens a
   // window, so the spoilt trial reads high: kept, it is R (every later trial is slower, dropped); dropped
   // with a count near the target, it wins the least difference away from R and R + 1.
-  //   least difference above bound: target/64 (1.6%) + 2 counts, half the bank's largest step in 4..5 GHz
-  //     (2.6% at tt) with the count's quantisation
+  //   least difference above bound: target/32 (3.1%) + 2 counts, over half the bank's largest step near
+  //     4..5 GHz (4.5% at ss, 2.8% at tt) with the count's quantisation
   //   step n(R) - n(R + 1) above 2 bound: more than the bank's largest step
   //   least difference below both R's and R + 1's: in a monotonic bank no code is nearer than both (a tie
   //     of equal counts away from them, at small k, is not coarse)
-  assign bound    = {6'd0, target_q[12:6]} + 13'd2;
+  assign bound    = {5'd0, target_q[12:5]} + 13'd2;
   assign best_d   = better ? diff : best_q;
   assign n_keep_d = keep ? n : n_keep_q;
   assign n_drop_d = keep ? n_drop_q : n;

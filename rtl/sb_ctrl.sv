@@ -49,6 +49,7 @@ module sb_ctrl (
   logic ref_tog, rl_fb, back_fb, rl_ref, back_ref;
   logic [WC-1:0] wraps;
   logic ref_quiet;
+  logic [2:0] ref_cnt, ref_gray;   // reference periods for sb_refwd
   logic cal_busy /* verilator public_flat_rd */;   // the calibration's periods, for the bench
 
   // ref_clk: released on the clock; a stopped reference keeps it in reset
@@ -84,7 +85,7 @@ module sb_ctrl (
   );
 
   sb_wraps #(.W(WC)) u_wraps (.cnt_clk, .clr_n(rst_cnt_n), .c(wraps));
-  sb_refwd u_refwd (.cnt_clk, .clr_n(rst_cnt_n), .ref_tog, .quiet(ref_quiet));
+  sb_refwd u_refwd (.cnt_clk, .clr_n(rst_cnt_n), .ref_gray, .quiet(ref_quiet));
 
   sb_lockdet u_lockdet (
     .clk(ref_clk), .rst_n(rst_ref_n), .upl, .dnl, .run,
@@ -93,8 +94,15 @@ module sb_ctrl (
 
   // reference toggle for the return and the window's watchdog, on its falling edge
   always_ff @(negedge ref_clk or negedge rst_ref_n)
-    if (!rst_ref_n) ref_tog <= 1'b0;
-    else            ref_tog <= ~ref_tog;
+    if (!rst_ref_n) begin
+      ref_tog  <= 1'b0;
+      ref_cnt  <= 3'd0;
+      ref_gray <= 3'd0;
+    end else begin
+      ref_tog  <= ~ref_tog;
+      ref_cnt  <= ref_cnt + 3'd1;
+      ref_gray <= (ref_cnt + 3'd1) ^ ((ref_cnt + 3'd1) >> 1);
+    end
 
   sb_refloss u_refloss (
     .fb_clk, .rst_n(rst_fb_n), .dnl, .locked, .ref_tog, .ack,

@@ -417,6 +417,18 @@ struct Bench {
         }
     }
 
+    // ---- a trial near 2 GHz: cnt_clk of 8 ns, two reference periods; the watchdog must not read it as a stop ----
+    void slow_trial_case() {
+        Params p = scaled(base, 2.0e9 / base.f_vcal_hz[32]);
+        auto r = cold(p, 16, 16);
+        LockResult res = check_lock(*r, 16, 16, 3e-6, 0.5e-6);
+        report("bank with code 32 at 2.0 GHz, N=16", res.ok,
+               fmt("code %d (nearest %d), %zu calibration of %d periods, lock at %.0f ns%s%s", res.code,
+                   nearest(p, 16 * fref()), r->logic.cal_runs.size(),
+                   r->logic.cal_runs.empty() ? 0 : r->logic.cal_runs.front().periods, res.t_lock * 1e9,
+                   res.ok ? "" : ": ", res.why.c_str()));
+    }
+
     // ---- DR4: writes out of range refused ----
     void refused_case() {
         auto r = cold(base, 20, 16);
@@ -734,32 +746,34 @@ struct Bench {
                    gaps.empty() ? 0.0 : gaps.front() * 1e9, r->loop.out().band, why.empty() ? "" : ": ", why.c_str()));
     }
 
-    // ---- R2-2: a bank with a gap of 5% at the target: three searches, then the code of least difference ----
+    // ---- R2-2: a bank with a gap of 10% at the target: three searches, then the code of least difference ----
     void coarse_case() {
         std::string why;
         auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
         Params q = base;
-        // codes 0..17 to 5.13 GHz and up, 18..63 to 4.88 GHz and down: 20 f_ref 2.6% and 2.4% away
-        double up = 5.13e9 / base.f_vcal_hz[17], dn = 4.88e9 / base.f_vcal_hz[18];
+        // codes 0..17 to 5.26 GHz and up, 18..63 to 4.76 GHz and down: 20 f_ref 5.2% and 4.8% away, beyond the
+        // loop's reach; the band does not lock and the 2 us timeout calibrates again
+        double up = 5.26e9 / base.f_vcal_hz[17], dn = 4.76e9 / base.f_vcal_hz[18];
         for (int c = 0; c < 64; ++c) q.f_vcal_hz[c] *= c <= 17 ? up : dn;
         for (auto& [c, v] : q.window_f_hz)
             for (double& f : v) f *= c <= 17 ? up : dn;
         auto r = cold(q, 20, 16);
-        LockResult res = check_lock(*r, 20, 16, 4e-6, 0.5e-6, false);
-        if (!res.ok) fail(res.why);
+        bool closed = r->run_until(3e-6, [&] { return r->loop.out().cal_done; });
+        int code = r->loop.out().band;
         r->logic.read(r->loop.t(), LEASTDIFF);
         r->run_to(r->loop.t() + 40e-9);
         int ld = r->logic.last_read(LEASTDIFF);
         const auto& runs = r->logic.cal_runs;
         int periods = runs.empty() ? 0 : runs.front().periods;
         int expect = 111 + 2 * (1 + 6 * 18);   // a search again from the start period, twice
+        if (!closed) fail("no close");
         if (runs.size() != 1 || periods != expect) fail(fmt("%zu calibrations, %d periods, not %d", runs.size(), periods, expect));
-        int bound = 4 * 20 * 16 / 64 + 2;
+        int bound = 4 * 20 * 16 / 32 + 2;
         if (ld <= bound) fail(fmt("LEASTDIFF %d, not above %d", ld, bound));
-        if (res.code != nearest(q, 20 * fref())) fail(fmt("code %d, not the nearest %d", res.code, nearest(q, 20 * fref())));
-        report("bank gap of 5%: three searches", why.empty(),
-               fmt("one calibration of %d periods, LEASTDIFF %d (bound %d), code %d, lock at %.0f ns%s%s", periods, ld, bound,
-                   res.code, res.t_lock * 1e9, why.empty() ? "" : ": ", why.c_str()));
+        if (code != nearest(q, 20 * fref())) fail(fmt("code %d, not the nearest %d", code, nearest(q, 20 * fref())));
+        report("bank gap of 10%: three searches", why.empty(),
+               fmt("one calibration of %d periods, LEASTDIFF %d (bound %d), code %d%s%s", periods, ld, bound, code,
+                   why.empty() ? "" : ": ", why.c_str()));
     }
 
     // ---- R2-2: with auto_recal off the wait for lock never times out; set again, it does at once ----
@@ -1044,7 +1058,7 @@ int main(int argc, char** argv) {
         std::printf("params %s (corner %s)\n", argv[1], b.base.corner.c_str());
         std::string only = argc > 3 ? argv[3] : "";
         std::vector<std::pair<const char*, void (Bench::*)()>> groups = {
-            {"lock", &Bench::lock_cases},       {"outside", &Bench::outside_cases}, {"refused", &Bench::refused_case},
+            {"lock", &Bench::lock_cases},       {"outside", &Bench::outside_cases}, {"slowtrial", &Bench::slow_trial_case}, {"refused", &Bench::refused_case},
             {"faster", &Bench::faster_case},    {"nchange", &Bench::n_change_case}, {"loss", &Bench::loss_case},
             {"refloss", &Bench::refloss_cases},
             {"lateedge", &Bench::late_edge_case}, {"stop", &Bench::stop_cases},       {"timeout", &Bench::timeout_case},

@@ -252,8 +252,8 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   bench logic with the review's sweep on a copy, 2026-12-20: 12 of 30 stops of 10..250 ns at N = 20 ended on code
   16 or 19, locked, no flag). Cause: the only stop detector was the wraps counter saturating (about 340 ns at
   N = 20); the 2 us timeout catches only a band that does not lock. Fix: `sb_refwd`, the reference toggle through
-  a synchroniser on cnt_clk, voids a window after 5 cnt_clk edges with no change (stops of 15 ns and more), and
-  sb_cal searches again, at most twice, when the result is coarse. The sweep on the main RTL: 28 of 54 sweep
+  a synchroniser on cnt_clk, voids a window after 5 cnt_clk edges with no change (stops of 30 ns and more at
+  tt), and sb_cal searches again, at most twice, when the result is coarse. The sweep on the main RTL: 28 of 54 sweep
   cases fail (wrong codes and no lock); with the fix, all pass.
 - **The least-difference bound alone missed a 10 ns stop in b3** (bench logic, the sweep, 2026-12-20: code 24,
   4.4 GHz, chosen, no lock; the timeout recalibrated). Cause: the spoilt window of trial 24 read 1302 against a
@@ -264,6 +264,15 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   a spoilt trial that reads at or under the target is dropped, not kept, and is then not R. Fix: a
   least-difference code other than R or R + 1 is coarse too; the sweep now places stops of 3..250 ns 2, 8 and
   14 periods into each window, held high and low (324 runs), all ending on the right code.
+- **The watchdog voided every window of a trial near 2 GHz** (make model-test, the bank shifted below 4 GHz,
+  2026-12-20: no cal_err, the search started again for ever). Cause: sb_refwd watched a toggle of period 8 ns;
+  a cnt_clk of 8 ns (16 cycles at 2 GHz) samples it at the same phase each time and sees no change. Fix: a 3-bit
+  Gray count of reference periods, which returns to a value only after 32 ns (cnt_clk at 0.5 GHz); bench logic's
+  case "bank with code 32 at 2.0 GHz" fails on the toggle and passes on the count.
+- **The least-difference bound of target/64 would search three times at ss** (the ss parameter file of bench
+  model: steps of 3.3 to 4.5% near the targets, half a step up to 2.2% against a bound of 1.6%: a calibration of
+  329 periods for a target near a midpoint). Cause: the bound was set from the tt bank only. Fix: target/32 + 2
+  counts (3.1%); bench logic on the ss file: every lock case calibrates in 6(k + 2) + 3 periods.
 - **The bench's stops fell outside the windows they were meant for** (bench logic, the sweep's stops 14 periods in:
   no effect on the count). Cause: the stop runs wrote N and CTRL, the undisturbed run N, K and CTRL, so their
   calibration began two periods earlier than the window times taken from it. Fix: the stop runs write the same

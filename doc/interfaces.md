@@ -187,7 +187,7 @@ bench/logic/review_params.py.
 | `sb_seq` | ref_clk | sequencer: power-up, settling, calibration, close, wait for lock, locked, reference-loss hold, cal_err |
 | `sb_cal` | ref_clk | band calibration: binary search from b5 down, least-difference register, count in quarter cycles |
 | `sb_wraps` | cnt_clk | wraps of the ripple (c), 7 bits, saturating, cleared by cnt_clr |
-| `sb_refwd` | cnt_clk | reference watchdog of a counting window: quiet when 5 cnt_clk edges see no change of the reference toggle, cleared by cnt_clr |
+| `sb_refwd` | cnt_clk | reference watchdog of a counting window: quiet when 5 cnt_clk edges in a row see no change of a 3-bit Gray count of reference periods, cleared by cnt_clr |
 | `sb_lockdet` | ref_clk | lock and loss-of-lock detector (DR1) |
 | `sb_refloss` | fb_clk | reference-loss detector and its return (DR2) |
 | `sb_regs` | ref_clk | APB registers |
@@ -197,7 +197,7 @@ bench/logic/review_params.py.
 
 | domain | clock | reset (asynchronous assert) | release |
 |---|---|---|---|
-| ref | ref_clk rising (pfd_rst's release flop, the reference toggle and upl's sampling flop on its falling edge) | rst_n through `sb_rstsync` | two ref_clk edges after rst_n rises; a stopped reference keeps the domain in reset |
+| ref | ref_clk rising (pfd_rst's release flop, the reference toggle, the Gray count of periods and upl's sampling flop on its falling edge) | rst_n through `sb_rstsync` | two ref_clk edges after rst_n rises; a stopped reference keeps the domain in reset |
 | fb | fb_clk rising (dnl's sampling flop on its falling edge) | rst_n and div_rst | div_rst falls on a ref_clk edge while the divider is held, so fb_clk is stopped at the release; its first edge comes 16 oscillator cycles later |
 | cnt | cnt_clk rising | rst_n and cnt_clr | cnt_clr falls on a ref_clk edge while the ripple is held clear, so cnt_clk is stopped at the release; its first edge comes 16 ph0 cycles later |
 
@@ -213,7 +213,7 @@ hold would otherwise freeze.
 | ref (pfd sampler) | ref | upl | taken on ref_clk's falling edge: set at ref + t_ld, still until the next ref + t_ld, so the flop has 2 ns - t_ld of set-up and 2 ns + t_ld of hold; read on the next rising edge |
 | fb | ref | ref_lost, back | `sb_sync2` each |
 | ref | fb | locked, ack, reference toggle | `sb_sync2` each, in `sb_refloss` |
-| ref | cnt | reference toggle | `sb_sync2` in `sb_refwd` |
+| ref | cnt | reference periods, 3-bit Gray count (one bit changes a period) | `sb_sync2` a bit, in `sb_refwd` |
 | cnt | ref | quiet (sb_refwd) | still for the read period, as c |
 | cnt | ref | c (7 bits) | word still for the read period: the gate stops at the period's start |
 | ripple | ref | cnt_bits (7 bits) | word still once the gate has stopped, read at the read period's end |
@@ -312,20 +312,21 @@ least-difference register keeps the trial code of least |n - 4 N k|, a tie going
 result R is the bits kept, and with a monotonic bank R and R + 1 are both among the trials, except at R = 0 or
 63, where cal_err ends the calibration.
 
-Reference stops (R2-2). A stop only lengthens a window, so its trial reads fast and is kept; every later trial
-is then slower than the target and dropped, so the spoilt trial is R itself. Three checks, in order:
+Reference stops (R2-2). A stop only lengthens a window, so its trial reads high: kept, it is R itself (every
+later trial is then slower than the target and dropped); dropped, its count lies near the target and it wins
+the least difference away from R and R + 1. Three checks, in order:
 
 | check | where | rule | then |
 |---|---|---|---|
-| void window | read period | the wraps counter saturated (127 wraps, 2032 cycles: twice the longest true window, 31 periods at 8 GHz), or `sb_refwd` saw 5 cnt_clk edges in a row with no change of the reference toggle (7 ns at the 1.4 ns cnt_clk of the flow, 27 ns at code 32 at tt; a running reference changes it every 4 ns, so 3 edges at most) | the search starts again from its start period: 1 + (b + 1)(k + 2) periods more for a stop in the window of bit b5 - b |
-| coarse result | the last read | least difference above bound = 4 N k / 64 + 2 (1.6% of the target and the count's quantisation: half the bank's largest step between 4 and 5 GHz, 2.6% at tt, with margin), or n(R) - n(R + 1) above 2 bound (more than the bank's largest step) | the whole search again, 1 + 6(k + 2) periods more; at most twice, then the code of least difference is loaded |
+| void window | read period | the wraps counter saturated (127 wraps, 2032 cycles: twice the longest true window, 31 periods at 8 GHz), or `sb_refwd` saw 5 cnt_clk edges in a row with no change of the Gray count of reference periods (7 ns at the 1.4 ns cnt_clk of the flow, 27 ns at code 32 at tt; a running reference changes it every 4 ns, so 3 edges at most, and a count of 8 periods, unlike a toggle, comes back to a value only for a cnt_clk of 32 ns, 0.5 GHz) | the search starts again from its start period: 1 + (b + 1)(k + 2) periods more for a stop in the window of bit b5 - b |
+| coarse result | the last read | least difference above bound = 4 N k / 32 + 2 (3.1% of the target and the count's quantisation: over half the bank's largest step near 4..5 GHz, 4.5% at ss, 2.8% at tt); or n(R) - n(R + 1) above 2 bound (more than the bank's largest step); or a least difference below both R's and R + 1's (a spoilt trial dropped near the target: in a monotonic bank no code is nearer than both) | the whole search again, 1 + 6(k + 2) periods more; at most twice, then the code of least difference is loaded |
 | target outside the bank | the last read | R = 0 or 63 | cal_err (first: no search again) |
 
-So any stop inside a window ends in the right code and one calibration: a stop of 30 ns or more voids its
-window; a shorter one (10 ns: 40 to 50 quarter counts at 5 GHz) spoils R and the coarse check searches again.
-Bench logic sweeps stops of 10, 30, 60, 120 and 250 ns, held high and held low, in each of the six windows, and
-1 us stops in each. The 2 us timeout of the wait for lock (R2-2) is the last guard, for a band that does not
-lock for any other reason. A bank with a step wider than 2 bound at the target closes after three searches on
+So a stop inside a window ends in the right code and one calibration: a stop of 30 ns or more voids its
+window (at tt); a shorter one spoils R or the least difference, and the coarse check searches again. Bench logic
+sweeps stops of 3, 6, 10, 15, 20, 30, 60, 120 and 250 ns, 2, 8 and 14 periods into each of the six windows, held
+high and held low (324 runs), and 1 us stops in each window. The 2 us timeout of the wait for lock (R2-2) is the last guard, for a band that does not
+lock for any other reason. A bank with a gap wider than 2 bound at the target closes after three searches on
 its code of least difference, LEASTDIFF above bound: a sign for software that the band is coarse.
 
 ### Lock detector (`sb_lockdet`) and reference loss (`sb_refloss`)
