@@ -128,6 +128,28 @@ inline void run_cold(ColdStart& c, const Params& P, Log& log, const std::functio
     finish_cold(c, L, P);
 }
 
+// ---- code choice: a cold start run only until the loop closes (cal's first fall) ----
+struct CodeChoice {
+    int n = 20, k = 16;
+    double phase = 0;
+    int code = -1;             // the code in use at the close
+    bool closed = false, cal_err = false;
+};
+
+inline void run_code_choice(CodeChoice& c, const Params& P, Log& log) {
+    VerilatedCtrl ctrl;
+    Loop L(P, ctrl, log);
+    set_up_cold(L, P, c.n, c.k, c.phase);
+    L.start();
+    L.run(2e-6 + 6 * (c.k + 2) / P.fref_hz, [&] {
+        const LogicOut& o = L.out();
+        return o.cal_done || o.cal_err;
+    });
+    c.closed = L.out().cal_done;
+    c.cal_err = L.out().cal_err;
+    c.code = L.out().band;
+}
+
 // ---- reference loss: 1 us, held high or low, back at a phase ----
 struct RefLoss {
     int n = 20;

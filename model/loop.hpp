@@ -19,6 +19,7 @@
 namespace sb {
 
 constexpr double kInf = std::numeric_limits<double>::infinity();
+constexpr double kWindowMarginV = 0.20;  // control window [0.20, vdd - 0.20] V (architecture)
 
 // ---- oscillator: f(code, vctrl) from the band tables ----
 class Osc {
@@ -27,8 +28,9 @@ public:
         std::vector<Pchip> measured(64);
         std::map<int, std::string> borrowed;
         for (const auto& [code, f] : p.window_f_hz) measured[code] = Pchip(p.window_vctrl_v, f);
-        window_lo_ = p.window_vctrl_v.front();
-        window_hi_ = p.window_vctrl_v.back();
+        // control window: the architecture's bounds, where the pump's currents match
+        window_lo_ = kWindowMarginV;
+        window_hi_ = p.vdd - kWindowMarginV;
         for (int c = 0; c < 64; ++c) {
             if (p.window_f_hz.count(c)) {
                 curve_[c] = measured[c];

@@ -82,9 +82,28 @@ int figures(const Params& P, Log& log) {
     }
     if (!lock_all) log.line("lock_ns: some cold start did not lock; the figure is that run's length");
 
-    // reference losses: 1 us, held high and low, four phases, N = 16 and 20
+    // code choice: N = 16..20, 32 start phases, k = 16, each run until the loop closes
+    for (int n = 16; n <= 20; ++n) {
+        double target = n * P.fref_hz;
+        double best_err = kInf;
+        for (int c = 0; c < 64; ++c) best_err = std::min(best_err, std::fabs(P.f_vcal_hz[c] - target));
+        std::string codes;
+        for (int ph = 0; ph < 32; ++ph) {
+            CodeChoice cc;
+            cc.n = n;
+            cc.phase = ph / 32.0;
+            run_code_choice(cc, P, log);
+            double excess = cc.closed ? std::fabs(P.f_vcal_hz[cc.code] - target) - best_err : kInf;
+            excess_worst = std::max(excess_worst, excess);
+            if (cc.closed) chosen[n].insert(cc.code);
+            codes += " " + (cc.closed ? std::to_string(cc.code) : std::string(cc.cal_err ? "cal_err" : "none"));
+        }
+        log.line("code choice N " + std::to_string(n) + ", 32 start phases: codes" + codes);
+    }
+
+    // reference losses: 1 us, held high and low, four phases, N = 16..20
     double relock_worst = 0;
-    for (int n : {16, 20})
+    for (int n = 16; n <= 20; ++n)
         for (bool high : {true, false})
             for (int ph = 0; ph < 4; ++ph) {
                 RefLoss rl;
@@ -118,6 +137,7 @@ int figures(const Params& P, Log& log) {
     const int isel = P.pump_isel;
     double bw_min = kInf, bw_max = 0, pm_min = kInf;
     bool bw_all = true;
+    int lp_n = 0, lp_out = 0;
     for (int n = 16; n <= 20; ++n) {
         if (chosen[n].empty()) {
             log.line("bandwidth N " + std::to_string(n) + ": no code chosen by a cold start");
@@ -134,8 +154,10 @@ int figures(const Params& P, Log& log) {
             }
             OpenLoop ol = open_loop(P, lp, n);
             double fc = ol.fc_hz(), pm = ol.pm_deg();
+            ++lp_n;
+            lp_out += lp.outside_window;
             log.line("lock point N " + std::to_string(n) + " code " + std::to_string(code) + ": vctrl " +
-                     fmt("%.4f", lp.v) + " V" + (lp.outside_window ? " (outside the measured window)" : "") +
+                     fmt("%.4f", lp.v) + " V" + (lp.outside_window ? " (OUTSIDE the control window)" : "") +
                      ", Kv " + fmt("%.4g", lp.kv) + " Hz/V, Icp " + fmt("%.3g", lp.icp) + " A, fc " +
                      fmt("%.3f", fc / 1e6) + " MHz, pm " + fmt("%.2f", pm) + " deg");
             bw_min = std::min(bw_min, fc);
@@ -143,6 +165,8 @@ int figures(const Params& P, Log& log) {
             pm_min = std::min(pm_min, pm);
         }
     }
+    log.line("lock points of the chosen codes outside the control window " + fmt("%.2f", osc.window_lo()) + " .. " +
+             fmt("%.2f", osc.window_hi()) + " V: " + std::to_string(lp_out) + " of " + std::to_string(lp_n));
     if (bw_all) {
         row("bw_min_mhz", bw_min / 1e6);
         row("bw_max_mhz", bw_max / 1e6);
@@ -186,7 +210,8 @@ int figures(const Params& P, Log& log) {
         }
     }
     log.line("span: codes" + codes + "; " + std::to_string(n_points) + " lock points, " + std::to_string(n_out) +
-             " outside the measured window (left to the band-headroom row)");
+             " outside the control window " + fmt("%.2f", osc.window_lo()) + " .. " + fmt("%.2f", osc.window_hi()) +
+             " V (left to the band-headroom row)");
     if (n_points > 0) {
         log.line("span: least fc " + at_bw_min + "; greatest fc " + at_bw_max + "; least margin " + at_pm_min);
         log.line("span: least gain " + at_g_min + "; greatest gain " + at_g_max);

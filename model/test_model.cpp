@@ -278,17 +278,20 @@ void test_cal_err(const std::string& sbmodel, const std::string& cases) {
     }
 }
 
-// ---- code choice: each N f_ref 8 MHz off a decision point, the wrong neighbour 16 MHz worse ----
+// ---- code choice: each N f_ref 8 MHz off a decision point, on each side, the wrong neighbour 16 MHz worse ----
 void test_code_choice(const std::string& sbmodel, const std::string& cases) {
-    std::string cmd = sbmodel + " " + cases + "/model_params_midpoint.json figures 2>/dev/null";
-    std::FILE* pipe = popen(cmd.c_str(), "r");
-    std::string out;
-    char buf[256];
-    while (pipe && std::fgets(buf, sizeof buf, pipe)) out += buf;
-    if (pipe) pclose(pipe);
-    size_t at = out.find("code_excess_mhz = ");
-    double excess = at == std::string::npos ? kInf : std::atof(out.c_str() + at + 18);
-    check(excess < 15.6, "code choice, 40 cold starts 8 MHz off the decision points: excess " + num(excess) + " MHz");
+    for (const char* file : {"model_params_midpoint.json", "model_params_midpoint_low.json"}) {
+        std::string cmd = sbmodel + " " + cases + "/" + file + " figures 2>/dev/null";
+        std::FILE* pipe = popen(cmd.c_str(), "r");
+        std::string out;
+        char buf[256];
+        while (pipe && std::fgets(buf, sizeof buf, pipe)) out += buf;
+        if (pipe) pclose(pipe);
+        size_t at = out.find("code_excess_mhz = ");
+        double excess = at == std::string::npos ? kInf : std::atof(out.c_str() + at + 18);
+        check(excess < 15.6, std::string(file) + ": code choice, 5 N x (8 + 32) start phases 8 MHz off the decision "
+                                                 "points: excess " + num(excess) + " MHz");
+    }
 }
 
 // ---- a garbled or missing parameter file fails ----

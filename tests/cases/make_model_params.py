@@ -98,3 +98,16 @@ with open("tests/cases/model_params_midpoint.json", "w") as out:
     json.dump(mid, out, indent=1)
     out.write("\n")
 
+# the other side: f(c) = 4062.5 MHz + 125 MHz (40 - c) + 8 MHz, N f_ref 8 MHz below the mean of the same two
+# codes, nearer the slower (higher) code by 16 MHz
+mid_low = json.loads(text)
+mid_low["generated_by"] = params["generated_by"] + ", even 125 MHz steps, targets 8 MHz off the decision points, " \
+    "nearer the slower code"
+f_even_low = [4062.5e6 + 125e6 * (40 - c) + 8e6 for c in range(64)]
+mid_low["osc"]["f_vcal_hz"] = f_even_low
+mid_low["osc"]["window"]["f_hz"] = {str(c): [f_even_low[c] * (1 + KVF * (v - VCAL) - 0.25 * (v - VCAL) ** 2)
+                                             for v in grid] for c in range(1, 63)}
+with open("tests/cases/model_params_midpoint_low.json", "w") as out:
+    json.dump(mid_low, out, indent=1)
+    out.write("\n")
+

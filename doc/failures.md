@@ -261,9 +261,11 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   spoilt trial is R).
 - **The step check missed the same stop when the spoilt count fell just below the target** (bench logic, a copy
   with qf inverted, 2026-12-20: trial 24 dropped with a difference of 1, won the least difference, R = 17). Cause:
-  a spoilt trial that reads at or under the target is dropped, not kept, and is then not R. Fix: a
-  least-difference code other than R or R + 1 is coarse too; the sweep now places stops of 3..250 ns 2, 8 and
-  14 periods into each window, held high and low (324 runs), all ending on the right code.
+  a spoilt trial that reads at or under the target is dropped, not kept, and is then not R. Fix: a least
+  difference below both R's and R + 1's is coarse too (first tried as "the code is neither R nor R + 1", which
+  a tie of equal counts at k = 1 would trip); the sweep now places stops of 3..250 ns 2, 8 and 14 periods into
+  each window, held high and low (324 runs), all ending on the right code, and a directed case spoils one
+  trial so.
 - **The watchdog voided every window of a trial near 2 GHz** (make model-test, the bank shifted below 4 GHz,
   2026-12-20: no cal_err, the search started again for ever). Cause: sb_refwd watched a toggle of period 8 ns;
   a cnt_clk of 8 ns (16 cycles at 2 GHz) samples it at the same phase each time and sees no change. Fix: a 3-bit
