@@ -361,6 +361,9 @@ struct Bench {
         if (!r.loop.out().cal_done || r.loop.out().cal_err) fail("cal_done/cal_err wrong");
         std::string cf = r.close_fault(res.t_lock);
         if (!cf.empty()) fail(cf);
+        // locked inside the control window (architecture): the pump's currents match only there
+        double v = r.loop.vctrl();
+        if (v < 0.20 || v > r.P.vdd - 0.20) fail(fmt("locked at vctrl %.3f V, outside 0.20 .. %.2f V", v, r.P.vdd - 0.20));
         return res;
     }
 
@@ -697,8 +700,7 @@ struct Bench {
                     if (res.code != right) fail(fmt("%s: code %d, not %d", lvl.c_str(), res.code, right));
                     const auto& runs = r->logic.cal_runs;
                     if (runs.size() != 1) fail(fmt("%s: %zu calibrations", lvl.c_str(), runs.size()));
-                    double v = r->loop.vctrl(), lo = 0.20, hi = r->P.vdd - 0.20;
-                    if (v < lo || v > hi) fail(fmt("%s: locked at vctrl %.3f V, outside %.2f .. %.2f V", lvl.c_str(), v, lo, hi));
+                    double v = r->loop.vctrl();   // inside the control window: check_lock
                     int periods = runs.empty() ? 0 : runs.front().periods;
                     // 30 ns and longer: the window voided (sb_refwd: 5 cnt_clk edges are 27 ns at most, at code 32),
                     // the search from b5 again; shorter: undisturbed, voided, or the whole search again (coarse)
