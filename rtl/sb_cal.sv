@@ -38,6 +38,7 @@ module sb_cal #(
   logic [5:0]  best_code_q;
   logic [1:0]  tries_q;             // searches left for a coarse result
   logic [12:0] n_keep_q, n_drop_q;  // counts of the last trial kept (R) and the last dropped (R + 1)
+  logic [12:0] n_kprev_q;           // count of the kept trial before it (K: R less its lowest set bit)
 
   // count in quarter cycles (contract): n = 4 (16 c + q) + 2 qa + d
   logic [3:0]  q;
@@ -47,7 +48,10 @@ module sb_cal #(
   logic [5:0]  trial;
   logic [12:0] bound, best_d, n_keep_d, n_drop_d, step, diff_r, diff_r1;
   logic [5:0]  best_code_d;
-  logic        off_r;
+  logic        off_r, off_k, has_k;
+  logic [12:0] n_kprev_d, span_k;
+  logic [2:0]  tz;                  // R - K = 2^tz
+  logic [18:0] step_sh;
 
   assign {q, qa, qb, qf} = cnt_bits;
   assign nk      = {5'd0, 1'b1, p} * {5'd0, k};   // N = 16 + p, p = 0..4
@@ -66,6 +70,8 @@ module sb_cal #(
   //   step n(R) - n(R + 1) above 2 bound: more than the bank's largest step
   //   least difference below both R's and R + 1's: in a monotonic bank no code is nearer than both (a tie
   //     of equal counts away from them, at small k, is not coarse)
+  //   step n(R) - n(R + 1) above twice the mean step from K to R, n(K) - n(R) over 2^tz codes: R read high
+  //     (a local step up to twice the mean passes: 1.5 at most near the targets at tt)
   assign bound    = {5'd0, target_q[12:5]} + 13'd2;
   assign best_d   = better ? diff : best_q;
   assign n_keep_d = keep ? n : n_keep_q;
@@ -75,7 +81,16 @@ module sb_cal #(
   assign diff_r   = n_keep_d - target_q;
   assign diff_r1  = target_q - n_drop_d;
   assign off_r    = best_d < diff_r && best_d < diff_r1;
-  assign coarse   = best_d > bound || step > {bound[11:0], 1'b0} || off_r;
+  assign n_kprev_d = keep ? n_keep_q : n_kprev_q;
+  assign has_k    = (sar_d & (sar_d - 6'd1)) != 6'd0;
+  always_comb begin
+    tz = 3'd5;
+    for (int i = 4; i >= 0; i--) if (sar_d[i]) tz = 3'(i);
+  end
+  assign span_k   = n_kprev_d - n_keep_d;
+  assign step_sh  = {6'd0, step} << tz;
+  assign off_k    = has_k && (n_kprev_d <= n_keep_d || step_sh > {5'd0, span_k, 1'b0});
+  assign coarse   = best_d > bound || step > {bound[11:0], 1'b0} || off_r || off_k;
 
   // next state
   always_comb begin
@@ -121,6 +136,7 @@ module sb_cal #(
       best_code_q <= 6'd0;
       tries_q     <= 2'd0;
       n_keep_q    <= 13'd0;
+      n_kprev_q   <= 13'd0;
       n_drop_q    <= 13'd0;
       band        <= 6'd32;
       cnt_en      <= 1'b0;
@@ -142,6 +158,7 @@ module sb_cal #(
           best_q   <= '1;
           best_code_q <= 6'd0;
           n_keep_q <= '0;
+          n_kprev_q <= '0;
           n_drop_q <= '0;
           err      <= 1'b0;
         end
@@ -150,8 +167,10 @@ module sb_cal #(
             best_q      <= diff;
             best_code_q <= trial;
           end
-          if (keep) n_keep_q <= n;
-          else      n_drop_q <= n;
+          if (keep) begin
+            n_kprev_q <= n_keep_q;
+            n_keep_q  <= n;
+          end else    n_drop_q <= n;
           bit_q <= bit_q - 3'd1;
         end
         S_LOAD: err <= sar_q == 6'd0 || sar_q == 6'd63;

@@ -972,6 +972,22 @@ struct Bench {
                    r.ld, why.empty() ? "" : ": ", why.c_str()));
     }
 
+    // ---- R2-2, directed: a spoilt trial kept as R in a bank of fine steps (19 counts, 1.5%) ----
+    // n(c) = 1272 + 19 (18 - c); trial 20 reads 1290 once: R = 20, n(R) - n(R + 1) = 75 under the fixed bound of
+    // 84, but four times it against twice n(16) - n(20) = 40: the search runs again and ends on 18
+    void spoilt_k_case() {
+        std::string why;
+        auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+        auto honest = [](int code) { return 1272 + 19 * (18 - code); };
+        Directed r = directed_cal([&](int code, int trial) { return trial == 3 && code == 20 ? 1290 : honest(code); });
+        if (!r.ended || r.err) fail("no code");
+        if (r.band != 18) fail(fmt("BAND %d, not 18", r.band));
+        if (r.periods != 111 + 1 + 6 * 18) fail(fmt("%d periods, not one search more", r.periods));
+        report("spoilt R in a fine bank, directed", why.empty(),
+               fmt("trial 20 read 1290 once: %d trials, %d periods, BAND %d, LEASTDIFF %d%s%s", r.trials, r.periods, r.band,
+                   r.ld, why.empty() ? "" : ": ", why.c_str()));
+    }
+
     // ---- registers: reset values and read-back ----
     void register_case() {
         auto r = std::make_unique<Run>(base, logf);
@@ -1066,7 +1082,7 @@ int main(int argc, char** argv) {
             {"lateedge", &Bench::late_edge_case}, {"stop", &Bench::stop_cases},       {"timeout", &Bench::timeout_case},
             {"coarse", &Bench::coarse_case},    {"autooff", &Bench::auto_off_case},
             {"disable", &Bench::disable_case},  {"count", &Bench::count_case},
-            {"spoilt", &Bench::spoilt_case},
+            {"spoilt", &Bench::spoilt_case},    {"spoiltk", &Bench::spoilt_k_case},
             {"midpoint", &Bench::midpoint_cases},
             {"registers", &Bench::register_case}};
         for (const auto& [name, fn] : groups) {

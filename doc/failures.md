@@ -266,6 +266,12 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   a tie of equal counts at k = 1 would trip); the sweep now places stops of 3..250 ns 2, 8 and 14 periods into
   each window, held high and low (324 runs), all ending on the right code, and a directed case spoils one
   trial so.
+- **A 3 ns stop passed the fixed step check on a bank of finer steps** (bench logic on the review's parameter
+  file, 2026-12-20: a stop in b2's window, code 20 kept as R, 193 MHz from the target, locked at vctrl 0.48 V).
+  Cause: the step limit, twice the bound (6.6% of the target), is set for the coarsest bank (ss); the review's
+  bank steps 1.7%. Fix: R's step is also held against the mean step from the kept trial before it (K, R less its
+  lowest set bit, 2^j codes below R): above twice that mean, R read high. The directed case "spoilt R in a fine
+  bank" fails without it.
 - **The watchdog voided every window of a trial near 2 GHz** (make model-test, the bank shifted below 4 GHz,
   2026-12-20: no cal_err, the search started again for ever). Cause: sb_refwd watched a toggle of period 8 ns;
   a cnt_clk of 8 ns (16 cycles at 2 GHz) samples it at the same phase each time and sees no change. Fix: a 3-bit

@@ -319,7 +319,7 @@ the least difference away from R and R + 1. Three checks, in order:
 | check | where | rule | then |
 |---|---|---|---|
 | void window | read period | the wraps counter saturated (127 wraps, 2032 cycles: twice the longest true window, 31 periods at 8 GHz), or `sb_refwd` saw 5 cnt_clk edges in a row with no change of the Gray count of reference periods (7 ns at the 1.4 ns cnt_clk of the flow, 27 ns at code 32 at tt; a running reference changes it every 4 ns, so 3 edges at most, and a count of 8 periods, unlike a toggle, comes back to a value only for a cnt_clk of 32 ns, 0.5 GHz) | the search starts again from its start period: 1 + (b + 1)(k + 2) periods more for a stop in the window of bit b5 - b |
-| coarse result | the last read | least difference above bound = 4 N k / 32 + 2 (3.1% of the target and the count's quantisation: over half the bank's largest step near 4..5 GHz, 4.5% at ss, 2.8% at tt); or n(R) - n(R + 1) above 2 bound (more than the bank's largest step); or a least difference below both R's and R + 1's (a spoilt trial dropped near the target: in a monotonic bank no code is nearer than both) | the whole search again, 1 + 6(k + 2) periods more; at most twice, then the code of least difference is loaded |
+| coarse result | the last read | least difference above bound = 4 N k / 32 + 2 (3.1% of the target and the count's quantisation: over half the bank's largest step near 4..5 GHz, 4.5% at ss, 2.8% at tt); or n(R) - n(R + 1) above 2 bound (more than the bank's largest step); or a least difference below both R's and R + 1's (a spoilt trial dropped near the target: in a monotonic bank no code is nearer than both); or, when R is not a power of two, n(R) - n(R + 1) above twice the mean step from K to R, (n(K) - n(R)) / (R - K), K = R less its lowest set bit, the kept trial before R (R read high in a bank of fine steps) | the whole search again, 1 + 6(k + 2) periods more; at most twice, then the code of least difference is loaded |
 | target outside the bank | the last read | R = 0 or 63 | cal_err (first: no search again) |
 
 So a stop inside a window ends in the right code and one calibration: a stop of 30 ns or more voids its
