@@ -988,6 +988,22 @@ struct Bench {
                    r.ld, why.empty() ? "" : ": ", why.c_str()));
     }
 
+    // ---- R2-2, directed: a spoilt trial kept as R = 16, a power of two (no kept trial before it) ----
+    // n(c) = 1272 + 30 (14 - c); trial 16 reads 1290 once: R = 16, n(R) - n(R + 1) = 108 above twice the bound
+    // (84): the search runs again and ends on 14
+    void spoilt_16_case() {
+        std::string why;
+        auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+        auto honest = [](int code) { return 1272 + 30 * (14 - code); };
+        Directed r = directed_cal([&](int code, int trial) { return trial == 1 && code == 16 ? 1290 : honest(code); });
+        if (!r.ended || r.err) fail("no code");
+        if (r.band != 14) fail(fmt("BAND %d, not 14", r.band));
+        if (r.periods != 111 + 1 + 6 * 18) fail(fmt("%d periods, not one search more", r.periods));
+        report("spoilt R = 16, directed", why.empty(),
+               fmt("trial 16 read 1290 once: %d trials, %d periods, BAND %d, LEASTDIFF %d%s%s", r.trials, r.periods, r.band,
+                   r.ld, why.empty() ? "" : ": ", why.c_str()));
+    }
+
     // ---- registers: reset values and read-back ----
     void register_case() {
         auto r = std::make_unique<Run>(base, logf);
@@ -1083,6 +1099,7 @@ int main(int argc, char** argv) {
             {"coarse", &Bench::coarse_case},    {"autooff", &Bench::auto_off_case},
             {"disable", &Bench::disable_case},  {"count", &Bench::count_case},
             {"spoilt", &Bench::spoilt_case},    {"spoiltk", &Bench::spoilt_k_case},
+            {"spoilt16", &Bench::spoilt_16_case},
             {"midpoint", &Bench::midpoint_cases},
             {"registers", &Bench::register_case}};
         for (const auto& [name, fn] : groups) {
