@@ -253,8 +253,8 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   16 or 19, locked, no flag). Cause: the only stop detector was the wraps counter saturating (about 340 ns at
   N = 20); the 2 us timeout catches only a band that does not lock. Fix: `sb_refwd`, the reference toggle through
   a synchroniser on cnt_clk, voids a window after 5 cnt_clk edges with no change (stops of 30 ns and more at
-  tt), and sb_cal searches again, at most twice, when the result is coarse. The sweep on the main RTL: 28 of 54 sweep
-  cases fail (wrong codes and no lock); with the fix, all pass.
+  tt), and sb_cal searches again, at most twice, when the result is coarse. Bench logic as it stands on the RTL of main
+  ca3f388 (a copy, 2026-12-20): 39 of 110 cases fail, 30 of them on a wrong code or no lock; with the fix, none.
 - **The least-difference bound alone missed a 10 ns stop in b3** (bench logic, the sweep, 2026-12-20: code 24,
   4.4 GHz, chosen, no lock; the timeout recalibrated). Cause: the spoilt window of trial 24 read 1302 against a
   target of 1280, within the bound of 22. Fix: a step n(R) - n(R + 1) above twice the bound is coarse too (the
