@@ -4,7 +4,7 @@
 # Runs at the corner, at most two ngspice processes at a time:
 #   vcal_a, vcal_b   bias, vco_vi and ring with the lanes' loads, vctrl = the bias's vcal: every code 0..63
 #   window_a, _b     the same ring, vctrl stepped over 0, the window grid [0.20, vdd - 0.20] and vdd, for the
-#                    codes that N = 16..20 choose at vcal and their neighbours
+#                    codes that N = 16..20 choose at vcal, every code between and one more each side
 #   div              the ring at the N = 20 code and the divider: tap0 rise -> fb rise
 #   pump             pump currents over vctrl, sourced and sunk (DC sweeps)
 #   lpf              lpf R1 C1 C2 and the bias's R_vcal (AC), the lpf switches (op)
@@ -12,7 +12,6 @@
 # Then params.json in $SIGNOFF_DIR, and `model/build/sbmodel params.json figures` for the rows.
 import json
 import math
-import os
 import re
 import subprocess
 import time
@@ -44,8 +43,8 @@ MODEL_ROWS = ["lock_ns", "relock_ns", "code_excess_mhz", "cal_ns", "bw_min_mhz",
 
 
 def f_floor(code):
-    """A floor on f(code, vctrl >= 0.20) at every corner: bench osc's estimate for ss with doubled wires at
-    vctrl = 0.20 (5.0 GHz / (1 + 3 code / 63)); the measured tt band table is about twice it."""
+    """A floor on f(code, vcal) at every corner: bench osc's estimate for ss with doubled wires at vctrl = 0.20
+    (5.0 GHz / (1 + 3 code / 63)); measured f(63, vcal) is 1.86 times it at tt and 1.15 times at ss."""
     return 5.0e9 / (1 + 3 * code / 63)
 
 
@@ -83,6 +82,23 @@ def window_codes(f_vcal, n_range=N_RANGE):
     return chosen, codes
 
 
+OP_FAILED = re.compile(r"operating point could not|Transient op failed|DC solution failed", re.I)
+
+
+def run_op_retry(b, name, title, body, ctl, stop):
+    """One deck; when its operating point fails, once more with vcal's node set to vdd/2 for the op's first
+    solution: at ff (-40 C) the op of the ring and bias turned NaN for one deck and converged for a near-identical
+    one (doc/failures.md, Model bench). Any other failure stands."""
+    try:
+        return b.run(name, b.deck(title, body, ctl), stop)
+    except BenchError as error:
+        if not OP_FAILED.search(str(error)):
+            raise
+        b.note(f"run {name}: {error}; run again with .nodeset v(vcal) = vdd/2")
+        return b.run(name, b.deck(title + ", op from vcal = vdd/2", body + f"\n.nodeset v(vcal)={b.vdd / 2:.6g}", ctl),
+                     stop)
+
+
 def osc_run(b, name, title, codes, vctrls, durations, windows, divider=None):
     """One ring run through levels (code, vctrl); vctrl None: the bias's vcal. Returns f and vctrl at each, and
     the data. divider: (p, hold) releases the divider at T_DIV_RELEASE and holds it again at `hold`."""
@@ -103,7 +119,7 @@ def osc_run(b, name, title, codes, vctrls, durations, windows, divider=None):
         extra = ["v(tap0)", "v(fb)"]
     phases = [f"v(ck{k})" for k in range(8)]
     ctl = b.control(stop, TMAX_OSC, phases + ["v(vctrl)", "v(vcal)"] + extra, f"{name}.dat")
-    seconds = b.run(name, b.deck(title, body, ctl), stop)
+    seconds = run_op_retry(b, name, title, body, ctl, stop)
     d = b.data(f"{name}.dat")
     out = []
     for (lo, hi), c in zip(spans, codes):
@@ -390,12 +406,12 @@ def model(b, jobs=2):
     def blocks_job():
         logs = {}
         body, ctl = pump_deck(b)
-        cost["pump"] = b.run("pump", b.deck("pump currents over vctrl", body, ctl), 0)
+        cost["pump"] = run_op_retry(b, "pump", "pump currents over vctrl", body, ctl, 0)
         body, ctl = lpf_deck(b)
-        cost["lpf"] = b.run("lpf", b.deck("lpf and vcal", body, ctl), 0)
+        cost["lpf"] = run_op_retry(b, "lpf", "lpf and vcal", body, ctl, 0)
         logs["lpf"] = (b.dir / "lpf.log").read_text(errors="replace")
         body, ctl, stop = pfd_deck(b)
-        cost["pfd"] = b.run("pfd", b.deck("pfd reset pulse and t_ld", body, ctl), stop)
+        cost["pfd"] = run_op_retry(b, "pfd", "pfd reset pulse and t_ld", body, ctl, stop)
         logs["pfd"] = (b.dir / "pfd.log").read_text(errors="replace")
         return logs
 
