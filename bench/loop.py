@@ -476,7 +476,7 @@ vt0 t0 0 1
 bref ref 0 v = 0.5*(1+tanh((time-v(t0)+{0.3 * TREF:.6g})/{T_RAMP / 2.2:.4g}))*{half:.6g}*(1+tanh({EDGE_K}*sin(2*pi*{FREF:g}*(time-v(t0)))))
 bpfdrst pfd_rst 0 v = {self.vdd:.6g}*0.5*(1-tanh((time-v(t0)+{0.2 * TREF:.6g})/{T_RAMP / 2.2:.4g}))
 xdut ref pd cal cp_en pfd_rst div_rst cnt_en cnt_clr isel0 isel1 b0 b1 b2 b3 b4 b5 p0 p1 p2 p3
-+ ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb up dn upl dnl qh q0 q1 q2 q3 cnt_clk vctrl vdd 0 saved_band
++ ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb up dn upl dnl qa qb qf q0 q1 q2 q3 cnt_clk vctrl vdd 0 saved_band
 {self.lane_loads()}
 * start: vctrl at its locked value (run fit); the op puts the R1-C1 node there too
 .ic v(vctrl)={vlock:.6f}"""

@@ -1,83 +1,97 @@
-* cnt_gate: retimes the count enable to the oscillator, gates ph0 and ph4 without runt pulses, and counts
-* half cycles (both edges: ph0's rising edges and ph4's) into the half bit cko (DR7)
-* Ports: clk clkb en clr cko cko_b vdd vss
-*   clk: ph0's tap; clkb: ph4's tap (the complement, half a cycle later); en: count enable (asynchronous, from
-*   the logic); clr: clears everything (cko = 0); cko: the half bit qh, and the clock of the ripple;
-*   cko_b: its complement, clocks the first tff.
-* How it works:
-*   ena = en sampled on the rising edge of clkb (it changes while clk is low); ga = clk AND ena
-*   enb = en sampled on the rising edge of clk  (it changes while clkb is low); gb = clkb AND enb
-*   so ga and gb are whole pulses of clk and clkb, never runts. ta toggles on ga, tb toggles on gb.
-*   cko = ta XOR tb: it changes at every counted edge of either phase, so it is the low bit of the count
-*   of half cycles, and it falls once every two half cycles (cko_b rises), which clocks the first tff.
-*   The edges counted are those of either phase that come after a sampling edge (of the other phase) that
-*   saw en high: every rising edge of ph0 or ph4 in a window of the enable's length, shifted by half a
-*   cycle, so the count of half cycles is within one of twice the window's length in cycles.
-*   The two samplers sample en at different edges; each one's set of counted edges is contiguous because
-*   en rises and falls once, so the counted half-cycle edges are contiguous too.
-* All flip-flops are static master-slave with transmission gates (slave q = NOT(s), s forced high in clear;
-* no node between two p-devices in series), cleared by clr to 0 (the count holds
-* while the gate is stopped: >= 8 ns at ss). Each has the structure of spice/tff.sp, written out here.
-* Sizes: as spice/tff.sp (delay table tables/delay.sp: 1-fin inverter into 1 fF 19 ps at ss); the gating
-* NANDs and the XOR gates have 2 fins (they carry the oscillator-rate clocks, 100 ps half cycles at 5 GHz).
-.subckt cnt_gate clk clkb en clr cko cko_b vdd vss
+* ----------------------------------------------------------------------------
+* cnt_gate: quarter-cycle count gate of the calibration counter
+* ----------------------------------------------------------------------------
+* ck0 ck2 ck4 ck6: the ring's four taps, rising a quarter cycle apart (a-edges ck0, ck4; b-edges ck2, ck6)
+* en sampled at every quarter edge; an edge E is counted when the sample at E - T/2 saw en high
+*   a-edges: gated clocks ga = ck0.en0, gb = ck4.en4, toggles ta, tb; qa = ta XOR tb; qab clocks the ripple
+*   b-edges: not gated; qf = sb at sa rising, ql = sb at sa falling, qb = qa XOR NOT(qf XOR ql)
+*   sa, sb: en at the latest a-edge, b-edge (the masters of the a-samplers; two latches on ck2 and ck6)
+* count rule: spice/ripple.sp
+* static flip-flops: transmission gates, every node driven in both clock phases
+* clear: toggles only (en is low while clr is high and the ring runs, so the samplers empty in a cycle)
+* sizes: delay table tables/delay.sp (1-fin inverter into 1 fF: 19 ps at ss)
+.subckt cnt_gate ck0 ck2 ck4 ck6 en clr qa qab qb qf vdd vss
+* --- clear complement (toggles ta and tb only)
 Nclr_p clrb clr vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ clear is a slow level: smallest
-Nclr_n clrb clr vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ clear is a slow level: smallest
-Nckn_p ckn clk vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ complement of clk for the sampler of en on clk: 2 fins, four gate gates
-Nckn_n ckn clk vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ complement of clk for the sampler of en on clk: 2 fins, four gate gates
-Nckbn_p ckbn clkb vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ complement of clkb for the sampler of en on clkb
-Nckbn_n ckbn clkb vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ complement of clkb for the sampler of en on clkb
-* --- ena: en sampled on the rising edge of clkb
-Na_tm_n a_m ckbn en vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ input gate, open while the clock is low: passes one gate's load
-Na_tm_p a_m clkb en vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ input gate, open while the clock is low: passes one gate's load
-Na_m1_p1 a_m1 a_m vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward path: 2 fins
-Na_m1_p2 a_m1 clrb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ clear leg: holds m1 high in clear
-Na_m1_n1 a_m1 a_m a_xm1 vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward path, two in series: 2 fins
-Na_m1_n2 a_xm1 clrb vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ second of the stack
-Na_mf_p a_mf a_m1 vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds m only
-Na_mf_n a_mf a_m1 vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds m only
-Na_tmf_n a_m clkb a_mf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the clock is high
-Na_tmf_p a_m ckbn a_mf vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the clock is high
-Na_ts_n a_s clkb a_m1 vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ slave gate, open while the clock is high
-Na_ts_p a_s ckbn a_m1 vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ slave gate, open while the clock is high
-Na_sc_p a_s clrb vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clear: s = 1; 2 fins beat the 1-fin gate and 1-fin feedback in series while q flips
-Na_q_p ena a_s vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward path: 2 fins
-Na_q_n ena a_s vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward path: 2 fins
-Na_sf_p a_sf ena vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds s only
-Na_sf_n a_sf ena vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds s only
-Na_tsf_n a_s ckbn a_sf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the clock is low
-Na_tsf_p a_s clkb a_sf vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the clock is low
-* --- enb: en sampled on the rising edge of clk
-Nb_tm_n b_m ckn en vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ input gate, open while the clock is low: passes one gate's load
-Nb_tm_p b_m clk en vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ input gate, open while the clock is low: passes one gate's load
-Nb_m1_p1 b_m1 b_m vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward path: 2 fins
-Nb_m1_p2 b_m1 clrb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ clear leg: holds m1 high in clear
-Nb_m1_n1 b_m1 b_m b_xm1 vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward path, two in series: 2 fins
-Nb_m1_n2 b_xm1 clrb vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ second of the stack
-Nb_mf_p b_mf b_m1 vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds m only
-Nb_mf_n b_mf b_m1 vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds m only
-Nb_tmf_n b_m clk b_mf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the clock is high
-Nb_tmf_p b_m ckn b_mf vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the clock is high
-Nb_ts_n b_s clk b_m1 vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ slave gate, open while the clock is high
-Nb_ts_p b_s ckn b_m1 vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ slave gate, open while the clock is high
-Nb_sc_p b_s clrb vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clear: s = 1; 2 fins beat the 1-fin gate and 1-fin feedback in series while q flips
-Nb_q_p enb b_s vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward path: 2 fins
-Nb_q_n enb b_s vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward path: 2 fins
-Nb_sf_p b_sf enb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds s only
-Nb_sf_n b_sf enb vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds s only
-Nb_tsf_n b_s ckn b_sf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the clock is low
-Nb_tsf_p b_s clk b_sf vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the clock is low
-* --- gated clocks: gan = NAND(clk, ena), ga = NOT(gan); gbn = NAND(clkb, enb), gb = NOT(gbn)
-Nga_p1 gan clk vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clock edge: 2 fins
-Nga_p2 gan ena vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ enable leg: changes only while clk is low
-Nga_n1 gan clk xga vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clock edge, two in series: 2 fins
-Nga_n2 xga ena vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ second of the stack
+Nclr_n clrb clr vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the pull-up
+* --- en0: en sampled at ck4 rising, gates ck0 (ck4 is ck0's complement)
+Ns0_ti_n s0_m ck0 en vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ input gate, open while ck4 is low: passes one gate load
+Ns0_ti_p s0_m ck4 en vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+Ns0_fw_p s0_m1 s0_m vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward inverter: 2 fins, drives the next gates
+Ns0_fw_n s0_m1 s0_m vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the pull-up
+Ns0_fb_p s0_mf s0_m1 vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds m only
+Ns0_fb_n s0_mf s0_m1 vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the pull-up
+Ns0_tf_n s0_m ck4 s0_mf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the latch holds
+Ns0_tf_p s0_m ck0 s0_mf vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+Ns0_ts_n s0_s ck4 s0_m1 vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ slave gate, open while ck4 is high
+Ns0_ts_p s0_s ck0 s0_m1 vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+Ns0_q_p en0 s0_s vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ into the gating NAND: 2 fins
+Ns0_q_n en0 s0_s vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the pull-up
+Ns0_sf_p s0_sf en0 vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds s only
+Ns0_sf_n s0_sf en0 vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the pull-up
+Ns0_tsf_n s0_s ck0 s0_sf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while ck4 is low
+Ns0_tsf_p s0_s ck4 s0_sf vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+* --- en4: en sampled at ck0 rising, gates ck4
+Ns4_ti_n s4_m ck4 en vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ input gate, open while ck0 is low: passes one gate load
+Ns4_ti_p s4_m ck0 en vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+Ns4_fw_p s4_m1 s4_m vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward inverter: 2 fins, drives the next gates
+Ns4_fw_n s4_m1 s4_m vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the pull-up
+Ns4_fb_p s4_mf s4_m1 vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds m only
+Ns4_fb_n s4_mf s4_m1 vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the pull-up
+Ns4_tf_n s4_m ck0 s4_mf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the latch holds
+Ns4_tf_p s4_m ck4 s4_mf vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+Ns4_ts_n s4_s ck0 s4_m1 vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ slave gate, open while ck0 is high
+Ns4_ts_p s4_s ck4 s4_m1 vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+Ns4_q_p en4 s4_s vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ into the gating NAND: 2 fins
+Ns4_q_n en4 s4_s vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the pull-up
+Ns4_sf_p s4_sf en4 vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds s only
+Ns4_sf_n s4_sf en4 vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the pull-up
+Ns4_tsf_n s4_s ck4 s4_sf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while ck0 is low
+Ns4_tsf_p s4_s ck0 s4_sf vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+* --- sa: en at the latest a-edge: ck0 high selects s4's master (holds ck0's sample), ck0 low s0's
+Nsa_t4_n san ck0 s4_m1 vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ mux gate: 2 fins into the inverter and 8 gate loads
+Nsa_t4_p san ck4 s4_m1 vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the n side
+Nsa_t0_n san ck4 s0_m1 vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ mux gate, as the other
+Nsa_t0_p san ck0 s0_m1 vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the n side
+Nsa_p sa san vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clock of qf and ql: eight 1-fin gates
+Nsa_n sa san vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the pull-up
+* --- b2: latch, captures en at ck2 rising (b-edge sample, no slave: only sb reads it)
+Nb2_ti_n b2_m ck6 en vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ input gate, open while ck2 is low: passes one gate load
+Nb2_ti_p b2_m ck2 en vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+Nb2_fw_p b2_m1 b2_m vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward inverter: 2 fins, drives the next gates
+Nb2_fw_n b2_m1 b2_m vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the pull-up
+Nb2_fb_p b2_mf b2_m1 vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds m only
+Nb2_fb_n b2_mf b2_m1 vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the pull-up
+Nb2_tf_n b2_m ck2 b2_mf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the latch holds
+Nb2_tf_p b2_m ck6 b2_mf vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+* --- b6: latch, captures en at ck6 rising (b-edge sample, no slave: only sb reads it)
+Nb6_ti_n b6_m ck2 en vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ input gate, open while ck6 is low: passes one gate load
+Nb6_ti_p b6_m ck6 en vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+Nb6_fw_p b6_m1 b6_m vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward inverter: 2 fins, drives the next gates
+Nb6_fw_n b6_m1 b6_m vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the pull-up
+Nb6_fb_p b6_mf b6_m1 vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds m only
+Nb6_fb_n b6_mf b6_m1 vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the pull-up
+Nb6_tf_n b6_m ck6 b6_mf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the latch holds
+Nb6_tf_p b6_m ck2 b6_mf vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+* --- sb: en at the latest b-edge: ck2 high selects b2, ck2 low b6 (the same mux as sa, so sa and sb
+* move with the same delay after their edges)
+Nsb_t2_n sbn ck2 b2_m1 vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ mux gate: 2 fins, as sa's
+Nsb_t2_p sbn ck6 b2_m1 vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the n side
+Nsb_t6_n sbn ck6 b6_m1 vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ mux gate, as the other
+Nsb_t6_p sbn ck2 b6_m1 vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the n side
+Nsb_p sb sbn vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ data of qf and ql: as sa's inverter, for equal delays
+Nsb_n sb sbn vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the pull-up
+* --- gated clocks: gan = NAND(ck0, en0), ga = NOT(gan); gbn = NAND(ck4, en4), gb = NOT(gbn)
+Nga_p1 gan ck0 vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clock edge: 2 fins
+Nga_p2 gan en0 vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ enable leg: changes only while ck0 is low
+Nga_n1 gan ck0 xga vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clock edge, two in series: 2 fins
+Nga_n2 xga en0 vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ second of the stack
 Nga_p ga gan vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ gated clock of ta: four gate gates and a wire
 Nga_n ga gan vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ gated clock of ta: four gate gates and a wire
-Ngb_p1 gbn clkb vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clock edge: 2 fins
-Ngb_p2 gbn enb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ enable leg: changes only while clkb is low
-Ngb_n1 gbn clkb xgb vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clock edge, two in series: 2 fins
-Ngb_n2 xgb enb vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ second of the stack
+Ngb_p1 gbn ck4 vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clock edge: 2 fins
+Ngb_p2 gbn en4 vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ enable leg: changes only while ck4 is low
+Ngb_n1 gbn ck4 xgb vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clock edge, two in series: 2 fins
+Ngb_n2 xgb en4 vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ second of the stack
 Ngb_p gb gbn vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ gated clock of tb: four gate gates and a wire
 Ngb_n gb gbn vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ gated clock of tb: four gate gates and a wire
 * --- ta: toggles on each rising edge of ga (counted ph0 edges)
@@ -100,8 +114,8 @@ Nta_sf_p ta_sf ta vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sq
 Nta_sf_n ta_sf ta vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds s only
 Nta_tsf_n ta_s gan ta_sf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the clock is low
 Nta_tsf_p ta_s ga ta_sf vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the clock is low
-Nta_qb_p tab ta vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ complement for the toggle input and the XOR: two gate loads
-Nta_qb_n tab ta vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ complement for the toggle input and the XOR: two gate loads
+Nta_qb_p tab ta vdd vdd pmos_lvt nfin=3 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(3), 1)} $ complement for the toggle input and both AOI22: 3 fins, so it lags the true bit little (qa pulse width at 11.5 GHz, ss)
+Nta_qb_n tab ta vss vss nmos_lvt nfin=3 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(3), 1)} $ as the pull-up
 * --- tb: toggles on each rising edge of gb (counted ph4 edges)
 Ntb_tm_n tb_m gbn tbb vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ input gate, open while the clock is low: passes one gate's load
 Ntb_tm_p tb_m gb tbb vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ input gate, open while the clock is low: passes one gate's load
@@ -122,44 +136,98 @@ Ntb_sf_p tb_sf tb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sq
 Ntb_sf_n tb_sf tb vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds s only
 Ntb_tsf_n tb_s gbn tb_sf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the clock is low
 Ntb_tsf_p tb_s gb tb_sf vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the clock is low
-Ntb_qb_p tbb tb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ complement for the toggle input and the XOR: two gate loads
-Ntb_qb_n tbb tb vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ complement for the toggle input and the XOR: two gate loads
-* --- cko = XOR(ta, tb) = NOT(ta.tb + tab.tbb); cko_b = XNOR = NOT(ta.tbb + tab.tb) (AOI22 each; with one
-* input pair changing at a time, through its skew, each output moves once: no glitch)
-Ncko_n1 cko ta cko_x1 vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ AND pair, two in series: 2 fins for the first tff's clock edge
-Ncko_n2 cko_x1 tb vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ AND pair, second
-Ncko_n3 cko tab cko_x2 vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ other AND pair
-Ncko_n4 cko_x2 tbb vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ other AND pair, second
-Ncko_p1 cko_y ta vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ OR pair in series with the other: 2 fins
-Ncko_p2 cko_y tb vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ OR pair
-Ncko_p3 cko tab cko_y vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ other OR pair
-Ncko_p4 cko tbb cko_y vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ other OR pair
-Ncko_b_n1 cko_b ta cko_b_x1 vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ AND pair, two in series: 2 fins for the first tff's clock edge
-Ncko_b_n2 cko_b_x1 tbb vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ AND pair, second
-Ncko_b_n3 cko_b tab cko_b_x2 vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ other AND pair
-Ncko_b_n4 cko_b_x2 tb vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ other AND pair, second
-Ncko_b_p1 cko_b_y ta vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ OR pair in series with the other: 2 fins
-Ncko_b_p2 cko_b_y tbb vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ OR pair
-Ncko_b_p3 cko_b tab cko_b_y vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ other OR pair
-Ncko_b_p4 cko_b tb cko_b_y vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ other OR pair
+Ntb_qb_p tbb tb vdd vdd pmos_lvt nfin=3 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(3), 1)} $ complement for the toggle input and both AOI22: 3 fins, so it lags the true bit little (qa pulse width at 11.5 GHz, ss)
+Ntb_qb_n tbb tb vss vss nmos_lvt nfin=3 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(3), 1)} $ as the pull-up
+* --- qa = XOR(ta, tb) = NOT(ta.tb + tab.tbb); qab = XNOR = NOT(ta.tbb + tab.tb): AOI22 each, one input
+* pair changes at a time, so no glitch; qab straight from ta, tb: through an inverter on qa, tff0 missed
+* clocks at 11.5 GHz at ss (doc/failures.md)
+Nqa_n1 qa ta qa_x1 vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ AND pair, two in series: 2 fins for the first tff's clock edge
+Nqa_n2 qa_x1 tb vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ AND pair, second
+Nqa_n3 qa tab qa_x2 vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ other AND pair
+Nqa_n4 qa_x2 tbb vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ other AND pair, second
+Nqa_p1 qa_y ta vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ OR pair in series with the other: 4 fins, rise as fast as the fall (2 fins, n)
+Nqa_p2 qa_y tb vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ OR pair in series with the other: 4 fins, rise as fast as the fall (2 fins, n)
+Nqa_p3 qa tab qa_y vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ other OR pair: 4 fins
+Nqa_p4 qa tbb qa_y vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ other OR pair: 4 fins
+Nqab_n1 qab ta qab_x1 vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ AND pair, two in series: 2 fins for the first tff's clock edge
+Nqab_n2 qab_x1 tbb vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ AND pair, second
+Nqab_n3 qab tab qab_x2 vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ other AND pair
+Nqab_n4 qab_x2 tb vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ other AND pair, second
+Nqab_p1 qab_y ta vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ OR pair in series with the other: 4 fins, rise as fast as the fall (2 fins, n)
+Nqab_p2 qab_y tbb vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ OR pair in series with the other: 4 fins, rise as fast as the fall (2 fins, n)
+Nqab_p3 qab tab qab_y vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ other OR pair: 4 fins
+Nqab_p4 qab tb qab_y vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ other OR pair: 4 fins
+* --- qf = sb at the rising edge of sa (the first a-sample that saw en high)
+Nf_ti_n f_m san sb vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ master gate, open while sa is low: one gate load
+Nf_ti_p f_m sa sb vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+Nf_fw_p f_m1 f_m vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward inverter: 2 fins, drives the next gates
+Nf_fw_n f_m1 f_m vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the pull-up
+Nf_fb_p f_mf f_m1 vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds m only
+Nf_fb_n f_mf f_m1 vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the pull-up
+Nf_tf_n f_m sa f_mf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the latch holds
+Nf_tf_p f_m san f_mf vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+Nf_ts_n f_s sa f_m1 vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ slave gate
+Nf_ts_p f_s san f_m1 vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+Nf_q_p qf f_s vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ static bit: output wire and two gate loads
+Nf_q_n qf f_s vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the pull-up
+Nf_sf_p f_sf qf vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds s only
+Nf_sf_n f_sf qf vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the pull-up
+Nf_tsf_n f_s san f_sf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the slave holds
+Nf_tsf_p f_s sa f_sf vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+* --- ql = sb at the falling edge of sa (the first a-sample that saw en low)
+Nl_ti_n l_m sa sb vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ master gate, open while sa is high: one gate load
+Nl_ti_p l_m san sb vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+Nl_fw_p l_m1 l_m vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward inverter: 2 fins, drives the next gates
+Nl_fw_n l_m1 l_m vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the pull-up
+Nl_fb_p l_mf l_m1 vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds m only
+Nl_fb_n l_mf l_m1 vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the pull-up
+Nl_tf_n l_m san l_mf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the latch holds
+Nl_tf_p l_m sa l_mf vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+Nl_ts_n l_s san l_m1 vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ slave gate
+Nl_ts_p l_s sa l_m1 vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+Nl_q_p ql l_s vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ static bit: output wire and two gate loads
+Nl_q_n ql l_s vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the pull-up
+Nl_sf_p l_sf ql vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds s only
+Nl_sf_n l_sf ql vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the pull-up
+Nl_tsf_n l_s sa l_sf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the slave holds
+Nl_tsf_p l_s san l_sf vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+* --- qb = parity of the b-edges: x = qf XOR ql, qb = x ? qa : NOT(qa) (static bits, read after the stop)
+Nx_tl_n x f_s ql vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ x = ql while qf = 0 (f_s = NOT qf): a static level, smallest
+Nx_tl_p x qf ql vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+Nx_tn_n x qf l_s vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ x = NOT ql while qf = 1 (l_s = NOT ql)
+Nx_tn_p x f_s l_s vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+Nxn_p xn x vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ complement for the second mux: smallest
+Nxn_n xn x vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the pull-up
+Ny_ta_n yb xn qa vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ yb = qa while x = 0
+Ny_ta_p yb x qa vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+Ny_tb_n yb x qab vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ yb = NOT qa while x = 1
+Ny_tb_p yb xn qab vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+Nqb_p qb yb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ static bit: output wire only
+Nqb_n qb yb vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the pull-up
 * --- wire loads, every internal node and output
 Cw_clrb clrb vss {0.15f*wirex*cscale}
-Cw_ckn ckn vss {0.15f*wirex*cscale}
-Cw_ckbn ckbn vss {0.15f*wirex*cscale}
-Cw_a_m a_m vss {0.15f*wirex*cscale}
-Cw_a_m1 a_m1 vss {0.15f*wirex*cscale}
-Cw_a_xm1 a_xm1 vss {0.15f*wirex*cscale}
-Cw_a_mf a_mf vss {0.15f*wirex*cscale}
-Cw_a_s a_s vss {0.15f*wirex*cscale}
-Cw_a_sf a_sf vss {0.15f*wirex*cscale}
-Cw_ena ena vss {0.15f*wirex*cscale}
-Cw_b_m b_m vss {0.15f*wirex*cscale}
-Cw_b_m1 b_m1 vss {0.15f*wirex*cscale}
-Cw_b_xm1 b_xm1 vss {0.15f*wirex*cscale}
-Cw_b_mf b_mf vss {0.15f*wirex*cscale}
-Cw_b_s b_s vss {0.15f*wirex*cscale}
-Cw_b_sf b_sf vss {0.15f*wirex*cscale}
-Cw_enb enb vss {0.15f*wirex*cscale}
+Cw_s0_m s0_m vss {0.15f*wirex*cscale}
+Cw_s0_m1 s0_m1 vss {0.15f*wirex*cscale}
+Cw_s0_mf s0_mf vss {0.15f*wirex*cscale}
+Cw_s0_s s0_s vss {0.15f*wirex*cscale}
+Cw_s0_sf s0_sf vss {0.15f*wirex*cscale}
+Cw_en0 en0 vss {0.15f*wirex*cscale}
+Cw_s4_m s4_m vss {0.15f*wirex*cscale}
+Cw_s4_m1 s4_m1 vss {0.15f*wirex*cscale}
+Cw_s4_mf s4_mf vss {0.15f*wirex*cscale}
+Cw_s4_s s4_s vss {0.15f*wirex*cscale}
+Cw_s4_sf s4_sf vss {0.15f*wirex*cscale}
+Cw_en4 en4 vss {0.15f*wirex*cscale}
+Cw_san san vss {0.15f*wirex*cscale}
+Cw_sa sa vss {0.15f*wirex*cscale}
+Cw_b2_m b2_m vss {0.15f*wirex*cscale}
+Cw_b2_m1 b2_m1 vss {0.15f*wirex*cscale}
+Cw_b2_mf b2_mf vss {0.15f*wirex*cscale}
+Cw_b6_m b6_m vss {0.15f*wirex*cscale}
+Cw_b6_m1 b6_m1 vss {0.15f*wirex*cscale}
+Cw_b6_mf b6_mf vss {0.15f*wirex*cscale}
+Cw_sbn sbn vss {0.15f*wirex*cscale}
+Cw_sb sb vss {0.15f*wirex*cscale}
 Cw_gan gan vss {0.15f*wirex*cscale}
 Cw_xga xga vss {0.15f*wirex*cscale}
 Cw_ga ga vss {0.15f*wirex*cscale}
@@ -182,12 +250,28 @@ Cw_tb_s tb_s vss {0.15f*wirex*cscale}
 Cw_tb_sf tb_sf vss {0.15f*wirex*cscale}
 Cw_tb tb vss {0.15f*wirex*cscale}
 Cw_tbb tbb vss {0.15f*wirex*cscale}
-Cw_cko cko vss {0.15f*wirex*cscale}
-Cw_cko_x1 cko_x1 vss {0.15f*wirex*cscale}
-Cw_cko_x2 cko_x2 vss {0.15f*wirex*cscale}
-Cw_cko_y cko_y vss {0.15f*wirex*cscale}
-Cw_cko_b cko_b vss {0.15f*wirex*cscale}
-Cw_cko_b_x1 cko_b_x1 vss {0.15f*wirex*cscale}
-Cw_cko_b_x2 cko_b_x2 vss {0.15f*wirex*cscale}
-Cw_cko_b_y cko_b_y vss {0.15f*wirex*cscale}
+Cw_qa_x1 qa_x1 vss {0.15f*wirex*cscale}
+Cw_qa_x2 qa_x2 vss {0.15f*wirex*cscale}
+Cw_qa_y qa_y vss {0.15f*wirex*cscale}
+Cw_qa qa vss {0.15f*wirex*cscale}
+Cw_qab_x1 qab_x1 vss {0.15f*wirex*cscale}
+Cw_qab_x2 qab_x2 vss {0.15f*wirex*cscale}
+Cw_qab_y qab_y vss {0.15f*wirex*cscale}
+Cw_qab qab vss {0.15f*wirex*cscale}
+Cw_f_m f_m vss {0.15f*wirex*cscale}
+Cw_f_m1 f_m1 vss {0.15f*wirex*cscale}
+Cw_f_mf f_mf vss {0.15f*wirex*cscale}
+Cw_f_s f_s vss {0.15f*wirex*cscale}
+Cw_f_sf f_sf vss {0.15f*wirex*cscale}
+Cw_qf qf vss {0.15f*wirex*cscale}
+Cw_l_m l_m vss {0.15f*wirex*cscale}
+Cw_l_m1 l_m1 vss {0.15f*wirex*cscale}
+Cw_l_mf l_mf vss {0.15f*wirex*cscale}
+Cw_l_s l_s vss {0.15f*wirex*cscale}
+Cw_l_sf l_sf vss {0.15f*wirex*cscale}
+Cw_ql ql vss {0.15f*wirex*cscale}
+Cw_x x vss {0.15f*wirex*cscale}
+Cw_xn xn vss {0.15f*wirex*cscale}
+Cw_yb yb vss {0.15f*wirex*cscale}
+Cw_qb qb vss {0.15f*wirex*cscale}
 .ends cnt_gate

@@ -2,7 +2,7 @@
 * vco_vi, and the parents ring, divider and ripple (which instantiate their own leaves). Ports as in
 * doc/interfaces.md. Nets between the blocks carry their wire load inside the block that drives them.
 .subckt saved_band ref pd cal cp_en pfd_rst div_rst cnt_en cnt_clr isel0 isel1 b0 b1 b2 b3 b4 b5 p0 p1 p2 p3
-+ ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb up dn upl dnl qh q0 q1 q2 q3 cnt_clk vctrl vdd vss
++ ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb up dn upl dnl qa qb qf q0 q1 q2 q3 cnt_clk vctrl vdd vss
 * reference currents for the pump, its dummy-node amplifier and the oscillator's starving bias; vcal = vdd/2
 xbias pd i_cp i_amp i_vco vcal vdd vss bias
 * phase-frequency detector on ref and the divider's fb; pfd_rst holds it, upl/dnl feed the lock logic
@@ -17,6 +17,6 @@ xvi pd vctrl i_vco vtp vtn vdd vss vco_vi
 xring vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vdd vss ring
 * divide by N = 16 + p from tap0 to fb
 xdiv tap0 p0 p1 p2 p3 div_rst fb vdd vss divider
-* calibration counter on the half cycles of tap0 and tap4
-xrip tap0 tap4 cnt_en cnt_clr qh q0 q1 q2 q3 cnt_clk vdd vss ripple
+* calibration counter in quarter cycles of tap0, tap2, tap4, tap6
+xrip tap0 tap2 tap4 tap6 cnt_en cnt_clr qa qb qf q0 q1 q2 q3 cnt_clk vdd vss ripple
 .ends saved_band
