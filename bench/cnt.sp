@@ -14,7 +14,11 @@
 * printed:
 *   cnt_n_w1 .. cnt_n_w6       formed counts, quarter cycles
 *   cnt_err                    largest |formed - quarter edges in the window| (w5: edges 268..313)
-*   cnt_bits_err               windows w1..w4, w6 whose qa, qb or qf differ from the edges counted
+*   cnt_bits_wK                100 qa + 10 qb + qf of each window
+*   cnt_bits_err               windows whose qa, qb, qf or h_a differ from the quarter edges that the samplers
+*                              took: first and last high a- and b-samples read from the edges of sa and sb
+*                              (each moves within two quarters of its sampling edge), so the check holds
+*                              wherever the samplers' aperture lies in the quarter
 *   cnt_hold_err               |w6's count 8 ns after en fell - its count at the read|
 *   cnt_hold_margin_mv         least distance of a bit from vdd/2 at that late read
 *   cnt_power_uw               supply power over w6's window
@@ -124,23 +128,44 @@ while wi < 7
   let nq = 2 * ha + dd
   let ntrue = jlst[wj] - jfst[wj] + 1
   let er = abs(nq - ntrue)
-  * expected bits: b-edges are the odd ones
-  let hb = floor((jlst[wj] + 1) / 2) - floor(jfst[wj] / 2)
-  let xa = (ntrue - hb) % 2
-  let xb = hb % 2
-  let xf = jfst[wj] % 2
+  * samples taken: the first high and first low a-sample (even quarter index) from sa's edges, b-sample (odd)
+  * from sb's; the latest sampling edge of its kind before each edge of sa, sb
+  set tcs = "$&tcl"
+  meas tran tsa1 when v(xdut.xg.sa)=$vh rise=1 from=$tcs
+  meas tran tsa0 when v(xdut.xg.sa)=$vh fall=1 from=$tcs
+  meas tran tsb1 when v(xdut.xg.sb)=$vh rise=1 from=$tcs
+  meas tran tsb0 when v(xdut.xg.sb)=$vh fall=1 from=$tcs
+  let ja1 = 2 * floor(tsa1 / tq / 2)
+  let ja0 = 2 * floor(tsa0 / tq / 2)
+  let jb1 = 2 * floor((tsb1 / tq - 1) / 2) + 1
+  let jb0 = 2 * floor((tsb0 / tq - 1) / 2) + 1
+  let jf = ja1
+  if jb1 < ja1
+    let jf = jb1
+  end
+  let jl = ja0 - 2
+  if (jb0 - 2) > jl
+    let jl = jb0 - 2
+  end
+  * a-samples (even) from jf to jl
+  let hax = floor(jl / 2) - floor((jf + 1) / 2) + 1
+  let hbx = jl - jf + 1 - hax
+  let xa = hax % 2
+  let xb = hbx % 2
+  let xf = jb1 < ja1
+  let bits = 100 * ba + 10 * bb + bf
   set ns = "$&nq"
+  set bts = "$&bits"
   if wi < 6
     let wk = wi + 1
     set ks = "$&wk"
     echo "cnt_n_w$ks = $ns"
+    echo "cnt_bits_w$ks = $bts"
     if er > errmax
       let errmax = er
     end
-    if wi ne 4
-      if (ba ne xa) | (bb ne xb) | (bf ne xf)
-        let bitserr = bitserr + 1
-      end
+    if (ba ne xa) | (bb ne xb) | (bf ne xf) | (ha ne hax)
+      let bitserr = bitserr + 1
     end
     let nread = nq
   else
