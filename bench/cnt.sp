@@ -31,13 +31,18 @@
 .include spice/cnt_gate.sp
 .include spice/tff.sp
 .include spice/ripple.sp
-vdd vdd 0 {vdd}
+* start: the supply ramps from 0 in 50 ps with clr (rst) rising with it, and the run starts from 0 V (uic):
+* no operating point. With slow devices at -40 C (and the new gate at ff, -40 C) the operating point of these
+* decks failed (NaN at every node, 'timestep too small' at the first time point) though each bistable is held:
+* the same two div23 cells converge when flattened, with KLU or with pivrel = 0.1, so it is the simulator's
+* Newton and pivoting on leakage-only nodes, not a circuit without a DC state (doc/failures.md, Counting).
+vdd vdd 0 pwl(0 0 50p {vdd})
 bc0 ck0 0 v={vdd/2*(1+tanh(sk*sin(2*pi*fck*time)))}
 bc2 ck2 0 v={vdd/2*(1+tanh(sk*sin(2*pi*fck*(time-tq))))}
 bc4 ck4 0 v={vdd/2*(1-tanh(sk*sin(2*pi*fck*time)))}
 bc6 ck6 0 v={vdd/2*(1-tanh(sk*sin(2*pi*fck*(time-tq))))}
 * schedule, in quarters
-vclr clr 0 pwl(0 {vdd} {12.25*tq} {vdd} {12.25*tq+10p} 0
+vclr clr 0 pwl(0 0 50p {vdd} {12.25*tq} {vdd} {12.25*tq+10p} 0
 + {58.25*tq} 0 {58.25*tq+10p} {vdd} {66.25*tq} {vdd} {66.25*tq+10p} 0
 + {114.25*tq} 0 {114.25*tq+10p} {vdd} {122.25*tq} {vdd} {122.25*tq+10p} 0
 + {169.25*tq} 0 {169.25*tq+10p} {vdd} {177.25*tq} {vdd} {177.25*tq+10p} 0
@@ -63,10 +68,10 @@ Ccc cnt_clk 0 0.5f
 set num_threads=1
 * fck and the supply from the sources (the deck's parameters)
 let pv = @vclr[pwl]
-let vs = pv[1]
+let vs = pv[3]
 let vh = vs/2
 set vh = "$&vh"
-let tq = pv[2] / 12.25
+let tq = pv[4] / 12.25
 let tstop = 403.5 * tq + 8.1e-9
 if (415.5 * tq) > tstop
   let tstop = 415.5 * tq + 0.1e-9
@@ -78,7 +83,7 @@ if tmx > 4e-12
   let tmx = 4e-12
 end
 set tm = "$&tmx"
-tran 0.2p $ts 0 $tm
+tran 0.2p $ts 0 $tm uic
 let n = length(time)
 let cch = v(cnt_clk) gt $vh
 let rise = (cch[1,n-1] - cch[0,n-2]) gt 0.5

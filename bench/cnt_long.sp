@@ -18,12 +18,17 @@
 .include spice/cnt_gate.sp
 .include spice/tff.sp
 .include spice/ripple.sp
-vdd vdd 0 {vdd}
+* start: the supply ramps from 0 in 50 ps with clr (rst) rising with it, and the run starts from 0 V (uic):
+* no operating point. With slow devices at -40 C (and the new gate at ff, -40 C) the operating point of these
+* decks failed (NaN at every node, 'timestep too small' at the first time point) though each bistable is held:
+* the same two div23 cells converge when flattened, with KLU or with pivrel = 0.1, so it is the simulator's
+* Newton and pivoting on leakage-only nodes, not a circuit without a DC state (doc/failures.md, Counting).
+vdd vdd 0 pwl(0 0 50p {vdd})
 bc0 ck0 0 v={vdd/2*(1+tanh(sk*sin(2*pi*fck*time)))}
 bc2 ck2 0 v={vdd/2*(1+tanh(sk*sin(2*pi*fck*(time-tq))))}
 bc4 ck4 0 v={vdd/2*(1-tanh(sk*sin(2*pi*fck*time)))}
 bc6 ck6 0 v={vdd/2*(1-tanh(sk*sin(2*pi*fck*(time-tq))))}
-vclr clr 0 pwl(0 {vdd} {12.25*tq} {vdd} {12.25*tq+10p} 0)
+vclr clr 0 pwl(0 0 50p {vdd} {12.25*tq} {vdd} {12.25*tq+10p} 0)
 ven en 0 pwl(0 0 {16.5*tq-5p} 0 {16.5*tq+5p} {vdd} {1295.5*tq-5p} {vdd} {1295.5*tq+5p} 0)
 Xdut ck0 ck2 ck4 ck6 en clr qa qb qf q0 q1 q2 q3 cnt_clk vdd 0 ripple
 * outputs' loads: the logic's inputs and wires, about 0.5 fF each
@@ -38,10 +43,10 @@ Ccc cnt_clk 0 0.5f
 .control
 set num_threads=1
 let pv = @vclr[pwl]
-let vs = pv[1]
+let vs = pv[3]
 let vh = vs/2
 set vh = "$&vh"
-let tq = pv[2] / 12.25
+let tq = pv[4] / 12.25
 let tstop = 1308 * tq
 set ts = "$&tstop"
 * at most 50 steps a cycle and 4 ps: larger steps ring (trapezoidal) on these sub-fF nodes
@@ -50,7 +55,7 @@ if tmx > 4e-12
   let tmx = 4e-12
 end
 set tm = "$&tmx"
-tran 0.2p $ts 0 $tm
+tran 0.2p $ts 0 $tm uic
 let n = length(time)
 let cch = v(cnt_clk) gt $vh
 let rise = (cch[1,n-1] - cch[0,n-2]) gt 0.5

@@ -31,10 +31,15 @@
 .param t1={(nrel+32.1)/fin} t2={(nrel+52.1)/fin}
 .include spice/div23.sp
 .include spice/divider.sp
-vdd vdd 0 {vdd}
+* start: the supply ramps from 0 in 50 ps with rst rising with it, and the run starts from 0 V (uic):
+* no operating point. With slow devices at -40 C (and the new gate at ff, -40 C) the operating point of these
+* decks failed (NaN at every node, 'timestep too small' at the first time point) though each bistable is held:
+* the same two div23 cells converge when flattened, with KLU or with pivrel = 0.1, so it is the simulator's
+* Newton and pivoting on leakage-only nodes, not a circuit without a DC state (doc/failures.md, Counting).
+vdd vdd 0 pwl(0 0 50p {vdd})
 * input: ideal full-swing clock with 15 ps edges, rising edges at (k + 0.5)/fin (k = 0, 1, ...)
 vin fin 0 pulse(0 {vdd} {0.5/fin} {tr} {tr} {0.5/fin-tr} {1/fin})
-vrst rst 0 pwl(0 {vdd} {nrel/fin-tr} {vdd} {nrel/fin} 0)
+vrst rst 0 pwl(0 0 50p {vdd} {nrel/fin-tr} {vdd} {nrel/fin} 0)
 * N = 16 + p: 16 (p = 0000), then 20 (p = 0100) from t1, then 31 (p = 1111) from t2; the 5 GHz run
 * (pw = 1) has N = 20 from the start
 vp0 p0 0 pwl(0 0 {t2} 0 {t2+5p} {vdd})
@@ -83,7 +88,7 @@ foreach k 1 2 3
   end
   set ts = "$&tstop"
   set tm = "$&tmx"
-  tran 0.2p $ts 0 $tm
+  tran 0.2p $ts 0 $tm uic
   let trel = 2 * tp
   let a1 = 0
   let a2 = 0

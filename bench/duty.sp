@@ -8,7 +8,7 @@
 * ring starts from its DC operating point; 2 ns to settle, then 10 whole cycles of each phase
 * printed:
 *   duty_f_ghz                  frequency of ck0 over the 10 cycles
-*   duty_ck0_pct .. duty_ck7_pct  high time over period, at vdd/2, 10 cycles
+*   duty_pct_ck0 .. duty_pct_ck7  high time over period, at vdd/2, 10 cycles
 *   duty_min_pct, duty_max_pct  least and largest over the eight phases
 *   run_complete                1 when the run reached its stop time
 .param mm=0
@@ -48,14 +48,13 @@ Cl7 ck7 0 {4*2f*cscale}
 set num_threads=1
 op
 let vs = v(vdd)
-let vh = vs[0] / 2
+let vh = vs / 2
 set vh = "$&vh"
-let t0 = 2e-9
-let tstop = 5e-9
-set t0 = "$&t0"
-set ts = "$&tstop"
+set t0 = 2e-9
+set ts = 5e-9
 * 1 ps a step at most: 200 a cycle at 5 GHz, for edges read to 0.1 % of a period
 tran 0.1p $ts 0 1p
+let tstop = 5e-9
 let tend = time[length(time)-1]
 let done = tend ge (0.999 * tstop)
 let dmin = 1000
@@ -79,7 +78,7 @@ foreach ph 0 1 2 3 4 5 6 7
   end
   let dty = 100 * hi / (rb - ra)
   set ds = "$&dty"
-  echo "duty_ck$ph\_pct = $ds"
+  echo "duty_pct_ck$ph = $ds"
   if done
     if dty < dmin
       let dmin = dty
