@@ -64,6 +64,9 @@ Cq1 q1 0 0.5f
 Cq2 q2 0 0.5f
 Cq3 q3 0 0.5f
 Ccc cnt_clk 0 0.5f
+* charges of these sub-fF nodes lie far below ngspice's default chgtol (1e-14 C); with it the run at ff stopped
+* with 'timestep too small' (doc/failures.md, Counting)
+.option chgtol=1e-17
 .control
 set num_threads=1
 * fck and the supply from the sources (the deck's parameters)
@@ -157,7 +160,7 @@ while wi < 7
   let hbx = jl - jf + 1 - hax
   let xa = hax % 2
   let xb = hbx % 2
-  let xf = jb1 < ja1
+  let xf = jb1 lt ja1
   let bits = 100 * ba + 10 * bb + bf
   set ns = "$&nq"
   set bts = "$&bits"

@@ -40,6 +40,9 @@ Cq1 q1 0 0.5f
 Cq2 q2 0 0.5f
 Cq3 q3 0 0.5f
 Ccc cnt_clk 0 0.5f
+* charges of these sub-fF nodes lie far below ngspice's default chgtol (1e-14 C); with it the run at ff stopped
+* with 'timestep too small' (doc/failures.md, Counting)
+.option chgtol=1e-17
 .control
 set num_threads=1
 let pv = @vclr[pwl]

@@ -6,6 +6,8 @@
 *         ff 14.5 GHz (f(1, vdd) about 11.8 GHz, ring run at ff), tt 12 GHz, ss 9 GHz (f(1, vcal) is 8.63 and
 *         6.29 GHz there, bench osc; about 8% more at vctrl = vdd)
 *   5g:   fin = 5 GHz, N = 20, for the power
+* These are the ends of the first loop's ring (bench osc with the first vco_vi); h-osc's revised vco_vi (R3-10)
+* has no measured f(63, vctrl = 0) at ss with doubled wires nor f(1, vctrl = vdd) at ff yet: kept until it has.
 * Both ends are run at every corner. rst is high for nrel input cycles and falls at a falling edge of fin,
 * so the first rising edge after release comes half a cycle later. In the slow and fast runs the divider
 * starts at N = 16; p is changed half a cycle after the first and the second fb rising edges (before the
@@ -20,6 +22,7 @@
 *   div_cin_ff: charge drawn from the fin source on one rising edge over vdd (the tap buffer's load)
 *   div_fb_delay_ps: fb's rising edge after the 50% point of the fin edge that makes it (5 GHz run)
 *   div_f_slow_ghz, div_f_fast_ghz: the input frequencies used
+*   run_complete: 1 when each of the three runs reached its stop time
 * A failed measure leaves its sentinel (0), which makes the error figures large, never zero.
 .param mm=0
 .param f_slow=1.3e9 f_pwr=5.0e9
@@ -55,6 +58,7 @@ Cl fb 0 0.5f
 .control
 set num_threads=1
 set relsum = 0
+set runok = 1
 set relmin = 100
 set relmax = 0
 foreach k 1 2 3
@@ -89,6 +93,10 @@ foreach k 1 2 3
   set ts = "$&tstop"
   set tm = "$&tmx"
   tran 0.2p $ts 0 $tm uic
+  let tend = time[length(time)-1]
+  if tend lt (0.999 * tstop)
+    set runok = 0
+  end
   let trel = 2 * tp
   let a1 = 0
   let a2 = 0
@@ -147,6 +155,7 @@ foreach k 1 2 3
   end
 end
 echo "div_rel_err = $relsum"
+echo "run_complete = $runok"
 echo "div_rel_edges_min = $relmin"
 echo "div_rel_edges_max = $relmax"
 .endc

@@ -1,7 +1,11 @@
-* ring: the eight-phase oscillator core. Four vco_stage in a loop with one crossing (eight inverting delays
-* a period), a cap_bank, a phase_buf and a tap_buf on each of its eight nodes. Parent: instances only.
-* Ring node rK carries the phase K x 45 degrees (K x T/8 after r0); ckK = rK through phase_buf,
-* tap0 = r0 and tap4 = r4 through tap_buf; the other six tap_buf are the dummies that load every node alike.
+* ----------------------------------------------------------------------------
+* ring: eight-phase oscillator core with banks, buffers, taps
+* ----------------------------------------------------------------------------
+* four vco_stage in a loop with one crossing (eight inverting delays a period); on each of the eight nodes a
+* cap_bank, a phase_buf and a tap_buf; instances only
+* node rK: phase K x 45 degrees (K x T/8 after r0); ckK = rK through phase_buf
+* taps: tap0, tap2, tap4, tap6 = r0, r2, r4, r6 through tap_buf (divider and counter); d1, d3, d5, d7: the same
+* cell as a dummy, so all eight nodes carry one load
 *   stage 0: r0, r4 -> r5, r1 (the crossing: r0 is stage 3's outn)    stage 2: r2, r6 -> r7, r3
 *   stage 1: r5, r1 -> r2, r6                                          stage 3: r7, r3 -> r4, r0
 .subckt ring vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vdd vss

@@ -1,6 +1,7 @@
-* tap_buf: the divider's and counter's tap on a ring node (tap0 on ck0's node, tap4 on ck4's), and the same
-* cell as a dummy on each of the other six nodes so that all eight ring nodes carry one identical load.
-* Non-inverting, two inverters.
+* ----------------------------------------------------------------------------
+* tap_buf: ring node to the divider's and counter's inputs
+* ----------------------------------------------------------------------------
+* two inverters, non-inverting; taps on r0, r2, r4, r6, the same cell as a dummy on r1, r3, r5, r7
 .subckt tap_buf in out vdd vss
 Npi mid in vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ first stage: 2 fins, small load on the ring node (0.17 fF)
 Nni mid in vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ first stage pull-down

@@ -132,6 +132,32 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   vector named as a constant; every error figure starts at 1000 and is set to 0 only when the run reached its
   stop time.
 
+- **Quarter count: tff0 missed clocks at 11.5 GHz at ss.** Run: cnt@ss with fck = 11.5e9 (signoff sim, 2026-12-20),
+  first cut of the quarter-cycle cnt_gate: counts about half the true ones (w1 13 of 29). Cause: qab was an
+  inverter on qa; qa's AOI22 waits for the lagging complement (tab, tbb: 1 fin into two AOI22) on one edge in two,
+  and its 2-fin series pull-up is slow, so qa and qab carried 21-24 ps pulses, too short for tff0 at ss. Fix:
+  qab from its own AOI22 (XNOR) on ta, tb; tab, tbb inverters 3 fins; AOI22 pull-ups 4 fins: pulses 30 ps or
+  more, counts within 1 quarter at ss (cnt_err 1).
+- **Quarter bits judged against ideal sampling instants.** Run: cnt@ss, fck = 11.5e9 (2026-12-20): cnt_bits_err 5
+  with every count within 1. Cause: the samplers' aperture lies 11-15 ps after the clock edge at ss, half a
+  quarter at 11.5 GHz, so en edges placed mid-quarter are taken one quarter later than the ideal grid; the
+  bits were right for the samples taken. Fix: the deck reads the first and last high a- and b-samples from the
+  edges of sa and sb and checks qa, qb, qf and h_a against them (cnt_bits_err 0); the count is still judged
+  against the true quarter edges.
+- **Operating point at slow devices, -40 C (R3-12).** Runs: div@ss at temp = -40 (signoff sim --at temp=-40,
+  2026-12-20): NaN at every node, 'timestep too small' at the initial time point, trouble at x1.rstb; cnt@ff
+  with the quarter-cycle gate (2026-12-20): the same. Bisected: two div23 cells in reset with fin high fail
+  alone; one cell passes; the same two cells converge when flattened to one level, with KLU, with pivrel = 0.1
+  or with gmin = 1e-9, and a lone FinFET at every bias of those nodes evaluates finite. Whole decks still fail
+  with KLU (Newton reaches 1e17 V before NaN). Cause: the simulator's Newton and pivoting on nodes that only
+  leakage ties (about 1e-15 A a fin at -40 C; the OSDI models limit no step), not a circuit without a DC
+  state. Fix: div, cnt and cnt_long start from a 50 ps supply ramp with rst or clr rising with it and uic (no
+  operating point), which reaches the reset state by real edges; rows at ss, -40 C keep the case.
+- **Lanes' duty 48.8 % with equal fins (R3-4).** Run: duty@tt (signoff sim, 2026-12-20): 48.83 % at 4.98 GHz.
+  Cause: N is 17-37 % stronger a fin than P, so the output's rise is slower than its fall. Fix: phase_buf's
+  output pull-up 10 fins against 8: duty 50.10 / 49.91 / 50.15 % at tt / ss / ff (duty@tt, ss, ff,
+  2026-12-20); 12 fins gave 51.0 % at tt.
+
 ## Loop
 
 Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/saved_band.sp. Runs are named

@@ -45,17 +45,18 @@ current is 0 and `vcal` is left to the filter's own state.
 | `phase_buf` | in out vdd vss | drives four lanes' 2 fF inputs |
 | `tap_buf` | in out vdd vss | the divider's and counter's taps, and the dummies on the other ring nodes |
 | `div23` | fin mod_in p rst fout mod_out vdd vss | TSPC 2/3 cell; chain of four gives N = 16 + p[3:0]; rst = 1 holds the cell |
-| `cnt_gate` | clk clkb en clr cko cko_b vdd vss | en retimed to clk; counts half cycles with clkb (DR7) |
+| `cnt_gate` | ck0 ck2 ck4 ck6 en clr qa qab qb qf vdd vss | en sampled on all four taps; counts a-edges (ck0, ck4) into qa and qab (the ripple's clock); qb, qf: the b-edges (ck2, ck6) in parity and first edge (R3-9) |
 | `tff` | clk clr q qb vdd vss | toggles on the rising edge of clk; clr = 1 clears q to 0 |
 
 Parents:
 
 | cell | ports, in order |
 |---|---|
-| `ring` | vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap4 vdd vss |
+| `ring` | vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vdd vss |
 | `divider` | fin p0 p1 p2 p3 rst fb vdd vss |
-| `ripple` | ck0 ck4 en clr qh q0 q1 q2 q3 cnt_clk vdd vss |
-| `saved_band` | ref pd cal cp_en pfd_rst div_rst cnt_en cnt_clr isel0 isel1 b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb up dn upl dnl qh q0 q1 q2 q3 cnt_clk vctrl vdd vss |
+| `ripple` | ck0 ck2 ck4 ck6 en clr qa qb qf q0 q1 q2 q3 cnt_clk vdd vss |
+| `saved_band` | ref pd cal cp_en pfd_rst div_rst cnt_en cnt_clr isel0 isel1 b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb up dn upl dnl qa qb qf q0 q1 q2 q3 cnt_clk vctrl vdd vss |
 
-In `ring`, ckK is the phase at K x 45 degrees (K x T/8), after its `phase_buf`; tap0 and tap4 are ck0's and
-ck4's ring nodes through `tap_buf`. `ripple`'s count in half cycles is defined in `spice/ripple.sp`.
+In `ring`, ckK is the phase at K x 45 degrees (K x T/8), after its `phase_buf`; tap0, tap2, tap4 and tap6 are
+ck0's, ck2's, ck4's and ck6's ring nodes through `tap_buf`. `ripple`'s count in quarter cycles (the rule of
+the contract: n = 2 h_a + d from c, q, qa, qb, qf) is defined in `spice/ripple.sp`.
