@@ -25,7 +25,7 @@
 *   run_complete               1 when the run reached its stop time
 .param mm=0
 .param fck=5e9
-.param tc={1/fck} tq={1/(4*fck)} tr=15p
+.param tc={1/fck} tq={1/(4*fck)} tr=15p tfz={417.5*tq}
 * edge steepness: 10-90 % in tr at 5 GHz
 .param sk={2.2/(2*3.14159265*5e9*tr)}
 .include spice/cnt_gate.sp
@@ -37,10 +37,12 @@
 * the same two div23 cells converge when flattened, with KLU or with pivrel = 0.1, so it is the simulator's
 * Newton and pivoting on leakage-only nodes, not a circuit without a DC state (doc/failures.md, Counting).
 vdd vdd 0 pwl(0 0 50p {vdd})
-bc0 ck0 0 v={vdd/2*(1+tanh(sk*sin(2*pi*fck*time)))}
-bc2 ck2 0 v={vdd/2*(1+tanh(sk*sin(2*pi*fck*(time-tq))))}
-bc4 ck4 0 v={vdd/2*(1-tanh(sk*sin(2*pi*fck*time)))}
-bc6 ck6 0 v={vdd/2*(1-tanh(sk*sin(2*pi*fck*(time-tq))))}
+* the clocks stop at 417.5 quarters (ck0, ck2 high, ck4, ck6 low), after the last window's read: the hold's
+* 8 ns then take few steps; the gate holds ga, gb low with en low whether the clocks run or not
+bc0 ck0 0 v={vdd/2*(1+tanh(sk*sin(2*pi*fck*min(time,tfz))))}
+bc2 ck2 0 v={vdd/2*(1+tanh(sk*sin(2*pi*fck*(min(time,tfz)-tq))))}
+bc4 ck4 0 v={vdd/2*(1-tanh(sk*sin(2*pi*fck*min(time,tfz))))}
+bc6 ck6 0 v={vdd/2*(1-tanh(sk*sin(2*pi*fck*(min(time,tfz)-tq))))}
 * schedule, in quarters
 vclr clr 0 pwl(0 0 50p {vdd} {12.25*tq} {vdd} {12.25*tq+10p} 0
 + {58.25*tq} 0 {58.25*tq+10p} {vdd} {66.25*tq} {vdd} {66.25*tq+10p} 0
