@@ -158,8 +158,8 @@ Nqab_p2 qab_y tbb vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sq
 Nqab_p3 qab tab qab_y vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ other OR pair: 4 fins
 Nqab_p4 qab tb qab_y vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ other OR pair: 4 fins
 * --- qf = sb at the rising edge of sa (the first a-sample that saw en high)
-Nf_ti_n f_m san sb vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ master gate, open while sa is low: one gate load
-Nf_ti_p f_m sa sb vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+Nf_ti_n f_m san sb vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ master gate, open while sa is low: 2 fins, short setup (sb leads sa by a quarter, 22 ps at 11.5 GHz; with 1 fin a late-resolving b-sample was missed at ss)
+Nf_ti_p f_m sa sb vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the n side
 Nf_fw_p f_m1 f_m vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward inverter: 2 fins, drives the next gates
 Nf_fw_n f_m1 f_m vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the pull-up
 Nf_fb_p f_mf f_m1 vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds m only
@@ -175,8 +175,8 @@ Nf_sf_n f_sf qf vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt
 Nf_tsf_n f_s san f_sf vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback gate, closed while the slave holds
 Nf_tsf_p f_s sa f_sf vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
 * --- ql = sb at the falling edge of sa (the first a-sample that saw en low)
-Nl_ti_n l_m sa sb vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ master gate, open while sa is high: one gate load
-Nl_ti_p l_m san sb vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the n side
+Nl_ti_n l_m sa sb vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ master gate, open while sa is high: 2 fins, as qf's
+Nl_ti_p l_m san sb vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the n side
 Nl_fw_p l_m1 l_m vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ forward inverter: 2 fins, drives the next gates
 Nl_fw_n l_m1 l_m vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the pull-up
 Nl_fb_p l_mf l_m1 vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ feedback inverter: holds m only

@@ -144,6 +144,13 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   bits were right for the samples taken. Fix: the deck reads the first and last high a- and b-samples from the
   edges of sa and sb and checks qa, qb, qf and h_a against them (cnt_bits_err 0); the count is still judged
   against the true quarter edges.
+- **qb wrong after a late b-sample at 11.5 GHz at ss.** Run: cnt@ss, fck = 11.5e9 (signoff sim, 2026-12-20):
+  cnt_bits_err 2 (w3, w4), counts still within 1. Cause: en's fall landed in a b-latch's aperture (about
+  12 ps before its edge at ss); the latch resolved 16 ps late, so sb fell only 13 ps before sa, inside the
+  setup of ql's 1-fin master gate, and ql kept the stale 1. Fix: the master gates of qf and ql 2 fins (faster
+  capture): cnt_bits_err 0 on the same run's deck (by hand, 2026-12-20), w3 and w4 30 and 63 (within 1). Left
+  as it is: a sampler that resolves later still than the quarter minus the setup (at ss, 11.5 GHz) can make the
+  bits disagree again; at the ss ring's fastest band (6.3 GHz) the quarter is 40 ps.
 - **Operating point at slow devices, -40 C (R3-12).** Runs: div@ss at temp = -40 (signoff sim --at temp=-40,
   2026-12-20): NaN at every node, 'timestep too small' at the initial time point, trouble at x1.rstb; cnt@ff
   with the quarter-cycle gate (2026-12-20): the same. Bisected: two div23 cells in reset with fin high fail
