@@ -85,10 +85,11 @@ foreach k 1 2 3
   else
     let tstop = (2 + 16 + 16 + 20 + 31 + 1) * tp
   end
-  * at most 50 steps a cycle and 5 ps (larger steps have stopped ngspice with "timestep too small" here)
+  * at most 50 steps a cycle and 10 ps (the slow run at 1.3 GHz: 10 ps steps where nothing switches; with chgtol
+  * 1e-17 the figures equal those of a 5 ps cap at ss, div@ss by hand, 2026-12-20)
   let tmx = tp/50
-  if tmx > 5e-12
-    let tmx = 5e-12
+  if tmx > 10e-12
+    let tmx = 10e-12
   end
   set ts = "$&tstop"
   set tm = "$&tmx"
