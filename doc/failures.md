@@ -223,3 +223,74 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   0.24 ps, spur -106 dBc). Not mended in this issue, which closes the loop at typical: rows lock,
   static_phase_error and reference_spur stand on signoff/pending for ff. A likely way: an initial state for the
   bias's start-up nodes, or the whole run under gear and chgtol = 1e-17 as run (a), to be tried next.
+
+## Model: model/ (C++17 loop model)
+
+- **The logic's asynchronous resets never acted** (first cold start, synthetic parameters, stand-in logic: cal = 0
+  and the pump on from t = 0, vctrl ramped past vdd). Cause: the Verilated flops reset on `negedge rst_n`, and a
+  model that starts with rst_n already 0 gives no edge. Fix: the model drives rst_n 1, 0, then 1 at t = 0.
+- **Past the pump's grid the current held its end value** (same run: vctrl 8.8 V). Cause: the tables were held
+  flat beyond their last point, so a pump pushing into a rail never ran out of headroom. Fix: past the grid the
+  up current falls straight to 0 at vdd and the down current to 0 at 0 V (logged as an assumption).
+- **Every relock after a reference held low read as not settled** (figures, synthetic parameters: 8 of 16 cases).
+  Cause: the run's last fb edge came after the last reference edge the run reached, and was paired with the
+  one before it (4 ns off). Fix: fb edges after the last reached reference edge are not judged.
+- **Every cold start with h-rtl's logic locked at N = 20** (figures after the merge: code 8 chosen for N = 16..20,
+  code excess up to 1051 MHz). Cause: the first APB write (N) came before the logic's reset synchroniser had
+  released its ref_clk domain, and was lost. Fix: the model's APB writes start after the reference's second
+  rising edge.
+- **The logic's outputs were 0 until the reference's first edge** (model with h-rtl's sb_ctrl, after h-rtl's note
+  on the same Verilator behaviour: pd, cal, div_rst and pfd_rst 0 after the release at t = 0, so the oscillator
+  and divider ran for the first 2 ns). Cause: the ref_clk domain's reset comes through a synchroniser that starts
+  low, so the falling rst_n gives its flops no edge, and they take their reset only at a clock edge. Fix: the
+  model gives two edges of each clock with rst_n low before t = 0; pd, cal, div_rst, pfd_rst and cnt_clr then
+  read 1 from the start. The figures at tt and ss did not move.
+
+## Logic: sb_ctrl and bench logic
+
+- **auto_recal set during a long wait never fired** (bench logic, case "auto_recal off, then on", by hand on
+  2026-12-20: no calibration after CTRL.auto_recal was set 4 us into an unlocked wait). Cause: the wait's timer
+  saturates at 511 and the timeout compared it for equality with 499, which a saturated timer never meets
+  again. Fix: the timeout compares with >= (sb_seq); the case passes.
+- **The bench's lock check missed DR1's slip** (bench logic with late = upl only planted by hand: only the case
+  of N changed while locked failed). Cause: the check looked at fb - ref only after lock rose, by which time the
+  loop had pulled in. Fix: the check also requires |fb - ref| under t_ld - t_reset over the periods the detector
+  counted before the rise; the same slip fails 8 cases, and it is the logic's [[fault]].
+- **A Verilated model destroyed beside another hung** (bench logic, the reference-stop group: the run stopped in
+  ~Vsb_ctrl, a mutex wait in VerilatedContextImp::scopeErase, Verilator 5.046). Cause not found; seen only with
+  two models with public scopes alive at once. Fix: the bench keeps one model alive at a time.
+- **Icarus refused an enum from a conditional** (first `iverilog -g2012` of sb_seq: "This assignment requires an
+  explicit cast"). Cause: Icarus types `cal_bad ? S_ERR : S_CLOSE` as a plain vector. Fix: an if/else.
+- **The reset test read every bit as unknown** (first parse of the Icarus dump). Cause: a `$dumpoff` section
+  lists every variable as x. Fix: values are read from the `$dumpall` sections only; a planted missing reset
+  (sb_cal's best_q) then reads 342 unknown bits, the clean design 0.
+- **Outputs read 0 before the first clock edge in the Verilated model** (bench logic, the new check of the
+  outputs at reset: pd, cal, pfd_rst, div_rst, cnt_clr 0 at t = 0). Cause: Verilator starts every flop from a
+  value (random here) and applies an asynchronous reset on an edge; a reset synchroniser that started at 0
+  gives its domain no edge, so the flops keep their start values until the first clock edge. In silicon the
+  reset is a level and holds them. Fix: the bench's wrapper gives two edges of each clock with rst_n low before
+  the model starts; the Icarus reset test, which starts from X, is unaffected.
+- **Fourteen cases failed after the model's reset with clock edges was merged** (bench logic at tt and ss,
+  2026-12-20: every case that writes N or K chose the N = 20 code, p = 4). Cause: the model now gives reference
+  edges with rst_n low before t = 0, and the bench's APB master counted them, so its first writes fell inside
+  the logic's reset. Fix: a transfer starts only after two reference edges with rst_n high (the registers'
+  reset synchroniser); 49 of 49 cases pass again.
+
+## Model bench
+
+Bench model (bench/loop.py model, bench/sb/model.py): the blocks measured at the corner for the loop model. Runs
+are named `model@corner` with the run inside the bench (vcal_a, vcal_b, window_a, window_b, div, pump, lpf, pfd).
+
+- **One deck of pump, filter, vcal and pfd found no operating point.** Run: model@tt, first version (one deck
+  with the pump's DC sweeps, the filter's and vcal's AC runs, the switches' op and the pfd's transient, two
+  bias instances): gmin and source stepping failed at the second sweep's start and ngspice fell back to a
+  transient op that had not ended after 2 minutes. Fix: three decks run one after another, pump (DC sweeps
+  over vctrl), lpf (op and AC) and pfd (transient), each with its own bias: 1.0, 0.2 and 4.5 s at tt.
+- **The divider run's operating point turned NaN at ff.** Run: model@ff, run div (ring at code 41, vctrl = vcal,
+  divider; -40 C): gmin, source stepping and the transient op all failed, every bias node NaN. The run vcal_b,
+  the same ring at the same code without the divider, had converged by gmin stepping, and so did the div deck
+  by hand with the divider taken out but two held sources left, with vctrl from a B-source in place of an
+  E-source, with `.option noopiter`, or with `.nodeset v(vcal)=vdd/2`: a convergence path, not a circuit state
+  (the tool notes' cold-corner NaN). Fix: a run whose operating point fails runs once more with vcal's node set
+  to vdd/2 for the op (the log says so); the div run then completes at ff (32 s by hand). Any other failure
+  stands.
