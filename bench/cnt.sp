@@ -31,11 +31,11 @@
 .include spice/cnt_gate.sp
 .include spice/tff.sp
 .include spice/ripple.sp
-* start: the supply ramps from 0 in 50 ps with clr (rst) rising with it, and the run starts from 0 V (uic):
-* no operating point. With slow devices at -40 C (and the new gate at ff, -40 C) the operating point of these
-* decks failed (NaN at every node, 'timestep too small' at the first time point) though each bistable is held:
-* the same two div23 cells converge when flattened, with KLU or with pivrel = 0.1, so it is the simulator's
-* Newton and pivoting on leakage-only nodes, not a circuit without a DC state (doc/failures.md, Counting).
+* start: the supply ramps from 0 in 50 ps with clr rising with it, and the run starts from 0 V (uic):
+* no operating point. With slow devices at -40 C (and the quarter-cycle gate at ff, -40 C) the operating point
+* of these decks failed (NaN at every node, 'timestep too small' at the first time point); two div23 cells in
+* reset that fail so converge when flattened, with KLU or with pivrel = 0.1: the simulator's Newton and
+* pivoting on leakage-only nodes, not a circuit without a DC state (doc/failures.md, Counting)
 vdd vdd 0 pwl(0 0 50p {vdd})
 * the clocks stop at 417.5 quarters (ck0, ck2 high, ck4, ck6 low), after the last window's read: the hold's
 * 8 ns then take few steps; the gate holds ga, gb low with en low whether the clocks run or not

@@ -35,10 +35,10 @@
 .include spice/div23.sp
 .include spice/divider.sp
 * start: the supply ramps from 0 in 50 ps with rst rising with it, and the run starts from 0 V (uic):
-* no operating point. With slow devices at -40 C (and the new gate at ff, -40 C) the operating point of these
-* decks failed (NaN at every node, 'timestep too small' at the first time point) though each bistable is held:
-* the same two div23 cells converge when flattened, with KLU or with pivrel = 0.1, so it is the simulator's
-* Newton and pivoting on leakage-only nodes, not a circuit without a DC state (doc/failures.md, Counting).
+* no operating point. With slow devices at -40 C (and the quarter-cycle gate at ff, -40 C) the operating point
+* of these decks failed (NaN at every node, 'timestep too small' at the first time point); two div23 cells in
+* reset that fail so converge when flattened, with KLU or with pivrel = 0.1: the simulator's Newton and
+* pivoting on leakage-only nodes, not a circuit without a DC state (doc/failures.md, Counting)
 vdd vdd 0 pwl(0 0 50p {vdd})
 * input: ideal full-swing clock with 15 ps edges, rising edges at (k + 0.5)/fin (k = 0, 1, ...)
 vin fin 0 pulse(0 {vdd} {0.5/fin} {tr} {tr} {0.5/fin-tr} {1/fin})
