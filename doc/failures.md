@@ -127,6 +127,9 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   voltages alternate by 5-10 mV step to step), then Newton fails near a static node; ngspice's default chgtol
   (1e-14 C) is 30 times the charge of such a node, so the step control does not see it. Fix: div deck steps at
   most 5 ps and 50 a cycle with `.option chgtol=1e-17`; cnt decks at most 4 ps (tested at tt, ss, ff).
+  Since: div's cap 10 ps (50 a cycle still rules the fast runs): figures equal to the 5 ps cap at ss (by hand,
+  2026-12-20) and ff (div@ff), 6 % faster; cnt decks' cap 4 ps and 50 a cycle with chgtol 1e-17 (an 8 ps cap
+  stopped cnt_long at tt with 'timestep too small' at xg.clrb, by hand, 2026-12-20).
 - **A failed computation printed e = 2.718 as a figure (bench).** Run: bench/cnt.sp at ff while the operating
   point failed. Cause: ngspice's constants (e, c, i, h) answer for a vector whose `let` failed. Fix: no
   vector named as a constant; every error figure starts at 1000 and is set to 0 only when the run reached its
