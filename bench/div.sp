@@ -6,6 +6,8 @@
 *         ff 14.5 GHz (f(1, vdd) about 11.8 GHz, ring run at ff), tt 12 GHz, ss 9 GHz (f(1, vcal) is 8.63 and
 *         6.29 GHz there, bench osc; about 8% more at vctrl = vdd)
 *   5g:   fin = 5 GHz, N = 20, for the power
+* These are the ends of the first loop's ring (bench osc with the first vco_vi); h-osc's revised vco_vi (R3-10)
+* has no measured f(63, vctrl = 0) at ss with doubled wires nor f(1, vctrl = vdd) at ff yet: kept until it has.
 * Both ends are run at every corner. rst is high for nrel input cycles and falls at a falling edge of fin,
 * so the first rising edge after release comes half a cycle later. In the slow and fast runs the divider
 * starts at N = 16; p is changed half a cycle after the first and the second fb rising edges (before the
@@ -20,6 +22,7 @@
 *   div_cin_ff: charge drawn from the fin source on one rising edge over vdd (the tap buffer's load)
 *   div_fb_delay_ps: fb's rising edge after the 50% point of the fin edge that makes it (5 GHz run)
 *   div_f_slow_ghz, div_f_fast_ghz: the input frequencies used
+*   run_complete: 1 when each of the three runs reached its stop time
 * A failed measure leaves its sentinel (0), which makes the error figures large, never zero.
 .param mm=0
 .param f_slow=1.3e9 f_pwr=5.0e9
@@ -31,10 +34,15 @@
 .param t1={(nrel+32.1)/fin} t2={(nrel+52.1)/fin}
 .include spice/div23.sp
 .include spice/divider.sp
-vdd vdd 0 {vdd}
+* start: the supply ramps from 0 in 50 ps with rst rising with it, and the run starts from 0 V (uic):
+* no operating point. With slow devices at -40 C (and the quarter-cycle gate at ff, -40 C) the operating point
+* of these decks failed (NaN at every node, 'timestep too small' at the first time point); two div23 cells in
+* reset that fail so converge when flattened, with KLU or with pivrel = 0.1: the simulator's Newton and
+* pivoting on leakage-only nodes, not a circuit without a DC state (doc/failures.md, Counting)
+vdd vdd 0 pwl(0 0 50p {vdd})
 * input: ideal full-swing clock with 15 ps edges, rising edges at (k + 0.5)/fin (k = 0, 1, ...)
 vin fin 0 pulse(0 {vdd} {0.5/fin} {tr} {tr} {0.5/fin-tr} {1/fin})
-vrst rst 0 pwl(0 {vdd} {nrel/fin-tr} {vdd} {nrel/fin} 0)
+vrst rst 0 pwl(0 0 50p {vdd} {nrel/fin-tr} {vdd} {nrel/fin} 0)
 * N = 16 + p: 16 (p = 0000), then 20 (p = 0100) from t1, then 31 (p = 1111) from t2; the 5 GHz run
 * (pw = 1) has N = 20 from the start
 vp0 p0 0 pwl(0 0 {t2} 0 {t2+5p} {vdd})
@@ -50,6 +58,7 @@ Cl fb 0 0.5f
 .control
 set num_threads=1
 set relsum = 0
+set runok = 1
 set relmin = 100
 set relmax = 0
 foreach k 1 2 3
@@ -76,14 +85,19 @@ foreach k 1 2 3
   else
     let tstop = (2 + 16 + 16 + 20 + 31 + 1) * tp
   end
-  * at most 50 steps a cycle and 5 ps (larger steps have stopped ngspice with "timestep too small" here)
+  * at most 50 steps a cycle and 10 ps (the slow run at 1.3 GHz: 10 ps steps where nothing switches; with chgtol
+  * 1e-17 the figures equal those of a 5 ps cap at ss, div@ss by hand, 2026-12-20)
   let tmx = tp/50
-  if tmx > 5e-12
-    let tmx = 5e-12
+  if tmx > 10e-12
+    let tmx = 10e-12
   end
   set ts = "$&tstop"
   set tm = "$&tmx"
-  tran 0.2p $ts 0 $tm
+  tran 0.2p $ts 0 $tm uic
+  let tend = time[length(time)-1]
+  if tend lt (0.999 * tstop)
+    set runok = 0
+  end
   let trel = 2 * tp
   let a1 = 0
   let a2 = 0
@@ -142,6 +156,7 @@ foreach k 1 2 3
   end
 end
 echo "div_rel_err = $relsum"
+echo "run_complete = $runok"
 echo "div_rel_edges_min = $relmin"
 echo "div_rel_edges_max = $relmax"
 .endc

@@ -127,10 +127,46 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   voltages alternate by 5-10 mV step to step), then Newton fails near a static node; ngspice's default chgtol
   (1e-14 C) is 30 times the charge of such a node, so the step control does not see it. Fix: div deck steps at
   most 5 ps and 50 a cycle with `.option chgtol=1e-17`; cnt decks at most 4 ps (tested at tt, ss, ff).
+  Since: div's cap 10 ps (50 a cycle still rules the fast runs): figures equal to the 5 ps cap at ss (by hand,
+  2026-12-20) and ff (div@ff), 6 % faster; cnt decks' cap 4 ps and 50 a cycle with chgtol 1e-17 (an 8 ps cap
+  stopped cnt_long at tt with 'timestep too small' at xg.clrb, by hand, 2026-12-20).
 - **A failed computation printed e = 2.718 as a figure (bench).** Run: bench/cnt.sp at ff while the operating
   point failed. Cause: ngspice's constants (e, c, i, h) answer for a vector whose `let` failed. Fix: no
   vector named as a constant; every error figure starts at 1000 and is set to 0 only when the run reached its
   stop time.
+
+- **Quarter count: tff0 missed clocks at 11.5 GHz at ss.** Run: cnt@ss with fck = 11.5e9 (signoff sim, 2026-12-20),
+  first cut of the quarter-cycle cnt_gate: counts about half the true ones (w1 13 of 29). Cause: qab was an
+  inverter on qa; qa's AOI22 waits for the lagging complement (tab, tbb: 1 fin into two AOI22) on one edge in two,
+  and its 2-fin series pull-up is slow, so qa and qab carried 21-24 ps pulses, too short for tff0 at ss. Fix:
+  qab from its own AOI22 (XNOR) on ta, tb; tab, tbb inverters 3 fins; AOI22 pull-ups 4 fins: pulses 30 ps or
+  more, counts within 1 quarter at ss (cnt_err 1).
+- **Quarter bits judged against ideal sampling instants.** Run: cnt@ss, fck = 11.5e9 (2026-12-20): cnt_bits_err 5
+  with every count within 1. Cause: the samplers' aperture lies 11-15 ps after the clock edge at ss, half a
+  quarter at 11.5 GHz, so en edges placed mid-quarter are taken one quarter later than the ideal grid; the
+  bits were right for the samples taken. Fix: the deck reads the first and last high a- and b-samples from the
+  edges of sa and sb and checks qa, qb, qf and h_a against them (cnt_bits_err 0); the count is still judged
+  against the true quarter edges.
+- **qb wrong after a late b-sample at 11.5 GHz at ss.** Run: cnt@ss, fck = 11.5e9 (signoff sim, 2026-12-20):
+  cnt_bits_err 2 (w3, w4), counts still within 1. Cause: en's fall landed in a b-latch's aperture (about
+  12 ps before its edge at ss); the latch resolved 16 ps late, so sb fell only 13 ps before sa, inside the
+  setup of ql's 1-fin master gate, and ql kept the stale 1. Fix: the master gates of qf and ql 2 fins (faster
+  capture): cnt_bits_err 0 on the same run's deck (by hand, 2026-12-20), w3 and w4 30 and 63 (within 1). Left
+  as it is: a sampler that resolves later still than the quarter minus the setup (at ss, 11.5 GHz) can make the
+  bits disagree again; at the ss ring's fastest band (6.3 GHz) the quarter is 40 ps.
+- **Operating point at slow devices, -40 C (R3-12).** Runs: div@ss at temp = -40 (signoff sim --at temp=-40,
+  2026-12-20): NaN at every node, 'timestep too small' at the initial time point, trouble at x1.rstb; cnt@ff
+  with the quarter-cycle gate (2026-12-20): the same. Bisected: two div23 cells in reset with fin high fail
+  alone; one cell passes; the same two cells converge when flattened to one level, with KLU, with pivrel = 0.1
+  or with gmin = 1e-9, and a lone FinFET at every bias of those nodes evaluates finite. Whole decks still fail
+  with KLU (Newton reaches 1e17 V before NaN). Cause: the simulator's Newton and pivoting on nodes that only
+  leakage ties (about 1e-15 A a fin at -40 C; the OSDI models limit no step), not a circuit without a DC
+  state. Fix: div, cnt and cnt_long start from a 50 ps supply ramp with rst or clr rising with it and uic (no
+  operating point), which reaches the reset state by real edges; rows at ss, -40 C keep the case.
+- **Lanes' duty 48.8 % with equal fins (R3-4).** Run: duty@tt (signoff sim, 2026-12-20): 48.83 % at 4.98 GHz.
+  Cause: N is 17-37 % stronger a fin than P, so the output's rise is slower than its fall. Fix: phase_buf's
+  output pull-up 10 fins against 8: duty 50.10 / 49.91 / 50.15 % at tt / ss / ff (duty@tt, ss, ff,
+  2026-12-20); 12 fins gave 51.0 % at tt.
 
 ## Loop
 
