@@ -81,6 +81,8 @@ public:
             if (state_ == 2 && !apb[i_].write) reads.push_back({now(), apb[i_].addr, m.prdata});
             if (busy()) ++busy_n_;
         }
+        put("upl", now(), in.upl);
+        put("dnl", now(), in.dnl);
         m.rst_n = in.rst_n;
         m.ref_clk = in.ref_clk;
         m.fb_clk = in.fb_clk;
@@ -230,6 +232,23 @@ struct Run {
         for (double x : e) m = std::max(m, std::fabs(x));
         return m;
     }
+    // the last close before t: divider released on a reference rising edge, pfd on the falling edge after it
+    std::string close_fault(double t) const {
+        double t_div = -1, t_pfd = -1;
+        for (double x : logic.edges("div_rst", 0)) if (x <= t) t_div = x;
+        for (double x : logic.edges("pfd_rst", 0)) if (x <= t) t_pfd = x;
+        if (t_div < 0 || t_pfd < 0) return "no close seen";
+        const auto& r = loop.record().ref_rise;
+        bool on_rise = std::any_of(r.begin(), r.end(), [&](double x) { return std::fabs(x - t_div) < 1e-12; });
+        char b[160];
+        if (!on_rise) { std::snprintf(b, sizeof b, "divider released at %.3f ns, not on a reference rise", t_div * 1e9); return b; }
+        if (std::fabs(t_pfd - t_div - 2e-9) > 1e-12) {
+            std::snprintf(b, sizeof b, "pfd released %.3f ns after the divider, not on the falling edge after it",
+                          (t_pfd - t_div) * 1e9);
+            return b;
+        }
+        return "";
+    }
     size_t fb_rises(double t0, double t1) const {
         size_t n = 0;
         for (double t : loop.record().fb_rise) n += t > t0 && t <= t1;
@@ -280,9 +299,6 @@ struct Bench {
         return q;
     }
 
-    // code 18 on the N = 20 target (b5 = 0): a stop that corrupts b5 leaves the band far out of reach
-    Params on_18() const { return scaled(base, 20 * base.fref_hz / base.f_vcal_hz[18]); }
-
     // enable with N and K written first; returns the run started
     std::unique_ptr<Run> cold(const Params& p, int n, int k, uint64_t seed = 1) {
         auto r = std::make_unique<Run>(p, logf, seed);
@@ -303,7 +319,12 @@ struct Bench {
     LockResult check_lock(Run& r, int n, int k, double t_max, double t_hold, bool ref_ran = true) {
         LockResult res{true, "", sb::kInf, -1};
         auto fail = [&](const std::string& s) { res.ok = false; res.why += (res.why.empty() ? "" : "; ") + s; };
-        if (!r.run_until_lock(t_max)) { fail(fmt("no lock by %.0f ns", t_max * 1e9)); return res; }
+        if (!r.run_until_lock(t_max)) {
+            const sb::LogicOut& o = r.loop.out();
+            fail(fmt("no lock by %.0f ns (band %d, cal %d, cal_done %d, cal_err %d, vctrl %.3f V)", t_max * 1e9, o.band, o.cal,
+                     o.cal_done, o.cal_err, r.loop.vctrl()));
+            return res;
+        }
         res.t_lock = r.loop.t();
         r.run_to(res.t_lock + t_hold);
         const VLogic& L = r.logic;
@@ -338,6 +359,11 @@ struct Bench {
         double e_end = r.final_error(res.t_lock + t_hold);
         if (e_end > 20e-12) fail(fmt("|fb - ref| %.1f ps at the end", e_end * 1e12));
         if (!r.loop.out().cal_done || r.loop.out().cal_err) fail("cal_done/cal_err wrong");
+        std::string cf = r.close_fault(res.t_lock);
+        if (!cf.empty()) fail(cf);
+        // locked inside the control window (architecture): the pump's currents match only there
+        double v = r.loop.vctrl();
+        if (v < 0.20 || v > r.P.vdd - 0.20) fail(fmt("locked at vctrl %.3f V, outside 0.20 .. %.2f V", v, r.P.vdd - 0.20));
         return res;
     }
 
@@ -392,6 +418,18 @@ struct Bench {
                        "cal_err each%s%s", t_err * 1e9, r->loop.out().band, r->logic.cal_runs.size(),
                        why.empty() ? "" : ": ", why.c_str()));
         }
+    }
+
+    // ---- a trial near 2 GHz: cnt_clk of 8 ns, two reference periods; the watchdog must not read it as a stop ----
+    void slow_trial_case() {
+        Params p = scaled(base, 2.0e9 / base.f_vcal_hz[32]);
+        auto r = cold(p, 16, 16);
+        LockResult res = check_lock(*r, 16, 16, 3e-6, 0.5e-6);
+        report("bank with code 32 at 2.0 GHz, N=16", res.ok,
+               fmt("code %d (nearest %d), %zu calibration of %d periods, lock at %.0f ns%s%s", res.code,
+                   nearest(p, 16 * fref()), r->logic.cal_runs.size(),
+                   r->logic.cal_runs.empty() ? 0 : r->logic.cal_runs.front().periods, res.t_lock * 1e9,
+                   res.ok ? "" : ": ", res.why.c_str()));
     }
 
     // ---- DR4: writes out of range refused ----
@@ -480,6 +518,16 @@ struct Bench {
         bool fell = r->run_until(t_w + 1e-6, [&] { return !r->loop.out().lock; });
         double t_fell = r->loop.t();
         if (!fell) fail("lock held on a wrong band");
+        // DR1: lock falls at the 4th period in a row with late high, 2 more for dnl's synchroniser
+        double t_band = r->logic.edges("band", c1, t_w).empty() ? sb::kInf : r->logic.edges("band", c1, t_w).front();
+        auto u = r->logic.edges("upl", 1, t_band), d = r->logic.edges("dnl", 1, t_band);
+        double t_late = std::min(u.empty() ? sb::kInf : u.front(), d.empty() ? sb::kInf : d.front());
+        bool by_up = !u.empty() && u.front() == t_late;
+        // upl at ref + t_ld: the 4th late period ends 4 periods on, the sequencer takes one more
+        double late_periods = (t_fell - t_late) / 4e-9, lo = 4.5, hi = by_up ? 5.5 : 7.5;
+        if (fell && !(late_periods > lo && late_periods < hi))
+            fail(fmt("lock fell %.2f periods after the first late %s, not %.0f..%.0f", late_periods, by_up ? "up" : "dn",
+                     lo + 0.5, hi - 0.5));
         r->logic.read(t_fell + 20e-9, STATUS);
         bool recal = r->run_until(t_fell + 3e-6, [&] { return r->logic.cal_runs.size() == 1 && r->loop.out().cal; });
         double t_recal = r->loop.t();
@@ -491,8 +539,8 @@ struct Bench {
         LockResult res = check_lock(*r, 20, 16, t_recal + 3e-6, 1e-6);
         if (!res.ok) fail(res.why);
         report("loss of lock, auto_recal", why.empty(),
-               fmt("lock fell %.0f ns after band %d -> %d, status 0x%02x, auto_recal %.0f ns after, code %d%s%s",
-                   (t_fell - t_w) * 1e9, c0, c1, st, (t_recal - t_fell) * 1e9, res.code,
+               fmt("lock fell %.0f ns after band %d -> %d, %.2f periods after the first late sample, status 0x%02x, "
+                   "auto_recal %.0f ns after, code %d%s%s", (t_fell - t_w) * 1e9, c0, c1, late_periods, st, (t_recal - t_fell) * 1e9, res.code,
                    why.empty() ? "" : ": ", why.c_str()));
     }
 
@@ -542,15 +590,55 @@ struct Bench {
                     auto relock = L.edges("lock", 1, t_back);
                     double t_relock = relock.empty() ? sb::kInf : relock.front();
                     if (rl_off.empty()) fail("ref_lost never cleared");
+                    double t_clear = rl_off.empty() ? sb::kInf : rl_off.front();
+                    // return: the 4th toggle change 3 periods after the first returning falling edge (at t_back
+                    // held high, half a period later held low); seen 2..3 fb edges on (back), 1..2 ref edges to
+                    // ack, 2..3 fb edges to the clear: over 9 periods (N_BACK = 1: 9 at most)
+                    double clear_p = (t_clear - t_back) / 4e-9, c_lo = held_high ? 9.0 : 9.5;
+                    if (!(clear_p > c_lo && clear_p <= c_lo + 4.0))
+                        fail(fmt("ref_lost cleared %.2f periods after the return, not %.1f..%.1f", clear_p, c_lo, c_lo + 4));
+                    // realign: the divider held one period after the return, then the close
+                    auto dr = L.edges("div_rst", 1, t_back);
+                    auto df = L.edges("div_rst", 0, t_back);
+                    if (dr.size() != 1 || df.size() != 1 || std::fabs(df.front() - dr.front() - 4e-9) > 1e-12 ||
+                        dr.front() < t_clear || dr.front() > t_relock)
+                        fail(fmt("divider held %zu times after the return, not once for a period before relock", dr.size()));
+                    std::string cf = r->close_fault(t_relock);
+                    if (!cf.empty()) fail(cf);
                     if (t_relock - t_back > 0.6e-6) fail(fmt("relock %.0f ns after the return", (t_relock - t_back) * 1e9));
                     double e_end = r->final_error(t_back + 1.5e-6);
                     if (e_end > 20e-12) fail(fmt("|fb - ref| %.1f ps at the end", e_end * 1e12));
                     report(fmt("ref loss N=%d %s phase %d ns", n, held_high ? "high" : "low", ph), why.empty(),
                            fmt("ref_lost %.1f ns after the missing edge, %zu fb edges in the loss, band %d kept, "
-                               "relock %.0f ns after the return%s%s",
-                               (t_rl - t_miss) * 1e9, fb_n, code, (t_relock - t_back) * 1e9,
+                               "cleared %.2f periods and relock %.0f ns after the return%s%s",
+                               (t_rl - t_miss) * 1e9, fb_n, code, (t_clear - t_back) / 4e-9, (t_relock - t_back) * 1e9,
                                why.empty() ? "" : ": ", why.c_str()));
                 }
+    }
+
+    // ---- DR2: one reference edge 1 ns late while locked: dnl high at one fb edge only, no ref_lost; the dn
+    // pulse's 50 fC moves vctrl, so lock may fall and come back without a search ----
+    void late_edge_case() {
+        std::string why;
+        auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+        auto r = cold(base, 20, 16);
+        if (!r->run_until_lock(3e-6)) fail("no first lock");
+        long m = 2 * std::lround((r->loop.t() + 400e-9) / 4e-9);   // a rising edge
+        r->loop.ref.late_edge = m;
+        r->loop.ref.late_by = 1e-9;
+        double t_edge = r->loop.ref.time(m);
+        r->run_to(t_edge + 1e-6);
+        const VLogic& L = r->logic;
+        // dnl high at the one fb edge before the late reference edge
+        size_t dn_n = L.edges("dnl", 1, t_edge - 4e-9).size();
+        if (dn_n < 1) fail("dnl never rose: no test");
+        if (!L.edges("ref_lost", 1).empty()) fail("ref_lost rose");
+        bool held = L.edges("lock", 0, t_edge - 4e-9).empty();
+        if (!r->loop.out().lock) fail("not locked 1 us after");
+        if (L.cal_runs.size() != 1) fail("a new search");
+        report("one reference edge 1 ns late", why.empty(),
+               fmt("dnl rose %zu time(s), no ref_lost, lock %s%s%s", dn_n, held ? "held" : "fell and came back",
+                   why.empty() ? "" : ": ", why.c_str()));
     }
 
     // ---- R2-2: reference stops inside each trial window ----
@@ -588,59 +676,131 @@ struct Bench {
                        r->loop.ref.time(m) * 1e9, r->logic.cal_runs.size(), periods, res.code, right, res.t_lock * 1e9,
                        why.empty() ? "" : ": ", why.c_str()));
         }
-        // a short stop that the counter's range does not catch: the first wait for lock times out
-        {
-            std::string why;
-            auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
-            Params p18 = on_18();
-            auto r = std::make_unique<Run>(p18, logf);
-            r->logic.write(0, NREG, 20);
-            r->logic.write(0, CTRL, EN | AUTO);
-            long m = 2 * std::lround((t_win[0] + 8 * 4e-9) / 4e-9);
-            r->loop.ref.loss_after = m;
-            r->loop.ref.gap = 100e-9;
-            r->start();
-            LockResult res = check_lock(*r, 20, 16, 8e-6, 0.5e-6);
-            if (!res.ok) fail(res.why);
-            if (res.code != 18) fail(fmt("code %d, not 18", res.code));
-            const auto& runs = r->logic.cal_runs;
-            // close, then 2 us in the wait for lock, 16 periods of settling, the calibration's start
-            double gap = runs.size() >= 2 ? runs[1].t0 - runs[0].t1 : 0;
-            if (runs.size() != 2) fail(fmt("%zu calibrations, not 2", runs.size()));
-            else if (std::fabs(gap - (4e-9 + 2e-6 + 16 * 4e-9)) > 1e-9) fail("the second calibration is not the timeout's");
-            report("short ref stop in b5: first wait times out", why.empty(),
-                   fmt("%zu calibrations, the second %.0f ns after the first closed, code %d, lock at %.0f ns%s%s",
-                       runs.size(), gap * 1e9, res.code, res.t_lock * 1e9, why.empty() ? "" : ": ", why.c_str()));
+        // R2-2: short stops (3 .. 250 ns) in each window, 2, 8 and 14 periods in, held high and held low: the watchdog (sb_refwd) voids
+        // the window, or the coarse least difference searches again; never a wrong code, one calibration
+        for (int i = 0; i < 6; ++i)
+            for (double len : {3e-9, 6e-9, 10e-9, 15e-9, 20e-9, 30e-9, 60e-9, 120e-9, 250e-9}) {
+                std::string why, seen;
+                auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+                int worst_periods = 0;
+                for (int at : {2, 8, 14})
+                for (int held_high = 1; held_high >= 0; --held_high) {
+                    // the undisturbed run's writes, so that its window times hold
+                    auto r = std::make_unique<Run>(base, logf);
+                    r->logic.write(0, NREG, 20);
+                    r->logic.write(0, KREG, 16);
+                    r->logic.write(0, CTRL, EN | AUTO);
+                    long m = 2 * std::lround((t_win[i] + at * 4e-9) / 4e-9) + (held_high ? 0 : 1);
+                    r->loop.ref.loss_after = m;
+                    r->loop.ref.gap = len;
+                    r->start();
+                    LockResult res = check_lock(*r, 20, 16, 3e-6, 0.5e-6, false);
+                    std::string lvl = fmt("%s at period %d", held_high ? "high" : "low", at);
+                    if (!res.ok) fail(lvl + ": " + res.why);
+                    if (res.code != right) fail(fmt("%s: code %d, not %d", lvl.c_str(), res.code, right));
+                    const auto& runs = r->logic.cal_runs;
+                    if (runs.size() != 1) fail(fmt("%s: %zu calibrations", lvl.c_str(), runs.size()));
+                    double v = r->loop.vctrl();   // inside the control window: check_lock
+                    int periods = runs.empty() ? 0 : runs.front().periods;
+                    // 30 ns and longer: the window voided (sb_refwd: 5 cnt_clk edges are 27 ns at most, at code 32),
+                    // the search from b5 again; shorter: undisturbed, voided, or the whole search again (coarse)
+                    int voided = 1 + (i + 1) * 18 + 111, again = 111 + 1 + 6 * 18;
+                    if (len >= 30e-9 ? periods != voided : (periods != 111 && periods != voided && periods != again))
+                        fail(fmt("%s: calibration %d periods, not %d", lvl.c_str(), periods, len >= 30e-9 ? voided : again));
+                    worst_periods = std::max(worst_periods, periods);
+                    if (at == 8) seen += fmt("%s%s: %d periods, code %d, vctrl %.3f V", seen.empty() ? "" : "; ", lvl.c_str(),
+                                             periods, res.code, v);
+                }
+                seen += fmt("; at periods 2, 8, 14 of the window: at most %d periods", worst_periods);
+                report(fmt("ref stop %.0f ns in window b%d", len * 1e9, 5 - i), why.empty(),
+                       seen + (why.empty() ? "" : ": ") + why);
+            }
+    }
+
+    // ---- a bank of flat tuning curves: the band chosen never locks ----
+    // f(code, vctrl) = f(code, vcal) (1 + 0.001 (vctrl - vcal)/V): code 18 is 21 MHz off 20 f_ref and vctrl
+    // moves f by 0.04% at most
+    Params flat() const {
+        Params q = base;
+        for (auto& [c, v] : q.window_f_hz) {
+            double f0 = q.f_vcal_hz[c];
+            for (size_t j = 0; j < v.size(); ++j) v[j] = f0 * (1 + 0.001 * (q.window_vctrl_v[j] - q.vcal_v));
         }
+        return q;
+    }
+
+    // ---- R2-2: a band that does not lock: the wait for lock times out after 2 us, a new calibration ----
+    void timeout_case() {
+        std::string why;
+        auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+        auto r = cold(flat(), 20, 16);
+        r->run_to(6e-6);
+        const auto& runs = r->logic.cal_runs;
+        // close, then 2 us in the wait for lock, 16 periods of settling, the calibration's start
+        std::vector<double> gaps;
+        for (size_t j = 1; j < runs.size(); ++j) gaps.push_back(runs[j].t0 - runs[j - 1].t1);
+        if (runs.size() != 3) fail(fmt("%zu calibrations in 6 us, not 3", runs.size()));
+        for (double g : gaps)
+            if (std::fabs(g - (4e-9 + 2e-6 + 16 * 4e-9)) > 1e-9) fail(fmt("a calibration %.0f ns after the last", g * 1e9));
+        if (!r->logic.edges("lock", 1).empty()) fail("lock rose");
+        report("band that never locks: 2 us timeout", why.empty(),
+               fmt("%zu calibrations in 6 us, each %.0f ns after the last closed, code %d%s%s", runs.size(),
+                   gaps.empty() ? 0.0 : gaps.front() * 1e9, r->loop.out().band, why.empty() ? "" : ": ", why.c_str()));
+    }
+
+    // ---- R2-2: a bank with a gap of 10% at the target: three searches, then the code of least difference ----
+    void coarse_case() {
+        std::string why;
+        auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+        Params q = base;
+        // codes 0..17 to 5.26 GHz and up, 18..63 to 4.76 GHz and down: 20 f_ref 5.2% and 4.8% away, beyond the
+        // loop's reach; the band does not lock and the 2 us timeout calibrates again
+        double up = 5.26e9 / base.f_vcal_hz[17], dn = 4.76e9 / base.f_vcal_hz[18];
+        for (int c = 0; c < 64; ++c) q.f_vcal_hz[c] *= c <= 17 ? up : dn;
+        for (auto& [c, v] : q.window_f_hz)
+            for (double& f : v) f *= c <= 17 ? up : dn;
+        auto r = cold(q, 20, 16);
+        bool closed = r->run_until(3e-6, [&] { return r->loop.out().cal_done; });
+        int code = r->loop.out().band;
+        r->logic.read(r->loop.t(), LEASTDIFF);
+        r->run_to(r->loop.t() + 40e-9);
+        int ld = r->logic.last_read(LEASTDIFF);
+        const auto& runs = r->logic.cal_runs;
+        int periods = runs.empty() ? 0 : runs.front().periods;
+        int expect = 111 + 2 * (1 + 6 * 18);   // a search again from the start period, twice
+        if (!closed) fail("no close");
+        if (runs.size() != 1 || periods != expect) fail(fmt("%zu calibrations, %d periods, not %d", runs.size(), periods, expect));
+        int bound = 4 * 20 * 16 / 32 + 2;
+        if (ld <= bound) fail(fmt("LEASTDIFF %d, not above %d", ld, bound));
+        if (code != nearest(q, 20 * fref())) fail(fmt("code %d, not the nearest %d", code, nearest(q, 20 * fref())));
+        report("bank gap of 10%: three searches", why.empty(),
+               fmt("one calibration of %d periods, LEASTDIFF %d (bound %d), code %d%s%s", periods, ld, bound, code,
+                   why.empty() ? "" : ": ", why.c_str()));
     }
 
     // ---- R2-2: with auto_recal off the wait for lock never times out; set again, it does at once ----
     void auto_off_case() {
         std::string why;
         auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
-        Params p18 = on_18();
-        auto r = std::make_unique<Run>(p18, logf);
+        auto r = std::make_unique<Run>(flat(), logf);
         r->logic.write(0, NREG, 20);
         r->logic.write(0, CTRL, EN);
-        // a 100 ns stop in b5's window: a wrong code, no lock
-        long m = 2 * std::lround((17 * 4e-9 + 2 * 4e-9 + 8 * 4e-9) / 4e-9);
-        r->loop.ref.loss_after = m;
-        r->loop.ref.gap = 100e-9;
         r->start();
         r->run_to(6e-6);
         const auto& runs = r->logic.cal_runs;
         if (runs.size() != 1) fail(fmt("%zu calibrations with auto_recal off", runs.size()));
-        if (!r->logic.edges("lock", 1).empty()) fail("locked on the wrong code");
-        int wrong = r->loop.out().band;
+        if (!r->logic.edges("lock", 1).empty()) fail("locked on a flat band");
+        int code = r->loop.out().band;
         r->logic.write(6e-6, CTRL, EN | AUTO);
         bool again = r->run_until(6.2e-6, [&] { return r->logic.cal_runs.size() == 1 && r->loop.out().cal; });
         if (!again) fail("no calibration when auto_recal was set after the timeout");
         double t_again = r->loop.t();
-        LockResult res = check_lock(*r, 20, 16, t_again + 3e-6, 0.5e-6);
-        if (!res.ok) fail(res.why);
+        r->run_to(t_again + 3.2e-6);
+        if (runs.size() != 3) fail(fmt("%zu calibrations, not 3 (the one set off, then the timeout's)", runs.size()));
         report("auto_recal off, then on", why.empty(),
-               fmt("code %d held 4 us unlocked with auto_recal off; set at 6000 ns: calibration at %.0f ns, code %d%s%s",
-                   wrong, t_again * 1e9, res.code, why.empty() ? "" : ": ", why.c_str()));
+               fmt("code %d held 4 us unlocked with auto_recal off; set at 6000 ns: calibration at %.0f ns, "
+                   "%zu calibrations by %.0f ns%s%s", code, t_again * 1e9, runs.size(), (t_again + 3.2e-6) * 1e9,
+                   why.empty() ? "" : ": ", why.c_str()));
     }
 
     // ---- CTRL.enable cleared while locked, then set again: power-down at once, a fresh start ----
@@ -665,6 +825,183 @@ struct Bench {
         report("enable cleared and set while locked", why.empty(),
                fmt("power-down %.0f ns after the write, relock %.0f ns after enable, code %d%s%s", (t_pd - t_off) * 1e9,
                    (res.t_lock - t_off - 400e-9) * 1e9, res.code, why.empty() ? "" : ": ", why.c_str()));
+    }
+
+    // ---- DR7: N f_ref 9 MHz past the 17/18 midpoint, on each side, 32 oscillator start phases ----
+    // the measured bank scaled (its steps kept): the wrong neighbour is 18 MHz worse, past f_ref/k
+    void midpoint_cases() {
+        const int n = 20, k = 16;
+        double target = n * fref(), mid = 0.5 * (base.f_vcal_hz[17] + base.f_vcal_hz[18]);
+        for (int side : {18, 17}) {
+            // toward 18 (slower): target below the midpoint; toward 17: above it
+            Params p = scaled(base, (target + (side == 18 ? 9e6 : -9e6)) / mid);
+            int want = nearest(p, target);
+            std::string why;
+            auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+            if (want != side) fail(fmt("set-up: nearest %d", want));
+            double worst = 0;
+            for (int ph = 0; ph < 32; ++ph) {
+                auto r = std::make_unique<Run>(p, logf);
+                r->loop.set_state(0.0, 0.0, ph / 32.0);
+                r->logic.write(0, NREG, n);
+                r->logic.write(0, KREG, k);
+                r->logic.write(0, CTRL, EN | AUTO);
+                r->start();
+                bool closed = r->run_until(1.5e-6, [&] { return r->loop.out().cal_done; });
+                int code = r->loop.out().band;
+                double ex = excess(p, code, target);
+                worst = std::max(worst, ex);
+                if (!closed) fail(fmt("phase %d/32: no close", ph));
+                else if (code != want) fail(fmt("phase %d/32: code %d (%.1f MHz past the nearest)", ph, code, ex / 1e6));
+            }
+            report(fmt("midpoint +9 MHz toward %d, 32 phases", side), why.empty(),
+                   fmt("code %d (f %.1f MHz from N f_ref) every phase, worst excess %.1f MHz%s%s", want,
+                       (p.f_vcal_hz[want] - target) / 1e6, worst / 1e6, why.empty() ? "" : ": ", why.c_str()));
+        }
+    }
+
+    // ---- the logic alone through one calibration (N = 20, k = 16), its counter inputs forced ----
+    // count(code, trial) gives each window's n (trial 0, 1, .. in order); it goes out as c cnt_clk rises, one a
+    // half period at most (so the watchdog stays quiet), and then the bits, by the contract's rule
+    struct Directed {
+        bool ended = false, err = false;
+        int ld = -1, band = -1, periods = 0, trials = 0;
+    };
+    Directed directed_cal(const std::function<int(int, int)>& count, const std::function<uint8_t(int)>& bits_of = nullptr) {
+        const int k = 16;
+        Directed res;
+        double t = 0;
+        VLogic L(7);
+        L.now = [&] { return t; };
+        L.write(0, NREG, 20);
+        L.write(0, KREG, k);
+        L.write(0, CTRL, EN);
+        sb::LogicIn in;
+        in.rst_n = true;
+        in.cnt_clk = true;
+        sb::LogicOut o = L.eval(in);
+        int w = -1, c = 0;
+        uint8_t bits = 0;
+        bool read_queued = false;
+        for (int h = 0; h < 2 * 1200; ++h) {
+            t = h * 2e-9;
+            in.ref_clk = h % 2 == 0;
+            bool open_before = o.cnt_en && !o.cnt_clr;
+            o = L.eval(in);
+            bool open = o.cnt_en && !o.cnt_clr;
+            if (o.cnt_clr) { in.cnt_bits = 0; in.cnt_clk = true; o = L.eval(in); }
+            if (open && !open_before) {
+                int n = count(o.band, res.trials++);
+                // n = 64 c + 4 q + 2 qa + d, d = +1 (qa != qb, qf = 1) for an odd n
+                c = n / 64;
+                int rem = n % 64, q = rem / 4, qa = rem % 4 / 2, odd = rem % 2;
+                bits = bits_of ? bits_of(n) : static_cast<uint8_t>(q << 3 | qa << 2 | (odd ? !qa : qa) << 1 | odd);
+                w = 0;
+            }
+            if (!open && open_before) { in.cnt_bits = bits; o = L.eval(in); w = -1; }
+            if (open && w >= 0) {
+                if ((c * (w + 1)) / (2 * k) > (c * w) / (2 * k)) {
+                    t += 0.5e-9; in.cnt_clk = false; o = L.eval(in);
+                    t += 0.5e-9; in.cnt_clk = true; o = L.eval(in);
+                }
+                ++w;
+            }
+            if ((o.cal_err || o.cal_done) && !read_queued) {
+                L.read(t, LEASTDIFF);
+                L.read(t, BAND);
+                read_queued = true;
+                res.err = o.cal_err;
+            }
+            if (read_queued && L.apb_idle()) break;
+        }
+        res.ended = read_queued;
+        res.ld = L.last_read(LEASTDIFF);
+        res.band = L.last_read(BAND);
+        res.periods = L.cal_runs.empty() ? 0 : L.cal_runs.front().periods;
+        return res;
+    }
+
+    // ---- count rule, keep rule and tie rule, directed ----
+    // All six trials read the same n, so the search ends at R = 63 (n above 4 N k: every bit kept) or R = 0,
+    // both cal_err, with LEASTDIFF = |n - 4 N k| and BAND the highest trial code (all tied: the tie goes to the
+    // higher code): 63 when kept, 32 when dropped.
+    void count_case() {
+        const int target = 4 * 20 * 16;
+        int runs = 0;
+        std::string why;
+        auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+        for (int c : {19, 20, 24})
+            for (int q : {0, 5, 15})
+                for (int b3 = 0; b3 < 8; ++b3) {
+                    int qa = b3 >> 2 & 1, qb = b3 >> 1 & 1, qf = b3 & 1;
+                    if (c == 24 && q != 0) continue;
+                    // the contract's rule: h_a = 2 (16 c + q) + qa, n = 2 h_a + d
+                    int h_a = 2 * (16 * c + q) + qa;
+                    int d = qa == qb ? 0 : (qf ? 1 : -1);
+                    int n = 2 * h_a + d;
+                    int want_ld = std::min(255, std::abs(n - target));
+                    int want_band = n > target ? 63 : 32;
+                    uint8_t cnt_bits = static_cast<uint8_t>(q << 3 | qa << 2 | qb << 1 | qf);
+                    // c rises, then these bits, whatever n the helper would split
+                    Directed r = directed_cal([&](int, int) { return 64 * c; }, [&](int) { return cnt_bits; });
+                    ++runs;
+                    if (!r.ended || !r.err) fail(fmt("c %d q %d qa qb qf %d%d%d: no cal_err", c, q, qa, qb, qf));
+                    else if (r.ld != want_ld || r.band != want_band)
+                        fail(fmt("c %d q %d qa qb qf %d%d%d: LEASTDIFF %d BAND %d, not %d %d", c, q, qa, qb, qf, r.ld,
+                                 r.band, want_ld, want_band));
+                }
+        report("count, keep and tie rules, directed", why.empty(),
+               fmt("%d calibrations, c 19, 20, 24, q 0, 5, 15, every qa qb qf: LEASTDIFF |n - 4 N k| and BAND (63 kept, "
+                   "32 dropped) as the rule%s%s", runs, why.empty() ? "" : ": ", why.c_str()));
+    }
+
+    // ---- R2-2, directed: a spoilt trial dropped just under the target wins the least difference off R ----
+    // counts of the measured bank, n = 4 k f / f_ref; in the first search trial 24 reads 1279 (a stop in its
+    // window), so R = 17 and code 24 has the least difference: the search runs again and ends on the nearest
+    void spoilt_case() {
+        std::string why;
+        auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+        auto honest = [&](int code) { return static_cast<int>(std::lround(64 * base.f_vcal_hz[code] / fref())); };
+        Directed r = directed_cal([&](int code, int trial) { return trial == 2 && code == 24 ? 1279 : honest(code); });
+        int want = nearest(base, 20 * fref());
+        if (!r.ended || r.err) fail("no code");
+        if (r.band != want) fail(fmt("BAND %d, not %d", r.band, want));
+        if (r.periods != 111 + 1 + 6 * 18) fail(fmt("%d periods, not one search more", r.periods));
+        report("spoilt trial off R, directed", why.empty(),
+               fmt("trial 24 read 1279 once: %d trials, %d periods, BAND %d, LEASTDIFF %d%s%s", r.trials, r.periods, r.band,
+                   r.ld, why.empty() ? "" : ": ", why.c_str()));
+    }
+
+    // ---- R2-2, directed: a spoilt trial kept as R in a bank of fine steps (19 counts, 1.5%) ----
+    // n(c) = 1272 + 19 (18 - c); trial 20 reads 1290 once: R = 20, n(R) - n(R + 1) = 75 under the fixed bound of
+    // 84, but four times it against twice n(16) - n(20) = 40: the search runs again and ends on 18
+    void spoilt_k_case() {
+        std::string why;
+        auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+        auto honest = [](int code) { return 1272 + 19 * (18 - code); };
+        Directed r = directed_cal([&](int code, int trial) { return trial == 3 && code == 20 ? 1290 : honest(code); });
+        if (!r.ended || r.err) fail("no code");
+        if (r.band != 18) fail(fmt("BAND %d, not 18", r.band));
+        if (r.periods != 111 + 1 + 6 * 18) fail(fmt("%d periods, not one search more", r.periods));
+        report("spoilt R in a fine bank, directed", why.empty(),
+               fmt("trial 20 read 1290 once: %d trials, %d periods, BAND %d, LEASTDIFF %d%s%s", r.trials, r.periods, r.band,
+                   r.ld, why.empty() ? "" : ": ", why.c_str()));
+    }
+
+    // ---- R2-2, directed: a spoilt trial kept as R = 16, a power of two (no kept trial before it) ----
+    // n(c) = 1272 + 30 (14 - c); trial 16 reads 1290 once: R = 16, n(R) - n(R + 1) = 108 above twice the bound
+    // (84): the search runs again and ends on 14
+    void spoilt_16_case() {
+        std::string why;
+        auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+        auto honest = [](int code) { return 1272 + 30 * (14 - code); };
+        Directed r = directed_cal([&](int code, int trial) { return trial == 1 && code == 16 ? 1290 : honest(code); });
+        if (!r.ended || r.err) fail("no code");
+        if (r.band != 14) fail(fmt("BAND %d, not 14", r.band));
+        if (r.periods != 111 + 1 + 6 * 18) fail(fmt("%d periods, not one search more", r.periods));
+        report("spoilt R = 16, directed", why.empty(),
+               fmt("trial 16 read 1290 once: %d trials, %d periods, BAND %d, LEASTDIFF %d%s%s", r.trials, r.periods, r.band,
+                   r.ld, why.empty() ? "" : ": ", why.c_str()));
     }
 
     // ---- registers: reset values and read-back ----
@@ -755,10 +1092,15 @@ int main(int argc, char** argv) {
         std::printf("params %s (corner %s)\n", argv[1], b.base.corner.c_str());
         std::string only = argc > 3 ? argv[3] : "";
         std::vector<std::pair<const char*, void (Bench::*)()>> groups = {
-            {"lock", &Bench::lock_cases},       {"outside", &Bench::outside_cases}, {"refused", &Bench::refused_case},
+            {"lock", &Bench::lock_cases},       {"outside", &Bench::outside_cases}, {"slowtrial", &Bench::slow_trial_case}, {"refused", &Bench::refused_case},
             {"faster", &Bench::faster_case},    {"nchange", &Bench::n_change_case}, {"loss", &Bench::loss_case},
-            {"refloss", &Bench::refloss_cases}, {"stop", &Bench::stop_cases},       {"autooff", &Bench::auto_off_case},
-            {"disable", &Bench::disable_case},
+            {"refloss", &Bench::refloss_cases},
+            {"lateedge", &Bench::late_edge_case}, {"stop", &Bench::stop_cases},       {"timeout", &Bench::timeout_case},
+            {"coarse", &Bench::coarse_case},    {"autooff", &Bench::auto_off_case},
+            {"disable", &Bench::disable_case},  {"count", &Bench::count_case},
+            {"spoilt", &Bench::spoilt_case},    {"spoiltk", &Bench::spoilt_k_case},
+            {"spoilt16", &Bench::spoilt_16_case},
+            {"midpoint", &Bench::midpoint_cases},
             {"registers", &Bench::register_case}};
         for (const auto& [name, fn] : groups) {
             if (!only.empty() && only != name) continue;

@@ -141,10 +141,46 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   voltages alternate by 5-10 mV step to step), then Newton fails near a static node; ngspice's default chgtol
   (1e-14 C) is 30 times the charge of such a node, so the step control does not see it. Fix: div deck steps at
   most 5 ps and 50 a cycle with `.option chgtol=1e-17`; cnt decks at most 4 ps (tested at tt, ss, ff).
+  Since: div's cap 10 ps (50 a cycle still rules the fast runs): figures equal to the 5 ps cap at ss (by hand,
+  2026-12-20) and ff (div@ff), 6 % faster; cnt decks' cap 4 ps and 50 a cycle with chgtol 1e-17 (an 8 ps cap
+  stopped cnt_long at tt with 'timestep too small' at xg.clrb, by hand, 2026-12-20).
 - **A failed computation printed e = 2.718 as a figure (bench).** Run: bench/cnt.sp at ff while the operating
   point failed. Cause: ngspice's constants (e, c, i, h) answer for a vector whose `let` failed. Fix: no
   vector named as a constant; every error figure starts at 1000 and is set to 0 only when the run reached its
   stop time.
+
+- **Quarter count: tff0 missed clocks at 11.5 GHz at ss.** Run: cnt@ss with fck = 11.5e9 (signoff sim, 2026-12-20),
+  first cut of the quarter-cycle cnt_gate: counts about half the true ones (w1 13 of 29). Cause: qab was an
+  inverter on qa; qa's AOI22 waits for the lagging complement (tab, tbb: 1 fin into two AOI22) on one edge in two,
+  and its 2-fin series pull-up is slow, so qa and qab carried 21-24 ps pulses, too short for tff0 at ss. Fix:
+  qab from its own AOI22 (XNOR) on ta, tb; tab, tbb inverters 3 fins; AOI22 pull-ups 4 fins: pulses 30 ps or
+  more, counts within 1 quarter at ss (cnt_err 1).
+- **Quarter bits judged against ideal sampling instants.** Run: cnt@ss, fck = 11.5e9 (2026-12-20): cnt_bits_err 5
+  with every count within 1. Cause: the samplers' aperture lies 11-15 ps after the clock edge at ss, half a
+  quarter at 11.5 GHz, so en edges placed mid-quarter are taken one quarter later than the ideal grid; the
+  bits were right for the samples taken. Fix: the deck reads the first and last high a- and b-samples from the
+  edges of sa and sb and checks qa, qb, qf and h_a against them (cnt_bits_err 0); the count is still judged
+  against the true quarter edges.
+- **qb wrong after a late b-sample at 11.5 GHz at ss.** Run: cnt@ss, fck = 11.5e9 (signoff sim, 2026-12-20):
+  cnt_bits_err 2 (w3, w4), counts still within 1. Cause: en's fall landed in a b-latch's aperture (about
+  12 ps before its edge at ss); the latch resolved 16 ps late, so sb fell only 13 ps before sa, inside the
+  setup of ql's 1-fin master gate, and ql kept the stale 1. Fix: the master gates of qf and ql 2 fins (faster
+  capture): cnt_bits_err 0 on the same run's deck (by hand, 2026-12-20), w3 and w4 30 and 63 (within 1). Left
+  as it is: a sampler that resolves later still than the quarter minus the setup (at ss, 11.5 GHz) can make the
+  bits disagree again; at the ss ring's fastest band (6.3 GHz) the quarter is 40 ps.
+- **Operating point at slow devices, -40 C (R3-12).** Runs: div@ss at temp = -40 (signoff sim --at temp=-40,
+  2026-12-20): NaN at every node, 'timestep too small' at the initial time point, trouble at x1.rstb; cnt@ff
+  with the quarter-cycle gate (2026-12-20): the same. Bisected: two div23 cells in reset with fin high fail
+  alone; one cell passes; the same two cells converge when flattened to one level, with KLU, with pivrel = 0.1
+  or with gmin = 1e-9, and a lone FinFET at every bias of those nodes evaluates finite. Whole decks still fail
+  with KLU (Newton reaches 1e17 V before NaN). Cause: the simulator's Newton and pivoting on nodes that only
+  leakage ties (about 1e-15 A a fin at -40 C; the OSDI models limit no step), not a circuit without a DC
+  state. Fix: div, cnt and cnt_long start from a 50 ps supply ramp with rst or clr rising with it and uic (no
+  operating point), which reaches the reset state by real edges; rows at ss, -40 C keep the case.
+- **Lanes' duty 48.8 % with equal fins (R3-4).** Run: duty@tt (signoff sim, 2026-12-20): 48.83 % at 4.98 GHz.
+  Cause: N is 17-37 % stronger a fin than P, so the output's rise is slower than its fall. Fix: phase_buf's
+  output pull-up 10 fins against 8: duty 50.10 / 49.91 / 50.15 % at tt / ss / ff (duty@tt, ss, ff,
+  2026-12-20); 12 fins gave 51.0 % at tt.
 
 ## Loop
 
@@ -226,6 +262,12 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   low, so the falling rst_n gives its flops no edge, and they take their reset only at a clock edge. Fix: the
   model gives two edges of each clock with rst_n low before t = 0; pd, cal, div_rst, pfd_rst and cnt_clr then
   read 1 from the start. The figures at tt and ss did not move.
+- **The control window was the grid's ends** (review, finding 7: window_lo/hi 0 V and vdd). Fix: [0.20, vdd -
+  0.20] V from the architecture; lock points of chosen codes outside it are marked and counted in the log.
+- **relock_ns covered N = 16 and 20 only** (review, finding 8). Fix: N = 16..20.
+- **code_excess_mhz saw no target near a midpoint** (review, finding 2: every tt target 20 MHz or more from one).
+  Fix: the row also takes 32 start phases a N (runs until the close) on the measured table; the model's code-choice
+  test runs both sides of the midpoint banks.
 
 ## Logic: sb_ctrl and bench logic
 
@@ -256,6 +298,53 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   edges with rst_n low before t = 0, and the bench's APB master counted them, so its first writes fell inside
   the logic's reset. Fix: a transfer starts only after two reference edges with rst_n high (the registers'
   reset synchroniser); 49 of 49 cases pass again.
+- **A short reference stop in a trial window left a wrong band that locked** (review at main ca3f388, finding 1;
+  bench logic with the review's sweep on a copy, 2026-12-20: 12 of 30 stops of 10..250 ns at N = 20 ended on code
+  16 or 19, locked, no flag). Cause: the only stop detector was the wraps counter saturating (about 340 ns at
+  N = 20); the 2 us timeout catches only a band that does not lock. Fix: `sb_refwd`, the reference toggle through
+  a synchroniser on cnt_clk, voids a window after 5 cnt_clk edges with no change (stops of 30 ns and more at
+  tt), and sb_cal searches again, at most twice, when the result is coarse. Bench logic as it stands on the RTL of main
+  ca3f388 (a copy, 2026-12-20): 39 of 110 cases fail, 30 of them on a wrong code or no lock; with the fix, none.
+- **The least-difference bound alone missed a 10 ns stop in b3** (bench logic, the sweep, 2026-12-20: code 24,
+  4.4 GHz, chosen, no lock; the timeout recalibrated). Cause: the spoilt window of trial 24 read 1302 against a
+  target of 1280, within the bound of 22. Fix: a step n(R) - n(R + 1) above twice the bound is coarse too (the
+  spoilt trial is R).
+- **The step check missed the same stop when the spoilt count fell just below the target** (bench logic, a copy
+  with qf inverted, 2026-12-20: trial 24 dropped with a difference of 1, won the least difference, R = 17). Cause:
+  a spoilt trial that reads at or under the target is dropped, not kept, and is then not R. Fix: a least
+  difference below both R's and R + 1's is coarse too (first tried as "the code is neither R nor R + 1", which
+  a tie of equal counts at k = 1 would trip); the sweep now places stops of 3..250 ns 2, 8 and 14 periods into
+  each window, held high and low (324 runs), all ending on the right code, and a directed case spoils one
+  trial so.
+- **A 3 ns stop passed the fixed step check on a bank of finer steps** (bench logic on the review's parameter
+  file, 2026-12-20: a stop in b2's window, code 20 kept as R, 193 MHz from the target, locked at vctrl 0.48 V).
+  Cause: the step limit, twice the bound (6.6% of the target), is set for the coarsest bank (ss); the review's
+  bank steps 1.7%. Fix: R's step is also held against the mean step from the kept trial before it (K, R less its
+  lowest set bit, 2^j codes below R): above twice that mean, R read high. The directed case "spoilt R in a fine
+  bank" fails without it.
+- **The watchdog voided every window of a trial near 2 GHz** (make model-test, the bank shifted below 4 GHz,
+  2026-12-20: no cal_err, the search started again for ever). Cause: sb_refwd watched a toggle of period 8 ns;
+  a cnt_clk of 8 ns (16 cycles at 2 GHz) samples it at the same phase each time and sees no change. Fix: a 3-bit
+  Gray count of reference periods, which returns to a value only after 32 ns (cnt_clk at 0.5 GHz); bench logic's
+  case "bank with code 32 at 2.0 GHz" fails on the toggle and passes on the count.
+- **The least-difference bound of target/64 would search three times at ss** (the ss parameter file of bench
+  model: steps of 3.3 to 4.5% near the targets, half a step up to 2.2% against a bound of 1.6%: a calibration of
+  329 periods for a target near a midpoint). Cause: the bound was set from the tt bank only. Fix: target/32 + 2
+  counts (3.1%); bench logic on the ss file: every lock case calibrates in 6(k + 2) + 3 periods.
+- **The bench's stops fell outside the windows they were meant for** (bench logic, the sweep's stops 14 periods in:
+  no effect on the count). Cause: the stop runs wrote N and CTRL, the undisturbed run N, K and CTRL, so their
+  calibration began two periods earlier than the window times taken from it. Fix: the stop runs write the same
+  three registers.
+- **upl and dnl were sampled on the edge that changes them** (review, finding 5: both change t_ld after the pfd's
+  own edge, 99 ps at tt, 55 ps fast-hot, with no hold constraint). Fix: upl is taken on ref_clk's falling edge,
+  dnl in sb_refloss on fb_clk's falling edge (one oscillator period after its rise); the rules read the same
+  periods as before, and the case "loss of lock" measures lock falling 4.98 periods after the first late sample.
+- **Rules the bench did not test** (review, finding 6: N_LOSS 2 and 16, ref_lost on one dnl, return after one
+  toggle change, REALIGN removed, pfd released on the rising edge, ties to the lower code, keep on >=, qb/qf
+  correction dropped, qf inverted, whole-cycle count: each passed the 47 cases). Fix: checks of lock's fall 4
+  (+2) periods after the first late sample, one reference edge 1 ns late (no ref_lost), ref_lost's clear 9 to 13
+  periods after the return, one realign period, the pfd's release 2 ns after the divider's, and a directed test
+  of the count, keep and tie rules; each of these patched copies now fails bench logic.
 
 ## Model bench
 
