@@ -1,6 +1,10 @@
-bias deck: start-up from a 0 V supply ramp and from pd falling (twice), currents, power, vcal and its time constant
-* One transient, bias with the filter (lpf) on vcal and the users' diode PMOS on i_cp, i_amp and i_vco (as in cp and
-* vco_vi), each through a 0 V probe. Times:
+* ----------------------------------------------------------------------------
+* bias bench: start-up, currents, power, vcal and its time constant
+* ----------------------------------------------------------------------------
+* method
+*   start-up from a 0 V supply ramp and from pd falling (twice), currents, power, vcal and its time constant
+* One transient, bias with the filter (lpf) on vcal; the users on i_cp (a source at vdd/2: cp holds it at vctrl),
+* i_amp and i_vco (diode PMOS, as in cp and vco_vi), each through a 0 V probe. Times:
 *   0-10 ns     vdd ramps from 0 V, pd = 0, cal = 0          start-up from the ramp, counted from its start
 *   100 ns      cal rises: C1 and C2, at 0 V, join vcal      vcal's settling and time constant with C1 + C2
 *   200 ns      pd rises; the off currents read at 240 ns
@@ -23,11 +27,12 @@ vpd pd 0 pwl(0 0 200n 0 200.1n {vdd} 250n {vdd} 250.1n 0 330n 0 330.1n {vdd} 380
 vcl cal 0 pwl(0 0 100n 0 100.1n {vdd})
 xb pd i_cp i_amp i_vco vcal vdd 0 bias
 xl vctrl vcal cal 0 lpf
-* the users' diodes: cp holds i_cp with 8 fins and i_amp with 4, vco_vi holds i_vco with 2 (all l = 42n)
+* the users: cp holds i_cp at vctrl (its reference loop; vdd/2 here) and i_amp with a 4-fin diode, vco_vi holds i_vco
+* with a 2-fin diode (l = 42n)
 vmc i_cpd i_cp 0
 vma i_ampd i_amp 0
 vmv i_vcod i_vco 0
-Nuc i_cpd i_cpd vdl vdl pmos_lvt nfin=8 l=42n
+buc i_cpd 0 v = v(vdl)/2
 Nua i_ampd i_ampd vdl vdl pmos_lvt nfin=4 l=42n
 Nuv i_vcod i_vcod vdl vdl pmos_lvt nfin=2 l=42n
 .options method=gear chgtol=1e-16
@@ -50,7 +55,7 @@ let i_amp_ua = iamp*1e6
 let i_vco_ua = ivco*1e6
 let vcal_v = vcalf
 let vcal_err_mv = abs(vcalf - vddf/2)*1e3
-let power_uw = -(ibias + iload)*vddf*1e6
+let power_uw = (-ibias + icp + iamp + ivco)*vddf*1e6
 let bias_own_uw = -ibias*vddf*1e6
 echo "i_cp_ua = $&i_cp_ua"
 echo "i_amp_ua = $&i_amp_ua"
@@ -62,7 +67,8 @@ echo "bias_own_uw = $&bias_own_uw"
 * off with pd = 1 (240 ns): all current from both supplies
 meas tran ioffb find i(vdd) at=240n
 meas tran ioffl find i(vdl) at=240n
-let i_off_na = (abs(ioffb) + abs(ioffl))*1e9
+meas tran ioffc find i(vmc) at=240n
+let i_off_na = (abs(ioffb) + abs(ioffl) + abs(ioffc))*1e9
 echo "i_off_na = $&i_off_na"
 * start-up windows: the last moment a current is off by more than 1% or vcal by more than 1%
 let bad = (abs(i(vmc)/icp - 1) gt 0.01) + (abs(i(vma)/iamp - 1) gt 0.01) + (abs(i(vmv)/ivco - 1) gt 0.01) + (abs(v(vcal)/vcalf - 1) gt 0.01)

@@ -1,4 +1,8 @@
-bias_lpf deck (DR3): bias and filter from a 0 V supply ramp with cal = 1 from reset; |vctrl - vcal| at each trial
+* ----------------------------------------------------------------------------
+* bias_lpf bench: vctrl against vcal at each trial window (DR3)
+* ----------------------------------------------------------------------------
+* method
+*   bias and filter from a 0 V supply ramp with cal = 1 from reset; |vctrl - vcal| at each trial
 * window's start, and the R1-C1 node's error there too.
 * Schedule (ns), reference period 4 ns, k = 16:
 *   0-20      vdd ramps from 0 V; cal follows the supply (the logic holds cal = 1 in reset)
@@ -23,8 +27,8 @@ vdd vdd 0 pwl(0 0 20n {vdd})
 vpd pd 0 pwl(0 0 20n 0)
 xb pd i_cp i_amp i_vco vcal vdd 0 bias
 xl vctrl vcal vdd 0 lpf
-* the users' diodes on the bias outputs, as in the loop
-Nuc i_cp i_cp vdd vdd pmos_lvt nfin=8 l=42n
+* the users on the bias outputs: cp holds i_cp at vctrl (vdd/2 here), diodes on i_amp and i_vco
+buc i_cp 0 v = v(vdd)/2
 Nua i_amp i_amp vdd vdd pmos_lvt nfin=4 l=42n
 Nuv i_vco i_vco vdd vdd pmos_lvt nfin=2 l=42n
 .options method=gear abstol=1e-9 chgtol=1e-16

@@ -1,181 +1,144 @@
-cp deck: Icp at isel 00..11, up/dn mismatch over the window, leakage with en low, amplifier offsets, power, DR5
-* The pump runs from the real bias (i_cp = vdd / R_b, i_amp from the beta multiplier), as in the loop, so that
-* icp_r1_v = Icp x R1 (R1 = 21 kohm x rscale) shows what DR5 asks: that it stays within 20% of its tt value.
-* vctrl is forced: vctrl = 0.2 + x (vdd - 0.4), x swept 0..1 in 20 steps, the control window [0.20, vdd - 0.20].
-* Static states, DC sweeps: Icp_up is the current into vctrl with up = 1, dn = 0; Icp_dn the current out of it with
-* dn = 1, up = 0 (en = 1). The mismatch is |Icp_up - Icp_dn| / (the mean of the two), largest over the window and
-* over the four isel settings. icpNN_ua is Icp_up at vctrl = vdd/2 for isel1 isel0 = NN. Leakage: en = 0, up and
-* dn both 1 and both 0, largest |current into vctrl| over the window. Offsets: idle (en = 1, up = dn = 0), largest
-* |dummy - vctrl| (A1) and |rep - vctrl| (A2) over the window (mm = 0: systematic offsets). power_uw: the pump's
-* own supply at isel = 01, averaged over three locked periods at 250 MHz (up and dn both high for 45 ps each
-* period, vctrl = vdd/2), which counts the switching with the DC currents (i_cp and i_amp flow from the pump's
-* supply through its diodes); dummy_ripple_mv is the dummy node's swing over those periods.
-* Gear integration: trapezoidal integration leaves an undamped alternating current in the FinFETs' capacitances
-* that a current reading picks up (doc/failures.md, Pump).
+* ----------------------------------------------------------------------------
+* cp bench: currents, matching, flatness, leakage, servo offset, power
+* ----------------------------------------------------------------------------
+* method
+*   pump from the real bias, as in the loop; vctrl forced, vctrl = 0.2 + x (vdd - 0.4), x = 0, 1/6 .. 1
+*   one transient per isel setting, vctrl stepped every 30 ns; in each step, after 20 ns idle (the servo settles):
+*     20-22 ns  up and dn on        net = mean current into vctrl, 21-22 ns = Iup - Idn at the servo's vbn
+*     24-25.5   up alone            Iup = mean current into vctrl, 24.8-25.5 ns
+*   Idn = Iup - net, Icp = (Iup + Idn) / 2; dn alone would rail the dummy node and move vbn, so it is not read
+* figures
+*   icpNN_ua        Icp at vdd/2, isel1 isel0 = NN; icp_ua = icp01_ua
+*   mismatch_pct    largest |Iup - Idn| / Icp over the window and the four settings
+*   icp_flat_pct    largest |Icp / Icp(vdd/2) - 1| over the window at isel 01 (R3-10)
+*   icp_r1_v        Icp x R1 at isel 01, vdd/2 (R1 = 14.5 kohm x rscale)
+*   leak_na         largest |current into vctrl| with en low over the window, up and dn both high and both low
+*   servo_offset_mv largest |dummy - vctrl| idle over the window (mm = 0: systematic)
+*   ref_offset_mv   largest |i_cp - vctrl| over the window: the reference loop's amplifier
+*   power_uw        pump supply at isel 01 over locked periods at 250 MHz (45 ps of up and dn a period)
+* Gear integration: trapezoidal ringing reads in current probes (doc/failures.md, Pump).
 .param mm=0
 .include spice/bias.sp
 .include spice/cp.sp
 vdd vdd 0 {vdd}
-* the corner's rscale as a voltage, for Icp x R1
 vrsc rsc 0 {rscale}
 vdc vddc 0 {vdd}
 vpd pd 0 0
 xbias pd i_cp i_amp i_vco vcal vdd 0 bias
-* vco_vi's diode stands on i_vco as in the loop
+* vco_vi's diode on i_vco, as in the loop
 Nvco i_vco i_vco vdd vdd pmos_lvt nfin=2 l=42n
-* DC levels for the sweeps; in the transient, locked periods: up and dn high together for 45 ps every 4 ns
-vup up 0 dc 0 pulse(0 {vdd} 1n 10p 10p 35p 4n)
-vupb upb 0 dc {vdd} pulse({vdd} 0 1n 10p 10p 35p 4n)
-vdn dn 0 dc 0 pulse(0 {vdd} 1n 10p 10p 35p 4n)
-vdnb dnb 0 dc {vdd} pulse({vdd} 0 1n 10p 10p 35p 4n)
+* switch patterns, a 30 ns step
+vp1 p1 0 dc 0 pulse(0 {vdd} 20n 20p 20p 2n 30n)
+vp2 p2 0 dc 0 pulse(0 {vdd} 24n 20p 20p 1.5n 30n)
+bup up 0 v = v(p1) + v(p2)
+bupb upb 0 v = v(vdd) - v(p1) - v(p2)
+bdn dn 0 v = v(p1)
+bdnb dnb 0 v = v(vdd) - v(p1)
 ven en 0 {vdd}
 vs0 isel0 0 {vdd}
 vs1 isel1 0 0
-vx x 0 0.5
+* x: 0, 1/6 .. 1 over seven steps, 1 ns ramps
+vx x 0 dc 0.5 pwl(0 0 30n 0 31n 0.16667 60n 0.16667 61n 0.33333 90n 0.33333 91n 0.5 120n 0.5 121n 0.66667
++ 150n 0.66667 151n 0.83333 180n 0.83333 181n 1)
 bvc vcs 0 v = 0.2 + v(x)*(v(vdd) - 0.4)
 vm vctrl vcs 0
 xcp up upb dn dnb en isel0 isel1 i_cp i_amp vctrl vddc 0 cp
-.options method=gear
+.options method=gear chgtol=1e-16
 .control
 set num_threads=1
 op
 let vd = v(vdd)
 set vhs = $&vd
-* plots: op1, then dc1 (up) and dc2 (dn) for isel 00, dc3-dc4 for 10, dc5-dc6 for 11, dc7-dc8 for 01,
-* dc9-dc10 the leakage, dc11 the offsets, tran1 the power
-* isel1 isel0 = 00
-alter vs1 dc = 0
-alter vs0 dc = 0
-alter vup dc = $vhs
-alter vupb dc = 0
-alter vdn dc = 0
-alter vdnb dc = $vhs
-dc vx 0 1 0.05
-let iup = i(vm)
-alter vup dc = 0
-alter vupb dc = $vhs
-alter vdn dc = $vhs
-alter vdnb dc = 0
-dc vx 0 1 0.05
-let iup = dc1.iup
-let idn = -i(vm)
-let mm = abs(iup - idn)/((iup + idn)/2)
-let mismatch00_pct = vecmax(mm)*100
-let icp00_ua = iup[10]*1e6
-echo "icp00_ua = $&icp00_ua"
-echo "mismatch00_pct = $&mismatch00_pct"
-set mm00 = $&mismatch00_pct
-* isel1 isel0 = 10
-alter vs1 dc = $vhs
-alter vs0 dc = 0
-alter vup dc = $vhs
-alter vupb dc = 0
-alter vdn dc = 0
-alter vdnb dc = $vhs
-dc vx 0 1 0.05
-let iup = i(vm)
-alter vup dc = 0
-alter vupb dc = $vhs
-alter vdn dc = $vhs
-alter vdnb dc = 0
-dc vx 0 1 0.05
-let iup = dc3.iup
-let idn = -i(vm)
-let mm = abs(iup - idn)/((iup + idn)/2)
-let mismatch10_pct = vecmax(mm)*100
-let icp10_ua = iup[10]*1e6
-echo "icp10_ua = $&icp10_ua"
-echo "mismatch10_pct = $&mismatch10_pct"
-set mm10 = $&mismatch10_pct
-* isel1 isel0 = 11
-alter vs1 dc = $vhs
-alter vs0 dc = $vhs
-alter vup dc = $vhs
-alter vupb dc = 0
-alter vdn dc = 0
-alter vdnb dc = $vhs
-dc vx 0 1 0.05
-let iup = i(vm)
-alter vup dc = 0
-alter vupb dc = $vhs
-alter vdn dc = $vhs
-alter vdnb dc = 0
-dc vx 0 1 0.05
-let iup = dc5.iup
-let idn = -i(vm)
-let mm = abs(iup - idn)/((iup + idn)/2)
-let mismatch11_pct = vecmax(mm)*100
-let icp11_ua = iup[10]*1e6
-echo "icp11_ua = $&icp11_ua"
-echo "mismatch11_pct = $&mismatch11_pct"
-set mm11 = $&mismatch11_pct
-* isel1 isel0 = 01
+let rs = v(rsc)
+set rsv = $&rs
+set okrun = 1
+set worstmm = 0
+* ---- currents: isel 01, 00, 10, 11 ----
+foreach sel 01 00 10 11
+  if $sel = 01
+    alter vs1 dc = 0
+    alter vs0 dc = $vhs
+  end
+  if $sel = 00
+    alter vs1 dc = 0
+    alter vs0 dc = 0
+  end
+  if $sel = 10
+    alter vs1 dc = $vhs
+    alter vs0 dc = 0
+  end
+  if $sel = 11
+    alter vs1 dc = $vhs
+    alter vs0 dc = $vhs
+  end
+  tran 1p 210n 0 50p
+  let tend = time[length(time)-1]
+  let ok1 = $okrun*(tend gt 209.9e-9)
+  set okrun = $&ok1
+  let icpv = vector(7)
+  let netv = vector(7)
+  let k = 0
+  while k < 7
+    let t1 = k*30e-9 + 21e-9
+    let t2 = k*30e-9 + 22e-9
+    let t3 = k*30e-9 + 24.8e-9
+    let t4 = k*30e-9 + 25.5e-9
+    meas tran qn avg i(vm) from=$&t1 to=$&t2
+    meas tran qu avg i(vm) from=$&t3 to=$&t4
+    let netv[k] = qn
+    let icpv[k] = qu - qn/2
+    let k = k + 1
+  end
+  let mmv = abs(netv)/icpv*100
+  let mmax = vecmax(mmv)
+  let wm = max($worstmm, mmax)
+  set worstmm = $&wm
+  let icpmid = icpv[3]*1e6
+  echo "icp{$sel}_ua = $&icpmid"
+  echo "mismatch{$sel}_pct = $&mmax"
+  if $sel = 01
+    let flat = vecmax(abs(icpv/icpv[3] - 1))*100
+    echo "icp_flat_pct = $&flat"
+    let icp_lo = icpv[0]*1e6
+    let icp_hi = icpv[6]*1e6
+    echo "icp_low_ua = $&icp_lo"
+    echo "icp_high_ua = $&icp_hi"
+    let icp_ua = icpmid
+    echo "icp_ua = $&icp_ua"
+    let icp_r1_v = icpmid*1e-6*14.5e3*$rsv
+    echo "icp_r1_v = $&icp_r1_v"
+    print icpv netv
+  end
+end
+echo "mismatch_pct = $worstmm"
+* ---- leakage with en low (isel 01), DC ----
 alter vs1 dc = 0
 alter vs0 dc = $vhs
-alter vup dc = $vhs
-alter vupb dc = 0
-alter vdn dc = 0
-alter vdnb dc = $vhs
-dc vx 0 1 0.05
-let iup = i(vm)
-alter vup dc = 0
-alter vupb dc = $vhs
-alter vdn dc = $vhs
-alter vdnb dc = 0
-dc vx 0 1 0.05
-let iup = dc7.iup
-let idn = -i(vm)
-let mm = abs(iup - idn)/((iup + idn)/2)
-let mismatch01_pct = vecmax(mm)*100
-let icp01_ua = iup[10]*1e6
-echo "icp01_ua = $&icp01_ua"
-echo "mismatch01_pct = $&mismatch01_pct"
-set mm01 = $&mismatch01_pct
-let mismatch_pct = max(max($mm00, $mm01), max($mm10, $mm11))
-echo "mismatch_pct = $&mismatch_pct"
-* default isel = 01 (the last sweep): the window's ends and DR5
-let icp_up_low_ua = iup[0]*1e6
-let icp_up_high_ua = iup[20]*1e6
-let icp_dn_low_ua = idn[0]*1e6
-let icp_dn_high_ua = idn[20]*1e6
-echo "icp_up_low_ua = $&icp_up_low_ua"
-echo "icp_up_high_ua = $&icp_up_high_ua"
-echo "icp_dn_low_ua = $&icp_dn_low_ua"
-echo "icp_dn_high_ua = $&icp_dn_high_ua"
-let icp_ua = icp01_ua
-echo "icp_ua = $&icp_ua"
-* DR5: Icp x R1 with R1 = 21 kohm x rscale
-let rs = v(rsc)[0]
-let icp_r1_v = icp01_ua*1e-6*21e3*rs
-echo "icp_r1_v = $&icp_r1_v"
-* ---- leakage with en low (isel = 01) ----
 alter ven dc = 0
-alter vup dc = $vhs
-alter vupb dc = 0
-alter vdn dc = $vhs
-alter vdnb dc = 0
+alter vp1 dc = $vhs
+alter vp2 dc = 0
 dc vx 0 1 0.05
 let lk1 = vecmax(abs(i(vm)))
-alter vup dc = 0
-alter vupb dc = $vhs
-alter vdn dc = 0
-alter vdnb dc = $vhs
+set lk1s = $&lk1
+alter vp1 dc = 0
 dc vx 0 1 0.05
 let lk2 = vecmax(abs(i(vm)))
-let leak_na = max(dc9.lk1, lk2)*1e9
+let leak_na = max($lk1s, lk2)*1e9
 echo "leak_na = $&leak_na"
-* ---- amplifier offsets, idle (en = 1, up = dn = 0) ----
+* ---- servo offset, idle (en = 1, up = dn = 0), DC ----
 alter ven dc = $vhs
 dc vx 0 1 0.05
-let a1_offset_mv = vecmax(abs(v(xcp.dummy) - v(vctrl)))*1e3
-let a2_offset_mv = vecmax(abs(v(xcp.rep) - v(vctrl)))*1e3
-echo "a1_offset_mv = $&a1_offset_mv"
-echo "a2_offset_mv = $&a2_offset_mv"
-let o1 = v(xcp.dummy) - v(vctrl)
-let o2 = v(xcp.rep) - v(vctrl)
-print v(vctrl) o1 o2
-* ---- power: four locked periods, isel = 01, vctrl = vdd/2 ----
-alter vx dc = 0.5
+let servo_offset_mv = vecmax(abs(v(xcp.dummy) - v(vctrl)))*1e3
+let ref_offset_mv = vecmax(abs(v(i_cp) - v(vctrl)))*1e3
+echo "ref_offset_mv = $&ref_offset_mv"
+let so = (v(xcp.dummy) - v(vctrl))*1e3
+let sr = (v(i_cp) - v(vctrl))*1e3
+print v(vctrl) so sr v(xcp.vbn) v(xcp.vbp)
+echo "servo_offset_mv = $&servo_offset_mv"
+* ---- power: locked periods at 250 MHz, isel 01, vctrl = vdd/2 ----
+alter @vx[pwl] = [ 0 0.5 1n 0.5 ]
+alter @vp1[pulse] = [ 0 $vhs 1n 10p 10p 35p 4n ]
+alter @vp2[pulse] = [ 0 0 1n 10p 10p 35p 4n ]
 tran 1p 17n 0 5p
 meas tran ic avg i(vdc) from=5n to=17n
 let power_uw = -ic*$vhs*1e6
@@ -184,9 +147,8 @@ meas tran dmy_max max v(xcp.dummy) from=5n to=17n
 meas tran dmy_min min v(xcp.dummy) from=5n to=17n
 let dummy_ripple_mv = (dmy_max - dmy_min)*1e3
 echo "dummy_ripple_mv = $&dummy_ripple_mv"
-let t_end = time[length(time)-1]
-let run_complete = t_end gt 16.99e-9
-echo "run_complete = $&run_complete"
+let tend = time[length(time)-1]
+let ok2 = $okrun*(tend gt 16.99e-9)
+echo "run_complete = $&ok2"
 .endc
-* ---- power: locked periods at 250 MHz, isel = 01, vctrl = vdd/2 ----
 .end

@@ -1,4 +1,8 @@
-pfd_cp deck: pfd into cp, net charge into vctrl a period against small phase errors (dead zone, pump offset)
+* ----------------------------------------------------------------------------
+* pfd_cp bench: charge a period against phase error, mm = 0
+* ----------------------------------------------------------------------------
+* method
+*   pfd into cp, net charge into vctrl a period against small phase errors (dead zone, pump offset)
 * bias, pfd and cp as in the loop; vctrl held at vdd/2 by a source, isel = 01, en = 1. ref every 4 ns from 2 ns,
 * fb = ref + d: periods 2..6 have d = -20, -5, 0, +5, +20 ps (d > 0: fb lags, up wider). rst = 1 until 1.5 ns
 * (the sequencer holds pfd_rst at start; with rst = 0 the reset loop has a mid-rail DC solution, and the operating

@@ -39,13 +39,18 @@ Noa i_amp vn vss vss nmos_lvt nfin=4 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(4)
 Nov i_vco vn vss vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ i_vco = 4x the core diode: 10 uA
 * ---- i_cp: Ab holds x = vref, so R_b carries vdd / (2 R_b) ----
 Nabt abt vn vss vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ tail: 2.5 uA from the core
-Nab1 aba x abt vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ + input: weak inversion for gm/ID near 25
-Nab2 gb vref abt vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ - input
-Nab3 aba aba vdd vdd pmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ PMOS mirror diode
-Nab4 gb aba vdd vdd pmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ PMOS mirror output
+Nab1 aba x abt vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ + input, 8 fins: 5 mV sigma, 1.4% of i_cp (was 2 fins, 2.9%; R3-3, the gain's spread)
+Nab2 gb vref abt vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ - input
+Nab3 aba aba vdd vdd pmos_lvt nfin=4 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ PMOS mirror diode, strong inversion at l = 84n: little offset from its sigma
+Nab4 gb aba vdd vdd pmos_lvt nfin=4 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ PMOS mirror output
 Rb vdd x {70k*rscale} $ R_b: 0.35 V / 70 kohm = 5 uA at tt, doubled at the output; of R1's kind, so i_cp x R1 = (R1 / R_b) vdd
-Nb1 x gb vss vss nmos_lvt nfin=4 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ carries R_b's current (5 uA); drain at vdd/2, near the output's (the user's diode, about 0.39 V)
-Nb2 i_cp gb vss vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ i_cp output: twice the fins of the device under R_b, the same gate: 10 uA
+Nk1 x vk y1 vss nmos_lvt nfin=16 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ cascode under R_b: holds y1 where y2 sits
+Nb1 y1 gb vss vss nmos_lvt nfin=64 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(64), 1)} $ carries R_b's current (5 uA), weak inversion (gm/ID near 25): 64 fins against the output's 128 give 3.8% sigma of i_cp (4 and 8 fins at l = 42n: 12%, the pump's gain spread, R3-3)
+Nb2 y2 gb vss vss nmos_lvt nfin=128 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(128), 1)} $ i_cp output: twice Nb1, the same gate and drain voltage: 10 uA
+Nk2 i_cp vk y2 vss nmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ cascode of the output: i_cp now sits at vctrl (0.2 V up) in the pump, and y2 stays with y1 (R3-10)
+Nkp vk vp vdd vdd pmos_lvt nfin=1 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ 1.25 uA from the core into the cascode's diode
+Nkd vk vk vss vss nmos_lvt nfin=1 l=168n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ cascode bias: 1 fin at l = 168n runs 16x the cascodes' density, so y1 and y2 sit about 0.1 V up
+Nkz vk pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 holds vk at vss: no gate on a node that only leakage sets (slow-cold op)
 Ccb gb vss {50f*cscale} $ dominant pole of the i_cp loop: Ab (about 60 uS) into 50 fF; slews 0.3 V in 6 ns at start-up
 Nb3 gb pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 holds the i_cp gate at vss
 * ---- vcal: Ac drives the class-AB inverter whose output is vcal ----
@@ -82,6 +87,9 @@ Cw_pv pv vss {0.15f*wirex*cscale}
 Cw_nv nv vss {0.15f*wirex*cscale}
 Cw_vcal vcal vss {0.15f*wirex*cscale}
 Cw_i_cp i_cp vss {0.15f*wirex*cscale}
+Cw_vk vk vss {0.15f*wirex*cscale}
+Cw_y1 y1 vss {0.15f*wirex*cscale}
+Cw_y2 y2 vss {0.15f*wirex*cscale}
 Cw_i_amp i_amp vss {0.15f*wirex*cscale}
 Cw_i_vco i_vco vss {0.15f*wirex*cscale}
 .ends bias

@@ -1,0 +1,138 @@
+# ----------------------------------------------------------------------------
+# test_pump: measurement code of the pump's command benches
+# ----------------------------------------------------------------------------
+import importlib.util
+import math
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "bench" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+mm = load("pfd_cp_mm")
+lv = load("lpf_values")
+
+
+def log(q0=0.5, iup=51.0, idn=49.0, tend=None):
+    tend = mm.STOP if tend is None else tend
+    return (f"some ngspice chatter\nq0_fc = {q0}\niup_ua = {iup}\nidn_ua = {idn}\n"
+            f"tend_s = {tend}\nmore chatter\n")
+
+
+# ---- one seed ----
+def test_seed_figures_known_answer():
+    fig = mm.seed_figures(mm.parse_figures(log(q0=0.5, iup=51.0, idn=49.0)))
+    assert fig["icp_ua"] == pytest.approx(50.0)
+    assert fig["di_pct"] == pytest.approx(4.0)
+    # 0.5 fC net into vctrl at zero phase: the loop settles with fb 10 ps ahead, offset -10 ps
+    assert fig["offset_ps"] == pytest.approx(-10.0)
+
+
+def test_seed_figures_sign_follows_charge():
+    up = mm.seed_figures(mm.parse_figures(log(q0=-0.25, iup=49.0, idn=51.0)))
+    assert up["offset_ps"] == pytest.approx(5.0)
+    assert up["di_pct"] == pytest.approx(-4.0)
+
+
+@pytest.mark.parametrize("text", [
+    "q0_fc = 0.5\niup_ua = 50\ntend_s = 1e-8\n",                        # idn missing
+    "q0_fc = 0.5\niup_ua = 50\nidn_ua = fifty\ntend_s = 1e-8\n",         # garbled
+    "q0_fc = 0.5\niup_ua = 50\nidn_ua = nan\ntend_s = 1e-8\n",           # not finite
+    "q0_fc = 0.5\nq0_fc = 0.6\niup_ua = 50\nidn_ua = 50\ntend_s = 1e-8\n",  # printed twice
+    "",                                                                   # empty log
+])
+def test_parse_rejects_missing_or_garbled(text):
+    with pytest.raises(mm.BenchError):
+        mm.parse_figures(text)
+
+
+def test_parse_rejects_short_run():
+    with pytest.raises(mm.BenchError):
+        mm.parse_figures(log(tend=mm.STOP * 0.5))
+
+
+def test_parse_rejects_ngspice_error():
+    with pytest.raises(mm.BenchError):
+        mm.parse_figures(log() + "Error: Transient op failed, timestep too small\n")
+
+
+def test_no_current_fails():
+    with pytest.raises(mm.BenchError):
+        mm.seed_figures({"q0_fc": 0.0, "iup_ua": 0.0, "idn_ua": 0.0, "tend_s": mm.STOP})
+
+
+# ---- over the seeds ----
+def seeds_from(offsets, di=None):
+    di = di or [0.0] * len(offsets)
+    return {k + 1: {"icp_ua": 50.0, "di_pct": d, "offset_ps": o} for k, (o, d) in enumerate(zip(offsets, di))}
+
+
+def test_statistics_known_answer():
+    # offsets 1, 3, 5, 7: mean 4, sample sigma sqrt(20/3)
+    st = mm.statistics(seeds_from([1.0, 3.0, 5.0, 7.0], di=[-2.0, 2.0, -2.0, 2.0]))
+    assert st["mm_offset_mean_ps"] == pytest.approx(4.0)
+    assert st["mm_offset_sigma_ps"] == pytest.approx(math.sqrt(20 / 3))
+    assert st["mm_offset_3s_ps"] == pytest.approx(4.0 + 3 * math.sqrt(20 / 3))
+    assert st["mm_di_mean_pct"] == pytest.approx(0.0)
+    assert st["mm_di_sigma_pct"] == pytest.approx(math.sqrt(16 / 3))
+    assert st["mm_seeds"] == 4
+
+
+def test_three_sigma_uses_magnitude_of_mean():
+    st = mm.statistics(seeds_from([-1.0, -3.0, -5.0, -7.0]))
+    assert st["mm_offset_mean_ps"] == pytest.approx(-4.0)
+    assert st["mm_offset_3s_ps"] == pytest.approx(4.0 + 3 * math.sqrt(20 / 3))
+
+
+@pytest.mark.parametrize("offsets,worst,value", [
+    ([2.0, -9.0, 4.0], 2, -9.0),     # a negative worst
+    ([-9.0, 2.0, 4.0], 1, -9.0),     # the same values, another order
+    ([2.0, 4.0, 9.0], 3, 9.0),       # a positive worst, last
+    ([9.0, 4.0, 2.0], 1, 9.0),       # first
+])
+def test_worst_seed_either_order(offsets, worst, value):
+    st = mm.statistics(seeds_from(offsets))
+    assert st["mm_worst_seed"] == worst
+    assert st["mm_worst_offset_ps"] == value
+
+
+def test_one_seed_is_not_a_statistic():
+    with pytest.raises(mm.BenchError):
+        mm.statistics(seeds_from([1.0]))
+
+
+def test_deck_sets_its_seed_above_the_header():
+    text = mm.deck(7, "01", "/h/header.sp", "/h/netlist.sp")
+    lines = text.splitlines()
+    seed_line = lines.index(".option seed=7")
+    header_line = lines.index('.include "/h/header.sp"')
+    assert seed_line < header_line
+    assert ".param mm=1" in lines
+    assert sum(1 for l in lines if l.startswith(".option seed")) == 1
+
+
+# ---- loop filter values ----
+def test_lpf_values_review_case():
+    # the review's values for Kv/f = 0.33 /V at 50 uA: R1 about 15.8 k, C1 5.1 pF, C2 0.2 pF, b = 25
+    pm, r1, c1, c2, f = lv.design(50e-6, 0.33, 10e6, 25)
+    assert r1 == pytest.approx(15.8e3, rel=0.03)
+    assert c1 == pytest.approx(5.1e-12, rel=0.03)
+    assert c1 / c2 == pytest.approx(25)
+    assert f == pytest.approx(10e6, rel=0.01)
+    assert 59 < pm < 62
+
+
+def test_lpf_crossing_scales_with_gain():
+    # fc ~ Icp R1 Kv/f f_ref / (2 pi): doubling Icp moves the crossing up, not by a factor of 4
+    f1, _ = lv.crossing(50e-6, 0.36, 14.5e3, 5.6e-12, 0.224e-12)
+    f2, _ = lv.crossing(100e-6, 0.36, 14.5e3, 5.6e-12, 0.224e-12)
+    assert 1.5 < f2 / f1 < 2.5
+    assert f1 == pytest.approx(50e-6 * 14.5e3 * 0.36 * 250e6 / (2 * math.pi), rel=0.15)
