@@ -10,7 +10,7 @@
 * figures
 *   icpNN_ua        Icp at vdd/2, isel1 isel0 = NN; icp_ua = icp01_ua
 *   mismatch_pct    largest |Iup - Idn| / Icp over the window and the four settings
-*   icp_flat_pct    largest |Icp / Icp(vdd/2) - 1| over the window at isel 01 (R3-10)
+*   icp_flat_pct    (max - min) / (max + min) of Icp over the window at isel 01: Icp within +- this (R3-10)
 *   icp_r1_v        Icp x R1 at isel 01, vdd/2 (R1 = 14.5 kohm x rscale)
 *   leak_na         largest |current into vctrl| with en low over the window, up and dn both high and both low
 *   servo_offset_mv largest |dummy - vctrl| idle over the window (mm = 0: systematic)
@@ -97,7 +97,7 @@ foreach sel 01 00 10 11
   echo "icp{$sel}_ua = $&icpmid"
   echo "mismatch{$sel}_pct = $&mmax"
   if $sel = 01
-    let flat = vecmax(abs(icpv/icpv[3] - 1))*100
+    let flat = (vecmax(icpv) - vecmin(icpv))/(vecmax(icpv) + vecmin(icpv))*100
     echo "icp_flat_pct = $&flat"
     let icp_lo = icpv[0]*1e6
     let icp_hi = icpv[6]*1e6

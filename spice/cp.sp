@@ -4,8 +4,10 @@
 .subckt cp up upb dn dnb en isel0 isel1 i_cp i_amp vctrl vdd vss
 * ---- references: the up sources' gate, i_amp and the NMOS tail diode ----
 Npref prd vbp vdd vdd pmos_lvt nfin=32 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ up reference: carries i_cp (10 uA, sunk by bias) at the sources' density, 0.31 uA a fin, held at vctrl behind a switch like theirs: Icp flat over the window (R3-10)
-Ngrn prd vdd i_cp vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ always-on switch, 5 uA a fin against a unit's 6.25: the sources' drop, so Pref's drain sits where theirs do
-Ngrp prd vss i_cp vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ p side
+Ngrn prd vdd prm vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ always-on switch: 2 fins in series with 8 act as 1.6, so 10 uA drops what 25 uA does in a unit's 4 fins; Pref's drain sits where the sources' do (Icp 3-4% low at the window's top at ss with 2 fins alone)
+Ngrp prd vss prm vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ p side
+Ngsn prm vdd i_cp vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ the series 8 fins
+Ngsp prm vss i_cp vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ p side
 Cicp i_cp vss {50f*cscale} $ pole of the reference loop at its drain (330 k): below the loop's crossing, margin 76 deg (hand calculation)
 Npba i_amp i_amp vdd vdd pmos_lvt nfin=4 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ i_amp diode (5 uA), 1.25 uA a fin
 Npbn vna i_amp vdd vdd pmos_lvt nfin=1 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ 1.25 uA into the NMOS tail diode
@@ -22,6 +24,7 @@ Ngu1pa upg up vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2
 Ngu1pb upg en vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NAND
 Ngu1na upg up gu1m vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ up next to the output
 Ngu1nb gu1m en vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ en, static
+Ngu1k gu1m en vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ holds the stack's middle at vdd while en = 0: with up low too it floated, and slow-cold the op failed (doc/failures.md)
 Nbu11p upgm upg vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ 2 fins (was 1: its sigma skewed the pair, R3-11); a third of the NOR path's 6, which waits for upb
 Nbu11n upgm upg vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as above
 Nbu12p upib upgm vdd vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ drives the units' switch gates
@@ -30,6 +33,7 @@ Ngu2pa gu2m enb vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt
 Ngu2pb upo upb gu2m vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ 2-fin input, upb next to the output
 Ngu2na upo upb vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NOR
 Ngu2nb upo enb vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NOR
+Ngu2k gu2m enb vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ holds the stack's middle at vss while en = 0, as above
 Nbu21p upom upo vdd vdd pmos_lvt nfin=3 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(3), 1)} $ 3x the NAND path's first stage: both switch sides move together
 Nbu21n upom upo vss vss nmos_lvt nfin=3 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(3), 1)} $ as above
 Nbu22p upi upom vdd vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ drives the units' switch gates
@@ -39,6 +43,7 @@ Ngd1pa dng dn vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2
 Ngd1pb dng en vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the up side
 Ngd1na dng dn gd1m vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the up side
 Ngd1nb gd1m en vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the up side
+Ngd1k gd1m en vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the up side
 Nbd11p dngm dng vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the up side
 Nbd11n dngm dng vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the up side
 Nbd12p dnib dngm vdd vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ as the up side
@@ -47,6 +52,7 @@ Ngd2pa gd2m enb vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt
 Ngd2pb dno dnb gd2m vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the up side
 Ngd2na dno dnb vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the up side
 Ngd2nb dno enb vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the up side
+Ngd2k gd2m enb vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as the up side
 Nbd21p dnom dno vdd vdd pmos_lvt nfin=3 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(3), 1)} $ as the up side
 Nbd21n dnom dno vss vss nmos_lvt nfin=3 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(3), 1)} $ as the up side
 Nbd22p dni dnom vdd vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ as the up side
@@ -98,35 +104,39 @@ Ntcwn dsc dnib dummy vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqr
 Ntcwp dsc dni dummy vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ twice unit A
 * ---- reference loop: vbp such that Pref's drain, carrying i_cp, sits at vctrl ----
 Nrtn rtn vna vss vss nmos_lvt nfin=1 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ NMOS pair's tail, 1.25 uA
-Nrn1 rxa i_cp rtn vss nmos_lvt nfin=4 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ + input (drain above vctrl: less up current): as the servo's pair
+Nrn1 rd i_cp rtn vss nmos_lvt nfin=4 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ + input (i_cp above vctrl: less up current), 0.15 uA a fin; l = 252n for little DIBL; alive above about 0.3 V
 Nrn2 vbp vctrl rtn vss nmos_lvt nfin=4 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ - input
-Nrm1 rxa rxa vdd vdd pmos_lvt nfin=2 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ PMOS mirror diode
-Nrm2 vbp rxa vdd vdd pmos_lvt nfin=2 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ PMOS mirror output
-Rrb1 rxa vss {20Meg*rscale} $ bleed, as the servo's
 Nrtp rtp i_amp vdd vdd pmos_lvt nfin=1 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ PMOS pair's tail, 1.25 uA
-Nrp1 rya i_cp rtp vdd pmos_lvt nfin=4 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ + input
-Nrp2 vbp vctrl rtp vdd pmos_lvt nfin=4 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ - input
-Nrq1 ryd ryd vss vss nmos_lvt nfin=2 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NMOS mirror diode, below its level shift
-Nrq2 rqd ryd vss vss nmos_lvt nfin=2 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NMOS mirror output
-Rlq1 rya ryd {190k*rscale} $ level shift of the NMOS mirror: its rest point near vbp (0.45 V) where only this half lives (vctrl 0.2 V); offset 36 mV at ss without it, 100 to 240 k swept
-Rlq2 vbp rqd {190k*rscale} $ the same shift at the output
-Rrb2 rya vdd {20Meg*rscale} $ bleed, as the servo's
+Nrp1 rb1 i_cp rtp vdd pmos_lvt nfin=4 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ + input: alive below about 0.4 V
+Nrp2 rb2 vctrl rtp vdd pmos_lvt nfin=4 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ - input
+Nrb1 rb1 rb1 vss vss nmos_lvt nfin=2 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ folds the PMOS pair's current: diode
+Nrc1 vbp rb1 vss vss nmos_lvt nfin=2 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ its copy, out of the output
+Nrb2 rb2 rb2 vss vss nmos_lvt nfin=2 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ folds the other side: diode
+Nrc2 rd rb2 vss vss nmos_lvt nfin=2 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ its copy, out of the output mirror's diode
+Nrm1 rd rd vdd vdd pmos_lvt nfin=4 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ output mirror at the up sources' density and length (0.31 uA a fin): its rest point is vbp at every corner and end of the window
+Nrm2 vbp rd vdd vdd pmos_lvt nfin=4 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ output mirror, into vbp
+Rrb1 rb1 vdd {20Meg*rscale} $ bleed, 20 nA: no gate on a node that only leakage sets when the PMOS pair is off (slow-cold op, doc/failures.md)
+Rrb2 rb2 vdd {20Meg*rscale} $ bleed, as above
+Rrd rd vss {20Meg*rscale} $ bleed, as above, with both halves' currents away from the diode
 Rzp vbp vbpz {2k*rscale} $ zero of the reference loop, as the servo's: crossing near 50 MHz
 Cvbp vbpz vdd {4p*cscale} $ integrator of the reference loop, to vdd (the sources' gate moves with it)
 * ---- servo: vbn such that the idle up and dn currents balance in the dummy node at vctrl ----
 Cdum dummy vss {100f*cscale} $ dummy node: 25 uA for 40 ps is 10 mV; with the sources' 80 k (isel 00) its pole is 17 MHz
 Nstn stn vna vss vss nmos_lvt nfin=1 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ NMOS pair's tail, 1.25 uA
-Nsn1 sxa dummy stn vss nmos_lvt nfin=4 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ + input (dummy up: more dn): weak inversion; l = 252n for little DIBL; alive above about 0.3 V
-Nsn2 vbn vctrl stn vss nmos_lvt nfin=4 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ - input
-Nsm1 sxa sxa vdd vdd pmos_lvt nfin=2 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ PMOS mirror diode
-Nsm2 vbn sxa vdd vdd pmos_lvt nfin=2 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ PMOS mirror output
-Rsb1 sxa vss {20Meg*rscale} $ bleed, 15 nA: the diode never rests on leakage when dummy is far below vctrl (slow-cold op, doc/failures.md); 1 mV of offset
+Nsn1 sa1 dummy stn vss nmos_lvt nfin=4 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ + input (dummy up: more dn current), 0.15 uA a fin; l = 252n for little DIBL; alive above about 0.3 V
+Nsn2 sa2 vctrl stn vss nmos_lvt nfin=4 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ - input
+Nsa1 sa1 sa1 vdd vdd pmos_lvt nfin=2 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ folds the NMOS pair's current: diode
+Nsc1 vbn sa1 vdd vdd pmos_lvt nfin=2 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ its copy, into the output
+Nsa2 sa2 sa2 vdd vdd pmos_lvt nfin=2 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ folds the other side: diode
+Nsc2 sd sa2 vdd vdd pmos_lvt nfin=2 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ its copy, into the output mirror's diode
 Nstp stp i_amp vdd vdd pmos_lvt nfin=1 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ PMOS pair's tail, 1.25 uA
-Nsp1 sya dummy stp vdd pmos_lvt nfin=4 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ + input: alive below about 0.4 V
+Nsp1 sd dummy stp vdd pmos_lvt nfin=4 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ + input: alive below about 0.4 V
 Nsp2 vbn vctrl stp vdd pmos_lvt nfin=4 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ - input
-Nsq1 sya sya vss vss nmos_lvt nfin=2 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NMOS mirror diode
-Nsq2 vbn sya vss vss nmos_lvt nfin=2 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NMOS mirror output
-Rsb2 sya vdd {20Meg*rscale} $ bleed, as above, when dummy is far above vctrl
+Nsq1 sd sd vss vss nmos_lvt nfin=2 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ output mirror at the dn sources' density and length: its rest point is vbn at every corner and end of the window (a plain mirror: 17 mV of offset fast-hot)
+Nsq2 vbn sd vss vss nmos_lvt nfin=2 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ output mirror, out of vbn
+Rsa1 sa1 vss {20Meg*rscale} $ bleed, 20 nA: no gate on a node that only leakage sets when the NMOS pair is off (slow-cold op, doc/failures.md)
+Rsa2 sa2 vss {20Meg*rscale} $ bleed, as above
+Rsd sd vdd {20Meg*rscale} $ bleed, as above, with both halves' currents away from the diode
 Rz vbn vbz {2k*rscale} $ zero of the servo: gm 30 uS x 2 k x 50 (gm/gds of a source) puts the loop's crossing 3x above the dummy pole, margin 86 deg (isel 00) to 98 (11)
 Cvbn vbz vss {4p*cscale} $ integrator of the servo; with Rz the zero sits at 20 MHz
 * ---- wire loads ----
@@ -152,14 +162,11 @@ Cw_dni dni vss {0.15f*wirex*cscale}
 Cw_vna vna vss {0.15f*wirex*cscale}
 Cw_i_cp i_cp vss {0.15f*wirex*cscale}
 Cw_prd prd vss {0.15f*wirex*cscale}
+Cw_prm prm vss {0.15f*wirex*cscale}
 Cw_vbp vbp vss {0.15f*wirex*cscale}
 Cw_vbpz vbpz vss {0.15f*wirex*cscale}
 Cw_rtn rtn vss {0.15f*wirex*cscale}
-Cw_rxa rxa vss {0.15f*wirex*cscale}
 Cw_rtp rtp vss {0.15f*wirex*cscale}
-Cw_rya rya vss {0.15f*wirex*cscale}
-Cw_ryd ryd vss {0.15f*wirex*cscale}
-Cw_rqd rqd vss {0.15f*wirex*cscale}
 Cw_i_amp i_amp vss {0.15f*wirex*cscale}
 Cw_usa usa vss {0.15f*wirex*cscale}
 Cw_dsa dsa vss {0.15f*wirex*cscale}
@@ -172,10 +179,14 @@ Cw_gnc gnc vss {0.15f*wirex*cscale}
 Cw_usc usc vss {0.15f*wirex*cscale}
 Cw_dsc dsc vss {0.15f*wirex*cscale}
 Cw_stn stn vss {0.15f*wirex*cscale}
-Cw_sxa sxa vss {0.15f*wirex*cscale}
 Cw_stp stp vss {0.15f*wirex*cscale}
-Cw_sya sya vss {0.15f*wirex*cscale}
 Cw_vbz vbz vss {0.15f*wirex*cscale}
+Cw_rd rd vss {0.15f*wirex*cscale}
+Cw_rb1 rb1 vss {0.15f*wirex*cscale}
+Cw_rb2 rb2 vss {0.15f*wirex*cscale}
+Cw_sa1 sa1 vss {0.15f*wirex*cscale}
+Cw_sa2 sa2 vss {0.15f*wirex*cscale}
+Cw_sd sd vss {0.15f*wirex*cscale}
 Cw_dummy dummy vss {0.15f*wirex*cscale}
 Cw_vbn vbn vss {0.15f*wirex*cscale}
 Cw_vctrl vctrl vss {0.15f*wirex*cscale}

@@ -100,6 +100,49 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   0.41 V at tt), which the solver cannot leave. Fix (benches): hold rst = 1 at the start, as the sequencer does;
   the loop bench should do the same or set the pfd's nodes by .ic.
 
+- **Pump offset -48 to +43 ps, sigma 25 ps over seeds (R3-3, R3-11).** Run: pfd_cp_mm@tt (signoff sim,
+  2026-12-20, the cp of issue 5, mm = 1, seeds 1..16): sigma(dI/I) 17.2%, zero-charge offset sigma 25.4 ps,
+  |mean| + 3 sigma 76.5 ps, Icp 35.3 to 60.0 uA. The offset followed dI/I (-1.4 ps per %) seed by seed. Cause: the
+  dn sources' gate came from a quarter-size replica (5 and 4 fins) balanced by A2, so four small devices set
+  dI/I; charge shared at the swap was not the main part. Fix: no replica; a servo sets vbn from the main
+  sources' own idle balance in the dummy node (the dummy node sits where that balance puts it, A1 removed), so
+  dI/I rests on the servo's offset through the sources' output conductance: sigma(dI/I) 0.49%, offset sigma 2.6
+  ps, 7.8 ps at 3 sigma (pfd_cp_mm@tt by hand, 2026-12-20).
+- **Widened driver stages moved the zero-charge point by 4-6 ps.** Runs: pfd_cp@tt by hand with the first
+  buffer stages of the NAND and NOR paths at 2/4, 2/6, 2/8 fins (1/3 before): pump_offset_ps 3.7, 4.9, 6.2 (0.33
+  with 1/3). Cause: the n and p sides of each switch no longer switch together (the earlier failure "pfd + cp
+  delivered 0.35 fC"). Kept 1 and 3 fins; their mismatch is in the sigma above (with the pfd at mm = 0 the cp
+  alone gave 2.8 of the 3.0 ps sigma, 2/6 stages).
+- **Icp fell 9-11% across the control window (R3-10).** Run: bench cp at ss (issue 5 cp, 43.0 to 48.3 uA); a
+  scratch sweep of a PMOS mirror at ss and tt: l = 21n to 252n, 40 to 160 fins, span 4.9% at best at ss (l = 84n,
+  160 fins), 6.1% at tt; a longer channel did not raise the output resistance on this kit and raised vdsat.
+  Cause: the up sources' drain follows vctrl while their mirror diode's does not. Fix: the up sources' gate comes
+  from a reference loop that holds a reference PMOS, carrying i_cp, at vctrl behind a switch like the sources';
+  bias's i_cp output is cascoded so that its current does not follow vctrl.
+- **Slow-cold operating point of bench cp failed (R3-12).** Run: bench cp at SS models, -40 C, 0.665 V (hand
+  header): a DC sweep at isel 10 with up = 1 stopped at vx = 0.55, "timestep too small; trouble with node
+  xbias.pdb", and every later analysis in the deck failed from the NaN left behind (the transient's op too).
+  Cause: xbias.pdb is only the first node of the matrix; every node was NaN. The dummy node below vctrl turned
+  A1's PMOS input off, and A1's NMOS mirror diode (a1ya) carried only leakage (about 1e-15 A at -40 C): a gate
+  node that only leakage set. A 1 Gohm bleeder on that node alone let the deck run. Fix: A1 is gone; every
+  mirror or fold diode of the pump's amplifiers carries a 20 Mohm bleed (15-20 nA), and bias's new cascode gate
+  is held at 0 by pd. Row cp_run_slow_cold keeps the case.
+- **Slow-cold op failed again in the en-low leakage sweep.** Run: bench cp by hand at SS models, -40 C, after
+  the fixes above: the DC sweep with en = 0 and up = dn = 0 stopped at its first point ("trouble with node
+  xbias.pdb"). Cause: with en = 0 and up = 0 both devices of the NAND(up, en) stack are off and its middle node
+  floats (the NOR's PMOS stack likewise); 1 Gohm on those four nodes cured it. Fix: a 1-fin device on each
+  stack's middle, gated by en (enb), holds it to its rail while en = 0.
+- **Amplifier offsets 15-17 mV at the window's ends (ss, fast-hot).** Runs: bench cp at ss and at FF models,
+  125 C, 0.665 V by hand, plain rail-to-rail amplifiers with a mirror per input pair: servo 15.3 / 17.5 mV,
+  reference 36 / 16.8 mV. Cause: at each end one input pair is off and the other's mirror rests 0.1-0.26 V
+  from the gate voltage that the sources need, against a gain of 5-15. Tried: dn sources at 0.78 uA a fin
+  (servo 6.5 mV at ss), a 190 kohm level shift in one mirror (reference 4.6 mV at tt/ss/ff but 16.8 mV
+  fast-hot). Fix: both halves folded into one output mirror of the driven sources' own density and length, so
+  its rest point is the needed gate voltage at every corner: 3.2 mV at most at ss and fast-hot.
+- **lpf off leakage 1.07 nA at ss (budget 1 nA).** Run: bench lpf@ss by hand after the cal switches were
+  widened to 32 and 192 fins for the larger C1. Fix: 24 and 160 fins: 0.88 nA, and tau_vcal 4.55 ns at ss
+  (bench bias by hand).
+
 ## Counting: div23, divider, cnt_gate, tff, ripple
 
 - **Plain TSPC divider fails below 0.85 GHz at ss (a limit, kept).** Run: bench/div_limits.sp by hand at ss

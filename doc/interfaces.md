@@ -21,7 +21,9 @@ are those of the architecture (section "Blocks, ports and budgets"); the measure
 ## Currents between bias and its users
 
 `bias` sinks each reference current through an NMOS mirror output on its ports `i_cp`, `i_amp`, `i_vco`;
-each user holds its port with a diode-connected PMOS from vdd and mirrors from it. With `pd = 1` every
+the users of `i_amp` and `i_vco` hold their port with a diode-connected PMOS from vdd and mirror from it. `cp`
+holds `i_cp` at vctrl (0.2 V to vdd - 0.2 V): a reference PMOS, held there by an amplifier, carries it, so the
+up sources copy it at their own drain voltage; bias's `i_cp` output is cascoded for that span. With `pd = 1` every
 current is 0 and `vcal` is left to the filter's own state.
 
 | port | nominal at tt | made as |
