@@ -123,17 +123,17 @@ Cvbp vbpz vdd {4p*cscale} $ integrator of the reference loop, to vdd (the source
 * ---- servo: vbn such that the idle up and dn currents balance in the dummy node at vctrl ----
 Cdum dummy vss {100f*cscale} $ dummy node: 25 uA for 40 ps is 10 mV; with the sources' 80 k (isel 00) its pole is 17 MHz
 Nstn stn vna vss vss nmos_lvt nfin=1 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ NMOS pair's tail, 1.25 uA
-Nsn1 sa1 dummy stn vss nmos_lvt nfin=4 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ + input (dummy up: more dn current), 0.15 uA a fin; l = 252n for little DIBL; alive above about 0.3 V
-Nsn2 sa2 vctrl stn vss nmos_lvt nfin=4 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ - input
-Nsa1 sa1 sa1 vdd vdd pmos_lvt nfin=2 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ folds the NMOS pair's current: diode
-Nsc1 vbn sa1 vdd vdd pmos_lvt nfin=2 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ its copy, into the output
-Nsa2 sa2 sa2 vdd vdd pmos_lvt nfin=2 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ folds the other side: diode
-Nsc2 sd sa2 vdd vdd pmos_lvt nfin=2 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ its copy, into the output mirror's diode
+Nsn1 sa1 dummy stn vss nmos_lvt nfin=16 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ + input (dummy up: more dn current), 16 fins in weak inversion: the servo's random offset is what dummy and vctrl differ by at each swap (4 fins: 3.3 ps sigma of the pump's offset, 16 fins: 1.7 ps); l = 252n for little DIBL; alive above about 0.3 V
+Nsn2 sa2 vctrl stn vss nmos_lvt nfin=16 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ - input
+Nsa1 sa1 sa1 vdd vdd pmos_lvt nfin=8 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ folds the NMOS pair's current: diode, 8 fins for the offset, as the pair
+Nsc1 vbn sa1 vdd vdd pmos_lvt nfin=8 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ its copy, into the output
+Nsa2 sa2 sa2 vdd vdd pmos_lvt nfin=8 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ folds the other side: diode
+Nsc2 sd sa2 vdd vdd pmos_lvt nfin=8 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ its copy, into the output mirror's diode
 Nstp stp i_amp vdd vdd pmos_lvt nfin=1 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ PMOS pair's tail, 1.25 uA
-Nsp1 sd dummy stp vdd pmos_lvt nfin=4 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ + input: alive below about 0.4 V
-Nsp2 vbn vctrl stp vdd pmos_lvt nfin=4 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ - input
-Nsq1 sd sd vss vss nmos_lvt nfin=2 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ output mirror at the dn sources' density and length: its rest point is vbn at every corner and end of the window (a plain mirror: 17 mV of offset fast-hot)
-Nsq2 vbn sd vss vss nmos_lvt nfin=2 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ output mirror, out of vbn
+Nsp1 sd dummy stp vdd pmos_lvt nfin=16 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ + input: alive below about 0.4 V
+Nsp2 vbn vctrl stp vdd pmos_lvt nfin=16 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ - input
+Nsq1 sd sd vss vss nmos_lvt nfin=8 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ output mirror at the dn sources' length and near their density: its rest point is vbn at every corner and end of the window (a plain mirror: 17 mV of offset fast-hot); 8 fins for the offset
+Nsq2 vbn sd vss vss nmos_lvt nfin=8 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ output mirror, out of vbn
 Rsa1 sa1 vss {20Meg*rscale} $ bleed, 20 nA: no gate on a node that only leakage sets when the NMOS pair is off (slow-cold op, doc/failures.md)
 Rsa2 sa2 vss {20Meg*rscale} $ bleed, as above
 Rsd sd vdd {20Meg*rscale} $ bleed, as above, with both halves' currents away from the diode
