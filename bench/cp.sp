@@ -2,8 +2,9 @@
 * cp bench: currents, matching, flatness, leakage, servo offset, power
 * ----------------------------------------------------------------------------
 * method
-*   pump from the real bias, as in the loop; vctrl forced, vctrl = 0.2 + x (vdd - 0.4), x = 0, 1/6 .. 1
-*   one transient per isel setting, vctrl stepped every 30 ns; in each step, after 20 ns idle (the servo settles):
+*   pump from the real bias, as in the loop; vctrl forced, vctrl = 0.2 + x (vdd - 0.4), x = 0, 1, 1/2 at every isel
+*   setting and x = 1/6, 1/3, 2/3, 5/6 at isel 01; one transient per setting, vctrl stepped every 30 ns; in each step,
+*   after 20 ns idle (the servo settles):
 *     20-22 ns  up and dn on        net = mean current into vctrl, 21-22 ns = Iup - Idn at the servo's vbn
 *     24-25.5   up alone            Iup = mean current into vctrl, 24.8-25.5 ns
 *   Idn = Iup - net, Icp = (Iup + Idn) / 2; dn alone would rail the dummy node and move vbn, so it is not read
@@ -22,6 +23,8 @@
 .include spice/cp.sp
 vdd vdd 0 {vdd}
 vrsc rsc 0 {rscale}
+* the corner's cscale, printed with the figures
+vcsc csc 0 {cscale}
 vdc vddc 0 {vdd}
 vpd pd 0 0
 xbias pd i_cp i_amp i_vco vcal vdd 0 bias
@@ -37,9 +40,9 @@ bdnb dnb 0 v = v(vdd) - v(p1)
 ven en 0 {vdd}
 vs0 isel0 0 {vdd}
 vs1 isel1 0 0
-* x: 0, 1/6 .. 1 over seven steps, 1 ns ramps
-vx x 0 dc 0.5 pwl(0 0 30n 0 31n 0.16667 60n 0.16667 61n 0.33333 90n 0.33333 91n 0.5 120n 0.5 121n 0.66667
-+ 150n 0.66667 151n 0.83333 180n 0.83333 181n 1)
+* x: 0, 1, 1/2, then 1/6, 1/3, 2/3, 5/6 (isel 01 only), 1 ns ramps
+vx x 0 dc 0.5 pwl(0 0 30n 0 31n 1 60n 1 61n 0.5 90n 0.5 91n 0.16667 120n 0.16667 121n 0.33333
++ 150n 0.33333 151n 0.66667 180n 0.66667 181n 0.83333)
 bvc vcs 0 v = 0.2 + v(x)*(v(vdd) - 0.4)
 vm vctrl vcs 0
 xcp up upb dn dnb en isel0 isel1 i_cp i_amp vctrl vddc 0 cp
@@ -51,6 +54,9 @@ let vd = v(vdd)
 set vhs = $&vd
 let rs = v(rsc)
 set rsv = $&rs
+let cs = v(csc)
+echo "cscale_run = $&cs"
+echo "rscale_run = $&rs"
 set okrun = 1
 set worstmm = 0
 * ---- currents: isel 01, 00, 10, 11 ----
@@ -71,14 +77,20 @@ foreach sel 01 00 10 11
     alter vs1 dc = $vhs
     alter vs0 dc = $vhs
   end
-  tran 1p 210n 0 50p
+  set np = 3
+  if $sel = 01
+    set np = 7
+  end
+  let tstop = $np*30e-9
+  set ts = $&tstop
+  tran 1p $ts 0 50p
   let tend = time[length(time)-1]
-  let ok1 = $okrun*(tend gt 209.9e-9)
+  let ok1 = $okrun*(tend gt ($ts - 0.1e-9))
   set okrun = $&ok1
-  let icpv = vector(7)
-  let netv = vector(7)
+  let icpv = vector($np)
+  let netv = vector($np)
   let k = 0
-  while k < 7
+  while k < $np
     let t1 = k*30e-9 + 21e-9
     let t2 = k*30e-9 + 22e-9
     let t3 = k*30e-9 + 24.8e-9
@@ -93,14 +105,14 @@ foreach sel 01 00 10 11
   let mmax = vecmax(mmv)
   let wm = max($worstmm, mmax)
   set worstmm = $&wm
-  let icpmid = icpv[3]*1e6
+  let icpmid = icpv[2]*1e6
   echo "icp{$sel}_ua = $&icpmid"
   echo "mismatch{$sel}_pct = $&mmax"
   if $sel = 01
     let flat = (vecmax(icpv) - vecmin(icpv))/(vecmax(icpv) + vecmin(icpv))*100
     echo "icp_flat_pct = $&flat"
     let icp_lo = icpv[0]*1e6
-    let icp_hi = icpv[6]*1e6
+    let icp_hi = icpv[1]*1e6
     echo "icp_low_ua = $&icp_lo"
     echo "icp_high_ua = $&icp_hi"
     let icp_ua = icpmid

@@ -139,6 +139,14 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   (servo 6.5 mV at ss), a 190 kohm level shift in one mirror (reference 4.6 mV at tt/ss/ff but 16.8 mV
   fast-hot). Fix: both halves folded into one output mirror of the driven sources' own density and length, so
   its rest point is the needed gate voltage at every corner: 3.2 mV at most at ss and fast-hot.
+- **Open: Icp spread 2.8% at the crossing of slow devices with R and C -20% (budget 2%).** Runs: bench cp by
+  hand at SS models, 125 C, 0.665 V, rscale = cscale = 0.8 (i_cp 12.5 uA, Icp 61.5 uA). Profile over the window:
+  -2% at vctrl = 0.2 V, -4% at vdd - 0.2 V against the middle. Attempts: (1) the reference behind a 2-fin switch:
+  4.0% at ss, fixed there by (2) a 2-fin switch in series with an 8-fin one (1.6 fins, the units' drop): 1.3% at
+  ss, 2.8% at this crossing; (3) sources and reference at 0.21 uA a fin (48, 120, 240 fins): 2.0%, the same
+  shape. Cause not found; not the sources' density (attempt 3 kept the shape). Candidates, not yet tested: at the
+  top the switches conduct by their p side alone, so the reference's drop may not scale with the units'; at the
+  foot i_cp's cascode in bias may run out of room at 12.5 uA. Row icp_flat_slow_low_rc keeps the case.
 - **lpf off leakage 1.07 nA at ss (budget 1 nA).** Run: bench lpf@ss by hand after the cal switches were
   widened to 32 and 192 fins for the larger C1. Fix: 24 and 160 fins: 0.88 nA, and tau_vcal 4.55 ns at ss
   (bench bias by hand).
