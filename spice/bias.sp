@@ -1,19 +1,6 @@
-* bias: reference currents and vcal for the loop. A beta multiplier (NMOS 2 : 16 fins, ideal Rs) gives the core
-* current (2.5 uA a branch) that biases the two amplifiers here and, through NMOS mirror outputs, sinks i_amp (5 uA)
-* and i_vco (10 uA). i_cp is alpha x vdd / R_b: amplifier Ab holds node x, at the foot of R_b (ideal, of R1's kind),
-* at vref = vdd/2, so R_b carries vdd / (2 R_b) = 5 uA at tt, mirrored 1:2 to i_cp = vdd / R_b = 10 uA, and
-* Icp x R1 does not move with R, process or temperature (DR5). vcal = vdd/2 from a low-impedance source (DR3):
-* amplifier Ac drives a class-AB inverter (4 fins each side, 13-22 uA idle, about 50 uA or more when slewing) whose
-* output is vcal; the loop is compensated by vcal's own load (Cv 1 pF, plus the filter while cal is high). A
-* replica inverter with its input tied to its output gives the first stage a load of 220 kohm to the inverter's
-* trip point, which sets the gain of Ac (about 10) and keeps the loop stable with and without the filter.
-* Start-up: a sense NMOS on the core's gate vn pulls node s low while the core runs; with the core off, s rises to
-* vdd through Rst and the kick NMOS pulls the PMOS gate vp low. This is a state, not an edge: it starts the core
-* from the zero-current state after a supply ramp and after pd falls on a settled supply alike.
-* pd = 1: vp to vdd, vn and the i_cp gate to vss, vref to 0, the vcal inverter cut from the supplies, s to 0
-* (Rst hangs from pdb): every current is off and vcal is left to the filter's own state.
-* Sizes: gm/ID table (build/tables/gmid-*.txt): core and mirrors at 1.25 uA a fin at l = 42n (gm/ID about 20,
-* weak to moderate inversion, so a PMOS diode plus an NMOS gate fit 0.665 V with room).
+* ----------------------------------------------------------------------------
+* bias: reference currents, i_cp = vdd / R_b, and vcal
+* ----------------------------------------------------------------------------
 .subckt bias pd i_cp i_amp i_vco vcal vdd vss
 * ---- pd inverter ----
 Npdp pdb pd vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd inverter, static

@@ -5,31 +5,34 @@ Ports and levels: doc/interfaces.md. Failures met on the way: doc/failures.md, s
 
 ## cp: charge pump
 
-Current-steering pump. Each unit's up source (PMOS) and dn source (NMOS) run all the time; transmission gates
-steer each either to vctrl or to a dummy node. Units: A 25 uA always, B 25 uA with isel0, C 50 uA with isel1.
+Replica-biased, current-steering pump. Each unit's up source (PMOS) and dn source (NMOS) run all the time;
+transmission gates steer each either to vctrl or to a dummy node, which a transistor amplifier (the servo) holds
+at vctrl. Units: A 25 uA always, B 25 uA with isel0, C 50 uA with isel1.
 
-- Up sources: gate vbp from the reference loop. A reference PMOS of the sources' density (0.31 uA a fin,
+- Up sources: replica-biased, gate vbp from the reference loop. A reference PMOS, a replica of a source at its density (0.31 uA a fin,
   l = 84n) carries i_cp (10 uA, sunk by bias); an amplifier holds its drain, behind a switch of the units' drop,
   at vctrl. The sources therefore deliver 2.5 x i_cp a unit at their own drain voltage, at any vctrl.
 - Dn sources: gate vbn from the servo. While idle, every source flows into the dummy node; the servo holds
   the dummy node at vctrl by setting vbn, so the idle up and dn currents balance. At lock both pulses go to
-  vctrl together and the same balance holds there. No replica: the main sources balance themselves.
-- Both amplifiers: rail-to-rail input (NMOS and PMOS pairs, 1.25 uA tails from i_amp), both halves folded into
+  vctrl together and the same balance holds there. The dn side needs no replica: the main sources balance
+  themselves, so their own mismatch does not reach the pump's offset (R3-3).
+- Both amplifiers: rail-to-rail input (NMOS and PMOS pairs, 1.25 uA tails from i_amp; the servo's pairs 16 fins,
+  for its random offset, which dummy and vctrl differ by at each swap), both halves folded into
   one output mirror of the driven sources' density and length, so that the rest point is the needed gate voltage
   at every corner and at both ends of the window; output zero 2 kohm and integrator 4 pF.
 - en = 0 steers every source to the dummy node. Every mirror and fold diode carries a 20 Mohm bleed: no gate
   node rests on leakage when an input pair is off (slow-cold).
 
-| figure (bench cp unless named) | tt | ss | ff | unit | budget |
+| figure (bench cp, signoff sim, 2026-12-20) | tt | ss | ff | unit | budget |
 |---|---|---|---|---|---|
-| Icp at isel 01, vctrl = vdd/2 | ICP_TT | ICP_SS | ICP_FF | uA | 50 at tt |
-| Icp x R1 (R1 14.5 kohm x rscale) | IR1_TT | IR1_SS | IR1_FF | V | tt +- 20% |
-| Icp spread over vctrl 0.2 .. vdd - 0.2, +- | FLAT_TT | FLAT_SS | FLAT_FF | % | 2 |
-| up/dn mismatch over the window, worst isel | MM_TT | MM_SS | MM_FF | % | 5 |
-| servo offset (mm = 0) | SO_TT | SO_SS | SO_FF | mV | 10 |
-| reference loop offset (mm = 0) | RO_TT | RO_SS | RO_FF | mV | 10 |
-| leakage into vctrl, en low | LK_TT | LK_SS | LK_FF | nA | 5 |
-| power at isel 01, locked at 250 MHz | PW_TT | PW_SS | PW_FF | uW | 150 |
+| Icp at isel 01, vctrl = vdd/2 (isel 00 / 10 / 11 at tt: 25.38 / 76.09 / 101.43) | 50.74 | 41.95 | 66.34 | uA | 50 at tt |
+| Icp x R1 (R1 14.5 kohm x rscale) | 0.736 | 0.730 | 0.770 | V | tt +- 20% |
+| Icp spread over vctrl 0.2 .. vdd - 0.2, +- | 0.35 | 1.26 | 0.51 | % | 2 |
+| up/dn mismatch over the window, worst isel | 0.79 | 2.49 | 0.82 | % | 5 |
+| servo offset (mm = 0) | 2.9 | 5.1 | 2.5 | mV | 10 |
+| reference loop offset (mm = 0) | 2.1 | 2.6 | 2.1 | mV | 10 |
+| leakage into vctrl, en low | 0.054 | 0.73 | 0.10 | nA | 5 |
+| power at isel 01, locked at 250 MHz | 53.5 | 44.6 | 70.2 | uW | 150 |
 
 Mismatch (bench pfd_cp_mm: pfd, cp and bias with mm = 1, seeds 1..16, isel 01):
 
@@ -44,23 +47,43 @@ Mismatch (bench pfd_cp_mm: pfd, cp and bias with mm = 1, seeds 1..16, isel 01):
 
 Other isel settings at tt (bench pfd_cp_mm --isel NN by hand): ISEL_OTHERS
 
-Crossings of the corners (bench cp by hand with SS or FF models at the other temperature, R and C as named):
+Crossings of the corners (bench cp, 2026-12-20; Icp x R1 stays within -6% and +5% of tt at the passive crossings,
+since i_cp = vdd / R_b follows R1):
 
-| crossing | Icp | Icp x R1 | spread | mismatch | servo / reference offset | run |
+| crossing | Icp, uA | Icp x R1, V | spread, +- | mismatch | servo / reference offset | note |
 |---|---|---|---|---|---|---|
-CROSSINGS
+| slow devices, -40 C, 0.665 V (row cp_run_slow_cold, signoff sim cp --at temp=-40) | 39.84 | 0.693 | 0.33% | 1.0% | 2.5 / 2.1 mV | ran to its end (failed before, doc/failures.md) |
+| fast devices, 125 C, 0.665 V (by hand) | 52.84 | 0.766 | 0.65% | 1.1% | 4.1 / 2.1 mV | cp@fh |
+| slow devices, 125 C, R and C -20% (row icp_flat_slow_low_rc, signoff sim) | 61.55 | 0.714 | 2.77% (budget 2%, open) | 2.3% | 6.7 / 3.2 mV | leakage 2.2 nA |
+| fast devices, -40 C, 0.735 V, R and C +20% (by hand) | 44.15 | 0.768 | 0.40% | 1.0% | 2.2 / 1.9 mV | cp@fl |
 
 ## bias: references and vcal
 
-Beta multiplier (ideal R) with a start-up leg; i_amp (5 uA) and i_vco (10 uA) from its core; i_cp = vdd / R_b
-(R_b of R1's kind, so Icp x R1 follows neither R nor temperature): amplifier Ab holds the foot of R_b at vdd/2,
-and the current is mirrored 1:2 by 64- and 128-fin devices under cascodes, so that i_cp does not follow the
-pump's node (vctrl) over the window. vcal = vdd/2 from a class-AB inverter driven by amplifier Ac. pd = 1
-turns every current off.
+- Core: beta multiplier (NMOS 2 : 16 fins, ideal Rs), 2.5 uA a branch; it biases Ab and Ac and sinks i_amp
+  (5 uA) and i_vco (10 uA) through NMOS mirror outputs.
+- i_cp = vdd / R_b: amplifier Ab holds x, the foot of R_b (ideal, of R1's kind), at vref = vdd/2, so R_b carries
+  vdd / (2 R_b), 5 uA at tt, mirrored 1:2 (64 and 128 fins, weak inversion, for the pump's gain spread) under
+  cascodes whose gate vk sits about 0.1 V above their sources: i_cp does not follow the pump's node, which sits
+  at vctrl. Icp x R1 then follows neither R, process nor temperature (DR5).
+- vcal = vdd/2 from a class-AB inverter driven by amplifier Ac (gain about 10, set by 220 kohm to a replica
+  inverter's trip point); compensated by vcal's own 1 pF and the filter while cal is high (DR3).
+- Start-up: a sense NMOS on the core's gate holds node s low while the core runs; with the core off, s rises
+  through Rst and a kick NMOS pulls the PMOS gate low. A state, not an edge: it starts the core after a supply
+  ramp and after pd falls alike.
+- pd = 1: core gates to their rails, i_cp's gate and cascode gate to vss, vref to 0, the vcal inverter cut from
+  the supplies: every current off, vcal left to the filter.
 
-| figure (bench bias unless named) | tt | ss | ff | unit | budget |
+| figure (bench bias, signoff sim, 2026-12-20) | tt | ss | ff | unit | budget |
 |---|---|---|---|---|---|
-BIAS_ROWS
+| i_cp (10 nominal) | 10.16 | 8.35 | 13.26 | uA | 7 .. 15 |
+| i_amp | 5.14 | 5.74 | 5.15 | uA | 4 .. 7 |
+| i_vco | 9.99 | 10.89 | 10.08 | uA | 8 .. 12.5 |
+| vcal - vdd/2 | 2.0 | 3.4 | 1.7 | mV | 5 |
+| start-up from a 0 V ramp (10 ns) | 12.1 | 15.6 | 10.6 | ns | 50 |
+| start-up after pd, first / second | 2.75 / 2.75 | 2.09 / 2.09 | 2.79 / 2.80 | ns | 50 |
+| (R_vcal + Ron)(C1 + C2), vcal's own 1 pF included | 2.11 | 4.55 | 0.96 | ns | 5 |
+| power, output currents at vdd included | 43.0 | 38.3 | 54.1 | uW | 60 |
+| current with pd = 1 | 7.0 | 155.7 | 2.4 | nA | 1000 |
 
 ## lpf: loop filter
 
@@ -69,6 +92,10 @@ switches (24 and 160 fins) tie vctrl and the R1-C1 node to vcal while cal is hig
 Kv/f = 0.36 /V and Icp = 50 uA (bench/lpf_values.py): margin 61.7 / 60.8 / 59.2 deg at 0.75 / 1.0 / 1.2 x gain,
 the reference-sampling delay included. For another measured Kv/f, `python3 bench/lpf_values.py --kvf K`.
 
-| figure (bench lpf, bias_lpf) | tt | ss | ff | unit | budget |
+| figure (benches lpf, bias_lpf, signoff sim, 2026-12-20) | tt | ss | ff | unit | budget |
 |---|---|---|---|---|---|
-LPF_ROWS
+| on resistance, vctrl switch | 548 | 808 | 359 | ohm | 1000 |
+| on resistance, C1 switch | 82 | 121 | 44 | ohm | 1000 |
+| off leakage, vctrl at 0.2 V and vdd - 0.2 V | 0.34 | 0.88 | 0.59 | nA | 1 |
+| step on vctrl as cal falls | -0.44 | -0.39 | -0.51 | mV | |
+| largest abs(vctrl - vcal) at the six trial windows (bias_lpf, DR3) | 4e-7 | 0.018 | 1.5e-7 | mV | 2 |
