@@ -107,7 +107,12 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   dI/I; charge shared at the swap was not the main part. Fix: no replica; a servo sets vbn from the main
   sources' own idle balance in the dummy node (the dummy node sits where that balance puts it, A1 removed), so
   dI/I rests on the servo's offset through the sources' output conductance: sigma(dI/I) 0.49%, offset sigma 2.6
-  ps, 7.8 ps at 3 sigma (pfd_cp_mm@tt by hand, 2026-12-20).
+  ps, 7.8 ps at 3 sigma (pfd_cp_mm@tt by hand, 2026-12-20, plain servo amplifier).
+- **Pump offset 10.0 ps at 3 sigma after the servo amplifier was folded (budget 10).** Runs: pfd_cp_mm@tt and
+  @ss (signoff sim): sigma 3.27 / 3.35 ps, 10.05 / 10.63 ps at 3 sigma. Cause: the servo's random offset is the
+  voltage between the dummy node and vctrl at each swap, and the folded amplifier has two more mirrors in its
+  path (4-fin pairs, 2-fin mirrors: about 10 mV sigma). Fix: servo pairs 16 fins, fold mirrors 8, output mirror
+  8: sigma 1.75 / 1.86 ps, 5.9 / 6.8 ps at 3 sigma, sigma(dI/I) 0.36 / 0.49% (pfd_cp_mm@tt, @ss, signoff sim).
 - **Widened driver stages moved the zero-charge point by 4-6 ps.** Runs: pfd_cp@tt by hand with the first
   buffer stages of the NAND and NOR paths at 2/4, 2/6, 2/8 fins (1/3 before): pump_offset_ps 3.7, 4.9, 6.2 (0.33
   with 1/3). Cause: the n and p sides of each switch no longer switch together (the earlier failure "pfd + cp

@@ -34,28 +34,31 @@ at vctrl. Units: A 25 uA always, B 25 uA with isel0, C 50 uA with isel1.
 | leakage into vctrl, en low | 0.054 | 0.73 | 0.10 | nA | 5 |
 | power at isel 01, locked at 250 MHz | 53.5 | 44.6 | 70.2 | uW | 150 |
 
-Mismatch (bench pfd_cp_mm: pfd, cp and bias with mm = 1, seeds 1..16, isel 01):
+Mismatch (bench pfd_cp_mm, signoff sim, 2026-12-20: pfd, cp and bias with mm = 1, seeds 1..16, isel 01; 96 / 108 / 125 s
+at tt / ss / ff, two runs side by side). Offset: the phase error, fb after ref positive, at which pfd and pump
+deliver no net charge:
 
 | figure | tt | ss | ff | unit | budget |
 |---|---|---|---|---|---|
-| sigma((Iup - Idn) / Icp) | DIS_TT | DIS_SS | DIS_FF | % | 4.2 |
-| zero-charge offset, mean | OFM_TT | OFM_SS | OFM_FF | ps | |
-| zero-charge offset, sigma | OFS_TT | OFS_SS | OFS_FF | ps | |
-| zero-charge offset, abs(mean) + 3 sigma | OF3_TT | OF3_SS | OF3_FF | ps | 10 |
-| worst seed (its offset) | WS_TT | WS_SS | WS_FF | | for the loop's settling run |
-| Icp over the seeds, min .. max | GS_TT | GS_SS | GS_FF | uA | |
+| sigma((Iup - Idn) / Icp) | 0.36 | 0.49 | 0.30 | % | 4.2 |
+| zero-charge offset, mean | -0.63 | -1.20 | -0.41 | ps | |
+| zero-charge offset, sigma | 1.75 | 1.86 | 1.58 | ps | |
+| zero-charge offset, abs(mean) + 3 sigma | 5.88 | 6.79 | 5.15 | ps | 10 |
+| worst seed (its offset) | 16 (-3.16 ps) | 16 (-3.91 ps) | 6 (+2.59 ps) | | for the loop's settling run |
+| Icp over the seeds, min .. max | 43.8 .. 58.3, sigma 7.0% | 37.4 .. 46.4, sigma 5.3% | 55.4 .. 78.4, sigma 8.5% | uA | |
 
-Other isel settings at tt (bench pfd_cp_mm --isel NN by hand): ISEL_OTHERS
+Other isel settings at tt (bench/pfd_cp_mm.py --isel NN, run by hand on a header like tools/hand's, 2026-12-20):
 
-Crossings of the corners (bench cp, 2026-12-20; Icp x R1 stays within -6% and +5% of tt at the passive crossings,
-since i_cp = vdd / R_b follows R1):
-
-| crossing | Icp, uA | Icp x R1, V | spread, +- | mismatch | servo / reference offset | note |
+| isel | Icp nominal | sigma(dI/I) | offset mean | offset sigma | abs(mean) + 3 sigma | worst seed |
 |---|---|---|---|---|---|---|
-| slow devices, -40 C, 0.665 V (row cp_run_slow_cold, signoff sim cp --at temp=-40) | 39.84 | 0.693 | 0.33% | 1.0% | 2.5 / 2.1 mV | ran to its end (failed before, doc/failures.md) |
-| fast devices, 125 C, 0.665 V (by hand) | 52.84 | 0.766 | 0.65% | 1.1% | 4.1 / 2.1 mV | cp@fh |
-| slow devices, 125 C, R and C -20% (row icp_flat_slow_low_rc, signoff sim) | 61.55 | 0.714 | 2.77% (budget 2%, open) | 2.3% | 6.7 / 3.2 mV | leakage 2.2 nA |
-| fast devices, -40 C, 0.735 V, R and C +20% (by hand) | 44.15 | 0.768 | 0.40% | 1.0% | 2.2 / 1.9 mV | cp@fl |
+| 00 | 25 uA | 0.40% | -1.92 ps | 2.55 ps | 9.55 ps | 16 (-6.01 ps) |
+| 01 | 50 uA | 0.36% | -0.63 ps | 1.75 ps | 5.88 ps | 16 (-3.16 ps) |
+| 10 | 75 uA | 0.33% | -0.32 ps | 1.48 ps | 4.78 ps | 6 (+2.72 ps) |
+| 11 | 100 uA | 0.33% | -0.09 ps | 1.37 ps | 4.22 ps | 6 (+2.67 ps) |
+
+The gain's spread over the seeds, sigma 7.0% at tt, was 35.3 .. 60.0 uA with the pump of issue 5 (pfd_cp_mm@tt). With
+the pump's own mismatch off (cp at mm = 0, an intermediate bias of 16 : 32 fins in its i_cp mirror) the bias alone
+gave 7.4%; that mirror is now 64 : 128 fins.
 
 ## bias: references and vcal
 
