@@ -5,9 +5,9 @@
 * ---- references: the up sources' gate, i_amp and the NMOS tail diode ----
 Npref prd vbp vdd vdd pmos_lvt nfin=32 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ up reference: carries i_cp (10 uA, sunk by bias) at the sources' density, 0.31 uA a fin, held at vctrl behind a switch like theirs: Icp flat over the window (R3-10)
 Ngrn prd vdd prm vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ always-on switch: 2 fins in series with 8 act as 1.6, so 10 uA drops what 25 uA does in a unit's 4 fins; Pref's drain sits where the sources' do (Icp 3-4% low at the window's top at ss with 2 fins alone)
-Ngrp prd vss prm vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ p side
+Ngrp prd vss prm vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ p side, 4 and 16 fins: twice the n side, as the units' switches
 Ngsn prm vdd i_cp vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ the series 8 fins
-Ngsp prm vss i_cp vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ p side
+Ngsp prm vss i_cp vdd pmos_lvt nfin=16 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ p side
 Cicp i_cp vss {50f*cscale} $ pole of the reference loop at its drain (330 k): below the loop's crossing, margin 76 deg (hand calculation)
 Npba i_amp i_amp vdd vdd pmos_lvt nfin=4 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ i_amp diode (5 uA), 1.25 uA a fin
 Npbn vna i_amp vdd vdd pmos_lvt nfin=1 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ 1.25 uA into the NMOS tail diode
@@ -61,13 +61,13 @@ Nbd22n dni dnom vss vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt
 Nsap usa vbp vdd vdd pmos_lvt nfin=80 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(80), 1)} $ up source: 2.5x the reference, 0.31 uA a fin: low vdsat for the window's top; the reference loop takes out its drain's slope
 Nsan dsa vbn vss vss nmos_lvt nfin=32 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(64), 1)} $ dn source at the servo's vbn, 0.78 uA a fin: vbn near the servo amplifier's rest point (offset under 7 mV at ss; 15 mV at 0.39 uA a fin)
 Ntaun usa upi vctrl vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ to vctrl: 4 fins a side, 30 mV at 25 uA
-Ntaup usa upib vctrl vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ to vctrl, p side
+Ntaup usa upib vctrl vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ to vctrl, p side, 8 fins: at the window's top only the p side conducts, and at slow-hot with low R (31 uA a unit) 4 fins dropped 0.1 V and Icp fell 4% (doc/failures.md)
 Ntavn usa upib dummy vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ to dummy while up is low
-Ntavp usa upi dummy vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ to dummy, p side
+Ntavp usa upi dummy vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ to dummy, p side
 Ntadn dsa dni vctrl vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ from vctrl
-Ntadp dsa dnib vctrl vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ from vctrl, p side
+Ntadp dsa dnib vctrl vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ from vctrl, p side
 Ntawn dsa dnib dummy vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ from dummy while dn is low
-Ntawp dsa dni dummy vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ from dummy, p side
+Ntawp dsa dni dummy vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ from dummy, p side
 * ---- unit B: 25 uA with isel0 ----
 Nebpn gpb isel0 vbp vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ passes vbp while isel0 = 1; no current
 Nebpp gpb isel0b vbp vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ p side
@@ -78,13 +78,13 @@ Nebnd gnb isel0b vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqr
 Nsbp usb gpb vdd vdd pmos_lvt nfin=80 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(80), 1)} $ as unit A
 Nsbn dsb gnb vss vss nmos_lvt nfin=32 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(64), 1)} $ as unit A
 Ntbun usb upi vctrl vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ as unit A
-Ntbup usb upib vctrl vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ as unit A
+Ntbup usb upib vctrl vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ as unit A
 Ntbvn usb upib dummy vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ as unit A
-Ntbvp usb upi dummy vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ as unit A
+Ntbvp usb upi dummy vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ as unit A
 Ntbdn dsb dni vctrl vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ as unit A
-Ntbdp dsb dnib vctrl vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ as unit A
+Ntbdp dsb dnib vctrl vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ as unit A
 Ntbwn dsb dnib dummy vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ as unit A
-Ntbwp dsb dni dummy vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ as unit A
+Ntbwp dsb dni dummy vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ as unit A
 * ---- unit C: 50 uA with isel1 ----
 Necpn gpc isel1 vbp vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as unit B's
 Necpp gpc isel1b vbp vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as unit B's
@@ -95,13 +95,13 @@ Necnd gnc isel1b vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqr
 Nscp usc gpc vdd vdd pmos_lvt nfin=160 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(160), 1)} $ twice unit A
 Nscn dsc gnc vss vss nmos_lvt nfin=64 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(128), 1)} $ twice unit A
 Ntcun usc upi vctrl vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ twice unit A
-Ntcup usc upib vctrl vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ twice unit A
+Ntcup usc upib vctrl vdd pmos_lvt nfin=16 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ twice unit A
 Ntcvn usc upib dummy vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ twice unit A
-Ntcvp usc upi dummy vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ twice unit A
+Ntcvp usc upi dummy vdd pmos_lvt nfin=16 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ twice unit A
 Ntcdn dsc dni vctrl vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ twice unit A
-Ntcdp dsc dnib vctrl vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ twice unit A
+Ntcdp dsc dnib vctrl vdd pmos_lvt nfin=16 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ twice unit A
 Ntcwn dsc dnib dummy vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ twice unit A
-Ntcwp dsc dni dummy vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ twice unit A
+Ntcwp dsc dni dummy vdd pmos_lvt nfin=16 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ twice unit A
 * ---- reference loop: vbp such that Pref's drain, carrying i_cp, sits at vctrl ----
 Nrtn rtn vna vss vss nmos_lvt nfin=1 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ NMOS pair's tail, 1.25 uA
 Nrn1 rd i_cp rtn vss nmos_lvt nfin=4 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ + input (i_cp above vctrl: less up current), 0.15 uA a fin; l = 252n for little DIBL; alive above about 0.3 V
