@@ -2,9 +2,8 @@
 * cp bench: currents, matching, flatness, leakage, servo offset, power
 * ----------------------------------------------------------------------------
 * method
-*   pump from the real bias, as in the loop; vctrl forced, vctrl = 0.2 + x (vdd - 0.4), x = 0, 1, 1/2 at every isel
-*   setting and x = 1/6, 1/3, 2/3, 5/6 at isel 01; one transient per setting, vctrl stepped every 30 ns; in each step,
-*   after 20 ns idle (the servo settles):
+*   pump from the real bias, as in the loop; vctrl forced, vctrl = 0.2 + x (vdd - 0.4), x = 0, 1/6 .. 1
+*   one transient per isel setting, vctrl stepped every 30 ns; in each step, after 20 ns idle (the servo settles):
 *     20-22 ns  up and dn on        net = mean current into vctrl, 21-22 ns = Iup - Idn at the servo's vbn
 *     24-25.5   up alone            Iup = mean current into vctrl, 24.8-25.5 ns
 *   Idn = Iup - net, Icp = (Iup + Idn) / 2; dn alone would rail the dummy node and move vbn, so it is not read
@@ -40,9 +39,10 @@ bdnb dnb 0 v = v(vdd) - v(p1)
 ven en 0 {vdd}
 vs0 isel0 0 {vdd}
 vs1 isel1 0 0
-* x: 0, 1, 1/2, then 1/6, 1/3, 2/3, 5/6 (isel 01 only), 1 ns ramps
-vx x 0 dc 0.5 pwl(0 0 30n 0 31n 1 60n 1 61n 0.5 90n 0.5 91n 0.16667 120n 0.16667 121n 0.33333
-+ 150n 0.33333 151n 0.66667 180n 0.66667 181n 0.83333)
+* x: 0, 1/6 .. 1 in seven steps of 1 ns ramps: small steps, which the servo and the reference loop settle within
+* the 20 ns idle (steps of 0.13 V left Icp up to 3% off: doc/failures.md)
+vx x 0 dc 0.5 pwl(0 0 30n 0 31n 0.16667 60n 0.16667 61n 0.33333 90n 0.33333 91n 0.5 120n 0.5 121n 0.66667
++ 150n 0.66667 151n 0.83333 180n 0.83333 181n 1)
 bvc vcs 0 v = 0.2 + v(x)*(v(vdd) - 0.4)
 vm vctrl vcs 0
 xcp up upb dn dnb en isel0 isel1 i_cp i_amp vctrl vddc 0 cp
@@ -77,10 +77,7 @@ foreach sel 01 00 10 11
     alter vs1 dc = $vhs
     alter vs0 dc = $vhs
   end
-  set np = 3
-  if $sel = 01
-    set np = 7
-  end
+  set np = 7
   let tstop = $np*30e-9
   set ts = $&tstop
   tran 1p $ts 0 50p
@@ -105,14 +102,14 @@ foreach sel 01 00 10 11
   let mmax = vecmax(mmv)
   let wm = max($worstmm, mmax)
   set worstmm = $&wm
-  let icpmid = icpv[2]*1e6
+  let icpmid = icpv[3]*1e6
   echo "icp{$sel}_ua = $&icpmid"
   echo "mismatch{$sel}_pct = $&mmax"
   if $sel = 01
     let flat = (vecmax(icpv) - vecmin(icpv))/(vecmax(icpv) + vecmin(icpv))*100
     echo "icp_flat_pct = $&flat"
     let icp_lo = icpv[0]*1e6
-    let icp_hi = icpv[1]*1e6
+    let icp_hi = icpv[6]*1e6
     echo "icp_low_ua = $&icp_lo"
     echo "icp_high_ua = $&icp_hi"
     let icp_ua = icpmid

@@ -144,14 +144,20 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   (servo 6.5 mV at ss), a 190 kohm level shift in one mirror (reference 4.6 mV at tt/ss/ff but 16.8 mV
   fast-hot). Fix: both halves folded into one output mirror of the driven sources' own density and length, so
   its rest point is the needed gate voltage at every corner: 3.2 mV at most at ss and fast-hot.
-- **Open: Icp spread 2.8% at the crossing of slow devices with R and C -20% (budget 2%).** Runs: bench cp by
-  hand at SS models, 125 C, 0.665 V, rscale = cscale = 0.8 (i_cp 12.5 uA, Icp 61.5 uA). Profile over the window:
-  -2% at vctrl = 0.2 V, -4% at vdd - 0.2 V against the middle. Attempts: (1) the reference behind a 2-fin switch:
-  4.0% at ss, fixed there by (2) a 2-fin switch in series with an 8-fin one (1.6 fins, the units' drop): 1.3% at
-  ss, 2.8% at this crossing; (3) sources and reference at 0.21 uA a fin (48, 120, 240 fins): 2.0%, the same
-  shape. Cause not found; not the sources' density (attempt 3 kept the shape). Candidates, not yet tested: at the
-  top the switches conduct by their p side alone, so the reference's drop may not scale with the units'; at the
-  foot i_cp's cascode in bias may run out of room at 12.5 uA. Row icp_flat_slow_low_rc keeps the case.
+- **Icp spread 2.8% at the crossing of slow devices with R and C -20% (budget 2%).** Runs: bench cp by hand and
+  `signoff sim ... cp --corner ss` (row icp_flat_slow_low_rc) at SS models, 125 C, 0.665 V, rscale = cscale = 0.8
+  (i_cp 12.5 uA, Icp 61.5 uA): 2.8-3.0%, Icp 4% low at vctrl = vdd - 0.2 V. Attempts: the reference behind a
+  2-fin switch (4.0% at ss), then 2 fins in series with 8 (the units' drop; 1.3% at ss, 2.8% here); sources and
+  reference at 0.21 uA a fin (2.0%, the same shape); a lower cascode gate in bias (2.9%). Cause, found by probing
+  the nodes: at the window's top only the switches' p sides conduct; the reference's switch dropped 0.11 V
+  (its drain 0.574 V against i_cp at 0.462 V), and the units' 4-fin switches at 31 uA are sized to drop as much,
+  so the sources sat deep in triode, where the two drops no longer track. Fix: p sides of 8 fins
+  a unit (16 in unit C) and of 4 and 16 in the reference's switch: 1.0% here (hand run), pump offset 6.3 ps at 3
+  sigma at tt (pfd_cp_mm@tt, signoff sim).
+- **Icp read up to 3% off in bench cp after large vctrl steps.** Run: cp@ss (signoff sim) with the window's points
+  taken as x = 0, 1, 1/2, ... to shorten the deck: Icp 41.1 to 42.8 uA, not monotonic in vctrl. Cause: the servo
+  and the reference loop settle a step of 0.13 V with a slow tail (the doublet of their output zero) longer than
+  the 20 ns idle. Fix: the points in order, steps of 1/6 of the window, at every isel setting.
 - **lpf off leakage 1.07 nA at ss (budget 1 nA).** Run: bench lpf@ss by hand after the cal switches were
   widened to 32 and 192 fins for the larger C1. Fix: 24 and 160 fins: 0.88 nA, and tau_vcal 4.55 ns at ss
   (bench bias by hand).

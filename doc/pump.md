@@ -34,18 +34,19 @@ at vctrl. Units: A 25 uA always, B 25 uA with isel0, C 50 uA with isel1.
 | leakage into vctrl, en low | 0.054 | 0.73 | 0.10 | nA | 5 |
 | power at isel 01, locked at 250 MHz | 53.5 | 44.6 | 70.2 | uW | 150 |
 
-Mismatch (bench pfd_cp_mm, signoff sim, 2026-12-20: pfd, cp and bias with mm = 1, seeds 1..16, isel 01; 96 / 108 / 125 s
-at tt / ss / ff, two runs side by side). Offset: the phase error, fb after ref positive, at which pfd and pump
+Mismatch (bench pfd_cp_mm, signoff sim, 2026-12-20: pfd, cp and bias with mm = 1, seeds 1..16, isel 01, two runs
+side by side). Offset: the phase error, fb after ref positive, at which pfd and pump
 deliver no net charge:
 
 | figure | tt | ss | ff | unit | budget |
 |---|---|---|---|---|---|
-| sigma((Iup - Idn) / Icp) | 0.36 | 0.49 | 0.30 | % | 4.2 |
-| zero-charge offset, mean | -0.63 | -1.20 | -0.41 | ps | |
-| zero-charge offset, sigma | 1.75 | 1.86 | 1.58 | ps | |
-| zero-charge offset, abs(mean) + 3 sigma | 5.88 | 6.79 | 5.15 | ps | 10 |
-| worst seed (its offset) | 16 (-3.16 ps) | 16 (-3.91 ps) | 6 (+2.59 ps) | | for the loop's settling run |
-| Icp over the seeds, min .. max | 43.8 .. 58.3, sigma 7.0% | 37.4 .. 46.4, sigma 5.3% | 55.4 .. 78.4, sigma 8.5% | uA | |
+| sigma((Iup - Idn) / Icp) | 0.36 | 0.41 | 0.54 | % | 4.2 |
+| zero-charge offset, mean | -0.37 | -1.77 | +0.44 | ps | |
+| zero-charge offset, sigma | 1.99 | 2.07 | 1.79 | ps | |
+| zero-charge offset, abs(mean) + 3 sigma | 6.34 | 7.98 | 5.80 | ps | 10 |
+| worst seed (its offset) | 6 (+3.21 ps) | 3 (-4.78 ps) | 6 (+3.42 ps) | | for the loop's settling run |
+| Icp over the seeds, min .. max | 44.0 .. 58.6 | 37.5 .. 46.5 | 55.8 .. 79.0 | uA | |
+| the bench's own time | 82 | 95 | 104 | s | about 120 at ss |
 
 Other isel settings at tt (bench/pfd_cp_mm.py --isel NN, run by hand on a header like tools/hand's, 2026-12-20):
 
