@@ -112,7 +112,8 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   @ss (signoff sim): sigma 3.27 / 3.35 ps, 10.05 / 10.63 ps at 3 sigma. Cause: the servo's random offset is the
   voltage between the dummy node and vctrl at each swap, and the folded amplifier has two more mirrors in its
   path (4-fin pairs, 2-fin mirrors: about 10 mV sigma). Fix: servo pairs 16 fins, fold mirrors 8, output mirror
-  8: sigma 1.75 / 1.86 ps, 5.9 / 6.8 ps at 3 sigma, sigma(dI/I) 0.36 / 0.49% (pfd_cp_mm@tt, @ss, signoff sim).
+  8: sigma 1.75 / 1.86 ps, 5.9 / 6.8 ps at 3 sigma, sigma(dI/I) 0.36 / 0.49% (pfd_cp_mm@tt, @ss, signoff sim);
+  after the switches' p sides were widened (below): 6.3 / 8.0 / 5.8 ps at tt / ss / ff.
 - **Widened driver stages moved the zero-charge point by 4-6 ps.** Runs: pfd_cp@tt by hand with the first
   buffer stages of the NAND and NOR paths at 2/4, 2/6, 2/8 fins (1/3 before): pump_offset_ps 3.7, 4.9, 6.2 (0.33
   with 1/3). Cause: the n and p sides of each switch no longer switch together (the earlier failure "pfd + cp

@@ -25,14 +25,17 @@ at vctrl. Units: A 25 uA always, B 25 uA with isel0, C 50 uA with isel1.
 
 | figure (bench cp, signoff sim, 2026-12-20) | tt | ss | ff | unit | budget |
 |---|---|---|---|---|---|
-| Icp at isel 01, vctrl = vdd/2 (isel 00 / 10 / 11 at tt: 25.38 / 76.09 / 101.43) | 50.74 | 41.95 | 66.34 | uA | 50 at tt |
-| Icp x R1 (R1 14.5 kohm x rscale) | 0.736 | 0.730 | 0.770 | V | tt +- 20% |
-| Icp spread over vctrl 0.2 .. vdd - 0.2, +- | 0.35 | 1.26 | 0.51 | % | 2 |
-| up/dn mismatch over the window, worst isel | 0.79 | 2.49 | 0.82 | % | 5 |
-| servo offset (mm = 0) | 2.9 | 5.1 | 2.5 | mV | 10 |
+| Icp at isel 01, vctrl = vdd/2 | 50.91 | 42.06 | 66.62 | uA | 50 at tt |
+| Icp at isel 00 / 10 / 11 | 25.46 / 76.34 / 101.77 | 21.21 / 62.92 / 83.76 | 33.30 / 99.91 / 133.19 | uA | 25 / 75 / 100 at tt |
+| Icp x R1 (R1 14.5 kohm x rscale) | 0.738 | 0.732 | 0.773 | V | tt +- 20% |
+| Icp spread over vctrl 0.2 .. vdd - 0.2, +- | 0.45 | 0.91 | 0.59 | % | 2 |
+| up/dn mismatch over the window, worst isel | 1.33 | 1.15 | 1.63 | % | 5 |
+| servo offset (mm = 0) | 2.9 | 5.0 | 2.5 | mV | 10 |
 | reference loop offset (mm = 0) | 2.1 | 2.6 | 2.1 | mV | 10 |
-| leakage into vctrl, en low | 0.054 | 0.73 | 0.10 | nA | 5 |
-| power at isel 01, locked at 250 MHz | 53.5 | 44.6 | 70.2 | uW | 150 |
+| leakage into vctrl, en low | 0.055 | 0.34 | 0.10 | nA | 5 |
+| power at isel 01, locked at 250 MHz | 53.7 | 44.8 | 70.5 | uW | 150 |
+| zero-charge offset with mm = 0 (bench pfd_cp) | 0.11 | 1.37 | 0.58 | ps | 5 |
+| charge's departure from a line over +-20 ps (bench pfd_cp) | 0.31 | 3.28 | 0.92 | % | 10 |
 
 Mismatch (bench pfd_cp_mm, signoff sim, 2026-12-20: pfd, cp and bias with mm = 1, seeds 1..16, isel 01, two runs
 side by side). Offset: the phase error, fb after ref positive, at which pfd and pump
@@ -52,14 +55,26 @@ Other isel settings at tt (bench/pfd_cp_mm.py --isel NN, run by hand on a header
 
 | isel | Icp nominal | sigma(dI/I) | offset mean | offset sigma | abs(mean) + 3 sigma | worst seed |
 |---|---|---|---|---|---|---|
-| 00 | 25 uA | 0.40% | -1.92 ps | 2.55 ps | 9.55 ps | 16 (-6.01 ps) |
-| 01 | 50 uA | 0.36% | -0.63 ps | 1.75 ps | 5.88 ps | 16 (-3.16 ps) |
-| 10 | 75 uA | 0.33% | -0.32 ps | 1.48 ps | 4.78 ps | 6 (+2.72 ps) |
-| 11 | 100 uA | 0.33% | -0.09 ps | 1.37 ps | 4.22 ps | 6 (+2.67 ps) |
+| 00 | 25 uA | 0.41% | -1.27 ps | 2.99 ps | 10.24 ps (over 10) | 16 (-5.66 ps) |
+| 01 | 50 uA | 0.36% | -0.37 ps | 1.99 ps | 6.34 ps | 6 (+3.21 ps) |
+| 10 | 75 uA | 0.33% | -0.20 ps | 1.69 ps | 5.29 ps | 6 (+3.01 ps) |
+| 11 | 100 uA | 0.32% | -0.02 ps | 1.55 ps | 4.67 ps | 6 (+3.00 ps) |
 
-The gain's spread over the seeds, sigma 7.0% at tt, was 35.3 .. 60.0 uA with the pump of issue 5 (pfd_cp_mm@tt). With
-the pump's own mismatch off (cp at mm = 0, an intermediate bias of 16 : 32 fins in its i_cp mirror) the bias alone
-gave 7.4%; that mirror is now 64 : 128 fins.
+At isel 00 the drivers' timing mismatch and the servo's offset weigh against half the current.
+
+The gain's spread over the seeds, sigma 7.1% at tt (5.3% ss, 8.6% ff), was 35.3 .. 60.0 uA with the pump of
+issue 5 (pfd_cp_mm@tt). With the pump's own mismatch off (cp at mm = 0, an intermediate bias of 16 : 32 fins in its
+i_cp mirror) the bias alone gave 7.4%; that mirror is now 64 : 128 fins.
+
+Crossings of the corners (bench cp, 2026-12-20, final pump). Icp x R1 stays within -3% and +5% of tt at the passive
+crossings, since i_cp = vdd / R_b follows R1 (R3-12):
+
+| crossing | Icp, uA | Icp x R1, V | spread, +- | mismatch | servo / reference offset | note |
+|---|---|---|---|---|---|---|
+| slow devices, -40 C, 0.665 V, R and C +20% (row cp_run_slow_cold, signoff sim cp --corner ss) | 39.92 | 0.695 | 0.36% | 1.2% | 2.5 / 2.1 mV | runs to its end; its op failed before (doc/failures.md) |
+| fast devices, 125 C, 0.665 V (by hand) | 53.03 | 0.769 | 0.81% | 1.2% | 4.0 / 2.1 mV | |
+| slow devices, 125 C, R and C -20% (row icp_flat_slow_low_rc, signoff sim cp --corner ss) | 61.80 | 0.717 | 1.26% | 1.0% | 6.6 / 3.2 mV | 2.8% before the switches' p sides were widened |
+| fast devices, -40 C, 0.735 V, R and C +20% (by hand) | 44.33 | 0.771 | 0.51% | 1.9% | 2.2 / 1.9 mV | |
 
 ## bias: references and vcal
 
