@@ -1,42 +1,76 @@
 #!/usr/bin/env python3
-"""Post-processing of bench/osc.sp: band table, range, overlap, monotonicity and Kv/f.
+# ----------------------------------------------------------------------------
+# osc_post: band table, range, headroom and Kv/f of bench osc
+# ----------------------------------------------------------------------------
+"""Post-processing of bench/osc.sp.
 
-Reads osc_wave.txt (written by the deck in its run folder: $SIGNOFF_DIR under signoff, or the folder given as
-the first argument), finds each level of the schedule from the saved code bits and vctrl, measures f there from
-the edges of the eight phases, and prints the figures as `name = number`. It also writes osc_table.csv (code,
-vctrl, f) beside the waveforms, for bench/plot_tuning.py and the model.
+    python3 bench/osc_post.py [RUN_FOLDER]             bench osc (default folder $SIGNOFF_DIR, else .)
+    python3 bench/osc_post.py supply [RUN_FOLDER]      bench osc_supply
+    python3 bench/osc_post.py settle [RUN_FOLDER]      bench osc_settle
 
-    f(code, v)        mean period of the eight phases' rising and falling edges, each edge against the same
-                      edge of the same phase one period later, after the level's first 50 ps
-    f_lo_ghz          f(63, vcal)                      f_hi_ghz       f(1, vcal)
-    lo_guard_mhz      3969 - f(63, vcal) in MHz (DR8)  hi_guard_mhz   f(1, vcal) - 5031 in MHz (DR8)
-    overlap_min_mhz   least f(k+1, vdd - 0.20) - f(k, 0.20) over the adjacent bands k, k+1 of 1..62
-    mono_min_mhz      least f(k, vcal) - f(k+1, vcal) over k = 0..62 (f falls with the code when > 0)
-    kvf_min, kvf_max  least and greatest Kv/f = (f(vcal + 50 mV) - f(vcal - 50 mV)) / (0.1 V x f(vcal)), in /V,
-                      over the codes that carry those levels (1 11 21 31 41 51 62)
-    kvf_c5g, kvf_c4g  Kv/f of the measured codes nearest to 5.0 and 4.0 GHz at vcal
-    idd_5g_ua         supply current of vco_vi, ring and phase buffers at vcal in the band nearest 5.0 GHz
-Exits non-zero when the run did not reach its stop time or a level has too few edges to measure.
+Reads osc_wave.txt, finds each level of the schedule from the saved code bits and vctrl, measures f there from
+the eight phases' edges, writes osc_table.csv (code, level, vctrl, f, supply current) and prints:
+
+    f_lo_ghz, f_hi_ghz           f(63, vcal), f(1, vcal)
+    lo_guard_mhz, hi_guard_mhz   3969 MHz - f(63, vcal); f(1, vcal) - 5031 MHz (DR8)
+    overlap_min_mhz              least f(k+1, vdd - 0.20) - f(k, 0.20), k = 1..61
+    mono_min_mhz                 least f(k, vcal) - f(k+1, vcal), k = 0..62
+    headroom_min_mhz             pairs k, k+1 of bands 1..62 whose midpoint m at vcal lies in 3.95..5.05 GHz:
+                                 least of (m - 15.6 MHz) - f(k, 0.20) and f(k+1, vdd - 0.20) - (m + 15.6 MHz)
+                                 (R3-1, R3-9)
+    kvf_span_min, kvf_span_max   Kv/f = f'(v) / f(v) over the span of lock points: each band of those pairs from
+                                 its lower to its upper decision point (midpoints, held to 3.95..5.05 GHz)
+                                 -+ 7.8 MHz (R3-2)
+    kvf_win_min, kvf_win_max     Kv/f over the whole window 0.20 .. vdd - 0.20, same bands
+    kvf_vcal_mid                 Kv/f at vcal of the band nearest 4.5 GHz at vcal
+    kvf_fit_err_pct              greatest error of the quadratic at the quarter points of the check codes
+    idd_5g_ua                    supply current of bias, vco_vi and ring at vcal, band nearest 5.0 GHz
+f(v) of a band is the quadratic through its three levels (0.20, vcal, vdd - 0.20); f'(v) is its slope.
+
+osc_supply (R3-5), at each of its points (bands 6, 22, 44; vcal - 70 mV, vcal, vcal + 70 mV):
+    s_vdd = (f(vdd + 10 mV) - f) / f,  s_vctrl = (f(vdd + 10 mV, vctrl + 10 mV) - f(vdd + 10 mV)) / f
+    supply_ratio_max    greatest |s_vdd| / s_vctrl (at most 1: the supply moves f no more than vctrl)
+    supply_svdd_max_pct, supply_svctrl_min_pct   greatest |s_vdd| and least s_vctrl, in % per 10 mV
+    pd_idd_ua           supply current of bias, vco_vi and ring over the last 1 ns of power-down
+    pd_edges            edges of the eight lanes' clocks over the last 2.5 ns of power-down
+osc_settle (R3-8): f over 4 ns windows from 4 to 20 ns after each code step (32 -> 16, 16 -> 24)
+    settle_err_mhz      greatest |f(window) - f(last window)|
+    settle_tail_mhz     greatest |f(last window) - f(window before it)|
+Exits non-zero when the run stopped short, a level has too few edges, or a figure can't be formed.
 """
 import os
 import sys
 
 import numpy as np
 
-SETTLE = 50e-12     # after each step of code or vctrl (vtp and vtn settle in about 7 ps)
-TAIL = 5e-12        # before the next step's edge
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import osc_gen  # noqa: E402  the schedule, for the stop time
+
+CODE_SETTLE = 50e-12    # after a code step (as bench/osc_gen.py)
+V_SETTLE = 250e-12      # after a vctrl step (as bench/osc_gen.py)
+TAIL = 5e-12            # before the next step's edge
+CHOICE = 15.6e6         # the code-choice row's error, Hz (R3-9)
+HALF = 7.8e6            # the span's margin past a decision point, Hz (R3-2)
+SPARE_LO, SPARE_HI = 3.95e9, 5.05e9
+
+
+def fail(msg):
+    print(f'osc_post: {msg}', file=sys.stderr)
+    sys.exit(1)
 
 
 def load(folder):
     path = os.path.join(folder, 'osc_wave.txt')
     with open(path) as fh:
         names = fh.readline().split()
-    data = np.loadtxt(path, skiprows=1)
-    col = {n.lower(): k for k, n in enumerate(names)}
-    return data, col
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names):
+        raise ValueError(f'{path}: {data.shape[1]} columns against {len(names)} names')
+    return data, {n.lower(): k for k, n in enumerate(names)}
 
 
 def crossings(t, v, level, rising):
+    """Times at which v crosses level, rising or falling, by linear interpolation."""
     if rising:
         k = np.where((v[:-1] < level) & (v[1:] >= level))[0]
     else:
@@ -44,100 +78,308 @@ def crossings(t, v, level, rising):
     return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
-def main():
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get('SIGNOFF_DIR', '.')
-    data, col = load(folder)
+def freq(edge_sets, t0, t1):
+    """Mean frequency over (t0, t1): each edge set (one phase, one direction) counts its periods over its span."""
+    span, n = 0.0, 0
+    for x in edge_sets:
+        x = x[(x > t0) & (x < t1)]
+        if len(x) > 1:
+            span += x[-1] - x[0]
+            n += len(x) - 1
+    return n / span if n else None
+
+
+def vpoints(vdd):
+    return [0.2 + i * (vdd - 0.4) / 4 for i in range(5)]
+
+
+def quad(table, c, vdd):
+    """Coefficients (highest first) of the quadratic f(v) of band c through its levels 0, 2, 4; None if missing."""
+    if not all((c, i) in table for i in (0, 2, 4)):
+        return None
+    v = vpoints(vdd)
+    return np.polyfit([v[0], v[2], v[4]], [table[(c, i)] for i in (0, 2, 4)], 2)
+
+
+def headroom(table, vdd):
+    """(least spare in Hz, k) over the pairs k, k+1 of bands 1..62 whose midpoint at vcal is in 3.95..5.05 GHz."""
+    best = None
+    for k in range(1, 62):
+        need = [(k, 2), (k + 1, 2), (k, 0), (k + 1, 4)]
+        if not all(x in table for x in need):
+            continue
+        m = (table[(k, 2)] + table[(k + 1, 2)]) / 2
+        if not SPARE_LO <= m <= SPARE_HI:
+            continue
+        fast, slow = (k, k + 1) if table[(k, 2)] >= table[(k + 1, 2)] else (k + 1, k)
+        spare = min((m - CHOICE) - table[(fast, 0)], table[(slow, 4)] - (m + CHOICE))
+        if best is None or spare < best[0]:
+            best = (spare, k)
+    return best
+
+
+def solve(p, f, lo, hi):
+    """vctrl in [lo, hi] where the quadratic p reaches f, held to the ends when f lies outside."""
+    vs = np.linspace(lo, hi, 401)
+    fs = np.polyval(p, vs)
+    if f <= fs.min():
+        return vs[fs.argmin()]
+    if f >= fs.max():
+        return vs[fs.argmax()]
+    k = int(np.argmin(abs(fs - f)))
+    return vs[k]
+
+
+def kvf_range(p, va, vb):
+    vs = np.linspace(min(va, vb), max(va, vb), 101)
+    k = np.polyval(np.polyder(p), vs) / np.polyval(p, vs)
+    return float(k.min()), float(k.max())
+
+
+def span_bands(table, vdd):
+    """{band: (lower, upper decision point)} for the bands 1..62 with a decision point in 3.95..5.05 GHz."""
+    mid = {}
+    for k in range(1, 62):
+        if (k, 2) in table and (k + 1, 2) in table:
+            mid[k] = (table[(k, 2)] + table[(k + 1, 2)]) / 2
+    bands = {}
+    for c in range(1, 63):
+        lo = mid.get(c)          # decision point with the slower band c + 1
+        hi = mid.get(c - 1)      # decision point with the faster band c - 1
+        inside = [m for m in (lo, hi) if m is not None and SPARE_LO <= m <= SPARE_HI]
+        if not inside:
+            continue
+        lo = SPARE_LO if lo is None else max(min(lo, SPARE_HI), SPARE_LO)
+        hi = SPARE_HI if hi is None else min(max(hi, SPARE_LO), SPARE_HI)
+        bands[c] = (lo, hi)
+    return bands
+
+
+def kvf_span(table, vdd):
+    """(span min, span max, window min, window max) of Kv/f over the bands of span_bands; None if no band."""
+    v = vpoints(vdd)
+    out = None
+    for c, (flo, fhi) in span_bands(table, vdd).items():
+        p = quad(table, c, vdd)
+        if p is None:
+            return None
+        va = solve(p, flo - HALF, v[0], v[4])
+        vb = solve(p, fhi + HALF, v[0], v[4])
+        s = kvf_range(p, va, vb)
+        w = kvf_range(p, v[0], v[4])
+        r = (s[0], s[1], w[0], w[1])
+        out = r if out is None else (min(out[0], r[0]), max(out[1], r[1]), min(out[2], r[2]), max(out[3], r[3]))
+    return out
+
+
+def levels(data, col):
+    """Yields (code, level index, t0, t1, vctrl) of each level, t0 after its settling."""
     t = data[:, col['time']]
-    ck = [data[:, col[f'v(ck{k})']] for k in range(8)]
     vc = data[:, col['v(vctrl)']]
     bits = [data[:, col[f'v(b{i})']] for i in range(6)]
-    idd = -data[:, col['i(vdd)']]
     vdd = max(b.max() for b in bits)
     code = sum(((b > vdd / 2).astype(int) << i) for i, b in enumerate(bits))
-    vcal = vdd / 2
-    names = {'lo': 0.2, 'vm': vcal - 0.05, 'vcal': vcal, 'vp': vcal + 0.05, 'hi': vdd - 0.2}
-
-    # levels: runs of constant code and vctrl (steps are 10 ps edges; 1 mV resolves the 50 mV levels)
     key = code * 10000 + np.round(vc * 1000).astype(int)
     change = np.where(np.diff(key) != 0)[0]
     starts = np.concatenate(([0], change + 1))
     ends = np.concatenate((change, [len(t) - 1]))
-    edges = [crossings(t, v, vdd / 2, r) for v in ck for r in (True, False)]
-    table = {}
-    bad = []
+    pts = vpoints(vdd)
+    prev_code = None
     for s, e in zip(starts, ends):
-        t0, t1 = t[s], t[e]
-        if t1 - t0 < 0.2e-9:
+        if t[e] - t[s] < 0.1e-9:
             continue                      # a step's own edge
         v = float(np.median(vc[s:e + 1]))
-        lev = min(names, key=lambda n: abs(names[n] - v))
-        if abs(names[lev] - v) > 0.005:
-            continue
+        i = int(np.argmin([abs(p - v) for p in pts]))
         c = int(np.bincount(code[s:e + 1]).argmax())
-        span, n = 0.0, 0
-        for x in edges:
-            x = x[(x > t0 + SETTLE) & (x < t1 - TAIL)]
-            if len(x) > 1:
-                span += x[-1] - x[0]
-                n += len(x) - 1
-        if n == 0:
-            bad.append((c, lev))
-            continue
-        m = (t > t0 + SETTLE) & (t < t1 - TAIL)
-        table[(c, lev)] = (n / span, float(np.trapezoid(idd[m], t[m]) / (t[m][-1] - t[m][0])), v)
+        if abs(pts[i] - v) > 0.005:
+            raise ValueError(f'level at {t[s] * 1e9:.3f} ns: vctrl {v:.4f} V is none of the five points')
+        settle = CODE_SETTLE if c != prev_code else V_SETTLE
+        prev_code = c
+        yield c, i, t[s] + settle, t[e] - TAIL, v
 
+
+def main_osc(folder):
+    try:
+        data, col = load(folder)
+        t = data[:, col['time']]
+        ck = [data[:, col[f'v(ck{k})']] for k in range(8)]
+        idd = -data[:, col['i(vdd)']]
+        bits = [data[:, col[f'v(b{i})']] for i in range(6)]
+    except (OSError, ValueError, KeyError, IndexError) as exc:
+        fail(f'no usable waveforms: {exc}')
+    vdd = max(b.max() for b in bits)
+    stop = sum(d for _, _, d in osc_gen.schedule()) * 1e-9
+    if t[-1] < stop - 1e-12:
+        fail(f'run stopped at {t[-1] * 1e9:.3f} ns, short of {stop * 1e9:.3f} ns')
+
+    edges = [crossings(t, v, vdd / 2, r) for v in ck for r in (True, False)]
+    table, cur, vct, bad = {}, {}, {}, []
+    try:
+        for c, i, t0, t1, v in levels(data, col):
+            f = freq(edges, t0, t1)
+            if f is None:
+                bad.append((c, i))
+                continue
+            m = (t > t0) & (t < t1)
+            table[(c, i)] = f
+            cur[(c, i)] = float(np.trapezoid(idd[m], t[m]) / (t[m][-1] - t[m][0]))
+            vct[(c, i)] = v
+    except ValueError as exc:
+        fail(str(exc))
     with open(os.path.join(folder, 'osc_table.csv'), 'w') as fh:
         fh.write('code,level,vctrl_v,f_ghz,idd_ua\n')
-        for (c, lev), (f, i, v) in sorted(table.items()):
-            fh.write(f'{c},{lev},{v:.4f},{f / 1e9:.5f},{i * 1e6:.1f}\n')
+        for (c, i), f in sorted(table.items()):
+            fh.write(f'{c},{i},{vct[(c, i)]:.4f},{f / 1e9:.5f},{cur[(c, i)] * 1e6:.1f}\n')
 
-    ok = True
-    t_end = t[-1]
-    print(f'osc_levels = {len(table)}')
     if bad:
-        print(f'osc_post: too few edges at {bad[:8]}', file=sys.stderr)
-        ok = False
-
-    def f(c, lev):
-        return table[(c, lev)][0] if (c, lev) in table else None
-
-    need = [(c, 'vcal') for c in range(64)] + [(c, l) for c in range(1, 63) for l in ('lo', 'hi')]
+        fail(f'too few edges at (code, level) {bad[:8]}')
+    need = [(0, 2), (63, 2)] + [(c, i) for c in range(1, 63) for i in (0, 2, 4)]
     missing = [k for k in need if k not in table]
     if missing:
-        print(f'osc_post: missing levels {missing[:8]}', file=sys.stderr)
-        ok = False
-    if f(63, 'vcal'):
-        print(f'f_lo_ghz = {f(63, "vcal") / 1e9:.4f}')
-        print(f'lo_guard_mhz = {(3.969e9 - f(63, "vcal")) / 1e6:.1f}')
-    if f(1, 'vcal'):
-        print(f'f_hi_ghz = {f(1, "vcal") / 1e9:.4f}')
-        print(f'hi_guard_mhz = {(f(1, "vcal") - 5.031e9) / 1e6:.1f}')
-    ov = [(f(k + 1, 'hi') - f(k, 'lo'), k) for k in range(1, 62) if f(k + 1, 'hi') and f(k, 'lo')]
-    if len(ov) == 61:
-        o, k = min(ov)
-        print(f'overlap_min_mhz = {o / 1e6:.1f}')
-        print(f'overlap_min_code = {k}')
-    mono = [(f(k, 'vcal') - f(k + 1, 'vcal'), k) for k in range(63) if f(k, 'vcal') and f(k + 1, 'vcal')]
-    if len(mono) == 63:
-        d, k = min(mono)
-        print(f'mono_min_mhz = {d / 1e6:.2f}')
-        print(f'mono_min_code = {k}')
-    kvf = {}
-    for c in range(64):
-        if f(c, 'vm') and f(c, 'vp') and f(c, 'vcal'):
-            kvf[c] = (f(c, 'vp') - f(c, 'vm')) / (0.1 * f(c, 'vcal'))
-    if kvf:
-        print(f'kvf_min = {min(kvf.values()):.4f}')
-        print(f'kvf_max = {max(kvf.values()):.4f}')
-        for tgt, name in ((5.0e9, 'kvf_c5g'), (4.0e9, 'kvf_c4g')):
-            c = min(kvf, key=lambda c: abs(f(c, 'vcal') - tgt))
-            print(f'{name} = {kvf[c]:.4f}')
-    c5 = min((c for c in range(64) if f(c, 'vcal')), key=lambda c: abs(f(c, 'vcal') - 5.0e9), default=None)
-    if c5 is not None:
-        print(f'idd_5g_ua = {table[(c5, "vcal")][1] * 1e6:.1f}')
-        print(f'code_5g = {c5}')
-    if not ok:
-        sys.exit(1)
+        fail(f'missing levels {missing[:8]}')
+
+    print(f'osc_levels = {len(table)}')
+    print(f'f_lo_ghz = {table[(63, 2)] / 1e9:.4f}')
+    print(f'lo_guard_mhz = {(3.969e9 - table[(63, 2)]) / 1e6:.1f}')
+    print(f'f_hi_ghz = {table[(1, 2)] / 1e9:.4f}')
+    print(f'hi_guard_mhz = {(table[(1, 2)] - 5.031e9) / 1e6:.1f}')
+    o, k = min((table[(k + 1, 4)] - table[(k, 0)], k) for k in range(1, 62))
+    print(f'overlap_min_mhz = {o / 1e6:.1f}')
+    print(f'overlap_min_code = {k}')
+    d, k = min((table[(k, 2)] - table[(k + 1, 2)], k) for k in range(63))
+    print(f'mono_min_mhz = {d / 1e6:.2f}')
+    print(f'mono_min_code = {k}')
+    h = headroom(table, vdd)
+    if h is None:
+        fail('no pair of bands has its midpoint at vcal in 3.95..5.05 GHz')
+    print(f'headroom_min_mhz = {h[0] / 1e6:.1f}')
+    print(f'headroom_min_code = {h[1]}')
+    ks = kvf_span(table, vdd)
+    if ks is None:
+        fail('no span of lock points')
+    print(f'kvf_span_min = {ks[0]:.4f}')
+    print(f'kvf_span_max = {ks[1]:.4f}')
+    print(f'kvf_win_min = {ks[2]:.4f}')
+    print(f'kvf_win_max = {ks[3]:.4f}')
+    cm = min(range(1, 63), key=lambda c: abs(table[(c, 2)] - 4.5e9))
+    p = quad(table, cm, vdd)
+    print(f'kvf_vcal_mid = {np.polyval(np.polyder(p), vdd / 2) / np.polyval(p, vdd / 2):.4f}')
+    print(f'kvf_vcal_code = {cm}')
+    errs = []
+    for c in range(1, 63):
+        p = quad(table, c, vdd)
+        for i in (1, 3):
+            if (c, i) in table:
+                errs.append(abs(np.polyval(p, vpoints(vdd)[i]) / table[(c, i)] - 1))
+    if not errs:
+        fail('no check code measured at the quarter points')
+    print(f'kvf_fit_err_pct = {100 * max(errs):.3f}')
+    c5 = min(range(64), key=lambda c: abs(table[(c, 2)] - 5.0e9) if (c, 2) in table else 1e30)
+    print(f'idd_5g_ua = {cur[(c5, 2)] * 1e6:.1f}')
+    print(f'code_5g = {c5}')
+
+
+
+def load_named(folder, name, cols):
+    """Time and the named columns of a wrdata file; ValueError when a column is missing or the file garbled."""
+    path = os.path.join(folder, name)
+    with open(path) as fh:
+        names = [n.lower() for n in fh.readline().split()]
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names) or len(data) < 3:
+        raise ValueError(f'{path}: garbled ({data.shape[1]} columns, {len(names)} names, {len(data)} rows)')
+    miss = [c for c in ['time'] + cols if c not in names]
+    if miss:
+        raise ValueError(f'{path}: no column {miss}')
+    return [data[:, names.index(c)] for c in ['time'] + cols]
+
+
+def sensitivity(base, up_vdd, up_vctrl):
+    """(s_vdd, s_vctrl, |s_vdd| / s_vctrl) from f at vdd, vdd + 10 mV, and vdd + 10 mV with vctrl + 10 mV."""
+    s_vdd = (up_vdd - base) / base
+    s_vctrl = (up_vctrl - up_vdd) / base
+    if s_vctrl <= 0:
+        raise ValueError(f'f does not rise with vctrl (s_vctrl = {s_vctrl:.3e})')
+    return s_vdd, s_vctrl, abs(s_vdd) / s_vctrl
+
+
+def main_supply(folder):
+    try:
+        cols = [f'v(ck{k})' for k in range(8)] + ['v(vdd)', 'i(vdd)']
+        t, *ck, vdd, idd = load_named(folder, 'osc_supply_wave.txt', cols)
+    except (OSError, ValueError) as exc:
+        fail(f'no usable waveforms: {exc}')
+    lv, _, _, _, pd, stop = osc_gen.supply_schedule()
+    if t[-1] < stop * 1e-9 - 1e-12:
+        fail(f'run stopped at {t[-1] * 1e9:.3f} ns, short of {stop:.3f} ns')
+    level = vdd.min() / 2 + 0.005
+    edges = [crossings(t, v, level, r) for v in ck for r in (True, False)]
+    f = {}
+    for c, j, kind, t0, t1 in lv:
+        x = freq(edges, t0 * 1e-9, t1 * 1e-9)
+        if x is None:
+            fail(f'too few edges at band {c}, point {j}, {kind}')
+        f[(c, j, kind)] = x
+    worst, svdd, svc = 0.0, 0.0, None
+    try:
+        for c, j, _, _, _ in lv:
+            a, b, r = sensitivity(f[(c, j, 'base')], f[(c, j, 'vdd')], f[(c, j, 'vctrl')])
+            worst, svdd = max(worst, r), max(svdd, abs(a))
+            svc = b if svc is None else min(svc, b)
+    except ValueError as exc:
+        fail(str(exc))
+    print(f'supply_ratio_max = {worst:.3f}')
+    print(f'supply_svdd_max_pct = {100 * svdd:.4f}')
+    print(f'supply_svctrl_min_pct = {100 * svc:.4f}')
+    t_end = stop * 1e-9
+    m = (t > t_end - 1e-9)
+    print(f'pd_idd_ua = {abs(np.trapezoid(idd[m], t[m]) / (t[m][-1] - t[m][0])) * 1e6:.3f}')
+    n = sum(int(((x > t_end - 2.5e-9) & (x <= t_end)).sum()) for x in edges)
+    print(f'pd_edges = {n}')
+
+
+def windows(edge_sets, steps, first=4e-9, width=4e-9, count=4):
+    """f over count windows of width from first after each step: {step: [f, ...]}; ValueError if one is empty."""
+    out = {}
+    for s in steps:
+        fs = []
+        for w in range(count):
+            x = freq(edge_sets, s + first + w * width, s + first + (w + 1) * width)
+            if x is None:
+                raise ValueError(f'no edges in window {w} after the step at {s * 1e9:.1f} ns')
+            fs.append(x)
+        out[s] = fs
+    return out
+
+
+def main_settle(folder):
+    try:
+        t, *ck = load_named(folder, 'osc_settle_wave.txt', [f'v(ck{k})' for k in range(8)])
+    except (OSError, ValueError) as exc:
+        fail(f'no usable waveforms: {exc}')
+    steps, stop = (4e-9, 24e-9), 44e-9
+    if t[-1] < stop - 1e-12:
+        fail(f'run stopped at {t[-1] * 1e9:.3f} ns, short of {stop * 1e9:.1f} ns')
+    level = max(v.max() for v in ck) / 2
+    edges = [crossings(t, v, level, r) for v in ck for r in (True, False)]
+    try:
+        ws = windows(edges, steps)
+    except ValueError as exc:
+        fail(str(exc))
+    err = max(abs(x - fs[-1]) for fs in ws.values() for x in fs)
+    tail = max(abs(fs[-1] - fs[-2]) for fs in ws.values())
+    for s, fs in ws.items():
+        print(f'settle: step at {s * 1e9:.0f} ns: ' + ', '.join(f'{x / 1e9:.5f}' for x in fs) + ' GHz',
+              file=sys.stderr)
+    print(f'settle_err_mhz = {err / 1e6:.3f}')
+    print(f'settle_tail_mhz = {tail / 1e6:.3f}')
+
+
+def main():
+    args = sys.argv[1:]
+    mode = args.pop(0) if args and args[0] in ('supply', 'settle') else 'osc'
+    folder = args[0] if args else os.environ.get('SIGNOFF_DIR', '.')
+    {'osc': main_osc, 'supply': main_supply, 'settle': main_settle}[mode](folder)
 
 
 if __name__ == '__main__':

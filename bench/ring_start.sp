@@ -1,8 +1,11 @@
 saved-band ring_start: the ring starts from its common-mode states and from its DC operating point
+* ----------------------------------------------------------------------------
+* ring_start: start of the ring from static states
+* ----------------------------------------------------------------------------
 * A ring of four inverting stages with one crossing is one loop of eight inverters, which has a static
 * common-mode state: both outputs of a stage equal, alternating from stage to stage. Only the latch of each
 * vco_stage opposes it (lower bound on the latch; the upper bound is that the main pair overturns it).
-* Three independent copies of ring + vco_vi run side by side in each transient:
+* Three independent copies of bias + vco_vi + ring run side by side in each transient (bias drives i_vco, R3-7):
 *   a: started by .ic in common-mode state A (stages 0 and 2 high, 1 and 3 low)
 *   b: started by .ic in common-mode state B (stages 0 and 2 low, 1 and 3 high)
 *   d: started from the DC operating point, no .ic and no kick
@@ -19,16 +22,19 @@ saved-band ring_start: the ring starts from its common-mode states and from its 
 .include spice/tap_buf.sp
 .include spice/vco_vi.sp
 .include spice/ring.sp
+.include spice/bias.sp
 
 Vdd vdd 0 {vdd}
 Vc vctrl 0 {vcv*vdd}
 Vb b 0 {cb*vdd}
-Iva iva 0 10u
-Ivb ivb 0 10u
-Ivd ivd 0 10u
-Cwa iva 0 {0.15f*wirex*cscale}
-Cwb ivb 0 {0.15f*wirex*cscale}
-Cwd ivd 0 {0.15f*wirex*cscale}
+Vpd pd 0 0
+Vicp icp 0 {vdd/2}
+Xba pd icp icp iva vcala vdd 0 bias
+Xbb pd icp icp ivb vcalb vdd 0 bias
+Xbd pd icp icp ivd vcald vdd 0 bias
+Cca vcala 0 {1p*cscale}
+Ccb vcalb 0 {1p*cscale}
+Ccd vcald 0 {1p*cscale}
 Xvia 0 vctrl iva vtpa vtna vdd 0 vco_vi
 Xvib 0 vctrl ivb vtpb vtnb vdd 0 vco_vi
 Xvid 0 vctrl ivd vtpd vtnd vdd 0 vco_vi

@@ -1,0 +1,271 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# osc_gen: schedules and decks of benches osc and osc_supply
+# ----------------------------------------------------------------------------
+"""Writes bench/osc.sp and bench/osc_supply.sp, one transient each, steps by PWL sources.
+
+    python3 bench/osc_gen.py > bench/osc.sp
+    python3 bench/osc_gen.py supply > bench/osc_supply.sp
+bench/osc_post.py reads the schedules from here (stop times, supply levels).
+
+Levels: code 0 and 63 at vcal; codes 1..62 at the window's ends and vcal, and codes 1, 9, .., 57 also at
+the quarter points: vctrl = 0.20 + i (vdd - 0.40) / 4, i = 0, 2, 4 (i = 1, 3 on the check codes), rising for
+odd codes and falling for even ones, so that the code steps while vctrl holds.
+"""
+
+CODE_SETTLE = 0.05      # ns after a code step: the bank's switches and vtp, vtn
+V_SETTLE = 0.25         # ns after a vctrl step: vco_vi's amplifiers slew and settle (quick runs, ss: x within 2 mV of a 57 mV step in 0.2 ns)
+START = 3.0             # ns more for the first level: bias and ring start from the operating point
+EDGE = 0.01             # ns, every PWL edge
+
+
+def period(code):
+    """Longest period at a code, ns: ss, doubled wires, vctrl = 0.20 (bench osc at ss, wirex = 2)."""
+    return 1.0 / (4.0 / (1 + 2.2 * code / 63))
+
+
+def schedule():
+    levels = [(0, 2, START + CODE_SETTLE + 1.1 * period(0))]
+    for c in range(1, 63):
+        pts = (0, 1, 2, 3, 4) if c % 8 == 1 else (0, 2, 4)
+        order = pts if c % 2 else pts[::-1]
+        for j, i in enumerate(order):
+            settle = CODE_SETTLE if j == 0 else V_SETTLE
+            levels.append((c, i, settle + 1.1 * period(c)))
+    levels.append((63, 2, V_SETTLE + 1.1 * period(63)))
+    return levels
+
+
+def vexpr(i):
+    return ['{0.2}', '{0.2+(vdd-0.4)/4}', '{vdd/2}', '{vdd-0.2-(vdd-0.4)/4}', '{vdd-0.2}'][i]
+
+
+def bsrc(name, node, points, ref='0'):
+    """A B-source line: the value alone when it never changes, else pwl(time, ...)."""
+    if len(points) == 1:
+        return f'{name} {node} {ref} V = {points[0][1]}'
+    return f'{name} {node} {ref} V = pwl(time, {pwl(points)})'
+
+
+def pwl(points):
+    """Arguments of a B-source's pwl(time, ...): no breakpoints (a V-source's PWL corners stall this kit)."""
+    out, line = [], ''
+    for t, v in points:
+        item = f'{t:.3f}e-9, {v}, '
+        if len(line) + len(item) > 110:
+            out.append(line.rstrip())
+            line = ''
+        line += item
+    out.append(line.rstrip().rstrip(','))
+    return '\n+ '.join(out)
+
+
+def main():
+    levels = schedule()
+    t = 0.0
+    bits = [[(0.0, '0')] for _ in range(6)]
+    vc = [(0.0, vexpr(levels[0][1]))]
+    prev = levels[0]
+    t = levels[0][2]
+    for lev in levels[1:]:
+        c, i, dur = lev
+        if c != prev[0]:
+            for b in range(6):
+                old, new = (prev[0] >> b) & 1, (c >> b) & 1
+                if old != new:
+                    bits[b].append((t, '{vdd}' if old else '0'))
+                    bits[b].append((t + EDGE, '{vdd}' if new else '0'))
+        if i != prev[1]:
+            vc.append((t, vexpr(prev[1])))
+            vc.append((t + EDGE, vexpr(i)))
+        t += dur
+        prev = lev
+    t_stop = t
+    print(HEAD)
+    for b in range(6):
+        print(bsrc(f'Bb{b}', f'b{b}', bits[b]))
+    print(bsrc('Bc', 'vctrl', vc))
+    print(TAIL.replace('T_STOP', f'{t_stop:.3f}n').replace('T_NUM', f'{t_stop:.3f}'))
+
+
+HEAD = '''saved-band osc: 64 bands over the control window, bias + vco_vi + ring in one transient
+* ----------------------------------------------------------------------------
+* osc: band table of the oscillator, written by bench/osc_gen.py
+* ----------------------------------------------------------------------------
+* generated: python3 bench/osc_gen.py > bench/osc.sp (edit the generator, not this file)
+* levels: codes 0 and 63 at vcal; codes 1..62 at 0.20, vcal, vdd - 0.20; codes 1, 9, .., 57 also at
+* 0.20 + w/4 and vdd - 0.20 - w/4 (w = vdd - 0.40, the control window); each level lasts its settling
+* (50 ps after a code step, 250 ps after a vctrl step) plus 1.1 periods of its slowest case (ss, doubled
+* wires, vctrl = 0.20)
+* bias: spice/bias.sp drives i_vco (R3-7); its i_cp and i_amp sink into vdd/2
+* loads: four lanes' 2 fF inputs on each ckK; 1 fF divider or counter input on each tap
+* output: osc_wave.txt in the run folder; bench/osc_post.py prints the figures
+.param mm=0
+.include spice/vco_stage.sp
+.include spice/cap_bank.sp
+.include spice/phase_buf.sp
+.include spice/tap_buf.sp
+.include spice/vco_vi.sp
+.include spice/ring.sp
+.include spice/bias.sp
+
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Xb pd i_cp i_amp i_vco vcal vdd 0 bias
+Vicp i_cp 0 {vdd/2}
+Viamp i_amp 0 {vdd/2}
+Ccal vcal 0 {1p*cscale}
+Xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
+Xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vdd 0 ring
+Cl0 ck0 0 {4*2f*cscale}
+Cl1 ck1 0 {4*2f*cscale}
+Cl2 ck2 0 {4*2f*cscale}
+Cl3 ck3 0 {4*2f*cscale}
+Cl4 ck4 0 {4*2f*cscale}
+Cl5 ck5 0 {4*2f*cscale}
+Cl6 ck6 0 {4*2f*cscale}
+Cl7 ck7 0 {4*2f*cscale}
+Ct0 tap0 0 {1f*cscale}
+Ct2 tap2 0 {1f*cscale}
+Ct4 tap4 0 {1f*cscale}
+Ct6 tap6 0 {1f*cscale}
+
+* band code and control voltage'''
+
+TAIL = '''
+.control
+set num_threads=1
+* steps of 2 ps at most: 44 a period at the fastest band (ff); 4 ps aborts on this kit (doc/failures.md)
+tran 1p T_STOP 0 2p
+set wr_singlescale
+set wr_vecnames
+wrdata osc_wave.txt v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(vctrl) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) i(Vdd)
+let t_end = time[length(time)-1]*1e9
+echo "osc_t_end_ns = $&t_end"
+echo "osc_t_stop_ns = T_NUM"
+.endc
+.end'''
+
+
+SUP_CODES = (6, 22, 44)  # where the targets fall at ff, tt and ss (bench osc)
+SUP_SET_V = 0.30         # ns after a vctrl step
+SUP_SET_D = 0.60         # ns after a vdd step of 10 mV in 100 ps (bias and vco_vi)
+SUP_MEAS = 1.2           # ns measured a level
+SUP_EDGE = 0.1           # ns, vdd and vctrl steps
+SUP_START = 3.0          # ns: bias and ring from the operating point
+SUP_PD = 3.0             # ns in power-down
+
+
+def supply_schedule():
+    """(levels, vdd points, vctrl points, bit points, pd time, stop time), times in ns.
+
+    levels: (code, point j, kind, t0, t1); point j: vctrl = vcal - 70 mV, vcal, vcal + 70 mV; kind: base (vdd),
+    vdd (vdd + 10 mV), vctrl (vdd + 10 mV and vctrl + 10 mV)."""
+    E = SUP_EDGE
+    t = SUP_START
+    vd = [(0.0, '{vdd}')]
+    vc = [(0.0, '{vdd/2-0.07}')]
+    bits = [[(0.0, '{vdd}' if (SUP_CODES[0] >> b) & 1 else '0')] for b in range(6)]
+    lv = []
+    prev = SUP_CODES[0]
+    first = True
+    for c in SUP_CODES:
+        if c != prev:
+            for b in range(6):
+                o, n = (prev >> b) & 1, (c >> b) & 1
+                if o != n:
+                    bits[b] += [(t, '{vdd}' if o else '0'), (t + 0.01, '{vdd}' if n else '0')]
+            prev = c
+        for j, dv in enumerate(('-0.07', '', '+0.07')):
+            v = '{vdd/2' + dv + '}'
+            if not first:
+                vd += [(t, '{vdd+0.01}'), (t + E, '{vdd}')]
+                vc += [(t, vc[-1][1]), (t + E, v)]
+                t += E + SUP_SET_D
+            first = False
+            lv.append((c, j, 'base', t, t + SUP_MEAS))
+            t += SUP_MEAS
+            vd += [(t, '{vdd}'), (t + E, '{vdd+0.01}')]
+            t += E + SUP_SET_D
+            lv.append((c, j, 'vdd', t, t + SUP_MEAS))
+            t += SUP_MEAS
+            vc += [(t, v), (t + E, '{vdd/2' + dv + '+0.01}')]
+            t += E + SUP_SET_V
+            lv.append((c, j, 'vctrl', t, t + SUP_MEAS))
+            t += SUP_MEAS
+    vd += [(t, '{vdd+0.01}'), (t + E, '{vdd}')]
+    pd = t + E + SUP_SET_D
+    return lv, vd, vc, bits, pd, pd + SUP_PD
+
+
+def supply_main():
+    lv, vd, vc, bits, pd, stop = supply_schedule()
+    print(SUP_HEAD.replace('CODES', ', '.join(map(str, SUP_CODES))))
+    step = [(t, '0.01' if v == '{vdd+0.01}' else '0') for t, v in vd]
+    print('Vdd vsup 0 {vdd}')
+    print(bsrc('Bdd', 'vdd', step, 'vsup'))
+    print(f'Bpd pd 0 V = pwl(time, 0, 0, {pd:.3f}e-9, 0, {pd + SUP_EDGE:.3f}e-9, {{vdd}})')
+    print(SUP_BODY)
+    for b in range(6):
+        print(bsrc(f'Bb{b}', f'b{b}', bits[b]))
+    print(bsrc('Bc', 'vctrl', vc))
+    print(SUP_TAIL.replace('T_STOP', f'{stop:.3f}n'))
+
+
+SUP_HEAD = '''saved-band osc_supply: supply and control sensitivity over the span of lock points, and power-down
+* ----------------------------------------------------------------------------
+* osc_supply: df/f for 10 mV of vdd and of vctrl; pd
+* ----------------------------------------------------------------------------
+* generated: python3 bench/osc_gen.py supply > bench/osc_supply.sp (edit the generator, not this file)
+* bands CODES (where the targets fall at ff, tt and ss), each at vctrl = vcal - 70 mV, vcal, vcal + 70 mV
+* (the span of lock points about vcal); at each point three levels: vdd; vdd + 10 mV; vdd + 10 mV with
+* vctrl + 10 mV (R3-5). Then pd = 1 for 3 ns: the ring stops; bench/osc_post.py reads the supply current
+* of bias, vco_vi and ring over the last 1 ns and counts the lanes' edges over the last 2.5 ns.'''
+
+SUP_BODY = '''.param mm=0
+.include spice/vco_stage.sp
+.include spice/cap_bank.sp
+.include spice/phase_buf.sp
+.include spice/tap_buf.sp
+.include spice/vco_vi.sp
+.include spice/ring.sp
+.include spice/bias.sp
+
+Xb pd i_cp i_amp i_vco vcal vdd 0 bias
+Vicp i_cp 0 {vdd/2}
+Viamp i_amp 0 {vdd/2}
+Ccal vcal 0 {1p*cscale}
+Xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
+Xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vdd 0 ring
+Cl0 ck0 0 {4*2f*cscale}
+Cl1 ck1 0 {4*2f*cscale}
+Cl2 ck2 0 {4*2f*cscale}
+Cl3 ck3 0 {4*2f*cscale}
+Cl4 ck4 0 {4*2f*cscale}
+Cl5 ck5 0 {4*2f*cscale}
+Cl6 ck6 0 {4*2f*cscale}
+Cl7 ck7 0 {4*2f*cscale}
+Ct0 tap0 0 {1f*cscale}
+Ct2 tap2 0 {1f*cscale}
+Ct4 tap4 0 {1f*cscale}
+Ct6 tap6 0 {1f*cscale}'''
+
+SUP_TAIL = '''
+.control
+set num_threads=1
+tran 1p T_STOP 0 2p
+set wr_singlescale
+set wr_vecnames
+wrdata osc_supply_wave.txt v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(vdd) v(pd) i(Vdd)
+let t_end = time[length(time)-1]*1e9
+echo "supply_t_end_ns = $&t_end"
+.endc
+.end'''
+
+
+if __name__ == '__main__':
+    import sys
+    if sys.argv[1:] == ['supply']:
+        supply_main()
+    else:
+        main()

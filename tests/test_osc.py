@@ -1,0 +1,232 @@
+# ----------------------------------------------------------------------------
+# test_osc: measurement code of benches osc, osc_supply, osc_settle
+# ----------------------------------------------------------------------------
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), '..', 'bench'))
+import osc_gen  # noqa: E402
+import osc_post  # noqa: E402
+
+VDD = 0.70
+
+
+def phases(t, f_of_t, vdd=VDD):
+    """Eight phases, K x 45 degrees apart, of a ring whose frequency follows f_of_t (sampled on t)."""
+    f = f_of_t(t)
+    ph = np.concatenate(([0.0], np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(t))))
+    return [vdd / 2 * (1 + np.sin(2 * np.pi * ph - k * np.pi / 4)) for k in range(8)]
+
+
+def edge_sets(t, ck, vdd=VDD):
+    return [osc_post.crossings(t, v, vdd / 2, r) for v in ck for r in (True, False)]
+
+
+# edges to frequency
+def test_freq_of_known_ring():
+    t = np.arange(0, 2e-9, 2e-12)
+    ck = phases(t, lambda t: np.full_like(t, 4.8e9))
+    f = osc_post.freq(edge_sets(t, ck), 0.1e-9, 1.9e-9)
+    assert f == pytest.approx(4.8e9, rel=1e-4)
+
+
+def test_freq_window_empty_is_none():
+    t = np.arange(0, 2e-9, 2e-12)
+    ck = phases(t, lambda t: np.full_like(t, 4.8e9))
+    assert osc_post.freq(edge_sets(t, ck), 0.5e-9, 0.55e-9) is None
+
+
+def test_crossings_direction():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert list(osc_post.crossings(t, v, 0.5, True)) == pytest.approx([0.5, 2.5])
+    assert list(osc_post.crossings(t, v, 0.5, False)) == pytest.approx([1.5, 3.5])
+
+
+# headroom
+def table_from(fv):
+    """{(code, i): f} for codes 1..62 from fv(code, v) at the five points of the window."""
+    return {(c, i): fv(c, v) for c in range(0, 64) for i, v in enumerate(osc_gen_points())}
+
+
+def osc_gen_points(vdd=VDD):
+    return osc_post.vpoints(vdd)
+
+
+def linear_bank(f0=6.0e9, step=0.02, kvf=0.36):
+    return lambda c, v: f0 / (1 + step * c) * (1 + kvf * (v - VDD / 2))
+
+
+def test_headroom_known_value():
+    tab = table_from(linear_bank())
+    spare, k = osc_post.headroom(tab, VDD)
+    # by hand for every pair in range: least of (m - 15.6 MHz) - f_k(0.2) and f_k+1(0.5) - (m + 15.6 MHz)
+    best = None
+    for c in range(1, 62):
+        m = (tab[(c, 2)] + tab[(c + 1, 2)]) / 2
+        if 3.95e9 <= m <= 5.05e9:
+            s = min(m - 15.6e6 - tab[(c, 0)], tab[(c + 1, 4)] - m - 15.6e6)
+            best = s if best is None else min(best, s)
+    assert spare == pytest.approx(best)
+    assert 0 < spare < 200e6
+
+
+def test_headroom_picks_the_worst_pair_either_order():
+    for bad in (12, 24):
+        tab = table_from(linear_bank())
+        tab[(bad, 0)] += 60e6           # band bad reaches 60 MHz less far down
+        spare, k = osc_post.headroom(tab, VDD)
+        assert k == bad
+        good = osc_post.headroom(table_from(linear_bank()), VDD)[0]
+        assert spare < good
+
+
+def test_headroom_sign_of_a_short_window():
+    tab = table_from(linear_bank(kvf=0.05))  # a window far narrower than the steps: no headroom
+    assert osc_post.headroom(tab, VDD)[0] < 0
+
+
+# Kv/f over the span and the window
+def test_kvf_span_of_linear_bands():
+    k = 0.36
+    tab = table_from(linear_bank(kvf=k))
+    smin, smax, wmin, wmax = osc_post.kvf_span(tab, VDD)
+    # f = f_c (1 + k (v - vcal)): Kv/f = k / (1 + k (v - vcal)), highest at the window's bottom
+    assert wmax == pytest.approx(k / (1 + k * (0.2 - VDD / 2)), rel=1e-3)
+    assert wmin == pytest.approx(k / (1 + k * (VDD - 0.2 - VDD / 2)), rel=1e-3)
+    assert wmin <= smin <= smax <= wmax
+    assert smin == pytest.approx(k, rel=0.03) and smax == pytest.approx(k, rel=0.03)
+
+
+def test_kvf_span_catches_a_flat_band_in_the_span():
+    tab = table_from(linear_bank())
+    bands = osc_post.span_bands(tab, VDD)
+    c = sorted(bands)[len(bands) // 2]
+    for i in range(5):
+        tab[(c, i)] = tab[(c, 2)] * (1 + 0.18 * (osc_gen_points()[i] - VDD / 2))
+    smin = osc_post.kvf_span(tab, VDD)[0]
+    assert smin == pytest.approx(0.18, rel=0.05)
+
+
+def test_kvf_span_missing_band_gives_none():
+    tab = table_from(linear_bank())
+    c = sorted(osc_post.span_bands(tab, VDD))[0]
+    del tab[(c, 0)]
+    assert osc_post.kvf_span(tab, VDD) is None
+
+
+# supply and settling
+def test_sensitivity_known_numbers():
+    s_vdd, s_vc, r = osc_post.sensitivity(5.000e9, 5.010e9, 5.028e9)
+    assert s_vdd == pytest.approx(0.002)
+    assert s_vc == pytest.approx(0.0036)
+    assert r == pytest.approx(0.002 / 0.0036)
+    assert osc_post.sensitivity(5.000e9, 4.990e9, 5.008e9)[2] == pytest.approx(0.002 / 0.0036)
+
+
+def test_sensitivity_wrong_sign_fails():
+    with pytest.raises(ValueError):
+        osc_post.sensitivity(5.0e9, 5.01e9, 5.005e9)
+
+
+def test_settle_windows_see_a_drift():
+    t = np.arange(0, 30e-9, 2e-12)
+    # 5 GHz settling to 5.000 GHz from 5.010 GHz with a 2 ns time constant after a step at 2 ns
+    ck = phases(t, lambda t: 5.0e9 + 10e6 * np.exp(-np.clip(t - 2e-9, 0, None) / 2e-9))
+    ws = osc_post.windows(edge_sets(t, ck), [2e-9])[2e-9]
+    assert len(ws) == 4
+    assert ws[0] > ws[1] > ws[2] > ws[3] > 5.0e9
+    err = max(abs(x - ws[-1]) for x in ws)
+    # mean excess over 4..8 ns minus over 16..20 ns, by hand
+    expect = 10e6 * 2e-9 / 4e-9 * ((np.exp(-2) - np.exp(-4)) - (np.exp(-8) - np.exp(-10)))
+    assert err == pytest.approx(expect, rel=0.03)
+
+
+# whole runs: a synthetic osc_wave.txt over the bench's own schedule
+def write_osc_wave(folder, fv, stop_short=False, drop=None):
+    levels = osc_gen.schedule()
+    pts = osc_post.vpoints(VDD)
+    t_edges, codes, vs = [0.0], [], []
+    for c, i, d in levels:
+        codes.append(c)
+        vs.append(pts[i])
+        t_edges.append(t_edges[-1] + d * 1e-9)
+    t_edges = np.array(t_edges)
+    stop = t_edges[-1] * (0.9 if stop_short else 1.0)
+    t = np.append(np.arange(0, stop, 2e-12), stop)
+    k = np.clip(np.searchsorted(t_edges, t, side='right') - 1, 0, len(codes) - 1)
+    code = np.array(codes)[k]
+    vc = np.array(vs)[k]
+    f = np.array([fv(c, v) for c, v in zip(codes, vs)])[k]
+    ck = phases(t, lambda tt: f)
+    cols = {'time': t}
+    for n in range(8):
+        cols[f'v(ck{n})'] = ck[n]
+    cols['v(vctrl)'] = vc
+    for b in range(6):
+        cols[f'v(b{b})'] = VDD * ((code >> b) & 1)
+    cols['i(Vdd)'] = np.full_like(t, -1e-3)
+    if drop:
+        del cols[drop]
+    names = list(cols)
+    np.savetxt(os.path.join(folder, 'osc_wave.txt'), np.column_stack([cols[n] for n in names]),
+               header=' '.join(names), comments='', fmt='%.6e')
+
+
+def run_main(capsys, *args):
+    sys.argv = ['osc_post.py', *args]
+    osc_post.main()
+    out = capsys.readouterr().out
+    return {ln.split('=')[0].strip(): float(ln.split('=')[1]) for ln in out.splitlines() if '=' in ln}
+
+
+@pytest.fixture(scope='module')
+def good_run(tmp_path_factory):
+    d = tmp_path_factory.mktemp('osc')
+    write_osc_wave(str(d), linear_bank(f0=8.0e9, step=0.02))
+    return str(d)
+
+
+def test_osc_run_figures(good_run, capsys):
+    r = run_main(capsys, good_run)
+    fb = linear_bank(f0=8.0e9, step=0.02)
+    assert r['f_lo_ghz'] == pytest.approx(fb(63, VDD / 2) / 1e9, rel=2e-4)
+    assert r['f_hi_ghz'] == pytest.approx(fb(1, VDD / 2) / 1e9, rel=2e-4)
+    assert r['mono_min_mhz'] > 0
+    assert r['kvf_vcal_mid'] == pytest.approx(0.36, rel=0.01)
+    assert r['kvf_span_min'] == pytest.approx(0.36, rel=0.04)
+    assert r['kvf_fit_err_pct'] < 0.05
+    assert r['idd_5g_ua'] == pytest.approx(1000, rel=1e-3)
+
+
+def test_osc_run_stopped_short_fails(tmp_path, capsys):
+    write_osc_wave(str(tmp_path), linear_bank(f0=8.0e9), stop_short=True)
+    with pytest.raises(SystemExit) as e:
+        run_main(capsys, str(tmp_path))
+    assert e.value.code != 0
+
+
+def test_osc_missing_column_fails(tmp_path, capsys):
+    write_osc_wave(str(tmp_path), linear_bank(f0=8.0e9), drop='v(b3)')
+    with pytest.raises(SystemExit) as e:
+        run_main(capsys, str(tmp_path))
+    assert e.value.code != 0
+
+
+@pytest.mark.parametrize('mode', ['', 'supply', 'settle'])
+def test_missing_file_fails(tmp_path, capsys, mode):
+    with pytest.raises(SystemExit) as e:
+        run_main(capsys, *([mode] if mode else []), str(tmp_path))
+    assert e.value.code != 0
+
+
+@pytest.mark.parametrize('mode,name', [('', 'osc_wave.txt'), ('supply', 'osc_supply_wave.txt'),
+                                       ('settle', 'osc_settle_wave.txt')])
+def test_garbled_file_fails(tmp_path, capsys, mode, name):
+    (tmp_path / name).write_text('time v(ck0) v(ck1)\n1e-12 0.1\n2e-12 0.2 0.3 0.4\n')
+    with pytest.raises(SystemExit) as e:
+        run_main(capsys, *([mode] if mode else []), str(tmp_path))
+    assert e.value.code != 0
