@@ -60,7 +60,7 @@ Bb0 b0 0 V = pwl(time, 0.000e-9, 0, 3.325e-9, 0, 3.335e-9, {vdd}, 5.798e-9, {vdd
 + 125.236e-9, 0, 125.246e-9, {vdd}, 128.138e-9, {vdd}, 128.148e-9, 0, 131.068e-9, 0, 131.078e-9, {vdd},
 + 134.028e-9, {vdd}, 134.038e-9, 0, 137.016e-9, 0, 137.026e-9, {vdd}, 142.178e-9, {vdd}, 142.188e-9, 0,
 + 145.224e-9, 0, 145.234e-9, {vdd}, 148.299e-9, {vdd}, 148.309e-9, 0, 151.402e-9, 0, 151.412e-9, {vdd},
-+ 154.535e-9, {vdd}, 154.545e-9, 0, 157.696e-9, 0, 157.706e-9, {vdd})
++ 154.535e-9, {vdd}, 154.545e-9, 0, 157.696e-9, 0, 157.706e-9, {vdd}, 1000.000e-9, {vdd})
 Bb1 b1 0 V = pwl(time, 0.000e-9, 0, 5.798e-9, 0, 5.808e-9, {vdd}, 8.692e-9, {vdd}, 8.702e-9, 0, 11.701e-9, 0, 11.711e-9, {vdd},
 + 14.826e-9, {vdd}, 14.836e-9, 0, 19.288e-9, 0, 19.298e-9, {vdd}, 22.643e-9, {vdd}, 22.653e-9, 0, 26.114e-9, 0,
 + 26.124e-9, {vdd}, 29.699e-9, {vdd}, 29.709e-9, 0, 34.776e-9, 0, 34.786e-9, {vdd}, 38.592e-9, {vdd},
@@ -70,18 +70,18 @@ Bb1 b1 0 V = pwl(time, 0.000e-9, 0, 5.798e-9, 0, 5.808e-9, {vdd}, 8.692e-9, {vdd
 + 86.314e-9, 0, 93.225e-9, 0, 93.235e-9, {vdd}, 98.424e-9, {vdd}, 98.434e-9, 0, 103.738e-9, 0,
 + 103.748e-9, {vdd}, 109.167e-9, {vdd}, 109.177e-9, 0, 116.703e-9, 0, 116.713e-9, {vdd}, 122.363e-9, {vdd},
 + 122.373e-9, 0, 128.138e-9, 0, 128.148e-9, {vdd}, 134.028e-9, {vdd}, 134.038e-9, 0, 142.178e-9, 0,
-+ 142.188e-9, {vdd}, 148.299e-9, {vdd}, 148.309e-9, 0, 154.535e-9, 0, 154.545e-9, {vdd})
++ 142.188e-9, {vdd}, 148.299e-9, {vdd}, 148.309e-9, 0, 154.535e-9, 0, 154.545e-9, {vdd}, 1000.000e-9, {vdd})
 Bb2 b2 0 V = pwl(time, 0.000e-9, 0, 8.692e-9, 0, 8.702e-9, {vdd}, 14.826e-9, {vdd}, 14.836e-9, 0, 22.643e-9, 0, 22.653e-9, {vdd},
 + 29.699e-9, {vdd}, 29.709e-9, 0, 38.592e-9, 0, 38.602e-9, {vdd}, 46.570e-9, {vdd}, 46.580e-9, 0, 56.539e-9, 0,
 + 56.549e-9, {vdd}, 65.438e-9, {vdd}, 65.448e-9, 0, 76.483e-9, 0, 76.493e-9, {vdd}, 86.304e-9, {vdd},
 + 86.314e-9, 0, 98.424e-9, 0, 98.434e-9, {vdd}, 109.167e-9, {vdd}, 109.177e-9, 0, 122.363e-9, 0,
-+ 122.373e-9, {vdd}, 134.028e-9, {vdd}, 134.038e-9, 0, 148.299e-9, 0, 148.309e-9, {vdd})
++ 122.373e-9, {vdd}, 134.028e-9, {vdd}, 134.038e-9, 0, 148.299e-9, 0, 148.309e-9, {vdd}, 1000.000e-9, {vdd})
 Bb3 b3 0 V = pwl(time, 0.000e-9, 0, 14.826e-9, 0, 14.836e-9, {vdd}, 29.699e-9, {vdd}, 29.709e-9, 0, 46.570e-9, 0, 46.580e-9, {vdd},
 + 65.438e-9, {vdd}, 65.448e-9, 0, 86.304e-9, 0, 86.314e-9, {vdd}, 109.167e-9, {vdd}, 109.177e-9, 0,
-+ 134.028e-9, 0, 134.038e-9, {vdd})
++ 134.028e-9, 0, 134.038e-9, {vdd}, 1000.000e-9, {vdd})
 Bb4 b4 0 V = pwl(time, 0.000e-9, 0, 29.699e-9, 0, 29.709e-9, {vdd}, 65.438e-9, {vdd}, 65.448e-9, 0, 109.167e-9, 0,
-+ 109.177e-9, {vdd})
-Bb5 b5 0 V = pwl(time, 0.000e-9, 0, 65.438e-9, 0, 65.448e-9, {vdd})
++ 109.177e-9, {vdd}, 1000.000e-9, {vdd})
+Bb5 b5 0 V = pwl(time, 0.000e-9, 0, 65.438e-9, 0, 65.448e-9, {vdd}, 1000.000e-9, {vdd})
 Bc vctrl 0 V = pwl(time, 0.000e-9, {vdd/2}, 3.325e-9, {vdd/2}, 3.335e-9, {0.2}, 3.660e-9, {0.2}, 3.670e-9, {0.2+(vdd-0.4)/4},
 + 4.194e-9, {0.2+(vdd-0.4)/4}, 4.204e-9, {vdd/2}, 4.729e-9, {vdd/2}, 4.739e-9, {vdd-0.2-(vdd-0.4)/4},
 + 5.263e-9, {vdd-0.2-(vdd-0.4)/4}, 5.273e-9, {vdd-0.2}, 6.142e-9, {vdd-0.2}, 6.152e-9, {vdd/2},
@@ -143,7 +143,7 @@ Bc vctrl 0 V = pwl(time, 0.000e-9, {vdd/2}, 3.325e-9, {vdd/2}, 3.335e-9, {0.2}, 
 + 146.126e-9, {vdd/2}, 147.207e-9, {vdd/2}, 147.217e-9, {vdd-0.2}, 149.200e-9, {vdd-0.2}, 149.210e-9, {vdd/2},
 + 150.301e-9, {vdd/2}, 150.311e-9, {0.2}, 152.313e-9, {0.2}, 152.323e-9, {vdd/2}, 153.424e-9, {vdd/2},
 + 153.434e-9, {vdd-0.2}, 155.455e-9, {vdd-0.2}, 155.465e-9, {vdd/2}, 156.575e-9, {vdd/2}, 156.585e-9, {0.2},
-+ 157.696e-9, {0.2}, 157.706e-9, {vdd/2})
++ 157.696e-9, {0.2}, 157.706e-9, {vdd/2}, 1000.000e-9, {vdd/2})
 
 .control
 set num_threads=1

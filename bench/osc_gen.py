@@ -41,10 +41,11 @@ def vexpr(i):
 
 
 def bsrc(name, node, points, ref='0'):
-    """A B-source line: the value alone when it never changes, else pwl(time, ...)."""
+    """A B-source line: the value alone when it never changes, else pwl(time, ...) held flat to 1 us
+    (pwl extrapolates its last segment)."""
     if len(points) == 1:
         return f'{name} {node} {ref} V = {points[0][1]}'
-    return f'{name} {node} {ref} V = pwl(time, {pwl(points)})'
+    return f'{name} {node} {ref} V = pwl(time, {pwl(points + [(1000.0, points[-1][1])])})'
 
 
 def pwl(points):
@@ -204,7 +205,7 @@ def supply_main():
     step = [(t, '0.01' if v == '{vdd+0.01}' else '0') for t, v in vd]
     print('Vdd vsup 0 {vdd}')
     print(bsrc('Bdd', 'vdd', step, 'vsup'))
-    print(f'Bpd pd 0 V = pwl(time, 0, 0, {pd:.3f}e-9, 0, {pd + SUP_EDGE:.3f}e-9, {{vdd}})')
+    print(bsrc('Bpd', 'pd', [(0.0, '0'), (pd, '0'), (pd + SUP_EDGE, '{vdd}')]))
     print(SUP_BODY)
     for b in range(6):
         print(bsrc(f'Bb{b}', f'b{b}', bits[b]))

@@ -7,6 +7,7 @@
     python3 bench/osc_post.py [RUN_FOLDER]             bench osc (default folder $SIGNOFF_DIR, else .)
     python3 bench/osc_post.py supply [RUN_FOLDER]      bench osc_supply
     python3 bench/osc_post.py settle [RUN_FOLDER]      bench osc_settle
+    python3 bench/osc_post.py probe RUN_FOLDER         design deck bench/osc_probe.sp
 
 Reads osc_wave.txt, finds each level of the schedule from the saved code bits and vctrl, measures f there from
 the eight phases' edges, writes osc_table.csv (code, level, vctrl, f, supply current) and prints:
@@ -36,6 +37,8 @@ osc_supply (R3-5), at each of its points (bands 6, 22, 44; vcal - 70 mV, vcal, v
 osc_settle (R3-8): f over 4 ns windows from 4 to 20 ns after each code step (32 -> 16, 16 -> 24)
     settle_err_mhz      greatest |f(window) - f(last window)|
     settle_tail_mhz     greatest |f(last window) - f(window before it)|
+osc_probe (design deck, no rows): f at its five vctrl levels; probe_kvf_segN, Kv/f of each quarter of the
+    window (chord slope over f at vcal); probe_svdd, probe_svctrl, df/f per V for 10 mV of vdd and of vctrl
 Exits non-zero when the run stopped short, a level has too few edges, or a figure can't be formed.
 """
 import os
@@ -375,11 +378,43 @@ def main_settle(folder):
     print(f'settle_tail_mhz = {tail / 1e6:.3f}')
 
 
+PROBE = ((0.5, 1.5), (1.8, 2.5), (2.8, 3.5), (3.8, 4.5), (4.8, 5.5), (6.0, 7.0), (7.4, 8.5), (8.8, 10.0))
+
+
+def probe_figures(f, vdd):
+    """Kv/f of the window's quarters and the two sensitivities from the eight levels of osc_probe."""
+    w = (vdd - 0.4) / 4
+    out = {f'probe_kvf_seg{i}': (f[i + 1] - f[i]) / w / f[2] for i in range(4)}
+    out['probe_svdd'] = (f[6] - f[5]) / 0.01 / f[5]
+    out['probe_svctrl'] = (f[7] - f[6]) / 0.01 / f[6]
+    return out
+
+
+def main_probe(folder):
+    try:
+        t, *ck, vdd = load_named(folder, 'osc_probe_wave.txt', [f'v(ck{k})' for k in range(8)] + ['v(vdd)'])
+    except (OSError, ValueError) as exc:
+        fail(f'no usable waveforms: {exc}')
+    if t[-1] < 10e-9 - 1e-12:
+        fail(f'run stopped at {t[-1] * 1e9:.3f} ns, short of 10 ns')
+    v0 = float(vdd[0])
+    edges = [crossings(t, v, v0 / 2, r) for v in ck for r in (True, False)]
+    f = []
+    for a, b in PROBE:
+        x = freq(edges, a * 1e-9, b * 1e-9)
+        if x is None:
+            fail(f'no edges in {a}..{b} ns')
+        f.append(x)
+        print(f'probe_f_{a:.1f}ns_ghz = {x / 1e9:.5f}')
+    for k, x in probe_figures(f, v0).items():
+        print(f'{k} = {x:.4f}')
+
+
 def main():
     args = sys.argv[1:]
-    mode = args.pop(0) if args and args[0] in ('supply', 'settle') else 'osc'
+    mode = args.pop(0) if args and args[0] in ('supply', 'settle', 'probe') else 'osc'
     folder = args[0] if args else os.environ.get('SIGNOFF_DIR', '.')
-    {'osc': main_osc, 'supply': main_supply, 'settle': main_settle}[mode](folder)
+    {'osc': main_osc, 'supply': main_supply, 'settle': main_settle, 'probe': main_probe}[mode](folder)
 
 
 if __name__ == '__main__':

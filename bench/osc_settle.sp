@@ -43,9 +43,9 @@ Ct6 tap6 0 {1f*cscale}
 Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 0
-Bb3 b3 0 V = pwl(time, 0, 0, 24e-9, 0, 24.01e-9, {vdd})
-Bb4 b4 0 V = pwl(time, 0, 0, 4e-9, 0, 4.01e-9, {vdd})
-Bb5 b5 0 V = pwl(time, 0, {vdd}, 4e-9, {vdd}, 4.01e-9, 0)
+Bb3 b3 0 V = pwl(time, 0, 0, 24e-9, 0, 24.01e-9, {vdd}, 1e-6, {vdd})
+Bb4 b4 0 V = pwl(time, 0, 0, 4e-9, 0, 4.01e-9, {vdd}, 1e-6, {vdd})
+Bb5 b5 0 V = pwl(time, 0, {vdd}, 4e-9, {vdd}, 4.01e-9, 0, 1e-6, 0)
 
 .control
 set num_threads=1

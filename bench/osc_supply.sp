@@ -13,8 +13,8 @@ Bdd vdd vsup V = pwl(time, 0.000e-9, 0, 4.200e-9, 0, 4.300e-9, 0.01, 7.700e-9, 0
 + 20.500e-9, 0.01, 23.900e-9, 0.01, 24.000e-9, 0, 25.800e-9, 0, 25.900e-9, 0.01, 29.300e-9, 0.01, 29.400e-9, 0,
 + 31.200e-9, 0, 31.300e-9, 0.01, 34.700e-9, 0.01, 34.800e-9, 0, 36.600e-9, 0, 36.700e-9, 0.01, 40.100e-9, 0.01,
 + 40.200e-9, 0, 42.000e-9, 0, 42.100e-9, 0.01, 45.500e-9, 0.01, 45.600e-9, 0, 47.400e-9, 0, 47.500e-9, 0.01,
-+ 50.900e-9, 0.01, 51.000e-9, 0)
-Bpd pd 0 V = pwl(time, 0, 0, 51.600e-9, 0, 51.700e-9, {vdd})
++ 50.900e-9, 0.01, 51.000e-9, 0, 1000.000e-9, 0)
+Bpd pd 0 V = pwl(time, 0.000e-9, 0, 51.600e-9, 0, 51.700e-9, {vdd}, 1000.000e-9, {vdd})
 .param mm=0
 .include spice/vco_stage.sp
 .include spice/cap_bank.sp
@@ -43,11 +43,11 @@ Ct2 tap2 0 {1f*cscale}
 Ct4 tap4 0 {1f*cscale}
 Ct6 tap6 0 {1f*cscale}
 Bb0 b0 0 V = 0
-Bb1 b1 0 V = pwl(time, 0.000e-9, {vdd}, 34.700e-9, {vdd}, 34.710e-9, 0)
+Bb1 b1 0 V = pwl(time, 0.000e-9, {vdd}, 34.700e-9, {vdd}, 34.710e-9, 0, 1000.000e-9, 0)
 Bb2 b2 0 V = {vdd}
-Bb3 b3 0 V = pwl(time, 0.000e-9, 0, 34.700e-9, 0, 34.710e-9, {vdd})
-Bb4 b4 0 V = pwl(time, 0.000e-9, 0, 18.500e-9, 0, 18.510e-9, {vdd}, 34.700e-9, {vdd}, 34.710e-9, 0)
-Bb5 b5 0 V = pwl(time, 0.000e-9, 0, 34.700e-9, 0, 34.710e-9, {vdd})
+Bb3 b3 0 V = pwl(time, 0.000e-9, 0, 34.700e-9, 0, 34.710e-9, {vdd}, 1000.000e-9, {vdd})
+Bb4 b4 0 V = pwl(time, 0.000e-9, 0, 18.500e-9, 0, 18.510e-9, {vdd}, 34.700e-9, {vdd}, 34.710e-9, 0, 1000.000e-9, 0)
+Bb5 b5 0 V = pwl(time, 0.000e-9, 0, 34.700e-9, 0, 34.710e-9, {vdd}, 1000.000e-9, {vdd})
 Bc vctrl 0 V = pwl(time, 0.000e-9, {vdd/2-0.07}, 6.100e-9, {vdd/2-0.07}, 6.200e-9, {vdd/2-0.07+0.01}, 7.700e-9, {vdd/2-0.07+0.01},
 + 7.800e-9, {vdd/2}, 11.500e-9, {vdd/2}, 11.600e-9, {vdd/2+0.01}, 13.100e-9, {vdd/2+0.01},
 + 13.200e-9, {vdd/2+0.07}, 16.900e-9, {vdd/2+0.07}, 17.000e-9, {vdd/2+0.07+0.01}, 18.500e-9, {vdd/2+0.07+0.01},
@@ -56,7 +56,8 @@ Bc vctrl 0 V = pwl(time, 0.000e-9, {vdd/2-0.07}, 6.100e-9, {vdd/2-0.07}, 6.200e-
 + 29.400e-9, {vdd/2+0.07}, 33.100e-9, {vdd/2+0.07}, 33.200e-9, {vdd/2+0.07+0.01}, 34.700e-9, {vdd/2+0.07+0.01},
 + 34.800e-9, {vdd/2-0.07}, 38.500e-9, {vdd/2-0.07}, 38.600e-9, {vdd/2-0.07+0.01}, 40.100e-9, {vdd/2-0.07+0.01},
 + 40.200e-9, {vdd/2}, 43.900e-9, {vdd/2}, 44.000e-9, {vdd/2+0.01}, 45.500e-9, {vdd/2+0.01},
-+ 45.600e-9, {vdd/2+0.07}, 49.300e-9, {vdd/2+0.07}, 49.400e-9, {vdd/2+0.07+0.01})
++ 45.600e-9, {vdd/2+0.07}, 49.300e-9, {vdd/2+0.07}, 49.400e-9, {vdd/2+0.07+0.01},
++ 1000.000e-9, {vdd/2+0.07+0.01})
 
 .control
 set num_threads=1

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# plot_tuning: tuning curves from the osc bench's band table
+# ----------------------------------------------------------------------------
 """Tuning curves of the oscillator at one corner, from the osc bench's band table.
 
     python3 bench/plot_tuning.py [RUN_FOLDER] [OUT_PNG]
 RUN_FOLDER holds osc_table.csv, written by bench/osc_post.py (default build/hand/osc-tt, the folder of
-`tools/hand tt bench/osc.sp`); OUT_PNG defaults to doc/plots/tuning_tt.png. Plots f against vctrl for the
-codes that carry five levels (0.20, vcal -+ 50 mV, vcal, vdd - 0.20: the control window) and marks
-4.0 and 5.0 GHz.
+`tools/hand tt bench/osc.sp`); OUT_PNG defaults to doc/plots/tuning_tt.png. Plots f against vctrl over the
+control window for the check codes (1, 9, .., 57: five levels) and every fourth code between them (three
+levels), and marks 4.0 and 5.0 GHz.
 Needs matplotlib (pip install matplotlib).
 """
 import csv
@@ -24,7 +27,7 @@ def main():
     by_code = {}
     for r in rows:
         by_code.setdefault(int(r['code']), []).append((float(r['vctrl_v']), float(r['f_ghz'])))
-    codes = sorted(c for c, pts in by_code.items() if len(pts) >= 5)
+    codes = sorted(c for c, pts in by_code.items() if len(pts) >= 3 and c % 4 == 1)
     fig, ax = plt.subplots(figsize=(5.6, 3.6), dpi=100)
     for c in codes:
         pts = sorted(by_code[c])

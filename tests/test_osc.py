@@ -145,6 +145,15 @@ def test_settle_windows_see_a_drift():
     assert err == pytest.approx(expect, rel=0.03)
 
 
+def test_probe_figures_known_numbers():
+    f = [4.70e9, 4.80e9, 4.90e9, 5.00e9, 5.05e9, 4.90e9, 4.95e9, 4.97e9]
+    r = osc_post.probe_figures(f, 0.70)
+    assert r['probe_kvf_seg0'] == pytest.approx(0.1e9 / 0.075 / 4.9e9)
+    assert r['probe_kvf_seg3'] == pytest.approx(0.05e9 / 0.075 / 4.9e9)
+    assert r['probe_svdd'] == pytest.approx(0.05e9 / 0.01 / 4.90e9)
+    assert r['probe_svctrl'] == pytest.approx(0.02e9 / 0.01 / 4.95e9)
+
+
 # whole runs: a synthetic osc_wave.txt over the bench's own schedule
 def write_osc_wave(folder, fv, stop_short=False, drop=None):
     levels = osc_gen.schedule()
@@ -216,7 +225,7 @@ def test_osc_missing_column_fails(tmp_path, capsys):
     assert e.value.code != 0
 
 
-@pytest.mark.parametrize('mode', ['', 'supply', 'settle'])
+@pytest.mark.parametrize('mode', ['', 'supply', 'settle', 'probe'])
 def test_missing_file_fails(tmp_path, capsys, mode):
     with pytest.raises(SystemExit) as e:
         run_main(capsys, *([mode] if mode else []), str(tmp_path))
