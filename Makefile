@@ -42,6 +42,12 @@ build/tables/delay-%.txt: tables/delay.sp tools/hand
 	mkdir -p $(@D)
 	grep -E '^(tpd|tr)_' build/hand/delay-$*/run.log | awk '{print $$1, $$3}' > $@
 
+# The oscillator's generated decks (bench osc and osc_supply) from their generator
+.PHONY: osc-decks
+osc-decks:
+	python3 bench/osc_gen.py > bench/osc.sp
+	python3 bench/osc_gen.py supply > bench/osc_supply.sp
+
 sim-%:
 	signoff sim signoff/saved_band.toml $* --corner $(CORNER)
 

@@ -49,8 +49,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import osc_gen  # noqa: E402  the schedule, for the stop time
 
-CODE_SETTLE = 50e-12    # after a code step (as bench/osc_gen.py)
-V_SETTLE = 250e-12      # after a vctrl step (as bench/osc_gen.py)
+CODE_SETTLE = osc_gen.CODE_SETTLE * 1e-9   # after a code step
+V_SETTLE = osc_gen.V_SETTLE * 1e-9         # after a vctrl step
 TAIL = 5e-12            # before the next step's edge
 CHOICE = 15.6e6         # the code-choice row's error, Hz (R3-9)
 HALF = 7.8e6            # the span's margin past a decision point, Hz (R3-2)
@@ -196,7 +196,7 @@ def levels(data, col):
         c = int(np.bincount(code[s:e + 1]).argmax())
         if abs(pts[i] - v) > 0.005:
             raise ValueError(f'level at {t[s] * 1e9:.3f} ns: vctrl {v:.4f} V is none of the five points')
-        settle = CODE_SETTLE if c != prev_code else V_SETTLE
+        settle = osc_gen.START * 1e-9 if prev_code is None else CODE_SETTLE if c != prev_code else V_SETTLE
         prev_code = c
         yield c, i, t[s] + settle, t[e] - TAIL, v
 

@@ -48,6 +48,37 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   the decks run with 2 ps steps at most (about 60 a period at 8 GHz), which sets bench osc at about 4 to 6
   minutes a corner.
 
+- **A ring current that follows R left the gain to the ring's own speed** (bench/osc_probe.sp, code 20, by hand
+  at tt, ss, ff and at the four crossings of R3-12, 2026-12-20; I = 13 vdd / (2 x 20k) + 2.1 vctrl / 6k, ideal R).
+  Kv/f over vcal -+ 75 mV: 0.30 / 0.20 / 0.39 /V at tt / ss / ff, 0.078 with slow devices and R, C -20%, 0.64
+  with fast devices and R, C +20%; df/f for 1 V of vdd 1.16 / 1.44 / 0.78 /V against 0.31 / 0.23 / 0.39 for
+  vctrl. Cause: the starved ring is only partly current-limited (d ln f / d ln I about 0.26 at ss to 0.51 at ff,
+  and lower still where R falls with C: more current into less capacitance), so a current that does not follow
+  the devices moves that share and the gain with it. Fix: the fixed part from a device-tracking NMOS (It, gate
+  at vdd through pdb), the tuning part vctrl / Rg; same deck and runs: 0.367 / 0.337 / 0.373 /V, and 0.258,
+  0.358, 0.385, 0.352 at the crossings (slow devices with R, C -20%; fast with +20%; slow cold; fast hot).
+  Open: the first crossing, 30% under tt (below).
+- **A flipped voltage follower lost the top of the window** (bench/osc_probe.sp at tt, code 20, first cut of the
+  tuning part): x = vctrl + vsg (0.15-0.2 V) left Rg's feeding PMOS 0.04 V of vsd at vctrl = 0.5 V; its copy
+  stayed saturated, so the chord gain rose from 0.23 to 0.78 /V across the window; with 1 uA of follower bias x
+  also slewed for 0.3-0.5 ns. Fix: two amplifiers, an NMOS and a PMOS pair into one output, hold x at vctrl
+  anywhere in 0..vdd (one pair alive at each end), and Rg carries vctrl / Rg.
+- **The two-pair amplifier left x 12-16 mV above vctrl at the window's bottom when hot** (same deck at ss and
+  with fast devices hot): only the PMOS pair is alive there, and l = 42n devices gave too little gain. Fix: pairs
+  and mirrors at l = 84n, tails 10 uA, Cd 10 fF: 3 / 7.5 / 2.4 mV at tt / ss / ff, settled within 2 mV 0.2 ns
+  after a 57-75 mV step (11% overshoot at ff).
+- **pd left 0.4 mA, then 5.6 uA** (operating point of bias + vco_vi with pd = 1, tt). Causes: It's gate at vdd
+  kept the ring biased; then d pulled to vdd opened a path vdd, d, the PMOS pair's vctrl device run backwards,
+  its other device, the NMOS mirror (5.4 uA). Fix: It's gate on pdb; a PMOS switch in each source of the PMOS
+  pair, open in pd: 17 nA / 0.57 uA / under 10 nA at tt / ss / ff (bias and vco_vi, same op).
+- **Transients stalled at vctrl's steps, then ran away** (bench osc at tt and at ss with doubled wires: "timestep
+  too small ... vc#branch" at 27.892 ns, both; bench osc_supply at ss: the same at bc#branch). The 10 ps PWL
+  corners of a V-source stalled Newton once the tuning amplifier's fast loop hung on vctrl (tool notes). B-sources
+  with pwl(time, ...) set no breakpoints, but pwl extrapolates its last segment: bits and vdd ran off past their
+  last step and the runs crawled (osc at 77 ns, tt). Fix: every stepped source of the oscillator decks is a
+  B-source whose pwl is held flat to 1 us. 4 ps steps (bench/osc_probe.sp, tt and ss) still aborted, so 2 ps
+  stays.
+
 ## Pump: bias, pfd, cp, lpf
 
 - **pfd reset pulse out of 30-60 ps at ss.** bench/pfd.sp (tools/hand, three corners), all-plain reset path (NAND,
