@@ -32,7 +32,8 @@ osc_supply (R3-5), at each of its points (bands 6, 22, 44; vcal - 70 mV, vcal, v
     s_vdd = (f(vdd + 10 mV) - f) / f,  s_vctrl = (f(vdd + 10 mV, vctrl + 10 mV) - f(vdd + 10 mV)) / f
     supply_ratio_max    greatest |s_vdd| / s_vctrl (at most 1: the supply moves f no more than vctrl)
     supply_svdd_max_pct, supply_svctrl_min_pct   greatest |s_vdd| and least s_vctrl, in % per 10 mV
-    pd_idd_ua           supply current of bias, vco_vi and ring over the last 1 ns of power-down
+    pd_idd_3ns_ua       supply current of bias, vco_vi and ring over the last 1 ns of the 3 ns of power-down
+                        (the deck itself prints pd_idd_ua, at the operating point with pd = 1)
     pd_edges            edges of the eight lanes' clocks over the last 2.5 ns of power-down
 osc_settle (R3-8): f over 4 ns windows from 4 to 20 ns after each code step (32 -> 16, 16 -> 24)
     settle_err_mhz      greatest |f(window) - f(last window)|
@@ -49,8 +50,6 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import osc_gen  # noqa: E402  the schedule, for the stop time
 
-CODE_SETTLE = osc_gen.CODE_SETTLE * 1e-9   # after a code step
-V_SETTLE = osc_gen.V_SETTLE * 1e-9         # after a vctrl step
 TAIL = 5e-12            # before the next step's edge
 CHOICE = 15.6e6         # the code-choice row's error, Hz (R3-9)
 HALF = 7.8e6            # the span's margin past a decision point, Hz (R3-2)
@@ -187,7 +186,7 @@ def levels(data, col):
     starts = np.concatenate(([0], change + 1))
     ends = np.concatenate((change, [len(t) - 1]))
     pts = vpoints(vdd)
-    prev_code = None
+    prev_i = None
     for s, e in zip(starts, ends):
         if t[e] - t[s] < 0.1e-9:
             continue                      # a step's own edge
@@ -196,8 +195,8 @@ def levels(data, col):
         c = int(np.bincount(code[s:e + 1]).argmax())
         if abs(pts[i] - v) > 0.005:
             raise ValueError(f'level at {t[s] * 1e9:.3f} ns: vctrl {v:.4f} V is none of the five points')
-        settle = osc_gen.START * 1e-9 if prev_code is None else CODE_SETTLE if c != prev_code else V_SETTLE
-        prev_code = c
+        settle = osc_gen.START * 1e-9 if prev_i is None else osc_gen.settle(prev_i, i) * 1e-9
+        prev_i = i
         yield c, i, t[s] + settle, t[e] - TAIL, v
 
 
@@ -336,7 +335,7 @@ def main_supply(folder):
     print(f'supply_svctrl_min_pct = {100 * svc:.4f}')
     t_end = stop * 1e-9
     m = (t > t_end - 1e-9)
-    print(f'pd_idd_ua = {abs(np.trapezoid(idd[m], t[m]) / (t[m][-1] - t[m][0])) * 1e6:.3f}')
+    print(f'pd_idd_3ns_ua = {abs(np.trapezoid(idd[m], t[m]) / (t[m][-1] - t[m][0])) * 1e6:.3f}')
     n = sum(int(((x > t_end - 2.5e-9) & (x <= t_end)).sum()) for x in edges)
     print(f'pd_edges = {n}')
 
