@@ -79,6 +79,36 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   B-source whose pwl is held flat to 1 us. 4 ps steps (bench/osc_probe.sp, tt and ss) still aborted, so 2 ps
   stays.
 
+- **Band 63 at 4.33 GHz at ff** (bench osc at ff by tools/hand, first run with the new vco_vi: f_lo_ghz 4.332
+  against at most 3.969 for the guard). Cause: the device-tracking current spreads the corners more than the old
+  bias (f(63, vcal) 1.54 GHz at ss with doubled wires against 4.33 at ff, 2.8 : 1). Fix: LSB 0.276 -> 0.323 fF
+  (1.17 x), chosen on that run's table and the ss doubled-wire one, each band's 1/f moved by its share of the
+  added capacitance: 3.9 GHz at ff, and band headroom at ss with doubled wires from 41 to about 30 MHz, the
+  larger steps' cost. Figures of the re-run are in the datasheet rows.
+- **Power-down current read 12 uA at ss 3 ns after pd** (bench osc_supply at ss, first run). Cause: the stopped
+  ring's nodes float and settle by leakage over microseconds; meanwhile some sit mid-rail and the phase buffers
+  conduct. At the operating point with pd = 1 (bias, vco_vi and ring, ss) the nodes rest at 0.62 V and the whole
+  current is 2.1 uA. Fix: the row reads the operating point (the steady power-down); the transient's figure is
+  printed beside it (pd_idd_3ns_ua), and the lanes' edges are counted in the transient.
+- **Supply sensitivity: row vco_supply missed (three attempts)**. Runs: bench/osc_probe.sp, code 20, by hand at
+  tt / ss / ff, 2026-12-20 (df/f for 1 V of vdd against that of vctrl): (1) ring current in proportion to
+  vdd / R: 1.16 / 1.44 / 0.78 against 0.31 / 0.23 / 0.39 /V; (2) three quarters of it from a device at vgs = vdd,
+  a quarter vdd / R: 1.59 / 1.76 / 1.25 against 0.25 / 0.22 / 0.26; (3) the final vco_vi (device-tracking It and
+  the vctrl / Rg part): 1.59 / 1.78 / 1.26 against 0.36 / 0.33 / 0.37. Bench osc_supply at ss: worst ratio 6.4
+  over bands 6, 22, 44 at vcal and vcal -+ 70 mV. Analysis: the starved ring is only partly current-limited
+  (share eta about 0.3 at ss to 0.5 at ff); the rest of its delay shrinks with vdd (about alpha / (vdd - Vth) -
+  1 / vdd = +1.7 /V). With I in proportion to vdd, S = (1 - eta) x 1.7 /V, 0.8 to 1.2 /V; to cancel it the
+  current would have to fall with vdd by an amount that differs by corner (it needs d ln I / d vdd of about -3 /V
+  at ss and about -0.2 /V at ff), and a device-tracking current, which the gain's spread over the corners needs
+  (note above), rises about 3 %/10 mV from its gate at vdd. What would meet it: a ring current from a device whose
+  gate sits at a supply-independent voltage (so that it tracks the devices but not vdd), or the ring on a
+  regulated supply; neither has a reference to stand on in this design (i_vco is PTAT / R, vcal is vdd / 2). For
+  the bias block or a regulator: a reference of about 0.5 V independent of vdd.
+- **Gain 30% low with slow devices and R, C -20%** (bench/osc_probe.sp, code 20, that crossing: Kv/f 0.258 against
+  0.367 /V at tt; fast devices with R, C +20%: 0.358). Cause: C -20% speeds the ring, which at slow devices is
+  then further from current-limited; the tuning current's 1 / Rg (+25%) makes up only part of it. Open: not met at
+  that crossing; a tuning current that grows as C falls (a switched-capacitor or a C-tracking reference) would.
+
 ## Pump: bias, pfd, cp, lpf
 
 - **pfd reset pulse out of 30-60 ps at ss.** bench/pfd.sp (tools/hand, three corners), all-plain reset path (NAND,
