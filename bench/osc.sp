@@ -147,7 +147,8 @@ Bc vctrl 0 V = pwl(time, 0.000e-9, {vdd/2}, 3.325e-9, {vdd/2}, 3.335e-9, {0.2}, 
 
 .control
 set num_threads=1
-* steps of 2 ps at most: 44 a period at the fastest band (ff); 4 ps aborts on this kit (doc/failures.md)
+* steps of 2 ps at most: 39 a period at the fastest band (12.8 GHz, ff); 4 ps aborts on this kit (design
+* failures, Oscillator)
 tran 1p 159.026n 0 2p
 set wr_singlescale
 set wr_vecnames

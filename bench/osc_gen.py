@@ -142,7 +142,8 @@ Ct6 tap6 0 {1f*cscale}
 TAIL = '''
 .control
 set num_threads=1
-* steps of 2 ps at most: 44 a period at the fastest band (ff); 4 ps aborts on this kit (doc/failures.md)
+* steps of 2 ps at most: 39 a period at the fastest band (12.8 GHz, ff); 4 ps aborts on this kit (design
+* failures, Oscillator)
 tran 1p T_STOP 0 2p
 set wr_singlescale
 set wr_vecnames

@@ -4,7 +4,7 @@
 * bi = 1 connects the capacitor of bit i to ground through its NMOS: the node's load rises, f falls with the code
 * weights: bit i adds C_i^2 / (C_i + Cp_i) when its switch closes, Cp_i its bottom plate's wire (0.15 fF x wirex)
 * and its switch's drain (0.011 fF a fin, AC run of an off 10-fin NMOS at tt); plain 2^i capacitors gave bit 5
-* over 70 x bit 0 and a 7% step at 31 -> 32 (doc/failures.md), so C_i solves C_i^2 / (C_i + Cp_i) = 2^i x LSB
+* over 70 x bit 0 and a 7% step at 31 -> 32 (design failures, Oscillator), so C_i solves C_i^2 / (C_i + Cp_i) = 2^i x LSB
 * with the wire taken at 1.8 x 0.15 fF: at 1.5 x the carry 7 -> 8 stepped 1.57 LSB with doubled wires (bench
 * osc, ss) and left 25 MHz of band headroom; single wires' carries 0.48 LSB and up (31 -> 32, tt) keep room
 * LSB 0.323 fF, from the corners (DR8): 0.276 fF left f(63, vcal) at 4.33 GHz at ff (bench osc, ff), and the

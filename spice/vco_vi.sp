@@ -2,9 +2,10 @@
 * vco_vi: starving bias of the ring from vctrl
 * ----------------------------------------------------------------------------
 * ring current I, summed at the vtp diode (vtn copies it): I = It + mg vctrl / Rg
-*   It   device-tracking part (NMOS at vgs = vdd): keeps the ring equally starved at every corner
-*   vctrl / Rg: two amplifiers hold x at vctrl, linear over the whole window; mg = 2.8
-* Kv/f about 0.36 /V at tt and vcal (quick runs; bench osc gives the figures)
+*   It   device-tracking part (NMOS at vgs = vdd): follows the ring's own speed over the corners, which
+*        holds the gain there (design failures, Oscillator)
+*   vctrl / Rg: two amplifiers hold x at vctrl, linear over the whole window; mg = 2.8 by fins (2.5 in the op)
+* Kv/f 0.379 /V at tt and vcal, 0.344-0.412 over the span of lock points (bench osc at tt, by hand)
 .subckt vco_vi pd vctrl i_vco vtp vtn vdd vss
 * pd inverter
 Npdp pdb pd vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ static inverter
