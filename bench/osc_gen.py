@@ -212,8 +212,7 @@ def supply_main():
     step = [(t, '0.01' if v == '{vdd+0.01}' else '0') for t, v in vd]
     print('Vdd vsup 0 {vdd}')
     print(bsrc('Bdd', 'vdd', step, 'vsup'))
-    print('Vpdx pdx 0 0')
-    print(bsrc('Bpd', 'pd', [(0.0, '0'), (pd, '0'), (pd + SUP_EDGE, '{vdd}')], 'pdx'))
+    print(bsrc('Bpd', 'pd', [(0.0, '0'), (pd, '0'), (pd + SUP_EDGE, '{vdd}')]))
     print(SUP_BODY)
     for b in range(6):
         print(bsrc(f'Bb{b}', f'b{b}', bits[b]))
@@ -228,10 +227,9 @@ SUP_HEAD = '''saved-band osc_supply: supply and control sensitivity over the spa
 * generated: python3 bench/osc_gen.py supply > bench/osc_supply.sp (edit the generator, not this file)
 * bands CODES (where the targets fall at ff, tt and ss), each at vctrl = vcal - 70 mV, vcal, vcal + 70 mV
 * (the span of lock points about vcal); at each point three levels: vdd; vdd + 10 mV; vdd + 10 mV with
-* vctrl + 10 mV (R3-5). Then pd = 1 for 3 ns: the ring stops; bench/osc_post.py counts the lanes' edges
-* over the last 2.5 ns and reads the supply current over the last 1 ns (pd_idd_3ns_ua: the stopped nodes
-* still drift); the deck prints pd_idd_ua, the supply current of bias, vco_vi and ring at the operating
-* point with pd = 1.'''
+* vctrl + 10 mV (R3-5). Then pd = 1 for 3 ns: the ring stops (vco_stage's keepers hold every node low);
+* bench/osc_post.py counts the lanes' edges over the last 2.5 ns and reads the supply current of bias,
+* vco_vi and ring over the last 1 ns, and over the ns before it to show it has settled.'''
 
 SUP_BODY = '''.param mm=0
 .include spice/vco_stage.sp
@@ -270,13 +268,6 @@ set wr_vecnames
 wrdata osc_supply_wave.txt v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(vdd) v(pd) i(Vdd)
 let t_end = time[length(time)-1]*1e9
 echo "supply_t_end_ns = $&t_end"
-* steady power-down: the operating point with pd = 1 (leakage settles the stopped ring's nodes over
-* microseconds, far beyond the transient)
-let vd = v(vsup)[0]
-alter vpdx dc = $&vd
-op
-let ipd = -i(vdd) * 1e6
-echo "pd_idd_ua = $&ipd"
 .endc
 .end'''
 

@@ -32,8 +32,8 @@ osc_supply (R3-5), at each of its points (bands 6, 22, 44; vcal - 70 mV, vcal, v
     s_vdd = (f(vdd + 10 mV) - f) / f,  s_vctrl = (f(vdd + 10 mV, vctrl + 10 mV) - f(vdd + 10 mV)) / f
     supply_ratio_max    greatest |s_vdd| / s_vctrl (at most 1: the supply moves f no more than vctrl)
     supply_svdd_max_pct, supply_svctrl_min_pct   greatest |s_vdd| and least s_vctrl, in % per 10 mV
-    pd_idd_3ns_ua       supply current of bias, vco_vi and ring over the last 1 ns of the 3 ns of power-down
-                        (the deck itself prints pd_idd_ua, at the operating point with pd = 1)
+    pd_idd_ua           supply current of bias, vco_vi and ring over the last 1 ns of the 3 ns of power-down
+    pd_idd_before_ua    the same over the ns before it (settled when the two agree)
     pd_edges            edges of the eight lanes' clocks over the last 2.5 ns of power-down
 osc_settle (R3-8): f over 4 ns windows from 4 to 20 ns after each code step (32 -> 16, 16 -> 24)
     settle_err_mhz      greatest |f(window) - f(last window)|
@@ -334,8 +334,9 @@ def main_supply(folder):
     print(f'supply_svdd_max_pct = {100 * svdd:.4f}')
     print(f'supply_svctrl_min_pct = {100 * svc:.4f}')
     t_end = stop * 1e-9
-    m = (t > t_end - 1e-9)
-    print(f'pd_idd_3ns_ua = {abs(np.trapezoid(idd[m], t[m]) / (t[m][-1] - t[m][0])) * 1e6:.3f}')
+    for name, a, b in (('pd_idd_ua', t_end - 1e-9, t_end), ('pd_idd_before_ua', t_end - 2e-9, t_end - 1e-9)):
+        m = (t >= a) & (t <= b)
+        print(f'{name} = {abs(np.trapezoid(idd[m], t[m]) / (t[m][-1] - t[m][0])) * 1e6:.3f}')
     n = sum(int(((x > t_end - 2.5e-9) & (x <= t_end)).sum()) for x in edges)
     print(f'pd_edges = {n}')
 

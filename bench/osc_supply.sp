@@ -5,10 +5,9 @@ saved-band osc_supply: supply and control sensitivity over the span of lock poin
 * generated: python3 bench/osc_gen.py supply > bench/osc_supply.sp (edit the generator, not this file)
 * bands 6, 22, 44 (where the targets fall at ff, tt and ss), each at vctrl = vcal - 70 mV, vcal, vcal + 70 mV
 * (the span of lock points about vcal); at each point three levels: vdd; vdd + 10 mV; vdd + 10 mV with
-* vctrl + 10 mV (R3-5). Then pd = 1 for 3 ns: the ring stops; bench/osc_post.py counts the lanes' edges
-* over the last 2.5 ns and reads the supply current over the last 1 ns (pd_idd_3ns_ua: the stopped nodes
-* still drift); the deck prints pd_idd_ua, the supply current of bias, vco_vi and ring at the operating
-* point with pd = 1.
+* vctrl + 10 mV (R3-5). Then pd = 1 for 3 ns: the ring stops (vco_stage's keepers hold every node low);
+* bench/osc_post.py counts the lanes' edges over the last 2.5 ns and reads the supply current of bias,
+* vco_vi and ring over the last 1 ns, and over the ns before it to show it has settled.
 Vdd vsup 0 {vdd}
 Bdd vdd vsup V = pwl(time, 0.000e-9, 0, 4.200e-9, 0, 4.300e-9, 0.01, 7.700e-9, 0.01, 7.800e-9, 0, 9.600e-9, 0, 9.700e-9, 0.01,
 + 13.100e-9, 0.01, 13.200e-9, 0, 15.000e-9, 0, 15.100e-9, 0.01, 18.500e-9, 0.01, 18.600e-9, 0, 20.400e-9, 0,
@@ -16,8 +15,7 @@ Bdd vdd vsup V = pwl(time, 0.000e-9, 0, 4.200e-9, 0, 4.300e-9, 0.01, 7.700e-9, 0
 + 31.200e-9, 0, 31.300e-9, 0.01, 34.700e-9, 0.01, 34.800e-9, 0, 36.600e-9, 0, 36.700e-9, 0.01, 40.100e-9, 0.01,
 + 40.200e-9, 0, 42.000e-9, 0, 42.100e-9, 0.01, 45.500e-9, 0.01, 45.600e-9, 0, 47.400e-9, 0, 47.500e-9, 0.01,
 + 50.900e-9, 0.01, 51.000e-9, 0, 1000.000e-9, 0)
-Vpdx pdx 0 0
-Bpd pd pdx V = pwl(time, 0.000e-9, 0, 51.600e-9, 0, 51.700e-9, {vdd}, 1000.000e-9, {vdd})
+Bpd pd 0 V = pwl(time, 0.000e-9, 0, 51.600e-9, 0, 51.700e-9, {vdd}, 1000.000e-9, {vdd})
 .param mm=0
 .include spice/vco_stage.sp
 .include spice/cap_bank.sp
@@ -70,12 +68,5 @@ set wr_vecnames
 wrdata osc_supply_wave.txt v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(vdd) v(pd) i(Vdd)
 let t_end = time[length(time)-1]*1e9
 echo "supply_t_end_ns = $&t_end"
-* steady power-down: the operating point with pd = 1 (leakage settles the stopped ring's nodes over
-* microseconds, far beyond the transient)
-let vd = v(vsup)[0]
-alter vpdx dc = $&vd
-op
-let ipd = -i(vdd) * 1e6
-echo "pd_idd_ua = $&ipd"
 .endc
 .end

@@ -1,4 +1,6 @@
-* vco_stage: one pseudo-differential stage of the four-stage current-starved ring.
+* ----------------------------------------------------------------------------
+* vco_stage: one pseudo-differential stage of the starved ring
+* ----------------------------------------------------------------------------
 * Two starved inverters (inp -> outp, inn -> outn) and a cross-coupled inverter pair (outp <-> outn) that keeps
 * the two outputs complementary. The latch shares each side's starved rails (xa/ya, xb/yb) with its main
 * inverter, so main and latch are starved alike and their strength ratio (16 : 8 fins) holds at every vctrl and
@@ -25,6 +27,11 @@ Npl1 outp outn xa vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8
 Nnl1 outp outn ya vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ latch pull-down of outp
 Npl2 outn outp xb vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ latch pull-up of outn
 Nnl2 outn outp yb vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ latch pull-down of outn
+* power-down keepers: vtp is at vdd only in pd, so these pull both outputs low and the stopped ring rests in one
+* static state (no node left floating mid-rail under the phase buffers); running, vtp sits 0.2-0.26 V and each
+* leaks about 0.1 uA against the stage's hundreds
+Nkp outp vtp vss vss nmos_lvt nfin=1 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ 1 fin, l=84n: weak while running, a few uA in pd
+Nkn outn vtp vss vss nmos_lvt nfin=1 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as Nkp, the other output, so both load alike
 Cw_outp outp vss {0.15f*wirex*cscale}
 Cw_outn outn vss {0.15f*wirex*cscale}
 Cw_xa xa vss {0.15f*wirex*cscale}
