@@ -228,7 +228,7 @@ SUP_HEAD = '''saved-band osc_supply: supply and control sensitivity over the spa
 * bands CODES (where the targets fall at ff, tt and ss), each at vctrl = vcal - 70 mV, vcal, vcal + 70 mV
 * (the span of lock points about vcal); at each point three levels: vdd; vdd + 10 mV; vdd + 10 mV with
 * vctrl + 10 mV (R3-5). Then pd = 1 for 3 ns: the ring stops (vco_stage's keepers hold every node low);
-* bench/osc_post.py counts the lanes' edges over the last 2.5 ns and reads the supply current of bias,
+* bench/osc_post.py counts the lanes' edges over the last 2 ns and reads the supply current of bias,
 * vco_vi and ring over the last 1 ns, and over the ns before it to show it has settled.'''
 
 SUP_BODY = '''.param mm=0

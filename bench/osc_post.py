@@ -34,7 +34,7 @@ osc_supply (R3-5), at each of its points (bands 6, 22, 44; vcal - 70 mV, vcal, v
     supply_svdd_max_pct, supply_svctrl_min_pct   greatest |s_vdd| and least s_vctrl, in % per 10 mV
     pd_idd_ua           supply current of bias, vco_vi and ring over the last 1 ns of the 3 ns of power-down
     pd_idd_before_ua    the same over the ns before it (settled when the two agree)
-    pd_edges            edges of the eight lanes' clocks over the last 2.5 ns of power-down
+    pd_edges            edges of the eight lanes' clocks over the last 2 ns of power-down
 osc_settle (R3-8): f over 4 ns windows from 4 to 20 ns after each code step (32 -> 16, 16 -> 24)
     settle_err_mhz      greatest |f(window) - f(last window)|
     settle_tail_mhz     greatest |f(last window) - f(window before it)|
@@ -337,7 +337,7 @@ def main_supply(folder):
     for name, a, b in (('pd_idd_ua', t_end - 1e-9, t_end), ('pd_idd_before_ua', t_end - 2e-9, t_end - 1e-9)):
         m = (t >= a) & (t <= b)
         print(f'{name} = {abs(np.trapezoid(idd[m], t[m]) / (t[m][-1] - t[m][0])) * 1e6:.3f}')
-    n = sum(int(((x > t_end - 2.5e-9) & (x <= t_end)).sum()) for x in edges)
+    n = sum(int(((x > t_end - 2e-9) & (x <= t_end)).sum()) for x in edges)
     print(f'pd_edges = {n}')
 
 

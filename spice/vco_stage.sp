@@ -29,9 +29,9 @@ Npl2 outn outp xb vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8
 Nnl2 outn outp yb vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ latch pull-down of outn
 * power-down keepers: vtp is at vdd only in pd, so these pull both outputs low and the stopped ring rests in one
 * static state (no node left floating mid-rail under the phase buffers); running, vtp sits 0.2-0.26 V and each
-* leaks about 0.1 uA against the stage's hundreds
-Nkp outp vtp vss vss nmos_lvt nfin=1 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ 1 fin, l=84n: weak while running, a few uA in pd
-Nkn outn vtp vss vss nmos_lvt nfin=1 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as Nkp, the other output, so both load alike
+* leaks under 1 uA against the stage's hundreds
+Nkp outp vtp vss vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ 2 fins: about 30 uA in pd, so a node of 30 fF falls in 0.6 ns; under 1 uA running (vgs 0.2-0.26 V)
+Nkn outn vtp vss vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as Nkp, the other output, so both load alike
 Cw_outp outp vss {0.15f*wirex*cscale}
 Cw_outn outn vss {0.15f*wirex*cscale}
 Cw_xa xa vss {0.15f*wirex*cscale}

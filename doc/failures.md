@@ -87,9 +87,10 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   larger steps' cost. Figures of the re-run are in the datasheet rows.
 - **Power-down current read 12 uA at ss 3 ns after pd** (bench osc_supply at ss, first run). Cause: the stopped
   ring's nodes float and settle by leakage over microseconds; meanwhile some sit mid-rail and the phase buffers
-  conduct. At the operating point with pd = 1 (bias, vco_vi and ring, ss) the nodes rest at 0.62 V and the whole
-  current is 2.1 uA. Fix: the row reads the operating point (the steady power-down); the transient's figure is
-  printed beside it (pd_idd_3ns_ua), and the lanes' edges are counted in the transient.
+  conduct (at the operating point with pd = 1 the nodes rest at 0.62 V and the whole current is 2.1 uA, ss). An
+  operating point after the transient, tried as the row's reading, did not converge at tt and ff (trouble at the
+  bias's pdb and vn). Fix: two 1-fin keepers in each vco_stage, gates on vtp (at vdd only in pd), pull both
+  outputs low, so the stopped ring rests in one state within the transient; running, each leaks about 0.1 uA.
 - **Supply sensitivity: row vco_supply missed (three attempts)**. Runs: bench/osc_probe.sp, code 20, by hand at
   tt / ss / ff, 2026-12-20 (df/f for 1 V of vdd against that of vctrl): (1) ring current in proportion to
   vdd / R: 1.16 / 1.44 / 0.78 against 0.31 / 0.23 / 0.39 /V; (2) three quarters of it from a device at vgs = vdd,
