@@ -110,6 +110,21 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   then further from current-limited; the tuning current's 1 / Rg (+25%) makes up only part of it. Open: not met at
   that crossing; a tuning current that grows as C falls (a switched-capacitor or a C-tracking reference) would.
 
+- **Band headroom 25 MHz at ss with doubled wires, at the carry 7 -> 8** (bench osc at ss, wirex = 2, by hand, with
+  the 0.323 fF LSB and weights solved with the wire at 1.5 x: headroom_min_mhz 25.1 at bands 7/8, every other
+  pair 56 MHz or more). Cause: with doubled wires the carries step more than an LSB (1.02 / 1.29 / 1.57 / 1.80 /
+  1.98 LSB at 1 -> 2 .. 31 -> 32, in 1/f), and the ss targets fall on bands 4..11. Fix: weights solved with the
+  wire at 1.8 x: 40.2 MHz at ss with doubled wires and 54.2 with single ones; the single wires' smallest carry,
+  31 -> 32, keeps the bank monotonic (8.6 MHz at ss, 12.0 at tt, 14.1 at ff).
+- **Gain over the span of lock points 0.278 /V at ss, under the row's 0.288** (bench osc at ss by hand, final
+  design; tt 0.341-0.414, ff 0.366-0.407 /V). Attempts: tuning ratio mg 2.0 (Kv/f 0.29 at tt, all too low); mg
+  2.8 (0.264 at ss with doubled wires, 0.278 single); the bank's smaller carries (above) narrowed the ss span,
+  0.263 -> 0.281 with doubled wires. Cause: Kv/f falls across the window, 0.46 at its bottom to 0.31 /V at its
+  top at tt (f rises 11% over it and the ring's current-limited share falls as its current grows), and at ss the
+  steps of about 4% make each band's span reach furthest up that slope. The corners' span figures fit the row's
+  0.288-0.432 only if scaled by 1.036 to 1.043, too fine to set by fins. What would meet it: a flatter gain, for
+  example a second, smaller transconductor that adds current only in the window's upper half.
+
 ## Pump: bias, pfd, cp, lpf
 
 - **pfd reset pulse out of 30-60 ps at ss.** bench/pfd.sp (tools/hand, three corners), all-plain reset path (NAND,
