@@ -26,6 +26,7 @@ saved-band ring_start: the ring starts from its common-mode states and from its 
 
 Vdd vdd 0 {vdd}
 Vc vctrl 0 {vcv*vdd}
+Cw_vctrl vctrl 0 {0.15f*wirex*cscale}
 Vb b 0 {cb*vdd}
 Vpd pd 0 0
 Vicp icp 0 {vdd/2}
