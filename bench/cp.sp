@@ -11,7 +11,7 @@
 *   icpNN_ua        Icp at vdd/2, isel1 isel0 = NN; icp_ua = icp01_ua
 *   mismatch_pct    largest |Iup - Idn| / Icp over the window and the four settings
 *   icp_flat_pct    (max - min) / (max + min) of Icp over the window at isel 01: Icp within +- this (R3-10)
-*   icp_r1_v        Icp x R1 at isel 01, vdd/2 (R1 = 14.5 kohm x rscale)
+*   icp_r1_v        Icp x R1 at isel 01, vdd/2 (R1 = 13.8 kohm x rscale)
 *   leak_na         largest |current into vctrl| with en low over the window, up and dn both high and both low
 *   servo_offset_mv largest |dummy - vctrl| idle over the window (mm = 0: systematic)
 *   ref_offset_mv   largest |i_cp - vctrl| over the window: the reference loop's amplifier
@@ -114,7 +114,7 @@ foreach sel 01 00 10 11
     echo "icp_high_ua = $&icp_hi"
     let icp_ua = icpmid
     echo "icp_ua = $&icp_ua"
-    let icp_r1_v = icpmid*1e-6*14.5e3*$rsv
+    let icp_r1_v = icpmid*1e-6*13.8e3*$rsv
     echo "icp_r1_v = $&icp_r1_v"
     print icpv netv
   end

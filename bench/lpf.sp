@@ -6,7 +6,7 @@
 * vcal is an ideal source at vdd/2 here (the bias deck runs the real one).
 * On (cal = vdd): 1 uA into vctrl. It leaves through the vctrl switch and through R1 and the C1 switch, so
 *   ron_vctrl_ohm = (v(vctrl) - vcal) / (1 uA - i(R1)) and ron_c1_ohm = (v(n1) - vcal) / i(R1),
-*   i(R1) = (v(vctrl) - v(n1)) / (14.5 kohm x rscale).
+*   i(R1) = (v(vctrl) - v(n1)) / (13.8 kohm x rscale).
 * Off (cal = 0): vctrl held at 0.20 V and at vdd - 0.20 V; leak_na is the larger current drawn from it (the two
 *   switches' leakage; the R1-C1 node sits at vctrl at DC).
 * cal_step_mv: with everything settled at vcal and vctrl free, cal falls in 20 ps; the change of vctrl 5 ns later
@@ -26,7 +26,7 @@ set num_threads=1
 op
 let vd = v(vdd)
 let rs = v(rsc)
-let ir1 = (v(vctrl) - v(x1.n1))/(14.5e3*rs)
+let ir1 = (v(vctrl) - v(x1.n1))/(13.8e3*rs)
 let ron_vctrl_ohm = (v(vctrl) - v(vcal))/(1e-6 - ir1)
 let ron_c1_ohm = (v(x1.n1) - v(vcal))/ir1
 echo "ron_vctrl_ohm = $&ron_vctrl_ohm"

@@ -2,13 +2,14 @@
 * lpf: second-order passive loop filter with two cal switches
 * ----------------------------------------------------------------------------
 .subckt lpf vctrl vcal cal vss
-* ---- filter: 10 MHz at tt for Kv/f = 0.36 /V and Icp = 50 uA (bench/lpf_values.py: margin 59.2-61.7 deg over 0.75-1.2x gain) ----
-R1 vctrl n1 {14.5k*rscale} $ zero at fc / 2.6 with C1; Icp x R1 x Kv/f sets the crossing (R3-10)
-C1 n1 vss {5.6p*cscale} $ b = C1 / C2 = 25 (DR5)
-C2 vctrl vss {0.224p*cscale} $ ripple pole
+* ---- filter: 10 MHz at tt for Kv/f = 0.379 /V (bench osc at tt, h-osc, 2026-12-20) and Icp = 50 uA ----
+* bench/lpf_values.py: margin 61.6 / 60.6 / 59.0 deg at 0.75 / 1.0 / 1.2 x gain; 9.2-10.7 MHz over Kv/f 0.347-0.409 /V
+R1 vctrl n1 {13.8k*rscale} $ zero at fc / 2.6 with C1; Icp x R1 x Kv/f sets the crossing (R3-10)
+C1 n1 vss {5.88p*cscale} $ b = C1 / C2 = 25 (DR5)
+C2 vctrl vss {0.235p*cscale} $ ripple pole
 * ---- cal switches: NMOS with cal as gate; on, vgs = vdd/2; off, vgs <= -0.2 V over the window ----
 Nsw1 vctrl cal vcal vss nmos_lvt nfin=24 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(24), 1)} $ vctrl switch: 0.81 kohm at ss (budget 1 kohm); it carries only C2's share
-Nsw2 n1 cal vcal vss nmos_lvt nfin=160 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(160), 1)} $ C1 switch: 0.12 kohm at ss (96 fins for the 3.9 pF filter), so (R_vcal + Ron)(C1 + C2) <= 5 ns holds with 5.6 pF; 192 fins leaked 1.07 nA at ss (budget 1)
+Nsw2 n1 cal vcal vss nmos_lvt nfin=160 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(160), 1)} $ C1 switch: 0.12 kohm at ss (96 fins for the 3.9 pF filter), so (R_vcal + Ron)(C1 + C2) <= 5 ns holds with 5.9 pF; 192 fins leaked 1.07 nA at ss (budget 1)
 * ---- wire loads ----
 Cw_n1 n1 vss {0.15f*wirex*cscale}
 .ends lpf

@@ -27,7 +27,7 @@ at vctrl. Units: A 25 uA always, B 25 uA with isel0, C 50 uA with isel1.
 |---|---|---|---|---|---|
 | Icp at isel 01, vctrl = vdd/2 | 50.91 | 42.06 | 66.62 | uA | 50 at tt |
 | Icp at isel 00 / 10 / 11 | 25.46 / 76.34 / 101.77 | 21.21 / 62.92 / 83.76 | 33.30 / 99.91 / 133.19 | uA | 25 / 75 / 100 at tt |
-| Icp x R1 (R1 14.5 kohm x rscale) | 0.738 | 0.732 | 0.773 | V | tt +- 20% |
+| Icp x R1 (R1 13.8 kohm x rscale) | 0.703 | 0.697 | 0.736 | V | tt +- 20% |
 | Icp spread over vctrl 0.2 .. vdd - 0.2, +- | 0.45 | 0.91 | 0.59 | % | 2 |
 | up/dn mismatch over the window, worst isel | 1.33 | 1.15 | 1.63 | % | 5 |
 | servo offset (mm = 0) | 2.9 | 5.0 | 2.5 | mV | 10 |
@@ -71,10 +71,10 @@ crossings, since i_cp = vdd / R_b follows R1 (R3-12):
 
 | crossing | Icp, uA | Icp x R1, V | spread, +- | mismatch | servo / reference offset | note |
 |---|---|---|---|---|---|---|
-| slow devices, -40 C, 0.665 V, R and C +20% (row cp_run_slow_cold, signoff sim cp --corner ss) | 39.92 | 0.695 | 0.36% | 1.2% | 2.5 / 2.1 mV | runs to its end; its op failed before (doc/failures.md) |
-| fast devices, 125 C, 0.665 V (by hand) | 53.03 | 0.769 | 0.81% | 1.2% | 4.0 / 2.1 mV | |
-| slow devices, 125 C, R and C -20% (row icp_flat_slow_low_rc, signoff sim cp --corner ss) | 61.80 | 0.717 | 1.26% | 1.0% | 6.6 / 3.2 mV | 2.8% before the switches' p sides were widened |
-| fast devices, -40 C, 0.735 V, R and C +20% (by hand) | 44.33 | 0.771 | 0.51% | 1.9% | 2.2 / 1.9 mV | |
+| slow devices, -40 C, 0.665 V, R and C +20% (row cp_run_slow_cold, signoff sim cp --corner ss) | 39.92 | 0.662 | 0.36% | 1.2% | 2.5 / 2.1 mV | runs to its end; its op failed before (doc/failures.md) |
+| fast devices, 125 C, 0.665 V (by hand) | 53.03 | 0.732 | 0.81% | 1.2% | 4.0 / 2.1 mV | |
+| slow devices, 125 C, R and C -20% (row icp_flat_slow_low_rc, signoff sim cp --corner ss) | 61.80 | 0.682 | 1.26% | 1.0% | 6.6 / 3.2 mV | 2.8% before the switches' p sides were widened |
+| fast devices, -40 C, 0.735 V, R and C +20% (by hand) | 44.33 | 0.734 | 0.51% | 1.9% | 2.2 / 1.9 mV | |
 
 ## bias: references and vcal
 
@@ -99,22 +99,24 @@ crossings, since i_cp = vdd / R_b follows R1 (R3-12):
 | i_vco | 9.99 | 10.89 | 10.08 | uA | 8 .. 12.5 |
 | vcal - vdd/2 | 2.0 | 3.4 | 1.7 | mV | 5 |
 | start-up from a 0 V ramp (10 ns) | 12.1 | 15.6 | 10.6 | ns | 50 |
-| start-up after pd, first / second | 2.75 / 2.75 | 2.09 / 2.09 | 2.79 / 2.80 | ns | 50 |
-| (R_vcal + Ron)(C1 + C2), vcal's own 1 pF included | 2.11 | 4.55 | 0.96 | ns | 5 |
+| start-up after pd, first / second | 2.75 / 2.75 | 2.09 / 2.09 | 2.80 / 2.80 | ns | 50 |
+| (R_vcal + Ron)(C1 + C2), vcal's own 1 pF included | 2.21 | 4.76 | 1.01 | ns | 5 |
 | power, output currents at vdd included | 43.0 | 38.3 | 54.1 | uW | 60 |
 | current with pd = 1 | 7.0 | 155.7 | 2.4 | nA | 1000 |
 
 ## lpf: loop filter
 
-R1 14.5 kohm in series with C1 5.6 pF, C2 0.224 pF (b = 25), all with the corner's rscale and cscale; two NMOS
+R1 13.8 kohm in series with C1 5.88 pF, C2 0.235 pF (b = 25), all with the corner's rscale and cscale; two NMOS
 switches (24 and 160 fins) tie vctrl and the R1-C1 node to vcal while cal is high. Values for 10 MHz at tt with
-Kv/f = 0.36 /V and Icp = 50 uA (bench/lpf_values.py): margin 61.7 / 60.8 / 59.2 deg at 0.75 / 1.0 / 1.2 x gain,
-the reference-sampling delay included. For another measured Kv/f, `python3 bench/lpf_values.py --kvf K`.
+the oscillator's measured Kv/f = 0.379 /V at vcal (bench osc at tt, h-osc, 2026-12-20) and Icp = 50 uA
+(bench/lpf_values.py): margin 61.6 / 60.6 / 59.0 deg at 0.75 / 1.0 / 1.2 x gain, the reference-sampling delay
+included; 9.2 to 10.7 MHz over that bench's 0.347-0.409 /V across the span of lock points. For another measured
+Kv/f, `python3 bench/lpf_values.py --kvf K`.
 
 | figure (benches lpf, bias_lpf, signoff sim, 2026-12-20) | tt | ss | ff | unit | budget |
 |---|---|---|---|---|---|
 | on resistance, vctrl switch | 548 | 808 | 359 | ohm | 1000 |
 | on resistance, C1 switch | 82 | 121 | 44 | ohm | 1000 |
 | off leakage, vctrl at 0.2 V and vdd - 0.2 V | 0.34 | 0.88 | 0.59 | nA | 1 |
-| step on vctrl as cal falls | -0.44 | -0.39 | -0.51 | mV | |
-| largest abs(vctrl - vcal) at the six trial windows (bias_lpf, DR3) | 4e-7 | 0.018 | 1.5e-7 | mV | 2 |
+| step on vctrl as cal falls | -0.42 | -0.37 | -0.48 | mV | |
+| largest abs(vctrl - vcal) at the six trial windows (bias_lpf, DR3) | 5e-7 | 0.037 | 1.7e-7 | mV | 2 |
