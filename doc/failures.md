@@ -48,6 +48,83 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   the decks run with 2 ps steps at most (about 60 a period at 8 GHz), which sets bench osc at about 4 to 6
   minutes a corner.
 
+- **A ring current that follows R left the gain to the ring's own speed** (bench/osc_probe.sp, code 20, by hand
+  at tt, ss, ff and at the four crossings of R3-12, 2026-12-20; I = 13 vdd / (2 x 20k) + 2.1 vctrl / 6k, ideal R).
+  Kv/f over vcal -+ 75 mV: 0.30 / 0.20 / 0.39 /V at tt / ss / ff, 0.078 with slow devices and R, C -20%, 0.64
+  with fast devices and R, C +20%; df/f for 1 V of vdd 1.16 / 1.44 / 0.78 /V against 0.31 / 0.23 / 0.39 for
+  vctrl. Cause: the starved ring is only partly current-limited (d ln f / d ln I about 0.26 at ss to 0.51 at ff,
+  and lower still where R falls with C: more current into less capacitance), so a current that does not follow
+  the devices moves that share and the gain with it. Fix: the fixed part from a device-tracking NMOS (It, gate
+  at vdd through pdb), the tuning part vctrl / Rg; same deck and runs: 0.367 / 0.337 / 0.373 /V, and 0.258,
+  0.358, 0.385, 0.352 at the crossings (slow devices with R, C -20%; fast with +20%; slow cold; fast hot).
+  Open: the first crossing, 30% under tt (below).
+- **A flipped voltage follower lost the top of the window** (bench/osc_probe.sp at tt, code 20, first cut of the
+  tuning part): x = vctrl + vsg (0.15-0.2 V) left Rg's feeding PMOS 0.04 V of vsd at vctrl = 0.5 V; its copy
+  stayed saturated, so the chord gain rose from 0.23 to 0.78 /V across the window; with 1 uA of follower bias x
+  also slewed for 0.3-0.5 ns. Fix: two amplifiers, an NMOS and a PMOS pair into one output, hold x at vctrl
+  anywhere in 0..vdd (one pair alive at each end), and Rg carries vctrl / Rg.
+- **The two-pair amplifier left x 12-16 mV above vctrl at the window's bottom when hot** (same deck at ss and
+  with fast devices hot): only the PMOS pair is alive there, and l = 42n devices gave too little gain. Fix: pairs
+  and mirrors at l = 84n, tails 10 uA, Cd 10 fF: 3 / 7.5 / 2.4 mV at tt / ss / ff, settled within 2 mV 0.2 ns
+  after a 57-75 mV step (11% overshoot at ff).
+- **pd left 0.4 mA, then 5.6 uA** (operating point of bias + vco_vi with pd = 1, tt). Causes: It's gate at vdd
+  kept the ring biased; then d pulled to vdd opened a path vdd, d, the PMOS pair's vctrl device run backwards,
+  its other device, the NMOS mirror (5.4 uA). Fix: It's gate on pdb; a PMOS switch in each source of the PMOS
+  pair, open in pd: 17 nA / 0.57 uA / under 10 nA at tt / ss / ff (bias and vco_vi, same op).
+- **Transients stalled at vctrl's steps, then ran away** (bench osc at tt and at ss with doubled wires: "timestep
+  too small ... vc#branch" at 27.892 ns, both; bench osc_supply at ss: the same at bc#branch). The 10 ps PWL
+  corners of a V-source stalled Newton once the tuning amplifier's fast loop hung on vctrl (tool notes). B-sources
+  with pwl(time, ...) set no breakpoints, but pwl extrapolates its last segment: bits and vdd ran off past their
+  last step and the runs crawled (osc at 77 ns, tt). Fix: every stepped source of the oscillator decks is a
+  B-source whose pwl is held flat to 1 us. 4 ps steps (bench/osc_probe.sp, tt and ss) still aborted, so 2 ps
+  stays.
+
+- **Band 63 at 4.33 GHz at ff** (bench osc at ff by tools/hand, first run with the new vco_vi: f_lo_ghz 4.332
+  against at most 3.969 for the guard). Cause: the device-tracking current spreads the corners more than the old
+  bias (f(63, vcal) 1.54 GHz at ss with doubled wires against 4.33 at ff, 2.8 : 1). Fix: LSB 0.276 -> 0.323 fF
+  (1.17 x), chosen on that run's table and the ss doubled-wire one, each band's 1/f moved by its share of the
+  added capacitance: 3.9 GHz at ff, and band headroom at ss with doubled wires from 41 to about 30 MHz, the
+  larger steps' cost. Figures of the re-run are in the datasheet rows.
+- **Power-down current read 12 uA at ss 3 ns after pd** (bench osc_supply at ss, first run). Cause: the stopped
+  ring's nodes float and settle by leakage over microseconds; meanwhile some sit mid-rail and the phase buffers
+  conduct (at the operating point with pd = 1 the nodes rest at 0.62 V and the whole current is 2.1 uA, ss). An
+  operating point after the transient, tried as the row's reading, did not converge at tt and ff (trouble at the
+  bias's pdb and vn). Fix: two 1-fin keepers in each vco_stage, gates on vtp (at vdd only in pd), pull both
+  outputs low, so the stopped ring rests in one state within the transient; running, each leaks about 0.1 uA.
+- **Supply sensitivity: row vco_supply missed (three attempts)**. Runs: bench/osc_probe.sp, code 20, by hand at
+  tt / ss / ff, 2026-12-20 (df/f for 1 V of vdd against that of vctrl): (1) ring current in proportion to
+  vdd / R: 1.16 / 1.44 / 0.78 against 0.31 / 0.23 / 0.39 /V; (2) three quarters of it from a device at vgs = vdd,
+  a quarter vdd / R: 1.59 / 1.76 / 1.25 against 0.25 / 0.22 / 0.26; (3) the final vco_vi (device-tracking It and
+  the vctrl / Rg part): 1.59 / 1.78 / 1.26 against 0.36 / 0.33 / 0.37. Bench osc_supply at ss: worst ratio 6.4
+  over bands 6, 22, 44 at vcal and vcal -+ 70 mV. Analysis: the starved ring is only partly current-limited
+  (share eta about 0.3 at ss to 0.5 at ff); the rest of its delay shrinks with vdd (about alpha / (vdd - Vth) -
+  1 / vdd = +1.7 /V). With I in proportion to vdd, S = (1 - eta) x 1.7 /V, 0.8 to 1.2 /V; to cancel it the
+  current would have to fall with vdd by an amount that differs by corner (it needs d ln I / d vdd of about -3 /V
+  at ss and about -0.2 /V at ff), and a device-tracking current, which the gain's spread over the corners needs
+  (note above), rises about 3 %/10 mV from its gate at vdd. What would meet it: a ring current from a device whose
+  gate sits at a supply-independent voltage (so that it tracks the devices but not vdd), or the ring on a
+  regulated supply; neither has a reference to stand on in this design (i_vco is PTAT / R, vcal is vdd / 2). For
+  the bias block or a regulator: a reference of about 0.5 V independent of vdd.
+- **Gain 30% low with slow devices and R, C -20%** (bench/osc_probe.sp, code 20, that crossing: Kv/f 0.258 against
+  0.367 /V at tt; fast devices with R, C +20%: 0.358). Cause: C -20% speeds the ring, which at slow devices is
+  then further from current-limited; the tuning current's 1 / Rg (+25%) makes up only part of it. Open: not met at
+  that crossing; a tuning current that grows as C falls (a switched-capacitor or a C-tracking reference) would.
+
+- **Band headroom 25 MHz at ss with doubled wires, at the carry 7 -> 8** (bench osc at ss, wirex = 2, by hand, with
+  the 0.323 fF LSB and weights solved with the wire at 1.5 x: headroom_min_mhz 25.1 at bands 7/8, every other
+  pair 56 MHz or more). Cause: with doubled wires the carries step more than an LSB (1.02 / 1.29 / 1.57 / 1.80 /
+  1.98 LSB at 1 -> 2 .. 31 -> 32, in 1/f), and the ss targets fall on bands 4..11. Fix: weights solved with the
+  wire at 1.8 x: 40.2 MHz at ss with doubled wires and 54.2 with single ones; the single wires' smallest carry,
+  31 -> 32, keeps the bank monotonic (8.6 MHz at ss, 12.0 at tt, 14.1 at ff).
+- **Gain over the span of lock points 0.278 /V at ss, under the row's 0.288** (bench osc at ss by hand, final
+  design; tt 0.341-0.414, ff 0.366-0.407 /V). Attempts: tuning ratio mg 2.0 (Kv/f 0.29 at tt, all too low); mg
+  2.8 (0.264 at ss with doubled wires, 0.278 single); the bank's smaller carries (above) narrowed the ss span,
+  0.263 -> 0.281 with doubled wires. Cause: Kv/f falls across the window, 0.46 at its bottom to 0.31 /V at its
+  top at tt (f rises 11% over it and the ring's current-limited share falls as its current grows), and at ss the
+  steps of about 4% make each band's span reach furthest up that slope. The corners' span figures fit the row's
+  0.288-0.432 only if scaled by 1.036 to 1.043, too fine to set by fins. What would meet it: a flatter gain, for
+  example a second, smaller transconductor that adds current only in the window's upper half.
+
 ## Pump: bias, pfd, cp, lpf
 
 - **pfd reset pulse out of 30-60 ps at ss.** bench/pfd.sp (tools/hand, three corners), all-plain reset path (NAND,
@@ -113,6 +190,69 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
 - **pfd deck stopped at 10.07 ns at ff ("Timestep too small", node ref1).** First run of the new pfd, by hand,
   abstol = 1 nA alone. Cause: the kit's step collapse (above). Fix: chgtol = 1e-16 beside abstol = 1 nA; the
   run reaches its end at every corner and crossing.
+
+- **Pump offset -48 to +43 ps, sigma 25 ps over seeds (R3-3, R3-11).** Run: pfd_cp_mm@tt (signoff sim,
+  2026-12-20, the cp of issue 5, mm = 1, seeds 1..16): sigma(dI/I) 17.2%, zero-charge offset sigma 25.4 ps,
+  |mean| + 3 sigma 76.5 ps, Icp 35.3 to 60.0 uA. The offset followed dI/I (-1.4 ps per %) seed by seed. Cause: the
+  dn sources' gate came from a quarter-size replica (5 and 4 fins) balanced by A2, so four small devices set
+  dI/I; charge shared at the swap was not the main part. Fix: no replica; a servo sets vbn from the main
+  sources' own idle balance in the dummy node (the dummy node sits where that balance puts it, A1 removed), so
+  dI/I rests on the servo's offset through the sources' output conductance: sigma(dI/I) 0.49%, offset sigma 2.6
+  ps, 7.8 ps at 3 sigma (pfd_cp_mm@tt by hand, 2026-12-20, plain servo amplifier).
+- **Pump offset 10.0 ps at 3 sigma after the servo amplifier was folded (budget 10).** Runs: pfd_cp_mm@tt and
+  @ss (signoff sim): sigma 3.27 / 3.35 ps, 10.05 / 10.63 ps at 3 sigma. Cause: the servo's random offset is the
+  voltage between the dummy node and vctrl at each swap, and the folded amplifier has two more mirrors in its
+  path (4-fin pairs, 2-fin mirrors: about 10 mV sigma). Fix: servo pairs 16 fins, fold mirrors 8, output mirror
+  8: sigma 1.75 / 1.86 ps, 5.9 / 6.8 ps at 3 sigma, sigma(dI/I) 0.36 / 0.49% (pfd_cp_mm@tt, @ss, signoff sim);
+  after the switches' p sides were widened (below): 6.3 / 8.0 / 5.8 ps at tt / ss / ff.
+- **Widened driver stages moved the zero-charge point by 4-6 ps.** Runs: pfd_cp@tt by hand with the first
+  buffer stages of the NAND and NOR paths at 2/4, 2/6, 2/8 fins (1/3 before): pump_offset_ps 3.7, 4.9, 6.2 (0.33
+  with 1/3). Cause: the n and p sides of each switch no longer switch together (the earlier failure "pfd + cp
+  delivered 0.35 fC"). Kept 1 and 3 fins; their mismatch is in the sigma above (with the pfd at mm = 0 the cp
+  alone gave 2.8 of the 3.0 ps sigma, 2/6 stages).
+- **Icp fell 9-11% across the control window (R3-10).** Run: bench cp at ss (issue 5 cp, 43.0 to 48.3 uA); a
+  scratch sweep of a PMOS mirror at ss and tt: l = 21n to 252n, 40 to 160 fins, span 4.9% at best at ss (l = 84n,
+  160 fins), 6.1% at tt; a longer channel did not raise the output resistance on this kit and raised vdsat.
+  Cause: the up sources' drain follows vctrl while their mirror diode's does not. Fix: the up sources' gate comes
+  from a reference loop that holds a reference PMOS, carrying i_cp, at vctrl behind a switch like the sources';
+  bias's i_cp output is cascoded so that its current does not follow vctrl.
+- **Slow-cold operating point of bench cp failed (R3-12).** Run: bench cp at SS models, -40 C, 0.665 V (hand
+  header): a DC sweep at isel 10 with up = 1 stopped at vx = 0.55, "timestep too small; trouble with node
+  xbias.pdb", and every later analysis in the deck failed from the NaN left behind (the transient's op too).
+  Cause: xbias.pdb is only the first node of the matrix; every node was NaN. The dummy node below vctrl turned
+  A1's PMOS input off, and A1's NMOS mirror diode (a1ya) carried only leakage (about 1e-15 A at -40 C): a gate
+  node that only leakage set. A 1 Gohm bleeder on that node alone let the deck run. Fix: A1 is gone; every
+  mirror or fold diode of the pump's amplifiers carries a 20 Mohm bleed (15-20 nA), and bias's new cascode gate
+  is held at 0 by pd. Row cp_run_slow_cold keeps the case.
+- **Slow-cold op failed again in the en-low leakage sweep.** Run: bench cp by hand at SS models, -40 C, after
+  the fixes above: the DC sweep with en = 0 and up = dn = 0 stopped at its first point ("trouble with node
+  xbias.pdb"). Cause: with en = 0 and up = 0 both devices of the NAND(up, en) stack are off and its middle node
+  floats (the NOR's PMOS stack likewise); 1 Gohm on those four nodes cured it. Fix: a 1-fin device on each
+  stack's middle, gated by en (enb), holds it to its rail while en = 0.
+- **Amplifier offsets 15-17 mV at the window's ends (ss, fast-hot).** Runs: bench cp at ss and at FF models,
+  125 C, 0.665 V by hand, plain rail-to-rail amplifiers with a mirror per input pair: servo 15.3 / 17.5 mV,
+  reference 36 / 16.8 mV. Cause: at each end one input pair is off and the other's mirror rests 0.1-0.26 V
+  from the gate voltage that the sources need, against a gain of 5-15. Tried: dn sources at 0.78 uA a fin
+  (servo 6.5 mV at ss), a 190 kohm level shift in one mirror (reference 4.6 mV at tt/ss/ff but 16.8 mV
+  fast-hot). Fix: both halves folded into one output mirror of the driven sources' own density and length, so
+  its rest point is the needed gate voltage at every corner: 3.2 mV at most at ss and fast-hot.
+- **Icp spread 2.8% at the crossing of slow devices with R and C -20% (budget 2%).** Runs: bench cp by hand and
+  `signoff sim ... cp --corner ss` (row icp_flat_slow_low_rc) at SS models, 125 C, 0.665 V, rscale = cscale = 0.8
+  (i_cp 12.5 uA, Icp 61.5 uA): 2.8-3.0%, Icp 4% low at vctrl = vdd - 0.2 V. Attempts: the reference behind a
+  2-fin switch (4.0% at ss), then 2 fins in series with 8 (the units' drop; 1.3% at ss, 2.8% here); sources and
+  reference at 0.21 uA a fin (2.0%, the same shape); a lower cascode gate in bias (2.9%). Cause, found by probing
+  the nodes: at the window's top only the switches' p sides conduct; the reference's switch dropped 0.11 V
+  (its drain 0.574 V against i_cp at 0.462 V), and the units' 4-fin switches at 31 uA are sized to drop as much,
+  so the sources sat deep in triode, where the two drops no longer track. Fix: p sides of 8 fins
+  a unit (16 in unit C) and of 4 and 16 in the reference's switch: 1.0% here (hand run), pump offset 6.3 ps at 3
+  sigma at tt (pfd_cp_mm@tt, signoff sim).
+- **Icp read up to 3% off in bench cp after large vctrl steps.** Run: cp@ss (signoff sim) with the window's points
+  taken as x = 0, 1, 1/2, ... to shorten the deck: Icp 41.1 to 42.8 uA, not monotonic in vctrl. Cause: the servo
+  and the reference loop settle a step of 0.13 V with a slow tail (the doublet of their output zero) longer than
+  the 20 ns idle. Fix: the points in order, steps of 1/6 of the window, at every isel setting.
+- **lpf off leakage 1.07 nA at ss (budget 1 nA).** Run: bench lpf@ss by hand after the cal switches were
+  widened to 32 and 192 fins for the larger C1. Fix: 24 and 160 fins: 0.88 nA, and tau_vcal 4.55 ns at ss
+  (bench bias by hand).
 
 ## Counting: div23, divider, cnt_gate, tff, ripple
 
