@@ -292,6 +292,9 @@ def cmd_table(args):
         name, _, rest = spec.partition("=")
         src, _, title = rest.partition(":")
         out += [f"## {title or name}", ""]
+        for note in args.note or []:
+            if note.startswith(name + "="):
+                out += [note[len(name) + 1:], ""]
         out += section(name, os.path.abspath(src) if src else ROOT, args.benches or BENCHES)
     with open(os.path.join(ROOT, args.out), "w") as f:
         f.write("\n".join(out))
@@ -316,6 +319,7 @@ def main():
     t.add_argument("--set", action="append", required=True,
                    help="NAME[=SRC[:TITLE]]: a set of runs (build/crossings/NAME/), its rows read from SRC")
     t.add_argument("--out", default="doc/crossings.md")
+    t.add_argument("--note", action="append", help="NAME=TEXT: a paragraph under the section of set NAME")
     t.set_defaults(fn=cmd_table)
     args = ap.parse_args()
     args.fn(args)
