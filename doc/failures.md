@@ -84,7 +84,8 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   bias (f(63, vcal) 1.54 GHz at ss with doubled wires against 4.33 at ff, 2.8 : 1). Fix: LSB 0.276 -> 0.323 fF
   (1.17 x), chosen on that run's table and the ss doubled-wire one, each band's 1/f moved by its share of the
   added capacitance: 3.9 GHz at ff, and band headroom at ss with doubled wires from 41 to about 30 MHz, the
-  larger steps' cost. Figures of the re-run are in the datasheet rows.
+  larger steps' cost. Re-run with the final bank (bench osc by hand, 2026-12-20): f(63, vcal) 3.858 GHz at ff,
+  3.839 with doubled wires.
 - **Power-down current read 12 uA at ss 3 ns after pd** (bench osc_supply at ss, first run). Cause: the stopped
   ring's nodes float and settle by leakage over microseconds; meanwhile some sit mid-rail and the phase buffers
   conduct (at the operating point with pd = 1 the nodes rest at 0.62 V and the whole current is 2.1 uA, ss). An
