@@ -5,7 +5,7 @@
 *   It   device-tracking part (NMOS at vgs = vdd): follows the ring's own speed over the corners, which
 *        holds the gain there (design failures, Oscillator)
 *   vctrl / Rg: two amplifiers hold x at vctrl, linear over the whole window; mg = 2.8 by fins (2.5 in the op)
-* Kv/f 0.379 /V at tt and vcal, 0.344-0.412 over the span of lock points (bench osc at tt, by hand)
+* Kv/f 0.379 /V at tt and vcal, 0.341-0.414 over the span of lock points (bench osc at tt, by hand)
 .subckt vco_vi pd vctrl i_vco vtp vtn vdd vss
 * pd inverter
 Npdp pdb pd vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ static inverter
