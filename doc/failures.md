@@ -106,8 +106,10 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   gate sits at a supply-independent voltage (so that it tracks the devices but not vdd), or the ring on a
   regulated supply; neither has a reference to stand on in this design (i_vco is PTAT / R, vcal is vdd / 2). For
   the bias block or a regulator: a reference of about 0.5 V independent of vdd.
-- **Gain 30% low with slow devices and R, C -20%** (bench/osc_probe.sp, code 20, that crossing: Kv/f 0.258 against
-  0.367 /V at tt; fast devices with R, C +20%: 0.358). Cause: C -20% speeds the ring, which at slow devices is
+- **Gain 30% low with slow devices and R, C -20%** (bench/osc_probe.sp, code 20, final design, by hand with each
+  crossing's models, temperature, vdd, rscale and cscale, 2026-12-20; mean chord Kv/f over vcal -+ w/4): 0.257 /V
+  at that crossing against 0.368 at tt (ss 0.335, ff 0.375; fast devices with R, C +20% 0.358; slow cold 0.379;
+  fast hot 0.358). Cause: C -20% speeds the ring, which at slow devices is
   then further from current-limited; the tuning current's 1 / Rg (+25%) makes up only part of it. Open: not met at
   that crossing; a tuning current that grows as C falls (a switched-capacitor or a C-tracking reference) would.
 
