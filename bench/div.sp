@@ -1,4 +1,7 @@
-* div: the divider chain at N = 16, 20 and 31 at the slow and fast ends, release timing, power at 5 GHz
+* ----------------------------------------------------------------------------
+* div: divider at the slow and fast ends, release, power
+* ----------------------------------------------------------------------------
+* The divider chain at N = 16, 20 and 31 at the slow and fast ends, first period after release, power at 5 GHz
 * One divider, run three times by .control (alterparam, reset):
 *   slow: fin = f_slow = 1.3 GHz, below the slowest oscillator rate at any corner: f(63, vctrl = 0) at ss with
 *         doubled wires, about 1.33 GHz (osc-style run at ss, wirex = 2); the dynamic nodes hold longest there (DR8)
@@ -9,15 +12,17 @@
 * These are the ends of the first loop's ring (bench osc with the first vco_vi); h-osc's revised vco_vi (R3-10)
 * has no measured f(63, vctrl = 0) at ss with doubled wires nor f(1, vctrl = vdd) at ff yet: kept until it has.
 * Both ends are run at every corner. rst is high for nrel input cycles and falls at a falling edge of fin,
-* so the first rising edge after release comes half a cycle later. In the slow and fast runs the divider
-* starts at N = 16; p is changed half a cycle after the first and the second fb rising edges (before the
-* next fin edge, so the next fb period is the new N): N = 16, then 20, then 31. Printed:
+* so the first rising edge after release comes half a cycle later. The divider is released at N = n0: 16 in
+* the slow run, 31 in the fast run, 20 in the 5 GHz run. In the slow and fast runs p is then changed about
+* half a cycle after the first, second and third fb rising edges (before the next fin edge, so the next fb
+* period is the new N): N = 16, then 20, then 31. Printed:
 *   div_err_slow, div_err_fast: sum over N = 16, 20, 31 of |fin cycles counted in that fb period - N|
 *     (counted: the fb period over the input period, rounded); 0 when the divider divides right
 *   div_err_5g: the same for the N = 20 period of the 5 GHz run
-*   div_rel_err: sum over the three runs of |fin rising edges from rst falling to the first fb rise - 16|
+*   div_rel_err: sum over the three runs of |fin rising edges from rst falling to the first fb rise - n0|
+*     (the first period after the release is N, as every later one)
 *   div_rel_edges_min, div_rel_edges_max: that number of edges, counting the first rising edge after
-*     release as edge 1 (16 for every N)
+*     release as edge 1 (16, 31 and 20 in the three runs)
 *   div_power_uw: supply power of the divider at 5 GHz, N = 20, over one fb period
 *   div_cin_ff: charge drawn from the fin source on one rising edge over vdd (the tap buffer's load)
 *   div_fb_delay_ps: fb's rising edge after the 50% point of the fin edge that makes it (5 GHz run)
@@ -28,10 +33,13 @@
 .param f_slow=1.3e9 f_pwr=5.0e9
 .param f_fast={vdd > 0.72 ? 14.5e9 : (vdd > 0.68 ? 12.0e9 : 9.0e9)}
 .param fin=f_slow pw=0
-* release after nrel input cycles; p changes at nrel + 32.1 and nrel + 52.1 cycles (after fb edges 2, 3)
+* release after nrel input cycles at N = n0 (p = b3 b2 b1 b0; pw = 1: N = 20 throughout); p changes at
+* nrel + n0 + 0.1, + 16 and + 20 more cycles (after fb edges 1, 2, 3)
 .param nrel=2
 .param tr=15p
-.param t1={(nrel+32.1)/fin} t2={(nrel+52.1)/fin}
+.param b0=0 b1=0 b2=0 b3=0
+.param n0={pw > 0.5 ? 20 : 16 + b0 + 2*b1 + 4*b2 + 8*b3}
+.param t1={(nrel+n0+0.1)/fin} t2={(nrel+n0+16.1)/fin} t3={(nrel+n0+36.1)/fin}
 .include spice/div23.sp
 .include spice/divider.sp
 * start: the supply ramps from 0 in 50 ps with rst rising with it, and the run starts from 0 V (uic):
@@ -43,12 +51,12 @@ vdd vdd 0 pwl(0 0 50p {vdd})
 * input: ideal full-swing clock with 15 ps edges, rising edges at (k + 0.5)/fin (k = 0, 1, ...)
 vin fin 0 pulse(0 {vdd} {0.5/fin} {tr} {tr} {0.5/fin-tr} {1/fin})
 vrst rst 0 pwl(0 0 50p {vdd} {nrel/fin-tr} {vdd} {nrel/fin} 0)
-* N = 16 + p: 16 (p = 0000), then 20 (p = 0100) from t1, then 31 (p = 1111) from t2; the 5 GHz run
-* (pw = 1) has N = 20 from the start
-vp0 p0 0 pwl(0 0 {t2} 0 {t2+5p} {vdd})
-vp1 p1 0 pwl(0 0 {t2} 0 {t2+5p} {vdd})
-vp2 p2 0 pwl(0 {pw*vdd} {t1} {pw*vdd} {t1+5p} {vdd})
-vp3 p3 0 pwl(0 0 {t2} 0 {t2+5p} {vdd})
+* N = 16 + p: n0 from the start, 16 (p = 0000) from t1, 20 (p = 0100) from t2, 31 (p = 1111) from t3; the
+* 5 GHz run (pw = 1) has N = 20 throughout
+vp0 p0 0 pwl(0 {(1-pw)*b0*vdd} {t1} {(1-pw)*b0*vdd} {t1+5p} 0 {t3} 0 {t3+5p} {(1-pw)*vdd})
+vp1 p1 0 pwl(0 {(1-pw)*b1*vdd} {t1} {(1-pw)*b1*vdd} {t1+5p} 0 {t3} 0 {t3+5p} {(1-pw)*vdd})
+vp2 p2 0 pwl(0 {(pw+(1-pw)*b2)*vdd} {t1} {(pw+(1-pw)*b2)*vdd} {t1+5p} {pw*vdd} {t2} {pw*vdd} {t2+5p} {vdd})
+vp3 p3 0 pwl(0 {(1-pw)*b3*vdd} {t1} {(1-pw)*b3*vdd} {t1+5p} 0 {t3} 0 {t3+5p} {(1-pw)*vdd})
 Xdut fin p0 p1 p2 p3 rst fb vdd 0 divider
 * fb load: a pfd input and its wire, about 0.5 fF
 Cl fb 0 0.5f
@@ -62,17 +70,33 @@ set runok = 1
 set relmin = 100
 set relmax = 0
 foreach k 1 2 3
+  * release at n0 = 16 (slow), 31 (fast), 20 (5 GHz)
   if $k = 1
     alterparam fin=f_slow
     alterparam pw=0
+    alterparam b0=0
+    alterparam b1=0
+    alterparam b2=0
+    alterparam b3=0
+    set n0 = 16
   end
   if $k = 2
     alterparam fin=f_fast
     alterparam pw=0
+    alterparam b0=1
+    alterparam b1=1
+    alterparam b2=1
+    alterparam b3=1
+    set n0 = 31
   end
   if $k = 3
     alterparam fin=f_pwr
     alterparam pw=1
+    alterparam b0=0
+    alterparam b1=0
+    alterparam b2=0
+    alterparam b3=0
+    set n0 = 20
   end
   reset
   let pv = @vin[pulse]
@@ -81,9 +105,9 @@ foreach k 1 2 3
   let vh = pv[1]/2
   set vh = "$&vh"
   if $k = 3
-    let tstop = (2 + 16 + 20 + 1) * tp
+    let tstop = (2 + $n0 + 20 + 1) * tp
   else
-    let tstop = (2 + 16 + 16 + 20 + 31 + 1) * tp
+    let tstop = (2 + $n0 + 16 + 20 + 31 + 1) * tp
   end
   * at most 50 steps a cycle and 10 ps (the slow run at 1.3 GHz: 10 ps steps where nothing switches; with chgtol
   * 1e-17 the figures equal those of a 5 ps cap at ss, div@ss by hand, 2026-12-20)
@@ -103,11 +127,13 @@ foreach k 1 2 3
   let a2 = 0
   let a3 = 0
   let a4 = 0
-  meas tran a1 when v(fb)=$vh rise=1
-  meas tran a2 when v(fb)=$vh rise=2
+  * fb is high in reset (it rises with the supply): edges counted from the release
+  set trs = "$&trel"
+  meas tran a1 when v(fb)=$vh rise=1 td=$trs
+  meas tran a2 when v(fb)=$vh rise=2 td=$trs
   * fin rising edges in (release, first fb rise]: the k-th is at trel + (k - 0.5) tp
   let rel = floor((a1 - trel) / tp + 0.5)
-  let x = $relsum + abs(rel - 16)
+  let x = $relsum + abs(rel - $n0)
   set relsum = "$&x"
   if rel < $relmin
     set relmin = "$&rel"
@@ -136,12 +162,12 @@ foreach k 1 2 3
     let cin = -qin / vsup * 1e15
     set cin = "$&cin"
     echo "div_cin_ff = $cin"
-    let dly = (a1 - trel - 15.5 * tp - pv[3]/2) * 1e12
+    let dly = (a1 - trel - ($n0 - 0.5) * tp - pv[3]/2) * 1e12
     set dly = "$&dly"
     echo "div_fb_delay_ps = $dly"
   else
-    meas tran a3 when v(fb)=$vh rise=3
-    meas tran a4 when v(fb)=$vh rise=4
+    meas tran a3 when v(fb)=$vh rise=3 td=$trs
+    meas tran a4 when v(fb)=$vh rise=4 td=$trs
     let err = abs(floor((a2 - a1) / tp + 0.5) - 16) + abs(floor((a3 - a2) / tp + 0.5) - 20) + abs(floor((a4 - a3) / tp + 0.5) - 31)
     let fg = 1e-9 / tp
     set e = "$&err"

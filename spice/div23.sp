@@ -1,4 +1,7 @@
-* div23: TSPC 2/3 cell of the modulus chain (Vaucher's 2/3 cell, as two TSPC flip-flops clocked on fin)
+* ----------------------------------------------------------------------------
+* div23: TSPC 2/3 cell of the divider's modulus chain
+* ----------------------------------------------------------------------------
+* Vaucher's 2/3 cell, as two TSPC flip-flops clocked on fin
 * Ports: fin (clock, rising edges) mod_in p rst fout mod_out vdd vss
 *
 * Function, at each rising edge of fin (F = fout, M = mod_out):
@@ -7,29 +10,36 @@
 *                         for exactly one fin period, in the period after F falls
 * A chain of four (mod_in of the last tied high, each fin from the previous fout) divides by
 * N = 16 + 8 p3 + 4 p2 + 2 p1 + p0; fb = mod_out of the first cell, one fin period wide.
-* rst = 1 (asynchronous) forces the stage-2 node y low in both flops, so F = 0 and M = 0 at once and the
-* chain is held whatever fin does; the first fin rising edge after rst falls starts counting from that state.
+* rst = 1 (asynchronous) forces F = 0 and M = 1 at once (y_f low; y_m high and z_m low), and the chain is
+* held whatever fin does; the first fin rising edge after rst falls starts counting from that state. F = 0,
+* M = 1 in every cell is the chain's state as fb rises: the first fb period after the release is N, as every
+* later one (with M = 0 in reset it is 16: no cell swallows in it).
 *
 * Each flip-flop is a positive-edge TSPC register: stage 1 (x) takes the logic's inverse while fin is low,
 * through a p-device from a static gate (l = NAND of the inputs), and its n stack can pull it low at any
 * time; stage 2 (y) precharges while fin is low and evaluates on the rising edge; stage 3 (z) holds while
-* fin is low. z is the inverted output (Fb, Mb); a static inverter gives F and M. The precharge is fed from
-* rstb = NOT(rst), so reset needs no p-device in series: no node sits between two p-devices in series
-* (with both off, such nodes stopped the operating point at ff -40 C; doc/failures.md). In reset every
-* node is driven (x_m is held low), so the operating point converges with fin high or low, any p, at every
-* corner; with rst = 0 at the operating point the dynamic nodes have no defined state (start a deck with
-* rst = 1).
+* fin is low. z is the inverted output (Fb, Mb); a static inverter gives F and M. F's precharge is fed from
+* rstb = NOT(rst) and M's evaluation foot goes to rstl = NOT(rstb), so reset needs no device in series with
+* a clocked one: no node sits between two p-devices in series (with both off, such nodes stopped the
+* operating point at ff -40 C; doc/failures.md). In reset the nodes of cells 2 to 4 are driven (their fin,
+* the previous cell's F, is low); in the first cell x_m, and x_f when p = 1, are held only by off devices
+* while fin is high (no edge reads them in reset). Start a deck with rst = 1: with rst = 0 at the operating
+* point the dynamic nodes have no defined state.
 * Dynamic nodes: x floats while fin is high, y while fin is high, z while fin is low; in the last cell a
-* phase lasts up to 11 input cycles at N = 31 (8 at N = 20; 5.5 ns at 2 GHz). The leakage of a one-fin off device at ss 125 C is 2 nA (n) and
+* phase lasts up to 11 input cycles at N = 31 (8 at N = 20; 5.5 ns at 2 GHz). The leakage of a one-fin off device
+* at ss 125 C is 2 nA (n) and
 * 5.7 nA (p) (own op sweep): a low x drifts up through its off pass device, turns the stage-2 n-device
 * partly on and ends the hold; bench/div_limits.sp measures the slowest working input (DR8).
 * Sizes: delay table (tables/delay.sp, build/tables/delay-ss.txt): a 2-fin inverter into 2 fF is 19 ps at ss,
 * 10 ps at ff; the first cell at 10 GHz (ff) has 100 ps a cycle for stage 1 + 2 + 3 + inverter of F, then
 * the next cell's M path, so 2 fins in the clocked stages, 1 fin where only a level is held or steered.
 .subckt div23 fin mod_in p rst fout mod_out vdd vss
-* --- rstb = NOT(rst): the supply of both precharge devices (so no node sits between two p-devices in series)
-Nrb_p rstb rst vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ sources both precharges (2 fins each), in series with them as a header
+* --- rstb = NOT(rst): the supply of F's precharge device (so no node sits between two p-devices in series)
+Nrb_p rstb rst vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ header of F's precharge (2 fins): twice it, so the precharge is as quick as M's from vdd
 Nrb_n rstb rst vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ reset is a level: smallest
+* --- rstl = NOT(rstb): the foot of M's evaluation (so reset needs no n-device in series)
+Nrl_p rstl rstb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ rstl high only holds y_m's evaluation off in reset, a level: smallest
+Nrl_n rstl rstb vss vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ footer of M's evaluation (2 fins): twice it, as the header of F's precharge
 * --- g = NAND(M, p), a static gate
 Ng_p1 g mod_out vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ g has a whole fin cycle to settle: smallest
 Ng_p2 g p vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ p is static: smallest
@@ -64,21 +74,22 @@ Nm_l4 hm mod_in vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt
 Nm_p3 xm fin lm vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clocked pull-up of x_m from l_m
 Nm_n1 xm fout bm vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NAND stack: 2 fins each, F arrives late in the cycle at 10 GHz
 Nm_n2 bm mod_in vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NAND stack, second device
-Nm_n3 xm rst vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ holds x_m low in reset (y_m is low anyway), so no node floats in reset: a level, smallest
-* --- flip-flop M, stage 2
-Nm_p6 ym fin rstb vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ precharge within half a cycle
+* --- flip-flop M, stage 2: y_m precharged from vdd while fin is low, evaluated to rstl; rst forces y_m high
+Nm_p6 ym fin vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ precharge within half a cycle
 Nm_n4 ym xm cm vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ evaluation, as strong as stage 3's pull-down
-Nm_n5 cm fin vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ evaluation, clocked foot
-Nm_n6 ym rst vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ reset pull-down, a level
+Nm_n5 cm fin rstl vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ evaluation, clocked foot, to rstl (high in reset: y_m cannot fall)
+Nm_p8 ym rstb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ reset pull-up of y_m, a level: smallest
 * --- flip-flop M, stage 3: z_m = Mb
 Nm_p7 zm ym vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ raises Mb within a quarter cycle
 Nm_n7 zm fin dm vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ clocked, one fin: M holds low at most edges, z_m must not dip
 Nm_n8 dm ym vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ y_m-driven foot
+Nm_n9 zm rst vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ reset pull-down of z_m (M = 1) while fin is low, a level: smallest
 * --- M out: mod_out, to the previous cell's M stage 1 (two gates), or fb to the pfd
 Nm_po mod_out zm vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ 2 fins: drives the pfd's input as fb in the first cell
 Nm_no mod_out zm vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the pull-up
 * --- wire loads, every internal node and output
 Cw_rstb rstb vss {0.15f*wirex*cscale}
+Cw_rstl rstl vss {0.15f*wirex*cscale}
 Cw_lf lf vss {0.15f*wirex*cscale}
 Cw_hf hf vss {0.15f*wirex*cscale}
 Cw_lm lm vss {0.15f*wirex*cscale}
