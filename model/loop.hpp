@@ -286,8 +286,9 @@ public:
         : P(p), osc_(p, log), pump_(p, log), filter_(p), logic_(logic), log_(log) {
         log_.assume("the counter's gate opens at cnt_en's rise and closes at its fall, and counts every tap "
                     "edge between (ph0, ph2, ph4, ph6 rise at 0, 1/4, 1/2, 3/4 of the oscillator's cycle)");
-        log_.assume("fb falls one oscillator period after it rises; the divider's first edge after its reset "
-                    "is the 16th tap0 edge after div_rst falls");
+        log_.assume("fb falls one oscillator period after it rises; div_rst sets fb high, and it falls at the "
+                    "first tap0 edge after div_rst falls; the divider's first rising edge after its reset is "
+                    "the N-th tap0 edge after div_rst falls (N = 16 + p)");
         log_.assume("the oscillator stops at once with pd and starts at once from the phase it held");
         log_.assume("vcal is an ideal source behind r_vcal while pd = 0 and undriven while pd = 1");
         log_.assume("a band change moves f at once (no settling of the bank)");
@@ -344,6 +345,9 @@ public:
             in_.cnt_clk = false; logic_.eval(in_);
             in_.cnt_clk = true; logic_.eval(in_);
         }
+        // divider held from reset: fb high
+        fb_ = true;
+        in_.fb_clk = true;
         out_ = logic_.eval(in_);
         in_.rst_n = true;
         settle_logic();
@@ -635,15 +639,18 @@ private:
             ++pfd_gen_;
         }
         // divider
+        // divider: held with fb high; released, fb falls at the first tap0 edge, rises at the N-th
         if (b.div_rst && !a.div_rst) {
             div_running_ = false;
             ++div_gen_;
-            if (fb_) { fb_ = false; in_.fb_clk = false; inputs_changed = true; }
+            if (!fb_) { fb_ = true; in_.fb_clk = true; inputs_changed = true; }
         }
         if (!b.div_rst && a.div_rst) {
             div_running_ = true;
             ++div_gen_;
-            div_target_ = std::floor(phi_) + 16;
+            double f = osc_.f(out_.band, x_.v2);
+            if (fb_) schedule(t_ + (std::floor(phi_) + 1 - phi_) / f + P.div_delay_s, Kind::FbFall, div_gen_);
+            div_target_ = std::floor(phi_) + 16 + b.p;
         }
         // ripple
         if (b.cnt_clr && !a.cnt_clr) {

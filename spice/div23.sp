@@ -18,13 +18,13 @@
 * Each flip-flop is a positive-edge TSPC register: stage 1 (x) takes the logic's inverse while fin is low,
 * through a p-device from a static gate (l = NAND of the inputs), and its n stack can pull it low at any
 * time; stage 2 (y) precharges while fin is low and evaluates on the rising edge; stage 3 (z) holds while
-* fin is low. z is the inverted output (Fb, Mb); a static inverter gives F and M. F's precharge is fed from
-* rstb = NOT(rst) and M's evaluation foot goes to rstl = NOT(rstb), so reset needs no device in series with
-* a clocked one: no node sits between two p-devices in series (with both off, such nodes stopped the
-* operating point at ff -40 C; doc/failures.md). In reset the nodes of cells 2 to 4 are driven (their fin,
-* the previous cell's F, is low); in the first cell x_m, and x_f when p = 1, are held only by off devices
-* while fin is high (no edge reads them in reset). Start a deck with rst = 1: with rst = 0 at the operating
-* point the dynamic nodes have no defined state.
+* fin is low. z is the inverted output (Fb, Mb); a static inverter gives F and M. F's precharge and l_m's
+* pull-up are fed from rstb = NOT(rst), so reset needs no p-device in series: no node sits between two
+* p-devices in series (with both off, such nodes stopped the operating point at ff -40 C; doc/failures.md).
+* In reset x_m is low (M+ = 1), so rst may fall with fin high or low: the first rising edge after the
+* release, if it comes a recovery time after it, is the first edge counted. In reset every node is driven
+* but x_f in the first cell while fin is high with p = 1 (held by off devices; no edge reads it in reset).
+* Start a deck with rst = 1: with rst = 0 at the operating point the dynamic nodes have no defined state.
 * Dynamic nodes: x floats while fin is high, y while fin is high, z while fin is low; in the last cell a
 * phase lasts up to 11 input cycles at N = 31 (8 at N = 20; 5.5 ns at 2 GHz). The leakage of a one-fin off device
 * at ss 125 C is 2 nA (n) and
@@ -34,12 +34,9 @@
 * 10 ps at ff; the first cell at 10 GHz (ff) has 100 ps a cycle for stage 1 + 2 + 3 + inverter of F, then
 * the next cell's M path, so 2 fins in the clocked stages, 1 fin where only a level is held or steered.
 .subckt div23 fin mod_in p rst fout mod_out vdd vss
-* --- rstb = NOT(rst): the supply of F's precharge device (so no node sits between two p-devices in series)
-Nrb_p rstb rst vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ header of F's precharge (2 fins): twice it, so the precharge is as quick as M's from vdd
+* --- rstb = NOT(rst): the supply of F's precharge and of l_m's pull-up (so no node sits between two p-devices in series)
+Nrb_p rstb rst vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ header of F's precharge and of l_m's legs (2 fins each; they switch in different halves of the cycle)
 Nrb_n rstb rst vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ reset is a level: smallest
-* --- rstl = NOT(rstb): the foot of M's evaluation (so reset needs no n-device in series)
-Nrl_p rstl rstb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ rstl high only holds y_m's evaluation off in reset, a level: smallest
-Nrl_n rstl rstb vss vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ footer of M's evaluation (2 fins): twice it, as the header of F's precharge
 * --- g = NAND(M, p), a static gate
 Ng_p1 g mod_out vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ g has a whole fin cycle to settle: smallest
 Ng_p2 g p vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ p is static: smallest
@@ -66,18 +63,21 @@ Nf_n8 df yf vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2),
 * --- F out: the next cell's clock (about 8 gates of 1-2 fins and a wire)
 Nf_po fout zf vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ drives the next cell's clock and this cell's M stage 1: 2 fins, about 20 ps into 2 fF at ss
 Nf_no fout zf vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the pull-up
-* --- flip-flop M, stage 1: l_m = NAND(F, mod_in) static; x_m = l_m through a p-device while fin is low
-Nm_l1 lm fout vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ F leg of the NAND
-Nm_l2 lm mod_in vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ mod_in leg of the NAND
+* --- flip-flop M, stage 1: l_m = NAND(F, mod_in) static, its legs fed from rstb, and low in reset (M+ = 1, so
+* a release while fin is high is no edge); x_m = l_m through a p-device while fin is low
+Nm_l1 lm fout rstb vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ F leg of the NAND
+Nm_l2 lm mod_in rstb vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ mod_in leg of the NAND
+Nm_l5 lm rst vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ l_m low in reset (its legs' supply is low then): a level, smallest
 Nm_l3 lm fout hm vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ l_m low only steers the pass device: 1 fin
 Nm_l4 hm mod_in vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ second of the stack
 Nm_p3 xm fin lm vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ clocked pull-up of x_m from l_m
 Nm_n1 xm fout bm vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NAND stack: 2 fins each, F arrives late in the cycle at 10 GHz
 Nm_n2 bm mod_in vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NAND stack, second device
-* --- flip-flop M, stage 2: y_m precharged from vdd while fin is low, evaluated to rstl; rst forces y_m high
+Nm_n3 xm rst vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ holds x_m low in reset (the pass device gives l_m's low only to a threshold): a level, smallest
+* --- flip-flop M, stage 2: y_m precharged from vdd while fin is low; rst forces y_m high (x_m is low: no fight)
 Nm_p6 ym fin vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ precharge within half a cycle
 Nm_n4 ym xm cm vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ evaluation, as strong as stage 3's pull-down
-Nm_n5 cm fin rstl vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ evaluation, clocked foot, to rstl (high in reset: y_m cannot fall)
+Nm_n5 cm fin vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ evaluation, clocked foot
 Nm_p8 ym rstb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ reset pull-up of y_m, a level: smallest
 * --- flip-flop M, stage 3: z_m = Mb
 Nm_p7 zm ym vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ raises Mb within a quarter cycle
@@ -89,7 +89,6 @@ Nm_po mod_out zm vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqr
 Nm_no mod_out zm vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as the pull-up
 * --- wire loads, every internal node and output
 Cw_rstb rstb vss {0.15f*wirex*cscale}
-Cw_rstl rstl vss {0.15f*wirex*cscale}
 Cw_lf lf vss {0.15f*wirex*cscale}
 Cw_hf hf vss {0.15f*wirex*cscale}
 Cw_lm lm vss {0.15f*wirex*cscale}
