@@ -264,6 +264,73 @@ void test_count() {
     check(all, "count: " + std::to_string(cases) + " windows, the rule's count within one quarter cycle of 4 f k T");
 }
 
+// ---- the divider: first period after its release N, as every later one ----
+// logic that holds the divider, releases it on the third reference rising edge, and watches fb_clk
+class DivLogic : public Logic {
+public:
+    DivLogic(int code, int n) { out_.band = code; out_.p = n - 16; out_.pd = false; out_.cal = true; }
+    LogicOut eval(const LogicIn& in) override {
+        if (in.rst_n && in.ref_clk && !ref_ && ++edges_ == 3) out_.div_rst = false;
+        if (in.rst_n && in.fb_clk && !fb_ && !out_.div_rst) ++fb_rises_;
+        if (in.rst_n && !in.fb_clk && fb_ && !out_.div_rst && fb_rises_ == 0) ++fb_falls_;
+        ref_ = in.ref_clk;
+        fb_ = in.fb_clk;
+        // from the first reference edge (the logic's reset is over) to the release
+        fb_high_in_reset_ = fb_high_in_reset_ && (edges_ == 0 || !out_.div_rst || in.fb_clk);
+        return out_;
+    }
+    long fb_falls_before_rise() const { return fb_falls_; }
+    bool fb_high_in_reset() const { return fb_high_in_reset_; }
+private:
+    LogicOut out_;
+    bool ref_ = false, fb_ = false, fb_high_in_reset_ = true;
+    long edges_ = 0, fb_falls_ = 0, fb_rises_ = 0;
+};
+
+void test_divider() {
+    static std::FILE* quiet = std::fopen("/dev/null", "w");
+    bool all = true;
+    int cases = 0;
+    for (int n : {16, 17, 18, 19, 20, 31})
+        for (double phase : {0.0, 0.21, 0.5, 0.77}) {
+            Params p = flat_params(50e-6, 50e-6);
+            double f = 5.031e9;
+            p.f_vcal_hz[7] = f;
+            DivLogic logic(7, n);
+            Log log(quiet);
+            Loop L(p, logic, log);
+            double T = 1 / p.fref_hz;
+            L.ref.period = T;
+            L.ref.t_first_rise = 0.3 * T;
+            L.set_state(p.vcal_v, p.vcal_v, phase);
+            L.start();
+            L.run(T * 12);
+            const Record& r = L.record();
+            double t_rel = L.ref.time(4);  // the third rising edge
+            // tap0 edges at phi = whole numbers; phi at the release
+            double phi_rel = phase + f * t_rel;
+            double first = std::floor(phi_rel) + n;  // the n-th tap0 edge after the release
+            double want = (first - phase) / f + p.div_delay_s;
+            bool ok = r.fb_rise.size() >= 3 && std::fabs(r.fb_rise[0] - want) < 1e-13 && logic.fb_high_in_reset();
+            for (size_t k = 1; ok && k < r.fb_rise.size(); ++k)
+                ok = std::fabs(r.fb_rise[k] - r.fb_rise[k - 1] - n / f) < 1e-13;
+            // one fall between the release (fb held high) and the first rise
+            ok = ok && logic.fb_falls_before_rise() == 1;
+            if (!ok) {
+                all = false;
+                check(false, "divider: N " + std::to_string(n) + " phase " + num(phase) + ": first fb " +
+                                 (r.fb_rise.empty() ? std::string("none") : num((r.fb_rise[0] - want) * 1e12) + " ps from") +
+                                 " the N-th tap0 edge after the release; " +
+                                 std::to_string(r.fb_rise.size()) + " rises, " +
+                                 std::to_string(logic.fb_falls_before_rise()) + " falls before the first, held high " +
+                                 (logic.fb_high_in_reset() ? "yes" : "no"));
+            }
+            ++cases;
+        }
+    check(all, "divider: " + std::to_string(cases) + " releases, fb high while held, first period N = 16 + p, "
+                                                     "then N");
+}
+
 // ---- a bank that no code of which reaches N f_ref ends calibration with cal_err, and no lock ----
 void test_cal_err(const std::string& sbmodel, const std::string& cases) {
     for (const char* file : {"model_params_shifted.json", "model_params_shifted_low.json"}) {
@@ -328,6 +395,7 @@ int main(int argc, char** argv) {
     test_open_loop();
     test_step_response();
     test_count();
+    test_divider();
     test_cal_err(argv[1], argv[2]);
     test_code_choice(argv[1], argv[2]);
     test_bad_params(argv[1], argv[2]);

@@ -1,11 +1,14 @@
-* divider: four div23 cells in a modulus chain, N = 16 + p[3:0] (16..31; the register allows 16..20)
-* Ports: fin p0 p1 p2 p3 rst fb vdd vss
+* ----------------------------------------------------------------------------
+* divider: modulus chain of four div23 cells, N = 16 + p
+* ----------------------------------------------------------------------------
+* N = 16 + p[3:0] (16..31; the register allows 16..20). Ports: fin p0 p1 p2 p3 rst fb vdd vss
 * fin: the ring's tap (full swing, rising edges). fb: mod_out of the first cell, one fin period high per
 * N fin cycles (rises one clock-to-output delay after a fin rising edge).
-* rst = 1 holds every cell with F = 0 and M = 0 (fb low) whatever fin does. Release: counting the first
-* fin rising edge after rst falls as edge 1, fb rises just after edge 16 for every N, then after every N
-* more (16 + N, 16 + 2N, ...). The first edge is the first one that comes at least a reset-recovery time
-* after rst falls; the div deck prints that time.
+* rst = 1 holds every cell with F = 0 and M = 1 whatever fin does: fb is high while held (it rises as rst
+* rises). Release: counting the first fin rising edge after rst falls as edge 1, fb falls just after edge 1
+* and rises just after edge N, then after every N more (2N, 3N, ...): the first period is N, as every later
+* one. The first edge is the first one that comes at least a reset-recovery time after rst falls; rst may
+* fall with fin high or low. p is read at the release and must be still while rst is high.
 * Only instantiates (the leaf is spice/div23.sp).
 .subckt divider fin p0 p1 p2 p3 rst fb vdd vss
 X1 fin m2  p0 rst f1 fb vdd vss div23

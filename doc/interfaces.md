@@ -44,7 +44,7 @@ current is 0 and `vcal` is left to the filter's own state.
 | `cap_bank` | node b0 b1 b2 b3 b4 b5 vss | bi = 1 connects the capacitor of weight 2^i: f falls as the code rises |
 | `phase_buf` | in out vdd vss | drives four lanes' 2 fF inputs |
 | `tap_buf` | in out vdd vss | the divider's and counter's taps, and the dummies on the other ring nodes |
-| `div23` | fin mod_in p rst fout mod_out vdd vss | TSPC 2/3 cell; chain of four gives N = 16 + p[3:0]; rst = 1 holds the cell |
+| `div23` | fin mod_in p rst fout mod_out vdd vss | TSPC 2/3 cell; chain of four gives N = 16 + p[3:0]; rst = 1 holds the cell at F = 0, M = 1 (the chain's state as fb rises), so the first period after the release is N |
 | `cnt_gate` | ck0 ck2 ck4 ck6 en clr qa qab qb qf vdd vss | en sampled on all four taps; counts a-edges (ck0, ck4) into qa and qab (the ripple's clock); qb, qf: the b-edges (ck2, ck6) in parity and first edge (R3-9) |
 | `tff` | clk clr q qb vdd vss | toggles on the rising edge of clk; clr = 1 clears q to 0 |
 
@@ -133,8 +133,9 @@ fb_minus_ref_ps (the nearest fb edge within a period).
   x(t) = x0 + t phi1(tA)(A x0 + b), phi1(z) = (e^z - 1)/z, from A's two real eigenvalues.
 - oscillator: phase (cycles) = integral of f(band, vctrl(t)) dt (5-point Gauss-Legendre on the exact vctrl(t));
   held while pd = 1. Taps ph0, ph2, ph4, ph6 rise at phase 0, 1/4, 1/2, 3/4 (mod 1).
-- divider: after div_rst falls, fb rises div.delay_s after the 16th tap0 edge, then after every N = 16 + p more;
-  falls one oscillator period after it rises; div_rst holds fb low.
+- divider: div_rst sets fb high and holds it; after div_rst falls, fb falls div.delay_s after the first tap0
+  edge and rises div.delay_s after the N-th (N = 16 + p), then after every N more: the first period is N, as in
+  the circuit (spice/divider.sp); fb falls one oscillator period after each rise.
 - counter: the gate is open while cnt_en = 1 and cnt_clr = 0; counted: every tap edge inside. qa = parity of
   ph0/ph4 edges since the clear, q = (their count / 2) mod 16, qb = parity of ph2/ph6 edges, qf = 1 when the
   first counted edge was ph2/ph6; cnt_clk = not q3, so it falls at the 16th ph0/ph4 edge and rises at every
@@ -199,7 +200,7 @@ bench/logic/review_params.py.
 | domain | clock | reset (asynchronous assert) | release |
 |---|---|---|---|
 | ref | ref_clk rising (pfd_rst's release flop, the reference toggle, the Gray count of periods and upl's sampling flop on its falling edge) | rst_n through `sb_rstsync` | two ref_clk edges after rst_n rises; a stopped reference keeps the domain in reset |
-| fb | fb_clk rising (dnl's sampling flop on its falling edge) | rst_n and div_rst | div_rst falls on a ref_clk edge while the divider is held, so fb_clk is stopped at the release; its first edge comes 16 oscillator cycles later |
+| fb | fb_clk rising (dnl's sampling flop on its falling edge) | rst_n and div_rst | div_rst falls on a ref_clk edge while the divider is held, so fb_clk is stopped (high) at the release; it falls one oscillator cycle later (dnl's flop takes dnl = 0, its reset value: the pfd is still held) and first rises N oscillator cycles after the release. fb rises when div_rst rises, with the domain's reset |
 | cnt | cnt_clk rising | rst_n and cnt_clr | cnt_clr falls on a ref_clk edge while the ripple is held clear, so cnt_clk is stopped at the release; its first edge comes 16 ph0 cycles later |
 
 div_rst and cnt_clr are 1 from reset, so rst_n rising never releases the fb and cnt domains while their clocks
