@@ -44,7 +44,7 @@ module sb_ctrl (
 
   // sequencer, calibration, detectors
   logic cal_start, cal_abort, cal_fin, cal_bad;
-  logic lock_det, run, locked, ack, lol_set;
+  logic lock_det, run, locked, waiting, ack, lol_set;
   logic cp_en_seq, pfd_rst_seq;
   logic ref_tog, rl_fb, back_fb, rl_ref, back_ref;
   logic [WC-1:0] wraps;
@@ -74,7 +74,7 @@ module sb_ctrl (
     .lock_det, .run,
     .rl(rl_ref), .back(back_ref), .ack,
     .pd, .cal, .cp_en(cp_en_seq), .pfd_rst(pfd_rst_seq), .div_rst,
-    .locked, .cal_done, .cal_err, .lol_set
+    .locked, .waiting, .cal_done, .cal_err, .lol_set
   );
 
   sb_cal #(.WC(WC)) u_cal (
@@ -105,7 +105,7 @@ module sb_ctrl (
     end
 
   sb_refloss u_refloss (
-    .fb_clk, .rst_n(rst_fb_n), .dnl, .locked, .ref_tog, .ack,
+    .fb_clk, .rst_n(rst_fb_n), .dnl, .locked, .waiting, .ref_gray, .ref_tog, .ack,
     .ref_lost(rl_fb), .back(back_fb)
   );
 

@@ -35,6 +35,7 @@ module sb_seq #(
   output logic       pfd_rst,
   output logic       div_rst,
   output logic       locked,
+  output logic       waiting,       // in the wait for lock (the reference-loss detector's second arming)
   output logic       cal_done,
   output logic       cal_err,
   output logic       lol_set
@@ -129,6 +130,7 @@ module sb_seq #(
       prst_p   <= 1'b1;
       div_rst  <= 1'b1;
       locked   <= 1'b0;
+      waiting  <= 1'b0;
       ack      <= 1'b0;
       cal_done <= 1'b0;
       cal_err  <= 1'b0;
@@ -146,6 +148,7 @@ module sb_seq #(
       prst_p  <= !closed(st_d);
       div_rst <= cal_of(st_d) || st_d == S_REALIGN;
       locked  <= st_d == S_LOCKED;
+      waiting <= st_d == S_WAIT;
       ack     <= st_d == S_ACK;
       if (st_d == S_SETTLE || st_d == S_OFF) begin
         cal_done <= 1'b0;

@@ -350,6 +350,7 @@ struct Bench {
         if (ex > fref() / k + 1) fail(fmt("code %d is %.1f MHz past the nearest %d", res.code, ex / 1e6, nearest(r.P, target)));
         if (r.loop.out().p != n - 16) fail(fmt("p = %d", r.loop.out().p));
         if (!L.edges("lock", 0, res.t_lock).empty()) fail("lock fell while held");
+        if (!L.edges("ref_lost", 1).empty()) fail("ref_lost rose (a pull-in lead read as a lost reference)");
         // late low for 32 periods in a row before the rise: |fb - ref| under t_ld - t_reset in them (DR1)
         double e_before = r.max_abs_error(res.t_lock - 31 * 4e-9, res.t_lock - 4 * 4e-9);
         if (e_before > r.P.t_ld_s - r.P.t_reset_s + 5e-12)
@@ -614,6 +615,77 @@ struct Bench {
                                (t_rl - t_miss) * 1e9, fb_n, code, (t_clear - t_back) / 4e-9, (t_relock - t_back) * 1e9,
                                why.empty() ? "" : ": ", why.c_str()));
                 }
+    }
+
+    // ---- DR2: 1 us reference losses during the wait for lock, held high and low, a tenth, two fifths and three
+    // quarters into the undisturbed run's wait:
+    // ref_lost within a few periods, the loop held, then the return and relock with no new search ----
+    void wait_loss_cases() {
+        for (int n : {20, 18}) {
+            // the undisturbed run's close (the divider's release), with the same writes
+            auto r0 = cold(base, n, 16);
+            r0->run_to(1.5e-6);
+            auto rel = r0->logic.edges("div_rst", 0);
+            auto lk0 = r0->logic.edges("lock", 1);
+            double t_close = rel.empty() ? sb::kInf : rel.front();
+            double t_lock0 = lk0.empty() ? sb::kInf : lk0.front();
+            r0.reset();   // one Verilated model alive at a time
+            for (double frac : {0.1, 0.4, 0.75})
+                for (int held_high = 1; held_high >= 0; --held_high) {
+                    std::string why;
+                    auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
+                    auto r = cold(base, n, 16);
+                    double after = frac * (t_lock0 - t_close);
+                    long m = 2 * std::lround((t_close + after) / 4e-9) + (held_high ? 0 : 1);
+                    r->loop.ref.loss_after = m;
+                    r->loop.ref.gap = 1e-6;
+                    double t_loss = r->loop.ref.time(m);
+                    double t_back = r->loop.ref.time(m + 1);
+                    double t_miss = t_loss + (held_high ? 4e-9 : 2e-9);
+                    if (!(t_loss > t_close && t_miss < t_lock0)) fail("the loss is not inside the wait for lock: no test");
+                    r->run_to(t_back);
+                    double v_back = r->loop.vctrl();
+                    r->run_to(t_back + 1.5e-6);
+                    const VLogic& L = r->logic;
+                    auto lk = L.edges("lock", 1);
+                    if (!lk.empty() && lk.front() < t_back) fail("locked before the return");
+                    int code = L.at("band", t_loss);
+                    auto rl = L.edges("ref_lost", 1);
+                    double t_rl = rl.empty() ? sb::kInf : rl.front();
+                    if (rl.size() != 1) fail(fmt("ref_lost rose %zu times", rl.size()));
+                    // the count still for 3 fb edges after the synchroniser: within 7 periods of the missing edge
+                    if (t_rl - t_miss > 7 * 4.2e-9) fail(fmt("ref_lost %.1f ns after the missing edge", (t_rl - t_miss) * 1e9));
+                    if (t_rl < t_loss) fail("ref_lost before the loss");
+                    if (!rl.empty()) {
+                        if (L.at("cp_en", t_rl) || !L.at("pfd_rst", t_rl) || L.at("lock", t_rl))
+                            fail("pump, pfd or lock not forced with ref_lost");
+                        if (L.changes("cp_en", t_rl, t_back) || L.changes("pfd_rst", t_rl, t_back) ||
+                            L.changes("lock", t_rl, t_back))
+                            fail("pump, pfd or lock moved during the loss");
+                    }
+                    if (v_back < r->P.vcal_v - 0.25) fail(fmt("vctrl %.3f V at the return", v_back));
+                    if (L.changes("band", t_loss - 1e-9, t_back + 1.5e-6)) fail("band moved");
+                    if (L.cal_runs.size() != 1 || L.changes("cal", t_loss, t_back + 1.5e-6)) fail("a new search");
+                    auto rl_off = L.edges("ref_lost", 0, t_back);
+                    if (rl_off.empty()) fail("ref_lost never cleared");
+                    double t_clear = rl_off.empty() ? sb::kInf : rl_off.front();
+                    auto relock = L.edges("lock", 1, t_back);
+                    double t_relock = relock.empty() ? sb::kInf : relock.front();
+                    auto dr = L.edges("div_rst", 1, t_back);
+                    if (dr.size() != 1 || dr.front() < t_clear || dr.front() > t_relock)
+                        fail(fmt("divider held %zu times after the return, not once before relock", dr.size()));
+                    std::string cf = r->close_fault(t_relock);
+                    if (!cf.empty()) fail(cf);
+                    if (t_relock - t_back > 0.6e-6) fail(fmt("relock %.0f ns after the return", (t_relock - t_back) * 1e9));
+                    double e_end = r->final_error(t_back + 1.5e-6);
+                    if (e_end > 20e-12) fail(fmt("|fb - ref| %.1f ps at the end", e_end * 1e12));
+                    report(fmt("ref loss in the wait N=%d %s %.0f ns after the close", n, held_high ? "high" : "low",
+                               (t_loss - t_close) * 1e9), why.empty(),
+                           fmt("ref_lost %.1f ns after the missing edge, vctrl %.3f V at the return, band %d kept, "
+                               "relock %.0f ns after the return%s%s", (t_rl - t_miss) * 1e9, v_back, code,
+                               (t_relock - t_back) * 1e9, why.empty() ? "" : ": ", why.c_str()));
+                }
+        }
     }
 
     // ---- DR2: one reference edge 1 ns late while locked: dnl high at one fb edge only, no ref_lost; the dn
@@ -1094,7 +1166,7 @@ int main(int argc, char** argv) {
         std::vector<std::pair<const char*, void (Bench::*)()>> groups = {
             {"lock", &Bench::lock_cases},       {"outside", &Bench::outside_cases}, {"slowtrial", &Bench::slow_trial_case}, {"refused", &Bench::refused_case},
             {"faster", &Bench::faster_case},    {"nchange", &Bench::n_change_case}, {"loss", &Bench::loss_case},
-            {"refloss", &Bench::refloss_cases},
+            {"refloss", &Bench::refloss_cases}, {"waitloss", &Bench::wait_loss_cases},
             {"lateedge", &Bench::late_edge_case}, {"stop", &Bench::stop_cases},       {"timeout", &Bench::timeout_case},
             {"coarse", &Bench::coarse_case},    {"autooff", &Bench::auto_off_case},
             {"disable", &Bench::disable_case},  {"count", &Bench::count_case},
