@@ -168,6 +168,21 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   output pull-up 10 fins against 8: duty 50.10 / 49.91 / 50.15 % at tt / ss / ff (duty@tt, ss, ff,
   2026-12-20); 12 fins gave 51.0 % at tt.
 
+- **The divider's first period after its release was 16, not N** (review of the logic, finding 3: at N = 20, tt,
+  the first fb edge came 865 ps ahead of the reference edge and vctrl dove from 0.35 to 0.07 V). Cause: reset
+  left every cell at F = 0, M = 0, a state off the chain's cycle from which no cell swallows before the first fb
+  edge. A logic model of the chain over all 256 reset states: only F = 0, M = 1 in every cell (the state as fb
+  rises) gives N for every p; no state with fb low does for p = 15. Fix: reset forces M = 1 (y_m high, z_m low),
+  so fb is high while the divider is held and falls at the first edge. div@tt, ss, ff (signoff sim,
+  2026-12-20): first periods 16, 31 and 20 at release, every row met, cold rows too.
+- **A release with fin high was a clock edge (first attempt at M = 1).** Run: div@ff by signoff sim and by hand
+  (2026-12-20): at 14.5 GHz, N = 31, the first period was 30 and the next 17; the slow run stopped at the
+  release with 'timestep too small' at x1.rstb. Cause: M's evaluation foot went to rstl = NOT(rstb), high in
+  reset, while x_m sat high (l_m = NAND(F = 0, mod_in) = 1); when rstl fell with the first cell's fin still
+  high, y_m evaluated at once and M fell before the first counted edge (no swallow in cell 1). Fix: l_m's legs
+  fed from rstb and pulled low in reset, x_m held low, so M+ = 1 in reset; the foot back to vss. Release with
+  fin high or low, every div row met at tt, ss, ff.
+
 ## Loop
 
 Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/saved_band.sp. Runs are named
@@ -255,8 +270,21 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   Fix: the row also takes 32 start phases a N (runs until the close) on the measured table; the model's code-choice
   test runs both sides of the midpoint banks.
 
+- **The divider's first period after its release was 16** (as the circuit was, review finding 3). Fix: with
+  the circuit, div_rst sets fb high and the first rise is the N-th tap0 edge; test_model checks releases at
+  N = 16..20 and 31 from four phases. Figures at tt (tests/cases/model_tt.json, 2026-12-20): lock_ns 814 -> 778,
+  relock_ns 356 -> 316.
+
 ## Logic: sb_ctrl and bench logic
 
+- **A reference loss during the wait for lock went undetected** (review, finding 4: a 1 us loss 20 to 160 ns
+  into the wait left dn on, vctrl at 0 V). Cause: the detector was armed only while locked, and its rule (dnl
+  at two fb edges in a row) reads a pull-in lead as a loss. Fix (once the divider's first period was N): in
+  WAIT, ref_lost when the reference's Gray count, synchronised to fb_clk, is still at three fb edges in a row.
+  Bench logic (2026-12-20): 12 cases (N = 18, 20; held high and low; a tenth, two fifths and three quarters
+  into the wait) find it 22 to 26 ns after the missing edge, vctrl 0.245-0.273 V at the return, relock 330 to
+  360 ns after it, no new search; all 12 fail on a copy without the rule (vctrl 0 V); a copy with the dnl rule
+  armed in WAIT fails 13 lock cases (every lock now checks that ref_lost never rose).
 - **auto_recal set during a long wait never fired** (bench logic, case "auto_recal off, then on", by hand on
   2026-12-20: no calibration after CTRL.auto_recal was set 4 us into an unlocked wait). Cause: the wait's timer
   saturates at 511 and the timeout compared it for equality with 499, which a saturated timer never meets

@@ -214,7 +214,7 @@ hold would otherwise freeze.
 | fb (pfd sampler) | ref | dnl | `sb_sync2` in `sb_lockdet` |
 | ref (pfd sampler) | ref | upl | taken on ref_clk's falling edge: set at ref + t_ld, still until the next ref + t_ld, so the flop has 2 ns - t_ld of set-up and 2 ns + t_ld of hold; read on the next rising edge |
 | fb | ref | ref_lost, back | `sb_sync2` each |
-| ref | fb | locked, ack, reference toggle | `sb_sync2` each, in `sb_refloss` |
+| ref | fb | locked, waiting, ack, reference toggle, ref_gray (Gray: one bit changes at a time) | `sb_sync2` each, in `sb_refloss` |
 | ref | cnt | reference periods, 3-bit Gray count (one bit changes a period) | `sb_sync2` a bit, in `sb_refwd` |
 | cnt | ref | quiet (sb_refwd) | still for the read period, as c |
 | cnt | ref | c (7 bits) | word still for the read period: the gate stops at the period's start |
@@ -337,8 +337,12 @@ its code of least difference, LEASTDIFF above bound: a sign for software that th
   in WAIT and LOCKED and is cleared while pfd_rst or cal is high, or ref_lost is seen: lock after 32 periods in
   a row with late low, loss after 4 in a row with late high (DR1); lock falls 5 periods after the first late up
   sample (4 late periods and the sequencer's edge), up to 2 more when dn is late first.
-- ref_lost (fb_clk): while the synchronised locked state is high and no ack is pending, dnl high at two fb
-  edges in a row (dnl taken on each fb falling edge). It forces cp_en = 0, pfd_rst = 1 and lock = 0 at once. The
+- ref_lost (fb_clk), while no ack is pending: LOCKED (the synchronised locked state high), dnl high at two fb
+  edges in a row (dnl taken on each fb falling edge); WAIT (the synchronised waiting state high), the
+  reference's Gray count of periods (ref_gray, through `sb_sync2` a bit on fb_clk) the same at three fb rising
+  edges in a row after two edges of priming: a running reference leaves it the same at one edge at most while
+  fb is under 2 f_ref, and a pull-in lead (up to a period) never trips it; found 22 to 26 ns after the first
+  missing edge (bench logic). It forces cp_en = 0, pfd_rst = 1 and lock = 0 at once. The
   divider keeps running and the band is kept. Return: the reference toggle (a flop toggled on each falling reference edge), synchronised to fb_clk,
   changes four times; then `back` rises. The sequencer, on ref_clk again, sees ref_lost and enters HOLD (its own
   pump off and pfd held), sees back and raises ack; the fb domain clears ref_lost and back; the sequencer drops
