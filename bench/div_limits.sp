@@ -1,7 +1,9 @@
-* div_limits: slowest and fastest input that the N = 31 divider divides right (a sweep, not run in CI)
-* The N = 31 chain (p = 1111: every cell swallows, so the last cells' clock phases are longest) is released
-* from reset at each input frequency of the list; a frequency passes when the first fb edge comes after 16
-* input edges and the next one after 31 more. Printed: div_lim_ok_MHZ = 1 or 0 for each frequency, and
+* ----------------------------------------------------------------------------
+* div_limits: slowest and fastest input the N = 31 divider divides
+* ----------------------------------------------------------------------------
+* A sweep, not run in CI. The N = 31 chain (p = 1111: every cell swallows, so the last cells' clock phases are
+* longest) is released from reset at each input frequency of the list; a frequency passes when the first fb
+* edge comes after 31 input edges (the first period is N) and the next one after 31 more. Printed: div_lim_ok_MHZ = 1 or 0 for each frequency, and
 * div_lim_slowest_mhz and div_lim_fastest_mhz: the ends of the passing run of the list that holds 5 GHz.
 * Run by hand at each corner: tools/hand ss bench/div_limits.sp (about 4 minutes a corner).
 .param mm=0
@@ -40,7 +42,7 @@ foreach f 5000 3000 2000 1500 1200 1000 850 700 600 500 400 -1 7000 10000 12000 
       let tp = pv[6]
       let vh = pv[1]/2
       set vh = "$&vh"
-      let tstop = (2 + 16 + 31 + 1) * tp
+      let tstop = (2 + 31 + 31 + 1) * tp
       let tmx = tp/50
       if tmx > 5e-12
         let tmx = 5e-12
@@ -50,9 +52,12 @@ foreach f 5000 3000 2000 1500 1200 1000 850 700 600 500 400 -1 7000 10000 12000 
       tran 0.2p $ts 0 $tm
       let a1 = 0
       let a2 = 0
-      meas tran a1 when v(fb)=$vh rise=1
-      meas tran a2 when v(fb)=$vh rise=2
-      let ok = (floor((a1 - 2*tp)/tp + 0.5) = 16) & (floor((a2 - a1)/tp + 0.5) = 31)
+      * fb is high in reset: edges counted from the release
+      let trel = 2 * tp
+      set trs = "$&trel"
+      meas tran a1 when v(fb)=$vh rise=1 td=$trs
+      meas tran a2 when v(fb)=$vh rise=2 td=$trs
+      let ok = (floor((a1 - 2*tp)/tp + 0.5) = 31) & (floor((a2 - a1)/tp + 0.5) = 31)
       set ok = "$&ok"
       echo "div_lim_ok_$f = $ok"
       if $ok = 1
