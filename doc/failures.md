@@ -110,6 +110,8 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   and lets y droop, so z flips. Decision: the design point is 2.0 GHz (2.35 x margin), so no keepers. Tried: a
   clocked n keeper on x driven by y (both flip-flops): 0.7 GHz then worked, 0.5 GHz still failed, and the
   fast limit at ss fell below 15 GHz (the keeper fights x at each evaluation); not kept.
+  Since the M = 1 reset (div_limits by hand, 2026-12-20, first period checked as 31): N = 31 divides from 0.70 to
+  12 GHz at ss (0.60 GHz fails) and from 0.40 (the list's end) to 23 GHz at ff.
 - **Operating point failed at ff -40 C (NaN in the model).** Runs: bench/div.sp at ff (first cut of div23),
   bench/cnt.sp at ff (first cut of tff), and an operating point of the divider with fin high in reset (scratch
   deck at ff). Cause: high-impedance nodes whose voltage only leakage sets (near 1e-11 S at -40 C): nodes
