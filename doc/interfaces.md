@@ -46,7 +46,7 @@ current is 0 and `vcal` is left to the filter's own state.
 | `cap_bank` | node b0 b1 b2 b3 b4 b5 vss | bi = 1 connects the capacitor of weight 2^i: f falls as the code rises |
 | `phase_buf` | in out vdd vss | drives four lanes' 2 fF inputs |
 | `tap_buf` | in out vdd vss | the divider's and counter's taps, and the dummies on the other ring nodes |
-| `div23` | fin mod_in p rst fout mod_out vdd vss | TSPC 2/3 cell; chain of four gives N = 16 + p[3:0]; rst = 1 holds the cell |
+| `div23` | fin mod_in p rst fout mod_out vdd vss | TSPC 2/3 cell; chain of four gives N = 16 + p[3:0]; rst = 1 holds the cell at F = 0, M = 1 (the chain's state as fb rises), so the first period after the release is N |
 | `cnt_gate` | ck0 ck2 ck4 ck6 en clr qa qab qb qf vdd vss | en sampled on all four taps; counts a-edges (ck0, ck4) into qa and qab (the ripple's clock); qb, qf: the b-edges (ck2, ck6) in parity and first edge (R3-9) |
 | `tff` | clk clr q qb vdd vss | toggles on the rising edge of clk; clr = 1 clears q to 0 |
 
@@ -135,8 +135,9 @@ fb_minus_ref_ps (the nearest fb edge within a period).
   x(t) = x0 + t phi1(tA)(A x0 + b), phi1(z) = (e^z - 1)/z, from A's two real eigenvalues.
 - oscillator: phase (cycles) = integral of f(band, vctrl(t)) dt (5-point Gauss-Legendre on the exact vctrl(t));
   held while pd = 1. Taps ph0, ph2, ph4, ph6 rise at phase 0, 1/4, 1/2, 3/4 (mod 1).
-- divider: after div_rst falls, fb rises div.delay_s after the 16th tap0 edge, then after every N = 16 + p more;
-  falls one oscillator period after it rises; div_rst holds fb low.
+- divider: div_rst sets fb high and holds it; after div_rst falls, fb falls div.delay_s after the first tap0
+  edge and rises div.delay_s after the N-th (N = 16 + p), then after every N more: the first period is N, as in
+  the circuit (spice/divider.sp); fb falls one oscillator period after each rise.
 - counter: the gate is open while cnt_en = 1 and cnt_clr = 0; counted: every tap edge inside. qa = parity of
   ph0/ph4 edges since the clear, q = (their count / 2) mod 16, qb = parity of ph2/ph6 edges, qf = 1 when the
   first counted edge was ph2/ph6; cnt_clk = not q3, so it falls at the 16th ph0/ph4 edge and rises at every
@@ -201,7 +202,7 @@ bench/logic/review_params.py.
 | domain | clock | reset (asynchronous assert) | release |
 |---|---|---|---|
 | ref | ref_clk rising (pfd_rst's release flop, the reference toggle, the Gray count of periods and upl's sampling flop on its falling edge) | rst_n through `sb_rstsync` | two ref_clk edges after rst_n rises; a stopped reference keeps the domain in reset |
-| fb | fb_clk rising (dnl's sampling flop on its falling edge) | rst_n and div_rst | div_rst falls on a ref_clk edge while the divider is held, so fb_clk is stopped at the release; its first edge comes 16 oscillator cycles later |
+| fb | fb_clk rising (dnl's sampling flop on its falling edge) | rst_n and div_rst | div_rst falls on a ref_clk edge while the divider is held, so fb_clk is stopped (high) at the release; it falls one oscillator cycle later (dnl's flop takes dnl = 0, its reset value: the pfd is still held) and first rises N oscillator cycles after the release. fb rises when div_rst rises, with the domain's reset |
 | cnt | cnt_clk rising | rst_n and cnt_clr | cnt_clr falls on a ref_clk edge while the ripple is held clear, so cnt_clk is stopped at the release; its first edge comes 16 ph0 cycles later |
 
 div_rst and cnt_clr are 1 from reset, so rst_n rising never releases the fb and cnt domains while their clocks
@@ -215,7 +216,7 @@ hold would otherwise freeze.
 | fb (pfd sampler) | ref | dnl | `sb_sync2` in `sb_lockdet` |
 | ref (pfd sampler) | ref | upl | taken on ref_clk's falling edge: set at ref + t_ld, still until the next ref + t_ld, so the flop has 2 ns - t_ld of set-up and 2 ns + t_ld of hold; read on the next rising edge |
 | fb | ref | ref_lost, back | `sb_sync2` each |
-| ref | fb | locked, ack, reference toggle | `sb_sync2` each, in `sb_refloss` |
+| ref | fb | locked, waiting, ack, reference toggle, ref_gray (Gray: one bit changes at a time) | `sb_sync2` each, in `sb_refloss` |
 | ref | cnt | reference periods, 3-bit Gray count (one bit changes a period) | `sb_sync2` a bit, in `sb_refwd` |
 | cnt | ref | quiet (sb_refwd) | still for the read period, as c |
 | cnt | ref | c (7 bits) | word still for the read period: the gate stops at the period's start |
@@ -338,8 +339,12 @@ its code of least difference, LEASTDIFF above bound: a sign for software that th
   in WAIT and LOCKED and is cleared while pfd_rst or cal is high, or ref_lost is seen: lock after 32 periods in
   a row with late low, loss after 4 in a row with late high (DR1); lock falls 5 periods after the first late up
   sample (4 late periods and the sequencer's edge), up to 2 more when dn is late first.
-- ref_lost (fb_clk): while the synchronised locked state is high and no ack is pending, dnl high at two fb
-  edges in a row (dnl taken on each fb falling edge). It forces cp_en = 0, pfd_rst = 1 and lock = 0 at once. The
+- ref_lost (fb_clk), while no ack is pending: LOCKED (the synchronised locked state high), dnl high at two fb
+  edges in a row (dnl taken on each fb falling edge); WAIT (the synchronised waiting state high), the
+  reference's Gray count of periods (ref_gray, through `sb_sync2` a bit on fb_clk) the same at three fb rising
+  edges in a row after two edges of priming: a running reference leaves it the same at one edge at most while
+  fb is under 2 f_ref, and a pull-in lead (up to a period) never trips it; found 22 to 26 ns after the first
+  missing edge (bench logic). It forces cp_en = 0, pfd_rst = 1 and lock = 0 at once. The
   divider keeps running and the band is kept. Return: the reference toggle (a flop toggled on each falling reference edge), synchronised to fb_clk,
   changes four times; then `back` rises. The sequencer, on ref_clk again, sees ref_lost and enters HOLD (its own
   pump off and pfd held), sees back and raises ack; the fb domain clears ref_lost and back; the sequencer drops
