@@ -84,7 +84,8 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   bias (f(63, vcal) 1.54 GHz at ss with doubled wires against 4.33 at ff, 2.8 : 1). Fix: LSB 0.276 -> 0.323 fF
   (1.17 x), chosen on that run's table and the ss doubled-wire one, each band's 1/f moved by its share of the
   added capacitance: 3.9 GHz at ff, and band headroom at ss with doubled wires from 41 to about 30 MHz, the
-  larger steps' cost. Figures of the re-run are in the datasheet rows.
+  larger steps' cost. Re-run with the final bank (bench osc by hand, 2026-12-20): f(63, vcal) 3.858 GHz at ff,
+  3.839 with doubled wires.
 - **Power-down current read 12 uA at ss 3 ns after pd** (bench osc_supply at ss, first run). Cause: the stopped
   ring's nodes float and settle by leakage over microseconds; meanwhile some sit mid-rail and the phase buffers
   conduct (at the operating point with pd = 1 the nodes rest at 0.62 V and the whole current is 2.1 uA, ss). An
@@ -105,8 +106,10 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   gate sits at a supply-independent voltage (so that it tracks the devices but not vdd), or the ring on a
   regulated supply; neither has a reference to stand on in this design (i_vco is PTAT / R, vcal is vdd / 2). For
   the bias block or a regulator: a reference of about 0.5 V independent of vdd.
-- **Gain 30% low with slow devices and R, C -20%** (bench/osc_probe.sp, code 20, that crossing: Kv/f 0.258 against
-  0.367 /V at tt; fast devices with R, C +20%: 0.358). Cause: C -20% speeds the ring, which at slow devices is
+- **Gain 30% low with slow devices and R, C -20%** (bench/osc_probe.sp, code 20, final design, by hand with each
+  crossing's models, temperature, vdd, rscale and cscale, 2026-12-20; mean chord Kv/f over vcal -+ w/4): 0.257 /V
+  at that crossing against 0.368 at tt (ss 0.335, ff 0.375; fast devices with R, C +20% 0.358; slow cold 0.379;
+  fast hot 0.358). Cause: C -20% speeds the ring, which at slow devices is
   then further from current-limited; the tuning current's 1 / Rg (+25%) makes up only part of it. Open: not met at
   that crossing; a tuning current that grows as C falls (a switched-capacitor or a C-tracking reference) would.
 
@@ -264,6 +267,8 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   and lets y droop, so z flips. Decision: the design point is 2.0 GHz (2.35 x margin), so no keepers. Tried: a
   clocked n keeper on x driven by y (both flip-flops): 0.7 GHz then worked, 0.5 GHz still failed, and the
   fast limit at ss fell below 15 GHz (the keeper fights x at each evaluation); not kept.
+  Since the M = 1 reset (div_limits by hand, 2026-12-20, first period checked as 31): N = 31 divides from 0.70 to
+  12 GHz at ss (0.60 GHz fails) and from 0.40 (the list's end) to 23 GHz at ff.
 - **Operating point failed at ff -40 C (NaN in the model).** Runs: bench/div.sp at ff (first cut of div23),
   bench/cnt.sp at ff (first cut of tff), and an operating point of the divider with fin high in reset (scratch
   deck at ff). Cause: high-impedance nodes whose voltage only leakage sets (near 1e-11 S at -40 C): nodes
@@ -321,6 +326,21 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   Cause: N is 17-37 % stronger a fin than P, so the output's rise is slower than its fall. Fix: phase_buf's
   output pull-up 10 fins against 8: duty 50.10 / 49.91 / 50.15 % at tt / ss / ff (duty@tt, ss, ff,
   2026-12-20); 12 fins gave 51.0 % at tt.
+
+- **The divider's first period after its release was 16, not N** (review of the logic, finding 3: at N = 20, tt,
+  the first fb edge came 865 ps ahead of the reference edge and vctrl dove from 0.35 to 0.07 V). Cause: reset
+  left every cell at F = 0, M = 0, a state off the chain's cycle from which no cell swallows before the first fb
+  edge. A logic model of the chain over all 256 reset states: only F = 0, M = 1 in every cell (the state as fb
+  rises) gives N for every p; no state with fb low does for p = 15. Fix: reset forces M = 1 (y_m high, z_m low),
+  so fb is high while the divider is held and falls at the first edge. div@tt, ss, ff (signoff sim,
+  2026-12-20): first periods 16, 31 and 20 at release, every row met, cold rows too.
+- **A release with fin high was a clock edge (first attempt at M = 1).** Run: div@ff by signoff sim and by hand
+  (2026-12-20): at 14.5 GHz, N = 31, the first period was 30 and the next 17; the slow run stopped at the
+  release with 'timestep too small' at x1.rstb. Cause: M's evaluation foot went to rstl = NOT(rstb), high in
+  reset, while x_m sat high (l_m = NAND(F = 0, mod_in) = 1); when rstl fell with the first cell's fin still
+  high, y_m evaluated at once and M fell before the first counted edge (no swallow in cell 1). Fix: l_m's legs
+  fed from rstb and pulled low in reset, x_m held low, so M+ = 1 in reset; the foot back to vss. Release with
+  fin high or low, every div row met at tt, ss, ff.
 
 ## Loop
 
@@ -409,8 +429,21 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   Fix: the row also takes 32 start phases a N (runs until the close) on the measured table; the model's code-choice
   test runs both sides of the midpoint banks.
 
+- **The divider's first period after its release was 16** (as the circuit was, review finding 3). Fix: with
+  the circuit, div_rst sets fb high and the first rise is the N-th tap0 edge; test_model checks releases at
+  N = 16..20 and 31 from four phases. Figures at tt (tests/cases/model_tt.json, 2026-12-20): lock_ns 814 -> 778,
+  relock_ns 356 -> 316.
+
 ## Logic: sb_ctrl and bench logic
 
+- **A reference loss during the wait for lock went undetected** (review, finding 4: a 1 us loss 20 to 160 ns
+  into the wait left dn on, vctrl at 0 V). Cause: the detector was armed only while locked, and its rule (dnl
+  at two fb edges in a row) reads a pull-in lead as a loss. Fix (once the divider's first period was N): in
+  WAIT, ref_lost when the reference's Gray count, synchronised to fb_clk, is still at three fb edges in a row.
+  Bench logic (2026-12-20): 12 cases (N = 18, 20; held high and low; a tenth, two fifths and three quarters
+  into the wait) find it 22 to 26 ns after the missing edge, vctrl 0.245-0.273 V at the return, relock 330 to
+  360 ns after it, no new search; all 12 fail on a copy without the rule (vctrl 0 V); a copy with the dnl rule
+  armed in WAIT fails 13 lock cases (every lock now checks that ref_lost never rose).
 - **auto_recal set during a long wait never fired** (bench logic, case "auto_recal off, then on", by hand on
   2026-12-20: no calibration after CTRL.auto_recal was set 4 us into an unlocked wait). Cause: the wait's timer
   saturates at 511 and the timeout compared it for equality with 499, which a saturated timer never meets
