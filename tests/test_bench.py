@@ -205,13 +205,18 @@ def test_nearest_code_tie_to_higher_and_both_orders():
 
 
 def test_divider_delay_known():
-    t = np.arange(0, 6e-9, 0.5e-12)
-    taps = [0.2e-9 + k * 0.2e-9 for k in range(25)]
+    t = np.arange(0, 12e-9, 0.5e-12)
+    taps = [0.2e-9 + k * 0.2e-9 for k in range(55)]
     tap0 = pulses(taps, t)
-    fb = pulses([taps[19] + 11.5e-12], t, width=1e-9)
+    fb = pulses([taps[15] + 30e-12, taps[35] + 11.5e-12], t, width=1e-9)
     tdiv, fbs = blocks.divider_delay(t, tap0, fb, HALF, 0.6e-9, "r")
+    assert tdiv == pytest.approx(30e-12, abs=0.05e-12)
+    tdiv, fbs = blocks.divider_delay(t, tap0, fb, HALF, 0.6e-9, "r", edge=1)     # a later period's edge
     assert tdiv == pytest.approx(11.5e-12, abs=0.05e-12)
-    with pytest.raises(BenchError, match="no fb edge"):
+    assert len(fbs) == 2
+    with pytest.raises(BenchError, match="fewer than 3"):
+        blocks.divider_delay(t, tap0, fb, HALF, 0.6e-9, "r", edge=2)
+    with pytest.raises(BenchError, match="fewer than 1"):
         blocks.divider_delay(t, tap0, np.zeros_like(t), HALF, 0.6e-9, "r")
 
 
@@ -290,34 +295,48 @@ def test_run_short_of_stop_fails(signoff_env, fake_ngspice):
 
 
 # ---- bench model: parameter extraction ----
-def test_pump_grid_hits_window_and_rails():
+def test_pump_points_window_grid_and_rails():
     for vdd in (0.665, 0.7, 0.735):
-        lo, hi, step = model.pump_grid(vdd)
-        x = np.arange(lo, hi + step / 2, step)
-        v = np.clip(0.2 + x * (vdd - 0.4), 0, vdd)
-        assert v[0] == pytest.approx(0, abs=1e-12) and v[-1] == pytest.approx(vdd)
-        for w in np.linspace(0.2, vdd - 0.2, model.PUMP_STEPS + 1):
-            assert np.min(np.abs(v - w)) < 1e-9
+        pts = model.pump_points(vdd)
+        assert len(set(pts)) == len(pts)
+        assert min(pts) == 0 and max(pts) == pytest.approx(vdd)
+        for w in np.linspace(0.2, vdd - 0.2, model.WINDOW_POINTS):
+            assert np.min(np.abs(np.array(pts) - w)) < 1e-6
+        inside = [p for p in pts if 0.2 - 1e-6 <= p <= vdd - 0.2 + 1e-6]
+        assert pts[:len(inside)] == sorted(inside)                 # the window first, upward: small steps
 
 
-def sweep(v, i):
-    return {"v-sweep": v, "v(vcp)": v, "i(vm)": i}
+def pump_log(points, up, dn, order=None):
+    """pump_point lines as the pump run prints them: k, vctrl, up alone (qu), up and dn together (qn)."""
+    ks = order if order is not None else range(len(points))
+    return "".join(f"pump_point = {k} {points[k]:.6e} {up[k]:.6e} {up[k] - dn[k]:.6e}\n" for k in ks)
 
 
 def test_pump_table_known_and_failures():
-    v = np.array([0, 0, 0.1, 0.2, 0.35, 0.5, 0.6, 0.7, 0.7])
+    pts = [0.2, 0.35, 0.5, 0.6, 0.7, 0.1, 0.0]
+    v = np.array(pts)
     up = 50e-6 * (1 - 0.1 * v)
     dn = 50e-6 * (0.9 + 0.1 * v)
-    pv, iu, idn = model.pump_table(sweep(v, up), sweep(v, -dn), 0.7)
+    pv, iu, idn = model.pump_table("ngspice\n" + pump_log(pts, up, dn, order=[3, 0, 1, 2, 4, 5, 6]), pts, 0.7)
     assert list(pv) == [0, 0.1, 0.2, 0.35, 0.5, 0.6, 0.7]
     assert iu[3] == pytest.approx(50e-6 * (1 - 0.035)) and idn[3] == pytest.approx(50e-6 * 0.935)
-    assert np.all(iu > 0) and np.all(idn > 0)
+    assert model.pump_flatness(pv, iu, idn, 0.7) == pytest.approx(0.0, abs=1e-9)   # Icp = 47.5 uA everywhere
     with pytest.raises(BenchError, match="wrong sign"):
-        model.pump_table(sweep(v, up), sweep(v, dn), 0.7)          # the down sweep's current taken unsigned
-    with pytest.raises(BenchError, match="differ"):
-        model.pump_table(sweep(v, up), sweep(v + 0.01, -dn), 0.7)
+        model.pump_table(pump_log(pts, up, -dn), pts, 0.7)
+    with pytest.raises(BenchError, match="set to"):
+        model.pump_table(pump_log([p + 0.01 for p in pts], up, dn), pts, 0.7)
+    with pytest.raises(BenchError, match="6 pump points printed of 7"):
+        model.pump_table(pump_log(pts, up, dn)[:-1].rsplit("\n", 1)[0], pts, 0.7)
+    with pytest.raises(BenchError, match="garbled"):
+        model.pump_table(pump_log(pts, up, dn).replace("5.0", "nan5.0", 1), pts, 0.7)
     with pytest.raises(BenchError, match="not 0 to vdd"):
-        model.pump_table(sweep(v[2:], up[2:]), sweep(v[2:], -dn[2:]), 0.7)
+        model.pump_table(pump_log(pts[:5], up, dn), pts[:5], 0.7)
+
+
+def test_pump_flatness_known():
+    v = np.array([0.0, 0.2, 0.45, 0.7 - 0.2, 0.7])
+    iu = np.array([1e-6, 49e-6, 50e-6, 51e-6, 90e-6])          # the ends lie outside the window
+    assert model.pump_flatness(v, iu, iu, 0.7) == pytest.approx(2.0)     # (51 - 49) / (51 + 49)
 
 
 def lpf_figures(r1, c1, c2, ron1, ron2, dv=model.PUMP_DV):

@@ -89,13 +89,17 @@ def calibrate(b):
     return best, f
 
 
-def divider_delay(t, tap0, fb, level, release, run):
-    """The divider's delay: its first fb edge after the release, from the tap0 edge that makes it."""
+def divider_delay(t, tap0, fb, level, release, run, edge=0):
+    """The divider's delay: its fb edge number `edge` after the release (0: the first), from the tap0 edge that
+    makes it."""
     fbs = rises(t, fb, level, release, math.inf)
-    taps = rises(t, tap0, level, 0, fbs[0] if len(fbs) else 0)
-    if len(fbs) < 1 or len(taps) < 1:
-        raise BenchError(f"run {run}: the divider gave no fb edge after its release at {release * 1e9:g} ns")
-    return float(fbs[0] - taps[-1]), fbs
+    if len(fbs) < edge + 1:
+        raise BenchError(f"run {run}: the divider gave {len(fbs)} fb edges after its release at {release * 1e9:g} ns, "
+                         f"fewer than {edge + 1}")
+    taps = rises(t, tap0, level, 0, fbs[edge])
+    if len(taps) < 1:
+        raise BenchError(f"run {run}: no tap0 edge before fb's edge at {fbs[edge] * 1e9:.4f} ns")
+    return float(fbs[edge] - taps[-1]), fbs
 
 
 def fit(b, code):

@@ -6,7 +6,7 @@
 #   window_a, _b     the same ring, vctrl stepped over 0, the window grid [0.20, vdd - 0.20] and vdd, for the
 #                    codes that N = 16..20 choose at vcal, every code between and one more each side
 #   div              the ring at the N = 20 code and the divider: tap0 rise -> fb rise
-#   pump             pump currents over vctrl, sourced and sunk (DC sweeps)
+#   pump             pump currents over vctrl, sourced and sunk: short transients as bench cp's
 #   lpf              lpf R1 C1 C2 and the bias's R_vcal (AC), the lpf switches (op)
 #   pfd              pfd reset pulse and t_ld (transient); pump, lpf and pfd run one after another
 # Then params.json in $SIGNOFF_DIR, and `model/build/sbmodel params.json figures` for the rows.
@@ -34,8 +34,11 @@ T_FIRST = 0.5e-9         # added to a run's first level: the ring starts from th
 SETTLE_CODE = 60e-12     # after a code step (vtp and vtn settle in about 7 ps; bench osc waits 50 ps)
 SETTLE_VCTRL = 100e-12   # after a vctrl step (vco_vi's mirrors)
 MEAS_PERIODS = 1.6       # measuring window in periods of the level's slowest estimate: 16 edge trains give >= 8
-DIV_PERIODS = 1.3        # div run: room for N + 3 ring periods before the first fb edge
-PUMP_STEPS = 12          # pump sweep: steps across the window, continued at that step to 0 and vdd
+DIV_PERIODS = 1.3        # div run: room for 2 N + 3 ring periods before the second fb edge
+DIV_EDGE = 1             # div run: the delay at fb's second edge, a whole period after the release's first
+PUMP_STEP = 30e-9        # pump run: one vctrl point, as bench cp's step
+PUMP_IDLE = 20e-9        # idle at each point before up and dn: the servo and the reference loop settle (bench cp)
+PUMP_RAMP = 1e-9         # vctrl ramp between points
 PUMP_DV = 0.01           # lpf switches: vctrl forced 10 mV above vcal
 SBMODEL = ROOT / "model" / "build" / "sbmodel"
 MODEL_ROWS = ["lock_ns", "relock_ns", "code_excess_mhz", "cal_ns", "bw_min_mhz", "bw_max_mhz", "pm_min_deg",
@@ -50,14 +53,6 @@ def f_floor(code):
 
 def window_grid(vdd, points=WINDOW_POINTS):
     return [round(float(v), 6) for v in np.linspace(0.20, vdd - 0.20, points)]
-
-
-def pump_grid(vdd, steps=PUMP_STEPS):
-    """vctrl for the pump sweep as x in vctrl = 0.20 + x (vdd - 0.40), clipped to [0, vdd]: the window in
-    `steps` steps and the same step on to both rails."""
-    step = 1 / steps
-    extra = math.ceil(0.20 / ((vdd - 0.40) * step) - 1e-9)
-    return -extra * step, 1 + extra * step, step
 
 
 def split(items, weights, parts):
@@ -156,39 +151,59 @@ def window_plan(vdd, codes, f_vcal):
     return levels, durations, windows
 
 
+def pump_points(vdd):
+    """vctrl for the pump run, in the order run: the window grid upward (steps the servo settles within the idle,
+    as bench cp's), vdd - 0.1 and vdd, then 0.1 and 0 (outside the window, where the servo's pairs die: the
+    model holds the ends)."""
+    return window_grid(vdd) + [round(vdd - 0.1, 6), round(vdd, 6), 0.1, 0.0]
+
+
 def pump_deck(b):
-    """Pump currents over vctrl at the default isel: bias, vco_vi on i_vco as in the loop, vctrl forced."""
-    lo, hi, step = pump_grid(b.vdd)
+    """Pump currents over vctrl at the default isel as bench cp reads them: bias and vco_vi on i_vco as in the
+    loop, vctrl held by a source at each point; in each PUMP_STEP after PUMP_IDLE idle (the servo settles as in
+    lock) up and dn on together (net = Iup - Idn at the servo's vbn), then up alone (Iup). dn alone would rail
+    the dummy node and move vbn (DC sweeps read 19..436 uA sunk at ss: doc/failures.md, Model bench)."""
+    pts = pump_points(b.vdd)
+    pwl = [f"0 {pts[0]:.6g}"]
+    for k, v in enumerate(pts[1:], 1):
+        pwl.append(f"{k * PUMP_STEP:.6g} {pts[k - 1]:.6g} {k * PUMP_STEP + PUMP_RAMP:.6g} {v:.6g}")
+    stop = len(pts) * PUMP_STEP
+    i0, i1 = PUMP_IDLE, PUMP_IDLE + 2e-9
     body = f"""vdd vdd 0 {{vdd}}
 vpd pd 0 0
 xbias pd i_cp i_amp i_vco vcal vdd 0 bias
 xvi pd vcal i_vco vtp vtn vdd 0 vco_vi
-vup up 0 {b.vdd}
-vupb upb 0 0
-vdn dn 0 0
-vdnb dnb 0 {b.vdd}
+* up and dn together {i0 * 1e9:g}-{i1 * 1e9:g} ns, up alone {i1 * 1e9 + 2:g}-{i1 * 1e9 + 3.5:g} ns of each step
+vp1 p1 0 dc 0 pulse(0 {b.vdd} {i0:.6g} 20p 20p 2n {PUMP_STEP:.6g})
+vp2 p2 0 dc 0 pulse(0 {b.vdd} {i1 + 2e-9:.6g} 20p 20p 1.5n {PUMP_STEP:.6g})
+bup up 0 v = v(p1) + v(p2)
+bupb upb 0 v = {b.vdd} - v(p1) - v(p2)
+bdn dn 0 v = v(p1)
+bdnb dnb 0 v = {b.vdd} - v(p1)
 ven en 0 {b.vdd}
 visel0 isel0 0 {circuit.level(b.vdd, ISEL[0])}
 visel1 isel1 0 {circuit.level(b.vdd, ISEL[1])}
-* vctrl = 0.2 + x (vdd - 0.4), clipped to the rails
-vx x 0 0.5
-bvc vcs 0 v = min(max(0.2 + v(x)*({b.vdd:.6g} - 0.4), 0), {b.vdd:.6g})
+* vctrl held at each point, 1 ns ramps between
+vcs vcs 0 pwl({" ".join(pwl)})
 vm vcp vcs 0
-xcp up upb dn dnb en isel0 isel1 i_cp i_amp vcp vdd 0 cp"""
-    sweep = f"dc vx {lo:.6g} {hi + step / 2:.6g} {step:.6g}"
-    ctl = f"""{sweep}
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata pump_up.dat v(vcp) i(vm)
-alter vup dc = 0
-alter vupb dc = {b.vdd}
-alter vdn dc = {b.vdd}
-alter vdnb dc = 0
-{sweep}
-wrdata pump_dn.dat v(vcp) i(vm)
-echo analyses_done = 1"""
-    return body, ctl
+xcp up upb dn dnb en isel0 isel1 i_cp i_amp vcp vdd 0 cp
+.options method=gear chgtol=1e-16"""
+    ctl = f"""tran 1p {stop:.6g} 0 50p
+let tend = time[length(time)-1]
+echo tend_s = $&tend
+let k = 0
+while k < {len(pts)}
+  let t1 = k*{PUMP_STEP:.6g} + {i0 + 1e-9:.6g}
+  let t2 = k*{PUMP_STEP:.6g} + {i1:.6g}
+  let t3 = k*{PUMP_STEP:.6g} + {i1 + 2.8e-9:.6g}
+  let t4 = k*{PUMP_STEP:.6g} + {i1 + 3.5e-9:.6g}
+  meas tran qn avg i(vm) from=$&t1 to=$&t2
+  meas tran qu avg i(vm) from=$&t3 to=$&t4
+  meas tran qv avg v(vcp) from=$&t1 to=$&t4
+  echo pump_point = $&k $&qv $&qu $&qn
+  let k = k + 1
+end"""
+    return body, ctl, stop
 
 
 def lpf_deck(b):
@@ -284,20 +299,43 @@ def echoed(log, name, run):
     return value
 
 
-def pump_table(up, dn, vdd):
-    """Pump currents by vctrl from the two sweeps: sourced (up) and sunk (dn), A > 0, the same vctrl points."""
-    vu, iu = up["v(vcp)"], up["i(vm)"]
-    vd, idn = dn["v(vcp)"], -dn["i(vm)"]
-    if len(vu) != len(vd) or np.max(np.abs(vu - vd)) > 1e-6:
-        raise BenchError("pump sweeps: the up and down sweeps differ in vctrl")
-    keep = np.concatenate(([True], np.diff(vu) > 1e-6))        # the clipped ends repeat 0 and vdd
-    v, iu, idn = vu[keep], iu[keep], idn[keep]
+POINT = re.compile(r"^pump_point = (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
+
+
+def pump_table(log, points, vdd, run="pump"):
+    """Pump currents by vctrl from the run's `pump_point = k vctrl qu qn` lines: Iup = qu (up alone), Idn = qu - qn
+    (net of up and dn together), A > 0, sorted by vctrl; every point once, at its planned vctrl."""
+    rows = {}
+    for m in POINT.finditer(log):
+        try:
+            k, v, qu, qn = (float(x) for x in m.groups())
+        except ValueError:
+            raise BenchError(f"run {run}: garbled line pump_point = {' '.join(m.groups())}")
+        if not all(math.isfinite(x) for x in (k, v, qu, qn)) or k != int(k) or int(k) in rows:
+            raise BenchError(f"run {run}: bad line pump_point = {' '.join(m.groups())}")
+        rows[int(k)] = (v, qu, qu - qn)
+    if sorted(rows) != list(range(len(points))):
+        raise BenchError(f"run {run}: {len(rows)} pump points printed of {len(points)}")
+    for k, p in enumerate(points):
+        if abs(rows[k][0] - p) > 1e-3:
+            raise BenchError(f"run {run}: vctrl {rows[k][0]:.4f} V at the point set to {p:.4f} V")
+    order = sorted(range(len(points)), key=lambda k: points[k])
+    v = np.array([points[k] for k in order])
+    iu = np.array([rows[k][1] for k in order])
+    idn = np.array([rows[k][2] for k in order])
     if v[0] > 1e-6 or abs(v[-1] - vdd) > 1e-6:
-        raise BenchError(f"pump sweeps: vctrl from {v[0]:.4f} to {v[-1]:.4f} V, not 0 to vdd")
+        raise BenchError(f"run {run}: vctrl from {v[0]:.4f} to {v[-1]:.4f} V, not 0 to vdd")
     inside = (v >= 0.2 - 1e-6) & (v <= vdd - 0.2 + 1e-6)
     if np.any(iu[inside] <= 0) or np.any(idn[inside] <= 0):
-        raise BenchError("pump sweeps: a current in the window has the wrong sign")
+        raise BenchError(f"run {run}: a current in the window has the wrong sign")
     return v, iu, idn
+
+
+def pump_flatness(v, iu, idn, vdd):
+    """(max - min) / (max + min) of Icp = (Iup + Idn) / 2 over the window, in %: Icp within +- this (R3-10)."""
+    inside = (v >= 0.2 - 1e-6) & (v <= vdd - 0.2 + 1e-6)
+    icp = 0.5 * (iu[inside] + idn[inside])
+    return float((icp.max() - icp.min()) / (icp.max() + icp.min()) * 100)
 
 
 def lpf_values(ylo_im, yhi_re, yhi_im, i_b, vn1, r1_guess=None):
@@ -405,8 +443,9 @@ def model(b, jobs=2):
 
     def blocks_job():
         logs = {}
-        body, ctl = pump_deck(b)
-        cost["pump"] = run_op_retry(b, "pump", "pump currents over vctrl", body, ctl, 0)
+        body, ctl, stop = pump_deck(b)
+        cost["pump"] = run_op_retry(b, "pump", "pump currents over vctrl (transient)", body, ctl, stop)
+        logs["pump"] = (b.dir / "pump.log").read_text(errors="replace")
         body, ctl = lpf_deck(b)
         cost["lpf"] = run_op_retry(b, "lpf", "lpf and vcal", body, ctl, 0)
         logs["lpf"] = (b.dir / "lpf.log").read_text(errors="replace")
@@ -442,7 +481,7 @@ def model(b, jobs=2):
         return job
 
     c20 = chosen[N_DEFAULT]
-    t_hold = T_DIV_RELEASE + DIV_PERIODS * (N_DEFAULT + 3) / f_vcal[c20] + 0.1e-9
+    t_hold = T_DIV_RELEASE + DIV_PERIODS * (2 * N_DEFAULT + 3) / f_vcal[c20] + 0.1e-9
 
     def div_job():
         w = MEAS_PERIODS / f_floor(c20)
@@ -450,7 +489,10 @@ def model(b, jobs=2):
         out, d, s = osc_run(b, "div", f"ring at code {c20}, vctrl = vcal, divider at N = {N_DEFAULT}", [c20], [None],
                             [stop], [w], divider=(N_DEFAULT - 16, t_hold))
         cost["div"] = s
-        tdiv, fbs = divider_delay(d["time"], d["v(tap0)"], d["v(fb)"], b.vdd / 2, T_DIV_RELEASE, "div")
+        tdiv, fbs = divider_delay(d["time"], d["v(tap0)"], d["v(fb)"], b.vdd / 2, T_DIV_RELEASE, "div", DIV_EDGE)
+        taps = measure.rises(d["time"], d["v(tap0)"], b.vdd / 2, fbs[0], fbs[DIV_EDGE])
+        if len(taps) != N_DEFAULT:
+            raise BenchError(f"run div: {len(taps)} tap0 edges in fb's period {DIV_EDGE}, not N = {N_DEFAULT}")
         return tdiv, fbs, out
 
     work = [(f"window_{'ab'[k]}", window_job(k, part)) for k, part in enumerate(wparts)] + [("div", div_job)]
@@ -469,13 +511,13 @@ def model(b, jobs=2):
                              + " ".join(f"{f / 1e9:.4f}" for f in fs))
         b.note(f"  code {c}: f over vctrl {grid} = {' '.join(f'{f / 1e9:.5f}' for f in fs)} GHz")
     tdiv, fbs, _ = second["div"]
-    b.note(f"div: delay tap0 -> fb {tdiv * 1e12:.2f} ps (first fb edge at {fbs[0] * 1e9:.4f} ns)")
+    b.note(f"div: delay tap0 -> fb {tdiv * 1e12:.2f} ps at fb's edge {DIV_EDGE} ({fbs[DIV_EDGE] * 1e9:.4f} ns; "
+           f"fb edges at {' '.join(f'{x * 1e9:.4f}' for x in fbs)} ns)")
 
     # the blocks deck's figures
     logs = first["blocks"]
-    up = b.data("pump_up.dat")
-    dn = b.data("pump_dn.dat")
-    pv, iu, idn = pump_table(up, dn, b.vdd)
+    pv, iu, idn = pump_table(logs["pump"], pump_points(b.vdd), b.vdd)
+    flat = pump_flatness(pv, iu, idn, b.vdd)
     lg = logs["lpf"]
     lpf = lpf_values(echoed(lg, "ylo_im", "lpf"), echoed(lg, "yhi_re", "lpf"), echoed(lg, "yhi_im", "lpf"),
                      echoed(lg, "lpfb_i", "lpf"), echoed(lg, "lpfb_vn1", "lpf"))
@@ -516,6 +558,7 @@ def model(b, jobs=2):
     b.figure("code_n20", c20, "vcal", "{:d}")
     b.figure("kvf_n20", kvf, "window", "{:.4f}")
     b.figure("icp_ua", icp * 1e6, "pump", "{:.3f}")
+    b.figure("icp_flat_pct", flat, "pump", "{:.3f}")
     b.figure("r1_kohm", lpf["r1_ohm"] / 1e3, "lpf", "{:.4f}")
     b.figure("gain_vcal", gain, "vcal, window, pump, lpf", "{:.5f}")
     b.figure("t_reset_ps", params["pfd"]["t_reset_s"] * 1e12, "pfd", "{:.2f}")
