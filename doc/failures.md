@@ -493,3 +493,13 @@ are named `model@corner` with the run inside the bench (vcal_a, vcal_b, window_a
   (the tool notes' cold-corner NaN). Fix: a run whose operating point fails runs once more with vcal's node set
   to vdd/2 for the op (the log says so); the div run then completes at ff (32 s by hand). Any other failure
   stands.
+- **The pump's DC sweeps read the new pump's currents wrong.** Run: model@ss on main (signoff sim, 2026-12-20
+  16:03): icp_ua 132.33, the sunk current 19..436 uA over vctrl, so bandwidth 23.6-24.5 MHz, phase margin 34 deg
+  and lock_ns 4000. Cause: the pump of this round servoes its dn sources on the idle balance in the dummy node;
+  a held dn-only (or up-only) DC state leaves one source alone in the dummy node, the servo rails and moves vbn,
+  a state the pump never sits in within the loop. Fix: the pump run reads the currents as bench cp does, from one
+  short transient with vctrl held by a source at each point: 20 ns idle (the servo and the reference loop
+  settle as in lock), 2 ns of up and dn together (net = Iup - Idn), 1.5 ns of up alone (Iup); 11 points, the
+  window's grid first, upward in 0.05 V steps. Icp at vdd/2: 50.906 / 42.063 / 66.623 uA, flat within +-0.449 /
+  0.906 / 0.587 % over the window (the pump run by hand at tt / ss / ff, 2026-12-20), against bench cp's 50.91 /
+  42.06 / 66.62 uA and +-0.45 / 0.91 / 0.59 %; 24-28 s a run.
