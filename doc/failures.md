@@ -503,8 +503,8 @@ are named `model@corner` with the run inside the bench (vcal_a, vcal_b, window_a
   window's grid first, upward in 0.05 V steps. Icp at vdd/2: 50.906 / 42.063 / 66.623 uA, flat within +-0.449 /
   0.906 / 0.587 % over the window (the pump run by hand at tt / ss / ff, 2026-12-20), against bench cp's 50.91 /
   42.06 / 66.62 uA and +-0.45 / 0.91 / 0.59 %; 24-28 s a run.
-- **Span gain low at ss with the measured pump.** Run: model@ss (signoff sim, 2026-12-20 16:20, pump from
-  transients): gain_span_min 0.1901 against the row's 0.2067 (0.8 x the tt value 0.25837, model@tt 16:15);
+- **Span gain low at ss with the measured pump.** Run: model@ss (signoff sim, 2026-12-20 16:23, pump from
+  transients): gain_span_min 0.1901 against the row's 0.2067 (0.8 x the tt value 0.25837, model@tt 16:18);
   gain_span_max 0.2928 (at most 0.3100) met; tt 0.2312-0.2878. The least gain sits at code 6, f 5.2756 GHz,
   vctrl 0.420 V: the top of the band reaching up to its decision point with code 5, where Kv/f has fallen
   (0.273 /V against 0.368 at vdd/2 for N = 20 at tt). Icp R1 is 0.697 V at ss against 0.703 at tt, so the miss is
