@@ -5,7 +5,7 @@
 #   vcal_a, vcal_b   bias, vco_vi and ring with the lanes' loads, vctrl = the bias's vcal: every code 0..63
 #   window_a, _b     the same ring, vctrl stepped over 0, the window grid [0.20, vdd - 0.20] and vdd, for the
 #                    codes that N = 16..20 choose at vcal, every code between and one more each side
-#   div              the ring at the N = 20 code and the divider: tap0 rise -> fb rise
+#   div              the ring at the N = 20 code and the divider: tap0 rise -> fb rise, at fb's second edge
 #   pump             pump currents over vctrl, sourced and sunk: short transients as bench cp's
 #   lpf              lpf R1 C1 C2 and the bias's R_vcal (AC), the lpf switches (op)
 #   pfd              pfd reset pulse and t_ld (transient); pump, lpf and pfd run one after another
