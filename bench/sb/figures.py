@@ -4,6 +4,7 @@
 # `locked` is 1 only when both runs say so. Each figure's run is named in loop.log in $SIGNOFF_DIR; the
 # settling run's phase error and vctrl are written to lock.csv there for bench/plot_lock.py.
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -27,22 +28,36 @@ def loop(b, full=False):
     b.note(f"bench loop at {b.corner}: vdd = {b.vdd} V, temp = {b.temp} C, rscale = {b.rscale}, "
            f"cscale = {b.cscale}, wirex = {b.wirex}; N = {N}, f_ref = {FREF / 1e6:g} MHz")
     t0 = time.time()
-    code, fcal = blocks.calibrate(b)
-    b.figure("code", code, "cal", "{:d}")
-    b.figure("f_code_ghz", fcal[code] / 1e9, "cal", "{:.5f}")
-    fit = blocks.fit(b, code)
-    b.figure("kv_ghz_per_v", fit["kv"] / 1e9, "fit")
-    b.figure("vctrl_lock_v", fit["vlock"], "fit")
-    b.figure("div_delay_ps", fit["tdiv"] * 1e12, "fit", "{:.1f}")
-    a = runs.settle(b, fit)
-    b.figure("locked_settle", a["locked"], "settle", "{:d}")
-    b.figure("spe_ps", abs(a["spe"]) * 1e12, "settle", "{:.3f}")
-    b.figure("settle_ns", a["settle_ns"], "settle", "{:.1f}")
-    b.figure("spur_dbc", a["spur"], "settle", "{:.2f}")
-    # start in lock: fb TRAN_OFFSET from the settled error, on the side of zero
-    e_eq = a["spe"]
-    offset = e_eq + (runs.TRAN_OFFSET if e_eq <= 0 else -runs.TRAN_OFFSET)
-    r = runs.tran(b, code, fit["vlock"], offset, runs.TRAN_PERIODS, "tran")
+    pool = ThreadPoolExecutor(max_workers=3)
+    try:
+        seeds = pool.submit(runs.mm_seeds, b)
+        code, fcal = blocks.calibrate(b)
+        b.figure("code", code, "cal", "{:d}")
+        b.figure("f_code_ghz", fcal[code] / 1e9, "cal", "{:.5f}")
+        fit = blocks.fit(b, code)
+        b.figure("kv_ghz_per_v", fit["kv"] / 1e9, "fit")
+        b.figure("vctrl_lock_v", fit["vlock"], "fit")
+        b.figure("div_delay_ps", fit["tdiv"] * 1e12, "fit", "{:.1f}")
+        # runs (a) and (b) side by side (architecture, "Benches and rows"): (b) starts once fit is done, (a) once
+        # the mismatch seeds (run beside cal and fit, two at a time) are done; three ngspice processes at most.
+        # Run (b) has no mismatch drawn: its settled error is the mm = 0 one, near 0 (0.11 ps in run (a)
+        # without mismatch at tt), so it starts TRAN_OFFSET from zero, fb late.
+        e_eq = 0.0
+        offset = e_eq + runs.TRAN_OFFSET
+        tran_job = pool.submit(runs.tran, b, code, fit["vlock"], offset, runs.TRAN_PERIODS, "tran")
+        seed, offsets = seeds.result()
+        b.figure("mm_seed", seed, "mm", "{:d}")
+        b.figure("mm_offset_worst_ps", offsets[seed] * 1e12, "mm", "{:.2f}")
+        settle_job = pool.submit(runs.settle, b, fit, seed)
+        a = settle_job.result()
+        b.figure("locked_settle", a["locked"], "settle", "{:d}")
+        b.figure("spe_ps", abs(a["spe"]) * 1e12, "settle", "{:.3f}")
+        b.figure("settle_ns", a["settle_ns"], "settle", "{:.1f}")
+        b.figure("spur_dbc", a["spur"], "settle", "{:.2f}")
+        b.figure("settle_s", a["seconds"], "settle", "{:.0f}")
+        r = tran_job.result()
+    finally:
+        pool.shutdown(wait=False, cancel_futures=True)
     v = tran_verdict(r["err"], r["vc"], r["counts"], e_eq)
     b.note(f"tran: first error {r['err'][0] * 1e12:+.2f} ps ({v['e1'] * 1e12:+.2f} from the settled {e_eq * 1e12:+.2f}), "
            f"last {r['err'][-1] * 1e12:+.2f} ps; vctrl moved {v['dv1'] * 1e3:+.3f} mV over the first period "
@@ -57,6 +72,7 @@ def loop(b, full=False):
     b.figure("tran_err_last_ps", r["err"][-1] * 1e12, "tran", "{:.2f}")
     b.figure("power_mw", r["power"] * 1e3, "tran", "{:.3f}")
     b.figure("tran_s_per_ns", r["s_per_ns"], "tran", "{:.2f}")
+    b.figure("tran_s", r["seconds"], "tran", "{:.0f}")
     b.figure("locked", int(a["locked"] and v["locked"]), "settle and tran", "{:d}")
     if full:
         g = runs.tran(b, code, fit["vlock"], runs.SETTLE_PHASE, runs.SETTLE_PERIODS, "full")

@@ -7,14 +7,17 @@
 #   tran    run (b): the whole saved_band on transistors (ring, divider, ripple idle, bias, pfd, cp, lpf) for ten
 #           reference periods, started in lock, fb 15 ps from the settled phase error: ring cycles per period,
 #           the sign of the pump's correction, and the supply power at 5 GHz: locked_tran, n_per_period, power_mw.
+#   mm      sixteen short pfd and cp runs with mismatch drawn (mm = 1 on pfd and cp), one seed each: the seed
+#           of the largest zero-charge phase error, which run (a) then draws (untrimmed, R3-3).
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from . import circuit, measure
 from .bench import BenchError
 from .blocks import FIT_DEG, FIT_DV
-from .params import EDGE_K, FREF, FTARGET, ISEL, N, T_DIV_RELEASE, T_RAMP, TMAX_RING, TREF
+from .params import EDGE_K, FREF, FTARGET, ISEL, N, P, T_RAMP, TMAX_RING, TREF
 
 SETTLE_PHASE = 100e-12   # settle: fb starts 100 ps behind ref
 SETTLE_PERIODS = 80      # settle: reference periods compared (320 ns: the tail of the R1-C1 zero, 82 ns, decays)
@@ -26,9 +29,132 @@ TRAN_OFFSET = 15e-12     # tran: the first compared fb edge is 15 ps from the se
 TRAN_PERIODS = 10        # tran: ten reference periods
 TMAX_SETTLE = 5e-12      # largest step in the settling run: 10 and 20 ps stalled ngspice (doc/failures.md, Loop)
 
+# mismatch: pfd and cp only (R3-3)
+MM_SEEDS = tuple(range(1, 17))   # sixteen fixed seeds
+MM_JOBS = 2              # seed runs side by side (beside cal and fit: three ngspice processes at most)
+MM_STEP = 20e-12         # the second compared pair: fb 20 ps after ref, for the pair's gain
+MM_STOP = 8.1e-9         # ref and fb rise at 1.0 (warm-up), 3.5 (together: q0) and 6.0 ns (fb MM_STEP late: q1)
+TMAX_MM = 4e-12          # as bench pfd_cp (4 ps: within 0.03 ps of the offset of a 2 ps run at tt)
+
+# tran: start from a supply ramp (doc/failures.md, Loop: the cold operating point)
+T_SUPPLY = 0.1e-9        # the supply rises through vdd/2 here, 20 ps 10-90%; every held level follows it
+T_HOLD = 5.5e-9          # vctrl and the R1-C1 node are held at the locked value (scaled by the supply) until here
+G_HOLD = 0.1             # the hold's conductance (S): 67 ps with C1 at ss, so the held nodes follow the ramp
+T_TRAN_RELEASE = 6.0e-9  # the divider's release: bias, ring and i_cp settled by 5 ns at ff -40 C from the ramp (by hand)
+
+
+def mm_wrappers():
+    """pfd and cp with mm = 1 inside, the rest of the deck at mm = 0: the leaves read mm from the instance
+    that holds them. Draws are taken for every device whatever mm is, in deck order, so two decks whose
+    mismatched instances follow the same instances draw the same values for the same seed."""
+    return """.subckt pfd_mm ref fb rst up upb dn dnb upl dnl vdd vss params: mm=1
+xin ref fb rst up upb dn dnb upl dnl vdd vss pfd
+.ends pfd_mm
+.subckt cp_mm up upb dn dnb en isel0 isel1 i_cp i_amp vctrl vdd vss params: mm=1
+xin up upb dn dnb en isel0 isel1 i_cp i_amp vctrl vdd vss cp
+.ends cp_mm"""
+
+
+def seeded(text, seed):
+    """A deck with `.option seed` above the header's include: the first seed option in a deck wins."""
+    title, rest = text.split("\n", 1)
+    return f"{title}\n.option seed={seed}\n{rest}"
+
+
+def edge(node, vdd, rises, width=1.0e-9):
+    """A clock of tanh edges (20 ps 10-90%) rising at each time in rises, high for width: no breakpoints."""
+    tau = T_RAMP / 2.2
+    terms = "+".join(f"(tanh((time-{t:.6g})/{tau:.4g})-tanh((time-{t + width:.6g})/{tau:.4g}))" for t in rises)
+    return f"b{node} {node} 0 v = {vdd / 2:.6g}*({terms})"
+
+
+def mm_deck(b, seed):
+    """One seed: bias, pfd and cp (bias, then pfd and cp with mismatch, the order of run (a)); ref and fb through
+    two inverters each, as from the logic and the divider; vctrl held at vdd/2 through a probe."""
+    body = f"""{mm_wrappers()}
+vdd vdd 0 {{vdd}}
+vpd pd 0 0
+xbias pd i_cp i_amp i_vco vcal vdd 0 bias
+xpfd ref fb rst up upb dn dnb upl dnl vdd 0 pfd_mm
+xcp up upb dn dnb en isel0 isel1 i_cp i_amp vctrl vdd 0 cp_mm
+* vco_vi's diode on i_vco
+Nvco i_vco i_vco vdd vdd pmos_lvt nfin=2 l=42n
+{circuit.steps("rst", [b.vdd, 0], [0, 0.5e-9])}
+{edge("refs", b.vdd, [1.0e-9, 3.5e-9, 6.0e-9])}
+{edge("fbs", b.vdd, [1.0e-9, 3.5e-9, 6.0e-9 + MM_STEP])}
+Nr1p ref1 refs vdd vdd pmos_lvt nfin=2 l=21n
+Nr1n ref1 refs 0 0 nmos_lvt nfin=2 l=21n
+Nr2p ref ref1 vdd vdd pmos_lvt nfin=4 l=21n
+Nr2n ref ref1 0 0 nmos_lvt nfin=4 l=21n
+Nf1p fb1 fbs vdd vdd pmos_lvt nfin=2 l=21n
+Nf1n fb1 fbs 0 0 nmos_lvt nfin=2 l=21n
+Nf2p fb fb1 vdd vdd pmos_lvt nfin=4 l=21n
+Nf2n fb fb1 0 0 nmos_lvt nfin=4 l=21n
+Cr1 ref1 0 0.5f
+Cf1 fb1 0 0.5f
+ven en 0 {{vdd}}
+visel0 isel0 0 {circuit.level(b.vdd, ISEL[0])}
+visel1 isel1 0 {circuit.level(b.vdd, ISEL[1])}
+vvc vcs 0 {{vdd/2}}
+vm vctrl vcs 0
+* a current is read: gear (trapezoidal integration rings in a current probe, doc/failures.md, Pump)
+.options method=gear chgtol=1e-16 abstol=1e-9"""
+    ctl = (f"tran 1p {MM_STOP:.6g} 0 {TMAX_MM:.4g}\n"
+           f"let tend = time[length(time)-1]\n"
+           f"echo tend_s = $&tend\n"
+           f"meas tran q0 integ i(vm) from=3.0n to=5.5n\n"
+           f"meas tran q1 integ i(vm) from=5.5n to=8.0n\n"
+           f"let q0_fc = q0*1e15\nlet q1_fc = q1*1e15\n"
+           f"echo q0_fc = $&q0_fc\necho q1_fc = $&q1_fc")
+    return seeded(b.deck(f"pfd and cp with mismatch, seed {seed}", body, ctl), seed)
+
+
+def mm_offset(q0_fc, q1_fc, step=MM_STEP):
+    """The phase error (fb after ref positive) at which pfd and cp deliver no net charge, from the charge a
+    period with ref and fb together (q0) and with fb `step` late (q1): the pair's gain is (q1 - q0) / step."""
+    gain = (q1_fc - q0_fc) / step
+    if not gain > 0:
+        raise BenchError(f"pfd and cp: the charge does not grow with the phase error (q0 {q0_fc} fC, q1 {q1_fc} fC)")
+    return -q0_fc / gain
+
+
+def read_charge(log, name):
+    out = []
+    for key in ("q0_fc", "q1_fc"):
+        found = re.findall(rf"^{key} = (\S+)\s*$", log, re.M)
+        if len(found) != 1:
+            raise BenchError(f"run {name}: {key} {'missing' if not found else 'printed more than once'}")
+        try:
+            out.append(float(found[0]))
+        except ValueError:
+            raise BenchError(f"run {name}: {key} is not a number ({found[0]!r})")
+    return out
+
+
+def worst_seed(offsets):
+    """The seed of the largest |offset| (the lower seed on a tie)."""
+    if len(offsets) < 2:
+        raise BenchError(f"mismatch: {len(offsets)} seeds")
+    return max(sorted(offsets), key=lambda k: abs(offsets[k]))
+
+
+def mm_seeds(b, seeds=MM_SEEDS, jobs=MM_JOBS):
+    """Sixteen seeds of pfd and cp with mismatch; returns the worst seed and every seed's offset (s)."""
+    def one(seed):
+        name = f"mm_seed{seed:02d}"
+        b.run(name, mm_deck(b, seed), MM_STOP)
+        q0, q1 = read_charge((b.dir / f"{name}.log").read_text(errors="replace"), name)
+        return seed, mm_offset(q0, q1)
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        offsets = dict(pool.map(one, seeds))
+    worst = worst_seed(offsets)
+    b.note(f"mm: zero-charge phase error of pfd and cp by seed (ps): "
+           f"{' '.join(f'{k}:{offsets[k] * 1e12:+.2f}' for k in sorted(offsets))}; worst seed {worst}")
+    return worst, offsets
+
 
 # settle: run (a)
-def settle(b, fit):
+def settle(b, fit, seed=None):
     name = "settle"
     vcal, tdiv = fit["vcal"], fit["tdiv"]
     periods = SETTLE_PERIODS
@@ -36,7 +162,11 @@ def settle(b, fit):
     th0 = (tdiv - SETTLE_PHASE) * FREF
     t0 = TREF / 4                  # ref and fb edges at t0 + k T: both low at t = 0
     t_rel = t0 + 0.625 * TREF      # the pfd's release, in the low half of ref's first period
-    body = f"""vdd vdd 0 {{vdd}}
+    # mismatch: pfd and cp drawn at the seed (after bias, as in the seed runs); none when seed is None
+    pfd, cp = ("pfd_mm", "cp_mm") if seed else ("pfd", "cp")
+    wrappers = mm_wrappers() if seed else ""
+    body = f"""{wrappers}
+vdd vdd 0 {{vdd}}
 vpd pd 0 0
 vcal_sw cal 0 0
 vcpen cp_en 0 {b.vdd}
@@ -48,8 +178,8 @@ visel1 isel1 0 {b.vdd if ISEL[1] else 0}
 * the pfd is released at {t_rel * 1e9:g} ns, while ref is low
 {circuit.steps("pfd_rst", [b.vdd, 0], [0, t_rel])}
 xbias pd i_cp i_amp i_vco vcal vdd 0 bias
-xpfd ref fb pfd_rst up upb dn dnb upl dnl vdd 0 pfd
-xcp up upb dn dnb cp_en isel0 isel1 i_cp i_amp vctrl vdd 0 cp
+xpfd ref fb pfd_rst up upb dn dnb upl dnl vdd 0 {pfd}
+xcp up upb dn dnb cp_en isel0 isel1 i_cp i_amp vctrl vdd 0 {cp}
 xlpf vctrl vcal cal 0 lpf
 * the oscillator's starving-bias input: vco_vi loads vctrl as it does in saved_band
 xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
@@ -64,8 +194,14 @@ bfb fb 0 v = {b.vdd / 2:.6g}*(1+tanh({EDGE_K}*sin(2*pi*({FREF:g}*(time-{tdiv + t
     ctl = b.control(stop, TMAX_SETTLE, ["v(ref)", "v(fb)", "v(vctrl)", "v(up)", "v(dn)"], f"{name}.dat",
                     tstep=1e-12)
     title = "run (a): transistor bias, pfd, cp, lpf; fitted oscillator and divider"
+    if seed:
+        title += f"; pfd and cp mismatch at seed {seed}"
+
+    def deck(title, body):
+        text = b.deck(title, body, ctl)
+        return seeded(text, seed) if seed else text
     try:
-        seconds = b.run(name, b.deck(title, body, ctl), stop)
+        seconds = b.run(name, deck(title, body), stop)
     except BenchError as error:
         # trap stalled at ff inside bias (doc/failures.md, Loop); gear with a charge tolerance of 1e-17 C
         # runs there, at nearly twice the time, so it is the second try (no oscillator is in this run for
@@ -73,7 +209,7 @@ bfb fb 0 v = {b.vdd / 2:.6g}*(1+tanh({EDGE_K}*sin(2*pi*({FREF:g}*(time-{tdiv + t
         if not re.search(r"timestep too small|stopped at", str(error), re.I):
             raise
         b.note(f"run {name} with trap: {error}; run again with gear and chgtol = 1e-17")
-        seconds = b.run(name, b.deck(title + ", gear", body + "\n.option method=gear chgtol=1e-17", ctl), stop)
+        seconds = b.run(name, deck(title + ", gear", body + "\n.option method=gear chgtol=1e-17"), stop)
     d = b.data(f"{name}.dat")
     t = d["time"]
     lo, hi = float(d["v(vctrl)"].min()), float(d["v(vctrl)"].max())
@@ -105,43 +241,63 @@ bfb fb 0 v = {b.vdd / 2:.6g}*(1+tanh({EDGE_K}*sin(2*pi*({FREF:g}*(time-{tdiv + t
         f.write(f"# run settle at {b.corner}: vctrl every 0.1 ns\nt_ns,vctrl_v\n")
         for tg in np.arange(0, stop, 0.1e-9):
             f.write(f"{tg * 1e9:.2f},{np.interp(tg, t, d['v(vctrl)']):.6f}\n")
-    return dict(err=err, spe=spe, locked=locked, spur=spur, settle_ns=settle_ns, drift=drift, amp=amp)
+    return dict(err=err, spe=spe, locked=locked, spur=spur, settle_ns=settle_ns, drift=drift, amp=amp,
+                seconds=seconds)
 
 
 # tran: run (b), the whole saved_band on transistors
+def held(node, vdd, bit):
+    """A held control level that follows the supply (0 or v(vdd)), so that every level is 0 V at t = 0."""
+    return f"b{node} {node} 0 v = v(vdd)*{1 if bit else 0}"
+
+
 def tran(b, code, vlock, offset, periods, name):
-    """The whole saved_band on transistors, from vctrl at its locked value, started in lock. The ring starts
-    from the op and the divider is released at T_DIV_RELEASE while the pfd is held and ref is quiet. The run
-    stops at the first fb edge F0 (`stop when`), sets the reference from it (ref edge k at F0 + k T - offset,
-    k >= 1, through the source vt0), releases the pfd 0.8 T before the first ref edge, and resumes until
-    F0 + periods T: fb edges F1..F_periods against ref edges 1..periods, and N ring cycles in each of the
-    periods F0..F_periods. One run, so that the ring's phase at F0 is the same one the reference follows."""
+    """The whole saved_band on transistors, from vctrl at its locked value, started in lock.
+    Start: no operating point. With the models cold (FF at -40 C; SS below about -25 C) Newton diverges from
+    ngspice's zero first guess (node voltages of 1e6 V at the second iteration, then inf, then NaN at every
+    node) and gmin and source stepping do not recover it (doc/failures.md, Loop: the cold operating point);
+    at 0 V supply the operating point still needs source stepping. So the run starts from every node at 0 V
+    (uic), where every source is at t = 0: the supply rises at T_SUPPLY (20 ps) with every held level
+    following it, and vctrl and the R1-C1 node are held at the locked value scaled by the supply until
+    T_HOLD. The bias starts from the ramp through its start-up leg, the ring from the rising supply, and the
+    divider is released at T_TRAN_RELEASE while the pfd is held and ref is quiet. The run stops at the first
+    fb edge F0 (`stop when`), sets the reference from it (ref edge k at F0 + k T - offset, k >= 1, through the
+    source vt0), releases the pfd 0.8 T before the first ref edge, and resumes until F0 + periods T: fb edges
+    F1..F_periods against ref edges 1..periods, and N ring cycles in each of the periods F0..F_periods. One
+    run, so that the ring's phase at F0 is the same one the reference follows."""
     half = b.vdd / 2
-    f0_max = T_DIV_RELEASE + 1.15 * (N + 3) / FTARGET + 0.2e-9    # the first fb edge comes within N + 3 cycles
+    f0_max = T_TRAN_RELEASE + 1.15 * (N + 3) / FTARGET + 0.2e-9    # the first fb edge comes within N + 3 cycles
     stop_max = f0_max + periods * TREF + 0.3e-9
-    body = f"""vdd vdd 0 {{vdd}}
+    tau = T_RAMP / 2.2
+    bits = [(f"b{i}", (code >> i) & 1) for i in range(6)] + [(f"p{i}", (P >> i) & 1) for i in range(4)]
+    body = f"""* supply: 0 V at t = 0, through vdd/2 at {T_SUPPLY * 1e9:g} ns; vdd is the probe of its current
+bvdds vdds 0 v = {b.vdd:.6g}*0.5*(1+tanh((time-{T_SUPPLY:.6g})/{tau:.4g}))*min(time*1e12,1)
+vdd vdd vdds 0
 vpd pd 0 0
 vcal_sw cal 0 0
-vcpen cp_en 0 {b.vdd}
-visel0 isel0 0 {circuit.level(b.vdd, ISEL[0])}
-visel1 isel1 0 {circuit.level(b.vdd, ISEL[1])}
+{held("cp_en", b.vdd, 1)}
+{held("isel0", b.vdd, ISEL[0])}
+{held("isel1", b.vdd, ISEL[1])}
 vcnten cnt_en 0 0
 vcntclr cnt_clr 0 0
-{circuit.code_sources(b.vdd, code)}
-{circuit.steps("div_rst", [b.vdd, 0], [0, T_DIV_RELEASE])}
+{chr(10).join(held(node, b.vdd, bit) for node, bit in bits)}
+bdiv_rst div_rst 0 v = v(vdd)*0.5*(1-tanh((time-{T_TRAN_RELEASE:.6g})/{tau:.4g}))
 * the reference's first rising edge t0 is set during the run (vt0, alter); until then t0 = 1 s: ref is 0 and the
 * pfd held. ref is gated on 0.3 T before t0 (ref low there), and the pfd released 0.2 T before t0
 vt0 t0 0 1
-bref ref 0 v = 0.5*(1+tanh((time-v(t0)+{0.3 * TREF:.6g})/{T_RAMP / 2.2:.4g}))*{half:.6g}*(1+tanh({EDGE_K}*sin(2*pi*{FREF:g}*(time-v(t0)))))
-bpfdrst pfd_rst 0 v = {b.vdd:.6g}*0.5*(1-tanh((time-v(t0)+{0.2 * TREF:.6g})/{T_RAMP / 2.2:.4g}))
+.ic v(t0)=1
+bref ref 0 v = 0.5*(1+tanh((time-v(t0)+{0.3 * TREF:.6g})/{tau:.4g}))*{half:.6g}*(1+tanh({EDGE_K}*sin(2*pi*{FREF:g}*(time-v(t0)))))
+bpfdrst pfd_rst 0 v = v(vdd)*0.5*(1-tanh((time-v(t0)+{0.2 * TREF:.6g})/{tau:.4g}))
 xdut ref pd cal cp_en pfd_rst div_rst cnt_en cnt_clr isel0 isel1 b0 b1 b2 b3 b4 b5 p0 p1 p2 p3
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb up dn upl dnl qh q0 q1 q2 q3 cnt_clk vctrl vdd 0 saved_band
 {circuit.lane_loads()}
-* start: vctrl at its locked value (run fit); the op puts the R1-C1 node there too
-.ic v(vctrl)={vlock:.6f}"""
+* start: vctrl and the R1-C1 node held at the locked value (run fit) times v(vdd)/vdd until {T_HOLD * 1e9:g} ns, so that
+* they are 0 V at t = 0 with the rest (the run starts from all nodes at 0 V, uic, with no operating point)
+bhold1 0 vctrl i = {G_HOLD:g}*0.5*(1-tanh((time-{T_HOLD:.6g})/{tau:.4g}))*(v(vdd)*{vlock / b.vdd:.6f}-v(vctrl))
+bhold2 0 xdut.xlpf.n1 i = {G_HOLD:g}*0.5*(1-tanh((time-{T_HOLD:.6g})/{tau:.4g}))*(v(vdd)*{vlock / b.vdd:.6f}-v(xdut.xlpf.n1))"""
     vectors = ["v(ref)", "v(fb)", "v(xdut.tap0)", "v(vctrl)", "i(vdd)"]
     ctl = (f"stop when v(fb) > {half:.6g}\n"
-           f"tran {TMAX_RING / 2:.4g} {stop_max:.6g} 0 {TMAX_RING:.4g}\n"
+           f"tran {TMAX_RING / 2:.4g} {stop_max:.6g} 0 {TMAX_RING:.4g} uic\n"
            f"meas tran f0 when v(fb)={half:.6g} rise=1\n"
            f"let t0 = f0 + {TREF - offset:.9g}\n"
            f"let tneed = f0 + {periods * TREF + 0.3e-9:.9g}\n"
@@ -161,7 +317,7 @@ xdut ref pd cal cp_en pfd_rst div_rst cnt_en cnt_clr isel0 isel1 b0 b1 b2 b3 b4 
     t = d["time"]
     stop = t[-1]
     refs = measure.rises(t, d["v(ref)"], half, f0, stop)
-    fbs = measure.rises(t, d["v(fb)"], half, T_DIV_RELEASE, stop)
+    fbs = measure.rises(t, d["v(fb)"], half, T_TRAN_RELEASE, stop)
     taps = measure.rises(t, d["v(xdut.tap0)"], half, 0, stop)
     if len(fbs) < periods + 1 or len(refs) < periods:
         raise BenchError(f"run {name}: {len(fbs)} fb and {len(refs)} ref edges, for {periods} periods")
@@ -183,3 +339,38 @@ xdut ref pd cal cp_en pfd_rst div_rst cnt_en cnt_clr isel0 isel1 b0 b1 b2 b3 b4 
     b.note(f"{name}: supply power {power * 1e3:.3f} mW over {(z - a) * 1e9:.2f} ns (F0 to F{periods}); "
            f"{seconds:.1f} s for {stop * 1e9:.2f} ns ({seconds / (stop * 1e9):.1f} s a ns)")
     return dict(err=err, counts=counts, vc=vc, power=power, seconds=seconds, s_per_ns=seconds / (stop * 1e9))
+
+
+# step_err_pct: run (a) against the loop model on the same phase step
+def read_model_step(text):
+    """`sbmodel P.json step ...` output: `period t_ref_ns fb_minus_ref_ps` a line, header lines start with #.
+    Returns fb - ref (s) by period, in order; a garbled, missing or out-of-order line raises BenchError."""
+    rows = []
+    for line in text.splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split()
+        if len(parts) != 3:
+            raise BenchError(f"sbmodel step: not three numbers: {line!r}")
+        try:
+            k, _, e = int(parts[0]), float(parts[1]), float(parts[2])
+        except ValueError:
+            raise BenchError(f"sbmodel step: not numbers: {line!r}")
+        if not np.isfinite(e) or k != len(rows) + (rows[0][0] if rows else k):
+            raise BenchError(f"sbmodel step: period {k} out of order or error not finite: {line!r}")
+        rows.append((k, e * 1e-12))
+    if len(rows) < SPE_PERIODS + 2:
+        raise BenchError(f"sbmodel step: {len(rows)} periods")
+    return np.array([e for _, e in rows])
+
+
+def step_err_pct(err_tran, err_model, step=SETTLE_PHASE, settled=SPE_PERIODS):
+    """The largest difference between two responses to the same phase step, each taken from its own settled
+    value (the mean of its last `settled` periods: run (a) carries the untrimmed mismatch offset, the model
+    none; the static error has its own row), period by period over the shorter run, in % of the step."""
+    n = min(len(err_tran), len(err_model))
+    if n < settled + 2:
+        raise BenchError(f"step comparison: {n} periods in common")
+    a = np.asarray(err_tran[:n]) - np.mean(err_tran[n - settled:n])
+    m = np.asarray(err_model[:n]) - np.mean(err_model[n - settled:n])
+    return float(np.max(np.abs(a - m)) / abs(step) * 100)

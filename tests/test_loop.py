@@ -1,0 +1,140 @@
+# ----------------------------------------------------------------------------
+# test_loop: measurement code of bench loop's runs (a), (b) and mm
+# ----------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+from sb import measure, runs  # noqa: E402
+from sb.bench import BenchError  # noqa: E402
+
+T = 4e-9
+
+
+# phase error: fb - ref, sign and pairing
+def test_phase_errors_fb_late_is_positive():
+    refs = np.arange(1, 6) * T
+    fbs = refs + 30e-12
+    assert np.allclose(measure.phase_errors(refs, fbs, T, "t"), 30e-12)
+    # swapped edges give the opposite sign
+    assert np.allclose(measure.phase_errors(fbs, refs, T, "t"), -30e-12)
+
+
+def test_phase_errors_missing_fb_edge_fails():
+    refs = np.arange(1, 6) * T
+    with pytest.raises(BenchError):
+        measure.phase_errors(refs, refs[:-1] + 5e-12, T, "t")
+
+
+# static phase error and lock from a known decay
+def test_settling_static_error_known():
+    k = np.arange(80)
+    err = 100e-12 * np.exp(-k / 5.0) + 3e-12
+    s = measure.settling(err, k * T, 20e-12, 32, 10, 1e-12)
+    assert s["locked"] == 1
+    assert s["spe"] == pytest.approx(3e-12, abs=1e-15)
+    # last period with |err| >= 20 ps: 100 exp(-k/5) + 3 >= 20 up to k = 8
+    assert s["settle_ns"] == pytest.approx(8 * T * 1e9)
+
+
+# spur: a known tone through a known Kv
+def test_spur_from_known_tone():
+    t = np.arange(0, 12 * T, 0.25e-12)
+    amp = 50e-6
+    v = 0.35 + 1e-3 * t / t[-1] + amp * np.sin(2 * np.pi * 250e6 * t + 0.3)
+    a = measure.tone(t, v, 250e6, T, 10)
+    assert a == pytest.approx(amp, rel=1e-2)   # the line taken out removes 0.6% of this tone
+    kv = 1.5e9
+    assert measure.spur_dbc(kv, a, 250e6) == pytest.approx(20 * math.log10(kv * amp / 500e6), abs=0.1)
+
+
+# power and counts
+def test_power_and_counts_known():
+    t = np.linspace(0, 10e-9, 1001)
+    i = np.full_like(t, -1.5e-3)
+    assert measure.mean_power(t, i, 0.7, 1e-9, 9e-9) == pytest.approx(1.05e-3)
+    taps = np.arange(1, 61) * 0.2e-9
+    fbs = np.array([0.05e-9, 4.05e-9, 8.05e-9])
+    assert measure.counts(taps, fbs) == [20, 20]
+
+
+# mm: the zero-charge phase error of pfd and cp
+def test_mm_offset_known():
+    # 50 uA: 1 fC per 20 ps; q0 = -0.2 fC delivers nothing at +4 ps (fb late)
+    assert runs.mm_offset(-0.2, 0.8) == pytest.approx(4e-12)
+    assert runs.mm_offset(0.3, 1.3) == pytest.approx(-6e-12)
+
+
+def test_mm_offset_no_gain_fails():
+    with pytest.raises(BenchError):
+        runs.mm_offset(0.5, 0.5)
+    with pytest.raises(BenchError):
+        runs.mm_offset(0.5, -0.5)
+
+
+def test_worst_seed_by_magnitude_lower_on_tie():
+    assert runs.worst_seed({1: 3e-12, 2: -9e-12, 3: 8e-12}) == 2
+    assert runs.worst_seed({4: -5e-12, 2: 5e-12}) == 2
+    with pytest.raises(BenchError):
+        runs.worst_seed({1: 1e-12})
+
+
+def test_read_charge_known_and_garbled():
+    assert runs.read_charge("x\nq0_fc = -0.25\nq1_fc = 0.75\n", "s") == [-0.25, 0.75]
+    for bad in ("q0_fc = -0.25\n", "q0_fc = 1\nq0_fc = 2\nq1_fc = 3\n", "q0_fc = nan?\nq1_fc = 1\n",
+                "q0_fc = \nq1_fc = 1\n"):
+        with pytest.raises(BenchError):
+            runs.read_charge(bad, "s")
+
+
+def test_seed_option_above_the_header():
+    text = "* title\n.include \"header\"\n.param mm=0\n"
+    out = runs.seeded(text, 7).splitlines()
+    assert out[0] == "* title" and out[1] == ".option seed=7" and out[2].startswith(".include")
+
+
+def test_mismatch_only_inside_pfd_and_cp():
+    w = runs.mm_wrappers()
+    assert w.count("params: mm=1") == 2
+    assert "xin ref fb rst up upb dn dnb upl dnl vdd vss pfd" in w
+    assert "vctrl vdd vss cp" in w
+
+
+# step_err_pct: run (a) against the model
+def model_text(err_ps, first=0):
+    return "# period t_ref_ns fb_minus_ref_ps\n" + "".join(
+        f"{first + k} {4 * (k + 1):.1f} {e:.4f}\n" for k, e in enumerate(err_ps))
+
+
+def test_read_model_step_known_and_garbled():
+    e = list(100 * np.exp(-np.arange(30) / 6))
+    assert np.allclose(runs.read_model_step(model_text(e)), np.array(e) * 1e-12, atol=1e-16)
+    good = model_text(e)
+    for bad in (good.replace("\n5 ", "\n7 "), good + "31 128.0\n", good + "x y z\n", model_text(e[:5]),
+                good.replace(f"{e[3]:.4f}", "nan")):
+        with pytest.raises(BenchError):
+            runs.read_model_step(bad)
+
+
+def test_step_err_pct_known():
+    k = np.arange(80)
+    model = 100e-12 * np.exp(-k / 8)
+    # the same response, 20 ps of static offset: no difference
+    assert runs.step_err_pct(model + 20e-12, model) == pytest.approx(0, abs=1e-9)
+    # a response twice as slow differs by a known largest amount
+    slow = 100e-12 * np.exp(-k / 16)
+    d = np.max(np.abs((slow - slow[-10:].mean()) - (model - model[-10:].mean())))
+    assert runs.step_err_pct(slow, model) == pytest.approx(d / 100e-12 * 100)
+    assert runs.step_err_pct(slow, model) > 20
+    # a response of the wrong sign is far off
+    assert runs.step_err_pct(-model, model) > 150
+
+
+def test_step_err_pct_too_short_fails():
+    with pytest.raises(BenchError):
+        runs.step_err_pct(np.zeros(5), np.zeros(5))

@@ -184,9 +184,41 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   against +0.13 ps (the cp of the final run), still drifting 2 ps a 10 periods at 240 ns. Cause: the slow
   tail of the R1-C1 zero (R1 C1 = 82 ns). Fix: 80 periods (320 ns), where the mean was within 0.4 ps of its
   400 ns value and drifted 0.4 ps a 10 periods; settled means the last two 10-period means within 1 ps.
-- **Open: the ten transistor periods fail their operating point at ff.** Run: bench loop at ff in the CI run of
-  2026-12-20 (run tran): "Transient op failed, timestep too small ... trouble with node xdut.xbias.pdb", the
-  bias's power-down node, where run (a) at ff had also stalled with trap (above). Run (a) locks at ff (spe
-  0.24 ps, spur -106 dBc). Not mended in this issue, which closes the loop at typical: rows lock,
-  static_phase_error and reference_spur stand on signoff/pending for ff. A likely way: an initial state for the
-  bias's start-up nodes, or the whole run under gear and chgtol = 1e-17 as run (a), to be tried next.
+- **The ten transistor periods failed their operating point at ff (cause found: the cold operating point,
+  below).** Run: bench loop at ff in the CI run of 2026-12-20 (run tran): "Transient op failed, timestep too
+  small ... trouble with node xdut.xbias.pdb"; reproduced by hand on 2026-12-20 (run (b) deck at ff, code 30).
+  Fix: run (b) has no operating point any more (next note); by hand at ff its start runs (a 14 ns run of the
+  start with the ring free, and the final deck's first 0.5 ns).
+- **The cold operating point: Newton diverges, and below about -25 C nothing recovers it.** Runs (by hand,
+  2026-12-20, SS or FF models at -40 C and 0.665 or 0.735 V): the divider alone in reset (4 div23, op),
+  bench cp's DC sweeps, run (b) at ff. What was measured: (1) a lone inverter at SS needs gmin stepping at
+  -30 and -40 C, not at -20 C; (2) with a copy of the kit's BSIM-CMG compiled with a report of every
+  evaluation, the divider's op at SS -40 C goes from a sane first iterate (all nodes in 0..0.665 V) to node
+  voltages of 2.9e6 V at the second Newton iteration and 3.5e17 V at the third; device outputs overflow and
+  the fourth solution is NaN at every node. No device returns NaN at a real bias (one FinFET swept over
+  -30..30 V on every terminal at -40 and 25 C: all finite). (3) At -20 C the same first Newton run diverges
+  the same way, and dynamic gmin stepping then recovers it; at -40 C gmin stepping, true gmin stepping and
+  source stepping all fail. (4) A one-fin off device conducts about 1e-11 S at -40 C (5e-12 A off, SS and
+  FF); `.option rshunt=1e10` (0.1 nS on every node) lets the divider's op converge, 1e11 and 1e12 do not,
+  and 1e10 does not rescue run (b) at ff. (5) Shunting nodes one at a time: no single node or node kind
+  holds the failure (a greedy search kept 44 of the divider's 88 nodes). Cause: a simulator stall, not a
+  circuit fault. The kit's BSIM-CMG is a Verilog-A model through OSDI with no limiting of Newton's steps
+  (ngspice's own MOS models limit them), so from the zero first guess the solver jumps by kilovolts in any
+  deck of a few dozen FinFETs; cold, the nodes that only off devices drive conduct near 1e-11 S, and gmin
+  stepping's last step (the diagonal gmin taken away) fails there. Fix in bench loop: run (b) starts with
+  no operating point (`uic`) from every node at 0 V, where every source is at t = 0: the supply rises at
+  0.1 ns (20 ps), every held control level follows v(vdd), vctrl and the R1-C1 node are held at the locked
+  value (scaled by the supply) by a 0.1 S bench conductance until 5.5 ns, and the divider is released at
+  6 ns. The bias starts from the ramp through its own start-up leg (ff: bias core settled at 0.5 ns, vcal
+  at 3 ns, i_cp at 4 ns, the ring at 3 ns); an op at 0 V supply still needed source stepping, and an .ic of
+  vctrl there made it fail, hence uic. Proposed for the block decks that stop cold (div, cnt, cnt_long: h-count;
+  cp, bias: h-pump): the same start, a transient from 0 V with the supply ramped and held inputs following
+  it, stated in the deck; for cp's DC sweeps, measure in a transient from such a start, because a shunt
+  large enough to converge (0.1 nS, about 0.07 nA a node) is not small against its 5 nA leakage row.
+- **div23 in reset with fin low: x_m is fought, not held low.** Found in the same ops (SS -40 C, rshunt
+  1e10, divider in reset, fin = 0): x_m sits at 0.40 V and l_m at 0.60 V in cells 1 to 3 (0.27 V and 0.54 V
+  in cell 4). Cause: with fin low the clocked p-device Nm_p3 (2 fins) passes l_m = NAND(F, mod_in), high
+  in reset, onto x_m while Nm_n3 (1 fin, gate rst) pulls x_m down: a ratioed fight and a static current in
+  every cell during reset whenever fin is low. Not the cause of the failed op (fin high fails the same
+  way). For h-count (div23 is theirs): cut the pull-up in reset (for example l_m forced high only through
+  a path that rst opens, or Nm_p3's source from a node that rst pulls down) or size the fight and state it.
