@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# plot_lock: lock transient at tt, transistors and loop model
+# ----------------------------------------------------------------------------
 """Plot of the lock transient at tt: phase error fb - ref at each reference edge, and vctrl, against time, from
 the settling run (run settle, run (a) of bench loop: transistor bias, pfd, cp and lpf with the fitted behavioural
-oscillator and divider), read from the lock.csv and vctrl.csv that bench/loop.py writes in its run folder.
+oscillator and divider), read from the lock.csv and vctrl.csv that bench/loop.py writes in its run folder; with
+it the loop model's response to the same 100 ps step (model_step.csv, when bench loop formed step_err_pct).
 
     python3 bench/plot_lock.py [RUN_FOLDER] [OUT.png]
 
@@ -41,7 +45,14 @@ def main():
     title, lock = read(folder / "lock.csv")
     _, trace = read(folder / "vctrl.csv")
     fig, (ax1, ax2) = plt.subplots(2, 1, figsize=(6.4, 4.6), dpi=100, sharex=True)
-    ax1.plot(lock["t_ns"], lock["err_ps"], "o-", ms=2.5, lw=1, color="C0")
+    ax1.plot(lock["t_ns"], lock["err_ps"], "o-", ms=2.5, lw=1, color="C0", label="transistors, run (a)")
+    model = folder / "model_step.csv"
+    if model.is_file():
+        _, m = read(model)
+        k = m["period"].astype(int)
+        k = k[k < len(lock["t_ns"])]
+        ax1.plot(lock["t_ns"][k], m["err_ps"][:len(k)], "-", lw=1.2, color="C3", label="loop model, same step")
+    ax1.legend(fontsize=7, loc="center right")
     for y in (-20, 20):
         ax1.axhline(y, color="0.5", lw=0.8, ls="--")
     ax1.axhline(0, color="0.7", lw=0.6)
@@ -50,8 +61,9 @@ def main():
     ax2.plot(trace["t_ns"], trace["vctrl_v"] * 1e3, lw=0.8, color="C1")
     ax2.set_ylabel("vctrl (mV)")
     ax2.set_xlabel("time (ns)")
+    mm = title.split("there, ")[-1] if "there, " in title else ""
     fig.suptitle(f"Lock from a 100 ps phase error, N = 20 (5.0 GHz): bench loop, {title.split(':')[0]}\n"
-                 "transistor bias, pfd, cp and lpf; ring and divider fitted at that corner", fontsize=9)
+                 f"transistor bias, pfd, cp and lpf ({mm}); ring and divider fitted", fontsize=9)
     for ax in (ax1, ax2):
         ax.grid(True, lw=0.4, color="0.85")
         ax.tick_params(labelsize=8)

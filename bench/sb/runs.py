@@ -10,6 +10,7 @@
 #   mm      sixteen short pfd and cp runs with mismatch drawn (mm = 1 on pfd and cp), one seed each: the seed
 #           of the largest zero-charge phase error, which run (a) then draws (untrimmed, R3-3).
 import re
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -46,7 +47,9 @@ T_TRAN_RELEASE = 6.0e-9  # the divider's release: bias, ring and i_cp settled by
 def mm_wrappers():
     """pfd and cp with mm = 1 inside, the rest of the deck at mm = 0: the leaves read mm from the instance
     that holds them. Draws are taken for every device whatever mm is, in deck order, so two decks whose
-    mismatched instances follow the same instances draw the same values for the same seed."""
+    mismatched instances follow the same instances draw the same values for the same seed (checked with
+    `listing expand`: the seed deck and run (a) at seed 5 gave equal delvtrand on all 237 devices of bias,
+    pfd and cp, those of bias 0)."""
     return """.subckt pfd_mm ref fb rst up upb dn dnb upl dnl vdd vss params: mm=1
 xin ref fb rst up upb dn dnb upl dnl vdd vss pfd
 .ends pfd_mm
@@ -233,7 +236,8 @@ bfb fb 0 v = {b.vdd / 2:.6g}*(1+tanh({EDGE_K}*sin(2*pi*({FREF:g}*(time-{tdiv + t
            f"{SPE_PERIODS} {spe * 1e12:+.3f} ps, drift from the {SPE_PERIODS} before {drift * 1e12:.3f} ps; "
            f"vctrl from {lo:.4f} to {hi:.4f} V; vctrl ripple at f_ref {amp * 1e6:.2f} uV; {seconds:.1f} s")
     with open(b.dir / "lock.csv", "w") as f:
-        f.write(f"# run settle at {b.corner}: fb - ref at each reference edge, and vctrl there\n")
+        mm = f", pfd and cp mismatch at seed {seed}" if seed else ", no mismatch"
+        f.write(f"# run settle at {b.corner}: fb - ref at each reference edge, and vctrl there{mm}\n")
         f.write("t_ns,err_ps,vctrl_v\n")
         for r, e in zip(refs[:periods], err):
             f.write(f"{r * 1e9:.4f},{e * 1e12:.4f},{np.interp(r, t, d['v(vctrl)']):.6f}\n")
@@ -374,3 +378,25 @@ def step_err_pct(err_tran, err_model, step=SETTLE_PHASE, settled=SPE_PERIODS):
     a = np.asarray(err_tran[:n]) - np.mean(err_tran[n - settled:n])
     m = np.asarray(err_model[:n]) - np.mean(err_model[n - settled:n])
     return float(np.max(np.abs(a - m)) / abs(step) * 100)
+
+
+def model_step(b, params, code, vctrl, program, periods=SETTLE_PERIODS):
+    """The loop model's response to run (a)'s step: `sbmodel PARAMS step` at N, the chosen code and vctrl at its
+    locked value, fb SETTLE_PHASE behind ref; fb - ref (s) by period, also written to model_step.csv."""
+    cmd = [str(program), str(params), "step", "--n", str(N), "--code", str(code), "--vctrl", f"{vctrl:.6f}",
+           "--phase-ps", f"{SETTLE_PHASE * 1e12:g}", "--periods", str(periods)]
+    try:
+        done = subprocess.run(cmd, capture_output=True, text=True, timeout=600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise BenchError(f"sbmodel step: {error}")
+    (b.dir / "model_step.log").write_text(done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"sbmodel step: exit {done.returncode}; see {b.dir / 'model_step.log'}")
+    err = read_model_step(done.stdout)
+    with open(b.dir / "model_step.csv", "w") as f:
+        f.write(f"# loop model at {b.corner}: fb - ref at each reference edge after a {SETTLE_PHASE * 1e12:g} ps step\n")
+        f.write("period,err_ps\n")
+        for k, e in enumerate(err):
+            f.write(f"{k},{e * 1e12:.4f}\n")
+    b.note(f"model step: {' '.join(cmd)}; fb - ref (ps): {' '.join(f'{e * 1e12:.2f}' for e in err)}")
+    return err
