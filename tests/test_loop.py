@@ -138,3 +138,54 @@ def test_step_err_pct_known():
 def test_step_err_pct_too_short_fails():
     with pytest.raises(BenchError):
         runs.step_err_pct(np.zeros(5), np.zeros(5))
+
+
+# run (b): no operating point; every source at 0 V at t = 0
+@pytest.fixture
+def bench_env(tmp_path, monkeypatch):
+    for name, value in dict(SIGNOFF_HEADER=tmp_path / "h.spice", SIGNOFF_NETLIST=tmp_path / "c.spice",
+                            SIGNOFF_DIR=tmp_path / "run", SIGNOFF_CORNER="ff", SIGNOFF_VDD="0.735").items():
+        monkeypatch.setenv(name, str(value))
+    from sb.bench import Bench
+    b = Bench("loop")
+    decks = {}
+
+    def capture(name, text, stop, minutes=40):
+        decks[name] = text
+        raise RuntimeError("captured")
+    b.run = capture
+    return b, decks
+
+
+def test_tran_starts_from_zero_without_op(bench_env):
+    b, decks = bench_env
+    with pytest.raises(RuntimeError):
+        runs.tran(b, 30, 0.3675, 15e-12, 10, "tran")
+    text = decks["tran"]
+    tran_line = [l for l in text.splitlines() if l.startswith("tran ")]
+    assert len(tran_line) == 1 and tran_line[0].split()[-1] == "uic"
+    # no V source holds a level but the 0 V ones, the probe in the supply and t0 (1 s until set)
+    for line in text.splitlines():
+        if line[:1] == "v" and len(line.split()) == 4:
+            name, _, _, value = line.split()
+            assert value == "0" or name in ("vt0",), line
+    assert ".ic v(t0)=1" in text and ".ic v(vctrl)" not in text
+    # the supply is exactly 0 V at t = 0, and every held level is a multiple of it
+    supply = [l for l in text.splitlines() if l.startswith("bvdds ")][0]
+    assert "min(time*1e12,1)" in supply
+    for node in ("cp_en", "isel0", "div_rst", "b0", "p2"):
+        line = [l for l in text.splitlines() if l.startswith(f"b{node} {node} 0 v = ")][0]
+        assert "v(vdd)" in line
+
+
+def test_settle_draws_mismatch_at_the_seed_only(bench_env):
+    b, decks = bench_env
+    fit = dict(vcal=0.3675, tdiv=10e-12, coef=np.array([0, 0, 1.4e9, 5e9]), code=30, vlock=0.37, kv=1.4e9)
+    with pytest.raises(RuntimeError):
+        runs.settle(b, fit, 6)
+    text = decks["settle"].splitlines()
+    assert text[1] == ".option seed=6" and text[2].startswith(".include")
+    assert any(l.endswith(" pfd_mm") for l in text) and any(l.endswith(" cp_mm") for l in text)
+    with pytest.raises(RuntimeError):
+        runs.settle(b, fit, None)
+    assert ".option seed" not in decks["settle"] and "pfd_mm" not in decks["settle"]
