@@ -299,7 +299,7 @@ xdut ref pd cal cp_en pfd_rst div_rst cnt_en cnt_clr isel0 isel1 b0 b1 b2 b3 b4 
 * they are 0 V at t = 0 with the rest (the run starts from all nodes at 0 V, uic, with no operating point)
 bhold1 0 vctrl i = {G_HOLD:g}*0.5*(1-tanh((time-{T_HOLD:.6g})/{tau:.4g}))*(v(vdd)*{vlock / b.vdd:.6f}-v(vctrl))
 bhold2 0 xdut.xlpf.n1 i = {G_HOLD:g}*0.5*(1-tanh((time-{T_HOLD:.6g})/{tau:.4g}))*(v(vdd)*{vlock / b.vdd:.6f}-v(xdut.xlpf.n1))"""
-    vectors = ["v(ref)", "v(fb)", "v(xdut.tap0)", "v(vctrl)", "i(vdd)"]
+    vectors = ["v(ref)", "v(fb)", "v(xdut.tap0)", "v(vctrl)", "i(vdd)", "v(up)", "v(dn)", "v(xdut.xlpf.n1)"]
     ctl = (f"stop when v(fb) > {half:.6g}\n"
            f"tran {TMAX_RING / 2:.4g} {stop_max:.6g} 0 {TMAX_RING:.4g} uic\n"
            f"meas tran f0 when v(fb)={half:.6g} rise=1\n"
