@@ -11,6 +11,7 @@
 #   fit   the same ring at the chosen code with vctrl stepped over vcal +-120 mV, and the divider running:
 #         f(vctrl) (a cubic through five levels), Kv at the locked point, the divider's delay.
 import math
+import re
 
 import numpy as np
 
@@ -25,18 +26,43 @@ FIT_DV = [-0.12, -0.06, 0.0, 0.06, 0.12]   # fit: vctrl levels about vcal (V), i
 FIT_DEG = 3              # fit: f(vctrl) is a cubic (a quadratic left 2.3 MHz at ss); used only inside the span
 
 
+OP_FAILED = re.compile(r"operating point could not|Transient op failed|DC solution failed", re.I)
+T_COLD = 4e-9            # a cold start's lead: from a supply ramp at ff -40 C, vcal within 0.2 mV and the ring's f
+                         # steady by 4 ns (whole saved_band, by hand; doc/failures.md, Loop: the cold operating point)
+
+
 def ring_run(b, name, title, codes, dvs, divider=False, timing=(T_LEVEL, T_MEAS)):
-    """One ring run through levels of (code, vctrl - vcal); vctrl follows the bias's vcal. Returns f at each."""
+    """One ring run through levels of (code, vctrl - vcal); vctrl follows the bias's vcal. Returns f at each.
+    When its operating point fails (cold: Newton diverges on the kit's FinFETs, doc/failures.md, Loop), the
+    run is made again from every node at 0 V with no operating point: the supply ramps up first and every
+    level follows it, and the schedule starts T_COLD later; its times are given back shifted, as from 0."""
+    try:
+        return ring_run_from(b, name, title, codes, dvs, divider, timing, 0.0)
+    except BenchError as error:
+        if not OP_FAILED.search(str(error)):
+            raise
+        b.note(f"run {name}: {error}; run again from 0 V, supply ramped, no operating point")
+        return ring_run_from(b, name + "_cold", title + ", from 0 V", codes, dvs, divider, timing, T_COLD)
+
+
+def ring_run_from(b, name, title, codes, dvs, divider, timing, cold):
     starts, windows, stop = circuit.schedule(codes, *timing)
-    code_lines = "\n".join(circuit.steps(f"b{i}", [circuit.level(b.vdd, (c >> i) & 1) for c in codes], starts)
-                           for i in range(6))
-    vctrl = f"{circuit.steps('dv', dvs, starts)}\nevc vctrl 0 vol='v(vcal)+v(dv)'"
-    body = circuit.ring_circuit(b.vdd, vctrl, code_lines, divider)
+    starts, stop = [t + cold for t in starts], stop + cold
+    lines = [circuit.steps(f"b{i}", [circuit.level(b.vdd, (c >> i) & 1) for c in codes], starts) for i in range(6)]
+    dv = circuit.steps('dv', dvs, starts)
+    if cold:
+        lines, dv = [circuit.follow(line, b.vdd) for line in lines], circuit.follow(dv, b.vdd)
+    vctrl = f"{dv}\nevc vctrl 0 vol='v(vcal)+v(dv)'"
+    body = circuit.ring_circuit(b.vdd, vctrl, "\n".join(lines), divider, cold=cold)
     phases = [f"v(ck{k})" for k in range(8)]
     extra = ["v(tap0)", "v(fb)"] if divider else []
     ctl = b.control(stop, TMAX_RING, phases + ["v(vctrl)"] + extra, f"{name}.dat")
+    if cold:
+        first, rest = ctl.split("\n", 1)
+        ctl = f"{first} uic\n{rest}"
     b.run(name, b.deck(title, body, ctl), stop)
     d = b.data(f"{name}.dat")
+    d["time"] = d["time"] - cold
     out = []
     for (lo, hi), c, dv in zip(windows, codes, dvs):
         f = frequency(d["time"], [d[p] for p in phases], b.vdd / 2, lo, hi, name, f"the ring at code {c}")

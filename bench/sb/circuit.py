@@ -56,10 +56,30 @@ def steps(node, values, starts, ramp=T_RAMP):
     return f"b{node} {node} 0 v = " + "+".join(terms)
 
 
-def ring_circuit(vdd, vctrl_line, code_lines, divider=False, p=P):
+def follow(line, vdd):
+    """A B source `bX node 0 v = EXPR` whose level follows the supply: (EXPR) v(vdd) / vdd."""
+    head, expr = line.split(" v = ", 1)
+    return f"{head} v = ({expr})*v(vdd)/{vdd:.6g}"
+
+
+def supply(vdd, cold):
+    """The supply: a source, or for a cold start (no operating point, every node from 0 V) a ramp through vdd/2
+    at cold / 20 (20 ps 10-90%), exactly 0 V at t = 0, through a 0 V probe named vdd."""
+    if not cold:
+        return "vdd vdd 0 {vdd}"
+    return (f"bvdds vdds 0 v = {vdd:.6g}*0.5*(1+tanh((time-{cold / 20:.6g})/{T_RAMP / 2.2:.4g}))*min(time*1e12,1)\n"
+            f"vdd vdd vdds 0")
+
+
+def ring_circuit(vdd, vctrl_line, code_lines, divider=False, p=P, cold=0.0):
     """bias, vco_vi and ring with the lanes' loads; the divider (released at T_DIV_RELEASE) when asked. The
-    ripple is left out, and the divider unless asked: see the note at blocks.CAL_COARSE."""
-    return f"""vdd vdd 0 {{vdd}}
+    ripple is left out, and the divider unless asked: see the note at blocks.CAL_COARSE. cold > 0: a start from
+    0 V (see supply), every held level following the supply, the divider released cold later."""
+    ps = p_sources(vdd, p) if not cold else [
+        f"bp{i} p{i} 0 v = v(vdd)*{(p >> i) & 1}" for i in range(4)]
+    rst = steps("div_rst", [vdd, 0], [0, T_DIV_RELEASE + cold])
+    rst = follow(rst, vdd) if cold else rst
+    return f"""{supply(vdd, cold)}
 vpd pd 0 0
 * the pump's and its amplifier's mirror inputs, held as a diode-connected PMOS would hold them (bench loads)
 rlcp vdd i_cp 30k
@@ -70,6 +90,6 @@ xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
 xring vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vdd 0 ring
 {lane_loads()}
 {code_lines}""" + (f"""
-{steps("div_rst", [vdd, 0], [0, T_DIV_RELEASE])}
-{chr(10).join(p_sources(vdd, p))}
+{rst}
+{chr(10).join(ps)}
 xdiv tap0 p0 p1 p2 p3 div_rst fb vdd 0 divider""" if divider else "")
