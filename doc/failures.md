@@ -258,6 +258,13 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   cp, bias: h-pump): the same start, a transient from 0 V with the supply ramped and held inputs following
   it, stated in the deck; for cp's DC sweeps, measure in a transient from such a start, because a shunt
   large enough to converge (0.1 nS, about 0.07 nA a node) is not small against its 5 nA leakage row.
+- **The ring runs' operating point failed at ff with the new bias.** Run: loop@ff (signoff sim, 2026-12-20, bias
+  with the cascoded i_cp of branch h-pump): run fit, "Transient op failed ... trouble with node i_cp";
+  `.nodeset v(vcal) = vdd/2` (bench model's retry) did not help this deck. Cause: the cold operating point
+  (above). Fix: a ring run whose operating point fails runs again from 0 V with the supply ramped and no
+  operating point, its schedule 4 ns later and its times given back shifted (bench/sb/blocks.py); fit at ff
+  then gave locked vctrl 0.3674 V, Kv 1.4564 GHz/V and a divider delay of 8.5 ps, against 0.3673 V, 1.4554
+  GHz/V and 8.5 ps from the op-started run with the previous bias (loop@ff, same day).
 - **div23 in reset with fin low: x_m is fought, not held low.** Found in the same ops (SS -40 C, rshunt
   1e10, divider in reset, fin = 0): x_m sits at 0.40 V and l_m at 0.60 V in cells 1 to 3 (0.27 V and 0.54 V
   in cell 4). Cause: with fin low the clocked p-device Nm_p3 (2 fins) passes l_m = NAND(F, mod_in), high
