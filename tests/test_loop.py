@@ -189,3 +189,12 @@ def test_settle_draws_mismatch_at_the_seed_only(bench_env):
     with pytest.raises(RuntimeError):
         runs.settle(b, fit, None)
     assert ".option seed" not in decks["settle"] and "pfd_mm" not in decks["settle"]
+
+
+def test_slow_nodes_named_from_the_parent(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "bias.sp").write_text(".subckt bias pd vcal vdd vss\nCv vcal vss {1p*cscale} $ x\n"
+                                               "Cw vcal vss {0.15f*wirex*cscale}\n.ends\n")
+    (tmp_path / "spice" / "cp.sp").write_text(".subckt cp vctrl vdd vss\nCa vbpz vdd {4p*cscale}\nCb vbz vss {4p*cscale}\n"
+                                             "Cc dummy vss {100f*cscale}\n.ends\n")
+    assert runs.slow_nodes(tmp_path) == ["vcal", "xcp.vbpz", "xcp.vbz"]

@@ -59,7 +59,7 @@ def loop(b, full=False):
         # without mismatch at tt), so it starts TRAN_OFFSET from zero, fb late.
         e_eq = 0.0
         offset = e_eq + runs.TRAN_OFFSET
-        tran_job = pool.submit(runs.tran, b, code, fit["vlock"], offset, runs.TRAN_PERIODS, "tran")
+        tran_job = pool.submit(runs.tran_held, b, code, fit["vlock"], offset, runs.TRAN_PERIODS, "tran")
         seed, offsets = seeds.result()
         b.figure("mm_seed", seed, "mm", "{:d}")
         b.figure("mm_offset_worst_ps", offsets[seed] * 1e12, "mm", "{:.2f}")

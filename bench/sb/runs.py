@@ -41,6 +41,9 @@ TMAX_MM = 4e-12          # as bench pfd_cp (4 ps: within 0.03 ps of the offset o
 T_SUPPLY = 0.1e-9        # the supply rises through vdd/2 here, 20 ps 10-90%; every held level follows it
 T_HOLD = 5.5e-9          # vctrl and the R1-C1 node are held at the locked value (scaled by the supply) until here
 G_HOLD = 0.1             # the hold's conductance (S): 67 ps with C1 at ss, so the held nodes follow the ramp
+HOLD_C = 1e-12           # run (b): inside bias and cp, the nodes on a capacitor of this or more (the integrators of the
+                         # pump's loops, 4 pF, slewed by a few uA: hundreds of ns from 0 V) are also held, at their
+                         # values in an operating point of run (a)'s circuit without the oscillator (run pump_op)
 T_TRAN_RELEASE = 6.0e-9  # the divider's release: bias, ring and i_cp settled by 5 ns at ff -40 C from the ramp (by hand)
 
 
@@ -250,12 +253,68 @@ bfb fb 0 v = {b.vdd / 2:.6g}*(1+tanh({EDGE_K}*sin(2*pi*({FREF:g}*(time-{tdiv + t
 
 
 # tran: run (b), the whole saved_band on transistors
+def slow_nodes(root, cells=(("xbias", "bias"), ("xcp", "cp")), cmin=HOLD_C):
+    """The nets inside the cells on a capacitor {VALUE*cscale} of at least cmin, as named from the circuit that
+    holds the cells (a port by its own name, as the instance lines name their nets; an inner node by
+    instance.node)."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    out = []
+    for inst, cell in cells:
+        text = (root / "spice" / f"{cell}.sp").read_text()
+        ports = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M).group(1).split()
+        for line in text.splitlines():
+            m = re.match(r"^C\S+\s+(\S+)\s+(\S+)\s+\{([0-9.]+)([fpn])\*cscale\}", line)
+            if m and float(m.group(3)) * scale[m.group(4)] >= cmin:
+                out += [n if n in ports else f"{inst}.{n}" for n in m.group(1, 2) if n not in ("vss", "vdd", "0")]
+    return out
+
+
+def pump_op(b, vlock):
+    """The operating point of run (a)'s circuit without the oscillator (bias, pfd held, cp, lpf, vco_vi; no
+    mismatch), vctrl forced to the locked value: the slow nodes' values for run (b)'s hold. {} if it fails."""
+    from .bench import ROOT
+    nodes = slow_nodes(ROOT)
+    body = f"""vdd vdd 0 {{vdd}}
+vpd pd 0 0
+vcal_sw cal 0 0
+vcpen cp_en 0 {b.vdd}
+visel0 isel0 0 {circuit.level(b.vdd, ISEL[0])}
+visel1 isel1 0 {circuit.level(b.vdd, ISEL[1])}
+vrst pfd_rst 0 {b.vdd}
+vref ref 0 0
+vfb fb 0 0
+xbias pd i_cp i_amp i_vco vcal vdd 0 bias
+xpfd ref fb pfd_rst up upb dn dnb upl dnl vdd 0 pfd
+xcp up upb dn dnb cp_en isel0 isel1 i_cp i_amp vctrl vdd 0 cp
+xlpf vctrl vcal cal 0 lpf
+xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
+vvc vctrl 0 {vlock:.6f}"""
+    ctl = "op\nlet tend = 0\necho tend_s = 0\n" + "\n".join(
+        f"let h{k} = v({n})\necho hold {n} = $&h{k}" for k, n in enumerate(nodes))
+    try:
+        b.run("pump_op", b.deck("operating point of bias, pfd, cp, lpf, vco_vi at the locked vctrl", body, ctl), 0.0)
+    except BenchError as error:
+        b.note(f"pump_op: {error}; run (b) holds only vctrl and the R1-C1 node")
+        return {}
+    log = (b.dir / "pump_op.log").read_text(errors="replace")
+    holds = {n: float(v) for n, v in re.findall(r"^hold (\S+) = (\S+)\s*$", log, re.M)}
+    if len(holds) != len(nodes):
+        raise BenchError(f"run pump_op: {len(holds)} of {len(nodes)} held nodes printed")
+    b.note(f"pump_op: held in run (b): {', '.join(f'{k} {v:.4f} V' for k, v in holds.items())}")
+    return holds
+
+
+def tran_held(b, code, vlock, offset, periods, name):
+    """Run (b) with the slow nodes of bias and cp held through its lead (pump_op, then tran)."""
+    return tran(b, code, vlock, offset, periods, name, holds=pump_op(b, vlock))
+
+
 def held(node, vdd, bit):
     """A held control level that follows the supply (0 or v(vdd)), so that every level is 0 V at t = 0."""
     return f"b{node} {node} 0 v = v(vdd)*{1 if bit else 0}"
 
 
-def tran(b, code, vlock, offset, periods, name):
+def tran(b, code, vlock, offset, periods, name, holds=None):
     """The whole saved_band on transistors, from vctrl at its locked value, started in lock.
     Start: no operating point. With the models cold (FF at -40 C; SS below about -25 C) Newton diverges from
     ngspice's zero first guess (node voltages of 1e6 V at the second iteration, then inf, then NaN at every
@@ -298,7 +357,10 @@ xdut ref pd cal cp_en pfd_rst div_rst cnt_en cnt_clr isel0 isel1 b0 b1 b2 b3 b4 
 * start: vctrl and the R1-C1 node held at the locked value (run fit) times v(vdd)/vdd until {T_HOLD * 1e9:g} ns, so that
 * they are 0 V at t = 0 with the rest (the run starts from all nodes at 0 V, uic, with no operating point)
 bhold1 0 vctrl i = {G_HOLD:g}*0.5*(1-tanh((time-{T_HOLD:.6g})/{tau:.4g}))*(v(vdd)*{vlock / b.vdd:.6f}-v(vctrl))
-bhold2 0 xdut.xlpf.n1 i = {G_HOLD:g}*0.5*(1-tanh((time-{T_HOLD:.6g})/{tau:.4g}))*(v(vdd)*{vlock / b.vdd:.6f}-v(xdut.xlpf.n1))"""
+bhold2 0 xdut.xlpf.n1 i = {G_HOLD:g}*0.5*(1-tanh((time-{T_HOLD:.6g})/{tau:.4g}))*(v(vdd)*{vlock / b.vdd:.6f}-v(xdut.xlpf.n1))
+* the slow nodes of bias and cp (run pump_op), held alike
+{chr(10).join(f"bhold{k + 3} 0 xdut.{n} i = {G_HOLD:g}*0.5*(1-tanh((time-{T_HOLD:.6g})/{tau:.4g}))*(v(vdd)*{v / b.vdd:.6f}-v(xdut.{n}))"
+              for k, (n, v) in enumerate(sorted((holds or {}).items())))}"""
     vectors = ["v(ref)", "v(fb)", "v(xdut.tap0)", "v(vctrl)", "i(vdd)", "v(up)", "v(dn)", "v(xdut.xlpf.n1)"]
     ctl = (f"stop when v(fb) > {half:.6g}\n"
            f"tran {TMAX_RING / 2:.4g} {stop_max:.6g} 0 {TMAX_RING:.4g} uic\n"

@@ -265,6 +265,17 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   operating point, its schedule 4 ns later and its times given back shifted (bench/sb/blocks.py); fit at ff
   then gave locked vctrl 0.3674 V, Kv 1.4564 GHz/V and a divider delay of 8.5 ps, against 0.3673 V, 1.4554
   GHz/V and 8.5 ps from the op-started run with the previous bias (loop@ff, same day).
+- **Run (b) from 0 V corrected the wrong way at ff: the pump's integrators had not settled.** Runs: loop@ff
+  (signoff sim, 2026-12-20), run (b) started from the supply ramp. With the pump of issue 5 vctrl rose by
+  25-29 mV at every reference edge while fb led (last error -219 ps); with the servoed pump (branch h-pump)
+  it fell by 16 mV at every edge while fb lagged, though up rose 15 ps before dn and both fell together (pfd
+  right; last error +95 ps). Counts were 20 in every period both times, and run (a) at ff, started from its
+  operating point, locked (5.64 ps at seed 6). Cause: the pump's loops settle through 4 pF integrators (the
+  up reference's vbpz, the servo's vbz) slewed by a few uA: hundreds of ns from 0 V, against the 13 ns
+  before run (b)'s first reference edge (the sequencer gives them 16 periods and a calibration). Fix: run
+  (b) also holds every node of bias and cp on a capacitor of 1 pF or more (vcal, vbpz, vbz) through the lead,
+  at its value in an operating point of run (a)'s circuit without the oscillator at the locked vctrl (run
+  pump_op: 1 s, and it converges at ff).
 - **div23 in reset with fin low: x_m is fought, not held low.** Found in the same ops (SS -40 C, rshunt
   1e10, divider in reset, fin = 0): x_m sits at 0.40 V and l_m at 0.60 V in cells 1 to 3 (0.27 V and 0.54 V
   in cell 4). Cause: with fin low the clocked p-device Nm_p3 (2 fins) passes l_m = NAND(F, mod_in), high
