@@ -275,7 +275,10 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   before run (b)'s first reference edge (the sequencer gives them 16 periods and a calibration). Fix: run
   (b) also holds every node of bias and cp on a capacitor of 1 pF or more (vcal, vbpz, vbz) through the lead,
   at its value in an operating point of run (a)'s circuit without the oscillator at the locked vctrl (run
-  pump_op: 1 s, and it converges at ff).
+  pump_op: 1 s, and it converges at ff). Run (b) at ff then locked (the bench's code driven by hand through the
+  corner's header, 2026-12-20): fb - ref 15.56 ps falling to -0.04 ps over ten periods, vctrl +1.06 mV over the
+  first, 20 ring cycles in every period, 1.430 mW, 1167 s. loop@ss of the same day, still without the hold,
+  failed the same way (vctrl -3.6 mV over the first period, last error +85 ps) while its run (a) locked.
 - **div23 in reset with fin low: x_m is fought, not held low.** Found in the same ops (SS -40 C, rshunt
   1e10, divider in reset, fin = 0): x_m sits at 0.40 V and l_m at 0.60 V in cells 1 to 3 (0.27 V and 0.54 V
   in cell 4). Cause: with fin low the clocked p-device Nm_p3 (2 fins) passes l_m = NAND(F, mod_in), high
