@@ -1,0 +1,200 @@
+# ----------------------------------------------------------------------------
+# test_loop: measurement code of bench loop's runs (a), (b) and mm
+# ----------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+from sb import measure, runs  # noqa: E402
+from sb.bench import BenchError  # noqa: E402
+
+T = 4e-9
+
+
+# phase error: fb - ref, sign and pairing
+def test_phase_errors_fb_late_is_positive():
+    refs = np.arange(1, 6) * T
+    fbs = refs + 30e-12
+    assert np.allclose(measure.phase_errors(refs, fbs, T, "t"), 30e-12)
+    # swapped edges give the opposite sign
+    assert np.allclose(measure.phase_errors(fbs, refs, T, "t"), -30e-12)
+
+
+def test_phase_errors_missing_fb_edge_fails():
+    refs = np.arange(1, 6) * T
+    with pytest.raises(BenchError):
+        measure.phase_errors(refs, refs[:-1] + 5e-12, T, "t")
+
+
+# static phase error and lock from a known decay
+def test_settling_static_error_known():
+    k = np.arange(80)
+    err = 100e-12 * np.exp(-k / 5.0) + 3e-12
+    s = measure.settling(err, k * T, 20e-12, 32, 10, 1e-12)
+    assert s["locked"] == 1
+    assert s["spe"] == pytest.approx(3e-12, abs=1e-15)
+    # last period with |err| >= 20 ps: 100 exp(-k/5) + 3 >= 20 up to k = 8
+    assert s["settle_ns"] == pytest.approx(8 * T * 1e9)
+
+
+# spur: a known tone through a known Kv
+def test_spur_from_known_tone():
+    t = np.arange(0, 12 * T, 0.25e-12)
+    amp = 50e-6
+    v = 0.35 + 1e-3 * t / t[-1] + amp * np.sin(2 * np.pi * 250e6 * t + 0.3)
+    a = measure.tone(t, v, 250e6, T, 10)
+    assert a == pytest.approx(amp, rel=1e-2)   # the line taken out removes 0.6% of this tone
+    kv = 1.5e9
+    assert measure.spur_dbc(kv, a, 250e6) == pytest.approx(20 * math.log10(kv * amp / 500e6), abs=0.1)
+
+
+# power and counts
+def test_power_and_counts_known():
+    t = np.linspace(0, 10e-9, 1001)
+    i = np.full_like(t, -1.5e-3)
+    assert measure.mean_power(t, i, 0.7, 1e-9, 9e-9) == pytest.approx(1.05e-3)
+    taps = np.arange(1, 61) * 0.2e-9
+    fbs = np.array([0.05e-9, 4.05e-9, 8.05e-9])
+    assert measure.counts(taps, fbs) == [20, 20]
+
+
+# mm: the zero-charge phase error of pfd and cp
+def test_mm_offset_known():
+    # 50 uA: 1 fC per 20 ps; q0 = -0.2 fC delivers nothing at +4 ps (fb late)
+    assert runs.mm_offset(-0.2, 0.8) == pytest.approx(4e-12)
+    assert runs.mm_offset(0.3, 1.3) == pytest.approx(-6e-12)
+
+
+def test_mm_offset_no_gain_fails():
+    with pytest.raises(BenchError):
+        runs.mm_offset(0.5, 0.5)
+    with pytest.raises(BenchError):
+        runs.mm_offset(0.5, -0.5)
+
+
+def test_worst_seed_by_magnitude_lower_on_tie():
+    assert runs.worst_seed({1: 3e-12, 2: -9e-12, 3: 8e-12}) == 2
+    assert runs.worst_seed({4: -5e-12, 2: 5e-12}) == 2
+    with pytest.raises(BenchError):
+        runs.worst_seed({1: 1e-12})
+
+
+def test_read_charge_known_and_garbled():
+    assert runs.read_charge("x\nq0_fc = -0.25\nq1_fc = 0.75\n", "s") == [-0.25, 0.75]
+    for bad in ("q0_fc = -0.25\n", "q0_fc = 1\nq0_fc = 2\nq1_fc = 3\n", "q0_fc = nan?\nq1_fc = 1\n",
+                "q0_fc = \nq1_fc = 1\n"):
+        with pytest.raises(BenchError):
+            runs.read_charge(bad, "s")
+
+
+def test_seed_option_above_the_header():
+    text = "* title\n.include \"header\"\n.param mm=0\n"
+    out = runs.seeded(text, 7).splitlines()
+    assert out[0] == "* title" and out[1] == ".option seed=7" and out[2].startswith(".include")
+
+
+def test_mismatch_only_inside_pfd_and_cp():
+    w = runs.mm_wrappers()
+    assert w.count("params: mm=1") == 2
+    assert "xin ref fb rst up upb dn dnb upl dnl vdd vss pfd" in w
+    assert "vctrl vdd vss cp" in w
+
+
+# step_err_pct: run (a) against the model
+def model_text(err_ps, first=0):
+    return "# period t_ref_ns fb_minus_ref_ps\n" + "".join(
+        f"{first + k} {4 * (k + 1):.1f} {e:.4f}\n" for k, e in enumerate(err_ps))
+
+
+def test_read_model_step_known_and_garbled():
+    e = list(100 * np.exp(-np.arange(30) / 6))
+    assert np.allclose(runs.read_model_step(model_text(e)), np.array(e) * 1e-12, atol=1e-16)
+    good = model_text(e)
+    for bad in (good.replace("\n5 ", "\n7 "), good + "31 128.0\n", good + "x y z\n", model_text(e[:5]),
+                good.replace(f"{e[3]:.4f}", "nan")):
+        with pytest.raises(BenchError):
+            runs.read_model_step(bad)
+
+
+def test_step_err_pct_known():
+    k = np.arange(80)
+    model = 100e-12 * np.exp(-k / 8)
+    # the same response, 20 ps of static offset: no difference
+    assert runs.step_err_pct(model + 20e-12, model) == pytest.approx(0, abs=1e-9)
+    # a response twice as slow differs by a known largest amount
+    slow = 100e-12 * np.exp(-k / 16)
+    d = np.max(np.abs((slow - slow[-10:].mean()) - (model - model[-10:].mean())))
+    assert runs.step_err_pct(slow, model) == pytest.approx(d / 100e-12 * 100)
+    assert runs.step_err_pct(slow, model) > 20
+    # a response of the wrong sign is far off
+    assert runs.step_err_pct(-model, model) > 150
+
+
+def test_step_err_pct_too_short_fails():
+    with pytest.raises(BenchError):
+        runs.step_err_pct(np.zeros(5), np.zeros(5))
+
+
+# run (b): no operating point; every source at 0 V at t = 0
+@pytest.fixture
+def bench_env(tmp_path, monkeypatch):
+    for name, value in dict(SIGNOFF_HEADER=tmp_path / "h.spice", SIGNOFF_NETLIST=tmp_path / "c.spice",
+                            SIGNOFF_DIR=tmp_path / "run", SIGNOFF_CORNER="ff", SIGNOFF_VDD="0.735").items():
+        monkeypatch.setenv(name, str(value))
+    from sb.bench import Bench
+    b = Bench("loop")
+    decks = {}
+
+    def capture(name, text, stop, minutes=40):
+        decks[name] = text
+        raise RuntimeError("captured")
+    b.run = capture
+    return b, decks
+
+
+def test_tran_starts_from_zero_without_op(bench_env):
+    b, decks = bench_env
+    with pytest.raises(RuntimeError):
+        runs.tran(b, 30, 0.3675, 15e-12, 10, "tran")
+    text = decks["tran"]
+    tran_line = [l for l in text.splitlines() if l.startswith("tran ")]
+    assert len(tran_line) == 1 and tran_line[0].split()[-1] == "uic"
+    # no V source holds a level but the 0 V ones, the probe in the supply and t0 (1 s until set)
+    for line in text.splitlines():
+        if line[:1] == "v" and len(line.split()) == 4:
+            name, _, _, value = line.split()
+            assert value == "0" or name in ("vt0",), line
+    assert ".ic v(t0)=1" in text and ".ic v(vctrl)" not in text
+    # the supply is exactly 0 V at t = 0, and every held level is a multiple of it
+    supply = [l for l in text.splitlines() if l.startswith("bvdds ")][0]
+    assert "min(time*1e12,1)" in supply
+    for node in ("cp_en", "isel0", "div_rst", "b0", "p2"):
+        line = [l for l in text.splitlines() if l.startswith(f"b{node} {node} 0 v = ")][0]
+        assert "v(vdd)" in line
+
+
+def test_settle_draws_mismatch_at_the_seed_only(bench_env):
+    b, decks = bench_env
+    fit = dict(vcal=0.3675, tdiv=10e-12, coef=np.array([0, 0, 1.4e9, 5e9]), code=30, vlock=0.37, kv=1.4e9)
+    with pytest.raises(RuntimeError):
+        runs.settle(b, fit, 6)
+    text = decks["settle"].splitlines()
+    assert text[1] == ".option seed=6" and text[2].startswith(".include")
+    assert any(l.endswith(" pfd_mm") for l in text) and any(l.endswith(" cp_mm") for l in text)
+    with pytest.raises(RuntimeError):
+        runs.settle(b, fit, None)
+    assert ".option seed" not in decks["settle"] and "pfd_mm" not in decks["settle"]
+
+
+def test_slow_nodes_named_from_the_parent(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice" / "bias.sp").write_text(".subckt bias pd vcal vdd vss\nCv vcal vss {1p*cscale} $ x\n"
+                                               "Cw vcal vss {0.15f*wirex*cscale}\n.ends\n")
+    (tmp_path / "spice" / "cp.sp").write_text(".subckt cp vctrl vdd vss\nCa vbpz vdd {4p*cscale}\nCb vbz vss {4p*cscale}\n"
+                                             "Cc dummy vss {100f*cscale}\n.ends\n")
+    assert runs.slow_nodes(tmp_path) == ["vcal", "xcp.vbpz", "xcp.vbz"]
