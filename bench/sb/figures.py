@@ -24,16 +24,11 @@ def tran_verdict(err, vc, counts, e_eq, n=N, window=runs.LOCK_WINDOW):
                 locked=int(counts_ok and sign_ok and in_window))
 
 
-def step_comparison(b, code, fit, a):
-    """step_err_pct: run (a) against the loop model on the same 100 ps step at the corner's own parameters. The
-    parameter file comes from bench model's block runs in this script (sb.model.loop_params, h-bench's part);
-    while that is not in the tree, no figure is printed and the log says so (row model_agreement fails)."""
-    try:
-        from .model import SBMODEL, loop_params
-    except ImportError as error:
-        b.note(f"step_err_pct: not formed: no parameter file for the model in this tree ({error})")
-        return
-    params = loop_params(b, code, fit)
+def step_comparison(b, code, fit, fcal, a):
+    """step_err_pct: run (a) against the loop model on the same 100 ps step at the corner's own parameters, from
+    bench model's block runs (pump, lpf, pfd) and this bench's cal and fit runs."""
+    from .model import SBMODEL, loop_params
+    params = loop_params(b, code, fit, fcal, blocks.FIT_DV)
     err_model = runs.model_step(b, params, code, fit["vlock"], SBMODEL)
     pct = runs.step_err_pct(a["err"], err_model)
     b.figure("step_err_pct", pct, "settle and model step", "{:.2f}")
@@ -70,7 +65,7 @@ def loop(b, full=False):
         b.figure("settle_ns", a["settle_ns"], "settle", "{:.1f}")
         b.figure("spur_dbc", a["spur"], "settle", "{:.2f}")
         b.figure("settle_s", a["seconds"], "settle", "{:.0f}")
-        step_comparison(b, code, fit, a)
+        step_comparison(b, code, fit, fcal, a)
         r = tran_job.result()
     finally:
         pool.shutdown(wait=False, cancel_futures=True)

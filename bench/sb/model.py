@@ -421,6 +421,79 @@ def sbmodel(b, params_path, program=SBMODEL):
     return parse_figures(done.stdout)
 
 
+def block_logs(b, cost):
+    """pump, lpf and pfd runs one after another; their logs by name."""
+    logs = {}
+    body, ctl, stop = pump_deck(b)
+    cost["pump"] = run_op_retry(b, "pump", "pump currents over vctrl (transient)", body, ctl, stop)
+    logs["pump"] = (b.dir / "pump.log").read_text(errors="replace")
+    body, ctl = lpf_deck(b)
+    cost["lpf"] = run_op_retry(b, "lpf", "lpf and vcal", body, ctl, 0)
+    logs["lpf"] = (b.dir / "lpf.log").read_text(errors="replace")
+    body, ctl, stop = pfd_deck(b)
+    cost["pfd"] = run_op_retry(b, "pfd", "pfd reset pulse and t_ld", body, ctl, stop)
+    logs["pfd"] = (b.dir / "pfd.log").read_text(errors="replace")
+    return logs
+
+
+def block_values(b, logs):
+    """The pump table, the filter's values and the pfd's delays from the block runs' logs."""
+    pv, iu, idn = pump_table(logs["pump"], pump_points(b.vdd), b.vdd)
+    lg = logs["lpf"]
+    lpf = lpf_values(echoed(lg, "ylo_im", "lpf"), echoed(lg, "yhi_re", "lpf"), echoed(lg, "yhi_im", "lpf"),
+                     echoed(lg, "lpfb_i", "lpf"), echoed(lg, "lpfb_vn1", "lpf"))
+    lpf["r_vcal_ohm"] = echoed(lg, "r_vcal_ohm", "lpf")
+    lg = logs["pfd"]
+    reset_up, reset_dn = echoed(lg, "reset_up_s", "pfd"), echoed(lg, "reset_dn_s", "pfd")
+    t_ld, t_ref_up = echoed(lg, "t_ld_s", "pfd"), echoed(lg, "t_ref_up_s", "pfd")
+    if not (0 < reset_up < 0.5e-9 and 0 < reset_dn < 0.5e-9 and 0 < t_ld < 1e-9):
+        raise BenchError(f"pfd: reset pulses {reset_up * 1e12:.1f} / {reset_dn * 1e12:.1f} ps, t_ld {t_ld * 1e12:.1f} ps")
+    b.note(f"pump: vctrl {' '.join(f'{v:.4f}' for v in pv)} V; up {' '.join(f'{i * 1e6:.3f}' for i in iu)} uA; "
+           f"down {' '.join(f'{i * 1e6:.3f}' for i in idn)} uA")
+    b.note("lpf: " + ", ".join(f"{k} {v:.5g}" for k, v in lpf.items()))
+    b.note(f"pfd: reset pulse up {reset_up * 1e12:.2f} ps, down {reset_dn * 1e12:.2f} ps; t_ld {t_ld * 1e12:.2f} ps; "
+           f"ref -> up {t_ref_up * 1e12:.2f} ps")
+    return pv, iu, idn, lpf, reset_up, reset_dn, t_ld
+
+
+def f_vcal_from_cal(fcal):
+    """f at vcal for all 64 codes from the loop's cal runs: 1/f interpolated in the code between the codes
+    measured (1/f grows nearly linearly with the bank's capacitance); only the chosen code's table is used by
+    the step, the rest keep the file's form."""
+    codes = sorted(fcal)
+    inv = np.interp(np.arange(64), codes, [1 / fcal[c] for c in codes])
+    return [float(1 / x) for x in inv]
+
+
+def loop_params(b, code, fit, fcal, fit_dv):
+    """Bench loop's parameter file for the step comparison: the chosen code's f(vctrl) at the fit run's levels
+    (its cubic), the divider's delay from the fit run, and the pump, filter and pfd from the block runs of
+    bench model; params_loop.json in $SIGNOFF_DIR."""
+    cost = {}
+    pv, iu, idn, lpf, reset_up, reset_dn, t_ld = block_values(b, block_logs(b, cost))
+    grid = [round(fit["vcal"] + dv, 6) for dv in fit_dv]
+    f_code = [float(np.polyval(fit["coef"], v - fit["vcal"])) for v in grid]
+    f_vcal = f_vcal_from_cal(fcal)
+    f_vcal[code] = float(np.polyval(fit["coef"], 0.0))
+    params = {
+        "generated": f"bench loop (bench/loop.py loop) at {b.corner}, {time.strftime('%Y-%m-%d %H:%M')}: "
+                     f"for the step comparison only (code {code})",
+        "corner": b.corner, "vdd": b.vdd, "temp": float(b.temp) if b.temp else None,
+        "fref_hz": FREF, "n_default": N_DEFAULT, "k_default": K_DEFAULT,
+        "osc": {"vcal_v": fit["vcal"], "f_vcal_hz": f_vcal,
+                "window": {"vctrl_v": grid, "f_hz": {str(code): f_code}}},
+        "pump": {"isel": ISEL[0] + 2 * ISEL[1], "vctrl_v": [float(v) for v in pv],
+                 "i_up_a": [float(i) for i in iu], "i_dn_a": [float(i) for i in idn]},
+        "pfd": {"t_reset_s": 0.5 * (reset_up + reset_dn), "t_ld_s": t_ld},
+        "divider": {"delay_s": fit["tdiv"]},
+        "lpf": lpf,
+    }
+    path = b.dir / "params_loop.json"
+    path.write_text(json.dumps(params, indent=1) + "\n")
+    b.note(f"params for the step comparison: {path}; block runs {', '.join(f'{k} {v:.1f} s' for k, v in cost.items())}")
+    return path
+
+
 def model(b, jobs=2):
     t_all = time.time()
     b.note(f"bench model at {b.corner}: vdd = {b.vdd} V, temp = {b.temp} C, rscale = {b.rscale}, "
@@ -442,17 +515,7 @@ def model(b, jobs=2):
         return job
 
     def blocks_job():
-        logs = {}
-        body, ctl, stop = pump_deck(b)
-        cost["pump"] = run_op_retry(b, "pump", "pump currents over vctrl (transient)", body, ctl, stop)
-        logs["pump"] = (b.dir / "pump.log").read_text(errors="replace")
-        body, ctl = lpf_deck(b)
-        cost["lpf"] = run_op_retry(b, "lpf", "lpf and vcal", body, ctl, 0)
-        logs["lpf"] = (b.dir / "lpf.log").read_text(errors="replace")
-        body, ctl, stop = pfd_deck(b)
-        cost["pfd"] = run_op_retry(b, "pfd", "pfd reset pulse and t_ld", body, ctl, stop)
-        logs["pfd"] = (b.dir / "pfd.log").read_text(errors="replace")
-        return logs
+        return block_logs(b, cost)
 
     first = run_pool([("vcal_a", vcal_job(0, parts[0])), ("vcal_b", vcal_job(1, parts[1])), ("blocks", blocks_job)], jobs)
     res = first["vcal_a"] + first["vcal_b"]
@@ -515,23 +578,8 @@ def model(b, jobs=2):
            f"fb edges at {' '.join(f'{x * 1e9:.4f}' for x in fbs)} ns)")
 
     # the blocks deck's figures
-    logs = first["blocks"]
-    pv, iu, idn = pump_table(logs["pump"], pump_points(b.vdd), b.vdd)
+    pv, iu, idn, lpf, reset_up, reset_dn, t_ld = block_values(b, first["blocks"])
     flat = pump_flatness(pv, iu, idn, b.vdd)
-    lg = logs["lpf"]
-    lpf = lpf_values(echoed(lg, "ylo_im", "lpf"), echoed(lg, "yhi_re", "lpf"), echoed(lg, "yhi_im", "lpf"),
-                     echoed(lg, "lpfb_i", "lpf"), echoed(lg, "lpfb_vn1", "lpf"))
-    lpf["r_vcal_ohm"] = echoed(lg, "r_vcal_ohm", "lpf")
-    lg = logs["pfd"]
-    reset_up, reset_dn = echoed(lg, "reset_up_s", "pfd"), echoed(lg, "reset_dn_s", "pfd")
-    t_ld, t_ref_up = echoed(lg, "t_ld_s", "pfd"), echoed(lg, "t_ref_up_s", "pfd")
-    if not (0 < reset_up < 0.5e-9 and 0 < reset_dn < 0.5e-9 and 0 < t_ld < 1e-9):
-        raise BenchError(f"pfd: reset pulses {reset_up * 1e12:.1f} / {reset_dn * 1e12:.1f} ps, t_ld {t_ld * 1e12:.1f} ps")
-    b.note(f"pump: vctrl {' '.join(f'{v:.4f}' for v in pv)} V; up {' '.join(f'{i * 1e6:.3f}' for i in iu)} uA; "
-           f"down {' '.join(f'{i * 1e6:.3f}' for i in idn)} uA")
-    b.note("lpf: " + ", ".join(f"{k} {v:.5g}" for k, v in lpf.items()))
-    b.note(f"pfd: reset pulse up {reset_up * 1e12:.2f} ps, down {reset_dn * 1e12:.2f} ps; t_ld {t_ld * 1e12:.2f} ps; "
-           f"ref -> up {t_ref_up * 1e12:.2f} ps")
 
     params = {
         "generated": f"bench model (bench/loop.py model) at {b.corner}, {time.strftime('%Y-%m-%d %H:%M')}",

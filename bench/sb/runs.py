@@ -354,6 +354,9 @@ bpfdrst pfd_rst 0 v = v(vdd)*0.5*(1-tanh((time-v(t0)+{0.2 * TREF:.6g})/{tau:.4g}
 xdut ref pd cal cp_en pfd_rst div_rst cnt_en cnt_clr isel0 isel1 b0 b1 b2 b3 b4 b5 p0 p1 p2 p3
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb up dn upl dnl qa qb qf q0 q1 q2 q3 cnt_clk vctrl vdd 0 saved_band
 {circuit.lane_loads()}
+* fb seen from 0.5 ns after the release on: the divider holds fb high in reset and drops it at the first tap0
+* edge after the release, so the first rising edge of fbw is the divider's first (N cycles after the release)
+bfbw fbw 0 v = v(fb)*0.5*(1+tanh((time-{T_TRAN_RELEASE + 0.5e-9:.6g})/{tau:.4g}))
 * start: vctrl and the R1-C1 node held at the locked value (run fit) times v(vdd)/vdd until {T_HOLD * 1e9:g} ns, so that
 * they are 0 V at t = 0 with the rest (the run starts from all nodes at 0 V, uic, with no operating point)
 bhold1 0 vctrl i = {G_HOLD:g}*0.5*(1-tanh((time-{T_HOLD:.6g})/{tau:.4g}))*(v(vdd)*{vlock / b.vdd:.6f}-v(vctrl))
@@ -362,9 +365,9 @@ bhold2 0 xdut.xlpf.n1 i = {G_HOLD:g}*0.5*(1-tanh((time-{T_HOLD:.6g})/{tau:.4g}))
 {chr(10).join(f"bhold{k + 3} 0 xdut.{n} i = {G_HOLD:g}*0.5*(1-tanh((time-{T_HOLD:.6g})/{tau:.4g}))*(v(vdd)*{v / b.vdd:.6f}-v(xdut.{n}))"
               for k, (n, v) in enumerate(sorted((holds or {}).items())))}"""
     vectors = ["v(ref)", "v(fb)", "v(xdut.tap0)", "v(vctrl)", "i(vdd)", "v(up)", "v(dn)", "v(xdut.xlpf.n1)"]
-    ctl = (f"stop when v(fb) > {half:.6g}\n"
+    ctl = (f"stop when v(fbw) > {half:.6g}\n"
            f"tran {TMAX_RING / 2:.4g} {stop_max:.6g} 0 {TMAX_RING:.4g} uic\n"
-           f"meas tran f0 when v(fb)={half:.6g} rise=1\n"
+           f"meas tran f0 when v(fbw)={half:.6g} rise=1\n"
            f"let t0 = f0 + {TREF - offset:.9g}\n"
            f"let tneed = f0 + {periods * TREF + 0.3e-9:.9g}\n"
            f"echo f0_s = $&f0\necho tneed_s = $&tneed\n"
