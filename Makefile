@@ -56,7 +56,7 @@ sim-%:
 tests:
 	python3 -m pytest -q tests
 
-test: tables tests model
+test: tables tests model model-test
 	status=0; for c in $(TOPS); do signoff run $$c || status=1; done; \
 	echo "== signoff/pending (open items, each with its reason) =="; cat signoff/pending; exit $$status
 
