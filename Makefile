@@ -1,4 +1,6 @@
-# saved-band: build, benches and sign-off.
+# ----------------------------------------------------------------------------
+# Makefile: build, benches and sign-off of saved-band
+# ----------------------------------------------------------------------------
 #   make          the main job: the typical-corner loop (bench loop at tt) and its plots
 #   make test     the test command: build everything, the tests of the measurement code (tests/), `signoff run`
 #                 on each configuration in signoff/, print signoff/pending
@@ -80,7 +82,7 @@ results:
 clean:
 	rm -rf build
 
-# ---- logic (h-rtl): sb_ctrl lint, synthesis check, benches ----
+# ---- logic: sb_ctrl lint, synthesis check, benches ----
 #   make rtl          verilator --lint-only -Wall and a Yosys synth run of sb_ctrl (build/logic/)
 #   make logic        the logic bench as signoff runs it: Icarus reset test and the bench around the model
 RTL_SRCS := $(addprefix rtl/,sb_sync2.sv sb_rstsync.sv sb_wraps.sv sb_refwd.sv sb_regs.sv sb_lockdet.sv sb_refloss.sv sb_cal.sv sb_seq.sv sb_ctrl.sv)

@@ -9,7 +9,7 @@
 *         ff 14.5 GHz (f(1, vdd) about 11.8 GHz, ring run at ff), tt 12 GHz, ss 9 GHz (f(1, vcal) is 8.63 and
 *         6.29 GHz there, bench osc; about 8% more at vctrl = vdd)
 *   5g:   fin = 5 GHz, N = 20, for the power
-* These are the ends of the first loop's ring (bench osc with the first vco_vi); h-osc's revised vco_vi (R3-10)
+* These are the ends of the first loop's ring (bench osc with the first vco_vi); the revised vco_vi (R3-10)
 * has no measured f(63, vctrl = 0) at ss with doubled wires nor f(1, vctrl = vdd) at ff yet: kept until it has.
 * Both ends are run at every corner. rst is high for nrel input cycles and falls at a falling edge of fin,
 * so the first rising edge after release comes half a cycle later. The divider is released at N = n0: 16 in

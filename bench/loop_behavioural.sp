@@ -1,4 +1,6 @@
-saved-band behavioural loop: ideal pfd, pump, oscillator and divider around the real filter, N = 20
+* ----------------------------------------------------------------------------
+* loop_behavioural: behavioural loop around the real filter, N = 20
+* ----------------------------------------------------------------------------
 * The loop of architecture.md ("Loop budget") with every block behavioural except the filter's values:
 * a three-state pfd of XSPICE flip-flops with a 40 ps reset delay, an ideal 50 uA pump, an oscillator of
 * Kv = 0.25 x f per volt about the locked value, and a divide-by-20 taken from the oscillator's phase.

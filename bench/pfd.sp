@@ -1,4 +1,6 @@
-pfd deck: reset pulse, up/dn path match, t_ld, rst hold, and the DR1 sweep of fb - ref over +-1 ns
+* ----------------------------------------------------------------------------
+* pfd: reset pulse, path match, t_ld, DR1 sweep
+* ----------------------------------------------------------------------------
 * ref rises every 4 ns from 2 ns; fb = ref + d, one d a period. Period 0: rst = 1, and up and dn must stay low
 * through both edges. Period 1: d = 0: the reset pulse (width of up and of dn at vdd/2, ref and fb together), the
 * path match (ref -> up against fb -> dn, at the 50% points) and t_ld (ref -> refd, fb -> fbd). Periods 2..16:

@@ -2,7 +2,7 @@
 * lpf: second-order passive loop filter with two cal switches
 * ----------------------------------------------------------------------------
 .subckt lpf vctrl vcal cal vss
-* ---- filter: 10 MHz at tt for Kv/f = 0.379 /V (bench osc at tt, h-osc, 2026-12-20) and Icp = 50 uA ----
+* ---- filter: 10 MHz at tt for Kv/f = 0.379 /V (bench osc at tt, 2026-12-20) and Icp = 50 uA ----
 * bench/lpf_values.py: margin 61.6 / 60.6 / 59.0 deg at 0.75 / 1.0 / 1.2 x gain; 9.2-10.7 MHz over Kv/f 0.347-0.409 /V
 R1 vctrl n1 {13.8k*rscale} $ zero at fc / 2.6 with C1; Icp x R1 x Kv/f sets the crossing (R3-10)
 C1 n1 vss {5.88p*cscale} $ b = C1 / C2 = 25 (DR5)

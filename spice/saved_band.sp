@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------------
+* saved_band: the whole clock multiplier, top parent
+* ----------------------------------------------------------------------------
 * saved_band: the whole clock multiplier, the top parent. It only instantiates: the leaves bias, pfd, cp, lpf and
 * vco_vi, and the parents ring, divider and ripple (which instantiate their own leaves). Ports as in
 * doc/interfaces.md. Nets between the blocks carry their wire load inside the block that drives them.

@@ -1,3 +1,6 @@
+* ----------------------------------------------------------------------------
+* tff: toggle flip-flop, one ripple stage
+* ----------------------------------------------------------------------------
 * tff: static toggle flip-flop with asynchronous clear, one ripple stage of the calibration counter
 * Ports: clk clr q qb vdd vss
 * q toggles on each rising edge of clk; clr = 1 forces q = 0 (qb = 1) at once and holds it, whatever clk

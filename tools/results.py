@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# results: a signoff run's figures as a table
+# ----------------------------------------------------------------------------
 """Prints a Markdown table of a signoff run's figures, row by row and corner by corner.
 
     tools/results.py [RUN_FOLDER]      default build/signoff/saved_band
 
 It reads RUN_FOLDER/spec/values.csv (written by `signoff run` or `signoff sim`) and, where there is one,
 RUN_FOLDER/report.json (signoff run's verdict on each row), and prints one line a row: its figure at tt, ss and ff
-(a row with `at` conditions shows them in the corner's column) and signoff's status of the row. The README's and doc/review.md's tables of results are made with it.
+(a row with `at` conditions shows them in the corner's column) and signoff's status of the row. The README's table of results is made with it.
 """
 import csv
 import json

@@ -13,9 +13,9 @@ are left out; rows that the configuration holds at tt only are shown, marked, an
 | slr: slow, low RC | SS | 125 C | 0.665 V | x0.8 |
 | fhr: fast, high RC | FF | -40 C | 0.735 V | x1.2 |
 
-## Current: main at 4f709a8 merged into h-pfd (7827f14)
+## Current: main at 4f709a8 with the mended pfd (7827f14)
 
-Runs made 2026-12-20 16:02-16:17 on 7827f14 (main at 4f709a8 with this pfd). div, cnt, pfd and pfd_cp were kept from runs at 15:31-16:00 on a snapshot of h-pfd with the heads of h-osc (c0225d8), h-count (1687859) and h-pump (cced977), whose deck and blocks are byte for byte those of 7827f14 (the runner compares them). Main at 02b37c5 (h-osc merged at 16:10) differs from 7827f14 in one comment line of spice/vco_vi.sp, so the osc and ring_start figures stand for it too.
+Runs made 2026-12-20 16:02-16:17 on 7827f14 (main at 4f709a8 with this pfd). div, cnt, pfd and pfd_cp were kept from runs at 15:31-16:00 on a snapshot with that day's oscillator (c0225d8), counting (1687859) and pump (cced977) commits, whose deck and blocks are byte for byte those of 7827f14 (the runner compares them). Main at 02b37c5 (the oscillator merged at 16:10) differs from 7827f14 in one comment line of spice/vco_vi.sp, so the osc and ring_start figures stand for it too.
 
 | bench | row | figure | limit | sc | fh | slr | fhr |
 |---|---|---|---|---|---|---|---|

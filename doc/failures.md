@@ -421,12 +421,11 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   value (scaled by the supply) by a 0.1 S bench conductance until 5.5 ns, and the divider is released at
   6 ns. The bias starts from the ramp through its own start-up leg (ff: bias core settled at 0.5 ns, vcal
   at 3 ns, i_cp at 4 ns, the ring at 3 ns); an op at 0 V supply still needed source stepping, and an .ic of
-  vctrl there made it fail, hence uic. Proposed for the block decks that stop cold (div, cnt, cnt_long: h-count;
-  cp, bias: h-pump): the same start, a transient from 0 V with the supply ramped and held inputs following
+  vctrl there made it fail, hence uic. Proposed for the block decks that stopped cold (div, cnt, cnt_long, cp, bias): the same start, a transient from 0 V with the supply ramped and held inputs following
   it, stated in the deck; for cp's DC sweeps, measure in a transient from such a start, because a shunt
   large enough to converge (0.1 nS, about 0.07 nA a node) is not small against its 5 nA leakage row.
 - **The ring runs' operating point failed at ff with the new bias.** Run: loop@ff (signoff sim, 2026-12-20, bias
-  with the cascoded i_cp of branch h-pump): run fit, "Transient op failed ... trouble with node i_cp";
+  with the cascoded i_cp of the mended pump group): run fit, "Transient op failed ... trouble with node i_cp";
   `.nodeset v(vcal) = vdd/2` (bench model's retry) did not help this deck. Cause: the cold operating point
   (above). Fix: a ring run whose operating point fails runs again from 0 V with the supply ramped and no
   operating point, its schedule 4 ns later and its times given back shifted (bench/sb/blocks.py); fit at ff
@@ -434,7 +433,7 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   GHz/V and 8.5 ps from the op-started run with the previous bias (loop@ff, same day).
 - **Run (b) from 0 V corrected the wrong way at ff: the pump's integrators had not settled.** Runs: loop@ff
   (signoff sim, 2026-12-20), run (b) started from the supply ramp. With the pump of issue 5 vctrl rose by
-  25-29 mV at every reference edge while fb led (last error -219 ps); with the servoed pump (branch h-pump)
+  25-29 mV at every reference edge while fb led (last error -219 ps); with the servoed pump (the mended pump)
   it fell by 16 mV at every edge while fb lagged, though up rose 15 ps before dn and both fell together (pfd
   right; last error +95 ps). Counts were 20 in every period both times, and run (a) at ff, started from its
   operating point, locked (5.64 ps at seed 6). Cause: the pump's loops settle through 4 pF integrators (the
@@ -463,11 +462,11 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
 - **Every relock after a reference held low read as not settled** (figures, synthetic parameters: 8 of 16 cases).
   Cause: the run's last fb edge came after the last reference edge the run reached, and was paired with the
   one before it (4 ns off). Fix: fb edges after the last reached reference edge are not judged.
-- **Every cold start with h-rtl's logic locked at N = 20** (figures after the merge: code 8 chosen for N = 16..20,
+- **Every cold start with the logic locked at N = 20** (figures after the merge: code 8 chosen for N = 16..20,
   code excess up to 1051 MHz). Cause: the first APB write (N) came before the logic's reset synchroniser had
   released its ref_clk domain, and was lost. Fix: the model's APB writes start after the reference's second
   rising edge.
-- **The logic's outputs were 0 until the reference's first edge** (model with h-rtl's sb_ctrl, after h-rtl's note
+- **The logic's outputs were 0 until the reference's first edge** (model with sb_ctrl, after the logic bench's note
   on the same Verilator behaviour: pd, cal, div_rst and pfd_rst 0 after the release at t = 0, so the oscillator
   and divider ran for the first 2 ns). Cause: the ref_clk domain's reset comes through a synchroniser that starts
   low, so the falling rst_n gives its flops no edge, and they take their reset only at a clock edge. Fix: the

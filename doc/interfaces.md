@@ -2,7 +2,7 @@
 
 The contract between the blocks of `spice/`: ports in order, levels, senses and currents. The budgets
 are those of the architecture (section "Blocks, ports and budgets"); the measured figures are in
-`doc/review.md` and the README, each with the run that made it.
+`doc/design_review.rst` and the README, each with the run that made it.
 
 ## Conventions of every file in spice/
 

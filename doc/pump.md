@@ -108,7 +108,7 @@ crossings, since i_cp = vdd / R_b follows R1 (R3-12):
 
 R1 13.8 kohm in series with C1 5.88 pF, C2 0.235 pF (b = 25), all with the corner's rscale and cscale; two NMOS
 switches (24 and 160 fins) tie vctrl and the R1-C1 node to vcal while cal is high. Values for 10 MHz at tt with
-the oscillator's measured Kv/f = 0.379 /V at vcal (bench osc at tt, h-osc, 2026-12-20) and Icp = 50 uA
+the oscillator's measured Kv/f = 0.379 /V at vcal (bench osc at tt, 2026-12-20) and Icp = 50 uA
 (bench/lpf_values.py): margin 61.6 / 60.6 / 59.0 deg at 0.75 / 1.0 / 1.2 x gain, the reference-sampling delay
 included; 9.2 to 10.7 MHz over that bench's 0.347-0.409 /V across the span of lock points. For another measured
 Kv/f, `python3 bench/lpf_values.py --kvf K`.
