@@ -41,7 +41,7 @@ First review (DR1..DR9)
        for lock or locked, cleared while pfd_rst or cal.
      - Bench pfd: fb - ref over +-1 ns, upl and dnl read on both sides (row pfd_dr1_readings). Bench logic:
        the faster neighbouring band and N changed while locked.
-     - pfd: met, 0 wrong readings at tt, ss, ff (CI run of 2026-12-20). Logic bench: STATUS_DR1_LOGIC
+     - pfd: met, 0 wrong readings at tt, ss, ff (CI run of 2026-12-20). Logic bench: met: the faster neighbouring band, N changed while locked, and lock falling 4.5-5.5 periods after the first late period, in 122 cases with 0 failures (logic@tt, 2026-12-20).
    * - DR2
      - Reference loss detected on a racing edge, undone on a stopped clock: the loop chatters or hangs with
        ref_lost set.
@@ -50,7 +50,7 @@ First review (DR1..DR9)
        divider keeps running; return through a reference toggle synchronised to fb_clk and a handshake.
      - Bench logic and bench model: 1 us losses held high and held low at four phases, N = 16 and 20 (row
        relock_time at tt, ss, ff).
-     - STATUS_DR2
+     - met: 16 of 16 loss cases and 12 losses during the wait for lock end in relock with the band kept (logic@tt, 2026-12-20); relock_ns RELOCK_FIG
    * - DR3
      - Calibration counted before vctrl reached vcal (C1 charged through R1 from 0 V): the b5 window read 3-4
        counts low.
@@ -59,14 +59,14 @@ First review (DR1..DR9)
        (R_vcal + Ron)(C1 + C2) <= 5 ns; 16 periods of settling; the model carries both switches.
      - Bench bias_lpf from a 0 V supply ramp: \|vctrl - vcal\| at the six trial windows' starts, <= 2 mV (row
        dr3_vctrl_at_windows); bench bias (row vcal_time_constant); the model's cold starts from 0 V.
-     - STATUS_DR3
+     - met: \|vctrl - vcal\| at the windows' starts at most 0.037 mV (bias_lpf at tt, ss, ff, 2026-12-20); vcal's time constant 2.21 / 4.76 / 1.01 ns (bias@tt/ss/ff); the model's cold starts from 0 V through both switches (lock_ns).
    * - DR4
      - A target outside the bank had no safe end: N = 21..31 accepted, auto_recal swept the lanes' clock.
      - high
      - N 16..20, others refused with bad_write; cal_err terminal; the range rows measure bands 63 and 1 at vcal.
      - Bench logic: N = 15, 21, 31 and K = 0 written; a band table shifted past the bank (cal_err, pump off,
        no lock, no recalibration for 10 us).
-     - STATUS_DR4
+     - met: N = 15, 21, 31 and K = 0, 32 refused with bad_write; bank shifted past each end: cal_err, pump off, no lock, no recalibration for 10 us, left by CTRL.recal and by a new N (logic@tt, 2026-12-20).
    * - DR5
      - Bandwidth and margin failed at the R and C corners: nothing held Icp R1 Kv/f.
      - high
@@ -74,7 +74,7 @@ First review (DR1..DR9)
        frequency with the sampling delay.
      - Bench cp (row icp_r1), bench osc (Kv/f rows), bench model (rows bandwidth_low, bandwidth_high,
        phase_margin at each N's lock point, and the span rows).
-     - STATUS_DR5
+     - met: bandwidth BW_FIG, margin PM_FIG at each N's lock point (model@tt/ss/ff); Icp R1 0.703 / 0.697 / 0.736 V (cp@tt/ss/ff, 2026-12-20). The span rows: see R3-2.
    * - DR6
      - The logic counted the ripple counter's wrong edge, and nothing cleared it.
      - high
@@ -82,13 +82,13 @@ First review (DR1..DR9)
        period; the model forms the count by the same rule.
      - Benches cnt and cnt_long: windows ending at the wraps, the count formed the logic's way; the ripple
        holds its count two periods at 125 C.
-     - STATUS_DR6
+     - met: counts within one quarter cycle, windows at the wraps, the hold after 8 ns at tt, ss, ff and ss cold (cnt, cnt_long, signoff sim, 2026-12-20).
    * - DR7
      - A whole-cycle count can miss the code-choice row by two steps.
      - high
      - Count half cycles (R3-9 then asks for quarter cycles).
      - Bench cnt (the low bits); bench model row code_choice over N = 16..20 and start phases.
-     - STATUS_DR7
+     - met: quarter bits right in every window at 5 and 11.5 GHz (cnt@tt/ss/ff); code_excess_mhz CODE_FIG (model@tt/ss/ff); the count arithmetic forced through every qa, qb, qf in bench logic.
    * - DR8
      - A 2.5 : 1 bank did not cover 4.0-5.0 GHz at every corner; the divider's slowest rate at ss.
      - high
@@ -96,14 +96,14 @@ First review (DR1..DR9)
        corner, doubled wires included; div23 and tff hold at the slowest rate at ss.
      - Bench osc at every corner, single and doubled wires (rows range_*, bank_*_guard*); bench div at both
        ends.
-     - STATUS_DR8
+     - met: f(63, vcal) 2.282 / 1.363 / 3.858 GHz, f(1, vcal) 9.458 / 6.738 / 12.733 GHz at tt / ss / ff; least guards 111 MHz (band 63, ff) and 846 MHz (band 1, ss, doubled wires) (osc, 2026-12-20); divider right at both ends at every corner (div).
    * - DR9
      - The CI budget did not fit the simulator's speed.
      - medium
      - Band tables in one transient; the loop's two runs; at most 200 core-minutes (issue 6) and 25 minutes a
        bench.
      - Every bench timed with ``signoff sim ... --corner ss``; one whole ``signoff run`` timed on 8 cores.
-     - STATUS_DR9
+     - recorded: per-bench times at ss and the whole run in the README (CI_FIG).
 
 Second review of the plan (R2-1..R2-3)
 --------------------------------------
@@ -124,21 +124,21 @@ Second review of the plan (R2-1..R2-3)
      - The latch is half the main pair (a quarter and three eighths held the state at ss).
      - Bench ring_start: both alternating common-mode states and the DC point, vctrl 0 and vdd, codes 0 and 63
        (rows ring_start_cm, ring_start_swing).
-     - STATUS_R2_1
+     - fixed: 12 of 12 cases oscillate at tt, ss, ff, least swing 0.959 vdd, with the real bias driving vco_vi (ring_start, 2026-12-20).
    * - R2-2
      - A reference stop during calibration leaves a wrong band and no retry.
      - medium
      - sb_seq starts the 2 us auto_recal timeout on every entry to the wait for lock, the first included.
      - Bench logic: a 1 us reference stop inside each of the six trial windows, ending in a right code and
        lock.
-     - STATUS_R2_2
+     - fixed: a watchdog on cnt_clk voids a window the reference stopped in, and a spoilt search runs again (at most twice); 54 stop cases (3 to 250 ns, three places in each window, held high and low) end on the right code and lock; the 2 us timeout on every entry to the wait (logic@tt, 2026-12-20).
    * - R2-3
      - Bias start-up tested on a supply ramp only.
      - medium
      - Bias starts from a state (sense and kick), not an edge.
      - Bench bias: pd falling on a settled vdd, twice, and the 0 V ramp (rows bias_start_pd1, bias_start_pd2,
        bias_start_ramp).
-     - STATUS_R2_3
+     - met: start from pd falling and from the ramp at every corner: ramp 12.1 / 15.6 / 10.6 ns (bias@tt/ss/ff, 2026-12-20).
 
 Review of the first loop (R3-1..R3-13)
 --------------------------------------
@@ -157,85 +157,85 @@ Review of the first loop (R3-1..R3-13)
      - At ss with doubled wires a calibrated band can leave its target out of reach: 6.7 MHz of headroom at
        codes 7/8, less the 7.8 MHz that the choice error allows.
      - high
-     - FIX_R3_1
+     - Bank LSB 0.323 fF with the weights solved at 1.8 x the wire (doubled-wire carries), a linear two-pair tuning amplifier.
      - Bench osc: band headroom row at every corner, doubled wires too.
-     - STATUS_R3_1
+     - fixed: least headroom 128.2 / 54.2 / 178.2 MHz, doubled wires 131.0 / 40.2 / 180.6 MHz at tt / ss / ff (osc, 2026-12-20; row bank_headroom, at least 30).
    * - R3-2
      - Bandwidth leaves 7-13 MHz at lock points away from vcal (Kv/f 0.26 to 0.19 /V over the window's top;
        the pump's current sags there).
      - high
-     - FIX_R3_2
+     - A stronger, linear gain (vco_vi's two-pair amplifier into Rg); a flat pump (Icp within +-0.9%); the filter re-centred on Kv/f 0.379 /V.
      - Bench model: bandwidth and margin at each N's lock point and over the whole span of lock points;
        Icp R1 Kv/f over the span.
-     - STATUS_R3_2
+     - partly met: span bandwidth SPANBW_FIG, span margin SPANPM_FIG (model); missed: Icp R1 Kv/f over the span at ss, SPANGAIN_FIG against at least 0.2067, where Kv/f falls across the window's top (pending span_gain_low, vco_gain_span_low).
    * - R3-3
      - Pump mismatch breaks the static phase error untrimmed: zero-charge phase error sigma 26 ps (pfd_cp deck
        with mm = 1, 12 seeds at tt).
      - high
-     - FIX_R3_3
+     - The pump rebuilt: dn sources servoed on the idle balance in the dummy node, up sources from a reference held at vctrl; 16-fin servo pairs; bench pfd_cp_mm (16 seeds); the loop's settling run draws the worst seed.
      - A 16-seed pfd + pump mismatch run (offset at 3 sigma, sigma(dI/I)); the loop's settling run draws the
        worst seed.
-     - STATUS_R3_3
+     - fixed: sigma(dI/I) 0.36 / 0.41 / 0.54 %, offset \|mean\| + 3 sigma 6.34 / 7.98 / 5.80 ps at tt / ss / ff (pfd_cp_mm, 2026-12-20); static phase error untrimmed SPE_FIG (loop).
    * - R3-4
      - Duty at ss uses most of its +-3% before mismatch (47.6% at 5 GHz with mm = 0).
      - medium
-     - FIX_R3_4
+     - phase_buf's output pull-up 10 fins against 8.
      - Bench duty: duty of ck0..ck7 into the lanes with mm = 0, every corner (50 +- 1%).
-     - STATUS_R3_4
+     - fixed: duty 50.10 / 49.91 / 50.15 % at tt / ss / ff with mm = 0 (duty, 2026-12-20); after mismatch: bench ring, next issue.
    * - R3-5
      - The oscillator follows the supply 5.6 times as much as vctrl, and runs in power-down (3.88 GHz,
        1.03 mA with pd = 1).
      - high
-     - FIX_R3_5
+     - pd into vco_vi (tracking device, tuning path and amplifiers off; vtp to vdd, vtn to vss; keepers on the stage outputs).
      - Supply sensitivity row over the span of lock points; power-down row (ring stopped, no edge on the
        lanes, supply current under 10 uA).
-     - STATUS_R3_5
+     - power-down fixed: 0.19 / 2.83 / 0.10 uA, no edge (osc_supply, 2026-12-20). Supply sensitivity missed after three attempts: 5.38 / 6.50 / 4.27 times vctrl's at tt / ss / ff (pending vco_supply; doc/failures.md, Oscillator).
    * - R3-6
      - The transistor loop at ff never runs its ten periods (op fails at xbias.pdb).
      - high
-     - FIX_R3_6
+     - Cause: Newton diverges from the zero first guess on the kit's FinFETs below about -25 C (a simulator stall, no device NaN at a real bias). Run (b) starts from 0 V with the supply ramped and no operating point; the pump's slow nodes held through its lead.
      - Bench loop at ff: rows lock, static_phase_error, reference_spur.
-     - STATUS_R3_6
+     - LOOP_FF_FIG
    * - R3-7
      - The range rows use an ideal bias.
      - medium
      - Bias drives vco_vi in bench osc and ring_start.
      - Bench osc, bench ring_start.
-     - STATUS_R3_7
+     - fixed: bench osc and ring_start run the real bias (2026-12-20).
    * - R3-8
      - Floating bank plates might drift during a calibration window.
      - low
      - Kept as a row (the case did not hold at tt and ff in the reviewer's runs).
      - Bank settling row: the code stepped as the search steps it, f over a k = 16 window within 2.4 MHz of
        the settled one, every corner.
-     - STATUS_R3_8
+     - did not hold: f over the window after the step within 0.243 / 0.295 / 0.195 MHz of the settled one at tt / ss / ff (osc_settle, 2026-12-20; row bank_settle, 2.4 MHz).
    * - R3-9
      - The code choice has no room for drift or offsets with half-cycle counts (7.8 MHz each).
      - high
      - Count quarter cycles (taps on ph0, ph2, ph4, ph6, all eight ring nodes equally loaded); bank settling
        within 2.4 MHz; vctrl within 1 mV of vcal at each window start.
      - Bench cnt: the quarter bits; bench model row code_choice.
-     - STATUS_R3_9
+     - fixed: counts within one quarter cycle, quarter bits right at 5 and 11.5 GHz at tt, ss, ff (cnt, 2026-12-20); cnt_gate samples en on all four taps (qa, qb, qf).
    * - R3-10
      - The revised budgets need a stronger, flatter oscillator gain and a re-centred loop.
      - high
-     - FIX_R3_10
+     - vco_vi rebuilt (It from a device-tracking NMOS, tuning by two amplifiers into Rg); cp as R3-3; lpf R1 13.8 k, C1 5.88 pF, C2 0.235 pF; switches 24 and 160 fins.
      - Bench osc (Kv/f at vcal and over the span), bench cp (Icp over the span), bench lpf and bias (the
        switches' time constant), bench model (bandwidth).
-     - STATUS_R3_10
+     - partly met: Kv/f at vcal 0.379 /V at tt; over the span 0.341-0.414 (tt), 0.278-0.393 (ss), 0.366-0.407 (ff) (osc, 2026-12-20; ss under 0.288, pending vco_gain_span_low); Icp within +-0.45 / 0.91 / 0.59 % (cp); vcal time constant 4.76 ns at ss (bias).
    * - R3-11
      - Sizes for the static phase error at 3 sigma: sigma(dI/I) 14% as built.
      - high
-     - FIX_R3_11
+     - As R3-3.
      - The pump's 16-seed mismatch run: sigma(dI/I) <= 4.2% at the default isel, recorded for the others.
-     - STATUS_R3_11
+     - fixed: sigma(dI/I) 0.32-0.41 % at all four isel settings at tt; offset at 3 sigma 10.24 / 6.34 / 5.29 / 4.67 ps at isel 00 / 01 / 10 / 11 (pfd_cp_mm by hand at tt, 2026-12-20; only isel 01 has a row).
    * - R3-12
      - The crossings of the corners break the pfd (reset pulse 105 ps, t_ld 432 ps slow-cold) and the gain
        budget (+22% / -21% at the passive crossings); operating points fail slow-cold.
      - high
-     - FIX_R3_12
-     - Each block's shortest bench at the four crossings (doc/crossings.md); the failed ones kept as rows.
-     - STATUS_R3_12
+     - pfd delays from ideal R into gate loads (no starved stages); the oscillator's gain from a device-tracking current and an R-set tuning path; cold operating points as R3-6; the decks start from a supply ramp.
+     - Each block's shortest bench at the four crossings (doc/crossings.md); the failed ones kept as rows or listed.
+     - partly met: the pfd's rows met at all four crossings (pfd rows _cold and _hot, 2026-12-20); every bench runs to its end at every crossing; still missed at a crossing and listed: bias currents and power, lpf leakage, the divider's slow end, the oscillator's gain (doc/crossings.md; pending rows crossing-bias-currents and the like).
    * - R3-13
      - The review table was not where the specification names it.
      - low

@@ -22,14 +22,19 @@ def main():
     t = [float(r["t_ns"]) for r in rows]
     vctrl = [float(r["vctrl_v"]) for r in rows]
     f = [float(r["f_ghz"]) for r in rows]
+    band = [int(r["band"]) for r in rows]
     cal = [int(r["cal"]) for r in rows]
     lock = [int(r["lock"]) for r in rows]
     err = [float(r["fb_minus_ref_ps"]) for r in rows]
 
     fig, (a1, a2, a3) = plt.subplots(3, 1, figsize=(6.4, 5.6), sharex=True)
-    # oscillator
-    a1.plot(t, f, lw=0.9)
+    # oscillator: frequency and band code
+    a1.plot(t, f, lw=0.9, label="f")
     a1.set_ylabel("f (GHz)")
+    b1 = a1.twinx()
+    b1.step(t, band, where="post", lw=0.9, color="tab:red", label="band code")
+    b1.set_ylabel("band code", color="tab:red")
+    b1.set_ylim(0, 64)
     # vctrl, cal and lock
     a2.plot(t, vctrl, lw=0.9, label="vctrl")
     a2.plot(t, [0.05 * c for c in cal], lw=0.9, label="cal (x 0.05 V)")
