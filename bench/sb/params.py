@@ -18,4 +18,4 @@ T_LEVEL = 1.0e-9         # time at each further level (code or vctrl)
 T_MEAS = 0.7e-9          # f is taken from the rising edges of ck0..ck7 over the last T_MEAS of a level
 T_RAMP = 20e-12          # a code, vctrl or reset step takes 20 ps (10-90%), a tanh
 T_DIV_RELEASE = 0.6e-9   # fit/tran: the divider is released once the ring runs (it starts within 0.3 ns)
-TMAX_RING = 1e-12        # largest step with the transistor ring running (2 ps moved f by 0.05 % at tt)
+TMAX_RING = 2e-12        # largest step with the transistor ring running: bench osc's and bench model's (1 ps moved f by 0.05 % at tt)

@@ -26,6 +26,7 @@ LOCK_WINDOW = 20e-12     # lock: the phase error stays within +-20 ps (architect
 LOCK_PERIODS = 32        # over the last 32 periods, as the lock detector counts
 SPE_PERIODS = 10         # static phase error: mean over the last 10 locked periods
 SETTLED_DRIFT = 1e-12    # settled: the last two 10-period means differ by less than 1 ps
+TRAN_MINUTES = 50         # run (b)'s time-out: 19 min at ss on a loaded machine at 2 ps (bench loop's own is 60)
 TRAN_OFFSET = 15e-12     # tran: the first compared fb edge is 15 ps from the settled phase error
 TRAN_PERIODS = 10        # tran: ten reference periods
 TMAX_SETTLE = 5e-12      # largest step in the settling run: 10 and 20 ps stalled ngspice (doc/failures.md, Loop)
@@ -290,7 +291,7 @@ xlpf vctrl vcal cal 0 lpf
 xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
 vvc vctrl 0 {vlock:.6f}"""
     ctl = "op\nlet tend = 0\necho tend_s = 0\n" + "\n".join(
-        f"let h{k} = v({n})\necho hold {n} = $&h{k}" for k, n in enumerate(nodes))
+        f"let h{k} = v({n})\necho hold {n} = $&h{k}" for k, n in enumerate(nodes)) + "\necho analyses_done = 1"
     try:
         b.run("pump_op", b.deck("operating point of bias, pfd, cp, lpf, vco_vi at the locked vctrl", body, ctl), 0.0)
     except BenchError as error:
@@ -379,7 +380,8 @@ bhold2 0 xdut.xlpf.n1 i = {G_HOLD:g}*0.5*(1-tanh((time-{T_HOLD:.6g})/{tau:.4g}))
            f"echo tend_s = $&tend\n"
            f"set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
            f"wrdata {name}.dat {' '.join(vectors)}")
-    seconds = b.run(name, b.deck(f"whole saved_band on transistors, {periods} reference periods", body, ctl), None)
+    seconds = b.run(name, b.deck(f"whole saved_band on transistors, {periods} reference periods", body, ctl), None,
+                    minutes=TRAN_MINUTES)
     log = (b.dir / f"{name}.log").read_text(errors="replace")
     f0 = float(re.findall(r"^f0_s = (\S+)", log, re.M)[-1])
     d = b.data(f"{name}.dat")

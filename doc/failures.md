@@ -445,6 +445,12 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   corner's header, 2026-12-20): fb - ref 15.56 ps falling to -0.04 ps over ten periods, vctrl +1.06 mV over the
   first, 20 ring cycles in every period, 1.430 mW, 1167 s. loop@ss of the same day, still without the hold,
   failed the same way (vctrl -3.6 mV over the first period, last error +85 ps) while its run (a) locked.
+- **Run (b) ran without its hold: run pump_op was read as failed.** Run: CI run of 2026-12-20 (clean clone,
+  17:30-18:31): loop@ss run (b) drifted from +18.8 to +118.9 ps over ten periods and vctrl fell 4.6 mV over the
+  first (locked_tran 0), the failure above. Cause: the bench's check for a run with no transient looks for the
+  line `analyses_done = 1`, which the pump_op deck never echoed, so every corner logged "pump_op did not reach
+  its last analysis; run (b) holds only vctrl and the R1-C1 node" and the 1 pF nodes of bias and cp started
+  from the ramp. Fix: the deck echoes the line after its holds (bench/sb/runs.py, pump_op).
 - **div23 in reset with fin low: x_m is fought, not held low.** Found in the same ops (SS -40 C, rshunt
   1e10, divider in reset, fin = 0): x_m sits at 0.40 V and l_m at 0.60 V in cells 1 to 3 (0.27 V and 0.54 V
   in cell 4). Cause: with fin low the clocked p-device Nm_p3 (2 fins) passes l_m = NAND(F, mod_in), high
