@@ -128,6 +128,33 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   0.288-0.432 only if scaled by 1.036 to 1.043, too fine to set by fins. What would meet it: a flatter gain, for
   example a second, smaller transconductor that adds current only in the window's upper half.
 
+## Ring mismatch: bench ring (seeds 1..16, mm = 1)
+
+- **The seeded ring was slow to start from its DC point** (first run of bench ring at tt, signoff sim,
+  2026-12-20 17:37: seed 1's ck0 had 17 rising edges after 0.5 ns of a 5.06 ns run, not the 21 of 20 cycles; its
+  first rise at 1.81 ns). Cause: with mismatch drawn the DC point is still an equilibrium near balance, and the
+  oscillation grew from it over about 1.8 ns. Fix: a kick: stage 3's outputs r0 and r4 held at 0 and vdd by .ic in
+  the operating point and released at t = 0. The same deck, by hand, 2 ns: first rise at 38 ps, periods within
+  0.2 ps of the settled 200.5 ps from the second cycle on; the bench drops 0.3 ns.
+- **Coarse code 48 at ss too slow for its window** (bench ring at ss, signoff sim, 2026-12-20 17:49: "the ring at
+  code 48 has 0 whole periods between 2.300 and 2.880 ns"; f(24, vcal) 2.76 GHz). Fix: coarse codes 0, 16, 32 with
+  0.75 ns windows (f(32, vcal) 2.30 GHz at ss); ff's band of 5.0 GHz (43) came one code from its prediction (44).
+- **vctrl solved 37 mV outside its levels at ss** (bench ring at ss, signoff sim, 2026-12-20 17:50: levels at
+  vcal -+ 40 mV in band 7, 4.892 GHz at vcal; the quadratic gave 0.4058 V, the check read 5.0141 GHz, a secant
+  step to 0.3935 V gave 4.9963 GHz). Cause: half a band at ss is about 125 MHz and Kv 1.15 GHz/V, 110 mV of vctrl.
+  Fix: levels at vcal -+ 80 mV.
+- **Cost above the aim of 6 core-minutes a corner and wire load** (bench ring at ss, signoff sim with
+  /usr/bin/time, two ngspice runs at a time, 2026-12-20 18:47 and 18:54, on this 8-core machine at a load of 9
+  to 11: 11.9 core-minutes in 7.2 minutes with single wires, 10.6 in 6.7 with doubled ones). Cause: 16 seeds x
+  20 cycles x 200 steps of 1 ps is 64,000 steps of a 236-FinFET deck (bias, vco_vi, ring); a seed's run (ss,
+  seed 1, by hand with rusage, same day) took 3.0 Newton iterations a step and 92% of its time in device
+  evaluation (7.8 us each), about 6 ms a step: over 6 core-minutes before the start-up, the spare cycles and cal
+  (a tenth of the run). reltol 3e-3 left the iterations and the seed's figures unchanged. Left as it is: the
+  seeds, cycles and step are the issue's.
+- **Same draws at every corner**: the draws follow the seed alone, so seed K carries the same device offsets at tt,
+  ss and ff and with either wire load (seed 5's ck3 -> ck4 spacing, the largest error at tt, -1.22 ps, is -1.44 ps
+  at ss). The 3-sigma figures of the corners are therefore not independent samples.
+
 ## Pump: bias, pfd, cp, lpf
 
 - **pfd reset pulse out of 30-60 ps at ss.** bench/pfd.sp (tools/hand, three corners), all-plain reset path (NAND,
