@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# sb: measurement code of the command benches loop and model
+# sb: measurement code of the command benches loop, model and ring
 # ----------------------------------------------------------------------------
 # params    the loop's operating point and the shared run timing
 # bench     environment, decks, ngspice runs, the run log
@@ -8,3 +8,5 @@
 # blocks    ring runs: cal, fit, the divider's delay
 # runs      the loop runs: settle (a) and tran (b)
 # figures   bench loop: the runs in order and its printed rows
+# model     bench model: the blocks' parameters and the loop model's rows
+# ring      bench ring: the mismatch run at 5.0 GHz
