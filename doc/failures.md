@@ -477,7 +477,13 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   first (locked_tran 0), the failure above. Cause: the bench's check for a run with no transient looks for the
   line `analyses_done = 1`, which the pump_op deck never echoed, so every corner logged "pump_op did not reach
   its last analysis; run (b) holds only vctrl and the R1-C1 node" and the 1 pF nodes of bias and cp started
-  from the ramp. Fix: the deck echoes the line after its holds (bench/sb/runs.py, pump_op).
+  from the ramp. Fix: the deck echoes the line after its holds (bench/sb/runs.py, pump_op). Run (b) then locked
+  (the bench's fit and run (b) driven by hand through the CI run's header and netlist of each corner,
+  2026-12-20): at tt fb - ref 16.15 falling to 0.41 ps, vctrl +1.11 mV over the first period, 1.236 mW; at ss
+  18.56 falling to 11.17 ps, +1.88 mV, 0.924 mW; 20 ring cycles in every period. The same runs at a 2 ps largest
+  step (benches osc's and model's) gave errors within 0.1 ps of these (tt 16.12 to 0.46 ps, ss 18.56 to 11.27 ps)
+  in 1216 s against 2292 s at tt (1192 s against 2205 s at ss) on the same loaded machine, so the loop
+  bench's ring runs (cal, fit, run (b)) now take 2 ps.
 - **div23 in reset with fin low: x_m is fought, not held low.** Found in the same ops (SS -40 C, rshunt
   1e10, divider in reset, fin = 0): x_m sits at 0.40 V and l_m at 0.60 V in cells 1 to 3 (0.27 V and 0.54 V
   in cell 4). Cause: with fin low the clocked p-device Nm_p3 (2 fins) passes l_m = NAND(F, mod_in), high
