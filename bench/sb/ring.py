@@ -27,7 +27,8 @@ SEEDS = list(range(1, 17))  # the mismatch run's fixed seeds
 CYCLES = 20                 # whole cycles read per seed
 T_DROP = 0.3e-9             # start-up dropped: kicked, a seed's ring at tt has its period within 0.2 ps of the
                             # settled one from its second cycle on (0.26 ns)
-TMAX = 1e-12                # largest step: 200 a cycle at 5 GHz, edges read to 0.1% of a period
+TMAX = 2e-12                # largest step: 100 a cycle at 5 GHz, as benches osc and model; against 1 ps at ss every
+                            # seed's spacing errors and duties within 0.007 ps and 0.006 %, 7.0 core-min not 11.9
 SPARE = 2.8                 # cycles run past the CYCLES: the first rise after the drop, ck7's last fall, and a
                             # seed's f up to 6% below the nominal (the seeds: -1.7 .. +2.0% at tt, ss, ff)
 SETTLED = 0.01              # a seed's cycle periods must agree within 1%: the ring started and settled
