@@ -637,3 +637,24 @@ are named `model@corner` with the run inside the bench (vcal_a, vcal_b, window_a
   (0.273 /V against 0.368 at vdd/2 for N = 20 at tt). Icp R1 is 0.697 V at ss against 0.703 at tt, so the miss is
   the oscillator's gain slope across the window (Oscillator, "Gain over the span of lock points"), not the pump's
   or the filter's. No fix in this bench: the row stays pending.
+
+## Doubled wires
+
+Bench runs with every wire load doubled (wirex = 2) against the corners' own (doc/wires.md).
+
+- **pfd reset pulse and t_ld past their rows at ss with doubled wires.** Run: model@ss, wirex 2 (signoff sim,
+  2026-12-20 19:22), its pfd run: reset pulse 71.22 ps (rows pfd_reset_up, pfd_reset_dn: 30 to 60 ps) and t_ld
+  156.34 ps (row pfd_t_ld: 70 to 130 ps), against 55.08 and 124.96 ps with single wires (CI run, 2026-12-20);
+  tt 51.38 / 118.59 ps and ff 38.52 / 92.87 ps with doubled wires stay inside. PFD_BENCH Cause: the reset path
+  (NAND starved at vdd/3, inverters, NOR, 2 to 4 fins) and t_ld's 1-fin inverters into 8- and 10-fin MOS
+  capacitors drive nets of a few tenths of a fF; doubled wires add 0.18 fF to each at ss (0.36 against 0.18 fF),
+  a large share of each net's load: the reset pulse grows 29% and t_ld 25%. The pfd's rows are judged at wirex = 1 only. Fix: none
+  in doc/wires.md's files (spice/pfd.sp is the pump's); pending, with these figures (signoff/pending,
+  wire2x-pfd-reset and wire2x-pfd-t-ld).
+- **Bench osc over its 15-minute time-out at ff.** Runs: the CI run of 2026-12-20 (osc at ff with single and
+  doubled wires, and at tt with doubled wires, no figures), and `signoff sim ... osc --corner ff --at wirex=1`
+  (2026-12-20 19:16-19:31, 15:02 wall, 10.6 core-minutes, no figures) on this 8-core machine shared by four
+  workers. Cause: ff's bands reach 12.7 GHz, so its 159 ns transient takes the most steps of the three corners, and
+  the machine's load gives each ngspice about 70% of a core. Fix: none in these files (the bench's minutes and
+  step are bench osc's); the ff figures in doc/wires.md come from signoff's own deck of that run, with wirex 1 and
+  2, run by ngspice with no time-out (OSC_FF_TIMES), then bench/osc_post.py on its folder.
