@@ -20,7 +20,7 @@ BASE = {
                 kvf_span_max=0.40, kvf_win_min=0.24, code_5g=19, kvf_vcal_code=23,
                 overlap_min_code=60, mono_min_code=31, headroom_min_code=28),
     "ring": dict(spacing_err_ps=1.480, duty_min_pct=49.298, duty_max_pct=50.998, code=19, vctrl_v=0.3618),
-    "duty": dict(duty_min_pct=50.1267, duty_max_pct=50.1272),
+    "duty": dict(duty_min_pct=50.1267, duty_max_pct=50.1272, duty_f_ghz=5.12555),
     "osc_supply": dict(supply_ratio_max=0.8, pd_idd_ua=0.207),
     "model": dict(bw_min_mhz=9.461, bw_max_mhz=10.46, pm_min_deg=60.25, span_bw_min_mhz=8.92, span_bw_max_mhz=10.94,
                   span_pm_min_deg=59.85, gain_span_min=0.2312, gain_span_max=0.2878, lock_ns=774, relock_ns=332, t_reset_ps=41.52, t_ld_ps=99.04,

@@ -72,6 +72,7 @@ PLACES = [
     ("osc.overlap_min_code", "band k of the least overlap, k / k+1 (osc)", "", 0),
     ("osc.mono_min_code", "code of the least fall (osc)", "", 0),
     ("osc.headroom_min_code", "band k of the least headroom, k / k+1 (osc)", "", 0),
+    ("duty.duty_f_ghz", "f of the no-mismatch duty run (duty)", "GHz", 3),
     ("ring.code", "code of the mismatch run (ring)", "", 0),
     ("ring.vctrl_v", "vctrl of 5.0 GHz in it (ring)", "V", 4),
     ("model.code_n20", "code of N = 20 at vcal (model)", "", 0),

@@ -645,7 +645,10 @@ Bench runs with every wire load doubled (wirex = 2) against the corners' own (do
 - **pfd reset pulse and t_ld past their rows at ss with doubled wires.** Run: model@ss, wirex 2 (signoff sim,
   2026-12-20 19:22), its pfd run: reset pulse 71.22 ps (rows pfd_reset_up, pfd_reset_dn: 30 to 60 ps) and t_ld
   156.34 ps (row pfd_t_ld: 70 to 130 ps), against 55.08 and 124.96 ps with single wires (CI run, 2026-12-20);
-  tt 51.38 / 118.59 ps and ff 38.52 / 92.87 ps with doubled wires stay inside. PFD_BENCH Cause: the reset path
+  tt 51.38 / 118.59 ps and ff 38.52 / 92.87 ps with doubled wires stay inside. Bench pfd's own deck at ss
+  (the CI run's, wirex set to 2, by ngspice, 2026-12-20 19:49; signoff sim refuses wirex on this deck, which
+  names no {wirex}) gives the same: reset pulse 71.80 / 71.70 ps (up / dn), t_ld 155.09 ps, path match 0.086 ps,
+  no wrong readings, against 55.60 / 55.50, 123.88 and 0.087 ps with single wires (CI run). Cause: the reset path
   (NAND starved at vdd/3, inverters, NOR, 2 to 4 fins) and t_ld's 1-fin inverters into 8- and 10-fin MOS
   capacitors drive nets of a few tenths of a fF; doubled wires add 0.18 fF to each at ss (0.36 against 0.18 fF),
   a large share of each net's load: the reset pulse grows 29% and t_ld 25%. The pfd's rows are judged at wirex = 1 only. Fix: none
