@@ -57,6 +57,7 @@ def make_runs(tmp_path, w2=None, drop=(), f_vcal2=None):
                 rows.append([bench, corner, str(w), source, run])
     manifest = tmp_path / "manifest.csv"
     with manifest.open("w", newline="") as handle:
+        handle.write("# ---\n# manifest: test runs\n# ---\n")
         out = csv.writer(handle)
         out.writerow(["bench", "corner", "wirex", "source", "run"])
         out.writerows(rows)
@@ -206,6 +207,9 @@ def test_manifest_with_wrong_columns_or_twice_a_run_fails(tmp_path):
         wires.read_manifest(bad, {})
     bad.write_text("bench,corner,wirex,source,run\nring,nokit,1,figures: a=1,x\n")
     with pytest.raises(WiresError, match="not known"):
+        wires.read_manifest(bad, {})
+    bad.write_text("bench,corner,wirex,source,run\nring,tt,1\n")
+    with pytest.raises(WiresError, match="empty or missing"):
         wires.read_manifest(bad, {})
 
 

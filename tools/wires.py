@@ -7,7 +7,7 @@
     tools/wires.py MANIFEST ROOT=DIR [ROOT=DIR ...]            prints the tables (Markdown)
     tools/wires.py MANIFEST ROOT=DIR ... --write DOC           replaces the part of DOC between the two markers
 
-MANIFEST is a CSV file with the columns bench, corner, wirex, source, run:
+MANIFEST is a CSV file (lines starting with # are comments) with the columns bench, corner, wirex, source, run:
     source  ROOT:PATH       a bench's log under the folder given as ROOT=DIR; every line `name = number` is a figure
                             (a name printed twice keeps its last value: bench model prints rounded, then full figures)
             figures: a=1 b=2  figures written out, for a run whose folder is not kept (bench ring)
@@ -122,11 +122,12 @@ def read_manifest(path, roots):
     """{(bench, corner, wirex): {"figures", "run", "folder"}} from the manifest."""
     runs = {}
     with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
+        lines = [line for line in handle if not line.startswith("#")]
+        reader = csv.DictReader(lines)
         if reader.fieldnames != ["bench", "corner", "wirex", "source", "run"]:
             raise WiresError(f"{path}: columns must be bench,corner,wirex,source,run (found {reader.fieldnames})")
-        for number, row in enumerate(reader, start=2):
-            origin = f"{path}:{number}"
+        for number, row in enumerate(reader, start=1):
+            origin = f"{path}, run {number}"
             if None in row.values() or not all(row[k].strip() for k in ("bench", "corner", "wirex", "source", "run")):
                 raise WiresError(f"{origin}: a column is empty or missing")
             if row["corner"] not in CORNERS or row["wirex"] not in ("1", "2"):

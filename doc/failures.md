@@ -660,4 +660,9 @@ Bench runs with every wire load doubled (wirex = 2) against the corners' own (do
   workers. Cause: ff's bands reach 12.7 GHz, so its 159 ns transient takes the most steps of the three corners, and
   the machine's load gives each ngspice about 70% of a core. Fix: none in these files (the bench's minutes and
   step are bench osc's); the ff figures in doc/wires.md come from signoff's own deck of that run, with wirex 1 and
-  2, run by ngspice with no time-out (OSC_FF_TIMES), then bench/osc_post.py on its folder.
+  2, run by ngspice with no time-out (2026-12-20 19:35-19:45 and 19:43-19:53: 10.2 and 10.6 minutes wall, 10.2
+  and 10.6 core-minutes, to the stop time of 159.026 ns), then bench/osc_post.py on its folder.
+- **signoff sim refuses doubled wires on benches duty and pfd** (`signoff sim ... duty --corner tt --at wirex=2`,
+  2026-12-20 19:42, and pfd at ss, 19:45: "the deck of bench duty never uses {wirex}, which this row or its
+  corners set"). Cause: bench/duty.sp and bench/pfd.sp name no {wirex}; their cells do. Fix: none in these files
+  (bench/ is the benches'); the CI run's decks of both, with `.param wirex=2`, run by ngspice (doc/wires.md).
