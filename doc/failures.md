@@ -651,9 +651,9 @@ Bench runs with every wire load doubled (wirex = 2) against the corners' own (do
   no wrong readings, against 55.60 / 55.50, 123.88 and 0.087 ps with single wires (CI run). Cause: the reset path
   (NAND starved at vdd/3, inverters, NOR, 2 to 4 fins) and t_ld's 1-fin inverters into 8- and 10-fin MOS
   capacitors drive nets of a few tenths of a fF; doubled wires add 0.18 fF to each at ss (0.36 against 0.18 fF),
-  a large share of each net's load: the reset pulse grows 29% and t_ld 25%. The pfd's rows are judged at wirex = 1 only. Fix: none
-  in doc/wires.md's files (spice/pfd.sp is the pump's); pending, with these figures (signoff/pending,
-  wire2x-pfd-reset and wire2x-pfd-t-ld).
+  a large share of each net's load: the reset pulse grows 29% and t_ld 25%. The pfd's rows are judged at
+  wirex = 1 only. Fix: none in doc/wires.md's files (spice/pfd.sp is the pump's); pending, with these figures
+  (signoff/pending, wire2x-pfd-reset and wire2x-pfd-t-ld).
 - **Bench osc over its 15-minute time-out at ff.** Runs: the CI run of 2026-12-20 (osc at ff with single and
   doubled wires, and at tt with doubled wires, no figures), and `signoff sim ... osc --corner ff --at wirex=1`
   (2026-12-20 19:16-19:31, 15:02 wall, 10.6 core-minutes, no figures) on this 8-core machine shared by four
