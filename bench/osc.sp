@@ -5,12 +5,14 @@ saved-band osc: 64 bands over the control window, bias + vco_vi + ring in one tr
 * generated: python3 bench/osc_gen.py > bench/osc.sp (edit the generator, not this file)
 * levels: codes 0 and 63 at vcal; codes 1..62 at 0.20, vcal, vdd - 0.20; codes 1, 9, .., 57 also at
 * 0.20 + w/4 and vdd - 0.20 - w/4 (w = vdd - 0.40, the control window); each level lasts its settling
-* (50 ps after a code step, 250 ps after a vctrl step) plus 1.1 periods of its slowest case (ss, doubled
+* (50 ps after a code step, 250 ps after a vctrl step) plus 1.1 osc_sp periods of its slowest case (ss, doubled
 * wires, vctrl = 0.20)
 * bias: spice/bias.sp drives i_vco (R3-7); its i_cp and i_amp sink into vdd/2
 * loads: four lanes' 2 fF inputs on each ckK; 1 fF divider or counter input on each tap
 * output: osc_wave.txt in the run folder; bench/osc_post.py prints the figures
 .param mm=0
+* windows: 1.1 osc_sp periods of the slowest case at ss with doubled wires (osc_sp by the corner's supply)
+.param osc_sp={vdd > 0.72 ? 0.55 : (vdd > 0.68 ? 0.7 : 1.0)}
 .include spice/vco_stage.sp
 .include spice/cap_bank.sp
 .include spice/phase_buf.sp
@@ -20,6 +22,7 @@ saved-band osc: 64 bands over the control window, bias + vco_vi + ring in one tr
 .include spice/bias.sp
 
 Vdd vdd 0 {vdd}
+Vsp sp 0 {osc_sp}
 Vpd pd 0 0
 Xb pd i_cp i_amp i_vco vcal vdd 0 bias
 Vicp i_cp 0 {vdd/2}
@@ -42,120 +45,286 @@ Ct4 tap4 0 {1f*cscale}
 Ct6 tap6 0 {1f*cscale}
 
 * band code and control voltage
-Bb0 b0 0 V = pwl(time, 0.000e-9, 0, 3.325e-9, 0, 3.335e-9, {vdd}, 5.998e-9, {vdd}, 6.008e-9, 0, 7.431e-9, 0, 7.441e-9, {vdd},
-+ 8.892e-9, {vdd}, 8.902e-9, 0, 10.382e-9, 0, 10.392e-9, {vdd}, 11.901e-9, {vdd}, 11.911e-9, 0, 13.449e-9, 0,
-+ 13.459e-9, {vdd}, 15.026e-9, {vdd}, 15.036e-9, 0, 16.631e-9, 0, 16.641e-9, {vdd}, 19.488e-9, {vdd},
-+ 19.498e-9, 0, 21.152e-9, 0, 21.162e-9, {vdd}, 22.843e-9, {vdd}, 22.853e-9, 0, 24.564e-9, 0, 24.574e-9, {vdd},
-+ 26.314e-9, {vdd}, 26.324e-9, 0, 28.092e-9, 0, 28.102e-9, {vdd}, 29.899e-9, {vdd}, 29.909e-9, 0, 31.735e-9, 0,
-+ 31.745e-9, {vdd}, 34.976e-9, {vdd}, 34.986e-9, 0, 36.870e-9, 0, 36.880e-9, {vdd}, 38.792e-9, {vdd},
-+ 38.802e-9, 0, 40.744e-9, 0, 40.754e-9, {vdd}, 42.724e-9, {vdd}, 42.734e-9, 0, 44.732e-9, 0, 44.742e-9, {vdd},
-+ 46.770e-9, {vdd}, 46.780e-9, 0, 48.836e-9, 0, 48.846e-9, {vdd}, 52.462e-9, {vdd}, 52.472e-9, 0, 54.586e-9, 0,
-+ 54.596e-9, {vdd}, 56.739e-9, {vdd}, 56.749e-9, 0, 58.920e-9, 0, 58.930e-9, {vdd}, 61.131e-9, {vdd},
-+ 61.141e-9, 0, 63.370e-9, 0, 63.380e-9, {vdd}, 65.638e-9, {vdd}, 65.648e-9, 0, 67.935e-9, 0, 67.945e-9, {vdd},
-+ 71.945e-9, {vdd}, 71.955e-9, 0, 74.299e-9, 0, 74.309e-9, {vdd}, 76.683e-9, {vdd}, 76.693e-9, 0, 79.095e-9, 0,
-+ 79.105e-9, {vdd}, 81.536e-9, {vdd}, 81.546e-9, 0, 84.005e-9, 0, 84.015e-9, {vdd}, 86.504e-9, {vdd},
-+ 86.514e-9, 0, 89.031e-9, 0, 89.041e-9, {vdd}, 93.425e-9, {vdd}, 93.435e-9, 0, 96.010e-9, 0, 96.020e-9, {vdd},
-+ 98.624e-9, {vdd}, 98.634e-9, 0, 101.266e-9, 0, 101.276e-9, {vdd}, 103.938e-9, {vdd}, 103.948e-9, 0,
-+ 106.638e-9, 0, 106.648e-9, {vdd}, 109.367e-9, {vdd}, 109.377e-9, 0, 112.125e-9, 0, 112.135e-9, {vdd},
-+ 116.903e-9, {vdd}, 116.913e-9, 0, 119.718e-9, 0, 119.728e-9, {vdd}, 122.563e-9, {vdd}, 122.573e-9, 0,
-+ 125.436e-9, 0, 125.446e-9, {vdd}, 128.338e-9, {vdd}, 128.348e-9, 0, 131.268e-9, 0, 131.278e-9, {vdd},
-+ 134.228e-9, {vdd}, 134.238e-9, 0, 137.216e-9, 0, 137.226e-9, {vdd}, 142.378e-9, {vdd}, 142.388e-9, 0,
-+ 145.424e-9, 0, 145.434e-9, {vdd}, 148.499e-9, {vdd}, 148.509e-9, 0, 151.602e-9, 0, 151.612e-9, {vdd},
-+ 154.735e-9, {vdd}, 154.745e-9, 0, 157.896e-9, 0, 157.906e-9, {vdd}, 1000.000e-9, {vdd})
-Bb1 b1 0 V = pwl(time, 0.000e-9, 0, 5.998e-9, 0, 6.008e-9, {vdd}, 8.892e-9, {vdd}, 8.902e-9, 0, 11.901e-9, 0, 11.911e-9, {vdd},
-+ 15.026e-9, {vdd}, 15.036e-9, 0, 19.488e-9, 0, 19.498e-9, {vdd}, 22.843e-9, {vdd}, 22.853e-9, 0, 26.314e-9, 0,
-+ 26.324e-9, {vdd}, 29.899e-9, {vdd}, 29.909e-9, 0, 34.976e-9, 0, 34.986e-9, {vdd}, 38.792e-9, {vdd},
-+ 38.802e-9, 0, 42.724e-9, 0, 42.734e-9, {vdd}, 46.770e-9, {vdd}, 46.780e-9, 0, 52.462e-9, 0, 52.472e-9, {vdd},
-+ 56.739e-9, {vdd}, 56.749e-9, 0, 61.131e-9, 0, 61.141e-9, {vdd}, 65.638e-9, {vdd}, 65.648e-9, 0, 71.945e-9, 0,
-+ 71.955e-9, {vdd}, 76.683e-9, {vdd}, 76.693e-9, 0, 81.536e-9, 0, 81.546e-9, {vdd}, 86.504e-9, {vdd},
-+ 86.514e-9, 0, 93.425e-9, 0, 93.435e-9, {vdd}, 98.624e-9, {vdd}, 98.634e-9, 0, 103.938e-9, 0,
-+ 103.948e-9, {vdd}, 109.367e-9, {vdd}, 109.377e-9, 0, 116.903e-9, 0, 116.913e-9, {vdd}, 122.563e-9, {vdd},
-+ 122.573e-9, 0, 128.338e-9, 0, 128.348e-9, {vdd}, 134.228e-9, {vdd}, 134.238e-9, 0, 142.378e-9, 0,
-+ 142.388e-9, {vdd}, 148.499e-9, {vdd}, 148.509e-9, 0, 154.735e-9, 0, 154.745e-9, {vdd}, 1000.000e-9, {vdd})
-Bb2 b2 0 V = pwl(time, 0.000e-9, 0, 8.892e-9, 0, 8.902e-9, {vdd}, 15.026e-9, {vdd}, 15.036e-9, 0, 22.843e-9, 0, 22.853e-9, {vdd},
-+ 29.899e-9, {vdd}, 29.909e-9, 0, 38.792e-9, 0, 38.802e-9, {vdd}, 46.770e-9, {vdd}, 46.780e-9, 0, 56.739e-9, 0,
-+ 56.749e-9, {vdd}, 65.638e-9, {vdd}, 65.648e-9, 0, 76.683e-9, 0, 76.693e-9, {vdd}, 86.504e-9, {vdd},
-+ 86.514e-9, 0, 98.624e-9, 0, 98.634e-9, {vdd}, 109.367e-9, {vdd}, 109.377e-9, 0, 122.563e-9, 0,
-+ 122.573e-9, {vdd}, 134.228e-9, {vdd}, 134.238e-9, 0, 148.499e-9, 0, 148.509e-9, {vdd}, 1000.000e-9, {vdd})
-Bb3 b3 0 V = pwl(time, 0.000e-9, 0, 15.026e-9, 0, 15.036e-9, {vdd}, 29.899e-9, {vdd}, 29.909e-9, 0, 46.770e-9, 0, 46.780e-9, {vdd},
-+ 65.638e-9, {vdd}, 65.648e-9, 0, 86.504e-9, 0, 86.514e-9, {vdd}, 109.367e-9, {vdd}, 109.377e-9, 0,
-+ 134.228e-9, 0, 134.238e-9, {vdd}, 1000.000e-9, {vdd})
-Bb4 b4 0 V = pwl(time, 0.000e-9, 0, 29.899e-9, 0, 29.909e-9, {vdd}, 65.638e-9, {vdd}, 65.648e-9, 0, 109.367e-9, 0,
-+ 109.377e-9, {vdd}, 1000.000e-9, {vdd})
-Bb5 b5 0 V = pwl(time, 0.000e-9, 0, 65.638e-9, 0, 65.648e-9, {vdd}, 1000.000e-9, {vdd})
-Bc vctrl 0 V = pwl(time, 0.000e-9, {vdd/2}, 3.325e-9, {vdd/2}, 3.335e-9, {0.2}, 3.860e-9, {0.2}, 3.870e-9, {0.2+(vdd-0.4)/4},
-+ 4.394e-9, {0.2+(vdd-0.4)/4}, 4.404e-9, {vdd/2}, 4.929e-9, {vdd/2}, 4.939e-9, {vdd-0.2-(vdd-0.4)/4},
-+ 5.463e-9, {vdd-0.2-(vdd-0.4)/4}, 5.473e-9, {vdd-0.2}, 6.342e-9, {vdd-0.2}, 6.352e-9, {vdd/2},
-+ 6.886e-9, {vdd/2}, 6.896e-9, {0.2}, 7.784e-9, {0.2}, 7.794e-9, {vdd/2}, 8.338e-9, {vdd/2},
-+ 8.348e-9, {vdd-0.2}, 9.255e-9, {vdd-0.2}, 9.265e-9, {vdd/2}, 9.819e-9, {vdd/2}, 9.829e-9, {0.2},
-+ 10.755e-9, {0.2}, 10.765e-9, {vdd/2}, 11.328e-9, {vdd/2}, 11.338e-9, {vdd-0.2}, 12.284e-9, {vdd-0.2},
-+ 12.294e-9, {vdd/2}, 12.867e-9, {vdd/2}, 12.877e-9, {0.2}, 13.841e-9, {0.2}, 13.851e-9, {vdd/2},
-+ 14.434e-9, {vdd/2}, 14.444e-9, {vdd-0.2}, 15.428e-9, {vdd-0.2}, 15.438e-9, {vdd/2}, 16.030e-9, {vdd/2},
-+ 16.040e-9, {0.2}, 17.043e-9, {0.2}, 17.053e-9, {0.2+(vdd-0.4)/4}, 17.654e-9, {0.2+(vdd-0.4)/4},
-+ 17.664e-9, {vdd/2}, 18.266e-9, {vdd/2}, 18.276e-9, {vdd-0.2-(vdd-0.4)/4}, 18.877e-9, {vdd-0.2-(vdd-0.4)/4},
-+ 18.887e-9, {vdd-0.2}, 19.910e-9, {vdd-0.2}, 19.920e-9, {vdd/2}, 20.531e-9, {vdd/2}, 20.541e-9, {0.2},
-+ 21.582e-9, {0.2}, 21.592e-9, {vdd/2}, 22.213e-9, {vdd/2}, 22.223e-9, {vdd-0.2}, 23.284e-9, {vdd-0.2},
-+ 23.294e-9, {vdd/2}, 23.924e-9, {vdd/2}, 23.934e-9, {0.2}, 25.014e-9, {0.2}, 25.024e-9, {vdd/2},
-+ 25.664e-9, {vdd/2}, 25.674e-9, {vdd-0.2}, 26.773e-9, {vdd-0.2}, 26.783e-9, {vdd/2}, 27.433e-9, {vdd/2},
-+ 27.443e-9, {0.2}, 28.561e-9, {0.2}, 28.571e-9, {vdd/2}, 29.230e-9, {vdd/2}, 29.240e-9, {vdd-0.2},
-+ 30.378e-9, {vdd-0.2}, 30.388e-9, {vdd/2}, 31.057e-9, {vdd/2}, 31.067e-9, {0.2}, 32.223e-9, {0.2},
-+ 32.233e-9, {0.2+(vdd-0.4)/4}, 32.912e-9, {0.2+(vdd-0.4)/4}, 32.922e-9, {vdd/2}, 33.600e-9, {vdd/2},
-+ 33.610e-9, {vdd-0.2-(vdd-0.4)/4}, 34.288e-9, {vdd-0.2-(vdd-0.4)/4}, 34.298e-9, {vdd-0.2},
-+ 35.474e-9, {vdd-0.2}, 35.484e-9, {vdd/2}, 36.172e-9, {vdd/2}, 36.182e-9, {0.2}, 37.377e-9, {0.2},
-+ 37.387e-9, {vdd/2}, 38.085e-9, {vdd/2}, 38.095e-9, {vdd-0.2}, 39.309e-9, {vdd-0.2}, 39.319e-9, {vdd/2},
-+ 40.027e-9, {vdd/2}, 40.037e-9, {0.2}, 41.270e-9, {0.2}, 41.280e-9, {vdd/2}, 41.997e-9, {vdd/2},
-+ 42.007e-9, {vdd-0.2}, 43.260e-9, {vdd-0.2}, 43.270e-9, {vdd/2}, 43.996e-9, {vdd/2}, 44.006e-9, {0.2},
-+ 45.278e-9, {0.2}, 45.288e-9, {vdd/2}, 46.024e-9, {vdd/2}, 46.034e-9, {vdd-0.2}, 47.325e-9, {vdd-0.2},
-+ 47.335e-9, {vdd/2}, 48.081e-9, {vdd/2}, 48.091e-9, {0.2}, 49.402e-9, {0.2}, 49.412e-9, {0.2+(vdd-0.4)/4},
-+ 50.167e-9, {0.2+(vdd-0.4)/4}, 50.177e-9, {vdd/2}, 50.932e-9, {vdd/2}, 50.942e-9, {vdd-0.2-(vdd-0.4)/4},
-+ 51.697e-9, {vdd-0.2-(vdd-0.4)/4}, 51.707e-9, {vdd-0.2}, 53.037e-9, {vdd-0.2}, 53.047e-9, {vdd/2},
-+ 53.811e-9, {vdd/2}, 53.821e-9, {0.2}, 55.170e-9, {0.2}, 55.180e-9, {vdd/2}, 55.954e-9, {vdd/2},
-+ 55.964e-9, {vdd-0.2}, 57.333e-9, {vdd-0.2}, 57.343e-9, {vdd/2}, 58.127e-9, {vdd/2}, 58.137e-9, {0.2},
-+ 59.524e-9, {0.2}, 59.534e-9, {vdd/2}, 60.327e-9, {vdd/2}, 60.337e-9, {vdd-0.2}, 61.744e-9, {vdd-0.2},
-+ 61.754e-9, {vdd/2}, 62.557e-9, {vdd/2}, 62.567e-9, {0.2}, 63.993e-9, {0.2}, 64.003e-9, {vdd/2},
-+ 64.816e-9, {vdd/2}, 64.826e-9, {vdd-0.2}, 66.271e-9, {vdd-0.2}, 66.281e-9, {vdd/2}, 67.103e-9, {vdd/2},
-+ 67.113e-9, {0.2}, 68.577e-9, {0.2}, 68.587e-9, {0.2+(vdd-0.4)/4}, 69.419e-9, {0.2+(vdd-0.4)/4},
-+ 69.429e-9, {vdd/2}, 70.261e-9, {vdd/2}, 70.271e-9, {vdd-0.2-(vdd-0.4)/4}, 71.103e-9, {vdd-0.2-(vdd-0.4)/4},
-+ 71.113e-9, {vdd-0.2}, 72.596e-9, {vdd-0.2}, 72.606e-9, {vdd/2}, 73.448e-9, {vdd/2}, 73.458e-9, {0.2},
-+ 74.960e-9, {0.2}, 74.970e-9, {vdd/2}, 75.821e-9, {vdd/2}, 75.831e-9, {vdd-0.2}, 77.353e-9, {vdd-0.2},
-+ 77.363e-9, {vdd/2}, 78.224e-9, {vdd/2}, 78.234e-9, {0.2}, 79.775e-9, {0.2}, 79.785e-9, {vdd/2},
-+ 80.655e-9, {vdd/2}, 80.665e-9, {vdd-0.2}, 82.226e-9, {vdd-0.2}, 82.236e-9, {vdd/2}, 83.115e-9, {vdd/2},
-+ 83.125e-9, {0.2}, 84.705e-9, {0.2}, 84.715e-9, {vdd/2}, 85.604e-9, {vdd/2}, 85.614e-9, {vdd-0.2},
-+ 87.213e-9, {vdd-0.2}, 87.223e-9, {vdd/2}, 88.122e-9, {vdd/2}, 88.132e-9, {0.2}, 89.750e-9, {0.2},
-+ 89.760e-9, {0.2+(vdd-0.4)/4}, 90.669e-9, {0.2+(vdd-0.4)/4}, 90.679e-9, {vdd/2}, 91.588e-9, {vdd/2},
-+ 91.598e-9, {vdd-0.2-(vdd-0.4)/4}, 92.506e-9, {vdd-0.2-(vdd-0.4)/4}, 92.516e-9, {vdd-0.2},
-+ 94.153e-9, {vdd-0.2}, 94.163e-9, {vdd/2}, 95.082e-9, {vdd/2}, 95.092e-9, {0.2}, 96.748e-9, {0.2},
-+ 96.758e-9, {vdd/2}, 97.686e-9, {vdd/2}, 97.696e-9, {vdd-0.2}, 99.371e-9, {vdd-0.2}, 99.381e-9, {vdd/2},
-+ 100.319e-9, {vdd/2}, 100.329e-9, {0.2}, 102.024e-9, {0.2}, 102.034e-9, {vdd/2}, 102.981e-9, {vdd/2},
-+ 102.991e-9, {vdd-0.2}, 104.705e-9, {vdd-0.2}, 104.715e-9, {vdd/2}, 105.671e-9, {vdd/2}, 105.681e-9, {0.2},
-+ 107.414e-9, {0.2}, 107.424e-9, {vdd/2}, 108.391e-9, {vdd/2}, 108.401e-9, {vdd-0.2}, 110.153e-9, {vdd-0.2},
-+ 110.163e-9, {vdd/2}, 111.139e-9, {vdd/2}, 111.149e-9, {0.2}, 112.921e-9, {0.2},
-+ 112.931e-9, {0.2+(vdd-0.4)/4}, 113.916e-9, {0.2+(vdd-0.4)/4}, 113.926e-9, {vdd/2}, 114.912e-9, {vdd/2},
-+ 114.922e-9, {vdd-0.2-(vdd-0.4)/4}, 115.907e-9, {vdd-0.2-(vdd-0.4)/4}, 115.917e-9, {vdd-0.2},
-+ 117.708e-9, {vdd-0.2}, 117.718e-9, {vdd/2}, 118.713e-9, {vdd/2}, 118.723e-9, {0.2}, 120.533e-9, {0.2},
-+ 120.543e-9, {vdd/2}, 121.548e-9, {vdd/2}, 121.558e-9, {vdd-0.2}, 123.387e-9, {vdd-0.2}, 123.397e-9, {vdd/2},
-+ 124.411e-9, {vdd/2}, 124.421e-9, {0.2}, 126.270e-9, {0.2}, 126.280e-9, {vdd/2}, 127.304e-9, {vdd/2},
-+ 127.314e-9, {vdd-0.2}, 129.181e-9, {vdd-0.2}, 129.191e-9, {vdd/2}, 130.225e-9, {vdd/2}, 130.235e-9, {0.2},
-+ 132.121e-9, {0.2}, 132.131e-9, {vdd/2}, 133.175e-9, {vdd/2}, 133.185e-9, {vdd-0.2}, 135.091e-9, {vdd-0.2},
-+ 135.101e-9, {vdd/2}, 136.153e-9, {vdd/2}, 136.163e-9, {0.2}, 138.088e-9, {0.2},
-+ 138.098e-9, {0.2+(vdd-0.4)/4}, 139.161e-9, {0.2+(vdd-0.4)/4}, 139.171e-9, {vdd/2}, 140.233e-9, {vdd/2},
-+ 140.243e-9, {vdd-0.2-(vdd-0.4)/4}, 141.306e-9, {vdd-0.2-(vdd-0.4)/4}, 141.316e-9, {vdd-0.2},
-+ 143.260e-9, {vdd-0.2}, 143.270e-9, {vdd/2}, 144.342e-9, {vdd/2}, 144.352e-9, {0.2}, 146.316e-9, {0.2},
-+ 146.326e-9, {vdd/2}, 147.407e-9, {vdd/2}, 147.417e-9, {vdd-0.2}, 149.400e-9, {vdd-0.2}, 149.410e-9, {vdd/2},
-+ 150.501e-9, {vdd/2}, 150.511e-9, {0.2}, 152.513e-9, {0.2}, 152.523e-9, {vdd/2}, 153.624e-9, {vdd/2},
-+ 153.634e-9, {vdd-0.2}, 155.655e-9, {vdd-0.2}, 155.665e-9, {vdd/2}, 156.775e-9, {vdd/2}, 156.785e-9, {0.2},
-+ 157.896e-9, {0.2}, 157.906e-9, {vdd/2}, 1000.000e-9, {vdd/2})
+Bb0 b0 0 V = pwl(time, 0.0000e-9, 0, {(3.0500+0.2750*osc_sp)*1e-9}, 0, {(3.0600+0.2750*osc_sp)*1e-9}, {vdd},
++ {(4.3000+1.6980*osc_sp)*1e-9}, {vdd}, {(4.3100+1.6980*osc_sp)*1e-9}, 0, {(4.8500+2.5806*osc_sp)*1e-9}, 0,
++ {(4.8600+2.5806*osc_sp)*1e-9}, {vdd}, {(5.4000+3.4921*osc_sp)*1e-9}, {vdd}, {(5.4100+3.4921*osc_sp)*1e-9}, 0,
++ {(5.9500+4.4323*osc_sp)*1e-9}, 0, {(5.9600+4.4323*osc_sp)*1e-9}, {vdd}, {(6.5000+5.4013*osc_sp)*1e-9}, {vdd},
++ {(6.5100+5.4013*osc_sp)*1e-9}, 0, {(7.0500+6.3992*osc_sp)*1e-9}, 0, {(7.0600+6.3992*osc_sp)*1e-9}, {vdd},
++ {(7.6000+7.4259*osc_sp)*1e-9}, {vdd}, {(7.6100+7.4259*osc_sp)*1e-9}, 0, {(8.1500+8.4813*osc_sp)*1e-9}, 0,
++ {(8.1600+8.4813*osc_sp)*1e-9}, {vdd}, {(9.2000+10.2885*osc_sp)*1e-9}, {vdd},
++ {(9.2100+10.2885*osc_sp)*1e-9}, 0, {(9.7500+11.4016*osc_sp)*1e-9}, 0, {(9.7600+11.4016*osc_sp)*1e-9}, {vdd},
++ {(10.3000+12.5435*osc_sp)*1e-9}, {vdd}, {(10.3100+12.5435*osc_sp)*1e-9}, 0,
++ {(10.8500+13.7142*osc_sp)*1e-9}, 0, {(10.8600+13.7142*osc_sp)*1e-9}, {vdd},
++ {(11.4000+14.9137*osc_sp)*1e-9}, {vdd}, {(11.4100+14.9137*osc_sp)*1e-9}, 0,
++ {(11.9500+16.1421*osc_sp)*1e-9}, 0, {(11.9600+16.1421*osc_sp)*1e-9}, {vdd},
++ {(12.5000+17.3992*osc_sp)*1e-9}, {vdd}, {(12.5100+17.3992*osc_sp)*1e-9}, 0,
++ {(13.0500+18.6852*osc_sp)*1e-9}, 0, {(13.0600+18.6852*osc_sp)*1e-9}, {vdd},
++ {(14.1000+20.8764*osc_sp)*1e-9}, {vdd}, {(14.1100+20.8764*osc_sp)*1e-9}, 0,
++ {(14.6500+22.2200*osc_sp)*1e-9}, 0, {(14.6600+22.2200*osc_sp)*1e-9}, {vdd},
++ {(15.2000+23.5924*osc_sp)*1e-9}, {vdd}, {(15.2100+23.5924*osc_sp)*1e-9}, 0,
++ {(15.7500+24.9936*osc_sp)*1e-9}, 0, {(15.7600+24.9936*osc_sp)*1e-9}, {vdd},
++ {(16.3000+26.4236*osc_sp)*1e-9}, {vdd}, {(16.3100+26.4236*osc_sp)*1e-9}, 0,
++ {(16.8500+27.8824*osc_sp)*1e-9}, 0, {(16.8600+27.8824*osc_sp)*1e-9}, {vdd},
++ {(17.4000+29.3700*osc_sp)*1e-9}, {vdd}, {(17.4100+29.3700*osc_sp)*1e-9}, 0,
++ {(17.9500+30.8864*osc_sp)*1e-9}, 0, {(17.9600+30.8864*osc_sp)*1e-9}, {vdd},
++ {(19.0000+33.4618*osc_sp)*1e-9}, {vdd}, {(19.0100+33.4618*osc_sp)*1e-9}, 0,
++ {(19.5500+35.0359*osc_sp)*1e-9}, 0, {(19.5600+35.0359*osc_sp)*1e-9}, {vdd},
++ {(20.1000+36.6387*osc_sp)*1e-9}, {vdd}, {(20.1100+36.6387*osc_sp)*1e-9}, 0,
++ {(20.6500+38.2704*osc_sp)*1e-9}, 0, {(20.6600+38.2704*osc_sp)*1e-9}, {vdd},
++ {(21.2000+39.9309*osc_sp)*1e-9}, {vdd}, {(21.2100+39.9309*osc_sp)*1e-9}, 0,
++ {(21.7500+41.6202*osc_sp)*1e-9}, 0, {(21.7600+41.6202*osc_sp)*1e-9}, {vdd},
++ {(22.3000+43.3383*osc_sp)*1e-9}, {vdd}, {(22.3100+43.3383*osc_sp)*1e-9}, 0,
++ {(22.8500+45.0852*osc_sp)*1e-9}, 0, {(22.8600+45.0852*osc_sp)*1e-9}, {vdd},
++ {(23.9000+48.0447*osc_sp)*1e-9}, {vdd}, {(23.9100+48.0447*osc_sp)*1e-9}, 0,
++ {(24.4500+49.8492*osc_sp)*1e-9}, 0, {(24.4600+49.8492*osc_sp)*1e-9}, {vdd},
++ {(25.0000+51.6825*osc_sp)*1e-9}, {vdd}, {(25.0100+51.6825*osc_sp)*1e-9}, 0,
++ {(25.5500+53.5447*osc_sp)*1e-9}, 0, {(25.5600+53.5447*osc_sp)*1e-9}, {vdd},
++ {(26.1000+55.4356*osc_sp)*1e-9}, {vdd}, {(26.1100+55.4356*osc_sp)*1e-9}, 0,
++ {(26.6500+57.3554*osc_sp)*1e-9}, 0, {(26.6600+57.3554*osc_sp)*1e-9}, {vdd},
++ {(27.2000+59.3040*osc_sp)*1e-9}, {vdd}, {(27.2100+59.3040*osc_sp)*1e-9}, 0,
++ {(27.7500+61.2813*osc_sp)*1e-9}, 0, {(27.7600+61.2813*osc_sp)*1e-9}, {vdd},
++ {(28.8000+64.6250*osc_sp)*1e-9}, {vdd}, {(28.8100+64.6250*osc_sp)*1e-9}, 0,
++ {(29.3500+66.6600*osc_sp)*1e-9}, 0, {(29.3600+66.6600*osc_sp)*1e-9}, {vdd},
++ {(29.9000+68.7238*osc_sp)*1e-9}, {vdd}, {(29.9100+68.7238*osc_sp)*1e-9}, 0,
++ {(30.4500+70.8164*osc_sp)*1e-9}, 0, {(30.4600+70.8164*osc_sp)*1e-9}, {vdd},
++ {(31.0000+72.9379*osc_sp)*1e-9}, {vdd}, {(31.0100+72.9379*osc_sp)*1e-9}, 0,
++ {(31.5500+75.0881*osc_sp)*1e-9}, 0, {(31.5600+75.0881*osc_sp)*1e-9}, {vdd},
++ {(32.1000+77.2671*osc_sp)*1e-9}, {vdd}, {(32.1100+77.2671*osc_sp)*1e-9}, 0,
++ {(32.6500+79.4750*osc_sp)*1e-9}, 0, {(32.6600+79.4750*osc_sp)*1e-9}, {vdd},
++ {(33.7000+83.2028*osc_sp)*1e-9}, {vdd}, {(33.7100+83.2028*osc_sp)*1e-9}, 0,
++ {(34.2500+85.4683*osc_sp)*1e-9}, 0, {(34.2600+85.4683*osc_sp)*1e-9}, {vdd},
++ {(34.8000+87.7625*osc_sp)*1e-9}, {vdd}, {(34.8100+87.7625*osc_sp)*1e-9}, 0,
++ {(35.3500+90.0856*osc_sp)*1e-9}, 0, {(35.3600+90.0856*osc_sp)*1e-9}, {vdd},
++ {(35.9000+92.4375*osc_sp)*1e-9}, {vdd}, {(35.9100+92.4375*osc_sp)*1e-9}, 0,
++ {(36.4500+94.8183*osc_sp)*1e-9}, 0, {(36.4600+94.8183*osc_sp)*1e-9}, {vdd},
++ {(37.0000+97.2278*osc_sp)*1e-9}, {vdd}, {(37.0100+97.2278*osc_sp)*1e-9}, 0,
++ {(37.5500+99.6661*osc_sp)*1e-9}, 0, {(37.5600+99.6661*osc_sp)*1e-9}, {vdd},
++ {(38.6000+103.7780*osc_sp)*1e-9}, {vdd}, {(38.6100+103.7780*osc_sp)*1e-9}, 0,
++ {(39.1500+106.2740*osc_sp)*1e-9}, 0, {(39.1600+106.2740*osc_sp)*1e-9}, {vdd},
++ {(39.7000+108.7987*osc_sp)*1e-9}, {vdd}, {(39.7100+108.7987*osc_sp)*1e-9}, 0,
++ {(40.2500+111.3523*osc_sp)*1e-9}, 0, {(40.2600+111.3523*osc_sp)*1e-9}, {vdd},
++ {(40.8000+113.9347*osc_sp)*1e-9}, {vdd}, {(40.8100+113.9347*osc_sp)*1e-9}, 0,
++ {(41.3500+116.5459*osc_sp)*1e-9}, 0, {(41.3600+116.5459*osc_sp)*1e-9}, {vdd}, 1000.000e-9, {vdd})
+Bb1 b1 0 V = pwl(time, 0.0000e-9, 0, {(4.3000+1.6980*osc_sp)*1e-9}, 0, {(4.3100+1.6980*osc_sp)*1e-9}, {vdd},
++ {(5.4000+3.4921*osc_sp)*1e-9}, {vdd}, {(5.4100+3.4921*osc_sp)*1e-9}, 0, {(6.5000+5.4013*osc_sp)*1e-9}, 0,
++ {(6.5100+5.4013*osc_sp)*1e-9}, {vdd}, {(7.6000+7.4259*osc_sp)*1e-9}, {vdd}, {(7.6100+7.4259*osc_sp)*1e-9}, 0,
++ {(9.2000+10.2885*osc_sp)*1e-9}, 0, {(9.2100+10.2885*osc_sp)*1e-9}, {vdd},
++ {(10.3000+12.5435*osc_sp)*1e-9}, {vdd}, {(10.3100+12.5435*osc_sp)*1e-9}, 0,
++ {(11.4000+14.9137*osc_sp)*1e-9}, 0, {(11.4100+14.9137*osc_sp)*1e-9}, {vdd},
++ {(12.5000+17.3992*osc_sp)*1e-9}, {vdd}, {(12.5100+17.3992*osc_sp)*1e-9}, 0,
++ {(14.1000+20.8764*osc_sp)*1e-9}, 0, {(14.1100+20.8764*osc_sp)*1e-9}, {vdd},
++ {(15.2000+23.5924*osc_sp)*1e-9}, {vdd}, {(15.2100+23.5924*osc_sp)*1e-9}, 0,
++ {(16.3000+26.4236*osc_sp)*1e-9}, 0, {(16.3100+26.4236*osc_sp)*1e-9}, {vdd},
++ {(17.4000+29.3700*osc_sp)*1e-9}, {vdd}, {(17.4100+29.3700*osc_sp)*1e-9}, 0,
++ {(19.0000+33.4618*osc_sp)*1e-9}, 0, {(19.0100+33.4618*osc_sp)*1e-9}, {vdd},
++ {(20.1000+36.6387*osc_sp)*1e-9}, {vdd}, {(20.1100+36.6387*osc_sp)*1e-9}, 0,
++ {(21.2000+39.9309*osc_sp)*1e-9}, 0, {(21.2100+39.9309*osc_sp)*1e-9}, {vdd},
++ {(22.3000+43.3383*osc_sp)*1e-9}, {vdd}, {(22.3100+43.3383*osc_sp)*1e-9}, 0,
++ {(23.9000+48.0447*osc_sp)*1e-9}, 0, {(23.9100+48.0447*osc_sp)*1e-9}, {vdd},
++ {(25.0000+51.6825*osc_sp)*1e-9}, {vdd}, {(25.0100+51.6825*osc_sp)*1e-9}, 0,
++ {(26.1000+55.4356*osc_sp)*1e-9}, 0, {(26.1100+55.4356*osc_sp)*1e-9}, {vdd},
++ {(27.2000+59.3040*osc_sp)*1e-9}, {vdd}, {(27.2100+59.3040*osc_sp)*1e-9}, 0,
++ {(28.8000+64.6250*osc_sp)*1e-9}, 0, {(28.8100+64.6250*osc_sp)*1e-9}, {vdd},
++ {(29.9000+68.7238*osc_sp)*1e-9}, {vdd}, {(29.9100+68.7238*osc_sp)*1e-9}, 0,
++ {(31.0000+72.9379*osc_sp)*1e-9}, 0, {(31.0100+72.9379*osc_sp)*1e-9}, {vdd},
++ {(32.1000+77.2671*osc_sp)*1e-9}, {vdd}, {(32.1100+77.2671*osc_sp)*1e-9}, 0,
++ {(33.7000+83.2028*osc_sp)*1e-9}, 0, {(33.7100+83.2028*osc_sp)*1e-9}, {vdd},
++ {(34.8000+87.7625*osc_sp)*1e-9}, {vdd}, {(34.8100+87.7625*osc_sp)*1e-9}, 0,
++ {(35.9000+92.4375*osc_sp)*1e-9}, 0, {(35.9100+92.4375*osc_sp)*1e-9}, {vdd},
++ {(37.0000+97.2278*osc_sp)*1e-9}, {vdd}, {(37.0100+97.2278*osc_sp)*1e-9}, 0,
++ {(38.6000+103.7780*osc_sp)*1e-9}, 0, {(38.6100+103.7780*osc_sp)*1e-9}, {vdd},
++ {(39.7000+108.7987*osc_sp)*1e-9}, {vdd}, {(39.7100+108.7987*osc_sp)*1e-9}, 0,
++ {(40.8000+113.9347*osc_sp)*1e-9}, 0, {(40.8100+113.9347*osc_sp)*1e-9}, {vdd}, 1000.000e-9, {vdd})
+Bb2 b2 0 V = pwl(time, 0.0000e-9, 0, {(5.4000+3.4921*osc_sp)*1e-9}, 0, {(5.4100+3.4921*osc_sp)*1e-9}, {vdd},
++ {(7.6000+7.4259*osc_sp)*1e-9}, {vdd}, {(7.6100+7.4259*osc_sp)*1e-9}, 0, {(10.3000+12.5435*osc_sp)*1e-9}, 0,
++ {(10.3100+12.5435*osc_sp)*1e-9}, {vdd}, {(12.5000+17.3992*osc_sp)*1e-9}, {vdd},
++ {(12.5100+17.3992*osc_sp)*1e-9}, 0, {(15.2000+23.5924*osc_sp)*1e-9}, 0,
++ {(15.2100+23.5924*osc_sp)*1e-9}, {vdd}, {(17.4000+29.3700*osc_sp)*1e-9}, {vdd},
++ {(17.4100+29.3700*osc_sp)*1e-9}, 0, {(20.1000+36.6387*osc_sp)*1e-9}, 0,
++ {(20.1100+36.6387*osc_sp)*1e-9}, {vdd}, {(22.3000+43.3383*osc_sp)*1e-9}, {vdd},
++ {(22.3100+43.3383*osc_sp)*1e-9}, 0, {(25.0000+51.6825*osc_sp)*1e-9}, 0,
++ {(25.0100+51.6825*osc_sp)*1e-9}, {vdd}, {(27.2000+59.3040*osc_sp)*1e-9}, {vdd},
++ {(27.2100+59.3040*osc_sp)*1e-9}, 0, {(29.9000+68.7238*osc_sp)*1e-9}, 0,
++ {(29.9100+68.7238*osc_sp)*1e-9}, {vdd}, {(32.1000+77.2671*osc_sp)*1e-9}, {vdd},
++ {(32.1100+77.2671*osc_sp)*1e-9}, 0, {(34.8000+87.7625*osc_sp)*1e-9}, 0,
++ {(34.8100+87.7625*osc_sp)*1e-9}, {vdd}, {(37.0000+97.2278*osc_sp)*1e-9}, {vdd},
++ {(37.0100+97.2278*osc_sp)*1e-9}, 0, {(39.7000+108.7987*osc_sp)*1e-9}, 0,
++ {(39.7100+108.7987*osc_sp)*1e-9}, {vdd}, 1000.000e-9, {vdd})
+Bb3 b3 0 V = pwl(time, 0.0000e-9, 0, {(7.6000+7.4259*osc_sp)*1e-9}, 0, {(7.6100+7.4259*osc_sp)*1e-9}, {vdd},
++ {(12.5000+17.3992*osc_sp)*1e-9}, {vdd}, {(12.5100+17.3992*osc_sp)*1e-9}, 0,
++ {(17.4000+29.3700*osc_sp)*1e-9}, 0, {(17.4100+29.3700*osc_sp)*1e-9}, {vdd},
++ {(22.3000+43.3383*osc_sp)*1e-9}, {vdd}, {(22.3100+43.3383*osc_sp)*1e-9}, 0,
++ {(27.2000+59.3040*osc_sp)*1e-9}, 0, {(27.2100+59.3040*osc_sp)*1e-9}, {vdd},
++ {(32.1000+77.2671*osc_sp)*1e-9}, {vdd}, {(32.1100+77.2671*osc_sp)*1e-9}, 0,
++ {(37.0000+97.2278*osc_sp)*1e-9}, 0, {(37.0100+97.2278*osc_sp)*1e-9}, {vdd}, 1000.000e-9, {vdd})
+Bb4 b4 0 V = pwl(time, 0.0000e-9, 0, {(12.5000+17.3992*osc_sp)*1e-9}, 0, {(12.5100+17.3992*osc_sp)*1e-9}, {vdd},
++ {(22.3000+43.3383*osc_sp)*1e-9}, {vdd}, {(22.3100+43.3383*osc_sp)*1e-9}, 0,
++ {(32.1000+77.2671*osc_sp)*1e-9}, 0, {(32.1100+77.2671*osc_sp)*1e-9}, {vdd}, 1000.000e-9, {vdd})
+Bb5 b5 0 V = pwl(time, 0.0000e-9, 0, {(22.3000+43.3383*osc_sp)*1e-9}, 0, {(22.3100+43.3383*osc_sp)*1e-9}, {vdd}, 1000.000e-9, {vdd})
+Bc vctrl 0 V = pwl(time, 0.0000e-9, {vdd/2}, {(3.0500+0.2750*osc_sp)*1e-9}, {vdd/2}, {(3.0600+0.2750*osc_sp)*1e-9}, {0.2},
++ {(3.3000+0.5596*osc_sp)*1e-9}, {0.2}, {(3.3100+0.5596*osc_sp)*1e-9}, {0.2+(vdd-0.4)/4},
++ {(3.5500+0.8442*osc_sp)*1e-9}, {0.2+(vdd-0.4)/4}, {(3.5600+0.8442*osc_sp)*1e-9}, {vdd/2},
++ {(3.8000+1.1288*osc_sp)*1e-9}, {vdd/2}, {(3.8100+1.1288*osc_sp)*1e-9}, {vdd-0.2-(vdd-0.4)/4},
++ {(4.0500+1.4134*osc_sp)*1e-9}, {vdd-0.2-(vdd-0.4)/4}, {(4.0600+1.4134*osc_sp)*1e-9}, {vdd-0.2},
++ {(4.3500+1.9922*osc_sp)*1e-9}, {vdd-0.2}, {(4.3600+1.9922*osc_sp)*1e-9}, {vdd/2},
++ {(4.6000+2.2864*osc_sp)*1e-9}, {vdd/2}, {(4.6100+2.2864*osc_sp)*1e-9}, {0.2},
++ {(4.9000+2.8844*osc_sp)*1e-9}, {0.2}, {(4.9100+2.8844*osc_sp)*1e-9}, {vdd/2},
++ {(5.1500+3.1883*osc_sp)*1e-9}, {vdd/2}, {(5.1600+3.1883*osc_sp)*1e-9}, {vdd-0.2},
++ {(5.4500+3.8055*osc_sp)*1e-9}, {vdd-0.2}, {(5.4600+3.8055*osc_sp)*1e-9}, {vdd/2},
++ {(5.7000+4.1189*osc_sp)*1e-9}, {vdd/2}, {(5.7100+4.1189*osc_sp)*1e-9}, {0.2},
++ {(6.0000+4.7553*osc_sp)*1e-9}, {0.2}, {(6.0100+4.7553*osc_sp)*1e-9}, {vdd/2},
++ {(6.2500+5.0783*osc_sp)*1e-9}, {vdd/2}, {(6.2600+5.0783*osc_sp)*1e-9}, {vdd-0.2},
++ {(6.5500+5.7340*osc_sp)*1e-9}, {vdd-0.2}, {(6.5600+5.7340*osc_sp)*1e-9}, {vdd/2},
++ {(6.8000+6.0666*osc_sp)*1e-9}, {vdd/2}, {(6.8100+6.0666*osc_sp)*1e-9}, {0.2},
++ {(7.1000+6.7414*osc_sp)*1e-9}, {0.2}, {(7.1100+6.7414*osc_sp)*1e-9}, {vdd/2},
++ {(7.3500+7.0837*osc_sp)*1e-9}, {vdd/2}, {(7.3600+7.0837*osc_sp)*1e-9}, {vdd-0.2},
++ {(7.6500+7.7777*osc_sp)*1e-9}, {vdd-0.2}, {(7.6600+7.7777*osc_sp)*1e-9}, {vdd/2},
++ {(7.9000+8.1295*osc_sp)*1e-9}, {vdd/2}, {(7.9100+8.1295*osc_sp)*1e-9}, {0.2},
++ {(8.2000+8.8428*osc_sp)*1e-9}, {0.2}, {(8.2100+8.8428*osc_sp)*1e-9}, {0.2+(vdd-0.4)/4},
++ {(8.4500+9.2042*osc_sp)*1e-9}, {0.2+(vdd-0.4)/4}, {(8.4600+9.2042*osc_sp)*1e-9}, {vdd/2},
++ {(8.7000+9.5656*osc_sp)*1e-9}, {vdd/2}, {(8.7100+9.5656*osc_sp)*1e-9}, {vdd-0.2-(vdd-0.4)/4},
++ {(8.9500+9.9271*osc_sp)*1e-9}, {vdd-0.2-(vdd-0.4)/4}, {(8.9600+9.9271*osc_sp)*1e-9}, {vdd-0.2},
++ {(9.2500+10.6595*osc_sp)*1e-9}, {vdd-0.2}, {(9.2600+10.6595*osc_sp)*1e-9}, {vdd/2},
++ {(9.5000+11.0306*osc_sp)*1e-9}, {vdd/2}, {(9.5100+11.0306*osc_sp)*1e-9}, {0.2},
++ {(9.8000+11.7822*osc_sp)*1e-9}, {0.2}, {(9.8100+11.7822*osc_sp)*1e-9}, {vdd/2},
++ {(10.0500+12.1629*osc_sp)*1e-9}, {vdd/2}, {(10.0600+12.1629*osc_sp)*1e-9}, {vdd-0.2},
++ {(10.3500+12.9337*osc_sp)*1e-9}, {vdd-0.2}, {(10.3600+12.9337*osc_sp)*1e-9}, {vdd/2},
++ {(10.6000+13.3240*osc_sp)*1e-9}, {vdd/2}, {(10.6100+13.3240*osc_sp)*1e-9}, {0.2},
++ {(10.9000+14.1140*osc_sp)*1e-9}, {0.2}, {(10.9100+14.1140*osc_sp)*1e-9}, {vdd/2},
++ {(11.1500+14.5139*osc_sp)*1e-9}, {vdd/2}, {(11.1600+14.5139*osc_sp)*1e-9}, {vdd-0.2},
++ {(11.4500+15.3232*osc_sp)*1e-9}, {vdd-0.2}, {(11.4600+15.3232*osc_sp)*1e-9}, {vdd/2},
++ {(11.7000+15.7326*osc_sp)*1e-9}, {vdd/2}, {(11.7100+15.7326*osc_sp)*1e-9}, {0.2},
++ {(12.0000+16.5611*osc_sp)*1e-9}, {0.2}, {(12.0100+16.5611*osc_sp)*1e-9}, {vdd/2},
++ {(12.2500+16.9802*osc_sp)*1e-9}, {vdd/2}, {(12.2600+16.9802*osc_sp)*1e-9}, {vdd-0.2},
++ {(12.5500+17.8279*osc_sp)*1e-9}, {vdd-0.2}, {(12.5600+17.8279*osc_sp)*1e-9}, {vdd/2},
++ {(12.8000+18.2565*osc_sp)*1e-9}, {vdd/2}, {(12.8100+18.2565*osc_sp)*1e-9}, {0.2},
++ {(13.1000+19.1234*osc_sp)*1e-9}, {0.2}, {(13.1100+19.1234*osc_sp)*1e-9}, {0.2+(vdd-0.4)/4},
++ {(13.3500+19.5617*osc_sp)*1e-9}, {0.2+(vdd-0.4)/4}, {(13.3600+19.5617*osc_sp)*1e-9}, {vdd/2},
++ {(13.6000+19.9999*osc_sp)*1e-9}, {vdd/2}, {(13.6100+19.9999*osc_sp)*1e-9}, {vdd-0.2-(vdd-0.4)/4},
++ {(13.8500+20.4382*osc_sp)*1e-9}, {vdd-0.2-(vdd-0.4)/4}, {(13.8600+20.4382*osc_sp)*1e-9}, {vdd-0.2},
++ {(14.1500+21.3243*osc_sp)*1e-9}, {vdd-0.2}, {(14.1600+21.3243*osc_sp)*1e-9}, {vdd/2},
++ {(14.4000+21.7721*osc_sp)*1e-9}, {vdd/2}, {(14.4100+21.7721*osc_sp)*1e-9}, {0.2},
++ {(14.7000+22.6775*osc_sp)*1e-9}, {0.2}, {(14.7100+22.6775*osc_sp)*1e-9}, {vdd/2},
++ {(14.9500+23.1349*osc_sp)*1e-9}, {vdd/2}, {(14.9600+23.1349*osc_sp)*1e-9}, {vdd-0.2},
++ {(15.2500+24.0594*osc_sp)*1e-9}, {vdd-0.2}, {(15.2600+24.0594*osc_sp)*1e-9}, {vdd/2},
++ {(15.5000+24.5265*osc_sp)*1e-9}, {vdd/2}, {(15.5100+24.5265*osc_sp)*1e-9}, {0.2},
++ {(15.8000+25.4702*osc_sp)*1e-9}, {0.2}, {(15.8100+25.4702*osc_sp)*1e-9}, {vdd/2},
++ {(16.0500+25.9469*osc_sp)*1e-9}, {vdd/2}, {(16.0600+25.9469*osc_sp)*1e-9}, {vdd-0.2},
++ {(16.3500+26.9098*osc_sp)*1e-9}, {vdd-0.2}, {(16.3600+26.9098*osc_sp)*1e-9}, {vdd/2},
++ {(16.6000+27.3961*osc_sp)*1e-9}, {vdd/2}, {(16.6100+27.3961*osc_sp)*1e-9}, {0.2},
++ {(16.9000+28.3783*osc_sp)*1e-9}, {0.2}, {(16.9100+28.3783*osc_sp)*1e-9}, {vdd/2},
++ {(17.1500+28.8741*osc_sp)*1e-9}, {vdd/2}, {(17.1600+28.8741*osc_sp)*1e-9}, {vdd-0.2},
++ {(17.4500+29.8755*osc_sp)*1e-9}, {vdd-0.2}, {(17.4600+29.8755*osc_sp)*1e-9}, {vdd/2},
++ {(17.7000+30.3810*osc_sp)*1e-9}, {vdd/2}, {(17.7100+30.3810*osc_sp)*1e-9}, {0.2},
++ {(18.0000+31.4015*osc_sp)*1e-9}, {0.2}, {(18.0100+31.4015*osc_sp)*1e-9}, {0.2+(vdd-0.4)/4},
++ {(18.2500+31.9166*osc_sp)*1e-9}, {0.2+(vdd-0.4)/4}, {(18.2600+31.9166*osc_sp)*1e-9}, {vdd/2},
++ {(18.5000+32.4317*osc_sp)*1e-9}, {vdd/2}, {(18.5100+32.4317*osc_sp)*1e-9}, {vdd-0.2-(vdd-0.4)/4},
++ {(18.7500+32.9467*osc_sp)*1e-9}, {vdd-0.2-(vdd-0.4)/4}, {(18.7600+32.9467*osc_sp)*1e-9}, {vdd-0.2},
++ {(19.0500+33.9865*osc_sp)*1e-9}, {vdd-0.2}, {(19.0600+33.9865*osc_sp)*1e-9}, {vdd/2},
++ {(19.3000+34.5112*osc_sp)*1e-9}, {vdd/2}, {(19.3100+34.5112*osc_sp)*1e-9}, {0.2},
++ {(19.6000+35.5702*osc_sp)*1e-9}, {0.2}, {(19.6100+35.5702*osc_sp)*1e-9}, {vdd/2},
++ {(19.8500+36.1044*osc_sp)*1e-9}, {vdd/2}, {(19.8600+36.1044*osc_sp)*1e-9}, {vdd-0.2},
++ {(20.1500+37.1826*osc_sp)*1e-9}, {vdd-0.2}, {(20.1600+37.1826*osc_sp)*1e-9}, {vdd/2},
++ {(20.4000+37.7265*osc_sp)*1e-9}, {vdd/2}, {(20.4100+37.7265*osc_sp)*1e-9}, {0.2},
++ {(20.7000+38.8239*osc_sp)*1e-9}, {0.2}, {(20.7100+38.8239*osc_sp)*1e-9}, {vdd/2},
++ {(20.9500+39.3774*osc_sp)*1e-9}, {vdd/2}, {(20.9600+39.3774*osc_sp)*1e-9}, {vdd-0.2},
++ {(21.2500+40.4940*osc_sp)*1e-9}, {vdd-0.2}, {(21.2600+40.4940*osc_sp)*1e-9}, {vdd/2},
++ {(21.5000+41.0571*osc_sp)*1e-9}, {vdd/2}, {(21.5100+41.0571*osc_sp)*1e-9}, {0.2},
++ {(21.8000+42.1929*osc_sp)*1e-9}, {0.2}, {(21.8100+42.1929*osc_sp)*1e-9}, {vdd/2},
++ {(22.0500+42.7656*osc_sp)*1e-9}, {vdd/2}, {(22.0600+42.7656*osc_sp)*1e-9}, {vdd-0.2},
++ {(22.3500+43.9206*osc_sp)*1e-9}, {vdd-0.2}, {(22.3600+43.9206*osc_sp)*1e-9}, {vdd/2},
++ {(22.6000+44.5029*osc_sp)*1e-9}, {vdd/2}, {(22.6100+44.5029*osc_sp)*1e-9}, {0.2},
++ {(22.9000+45.6771*osc_sp)*1e-9}, {0.2}, {(22.9100+45.6771*osc_sp)*1e-9}, {0.2+(vdd-0.4)/4},
++ {(23.1500+46.2690*osc_sp)*1e-9}, {0.2+(vdd-0.4)/4}, {(23.1600+46.2690*osc_sp)*1e-9}, {vdd/2},
++ {(23.4000+46.8609*osc_sp)*1e-9}, {vdd/2}, {(23.4100+46.8609*osc_sp)*1e-9}, {vdd-0.2-(vdd-0.4)/4},
++ {(23.6500+47.4528*osc_sp)*1e-9}, {vdd-0.2-(vdd-0.4)/4}, {(23.6600+47.4528*osc_sp)*1e-9}, {vdd-0.2},
++ {(23.9500+48.6462*osc_sp)*1e-9}, {vdd-0.2}, {(23.9600+48.6462*osc_sp)*1e-9}, {vdd/2},
++ {(24.2000+49.2477*osc_sp)*1e-9}, {vdd/2}, {(24.2100+49.2477*osc_sp)*1e-9}, {0.2},
++ {(24.5000+50.4603*osc_sp)*1e-9}, {0.2}, {(24.5100+50.4603*osc_sp)*1e-9}, {vdd/2},
++ {(24.7500+51.0714*osc_sp)*1e-9}, {vdd/2}, {(24.7600+51.0714*osc_sp)*1e-9}, {vdd-0.2},
++ {(25.0500+52.3033*osc_sp)*1e-9}, {vdd-0.2}, {(25.0600+52.3033*osc_sp)*1e-9}, {vdd/2},
++ {(25.3000+52.9240*osc_sp)*1e-9}, {vdd/2}, {(25.3100+52.9240*osc_sp)*1e-9}, {0.2},
++ {(25.6000+54.1750*osc_sp)*1e-9}, {0.2}, {(25.6100+54.1750*osc_sp)*1e-9}, {vdd/2},
++ {(25.8500+54.8053*osc_sp)*1e-9}, {vdd/2}, {(25.8600+54.8053*osc_sp)*1e-9}, {vdd-0.2},
++ {(26.1500+56.0756*osc_sp)*1e-9}, {vdd-0.2}, {(26.1600+56.0756*osc_sp)*1e-9}, {vdd/2},
++ {(26.4000+56.7155*osc_sp)*1e-9}, {vdd/2}, {(26.4100+56.7155*osc_sp)*1e-9}, {0.2},
++ {(26.7000+58.0049*osc_sp)*1e-9}, {0.2}, {(26.7100+58.0049*osc_sp)*1e-9}, {vdd/2},
++ {(26.9500+58.6544*osc_sp)*1e-9}, {vdd/2}, {(26.9600+58.6544*osc_sp)*1e-9}, {vdd-0.2},
++ {(27.2500+59.9631*osc_sp)*1e-9}, {vdd-0.2}, {(27.2600+59.9631*osc_sp)*1e-9}, {vdd/2},
++ {(27.5000+60.6222*osc_sp)*1e-9}, {vdd/2}, {(27.5100+60.6222*osc_sp)*1e-9}, {0.2},
++ {(27.8000+61.9501*osc_sp)*1e-9}, {0.2}, {(27.8100+61.9501*osc_sp)*1e-9}, {0.2+(vdd-0.4)/4},
++ {(28.0500+62.6188*osc_sp)*1e-9}, {0.2+(vdd-0.4)/4}, {(28.0600+62.6188*osc_sp)*1e-9}, {vdd/2},
++ {(28.3000+63.2875*osc_sp)*1e-9}, {vdd/2}, {(28.3100+63.2875*osc_sp)*1e-9}, {vdd-0.2-(vdd-0.4)/4},
++ {(28.5500+63.9563*osc_sp)*1e-9}, {vdd-0.2-(vdd-0.4)/4}, {(28.5600+63.9563*osc_sp)*1e-9}, {vdd-0.2},
++ {(28.8500+65.3033*osc_sp)*1e-9}, {vdd-0.2}, {(28.8600+65.3033*osc_sp)*1e-9}, {vdd/2},
++ {(29.1000+65.9817*osc_sp)*1e-9}, {vdd/2}, {(29.1100+65.9817*osc_sp)*1e-9}, {0.2},
++ {(29.4000+67.3479*osc_sp)*1e-9}, {0.2}, {(29.4100+67.3479*osc_sp)*1e-9}, {vdd/2},
++ {(29.6500+68.0359*osc_sp)*1e-9}, {vdd/2}, {(29.6600+68.0359*osc_sp)*1e-9}, {vdd-0.2},
++ {(29.9500+69.4213*osc_sp)*1e-9}, {vdd-0.2}, {(29.9600+69.4213*osc_sp)*1e-9}, {vdd/2},
++ {(30.2000+70.1189*osc_sp)*1e-9}, {vdd/2}, {(30.2100+70.1189*osc_sp)*1e-9}, {0.2},
++ {(30.5000+71.5236*osc_sp)*1e-9}, {0.2}, {(30.5100+71.5236*osc_sp)*1e-9}, {vdd/2},
++ {(30.7500+72.2307*osc_sp)*1e-9}, {vdd/2}, {(30.7600+72.2307*osc_sp)*1e-9}, {vdd-0.2},
++ {(31.0500+73.6546*osc_sp)*1e-9}, {vdd-0.2}, {(31.0600+73.6546*osc_sp)*1e-9}, {vdd/2},
++ {(31.3000+74.3713*osc_sp)*1e-9}, {vdd/2}, {(31.3100+74.3713*osc_sp)*1e-9}, {0.2},
++ {(31.6000+75.8144*osc_sp)*1e-9}, {0.2}, {(31.6100+75.8144*osc_sp)*1e-9}, {vdd/2},
++ {(31.8500+76.5408*osc_sp)*1e-9}, {vdd/2}, {(31.8600+76.5408*osc_sp)*1e-9}, {vdd-0.2},
++ {(32.1500+78.0031*osc_sp)*1e-9}, {vdd-0.2}, {(32.1600+78.0031*osc_sp)*1e-9}, {vdd/2},
++ {(32.4000+78.7390*osc_sp)*1e-9}, {vdd/2}, {(32.4100+78.7390*osc_sp)*1e-9}, {0.2},
++ {(32.7000+80.2206*osc_sp)*1e-9}, {0.2}, {(32.7100+80.2206*osc_sp)*1e-9}, {0.2+(vdd-0.4)/4},
++ {(32.9500+80.9661*osc_sp)*1e-9}, {0.2+(vdd-0.4)/4}, {(32.9600+80.9661*osc_sp)*1e-9}, {vdd/2},
++ {(33.2000+81.7117*osc_sp)*1e-9}, {vdd/2}, {(33.2100+81.7117*osc_sp)*1e-9}, {vdd-0.2-(vdd-0.4)/4},
++ {(33.4500+82.4572*osc_sp)*1e-9}, {vdd-0.2-(vdd-0.4)/4}, {(33.4600+82.4572*osc_sp)*1e-9}, {vdd-0.2},
++ {(33.7500+83.9579*osc_sp)*1e-9}, {vdd-0.2}, {(33.7600+83.9579*osc_sp)*1e-9}, {vdd/2},
++ {(34.0000+84.7131*osc_sp)*1e-9}, {vdd/2}, {(34.0100+84.7131*osc_sp)*1e-9}, {0.2},
++ {(34.3000+86.2330*osc_sp)*1e-9}, {0.2}, {(34.3100+86.2330*osc_sp)*1e-9}, {vdd/2},
++ {(34.5500+86.9978*osc_sp)*1e-9}, {vdd/2}, {(34.5600+86.9978*osc_sp)*1e-9}, {vdd-0.2},
++ {(34.8500+88.5369*osc_sp)*1e-9}, {vdd-0.2}, {(34.8600+88.5369*osc_sp)*1e-9}, {vdd/2},
++ {(35.1000+89.3113*osc_sp)*1e-9}, {vdd/2}, {(35.1100+89.3113*osc_sp)*1e-9}, {0.2},
++ {(35.4000+90.8696*osc_sp)*1e-9}, {0.2}, {(35.4100+90.8696*osc_sp)*1e-9}, {vdd/2},
++ {(35.6500+91.6536*osc_sp)*1e-9}, {vdd/2}, {(35.6600+91.6536*osc_sp)*1e-9}, {vdd-0.2},
++ {(35.9500+93.2311*osc_sp)*1e-9}, {vdd-0.2}, {(35.9600+93.2311*osc_sp)*1e-9}, {vdd/2},
++ {(36.2000+94.0247*osc_sp)*1e-9}, {vdd/2}, {(36.2100+94.0247*osc_sp)*1e-9}, {0.2},
++ {(36.5000+95.6214*osc_sp)*1e-9}, {0.2}, {(36.5100+95.6214*osc_sp)*1e-9}, {vdd/2},
++ {(36.7500+96.4246*osc_sp)*1e-9}, {vdd/2}, {(36.7600+96.4246*osc_sp)*1e-9}, {vdd-0.2},
++ {(37.0500+98.0406*osc_sp)*1e-9}, {vdd-0.2}, {(37.0600+98.0406*osc_sp)*1e-9}, {vdd/2},
++ {(37.3000+98.8533*osc_sp)*1e-9}, {vdd/2}, {(37.3100+98.8533*osc_sp)*1e-9}, {0.2},
++ {(37.6000+100.4885*osc_sp)*1e-9}, {0.2}, {(37.6100+100.4885*osc_sp)*1e-9}, {0.2+(vdd-0.4)/4},
++ {(37.8500+101.3109*osc_sp)*1e-9}, {0.2+(vdd-0.4)/4}, {(37.8600+101.3109*osc_sp)*1e-9}, {vdd/2},
++ {(38.1000+102.1333*osc_sp)*1e-9}, {vdd/2}, {(38.1100+102.1333*osc_sp)*1e-9}, {vdd-0.2-(vdd-0.4)/4},
++ {(38.3500+102.9556*osc_sp)*1e-9}, {vdd-0.2-(vdd-0.4)/4}, {(38.3600+102.9556*osc_sp)*1e-9}, {vdd-0.2},
++ {(38.6500+104.6100*osc_sp)*1e-9}, {vdd-0.2}, {(38.6600+104.6100*osc_sp)*1e-9}, {vdd/2},
++ {(38.9000+105.4420*osc_sp)*1e-9}, {vdd/2}, {(38.9100+105.4420*osc_sp)*1e-9}, {0.2},
++ {(39.2000+107.1156*osc_sp)*1e-9}, {0.2}, {(39.2100+107.1156*osc_sp)*1e-9}, {vdd/2},
++ {(39.4500+107.9571*osc_sp)*1e-9}, {vdd/2}, {(39.4600+107.9571*osc_sp)*1e-9}, {vdd-0.2},
++ {(39.7500+109.6499*osc_sp)*1e-9}, {vdd-0.2}, {(39.7600+109.6499*osc_sp)*1e-9}, {vdd/2},
++ {(40.0000+110.5011*osc_sp)*1e-9}, {vdd/2}, {(40.0100+110.5011*osc_sp)*1e-9}, {0.2},
++ {(40.3000+112.2131*osc_sp)*1e-9}, {0.2}, {(40.3100+112.2131*osc_sp)*1e-9}, {vdd/2},
++ {(40.5500+113.0739*osc_sp)*1e-9}, {vdd/2}, {(40.5600+113.0739*osc_sp)*1e-9}, {vdd-0.2},
++ {(40.8500+114.8051*osc_sp)*1e-9}, {vdd-0.2}, {(40.8600+114.8051*osc_sp)*1e-9}, {vdd/2},
++ {(41.1000+115.6755*osc_sp)*1e-9}, {vdd/2}, {(41.1100+115.6755*osc_sp)*1e-9}, {0.2},
++ {(41.3500+116.5459*osc_sp)*1e-9}, {0.2}, {(41.3600+116.5459*osc_sp)*1e-9}, {vdd/2}, 1000.000e-9, {vdd/2})
 
 .control
 set num_threads=1
-* steps of 2 ps at most: 39 a period at the fastest band (12.8 GHz, ff); 4 ps aborts on this kit (design
-* failures, Oscillator)
-tran 1p 159.026n 0 2p
+let osc_sp = @vsp[dc]
+let t_stop = (41.6000 + 117.4259*osc_sp)*1e-9
+set ts = "$&t_stop"
+* steps of 3 ps at most: 67 a period at 5 GHz; 2 ps above 0.72 V of supply (ff,
+* where 3 ps stopped the run: doc/failures.md, CI budget). 4 ps aborts on this kit (Oscillator)
+let vsup = @vdd[dc]
+let tmax = 3e-12
+if vsup > 0.72
+  let tmax = 2e-12
+end
+set tm = "$&tmax"
+tran 1p $ts 0 $tm
 set wr_singlescale
 set wr_vecnames
 wrdata osc_wave.txt v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(vctrl) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) i(Vdd)
 let t_end = time[length(time)-1]*1e9
+let t_stop_ns = t_stop*1e9
+echo "osc_sp = $&osc_sp"
 echo "osc_t_end_ns = $&t_end"
-echo "osc_t_stop_ns = 159.026"
+echo "osc_t_stop_ns = $&t_stop_ns"
 .endc
 .end

@@ -10,13 +10,38 @@ bench/osc_post.py reads the schedules from here (stop times, supply levels).
 
 Levels: code 0 and 63 at vcal; codes 1..62 at the window's ends and vcal, and codes 1, 9, .., 57 also at
 the quarter points: vctrl = 0.20 + i (vdd - 0.40) / 4, i = 0, 2, 4 (i = 1, 3 on the check codes), rising for
-odd codes and falling for even ones, so that the code steps while vctrl holds.
+odd codes and falling for even ones, so that the code steps while vctrl holds. (Sweeping the codes at each vctrl
+instead, four vctrl steps in all, read levels just after a carry up to 1.5% off at ss: doc/failures.md, CI
+budget.)
 """
 
 CODE_SETTLE = 0.05      # ns after a code step: the bank's switches and vtp, vtn
 V_SETTLE = 0.25         # ns after a vctrl step: vco_vi's amplifiers slew and settle (quick runs, ss: x within 2 mV of a 57 mV step in 0.2 ns)
 START = 3.0             # ns more for the first level: bias and ring start from the operating point
 EDGE = 0.01             # ns, every PWL edge
+MAX_STEP = 3            # ps, the transient's largest step (benches osc and osc_supply) ...
+FAST_STEP = (0.72, 2)   # ... and at a supply above 0.72 V (ff), where 3 ps stopped bench osc (doc/failures.md)
+# windows of bench osc: 1.1 periods of the slowest case at ss with doubled wires, times osc_sp, chosen by the
+# corner's supply (as bench duty chooses its code): tt's bands run at least 1.38 times ss's (same code and
+# vctrl), doubled wires at least 0.86 times single ones, and ff's bands faster than tt's (bench osc, CI run
+# of 2026-12-20); 0.7 and 0.55 keep every window at 1.1 of its corner's slowest period or more
+SPEEDS = ((0.72, 0.55), (0.68, 0.7))   # (vdd above, osc_sp); 1 below both
+
+
+def speed(vdd):
+    """osc_sp of bench osc at supply vdd, as the deck's .param osc_sp chooses it."""
+    for above, sp in SPEEDS:
+        if vdd > above:
+            return sp
+    return 1.0
+
+
+def speed_param():
+    """The deck's .param osc_sp: speed() as a numparam expression."""
+    expr = '1.0'
+    for above, sp in reversed(SPEEDS):
+        expr = f'(vdd > {above} ? {sp} : {expr})'
+    return f'.param osc_sp={{{expr[1:-1]}}}'
 
 
 def period(code):
@@ -24,15 +49,16 @@ def period(code):
     return 1.0 / (4.0 / (1 + 2.2 * code / 63))
 
 
-def schedule():
-    levels = [(0, 2, START + CODE_SETTLE + 1.1 * period(0))]
+def schedule(sp=1.0):
+    """[(code, level i, ns)]: each level's settling and its window of 1.1 sp periods."""
+    levels = [(0, 2, START + CODE_SETTLE + 1.1 * sp * period(0))]
     seq = []
     for c in range(1, 63):
         pts = (0, 1, 2, 3, 4) if c % 8 == 1 else (0, 2, 4)
         seq += [(c, i) for i in (pts if c % 2 else pts[::-1])]
     prev = 2
     for c, i in seq + [(63, 2)]:
-        levels.append((c, i, settle(prev, i) + 1.1 * period(c)))
+        levels.append((c, i, settle(prev, i) + 1.1 * sp * period(c)))
         prev = i
     return levels
 
@@ -55,10 +81,14 @@ def bsrc(name, node, points, ref='0'):
 
 
 def pwl(points):
-    """Arguments of a B-source's pwl(time, ...): no breakpoints (a V-source's PWL corners stall this kit)."""
+    """Arguments of a B-source's pwl(time, ...): no breakpoints (a V-source's PWL corners stall this kit).
+    A time is ns, or a pair (a, b): a + b osc_sp ns."""
     out, line = [], ''
     for t, v in points:
-        item = f'{t:.3f}e-9, {v}, '
+        if isinstance(t, tuple):
+            item = f'{{({t[0]:.4f}+{t[1]:.4f}*osc_sp)*1e-9}}, {v}, ' if t[1] else f'{t[0]:.4f}e-9, {v}, '
+        else:
+            item = f'{t:.3f}e-9, {v}, '
         if len(line) + len(item) > 110:
             out.append(line.rstrip())
             line = ''
@@ -67,10 +97,17 @@ def pwl(points):
     return '\n+ '.join(out)
 
 
-def main():
-    levels = schedule()
-    t = 0.0
-    bits = [[(0.0, '0')] for _ in range(6)]
+def step_lines():
+    """.control lines that set $tm, the largest step, by the supply of source Vdd."""
+    return (f'* steps of {MAX_STEP} ps at most: 67 a period at 5 GHz; {FAST_STEP[1]} ps above {FAST_STEP[0]} V of supply (ff,\n'
+            f'* where 3 ps stopped the run: doc/failures.md, CI budget). 4 ps aborts on this kit (Oscillator)\n'
+            f'let vsup = @vdd[dc]\nlet tmax = {MAX_STEP}e-12\nif vsup > {FAST_STEP[0]}\n  let tmax = {FAST_STEP[1]}e-12\nend\n'
+            'set tm = "$&tmax"')
+
+
+def sources(levels):
+    """(bits, vc, stop): PWL points of the six code bits and of vctrl (time in ns, value text), and the stop time."""
+    bits = [[(0.0, '{vdd}' if (levels[0][0] >> b) & 1 else '0')] for b in range(6)]
     vc = [(0.0, vexpr(levels[0][1]))]
     prev = levels[0]
     t = levels[0][2]
@@ -87,12 +124,22 @@ def main():
             vc.append((t + EDGE, vexpr(i)))
         t += dur
         prev = lev
-    t_stop = t
-    print(HEAD)
-    for b in range(6):
-        print(bsrc(f'Bb{b}', f'b{b}', bits[b]))
-    print(bsrc('Bc', 'vctrl', vc))
-    print(TAIL.replace('T_STOP', f'{t_stop:.3f}n').replace('T_NUM', f'{t_stop:.3f}'))
+    return bits, vc, t
+
+
+def scaled(a, b):
+    """Point lists a (osc_sp = 0) and b (osc_sp = 1) of the same sources as times a + (b - a) osc_sp."""
+    return [((t0, t1 - t0), v) for (t0, v), (t1, _) in zip(a, b)]
+
+
+def main():
+    bits0, vc0, a = sources(schedule(0.0))
+    bits1, vc1, b = sources(schedule(1.0))
+    print(HEAD.replace('SPEED_PARAM', speed_param()))
+    for k in range(6):
+        print(bsrc(f'Bb{k}', f'b{k}', scaled(bits0[k], bits1[k])))
+    print(bsrc('Bc', 'vctrl', scaled(vc0, vc1)))
+    print(TAIL.replace('T_A', f'{a:.4f}').replace('T_B', f'{b - a:.4f}').replace('STEP_LINES', step_lines()))
 
 
 HEAD = '''saved-band osc: 64 bands over the control window, bias + vco_vi + ring in one transient
@@ -102,12 +149,14 @@ HEAD = '''saved-band osc: 64 bands over the control window, bias + vco_vi + ring
 * generated: python3 bench/osc_gen.py > bench/osc.sp (edit the generator, not this file)
 * levels: codes 0 and 63 at vcal; codes 1..62 at 0.20, vcal, vdd - 0.20; codes 1, 9, .., 57 also at
 * 0.20 + w/4 and vdd - 0.20 - w/4 (w = vdd - 0.40, the control window); each level lasts its settling
-* (50 ps after a code step, 250 ps after a vctrl step) plus 1.1 periods of its slowest case (ss, doubled
+* (50 ps after a code step, 250 ps after a vctrl step) plus 1.1 osc_sp periods of its slowest case (ss, doubled
 * wires, vctrl = 0.20)
 * bias: spice/bias.sp drives i_vco (R3-7); its i_cp and i_amp sink into vdd/2
 * loads: four lanes' 2 fF inputs on each ckK; 1 fF divider or counter input on each tap
 * output: osc_wave.txt in the run folder; bench/osc_post.py prints the figures
 .param mm=0
+* windows: 1.1 osc_sp periods of the slowest case at ss with doubled wires (osc_sp by the corner's supply)
+SPEED_PARAM
 .include spice/vco_stage.sp
 .include spice/cap_bank.sp
 .include spice/phase_buf.sp
@@ -117,6 +166,7 @@ HEAD = '''saved-band osc: 64 bands over the control window, bias + vco_vi + ring
 .include spice/bias.sp
 
 Vdd vdd 0 {vdd}
+Vsp sp 0 {osc_sp}
 Vpd pd 0 0
 Xb pd i_cp i_amp i_vco vcal vdd 0 bias
 Vicp i_cp 0 {vdd/2}
@@ -143,15 +193,19 @@ Ct6 tap6 0 {1f*cscale}
 TAIL = '''
 .control
 set num_threads=1
-* steps of 2 ps at most: 39 a period at the fastest band (12.8 GHz, ff); 4 ps aborts on this kit (design
-* failures, Oscillator)
-tran 1p T_STOP 0 2p
+let osc_sp = @vsp[dc]
+let t_stop = (T_A + T_B*osc_sp)*1e-9
+set ts = "$&t_stop"
+STEP_LINES
+tran 1p $ts 0 $tm
 set wr_singlescale
 set wr_vecnames
 wrdata osc_wave.txt v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(vctrl) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) i(Vdd)
 let t_end = time[length(time)-1]*1e9
+let t_stop_ns = t_stop*1e9
+echo "osc_sp = $&osc_sp"
 echo "osc_t_end_ns = $&t_end"
-echo "osc_t_stop_ns = T_NUM"
+echo "osc_t_stop_ns = $&t_stop_ns"
 .endc
 .end'''
 
@@ -218,7 +272,7 @@ def supply_main():
     for b in range(6):
         print(bsrc(f'Bb{b}', f'b{b}', bits[b]))
     print(bsrc('Bc', 'vctrl', vc))
-    print(SUP_TAIL.replace('T_STOP', f'{stop:.3f}n'))
+    print(SUP_TAIL.replace('T_STOP', f'{stop:.3f}n').replace('STEP_LINES', step_lines()))
 
 
 SUP_HEAD = '''saved-band osc_supply: supply and control sensitivity over the span of lock points, and power-down
@@ -264,7 +318,8 @@ Ct6 tap6 0 {1f*cscale}'''
 SUP_TAIL = '''
 .control
 set num_threads=1
-tran 1p T_STOP 0 2p
+STEP_LINES
+tran 1p T_STOP 0 $tm
 set wr_singlescale
 set wr_vecnames
 wrdata osc_supply_wave.txt v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(vdd) v(pd) i(Vdd)

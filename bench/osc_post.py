@@ -210,7 +210,7 @@ def main_osc(folder):
     except (OSError, ValueError, KeyError, IndexError) as exc:
         fail(f'no usable waveforms: {exc}')
     vdd = max(b.max() for b in bits)
-    stop = sum(d for _, _, d in osc_gen.schedule()) * 1e-9
+    stop = sum(d for _, _, d in osc_gen.schedule(osc_gen.speed(vdd))) * 1e-9
     if t[-1] < stop - 1e-12:
         fail(f'run stopped at {t[-1] * 1e9:.3f} ns, short of {stop * 1e9:.3f} ns')
 

@@ -50,7 +50,14 @@ Bb5 b5 0 V = pwl(time, 0, {vdd}, 4e-9, {vdd}, 4.01e-9, 0, 1e-6, 0)
 
 .control
 set num_threads=1
-tran 1p 44n 0 2p
+* steps of 3 ps at most, 2 ps above 0.72 V of supply (ff), as bench osc (doc/failures.md, CI budget)
+let vsup = @vdd[dc]
+let tmax = 3e-12
+if vsup > 0.72
+  let tmax = 2e-12
+end
+set tm = "$&tmax"
+tran 1p 44n 0 $tm
 set wr_singlescale
 set wr_vecnames
 wrdata osc_settle_wave.txt v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7)

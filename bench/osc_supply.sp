@@ -63,7 +63,15 @@ Bc vctrl 0 V = pwl(time, 0.000e-9, {vdd/2-0.07}, 6.100e-9, {vdd/2-0.07}, 6.200e-
 
 .control
 set num_threads=1
-tran 1p 54.600n 0 2p
+* steps of 3 ps at most: 67 a period at 5 GHz; 2 ps above 0.72 V of supply (ff,
+* where 3 ps stopped the run: doc/failures.md, CI budget). 4 ps aborts on this kit (Oscillator)
+let vsup = @vdd[dc]
+let tmax = 3e-12
+if vsup > 0.72
+  let tmax = 2e-12
+end
+set tm = "$&tmax"
+tran 1p 54.600n 0 $tm
 set wr_singlescale
 set wr_vecnames
 wrdata osc_supply_wave.txt v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(vdd) v(pd) i(Vdd)

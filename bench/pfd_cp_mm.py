@@ -30,6 +30,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 STOP = 9.6e-9
+MAX_STEP = 8e-12        # Gear; every step of the 4 ps runs was the largest one
 FIELDS = ("q0_fc", "iup_ua", "idn_ua", "tend_s")
 
 
@@ -106,7 +107,7 @@ xcp upc upbc dnc dnbc en isel0 isel1 i_cp i_amp vctrl vdd 0 cp
 .options method=gear chgtol=1e-16 abstol=1e-9
 .control
 set num_threads=1
-tran 1p {STOP * 1e9:.3f}n 0 4p
+tran 1p {STOP * 1e9:.3f}n 0 {MAX_STEP * 1e12:g}p
 let tend = time[length(time)-1]
 echo "tend_s = $&tend"
 meas tran q0 integ i(vm) from=3.0n to=6.0n

@@ -86,6 +86,13 @@ Ctd6 dtap6 0 {1f*cscale}
 
 .control
 set num_threads=1
+* steps of 3 ps at most, 2 ps above 0.72 V of supply (ff), as bench osc (doc/failures.md, CI budget)
+let vsup = @vdd[dc]
+let tmax = 3e-12
+if vsup > 0.72
+  let tmax = 2e-12
+end
+set tm = "$&tmax"
 let ncase = 0
 let nok = 0
 let swmin = 10
@@ -94,7 +101,7 @@ foreach v 0 1
     alterparam vcv = $v
     alterparam cb = $c
     reset
-    tran 1p 2.5n 0 2p
+    tran 1p 2.5n 0 $tm
     let vd = v(vdd)[0]
     let vcx = v(vctrl)[0]
     meas tran amax max v(ack0) from=1.9n to=2.5n

@@ -156,7 +156,7 @@ def test_probe_figures_known_numbers():
 
 # whole runs: a synthetic osc_wave.txt over the bench's own schedule
 def write_osc_wave(folder, fv, stop_short=False, drop=None):
-    levels = osc_gen.schedule()
+    levels = osc_gen.schedule(osc_gen.speed(VDD))
     pts = osc_post.vpoints(VDD)
     t_edges, codes, vs = [0.0], [], []
     for c, i, d in levels:
@@ -239,3 +239,77 @@ def test_garbled_file_fails(tmp_path, capsys, mode, name):
     with pytest.raises(SystemExit) as e:
         run_main(capsys, *([mode] if mode else []), str(tmp_path))
     assert e.value.code != 0
+
+
+# schedule and sources of bench osc (bench/osc_gen.py)
+def test_schedule_has_every_level_once():
+    levels = osc_gen.schedule()
+    keys = [(c, i) for c, i, _ in levels]
+    need = {(0, 2), (63, 2)} | {(c, i) for c in range(1, 63) for i in (0, 2, 4)} \
+        | {(c, i) for c in range(1, 58, 8) for i in (1, 3)}
+    assert len(keys) == len(set(keys)) == 204
+    assert set(keys) == need
+
+
+def test_schedule_settles_each_level():
+    levels = osc_gen.schedule()
+    c, i, d = levels[0]
+    assert d == pytest.approx(osc_gen.START + osc_gen.CODE_SETTLE + 1.1 * osc_gen.period(c))
+    for (_, pi, _), (c, i, d) in zip(levels, levels[1:]):
+        want = (osc_gen.V_SETTLE if i != pi else osc_gen.CODE_SETTLE) + 1.1 * osc_gen.period(c)
+        assert d == pytest.approx(want)
+
+
+def pwl_at(points, t):
+    """Value text of a PWL point list at time t (ns), between its edges."""
+    return [v for tp, v in points if tp <= t][-1]
+
+
+def test_sources_give_each_level_its_code_and_vctrl():
+    levels = osc_gen.schedule()
+    bits, vc, stop = osc_gen.sources(levels)
+    assert stop == pytest.approx(sum(d for _, _, d in levels))
+    t = 0.0
+    for c, i, d in levels:
+        mid = t + d / 2
+        code = sum(1 << b for b in range(6) if pwl_at(bits[b], mid) == '{vdd}')
+        assert (code, pwl_at(vc, mid)) == (c, osc_gen.vexpr(i))
+        t += d
+
+
+def test_sources_start_at_the_first_code():
+    levels = [(5, 0, 1.0), (4, 0, 1.0), (4, 2, 1.0)]
+    bits, vc, stop = osc_gen.sources(levels)
+    assert [b[0][1] for b in bits] == ['{vdd}', '0', '{vdd}', '0', '0', '0']
+    assert stop == pytest.approx(3.0)
+    assert pwl_at(vc, 2.5) == osc_gen.vexpr(2) and pwl_at(vc, 1.5) == osc_gen.vexpr(0)
+
+
+@pytest.mark.parametrize('args,deck', [([], 'osc.sp'), (['supply'], 'osc_supply.sp')])
+def test_committed_decks_are_the_generators(capsys, args, deck):
+    sys.argv = ['osc_gen.py', *args]
+    (osc_gen.supply_main if args else osc_gen.main)()
+    out = capsys.readouterr().out
+    with open(os.path.join(os.path.dirname(__file__), '..', 'bench', deck)) as fh:
+        assert fh.read() == out
+
+
+def test_speed_by_supply_and_its_deck_expression():
+    assert [osc_gen.speed(v) for v in (0.735, 0.70, 0.665)] == [0.55, 0.7, 1.0]
+    assert osc_gen.speed_param() == '.param osc_sp={vdd > 0.72 ? 0.55 : (vdd > 0.68 ? 0.7 : 1.0)}'
+
+
+def test_schedule_windows_scale_and_settling_does_not():
+    a, b = osc_gen.schedule(1.0), osc_gen.schedule(0.5)
+    for (c, i, da), (_, _, db) in zip(a, b):
+        assert da - db == pytest.approx(0.5 * 1.1 * osc_gen.period(c))
+
+
+def test_scaled_times_are_the_schedule_at_each_speed():
+    b0, v0, s0 = osc_gen.sources(osc_gen.schedule(0.0))
+    b1, v1, s1 = osc_gen.sources(osc_gen.schedule(1.0))
+    bs, _, _ = osc_gen.sources(osc_gen.schedule(0.7))
+    for k in range(6):
+        pts = osc_gen.scaled(b0[k], b1[k])
+        assert [a + 0.7 * b for (a, b), _ in pts] == pytest.approx([t for t, _ in bs[k]])
+        assert [v for _, v in pts] == [v for _, v in bs[k]]

@@ -119,6 +119,13 @@ def test_deck_sets_its_seed_above_the_header():
     assert sum(1 for l in lines if l.startswith(".option seed")) == 1
 
 
+def test_deck_runs_to_stop_with_its_largest_step():
+    lines = mm.deck(3, "01", "/h/header.sp", "/h/netlist.sp").splitlines()
+    tran = [l.split() for l in lines if l.startswith("tran ")]
+    assert tran == [["tran", "1p", "9.600n", "0", "8p"]]
+    assert mm.STOP == pytest.approx(9.6e-9) and mm.MAX_STEP == pytest.approx(8e-12)
+
+
 # ---- loop filter values ----
 def test_lpf_values_review_case():
     # the review's values for Kv/f = 0.33 /V at 50 uA: R1 about 15.8 k, C1 5.1 pF, C2 0.2 pF, b = 25

@@ -604,3 +604,25 @@ are named `model@corner` with the run inside the bench (vcal_a, vcal_b, window_a
   (0.273 /V against 0.368 at vdd/2 for N = 20 at tt). Icp R1 is 0.697 V at ss against 0.703 at tt, so the miss is
   the oscillator's gain slope across the window (Oscillator, "Gain over the span of lock points"), not the pump's
   or the filter's. No fix in this bench: the row stays pending.
+
+## CI budget
+
+- **Bench osc with the codes swept at each vctrl read levels just after a carry up to 1.76% off.** Runs: osc@ss and
+  osc@ss with doubled wires (signoff sim, 2026-12-20 18:43, 3 ps steps), the levels reordered so that vctrl stepped
+  four times in all (131 ns against 159 ns, CPU 6.0 against 9.7 minutes a run). Against the committed order (CI run
+  of 2026-12-20): the levels read 50 ps after a multi-bit code step came out low, by the weight of the bit that
+  switched (ascending at vcal, doubled wires: codes 16, 32, 48 -0.59, -1.46, -0.86%; other multiples of 8 -0.11 to
+  -0.37%; of 4 -0.04 to -0.12%), the check codes' quarter points, 50 ps after an 8-LSB step, -0.14 to -1.68%
+  (kvf_fit_err_pct 1.86% against 0.08%), and mono_min_mhz fell 16.18 -> 7.48 MHz. Cause: after a carry the ring
+  takes longer than CODE_SETTLE (50 ps) and the level's window to settle. Fix: the committed order kept (code steps
+  of one LSB at the window's ends, vctrl steps settled 250 ps).
+- **The committed order reads the even codes' top level 50 ps after a carry.** Same runs: (c, vdd - 0.20) of an
+  even code c follows the carry c - 1 -> c; read after a one-LSB step in the swept order it was higher by 0.47%
+  (16), 0.25% (32), 0.75% (48), 0.21-0.29% (24, 40, 56) at ss with doubled wires; such levels feed overlap_min_mhz
+  (f(k + 1, vdd - 0.20)), the headroom's slower band and the quadratic of Kv/f. The error lowers the overlap and
+  the headroom (conservative) and tilts the even bands' Kv/f fit. Open: a settling after a code step that grows
+  with the bits it switches (not measured yet).
+- **Bench osc at ff stopped at 0.185 ns with 3 ps steps.** Run: osc@ff (signoff sim, 2026-12-20 19:10, 3 ps largest
+  step): "timestep too small ... trouble with node xb.pdb", the kit's step collapse of the Oscillator and Pump
+  notes (4 ps had stopped osc at tt and ff). Fix: the oscillator decks (osc, osc_supply, osc_settle, ring_start)
+  take 3 ps at most below 0.72 V of supply (tt, ss) and 2 ps above it (ff), by the supply of their source Vdd.
