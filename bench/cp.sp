@@ -80,7 +80,9 @@ foreach sel 01 00 10 11
   set np = 7
   let tstop = $np*30e-9
   set ts = $&tstop
-  tran 1p $ts 0 50p
+  * steps of 100 ps at most through the idle (the currents are read as 0.7-1 ns means; 50 ps against 100 ps:
+  * doc/ci-budget.md)
+  tran 1p $ts 0 100p
   let tend = time[length(time)-1]
   let ok1 = $okrun*(tend gt ($ts - 0.1e-9))
   set okrun = $&ok1

@@ -30,7 +30,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 STOP = 9.6e-9
-MAX_STEP = 8e-12        # Gear; every step of the 4 ps runs was the largest one
+MAX_STEP = 8e-12        # Gear; every step of the 4 ps runs was the largest one ...
+FAST_STEP = (0.72, 4e-12)   # ... and 4 ps above 0.72 V of supply (ff), where 8 ps stopped a seed (doc/failures.md)
 FIELDS = ("q0_fc", "iup_ua", "idn_ua", "tend_s")
 
 
@@ -107,7 +108,13 @@ xcp upc upbc dnc dnbc en isel0 isel1 i_cp i_amp vctrl vdd 0 cp
 .options method=gear chgtol=1e-16 abstol=1e-9
 .control
 set num_threads=1
-tran 1p {STOP * 1e9:.3f}n 0 {MAX_STEP * 1e12:g}p
+let vsup = @vdd[dc]
+let tmax = {MAX_STEP:g}
+if vsup > {FAST_STEP[0]}
+  let tmax = {FAST_STEP[1]:g}
+end
+set tm = "$&tmax"
+tran 1p {STOP * 1e9:.3f}n 0 $tm
 let tend = time[length(time)-1]
 echo "tend_s = $&tend"
 meas tran q0 integ i(vm) from=3.0n to=6.0n

@@ -122,8 +122,10 @@ def test_deck_sets_its_seed_above_the_header():
 def test_deck_runs_to_stop_with_its_largest_step():
     lines = mm.deck(3, "01", "/h/header.sp", "/h/netlist.sp").splitlines()
     tran = [l.split() for l in lines if l.startswith("tran ")]
-    assert tran == [["tran", "1p", "9.600n", "0", "8p"]]
-    assert mm.STOP == pytest.approx(9.6e-9) and mm.MAX_STEP == pytest.approx(8e-12)
+    assert tran == [["tran", "1p", "9.600n", "0", "$tm"]]
+    assert mm.STOP == pytest.approx(9.6e-9)
+    k = lines.index("let tmax = 8e-12")
+    assert lines[k + 1:k + 5] == ["if vsup > 0.72", "  let tmax = 4e-12", "end", 'set tm = "$&tmax"']
 
 
 # ---- loop filter values ----

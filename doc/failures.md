@@ -626,3 +626,6 @@ are named `model@corner` with the run inside the bench (vcal_a, vcal_b, window_a
   step): "timestep too small ... trouble with node xb.pdb", the kit's step collapse of the Oscillator and Pump
   notes (4 ps had stopped osc at tt and ff). Fix: the oscillator decks (osc, osc_supply, osc_settle, ring_start)
   take 3 ps at most below 0.72 V of supply (tt, ss) and 2 ps above it (ff), by the supply of their source Vdd.
+- **pfd_cp_mm at ff stopped at seed 5 with 8 ps steps.** Run: pfd_cp_mm@ff (signoff sim, 2026-12-20 19:37, 8 ps
+  largest step): "timestep too small" at 0.565 ns, node xbias.pdb, as rst falls. Fix: pfd_cp_mm takes 8 ps at most
+  below 0.72 V of supply (tt, ss) and 4 ps, as before, above it (ff).
