@@ -1,0 +1,187 @@
+# saved-band: CI budget of the deck benches
+
+CPU time of the block benches that `signoff run` makes at every corner (all but loop, model and logic), before and
+after the cuts of 2026-12-20, and the figures each cut moved. Budget: 200 core-minutes for the whole CI (it may get
+2 cores and 120 minutes); these benches' share, at most 60 core-minutes.
+
+Measured with `/usr/bin/time -f '%U %S %e' signoff sim signoff/saved_band.toml BENCH --corner C -j 1 --out DIR`
+(CPU = user + sys), 2026-12-20 18:33-20:06 UTC, on the shared 8-core machine (load 7-10, two of these simulations
+at a time; CPU time is not inflated by the load as wall time is). Before: the tree of commit 46c26ff. After: this
+branch. A run is one corner with one set of `at` values; signoff makes a bench's runs at ss in one `signoff sim`,
+and its CPU is shared out evenly among them. Figures before come from the same runs or, where named, from the CI
+run of 2026-12-20 17:30 on 46c26ff (same decks and cells; its osc at ss reproduced to the last digit).
+
+## Table
+
+| bench | runs in CI | CPU a run, ss, before (min) | in all, before | CPU a run, ss, after (min) | in all, after | minutes |
+|---|---|---|---|---|---|---|
+| osc | 6 | 9.69 | 58.1 | 6.55 | 41.3 | 26 |
+| cnt_long | 4 | 5.28 | 21.1 | 5.28 | 21.1 | 16 |
+| pfd_cp_mm | 3 | 5.00 | 15.0 | 3.20 | 13.0 | 10 |
+| cnt | 7 | 1.82 | 12.8 | 1.82 | 12.8 | 6 |
+| osc_supply | 3 | 3.70 | 11.1 | 2.57 | 8.8 | 12 |
+| div | 4 | 2.22 | 8.9 | 2.22 | 8.9 | 7 |
+| osc_settle | 3 | 2.86 | 8.6 | 1.96 | 7.4 | 9 |
+| ring_start | 3 | 2.85 | 8.6 | 2.14 | 7.2 | 9 |
+| cp | 5 | 1.65 | 8.2 | 1.07 | 5.8 | 5 |
+| pfd | 7 | 0.93 | 6.5 | 0.93 | 6.5 | 3 |
+| pfd_cp | 3 | 0.84 | 2.5 | 0.84 | 2.5 | 3 |
+| duty | 3 | 0.82 | 2.5 | 0.82 | 2.5 | 3 |
+| bias | 3 | 0.36 | 1.1 | 0.36 | 1.1 | 2 |
+| bias_lpf | 3 | 0.32 | 1.0 | 0.32 | 1.0 | 2 |
+| lpf | 3 | 0.03 | 0.1 | 0.03 | 0.1 | 2 |
+| all | 60 | | 166.0 | | 140.0 | |
+
+Runs in CI: each corner once for every set of `at` values its rows ask (osc: tt, ss, ff, each with wirex 1 and 2;
+cnt: tt, ss, ff, fck = 11.5 GHz at each, ss at -40 C; pfd: tt, ss, ff, the cold and hot crossings at ss and ff; cp:
+tt, ss, ff, ss with R and C x0.8, ss at -40 C; div and cnt_long: tt, ss, ff, ss at -40 C). In all, before: each run
+at its ss CPU, 166.0 core-minutes; the ss CPU understates osc, whose ff runs (the fastest bands, 2 ps steps) took
+8.1-8.5 minutes after the cut, so about 12 before (159 ns against 106 ns of the same 2 ps steps). In all, after:
+140.0 core-minutes, with the CPU measured at each corner where a change made the corners differ (osc, osc_supply,
+osc_settle, ring_start, pfd_cp_mm, cp: tt and ff runs of 19:09-19:51), ss CPU times runs elsewhere; at the ss CPU
+alone, 130.6. The target of 60 core-minutes is not reached (Not reached, below).
+
+CPU a run after, by corner: osc at ss 6.64 and 6.47 minutes (wirex 1, 2), at tt 5.11 and 6.59, at ff 8.08 and 8.45;
+osc_supply 2.57 / 2.42 / 3.82 at ss / tt / ff; osc_settle 1.96 / 2.50 / 2.98; ring_start 2.14 / 2.25 / 2.80;
+pfd_cp_mm 3.20 / 3.91 / 5.87 (wall 1.8 / 2.2 / 3.1 minutes, two seeds at a time); cp 1.07 / 1.20 / 1.44. The same
+bench's CPU varied by up to 30% between runs of equal steps (osc at tt: 5.11 and 6.59 minutes for 41 276 steps
+each), the shared machine's load.
+
+minutes (signoff's time-out of a run): about three times the slowest measured CPU of a run (standing for the wall
+time of a run alone on an idle core), at least 2; for pfd_cp_mm three times its wall at ff. osc had 15 and timed
+out in the CI run of 17:30 at ff and at tt with doubled wires (a machine at load 12-13).
+
+## What changed and why
+
+1. **Largest step of the oscillator decks 2 -> 3 ps at tt and ss** (osc, osc_supply, osc_settle, ring_start). Every
+   step of these runs was the largest one (data rows = stop time / 2 ps: osc 79 523 rows for 159 ns), so the step,
+   not the accuracy control, set their cost. 3 ps is 67 steps a period at 5 GHz (tool notes: 50 a period for
+   frequency). At ff the decks keep 2 ps: 3 ps stopped osc@ff at 0.185 ns ("timestep too small" at xb.pdb;
+   doc/failures.md, CI budget), so each deck sets its step from its supply (above 0.72 V: 2 ps).
+2. **osc's windows by corner.** Each level's window is 1.1 periods of the slowest case at ss with doubled wires; at
+   tt the bands run at least 1.38 times faster (same code and vctrl; the CI run's tables), at ff faster still, so
+   the windows are scaled by osc_sp = 0.7 at tt and 0.55 at ff (a `.param` chosen by the supply, as bench duty
+   chooses its code): 124 and 106 ns against 159 ns. The settling before each level is not scaled. The shortest
+   window in periods of its own corner (1.1 osc_sp period(code) times the measured f): 1.13 at ss with doubled
+   wires (unchanged), 1.32 and 1.31 at tt, 1.73 and 1.71 at ff (single and doubled wires, runs below).
+3. **pfd_cp_mm: largest step 4 -> 8 ps at tt and ss** (Gear). Every step of the 4 ps runs was 4 ps (2 519 rows for
+   9.6 ns); at 8 ps the edges set the step (1 394 rows). At ff it keeps 4 ps: 8 ps stopped seed 5 there ("timestep
+   too small" at xbias.pdb; doc/failures.md, CI budget), so the deck sets its step from its supply as the
+   oscillator decks do.
+4. **cp: largest step 50 -> 100 ps** in the four current transients (through the 20 ns idles).
+5. **Tried and not kept: osc's levels swept code by code at each vctrl** (four vctrl steps in all, 131 ns against
+   159 ns). Levels read 50 ps after a carry came out up to 1.76% low (doc/failures.md, CI budget). The same runs
+   showed that the committed order reads the even codes' top level (vctrl = vdd - 0.20) 50 ps after a carry, up to
+   0.75% low (code 48, ss, doubled wires); that stays as it was, recorded there.
+6. **Tried and not kept: pfd_cp at 8 ps** (below).
+
+## Figures moved
+
+Before -> after, each run named. Margin: distance from the row's limit before.
+
+### osc (3 ps at tt and ss; windows x 0.7 at tt, x 0.55 at ff, 2 ps there)
+
+Before: ss from `signoff sim ... osc --corner ss` (18:33, equal to the CI run), tt from the CI run; ff from the
+design review's figures (bench osc, 2026-12-20: f(63, vcal) 3.858 and 3.839 GHz with doubled wires, f(1, vcal)
+12.733 GHz, headroom 178.2 MHz). After: `signoff sim ... osc --corner C --at wirex=W` (ss 18:53-19:01, tt w1 19:09,
+ff w1 19:13, tt w2 19:24, ff w2 19:24).
+
+| row | figure | limit | ss before | ss after | ss w2 before | ss w2 after | tt before | tt after |
+|---|---|---|---|---|---|---|---|---|
+| range_low | f_lo_ghz | <= 4.0 | 1.3626 | 1.3626 | 1.3550 | 1.3549 | 2.2824 | 2.2820 |
+| range_high | f_hi_ghz | >= 5.0 | 6.7407 | 6.7313 | 5.8789 | 5.8724 | 9.4623 | 9.4364 |
+| band_overlap | overlap_min_mhz | >= 15.6 | 105.1 | 104.9 | 104.3 | 103.5 | 233.6 | 232.9 |
+| bank_low_guard | lo_guard_mhz | >= 0 | 2606.4 | 2606.4 | 2614.0 | 2614.1 | 1686.6 | 1687.0 |
+| bank_high_guard | hi_guard_mhz | >= 0 | 1709.7 | 1700.3 | 847.9 | 841.4 | 4431.3 | 4405.4 |
+| bank_monotonic | mono_min_mhz | >= 0 | 8.64 | 8.59 | 16.18 | 16.13 | 12.00 | 12.07 |
+| bank_headroom | headroom_min_mhz | >= 30 | 54.3 | 53.8 | 35.8 | 35.6 | 128.2 | 128.0 |
+| vco_gain_vcal (tt) | kvf_vcal_mid | 0.33-0.40 | 0.3424 | 0.3420 | 0.3411 | 0.3417 | 0.3784 | 0.3783 |
+| vco_gain_span_low | kvf_span_min | >= 0.288 | 0.2783 | 0.2772 | 0.2700 | 0.2696 | 0.3406 | 0.3403 |
+| vco_gain_span_high | kvf_span_max | <= 0.432 | 0.3928 | 0.3927 | 0.4031 | 0.4050 | 0.4123 | 0.4137 |
+| vco_gain_window_floor | kvf_win_min | >= 0.18 | 0.2432 | 0.2415 | 0.2389 | 0.2381 | 0.2558 | 0.2453 |
+| (no row) | kvf_fit_err_pct | | 0.142 | 0.135 | 0.083 | 0.096 | 0.095 | 0.101 |
+
+At ff (2 ps as before, windows x 0.55): f_lo_ghz 3.8582 (before 3.858), lo_guard_mhz 110.8 (111), f_hi_ghz 12.7396
+(12.733), headroom_min_mhz 178.1 (178.2); doubled wires 3.8395 (3.839), lo_guard_mhz 129.5 (130), headroom 180.1.
+tt with doubled wires (no run before: the CI run's timed out): lo_guard_mhz 1699.2, hi_guard_mhz 3429.9, overlap
+233.2, headroom 126.1 MHz, every osc row met.
+
+The 3 ps step lowers every band alike by 0.03% at ss and 0.08% at tt (mean over the 204 levels); apart from the
+levels read 50 ps after a carry (below), no level moved from that mean by more than 0.14% at ss and 0.23% at tt,
+the most at codes 0 and 1 (the fastest bands, the fewest steps a period). The guards move with f_hi (-6.5 to -26
+MHz against margins of 841 MHz or more) and the headroom by -0.2 to -0.5 MHz against margins of 5.8 MHz (ss,
+doubled wires) and more. The levels just after a carry (even codes at vdd - 0.20) moved by up to -0.58% ((32, 4) at
+ss with doubled wires), which shows them still settling (doc/failures.md, CI budget); they move kvf_win_min at tt
+by -0.0105 (margin 0.076). The rows that were missed (vco_gain_span_low at ss) stay missed by about as much (0.2772
+against 0.2783).
+
+### osc_supply, osc_settle, ring_start (3 ps at tt and ss, 2 ps at ff as before)
+
+| row | figure | limit | ss before | ss after | tt before | tt after |
+|---|---|---|---|---|---|---|
+| vco_supply | supply_ratio_max | <= 1 | 6.504 | 6.486 | 5.399 | 5.381 |
+| vco_pd_current | pd_idd_ua | <= 10 | 2.958 | 2.958 | 0.207 | 0.207 |
+| vco_pd_stopped | pd_edges | 0 | 0 | 0 | 0 | 0 |
+| bank_settle | settle_err_mhz | <= 2.4 | 0.283 | 0.299 | 0.246 | 0.246 |
+| ring_start_cm | start_ok | >= 12 | 12 | 12 | 12 | 12 |
+| ring_start_swing | start_swing_min | >= 0.8 | 0.9885 | 0.9868 | 1.0143 | 1.0135 |
+
+Before: ss from base runs of 46c26ff (18:50-19:06), tt from the CI run. After: osc_supply ss 18:50, tt 19:10;
+osc_settle ss 19:01, tt 19:16; ring_start ss 19:03, tt 19:19. osc_supply at ff (19:31) equal to the CI run's to the
+last digit (same 2 ps steps). vco_supply stays missed (pending).
+
+### pfd_cp_mm (8 ps)
+
+| row | figure | limit | ss before | ss after | tt before | tt after |
+|---|---|---|---|---|---|---|
+| pump_offset_3sigma | mm_offset_3s_ps | <= 10 | 8.938 | 8.921 | 7.136 | 7.120 |
+| pump_di_sigma | mm_di_sigma_pct | <= 4.2 | 0.390 | 0.388 | 0.267 | 0.263 |
+| pump_mm_seeds | mm_seeds | >= 16 | 16 | 16 | 16 | 16 |
+
+Each seed's offset moved by at most 0.25 ps at ss (0.06 ps at tt), mean +0.08 ps: the 3-sigma figure by -0.017 ps
+against a margin of 1.06 ps. The worst seed stays seed 16 at ss and 3 at tt. Before: ss base run of 46c26ff
+(19:05), tt the CI run; after: ss 19:06, tt 19:21.
+
+### cp (100 ps through the idles)
+
+| row | figure | limit | ss before | ss after | tt before | tt after | ff before | ff after |
+|---|---|---|---|---|---|---|---|---|
+| icp_default (tt) | icp_ua | 45-55 | 42.064 | 42.063 | 50.906 | 50.906 | 66.623 | 66.626 |
+| icp_r1 | icp_r1_v | 0.562-0.843 | 0.69657 | 0.69657 | 0.70250 | 0.70250 | 0.73552 | 0.73555 |
+| icp_flat | icp_flat_pct | <= 2 | 0.9064 | 0.9069 | 0.4495 | 0.4548 | 0.5872 | 0.5915 |
+| icp_flat_slow_low_rc (ss, R and C x0.8) | icp_flat_pct | <= 2 | 1.2596 | 1.2596 | | | | |
+| cp_mismatch | mismatch_pct | <= 5 | 1.1491 | 1.1489 | 1.3314 | 1.3127 | 1.6317 | 1.6383 |
+| cp_leakage, offsets, power | leak_na, servo/ref_offset_mv, power_uw | | unchanged (DC sweeps and the 5 ps power run) | | | | | |
+| cp_run, cp_run_slow_cold | run_complete | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+
+Every Icp within 0.02%, every spread and mismatch within 0.025 percentage points (mismatch at isel 00, ss at -40
+C). Before: ss base runs of 46c26ff (19:39, its three runs at ss), tt and ff the CI run; after: ss 19:39, tt 19:44,
+ff 19:47 (each corner's three runs of `--corner`, the crossing rows' `at` included).
+
+### Tried and not kept: pfd_cp at 8 ps
+
+pump_offset_ps 1.025 -> 0.778 ps at ss and 0.170 -> 0.325 at tt, pump_lin_pct 2.84 -> 2.37 and 2.40 -> 0.99% (rows
+5 ps, 10%): within the margins, but the linearity figure changed by more than half at tt, and the saving was 12 s a
+run (50 -> 38 s at ss). Runs: pfd_cp@ss (base 19:51, 8 ps 19:51), pfd_cp@tt 19:51 against the CI run. pfd_cp stays
+at 4 ps.
+
+## Not reached
+
+140 core-minutes after against a share of 60. What stays, biggest first, and what would cut it (none tried here
+unless said):
+
+- osc, 41.3: the ff runs keep 2 ps (8.1-8.5 minutes each) because 3 ps stopped at xb.pdb; chgtol = 1e-16 cured that
+  collapse in bench bias (doc/failures.md, Pump) and would allow 3 ps at ff, about -5 core-minutes, after a
+  before/after at ff. Sweeping the codes at each vctrl (-17% of each run) needs a settling after a code step that
+  grows with the bits it switches (doc/failures.md, CI budget), which would also mend the carry levels.
+- cnt_long, 21.1: its window of 1279 quarter cycles is the row's; its step is set by the accuracy control (25 422
+  rows for 65.4 ns at a 4 ps cap) and 8 ps stopped it (doc/failures.md, Counting). Nothing cut.
+- pfd_cp_mm, 13.0: ff keeps 4 ps (5.9 minutes). The 16 seeds are the row's.
+- cnt, 12.8 (seven runs) and div, 8.9: their steps are set by 50 a cycle and the accuracy control; nothing cut.
+- pfd, 6.5 (seven runs): every step is its 4 ps cap (17 942 rows for 69.5 ns), but the reset pulse at ss is 55.6 ps
+  against at most 60, and 4 ps was already 0.5 ps from a 1 ps run; a coarser step would move it by a share of that
+  margin, so it was not cut.
+- osc_supply, osc_settle, ring_start: 2 ps at ff as osc.
+
+Not run: the whole `signoff run` of the configuration after the cuts (only the benches above, one corner at a time,
+through `signoff sim`); osc at tt with doubled wires has no run before (the CI run's timed out).
