@@ -11,7 +11,7 @@ bench/osc_post.py reads the schedules from here (stop times, supply levels).
 Levels: code 0 and 63 at vcal; codes 1..62 at the window's ends and vcal, and codes 1, 9, .., 57 also at
 the quarter points: vctrl = 0.20 + i (vdd - 0.40) / 4, i = 0, 2, 4 (i = 1, 3 on the check codes), rising for
 odd codes and falling for even ones, so that the code steps while vctrl holds. (Sweeping the codes at each vctrl
-instead, four vctrl steps in all, read levels just after a carry up to 1.5% off at ss: doc/failures.md, CI
+instead, four vctrl steps in all, read levels just after a carry up to 1.8% off at ss: doc/failures.md, CI
 budget.)
 """
 
@@ -24,7 +24,8 @@ FAST_STEP = (0.72, 2)   # ... and at a supply above 0.72 V (ff), where 3 ps stop
 # windows of bench osc: 1.1 periods of the slowest case at ss with doubled wires, times osc_sp, chosen by the
 # corner's supply (as bench duty chooses its code): tt's bands run at least 1.38 times ss's (same code and
 # vctrl), doubled wires at least 0.86 times single ones, and ff's bands faster than tt's (bench osc, CI run
-# of 2026-12-20); 0.7 and 0.55 keep every window at 1.1 of its corner's slowest period or more
+# of 2026-12-20); with 0.7 and 0.55 the shortest window is 1.31 and 1.71 of its corner's period at tt and ff
+# against 1.13 at ss (bench osc, signoff sim, 2026-12-20 19:09-19:24)
 SPEEDS = ((0.72, 0.55), (0.68, 0.7))   # (vdd above, osc_sp); 1 below both
 
 
