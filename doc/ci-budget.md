@@ -183,5 +183,7 @@ unless said):
   margin, so it was not cut.
 - osc_supply, osc_settle, ring_start: 2 ps at ff as osc.
 
-Not run: the whole `signoff run` of the configuration after the cuts (only the benches above, one corner at a time,
-through `signoff sim`); osc at tt with doubled wires has no run before (the CI run's timed out).
+The committed decks (the step set by the supply) of ring_start and osc_settle at ss and of pfd_cp_mm at tt, run
+again at 20:07-20:11, gave the figures above to the last digit. Not run: the whole `signoff run` of the
+configuration after the cuts (only the benches above, one corner at a time, through `signoff sim`); osc at tt with
+doubled wires has no run before (the CI run's timed out).
