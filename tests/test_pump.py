@@ -119,6 +119,15 @@ def test_deck_sets_its_seed_above_the_header():
     assert sum(1 for l in lines if l.startswith(".option seed")) == 1
 
 
+def test_deck_runs_to_stop_with_its_largest_step():
+    lines = mm.deck(3, "01", "/h/header.sp", "/h/netlist.sp").splitlines()
+    tran = [l.split() for l in lines if l.startswith("tran ")]
+    assert tran == [["tran", "1p", "9.600n", "0", "$tm"]]
+    assert mm.STOP == pytest.approx(9.6e-9)
+    k = lines.index("let tmax = 8e-12")
+    assert lines[k + 1:k + 5] == ["if vsup > 0.72", "  let tmax = 4e-12", "end", 'set tm = "$&tmax"']
+
+
 # ---- loop filter values ----
 def test_lpf_values_review_case():
     # the review's values for Kv/f = 0.33 /V at 50 uA: R1 about 15.8 k, C1 5.1 pF, C2 0.2 pF, b = 25

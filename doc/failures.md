@@ -674,3 +674,28 @@ Bench runs with every wire load doubled (wirex = 2) against the corners' own (do
   2026-12-20 19:42, and pfd at ss, 19:45: "the deck of bench duty never uses {wirex}, which this row or its
   corners set"). Cause: bench/duty.sp and bench/pfd.sp name no {wirex}; their cells do. Fix: none in these files
   (bench/ is the benches'); the CI run's decks of both, with `.param wirex=2`, run by ngspice (doc/wires.md).
+
+## CI budget
+
+- **Bench osc with the codes swept at each vctrl read levels just after a carry up to 1.76% off.** Runs: osc@ss and
+  osc@ss with doubled wires (signoff sim, 2026-12-20 18:43, 3 ps steps), the levels reordered so that vctrl stepped
+  four times in all (131 ns against 159 ns, CPU 6.0 against 9.7 minutes a run). Against the committed order (CI run
+  of 2026-12-20): the levels read 50 ps after a multi-bit code step came out low, by the weight of the bit that
+  switched (ascending at vcal, doubled wires: codes 16, 32, 48 -0.59, -1.46, -0.86%; other multiples of 8 -0.11 to
+  -0.37%; of 4 -0.04 to -0.12%), the check codes' quarter points, 50 ps after an 8-LSB step, -0.14 to -1.68%
+  (kvf_fit_err_pct 1.86% against 0.08%), and mono_min_mhz fell 16.18 -> 7.48 MHz. Cause: after a carry the ring
+  takes longer than CODE_SETTLE (50 ps) and the level's window to settle. Fix: the committed order kept (code steps
+  of one LSB at the window's ends, vctrl steps settled 250 ps).
+- **The committed order reads the even codes' top level 50 ps after a carry.** Same runs: (c, vdd - 0.20) of an
+  even code c follows the carry c - 1 -> c; read after a one-LSB step in the swept order it was higher by 0.47%
+  (16), 0.25% (32), 0.75% (48), 0.21-0.29% (24, 40, 56) at ss with doubled wires; such levels feed overlap_min_mhz
+  (f(k + 1, vdd - 0.20)), the headroom's slower band and the quadratic of Kv/f. The error lowers the overlap and
+  the headroom (conservative) and tilts the even bands' Kv/f fit. Open: a settling after a code step that grows
+  with the bits it switches (not measured yet).
+- **Bench osc at ff stopped at 0.185 ns with 3 ps steps.** Run: osc@ff (signoff sim, 2026-12-20 19:10, 3 ps largest
+  step): "timestep too small ... trouble with node xb.pdb", the kit's step collapse of the Oscillator and Pump
+  notes (4 ps had stopped osc at tt and ff). Fix: the oscillator decks (osc, osc_supply, osc_settle, ring_start)
+  take 3 ps at most below 0.72 V of supply (tt, ss) and 2 ps above it (ff), by the supply of their source Vdd.
+- **pfd_cp_mm at ff stopped at seed 5 with 8 ps steps.** Run: pfd_cp_mm@ff (signoff sim, 2026-12-20 19:37, 8 ps
+  largest step): "timestep too small" at 0.565 ns, node xbias.pdb, as rst falls. Fix: pfd_cp_mm takes 8 ps at most
+  below 0.72 V of supply (tt, ss) and 4 ps, as before, above it (ff).
