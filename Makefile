@@ -110,11 +110,12 @@ logic: logic-build
 #   make model        model/build/sbmodel (modes in doc/interfaces.md, section "Loop model")
 #   make model-test   the model's tests with known answers (model/test_model.cpp, tests/cases/model_*)
 #   make model-plot PARAMS=RUN/params.json [MODEL_N=20]   doc/plots/coldstart_CORNER.png from bench model's file
+#   make noise-plot PARAMS=RUN/params.json   doc/plots/phase_noise_CORNER.png: the jitter budget by source
 MODEL_RTL = $(wildcard rtl/*.sv)
 MODEL_CXX = g++ -std=c++17 -O2 -Wall
 VL_ROOT = $(shell verilator --getenv VERILATOR_ROOT)
 VL_INC = -isystem model/build/vl -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd
-.PHONY: model model-test model-plot
+.PHONY: model model-test model-plot noise-plot
 MODEL_N ?= 20
 model: model/build/sbmodel
 
@@ -143,3 +144,12 @@ model-plot: model/build/sbmodel
 	g=$$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1])).get("generated", "parameters"))' $(PARAMS)); \
 	python3 model/plot_coldstart.py build/model/coldstart-$$c.csv doc/plots/coldstart_$$c.png \
 	  "model cold start, N = $(MODEL_N), k = 16, phase 0: $$g"
+
+noise-plot: model/build/sbmodel
+	test -n "$(PARAMS)" || { echo "make noise-plot PARAMS=RUN/params.json (bench model's run folder)"; exit 1; }
+	mkdir -p build/model
+	c=$$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["corner"])' $(PARAMS)); \
+	model/build/sbmodel $(PARAMS) jitter --csv build/model/jitter-$$c.csv --log build/model/jitter-$$c.log; \
+	g=$$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1])).get("generated", "parameters"))' $(PARAMS)); \
+	python3 model/plot_noise.py build/model/jitter-$$c.csv doc/plots/phase_noise_$$c.png \
+	  "phase noise by source, N = 20, an estimate from the ISF and .noise: $$g"

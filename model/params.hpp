@@ -33,6 +33,17 @@ private:
     std::set<std::string> said_;
 };
 
+// noise (optional): the jitter budget's sources at the N = 20 lock point, on one log-spaced grid (bench/sb/noise.py)
+struct NoiseParams {
+    bool present = false;
+    int n = 20, code = -1;
+    double vctrl_v = 0, f0_hz = 0, pump_on_fraction = 0;
+    std::vector<double> f_hz;                  // rising, > 0
+    std::vector<double> ring_sphi, ring_white, ring_flicker;  // rad^2/Hz, the free-running ring
+    std::vector<double> vcovi_sv, bias_sv;     // V^2/Hz, referred to vctrl
+    std::vector<double> cp_si, bias_si;        // A^2/Hz into vctrl, averaged by the pump's on fraction
+};
+
 struct Params {
     std::string corner;
     double vdd = 0, temp = 0, fref_hz = 0;
@@ -60,6 +71,10 @@ struct Params {
     // settle (optional)
     bool has_bank_step = false;
     double bank_step_hz = 0;
+
+    // noise (optional)
+    bool has_temp = false;
+    NoiseParams noise;
 };
 
 namespace detail {
@@ -106,6 +121,43 @@ inline void all_positive(const std::vector<double>& v, const std::string& name) 
         if (!(x > 0)) throw ParamError("parameters: " + name + " holds a value that is not > 0");
 }
 
+inline std::vector<double> densities(const json::Value& obj, const std::string& key, const std::string& where,
+                                     size_t len) {
+    std::vector<double> v = numbers(need(obj, key, where), where + "." + key);
+    if (v.size() != len) throw ParamError("parameters: " + where + "." + key + " is not as long as noise.f_hz");
+    for (double x : v)
+        if (x < 0) throw ParamError("parameters: " + where + "." + key + " holds a negative density");
+    return v;
+}
+
+inline void parse_noise(const json::Value& nz, NoiseParams& n) {
+    n.present = true;
+    n.n = static_cast<int>(number(nz, "n", "noise"));
+    if (n.n < 16 || n.n > 20) throw ParamError("parameters: noise.n must be 16..20");
+    n.code = static_cast<int>(number(nz, "code", "noise"));
+    if (n.code < 0 || n.code > 63) throw ParamError("parameters: noise.code must be 0..63");
+    n.vctrl_v = number(nz, "vctrl_v", "noise");
+    n.f0_hz = positive(nz, "f0_hz", "noise");
+    n.pump_on_fraction = positive(nz, "pump_on_fraction", "noise");
+    if (n.pump_on_fraction >= 1) throw ParamError("parameters: noise.pump_on_fraction must be below 1");
+    n.f_hz = numbers(need(nz, "f_hz", "noise"), "noise.f_hz");
+    rising_grid(n.f_hz, "noise.f_hz");
+    all_positive(n.f_hz, "noise.f_hz");
+    if (n.f_hz.front() > 1e4 * (1 + 1e-9) || n.f_hz.back() < 1e8 * (1 - 1e-9))
+        throw ParamError("parameters: noise.f_hz does not span 10 kHz .. 100 MHz");
+    const size_t len = n.f_hz.size();
+    const json::Value& ring = need(nz, "ring", "noise");
+    n.ring_sphi = densities(ring, "sphi_rad2_hz", "noise.ring", len);
+    n.ring_white = densities(ring, "white_rad2_hz", "noise.ring", len);
+    n.ring_flicker = densities(ring, "flicker_rad2_hz", "noise.ring", len);
+    const json::Value& sv = need(nz, "vctrl_v2_hz", "noise");
+    n.vcovi_sv = densities(sv, "vcovi", "noise.vctrl_v2_hz", len);
+    n.bias_sv = densities(sv, "bias", "noise.vctrl_v2_hz", len);
+    const json::Value& si = need(nz, "pump_a2_hz", "noise");
+    n.cp_si = densities(si, "cp", "noise.pump_a2_hz", len);
+    n.bias_si = densities(si, "bias", "noise.pump_a2_hz", len);
+}
+
 }  // namespace detail
 
 inline Params parse_params(const std::string& text) {
@@ -123,8 +175,10 @@ inline Params parse_params(const std::string& text) {
     if (corner.kind != json::Value::Kind::String) throw ParamError("parameters: corner is not a string");
     p.corner = corner.str;
     p.vdd = positive(root, "vdd", "top");
-    if (!(root.has("temp") && root.obj.at("temp").kind == json::Value::Kind::Null))
-        p.temp = number(root, "temp", "top");  // not used by the equations; null allowed
+    if (!(root.has("temp") && root.obj.at("temp").kind == json::Value::Kind::Null)) {
+        p.temp = number(root, "temp", "top");  // R1's thermal noise; null allowed
+        p.has_temp = true;
+    }
     p.fref_hz = positive(root, "fref_hz", "top");
     p.n_default = static_cast<int>(number(root, "n_default", "top"));
     p.k_default = static_cast<int>(number(root, "k_default", "top"));
@@ -199,6 +253,9 @@ inline Params parse_params(const std::string& text) {
             p.bank_step_hz = number(st, "bank_step_hz", "settle");
         }
     }
+
+    // noise (optional)
+    if (root.has("noise")) parse_noise(root.obj.at("noise"), p.noise);
 
     // ranges the model relies on
     if (p.n_default < 16 || p.n_default > 20) throw ParamError("parameters: n_default must be 16..20");

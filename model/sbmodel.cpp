@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// sbmodel: the loop model's program (figures, step, coldstart)
+// sbmodel: the loop model's program (figures, jitter, step, coldstart)
 // ----------------------------------------------------------------------------
 #include <cmath>
 #include <cstdio>
@@ -11,6 +11,7 @@
 #include <vector>
 
 #include "cases.hpp"
+#include "noise.hpp"
 
 using namespace sb;
 
@@ -18,6 +19,7 @@ namespace {
 
 const char* kUsage =
     "usage: sbmodel PARAMS.json figures [--log FILE]\n"
+    "       sbmodel PARAMS.json jitter [--csv FILE] [--log FILE]\n"
     "       sbmodel PARAMS.json step --n N --code C --vctrl V --phase-ps PS --periods P [--csv FILE] [--log FILE]\n"
     "       sbmodel PARAMS.json coldstart --n N --k K [--phase P] [--csv FILE] [--log FILE]\n"
     "       sbmodel PARAMS.json refloss --n N --level high|low [--shift-ps S] [--csv FILE] [--log FILE]\n";
@@ -44,6 +46,58 @@ struct Args {
 };
 
 void row(const char* name, double x) { std::printf("%s = %.4f\n", name, x); }
+
+// ---- jitter: the budget at the noise section's lock point (N = 20, the code its runs were made at) ----
+void jitter_rows(const Params& P, Log& log, const std::string& csv_path) {
+    const NoiseParams& nz = P.noise;
+    if (!nz.present) throw ParamError("parameters: no noise section (bench model's noise runs)");
+    if (!P.has_temp) throw ParamError("parameters: temp is null: R1's thermal noise needs the temperature");
+    Osc osc(P, log);
+    Pump pump(P, log);
+    const double f0 = nz.n * P.fref_hz;
+    LockPoint lp = lock_point(osc, pump, P, nz.code, f0, P.pump_isel);
+    if (!lp.ok) throw std::runtime_error("jitter: code " + std::to_string(nz.code) + " does not reach " +
+                                         fmt("%.4f", f0 / 1e9) + " GHz for vctrl in 0..vdd");
+    OpenLoop ol = open_loop(P, lp, nz.n);
+    Budget b = budget(nz, ol, P.temp, f0);
+    log.assume("jitter: the reference is ideal; the pfd, the divider and the phase buffers add no noise");
+    log.line("jitter: N " + std::to_string(nz.n) + ", code " + std::to_string(nz.code) + ", lock point vctrl " +
+             fmt("%.4f", lp.v) + " V (noise runs at " + fmt("%.4f", nz.vctrl_v) + " V, ring at " +
+             fmt("%.5f", nz.f0_hz / 1e9) + " GHz), Kv " + fmt("%.4g", lp.kv) + " Hz/V, Icp " + fmt("%.4g", lp.icp) +
+             " A, fc " + fmt("%.3f", ol.fc_hz() / 1e6) + " MHz, pm " + fmt("%.2f", ol.pm_deg()) + " deg; R1 " +
+             fmt("%.1f", P.r1_ohm) + " ohm at " + fmt("%.1f", P.temp) + " C: " + fmt("%.4g", b.r1_sv) +
+             " V^2/Hz; pump on fraction " + fmt("%.5f", nz.pump_on_fraction));
+    std::string parts;
+    for (const auto& s : b.sources)
+        parts += " " + s.name + " " + fmt("%.4f", s.jitter_s * 1e12) + " ps (" +
+                 fmt("%.1f", 100 * s.jitter_s * s.jitter_s / (b.jitter_s * b.jitter_s)) + "%)";
+    log.line("jitter budget, 10 kHz .. 100 MHz, by source (share of the variance):" + parts);
+    log.line("jitter_ps: estimate from simulated ISF and .noise device noise, not a noiseless run's jitter: " +
+             fmt("%.4f", b.jitter_s * 1e12) + " ps");
+    for (double fx : {1e4, 1e5, 1e6, 1e7, 1e8}) {
+        std::string at = "phase noise at " + fmt("%.0f", fx) + " Hz, dBc/Hz (L = S_phi / 2):";
+        size_t i = std::lower_bound(b.f.begin(), b.f.end(), fx * (1 - 1e-9)) - b.f.begin();
+        for (const auto& s : b.sources) at += " " + s.name + " " + fmt("%.1f", 10 * std::log10(s.sphi[i] / 2));
+        at += " total " + fmt("%.1f", 10 * std::log10(b.total[i] / 2)) + ", ring free-running " +
+              fmt("%.1f", 10 * std::log10(b.ring_free[i] / 2));
+        log.line(at);
+    }
+    if (!csv_path.empty()) {
+        std::FILE* csv = std::fopen(csv_path.c_str(), "w");
+        if (!csv) throw std::runtime_error("cannot write " + csv_path);
+        std::fprintf(csv, "f_hz");
+        for (const auto& s : b.sources) std::fprintf(csv, ",%s", s.name.c_str());
+        std::fprintf(csv, ",total,ring_free\n");
+        for (size_t i = 0; i < b.f.size(); ++i) {
+            std::fprintf(csv, "%.6g", b.f[i]);
+            for (const auto& s : b.sources) std::fprintf(csv, ",%.6g", s.sphi[i]);
+            std::fprintf(csv, ",%.6g,%.6g\n", b.total[i], b.ring_free[i]);
+        }
+        std::fclose(csv);
+    }
+    row("jitter_ps", b.jitter_s * 1e12);
+    for (const auto& s : b.sources) row(("jitter_" + s.name + "_ps").c_str(), s.jitter_s * 1e12);
+}
 
 // ---- figures ----
 int figures(const Params& P, Log& log) {
@@ -224,6 +278,8 @@ int figures(const Params& P, Log& log) {
         log.line("span rows: not printed, no lock point inside the measured window");
         status = 3;
     }
+    if (P.noise.present) jitter_rows(P, log, "");
+    else log.line("jitter rows: not printed, the parameter file has no noise section (bench model adds it)");
     return status;
 }
 
@@ -353,6 +409,10 @@ int main(int argc, char** argv) {
         Params P = load_params(path);
         log.line("parameters: " + path + " (corner " + P.corner + ")");
         if (mode == "figures") return figures(P, log);
+        if (mode == "jitter") {
+            jitter_rows(P, log, a.has("csv") ? a.opt.at("csv") : "");
+            return 0;
+        }
         if (mode == "step") return step(P, a, log);
         if (mode == "coldstart") return coldstart(P, a, log);
         if (mode == "refloss") return refloss(P, a, log);

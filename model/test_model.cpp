@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "loop.hpp"
+#include "noise.hpp"
 
 using namespace sb;
 
@@ -383,6 +384,109 @@ void test_bad_params(const std::string& sbmodel, const std::string& cases) {
     }
 }
 
+// ---- jitter: integrals of known spectra ----
+void test_noise_integral() {
+    std::vector<double> f = log_grid(1e4, 1e8, kJitterPerDecade);
+    const double s0 = 3e-13, a = 2e-2, f0 = 5e9;
+    std::vector<double> white(f.size(), s0), inv2, inv1;
+    for (double x : f) { inv2.push_back(a / (x * x)); inv1.push_back(a * 1e-8 / x); }
+    double w = integrate(f, white), exact_w = s0 * (1e8 - 1e4);
+    check(std::fabs(w / exact_w - 1) < 1e-12, "jitter: white " + num(s0) + " rad^2/Hz integrates to " + num(w));
+    double j = jitter_s(f, white, f0), exact_j = std::sqrt(exact_w) / (2 * M_PI * f0);
+    check(std::fabs(j / exact_j - 1) < 1e-12,
+          "jitter: a white source of 3e-13 rad^2/Hz gives " + num(j * 1e12) + " ps, known " + num(exact_j * 1e12));
+    double i2 = integrate(f, inv2), e2 = a * (1 / 1e4 - 1 / 1e8);
+    check(std::fabs(i2 / e2 - 1) < 1e-9, "jitter: 1/f^2 integrates to " + num(i2) + ", known " + num(e2));
+    double i1 = integrate(f, inv1), e1 = a * 1e-8 * std::log(1e4);
+    check(std::fabs(i1 / e1 - 1) < 1e-9, "jitter: 1/f integrates to " + num(i1) + ", known " + num(e1));
+    // a factor of 2 in the spectrum moves the jitter by sqrt(2), not 2 or 1
+    std::vector<double> twice(f.size(), 2 * s0);
+    double r = jitter_s(f, twice, f0) / j;
+    check(std::fabs(r - std::sqrt(2.0)) < 1e-12, "jitter: twice the spectrum, " + num(r) + " x the jitter");
+    // a table between its points: power law
+    std::vector<double> tf = {1e4, 1e6}, ts = {1e-2, 1e-6};
+    double mid = loglog(tf, ts, 1e5);
+    check(std::fabs(mid / 1e-4 - 1) < 1e-12, "jitter: 1/f^2 table read at 100 kHz " + num(mid));
+}
+
+// ---- jitter: the loop's transfer functions at their limits ----
+void test_noise_loop() {
+    const double icp = 50e-6, r1 = 13.8e3, c1 = 5.88e-12, c2 = 0.235e-12, kv = 1.75e9, n = 20, T = 4e-9;
+    OpenLoop ol{icp, r1, c1, c2, kv, n, T};
+    NoiseLoop lp{ol};
+    bool same = true;
+    for (double fx : {1e4, 1e6, 1e7, 3e7, 1e8}) {
+        double w = 2 * M_PI * fx;
+        auto l = lp.loop(w);
+        double d = std::remainder(std::arg(l) * 180 / M_PI + 180 - ol.phase_deg(w), 360.0);
+        same = same && std::fabs(std::abs(l) / ol.mag(w) - 1) < 1e-9 && std::fabs(d) < 1e-6;
+    }
+    check(same, "jitter: L(j w) has OpenLoop's magnitude and phase from 10 kHz to 100 MHz");
+    double w_lo = 2 * M_PI * 1e4, w_hi = 2 * M_PI * 1e9;
+    double pump_lo = lp.pump(w_lo), pump_known = std::pow(2 * M_PI * n / icp, 2);
+    check(std::fabs(pump_lo / pump_known - 1) < 1e-3,
+          "jitter: pump to phase at 10 kHz " + num(pump_lo) + " rad^2/A^2, in band (2 pi N / Icp)^2 " + num(pump_known));
+    check(lp.ring(w_lo) < 1e-6 && std::fabs(lp.ring(w_hi) - 1) < 0.02,
+          "jitter: ring high-passed: " + num(lp.ring(w_lo)) + " at 10 kHz, " + num(lp.ring(w_hi)) + " at 1 GHz");
+    double v_hi = lp.vctrl(w_hi), v_known = std::pow(2 * M_PI * kv / w_hi, 2);
+    check(std::fabs(v_hi / v_known - 1) < 0.02, "jitter: vctrl to phase at 1 GHz " + num(v_hi) + ", open (Kv/f)^2 " +
+                                                    num(v_known));
+    double w1 = 2 * M_PI * 1e4, ratio = lp.r1(w1) / lp.vctrl(w1), c_ratio = std::pow(c1 / (c1 + c2), 2);
+    check(std::fabs(ratio / c_ratio - 1) < 1e-3, "jitter: R1's noise at 10 kHz is vctrl's x (C1/(C1+C2))^2: " + num(ratio));
+}
+
+// ---- jitter: the budget of a known white ring with a loop too weak to act ----
+void test_noise_budget() {
+    NoiseParams nz;
+    nz.present = true;
+    nz.f_hz = {1e4, 1e6, 1e8};
+    nz.ring_sphi = {1e-12, 1e-12, 1e-12};
+    nz.ring_white = nz.ring_sphi;
+    nz.ring_flicker = {0, 0, 0};
+    nz.vcovi_sv = nz.bias_sv = nz.cp_si = nz.bias_si = {0, 0, 0};
+    OpenLoop weak{1e-15, 13.8e3, 5.88e-12, 0.235e-12, 1e-3, 20, 4e-9};
+    Budget b = budget(nz, weak, 125.0, 5e9);
+    double known = std::sqrt(1e-12 * (1e8 - 1e4)) / (2 * M_PI * 5e9);
+    check(std::fabs(b.jitter_s / known - 1) < 1e-6 && b.sources.size() == 5 && b.sources[0].name == "ring",
+          "jitter: a white ring of 1e-12 rad^2/Hz, loop open: " + num(b.jitter_s * 1e12) + " ps, known " +
+              num(known * 1e12));
+    check(std::fabs(b.r1_sv / (4 * 1.380649e-23 * 398.15 * 13.8e3) - 1) < 1e-12, "jitter: R1's 4 k T R at 125 C");
+    NoiseParams none;
+    bool threw = false;
+    try { budget(none, weak, 25, 5e9); } catch (const ParamError&) { threw = true; }
+    check(threw, "jitter: no noise section is an error");
+}
+
+// ---- jitter mode on parameter files: known levels, and broken noise sections fail ----
+void test_noise_files(const std::string& sbmodel, const std::string& cases) {
+    struct Case { std::string file, expect; bool ok; };
+    std::vector<Case> all = {
+        {"noise_params.json", "jitter_ps = ", true},
+        {"noise_params_short.json", "not as long as noise.f_hz", false},
+        {"noise_params_negative.json", "negative density", false},
+        {"noise_params_missing.json", "missing key noise.vctrl_v2_hz", false},
+        {"model_params_synthetic.json", "no noise section", false},
+    };
+    for (const auto& c : all) {
+        std::string cmd = sbmodel + " " + cases + "/" + c.file + " jitter 2>&1";
+        std::FILE* pipe = popen(cmd.c_str(), "r");
+        std::string out;
+        char buf[256];
+        while (pipe && std::fgets(buf, sizeof buf, pipe)) out += buf;
+        int rc = pipe ? pclose(pipe) : -1;
+        bool rows = out.find("jitter_ps = ") != std::string::npos;
+        bool good = c.ok ? (rc == 0 && rows && out.find("jitter_ring_ps = ") != std::string::npos)
+                         : (rc != 0 && !rows && out.find(c.expect) != std::string::npos);
+        if (c.ok && good) {
+            double j = std::atof(out.c_str() + out.find("jitter_ps = ") + 12);
+            good = j > 1.5 && j < 2.5;   // the synthetic file's sources: 2.04 ps
+            check(good, c.file + ": jitter " + num(j) + " ps, the synthetic sources' 2.04 ps");
+        } else {
+            check(good, c.file + ": exit status " + std::to_string(rc) + ", message has \"" + c.expect + "\"");
+        }
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -399,6 +503,10 @@ int main(int argc, char** argv) {
     test_cal_err(argv[1], argv[2]);
     test_code_choice(argv[1], argv[2]);
     test_bad_params(argv[1], argv[2]);
+    test_noise_integral();
+    test_noise_loop();
+    test_noise_budget();
+    test_noise_files(argv[1], argv[2]);
     std::printf("%d failed\n", failures);
     return failures == 0 ? 0 : 1;
 }

@@ -619,4 +619,8 @@ def model(b, jobs=2):
     figs = sbmodel(b, path)
     for name in MODEL_ROWS:
         b.figure(name, figs[name], "sbmodel figures")
+
+    # the jitter budget: noise runs at the N = 20 lock point, params.json's noise section, the jitter rows
+    from . import noise
+    noise.budget(b, params, path, c20, jobs, cost)
     b.note(f"bench model: {time.time() - t_all:.0f} s in all")

@@ -1,0 +1,704 @@
+# ----------------------------------------------------------------------------
+# noise: the jitter budget's ISF and .noise runs and their reading
+# ----------------------------------------------------------------------------
+# Bench model's noise runs at the corner, at the N = 20 lock point (the code N = 20 chooses at vcal, vctrl where
+# the window table gives N f_ref):
+#   isf     bias, vco_vi and ring (inlined from spice/ring.sp, so that its nodes r0..r7 are reachable) with the
+#           lanes' loads, vctrl held; gaussian charge kicks into r0 (the stage output node): +Q and -Q at each of
+#           M phases, +2 Q and -2 Q at every 4th (linearity), 50 in all; the phase shift of each kick from the
+#           settled edges of r0..r7 before and after it. Gamma(theta) = 2 pi dt / T q_max / dq.
+#   stage   .noise on M copies of the vco_stage that drives r0, its ports held at the node voltages of the
+#           isf run's last cycle before the kicks at the M phases: each device's noise current into r0
+#           (thermal and flicker), the internal nodes free
+#   vco     .noise of bias and vco_vi at the lock point's vctrl: their noise referred to vctrl through
+#           v(vtn) - v(vtp) (the ring's pull-down and pull-up starving gates weighed alike)
+#   pump    .noise of the pump, up and dn on together at the lock point's vctrl, with bias: the output current
+#           noise, averaged by the on fraction t_reset f_ref
+# The model (model/noise.hpp) shapes each source with the loop at N = 20 and integrates 10 kHz .. 100 MHz.
+import math
+import re
+import time
+
+import numpy as np
+
+from . import circuit
+from .bench import ROOT, BenchError
+from .params import FREF, ISEL, LANE_C, TMAX_RING
+
+N_NOISE = 20                   # the lock point of the budget
+M_PHASES = 20                  # kick phases a cycle, each kicked with +Q and -Q
+LIN_EVERY = 4                  # every 4th phase also with +2 Q and -2 Q: 50 kicks in all
+KICK_Q = 0.25e-15              # C: about 1.5% of q_max (C_node x vdd, 15 to 20 fC); the second set is 2 Q
+KICK_SIGMA = 1.5e-12           # s: a gaussian current pulse, 3.5 ps at half height, 1.8% of a period
+T_LEAD = 1.5e-9                # the ring settles from its operating point (period within 0.3 ps by 1.5 ns, ss)
+T_PHASE = 1.0e-9               # the lead run goes on this long past T_LEAD: the period and phase the kicks are set by
+SETTLE = 0.8                   # periods after a kick before its edges count (residual 0.03 ps rms at 0.5, 0.012 at 0.7)
+GUARD = 4 * KICK_SIGMA         # an edge this close before a kick is left out
+DRIFT_DEG = 3                  # the period's slow drift: a cubic in the cycle count
+LOCAL = 2.5                    # periods of settled edges each side of a kick for its step
+F_LO, F_HI, PER_DEC = 1e4, 1e8, 10   # the budget's grid: 41 points, log-spaced
+F_TOP = 1e10                   # the pump's sweep reaches here, for the white level its gating aliases
+NODES = 8                      # ring nodes alike: eight stage outputs, each with its own devices
+KICK_NODE = "r0"
+BOLTZ = 1.380649e-23
+# pump devices left out of its on-state .noise (doc/jitter.md): with up and dn both on, the dummy node has no
+# source and the servo runs open-loop, amplifying the dummy's leakage noise; in lock the servo's loop is closed
+# and its own noise moves the dummy node, not the output current
+CP_SERVO = ["nstn", "nsn1", "nsn2", "nsa1", "nsc1", "nsa2", "nsc2", "nstp", "nsp1", "nsp2", "nsq1", "nsq2",
+            "rsa1", "rsa2", "rsd", "rz"]
+CP_DUMMY_SWITCHES = [f"nt{u}{s}{t}" for u in "abc" for s in "vw" for t in "np"]
+ROWS = ["jitter_ps", "jitter_ring_ps", "jitter_vcovi_ps", "jitter_bias_ps", "jitter_cp_ps", "jitter_r1_ps"]
+
+
+def grid(lo=F_LO, hi=F_HI, per_dec=PER_DEC):
+    n = int(round(math.log10(hi / lo) * per_dec))
+    return np.logspace(math.log10(lo), math.log10(hi), n + 1)
+
+
+# ---- deck text ----
+def subckt(text, name):
+    """(ports, body lines) of .subckt NAME in a netlist's text; comments and continuation-free lines only."""
+    m = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise BenchError(f"no .subckt {name} in the netlist")
+    body = [ln.split("$")[0].strip() for ln in m.group(2).splitlines()]
+    return m.group(1).split(), [ln for ln in body if ln and not ln.startswith("*")]
+
+
+def inline(parent_text, name, conns):
+    """The instance lines of parent NAME (which only instantiates) with its ports replaced by conns: its inner
+    nodes become top-level nets."""
+    ports, body = subckt(parent_text, name)
+    if len(ports) != len(conns):
+        raise BenchError(f"{name}: {len(conns)} connections for {len(ports)} ports")
+    mp = dict(zip(ports, conns))
+    out = []
+    for ln in body:
+        f = ln.split()
+        if not f[0].lower().startswith("x"):
+            raise BenchError(f"{name} holds a line that is not an instance: {ln}")
+        out.append(" ".join([f[0]] + [mp.get(n, n) for n in f[1:-1]] + [f[-1]]))
+    return "\n".join(out)
+
+
+def stage_of(ring_lines, stage_ports, node):
+    """The vco_stage instance that drives `node`: (its connections by port name, the port that is `node`)."""
+    for ln in ring_lines.splitlines():
+        f = ln.split()
+        if f[-1] != "vco_stage":
+            continue
+        conns = dict(zip(stage_ports, f[1:-1]))
+        for port in ("outp", "outn"):
+            if conns.get(port) == node:
+                return conns, port
+    raise BenchError(f"no vco_stage drives {node}")
+
+
+def kick_plan(t_rise, period, m=M_PHASES, q=KICK_Q, every=LIN_EVERY):
+    """Kick times and charges. At each of M phases (k + 1/2) / M after r0's rising crossing, +Q and two periods
+    later -Q (the same phase): half their difference in h cancels the step that each kick shows whatever its
+    sign (the time step's refinement at the pulse, 0.02 to 0.05 ps: doc/jitter.md); at every `every`-th phase
+    also +2 Q and -2 Q (linearity). Each kick is followed by at least two periods of settled edges; the next
+    phase 2 + 1/M periods after the last kick of one. t_rise: an r0 rise (from the lead run)."""
+    times, charges = [], []
+    t = t_rise + period * (0.5 / m)
+    for k in range(m):
+        sizes = (q, 2 * q) if k % every == 0 else (q,)
+        for size in sizes:
+            times += [t, t + 2 * period]
+            charges += [size, -size]
+            t += 4 * period
+        t += period / m
+    return np.array(times), np.array(charges)
+
+
+def kick_source(node, times, charges, sigma=KICK_SIGMA):
+    """A B source injecting gaussian current pulses of the given charges into node."""
+    terms = [f"{q / (sigma * math.sqrt(2 * math.pi)):.6g}*exp(-((time-{t:.9g})/{sigma:.4g})^2/2)"
+             for t, q in zip(times, charges)]
+    return f"bkick 0 {node} i = " + "\n+ + ".join(terms)
+
+
+def ring_deck(b, code, vctrl, netlist_text, kicks=None):
+    """bias, vco_vi and the inlined ring at (code, vctrl) with the lanes' loads; with kicks (times, charges),
+    the charge kicks into r0. Returns the body, the inlined ring's lines and vco_stage's ports."""
+    codes = "\n".join(f"vb{i} b{i} 0 {circuit.level(b.vdd, (code >> i) & 1)}" for i in range(6))
+    body = circuit.ring_circuit(b.vdd, f"vctrl vctrl 0 {vctrl:.6g}", codes)
+    line = next((ln for ln in body.splitlines() if ln.startswith("xring ")), None)
+    if line is None:
+        raise BenchError("the ring circuit has no xring line")
+    ring_text = (ROOT / "spice" / "ring.sp").read_text()
+    ring_lines = inline(ring_text, "ring", line.split()[1:-1])
+    body = body.replace(line, "* the ring, inlined from spice/ring.sp\n" + ring_lines)
+    if kicks is not None:
+        body += f"\n* charge kicks into {KICK_NODE}\n" + kick_source(KICK_NODE, *kicks)
+    stage_ports, _ = subckt(netlist_text, "vco_stage")
+    return body, ring_lines, stage_ports
+
+
+RING_VECTORS = [f"v(r{k})" for k in range(8)] + ["v(vtp)", "v(vtn)", "v(vctrl)"]
+
+
+def lead_timing(edges, t_from, t_to):
+    """The ring's period (least squares over the 16 edge trains between t_from and t_to) and r0's last rise."""
+    rows = []
+    for c, e in enumerate(edges):
+        e = np.asarray(e, float)
+        e = e[(e >= t_from) & (e <= t_to)]
+        rows += [(c, n, t) for n, t in enumerate(e)]
+    trains = {c for c, _, _ in rows}
+    if len(trains) != len(edges) or len(rows) < 4 * len(edges):
+        raise BenchError(f"lead run: {len(rows)} edges in {len(trains)} trains between {t_from * 1e9:.3f} and "
+                         f"{t_to * 1e9:.3f} ns: the ring does not run")
+    rows = np.array(rows)
+    a = np.zeros((len(rows), 1 + len(edges)))
+    a[:, 0] = rows[:, 1]
+    a[np.arange(len(rows)), 1 + rows[:, 0].astype(int)] = 1
+    sol, *_ = np.linalg.lstsq(a, rows[:, 2], rcond=None)
+    r0 = np.asarray(edges[0], float)
+    r0 = r0[(r0 >= t_from) & (r0 <= t_to)]
+    return float(sol[0]), float(r0[-1])
+
+
+# ---- ISF from the kicks ----
+def crossings(t, v, level, rise):
+    s = v - level
+    i = np.nonzero((s[:-1] < 0) & (s[1:] >= 0))[0] if rise else np.nonzero((s[:-1] > 0) & (s[1:] <= 0))[0]
+    return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
+
+
+def ring_edges(d, vdd, nodes=8):
+    """Crossings of vdd/2 of r0..r7, rising and falling: 16 edge trains, r0's rising first."""
+    out = []
+    for k in range(nodes):
+        name = f"v(r{k})"
+        if name not in d:
+            raise BenchError(f"isf run: no vector {name}")
+        for rise in (True, False):
+            out.append(crossings(d["time"], d[name], vdd / 2, rise))
+    return out
+
+
+def kick_offsets(edges, kicks, t_start, t_period, settle=SETTLE, guard=GUARD, deg=DRIFT_DEG):
+    """Edge trains e_c (c = 0..15, c = 0 r0's rising) of a ring kicked at `kicks`. Every settled edge (after
+    t_start, not within `settle` periods after a kick nor `guard` before one) is
+    t = o_j + P(n) + d_c, n its index in its train, P a polynomial without constant (P'(0) the period),
+    d_c the train's offset, o_j the offset of window j (after kick j - 1, o_0 = 0): least squares.
+    Returns the period, the offsets o_0..o_K, a function giving train c's n-th edge in window j, the residual
+    rms and the count of edges a window."""
+    kicks = np.asarray(kicks, float)
+    nk, nt = len(kicks), len(edges)
+    rows = []
+    for c, e in enumerate(edges):
+        e = np.asarray(e, float)
+        e = e[e >= t_start]
+        for n, t in enumerate(e):
+            j = int(np.searchsorted(kicks, t))
+            if j > 0 and t < kicks[j - 1] + settle * t_period:
+                continue
+            if j < nk and t > kicks[j] - guard:
+                continue
+            rows.append((c, n, j, t))
+    if not rows:
+        raise BenchError("isf run: no settled edge")
+    rows = np.array(rows)
+    c, n, j, t = rows[:, 0].astype(int), rows[:, 1], rows[:, 2].astype(int), rows[:, 3]
+    count = np.bincount(j, minlength=nk + 1)
+    if count.min() < 4:
+        raise BenchError(f"isf run: window {int(np.argmin(count))} holds {count.min()} settled edges (fewer than 4)")
+    if len(set(c)) != nt:
+        raise BenchError(f"isf run: {nt - len(set(c))} of {nt} edge trains have no settled edge")
+    scale = max(n.max(), 1.0)
+    a = np.zeros((len(t), deg + nt + nk))
+    for p in range(deg):
+        a[:, p] = (n / scale) ** (p + 1)
+    a[np.arange(len(t)), deg + c] = 1
+    after = np.nonzero(j > 0)[0]
+    a[after, deg + nt + j[after] - 1] = 1
+    sol, *_ = np.linalg.lstsq(a, t, rcond=None)
+    res = t - a @ sol
+    period = float(np.sum(sol[:deg]) / scale)     # the mean period over the run (the drift polynomial's chord)
+    if not 0.5 * t_period < period < 2 * t_period:
+        raise BenchError(f"isf run: period {period * 1e12:.2f} ps against {t_period * 1e12:.2f} ps planned")
+    offsets = np.concatenate([[0.0], sol[deg + nt:]])
+    poly, d_c = sol[:deg], sol[deg:deg + nt]
+
+    def edge(train, index, window):
+        x = index / scale
+        return offsets[window] + sum(poly[p] * x ** (p + 1) for p in range(deg)) + d_c[train]
+
+    # each kick's step from its two windows alone (at most LOCAL periods each side), the whole run's cubic and
+    # trains' offsets taken out, with a slope of their own: the ring's slow drift (the bias settling) is not
+    # quite a cubic over the whole run
+    drift = a[:, :deg] @ poly
+    steps = np.zeros(nk)
+    for k in range(nk):
+        sel = ((j == k) & (t > kicks[k] - LOCAL * t_period)) | ((j == k + 1) & ((k + 1 == nk) | (t < kicks[k] + (LOCAL + settle) * t_period)))
+        a_k = np.column_stack([np.ones(sel.sum()), n[sel] - n[sel].mean(), (j[sel] == k + 1).astype(float)])
+        sol_k, *_ = np.linalg.lstsq(a_k, t[sel] - d_c[c[sel]] - drift[sel], rcond=None)
+        steps[k] = sol_k[2]
+    drift_s = float(sum((p + 1) * sol[p] for p in range(deg)) / scale - sol[0] / scale)   # last period - first
+    return period, offsets, edge, float(np.sqrt(np.mean(res ** 2))), count, steps, drift_s
+
+
+def isf_from_kicks(edges, kicks, charges, t_start, t_period):
+    """Each kick's phase theta (cycles after r0's rising crossing) and h = dphi / dq (rad/C, positive when the
+    kick advances the ring): dphi = -2 pi (o_after - o_before) / T."""
+    period, offsets, edge, rms, count, steps, drift = kick_offsets(edges, kicks, t_start, t_period)
+    r0 = np.asarray(edges[0], float)
+    theta, h = [], []
+    for k, (tk, q) in enumerate(zip(kicks, charges)):
+        n = int(np.searchsorted(r0, tk)) - 1       # r0's last rise before the kick
+        if n < 0:
+            raise BenchError(f"isf run: no r0 rise before kick {k}")
+        n = n - int(np.sum(r0 < t_start))          # its index in the train after t_start
+        tr = edge(0, n, k)
+        if tr > tk:
+            tr = edge(0, n - 1, k)
+        th = (tk - tr) / period
+        if not -0.05 <= th < 1.05:
+            raise BenchError(f"isf run: kick {k} at {th:.3f} of a cycle after r0's rise")
+        theta.append(th % 1.0)
+        dt = steps[k]
+        h.append(-2 * math.pi * dt / period / q)
+    return dict(period=period, theta=np.array(theta), h=np.array(h), residual=rms, count=count, drift=drift)
+
+
+def combine(theta, h, charges):
+    """Kicks in pairs (+q, -q) at one phase: h = (h(+q) + h(-q)) / 2, the step that both show whatever their sign
+    cancelled; pairs of 2 Q follow a pair of Q at the same phase. Returns theta and h of the Q pairs, the
+    linearity max |h_2Q - h_Q| / max |h_Q| over the phases that have both, and each pair's sign-free step as a
+    time (s, h's half difference times q T / 2 pi)."""
+    theta, h, charges = (np.asarray(x, float) for x in (theta, h, charges))
+    if len(h) % 2 or len(theta) != len(h) or len(charges) != len(h):
+        raise BenchError(f"isf run: {len(h)} kicks read, not pairs")
+    q1, q2 = charges[0::2], charges[1::2]
+    if np.any(q1 <= 0) or np.any(np.abs(q1 + q2) > 1e-6 * q1):
+        raise BenchError("isf run: the kicks are not pairs of +q and -q")
+    t1, t2 = theta[0::2], theta[1::2]
+    dth = (t2 - t1 + 0.5) % 1.0 - 0.5
+    if np.max(np.abs(dth)) > 0.02:
+        raise BenchError(f"isf run: a pair of kicks differs by {np.max(np.abs(dth)):.3f} cycles in phase")
+    th = (t1 + dth / 2) % 1.0
+    hp = 0.5 * (h[0::2] + h[1::2])
+    step = 0.5 * (h[0::2] - h[1::2]) * q1          # rad: the phase step common to both signs
+    small = np.isclose(q1, q1.min(), rtol=1e-6, atol=0)
+    big = ~small
+    if small.sum() < 3:
+        raise BenchError("isf run: fewer than three phases kicked with the small charge")
+    dev = []
+    for i in np.nonzero(big)[0]:
+        if i == 0 or not small[i - 1] or abs((th[i] - th[i - 1] + 0.5) % 1.0 - 0.5) > 0.02:
+            raise BenchError(f"isf run: the pair of 2 Q at {th[i]:.3f} follows no pair of Q at its phase")
+        dev.append(abs(hp[i] - hp[i - 1]))
+    if not dev:
+        raise BenchError("isf run: no phase kicked with two charge sizes")
+    lin = float(max(dev) / np.max(np.abs(hp[small])))
+    return th[small], hp[small], lin, step
+
+
+def periodic_weights(theta):
+    """Trapezoid weights of samples at theta (cycles, any order) over one period; they sum to 1."""
+    theta = np.asarray(theta, float) % 1.0
+    order = np.argsort(theta)
+    s = theta[order]
+    if len(s) < 3 or np.any(np.diff(s) <= 0):
+        raise BenchError("ISF: fewer than three distinct phases")
+    gaps = np.diff(np.concatenate([s, [s[0] + 1.0]]))
+    w_sorted = 0.5 * (gaps + np.roll(gaps, 1))
+    w = np.empty_like(w_sorted)
+    w[order] = w_sorted
+    return w
+
+
+def isf_stats(theta, gamma):
+    """rms and dc of Gamma over a period, from samples at theta (trapezoid, periodic)."""
+    w = periodic_weights(theta)
+    g = np.asarray(gamma, float)
+    return float(np.sqrt(np.sum(w * g * g))), float(np.sum(w * g))
+
+
+def node_capacitance(d, kicks, charges, vdd, near=0.03):
+    """C of r0 from the voltage steps of the kicks that land with r0 at a rail (within `near` of vdd or 0 before
+    and after the pulse): |dq| / |dv| at the pulse's largest excursion, the median; an upper bound, the node's
+    restoring current acting during the pulse. None when no kick lands at a rail."""
+    t, v = d["time"], d[f"v({KICK_NODE})"]
+    caps = []
+    for tk, q in zip(kicks, charges):
+        v0 = np.interp(tk - 4 * KICK_SIGMA, t, v)
+        sel = (t >= tk) & (t <= tk + 4 * KICK_SIGMA)
+        if not sel.any():
+            continue
+        v1 = v[sel].max() if q > 0 else v[sel].min()
+        v2 = np.interp(tk + 4 * KICK_SIGMA, t, v)
+        at_rail = min(abs(v0), abs(v0 - vdd)) < near * vdd and min(abs(v2), abs(v2 - vdd)) < near * vdd
+        if at_rail and (v1 - v0) * q > 0:
+            caps.append(abs(q / (v1 - v0)))
+    return float(np.median(caps)) if caps else None
+
+
+def bias_points(d, t_rise, period, theta, names):
+    """The node voltages `names` at t_rise + theta T (theta in cycles) from the run's data."""
+    t = d["time"]
+    out = []
+    for th in theta:
+        at = t_rise + th * period
+        if not t[0] <= at <= t[-1]:
+            raise BenchError(f"isf run: bias point at {at * 1e9:.4f} ns is outside the run")
+        out.append({n: float(np.interp(at, t, d[f"v({n})"])) for n in names})
+    return out
+
+
+# ---- .noise decks and their data ----
+def stage_deck(b, stage_ports, conns, sense_port, points, devices):
+    """M copies of vco_stage, each with its ports held at one bias point; the noise currents into the sensed
+    port (r0) of all copies summed by chained CCVS: each device's own contribution is kept by ngspice."""
+    lines = ["vdd vdd 0 dc {vdd} ac 1"]
+    signal = [p for p in stage_ports if p not in ("vdd", "vss")]
+    for m, pt in enumerate(points):
+        nets = []
+        for p in stage_ports:
+            if p == "vdd":
+                nets.append("vdd")
+            elif p == "vss":
+                nets.append("0")
+            else:
+                nets.append(f"{p}_{m}")
+        for p in signal:
+            node = conns[p]
+            if p == sense_port:
+                lines.append(f"vh{p}_{m} {p}s_{m} 0 {pt[node]:.6g}")
+                lines.append(f"vsense{m} {p}s_{m} {p}_{m} 0")
+            else:
+                lines.append(f"vh{p}_{m} {p}_{m} 0 {pt[node]:.6g}")
+        lines.append(f"xs{m} {' '.join(nets)} vco_stage")
+        prev = f"sum{m - 1}" if m else "0"
+        lines.append(f"hsum{m} sum{m} {prev} vsense{m} 1")
+    last = f"sum{len(points) - 1}"
+    ctl = (f"noise v({last}) vdd dec {PER_DEC} {F_LO:g} {F_HI:g} 1\n"
+           f"setplot noise1\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+           f"wrdata stage_noise.dat all\necho analyses_done = 1")
+    return "\n".join(lines), ctl
+
+
+def vco_deck(b, vctrl):
+    """bias and vco_vi at vctrl (the input, AC 1) with the ring's bench loads on i_cp and i_amp; output
+    v(vtn) - v(vtp)."""
+    body = f"""vdd vdd 0 {{vdd}}
+vpd pd 0 0
+* the pump's and its amplifier's mirror inputs, held as a diode-connected PMOS would hold them (bench loads)
+rlcp vdd i_cp 30k
+rlamp vdd i_amp 60k
+xbias pd i_cp i_amp i_vco vcal vdd 0 bias
+vctrl vctrl 0 dc {vctrl:.6g} ac 1
+xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi"""
+    ctl = (f"noise v(vtn, vtp) vctrl dec {PER_DEC} {F_LO:g} {F_HI:g} 1\n"
+           f"setplot noise1\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+           f"wrdata vco_noise.dat all\necho analyses_done = 1")
+    return body, ctl
+
+
+def pump_deck(b, vctrl):
+    """The pump with up and dn on together at vctrl (held by a source), bias and vco_vi as in bench model's pump
+    run; output: the current into vctrl through a CCVS."""
+    per_dec_top = int(round(math.log10(F_TOP / F_LO) * PER_DEC))
+    body = f"""vdd vdd 0 {{vdd}}
+vpd pd 0 0
+xbias pd i_cp i_amp i_vco vcal vdd 0 bias
+xvi pd vcal i_vco vtp vtn vdd 0 vco_vi
+* up and dn on together, as while the pfd's reset pulse overlaps
+vup up 0 {b.vdd}
+vupb upb 0 0
+vdn dn 0 {b.vdd}
+vdnb dnb 0 0
+ven en 0 {b.vdd}
+visel0 isel0 0 {circuit.level(b.vdd, ISEL[0])}
+visel1 isel1 0 {circuit.level(b.vdd, ISEL[1])}
+vcs vcs 0 dc {vctrl:.6g} ac 1
+vm vcs vcp 0
+hout iout 0 vm 1
+xcp up upb dn dnb en isel0 isel1 i_cp i_amp vcp vdd 0 cp"""
+    ctl = (f"op\nlet inet = i(vm)\necho pump_on_net_a = $&inet\n"
+           f"noise v(iout) vcs dec {PER_DEC} {F_LO:g} {F_TOP:g} 1\n"
+           f"setplot noise1\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+           f"wrdata pump_noise.dat all\necho analyses_done = 1")
+    return body, ctl, per_dec_top
+
+
+def device_path(key):
+    """A device's flattened name without ngspice's kind prefix: n.xcp.nsap -> xcp.nsap, r.xvi.rg -> xvi.rg."""
+    return key[2:] if re.match(r"^[a-z]\.", key) else key
+
+
+def device_spectra(d, f_expect, run):
+    """Per-device output noise from a .noise run's wrdata (pts_per_summary set): {device: (total, flicker)} as
+    PSDs (squared), device by its path (xcp.nsap), and the total PSD. A device is a vector onoise_NAME with an
+    onoise_NAME_1overf beside it; the devices must sum to the total."""
+    if "frequency" not in d or "onoise_spectrum" not in d:
+        raise BenchError(f"run {run}: no frequency or onoise_spectrum in its data")
+    f = np.asarray(d["frequency"], float)
+    if len(f) != len(f_expect) or np.max(np.abs(f / f_expect - 1)) > 1e-6:
+        raise BenchError(f"run {run}: {len(f)} frequencies, not the {len(f_expect)} of the grid")
+    out = {}
+    for name, v in d.items():
+        if not name.startswith("onoise_") or name + "_1overf" not in d:
+            continue
+        tot = np.asarray(v, float) ** 2
+        flk = np.asarray(d[name + "_1overf"], float) ** 2
+        if not (np.all(np.isfinite(tot)) and np.all(np.isfinite(flk))):
+            raise BenchError(f"run {run}: {name} is not finite")
+        out[device_path(name[len("onoise_"):])] = (tot, np.minimum(flk, tot))
+    if not out:
+        raise BenchError(f"run {run}: no device's noise in its data (pts_per_summary)")
+    total = np.asarray(d["onoise_spectrum"], float) ** 2
+    if not np.all(np.isfinite(total)) or np.any(total <= 0):
+        raise BenchError(f"run {run}: onoise_spectrum is not finite and positive")
+    parts = sum(t for t, _ in out.values())
+    if np.max(np.abs(parts / total - 1)) > 1e-3:
+        raise BenchError(f"run {run}: the devices' noise sums to {np.max(parts / total):.4f} of the total")
+    return out, total
+
+
+def stage_spectra(dev, m_points, devices):
+    """White and flicker PSDs of each stage device at each bias point: white = total - flicker (its mean over the
+    grid), flicker by frequency. devices: {name: 'p' or 'n'}. Returns arrays [m, device] and [m, device, f]."""
+    names = sorted(devices)
+    f_len = len(next(iter(dev.values()))[0])
+    white = np.zeros((m_points, len(names)))
+    flick = np.zeros((m_points, len(names), f_len))
+    for m in range(m_points):
+        for k, nm in enumerate(names):
+            key = f"xs{m}.{nm}"
+            if key not in dev:
+                raise BenchError(f"stage run: no noise of device {key}")
+            tot, fl = dev[key]
+            white[m, k] = float(np.mean(tot - fl))
+            flick[m, k] = fl
+    known = {f"xs{m}.{nm}" for m in range(m_points) for nm in names}
+    other = [k for k in dev if k not in known and np.max(dev[k][0]) > 0]
+    if other:
+        raise BenchError(f"stage run: noise from devices not in vco_stage's list: {', '.join(sorted(other)[:4])}")
+    return names, white, flick
+
+
+def ring_phase_noise(f, theta, h, white, flick, signs, nodes=NODES):
+    """The free-running ring's single-sided phase noise (rad^2/Hz) at offsets f, white and flicker parts:
+    white:   nodes x sum_d <h^2 S_w,d> / (2 pi f)^2            (the noise modulated by each bias point)
+    flicker: nodes x sum_d <h s_d sqrt(S_f,d(f))>^2 / (2 pi f)^2   (through the effective ISF's dc value)
+    h (rad/C) and the bias points at the same phases theta; s_d the sign of device d's current into the node
+    (+1 a pull-up, -1 a pull-down); <> the average over a period."""
+    f = np.asarray(f, float)
+    w = periodic_weights(theta)
+    h = np.asarray(h, float)
+    white = np.asarray(white, float)
+    flick = np.asarray(flick, float)
+    signs = np.asarray(signs, float)
+    if white.shape != (len(h), len(signs)) or flick.shape != (len(h), len(signs), len(f)):
+        raise BenchError("ring noise: the bias points and the ISF's phases do not match")
+    if np.any(white < 0) or np.any(flick < 0):
+        raise BenchError("ring noise: a negative noise density")
+    s_white = nodes * np.sum(w[:, None] * h[:, None] ** 2 * white) / (2 * np.pi * f) ** 2
+    dc = np.einsum("m,m,d,mdf->df", w, h, signs, np.sqrt(flick))
+    s_flick = nodes * np.sum(dc ** 2, axis=0) / (2 * np.pi * f) ** 2
+    per_device_white = nodes * np.sum(w[:, None] * h[:, None] ** 2 * white, axis=0)
+    return s_white, s_flick, per_device_white, nodes * dc ** 2
+
+
+def gated(s_on, f, d_on, f_hf_lo, f_hf_hi):
+    """A noise current present a fraction d_on of each reference period (the pump's on time): at offsets far
+    below f_ref, d^2 S(f) + d (1 - d) S_hf, S_hf the median of S over f_hf_lo .. f_hf_hi (the harmonics of the
+    gating fold the white level down)."""
+    if not 0 < d_on < 1:
+        raise BenchError(f"pump: on fraction {d_on}")
+    sel = (f >= f_hf_lo) & (f <= f_hf_hi)
+    if not sel.any():
+        raise BenchError("pump: no frequency of the sweep between f_ref and 1 / (2 t_reset)")
+    s_hf = float(np.median(s_on[sel]))
+    return d_on ** 2 * s_on + d_on * (1 - d_on) * s_hf
+
+
+def lock_vctrl(grid_v, f_hz, target):
+    """vctrl where f(vctrl) = target on a measured window table (f rising), by linear interpolation."""
+    v, f = np.asarray(grid_v, float), np.asarray(f_hz, float)
+    if np.any(np.diff(f) <= 0):
+        raise BenchError("window table: f does not rise with vctrl")
+    if not f[0] <= target <= f[-1]:
+        raise BenchError(f"window table: {target / 1e9:.4f} GHz outside {f[0] / 1e9:.4f} .. {f[-1] / 1e9:.4f} GHz")
+    return float(np.interp(target, f, v))
+
+
+def stage_devices(netlist_text):
+    """The vco_stage's FinFETs and their kind: 'p' for pmos (a pull-up of the node), 'n' for nmos."""
+    _, body = subckt(netlist_text, "vco_stage")
+    out = {}
+    for ln in body:
+        f = ln.split()
+        if f[0][0].lower() in "nm":
+            model = f[5].lower()
+            out[f[0].lower()] = "p" if "pmos" in model else "n" if "nmos" in model else None
+            if out[f[0].lower()] is None:
+                raise BenchError(f"vco_stage: device {f[0]} has model {f[5]}")
+    if not out:
+        raise BenchError("vco_stage holds no FinFET")
+    return out
+
+
+def group(dev, prefix, leave_out=()):
+    """Sum of the devices' PSDs whose name starts with prefix (xcp.), less the listed ones."""
+    tot = None
+    for name, (t, _) in dev.items():
+        if name.startswith(prefix) and name[len(prefix):] not in leave_out:
+            tot = t if tot is None else tot + t
+    if tot is None:
+        raise BenchError(f"no device of {prefix}* in the noise data")
+    return tot
+
+
+# ---- the runs ----
+def measure(b, params, code, jobs, cost):
+    """The noise runs at the N = 20 lock point of `code`; the parameter file's noise section."""
+    from .model import run_pool   # noqa: the bench's pool of ngspice runs
+    t_all = time.time()
+    target = N_NOISE * FREF
+    w = params["osc"]["window"]
+    vctrl = lock_vctrl(w["vctrl_v"], w["f_hz"][str(code)], target)
+    netlist_text = b.netlist.read_text(errors="replace")
+    devices = stage_devices(netlist_text)
+    f = grid()
+    b.note(f"noise: N = {N_NOISE} lock point: code {code}, vctrl {vctrl:.4f} V (window table), {len(f)} frequencies")
+
+    def isf_job():
+        # the lead: the period and phase that the kicks are set by (the kicked run repeats it exactly)
+        body, _, _ = ring_deck(b, code, vctrl, netlist_text)
+        stop = T_LEAD + T_PHASE
+        cost["noise_lead"] = b.run("noise_lead", b.deck("ring at the lock point, no kicks", body,
+                                   b.control(stop, TMAX_RING, RING_VECTORS, "lead.dat")), stop)
+        period, t_rise = lead_timing(ring_edges(b.data("lead.dat"), b.vdd), T_LEAD, stop)
+        times, charges = kick_plan(t_rise + period, period)
+        body, ring_lines, stage_ports = ring_deck(b, code, vctrl, netlist_text, (times, charges))
+        stop = float(times[-1] + 2.2 * period)
+        cost["noise_isf"] = b.run("noise_isf", b.deck("ring kicked at r0 (ISF)", body,
+                                  b.control(stop, TMAX_RING, RING_VECTORS, "isf.dat")), stop)
+        b.note(f"noise lead: period {period * 1e12:.3f} ps, r0 rise at {t_rise * 1e9:.4f} ns; {len(times)} kicks "
+               f"{times[0] * 1e9:.3f} .. {times[-1] * 1e9:.3f} ns")
+        return b.data("isf.dat"), times, charges, ring_lines, stage_ports, period
+
+    def dc_job():
+        vb, vc = vco_deck(b, vctrl)
+        cost["noise_vco"] = b.run("noise_vco", b.deck("bias and vco_vi .noise", vb, vc), 0)
+        pb, pc, _ = pump_deck(b, vctrl)
+        cost["noise_pump"] = b.run("noise_pump", b.deck("pump .noise, up and dn on", pb, pc), 0)
+        return b.data("vco_noise.dat"), b.data("pump_noise.dat")
+
+    res = run_pool([("isf", isf_job), ("dc", dc_job)], jobs)
+    d, kicks, charges, ring_lines, stage_ports, t_lead = res["isf"]
+
+    # ISF
+    edges = ring_edges(d, b.vdd)
+    isf = isf_from_kicks(edges, kicks, charges, T_LEAD, t_lead)
+    period = isf["period"]
+    theta, h, lin, step = combine(isf["theta"], isf["h"], charges)
+    c_node = node_capacitance(d, kicks, charges, b.vdd)
+    if c_node is None:
+        raise BenchError("isf run: no kick landed with r0 at a rail: no node capacitance for q_max")
+    q_max = c_node * b.vdd
+    g_rms, g_dc = isf_stats(theta, h * q_max)
+    b.note(f"noise isf: f0 {1 / period / 1e9:.5f} GHz (the period moved {isf['drift'] * 1e12:+.3f} ps over the run), residual {isf['residual'] * 1e12:.4f} ps rms, settled edges a "
+           f"window {int(isf['count'].min())}..{int(isf['count'].max())}; C(r0) {c_node * 1e15:.2f} fF, q_max "
+           f"{q_max * 1e15:.2f} fC; Gamma rms {g_rms:.4f}, dc {g_dc:.4f}; kicks +-{KICK_Q * 1e15:g} fC, and "
+           f"+-{2 * KICK_Q * 1e15:g} fC at every {LIN_EVERY}th phase: they differ by {lin * 100:.1f}% of the peak; "
+           f"the step common to both signs {np.min(step) * period / (2 * np.pi) * 1e12:+.4f} .. "
+           f"{np.max(step) * period / (2 * np.pi) * 1e12:+.4f} ps (cancelled)")
+    th_all, h_all = isf["theta"], isf["h"]
+    for k in range(0, len(h_all), 2):
+        b.note(f"  theta {th_all[k]:.4f}: Gamma {h_all[k] * q_max:+.4f} ({charges[k] * 1e15:+.2f} fC), "
+               f"{h_all[k + 1] * q_max:+.4f} ({charges[k + 1] * 1e15:+.2f} fC): {0.5 * (h_all[k] + h_all[k + 1]) * q_max:+.4f}")
+
+    # bias points: the last whole cycle before the first kick
+    r0 = edges[0]
+    before = r0[r0 < kicks[0] - period - GUARD]
+    if len(before) == 0:
+        raise BenchError("isf run: no r0 rise a period before the first kick")
+    conns, sense = stage_of(ring_lines, stage_ports, KICK_NODE)
+    names = [conns[p] for p in stage_ports if p not in ("vdd", "vss")]
+    points = bias_points(d, float(before[-1]), period, theta, names)
+    sb, sc = stage_deck(b, stage_ports, conns, sense, points, devices)
+    cost["noise_stage"] = b.run("noise_stage", b.deck(f"{len(points)} stages held at the cycle's bias points", sb, sc), 0)
+    dev, _ = device_spectra(b.data("stage_noise.dat"), f, "noise_stage")
+    dnames, white, flick = stage_spectra(dev, len(points), devices)
+    signs = [1.0 if devices[n] == "p" else -1.0 for n in dnames]
+    s_w, s_f, dev_w, dev_f = ring_phase_noise(f, theta, h, white, flick, signs)
+    for k, n in enumerate(dnames):
+        b.note(f"  ring device {n}: white {dev_w[k]:.4g} rad^2/s, flicker at 10 kHz {dev_f[k][0] / (2 * np.pi * f[0]) ** 2:.4g} rad^2/Hz")
+
+    # bias and vco_vi referred to vctrl
+    dv, dp = res["dc"]
+    vdev, vtot = device_spectra(dv, f, "noise_vco")
+    gain2 = vtot / (np.asarray(dv["inoise_spectrum"], float) ** 2)
+    s_vco = group(vdev, "xvi.") / gain2
+    s_bias_v = group(vdev, "xbias.") / gain2
+    loads = sum(t for n, (t, _) in vdev.items() if not n.startswith(("xvi.", "xbias.")))
+    b.note(f"noise vco: gain vctrl -> vtn - vtp {math.sqrt(gain2[0]):.4f}; referred to vctrl at 10 kHz / 1 MHz / "
+           f"100 MHz: vco_vi {' / '.join(f'{math.sqrt(s_vco[i]) * 1e9:.2f}' for i in (0, 20, 40))} nV/rtHz, bias "
+           f"{' / '.join(f'{math.sqrt(s_bias_v[i]) * 1e9:.2f}' for i in (0, 20, 40))} nV/rtHz; bench loads "
+           f"{np.max(loads / vtot) * 100:.2f}% (left out)")
+
+    # pump, on together, gated by the reset pulse
+    fp = grid(F_LO, F_TOP)
+    pdev, ptot = device_spectra(dp, fp, "noise_pump")
+    for nm in CP_SERVO + CP_DUMMY_SWITCHES:
+        if f"xcp.{nm}" not in pdev:
+            raise BenchError(f"noise_pump: no device xcp.{nm}: spice/cp.sp changed; see CP_SERVO in bench/sb/noise.py")
+    s_cp_on = group(pdev, "xcp.", CP_SERVO + CP_DUMMY_SWITCHES)
+    s_bias_on = group(pdev, "xbias.")
+    t_reset = params["pfd"]["t_reset_s"]
+    d_on = t_reset * FREF
+    s_cp = gated(s_cp_on, fp, d_on, FREF, 0.5 / t_reset)[:len(f)]
+    s_bias_i = gated(s_bias_on, fp, d_on, FREF, 0.5 / t_reset)[:len(f)]
+    net = float(re.findall(r"^pump_on_net_a = (\S+)", (b.dir / "noise_pump.log").read_text(), re.M)[-1])
+    left = sum(pdev[f"xcp.{nm}"][0] for nm in CP_SERVO + CP_DUMMY_SWITCHES)
+    b.note(f"noise pump: on fraction {d_on:.5f} (t_reset {t_reset * 1e12:.2f} ps); on-state net current "
+           f"{net * 1e6:.2f} uA; on-state density at 10 kHz / 100 MHz: pump {math.sqrt(s_cp_on[0]) * 1e12:.3f} / "
+           f"{math.sqrt(s_cp_on[40]) * 1e12:.3f} pA/rtHz, bias {math.sqrt(s_bias_on[0]) * 1e12:.3f} / "
+           f"{math.sqrt(s_bias_on[40]) * 1e12:.3f} pA/rtHz; servo and dummy switches left out "
+           f"({math.sqrt(left[40]) * 1e12:.3f} pA/rtHz at 100 MHz)")
+    b.note(f"noise runs: {time.time() - t_all:.0f} s")
+
+    return {
+        "note": "estimate from simulated ISF and .noise device noise",
+        "n": N_NOISE, "code": int(code), "vctrl_v": vctrl, "f0_hz": 1 / period,
+        "f_hz": [float(x) for x in f],
+        "ring": {"sphi_rad2_hz": [float(x) for x in s_w + s_f],
+                 "white_rad2_hz": [float(x) for x in s_w], "flicker_rad2_hz": [float(x) for x in s_f],
+                 "gamma_rms": g_rms, "gamma_dc": g_dc, "q_max_c": q_max, "c_node_f": c_node,
+                 "kick_q_c": KICK_Q, "linearity": lin, "residual_s": isf["residual"],
+                 "theta": [float(x) for x in theta], "gamma": [float(x) for x in h * q_max]},
+        "vctrl_v2_hz": {"vcovi": [float(x) for x in s_vco], "bias": [float(x) for x in s_bias_v]},
+        "pump_a2_hz": {"cp": [float(x) for x in s_cp], "bias": [float(x) for x in s_bias_i]},
+        "pump_on_fraction": d_on,
+    }
+
+
+def budget(b, params, path, code, jobs, cost):
+    """Bench model's jitter rows: the noise runs, params.json's noise section, `sbmodel params.json jitter`."""
+    from .model import SBMODEL, parse_figures   # noqa: the bench's model program and its reader
+    import json
+    import subprocess
+    params["noise"] = measure(b, params, code, jobs, cost)
+    path.write_text(json.dumps(params, indent=1) + "\n")
+    b.note(f"params with the noise section: {path}")
+    if not SBMODEL.is_file():
+        raise BenchError(f"{SBMODEL} is missing: make model")
+    done = subprocess.run([str(SBMODEL), str(path), "jitter", "--csv", str(b.dir / "jitter.csv"),
+                           "--log", str(b.dir / "sbmodel_jitter.log")], cwd=b.dir, capture_output=True, text=True,
+                          timeout=10 * 60)
+    (b.dir / "sbmodel_jitter.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise BenchError(f"sbmodel jitter failed (exit {done.returncode}); see {b.dir / 'sbmodel_jitter.out'}")
+    figs = parse_figures(done.stdout, ROWS)
+    b.note("jitter_ps: estimate from simulated ISF and .noise device noise, not a noiseless run's jitter "
+           "(budget by source in sbmodel_jitter.log)")
+    for name in ROWS:
+        b.figure(name, figs[name], "noise runs, sbmodel jitter: an estimate")
+    for name in sorted(k for k in cost if k.startswith("noise_")):
+        b.note(f"cost: run {name} {cost[name]:.1f} s")

@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------------
+# plot_noise: phase noise by source and total, from the model's jitter budget
+# ----------------------------------------------------------------------------
+# python3 model/plot_noise.py BUDGET.csv OUT.png [TITLE]
+# BUDGET.csv: `sbmodel PARAMS.json jitter --csv BUDGET.csv` (f_hz, one column a source in rad^2/Hz, total,
+# ring_free); plotted as L(f) = S_phi / 2 in dBc/Hz.
+import csv
+import math
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+LABELS = {"ring": "ring devices (ISF)", "vcovi": "vco_vi", "bias": "bias", "cp": "charge pump", "r1": "R1",
+          "total": "total", "ring_free": "ring free-running"}
+
+
+def main():
+    if len(sys.argv) < 3:
+        sys.exit("usage: plot_noise.py BUDGET.csv OUT.png [TITLE]")
+    rows = list(csv.DictReader(open(sys.argv[1])))
+    if not rows or "f_hz" not in rows[0] or "total" not in rows[0]:
+        sys.exit(f"{sys.argv[1]}: no rows with f_hz and total")
+    f = [float(r["f_hz"]) for r in rows]
+    fig, ax = plt.subplots(figsize=(6.4, 4.2))
+    for key in rows[0]:
+        if key == "f_hz":
+            continue
+        s = [float(r[key]) for r in rows]
+        if any(not math.isfinite(x) or x < 0 for x in s):
+            sys.exit(f"{sys.argv[1]}: column {key} holds a value that is not a density")
+        db = [10 * math.log10(x / 2) if x > 0 else float("nan") for x in s]
+        style = dict(lw=2.0, color="k") if key == "total" else dict(lw=1.0, ls=":", color="0.5") \
+            if key == "ring_free" else dict(lw=1.0)
+        ax.semilogx(f, db, label=LABELS.get(key, key), **style)
+    ax.set_xlabel("offset (Hz)")
+    ax.set_ylabel("L(f) (dBc/Hz)")
+    ax.set_xlim(f[0], f[-1])
+    ax.set_ylim(-170, -60)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=7, loc="upper right")
+    if len(sys.argv) > 3:
+        ax.set_title(sys.argv[3], fontsize=8)
+    fig.tight_layout()
+    fig.savefig(sys.argv[2], dpi=90)
+
+
+if __name__ == "__main__":
+    main()
