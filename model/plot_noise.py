@@ -7,6 +7,7 @@
 import csv
 import math
 import sys
+import textwrap
 
 import matplotlib
 
@@ -42,7 +43,7 @@ def main():
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, loc="upper right")
     if len(sys.argv) > 3:
-        ax.set_title(sys.argv[3], fontsize=8)
+        ax.set_title("\n".join(textwrap.wrap(sys.argv[3], 90)), fontsize=7)
     fig.tight_layout()
     fig.savefig(sys.argv[2], dpi=90)
 

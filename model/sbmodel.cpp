@@ -62,7 +62,8 @@ void jitter_rows(const Params& P, Log& log, const std::string& csv_path) {
     Budget b = budget(nz, ol, P.temp, f0);
     log.assume("jitter: the reference is ideal; the pfd, the divider and the phase buffers add no noise");
     log.line("jitter: N " + std::to_string(nz.n) + ", code " + std::to_string(nz.code) + ", lock point vctrl " +
-             fmt("%.4f", lp.v) + " V (noise runs at " + fmt("%.4f", nz.vctrl_v) + " V, ring at " +
+             fmt("%.4f", lp.v) + " V" + (lp.outside_window ? " (OUTSIDE the control window)" : "") +
+             " (noise runs at " + fmt("%.4f", nz.vctrl_v) + " V, ring at " +
              fmt("%.5f", nz.f0_hz / 1e9) + " GHz), Kv " + fmt("%.4g", lp.kv) + " Hz/V, Icp " + fmt("%.4g", lp.icp) +
              " A, fc " + fmt("%.3f", ol.fc_hz() / 1e6) + " MHz, pm " + fmt("%.2f", ol.pm_deg()) + " deg; R1 " +
              fmt("%.1f", P.r1_ohm) + " ohm at " + fmt("%.1f", P.temp) + " C: " + fmt("%.4g", b.r1_sv) +

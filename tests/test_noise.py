@@ -305,3 +305,29 @@ def test_lock_vctrl():
         noise.lock_vctrl([0.2, 0.3], [4.8e9, 4.9e9], 5.0e9)
     with pytest.raises(BenchError):
         noise.lock_vctrl([0.2, 0.3], [4.9e9, 4.8e9], 4.85e9)
+
+
+# ---- the bench's hook: the model's jitter rows, read and checked ----
+def test_budget_rows_from_a_stub_model(signoff_env, program, monkeypatch, capsys):
+    from sb import bench, model
+    b = bench.Bench("model")
+    path = b.dir / "params.json"
+    monkeypatch.setattr(noise, "measure", lambda *a: {"note": "stub"})
+    rows = "".join(f"{n} = {1.5 + k / 10}\\n" for k, n in enumerate(noise.ROWS))
+    stub = program("sbmodel", "#!/bin/sh\n# test stub: fixed jitter rows\n"
+                   f"[ \"$2\" = jitter ] || exit 2\nprintf '{rows}'\n")
+    monkeypatch.setattr(model, "SBMODEL", stub)
+    params = {"corner": "tt"}
+    noise.budget(b, params, path, 19, 1, {})
+    out = capsys.readouterr().out
+    assert "jitter_ps = 1.5" in out and "jitter_r1_ps = 2" in out
+    assert '"noise"' in path.read_text()
+    assert "estimate" in (b.dir / "model.log").read_text()
+    short = program("sbmodel_short", "#!/bin/sh\necho jitter_ps = 1.0\n")
+    monkeypatch.setattr(model, "SBMODEL", short)
+    with pytest.raises(BenchError, match="printed no"):
+        noise.budget(b, params, path, 19, 1, {})
+    failing = program("sbmodel_fail", "#!/bin/sh\necho 'parameters: no noise section' >&2\nexit 2\n")
+    monkeypatch.setattr(model, "SBMODEL", failing)
+    with pytest.raises(BenchError, match="exit 2"):
+        noise.budget(b, params, path, 19, 1, {})

@@ -557,7 +557,7 @@ def group(dev, prefix, leave_out=()):
 # ---- the runs ----
 def measure(b, params, code, jobs, cost):
     """The noise runs at the N = 20 lock point of `code`; the parameter file's noise section."""
-    from .model import run_pool   # noqa: the bench's pool of ngspice runs
+    from .model import echoed, run_op_retry, run_pool   # noqa: the bench's runs (an op that fails once more from vcal)
     t_all = time.time()
     target = N_NOISE * FREF
     w = params["osc"]["window"]
@@ -571,23 +571,23 @@ def measure(b, params, code, jobs, cost):
         # the lead: the period and phase that the kicks are set by (the kicked run repeats it exactly)
         body, _, _ = ring_deck(b, code, vctrl, netlist_text)
         stop = T_LEAD + T_PHASE
-        cost["noise_lead"] = b.run("noise_lead", b.deck("ring at the lock point, no kicks", body,
-                                   b.control(stop, TMAX_RING, RING_VECTORS, "lead.dat")), stop)
+        cost["noise_lead"] = run_op_retry(b, "noise_lead", "ring at the lock point, no kicks", body,
+                                          b.control(stop, TMAX_RING, RING_VECTORS, "lead.dat"), stop)
         period, t_rise = lead_timing(ring_edges(b.data("lead.dat"), b.vdd), T_LEAD, stop)
         times, charges = kick_plan(t_rise + period, period)
         body, ring_lines, stage_ports = ring_deck(b, code, vctrl, netlist_text, (times, charges))
         stop = float(times[-1] + 2.2 * period)
-        cost["noise_isf"] = b.run("noise_isf", b.deck("ring kicked at r0 (ISF)", body,
-                                  b.control(stop, TMAX_RING, RING_VECTORS, "isf.dat")), stop)
+        cost["noise_isf"] = run_op_retry(b, "noise_isf", "ring kicked at r0 (ISF)", body,
+                                         b.control(stop, TMAX_RING, RING_VECTORS, "isf.dat"), stop)
         b.note(f"noise lead: period {period * 1e12:.3f} ps, r0 rise at {t_rise * 1e9:.4f} ns; {len(times)} kicks "
                f"{times[0] * 1e9:.3f} .. {times[-1] * 1e9:.3f} ns")
         return b.data("isf.dat"), times, charges, ring_lines, stage_ports, period
 
     def dc_job():
         vb, vc = vco_deck(b, vctrl)
-        cost["noise_vco"] = b.run("noise_vco", b.deck("bias and vco_vi .noise", vb, vc), 0)
+        cost["noise_vco"] = run_op_retry(b, "noise_vco", "bias and vco_vi .noise", vb, vc, 0)
         pb, pc, _ = pump_deck(b, vctrl)
-        cost["noise_pump"] = b.run("noise_pump", b.deck("pump .noise, up and dn on", pb, pc), 0)
+        cost["noise_pump"] = run_op_retry(b, "noise_pump", "pump .noise, up and dn on", pb, pc, 0)
         return b.data("vco_noise.dat"), b.data("pump_noise.dat")
 
     res = run_pool([("isf", isf_job), ("dc", dc_job)], jobs)
@@ -655,7 +655,7 @@ def measure(b, params, code, jobs, cost):
     d_on = t_reset * FREF
     s_cp = gated(s_cp_on, fp, d_on, FREF, 0.5 / t_reset)[:len(f)]
     s_bias_i = gated(s_bias_on, fp, d_on, FREF, 0.5 / t_reset)[:len(f)]
-    net = float(re.findall(r"^pump_on_net_a = (\S+)", (b.dir / "noise_pump.log").read_text(), re.M)[-1])
+    net = echoed((b.dir / "noise_pump.log").read_text(errors="replace"), "pump_on_net_a", "noise_pump")
     left = sum(pdev[f"xcp.{nm}"][0] for nm in CP_SERVO + CP_DUMMY_SWITCHES)
     b.note(f"noise pump: on fraction {d_on:.5f} (t_reset {t_reset * 1e12:.2f} ps); on-state net current "
            f"{net * 1e6:.2f} uA; on-state density at 10 kHz / 100 MHz: pump {math.sqrt(s_cp_on[0]) * 1e12:.3f} / "

@@ -604,3 +604,40 @@ are named `model@corner` with the run inside the bench (vcal_a, vcal_b, window_a
   (0.273 /V against 0.368 at vdd/2 for N = 20 at tt). Icp R1 is 0.697 V at ss against 0.703 at tt, so the miss is
   the oscillator's gain slope across the window (Oscillator, "Gain over the span of lock points"), not the pump's
   or the filter's. No fix in this bench: the row stays pending.
+
+## Jitter
+
+The jitter budget's runs (bench/sb/noise.py, inside bench model) and the model's budget (model/noise.hpp). Runs by
+hand are the noise runs alone on bench model's decks at ss (code 6, vctrl 0.3291 V, 5.14 GHz, one ngspice at a
+time, 2026-12-20); `model@ss` is `signoff sim signoff/saved_band.toml model --corner ss`.
+
+- **Kicks of Q and 2 Q one period apart read 21% apart.** Run: by hand, ss, 17:40; 24 phases, +0.25 fC then
+  one period later +0.5 fC, edges counted 0.5 periods after a kick, one cubic drift over the run: Gamma at
+  theta 0.10 read 0.47 with Q and 0.27 with 2 Q, and 2 Q read about 0.05 above Q wherever Gamma is small. Cause:
+  a kick's transient had not died out in half a period (the residual of the edges fell from 0.03 ps rms at 0.5
+  periods to 0.012 at 0.7), and the ring's period drifts (the bias settling) in a way a cubic does not follow.
+  Fix: edges count from 0.8 periods after a kick, each kick's step is fitted from its own two windows (at most
+  2.5 periods a side, their own slope, the run's cubic taken out), and a kick is followed by two periods.
+- **The kicks' phases missed the rising edge.** Run: by hand, ss, 17:43: the 20 phases ran 0.026 .. 0.856 with a
+  gap of 0.17 cycles across r0's rising edge, where Gamma peaks. Cause: the kicks were timed from the window
+  table's f (0.2% off the ring's), and every kick's own step (up to 0.02 cycles, all of one sign at a phase)
+  added up. Fix: a lead run (the same deck, no kicks, to 1 ns past the lead) gives the period and r0's phase
+  that the kicks are timed by, and each phase gets a positive and a negative kick, whose steps cancel.
+- **Every kick read a step whatever its sign.** Run: by hand, ss, 17:58; +-0.25 and +-0.5 fC at six phases:
+  h(+Q) and h(-Q) differed by 0.02 to 0.08 in Gamma, and by half that at 2 Q: a step of -0.003 to -0.087 ps that
+  does not change sign with the charge (the time step's refinement at each pulse; it does not scale with the
+  charge, so it is not the ring's nonlinearity). Fix: every phase is kicked with +q and -q two periods apart, and
+  Gamma is the mean of the two readings; the linearity check compares +-Q with +-2 Q at every 4th phase (4.7% of
+  the peak, by hand at ss, 18:01, against 21% before).
+- **The pump's on-state .noise read 15 nA/rtHz at 10 kHz.** Run: by hand, ss, pump with bias, up and dn held on,
+  vctrl 0.33 V. Cause: with both sources switched to vctrl the dummy node has no current of its own; its leakage
+  holds it within mV of vctrl, and the servo, running open-loop, amplifies that node's noise onto vbn. In lock
+  the servo's loop is closed around the idle balance and its own noise moves the dummy node, not the current.
+  Fix: the budget keeps the sources', switches', isel pass gates', reference loop's and bias's noise and leaves
+  out the servo's amplifier and the dummy node's switches (named in bench/sb/noise.py; the run fails if one is
+  missing); the up and dn sources are added as if independent, an upper bound below the servo's crossing, where
+  the servo makes dn follow up. Not fixed: the same open-loop servo sets vbn in that operating point, so the dn
+  sources carry more than the up sources (net 18 to 24 uA at ss at 0.33 V by hand, 98.8 uA at 0.399 V in the
+  bench model run at ss, 18:12), and the noise of the dn side (the isel pass gates on vbn lead it) is read at
+  that larger current: jitter_cp_ps is an overestimate. With the pump left out altogether the ss total would be
+  2.25 against 2.33 ps (bench model by hand at ss, --jobs 1, 18:12), so the row does not hang on it.
