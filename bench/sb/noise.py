@@ -23,12 +23,12 @@ import numpy as np
 
 from . import circuit
 from .bench import ROOT, BenchError
-from .params import FREF, ISEL, LANE_C, TMAX_RING
+from .params import FREF, ISEL, TMAX_RING
 
 N_NOISE = 20                   # the lock point of the budget
 M_PHASES = 20                  # kick phases a cycle, each kicked with +Q and -Q
 LIN_EVERY = 4                  # every 4th phase also with +2 Q and -2 Q: 50 kicks in all
-KICK_Q = 0.25e-15              # C: about 1.5% of q_max (C_node x vdd, 15 to 20 fC); the second set is 2 Q
+KICK_Q = 0.25e-15              # C: 3% of q_max (C(r0) vdd, 8.0 fC: bench model by hand, ss); linearity set 2 Q
 KICK_SIGMA = 1.5e-12           # s: a gaussian current pulse, 3.5 ps at half height, 1.8% of a period
 T_LEAD = 1.5e-9                # the ring settles from its operating point (period within 0.3 ps by 1.5 ns, ss)
 T_PHASE = 1.0e-9               # the lead run goes on this long past T_LEAD: the period and phase the kicks are set by
@@ -40,7 +40,6 @@ F_LO, F_HI, PER_DEC = 1e4, 1e8, 10   # the budget's grid: 41 points, log-spaced
 F_TOP = 1e10                   # the pump's sweep reaches here, for the white level its gating aliases
 NODES = 8                      # ring nodes alike: eight stage outputs, each with its own devices
 KICK_NODE = "r0"
-BOLTZ = 1.380649e-23
 # pump devices left out of its on-state .noise (doc/jitter.md): with up and dn both on, the dummy node has no
 # source and the servo runs open-loop, amplifying the dummy's leakage noise; in lock the servo's loop is closed
 # and its own noise moves the dummy node, not the output current
@@ -233,7 +232,9 @@ def kick_offsets(edges, kicks, t_start, t_period, settle=SETTLE, guard=GUARD, de
     drift = a[:, :deg] @ poly
     steps = np.zeros(nk)
     for k in range(nk):
-        sel = ((j == k) & (t > kicks[k] - LOCAL * t_period)) | ((j == k + 1) & ((k + 1 == nk) | (t < kicks[k] + (LOCAL + settle) * t_period)))
+        before = (j == k) & (t > kicks[k] - LOCAL * t_period)
+        after = (j == k + 1) & ((k + 1 == nk) | (t < kicks[k] + (LOCAL + settle) * t_period))
+        sel = before | after
         a_k = np.column_stack([np.ones(sel.sum()), n[sel] - n[sel].mean(), (j[sel] == k + 1).astype(float)])
         sol_k, *_ = np.linalg.lstsq(a_k, t[sel] - d_c[c[sel]] - drift[sel], rcond=None)
         steps[k] = sol_k[2]
@@ -603,7 +604,8 @@ def measure(b, params, code, jobs, cost):
         raise BenchError("isf run: no kick landed with r0 at a rail: no node capacitance for q_max")
     q_max = c_node * b.vdd
     g_rms, g_dc = isf_stats(theta, h * q_max)
-    b.note(f"noise isf: f0 {1 / period / 1e9:.5f} GHz (the period moved {isf['drift'] * 1e12:+.3f} ps over the run), residual {isf['residual'] * 1e12:.4f} ps rms, settled edges a "
+    b.note(f"noise isf: f0 {1 / period / 1e9:.5f} GHz (the period moved {isf['drift'] * 1e12:+.3f} ps over the run), "
+           f"residual {isf['residual'] * 1e12:.4f} ps rms, settled edges a "
            f"window {int(isf['count'].min())}..{int(isf['count'].max())}; C(r0) {c_node * 1e15:.2f} fF, q_max "
            f"{q_max * 1e15:.2f} fC; Gamma rms {g_rms:.4f}, dc {g_dc:.4f}; kicks +-{KICK_Q * 1e15:g} fC, and "
            f"+-{2 * KICK_Q * 1e15:g} fC at every {LIN_EVERY}th phase: they differ by {lin * 100:.1f}% of the peak; "
@@ -612,7 +614,8 @@ def measure(b, params, code, jobs, cost):
     th_all, h_all = isf["theta"], isf["h"]
     for k in range(0, len(h_all), 2):
         b.note(f"  theta {th_all[k]:.4f}: Gamma {h_all[k] * q_max:+.4f} ({charges[k] * 1e15:+.2f} fC), "
-               f"{h_all[k + 1] * q_max:+.4f} ({charges[k + 1] * 1e15:+.2f} fC): {0.5 * (h_all[k] + h_all[k + 1]) * q_max:+.4f}")
+               f"{h_all[k + 1] * q_max:+.4f} ({charges[k + 1] * 1e15:+.2f} fC): "
+               f"{0.5 * (h_all[k] + h_all[k + 1]) * q_max:+.4f}")
 
     # bias points: the last whole cycle before the first kick
     r0 = edges[0]
@@ -623,13 +626,15 @@ def measure(b, params, code, jobs, cost):
     names = [conns[p] for p in stage_ports if p not in ("vdd", "vss")]
     points = bias_points(d, float(before[-1]), period, theta, names)
     sb, sc = stage_deck(b, stage_ports, conns, sense, points, devices)
-    cost["noise_stage"] = b.run("noise_stage", b.deck(f"{len(points)} stages held at the cycle's bias points", sb, sc), 0)
+    title = f"{len(points)} stages held at the cycle's bias points"
+    cost["noise_stage"] = b.run("noise_stage", b.deck(title, sb, sc), 0)
     dev, _ = device_spectra(b.data("stage_noise.dat"), f, "noise_stage")
     dnames, white, flick = stage_spectra(dev, len(points), devices)
     signs = [1.0 if devices[n] == "p" else -1.0 for n in dnames]
     s_w, s_f, dev_w, dev_f = ring_phase_noise(f, theta, h, white, flick, signs)
     for k, n in enumerate(dnames):
-        b.note(f"  ring device {n}: white {dev_w[k]:.4g} rad^2/s, flicker at 10 kHz {dev_f[k][0] / (2 * np.pi * f[0]) ** 2:.4g} rad^2/Hz")
+        b.note(f"  ring device {n}: white {dev_w[k]:.4g} rad^2/s, flicker at 10 kHz "
+               f"{dev_f[k][0] / (2 * np.pi * f[0]) ** 2:.4g} rad^2/Hz")
 
     # bias and vco_vi referred to vctrl
     dv, dp = res["dc"]
