@@ -5,7 +5,7 @@
 # the window table gives N f_ref):
 #   isf     bias, vco_vi and ring (inlined from spice/ring.sp, so that its nodes r0..r7 are reachable) with the
 #           lanes' loads, vctrl held; gaussian charge kicks into r0 (the stage output node): +Q and -Q at each of
-#           M phases, +2 Q and -2 Q at every 4th (linearity), 50 in all; the phase shift of each kick from the
+#           M phases, +2 Q and -2 Q at every 4th (linearity), 40 in all; the phase shift of each kick from the
 #           settled edges of r0..r7 before and after it. Gamma(theta) = 2 pi dt / T q_max / dq.
 #   stage   .noise on M copies of the vco_stage that drives r0, its ports held at the node voltages of the
 #           isf run's last cycle before the kicks at the M phases: each device's noise current into r0
@@ -26,12 +26,12 @@ from .bench import ROOT, BenchError
 from .params import FREF, ISEL, TMAX_RING
 
 N_NOISE = 20                   # the lock point of the budget
-M_PHASES = 20                  # kick phases a cycle, each kicked with +Q and -Q
-LIN_EVERY = 4                  # every 4th phase also with +2 Q and -2 Q: 50 kicks in all
+M_PHASES = 16                  # kick phases a cycle, each kicked with +Q and -Q (20 cost 2.9 core-minutes at ss)
+LIN_EVERY = 4                  # every 4th phase also with +2 Q and -2 Q: 40 kicks in all
 KICK_Q = 0.25e-15              # C: 3% of q_max (C(r0) vdd, 8.0 fC: bench model by hand, ss); linearity set 2 Q
 KICK_SIGMA = 1.5e-12           # s: a gaussian current pulse, 3.5 ps at half height, 1.8% of a period
 T_LEAD = 1.5e-9                # the ring settles from its operating point (period within 0.3 ps by 1.5 ns, ss)
-T_PHASE = 1.0e-9               # the lead run goes on this long past T_LEAD: the period and phase the kicks are set by
+T_PHASE = 0.5e-9               # the lead run goes on this long past T_LEAD: the period and phase the kicks are set by
 SETTLE = 0.8                   # periods after a kick before its edges count (residual 0.03 ps rms at 0.5, 0.012 at 0.7)
 GUARD = 4 * KICK_SIGMA         # an edge this close before a kick is left out
 DRIFT_DEG = 3                  # the period's slow drift: a cubic in the cycle count
@@ -139,15 +139,16 @@ RING_VECTORS = [f"v(r{k})" for k in range(8)] + ["v(vtp)", "v(vtn)", "v(vctrl)"]
 
 
 def lead_timing(edges, t_from, t_to):
-    """The ring's period (least squares over the 16 edge trains between t_from and t_to) and r0's last rise."""
+    """The ring's period (least squares over the 16 edge trains between t_from and t_to, two edges a train at
+    least) and r0's last rise."""
     rows = []
     for c, e in enumerate(edges):
         e = np.asarray(e, float)
         e = e[(e >= t_from) & (e <= t_to)]
         rows += [(c, n, t) for n, t in enumerate(e)]
-    trains = {c for c, _, _ in rows}
-    if len(trains) != len(edges) or len(rows) < 4 * len(edges):
-        raise BenchError(f"lead run: {len(rows)} edges in {len(trains)} trains between {t_from * 1e9:.3f} and "
+    counts = np.bincount([c for c, _, _ in rows], minlength=len(edges))
+    if counts.min() < 2:
+        raise BenchError(f"lead run: {len(rows)} edges, {counts.min()} in a train, between {t_from * 1e9:.3f} and "
                          f"{t_to * 1e9:.3f} ns: the ring does not run")
     rows = np.array(rows)
     a = np.zeros((len(rows), 1 + len(edges)))
