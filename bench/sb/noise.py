@@ -3,9 +3,9 @@
 # ----------------------------------------------------------------------------
 # Bench model's noise runs at the corner, at the N = 20 lock point (the code N = 20 chooses at vcal, vctrl where
 # the window table gives N f_ref):
-#   isf     bias, vco_vi and ring (inlined from spice/ring.sp, so that its nodes r0..r7 are reachable) with the
-#           lanes' loads, vctrl held; gaussian charge kicks into r0 (the stage output node): +Q and -Q at each of
-#           M phases, +2 Q and -2 Q at every 4th (linearity), 40 in all; the phase shift of each kick from the
+#   isf     vco_vi (i_vco at the bias's value) and ring (inlined from spice/ring.sp, so that its nodes r0..r7 are
+#           reachable) with the lanes' loads, vctrl held; gaussian charge kicks into r0 (the stage output node): +Q and -Q at each of
+#           M phases, +2 Q and -2 Q at every 6th (linearity), 38 in all; the phase shift of each kick from the
 #           settled edges of r0..r7 before and after it. Gamma(theta) = 2 pi dt / T q_max / dq.
 #   stage   .noise on M copies of the vco_stage that drives r0, its ports held at the node voltages of the
 #           isf run's last cycle before the kicks at the M phases: each device's noise current into r0
@@ -27,10 +27,10 @@ from .params import FREF, ISEL, TMAX_RING
 
 N_NOISE = 20                   # the lock point of the budget
 M_PHASES = 16                  # kick phases a cycle, each kicked with +Q and -Q (20 cost 2.9 core-minutes at ss)
-LIN_EVERY = 4                  # every 4th phase also with +2 Q and -2 Q: 40 kicks in all
+LIN_EVERY = 6                  # every 6th phase (0, 6, 12) also with +2 Q and -2 Q: 38 kicks in all
 KICK_Q = 0.25e-15              # C: 3% of q_max (C(r0) vdd, 8.0 fC: bench model by hand, ss); linearity set 2 Q
 KICK_SIGMA = 1.5e-12           # s: a gaussian current pulse, 3.5 ps at half height, 1.8% of a period
-T_LEAD = 1.5e-9                # the ring settles from its operating point (period within 0.3 ps by 1.5 ns, ss)
+T_LEAD = 1.5e-9                # the ring settles from its operating point (a 1.0 ns lead left 0.034 ps residuals)
 T_PHASE = 0.5e-9               # the lead run goes on this long past T_LEAD: the period and phase the kicks are set by
 SETTLE = 0.8                   # periods after a kick before its edges count (residual 0.03 ps rms at 0.5, 0.012 at 0.7)
 GUARD = 4 * KICK_SIGMA         # an edge this close before a kick is left out
@@ -118,17 +118,25 @@ def kick_source(node, times, charges, sigma=KICK_SIGMA):
     return f"bkick 0 {node} i = " + "\n+ + ".join(terms)
 
 
-def ring_deck(b, code, vctrl, netlist_text, kicks=None):
-    """bias, vco_vi and the inlined ring at (code, vctrl) with the lanes' loads; with kicks (times, charges),
-    the charge kicks into r0. Returns the body, the inlined ring's lines and vco_stage's ports."""
+def ring_deck(b, code, vctrl, i_vco, netlist_text, kicks=None):
+    """vco_vi and the inlined ring at (code, vctrl) with the lanes' loads, vco_vi's reference i_vco a current
+    source at the bias's value (the vco run's operating point: the bias's 37 devices left out of the long run);
+    with kicks (times, charges), the charge kicks into r0. Returns the body, the inlined ring's lines and
+    vco_stage's ports."""
     codes = "\n".join(f"vb{i} b{i} 0 {circuit.level(b.vdd, (code >> i) & 1)}" for i in range(6))
-    body = circuit.ring_circuit(b.vdd, f"vctrl vctrl 0 {vctrl:.6g}", codes)
-    line = next((ln for ln in body.splitlines() if ln.startswith("xring ")), None)
-    if line is None:
-        raise BenchError("the ring circuit has no xring line")
+    conns = "vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vdd 0".split()
     ring_text = (ROOT / "spice" / "ring.sp").read_text()
-    ring_lines = inline(ring_text, "ring", line.split()[1:-1])
-    body = body.replace(line, "* the ring, inlined from spice/ring.sp\n" + ring_lines)
+    ring_lines = inline(ring_text, "ring", conns)
+    body = f"""vdd vdd 0 {{vdd}}
+vpd pd 0 0
+* the bias's i_vco at this corner and vctrl (its sink, as the bias's output)
+ivco i_vco 0 dc {i_vco:.6g}
+vctrl vctrl 0 {vctrl:.6g}
+xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
+* the ring, inlined from spice/ring.sp
+{ring_lines}
+{circuit.lane_loads()}
+{codes}"""
     if kicks is not None:
         body += f"\n* charge kicks into {KICK_NODE}\n" + kick_source(KICK_NODE, *kicks)
     stage_ports, _ = subckt(netlist_text, "vco_stage")
@@ -385,7 +393,7 @@ def stage_deck(b, stage_ports, conns, sense_port, points, devices):
 
 def vco_deck(b, vctrl):
     """bias and vco_vi at vctrl (the input, AC 1) with the ring's bench loads on i_cp and i_amp; output
-    v(vtn) - v(vtp)."""
+    v(vtn) - v(vtp); its op echoes i_vco, the bias's current into vco_vi (for the ring runs)."""
     body = f"""vdd vdd 0 {{vdd}}
 vpd pd 0 0
 * the pump's and its amplifier's mirror inputs, held as a diode-connected PMOS would hold them (bench loads)
@@ -393,8 +401,10 @@ rlcp vdd i_cp 30k
 rlamp vdd i_amp 60k
 xbias pd i_cp i_amp i_vco vcal vdd 0 bias
 vctrl vctrl 0 dc {vctrl:.6g} ac 1
-xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi"""
-    ctl = (f"noise v(vtn, vtp) vctrl dec {PER_DEC} {F_LO:g} {F_HI:g} 1\n"
+vmvco i_vcox i_vco 0
+xvi pd vctrl i_vcox vtp vtn vdd 0 vco_vi"""
+    ctl = (f"op\nlet ivco = i(vmvco)\necho i_vco_a = $&ivco\n"
+           f"noise v(vtn, vtp) vctrl dec {PER_DEC} {F_LO:g} {F_HI:g} 1\n"
            f"setplot noise1\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
            f"wrdata vco_noise.dat all\necho analyses_done = 1")
     return body, ctl
@@ -570,30 +580,34 @@ def measure(b, params, code, jobs, cost):
     b.note(f"noise: N = {N_NOISE} lock point: code {code}, vctrl {vctrl:.4f} V (window table), {len(f)} frequencies")
 
     def isf_job():
+        vb, vc = vco_deck(b, vctrl)
+        cost["noise_vco"] = run_op_retry(b, "noise_vco", "bias and vco_vi .noise", vb, vc, 0)
+        i_vco = echoed((b.dir / "noise_vco.log").read_text(errors="replace"), "i_vco_a", "noise_vco")
+        if not 1e-7 < i_vco < 1e-3:
+            raise BenchError(f"noise_vco: i_vco {i_vco * 1e6:.3f} uA")
         # the lead: the period and phase that the kicks are set by (the kicked run repeats it exactly)
-        body, _, _ = ring_deck(b, code, vctrl, netlist_text)
+        body, _, _ = ring_deck(b, code, vctrl, i_vco, netlist_text)
         stop = T_LEAD + T_PHASE
         cost["noise_lead"] = run_op_retry(b, "noise_lead", "ring at the lock point, no kicks", body,
                                           b.control(stop, TMAX_RING, RING_VECTORS, "lead.dat"), stop)
         period, t_rise = lead_timing(ring_edges(b.data("lead.dat"), b.vdd), T_LEAD, stop)
         times, charges = kick_plan(t_rise + period, period)
-        body, ring_lines, stage_ports = ring_deck(b, code, vctrl, netlist_text, (times, charges))
+        body, ring_lines, stage_ports = ring_deck(b, code, vctrl, i_vco, netlist_text, (times, charges))
         stop = float(times[-1] + 2.2 * period)
         cost["noise_isf"] = run_op_retry(b, "noise_isf", "ring kicked at r0 (ISF)", body,
                                          b.control(stop, TMAX_RING, RING_VECTORS, "isf.dat"), stop)
-        b.note(f"noise lead: period {period * 1e12:.3f} ps, r0 rise at {t_rise * 1e9:.4f} ns; {len(times)} kicks "
-               f"{times[0] * 1e9:.3f} .. {times[-1] * 1e9:.3f} ns")
-        return b.data("isf.dat"), times, charges, ring_lines, stage_ports, period
+        b.note(f"noise lead: i_vco {i_vco * 1e6:.3f} uA (noise_vco's op), period {period * 1e12:.3f} ps, r0 rise at "
+               f"{t_rise * 1e9:.4f} ns; {len(times)} kicks {times[0] * 1e9:.3f} .. {times[-1] * 1e9:.3f} ns")
+        return (b.data("isf.dat"), times, charges, ring_lines, stage_ports, period), b.data("vco_noise.dat")
 
-    def dc_job():
-        vb, vc = vco_deck(b, vctrl)
-        cost["noise_vco"] = run_op_retry(b, "noise_vco", "bias and vco_vi .noise", vb, vc, 0)
+    def pump_job():
         pb, pc, _ = pump_deck(b, vctrl)
         cost["noise_pump"] = run_op_retry(b, "noise_pump", "pump .noise, up and dn on", pb, pc, 0)
-        return b.data("vco_noise.dat"), b.data("pump_noise.dat")
+        return b.data("pump_noise.dat")
 
-    res = run_pool([("isf", isf_job), ("dc", dc_job)], jobs)
-    d, kicks, charges, ring_lines, stage_ports, t_lead = res["isf"]
+    res = run_pool([("isf", isf_job), ("pump", pump_job)], jobs)
+    (d, kicks, charges, ring_lines, stage_ports, t_lead), dv = res["isf"]
+    dp = res["pump"]
 
     # ISF
     edges = ring_edges(d, b.vdd)
@@ -638,7 +652,6 @@ def measure(b, params, code, jobs, cost):
                f"{dev_f[k][0] / (2 * np.pi * f[0]) ** 2:.4g} rad^2/Hz")
 
     # bias and vco_vi referred to vctrl
-    dv, dp = res["dc"]
     vdev, vtot = device_spectra(dv, f, "noise_vco")
     gain2 = vtot / (np.asarray(dv["inoise_spectrum"], float) ** 2)
     s_vco = group(vdev, "xvi.") / gain2

@@ -641,3 +641,8 @@ time, 2026-12-20); `model@ss` is `signoff sim signoff/saved_band.toml model --co
   bench model run at ss, 18:12), and the noise of the dn side (the isel pass gates on vbn lead it) is read at
   that larger current: jitter_cp_ps is an overestimate. With the pump left out altogether the ss total would be
   2.25 against 2.33 ps (bench model by hand at ss, --jobs 1, 18:12), so the row does not hang on it.
+- **The noise runs took 2.9 core-minutes at ss.** Run: model@ss (signoff sim, 2026-12-20 18:35), 20 phases
+  (50 kicks, 22.8 ns) after a 1.5 ns lead: noise_isf 150.2 s, noise_lead 15.3 s, pump, vco and stage 9.6 s, 175 s
+  of the 3 core-minutes a corner that the noise may add, on a loaded machine. Fix: 16 phases with +-2 Q at
+  three of them (38 kicks) and a 1.0 ns lead with 0.5 ns of phase; the trapezoid rms of the 20-phase Gamma read
+  again at 16 phases by straight lines moved by 2.5% (by hand), and the row's margin is wide.
