@@ -60,8 +60,8 @@ def test_isf_stats_order_free_and_fails_on_few_phases():
 
 
 # ---- kicks: the phase step read from the edges ----
-def kicks_of(period=T):
-    return noise.kick_plan(0.0, period, m=20, q=0.25e-15, every=4)
+def kicks_of(period=T, span=1.0):
+    return noise.kick_plan(0.0, period, m=20, q=0.25e-15, every=4, span=span)
 
 
 def test_kick_plan_pairs_share_a_phase():
@@ -76,6 +76,11 @@ def test_kick_plan_pairs_share_a_phase():
     assert np.allclose(phases[~big], (np.arange(20) + 0.5) / 20)
     assert np.allclose(phases[big], (np.arange(0, 20, 4) + 0.5) / 20)
     assert np.all(np.diff(times) >= 2 * T - 1e-18)
+    # spread over 1.12 cycles: from -0.06, 0.056 apart
+    wide, _ = kicks_of(span=1.12)
+    phases = (wide[0::2][~big] / T) % 1.0
+    assert np.allclose(np.diff(np.unwrap(phases * 2 * np.pi)) / (2 * np.pi), 1.12 / 20)
+    assert phases[0] == pytest.approx(1 - 0.06 + 0.028)
 
 
 def read(times, charges, deck=None, **kw):
@@ -331,3 +336,15 @@ def test_budget_rows_from_a_stub_model(signoff_env, program, monkeypatch, capsys
     monkeypatch.setattr(model, "SBMODEL", failing)
     with pytest.raises(BenchError, match="exit 2"):
         noise.budget(b, params, path, 19, 1, {})
+
+
+def test_spread_phases_leave_no_gap_when_the_period_drifts():
+    for drift in (-6e-4, 0.0, 6e-4):
+        times, charges = kicks_of(span=1.12)
+        times = times + 1.0e-9
+        _, (theta, h, _, _) = read(times, charges, drift=drift)
+        s = np.sort(theta)
+        gaps = np.diff(np.concatenate([s, [s[0] + 1]]))
+        assert gaps.max() < 0.07, (drift, gaps.max())
+        # a pair's two kicks a phase apart by the drift: their mean near Gamma at the mean phase
+        assert np.allclose(h * Q_MAX, gamma_sin(theta), atol=0.01)

@@ -28,6 +28,7 @@ from .params import FREF, ISEL, TMAX_RING
 N_NOISE = 20                   # the lock point of the budget
 M_PHASES = 16                  # kick phases a cycle, each kicked with +Q and -Q (20 cost 2.9 core-minutes at ss)
 LIN_EVERY = 6                  # every 6th phase (0, 6, 12) also with +2 Q and -2 Q: 38 kicks in all
+SPAN = 1.12                    # cycles the phases are spread over: 0.06 a side for the period's drift
 KICK_Q = 0.25e-15              # C: 3% of q_max (C(r0) vdd, 8.0 fC: bench model by hand, ss); linearity set 2 Q
 KICK_SIGMA = 1.5e-12           # s: a gaussian current pulse, 3.5 ps at half height, 1.8% of a period
 T_LEAD = 1.5e-9                # the ring settles from its operating point (a 1.0 ns lead left 0.034 ps residuals)
@@ -93,21 +94,23 @@ def stage_of(ring_lines, stage_ports, node):
     raise BenchError(f"no vco_stage drives {node}")
 
 
-def kick_plan(t_rise, period, m=M_PHASES, q=KICK_Q, every=LIN_EVERY):
-    """Kick times and charges. At each of M phases (k + 1/2) / M after r0's rising crossing, +Q and two periods
-    later -Q (the same phase): half their difference in h cancels the step that each kick shows whatever its
-    sign (the time step's refinement at the pulse, 0.02 to 0.05 ps: doc/jitter.md); at every `every`-th phase
-    also +2 Q and -2 Q (linearity). Each kick is followed by at least two periods of settled edges; the next
-    phase 2 + 1/M periods after the last kick of one. t_rise: an r0 rise (from the lead run)."""
+def kick_plan(t_rise, period, m=M_PHASES, q=KICK_Q, every=LIN_EVERY, span=SPAN):
+    """Kick times and charges. At each of M phases spread over `span` cycles from -(span - 1)/2 after r0's
+    rising crossing (so that a slow drift of the period, which moves the later phases, leaves no gap: the ring
+    slowed 0.13 to 0.20 ps over the run at ss), +Q and two periods later -Q (the same phase): half their
+    difference in h cancels the step that each kick shows whatever its sign (the time step's refinement at the
+    pulse, 0.02 to 0.08 ps: doc/jitter.md); at every `every`-th phase also +2 Q and -2 Q (linearity). Each kick is
+    followed by at least two periods of settled edges. t_rise: an r0 rise (from the lead run)."""
     times, charges = [], []
-    t = t_rise + period * (0.5 / m)
+    step = span / m
+    t = t_rise + period * (1 - (span - 1) / 2 + step / 2)
     for k in range(m):
         sizes = (q, 2 * q) if k % every == 0 else (q,)
         for size in sizes:
             times += [t, t + 2 * period]
             charges += [size, -size]
             t += 4 * period
-        t += period / m
+        t += period * step
     return np.array(times), np.array(charges)
 
 

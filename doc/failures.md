@@ -643,6 +643,10 @@ time, 2026-12-20); `model@ss` is `signoff sim signoff/saved_band.toml model --co
   2.25 against 2.33 ps (bench model by hand at ss, --jobs 1, 18:12), so the row does not hang on it.
 - **The noise runs took 2.9 core-minutes at ss.** Run: model@ss (signoff sim, 2026-12-20 18:35), 20 phases
   (50 kicks, 22.8 ns) after a 1.5 ns lead: noise_isf 150.2 s, noise_lead 15.3 s, pump, vco and stage 9.6 s, 175 s
-  of the 3 core-minutes a corner that the noise may add, on a loaded machine. Fix: 16 phases with +-2 Q at
-  three of them (38 kicks) and a 1.0 ns lead with 0.5 ns of phase; the trapezoid rms of the 20-phase Gamma read
-  again at 16 phases by straight lines moved by 2.5% (by hand), and the row's margin is wide.
+  of the 3 core-minutes a corner that the noise may add, on a machine loaded by other runs. First fix: 16 phases
+  with +-2 Q at three of them (38 kicks) and a 1.0 ns lead: 166 s (model@ss 18:58), the load having grown, and
+  the residual of the edges rose from 0.021 to 0.034 ps with Gamma's dc value moving from -0.024 to -0.046. Fix:
+  the lead back at 1.5 ns, and the two ring runs without the bias block (37 devices of about 240): vco_vi's
+  reference i_vco a current source at the bias's value from the vco run's operating point (10.887 uA at ss; the
+  ring's period 199.925 ps against 199.959 with the bias block). By hand at ss (19:07, two at a time): 124 s,
+  residual 0.021 ps, linearity 4.3% of the peak.
