@@ -342,9 +342,9 @@ def test_spread_phases_leave_no_gap_when_the_period_drifts():
     for drift in (-6e-4, 0.0, 6e-4):
         times, charges = kicks_of(span=1.12)
         times = times + 1.0e-9
-        _, (theta, h, _, _) = read(times, charges, drift=drift)
+        isf, (theta, h, _, _) = read(times, charges, drift=drift)
         s = np.sort(theta)
         gaps = np.diff(np.concatenate([s, [s[0] + 1]]))
         assert gaps.max() < 0.07, (drift, gaps.max())
-        # a pair's two kicks a phase apart by the drift: their mean near Gamma at the mean phase
-        assert np.allclose(h * Q_MAX, gamma_sin(theta), atol=0.01)
+        # each kick read at its own phase
+        assert np.allclose(isf["h"] * Q_MAX, gamma_sin(isf["theta"]), atol=3e-3)

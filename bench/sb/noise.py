@@ -100,7 +100,8 @@ def kick_plan(t_rise, period, m=M_PHASES, q=KICK_Q, every=LIN_EVERY, span=SPAN):
     slowed 0.13 to 0.20 ps over the run at ss), +Q and two periods later -Q (the same phase): half their
     difference in h cancels the step that each kick shows whatever its sign (the time step's refinement at the
     pulse, 0.02 to 0.08 ps: doc/jitter.md); at every `every`-th phase also +2 Q and -2 Q (linearity). Each kick is
-    followed by at least two periods of settled edges. t_rise: an r0 rise (from the lead run)."""
+    followed by at least two periods of settled edges. t_rise: the lead run's last r0 rise; the kicks start a
+    period later."""
     times, charges = [], []
     step = span / m
     t = t_rise + period * (1 - (span - 1) / 2 + step / 2)
@@ -200,10 +201,14 @@ def kick_offsets(edges, kicks, t_start, t_period, settle=SETTLE, guard=GUARD, de
     kicks = np.asarray(kicks, float)
     nk, nt = len(kicks), len(edges)
     rows = []
-    for c, e in enumerate(edges):
-        e = np.asarray(e, float)
-        e = e[e >= t_start]
-        for n, t in enumerate(e):
+    first = [np.asarray(e, float)[np.asarray(e, float) >= t_start] for e in edges]
+    if any(len(e) == 0 for e in first):
+        raise BenchError("isf run: an edge train has no edge after the lead")
+    for c, e in enumerate(first):
+        # a common cycle count: a train whose first edge comes a period or more after r0's first counts from 1
+        base = int(np.floor((e[0] - first[0][0]) / t_period + 1e-6))
+        for i, t in enumerate(e):
+            n = base + i
             j = int(np.searchsorted(kicks, t))
             if j > 0 and t < kicks[j - 1] + settle * t_period:
                 continue
@@ -594,7 +599,7 @@ def measure(b, params, code, jobs, cost):
         cost["noise_lead"] = run_op_retry(b, "noise_lead", "ring at the lock point, no kicks", body,
                                           b.control(stop, TMAX_RING, RING_VECTORS, "lead.dat"), stop)
         period, t_rise = lead_timing(ring_edges(b.data("lead.dat"), b.vdd), T_LEAD, stop)
-        times, charges = kick_plan(t_rise + period, period)
+        times, charges = kick_plan(t_rise, period)
         body, ring_lines, stage_ports = ring_deck(b, code, vctrl, i_vco, netlist_text, (times, charges))
         stop = float(times[-1] + 2.2 * period)
         cost["noise_isf"] = run_op_retry(b, "noise_isf", "ring kicked at r0 (ISF)", body,
