@@ -6,7 +6,8 @@
 #   isf     vco_vi (i_vco at the bias's value) and ring (inlined from spice/ring.sp, so that its nodes r0..r7 are
 #           reachable) with the lanes' loads, vctrl held; gaussian charge kicks into r0 (the stage output node): +Q and -Q at each of
 #           M phases, +2 Q and -2 Q at every 6th (linearity), 38 in all; the phase shift of each kick from the
-#           settled edges of r0..r7 before and after it. Gamma(theta) = 2 pi dt / T q_max / dq.
+#           settled edges of r0..r7 before and after it. Gamma(theta) = 2 pi dt / T q_max / dq, q_max = C(r0) vdd
+#   cnode   the same ring stopped (pd = 1): C(r0) from its admittance at 1 GHz (AC), for q_max
 #   stage   .noise on M copies of the vco_stage that drives r0, its ports held at the node voltages of the
 #           isf run's last cycle before the kicks at the M phases: each device's noise current into r0
 #           (thermal and flicker), the internal nodes free
@@ -29,7 +30,7 @@ N_NOISE = 20                   # the lock point of the budget
 M_PHASES = 16                  # kick phases a cycle, each kicked with +Q and -Q (20 cost 2.9 core-minutes at ss)
 LIN_EVERY = 6                  # every 6th phase (0, 6, 12) also with +2 Q and -2 Q: 38 kicks in all
 SPAN = 1.12                    # cycles the phases are spread over: 0.06 a side for the period's drift
-KICK_Q = 0.25e-15              # C: 3% of q_max (C(r0) vdd, 8.0 fC: bench model by hand, ss); linearity set 2 Q
+KICK_Q = 0.25e-15              # C: a few % of q_max = C(r0) vdd; the linearity set 2 Q
 KICK_SIGMA = 1.5e-12           # s: a gaussian current pulse, 3.5 ps at half height, 1.8% of a period
 T_LEAD = 1.5e-9                # the ring settles from its operating point (a 1.0 ns lead left 0.034 ps residuals)
 T_PHASE = 0.5e-9               # the lead run goes on this long past T_LEAD: the period and phase the kicks are set by
@@ -122,17 +123,17 @@ def kick_source(node, times, charges, sigma=KICK_SIGMA):
     return f"bkick 0 {node} i = " + "\n+ + ".join(terms)
 
 
-def ring_deck(b, code, vctrl, i_vco, netlist_text, kicks=None):
+def ring_deck(b, code, vctrl, i_vco, netlist_text, kicks=None, pd=0):
     """vco_vi and the inlined ring at (code, vctrl) with the lanes' loads, vco_vi's reference i_vco a current
     source at the bias's value (the vco run's operating point: the bias's 37 devices left out of the long run);
     with kicks (times, charges), the charge kicks into r0. Returns the body, the inlined ring's lines and
-    vco_stage's ports."""
+    vco_stage's ports. pd = 1: the ring stopped (vco_vi's power-down), every stage output low."""
     codes = "\n".join(f"vb{i} b{i} 0 {circuit.level(b.vdd, (code >> i) & 1)}" for i in range(6))
     conns = "vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vdd 0".split()
     ring_text = (ROOT / "spice" / "ring.sp").read_text()
     ring_lines = inline(ring_text, "ring", conns)
     body = f"""vdd vdd 0 {{vdd}}
-vpd pd 0 0
+vpd pd 0 {circuit.level(b.vdd, pd)}
 * the bias's i_vco at this corner and vctrl (its sink, as the bias's output)
 ivco i_vco 0 dc {i_vco:.6g}
 vctrl vctrl 0 {vctrl:.6g}
@@ -148,6 +149,16 @@ xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
 
 
 RING_VECTORS = [f"v(r{k})" for k in range(8)] + ["v(vtp)", "v(vtn)", "v(vctrl)"]
+F_CNODE = 1e9                  # Hz: C(r0) from the admittance at r0 here
+
+
+def cnode_control():
+    """The ring stopped (pd = 1, r0 low): C(r0) = Im(Y) / omega at F_CNODE, Y the admittance into r0 (an AC
+    current of 1 A in, v(r0) out); q_max = C(r0) vdd."""
+    return (f"op\nac lin 1 {F_CNODE:g} {F_CNODE:g}\nlet y = 1/v({KICK_NODE})\n"
+            f"let cn = imag(y)/(2*pi*{F_CNODE:g})\necho c_node_f = $&cn\necho analyses_done = 1")
+
+
 
 
 def lead_timing(edges, t_from, t_to):
@@ -334,25 +345,6 @@ def isf_stats(theta, gamma):
     w = periodic_weights(theta)
     g = np.asarray(gamma, float)
     return float(np.sqrt(np.sum(w * g * g))), float(np.sum(w * g))
-
-
-def node_capacitance(d, kicks, charges, vdd, near=0.03):
-    """C of r0 from the voltage steps of the kicks that land with r0 at a rail (within `near` of vdd or 0 before
-    and after the pulse): |dq| / |dv| at the pulse's largest excursion, the median; an upper bound, the node's
-    restoring current acting during the pulse. None when no kick lands at a rail."""
-    t, v = d["time"], d[f"v({KICK_NODE})"]
-    caps = []
-    for tk, q in zip(kicks, charges):
-        v0 = np.interp(tk - 4 * KICK_SIGMA, t, v)
-        sel = (t >= tk) & (t <= tk + 4 * KICK_SIGMA)
-        if not sel.any():
-            continue
-        v1 = v[sel].max() if q > 0 else v[sel].min()
-        v2 = np.interp(tk + 4 * KICK_SIGMA, t, v)
-        at_rail = min(abs(v0), abs(v0 - vdd)) < near * vdd and min(abs(v2), abs(v2 - vdd)) < near * vdd
-        if at_rail and (v1 - v0) * q > 0:
-            caps.append(abs(q / (v1 - v0)))
-    return float(np.median(caps)) if caps else None
 
 
 def bias_points(d, t_rise, period, theta, names):
@@ -593,6 +585,12 @@ def measure(b, params, code, jobs, cost):
         i_vco = echoed((b.dir / "noise_vco.log").read_text(errors="replace"), "i_vco_a", "noise_vco")
         if not 1e-7 < i_vco < 1e-3:
             raise BenchError(f"noise_vco: i_vco {i_vco * 1e6:.3f} uA")
+        body, _, _ = ring_deck(b, code, vctrl, i_vco, netlist_text, pd=1)
+        body += f"\niac 0 {KICK_NODE} dc 0 ac 1"
+        cost["noise_cnode"] = run_op_retry(b, "noise_cnode", "C(r0), the ring stopped", body, cnode_control(), 0)
+        c_node = echoed((b.dir / "noise_cnode.log").read_text(errors="replace"), "c_node_f", "noise_cnode")
+        if not 1e-15 < c_node < 1e-12:
+            raise BenchError(f"noise_cnode: C(r0) {c_node * 1e15:.3f} fF")
         # the lead: the period and phase that the kicks are set by (the kicked run repeats it exactly)
         body, _, _ = ring_deck(b, code, vctrl, i_vco, netlist_text)
         stop = T_LEAD + T_PHASE
@@ -606,7 +604,7 @@ def measure(b, params, code, jobs, cost):
                                          b.control(stop, TMAX_RING, RING_VECTORS, "isf.dat"), stop)
         b.note(f"noise lead: i_vco {i_vco * 1e6:.3f} uA (noise_vco's op), period {period * 1e12:.3f} ps, r0 rise at "
                f"{t_rise * 1e9:.4f} ns; {len(times)} kicks {times[0] * 1e9:.3f} .. {times[-1] * 1e9:.3f} ns")
-        return (b.data("isf.dat"), times, charges, ring_lines, stage_ports, period), b.data("vco_noise.dat")
+        return (b.data("isf.dat"), times, charges, ring_lines, stage_ports, period, c_node), b.data("vco_noise.dat")
 
     def pump_job():
         pb, pc, _ = pump_deck(b, vctrl)
@@ -614,7 +612,7 @@ def measure(b, params, code, jobs, cost):
         return b.data("pump_noise.dat")
 
     res = run_pool([("isf", isf_job), ("pump", pump_job)], jobs)
-    (d, kicks, charges, ring_lines, stage_ports, t_lead), dv = res["isf"]
+    (d, kicks, charges, ring_lines, stage_ports, t_lead, c_node), dv = res["isf"]
     dp = res["pump"]
 
     # ISF
@@ -622,9 +620,6 @@ def measure(b, params, code, jobs, cost):
     isf = isf_from_kicks(edges, kicks, charges, T_LEAD, t_lead)
     period = isf["period"]
     theta, h, lin, step = combine(isf["theta"], isf["h"], charges)
-    c_node = node_capacitance(d, kicks, charges, b.vdd)
-    if c_node is None:
-        raise BenchError("isf run: no kick landed with r0 at a rail: no node capacitance for q_max")
     q_max = c_node * b.vdd
     g_rms, g_dc = isf_stats(theta, h * q_max)
     b.note(f"noise isf: f0 {1 / period / 1e9:.5f} GHz (the period moved {isf['drift'] * 1e12:+.3f} ps over the run), "

@@ -650,3 +650,11 @@ time, 2026-12-20); `model@ss` is `signoff sim signoff/saved_band.toml model --co
   reference i_vco a current source at the bias's value from the vco run's operating point (10.887 uA at ss; the
   ring's period 199.925 ps against 199.959 with the bias block). By hand at ss (19:07, two at a time): 124 s,
   residual 0.021 ps, linearity 4.3% of the peak.
+- **The ring slowed during the kicks and the phases closed up before the rising edge.** Run: model@ss (signoff
+  sim, 2026-12-20 19:09), 16 phases planned 1/16 apart from the lead run's period: they read 0.032 .. 0.894,
+  0.058 apart, a gap of 0.138 cycles across r0's rising edge, because the period grew by 0.135 ps over the run
+  (the lead run's 0.5 ns had read it 0.18 ps short of the run's mean); Gamma rms 0.360, jitter_ring_ps 1.765.
+  Fix: the 16 phases are spread over 1.12 cycles from -0.06, so a drift of up to 0.06 cycles either way leaves no
+  gap (tests/test_noise.py, drifts of +-0.12% over the run); with a common cycle count for all edge trains in the
+  drift fit. model@ss (19:20): the 16 phases read at most 0.067 apart around the cycle, Gamma's rising peak
+  +0.94 at theta 0.95 now sampled: Gamma rms 0.451, jitter_ring_ps 2.002, jitter_ps 2.517 (against 2.332).
