@@ -658,3 +658,9 @@ time, 2026-12-20); `model@ss` is `signoff sim signoff/saved_band.toml model --co
   gap (tests/test_noise.py, drifts of +-0.12% over the run); with a common cycle count for all edge trains in the
   drift fit. model@ss (19:20): the 16 phases read at most 0.067 apart around the cycle, Gamma's rising peak
   +0.94 at theta 0.95 now sampled: Gamma rms 0.451, jitter_ring_ps 2.002, jitter_ps 2.517 (against 2.332).
+- **q_max read from the kicks' voltage steps ran the wrong way over the corners.** Run: model@tt, ss (19:20) and
+  ff (19:39): C(r0) from the steps of the kicks that land with r0 at a rail read 18.0, 12.3 and 27.9 fF, where
+  cscale (1.0, 1.2, 0.8) would order them the other way, and two runs at ss read 11.2 and 12.3 fF. Cause: the
+  node's pull-up or pull-down restores it during the 4 ps pulse, most strongly at ff, so the step reads a part of
+  dq / C. Only Gamma's scale hangs on it (the jitter uses dphi / dq). Fix: C(r0) from the admittance into r0 at
+  1 GHz with the ring stopped (pd = 1, every output low), a run of 1 s: 6.83 fF at ss (by hand, 19:50).
