@@ -640,7 +640,7 @@ time, 2026-12-20); `model@ss` is `signoff sim signoff/saved_band.toml model --co
   sources carry more than the up sources (net 18 to 24 uA at ss at 0.33 V by hand, 98.8 uA at 0.399 V in the
   bench model run at ss, 18:12), and the noise of the dn side (the isel pass gates on vbn lead it) is read at
   that larger current: jitter_cp_ps is an overestimate. With the pump left out altogether the ss total would be
-  2.25 against 2.33 ps (bench model by hand at ss, --jobs 1, 18:12), so the row does not hang on it.
+  2.44 against 2.52 ps (model@ss, 19:50: jitter_cp_ps 0.61), so the row does not hang on it.
 - **The noise runs took 2.9 core-minutes at ss.** Run: model@ss (signoff sim, 2026-12-20 18:35), 20 phases
   (50 kicks, 22.8 ns) after a 1.5 ns lead: noise_isf 150.2 s, noise_lead 15.3 s, pump, vco and stage 9.6 s, 175 s
   of the 3 core-minutes a corner that the noise may add, on a machine loaded by other runs. First fix: 16 phases
@@ -658,9 +658,10 @@ time, 2026-12-20); `model@ss` is `signoff sim signoff/saved_band.toml model --co
   gap (tests/test_noise.py, drifts of +-0.12% over the run); with a common cycle count for all edge trains in the
   drift fit. model@ss (19:20): the 16 phases read at most 0.067 apart around the cycle, Gamma's rising peak
   +0.94 at theta 0.95 now sampled: Gamma rms 0.451, jitter_ring_ps 2.002, jitter_ps 2.517 (against 2.332).
-- **q_max read from the kicks' voltage steps ran the wrong way over the corners.** Run: model@tt, ss (19:20) and
-  ff (19:39): C(r0) from the steps of the kicks that land with r0 at a rail read 18.0, 12.3 and 27.9 fF, where
-  cscale (1.0, 1.2, 0.8) would order them the other way, and two runs at ss read 11.2 and 12.3 fF. Cause: the
-  node's pull-up or pull-down restores it during the 4 ps pulse, most strongly at ff, so the step reads a part of
-  dq / C. Only Gamma's scale hangs on it (the jitter uses dphi / dq). Fix: C(r0) from the admittance into r0 at
-  1 GHz with the ring stopped (pd = 1, every output low), a run of 1 s: 6.83 fF at ss (by hand, 19:50).
+- **q_max read from the kicks' voltage steps was 1.7 to 1.9 times too large and unsteady.** Run: model@tt, ss
+  (19:20) and ff (19:39): C(r0) from the steps of the kicks that land with r0 at a rail read 18.0, 12.3 and
+  27.9 fF (bank codes 19, 7 and 43), and two runs at ss read 11.2 and 12.3 fF. Cause: the node's pull-up or
+  pull-down restores it during the 4 ps pulse, so the step reads a part of dq / C, and only a few kicks land at
+  a rail. Only Gamma's scale hangs on it (the jitter uses dphi / dq). Fix: C(r0) from the admittance into r0 at
+  1 GHz with the ring stopped (pd = 1, every output low), a run of 2 to 3 s: 10.04, 6.83 and 15.0 fF (model@tt,
+  ss 19:50, ff 20:01).
