@@ -1,10 +1,10 @@
 # ----------------------------------------------------------------------------
-# make_noise_params: parameter files with a noise section for the model's jitter tests
+# noise_make_params: parameter files with a noise section for the model's jitter tests
 # ----------------------------------------------------------------------------
 # Writes tests/cases/noise_params*.json from tests/cases/model_params_synthetic.json (make_model_params.py): a
 # made-up noise section of known levels (not a measured corner) on the budget's grid, 10 kHz .. 100 MHz, and
 # three broken ones (a short table, a negative density, a missing key).
-# Run from the repository's root: python3 tests/cases/make_noise_params.py
+# Run from the repository's root: python3 tests/cases/noise_make_params.py
 import copy
 import json
 import math
@@ -16,7 +16,7 @@ base = json.load(open(SRC))
 ring_white = [1.0e4 / f ** 2 for f in F]          # L(1 MHz) = -83 dBc/Hz
 ring_flicker = [1.0e9 / f ** 3 for f in F]        # corner at 100 kHz
 noise = {
-    "note": "synthetic: made-up levels of the shapes bench model measures (tests/cases/make_noise_params.py)",
+    "note": "synthetic: made-up levels of the shapes bench model measures (tests/cases/noise_make_params.py)",
     "n": 20, "code": min(range(64), key=lambda c: abs(base["osc"]["f_vcal_hz"][c] - 5e9)),
     "vctrl_v": 0.35, "f0_hz": 5e9, "pump_on_fraction": 0.012,
     "f_hz": F,
@@ -26,7 +26,7 @@ noise = {
     "pump_a2_hz": {"cp": [2e-25 * (1 + 1e5 / f) for f in F], "bias": [1e-26 for f in F]},
 }
 good = copy.deepcopy(base)
-good["generated_by"] = "tests/cases/make_noise_params.py from " + SRC + " (synthetic, not a measured corner)"
+good["generated_by"] = "tests/cases/noise_make_params.py from " + SRC + " (synthetic, not a measured corner)"
 good["noise"] = noise
 cases = {"noise_params.json": good}
 short = copy.deepcopy(good)
