@@ -699,3 +699,64 @@ Bench runs with every wire load doubled (wirex = 2) against the corners' own (do
 - **pfd_cp_mm at ff stopped at seed 5 with 8 ps steps.** Run: pfd_cp_mm@ff (signoff sim, 2026-12-20 19:37, 8 ps
   largest step): "timestep too small" at 0.565 ns, node xbias.pdb, as rst falls. Fix: pfd_cp_mm takes 8 ps at most
   below 0.72 V of supply (tt, ss) and 4 ps, as before, above it (ff).
+
+## Jitter
+
+The jitter budget's runs (bench/sb/noise.py, inside bench model) and the model's budget (model/noise.hpp). Runs by
+hand are the noise runs alone on bench model's decks at ss (code 6, vctrl 0.3291 V, 5.14 GHz, one ngspice at a
+time, 2026-12-20); `model@ss` is `signoff sim signoff/saved_band.toml model --corner ss`.
+
+- **Kicks of Q and 2 Q one period apart read 21% apart.** Run: by hand, ss, 17:40; 24 phases, +0.25 fC then
+  one period later +0.5 fC, edges counted 0.5 periods after a kick, one cubic drift over the run: Gamma at
+  theta 0.10 read 0.47 with Q and 0.27 with 2 Q, and 2 Q read about 0.05 above Q wherever Gamma is small. Cause:
+  a kick's transient had not died out in half a period (the residual of the edges fell from 0.03 ps rms at 0.5
+  periods to 0.012 at 0.7), and the ring's period drifts (the bias settling) in a way a cubic does not follow.
+  Fix: edges count from 0.8 periods after a kick, each kick's step is fitted from its own two windows (at most
+  2.5 periods a side, their own slope, the run's cubic taken out), and a kick is followed by two periods.
+- **The kicks' phases missed the rising edge.** Run: by hand, ss, 17:43: the 20 phases ran 0.026 .. 0.856 with a
+  gap of 0.17 cycles across r0's rising edge, where Gamma peaks. Cause: the kicks were timed from the window
+  table's f (0.2% off the ring's), and every kick's own step (up to 0.02 cycles, all of one sign at a phase)
+  added up. Fix: a lead run (the same deck, no kicks, to 1 ns past the lead) gives the period and r0's phase
+  that the kicks are timed by, and each phase gets a positive and a negative kick, whose steps cancel.
+- **Every kick read a step whatever its sign.** Run: by hand, ss, 17:58; +-0.25 and +-0.5 fC at six phases:
+  h(+Q) and h(-Q) differed by 0.02 to 0.08 in Gamma, and by half that at 2 Q: a step of -0.003 to -0.087 ps that
+  does not change sign with the charge (the time step's refinement at each pulse; it does not scale with the
+  charge, so it is not the ring's nonlinearity). Fix: every phase is kicked with +q and -q two periods apart, and
+  Gamma is the mean of the two readings; the linearity check compares +-Q with +-2 Q at every 4th phase (4.7% of
+  the peak, by hand at ss, 18:01, against 21% before).
+- **The pump's on-state .noise read 15 nA/rtHz at 10 kHz.** Run: by hand, ss, pump with bias, up and dn held on,
+  vctrl 0.33 V. Cause: with both sources switched to vctrl the dummy node has no current of its own; its leakage
+  holds it within mV of vctrl, and the servo, running open-loop, amplifies that node's noise onto vbn. In lock
+  the servo's loop is closed around the idle balance and its own noise moves the dummy node, not the current.
+  Fix: the budget keeps the sources', switches', isel pass gates', reference loop's and bias's noise and leaves
+  out the servo's amplifier and the dummy node's switches (named in bench/sb/noise.py; the run fails if one is
+  missing); the up and dn sources are added as if independent, an upper bound below the servo's crossing, where
+  the servo makes dn follow up. Not fixed: the same open-loop servo sets vbn in that operating point, so the dn
+  sources carry more than the up sources (net 18 to 24 uA at ss at 0.33 V by hand, 98.8 uA at 0.399 V in the
+  bench model run at ss, 18:12), and the noise of the dn side (the isel pass gates on vbn lead it) is read at
+  that larger current: jitter_cp_ps is an overestimate. With the pump left out altogether the ss total would be
+  2.44 against 2.52 ps (model@ss, 19:50: jitter_cp_ps 0.61), so the row does not hang on it.
+- **The noise runs took 2.9 core-minutes at ss.** Run: model@ss (signoff sim, 2026-12-20 18:35), 20 phases
+  (50 kicks, 22.8 ns) after a 1.5 ns lead: noise_isf 150.2 s, noise_lead 15.3 s, pump, vco and stage 9.6 s, 175 s
+  of the 3 core-minutes a corner that the noise may add, on a machine loaded by other runs. First fix: 16 phases
+  with +-2 Q at three of them (38 kicks) and a 1.0 ns lead: 166 s (model@ss 18:58), the load having grown, and
+  the residual of the edges rose from 0.021 to 0.034 ps with Gamma's dc value moving from -0.024 to -0.046. Fix:
+  the lead back at 1.5 ns, and the two ring runs without the bias block (37 devices of about 240): vco_vi's
+  reference i_vco a current source at the bias's value from the vco run's operating point (10.887 uA at ss; the
+  ring's period 199.925 ps against 199.959 with the bias block). By hand at ss (19:07, two at a time): 124 s,
+  residual 0.021 ps, linearity 4.3% of the peak.
+- **The ring slowed during the kicks and the phases closed up before the rising edge.** Run: model@ss (signoff
+  sim, 2026-12-20 19:09), 16 phases planned 1/16 apart from the lead run's period: they read 0.032 .. 0.894,
+  0.058 apart, a gap of 0.138 cycles across r0's rising edge, because the period grew by 0.135 ps over the run
+  (the lead run's 0.5 ns had read it 0.18 ps short of the run's mean); Gamma rms 0.360, jitter_ring_ps 1.765.
+  Fix: the 16 phases are spread over 1.12 cycles from -0.06, so a drift of up to 0.06 cycles either way leaves no
+  gap (tests/test_noise.py, drifts of +-0.12% over the run); with a common cycle count for all edge trains in the
+  drift fit. model@ss (19:20): the 16 phases read at most 0.067 apart around the cycle, Gamma's rising peak
+  +0.94 at theta 0.95 now sampled: Gamma rms 0.451, jitter_ring_ps 2.002, jitter_ps 2.517 (against 2.332).
+- **q_max read from the kicks' voltage steps was 1.7 to 1.9 times too large and unsteady.** Run: model@tt, ss
+  (19:20) and ff (19:39): C(r0) from the steps of the kicks that land with r0 at a rail read 18.0, 12.3 and
+  27.9 fF (bank codes 19, 7 and 43), and two runs at ss read 11.2 and 12.3 fF. Cause: the node's pull-up or
+  pull-down restores it during the 4 ps pulse, so the step reads a part of dq / C, and only a few kicks land at
+  a rail. Only Gamma's scale hangs on it (the jitter uses dphi / dq). Fix: C(r0) from the admittance into r0 at
+  1 GHz with the ring stopped (pd = 1, every output low), a run of 2 to 3 s: 10.04, 6.83 and 15.0 fF (model@tt,
+  ss 19:50, ff 20:01).
