@@ -10,3 +10,4 @@
 # figures   bench loop: the runs in order and its printed rows
 # model     bench model: the blocks' parameters and the loop model's rows
 # ring      bench ring: the mismatch run at 5.0 GHz
+# noise     bench model: the jitter budget's runs (ISF, .noise)

@@ -9,6 +9,7 @@
 #   pump             pump currents over vctrl, sourced and sunk: short transients as bench cp's
 #   lpf              lpf R1 C1 C2 and the bias's R_vcal (AC), the lpf switches (op)
 #   pfd              pfd reset pulse and t_ld (transient); pump, lpf and pfd run one after another
+#   noise runs       the jitter budget's ISF, .noise and q_max runs at the N = 20 lock point (bench/sb/noise.py)
 # Then params.json in $SIGNOFF_DIR, and `model/build/sbmodel params.json figures` for the rows.
 import json
 import math

@@ -95,6 +95,7 @@ One JSON object, written by bench model in its run folder. Units SI. Keys not li
 | `lpf.ron_vctrl_ohm`, `lpf.ron_c1_ohm` | ohm | the two cal switches, on | filter while cal = 1 |
 | `lpf.r_vcal_ohm` | ohm | vcal's source resistance (0 allowed) | filter while cal = 1 and pd = 0 |
 | `settle.bank_step_hz` | Hz | optional | read, not used (logged) |
+| `noise.*` | | optional: the jitter budget's section (doc/jitter.md, "Parameter file: the noise section") | jitter mode; figures prints the jitter rows when it is present |
 
 A code with no window table takes the nearest measured code's f(vctrl) (the lower one on a tie) scaled to
 its own f at vcal. A missing key, a value that is not a finite number, a table of the wrong length, a grid
@@ -106,6 +107,7 @@ with exit status 2 and a message naming the key.
 | command | prints (stdout) | exit |
 |---|---|---|
 | `sbmodel P.json figures [--log F]` | `name = number` rows: lock_ns, relock_ns, code_excess_mhz, cal_ns, bw_min_mhz, bw_max_mhz, pm_min_deg, span_bw_min_mhz, span_bw_max_mhz, span_pm_min_deg, gain_span_min, gain_span_max | 0; 3 when a row could not be formed (the row is left out and the log says why) |
+| `sbmodel P.json jitter [--csv F] [--log F]` | jitter_ps and each source's share (doc/jitter.md); the phase noise by source in the csv | 0; 2 when the file has no noise section |
 | `sbmodel P.json step --n N --code C --vctrl V --phase-ps PS --periods P [--csv F]` | `period t_ref_ns fb_minus_ref_ps` at each reference edge (header line starts with `#`) | 0 |
 | `sbmodel P.json coldstart --n N --k K [--phase PH] [--csv F]` | code, cal_ns, cal_err, lock_ns (absent when it did not lock) | 0 locked, 1 not |
 | `sbmodel P.json refloss --n N --level high\|low [--shift-ps S] [--csv F]` | locked_before, t_back_ns, searched, band_kept, relock_ns | 0 relocked, 1 not |
