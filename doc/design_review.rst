@@ -50,7 +50,7 @@ First review (DR1..DR9)
        divider keeps running; return through a reference toggle synchronised to fb_clk and a handshake.
      - Bench logic and bench model: 1 us losses held high and held low at four phases, N = 16 and 20 (row
        relock_time at tt, ss, ff).
-     - met: 16 of 16 loss cases and 12 losses during the wait for lock end in relock with the band kept (logic@tt, 2026-12-20); relock_ns RELOCK_FIG
+     - met: 16 of 16 loss cases and 12 losses during the wait for lock end in relock with the band kept (logic@tt, 2026-12-20); relock_ns 332 / 342 / 304 ns at tt / ss / ff (model) (CI run of 2026-12-20 20:16)
    * - DR3
      - Calibration counted before vctrl reached vcal (C1 charged through R1 from 0 V): the b5 window read 3-4
        counts low.
@@ -74,7 +74,7 @@ First review (DR1..DR9)
        frequency with the sampling delay.
      - Bench cp (row icp_r1), bench osc (Kv/f rows), bench model (rows bandwidth_low, bandwidth_high,
        phase_margin at each N's lock point, and the span rows).
-     - met: bandwidth BW_FIG, margin PM_FIG at each N's lock point (model@tt/ss/ff); Icp R1 0.703 / 0.697 / 0.736 V (cp@tt/ss/ff, 2026-12-20). The span rows: see R3-2.
+     - met: bandwidth 9.46-10.46 / 7.93-10.19 / 10.59-11.33 MHz, margin at least 60.25 / 59.01 / 58.61 deg at each N's lock point at tt / ss / ff (model) (CI run of 2026-12-20 20:16); Icp R1 0.703 / 0.697 / 0.736 V (cp@tt/ss/ff, 2026-12-20). The span rows: see R3-2.
    * - DR6
      - The logic counted the ripple counter's wrong edge, and nothing cleared it.
      - high
@@ -88,7 +88,7 @@ First review (DR1..DR9)
      - high
      - Count half cycles (R3-9 then asks for quarter cycles).
      - Bench cnt (the low bits); bench model row code_choice over N = 16..20 and start phases.
-     - met: quarter bits right in every window at 5 and 11.5 GHz (cnt@tt/ss/ff); code_excess_mhz CODE_FIG (model@tt/ss/ff); the count arithmetic forced through every qa, qb, qf in bench logic.
+     - met: quarter bits right in every window at 5 and 11.5 GHz (cnt@tt/ss/ff); code_excess_mhz 0 / 0 / 0 MHz at tt / ss / ff (model) (CI run of 2026-12-20 20:16); the count arithmetic forced through every qa, qb, qf in bench logic.
    * - DR8
      - A 2.5 : 1 bank did not cover 4.0-5.0 GHz at every corner; the divider's slowest rate at ss.
      - high
@@ -103,7 +103,7 @@ First review (DR1..DR9)
      - Band tables in one transient; the loop's two runs; at most 200 core-minutes (issue 6) and 25 minutes a
        bench.
      - Every bench timed with ``signoff sim ... --corner ss``; one whole ``signoff run`` timed on 8 cores.
-     - recorded: per-bench times at ss and the whole run in the README (CI_FIG).
+     - missed: the whole CI takes 358 core-minutes, 56.0 minutes wall on 8 cores (CI run of 2026-12-20 20:16), against 200 (pending ci-budget); per-bench times in doc/ci-budget.md and the README.
 
 Second review of the plan (R2-1..R2-3)
 --------------------------------------
@@ -167,7 +167,7 @@ Review of the first loop (R3-1..R3-13)
      - A stronger, linear gain (vco_vi's two-pair amplifier into Rg); a flat pump (Icp within +-0.9%); the filter re-centred on Kv/f 0.379 /V.
      - Bench model: bandwidth and margin at each N's lock point and over the whole span of lock points;
        Icp R1 Kv/f over the span.
-     - partly met: span bandwidth SPANBW_FIG, span margin SPANPM_FIG (model); missed: Icp R1 Kv/f over the span at ss, SPANGAIN_FIG against at least 0.2067, where Kv/f falls across the window's top (pending span_gain_low, vco_gain_span_low).
+     - partly met: span bandwidth 8.92-10.94 / 7.25-10.80 / 10.26-11.50 MHz, span margin at least 59.85 / 58.08 / 58.59 deg at tt / ss / ff (model) (CI run of 2026-12-20 20:16); missed: Icp R1 Kv/f over the span at ss, 0.1901 (CI run of 2026-12-20 20:16) against at least 0.2067, where Kv/f falls across the window's top (pending span_gain_low, vco_gain_span_low).
    * - R3-3
      - Pump mismatch breaks the static phase error untrimmed: zero-charge phase error sigma 26 ps (pfd_cp deck
        with mm = 1, 12 seeds at tt).
@@ -175,7 +175,7 @@ Review of the first loop (R3-1..R3-13)
      - The pump rebuilt: dn sources servoed on the idle balance in the dummy node, up sources from a reference held at vctrl; 16-fin servo pairs; bench pfd_cp_mm (16 seeds); the loop's settling run draws the worst seed.
      - A 16-seed pfd + pump mismatch run (offset at 3 sigma, sigma(dI/I)); the loop's settling run draws the
        worst seed.
-     - fixed: sigma(dI/I) 0.36 / 0.41 / 0.54 %, offset \|mean\| + 3 sigma 6.34 / 7.98 / 5.80 ps at tt / ss / ff (pfd_cp_mm, 2026-12-20); static phase error untrimmed SPE_FIG (loop).
+     - fixed: sigma(dI/I) 0.36 / 0.41 / 0.54 %, offset \|mean\| + 3 sigma 6.34 / 7.98 / 5.80 ps at tt / ss / ff (pfd_cp_mm, 2026-12-20); static phase error untrimmed 5.14 / 5.84 / 2.60 ps at tt / ss / ff (loop, run (a) at the worst seed) (CI run of 2026-12-20 20:16).
    * - R3-4
      - Duty at ss uses most of its +-3% before mismatch (47.6% at 5 GHz with mm = 0).
      - medium
@@ -195,7 +195,7 @@ Review of the first loop (R3-1..R3-13)
      - high
      - Cause: Newton diverges from the zero first guess on the kit's FinFETs below about -25 C (a simulator stall, no device NaN at a real bias). Run (b) starts from 0 V with the supply ramped and no operating point; the pump's slow nodes held through its lead.
      - Bench loop at ff: rows lock, static_phase_error, reference_spur.
-     - LOOP_FF_FIG
+     - met: lock at tt, ss and ff (CI run of 2026-12-20 20:16): run (b) fb - ref 15.5 ps falling to -1.6 ps at ff, 20 ring cycles in every period, 1.76 mW; run (a) 2.60 ps static error, -82.9 dBc spur. Run (b) at ss first failed in the CI run of 17:30 (its hold was never applied: doc/failures.md, Loop).
    * - R3-7
      - The range rows use an ideal bias.
      - medium

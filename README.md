@@ -15,14 +15,49 @@ relock, code choice, bandwidth and margin from block runs at each corner.
 
 ## Status and results
 
-STATUS_TEXT
+**Not signed off.** The last whole run ends **SIGNOFF OPEN**: every row of the specification that has a bench is
+met at tt, ss and ff (the closed loop locks on transistors at all three, the band calibration chooses the
+bench's nearest code, jitter 2.51 ps at ss), except the rows on `signoff/pending`: the oscillator's supply
+sensitivity (vco_supply, 4.3-6.5 times vctrl's against 1), two gain-flatness rows at ss (vco_gain_span_low,
+span_gain_low), the logic's OpenROAD flow (not built), and the CI budget (358 core-minutes against 200). The
+datasheet, the flow and the planted circuit and layout faults are not built yet.
 
-The figures below are from CI_RUN. Each names its bench (a row's figure is `bench.name`) and says whether it
+The figures below are from the CI run of 2026-12-20 20:16 (`.ci/run` on a clean clone, commit ccc9e08: 56.0 minutes wall on 8 cores, 358 core-minutes, SIGNOFF OPEN). Each names its bench (a row's figure is `bench.name`) and says whether it
 comes from the schematic (ngspice on the blocks' transistors) or from the model (the C++17 loop model on
 parameters that the same bench measured on the transistors at that corner). `make results` (`tools/results.py`)
 prints every row, the project's block rows included, from a run's folder.
 
-RESULTS_TABLE
+| row | limit | tt | ss | ff | from | status |
+|---|---|---|---|---|---|---|
+| range_low: f(63, vcal) | <= 4.0 GHz | 2.282 | 1.363 | 3.858 | osc, schematic | met |
+| range_high: f(1, vcal) | >= 5.0 GHz | 9.436 | 6.731 | 12.740 | osc, schematic | met |
+| band_overlap | >= 15.6 MHz | 232.9 | 104.9 | 463.3 | osc, schematic | met |
+| range_low / range_high, doubled wires | as above | 2.270 / 8.461 | 1.355 / 5.872 | 3.840 / 11.751 | osc, schematic | met |
+| band_overlap, doubled wires | >= 15.6 MHz | 233.2 | 103.5 | 462.5 | osc, schematic | met |
+| lock_time (cold start, calibration included) | <= 1500 ns | 774 | 898 | 750 | model | met |
+| relock_time (1 us reference loss) | <= 600 ns | 332 | 342 | 304 | model | met |
+| code_choice: excess over the nearest code | <= 15.6 MHz | 0 | 0 | 0 | model | met |
+| calibration_time (k = 16) | <= 444 ns | 444 | 444 | 444 | model | met |
+| bandwidth (least / greatest over N = 16..20) | 7 to 13 MHz | 9.46 / 10.46 | 7.93 / 10.19 | 10.59 / 11.33 | model | met |
+| phase_margin | >= 50 deg | 60.25 | 59.01 | 58.61 | model | met |
+| lock (transistor loop, N = 20) | 1 | 1 | 1 | 1 | loop, schematic | met |
+| static_phase_error, untrimmed | <= 15 ps | 5.14 | 5.84 | 2.60 | loop run (a), schematic | met |
+| reference_spur | <= -32 dBc | -76.5 | -73.0 | -82.9 | loop run (a), schematic | met |
+| model_agreement: step response | <= 20 % | 5.86 | 6.06 | 3.82 | loop run (a) and model | met |
+| power at 5 GHz | <= 20 mW | 1.237 | - | - | loop run (b), schematic | met |
+| phase_spacing, 3 sigma of 16 seeds | <= 2.5 ps | 1.480 | 1.806 | 1.325 | ring, schematic | met |
+| duty_low / duty_high, 3 sigma | 47 / 53 % | 49.30 / 51.00 | 49.00 / 50.94 | 49.40 / 50.97 | ring, schematic | met |
+| phase_spacing, doubled wires | <= 2.5 ps | 1.523 | 1.888 | 1.355 | ring, schematic | met |
+| duty_low / duty_high, doubled wires | 47 / 53 % | 49.30 / 51.04 | 49.01 / 51.03 | 49.40 / 50.98 | ring, schematic | met |
+| jitter, 10 kHz-100 MHz (an estimate) | <= 4 ps at ss | 1.823 | 2.513 | 1.382 | model (ISF and .noise) | met at ss |
+| logic_bench failures / logic_reset unknowns | 0 / 0 | 0 / 0 | - | - | logic (no analog corner) | met |
+| flow_violations, setup and hold slack | 0, >= 0 | - | - | - | flow | not built |
+| vco_supply (project row, R3-5) | <= 1 | 5.38 | 6.49 | 4.27 | osc_supply, schematic | missed |
+| vco_gain_span_low (project row, R3-2) | >= 0.288 /V | 0.340 | 0.277 | 0.366 | osc, schematic | missed at ss |
+| span_gain_low (project row, R3-2) | >= 0.2067 | 0.2312 | 0.1901 | 0.2590 | model | missed at ss |
+
+Jitter by source at ss (ps rms, doc/jitter.md): ring devices 2.00, vco_vi 1.32, pump 0.61, R1 0.42, bias 0.15.
+The band calibration on transistors (bench cal, doc/cal.md) is a make target, not a CI bench: CAL_TEXT
 
 Bench loop (`bench/loop.py loop`) judges the closed loop at N = 20 (5.0 GHz) by the two runs of the
 architecture, since the whole saved_band (845 FinFETs) on transistors needs hours a corner for the 320 ns that a
@@ -35,12 +70,28 @@ the model on the same step. Bench model (`bench/loop.py model`) measures every c
 codes N = 16..20 choose, the pump's currents over the window, the pfd's delays, the divider's delay and the
 filter, writes the model's parameter file, and runs the model over N = 16..20, start phases and reference losses.
 
+Bench ring (`bench/ring.py`) is the mismatch run: the ring with vco_vi and the bias at the code and vctrl of 5.0
+GHz at the corner, each phase loaded by four lanes' 2 fF, seeds 1..16 with every FinFET's threshold drawn at 10 mV
+over the root of its fins, mean and 3 sigma over the seeds. Bench model also prints the jitter budget: the ring's
+impulse sensitivity function from charge kicks, each device's noise from .noise at the cycle's bias points, the
+pump's, bias's and R1's noise, each shaped by the loop (`doc/jitter.md`). `doc/wires.md` sets every ring, bank and
+loop margin with single and doubled wire loads side by side.
+
 Block rows of the project (the architecture's budgets) are met at tt, ss and ff except where `signoff/pending`
 says otherwise. `doc/design_review.rst` is the review table: every finding with its failing case, severity, fix,
 test and status with the figure and run. `doc/crossings.md` has each block at the four crossings of the corners.
 
 ![tuning curves at tt](doc/plots/tuning_tt.png) ![lock transient at tt](doc/plots/lock_tt.png)
-![the model's cold start at tt](doc/plots/coldstart_tt.png)
+![the model's cold start at tt](doc/plots/coldstart_tt.png) ![phase noise by source at ss](doc/plots/phase_noise_ss.png)
+
+## CI time
+
+The CI run of 2026-12-20 20:16 took 56.0 minutes wall on 8 cores and 358 core-minutes (user + sys), over the
+budget of 200 core-minutes (CI may get 2 cores and 120 minutes): pending as ci-budget. Wall minutes summed over
+each bench's runs in that run (load average 12-15): loop 99 (three corners, up to three ngspice processes each),
+osc 64 (six runs), model 54, ring 40 (six runs), cnt_long 29, osc_supply 21, cnt 19, osc_settle 17, ring_start 13,
+pfd_cp_mm 11, div 11, cp 11, pfd 9, pfd_cp 4, duty 3, bias 2, bias_lpf 1, logic 1, lpf under 1; the planted logic
+fault 35 s. Each deck bench's CPU at ss before and after this issue's cuts is in `doc/ci-budget.md`.
 
 ## Block diagram
 
@@ -75,7 +126,9 @@ On a fresh machine of this workplace (Debian, with the tools below), from the pr
 runs one bench at tt through `signoff sim` (`CORNER=ss` for another corner), `tools/hand CORNER DECK` runs a
 deck by hand at a corner, `make model` builds the loop model (`model/build/sbmodel`), `make rtl` lints and
 synthesises the controller, `make logic` runs bench logic, `make cases` remakes the model's test parameters from
-a bench model run at tt, and `tools/crossings.py` runs the blocks' decks at the crossings of the corners.
+a bench model run at tt, `make cal-corners` runs bench cal (the calibration on transistors) at tt, ss and ff,
+`make noise-plot PARAMS=RUN/params.json` draws the phase noise by source, `tools/wires.py` makes the tables of
+`doc/wires.md`, and `tools/crossings.py` runs the blocks' decks at the crossings of the corners.
 
 ## Tools
 
@@ -97,11 +150,11 @@ PyPI) and runs `make test`.
 | folder | what |
 |---|---|
 | `spice/` | one block a file: the twelve leaves, and the parents `ring`, `divider`, `ripple`, `saved_band` |
-| `bench/` | the benches: plain ngspice decks, the command benches `loop.py` (loop and model, code in `bench/sb/`) and `pfd_cp_mm.py`, and bench logic (`bench/logic/`) |
+| `bench/` | the benches: plain ngspice decks, the command benches `loop.py` (loop and model), `ring.py` (code in `bench/sb/`) and `pfd_cp_mm.py`, and bench logic (`bench/logic/`) |
 | `rtl/` | the controller sb_ctrl and its parts, synthesisable SystemVerilog |
 | `model/` | the C++17 loop model (`loop.hpp`: the loop's equations) and its tests |
 | `tests/` | tests of the measurement code (pytest); `tests/cases/`, the inputs the project writes; `tests/logic/`, the planted logic fault |
 | `tables/` | the decks that generate the gm/ID and delay tables (the tables are built, not committed) |
 | `signoff/` | the sign-off configuration, the locked limits, and `pending`, the open items |
-| `doc/` | `design_review.rst` (the review table), `failures.md` (design failures), `interfaces.md`, `crossings.md`, `pump.md`, plots |
-| `tools/` | `hand` (a deck at a corner by hand), `crossings.py` (the crossings), `cases.py` (`make cases`), `results.py` |
+| `doc/` | `design_review.rst` (the review table), `failures.md` (design failures), `interfaces.md`, `crossings.md`, `pump.md`, `jitter.md` (the jitter budget), `wires.md` (doubled wires), `ci-budget.md`, plots |
+| `tools/` | `hand` (a deck at a corner by hand), `crossings.py` (the crossings), `cases.py` (`make cases`), `results.py`, `wires.py` (`doc/wires.md`'s tables) |

@@ -1,4 +1,4 @@
-# saved-band: CI budget of the deck benches
+# saved-band: CI budget
 
 CPU time of the block benches that `signoff run` makes at every corner (all but loop, model and logic), before and
 after the cuts of 2026-12-20, and the figures each cut moved. Budget: 200 core-minutes for the whole CI (it may get
@@ -10,6 +10,51 @@ at a time; CPU time is not inflated by the load as wall time is). Before: the tr
 branch. A run is one corner with one set of `at` values; signoff makes a bench's runs at ss in one `signoff sim`,
 and its CPU is shared out evenly among them. Figures before come from the same runs or, where named, from the CI
 run of 2026-12-20 17:30 on 46c26ff (same decks and cells; its osc at ss reproduced to the last digit).
+
+
+## Whole CI
+
+CI run of 2026-12-20 20:16 (`.ci/run` with an empty HOME on a clean clone of commit ccc9e08, 8 cores, another
+worker's calibration runs beside it, load average 12-15): 55.97 minutes wall, **358.2 core-minutes** (bash `time`
+of the whole run: user 356.7 min, sys 1.6 min), `make test` 3354 s, `signoff run` 3260 s of it, ending SIGNOFF
+OPEN (exit 0). The budget is 200 core-minutes; the run is over it by 158 (signoff/pending, ci-budget).
+
+Per bench, from that run's folders (build/signoff/saved_band/spec/BENCH/RUN): runs, the sum over its runs of the
+wall time from the first file written to the last, and the longest run. Wall on a loaded machine stands above a
+run's CPU; loop runs up to three ngspice processes at once and model two, so theirs stand below.
+
+| bench | runs | wall summed (min) | longest run (min) |
+|---|---|---|---|
+| loop | 3 | 99.4 | 33.8 |
+| osc | 6 | 63.8 | 13.0 |
+| model | 3 | 53.9 | 21.9 |
+| ring | 6 | 40.0 | 8.8 |
+| cnt_long | 4 | 29.4 | 8.8 |
+| osc_supply | 3 | 20.5 | 8.8 |
+| cnt | 7 | 19.1 | 3.6 |
+| osc_settle | 3 | 17.4 | 8.1 |
+| ring_start | 3 | 13.1 | 5.2 |
+| pfd_cp_mm | 3 | 11.3 | 4.9 |
+| div | 4 | 11.1 | 3.0 |
+| cp | 5 | 10.7 | 2.5 |
+| pfd | 7 | 8.6 | 1.4 |
+| pfd_cp | 3 | 4.3 | 1.6 |
+| duty | 3 | 3.1 | 1.1 |
+| bias | 3 | 1.7 | 0.6 |
+| bias_lpf | 3 | 1.4 | 0.5 |
+| logic | 1 | 1.1 | 1.1 |
+| lpf | 3 | 0.0 | 0.0 |
+
+Loop, by its own log (ngspice process time, seconds of wall each process ran): 61.7 / 60.3 / 68.6 minutes at tt /
+ss / ff, of which run (b) 1776 / 1705 / 1771 s and run (a) 940 / 946 / 1316 s; model 27.5 / 23.9 / 37.2 minutes, the
+jitter budget's runs about 2.6 of them a corner. The loop's share is the architecture's fixed work: ten reference
+periods of the whole saved_band on transistors (about 560 FinFETs, 50 ns at 2 ps steps) and a 324 ns settling run
+at every corner, beside 16 mismatch seeds.
+
+Cuts of this issue outside the deck benches: the loop bench's ring runs (cal, fit, run (b)) at a 2 ps largest step
+as benches osc and model (run (b) 1216 s against 2292 s at tt, the errors within 0.1 ps; doc/failures.md, Loop),
+and bench ring at 2 ps (7.0 against 11.9 core-minutes at ss; doc/failures.md, Ring mismatch). Bench cal (the
+calibration on transistors, 32 core-minutes and 28.7 minutes at ss) is a make target, not a CI bench.
 
 ## Table
 
