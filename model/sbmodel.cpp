@@ -20,7 +20,8 @@ const char* kUsage =
     "usage: sbmodel PARAMS.json figures [--log FILE]\n"
     "       sbmodel PARAMS.json step --n N --code C --vctrl V --phase-ps PS --periods P [--csv FILE] [--log FILE]\n"
     "       sbmodel PARAMS.json coldstart --n N --k K [--phase P] [--csv FILE] [--log FILE]\n"
-    "       sbmodel PARAMS.json refloss --n N --level high|low [--shift-ps S] [--csv FILE] [--log FILE]\n";
+    "       sbmodel PARAMS.json refloss --n N --level high|low [--shift-ps S] [--csv FILE] [--log FILE]\n"
+    "       sbmodel TABLE.json calsearch --n N --k K [--phase P] [--log FILE]\n";
 
 struct Args {
     std::map<std::string, std::string> opt;
@@ -323,6 +324,69 @@ int coldstart(const Params& P, const Args& a, Log& log) {
     return 1;
 }
 
+// ---- calsearch: the calibration alone on a band table, vctrl held at vcal (bench cal) ----
+// TABLE.json: {"corner", "vdd", "fref_hz", "vcal_v", "f_vcal_hz": 64 numbers, codes 0..63}. f(code, vctrl) is
+// the table's f at vcal for every vctrl (flat window tables: the lpf's cal switches hold vctrl at vcal). The
+// pump, pfd, divider and filter values below take no part in the search: cal = 1 keeps the pump off and the
+// pfd and divider held, and no f depends on vctrl; they are only the loop's required values.
+Params band_table_params(const std::string& path, int n, int k) {
+    using namespace detail;
+    std::ifstream in(path);
+    if (!in) throw ParamError("band table: cannot read " + path);
+    std::stringstream ss;
+    ss << in.rdbuf();
+    json::Value root;
+    try {
+        root = json::parse(ss.str());
+    } catch (const json::Error& e) {
+        throw ParamError(std::string("band table: ") + e.what());
+    }
+    Params p;
+    const json::Value& corner = need(root, "corner", "top");
+    if (corner.kind != json::Value::Kind::String) throw ParamError("band table: corner is not a string");
+    p.corner = corner.str;
+    p.vdd = positive(root, "vdd", "top");
+    p.fref_hz = positive(root, "fref_hz", "top");
+    p.vcal_v = positive(root, "vcal_v", "top");
+    if (p.vcal_v >= p.vdd) throw ParamError("band table: vcal_v must lie below vdd");
+    p.f_vcal_hz = numbers(need(root, "f_vcal_hz", "top"), "f_vcal_hz");
+    if (p.f_vcal_hz.size() != 64) throw ParamError("band table: f_vcal_hz needs 64 numbers, codes 0..63");
+    all_positive(p.f_vcal_hz, "f_vcal_hz");
+    p.n_default = n;
+    p.k_default = k;
+    p.window_vctrl_v = {0.0, p.vdd};
+    for (int c = 0; c < 64; ++c) p.window_f_hz[c] = {p.f_vcal_hz[c], p.f_vcal_hz[c]};
+    p.pump_isel = 1;
+    p.pump_vctrl_v = {0.0, p.vdd};
+    p.i_up_a = {50e-6, 50e-6};
+    p.i_dn_a = {50e-6, 50e-6};
+    p.t_reset_s = 50e-12;
+    p.t_ld_s = 100e-12;
+    p.div_delay_s = 0.0;
+    p.r1_ohm = 13.8e3;
+    p.c1_f = 5.88e-12;
+    p.c2_f = 0.235e-12;
+    p.ron_vctrl_ohm = 500;
+    p.ron_c1_ohm = 100;
+    p.r_vcal_ohm = 0;
+    return p;
+}
+
+int calsearch(const std::string& path, const Args& a, Log& log) {
+    CodeChoice cc;
+    cc.n = a.integer("n", 16, 20);
+    cc.k = a.integer("k", 1, 31);
+    cc.phase = a.num("phase", 0.0);
+    Params P = band_table_params(path, cc.n, cc.k);
+    log.line("calsearch: band table " + path + " (corner " + P.corner + "), N " + std::to_string(cc.n) + ", k " +
+             std::to_string(cc.k) + ", phase " + fmt("%.4f", cc.phase) + "; f at vcal for every vctrl");
+    run_code_choice(cc, P, log);
+    std::printf("code = %d\n", cc.code);
+    std::printf("closed = %d\n", cc.closed ? 1 : 0);
+    std::printf("cal_err = %d\n", cc.cal_err ? 1 : 0);
+    return cc.closed ? 0 : 1;
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -350,6 +414,7 @@ int main(int argc, char** argv) {
     }
     Log log(logf);
     try {
+        if (mode == "calsearch") return calsearch(path, a, log);
         Params P = load_params(path);
         log.line("parameters: " + path + " (corner " + P.corner + ")");
         if (mode == "figures") return figures(P, log);
