@@ -97,7 +97,7 @@ cal-tt cal-ss cal-ff: cal-%:
 	mkdir -p build
 	status=0; /usr/bin/time -v -o build/cal-$*.time signoff sim signoff/saved_band.toml cal --corner $* \
 	  > build/cal-$*.txt 2>&1 || status=$$?; \
-	grep -E '^(cal_|model_code|f_cal|f_model|search_s|row cal)' build/cal-$*.txt || true; \
+	grep -E '^(cal |row cal)' build/cal-$*.txt || true; \
 	grep -E 'Elapsed|User time|System time' build/cal-$*.time || true; \
 	test $$status = 0 || echo "bench cal at $* failed (exit $$status): see build/cal-$*.txt"; exit $$status
 

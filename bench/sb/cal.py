@@ -13,7 +13,6 @@
 # Figures: cal_code, cal_count_1..6, model_code, cal_match and the checks below.
 import json
 import math
-import os
 import re
 import subprocess
 import time
@@ -352,7 +351,7 @@ def match(f_vcal, code_cal, code_model, err_cal, err_model, k=K, fref=FREF):
 
 
 # ---- the bench ----
-def band_table(b, jobs):
+def band_table(b):
     """f at vcal for codes 0..63: bench model's two ring runs (model.vcal_plan, model.osc_run)."""
     codes = list(range(64))
     dur, _ = model.vcal_plan(codes)
@@ -375,7 +374,7 @@ def cal(b, jobs=2, tmax=TMAX_CAL):
            f"wirex = {b.wirex}; N = {N}, k = {K}, from code {CODE_START}; step at most {tmax * 1e12:g} ps")
     build_logic(b)
     text, stop = search_deck(b, tmax)
-    parts, vcal_job, cost = band_table(b, jobs)
+    parts, vcal_job, cost = band_table(b)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         search = pool.submit(b.run, "search", text, None, MINUTES)
         vcal = [pool.submit(vcal_job, k, part) for k, part in enumerate(parts)]
@@ -417,6 +416,13 @@ def cal(b, jobs=2, tmax=TMAX_CAL):
         vc = d["v(vctrl)"][(t > lo) & (t < hi)] - d["v(vcal)"][(t > lo) & (t < hi)]
         b.note(f"search: window {lo * 1e9:.3f}..{hi * 1e9:.3f} ns ({(hi - lo) * 1e9:.3f} ns): quarter edges {nt}, "
                f"logic read {r['n']}; vctrl - vcal {vc.min() * 1e6:+.1f}..{vc.max() * 1e6:+.1f} uV")
+    with open(b.dir / "trials.csv", "w") as f:
+        f.write(f"# bench cal at {b.corner}: each read of the search (N = {N}, k = {K}, target {4 * N * K}); "
+                f"table: 4 f(code, vcal) k / f_ref from runs vcal_a, vcal_b\n")
+        f.write("read,t_ns,code,count,quarter_edges,table_count,void\n")
+        for i, r in enumerate(reads, 1):
+            f.write(f"{i},{r['t'] * 1e9:.4f},{r['code']},{r['n']},{r['true']},"
+                    f"{expected_count(f_vcal[r['code']]):.3f},{r['void']}\n")
     b.note(f"search: done at {t_done * 1e9:.3f} ns: code {code}{', cal_err' if err else ''}; "
            f"{len(reads)} reads in {len(reads) // TRIALS + (len(reads) % TRIALS > 0)} search(es); "
            f"{seconds:.0f} s for {t_done * 1e9:.1f} ns ({seconds / (t_done * 1e9):.2f} s a ns)")

@@ -604,3 +604,25 @@ are named `model@corner` with the run inside the bench (vcal_a, vcal_b, window_a
   (0.273 /V against 0.368 at vdd/2 for N = 20 at tt). Icp R1 is 0.697 V at ss against 0.703 at tt, so the miss is
   the oscillator's gain slope across the window (Oscillator, "Gain over the span of lock points"), not the pump's
   or the filter's. No fix in this bench: the row stays pending.
+
+## Calibration on transistors
+
+Bench cal (bench/cal.py, bench/sb/cal.py, bench/cal/sb_cal_tb.sv): bias, vco_vi, ring, divider (held), ripple and
+lpf (cal = 1) on transistors with sb_cal cosimulated through d_cosim. Runs are named `cal@corner` with the run
+inside the bench (search, vcal_a, vcal_b), or by hand through the bench's code with a tools/hand header.
+
+- **vlnggen built a library named `.so`.** Run: the wrapper and rtl/ sources (all `.sv`) through
+  `ngspice vlnggen` by hand, 2026-12-20. Cause: vlnggen names its library and object folder after the first
+  source whose name ends in `.v`, and finds none. Fix: the bench links the wrapper into the run folder as
+  `sb_cal_tb.v` and passes `-sv` to Verilator, so the library is `sb_cal_tb.so`.
+- **A run that ended on a multiple of its step aborted there.** Run: the search deck by hand at tt, stopped at
+  32 ns with a 2 ps largest step, 2026-12-20: "timestep too small; time = 3.2e-08, timestep = 2.5e-24" at
+  bcnt_clr#branch, with every waveform as expected up to the end (ring at code 32, 3.73 GHz; vctrl 0.348 V).
+  Cause: the last step lands on the stop time to within rounding, and the remainder is below the least step;
+  the search runs at the largest step throughout (the ring). Fix: the run's end (used only when the logic's done
+  never comes) lies 0.37 ps off the step grid; a search that ends with done stops there (`stop when`).
+- **The first whole run at tt failed in its reading of the logic's record.** Run: bench cal by hand at tt
+  (`python3 bench/cal.py --jobs 1`, tools/hand header, 2026-12-20 17:45): the search reached done at 125.04 ns,
+  then "vcd: a value before the first time stamp". Cause: ngspice's eprvcd writes the initial values in a
+  `$dumpvars` block before the first time stamp. Fix: `$dumpvars` values are read at t = 0 (test_cal covers it);
+  the same run's files then gave code 19, equal to the model's.
