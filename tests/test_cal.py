@@ -164,6 +164,16 @@ def test_true_count_quarters_of_a_ring(f):
     assert n == pytest.approx(cal.expected_count(f), abs=1)     # 8 ns = k = 2 reference periods
 
 
+def test_count_deviation_worst_in_both_orders_and_bad():
+    assert cal.count_deviation([160, 150], [159, 152]) == 2
+    assert cal.count_deviation([150, 160], [152, 159]) == 2
+    assert cal.count_deviation([119, 174], [119, 174]) == 0
+    with pytest.raises(BenchError):
+        cal.count_deviation([160, 150], [159])
+    with pytest.raises(BenchError):
+        cal.count_deviation([], [])
+
+
 def test_expected_count_known():
     assert cal.expected_count(5e9) == pytest.approx(160)        # 4 N k at f = N f_ref, N = 20, k = 2
     assert cal.expected_count(2.5e9, k=16) == pytest.approx(640)

@@ -279,6 +279,13 @@ def true_count(t, taps, vdd, lo, hi):
     return int(sum(len(measure.rises(t, v, vdd / 2, lo, hi)) for v in taps))
 
 
+def count_deviation(counts, edges):
+    """The largest |count read - quarter edges| over the trials; one of each a trial."""
+    if len(counts) != len(edges) or not counts:
+        raise BenchError(f"{len(counts)} counts and {len(edges)} quarter-edge counts")
+    return max(abs(int(a) - int(b)) for a, b in zip(counts, edges))
+
+
 def expected_count(f, k=K, fref=FREF):
     """Quarter cycles of f in k reference periods."""
     return 4 * f * k / fref
@@ -408,11 +415,9 @@ def cal(b, jobs=2, tmax=TMAX_CAL):
     if len(win) != len(reads):
         raise BenchError(f"run search: {len(win)} counting windows on cnt_en for {len(reads)} reads")
     taps = [d[f"v(tap{j})"] for j in (0, 2, 4, 6)]
-    dev = []
     for r, (lo, hi) in zip(reads, win):
         nt = true_count(t, taps, b.vdd, lo, hi)
         r["true"] = nt
-        dev.append(abs(r["n"] - nt))
         vc = d["v(vctrl)"][(t > lo) & (t < hi)] - d["v(vcal)"][(t > lo) & (t < hi)]
         b.note(f"search: window {lo * 1e9:.3f}..{hi * 1e9:.3f} ns ({(hi - lo) * 1e9:.3f} ns): quarter edges {nt}, "
                f"logic read {r['n']}; vctrl - vcal {vc.min() * 1e6:+.1f}..{vc.max() * 1e6:+.1f} uV")
@@ -440,7 +445,8 @@ def cal(b, jobs=2, tmax=TMAX_CAL):
         b.figure(f"cal_count_{i}", r["n"], "search", "{:d}")
     b.figure("cal_err", err, "search", "{:d}")
     b.figure("cal_reads", len(reads), "search", "{:d}")
-    b.figure("cal_count_dev_max", max(dev), "search", "{:d}")
+    b.figure("cal_count_dev_max", count_deviation([r["n"] for r in reads], [r["true"] for r in reads]), "search",
+             "{:d}")
     b.figure("model_code", mc["code"], "vcal and sbmodel calsearch", "{:d}")
     b.figure("f_cal_ghz", f_vcal[code] / 1e9, "vcal", "{:.5f}")
     b.figure("f_model_ghz", f_vcal[mc["code"]] / 1e9, "vcal", "{:.5f}")
