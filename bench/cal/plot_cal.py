@@ -15,7 +15,6 @@ import csv
 import os
 import re
 import sys
-import time
 
 import matplotlib
 matplotlib.use('Agg')
@@ -29,14 +28,12 @@ def main():
     with open(os.path.join(folder, 'trials.csv')) as f:
         head = f.readline()
         rows = list(csv.DictReader(f))
-    m = re.search(r'at (\w+): .*N = (\d+), k = (\d+), target (\d+)', head)
+    m = re.search(r'at (\w+), (\d{4}-\d\d-\d\d \d\d:\d\d) UTC: .*N = (\d+), k = (\d+), target (\d+)', head)
     if not m or not rows:
-        sys.exit(f'plot_cal: {folder}/trials.csv has no header line or no reads')
-    corner, target = m.group(1), int(m.group(4))
+        sys.exit(f'plot_cal: {folder}/trials.csv has no header line (corner, date, N, k, target) or no reads')
+    corner, when, target = m.group(1), m.group(2), int(m.group(5))
     log = open(os.path.join(folder, 'cal.log')).read()
     code = re.search(r'^figure cal_code = (\d+)', log, re.M)
-    date = os.path.getmtime(os.path.join(folder, 'trials.csv'))
-    when = time.strftime('%Y-%m-%d %H:%M', time.gmtime(date))
     x = [int(r['read']) for r in rows]
     fig, ax = plt.subplots(figsize=(5.2, 3.2), dpi=100)
     ax.plot(x, [int(r['count']) for r in rows], 'o-', lw=1.0, label='count read by the logic')

@@ -422,7 +422,8 @@ def cal(b, jobs=2, tmax=TMAX_CAL):
         b.note(f"search: window {lo * 1e9:.3f}..{hi * 1e9:.3f} ns ({(hi - lo) * 1e9:.3f} ns): quarter edges {nt}, "
                f"logic read {r['n']}; vctrl - vcal {vc.min() * 1e6:+.1f}..{vc.max() * 1e6:+.1f} uV")
     with open(b.dir / "trials.csv", "w") as f:
-        f.write(f"# bench cal at {b.corner}: each read of the search (N = {N}, k = {K}, target {4 * N * K}); "
+        f.write(f"# bench cal at {b.corner}, {time.strftime('%Y-%m-%d %H:%M', time.gmtime())} UTC: each read of the "
+                f"search (N = {N}, k = {K}, target {4 * N * K}); "
                 f"table: 4 f(code, vcal) k / f_ref from runs vcal_a, vcal_b\n")
         f.write("read,t_ns,code,count,quarter_edges,table_count,void\n")
         for i, r in enumerate(reads, 1):
