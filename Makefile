@@ -9,7 +9,7 @@
 #   make sim-B    one bench B at tt through `signoff sim` (CORNER=ss for another corner)
 #   make times    every bench timed with `signoff sim ... --corner ss`, one after another (DR9): build/times-ss.txt
 #   make results  the figures of the last whole `signoff run`, as a table (tools/results.py)
-#   make cal-corners  bench cal (the band calibration on transistors) at ss and ff, recorded in doc/cal.md
+#   make cal-corners  bench cal (the band calibration on transistors) at tt, ss and ff, recorded in doc/cal.md
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 CONFIGS := $(wildcard signoff/*.toml)
@@ -83,19 +83,19 @@ results:
 clean:
 	rm -rf build
 
-# ---- bench cal: the band calibration on transistors (signoff/saved_band.cal.toml) ----
-#   make cal-corners   bench cal at ss and ff, one after the other (its rows run at tt only, for the cost):
+# ---- bench cal: the band calibration on transistors (bench/cal/cal.toml; not a CI bench, for its cost) ----
+#   make cal-corners   bench cal at tt, ss and ff, one after the other:
 #                      build/cal-CORNER.txt (all that the bench printed) and build/cal-CORNER.time (/usr/bin/time -v:
 #                      wall time, user and system CPU); the results, failures too, are recorded in doc/cal.md
-#   make cal-tt        the same at tt
-CAL_CORNERS := ss ff
+#   make cal-CORNER    one corner
+CAL_CORNERS := tt ss ff
 .PHONY: cal-corners cal-tt cal-ss cal-ff
 cal-corners:
 	status=0; for c in $(CAL_CORNERS); do $(MAKE) --no-print-directory cal-$$c || status=1; done; exit $$status
 
 cal-tt cal-ss cal-ff: cal-%:
 	mkdir -p build
-	status=0; /usr/bin/time -v -o build/cal-$*.time signoff sim signoff/saved_band.toml cal --corner $* \
+	status=0; /usr/bin/time -v -o build/cal-$*.time signoff sim bench/cal/cal.toml cal --corner $* \
 	  > build/cal-$*.txt 2>&1 || status=$$?; \
 	grep -E '^(cal |row cal)' build/cal-$*.txt || true; \
 	grep -E 'Elapsed|User time|System time' build/cal-$*.time || true; \

@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # cal.py: command bench cal, the band calibration on transistors
 # ----------------------------------------------------------------------------
-# Run by signoff (signoff/saved_band.cal.toml), which sets $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and
+# Run by signoff (bench/cal/cal.toml, make cal-corners), which sets $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR and
 # SIGNOFF_CORNER, _VDD, _TEMP, _RSCALE, _CSCALE, _WIREX. The runs and their figures: bench/sb/cal.py.
 #
 #   python3 bench/cal.py [--jobs 1] [--tmax-ps T]   --jobs 1: one ngspice process at a time (default two);

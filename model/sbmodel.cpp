@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// sbmodel: the loop model's program (figures, jitter, step, coldstart)
+// sbmodel: the loop model's program and its modes
 // ----------------------------------------------------------------------------
 #include <cmath>
 #include <cstdio>

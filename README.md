@@ -57,7 +57,11 @@ prints every row, the project's block rows included, from a run's folder.
 | span_gain_low (project row, R3-2) | >= 0.2067 | 0.2312 | 0.1901 | 0.2590 | model | missed at ss |
 
 Jitter by source at ss (ps rms, doc/jitter.md): ring devices 2.00, vco_vi 1.32, pump 0.61, R1 0.42, bias 0.15.
-The band calibration on transistors (bench cal, doc/cal.md) is a make target, not a CI bench: CAL_TEXT
+The band calibration on transistors (bench cal: bias, vco_vi, ring, divider, ripple and lpf on transistors, sb_cal
+cosimulated through d_cosim, N = 20, k = 2, from code 32) chose codes 19 / 7 / 43 at tt / ss / ff, each the model's
+code on the same corner's band table, every trial's count within one quarter cycle of the ring's edges
+(`make cal-corners`, 2026-12-20, doc/cal.md). It is a make target, not a CI bench: 25 minutes and 30 core-minutes a
+run (pending cal-ci-cost).
 
 Bench loop (`bench/loop.py loop`) judges the closed loop at N = 20 (5.0 GHz) by the two runs of the
 architecture, since the whole saved_band (845 FinFETs) on transistors needs hours a corner for the 320 ns that a

@@ -1,9 +1,9 @@
 # saved-band band calibration on transistors (bench cal)
 
 The band calibration of saved-band run on the transistor circuit, the calibration logic cosimulated, against
-the loop model's choice on the same corner's band table. Bench: `cal` (signoff/saved_band.cal.toml,
-bench/cal.py, bench/sb/cal.py). Rows `cal_match` and `cal_count` run at tt in CI; ss and ff are the make target
-`make cal-corners`, whose results are recorded below, failures too.
+the loop model's choice on the same corner's band table. Bench: `cal` (bench/cal/cal.toml,
+bench/cal.py, bench/sb/cal.py). It is not a CI bench, for its cost (Cost, below): `make cal-corners` runs it at
+tt, ss and ff, and its results are recorded below, failures too.
 
 ## What runs
 
@@ -48,7 +48,7 @@ bench/cal.py, bench/sb/cal.py). Rows `cal_match` and `cal_count` run at tt in CI
 | cal_count_dev_max | largest \|count - quarter edges\| over the trials: rising edges of tap0, tap2, tap4, tap6 between cnt_en's rise and fall at the ripple (ripple.sp's rule: within 1) |
 | cal_err, cal_reads | sb_cal's error flag at done; reads in all searches (6: one search) |
 
-Rows (project, signoff/saved_band.cal.toml): cal_match at least 1, cal_count at most 1 quarter cycle; at tt.
+Rows (project, bench/cal/cal.toml): cal_match at least 1, cal_count at most 1 quarter cycle; met at tt, ss and ff.
 
 ## Results
 
@@ -128,10 +128,9 @@ most). Core-minutes are user + system CPU.
 | tt by hand, from 17:45 UTC (search alone timed) | shared with a CI run | | | 1569 s (12.5 s a ns) | 104 + 99 s | 15 s |
 
 - At ss the bench takes 25.2 minutes of wall time on an idle machine, over the 25 minutes a bench of the CI
-  budget (DR9): ss and ff are the make target `make cal-corners`, with the results above.
-- At tt it costs about 30 core-minutes (the idle ss run's 29.7; 36.3 on a shared machine), twice the 15 that CI
-  can give this bench, and about 25 to 33 minutes of wall time. Rows cal_match and cal_count run at tt in CI;
-  `make cal-tt` runs the same outside it. signoff/pending names the overrun (cal-ci-cost).
+  budget (DR9), and about 30 core-minutes at every corner, while the whole CI already takes 358 against 200
+  (doc/ci-budget.md): bench cal is the make target `make cal-corners` (bench/cal/cal.toml), not a CI bench, with
+  the results above; signoff/pending names it (cal-ci-cost).
 - Where the time goes (by hand at tt, the search deck's first 5 ns, 2026-12-20 20:45 UTC): the held divider costs
   23 % of the search's CPU (52.7 against 68.2 s without and with it); KLU in place of the default solver saves 4 %
   (67.8 against 70.7 s). Neither is applied: the divider belongs on transistors in this bench, and 4 % does not
