@@ -96,7 +96,7 @@ First review (DR1..DR9)
        corner, doubled wires included; div23 and tff hold at the slowest rate at ss.
      - Bench osc at every corner, single and doubled wires (rows range_*, bank_*_guard*); bench div at both
        ends.
-     - met: f(63, vcal) 2.282 / 1.363 / 3.858 GHz, f(1, vcal) 9.458 / 6.738 / 12.733 GHz at tt / ss / ff; least guards 111 MHz (band 63, ff) and 846 MHz (band 1, ss, doubled wires) (osc, 2026-12-20); divider right at both ends at every corner (div).
+     - met: f(63, vcal) 2.282 / 1.363 / 3.858 GHz, f(1, vcal) 9.436 / 6.731 / 12.740 GHz at tt / ss / ff; least guards 110.8 MHz (band 63, ff) and 841.4 MHz (band 1, ss, doubled wires) (osc, CI run of 2026-12-20 20:16); divider right at both ends at every corner (div).
    * - DR9
      - The CI budget did not fit the simulator's speed.
      - medium
@@ -159,7 +159,7 @@ Review of the first loop (R3-1..R3-13)
      - high
      - Bank LSB 0.323 fF with the weights solved at 1.8 x the wire (doubled-wire carries), a linear two-pair tuning amplifier.
      - Bench osc: band headroom row at every corner, doubled wires too.
-     - fixed: least headroom 128.2 / 54.2 / 178.2 MHz, doubled wires 131.0 / 40.2 / 180.6 MHz at tt / ss / ff (osc, 2026-12-20; row bank_headroom, at least 30).
+     - fixed: least headroom 128.0 / 53.8 / 178.1 MHz, doubled wires 126.1 / 35.6 / 180.1 MHz at tt / ss / ff (osc, CI run of 2026-12-20 20:16; row bank_headroom, at least 30).
    * - R3-2
      - Bandwidth leaves 7-13 MHz at lock points away from vcal (Kv/f 0.26 to 0.19 /V over the window's top;
        the pump's current sags there).
