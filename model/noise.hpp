@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// noise: phase noise by source through the loop, and the jitter
+// noise: phase noise by source through the loop; jitter
 // ----------------------------------------------------------------------------
 // The loop of OpenLoop (loop.hpp) at one lock point, the reference ideal. Phases in rad, Kv in Hz/V.
 //   Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s tp)),  tp = R1 C1 C2 / (C1 + C2)

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# plot_noise: phase noise by source and total, from the model's jitter budget
+# plot_noise: phase noise by source, from the jitter budget
 # ----------------------------------------------------------------------------
 # python3 model/plot_noise.py BUDGET.csv OUT.png [TITLE]
 # BUDGET.csv: `sbmodel PARAMS.json jitter --csv BUDGET.csv` (f_hz, one column a source in rad^2/Hz, total,

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_ring: measurement code of bench ring (spacing and duty under mismatch)
+# test_ring: measurement code of bench ring
 # ----------------------------------------------------------------------------
 import os
 import subprocess

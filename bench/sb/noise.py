@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# noise: the jitter budget's ISF and .noise runs and their reading
+# noise: the jitter budget's ISF and .noise runs
 # ----------------------------------------------------------------------------
 # Bench model's noise runs at the corner, at the N = 20 lock point (the code N = 20 chooses at vcal, vctrl where
 # the window table gives N f_ref):

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# noise_make_params: parameter files with a noise section for the model's jitter tests
+# noise_make_params: noise-section parameter files for the jitter tests
 # ----------------------------------------------------------------------------
 # Writes tests/cases/noise_params*.json from tests/cases/model_params_synthetic.json (make_model_params.py): a
 # made-up noise section of known levels (not a measured corner) on the budget's grid, 10 kHz .. 100 MHz, and

@@ -486,6 +486,11 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   step (benches osc's and model's) gave errors within 0.1 ps of these (tt 16.12 to 0.46 ps, ss 18.56 to 11.27 ps)
   in 1216 s against 2292 s at tt (1192 s against 2205 s at ss) on the same loaded machine, so the loop
   bench's ring runs (cal, fit, run (b)) now take 2 ps.
+- **Run (b) passed its own 40-minute time-out at tt on a loaded machine.** Run: CI run of 2026-12-20 17:30 (load
+  average 12-13 on 8 cores): loop@tt stopped with "run tran took more than 40 minutes", and rows lock, power and
+  model_agreement had no value at tt; run (b) at ss took 2396 s for 50.2 ns at a 1 ps largest step. Cause: 50 ns of
+  about 560 FinFETs at 1 ps, slowed by the load. Fix: the ring runs at 2 ps (above), and run (b)'s own time-out 50
+  minutes within the bench's 60; in the CI run of 20:16 run (b) took 1705-1776 s at a load of 12-15.
 - **div23 in reset with fin low: x_m is fought, not held low.** Found in the same ops (SS -40 C, rshunt
   1e10, divider in reset, fin = 0): x_m sits at 0.40 V and l_m at 0.60 V in cells 1 to 3 (0.27 V and 0.54 V
   in cell 4). Cause: with fin low the clocked p-device Nm_p3 (2 fins) passes l_m = NAND(F, mod_in), high
