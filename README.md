@@ -157,7 +157,7 @@ PyPI) and runs `make test`.
 | `bench/` | the benches: plain ngspice decks, the command benches `loop.py` (loop and model), `ring.py` (code in `bench/sb/`) and `pfd_cp_mm.py`, and bench logic (`bench/logic/`) |
 | `rtl/` | the controller sb_ctrl and its parts, synthesisable SystemVerilog |
 | `model/` | the C++17 loop model (`loop.hpp`: the loop's equations) and its tests |
-| `tests/` | tests of the measurement code (pytest); `tests/cases/`, the inputs the project writes; `tests/logic/`, the planted logic fault |
+| `tests/` | tests of the measurement code (pytest); `tests/cases/`, the inputs the project writes; `tests/faults/`, the planted faults (deliberate test bugs, patches for a copy) |
 | `tables/` | the decks that generate the gm/ID and delay tables (the tables are built, not committed) |
 | `signoff/` | the sign-off configuration, the locked limits, and `pending`, the open items |
 | `doc/` | `design_review.rst` (the review table), `failures.md` (design failures), `interfaces.md`, `crossings.md`, `pump.md`, `jitter.md` (the jitter budget), `wires.md` (doubled wires), `ci-budget.md`, plots |
