@@ -19,8 +19,11 @@ relock, code choice, bandwidth and margin from block runs at each corner.
 met at tt, ss and ff (the closed loop locks on transistors at all three, the band calibration chooses the
 bench's nearest code, jitter 2.51 ps at ss), except the rows on `signoff/pending`: the oscillator's supply
 sensitivity (vco_supply, 4.3-6.5 times vctrl's against 1), two gain-flatness rows at ss (vco_gain_span_low,
-span_gain_low), the logic's OpenROAD flow (not built), and the CI budget (358 core-minutes against 200). The
-datasheet, the flow and the planted circuit and layout faults are not built yet.
+span_gain_low), the logic's OpenROAD flow (not built), and the CI budget (358 core-minutes against 200). The flow
+and the planted circuit and layout faults are not built yet.
+
+The datasheet, for a user of the IP (pins, registers, modes, electrical characteristics at tt, ss and ff with the
+run of each figure, plots, unmet rows): `doc/datasheet.md`.
 
 The figures below are from the CI run of 2026-12-20 20:16 (`.ci/run` on a clean clone, commit ccc9e08: 56.0 minutes wall on 8 cores, 358 core-minutes, SIGNOFF OPEN). Each names its bench (a row's figure is `bench.name`) and says whether it
 comes from the schematic (ngspice on the blocks' transistors) or from the model (the C++17 loop model on
@@ -160,5 +163,5 @@ PyPI) and runs `make test`.
 | `tests/` | tests of the measurement code (pytest); `tests/cases/`, the inputs the project writes; `tests/logic/`, the planted logic fault |
 | `tables/` | the decks that generate the gm/ID and delay tables (the tables are built, not committed) |
 | `signoff/` | the sign-off configuration, the locked limits, and `pending`, the open items |
-| `doc/` | `design_review.rst` (the review table), `failures.md` (design failures), `interfaces.md`, `crossings.md`, `pump.md`, `jitter.md` (the jitter budget), `wires.md` (doubled wires), `ci-budget.md`, plots |
+| `doc/` | `datasheet.md` (the datasheet), `design_review.rst` (the review table), `failures.md` (design failures), `interfaces.md`, `crossings.md`, `pump.md`, `jitter.md` (the jitter budget), `wires.md` (doubled wires), `ci-budget.md`, plots |
 | `tools/` | `hand` (a deck at a corner by hand), `crossings.py` (the crossings), `cases.py` (`make cases`), `results.py`, `wires.py` (`doc/wires.md`'s tables) |

@@ -1,0 +1,631 @@
+# saved-band datasheet
+
+Integer-N clock multiplier IP: 250 MHz in, N = 16 to 20, eight phases of 4.0 to 5.0 GHz out to four serial lanes.
+ASAP7 LVT FinFETs at 0.7 V, pre-layout, on the kit's predictive models.
+
+**Status: not signed off.** The last whole sign-off run ends SIGNOFF OPEN. Every row of the specification that has
+a bench is met at tt, ss and ff. Open (section 11): the logic's flow rows (not built), three of the project's block
+rows (supply sensitivity at every corner, two gain-flatness rows at ss), two pfd margins with doubled wires, block
+rows at the crossings of the corners, and the CI budget.
+
+How to read the figures. Each figure names its run:
+
+| run | what it is |
+|---|---|
+| CI run of 2026-12-20 20:16 | `.ci/run` on a clean clone of commit ccc9e08: `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN; 56.0 minutes wall on 8 cores, 358 core-minutes. Its figures are quoted as its `spec/values.csv` prints them |
+| `bench@corner, signoff sim, DATE` | one bench at one corner through `signoff sim signoff/saved_band.toml BENCH --corner C` |
+| `make cal-CORNER` | bench cal (the calibration on transistors), a make target, not a CI bench |
+| by hand | a deck through `tools/hand` or the bench's code on a corner's header, with its date |
+
+The column "from" says whether a figure comes from the **schematic** (ngspice on the blocks' transistors) or the
+**model** (the C++17 loop model around the Verilated controller, on parameters that bench model measured on the
+transistors at the same corner). Limits marked "spec" are the specification's locked rows
+(`signoff/saved_band.limits.toml`); "project" rows are the architecture's block budgets in the other
+`signoff/saved_band.*.toml` files. DRn, R2-n and R3-n name findings of the design review (`doc/design_review.rst`).
+
+## 1. The IP
+
+saved-band is a charge-pump PLL for a network-switch port. A 250 MHz reference is multiplied by N = 16 to 20; the
+eight phases of the 4.0 to 5.0 GHz oscillator, 25 ps apart at 5 GHz, drive four lanes' 2 fF clock inputs each. A
+band calibration picks one of 64 bank codes before the loop closes: the oscillator's quarter cycles are counted
+over k reference periods, and a binary search over the 6-bit bank keeps the code of least difference, in
+6(k+2)+3 reference periods (444 ns at k = 16).
+
+### 1.1 Features
+
+- Tri-state, dead-zone-free pfd with NAND reset, and two identical samplers (upl, dnl) for the detectors (DR1).
+- Replica-biased charge pump, Icp 25 / 50 / 75 / 100 uA by register, its dummy node held at vctrl by a servo
+  amplifier; Icp = alpha vdd / R_b, so that Icp R1 follows neither R, process nor temperature (DR5).
+- Passive filter, R1 13.8 kohm, C1 5.88 pF, C2 0.235 pF at tt; two switches tie vctrl and the R1-C1 node to
+  vcal = vdd / 2 during calibration (DR3).
+- Four-stage pseudo-differential current-starved ring, a 6-bit switched-capacitor bank on each of its eight nodes,
+  inverter phase buffers into the lanes; TSPC 2/3 divider chain; quarter-cycle ripple counter; beta-multiplier bias.
+- Controller `sb_ctrl`: start-up sequencer, band calibration (k in a register), lock detector, reference-loss
+  detector that keeps the band and relocks without a new search, error flag for a target outside the bank (DR4),
+  APB registers.
+
+### 1.2 Block diagram
+
+```
+ ref 250 MHz ──►┌─────┐ up/dn ┌──────┐ vctrl ┌────────┐ vtp/vtn ┌───────────────────────────┐ ck0..ck7 ──► 4 lanes
+                │ pfd │──────►│  cp  │──┬───►│ vco_vi │────────►│ ring: 4 x vco_stage        │ (phase_buf, 2 fF each)
+          fb ──►└─────┘       └──────┘  │    └────────┘         │ 8 x cap_bank (band[5:0])   │
+           ▲      │ upl dnl      ▲ i_cp │ lpf: R1 C1 | C2,      │ 8 x phase_buf, 8 x tap_buf │
+           │      ▼              │      │ cal switches to vcal  └───────────────────────────┘
+           │  ┌──────────── sb_ctrl (rtl/): sequencer · band calibration · lock │ tap0          │ tap0, tap2,
+           │  │ and reference-loss detectors · APB registers, on ref_clk,       │               │ tap4, tap6
+           │  │ fb_clk and cnt_clk ──► band p isel pd cal cp_en pfd_rst div_rst cnt_en cnt_clr ▼
+           └──┴─────────────────── divider: 4 x div23 ◄────── ripple: cnt_gate + 4 x tff ──► qa qb qf q0..q3, cnt_clk
+                                   (N = 16 + p[3:0])
+                        bias: beta multiplier, i_cp = alpha vdd / R_b, vcal = vdd / 2 ──► cp, vco_vi, lpf
+```
+
+Each analog block is one file in `spice/`; `spice/saved_band.sp` is the top parent. Block ports and the current
+convention between blocks: `doc/interfaces.md`. The pump group's block datasheet: `doc/pump.md`.
+
+### 1.3 Operating conditions
+
+The corners of the specification (locked), at which every figure below is given:
+
+| corner | devices | vdd | temperature | ideal R and C | wire load a net (single / doubled) |
+|---|---|---|---|---|---|
+| tt | TT | 0.700 V | 25 C | x 1.0 | 0.15 / 0.30 fF |
+| ss | SS | 0.665 V | 125 C | x 1.2 | 0.18 / 0.36 fF |
+| ff | FF | 0.735 V | -40 C | x 0.8 | 0.12 / 0.24 fF |
+
+ASAP7 LVT at 0.665 V is slower hot than cold, so slow is 125 C. Mismatch: a threshold offset of 10 mV sigma on a
+one-fin device, over the root of the fin count, drawn where matching matters (bench ring, pfd_cp_mm, the loop's
+settling run). Control window: vctrl in [0.20, vdd - 0.20] V.
+
+## 2. Pins
+
+### 2.1 Analog top level (`spice/saved_band.sp`)
+
+The subcircuit's ports, in order. "Domain" is the clock that moves the pin; controls from `sb_ctrl` change on
+ref_clk unless stated.
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| ref | in | reference, 250 MHz | reference clock into the pfd (also sb_ctrl's ref_clk) |
+| pd | in | ref_clk | power-down: 1 turns every bias current off and stops the ring |
+| cal | in | ref_clk | 1 ties vctrl and the R1-C1 node to vcal (calibration, settling, power-down, cal_err) |
+| cp_en | in | ref_clk; forced 0 by ref_lost without a clock | pump on; 0 steers both sources to the dummy node |
+| pfd_rst | in | ref_clk (released on a falling edge); forced 1 by ref_lost | 1 holds up and dn low |
+| div_rst | in | ref_clk | 1 holds the divider (fb high); the first period after the release is N |
+| cnt_en | in | ref_clk | counting window of a calibration trial, k reference periods; sampled on all four taps |
+| cnt_clr | in | ref_clk | 1 clears the ripple counter |
+| isel0, isel1 | in | ref_clk, static (ICP register) | Icp = 25 uA x (1 + 2 isel1 + isel0) |
+| b0 .. b5 | in | ref_clk (band[5:0]) | bank code: bi = 1 adds the capacitor of weight 2^i on every ring node; f falls as the code rises |
+| p0 .. p3 | in | ref_clk, still while the divider runs | divide ratio N = 16 + p |
+| ck0 .. ck7 | out | oscillator, 4.0 to 5.0 GHz | the eight phases, ckK at K x 45 degrees, each through a phase_buf into four lanes' 2 fF |
+| fb | out | fb, f_osc / N | divider output; pfd input and sb_ctrl's fb_clk |
+| up, dn | out | ref, fb | the pfd's outputs (they drive the pump inside) |
+| upl, dnl | out | ref, fb | up sampled at ref + t_ld, dn sampled at fb + t_ld: levels for the period |
+| qa, qb, qf, q0 .. q3 | out | oscillator; still once the gate has stopped | the ripple counter's bits, read by sb_ctrl as cnt_bits |
+| cnt_clk | out | cnt: a period of 16 oscillator cycles while counting | the ripple's wrap: q3 inverted, rising as the count wraps 15 -> 0; sb_ctrl's cnt_clk |
+| vctrl | out, analog | analog | the filter's control voltage |
+| vdd, vss | supply | | 0.7 V +-5 %, ground |
+
+### 2.2 Control logic (`rtl/sb_ctrl.sv`)
+
+The controller's ports, with the reset value of each output:
+
+| port | direction | width | domain | reset | function |
+|---|---|---|---|---|---|
+| rst_n | in | 1 | asynchronous | | reset, active low; each domain releases through its own rule (2.4) |
+| ref_clk | in | 1 | ref | | reference, 250 MHz |
+| fb_clk | in | 1 | fb | | divider output |
+| cnt_clk | in | 1 | cnt | | ripple wrap |
+| upl | in | 1 | ref | | taken on ref_clk's falling edge |
+| dnl | in | 1 | fb | | taken on fb_clk's falling edge (reference loss); through a two-flop synchroniser on ref_clk (lock) |
+| cnt_bits | in | 7 | cnt, still when read | | {q3, q2, q1, q0, qa, qb, qf}, read after the gate has stopped |
+| psel, penable, pwrite, paddr, pwdata | in | 1, 1, 1, 3, 8 | ref | | APB: select, enable, write, register address, write data |
+| prdata | out | 8 | ref | register at paddr | read data, a mux of the registers by paddr |
+| pready | out | 1 | | 1 | always 1: no wait states |
+| band | out | 6 | ref | 32 | bank code in use: the trial code during calibration, then the chosen or forced code |
+| p | out | 4 | ref | 4 | N - 16, taken through SETTLE, fixed at the calibration's start |
+| isel | out | 2 | ref | 01 | pump current (ICP) |
+| pd | out | 1 | ref | 1 | power-down, 1 until CTRL.enable |
+| cal | out | 1 | ref | 1 | loop tied to vcal |
+| cp_en | out | 1 | ref; forced 0 by ref_lost | 0 | pump on from the close |
+| pfd_rst | out | 1 | ref; forced 1 by ref_lost | 1 | pfd held; released on the falling edge after the divider's release |
+| div_rst | out | 1 | ref | 1 | divider held |
+| cnt_en | out | 1 | ref | 0 | counting window, exactly k periods a trial |
+| cnt_clr | out | 1 | ref | 1 | ripple clear: high in each trial's apply period and whenever no trial runs |
+| lock | out | 1 | ref; forced 0 by ref_lost | 0 | locked |
+| cal_done | out | 1 | ref | 0 | the last calibration ended with a code in use |
+| cal_err | out | 1 | ref | 0 | the last calibration ended at R = 0 or 63 (DR4) |
+| ref_lost | out | 1 | fb | 0 | reference lost, until the sequencer has taken the hold over |
+
+### 2.3 Connection of the two
+
+How the controller and the analog top level are joined:
+
+| sb_ctrl | saved_band |
+|---|---|
+| ref_clk, fb_clk, cnt_clk | ref, fb, cnt_clk |
+| upl, dnl | upl, dnl |
+| cnt_bits[6:0] | q3, q2, q1, q0, qa, qb, qf |
+| band[5:0], p[3:0], isel[1:0] | b5 .. b0, p3 .. p0, isel1 isel0 |
+| pd, cal, cp_en, pfd_rst, div_rst, cnt_en, cnt_clr | the pins of the same names |
+
+### 2.4 Clock domains and resets
+
+Three domains: ref (ref_clk, reset through a synchroniser, released two ref_clk edges after rst_n rises), fb
+(fb_clk, reset by rst_n and div_rst) and cnt (cnt_clk, reset by rst_n and cnt_clr); the fb and cnt domains leave
+reset only while their clocks are stopped. Every crossing goes through a two-flop synchroniser, a Gray count or a
+word held still for the period it is read in (`doc/interfaces.md`, Clock domains and resets, Crossings).
+
+## 3. Registers
+
+APB on ref_clk, 8-bit data, 3-bit address, no wait states (pready = 1). A write is taken at the ref_clk rising edge
+with psel, penable and pwrite high; reads are a mux of the registers by paddr. A write out of range, to a
+read-only address or to address 7 is refused: the register keeps its value and STATUS.bad_write is set. Access:
+RW read-write, RO read-only, WO write-only (reads 0), W1C write 1 to clear. Checked against `rtl/sb_regs.sv`.
+
+| addr | name | reset | field | bits | access | meaning |
+|---|---|---|---|---|---|---|
+| 0 | CTRL | 0x08 | enable | 0 | RW | 1: power up, settle, calibrate, close; 0: back to power-down at the next edge |
+| | | | recal | 1 | WO | write 1: a new calibration (also out of cal_err) |
+| | | | force_band | 2 | RW | no calibration: BAND's written code is used |
+| | | | auto_recal | 3 | RW, reset 1 | a new calibration when the wait for lock lasts 2 us |
+| | | | (reserved) | 7:4 | | reads 0; a non-zero write is refused |
+| 1 | N | 0x14 | N | 4:0 | RW | 16 .. 20 (reset 20), other values refused; taken through SETTLE, fixed at the calibration's start; an accepted write while enabled starts a new calibration |
+| 2 | K | 0x10 | k | 4:0 | RW | 1 .. 31 reference periods a trial window (reset 16); 0 and 32 .. 255 refused; taken through SETTLE |
+| 3 | BAND | 0x20 (read) | code | 5:0 | write: forced code; read: code in use | write 0 .. 63 (bits 7:6 zero) for force_band; a read returns the band output (32 from reset) |
+| 4 | ICP | 0x01 | isel | 1:0 | RW | pump current 25 / 50 / 75 / 100 uA nominal; bits 7:2 non-zero refused |
+| 5 | STATUS | 0x00 | lock | 0 | RO | locked and no reference loss |
+| | | | cal_done | 1 | RO | the last calibration ended with a code in use |
+| | | | cal_err | 2 | RO | the last calibration ended at R = 0 or 63 |
+| | | | ref_lost | 3 | RO | ref_lost synchronised to ref_clk |
+| | | | lol_sticky | 4 | W1C | lock was lost (loss of lock or reference loss); a clear in the period that sets it is ignored |
+| | | | bad_write | 5 | W1C | a write was refused |
+| | | | | 7:6 | | read 0; every write to STATUS is accepted |
+| 6 | LEASTDIFF | 0xFF | | 7:0 | RO | least abs(count - 4 N k) of the last calibration, in quarter cycles, saturating at 255 |
+| 7 | | 0x00 | | | | absent: reads 0, a write is refused |
+
+The ICP settings measured at tt (bench cp, CI run of 2026-12-20 20:16, schematic): 25.4638 / 50.9056 / 76.3416 /
+101.767 uA at isel 00 / 01 / 10 / 11.
+
+## 4. Modes
+
+The sequencer (`sb_seq`) runs on ref_clk. Its states and the outputs it drives, in reference periods:
+
+| state | periods | pd | cal | cp_en | pfd_rst | div_rst | leaves for |
+|---|---|---|---|---|---|---|---|
+| OFF | until CTRL.enable | 1 | 1 | 0 | 1 | 1 | SETTLE |
+| SETTLE | 16: bias, ring and vcal settle (DR3); N and K taken each period | 0 | 1 | 0 | 1 | 1 | CAL, or CLOSE with force_band |
+| CAL | 6(k+2)+3: 111 at k = 16, 444 ns | 0 | 1 | 0 | 1 | 1 | CLOSE, or ERR when R = 0 or 63 |
+| CLOSE | 1: divider released on its rising edge, pfd on the falling edge after it | 0 | 0 | 1 | 1 -> 0 | 0 | WAIT |
+| WAIT | until lock; after 500 (2 us) SETTLE when auto_recal | 0 | 0 | 1 | 0 | 0 | LOCKED, SETTLE, HOLD |
+| LOCKED | while the detector holds lock | 0 | 0 | 1 | 0 | 0 | WAIT (loss of lock), HOLD (ref_lost) |
+| HOLD | until the reference's toggle has changed four times in the fb domain | 0 | 0 | 0 | 1 | 0 | ACK |
+| ACK | until ref_lost and back have fallen | 0 | 0 | 0 | 1 | 0 | REALIGN |
+| REALIGN | 1: divider reset | 0 | 0 | 0 | 1 | 1 | CLOSE, no new search |
+| ERR | until CTRL.recal or a new N (DR4) | 0 | 1 | 0 | 1 | 1 | SETTLE |
+
+From every state CTRL.enable = 0 leads to OFF at the next edge. CTRL.recal or an accepted N write leads to SETTLE
+from SETTLE, CAL, WAIT, LOCKED and ERR; in CLOSE, HOLD, ACK and REALIGN it waits and acts in WAIT.
+
+### 4.1 Power-down
+
+CTRL.enable = 0 (the reset state): pd = 1, cal = 1, pump off, pfd and divider held, cnt_clr = 1; cal_done and
+cal_err cleared. pd stops the ring (vtp to vdd, vtn to vss, keepers pull the stage outputs low) and turns every
+bias current off; vcal is left to the filter's own state.
+
+| figure | tt | ss | ff | limit | from (run) |
+|---|---|---|---|---|---|
+| supply current of bias, vco_vi and ring, last 1 ns of 3 ns with pd = 1 | 0.207 | 2.958 | 0.104 uA | <= 10 uA (project) | osc_supply, schematic (CI run) |
+| edges on the eight lanes' clocks in the last 2 ns of power-down | 0 | 0 | 0 | 0 (project) | osc_supply, schematic (CI run) |
+| bias current with pd = 1 (leakage) | 7.04211 | 155.708 | 2.38625 nA | <= 1000 nA (project) | bias, schematic (CI run) |
+| bias start-up from pd falling, first / second time | 2.7541 / 2.7541 | 2.0942 / 2.0942 | 2.8033 / 2.7962 ns | <= 50 ns (project) | bias, schematic (CI run) |
+| bias start-up from a 0 V supply ramp (10 ns) | 12.05 | 15.59 | 10.57 ns | <= 50 ns (project) | bias, schematic (CI run) |
+
+### 4.2 Calibration
+
+The outputs from the write of CTRL.enable = 1, in ref_clk periods after it, at k = 16 (`sb_seq`, `sb_cal`):
+
+| period | state | outputs |
+|---|---|---|
+| 1 | SETTLE | pd falls; cal, div_rst, pfd_rst stay 1; cal_done, cal_err cleared |
+| 17 | CAL | band steps through the trial codes from 32; cnt_clr falls and cnt_en is high for k periods in each trial |
+| 128 | CLOSE | cal falls, cp_en rises, div_rst falls (divider released); band holds the chosen code; cal_done rises |
+| 128.5 | CLOSE | pfd_rst falls on the falling edge after the divider's release |
+| 129 | WAIT | the lock detector counts; the 2 us timer runs |
+| 32 quiet periods later | LOCKED | lock rises, STATUS.lock with it |
+
+The pump is on 128 periods (512 ns) after the write. The calibration (`sb_cal`) tries each bit from b5 down, one
+apply period, k counting periods and one read period a bit (section 9).
+
+The count is in quarter cycles of the oscillator: n = 4 (16 c + q) + 2 qa + d, c the wraps counted on cnt_clk, q
+the ripple's four bits, d = 0, +1 or -1 from qa, qb and qf. A bit is kept when n > 4 N k (f too high: more
+capacitance). The least-difference register keeps the trial code of least abs(n - 4 N k), a tie going to the higher
+code, and that code is loaded. With a monotonic bank both neighbours of the search's result R are among the
+trials. Resolution f_ref / k: 15.6 MHz at k = 16. The calibration's duration for other k is 6(k+2)+3 periods
+(section 9).
+
+A reference stop during a window is caught: a wraps counter that saturates or a watchdog on cnt_clk voids the
+window and the search starts again; a spoilt result (least difference above 4 N k / 32 + 2, or a step between R
+and R + 1 larger than the bank allows) searches again, at most twice (`doc/interfaces.md`, Calibration). Bench logic
+(logic@tt, 2026-12-20, as `doc/design_review.rst` records it under R2-2): 54 stop cases of 3 to 250 ns, held high
+and low, end on the right code and lock.
+
+### 4.3 Lock
+
+The lock detector (`sb_lockdet`) reads late = upl or dnl each reference period. It counts only in WAIT and LOCKED
+and is cleared while pfd_rst or cal is high or a reference loss is seen (DR1).
+
+| event | rule |
+|---|---|
+| lock rises | 32 periods in a row with late low |
+| lock falls | 4 periods in a row with late high: lock falls 5 periods after the first late up sample, up to 2 more when dn is late first |
+| after a loss of lock | LOCKED -> WAIT, STATUS.lol_sticky set; the 2 us timer restarts |
+
+Lock time from reset, calibration included: 774 / 898 / 750 ns at tt / ss / ff (model, CI run of 2026-12-20
+20:16; section 5.4).
+
+### 4.4 Reference loss (DR2)
+
+`sb_refloss` runs on fb_clk, so it works while the reference is stopped.
+
+| step | what happens |
+|---|---|
+| detect, in LOCKED | dnl high at two fb edges in a row |
+| detect, in WAIT | the reference's 3-bit Gray count of periods, synchronised to fb_clk, the same at three fb edges in a row: found 22 to 26 ns after the missing edge (bench logic, logic@tt, 2026-12-20) |
+| at once, with no clock | ref_lost = 1: cp_en = 0, pfd_rst = 1, lock = 0; the divider keeps running and the band is kept |
+| reference back | its toggle, synchronised to fb_clk, changes four times: back rises |
+| sequencer | HOLD (pump off, pfd held), ACK (handshake clears ref_lost and back), REALIGN (divider held one period), CLOSE as at start-up; the 2 us timer restarts in WAIT; no new search |
+
+Relock after a 1 us loss, from the first returning edge: 332 / 342 / 304 ns at tt / ss / ff (model, CI run of
+2026-12-20 20:16; limit 600 ns, spec).
+
+### 4.5 Forced band
+
+CTRL.force_band = 1: SETTLE goes straight to CLOSE with BAND's written code, loaded while no search runs; no
+calibration. cal_done is not set by a forced close.
+
+### 4.6 Automatic recalibration
+
+With CTRL.auto_recal = 1 (reset value), a wait for lock that lasts 500 periods (2 us) starts a new calibration
+(WAIT -> SETTLE). The timer starts at every entry to WAIT, the first included (R2-2). It is the last guard, for a
+band that does not lock for any other reason.
+
+### 4.7 Calibration error (DR4)
+
+A search result R = 0 or 63 (the target outside the bank) ends the calibration in ERR: cal_err = 1, cal stays 1,
+the pump off, pfd and divider held, lock 0, and no automatic recalibration. CTRL.recal or a new N leaves it. Bench
+logic (logic@tt, 2026-12-20): a band table shifted past each end gives cal_err, pump off, no lock and no
+recalibration for 10 us, left by CTRL.recal and by a new N.
+
+## 5. Electrical characteristics
+
+Figures at tt, ss and ff. Unless a row names another run, every figure is from the CI run of 2026-12-20 20:16.
+
+### 5.1 Frequency range and bands (bench osc)
+
+The ring with vco_vi, the real bias and the banks in one transient, every code at vcal and at the window's ends:
+
+| figure | tt | ss | ff | unit | limit | from |
+|---|---|---|---|---|---|---|
+| f(63, vcal): range bottom | 2.282 | 1.3626 | 3.8582 | GHz | <= 4.0 (spec) | schematic |
+| f(1, vcal): range top | 9.4364 | 6.7313 | 12.7396 | GHz | >= 5.0 (spec) | schematic |
+| least overlap of adjacent bands 1 .. 62 | 232.9 | 104.9 | 463.3 | MHz | >= 15.6 (spec) | schematic |
+| 3969 MHz - f(63, vcal) | 1687.0 | 2606.4 | 110.8 | MHz | >= 0 (project, DR8) | schematic |
+| f(1, vcal) - 5031 MHz | 4405.4 | 1700.3 | 7708.6 | MHz | >= 0 (project, DR8) | schematic |
+| least fall of f(vcal) from a code to the next | 12.07 | 8.59 | 13.82 | MHz | >= 0 (project) | schematic |
+| least band headroom spare | 128.0 | 53.8 | 178.1 | MHz | >= 30 (project, R3-1) | schematic |
+| f's departure after a code step of the search (bench osc_settle) | 0.246 | 0.299 | 0.201 | MHz | <= 2.4 (project, R3-8) | schematic |
+
+With every wire load doubled (the same bench, `wirex = 2`):
+
+| figure | tt | ss | ff | unit | limit | from |
+|---|---|---|---|---|---|---|
+| f(63, vcal) | 2.2698 | 1.3549 | 3.8395 | GHz | <= 4.0 (spec) | schematic |
+| f(1, vcal) | 8.4609 | 5.8724 | 11.7512 | GHz | >= 5.0 (spec) | schematic |
+| least overlap | 233.2 | 103.5 | 462.5 | MHz | >= 15.6 (spec) | schematic |
+| 3969 MHz - f(63, vcal) / f(1, vcal) - 5031 MHz | 1699.2 / 3429.9 | 2614.1 / 841.4 | 129.5 / 6720.2 | MHz | >= 0 (project) | schematic |
+| least fall a code | 25.89 | 16.13 | 40.25 | MHz | >= 0 (project) | schematic |
+| least band headroom spare | 126.1 | 35.6 | 180.1 | MHz | >= 30 (project) | schematic |
+
+### 5.2 Oscillator gain (bench osc)
+
+Kv is given as Kv / f (per volt), the form in which the loop's gain Icp R1 Kv / f is held; Kv = (Kv / f) x f.
+
+| figure | tt | ss | ff | unit | limit | from |
+|---|---|---|---|---|---|---|
+| Kv/f at vcal, band nearest 4.5 GHz | 0.3783 | - | - | 1/V | 0.33 .. 0.40 at tt (project, R3-10) | schematic |
+| least Kv/f over the span of lock points | 0.3403 | **0.2772** | 0.3657 | 1/V | >= 0.288 (project, R3-2): missed at ss | schematic |
+| greatest Kv/f over the span | 0.4137 | 0.3927 | 0.4073 | 1/V | <= 0.432 (project) | schematic |
+| least Kv/f over the whole window | 0.2453 | 0.2415 | 0.248 | 1/V | >= 0.18 (project) | schematic |
+| Kv at the N = 20 lock point, run fit of bench loop (loop@ff, signoff sim, 2026-12-20; `doc/failures.md`, Loop) | - | - | 1.4564 | GHz/V | | schematic |
+
+The span of lock points is each band from its lower to its upper decision point, +- 7.8 MHz; "-" is a figure the
+bench does not make at that corner.
+
+### 5.3 Loop dynamics (bench model)
+
+Open-loop unity-gain frequency and the phase margin there, the reference-sampling delay exp(-s T/2) included, at
+each N's lock point of the chosen codes (N = 16 to 20), and over the whole span of lock points:
+
+| figure | tt | ss | ff | unit | limit | from |
+|---|---|---|---|---|---|---|
+| bandwidth, least over N = 16 .. 20 | 9.461 | 7.927 | 10.59 | MHz | >= 7 (spec) | model |
+| bandwidth, greatest | 10.46 | 10.19 | 11.33 | MHz | <= 13 (spec) | model |
+| phase margin, least | 60.25 | 59.01 | 58.61 | deg | >= 50 (spec) | model |
+| bandwidth over the span, least / greatest | 8.92 / 10.94 | 7.248 / 10.8 | 10.26 / 11.5 | MHz | 7 .. 13 (project, R3-2) | model |
+| phase margin over the span, least | 59.85 | 58.08 | 58.59 | deg | >= 50 (project) | model |
+| Icp R1 Kv/f over the span, least | 0.2312 | **0.1901** | 0.259 | | >= 0.2067 (project, R3-2): missed at ss | model |
+| Icp R1 Kv/f over the span, greatest | 0.2878 | 0.2928 | 0.2934 | | <= 0.3100 (project) | model |
+| closed-loop -3 dB bandwidth | not measured | not measured | not measured | | | |
+
+### 5.4 Calibration, lock and relock times (bench model)
+
+Worst over N = 16 to 20 and the oscillator's start phases, k = 16, from cold (every capacitor at 0 V):
+
+| figure | tt | ss | ff | unit | limit | from |
+|---|---|---|---|---|---|---|
+| lock time, calibration included | 774 | 898 | 750 | ns | <= 1500 (spec) | model |
+| relock time after a 1 us reference loss | 332 | 342 | 304 | ns | <= 600 (spec) | model |
+| calibration time, k = 16 | 444 | 444 | 444 | ns | <= 444 (spec) | model |
+| chosen code's error beyond the nearest code's | 0 | 0 | 0 | MHz | <= 15.6 (spec) | model |
+| code chosen on transistors, N = 20, k = 2 (bench cal, `make cal-CORNER`, 2026-12-20) | 19 | 7 | 43 | | the model's code (project) | schematic, logic cosimulated |
+
+Lock time is the later of the lock flag's last rise and the moment after which every fb edge stays within 20 ps
+of its reference edge; relock is the same from the first returning edge.
+
+### 5.5 Transistor loop (bench loop)
+
+The closed loop at N = 20 (5.0 GHz) by two runs: (a) the settling run, transistor bias, pfd, cp and lpf (pfd and
+cp mismatched at the worst of 16 seeds) around an oscillator and divider fitted at that corner, from a 100 ps
+step; (b) ten reference periods of the whole saved_band on transistors, started in lock from 0 V.
+
+| figure | tt | ss | ff | unit | limit | from |
+|---|---|---|---|---|---|---|
+| locked (both runs) | 1 | 1 | 1 | | 1 (spec) | schematic, runs (a) and (b) |
+| static phase error, untrimmed | 5.141 | 5.84 | 2.597 | ps | <= 15 (spec) | schematic, run (a) |
+| reference spur | -76.5 | -72.97 | -82.87 | dBc | <= -32 (spec; stretch -35) | schematic, run (a) |
+| model agreement on the step response | 5.86 | 6.06 | 3.82 | % | <= 20 (spec) | run (a) against the model |
+| power at 5 GHz | 1.237 | see 5.9 | see 5.9 | mW | <= 20 at tt (spec) | schematic, run (b) |
+
+### 5.6 Random jitter (bench model, an estimate)
+
+Integrated from 10 kHz to 100 MHz at N = 20, 5.0 GHz; the method is in section 10.
+
+| figure | tt | ss | ff | unit | limit | from |
+|---|---|---|---|---|---|---|
+| jitter, rms | 1.823 | 2.513 | 1.382 | ps | <= 4 at ss (spec; stretch 3) | model (ISF and .noise) |
+
+The budget by source, from bench model's own runs (signoff sim, 2026-12-20: tt and ss from 19:50, ff from 20:01;
+`doc/jitter.md`), whose totals are 1.825 / 2.517 / 1.384 ps:
+
+| source, ps rms | tt | ss | ff |
+|---|---|---|---|
+| ring devices, through the ISF | 1.311 | 2.002 | 0.898 |
+| vco_vi | 1.173 | 1.324 | 0.965 |
+| charge pump (an overestimate) | 0.310 | 0.611 | 0.297 |
+| R1 | 0.365 | 0.422 | 0.294 |
+| bias | 0.078 | 0.146 | 0.060 |
+| total L(1 MHz) / L(10 MHz), dBc/Hz | -105.2 / -101.3 | -100.0 / -98.6 | -110.3 / -103.5 |
+
+### 5.7 Phases and duty (benches ring and duty)
+
+Bench ring: the ring with vco_vi and the bias at the code and vctrl of 5.0 GHz, each phase loaded by four lanes'
+2 fF, seeds 1 to 16, mean +- 3 sigma, untrimmed. Bench duty: the ring near 5 GHz at vcal, without mismatch.
+
+| figure | tt | ss | ff | unit | limit | from |
+|---|---|---|---|---|---|---|
+| phase spacing error, 3 sigma | 1.48 | 1.806 | 1.325 | ps | <= 2.5 (spec) | schematic |
+| duty, lowest / highest, 3 sigma | 49.297 / 50.995 | 49.003 / 50.939 | 49.397 / 50.969 | % | 47 .. 53 (spec) | schematic |
+| phase spacing error, doubled wires | 1.523 | 1.888 | 1.355 | ps | <= 2.5 (spec) | schematic |
+| duty, doubled wires | 49.303 / 51.037 | 49.014 / 51.033 | 49.399 / 50.978 | % | 47 .. 53 (spec) | schematic |
+| duty without mismatch, lowest / highest | 50.1267 / 50.1272 | 49.936 / 49.9373 | 50.1772 / 50.1776 | % | 49 .. 51 (project, R3-4) | schematic |
+
+### 5.8 Charge pump and phase detector (benches cp, pfd_cp_mm, pfd_cp, pfd)
+
+Icp at isel 01 follows vdd / R_b by design, so Icp R1 is the held figure at ss and ff. The bias's and the filter's
+block figures are in `doc/pump.md`.
+
+| figure | tt | ss | ff | unit | limit | from |
+|---|---|---|---|---|---|---|
+| Icp at isel 01, vctrl = vdd / 2 | 50.9056 | - | - | uA | 45 .. 55 at tt (project) | schematic |
+| Icp R1 | 0.702498 | 0.696568 | 0.735548 | V | 0.562 .. 0.843 (project, DR5) | schematic |
+| Icp spread over the window, +- | 0.454846 | 0.906934 | 0.591502 | % | <= 2 (project, R3-10) | schematic |
+| up / dn mismatch over the window, worst isel | 1.31269 | 1.14894 | 1.63834 | % | <= 5 (project) | schematic |
+| leakage into vctrl, cp_en low | 0.0554792 | 0.340378 | 0.103682 | nA | <= 5 (project) | schematic |
+| sigma((Iup - Idn) / Icp), 16 seeds | 0.263498 | 0.387782 | 0.483584 | % | <= 4.2 (project, R3-11) | schematic |
+| pfd and pump offset, abs(mean) + 3 sigma, 16 seeds | 7.11952 | 8.92122 | 5.68694 | ps | <= 10 (project, R3-3) | schematic |
+| pfd and pump offset without mismatch | 0.169889 | 1.02517 | 0.289597 | ps | <= 5 (project) | schematic |
+| pfd reset pulse, up / dn | 42.34 / 42.273 | 55.6 / 55.503 | 33.198 / 33.153 | ps | 30 .. 60 (project) | schematic |
+| pfd t_ld (ref to the sampling edge of upl) | 97.324 | 123.876 | 79.56 | ps | 70 .. 130 (project) | schematic |
+| pfd path match, ref -> up against fb -> dn | 0.066 | 0.087 | 0.06 | ps | <= 2 (project) | schematic |
+
+### 5.9 Power
+
+| figure | tt | ss | ff | unit | limit | from (run) |
+|---|---|---|---|---|---|---|
+| whole saved_band at 5 GHz, N = 20 | 1.237 | 0.924 | 1.76 | mW | <= 20 at tt (spec) | schematic, loop run (b): tt and ff in the CI run of 2026-12-20 20:16 (ff as `doc/design_review.rst` records it, R3-6); ss by hand through the header and netlist of the CI run of 2026-12-20 17:30 (commit 46c26ff, the same spice/ as ccc9e08), 1 ps steps (`doc/failures.md`, Loop); only tt has a row |
+
+Power by block: section 8.
+
+## 6. Plots
+
+Each plot is a committed PNG in `doc/plots/`, drawn by the script named from the run named.
+
+**Tuning curves at tt.** f against vctrl over the control window for every fourth code (1 to 61), the target
+range 4.0 to 5.0 GHz dashed. Bench osc at tt by tools/hand, 2026-12-20 (committed 15:39 UTC, before the CI run of
+20:16), `bench/plot_tuning.py`.
+
+![tuning curves at tt](plots/tuning_tt.png)
+
+**Lock transient at tt.** fb - ref and vctrl after a 100 ps phase step at N = 20: run (a) of bench loop
+(transistor bias, pfd, cp and lpf, pfd and cp mismatch at the worst seed, 9; oscillator and divider fitted) against
+the loop model on the same step, the +-20 ps lock window dashed. Bench loop at tt in the CI run of 2026-12-20 20:16,
+`bench/plot_lock.py`.
+
+![lock transient at tt](plots/lock_tt.png)
+
+**The model's cold start at tt.** f and the band code, vctrl with cal and lock, and fb - ref, from reset at N =
+20, k = 16, phase 0: the search's trials, the close, lock. Bench model at tt (parameters stamped
+2026-12-20 20:41, in the CI run of 20:16), `model/plot_coldstart.py` (`make model-plot`).
+
+![the model's cold start at tt](plots/coldstart_tt.png)
+
+**Phase noise by source at ss.** L(f) of each source shaped by the loop, the total and the free-running ring,
+N = 20, 10 kHz to 100 MHz: an estimate from the ISF and .noise. Bench model at ss (parameters stamped 2026-12-20
+20:40, in the CI run of 20:16), `model/plot_noise.py` (`make noise-plot`).
+
+![phase noise by source at ss](plots/phase_noise_ss.png)
+
+**The calibration's trials at tt, on transistors.** The count that the logic read at each of the six trials
+against the band table's 4 f(code) k / f_ref, target 4 N k = 160, N = 20, k = 2: code 19. Bench cal at tt
+(`make cal-tt`, run of 2026-12-20 from 20:37 UTC), `bench/cal/plot_cal.py`.
+
+![the search's trials at tt](plots/cal_tt.png)
+
+## 7. Supply sensitivity (unmet)
+
+Row vco_supply (project, R3-5): the greatest ratio of abs(df/f) for 10 mV of vdd to df/f for 10 mV of vctrl, over
+the span of lock points, at most 1 (bench osc_supply):
+
+| figure | tt | ss | ff | limit | from |
+|---|---|---|---|---|---|
+| df/f per 10 mV of vdd over df/f per 10 mV of vctrl | **5.381** | **6.486** | **4.266** | <= 1 | schematic, osc_supply (CI run of 2026-12-20 20:16) |
+| the same with doubled wires | 5.385 | 6.510 | 4.288 | <= 1 | schematic (`doc/wires.md`, signoff sim, 2026-12-20) |
+
+Missed at every corner after three recorded attempts (`doc/failures.md`, Oscillator): a ring current in proportion
+to vdd / R; three quarters from a device at vgs = vdd; the final vco_vi with its device-tracking current and the
+vctrl / Rg tuning part. Reason: the starved ring is only partly current-limited (a share of about 0.3 at ss to 0.5
+at ff), and the rest of its delay shrinks with vdd; the device-tracking current that the gain's spread over the
+corners needs rises about 3 % for 10 mV of vdd. What would meet it: a ring current from a device whose gate sits at
+a supply-independent voltage, or a regulated ring supply; the design has no such reference (i_vco is PTAT / R, vcal
+is vdd / 2). Supply the IP from a quiet, regulated rail: supply noise above the loop's bandwidth (section 5.3)
+reaches the clock as phase noise, 4.3 to 6.5 times as strongly as the same noise on vctrl would.
+
+## 8. Power by block
+
+The blocks measured alone and the whole at 5 GHz:
+
+| block | tt | ss | ff | unit | budget | from (run) |
+|---|---|---|---|---|---|---|
+| bias (its own supply and the three output currents at vdd) | 42.9657 | 38.2722 | 54.1216 | uW | < 60 (project) | bias, schematic (CI run) |
+| cp at isel 01, locked at 250 MHz, its diodes' i_cp and i_amp included | 53.7177 | 44.8298 | 70.4885 | uW | < 150 (project) | cp, schematic (CI run) |
+| phase_buf, each at 5 GHz | not measured | not measured | not measured | | < 120 uW (architecture) | |
+| divider at 5 GHz, N = 20 | not recorded | not recorded | not recorded | | | bench div prints div_power_uw; no row holds it |
+| ring with vco_vi, tap buffers, ripple, pfd, lpf | not measured | not measured | not measured | | | |
+| whole saved_band at 5 GHz | 1.237 mW | 0.924 mW | 1.76 mW | | 20 mW at tt (spec) | loop run (b), section 5.9 |
+
+Bias and pump together take under 0.1 mW of the 1.237 mW at tt (the bias's output currents count in both); the
+rest is the oscillator with its buffers and loads, the divider, the ripple and the pfd. Power-down: section 4.1.
+
+## 9. The calibration's timing
+
+The calibration takes 6(k+2)+3 reference periods after the 16 settling periods: a start period, six trials of
+apply, count and read (bits b5 to b0), a load and a finish period (`sb_cal`):
+
+| period | periods | cnt_clr | cnt_en | band |
+|---|---|---|---|---|
+| start | 1 | 1 | 0 | held; target 4 N k latched |
+| apply (bit b5 .. b0) | 1 | 1 | 0 | trial = bits kept, with this bit set |
+| count | k | 0 | 1 | trial |
+| read and decide | 1 | 0 | 0 | trial; the count is read at the period's end |
+| load | 1 | 1 | 0 | the code of least difference |
+| finish | 1 | 1 | 0 | that code; R = 0 or 63 gives cal_err |
+
+By the formula, at f_ref = 250 MHz:
+
+| k | periods | time | resolution f_ref / k |
+|---|---|---|---|
+| 2 (bench cal) | 27 | 108 ns | 125 MHz |
+| 16 (reset value) | 111 | 444 ns | 15.6 MHz (15.625) |
+| 31 (largest) | 201 | 804 ns | 8.06 MHz |
+
+The model's calibration_time row holds 444 ns at k = 16 at tt, ss and ff (CI run of 2026-12-20 20:16). A reference
+stop lengthens a calibration: 1 + (b + 1)(k + 2) periods more for a voided window of bit b5 - b, 1 + 6(k + 2) for a
+whole search again, at most twice.
+
+The search on transistors (bench cal, `doc/cal.md`): bias, vco_vi, ring with the lanes' loads, the held divider,
+the ripple and the lpf on transistors, sb_cal cosimulated, N = 20, k = 2, from code 32. Runs: `make cal-CORNER`,
+2026-12-20, tt from 20:37, ss from 19:17 and 21:14 (the same figures), ff from 19:53 UTC.
+
+| figure | tt | ss | ff | row |
+|---|---|---|---|---|
+| chosen code / the model's code | 19 / 19 | 7 / 7 | 43 / 43 | cal_match >= 1 (project): met |
+| f(chosen code, vcal) | 4.97195 | 4.88847 | 4.99661 GHz | |
+| largest abs(count - quarter edges) over the trials | 1 | 1 | 1 | <= 1 quarter cycle (project): met |
+| cal_err; searches | 0; 1 | 0; 1 | 0; 1 | |
+| done at (27 periods from the search's start at 21 ns) | 125.031 | 125.031 | 125.031 ns | |
+| abs(vctrl - vcal) in the windows | within 0.1 uV | within 0.8 uV | within 0.1 uV | |
+
+Each trial, code and count (quarter cycles; target 160; a count above it keeps the bit):
+
+| trial | tt | ss | ff |
+|---|---|---|---|
+| 1 | 32: 119 | 32: 74 | 32: 192 |
+| 2 | 16: 174 | 16: 112 | 48: 150 |
+| 3 | 24: 140 | 8: 151 | 40: 168 |
+| 4 | 20: 156 | 4: 182 | 44: 158 |
+| 5 | 18: 164 | 6: 165 | 42: 163 |
+| 6 | 19: 159 | 7: 156 | 43: 160 |
+
+Each count lies within 0.8 quarter cycles (25 MHz at k = 2) of the band table's. The bench costs 25:11 wall and
+29.7 core-minutes at ss on an idle machine, so it is a make target, not a CI bench (section 11).
+
+## 10. What is estimated and how
+
+**Random jitter.** An estimate from simulated sensitivities and device noise, not the jitter of a noiseless
+transient (`doc/jitter.md`). The ring's impulse sensitivity function comes from 38 charge kicks of +-0.25 and
++-0.5 fC into one ring node in one transient (16 phases); each vco_stage device's noise current into that node
+comes from ngspice's .noise (thermal and flicker, the kit's BSIM-CMG models) at 16 bias points of a cycle; vco_vi,
+bias, pump and R1 come from .noise at the lock point. The loop model shapes each source by the loop's transfer
+functions at the N = 20 lock point and integrates 10 kHz to 100 MHz. Left out: the reference (ideal), the pfd's,
+divider's and phase buffers' noise, the bank switches', vtp and vtn's white noise near the ring's harmonics, and
+the ring's ISF at the other codes and N. The pump's share is an overestimate (its servo runs open-loop in the
+noise run); without the pump the ss total would be 2.44 against 2.52 ps (model@ss, 2026-12-20 19:50).
+
+**Model against transistors.** Lock, relock, code choice, calibration time, bandwidth and margin come from the
+event-driven C++17 loop model around the Verilated `sb_ctrl`, on parameters that bench model measures on the
+transistors at the same corner (every code at vcal, the window of the chosen codes, the pump's currents over vctrl,
+the pfd's delays, the divider's delay, the filter). Checks of the model against the transistors:
+
+| check | tt | ss | ff | run |
+|---|---|---|---|---|
+| step response, run (a) against the model | 5.86 % | 6.06 % | 3.82 % | loop, CI run of 2026-12-20 20:16 (row model_agreement, <= 20 %) |
+| calibration on transistors: code against the model's | 19 = 19 | 7 = 7 | 43 = 43 | bench cal, `make cal-CORNER`, 2026-12-20 |
+| Icp at vdd / 2, bench model's pump run against bench cp | 50.906 / 50.91 | 42.063 / 42.06 | 66.623 / 66.62 uA | by hand and cp, 2026-12-20 (`doc/failures.md`, Model bench) |
+
+**No layout of the analog part.** Every block is simulated from its SPICE netlist, with no layout extracted. Each
+local net carries an ideal 0.15 fF x cscale wire load, and the ring, bank and loop-model benches run again with all
+wire loads doubled in its place (`doc/wires.md`). With doubled wires every ring, bank and loop margin met with
+single wires stays met; the smallest spare is the band headroom at ss, 35.6 MHz against 30 (CI run of 2026-12-20
+20:16). Outside the ring, the pfd's reset pulse and t_ld miss at ss with doubled wires (section 11). Resistors and
+capacitors are ideal, +-20 % over the corners. The logic's layout flow is not built (section 11).
+
+**Corner crossings.** The corners pair slow devices with hot, high R and C, and fast with cold, low R and C. Each
+block's shortest bench also ran at the four crossings (`doc/crossings.md`); the rows missed there are in section 11.
+
+## 11. Unmet rows and limitations
+
+Every item of `signoff/pending`, with its figure. The crossing-* items come from each block's shortest bench run at
+the four crossings of the corners by `tools/crossings.py`, 2026-12-20 (`doc/crossings.md`).
+
+| item | figure and reason |
+|---|---|
+| vco_supply (project) | 5.381 / 6.486 / 4.266 at tt / ss / ff against <= 1 (osc_supply, CI run of 2026-12-20 20:16): the oscillator follows the supply 4.3 to 6.5 times as much as vctrl; section 7 |
+| vco_gain_span_low (project) | 0.2772 /V at ss against >= 0.288 (osc@ss, CI run of 2026-12-20 20:16): Kv/f falls across the top of the window, where the ss bands reach |
+| span_gain_low (project) | 0.1901 at ss against >= 0.2067 (model@ss, CI run of 2026-12-20 20:16), at code 6, 5.2756 GHz, vctrl 0.420 V: the same gain slope. Bandwidth and margin over the span stay within their rows (7.248 MHz, 58.08 deg at ss) |
+| flow_violations, flow_setup_slack, flow_hold_slack (spec) | the logic's OpenROAD flow: see doc/flow.md |
+| flow | the flow script: see doc/flow.md |
+| fault-circuit-model, fault-circuit, fault-layout | the planted faults: see doc/faults.md |
+| wire2x-pfd-reset | pfd reset pulse 71.80 / 71.70 ps (up / dn) at ss with doubled wires against 30 .. 60 ps (bench pfd's deck at ss, wirex 2, ngspice, 2026-12-20 19:49); 55.60 ps with single wires |
+| wire2x-pfd-t-ld | pfd t_ld 155.09 ps at ss with doubled wires against 70 .. 130 ps (same run); 123.88 ps with single wires |
+| crossing-bias-currents | i_amp 3.2 .. 9.0 uA (row 4 .. 7) and i_vco 6.3 .. 16.7 uA (row 8 .. 12.5) across the four crossings: the beta multiplier's current follows temperature and R |
+| crossing-bias-power | bias power 60.29 uW at fast devices hot (row 60) |
+| crossing-lpf-leakage | cal switches' off leakage 2.0 nA at fast devices hot (row 1 nA) |
+| crossing-div-slow-end | divider wrong at its slow end (1.3 GHz) at fast devices hot: 8 wrong periods |
+| crossing-osc-gain | Kv/f over the span 0.180 /V and the window's floor 0.103 /V with ss devices and R, C -20 %; 0.476 /V (row 0.432) slow-cold |
+| cal-ci-cost | bench cal (rows cal_match, cal_count met at tt, ss, ff) takes 25:11 wall and 29.7 core-minutes at ss on an idle machine (signoff sim, 2026-12-20): a make target (`make cal-corners`), not a CI bench |
+| ci-budget | the whole CI takes 358 core-minutes against 200 (CI run of 2026-12-20 20:16, 56.0 minutes wall on 8 cores); on a 2-core machine it would pass 120 minutes |
+
+Other limitations: pre-layout on predictive models and jitter an estimate (section 10); the transistor loop
+judged by two runs (section 5.5); power measured for the whole and for bias and pump only (section 8); the
+closed-loop -3 dB bandwidth not measured; fractional-N operation (a MASH 1-1-1 modulator) is later work.
