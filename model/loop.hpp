@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <complex>
 #include <cstdint>
 #include <functional>
 #include <map>
@@ -715,6 +716,20 @@ struct OpenLoop {
     }
     double fc_hz() const { return wc() / (2 * M_PI); }
     double pm_deg() const { return phase_deg(wc()); }
+    // closed loop H = L / (1 + L), fb over ref; -3 dB: |H| = 1/sqrt(2), above wc where |H| falls with w
+    double closed_mag(double w) const {
+        std::complex<double> l = std::polar(mag(w), (phase_deg(w) - 180) * M_PI / 180);
+        return std::abs(l / (1.0 + l));
+    }
+    double w3db() const {
+        double lo = wc(), hi = 1e12;
+        for (int i = 0; i < 200; ++i) {
+            double mid = std::sqrt(lo * hi);
+            if (closed_mag(mid) > M_SQRT1_2) lo = mid; else hi = mid;
+        }
+        return std::sqrt(lo * hi);
+    }
+    double f3db_hz() const { return w3db() / (2 * M_PI); }
 };
 
 }  // namespace sb

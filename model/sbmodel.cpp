@@ -215,7 +215,8 @@ int figures(const Params& P, Log& log) {
             log.line("lock point N " + std::to_string(n) + " code " + std::to_string(code) + ": vctrl " +
                      fmt("%.4f", lp.v) + " V" + (lp.outside_window ? " (OUTSIDE the control window)" : "") +
                      ", Kv " + fmt("%.4g", lp.kv) + " Hz/V, Icp " + fmt("%.3g", lp.icp) + " A, fc " +
-                     fmt("%.3f", fc / 1e6) + " MHz, pm " + fmt("%.2f", pm) + " deg");
+                     fmt("%.3f", fc / 1e6) + " MHz, pm " + fmt("%.2f", pm) + " deg, closed-loop -3 dB " +
+                     fmt("%.3f", ol.f3db_hz() / 1e6) + " MHz");
             bw_min = std::min(bw_min, fc);
             bw_max = std::max(bw_max, fc);
             pm_min = std::min(pm_min, pm);

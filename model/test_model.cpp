@@ -153,6 +153,15 @@ void test_open_loop() {
     double w2 = half.wc();
     double mag = icp / 2 * kv / (n * c * w2 * w2) * std::sqrt(1 + w2 * w2 * tz * tz) / std::sqrt(1 + w2 * w2 * tp * tp);
     check(std::fabs(mag - 1) < 1e-9, "open loop: |L| = 1 at the halved gain's fc " + num(w2 / 2 / M_PI / 1e6) + " MHz");
+    // closed-loop -3 dB of the second-order loop (C2 -> 0, no sampling delay): H = (2 z wn s + wn^2) /
+    // (s^2 + 2 z wn s + wn^2), w3 = wn sqrt(1 + 2 z^2 + sqrt((1 + 2 z^2)^2 + 1)) (Gardner, "Phaselock
+    // Techniques", the chapter on second-order loops)
+    const double k2 = icp * kv / (n * c1), wn = std::sqrt(k2), zeta = k2 * r1 * c1 / (2 * wn);
+    OpenLoop second{icp, r1, c1, 1e-30, kv, n, 0};
+    double a = 1 + 2 * zeta * zeta, w3 = wn * std::sqrt(a + std::sqrt(a * a + 1));
+    check(std::fabs(second.w3db() - w3) < 1e-6 * w3, "closed loop: -3 dB at " + num(second.f3db_hz() / 1e6) +
+          " MHz against " + num(w3 / 2 / M_PI / 1e6) + " MHz (zeta " + num(zeta) + ")");
+    check(second.f3db_hz() > second.fc_hz(), "closed loop: -3 dB above the unity-gain frequency");
 }
 
 // ---- the loop's step response against the discrete-time charge-pump loop ----

@@ -356,7 +356,11 @@ each N's lock point of the chosen codes (N = 16 to 20), and over the whole span 
 | phase margin over the span, least | 59.85 | 58.08 | 58.59 | deg | >= 50 (project) | model |
 | Icp R1 Kv/f over the span, least | 0.2312 | **0.1901** | 0.259 | | >= 0.2067 (project, R3-2): missed at ss | model |
 | Icp R1 Kv/f over the span, greatest | 0.2878 | 0.2928 | 0.2934 | | <= 0.3100 (project) | model |
-| closed-loop -3 dB bandwidth | not measured | not measured | not measured | | | |
+| closed-loop -3 dB bandwidth, least / greatest (1) | 15.78 / 17.95 | 13.15 / 18.00 | 17.56 / 19.10 | MHz | none | model |
+
+(1) |L/(1 + L)| = 1/sqrt(2) at the same lock points: `model/build/sbmodel params.json figures` (its log, one line a
+lock point) on the params.json that bench model wrote at each corner in the CI run of 2026-12-20 20:16, run on
+2026-12-20 after the CI run; no row.
 
 ### 5.4 Calibration, lock and relock times (bench model)
 
@@ -628,4 +632,4 @@ the four crossings of the corners by `tools/crossings.py`, 2026-12-20 (`doc/cros
 
 Other limitations: pre-layout on predictive models and jitter an estimate (section 10); the transistor loop
 judged by two runs (section 5.5); power measured for the whole and for bias and pump only (section 8); the
-closed-loop -3 dB bandwidth not measured; fractional-N operation (a MASH 1-1-1 modulator) is later work.
+closed-loop -3 dB bandwidth from the model only (section 5.3); fractional-N operation (a MASH 1-1-1 modulator) is later work.
