@@ -704,6 +704,12 @@ Bench runs with every wire load doubled (wirex = 2) against the corners' own (do
 - **pfd_cp_mm at ff stopped at seed 5 with 8 ps steps.** Run: pfd_cp_mm@ff (signoff sim, 2026-12-20 19:37, 8 ps
   largest step): "timestep too small" at 0.565 ns, node xbias.pdb, as rst falls. Fix: pfd_cp_mm takes 8 ps at most
   below 0.72 V of supply (tt, ss) and 4 ps, as before, above it (ff).
+- **Run (b) of bench loop at a 3 ps largest step drifts where the 2 ps run settles.** Run: the CI run's tran deck of
+  loop@ss (CI run of 2026-12-20 20:16) by ngspice with the largest step 3 ps in place of 2 ps (2026-12-20 22:35,
+  707 s against 1705 s of that CI run, a lighter load): ring cycles 20 in every period as before, power 0.9261
+  against 0.9252 mW, but fb - ref 21.3 -> 24.0 ps over the ten periods (rising to 25.0 and back) where the 2 ps run
+  goes 18.6 -> 11.3 ps, and f0 4.1 ps later. Cause: at 3 ps the ring's period comes out longer than in the 2 ps
+  runs (cal, fit) that set its code and locked vctrl, so the run starts off lock. Fix: none; run (b) keeps 2 ps.
 
 ## Jitter
 
