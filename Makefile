@@ -10,6 +10,7 @@
 #   make times    every bench timed with `signoff sim ... --corner ss`, one after another (DR9): build/times-ss.txt
 #   make results  the figures of the last whole `signoff run`, as a table (tools/results.py)
 #   make cal-corners  bench cal (the band calibration on transistors) at tt, ss and ff, recorded in doc/cal.md
+#   make fault-pump-model  the own test of fault cp_mirror_x2: bench cp at tt into the loop model (doc/faults.md)
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 CONFIGS := $(wildcard signoff/*.toml)
@@ -172,3 +173,19 @@ noise-plot: model/build/sbmodel
 	g=$$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1])).get("generated", "parameters"))' $(PARAMS)); \
 	python3 model/plot_noise.py build/model/jitter-$$c.csv doc/plots/phase_noise_$$c.png \
 	  "phase noise by source, N = 20, an estimate from the ISF and .noise: $$g"
+
+# ---- fault cp_mirror_x2's own test (signoff/saved_band.model.toml): bench cp at tt, then the loop model ----
+#   make fault-pump-model   bench cp at tt through signoff sim (build/fault-pump-model/), the tt parameter file's pump
+#                           tables scaled by its icp_ua (tools/fault_pump_model.py), sbmodel figures on the scaled
+#                           file; exit 1 with "model row bandwidth_high: ..." when bw_max_mhz passes that locked row.
+#                           signoff sim's own exit is 1 when cp's rows miss (as under the fault): the script
+#                           judges the run by its log (run_complete, icp_ua); a higher exit stops here.
+FPM := build/fault-pump-model
+.PHONY: fault-pump-model
+fault-pump-model: model/build/sbmodel
+	rm -rf $(FPM) $(FPM)-sim.log
+	mkdir -p build
+	status=0; signoff sim -j 2 signoff/saved_band.toml cp --corner tt --out $(FPM) > $(FPM)-sim.log 2>&1 || status=$$?; \
+	grep -E '^row icp_default' $(FPM)-sim.log || true; \
+	test $$status -le 1 || { echo "signoff sim cp at tt failed (exit $$status): see $(FPM)-sim.log"; exit 2; }
+	python3 tools/fault_pump_model.py $(FPM) tests/cases/model_tt.json
