@@ -1,0 +1,101 @@
+# saved-band planted faults
+
+Slips a designer could make, each a patch for `patch -p1` whose first lines say it is a deliberate test bug. Each
+is a `[[fault]]` of the configuration: signoff plants it in a copy of the project and its build, and it must turn
+a row (or an own test) that passes on the clean project into a failure; a crash, a time-out or a bench error is
+no catch. None is a switch in the product: spice/, rtl/ and bench/ stay as they are.
+
+## Summary
+
+| fault | slip (patch) | caught by | on the copy | clean | runs |
+|---|---|---|---|---|---|
+| logic_late_upl_only | sb_lockdet's lock window sees up only, `late = upl_f` (DR1's slip) (tests/logic/late_upl_only.patch) | row logic_bench (logic.failures, max 0), bench logic | 8 failed cases | 0 | copy: `signoff run signoff/saved_band.toml --only faults`, 2026-12-20 22:47; clean: `signoff sim signoff/saved_band.toml logic`, 2026-12-20 22:56 |
+| pfd_no_reset_delay | the pfd's reset delay (22 k from g1 into r's NAND) left out (tests/faults/pfd_no_reset_delay.patch) | row pfd_reset_up (pfd.reset_up_ps, 30 to 60 ps), bench pfd | 29.83 / 41.22 / 22.62 ps at tt / ss / ff: missed at tt and ff | 42.34 / 55.60 / 33.20 ps | `signoff sim signoff/saved_band.toml pfd --corner C`, 2026-12-20 22:33-22:37, both; the same on the copy in the faults run (22.62 to 41.22 ps, 2 of 3 outside) |
+| cp_mirror_x2 | the pump's up sources at twice their fins against the reference (tests/faults/cp_mirror_x2.patch) | own test `make fault-pump-model`: bench cp at tt, the model's tt parameters with the pump scaled to it; locked row bandwidth_high (model.bw_max_mhz, max 13 MHz) | Icp 100.83 uA; bw_max_mhz 19.52 MHz; exit 1, "model row bandwidth_high: bw_max_mhz = 19.5191 MHz above 13 MHz" | Icp 50.91 uA; bw_max_mhz 10.46 MHz; exit 0 | `make fault-pump-model` on a patched copy and on the clean project, 2026-12-20 22:42-22:45 (bench cp at tt through `signoff sim`) |
+| layout | see doc/flow.md | | | | |
+
+## pfd_no_reset_delay
+
+The reset pulse is the NAND of up and dn (g1), an ideal 22 k into the 8 fin-gates of r's NAND, r's NAND, and the
+flip-flops' clear path. The slip drives r's NAND from g1 directly (the resistor and its wire load gone).
+
+| figure | corner | clean | copy | row |
+|---|---|---|---|---|
+| reset_up_ps | tt | 42.34 | **29.83** | 30 to 60 ps |
+| reset_up_ps | ss | 55.60 | 41.22 | 30 to 60 ps |
+| reset_up_ps | ff | 33.20 | **22.62** | 30 to 60 ps |
+| reset_dn_ps | tt / ss / ff | 42.27 / 55.50 / 33.15 | 29.81 / 41.20 / 22.63 | 30 to 60 ps |
+| wrong_readings (DR1 sweep) | tt / ss / ff | 0 / 0 / 0 | 0 / 0 / 0 | 0 |
+
+Runs: `signoff sim signoff/saved_band.toml pfd --corner C` (tt, ss, ff), 2026-12-20 22:33 to 22:37, on the clean
+project and on a copy with the patch. On the copy each run reached its end (wrong_readings counts 100 more when the
+transient stops short; it printed 0), with no failed measure; rows t_ld, path match, DR1 and rst hold still met. The
+fault is caught at ff by 7.4 ps and at tt by 0.17 ps; ss stays inside. The fault's run (`--only faults`, -j 2,
+2026-12-20 22:47) gave the same: 3 values from 22.621 to 41.223 ps, 2 outside.
+
+Cost: bench pfd is one run a corner for this row, 1:05 to 1:17 wall and 2.3 to 2.5 core-minutes a signoff sim
+(`--corner C` also runs the row's cold and hot crossings at that corner: three runs); the fault reruns the row
+alone at tt, ss and ff.
+
+## cp_mirror_x2
+
+The up sources of units A, B and C go from 80, 80, 160 fins to 160, 160, 320 against the 32-fin reference that
+carries i_cp (10 uA): Icp doubles at every isel, and the servo sets the dn sources to match.
+
+Bench cp at tt (`signoff sim signoff/saved_band.toml cp --corner tt`, 2026-12-20 22:39 to 22:44):
+
+| figure | clean | copy |
+|---|---|---|
+| icp_ua (isel 01, vdd/2) | 50.906 uA | 100.828 uA |
+| icp_flat_pct | 0.455 % | 0.521 % |
+| cp_mismatch (mismatch_pct) | 1.31 % | 0.83 % |
+| run_complete | 1 | 1 |
+
+The block row icp_default (45 to 55 uA, tt) fails on the copy as well. The fault is aimed at the model: the model
+bench (`python3 bench/loop.py model`) costs about 25 core-minutes a corner, too much for a fault, so the fault is an
+own test.
+
+### The own test: `make fault-pump-model` (tools/fault_pump_model.py)
+
+1. `signoff sim -j 2 signoff/saved_band.toml cp --corner tt --out build/fault-pump-model` (its exit 1 from missed cp
+   rows is allowed; a higher one stops the test).
+2. From the plain tt run's log (build/fault-pump-model/spec/cp/tt/run.log): icp_ua, icp_flat_pct, run_complete = 1,
+   rscale_run = cscale_run = 1; each once and a number, or the test fails (exit 2).
+3. tests/cases/model_tt.json (bench model at tt, 2026-12-20 16:37; pump measured at isel 01): Icp = (i_up + i_dn)/2 at
+   vdd/2 = 50.906 uA. Both pump tables times measured Icp / that, written to build/fault-pump-model/model_tt_scaled.json.
+4. `model/build/sbmodel FILE figures`: bw_min_mhz, bw_max_mhz, pm_min_deg, lock_ns, printed against their locked rows.
+5. Exit 1 and "model row bandwidth_high: bw_max_mhz = X MHz above L MHz" when bw_max_mhz > L, the max of row
+   bandwidth_high read from signoff/saved_band.limits.toml; else exit 0. `make` then exits 2 on the copy.
+
+The scaling holds because a mirror-ratio slip scales the sources' current at one density: the table keeps its
+shape over vctrl (window spread 0.455 % clean, 0.521 % on the copy, against the file's 0.450 %). The test refuses
+to scale (exit 2) when the measured spread departs from the file's by more than 1 point. The test reads only the
+pump's current at vdd/2 and its spread; every other block keeps its tt parameters from the file.
+
+| model figure | row | clean | copy |
+|---|---|---|---|
+| scale factor | | 0.999992 | 1.980670 |
+| bw_min_mhz | bandwidth_low, min 7 | 9.4607 | 17.7336 |
+| bw_max_mhz | bandwidth_high, max 13 | 10.4641 | **19.5191** |
+| pm_min_deg | phase_margin, min 50 | 60.2537 | **49.2597** |
+| lock_ns | lock_time, max 1500 | 774 | 714 |
+| exit (tools/fault_pump_model.py) | | 0 | 1 |
+
+Runs: `make fault-pump-model`, 2026-12-20 22:42 to 22:45, on the clean project and on a copy with the patch, side
+by side. Cost: clean 2:48 wall, 4.16 core-minutes (user + sys); copy 3:08 wall, 4.70
+core-minutes, of which 0:27 wall and 0.66 core-minutes built model/build/sbmodel, absent from that copy. The
+sbmodel figures run is 2 s; the rest is bench cp, whose signoff sim at tt also runs the two crossing rows at tt
+(cscale = rscale = 0.8, and -40 C) that the test does not read: two of its three runs.
+
+## The faults run
+
+`signoff run signoff/saved_band.toml --only faults -j 2` (2026-12-20 22:47) planted pfd_no_reset_delay and
+logic_late_upl_only (each failed its row: pfd_reset_up 22.621 to 41.223 ps, 2 of 3 corners outside; logic_bench 8
+at tt) and ran `make fault-pump-model` on the clean copy (exit 0, bw_max_mhz 10.4641 MHz). It then started
+`signoff run --only =spec --items=` on the clean project, an empty item list, whose first runs were bench osc's,
+which no fault's row reads; the run was stopped there, after 8:41 wall and 7.2 core-minutes, before cp_mirror_x2's patched copy. That
+fault's catch is the by-hand run above.
+
+Cost of the three faults in a run, from the runs above: pfd_no_reset_delay three pfd runs on the copy (tt, ss, ff),
+about 2.4 core-minutes; logic_late_upl_only one bench logic, 0.7 core-minutes (clean bench logic: 0:28 wall, 43 s user +
+sys); cp_mirror_x2 `make fault-pump-model` on the clean and the patched copy, about 8.9 core-minutes.
