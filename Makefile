@@ -177,7 +177,7 @@ noise-plot: model/build/sbmodel
 # ---- fault cp_mirror_x2's own test (signoff/saved_band.model.toml): bench cp at tt, then the loop model ----
 #   make fault-pump-model   bench cp at tt through signoff sim (build/fault-pump-model/), the tt parameter file's pump
 #                           tables scaled by its icp_ua (tools/fault_pump_model.py), sbmodel figures on the scaled
-#                           file; exit 1 with "model row bandwidth_high: ..." when bw_max_mhz passes that locked row.
+#                           file; exit 1 with "model row bandwidth_high missed: ..." when bw_max_mhz passes that locked row.
 #                           signoff sim's own exit is 1 when cp's rows miss (as under the fault): the script
 #                           judges the run by its log (run_complete, icp_ua); a higher exit stops here.
 FPM := build/fault-pump-model

@@ -169,9 +169,9 @@ def test_project_limit_is_the_locked_row():
 def test_verdict_both_sides():
     lim = {"bw_max_mhz": ("bandwidth_high", None, 13)}
     code, line = fpm.verdict({"bw_max_mhz": 13.5}, lim)
-    assert code == 1 and line.startswith("model row bandwidth_high:") and "above 13" in line
+    assert code == 1 and line.startswith("model row bandwidth_high missed:") and "above 13" in line
     code, line = fpm.verdict({"bw_max_mhz": 12.5}, lim)
-    assert code == 0 and "above" not in line
+    assert code == 0 and "missed" not in line and "above" not in line
 
 
 # ---- the whole test, with a stand-in sbmodel ----
@@ -203,11 +203,12 @@ def test_main_catch_and_pass(tmp_path, capsys):
     run, pf, lf = setup_run(tmp_path / "b", cp_log(icp="100", flat="2.0"))
     assert fpm.main([str(run), str(pf), "--limits", str(lf), "--sbmodel", str(fake_sbmodel(tmp_path, 19.5))]) == 1
     out = capsys.readouterr().out
-    assert "model row bandwidth_high: bw_max_mhz = 19.5000 MHz above 13 MHz" in out
+    assert "model row bandwidth_high missed: bw_max_mhz = 19.5000 MHz above 13 MHz" in out
     scaled = json.loads((run / "model_tt_scaled.json").read_text())
     assert scaled["pump"]["i_up_a"][2] == pytest.approx(100e-6)
     assert fpm.main([str(run), str(pf), "--limits", str(lf), "--sbmodel", str(fake_sbmodel(tmp_path, 10.46))]) == 0
-    assert "within 13 MHz" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "model row bandwidth_high met:" in out and "missed" not in out
 
 
 def test_main_missing_model_row_fails(tmp_path, capsys):

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# fault_pump_model: model rows from the tt tables scaled to bench cp
+# fault_pump_model: model rows, tt pump tables scaled to bench cp
 # ----------------------------------------------------------------------------
 """The own test of fault cp_mirror_x2 (`make fault-pump-model`).
 
@@ -15,7 +15,7 @@ RUN_DIR/model_tt_scaled.json; `sbmodel FILE figures` then gives bw_min_mhz, bw_m
 A mirror-ratio error scales the sources' current at one density, so the table keeps its shape; the scaling is
 refused when the measured spread over the window departs from the file's by more than SHAPE_TOL_PCT points.
 
-Exit 1 with the line "model row bandwidth_high: ..." when bw_max_mhz exceeds the max of row bandwidth_high in the
+Exit 1 with the line "model row bandwidth_high missed: ..." when bw_max_mhz exceeds the max of row bandwidth_high in the
 locked limits, 0 when it does not, 2 when the test cannot be made (missing or garbled input, failed run).
 """
 import argparse
@@ -170,8 +170,8 @@ def verdict(rows, limits):
     """(exit status, line): 1 and the catch line when bw_max_mhz exceeds bandwidth_high's max, else 0."""
     name, _, top = limits[GATE]
     if rows[GATE] > top:
-        return 1, f"model row {name}: {GATE} = {rows[GATE]:.4f} MHz above {top:g} MHz"
-    return 0, f"model row {name}: {GATE} = {rows[GATE]:.4f} MHz, within {top:g} MHz"
+        return 1, f"model row {name} missed: {GATE} = {rows[GATE]:.4f} MHz above {top:g} MHz"
+    return 0, f"model row {name} met: {GATE} = {rows[GATE]:.4f} MHz, within {top:g} MHz"
 
 
 def shown(path):

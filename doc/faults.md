@@ -11,7 +11,7 @@ no catch. None is a switch in the product: spice/, rtl/ and bench/ stay as they 
 |---|---|---|---|---|---|
 | logic_late_upl_only | sb_lockdet's lock window sees up only, `late = upl_f` (DR1's slip) (tests/logic/late_upl_only.patch) | row logic_bench (logic.failures, max 0), bench logic | 8 failed cases | 0 | copy: `signoff run signoff/saved_band.toml --only faults`, 2026-12-20 22:47; clean: `signoff sim signoff/saved_band.toml logic`, 2026-12-20 22:56 |
 | pfd_no_reset_delay | the pfd's reset delay (22 k from g1 into r's NAND) left out (tests/faults/pfd_no_reset_delay.patch) | row pfd_reset_up (pfd.reset_up_ps, 30 to 60 ps), bench pfd | 29.83 / 41.22 / 22.62 ps at tt / ss / ff: missed at tt and ff | 42.34 / 55.60 / 33.20 ps | `signoff sim signoff/saved_band.toml pfd --corner C`, 2026-12-20 22:33-22:37, both; the same on the copy in the faults run (22.62 to 41.22 ps, 2 of 3 outside) |
-| cp_mirror_x2 | the pump's up sources at twice their fins against the reference (tests/faults/cp_mirror_x2.patch) | own test `make fault-pump-model`: bench cp at tt, the model's tt parameters with the pump scaled to it; locked row bandwidth_high (model.bw_max_mhz, max 13 MHz) | Icp 100.83 uA; bw_max_mhz 19.52 MHz; exit 1, "model row bandwidth_high: bw_max_mhz = 19.5191 MHz above 13 MHz" | Icp 50.91 uA; bw_max_mhz 10.46 MHz; exit 0 | `make fault-pump-model` on a patched copy and on the clean project, 2026-12-20 22:42-22:45 (bench cp at tt through `signoff sim`) |
+| cp_mirror_x2 | the pump's up sources at twice their fins against the reference (tests/faults/cp_mirror_x2.patch) | own test `make fault-pump-model`: bench cp at tt, the model's tt parameters with the pump scaled to it; locked row bandwidth_high (model.bw_max_mhz, max 13 MHz) | Icp 100.83 uA; bw_max_mhz 19.52 MHz; exit 1, "model row bandwidth_high missed: bw_max_mhz = 19.5191 MHz above 13 MHz" | Icp 50.91 uA; bw_max_mhz 10.46 MHz; exit 0 | `make fault-pump-model` on a patched copy and on the clean project, 2026-12-20 22:57-22:59 (bench cp at tt through `signoff sim`) |
 | layout | see doc/flow.md | | | | |
 
 ## pfd_no_reset_delay
@@ -64,7 +64,7 @@ own test.
 3. tests/cases/model_tt.json (bench model at tt, 2026-12-20 16:37; pump measured at isel 01): Icp = (i_up + i_dn)/2 at
    vdd/2 = 50.906 uA. Both pump tables times measured Icp / that, written to build/fault-pump-model/model_tt_scaled.json.
 4. `model/build/sbmodel FILE figures`: bw_min_mhz, bw_max_mhz, pm_min_deg, lock_ns, printed against their locked rows.
-5. Exit 1 and "model row bandwidth_high: bw_max_mhz = X MHz above L MHz" when bw_max_mhz > L, the max of row
+5. Exit 1 and "model row bandwidth_high missed: bw_max_mhz = X MHz above L MHz" when bw_max_mhz > L, the max of row
    bandwidth_high read from signoff/saved_band.limits.toml; else exit 0. `make` then exits 2 on the copy.
 
 The scaling holds because a mirror-ratio slip scales the sources' current at one density: the table keeps its
@@ -81,9 +81,9 @@ pump's current at vdd/2 and its spread; every other block keeps its tt parameter
 | lock_ns | lock_time, max 1500 | 774 | 714 |
 | exit (tools/fault_pump_model.py) | | 0 | 1 |
 
-Runs: `make fault-pump-model`, 2026-12-20 22:42 to 22:45, on the clean project and on a copy with the patch, side
-by side. Cost: clean 2:48 wall, 4.16 core-minutes (user + sys); copy 3:08 wall, 4.70
-core-minutes, of which 0:27 wall and 0.66 core-minutes built model/build/sbmodel, absent from that copy. The
+Runs: `make fault-pump-model`, 2026-12-20 22:57 to 22:59, on the clean project and on a copy with the patch (its
+model/build copied), side by side. Cost: clean 2:08 wall, 3.12 core-minutes (user + sys); copy 2:08 wall, 3.28
+core-minutes; a copy without model/build adds its build, 0:27 wall and 0.66 core-minutes (`make model`). The
 sbmodel figures run is 2 s; the rest is bench cp, whose signoff sim at tt also runs the two crossing rows at tt
 (cscale = rscale = 0.8, and -40 C) that the test does not read: two of its three runs.
 
@@ -98,4 +98,4 @@ fault's catch is the by-hand run above.
 
 Cost of the three faults in a run, from the runs above: pfd_no_reset_delay three pfd runs on the copy (tt, ss, ff),
 about 2.4 core-minutes; logic_late_upl_only one bench logic, 0.7 core-minutes (clean bench logic: 0:28 wall, 43 s user +
-sys); cp_mirror_x2 `make fault-pump-model` on the clean and the patched copy, about 8.9 core-minutes.
+sys); cp_mirror_x2 `make fault-pump-model` on the clean and the patched copy, about 6.4 core-minutes.
