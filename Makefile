@@ -10,6 +10,7 @@
 #   make times    every bench timed with `signoff sim ... --corner ss`, one after another (DR9): build/times-ss.txt
 #   make results  the figures of the last whole `signoff run`, as a table (tools/results.py)
 #   make cal-corners  bench cal (the band calibration on transistors) at tt, ss and ff, recorded in doc/cal.md
+#   make flow     sb_ctrl through the stock OpenROAD flow (bench flow outside signoff), into build/flow/
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 CONFIGS := $(wildcard signoff/*.toml)
@@ -172,3 +173,15 @@ noise-plot: model/build/sbmodel
 	g=$$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1])).get("generated", "parameters"))' $(PARAMS)); \
 	python3 model/plot_noise.py build/model/jitter-$$c.csv doc/plots/phase_noise_$$c.png \
 	  "phase noise by source, N = 20, an estimate from the ISF and .noise: $$g"
+
+# ---- flow: sb_ctrl through the kit's stock OpenROAD flow (bench/flow/) ----
+#   make flow         bench flow outside signoff, into build/flow/ (flow.log, sta_slow.rpt, sta_fast.rpt, the
+#                     flow's logs/, reports/, results/); the figures on stdout and in build/flow/figures.txt
+#   make flow-plot    doc/plots/flow_routed.png from that run's 6_final.gds (bench/flow/plot_routed.py)
+.PHONY: flow flow-plot
+flow:
+	mkdir -p build/flow
+	python3 bench/flow/run.py | tee build/flow/figures.txt
+
+flow-plot:
+	$${PYTHON_EXE:-python3} bench/flow/plot_routed.py build/flow/results/asap7/sb_ctrl/base/6_final.gds doc/plots/flow_routed.png

@@ -1,0 +1,145 @@
+# ----------------------------------------------------------------------------
+# test_flow: report parsing of bench flow (bench/flow/run.py)
+# ----------------------------------------------------------------------------
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+sys.path.insert(0, str(ROOT / "bench/flow"))
+import run  # noqa: E402
+from run import ReportError  # noqa: E402
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+def test_sta_slow_figures():
+    fig = run.sta_figures(case("flow_sta_slow.txt"), "slow")
+    assert fig["setup_slack_ns"] == pytest.approx(0.49434)
+    assert fig["hold_slack_ns"] == pytest.approx(0.02656)
+    assert (fig["slew"], fig["cap"], fig["fanout"]) == (0, 1, 0)
+
+
+def test_sta_fast_negative_hold():
+    fig = run.sta_figures(case("flow_sta_fast.txt"), "fast")
+    assert fig["setup_slack_ns"] == pytest.approx(0.58964)
+    assert fig["hold_slack_ns"] == pytest.approx(-0.00725)
+    assert (fig["slew"], fig["cap"], fig["fanout"]) == (2, 0, 0)
+
+
+@pytest.mark.parametrize("name", ["flow_sta_garbled.txt", "flow_sta_no_hold.txt", "flow_sta_ns.txt"])
+def test_sta_bad_report_fails(name):
+    with pytest.raises(ReportError):
+        run.sta_figures(case(name), name)
+
+
+def test_sta_missing_report_fails():
+    with pytest.raises(ReportError):
+        run.sta_figures(None, "fast")
+
+
+def test_sta_no_unit_line_fails():
+    text = "\n".join(line for line in case("flow_sta_slow.txt").splitlines() if not line.startswith("time unit"))
+    with pytest.raises(ReportError):
+        run.sta_figures(text, "slow")
+
+
+def test_drc_count_last_iteration():
+    assert run.drc_count(case("flow_route.txt"), case("flow_route_drc.txt")) == 2
+
+
+def test_drc_clean_report_empty():
+    log = case("flow_route.txt").replace("Number of violations = 2.", "Number of violations = 0.")
+    assert run.drc_count(log, "") == 0
+
+
+def test_drc_log_and_report_disagree_fails():
+    with pytest.raises(ReportError):
+        run.drc_count(case("flow_route.txt"), "")
+
+
+def test_drc_missing_report_fails():
+    with pytest.raises(ReportError):
+        run.drc_count(case("flow_route.txt"), None)
+
+
+def test_drc_cut_log_fails():
+    with pytest.raises(ReportError):
+        run.drc_count(case("flow_route_cut.txt"), "")
+
+
+def test_antennas_last_check_larger_of_nets_and_pins():
+    assert run.antenna_count(case("flow_route.txt"), "") == 3
+
+
+def test_antennas_missing_fails():
+    with pytest.raises(ReportError):
+        run.antenna_count(case("flow_route_cut.txt"), "")
+    with pytest.raises(ReportError):
+        run.antenna_count(case("flow_route.txt"), None)
+
+
+def test_finish_figures():
+    fig = run.finish_figures(case("flow_report.json"))
+    assert fig["setup_slack_ns"] == pytest.approx(0.494336)
+    assert fig["hold_slack_ns"] == pytest.approx(0.018776)
+    assert (fig["slew"], fig["cap"], fig["fanout"], fig["cells"]) == (0, 4, 1, 2723)
+    assert fig["area_um2"] == pytest.approx(307.565)
+
+
+@pytest.mark.parametrize("name", ["flow_report_garbled.json", "flow_report_cut.json"])
+def test_finish_bad_fails(name):
+    with pytest.raises(ReportError):
+        run.finish_figures(case(name))
+
+
+def test_finish_missing_fails():
+    with pytest.raises(ReportError):
+        run.finish_figures(None)
+
+
+def corners():
+    return {"slow": run.sta_figures(case("flow_sta_slow.txt"), "slow"),
+            "fast": run.sta_figures(case("flow_sta_fast.txt"), "fast")}
+
+
+def test_combine_sum_and_worst():
+    finish = run.finish_figures(case("flow_report.json"))
+    out = run.combine(2, 3, finish, corners())
+    # drc 2, antennas 3, slew 2 (fast), cap 4 (flow), fanout 1 (flow)
+    assert (out["slew"], out["cap"], out["fanout"]) == (2, 4, 1)
+    assert out["violations"] == 12
+    assert out["setup_slack_ns"] == pytest.approx(0.494336)
+    assert out["hold_slack_ns"] == pytest.approx(-0.00725)
+    assert out["hold_slack_slow_ns"] == pytest.approx(0.02656)
+    assert out["hold_slack_fast_ns"] == pytest.approx(-0.00725)
+
+
+def test_combine_worst_in_either_order():
+    finish = run.finish_figures(case("flow_report.json"))
+    finish["setup_slack_ns"] = finish["hold_slack_ns"] = 1.0
+    c = corners()
+    swapped = {"slow": c["fast"], "fast": c["slow"]}
+    for cs in (c, swapped):
+        out = run.combine(0, 0, finish, cs)
+        assert out["setup_slack_ns"] == pytest.approx(0.49434)
+        assert out["hold_slack_ns"] == pytest.approx(-0.00725)
+    assert run.combine(0, 0, finish, swapped)["hold_slack_slow_ns"] == pytest.approx(-0.00725)
+
+
+def test_combine_flow_report_worse_wins():
+    finish = run.finish_figures(case("flow_report.json"))
+    finish["hold_slack_ns"] = -0.05
+    assert run.combine(0, 0, finish, corners())["hold_slack_ns"] == pytest.approx(-0.05)
+
+
+def test_main_without_flow_fails(tmp_path):
+    env = {"PATH": "/usr/bin:/bin", "FLOW_HOME": str(tmp_path), "SIGNOFF_DIR": str(tmp_path / "run")}
+    r = subprocess.run([sys.executable, str(ROOT / "bench/flow/run.py")], env=env, capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "FLOW_HOME" in r.stderr
