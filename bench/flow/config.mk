@@ -27,7 +27,7 @@ export FAST_LIB_FILES   = $(BC_NLDM_LIB_FILES)
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 0
 
-# floorplan: 40% of core, room for hold buffers and routing on M2-M7
+# floorplan: 30% of core, placed at 45% density: room for hold buffers and routing on M2-M7
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
