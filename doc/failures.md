@@ -787,3 +787,15 @@ inside the bench (search, vcal_a, vcal_b), or by hand through the bench's code w
   then "vcd: a value before the first time stamp". Cause: ngspice's eprvcd writes the initial values in a
   `$dumpvars` block before the first time stamp. Fix: `$dumpvars` values are read at t = 0 (test_cal covers it);
   the same run's files then gave code 19, equal to the model's.
+
+## Flow: sb_ctrl through the stock OpenROAD flow (bench flow)
+
+- **The flow took 17.5 minutes against its 8** (the stock flow by hand on bench/flow/config.mk, build/flow/,
+  2026-12-20 22:34, CORE_UTILIZATION 40, PLACE_DENSITY 0.60, NUM_CORES 2: 17:27 wall, 28.9 core-minutes; clean,
+  hold 18.8 ps). Cause: detailed routing, 714 s of it: 541 violations after the first pass (most of them
+  eolKeepOut and Recheck on M2) and six passes, the first two about 3 minutes each on two threads; pin access
+  1 minute twice (global and detailed routing). Attempts: (1) utilisation 30%, density 0.45 (build/tryA,
+  2026-12-20 22:52): 512 violations after the first pass, four passes, routing 460 s, the bench 13:36 wall,
+  21.8 core-minutes, kept; (2) ABC_AREA = 1: 2197 cells and 269.8 um2 from synthesis against 2202 and 279.4,
+  too small a cut to shorten routing, not kept (run stopped at the floorplan). Open: the bench stays over 8
+  minutes (doc/flow.md, section Cost).
