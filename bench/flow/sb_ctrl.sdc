@@ -19,9 +19,24 @@ set data_in [list rst_n upl dnl cnt_bits* psel penable pwrite paddr* pwdata*]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_L -pin Y [get_ports $data_in]
 set_load 2.0 [all_outputs]
 
-# inputs on ref_clk: 20% of the period late, 2.5% early
-set_input_delay -clock ref_clk -max 800 [get_ports $data_in]
-set_input_delay -clock ref_clk -min 100 [get_ports $data_in]
+# inputs on ref_clk: 20% of the period late
+set ref_in [get_ports {upl cnt_bits* psel penable pwrite paddr* pwdata*}]
+set_input_delay -clock ref_clk -max 800 $ref_in
+# APB and cnt_bits (held still while read): 2.5% early
+set_input_delay -clock ref_clk -min 100 [get_ports {cnt_bits* psel penable pwrite paddr* pwdata*}]
+# upl: the pfd's level from ref + t_ld (70 ps least) to the next
+set_input_delay -clock ref_clk -min 70 [get_ports upl]
+
+# dnl: the pfd's level from fb + t_ld (70 ps least); read by sb_refloss on fb_clk, by sb_sync2 on ref_clk
+set_input_delay -clock fb_clk -max 280 [get_ports dnl]
+set_input_delay -clock fb_clk -min 70 [get_ports dnl]
+
+# rst_n: asserted at any time; released through sb_rstsync on ref_clk, while div_rst and cnt_clr (both 1
+# from reset) still hold the fb_clk and cnt_clk flops
+set_input_delay -clock ref_clk -max 800 [get_ports rst_n]
+set_input_delay -clock ref_clk -min 0 [get_ports rst_n]
+# rst_n: its release is asynchronous to the synchroniser's clock, so no removal (hold) check; recovery kept
+set_false_path -hold -from [get_ports rst_n]
 
 # outputs on ref_clk: 20% of the period
 set_output_delay -clock ref_clk -max 800 [all_outputs]
