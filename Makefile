@@ -177,11 +177,13 @@ noise-plot: model/build/sbmodel
 # ---- flow: sb_ctrl through the kit's stock OpenROAD flow (bench/flow/) ----
 #   make flow         bench flow outside signoff, into build/flow/ (flow.log, sta_slow.rpt, sta_fast.rpt, the
 #                     flow's logs/, reports/, results/); the figures on stdout and in build/flow/figures.txt
-#   make flow-plot    doc/plots/flow_routed.png from that run's 6_final.gds (bench/flow/plot_routed.py)
+#   make flow-plot [FLOW_RUN=DIR]   doc/plots/flow_routed.png from a run's 6_final.gds (bench/flow/plot_routed.py;
+#                     FLOW_RUN is the run folder, build/flow by default, or signoff's spec/flow/tt)
+FLOW_RUN ?= build/flow
 .PHONY: flow flow-plot
 flow:
 	mkdir -p build/flow
 	python3 bench/flow/run.py | tee build/flow/figures.txt
 
 flow-plot:
-	$${PYTHON_EXE:-python3} bench/flow/plot_routed.py build/flow/results/asap7/sb_ctrl/base/6_final.gds doc/plots/flow_routed.png
+	$${PYTHON_EXE:-python3} bench/flow/plot_routed.py $(FLOW_RUN)/results/asap7/sb_ctrl/base/6_final.gds doc/plots/flow_routed.png

@@ -19,8 +19,9 @@ relock, code choice, bandwidth and margin from block runs at each corner.
 met at tt, ss and ff (the closed loop locks on transistors at all three, the band calibration chooses the
 bench's nearest code, jitter 2.51 ps at ss), except the rows on `signoff/pending`: the oscillator's supply
 sensitivity (vco_supply, 4.3-6.5 times vctrl's against 1), two gain-flatness rows at ss (vco_gain_span_low,
-span_gain_low), the logic's OpenROAD flow (not built), and the CI budget (358 core-minutes against 200). The
-datasheet, the flow and the planted circuit and layout faults are not built yet.
+span_gain_low), and the CI budget (358 core-minutes against 200). The logic's OpenROAD flow (bench flow,
+`doc/flow.md`) routes sb_ctrl with no violation and positive slack at slow and fast corners, but takes 13.9 minutes
+against its 8. The datasheet and the planted circuit faults are not built yet.
 
 The figures below are from the CI run of 2026-12-20 20:16 (`.ci/run` on a clean clone, commit ccc9e08: 56.0 minutes wall on 8 cores, 358 core-minutes, SIGNOFF OPEN). Each names its bench (a row's figure is `bench.name`) and says whether it
 comes from the schematic (ngspice on the blocks' transistors) or from the model (the C++17 loop model on
@@ -51,7 +52,7 @@ prints every row, the project's block rows included, from a run's folder.
 | duty_low / duty_high, doubled wires | 47 / 53 % | 49.30 / 51.04 | 49.01 / 51.03 | 49.40 / 50.98 | ring, schematic | met |
 | jitter, 10 kHz-100 MHz (an estimate) | <= 4 ps at ss | 1.823 | 2.513 | 1.382 | model (ISF and .noise) | met at ss |
 | logic_bench failures / logic_reset unknowns | 0 / 0 | 0 / 0 | - | - | logic (no analog corner) | met |
-| flow_violations, setup and hold slack | 0, >= 0 | - | - | - | flow | not built |
+| flow_violations, setup and hold slack | 0, >= 0 | 0, 0.4097 ns, 0.0189 ns | - | - | flow (slow and fast corners in one run; `signoff sim`, 2026-12-20 23:25, not yet in a CI run) | met |
 | vco_supply (project row, R3-5) | <= 1 | 5.38 | 6.49 | 4.27 | osc_supply, schematic | missed |
 | vco_gain_span_low (project row, R3-2) | >= 0.288 /V | 0.340 | 0.277 | 0.366 | osc, schematic | missed at ss |
 | span_gain_low (project row, R3-2) | >= 0.2067 | 0.2312 | 0.1901 | 0.2590 | model | missed at ss |
@@ -130,7 +131,8 @@ On a fresh machine of this workplace (Debian, with the tools below), from the pr
 runs one bench at tt through `signoff sim` (`CORNER=ss` for another corner), `tools/hand CORNER DECK` runs a
 deck by hand at a corner, `make model` builds the loop model (`model/build/sbmodel`), `make rtl` lints and
 synthesises the controller, `make logic` runs bench logic, `make cases` remakes the model's test parameters from
-a bench model run at tt, `make cal-corners` runs bench cal (the calibration on transistors) at tt, ss and ff,
+a bench model run at tt, `make cal-corners` runs bench cal (the calibration on transistors) at tt, ss and ff, `make flow` runs bench flow
+(the stock OpenROAD flow on sb_ctrl) into build/flow/ and `make flow-plot` draws its routed block,
 `make noise-plot PARAMS=RUN/params.json` draws the phase noise by source, `tools/wires.py` makes the tables of
 `doc/wires.md`, and `tools/crossings.py` runs the blocks' decks at the crossings of the corners.
 
@@ -145,6 +147,8 @@ The project needs these tools of the machine, which no package registry carries:
 - ngspice 45 with OSDI, and the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG models).
 - Verilator 5 (the controller in the model and bench logic), Icarus Verilog (the reset test) and Yosys (the
   synthesis check).
+- The kit's stock OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD, Yosys and KLayout (bench flow; the
+  routed block's plot takes the klayout Python module, e.g. `$PYTHON_EXE`).
 
 `.ci/run` installs the rest (Debian's make, git, patch and g++ where missing; numpy, matplotlib and pytest from
 PyPI) and runs `make test`.
@@ -154,11 +158,11 @@ PyPI) and runs `make test`.
 | folder | what |
 |---|---|
 | `spice/` | one block a file: the twelve leaves, and the parents `ring`, `divider`, `ripple`, `saved_band` |
-| `bench/` | the benches: plain ngspice decks, the command benches `loop.py` (loop and model), `ring.py` (code in `bench/sb/`) and `pfd_cp_mm.py`, and bench logic (`bench/logic/`) |
+| `bench/` | the benches: plain ngspice decks, the command benches `loop.py` (loop and model), `ring.py` (code in `bench/sb/`) and `pfd_cp_mm.py`, bench logic (`bench/logic/`) and bench flow (`bench/flow/`: the flow's configuration, SDC, script and corner timing) |
 | `rtl/` | the controller sb_ctrl and its parts, synthesisable SystemVerilog |
 | `model/` | the C++17 loop model (`loop.hpp`: the loop's equations) and its tests |
-| `tests/` | tests of the measurement code (pytest); `tests/cases/`, the inputs the project writes; `tests/logic/`, the planted logic fault |
+| `tests/` | tests of the measurement code (pytest); `tests/cases/`, the inputs the project writes; `tests/logic/`, the planted logic fault; `tests/faults/`, the planted layout fault |
 | `tables/` | the decks that generate the gm/ID and delay tables (the tables are built, not committed) |
 | `signoff/` | the sign-off configuration, the locked limits, and `pending`, the open items |
-| `doc/` | `design_review.rst` (the review table), `failures.md` (design failures), `interfaces.md`, `crossings.md`, `pump.md`, `jitter.md` (the jitter budget), `wires.md` (doubled wires), `ci-budget.md`, plots |
+| `doc/` | `design_review.rst` (the review table), `failures.md` (design failures), `interfaces.md`, `crossings.md`, `pump.md`, `jitter.md` (the jitter budget), `wires.md` (doubled wires), `flow.md` (the logic's layout), `ci-budget.md`, plots |
 | `tools/` | `hand` (a deck at a corner by hand), `crossings.py` (the crossings), `cases.py` (`make cases`), `results.py`, `wires.py` (`doc/wires.md`'s tables) |

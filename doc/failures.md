@@ -799,3 +799,11 @@ inside the bench (search, vcal_a, vcal_b), or by hand through the bench's code w
   21.8 core-minutes, kept; (2) ABC_AREA = 1: 2197 cells and 269.8 um2 from synthesis against 2202 and 279.4,
   too small a cut to shorten routing, not kept (run stopped at the floorplan). Open: the bench stays over 8
   minutes (doc/flow.md, section Cost).
+- **The first layout fault broke only paths that need no hold check** (HOLD_SLACK_MARGIN = -100 ps planted
+  in a copy, bench/flow/run.py, 2026-12-20 23:08: hold_slack_ns = -0.0132, slow corner). The three paths
+  left negative were rst_n into sb_rstsync's two flops (removal, -13.15 ps) and dnl into sb_lockdet's sb_sync2
+  (-7.56 ps): the SDC timed both against ref_clk, though rst_n's release is asynchronous to the synchroniser
+  and dnl is a level of fb's domain (sb_lockdet's port note). Fix: dnl on fb_clk, set_false_path -hold from
+  rst_n, upl early by t_ld (70 ps). Timed again with that SDC (sta_corner's set-up, same layout): no hold slack
+  under 5.6 ps at either corner with no hold repair at all, so a hold-margin slip has nothing to break. The
+  layout fault is now detailed routing capped at two passes (doc/flow.md, Layout fault).
