@@ -81,11 +81,26 @@ the run above (`make flow-plot FLOW_RUN=build/signoff/saved_band.sim.flow/spec/f
 
 ## Layout fault
 
-tests/faults/flow_hold_margin.patch ([[fault]] flow_hold_margin, fails = "spec:flow_hold_slack"): the hold
-margin of an exploration set-up, HOLD_SLACK_MARGIN = -100 ps, left in bench/flow/config.mk. The flow's hold
-repair stops at -100 ps of slack, so it repairs nothing here.
+tests/faults/flow_route_passes.patch ([[fault]] flow_route_passes, fails = "spec:flow_violations"): detailed
+routing capped at pass 2 (DETAILED_ROUTE_END_ITERATION = 2) in bench/flow/config.mk, a cut of the flow's run
+time. The router stops after passes 0, 1 and 2 whatever violations are left; the clean set-up lets it run
+until none is left (64 passes at most).
 
-FAULT_TABLE
+Run: the patch applied (`patch -p1`) to a copy of a9a055b's tree plus the patch (a git worktree in /tmp), then
+`/usr/bin/time -v python3 bench/flow/run.py` there, 2026-12-20 23:42-23:55 (the copy's patch line carried the
+comment "two passes", since reworded; the setting is the same).
+
+| figure | clean (tt run above) | with the fault |
+|---|---|---|
+| violations after passes 0 / 1 / 2 / 3 (5_2_route.log) | 502 / 29 / 20 / 0 | 502 / 29 / 20 / - |
+| drc | 0 | 20 (5_route_drc.rpt: 12 end-of-line keep-out, 3 end-of-line spacing, 4 metal spacing, 1 short; 12 on M2, 8 on M3) |
+| violations | 0: flow_violations met | 20: flow_violations (at most 0) fails |
+| setup_slack_ns, hold_slack_ns | 0.4097, 0.0189 ns | 0.4097, 0.0189 ns |
+| wall, core-minutes | 13:51, 23.1 | 13:05, 21.2 |
+
+A first layout fault, the hold margin of an exploration set-up (HOLD_SLACK_MARGIN = -100 ps), was dropped: under
+this SDC the block has no hold path under 5.6 ps of slack even with no hold repair, so that slip breaks no row
+(doc/failures.md, Flow).
 
 ## Cost
 
