@@ -17,7 +17,7 @@ analog corner).
 | repair corners | CORNERS = slow fast: SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES) (SS, 0.63 V, 100 C), FAST_LIB_FILES = $(BC_NLDM_LIB_FILES) (FF, 0.77 V, 25 C) | config.mk |
 | clocks | ref_clk 4000 ps; fb_clk 1400 ps; cnt_clk 1400 ps; uncertainty 20 ps setup, 10 ps hold | bench/flow/sb_ctrl.sdc |
 | crossings | set_clock_groups -asynchronous {ref_clk} {fb_clk} {cnt_clk}: every crossing goes through sb_sync2 or a word held still for a period before it is read | sb_ctrl.sdc |
-| inputs | all but the clocks on ref_clk: 800 ps late (20%), 100 ps early; driven by BUFx2_ASAP7_75t_L | sb_ctrl.sdc |
+| inputs | APB, cnt_bits and upl on ref_clk, 800 ps late (20%), 100 ps early (upl 70 ps, the pfd's least t_ld); dnl on fb_clk (its domain), 280 ps late, 70 ps early; rst_n on ref_clk 800 ps late, with no hold (removal) check (set_false_path -hold: its release is asynchronous to sb_rstsync's clock); all driven by BUFx2_ASAP7_75t_L | sb_ctrl.sdc |
 | outputs | on ref_clk: 800 ps late, 0 early; cp_en, pfd_rst, lock, ref_lost (gated by fb_clk's reference-lost flag) also on fb_clk: 280 ps late, 0 early; 2 fF load | sb_ctrl.sdc |
 | derate | set_timing_derate -early 0.95, -late 1.05 (cells and nets) | sb_ctrl.sdc |
 | margins | HOLD_SLACK_MARGIN 20 ps, SETUP_SLACK_MARGIN 0 | config.mk |
@@ -47,7 +47,8 @@ What the bench prints, each read from the flow's own reports:
 A report that is missing, cut short or has a figure that can't be read stops the bench with a message and a
 non-zero exit (tests/test_flow.py).
 
-Run: `signoff sim signoff/saved_band.toml flow --corner tt` at a9a055b, 2026-12-20 23:25-23:39 (run folder build/signoff/saved_band.sim.flow/spec/flow/tt/).
+Run: `signoff sim signoff/saved_band.toml flow --corner tt` at a9a055b, 2026-12-20 23:25-23:39 (run folder
+build/signoff/saved_band.sim.flow/spec/flow/tt/).
 
 | figure | value | row |
 |---|---|---|
@@ -86,7 +87,7 @@ routing capped at pass 2 (DETAILED_ROUTE_END_ITERATION = 2) in bench/flow/config
 time. The router stops after passes 0, 1 and 2 whatever violations are left; the clean set-up lets it run
 until none is left (64 passes at most).
 
-Run: the patch applied (`patch -p1`) to a copy of a9a055b's tree plus the patch (a git worktree in /tmp), then
+Run: the patch applied (`patch -p1`) to a copy of commit 0892ab1 (a git worktree in /tmp; bench/flow/ as at a9a055b), then
 `/usr/bin/time -v python3 bench/flow/run.py` there, 2026-12-20 23:42-23:55 (the copy's patch line carried the
 comment "two passes", since reworded; the setting is the same).
 
@@ -113,5 +114,5 @@ this SDC the block has no hold path under 5.6 ps of slack even with no hold repa
 
 NUM_CORES = 2 for every OpenROAD step (Yosys and ABC run one thread). The bench's `minutes` is 40, about three
 times the wall. Over its 8-minute share of the CI budget: detailed routing takes four passes here, the first two
-2:39 and 3:21 on two threads (502 and 29 violations left), with 6641 of the 7479 um of wire on M2 and M3 (doc/failures.md,
-Flow). The layout fault's run adds a second flow run to the CI (Layout fault, below).
+2:39 and 3:21 on two threads (502 and 29 violations left), with 6641 of the 7479 um of wire on M2 and M3
+(doc/failures.md, Flow). The layout fault's run adds a second flow run to the CI (Layout fault, above).
