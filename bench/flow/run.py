@@ -4,9 +4,10 @@
 """Command bench `flow` (signoff/saved_band.flow.toml), also `make flow`. Runs the kit's stock
 OpenROAD-flow-scripts on sb_ctrl with bench/flow/config.mk, times the routed block at the slow and the fast
 corner one at a time (bench/flow/sta_corner.tcl), and prints, each read from the flow's own reports:
+    flow_minutes (the flow's wall time), cells, area_um2
     drc, antennas, slew, cap, fanout, violations (their sum)
-    setup_slack_slow_ns, setup_slack_fast_ns, setup_slack_ns (the worse)
-    hold_slack_slow_ns, hold_slack_fast_ns, hold_slack_ns (the worse)
+    setup_slack_slow_ns, setup_slack_fast_ns, setup_slack_flow_ns (the flow's final report), setup_slack_ns
+    (the worst), and the same for hold
 Run folder: $SIGNOFF_DIR, else build/flow/. Exits non-zero, with a message, when the flow fails or a report
 is missing or has a line that can't be read."""
 import json
