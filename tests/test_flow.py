@@ -77,6 +77,11 @@ def test_antennas_last_check_larger_of_nets_and_pins():
     assert run.antenna_count(case("flow_route.txt"), "") == 3
 
 
+def test_antennas_nets_larger():
+    log = case("flow_route.txt").replace("Found 1 net violations", "Found 5 net violations")
+    assert run.antenna_count(log, "") == 5
+
+
 def test_antennas_missing_fails():
     with pytest.raises(ReportError):
         run.antenna_count(case("flow_route_cut.txt"), "")
@@ -130,6 +135,14 @@ def test_combine_worst_in_either_order():
         assert out["setup_slack_ns"] == pytest.approx(0.49434)
         assert out["hold_slack_ns"] == pytest.approx(-0.00725)
     assert run.combine(0, 0, finish, swapped)["hold_slack_slow_ns"] == pytest.approx(-0.00725)
+
+
+def test_combine_counts_from_either_corner():
+    finish = run.finish_figures(case("flow_report.json"))
+    c = corners()
+    for cs in (c, {"slow": c["fast"], "fast": c["slow"]}):
+        out = run.combine(0, 0, finish, cs)
+        assert (out["slew"], out["cap"]) == (2, 4)
 
 
 def test_combine_flow_report_worse_wins():
