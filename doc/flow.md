@@ -108,7 +108,7 @@ this SDC the block has no hold path under 5.6 ps of slack even with no hold repa
 | run | wall | user + sys | core-minutes |
 |---|---|---|---|
 | `signoff sim signoff/saved_band.toml flow --corner tt` at a9a055b, 2026-12-20 23:25-23:39, `/usr/bin/time -v` | 13:51 | 1329.8 + 53.1 s | 23.1 |
-| `signoff sim signoff/saved_band.toml flow --corner ss` at 1e0b480 (bench/flow/ as at a9a055b but run.py's docstring), 2026-12-21 00:29-00:43, `/usr/bin/time -v`: the same figures, bit for bit | 13:52 | 1298.1 + 57.8 s | 22.6 |
+| `signoff sim signoff/saved_band.toml flow --corner ss` at 1e0b480 (bench/flow/ as at a9a055b but run.py's docstring), 2026-12-21 00:29-00:43, `/usr/bin/time -v`: the same printed figures | 13:52 | 1298.1 + 57.8 s | 22.6 |
 | of which detailed routing (5_2_route), tt run | 8:29 | - | - |
 | of which global routing with pin access (5_1_grt), tt run | 1:13 | - | - |
 | both corners' timing (sta_corner.tcl) | under 10 s | - | - |
