@@ -11,6 +11,7 @@
 #   make results  the figures of the last whole `signoff run`, as a table (tools/results.py)
 #   make cal-corners  bench cal (the band calibration on transistors) at tt, ss and ff, recorded in doc/cal.md
 #   make fault-pump-model  the own test of fault cp_mirror_x2: bench cp at tt into the loop model (doc/faults.md)
+#   make flow     sb_ctrl through the stock OpenROAD flow (bench flow outside signoff), into build/flow/
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 CONFIGS := $(wildcard signoff/*.toml)
@@ -189,3 +190,16 @@ fault-pump-model: model/build/sbmodel
 	grep -E '^row icp_default' $(FPM)-sim.log || true; \
 	test $$status -le 1 || { echo "signoff sim cp at tt failed (exit $$status): see $(FPM)-sim.log"; exit 2; }
 	python3 tools/fault_pump_model.py $(FPM) tests/cases/model_tt.json
+# ---- flow: sb_ctrl through the kit's stock OpenROAD flow (bench/flow/) ----
+#   make flow         bench flow outside signoff, into build/flow/ (flow.log, sta_slow.rpt, sta_fast.rpt, the
+#                     flow's logs/, reports/, results/); the figures on stdout and in build/flow/figures.txt
+#   make flow-plot [FLOW_RUN=DIR]   doc/plots/flow_routed.png from a run's 6_final.gds (bench/flow/plot_routed.py;
+#                     FLOW_RUN is the run folder, build/flow by default, or signoff's spec/flow/tt)
+FLOW_RUN ?= build/flow
+.PHONY: flow flow-plot
+flow:
+	mkdir -p build/flow
+	python3 bench/flow/run.py | tee build/flow/figures.txt
+
+flow-plot:
+	$${PYTHON_EXE:-python3} bench/flow/plot_routed.py $(FLOW_RUN)/results/asap7/sb_ctrl/base/6_final.gds doc/plots/flow_routed.png
