@@ -198,3 +198,19 @@ def test_slow_nodes_named_from_the_parent(tmp_path):
     (tmp_path / "spice" / "cp.sp").write_text(".subckt cp vctrl vdd vss\nCa vbpz vdd {4p*cscale}\nCb vbz vss {4p*cscale}\n"
                                              "Cc dummy vss {100f*cscale}\n.ends\n")
     assert runs.slow_nodes(tmp_path) == ["vcal", "xcp.vbpz", "xcp.vbz"]
+
+
+def test_ring_step_by_supply_same_in_fit_and_tran(bench_env):
+    from sb import blocks, params
+    assert params.tmax_loop(0.665) == pytest.approx(3e-12) and params.tmax_loop(0.7) == pytest.approx(3e-12)
+    assert params.tmax_loop(0.735) == pytest.approx(2e-12)
+    b, decks = bench_env
+    for vdd, tmax in ((0.735, "2e-12"), (0.7, "3e-12")):
+        b.vdd = vdd
+        with pytest.raises(RuntimeError):
+            runs.tran(b, 30, 0.3675, 15e-12, 10, "tran")
+        with pytest.raises(RuntimeError):
+            blocks.fit(b, 30)
+        for name in ("tran", "fit"):
+            line = [l for l in decks[name].splitlines() if l.startswith("tran ")][0]
+            assert line.split()[4] == tmax, (vdd, name, line)

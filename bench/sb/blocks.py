@@ -18,7 +18,7 @@ import numpy as np
 from . import circuit
 from .bench import BenchError
 from .measure import frequency, rises
-from .params import FTARGET, T_DIV_RELEASE, T_LEVEL, T_MEAS, TMAX_RING
+from .params import FTARGET, T_DIV_RELEASE, T_LEVEL, T_MEAS, tmax_loop
 
 CAL_COARSE = [1, 12, 32, 62]  # cal: first run, codes across the bank; 1/f(code) is fitted to predict 5.0 GHz
 T_COARSE = (1.6e-9, 1.3e-9)  # cal's first run: level and window, long enough for code 62 at ss (about 1.4 GHz)
@@ -56,7 +56,7 @@ def ring_run_from(b, name, title, codes, dvs, divider, timing, cold):
     body = circuit.ring_circuit(b.vdd, vctrl, "\n".join(lines), divider, cold=cold)
     phases = [f"v(ck{k})" for k in range(8)]
     extra = ["v(tap0)", "v(fb)"] if divider else []
-    ctl = b.control(stop, TMAX_RING, phases + ["v(vctrl)"] + extra, f"{name}.dat")
+    ctl = b.control(stop, tmax_loop(b.vdd), phases + ["v(vctrl)"] + extra, f"{name}.dat")
     if cold:
         first, rest = ctl.split("\n", 1)
         ctl = f"{first} uic\n{rest}"

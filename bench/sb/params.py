@@ -19,3 +19,10 @@ T_MEAS = 0.7e-9          # f is taken from the rising edges of ck0..ck7 over the
 T_RAMP = 20e-12          # a code, vctrl or reset step takes 20 ps (10-90%), a tanh
 T_DIV_RELEASE = 0.6e-9   # fit/tran: the divider is released once the ring runs (it starts within 0.3 ns)
 TMAX_RING = 2e-12        # largest step with the transistor ring running: bench osc's and bench model's (1 ps moved f by 0.05 % at tt)
+TMAX_LOOP = 3e-12        # bench loop's ring runs (cal, fit, run (b)) below RING_VDD of supply (tt, ss), as bench osc's
+RING_VDD = 0.72          # at or above it (ff) TMAX_RING: 3 ps stopped the ring there (doc/failures.md, CI budget)
+
+
+def tmax_loop(vdd):
+    """Bench loop's largest step with the transistor ring running, by the supply: fit and run (b) take the same."""
+    return TMAX_LOOP if vdd < RING_VDD else TMAX_RING

@@ -18,7 +18,7 @@ import numpy as np
 from . import circuit, measure
 from .bench import BenchError
 from .blocks import FIT_DEG, FIT_DV
-from .params import EDGE_K, FREF, FTARGET, ISEL, N, P, T_RAMP, TMAX_RING, TREF
+from .params import EDGE_K, FREF, FTARGET, ISEL, N, P, T_RAMP, TREF, tmax_loop
 
 SETTLE_PHASE = 100e-12   # settle: fb starts 100 ps behind ref
 SETTLE_PERIODS = 80      # settle: reference periods compared (320 ns: the tail of the R1-C1 zero, 82 ns, decays)
@@ -367,7 +367,7 @@ bhold2 0 xdut.xlpf.n1 i = {G_HOLD:g}*0.5*(1-tanh((time-{T_HOLD:.6g})/{tau:.4g}))
               for k, (n, v) in enumerate(sorted((holds or {}).items())))}"""
     vectors = ["v(ref)", "v(fb)", "v(xdut.tap0)", "v(vctrl)", "i(vdd)", "v(up)", "v(dn)", "v(xdut.xlpf.n1)"]
     ctl = (f"stop when v(fbw) > {half:.6g}\n"
-           f"tran {TMAX_RING / 2:.4g} {stop_max:.6g} 0 {TMAX_RING:.4g} uic\n"
+           f"tran {tmax_loop(b.vdd) / 2:.4g} {stop_max:.6g} 0 {tmax_loop(b.vdd):.4g} uic\n"
            f"meas tran f0 when v(fbw)={half:.6g} rise=1\n"
            f"let t0 = f0 + {TREF - offset:.9g}\n"
            f"let tneed = f0 + {periods * TREF + 0.3e-9:.9g}\n"

@@ -704,6 +704,34 @@ Bench runs with every wire load doubled (wirex = 2) against the corners' own (do
 - **pfd_cp_mm at ff stopped at seed 5 with 8 ps steps.** Run: pfd_cp_mm@ff (signoff sim, 2026-12-20 19:37, 8 ps
   largest step): "timestep too small" at 0.565 ns, node xbias.pdb, as rst falls. Fix: pfd_cp_mm takes 8 ps at most
   below 0.72 V of supply (tt, ss) and 4 ps, as before, above it (ff).
+- **Bench loop's mismatch seeds at 8 ps moved the worst seed's offset by 0.40 ps and changed the worst seed.** Runs:
+  the 16 seed decks of loop@ss from the CI run of 2026-12-20 20:16, through that run's header and cells (by hand,
+  2026-12-20 22:34-22:40, two at a time): at 4 ps they gave that run's offsets (worst seed 3, -5.07 ps; seed 16
+  -5.02 ps); at 8 ps every offset moved by -0.23 to +0.47 ps (mean +0.14 ps), seed 3 to -4.60 ps and seed 16 to
+  -4.66 ps, so run (a) would draw seed 16. CPU 10.4 against 16.1 s a seed. Also tried at 4 ps: the charges taken
+  over 1.5 ns in place of 2.5 ns (edges 1.0, 2.5, 4.0 ns, pulses 0.5 ns wide, 5.1 ns against 8.1 ns): offsets
+  -0.26 to +0.29 ps off, worst seed 16 at -4.88 ps. Cause: the worst two seeds lie 0.05 ps apart at ss (0.06 ps
+  at tt, 0.01 ps at ff), and the seed choice needs its offset within 0.1 ps; the charge over the window holds
+  the pump's settling after the edge and its idle current, so the window's length moves it too. Fix: none; the
+  seeds keep 4 ps and 8.1 ns (bench pfd_cp_mm, whose rows take sigma over seeds, keeps its 8 ps).
+- **Run (a) at a largest step of 7, 10 and 20 ps.** Runs: the settling deck of loop@ss from the CI run of
+  2026-12-20 20:16 by hand through that run's header and cells (2026-12-20 22:38-22:54), figures formed as
+  bench/sb/runs.py forms them (against 5.840 ps, -72.97 dBc and 6.06% at 5 ps): trap at 20 ps stopped at 1.16
+  ns ("timestep too small", xbias.pdb), at 10 ps at 25.1 ns; trap with chgtol = 1e-16 at 20 ps stopped at 7.10
+  ns; gear with chgtol = 1e-17 at 20 ps at 109 ns (133 s for 109 ns, 10.8 ps a step). Trap with chgtol = 1e-17
+  ran to the end: at 10 ps spe_ps 6.001 (+2.8%), spur_dbc -71.70, step_err_pct 6.36 (+5.0%), 344 s CPU; at 7 ps
+  spe_ps 5.604 (-4.0%), spur_dbc -72.37, step_err_pct 5.99, 359 s CPU (50 281 points for 324.5 ns). Every stop
+  came at a reference edge or the pfd's reset after it (1.16, 7.10, 25.1, 109 ns). Cause: the settled error
+  moves by 0.2 ps with the step pattern at the edges (and not in one direction), against 0.12 ps that 2% allows;
+  larger steps into an edge collapse the step. A larger step between edges alone needs a largest step that
+  varies within the run, which a transient of ngspice does not take (breakpoints cut the step to a tenth of the
+  gap to the next). Fix: none; run (a) keeps 5 ps.
+- **Run (b) at 3 ps with the cubic fitted at 2 ps did not lock.** Run: the run (b) deck of loop@ss from the CI
+  run of 2026-12-20 20:16 at a 3 ps largest step (by hand, 2026-12-20 22:46, 684 s CPU against that run's 1705 s
+  of wall): fb - ref grew from 21.3 to 25.0 ps over the ten periods (locked_tran 0; 18.6 falling to 11.3 ps at 2
+  ps). Cause: 3 ps lowers the ring's f by about 0.05% (bench osc, CI budget), 2 ps a reference period at N = 20,
+  while vctrl starts at the value fitted at 2 ps. Fix: cal, fit and run (b) take the same step, 3 ps at tt and ss
+  (bench/sb/params.py, tmax_loop); run (b) then locked as at 2 ps (doc/ci-budget.md, Cuts of 2026-12-20 night).
 
 ## Jitter
 
