@@ -515,3 +515,16 @@ def test_op_retry_only_for_a_failed_op(signoff_env, fake_ngspice, program, tmp_p
     program("bin/ngspice", "#!/bin/sh\necho 'Error: The operating point could not be simulated successfully.'\n")
     with pytest.raises(BenchError, match="operating point"):
         model.run_op_retry(b, "z", "t", "* body", "* ctl", 2e-9)
+
+
+def test_div_plan_room_and_step_by_supply():
+    # 5 GHz: 43 periods of 0.2 ns x 1.05 after the release at 0.6 ns, + 0.1 ns; the run 0.1 ns beyond
+    hold, stop, tmax = model.div_plan(0.665, 5e9)
+    assert hold == pytest.approx(0.6e-9 + 1.05 * 43 * 0.2e-9 + 0.1e-9)
+    assert stop == pytest.approx(hold + 0.1e-9)
+    assert tmax == pytest.approx(3e-12)
+    # fb's second edge 40 periods after the release (CI run) comes before the hold at the slower band too
+    assert model.div_plan(0.665, 4e9)[0] > 0.6e-9 + 40 / 4e9 + 0.5e-9
+    assert model.div_plan(0.665, 4e9)[0] > model.div_plan(0.665, 5e9)[0]
+    assert model.div_plan(0.735, 5e9)[2] == pytest.approx(2e-12)
+    assert model.div_plan(0.7, 5e9)[2] == pytest.approx(3e-12)

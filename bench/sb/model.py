@@ -35,7 +35,11 @@ T_FIRST = 0.5e-9         # added to a run's first level: the ring starts from th
 SETTLE_CODE = 60e-12     # after a code step (vtp and vtn settle in about 7 ps; bench osc waits 50 ps)
 SETTLE_VCTRL = 100e-12   # after a vctrl step (vco_vi's mirrors)
 MEAS_PERIODS = 1.6       # measuring window in periods of the level's slowest estimate: 16 edge trains give >= 8
-DIV_PERIODS = 1.3        # div run: room for 2 N + 3 ring periods before the second fb edge
+DIV_PERIODS = 1.05       # div run: room for 2 N + 3 ring periods of f(code, vcal) before the divider is held again;
+                         # fb's second edge comes 39.8 to 40.0 periods after the release (CI run of 2026-12-20 20:16)
+TMAX_DIV = 3e-12         # div run's largest step below DIV_VDD of supply (tt, ss): the delay within 0.07 ps of 2 ps's
+TMAX_DIV_FAST = 2e-12    # at or above DIV_VDD (ff): 3 ps stopped the ring there (doc/failures.md, CI budget)
+DIV_VDD = 0.72
 DIV_EDGE = 1             # div run: the delay at fb's second edge, a whole period after the release's first
 PUMP_STEP = 30e-9        # pump run: one vctrl point, as bench cp's step
 PUMP_IDLE = 20e-9        # idle at each point before up and dn: the servo and the reference loop settle (bench cp)
@@ -95,7 +99,7 @@ def run_op_retry(b, name, title, body, ctl, stop):
                      stop)
 
 
-def osc_run(b, name, title, codes, vctrls, durations, windows, divider=None):
+def osc_run(b, name, title, codes, vctrls, durations, windows, divider=None, tmax=TMAX_OSC):
     """One ring run through levels (code, vctrl); vctrl None: the bias's vcal. Returns f and vctrl at each, and
     the data. divider: (p, hold) releases the divider at T_DIV_RELEASE and holds it again at `hold`."""
     starts, spans, stop = circuit.levels(durations, windows)
@@ -114,7 +118,7 @@ def osc_run(b, name, title, codes, vctrls, durations, windows, divider=None):
                  f"xdiv tap0 p0 p1 p2 p3 div_rst fb vdd 0 divider")
         extra = ["v(tap0)", "v(fb)"]
     phases = [f"v(ck{k})" for k in range(8)]
-    ctl = b.control(stop, TMAX_OSC, phases + ["v(vctrl)", "v(vcal)"] + extra, f"{name}.dat")
+    ctl = b.control(stop, tmax, phases + ["v(vctrl)", "v(vcal)"] + extra, f"{name}.dat")
     seconds = run_op_retry(b, name, title, body, ctl, stop)
     d = b.data(f"{name}.dat")
     out = []
@@ -124,6 +128,13 @@ def osc_run(b, name, title, codes, vctrls, durations, windows, divider=None):
         out.append((f, float(np.mean(d["v(vctrl)"][sel])), float(np.mean(d["v(vcal)"][sel]))))
     b.note(f"run {name}: {len(codes)} levels, {stop * 1e9:.2f} ns, {seconds:.1f} s")
     return out, d, seconds
+
+
+def div_plan(vdd, f_code, n=N_DEFAULT):
+    """The div run: the divider held again 2 N + 3 periods of f_code (x DIV_PERIODS) after its release, the run
+    0.1 ns beyond, and its largest step by the supply. Returns (hold, stop, tmax)."""
+    hold = T_DIV_RELEASE + DIV_PERIODS * (2 * n + 3) / f_code + 0.1e-9
+    return hold, hold + 0.1e-9, (TMAX_DIV if vdd < DIV_VDD else TMAX_DIV_FAST)
 
 
 def vcal_plan(codes):
@@ -545,13 +556,12 @@ def model(b, jobs=2):
         return job
 
     c20 = chosen[N_DEFAULT]
-    t_hold = T_DIV_RELEASE + DIV_PERIODS * (2 * N_DEFAULT + 3) / f_vcal[c20] + 0.1e-9
+    t_hold, t_stop, tmax_div = div_plan(b.vdd, f_vcal[c20])
 
     def div_job():
         w = MEAS_PERIODS / f_floor(c20)
-        stop = t_hold + 0.1e-9
         out, d, s = osc_run(b, "div", f"ring at code {c20}, vctrl = vcal, divider at N = {N_DEFAULT}", [c20], [None],
-                            [stop], [w], divider=(N_DEFAULT - 16, t_hold))
+                            [t_stop], [w], divider=(N_DEFAULT - 16, t_hold), tmax=tmax_div)
         cost["div"] = s
         tdiv, fbs = divider_delay(d["time"], d["v(tap0)"], d["v(fb)"], b.vdd / 2, T_DIV_RELEASE, "div", DIV_EDGE)
         taps = measure.rises(d["time"], d["v(tap0)"], b.vdd / 2, fbs[0], fbs[DIV_EDGE])
