@@ -232,3 +232,78 @@ The committed decks (the step set by the supply) of ring_start and osc_settle at
 again at 20:07-20:11, gave the figures above to the last digit. Not run: the whole `signoff run` of the
 configuration after the cuts (only the benches above, one corner at a time, through `signoff sim`); osc at tt with
 doubled wires has no run before (the CI run's timed out).
+
+## Cuts of 2026-12-20 night (loop and model)
+
+Before and after on the same machine and the same day, each with `/usr/bin/time -f '%U %S %e' signoff sim
+signoff/saved_band.toml BENCH --corner ss` (CPU = user + sys, ngspice's children included), the shared 8-core machine
+at load 2.6-3.3 (other workers' runs beside): before on the tree of commit 5d8e01d (a plain copy of it), after on
+this branch. Loop runs three ngspice processes at once and model two; nothing else of this issue ran beside them.
+The same deck's run time varied by up to 15% between runs of the day (loop's run (a), identical decks: 430 and 494
+s; model's window_a 80 and 103 s), so a cut below that shows in its run's own time, not in the bench's total.
+
+| bench | corner | CPU before (min) | CPU after (min) | wall before / after (s) | run cut: time before -> after (s) |
+|---|---|---|---|---|---|
+| loop | ss | 28.32 | 26.41 | 963 / 791 | run (b) 868.8 -> 718.2; fit 43.7 -> 37.2; cal 46.8 -> 32.5 |
+| model | ss | 9.08 | 9.27 | 357 / 346 | div 87.1 -> 62.1 |
+
+Runs: loop@ss before 23:35-23:51, after 23:12-23:26; model@ss before 23:52-23:58, after 23:27-23:33 (2026-12-20).
+The CI run of 20:16 gave loop@ss 60.3 and model@ss 23.9 minutes by their own logs: the seconds of wall each ngspice
+process ran, at load 12-15, not CPU; the same decks took 28.3 and 9.1 core-minutes here.
+
+### What changed
+
+1. **Bench loop's ring runs (cal, fit, run (b)) at a 3 ps largest step at tt and ss**, 2 ps at ff (bench/sb/params.py,
+   tmax_loop: below 0.72 V of supply, as the oscillator decks choose theirs; 3 ps stopped the ring at ff). Every step
+   of run (b) was the largest (25 112 points for 50.2 ns at 2 ps; 16 747 at 3 ps). The fit and run (b) take the same
+   step: run (b) at 3 ps started from the cubic fitted at 2 ps drifted out of lock (doc/failures.md, CI budget).
+2. **Bench model's div run** held again 2 N + 3 periods x 1.05 after the release (DIV_PERIODS 1.3 -> 1.05: 10.04
+   against 12.24 ns at ss), fb's second edge coming 39.8-40.0 periods after it, and at 3 ps at tt and ss (2 ps at ff).
+
+### Figures
+
+loop@ss, signoff sim (runs above); rows lock, model_agreement, static_phase_error, reference_spur and power met as
+before.
+
+| figure | before | after | tolerance |
+|---|---|---|---|
+| code, f_code_ghz | 7, 4.89102 | 7, 4.88773 | code |
+| kv_ghz_per_v, vctrl_lock_v, div_delay_ps | 1.458, 0.4009, 16.5 | 1.449, 0.4033, 16.5 | |
+| mm_seed, mm_offset_worst_ps | 3, -5.06 | 3, -5.06 | unchanged decks |
+| spe_ps | 5.840 | 5.832 (-0.14%) | 2% |
+| spur_dbc | -72.97 | -72.97 | 2% |
+| step_err_pct | 6.06 | 6.09 (+0.5%) | 2% |
+| locked, settle_ns | 1, 29.0 | 1, 29.0 | |
+| tran_err_first_ps, tran_err_last_ps | 18.56, 11.27 | 18.62, 11.41 | within +-20 ps (lock) |
+| tran_dv1_mv, power_mw | 1.8861, 0.925 | 1.8970, 0.927 | |
+
+tt, by hand (bench loop's fit and run (b) through bench/sb/blocks.py and runs.py at 3 ps, the CI run's header,
+cells and code 19, 2026-12-20 23:00-23:12), against the CI run at 2 ps: vctrl_lock_v 0.3635 -> 0.3656, Kv 1.7713 ->
+1.7597 GHz/V, divider delay 11.8 -> 11.80 ps; run (b) fb - ref 16.12 -> 16.17 ps first and 0.46 -> 0.15 ps last,
+vctrl +1.108 -> +1.124 mV over the first period, 20 cycles in every period, 1.237 -> 1.239 mW, locked; 706 s. The
+same at ss gave the figures of the table above to the last digit. Not run: loop@tt through signoff sim, and run (a)
+at tt with the 3 ps fit (at ss the fit's change moved spe_ps by -0.14% and step_err_pct by +0.5%).
+
+model@ss, signoff sim: div_delay_ps 16.45 -> 16.56 ps (tolerance 0.5 ps); every other figure of the bench equal to
+the last digit printed (f_lo_ghz 1.3612 ... gain_span_max 0.2928, jitter_ps 2.513). By hand through the CI run's
+header and cells: tt at 3 ps and 9.88 ns 11.756 -> 11.754 ps (65.9 s); ff at 2 ps and 9.84 ns 8.699 -> 8.699 ps,
+fb's edges at the same times (94.9 s); ss at 2 ps and 10.04 ns 16.455 -> 16.455 ps.
+
+### Tried and not kept (doc/failures.md, CI budget)
+
+- Bench loop's 16 mismatch seeds at 8 ps at ss: offsets moved by -0.23 to +0.47 ps and the worst seed from 3 (-5.07
+  ps) to 16 (-4.66 ps), against 0.1 ps; charges over 1.5 ns in place of 2.5 ns moved them by up to 0.29 ps and
+  made 16 the worst too. tt (worst two seeds 0.06 ps apart) not run.
+- Run (a) at 7, 10 and 20 ps: 20 ps stalled with trap, trap at chgtol = 1e-16 and gear at chgtol = 1e-17; 10 ps
+  stalled with trap; with chgtol = 1e-17, 10 ps moved spe_ps by +2.8% and step_err_pct by +5.0%, 7 ps spe_ps by
+  -4.0%, against 2%. Run (a) keeps 5 ps.
+- Run (b) at 3 ps with the fit at 2 ps: did not lock (fb - ref 21.3 rising to 25.0 ps).
+
+### Whole CI after these cuts (estimate)
+
+Saved a CI run, from the cut runs' own times above: loop 2.9 core-minutes at each of tt and ss (run (b), fit and
+cal: 171 s at ss; tt taken alike, its run (b) at 3 ps 706 s against 1776 s of wall at load 12-15 in the CI run);
+model 0.4 at ss (div 25 s), about 0.3 at tt and 0.3 at ff (the stop 18% shorter). In all about 6.8 core-minutes of
+the 358.2 of the CI run of 20:16: about 351 core-minutes, still over the 200 of the budget (signoff/pending,
+ci-budget). The runs of this section took about half the seconds of the same runs in that CI run, so at that run's
+rate the saving is about 14 core-minutes (about 344).
