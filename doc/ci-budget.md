@@ -233,7 +233,7 @@ again at 20:07-20:11, gave the figures above to the last digit. Not run: the who
 configuration after the cuts (only the benches above, one corner at a time, through `signoff sim`); osc at tt with
 doubled wires has no run before (the CI run's timed out).
 
-## Cuts of 2026-12-20 night (loop and model)
+## Cuts of 2026-12-20 night (loop, model, cnt_long)
 
 Before and after on the same machine and the same day, each with `/usr/bin/time -f '%U %S %e' signoff sim
 signoff/saved_band.toml BENCH --corner ss` (CPU = user + sys, ngspice's children included), the shared 8-core machine
@@ -298,6 +298,11 @@ fb's edges at the same times (94.9 s); ss at 2 ps and 10.04 ns 16.455 -> 16.455 
   stalled with trap; with chgtol = 1e-17, 10 ps moved spe_ps by +2.8% and step_err_pct by +5.0%, 7 ps spe_ps by
   -4.0%, against 2%. Run (a) keeps 5 ps.
 - Run (b) at 3 ps with the fit at 2 ps: did not lock (fb - ref 21.3 rising to 25.0 ps).
+- cnt_long at 33 steps a cycle and 6 ps in place of 50 and 4 ps: counted exactly at tt, ss and ss at -40 C, stopped
+  at ff; cnt_long@ss (its two runs, signoff sim -j 2) 9.11 core-minutes against 8.45 before (points -14% at ss,
+  +1% at -40 C): no saving beyond the day's spread. The deck's other steps: cnt's last 8.1 ns (the hold that row
+  cnt_hold reads 8 ns after the gate) and div's runs are set by 50 a cycle and the accuracy control, not by a cap
+  alone (points 1.3 to 1.8 times stop / step), and osc_supply's by its cap already at tt and ss (3 ps): not tried.
 
 ### Whole CI after these cuts (estimate)
 

@@ -732,6 +732,14 @@ Bench runs with every wire load doubled (wirex = 2) against the corners' own (do
   ps). Cause: 3 ps lowers the ring's f by about 0.05% (bench osc, CI budget), 2 ps a reference period at N = 20,
   while vctrl starts at the value fitted at 2 ps. Fix: cal, fit and run (b) take the same step, 3 ps at tt and ss
   (bench/sb/params.py, tmax_loop); run (b) then locked as at 2 ps (doc/ci-budget.md, Cuts of 2026-12-20 night).
+- **cnt_long at 6 ps saved too little to keep, and stopped at ff.** Runs: the cnt_long decks of the CI run of
+  2026-12-20 20:16, by hand through that run's cells, at most 33 steps a cycle and 6 ps in place of 50 and 4 ps
+  (2026-12-21 00:00-00:13): 1279 counted exactly at tt, ss and ss at -40 C with 24 362, 18 486 and 22 765 points
+  against 25 422, 21 422 and 22 579 (-4%, -14%, +1%), ss 178 s against 237 s at 4 ps; at ff "timestep too small"
+  at 14.2 ns, node xg.clrb, as 8 ps had stopped it at tt (Counting). cnt_long@ss with 6 ps below 0.72 V of supply
+  (signoff sim -j 2, ss and ss at -40 C, 00:13 and 00:19 before it): 9.11 core-minutes against 8.45 before, within
+  the day's spread of 15%. Cause: at 5 GHz the step is set by 50 a cycle (4 ps) only in part; near the edges the
+  accuracy control sets it. Fix: none; cnt_long keeps 50 a cycle and 4 ps.
 
 ## Jitter
 
