@@ -302,7 +302,8 @@ fb's edges at the same times (94.9 s); ss at 2 ps and 10.04 ns 16.455 -> 16.455 
   at ff; cnt_long@ss (its two runs, signoff sim -j 2) 9.11 core-minutes against 8.45 before (points -14% at ss,
   +1% at -40 C): no saving beyond the day's spread. The deck's other steps: cnt's last 8.1 ns (the hold that row
   cnt_hold reads 8 ns after the gate) and div's runs are set by 50 a cycle and the accuracy control, not by a cap
-  alone (points 1.3 to 1.8 times stop / step), and osc_supply's by its cap already at tt and ss (3 ps): not tried.
+  alone (points 1.3 to 1.8 times stop / step): not tried.
+- osc and osc_supply at ff at 3 ps with chgtol = 1e-16: stopped at xb.pdb at 21.5 and 18.8 ns; they keep 2 ps there.
 
 ### Whole CI after these cuts (estimate)
 

@@ -741,6 +741,12 @@ Bench runs with every wire load doubled (wirex = 2) against the corners' own (do
   the day's spread of 15%. Cause: at 5 GHz the step is set by 50 a cycle (4 ps) only in part; near the edges the
   accuracy control sets it. Fix: none; cnt_long keeps 50 a cycle and 4 ps.
 
+- **Bench osc and osc_supply at ff stopped with 3 ps steps and chgtol = 1e-16.** Runs: the osc (single wires) and
+  osc_supply decks of the CI run of 2026-12-20 20:16 at ff, by hand through that run's cells, at 3 ps with `.option
+  chgtol=1e-16` (the charge tolerance that cured the step collapse in bench bias, Pump), 2026-12-21 00:26: "timestep
+  too small" at xb.pdb, 21.50 ns (osc) and 18.77 ns (osc_supply), later than the 0.185 ns at 3 ps without it. Fix:
+  none; the oscillator decks keep 2 ps at ff.
+
 ## Jitter
 
 The jitter budget's runs (bench/sb/noise.py, inside bench model) and the model's budget (model/noise.hpp). Runs by
