@@ -233,7 +233,7 @@ again at 20:07-20:11, gave the figures above to the last digit. Not run: the who
 configuration after the cuts (only the benches above, one corner at a time, through `signoff sim`); osc at tt with
 doubled wires has no run before (the CI run's timed out).
 
-## Cuts of 2026-12-20 night (loop, model, cnt_long)
+## Cuts of 2026-12-20 night (loop and model)
 
 Before and after on the same machine and the same day, each with `/usr/bin/time -f '%U %S %e' signoff sim
 signoff/saved_band.toml BENCH --corner ss` (CPU = user + sys, ngspice's children included), the shared 8-core machine
