@@ -244,12 +244,15 @@ s; model's window_a 80 and 103 s), so a cut below that shows in its run's own ti
 
 | bench | corner | CPU before (min) | CPU after (min) | wall before / after (s) | run cut: time before -> after (s) |
 |---|---|---|---|---|---|
+| loop | tt | 28.22 | 25.96 | 959 / 767 | run (b) 878.4 -> 688.1; fit 43.1 -> 41.2; cal 34.6 -> 34.1 |
 | loop | ss | 28.32 | 26.41 | 963 / 791 | run (b) 868.8 -> 718.2; fit 43.7 -> 37.2; cal 46.8 -> 32.5 |
 | model | ss | 9.08 | 9.27 | 357 / 346 | div 87.1 -> 62.1 |
 
-Runs: loop@ss before 23:35-23:51, after 23:12-23:26; model@ss before 23:52-23:58, after 23:27-23:33 (2026-12-20).
-The CI run of 20:16 gave loop@ss 60.3 and model@ss 23.9 minutes by their own logs: the seconds of wall each ngspice
-process ran, at load 12-15, not CPU; the same decks took 28.3 and 9.1 core-minutes here.
+Runs: loop@ss before 23:35-23:51, after 23:12-23:26; model@ss before 23:52-23:58, after 23:27-23:33 (2026-12-20);
+loop@tt before 00:44-01:00, after 00:29-00:42 (2026-12-21). Run (a), the same deck before and after, took 467.9 and
+468.0 s at tt. The CI run of 20:16 gave loop@tt 61.7, loop@ss 60.3 and model@ss 23.9 minutes by their own logs:
+the seconds of wall each ngspice process ran, at load 12-15, not CPU; the same decks took 28.2, 28.3 and 9.1
+core-minutes here.
 
 ### What changed
 
@@ -262,27 +265,24 @@ process ran, at load 12-15, not CPU; the same decks took 28.3 and 9.1 core-minut
 
 ### Figures
 
-loop@ss, signoff sim (runs above); rows lock, model_agreement, static_phase_error, reference_spur and power met as
-before.
+loop@tt and loop@ss, signoff sim (runs above); rows lock, lock_typical, model_agreement, static_phase_error,
+reference_spur and power met as before. Before equals the CI run of 20:16 to the last digit at both corners.
 
-| figure | before | after | tolerance |
-|---|---|---|---|
-| code, f_code_ghz | 7, 4.89102 | 7, 4.88773 | code |
-| kv_ghz_per_v, vctrl_lock_v, div_delay_ps | 1.458, 0.4009, 16.5 | 1.449, 0.4033, 16.5 | |
-| mm_seed, mm_offset_worst_ps | 3, -5.06 | 3, -5.06 | unchanged decks |
-| spe_ps | 5.840 | 5.832 (-0.14%) | 2% |
-| spur_dbc | -72.97 | -72.97 | 2% |
-| step_err_pct | 6.06 | 6.09 (+0.5%) | 2% |
-| locked, settle_ns | 1, 29.0 | 1, 29.0 | |
-| tran_err_first_ps, tran_err_last_ps | 18.56, 11.27 | 18.62, 11.41 | within +-20 ps (lock) |
-| tran_dv1_mv, power_mw | 1.8861, 0.925 | 1.8970, 0.927 | |
+| figure | tt before | tt after | ss before | ss after | tolerance |
+|---|---|---|---|---|---|
+| code, f_code_ghz | 19, 4.97316 | 19, 4.96963 | 7, 4.89102 | 7, 4.88773 | code |
+| kv_ghz_per_v, vctrl_lock_v | 1.771, 0.3635 | 1.76, 0.3656 | 1.458, 0.4009 | 1.449, 0.4033 | |
+| div_delay_ps | 11.8 | 11.8 | 16.5 | 16.5 | |
+| mm_seed, mm_offset_worst_ps | 9, -3.54 | 9, -3.54 | 3, -5.06 | 3, -5.06 | unchanged decks |
+| spe_ps | 5.141 | 5.148 (+0.14%) | 5.840 | 5.832 (-0.14%) | 2% |
+| spur_dbc | -76.50 | -76.51 | -72.97 | -72.97 | 2% |
+| step_err_pct | 5.86 | 5.86 | 6.06 | 6.09 (+0.5%) | 2% |
+| locked, settle_ns | 1, 73.0 | 1, 73.0 | 1, 29.0 | 1, 29.0 | |
+| tran_err_first_ps, tran_err_last_ps | 16.12, 0.46 | 16.17, 0.15 | 18.56, 11.27 | 18.62, 11.41 | within +-20 ps (lock) |
+| tran_dv1_mv, power_mw | 1.1081, 1.237 | 1.1241, 1.239 | 1.8861, 0.925 | 1.8970, 0.927 | |
 
-tt, by hand (bench loop's fit and run (b) through bench/sb/blocks.py and runs.py at 3 ps, the CI run's header,
-cells and code 19, 2026-12-20 23:00-23:12), against the CI run at 2 ps: vctrl_lock_v 0.3635 -> 0.3656, Kv 1.7713 ->
-1.7597 GHz/V, divider delay 11.8 -> 11.80 ps; run (b) fb - ref 16.12 -> 16.17 ps first and 0.46 -> 0.15 ps last,
-vctrl +1.108 -> +1.124 mV over the first period, 20 cycles in every period, 1.237 -> 1.239 mW, locked; 706 s. The
-same at ss gave the figures of the table above to the last digit. Not run: loop@tt through signoff sim, and run (a)
-at tt with the 3 ps fit (at ss the fit's change moved spe_ps by -0.14% and step_err_pct by +0.5%).
+The fit and run (b) by hand at 3 ps (bench/sb/blocks.py and runs.py through the CI run's header and cells, 2026-12-20
+23:00-23:12) gave the after figures above to the last digit at both corners. ff is unchanged (2 ps).
 
 model@ss, signoff sim: div_delay_ps 16.45 -> 16.56 ps (tolerance 0.5 ps); every other figure of the bench equal to
 the last digit printed (f_lo_ghz 1.3612 ... gain_span_max 0.2928, jitter_ps 2.513). By hand through the CI run's
@@ -307,9 +307,8 @@ fb's edges at the same times (94.9 s); ss at 2 ps and 10.04 ns 16.455 -> 16.455 
 
 ### Whole CI after these cuts (estimate)
 
-Saved a CI run, from the cut runs' own times above: loop 2.9 core-minutes at each of tt and ss (run (b), fit and
-cal: 171 s at ss; tt taken alike, its run (b) at 3 ps 706 s against 1776 s of wall at load 12-15 in the CI run);
-model 0.4 at ss (div 25 s), about 0.3 at tt and 0.3 at ff (the stop 18% shorter). In all about 6.8 core-minutes of
-the 358.2 of the CI run of 20:16: about 351 core-minutes, still over the 200 of the budget (signoff/pending,
-ci-budget). The runs of this section took about half the seconds of the same runs in that CI run, so at that run's
-rate the saving is about 14 core-minutes (about 344).
+Saved a CI run: loop 2.26 core-minutes at tt and 1.91 at ss (the benches' CPU above; the cut runs' own times, 192
+and 171 s); model 0.4 at ss (div 25 s), about 0.3 at tt and 0.3 at ff (the stop 18% shorter; ff's div by hand, not
+through signoff sim). In all about 5.2 core-minutes of the 358.2 of the CI run of 20:16: about 353 core-minutes,
+still over the 200 of the budget (signoff/pending, ci-budget). The runs of this section took about half the seconds
+of the same runs in that CI run, so at that run's rate the saving is about 10 core-minutes (about 348).
