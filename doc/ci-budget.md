@@ -246,10 +246,11 @@ s; model's window_a 80 and 103 s), so a cut below that shows in its run's own ti
 |---|---|---|---|---|---|
 | loop | tt | 28.22 | 25.96 | 959 / 767 | run (b) 878.4 -> 688.1; fit 43.1 -> 41.2; cal 34.6 -> 34.1 |
 | loop | ss | 28.32 | 26.41 | 963 / 791 | run (b) 868.8 -> 718.2; fit 43.7 -> 37.2; cal 46.8 -> 32.5 |
+| model | tt | 8.79 | 9.08 | 325 / 325 | div 71.7 -> 54.0 |
 | model | ss | 9.08 | 9.27 | 357 / 346 | div 87.1 -> 62.1 |
 
 Runs: loop@ss before 23:35-23:51, after 23:12-23:26; model@ss before 23:52-23:58, after 23:27-23:33 (2026-12-20);
-loop@tt before 00:44-01:00, after 00:29-00:42 (2026-12-21). Run (a), the same deck before and after, took 467.9 and
+loop@tt before 00:44-01:00, after 00:29-00:42; model@tt before 01:07-01:13, after 01:01-01:07 (2026-12-21). Run (a), the same deck before and after, took 467.9 and
 468.0 s at tt. The CI run of 20:16 gave loop@tt 61.7, loop@ss 60.3 and model@ss 23.9 minutes by their own logs:
 the seconds of wall each ngspice process ran, at load 12-15, not CPU; the same decks took 28.2, 28.3 and 9.1
 core-minutes here.
@@ -284,10 +285,11 @@ reference_spur and power met as before. Before equals the CI run of 20:16 to the
 The fit and run (b) by hand at 3 ps (bench/sb/blocks.py and runs.py through the CI run's header and cells, 2026-12-20
 23:00-23:12) gave the after figures above to the last digit at both corners. ff is unchanged (2 ps).
 
-model@ss, signoff sim: div_delay_ps 16.45 -> 16.56 ps (tolerance 0.5 ps); every other figure of the bench equal to
-the last digit printed (f_lo_ghz 1.3612 ... gain_span_max 0.2928, jitter_ps 2.513). By hand through the CI run's
-header and cells: tt at 3 ps and 9.88 ns 11.756 -> 11.754 ps (65.9 s); ff at 2 ps and 9.84 ns 8.699 -> 8.699 ps,
-fb's edges at the same times (94.9 s); ss at 2 ps and 10.04 ns 16.455 -> 16.455 ps.
+model@ss and model@tt, signoff sim: div_delay_ps 16.45 -> 16.56 ps at ss and 11.76 -> 11.75 ps at tt (tolerance
+0.5 ps); every other figure of the bench equal to the last digit printed at both (ss: f_lo_ghz 1.3612 ...
+gain_span_max 0.2928, jitter_ps 2.513; tt: 2.2807 ... 0.2878, 1.823), row span_gain_low missed at ss as before
+(0.1901). By hand through the CI run's header and cells: ff at 2 ps and 9.84 ns 8.699 -> 8.699 ps, fb's edges at
+the same times (94.9 s); ss at 2 ps and 10.04 ns 16.455 -> 16.455 ps. model@ff not run through signoff sim.
 
 ### Tried and not kept (doc/failures.md, CI budget)
 
@@ -307,8 +309,9 @@ fb's edges at the same times (94.9 s); ss at 2 ps and 10.04 ns 16.455 -> 16.455 
 
 ### Whole CI after these cuts (estimate)
 
-Saved a CI run: loop 2.26 core-minutes at tt and 1.91 at ss (the benches' CPU above; the cut runs' own times, 192
-and 171 s); model 0.4 at ss (div 25 s), about 0.3 at tt and 0.3 at ff (the stop 18% shorter; ff's div by hand, not
-through signoff sim). In all about 5.2 core-minutes of the 358.2 of the CI run of 20:16: about 353 core-minutes,
-still over the 200 of the budget (signoff/pending, ci-budget). The runs of this section took about half the seconds
-of the same runs in that CI run, so at that run's rate the saving is about 10 core-minutes (about 348).
+Saved a CI run: loop 2.26 core-minutes at tt and 1.91 at ss (the benches' CPU above; the cut runs' own times, 192 and
+171 s); model 0.4 at ss and 0.3 at tt (the div run's own times; the benches' totals moved within the spread), about
+0.3 at ff (the stop 18% shorter; by hand, not through signoff sim). In all about 5.2 core-minutes of the 358.2 of the
+CI run of 20:16: about 353 core-minutes, still over the 200 of the budget (signoff/pending, ci-budget). The runs of
+this section took about half the seconds of the same runs in that CI run, so at that run's rate the saving is about
+10 core-minutes (about 348).
