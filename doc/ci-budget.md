@@ -232,3 +232,86 @@ The committed decks (the step set by the supply) of ring_start and osc_settle at
 again at 20:07-20:11, gave the figures above to the last digit. Not run: the whole `signoff run` of the
 configuration after the cuts (only the benches above, one corner at a time, through `signoff sim`); osc at tt with
 doubled wires has no run before (the CI run's timed out).
+
+## Cuts of 2026-12-20 night (loop and model)
+
+Before and after on the same machine and the same day, each with `/usr/bin/time -f '%U %S %e' signoff sim
+signoff/saved_band.toml BENCH --corner ss` (CPU = user + sys, ngspice's children included), the shared 8-core machine
+at load 2.6-3.3 (other workers' runs beside): before on the tree of commit 5d8e01d (a plain copy of it), after on
+this branch. Loop runs three ngspice processes at once and model two; nothing else of this issue ran beside them.
+The same deck's run time varied by up to 15% between runs of the day (loop's run (a), identical decks: 430 and 494
+s; model's window_a 80 and 103 s), so a cut below that shows in its run's own time, not in the bench's total.
+
+| bench | corner | CPU before (min) | CPU after (min) | wall before / after (s) | run cut: time before -> after (s) |
+|---|---|---|---|---|---|
+| loop | tt | 28.22 | 25.96 | 959 / 767 | run (b) 878.4 -> 688.1; fit 43.1 -> 41.2; cal 34.6 -> 34.1 |
+| loop | ss | 28.32 | 26.41 | 963 / 791 | run (b) 868.8 -> 718.2; fit 43.7 -> 37.2; cal 46.8 -> 32.5 |
+| model | tt | 8.79 | 9.08 | 325 / 325 | div 71.7 -> 54.0 |
+| model | ss | 9.08 | 9.27 | 357 / 346 | div 87.1 -> 62.1 |
+
+Runs: loop@ss before 23:35-23:51, after 23:12-23:26; model@ss before 23:52-23:58, after 23:27-23:33 (2026-12-20);
+loop@tt before 00:44-01:00, after 00:29-00:42; model@tt before 01:07-01:13, after 01:01-01:07 (2026-12-21). Run (a), the same deck before and after, took 467.9 and
+468.0 s at tt. The CI run of 20:16 gave loop@tt 61.7, loop@ss 60.3 and model@ss 23.9 minutes by their own logs:
+the seconds of wall each ngspice process ran, at load 12-15, not CPU; the same decks took 28.2, 28.3 and 9.1
+core-minutes here.
+
+### What changed
+
+1. **Bench loop's ring runs (cal, fit, run (b)) at a 3 ps largest step at tt and ss**, 2 ps at ff (bench/sb/params.py,
+   tmax_loop: below 0.72 V of supply, as the oscillator decks choose theirs; 3 ps stopped the ring at ff). Every step
+   of run (b) was the largest (25 112 points for 50.2 ns at 2 ps; 16 747 at 3 ps). The fit and run (b) take the same
+   step: run (b) at 3 ps started from the cubic fitted at 2 ps drifted out of lock (doc/failures.md, CI budget).
+2. **Bench model's div run** held again 2 N + 3 periods x 1.05 after the release (DIV_PERIODS 1.3 -> 1.05: 10.04
+   against 12.24 ns at ss), fb's second edge coming 39.8-40.0 periods after it, and at 3 ps at tt and ss (2 ps at ff).
+
+### Figures
+
+loop@tt and loop@ss, signoff sim (runs above); rows lock, lock_typical, model_agreement, static_phase_error,
+reference_spur and power met as before. Before equals the CI run of 20:16 to the last digit at both corners.
+
+| figure | tt before | tt after | ss before | ss after | tolerance |
+|---|---|---|---|---|---|
+| code, f_code_ghz | 19, 4.97316 | 19, 4.96963 | 7, 4.89102 | 7, 4.88773 | code |
+| kv_ghz_per_v, vctrl_lock_v | 1.771, 0.3635 | 1.76, 0.3656 | 1.458, 0.4009 | 1.449, 0.4033 | |
+| div_delay_ps | 11.8 | 11.8 | 16.5 | 16.5 | |
+| mm_seed, mm_offset_worst_ps | 9, -3.54 | 9, -3.54 | 3, -5.06 | 3, -5.06 | unchanged decks |
+| spe_ps | 5.141 | 5.148 (+0.14%) | 5.840 | 5.832 (-0.14%) | 2% |
+| spur_dbc | -76.50 | -76.51 | -72.97 | -72.97 | 2% |
+| step_err_pct | 5.86 | 5.86 | 6.06 | 6.09 (+0.5%) | 2% |
+| locked, settle_ns | 1, 73.0 | 1, 73.0 | 1, 29.0 | 1, 29.0 | |
+| tran_err_first_ps, tran_err_last_ps | 16.12, 0.46 | 16.17, 0.15 | 18.56, 11.27 | 18.62, 11.41 | within +-20 ps (lock) |
+| tran_dv1_mv, power_mw | 1.1081, 1.237 | 1.1241, 1.239 | 1.8861, 0.925 | 1.8970, 0.927 | |
+
+The fit and run (b) by hand at 3 ps (bench/sb/blocks.py and runs.py through the CI run's header and cells, 2026-12-20
+23:00-23:12) gave the after figures above to the last digit at both corners. ff is unchanged (2 ps).
+
+model@ss and model@tt, signoff sim: div_delay_ps 16.45 -> 16.56 ps at ss and 11.76 -> 11.75 ps at tt (tolerance
+0.5 ps); every other figure of the bench equal to the last digit printed at both (ss: f_lo_ghz 1.3612 ...
+gain_span_max 0.2928, jitter_ps 2.513; tt: 2.2807 ... 0.2878, 1.823), row span_gain_low missed at ss as before
+(0.1901). By hand through the CI run's header and cells: ff at 2 ps and 9.84 ns 8.699 -> 8.699 ps, fb's edges at
+the same times (94.9 s); ss at 2 ps and 10.04 ns 16.455 -> 16.455 ps. model@ff not run through signoff sim.
+
+### Tried and not kept (doc/failures.md, CI budget)
+
+- Bench loop's 16 mismatch seeds at 8 ps at ss: offsets moved by -0.23 to +0.47 ps and the worst seed from 3 (-5.07
+  ps) to 16 (-4.66 ps), against 0.1 ps; charges over 1.5 ns in place of 2.5 ns moved them by up to 0.29 ps and
+  made 16 the worst too. tt (worst two seeds 0.06 ps apart) not run.
+- Run (a) at 7, 10 and 20 ps: 20 ps stalled with trap, trap at chgtol = 1e-16 and gear at chgtol = 1e-17; 10 ps
+  stalled with trap; with chgtol = 1e-17, 10 ps moved spe_ps by +2.8% and step_err_pct by +5.0%, 7 ps spe_ps by
+  -4.0%, against 2%. Run (a) keeps 5 ps.
+- Run (b) at 3 ps with the fit at 2 ps: did not lock (fb - ref 21.3 rising to 25.0 ps).
+- cnt_long at 33 steps a cycle and 6 ps in place of 50 and 4 ps: counted exactly at tt, ss and ss at -40 C, stopped
+  at ff; cnt_long@ss (its two runs, signoff sim -j 2) 9.11 core-minutes against 8.45 before (points -14% at ss,
+  +1% at -40 C): no saving beyond the day's spread. The deck's other steps: cnt's last 8.1 ns (the hold that row
+  cnt_hold reads 8 ns after the gate) and div's runs are set by 50 a cycle and the accuracy control, not by a cap
+  alone (points 1.3 to 1.8 times stop / step): not tried.
+- osc and osc_supply at ff at 3 ps with chgtol = 1e-16: stopped at xb.pdb at 21.5 and 18.8 ns; they keep 2 ps there.
+
+### Whole CI after these cuts (estimate)
+
+Saved a CI run: loop 2.26 core-minutes at tt and 1.91 at ss (the benches' CPU above; the cut runs' own times, 192 and
+171 s); model 0.4 at ss and 0.3 at tt (the div run's own times; the benches' totals moved within the spread), about
+0.3 at ff (the stop 18% shorter; by hand, not through signoff sim). In all about 5.2 core-minutes of the 358.2 of the
+CI run of 20:16: about 353 core-minutes, still over the 200 of the budget (signoff/pending, ci-budget). The runs of
+this section took about half the seconds of the same runs in that CI run, so at that run's rate the saving is about
+10 core-minutes (about 348).
