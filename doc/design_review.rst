@@ -103,7 +103,7 @@ First review (DR1..DR9)
      - Band tables in one transient; the loop's two runs; at most 200 core-minutes (issue 6) and 25 minutes a
        bench.
      - Every bench timed with ``signoff sim ... --corner ss``; one whole ``signoff run`` timed on 8 cores.
-     - missed: the whole CI takes 358 core-minutes, 56.0 minutes wall on 8 cores (CI run of 2026-12-20 20:16), against 200 (pending ci-budget); per-bench times in doc/ci-budget.md and the README.
+     - missed, out of reach with the specification's work: the whole CI takes 333.8 core-minutes, 53.7 minutes wall on 8 cores (CI run of 2026-12-21 01:16, commit 89f708e), against 200, and each bench's CPU measured alone sums to about 350 (pending ci-budget; doc/ci-budget.md, Why 200 is out of reach); the longest bench run loop@ff, 25.8 minutes wall in that run (its run (a) once more with gear after trap stalled, as designed), over the 25 minutes a bench by 0.8 at the run's load; bench flow 20.6 minutes against its 8 (pending flow-time).
 
 Second review of the plan (R2-1..R2-3)
 --------------------------------------

@@ -15,18 +15,29 @@ relock, code choice, bandwidth and margin from block runs at each corner.
 
 ## Status and results
 
-**Not signed off.** The last whole run ends **SIGNOFF OPEN**: every row of the specification that has a bench is
-met at tt, ss and ff (the closed loop locks on transistors at all three, the band calibration chooses the
-bench's nearest code, jitter 2.51 ps at ss), except the rows on `signoff/pending`: the oscillator's supply
-sensitivity (vco_supply, 4.3-6.5 times vctrl's against 1), two gain-flatness rows at ss (vco_gain_span_low,
-span_gain_low), and the CI budget (358 core-minutes against 200). The logic's OpenROAD flow (bench flow,
-`doc/flow.md`) routes sb_ctrl with no violation and positive slack at slow and fast corners, in 13.9 minutes
-against the architecture's 8. Four planted faults (`doc/faults.md`) are caught.
+**Not signed off.** The last whole run ends **SIGNOFF OPEN**: every row of the specification is built and met at tt,
+ss and ff (the closed loop locks on transistors at all three, the band calibration chooses the bench's nearest
+code, jitter 2.51 ps at ss, the logic routed with no violation and positive slack at its slow and fast corners),
+and the four planted faults are caught. What stands unmet, each on `signoff/pending` with its figure and reason:
+
+- three of the project's block rows, each after three recorded attempts (doc/failures.md, Oscillator and Model
+  bench): the oscillator's supply sensitivity (vco_supply, 4.3 to 6.5 times vctrl's against 1; the ring's
+  device-tracking current follows the supply, and only a supply-independent reference or a regulated ring supply
+  would meet it), and two gain-flatness rows at ss (vco_gain_span_low 0.2772 /V against 0.288, span_gain_low
+  0.1901 against 0.2067; Kv/f falls across the top of the control window, where the ss bands reach);
+- the pfd's reset pulse and t_ld at ss with doubled wires (no row asks the pfd at doubled wires), and five block
+  rows at the crossings of the corners (doc/crossings.md);
+- the CI budget: 333.8 core-minutes against 200, and bench flow's 20.6 minutes against the architecture's 8; bench
+  cal, the calibration on transistors, is a make target for its cost (30 core-minutes a corner). The analysis
+  (doc/ci-budget.md, Whole CI): each bench's own CPU, measured a bench at a time, sums to about 350 core-minutes
+  for the runs that the locked rows ask at tt, ss and ff and the faults' reruns, as the whole run's 334; ngspice's
+  device evaluation sets it (9 us a FinFET, 3.3 Newton iterations a step), and the cuts tried are recorded.
 
 The datasheet, for a user of the IP (pins, registers, modes, electrical characteristics at tt, ss and ff with the
 run of each figure, plots, unmet rows): `doc/datasheet.md`.
 
-The figures below are from the CI run of 2026-12-20 20:16 (`.ci/run` on a clean clone, commit ccc9e08: 56.0 minutes wall on 8 cores, 358 core-minutes, SIGNOFF OPEN). Each names its bench (a row's figure is `bench.name`) and says whether it
+The figures below are from the CI run of 2026-12-21 01:16 (`.ci/run` with an empty HOME on a clean clone, commit 89f708e: 53.7
+minutes wall on 8 cores, 333.8 core-minutes, SIGNOFF OPEN, the four faults caught). Each names its bench (a row's figure is `bench.name`) and says whether it
 comes from the schematic (ngspice on the blocks' transistors) or from the model (the C++17 loop model on
 parameters that the same bench measured on the transistors at that corner). `make results` (`tools/results.py`)
 prints every row, the project's block rows included, from a run's folder.
@@ -45,17 +56,17 @@ prints every row, the project's block rows included, from a run's folder.
 | bandwidth (least / greatest over N = 16..20) | 7 to 13 MHz | 9.46 / 10.46 | 7.93 / 10.19 | 10.59 / 11.33 | model | met |
 | phase_margin | >= 50 deg | 60.25 | 59.01 | 58.61 | model | met |
 | lock (transistor loop, N = 20) | 1 | 1 | 1 | 1 | loop, schematic | met |
-| static_phase_error, untrimmed | <= 15 ps | 5.14 | 5.84 | 2.60 | loop run (a), schematic | met |
+| static_phase_error, untrimmed | <= 15 ps | 5.15 | 5.83 | 2.60 | loop run (a), schematic | met |
 | reference_spur | <= -32 dBc | -76.5 | -73.0 | -82.9 | loop run (a), schematic | met |
-| model_agreement: step response | <= 20 % | 5.86 | 6.06 | 3.82 | loop run (a) and model | met |
-| power at 5 GHz | <= 20 mW | 1.237 | - | - | loop run (b), schematic | met |
+| model_agreement: step response | <= 20 % | 5.86 | 6.09 | 3.82 | loop run (a) and model | met |
+| power at 5 GHz | <= 20 mW | 1.239 | - | - | loop run (b), schematic | met |
 | phase_spacing, 3 sigma of 16 seeds | <= 2.5 ps | 1.480 | 1.806 | 1.325 | ring, schematic | met |
 | duty_low / duty_high, 3 sigma | 47 / 53 % | 49.30 / 51.00 | 49.00 / 50.94 | 49.40 / 50.97 | ring, schematic | met |
 | phase_spacing, doubled wires | <= 2.5 ps | 1.523 | 1.888 | 1.355 | ring, schematic | met |
 | duty_low / duty_high, doubled wires | 47 / 53 % | 49.30 / 51.04 | 49.01 / 51.03 | 49.40 / 50.98 | ring, schematic | met |
 | jitter, 10 kHz-100 MHz (an estimate) | <= 4 ps at ss | 1.823 | 2.513 | 1.382 | model (ISF and .noise) | met at ss |
 | logic_bench failures / logic_reset unknowns | 0 / 0 | 0 / 0 | - | - | logic (no analog corner) | met |
-| flow_violations, setup and hold slack | 0, >= 0 | 0, 0.4097 ns, 0.0189 ns | - | - | flow (slow and fast corners in one run; `signoff sim`, 2026-12-20 23:25, not yet in a CI run) | met |
+| flow_violations, setup and hold slack | 0, >= 0 ns | 0, 0.4097 ns, 0.0189 ns | - | - | flow (stock OpenROAD flow, its slow and fast corners in one run) | met |
 | vco_supply (project row, R3-5) | <= 1 | 5.38 | 6.49 | 4.27 | osc_supply, schematic | missed |
 | vco_gain_span_low (project row, R3-2) | >= 0.288 /V | 0.340 | 0.277 | 0.366 | osc, schematic | missed at ss |
 | span_gain_low (project row, R3-2) | >= 0.2067 | 0.2312 | 0.1901 | 0.2590 | model | missed at ss |
@@ -94,12 +105,15 @@ test and status with the figure and run. `doc/crossings.md` has each block at th
 
 ## CI time
 
-The CI run of 2026-12-20 20:16 took 56.0 minutes wall on 8 cores and 358 core-minutes (user + sys), over the
-budget of 200 core-minutes (CI may get 2 cores and 120 minutes): pending as ci-budget. Wall minutes summed over
-each bench's runs in that run (load average 12-15): loop 99 (three corners, up to three ngspice processes each),
-osc 64 (six runs), model 54, ring 40 (six runs), cnt_long 29, osc_supply 21, cnt 19, osc_settle 17, ring_start 13,
-pfd_cp_mm 11, div 11, cp 11, pfd 9, pfd_cp 4, duty 3, bias 2, bias_lpf 1, logic 1, lpf under 1; the planted logic
-fault 35 s. Each deck bench's CPU at ss before and after this issue's cuts is in `doc/ci-budget.md`.
+The CI run of 2026-12-21 01:16 (`.ci/run` with an empty HOME on a clean clone of commit 89f708e, 8 cores, nothing
+else running) took 53.7 minutes wall (make test 3219 s; `signoff run`'s spec 2428 s and faults 712 s) and 333.8
+core-minutes (user 330.75 + sys 3.03 minutes), over the budget of 200 (CI may get 2 cores and 120 minutes): pending
+as ci-budget. Wall minutes summed over each bench's runs (runs; longest), at a load average of 8 to 17 that the
+run's own benches make: loop 66.3 (3; 25.8), osc 47.1 (6; 9.2), model 39.6 (3; 15.8), ring 30.6 (6; 7.5), flow 20.6
+(1), cnt_long 18.3 (4; 5.4), osc_supply 12.3, osc_settle 11.2, cnt 10.7, cp 9.8, ring_start 9.2, pfd_cp_mm 8.2, div
+6.2, pfd 6.1, pfd_cp 3.6, duty 2.2, bias 1.1, logic 1.0, bias_lpf 1.0, lpf under 0.1; the four faults 712 s in all
+(the layout fault reruns bench flow; the pump fault's own test runs bench cp at tt twice). `doc/ci-budget.md` has
+each bench's CPU alone at ss, the cuts made and those tried and not kept.
 
 ## Block diagram
 

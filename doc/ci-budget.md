@@ -12,7 +12,72 @@ and its CPU is shared out evenly among them. Figures before come from the same r
 run of 2026-12-20 17:30 on 46c26ff (same decks and cells; its osc at ss reproduced to the last digit).
 
 
-## Whole CI
+## Whole CI of 2026-12-21 01:16
+
+CI run of 2026-12-21 01:16 (`.ci/run` with an empty HOME on a clean clone of commit 89f708e, 8 cores, nothing else
+running on the machine; the run's own benches held the load average at 8 to 17): exit 0, SIGNOFF OPEN (spec 128 of
+131 items passed, the three failures on signoff/pending; faults 4 of 4 caught), **53.7 minutes wall, 333.8
+core-minutes** (`/usr/bin/time` of the whole run: user 330.75 + sys 3.03 minutes), `make test` 3219 s, of which
+`signoff run`'s spec 2428 s and faults 712 s. Against the budget of 200 it is over by 134 (signoff/pending, ci-budget).
+
+Per bench, from that run's folders (build/signoff/saved_band/spec/BENCH/RUN): runs, the wall minutes from the first
+file written to the last summed over its runs, and the longest run.
+
+| bench | runs | wall summed (min) | longest run (min) |
+|---|---|---|---|
+| loop | 3 | 66.3 | 25.8 |
+| osc | 6 | 47.1 | 9.2 |
+| model | 3 | 39.6 | 15.8 |
+| ring | 6 | 30.6 | 7.5 |
+| flow | 1 | 20.6 | 20.6 |
+| cnt_long | 4 | 18.3 | 5.4 |
+| osc_supply | 3 | 12.3 | 5.4 |
+| osc_settle | 3 | 11.2 | 4.6 |
+| cnt | 7 | 10.7 | 1.8 |
+| cp | 5 | 9.8 | 2.5 |
+| ring_start | 3 | 9.2 | 4.2 |
+| pfd_cp_mm | 3 | 8.2 | 3.3 |
+| div | 4 | 6.2 | 1.6 |
+| pfd | 7 | 6.1 | 1.1 |
+| pfd_cp | 3 | 3.6 | 1.3 |
+| duty | 3 | 2.2 | 0.8 |
+| bias | 3 | 1.1 | 0.4 |
+| logic | 1 | 1.0 | 1.0 |
+| bias_lpf | 3 | 1.0 | 0.4 |
+| lpf | 3 | 0.0 | 0.0 |
+| faults (4) | | 11.9 | |
+
+### Why 200 is out of reach with the specification's work
+
+Each bench's CPU measured a bench at a time (`/usr/bin/time` of `signoff sim ... --corner C`), times the runs that
+the locked rows and the project's rows ask in CI:
+
+| part | runs in CI | CPU (core-minutes) | source |
+|---|---|---|---|
+| loop | tt, ss, ff | 26.0 + 26.4 + about 29 | loop@tt and loop@ss after the cuts (section Cuts of 2026-12-20 night); ff scaled by the 20:16 CI run's ff / tt process time, 68.6 / 61.7 |
+| model | tt, ss, ff | 9.1 + 9.3 + about 13 | model@tt, model@ss (same section); ff scaled alike, 37.2 / 27.5 |
+| osc | 6 | 41.3 | section Table, CPU a run after, by corner |
+| ring | 6 | about 42 | 7.0 a run at ss (section Whole CI of 20:16, Cuts) |
+| other deck benches | 54 | 98.7 | section Table, 140.0 less osc's 41.3 |
+| flow | 1 | 23 | signoff sim, 2026-12-20 23:25 (doc/flow.md) |
+| faults | 4 | about 32 | flow 21 (doc/flow.md), pump 7.5 (clean and patched own test, both with bench cp at tt: 9.3 core-minutes of a scratch run of that fault and the logic fault, 2026-12-21 00:58), pfd 2.4, logic 0.7 (doc/faults.md) |
+| logic | 1 | 0.7 | doc/faults.md |
+| all | | about 350 | |
+
+The sum stands near the whole run's 333.8: the budget is spent by the work itself, not by the run's load. Its largest
+parts are the specification's fixed work: ten reference periods of the whole saved_band on transistors and the
+324 ns settling run at every corner (loop), the band tables at every corner (model, osc, with doubled wires too),
+16 mismatch seeds twice (ring, with doubled wires), and the logic's routed layout with its fault. ngspice's device
+evaluation sets the cost: 8.2 ms of load a Newton iteration for run (b)'s 2266 equations, 3.3 iterations a step and
+every step at the largest (run (b) at ss, 3 ns by hand with `rusage`, 2026-12-20 22:36; KLU stopped that deck at
+its first step). Three rounds of cuts are recorded: the deck benches' steps and windows (166 -> 140 core-minutes,
+section What changed and why), the loop's ring runs at 3 ps and the model's div run (about 5, section Cuts of
+2026-12-20 night), and the cuts tried and not kept (mismatch seeds at 8 ps, run (a) at 7 to 20 ps, run (b) at 3 ps
+alone, cnt_long at 6 ps, osc at ff at 3 ps: doc/failures.md, CI budget). A budget of 200 would need fewer runs than
+the rows ask (for example the doubled-wire runs or a corner of the loop as make targets), which is the
+specification owner's choice, not the project's.
+
+## Whole CI of 2026-12-20 20:16
 
 CI run of 2026-12-20 20:16 (`.ci/run` with an empty HOME on a clean clone of commit ccc9e08, 8 cores, another
 worker's calibration runs beside it, load average 12-15): 55.97 minutes wall, **358.2 core-minutes** (bash `time`
