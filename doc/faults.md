@@ -12,7 +12,7 @@ no catch. None is a switch in the product: spice/, rtl/ and bench/ stay as they 
 | logic_late_upl_only | sb_lockdet's lock window sees up only, `late = upl_f` (DR1's slip) (tests/faults/logic_late_upl_only.patch) | row logic_bench (logic.failures, max 0), bench logic | 8 failed cases | 0 | copy: `signoff run signoff/saved_band.toml --only faults`, 2026-12-20 22:47; clean: `signoff sim signoff/saved_band.toml logic`, 2026-12-20 22:56 |
 | pfd_no_reset_delay | the pfd's reset delay (22 k from g1 into r's NAND) left out (tests/faults/pfd_no_reset_delay.patch) | row pfd_reset_up (pfd.reset_up_ps, 30 to 60 ps), bench pfd | 29.83 / 41.22 / 22.62 ps at tt / ss / ff: missed at tt and ff | 42.34 / 55.60 / 33.20 ps | `signoff sim signoff/saved_band.toml pfd --corner C`, 2026-12-20 22:33-22:37, both; the same on the copy in the faults run (22.62 to 41.22 ps, 2 of 3 outside) |
 | cp_mirror_x2 | the pump's up sources at twice their fins against the reference (tests/faults/cp_mirror_x2.patch) | own test `make fault-pump-model`: bench cp at tt, the model's tt parameters with the pump scaled to it; locked row bandwidth_high (model.bw_max_mhz, max 13 MHz) | Icp 100.83 uA; bw_max_mhz 19.52 MHz; exit 1, "model row bandwidth_high missed: bw_max_mhz = 19.5191 MHz above 13 MHz" | Icp 50.91 uA; bw_max_mhz 10.46 MHz; exit 0 | `make fault-pump-model` on a patched copy and on the clean project, 2026-12-20 22:57-22:59 (bench cp at tt through `signoff sim`) |
-| layout | see doc/flow.md | | | | |
+| flow_route_passes | detailed routing capped at its second pass, a run-time cut left in bench/flow/config.mk (tests/faults/flow_route_passes.patch) | row flow_violations (flow.violations, max 0), bench flow | 20 routing DRC violations | 0 | CI run of 2026-12-21 01:16 (doc/flow.md, Layout fault) |
 
 ## pfd_no_reset_delay
 
@@ -89,13 +89,20 @@ sbmodel figures run is 2 s; the rest is bench cp, whose signoff sim at tt also r
 
 ## The faults run
 
-`signoff run signoff/saved_band.toml --only faults -j 2` (2026-12-20 22:47) planted pfd_no_reset_delay and
-logic_late_upl_only (each failed its row: pfd_reset_up 22.621 to 41.223 ps, 2 of 3 corners outside; logic_bench 8
-at tt) and ran `make fault-pump-model` on the clean copy (exit 0, bw_max_mhz 10.4641 MHz). It then started
-`signoff run --only =spec --items=` on the clean project, an empty item list, whose first runs were bench osc's,
-which no fault's row reads; the run was stopped there, after 8:41 wall and 7.2 core-minutes, before cp_mirror_x2's patched copy. That
-fault's catch is the by-hand run above.
+CI run of 2026-12-21 01:16 (`.ci/run` on a clean clone of commit 89f708e, `signoff run` whole): check faults 4 of 4
+caught in 712 s, its report's lines:
 
-Cost of the three faults in a run, from the runs above: pfd_no_reset_delay three pfd runs on the copy (tt, ss, ff),
-about 2.4 core-minutes; logic_late_upl_only one bench logic, 0.7 core-minutes (clean bench logic: 0:28 wall, 43 s user +
-sys); cp_mirror_x2 `make fault-pump-model` on the clean and the patched copy, about 6.4 core-minutes.
+| fault | signoff's line |
+|---|---|
+| logic_late_upl_only | caught by spec:logic_bench: 8 (at most 0) at tt |
+| pfd_no_reset_delay | caught by spec:pfd_reset_up: 22.621 ps (at least 30, at most 60) at ff; 3 values from 22.621 to 41.223, 2 outside |
+| cp_mirror_x2 | the command exited with 2 and printed 'model row bandwidth_high missed' |
+| flow_route_passes | caught by spec:flow_violations: 20 (at most 0) at tt |
+
+In a whole run signoff reruns each fault's row on its patched copy only, and runs an own test on a clean and on a
+patched copy. `signoff run ... --only faults` alone also reran the clean spec (an empty item list, every bench) on
+2026-12-20 22:47; it was stopped there, and the whole run above stands for it.
+
+Cost of the faults in that run: 712 s of wall for the four, side by side; the layout fault's flow run is most of it
+(about 21 core-minutes, doc/flow.md), the pump fault's own test about 7.5 (bench cp at tt on a clean and a patched
+copy, 9.3 core-minutes with the logic fault in a scratch run of the two, 2026-12-21 00:58), pfd about 2.4, logic 0.7.
