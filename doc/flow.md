@@ -50,6 +50,9 @@ non-zero exit (tests/test_flow.py).
 Run: `signoff sim signoff/saved_band.toml flow --corner tt` at a9a055b, 2026-12-20 23:25-23:39 (run folder
 build/signoff/saved_band.sim.flow/spec/flow/tt/).
 
+The CI run of 2026-12-21 01:16 (`.ci/run` on a clean clone of commit 89f708e) gave the same three figures,
+violations 0, setup_slack_ns 0.4097, hold_slack_ns 0.0189, in 20.6 minutes of wall at that run's load.
+
 | figure | value | row |
 |---|---|---|
 | standard cells after routing (fillers and taps aside) | 2761, of which 230 DFFASRHQNx1 flip-flops and 56 hold buffers (inserted after the tree) | - |
