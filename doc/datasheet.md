@@ -3,16 +3,19 @@
 Integer-N clock multiplier IP: 250 MHz in, N = 16 to 20, eight phases of 4.0 to 5.0 GHz out to four serial lanes.
 ASAP7 LVT FinFETs at 0.7 V, pre-layout, on the kit's predictive models.
 
-**Status: not signed off.** The last whole sign-off run ends SIGNOFF OPEN. Every row of the specification that has
-a bench is met at tt, ss and ff. Open (section 11): the logic's flow rows (not built), three of the project's block
-rows (supply sensitivity at every corner, two gain-flatness rows at ss), two pfd margins with doubled wires, block
-rows at the crossings of the corners, and the CI budget.
+**Status: not signed off.** The last whole sign-off run (CI run of 2026-12-21 01:16) ends SIGNOFF OPEN: 128 of
+131 spec items pass, and the four planted faults are caught (4 of 4). Every row of the specification that has a bench
+is met at tt, ss and ff, the logic's layout rows (flow_violations, flow_setup_slack, flow_hold_slack) included.
+Open (section 11): three of the project's block rows (supply sensitivity at every corner, two gain-flatness rows at
+ss), two pfd margins with doubled wires, block rows at the crossings of the corners, bench cal's cost, bench flow's
+time against its 8-minute share, and the CI budget.
 
 How to read the figures. Each figure names its run:
 
 | run | what it is |
 |---|---|
-| CI run of 2026-12-20 20:16 | `.ci/run` on a clean clone of commit ccc9e08: `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN; 56.0 minutes wall on 8 cores, 358 core-minutes. Its figures are quoted as its `spec/values.csv` prints them |
+| CI run of 2026-12-21 01:16 | `.ci/run` with an empty HOME on a clean clone of commit 89f708e: `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN (spec 128 of 131 items passed, faults 4 of 4 caught); 53.7 minutes wall on 8 cores, 333.8 core-minutes (user 330.75 + sys 3.03 minutes, `/usr/bin/time`), of which `make test` 3219 s. Its figures are quoted as its `spec/values.csv` prints them, and where no row holds a figure, as its bench run folders' logs print it. "CI run" alone names this run |
+| CI run of 2026-12-20 20:16 | the whole run before it, on commit ccc9e08 (56.0 minutes wall, 358 core-minutes): only the plots of section 6 that name it were drawn from it |
 | `bench@corner, signoff sim, DATE` | one bench at one corner through `signoff sim signoff/saved_band.toml BENCH --corner C` |
 | `make cal-CORNER` | bench cal (the calibration on transistors), a make target, not a CI bench |
 | by hand | a deck through `tools/hand` or the bench's code on a corner's header, with its date |
@@ -184,7 +187,7 @@ RW read-write, RO read-only, WO write-only (reads 0), W1C write 1 to clear. Chec
 | 6 | LEASTDIFF | 0xFF | | 7:0 | RO | least abs(count - 4 N k) of the last calibration, in quarter cycles, saturating at 255 |
 | 7 | | 0x00 | | | | absent: reads 0, a write is refused |
 
-The ICP settings measured at tt (bench cp, CI run of 2026-12-20 20:16, schematic): 25.4638 / 50.9056 / 76.3416 /
+The ICP settings measured at tt (bench cp, CI run of 2026-12-21 01:16, schematic): 25.4638 / 50.9056 / 76.3416 /
 101.767 uA at isel 00 / 01 / 10 / 11.
 
 ## 4. Modes
@@ -261,8 +264,8 @@ and is cleared while pfd_rst or cal is high or a reference loss is seen (DR1).
 | lock falls | 4 periods in a row with late high: lock falls 5 periods after the first late up sample, up to 2 more when dn is late first |
 | after a loss of lock | LOCKED -> WAIT, STATUS.lol_sticky set; the 2 us timer restarts |
 
-Lock time from reset, calibration included: 774 / 898 / 750 ns at tt / ss / ff (model, CI run of 2026-12-20
-20:16; section 5.4).
+Lock time from reset, calibration included: 774 / 898 / 750 ns at tt / ss / ff (model, CI run of 2026-12-21
+01:16; section 5.4).
 
 ### 4.4 Reference loss (DR2)
 
@@ -277,7 +280,7 @@ Lock time from reset, calibration included: 774 / 898 / 750 ns at tt / ss / ff (
 | sequencer | HOLD (pump off, pfd held), ACK (handshake clears ref_lost and back), REALIGN (divider held one period), CLOSE as at start-up; the 2 us timer restarts in WAIT; no new search |
 
 Relock after a 1 us loss, from the first returning edge: 332 / 342 / 304 ns at tt / ss / ff (model, CI run of
-2026-12-20 20:16; limit 600 ns, spec).
+2026-12-21 01:16; limit 600 ns, spec).
 
 ### 4.5 Forced band
 
@@ -299,7 +302,7 @@ recalibration for 10 us, left by CTRL.recal and by a new N.
 
 ## 5. Electrical characteristics
 
-Figures at tt, ss and ff. Unless a row names another run, every figure is from the CI run of 2026-12-20 20:16.
+Figures at tt, ss and ff. Unless a row names another run, every figure is from the CI run of 2026-12-21 01:16.
 
 ### 5.1 Frequency range and bands (bench osc)
 
@@ -356,11 +359,12 @@ each N's lock point of the chosen codes (N = 16 to 20), and over the whole span 
 | phase margin over the span, least | 59.85 | 58.08 | 58.59 | deg | >= 50 (project) | model |
 | Icp R1 Kv/f over the span, least | 0.2312 | **0.1901** | 0.259 | | >= 0.2067 (project, R3-2): missed at ss | model |
 | Icp R1 Kv/f over the span, greatest | 0.2878 | 0.2928 | 0.2934 | | <= 0.3100 (project) | model |
-| closed-loop -3 dB bandwidth, least / greatest (1) | 15.78 / 17.95 | 13.15 / 18.00 | 17.56 / 19.10 | MHz | none | model |
+| closed-loop -3 dB bandwidth, least / greatest (1) | 15.784 / 17.948 | 13.147 / 18.001 | 17.556 / 19.100 | MHz | none | model |
 
-(1) |L/(1 + L)| = 1/sqrt(2) at the same lock points: `model/build/sbmodel params.json figures` (its log, one line a
-lock point) on the params.json that bench model wrote at each corner in the CI run of 2026-12-20 20:16, run on
-2026-12-20 after the CI run; no row.
+(1) |L/(1 + L)| = 1/sqrt(2) at the same lock points, from the model's log, not a row: bench model's run of the loop
+model (its log `sbmodel.log` in the run folder spec/model/CORNER/, one line "lock point N ... closed-loop -3 dB ...
+MHz" a lock point) in the CI run of 2026-12-21 01:16. Least / greatest at N = 19 / 17 (tt), 20 / 17 (ss), 18 / 19
+(ff).
 
 ### 5.4 Calibration, lock and relock times (bench model)
 
@@ -381,15 +385,16 @@ of its reference edge; relock is the same from the first returning edge.
 
 The closed loop at N = 20 (5.0 GHz) by two runs: (a) the settling run, transistor bias, pfd, cp and lpf (pfd and
 cp mismatched at the worst of 16 seeds) around an oscillator and divider fitted at that corner, from a 100 ps
-step; (b) ten reference periods of the whole saved_band on transistors, started in lock from 0 V.
+step; (b) ten reference periods of the whole saved_band on transistors, started in lock from 0 V. The ring runs
+(cal, fit, run (b)) take a 3 ps largest step at tt and ss, 2 ps at ff.
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
 | locked (both runs) | 1 | 1 | 1 | | 1 (spec) | schematic, runs (a) and (b) |
-| static phase error, untrimmed | 5.141 | 5.84 | 2.597 | ps | <= 15 (spec) | schematic, run (a) |
-| reference spur | -76.5 | -72.97 | -82.87 | dBc | <= -32 (spec; stretch -35) | schematic, run (a) |
-| model agreement on the step response | 5.86 | 6.06 | 3.82 | % | <= 20 (spec) | run (a) against the model |
-| power at 5 GHz | 1.237 | see 5.9 | see 5.9 | mW | <= 20 at tt (spec) | schematic, run (b) |
+| static phase error, untrimmed | 5.148 | 5.832 | 2.597 | ps | <= 15 (spec) | schematic, run (a) |
+| reference spur | -76.51 | -72.97 | -82.87 | dBc | <= -32 (spec; stretch -35) | schematic, run (a) |
+| model agreement on the step response | 5.86 | 6.09 | 3.82 | % | <= 20 (spec) | run (a) against the model |
+| power at 5 GHz | 1.239 | see 5.9 | see 5.9 | mW | <= 20 at tt (spec) | schematic, run (b) |
 
 ### 5.6 Random jitter (bench model, an estimate)
 
@@ -447,9 +452,51 @@ block figures are in `doc/pump.md`.
 
 | figure | tt | ss | ff | unit | limit | from (run) |
 |---|---|---|---|---|---|---|
-| whole saved_band at 5 GHz, N = 20 | 1.237 | 0.924 | 1.76 | mW | <= 20 at tt (spec) | schematic, loop run (b): tt and ff in the CI run of 2026-12-20 20:16 (ff as `doc/design_review.rst` records it, R3-6); ss by hand through the header and netlist of the CI run of 2026-12-20 17:30 (commit 46c26ff, the same spice/ as ccc9e08), 1 ps steps (`doc/failures.md`, Loop); only tt has a row |
+| whole saved_band at 5 GHz, N = 20 | 1.239 | 0.924 | 1.762 | mW | <= 20 at tt (spec) | schematic, loop run (b): tt and ff in the CI run of 2026-12-21 01:16 (bench loop's log at each corner); ss by hand through the header and netlist of the CI run of 2026-12-20 17:30 (commit 46c26ff, the same spice/ as ccc9e08), 1 ps steps (`doc/failures.md`, Loop), 0.927 mW in the CI run of 2026-12-21 01:16 at 3 ps steps; only tt has a row |
 
 Power by block: section 8.
+
+### 5.10 Control logic layout (bench flow)
+
+sb_ctrl (`rtl/`) through the kit's stock OpenROAD-flow-scripts to a routed block, then timed one cell corner at a
+time on the flow's extracted parasitics, clocks propagated (`doc/flow.md`). The bench simulates no analog corner;
+its rows are given at tt.
+
+| set-up | value |
+|---|---|
+| synthesis | Yosys with read_slang, top sb_ctrl, at the SS Liberty |
+| cells | asap7sc7p5t 7.5-track LVT, the platform's dont-use list |
+| timing corners | slow: SS, 0.63 V, 100 C; fast: FF, 0.77 V, 25 C (repair at both, then each timed alone) |
+| clocks | ref_clk 4000 ps, fb_clk 1400 ps, cnt_clk 1400 ps, asynchronous to each other; uncertainty 20 ps setup, 10 ps hold |
+| ports | ref_clk inputs 800 ps late, 100 ps early (upl 70 ps, the pfd's least t_ld); dnl on fb_clk 280 ps late, 70 ps early; outputs 800 ps late on ref_clk (280 ps on fb_clk for cp_en, pfd_rst, lock, ref_lost), 2 fF |
+| derate | 0.95 early, 1.05 late, cells and nets; hold repair margin 20 ps |
+| floorplan | core utilisation 30 %, aspect 1, core margin 2 um, placement density 0.45; routing M2 to M7 (clocks M4 to M7) |
+
+Figures of bench flow in the CI run of 2026-12-21 01:16 (`signoff run`, run folder spec/flow/tt):
+
+| figure | value | limit |
+|---|---|---|
+| standard cells after routing (fillers and taps aside) | 2761, of which 230 DFFASRHQNx1 flip-flops and 56 hold buffers | |
+| cell area | 307.75 um2 | |
+| die; core | 34.515 x 34.515 um (1191 um2); core 921 um2, 33.4 % filled by cells | |
+| routed wire | 7479 um: M2 2897, M3 3744, M4 696, M5 141 um | |
+| detailed routing's violations after passes 0 / 1 / 2 / 3 | 502 / 29 / 20 / 0 | |
+| drc, antennas, slew, cap, fanout violations | 0, 0, 0, 0, 0 | |
+| violations | 0 | flow_violations: at most 0 (spec): met |
+| setup slack, slow / fast / the flow's final report | 0.4175 / 0.4103 / 0.4097 ns | |
+| setup slack, worst | 0.4097 ns | flow_setup_slack: at least 0 (spec): met |
+| hold slack, slow / fast / the flow's final report | 0.0295 / 0.0199 / 0.0189 ns | |
+| hold slack, worst | 0.0189 ns | flow_hold_slack: at least 0 (spec): met |
+| bench's wall | 20.6 minutes (the flow's own count 20.46), detailed routing 10:10 of it (13:38 of CPU) | 8 minutes (architecture): missed, section 11 |
+
+- Worst setup path, both corners: dnl (280 ps after fb_clk at the port) into sb_refloss's dnl_f on fb_clk's
+  falling edge, half a period (700 ps) of budget: 417.50 ps slow, 410.30 ps fast. The other groups at slow:
+  ref_clk 931.70 ps (to the pfd_rst port), cnt_clk 921.28 ps (sb_wraps' counter).
+- Worst hold path: a ref_clk register's own loop in sb_cal (n_keep_q[4]), 19.87 ps at fast, where the flow
+  repaired hold to its 20 ps margin; at slow, 29.54 ps (pwdata[1] into sb_regs' isel[1]); the flow's final report,
+  both corners loaded, 18.9 ps.
+- Antenna violations are 0 on this kit by construction: its LEFs carry no antenna rules.
+- The derate and the uncertainties are in every slack above.
 
 ## 6. Plots
 
@@ -486,6 +533,14 @@ against the band table's 4 f(code) k / f_ref, target 4 N k = 160, N = 20, k = 2:
 
 ![the search's trials at tt](plots/cal_tt.png)
 
+**The routed control logic.** sb_ctrl after detailed routing, 34.515 um square; M2 grey, M3 blue, M4 red, M5 green,
+M6 orange, M7 purple; the wide green and orange stripes are the platform's power grid. Bench flow at tt, `signoff
+sim signoff/saved_band.toml flow --corner tt` at a9a055b, 2026-12-20 23:25 to 23:39 (before the CI run of 2026-12-21
+01:16, whose flow figures are the same), `bench/flow/plot_routed.py` (`make flow-plot`, KLayout in batch mode on the
+run's 6_final.gds).
+
+![the routed control logic](plots/flow_routed.png)
+
 ## 7. Supply sensitivity (unmet)
 
 Row vco_supply (project, R3-5): the greatest ratio of abs(df/f) for 10 mV of vdd to df/f for 10 mV of vctrl, over
@@ -493,7 +548,7 @@ the span of lock points, at most 1 (bench osc_supply):
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
-| df/f per 10 mV of vdd over df/f per 10 mV of vctrl | **5.381** | **6.486** | **4.266** | <= 1 | schematic, osc_supply (CI run of 2026-12-20 20:16) |
+| df/f per 10 mV of vdd over df/f per 10 mV of vctrl | **5.381** | **6.486** | **4.266** | <= 1 | schematic, osc_supply (CI run of 2026-12-21 01:16) |
 | the same with doubled wires | 5.385 | 6.510 | 4.288 | <= 1 | schematic (`doc/wires.md`, signoff sim, 2026-12-20) |
 
 Missed at every corner after three recorded attempts (`doc/failures.md`, Oscillator): a ring current in proportion
@@ -516,9 +571,9 @@ The blocks measured alone and the whole at 5 GHz:
 | phase_buf, each at 5 GHz | not measured | not measured | not measured | | < 120 uW (architecture) | |
 | divider at 5 GHz, N = 20 | not recorded | not recorded | not recorded | | | bench div prints div_power_uw; no row holds it |
 | ring with vco_vi, tap buffers, ripple, pfd, lpf | not measured | not measured | not measured | | | |
-| whole saved_band at 5 GHz | 1.237 mW | 0.924 mW | 1.76 mW | | 20 mW at tt (spec) | loop run (b), section 5.9 |
+| whole saved_band at 5 GHz | 1.239 mW | 0.924 mW | 1.762 mW | | 20 mW at tt (spec) | loop run (b), section 5.9 |
 
-Bias and pump together take under 0.1 mW of the 1.237 mW at tt (the bias's output currents count in both); the
+Bias and pump together take under 0.1 mW of the 1.239 mW at tt (the bias's output currents count in both); the
 rest is the oscillator with its buffers and loads, the divider, the ripple and the pfd. Power-down: section 4.1.
 
 ## 9. The calibration's timing
@@ -543,7 +598,7 @@ By the formula, at f_ref = 250 MHz:
 | 16 (reset value) | 111 | 444 ns | 15.6 MHz (15.625) |
 | 31 (largest) | 201 | 804 ns | 8.06 MHz |
 
-The model's calibration_time row holds 444 ns at k = 16 at tt, ss and ff (CI run of 2026-12-20 20:16). A reference
+The model's calibration_time row holds 444 ns at k = 16 at tt, ss and ff (CI run of 2026-12-21 01:16). A reference
 stop lengthens a calibration: 1 + (b + 1)(k + 2) periods more for a voided window of bit b5 - b, 1 + 6(k + 2) for a
 whole search again, at most twice.
 
@@ -593,16 +648,19 @@ the pfd's delays, the divider's delay, the filter). Checks of the model against 
 
 | check | tt | ss | ff | run |
 |---|---|---|---|---|
-| step response, run (a) against the model | 5.86 % | 6.06 % | 3.82 % | loop, CI run of 2026-12-20 20:16 (row model_agreement, <= 20 %) |
+| step response, run (a) against the model | 5.86 % | 6.09 % | 3.82 % | loop, CI run of 2026-12-21 01:16 (row model_agreement, <= 20 %) |
 | calibration on transistors: code against the model's | 19 = 19 | 7 = 7 | 43 = 43 | bench cal, `make cal-CORNER`, 2026-12-20 |
 | Icp at vdd / 2, bench model's pump run against bench cp | 50.906 / 50.91 | 42.063 / 42.06 | 66.623 / 66.62 uA | by hand and cp, 2026-12-20 (`doc/failures.md`, Model bench) |
 
 **No layout of the analog part.** Every block is simulated from its SPICE netlist, with no layout extracted. Each
 local net carries an ideal 0.15 fF x cscale wire load, and the ring, bank and loop-model benches run again with all
 wire loads doubled in its place (`doc/wires.md`). With doubled wires every ring, bank and loop margin met with
-single wires stays met; the smallest spare is the band headroom at ss, 35.6 MHz against 30 (CI run of 2026-12-20
-20:16). Outside the ring, the pfd's reset pulse and t_ld miss at ss with doubled wires (section 11). Resistors and
-capacitors are ideal, +-20 % over the corners. The logic's layout flow is not built (section 11).
+single wires stays met; the smallest spare is the band headroom at ss, 35.6 MHz against 30 (CI run of 2026-12-21
+01:16). Outside the ring, the pfd's reset pulse and t_ld miss at ss with doubled wires (section 11). Resistors and
+capacitors are ideal, +-20 % over the corners.
+
+**Layout of the control logic.** sb_ctrl is placed and routed by the kit's stock OpenROAD flow and timed at the
+cells' slow and fast corners on the flow's extracted parasitics (section 5.10); its rows are met.
 
 **Corner crossings.** The corners pair slow devices with hot, high R and C, and fast with cold, low R and C. Each
 block's shortest bench also ran at the four crossings (`doc/crossings.md`); the rows missed there are in section 11.
@@ -614,12 +672,9 @@ the four crossings of the corners by `tools/crossings.py`, 2026-12-20 (`doc/cros
 
 | item | figure and reason |
 |---|---|
-| vco_supply (project) | 5.381 / 6.486 / 4.266 at tt / ss / ff against <= 1 (osc_supply, CI run of 2026-12-20 20:16): the oscillator follows the supply 4.3 to 6.5 times as much as vctrl; section 7 |
-| vco_gain_span_low (project) | 0.2772 /V at ss against >= 0.288 (osc@ss, CI run of 2026-12-20 20:16): Kv/f falls across the top of the window, where the ss bands reach |
-| span_gain_low (project) | 0.1901 at ss against >= 0.2067 (model@ss, CI run of 2026-12-20 20:16), at code 6, 5.2756 GHz, vctrl 0.420 V: the same gain slope. Bandwidth and margin over the span stay within their rows (7.248 MHz, 58.08 deg at ss) |
-| flow_violations, flow_setup_slack, flow_hold_slack (spec) | the logic's OpenROAD flow: see doc/flow.md |
-| flow | the flow script: see doc/flow.md |
-| fault-circuit-model, fault-circuit, fault-layout | the planted faults: see doc/faults.md |
+| vco_supply (project) | 5.381 / 6.486 / 4.266 at tt / ss / ff against <= 1 (osc_supply, CI run of 2026-12-21 01:16): the oscillator follows the supply 4.3 to 6.5 times as much as vctrl; section 7 |
+| vco_gain_span_low (project) | 0.2772 /V at ss against >= 0.288 (osc@ss, CI run of 2026-12-21 01:16): Kv/f falls across the top of the window, where the ss bands reach |
+| span_gain_low (project) | 0.1901 at ss against >= 0.2067 (model@ss, CI run of 2026-12-21 01:16), at code 6, 5.2756 GHz, vctrl 0.420 V: the same gain slope. Bandwidth and margin over the span stay within their rows (7.248 MHz, 58.08 deg at ss) |
 | wire2x-pfd-reset | pfd reset pulse 71.80 / 71.70 ps (up / dn) at ss with doubled wires against 30 .. 60 ps (bench pfd's deck at ss, wirex 2, ngspice, 2026-12-20 19:49); 55.60 ps with single wires |
 | wire2x-pfd-t-ld | pfd t_ld 155.09 ps at ss with doubled wires against 70 .. 130 ps (same run); 123.88 ps with single wires |
 | crossing-bias-currents | i_amp 3.2 .. 9.0 uA (row 4 .. 7) and i_vco 6.3 .. 16.7 uA (row 8 .. 12.5) across the four crossings: the beta multiplier's current follows temperature and R |
@@ -628,8 +683,23 @@ the four crossings of the corners by `tools/crossings.py`, 2026-12-20 (`doc/cros
 | crossing-div-slow-end | divider wrong at its slow end (1.3 GHz) at fast devices hot: 8 wrong periods |
 | crossing-osc-gain | Kv/f over the span 0.180 /V and the window's floor 0.103 /V with ss devices and R, C -20 %; 0.476 /V (row 0.432) slow-cold |
 | cal-ci-cost | bench cal (rows cal_match, cal_count met at tt, ss, ff) takes 25:11 wall and 29.7 core-minutes at ss on an idle machine (signoff sim, 2026-12-20): a make target (`make cal-corners`), not a CI bench |
-| ci-budget | the whole CI takes 358 core-minutes against 200 (CI run of 2026-12-20 20:16, 56.0 minutes wall on 8 cores); on a 2-core machine it would pass 120 minutes |
+| flow-time | bench flow takes 20.6 minutes wall in the CI run of 2026-12-21 01:16 (13.9 minutes and 23 core-minutes alone, signoff sim, 2026-12-20 23:25, two threads) against the architecture's 8 minutes; detailed routing is 8 of the 13.9; the layout fault reruns the bench (about 21 core-minutes more); section 5.10 |
+| ci-budget | the whole CI takes 333.8 core-minutes against 200 (CI run of 2026-12-21 01:16, 53.7 minutes wall on 8 cores); the benches' CPU measured alone sums to about 350 for the runs the rows ask and the faults' reruns (`doc/ci-budget.md`, Why 200 is out of reach), set by ngspice's device evaluation; on a 2-core machine it would pass 120 minutes |
 
 Other limitations: pre-layout on predictive models and jitter an estimate (section 10); the transistor loop
 judged by two runs (section 5.5); power measured for the whole and for bias and pump only (section 8); the
 closed-loop -3 dB bandwidth from the model only (section 5.3); fractional-N operation (a MASH 1-1-1 modulator) is later work.
+
+## 12. Planted faults
+
+Four slips a designer could make, each a patch that signoff plants in a copy of the project; each must turn a row
+(or an own test) that passes on the clean project into a failure (`doc/faults.md`; the layout fault in
+`doc/flow.md`, Layout fault). None is a switch in the product. In the CI run of 2026-12-21 01:16 (its faults check:
+4 of 4 caught, 712 s):
+
+| fault | slip | caught by | CI run of 2026-12-21 01:16 |
+|---|---|---|---|
+| logic_late_upl_only | sb_lockdet's lock window sees up only (DR1's slip) | row logic_bench, bench logic | caught: 8 failed cases (at most 0) at tt |
+| pfd_no_reset_delay | the pfd's reset delay left out | row pfd_reset_up, bench pfd | caught: 22.621 ps (30 .. 60) at ff; 22.621 to 41.223 ps over tt, ss, ff, 2 of 3 outside |
+| cp_mirror_x2 | the pump's up sources at twice their fins | own test `make fault-pump-model`: bench cp at tt into the model, row bandwidth_high | caught: Icp 100.828 uA, bw_max_mhz 19.5191 MHz above 13 MHz; `make` exited with 2 |
+| flow_route_passes | detailed routing capped at pass 2 | row flow_violations, bench flow | caught: 20 violations (at most 0) at tt; slacks unchanged |
