@@ -128,14 +128,12 @@ def divider_delay(t, tap0, fb, level, release, run, edge=0):
     return float(fbs[edge] - taps[-1]), fbs
 
 
-def fit(b, code):
-    """f(vctrl) of the chosen code: a cubic through five levels about vcal; the locked vctrl and Kv there."""
-    name = "fit"
-    res, d = ring_run(b, name, f"ring at code {code}, vctrl stepped about vcal, divider running", [code] * len(FIT_DV),
-                      FIT_DV, divider=True)
-    tdiv, fb = divider_delay(d["time"], d["v(tap0)"], d["v(fb)"], b.vdd / 2, T_DIV_RELEASE, name)
-    fs = np.array([r[0] for r in res])
-    vs = np.array([r[1] for r in res])
+def fit_lock(vs, fs, name, code):
+    """f(vctrl) through the levels fs at the measured vs (the middle level is vcal): a cubic in x = vctrl - vcal,
+    the locked vctrl where it gives 5.0 GHz (the root inside the span, the nearest to vcal) and Kv = df/dvctrl
+    there."""
+    fs = np.asarray(fs, float)
+    vs = np.asarray(vs, float)
     vcal = float(vs[FIT_DV.index(0.0)])
     if np.any(np.diff(fs) <= 0):
         raise BenchError(f"run {name}: f does not rise with vctrl at code {code}: {fs / 1e9} GHz")
@@ -149,6 +147,17 @@ def fit(b, code):
                          f"{code} (f from {fs[0] / 1e9:.4f} to {fs[-1] / 1e9:.4f} GHz)")
     vlock = float(min(roots, key=lambda r: abs(r - vcal)))
     kv = float(np.polyval(np.polyder(coef), vlock - vcal))
+    return dict(coef=coef, vcal=vcal, vlock=vlock, kv=kv, resid=resid)
+
+
+def fit(b, code):
+    """f(vctrl) of the chosen code: a cubic through five levels about vcal; the locked vctrl and Kv there."""
+    name = "fit"
+    res, d = ring_run(b, name, f"ring at code {code}, vctrl stepped about vcal, divider running", [code] * len(FIT_DV),
+                      FIT_DV, divider=True)
+    tdiv, fb = divider_delay(d["time"], d["v(tap0)"], d["v(fb)"], b.vdd / 2, T_DIV_RELEASE, name)
+    lock = fit_lock([r[1] for r in res], [r[0] for r in res], name, code)
+    coef, vcal, vlock, kv, resid = (lock[k] for k in ("coef", "vcal", "vlock", "kv", "resid"))
     b.note(f"fit: f(v) = {circuit.poly(coef, 'x')} Hz, x = vctrl - {vcal:.4f} V "
            f"(largest residual {resid / 1e6:.3f} MHz); locked vctrl {vlock:.4f} V, Kv {kv / 1e9:.4f} GHz/V "
            f"(Kv/f {kv / FTARGET:.3f} /V); divider delay {tdiv * 1e12:.1f} ps (fb at {fb[0] * 1e9:.4f} ns)")
