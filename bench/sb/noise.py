@@ -566,6 +566,40 @@ def group(dev, prefix, leave_out=()):
     return tot
 
 
+def vco_referred(dv, f):
+    """bias's and vco_vi's noise referred to vctrl from the vco run's .noise data: each group's output PSD over
+    gain2 = onoise^2 / inoise^2 (the squared gain vctrl -> v(vtn) - v(vtp) at each frequency). Returns the two
+    referred PSDs, gain2, the bench loads' output PSD (left out) and the total output PSD."""
+    vdev, vtot = device_spectra(dv, f, "noise_vco")
+    if "inoise_spectrum" not in dv:
+        raise BenchError("run noise_vco: no inoise_spectrum in its data")
+    gain2 = vtot / (np.asarray(dv["inoise_spectrum"], float) ** 2)
+    s_vco = group(vdev, "xvi.") / gain2
+    s_bias_v = group(vdev, "xbias.") / gain2
+    loads = sum(t for n, (t, _) in vdev.items() if not n.startswith(("xvi.", "xbias.")))
+    return s_vco, s_bias_v, gain2, loads, vtot
+
+
+def pump_averaged(dp, f, t_reset):
+    """The pump's and bias's current noise into vctrl from the pump run's .noise data (up and dn on together, the
+    grid to F_TOP), averaged by the on fraction d_on = t_reset f_ref (gated), on the budget's grid f. Returns the
+    pump's and bias's averaged PSDs, d_on, their on-state PSDs and the left-out servo and dummy switches' PSD."""
+    fp = grid(F_LO, F_TOP)
+    if len(f) > len(fp) or np.max(np.abs(fp[:len(f)] / f - 1)) > 1e-9:
+        raise BenchError("noise_pump: the budget's grid is not the start of the pump's sweep")
+    pdev, ptot = device_spectra(dp, fp, "noise_pump")
+    for nm in CP_SERVO + CP_DUMMY_SWITCHES:
+        if f"xcp.{nm}" not in pdev:
+            raise BenchError(f"noise_pump: no device xcp.{nm}: spice/cp.sp changed; see CP_SERVO in bench/sb/noise.py")
+    s_cp_on = group(pdev, "xcp.", CP_SERVO + CP_DUMMY_SWITCHES)
+    s_bias_on = group(pdev, "xbias.")
+    d_on = t_reset * FREF
+    s_cp = gated(s_cp_on, fp, d_on, FREF, 0.5 / t_reset)[:len(f)]
+    s_bias_i = gated(s_bias_on, fp, d_on, FREF, 0.5 / t_reset)[:len(f)]
+    left = sum(pdev[f"xcp.{nm}"][0] for nm in CP_SERVO + CP_DUMMY_SWITCHES)
+    return s_cp, s_bias_i, d_on, s_cp_on, s_bias_on, left
+
+
 # ---- the runs ----
 def measure(b, params, code, jobs, cost):
     """The noise runs at the N = 20 lock point of `code`; the parameter file's noise section."""
@@ -655,30 +689,16 @@ def measure(b, params, code, jobs, cost):
                f"{dev_f[k][0] / (2 * np.pi * f[0]) ** 2:.4g} rad^2/Hz")
 
     # bias and vco_vi referred to vctrl
-    vdev, vtot = device_spectra(dv, f, "noise_vco")
-    gain2 = vtot / (np.asarray(dv["inoise_spectrum"], float) ** 2)
-    s_vco = group(vdev, "xvi.") / gain2
-    s_bias_v = group(vdev, "xbias.") / gain2
-    loads = sum(t for n, (t, _) in vdev.items() if not n.startswith(("xvi.", "xbias.")))
+    s_vco, s_bias_v, gain2, loads, vtot = vco_referred(dv, f)
     b.note(f"noise vco: gain vctrl -> vtn - vtp {math.sqrt(gain2[0]):.4f}; referred to vctrl at 10 kHz / 1 MHz / "
            f"100 MHz: vco_vi {' / '.join(f'{math.sqrt(s_vco[i]) * 1e9:.2f}' for i in (0, 20, 40))} nV/rtHz, bias "
            f"{' / '.join(f'{math.sqrt(s_bias_v[i]) * 1e9:.2f}' for i in (0, 20, 40))} nV/rtHz; bench loads "
            f"{np.max(loads / vtot) * 100:.2f}% (left out)")
 
     # pump, on together, gated by the reset pulse
-    fp = grid(F_LO, F_TOP)
-    pdev, ptot = device_spectra(dp, fp, "noise_pump")
-    for nm in CP_SERVO + CP_DUMMY_SWITCHES:
-        if f"xcp.{nm}" not in pdev:
-            raise BenchError(f"noise_pump: no device xcp.{nm}: spice/cp.sp changed; see CP_SERVO in bench/sb/noise.py")
-    s_cp_on = group(pdev, "xcp.", CP_SERVO + CP_DUMMY_SWITCHES)
-    s_bias_on = group(pdev, "xbias.")
     t_reset = params["pfd"]["t_reset_s"]
-    d_on = t_reset * FREF
-    s_cp = gated(s_cp_on, fp, d_on, FREF, 0.5 / t_reset)[:len(f)]
-    s_bias_i = gated(s_bias_on, fp, d_on, FREF, 0.5 / t_reset)[:len(f)]
+    s_cp, s_bias_i, d_on, s_cp_on, s_bias_on, left = pump_averaged(dp, f, t_reset)
     net = echoed((b.dir / "noise_pump.log").read_text(errors="replace"), "pump_on_net_a", "noise_pump")
-    left = sum(pdev[f"xcp.{nm}"][0] for nm in CP_SERVO + CP_DUMMY_SWITCHES)
     b.note(f"noise pump: on fraction {d_on:.5f} (t_reset {t_reset * 1e12:.2f} ps); on-state net current "
            f"{net * 1e6:.2f} uA; on-state density at 10 kHz / 100 MHz: pump {math.sqrt(s_cp_on[0]) * 1e12:.3f} / "
            f"{math.sqrt(s_cp_on[40]) * 1e12:.3f} pA/rtHz, bias {math.sqrt(s_bias_on[0]) * 1e12:.3f} / "
