@@ -13,28 +13,30 @@ code of least difference, in 6(k+2)+3 reference periods (444 ns at k = 16). It i
 kit's predictive models; an event-driven C++17 model of the loop around the Verilated controller judges lock,
 relock, code choice, bandwidth and margin from block runs at each corner.
 
-## Status and results
-
-**Not signed off.** The last whole run ends **SIGNOFF OPEN**: every row of the specification is built and met at tt,
-ss and ff (the closed loop locks on transistors at all three, the band calibration chooses the bench's nearest
-code, jitter 2.51 ps at ss, the logic routed with no violation and positive slack at its slow and fast corners),
-and the four planted faults are caught. What stands unmet, each on `signoff/pending` with its figure and reason:
-
-- three of the project's block rows, each after three recorded attempts (doc/failures.md, Oscillator and Model
-  bench): the oscillator's supply sensitivity (vco_supply, 4.3 to 6.5 times vctrl's against 1; the ring's
-  device-tracking current follows the supply, and only a supply-independent reference or a regulated ring supply
-  would meet it), and two gain-flatness rows at ss (vco_gain_span_low 0.2772 /V against 0.288, span_gain_low
-  0.1901 against 0.2067; Kv/f falls across the top of the control window, where the ss bands reach);
-- the pfd's reset pulse and t_ld at ss with doubled wires (no row asks the pfd at doubled wires), and five block
-  rows at the crossings of the corners (doc/crossings.md);
-- the CI budget: 333.8 core-minutes against 200, and bench flow's 20.6 minutes against the architecture's 8; bench
-  cal, the calibration on transistors, is a make target for its cost (30 core-minutes a corner). The analysis
-  (doc/ci-budget.md, Whole CI): each bench's own CPU, measured a bench at a time, sums to about 350 core-minutes
-  for the runs that the locked rows ask at tt, ss and ff and the faults' reruns, as the whole run's 334; ngspice's
-  device evaluation sets it (9 us a FinFET, 3.3 Newton iterations a step), and the cuts tried are recorded.
-
 The datasheet, for a user of the IP (pins, registers, modes, electrical characteristics at tt, ss and ff with the
 run of each figure, plots, unmet rows): `doc/datasheet.md`.
+
+## Block diagram
+
+```
+ ref 250 MHz ──►┌─────┐ up/dn ┌──────┐ vctrl ┌────────┐ vtp/vtn ┌───────────────────────────┐ ck0..ck7 ──► 4 lanes
+                │ pfd │──────►│  cp  │──┬───►│ vco_vi │────────►│ ring: 4 x vco_stage        │ (phase_buf, 2 fF each)
+          fb ──►└─────┘       └──────┘  │    └────────┘         │ 8 x cap_bank (band[5:0])   │
+           ▲      │ upl dnl      ▲ i_cp │ lpf: R1 C1 | C2,      │ 8 x phase_buf, 8 x tap_buf │
+           │      ▼              │      │ cal switches to vcal  └───────────────────────────┘
+           │  ┌──────────── sb_ctrl (rtl/): sequencer · band calibration · lock │ tap0          │ tap0, tap2,
+           │  │ and reference-loss detectors · APB registers, on ref_clk,       │               │ tap4, tap6
+           │  │ fb_clk and cnt_clk ──► band p isel pd cal cp_en pfd_rst div_rst cnt_en cnt_clr ▼
+           └──┴─────────────────── divider: 4 x div23 ◄────── ripple: cnt_gate + 4 x tff ──► qa qb qf q0..q3, cnt_clk
+                                   (N = 16 + p[3:0])
+                        bias: beta multiplier, i_cp = alpha vdd / R_b, vcal = vdd / 2 ──► cp, vco_vi, lpf
+```
+
+The blocks, their ports, the current convention between them, the controller's ports, registers and sequence,
+and the model's parameters are in `doc/interfaces.md`; each analog block is one file in `spice/`, each device
+with the reason for its size; `doc/pump.md` is the pump group's datasheet.
+
+## Results
 
 The figures below are from the CI run of 2026-12-21 01:16 (`.ci/run` with an empty HOME on a clean clone, commit 89f708e: 53.7
 minutes wall on 8 cores, 333.8 core-minutes, SIGNOFF OPEN, the four faults caught). Each names its bench (a row's figure is `bench.name`) and says whether it
@@ -103,6 +105,26 @@ test and status with the figure and run. `doc/crossings.md` has each block at th
 ![tuning curves at tt](doc/plots/tuning_tt.png) ![lock transient at tt](doc/plots/lock_tt.png)
 ![the model's cold start at tt](doc/plots/coldstart_tt.png) ![phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
+## Status
+
+**Not signed off.** The last whole run ends **SIGNOFF OPEN**: every row of the specification is built and met at tt,
+ss and ff (the closed loop locks on transistors at all three, the band calibration chooses the bench's nearest
+code, jitter 2.51 ps at ss, the logic routed with no violation and positive slack at its slow and fast corners),
+and the four planted faults are caught. What stands unmet, each on `signoff/pending` with its figure and reason:
+
+- three of the project's block rows, each after three recorded attempts (doc/failures.md, Oscillator and Model
+  bench): the oscillator's supply sensitivity (vco_supply, 4.3 to 6.5 times vctrl's against 1; the ring's
+  device-tracking current follows the supply, and only a supply-independent reference or a regulated ring supply
+  would meet it), and two gain-flatness rows at ss (vco_gain_span_low 0.2772 /V against 0.288, span_gain_low
+  0.1901 against 0.2067; Kv/f falls across the top of the control window, where the ss bands reach);
+- the pfd's reset pulse and t_ld at ss with doubled wires (no row asks the pfd at doubled wires), and five block
+  rows at the crossings of the corners (doc/crossings.md);
+- the CI budget: 333.8 core-minutes against 200, and bench flow's 20.6 minutes against the architecture's 8; bench
+  cal, the calibration on transistors, is a make target for its cost (30 core-minutes a corner). The analysis
+  (doc/ci-budget.md, Whole CI): each bench's own CPU, measured a bench at a time, sums to about 350 core-minutes
+  for the runs that the locked rows ask at tt, ss and ff and the faults' reruns, as the whole run's 334; ngspice's
+  device evaluation sets it (9 us a FinFET, 3.3 Newton iterations a step), and the cuts tried are recorded.
+
 ## CI time
 
 The CI run of 2026-12-21 01:16 (`.ci/run` with an empty HOME on a clean clone of commit 89f708e, 8 cores, nothing
@@ -114,26 +136,6 @@ run's own benches make: loop 66.3 (3; 25.8), osc 47.1 (6; 9.2), model 39.6 (3; 1
 6.2, pfd 6.1, pfd_cp 3.6, duty 2.2, bias 1.1, logic 1.0, bias_lpf 1.0, lpf under 0.1; the four faults 712 s in all
 (the layout fault reruns bench flow; the pump fault's own test runs bench cp at tt twice). `doc/ci-budget.md` has
 each bench's CPU alone at ss, the cuts made and those tried and not kept.
-
-## Block diagram
-
-```
- ref 250 MHz ──►┌─────┐ up/dn ┌──────┐ vctrl ┌────────┐ vtp/vtn ┌───────────────────────────┐ ck0..ck7 ──► 4 lanes
-                │ pfd │──────►│  cp  │──┬───►│ vco_vi │────────►│ ring: 4 x vco_stage        │ (phase_buf, 2 fF each)
-          fb ──►└─────┘       └──────┘  │    └────────┘         │ 8 x cap_bank (band[5:0])   │
-           ▲      │ upl dnl      ▲ i_cp │ lpf: R1 C1 | C2,      │ 8 x phase_buf, 8 x tap_buf │
-           │      ▼              │      │ cal switches to vcal  └───────────────────────────┘
-           │  ┌──────────── sb_ctrl (rtl/): sequencer · band calibration · lock │ tap0          │ tap0, tap2,
-           │  │ and reference-loss detectors · APB registers, on ref_clk,       │               │ tap4, tap6
-           │  │ fb_clk and cnt_clk ──► band p isel pd cal cp_en pfd_rst div_rst cnt_en cnt_clr ▼
-           └──┴─────────────────── divider: 4 x div23 ◄────── ripple: cnt_gate + 4 x tff ──► qa qb qf q0..q3, cnt_clk
-                                   (N = 16 + p[3:0])
-                        bias: beta multiplier, i_cp = alpha vdd / R_b, vcal = vdd / 2 ──► cp, vco_vi, lpf
-```
-
-The blocks, their ports, the current convention between them, the controller's ports, registers and sequence,
-and the model's parameters are in `doc/interfaces.md`; each analog block is one file in `spice/`, each device
-with the reason for its size; `doc/pump.md` is the pump group's datasheet.
 
 ## Use
 
