@@ -1,30 +1,7 @@
 # saved-band datasheet
 
 Integer-N clock multiplier IP: 250 MHz in, N = 16 to 20, eight phases of 4.0 to 5.0 GHz out to four serial lanes.
-ASAP7 LVT FinFETs at 0.7 V, pre-layout, on the kit's predictive models.
-
-**Status: not signed off.** The last whole sign-off run (CI run of 2026-12-21 01:16) ends SIGNOFF OPEN: 128 of
-131 spec items pass, and the four planted faults are caught (4 of 4). Every row of the specification that has a bench
-is met at tt, ss and ff, the logic's layout rows (flow_violations, flow_setup_slack, flow_hold_slack) included.
-Open (section 11): three of the project's block rows (supply sensitivity at every corner, two gain-flatness rows at
-ss), two pfd margins with doubled wires, block rows at the crossings of the corners, bench cal's cost, bench flow's
-time against its 8-minute share, and the CI budget.
-
-How to read the figures. Each figure names its run:
-
-| run | what it is |
-|---|---|
-| CI run of 2026-12-21 01:16 | `.ci/run` with an empty HOME on a clean clone of commit 89f708e: `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN (spec 128 of 131 items passed, faults 4 of 4 caught); 53.7 minutes wall on 8 cores, 333.8 core-minutes (user 330.75 + sys 3.03 minutes, `/usr/bin/time`), of which `make test` 3219 s. Its figures are quoted as its `spec/values.csv` prints them, and where no row holds a figure, as its bench run folders' logs print it. "CI run" alone names this run |
-| CI run of 2026-12-20 20:16 | the whole run before it, on commit ccc9e08 (56.0 minutes wall, 358 core-minutes): only the plots of section 6 that name it were drawn from it |
-| `bench@corner, signoff sim, DATE` | one bench at one corner through `signoff sim signoff/saved_band.toml BENCH --corner C` |
-| `make cal-CORNER` | bench cal (the calibration on transistors), a make target, not a CI bench |
-| by hand | a deck through `tools/hand` or the bench's code on a corner's header, with its date |
-
-The column "from" says whether a figure comes from the **schematic** (ngspice on the blocks' transistors) or the
-**model** (the C++17 loop model around the Verilated controller, on parameters that bench model measured on the
-transistors at the same corner). Limits marked "spec" are the specification's locked rows
-(`signoff/saved_band.limits.toml`); "project" rows are the architecture's block budgets in the other
-`signoff/saved_band.*.toml` files. DRn, R2-n and R3-n name findings of the design review (`doc/design_review.rst`).
+ASAP7 LVT FinFETs at 0.7 V, pre-layout, on the kit's predictive models. Status and the runs that its figures name: section 2.
 
 ## 1. The IP
 
@@ -80,9 +57,34 @@ ASAP7 LVT at 0.665 V is slower hot than cold, so slow is 125 C. Mismatch: a thre
 one-fin device, over the root of the fin count, drawn where matching matters (bench ring, pfd_cp_mm, the loop's
 settling run). Control window: vctrl in [0.20, vdd - 0.20] V.
 
-## 2. Pins
+## 2. Status and the runs of the figures
 
-### 2.1 Analog top level (`spice/saved_band.sp`)
+**Status: not signed off.** The last whole sign-off run (CI run of 2026-12-21 01:16) ends SIGNOFF OPEN: 128 of
+131 spec items pass, and the four planted faults are caught (4 of 4). Every row of the specification that has a bench
+is met at tt, ss and ff, the logic's layout rows (flow_violations, flow_setup_slack, flow_hold_slack) included.
+Open (section 12): three of the project's block rows (supply sensitivity at every corner, two gain-flatness rows at
+ss), two pfd margins with doubled wires, block rows at the crossings of the corners, bench cal's cost, bench flow's
+time against its 8-minute share, and the CI budget.
+
+How to read the figures. Each figure names its run:
+
+| run | what it is |
+|---|---|
+| CI run of 2026-12-21 01:16 | `.ci/run` with an empty HOME on a clean clone of commit 89f708e: `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN (spec 128 of 131 items passed, faults 4 of 4 caught); 53.7 minutes wall on 8 cores, 333.8 core-minutes (user 330.75 + sys 3.03 minutes, `/usr/bin/time`), of which `make test` 3219 s. Its figures are quoted as its `spec/values.csv` prints them, and where no row holds a figure, as its bench run folders' logs print it. "CI run" alone names this run |
+| CI run of 2026-12-20 20:16 | the whole run before it, on commit ccc9e08 (56.0 minutes wall, 358 core-minutes): only the plots of section 7 that name it were drawn from it |
+| `bench@corner, signoff sim, DATE` | one bench at one corner through `signoff sim signoff/saved_band.toml BENCH --corner C` |
+| `make cal-CORNER` | bench cal (the calibration on transistors), a make target, not a CI bench |
+| by hand | a deck through `tools/hand` or the bench's code on a corner's header, with its date |
+
+The column "from" says whether a figure comes from the **schematic** (ngspice on the blocks' transistors) or the
+**model** (the C++17 loop model around the Verilated controller, on parameters that bench model measured on the
+transistors at the same corner). Limits marked "spec" are the specification's locked rows
+(`signoff/saved_band.limits.toml`); "project" rows are the architecture's block budgets in the other
+`signoff/saved_band.*.toml` files. DRn, R2-n and R3-n name findings of the design review (`doc/design_review.rst`).
+
+## 3. Pins
+
+### 3.1 Analog top level (`spice/saved_band.sp`)
 
 The subcircuit's ports, in order. "Domain" is the clock that moves the pin; controls from `sb_ctrl` change on
 ref_clk unless stated.
@@ -109,13 +111,13 @@ ref_clk unless stated.
 | vctrl | out, analog | analog | the filter's control voltage |
 | vdd, vss | supply | | 0.7 V +-5 %, ground |
 
-### 2.2 Control logic (`rtl/sb_ctrl.sv`)
+### 3.2 Control logic (`rtl/sb_ctrl.sv`)
 
 The controller's ports, with the reset value of each output:
 
 | port | direction | width | domain | reset | function |
 |---|---|---|---|---|---|
-| rst_n | in | 1 | asynchronous | | reset, active low; each domain releases through its own rule (2.4) |
+| rst_n | in | 1 | asynchronous | | reset, active low; each domain releases through its own rule (3.4) |
 | ref_clk | in | 1 | ref | | reference, 250 MHz |
 | fb_clk | in | 1 | fb | | divider output |
 | cnt_clk | in | 1 | cnt | | ripple wrap |
@@ -140,7 +142,7 @@ The controller's ports, with the reset value of each output:
 | cal_err | out | 1 | ref | 0 | the last calibration ended at R = 0 or 63 (DR4) |
 | ref_lost | out | 1 | fb | 0 | reference lost, until the sequencer has taken the hold over |
 
-### 2.3 Connection of the two
+### 3.3 Connection of the two
 
 How the controller and the analog top level are joined:
 
@@ -152,14 +154,14 @@ How the controller and the analog top level are joined:
 | band[5:0], p[3:0], isel[1:0] | b5 .. b0, p3 .. p0, isel1 isel0 |
 | pd, cal, cp_en, pfd_rst, div_rst, cnt_en, cnt_clr | the pins of the same names |
 
-### 2.4 Clock domains and resets
+### 3.4 Clock domains and resets
 
 Three domains: ref (ref_clk, reset through a synchroniser, released two ref_clk edges after rst_n rises), fb
 (fb_clk, reset by rst_n and div_rst) and cnt (cnt_clk, reset by rst_n and cnt_clr); the fb and cnt domains leave
 reset only while their clocks are stopped. Every crossing goes through a two-flop synchroniser, a Gray count or a
 word held still for the period it is read in (`doc/interfaces.md`, Clock domains and resets, Crossings).
 
-## 3. Registers
+## 4. Registers
 
 APB on ref_clk, 8-bit data, 3-bit address, no wait states (pready = 1). A write is taken at the ref_clk rising edge
 with psel, penable and pwrite high; reads are a mux of the registers by paddr. A write out of range, to a
@@ -190,7 +192,7 @@ RW read-write, RO read-only, WO write-only (reads 0), W1C write 1 to clear. Chec
 The ICP settings measured at tt (bench cp, CI run of 2026-12-21 01:16, schematic): 25.4638 / 50.9056 / 76.3416 /
 101.767 uA at isel 00 / 01 / 10 / 11.
 
-## 4. Modes
+## 5. Modes
 
 The sequencer (`sb_seq`) runs on ref_clk. Its states and the outputs it drives, in reference periods:
 
@@ -210,7 +212,7 @@ The sequencer (`sb_seq`) runs on ref_clk. Its states and the outputs it drives, 
 From every state CTRL.enable = 0 leads to OFF at the next edge. CTRL.recal or an accepted N write leads to SETTLE
 from SETTLE, CAL, WAIT, LOCKED and ERR; in CLOSE, HOLD, ACK and REALIGN it waits and acts in WAIT.
 
-### 4.1 Power-down
+### 5.1 Power-down
 
 CTRL.enable = 0 (the reset state): pd = 1, cal = 1, pump off, pfd and divider held, cnt_clr = 1; cal_done and
 cal_err cleared. pd stops the ring (vtp to vdd, vtn to vss, keepers pull the stage outputs low) and turns every
@@ -224,7 +226,7 @@ bias current off; vcal is left to the filter's own state.
 | bias start-up from pd falling, first / second time | 2.7541 / 2.7541 | 2.0942 / 2.0942 | 2.8033 / 2.7962 ns | <= 50 ns (project) | bias, schematic (CI run) |
 | bias start-up from a 0 V supply ramp (10 ns) | 12.05 | 15.59 | 10.57 ns | <= 50 ns (project) | bias, schematic (CI run) |
 
-### 4.2 Calibration
+### 5.2 Calibration
 
 The outputs from the write of CTRL.enable = 1, in ref_clk periods after it, at k = 16 (`sb_seq`, `sb_cal`):
 
@@ -238,14 +240,14 @@ The outputs from the write of CTRL.enable = 1, in ref_clk periods after it, at k
 | 32 quiet periods later | LOCKED | lock rises, STATUS.lock with it |
 
 The pump is on 128 periods (512 ns) after the write. The calibration (`sb_cal`) tries each bit from b5 down, one
-apply period, k counting periods and one read period a bit (section 9).
+apply period, k counting periods and one read period a bit (section 10).
 
 The count is in quarter cycles of the oscillator: n = 4 (16 c + q) + 2 qa + d, c the wraps counted on cnt_clk, q
 the ripple's four bits, d = 0, +1 or -1 from qa, qb and qf. A bit is kept when n > 4 N k (f too high: more
 capacitance). The least-difference register keeps the trial code of least abs(n - 4 N k), a tie going to the higher
 code, and that code is loaded. With a monotonic bank both neighbours of the search's result R are among the
 trials. Resolution f_ref / k: 15.6 MHz at k = 16. The calibration's duration for other k is 6(k+2)+3 periods
-(section 9).
+(section 10).
 
 A reference stop during a window is caught: a wraps counter that saturates or a watchdog on cnt_clk voids the
 window and the search starts again; a spoilt result (least difference above 4 N k / 32 + 2, or a step between R
@@ -253,7 +255,7 @@ and R + 1 larger than the bank allows) searches again, at most twice (`doc/inter
 (logic@tt, 2026-12-20, as `doc/design_review.rst` records it under R2-2): 54 stop cases of 3 to 250 ns, held high
 and low, end on the right code and lock.
 
-### 4.3 Lock
+### 5.3 Lock
 
 The lock detector (`sb_lockdet`) reads late = upl or dnl each reference period. It counts only in WAIT and LOCKED
 and is cleared while pfd_rst or cal is high or a reference loss is seen (DR1).
@@ -265,9 +267,9 @@ and is cleared while pfd_rst or cal is high or a reference loss is seen (DR1).
 | after a loss of lock | LOCKED -> WAIT, STATUS.lol_sticky set; the 2 us timer restarts |
 
 Lock time from reset, calibration included: 774 / 898 / 750 ns at tt / ss / ff (model, CI run of 2026-12-21
-01:16; section 5.4).
+01:16; section 6.4).
 
-### 4.4 Reference loss (DR2)
+### 5.4 Reference loss (DR2)
 
 `sb_refloss` runs on fb_clk, so it works while the reference is stopped.
 
@@ -282,29 +284,29 @@ Lock time from reset, calibration included: 774 / 898 / 750 ns at tt / ss / ff (
 Relock after a 1 us loss, from the first returning edge: 332 / 342 / 304 ns at tt / ss / ff (model, CI run of
 2026-12-21 01:16; limit 600 ns, spec).
 
-### 4.5 Forced band
+### 5.5 Forced band
 
 CTRL.force_band = 1: SETTLE goes straight to CLOSE with BAND's written code, loaded while no search runs; no
 calibration. cal_done is not set by a forced close.
 
-### 4.6 Automatic recalibration
+### 5.6 Automatic recalibration
 
 With CTRL.auto_recal = 1 (reset value), a wait for lock that lasts 500 periods (2 us) starts a new calibration
 (WAIT -> SETTLE). The timer starts at every entry to WAIT, the first included (R2-2). It is the last guard, for a
 band that does not lock for any other reason.
 
-### 4.7 Calibration error (DR4)
+### 5.7 Calibration error (DR4)
 
 A search result R = 0 or 63 (the target outside the bank) ends the calibration in ERR: cal_err = 1, cal stays 1,
 the pump off, pfd and divider held, lock 0, and no automatic recalibration. CTRL.recal or a new N leaves it. Bench
 logic (logic@tt, 2026-12-20): a band table shifted past each end gives cal_err, pump off, no lock and no
 recalibration for 10 us, left by CTRL.recal and by a new N.
 
-## 5. Electrical characteristics
+## 6. Electrical characteristics
 
 Figures at tt, ss and ff. Unless a row names another run, every figure is from the CI run of 2026-12-21 01:16.
 
-### 5.1 Frequency range and bands (bench osc)
+### 6.1 Frequency range and bands (bench osc)
 
 The ring with vco_vi, the real bias and the banks in one transient, every code at vcal and at the window's ends:
 
@@ -330,7 +332,7 @@ With every wire load doubled (the same bench, `wirex = 2`):
 | least fall a code | 25.89 | 16.13 | 40.25 | MHz | >= 0 (project) | schematic |
 | least band headroom spare | 126.1 | 35.6 | 180.1 | MHz | >= 30 (project) | schematic |
 
-### 5.2 Oscillator gain (bench osc)
+### 6.2 Oscillator gain (bench osc)
 
 Kv is given as Kv / f (per volt), the form in which the loop's gain Icp R1 Kv / f is held; Kv = (Kv / f) x f.
 
@@ -345,7 +347,7 @@ Kv is given as Kv / f (per volt), the form in which the loop's gain Icp R1 Kv / 
 The span of lock points is each band from its lower to its upper decision point, +- 7.8 MHz; "-" is a figure the
 bench does not make at that corner.
 
-### 5.3 Loop dynamics (bench model)
+### 6.3 Loop dynamics (bench model)
 
 Open-loop unity-gain frequency and the phase margin there, the reference-sampling delay exp(-s T/2) included, at
 each N's lock point of the chosen codes (N = 16 to 20), and over the whole span of lock points:
@@ -366,7 +368,7 @@ model (its log `sbmodel.log` in the run folder spec/model/CORNER/, one line "loc
 MHz" a lock point) in the CI run of 2026-12-21 01:16. Least / greatest at N = 19 / 17 (tt), 20 / 17 (ss), 18 / 19
 (ff).
 
-### 5.4 Calibration, lock and relock times (bench model)
+### 6.4 Calibration, lock and relock times (bench model)
 
 Worst over N = 16 to 20 and the oscillator's start phases, k = 16, from cold (every capacitor at 0 V):
 
@@ -381,7 +383,7 @@ Worst over N = 16 to 20 and the oscillator's start phases, k = 16, from cold (ev
 Lock time is the later of the lock flag's last rise and the moment after which every fb edge stays within 20 ps
 of its reference edge; relock is the same from the first returning edge.
 
-### 5.5 Transistor loop (bench loop)
+### 6.5 Transistor loop (bench loop)
 
 The closed loop at N = 20 (5.0 GHz) by two runs: (a) the settling run, transistor bias, pfd, cp and lpf (pfd and
 cp mismatched at the worst of 16 seeds) around an oscillator and divider fitted at that corner, from a 100 ps
@@ -396,9 +398,9 @@ step; (b) ten reference periods of the whole saved_band on transistors, started 
 | model agreement on the step response | 5.86 | 6.09 | 3.82 | % | <= 20 (spec) | run (a) against the model |
 | power at 5 GHz | 1.239 | see 5.9 | see 5.9 | mW | <= 20 at tt (spec) | schematic, run (b) |
 
-### 5.6 Random jitter (bench model, an estimate)
+### 6.6 Random jitter (bench model, an estimate)
 
-Integrated from 10 kHz to 100 MHz at N = 20, 5.0 GHz; the method is in section 10.
+Integrated from 10 kHz to 100 MHz at N = 20, 5.0 GHz; the method is in section 11.
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
@@ -416,7 +418,7 @@ The budget by source, from bench model's own runs (signoff sim, 2026-12-20: tt a
 | bias | 0.078 | 0.146 | 0.060 |
 | total L(1 MHz) / L(10 MHz), dBc/Hz | -105.2 / -101.3 | -100.0 / -98.6 | -110.3 / -103.5 |
 
-### 5.7 Phases and duty (benches ring and duty)
+### 6.7 Phases and duty (benches ring and duty)
 
 Bench ring: the ring with vco_vi and the bias at the code and vctrl of 5.0 GHz, each phase loaded by four lanes'
 2 fF, seeds 1 to 16, mean +- 3 sigma, untrimmed. Bench duty: the ring near 5 GHz at vcal, without mismatch.
@@ -429,7 +431,7 @@ Bench ring: the ring with vco_vi and the bias at the code and vctrl of 5.0 GHz, 
 | duty, doubled wires | 49.303 / 51.037 | 49.014 / 51.033 | 49.399 / 50.978 | % | 47 .. 53 (spec) | schematic |
 | duty without mismatch, lowest / highest | 50.1267 / 50.1272 | 49.936 / 49.9373 | 50.1772 / 50.1776 | % | 49 .. 51 (project, R3-4) | schematic |
 
-### 5.8 Charge pump and phase detector (benches cp, pfd_cp_mm, pfd_cp, pfd)
+### 6.8 Charge pump and phase detector (benches cp, pfd_cp_mm, pfd_cp, pfd)
 
 Icp at isel 01 follows vdd / R_b by design, so Icp R1 is the held figure at ss and ff. The bias's and the filter's
 block figures are in `doc/pump.md`.
@@ -448,15 +450,15 @@ block figures are in `doc/pump.md`.
 | pfd t_ld (ref to the sampling edge of upl) | 97.324 | 123.876 | 79.56 | ps | 70 .. 130 (project) | schematic |
 | pfd path match, ref -> up against fb -> dn | 0.066 | 0.087 | 0.06 | ps | <= 2 (project) | schematic |
 
-### 5.9 Power
+### 6.9 Power
 
 | figure | tt | ss | ff | unit | limit | from (run) |
 |---|---|---|---|---|---|---|
 | whole saved_band at 5 GHz, N = 20 | 1.239 | 0.924 | 1.762 | mW | <= 20 at tt (spec) | schematic, loop run (b): tt and ff in the CI run of 2026-12-21 01:16 (bench loop's log at each corner); ss by hand through the header and netlist of the CI run of 2026-12-20 17:30 (commit 46c26ff, the same spice/ as ccc9e08), 1 ps steps (`doc/failures.md`, Loop), 0.927 mW in the CI run of 2026-12-21 01:16 at 3 ps steps; only tt has a row |
 
-Power by block: section 8.
+Power by block: section 9.
 
-### 5.10 Control logic layout (bench flow)
+### 6.10 Control logic layout (bench flow)
 
 sb_ctrl (`rtl/`) through the kit's stock OpenROAD-flow-scripts to a routed block, then timed one cell corner at a
 time on the flow's extracted parasitics, clocks propagated (`doc/flow.md`). The bench simulates no analog corner;
@@ -487,7 +489,7 @@ Figures of bench flow in the CI run of 2026-12-21 01:16 (`signoff run`, run fold
 | setup slack, worst | 0.4097 ns | flow_setup_slack: at least 0 (spec): met |
 | hold slack, slow / fast / the flow's final report | 0.0295 / 0.0199 / 0.0189 ns | |
 | hold slack, worst | 0.0189 ns | flow_hold_slack: at least 0 (spec): met |
-| bench's wall | 20.6 minutes (the flow's own count 20.46), detailed routing 10:10 of it (13:38 of CPU) | 8 minutes (architecture): missed, section 11 |
+| bench's wall | 20.6 minutes (the flow's own count 20.46), detailed routing 10:10 of it (13:38 of CPU) | 8 minutes (architecture): missed, section 12 |
 
 - Worst setup path, both corners: dnl (280 ps after fb_clk at the port) into sb_refloss's dnl_f on fb_clk's
   falling edge, half a period (700 ps) of budget: 417.50 ps slow, 410.30 ps fast. The other groups at slow:
@@ -498,7 +500,7 @@ Figures of bench flow in the CI run of 2026-12-21 01:16 (`signoff run`, run fold
 - Antenna violations are 0 on this kit by construction: its LEFs carry no antenna rules.
 - The derate and the uncertainties are in every slack above.
 
-## 6. Plots
+## 7. Plots
 
 Each plot is a committed PNG in `doc/plots/`, drawn by the script named from the run named.
 
@@ -541,7 +543,7 @@ run's 6_final.gds).
 
 ![the routed control logic](plots/flow_routed.png)
 
-## 7. Supply sensitivity (unmet)
+## 8. Supply sensitivity (unmet)
 
 Row vco_supply (project, R3-5): the greatest ratio of abs(df/f) for 10 mV of vdd to df/f for 10 mV of vctrl, over
 the span of lock points, at most 1 (bench osc_supply):
@@ -557,10 +559,10 @@ vctrl / Rg tuning part. Reason: the starved ring is only partly current-limited 
 at ff), and the rest of its delay shrinks with vdd; the device-tracking current that the gain's spread over the
 corners needs rises about 3 % for 10 mV of vdd. What would meet it: a ring current from a device whose gate sits at
 a supply-independent voltage, or a regulated ring supply; the design has no such reference (i_vco is PTAT / R, vcal
-is vdd / 2). Supply the IP from a quiet, regulated rail: supply noise above the loop's bandwidth (section 5.3)
+is vdd / 2). Supply the IP from a quiet, regulated rail: supply noise above the loop's bandwidth (section 6.3)
 reaches the clock as phase noise, 4.3 to 6.5 times as strongly as the same noise on vctrl would.
 
-## 8. Power by block
+## 9. Power by block
 
 The blocks measured alone and the whole at 5 GHz:
 
@@ -571,12 +573,12 @@ The blocks measured alone and the whole at 5 GHz:
 | phase_buf, each at 5 GHz | not measured | not measured | not measured | | < 120 uW (architecture) | |
 | divider at 5 GHz, N = 20 | not recorded | not recorded | not recorded | | | bench div prints div_power_uw; no row holds it |
 | ring with vco_vi, tap buffers, ripple, pfd, lpf | not measured | not measured | not measured | | | |
-| whole saved_band at 5 GHz | 1.239 mW | 0.924 mW | 1.762 mW | | 20 mW at tt (spec) | loop run (b), section 5.9 |
+| whole saved_band at 5 GHz | 1.239 mW | 0.924 mW | 1.762 mW | | 20 mW at tt (spec) | loop run (b), section 6.9 |
 
 Bias and pump together take under 0.1 mW of the 1.239 mW at tt (the bias's output currents count in both); the
-rest is the oscillator with its buffers and loads, the divider, the ripple and the pfd. Power-down: section 4.1.
+rest is the oscillator with its buffers and loads, the divider, the ripple and the pfd. Power-down: section 5.1.
 
-## 9. The calibration's timing
+## 10. The calibration's timing
 
 The calibration takes 6(k+2)+3 reference periods after the 16 settling periods: a start period, six trials of
 apply, count and read (bits b5 to b0), a load and a finish period (`sb_cal`):
@@ -627,9 +629,9 @@ Each trial, code and count (quarter cycles; target 160; a count above it keeps t
 | 6 | 19: 159 | 7: 156 | 43: 160 |
 
 Each count lies within 0.8 quarter cycles (25 MHz at k = 2) of the band table's. The bench costs 25:11 wall and
-29.7 core-minutes at ss on an idle machine, so it is a make target, not a CI bench (section 11).
+29.7 core-minutes at ss on an idle machine, so it is a make target, not a CI bench (section 12).
 
-## 10. What is estimated and how
+## 11. What is estimated and how
 
 **Random jitter.** An estimate from simulated sensitivities and device noise, not the jitter of a noiseless
 transient (`doc/jitter.md`). The ring's impulse sensitivity function comes from 38 charge kicks of +-0.25 and
@@ -656,23 +658,23 @@ the pfd's delays, the divider's delay, the filter). Checks of the model against 
 local net carries an ideal 0.15 fF x cscale wire load, and the ring, bank and loop-model benches run again with all
 wire loads doubled in its place (`doc/wires.md`). With doubled wires every ring, bank and loop margin met with
 single wires stays met; the smallest spare is the band headroom at ss, 35.6 MHz against 30 (CI run of 2026-12-21
-01:16). Outside the ring, the pfd's reset pulse and t_ld miss at ss with doubled wires (section 11). Resistors and
+01:16). Outside the ring, the pfd's reset pulse and t_ld miss at ss with doubled wires (section 12). Resistors and
 capacitors are ideal, +-20 % over the corners.
 
 **Layout of the control logic.** sb_ctrl is placed and routed by the kit's stock OpenROAD flow and timed at the
-cells' slow and fast corners on the flow's extracted parasitics (section 5.10); its rows are met.
+cells' slow and fast corners on the flow's extracted parasitics (section 6.10); its rows are met.
 
 **Corner crossings.** The corners pair slow devices with hot, high R and C, and fast with cold, low R and C. Each
-block's shortest bench also ran at the four crossings (`doc/crossings.md`); the rows missed there are in section 11.
+block's shortest bench also ran at the four crossings (`doc/crossings.md`); the rows missed there are in section 12.
 
-## 11. Unmet rows and limitations
+## 12. Unmet rows and limitations
 
 Every item of `signoff/pending`, with its figure. The crossing-* items come from each block's shortest bench run at
 the four crossings of the corners by `tools/crossings.py`, 2026-12-20 (`doc/crossings.md`).
 
 | item | figure and reason |
 |---|---|
-| vco_supply (project) | 5.381 / 6.486 / 4.266 at tt / ss / ff against <= 1 (osc_supply, CI run of 2026-12-21 01:16): the oscillator follows the supply 4.3 to 6.5 times as much as vctrl; section 7 |
+| vco_supply (project) | 5.381 / 6.486 / 4.266 at tt / ss / ff against <= 1 (osc_supply, CI run of 2026-12-21 01:16): the oscillator follows the supply 4.3 to 6.5 times as much as vctrl; section 8 |
 | vco_gain_span_low (project) | 0.2772 /V at ss against >= 0.288 (osc@ss, CI run of 2026-12-21 01:16): Kv/f falls across the top of the window, where the ss bands reach |
 | span_gain_low (project) | 0.1901 at ss against >= 0.2067 (model@ss, CI run of 2026-12-21 01:16), at code 6, 5.2756 GHz, vctrl 0.420 V: the same gain slope. Bandwidth and margin over the span stay within their rows (7.248 MHz, 58.08 deg at ss) |
 | wire2x-pfd-reset | pfd reset pulse 71.80 / 71.70 ps (up / dn) at ss with doubled wires against 30 .. 60 ps (bench pfd's deck at ss, wirex 2, ngspice, 2026-12-20 19:49); 55.60 ps with single wires |
@@ -683,14 +685,14 @@ the four crossings of the corners by `tools/crossings.py`, 2026-12-20 (`doc/cros
 | crossing-div-slow-end | divider wrong at its slow end (1.3 GHz) at fast devices hot: 8 wrong periods |
 | crossing-osc-gain | Kv/f over the span 0.180 /V and the window's floor 0.103 /V with ss devices and R, C -20 %; 0.476 /V (row 0.432) slow-cold |
 | cal-ci-cost | bench cal (rows cal_match, cal_count met at tt, ss, ff) takes 25:11 wall and 29.7 core-minutes at ss on an idle machine (signoff sim, 2026-12-20): a make target (`make cal-corners`), not a CI bench |
-| flow-time | bench flow takes 20.6 minutes wall in the CI run of 2026-12-21 01:16 (13.9 minutes and 23 core-minutes alone, signoff sim, 2026-12-20 23:25, two threads) against the architecture's 8 minutes; detailed routing is 8 of the 13.9; the layout fault reruns the bench (about 21 core-minutes more); section 5.10 |
+| flow-time | bench flow takes 20.6 minutes wall in the CI run of 2026-12-21 01:16 (13.9 minutes and 23 core-minutes alone, signoff sim, 2026-12-20 23:25, two threads) against the architecture's 8 minutes; detailed routing is 8 of the 13.9; the layout fault reruns the bench (about 21 core-minutes more); section 6.10 |
 | ci-budget | the whole CI takes 333.8 core-minutes against 200 (CI run of 2026-12-21 01:16, 53.7 minutes wall on 8 cores); the benches' CPU measured alone sums to about 350 for the runs the rows ask and the faults' reruns (`doc/ci-budget.md`, Why 200 is out of reach), set by ngspice's device evaluation; on a 2-core machine it would pass 120 minutes |
 
-Other limitations: pre-layout on predictive models and jitter an estimate (section 10); the transistor loop
-judged by two runs (section 5.5); power measured for the whole and for bias and pump only (section 8); the
-closed-loop -3 dB bandwidth from the model only (section 5.3); fractional-N operation (a MASH 1-1-1 modulator) is later work.
+Other limitations: pre-layout on predictive models and jitter an estimate (section 11); the transistor loop
+judged by two runs (section 6.5); power measured for the whole and for bias and pump only (section 9); the
+closed-loop -3 dB bandwidth from the model only (section 6.3); fractional-N operation (a MASH 1-1-1 modulator) is later work.
 
-## 12. Planted faults
+## 13. Planted faults
 
 Four slips a designer could make, each a patch that signoff plants in a copy of the project; each must turn a row
 (or an own test) that passes on the clean project into a failure (`doc/faults.md`; the layout fault in

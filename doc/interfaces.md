@@ -1,8 +1,9 @@
 # saved-band: block interfaces
 
 The contract between the blocks of `spice/`: ports in order, levels, senses and currents. The budgets
-are those of the architecture (section "Blocks, ports and budgets"); the measured figures are in
-`doc/design_review.rst` and the README, each with the run that made it.
+are those of the architecture (section "Blocks, ports and budgets"); the measured figures are in the
+datasheet (section 6, "Electrical characteristics"), `doc/design_review.rst` and the README, each with the run
+that made it.
 
 ## Conventions of every file in spice/
 
