@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from sb import bench, blocks, circuit, figures, measure, model
+from sb import bench, blocks, circuit, common, figures, measure, model
 from sb.bench import BenchError
 
 VDD = 0.7
@@ -435,19 +435,19 @@ def figure_text(figs):
 
 
 def test_parse_figures_known_and_garbled():
-    got = model.parse_figures("case 1 ...\n" + figure_text(FIGURES))
+    got = common.parse_figures("case 1 ...\n" + figure_text(FIGURES), model.MODEL_ROWS)
     assert got == FIGURES
     for name in ("lock_ns", "gain_span_max"):
         short = dict(FIGURES)
         del short[name]
         with pytest.raises(BenchError, match=name):
-            model.parse_figures(figure_text(short))
+            common.parse_figures(figure_text(short), model.MODEL_ROWS)
     with pytest.raises(BenchError, match="not a number"):
-        model.parse_figures(figure_text(FIGURES).replace("= 950.0", "= 9x50"))
+        common.parse_figures(figure_text(FIGURES).replace("= 950.0", "= 9x50"), model.MODEL_ROWS)
     with pytest.raises(BenchError):
-        model.parse_figures(figure_text(FIGURES).replace("= 950.0", "= nan"))
+        common.parse_figures(figure_text(FIGURES).replace("= 950.0", "= nan"), model.MODEL_ROWS)
     with pytest.raises(BenchError, match="twice"):
-        model.parse_figures(figure_text(FIGURES) + "lock_ns = 1.0\n")
+        common.parse_figures(figure_text(FIGURES) + "lock_ns = 1.0\n", model.MODEL_ROWS)
 
 
 def test_sbmodel_stub(signoff_env, program, tmp_path):
@@ -468,11 +468,11 @@ def test_sbmodel_stub(signoff_env, program, tmp_path):
 
 def test_echoed():
     log = "x\nr_vcal_ohm = 1.2e3\nt_ld_s = nan\n"
-    assert model.echoed(log, "r_vcal_ohm", "r") == 1200.0
+    assert common.echoed(log, "r_vcal_ohm", "r") == 1200.0
     with pytest.raises(BenchError):
-        model.echoed(log, "t_ld_s", "r")
+        common.echoed(log, "t_ld_s", "r")
     with pytest.raises(BenchError):
-        model.echoed(log, "missing", "r")
+        common.echoed(log, "missing", "r")
 
 
 # ---- make cases ----
@@ -506,15 +506,15 @@ def test_op_retry_only_for_a_failed_op(signoff_env, fake_ngspice, program, tmp_p
     b = bench.Bench("model")
     program("bin/ngspice", "#!/bin/sh\nif grep -q '^.nodeset' \"$2\"; then echo 'tend_s = 2e-09'; "
             "else echo 'Error: The operating point could not be simulated successfully.'; fi\n")
-    assert model.run_op_retry(b, "x", "t", "* body", "* ctl", 2e-9) >= 0
+    assert common.run_op_retry(b, "x", "t", "* body", "* ctl", 2e-9) >= 0
     assert ".nodeset v(vcal)=0.35" in (b.dir / "x.sp").read_text()
     program("bin/ngspice", "#!/bin/sh\necho 'doAnalyses: TRAN:  Timestep too small'\necho 'tend_s = 2e-09'\n")
     with pytest.raises(BenchError, match="Timestep"):
-        model.run_op_retry(b, "y", "t", "* body", "* ctl", 2e-9)
+        common.run_op_retry(b, "y", "t", "* body", "* ctl", 2e-9)
     assert ".nodeset" not in (b.dir / "y.sp").read_text()
     program("bin/ngspice", "#!/bin/sh\necho 'Error: The operating point could not be simulated successfully.'\n")
     with pytest.raises(BenchError, match="operating point"):
-        model.run_op_retry(b, "z", "t", "* body", "* ctl", 2e-9)
+        common.run_op_retry(b, "z", "t", "* body", "* ctl", 2e-9)
 
 
 def test_div_plan_room_and_step_by_supply():

@@ -314,14 +314,14 @@ def test_lock_vctrl():
 
 # ---- the bench's hook: the model's jitter rows, read and checked ----
 def test_budget_rows_from_a_stub_model(signoff_env, program, monkeypatch, capsys):
-    from sb import bench, model
+    from sb import bench
     b = bench.Bench("model")
     path = b.dir / "params.json"
     monkeypatch.setattr(noise, "measure", lambda *a: {"note": "stub"})
     rows = "".join(f"{n} = {1.5 + k / 10}\\n" for k, n in enumerate(noise.ROWS))
     stub = program("sbmodel", "#!/bin/sh\n# test stub: fixed jitter rows\n"
                    f"[ \"$2\" = jitter ] || exit 2\nprintf '{rows}'\n")
-    monkeypatch.setattr(model, "SBMODEL", stub)
+    monkeypatch.setattr(noise, "SBMODEL", stub)
     params = {"corner": "tt"}
     noise.budget(b, params, path, 19, 1, {})
     out = capsys.readouterr().out
@@ -329,11 +329,11 @@ def test_budget_rows_from_a_stub_model(signoff_env, program, monkeypatch, capsys
     assert '"noise"' in path.read_text()
     assert "estimate" in (b.dir / "model.log").read_text()
     short = program("sbmodel_short", "#!/bin/sh\necho jitter_ps = 1.0\n")
-    monkeypatch.setattr(model, "SBMODEL", short)
+    monkeypatch.setattr(noise, "SBMODEL", short)
     with pytest.raises(BenchError, match="printed no"):
         noise.budget(b, params, path, 19, 1, {})
     failing = program("sbmodel_fail", "#!/bin/sh\necho 'parameters: no noise section' >&2\nexit 2\n")
-    monkeypatch.setattr(model, "SBMODEL", failing)
+    monkeypatch.setattr(noise, "SBMODEL", failing)
     with pytest.raises(BenchError, match="exit 2"):
         noise.budget(b, params, path, 19, 1, {})
 
@@ -348,3 +348,12 @@ def test_spread_phases_leave_no_gap_when_the_period_drifts():
         assert gaps.max() < 0.07, (drift, gaps.max())
         # each kick read at its own phase
         assert np.allclose(isf["h"] * Q_MAX, gamma_sin(isf["theta"]), atol=3e-3)
+
+
+def test_noise_and_model_share_one_home():
+    """noise reads the bench's shared runs from sb.common, not from sb.model, which imports noise."""
+    from sb import common
+    text = Path(noise.__file__).read_text()
+    assert "from .model" not in text and "import model" not in text
+    assert noise.run_op_retry is common.run_op_retry and noise.echoed is common.echoed
+    assert noise.SBMODEL == common.SBMODEL

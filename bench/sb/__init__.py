@@ -11,3 +11,4 @@
 # model     bench model: the blocks' parameters and the loop model's rows
 # ring      bench ring: the mismatch run at 5.0 GHz
 # noise     bench model: the jitter budget's runs (ISF, .noise)
+# common    bench model: what its block runs and noise runs share (a log's echoed values, the op retry, the pool, sbmodel's figures)

@@ -16,13 +16,13 @@ import math
 import re
 import subprocess
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from . import circuit, measure
 from .bench import ROOT, BenchError
 from .blocks import divider_delay, nearest_code
+from .common import SBMODEL, echoed, parse_figures, run_op_retry, run_pool
 from .params import FREF, ISEL, T_DIV_RELEASE, T_RAMP
 
 N_RANGE = range(16, 21)  # the register's N (DR4)
@@ -45,7 +45,6 @@ PUMP_STEP = 30e-9        # pump run: one vctrl point, as bench cp's step
 PUMP_IDLE = 20e-9        # idle at each point before up and dn: the servo and the reference loop settle (bench cp)
 PUMP_RAMP = 1e-9         # vctrl ramp between points
 PUMP_DV = 0.01           # lpf switches: vctrl forced 10 mV above vcal
-SBMODEL = ROOT / "model" / "build" / "sbmodel"
 MODEL_ROWS = ["lock_ns", "relock_ns", "code_excess_mhz", "cal_ns", "bw_min_mhz", "bw_max_mhz", "pm_min_deg",
               "span_bw_min_mhz", "span_bw_max_mhz", "span_pm_min_deg", "gain_span_min", "gain_span_max"]
 
@@ -80,23 +79,6 @@ def window_codes(f_vcal, n_range=N_RANGE):
     chosen = {n: nearest_code(f_vcal, n * FREF) for n in n_range}
     codes = list(range(max(min(chosen.values()) - 1, 0), min(max(chosen.values()) + 1, 63) + 1))
     return chosen, codes
-
-
-OP_FAILED = re.compile(r"operating point could not|Transient op failed|DC solution failed", re.I)
-
-
-def run_op_retry(b, name, title, body, ctl, stop):
-    """One deck; when its operating point fails, once more with vcal's node set to vdd/2 for the op's first
-    solution: at ff (-40 C) the op of the ring and bias turned NaN for one deck and converged for a near-identical
-    one (doc/failures.md, Model bench). Any other failure stands."""
-    try:
-        return b.run(name, b.deck(title, body, ctl), stop)
-    except BenchError as error:
-        if not OP_FAILED.search(str(error)):
-            raise
-        b.note(f"run {name}: {error}; run again with .nodeset v(vcal) = vdd/2")
-        return b.run(name, b.deck(title + ", op from vcal = vdd/2", body + f"\n.nodeset v(vcal)={b.vdd / 2:.6g}", ctl),
-                     stop)
 
 
 def osc_run(b, name, title, codes, vctrls, durations, windows, divider=None, tmax=TMAX_OSC):
@@ -298,19 +280,6 @@ echo tend_s = $&tend"""
     return body, ctl, stop
 
 
-def echoed(log, name, run):
-    m = re.findall(rf"^{name} = (\S+)", log, re.M)
-    if not m:
-        raise BenchError(f"run {run} printed no {name}")
-    try:
-        value = float(m[-1])
-    except ValueError:
-        raise BenchError(f"run {run}: {name} = {m[-1]} is not a number")
-    if not math.isfinite(value):
-        raise BenchError(f"run {run}: {name} = {m[-1]}")
-    return value
-
-
 POINT = re.compile(r"^pump_point = (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 
 
@@ -386,36 +355,6 @@ def gain_at_vcal(params, code):
     return float(icp * params["lpf"]["r1_ohm"] * kvf), float(kvf), float(icp)
 
 
-def run_pool(jobs, workers=2):
-    """Jobs (name, function) at most `workers` at a time, in order of submission; the first failure stands."""
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [(name, pool.submit(fn)) for name, fn in jobs]
-        return {name: fut.result() for name, fut in futures}
-
-
-def parse_figures(text, names=MODEL_ROWS):
-    """`name = number` lines; every name asked for must be there, once, and a finite number."""
-    found = {}
-    for line in text.splitlines():
-        m = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", line)
-        if not m:
-            continue
-        try:
-            value = float(m.group(2))
-        except ValueError:
-            raise BenchError(f"sbmodel: {m.group(1)} = {m.group(2)} is not a number")
-        if m.group(1) in found:
-            raise BenchError(f"sbmodel printed {m.group(1)} twice")
-        found[m.group(1)] = value
-    missing = [n for n in names if n not in found]
-    if missing:
-        raise BenchError(f"sbmodel printed no {', '.join(missing)}")
-    bad = [n for n in names if not math.isfinite(found[n])]
-    if bad:
-        raise BenchError(f"sbmodel printed {', '.join(f'{n} = {found[n]}' for n in bad)}")
-    return found
-
-
 def sbmodel(b, params_path, program=SBMODEL):
     if not program.is_file():
         b.note(f"{program} is missing: make model")
@@ -430,7 +369,7 @@ def sbmodel(b, params_path, program=SBMODEL):
     if done.returncode != 0:
         raise BenchError(f"sbmodel failed (exit {done.returncode}); see {b.dir / 'sbmodel.out'}")
     b.note(f"sbmodel figures: {time.time() - start:.1f} s")
-    return parse_figures(done.stdout)
+    return parse_figures(done.stdout, MODEL_ROWS)
 
 
 def block_logs(b, cost):

@@ -16,14 +16,17 @@
 #   pump    .noise of the pump, up and dn on together at the lock point's vctrl, with bias: the output current
 #           noise, averaged by the on fraction t_reset f_ref
 # The model (model/noise.hpp) shapes each source with the loop at N = 20 and integrates 10 kHz .. 100 MHz.
+import json
 import math
 import re
+import subprocess
 import time
 
 import numpy as np
 
 from . import circuit
 from .bench import ROOT, BenchError
+from .common import SBMODEL, echoed, parse_figures, run_op_retry, run_pool
 from .params import FREF, ISEL, TMAX_RING
 
 N_NOISE = 20                   # the lock point of the budget
@@ -569,7 +572,6 @@ def group(dev, prefix, leave_out=()):
 # ---- the runs ----
 def measure(b, params, code, jobs, cost):
     """The noise runs at the N = 20 lock point of `code`; the parameter file's noise section."""
-    from .model import echoed, run_op_retry, run_pool   # noqa: the bench's runs (an op that fails once more from vcal)
     t_all = time.time()
     target = N_NOISE * FREF
     w = params["osc"]["window"]
@@ -703,9 +705,6 @@ def measure(b, params, code, jobs, cost):
 
 def budget(b, params, path, code, jobs, cost):
     """Bench model's jitter rows: the noise runs, params.json's noise section, `sbmodel params.json jitter`."""
-    from .model import SBMODEL, parse_figures   # noqa: the bench's model program and its reader
-    import json
-    import subprocess
     params["noise"] = measure(b, params, code, jobs, cost)
     path.write_text(json.dumps(params, indent=1) + "\n")
     b.note(f"params with the noise section: {path}")
