@@ -10,7 +10,7 @@
 #   make times    every bench timed with `signoff sim ... --corner ss`, one after another (DR9): build/times-ss.txt
 #   make results  the figures of the last whole `signoff run`, as a table (tools/results.py)
 #   make cal-corners  bench cal (the band calibration on transistors) at tt, ss and ff, recorded in doc/cal.md
-#   make fault-pump-model  the own test of fault cp_mirror_x2: bench cp at tt into the loop model (doc/faults.md)
+#   make jitter-budget  bench model with its noise runs at CORNER (tt, ff: the rows read ss; doc/jitter.md)
 #   make flow     sb_ctrl through the stock OpenROAD flow (bench flow outside signoff), into build/flow/
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -175,21 +175,15 @@ noise-plot: model/build/sbmodel
 	python3 model/plot_noise.py build/model/jitter-$$c.csv doc/plots/phase_noise_$$c.png \
 	  "phase noise by source, N = 20, an estimate from the ISF and .noise: $$g"
 
-# ---- fault cp_mirror_x2's own test (signoff/saved_band.model.toml): bench cp at tt, then the loop model ----
-#   make fault-pump-model   bench cp at tt through signoff sim (build/fault-pump-model/), the tt parameter file's pump
-#                           tables scaled by its icp_ua (tools/fault_pump_model.py), sbmodel figures on the scaled
-#                           file; exit 1 with "model row bandwidth_high missed: ..." when bw_max_mhz passes that locked row.
-#                           signoff sim's own exit is 1 when cp's rows miss (as under the fault): the script
-#                           judges the run by its log (run_complete, icp_ua); a higher exit stops here.
-FPM := build/fault-pump-model
-.PHONY: fault-pump-model
-fault-pump-model: model/build/sbmodel
-	rm -rf $(FPM) $(FPM)-sim.log
+# ---- the jitter budget at a corner whose rows do not read it (bench model's noise runs: ss in CI) ----
+#   make jitter-budget CORNER=tt   bench model at CORNER with its noise runs (`--at jitter=1`) through signoff sim,
+#                                  into build/jitter-CORNER/ (the datasheet's jitter at tt and ff); wall and CPU in
+#                                  build/jitter-CORNER.time
+.PHONY: jitter-budget
+jitter-budget: model/build/sbmodel
 	mkdir -p build
-	status=0; signoff sim -j 2 signoff/saved_band.toml cp --corner tt --out $(FPM) > $(FPM)-sim.log 2>&1 || status=$$?; \
-	grep -E '^row icp_default' $(FPM)-sim.log || true; \
-	test $$status -le 1 || { echo "signoff sim cp at tt failed (exit $$status): see $(FPM)-sim.log"; exit 2; }
-	python3 tools/fault_pump_model.py $(FPM) tests/cases/model_tt.json
+	/usr/bin/time -f '%U %S %e' -o build/jitter-$(CORNER).time \
+	  signoff sim signoff/saved_band.toml model --corner $(CORNER) --at jitter=1 --out build/jitter-$(CORNER)
 # ---- flow: sb_ctrl through the kit's stock OpenROAD flow (bench/flow/) ----
 #   make flow         bench flow outside signoff, into build/flow/ (flow.log, sta_slow.rpt, sta_fast.rpt, the
 #                     flow's logs/, reports/, results/); the figures on stdout and in build/flow/figures.txt

@@ -528,3 +528,26 @@ def test_div_plan_room_and_step_by_supply():
     assert model.div_plan(0.665, 4e9)[0] > model.div_plan(0.665, 5e9)[0]
     assert model.div_plan(0.735, 5e9)[2] == pytest.approx(2e-12)
     assert model.div_plan(0.7, 5e9)[2] == pytest.approx(3e-12)
+
+
+# ---- bench model: its ring runs' step and where its jitter budget runs ----
+def test_band_runs_step_by_supply():
+    assert model.tmax_bands(0.665) == pytest.approx(3e-12) and model.tmax_bands(0.7) == pytest.approx(3e-12)
+    assert model.tmax_bands(0.735) == pytest.approx(2e-12)
+    assert model.TMAX_OSC == pytest.approx(2e-12)      # osc_run's own default: bench cal's band table keeps 2 ps
+
+
+def test_jitter_budget_at_the_rows_corners():
+    """The noise runs at the corners of the locked rows that read model.jitter_ps, and where jitter = 1."""
+    import tomllib
+    from conftest import ROOT
+    from sb.params import JITTER_CORNERS
+    limits = tomllib.loads((ROOT / "signoff" / "saved_band.limits.toml").read_text())
+    rows = [r for r in limits["spec"] if r["figure"].startswith("model.jitter")]
+    assert rows and all(tuple(r.get("corners", ())) == JITTER_CORNERS for r in rows)
+    assert [model.jitter_here(c, {}) for c in ("tt", "ss", "ff")] == [False, True, False]
+    assert [model.jitter_here(c, {"SIGNOFF_JITTER": "1"}) for c in ("tt", "ss", "ff")] == [True, True, True]
+    assert model.jitter_here("ss", {"SIGNOFF_JITTER": "0"}) and not model.jitter_here("tt", {"SIGNOFF_JITTER": "0.0"})
+    for bad in ("2", "yes", ""):
+        with pytest.raises(BenchError, match="SIGNOFF_JITTER"):
+            model.jitter_here("tt", {"SIGNOFF_JITTER": bad})

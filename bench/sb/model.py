@@ -9,28 +9,33 @@
 #   pump             pump currents over vctrl, sourced and sunk: short transients as bench cp's
 #   lpf              lpf R1 C1 C2 and the bias's R_vcal (AC), the lpf switches (op)
 #   pfd              pfd reset pulse and t_ld (transient); pump, lpf and pfd run one after another
-#   noise runs       the jitter budget's ISF, .noise and q_max runs at the N = 20 lock point (bench/sb/noise.py)
+#   noise runs       the jitter budget's ISF, .noise and q_max runs at the N = 20 lock point (bench/sb/noise.py), at
+#                    the corners of the rows that read it (ss) or where `--at jitter=1` asks for them
+# The ring runs (vcal, window, div) take a 3 ps largest step below 0.72 V of supply (tt, ss) and 2 ps above (ff).
 # Then params.json in $SIGNOFF_DIR, and `model/build/sbmodel params.json figures` for the rows.
 import json
 import math
+import os
 import re
 import subprocess
 import time
 
 import numpy as np
 
-from . import circuit, measure
+from . import circuit, measure, noise
 from .bench import ROOT, BenchError
 from .blocks import divider_delay, nearest_code
 from .common import SBMODEL, echoed, parse_figures, run_op_retry, run_pool
-from .params import FREF, ISEL, T_DIV_RELEASE, T_RAMP
+from .params import FREF, ISEL, JITTER_CORNERS, T_DIV_RELEASE, T_RAMP
 
 N_RANGE = range(16, 21)  # the register's N (DR4)
 N_DEFAULT = 20
 K_DEFAULT = 16
 CODES = range(64)
 WINDOW_POINTS = 7        # grid over [0.20, vdd - 0.20]: vdd/2 is its middle point
-TMAX_OSC = 2e-12         # largest step with the ring running: bench osc's (4 ps aborts on this kit)
+TMAX_OSC = 2e-12         # largest step with the ring running: bench osc's (4 ps aborts on this kit); bench cal's band table
+TMAX_BANDS = 3e-12       # vcal and window runs below BANDS_VDD of supply (tt, ss), as bench loop's cal and fit runs
+BANDS_VDD = 0.72         # at or above it (ff) TMAX_OSC: 3 ps stopped the ring there (doc/failures.md, CI budget)
 T_FIRST = 0.5e-9         # added to a run's first level: the ring starts from the op within 0.3 ns
 SETTLE_CODE = 60e-12     # after a code step (vtp and vtn settle in about 7 ps; bench osc waits 50 ps)
 SETTLE_VCTRL = 100e-12   # after a vctrl step (vco_vi's mirrors)
@@ -110,6 +115,11 @@ def osc_run(b, name, title, codes, vctrls, durations, windows, divider=None, tma
         out.append((f, float(np.mean(d["v(vctrl)"][sel])), float(np.mean(d["v(vcal)"][sel]))))
     b.note(f"run {name}: {len(codes)} levels, {stop * 1e9:.2f} ns, {seconds:.1f} s")
     return out, d, seconds
+
+
+def tmax_bands(vdd):
+    """The vcal and window runs' largest step, by the supply."""
+    return TMAX_BANDS if vdd < BANDS_VDD else TMAX_OSC
 
 
 def div_plan(vdd, f_code, n=N_DEFAULT):
@@ -445,10 +455,26 @@ def loop_params(b, code, fit, fcal, fit_dv):
     return path
 
 
+def jitter_here(corner, environ=os.environ):
+    """The jitter budget's noise runs: at JITTER_CORNERS, or where the run sets the parameter jitter = 1
+    (SIGNOFF_JITTER, from `signoff sim ... --at jitter=1`); any other value of it is an error."""
+    asked = environ.get("SIGNOFF_JITTER")
+    if asked is None:
+        return corner in JITTER_CORNERS
+    try:
+        value = float(asked)
+    except ValueError:
+        value = None
+    if value not in (0.0, 1.0):
+        raise BenchError(f"SIGNOFF_JITTER = {asked}: the parameter jitter is 1 (the noise runs) or 0")
+    return value == 1.0 or corner in JITTER_CORNERS
+
+
 def model(b, jobs=2):
     t_all = time.time()
     b.note(f"bench model at {b.corner}: vdd = {b.vdd} V, temp = {b.temp} C, rscale = {b.rscale}, "
-           f"cscale = {b.cscale}, wirex = {b.wirex}")
+           f"cscale = {b.cscale}, wirex = {b.wirex}; ring runs at most {tmax_bands(b.vdd) * 1e12:g} ps a step; "
+           f"jitter budget {'run' if jitter_here(b.corner) else 'not run'} here")
     cost = {}
 
     # every code at vcal, in two runs, beside the blocks deck
@@ -460,7 +486,7 @@ def model(b, jobs=2):
         def job():
             d, w = vcal_plan(part)
             out, _, s = osc_run(b, f"vcal_{'ab'[k]}", f"ring at codes {part[0]}..{part[-1]}, vctrl = vcal",
-                                part, [None] * len(part), d, w)
+                                part, [None] * len(part), d, w, tmax=tmax_bands(b.vdd))
             cost[f"vcal_{'ab'[k]}"] = s
             return out
         return job
@@ -489,7 +515,7 @@ def model(b, jobs=2):
         def job():
             lv, d, w = window_plan(b.vdd, part, f_vcal)
             out, _, s = osc_run(b, f"window_{'ab'[k]}", f"ring at codes {part}, vctrl over 0 .. vdd",
-                                [c for c, _ in lv], [v for _, v in lv], d, w)
+                                [c for c, _ in lv], [v for _, v in lv], d, w, tmax=tmax_bands(b.vdd))
             cost[f"window_{'ab'[k]}"] = s
             return list(zip(lv, out))
         return job
@@ -571,6 +597,9 @@ def model(b, jobs=2):
         b.figure(name, figs[name], "sbmodel figures")
 
     # the jitter budget: noise runs at the N = 20 lock point, params.json's noise section, the jitter rows
-    from . import noise
-    noise.budget(b, params, path, c20, jobs, cost)
+    if jitter_here(b.corner):
+        noise.budget(b, params, path, c20, jobs, cost)
+    else:
+        b.note(f"jitter budget: not run at {b.corner}; the rows jitter and jitter_stretch judge "
+               f"{', '.join(JITTER_CORNERS)} (--at jitter=1 runs it here: make jitter-budget CORNER={b.corner})")
     b.note(f"bench model: {time.time() - t_all:.0f} s in all")

@@ -26,3 +26,8 @@ RING_VDD = 0.72          # at or above it (ff) TMAX_RING: 3 ps stopped the ring 
 def tmax_loop(vdd):
     """Bench loop's largest step with the transistor ring running, by the supply: fit and run (b) take the same."""
     return TMAX_LOOP if vdd < RING_VDD else TMAX_RING
+
+
+# bench model
+JITTER_CORNERS = ("ss",)  # its jitter budget's noise runs: the corners of the locked rows jitter and jitter_stretch
+                          # (elsewhere `--at jitter=1` asks for them: make jitter-budget)
