@@ -531,10 +531,10 @@ def test_div_plan_room_and_step_by_supply():
 
 
 # ---- bench model: its ring runs' step and where its jitter budget runs ----
-def test_band_runs_step_by_supply():
-    assert model.tmax_bands(0.665) == pytest.approx(3e-12) and model.tmax_bands(0.7) == pytest.approx(3e-12)
-    assert model.tmax_bands(0.735) == pytest.approx(2e-12)
-    assert model.TMAX_OSC == pytest.approx(2e-12)      # osc_run's own default: bench cal's band table keeps 2 ps
+def test_vcal_runs_step_by_supply():
+    assert model.tmax_vcal(0.665) == pytest.approx(3e-12) and model.tmax_vcal(0.7) == pytest.approx(3e-12)
+    assert model.tmax_vcal(0.735) == pytest.approx(2e-12)
+    assert model.TMAX_OSC == pytest.approx(2e-12)      # osc_run's default: the window runs and bench cal's band table
 
 
 def test_jitter_budget_at_the_rows_corners():

@@ -11,7 +11,8 @@
 #   pfd              pfd reset pulse and t_ld (transient); pump, lpf and pfd run one after another
 #   noise runs       the jitter budget's ISF, .noise and q_max runs at the N = 20 lock point (bench/sb/noise.py), at
 #                    the corners of the rows that read it (ss) or where `--at jitter=1` asks for them
-# The ring runs (vcal, window, div) take a 3 ps largest step below 0.72 V of supply (tt, ss) and 2 ps above (ff).
+# The vcal and div runs take a 3 ps largest step below 0.72 V of supply (tt, ss) and 2 ps above (ff); the window
+# runs 2 ps.
 # Then params.json in $SIGNOFF_DIR, and `model/build/sbmodel params.json figures` for the rows.
 import json
 import math
@@ -34,8 +35,9 @@ K_DEFAULT = 16
 CODES = range(64)
 WINDOW_POINTS = 7        # grid over [0.20, vdd - 0.20]: vdd/2 is its middle point
 TMAX_OSC = 2e-12         # largest step with the ring running: bench osc's (4 ps aborts on this kit); bench cal's band table
-TMAX_BANDS = 3e-12       # vcal and window runs below BANDS_VDD of supply (tt, ss), as bench loop's cal and fit runs
-BANDS_VDD = 0.72         # at or above it (ff) TMAX_OSC: 3 ps stopped the ring there (doc/failures.md, CI budget)
+TMAX_VCAL = 3e-12        # vcal runs below VCAL_VDD of supply (tt, ss), as bench loop's cal runs; the window runs keep
+                         # TMAX_OSC: at 3 ps the loop's gain at N = 20 moved 2.7% at ss (doc/failures.md, CI budget)
+VCAL_VDD = 0.72          # at or above it (ff) TMAX_OSC: 3 ps stopped the ring there (doc/failures.md, CI budget)
 T_FIRST = 0.5e-9         # added to a run's first level: the ring starts from the op within 0.3 ns
 SETTLE_CODE = 60e-12     # after a code step (vtp and vtn settle in about 7 ps; bench osc waits 50 ps)
 SETTLE_VCTRL = 100e-12   # after a vctrl step (vco_vi's mirrors)
@@ -117,9 +119,9 @@ def osc_run(b, name, title, codes, vctrls, durations, windows, divider=None, tma
     return out, d, seconds
 
 
-def tmax_bands(vdd):
-    """The vcal and window runs' largest step, by the supply."""
-    return TMAX_BANDS if vdd < BANDS_VDD else TMAX_OSC
+def tmax_vcal(vdd):
+    """The vcal runs' largest step, by the supply."""
+    return TMAX_VCAL if vdd < VCAL_VDD else TMAX_OSC
 
 
 def div_plan(vdd, f_code, n=N_DEFAULT):
@@ -473,7 +475,7 @@ def jitter_here(corner, environ=os.environ):
 def model(b, jobs=2):
     t_all = time.time()
     b.note(f"bench model at {b.corner}: vdd = {b.vdd} V, temp = {b.temp} C, rscale = {b.rscale}, "
-           f"cscale = {b.cscale}, wirex = {b.wirex}; ring runs at most {tmax_bands(b.vdd) * 1e12:g} ps a step; "
+           f"cscale = {b.cscale}, wirex = {b.wirex}; vcal runs at most {tmax_vcal(b.vdd) * 1e12:g} ps a step; "
            f"jitter budget {'run' if jitter_here(b.corner) else 'not run'} here")
     cost = {}
 
@@ -486,7 +488,7 @@ def model(b, jobs=2):
         def job():
             d, w = vcal_plan(part)
             out, _, s = osc_run(b, f"vcal_{'ab'[k]}", f"ring at codes {part[0]}..{part[-1]}, vctrl = vcal",
-                                part, [None] * len(part), d, w, tmax=tmax_bands(b.vdd))
+                                part, [None] * len(part), d, w, tmax=tmax_vcal(b.vdd))
             cost[f"vcal_{'ab'[k]}"] = s
             return out
         return job
@@ -515,7 +517,7 @@ def model(b, jobs=2):
         def job():
             lv, d, w = window_plan(b.vdd, part, f_vcal)
             out, _, s = osc_run(b, f"window_{'ab'[k]}", f"ring at codes {part}, vctrl over 0 .. vdd",
-                                [c for c, _ in lv], [v for _, v in lv], d, w, tmax=tmax_bands(b.vdd))
+                                [c for c, _ in lv], [v for _, v in lv], d, w)
             cost[f"window_{'ab'[k]}"] = s
             return list(zip(lv, out))
         return job
