@@ -357,3 +357,8 @@ def test_noise_and_model_share_one_home():
     assert "from .model" not in text and "import model" not in text
     assert noise.run_op_retry is common.run_op_retry and noise.echoed is common.echoed
     assert noise.SBMODEL == common.SBMODEL
+
+
+def test_isf_runs_step_by_supply():
+    assert noise.tmax_isf(0.665) == pytest.approx(3e-12) and noise.tmax_isf(0.7) == pytest.approx(3e-12)
+    assert noise.tmax_isf(0.735) == pytest.approx(2e-12)

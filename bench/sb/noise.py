@@ -27,9 +27,12 @@ import numpy as np
 from . import circuit
 from .bench import ROOT, BenchError
 from .common import SBMODEL, echoed, parse_figures, run_op_retry, run_pool
-from .params import FREF, ISEL, TMAX_RING
+from .params import FREF, ISEL, RING_VDD, TMAX_RING
 
 N_NOISE = 20                   # the lock point of the budget
+TMAX_ISF = 3e-12               # lead and isf runs' largest step below RING_VDD of supply (ss): the ring's phase noise
+                               # within 0.2% of 2 ps's, jitter_ps 2.513 -> 2.511 ps (model@ss, 2026-12-21 07:12); at or
+                               # above it (ff) TMAX_RING, as 3 ps stopped the ring there (doc/failures.md, CI budget)
 M_PHASES = 16                  # kick phases a cycle, each kicked with +Q and -Q (20 cost 2.9 core-minutes at ss)
 LIN_EVERY = 6                  # every 6th phase (0, 6, 12) also with +2 Q and -2 Q: 38 kicks in all
 SPAN = 1.12                    # cycles the phases are spread over: 0.06 a side for the period's drift
@@ -52,6 +55,11 @@ CP_SERVO = ["nstn", "nsn1", "nsn2", "nsa1", "nsc1", "nsa2", "nsc2", "nstp", "nsp
             "rsa1", "rsa2", "rsd", "rz"]
 CP_DUMMY_SWITCHES = [f"nt{u}{s}{t}" for u in "abc" for s in "vw" for t in "np"]
 ROWS = ["jitter_ps", "jitter_ring_ps", "jitter_vcovi_ps", "jitter_bias_ps", "jitter_cp_ps", "jitter_r1_ps"]
+
+
+def tmax_isf(vdd):
+    """The lead and isf runs' largest step, by the supply."""
+    return TMAX_ISF if vdd < RING_VDD else TMAX_RING
 
 
 def grid(lo=F_LO, hi=F_HI, per_dec=PER_DEC):
@@ -597,13 +605,13 @@ def measure(b, params, code, jobs, cost):
         body, _, _ = ring_deck(b, code, vctrl, i_vco, netlist_text)
         stop = T_LEAD + T_PHASE
         cost["noise_lead"] = run_op_retry(b, "noise_lead", "ring at the lock point, no kicks", body,
-                                          b.control(stop, TMAX_RING, RING_VECTORS, "lead.dat"), stop)
+                                          b.control(stop, tmax_isf(b.vdd), RING_VECTORS, "lead.dat"), stop)
         period, t_rise = lead_timing(ring_edges(b.data("lead.dat"), b.vdd), T_LEAD, stop)
         times, charges = kick_plan(t_rise, period)
         body, ring_lines, stage_ports = ring_deck(b, code, vctrl, i_vco, netlist_text, (times, charges))
         stop = float(times[-1] + 2.2 * period)
         cost["noise_isf"] = run_op_retry(b, "noise_isf", "ring kicked at r0 (ISF)", body,
-                                         b.control(stop, TMAX_RING, RING_VECTORS, "isf.dat"), stop)
+                                         b.control(stop, tmax_isf(b.vdd), RING_VECTORS, "isf.dat"), stop)
         b.note(f"noise lead: i_vco {i_vco * 1e6:.3f} uA (noise_vco's op), period {period * 1e12:.3f} ps, r0 rise at "
                f"{t_rise * 1e9:.4f} ns; {len(times)} kicks {times[0] * 1e9:.3f} .. {times[-1] * 1e9:.3f} ns")
         return (b.data("isf.dat"), times, charges, ring_lines, stage_ports, period, c_node), b.data("vco_noise.dat")

@@ -746,6 +746,19 @@ Bench runs with every wire load doubled (wirex = 2) against the corners' own (do
   chgtol=1e-16` (the charge tolerance that cured the step collapse in bench bias, Pump), 2026-12-21 00:26: "timestep
   too small" at xb.pdb, 21.50 ns (osc) and 18.77 ns (osc_supply), later than the 0.185 ns at 3 ps without it. Fix:
   none; the oscillator decks keep 2 ps at ff.
+- **Bench model's window runs at 3 ps moved the loop's gain at N = 20 by 2.7%.** Runs: model@ss (signoff sim,
+  2026-12-21 07:04, vcal and window runs at a 3 ps largest step) against model@ss on the committed tree (06:46, 2
+  ps). Every level of the window table came out 0.06 to 0.08% lower, all codes alike (code 7 at 0.4208 V: 5.03541 ->
+  5.03212 GHz), so the N = 20 lock point moved from 0.4003 to 0.4026 V, where code 7's table bends (its slope 1.60
+  GHz/V below 0.42 V, 2.86 above): Kv there 1.502 -> 1.543 GHz/V, bw_min_mhz 7.927 -> 8.127 MHz (+2.5%), bw_max_mhz
+  10.19 -> 10.09, pm_min_deg 59.01 -> 59.14; span_bw_min_mhz 7.248 -> 7.239 and gain_span_min 0.1901 -> 0.1898
+  moved by 0.2% at most, jitter_ps 2.513 -> 2.512. The bench's own spread on these figures: model@ss with the window
+  runs at 2 ps and the vcal runs at 3 ps (07:12), whose window levels moved only because their windows were sized
+  from the new vcal table (0.03% shorter on average), read the same levels within 0.11% and moved bw_min_mhz by
+  +0.8%, span_bw_max_mhz by +1.4% and gain_span_max by +1.5%. Against that accuracy (1.5% on the loop's figures),
+  bw_min_mhz moved too far. Cause: a figure read at an interpolated lock point carries the table's curvature, so a
+  0.07% shift of f moves it by 2.5%. Fix: the window runs keep 2 ps; the vcal runs (the band table that the search
+  reads, no slope taken) take 3 ps at tt and ss.
 
 ## Jitter
 

@@ -6,16 +6,18 @@ charge kicks in a transient, each device's noise from ngspice's .noise (thermal 
 BSIM-CMG models, each source shaped by the loop's transfer functions in the loop model. It is not the jitter of a
 noiseless transient. Reference ideal; the pfd, the divider and the phase buffers add no noise in it.
 
-Bench model (`bench/loop.py model`, noise runs in `bench/sb/noise.py`) makes it at every corner and prints
-`jitter_ps` and the budget by source; the locked rows `jitter` (4 ps) and `jitter_stretch` (3 ps) judge it at ss.
-`make noise-plot PARAMS=RUN/params.json` (model/plot_noise.py) draws the phase noise by source from a run's
-parameter file.
+Bench model (`bench/loop.py model`, noise runs in `bench/sb/noise.py`) makes it at ss, where the locked rows `jitter`
+(4 ps) and `jitter_stretch` (3 ps) judge it, and prints `jitter_ps` and the budget by source. At tt and ff no row
+reads it, so CI leaves the noise runs out there; `make jitter-budget CORNER=tt` (or ff) runs the same bench through
+`signoff sim ... --at jitter=1`, noise runs included, into build/jitter-CORNER/. `make noise-plot
+PARAMS=RUN/params.json` (model/plot_noise.py) draws the phase noise by source from a run's parameter file.
 
 ## Figures
 
 Runs: bench model through `signoff sim signoff/saved_band.toml model --corner C --out build/signoff/model-C`,
 2026-12-20: tt and ss side by side from 19:50 (parameter files stamped 19:56), ff from 20:01 (stamped 20:10).
-Every figure is `model.NAME` of that run. The row judges ss only; tt and ff are printed.
+Every figure is `model.NAME` of that run. The row judges ss only; tt and ff were printed by bench model then, and
+now come from `make jitter-budget CORNER=C` (these tt and ff columns are the recorded runs above).
 
 | figure | tt | ss | ff | unit | row |
 |---|---|---|---|---|---|
@@ -81,7 +83,7 @@ after bench model's other runs (the lock point needs the window table).
 - **lead**: vco_vi and the ring with the lanes' 8 fF loads, vctrl held at the lock point (where the window
   table gives N f_ref, by straight lines between its points), the ring inlined from spice/ring.sp so that its
   nodes r0..r7 are reachable; vco_vi's reference i_vco a current source at the bias's value from the vco run's
-  operating point; 2.0 ns, 1 ps steps at most. Gives the period (16 edge trains, least squares over
+  operating point; 2.0 ns, 3 ps steps at most below 0.72 V of supply (ss, tt), 2 ps at ff. Gives the period (16 edge trains, least squares over
   the last 0.5 ns) and r0's phase, by which the kicks are timed.
 - **isf**: the same deck with gaussian current pulses into r0 (sigma 1.5 ps, 1.8% of a period): at each of 16
   phases spread over 1.12 cycles from -0.06 after r0's rising crossing (the ring's period drifts by 0.1% over
