@@ -11,7 +11,7 @@ no catch. None is a switch in the product: spice/, rtl/ and bench/ stay as they 
 |---|---|---|---|---|---|
 | logic_late_upl_only | sb_lockdet's lock window sees up only, `late = upl_f` (DR1's slip) (tests/faults/logic_late_upl_only.patch) | row logic_bench (logic.failures, max 0), bench logic | 8 failed cases | 0 | copy: `signoff run signoff/saved_band.toml --only faults`, 2026-12-20 22:47; clean: `signoff sim signoff/saved_band.toml logic`, 2026-12-20 22:56 |
 | pfd_no_reset_delay | the pfd's reset delay (22 k from g1 into r's NAND) left out (tests/faults/pfd_no_reset_delay.patch) | row pfd_reset_up (pfd.reset_up_ps, 30 to 60 ps), bench pfd | 29.83 / 41.22 / 22.62 ps at tt / ss / ff: missed at tt and ff | 42.34 / 55.60 / 33.20 ps | `signoff sim signoff/saved_band.toml pfd --corner C`, 2026-12-20 22:33-22:37, both; the same on the copy in the faults run (22.62 to 41.22 ps, 2 of 3 outside) |
-| cp_mirror_x2 | the pump's up sources at twice their fins against the reference (tests/faults/cp_mirror_x2.patch) | own test `make fault-pump-model`: bench cp at tt, the model's tt parameters with the pump scaled to it; locked row bandwidth_high (model.bw_max_mhz, max 13 MHz) | Icp 100.83 uA; bw_max_mhz 19.52 MHz; exit 1, "model row bandwidth_high missed: bw_max_mhz = 19.5191 MHz above 13 MHz" | Icp 50.91 uA; bw_max_mhz 10.46 MHz; exit 0 | `make fault-pump-model` on a patched copy and on the clean project, 2026-12-20 22:57-22:59 (bench cp at tt through `signoff sim`) |
+| cp_mirror_x2 | the pump's up sources at twice their fins against the reference (tests/faults/cp_mirror_x2.patch) | row bandwidth_high (model.bw_max_mhz, max 13 MHz), bench model rerun by signoff on the copy at tt, ss and ff | at tt: icp_ua 100.83 uA, bw_max_mhz 19.54 MHz (missed); phase_margin 49.23 deg missed too | at tt: icp_ua 50.906 uA, bw_max_mhz 10.47 MHz | `signoff sim signoff/saved_band.toml model --corner tt` on a patched copy (2026-12-21 07:18) and on the clean tree (07:25) |
 | flow_route_passes | detailed routing capped at its second pass, a run-time cut left in bench/flow/config.mk (tests/faults/flow_route_passes.patch) | row flow_violations (flow.violations, max 0), bench flow | 20 routing DRC violations | 0 | CI run of 2026-12-21 01:16 (doc/flow.md, Layout fault) |
 
 ## pfd_no_reset_delay
@@ -42,50 +42,35 @@ alone at tt, ss and ff.
 The up sources of units A, B and C go from 80, 80, 160 fins to 160, 160, 320 against the 32-fin reference that
 carries i_cp (10 uA): Icp doubles at every isel, and the servo sets the dn sources to match.
 
-Bench cp at tt (`signoff sim signoff/saved_band.toml cp --corner tt`, 2026-12-20 22:39 to 22:44):
+`fails = "spec:bandwidth_high"`: signoff plants the patch in a copy and reruns bench model there, at every corner of
+the row (tt, ss, ff); the bench's own pump run reads the patched pump, and the loop model takes its Icp from it.
+Bench model at tt (`signoff sim signoff/saved_band.toml model --corner tt`, 2026-12-21, this branch: on a copy with
+the patch applied by `patch -p1`, 07:18 to 07:24, and on the clean tree, 07:25 to 07:31):
 
-| figure | clean | copy |
-|---|---|---|
-| icp_ua (isel 01, vdd/2) | 50.906 uA | 100.828 uA |
-| icp_flat_pct | 0.455 % | 0.521 % |
-| cp_mismatch (mismatch_pct) | 1.31 % | 0.83 % |
-| run_complete | 1 | 1 |
-
-The block row icp_default (45 to 55 uA, tt) fails on the copy as well. The fault is aimed at the model: the model
-bench (`python3 bench/loop.py model`) costs about 25 core-minutes a corner, too much for a fault, so the fault is an
-own test.
-
-### The own test: `make fault-pump-model` (tools/fault_pump_model.py)
-
-1. `signoff sim -j 2 signoff/saved_band.toml cp --corner tt --out build/fault-pump-model` (its exit 1 from missed cp
-   rows is allowed; a higher one stops the test).
-2. From the plain tt run's log (build/fault-pump-model/spec/cp/tt/run.log): icp_ua, icp_flat_pct, run_complete = 1,
-   rscale_run = cscale_run = 1; each once and a number, or the test fails (exit 2).
-3. tests/cases/model_tt.json (bench model at tt, 2026-12-20 16:37; pump measured at isel 01): Icp = (i_up + i_dn)/2 at
-   vdd/2 = 50.906 uA. Both pump tables times measured Icp / that, written to build/fault-pump-model/model_tt_scaled.json.
-4. `model/build/sbmodel FILE figures`: bw_min_mhz, bw_max_mhz, pm_min_deg, lock_ns, printed against their locked rows.
-5. Exit 1 and "model row bandwidth_high missed: bw_max_mhz = X MHz above L MHz" when bw_max_mhz > L, the max of row
-   bandwidth_high read from signoff/saved_band.limits.toml; else exit 0. `make` then exits 2 on the copy.
-
-The scaling holds because a mirror-ratio slip scales the sources' current at one density: the table keeps its
-shape over vctrl (window spread 0.455 % clean, 0.521 % on the copy, against the file's 0.450 %). The test refuses
-to scale (exit 2) when the measured spread departs from the file's by more than 1 point. The test reads only the
-pump's current at vdd/2 and its spread; every other block keeps its tt parameters from the file.
-
-| model figure | row | clean | copy |
+| figure (bench model at tt) | row | clean | copy |
 |---|---|---|---|
-| scale factor | | 0.999992 | 1.980670 |
-| bw_min_mhz | bandwidth_low, min 7 | 9.4607 | 17.7336 |
-| bw_max_mhz | bandwidth_high, max 13 | 10.4641 | **19.5191** |
-| pm_min_deg | phase_margin, min 50 | 60.2537 | **49.2597** |
+| icp_ua (isel 01, vdd/2, from its pump run) | | 50.906 uA | 100.83 uA |
+| icp_flat_pct | | 0.449 % | 0.520 % |
+| gain_vcal | | 0.25837 | 0.51175 |
+| bw_min_mhz | bandwidth_low, min 7 | 9.468 | 17.74 |
+| bw_max_mhz | bandwidth_high, max 13 | 10.47 | **19.54** |
+| pm_min_deg | phase_margin, min 50 | 60.25 | **49.23** |
+| span_bw_max_mhz | span_bandwidth_high, max 13 | 10.98 | **20.46** |
+| span_pm_min_deg | span_phase_margin, min 50 | 59.81 | **47.93** |
+| gain_span_max | span_gain_high, max 0.3100 | 0.2891 | **0.5735** |
 | lock_ns | lock_time, max 1500 | 774 | 714 |
-| exit (tools/fault_pump_model.py) | | 0 | 1 |
 
-Runs: `make fault-pump-model`, 2026-12-20 22:57 to 22:59, on the clean project and on a copy with the patch (its
-model/build copied), side by side. Cost: clean 2:08 wall, 3.12 core-minutes (user + sys); copy 2:08 wall, 3.28
-core-minutes; a copy without model/build adds its build, 0:27 wall and 0.66 core-minutes (`make model`). The
-sbmodel figures run is 2 s; the rest is bench cp, whose signoff sim at tt also runs the two crossing rows at tt
-(cscale = rscale = 0.8, and -40 C) that the test does not read: two of its three runs.
+On the copy the greatest crossing is N = 17 at code 25 (vctrl 0.3241 V, Kv 1.662 GHz/V, Icp 101 uA): 19.537 MHz, 52%
+above the row's 13 MHz; every lock point sits inside the control window, every run of the bench reached its end,
+and the model rows not named above met. The row's other corners (ss, ff) were not run on the copy here; signoff's
+faults check runs them.
+
+Cost in CI: bench model on the copy at tt, ss and ff, as on the clean tree: about 10.0 (tt, 10.4 on the copy above:
+622.5 + 2.5 s of CPU, 5:50 wall), 8.5 (ss, its noise runs included) and FF_COST core-minutes (ff), about
+TOTAL_COST in all, against about 7.5 for the own test it replaces (bench cp at tt on a clean and on a patched copy).
+The own test (`make fault-pump-model`, tools/fault_pump_model.py, scaling the committed tt parameter file's pump
+tables by bench cp's Icp) is retired: it reused committed parameters, and bench model's own pump run never saw the
+patched pump (design review R4-4).
 
 ## The faults run
 
@@ -96,7 +81,7 @@ caught in 712 s, its report's lines:
 |---|---|
 | logic_late_upl_only | caught by spec:logic_bench: 8 (at most 0) at tt |
 | pfd_no_reset_delay | caught by spec:pfd_reset_up: 22.621 ps (at least 30, at most 60) at ff; 3 values from 22.621 to 41.223, 2 outside |
-| cp_mirror_x2 | the command exited with 2 and printed 'model row bandwidth_high missed' |
+| cp_mirror_x2 | the command exited with 2 and printed 'model row bandwidth_high missed' (the own test, retired since: section cp_mirror_x2) |
 | flow_route_passes | caught by spec:flow_violations: 20 (at most 0) at tt |
 
 In a whole run signoff reruns each fault's row on its patched copy only, and runs an own test on a clean and on a
