@@ -65,9 +65,11 @@ above the row's 13 MHz; every lock point sits inside the control window, every r
 and the model rows not named above met. The row's other corners (ss, ff) were not run on the copy here; signoff's
 faults check runs them.
 
-Cost in CI: bench model on the copy at tt, ss and ff, as on the clean tree: about 10.0 (tt, 10.4 on the copy above:
-622.5 + 2.5 s of CPU, 5:50 wall), 8.5 (ss, its noise runs included) and FF_COST core-minutes (ff), about
-TOTAL_COST in all, against about 7.5 for the own test it replaces (bench cp at tt on a clean and on a patched copy).
+Cost in CI: bench model on the copy at tt, ss and ff, as on the clean tree (`/usr/bin/time` of `signoff sim ... model
+--corner C`, user + sys, 2026-12-21, this branch): 10.4 core-minutes at tt (the copy above, 5:50 wall; the clean tree
+10.0), 8.5 at ss (its noise runs included, 5:20 wall, 07:12) and 14.8 at ff (8:09 wall, 07:43): about 33
+core-minutes a faults run, against about 7.5 for the own test it replaces (bench cp at tt on a clean and on a
+patched copy).
 The own test (`make fault-pump-model`, tools/fault_pump_model.py, scaling the committed tt parameter file's pump
 tables by bench cp's Icp) is retired: it reused committed parameters, and bench model's own pump run never saw the
 patched pump (design review R4-4).

@@ -159,6 +159,15 @@ time: noise_vco, noise_cnode, noise_lead and noise_isf one after another beside 
 They add 2.0 to 2.6 core-minutes a corner against the 3 allowed; the spread is the machine's load (the ring's
 transient ran 5.7 to 7.7 s a simulated ns).
 
+Since 2026-12-21 CI makes the noise runs at ss only (bench/sb/params.py, JITTER_CORNERS: the corners of the rows
+that read them), and the lead and isf runs take 3 ps at most below 0.72 V of supply (2 ps at ff, where 3 ps stopped
+the ring in bench osc). At ss, the same bench before and after (`signoff sim ... model --corner ss`, 2026-12-21
+06:46 and 07:12): noise_isf 76.8 -> 46.4 s, noise_lead 8.9 -> 6.7 s; the ISF's Gamma rms 0.2501 -> 0.2499, the
+ring's phase noise 0.2% lower at every offset, jitter_ps 2.513 -> 2.511 ps (ring 1.997 -> 1.989, vco_vi 1.324 ->
+1.331, cp 0.611 -> 0.613, R1 0.422 -> 0.424, bias 0.1460 -> 0.1465 ps; the loop's crossing at N = 20 moved 7.927 ->
+7.990 MHz with the window table, doc/failures.md, CI budget). tt and ff left out: 78 to 83 s of noise runs a corner
+(model@tt 06:55, model@ff 07:32, before).
+
 ## Not in the budget
 
 - The reference (ideal), the pfd's and divider's noise, the phase buffers' (after the ring node), the cap
