@@ -17,7 +17,10 @@ PARAMS=RUN/params.json` (model/plot_noise.py) draws the phase noise by source fr
 Runs: bench model through `signoff sim signoff/saved_band.toml model --corner C --out build/signoff/model-C`,
 2026-12-20: tt and ss side by side from 19:50 (parameter files stamped 19:56), ff from 20:01 (stamped 20:10).
 Every figure is `model.NAME` of that run. The row judges ss only; tt and ff were printed by bench model then, and
-now come from `make jitter-budget CORNER=C` (these tt and ff columns are the recorded runs above).
+now come from `make jitter-budget CORNER=C` (these tt and ff columns are the recorded runs above). The target at tt
+on the tree of 2026-12-21 (`make jitter-budget CORNER=tt`, 07:54 to 08:02 UTC, 12.2 core-minutes, 7:19 wall) gave
+jitter_ps 1.823 ps (ring 1.309, vco_vi 1.173, cp 0.3102, R1 0.3645, bias 0.0782 ps), the tt column within 0.002
+ps; ff was not rerun.
 
 | figure | tt | ss | ff | unit | row |
 |---|---|---|---|---|---|
