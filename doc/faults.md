@@ -11,7 +11,7 @@ no catch. None is a switch in the product: spice/, rtl/ and bench/ stay as they 
 |---|---|---|---|---|---|
 | logic_late_upl_only | sb_lockdet's lock window sees up only, `late = upl_f` (DR1's slip) (tests/faults/logic_late_upl_only.patch) | row logic_bench (logic.failures, max 0), bench logic | 8 failed cases | 0 | copy: `signoff run signoff/saved_band.toml --only faults`, 2026-12-20 22:47; clean: `signoff sim signoff/saved_band.toml logic`, 2026-12-20 22:56 |
 | pfd_no_reset_delay | the pfd's reset delay (22 k from g1 into r's NAND) left out (tests/faults/pfd_no_reset_delay.patch) | row pfd_reset_up (pfd.reset_up_ps, 30 to 60 ps), bench pfd | 29.83 / 41.22 / 22.62 ps at tt / ss / ff: missed at tt and ff | 42.34 / 55.60 / 33.20 ps | `signoff sim signoff/saved_band.toml pfd --corner C`, 2026-12-20 22:33-22:37, both; the same on the copy in the faults run (22.62 to 41.22 ps, 2 of 3 outside) |
-| cp_mirror_x2 | the pump's up sources at twice their fins against the reference (tests/faults/cp_mirror_x2.patch) | row bandwidth_high (model.bw_max_mhz, max 13 MHz), bench model rerun by signoff on the copy at tt, ss and ff | at tt: icp_ua 100.83 uA, bw_max_mhz 19.54 MHz (missed); phase_margin 49.23 deg missed too | at tt: icp_ua 50.906 uA, bw_max_mhz 10.47 MHz | `signoff sim signoff/saved_band.toml model --corner tt` on a patched copy (2026-12-21 07:18) and on the clean tree (07:25) |
+| cp_mirror_x2 | the pump's up sources at twice their fins against the reference (tests/faults/cp_mirror_x2.patch) | row bandwidth_high (model.bw_max_mhz, max 13 MHz), bench model rerun by signoff on the copy at tt, ss and ff | bw_max_mhz 19.54 / 18.47 / 21.37 MHz at tt / ss / ff (icp_ua 100.83 uA at tt): missed at all three | 10.47 / 10.15 / 11.33 MHz (icp_ua 50.906 uA at tt) | `signoff sim signoff/saved_band.toml model --corner C` on a patched copy (2026-12-21 07:18, 08:07, 08:14) and on the clean tree (07:25, 07:12, 07:43) |
 | flow_route_passes | detailed routing capped at its second pass, a run-time cut left in bench/flow/config.mk (tests/faults/flow_route_passes.patch) | row flow_violations (flow.violations, max 0), bench flow | 20 routing DRC violations | 0 | CI run of 2026-12-21 01:16 (doc/flow.md, Layout fault) |
 
 ## pfd_no_reset_delay
@@ -62,13 +62,15 @@ the patch applied by `patch -p1`, 07:18 to 07:24, and on the clean tree, 07:25 t
 
 On the copy the greatest crossing is N = 17 at code 25 (vctrl 0.3241 V, Kv 1.662 GHz/V, Icp 101 uA): 19.537 MHz, 52%
 above the row's 13 MHz; every lock point sits inside the control window, every run of the bench reached its end,
-and the model rows not named above met. The row's other corners (ss, ff) were not run on the copy here; signoff's
-faults check runs them.
+and the model rows not named above met. The row's other corners on the same copy (08:07 and 08:14): bw_max_mhz
+18.47 MHz at ss (icp_ua 83.065 uA; pm_min_deg 44.95 missed too; clean 10.15 and 42.063 uA, 07:12) and 21.37 MHz at
+ff (icp_ua 132.06 uA; pm_min_deg 51.43 met; clean 11.33 and 66.623 uA, 07:43): the row is missed at all three, and
+no run of the bench failed.
 
 Cost in CI: bench model on the copy at tt, ss and ff, as on the clean tree (`/usr/bin/time` of `signoff sim ... model
---corner C`, user + sys, 2026-12-21, this branch): 10.4 core-minutes at tt (the copy above, 5:50 wall; the clean tree
-10.0), 8.5 at ss (its noise runs included, 5:20 wall, 07:12) and 14.8 at ff (8:09 wall, 07:43): about 33
-core-minutes a faults run, against about 7.5 for the own test it replaces (bench cp at tt on a clean and on a
+--corner C`, user + sys, 2026-12-21, this branch): on the copy 10.4 core-minutes at tt (5:50 wall), 8.1 at ss (its
+noise runs included, 5:06 wall) and 15.6 at ff (8:41 wall), 34.1 in all; on the clean tree 10.0, 8.5 and 14.8. About
+34 core-minutes a faults run, against about 7.5 for the own test it replaces (bench cp at tt on a clean and on a
 patched copy).
 The own test (`make fault-pump-model`, tools/fault_pump_model.py, scaling the committed tt parameter file's pump
 tables by bench cp's Icp) is retired: it reused committed parameters, and bench model's own pump run never saw the
