@@ -168,7 +168,8 @@ the ring in bench osc). At ss, the same bench before and after (`signoff sim ...
 06:46 and 07:12): noise_isf 76.8 -> 46.4 s, noise_lead 8.9 -> 6.7 s; the ISF's Gamma rms 0.2501 -> 0.2499, the
 ring's phase noise 0.2% lower at every offset, jitter_ps 2.513 -> 2.511 ps (ring 1.997 -> 1.989, vco_vi 1.324 ->
 1.331, cp 0.611 -> 0.613, R1 0.422 -> 0.424, bias 0.1460 -> 0.1465 ps; the loop's crossing at N = 20 moved 7.927 ->
-7.990 MHz with the window table, doc/failures.md, CI budget). tt and ff left out: 78 to 83 s of noise runs a corner
+7.990 MHz with the window table, doc/failures.md, CI budget); the committed tree at ss (08:23) printed the same
+figures to the last digit. tt and ff left out: 78 to 83 s of noise runs a corner
 (model@tt 06:55, model@ff 07:32, before).
 
 ## Not in the budget
