@@ -9,28 +9,35 @@
 #   pump             pump currents over vctrl, sourced and sunk: short transients as bench cp's
 #   lpf              lpf R1 C1 C2 and the bias's R_vcal (AC), the lpf switches (op)
 #   pfd              pfd reset pulse and t_ld (transient); pump, lpf and pfd run one after another
-#   noise runs       the jitter budget's ISF, .noise and q_max runs at the N = 20 lock point (bench/sb/noise.py)
+#   noise runs       the jitter budget's ISF, .noise and q_max runs at the N = 20 lock point (bench/sb/noise.py), at
+#                    the corners of the rows that read it (ss) or where `--at jitter=1` asks for them
+# The vcal and div runs take a 3 ps largest step below 0.72 V of supply (tt, ss) and 2 ps above (ff); the window
+# runs 2 ps.
 # Then params.json in $SIGNOFF_DIR, and `model/build/sbmodel params.json figures` for the rows.
 import json
 import math
+import os
 import re
 import subprocess
 import time
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import circuit, measure
+from . import circuit, measure, noise
 from .bench import ROOT, BenchError
 from .blocks import divider_delay, nearest_code
-from .params import FREF, ISEL, T_DIV_RELEASE, T_RAMP
+from .common import SBMODEL, echoed, parse_figures, run_op_retry, run_pool
+from .params import FREF, ISEL, JITTER_CORNERS, T_DIV_RELEASE, T_RAMP
 
 N_RANGE = range(16, 21)  # the register's N (DR4)
 N_DEFAULT = 20
 K_DEFAULT = 16
 CODES = range(64)
 WINDOW_POINTS = 7        # grid over [0.20, vdd - 0.20]: vdd/2 is its middle point
-TMAX_OSC = 2e-12         # largest step with the ring running: bench osc's (4 ps aborts on this kit)
+TMAX_OSC = 2e-12         # largest step with the ring running: bench osc's (4 ps aborts on this kit); bench cal's band table
+TMAX_VCAL = 3e-12        # vcal runs below VCAL_VDD of supply (tt, ss), as bench loop's cal runs; the window runs keep
+                         # TMAX_OSC: at 3 ps the loop's gain at N = 20 moved 2.7% at ss (doc/failures.md, CI budget)
+VCAL_VDD = 0.72          # at or above it (ff) TMAX_OSC: 3 ps stopped the ring there (doc/failures.md, CI budget)
 T_FIRST = 0.5e-9         # added to a run's first level: the ring starts from the op within 0.3 ns
 SETTLE_CODE = 60e-12     # after a code step (vtp and vtn settle in about 7 ps; bench osc waits 50 ps)
 SETTLE_VCTRL = 100e-12   # after a vctrl step (vco_vi's mirrors)
@@ -45,7 +52,6 @@ PUMP_STEP = 30e-9        # pump run: one vctrl point, as bench cp's step
 PUMP_IDLE = 20e-9        # idle at each point before up and dn: the servo and the reference loop settle (bench cp)
 PUMP_RAMP = 1e-9         # vctrl ramp between points
 PUMP_DV = 0.01           # lpf switches: vctrl forced 10 mV above vcal
-SBMODEL = ROOT / "model" / "build" / "sbmodel"
 MODEL_ROWS = ["lock_ns", "relock_ns", "code_excess_mhz", "cal_ns", "bw_min_mhz", "bw_max_mhz", "pm_min_deg",
               "span_bw_min_mhz", "span_bw_max_mhz", "span_pm_min_deg", "gain_span_min", "gain_span_max"]
 
@@ -82,23 +88,6 @@ def window_codes(f_vcal, n_range=N_RANGE):
     return chosen, codes
 
 
-OP_FAILED = re.compile(r"operating point could not|Transient op failed|DC solution failed", re.I)
-
-
-def run_op_retry(b, name, title, body, ctl, stop):
-    """One deck; when its operating point fails, once more with vcal's node set to vdd/2 for the op's first
-    solution: at ff (-40 C) the op of the ring and bias turned NaN for one deck and converged for a near-identical
-    one (doc/failures.md, Model bench). Any other failure stands."""
-    try:
-        return b.run(name, b.deck(title, body, ctl), stop)
-    except BenchError as error:
-        if not OP_FAILED.search(str(error)):
-            raise
-        b.note(f"run {name}: {error}; run again with .nodeset v(vcal) = vdd/2")
-        return b.run(name, b.deck(title + ", op from vcal = vdd/2", body + f"\n.nodeset v(vcal)={b.vdd / 2:.6g}", ctl),
-                     stop)
-
-
 def osc_run(b, name, title, codes, vctrls, durations, windows, divider=None, tmax=TMAX_OSC):
     """One ring run through levels (code, vctrl); vctrl None: the bias's vcal. Returns f and vctrl at each, and
     the data. divider: (p, hold) releases the divider at T_DIV_RELEASE and holds it again at `hold`."""
@@ -128,6 +117,11 @@ def osc_run(b, name, title, codes, vctrls, durations, windows, divider=None, tma
         out.append((f, float(np.mean(d["v(vctrl)"][sel])), float(np.mean(d["v(vcal)"][sel]))))
     b.note(f"run {name}: {len(codes)} levels, {stop * 1e9:.2f} ns, {seconds:.1f} s")
     return out, d, seconds
+
+
+def tmax_vcal(vdd):
+    """The vcal runs' largest step, by the supply."""
+    return TMAX_VCAL if vdd < VCAL_VDD else TMAX_OSC
 
 
 def div_plan(vdd, f_code, n=N_DEFAULT):
@@ -298,19 +292,6 @@ echo tend_s = $&tend"""
     return body, ctl, stop
 
 
-def echoed(log, name, run):
-    m = re.findall(rf"^{name} = (\S+)", log, re.M)
-    if not m:
-        raise BenchError(f"run {run} printed no {name}")
-    try:
-        value = float(m[-1])
-    except ValueError:
-        raise BenchError(f"run {run}: {name} = {m[-1]} is not a number")
-    if not math.isfinite(value):
-        raise BenchError(f"run {run}: {name} = {m[-1]}")
-    return value
-
-
 POINT = re.compile(r"^pump_point = (\S+) (\S+) (\S+) (\S+)\s*$", re.M)
 
 
@@ -386,36 +367,6 @@ def gain_at_vcal(params, code):
     return float(icp * params["lpf"]["r1_ohm"] * kvf), float(kvf), float(icp)
 
 
-def run_pool(jobs, workers=2):
-    """Jobs (name, function) at most `workers` at a time, in order of submission; the first failure stands."""
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [(name, pool.submit(fn)) for name, fn in jobs]
-        return {name: fut.result() for name, fut in futures}
-
-
-def parse_figures(text, names=MODEL_ROWS):
-    """`name = number` lines; every name asked for must be there, once, and a finite number."""
-    found = {}
-    for line in text.splitlines():
-        m = re.match(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", line)
-        if not m:
-            continue
-        try:
-            value = float(m.group(2))
-        except ValueError:
-            raise BenchError(f"sbmodel: {m.group(1)} = {m.group(2)} is not a number")
-        if m.group(1) in found:
-            raise BenchError(f"sbmodel printed {m.group(1)} twice")
-        found[m.group(1)] = value
-    missing = [n for n in names if n not in found]
-    if missing:
-        raise BenchError(f"sbmodel printed no {', '.join(missing)}")
-    bad = [n for n in names if not math.isfinite(found[n])]
-    if bad:
-        raise BenchError(f"sbmodel printed {', '.join(f'{n} = {found[n]}' for n in bad)}")
-    return found
-
-
 def sbmodel(b, params_path, program=SBMODEL):
     if not program.is_file():
         b.note(f"{program} is missing: make model")
@@ -430,7 +381,7 @@ def sbmodel(b, params_path, program=SBMODEL):
     if done.returncode != 0:
         raise BenchError(f"sbmodel failed (exit {done.returncode}); see {b.dir / 'sbmodel.out'}")
     b.note(f"sbmodel figures: {time.time() - start:.1f} s")
-    return parse_figures(done.stdout)
+    return parse_figures(done.stdout, MODEL_ROWS)
 
 
 def block_logs(b, cost):
@@ -506,10 +457,26 @@ def loop_params(b, code, fit, fcal, fit_dv):
     return path
 
 
+def jitter_here(corner, environ=os.environ):
+    """The jitter budget's noise runs: at JITTER_CORNERS, or where the run sets the parameter jitter = 1
+    (SIGNOFF_JITTER, from `signoff sim ... --at jitter=1`); any other value of it is an error."""
+    asked = environ.get("SIGNOFF_JITTER")
+    if asked is None:
+        return corner in JITTER_CORNERS
+    try:
+        value = float(asked)
+    except ValueError:
+        value = None
+    if value not in (0.0, 1.0):
+        raise BenchError(f"SIGNOFF_JITTER = {asked}: the parameter jitter is 1 (the noise runs) or 0")
+    return value == 1.0 or corner in JITTER_CORNERS
+
+
 def model(b, jobs=2):
     t_all = time.time()
     b.note(f"bench model at {b.corner}: vdd = {b.vdd} V, temp = {b.temp} C, rscale = {b.rscale}, "
-           f"cscale = {b.cscale}, wirex = {b.wirex}")
+           f"cscale = {b.cscale}, wirex = {b.wirex}; vcal runs at most {tmax_vcal(b.vdd) * 1e12:g} ps a step; "
+           f"jitter budget {'run' if jitter_here(b.corner) else 'not run'} here")
     cost = {}
 
     # every code at vcal, in two runs, beside the blocks deck
@@ -521,7 +488,7 @@ def model(b, jobs=2):
         def job():
             d, w = vcal_plan(part)
             out, _, s = osc_run(b, f"vcal_{'ab'[k]}", f"ring at codes {part[0]}..{part[-1]}, vctrl = vcal",
-                                part, [None] * len(part), d, w)
+                                part, [None] * len(part), d, w, tmax=tmax_vcal(b.vdd))
             cost[f"vcal_{'ab'[k]}"] = s
             return out
         return job
@@ -632,6 +599,9 @@ def model(b, jobs=2):
         b.figure(name, figs[name], "sbmodel figures")
 
     # the jitter budget: noise runs at the N = 20 lock point, params.json's noise section, the jitter rows
-    from . import noise
-    noise.budget(b, params, path, c20, jobs, cost)
+    if jitter_here(b.corner):
+        noise.budget(b, params, path, c20, jobs, cost)
+    else:
+        b.note(f"jitter budget: not run at {b.corner}; the rows jitter and jitter_stretch judge "
+               f"{', '.join(JITTER_CORNERS)} (--at jitter=1 runs it here: make jitter-budget CORNER={b.corner})")
     b.note(f"bench model: {time.time() - t_all:.0f} s in all")

@@ -6,16 +6,21 @@ charge kicks in a transient, each device's noise from ngspice's .noise (thermal 
 BSIM-CMG models, each source shaped by the loop's transfer functions in the loop model. It is not the jitter of a
 noiseless transient. Reference ideal; the pfd, the divider and the phase buffers add no noise in it.
 
-Bench model (`bench/loop.py model`, noise runs in `bench/sb/noise.py`) makes it at every corner and prints
-`jitter_ps` and the budget by source; the locked rows `jitter` (4 ps) and `jitter_stretch` (3 ps) judge it at ss.
-`make noise-plot PARAMS=RUN/params.json` (model/plot_noise.py) draws the phase noise by source from a run's
-parameter file.
+Bench model (`bench/loop.py model`, noise runs in `bench/sb/noise.py`) makes it at ss, where the locked rows `jitter`
+(4 ps) and `jitter_stretch` (3 ps) judge it, and prints `jitter_ps` and the budget by source. At tt and ff no row
+reads it, so CI leaves the noise runs out there; `make jitter-budget CORNER=tt` (or ff) runs the same bench through
+`signoff sim ... --at jitter=1`, noise runs included, into build/jitter-CORNER/. `make noise-plot
+PARAMS=RUN/params.json` (model/plot_noise.py) draws the phase noise by source from a run's parameter file.
 
 ## Figures
 
 Runs: bench model through `signoff sim signoff/saved_band.toml model --corner C --out build/signoff/model-C`,
 2026-12-20: tt and ss side by side from 19:50 (parameter files stamped 19:56), ff from 20:01 (stamped 20:10).
-Every figure is `model.NAME` of that run. The row judges ss only; tt and ff are printed.
+Every figure is `model.NAME` of that run. The row judges ss only; tt and ff were printed by bench model then, and
+now come from `make jitter-budget CORNER=C` (these tt and ff columns are the recorded runs above). The target at tt
+on the tree of 2026-12-21 (`make jitter-budget CORNER=tt`, 07:54 to 08:02 UTC, 12.2 core-minutes, 7:19 wall) gave
+jitter_ps 1.823 ps (ring 1.309, vco_vi 1.173, cp 0.3102, R1 0.3645, bias 0.0782 ps), the tt column within 0.002
+ps; ff was not rerun.
 
 | figure | tt | ss | ff | unit | row |
 |---|---|---|---|---|---|
@@ -81,7 +86,7 @@ after bench model's other runs (the lock point needs the window table).
 - **lead**: vco_vi and the ring with the lanes' 8 fF loads, vctrl held at the lock point (where the window
   table gives N f_ref, by straight lines between its points), the ring inlined from spice/ring.sp so that its
   nodes r0..r7 are reachable; vco_vi's reference i_vco a current source at the bias's value from the vco run's
-  operating point; 2.0 ns, 1 ps steps at most. Gives the period (16 edge trains, least squares over
+  operating point; 2.0 ns, 3 ps steps at most below 0.72 V of supply (ss, tt), 2 ps at ff. Gives the period (16 edge trains, least squares over
   the last 0.5 ns) and r0's phase, by which the kicks are timed.
 - **isf**: the same deck with gaussian current pulses into r0 (sigma 1.5 ps, 1.8% of a period): at each of 16
   phases spread over 1.12 cycles from -0.06 after r0's rising crossing (the ring's period drifts by 0.1% over
@@ -156,6 +161,16 @@ At ss, 19:50: noise_isf 123.0 s (17.6 ns, 1 ps steps at most), noise_lead 13.3, 
 time: noise_vco, noise_cnode, noise_lead and noise_isf one after another beside noise_pump, then noise_stage.
 They add 2.0 to 2.6 core-minutes a corner against the 3 allowed; the spread is the machine's load (the ring's
 transient ran 5.7 to 7.7 s a simulated ns).
+
+Since 2026-12-21 CI makes the noise runs at ss only (bench/sb/params.py, JITTER_CORNERS: the corners of the rows
+that read them), and the lead and isf runs take 3 ps at most below 0.72 V of supply (2 ps at ff, where 3 ps stopped
+the ring in bench osc). At ss, the same bench before and after (`signoff sim ... model --corner ss`, 2026-12-21
+06:46 and 07:12): noise_isf 76.8 -> 46.4 s, noise_lead 8.9 -> 6.7 s; the ISF's Gamma rms 0.2501 -> 0.2499, the
+ring's phase noise 0.2% lower at every offset, jitter_ps 2.513 -> 2.511 ps (ring 1.997 -> 1.989, vco_vi 1.324 ->
+1.331, cp 0.611 -> 0.613, R1 0.422 -> 0.424, bias 0.1460 -> 0.1465 ps; the loop's crossing at N = 20 moved 7.927 ->
+7.990 MHz with the window table, doc/failures.md, CI budget); the committed tree at ss (08:23) printed the same
+figures to the last digit. tt and ff left out: 78 to 83 s of noise runs a corner
+(model@tt 06:55, model@ff 07:32, before).
 
 ## Not in the budget
 
