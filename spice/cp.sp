@@ -25,7 +25,7 @@ Ngu1pb upg en vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2
 Ngu1na upg up gu1m vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ up next to the output
 Ngu1nb gu1m en vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ en, static
 Ngu1k gu1m en vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ holds the stack's middle at vdd while en = 0: with up low too it floated, and slow-cold the op failed (doc/failures.md)
-Nbu11p upgm upg vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ 2 fins (was 1: its sigma skewed the pair, R3-11); a third of the NOR path's 6, which waits for upb
+Nbu11p upgm upg vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ 1 fin, a third of the NOR path's 3: slower by the pfd's up-to-upb inverter, so each switch's n and p sides move together (2 fins against 4-8 on the NOR side moved the zero-charge point 3.7-6.2 ps, doc/failures.md, Pump)
 Nbu11n upgm upg vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as above
 Nbu12p upib upgm vdd vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ drives the units' switch gates
 Nbu12n upib upgm vss vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ as above
@@ -59,7 +59,7 @@ Nbd22p dni dnom vdd vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt
 Nbd22n dni dnom vss vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ as the up side
 * ---- unit A: 25 uA, always on ----
 Nsap usa vbp vdd vdd pmos_lvt nfin=80 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(80), 1)} $ up source: 2.5x the reference, 0.31 uA a fin: low vdsat for the window's top; the reference loop takes out its drain's slope
-Nsan dsa vbn vss vss nmos_lvt nfin=32 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(64), 1)} $ dn source at the servo's vbn, 0.78 uA a fin: vbn near the servo amplifier's rest point (offset under 7 mV at ss; 15 mV at 0.39 uA a fin)
+Nsan dsa vbn vss vss nmos_lvt nfin=32 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ dn source at the servo's vbn, 0.78 uA a fin: vbn near the servo amplifier's rest point (offset under 7 mV at ss; 15 mV at 0.39 uA a fin)
 Ntaun usa upi vctrl vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ to vctrl: 4 fins a side, 30 mV at 25 uA
 Ntaup usa upib vctrl vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ to vctrl, p side, 8 fins: at the window's top only the p side conducts, and at slow-hot with low R (31 uA a unit) 4 fins dropped 0.1 V and Icp fell 4% (doc/failures.md)
 Ntavn usa upib dummy vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ to dummy while up is low
@@ -76,7 +76,7 @@ Nebnn gnb isel0 vbn vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt
 Nebnp gnb isel0b vbn vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ p side
 Nebnd gnb isel0b vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ holds the dn source off while isel0 = 0
 Nsbp usb gpb vdd vdd pmos_lvt nfin=80 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(80), 1)} $ as unit A
-Nsbn dsb gnb vss vss nmos_lvt nfin=32 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(64), 1)} $ as unit A
+Nsbn dsb gnb vss vss nmos_lvt nfin=32 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ as unit A
 Ntbun usb upi vctrl vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ as unit A
 Ntbup usb upib vctrl vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ as unit A
 Ntbvn usb upib dummy vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ as unit A
@@ -93,7 +93,7 @@ Necnn gnc isel1 vbn vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt
 Necnp gnc isel1b vbn vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as unit B's
 Necnd gnc isel1b vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as unit B's
 Nscp usc gpc vdd vdd pmos_lvt nfin=160 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(160), 1)} $ twice unit A
-Nscn dsc gnc vss vss nmos_lvt nfin=64 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(128), 1)} $ twice unit A
+Nscn dsc gnc vss vss nmos_lvt nfin=64 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(64), 1)} $ twice unit A
 Ntcun usc upi vctrl vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ twice unit A
 Ntcup usc upib vctrl vdd pmos_lvt nfin=16 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ twice unit A
 Ntcvn usc upib dummy vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ twice unit A
