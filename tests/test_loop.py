@@ -2,6 +2,7 @@
 # test_loop: measurement code of bench loop's runs (a), (b) and mm
 # ----------------------------------------------------------------------------
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -214,3 +215,125 @@ def test_ring_step_by_supply_same_in_fit_and_tran(bench_env):
         for name in ("tran", "fit"):
             line = [l for l in decks[name].splitlines() if l.startswith("tran ")][0]
             assert line.split()[4] == tmax, (vdd, name, line)
+
+
+# run (b): edge pairing, counts, vctrl sampling and power on a synthetic data file (tests/cases/make_tran_case.py)
+CASES = Path(__file__).resolve().parent / "cases"
+TRAN_F0 = 10.0e-9
+TRAN_ERR = [15.0e-12, 9.5e-12, -4.25e-12]
+
+
+def tran_case():
+    from sb.bench import read_data
+    return read_data(CASES / "tran_known.dat")
+
+
+def test_tran_edges_known_answer():
+    e = runs.tran_edges(tran_case(), 0.7, TRAN_F0, 3)
+    assert np.allclose(e["refs"], TRAN_F0 + np.arange(1, 4) * T, rtol=0, atol=1e-16)   # the ref edge before F0 skipped
+    assert np.allclose(e["fbs"][0], TRAN_F0, rtol=0, atol=1e-16)
+    assert np.allclose(e["err"], TRAN_ERR, rtol=0, atol=1e-16)
+    assert e["counts"] == [20, 21, 20]
+    # vctrl = 0.35 V + 0.5 mV/ns (t - F0): 0.2 ns before each ref edge (3.8, 7.8, 11.8 ns after F0) and at the end
+    assert np.allclose(e["vc"], [0.3519, 0.3539, 0.3559, 0.35615], rtol=0, atol=1e-9)
+    assert e["power"] == pytest.approx(1.05e-3, rel=1e-9)
+
+
+def test_tran_edges_swapped_or_missing_edges_fail():
+    d = tran_case()
+    swapped = dict(d)
+    swapped["v(ref)"], swapped["v(fb)"] = d["v(fb)"], d["v(ref)"]
+    with pytest.raises(BenchError):           # fb's first edge is no longer the one the reference was set from
+        runs.tran_edges(swapped, 0.7, TRAN_F0, 3)
+    with pytest.raises(BenchError):           # a fourth period that the data does not hold
+        runs.tran_edges(d, 0.7, TRAN_F0, 4)
+    with pytest.raises(BenchError):           # the reference set from another edge
+        runs.tran_edges(d, 0.7, TRAN_F0 + 0.2e-9, 3)
+
+
+def ramp_pulses(t, rises, vdd=0.7, width=1e-9, ramp=20e-12):
+    """Pulses of straight 20 ps edges rising through vdd/2 at each time in rises."""
+    v = np.zeros_like(t)
+    for r in rises:
+        v += vdd * (np.clip((t - r + ramp / 2) / ramp, 0, 1) - np.clip((t - r - width + ramp / 2) / ramp, 0, 1))
+    return v
+
+
+def test_tran_edges_fb_twice_as_late_reads_twice_the_error():
+    d = tran_case()
+    rises = np.concatenate([[TRAN_F0], TRAN_F0 + np.arange(1, 4) * T + 2 * np.array(TRAN_ERR)])
+    t = np.union1d(d["time"], np.concatenate([[r - 10e-12, r + 10e-12, r + 1e-9 - 10e-12, r + 1e-9 + 10e-12]
+                                              for r in rises]))
+    doubled = {k: np.interp(t, d["time"], v) for k, v in d.items()}
+    doubled["time"], doubled["v(fb)"] = t, ramp_pulses(t, rises)
+    assert np.allclose(runs.tran_edges(doubled, 0.7, TRAN_F0, 3)["err"], 2 * np.array(TRAN_ERR), rtol=0, atol=1e-16)
+
+
+# mm: the seed deck's charge windows against its edge times. A synthetic pfd and pump on the deck's own edges
+# (up from each ref edge, dn from each fb edge, both until the later one plus a 50 ps reset, 50 uA, and a fixed
+# -0.2 fC at each reset) integrated over the deck's own windows: zero charge at fb 4 ps late.
+EDGE_PAIR = re.compile(r"\(tanh\(\(time-([0-9.eE+-]+)\)/[0-9.eE+-]+\)-tanh\(\(time-([0-9.eE+-]+)\)/")
+WINDOW = re.compile(r"^meas tran (q[01]) integ i\(vm\) from=([0-9.]+)n to=([0-9.]+)n$", re.M)
+
+
+def deck_schedule(text):
+    """The rising edges of the deck's ref and fb sources and its charge windows (s), read from the deck text."""
+    rises = {}
+    for node in ("refs", "fbs"):
+        line = [l for l in text.splitlines() if l.startswith(f"b{node} {node} 0 v = ")]
+        assert len(line) == 1, node
+        rises[node] = sorted(float(r) for r, _ in EDGE_PAIR.findall(line[0]))
+    windows = {k: (float(a) * 1e-9, float(b) * 1e-9) for k, a, b in WINDOW.findall(text)}
+    return rises["refs"], rises["fbs"], windows
+
+
+def synthetic_charges(refs, fbs, windows, icp=50e-6, reset=50e-12, q_reset=-0.2e-15):
+    """Charge (fC) into vctrl in each window from rectangular up and dn pulses and a charge at each reset."""
+    pulses = []                          # (start, end, current) and (time, charge)
+    for r, f in zip(refs, fbs):
+        end = max(r, f) + reset
+        pulses += [(r, end, icp), (f, end, -icp), (end, end, q_reset)]
+    out = {}
+    for k, (a, b) in windows.items():
+        q = 0.0
+        for s, e, x in pulses:
+            if s == e:
+                q += x if a <= s < b else 0.0
+            else:
+                q += x * max(0.0, min(b, e) - max(a, s))
+        out[k] = q * 1e15
+    return out
+
+
+def mm_text(bench_env, seed=1):
+    b, _ = bench_env
+    b.vdd = 0.7
+    return runs.mm_deck(b, seed)
+
+
+def test_mm_deck_windows_known_answer(bench_env):
+    refs, fbs, windows = deck_schedule(mm_text(bench_env))
+    assert len(refs) == len(fbs) == 3 and set(windows) == {"q0", "q1"}
+    q = synthetic_charges(refs, fbs, windows)
+    # one pair in each window: q0 the pair together (the reset's charge alone), q1 fb MM_STEP late
+    assert q["q0"] == pytest.approx(-0.2, abs=1e-9)
+    assert q["q1"] == pytest.approx(-0.2 + 50e-6 * runs.MM_STEP * 1e15, abs=1e-9)
+    assert runs.mm_offset(q["q0"], q["q1"]) == pytest.approx(4e-12, abs=1e-18)
+
+
+def test_mm_deck_windows_catch_a_doubled_window_and_a_swapped_edge(bench_env):
+    text = mm_text(bench_env)
+    refs, fbs, windows = deck_schedule(text)
+    # a q0 window twice as long takes in the q1 pair too: the offset reads wrong
+    a, b = windows["q0"]
+    wide = dict(windows, q0=(a, a + 2 * (b - a)))
+    q = synthetic_charges(refs, fbs, wide)
+    assert abs(runs.mm_offset(q["q0"], q["q1"]) - 4e-12) > 1e-12
+    # the late edge on ref in place of fb: the charge falls with the step, which mm_offset refuses
+    q = synthetic_charges(fbs, refs, windows)
+    with pytest.raises(BenchError):
+        runs.mm_offset(q["q0"], q["q1"])
+    # a deck whose windows no longer hold one pair each reads wrong too
+    moved = text.replace("from=5.5n to=8.0n", "from=3.0n to=8.0n")
+    q = synthetic_charges(*deck_schedule(moved))
+    assert abs(q["q1"] - q["q0"] - 50e-6 * runs.MM_STEP * 1e15) > 0.1

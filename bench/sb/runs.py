@@ -385,6 +385,24 @@ bhold2 0 xdut.xlpf.n1 i = {G_HOLD:g}*0.5*(1-tanh((time-{T_HOLD:.6g})/{tau:.4g}))
     log = (b.dir / f"{name}.log").read_text(errors="replace")
     f0 = float(re.findall(r"^f0_s = (\S+)", log, re.M)[-1])
     d = b.data(f"{name}.dat")
+    stop = d["time"][-1]
+    m = tran_edges(d, b.vdd, f0, periods, name)
+    err, counts, vc, power, a, z = m["err"], m["counts"], m["vc"], m["power"], m["fbs"][0], m["fbs"][periods]
+    b.note(f"{name}: first fb edge at {f0 * 1e9:.4f} ns; fb - ref (ps): {' '.join(f'{e * 1e12:.2f}' for e in err)}")
+    b.note(f"{name}: ring cycles per fb period: {counts}")
+    b.note(f"{name}: vctrl before each ref edge and at the end (V): {' '.join(f'{v:.5f}' for v in vc)}")
+    b.note(f"{name}: supply power {power * 1e3:.3f} mW over {(z - a) * 1e9:.2f} ns (F0 to F{periods}); "
+           f"{seconds:.1f} s for {stop * 1e9:.2f} ns ({seconds / (stop * 1e9):.1f} s a ns)")
+    return dict(err=err, counts=counts, vc=vc, power=power, seconds=seconds, s_per_ns=seconds / (stop * 1e9))
+
+
+def tran_edges(d, vdd, f0, periods, name="tran"):
+    """Run (b)'s figures from its data (wrdata columns time, v(ref), v(fb), v(xdut.tap0), v(vctrl), i(vdd)):
+    fb edges F0..F_periods from T_TRAN_RELEASE on (F0 must be the edge at f0, the one the reference was set
+    from), ref edges 1..periods after f0, paired fb edge k with ref edge k within T/4; fb - ref by period, ring
+    cycles (tap0 rises) in each fb period, vctrl 0.2 ns before each ref edge and at the end, and the supply
+    power from F0 to F_periods."""
+    half = vdd / 2
     t = d["time"]
     stop = t[-1]
     refs = measure.rises(t, d["v(ref)"], half, f0, stop)
@@ -402,14 +420,8 @@ bhold2 0 xdut.xlpf.n1 i = {G_HOLD:g}*0.5*(1-tanh((time-{T_HOLD:.6g})/{tau:.4g}))
     counts = measure.counts(taps, fbs)
     err = fbs[1:] - refs
     vc = [float(np.interp(r - 0.2e-9, t, d["v(vctrl)"])) for r in refs] + [float(np.interp(stop, t, d["v(vctrl)"]))]
-    a, z = fbs[0], fbs[periods]
-    power = measure.mean_power(t, d["i(vdd)"], b.vdd, a, z)
-    b.note(f"{name}: first fb edge at {f0 * 1e9:.4f} ns; fb - ref (ps): {' '.join(f'{e * 1e12:.2f}' for e in err)}")
-    b.note(f"{name}: ring cycles per fb period: {counts}")
-    b.note(f"{name}: vctrl before each ref edge and at the end (V): {' '.join(f'{v:.5f}' for v in vc)}")
-    b.note(f"{name}: supply power {power * 1e3:.3f} mW over {(z - a) * 1e9:.2f} ns (F0 to F{periods}); "
-           f"{seconds:.1f} s for {stop * 1e9:.2f} ns ({seconds / (stop * 1e9):.1f} s a ns)")
-    return dict(err=err, counts=counts, vc=vc, power=power, seconds=seconds, s_per_ns=seconds / (stop * 1e9))
+    power = measure.mean_power(t, d["i(vdd)"], vdd, fbs[0], fbs[periods])
+    return dict(refs=refs, fbs=fbs, err=err, counts=counts, vc=vc, power=power)
 
 
 # step_err_pct: run (a) against the loop model on the same phase step
