@@ -5,7 +5,8 @@
 """Plot of the lock transient at tt: phase error fb - ref at each reference edge, and vctrl, against time, from
 the settling run (run settle, run (a) of bench loop: transistor bias, pfd, cp and lpf with the fitted behavioural
 oscillator and divider), read from the lock.csv and vctrl.csv that bench/loop.py writes in its run folder; with
-it the loop model's response to the same 100 ps step (model_step.csv, when bench loop formed step_err_pct).
+it the loop model's response from run (a)'s own initial deviation, drawn about run (a)'s settled value
+(model_step.csv, when bench loop formed step_err_pct).
 
     python3 bench/plot_lock.py [RUN_FOLDER] [OUT.png]
 
@@ -51,7 +52,10 @@ def main():
         _, m = read(model)
         k = m["period"].astype(int)
         k = k[k < len(lock["t_ns"])]
-        ax1.plot(lock["t_ns"][k], m["err_ps"][:len(k)], "-", lw=1.2, color="C3", label="loop model, same step")
+        # the model starts from run (a)'s initial deviation about run (a)'s settled value; drawn about that value
+        shift = np.mean(lock["err_ps"][-10:]) - np.mean(m["err_ps"][:len(k)][-10:])
+        ax1.plot(lock["t_ns"][k], m["err_ps"][:len(k)] + shift, "-", lw=1.2, color="C3",
+                 label=f"loop model, same deviation ({shift:+.2f} ps)")
     ax1.legend(fontsize=7, loc="center right")
     for y in (-20, 20):
         ax1.axhline(y, color="0.5", lw=0.8, ls="--")

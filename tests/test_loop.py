@@ -122,18 +122,89 @@ def test_read_model_step_known_and_garbled():
             runs.read_model_step(bad)
 
 
-def test_step_err_pct_known():
+def test_step_err_pct_offset_reads_zero():
     k = np.arange(80)
     model = 100e-12 * np.exp(-k / 8)
-    # the same response, 20 ps of static offset: no difference
-    assert runs.step_err_pct(model + 20e-12, model) == pytest.approx(0, abs=1e-9)
-    # a response twice as slow differs by a known largest amount
-    slow = 100e-12 * np.exp(-k / 16)
-    d = np.max(np.abs((slow - slow[-10:].mean()) - (model - model[-10:].mean())))
-    assert runs.step_err_pct(slow, model) == pytest.approx(d / 100e-12 * 100)
-    assert runs.step_err_pct(slow, model) > 20
-    # a response of the wrong sign is far off
-    assert runs.step_err_pct(-model, model) > 150
+    # the same response about a settled value of -5 ps, from the same initial deviation (105 ps from 100 - 5)
+    tran = 105e-12 * np.exp(-k / 8) - 5e-12
+    assert runs.step_err_pct(tran, model) == pytest.approx(0, abs=1e-9)
+    # the committed form (each less its own settled value, in % of the 100 ps step) read the offset as 5%
+    assert runs.step_err_pct(tran, model) < 0.01
+    for level in (0.5, 0.1):
+        ta, tm, pct = runs.fall_times(tran, model)[level]
+        assert pct == pytest.approx(0, abs=1e-9) and ta == pytest.approx(tm)
+    # two responses to different steps (the sign, or the size by more than 10%) are not compared
+    for other in (-model, 0.85 * model):
+        with pytest.raises(BenchError):
+            runs.step_err_pct(other, model)
+        with pytest.raises(BenchError):
+            runs.fall_times(other, model)
+
+
+def slower(factor, k=np.arange(80), tau=6.0):
+    """Two responses from 100 ps, the second `factor` times slower (tau in periods)."""
+    return 100e-12 * np.exp(-k / tau), 100e-12 * np.exp(-k / (tau * factor))
+
+
+def expected_step_pct(factor, k=np.arange(80), tau=6.0):
+    fast, slow = (np.exp(-k / tau), np.exp(-k / (tau * factor)))
+    fast, slow = [(y - y[-10:].mean()) / (y[0] - y[-10:].mean()) for y in (fast, slow)]
+    return np.max(np.abs(fast - slow)) * 100
+
+
+@pytest.mark.parametrize("factor, step_pct", [(1.25, 8.2), (1.7, 19.3)])
+def test_slower_response_known_figures(factor, step_pct):
+    fast, slow = slower(factor)
+    # the largest difference of two exponentials: exp(-x) - exp(-x / s) at x = ln s / (1 - 1 / s)
+    for tran, model in ((slow, fast), (fast, slow)):
+        assert runs.step_err_pct(tran, model) == pytest.approx(expected_step_pct(factor), rel=1e-9)
+        assert runs.step_err_pct(tran, model) == pytest.approx(step_pct, abs=0.15)
+    # t50 and t10 of exp(-t / tau): tau ln 2 and tau ln 10 periods (sampled each period: within 1%)
+    times = runs.fall_times(slow, fast)
+    for level, ln in ((0.5, math.log(2)), (0.1, math.log(10))):
+        ta, tm, pct = times[level]
+        assert ta == pytest.approx(6 * factor * ln * T, rel=0.01) and tm == pytest.approx(6 * ln * T, rel=0.01)
+
+
+@pytest.mark.parametrize("factor, tran_slower_pct, model_slower_pct", [(1.25, 20.0, 25.0), (1.7, 41.2, 70.0)])
+def test_time_rows_known_figures_both_orders(factor, tran_slower_pct, model_slower_pct):
+    fast, slow = slower(factor)
+    for level in (0.5, 0.1):
+        # the transistors slower: |t_m - t_a| / t_a = 1 - 1 / s; the model slower: s - 1
+        assert runs.fall_times(slow, fast)[level][2] == pytest.approx(tran_slower_pct, abs=0.6)
+        assert runs.fall_times(fast, slow)[level][2] == pytest.approx(model_slower_pct, abs=0.6)
+
+
+def test_time_rows_catch_a_loop_1_7_times_slower():
+    # step_err_pct alone passes its 20% (19.3%); the time rows (max 20%) do not, in either order
+    fast, slow = slower(1.7)
+    for tran, model in ((slow, fast), (fast, slow)):
+        assert runs.step_err_pct(tran, model) < 20
+        assert all(runs.fall_times(tran, model)[level][2] > 20 for level in (0.5, 0.1))
+
+
+def test_fall_time_interpolates_and_fails_without_a_fall():
+    assert runs.fall_time([1.0, 0.8, 0.4, 0.2], 0.5) == pytest.approx(1.75 * T)
+    for y in ([1.0, 0.9, 0.8, 0.7], [0.4, 0.3, 0.2, 0.1]):
+        with pytest.raises(BenchError):
+            runs.fall_time(y, 0.5)
+
+
+def test_step_response_needs_a_deviation():
+    with pytest.raises(BenchError):
+        runs.step_response(np.full(40, 3e-12))
+
+
+def test_garbled_model_step_file_fails(tmp_path):
+    e = list(100 * np.exp(-np.arange(80) / 8))
+    good = model_text(e)
+    assert len(runs.read_model_step(good, 80)) == 80
+    for bad in (good.replace("\n0 ", "\n#0 "),                    # period 0 missing
+                "".join(good.splitlines(True)[:41]),             # cut short at 40 periods
+                good.replace(f"{e[20]:.4f}", "-inf"),            # not finite
+                good.replace(f"{e[30]:.4f}", "12,5")):           # not a number
+        with pytest.raises(BenchError):
+            runs.read_model_step(bad, 80)
 
 
 def test_step_err_pct_too_short_fails():

@@ -25,13 +25,24 @@ def tran_verdict(err, vc, counts, e_eq, n=N, window=runs.LOCK_WINDOW):
 
 
 def step_comparison(b, code, fit, fcal, a):
-    """step_err_pct: run (a) against the loop model on the same 100 ps step at the corner's own parameters, from
-    bench model's block runs (pump, lpf, pfd) and this bench's cal and fit runs."""
+    """Run (a) against the loop model on the same step at the corner's own parameters, from bench model's block
+    runs (pump, lpf, pfd) and this bench's cal and fit runs. The model starts from run (a)'s own initial deviation
+    from its settled value (run (a) settles at its mismatch offset, not at 0), and each response is read as a
+    fraction of its own initial deviation: step_err_pct is their largest difference, t50 and t10 the times at
+    which each first falls to 50% and 10% of it (R4-3)."""
     from .model import SBMODEL, loop_params
+    _, settled, dev = runs.step_response(a["err"])
+    b.note(f"step comparison: run (a) from {a['err'][0] * 1e12:.2f} ps, settled at {settled * 1e12:.3f} ps: "
+           f"initial deviation {dev * 1e12:.2f} ps, the model's step")
     params = loop_params(b, code, fit, fcal, blocks.FIT_DV)
-    err_model = runs.model_step(b, params, code, fit["vlock"], SBMODEL)
-    pct = runs.step_err_pct(a["err"], err_model)
-    b.figure("step_err_pct", pct, "settle and model step", "{:.2f}")
+    err_model = runs.model_step(b, params, code, fit["vlock"], SBMODEL, phase=dev)
+    b.figure("step_err_pct", runs.step_err_pct(a["err"], err_model), "settle and model step", "{:.2f}")
+    times = runs.fall_times(a["err"], err_model)
+    for level, tag in ((0.5, "t50"), (0.1, "t10")):
+        ta, tm, pct = times[level]
+        b.figure(f"{tag}_tran_ns", ta * 1e9, "settle", "{:.2f}")
+        b.figure(f"{tag}_model_ns", tm * 1e9, "model step", "{:.2f}")
+        b.figure(f"{tag}_err_pct", pct, "settle and model step", "{:.2f}")
 
 
 def loop(b, full=False):

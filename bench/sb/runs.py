@@ -424,10 +424,11 @@ def tran_edges(d, vdd, f0, periods, name="tran"):
     return dict(refs=refs, fbs=fbs, err=err, counts=counts, vc=vc, power=power)
 
 
-# step_err_pct: run (a) against the loop model on the same phase step
-def read_model_step(text):
+# step_err_pct, t50 and t10: run (a) against the loop model from the same initial deviation
+def read_model_step(text, periods=None):
     """`sbmodel P.json step ...` output: `period t_ref_ns fb_minus_ref_ps` a line, header lines start with #.
-    Returns fb - ref (s) by period, in order; a garbled, missing or out-of-order line raises BenchError."""
+    Returns fb - ref (s) by period, in order, from period 0; a garbled, missing or out-of-order line, a first
+    period other than 0, or (periods given) another number of periods raises BenchError."""
     rows = []
     for line in text.splitlines():
         if not line.strip() or line.lstrip().startswith("#"):
@@ -439,31 +440,79 @@ def read_model_step(text):
             k, _, e = int(parts[0]), float(parts[1]), float(parts[2])
         except ValueError:
             raise BenchError(f"sbmodel step: not numbers: {line!r}")
-        if not np.isfinite(e) or k != len(rows) + (rows[0][0] if rows else k):
+        if not np.isfinite(e) or k != len(rows):
             raise BenchError(f"sbmodel step: period {k} out of order or error not finite: {line!r}")
-        rows.append((k, e * 1e-12))
-    if len(rows) < SPE_PERIODS + 2:
-        raise BenchError(f"sbmodel step: {len(rows)} periods")
-    return np.array([e for _, e in rows])
+        rows.append(e * 1e-12)
+    if len(rows) < SPE_PERIODS + 2 or (periods is not None and len(rows) != periods):
+        raise BenchError(f"sbmodel step: {len(rows)} periods{f', not {periods}' if periods else ''}")
+    return np.array(rows)
 
 
-def step_err_pct(err_tran, err_model, step=SETTLE_PHASE, settled=SPE_PERIODS):
-    """The largest difference between two responses to the same phase step, each taken from its own settled
-    value (the mean of its last `settled` periods: run (a) carries the untrimmed mismatch offset, the model
-    none; the static error has its own row), period by period over the shorter run, in % of the step."""
+def step_response(err, settled=SPE_PERIODS, least=0.5 * SETTLE_PHASE):
+    """A response to a phase step as a fraction of its own initial deviation: (e - e_s) / (e_0 - e_s), e_s its
+    settled value (the mean of its last `settled` periods: run (a) carries the untrimmed mismatch offset, the
+    model none; the static error has its own row). Returns (fraction by period, e_s, e_0 - e_s)."""
+    e = np.asarray(err, dtype=float)
+    if len(e) < settled + 2:
+        raise BenchError(f"step comparison: {len(e)} periods")
+    settled_value = float(np.mean(e[-settled:]))
+    dev = float(e[0] - settled_value)
+    if not abs(dev) >= least:
+        raise BenchError(f"step comparison: initial deviation {dev * 1e12:.2f} ps from the settled "
+                         f"{settled_value * 1e12:.2f} ps, under {least * 1e12:g} ps")
+    return (e - settled_value) / dev, settled_value, dev
+
+
+def same_step(err_tran, err_model, settled=SPE_PERIODS, within=0.1):
+    """Both responses as fractions of their own initial deviations, over the periods they share; their initial
+    deviations must agree in sign and within 10% (the model starts from run (a)'s), or they answer other steps."""
     n = min(len(err_tran), len(err_model))
     if n < settled + 2:
         raise BenchError(f"step comparison: {n} periods in common")
-    a = np.asarray(err_tran[:n]) - np.mean(err_tran[n - settled:n])
-    m = np.asarray(err_model[:n]) - np.mean(err_model[n - settled:n])
-    return float(np.max(np.abs(a - m)) / abs(step) * 100)
+    a, _, dev_a = step_response(err_tran[:n], settled)
+    m, _, dev_m = step_response(err_model[:n], settled)
+    if not abs(dev_m - dev_a) <= within * abs(dev_a):
+        raise BenchError(f"step comparison: initial deviations {dev_a * 1e12:.2f} ps (transistors) and "
+                         f"{dev_m * 1e12:.2f} ps (model) are not the same step")
+    return a, m
 
 
-def model_step(b, params, code, vctrl, program, periods=SETTLE_PERIODS):
+def step_err_pct(err_tran, err_model, settled=SPE_PERIODS):
+    """The largest difference between two responses to a phase step, each as a fraction of its own initial
+    deviation about its own settled value, period by period over the shorter run, in %: a pure offset reads 0."""
+    a, m = same_step(err_tran, err_model, settled)
+    return float(np.max(np.abs(a - m)) * 100)
+
+
+def fall_time(fraction, level, period=TREF):
+    """The time (s from the first compared edge) at which a step's response, as a fraction of its initial
+    deviation, first falls to `level`, by linear interpolation between reference edges."""
+    y = np.asarray(fraction, dtype=float)
+    below = np.nonzero(y <= level)[0]
+    if not len(below) or below[0] == 0:
+        raise BenchError(f"step comparison: the response never falls to {level:g} of its initial deviation"
+                         if not len(below) else f"step comparison: the response starts at or below {level:g}")
+    k = int(below[0])
+    return period * (k - 1 + (y[k - 1] - level) / (y[k - 1] - y[k]))
+
+
+def fall_times(err_tran, err_model, levels=(0.5, 0.1), settled=SPE_PERIODS):
+    """t50 and t10 of both responses (s) and the model's error against the transistors' in % of theirs:
+    {level: (t_tran, t_model, err_pct)}."""
+    a, m = same_step(err_tran, err_model, settled)
+    out = {}
+    for level in levels:
+        ta, tm = fall_time(a, level), fall_time(m, level)
+        out[level] = (ta, tm, abs(tm - ta) / ta * 100)
+    return out
+
+
+def model_step(b, params, code, vctrl, program, phase=SETTLE_PHASE, periods=SETTLE_PERIODS):
     """The loop model's response to run (a)'s step: `sbmodel PARAMS step` at N, the chosen code and vctrl at its
-    locked value, fb SETTLE_PHASE behind ref; fb - ref (s) by period, also written to model_step.csv."""
+    locked value, fb `phase` behind ref (run (a)'s own initial deviation from its settled value); fb - ref (s)
+    by period, also written to model_step.csv."""
     cmd = [str(program), str(params), "step", "--n", str(N), "--code", str(code), "--vctrl", f"{vctrl:.6f}",
-           "--phase-ps", f"{SETTLE_PHASE * 1e12:g}", "--periods", str(periods)]
+           "--phase-ps", f"{phase * 1e12:.4f}", "--periods", str(periods)]
     try:
         done = subprocess.run(cmd, capture_output=True, text=True, timeout=600)
     except (OSError, subprocess.TimeoutExpired) as error:
@@ -471,9 +520,9 @@ def model_step(b, params, code, vctrl, program, periods=SETTLE_PERIODS):
     (b.dir / "model_step.log").write_text(done.stderr)
     if done.returncode != 0:
         raise BenchError(f"sbmodel step: exit {done.returncode}; see {b.dir / 'model_step.log'}")
-    err = read_model_step(done.stdout)
+    err = read_model_step(done.stdout, periods)
     with open(b.dir / "model_step.csv", "w") as f:
-        f.write(f"# loop model at {b.corner}: fb - ref at each reference edge after a {SETTLE_PHASE * 1e12:g} ps step\n")
+        f.write(f"# loop model at {b.corner}: fb - ref at each reference edge after a {phase * 1e12:.2f} ps step\n")
         f.write("period,err_ps\n")
         for k, e in enumerate(err):
             f.write(f"{k},{e * 1e12:.4f}\n")
