@@ -408,3 +408,51 @@ def test_mm_deck_windows_catch_a_doubled_window_and_a_swapped_edge(bench_env):
     moved = text.replace("from=5.5n to=8.0n", "from=3.0n to=8.0n")
     q = synthetic_charges(*deck_schedule(moved))
     assert abs(q["q1"] - q["q0"] - 50e-6 * runs.MM_STEP * 1e15) > 0.1
+
+
+# run (a) at the three worst seeds of the mm runs; the worst settled error is reported (R4-5)
+def test_top_seeds_by_magnitude_lower_on_tie():
+    offsets = {1: 3.09e-12, 3: -3.48e-12, 9: -3.54e-12, 10: 3.07e-12, 16: -3.46e-12, 2: -1.0e-12}
+    assert runs.top_seeds(offsets) == [9, 3, 16]
+    assert runs.top_seeds({4: -5e-12, 2: 5e-12, 7: 1e-12}, 2) == [2, 4]
+    with pytest.raises(BenchError):
+        runs.top_seeds({1: 1e-12, 2: 2e-12})
+
+
+def test_worst_settle_by_magnitude():
+    assert runs.worst_settle({9: -5.15e-12, 3: -5.30e-12, 16: 4.0e-12}) == 3
+    assert runs.worst_settle({9: -5e-12, 3: 5e-12}) == 3
+    with pytest.raises(BenchError):
+        runs.worst_settle({})
+
+
+def test_loop_reports_the_worst_of_three_settling_runs(bench_env, monkeypatch, capsys):
+    from sb import blocks, figures
+    b, _ = bench_env
+    offsets = {s: 0.1e-12 * s for s in range(1, 17)}
+    offsets.update({9: -3.54e-12, 3: -3.48e-12, 16: -3.46e-12})
+    spe = {9: -5.15e-12, 3: -5.31e-12, 16: -5.05e-12}
+    ran = []
+    monkeypatch.setattr(blocks, "calibrate", lambda b: (19, {19: 4.97e9}))
+    monkeypatch.setattr(blocks, "fit", lambda b, code: dict(kv=1.76e9, vlock=0.3656, tdiv=11.8e-12))
+    monkeypatch.setattr(runs, "mm_seeds", lambda b: (9, offsets))
+
+    def settle(b, fit, seed, name):
+        ran.append((seed, name))
+        return dict(err=np.full(80, spe[seed]), spe=spe[seed], locked=int(seed != 16 or locked16), spur=-70.0 - seed,
+                    settle_ns=50.0 + seed, seconds=1.0, seed=seed, lock_csv=f"lock {seed}\n", vctrl_csv="v\n")
+    monkeypatch.setattr(runs, "settle", settle)
+    tran = dict(err=np.array([16e-12, 10e-12, 1e-12]), vc=[0.365, 0.366, 0.366, 0.366], counts=[20, 20, 20],
+                power=1.2e-3, seconds=1.0, s_per_ns=1.0)
+    monkeypatch.setattr(runs, "tran_held", lambda *a: tran)
+    compared = []
+    monkeypatch.setattr(figures, "step_comparison", lambda b, code, fit, fcal, a: compared.append(a["seed"]))
+    for locked16, want in ((1, 1), (0, 0)):
+        ran.clear()
+        figures.loop(b)
+        out = dict(l.split(" = ") for l in capsys.readouterr().out.splitlines())
+        assert sorted(ran) == [(3, "settle_seed03"), (9, "settle_seed09"), (16, "settle_seed16")]
+        assert out["mm_seed_ranked"] == "9" and out["mm_seed"] == "3" and out["spe_ps"] == "5.310"
+        assert out["settle_ns"] == "66.0" and out["spur_dbc"] == "-73.00"
+        assert out["locked_settle"] == str(want) and out["locked"] == str(want)
+        assert compared[-1] == 3 and (b.dir / "lock.csv").read_text() == "lock 3\n"

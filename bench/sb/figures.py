@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # figures: bench loop's runs in order and its rows
 # ----------------------------------------------------------------------------
-# `locked` is 1 only when both runs say so. Each figure's run is named in loop.log in $SIGNOFF_DIR; the
+# `locked` is 1 only when both runs say so (run (a) at each of its three seeds). Each figure's run is named in loop.log in $SIGNOFF_DIR; the
 # settling run's phase error and vctrl are written to lock.csv there for bench/plot_lock.py.
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -59,23 +59,34 @@ def loop(b, full=False):
         b.figure("kv_ghz_per_v", fit["kv"] / 1e9, "fit")
         b.figure("vctrl_lock_v", fit["vlock"], "fit")
         b.figure("div_delay_ps", fit["tdiv"] * 1e12, "fit", "{:.1f}")
-        # runs (a) and (b) side by side (architecture, "Benches and rows"): (b) starts once fit is done, (a) once
-        # the mismatch seeds (run beside cal and fit, two at a time) are done; three ngspice processes at most.
+        # runs (a) and (b) side by side (architecture, "Benches and rows"): (b) starts once fit is done, (a) at the
+        # three worst seeds once the mismatch seeds (run beside cal and fit, two at a time) are done, two at a
+        # time beside (b); three ngspice processes at most.
         # Run (b) has no mismatch drawn: its settled error is the mm = 0 one, near 0 (0.11 ps in run (a)
         # without mismatch at tt), so it starts TRAN_OFFSET from zero, fb late.
         e_eq = 0.0
         offset = e_eq + runs.TRAN_OFFSET
         tran_job = pool.submit(runs.tran_held, b, code, fit["vlock"], offset, runs.TRAN_PERIODS, "tran")
-        seed, offsets = seeds.result()
-        b.figure("mm_seed", seed, "mm", "{:d}")
-        b.figure("mm_offset_worst_ps", offsets[seed] * 1e12, "mm", "{:.2f}")
-        settle_job = pool.submit(runs.settle, b, fit, seed)
-        a = settle_job.result()
-        b.figure("locked_settle", a["locked"], "settle", "{:d}")
-        b.figure("spe_ps", abs(a["spe"]) * 1e12, "settle", "{:.3f}")
-        b.figure("settle_ns", a["settle_ns"], "settle", "{:.1f}")
-        b.figure("spur_dbc", a["spur"], "settle", "{:.2f}")
-        b.figure("settle_s", a["seconds"], "settle", "{:.0f}")
+        ranked, offsets = seeds.result()
+        top = runs.top_seeds(offsets)
+        b.figure("mm_seed_ranked", ranked, "mm", "{:d}")
+        b.figure("mm_offset_worst_ps", offsets[ranked] * 1e12, "mm", "{:.2f}")
+        # run (a) at the top three seeds, two at a time beside run (b); the worst settled error is reported
+        with ThreadPoolExecutor(max_workers=2) as settle_pool:
+            jobs = {s: settle_pool.submit(runs.settle, b, fit, s, f"settle_seed{s:02d}") for s in top}
+            done = {s: j.result() for s, j in jobs.items()}
+        seed = runs.worst_settle({s: r["spe"] for s, r in done.items()})
+        each = ", ".join(f"{s} (mm {offsets[s] * 1e12:+.2f} ps, settled {done[s]['spe'] * 1e12:+.3f} ps)" for s in top)
+        b.note(f"settle: seeds {each}; the worst, seed {seed}, gives the figures")
+        a = done[seed]
+        runs.write_lock(b, a)
+        locked_settle = int(all(r["locked"] for r in done.values()))
+        b.figure("mm_seed", seed, "settle", "{:d}")
+        b.figure("locked_settle", locked_settle, "settle, all three seeds", "{:d}")
+        b.figure("spe_ps", abs(a["spe"]) * 1e12, "settle, the worst of the three seeds", "{:.3f}")
+        b.figure("settle_ns", max(r["settle_ns"] for r in done.values()), "settle, the longest of the three", "{:.1f}")
+        b.figure("spur_dbc", max(r["spur"] for r in done.values()), "settle, the largest of the three", "{:.2f}")
+        b.figure("settle_s", sum(r["seconds"] for r in done.values()), "settle, the three runs", "{:.0f}")
         step_comparison(b, code, fit, fcal, a)
         r = tran_job.result()
     finally:
@@ -95,7 +106,7 @@ def loop(b, full=False):
     b.figure("power_mw", r["power"] * 1e3, "tran", "{:.3f}")
     b.figure("tran_s_per_ns", r["s_per_ns"], "tran", "{:.2f}")
     b.figure("tran_s", r["seconds"], "tran", "{:.0f}")
-    b.figure("locked", int(a["locked"] and v["locked"]), "settle and tran", "{:d}")
+    b.figure("locked", int(locked_settle and v["locked"]), "settle (all three seeds) and tran", "{:d}")
     if full:
         g = runs.tran(b, code, fit["vlock"], runs.SETTLE_PHASE, runs.SETTLE_PERIODS, "full")
         b.figure("full_spe_ps", abs(np.mean(g["err"][-runs.SPE_PERIODS:])) * 1e12, "full", "{:.3f}")

@@ -7,8 +7,9 @@
 #   tran    run (b): the whole saved_band on transistors (ring, divider, ripple idle, bias, pfd, cp, lpf) for ten
 #           reference periods, started in lock, fb 15 ps from the settled phase error: ring cycles per period,
 #           the sign of the pump's correction, and the supply power at 5 GHz: locked_tran, n_per_period, power_mw.
-#   mm      sixteen short pfd and cp runs with mismatch drawn (mm = 1 on pfd and cp), one seed each: the seed
-#           of the largest zero-charge phase error, which run (a) then draws (untrimmed, R3-3).
+#   mm      sixteen short pfd and cp runs with mismatch drawn (mm = 1 on pfd and cp), one seed each: the three
+#           seeds of the largest zero-charge phase error, which run (a) then draws, one run each; the bench
+#           reports the run of the largest settled error (untrimmed, R3-3, R4-5).
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -37,6 +38,9 @@ MM_JOBS = 2              # seed runs side by side (beside cal and fit: three ngs
 MM_STEP = 20e-12         # the second compared pair: fb 20 ps after ref, for the pair's gain
 MM_STOP = 8.1e-9         # ref and fb rise at 1.0 (warm-up), 3.5 (together: q0) and 6.0 ns (fb MM_STEP late: q1)
 TMAX_MM = 4e-12          # as bench pfd_cp (4 ps: within 0.03 ps of the offset of a 2 ps run at tt)
+RUN_A_SEEDS = 3          # run (a) draws the three worst seeds of the mm runs and reports the worst of its own: the
+                         # mm deck's offset and run (a)'s settled error differ by a seed-dependent 0.4 ps (seeds 1
+                         # and 9 at tt), against 0.06-0.08 ps between the top three seeds (R4-5, doc/failures.md, Loop)
 
 # tran: start from a supply ramp (doc/failures.md, Loop: the cold operating point)
 T_SUPPLY = 0.1e-9        # the supply rises through vdd/2 here, 20 ps 10-90%; every held level follows it
@@ -161,8 +165,7 @@ def mm_seeds(b, seeds=MM_SEEDS, jobs=MM_JOBS):
 
 
 # settle: run (a)
-def settle(b, fit, seed=None):
-    name = "settle"
+def settle(b, fit, seed=None, name="settle"):
     vcal, tdiv = fit["vcal"], fit["tdiv"]
     periods = SETTLE_PERIODS
     stop = (periods + 1) * TREF + 0.5e-9
@@ -239,18 +242,36 @@ bfb fb 0 v = {b.vdd / 2:.6g}*(1+tanh({EDGE_K}*sin(2*pi*({FREF:g}*(time-{tdiv + t
     b.note(f"settle: last {LOCK_PERIODS} periods within {np.max(np.abs(last)) * 1e12:.2f} ps; mean of the last "
            f"{SPE_PERIODS} {spe * 1e12:+.3f} ps, drift from the {SPE_PERIODS} before {drift * 1e12:.3f} ps; "
            f"vctrl from {lo:.4f} to {hi:.4f} V; vctrl ripple at f_ref {amp * 1e6:.2f} uV; {seconds:.1f} s")
-    with open(b.dir / "lock.csv", "w") as f:
-        mm = f", pfd and cp mismatch at seed {seed}" if seed else ", no mismatch"
-        f.write(f"# run settle at {b.corner}: fb - ref at each reference edge, and vctrl there{mm}\n")
-        f.write("t_ns,err_ps,vctrl_v\n")
-        for r, e in zip(refs[:periods], err):
-            f.write(f"{r * 1e9:.4f},{e * 1e12:.4f},{np.interp(r, t, d['v(vctrl)']):.6f}\n")
-    with open(b.dir / "vctrl.csv", "w") as f:
-        f.write(f"# run settle at {b.corner}: vctrl every 0.1 ns\nt_ns,vctrl_v\n")
-        for tg in np.arange(0, stop, 0.1e-9):
-            f.write(f"{tg * 1e9:.2f},{np.interp(tg, t, d['v(vctrl)']):.6f}\n")
+    mm = f", pfd and cp mismatch at seed {seed}" if seed else ", no mismatch"
+    lock_csv = (f"# run settle at {b.corner}: fb - ref at each reference edge, and vctrl there{mm}\n"
+                "t_ns,err_ps,vctrl_v\n"
+                + "".join(f"{r * 1e9:.4f},{e * 1e12:.4f},{np.interp(r, t, d['v(vctrl)']):.6f}\n"
+                          for r, e in zip(refs[:periods], err)))
+    vctrl_csv = (f"# run settle at {b.corner}: vctrl every 0.1 ns\nt_ns,vctrl_v\n"
+                 + "".join(f"{tg * 1e9:.2f},{np.interp(tg, t, d['v(vctrl)']):.6f}\n" for tg in np.arange(0, stop, 0.1e-9)))
     return dict(err=err, spe=spe, locked=locked, spur=spur, settle_ns=settle_ns, drift=drift, amp=amp,
-                seconds=seconds)
+                seconds=seconds, seed=seed, lock_csv=lock_csv, vctrl_csv=vctrl_csv)
+
+
+def write_lock(b, a):
+    """lock.csv and vctrl.csv in $SIGNOFF_DIR from the settling run whose figures the bench reports (for
+    bench/plot_lock.py)."""
+    (b.dir / "lock.csv").write_text(a["lock_csv"])
+    (b.dir / "vctrl.csv").write_text(a["vctrl_csv"])
+
+
+def top_seeds(offsets, count=RUN_A_SEEDS):
+    """The `count` seeds of the largest |offset| in the mm runs, largest first (the lower seed on a tie)."""
+    if len(offsets) < count:
+        raise BenchError(f"mismatch: {len(offsets)} seeds, fewer than {count}")
+    return sorted(sorted(offsets), key=lambda k: -abs(offsets[k]))[:count]
+
+
+def worst_settle(spe):
+    """The seed whose settling run has the largest |static phase error| (the lower seed on a tie)."""
+    if not spe:
+        raise BenchError("settle: no run")
+    return max(sorted(spe), key=lambda k: abs(spe[k]))
 
 
 # tran: run (b), the whole saved_band on transistors
