@@ -286,6 +286,16 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   widened to 32 and 192 fins for the larger C1. Fix: 24 and 160 fins: 0.88 nA, and tau_vcal 4.55 ns at ss
   (bench bias by hand).
 
+- **Three dn sources drew 0.71 times their own mismatch (R4-5).** spice/cp.sp: Nsan and Nsbn (32 fins) drew
+  0.010/sqrt(64) and Nscn (64 fins) 0.010/sqrt(128), left from an earlier sizing. Cause: the sigma was written by
+  hand beside a changed nfin. Fix: every line draws 0.010/sqrt(its own nfin), and tests/test_netlist.py reads every
+  FinFET line of spice/ (it named these three lines before the fix). pfd_cp_mm (signoff sim, 2026-12-21):
+  pump_offset_3sigma 8.921 -> 8.943 ps at ss (base tree 07:10, after 07:02), 7.120 (CI run of 01:16) -> 7.130 ps at
+  tt (07:05); each seed's offset moved by at most 0.1 ps at ss: the servo sets vbn from these sources' own idle
+  balance, so their mismatch mostly cancels.
+- **A comment claimed 2 fins where 1 is built.** spice/cp.sp Nbu11p/n said "2 fins (was 1 ...)". The design's own
+  record (above: widened driver stages moved the zero-charge point 3.7-6.2 ps) keeps 1 fin; the comment now says so.
+
 ## Counting: div23, divider, cnt_gate, tff, ripple
 
 - **Plain TSPC divider fails below 0.85 GHz at ss (a limit, kept).** Run: bench/div_limits.sp by hand at ss
@@ -497,6 +507,25 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   in reset, onto x_m while Nm_n3 (1 fin, gate rst) pulls x_m down: a ratioed fight and a static current in
   every cell during reset whenever fin is low. Not the cause of the failed op (fin high fails the same
   way). Fixed since: div23 now holds l_m and x_m low in reset (Counting, the divider's first period).
+- **step_err_pct read mostly the static phase error (R4-3).** Run: loop@tt (signoff sim, 2026-12-21 06:45, base
+  tree): run (a) starts 99.86 ps from zero and settles at -5.15 ps, so its deviation was 105.0 ps against the model's
+  100: step_err_pct 5.86%, its largest difference at the first period. Fix: the model starts from run (a)'s own
+  initial deviation from its settled value, and each response is read as a fraction of its own deviation; the
+  same run then reads 2.93% (largest at period 3), and rows model_agreement_t50 and _t10 (times to 50% and 10%)
+  read 11.55 / 10.91 ns (5.6%) and 24.79 / 23.78 ns (4.1%).
+- **The mm deck's worst seed is not run (a)'s worst (R4-5).** Runs: loop@tt (base tree, 06:45) and run (a)'s deck
+  at seed 1 by hand through that run's header and cells (07:04): the mm deck's offsets -3.54 (seed 9) and +3.09 ps
+  (seed 1) against run (a)'s settled -5.15 and +1.11 ps: a shift of -1.61 and -1.98 ps, 0.37 ps apart, against
+  0.06-0.08 ps between the top three seeds (9, 3, 16). Tried and not kept: the mm deck on run (a)'s conditions
+  (vctrl held at the locked 0.3656 V in place of vdd/2, ref and fb straight into the pfd with run (a)'s edges, by
+  hand): seed 9 -3.48, seed 1 +3.26 ps, 6.74 ps apart against 6.63 before and 6.26 in run (a); 4 ns windows, 12
+  periods of run (a)'s drive at the locked vctrl before the step: -3.55 to -3.64 ps for seed 9. The shift is run
+  (a)'s own: its settling tail is slower than the model's (tau about 38 periods by a fit over periods 50-79
+  against the model's 15; asymptote about -4.3 ps for seed 9), so its mean over periods 70-79 still carries about
+  0.9 ps of tail. Fix: run (a) runs at the three worst seeds of the mm deck and the bench reports the worst of its
+  own (about 8 core-minutes a seed). Open: the slow tail's cause, not measured (the model's pump is bench model's
+  static up and dn currents by vctrl; the pump's servo and reference loops, with their 4 pF integrators, are a
+  suspect).
 ## Model: model/ (C++17 loop model)
 
 - **The logic's asynchronous resets never acted** (first cold start, synthetic parameters, stand-in logic: cal = 0
