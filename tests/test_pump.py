@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import importlib.util
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -126,6 +127,90 @@ def test_deck_runs_to_stop_with_its_largest_step():
     assert mm.STOP == pytest.approx(9.6e-9)
     k = lines.index("let tmax = 8e-12")
     assert lines[k + 1:k + 5] == ["if vsup > 0.72", "  let tmax = 4e-12", "end", 'set tm = "$&tmax"']
+
+
+# ---- the deck's windows against its own edges and set patterns: a synthetic pfd and pump on them ----
+def pwl(text, name):
+    """The (time, value) points of the deck's pwl source `name`, values as numbers (vdd = 1)."""
+    line = [l for l in text.splitlines() if l.split()[:1] == [name]][0]
+    body = re.search(r"pwl\((.*)\)", line).group(1).replace("{vdd}", "1").split()
+    unit = {"p": 1e-12, "n": 1e-9}
+    nums = [float(x[:-1]) * unit[x[-1]] if x[-1] in unit else float(x) for x in body]
+    return list(zip(nums[0::2], nums[1::2]))
+
+
+def rises(points):
+    return [t1 for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 < 0.5 <= v1]
+
+
+def on_spans(points):
+    """(start, end) of each span where the wave is high (at its 50% crossings)."""
+    out, start = [], None
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if v0 < 0.5 <= v1:
+            start = t0 + (0.5 - v0) / (v1 - v0) * (t1 - t0)
+        elif v0 >= 0.5 > v1 and start is not None:
+            out.append((start, t0 + (v0 - 0.5) / (v0 - v1) * (t1 - t0)))
+            start = None
+    return out
+
+
+def synthetic_measures(text, iup=51e-6, idn=49e-6, reset=50e-12, q_reset=-0.5e-15):
+    """q0 (fC), inet and iup (uA) as the deck measures them, from rectangular currents: before sel falls the pfd
+    (up from each ref edge, dn from each fb edge, both until the later one plus a reset, and a fixed charge at each
+    reset), after it the set patterns pu (up) and pb (dn)."""
+    windows = {m.group(1): (m.group(2), float(m.group(3)) * 1e-9, float(m.group(4)) * 1e-9) for m in re.finditer(
+        r"^meas tran (\w+) (integ|avg) i\(vm\) from=([0-9.]+)n to=([0-9.]+)n$", text, re.M)}
+    sel = pwl(text, "vsel")
+    sel_off = [t0 + (v0 - 0.5) / (v0 - v1) * (t1 - t0) for (t0, v0), (t1, v1) in zip(sel, sel[1:]) if v0 >= 0.5 > v1][0]
+    spans = []                                   # (start, end, current); start == end: a charge
+    for r, f in zip(rises(pwl(text, "vrefs")), rises(pwl(text, "vfbs"))):
+        assert max(r, f) + reset < sel_off
+        end = max(r, f) + reset
+        spans += [(r, end, iup), (f, end, -idn), (end, end, q_reset)]
+    spans += [(max(a, sel_off), b, iup) for a, b in on_spans(pwl(text, "vpu"))]
+    spans += [(max(a, sel_off), b, -idn) for a, b in on_spans(pwl(text, "vpb"))]
+
+    def charge(a, b):
+        return sum((x if a <= s < b else 0.0) if s == e else x * max(0.0, min(b, e) - max(a, s)) for s, e, x in spans)
+    out = {}
+    for name, (kind, a, b) in windows.items():
+        q = charge(a, b)
+        out[name] = q * 1e15 if kind == "integ" else q / (b - a) * 1e6
+    return out
+
+
+def test_deck_windows_known_answer():
+    text = mm.deck(1, "01", "/h/header.sp", "/h/netlist.sp")
+    m = synthetic_measures(text)
+    assert set(m) == {"q0", "inet", "iup"}
+    # q0 holds the ref and fb pair at 3.5 ns alone: the reset's charge and 2 uA of mismatch over the 50 ps reset
+    # (-0.5 + 0.1 fC); inet both sources on, iup up alone
+    assert m["q0"] == pytest.approx(-0.4, abs=1e-9)
+    assert m["inet"] == pytest.approx(2.0, abs=1e-9) and m["iup"] == pytest.approx(51.0, abs=1e-9)
+    fig = mm.seed_figures({"q0_fc": m["q0"], "iup_ua": m["iup"], "idn_ua": m["iup"] - m["inet"], "tend_s": mm.STOP})
+    assert fig["icp_ua"] == pytest.approx(50.0) and fig["di_pct"] == pytest.approx(4.0)
+    assert fig["offset_ps"] == pytest.approx(8.0)       # -0.4 fC at 50 uA: fb 8 ps late delivers nothing
+
+
+@pytest.mark.parametrize("old, new", [
+    ("from=3.0n to=6.0n", "from=0.5n to=6.0n"),          # q0 over the warm-up pair too: twice the charge
+    ("from=7.3n to=8.0n", "from=7.3n to=9.5n"),          # inet into up alone
+    ("from=9.0n to=9.5n", "from=7.3n to=8.0n"),          # iup where both are on
+    ("vpu pu 0 pwl(", "vpb pb 0 pwl("),                  # the set patterns swapped (dn alone for up alone)
+])
+def test_deck_windows_catch_a_moved_window_or_swapped_pattern(old, new):
+    text = mm.deck(1, "01", "/h/header.sp", "/h/netlist.sp")
+    if old.startswith("vpu"):
+        a = [l for l in text.splitlines() if l.startswith("vpu ")][0]
+        b = [l for l in text.splitlines() if l.startswith("vpb ")][0]
+        text = text.replace(a, "vpu pu 0 " + b.split(" 0 ", 1)[1]).replace(b, "vpb pb 0 " + a.split(" 0 ", 1)[1])
+    else:
+        assert old in text
+        text = text.replace(old, new)
+    m = synthetic_measures(text)
+    good = (-0.4, 2.0, 51.0)
+    assert any(abs(x - g) > 0.1 for x, g in zip((m["q0"], m["inet"], m["iup"]), good))
 
 
 # ---- loop filter values ----
