@@ -238,8 +238,8 @@ bfb fb 0 v = {b.vdd / 2:.6g}*(1+tanh({EDGE_K}*sin(2*pi*({FREF:g}*(time-{tdiv + t
     t1 = refs[periods - SPE_PERIODS] - TREF / 2
     amp = measure.tone(t, d["v(vctrl)"], FREF, t1, SPE_PERIODS)
     spur = measure.spur_dbc(fit["kv"], amp, FREF)
-    b.note(f"settle: phase error fb - ref (ps) by period: {' '.join(f'{e * 1e12:.2f}' for e in err)}")
-    b.note(f"settle: last {LOCK_PERIODS} periods within {np.max(np.abs(last)) * 1e12:.2f} ps; mean of the last "
+    b.note(f"{name}: phase error fb - ref (ps) by period: {' '.join(f'{e * 1e12:.2f}' for e in err)}")
+    b.note(f"{name}: last {LOCK_PERIODS} periods within {np.max(np.abs(last)) * 1e12:.2f} ps; mean of the last "
            f"{SPE_PERIODS} {spe * 1e12:+.3f} ps, drift from the {SPE_PERIODS} before {drift * 1e12:.3f} ps; "
            f"vctrl from {lo:.4f} to {hi:.4f} V; vctrl ripple at f_ref {amp * 1e6:.2f} uV; {seconds:.1f} s")
     mm = f", pfd and cp mismatch at seed {seed}" if seed else ", no mismatch"
