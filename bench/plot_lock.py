@@ -14,6 +14,7 @@ RUN_FOLDER defaults to the newest folder under build/ holding a lock.csv made at
 signoff/saved_band.toml loop --corner tt` leaves it); OUT.png defaults to doc/plots/lock_tt.png.
 """
 import sys
+import time
 from pathlib import Path
 
 import matplotlib
@@ -66,6 +67,9 @@ def main():
     ax2.set_ylabel("vctrl (mV)")
     ax2.set_xlabel("time (ns)")
     mm = title.split("there, ")[-1] if "there, " in title else ""
+    made = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime((folder / "lock.csv").stat().st_mtime))
+    fig.text(0.99, 0.005, f"loop@{title.split(':')[0].split(' at ')[-1]}, signoff sim, {made}", ha="right", va="bottom",
+             fontsize=6, color="0.4")
     fig.suptitle(f"Lock from a 100 ps phase error, N = 20 (5.0 GHz): bench loop, {title.split(':')[0]}\n"
                  f"transistor bias, pfd, cp and lpf ({mm}); ring and divider fitted", fontsize=9)
     for ax in (ax1, ax2):
