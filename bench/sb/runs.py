@@ -39,8 +39,8 @@ MM_STEP = 20e-12         # the second compared pair: fb 20 ps after ref, for the
 MM_STOP = 8.1e-9         # ref and fb rise at 1.0 (warm-up), 3.5 (together: q0) and 6.0 ns (fb MM_STEP late: q1)
 TMAX_MM = 4e-12          # as bench pfd_cp (4 ps: within 0.03 ps of the offset of a 2 ps run at tt)
 RUN_A_SEEDS = 3          # run (a) draws the three worst seeds of the mm runs and reports the worst of its own: the
-                         # mm deck's offset and run (a)'s settled error differ by a seed-dependent 0.4 ps (seeds 1
-                         # and 9 at tt), against 0.06-0.08 ps between the top three seeds (R4-5, doc/failures.md, Loop)
+                         # mm deck's offset and run (a)'s settled error differ by a seed-dependent 0.35 ps at tt and
+                         # 0.77 ps at ss, where the third seed of the deck was run (a)'s worst (R4-5, doc/failures.md, Loop)
 
 # tran: start from a supply ramp (doc/failures.md, Loop: the cold operating point)
 T_SUPPLY = 0.1e-9        # the supply rises through vdd/2 here, 20 ps 10-90%; every held level follows it

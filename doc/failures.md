@@ -523,7 +523,11 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   (a)'s own: its settling tail is slower than the model's (tau about 38 periods by a fit over periods 50-79
   against the model's 15; asymptote about -4.3 ps for seed 9), so its mean over periods 70-79 still carries about
   0.9 ps of tail. Fix: run (a) runs at the three worst seeds of the mm deck and the bench reports the worst of its
-  own (about 8 core-minutes a seed). Open: the slow tail's cause, not measured (the model's pump is bench model's
+  own (about 8 core-minutes a seed). With the mended cp (loop@tt and loop@ss, signoff sim, 2026-12-21 07:18 and
+  07:42): at tt the deck ranked 3, 9, 16 (-3.55, -3.54, -3.46 ps) and run (a) settled at -4.81, -5.15, -5.03 ps (seed
+  9 the worst); at ss the deck ranked 3, 16, 9 (-5.07, -4.92, -4.52 ps) and run (a) settled at -5.83, -6.00, -6.05 ps:
+  the third seed, 0.55 ps behind the first in the deck, was the worst, the shift spreading 0.77 ps (a margin of
+  0.5 ps about the deck's worst, in place of three seeds, would have left it out). Open: the slow tail's cause, not measured (the model's pump is bench model's
   static up and dn currents by vctrl; the pump's servo and reference loops, with their 4 pF integrators, are a
   suspect).
 ## Model: model/ (C++17 loop model)
