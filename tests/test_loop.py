@@ -411,10 +411,17 @@ def test_mm_deck_windows_catch_a_doubled_window_and_a_swapped_edge(bench_env):
 
 
 # run (a) at the three worst seeds of the mm runs; the worst settled error is reported (R4-5)
-def test_top_seeds_by_magnitude_lower_on_tie():
+def test_top_seeds_by_magnitude_after_the_shift_lower_on_tie():
     offsets = {1: 3.09e-12, 3: -3.48e-12, 9: -3.54e-12, 10: 3.07e-12, 16: -3.46e-12, 2: -1.0e-12}
     assert runs.top_seeds(offsets) == [9, 3, 16]
-    assert runs.top_seeds({4: -5e-12, 2: 5e-12, 7: 1e-12}, 2) == [2, 4]
+    assert runs.top_seeds({4: -5e-12, 2: 5e-12, 7: 1e-12}, 2, shift=0) == [2, 4]
+    assert runs.top_seeds({4: -1e-12, 2: 1e-12, 7: 0.5e-12}, 2, shift=-1e-12) == [4, 7]
+    # the mm deck's offsets of loop@ff (2026-12-21): the positive seeds 10 and 1 (+3.34, +3.32 ps) rank below the
+    # negative 9, 3, 16 (-2.64, -2.49, -2.35 ps) once run (a)'s shift of -1 ps is added
+    ff = {1: 3.32, 2: -0.21, 3: -2.49, 4: 0.19, 5: 0.0, 6: -1.49, 7: 1.61, 8: 0.95, 9: -2.64, 10: 3.34, 11: 2.06,
+          12: 0.93, 13: 0.54, 14: 2.22, 15: 0.43, 16: -2.35}
+    assert runs.top_seeds({k: v * 1e-12 for k, v in ff.items()}) == [9, 3, 16]
+    assert runs.top_seeds({k: v * 1e-12 for k, v in ff.items()}, shift=0) == [10, 1, 9]
     with pytest.raises(BenchError):
         runs.top_seeds({1: 1e-12, 2: 2e-12})
 

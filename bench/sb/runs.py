@@ -41,6 +41,13 @@ TMAX_MM = 4e-12          # as bench pfd_cp (4 ps: within 0.03 ps of the offset o
 RUN_A_SEEDS = 3          # run (a) draws the three worst seeds of the mm runs and reports the worst of its own: the
                          # mm deck's offset and run (a)'s settled error differ by a seed-dependent 0.35 ps at tt and
                          # 0.77 ps at ss, where the third seed of the deck was run (a)'s worst (R4-5, doc/failures.md, Loop)
+RUN_A_SHIFT = -1.0e-12   # run (a)'s settled error less the mm deck's offset, seed by seed: -1.26 to -1.98 ps at tt,
+                         # -0.76 to -1.53 ps at ss, -0.23 to -0.89 ps at ff (loop@tt, @ss, @ff, 2026-12-21; seed 1
+                         # at tt, seeds 3 and 16 at ff by hand), always negative: its last 10 periods still hold the
+                         # tail of the 100 ps step's undershoot. The seeds are ranked by |offset + RUN_A_SHIFT|, so
+                         # that a positive offset counts for less than a negative one (at ff the deck's seeds 10, 1,
+                         # 9, 3, 16 at +3.34, +3.32, -2.64, -2.49, -2.35 ps settled at +2.60, +2.44, -3.03, -2.72,
+                         # -2.64 ps: ranked so, the three are 9, 3, 16)
 
 # tran: start from a supply ramp (doc/failures.md, Loop: the cold operating point)
 T_SUPPLY = 0.1e-9        # the supply rises through vdd/2 here, 20 ps 10-90%; every held level follows it
@@ -260,11 +267,13 @@ def write_lock(b, a):
     (b.dir / "vctrl.csv").write_text(a["vctrl_csv"])
 
 
-def top_seeds(offsets, count=RUN_A_SEEDS):
-    """The `count` seeds of the largest |offset| in the mm runs, largest first (the lower seed on a tie)."""
+def top_seeds(offsets, count=RUN_A_SEEDS, shift=RUN_A_SHIFT):
+    """The `count` seeds of the largest |offset + shift| in the mm runs, largest first (the lower seed on a tie):
+    the seeds whose settling runs are likeliest to read the largest static error, run (a) reading about `shift`
+    from the mm deck's offset."""
     if len(offsets) < count:
         raise BenchError(f"mismatch: {len(offsets)} seeds, fewer than {count}")
-    return sorted(sorted(offsets), key=lambda k: -abs(offsets[k]))[:count]
+    return sorted(sorted(offsets), key=lambda k: -abs(offsets[k] + shift))[:count]
 
 
 def worst_settle(spe):

@@ -527,7 +527,11 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   07:42): at tt the deck ranked 3, 9, 16 (-3.55, -3.54, -3.46 ps) and run (a) settled at -4.81, -5.15, -5.03 ps (seed
   9 the worst); at ss the deck ranked 3, 16, 9 (-5.07, -4.92, -4.52 ps) and run (a) settled at -5.83, -6.00, -6.05 ps:
   the third seed, 0.55 ps behind the first in the deck, was the worst, the shift spreading 0.77 ps (a margin of
-  0.5 ps about the deck's worst, in place of three seeds, would have left it out). Open: the slow tail's cause, not measured (the model's pump is bench model's
+  0.5 ps about the deck's worst, in place of three seeds, would have left it out). At ff (loop@ff 08:04, and seeds
+  3 and 16 by hand on its deck with gear, 08:31) the deck's +3.34, +3.32, -2.64, -2.49, -2.35 ps (seeds 10, 1, 9,
+  3, 16) settled at +2.60, +2.44, -3.03, -2.72, -2.64 ps: the shift is negative at every seed measured (-0.23 to
+  -1.98 ps), so the three seeds are now ranked by |offset - 1 ps| (bench/sb/runs.py, RUN_A_SHIFT): 3, 9, 16 at tt,
+  3, 16, 9 at ss, 9, 3, 16 at ff, each holding its corner's worst of the seeds run. Open: the slow tail's cause, not measured (the model's pump is bench model's
   static up and dn currents by vctrl; the pump's servo and reference loops, with their 4 pF integrators, are a
   suspect).
 ## Model: model/ (C++17 loop model)
@@ -779,6 +783,16 @@ Bench runs with every wire load doubled (wirex = 2) against the corners' own (do
   chgtol=1e-16` (the charge tolerance that cured the step collapse in bench bias, Pump), 2026-12-21 00:26: "timestep
   too small" at xb.pdb, 21.50 ns (osc) and 18.77 ns (osc_supply), later than the 0.185 ns at 3 ps without it. Fix:
   none; the oscillator decks keep 2 ps at ff.
+
+- **Run (a)'s trap stall at ff: abstol = 1 nA and trap damping do not cure it.** Runs: loop@ff (signoff sim,
+  2026-12-21 08:04): trap stopped seeds 10 and 9 at 9.125 ns (xbias.pdb, xbias.vn) and seed 1 at 25.07 ns (i_cp);
+  gear then took 709, 730 and 604 s against 450-500 s a run with trap at tt and ss. By hand on the gear deck of
+  seed 9 through that run's header and cells, trap again (2026-12-21 08:31-08:39): with `.options abstol=1e-9`
+  (which cured the pfd deck's collapse, Pump) "timestep too small" at 9.125 ns, xbias.pdb, as before; with
+  `.options xmu=0.45` at 3.515 ns, xbias.pdb, 15 ps after the pfd's release. abstol = 1e-9 at tt (the base tree's
+  run (a), seed 9, by hand) moved nothing (spe -5.148 ps, spur -76.51 dBc, 448 s). Cause: not found; the stalls
+  come 15-25 ps after a pfd edge (its release, the reset after ref edge 2), on bias's quiet pd inverter output.
+  Fix: none; the gear retry stands.
 
 ## Jitter
 
