@@ -8,8 +8,8 @@
 #           reference periods, started in lock, fb 15 ps from the settled phase error: ring cycles per period,
 #           the sign of the pump's correction, and the supply power at 5 GHz: locked_tran, n_per_period, power_mw.
 #   mm      sixteen short pfd and cp runs with mismatch drawn (mm = 1 on pfd and cp), one seed each: the three
-#           seeds of the largest zero-charge phase error, which run (a) then draws, one run each; the bench
-#           reports the run of the largest settled error (untrimmed, R3-3, R4-5).
+#           seeds of the largest |zero-charge phase error + RUN_A_SHIFT|, which run (a) then draws, one run each;
+#           the bench reports the run of the largest settled error (untrimmed, R3-3, R4-5).
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
