@@ -5,7 +5,8 @@
 """Plot of the lock transient at tt: phase error fb - ref at each reference edge, and vctrl, against time, from
 the settling run (run settle, run (a) of bench loop: transistor bias, pfd, cp and lpf with the fitted behavioural
 oscillator and divider), read from the lock.csv and vctrl.csv that bench/loop.py writes in its run folder; with
-it the loop model's response to the same 100 ps step (model_step.csv, when bench loop formed step_err_pct).
+it the loop model's response from run (a)'s own initial deviation, drawn about run (a)'s settled value
+(model_step.csv, when bench loop formed step_err_pct).
 
     python3 bench/plot_lock.py [RUN_FOLDER] [OUT.png]
 
@@ -13,6 +14,7 @@ RUN_FOLDER defaults to the newest folder under build/ holding a lock.csv made at
 signoff/saved_band.toml loop --corner tt` leaves it); OUT.png defaults to doc/plots/lock_tt.png.
 """
 import sys
+import time
 from pathlib import Path
 
 import matplotlib
@@ -51,7 +53,10 @@ def main():
         _, m = read(model)
         k = m["period"].astype(int)
         k = k[k < len(lock["t_ns"])]
-        ax1.plot(lock["t_ns"][k], m["err_ps"][:len(k)], "-", lw=1.2, color="C3", label="loop model, same step")
+        # the model starts from run (a)'s initial deviation about run (a)'s settled value; drawn about that value
+        shift = np.mean(lock["err_ps"][-10:]) - np.mean(m["err_ps"][:len(k)][-10:])
+        ax1.plot(lock["t_ns"][k], m["err_ps"][:len(k)] + shift, "-", lw=1.2, color="C3",
+                 label=f"loop model, same deviation ({shift:+.2f} ps)")
     ax1.legend(fontsize=7, loc="center right")
     for y in (-20, 20):
         ax1.axhline(y, color="0.5", lw=0.8, ls="--")
@@ -62,6 +67,9 @@ def main():
     ax2.set_ylabel("vctrl (mV)")
     ax2.set_xlabel("time (ns)")
     mm = title.split("there, ")[-1] if "there, " in title else ""
+    made = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime((folder / "lock.csv").stat().st_mtime))
+    fig.text(0.99, 0.005, f"loop@{title.split(':')[0].split(' at ')[-1]}, signoff sim, {made}", ha="right", va="bottom",
+             fontsize=6, color="0.4")
     fig.suptitle(f"Lock from a 100 ps phase error, N = 20 (5.0 GHz): bench loop, {title.split(':')[0]}\n"
                  f"transistor bias, pfd, cp and lpf ({mm}); ring and divider fitted", fontsize=9)
     for ax in (ax1, ax2):

@@ -2,6 +2,7 @@
 # test_loop: measurement code of bench loop's runs (a), (b) and mm
 # ----------------------------------------------------------------------------
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -121,18 +122,89 @@ def test_read_model_step_known_and_garbled():
             runs.read_model_step(bad)
 
 
-def test_step_err_pct_known():
+def test_step_err_pct_offset_reads_zero():
     k = np.arange(80)
     model = 100e-12 * np.exp(-k / 8)
-    # the same response, 20 ps of static offset: no difference
-    assert runs.step_err_pct(model + 20e-12, model) == pytest.approx(0, abs=1e-9)
-    # a response twice as slow differs by a known largest amount
-    slow = 100e-12 * np.exp(-k / 16)
-    d = np.max(np.abs((slow - slow[-10:].mean()) - (model - model[-10:].mean())))
-    assert runs.step_err_pct(slow, model) == pytest.approx(d / 100e-12 * 100)
-    assert runs.step_err_pct(slow, model) > 20
-    # a response of the wrong sign is far off
-    assert runs.step_err_pct(-model, model) > 150
+    # the same response about a settled value of -5 ps, from the same initial deviation (105 ps from 100 - 5)
+    tran = 105e-12 * np.exp(-k / 8) - 5e-12
+    assert runs.step_err_pct(tran, model) == pytest.approx(0, abs=1e-9)
+    # the committed form (each less its own settled value, in % of the 100 ps step) read the offset as 5%
+    assert runs.step_err_pct(tran, model) < 0.01
+    for level in (0.5, 0.1):
+        ta, tm, pct = runs.fall_times(tran, model)[level]
+        assert pct == pytest.approx(0, abs=1e-9) and ta == pytest.approx(tm)
+    # two responses to different steps (the sign, or the size by more than 10%) are not compared
+    for other in (-model, 0.85 * model):
+        with pytest.raises(BenchError):
+            runs.step_err_pct(other, model)
+        with pytest.raises(BenchError):
+            runs.fall_times(other, model)
+
+
+def slower(factor, k=np.arange(80), tau=6.0):
+    """Two responses from 100 ps, the second `factor` times slower (tau in periods)."""
+    return 100e-12 * np.exp(-k / tau), 100e-12 * np.exp(-k / (tau * factor))
+
+
+def expected_step_pct(factor, k=np.arange(80), tau=6.0):
+    fast, slow = (np.exp(-k / tau), np.exp(-k / (tau * factor)))
+    fast, slow = [(y - y[-10:].mean()) / (y[0] - y[-10:].mean()) for y in (fast, slow)]
+    return np.max(np.abs(fast - slow)) * 100
+
+
+@pytest.mark.parametrize("factor, step_pct", [(1.25, 8.2), (1.7, 19.3)])
+def test_slower_response_known_figures(factor, step_pct):
+    fast, slow = slower(factor)
+    # the largest difference of two exponentials: exp(-x) - exp(-x / s) at x = ln s / (1 - 1 / s)
+    for tran, model in ((slow, fast), (fast, slow)):
+        assert runs.step_err_pct(tran, model) == pytest.approx(expected_step_pct(factor), rel=1e-9)
+        assert runs.step_err_pct(tran, model) == pytest.approx(step_pct, abs=0.15)
+    # t50 and t10 of exp(-t / tau): tau ln 2 and tau ln 10 periods (sampled each period: within 1%)
+    times = runs.fall_times(slow, fast)
+    for level, ln in ((0.5, math.log(2)), (0.1, math.log(10))):
+        ta, tm, pct = times[level]
+        assert ta == pytest.approx(6 * factor * ln * T, rel=0.01) and tm == pytest.approx(6 * ln * T, rel=0.01)
+
+
+@pytest.mark.parametrize("factor, tran_slower_pct, model_slower_pct", [(1.25, 20.0, 25.0), (1.7, 41.2, 70.0)])
+def test_time_rows_known_figures_both_orders(factor, tran_slower_pct, model_slower_pct):
+    fast, slow = slower(factor)
+    for level in (0.5, 0.1):
+        # the transistors slower: |t_m - t_a| / t_a = 1 - 1 / s; the model slower: s - 1
+        assert runs.fall_times(slow, fast)[level][2] == pytest.approx(tran_slower_pct, abs=0.6)
+        assert runs.fall_times(fast, slow)[level][2] == pytest.approx(model_slower_pct, abs=0.6)
+
+
+def test_time_rows_catch_a_loop_1_7_times_slower():
+    # step_err_pct alone passes its 20% (19.3%); the time rows (max 20%) do not, in either order
+    fast, slow = slower(1.7)
+    for tran, model in ((slow, fast), (fast, slow)):
+        assert runs.step_err_pct(tran, model) < 20
+        assert all(runs.fall_times(tran, model)[level][2] > 20 for level in (0.5, 0.1))
+
+
+def test_fall_time_interpolates_and_fails_without_a_fall():
+    assert runs.fall_time([1.0, 0.8, 0.4, 0.2], 0.5) == pytest.approx(1.75 * T)
+    for y in ([1.0, 0.9, 0.8, 0.7], [0.4, 0.3, 0.2, 0.1]):
+        with pytest.raises(BenchError):
+            runs.fall_time(y, 0.5)
+
+
+def test_step_response_needs_a_deviation():
+    with pytest.raises(BenchError):
+        runs.step_response(np.full(40, 3e-12))
+
+
+def test_garbled_model_step_file_fails(tmp_path):
+    e = list(100 * np.exp(-np.arange(80) / 8))
+    good = model_text(e)
+    assert len(runs.read_model_step(good, 80)) == 80
+    for bad in (good.replace("\n0 ", "\n#0 "),                    # period 0 missing
+                "".join(good.splitlines(True)[:41]),             # cut short at 40 periods
+                good.replace(f"{e[20]:.4f}", "-inf"),            # not finite
+                good.replace(f"{e[30]:.4f}", "12,5")):           # not a number
+        with pytest.raises(BenchError):
+            runs.read_model_step(bad, 80)
 
 
 def test_step_err_pct_too_short_fails():
@@ -214,3 +286,180 @@ def test_ring_step_by_supply_same_in_fit_and_tran(bench_env):
         for name in ("tran", "fit"):
             line = [l for l in decks[name].splitlines() if l.startswith("tran ")][0]
             assert line.split()[4] == tmax, (vdd, name, line)
+
+
+# run (b): edge pairing, counts, vctrl sampling and power on a synthetic data file (tests/cases/make_tran_case.py)
+CASES = Path(__file__).resolve().parent / "cases"
+TRAN_F0 = 10.0e-9
+TRAN_ERR = [15.0e-12, 9.5e-12, -4.25e-12]
+
+
+def tran_case():
+    from sb.bench import read_data
+    return read_data(CASES / "tran_known.dat")
+
+
+def test_tran_edges_known_answer():
+    e = runs.tran_edges(tran_case(), 0.7, TRAN_F0, 3)
+    assert np.allclose(e["refs"], TRAN_F0 + np.arange(1, 4) * T, rtol=0, atol=1e-16)   # the ref edge before F0 skipped
+    assert np.allclose(e["fbs"][0], TRAN_F0, rtol=0, atol=1e-16)
+    assert np.allclose(e["err"], TRAN_ERR, rtol=0, atol=1e-16)
+    assert e["counts"] == [20, 21, 20]
+    # vctrl = 0.35 V + 0.5 mV/ns (t - F0): 0.2 ns before each ref edge (3.8, 7.8, 11.8 ns after F0) and at the end
+    assert np.allclose(e["vc"], [0.3519, 0.3539, 0.3559, 0.35615], rtol=0, atol=1e-9)
+    assert e["power"] == pytest.approx(1.05e-3, rel=1e-9)
+
+
+def test_tran_edges_swapped_or_missing_edges_fail():
+    d = tran_case()
+    swapped = dict(d)
+    swapped["v(ref)"], swapped["v(fb)"] = d["v(fb)"], d["v(ref)"]
+    with pytest.raises(BenchError):           # fb's first edge is no longer the one the reference was set from
+        runs.tran_edges(swapped, 0.7, TRAN_F0, 3)
+    with pytest.raises(BenchError):           # a fourth period that the data does not hold
+        runs.tran_edges(d, 0.7, TRAN_F0, 4)
+    with pytest.raises(BenchError):           # the reference set from another edge
+        runs.tran_edges(d, 0.7, TRAN_F0 + 0.2e-9, 3)
+
+
+def ramp_pulses(t, rises, vdd=0.7, width=1e-9, ramp=20e-12):
+    """Pulses of straight 20 ps edges rising through vdd/2 at each time in rises."""
+    v = np.zeros_like(t)
+    for r in rises:
+        v += vdd * (np.clip((t - r + ramp / 2) / ramp, 0, 1) - np.clip((t - r - width + ramp / 2) / ramp, 0, 1))
+    return v
+
+
+def test_tran_edges_fb_twice_as_late_reads_twice_the_error():
+    d = tran_case()
+    rises = np.concatenate([[TRAN_F0], TRAN_F0 + np.arange(1, 4) * T + 2 * np.array(TRAN_ERR)])
+    t = np.union1d(d["time"], np.concatenate([[r - 10e-12, r + 10e-12, r + 1e-9 - 10e-12, r + 1e-9 + 10e-12]
+                                              for r in rises]))
+    doubled = {k: np.interp(t, d["time"], v) for k, v in d.items()}
+    doubled["time"], doubled["v(fb)"] = t, ramp_pulses(t, rises)
+    assert np.allclose(runs.tran_edges(doubled, 0.7, TRAN_F0, 3)["err"], 2 * np.array(TRAN_ERR), rtol=0, atol=1e-16)
+
+
+# mm: the seed deck's charge windows against its edge times. A synthetic pfd and pump on the deck's own edges
+# (up from each ref edge, dn from each fb edge, both until the later one plus a 50 ps reset, 50 uA, and a fixed
+# -0.2 fC at each reset) integrated over the deck's own windows: zero charge at fb 4 ps late.
+EDGE_PAIR = re.compile(r"\(tanh\(\(time-([0-9.eE+-]+)\)/[0-9.eE+-]+\)-tanh\(\(time-([0-9.eE+-]+)\)/")
+WINDOW = re.compile(r"^meas tran (q[01]) integ i\(vm\) from=([0-9.]+)n to=([0-9.]+)n$", re.M)
+
+
+def deck_schedule(text):
+    """The rising edges of the deck's ref and fb sources and its charge windows (s), read from the deck text."""
+    rises = {}
+    for node in ("refs", "fbs"):
+        line = [l for l in text.splitlines() if l.startswith(f"b{node} {node} 0 v = ")]
+        assert len(line) == 1, node
+        rises[node] = sorted(float(r) for r, _ in EDGE_PAIR.findall(line[0]))
+    windows = {k: (float(a) * 1e-9, float(b) * 1e-9) for k, a, b in WINDOW.findall(text)}
+    return rises["refs"], rises["fbs"], windows
+
+
+def synthetic_charges(refs, fbs, windows, icp=50e-6, reset=50e-12, q_reset=-0.2e-15):
+    """Charge (fC) into vctrl in each window from rectangular up and dn pulses and a charge at each reset."""
+    pulses = []                          # (start, end, current) and (time, charge)
+    for r, f in zip(refs, fbs):
+        end = max(r, f) + reset
+        pulses += [(r, end, icp), (f, end, -icp), (end, end, q_reset)]
+    out = {}
+    for k, (a, b) in windows.items():
+        q = 0.0
+        for s, e, x in pulses:
+            if s == e:
+                q += x if a <= s < b else 0.0
+            else:
+                q += x * max(0.0, min(b, e) - max(a, s))
+        out[k] = q * 1e15
+    return out
+
+
+def mm_text(bench_env, seed=1):
+    b, _ = bench_env
+    b.vdd = 0.7
+    return runs.mm_deck(b, seed)
+
+
+def test_mm_deck_windows_known_answer(bench_env):
+    refs, fbs, windows = deck_schedule(mm_text(bench_env))
+    assert len(refs) == len(fbs) == 3 and set(windows) == {"q0", "q1"}
+    q = synthetic_charges(refs, fbs, windows)
+    # one pair in each window: q0 the pair together (the reset's charge alone), q1 fb MM_STEP late
+    assert q["q0"] == pytest.approx(-0.2, abs=1e-9)
+    assert q["q1"] == pytest.approx(-0.2 + 50e-6 * runs.MM_STEP * 1e15, abs=1e-9)
+    assert runs.mm_offset(q["q0"], q["q1"]) == pytest.approx(4e-12, abs=1e-18)
+
+
+def test_mm_deck_windows_catch_a_doubled_window_and_a_swapped_edge(bench_env):
+    text = mm_text(bench_env)
+    refs, fbs, windows = deck_schedule(text)
+    # a q0 window twice as long takes in the q1 pair too: the offset reads wrong
+    a, b = windows["q0"]
+    wide = dict(windows, q0=(a, a + 2 * (b - a)))
+    q = synthetic_charges(refs, fbs, wide)
+    assert abs(runs.mm_offset(q["q0"], q["q1"]) - 4e-12) > 1e-12
+    # the late edge on ref in place of fb: the charge falls with the step, which mm_offset refuses
+    q = synthetic_charges(fbs, refs, windows)
+    with pytest.raises(BenchError):
+        runs.mm_offset(q["q0"], q["q1"])
+    # a deck whose windows no longer hold one pair each reads wrong too
+    moved = text.replace("from=5.5n to=8.0n", "from=3.0n to=8.0n")
+    q = synthetic_charges(*deck_schedule(moved))
+    assert abs(q["q1"] - q["q0"] - 50e-6 * runs.MM_STEP * 1e15) > 0.1
+
+
+# run (a) at the three worst seeds of the mm runs; the worst settled error is reported (R4-5)
+def test_top_seeds_by_magnitude_after_the_shift_lower_on_tie():
+    offsets = {1: 3.09e-12, 3: -3.48e-12, 9: -3.54e-12, 10: 3.07e-12, 16: -3.46e-12, 2: -1.0e-12}
+    assert runs.top_seeds(offsets) == [9, 3, 16]
+    assert runs.top_seeds({4: -5e-12, 2: 5e-12, 7: 1e-12}, 2, shift=0) == [2, 4]
+    assert runs.top_seeds({4: -1e-12, 2: 1e-12, 7: 0.5e-12}, 2, shift=-1e-12) == [4, 7]
+    # the mm deck's offsets of loop@ff (2026-12-21): the positive seeds 10 and 1 (+3.34, +3.32 ps) rank below the
+    # negative 9, 3, 16 (-2.64, -2.49, -2.35 ps) once run (a)'s shift of -1 ps is added
+    ff = {1: 3.32, 2: -0.21, 3: -2.49, 4: 0.19, 5: 0.0, 6: -1.49, 7: 1.61, 8: 0.95, 9: -2.64, 10: 3.34, 11: 2.06,
+          12: 0.93, 13: 0.54, 14: 2.22, 15: 0.43, 16: -2.35}
+    assert runs.top_seeds({k: v * 1e-12 for k, v in ff.items()}) == [9, 3, 16]
+    assert runs.top_seeds({k: v * 1e-12 for k, v in ff.items()}, shift=0) == [10, 1, 9]
+    with pytest.raises(BenchError):
+        runs.top_seeds({1: 1e-12, 2: 2e-12})
+
+
+def test_worst_settle_by_magnitude():
+    assert runs.worst_settle({9: -5.15e-12, 3: -5.30e-12, 16: 4.0e-12}) == 3
+    assert runs.worst_settle({9: -5e-12, 3: 5e-12}) == 3
+    with pytest.raises(BenchError):
+        runs.worst_settle({})
+
+
+def test_loop_reports_the_worst_of_three_settling_runs(bench_env, monkeypatch, capsys):
+    from sb import blocks, figures
+    b, _ = bench_env
+    offsets = {s: 0.1e-12 * s for s in range(1, 17)}
+    offsets.update({9: -3.54e-12, 3: -3.48e-12, 16: -3.46e-12})
+    spe = {9: -5.15e-12, 3: -5.31e-12, 16: -5.05e-12}
+    ran = []
+    monkeypatch.setattr(blocks, "calibrate", lambda b: (19, {19: 4.97e9}))
+    monkeypatch.setattr(blocks, "fit", lambda b, code: dict(kv=1.76e9, vlock=0.3656, tdiv=11.8e-12))
+    monkeypatch.setattr(runs, "mm_seeds", lambda b: (9, offsets))
+
+    def settle(b, fit, seed, name):
+        ran.append((seed, name))
+        return dict(err=np.full(80, spe[seed]), spe=spe[seed], locked=int(seed != 16 or locked16), spur=-70.0 - seed,
+                    settle_ns=50.0 + seed, seconds=1.0, seed=seed, lock_csv=f"lock {seed}\n", vctrl_csv="v\n")
+    monkeypatch.setattr(runs, "settle", settle)
+    tran = dict(err=np.array([16e-12, 10e-12, 1e-12]), vc=[0.365, 0.366, 0.366, 0.366], counts=[20, 20, 20],
+                power=1.2e-3, seconds=1.0, s_per_ns=1.0)
+    monkeypatch.setattr(runs, "tran_held", lambda *a: tran)
+    compared = []
+    monkeypatch.setattr(figures, "step_comparison", lambda b, code, fit, fcal, a: compared.append(a["seed"]))
+    for locked16, want in ((1, 1), (0, 0)):
+        ran.clear()
+        figures.loop(b)
+        out = dict(l.split(" = ") for l in capsys.readouterr().out.splitlines())
+        assert sorted(ran) == [(3, "settle_seed03"), (9, "settle_seed09"), (16, "settle_seed16")]
+        assert out["mm_seed_ranked"] == "9" and out["mm_seed"] == "3" and out["spe_ps"] == "5.310"
+        assert out["settle_ns"] == "66.0" and out["spur_dbc"] == "-73.00"
+        assert out["locked_settle"] == str(want) and out["locked"] == str(want)
+        assert compared[-1] == 3 and (b.dir / "lock.csv").read_text() == "lock 3\n"

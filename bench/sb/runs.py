@@ -7,8 +7,9 @@
 #   tran    run (b): the whole saved_band on transistors (ring, divider, ripple idle, bias, pfd, cp, lpf) for ten
 #           reference periods, started in lock, fb 15 ps from the settled phase error: ring cycles per period,
 #           the sign of the pump's correction, and the supply power at 5 GHz: locked_tran, n_per_period, power_mw.
-#   mm      sixteen short pfd and cp runs with mismatch drawn (mm = 1 on pfd and cp), one seed each: the seed
-#           of the largest zero-charge phase error, which run (a) then draws (untrimmed, R3-3).
+#   mm      sixteen short pfd and cp runs with mismatch drawn (mm = 1 on pfd and cp), one seed each: the three
+#           seeds of the largest |zero-charge phase error + RUN_A_SHIFT|, which run (a) then draws, one run each;
+#           the bench reports the run of the largest settled error (untrimmed, R3-3, R4-5).
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -37,6 +38,16 @@ MM_JOBS = 2              # seed runs side by side (beside cal and fit: three ngs
 MM_STEP = 20e-12         # the second compared pair: fb 20 ps after ref, for the pair's gain
 MM_STOP = 8.1e-9         # ref and fb rise at 1.0 (warm-up), 3.5 (together: q0) and 6.0 ns (fb MM_STEP late: q1)
 TMAX_MM = 4e-12          # as bench pfd_cp (4 ps: within 0.03 ps of the offset of a 2 ps run at tt)
+RUN_A_SEEDS = 3          # run (a) draws the three worst seeds of the mm runs and reports the worst of its own: the
+                         # mm deck's offset and run (a)'s settled error differ by a seed-dependent 0.35 ps at tt and
+                         # 0.77 ps at ss, where the third seed of the deck was run (a)'s worst (R4-5, doc/failures.md, Loop)
+RUN_A_SHIFT = -1.0e-12   # run (a)'s settled error less the mm deck's offset, seed by seed: -1.26 to -1.98 ps at tt,
+                         # -0.76 to -1.53 ps at ss, -0.23 to -0.89 ps at ff (loop@tt, @ss, @ff, 2026-12-21; seed 1
+                         # at tt, seeds 3 and 16 at ff by hand), always negative: its last 10 periods still hold the
+                         # tail of the 100 ps step's undershoot. The seeds are ranked by |offset + RUN_A_SHIFT|, so
+                         # that a positive offset counts for less than a negative one (at ff the deck's seeds 10, 1,
+                         # 9, 3, 16 at +3.34, +3.32, -2.64, -2.49, -2.35 ps settled at +2.60, +2.44, -3.03, -2.72,
+                         # -2.64 ps: ranked so, the three are 9, 3, 16)
 
 # tran: start from a supply ramp (doc/failures.md, Loop: the cold operating point)
 T_SUPPLY = 0.1e-9        # the supply rises through vdd/2 here, 20 ps 10-90%; every held level follows it
@@ -161,8 +172,7 @@ def mm_seeds(b, seeds=MM_SEEDS, jobs=MM_JOBS):
 
 
 # settle: run (a)
-def settle(b, fit, seed=None):
-    name = "settle"
+def settle(b, fit, seed=None, name="settle"):
     vcal, tdiv = fit["vcal"], fit["tdiv"]
     periods = SETTLE_PERIODS
     stop = (periods + 1) * TREF + 0.5e-9
@@ -235,22 +245,42 @@ bfb fb 0 v = {b.vdd / 2:.6g}*(1+tanh({EDGE_K}*sin(2*pi*({FREF:g}*(time-{tdiv + t
     t1 = refs[periods - SPE_PERIODS] - TREF / 2
     amp = measure.tone(t, d["v(vctrl)"], FREF, t1, SPE_PERIODS)
     spur = measure.spur_dbc(fit["kv"], amp, FREF)
-    b.note(f"settle: phase error fb - ref (ps) by period: {' '.join(f'{e * 1e12:.2f}' for e in err)}")
-    b.note(f"settle: last {LOCK_PERIODS} periods within {np.max(np.abs(last)) * 1e12:.2f} ps; mean of the last "
+    b.note(f"{name}: phase error fb - ref (ps) by period: {' '.join(f'{e * 1e12:.2f}' for e in err)}")
+    b.note(f"{name}: last {LOCK_PERIODS} periods within {np.max(np.abs(last)) * 1e12:.2f} ps; mean of the last "
            f"{SPE_PERIODS} {spe * 1e12:+.3f} ps, drift from the {SPE_PERIODS} before {drift * 1e12:.3f} ps; "
            f"vctrl from {lo:.4f} to {hi:.4f} V; vctrl ripple at f_ref {amp * 1e6:.2f} uV; {seconds:.1f} s")
-    with open(b.dir / "lock.csv", "w") as f:
-        mm = f", pfd and cp mismatch at seed {seed}" if seed else ", no mismatch"
-        f.write(f"# run settle at {b.corner}: fb - ref at each reference edge, and vctrl there{mm}\n")
-        f.write("t_ns,err_ps,vctrl_v\n")
-        for r, e in zip(refs[:periods], err):
-            f.write(f"{r * 1e9:.4f},{e * 1e12:.4f},{np.interp(r, t, d['v(vctrl)']):.6f}\n")
-    with open(b.dir / "vctrl.csv", "w") as f:
-        f.write(f"# run settle at {b.corner}: vctrl every 0.1 ns\nt_ns,vctrl_v\n")
-        for tg in np.arange(0, stop, 0.1e-9):
-            f.write(f"{tg * 1e9:.2f},{np.interp(tg, t, d['v(vctrl)']):.6f}\n")
+    mm = f", pfd and cp mismatch at seed {seed}" if seed else ", no mismatch"
+    lock_csv = (f"# run settle at {b.corner}: fb - ref at each reference edge, and vctrl there{mm}\n"
+                "t_ns,err_ps,vctrl_v\n"
+                + "".join(f"{r * 1e9:.4f},{e * 1e12:.4f},{np.interp(r, t, d['v(vctrl)']):.6f}\n"
+                          for r, e in zip(refs[:periods], err)))
+    vctrl_csv = (f"# run settle at {b.corner}: vctrl every 0.1 ns\nt_ns,vctrl_v\n"
+                 + "".join(f"{tg * 1e9:.2f},{np.interp(tg, t, d['v(vctrl)']):.6f}\n" for tg in np.arange(0, stop, 0.1e-9)))
     return dict(err=err, spe=spe, locked=locked, spur=spur, settle_ns=settle_ns, drift=drift, amp=amp,
-                seconds=seconds)
+                seconds=seconds, seed=seed, lock_csv=lock_csv, vctrl_csv=vctrl_csv)
+
+
+def write_lock(b, a):
+    """lock.csv and vctrl.csv in $SIGNOFF_DIR from the settling run whose figures the bench reports (for
+    bench/plot_lock.py)."""
+    (b.dir / "lock.csv").write_text(a["lock_csv"])
+    (b.dir / "vctrl.csv").write_text(a["vctrl_csv"])
+
+
+def top_seeds(offsets, count=RUN_A_SEEDS, shift=RUN_A_SHIFT):
+    """The `count` seeds of the largest |offset + shift| in the mm runs, largest first (the lower seed on a tie):
+    the seeds whose settling runs are likeliest to read the largest static error, run (a) reading about `shift`
+    from the mm deck's offset."""
+    if len(offsets) < count:
+        raise BenchError(f"mismatch: {len(offsets)} seeds, fewer than {count}")
+    return sorted(sorted(offsets), key=lambda k: -abs(offsets[k] + shift))[:count]
+
+
+def worst_settle(spe):
+    """The seed whose settling run has the largest |static phase error| (the lower seed on a tie)."""
+    if not spe:
+        raise BenchError("settle: no run")
+    return max(sorted(spe), key=lambda k: abs(spe[k]))
 
 
 # tran: run (b), the whole saved_band on transistors
@@ -385,6 +415,24 @@ bhold2 0 xdut.xlpf.n1 i = {G_HOLD:g}*0.5*(1-tanh((time-{T_HOLD:.6g})/{tau:.4g}))
     log = (b.dir / f"{name}.log").read_text(errors="replace")
     f0 = float(re.findall(r"^f0_s = (\S+)", log, re.M)[-1])
     d = b.data(f"{name}.dat")
+    stop = d["time"][-1]
+    m = tran_edges(d, b.vdd, f0, periods, name)
+    err, counts, vc, power, a, z = m["err"], m["counts"], m["vc"], m["power"], m["fbs"][0], m["fbs"][periods]
+    b.note(f"{name}: first fb edge at {f0 * 1e9:.4f} ns; fb - ref (ps): {' '.join(f'{e * 1e12:.2f}' for e in err)}")
+    b.note(f"{name}: ring cycles per fb period: {counts}")
+    b.note(f"{name}: vctrl before each ref edge and at the end (V): {' '.join(f'{v:.5f}' for v in vc)}")
+    b.note(f"{name}: supply power {power * 1e3:.3f} mW over {(z - a) * 1e9:.2f} ns (F0 to F{periods}); "
+           f"{seconds:.1f} s for {stop * 1e9:.2f} ns ({seconds / (stop * 1e9):.1f} s a ns)")
+    return dict(err=err, counts=counts, vc=vc, power=power, seconds=seconds, s_per_ns=seconds / (stop * 1e9))
+
+
+def tran_edges(d, vdd, f0, periods, name="tran"):
+    """Run (b)'s figures from its data (wrdata columns time, v(ref), v(fb), v(xdut.tap0), v(vctrl), i(vdd)):
+    fb edges F0..F_periods from T_TRAN_RELEASE on (F0 must be the edge at f0, the one the reference was set
+    from), ref edges 1..periods after f0, paired fb edge k with ref edge k within T/4; fb - ref by period, ring
+    cycles (tap0 rises) in each fb period, vctrl 0.2 ns before each ref edge and at the end, and the supply
+    power from F0 to F_periods."""
+    half = vdd / 2
     t = d["time"]
     stop = t[-1]
     refs = measure.rises(t, d["v(ref)"], half, f0, stop)
@@ -402,20 +450,15 @@ bhold2 0 xdut.xlpf.n1 i = {G_HOLD:g}*0.5*(1-tanh((time-{T_HOLD:.6g})/{tau:.4g}))
     counts = measure.counts(taps, fbs)
     err = fbs[1:] - refs
     vc = [float(np.interp(r - 0.2e-9, t, d["v(vctrl)"])) for r in refs] + [float(np.interp(stop, t, d["v(vctrl)"]))]
-    a, z = fbs[0], fbs[periods]
-    power = measure.mean_power(t, d["i(vdd)"], b.vdd, a, z)
-    b.note(f"{name}: first fb edge at {f0 * 1e9:.4f} ns; fb - ref (ps): {' '.join(f'{e * 1e12:.2f}' for e in err)}")
-    b.note(f"{name}: ring cycles per fb period: {counts}")
-    b.note(f"{name}: vctrl before each ref edge and at the end (V): {' '.join(f'{v:.5f}' for v in vc)}")
-    b.note(f"{name}: supply power {power * 1e3:.3f} mW over {(z - a) * 1e9:.2f} ns (F0 to F{periods}); "
-           f"{seconds:.1f} s for {stop * 1e9:.2f} ns ({seconds / (stop * 1e9):.1f} s a ns)")
-    return dict(err=err, counts=counts, vc=vc, power=power, seconds=seconds, s_per_ns=seconds / (stop * 1e9))
+    power = measure.mean_power(t, d["i(vdd)"], vdd, fbs[0], fbs[periods])
+    return dict(refs=refs, fbs=fbs, err=err, counts=counts, vc=vc, power=power)
 
 
-# step_err_pct: run (a) against the loop model on the same phase step
-def read_model_step(text):
+# step_err_pct, t50 and t10: run (a) against the loop model from the same initial deviation
+def read_model_step(text, periods=None):
     """`sbmodel P.json step ...` output: `period t_ref_ns fb_minus_ref_ps` a line, header lines start with #.
-    Returns fb - ref (s) by period, in order; a garbled, missing or out-of-order line raises BenchError."""
+    Returns fb - ref (s) by period, in order, from period 0; a garbled, missing or out-of-order line, a first
+    period other than 0, or (periods given) another number of periods raises BenchError."""
     rows = []
     for line in text.splitlines():
         if not line.strip() or line.lstrip().startswith("#"):
@@ -427,31 +470,79 @@ def read_model_step(text):
             k, _, e = int(parts[0]), float(parts[1]), float(parts[2])
         except ValueError:
             raise BenchError(f"sbmodel step: not numbers: {line!r}")
-        if not np.isfinite(e) or k != len(rows) + (rows[0][0] if rows else k):
+        if not np.isfinite(e) or k != len(rows):
             raise BenchError(f"sbmodel step: period {k} out of order or error not finite: {line!r}")
-        rows.append((k, e * 1e-12))
-    if len(rows) < SPE_PERIODS + 2:
-        raise BenchError(f"sbmodel step: {len(rows)} periods")
-    return np.array([e for _, e in rows])
+        rows.append(e * 1e-12)
+    if len(rows) < SPE_PERIODS + 2 or (periods is not None and len(rows) != periods):
+        raise BenchError(f"sbmodel step: {len(rows)} periods{f', not {periods}' if periods else ''}")
+    return np.array(rows)
 
 
-def step_err_pct(err_tran, err_model, step=SETTLE_PHASE, settled=SPE_PERIODS):
-    """The largest difference between two responses to the same phase step, each taken from its own settled
-    value (the mean of its last `settled` periods: run (a) carries the untrimmed mismatch offset, the model
-    none; the static error has its own row), period by period over the shorter run, in % of the step."""
+def step_response(err, settled=SPE_PERIODS, least=0.5 * SETTLE_PHASE):
+    """A response to a phase step as a fraction of its own initial deviation: (e - e_s) / (e_0 - e_s), e_s its
+    settled value (the mean of its last `settled` periods: run (a) carries the untrimmed mismatch offset, the
+    model none; the static error has its own row). Returns (fraction by period, e_s, e_0 - e_s)."""
+    e = np.asarray(err, dtype=float)
+    if len(e) < settled + 2:
+        raise BenchError(f"step comparison: {len(e)} periods")
+    settled_value = float(np.mean(e[-settled:]))
+    dev = float(e[0] - settled_value)
+    if not abs(dev) >= least:
+        raise BenchError(f"step comparison: initial deviation {dev * 1e12:.2f} ps from the settled "
+                         f"{settled_value * 1e12:.2f} ps, under {least * 1e12:g} ps")
+    return (e - settled_value) / dev, settled_value, dev
+
+
+def same_step(err_tran, err_model, settled=SPE_PERIODS, within=0.1):
+    """Both responses as fractions of their own initial deviations, over the periods they share; their initial
+    deviations must agree in sign and within 10% (the model starts from run (a)'s), or they answer other steps."""
     n = min(len(err_tran), len(err_model))
     if n < settled + 2:
         raise BenchError(f"step comparison: {n} periods in common")
-    a = np.asarray(err_tran[:n]) - np.mean(err_tran[n - settled:n])
-    m = np.asarray(err_model[:n]) - np.mean(err_model[n - settled:n])
-    return float(np.max(np.abs(a - m)) / abs(step) * 100)
+    a, _, dev_a = step_response(err_tran[:n], settled)
+    m, _, dev_m = step_response(err_model[:n], settled)
+    if not abs(dev_m - dev_a) <= within * abs(dev_a):
+        raise BenchError(f"step comparison: initial deviations {dev_a * 1e12:.2f} ps (transistors) and "
+                         f"{dev_m * 1e12:.2f} ps (model) are not the same step")
+    return a, m
 
 
-def model_step(b, params, code, vctrl, program, periods=SETTLE_PERIODS):
+def step_err_pct(err_tran, err_model, settled=SPE_PERIODS):
+    """The largest difference between two responses to a phase step, each as a fraction of its own initial
+    deviation about its own settled value, period by period over the shorter run, in %: a pure offset reads 0."""
+    a, m = same_step(err_tran, err_model, settled)
+    return float(np.max(np.abs(a - m)) * 100)
+
+
+def fall_time(fraction, level, period=TREF):
+    """The time (s from the first compared edge) at which a step's response, as a fraction of its initial
+    deviation, first falls to `level`, by linear interpolation between reference edges."""
+    y = np.asarray(fraction, dtype=float)
+    below = np.nonzero(y <= level)[0]
+    if not len(below) or below[0] == 0:
+        raise BenchError(f"step comparison: the response never falls to {level:g} of its initial deviation"
+                         if not len(below) else f"step comparison: the response starts at or below {level:g}")
+    k = int(below[0])
+    return period * (k - 1 + (y[k - 1] - level) / (y[k - 1] - y[k]))
+
+
+def fall_times(err_tran, err_model, levels=(0.5, 0.1), settled=SPE_PERIODS):
+    """t50 and t10 of both responses (s) and the model's error against the transistors' in % of theirs:
+    {level: (t_tran, t_model, err_pct)}."""
+    a, m = same_step(err_tran, err_model, settled)
+    out = {}
+    for level in levels:
+        ta, tm = fall_time(a, level), fall_time(m, level)
+        out[level] = (ta, tm, abs(tm - ta) / ta * 100)
+    return out
+
+
+def model_step(b, params, code, vctrl, program, phase=SETTLE_PHASE, periods=SETTLE_PERIODS):
     """The loop model's response to run (a)'s step: `sbmodel PARAMS step` at N, the chosen code and vctrl at its
-    locked value, fb SETTLE_PHASE behind ref; fb - ref (s) by period, also written to model_step.csv."""
+    locked value, fb `phase` behind ref (run (a)'s own initial deviation from its settled value); fb - ref (s)
+    by period, also written to model_step.csv."""
     cmd = [str(program), str(params), "step", "--n", str(N), "--code", str(code), "--vctrl", f"{vctrl:.6f}",
-           "--phase-ps", f"{SETTLE_PHASE * 1e12:g}", "--periods", str(periods)]
+           "--phase-ps", f"{phase * 1e12:.4f}", "--periods", str(periods)]
     try:
         done = subprocess.run(cmd, capture_output=True, text=True, timeout=600)
     except (OSError, subprocess.TimeoutExpired) as error:
@@ -459,9 +550,9 @@ def model_step(b, params, code, vctrl, program, periods=SETTLE_PERIODS):
     (b.dir / "model_step.log").write_text(done.stderr)
     if done.returncode != 0:
         raise BenchError(f"sbmodel step: exit {done.returncode}; see {b.dir / 'model_step.log'}")
-    err = read_model_step(done.stdout)
+    err = read_model_step(done.stdout, periods)
     with open(b.dir / "model_step.csv", "w") as f:
-        f.write(f"# loop model at {b.corner}: fb - ref at each reference edge after a {SETTLE_PHASE * 1e12:g} ps step\n")
+        f.write(f"# loop model at {b.corner}: fb - ref at each reference edge after a {phase * 1e12:.2f} ps step\n")
         f.write("period,err_ps\n")
         for k, e in enumerate(err):
             f.write(f"{k},{e * 1e12:.4f}\n")

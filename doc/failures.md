@@ -286,6 +286,16 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   widened to 32 and 192 fins for the larger C1. Fix: 24 and 160 fins: 0.88 nA, and tau_vcal 4.55 ns at ss
   (bench bias by hand).
 
+- **Three dn sources drew 0.71 times their own mismatch (R4-5).** spice/cp.sp: Nsan and Nsbn (32 fins) drew
+  0.010/sqrt(64) and Nscn (64 fins) 0.010/sqrt(128), left from an earlier sizing. Cause: the sigma was written by
+  hand beside a changed nfin. Fix: every line draws 0.010/sqrt(its own nfin), and tests/test_netlist.py reads every
+  FinFET line of spice/ (it named these three lines before the fix). pfd_cp_mm (signoff sim, 2026-12-21):
+  pump_offset_3sigma 8.921 -> 8.943 ps at ss (base tree 07:10, after 07:02), 7.120 (CI run of 01:16) -> 7.130 ps at
+  tt (07:05); each seed's offset moved by at most 0.1 ps at ss: the servo sets vbn from these sources' own idle
+  balance, so their mismatch mostly cancels.
+- **A comment claimed 2 fins where 1 is built.** spice/cp.sp Nbu11p/n said "2 fins (was 1 ...)". The design's own
+  record (above: widened driver stages moved the zero-charge point 3.7-6.2 ps) keeps 1 fin; the comment now says so.
+
 ## Counting: div23, divider, cnt_gate, tff, ripple
 
 - **Plain TSPC divider fails below 0.85 GHz at ss (a limit, kept).** Run: bench/div_limits.sp by hand at ss
@@ -497,6 +507,33 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   in reset, onto x_m while Nm_n3 (1 fin, gate rst) pulls x_m down: a ratioed fight and a static current in
   every cell during reset whenever fin is low. Not the cause of the failed op (fin high fails the same
   way). Fixed since: div23 now holds l_m and x_m low in reset (Counting, the divider's first period).
+- **step_err_pct read mostly the static phase error (R4-3).** Run: loop@tt (signoff sim, 2026-12-21 06:45, base
+  tree): run (a) starts 99.86 ps from zero and settles at -5.15 ps, so its deviation was 105.0 ps against the model's
+  100: step_err_pct 5.86%, its largest difference at the first period. Fix: the model starts from run (a)'s own
+  initial deviation from its settled value, and each response is read as a fraction of its own deviation; the
+  same run then reads 2.93% (largest at period 3), and rows model_agreement_t50 and _t10 (times to 50% and 10%)
+  read 11.55 / 10.91 ns (5.6%) and 24.79 / 23.78 ns (4.1%).
+- **The mm deck's worst seed is not run (a)'s worst (R4-5).** Runs: loop@tt (base tree, 06:45) and run (a)'s deck
+  at seed 1 by hand through that run's header and cells (07:04): the mm deck's offsets -3.54 (seed 9) and +3.09 ps
+  (seed 1) against run (a)'s settled -5.15 and +1.11 ps: a shift of -1.61 and -1.98 ps, 0.37 ps apart, against
+  0.06-0.08 ps between the top three seeds (9, 3, 16). Tried and not kept: the mm deck on run (a)'s conditions
+  (vctrl held at the locked 0.3656 V in place of vdd/2, ref and fb straight into the pfd with run (a)'s edges, by
+  hand): seed 9 -3.48, seed 1 +3.26 ps, 6.74 ps apart against 6.63 before and 6.26 in run (a); 4 ns windows, 12
+  periods of run (a)'s drive at the locked vctrl before the step: -3.55 to -3.64 ps for seed 9. The shift is run
+  (a)'s own: its settling tail is slower than the model's (tau about 38 periods by a fit over periods 50-79
+  against the model's 15; asymptote about -4.3 ps for seed 9), so its mean over periods 70-79 still carries about
+  0.9 ps of tail. Fix: run (a) runs at the three worst seeds of the mm deck and the bench reports the worst of its
+  own (about 8 core-minutes a seed). With the mended cp (loop@tt and loop@ss, signoff sim, 2026-12-21 07:18 and
+  07:42): at tt the deck ranked 3, 9, 16 (-3.55, -3.54, -3.46 ps) and run (a) settled at -4.81, -5.15, -5.03 ps (seed
+  9 the worst); at ss the deck ranked 3, 16, 9 (-5.07, -4.92, -4.52 ps) and run (a) settled at -5.83, -6.00, -6.05 ps:
+  the third seed, 0.55 ps behind the first in the deck, was the worst, the shift spreading 0.77 ps (a margin of
+  0.5 ps about the deck's worst, in place of three seeds, would have left it out). At ff (loop@ff 08:04, and seeds
+  3 and 16 by hand on its deck with gear, 08:31) the deck's +3.34, +3.32, -2.64, -2.49, -2.35 ps (seeds 10, 1, 9,
+  3, 16) settled at +2.60, +2.44, -3.03, -2.72, -2.64 ps: the shift is negative at every seed measured (-0.23 to
+  -1.98 ps), so the three seeds are now ranked by |offset - 1 ps| (bench/sb/runs.py, RUN_A_SHIFT): 3, 9, 16 at tt,
+  3, 16, 9 at ss, 9, 3, 16 at ff, each holding its corner's worst of the seeds run. Open: the slow tail's cause, not measured (the model's pump is bench model's
+  static up and dn currents by vctrl; the pump's servo and reference loops, with their 4 pF integrators, are a
+  suspect).
 ## Model: model/ (C++17 loop model)
 
 - **The logic's asynchronous resets never acted** (first cold start, synthetic parameters, stand-in logic: cal = 0
@@ -759,6 +796,16 @@ Bench runs with every wire load doubled (wirex = 2) against the corners' own (do
   bw_min_mhz moved too far. Cause: a figure read at an interpolated lock point carries the table's curvature, so a
   0.07% shift of f moves it by 2.5%. Fix: the window runs keep 2 ps; the vcal runs (the band table that the search
   reads, no slope taken) take 3 ps at tt and ss.
+
+- **Run (a)'s trap stall at ff: abstol = 1 nA and trap damping do not cure it.** Runs: loop@ff (signoff sim,
+  2026-12-21 08:04): trap stopped seeds 10 and 9 at 9.125 ns (xbias.pdb, xbias.vn) and seed 1 at 25.07 ns (i_cp);
+  gear then took 709, 730 and 604 s against 450-500 s a run with trap at tt and ss. By hand on the gear deck of
+  seed 9 through that run's header and cells, trap again (2026-12-21 08:31-08:39): with `.options abstol=1e-9`
+  (which cured the pfd deck's collapse, Pump) "timestep too small" at 9.125 ns, xbias.pdb, as before; with
+  `.options xmu=0.45` at 3.515 ns, xbias.pdb, 15 ps after the pfd's release. abstol = 1e-9 at tt (the base tree's
+  run (a), seed 9, by hand) moved nothing (spe -5.148 ps, spur -76.51 dBc, 448 s). Cause: not found; the stalls
+  come 15-25 ps after a pfd edge (its release, the reset after ref edge 2), on bias's quiet pd inverter output.
+  Fix: none; the gear retry stands.
 
 ## Jitter
 
