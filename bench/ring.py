@@ -13,7 +13,7 @@
 #                                 with no mismatch
 #   f_seed_min_ghz, _max_ghz      the seeds' least and largest f at that code and vctrl
 #   spacing_err_ps                mean + 3 sigma over seeds 1..16 of the largest |spacing - T/8| of the eight
-#                                 adjacent rising-edge spacings ck0 -> ck1 -> ... -> ck7 -> ck0, 20 cycles
+#                                 adjacent rising-edge spacings ck0 -> ck1 -> ... -> ck7 -> ck0, 8 cycles
 #   duty_min_pct, duty_max_pct    mean - 3 sigma of the lowest, mean + 3 sigma of the highest duty of ck0..ck7
 import sys
 

@@ -158,7 +158,7 @@ def test_lowest_and_highest_duty_either_order(lo, hi):
 
 @pytest.mark.parametrize("growth", [0.0015, -0.0015])
 def test_unsettled_ring_fails(growth):
-    # each period 0.15% longer (or shorter) than the one before: 3% over the 20 cycles, not a settled ring
+    # each period 0.15% longer (or shorter) than the one before: 1.05% over the 8 cycles read, not a settled ring
     t = np.arange(0, 6e-9, 1e-12)
     starts = 10e-12 + np.concatenate(([0.0], np.cumsum(T * (1 + growth) ** np.arange(26))))
     r = [starts + k * T / 8 for k in range(8)]

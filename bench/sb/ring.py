@@ -10,6 +10,7 @@
 #            than F_TOL
 #   seeds    one deck a seed, K = 1..16, .option seed=K above the header and mm = 1, vctrl held at the solved
 #            value; each drops the start-up and reads CYCLES whole cycles of ck0..ck7 at vdd/2
+#   step     every run at a largest step of TMAX_SLOW below RING_VDD of supply (tt, ss), TMAX_FAST above (ff)
 #   figures  per seed: the largest |spacing - T/8| of the eight adjacent rising-edge spacings, the lowest and
 #            the highest duty; over the seeds: mean + 3 sigma, mean - 3 sigma, mean + 3 sigma
 import re
@@ -21,17 +22,25 @@ import numpy as np
 from . import circuit
 from .bench import ROOT, BenchError, read_data
 from .measure import falls, frequency_short, rises
-from .params import FTARGET, T_RAMP
+from .params import FTARGET, RING_VDD, T_RAMP
 
 SEEDS = list(range(1, 17))  # the mismatch run's fixed seeds
-CYCLES = 20                 # whole cycles read per seed
-T_DROP = 0.3e-9             # start-up dropped: kicked, a seed's ring at tt has its period within 0.2 ps of the
-                            # settled one from its second cycle on (0.26 ns)
-TMAX = 2e-12                # largest step: 100 a cycle at 5 GHz, as benches osc and model; against 1 ps at ss every
-                            # seed's spacing errors and duties within 0.007 ps and 0.006 %, 7.0 core-min not 11.9
+CYCLES = 8                  # whole cycles read per seed
+T_DROP = 1.0e-9             # start-up dropped. Kicked, a seed's ring runs from its first cycle, but its period and
+                            # duties drift for about 3 ns (ss, doubled wires: +0.18 % and -0.13 points over 20
+                            # cycles); 8 cycles from 1.0 ns give every seed's spacing errors and duties within 0.008 ps
+                            # and 0.004 % of the 20 cycles from 0.3 ns that the bench read before (2 ps steps,
+                            # ring@ss wirex 2, 2026-12-21), and take 3.2 ns of run, not 4.9
+TMAX_SLOW = 3e-12           # largest step below RING_VDD (tt, ss): 67 a cycle at 5 GHz, as benches osc and loop;
+                            # against 2 ps at ss with doubled wires every seed's spacing errors and duties within
+                            # 0.012 ps and 0.008 %, f within 0.012 % (ring@ss wirex 2, 2026-12-21)
+TMAX_FAST = 2e-12           # at or above RING_VDD (ff), where 3 ps stopped the oscillator decks and bench loop's ring
+                            # (doc/failures.md, CI budget); 2 ps
+                            # against 1 ps at ss: every seed within 0.007 ps and 0.006 %
 SPARE = 2.8                 # cycles run past the CYCLES: the first rise after the drop, ck7's last fall, and a
                             # seed's f up to 6% below the nominal (the seeds: -1.7 .. +2.0% at tt, ss, ff)
-SETTLED = 0.01              # a seed's cycle periods must agree within 1%: the ring started and settled
+SETTLED = 0.004             # a seed's cycle periods must agree within 0.4%: the ring started and settled (0.05% a
+                            # cycle over the 8, as 1% was over 20; the seeds drift 0.05% over them at ss)
 CAL_COARSE = [0, 16, 32]    # cal: codes across the bank, up to the ff band of 5.0 GHz (near 40); f(24) 2.8 GHz at ss
 T_COARSE = (1.0e-9, 0.75e-9)  # cal: level and window of the coarse codes: 1.5 periods at 2 GHz
 T_FINE = (0.7e-9, 0.4e-9)   # cal: level and window near 5.0 GHz (the ring settles within 0.3 ns of a step)
@@ -88,9 +97,14 @@ def deck(b, title, body, control, seed=None, mm=0):
             f".control\nset num_threads=1\n{control}\n.endc\n.end\n")
 
 
-def control(stop, datafile, vectors):
+def tmax(vdd):
+    """The largest step by the supply: TMAX_SLOW below RING_VDD, TMAX_FAST at or above it."""
+    return TMAX_SLOW if vdd < RING_VDD else TMAX_FAST
+
+
+def control(stop, datafile, vectors, step):
     return (f"save {' '.join(vectors)}\n"
-            f"tran 0.1p {stop:.6g} 0 {TMAX:.4g}\n"
+            f"tran 0.1p {stop:.6g} 0 {step:.4g}\n"
             f"let tend = time[length(time)-1]\n"
             f"echo tend_s = $&tend\n"
             f"set wr_singlescale\nset wr_vecnames\noption numdgt=12\n"
@@ -252,7 +266,8 @@ class Ring:
         vctrl = f"{circuit.steps('dv', dvs, starts)}\nevc vctrl 0 vol='v(vcal)+v(dv)'"
         body = circuit_text(b.vdd, vctrl, code_lines)
         vectors = PHASES + ["v(vctrl)"]
-        b.run(name, deck(b, f"ring through codes {codes}", body, control(stop, f"{name}.dat", vectors)), stop)
+        text = deck(b, f"ring through codes {codes}", body, control(stop, f"{name}.dat", vectors, tmax(b.vdd)))
+        b.run(name, text, stop)
         d = read_phases(b.dir / f"{name}.dat", ["v(vctrl)"])
         out = []
         for (lo, hi), c in zip(windows, codes):
@@ -267,8 +282,9 @@ class Ring:
         b = self.b
         stop, window = CHECK
         body = circuit_text(b.vdd, f"vvc vctrl 0 {vctrl:.6f}", held_code(b.vdd, code))
-        b.run(name, deck(b, f"ring at code {code}, vctrl {vctrl:.4f} V", body, control(stop, f"{name}.dat", PHASES)),
-              stop)
+        text = deck(b, f"ring at code {code}, vctrl {vctrl:.4f} V", body,
+                    control(stop, f"{name}.dat", PHASES, tmax(b.vdd)))
+        b.run(name, text, stop)
         d = read_phases(b.dir / f"{name}.dat")
         fc = frequency_short(d["time"], [d[p] for p in PHASES], b.vdd / 2, stop - window, stop - T_RAMP, name,
                              f"the ring at code {code}")
@@ -316,7 +332,7 @@ class Ring:
         name = f"seed{seed}"
         body = circuit_text(b.vdd, f"vvc vctrl 0 {vctrl:.6f}", held_code(b.vdd, code))
         text = deck(b, f"ring at code {code}, vctrl {vctrl:.4f} V, mismatch seed {seed}", body,
-                    control(stop, f"{name}.dat", PHASES), seed=seed, mm=mm)
+                    control(stop, f"{name}.dat", PHASES, tmax(b.vdd)), seed=seed, mm=mm)
         b.run(name, text, stop, minutes=15)
         d = read_phases(b.dir / f"{name}.dat")
         s = seed_figures(d["time"], [d[p] for p in PHASES], b.vdd / 2, T_DROP, run=name)
@@ -328,8 +344,8 @@ class Ring:
     def run(self):
         b = self.b
         b.note(f"bench ring at {b.corner}: vdd = {b.vdd} V, temp = {b.temp} C, rscale = {b.rscale}, "
-               f"cscale = {b.cscale}, wirex = {b.wirex}; seeds {SEEDS[0]}..{SEEDS[-1]}, {CYCLES} cycles a seed, "
-               f"{self.jobs} ngspice runs at a time")
+               f"cscale = {b.cscale}, wirex = {b.wirex}; seeds {SEEDS[0]}..{SEEDS[-1]}, {CYCLES} cycles a seed "
+               f"from {T_DROP * 1e9:g} ns, largest step {tmax(b.vdd) * 1e12:g} ps, {self.jobs} ngspice runs at a time")
         code, vctrl, f_nom = self.calibrate()
         b.figure("code", code, "cal", "{:d}")
         b.figure("vctrl_v", vctrl, "cal and check", "{:.4f}")
