@@ -9,13 +9,19 @@
 bench/osc_post.py reads the schedules from here (stop times, supply levels).
 
 Levels: code 0 and 63 at vcal; codes 1..62 at the window's ends and vcal, and codes 1, 9, .., 57 also at
-the quarter points: vctrl = 0.20 + i (vdd - 0.40) / 4, i = 0, 2, 4 (i = 1, 3 on the check codes), rising for
-odd codes and falling for even ones, so that the code steps while vctrl holds. (Sweeping the codes at each vctrl
-instead, four vctrl steps in all, read levels just after a carry up to 1.8% off at ss: doc/failures.md, CI
-budget.)
+the quarter points: vctrl = 0.20 + i (vdd - 0.40) / 4, i = 0, 2, 4 (i = 1, 3 on the check codes). The codes are
+swept at each vctrl, four vctrl steps in all: vcal with codes 0 up to 63, vdd - 0.20 with 62 down to 1, the
+check codes up at i = 3 and down at i = 1, then 0.20 with 1 up to 62. Each code step settles by the highest bit
+it switches (CARRY_SETTLE); with 50 ps after every step the levels just after a carry read up to 1.8% low at ss
+(doc/failures.md, CI budget).
 """
 
-CODE_SETTLE = 0.05      # ns after a code step: the bank's switches and vtp, vtn
+CODE_SETTLE = 0.05      # ns after a code step that switches bit 0 alone: the bank's switch and vtp, vtn
+CARRY_SETTLE = (CODE_SETTLE, 0.1, 0.2, 0.3, 0.5, 0.5)   # ns after a code step by the highest bit it switches
+                        # (0..5): after 31 -> 32, 47 -> 48, 15 -> 16, 7 -> 8, 4 -> 3 and back, f over 1.1 periods
+                        # read from these times is within 0.05% of its value 2 to 3 ns after the step; read
+                        # 50 ps after, up to 3.2% off (a probe at ss with doubled wires, vctrl at vcal and
+                        # 0.20, codes held 3 ns each, by hand, 2026-12-21 06:53-07:00)
 V_SETTLE = 0.25         # ns after a vctrl step: vco_vi's amplifiers slew and settle (quick runs, ss: x within 2 mV of a 57 mV step in 0.2 ns)
 START = 3.0             # ns more for the first level: bias and ring start from the operating point
 EDGE = 0.01             # ns, every PWL edge
@@ -50,23 +56,30 @@ def period(code):
     return 1.0 / (4.0 / (1 + 2.2 * code / 63))
 
 
+CHECK = tuple(range(1, 58, 8))   # check codes, also measured at the quarter points i = 1, 3
+
+
+def order():
+    """[(code, level i)] in the order run: the codes swept at each vctrl, four vctrl steps in all."""
+    return ([(c, 2) for c in range(64)] + [(c, 4) for c in range(62, 0, -1)]
+            + [(c, 3) for c in CHECK] + [(c, 1) for c in CHECK[::-1]] + [(c, 0) for c in range(1, 63)])
+
+
 def schedule(sp=1.0):
     """[(code, level i, ns)]: each level's settling and its window of 1.1 sp periods."""
-    levels = [(0, 2, START + CODE_SETTLE + 1.1 * sp * period(0))]
-    seq = []
-    for c in range(1, 63):
-        pts = (0, 1, 2, 3, 4) if c % 8 == 1 else (0, 2, 4)
-        seq += [(c, i) for i in (pts if c % 2 else pts[::-1])]
-    prev = 2
-    for c, i in seq + [(63, 2)]:
-        levels.append((c, i, settle(prev, i) + 1.1 * sp * period(c)))
-        prev = i
+    seq = order()
+    levels = [(seq[0][0], seq[0][1], START + CODE_SETTLE + 1.1 * sp * period(seq[0][0]))]
+    for prev, (c, i) in zip(seq, seq[1:]):
+        levels.append((c, i, settle(prev, (c, i)) + 1.1 * sp * period(c)))
     return levels
 
 
-def settle(prev, i):
-    """ns of settling before a level: a vctrl step needs the amplifiers' time, a code step alone the bank's."""
-    return V_SETTLE if i != prev else CODE_SETTLE
+def settle(prev, cur):
+    """ns of settling before level cur = (code, i) after level prev: a code step by the highest bit it switches, a
+    vctrl step the amplifiers' time, both the longer of the two."""
+    (pc, pi), (c, i) = prev, cur
+    t = CARRY_SETTLE[(pc ^ c).bit_length() - 1] if c != pc else 0.0
+    return max(t, V_SETTLE if i != pi else 0.0)
 
 
 def vexpr(i):
@@ -149,9 +162,10 @@ HEAD = '''saved-band osc: 64 bands over the control window, bias + vco_vi + ring
 * ----------------------------------------------------------------------------
 * generated: python3 bench/osc_gen.py > bench/osc.sp (edit the generator, not this file)
 * levels: codes 0 and 63 at vcal; codes 1..62 at 0.20, vcal, vdd - 0.20; codes 1, 9, .., 57 also at
-* 0.20 + w/4 and vdd - 0.20 - w/4 (w = vdd - 0.40, the control window); each level lasts its settling
-* (50 ps after a code step, 250 ps after a vctrl step) plus 1.1 osc_sp periods of its slowest case (ss, doubled
-* wires, vctrl = 0.20)
+* 0.20 + w/4 and vdd - 0.20 - w/4 (w = vdd - 0.40, the control window), the codes swept at each vctrl (vcal,
+* vdd - 0.20, vdd - 0.20 - w/4, 0.20 + w/4, 0.20); each level lasts its settling
+* (50 to 500 ps after a code step by the highest bit it switches, 250 ps after a vctrl step) plus 1.1 osc_sp
+* periods of its slowest case (ss, doubled wires, vctrl = 0.20)
 * bias: spice/bias.sp drives i_vco (R3-7); its i_cp and i_amp sink into vdd/2
 * loads: four lanes' 2 fF inputs on each ckK; 1 fF divider or counter input on each tap
 * output: osc_wave.txt in the run folder; bench/osc_post.py prints the figures

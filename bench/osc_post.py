@@ -186,7 +186,7 @@ def levels(data, col):
     starts = np.concatenate(([0], change + 1))
     ends = np.concatenate((change, [len(t) - 1]))
     pts = vpoints(vdd)
-    prev_i = None
+    prev = None
     for s, e in zip(starts, ends):
         if t[e] - t[s] < 0.1e-9:
             continue                      # a step's own edge
@@ -195,8 +195,8 @@ def levels(data, col):
         c = int(np.bincount(code[s:e + 1]).argmax())
         if abs(pts[i] - v) > 0.005:
             raise ValueError(f'level at {t[s] * 1e9:.3f} ns: vctrl {v:.4f} V is none of the five points')
-        settle = osc_gen.START * 1e-9 if prev_i is None else osc_gen.settle(prev_i, i) * 1e-9
-        prev_i = i
+        settle = osc_gen.START * 1e-9 if prev is None else osc_gen.settle(prev, (c, i)) * 1e-9
+        prev = (c, i)
         yield c, i, t[s] + settle, t[e] - TAIL, v
 
 

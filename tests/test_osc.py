@@ -255,9 +255,28 @@ def test_schedule_settles_each_level():
     levels = osc_gen.schedule()
     c, i, d = levels[0]
     assert d == pytest.approx(osc_gen.START + osc_gen.CODE_SETTLE + 1.1 * osc_gen.period(c))
-    for (_, pi, _), (c, i, d) in zip(levels, levels[1:]):
-        want = (osc_gen.V_SETTLE if i != pi else osc_gen.CODE_SETTLE) + 1.1 * osc_gen.period(c)
-        assert d == pytest.approx(want)
+    for (pc, pi, _), (c, i, d) in zip(levels, levels[1:]):
+        top = max(b for b in range(6) if (pc ^ c) >> b & 1) if c != pc else None
+        want = max(osc_gen.CARRY_SETTLE[top] if top is not None else 0.0, osc_gen.V_SETTLE if i != pi else 0.0)
+        assert d == pytest.approx(want + 1.1 * osc_gen.period(c))
+
+
+def test_settle_by_the_highest_bit_switched():
+    s = osc_gen.settle
+    assert s((30, 2), (31, 2)) == osc_gen.CODE_SETTLE                      # bit 0 alone
+    assert s((31, 2), (32, 2)) == osc_gen.CARRY_SETTLE[5] == 0.5           # 31 -> 32: bits 0..5
+    assert s((48, 4), (47, 4)) == osc_gen.CARRY_SETTLE[4]                   # down across bit 4
+    assert s((9, 3), (17, 3)) == osc_gen.CARRY_SETTLE[4]                    # check codes: bits 3, 4
+    assert s((62, 2), (63, 2)) == osc_gen.CODE_SETTLE
+    assert s((1, 4), (1, 3)) == osc_gen.V_SETTLE                            # vctrl alone
+    assert s((63, 2), (62, 4)) == osc_gen.V_SETTLE                          # both: the longer
+    assert list(osc_gen.CARRY_SETTLE) == sorted(osc_gen.CARRY_SETTLE)
+
+
+def test_order_steps_vctrl_four_times():
+    seq = osc_gen.order()
+    assert sum(1 for a, b in zip(seq, seq[1:]) if a[1] != b[1]) == 4
+    assert seq[0] == (0, 2) and seq[63] == (63, 2)
 
 
 def pwl_at(points, t):
