@@ -6,6 +6,8 @@
 
     python3 bench/osc_gen.py > bench/osc.sp
     python3 bench/osc_gen.py supply > bench/osc_supply.sp
+    python3 bench/osc_gen.py carry [0.2] > build/osc_carry.sp   design deck, not a bench: f after code steps,
+        vctrl at vcal (or 0.20); run by tools/hand ss build/osc_carry.sp wirex=2, read by osc_post.py carry
 bench/osc_post.py reads the schedules from here (stop times, supply levels).
 
 Levels: code 0 and 63 at vcal; codes 1..62 at the window's ends and vcal, and codes 1, 9, .., 57 also at
@@ -30,9 +32,10 @@ FAST_STEP = (0.72, 2)   # ... and at a supply above 0.72 V (ff), where 3 ps stop
 # windows of bench osc: 1.1 periods of the slowest case at ss with doubled wires, times osc_sp, chosen by the
 # corner's supply (as bench duty chooses its code): tt's bands run at least 1.38 times ss's (same code and
 # vctrl), doubled wires at least 0.86 times single ones, and ff's bands faster than tt's (bench osc, CI run
-# of 2026-12-20); with 0.7 and 0.55 the shortest window is 1.31 and 1.71 of its corner's period at tt and ff
-# against 1.13 at ss (bench osc, signoff sim, 2026-12-20 19:09-19:24)
-SPEEDS = ((0.72, 0.55), (0.68, 0.7))   # (vdd above, osc_sp); 1 below both
+# of 2026-12-20); with 0.7 and 0.55 the shortest window was 1.31 and 1.71 of its corner's period at tt and ff
+# (bench osc, signoff sim, 2026-12-20 19:09-19:24), so 0.61 and 0.365 hold it near the 1.13 periods that it is
+# at ss with doubled wires: 1.14 and 1.13
+SPEEDS = ((0.72, 0.365), (0.68, 0.61))   # (vdd above, osc_sp); 1 below both
 
 
 def speed(vdd):
@@ -344,9 +347,35 @@ echo "supply_t_end_ns = $&t_end"
 .end'''
 
 
+CARRY_CODES = (31, 32, 47, 48, 15, 16, 7, 8, 32, 31, 16, 15, 8, 7, 4, 3)   # each held CARRY_HOLD from t = 0
+CARRY_HOLD = 3.0        # ns: the step's settling is read against f 2 to 3 ns after it
+
+
+def carry_main(vctrl):
+    """The carry probe: the osc deck's circuit at a held vctrl, the codes of CARRY_CODES in turn."""
+    pts = [[(0.0, '{vdd}' if (CARRY_CODES[0] >> b) & 1 else '0')] for b in range(6)]
+    t = CARRY_HOLD
+    for a, c in zip(CARRY_CODES, CARRY_CODES[1:]):
+        for b in range(6):
+            o, n = (a >> b) & 1, (c >> b) & 1
+            if o != n:
+                pts[b] += [(t, '{vdd}' if o else '0'), (t + EDGE, '{vdd}' if n else '0')]
+        t += CARRY_HOLD
+    body = [ln for ln in HEAD.split('\n') if ln[:1] in ('.', 'V', 'X', 'C') and 'osc_sp' not in ln]
+    print('saved-band osc_carry: f after code steps of the bank (design deck, written by bench/osc_gen.py carry)')
+    print('\n'.join(body[1:] if body[0].startswith('saved-band') else body))
+    for b in range(6):
+        print(bsrc(f'Bb{b}', f'b{b}', pts[b]))
+    print(f'Vc vctrl 0 {vctrl}')
+    print(f'.control\nset num_threads=1\ntran 1p {t:.1f}n 0 {MAX_STEP}p\nset wr_singlescale\nset wr_vecnames\n'
+          'wrdata osc_carry_wave.txt v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(b0)\n.endc\n.end')
+
+
 if __name__ == '__main__':
     import sys
     if sys.argv[1:] == ['supply']:
         supply_main()
+    elif sys.argv[1:2] == ['carry']:
+        carry_main('{0.2}' if sys.argv[2:] == ['0.2'] else '{vdd/2}')
     else:
         main()

@@ -8,6 +8,7 @@
     python3 bench/osc_post.py supply [RUN_FOLDER]      bench osc_supply
     python3 bench/osc_post.py settle [RUN_FOLDER]      bench osc_settle
     python3 bench/osc_post.py probe RUN_FOLDER         design deck bench/osc_probe.sp
+    python3 bench/osc_post.py carry RUN_FOLDER         design deck of osc_gen.py carry
 
 Reads osc_wave.txt, finds each level of the schedule from the saved code bits and vctrl, measures f there from
 the eight phases' edges, writes osc_table.csv (code, level, vctrl, f, supply current) and prints:
@@ -38,6 +39,8 @@ osc_supply (R3-5), at each of its points (bands 6, 22, 44; vcal - 70 mV, vcal, v
 osc_settle (R3-8): f over 4 ns windows from 4 to 20 ns after each code step (32 -> 16, 16 -> 24)
     settle_err_mhz      greatest |f(window) - f(last window)|
     settle_tail_mhz     greatest |f(last window) - f(window before it)|
+osc_carry (design deck, no rows): for each code step, f over 1.1 periods read from 50 ps .. 1.5 ns after it, in %
+    from f over 2 to 3 ns after it
 osc_probe (design deck, no rows): f at its five vctrl levels; probe_kvf_segN, Kv/f of each quarter of the
     window (chord slope over f at vcal); probe_svdd, probe_svctrl, df/f per V for 10 mV of vdd and of vctrl
 Exits non-zero when the run stopped short, a level has too few edges, or a figure can't be formed.
@@ -410,11 +413,40 @@ def main_probe(folder):
         print(f'{k} = {x:.4f}')
 
 
+CARRY_READ = (0.05, 0.1, 0.2, 0.3, 0.5, 0.75, 1.0, 1.5)   # ns after a step
+
+
+def main_carry(folder):
+    try:
+        t, *ck = load_named(folder, 'osc_carry_wave.txt', [f'v(ck{k})' for k in range(8)])
+    except (OSError, ValueError) as exc:
+        fail(f'no usable waveforms: {exc}')
+    hold = osc_gen.CARRY_HOLD * 1e-9
+    if t[-1] < hold * len(osc_gen.CARRY_CODES) - 1e-12:
+        fail(f'run stopped at {t[-1] * 1e9:.3f} ns')
+    level = max(v.max() for v in ck) / 2
+    edges = [crossings(t, v, level, r) for v in ck for r in (True, False)]
+    codes = osc_gen.CARRY_CODES
+    print('step     f settled (GHz)  f over 1.1 periods read from ' + ', '.join(f'{x:g}' for x in CARRY_READ)
+          + ' ns after the step, % off')
+    for n, (a, c) in enumerate(zip(codes, codes[1:])):
+        ts = hold * (n + 1)
+        fset = freq(edges, ts + 2e-9, ts + 3e-9 - TAIL)
+        if fset is None:
+            fail(f'no edges after the step {a} -> {c}')
+        row = []
+        for r in CARRY_READ:
+            x = freq(edges, ts + r * 1e-9, ts + r * 1e-9 + 1.1 / fset)
+            row.append(f'{100 * (x / fset - 1):+.3f}' if x else '   -  ')
+        print(f'{a:2d} -> {c:2d}  {fset / 1e9:.4f}  ' + ' '.join(row))
+
+
 def main():
     args = sys.argv[1:]
-    mode = args.pop(0) if args and args[0] in ('supply', 'settle', 'probe') else 'osc'
+    mode = args.pop(0) if args and args[0] in ('supply', 'settle', 'probe', 'carry') else 'osc'
     folder = args[0] if args else os.environ.get('SIGNOFF_DIR', '.')
-    {'osc': main_osc, 'supply': main_supply, 'settle': main_settle, 'probe': main_probe}[mode](folder)
+    {'osc': main_osc, 'supply': main_supply, 'settle': main_settle, 'probe': main_probe,
+     'carry': main_carry}[mode](folder)
 
 
 if __name__ == '__main__':

@@ -225,7 +225,7 @@ def test_osc_missing_column_fails(tmp_path, capsys):
     assert e.value.code != 0
 
 
-@pytest.mark.parametrize('mode', ['', 'supply', 'settle', 'probe'])
+@pytest.mark.parametrize('mode', ['', 'supply', 'settle', 'probe', 'carry'])
 def test_missing_file_fails(tmp_path, capsys, mode):
     with pytest.raises(SystemExit) as e:
         run_main(capsys, *([mode] if mode else []), str(tmp_path))
@@ -314,8 +314,8 @@ def test_committed_decks_are_the_generators(capsys, args, deck):
 
 
 def test_speed_by_supply_and_its_deck_expression():
-    assert [osc_gen.speed(v) for v in (0.735, 0.70, 0.665)] == [0.55, 0.7, 1.0]
-    assert osc_gen.speed_param() == '.param osc_sp={vdd > 0.72 ? 0.55 : (vdd > 0.68 ? 0.7 : 1.0)}'
+    assert [osc_gen.speed(v) for v in (0.735, 0.70, 0.665)] == [0.365, 0.61, 1.0]
+    assert osc_gen.speed_param() == '.param osc_sp={vdd > 0.72 ? 0.365 : (vdd > 0.68 ? 0.61 : 1.0)}'
 
 
 def test_schedule_windows_scale_and_settling_does_not():
@@ -332,3 +332,14 @@ def test_scaled_times_are_the_schedule_at_each_speed():
         pts = osc_gen.scaled(b0[k], b1[k])
         assert [a + 0.7 * b for (a, b), _ in pts] == pytest.approx([t for t, _ in bs[k]])
         assert [v for _, v in pts] == [v for _, v in bs[k]]
+
+
+def test_carry_deck_steps_through_its_codes(capsys):
+    sys.argv = ['osc_gen.py', 'carry']
+    osc_gen.carry_main('{vdd/2}')
+    out = capsys.readouterr().out
+    assert 'Vc vctrl 0 {vdd/2}' in out and 'osc_sp' not in out
+    assert f'tran 1p {osc_gen.CARRY_HOLD * len(osc_gen.CARRY_CODES):.1f}n' in out
+    # b5 (32) is on over the 2nd hold (code 32) and off over the 3rd (code 47)
+    line = [ln for ln in out.split('\nBb5')[1].split('\nBb')[0].split('\nVc')[0].splitlines()]
+    assert '3.000e-9, 0, 3.010e-9, {vdd}' in ' '.join(line)
