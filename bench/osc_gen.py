@@ -8,6 +8,8 @@
     python3 bench/osc_gen.py supply > bench/osc_supply.sp
     python3 bench/osc_gen.py carry [0.2] > build/osc_carry.sp   design deck, not a bench: f after code steps,
         vctrl at vcal (or 0.20); run by tools/hand ss build/osc_carry.sp wirex=2, read by osc_post.py carry
+    python3 bench/osc_gen.py vstep > build/osc_vstep.sp         the same after vctrl steps at code 2 (vcal, 0.20,
+        vcal, vdd - 0.20, vcal), read by osc_post.py vstep
 bench/osc_post.py reads the schedules from here (stop times, supply levels).
 
 Levels: code 0 and 63 at vcal; codes 1..62 at the window's ends and vcal, and codes 1, 9, .., 57 also at
@@ -24,7 +26,9 @@ CARRY_SETTLE = (CODE_SETTLE, 0.1, 0.2, 0.3, 0.5, 0.5)   # ns after a code step b
                         # read from these times is within 0.05% of its value 2 to 3 ns after the step; read
                         # 50 ps after, up to 3.2% off (a probe at ss with doubled wires, vctrl at vcal and
                         # 0.20, codes held 3 ns each, by hand, 2026-12-21 06:53-07:00)
-V_SETTLE = 0.25         # ns after a vctrl step: vco_vi's amplifiers slew and settle (quick runs, ss: x within 2 mV of a 57 mV step in 0.2 ns)
+V_SETTLE = 0.75         # ns after a vctrl step (four in the run): f read 250 ps after a step of vctrl from vcal to
+                        # 0.20 was 0.29% high, to vdd - 0.20 0.14% low, from 0.75 ns within 0.02% (vstep probe at ss
+                        # with doubled wires, code 2, 2026-12-21 07:39): vco_vi's amplifiers settle slowest hot
 START = 3.0             # ns more for the first level: bias and ring start from the operating point
 EDGE = 0.01             # ns, every PWL edge
 MAX_STEP = 3            # ps, the transient's largest step (benches osc and osc_supply) ...
@@ -351,22 +355,31 @@ CARRY_CODES = (31, 32, 47, 48, 15, 16, 7, 8, 32, 31, 16, 15, 8, 7, 4, 3)   # eac
 CARRY_HOLD = 3.0        # ns: the step's settling is read against f 2 to 3 ns after it
 
 
-def carry_main(vctrl):
-    """The carry probe: the osc deck's circuit at a held vctrl, the codes of CARRY_CODES in turn."""
-    pts = [[(0.0, '{vdd}' if (CARRY_CODES[0] >> b) & 1 else '0')] for b in range(6)]
+VSTEP_CODE = 2
+VSTEP_LEVELS = (2, 0, 2, 4, 2)   # vctrl levels i, each held CARRY_HOLD from t = 0
+
+
+def carry_main(vctrl, vstep=False):
+    """The carry probe: the osc deck's circuit at a held vctrl, the codes of CARRY_CODES in turn; or (vstep) at
+    code VSTEP_CODE, vctrl through VSTEP_LEVELS."""
+    codes = (VSTEP_CODE,) * len(VSTEP_LEVELS) if vstep else CARRY_CODES
+    pts = [[(0.0, '{vdd}' if (codes[0] >> b) & 1 else '0')] for b in range(6)]
+    vc = [(0.0, vexpr(VSTEP_LEVELS[0]))]
     t = CARRY_HOLD
-    for a, c in zip(CARRY_CODES, CARRY_CODES[1:]):
+    for n, (a, c) in enumerate(zip(codes, codes[1:])):
         for b in range(6):
-            o, n = (a >> b) & 1, (c >> b) & 1
-            if o != n:
-                pts[b] += [(t, '{vdd}' if o else '0'), (t + EDGE, '{vdd}' if n else '0')]
+            o, n_ = (a >> b) & 1, (c >> b) & 1
+            if o != n_:
+                pts[b] += [(t, '{vdd}' if o else '0'), (t + EDGE, '{vdd}' if n_ else '0')]
+        if vstep:
+            vc += [(t, vexpr(VSTEP_LEVELS[n])), (t + EDGE, vexpr(VSTEP_LEVELS[n + 1]))]
         t += CARRY_HOLD
     body = [ln for ln in HEAD.split('\n') if ln[:1] in ('.', 'V', 'X', 'C') and 'osc_sp' not in ln]
-    print('saved-band osc_carry: f after code steps of the bank (design deck, written by bench/osc_gen.py carry)')
-    print('\n'.join(body[1:] if body[0].startswith('saved-band') else body))
+    print('saved-band osc_carry: f after code or vctrl steps (design deck, written by bench/osc_gen.py)')
+    print('\n'.join(body))
     for b in range(6):
         print(bsrc(f'Bb{b}', f'b{b}', pts[b]))
-    print(f'Vc vctrl 0 {vctrl}')
+    print(bsrc('Bc', 'vctrl', vc) if vstep else f'Vc vctrl 0 {vctrl}')
     print(f'.control\nset num_threads=1\ntran 1p {t:.1f}n 0 {MAX_STEP}p\nset wr_singlescale\nset wr_vecnames\n'
           'wrdata osc_carry_wave.txt v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(b0)\n.endc\n.end')
 
@@ -377,5 +390,7 @@ if __name__ == '__main__':
         supply_main()
     elif sys.argv[1:2] == ['carry']:
         carry_main('{0.2}' if sys.argv[2:] == ['0.2'] else '{vdd/2}')
+    elif sys.argv[1:] == ['vstep']:
+        carry_main(None, vstep=True)
     else:
         main()

@@ -9,6 +9,7 @@
     python3 bench/osc_post.py settle [RUN_FOLDER]      bench osc_settle
     python3 bench/osc_post.py probe RUN_FOLDER         design deck bench/osc_probe.sp
     python3 bench/osc_post.py carry RUN_FOLDER         design deck of osc_gen.py carry
+    python3 bench/osc_post.py vstep RUN_FOLDER         design deck of osc_gen.py vstep
 
 Reads osc_wave.txt, finds each level of the schedule from the saved code bits and vctrl, measures f there from
 the eight phases' edges, writes osc_table.csv (code, level, vctrl, f, supply current) and prints:
@@ -416,17 +417,17 @@ def main_probe(folder):
 CARRY_READ = (0.05, 0.1, 0.2, 0.3, 0.5, 0.75, 1.0, 1.5)   # ns after a step
 
 
-def main_carry(folder):
+def main_carry(folder, vstep=False):
     try:
         t, *ck = load_named(folder, 'osc_carry_wave.txt', [f'v(ck{k})' for k in range(8)])
     except (OSError, ValueError) as exc:
         fail(f'no usable waveforms: {exc}')
     hold = osc_gen.CARRY_HOLD * 1e-9
-    if t[-1] < hold * len(osc_gen.CARRY_CODES) - 1e-12:
+    if t[-1] < hold * len(osc_gen.VSTEP_LEVELS if vstep else osc_gen.CARRY_CODES) - 1e-12:
         fail(f'run stopped at {t[-1] * 1e9:.3f} ns')
     level = max(v.max() for v in ck) / 2
     edges = [crossings(t, v, level, r) for v in ck for r in (True, False)]
-    codes = osc_gen.CARRY_CODES
+    codes = osc_gen.VSTEP_LEVELS if vstep else osc_gen.CARRY_CODES
     print('step     f settled (GHz)  f over 1.1 periods read from ' + ', '.join(f'{x:g}' for x in CARRY_READ)
           + ' ns after the step, % off')
     for n, (a, c) in enumerate(zip(codes, codes[1:])):
@@ -443,10 +444,10 @@ def main_carry(folder):
 
 def main():
     args = sys.argv[1:]
-    mode = args.pop(0) if args and args[0] in ('supply', 'settle', 'probe', 'carry') else 'osc'
+    mode = args.pop(0) if args and args[0] in ('supply', 'settle', 'probe', 'carry', 'vstep') else 'osc'
     folder = args[0] if args else os.environ.get('SIGNOFF_DIR', '.')
     {'osc': main_osc, 'supply': main_supply, 'settle': main_settle, 'probe': main_probe,
-     'carry': main_carry}[mode](folder)
+     'carry': main_carry, 'vstep': lambda f: main_carry(f, vstep=True)}[mode](folder)
 
 
 if __name__ == '__main__':
