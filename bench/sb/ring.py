@@ -32,8 +32,9 @@ T_DROP = 1.0e-9             # start-up dropped. Kicked, a seed's ring runs from 
                             # and 0.004 % of the 20 cycles from 0.3 ns that the bench read before (2 ps steps,
                             # ring@ss wirex 2, 2026-12-21), and take 3.2 ns of run, not 4.9
 TMAX_SLOW = 3e-12           # largest step below RING_VDD (tt, ss): 67 a cycle at 5 GHz, as benches osc and loop;
-                            # against 2 ps at ss with doubled wires every seed's spacing errors and duties within
-                            # 0.012 ps and 0.008 %, f within 0.012 % (ring@ss wirex 2, 2026-12-21)
+                            # against 2 ps every seed's spacing errors and duties within 0.012 ps and 0.008 % at ss
+                            # with doubled wires, 0.040 ps and 0.012 % at tt, the rows within 0.003 ps and 0.006
+                            # points (ring@ss wirex 2, ring@tt, 2026-12-21 06:45-08:03)
 TMAX_FAST = 2e-12           # at or above RING_VDD (ff), where 3 ps stopped the oscillator decks and bench loop's ring
                             # (doc/failures.md, CI budget); 2 ps
                             # against 1 ps at ss: every seed within 0.007 ps and 0.006 %

@@ -746,6 +746,43 @@ Bench runs with every wire load doubled (wirex = 2) against the corners' own (do
   chgtol=1e-16` (the charge tolerance that cured the step collapse in bench bias, Pump), 2026-12-21 00:26: "timestep
   too small" at xb.pdb, 21.50 ns (osc) and 18.77 ns (osc_supply), later than the 0.185 ns at 3 ps without it. Fix:
   none; the oscillator decks keep 2 ps at ff.
+- **Bench ring with 8 cycles a seed read from 0.3 ns moved duty_low by 0.036 points.** Run: the 20-cycle seed files
+  of ring@ss with doubled wires (signoff sim, 2026-12-21 06:45, 2 ps) read again with 8 cycles: rows 1.888 ps,
+  48.979-51.048 % against 1.888, 49.014-51.033; every seed's duties moved by up to 0.034 % and its spacing errors
+  by up to 0.028 ps, against the bench's 0.01 % and 0.02 ps. Cause: the kicked ring has not settled at 0.3 ns: over
+  the 20 cycles its period rises by 0.18% and its duties move by up to 0.13 points (seeds 1 and 5), likely the
+  bank's floating plates of the off bits (Oscillator; code 4 leaves five bits off), not isolated; the first
+  cycles weigh more in 8 than in 20. Fix: 8 cycles read from 1.0 ns, whose mean sits where the 20 cycles' did:
+  every seed within 0.008 ps and 0.004 % (same files), then at 3 ps within 0.013 ps and 0.007 % (ring@ss with
+  doubled wires, 06:51; bench/sb/ring.py). Read from 2.8 ns, where the ring has settled, the rows would be
+  1.884 ps and 49.039-51.028 %: the bench keeps the committed reading, not the settled one.
+- **Bench osc's codes swept at each vctrl with a settling sized to the bits switched: the carry levels mended, Kv/f
+  moved.** Runs: a carry probe (`bench/osc_gen.py carry`, codes held 3 ns each, by hand at ss with doubled wires,
+  vctrl at vcal and at 0.20, 2026-12-21 06:53-07:00): f over 1.1 periods read 50 ps after a step is up to 3.2% off
+  for a carry of bit 5 and 1.0% for bit 4, within 0.05% from 0.3 ns (bit 3) and 0.5 ns (bits 4, 5); a slow tail
+  of +0.02 to +0.04% remains for about 1 ns after any carry. A vctrl probe (`bench/osc_gen.py vstep`, code 2, same
+  corner, 07:39): read 250 ps after vcal -> 0.20, f is 0.29% high, after vcal -> vdd - 0.20 0.14% low, within 0.02%
+  from 0.75 ns. Fix: CARRY_SETTLE 50 / 100 / 200 / 300 / 500 / 500 ps by the highest bit switched, four vctrl steps
+  in all with 750 ps each (bench/osc_gen.py). Against the committed order (osc@ss with single and doubled wires,
+  signoff sim, 2026-12-21 06:54-07:53): levels read after the same kind of step in both orders (the odd codes at
+  0.20, 50 ps after a bit-0 step) agree within 0.04% but for (1, 0) (-0.18%, now 750 ps after a vctrl step); the
+  even codes' top levels, read 50 ps after a carry before, rose by up to 0.83% (32, doubled wires) and 1.35% (32,
+  single); the levels the committed order read 250 ps after a vctrl step moved by -0.14 to +0.12% (the even codes
+  at 0.20 by -0.08% on average with doubled wires, -0.13% with single). The same at tt and ff with the windows
+  below (osc@tt, osc@ff, 07:14-07:28, 250 ps after a vctrl step): every level within 0.07% but the carry levels
+  (+0.68% at tt, +0.15% at ff): at 25 C and -40 C vco_vi settles within 250 ps. Rows moved with those levels, at
+  ss single / doubled wires: bank_headroom 53.8 -> 59.8 / 35.6 -> 37.5 MHz, band_overlap 104.9 -> 105.4 / 103.5 ->
+  106.7 MHz, mono_min_mhz 8.59 -> 8.79 / 16.13 -> 15.65, kvf_span_min 0.2772 -> 0.2877 / 0.2696 -> 0.2721,
+  kvf_win_min 0.2415 -> 0.2442 / 0.2381 -> 0.2447; at tt kvf_win_min 0.2453 -> 0.2560 (its 2 ps figure was
+  0.2558), mono_min_mhz 12.07 -> 11.45. vco_gain_span_low stays missed at ss (0.2877 and 0.2721 against 0.288).
+  Levels of the same schedule shifted in time by the longer vctrl settling moved by up to 0.06%: the bench's
+  repeatability.
+- **Bench osc at ff with 3 ps steps: itl4 = 50 and gear did not cure the stop at xb.pdb.** Runs: bench/osc.sp with
+  3 ps at ff, stop 0.6 ns, by hand (tools/hand ff, 2026-12-21 07:39-07:41): as committed, "timestep too small" at
+  0.185 ns, the step cut to 3.75e-24 s, node xb.pdb; `.option itl4=50` stopped at the same 0.185 ns, `.option
+  method=gear` at 0.074 ns. Over 0.12-0.19 ns at 2 ps and at 3 ps, xb.pdb and the bias's other nodes stay at their
+  operating point to six digits (pdb 4.3 mV below vdd) while ck0 swings: the node named does not move, so more
+  Newton iterations do not reach a solution at any step. Cause not found; the oscillator decks keep 2 ps at ff.
 
 ## Jitter
 
