@@ -39,8 +39,8 @@ FAST_STEP = (0.72, 2)   # ... and at a supply above 0.72 V (ff), where 3 ps stop
 # of 2026-12-20); with 0.7 and 0.55 the shortest window was 1.31 and 1.71 of its corner's period at tt and ff
 # (bench osc, signoff sim, 2026-12-20 19:09-19:24). What osc_post reads is the window less about 13 ps that
 # the steps' edges take: 1.12 periods at the least at ss with doubled wires (band 62 at 0.20); 0.61 at tt gives
-# 1.12 (62 at 0.20), 0.40 at ff 1.19 (1 at 0.20; with 0.365, 1.02 there, and a level had too few edges), bench osc
-# at tt and ff, signoff sim, 2026-12-21 08:04-08:11
+# 1.12 (62 at 0.20), 0.40 at ff 1.22 (1 at 0.20; with 0.365, 1.02 there, and a level had too few edges), bench osc
+# at tt and ff, signoff sim, 2026-12-21 08:04-08:19
 SPEEDS = ((0.72, 0.40), (0.68, 0.61))   # (vdd above, osc_sp); 1 below both
 
 

@@ -782,7 +782,7 @@ Bench runs with every wire load doubled (wirex = 2) against the corners' own (do
   the windows' nominal length in periods (1.15 at the least, band 62 at 0.20), but what osc_post reads is the window
   less about 13 ps that the steps' edges take, which at the fastest bands is a seventh of it: 91 ps at (1, 0),
   where f is 11.8 GHz, 1.02 periods (the run with 250 ps after a vctrl step had passed with the same windows).
-  Fix: x 0.40 at ff, 1.19 periods read at (1, 0); 1.12 at the least at ss with doubled wires and at tt.
+  Fix: x 0.40 at ff, 1.22 periods read at (1, 0) (osc@ff, 08:12); 1.12 at the least at ss with doubled wires and tt.
 - **Bench osc at ff with 3 ps steps: itl4 = 50 and gear did not cure the stop at xb.pdb.** Runs: bench/osc.sp with
   3 ps at ff, stop 0.6 ns, by hand (tools/hand ff, 2026-12-21 07:39-07:41): as committed, "timestep too small" at
   0.185 ns, the step cut to 3.75e-24 s, node xb.pdb; `.option itl4=50` stopped at the same 0.185 ns, `.option
