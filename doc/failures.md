@@ -785,8 +785,8 @@ Bench runs with every wire load doubled (wirex = 2) against the corners' own (do
   Fix: x 0.40 at ff, 1.22 periods read at (1, 0) (osc@ff, 08:12); 1.12 at the least at ss with doubled wires and tt.
 - **Bench osc at ff with 3 ps steps: itl4 = 50 and gear did not cure the stop at xb.pdb.** Runs: bench/osc.sp with
   3 ps at ff, stop 0.6 ns, by hand (tools/hand ff, 2026-12-21 07:39-07:41): as committed, "timestep too small" at
-  0.185 ns, the step cut to 3.75e-24 s, node xb.pdb; `.option itl4=50` stopped at the same 0.185 ns, `.option
-  method=gear` at 0.074 ns. Over 0.12-0.19 ns at 2 ps and at 3 ps, xb.pdb and the bias's other nodes stay at their
+  0.185 ns, the step cut to 3.75e-24 s, node xb.pdb; `.option itl4=50` and `.option abstol=1e-10` stopped at the
+  same 0.185 ns, `.option method=gear` at 0.074 ns, `.option vntol=1e-5` at 0.083 ns (08:37). Over 0.12-0.19 ns at 2 ps and at 3 ps, xb.pdb and the bias's other nodes stay at their
   operating point to six digits (pdb 4.3 mV below vdd) while ck0 swings: the node named does not move, so more
   Newton iterations do not reach a solution at any step. Cause not found; the oscillator decks keep 2 ps at ff.
 
