@@ -173,7 +173,7 @@ HEAD = '''saved-band osc: 64 bands over the control window, bias + vco_vi + ring
 * levels: codes 0 and 63 at vcal; codes 1..62 at 0.20, vcal, vdd - 0.20; codes 1, 9, .., 57 also at
 * 0.20 + w/4 and vdd - 0.20 - w/4 (w = vdd - 0.40, the control window), the codes swept at each vctrl (vcal,
 * vdd - 0.20, vdd - 0.20 - w/4, 0.20 + w/4, 0.20); each level lasts its settling
-* (50 to 500 ps after a code step by the highest bit it switches, 250 ps after a vctrl step) plus 1.1 osc_sp
+* (50 to 500 ps after a code step by the highest bit it switches, 750 ps after a vctrl step) plus 1.1 osc_sp
 * periods of its slowest case (ss, doubled wires, vctrl = 0.20)
 * bias: spice/bias.sp drives i_vco (R3-7); its i_cp and i_amp sink into vdd/2
 * loads: four lanes' 2 fF inputs on each ckK; 1 fF divider or counter input on each tap
