@@ -36,8 +36,8 @@ TMAX_SLOW = 3e-12           # largest step below RING_VDD (tt, ss): 67 a cycle a
                             # with doubled wires, 0.040 ps and 0.012 % at tt, the rows within 0.003 ps and 0.006
                             # points (ring@ss wirex 2, ring@tt, 2026-12-21 06:45-08:03)
 TMAX_FAST = 2e-12           # at or above RING_VDD (ff), where 3 ps stopped the oscillator decks and bench loop's ring
-                            # (doc/failures.md, CI budget); 2 ps
-                            # against 1 ps at ss: every seed within 0.007 ps and 0.006 %
+                            # (doc/failures.md, CI budget); 2 ps against 1 ps at ss: every seed within 0.007 ps and
+                            # 0.006 % (2026-12-20)
 SPARE = 2.8                 # cycles run past the CYCLES: the first rise after the drop, ck7's last fall, and a
                             # seed's f up to 6% below the nominal (the seeds: -1.7 .. +2.0% at tt, ss, ff)
 SETTLED = 0.004             # a seed's cycle periods must agree within 0.4%: the ring started and settled (0.05% a
