@@ -6,17 +6,29 @@
 
     python3 bench/osc_gen.py > bench/osc.sp
     python3 bench/osc_gen.py supply > bench/osc_supply.sp
+    python3 bench/osc_gen.py carry [0.2] > build/osc_carry.sp   design deck, not a bench: f after code steps,
+        vctrl at vcal (or 0.20); run by tools/hand ss build/osc_carry.sp wirex=2, read by osc_post.py carry
+    python3 bench/osc_gen.py vstep > build/osc_vstep.sp         the same after vctrl steps at code 2 (vcal, 0.20,
+        vcal, vdd - 0.20, vcal), read by osc_post.py vstep
 bench/osc_post.py reads the schedules from here (stop times, supply levels).
 
 Levels: code 0 and 63 at vcal; codes 1..62 at the window's ends and vcal, and codes 1, 9, .., 57 also at
-the quarter points: vctrl = 0.20 + i (vdd - 0.40) / 4, i = 0, 2, 4 (i = 1, 3 on the check codes), rising for
-odd codes and falling for even ones, so that the code steps while vctrl holds. (Sweeping the codes at each vctrl
-instead, four vctrl steps in all, read levels just after a carry up to 1.8% off at ss: doc/failures.md, CI
-budget.)
+the quarter points: vctrl = 0.20 + i (vdd - 0.40) / 4, i = 0, 2, 4 (i = 1, 3 on the check codes). The codes are
+swept at each vctrl, four vctrl steps in all: vcal with codes 0 up to 63, vdd - 0.20 with 62 down to 1, the
+check codes up at i = 3 and down at i = 1, then 0.20 with 1 up to 62. Each code step settles by the highest bit
+it switches (CARRY_SETTLE); with 50 ps after every step the levels just after a carry read up to 1.8% low at ss
+(doc/failures.md, CI budget).
 """
 
-CODE_SETTLE = 0.05      # ns after a code step: the bank's switches and vtp, vtn
-V_SETTLE = 0.25         # ns after a vctrl step: vco_vi's amplifiers slew and settle (quick runs, ss: x within 2 mV of a 57 mV step in 0.2 ns)
+CODE_SETTLE = 0.05      # ns after a code step that switches bit 0 alone: the bank's switch and vtp, vtn
+CARRY_SETTLE = (CODE_SETTLE, 0.1, 0.2, 0.3, 0.5, 0.5)   # ns after a code step by the highest bit it switches
+                        # (0..5): after 31 -> 32, 47 -> 48, 15 -> 16, 7 -> 8, 4 -> 3 and back, f over 1.1 periods
+                        # read from these times is within 0.05% of its value 2 to 3 ns after the step; read
+                        # 50 ps after, up to 3.2% off (a probe at ss with doubled wires, vctrl at vcal and
+                        # 0.20, codes held 3 ns each, by hand, 2026-12-21 06:53-07:00)
+V_SETTLE = 0.75         # ns after a vctrl step (four in the run): f read 250 ps after a step of vctrl from vcal to
+                        # 0.20 was 0.29% high, to vdd - 0.20 0.14% low, from 0.75 ns within 0.02% (vstep probe at ss
+                        # with doubled wires, code 2, 2026-12-21 07:39): vco_vi's amplifiers settle slowest hot
 START = 3.0             # ns more for the first level: bias and ring start from the operating point
 EDGE = 0.01             # ns, every PWL edge
 MAX_STEP = 3            # ps, the transient's largest step (benches osc and osc_supply) ...
@@ -24,9 +36,12 @@ FAST_STEP = (0.72, 2)   # ... and at a supply above 0.72 V (ff), where 3 ps stop
 # windows of bench osc: 1.1 periods of the slowest case at ss with doubled wires, times osc_sp, chosen by the
 # corner's supply (as bench duty chooses its code): tt's bands run at least 1.38 times ss's (same code and
 # vctrl), doubled wires at least 0.86 times single ones, and ff's bands faster than tt's (bench osc, CI run
-# of 2026-12-20); with 0.7 and 0.55 the shortest window is 1.31 and 1.71 of its corner's period at tt and ff
-# against 1.13 at ss (bench osc, signoff sim, 2026-12-20 19:09-19:24)
-SPEEDS = ((0.72, 0.55), (0.68, 0.7))   # (vdd above, osc_sp); 1 below both
+# of 2026-12-20); with 0.7 and 0.55 the shortest window was 1.31 and 1.71 of its corner's period at tt and ff
+# (bench osc, signoff sim, 2026-12-20 19:09-19:24). What osc_post reads is the window less about 13 ps that
+# the steps' edges take: 1.12 periods at the least at ss with doubled wires (band 62 at 0.20); 0.61 at tt gives
+# 1.12 (62 at 0.20), 0.40 at ff 1.22 (1 at 0.20; with 0.365, 1.02 there, and a level had too few edges), bench osc
+# at tt and ff, signoff sim, 2026-12-21 08:04-08:19
+SPEEDS = ((0.72, 0.40), (0.68, 0.61))   # (vdd above, osc_sp); 1 below both
 
 
 def speed(vdd):
@@ -50,23 +65,30 @@ def period(code):
     return 1.0 / (4.0 / (1 + 2.2 * code / 63))
 
 
+CHECK = tuple(range(1, 58, 8))   # check codes, also measured at the quarter points i = 1, 3
+
+
+def order():
+    """[(code, level i)] in the order run: the codes swept at each vctrl, four vctrl steps in all."""
+    return ([(c, 2) for c in range(64)] + [(c, 4) for c in range(62, 0, -1)]
+            + [(c, 3) for c in CHECK] + [(c, 1) for c in CHECK[::-1]] + [(c, 0) for c in range(1, 63)])
+
+
 def schedule(sp=1.0):
     """[(code, level i, ns)]: each level's settling and its window of 1.1 sp periods."""
-    levels = [(0, 2, START + CODE_SETTLE + 1.1 * sp * period(0))]
-    seq = []
-    for c in range(1, 63):
-        pts = (0, 1, 2, 3, 4) if c % 8 == 1 else (0, 2, 4)
-        seq += [(c, i) for i in (pts if c % 2 else pts[::-1])]
-    prev = 2
-    for c, i in seq + [(63, 2)]:
-        levels.append((c, i, settle(prev, i) + 1.1 * sp * period(c)))
-        prev = i
+    seq = order()
+    levels = [(seq[0][0], seq[0][1], START + CODE_SETTLE + 1.1 * sp * period(seq[0][0]))]
+    for prev, (c, i) in zip(seq, seq[1:]):
+        levels.append((c, i, settle(prev, (c, i)) + 1.1 * sp * period(c)))
     return levels
 
 
-def settle(prev, i):
-    """ns of settling before a level: a vctrl step needs the amplifiers' time, a code step alone the bank's."""
-    return V_SETTLE if i != prev else CODE_SETTLE
+def settle(prev, cur):
+    """ns of settling before level cur = (code, i) after level prev: a code step by the highest bit it switches, a
+    vctrl step the amplifiers' time, both the longer of the two."""
+    (pc, pi), (c, i) = prev, cur
+    t = CARRY_SETTLE[(pc ^ c).bit_length() - 1] if c != pc else 0.0
+    return max(t, V_SETTLE if i != pi else 0.0)
 
 
 def vexpr(i):
@@ -149,9 +171,10 @@ HEAD = '''saved-band osc: 64 bands over the control window, bias + vco_vi + ring
 * ----------------------------------------------------------------------------
 * generated: python3 bench/osc_gen.py > bench/osc.sp (edit the generator, not this file)
 * levels: codes 0 and 63 at vcal; codes 1..62 at 0.20, vcal, vdd - 0.20; codes 1, 9, .., 57 also at
-* 0.20 + w/4 and vdd - 0.20 - w/4 (w = vdd - 0.40, the control window); each level lasts its settling
-* (50 ps after a code step, 250 ps after a vctrl step) plus 1.1 osc_sp periods of its slowest case (ss, doubled
-* wires, vctrl = 0.20)
+* 0.20 + w/4 and vdd - 0.20 - w/4 (w = vdd - 0.40, the control window), the codes swept at each vctrl (vcal,
+* vdd - 0.20, vdd - 0.20 - w/4, 0.20 + w/4, 0.20); each level lasts its settling
+* (50 to 500 ps after a code step by the highest bit it switches, 750 ps after a vctrl step) plus 1.1 osc_sp
+* periods of its slowest case (ss, doubled wires, vctrl = 0.20)
 * bias: spice/bias.sp drives i_vco (R3-7); its i_cp and i_amp sink into vdd/2
 * loads: four lanes' 2 fF inputs on each ckK; 1 fF divider or counter input on each tap
 * output: osc_wave.txt in the run folder; bench/osc_post.py prints the figures
@@ -330,9 +353,46 @@ echo "supply_t_end_ns = $&t_end"
 .end'''
 
 
+CARRY_CODES = (31, 32, 47, 48, 15, 16, 7, 8, 32, 31, 16, 15, 8, 7, 4, 3)   # each held CARRY_HOLD from t = 0
+CARRY_HOLD = 3.0        # ns: the step's settling is read against f 2 to 3 ns after it
+
+
+VSTEP_CODE = 2
+VSTEP_LEVELS = (2, 0, 2, 4, 2)   # vctrl levels i, each held CARRY_HOLD from t = 0
+
+
+def carry_main(vctrl, vstep=False):
+    """The carry probe: the osc deck's circuit at a held vctrl, the codes of CARRY_CODES in turn; or (vstep) at
+    code VSTEP_CODE, vctrl through VSTEP_LEVELS."""
+    codes = (VSTEP_CODE,) * len(VSTEP_LEVELS) if vstep else CARRY_CODES
+    pts = [[(0.0, '{vdd}' if (codes[0] >> b) & 1 else '0')] for b in range(6)]
+    vc = [(0.0, vexpr(VSTEP_LEVELS[0]))]
+    t = CARRY_HOLD
+    for n, (a, c) in enumerate(zip(codes, codes[1:])):
+        for b in range(6):
+            o, n_ = (a >> b) & 1, (c >> b) & 1
+            if o != n_:
+                pts[b] += [(t, '{vdd}' if o else '0'), (t + EDGE, '{vdd}' if n_ else '0')]
+        if vstep:
+            vc += [(t, vexpr(VSTEP_LEVELS[n])), (t + EDGE, vexpr(VSTEP_LEVELS[n + 1]))]
+        t += CARRY_HOLD
+    body = [ln for ln in HEAD.split('\n') if ln[:1] in ('.', 'V', 'X', 'C') and 'osc_sp' not in ln]
+    print('saved-band osc_carry: f after code or vctrl steps (design deck, written by bench/osc_gen.py)')
+    print('\n'.join(body))
+    for b in range(6):
+        print(bsrc(f'Bb{b}', f'b{b}', pts[b]))
+    print(bsrc('Bc', 'vctrl', vc) if vstep else f'Vc vctrl 0 {vctrl}')
+    print(f'.control\nset num_threads=1\ntran 1p {t:.1f}n 0 {MAX_STEP}p\nset wr_singlescale\nset wr_vecnames\n'
+          'wrdata osc_carry_wave.txt v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(b0)\n.endc\n.end')
+
+
 if __name__ == '__main__':
     import sys
     if sys.argv[1:] == ['supply']:
         supply_main()
+    elif sys.argv[1:2] == ['carry']:
+        carry_main('{0.2}' if sys.argv[2:] == ['0.2'] else '{vdd/2}')
+    elif sys.argv[1:] == ['vstep']:
+        carry_main(None, vstep=True)
     else:
         main()

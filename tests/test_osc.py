@@ -225,7 +225,7 @@ def test_osc_missing_column_fails(tmp_path, capsys):
     assert e.value.code != 0
 
 
-@pytest.mark.parametrize('mode', ['', 'supply', 'settle', 'probe'])
+@pytest.mark.parametrize('mode', ['', 'supply', 'settle', 'probe', 'carry'])
 def test_missing_file_fails(tmp_path, capsys, mode):
     with pytest.raises(SystemExit) as e:
         run_main(capsys, *([mode] if mode else []), str(tmp_path))
@@ -255,9 +255,28 @@ def test_schedule_settles_each_level():
     levels = osc_gen.schedule()
     c, i, d = levels[0]
     assert d == pytest.approx(osc_gen.START + osc_gen.CODE_SETTLE + 1.1 * osc_gen.period(c))
-    for (_, pi, _), (c, i, d) in zip(levels, levels[1:]):
-        want = (osc_gen.V_SETTLE if i != pi else osc_gen.CODE_SETTLE) + 1.1 * osc_gen.period(c)
-        assert d == pytest.approx(want)
+    for (pc, pi, _), (c, i, d) in zip(levels, levels[1:]):
+        top = max(b for b in range(6) if (pc ^ c) >> b & 1) if c != pc else None
+        want = max(osc_gen.CARRY_SETTLE[top] if top is not None else 0.0, osc_gen.V_SETTLE if i != pi else 0.0)
+        assert d == pytest.approx(want + 1.1 * osc_gen.period(c))
+
+
+def test_settle_by_the_highest_bit_switched():
+    s = osc_gen.settle
+    assert s((30, 2), (31, 2)) == osc_gen.CODE_SETTLE                      # bit 0 alone
+    assert s((31, 2), (32, 2)) == osc_gen.CARRY_SETTLE[5] == 0.5           # 31 -> 32: bits 0..5
+    assert s((48, 4), (47, 4)) == osc_gen.CARRY_SETTLE[4]                   # down across bit 4
+    assert s((9, 3), (17, 3)) == osc_gen.CARRY_SETTLE[4]                    # check codes: bits 3, 4
+    assert s((62, 2), (63, 2)) == osc_gen.CODE_SETTLE
+    assert s((1, 4), (1, 3)) == osc_gen.V_SETTLE                            # vctrl alone
+    assert s((63, 2), (62, 4)) == osc_gen.V_SETTLE                          # both: the longer
+    assert list(osc_gen.CARRY_SETTLE) == sorted(osc_gen.CARRY_SETTLE)
+
+
+def test_order_steps_vctrl_four_times():
+    seq = osc_gen.order()
+    assert sum(1 for a, b in zip(seq, seq[1:]) if a[1] != b[1]) == 4
+    assert seq[0] == (0, 2) and seq[63] == (63, 2)
 
 
 def pwl_at(points, t):
@@ -295,8 +314,8 @@ def test_committed_decks_are_the_generators(capsys, args, deck):
 
 
 def test_speed_by_supply_and_its_deck_expression():
-    assert [osc_gen.speed(v) for v in (0.735, 0.70, 0.665)] == [0.55, 0.7, 1.0]
-    assert osc_gen.speed_param() == '.param osc_sp={vdd > 0.72 ? 0.55 : (vdd > 0.68 ? 0.7 : 1.0)}'
+    assert [osc_gen.speed(v) for v in (0.735, 0.70, 0.665)] == [0.40, 0.61, 1.0]
+    assert osc_gen.speed_param() == '.param osc_sp={vdd > 0.72 ? 0.4 : (vdd > 0.68 ? 0.61 : 1.0)}'
 
 
 def test_schedule_windows_scale_and_settling_does_not():
@@ -313,3 +332,14 @@ def test_scaled_times_are_the_schedule_at_each_speed():
         pts = osc_gen.scaled(b0[k], b1[k])
         assert [a + 0.7 * b for (a, b), _ in pts] == pytest.approx([t for t, _ in bs[k]])
         assert [v for _, v in pts] == [v for _, v in bs[k]]
+
+
+def test_carry_deck_steps_through_its_codes(capsys):
+    sys.argv = ['osc_gen.py', 'carry']
+    osc_gen.carry_main('{vdd/2}')
+    out = capsys.readouterr().out
+    assert 'Vc vctrl 0 {vdd/2}' in out and 'osc_sp' not in out
+    assert f'tran 1p {osc_gen.CARRY_HOLD * len(osc_gen.CARRY_CODES):.1f}n' in out
+    # b5 (32) is on over the 2nd hold (code 32) and off over the 3rd (code 47)
+    line = [ln for ln in out.split('\nBb5')[1].split('\nBb')[0].split('\nVc')[0].splitlines()]
+    assert '3.000e-9, 0, 3.010e-9, {vdd}' in ' '.join(line)
