@@ -57,3 +57,63 @@ def test_rows_at_corner_parameters_are_not_rerun():
     assert crossings.runs_of("osc", rows) == [{}]
     assert crossings.runs_of("pfd", rows) == [{}]
     assert crossings.runs_of("cnt", rows) == [{}, {"fck": 11.5e9}]
+
+
+# ---- the split of bench pfd: pfd (periods 0 and 1, 7 ns) and pfd_dr1 (the DR1 sweep) ----
+import re  # noqa: E402
+import tomllib  # noqa: E402
+
+ROOT = os.path.join(HERE, "..")
+
+
+def _read(path):
+    with open(os.path.join(ROOT, path)) as f:
+        return f.read()
+
+
+def _pwl(text, name):
+    """the points of a PWL source, continuation lines joined, as (time, value) strings"""
+    m = re.search(r"^%s \S+ 0 pwl\((.*?)\)\s*$" % name, text, re.S | re.M)
+    pts = m.group(1).replace("\n+", " ").split()
+    return list(zip(pts[0::2], pts[1::2]))
+
+
+def _stop(text):
+    return re.search(r"^tran \S+ (\S+)n ", text, re.M).group(1)
+
+
+def test_pfd_is_the_first_part_of_pfd_dr1():
+    short, dr1 = _read("bench/pfd.sp"), _read("bench/pfd_dr1.sp")
+    for src in ("vrst", "vrefs", "vfbs"):
+        a, b = _pwl(short, src), _pwl(dr1, src)
+        assert a == b[:len(a)], src
+        # the short deck's sources are the long deck's, or reach past its stop (7 ns): its run is the long
+        # deck's first 7 ns
+        last = a[-1][0]
+        assert a == b or float(last[:-1]) * {"p": 1e-3, "n": 1.0}[last[-1]] > 7, src
+    # the same circuit and options after the sources
+    body = lambda t: t[t.index("* ref and fb reach the pfd"):t.index(".control")]  # noqa: E731
+    assert body(short) == body(dr1)
+    assert (_stop(short), _stop(dr1)) == ("7", "69.5")
+    assert re.search(r"^tran 1p \S+ 0 4p$", short, re.M) and re.search(r"^tran 1p \S+ 0 4p$", dr1, re.M)
+
+
+def test_pfd_figures_in_their_benches():
+    rows = []
+    for name in ("signoff/saved_band.pfd.toml",):
+        with open(os.path.join(ROOT, name), "rb") as f:
+            rows += tomllib.load(f)["spec"]
+    figs = {r["name"]: r["figure"] for r in rows}
+    for name, fig in figs.items():
+        if name.startswith("pfd_dr1_readings"):
+            assert fig == "pfd_dr1.wrong_readings"
+        else:
+            assert fig.startswith("pfd.")
+    short, dr1 = _read("bench/pfd.sp"), _read("bench/pfd_dr1.sp")
+    for fig in set(figs.values()):
+        bench, name = fig.split(".")
+        assert f'echo "{name} = ' in (short if bench == "pfd" else dr1)
+    # every crossing with a pfd row has its run_complete row
+    ats = {tuple(sorted(r.get("at", {}).items())) for r in rows}
+    done = {tuple(sorted(r.get("at", {}).items())) for r in rows if r["figure"] == "pfd.run_complete"}
+    assert ats == done
