@@ -19,12 +19,15 @@
 *                              took: first and last high a- and b-samples read from the edges of sa and sb
 *                              (each moves within two quarters of its sampling edge), so the check holds
 *                              wherever the samplers' aperture lies in the quarter
-*   cnt_hold_err               |w6's count 8 ns after en fell - its count at the read|
-*   cnt_hold_margin_mv         least distance of a bit from vdd/2 at that late read
+*   cnt_hold_err               |w6's count 8 ns after en fell - its count at the read| (hold = 1 only)
+*   cnt_hold_margin_mv         least distance of a bit from vdd/2 at that late read (hold = 1 only)
 *   cnt_power_uw               supply power over w6's window
 *   run_complete               1 when the run reached its stop time
 .param mm=0
 .param fck=5e9
+* hold = 1: the run goes on 8.1 ns past w6's en fall for the hold's read (row cnt_hold); hold = 0 (the rows at
+* 11.5 GHz and at -40 C, which read no hold figure): it stops 0.1 ns after w6's read
+.param hold=1
 .param tc={1/fck} tq={1/(4*fck)} tr=15p tfz={417.5*tq}
 * edge steepness: 10-90 % in tr at 5 GHz
 .param sk={2.2/(2*3.14159265*5e9*tr)}
@@ -56,6 +59,8 @@ ven en 0 pwl(0 0 {16.5*tq-5p} 0 {16.5*tq+5p} {vdd} {45.5*tq-5p} {vdd} {45.5*tq+5
 + {178.5*tq-5p} 0 {178.5*tq+5p} {vdd} {242.5*tq-5p} {vdd} {242.5*tq+5p} 0
 + {267.97*tq-5p} 0 {267.97*tq+5p} {vdd} {313.03*tq-5p} {vdd} {313.03*tq+5p} 0
 + {336.5*tq-5p} 0 {336.5*tq+5p} {vdd} {403.5*tq-5p} {vdd} {403.5*tq+5p} 0)
+* the hold switch, read by .control
+vhold hsw 0 {hold}
 Xdut ck0 ck2 ck4 ck6 en clr qa qb qf q0 q1 q2 q3 cnt_clk vdd 0 ripple
 * outputs' loads: the logic's inputs and wires, about 0.5 fF each
 Cqa qa 0 0.5f
@@ -77,8 +82,9 @@ let vs = pv[3]
 let vh = vs/2
 set vh = "$&vh"
 let tq = pv[4] / 12.25
+let hd = @vhold[dc] gt 0.5
 let tstop = 403.5 * tq + 8.1e-9
-if (415.5 * tq) > tstop
+if ((415.5 * tq) > tstop) | (hd = 0)
   let tstop = 415.5 * tq + 0.1e-9
 end
 set ts = "$&tstop"
@@ -108,7 +114,8 @@ if done
   let bitserr = 0
 end
 let wi = 0
-while wi < 7
+let nwin = 6 + hd
+while wi < nwin
   * wi = 0..5: w1..w6 read 3 cycles after en fell; wi = 6: w6 read 8 ns after en fell
   if wi < 6
     let wj = wi

@@ -101,3 +101,21 @@ def test_cnt_long_window():
     h_a, h_b, qa, qb, qf = bits(inside[0], inside[-1])
     assert (divmod(h_a // 2, 16), qa, qb, qf) == ((19, 15), 1, 0, 1)
     assert "let er = abs(nq - 1279)" in text
+
+
+def test_cnt_hold_only_where_its_row_reads_it():
+    import tomllib
+    with open(ROOT / "signoff/saved_band.count.toml", "rb") as f:
+        rows = [r for r in tomllib.load(f)["spec"] if r["figure"].startswith("cnt.")]
+    text = _deck("cnt.sp")
+    assert re.search(r"^\.param hold=1$", text, re.M)
+    for r in rows:
+        hold = r.get("at", {}).get("hold", 1)
+        if r["figure"] == "cnt.cnt_hold_err":
+            assert hold == 1
+        elif r.get("at"):
+            # the fast and cold runs read no hold figure and stop after w6's read
+            assert hold == 0, r["name"]
+    # hold = 0 stops 0.1 ns after w6's read (3 cycles after its en fall at 403.5 quarters)
+    assert "if ((415.5 * tq) > tstop) | (hd = 0)" in text
+    assert "let tstop = 415.5 * tq + 0.1e-9" in text
