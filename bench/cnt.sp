@@ -26,7 +26,7 @@
 .param mm=0
 .param fck=5e9
 * hold = 1: the run goes on 8.1 ns past w6's en fall for the hold's read (row cnt_hold); hold = 0 (the rows at
-* 11.5 GHz and at -40 C, which read no hold figure): it stops 0.1 ns after w6's read
+* 11.5 GHz, which read no hold figure): it stops 0.1 ns after w6's read
 .param hold=1
 .param tc={1/fck} tq={1/(4*fck)} tr=15p tfz={417.5*tq}
 * edge steepness: 10-90 % in tr at 5 GHz

@@ -113,8 +113,8 @@ def test_cnt_hold_only_where_its_row_reads_it():
         hold = r.get("at", {}).get("hold", 1)
         if r["figure"] == "cnt.cnt_hold_err":
             assert hold == 1
-        elif r.get("at"):
-            # the fast and cold runs read no hold figure and stop after w6's read
+        elif "fck" in r.get("at", {}):
+            # the fast runs read no hold figure and stop after w6's read
             assert hold == 0, r["name"]
     # hold = 0 stops 0.1 ns after w6's read (3 cycles after its en fall at 403.5 quarters)
     assert "if ((415.5 * tq) > tstop) | (hd = 0)" in text
