@@ -156,3 +156,62 @@ def test_main_without_flow_fails(tmp_path):
     r = subprocess.run([sys.executable, str(ROOT / "bench/flow/run.py")], env=env, capture_output=True, text=True)
     assert r.returncode != 0
     assert "FLOW_HOME" in r.stderr
+
+
+def write_logs(folder, logs):
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, text in logs.items():
+        (folder / name).write_text(text)
+    return str(folder)
+
+
+def test_stopped_step_first_error_in_flow_order(tmp_path):
+    logs = write_logs(tmp_path / "logs", {
+        "1_2_yosys.log": "Warnings: 3 unique messages\nEnd of script.\n",
+        "2_1_floorplan.log": "[INFO IFP-0107] Defining die area\n[WARNING IFP-0028] Core area snapped\n",
+        "3_2_place_iop.log": "place_pins -hor_layers M4\n[ERROR PPL-0024] Number of IO pins (59) exceeds maximum "
+                             "number of available positions (32).\nError: io_placement.tcl, 12 PPL-0024\n",
+        "10_1_later.log": "[ERROR XYZ-0001] a later step\n"})
+    step, line = run.stopped_step(logs)
+    assert step == "3_2_place_iop"
+    assert line.startswith("[ERROR PPL-0024] Number of IO pins (59)")
+
+
+def test_stopped_step_none_without_error_line(tmp_path):
+    logs = write_logs(tmp_path / "logs", {
+        "1_2_yosys.log": "ERROR: Module `sb_foo' referenced in module `sb_ctrl' is not part of the design.\n",
+        "2_1_floorplan.log": "[WARNING GPL-0302] Target density 0.2500 is too low for the available free area.\n"})
+    assert run.stopped_step(logs) is None
+    assert run.stopped_step(str(tmp_path / "absent")) is None
+
+
+def test_num_cores_at_most_two():
+    assert 1 <= run.num_cores() <= run.MAX_CORES == 2
+
+
+def fake_flow(tmp_path, log_line):
+    """a FLOW_HOME whose Makefile writes one step log holding log_line and fails, as a flow that a tool stopped"""
+    home = tmp_path / "flow"
+    home.mkdir()
+    (home / "Makefile").write_text(
+        "all:\n"
+        "\tmkdir -p $(WORK_HOME)/logs/asap7/sb_ctrl/base\n"
+        f"\tprintf '%s\\n' '{log_line}' > $(WORK_HOME)/logs/asap7/sb_ctrl/base/3_2_place_iop.log\n"
+        "\texit 2\n")
+    return {"PATH": "/usr/bin:/bin", "FLOW_HOME": str(home), "SIGNOFF_DIR": str(tmp_path / "run")}
+
+
+def test_main_design_error_prints_flow_incomplete(tmp_path):
+    env = fake_flow(tmp_path, "[ERROR PPL-0024] Number of IO pins (59) exceeds maximum number of available positions (32).")
+    r = subprocess.run([sys.executable, str(ROOT / "bench/flow/run.py")], env=env, capture_output=True, text=True)
+    assert r.returncode == 0
+    assert "flow_complete = 0" in r.stdout.splitlines()
+    assert not any(line.startswith(("violations", "setup_slack", "hold_slack")) for line in r.stdout.splitlines())
+    assert "3_2_place_iop" in r.stderr and "PPL-0024" in r.stderr
+
+
+def test_main_failure_without_error_line_exits_non_zero(tmp_path):
+    env = fake_flow(tmp_path, "Segmentation fault")
+    r = subprocess.run([sys.executable, str(ROOT / "bench/flow/run.py")], env=env, capture_output=True, text=True)
+    assert r.returncode != 0
+    assert "flow_complete" not in r.stdout

@@ -33,6 +33,6 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.45
 
-# run time: two threads at most (CI machine of two cores, four workers here)
+# run time: two threads at most (CI machine of two cores); bench/flow/run.py passes nproc, at most 2
 export NUM_CORES       ?= 2
 export SKIP_LAST_GASP   = 1

@@ -4,12 +4,15 @@
 """Command bench `flow` (signoff/saved_band.flow.toml), also `make flow`. Runs the kit's stock
 OpenROAD-flow-scripts on sb_ctrl with bench/flow/config.mk, times the routed block at the slow and the fast
 corner one at a time (bench/flow/sta_corner.tcl), and prints, each read from the flow's own reports:
-    flow_minutes (the flow's wall time), cells, area_um2
+    flow_complete (1: the flow ran to its final report), flow_minutes (the flow's wall time), cells, area_um2
     drc, antennas, slew, cap, fanout, violations (their sum)
     setup_slack_slow_ns, setup_slack_fast_ns, setup_slack_flow_ns (the flow's final report), setup_slack_ns
     (the worst), and the same for hold
-Run folder: $SIGNOFF_DIR, else build/flow/. Exits non-zero, with a message, when the flow fails or a report
-is missing or has a line that can't be read."""
+A flow that a tool of the flow stopped with its own error line ('[ERROR GPL-0302] ...': the design failed a
+step, as at a placement density below the core's utilisation) prints flow_complete = 0, the step and the
+error, and no other figure; row flow_complete fails on it, and the rows of the other figures fail for want of
+them. Run folder: $SIGNOFF_DIR, else build/flow/. Exits non-zero, with a message, when the flow fails with no
+such error line (a missing tool, a crash), or a report is missing or has a line that can't be read."""
 import json
 import os
 import re
@@ -24,7 +27,11 @@ DESIGN = "sb_ctrl"
 PLATFORM = "asap7"
 # the bench's corners: the platform's own Liberty lists, not the design's CORNERS set-up that it judges
 CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
-NUM_CORES = "2"
+# threads of every OpenROAD step: the CPUs this process may use (nproc), at most 2 (a CI machine of two cores;
+# the recorded runs used 2)
+MAX_CORES = 2
+# a tool's own error line in a step's log, as OpenROAD and the flow's scripts print it
+TOOL_ERROR = re.compile(r"^\[ERROR ([A-Z]+-\d+)\].*$", re.M)
 
 
 class ReportError(Exception):
@@ -132,6 +139,31 @@ def combine(drc, antennas, finish, corners):
     return out
 
 
+def num_cores():
+    """threads for the flow: the CPUs this process may use, at most MAX_CORES"""
+    try:
+        n = len(os.sched_getaffinity(0))
+    except AttributeError:
+        n = os.cpu_count() or 1
+    return max(1, min(MAX_CORES, n))
+
+
+def stopped_step(logs):
+    """(step, error line) of a flow that a tool stopped: the step logs (N_M_name.log) in the order the flow
+    writes them, the first that holds a tool's error line; None when no log holds one."""
+    if not os.path.isdir(logs):
+        return None
+
+    def order(name):
+        return [int(x) if x.isdigit() else x for x in re.split(r"(\d+)", name)]
+
+    for name in sorted((n for n in os.listdir(logs) if n.endswith(".log")), key=order):
+        m = TOOL_ERROR.search(read(os.path.join(logs, name)) or "")
+        if m:
+            return name[:-4], m.group(0).strip()
+    return None
+
+
 def read(path):
     try:
         with open(path) as f:
@@ -155,16 +187,22 @@ def main():
     for sub in ("objects", "logs", "reports", "results"):
         shutil.rmtree(os.path.join(work, sub, PLATFORM, DESIGN), ignore_errors=True)
     make = ["make", "-C", flow_home, f"DESIGN_CONFIG={os.path.join(HERE, 'config.mk')}",
-            f"FLOW_HOME={flow_home}", f"WORK_HOME={work}", f"NUM_CORES={NUM_CORES}"]
-
-    t0 = time.time()
-    if run(make, os.path.join(work, "flow.log")) != 0:
-        sys.exit(f"flow: the stock flow failed, see {work}/flow.log")
-    print(f"flow_minutes = {(time.time() - t0) / 60:.2f}")
-
+            f"FLOW_HOME={flow_home}", f"WORK_HOME={work}", f"NUM_CORES={num_cores()}"]
     res = os.path.join(work, "results", PLATFORM, DESIGN, "base")
     rep = os.path.join(work, "reports", PLATFORM, DESIGN, "base")
     logs = os.path.join(work, "logs", PLATFORM, DESIGN, "base")
+
+    t0 = time.time()
+    if run(make, os.path.join(work, "flow.log")) != 0:
+        stop = stopped_step(logs)
+        if stop is None:
+            sys.exit(f"flow: the stock flow failed with no tool error line in its logs, see {work}/flow.log")
+        print(f"flow: the design failed step {stop[0]}: {stop[1]}", file=sys.stderr)
+        print(f"flow_minutes = {(time.time() - t0) / 60:.2f}")
+        print("flow_complete = 0")
+        return 0
+    print(f"flow_minutes = {(time.time() - t0) / 60:.2f}")
+    print("flow_complete = 1")
     for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
         if not os.path.isfile(os.path.join(res, name)):
             sys.exit(f"flow: {name} missing in {res}")
