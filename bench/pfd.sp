@@ -4,8 +4,8 @@
 * ref rises every 4 ns from 2 ns; fb with it. Period 0: rst = 1, and up and dn must stay low through both edges.
 * Period 1 (rst falls at 5 ns; edges at 6 ns): d = 0: the reset pulse (width of up and of dn at vdd/2, ref and fb
 * together), the path match (ref -> up against fb -> dn, at the 50% points) and t_ld (ref -> refd, fb -> fbd).
-* The run stops at 7 ns, about 0.8 ns after the last of these edges (t_ld up to 155 ps). bench/pfd_dr1.sp has the DR1 sweep
-* (the same sources, periods 2..16); its first 7 ns are this run's.
+* The run stops at 7 ns, about 0.8 ns after the last of these edges (t_ld up to 155 ps). bench/pfd_dr1.sp has the
+* DR1 sweep (the same circuit and sources, periods 2..16).
 * run_complete is 1 when the run reached its stop time.
 * One run, trapezoidal, 4 ps largest step: the timing figures are within 0.5 ps of a 1 ps run (ss: reset pulse
 * 50.18 against 49.71 ps, path match 0.04 ps in both). abstol = 1 nA and chgtol = 1e-16: with the defaults the

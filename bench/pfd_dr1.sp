@@ -9,8 +9,12 @@
 * Expected: |d| <= 30 ps both 0; d >= +150 ps (fb lags) upl = 1, dnl = 0; d <= -150 ps (fb leads) upl = 0,
 * dnl = 1. 50..100 ps is the window's edge (t_ld less the reset pulse, about 50 ps): printed, not judged.
 * wrong_readings counts the judged misses (0 required), and 100 more if the run stopped short of its end.
-* One run, trapezoidal, 4 ps largest step, as bench pfd. abstol = 1 nA and chgtol = 1e-16: with the defaults the
-* step collapses at the sources' breakpoints on this kit (doc/failures.md, Pump); no current is measured here.
+* One run, trapezoidal, 8 ps largest step below 0.72 V of supply (tt, ss, the hot crossings), 4 ps above it (ff
+* and its cold crossing: 8 ps stopped there with 'timestep too small' at ref1, 2.1 ns). The readings are levels,
+* read long after the edges: at 8 ps every one of the 30 equals that of the 4 ps run at tt, ss and both ss
+* crossings and at ff's hot crossing, and bench pfd's edges (reset pulse, t_ld) move by at most 1 ps (pfd@ss at 8 ps
+* against 4 ps, 2026-12-21). abstol = 1 nA and chgtol = 1e-16: with the defaults the step collapses at the
+* sources' breakpoints on this kit (doc/failures.md, Pump); no current is measured here.
 * The deck's ideal loads and wires spread with cscale and rscale, as every ideal C and R; the pfd's own R and C
 * take the same global parameters.
 * The pump's inputs are stood in for by one 2-fin inverter on each of up, upb, dn and dnb, the load each sees in cp.
@@ -67,7 +71,13 @@ Cldb ldb 0 {0.5f*cscale}
 .options method=trap abstol=1e-9 chgtol=1e-16
 .control
 set num_threads=1
-tran 1p 69.5n 0 4p
+* largest step by the supply
+let tmx = 8e-12
+if @vdd[dc] > 0.72
+  let tmx = 4e-12
+end
+set tm = "$&tmx"
+tran 1p 69.5n 0 $tm
 let vh = mean(v(vdd))/2
 * the DR1 sweep
 let wrong = 0

@@ -87,15 +87,17 @@ def test_pfd_is_the_first_part_of_pfd_dr1():
     for src in ("vrst", "vrefs", "vfbs"):
         a, b = _pwl(short, src), _pwl(dr1, src)
         assert a == b[:len(a)], src
-        # the short deck's sources are the long deck's, or reach past its stop (7 ns): its run is the long
-        # deck's first 7 ns
+        # the short deck's sources are the long deck's, or reach past its stop (7 ns)
         last = a[-1][0]
         assert a == b or float(last[:-1]) * {"p": 1e-3, "n": 1.0}[last[-1]] > 7, src
     # the same circuit and options after the sources
     body = lambda t: t[t.index("* ref and fb reach the pfd"):t.index(".control")]  # noqa: E731
     assert body(short) == body(dr1)
     assert (_stop(short), _stop(dr1)) == ("7", "69.5")
-    assert re.search(r"^tran 1p \S+ 0 4p$", short, re.M) and re.search(r"^tran 1p \S+ 0 4p$", dr1, re.M)
+    # bench pfd's timing figures at 4 ps; the sweep's levels at 8 ps below 0.72 V of supply, 4 ps above
+    assert re.search(r"^tran 1p 7n 0 4p$", short, re.M)
+    assert re.search(r"^let tmx = 8e-12\nif @vdd\[dc\] > 0.72\n  let tmx = 4e-12\nend\n", dr1, re.M)
+    assert re.search(r"^tran 1p 69.5n 0 \$tm$", dr1, re.M)
 
 
 def test_pfd_figures_in_their_benches():
