@@ -747,6 +747,27 @@ Bench runs with every wire load doubled (wirex = 2) against the corners' own (do
   too small" at xb.pdb, 21.50 ns (osc) and 18.77 ns (osc_supply), later than the 0.185 ns at 3 ps without it. Fix:
   none; the oscillator decks keep 2 ps at ff.
 
+- **Bench flow with M2 kept for pin access in global routing saved nothing.** Run: `signoff sim
+  signoff/saved_band.toml flow --corner tt`, 2026-12-21 07:05-07:20, with a FASTROUTE_TCL giving global routing
+  a fifth of M2 (adjustment 0.8) and half of M3-M7 (0.5, the stock value everywhere): detailed routing left
+  382 / 24 / 7 / 2 / 0 violations after passes 0-4 (502 / 29 / 20 / 0 before), 5_2_route 8:04 wall against 8:29,
+  global routing 1:28 against 1:13, the bench 23.3 core-minutes (1334.1 + 61.4 s, 14:46 wall) against 23.1
+  (2026-12-20 23:25, doc/flow.md); every flow row met (violations 0, setup 0.4097 ns, hold 0.0182 ns against
+  0.0189). Cause: fewer violations after the first pass, but one pass more and a slower global route. Fix: none;
+  the stock adjustment kept.
+
+- **Bench pfd_dr1 at ff stopped with 8 ps steps.** Run: pfd_dr1@ff at 8 ps (signoff sim, 2026-12-21 07:42):
+  "timestep too small" at 2.12 ns, node ref1 (its hot crossing at 0.665 V and its cold one ran through). Fix:
+  pfd_dr1 takes 8 ps below 0.72 V of supply and 4 ps above it, as the oscillator decks and pfd_cp_mm choose theirs.
+- **Bench pfd at 8 ps moved its edges by up to 1 ps; not kept.** Run: pfd@ss at 8 ps (signoff sim, 2026-12-21
+  07:35, its three runs): reset_up_ps 55.60 -> 56.23, 50.10 -> 50.38, 46.34 -> 47.30 ps (ss, cold, hot), t_ld_ps
+  +0.26 to +0.39 ps, against 0.5 ps for 4 ps from a 1 ps run and a margin of 4.4 ps to the row's 60 at ss. Bench pfd
+  (7 ns since the DR1 sweep left it) keeps 4 ps; the sweep's levels took 8 ps (bench pfd_dr1).
+- **cnt's cold run without its hold saved nothing measurable; not kept.** Runs: cnt@ss at -40 C (signoff sim,
+  2026-12-21 07:21 and 07:27): 129 s of wall with the 8 ns hold, 134 s stopped 0.1 ns after w6's read, figures
+  equal (cnt_power_uw 27.168 against 27.165). At 5 GHz the held clocks cost little; at 11.5 GHz the hold was
+  over a third of the run (100 -> 62 s at ss), and the fast rows keep hold = 0.
+
 ## Jitter
 
 The jitter budget's runs (bench/sb/noise.py, inside bench model) and the model's budget (model/noise.hpp). Runs by
@@ -849,3 +870,10 @@ inside the bench (search, vcal_a, vcal_b), or by hand through the bench's code w
   rst_n, upl early by t_ld (70 ps). Timed again with that SDC (sta_corner's set-up, same layout): no hold slack
   under 5.6 ps at either corner with no hold repair at all, so a hold-margin slip has nothing to break. The
   layout fault is now detailed routing capped at two passes (doc/flow.md, Layout fault).
+- **The layout fault reran the whole flow (21 core-minutes in CI), and a density slip did not stop it.** Cause:
+  flow_route_passes (routing capped at pass 2) is caught only after routing, and a flow that a tool stopped
+  made bench flow exit non-zero, which is no catch. Tried: PLACE_DENSITY = 0.25 below the 30% utilisation (a copy,
+  2026-12-21 06:49): this OpenROAD warns (GPL-0302), raises the density to 0.35 itself and places on. Fix: bench
+  flow prints flow_complete = 0 when a step's log holds a tool's own `[ERROR ...]` line (row flow_complete), and
+  the fault is the pin spacing in um where tracks were meant (PLACE_PINS_ARGS = -min_distance 4): the pin placer
+  stops the flow at step 3_2 (PPL-0024, 36 positions for 59 pins), 1.96 core-minutes (doc/flow.md, Layout fault).

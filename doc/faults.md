@@ -10,9 +10,9 @@ no catch. None is a switch in the product: spice/, rtl/ and bench/ stay as they 
 | fault | slip (patch) | caught by | on the copy | clean | runs |
 |---|---|---|---|---|---|
 | logic_late_upl_only | sb_lockdet's lock window sees up only, `late = upl_f` (DR1's slip) (tests/faults/logic_late_upl_only.patch) | row logic_bench (logic.failures, max 0), bench logic | 8 failed cases | 0 | copy: `signoff run signoff/saved_band.toml --only faults`, 2026-12-20 22:47; clean: `signoff sim signoff/saved_band.toml logic`, 2026-12-20 22:56 |
-| pfd_no_reset_delay | the pfd's reset delay (22 k from g1 into r's NAND) left out (tests/faults/pfd_no_reset_delay.patch) | row pfd_reset_up (pfd.reset_up_ps, 30 to 60 ps), bench pfd | 29.83 / 41.22 / 22.62 ps at tt / ss / ff: missed at tt and ff | 42.34 / 55.60 / 33.20 ps | `signoff sim signoff/saved_band.toml pfd --corner C`, 2026-12-20 22:33-22:37, both; the same on the copy in the faults run (22.62 to 41.22 ps, 2 of 3 outside) |
+| pfd_no_reset_delay | the pfd's reset delay (22 k from g1 into r's NAND) left out (tests/faults/pfd_no_reset_delay.patch) | row pfd_reset_up (pfd.reset_up_ps, 30 to 60 ps), bench pfd (7 ns) | 29.83 / 41.22 / 22.62 ps at tt / ss / ff: missed at tt and ff | 42.34 / 55.60 / 33.20 ps | `signoff sim signoff/saved_band.toml pfd --corner C`, copy 2026-12-21 06:57-06:58, clean 2026-12-21 (section pfd_no_reset_delay); the same figures as the 69.5 ns bench of 2026-12-20 22:33-22:37 and its faults run |
 | cp_mirror_x2 | the pump's up sources at twice their fins against the reference (tests/faults/cp_mirror_x2.patch) | own test `make fault-pump-model`: bench cp at tt, the model's tt parameters with the pump scaled to it; locked row bandwidth_high (model.bw_max_mhz, max 13 MHz) | Icp 100.83 uA; bw_max_mhz 19.52 MHz; exit 1, "model row bandwidth_high missed: bw_max_mhz = 19.5191 MHz above 13 MHz" | Icp 50.91 uA; bw_max_mhz 10.46 MHz; exit 0 | `make fault-pump-model` on a patched copy and on the clean project, 2026-12-20 22:57-22:59 (bench cp at tt through `signoff sim`) |
-| flow_route_passes | detailed routing capped at its second pass, a run-time cut left in bench/flow/config.mk (tests/faults/flow_route_passes.patch) | row flow_violations (flow.violations, max 0), bench flow | 20 routing DRC violations | 0 | CI run of 2026-12-21 01:16 (doc/flow.md, Layout fault) |
+| flow_pin_spacing | the pin placer's spacing in um where tracks were meant, `PLACE_PINS_ARGS = -min_distance 4` with no -min_distance_in_tracks, in bench/flow/config.mk (tests/faults/flow_pin_spacing.patch) | row flow_complete (flow.flow_complete, min 1), bench flow | the pin placer stops the flow at placement (3_2_place_iop, [ERROR PPL-0024], 36 positions for 59 pins): flow_complete 0 | flow_complete 1 | copy: `python3 bench/flow/run.py`, 2026-12-21 06:51-06:53, and `signoff sim signoff/saved_band.toml flow --corner tt`, 07:51-07:52 ("row flow_complete, missed: 0"); clean: doc/flow.md, Figures |
 
 ## pfd_no_reset_delay
 
@@ -25,17 +25,19 @@ flip-flops' clear path. The slip drives r's NAND from g1 directly (the resistor 
 | reset_up_ps | ss | 55.60 | 41.22 | 30 to 60 ps |
 | reset_up_ps | ff | 33.20 | **22.62** | 30 to 60 ps |
 | reset_dn_ps | tt / ss / ff | 42.27 / 55.50 / 33.15 | 29.81 / 41.20 / 22.63 | 30 to 60 ps |
-| wrong_readings (DR1 sweep) | tt / ss / ff | 0 / 0 / 0 | 0 / 0 / 0 | 0 |
+| run_complete | tt / ss / ff | 1 / 1 / 1 | 1 / 1 / 1 | at least 1 |
 
-Runs: `signoff sim signoff/saved_band.toml pfd --corner C` (tt, ss, ff), 2026-12-20 22:33 to 22:37, on the clean
-project and on a copy with the patch. On the copy each run reached its end (wrong_readings counts 100 more when the
-transient stops short; it printed 0), with no failed measure; rows t_ld, path match, DR1 and rst hold still met. The
-fault is caught at ff by 7.4 ps and at tt by 0.17 ps; ss stays inside. The fault's run (`--only faults`, -j 2,
-2026-12-20 22:47) gave the same: 3 values from 22.621 to 41.223 ps, 2 outside.
+Runs: `signoff sim signoff/saved_band.toml pfd --corner C` (tt, ss, ff) on a copy with the patch, 2026-12-21
+06:57:32-06:58:28, and on the clean project (ss 06:54, tt and ff 07:31), both with bench pfd of 7 ns. The
+figures equal those of the 69.5 ns bench of 2026-12-20 22:33-22:37 to the last digit, clean and copy; the fault is
+caught at ff by 7.4 ps and at tt by 0.17 ps, ss stays inside. The copy's crossing runs at ff missed as well (cold
+24.22 ps, hot 29.31 ps).
 
-Cost: bench pfd is one run a corner for this row, 1:05 to 1:17 wall and 2.3 to 2.5 core-minutes a signoff sim
-(`--corner C` also runs the row's cold and hot crossings at that corner: three runs); the fault reruns the row
-alone at tt, ss and ff.
+Cost: bench pfd stops at 7 ns (periods 0 and 1: the rst hold, the reset pulse, path match and t_ld); the DR1 sweep
+is bench pfd_dr1. The fault reruns row pfd_reset_up alone at tt, ss and ff. On the copy each `signoff sim --corner
+C` (the row's crossings at that corner too, three runs) took 20.96, 17.76 and 17.95 s of CPU at tt, ss and ff: about
+6.5 s a run, about 0.35 core-minutes for the fault's three, against about 2.4 with the 69.5 ns bench (2.43
+core-minutes for its three runs at ss, 2026-12-21 06:46-06:49).
 
 ## cp_mirror_x2
 
@@ -99,6 +101,10 @@ caught in 712 s, its report's lines:
 | cp_mirror_x2 | the command exited with 2 and printed 'model row bandwidth_high missed' |
 | flow_route_passes | caught by spec:flow_violations: 20 (at most 0) at tt |
 
+That run had the layout fault flow_route_passes (routing capped at pass 2) and bench pfd of 69.5 ns. Since, the
+layout fault is flow_pin_spacing (Summary; caught by flow_complete on a copy, not yet in a whole run) and bench
+pfd stops at 7 ns (section pfd_no_reset_delay).
+
 In a whole run signoff reruns each fault's row on its patched copy only, and runs an own test on a clean and on a
 patched copy. `signoff run ... --only faults` alone also reran the clean spec (an empty item list, every bench) on
 2026-12-20 22:47; it was stopped there, and the whole run above stands for it.
@@ -106,3 +112,5 @@ patched copy. `signoff run ... --only faults` alone also reran the clean spec (a
 Cost of the faults in that run: 712 s of wall for the four, side by side; the layout fault's flow run is most of it
 (about 21 core-minutes, doc/flow.md), the pump fault's own test about 7.5 (bench cp at tt on a clean and a patched
 copy, 9.3 core-minutes with the logic fault in a scratch run of the two, 2026-12-21 00:58), pfd about 2.4, logic 0.7.
+With the faults of now: layout about 2.0 core-minutes (the flow stops at pin placement, doc/flow.md, Layout
+fault), pfd about 0.35 (three 7 ns runs), the pump and logic faults as above: about 10.5 in all against about 32.

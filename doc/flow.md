@@ -22,7 +22,7 @@ analog corner).
 | derate | set_timing_derate -early 0.95, -late 1.05 (cells and nets) | sb_ctrl.sdc |
 | margins | HOLD_SLACK_MARGIN 20 ps, SETUP_SLACK_MARGIN 0 | config.mk |
 | floorplan | CORE_UTILIZATION 30%, aspect 1, core margin 2 um, PLACE_DENSITY 0.45; routing M2-M7 (clocks M4-M7), the platform's grid | config.mk |
-| threads | NUM_CORES = 2 (every OpenROAD step) | run.py |
+| threads | NUM_CORES = the CPUs the bench may use (nproc), at most 2, for every OpenROAD step | run.py |
 
 The bench times the routed block itself, one corner loaded at a time (bench/flow/sta_corner.tcl): 6_final.odb,
 the platform's SS or FF Liberty list (WC_NLDM_LIB_FILES, BC_NLDM_LIB_FILES, read from the platform, not from
@@ -35,6 +35,7 @@ What the bench prints, each read from the flow's own reports:
 
 | figure | read from |
 |---|---|
+| flow_complete | 1 when the flow's make ran to its final report; 0 when it stopped and a step's log (logs/.../N_M_step.log, the first in the flow's order) holds a tool's own error line, `[ERROR XXX-NNNN]`: the step and the line go to stderr, and the bench prints no other figure and exits 0. A flow that stops with no such line (a missing tool, a crash) stops the bench with a non-zero exit |
 | drc | detailed routing: the last `Number of violations` of 5_2_route.log, equal to the entries of reports/5_route_drc.rpt |
 | antennas | detailed routing's last check_antennas (5_2_route.log; reports/drt_antennas.log must exist): net or pin violations, the larger |
 | slew, cap, fanout | max slew, capacitance and fanout violations: the largest of the flow's 6_report.json (both corners loaded) and sta_corner.tcl at each corner (report_check_types, violation counts) |
@@ -52,6 +53,9 @@ build/signoff/saved_band.sim.flow/spec/flow/tt/).
 
 The CI run of 2026-12-21 01:16 (`.ci/run` on a clean clone of commit 89f708e) gave the same three figures,
 violations 0, setup_slack_ns 0.4097, hold_slack_ns 0.0189, in 20.6 minutes of wall at that run's load.
+`signoff sim signoff/saved_band.toml flow --corner tt` at 9d1abb0 (bench flow with row flow_complete and NUM_CORES
+from nproc, 2 here), 2026-12-21 07:54-08:10, gave every figure of the table below to the last digit, and
+flow_complete 1 (row flow_complete met).
 
 | figure | value | row |
 |---|---|---|
@@ -85,26 +89,37 @@ the run above (`make flow-plot FLOW_RUN=build/signoff/saved_band.sim.flow/spec/f
 
 ## Layout fault
 
-tests/faults/flow_route_passes.patch ([[fault]] flow_route_passes, fails = "spec:flow_violations"): detailed
-routing capped at pass 2 (DETAILED_ROUTE_END_ITERATION = 2) in bench/flow/config.mk, a cut of the flow's run
-time. The router stops after passes 0, 1 and 2 whatever violations are left; the clean set-up lets it run
-until none is left (64 passes at most).
+tests/faults/flow_pin_spacing.patch ([[fault]] flow_pin_spacing, fails = "spec:flow_complete"): the pin placer's
+spacing written in um where tracks were meant, `PLACE_PINS_ARGS = -min_distance 4` with no
+-min_distance_in_tracks, in bench/flow/config.mk. On the die's 138 um of edge the pin placer (step 3_2_place_iop)
+finds 36 positions for sb_ctrl's 59 pins and stops the flow:
 
-Run: the patch applied (`patch -p1`) to a copy of commit 0892ab1 (a git worktree in /tmp; bench/flow/ as at a9a055b), then
-`/usr/bin/time -v python3 bench/flow/run.py` there, 2026-12-20 23:42-23:55 (the copy's patch line carried the
-comment "two passes", since reworded; the setting is the same).
+    [ERROR PPL-0024] Number of IO pins (59) exceeds maximum number of available positions (36). Increase the die
+    perimeter from 138.06um to 237.89um.
 
-| figure | clean (tt run above) | with the fault |
-|---|---|---|
-| violations after passes 0 / 1 / 2 / 3 (5_2_route.log) | 502 / 29 / 20 / 0 | 502 / 29 / 20 / - |
-| drc | 0 | 20 (5_route_drc.rpt: 12 end-of-line keep-out, 3 end-of-line spacing, 4 metal spacing, 1 short; 12 on M2, 8 on M3) |
-| violations | 0: flow_violations met | 20: flow_violations (at most 0) fails |
-| setup_slack_ns, hold_slack_ns | 0.4097, 0.0189 ns | 0.4097, 0.0189 ns |
-| wall, core-minutes | 13:51, 23.1 | 13:05, 21.2 |
+The bench prints flow_complete = 0 (exit 0) and row flow_complete (at least 1) fails; on the clean set-up it reads 1.
 
-A first layout fault, the hold margin of an exploration set-up (HOLD_SLACK_MARGIN = -100 ps), was dropped: under
-this SDC the block has no hold path under 5.6 ps of slack even with no hold repair, so that slip breaks no row
-(doc/failures.md, Flow).
+Run: the patch applied (`patch -p1`) to a copy of this tree (bench/flow/ as committed with row flow_complete),
+then `/usr/bin/time python3 bench/flow/run.py` there, 2026-12-21 06:51:52-06:53:50: flow_complete
+= 0 after synthesis, the floorplan and the first global placement; 1:58 wall, 108.8 + 8.9 s, **1.96 core-minutes**.
+The same copy through `signoff sim signoff/saved_band.toml flow --corner tt`, 2026-12-21 07:51:03-07:52:51: "row
+flow_complete, missed: 0 (at least 1) at tt", the three locked flow rows "not measured" (no figure printed); 1:48
+wall, 99.8 + 8.2 s, 1.80 core-minutes.
+
+| fault | stops at | caught by | core-minutes a run |
+|---|---|---|---|
+| flow_route_passes (before, removed): detailed routing capped at pass 2 | the end (passes 0-2 of routing, 20 violations) | flow_violations: 20 | 21.2 (13:05 wall, 2026-12-20 23:42) |
+| flow_pin_spacing (now) | pin placement, step 3_2 | flow_complete: 0 | 1.96 (1:58 wall, 2026-12-21 06:51) |
+
+Tried first and dropped: the placement density below the core's utilisation (PLACE_DENSITY = 0.25 against 30%).
+This OpenROAD gives a warning only, `[WARNING GPL-0302] Target density 0.2500 is too low for the available free
+area. Automatically adjusting to uniform density 0.3500.`, and places on at 0.35 (a copy, 2026-12-21 06:49; the run
+was stopped at step 3_2 by hand): a slip that the flow mends itself stops nothing early.
+
+Routing capped at pass 2 (flow_route_passes, in CI until this change) was caught by flow_violations (20 routing
+DRC violations), after the whole flow less one routing pass. A first layout fault before it, the hold margin
+of an exploration set-up (HOLD_SLACK_MARGIN = -100 ps), was dropped: under this SDC the block has no hold path
+under 5.6 ps of slack even with no hold repair, so that slip breaks no row (doc/failures.md, Flow).
 
 ## Cost
 
@@ -112,11 +127,15 @@ this SDC the block has no hold path under 5.6 ps of slack even with no hold repa
 |---|---|---|---|
 | `signoff sim signoff/saved_band.toml flow --corner tt` at a9a055b, 2026-12-20 23:25-23:39, `/usr/bin/time -v` | 13:51 | 1329.8 + 53.1 s | 23.1 |
 | `signoff sim signoff/saved_band.toml flow --corner ss` at 1e0b480 (bench/flow/ as at a9a055b but run.py's docstring), 2026-12-21 00:29-00:43, `/usr/bin/time -v`: the same printed figures | 13:52 | 1298.1 + 57.8 s | 22.6 |
+| `signoff sim signoff/saved_band.toml flow --corner tt` at 9d1abb0, 2026-12-21 07:54-08:10, `/usr/bin/time` (machine at load 6, other workers' runs beside) | 15:56 | 1480.1 + 65.0 s | 25.8 |
 | of which detailed routing (5_2_route), tt run | 8:29 | - | - |
 | of which global routing with pin access (5_1_grt), tt run | 1:13 | - | - |
 | both corners' timing (sta_corner.tcl) | under 10 s | - | - |
 
-NUM_CORES = 2 for every OpenROAD step (Yosys and ABC run one thread). The bench's `minutes` is 40, about three
+NUM_CORES for every OpenROAD step is the number of CPUs the bench may use (nproc), at most 2: 2 here and on a
+CI machine of two cores, 1 on one core (Yosys and ABC run one thread). The bench's `minutes` is 40, about three
 times the wall. Over its 8-minute share of the CI budget: detailed routing takes four passes here, the first two
 2:39 and 3:21 on two threads (502 and 29 violations left), with 6641 of the 7479 um of wire on M2 and M3
-(doc/failures.md, Flow). The layout fault's run adds a second flow run to the CI (Layout fault, above).
+(doc/failures.md, Flow). Giving global routing a fifth of M2 cut the first pass's violations to 382 but took a
+pass more and saved nothing (doc/failures.md, CI budget). The layout fault adds a flow run that stops at pin
+placement, 1.96 core-minutes (Layout fault, above), in place of a second whole flow (21.2).
