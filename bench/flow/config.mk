@@ -32,8 +32,6 @@ export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN      = 2
 export PLACE_DENSITY    = 0.45
-# global routing: M2 kept mostly for pin access, a fifth of its tracks (bench/flow/fastroute.tcl)
-export FASTROUTE_TCL    = $(SB_ROOT)/bench/flow/fastroute.tcl
 
 # run time: two threads at most (CI machine of two cores); bench/flow/run.py passes nproc, at most 2
 export NUM_CORES       ?= 2

@@ -747,13 +747,15 @@ Bench runs with every wire load doubled (wirex = 2) against the corners' own (do
   too small" at xb.pdb, 21.50 ns (osc) and 18.77 ns (osc_supply), later than the 0.185 ns at 3 ps without it. Fix:
   none; the oscillator decks keep 2 ps at ff.
 
-- **Bench flow with M2 kept for pin access first looked to save nothing: judged against another day's run.**
-  Run: `signoff sim signoff/saved_band.toml flow --corner tt`, 2026-12-21 07:05-07:20, global routing given a
-  fifth of M2 (FASTROUTE_TCL, adjustment 0.8; 0.5 on M3-M7): 23.3 core-minutes against 23.1 for the stock set-up
-  on 2026-12-20 23:25, though detailed routing left 382 violations after its first pass against 502. Cause: the
-  two runs were on different days and loads (a deck's CPU spreads by up to 15% here). Fix: the stock set-up run
-  again the same morning (07:54-08:10, 25.8 core-minutes, detailed routing 1050 s of CPU) and the new one again
-  (08:11-08:25, 22.0, 857 s): kept, every flow row met (doc/flow.md, Figures and Cost).
+- **Bench flow with M2 kept for pin access in global routing saved nothing.** Run: `signoff sim
+  signoff/saved_band.toml flow --corner tt`, 2026-12-21 07:05-07:20, with a FASTROUTE_TCL giving global routing
+  a fifth of M2 (adjustment 0.8) and half of M3-M7 (0.5, the stock value everywhere): detailed routing left
+  382 / 24 / 7 / 2 / 0 violations after passes 0-4 (502 / 29 / 20 / 0 before), 5_2_route 8:04 wall against 8:29,
+  global routing 1:28 against 1:13, the bench 23.3 core-minutes (1334.1 + 61.4 s, 14:46 wall) against 23.1
+  (2026-12-20 23:25, doc/flow.md); every flow row met (violations 0, setup 0.4097 ns, hold 0.0182 ns against
+  0.0189). Cause: fewer violations after the first pass, but one pass more and a slower global route. Fix: none;
+  the stock adjustment kept.
+
 - **Bench pfd_dr1 at ff stopped with 8 ps steps.** Run: pfd_dr1@ff at 8 ps (signoff sim, 2026-12-21 07:42):
   "timestep too small" at 2.12 ns, node ref1 (its hot crossing at 0.665 V and its cold one ran through). Fix:
   pfd_dr1 takes 8 ps below 0.72 V of supply and 4 ps above it, as the oscillator decks and pfd_cp_mm choose theirs.

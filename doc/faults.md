@@ -12,7 +12,7 @@ no catch. None is a switch in the product: spice/, rtl/ and bench/ stay as they 
 | logic_late_upl_only | sb_lockdet's lock window sees up only, `late = upl_f` (DR1's slip) (tests/faults/logic_late_upl_only.patch) | row logic_bench (logic.failures, max 0), bench logic | 8 failed cases | 0 | copy: `signoff run signoff/saved_band.toml --only faults`, 2026-12-20 22:47; clean: `signoff sim signoff/saved_band.toml logic`, 2026-12-20 22:56 |
 | pfd_no_reset_delay | the pfd's reset delay (22 k from g1 into r's NAND) left out (tests/faults/pfd_no_reset_delay.patch) | row pfd_reset_up (pfd.reset_up_ps, 30 to 60 ps), bench pfd (7 ns) | 29.83 / 41.22 / 22.62 ps at tt / ss / ff: missed at tt and ff | 42.34 / 55.60 / 33.20 ps | `signoff sim signoff/saved_band.toml pfd --corner C`, copy 2026-12-21 06:57-06:58, clean 2026-12-21 (section pfd_no_reset_delay); the same figures as the 69.5 ns bench of 2026-12-20 22:33-22:37 and its faults run |
 | cp_mirror_x2 | the pump's up sources at twice their fins against the reference (tests/faults/cp_mirror_x2.patch) | own test `make fault-pump-model`: bench cp at tt, the model's tt parameters with the pump scaled to it; locked row bandwidth_high (model.bw_max_mhz, max 13 MHz) | Icp 100.83 uA; bw_max_mhz 19.52 MHz; exit 1, "model row bandwidth_high missed: bw_max_mhz = 19.5191 MHz above 13 MHz" | Icp 50.91 uA; bw_max_mhz 10.46 MHz; exit 0 | `make fault-pump-model` on a patched copy and on the clean project, 2026-12-20 22:57-22:59 (bench cp at tt through `signoff sim`) |
-| flow_pin_spacing | the pin placer's spacing in um where tracks were meant, `PLACE_PINS_ARGS = -min_distance 4` with no -min_distance_in_tracks, in bench/flow/config.mk (tests/faults/flow_pin_spacing.patch) | row flow_complete (flow.flow_complete, min 1), bench flow | the pin placer stops the flow at placement (3_2_place_iop, [ERROR PPL-0024], 36 positions for 59 pins): flow_complete 0 | flow_complete 1 | copy: `python3 bench/flow/run.py`, 2026-12-21 06:51-06:53, and `signoff sim signoff/saved_band.toml flow --corner tt`, 07:51-07:52 and (the set-up with fastroute.tcl) 08:26-08:28 ("row flow_complete, missed: 0"); clean: doc/flow.md, Figures |
+| flow_pin_spacing | the pin placer's spacing in um where tracks were meant, `PLACE_PINS_ARGS = -min_distance 4` with no -min_distance_in_tracks, in bench/flow/config.mk (tests/faults/flow_pin_spacing.patch) | row flow_complete (flow.flow_complete, min 1), bench flow | the pin placer stops the flow at placement (3_2_place_iop, [ERROR PPL-0024], 36 positions for 59 pins): flow_complete 0 | flow_complete 1 | copy: `python3 bench/flow/run.py`, 2026-12-21 06:51-06:53, and `signoff sim signoff/saved_band.toml flow --corner tt`, 07:51-07:52 ("row flow_complete, missed: 0"); clean: doc/flow.md, Figures |
 
 ## pfd_no_reset_delay
 

@@ -22,7 +22,6 @@ analog corner).
 | derate | set_timing_derate -early 0.95, -late 1.05 (cells and nets) | sb_ctrl.sdc |
 | margins | HOLD_SLACK_MARGIN 20 ps, SETUP_SLACK_MARGIN 0 | config.mk |
 | floorplan | CORE_UTILIZATION 30%, aspect 1, core margin 2 um, PLACE_DENSITY 0.45; routing M2-M7 (clocks M4-M7), the platform's grid | config.mk |
-| global routing | layer adjustment 0.8 on M2 (a fifth of its tracks), 0.5 on M3-M7 | bench/flow/fastroute.tcl |
 | threads | NUM_CORES = the CPUs the bench may use (nproc), at most 2, for every OpenROAD step | run.py |
 
 The bench times the routed block itself, one corner loaded at a time (bench/flow/sta_corner.tcl): 6_final.odb,
@@ -49,33 +48,33 @@ What the bench prints, each read from the flow's own reports:
 A report that is missing, cut short or has a figure that can't be read stops the bench with a message and a
 non-zero exit (tests/test_flow.py).
 
-Run: `signoff sim signoff/saved_band.toml flow --corner tt` on a copy of this tree with bench/flow/fastroute.tcl
-(global routing gets a fifth of M2; its comment lines aside, the file as committed), 2026-12-21 08:11:51-08:25:52;
-an earlier run of the same set-up (07:05-07:20) gave the same figures to the last digit. Before (the stock 0.5 on
-every layer): `signoff sim` at a9a055b, 2026-12-20 23:25-23:39, the CI run of 2026-12-21 01:16 (violations 0,
-setup_slack_ns 0.4097, hold_slack_ns 0.0189) and `signoff sim` at 9d1abb0, 2026-12-21 07:54-08:10 (bench flow with
-row flow_complete and NUM_CORES from nproc: the same figures, flow_complete 1).
+Run: `signoff sim signoff/saved_band.toml flow --corner tt` at a9a055b, 2026-12-20 23:25-23:39 (run folder
+build/signoff/saved_band.sim.flow/spec/flow/tt/).
 
-| figure | value | before (stock adjustment) | row |
-|---|---|---|---|
-| standard cells after routing (fillers and taps aside) | 2767, of which 230 DFFASRHQNx1 flip-flops and 62 hold buffers (56 after the tree, 6 after global routing) | 2761 (56 hold buffers) | - |
-| cell area | 308.19 um2 | 307.75 um2 | - |
-| die, core | 34.515 x 34.515 um (1191 um2); core 921 um2, 33.5% filled by cells | the same; 33.4% | - |
-| routed wire | 7397 um: M2 1604, M3 3465, M4 1837, M5 342, M6 124, M7 23 | 7479 um: M2 2897, M3 3744, M4 696, M5 141 | - |
-| detailed routing's violations after passes 0, 1, 2, ... | 382 / 24 / 7 / 2 / 0 | 502 / 29 / 20 / 0 | - |
-| drc, antennas, slew, cap, fanout | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 | - |
-| flow_complete | 1 | 1 | flow_complete (at least 1): met |
-| violations | 0 | 0 | flow_violations (at most 0): met |
-| setup slack, slow / fast / flow's final report | 0.4174 / 0.4103 / 0.4097 ns | 0.4175 / 0.4103 / 0.4097 ns | - |
-| setup_slack_ns | 0.4097 ns | 0.4097 ns | flow_setup_slack (at least 0): met |
-| hold slack, slow / fast / flow's final report | 0.0392 / 0.0197 / 0.0182 ns | 0.0295 / 0.0199 / 0.0189 ns | - |
-| hold_slack_ns | 0.0182 ns | 0.0189 ns | flow_hold_slack (at least 0): met |
+The CI run of 2026-12-21 01:16 (`.ci/run` on a clean clone of commit 89f708e) gave the same three figures,
+violations 0, setup_slack_ns 0.4097, hold_slack_ns 0.0189, in 20.6 minutes of wall at that run's load.
+`signoff sim signoff/saved_band.toml flow --corner tt` at 9d1abb0 (bench flow with row flow_complete and NUM_CORES
+from nproc, 2 here), 2026-12-21 07:54-08:10, gave every figure of the table below to the last digit, and
+flow_complete 1 (row flow_complete met).
+
+| figure | value | row |
+|---|---|---|
+| standard cells after routing (fillers and taps aside) | 2761, of which 230 DFFASRHQNx1 flip-flops and 56 hold buffers (inserted after the tree) | - |
+| cell area | 307.75 um2 | - |
+| die, core | 34.515 x 34.515 um (1191 um2); core 921 um2, 33.4% filled by cells | - |
+| routed wire | 7479 um, M2-M5 | - |
+| drc, antennas, slew, cap, fanout | 0, 0, 0, 0, 0 | - |
+| violations | 0 | flow_violations (at most 0): met |
+| setup slack, slow / fast / flow's final report | 0.4175 / 0.4103 / 0.4097 ns | - |
+| setup_slack_ns | 0.4097 ns | flow_setup_slack (at least 0): met |
+| hold slack, slow / fast / flow's final report | 0.0295 / 0.0199 / 0.0189 ns | - |
+| hold_slack_ns | 0.0189 ns | flow_hold_slack (at least 0): met |
 
 - Worst setup path, both corners: dnl (280 ps after fb_clk at the port) into sb_refloss's dnl_f on fb_clk's
-  falling edge, half a period (700 ps) of budget: 0.4174 ns slow, 0.4103 ns fast. Every other group has more
+  falling edge, half a period (700 ps) of budget: 0.4175 ns slow, 0.4103 ns fast. Every other group has more
   than 0.9 ns (ref_clk 0.93 ns to pfd_rst at slow; cnt_clk 0.92 ns in sb_wraps' counter at slow).
-- Worst hold path: a ref_clk register's own loop in sb_cal (n_keep_q[4]), 19.74 ps at fast (19.87 before), where
-  the flow repaired hold to its 20 ps margin; the flow's final report, both corners loaded, reads 18.2 ps.
+- Worst hold path: a ref_clk register's own loop in sb_cal (n_keep_q[4]), 19.87 ps at fast, where the flow
+  repaired hold to its 20 ps margin; the flow's final report, both corners loaded, reads 18.9 ps.
 - Antenna violations are 0 by construction on this kit: the asap7 LEFs carry no antenna rules, and the flow has
   no antenna diode cell for it ("No diode with LEF class CORE ANTENNACELL found").
 - The 5% derate and the 20 ps / 10 ps uncertainties are in every slack above.
@@ -86,7 +85,7 @@ row flow_complete and NUM_CORES from nproc: the same figures, flow_complete 1).
 
 doc/plots/flow_routed.png is generated by `make flow-plot` (bench/flow/plot_routed.py, KLayout in batch mode on
 6_final.gds with the platform's asap7.lyp; M2 grey, M3 blue, M4 red, M5 green, M6 orange, M7 purple) from
-the run above (`make flow-plot FLOW_RUN=` that run's folder, spec/flow/tt).
+the run above (`make flow-plot FLOW_RUN=build/signoff/saved_band.sim.flow/spec/flow/tt`).
 
 ## Layout fault
 
@@ -105,8 +104,7 @@ then `/usr/bin/time python3 bench/flow/run.py` there, 2026-12-21 06:51:52-06:53:
 = 0 after synthesis, the floorplan and the first global placement; 1:58 wall, 108.8 + 8.9 s, **1.96 core-minutes**.
 The same copy through `signoff sim signoff/saved_band.toml flow --corner tt`, 2026-12-21 07:51:03-07:52:51: "row
 flow_complete, missed: 0 (at least 1) at tt", the three locked flow rows "not measured" (no figure printed); 1:48
-wall, 99.8 + 8.2 s, 1.80 core-minutes. With bench/flow/fastroute.tcl in the set-up (the patch as committed, a copy
-of this tree, `signoff sim`, 08:26:43-08:28:20): the same error and row, 1:37 wall, 92.2 + 8.2 s, 1.67 core-minutes.
+wall, 99.8 + 8.2 s, 1.80 core-minutes.
 
 | fault | stops at | caught by | core-minutes a run |
 |---|---|---|---|
@@ -130,9 +128,7 @@ under 5.6 ps of slack even with no hold repair, so that slip breaks no row (doc/
 | `signoff sim signoff/saved_band.toml flow --corner tt` at a9a055b, 2026-12-20 23:25-23:39, `/usr/bin/time -v` | 13:51 | 1329.8 + 53.1 s | 23.1 |
 | `signoff sim signoff/saved_band.toml flow --corner ss` at 1e0b480 (bench/flow/ as at a9a055b but run.py's docstring), 2026-12-21 00:29-00:43, `/usr/bin/time -v`: the same printed figures | 13:52 | 1298.1 + 57.8 s | 22.6 |
 | `signoff sim signoff/saved_band.toml flow --corner tt` at 9d1abb0, 2026-12-21 07:54-08:10, `/usr/bin/time` (machine at load 6, other workers' runs beside) | 15:56 | 1480.1 + 65.0 s | 25.8 |
-| `signoff sim ... flow --corner tt`, global routing with a fifth of M2 (fastroute.tcl), 2026-12-21 07:05-07:20 | 14:46 | 1334.1 + 61.4 s | 23.3 |
-| the same, 2026-12-21 08:11-08:25 | 14:02 | 1256.6 + 61.7 s | 22.0 |
-| of which detailed routing (5_2_route): stock, 2026-12-20 23:25 / 2026-12-21 07:54; a fifth of M2, 07:05 / 08:11 | 8:29 / 9:12; 8:04 / 7:41 | 1049.7 s (07:54); 912.8 / 857.3 s | - |
+| of which detailed routing (5_2_route), tt run | 8:29 | - | - |
 | of which global routing with pin access (5_1_grt), tt run | 1:13 | - | - |
 | both corners' timing (sta_corner.tcl) | under 10 s | - | - |
 
@@ -140,9 +136,6 @@ NUM_CORES for every OpenROAD step is the number of CPUs the bench may use (nproc
 CI machine of two cores, 1 on one core (Yosys and ABC run one thread). The bench's `minutes` is 40, about three
 times the wall. Over its 8-minute share of the CI budget: detailed routing takes four passes here, the first two
 2:39 and 3:21 on two threads (502 and 29 violations left), with 6641 of the 7479 um of wire on M2 and M3
-(doc/failures.md, Flow); with a fifth of M2 for global routing (bench/flow/fastroute.tcl) five passes, 382 / 24
-/ 7 / 2 / 0 violations left, and 1604 of 7397 um on M2. On the same day and load, the bench took 23.3 and 22.0
-core-minutes with it and 25.8 without (detailed routing 913 and 857 s of CPU against 1050); the runs of one deck
-spread by up to 15% here, so the saving, about 2.5 to 3.8 core-minutes, is measured on three runs only. The
-layout fault adds a flow run that stops at pin placement, 1.8 to 2.0 core-minutes (Layout fault, above), in place
-of a second whole flow (21.2).
+(doc/failures.md, Flow). Giving global routing a fifth of M2 cut the first pass's violations to 382 but took a
+pass more and saved nothing (doc/failures.md, CI budget). The layout fault adds a flow run that stops at pin
+placement, 1.96 core-minutes (Layout fault, above), in place of a second whole flow (21.2).
