@@ -747,14 +747,15 @@ Bench runs with every wire load doubled (wirex = 2) against the corners' own (do
   too small" at xb.pdb, 21.50 ns (osc) and 18.77 ns (osc_supply), later than the 0.185 ns at 3 ps without it. Fix:
   none; the oscillator decks keep 2 ps at ff.
 
-- **Bench flow with M2 kept for pin access in global routing saved nothing.** Run: `signoff sim
-  signoff/saved_band.toml flow --corner tt`, 2026-12-21 07:05-07:20, with a FASTROUTE_TCL giving global routing
-  a fifth of M2 (adjustment 0.8) and half of M3-M7 (0.5, the stock value everywhere): detailed routing left
-  382 / 24 / 7 / 2 / 0 violations after passes 0-4 (502 / 29 / 20 / 0 before), 5_2_route 8:04 wall against 8:29,
-  global routing 1:28 against 1:13, the bench 23.3 core-minutes (1334.1 + 61.4 s, 14:46 wall) against 23.1
-  (2026-12-20 23:25, doc/flow.md); every flow row met (violations 0, setup 0.4097 ns, hold 0.0182 ns against
-  0.0189). Cause: fewer violations after the first pass, but one pass more and a slower global route. Fix: none;
-  the stock adjustment kept.
+- **Bench flow with M2 kept for pin access in global routing saved nothing; not kept.** Runs: `signoff sim
+  signoff/saved_band.toml flow --corner tt`, 2026-12-21, with a FASTROUTE_TCL giving global routing a fifth of M2
+  (adjustment 0.8) and half of M3-M7 (0.5, the stock value on every layer), against the stock set-up, in pairs at
+  like load: at load 6-8, 23.3 (07:05) and 22.0 (08:11) core-minutes against 25.8 (stock, 07:54); at load 2-3,
+  21.6 (08:44) against 19.8 (stock, 08:29). Detailed routing left 382 / 24 / 7 / 2 / 0 violations after passes 0-4
+  (502 / 29 / 20 / 0 stock) and took 831 s of CPU against 810 s at the low load; global routing took longer. Every
+  flow row met (violations 0, setup 0.4097 ns, hold 0.0182 ns against 0.0189). Cause: fewer violations after the
+  first pass, but a pass more and a slower global route; the first pair's gap was the machine's load (the same
+  stock flow took 25.8 and 19.8 core-minutes that morning). Fix: none; the stock adjustment kept.
 
 - **Bench pfd_dr1 at ff stopped with 8 ps steps.** Run: pfd_dr1@ff at 8 ps (signoff sim, 2026-12-21 07:42):
   "timestep too small" at 2.12 ns, node ref1 (its hot crossing at 0.665 V and its cold one ran through). Fix:

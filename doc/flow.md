@@ -128,6 +128,7 @@ under 5.6 ps of slack even with no hold repair, so that slip breaks no row (doc/
 | `signoff sim signoff/saved_band.toml flow --corner tt` at a9a055b, 2026-12-20 23:25-23:39, `/usr/bin/time -v` | 13:51 | 1329.8 + 53.1 s | 23.1 |
 | `signoff sim signoff/saved_band.toml flow --corner ss` at 1e0b480 (bench/flow/ as at a9a055b but run.py's docstring), 2026-12-21 00:29-00:43, `/usr/bin/time -v`: the same printed figures | 13:52 | 1298.1 + 57.8 s | 22.6 |
 | `signoff sim signoff/saved_band.toml flow --corner tt` at 9d1abb0, 2026-12-21 07:54-08:10, `/usr/bin/time` (machine at load 6, other workers' runs beside) | 15:56 | 1480.1 + 65.0 s | 25.8 |
+| the same set-up (a copy of this tree), 2026-12-21 08:29-08:41, load 2-3: the same printed figures | 12:12 | 1135.0 + 55.3 s | 19.8 |
 | of which detailed routing (5_2_route), tt run | 8:29 | - | - |
 | of which global routing with pin access (5_1_grt), tt run | 1:13 | - | - |
 | both corners' timing (sta_corner.tcl) | under 10 s | - | - |
@@ -137,5 +138,6 @@ CI machine of two cores, 1 on one core (Yosys and ABC run one thread). The bench
 times the wall. Over its 8-minute share of the CI budget: detailed routing takes four passes here, the first two
 2:39 and 3:21 on two threads (502 and 29 violations left), with 6641 of the 7479 um of wire on M2 and M3
 (doc/failures.md, Flow). Giving global routing a fifth of M2 cut the first pass's violations to 382 but took a
-pass more and saved nothing (doc/failures.md, CI budget). The layout fault adds a flow run that stops at pin
+pass more and saved nothing at like load (doc/failures.md, CI budget). The same flow's CPU moved from 19.8 to 25.8
+core-minutes with the machine's load on one morning. The layout fault adds a flow run that stops at pin
 placement, 1.96 core-minutes (Layout fault, above), in place of a second whole flow (21.2).
