@@ -767,7 +767,8 @@ Bench runs with every wire load doubled (wirex = 2) against the corners' own (do
 - **cnt's cold run without its hold saved nothing measurable; not kept.** Runs: cnt@ss at -40 C (signoff sim,
   2026-12-21 07:21 and 07:27): 129 s of wall with the 8 ns hold, 134 s stopped 0.1 ns after w6's read, figures
   equal (cnt_power_uw 27.168 against 27.165). At 5 GHz the held clocks cost little; at 11.5 GHz the hold was
-  over a third of the run (100 -> 62 s at ss), and the fast rows keep hold = 0.
+  over a third of the run at ss (100 -> 62 s) and a tenth at ff (119 -> 108 s, signoff sim, 2026-12-21 08:59-09:06;
+  counts and bits equal, cnt_power_uw 80.625 -> 80.648, no row), and the fast rows keep hold = 0.
 
 ## Jitter
 
