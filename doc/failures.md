@@ -850,6 +850,29 @@ Bench runs with every wire load doubled (wirex = 2) against the corners' own (do
   operating point to six digits (pdb 4.3 mV below vdd) while ck0 swings: the node named does not move, so more
   Newton iterations do not reach a solution at any step. Cause not found; the oscillator decks keep 2 ps at ff.
 
+- **Bench flow with M2 kept for pin access in global routing saved nothing; not kept.** Runs: `signoff sim
+  signoff/saved_band.toml flow --corner tt`, 2026-12-21, with a FASTROUTE_TCL giving global routing a fifth of M2
+  (adjustment 0.8) and half of M3-M7 (0.5, the stock value on every layer), against the stock set-up, in pairs at
+  like load: at load 6-8, 23.3 (07:05) and 22.0 (08:11) core-minutes against 25.8 (stock, 07:54); at load 2-3,
+  21.6 (08:44) against 19.8 (stock, 08:29). Detailed routing left 382 / 24 / 7 / 2 / 0 violations after passes 0-4
+  (502 / 29 / 20 / 0 stock) and took 831 s of CPU against 810 s at the low load; global routing took longer. Every
+  flow row met (violations 0, setup 0.4097 ns, hold 0.0182 ns against 0.0189). Cause: fewer violations after the
+  first pass, but a pass more and a slower global route; the first pair's gap was the machine's load (the same
+  stock flow took 25.8 and 19.8 core-minutes that morning). Fix: none; the stock adjustment kept.
+
+- **Bench pfd_dr1 at ff stopped with 8 ps steps.** Run: pfd_dr1@ff at 8 ps (signoff sim, 2026-12-21 07:42):
+  "timestep too small" at 2.12 ns, node ref1 (its hot crossing at 0.665 V and its cold one ran through). Fix:
+  pfd_dr1 takes 8 ps below 0.72 V of supply and 4 ps above it, as the oscillator decks and pfd_cp_mm choose theirs.
+- **Bench pfd at 8 ps moved its edges by up to 1 ps; not kept.** Run: pfd@ss at 8 ps (signoff sim, 2026-12-21
+  07:35, its three runs): reset_up_ps 55.60 -> 56.23, 50.10 -> 50.38, 46.34 -> 47.30 ps (ss, cold, hot), t_ld_ps
+  +0.26 to +0.39 ps, against 0.5 ps for 4 ps from a 1 ps run and a margin of 4.4 ps to the row's 60 at ss. Bench pfd
+  (7 ns since the DR1 sweep left it) keeps 4 ps; the sweep's levels took 8 ps (bench pfd_dr1).
+- **cnt's cold run without its hold saved nothing measurable; not kept.** Runs: cnt@ss at -40 C (signoff sim,
+  2026-12-21 07:21 and 07:27): 129 s of wall with the 8 ns hold, 134 s stopped 0.1 ns after w6's read, figures
+  equal (cnt_power_uw 27.168 against 27.165). At 5 GHz the held clocks cost little; at 11.5 GHz the hold was
+  over a third of the run at ss (100 -> 62 s) and a tenth at ff (119 -> 108 s, signoff sim, 2026-12-21 08:59-09:06;
+  counts and bits equal, cnt_power_uw 80.625 -> 80.648, no row), and the fast rows keep hold = 0.
+
 ## Jitter
 
 The jitter budget's runs (bench/sb/noise.py, inside bench model) and the model's budget (model/noise.hpp). Runs by
@@ -952,3 +975,10 @@ inside the bench (search, vcal_a, vcal_b), or by hand through the bench's code w
   rst_n, upl early by t_ld (70 ps). Timed again with that SDC (sta_corner's set-up, same layout): no hold slack
   under 5.6 ps at either corner with no hold repair at all, so a hold-margin slip has nothing to break. The
   layout fault is now detailed routing capped at two passes (doc/flow.md, Layout fault).
+- **The layout fault reran the whole flow (21 core-minutes in CI), and a density slip did not stop it.** Cause:
+  flow_route_passes (routing capped at pass 2) is caught only after routing, and a flow that a tool stopped
+  made bench flow exit non-zero, which is no catch. Tried: PLACE_DENSITY = 0.25 below the 30% utilisation (a copy,
+  2026-12-21 06:49): this OpenROAD warns (GPL-0302), raises the density to 0.35 itself and places on. Fix: bench
+  flow prints flow_complete = 0 when a step's log holds a tool's own `[ERROR ...]` line (row flow_complete), and
+  the fault is the pin spacing in um where tracks were meant (PLACE_PINS_ARGS = -min_distance 4): the pin placer
+  stops the flow at step 3_2 (PPL-0024, 36 positions for 59 pins), 1.96 core-minutes (doc/flow.md, Layout fault).
