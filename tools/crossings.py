@@ -44,7 +44,7 @@ CROSSINGS = {
     "fhr": ("fast, high RC: FF, -40 C, 0.735 V, RC +20%", "FF", 0.735, -40, 1.2, 1.2),
 }
 # each block's shortest bench (design review, issue 6 step 8)
-BENCHES = ["bias", "bias_lpf", "pfd", "cp", "lpf", "pfd_cp", "div", "cnt", "ring_start", "osc"]
+BENCHES = ["bias", "bias_lpf", "pfd", "pfd_dr1", "cp", "lpf", "pfd_cp", "div", "cnt", "ring_start", "osc"]
 FAIL_RE = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error|fatal", re.I | re.M)
 FIG_RE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf|-inf)\b",
                     re.I | re.M)
