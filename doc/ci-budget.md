@@ -1,18 +1,92 @@
 # saved-band: CI budget
 
-CPU time of the block benches that `signoff run` makes at every corner (all but loop, model and logic), before and
-after the cuts of 2026-12-20, and the figures each cut moved. Budget: 200 core-minutes for the whole CI (it may get
-2 cores and 120 minutes); these benches' share, at most 60 core-minutes.
+Budget (architecture, CI budget, R4-8): the whole CI, fault reruns included, at most 200 core-minutes, because CI
+may get a machine of 2 cores and has 120 minutes; near 30 minutes wall on 8 cores; no bench over 25 minutes a
+corner. Status: **missed, out of reach with the specification's work** (signoff/pending, ci-budget).
 
-Measured with `/usr/bin/time -f '%U %S %e' signoff sim signoff/saved_band.toml BENCH --corner C -j 1 --out DIR`
-(CPU = user + sys), 2026-12-20 18:33-20:06 UTC, on the shared 8-core machine (load 7-10, two of these simulations
-at a time; CPU time is not inflated by the load as wall time is). Before: the tree of commit 46c26ff. After: this
-branch. A run is one corner with one set of `at` values; signoff makes a bench's runs at ss in one `signoff sim`,
-and its CPU is shared out evenly among them. Figures before come from the same runs or, where named, from the CI
-run of 2026-12-20 17:30 on 46c26ff (same decks and cells; its osc at ss reproduced to the last digit).
+## The budget by bench
 
+CI run of 2026-12-21 09:09 (`.ci/run` with an empty HOME on a clean clone of commit c68e986, 8 cores, nothing
+else running): exit 0, SIGNOFF OPEN (spec 134 of 137 items, the three failures on signoff/pending; faults 4 of 4
+caught by signoff's own reruns), **63.8 minutes wall, 403.6 core-minutes** (`/usr/bin/time -v` of the whole run:
+user 24 059.7 s + sys 156.9 s), `make test` 3823 s, of which `signoff run`'s spec 2982 s and faults 764 s.
 
-## Whole CI of 2026-12-21 01:16
+Core-minutes by bench: `tools/cpu_by_bench.py watch` sampled every process under the clone once a second through
+that run (399.7 of the 403.6 core-minutes found; the rest is processes of under a second and the last second of
+each). Before: each bench's CPU measured alone before this issue (section Whole CI of 2026-12-21 01:16, Why 200 is
+out of reach: the same work as the CI run of 01:16, 333.8 core-minutes whole). Wall: the CI run's folders, first
+file to last, summed over the bench's runs (longest run). "Spec" benches run because locked rows ask them; "own"
+benches carry only the project's block rows (the architecture's budgets).
+
+| bench | rows | runs | before (core-min) | after, CI 09:09 (core-min) | wall summed (longest), min | cuts made (measured before -> after, bench@corner, signoff sim, 2026-12-21) | tried and not kept (doc/failures.md, CI budget) |
+|---|---|---|---|---|---|---|---|
+| loop | spec | 3 | about 81 | 147.5 | 109.4 (42.6, ff) | none kept; R4-5 added run (a) at the three worst mismatch seeds: 28.75 -> 44.45 at tt, 40.57 at ss, 58.07 at ff | the mm deck on run (a)'s conditions (ranked no better); abstol 1e-9 and xmu 0.45 for the trap stall at ff; run (b)'s lead (9.87 of 50.17 ns, mostly bias start-up: at most 4-6% of run (b), not tried); earlier: seeds at 8 ps, run (a) at 7-20 ps, run (b) at 3 ps alone, KLU |
+| model | spec | 3 | about 31 | 33.8 | 38.1 (17.1) | noise runs at ss only, where the jitter rows are (tt, ff: `make jitter-budget CORNER=C`); vcal runs and the noise lead and isf runs at 3 ps below 0.72 V: ss 11.64 -> 8.50 (6.91 again), tt 11.94 -> 9.97, ff 16.63 -> 14.78 | window runs at 3 ps (bw_min_mhz +2.5% at ss) |
+| osc | spec | 6 | 41.3 | 32.3 | 39.6 (7.8) | codes swept at each vctrl, code steps settled by the highest bit switched (50-500 ps), 750 ps after each of four vctrl steps; windows x 0.61 at tt and x 0.40 at ff (at least 1.13-1.22 periods read at every corner): ss 7.14 -> 6.75 and 6.94 -> 6.50 (wirex 1, 2), tt 5.73 -> 5.44 and 4.57 -> 4.40, ff 5.65 -> 4.17 (side by side) and 6.76 -> 6.16 | windows x 0.365 at ff (a level of 1.02 periods, too few edges); 3 ps at ff (itl4, abstol, gear, vntol: the stop at xb.pdb stays) |
+| ring | spec | 6 | about 42 | 22.0 | 18.2 (5.8) | 8 cycles a seed from 1.0 ns (20 from 0.3 ns) at 3 ps at tt and ss: ss w2 6.79 -> 4.12, ss w1 7.00 -> 3.71, tt w1 7.33 -> 4.18, ff w1 7.91 -> 5.12 | 8 cycles from 0.3 ns (duty_low -0.036 points) |
+| flow | spec | 1 | 23 | 24.0 | 28.6 | NUM_CORES from the machine, at most 2 (no CPU saved) | a fifth of M2 to global routing (21.6 against 19.8 at like load) |
+| logic | spec | 1 | 0.7 | 0.7 | 1.1 | | |
+| faults | spec (four faults) | 4 | about 32 | 32.6 | 764 s for the check | layout fault aimed at pin placement (flow_pin_spacing): 21.2 -> 1.42; pfd fault on the 7 ns bench pfd: 2.4 -> 0.24; R4-4 made the pump fault a rerun of bench model on the copy at tt, ss, ff: 7.5 -> 30.3 | placement density below utilisation (the flow warns and places on) |
+| cnt_long | own | 4 | 21.1 | 24.3 | 24.3 (7.1) | none (its window is its row's; it stops 0.6 ns after its read) | 6 ps and 33 steps a cycle (stopped at ff) |
+| cnt | own | 7 | 12.8 | 13.9 | 14.3 (2.9) | no 8 ns hold in the 11.5 GHz runs (no row reads it there): ss 207 -> 128 s, ff 229 -> 190 s (the corner's two runs) | no hold in the cold run (129 against 134 s wall) |
+| pfd_cp_mm | own | 3 | 13.0 | 13.7 | 11.0 (4.5) | none (R4-5 redrew three pump sources; 3.35 -> 3.44 at ss) | |
+| osc_supply | own | 3 | 8.8 | 10.2 | 19.1 (8.0) | none | 3 ps at ff (as osc) |
+| div | own | 4 | 8.9 | 8.8 | 9.3 (2.5) | none (1 period after fb's 4th edge) | |
+| osc_settle | own | 3 | 7.4 | 8.4 | 16.6 (7.9) | none | 3 ps at ff (as osc) |
+| ring_start | own | 3 | 7.2 | 7.5 | 14.0 (5.8) | none | 3 ps at ff (as osc) |
+| cp | own | 5 | 5.8 | 6.6 | 10.7 (2.6) | none (4.5 ns unread of 210 ns) | |
+| pfd, pfd_dr1 | own | 7 + 7 | 6.5 | 0.6 + 4.0 | 0.8 + 5.0 | bench pfd stops at 7 ns (its reset, path match, t_ld, rst hold), the DR1 sweep its own bench pfd_dr1 at 8 ps below 0.72 V: pfd@ss 2.43 -> 0.30 (three runs), pfd_dr1@ss 2.32 -> 1.39 | bench pfd at 8 ps (reset pulse +0.3 to +1.0 ps); pfd_dr1 at 8 ps at ff (stopped) |
+| pfd_cp | own | 3 | 2.5 | 2.8 | 4.3 (1.5) | none | 8 ps (linearity figure halved at tt) |
+| duty, bias, bias_lpf, lpf | own | 12 | 4.7 | 3.9 | 5.3 | none | |
+| tables, model build, tests | | | | 2.3 | | | |
+| **all** | | | **about 350** | **399.7 (403.6 whole)** | **63.8 minutes wall** | | |
+
+By kind: the specification's rows and faults 292.9 core-minutes (loop 147.5, model 33.8, osc 32.3, faults 32.6,
+flow 24.0, ring 22.0, logic 0.7), the project's own block decks 104.6, the build and tests 2.3. The CPU of a run
+moved by up to 30% between runs of the same deck on the shared machine (osc@ff 9.12 and 5.65 core-minutes, the same
+deck; model@ss 8.50 and 6.91): each cut above was measured against a run of the same day, and the whole run's
+figure is the one that counts.
+
+### What the figures did
+
+Each cut was kept only where the figures it moved stayed within the bench's accuracy, measured at the corner where
+the figure is tightest (the runs of 2026-12-21 before this CI run, recorded in doc/failures.md, CI budget, and in the
+commits):
+
+- ring: the per-seed spread between a 2 ps and a 3 ps run, at most 0.013 ps and 0.008 % at ss with doubled wires
+  (0.040 ps, 0.012 % at tt); the rows moved by at most 0.003 ps and 0.006 points (ss with doubled wires 1.888 ->
+  1.885 ps, 49.014-51.033 -> 49.018-51.031 %).
+- osc: levels read after the same kind of step in both orders agree within 0.04-0.08%, the bench's repeatability.
+  The levels that the old order read 50 ps after a carry (up to 1.35% low) or 250 ps after a vctrl step (-0.18 to
+  +0.14%) were unsettled, so rows moved with them: at ss bank_headroom 53.8 -> 59.8 MHz (doubled wires 35.6 ->
+  37.5), vco_gain_span_low 0.2772 -> 0.2877 /V (still missed against 0.288), kvf_win_min 0.2415 -> 0.2442. The
+  CI run of 09:09 gives these figures (osc@ss, tt, ff).
+- model: the vcal runs at 3 ps moved bw_min_mhz 7.927 -> 7.99 MHz at ss, gain_span_max 0.2928 -> 0.2973, jitter_ps
+  2.513 -> 2.511 ps, against 1.5% taken as the bench's accuracy (the same run with only the windows resized).
+- pfd, pfd_dr1, cnt: every figure of the rows equal to the last digit (pfd, cnt counts), or all 30 readings equal
+  (pfd_dr1).
+- loop: R4-5's three seeds changed spe_ps to 5.152 / 6.048 / 3.025 ps at tt / ss / ff (5.148 / 5.832 / 2.597 at one
+  seed ranked in the mm deck), the worst seed being the deck's third at ss.
+
+### Why 200 is out of reach
+
+The specification's rows and faults alone take 292.9 core-minutes in the CI run of 09:09: three corners of the
+transistor loop with run (a) at three mismatch seeds and ten periods of the whole saved_band on transistors
+(147.5), the band tables at three corners twice (osc, 32.3) and again for the model (33.8), 16 mismatch seeds at
+three corners twice (ring, 22.0), the routed logic (24.0), and the four faults, of which the model's circuit fault
+reruns bench model at three corners (30.3, R4-4). Taking every project deck out of CI would still leave 293. ngspice's
+device evaluation sets the cost (8.2 ms a Newton iteration for run (b)'s 2266 equations, 3.3 iterations a step). A
+budget of 200 needs fewer runs than the locked rows ask (a corner of the loop, the doubled-wire runs, or the pump
+fault's reruns as make targets), which is the specification owner's choice. Run (a) at three seeds could be made
+cheaper by starting the second and third seeds near their settled error (their deviation, not 100 ps, sets the tail
+that the last 10 periods read): not built or measured.
+
+## Earlier runs and cuts
+
+The sections below are the record before this issue (the issue of the flow and faults, and the one before),
+kept as they were measured.
+
+### Whole CI of 2026-12-21 01:16
 
 CI run of 2026-12-21 01:16 (`.ci/run` with an empty HOME on a clean clone of commit 89f708e, 8 cores, nothing else
 running on the machine; the run's own benches held the load average at 8 to 17): exit 0, SIGNOFF OPEN (spec 128 of
@@ -47,7 +121,7 @@ file written to the last summed over its runs, and the longest run.
 | lpf | 3 | 0.0 | 0.0 |
 | faults (4) | | 11.9 | |
 
-### Why 200 is out of reach with the specification's work
+#### Why 200 is out of reach with the specification's work
 
 Each bench's CPU measured a bench at a time (`/usr/bin/time` of `signoff sim ... --corner C`), times the runs that
 the locked rows and the project's rows ask in CI:
@@ -77,7 +151,7 @@ alone, cnt_long at 6 ps, osc at ff at 3 ps: doc/failures.md, CI budget). A budge
 the rows ask (for example the doubled-wire runs or a corner of the loop as make targets), which is the
 specification owner's choice, not the project's.
 
-## Whole CI of 2026-12-20 20:16
+### Whole CI of 2026-12-20 20:16
 
 CI run of 2026-12-20 20:16 (`.ci/run` with an empty HOME on a clean clone of commit ccc9e08, 8 cores, another
 worker's calibration runs beside it, load average 12-15): 55.97 minutes wall, **358.2 core-minutes** (bash `time`
@@ -121,7 +195,18 @@ as benches osc and model (run (b) 1216 s against 2292 s at tt, the errors within
 and bench ring at 2 ps (7.0 against 11.9 core-minutes at ss; doc/failures.md, Ring mismatch). Bench cal (the
 calibration on transistors, 32 core-minutes and 28.7 minutes at ss) is a make target, not a CI bench.
 
-## Table
+### Table (cuts of 2026-12-20)
+
+CPU time of the block benches that `signoff run` makes at every corner (all but loop, model and logic), before and
+after the cuts of 2026-12-20, and the figures each cut moved. Budget: 200 core-minutes for the whole CI (it may get
+2 cores and 120 minutes); these benches' share, at most 60 core-minutes.
+
+Measured with `/usr/bin/time -f '%U %S %e' signoff sim signoff/saved_band.toml BENCH --corner C -j 1 --out DIR`
+(CPU = user + sys), 2026-12-20 18:33-20:06 UTC, on the shared 8-core machine (load 7-10, two of these simulations
+at a time; CPU time is not inflated by the load as wall time is). Before: the tree of commit 46c26ff. After: this
+branch. A run is one corner with one set of `at` values; signoff makes a bench's runs at ss in one `signoff sim`,
+and its CPU is shared out evenly among them. Figures before come from the same runs or, where named, from the CI
+run of 2026-12-20 17:30 on 46c26ff (same decks and cells; its osc at ss reproduced to the last digit).
 
 | bench | runs in CI | CPU a run, ss, before (min) | in all, before | CPU a run, ss, after (min) | in all, after | minutes |
 |---|---|---|---|---|---|---|
@@ -161,7 +246,7 @@ minutes (signoff's time-out of a run): about three times the slowest measured CP
 time of a run alone on an idle core), at least 2; for pfd_cp_mm three times its wall at ff. osc had 15 and timed
 out in the CI run of 17:30 at ff and at tt with doubled wires (a machine at load 12-13).
 
-## What changed and why
+### What changed and why
 
 1. **Largest step of the oscillator decks 2 -> 3 ps at tt and ss** (osc, osc_supply, osc_settle, ring_start). Every
    step of these runs was the largest one (data rows = stop time / 2 ps: osc 79 523 rows for 159 ns), so the step,
@@ -185,11 +270,11 @@ out in the CI run of 17:30 at ff and at tt with doubled wires (a machine at load
    0.75% low (code 48, ss, doubled wires); that stays as it was, recorded there.
 6. **Tried and not kept: pfd_cp at 8 ps** (below).
 
-## Figures moved
+### Figures moved
 
 Before -> after, each run named. Margin: distance from the row's limit before.
 
-### osc (3 ps at tt and ss; windows x 0.7 at tt, x 0.55 at ff, 2 ps there)
+#### osc (3 ps at tt and ss; windows x 0.7 at tt, x 0.55 at ff, 2 ps there)
 
 Before: ss from `signoff sim ... osc --corner ss` (18:33, equal to the CI run), tt from the CI run; ff from the
 design review's figures (bench osc, 2026-12-20: f(63, vcal) 3.858 and 3.839 GHz with doubled wires, f(1, vcal)
@@ -225,7 +310,7 @@ ss with doubled wires), which shows them still settling (doc/failures.md, CI bud
 by -0.0105 (margin 0.076). The rows that were missed (vco_gain_span_low at ss) stay missed by about as much (0.2772
 against 0.2783).
 
-### osc_supply, osc_settle, ring_start (3 ps at tt and ss, 2 ps at ff as before)
+#### osc_supply, osc_settle, ring_start (3 ps at tt and ss, 2 ps at ff as before)
 
 | row | figure | limit | ss before | ss after | tt before | tt after |
 |---|---|---|---|---|---|---|
@@ -240,7 +325,7 @@ Before: ss from base runs of 46c26ff (18:50-19:06), tt from the CI run. After: o
 osc_settle ss 19:01, tt 19:16; ring_start ss 19:03, tt 19:19. osc_supply at ff (19:31) equal to the CI run's to the
 last digit (same 2 ps steps). vco_supply stays missed (pending).
 
-### pfd_cp_mm (8 ps)
+#### pfd_cp_mm (8 ps)
 
 | row | figure | limit | ss before | ss after | tt before | tt after |
 |---|---|---|---|---|---|---|
@@ -252,7 +337,7 @@ Each seed's offset moved by at most 0.25 ps at ss (0.06 ps at tt), mean +0.08 ps
 against a margin of 1.06 ps. The worst seed stays seed 16 at ss and 3 at tt. Before: ss base run of 46c26ff
 (19:05), tt the CI run; after: ss 19:06, tt 19:21.
 
-### cp (100 ps through the idles)
+#### cp (100 ps through the idles)
 
 | row | figure | limit | ss before | ss after | tt before | tt after | ff before | ff after |
 |---|---|---|---|---|---|---|---|---|
@@ -268,14 +353,14 @@ Every Icp within 0.02%, every spread and mismatch within 0.025 percentage points
 C). Before: ss base runs of 46c26ff (19:39, its three runs at ss), tt and ff the CI run; after: ss 19:39, tt 19:44,
 ff 19:47 (each corner's three runs of `--corner`, the crossing rows' `at` included).
 
-### Tried and not kept: pfd_cp at 8 ps
+#### Tried and not kept: pfd_cp at 8 ps
 
 pump_offset_ps 1.025 -> 0.778 ps at ss and 0.170 -> 0.325 at tt, pump_lin_pct 2.84 -> 2.37 and 2.40 -> 0.99% (rows
 5 ps, 10%): within the margins, but the linearity figure changed by more than half at tt, and the saving was 12 s a
 run (50 -> 38 s at ss). Runs: pfd_cp@ss (base 19:51, 8 ps 19:51), pfd_cp@tt 19:51 against the CI run. pfd_cp stays
 at 4 ps.
 
-## Not reached
+### Not reached
 
 140 core-minutes after against a share of 60. What stays, biggest first, and what would cut it (none tried here
 unless said):
@@ -298,7 +383,7 @@ again at 20:07-20:11, gave the figures above to the last digit. Not run: the who
 configuration after the cuts (only the benches above, one corner at a time, through `signoff sim`); osc at tt with
 doubled wires has no run before (the CI run's timed out).
 
-## Cuts of 2026-12-20 night (loop and model)
+### Cuts of 2026-12-20 night (loop and model)
 
 Before and after on the same machine and the same day, each with `/usr/bin/time -f '%U %S %e' signoff sim
 signoff/saved_band.toml BENCH --corner ss` (CPU = user + sys, ngspice's children included), the shared 8-core machine
@@ -320,7 +405,7 @@ loop@tt before 00:44-01:00, after 00:29-00:42; model@tt before 01:07-01:13, afte
 the seconds of wall each ngspice process ran, at load 12-15, not CPU; the same decks took 28.2, 28.3 and 9.1
 core-minutes here.
 
-### What changed
+#### What changed
 
 1. **Bench loop's ring runs (cal, fit, run (b)) at a 3 ps largest step at tt and ss**, 2 ps at ff (bench/sb/params.py,
    tmax_loop: below 0.72 V of supply, as the oscillator decks choose theirs; 3 ps stopped the ring at ff). Every step
@@ -329,7 +414,7 @@ core-minutes here.
 2. **Bench model's div run** held again 2 N + 3 periods x 1.05 after the release (DIV_PERIODS 1.3 -> 1.05: 10.04
    against 12.24 ns at ss), fb's second edge coming 39.8-40.0 periods after it, and at 3 ps at tt and ss (2 ps at ff).
 
-### Figures
+#### Figures
 
 loop@tt and loop@ss, signoff sim (runs above); rows lock, lock_typical, model_agreement, static_phase_error,
 reference_spur and power met as before. Before equals the CI run of 20:16 to the last digit at both corners.
@@ -356,7 +441,7 @@ gain_span_max 0.2928, jitter_ps 2.513; tt: 2.2807 ... 0.2878, 1.823), row span_g
 (0.1901). By hand through the CI run's header and cells: ff at 2 ps and 9.84 ns 8.699 -> 8.699 ps, fb's edges at
 the same times (94.9 s); ss at 2 ps and 10.04 ns 16.455 -> 16.455 ps. model@ff not run through signoff sim.
 
-### Tried and not kept (doc/failures.md, CI budget)
+#### Tried and not kept (doc/failures.md, CI budget)
 
 - Bench loop's 16 mismatch seeds at 8 ps at ss: offsets moved by -0.23 to +0.47 ps and the worst seed from 3 (-5.07
   ps) to 16 (-4.66 ps), against 0.1 ps; charges over 1.5 ns in place of 2.5 ns moved them by up to 0.29 ps and
@@ -372,7 +457,7 @@ the same times (94.9 s); ss at 2 ps and 10.04 ns 16.455 -> 16.455 ps. model@ff n
   alone (points 1.3 to 1.8 times stop / step): not tried.
 - osc and osc_supply at ff at 3 ps with chgtol = 1e-16: stopped at xb.pdb at 21.5 and 18.8 ns; they keep 2 ps there.
 
-### Whole CI after these cuts (estimate)
+#### Whole CI after these cuts (estimate)
 
 Saved a CI run: loop 2.26 core-minutes at tt and 1.91 at ss (the benches' CPU above; the cut runs' own times, 192 and
 171 s); model 0.4 at ss and 0.3 at tt (the div run's own times; the benches' totals moved within the spread), about
