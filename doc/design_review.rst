@@ -5,8 +5,9 @@
 saved-band design review
 ========================
 
-Every finding of the three reviews: the plan's first review (DR1..DR9), the second review of the plan
-(R2-1..R2-3) and the review of the first loop (R3-1..R3-13). For each: the failing case, its severity, the fix
+Every finding of the four reviews: the plan's first review (DR1..DR9), the second review of the plan
+(R2-1..R2-3), the review of the first loop (R3-1..R3-13) and the review of the built IP with the plan's fourth
+section (R4-1..R4-14). For each: the failing case, its severity, the fix
 or the reason for none, the test or run that covers it, and its status with the figure and the run that made it.
 
 A run is named ``bench@corner`` (a ``signoff sim`` run of that bench at that corner, or the bench inside a
@@ -103,7 +104,7 @@ First review (DR1..DR9)
      - Band tables in one transient; the loop's two runs; at most 200 core-minutes (issue 6) and 25 minutes a
        bench.
      - Every bench timed with ``signoff sim ... --corner ss``; one whole ``signoff run`` timed on 8 cores.
-     - missed, out of reach with the specification's work: the whole CI takes 333.8 core-minutes, 53.7 minutes wall on 8 cores (CI run of 2026-12-21 01:16, commit 89f708e), against 200, and each bench's CPU measured alone sums to about 350 (pending ci-budget; doc/ci-budget.md, Why 200 is out of reach); the longest bench run loop@ff, 25.8 minutes wall in that run (its run (a) once more with gear after trap stalled, as designed), over the 25 minutes a bench by 0.8 at the run's load; bench flow 20.6 minutes against its 8 (pending flow-time).
+     - missed, out of reach with the specification's work: the whole CI takes 403.6 core-minutes, 63.8 minutes wall on 8 cores (CI run of 2026-12-21 09:09, commit c68e986; 333.8 in the CI run of 2026-12-21 01:16) against 200; the specification's rows and faults alone take 292.9 (R4-8; pending ci-budget; doc/ci-budget.md, The budget by bench); the longest bench run loop@ff, 42.6 minutes wall, over the 25 minutes a bench; bench flow 28.6 minutes against its 8 (pending flow-time).
 
 Second review of the plan (R2-1..R2-3)
 --------------------------------------
@@ -242,3 +243,98 @@ Review of the first loop (R3-1..R3-13)
      - This file, with every finding's failing case, severity, fix, test and status.
      - This file.
      - fixed
+
+Review of the built IP (R4-1..R4-14)
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 20 22 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status, figure (run)
+   * - R4-1
+     - The ring follows the supply: at ss 1 mV rms of white vdd noise to 100 MHz adds about 14 ps rms; 3.4 mV of
+       drift after calibration uses the band headroom.
+     - high
+     - A regulated supply for the ring, vco_vi and the first buffer stages (vreg from a supply-independent vref);
+       vco_supply tightened to 0.3; a supply line in the jitter budget (architecture, The ring's supply).
+     - Bench vreg; osc_supply with vreg in the path; the jitter budget's supply line.
+     - open: the plan's next step (architecture, Order of work, step 6); vco_supply missed as before, 5.381 / 6.486 / 4.266 at tt / ss / ff (osc_supply, CI run of 2026-12-21 09:09; pending vco_supply).
+   * - R4-2
+     - The loop's gain follows the ring's current-limited share: slow devices, 125 C, R and C -20%: crossing
+       5.40 MHz, margin 52.7 deg against 7-13 MHz.
+     - high
+     - Loop-gain calibration (count at vcal +- 70 mV, set isel); a second transconductor branch that flattens
+       Kv/f across the window's upper half.
+     - Model rows for the crossing 7.5-12.5 MHz and margin >= 55 deg at every corner; bench model at the four
+       crossings; logic cases for each isel.
+     - open: architecture, Order of work, step 7 (pending vco_gain_span_low 0.2877 /V and span_gain_low 0.1902 at ss, CI run of 2026-12-21 09:09; crossing-osc-gain).
+   * - R4-3
+     - model_agreement mostly measured the static phase error: run (a) settles 2.6-5.8 ps from zero, so its step
+       about its settled value differs from the model's 100 ps by that offset (5.86 / 6.09 / 3.82 % against spe
+       5.15 / 5.83 / 2.60 ps); a loop 1.7 times slower than the model would read about 19% and pass.
+     - high
+     - The model starts from run (a)'s own initial deviation from its settled value and each response is read
+       as a fraction of its own deviation, so an offset reads 0; project rows model_agreement_t50 and
+       model_agreement_t10 (times to 50% and 10% of the initial deviation, model within 20% of the transistors').
+     - tests/test_loop.py: a pure offset reads 0; responses 1.25 and 1.7 times slower in both orders read their
+       expected figures and the time rows catch the 1.7; a garbled model-step file fails. Rows model_agreement,
+       model_agreement_t50, model_agreement_t10 at tt, ss, ff.
+     - fixed: step_err_pct 2.93 / 2.13 / 5.58 % at tt / ss / ff (5.86 / 6.09 / 3.82 before, mostly the offset); t50 within 5.56 / 4.09 / 10.80 %, t10 within 4.06 / 0.65 / 9.22 % of the transistors' (t50 11.55 / 15.13 / 9.95 ns on transistors) (loop, CI run of 2026-12-21 09:09; rows model_agreement, model_agreement_t50, model_agreement_t10, at most 20).
+   * - R4-4
+     - The model row's circuit fault was caught by a stand-in: ``make fault-pump-model`` scaled the committed tt
+       parameter file by bench cp's Icp; bench model never saw the patched pump.
+     - medium
+     - cp_mirror_x2 is a [[fault]] with fails = "spec:bandwidth_high": signoff reruns bench model on the patched
+       copy at tt, ss and ff; the own test, its script and its test retired.
+     - The fault in ``signoff run``.
+     - fixed: caught by signoff's rerun of bench model on the copy, bw_max_mhz 18.47 to 21.37 MHz at tt, ss, ff, all three above 13 (faults, CI run of 2026-12-21 09:09); its cost 30.3 core-minutes against about 7.5 for the own test (doc/ci-budget.md).
+   * - R4-5
+     - Three pump sources drew too little mismatch (Nsan, Nsbn, Nscn at 0.71 times their own), and the worst of
+       16 seeds was ranked in a deck at vdd/2 whose offsets differ from run (a)'s at the same seed by more than
+       the gap between the top seeds.
+     - high
+     - Every FinFET line draws 10 mV over the root of its own fins; run (a) runs the three worst seeds of the mm
+       deck's ranking (by \|offset - 1 ps\|: run (a) settles 0.2-2 ps more negative than the deck) and reports the
+       worst. The deck at run (a)'s conditions was tried and ranked no better (doc/failures.md, Loop).
+     - tests/test_netlist.py reads every FinFET line of spice/ (it named the three lines before the fix); bench
+       pfd_cp_mm; bench loop's spe at tt, ss, ff.
+     - fixed: every FinFET line draws its own fins (tests/test_netlist.py); pump_offset_3sigma 7.13 / 8.94 / 5.67 ps at tt / ss / ff (pfd_cp_mm, CI run of 2026-12-21 09:09; 8.92 at ss before, row 10); static phase error untrimmed 5.152 / 6.048 / 3.025 ps, worst of seeds 3, 9, 16 (tt, ss) and 9, 3, 16 (ff), seed 9 each time (loop, CI run of 2026-12-21 09:09; 5.148 / 5.832 / 2.597 at one deck-ranked seed before). Cost: bench loop 147.5 core-minutes in CI against about 81.
+   * - R4-6
+     - Measurements with no known-answer test: blocks.fit's locked vctrl and Kv, the noise referral and the
+       pump's on fraction, run (b)'s edge pairing and vctrl sampling, the mm deck's charge windows.
+     - medium
+     - Pure functions split out of the runs (fit_lock, vco_referred, pump_averaged, tran_edges), the figures
+       unchanged; known answers for each.
+     - tests/test_fit.py (a known cubic), tests/test_noise_referral.py (a .noise stub with a known gain),
+       tests/test_loop.py (a synthetic run (b) file), tests/test_pump.py (the mm deck's own edges with a
+       synthetic pfd and pump). Each slip of a factor of 2, a gain used unsquared and a swapped edge was planted
+       in a scratch copy and failed its test.
+     - fixed: the tests pass in CI (CI run of 2026-12-21 09:09: 1295 passed).
+   * - R4-7
+     - The pfd at doubled wires (reset pulse 71.8 ps, t_ld 155.1 ps at ss) and the crossings' block misses.
+     - medium
+     - The pfd's delays held at doubled wires; each crossing miss mended or restated.
+     - Bench pfd at wirex = 2; bench model at the crossings.
+     - open: architecture, Order of work, step 7 (pending wire2x-pfd-reset, wire2x-pfd-t-ld, ``crossing-*``).
+   * - R4-8
+     - CI over its budget: 333.8 core-minutes and 53.7 minutes on 8 cores (CI run of 2026-12-21 01:16) against
+       200.
+     - high
+     - Transients sized to what their rows read, faults aimed at the shortest run that catches them, each cut
+       measured before and after (doc/ci-budget.md).
+     - The clean-clone CI's core-minutes, whole and by bench (tools/cpu_by_bench.py).
+     - missed, out of reach with the specification's work: 403.6 core-minutes and 63.8 minutes wall on 8 cores (CI run of 2026-12-21 09:09, commit c68e986), the specification's rows and faults alone 292.9 of it, the project's decks 104.6; the cuts saved about 60 (ring 42 -> 22.0, osc 41.3 -> 32.3, the layout fault 21.2 -> 1.4, model, pfd, cnt) and R4-4 and R4-5 added about 90 (pending ci-budget; doc/ci-budget.md, The budget by bench).
+   * - R4-9..R4-14
+     - The plan's fractional-N section: a DC bleed breaks the spur (R4-9), vreg's restart (R4-10), the gain
+       measurement's error (R4-11), the quantization noise's budget (R4-12), tap errors near an integer (R4-13),
+       the fractional lock time (R4-14).
+     - high
+     - Folded into the plan (architecture, The fourth plan).
+     - The tests the review names, with each part.
+     - open: architecture, Order of work, steps 6 to 9; no part built.
