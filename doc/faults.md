@@ -80,27 +80,25 @@ patched pump (design review R4-4).
 
 ## The faults run
 
-CI run of 2026-12-21 01:16 (`.ci/run` on a clean clone of commit 89f708e, `signoff run` whole): check faults 4 of 4
-caught in 712 s, its report's lines:
+CI run of 2026-12-21 09:09 (`.ci/run` on a clean clone of commit c68e986, `signoff run` whole): check faults 4 of 4
+caught in 764 s, each by signoff's own rerun of its row on the patched copy; its report's lines, and each fault's
+CPU in that run (tools/cpu_by_bench.py, doc/ci-budget.md):
 
-| fault | signoff's line |
-|---|---|
-| logic_late_upl_only | caught by spec:logic_bench: 8 (at most 0) at tt |
-| pfd_no_reset_delay | caught by spec:pfd_reset_up: 22.621 ps (at least 30, at most 60) at ff; 3 values from 22.621 to 41.223, 2 outside |
-| cp_mirror_x2 | the command exited with 2 and printed 'model row bandwidth_high missed' (the own test, retired since: section cp_mirror_x2) |
-| flow_route_passes | caught by spec:flow_violations: 20 (at most 0) at tt |
+| fault | signoff's line | core-minutes |
+|---|---|---|
+| pfd_no_reset_delay | caught by spec:pfd_reset_up: 22.621 ps (at least 30, at most 60) at ff; 3 values from 22.621 to 41.223, 2 outside | 0.24 |
+| logic_late_upl_only | caught by spec:logic_bench: 8 (at most 0) at tt | 0.62 |
+| flow_pin_spacing | caught by spec:flow_complete: 0 (at least 1) at tt | 1.42 |
+| cp_mirror_x2 | caught by spec:bandwidth_high: 21.37 MHz (at most 13) at ff; 3 values from 18.47 to 21.37, 3 outside | 30.31 |
 
-That run had the layout fault flow_route_passes (routing capped at pass 2) and bench pfd of 69.5 ns. Since, the
-layout fault is flow_pin_spacing (Summary; caught by flow_complete on a copy, not yet in a whole run) and bench
-pfd stops at 7 ns (section pfd_no_reset_delay).
+The run before (CI run of 2026-12-21 01:16, commit 89f708e) caught the four of then in 712 s: the layout fault
+flow_route_passes (routing capped at pass 2) by flow_violations (20, rerunning the whole flow), and cp_mirror_x2 by
+its own test `make fault-pump-model` (retired, section cp_mirror_x2).
 
 In a whole run signoff reruns each fault's row on its patched copy only, and runs an own test on a clean and on a
 patched copy. `signoff run ... --only faults` alone also reran the clean spec (an empty item list, every bench) on
 2026-12-20 22:47; it was stopped there, and the whole run above stands for it.
 
-Cost of the faults in that run: 712 s of wall for the four, side by side; the layout fault's flow run is most of it
-(about 21 core-minutes, doc/flow.md), the pump fault's own test about 7.5 (bench cp at tt on a clean and a patched
-copy, 9.3 core-minutes with the logic fault in a scratch run of the two, 2026-12-21 00:58), pfd about 2.4, logic 0.7.
-With the faults of now: layout about 2.0 core-minutes (the flow stops at pin placement, doc/flow.md, Layout
-fault), pfd about 0.35 (three 7 ns runs), the pump fault about 34 (bench model rerun on the copy at tt, ss and
-ff, section cp_mirror_x2), logic 0.7: about 37 in all against about 32.
+Cost of the faults: in the run before, about 32 core-minutes (the layout fault's flow run about 21, the pump fault's
+own test about 7.5, pfd about 2.4, logic 0.7); in the CI run of 2026-12-21 09:09, 32.6 (the table above): the
+layout and pfd faults cost 19.9 less, the pump fault's rerun of bench model at three corners 22.8 more (R4-4).
