@@ -59,8 +59,11 @@ settling run). Control window: vctrl in [0.20, vdd - 0.20] V.
 
 ## 2. Status and the runs of the figures
 
-**Status: not signed off.** The last whole sign-off run (CI run of 2026-12-21 01:16) ends SIGNOFF OPEN: 128 of
-131 spec items pass, and the four planted faults are caught (4 of 4). Every row of the specification that has a bench
+**Status: not signed off.** The last whole sign-off run (CI run of 2026-12-21 09:09) ends SIGNOFF OPEN: 134 of
+137 spec items pass, and the four planted faults are caught by signoff's own reruns (4 of 4). The run before it
+(CI run of 2026-12-21 01:16) ended the same way, 128 of 131; the design's circuits are the same in both (the
+review's repairs changed benches, the pump's mismatch draw and the faults), and the figures of this datasheet name
+the run that made them. Every row of the specification that has a bench
 is met at tt, ss and ff, the logic's layout rows (flow_violations, flow_setup_slack, flow_hold_slack) included.
 Open (section 12): three of the project's block rows (supply sensitivity at every corner, two gain-flatness rows at
 ss), two pfd margins with doubled wires, block rows at the crossings of the corners, bench cal's cost, bench flow's
@@ -70,6 +73,7 @@ How to read the figures. Each figure names its run:
 
 | run | what it is |
 |---|---|
+| CI run of 2026-12-21 09:09 | `.ci/run` with an empty HOME on a clean clone of commit c68e986: `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN (spec 134 of 137 items passed, faults 4 of 4 caught); 63.8 minutes wall on 8 cores, 403.6 core-minutes, of which `make test` 3823 s. Sections 6.5, 6.6, 12 and 13 quote it by name |
 | CI run of 2026-12-21 01:16 | `.ci/run` with an empty HOME on a clean clone of commit 89f708e: `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN (spec 128 of 131 items passed, faults 4 of 4 caught); 53.7 minutes wall on 8 cores, 333.8 core-minutes (user 330.75 + sys 3.03 minutes, `/usr/bin/time`), of which `make test` 3219 s. Its figures are quoted as its `spec/values.csv` prints them, and where no row holds a figure, as its bench run folders' logs print it. "CI run" alone names this run |
 | CI run of 2026-12-20 20:16 | the whole run before it, on commit ccc9e08 (56.0 minutes wall, 358 core-minutes): only the plots of section 7 that name it were drawn from it |
 | `bench@corner, signoff sim, DATE` | one bench at one corner through `signoff sim signoff/saved_band.toml BENCH --corner C` |
@@ -386,16 +390,18 @@ of its reference edge; relock is the same from the first returning edge.
 ### 6.5 Transistor loop (bench loop)
 
 The closed loop at N = 20 (5.0 GHz) by two runs: (a) the settling run, transistor bias, pfd, cp and lpf (pfd and
-cp mismatched at the worst of 16 seeds) around an oscillator and divider fitted at that corner, from a 100 ps
-step; (b) ten reference periods of the whole saved_band on transistors, started in lock from 0 V. The ring runs
+cp mismatched at each of the three worst of 16 seeds of a short pfd and cp run, the worst settled error reported)
+around an oscillator and divider fitted at that corner, from a 100 ps step; (b) ten reference periods of the whole saved_band on transistors, started in lock from 0 V. The ring runs
 (cal, fit, run (b)) take a 3 ps largest step at tt and ss, 2 ps at ff.
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
 | locked (both runs) | 1 | 1 | 1 | | 1 (spec) | schematic, runs (a) and (b) |
-| static phase error, untrimmed | 5.148 | 5.832 | 2.597 | ps | <= 15 (spec) | schematic, run (a) |
+| static phase error, untrimmed (worst of three seeds; CI run of 2026-12-21 09:09) | 5.152 | 6.048 | 3.025 | ps | <= 15 (spec) | schematic, run (a) |
 | reference spur | -76.51 | -72.97 | -82.87 | dBc | <= -32 (spec; stretch -35) | schematic, run (a) |
-| model agreement on the step response | 5.86 | 6.09 | 3.82 | % | <= 20 (spec) | run (a) against the model |
+| model agreement on the step response, from the same initial deviation (CI run of 2026-12-21 09:09) | 2.93 | 2.13 | 5.58 | % | <= 20 (spec) | run (a) against the model |
+| time to 50% / 10% of the initial deviation, model against run (a) (CI run of 2026-12-21 09:09) | 5.56 / 4.06 | 4.09 / 0.65 | 10.80 / 9.22 | % | <= 20 (project, R4-3) | run (a) against the model |
+| time to 50% / 10%, run (a) (CI run of 2026-12-21 09:09) | 11.55 / 24.79 | 15.13 / 31.32 | 9.95 / 21.67 | ns | | schematic, run (a) |
 | power at 5 GHz | 1.239 | see 5.9 | see 5.9 | mW | <= 20 at tt (spec) | schematic, run (b) |
 
 ### 6.6 Random jitter (bench model, an estimate)
@@ -404,7 +410,10 @@ Integrated from 10 kHz to 100 MHz at N = 20, 5.0 GHz; the method is in section 1
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| jitter, rms | 1.823 | 2.513 | 1.382 | ps | <= 4 at ss (spec; stretch 3) | model (ISF and .noise) |
+| jitter, rms | 1.823 | 2.511 | 1.382 | ps | <= 4 at ss (spec; stretch 3) | model (ISF and .noise) |
+
+ss: the CI run of 2026-12-21 09:09, where bench model runs the jitter budget at ss only (the rows' corner); tt:
+`make jitter-budget CORNER=tt`, 2026-12-21 07:54; ff: bench model of 2026-12-20 20:01.
 
 The budget by source, from bench model's own runs (signoff sim, 2026-12-20: tt and ss from 19:50, ff from 20:01;
 `doc/jitter.md`), whose totals are 1.825 / 2.517 / 1.384 ps:
@@ -650,7 +659,7 @@ the pfd's delays, the divider's delay, the filter). Checks of the model against 
 
 | check | tt | ss | ff | run |
 |---|---|---|---|---|
-| step response, run (a) against the model | 5.86 % | 6.09 % | 3.82 % | loop, CI run of 2026-12-21 01:16 (row model_agreement, <= 20 %) |
+| step response, run (a) against the model from the same initial deviation | 2.93 % | 2.13 % | 5.58 % | loop, CI run of 2026-12-21 09:09 (row model_agreement, <= 20 %; times to 50% and 10% within 10.8 %) |
 | calibration on transistors: code against the model's | 19 = 19 | 7 = 7 | 43 = 43 | bench cal, `make cal-CORNER`, 2026-12-20 |
 | Icp at vdd / 2, bench model's pump run against bench cp | 50.906 / 50.91 | 42.063 / 42.06 | 66.623 / 66.62 uA | by hand and cp, 2026-12-20 (`doc/failures.md`, Model bench) |
 
@@ -675,8 +684,8 @@ the four crossings of the corners by `tools/crossings.py`, 2026-12-20 (`doc/cros
 | item | figure and reason |
 |---|---|
 | vco_supply (project) | 5.381 / 6.486 / 4.266 at tt / ss / ff against <= 1 (osc_supply, CI run of 2026-12-21 01:16): the oscillator follows the supply 4.3 to 6.5 times as much as vctrl; section 8 |
-| vco_gain_span_low (project) | 0.2772 /V at ss against >= 0.288 (osc@ss, CI run of 2026-12-21 01:16): Kv/f falls across the top of the window, where the ss bands reach |
-| span_gain_low (project) | 0.1901 at ss against >= 0.2067 (model@ss, CI run of 2026-12-21 01:16), at code 6, 5.2756 GHz, vctrl 0.420 V: the same gain slope. Bandwidth and margin over the span stay within their rows (7.248 MHz, 58.08 deg at ss) |
+| vco_gain_span_low (project) | 0.2877 /V at ss against >= 0.288 (osc@ss, CI run of 2026-12-21 09:09, bench osc reading its levels settled; 0.2772 in the run of 01:16): Kv/f falls across the top of the window, where the ss bands reach |
+| span_gain_low (project) | 0.1902 at ss against >= 0.2067 (model@ss, CI run of 2026-12-21 09:09), at code 6, 5.2756 GHz, vctrl 0.420 V: the same gain slope. Bandwidth and margin over the span stay within their rows (7.248 MHz, 58.08 deg at ss) |
 | wire2x-pfd-reset | pfd reset pulse 71.80 / 71.70 ps (up / dn) at ss with doubled wires against 30 .. 60 ps (bench pfd's deck at ss, wirex 2, ngspice, 2026-12-20 19:49); 55.60 ps with single wires |
 | wire2x-pfd-t-ld | pfd t_ld 155.09 ps at ss with doubled wires against 70 .. 130 ps (same run); 123.88 ps with single wires |
 | crossing-bias-currents | i_amp 3.2 .. 9.0 uA (row 4 .. 7) and i_vco 6.3 .. 16.7 uA (row 8 .. 12.5) across the four crossings: the beta multiplier's current follows temperature and R |
@@ -685,8 +694,8 @@ the four crossings of the corners by `tools/crossings.py`, 2026-12-20 (`doc/cros
 | crossing-div-slow-end | divider wrong at its slow end (1.3 GHz) at fast devices hot: 8 wrong periods |
 | crossing-osc-gain | Kv/f over the span 0.180 /V and the window's floor 0.103 /V with ss devices and R, C -20 %; 0.476 /V (row 0.432) slow-cold |
 | cal-ci-cost | bench cal (rows cal_match, cal_count met at tt, ss, ff) takes 25:11 wall and 29.7 core-minutes at ss on an idle machine (signoff sim, 2026-12-20): a make target (`make cal-corners`), not a CI bench |
-| flow-time | bench flow takes 20.6 minutes wall in the CI run of 2026-12-21 01:16 (13.9 minutes and 23 core-minutes alone, signoff sim, 2026-12-20 23:25, two threads) against the architecture's 8 minutes; detailed routing is 8 of the 13.9; the layout fault reruns the bench (about 21 core-minutes more); section 6.10 |
-| ci-budget | the whole CI takes 333.8 core-minutes against 200 (CI run of 2026-12-21 01:16, 53.7 minutes wall on 8 cores); the benches' CPU measured alone sums to about 350 for the runs the rows ask and the faults' reruns (`doc/ci-budget.md`, Why 200 is out of reach), set by ngspice's device evaluation; on a 2-core machine it would pass 120 minutes |
+| flow-time | bench flow takes 28.6 minutes wall and 24.0 core-minutes in the CI run of 2026-12-21 09:09 against the architecture's 8 minutes; detailed routing is most of it; the layout fault now stops at pin placement (1.4 core-minutes); section 6.10 |
+| ci-budget | the whole CI takes 403.6 core-minutes and 63.8 minutes wall on 8 cores against 200 (CI run of 2026-12-21 09:09; 333.8 in the run of 01:16); the specification's rows and faults alone take 292.9 of it (`doc/ci-budget.md`, The budget by bench), set by ngspice's device evaluation; bench loop at ff took 42.6 minutes against 25 a bench; on a 2-core machine it would pass 120 minutes |
 
 Other limitations: pre-layout on predictive models and jitter an estimate (section 11); the transistor loop
 judged by two runs (section 6.5); power measured for the whole and for bias and pump only (section 9); the
@@ -695,13 +704,13 @@ closed-loop -3 dB bandwidth from the model only (section 6.3); fractional-N oper
 ## 13. Planted faults
 
 Four slips a designer could make, each a patch that signoff plants in a copy of the project; each must turn a row
-(or an own test) that passes on the clean project into a failure (`doc/faults.md`; the layout fault in
-`doc/flow.md`, Layout fault). None is a switch in the product. In the CI run of 2026-12-21 01:16 (its faults check:
-4 of 4 caught, 712 s):
+that passes on the clean project into a failure, caught by signoff rerunning that row on the copy (`doc/faults.md`;
+the layout fault in `doc/flow.md`, Layout fault). None is a switch in the product. In the CI run of 2026-12-21
+09:09 (its faults check: 4 of 4 caught, 764 s):
 
-| fault | slip | caught by | CI run of 2026-12-21 01:16 |
+| fault | slip | caught by | CI run of 2026-12-21 09:09 |
 |---|---|---|---|
 | logic_late_upl_only | sb_lockdet's lock window sees up only (DR1's slip) | row logic_bench, bench logic | caught: 8 failed cases (at most 0) at tt |
 | pfd_no_reset_delay | the pfd's reset delay left out | row pfd_reset_up, bench pfd | caught: 22.621 ps (30 .. 60) at ff; 22.621 to 41.223 ps over tt, ss, ff, 2 of 3 outside |
-| cp_mirror_x2 | the pump's up sources at twice their fins | own test `make fault-pump-model`: bench cp at tt into the model, row bandwidth_high | caught: Icp 100.828 uA, bw_max_mhz 19.5191 MHz above 13 MHz; `make` exited with 2 |
-| flow_route_passes | detailed routing capped at pass 2 | row flow_violations, bench flow | caught: 20 violations (at most 0) at tt; slacks unchanged |
+| cp_mirror_x2 | the pump's up sources at twice their fins | row bandwidth_high, bench model rerun on the copy at tt, ss, ff | caught: bw_max_mhz 18.47 to 21.37 MHz against at most 13, 3 of 3 outside |
+| flow_pin_spacing | the pin placer's spacing in um where tracks were meant | row flow_complete, bench flow | caught: the flow stops at pin placement, flow_complete 0 (at least 1) at tt |
