@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_fit: known answers for blocks.fit's locked vctrl and Kv (bench/sb/blocks.py, fit_lock)
+# test_fit: known answers for the locked vctrl and Kv
 # ----------------------------------------------------------------------------
 # Synthetic levels of a known cubic f(vctrl) = 5.0 GHz + k1 y + k2 y^2 + k3 y^3, y = vctrl - V_LOCK, at the five
 # levels bench loop's fit run steps (vcal + FIT_DV), each level's measured vctrl a little off its nominal value as a

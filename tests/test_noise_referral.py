@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_noise_referral: known answers for the noise referral and the pump's on fraction (bench/sb/noise.py)
+# test_noise_referral: known answers for the noise referral
 # ----------------------------------------------------------------------------
 # The .noise stubs in tests/cases (noise_make_referral.py: made-up densities of known gain, in the layout of
 # ngspice's wrdata) are read by the bench's own reader (bench.read_data, as Bench.data reads a run's file) and

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# cpu_by_bench: CPU time of a whole `signoff run`, bench by bench, sampled from /proc
+# cpu_by_bench: a whole run's CPU, bench by bench
 # ----------------------------------------------------------------------------
 # Usage:
 #   tools/cpu_by_bench.py watch ROOT OUT.csv     sample every process whose working folder (or, for a command
