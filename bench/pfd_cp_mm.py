@@ -13,9 +13,10 @@ Two decks run side by side. The deck (ref and fb through two inverters each, as 
             levels: up and dn on 6.5-8.0 ns (net = Iup - Idn, mean 7.3-8.0 ns), up alone 8.5-9.5 ns (Iup, mean
             9.0-9.5 ns); dn alone would rail the dummy node and move the servo's vbn, so Idn = Iup - net
 Per seed: Icp = (Iup + Idn) / 2, di = (Iup - Idn) / Icp, offset = -q0 / Icp (the phase error, fb after ref
-positive, at which pfd and pump deliver no net charge). Over the seeds: mean and sample sigma (n - 1) of di and
-of the offset, |mean| + 3 sigma of the offset, and the seed of the largest |offset| (the loop's settling run
-draws that seed). Usage: python3 bench/pfd_cp_mm.py [--isel 01] [--seeds 16] [--jobs 2]
+positive, at which pfd and pump deliver no net charge), and the servo's offset, dummy - vctrl at the operating
+point (rst high, up = dn = 0: the idle state, R5-3). Over the seeds: mean and sample sigma (n - 1) of di, of the
+offset and of the servo's offset, |mean| + 3 sigma of both offsets, and the seed of the largest |offset| (the
+loop's settling run draws that seed). Usage: python3 bench/pfd_cp_mm.py [--isel 01] [--seeds 16] [--jobs 2]
 """
 # ---- imports ----
 import argparse
@@ -32,7 +33,7 @@ ROOT = Path(__file__).resolve().parent.parent
 STOP = 9.6e-9
 MAX_STEP = 8e-12        # Gear; every step of the 4 ps runs was the largest one ...
 FAST_STEP = (0.72, 4e-12)   # ... and 4 ps above 0.72 V of supply (ff), where 8 ps stopped a seed (doc/failures.md)
-FIELDS = ("q0_fc", "iup_ua", "idn_ua", "tend_s")
+FIELDS = ("q0_fc", "iup_ua", "idn_ua", "servo_mv", "tend_s")
 
 
 class BenchError(Exception):
@@ -117,6 +118,9 @@ set tm = "$&tmax"
 tran 1p {STOP * 1e9:.3f}n 0 $tm
 let tend = time[length(time)-1]
 echo "tend_s = $&tend"
+let sv = v(xcp.dummy) - v(vctrl)
+let servo_mv = sv[0]*1e3
+echo "servo_mv = $&servo_mv"
 meas tran q0 integ i(vm) from=3.0n to=6.0n
 meas tran inet avg i(vm) from=7.3n to=8.0n
 meas tran iup avg i(vm) from=9.0n to=9.5n
@@ -163,7 +167,9 @@ def seed_figures(fig):
     return {"icp_ua": icp,
             "di_pct": (fig["iup_ua"] - fig["idn_ua"]) / icp * 100,
             # q [fC] / I [uA] = 1e-9 s; offset in ps
-            "offset_ps": -fig["q0_fc"] / icp * 1e3}
+            "offset_ps": -fig["q0_fc"] / icp * 1e3,
+            # dummy - vctrl at the operating point (rst high, up = dn = 0: idle): the servo's offset
+            "servo_mv": fig["servo_mv"]}
 
 
 def mean_sigma(values):
@@ -181,15 +187,19 @@ def statistics(per_seed):
     di = [per_seed[k]["di_pct"] for k in seeds]
     off = [per_seed[k]["offset_ps"] for k in seeds]
     icp = [per_seed[k]["icp_ua"] for k in seeds]
+    srv = [per_seed[k]["servo_mv"] for k in seeds]
     dm, ds = mean_sigma(di)
     om, osg = mean_sigma(off)
+    sm, ssg = mean_sigma(srv)
     worst = max(seeds, key=lambda k: (abs(per_seed[k]["offset_ps"]), -k))
     return {"mm_seeds": len(seeds),
             "mm_di_mean_pct": dm, "mm_di_sigma_pct": ds,
             "mm_offset_mean_ps": om, "mm_offset_sigma_ps": osg,
             "mm_offset_3s_ps": abs(om) + 3 * osg,
             "mm_worst_seed": worst, "mm_worst_offset_ps": per_seed[worst]["offset_ps"],
-            "mm_icp_min_ua": min(icp), "mm_icp_max_ua": max(icp)}
+            "mm_icp_min_ua": min(icp), "mm_icp_max_ua": max(icp),
+            "mm_servo_mean_mv": sm, "mm_servo_sigma_mv": ssg, "mm_servo_3s_mv": abs(sm) + 3 * ssg,
+            "mm_servo_max_mv": max(abs(v) for v in srv)}
 
 
 # ---- running ----
@@ -235,11 +245,12 @@ def main(argv=None):
         return 1
     with open(folder / "pfd_cp_mm.log", "w") as log:
         log.write(f"isel = {args.isel}, corner {os.environ.get('SIGNOFF_CORNER')}, {time.time() - start:.0f} s\n")
-        log.write("seed  icp_ua  di_pct  offset_ps\n")
+        log.write("seed  icp_ua  di_pct  offset_ps  servo_mv\n")
         for k, r in results.items():
-            log.write(f"{k:4d}  {r['icp_ua']:.3f}  {r['di_pct']:+.3f}  {r['offset_ps']:+.3f}\n")
+            log.write(f"{k:4d}  {r['icp_ua']:.3f}  {r['di_pct']:+.3f}  {r['offset_ps']:+.3f}  {r['servo_mv']:+.3f}\n")
     for k, r in results.items():
-        print(f"seed{k:02d}_offset_ps_info {r['offset_ps']:+.3f} di_pct {r['di_pct']:+.3f} icp_ua {r['icp_ua']:.3f}")
+        print(f"seed{k:02d}_offset_ps_info {r['offset_ps']:+.3f} di_pct {r['di_pct']:+.3f} icp_ua {r['icp_ua']:.3f}"
+              f" servo_mv {r['servo_mv']:+.3f}")
     for name, value in stats.items():
         print(f"{name} = {value:.6g}")
     print(f"mm_seconds = {time.time() - start:.1f}")

@@ -22,9 +22,9 @@ mm = load("pfd_cp_mm")
 lv = load("lpf_values")
 
 
-def log(q0=0.5, iup=51.0, idn=49.0, tend=None):
+def log(q0=0.5, iup=51.0, idn=49.0, servo=1.5, tend=None):
     tend = mm.STOP if tend is None else tend
-    return (f"some ngspice chatter\nq0_fc = {q0}\niup_ua = {iup}\nidn_ua = {idn}\n"
+    return (f"some ngspice chatter\nq0_fc = {q0}\niup_ua = {iup}\nidn_ua = {idn}\nservo_mv = {servo}\n"
             f"tend_s = {tend}\nmore chatter\n")
 
 
@@ -44,10 +44,11 @@ def test_seed_figures_sign_follows_charge():
 
 
 @pytest.mark.parametrize("text", [
-    "q0_fc = 0.5\niup_ua = 50\ntend_s = 1e-8\n",                        # idn missing
-    "q0_fc = 0.5\niup_ua = 50\nidn_ua = fifty\ntend_s = 1e-8\n",         # garbled
-    "q0_fc = 0.5\niup_ua = 50\nidn_ua = nan\ntend_s = 1e-8\n",           # not finite
-    "q0_fc = 0.5\nq0_fc = 0.6\niup_ua = 50\nidn_ua = 50\ntend_s = 1e-8\n",  # printed twice
+    "q0_fc = 0.5\niup_ua = 50\nservo_mv = 1\ntend_s = 1e-8\n",                        # idn missing
+    "q0_fc = 0.5\niup_ua = 50\nidn_ua = fifty\nservo_mv = 1\ntend_s = 1e-8\n",         # garbled
+    "q0_fc = 0.5\niup_ua = 50\nidn_ua = nan\nservo_mv = 1\ntend_s = 1e-8\n",           # not finite
+    "q0_fc = 0.5\nq0_fc = 0.6\niup_ua = 50\nidn_ua = 50\nservo_mv = 1\ntend_s = 1e-8\n",  # printed twice
+    "q0_fc = 0.5\niup_ua = 50\nidn_ua = 50\ntend_s = 1e-8\n",                          # servo missing
     "",                                                                   # empty log
 ])
 def test_parse_rejects_missing_or_garbled(text):
@@ -67,13 +68,15 @@ def test_parse_rejects_ngspice_error():
 
 def test_no_current_fails():
     with pytest.raises(mm.BenchError):
-        mm.seed_figures({"q0_fc": 0.0, "iup_ua": 0.0, "idn_ua": 0.0, "tend_s": mm.STOP})
+        mm.seed_figures({"q0_fc": 0.0, "iup_ua": 0.0, "idn_ua": 0.0, "servo_mv": 0.0, "tend_s": mm.STOP})
 
 
 # ---- over the seeds ----
-def seeds_from(offsets, di=None):
+def seeds_from(offsets, di=None, servo=None):
     di = di or [0.0] * len(offsets)
-    return {k + 1: {"icp_ua": 50.0, "di_pct": d, "offset_ps": o} for k, (o, d) in enumerate(zip(offsets, di))}
+    servo = servo or [0.0] * len(offsets)
+    return {k + 1: {"icp_ua": 50.0, "di_pct": d, "offset_ps": o, "servo_mv": v}
+            for k, (o, d, v) in enumerate(zip(offsets, di, servo))}
 
 
 def test_statistics_known_answer():
@@ -85,6 +88,26 @@ def test_statistics_known_answer():
     assert st["mm_di_mean_pct"] == pytest.approx(0.0)
     assert st["mm_di_sigma_pct"] == pytest.approx(math.sqrt(16 / 3))
     assert st["mm_seeds"] == 4
+
+
+def test_servo_offset_statistics_known_answer():
+    # servo offsets -2, -4, -6, -8 mV: mean -5, sample sigma sqrt(20/3); |mean| + 3 sigma; the largest magnitude
+    st = mm.statistics(seeds_from([0.0] * 4, servo=[-2.0, -4.0, -6.0, -8.0]))
+    assert st["mm_servo_mean_mv"] == pytest.approx(-5.0)
+    assert st["mm_servo_sigma_mv"] == pytest.approx(math.sqrt(20 / 3))
+    assert st["mm_servo_3s_mv"] == pytest.approx(5.0 + 3 * math.sqrt(20 / 3))
+    assert st["mm_servo_max_mv"] == pytest.approx(8.0)
+
+
+def test_seed_keeps_servo_offset():
+    fig = mm.seed_figures(mm.parse_figures(log(servo=-15.8)))
+    assert fig["servo_mv"] == pytest.approx(-15.8)
+
+
+def test_deck_reads_servo_offset_at_operating_point():
+    lines = mm.deck(9, "01", "/h/header.sp", "/h/netlist.sp").splitlines()
+    assert "let sv = v(xcp.dummy) - v(vctrl)" in lines
+    assert "let servo_mv = sv[0]*1e3" in lines
 
 
 def test_three_sigma_uses_magnitude_of_mean():
@@ -188,7 +211,8 @@ def test_deck_windows_known_answer():
     # (-0.5 + 0.1 fC); inet both sources on, iup up alone
     assert m["q0"] == pytest.approx(-0.4, abs=1e-9)
     assert m["inet"] == pytest.approx(2.0, abs=1e-9) and m["iup"] == pytest.approx(51.0, abs=1e-9)
-    fig = mm.seed_figures({"q0_fc": m["q0"], "iup_ua": m["iup"], "idn_ua": m["iup"] - m["inet"], "tend_s": mm.STOP})
+    fig = mm.seed_figures({"q0_fc": m["q0"], "iup_ua": m["iup"], "idn_ua": m["iup"] - m["inet"], "servo_mv": 0.0,
+                           "tend_s": mm.STOP})
     assert fig["icp_ua"] == pytest.approx(50.0) and fig["di_pct"] == pytest.approx(4.0)
     assert fig["offset_ps"] == pytest.approx(8.0)       # -0.4 fC at 50 uA: fb 8 ps late delivers nothing
 
