@@ -3,9 +3,11 @@
 * ----------------------------------------------------------------------------
 * method
 *   pump from the real bias, as in the loop; vctrl forced, vctrl = 0.2 + x (vdd - 0.4), x = 0, 1/6 .. 1
-*   one transient per isel setting, vctrl stepped every 30 ns; in each step, after 20 ns idle (the servo settles):
-*     20-22 ns  up and dn on        net = mean current into vctrl, 21-22 ns = Iup - Idn at the servo's vbn
-*     24-25.5   up alone            Iup = mean current into vctrl, 24.8-25.5 ns
+*   one short transient per isel setting and vctrl point, each from its operating point (the servo and the reference
+*   loop settled, as in lock; a 12 pF dummy node follows a vctrl step of 50 mV in tens of ns, so the points are not
+*   stepped in one run: doc/failures.md, Pump):
+*     1-3 ns      up and dn on        net = mean current into vctrl, 2-3 ns = Iup - Idn at the servo's vbn
+*     3.5-5 ns    up alone            Iup = mean current into vctrl, 4.3-5 ns
 *   Idn = Iup - net, Icp = (Iup + Idn) / 2; dn alone would rail the dummy node and move vbn, so it is not read
 * figures
 *   icpNN_ua        Icp at vdd/2, isel1 isel0 = NN; icp_ua = icp01_ua
@@ -29,9 +31,9 @@ vpd pd 0 0
 xbias pd i_cp i_amp i_vco vcal vdd 0 bias
 * vco_vi's diode on i_vco, as in the loop
 Nvco i_vco i_vco vdd vdd pmos_lvt nfin=2 l=42n
-* switch patterns, a 30 ns step
-vp1 p1 0 dc 0 pulse(0 {vdd} 20n 20p 20p 2n 30n)
-vp2 p2 0 dc 0 pulse(0 {vdd} 24n 20p 20p 1.5n 30n)
+* switch patterns of one point's transient
+vp1 p1 0 dc 0 pulse(0 {vdd} 1n 20p 20p 2n 10n)
+vp2 p2 0 dc 0 pulse(0 {vdd} 3.5n 20p 20p 1.5n 10n)
 bup up 0 v = v(p1) + v(p2)
 bupb upb 0 v = v(vdd) - v(p1) - v(p2)
 bdn dn 0 v = v(p1)
@@ -39,10 +41,8 @@ bdnb dnb 0 v = v(vdd) - v(p1)
 ven en 0 {vdd}
 vs0 isel0 0 {vdd}
 vs1 isel1 0 0
-* x: 0, 1/6 .. 1 in seven steps of 1 ns ramps: small steps, which the servo and the reference loop settle within
-* the 20 ns idle (steps of 0.13 V left Icp up to 3% off: doc/failures.md)
-vx x 0 dc 0.5 pwl(0 0 30n 0 31n 0.16667 60n 0.16667 61n 0.33333 90n 0.33333 91n 0.5 120n 0.5 121n 0.66667
-+ 150n 0.66667 151n 0.83333 180n 0.83333 181n 1)
+* x: 0, 1/6 .. 1, set point by point
+vx x 0 dc 0.5
 bvc vcs 0 v = 0.2 + v(x)*(v(vdd) - 0.4)
 vm vctrl vcs 0
 xcp up upb dn dnb en isel0 isel1 i_cp i_amp vctrl vddc 0 cp
@@ -77,48 +77,54 @@ foreach sel 01 00 10 11
     alter vs1 dc = $vhs
     alter vs0 dc = $vhs
   end
-  set np = 7
-  let tstop = $np*30e-9
-  set ts = $&tstop
-  * steps of 100 ps at most through the idle (the currents are read as 0.7-1 ns means; 50 ps against 100 ps:
-  * doc/ci-budget.md)
-  tran 1p $ts 0 100p
-  let tend = time[length(time)-1]
-  let ok1 = $okrun*(tend gt ($ts - 0.1e-9))
-  set okrun = $&ok1
-  let icpv = vector($np)
-  let netv = vector($np)
-  let k = 0
-  while k < $np
-    let t1 = k*30e-9 + 21e-9
-    let t2 = k*30e-9 + 22e-9
-    let t3 = k*30e-9 + 24.8e-9
-    let t4 = k*30e-9 + 25.5e-9
-    meas tran qn avg i(vm) from=$&t1 to=$&t2
-    meas tran qu avg i(vm) from=$&t3 to=$&t4
-    let netv[k] = qn
-    let icpv[k] = qu - qn/2
-    let k = k + 1
+  * one point a transient, each from its operating point; the figures kept in variables (each tran is a new plot)
+  set mmax = 0
+  set icpmax = 0
+  set icpmin = 1
+  foreach k 0 1 2 3 4 5 6
+    let xk = $k/6
+    set xs = $&xk
+    alter vx dc = $xs
+    * steps of 20 ps at most (the currents are read as 0.7-1 ns means)
+    tran 1p 5n 0 20p
+    let tend = time[length(time)-1]
+    let ok1 = $okrun*(tend gt 4.99e-9)
+    set okrun = $&ok1
+    meas tran qn avg i(vm) from=2n to=3n
+    meas tran qu avg i(vm) from=4.3n to=5n
+    let icpk = qu - qn/2
+    let mmk = abs(qn)/icpk*100
+    let m1 = max($mmax, mmk)
+    set mmax = $&m1
+    let m2 = max($icpmax, icpk)
+    set icpmax = $&m2
+    let m3 = min($icpmin, icpk)
+    set icpmin = $&m3
+    let icpk_ua = icpk*1e6
+    let netk_ua = qn*1e6
+    echo "point isel $sel x $xs icp_ua $&icpk_ua net_ua $&netk_ua"
+    if $k = 0
+      set icplo = $&icpk_ua
+    end
+    if $k = 3
+      set icpmid = $&icpk_ua
+    end
+    if $k = 6
+      set icphi = $&icpk_ua
+    end
   end
-  let mmv = abs(netv)/icpv*100
-  let mmax = vecmax(mmv)
-  let wm = max($worstmm, mmax)
+  let wm = max($worstmm, $mmax)
   set worstmm = $&wm
-  let icpmid = icpv[3]*1e6
-  echo "icp{$sel}_ua = $&icpmid"
-  echo "mismatch{$sel}_pct = $&mmax"
+  echo "icp{$sel}_ua = $icpmid"
+  echo "mismatch{$sel}_pct = $mmax"
   if $sel = 01
-    let flat = (vecmax(icpv) - vecmin(icpv))/(vecmax(icpv) + vecmin(icpv))*100
+    let flat = ($icpmax - $icpmin)/($icpmax + $icpmin)*100
     echo "icp_flat_pct = $&flat"
-    let icp_lo = icpv[0]*1e6
-    let icp_hi = icpv[6]*1e6
-    echo "icp_low_ua = $&icp_lo"
-    echo "icp_high_ua = $&icp_hi"
-    let icp_ua = icpmid
-    echo "icp_ua = $&icp_ua"
-    let icp_r1_v = icpmid*1e-6*13.8e3*$rsv
+    echo "icp_low_ua = $icplo"
+    echo "icp_high_ua = $icphi"
+    echo "icp_ua = $icpmid"
+    let icp_r1_v = $icpmid*1e-6*13.8e3*$rsv
     echo "icp_r1_v = $&icp_r1_v"
-    print icpv netv
   end
 end
 echo "mismatch_pct = $worstmm"
@@ -147,7 +153,7 @@ let sr = (v(i_cp) - v(vctrl))*1e3
 print v(vctrl) so sr v(xcp.vbn) v(xcp.vbp)
 echo "servo_offset_mv = $&servo_offset_mv"
 * ---- power: locked periods at 250 MHz, isel 01, vctrl = vdd/2 ----
-alter @vx[pwl] = [ 0 0.5 1n 0.5 ]
+alter vx dc = 0.5
 alter @vp1[pulse] = [ 0 $vhs 1n 10p 10p 35p 4n ]
 alter @vp2[pulse] = [ 0 0 1n 10p 10p 35p 4n ]
 tran 1p 17n 0 5p

@@ -121,24 +121,30 @@ Rrd rd vss {20Meg*rscale} $ bleed, as above, with both halves' currents away fro
 Rzp vbp vbpz {2k*rscale} $ zero of the reference loop, as the servo's: crossing near 50 MHz
 Cvbp vbpz vdd {4p*cscale} $ integrator of the reference loop, to vdd (the sources' gate moves with it)
 * ---- servo: vbn such that the idle up and dn currents balance in the dummy node at vctrl ----
-Cdum dummy vss {100f*cscale} $ dummy node: 25 uA for 40 ps is 10 mV; with the sources' 80 k (isel 00) its pole is 17 MHz
-Nstn stn vna vss vss nmos_lvt nfin=1 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ NMOS pair's tail, 1.25 uA
-Nsn1 sa1 dummy stn vss nmos_lvt nfin=16 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ + input (dummy up: more dn current), 16 fins in weak inversion: the servo's random offset is what dummy and vctrl differ by at each swap (4 fins: 3.3 ps sigma of the pump's offset, 16 fins: 1.7 ps); l = 252n for little DIBL; alive above about 0.3 V
-Nsn2 sa2 vctrl stn vss nmos_lvt nfin=16 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ - input
-Nsa1 sa1 sa1 vdd vdd pmos_lvt nfin=8 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ folds the NMOS pair's current: diode, 8 fins for the offset, as the pair
-Nsc1 vbn sa1 vdd vdd pmos_lvt nfin=8 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ its copy, into the output
-Nsa2 sa2 sa2 vdd vdd pmos_lvt nfin=8 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ folds the other side: diode
-Nsc2 sd sa2 vdd vdd pmos_lvt nfin=8 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ its copy, into the output mirror's diode
-Nstp stp i_amp vdd vdd pmos_lvt nfin=1 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ PMOS pair's tail, 1.25 uA
-Nsp1 sd dummy stp vdd pmos_lvt nfin=16 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ + input: alive below about 0.4 V
-Nsp2 vbn vctrl stp vdd pmos_lvt nfin=16 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ - input
-Nsq1 sd sd vss vss nmos_lvt nfin=8 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ output mirror at the dn sources' length and near their density: its rest point is vbn at every corner and end of the window (a plain mirror: 17 mV of offset fast-hot); 8 fins for the offset
-Nsq2 vbn sd vss vss nmos_lvt nfin=8 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ output mirror, out of vbn
+Cdum dummy vss {15p*cscale} $ dummy node: an unpaired 1.2 ns up pulse at isel 11 takes 160 fC from it at ff (133 uA), 13 mV on ff's 12 pF; held within 20 mV of vctrl (R5-4; 100 fF moved 47 mV a 100 ps pulse). Ideal; area at the kit's MOS-capacitor density in doc/pump.md
+Nstn stn vna vss vss nmos_lvt nfin=4 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ NMOS pair's tail, 5 uA (4 fins on the 1.25 uA diode): the servo's devices have four times their fins and four times the current, so every density, rest point and inner pole stays where it was
+Nsn1 sa1 dummy stn vss nmos_lvt nfin=64 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(64), 1)} $ + input (dummy up: more dn current), 64 fins in weak inversion: the servo's random offset is dummy - vctrl at rest (R5-3: 7.4 mV sigma over 16 seeds at tt with 16-fin pairs and plain 8-fin mirrors); l = 252n for little DIBL; alive above about 0.3 V
+Nsn2 sa2 vctrl stn vss nmos_lvt nfin=64 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(64), 1)} $ - input
+Nsa1 sa1 sa1 sra1 vdd pmos_lvt nfin=32 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ folds the NMOS pair's current: diode, 32 fins, 16 k in its source (gm R about 1): its share of the offset halves (0.21 against 0.42 mV a mV of its VT, hand sensitivity runs at tt)
+Nsc1 vbn sa1 src1 vdd pmos_lvt nfin=32 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ its copy, into the output; 16 k as the diode's
+Nsa2 sa2 sa2 sra2 vdd pmos_lvt nfin=32 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ folds the other side: diode, as Nsa1
+Nsc2 sd sa2 src2 vdd pmos_lvt nfin=32 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ its copy, into the output mirror's diode
+Nstp stp i_amp vdd vdd pmos_lvt nfin=4 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ PMOS pair's tail, 5 uA (4 fins on i_amp's 4-fin diode), as Nstn
+Nsp1 sd dummy stp vdd pmos_lvt nfin=64 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(64), 1)} $ + input: alive below about 0.4 V; 64 fins, as Nsn1
+Nsp2 vbn vctrl stp vdd pmos_lvt nfin=64 l=252n delvtrand={mm*agauss(0, 0.010/sqrt(64), 1)} $ - input
+Nsq1 sd sd sq1s vss nmos_lvt nfin=32 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ output mirror at the dn sources' length: its rest point is vbn at every corner and end of the window (a plain mirror: 17 mV of offset fast-hot); 32 fins and 8 k in its source for the offset, of which it was the largest share (3.7 of 6.6 mV sigma with 8 fins and none)
+Nsq2 vbn sd sq2s vss nmos_lvt nfin=32 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ output mirror, out of vbn; 8 k as the diode's
+Rsa1s vdd sra1 {16k*rscale} $ degeneration of the fold mirrors: 2.5 uA drops 40 mV, about 1/gm
+Rsc1s vdd src1 {16k*rscale} $ as above
+Rsa2s vdd sra2 {16k*rscale} $ as above
+Rsc2s vdd src2 {16k*rscale} $ as above
+Rsq1s sq1s vss {8k*rscale} $ degeneration of the output mirror: 5 uA drops 40 mV, about 1/gm
+Rsq2s sq2s vss {8k*rscale} $ as above
 Rsa1 sa1 vss {20Meg*rscale} $ bleed, 20 nA: no gate on a node that only leakage sets when the NMOS pair is off (slow-cold op, doc/failures.md)
 Rsa2 sa2 vss {20Meg*rscale} $ bleed, as above
 Rsd sd vdd {20Meg*rscale} $ bleed, as above, with both halves' currents away from the diode
-Rz vbn vbz {2k*rscale} $ zero of the servo: gm 30 uS x 2 k x 50 (gm/gds of a source) puts the loop's crossing 3x above the dummy pole, margin 86 deg (isel 00) to 98 (11)
-Cvbn vbz vss {4p*cscale} $ integrator of the servo; with Rz the zero sits at 20 MHz
+Rz vbn vbz {7.5k*rscale} $ zero of the servo: with the 15 pF dummy node the loop has two integrators; the zero at 2.1 MHz sits below the crossing, 3.7 to 51 MHz over isel 00 and 11 and the corners, margin 70 deg or more (bench cp_pulse)
+Cvbn vbz vss {10p*cscale} $ integrator of the servo; with Rz the zero sits at 2.1 MHz. Ideal; area in doc/pump.md
 * ---- wire loads ----
 Cw_enb enb vss {0.15f*wirex*cscale}
 Cw_isel0b isel0b vss {0.15f*wirex*cscale}

@@ -551,3 +551,22 @@ def test_jitter_budget_at_the_rows_corners():
     for bad in ("2", "yes", ""):
         with pytest.raises(BenchError, match="SIGNOFF_JITTER"):
             model.jitter_here("tt", {"SIGNOFF_JITTER": bad})
+
+
+def test_pump_deck_one_transient_a_point_from_its_operating_point():
+    # each vctrl point its own short transient (the servo settled at its op, as in lock), read inside it
+    class B:
+        vdd = 0.7
+    body, ctl, stop = model.pump_deck(B())
+    pts = model.pump_points(0.7)
+    lines = ctl.splitlines()
+    alters = [l for l in lines if l.startswith("alter vcs dc = ")]
+    assert [float(l.split("= ")[1]) for l in alters] == pytest.approx(pts)
+    assert sum(1 for l in lines if l.startswith("tran ")) == len(pts)
+    assert stop == model.PUMP_T and lines[-1] == "echo tend_s = $tmin"
+    for l in lines:
+        if l.startswith("meas tran"):
+            a, b = (float(x.rstrip("n")) * 1e-9 if x.endswith("n") else float(x) for x in
+                    (l.split("from=")[1].split()[0], l.split("to=")[1]))
+            assert 0 < a < b <= model.PUMP_T + 1e-15
+    assert "vcs vcs 0 dc" in body and "pwl" not in body.split("vcs vcs 0")[1].splitlines()[0]

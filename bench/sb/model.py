@@ -48,9 +48,9 @@ TMAX_DIV = 3e-12         # div run's largest step below DIV_VDD of supply (tt, s
 TMAX_DIV_FAST = 2e-12    # at or above DIV_VDD (ff): 3 ps stopped the ring there (doc/failures.md, CI budget)
 DIV_VDD = 0.72
 DIV_EDGE = 1             # div run: the delay at fb's second edge, a whole period after the release's first
-PUMP_STEP = 30e-9        # pump run: one vctrl point, as bench cp's step
-PUMP_IDLE = 20e-9        # idle at each point before up and dn: the servo and the reference loop settle (bench cp)
-PUMP_RAMP = 1e-9         # vctrl ramp between points
+PUMP_T = 5e-9            # pump run: one transient a vctrl point, each from its operating point, as bench cp's: the
+                         # servo and the reference loop settled as in lock (the pump's 12 pF dummy node follows a
+                         # vctrl step in tens of ns, so points stepped in one run read unsettled: doc/failures.md, Pump)
 PUMP_DV = 0.01           # lpf switches: vctrl forced 10 mV above vcal
 MODEL_ROWS = ["lock_ns", "relock_ns", "code_excess_mhz", "cal_ns", "bw_min_mhz", "bw_max_mhz", "pm_min_deg",
               "span_bw_min_mhz", "span_bw_max_mhz", "span_pm_min_deg", "gain_span_min", "gain_span_max"]
@@ -166,22 +166,18 @@ def pump_points(vdd):
 
 def pump_deck(b):
     """Pump currents over vctrl at the default isel as bench cp reads them: bias and vco_vi on i_vco as in the
-    loop, vctrl held by a source at each point; in each PUMP_STEP after PUMP_IDLE idle (the servo settles as in
-    lock) up and dn on together (net = Iup - Idn at the servo's vbn), then up alone (Iup). dn alone would rail
-    the dummy node and move vbn (DC sweeps read 19..436 uA sunk at ss: doc/failures.md, Model bench)."""
+    loop, vctrl held by a source; one transient of PUMP_T a point, each from its operating point (the servo settled
+    as in lock): up and dn on together 1-3 ns (net = Iup - Idn at the servo's vbn, mean 2-3 ns), then up alone
+    3.5-5 ns (Iup, mean 4.3-5 ns). dn alone would rail the dummy node and move vbn (DC sweeps read 19..436 uA sunk
+    at ss: doc/failures.md, Model bench). The end time echoed is the shortest of the points' runs."""
     pts = pump_points(b.vdd)
-    pwl = [f"0 {pts[0]:.6g}"]
-    for k, v in enumerate(pts[1:], 1):
-        pwl.append(f"{k * PUMP_STEP:.6g} {pts[k - 1]:.6g} {k * PUMP_STEP + PUMP_RAMP:.6g} {v:.6g}")
-    stop = len(pts) * PUMP_STEP
-    i0, i1 = PUMP_IDLE, PUMP_IDLE + 2e-9
     body = f"""vdd vdd 0 {{vdd}}
 vpd pd 0 0
 xbias pd i_cp i_amp i_vco vcal vdd 0 bias
 xvi pd vcal i_vco vtp vtn vdd 0 vco_vi
-* up and dn together {i0 * 1e9:g}-{i1 * 1e9:g} ns, up alone {i1 * 1e9 + 2:g}-{i1 * 1e9 + 3.5:g} ns of each step
-vp1 p1 0 dc 0 pulse(0 {b.vdd} {i0:.6g} 20p 20p 2n {PUMP_STEP:.6g})
-vp2 p2 0 dc 0 pulse(0 {b.vdd} {i1 + 2e-9:.6g} 20p 20p 1.5n {PUMP_STEP:.6g})
+* up and dn together 1-3 ns, up alone 3.5-5 ns of each point's transient
+vp1 p1 0 dc 0 pulse(0 {b.vdd} 1n 20p 20p 2n 10n)
+vp2 p2 0 dc 0 pulse(0 {b.vdd} 3.5n 20p 20p 1.5n 10n)
 bup up 0 v = v(p1) + v(p2)
 bupb upb 0 v = {b.vdd} - v(p1) - v(p2)
 bdn dn 0 v = v(p1)
@@ -189,27 +185,24 @@ bdnb dnb 0 v = {b.vdd} - v(p1)
 ven en 0 {b.vdd}
 visel0 isel0 0 {circuit.level(b.vdd, ISEL[0])}
 visel1 isel1 0 {circuit.level(b.vdd, ISEL[1])}
-* vctrl held at each point, 1 ns ramps between
-vcs vcs 0 pwl({" ".join(pwl)})
+* vctrl held at each point in turn
+vcs vcs 0 dc {pts[0]:.6g}
 vm vcp vcs 0
 xcp up upb dn dnb en isel0 isel1 i_cp i_amp vcp vdd 0 cp
 .options method=gear chgtol=1e-16"""
-    ctl = f"""tran 1p {stop:.6g} 0 50p
-let tend = time[length(time)-1]
-echo tend_s = $&tend
-let k = 0
-while k < {len(pts)}
-  let t1 = k*{PUMP_STEP:.6g} + {i0 + 1e-9:.6g}
-  let t2 = k*{PUMP_STEP:.6g} + {i1:.6g}
-  let t3 = k*{PUMP_STEP:.6g} + {i1 + 2.8e-9:.6g}
-  let t4 = k*{PUMP_STEP:.6g} + {i1 + 3.5e-9:.6g}
-  meas tran qn avg i(vm) from=$&t1 to=$&t2
-  meas tran qu avg i(vm) from=$&t3 to=$&t4
-  meas tran qv avg v(vcp) from=$&t1 to=$&t4
-  echo pump_point = $&k $&qv $&qu $&qn
-  let k = k + 1
-end"""
-    return body, ctl, stop
+    lines = ["set tmin = 1"]
+    for k, v in enumerate(pts):
+        lines += [f"alter vcs dc = {v:.6g}",
+                  f"tran 1p {PUMP_T:.6g} 0 20p",
+                  "let tend = time[length(time)-1]",
+                  "let tm = min($tmin, tend)",
+                  "set tmin = $&tm",
+                  "meas tran qn avg i(vm) from=2n to=3n",
+                  f"meas tran qu avg i(vm) from=4.3n to={PUMP_T:.6g}",
+                  f"meas tran qv avg v(vcp) from=2n to={PUMP_T:.6g}",
+                  f"echo pump_point = {k} $&qv $&qu $&qn"]
+    lines.append("echo tend_s = $tmin")
+    return body, "\n".join(lines), PUMP_T
 
 
 def lpf_deck(b):

@@ -52,7 +52,7 @@ KICK_NODE = "r0"
 # source and the servo runs open-loop, amplifying the dummy's leakage noise; in lock the servo's loop is closed
 # and its own noise moves the dummy node, not the output current
 CP_SERVO = ["nstn", "nsn1", "nsn2", "nsa1", "nsc1", "nsa2", "nsc2", "nstp", "nsp1", "nsp2", "nsq1", "nsq2",
-            "rsa1", "rsa2", "rsd", "rz"]
+            "rsa1s", "rsc1s", "rsa2s", "rsc2s", "rsq1s", "rsq2s", "rsa1", "rsa2", "rsd", "rz"]
 CP_DUMMY_SWITCHES = [f"nt{u}{s}{t}" for u in "abc" for s in "vw" for t in "np"]
 ROWS = ["jitter_ps", "jitter_ring_ps", "jitter_vcovi_ps", "jitter_bias_ps", "jitter_cp_ps", "jitter_r1_ps"]
 
