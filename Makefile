@@ -12,6 +12,7 @@
 #   make cal-corners  bench cal (the band calibration on transistors) at tt, ss and ff, recorded in doc/cal.md
 #   make jitter-budget  bench model with its noise runs at CORNER (tt, ff: the rows read ss; doc/jitter.md)
 #   make flow     sb_ctrl through the stock OpenROAD flow (bench flow outside signoff), into build/flow/
+#   make pulse-plot  bench cp_pulse at tt and its plot, doc/plots/pulse_tt.png
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 CONFIGS := $(wildcard signoff/*.toml)
@@ -34,6 +35,12 @@ behavioural:
 plots:
 	python3 bench/plot_tuning.py build/signoff/saved_band.sim.osc/spec/osc/tt doc/plots/tuning_tt.png
 	python3 bench/plot_lock.py build/signoff/saved_band.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+
+# The pump under a pulse train at tt (bench cp_pulse) and its committed plot
+.PHONY: pulse-plot
+pulse-plot:
+	signoff sim signoff/saved_band.toml cp_pulse --corner tt
+	python3 bench/plot_pulse.py build/signoff/saved_band.sim.cp_pulse/spec/cp_pulse/tt doc/plots/pulse_tt.png
 
 tables: $(foreach c,$(CORNERS),build/tables/gmid-$(c).txt build/tables/delay-$(c).txt)
 

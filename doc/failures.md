@@ -296,6 +296,39 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
 - **A comment claimed 2 fins where 1 is built.** spice/cp.sp Nbu11p/n said "2 fins (was 1 ...)". The design's own
   record (above: widened driver stages moved the zero-charge point 3.7-6.2 ps) keeps 1 fin; the comment now says so.
 
+- **The dummy node swung 47 mV for a 100 ps pulse; fractional pulses would move it far more (R5-4).** Runs: R5-3's
+  (a 100 ps up pulse at 50 uA, Cdum 100 fF). Cause: Cdum was sized for 25 uA over 40 ps (10 mV); during an unpaired
+  up pulse the dn sources keep drawing from the dummy node, 160 fC for 1.2 ns at isel 11 at ff. Attempts: (1)
+  Cdum 12 pF, Rz 6 k, Cvbn 12 pF (a hand .ac of the servo's loop at tt: 6.7 / 25 MHz, margin 73 / 85 deg at isel
+  00 / 11): cp_pulse@tt (signoff sim, 2026-12-21 14:16, 48 periods, 4 ps step) swung 13.29 mV at isel 11; by
+  charge over capacitance, ff's 133 uA on its 9.6 pF would swing about 22 mV (row 20; not run at ff). (2) Kept:
+  Cdum 15 pF, Rz 7.5 k, Cvbn 10 pF: 10.60 / 10.02 / 13.49 mV at tt / ss / ff, the charge's memory of the pulse
+  before 0.25% at most, margin 70 deg or more (cp_pulse, signoff sim, 2026-12-21 14:36-14:45). A buffer onto the
+  dummy node and a third switch position were compared and not built (doc/pump.md, the choice).
+- **Servo offset 23.5 mV at 3 sigma over the sixteen seeds (R5-3; row 10 mV).** Run: pfd_cp_mm@tt (signoff sim,
+  2026-12-21 14:04, the servo with 16-fin pairs and plain 8-fin mirrors, 1.25 uA tails): sigma 7.40 mV, mean
+  +1.27 mV, largest 15.09 mV. Cause, found by hand sensitivity runs (each servo device's VT moved 1 mV in turn,
+  operating point at tt, vdd/2): the output mirror Nsq1/Nsq2 3.7 mV of sigma each, the four fold mirrors 1.5 mV
+  each, the four input devices 1.1-1.4 mV each; 6.6 mV in all. Tried: (A) every servo device at eight times its
+  fins, the same current: the systematic offset (mm = 0) rose to 14.0 mV at ss at the window's bottom (row
+  cp_offset_dummy 10 mV), as the lower densities moved the output mirror's rest point off the dn sources' gate
+  voltage; (C) A with the output mirror at l = 252n: 12.3 mV there; (B) A with four times the tail current:
+  systematic 6.0 mV at most, but eight times the fins at four times the current halves the amplifier's inner
+  poles and quadruples the transconductance, so the 15 pF node's zero would need about four times Cvbn (hand
+  estimate; not built). Fix (D): four times the fins and four times the current (every density as before), and
+  16 k / 8 k in the fold and output mirrors' sources (about 1/gm: their share halves): systematic 0.4-2.4 mV over
+  the window at tt, ss, ff, sensitivity sigma 1.87 mV at tt; pfd_cp_mm: sigma 1.87 / 1.83 / 1.84 mV, 5.70 /
+  5.59 / 5.59 mV at 3 sigma at tt / ss / ff (signoff sim, 2026-12-21 14:40-14:44), and the zero-charge offset
+  3.48 / 5.17 / 2.25 ps at 3 sigma (7.13 ps at tt before).
+- **Bench cp read Icp 14.6 uA and 181% mismatch with a 12 pF dummy node.** Run: cp@tt (signoff sim, 2026-12-21
+  about 14:20, vctrl stepped 1/6 of the window every 30 ns, 20 ns idle before each reading). Cause: the dummy node
+  follows a 50 mV step of vctrl only through the sources' own current (25 uA into 12 pF, 2.1 mV/ns, at isel 00)
+  and then the servo's slow zero (Rz Cvbn, 72 ns); each point was read before vbn had settled, and only the first
+  point, from the operating point, read right (net 0.04 uA). Fix: one short transient a point, each from its own
+  operating point (the idle state of lock), in bench cp and in the model's pump run (bench/sb/model.py): cp@tt
+  mismatch 0.087%, Icp 50.79 uA. The old pump under the new reading gives 0.92% where the stepped bench gave 1.33%:
+  its small steps were not quite settled either.
+
 ## Counting: div23, divider, cnt_gate, tff, ripple
 
 - **Plain TSPC divider fails below 0.85 GHz at ss (a limit, kept).** Run: bench/div_limits.sp by hand at ss

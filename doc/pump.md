@@ -16,42 +16,154 @@ at vctrl. Units: A 25 uA always, B 25 uA with isel0, C 50 uA with isel1.
   the dummy node at vctrl by setting vbn, so the idle up and dn currents balance. At lock both pulses go to
   vctrl together and the same balance holds there. The dn side needs no replica: the main sources balance
   themselves, so their own mismatch does not reach the pump's offset (R3-3).
-- Both amplifiers: rail-to-rail input (NMOS and PMOS pairs, 1.25 uA tails from i_amp; the servo's pairs 16 fins,
-  for its random offset, which dummy and vctrl differ by at each swap), both halves folded into
-  one output mirror of the driven sources' density and length, so that the rest point is the needed gate voltage
-  at every corner and at both ends of the window; output zero 2 kohm and integrator 4 pF.
+- Dummy node: 15 pF (ideal, with the corner's cscale). During an unpaired up pulse the dn sources keep drawing
+  from it; a 1.2 ns pulse at isel 11 takes 160 fC at ff (133 uA), 13 mV on ff's 12 pF (R5-4). It was 100 fF,
+  which a 100 ps pulse at 50 uA moved 47 mV (R5-3's runs).
+- Servo: rail-to-rail input (NMOS and PMOS pairs of 64 fins, l = 252n, 5 uA tails from i_amp), both halves
+  folded into one output mirror of the dn sources' length; fold mirrors 32 fins with 16 kohm in their sources,
+  output mirror 32 fins with 8 kohm (each about 1/gm): four times the fins and four times the current of the
+  first servo, so every density and rest point is as before, and the degeneration halves the mirrors' share of
+  the offset. Output zero Rz = 7.5 kohm and integrator Cvbn = 10 pF: with the 15 pF dummy node the loop has two
+  integrators, and the zero (2.1 MHz) sits below every crossing.
+- Reference amplifier: as the servo was (16-fin pairs, 1.25 uA tails, plain mirrors), output zero 2 kohm and
+  integrator 4 pF.
 - en = 0 steers every source to the dummy node. Every mirror and fold diode carries a 20 Mohm bleed: no gate
   node rests on leakage when an input pair is off (slow-cold).
 
-| figure (bench cp, signoff sim, 2026-12-20) | tt | ss | ff | unit | budget |
-|---|---|---|---|---|---|
-| Icp at isel 01, vctrl = vdd/2 | 50.91 | 42.06 | 66.62 | uA | 50 at tt |
-| Icp at isel 00 / 10 / 11 | 25.46 / 76.34 / 101.77 | 21.21 / 62.92 / 83.76 | 33.30 / 99.91 / 133.19 | uA | 25 / 75 / 100 at tt |
-| Icp x R1 (R1 13.8 kohm x rscale) | 0.703 | 0.697 | 0.736 | V | tt +- 20% |
-| Icp spread over vctrl 0.2 .. vdd - 0.2, +- | 0.45 | 0.91 | 0.59 | % | 2 |
-| up/dn mismatch over the window, worst isel | 1.33 | 1.15 | 1.63 | % | 5 |
-| servo offset (mm = 0) | 2.9 | 5.0 | 2.5 | mV | 10 |
-| reference loop offset (mm = 0) | 2.1 | 2.6 | 2.1 | mV | 10 |
-| leakage into vctrl, en low | 0.055 | 0.34 | 0.10 | nA | 5 |
-| power at isel 01, locked at 250 MHz | 53.7 | 44.8 | 70.5 | uW | 150 |
-| zero-charge offset with mm = 0 (bench pfd_cp) | 0.11 | 1.37 | 0.58 | ps | 5 |
-| charge's departure from a line over +-20 ps (bench pfd_cp) | 0.31 | 3.28 | 0.92 | % | 10 |
+Bench cp reads each vctrl point in its own short transient from that point's operating point (the servo and the
+reference loop settled, as in lock); the model's pump run does the same. A 15 pF dummy node follows a 50 mV step
+of vctrl only at the sources' own current into it, so points stepped in one run read unsettled (doc/failures.md,
+Pump).
 
-Mismatch (bench pfd_cp_mm, signoff sim, 2026-12-20: pfd, cp and bias with mm = 1, seeds 1..16, isel 01, two runs
-side by side). Offset: the phase error, fb after ref positive, at which pfd and pump
-deliver no net charge:
+| figure (bench cp, signoff sim, 2026-12-21: tt 14:39, ss 14:30, ff 14:32) | tt | ss | ff | unit | budget |
+|---|---|---|---|---|---|
+| Icp at isel 01, vctrl = vdd/2 | 50.79 | 41.90 | 66.25 | uA | 50 at tt |
+| Icp at isel 00 / 10 / 11 | 25.40 / 76.18 / 101.58 | 21.14 / 62.66 / 83.42 | 33.13 / 99.38 / 132.50 | uA | 25 / 75 / 100 at tt |
+| Icp x R1 (R1 13.8 kohm x rscale) | 0.701 | 0.694 | 0.731 | V | 0.562 .. 0.843 |
+| Icp spread over vctrl 0.2 .. vdd - 0.2, +- | 0.31 | 0.68 | 0.31 | % | 2 |
+| up/dn mismatch over the window, worst isel | 0.087 | 0.26 | 0.12 | % | 5 |
+| servo offset (mm = 0), largest over the window | 1.30 | 2.36 | 1.08 | mV | 10 |
+| reference loop offset (mm = 0) | 2.08 | 2.60 | 2.05 | mV | 10 |
+| leakage into vctrl, en low | 0.052 | 0.30 | 0.10 | nA | 5 |
+| power at isel 01, locked at 250 MHz | 61.1 | 52.6 | 78.4 | uW | 150 |
+| zero-charge offset with mm = 0 (bench pfd_cp: tt 14:34, ss 14:36, ff 14:37) | 0.42 | 1.15 | 0.072 | ps | 5 |
+| charge's departure from a line over +-20 ps (bench pfd_cp) | 1.16 | 2.65 | 1.10 | % | 10 |
+| bench cp's run: wall / core-minutes (three runs with the crossing rows') | 89 s / 3.94 | 85 s / 4.07 | 109 s / 5.08 | | |
+
+The same bench on the pump before this redesign (100 fF, the first servo; tools/hand at tt, 2026-12-21 14:43)
+reads mismatch 0.92% and servo offset 2.91 mV, power 53.7 uW; the stepped bench had read 1.33% (2026-12-20).
+
+Mismatch (bench pfd_cp_mm, signoff sim, 2026-12-21: tt 14:40, ss 14:42, ff 14:44; pfd, cp and bias with mm = 1,
+seeds 1..16, isel 01, two runs side by side). Offset: the phase error, fb after ref positive, at which pfd and
+pump deliver no net charge. The servo's offset: dummy - vctrl at the operating point (rst high, up = dn = 0, the
+idle state), per seed (R5-3):
 
 | figure | tt | ss | ff | unit | budget |
 |---|---|---|---|---|---|
-| sigma((Iup - Idn) / Icp) | 0.36 | 0.41 | 0.54 | % | 4.2 |
-| zero-charge offset, mean | -0.37 | -1.77 | +0.44 | ps | |
-| zero-charge offset, sigma | 1.99 | 2.07 | 1.79 | ps | |
-| zero-charge offset, abs(mean) + 3 sigma | 6.34 | 7.98 | 5.80 | ps | 10 |
-| worst seed (its offset) | 6 (+3.21 ps) | 3 (-4.78 ps) | 6 (+3.42 ps) | | for the loop's settling run |
-| Icp over the seeds, min .. max | 44.0 .. 58.6 | 37.5 .. 46.5 | 55.8 .. 79.0 | uA | |
-| the bench's own time | 82 | 95 | 104 | s | about 120 at ss |
+| sigma((Iup - Idn) / Icp) | 0.097 | 0.117 | 0.085 | % | 4.2 |
+| zero-charge offset, mean | -0.62 | -1.27 | +0.03 | ps | |
+| zero-charge offset, sigma | 0.95 | 1.30 | 0.74 | ps | |
+| zero-charge offset, abs(mean) + 3 sigma | 3.48 | 5.17 | 2.25 | ps | 10 |
+| worst seed (its offset) | 16 (-2.48 ps) | 16 (-3.57 ps) | 16 (-1.47 ps) | | for the loop's settling run |
+| servo offset, mean | +0.11 | +0.11 | +0.06 | mV | |
+| servo offset, sigma | 1.87 | 1.83 | 1.84 | mV | |
+| servo offset, abs(mean) + 3 sigma | 5.70 | 5.59 | 5.59 | mV | 10 |
+| servo offset, largest over the seeds | 3.46 | 3.44 | 3.41 | mV | |
+| Icp over the seeds, min .. max | 45.1 .. 59.5 | 38.7 .. 47.5 | 57.1 .. 79.9 | uA | |
+| the bench's run: wall / core-minutes | 121 s / 3.96 | 95 s / 3.04 | 149 s / 4.84 | | |
 
-Other isel settings at tt (bench/pfd_cp_mm.py --isel NN, run by hand on a header like tools/hand's, 2026-12-20):
+Before the redesign (pfd_cp_mm@tt, signoff sim, 2026-12-21 14:04, the first servo): servo offset sigma 7.40 mV,
+abs(mean) + 3 sigma 23.46 mV, largest 15.09 mV; zero-charge offset 7.13 ps at 3 sigma, sigma(dI/I) 0.26%. The
+servo's offset was most of the zero-charge offset's spread. The worst seed of the loop's settling run moves from
+3 to 16 at tt.
+
+### Dummy node and servo: the choice (R5-3, R5-4)
+
+Three ways to hold the dummy node within 20 mV of vctrl at the largest pulse, an unpaired 1.2 ns up pulse at
+isel 11:
+
+| way | swing | settling after a pulse | area | power | offset | kept |
+|---|---|---|---|---|---|---|
+| larger Cdum (15 pF), servo re-compensated | 10.6 / 10.0 / 13.5 mV at tt / ss / ff (bench cp_pulse) | the next pulse's charge depends on the one before by 0.25% at most (row 1%) | 25 pF more of ideal capacitor (Cdum 15 pF, Cvbn 10 pF): about 530 um2 at 47 fF/um2 | +7.4 uW at tt (the servo's tails, 4 x 1.25 uA more) | servo's own, 5.7 mV at 3 sigma | yes |
+| a buffer from vctrl onto the dummy node | within the buffer's output impedance | the buffer's | small capacitors | a class-A buffer that sinks the dn sources' 133 uA at ff within 20 mV needs about that much bias: about 98 uW at 0.735 V, the pump then about 170 uW at ff (row 150) | the buffer's offset lands on dummy - vctrl; and the buffer takes up the idle imbalance that the servo reads, so the servo would have to read the buffer's current instead | no (hand estimate, not built) |
+| the steered-off current kept off the node (a third switch position during the other side's unpaired pulse) | none on the dummy node | moves to the third node, which must itself sit within 20 mV of vctrl (its drains' charge returns at each swap): the same problem again | small | small | eight more switch pairs in the timing path; widened drivers once moved the zero-charge point 4-6 ps (doc/failures.md, Pump) | no (not built) |
+
+The kept way costs area and nothing that the rows judge. Its servo has two integrators (the dummy node, and Cvbn
+behind the amplifier's transconductance), so Rz puts a zero below the crossing: the crossing moves with the dn
+sources' transconductance, four times from isel 00 to 11 and about four from ss to ff, and Rz Cvbn (75 ns) is
+the slow part of its settling.
+
+Servo loop gain (bench cp_pulse's loop runs: subckt cp copied with the dn sources' gate node on vbnx, 1 GH to vbn
+and 1 F to the AC source; idle, vctrl = vdd/2; signoff sim, 2026-12-21: tt 14:45, ss 14:36, ff 14:38):
+
+| | tt | ss | ff | unit | budget |
+|---|---|---|---|---|---|
+| crossing, isel 00 / 11 | 6.66 / 25.39 | 3.67 / SS11FC | 13.09 / 50.59 | MHz | |
+| phase margin, isel 00 / 11 | 73.3 / 84.5 | 70.1 / SS11PM | 76.1 / 83.8 | deg | 60 (row cp_servo_margin) |
+
+Capacitor area. The kit under $PDK_ROOT/asap7 states no MOS-capacitor density in its README or model files; its
+design rule manual is a PDF that this machine has no tool to read as text. The density used here is measured
+from the models and the kit's pitches: a FinFET's gate capacitance per fin at l = 21n (.ac at 1 MHz, TT models,
+25 C, ngspice by hand, 2026-12-21) is 68.9 aF for an NMOS at vgs = 0.7 V (26.7 / 53.5 / 63.6 aF at 0.2 / 0.35 /
+0.5 V), over one fin pitch (27 nm, the models' fpitch) times one gate pitch (54 nm, the width of the stock flow's
+asap7 standard-cell site): 47 fF/um2. A capacitor on a node that sits at vctrl (0.2 .. 0.5 V) is better an NMOS to
+vss beside a PMOS to vdd, 91 to 109 aF for the two over that range: 31 fF/um2 at its lowest.
+
+| capacitor | value | at 47 fF/um2 | at 31 fF/um2 |
+|---|---|---|---|
+| Cdum (dummy node) | 15 pF | 319 um2 | 484 um2 |
+| Cvbn (servo integrator) | 10 pF | 213 um2 | 323 um2 |
+| Cvbp (reference loop integrator) | 4 pF | 85 um2 | 129 um2 |
+| the pump's together | 29 pF | 617 um2 | 936 um2 |
+
+### Pulse trains (bench cp_pulse; R5-4)
+
+The pump from the real bias, as in bench cp, vctrl held at vdd/2 by a source whose current is integrated per
+period (Gear). One deck at isel 00 and one at isel 11, side by side, driven alike: each 4 ns period up rises at its
+start and is high for w_k + 50 ps, dn is high for the last 50 ps (the pfd's reset overlap), as the pfd drives
+the pump when fb lags ref by w_k. w_k: random.Random(20261221), whole ps over 40 .. 1200 ps, written into each
+deck's comment, with 1.2 ns twice in a row at periods 19 and 20; 36 periods, then 40 ns idle. Per period: Q_k,
+the charge into vctrl from 0.3 ns before its start to 0.3 ns before the next, and the largest |dummy - vctrl|.
+Over the 24 periods after the first 12 (the servo's adaptation to the train: every pulse is an up pulse, so it
+lowers the dn sources' idle current by about mean(w) / T): the fit Q_k = q0 + g w_k + h w_(k-1) and its residual.
+Row cp_pulse_memory holds |h| x 1.16 ns within 1% of a 1.2 ns pulse's charge: a memory that is linear in the width
+before only filters the modulator's shaped error by 1 + (h/g) z^-1, so it adds no spur, and at 1% it changes that
+error by 0.09 dB; the residual is the nonlinear part, which the fractional model takes from the table.
+
+| figure (bench cp_pulse, signoff sim, 2026-12-21: tt 14:45, ss 14:36, ff 14:38) | tt | ss | ff | unit | budget |
+|---|---|---|---|---|---|
+| largest abs(dummy - vctrl), isel 11 (row cp_dummy_swing) | 10.60 | 10.02 | 13.49 | mV | 20 |
+| the same over the fitted periods only | 9.96 | 10.02 | 11.41 | mV | |
+| largest abs(dummy - vctrl), isel 00 | 5.53 | 6.53 | 4.98 | mV | |
+| g (charge per width), isel 00 / 11 | 25.40 / 101.98 | 21.14 / 83.59 | 33.16 / 133.63 | uA | |
+| q0, isel 00 / 11 | -0.362 / +0.168 | -0.283 / +0.301 | -0.337 / +0.053 | fC | |
+| charge of a 1.2 ns pulse, isel 00 / 11 | 30.12 / 122.69 | 25.06 / 100.60 | 39.50 / 160.82 | fC | |
+| h, isel 00 / 11 | -0.0016 / +0.115 | -0.012 / -0.0018 | +0.035 / +0.346 | uA | |
+| abs(h) x 1.16 ns against a 1.2 ns pulse's charge, isel 00 / 11 (row cp_pulse_memory: the worse) | 0.006 / 0.108 | 0.057 / 0.002 | 0.103 / 0.249 | % | 1 |
+| fit residual, rms (largest), isel 00 | 0.023 (0.046) | 0.021 (0.041) | 0.024 (0.057) | fC | |
+| fit residual, rms (largest), isel 11 | 0.065 (0.147) | 0.060 (0.115) | 0.081 (0.163) | fC | |
+| the bench's run: wall / core-minutes | 80 s / 2.39 | 86 s / 2.77 | 87 s / 2.80 | | about 3 |
+
+![the dummy node over the train and the charge a period at tt](plots/pulse_tt.png)
+
+The plot (bench/plot_pulse.py, `make pulse-plot`) is of cp_pulse@tt's run above: the dummy node over the whole
+train at both isel settings, then each fitted period's charge against its width.
+
+Largest step 8 ps (Gear, chgtol 1e-16, abstol 1 nA). Convergence pair at tt: the same header and netlist at 4 ps
+(signoff sim cp_pulse@tt, 2026-12-21 14:31, 168 s wall, 5.28 core-minutes) and at 8 ps (bench/cp_pulse.py by hand
+on that run's header and netlist, 14:34, 85 s, 2.42 core-minutes): g 101.98 against 101.985 uA, h 0.106 against
+0.108% at isel 11, the swing 10.596 mV in both, each period's charge within 0.010 fC (isel 00) and 0.032 fC (isel
+11, 0.026% of the largest). Ff runs at 8 ps too (the bench at ff above). Count of periods: at tt's residual
+(0.065 fC rms) and the widths' spread (335 ps rms), 24 fitted periods give h to about 0.05% of the largest
+charge, a twentieth of the row's limit.
+
+Table pulse_charge.csv, in the bench's run folder at each corner (build/signoff/.../cp_pulse/CORNER/), for the
+fractional mode's model: a header line, then one row a fitted period at isel 00 and at isel 11 (24 each), comma
+separated: corner (tt, ss, ff), isel (00 or 11, as text), k (the period, 12 .. 35), w_k_ps (the up pulse's width
+less the 50 ps overlap, whole ps), w_prev_ps (the period before's), q_fc (the charge into vctrl over that period,
+fC, four decimals). The widths are the same at every corner and isel.
+
+Other isel settings at tt, the pump before the dummy node's redesign (bench/pfd_cp_mm.py --isel NN, run by hand on a header like tools/hand's, 2026-12-20):
 
 | isel | Icp nominal | sigma(dI/I) | offset mean | offset sigma | abs(mean) + 3 sigma | worst seed |
 |---|---|---|---|---|---|---|
@@ -66,7 +178,7 @@ The gain's spread over the seeds, sigma 7.1% at tt (5.3% ss, 8.6% ff), was 35.3 
 issue 5 (pfd_cp_mm@tt). With the pump's own mismatch off (cp at mm = 0, an intermediate bias of 16 : 32 fins in its
 i_cp mirror) the bias alone gave 7.4%; that mirror is now 64 : 128 fins.
 
-Crossings of the corners (bench cp, 2026-12-20, final pump). Icp x R1 stays within -3% and +5% of tt at the passive
+Crossings of the corners (bench cp, 2026-12-20, the pump before the dummy node's redesign; the two rows' crossings again with the redesign below). Icp x R1 stays within -3% and +5% of tt at the passive
 crossings, since i_cp = vdd / R_b follows R1 (R3-12):
 
 | crossing | Icp, uA | Icp x R1, V | spread, +- | mismatch | servo / reference offset | note |
@@ -75,6 +187,13 @@ crossings, since i_cp = vdd / R_b follows R1 (R3-12):
 | fast devices, 125 C, 0.665 V (by hand) | 53.03 | 0.732 | 0.81% | 1.2% | 4.0 / 2.1 mV | |
 | slow devices, 125 C, R and C -20% (row icp_flat_slow_low_rc, signoff sim cp --corner ss) | 61.80 | 0.682 | 1.26% | 1.0% | 6.6 / 3.2 mV | 2.8% before the switches' p sides were widened |
 | fast devices, -40 C, 0.735 V, R and C +20% (by hand) | 44.33 | 0.734 | 0.51% | 1.9% | 2.2 / 1.9 mV | |
+
+The redesigned pump at the two crossings that are rows (signoff sim cp --corner ss, 2026-12-21 14:30):
+
+| crossing | Icp, uA | Icp x R1, V | spread, +- | mismatch | servo / reference offset |
+|---|---|---|---|---|---|
+| slow devices, -40 C, 0.665 V, R and C +20% (row cp_run_slow_cold: runs to its end) | 39.83 | 0.660 | 0.23% | 0.069% | 1.16 / 2.10 mV |
+| slow devices, 125 C, R and C -20% (row icp_flat_slow_low_rc) | 61.69 | 0.681 | 1.07% | 0.64% | 3.84 / 3.20 mV |
 
 ## bias: references and vcal
 
