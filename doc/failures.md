@@ -303,7 +303,7 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   00 / 11): cp_pulse@tt (signoff sim, 2026-12-21 14:16, 48 periods, 4 ps step) swung 13.29 mV at isel 11; by
   charge over capacitance, ff's 133 uA on its 9.6 pF would swing about 22 mV (row 20; not run at ff). (2) Kept:
   Cdum 15 pF, Rz 7.5 k, Cvbn 10 pF: 10.60 / 10.02 / 13.49 mV at tt / ss / ff, the charge's memory of the pulse
-  before 0.25% at most, margin 70 deg or more (cp_pulse, signoff sim, 2026-12-21 14:36-14:45). A buffer onto the
+  before 0.25% at most, margin 70 deg or more (cp_pulse, signoff sim, 2026-12-21 14:38-14:52). A buffer onto the
   dummy node and a third switch position were compared and not built (doc/pump.md, the choice).
 - **Servo offset 23.5 mV at 3 sigma over the sixteen seeds (R5-3; row 10 mV).** Run: pfd_cp_mm@tt (signoff sim,
   2026-12-21 14:04, the servo with 16-fin pairs and plain 8-fin mirrors, 1.25 uA tails): sigma 7.40 mV, mean

@@ -74,6 +74,14 @@ Cost in CI: bench model on the copy at tt, ss and ff, as on the clean tree (`/us
 noise runs included, 5:06 wall) and 15.6 at ff (8:41 wall), 34.1 in all; on the clean tree 10.0, 8.5 and 14.8. About
 34 core-minutes a faults run, against about 7.5 for the own test it replaces (bench cp at tt on a clean and on a
 patched copy).
+The patch was made again from the pump of the dummy node's redesign (R5-5: its context had gone stale, so that
+`git apply` refused it and GNU patch took it with fuzz); the planted slip is the same three lines. tests/test_faults.py
+runs `git apply --check` on every patch in tests/faults and fails when git is missing or a patch does not apply.
+Bench model at tt on a copy of this branch (git archive of commit f1ae39b, the patch applied by `git apply`;
+`signoff sim signoff/saved_band.toml model --corner tt`, 14:52 to 14:57, 301 s wall, 8.95 core-minutes) and on the
+clean tree (14:46 to 14:50, 271 s wall, 7.99 core-minutes): icp_ua 100.73 against 50.791 uA, bw_max_mhz **19.52**
+against 10.45 MHz (row 13), pm_min_deg 49.26 against 60.27, span_bw_max_mhz 20.44 against 10.97: the row is still
+missed on the copy. Not rerun at ss and ff.
 The own test (`make fault-pump-model`, tools/fault_pump_model.py, scaling the committed tt parameter file's pump
 tables by bench cp's Icp) is retired: it reused committed parameters, and bench model's own pump run never saw the
 patched pump (design review R4-4).

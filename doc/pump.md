@@ -94,12 +94,12 @@ sources' transconductance, four times from isel 00 to 11 and about four from ss 
 the slow part of its settling.
 
 Servo loop gain (bench cp_pulse's loop runs: subckt cp copied with the dn sources' gate node on vbnx, 1 GH to vbn
-and 1 F to the AC source; idle, vctrl = vdd/2; signoff sim, 2026-12-21: tt 14:45, ss 14:36, ff 14:38):
+and 1 F to the AC source; idle, vctrl = vdd/2; signoff sim, 2026-12-21: tt 14:45, ss 14:52, ff 14:38):
 
 | | tt | ss | ff | unit | budget |
 |---|---|---|---|---|---|
-| crossing, isel 00 / 11 | 6.66 / 25.39 | 3.67 / SS11FC | 13.09 / 50.59 | MHz | |
-| phase margin, isel 00 / 11 | 73.3 / 84.5 | 70.1 / SS11PM | 76.1 / 83.8 | deg | 60 (row cp_servo_margin) |
+| crossing, isel 00 / 11 | 6.66 / 25.39 | 3.67 / 13.57 | 13.09 / 50.59 | MHz | |
+| phase margin, isel 00 / 11 | 73.3 / 84.5 | 70.1 / 84.6 | 76.1 / 83.8 | deg | 60 (row cp_servo_margin) |
 
 Capacitor area. The kit under $PDK_ROOT/asap7 states no MOS-capacitor density in its README or model files; its
 design rule manual is a PDF that this machine has no tool to read as text. The density used here is measured
@@ -130,7 +130,7 @@ Row cp_pulse_memory holds |h| x 1.16 ns within 1% of a 1.2 ns pulse's charge: a 
 before only filters the modulator's shaped error by 1 + (h/g) z^-1, so it adds no spur, and at 1% it changes that
 error by 0.09 dB; the residual is the nonlinear part, which the fractional model takes from the table.
 
-| figure (bench cp_pulse, signoff sim, 2026-12-21: tt 14:45, ss 14:36, ff 14:38) | tt | ss | ff | unit | budget |
+| figure (bench cp_pulse, signoff sim, 2026-12-21: tt 14:45, ss 14:52, ff 14:38) | tt | ss | ff | unit | budget |
 |---|---|---|---|---|---|
 | largest abs(dummy - vctrl), isel 11 (row cp_dummy_swing) | 10.60 | 10.02 | 13.49 | mV | 20 |
 | the same over the fitted periods only | 9.96 | 10.02 | 11.41 | mV | |
@@ -142,7 +142,7 @@ error by 0.09 dB; the residual is the nonlinear part, which the fractional model
 | abs(h) x 1.16 ns against a 1.2 ns pulse's charge, isel 00 / 11 (row cp_pulse_memory: the worse) | 0.006 / 0.108 | 0.057 / 0.002 | 0.103 / 0.249 | % | 1 |
 | fit residual, rms (largest), isel 00 | 0.023 (0.046) | 0.021 (0.041) | 0.024 (0.057) | fC | |
 | fit residual, rms (largest), isel 11 | 0.065 (0.147) | 0.060 (0.115) | 0.081 (0.163) | fC | |
-| the bench's run: wall / core-minutes | 80 s / 2.39 | 86 s / 2.77 | 87 s / 2.80 | | about 3 |
+| the bench's run: wall / core-minutes | 80 s / 2.39 | 81 s / 2.58 | 87 s / 2.80 | | about 3 |
 
 ![the dummy node over the train and the charge a period at tt](plots/pulse_tt.png)
 
