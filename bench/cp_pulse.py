@@ -39,7 +39,7 @@ from pathlib import Path
 import numpy as np
 
 SEED = 20261221          # the width sequence's seed, written into each deck's comment
-PERIODS = 36             # periods driven: WARM, then 24 for the fit (h to 0.05% of the largest charge at tt's residual)
+PERIODS = 36             # periods driven: WARM, then 24 for the fit (h to about 0.03% of the largest charge at tt)
 WARM = 12                # periods before the fit and the table: the servo's adaptation to the train's mean
 RUN_OF_LARGEST = 20      # w_{k-1} = w_k = 1.2 ns here
 T0 = 2e-9                # first period's start: 2 ns of idle after the operating point

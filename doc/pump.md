@@ -125,7 +125,7 @@ the pump when fb lags ref by w_k. w_k: random.Random(20261221), whole ps over 40
 deck's comment, with 1.2 ns twice in a row at periods 19 and 20; 36 periods, then 40 ns idle. Per period: Q_k,
 the charge into vctrl from 0.3 ns before its start to 0.3 ns before the next, and the largest |dummy - vctrl|.
 Over the 24 periods after the first 12 (the servo's adaptation to the train: every pulse is an up pulse, so it
-lowers the dn sources' idle current by about mean(w) / T): the fit Q_k = q0 + g w_k + h w_(k-1) and its residual.
+lowers the dn sources' idle current by about mean(w) / T, 15%): the fit Q_k = q0 + g w_k + h w_(k-1) and its residual.
 Row cp_pulse_memory holds |h| x 1.16 ns within 1% of a 1.2 ns pulse's charge: a memory that is linear in the width
 before only filters the modulator's shaped error by 1 + (h/g) z^-1, so it adds no spur, and at 1% it changes that
 error by 0.09 dB; the residual is the nonlinear part, which the fractional model takes from the table.
@@ -142,7 +142,17 @@ error by 0.09 dB; the residual is the nonlinear part, which the fractional model
 | abs(h) x 1.16 ns against a 1.2 ns pulse's charge, isel 00 / 11 (row cp_pulse_memory: the worse) | 0.006 / 0.108 | 0.057 / 0.002 | 0.103 / 0.249 | % | 1 |
 | fit residual, rms (largest), isel 00 | 0.023 (0.046) | 0.021 (0.041) | 0.024 (0.057) | fC | |
 | fit residual, rms (largest), isel 11 | 0.065 (0.147) | 0.060 (0.115) | 0.081 (0.163) | fC | |
+| after the train, isel 00: dummy - vctrl at the idle's start / largest / at 40 ns | +0.13 / 4.57 / +4.57 | -3.30 / 3.30 / +2.22 | +2.22 / 4.40 / +3.56 | mV | |
+| after the train, isel 11: the same | +2.40 / 5.34 / +4.16 | +0.71 / 5.63 / +5.45 | +2.67 / 4.86 / +2.70 | mV | |
 | the bench's run: wall / core-minutes | 80 s / 2.39 | 81 s / 2.58 | 87 s / 2.80 | | about 3 |
+
+At the crossings where the dummy node sees the most current on the least capacitance, or the servo's zero comes
+nearest its crossing (signoff sim cp_pulse with --at, 2026-12-21):
+
+| crossing | largest abs(dummy - vctrl), isel 11 | memory (row 1%) | servo crossing, isel 00 / 11 | margin, isel 00 / 11 | run: wall / core-minutes |
+|---|---|---|---|---|---|
+| slow devices, 125 C, 0.665 V, R and C -20% (--corner ss --at rscale=0.8 --at cscale=0.8, 15:00) | 16.17 mV | 0.040% | 6.55 / 23.40 MHz | 66.0 / 83.2 deg | 97 s / 2.96 |
+| fast devices, 125 C, 0.665 V, R and C -20% (--corner ff --at temp=125 --at vdd=0.665, 15:02) | 15.46 mV | 0.164% | 8.80 / 32.75 MHz | 70.9 / 83.6 deg | 104 s / 3.26 |
 
 ![the dummy node over the train and the charge a period at tt](plots/pulse_tt.png)
 
@@ -154,8 +164,13 @@ Largest step 8 ps (Gear, chgtol 1e-16, abstol 1 nA). Convergence pair at tt: the
 on that run's header and netlist, 14:34, 85 s, 2.42 core-minutes): g 101.98 against 101.985 uA, h 0.106 against
 0.108% at isel 11, the swing 10.596 mV in both, each period's charge within 0.010 fC (isel 00) and 0.032 fC (isel
 11, 0.026% of the largest). Ff runs at 8 ps too (the bench at ff above). Count of periods: at tt's residual
-(0.065 fC rms) and the widths' spread (335 ps rms), 24 fitted periods give h to about 0.05% of the largest
-charge, a twentieth of the row's limit.
+(0.065 fC rms at isel 11) and the fitted widths' spread (376 ps rms), 24 fitted periods give h to about 0.03% of
+the largest charge (one standard error), a thirtieth of the row's limit.
+
+After the train the dummy node rises a few mV and returns slowly: every pulse of the train was an up pulse, so the
+servo had lowered the dn sources' idle current by about 15% (the widths' mean, 588 ps, over 3.95 ns), and it restores it at the pace of Rz Cvbn (75 ns):
+that step of the servo's loop, 40 ns of it, is the idle at the train's end. In lock up and dn pulses balance on
+average and the servo holds its idle current.
 
 Table pulse_charge.csv, in the bench's run folder at each corner (build/signoff/.../cp_pulse/CORNER/), for the
 fractional mode's model: a header line, then one row a fitted period at isel 00 and at isel 11 (24 each), comma
@@ -188,12 +203,16 @@ crossings, since i_cp = vdd / R_b follows R1 (R3-12):
 | slow devices, 125 C, R and C -20% (row icp_flat_slow_low_rc, signoff sim cp --corner ss) | 61.80 | 0.682 | 1.26% | 1.0% | 6.6 / 3.2 mV | 2.8% before the switches' p sides were widened |
 | fast devices, -40 C, 0.735 V, R and C +20% (by hand) | 44.33 | 0.734 | 0.51% | 1.9% | 2.2 / 1.9 mV | |
 
-The redesigned pump at the two crossings that are rows (signoff sim cp --corner ss, 2026-12-21 14:30):
+The redesigned pump at the four crossings (the first two are rows: signoff sim cp --corner ss, 2026-12-21 14:30):
 
 | crossing | Icp, uA | Icp x R1, V | spread, +- | mismatch | servo / reference offset |
 |---|---|---|---|---|---|
 | slow devices, -40 C, 0.665 V, R and C +20% (row cp_run_slow_cold: runs to its end) | 39.83 | 0.660 | 0.23% | 0.069% | 1.16 / 2.10 mV |
 | slow devices, 125 C, R and C -20% (row icp_flat_slow_low_rc) | 61.69 | 0.681 | 1.07% | 0.64% | 3.84 / 3.20 mV |
+| fast devices, 125 C, 0.665 V, R and C -20% (signoff sim cp --corner ff --at temp=125 --at vdd=0.665, 14:55) | 64.69 | 0.714 | 0.66% | 0.17% | 1.69 / 2.19 mV |
+| fast devices, -40 C, 0.735 V, R and C +20% (signoff sim cp --corner ff --at rscale=1.2 --at cscale=1.2, 14:58) | 44.22 | 0.732 | 0.35% | 0.095% | 0.92 / 1.86 mV |
+
+Power at these four: 42.5 / 76.3 / 80.8 / 52.7 uW (row 150).
 
 ## bias: references and vcal
 
