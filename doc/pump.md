@@ -25,8 +25,8 @@ at vctrl. Units: A 25 uA always, B 25 uA with isel0, C 50 uA with isel1.
   first servo, so every density and rest point is as before, and the degeneration halves the mirrors' share of
   the offset. Output zero Rz = 7.5 kohm and integrator Cvbn = 10 pF: with the 15 pF dummy node the loop has two
   integrators, and the zero (2.1 MHz) sits below every crossing.
-- Reference amplifier: as the servo was (16-fin pairs, 1.25 uA tails, plain mirrors), output zero 2 kohm and
-  integrator 4 pF.
+- Reference amplifier: the same rail-to-rail circuit, unchanged (4-fin pairs, 1.25 uA tails, plain mirrors),
+  output zero 2 kohm and integrator 4 pF.
 - en = 0 steers every source to the dummy node. Every mirror and fold diode carries a 20 Mohm bleed: no gate
   node rests on leakage when an input pair is off (slow-cold).
 
@@ -84,7 +84,7 @@ isel 11:
 
 | way | swing | settling after a pulse | area | power | offset | kept |
 |---|---|---|---|---|---|---|
-| larger Cdum (15 pF), servo re-compensated | 10.6 / 10.0 / 13.5 mV at tt / ss / ff (bench cp_pulse) | the next pulse's charge depends on the one before by 0.25% at most (row 1%) | 25 pF more of ideal capacitor (Cdum 15 pF, Cvbn 10 pF): about 530 um2 at 47 fF/um2 | +7.4 uW at tt (the servo's tails, 4 x 1.25 uA more) | servo's own, 5.7 mV at 3 sigma | yes |
+| larger Cdum (15 pF), servo re-compensated | 10.6 / 10.0 / 13.5 mV at tt / ss / ff (bench cp_pulse) | the next pulse's charge depends on the one before by 0.25% at most (row 1%) | ideal capacitors Cdum 15 pF and Cvbn 10 pF (0.1 and 4 pF before): 532 um2 at 47 fF/um2 | +7.4 uW at tt (61.1 against 53.7, bench cp; the servo's two tails 3.75 uA more each) | servo's own, 5.7 mV at 3 sigma | yes |
 | a buffer from vctrl onto the dummy node | within the buffer's output impedance | the buffer's | small capacitors | a class-A buffer that sinks the dn sources' 133 uA at ff within 20 mV needs about that much bias: about 98 uW at 0.735 V, the pump then about 170 uW at ff (row 150) | the buffer's offset lands on dummy - vctrl; and the buffer takes up the idle imbalance that the servo reads, so the servo would have to read the buffer's current instead | no (hand estimate, not built) |
 | the steered-off current kept off the node (a third switch position during the other side's unpaired pulse) | none on the dummy node | moves to the third node, which must itself sit within 20 mV of vctrl (its drains' charge returns at each swap): the same problem again | small | small | eight more switch pairs in the timing path; widened drivers once moved the zero-charge point 4-6 ps (doc/failures.md, Pump) | no (not built) |
 
@@ -168,8 +168,8 @@ on that run's header and netlist, 14:34, 85 s, 2.42 core-minutes): g 101.98 agai
 the largest charge (one standard error), a thirtieth of the row's limit.
 
 After the train the dummy node rises a few mV and returns slowly: every pulse of the train was an up pulse, so the
-servo had lowered the dn sources' idle current by about 15% (the widths' mean, 588 ps, over 3.95 ns), and it restores it at the pace of Rz Cvbn (75 ns):
-that step of the servo's loop, 40 ns of it, is the idle at the train's end. In lock up and dn pulses balance on
+servo had lowered the dn sources' idle current by about 15% (the widths' mean, 588 ps, over 3.95 ns), and it
+restores it at the pace of Rz Cvbn (75 ns): that step of the servo's loop, 40 ns of it, is the idle at the train's end. In lock up and dn pulses balance on
 average and the servo holds its idle current.
 
 Table pulse_charge.csv, in the bench's run folder at each corner (build/signoff/.../cp_pulse/CORNER/), for the
@@ -188,12 +188,16 @@ Other isel settings at tt, the pump before the dummy node's redesign (bench/pfd_
 | 11 | 100 uA | 0.32% | -0.02 ps | 1.55 ps | 4.67 ps | 6 (+3.00 ps) |
 
 At isel 00 the drivers' timing mismatch and the servo's offset weigh against half the current.
+With the redesigned servo, isel 00 at tt (bench/pfd_cp_mm.py --isel 00 by hand on the header and netlist of
+pfd_cp_mm@tt's run of 14:40, 2026-12-21 15:03, 88 s wall, 2.89 core-minutes): sigma(dI/I) 0.10%, offset mean
+-1.37 ps, sigma 1.30 ps, abs(mean) + 3 sigma 5.27 ps, worst seed 16 (-4.02 ps); the servo's offset 5.69 mV at 3
+sigma. The other settings were not rerun.
 
 The gain's spread over the seeds, sigma 7.1% at tt (5.3% ss, 8.6% ff), was 35.3 .. 60.0 uA with the pump of
 issue 5 (pfd_cp_mm@tt). With the pump's own mismatch off (cp at mm = 0, an intermediate bias of 16 : 32 fins in its
 i_cp mirror) the bias alone gave 7.4%; that mirror is now 64 : 128 fins.
 
-Crossings of the corners (bench cp, 2026-12-20, the pump before the dummy node's redesign; the two rows' crossings again with the redesign below). Icp x R1 stays within -3% and +5% of tt at the passive
+Crossings of the corners (bench cp, 2026-12-20, the pump before the dummy node's redesign; the four again with the redesign below). Icp x R1 stays within -3% and +5% of tt at the passive
 crossings, since i_cp = vdd / R_b follows R1 (R3-12):
 
 | crossing | Icp, uA | Icp x R1, V | spread, +- | mismatch | servo / reference offset | note |
