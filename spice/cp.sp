@@ -143,7 +143,7 @@ Rsq2s sq2s vss {8k*rscale} $ as above
 Rsa1 sa1 vss {20Meg*rscale} $ bleed, 20 nA: no gate on a node that only leakage sets when the NMOS pair is off (slow-cold op, doc/failures.md)
 Rsa2 sa2 vss {20Meg*rscale} $ bleed, as above
 Rsd sd vdd {20Meg*rscale} $ bleed, as above, with both halves' currents away from the diode
-Rz vbn vbz {7.5k*rscale} $ zero of the servo: with the 15 pF dummy node the loop has two integrators; the zero at 2.1 MHz sits below the crossing, 3.7 to 51 MHz over isel 00 and 11 and the corners, margin 70 deg or more (bench cp_pulse)
+Rz vbn vbz {7.5k*rscale} $ zero of the servo: with the 15 pF dummy node the loop has two integrators; the zero at 2.1 MHz sits below the crossing, 3.7 to 51 MHz over isel 00 and 11 and the corners, margin 70 deg or more (bench cp_pulse; 66 deg at the crossing of slow devices with R and C -20%)
 Cvbn vbz vss {10p*cscale} $ integrator of the servo; with Rz the zero sits at 2.1 MHz. Ideal; area in doc/pump.md
 * ---- wire loads ----
 Cw_enb enb vss {0.15f*wirex*cscale}
