@@ -79,7 +79,7 @@ The patch was made again from the pump of the dummy node's redesign (R5-5: its c
 runs `git apply --check` on every patch in tests/faults and fails when git is missing or a patch does not apply.
 Bench model at tt on a copy of this branch (git archive of commit f1ae39b, the patch applied by `git apply`;
 `signoff sim signoff/saved_band.toml model --corner tt`, 14:52 to 14:57, 301 s wall, 8.95 core-minutes) and on the
-clean tree (14:46 to 14:50, 271 s wall, 7.99 core-minutes): icp_ua 100.73 against 50.791 uA, bw_max_mhz **19.52**
+clean tree (14:46 to 14:50, 271 s wall, 7.98 core-minutes): icp_ua 100.73 against 50.791 uA, bw_max_mhz **19.52**
 against 10.45 MHz (row 13), pm_min_deg 49.26 against 60.27, span_bw_max_mhz 20.44 against 10.97: the row is still
 missed on the copy. Not rerun at ss and ff.
 The own test (`make fault-pump-model`, tools/fault_pump_model.py, scaling the committed tt parameter file's pump

@@ -48,7 +48,8 @@ Pump).
 | power at isel 01, locked at 250 MHz | 61.1 | 52.6 | 78.4 | uW | 150 |
 | zero-charge offset with mm = 0 (bench pfd_cp: tt 14:34, ss 14:36, ff 14:37) | 0.42 | 1.15 | 0.072 | ps | 5 |
 | charge's departure from a line over +-20 ps (bench pfd_cp) | 1.16 | 2.65 | 1.10 | % | 10 |
-| bench cp's run: wall / core-minutes (three runs with the crossing rows') | 89 s / 3.94 | 85 s / 4.07 | 109 s / 5.08 | | |
+| bench cp's run: wall / core-minutes (three runs with the crossing rows') | 89 s / 3.95 | 85 s / 4.07 | 110 s / 5.11 | | |
+| bench pfd_cp's run: wall / core-minutes | 48 s / 0.80 | 37 s / 0.63 | 54 s / 0.88 | | |
 
 The same bench on the pump before this redesign (100 fF, the first servo; tools/hand at tt, 2026-12-21 14:43)
 reads mismatch 0.92% and servo offset 2.91 mV, power 53.7 uW; the stepped bench had read 1.33% (2026-12-20).
