@@ -34,6 +34,10 @@ Bench cp reads each vctrl point in its own short transient from that point's ope
 reference loop settled, as in lock); the model's pump run does the same. A 15 pF dummy node follows a 50 mV step
 of vctrl only at the sources' own current into it, so points stepped in one run read unsettled (doc/failures.md,
 Pump).
+Bench model with that pump run and this pump (signoff sim model, 2026-12-21: tt 14:46-14:50, ss 15:06-15:11,
+ff 15:11-15:19; 7.98 / 7.17 / 14.72 core-minutes): icp_ua 50.791 / 41.896 / 66.25 uA, bw_max_mhz 10.45 / 10.11 /
+11.28, pm_min_deg 60.27 / 59.12 / 58.62, jitter_ps 2.497 at ss (jitter_cp_ps 0.519); its rows met as before but
+span_gain_low at ss, 0.1897 against 0.2067 (on signoff/pending at 0.1902 from the CI run of 09:09).
 
 | figure (bench cp, signoff sim, 2026-12-21: tt 14:39, ss 14:30, ff 14:32) | tt | ss | ff | unit | budget |
 |---|---|---|---|---|---|
