@@ -3,8 +3,10 @@
 # ----------------------------------------------------------------------------
 import os
 import re
+import collections
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -14,8 +16,33 @@ ROOT = Path(os.path.abspath(os.path.dirname(__file__))).parent.parent
 PARENTS = ["ring", "divider", "ripple", "saved_band"]  # parents only instantiate; the leaves come from the netlist
 
 
+NGSPICE_AT_ONCE = 3      # a bench's ngspice processes at most, whatever its threads ask
+
+
 class BenchError(Exception):
     pass
+
+
+class Slots:
+    """At most n runs at once, taken in the order asked (a run that ends and asks again queues behind the others)."""
+
+    def __init__(self, n):
+        self.free, self.queue, self.cond = n, collections.deque(), threading.Condition()
+
+    def __enter__(self):
+        with self.cond:
+            me = object()
+            self.queue.append(me)
+            while self.queue[0] is not me or self.free == 0:
+                self.cond.wait()
+            self.queue.popleft()
+            self.free -= 1
+            self.cond.notify_all()
+
+    def __exit__(self, *exc):
+        with self.cond:
+            self.free += 1
+            self.cond.notify_all()
 
 
 def fail(message, script="loop.py"):
@@ -43,6 +70,8 @@ class Bench:
         self.wirex = os.environ.get("SIGNOFF_WIREX")
         self.dir.mkdir(parents=True, exist_ok=True)
         self.log = open(self.dir / f"{name}.log", "w")
+        self.cpu = {}            # each ngspice run's user + system CPU (s), by run name
+        self.slots = Slots(NGSPICE_AT_ONCE)
         for parent in PARENTS:
             if not (ROOT / "spice" / f"{parent}.sp").is_file():
                 raise BenchError(f"spice/{parent}.sp is missing")
@@ -73,20 +102,31 @@ class Bench:
         deck = self.dir / f"{name}.sp"
         logf = self.dir / f"{name}.log"
         deck.write_text(text)
+        timef = self.dir / f"{name}.time"
+        with self.slots:
+            return self._run(name, deck, logf, timef, stop, minutes)
+
+    def _run(self, name, deck, logf, timef, stop, minutes):
         start = time.time()
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir, stdout=open(logf, "w"),
-                                  stderr=subprocess.STDOUT, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"run {name} took more than {minutes} minutes; see {logf}")
+        # /usr/bin/time writes the run's user and system CPU (s) to NAME.time
+        with open(logf, "w") as out:
+            done = subprocess.Popen(["/usr/bin/time", "-f", "%U %S %e", "-o", timef.name, "ngspice", "-b", deck.name],
+                                    cwd=self.dir, stdout=out, stderr=subprocess.STDOUT)
+            try:
+                done.wait(timeout=minutes * 60)
+            except subprocess.TimeoutExpired:
+                stop_run(done)
+                raise BenchError(f"run {name} took more than {minutes} minutes; see {logf}")
         seconds = time.time() - start
+        self.cpu[name] = read_cpu(timef)
         log = logf.read_text(errors="replace")
         check_log(name, log, done.returncode, logf)
         if stop == 0:
             # no transient: the deck's last line echoes analyses_done = 1
             if not re.search(r"^analyses_done = 1", log, re.M):
                 raise BenchError(f"run {name} did not reach its last analysis; see {logf}")
-            self.note(f"run {name}: {deck.name}, no transient, {seconds:.1f} s; log {logf.name}")
+            self.note(f"run {name}: {deck.name}, no transient, {seconds:.1f} s wall, {self.cpu[name]:.1f} s CPU; "
+                      f"log {logf.name}")
             return seconds
         m = re.findall(r"^tend_s = (\S+)", log, re.M)
         if not m:
@@ -99,7 +139,8 @@ class Bench:
             stop = float(need[-1])
         if tend < stop * 0.999:
             raise BenchError(f"run {name} stopped at {tend * 1e9:.3f} ns, short of its {stop * 1e9:.3f} ns; see {logf}")
-        self.note(f"run {name}: {deck.name}, {stop * 1e9:.2f} ns simulated in {seconds:.1f} s; log {logf.name}")
+        self.note(f"run {name}: {deck.name}, {stop * 1e9:.2f} ns simulated in {seconds:.1f} s wall, "
+                  f"{self.cpu[name]:.1f} s CPU; log {logf.name}")
         return seconds
 
     @staticmethod
@@ -124,6 +165,31 @@ def check_log(name, log, returncode, logf="the log"):
     bad = [line.strip() for line in log.splitlines() if BAD_LINE.search(line)]
     if returncode != 0 or bad:
         raise BenchError(f"run {name} failed (exit {returncode}): {'; '.join(bad[:3]) or 'see the log'}; see {logf}")
+
+
+def stop_run(proc):
+    """End a timed-out run: /usr/bin/time's child (ngspice) first, by its id, then time itself."""
+    try:
+        kids = Path(f"/proc/{proc.pid}/task/{proc.pid}/children").read_text().split()
+    except OSError:
+        kids = []
+    for pid in kids:
+        try:
+            os.kill(int(pid), 9)
+        except (OSError, ValueError):
+            pass
+    proc.kill()
+    proc.wait()
+
+
+def read_cpu(path):
+    """User + system CPU (s) from /usr/bin/time -f '%U %S %e' (its last line); nan when it is missing."""
+    try:
+        parts = Path(path).read_text().split("\n")
+        last = [l for l in parts if l.strip()][-1].split()
+        return float(last[0]) + float(last[1])
+    except (OSError, IndexError, ValueError):
+        return float("nan")
 
 
 def read_data(path):
