@@ -197,18 +197,26 @@ struct LockPoint {
     double v = 0, kv = 0, icp = 0;
 };
 
-inline LockPoint lock_point(const Osc& osc, const Pump& pump, const Params& P, int code, double f_target, int isel) {
+// the lock point at a given vctrl (bench loop's step: the transistor run's own locked vctrl)
+inline LockPoint lock_point_at(const Osc& osc, const Pump& pump, int code, double v, int isel) {
     LockPoint lp;
-    double v = osc.vctrl_for(code, f_target, osc.window_lo(), osc.window_hi());
-    if (std::isnan(v)) {
-        lp.outside_window = true;
-        v = osc.vctrl_for(code, f_target, 0.0, P.vdd);
-        if (std::isnan(v)) return lp;
-    }
     lp.ok = true;
+    lp.outside_window = v < osc.window_lo() || v > osc.window_hi();
     lp.v = v;
     lp.kv = osc.kv(code, v);
     lp.icp = 0.5 * (pump.i_up(v, isel) + pump.i_dn(v, isel));
+    return lp;
+}
+
+inline LockPoint lock_point(const Osc& osc, const Pump& pump, const Params& P, int code, double f_target, int isel) {
+    double v = osc.vctrl_for(code, f_target, osc.window_lo(), osc.window_hi());
+    bool outside = std::isnan(v);
+    if (outside) {
+        v = osc.vctrl_for(code, f_target, 0.0, P.vdd);
+        if (std::isnan(v)) return LockPoint{};
+    }
+    LockPoint lp = lock_point_at(osc, pump, code, v, isel);
+    lp.outside_window = outside;
     return lp;
 }
 

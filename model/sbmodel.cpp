@@ -302,6 +302,13 @@ int step(const Params& P, const Args& a, Log& log) {
     L.set_divider_running_at(T + phase);
     L.run(T * (periods + 0.5));
     const Record& r = L.record();
+    // the open loop's crossing and margin at this lock point, as the bw rows read them (figures)
+    Osc osc(P, log);
+    Pump pump(P, log);
+    LockPoint lp = lock_point_at(osc, pump, code, v, P.pump_isel);
+    OpenLoop ol = open_loop(P, lp, n);
+    std::printf("# crossing: fc_mhz = %.4f pm_deg = %.2f (open loop at code %d, vctrl %.4f V: Kv %.4g Hz/V, "
+                "Icp %.4g A, N %d)\n", ol.fc_hz() / 1e6, ol.pm_deg(), code, v, lp.kv, lp.icp, n);
     std::FILE* csv = a.has("csv") ? std::fopen(a.opt.at("csv").c_str(), "w") : nullptr;
     if (a.has("csv") && !csv) throw std::runtime_error("cannot write " + a.opt.at("csv"));
     if (csv) std::fprintf(csv, "period,t_ref_ns,fb_minus_ref_ps\n");
