@@ -11,6 +11,7 @@
 #   make results  the figures of the last whole `signoff run`, as a table (tools/results.py)
 #   make cal-corners  bench cal (the band calibration on transistors) at tt, ss and ff, recorded in doc/cal.md
 #   make jitter-budget  bench model with its noise runs at CORNER (tt, ff: the rows read ss; doc/jitter.md)
+#   make loop-convergence  bench loop's step run at its largest step and at half of it, at CORNER (doc/convergence.md)
 #   make flow     sb_ctrl through the stock OpenROAD flow (bench flow outside signoff), into build/flow/
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -102,6 +103,21 @@ cal-tt cal-ss cal-ff: cal-%:
 	grep -E '^(cal |row cal)' build/cal-$*.txt || true; \
 	grep -E 'Elapsed|User time|System time' build/cal-$*.time || true; \
 	test $$status = 0 || echo "bench cal at $* failed (exit $$status): see build/cal-$*.txt"; exit $$status
+
+# ---- bench loop's convergence pair (R5-3; not a CI bench) ----
+#   make loop-convergence CORNER=tt   cal, fit and the step run at TMAX_SETTLE and at half of it, side by side
+#                      (bench loop with --at convergence=1; two ngspice processes), in its own folder so that
+#                      corners can run at once: build/loop-convergence-CORNER.txt (all that the bench printed) and
+#                      .time (/usr/bin/time: user, system CPU and wall, s); the pair is recorded in doc/convergence.md
+.PHONY: loop-convergence
+loop-convergence: model
+	mkdir -p build
+	status=0; /usr/bin/time -f '%U %S %e' -o build/loop-convergence-$(CORNER).time \
+	  signoff sim signoff/saved_band.toml loop --corner $(CORNER) --at convergence=1 \
+	  --out build/signoff/loop-convergence-$(CORNER) > build/loop-convergence-$(CORNER).txt 2>&1 || status=$$?; \
+	grep -E '^loop |cv_' build/loop-convergence-$(CORNER).txt | tr ' ' '\n' | grep -E '^cv_' || true; \
+	cat build/loop-convergence-$(CORNER).time; \
+	grep -q 'cv_converged' build/loop-convergence-$(CORNER).txt || { echo "the pair at $(CORNER) did not finish: see build/loop-convergence-$(CORNER).txt"; exit 1; }
 
 # ---- logic: sb_ctrl lint, synthesis check, benches ----
 #   make rtl          verilator --lint-only -Wall and a Yosys synth run of sb_ctrl (build/logic/)

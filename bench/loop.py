@@ -7,7 +7,7 @@
 # _RSCALE, _CSCALE, _WIREX. Every deck it writes includes the header and the netlist by path, and the parents
 # (ring, divider, ripple, saved_band) from spice/ by path. The runs and their figures: bench/sb/.
 #
-#   python3 bench/loop.py [loop]     bench loop: cal, fit, settle (a), tran (b) at N = 20
+#   python3 bench/loop.py [loop]     bench loop: cal, fit, mm, run (a) (step and seed runs), tran (b) at N = 20
 #   python3 bench/loop.py loop --full   also the whole closed loop on transistors from a 100 ps error, as long
 #                                    as the settling run (the run that the two stand in for; hours: not CI)
 #   python3 bench/loop.py model [--jobs 1]   bench model: the blocks' parameters for the loop model, and its

@@ -3,9 +3,9 @@
 # plot_lock: lock transient at tt, transistors and loop model
 # ----------------------------------------------------------------------------
 """Plot of the lock transient at tt: phase error fb - ref at each reference edge, and vctrl, against time, from
-the settling run (run settle, run (a) of bench loop: transistor bias, pfd, cp and lpf with the fitted behavioural
-oscillator and divider), read from the lock.csv and vctrl.csv that bench/loop.py writes in its run folder; with
-it the loop model's response from run (a)'s own initial deviation, drawn about run (a)'s settled value
+the step run (run step, run (a) of bench loop with no mismatch: transistor bias, pfd, cp and lpf with the fitted
+behavioural oscillator and divider), read from the lock.csv and vctrl.csv that bench/loop.py writes in its run
+folder; with it the loop model's response from the run's own initial deviation, drawn about its settled value
 (model_step.csv, when bench loop formed step_err_pct).
 
     python3 bench/plot_lock.py [RUN_FOLDER] [OUT.png]

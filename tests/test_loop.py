@@ -122,6 +122,18 @@ def test_read_model_step_known_and_garbled():
             runs.read_model_step(bad)
 
 
+def test_read_model_crossing_known_and_garbled():
+    line = "# crossing: fc_mhz = 9.4782 pm_deg = 60.96 (open loop at code 19, vctrl 0.3656 V)\n"
+    text = line + model_text([100, 80, 60])
+    assert runs.read_model_crossing(text) == pytest.approx(9.4782e6)
+    # read_model_step skips it as a header line
+    assert len(runs.read_model_step(model_text(list(100 * np.exp(-np.arange(30) / 6))) + line)) == 30
+    for bad in (model_text([1, 2]), line + line, line.replace("9.4782", "nan"), line.replace("9.4782", "-1"),
+                line.replace("9.4782", "9,47")):
+        with pytest.raises(BenchError):
+            runs.read_model_crossing(bad)
+
+
 def test_step_err_pct_offset_reads_zero():
     k = np.arange(80)
     model = 100e-12 * np.exp(-k / 8)
@@ -166,13 +178,25 @@ def test_slower_response_known_figures(factor, step_pct):
         assert ta == pytest.approx(6 * factor * ln * T, rel=0.01) and tm == pytest.approx(6 * ln * T, rel=0.01)
 
 
-@pytest.mark.parametrize("factor, tran_slower_pct, model_slower_pct", [(1.25, 20.0, 25.0), (1.7, 41.2, 70.0)])
-def test_time_rows_known_figures_both_orders(factor, tran_slower_pct, model_slower_pct):
+@pytest.mark.parametrize("factor, pct", [(1.25, 25.0), (1.7, 70.0)])
+def test_time_rows_known_figures_both_orders(factor, pct):
+    # in % of the shorter time (R5-1): s - 1 in either order (before, in % of t_tran: 1 - 1/s with the transistors
+    # slower, 20.0% and 41.2%, against s - 1 with the model slower)
     fast, slow = slower(factor)
     for level in (0.5, 0.1):
-        # the transistors slower: |t_m - t_a| / t_a = 1 - 1 / s; the model slower: s - 1
-        assert runs.fall_times(slow, fast)[level][2] == pytest.approx(tran_slower_pct, abs=0.6)
-        assert runs.fall_times(fast, slow)[level][2] == pytest.approx(model_slower_pct, abs=0.6)
+        assert runs.fall_times(slow, fast)[level][2] == pytest.approx(pct, abs=0.6)
+        assert runs.fall_times(fast, slow)[level][2] == pytest.approx(pct, abs=0.6)
+
+
+def test_time_rows_fail_a_loop_1_25_times_slower_as_one_1_25_times_faster():
+    # R5-1's failing case: transistors 1.25 times slower than the model read exactly 20.0% and passed the 20% rows
+    fast, slow = slower(1.25)
+    for tran, model in ((slow, fast), (fast, slow)):
+        for level in (0.5, 0.1):
+            pct = runs.fall_times(tran, model)[level][2]
+            assert pct == pytest.approx(25.0, abs=0.6) and pct > 20
+    assert runs.time_err_pct(1.25, 1.0) == pytest.approx(25.0) and runs.time_err_pct(1.0, 1.25) == pytest.approx(25.0)
+    assert runs.time_err_pct(1.0, 1.0) == 0
 
 
 def test_time_rows_catch_a_loop_1_7_times_slower():
@@ -254,13 +278,62 @@ def test_settle_draws_mismatch_at_the_seed_only(bench_env):
     b, decks = bench_env
     fit = dict(vcal=0.3675, tdiv=10e-12, coef=np.array([0, 0, 1.4e9, 5e9]), code=30, vlock=0.37, kv=1.4e9)
     with pytest.raises(RuntimeError):
-        runs.settle(b, fit, 6)
-    text = decks["settle"].splitlines()
+        runs.settle(b, fit, 6, "seed06", -3.5e-12, runs.SEED_PERIODS)
+    text = decks["seed06"].splitlines()
     assert text[1] == ".option seed=6" and text[2].startswith(".include")
     assert any(l.endswith(" pfd_mm") for l in text) and any(l.endswith(" cp_mm") for l in text)
     with pytest.raises(RuntimeError):
         runs.settle(b, fit, None)
-    assert ".option seed" not in decks["settle"] and "pfd_mm" not in decks["settle"]
+    assert ".option seed" not in decks["step"] and "pfd_mm" not in decks["step"]
+
+
+def ic_of(text):
+    line = [l for l in text.splitlines() if l.startswith(".ic ")]
+    assert len(line) == 1
+    return {k: float(v) for k, v in re.findall(r"v\((\S+?)\)=(\S+)", line[0])}
+
+
+def test_seed_run_starts_at_its_settled_error(bench_env):
+    # vctrl and the R1-C1 node at the locked value, fb at the mm deck's offset (fb early: negative), 30 periods
+    b, decks = bench_env
+    fit = dict(vcal=0.3675, tdiv=10e-12, coef=np.array([0, 0, 1.4e9, 5e9]), code=30, vlock=0.3656, kv=1.4e9)
+    for name, seed, phase, periods in (("seed09", 9, -3.54e-12, runs.SEED_PERIODS), ("step", None, 100e-12, 120)):
+        with pytest.raises(RuntimeError):
+            runs.settle(b, fit, seed, name, phase, periods)
+        ic = ic_of(decks[name])
+        assert ic["vctrl"] == pytest.approx(0.3656) and ic["xlpf.n1"] == pytest.approx(0.3656)
+        # fb rises where f_ref (time - tdiv - t0) + th is whole: th0 = (tdiv - phase) f_ref puts it `phase` late
+        assert ic["th"] == pytest.approx((10e-12 - phase) * 250e6, rel=1e-6)
+        stop = [l for l in decks[name].splitlines() if l.startswith("tran ")][0].split()[2]
+        assert float(stop) == pytest.approx((periods + 1) * T + 0.5e-9)
+
+
+def test_every_run_a_one_method_and_step_at_every_corner(bench_env):
+    # R5-3: one integration method and largest step for every run (a) at every corner; no trap retry
+    b, decks = bench_env
+    fit = dict(vcal=0.35, tdiv=10e-12, coef=np.array([0, 0, 1.4e9, 5e9]), code=30, vlock=0.36, kv=1.4e9)
+    for vdd in (0.665, 0.7, 0.735):
+        b.vdd = vdd
+        for seed, name in ((None, "step"), (3, "seed03")):
+            with pytest.raises(RuntimeError):
+                runs.settle(b, fit, seed, name, 1e-12, runs.SEED_PERIODS)
+            text = decks[name]
+            assert ".options method=gear chgtol=1e-17" in text and "trap" not in text.split(".control")[1]
+            line = [l for l in text.splitlines() if l.startswith("tran ")][0]
+            assert float(line.split()[4]) == pytest.approx(runs.TMAX_SETTLE)
+    assert runs.TMAX_SETTLE == pytest.approx(5e-12)
+
+
+def test_settled_test_holds_the_drift_to_0_2_ps():
+    # a tail of 2 ps exp(-k / 24) after a settled -4 ps: the last two 10-period means over 30 periods differ by
+    # 2 (e^(-10/24) - e^(-20/24)) x mean of e^(-j/24) over ten periods, about 0.23 ps: not settled; over 60
+    # periods about 0.07 ps: settled
+    for periods, locked in ((30, 0), (60, 1)):
+        k = np.arange(periods)
+        err = -4e-12 + 2e-12 * np.exp(-k / 24)
+        s = measure.settling(err, k * T, 20e-12, min(32, periods), 10, runs.SETTLED_DRIFT)
+        assert s["locked"] == locked, (periods, s["drift"])
+    assert runs.SETTLED_DRIFT == pytest.approx(0.2e-12)
 
 
 def test_slow_nodes_named_from_the_parent(tmp_path):
@@ -410,18 +483,16 @@ def test_mm_deck_windows_catch_a_doubled_window_and_a_swapped_edge(bench_env):
     assert abs(q["q1"] - q["q0"] - 50e-6 * runs.MM_STEP * 1e15) > 0.1
 
 
-# run (a) at the three worst seeds of the mm runs; the worst settled error is reported (R4-5)
-def test_top_seeds_by_magnitude_after_the_shift_lower_on_tie():
+# run (a) at the mm deck's three seeds of the largest |offset| (no shift, R5-2); the worst settled error is reported
+def test_top_seeds_by_magnitude_lower_on_tie():
     offsets = {1: 3.09e-12, 3: -3.48e-12, 9: -3.54e-12, 10: 3.07e-12, 16: -3.46e-12, 2: -1.0e-12}
     assert runs.top_seeds(offsets) == [9, 3, 16]
-    assert runs.top_seeds({4: -5e-12, 2: 5e-12, 7: 1e-12}, 2, shift=0) == [2, 4]
-    assert runs.top_seeds({4: -1e-12, 2: 1e-12, 7: 0.5e-12}, 2, shift=-1e-12) == [4, 7]
-    # the mm deck's offsets of loop@ff (2026-12-21): the positive seeds 10 and 1 (+3.34, +3.32 ps) rank below the
-    # negative 9, 3, 16 (-2.64, -2.49, -2.35 ps) once run (a)'s shift of -1 ps is added
+    assert runs.top_seeds({4: -5e-12, 2: 5e-12, 7: 1e-12}, 2) == [2, 4]
+    # the mm deck's offsets of loop@ff (2026-12-21): ranked by magnitude alone, 10, 1, 9
     ff = {1: 3.32, 2: -0.21, 3: -2.49, 4: 0.19, 5: 0.0, 6: -1.49, 7: 1.61, 8: 0.95, 9: -2.64, 10: 3.34, 11: 2.06,
           12: 0.93, 13: 0.54, 14: 2.22, 15: 0.43, 16: -2.35}
-    assert runs.top_seeds({k: v * 1e-12 for k, v in ff.items()}) == [9, 3, 16]
-    assert runs.top_seeds({k: v * 1e-12 for k, v in ff.items()}, shift=0) == [10, 1, 9]
+    assert runs.top_seeds({k: v * 1e-12 for k, v in ff.items()}) == [10, 1, 9]
+    assert not hasattr(runs, "RUN_A_SHIFT")
     with pytest.raises(BenchError):
         runs.top_seeds({1: 1e-12, 2: 2e-12})
 
@@ -433,21 +504,23 @@ def test_worst_settle_by_magnitude():
         runs.worst_settle({})
 
 
-def test_loop_reports_the_worst_of_three_settling_runs(bench_env, monkeypatch, capsys):
+def test_loop_reports_the_worst_of_three_seed_runs(bench_env, monkeypatch, capsys):
     from sb import blocks, figures
     b, _ = bench_env
     offsets = {s: 0.1e-12 * s for s in range(1, 17)}
     offsets.update({9: -3.54e-12, 3: -3.48e-12, 16: -3.46e-12})
-    spe = {9: -5.15e-12, 3: -5.31e-12, 16: -5.05e-12}
+    spe = {None: 0.11e-12, 9: -3.75e-12, 3: -3.81e-12, 16: -3.55e-12}
     ran = []
     monkeypatch.setattr(blocks, "calibrate", lambda b: (19, {19: 4.97e9}))
     monkeypatch.setattr(blocks, "fit", lambda b, code: dict(kv=1.76e9, vlock=0.3656, tdiv=11.8e-12))
     monkeypatch.setattr(runs, "mm_seeds", lambda b: (9, offsets))
 
-    def settle(b, fit, seed, name):
-        ran.append((seed, name))
-        return dict(err=np.full(80, spe[seed]), spe=spe[seed], locked=int(seed != 16 or locked16), spur=-70.0 - seed,
-                    settle_ns=50.0 + seed, seconds=1.0, seed=seed, lock_csv=f"lock {seed}\n", vctrl_csv="v\n")
+    def settle(b, fit, seed=None, name="step", phase=runs.SETTLE_PHASE, periods=runs.STEP_PERIODS):
+        ran.append((seed, name, phase, periods))
+        return dict(err=np.full(periods, spe[seed]), spe=spe[seed], locked=int(seed != 16 or locked16),
+                    spur=-70.0 - (seed or 0), settle_ns=50.0 + (seed or 0), drift=0.01e-12 * (seed or 1),
+                    undershoot=-19.3e-12 if seed is None else spe[seed], seconds=1.0, cpu=1.0, seed=seed,
+                    periods=periods, tmax=runs.TMAX_SETTLE, lock_csv=f"lock {seed}\n", vctrl_csv="v\n")
     monkeypatch.setattr(runs, "settle", settle)
     tran = dict(err=np.array([16e-12, 10e-12, 1e-12]), vc=[0.365, 0.366, 0.366, 0.366], counts=[20, 20, 20],
                 power=1.2e-3, seconds=1.0, s_per_ns=1.0)
@@ -458,8 +531,99 @@ def test_loop_reports_the_worst_of_three_settling_runs(bench_env, monkeypatch, c
         ran.clear()
         figures.loop(b)
         out = dict(l.split(" = ") for l in capsys.readouterr().out.splitlines())
-        assert sorted(ran) == [(3, "settle_seed03"), (9, "settle_seed09"), (16, "settle_seed16")]
-        assert out["mm_seed_ranked"] == "9" and out["mm_seed"] == "3" and out["spe_ps"] == "5.310"
-        assert out["settle_ns"] == "66.0" and out["spur_dbc"] == "-73.00"
+        # one step run with no mismatch from the 100 ps step; the seed runs from their own mm offsets, short
+        assert sorted(ran, key=str) == sorted([(None, "step", runs.SETTLE_PHASE, runs.STEP_PERIODS),
+                                               (3, "seed03", -3.48e-12, runs.SEED_PERIODS),
+                                               (9, "seed09", -3.54e-12, runs.SEED_PERIODS),
+                                               (16, "seed16", -3.46e-12, runs.SEED_PERIODS)], key=str)
+        assert out["mm_seed_ranked"] == "9" and out["mm_seed"] == "3" and out["spe_ps"] == "3.810"
+        # settle_ns from the step run; the spur the worst of all four runs; the step comparison on the step run
+        assert out["settle_ns"] == "50.0" and out["spur_dbc"] == "-70.00"
+        assert out["step_spe_ps"] == "0.110" and out["seed_drift_max_ps"] == "0.160"
         assert out["locked_settle"] == str(want) and out["locked"] == str(want)
-        assert compared[-1] == 3 and (b.dir / "lock.csv").read_text() == "lock 3\n"
+        assert compared[-1] is None and (b.dir / "lock.csv").read_text() == "lock None\n"
+    log = (b.dir / "loop.log").read_text()
+    for name in ("step", "seed03", "seed09", "seed16"):
+        assert re.search(rf"^{name}: .*drift \d+\.\d+ ps", log, re.M), name
+
+
+def test_a_run_not_settled_is_not_locked(bench_env, monkeypatch, capsys):
+    from sb import blocks, figures
+    b, _ = bench_env
+    offsets = {s: 0.1e-12 * s for s in range(1, 17)}
+    monkeypatch.setattr(blocks, "calibrate", lambda b: (19, {19: 4.97e9}))
+    monkeypatch.setattr(blocks, "fit", lambda b, code: dict(kv=1.76e9, vlock=0.3656, tdiv=11.8e-12))
+    monkeypatch.setattr(runs, "mm_seeds", lambda b: (16, offsets))
+    k = np.arange(runs.SEED_PERIODS)
+
+    def settle(b, fit, seed=None, name="step", phase=runs.SETTLE_PHASE, periods=runs.STEP_PERIODS):
+        # seed 15's run still drifts 0.23 ps between its last two 10-period means
+        err = -4e-12 + (2e-12 * np.exp(-k / 24) if seed == 15 else 0 * k)
+        s = measure.settling(err, k * T, 20e-12, min(32, len(err)), 10, runs.SETTLED_DRIFT)
+        return dict(err=err, spe=s["spe"], locked=s["locked"], spur=-70.0, settle_ns=0.0, drift=s["drift"],
+                    undershoot=float(err.min()), seconds=1.0, cpu=1.0, seed=seed, periods=len(err),
+                    tmax=runs.TMAX_SETTLE, lock_csv="", vctrl_csv="")
+    monkeypatch.setattr(runs, "settle", settle)
+    tran = dict(err=np.array([16e-12, 10e-12, 1e-12]), vc=[0.365, 0.366, 0.366, 0.366], counts=[20, 20, 20],
+                power=1.2e-3, seconds=1.0, s_per_ns=1.0)
+    monkeypatch.setattr(runs, "tran_held", lambda *a: tran)
+    monkeypatch.setattr(figures, "step_comparison", lambda *a: None)
+    figures.loop(b)
+    out = dict(l.split(" = ") for l in capsys.readouterr().out.splitlines())
+    assert out["locked_settle"] == "0" and out["locked"] == "0"
+    assert "NOT settled" in (b.dir / "loop.log").read_text()
+
+
+def test_convergence_parameter():
+    from sb import figures
+    assert figures.convergence_here({}) is False
+    assert figures.convergence_here({"SIGNOFF_CONVERGENCE": "1"}) is True
+    assert figures.convergence_here({"SIGNOFF_CONVERGENCE": "0"}) is False
+    with pytest.raises(BenchError):
+        figures.convergence_here({"SIGNOFF_CONVERGENCE": "2"})
+
+
+def test_slots_hold_runs_to_their_number():
+    import threading
+    import time
+    from sb.bench import Slots
+    slots, lock, now, most = Slots(3), threading.Lock(), [0], [0]
+
+    def job():
+        with slots:
+            with lock:
+                now[0] += 1
+                most[0] = max(most[0], now[0])
+            time.sleep(0.02)
+            with lock:
+                now[0] -= 1
+    threads = [threading.Thread(target=job) for _ in range(9)]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+    assert most[0] == 3
+
+
+def test_read_cpu_from_time_file(tmp_path):
+    from sb.bench import read_cpu
+    f = tmp_path / "r.time"
+    f.write_text("12.50 0.75 13.40\n")
+    assert read_cpu(f) == pytest.approx(13.25)
+    f.write_text("Command exited with non-zero status 1\n1.0 0.5 2.0\n")
+    assert read_cpu(f) == pytest.approx(1.5)
+    assert math.isnan(read_cpu(tmp_path / "none.time"))
+
+
+def test_transistor_crossing_is_the_models_times_t50_model_over_t50_tran(bench_env, monkeypatch, capsys):
+    # the step run 1.25 times slower than the model: its crossing reads the model's 10 MHz / 1.25 = 8 MHz
+    from sb import figures, model
+    b, _ = bench_env
+    fast, slow = slower(1.25, np.arange(runs.STEP_PERIODS))
+    monkeypatch.setattr(model, "loop_params", lambda *a: "params.json")
+    monkeypatch.setattr(runs, "model_step", lambda b, params, code, vctrl, program, phase: (fast, 10e6))
+    figures.step_comparison(b, 19, dict(vlock=0.3656), {}, dict(err=slow))
+    out = dict(l.split(" = ") for l in capsys.readouterr().out.splitlines())
+    assert float(out["fc_model_mhz"]) == pytest.approx(10.0)
+    assert float(out["fc_tran_mhz"]) == pytest.approx(8.0, rel=0.01)
+    assert float(out["t50_err_pct"]) == pytest.approx(25.0, abs=0.6) and float(out["t10_err_pct"]) > 20

@@ -2,14 +2,17 @@
 # runs: the loop's settle run (a) and transistor run (b)
 # ----------------------------------------------------------------------------
 #   settle  run (a): transistor bias, pfd, cp and lpf (with vco_vi loading vctrl) around the FITTED behavioural
-#           oscillator and divider, from vctrl at its locked value and fb 100 ps behind ref, for 80 periods:
-#           locked_settle, spe_ps, spur_dbc.
+#           oscillator and divider, gear at a 5 ps largest step at every corner (TMAX_SETTLE, SETTLE_METHOD: against
+#           2.5 ps, doc/convergence.md). The step run: no mismatch, from vctrl at its locked value and fb 100 ps
+#           behind ref, 120 periods: the step comparison, settle_ns. The seed runs: pfd and cp mismatched at one
+#           seed, from vctrl and the R1-C1 node at the locked value and fb at the seed's mm offset, 30 periods:
+#           spe_ps. Each run is judged settled (its last two 10-period means within 0.2 ps) and locked.
 #   tran    run (b): the whole saved_band on transistors (ring, divider, ripple idle, bias, pfd, cp, lpf) for ten
 #           reference periods, started in lock, fb 15 ps from the settled phase error: ring cycles per period,
 #           the sign of the pump's correction, and the supply power at 5 GHz: locked_tran, n_per_period, power_mw.
-#   mm      sixteen short pfd and cp runs with mismatch drawn (mm = 1 on pfd and cp), one seed each: the three
-#           seeds of the largest |zero-charge phase error + RUN_A_SHIFT|, which run (a) then draws, one run each;
-#           the bench reports the run of the largest settled error (untrimmed, R3-3, R4-5).
+#   mm      sixteen short pfd and cp runs with mismatch drawn (mm = 1 on pfd and cp), one seed each: each seed's
+#           zero-charge phase error; the three seeds of the largest |offset| get a seed run each, and the bench
+#           reports the largest |settled error| of those (untrimmed, R3-3, R4-5, R5-2).
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -21,16 +24,24 @@ from .bench import BenchError
 from .blocks import FIT_DEG, FIT_DV
 from .params import EDGE_K, FREF, FTARGET, ISEL, N, P, T_RAMP, TREF, tmax_loop
 
-SETTLE_PHASE = 100e-12   # settle: fb starts 100 ps behind ref
-SETTLE_PERIODS = 80      # settle: reference periods compared (320 ns: the tail of the R1-C1 zero, 82 ns, decays)
+SETTLE_PHASE = 100e-12   # step run: fb starts 100 ps behind ref
+STEP_PERIODS = 120       # step run: reference periods (480 ns): the step's tail settles within SETTLED_DRIFT at tt
+                         # and ss (doc/convergence.md)
+SEED_PERIODS = 30        # seed runs: reference periods; they start at their settled error, so they need only the
+                         # two compared 10-period means and ten before (a period count, never seconds)
 LOCK_WINDOW = 20e-12     # lock: the phase error stays within +-20 ps (architecture.md, Conventions)
-LOCK_PERIODS = 32        # over the last 32 periods, as the lock detector counts
+LOCK_PERIODS = 32        # over the last 32 periods, as the lock detector counts (all of a shorter run)
 SPE_PERIODS = 10         # static phase error: mean over the last 10 locked periods
-SETTLED_DRIFT = 1e-12    # settled: the last two 10-period means differ by less than 1 ps
+SETTLED_DRIFT = 0.2e-12  # settled: the last two 10-period means differ by less than 0.2 ps (R5-2)
 TRAN_MINUTES = 50         # run (b)'s time-out: 19 min at ss on a loaded machine at 2 ps (bench loop's own is 60)
 TRAN_OFFSET = 15e-12     # tran: the first compared fb edge is 15 ps from the settled phase error
 TRAN_PERIODS = 10        # tran: ten reference periods
-TMAX_SETTLE = 5e-12      # largest step in the settling run: 10 and 20 ps stalled ngspice (doc/failures.md, Loop)
+TMAX_SETTLE = 5e-12      # run (a)'s largest step, every run at every corner: against 2.5 ps within 0.2 ps of settled
+                         # error and 2% of t50 and t10 at tt and ss (doc/convergence.md); 10 and 20 ps stalled
+                         # ngspice (doc/failures.md, Loop)
+SETTLE_METHOD = ".options method=gear chgtol=1e-17"
+SETTLE_METHOD_WHY = ("gear with a charge tolerance of 1e-17 C at every corner: trap at 5 ps had not converged "
+                     "(R5-3) and stalled at ff inside bias; no oscillator is in this run for gear to damp")
 
 # mismatch: pfd and cp only (R3-3)
 MM_SEEDS = tuple(range(1, 17))   # sixteen fixed seeds
@@ -38,16 +49,8 @@ MM_JOBS = 2              # seed runs side by side (beside cal and fit: three ngs
 MM_STEP = 20e-12         # the second compared pair: fb 20 ps after ref, for the pair's gain
 MM_STOP = 8.1e-9         # ref and fb rise at 1.0 (warm-up), 3.5 (together: q0) and 6.0 ns (fb MM_STEP late: q1)
 TMAX_MM = 4e-12          # as bench pfd_cp (4 ps: within 0.03 ps of the offset of a 2 ps run at tt)
-RUN_A_SEEDS = 3          # run (a) draws the three worst seeds of the mm runs and reports the worst of its own: the
-                         # mm deck's offset and run (a)'s settled error differ by a seed-dependent 0.35 ps at tt and
-                         # 0.77 ps at ss, where the third seed of the deck was run (a)'s worst (R4-5, doc/failures.md, Loop)
-RUN_A_SHIFT = -1.0e-12   # run (a)'s settled error less the mm deck's offset, seed by seed: -1.26 to -1.98 ps at tt,
-                         # -0.76 to -1.53 ps at ss, -0.23 to -0.89 ps at ff (loop@tt, @ss, @ff, 2026-12-21; seed 1
-                         # at tt, seeds 3 and 16 at ff by hand), always negative: its last 10 periods still hold the
-                         # tail of the 100 ps step's undershoot. The seeds are ranked by |offset + RUN_A_SHIFT|, so
-                         # that a positive offset counts for less than a negative one (at ff the deck's seeds 10, 1,
-                         # 9, 3, 16 at +3.34, +3.32, -2.64, -2.49, -2.35 ps settled at +2.60, +2.44, -3.03, -2.72,
-                         # -2.64 ps: ranked so, the three are 9, 3, 16)
+RUN_A_SEEDS = 3          # run (a) draws the three seeds of the largest |offset| in the mm deck, one seed run each,
+                         # and reports the largest |settled error| of its own (R4-5)
 
 # tran: start from a supply ramp (doc/failures.md, Loop: the cold operating point)
 T_SUPPLY = 0.1e-9        # the supply rises through vdd/2 here, 20 ps 10-90%; every held level follows it
@@ -172,11 +175,16 @@ def mm_seeds(b, seeds=MM_SEEDS, jobs=MM_JOBS):
 
 
 # settle: run (a)
-def settle(b, fit, seed=None, name="settle"):
+def settle(b, fit, seed=None, name="step", phase=SETTLE_PHASE, periods=STEP_PERIODS, tmax=TMAX_SETTLE):
+    """One run (a): transistor bias, pfd, cp and lpf around the fitted oscillator and divider, from vctrl and the
+    R1-C1 node at the locked value and fb `phase` behind ref (fb late positive), for `periods` reference periods
+    at a largest step of `tmax` by SETTLE_METHOD. The step run: no seed, phase SETTLE_PHASE. A seed run: pfd and
+    cp mismatched at the seed, phase the mm deck's zero-charge offset of that seed, so that it starts at its
+    settled error. Settled: the last two 10-period means within SETTLED_DRIFT; locked: settled and the last
+    LOCK_PERIODS (or all, when fewer) within +-LOCK_WINDOW."""
     vcal, tdiv = fit["vcal"], fit["tdiv"]
-    periods = SETTLE_PERIODS
     stop = (periods + 1) * TREF + 0.5e-9
-    th0 = (tdiv - SETTLE_PHASE) * FREF
+    th0 = (tdiv - phase) * FREF
     t0 = TREF / 4                  # ref and fb edges at t0 + k T: both low at t = 0
     t_rel = t0 + 0.625 * TREF      # the pfd's release, in the low half of ref's first period
     # mismatch: pfd and cp drawn at the seed (after bias, as in the seed runs); none when seed is None
@@ -206,27 +214,17 @@ xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
 bth 0 th i = 1e-12*({circuit.poly(fit["coef"] - np.array([0] * FIT_DEG + [FTARGET]), f"(v(vctrl)-{vcal:.6g})")})/{N}
 cth th 0 1p
 bfb fb 0 v = {b.vdd / 2:.6g}*(1+tanh({EDGE_K}*sin(2*pi*({FREF:g}*(time-{tdiv + t0:.6g})+v(th)))))
-* start: vctrl at its locked value (the op puts the R1-C1 node there too), fb {SETTLE_PHASE * 1e12:g} ps behind ref
-.ic v(vctrl)={fit['vlock']:.6f} v(th)={th0:.8g}"""
-    ctl = b.control(stop, TMAX_SETTLE, ["v(ref)", "v(fb)", "v(vctrl)", "v(up)", "v(dn)"], f"{name}.dat",
-                    tstep=1e-12)
-    title = "run (a): transistor bias, pfd, cp, lpf; fitted oscillator and divider"
+* start: vctrl and the R1-C1 node at the locked value, fb {phase * 1e12:.3f} ps behind ref
+.ic v(vctrl)={fit['vlock']:.6f} v(xlpf.n1)={fit['vlock']:.6f} v(th)={th0:.8g}
+* integration: {SETTLE_METHOD_WHY}
+{SETTLE_METHOD}"""
+    ctl = b.control(stop, tmax, ["v(ref)", "v(fb)", "v(vctrl)", "v(up)", "v(dn)"], f"{name}.dat", tstep=1e-12)
+    title = (f"run (a): transistor bias, pfd, cp, lpf; fitted oscillator and divider; {periods} periods at "
+             f"{tmax * 1e12:g} ps, gear")
     if seed:
         title += f"; pfd and cp mismatch at seed {seed}"
-
-    def deck(title, body):
-        text = b.deck(title, body, ctl)
-        return seeded(text, seed) if seed else text
-    try:
-        seconds = b.run(name, deck(title, body), stop)
-    except BenchError as error:
-        # trap stalled at ff inside bias (doc/failures.md, Loop); gear with a charge tolerance of 1e-17 C
-        # runs there, at nearly twice the time, so it is the second try (no oscillator is in this run for
-        # gear to damp). Any other failure stands.
-        if not re.search(r"timestep too small|stopped at", str(error), re.I):
-            raise
-        b.note(f"run {name} with trap: {error}; run again with gear and chgtol = 1e-17")
-        seconds = b.run(name, deck(title + ", gear", body + "\n.option method=gear chgtol=1e-17"), stop)
+    text = b.deck(title, body, ctl)
+    seconds = b.run(name, seeded(text, seed) if seed else text, stop)
     d = b.data(f"{name}.dat")
     t = d["time"]
     lo, hi = float(d["v(vctrl)"].min()), float(d["v(vctrl)"].max())
@@ -236,28 +234,32 @@ bfb fb 0 v = {b.vdd / 2:.6g}*(1+tanh({EDGE_K}*sin(2*pi*({FREF:g}*(time-{tdiv + t
     refs = measure.rises(t, d["v(ref)"], b.vdd / 2, 0.5 * TREF, stop)
     fbs = measure.rises(t, d["v(fb)"], b.vdd / 2, 0.5 * TREF, stop)
     err = measure.phase_errors(refs[:periods], fbs, TREF, name)
-    if len(err) < LOCK_PERIODS + SPE_PERIODS:
-        raise BenchError(f"run {name}: only {len(err)} periods compared")
-    s = measure.settling(err, refs, LOCK_WINDOW, LOCK_PERIODS, SPE_PERIODS, SETTLED_DRIFT)
+    if len(err) < periods or len(err) < 2 * SPE_PERIODS:
+        raise BenchError(f"run {name}: only {len(err)} periods compared of {periods}")
+    s = measure.settling(err, refs, LOCK_WINDOW, min(LOCK_PERIODS, len(err)), SPE_PERIODS, SETTLED_DRIFT)
     spe, drift, locked, settle_ns, last = s["spe"], s["drift"], s["locked"], s["settle_ns"], s["last"]
     # the spur: vctrl's ripple at f_ref over the last 10 periods, through the fitted Kv; vctrl is detrended
     # first (the settling tail)
     t1 = refs[periods - SPE_PERIODS] - TREF / 2
     amp = measure.tone(t, d["v(vctrl)"], FREF, t1, SPE_PERIODS)
     spur = measure.spur_dbc(fit["kv"], amp, FREF)
+    cpu = b.cpu.get(name, float("nan"))
     b.note(f"{name}: phase error fb - ref (ps) by period: {' '.join(f'{e * 1e12:.2f}' for e in err)}")
-    b.note(f"{name}: last {LOCK_PERIODS} periods within {np.max(np.abs(last)) * 1e12:.2f} ps; mean of the last "
-           f"{SPE_PERIODS} {spe * 1e12:+.3f} ps, drift from the {SPE_PERIODS} before {drift * 1e12:.3f} ps; "
-           f"vctrl from {lo:.4f} to {hi:.4f} V; vctrl ripple at f_ref {amp * 1e6:.2f} uV; {seconds:.1f} s")
+    b.note(f"{name}: last {len(last)} periods within {np.max(np.abs(last)) * 1e12:.2f} ps; mean of the last "
+           f"{SPE_PERIODS} {spe * 1e12:+.3f} ps, drift from the {SPE_PERIODS} before {drift * 1e12:.3f} ps "
+           f"({'settled' if drift < SETTLED_DRIFT else 'NOT settled'}: under {SETTLED_DRIFT * 1e12:g} ps); least "
+           f"{np.min(err) * 1e12:+.2f} ps; vctrl from {lo:.4f} to {hi:.4f} V; vctrl ripple at f_ref {amp * 1e6:.2f} uV; "
+           f"{seconds:.1f} s wall, {cpu:.1f} s CPU")
     mm = f", pfd and cp mismatch at seed {seed}" if seed else ", no mismatch"
-    lock_csv = (f"# run settle at {b.corner}: fb - ref at each reference edge, and vctrl there{mm}\n"
+    lock_csv = (f"# run {name} at {b.corner}: fb - ref at each reference edge, and vctrl there{mm}\n"
                 "t_ns,err_ps,vctrl_v\n"
                 + "".join(f"{r * 1e9:.4f},{e * 1e12:.4f},{np.interp(r, t, d['v(vctrl)']):.6f}\n"
                           for r, e in zip(refs[:periods], err)))
-    vctrl_csv = (f"# run settle at {b.corner}: vctrl every 0.1 ns\nt_ns,vctrl_v\n"
+    vctrl_csv = (f"# run {name} at {b.corner}: vctrl every 0.1 ns\nt_ns,vctrl_v\n"
                  + "".join(f"{tg * 1e9:.2f},{np.interp(tg, t, d['v(vctrl)']):.6f}\n" for tg in np.arange(0, stop, 0.1e-9)))
     return dict(err=err, spe=spe, locked=locked, spur=spur, settle_ns=settle_ns, drift=drift, amp=amp,
-                seconds=seconds, seed=seed, lock_csv=lock_csv, vctrl_csv=vctrl_csv)
+                undershoot=float(np.min(err)), seconds=seconds, cpu=cpu, seed=seed, periods=periods, tmax=tmax,
+                lock_csv=lock_csv, vctrl_csv=vctrl_csv)
 
 
 def write_lock(b, a):
@@ -267,13 +269,11 @@ def write_lock(b, a):
     (b.dir / "vctrl.csv").write_text(a["vctrl_csv"])
 
 
-def top_seeds(offsets, count=RUN_A_SEEDS, shift=RUN_A_SHIFT):
-    """The `count` seeds of the largest |offset + shift| in the mm runs, largest first (the lower seed on a tie):
-    the seeds whose settling runs are likeliest to read the largest static error, run (a) reading about `shift`
-    from the mm deck's offset."""
+def top_seeds(offsets, count=RUN_A_SEEDS):
+    """The `count` seeds of the largest |offset| in the mm runs, largest first (the lower seed on a tie)."""
     if len(offsets) < count:
         raise BenchError(f"mismatch: {len(offsets)} seeds, fewer than {count}")
-    return sorted(sorted(offsets), key=lambda k: -abs(offsets[k] + shift))[:count]
+    return sorted(sorted(offsets), key=lambda k: -abs(offsets[k]))[:count]
 
 
 def worst_settle(spe):
@@ -527,20 +527,27 @@ def fall_time(fraction, level, period=TREF):
 
 
 def fall_times(err_tran, err_model, levels=(0.5, 0.1), settled=SPE_PERIODS):
-    """t50 and t10 of both responses (s) and the model's error against the transistors' in % of theirs:
+    """t50 and t10 of both responses (s) and their difference in % of the shorter (time_err_pct):
     {level: (t_tran, t_model, err_pct)}."""
     a, m = same_step(err_tran, err_model, settled)
     out = {}
     for level in levels:
         ta, tm = fall_time(a, level), fall_time(m, level)
-        out[level] = (ta, tm, abs(tm - ta) / ta * 100)
+        out[level] = (ta, tm, time_err_pct(ta, tm))
     return out
 
 
-def model_step(b, params, code, vctrl, program, phase=SETTLE_PHASE, periods=SETTLE_PERIODS):
-    """The loop model's response to run (a)'s step: `sbmodel PARAMS step` at N, the chosen code and vctrl at its
-    locked value, fb `phase` behind ref (run (a)'s own initial deviation from its settled value); fb - ref (s)
-    by period, also written to model_step.csv."""
+def time_err_pct(t_tran, t_model):
+    """Two times' difference in % of the shorter of the two, so that a loop s times slower reads as one s times
+    faster: (s - 1) x 100 either way (R5-1)."""
+    return abs(t_model - t_tran) / min(t_model, t_tran) * 100
+
+
+def model_step(b, params, code, vctrl, program, phase=SETTLE_PHASE, periods=STEP_PERIODS):
+    """The loop model's response to the step run's step: `sbmodel PARAMS step` at N, the chosen code and vctrl at
+    its locked value, fb `phase` behind ref (the step run's own initial deviation from its settled value). Returns
+    fb - ref (s) by period, also written to model_step.csv, and the model's open-loop crossing (Hz) at that lock
+    point, as bench model's bw rows compute it (sbmodel: lock_point_at, open_loop)."""
     cmd = [str(program), str(params), "step", "--n", str(N), "--code", str(code), "--vctrl", f"{vctrl:.6f}",
            "--phase-ps", f"{phase * 1e12:.4f}", "--periods", str(periods)]
     try:
@@ -551,10 +558,26 @@ def model_step(b, params, code, vctrl, program, phase=SETTLE_PHASE, periods=SETT
     if done.returncode != 0:
         raise BenchError(f"sbmodel step: exit {done.returncode}; see {b.dir / 'model_step.log'}")
     err = read_model_step(done.stdout, periods)
+    fc = read_model_crossing(done.stdout)
     with open(b.dir / "model_step.csv", "w") as f:
         f.write(f"# loop model at {b.corner}: fb - ref at each reference edge after a {phase * 1e12:.2f} ps step\n")
         f.write("period,err_ps\n")
         for k, e in enumerate(err):
             f.write(f"{k},{e * 1e12:.4f}\n")
-    b.note(f"model step: {' '.join(cmd)}; fb - ref (ps): {' '.join(f'{e * 1e12:.2f}' for e in err)}")
-    return err
+    b.note(f"model step: {' '.join(cmd)}; open-loop crossing {fc / 1e6:.4f} MHz at this lock point; "
+           f"fb - ref (ps): {' '.join(f'{e * 1e12:.2f}' for e in err)}")
+    return err, fc
+
+
+def read_model_crossing(text):
+    """The open-loop crossing (Hz) that `sbmodel ... step` prints on its `# crossing: fc_mhz = X ...` line."""
+    found = re.findall(r"^# crossing: fc_mhz = (\S+) ", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"sbmodel step: crossing line {'missing' if not found else 'printed more than once'}")
+    try:
+        fc = float(found[0]) * 1e6
+    except ValueError:
+        raise BenchError(f"sbmodel step: crossing not a number ({found[0]!r})")
+    if not (np.isfinite(fc) and fc > 0):
+        raise BenchError(f"sbmodel step: crossing {found[0]!r} MHz")
+    return fc
