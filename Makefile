@@ -115,7 +115,7 @@ loop-convergence: model
 	status=0; /usr/bin/time -f '%U %S %e' -o build/loop-convergence-$(CORNER).time \
 	  signoff sim signoff/saved_band.toml loop --corner $(CORNER) --at convergence=1 \
 	  --out build/signoff/loop-convergence-$(CORNER) > build/loop-convergence-$(CORNER).txt 2>&1 || status=$$?; \
-	grep -E '^loop |cv_' build/loop-convergence-$(CORNER).txt | tr ' ' '\n' | grep -E '^cv_' || true; \
+	grep -E '^loop ' build/loop-convergence-$(CORNER).txt | tr ' ' '\n' | grep -E '^cv_' || true; \
 	cat build/loop-convergence-$(CORNER).time; \
 	grep -q 'cv_converged' build/loop-convergence-$(CORNER).txt || { echo "the pair at $(CORNER) did not finish: see build/loop-convergence-$(CORNER).txt"; exit 1; }
 

@@ -201,5 +201,5 @@ def loop(b, full=False):
     groups = (("mm", lambda k: k.startswith("mm_")), ("seed runs", lambda k: k.startswith("seed")),
               ("step", lambda k: k == "step"), ("tran (b)", lambda k: k in ("tran", "pump_op")))
     b.note("CPU by run (s): " + ", ".join(f"{g} {sum(v for k, v in cpu.items() if f(k)):.0f}" for g, f in groups)
-           + f", the rest (cal, fit) {sum(v for k, v in cpu.items() if not any(f(k) for _, f in groups)):.0f}")
+           + f", the rest (cal, fit, pump, lpf, pfd) {sum(v for k, v in cpu.items() if not any(f(k) for _, f in groups)):.0f}")
     b.note(f"bench loop: {time.time() - t0:.0f} s in all")

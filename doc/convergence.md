@@ -1,0 +1,56 @@
+# saved-band run (a): the step and method by convergence (R5-3)
+
+Run (a) of bench loop (transistor bias, pfd, cp, lpf and vco_vi around the fitted oscillator and divider,
+bench/sb/runs.py `settle`) takes one integration method and one largest step at every corner: **gear with
+chgtol = 1e-17, largest step 5 ps** (TMAX_SETTLE, SETTLE_METHOD). The choice is held by the convergence pair: the
+step run at 5 ps against the same run at 2.5 ps, within 0.2 ps of settled error and 2% of t50 and t10.
+
+`make loop-convergence CORNER=tt` reruns the pair (bench loop with `--at convergence=1`: cal, fit, then the step
+run at 5 ps and at 2.5 ps side by side; not a CI bench). The bench prints each run's figures as `cv_a_*` (5 ps) and
+`cv_b_*` (2.5 ps) and their differences as `cv_settled_diff_ps`, `cv_t50_diff_pct`, `cv_t10_diff_pct` and
+`cv_converged`; the signoff rows that need the whole bench read "not measured" in this mode.
+
+## The pair
+
+The step run: no mismatch, vctrl and the R1-C1 node at the locked value, fb 100 ps behind ref, 120 reference
+periods (480 ns). Settled error: the mean of fb - ref over the last 10 periods; drift: its difference from the 10
+periods before; t50, t10: the times at which the response, as a fraction of its initial deviation about its settled
+value, first falls to 50% and 10%; undershoot: the least fb - ref. Wall and core-minutes are the ngspice run's own
+(/usr/bin/time, user + sys).
+
+| corner | method | largest step | undershoot | settled error | drift | t50 | t10 | periods | locked | wall | core-minutes | run |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | gear, chgtol 1e-17 | 5 ps | -15.112 ps | -0.585 ps | 0.024 ps | 11.621 ns | 24.791 ns | 120 | 1 | 881 s | 14.65 | step_a, 2026-12-21 14:09-14:24 |
+| tt | gear, chgtol 1e-17 | 2.5 ps | -15.131 ps | -0.592 ps | 0.024 ps | 11.627 ns | 24.804 ns | 120 | 1 | 1288 s | 21.42 | step_b, 2026-12-21 14:09-14:31 |
+| ss | gear, chgtol 1e-17 | 5 ps | -13.462 ps | -0.880 ps | 0.121 ps | 15.142 ns | 31.013 ns | 120 | 1 | 792 s | 13.17 | step_a, 2026-12-21 14:09-14:22 |
+| ss | gear, chgtol 1e-17 | 2.5 ps | -13.484 ps | -0.905 ps | 0.120 ps | 15.148 ns | 31.051 ns | 120 | 1 | 1280 s | 21.29 | step_b, 2026-12-21 14:09-14:30 |
+
+| corner | settled error, 5 ps less 2.5 ps | t50 apart (% of the shorter) | t10 apart | within 0.2 ps and 2% |
+|---|---|---|---|---|
+| tt | 0.007 ps | 0.049% | 0.053% | yes (cv_converged = 1) |
+| ss | 0.024 ps | 0.039% | 0.122% | yes (cv_converged = 1) |
+
+Runs: `make loop-convergence CORNER=tt` and `CORNER=ss` side by side (`signoff sim signoff/saved_band.toml loop
+--corner tt --at convergence=1`, its own --out folder per corner), 2026-12-21 14:07:59-14:30:41 (tt) and
+14:07:59-14:30:25 (ss), this 8-core machine, four ngspice processes of this pair with another helper's pump
+runs beside them (load average 4.3 to 6.9). Whole targets: tt 1362 s wall, 37.5 core-minutes (2243.19 s user +
+7.03 s sys); ss 1348 s wall, 35.7 core-minutes (2137.04 + 6.95 s), cal and fit included (code 19, locked vctrl
+0.3656 V at tt; code 7, 0.4033 V at ss).
+
+## The tail
+
+One exponential and a constant fitted to periods 52..119 of the same runs (by hand from loop.log, least squares
+over the time constant): at tt 15.2 periods (both steps; rms residual 0.006 and 0.009 ps), asymptote -0.56 and
+-0.57 ps; at ss 23.8 and 24.0 periods, asymptote -0.65 and -0.67 ps. The tt tail is the model's 15-period mode
+(R5-3); trap at 5 ps, the CI's method before, gave 41 periods at tt (R5-3's rerun of loop@tt's settle_seed09.sp). At
+ss the last 10 periods of the step run still sit 0.23 ps beyond that asymptote (drift 0.12 ps, under the 0.2 ps of
+the settled test): 0.2% of the 100 ps step that the step comparison normalises by, and no part of spe_ps, which the
+seed runs give from their own settled starts.
+
+## Before
+
+Trap at 5 ps was the CI's run (a) until this change, and gear at 5 ps its second try where trap stalled (ff).
+R5-3's reruns of loop@tt's and loop@ss's settle_seed09.sp (seed 9, outside CI, 2026-12-21) gave trap at 5 ps
+0.75 ps (tt) and 0.48 ps (ss) off trap at 2 ps in the last-10 mean, and a tail of 41 periods at tt against 18: not
+converged. Gear at 5 ps was within 0.25 ps of trap at 2 ps there, and is within 0.024 ps of itself at 2.5 ps
+above, so one method serves tt, ss and ff, and the trap retry at ff is gone.
