@@ -54,3 +54,24 @@ R5-3's reruns of loop@tt's and loop@ss's settle_seed09.sp (seed 9, outside CI, 2
 0.75 ps (tt) and 0.48 ps (ss) off trap at 2 ps in the last-10 mean, and a tail of 41 periods at tt against 18: not
 converged. Gear at 5 ps was within 0.25 ps of trap at 2 ps there, and is within 0.024 ps of itself at 2.5 ps
 above, so one method serves tt, ss and ff, and the trap retry at ff is gone.
+
+## Bench loop's cost, before and after
+
+`signoff sim signoff/saved_band.toml loop --corner tt` on this 8-core machine, under /usr/bin/time, beside another
+helper's pump benches (load average 3.8 to 7.2 where read). Before: the tree of commit 99a92c4 (run (a) at the mm
+deck's three seeds ranked with RUN_A_SHIFT, trap at 5 ps, 80 periods each), 2026-12-21 14:48:26-15:03:41. After:
+this branch, 2026-12-21 14:31:10-14:45:08. By run, seconds of CPU (after: /usr/bin/time of each ngspice run; before:
+each run's wall, which that tree logs alone; in the after run every run's CPU is its wall within 0.5%).
+
+| run | before | after |
+|---|---|---|
+| mm (16 seeds, 4 ps) | 256 | 235 |
+| run (a) | 1152: three seeds, 80 periods, trap (379, 410, 363) | 1306: step 721 (120 periods) and three seed runs 585 (30 periods: 206, 226, 153), gear |
+| tran (b) and pump_op | 677 | 590 |
+| cal, fit, pump, lpf, pfd | 113 | 109 |
+| **bench, wall** | **915 s** | **837 s** |
+| **bench, core-minutes** | **36.80** (2202.13 s user + 5.87 s sys) | **37.53** (2245.87 + 6.18) |
+
+Run (b) is the same deck in both (676 and 590 s): the spread between runs on the shared machine. Run (a) takes 13%
+more CPU (1306 against 1152 s) and the bench 78 s less wall, for the step run starts beside run (b) as soon as fit
+ends and the seed runs are short.

@@ -533,7 +533,34 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   -1.98 ps), so the three seeds are now ranked by |offset - 1 ps| (bench/sb/runs.py, RUN_A_SHIFT): 3, 9, 16 at tt,
   3, 16, 9 at ss, 9, 3, 16 at ff, each holding its corner's worst of the seeds run. Open: the slow tail's cause, not measured (the model's pump is bench model's
   static up and dn currents by vctrl; the pump's servo and reference loops, with their 4 pF integrators, are a
-  suspect).
+  suspect). Measured since: the tail was run (a)'s time step (next note).
+- **Run (a)'s slow tail was its time step, not the loop (R5-3).** Runs: R5-3's reruns of loop@tt's and loop@ss's
+  settle_seed09.sp (outside CI, 2026-12-21): trap at 5 ps, the CI's method, gave a 41-period tail at tt and a
+  last-10 mean 0.75 ps (tt) and 0.48 ps (ss) off trap at 2 ps; gear at 5 ps was within 0.25 ps of trap at 2 ps.
+  Cause: trap at a 5 ps largest step had not converged on run (a). Fix: gear with chgtol = 1e-17 at 5 ps for every
+  run (a) at every corner (bench/sb/runs.py, TMAX_SETTLE, SETTLE_METHOD), held by the convergence pair against
+  2.5 ps on the step run: settled error 0.007 ps (tt) and 0.024 ps (ss) apart, t50 and t10 within 0.05% and 0.12%
+  (make loop-convergence, 2026-12-21 14:08-14:31; doc/convergence.md). The step run's tail at tt is now 15.2 periods
+  against the model's 15.1 (periods 52..119 fitted, loop@tt, signoff sim 2026-12-21 14:31-14:45), 24 at ss. The
+  trap try and gear retry at ff are gone.
+- **spe_ps was read from runs that had not settled, ranked by a shift that was their tail (R5-2).** Run: loop@tt of
+  the CI run of 2026-12-21 09:09 (R5-2): seed 9 still moving 0.02-0.03 ps a period at period 79; the settled test
+  (1 ps between the last two 10-period means) let the tail through, and RUN_A_SHIFT (-1 ps) was mostly that tail.
+  Fix: the settled test at 0.2 ps, every run's drift in loop.log; the static error from three seed runs that start
+  at their seed's settled error (vctrl and the R1-C1 node at the locked value, fb at the mm deck's offset), 30
+  periods each; the step comparison from a step run with no mismatch; the seeds ranked by the deck's |offset|, no
+  shift. loop@tt (signoff sim, 2026-12-21 14:31-14:45): the deck's seeds 3, 9, 16 (-3.547, -3.543, -3.456 ps)
+  settled at -3.570, -3.829, -3.540 ps with drifts of 0.004-0.007 ps, so spe_ps 3.829 ps (seed 9) against 5.152 ps
+  from the unsettled run. The runs rank 9, 3, 16: run less deck -0.022, -0.286 and -0.085 ps, so seeds 3 and 9,
+  0.004 ps apart in the deck, are 0.259 ps apart in the runs; the deck's fourth seed (6, -2.33 ps) is 1.13 ps
+  below its third, beyond that spread. Open: why seed 9's run sits 0.29 ps beyond its deck (R5-3 found seed 9's
+  dummy node 15.8 mV above vctrl; the deck holds vctrl at vdd/2), not measured.
+- **The time rows were lenient with a slower transistor loop (R5-1).** Cause: |t_model - t_tran| / t_tran reads a
+  loop 1.25 times slower as 20.0% (passing the 20% rows) and one 1.25 times faster as 25%. Fix: the difference in %
+  of the shorter time (runs.time_err_pct; tests of both directions at 25%), and row loop_crossing, the transistor
+  loop's own crossing (the model's at the step run's lock point times t50_model / t50_tran, 7-13 MHz): at tt
+  t50 11.62 against 10.86 ns reads 6.97% (6.54% by the old formula), t10 4.92%, the crossing 9.494 x 10.86 / 11.62
+  = 8.875 MHz (loop@tt above).
 ## Model: model/ (C++17 loop model)
 
 - **The logic's asynchronous resets never acted** (first cold start, synthetic parameters, stand-in logic: cal = 0
