@@ -60,8 +60,9 @@ above, so one method serves tt, ss and ff, and the trap retry at ff is gone.
 `signoff sim signoff/saved_band.toml loop --corner tt` on this 8-core machine, under /usr/bin/time, beside another
 helper's pump benches (load average 3.8 to 7.2 where read). Before: the tree of commit 99a92c4 (run (a) at the mm
 deck's three seeds ranked with RUN_A_SHIFT, trap at 5 ps, 80 periods each), 2026-12-21 14:48:26-15:03:41. After:
-this branch, 2026-12-21 14:31:10-14:45:08. By run, seconds of CPU (after: /usr/bin/time of each ngspice run; before:
-each run's wall, which that tree logs alone; in the after run every run's CPU is its wall within 0.5%).
+this branch at commit 6cc0bca, 2026-12-21 14:31:10-14:45:08. By run, seconds of CPU (after: /usr/bin/time of each
+ngspice run; before: each run's wall, which that tree logs alone; in the after run every run's CPU is its wall
+within 1%).
 
 | run | before | after |
 |---|---|---|
