@@ -452,7 +452,13 @@ def synthetic_charges(refs, fbs, windows, icp=50e-6, reset=50e-12, q_reset=-0.2e
 def mm_text(bench_env, seed=1):
     b, _ = bench_env
     b.vdd = 0.7
-    return runs.mm_deck(b, seed)
+    return runs.mm_deck(b, seed, 0.3656)
+
+
+def test_mm_deck_holds_vctrl_at_the_lock_point(bench_env):
+    text = mm_text(bench_env)
+    assert [l for l in text.splitlines() if l.startswith("vvc ")] == ["vvc vcs 0 0.365600"]
+    assert "vm vctrl vcs 0" in text
 
 
 def test_mm_deck_windows_known_answer(bench_env):
@@ -513,7 +519,8 @@ def test_loop_reports_the_worst_of_three_seed_runs(bench_env, monkeypatch, capsy
     ran = []
     monkeypatch.setattr(blocks, "calibrate", lambda b: (19, {19: 4.97e9}))
     monkeypatch.setattr(blocks, "fit", lambda b, code: dict(kv=1.76e9, vlock=0.3656, tdiv=11.8e-12))
-    monkeypatch.setattr(runs, "mm_seeds", lambda b: (9, offsets))
+    asked = []
+    monkeypatch.setattr(runs, "mm_seeds", lambda b, vctrl: (asked.append(vctrl), (9, offsets))[1])
 
     def settle(b, fit, seed=None, name="step", phase=runs.SETTLE_PHASE, periods=runs.STEP_PERIODS):
         ran.append((seed, name, phase, periods))
@@ -542,6 +549,7 @@ def test_loop_reports_the_worst_of_three_seed_runs(bench_env, monkeypatch, capsy
         assert out["step_spe_ps"] == "0.110" and out["seed_drift_max_ps"] == "0.160"
         assert out["locked_settle"] == str(want) and out["locked"] == str(want)
         assert compared[-1] is None and (b.dir / "lock.csv").read_text() == "lock None\n"
+        assert asked[-1] == 0.3656               # the mm deck at the fit's locked vctrl
     log = (b.dir / "loop.log").read_text()
     for name in ("step", "seed03", "seed09", "seed16"):
         assert re.search(rf"^{name}: .*drift \d+\.\d+ ps", log, re.M), name
@@ -553,7 +561,7 @@ def test_a_run_not_settled_is_not_locked(bench_env, monkeypatch, capsys):
     offsets = {s: 0.1e-12 * s for s in range(1, 17)}
     monkeypatch.setattr(blocks, "calibrate", lambda b: (19, {19: 4.97e9}))
     monkeypatch.setattr(blocks, "fit", lambda b, code: dict(kv=1.76e9, vlock=0.3656, tdiv=11.8e-12))
-    monkeypatch.setattr(runs, "mm_seeds", lambda b: (16, offsets))
+    monkeypatch.setattr(runs, "mm_seeds", lambda b, vctrl: (16, offsets))
     k = np.arange(runs.SEED_PERIODS)
 
     def settle(b, fit, seed=None, name="step", phase=runs.SETTLE_PHASE, periods=runs.STEP_PERIODS):

@@ -125,12 +125,11 @@ def loop(b, full=False):
         convergence(b)
         b.note(f"bench loop, convergence pair: {time.time() - t0:.0f} s in all")
         return
-    # every ngspice run takes one of the bench's three slots (Bench.run), in the order asked: the mm seeds two at a
-    # time beside cal and fit; then the step run and run (b) (architecture, "Benches and rows": side by side),
-    # then the three seed runs once the mm seeds are done
+    # every ngspice run takes one of the bench's three slots (Bench.run), in the order asked: cal and fit; then the
+    # step run and run (b) (architecture, "Benches and rows": side by side) and the mm seeds at the locked vctrl in
+    # the third slot; then the three seed runs once the mm seeds are done
     pool = ThreadPoolExecutor(max_workers=6)
     try:
-        seeds = pool.submit(runs.mm_seeds, b)
         code, fcal = blocks.calibrate(b)
         b.figure("code", code, "cal", "{:d}")
         b.figure("f_code_ghz", fcal[code] / 1e9, "cal", "{:.5f}")
@@ -144,7 +143,7 @@ def loop(b, full=False):
         e_eq = 0.0
         offset = e_eq + runs.TRAN_OFFSET
         tran_job = pool.submit(runs.tran_held, b, code, fit["vlock"], offset, runs.TRAN_PERIODS, "tran")
-        ranked, offsets = seeds.result()
+        ranked, offsets = pool.submit(runs.mm_seeds, b, fit["vlock"]).result()
         top = runs.top_seeds(offsets)
         b.figure("mm_seed_ranked", ranked, "mm", "{:d}")
         b.figure("mm_offset_worst_ps", offsets[ranked] * 1e12, "mm", "{:.2f}")

@@ -10,8 +10,8 @@
 #   tran    run (b): the whole saved_band on transistors (ring, divider, ripple idle, bias, pfd, cp, lpf) for ten
 #           reference periods, started in lock, fb 15 ps from the settled phase error: ring cycles per period,
 #           the sign of the pump's correction, and the supply power at 5 GHz: locked_tran, n_per_period, power_mw.
-#   mm      sixteen short pfd and cp runs with mismatch drawn (mm = 1 on pfd and cp), one seed each: each seed's
-#           zero-charge phase error; the three seeds of the largest |offset| get a seed run each, and the bench
+#   mm      sixteen short pfd and cp runs with mismatch drawn (mm = 1 on pfd and cp), one seed each, vctrl held
+#           at the locked value: each seed's zero-charge phase error; the three seeds of the largest |offset| get a seed run each, and the bench
 #           reports the largest |settled error| of those (untrimmed, R3-3, R4-5, R5-2).
 import re
 import subprocess
@@ -45,7 +45,7 @@ SETTLE_METHOD_WHY = ("gear with a charge tolerance of 1e-17 C at every corner: t
 
 # mismatch: pfd and cp only (R3-3)
 MM_SEEDS = tuple(range(1, 17))   # sixteen fixed seeds
-MM_JOBS = 2              # seed runs side by side (beside cal and fit: three ngspice processes at most)
+MM_JOBS = 2              # seed runs side by side (beside the step run and run (b): three ngspice processes at most)
 MM_STEP = 20e-12         # the second compared pair: fb 20 ps after ref, for the pair's gain
 MM_STOP = 8.1e-9         # ref and fb rise at 1.0 (warm-up), 3.5 (together: q0) and 6.0 ns (fb MM_STEP late: q1)
 TMAX_MM = 4e-12          # as bench pfd_cp (4 ps: within 0.03 ps of the offset of a 2 ps run at tt)
@@ -89,9 +89,11 @@ def edge(node, vdd, rises, width=1.0e-9):
     return f"b{node} {node} 0 v = {vdd / 2:.6g}*({terms})"
 
 
-def mm_deck(b, seed):
+def mm_deck(b, seed, vctrl):
     """One seed: bias, pfd and cp (bias, then pfd and cp with mismatch, the order of run (a)); ref and fb through
-    two inverters each, as from the logic and the divider; vctrl held at vdd/2 through a probe."""
+    two inverters each, as from the logic and the divider; vctrl held at `vctrl` (the locked value, run fit)
+    through a probe: at vdd/2 the offsets at ss stood 0.46-1.20 ps off the seed runs' and ranked them in reverse
+    (doc/failures.md, Loop)."""
     body = f"""{mm_wrappers()}
 vdd vdd 0 {{vdd}}
 vpd pd 0 0
@@ -116,7 +118,8 @@ Cf1 fb1 0 0.5f
 ven en 0 {{vdd}}
 visel0 isel0 0 {circuit.level(b.vdd, ISEL[0])}
 visel1 isel1 0 {circuit.level(b.vdd, ISEL[1])}
-vvc vcs 0 {{vdd/2}}
+* vctrl at the lock point
+vvc vcs 0 {vctrl:.6f}
 vm vctrl vcs 0
 * a current is read: gear (trapezoidal integration rings in a current probe, doc/failures.md, Pump)
 .options method=gear chgtol=1e-16 abstol=1e-9"""
@@ -159,11 +162,11 @@ def worst_seed(offsets):
     return max(sorted(offsets), key=lambda k: abs(offsets[k]))
 
 
-def mm_seeds(b, seeds=MM_SEEDS, jobs=MM_JOBS):
+def mm_seeds(b, vctrl, seeds=MM_SEEDS, jobs=MM_JOBS):
     """Sixteen seeds of pfd and cp with mismatch; returns the worst seed and every seed's offset (s)."""
     def one(seed):
         name = f"mm_seed{seed:02d}"
-        b.run(name, mm_deck(b, seed), MM_STOP)
+        b.run(name, mm_deck(b, seed, vctrl), MM_STOP)
         q0, q1 = read_charge((b.dir / f"{name}.log").read_text(errors="replace"), name)
         return seed, mm_offset(q0, q1)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
