@@ -553,8 +553,17 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   settled at -3.570, -3.829, -3.540 ps with drifts of 0.004-0.007 ps, so spe_ps 3.829 ps (seed 9) against 5.152 ps
   from the unsettled run. The runs rank 9, 3, 16: run less deck -0.022, -0.286 and -0.085 ps, so seeds 3 and 9,
   0.004 ps apart in the deck, are 0.259 ps apart in the runs; the deck's fourth seed (6, -2.33 ps) is 1.13 ps
-  below its third, beyond that spread. Open: why seed 9's run sits 0.29 ps beyond its deck (R5-3 found seed 9's
-  dummy node 15.8 mV above vctrl; the deck holds vctrl at vdd/2), not measured.
+  below its third, beyond that spread.
+- **The mm deck at vdd/2 ranked the seeds wrongly at ss.** Run: loop@ss (signoff sim, 2026-12-21 15:05-15:20, the
+  deck with vctrl held at vdd/2 = 0.3325 V; the lock point 0.4033 V): the deck's seeds 3, 16, 9 (-5.066, -4.916,
+  -4.521 ps) settled at -3.865, -4.017, -4.058 ps in their seed runs, run less deck +1.201, +0.899, +0.463 ps: the
+  reverse order (at tt, lock 15 mV from vdd/2, -0.022 to -0.286 ps). The same 16 decks with vctrl held at 0.4033 V
+  (by hand through that run's header and cells, 15:23-15:27, 206 s CPU): seeds 3, 9, 16 -3.757, -3.976, -4.069 ps,
+  within 0.11 ps of their seed runs (-0.108, -0.082, +0.052), and every seed moved by +0.38 to +1.91 ps, so that the
+  three of the largest |offset| become 10 (+4.10), 16 (-4.07) and 14 (+3.98): seeds 10 and 14, +2.50 and +2.68 ps
+  at vdd/2, were not run, and seed 10 reads beyond the reported 4.058 ps. Cause: the pump's mismatch and its
+  charge at the reset depend on vctrl, and the deck read them 70 mV from the lock point. Fix: the deck holds vctrl
+  at the fit's locked value, so the mm runs follow fit (bench/sb/runs.py, mm_deck).
 - **The time rows were lenient with a slower transistor loop (R5-1).** Cause: |t_model - t_tran| / t_tran reads a
   loop 1.25 times slower as 20.0% (passing the 20% rows) and one 1.25 times faster as 25%. Fix: the difference in %
   of the shorter time (runs.time_err_pct; tests of both directions at 25%), and row loop_crossing, the transistor
