@@ -541,8 +541,9 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   run (a) at every corner (bench/sb/runs.py, TMAX_SETTLE, SETTLE_METHOD), held by the convergence pair against
   2.5 ps on the step run: settled error 0.007 ps (tt) and 0.024 ps (ss) apart, t50 and t10 within 0.05% and 0.12%
   (make loop-convergence, 2026-12-21 14:08-14:31; doc/convergence.md). The step run's tail at tt is now 15.2 periods
-  against the model's 15.1 (periods 52..119 fitted, loop@tt, signoff sim 2026-12-21 14:31-14:45), 24 at ss. The
-  trap try and gear retry at ff are gone.
+  against the model's 15.1 (periods 52..119 fitted, loop@tt, signoff sim 2026-12-21 14:31-14:45), and 23.8 at ss
+  against the model's 23.1 (loop@ss, 15:05-15:20): the tail is the loop's own mode, in both. The trap try and gear
+  retry at ff are gone; pending item loop-settle-tail closed.
 - **spe_ps was read from runs that had not settled, ranked by a shift that was their tail (R5-2).** Run: loop@tt of
   the CI run of 2026-12-21 09:09 (R5-2): seed 9 still moving 0.02-0.03 ps a period at period 79; the settled test
   (1 ps between the last two 10-period means) let the tail through, and RUN_A_SHIFT (-1 ps) was mostly that tail.
@@ -558,7 +559,7 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   deck with vctrl held at vdd/2 = 0.3325 V; the lock point 0.4033 V): the deck's seeds 3, 16, 9 (-5.066, -4.916,
   -4.521 ps) settled at -3.865, -4.017, -4.058 ps in their seed runs, run less deck +1.201, +0.899, +0.463 ps: the
   reverse order (at tt, lock 15 mV from vdd/2, -0.022 to -0.286 ps). The same 16 decks with vctrl held at 0.4033 V
-  (by hand through that run's header and cells, 15:23-15:27, 206 s CPU): seeds 3, 9, 16 -3.757, -3.976, -4.069 ps,
+  (by hand through that run's header and cells, 15:22-15:27, 206 s CPU): seeds 3, 9, 16 -3.757, -3.976, -4.069 ps,
   within 0.11 ps of their seed runs (-0.108, -0.082, +0.052), and every seed moved by +0.38 to +1.91 ps, so that the
   three of the largest |offset| become 10 (+4.10), 16 (-4.07) and 14 (+3.98): seeds 10 and 14, +2.50 and +2.68 ps
   at vdd/2, were not run, and seed 10 reads beyond the reported 4.058 ps. Cause: the pump's mismatch and its
