@@ -39,13 +39,15 @@ runs beside them (load average 4.3 to 6.9). Whole targets: tt 1362 s wall, 37.5 
 
 ## The tail
 
-One exponential and a constant fitted to periods 52..119 of the same runs (by hand from loop.log, least squares
-over the time constant): at tt 15.2 periods (both steps; rms residual 0.006 and 0.009 ps), asymptote -0.56 and
--0.57 ps; at ss 23.8 and 24.0 periods, asymptote -0.65 and -0.67 ps. The tt tail is the model's 15-period mode
-(R5-3); trap at 5 ps, the CI's method before, gave 41 periods at tt (R5-3's rerun of loop@tt's settle_seed09.sp). At
-ss the last 10 periods of the step run still sit 0.23 ps beyond that asymptote (drift 0.12 ps, under the 0.2 ps of
-the settled test): 0.2% of the 100 ps step that the step comparison normalises by, and no part of spe_ps, which the
-seed runs give from their own settled starts.
+One exponential and a constant fitted to periods 52..119 of the same runs (by hand from loop.log, least squares over
+the time constant): at tt 15.2 periods (both steps; rms residual 0.006 and 0.009 ps), asymptote -0.56 and -0.57 ps;
+at ss 23.8 and 24.0 periods, asymptote -0.65 and -0.67 ps. The loop model's step from the same initial deviation
+(bench loop's step comparison, loop@tt and loop@ss, signoff sim 2026-12-21 14:31-14:45 and 15:05-15:20) gives 15.1
+periods at tt and 23.1 at ss over the same periods: the tail is the loop's own mode; trap at 5 ps, the CI's method
+before, gave 41 periods at tt (R5-3's rerun of loop@tt's settle_seed09.sp). At ss the last 10 periods of the step
+run still sit 0.23 ps beyond that asymptote (drift 0.12 ps, under the 0.2 ps of the settled test): 0.2% of the 100
+ps step that the step comparison normalises by, and no part of spe_ps, which the seed runs give from their own
+settled starts.
 
 ## Before
 
