@@ -565,6 +565,17 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   at vdd/2, were not run, and seed 10 reads beyond the reported 4.058 ps. Cause: the pump's mismatch and its
   charge at the reset depend on vctrl, and the deck read them 70 mV from the lock point. Fix: the deck holds vctrl
   at the fit's locked value, so the mm runs follow fit (bench/sb/runs.py, mm_deck).
+- **At the lock point the deck still reads positive seeds about 1 ps beyond their seed runs.** Runs: loop@ss
+  (signoff sim, 2026-12-21 15:41-15:57, the deck at the lock point): seeds 10, 16, 14 (+4.101, -4.067, +3.982 ps)
+  settled at +3.117, -4.086, +3.163 ps, run less deck -0.984, -0.019, -0.820 ps, ranked 16, 14, 10; the deck's
+  fourth, seed 9 (-3.976 ps, 0.006 ps below seed 14), had settled at -4.058 ps in the run before (15:05-15:20),
+  0.028 ps short of the reported 4.086. loop@ff (15:20-15:37, the deck at vdd/2 = 0.3675 V, 0.3 mV from the lock
+  point): seeds 10, 1, 9 (+3.336, +3.320, -2.640 ps) settled at +2.555, +2.366, -3.068 ps (-0.781, -0.954, -0.428),
+  and the deck's fourth and fifth, seeds 3 and 16 (-2.49, -2.35 ps), at -2.756 and -2.648 ps (seed runs by hand on
+  that run's deck, 15:42-15:51), so 3.068 ps is the worst of five there. Seed 16 at ss settled at -4.017 ps from a
+  start 0.85 ps away and at -4.086 ps from 0.02 ps away: both under the 0.2 ps drift test, 0.069 ps apart. Cause:
+  not measured (negative seeds within 0.02-0.11 ps at ss, 0.43 ps at ff; positive seeds 0.78-0.98 ps nearer zero).
+  Not fixed: R5-2 asks the ranking by the deck's |offset| with no shift; signoff/pending, loop-seed-ranking.
 - **The time rows were lenient with a slower transistor loop (R5-1).** Cause: |t_model - t_tran| / t_tran reads a
   loop 1.25 times slower as 20.0% (passing the 20% rows) and one 1.25 times faster as 25%. Fix: the difference in %
   of the shorter time (runs.time_err_pct; tests of both directions at 25%), and row loop_crossing, the transistor
