@@ -60,21 +60,48 @@ above, so one method serves tt, ss and ff, and the trap retry at ff is gone.
 ## Bench loop's cost, before and after
 
 `signoff sim signoff/saved_band.toml loop --corner tt` on this 8-core machine, under /usr/bin/time, beside another
-helper's pump benches (load average 3.8 to 7.2 where read). Before: the tree of commit 99a92c4 (run (a) at the mm
-deck's three seeds ranked with RUN_A_SHIFT, trap at 5 ps, 80 periods each), 2026-12-21 14:48:26-15:03:41. After:
-this branch at commit 6cc0bca, 2026-12-21 14:31:10-14:45:08. By run, seconds of CPU (after: /usr/bin/time of each
-ngspice run; before: each run's wall, which that tree logs alone; in the after run every run's CPU is its wall
-within 1%).
+helper's pump benches (load average 1.7 to 7.2 where read). Before: the tree of commit 99a92c4 (run (a) at the mm
+deck's three seeds ranked with RUN_A_SHIFT, trap at 5 ps, 80 periods each), 2026-12-21 14:48:26-15:03:41. After
+(1): commit 6cc0bca's bench (step and seed runs; mm deck at vdd/2 beside cal and fit), 14:31:10-14:45:08. After
+(2): commit f3d7450's bench, this branch's (the mm deck at the locked vctrl, so after fit), 15:59:07-16:16:37. By
+run, seconds of CPU (after: /usr/bin/time of each ngspice run; before: each run's wall, which that tree logs alone;
+in the after runs every run's CPU is its wall within 1%).
 
-| run | before | after |
-|---|---|---|
-| mm (16 seeds, 4 ps) | 256 | 235 |
-| run (a) | 1152: three seeds, 80 periods, trap (379, 410, 363) | 1306: step 721 (120 periods) and three seed runs 585 (30 periods: 206, 226, 153), gear |
-| tran (b) and pump_op | 677 | 590 |
-| cal, fit, pump, lpf, pfd | 113 | 109 |
-| **bench, wall** | **915 s** | **837 s** |
-| **bench, core-minutes** | **36.80** (2202.13 s user + 5.87 s sys) | **37.53** (2245.87 + 6.18) |
+| run | before | after (1) | after (2) |
+|---|---|---|---|
+| mm (16 seeds, 4 ps) | 256 | 235 | 224 |
+| run (a) | 1152: three seeds, 80 periods, trap (379, 410, 363) | 1306: step 721 (120 periods), three seed runs 585 (30 periods: 206, 226, 153), gear | 1616: step 887, seed runs 729 (245, 250, 234), gear |
+| tran (b) and pump_op | 677 | 590 | 754 |
+| cal, fit, pump, lpf, pfd | 113 | 109 | 105 |
+| **bench, wall** | **915 s** | **837 s** | **1050 s** |
+| **bench, core-minutes** | **36.80** (2202.13 s user + 5.87 s sys) | **37.53** (2245.87 + 6.18) | **45.22** (2706.37 + 7.11) |
 
-Run (b) is the same deck in both (676 and 590 s): the spread between runs on the shared machine. Run (a) takes 13%
-more CPU (1306 against 1152 s) and the bench 78 s less wall, for the step run starts beside run (b) as soon as fit
-ends and the seed runs are short.
+The same decks took different times between runs on the shared machine: run (b) 676, 590 and 754 s, the step run
+721 and 887 s. Read against run (b) of the same run, run (a) takes 1.70 x run (b) before, 2.21 x after (1) and 2.14 x
+after (2): about 25-30% more CPU than the three 80-period trap runs. After (2) starts the mm seeds only once fit has
+given the lock point (about 80 s of cal and fit no longer overlapped).
+
+Other corners, after: loop@ss 884.77 s wall, 39.36 core-minutes (commit 6cc0bca's bench, 15:05:46-15:20:31) and
+974.81 s, 42.30 core-minutes (f3d7450's, 15:40:58-15:57:12); loop@ff 1013.10 s wall, 45.92 core-minutes (6cc0bca's,
+15:20:49-15:37:42; gear from the start, no trap stall and retry).
+
+## Bench loop with the converged runs
+
+| figure | tt (2) | ss (2) | ff (1) | rows |
+|---|---|---|---|---|
+| seed runs (mm deck -> settled, ps) | 10 +3.431 -> +2.587, 9 -3.402 -> -3.843, 16 -3.274 -> -3.552 | 10 +4.101 -> +3.117, 16 -4.067 -> -4.086, 14 +3.982 -> +3.163 | 10 +3.336 -> +2.555, 1 +3.320 -> +2.366, 9 -2.640 -> -3.068 | |
+| their largest drift | 0.043 ps | 0.025 ps | 0.071 ps | under 0.2 |
+| spe_ps | 3.843 (seed 9) | 4.086 (seed 16) | 3.068 (seed 9) | at most 15 |
+| step run: settled, drift, undershoot | -0.585, 0.024, -15.11 ps | -0.880, 0.121, -13.46 ps | -0.118, 0.001, -18.35 ps | |
+| step_err_pct | 3.44 | 2.84 | 6.26 | at most 20 |
+| t50 tran / model, err | 11.62 / 10.86 ns, 6.97% | 15.14 / 14.34 ns, 5.63% | 10.08 / 8.87 ns, 13.73% | at most 20 |
+| t10 tran / model, err | 24.79 / 23.63 ns, 4.92% | 31.01 / 30.46 ns, 1.80% | 21.89 / 19.66 ns, 11.38% | at most 20 |
+| fc_model_mhz, fc_tran_mhz | 9.494, 8.875 | 7.657, 7.249 | 10.829, 9.521 | fc_tran 7 to 13 |
+| spur_dbc, settle_ns | -78.70, 25.0 | -78.66, 29.0 | -78.92, 21.0 | at most -32 |
+| locked, power_mw | 1, 1.239 | 1, 0.927 | 1, 1.762 | |
+
+(2): the runs of commit f3d7450's bench above; (1): 6cc0bca's, its mm deck at vdd/2 = 0.3675 V, 0.3 mV from the lock
+point (0.3678 V) at ff. The step run, run (b) and the step comparison are the same decks in (1) and (2). At ff the
+deck's fourth and fifth seeds, 3 and 16, settled at -2.756 and -2.648 ps in seed runs by hand on that run's deck
+(15:42-15:51). The positive seeds settle 0.78-0.98 ps nearer zero than the deck reads them (signoff/pending,
+loop-seed-ranking).
