@@ -566,7 +566,55 @@ Bench loop (bench/loop.py, bench/loop_behavioural.sp) and the top parent spice/s
   -1.98 ps), so the three seeds are now ranked by |offset - 1 ps| (bench/sb/runs.py, RUN_A_SHIFT): 3, 9, 16 at tt,
   3, 16, 9 at ss, 9, 3, 16 at ff, each holding its corner's worst of the seeds run. Open: the slow tail's cause, not measured (the model's pump is bench model's
   static up and dn currents by vctrl; the pump's servo and reference loops, with their 4 pF integrators, are a
-  suspect).
+  suspect). Measured since: the tail was run (a)'s time step (next note).
+- **Run (a)'s slow tail was its time step, not the loop (R5-3).** Runs: R5-3's reruns of loop@tt's and loop@ss's
+  settle_seed09.sp (outside CI, 2026-12-21): trap at 5 ps, the CI's method, gave a 41-period tail at tt and a
+  last-10 mean 0.75 ps (tt) and 0.48 ps (ss) off trap at 2 ps; gear at 5 ps was within 0.25 ps of trap at 2 ps.
+  Cause: trap at a 5 ps largest step had not converged on run (a). Fix: gear with chgtol = 1e-17 at 5 ps for every
+  run (a) at every corner (bench/sb/runs.py, TMAX_SETTLE, SETTLE_METHOD), held by the convergence pair against
+  2.5 ps on the step run: settled error 0.007 ps (tt) and 0.024 ps (ss) apart, t50 and t10 within 0.05% and 0.12%
+  (make loop-convergence, 2026-12-21 14:08-14:31; doc/convergence.md). The step run's tail at tt is now 15.2 periods
+  against the model's 15.1 (periods 52..119 fitted, loop@tt, signoff sim 2026-12-21 14:31-14:45), and 23.8 at ss
+  against the model's 23.1 (loop@ss, 15:05-15:20): the tail is the loop's own mode, in both. The trap try and gear
+  retry at ff are gone; pending item loop-settle-tail closed.
+- **spe_ps was read from runs that had not settled, ranked by a shift that was their tail (R5-2).** Run: loop@tt of
+  the CI run of 2026-12-21 09:09 (R5-2): seed 9 still moving 0.02-0.03 ps a period at period 79; the settled test
+  (1 ps between the last two 10-period means) let the tail through, and RUN_A_SHIFT (-1 ps) was mostly that tail.
+  Fix: the settled test at 0.2 ps, every run's drift in loop.log; the static error from three seed runs that start
+  at their seed's settled error (vctrl and the R1-C1 node at the locked value, fb at the mm deck's offset), 30
+  periods each; the step comparison from a step run with no mismatch; the seeds ranked by the deck's |offset|, no
+  shift. loop@tt (signoff sim, 2026-12-21 14:31-14:45): the deck's seeds 3, 9, 16 (-3.547, -3.543, -3.456 ps)
+  settled at -3.570, -3.829, -3.540 ps with drifts of 0.004-0.007 ps, so spe_ps 3.829 ps (seed 9) against 5.152 ps
+  from the unsettled run. The runs rank 9, 3, 16: run less deck -0.022, -0.286 and -0.085 ps, so seeds 3 and 9,
+  0.004 ps apart in the deck, are 0.259 ps apart in the runs; the deck's fourth seed (6, -2.33 ps) is 1.13 ps
+  below its third, beyond that spread.
+- **The mm deck at vdd/2 ranked the seeds wrongly at ss.** Run: loop@ss (signoff sim, 2026-12-21 15:05-15:20, the
+  deck with vctrl held at vdd/2 = 0.3325 V; the lock point 0.4033 V): the deck's seeds 3, 16, 9 (-5.066, -4.916,
+  -4.521 ps) settled at -3.865, -4.017, -4.058 ps in their seed runs, run less deck +1.201, +0.899, +0.463 ps: the
+  reverse order (at tt, lock 15 mV from vdd/2, -0.022 to -0.286 ps). The same 16 decks with vctrl held at 0.4033 V
+  (by hand through that run's header and cells, 15:22-15:27, 206 s CPU): seeds 3, 9, 16 -3.757, -3.976, -4.069 ps,
+  within 0.11 ps of their seed runs (-0.108, -0.082, +0.052), and every seed moved by +0.38 to +1.91 ps, so that the
+  three of the largest |offset| become 10 (+4.10), 16 (-4.07) and 14 (+3.98): seeds 10 and 14, +2.50 and +2.68 ps
+  at vdd/2, were not run, and seed 10 reads beyond the reported 4.058 ps. Cause: the pump's mismatch and its
+  charge at the reset depend on vctrl, and the deck read them 70 mV from the lock point. Fix: the deck holds vctrl
+  at the fit's locked value, so the mm runs follow fit (bench/sb/runs.py, mm_deck).
+- **At the lock point the deck still reads positive seeds about 1 ps beyond their seed runs.** Runs: loop@ss
+  (signoff sim, 2026-12-21 15:41-15:57, the deck at the lock point): seeds 10, 16, 14 (+4.101, -4.067, +3.982 ps)
+  settled at +3.117, -4.086, +3.163 ps, run less deck -0.984, -0.019, -0.820 ps, ranked 16, 14, 10; the deck's
+  fourth, seed 9 (-3.976 ps, 0.006 ps below seed 14), had settled at -4.058 ps in the run before (15:05-15:20),
+  0.028 ps short of the reported 4.086. loop@ff (15:20-15:37, the deck at vdd/2 = 0.3675 V, 0.3 mV from the lock
+  point): seeds 10, 1, 9 (+3.336, +3.320, -2.640 ps) settled at +2.555, +2.366, -3.068 ps (-0.781, -0.954, -0.428),
+  and the deck's fourth and fifth, seeds 3 and 16 (-2.49, -2.35 ps), at -2.756 and -2.648 ps (seed runs by hand on
+  that run's deck, 15:42-15:51), so 3.068 ps is the worst of five there. Seed 16 at ss settled at -4.017 ps from a
+  start 0.85 ps away and at -4.086 ps from 0.02 ps away: both under the 0.2 ps drift test, 0.069 ps apart. Cause:
+  not measured (negative seeds within 0.02-0.11 ps at ss, 0.43 ps at ff; positive seeds 0.78-0.98 ps nearer zero).
+  Not fixed: R5-2 asks the ranking by the deck's |offset| with no shift; signoff/pending, loop-seed-ranking.
+- **The time rows were lenient with a slower transistor loop (R5-1).** Cause: |t_model - t_tran| / t_tran reads a
+  loop 1.25 times slower as 20.0% (passing the 20% rows) and one 1.25 times faster as 25%. Fix: the difference in %
+  of the shorter time (runs.time_err_pct; tests of both directions at 25%), and row loop_crossing, the transistor
+  loop's own crossing (the model's at the step run's lock point times t50_model / t50_tran, 7-13 MHz): at tt
+  t50 11.62 against 10.86 ns reads 6.97% (6.54% by the old formula), t10 4.92%, the crossing 9.494 x 10.86 / 11.62
+  = 8.875 MHz (loop@tt above).
 ## Model: model/ (C++17 loop model)
 
 - **The logic's asynchronous resets never acted** (first cold start, synthetic parameters, stand-in logic: cal = 0
