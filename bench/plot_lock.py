@@ -68,7 +68,8 @@ def main():
     ax2.set_xlabel("time (ns)")
     mm = title.split("there, ")[-1] if "there, " in title else ""
     made = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime((folder / "lock.csv").stat().st_mtime))
-    fig.text(0.99, 0.005, f"loop@{title.split(':')[0].split(' at ')[-1]}, signoff sim, {made}", ha="right", va="bottom",
+    how = "signoff sim" if ".sim." in str(folder.resolve()) else "signoff run"
+    fig.text(0.99, 0.005, f"loop@{title.split(':')[0].split(' at ')[-1]}, {how}, {made}", ha="right", va="bottom",
              fontsize=6, color="0.4")
     fig.suptitle(f"Lock from a 100 ps phase error, N = 20 (5.0 GHz): bench loop, {title.split(':')[0]}\n"
                  f"transistor bias, pfd, cp and lpf ({mm}); ring and divider fitted", fontsize=9)
