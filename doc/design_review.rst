@@ -5,9 +5,9 @@
 saved-band design review
 ========================
 
-Every finding of the four reviews: the plan's first review (DR1..DR9), the second review of the plan
-(R2-1..R2-3), the review of the first loop (R3-1..R3-13) and the review of the built IP with the plan's fourth
-section (R4-1..R4-14). For each: the failing case, its severity, the fix
+Every finding of the five reviews: the plan's first review (DR1..DR9), the second review of the plan
+(R2-1..R2-3), the review of the first loop (R3-1..R3-13), the review of the built IP with the plan's fourth
+section (R4-1..R4-14) and the review of its repairs (R5-1..R5-5). For each: the failing case, its severity, the fix
 or the reason for none, the test or run that covers it, and its status with the figure and the run that made it.
 
 A run is named ``bench@corner`` (a ``signoff sim`` run of that bench at that corner, or the bench inside a
@@ -338,3 +338,70 @@ Review of the built IP (R4-1..R4-14)
      - Folded into the plan (architecture, The fourth plan).
      - The tests the review names, with each part.
      - open: architecture, Order of work, steps 6 to 9; no part built.
+
+Review of the review repairs (R5-1..R5-5)
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 7 20 22 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status, figure (run)
+   * - R5-1
+     - The step comparison was lenient when the transistors are slower: the time errors were read in % of the
+       transistors' time, so a loop 1.25 times slower read 20.0% and passed while one 1.25 times faster read 25%;
+       a loop of 0.8 times the model's gain at ss would cross near 6.5 MHz with every agreement row met.
+     - medium
+     - The time errors in % of the shorter of the two times; a project row of the transistor loop's own crossing,
+       the model's crossing at the step run's lock point times t50_model / t50_tran, 7 to 13 MHz (loop_crossing);
+       the step run with no mismatch, as the model has none.
+     - tests/test_loop.py: responses 1.25 times slower and 1.25 times faster both read 25.0% and fail the 20%
+       rows; the crossing figure from a known pair. Row loop_crossing at tt, ss, ff.
+     - fixed: loop_crossing 9.102 / 7.452 / 9.983 MHz at tt / ss / ff (the model's 9.472 / 7.635 / 10.773 MHz at the step run's lock point times t50_model / t50_tran); t50 within 4.06 / 2.46 / 7.91 % and t10 within 3.11 / 0.98 / 9.77 % of the shorter time; step_err_pct 2.00 / 1.93 / 4.49 % (loop, CI run of 2026-12-21 16:18). At ss the crossing stands 0.45 MHz above its 7 MHz floor.
+   * - R5-2
+     - The static phase error was read from a run that had not settled: loop@tt's seed 9 was still moving
+       0.02-0.03 ps a period at period 79; the settled test (1 ps) let the tail through, and RUN_A_SHIFT (-1 ps)
+       was mostly that tail.
+     - medium
+     - The settled test at 0.2 ps between the last two 10-period means, every run's drift printed; the static
+       error from three seed runs started at their seed's settled error (vctrl and the R1-C1 node at the lock
+       point, fb at the mm deck's offset), 30 periods each; the seeds ranked by the mm deck's \|offset\| with no
+       shift; the mm deck holds vctrl at the lock point (at vdd/2 it ranked ss's seeds in reverse, 0.46-1.20 ps off).
+     - tests/test_loop.py: the 0.2 ps settled test, a run not settled is not locked, the seed runs' start state,
+       the mm deck's vctrl. Bench loop at tt, ss, ff: spe_ps and every seed run's drift (seed_drift_max_ps).
+     - fixed: spe_ps 2.467 / 2.821 / 1.697 ps at tt / ss / ff, seed 16 each time, every seed run's drift at most 0.023 / 0.016 / 0.027 ps (loop, CI run of 2026-12-21 16:18; 5.152 / 6.048 / 3.025 ps from the unsettled runs before). The deck still ranks positive seeds 0.28-0.75 ps beyond their runs (pending loop-seed-ranking, with why the worst seed is held).
+   * - R5-3
+     - Run (a)'s slow tail was its time step: trap at a 5 ps largest step gave a 41-period tail at tt and a
+       settled error 0.75 ps off the same deck at 2 ps. A smaller finding: the servo's random offset was unjudged
+       (cp_offset_dummy reads mm = 0): seed 9 rested 15.8 mV from vctrl.
+     - high
+     - Run (a)'s method and step chosen by convergence, the same at every corner: gear with chgtol 1e-17 at 5 ps,
+       held against 2.5 ps; the trap try and gear retry at ff gone. The servo's offset cut (four times its fins
+       and current, degenerated mirrors) and judged over the sixteen seeds (row pump_servo_offset_3sigma, 10 mV).
+     - ``make loop-convergence CORNER=tt`` and ``CORNER=ss`` (the step run at 5 and 2.5 ps; doc/convergence.md);
+       bench pfd_cp_mm's servo offset per seed.
+     - fixed: gear at 5 ps against 2.5 ps on the step run, settled error 0.007 ps (tt) and 0.024 ps (ss) apart, t50 and t10 within 0.05% and 0.12% (make loop-convergence, 2026-12-21 14:08-14:31, on the pump before R5-4; doc/convergence.md); the step run's tail is the model's mode (15.2 against 15.1 periods at tt, 23.8 against 23.1 at ss); pending loop-settle-tail closed. Servo offset 5.70 / 5.59 / 5.59 mV at 3 sigma of 16 seeds (pfd_cp_mm, CI run of 2026-12-21 16:18; 23.46 mV at tt before), row pump_servo_offset_3sigma met.
+   * - R5-4
+     - The dummy node was sized for 10 mV (100 fF): a 100 ps up pulse moved it 47 mV, and the fractional mode's
+       unpaired pulses (up to 1.2 ns at isel 11, 160 fC at ff) would rail it, making each pulse's charge depend on
+       the pulses before it.
+     - high
+     - Cdum 15 pF with the servo re-compensated (Rz 7.5 kohm, Cvbn 10 pF: the zero at 2.1 MHz below every
+       crossing); a buffer onto the node and a third switch position compared and not built (doc/pump.md, the
+       choice). Bench cp and the model's pump run read each vctrl point from its own operating point.
+     - Bench cp_pulse: seeded trains of widths 40 ps to 1.2 ns at isel 00 and 11, the charge of each pulse against
+       its width and the one before, rows cp_dummy_swing (20 mV), cp_pulse_memory (1%), cp_servo_margin (60 deg);
+       the table pulse_charge.csv for the fractional model; tests/test_cp_pulse.py.
+     - fixed: largest \|dummy - vctrl\| at isel 11 10.60 / 10.02 / 13.49 mV at tt / ss / ff (row 20); the charge's dependence on the pulse before 0.108 / 0.057 / 0.249 % (row 1); servo margin 73.3 / 70.1 / 76.1 deg (row 60) (cp_pulse, CI run of 2026-12-21 16:18); 16.17 mV and 66.0 deg at slow devices with R and C -20% (cp_pulse, signoff sim, 2026-12-21). The table pulse_charge.csv stands in each cp_pulse run folder for the fractional model. Cost: 29 pF of ideal capacitors in the pump, 617 to 936 um2 at the density measured from the models (doc/pump.md). Not modelled: the loop model's pump has no dummy node, so the servo's recovery after long acquisition pulses is not in its lock time (not measured).
+   * - R5-5
+     - tests/faults/cp_mirror_x2.patch carried stale context (sqrt(64), sqrt(128)); GNU patch applied it with fuzz,
+       ``git apply`` refused it.
+     - low
+     - The patch made again from the current spice/cp.sp, the same planted slip.
+     - tests/test_faults.py: ``git apply --check`` of every patch in tests/faults (fails if git is missing).
+     - fixed: every patch in tests/faults applies with ``git apply --check`` (tests/test_faults.py, in the test run of the CI run of 2026-12-21 16:18); cp_mirror_x2 still caught by signoff's rerun of bench model on the copy, bw_max_mhz 18.34 to 21.32 MHz at tt, ss, ff against at most 13 (faults, CI run of 2026-12-21 16:18).

@@ -38,8 +38,8 @@ with the reason for its size; `doc/pump.md` is the pump group's datasheet.
 
 ## Results
 
-The figures below are from the CI run of 2026-12-21 09:09 (`.ci/run` with an empty HOME on a clean clone, commit
-c68e986: 63.8 minutes wall on 8 cores, 403.6 core-minutes, SIGNOFF OPEN, the four faults caught by signoff's own
+The figures below are from the CI run of 2026-12-21 16:18 (`.ci/run` with an empty HOME on a clean clone, commit
+1313e7c: 65.5 minutes wall on 8 cores, 418.1 core-minutes, SIGNOFF OPEN, the four faults caught by signoff's own
 reruns). Each names its bench (a row's figure is `bench.name`) and says whether it comes from the schematic (ngspice
 on the blocks' transistors) or from the model (the C++17 loop model on parameters that the same bench measured on
 the transistors at that corner). `make results` (`tools/results.py`) prints every row, the project's block rows
@@ -53,30 +53,31 @@ included, from a run's folder.
 | range_low / range_high, doubled wires | as above | 2.270 / 8.462 | 1.355 / 5.873 | 3.840 / 11.750 | osc, schematic | met |
 | band_overlap, doubled wires | >= 15.6 MHz | 233.2 | 106.7 | 462.5 | osc, schematic | met |
 | lock_time (cold start, calibration included) | <= 1500 ns | 774 | 898 | 750 | model | met |
-| relock_time (1 us reference loss) | <= 600 ns | 332 | 340 | 304 | model | met |
+| relock_time (1 us reference loss) | <= 600 ns | 336 | 340 | 308 | model | met |
 | code_choice: excess over the nearest code | <= 15.6 MHz | 0 | 0 | 0 | model | met |
 | calibration_time (k = 16) | <= 444 ns | 444 | 444 | 444 | model | met |
-| bandwidth (least / greatest over N = 16..20) | 7 to 13 MHz | 9.47 / 10.47 | 7.99 / 10.15 | 10.59 / 11.33 | model | met |
-| phase_margin | >= 50 deg | 60.25 | 59.06 | 58.61 | model | met |
+| bandwidth (least / greatest over N = 16..20) | 7 to 13 MHz | 9.45 / 10.45 | 7.97 / 10.11 | 10.53 / 11.28 | model | met |
+| phase_margin | >= 50 deg | 60.27 | 59.12 | 58.62 | model | met |
 | lock (transistor loop, N = 20) | 1 | 1 | 1 | 1 | loop, schematic | met |
-| static_phase_error, untrimmed (worst of three mismatch seeds) | <= 15 ps | 5.15 | 6.05 | 3.03 | loop run (a), schematic | met |
-| reference_spur | <= -32 dBc | -75.7 | -72.6 | -79.0 | loop run (a), schematic | met |
-| model_agreement: step response from the same initial deviation | <= 20 % | 2.93 | 2.13 | 5.58 | loop run (a) and model | met |
-| model_agreement_t50 / _t10 (project rows, R4-3): times to 50% and 10% | <= 20 % | 5.56 / 4.06 | 4.09 / 0.65 | 10.80 / 9.22 | loop run (a) and model | met |
-| power at 5 GHz | <= 20 mW | 1.239 | - | - | loop run (b), schematic | met |
+| static_phase_error, untrimmed (worst of three mismatch seeds, each run from its settled error) | <= 15 ps | 2.47 | 2.82 | 1.70 | loop run (a), seed runs, schematic | met |
+| reference_spur | <= -32 dBc | -79.4 | -79.0 | -79.8 | loop run (a), schematic | met |
+| model_agreement: step response from the same initial deviation | <= 20 % | 2.00 | 1.93 | 4.49 | loop run (a), step run with no mismatch, and model | met |
+| model_agreement_t50 / _t10 (project rows, R4-3, R5-1): times to 50% and 10%, in % of the shorter | <= 20 % | 4.06 / 3.11 | 2.46 / 0.98 | 7.91 / 9.77 | loop run (a), step run, and model | met |
+| loop_crossing (project row, R5-1): the model's crossing x t50_model / t50_tran | 7 to 13 MHz | 9.102 | 7.452 | 9.983 | loop run (a), step run, and model | met |
+| power at 5 GHz | <= 20 mW | 1.246 | - | - | loop run (b), schematic | met |
 | phase_spacing, 3 sigma of 16 seeds | <= 2.5 ps | 1.478 | 1.804 | 1.325 | ring, schematic | met |
 | duty_low / duty_high, 3 sigma | 47 / 53 % | 49.29 / 50.99 | 49.01 / 50.94 | 49.40 / 50.97 | ring, schematic | met |
 | phase_spacing, doubled wires | <= 2.5 ps | 1.521 | 1.885 | 1.363 | ring, schematic | met |
 | duty_low / duty_high, doubled wires | 47 / 53 % | 49.30 / 51.03 | 49.02 / 51.03 | 49.40 / 50.98 | ring, schematic | met |
-| jitter, 10 kHz-100 MHz (an estimate) | <= 4 ps at ss | 1.823 (make jitter-budget, 2026-12-21 07:54) | 2.511 | 1.382 (CI run of 2026-12-20 20:16) | model (ISF and .noise) | met at ss |
+| jitter, 10 kHz-100 MHz (an estimate) | <= 4 ps at ss | 1.823 (make jitter-budget, 2026-12-21 07:54, the pump before R5-4) | 2.497 | 1.382 (CI run of 2026-12-20 20:16) | model (ISF and .noise) | met at ss |
 | logic_bench failures / logic_reset unknowns | 0 / 0 | 0 / 0 | - | - | logic (no analog corner) | met |
 | flow_complete, flow_violations, setup and hold slack | 1, 0, >= 0 ns | 1, 0, 0.4097 ns, 0.0189 ns | - | - | flow (stock OpenROAD flow, its slow and fast corners in one run) | met |
 | vco_supply (project row, R3-5) | <= 1 | 5.38 | 6.49 | 4.27 | osc_supply, schematic | missed |
 | vco_gain_span_low (project row, R3-2) | >= 0.288 /V | 0.3395 | 0.2877 | 0.366 | osc, schematic | missed at ss |
-| span_gain_low (project row, R3-2) | >= 0.2067 | 0.2319 | 0.1902 | 0.2590 | model | missed at ss |
+| span_gain_low (project row, R3-2) | >= 0.2067 | 0.2312 | 0.1897 | 0.2574 | model | missed at ss |
 
-Jitter by source at ss (ps rms, doc/jitter.md; CI run of 2026-12-21 09:09): ring devices 1.99, vco_vi 1.33, pump 0.61,
-R1 0.42, bias 0.15. Bench model runs the jitter budget at ss only, where the jitter rows are; `make jitter-budget
+Jitter by source at ss (ps rms, doc/jitter.md; CI run of 2026-12-21 16:18): ring devices 1.99, vco_vi 1.33, pump 0.52,
+R1 0.42, bias 0.21. Bench model runs the jitter budget at ss only, where the jitter rows are; `make jitter-budget
 CORNER=C` runs it at another corner.
 The band calibration on transistors (bench cal: bias, vco_vi, ring, divider, ripple and lpf on transistors, sb_cal
 cosimulated through d_cosim, N = 20, k = 2, from code 32) chose codes 19 / 7 / 43 at tt / ss / ff, each the model's
@@ -86,14 +87,18 @@ run (pending cal-ci-cost).
 
 Bench loop (`bench/loop.py loop`) judges the closed loop at N = 20 (5.0 GHz) by the two runs of the
 architecture, since the whole saved_band (845 FinFETs) on transistors needs hours a corner for the 320 ns that a
-100 ps phase error takes to settle: (a) the settling run, transistor bias, pfd, cp and lpf (the pfd's and pump's
-mismatch drawn at each of the three worst of 16 seeds of a short pfd and cp run, one run each, the worst settled
-error reported) around an oscillator and divider fitted at that corner from short transistor runs; (b) ten
-reference periods of the whole saved_band on transistors, started in lock from 0 V with no operating point (the
-kit's models give none below about -25 C). `locked` is 1 only when every run says so; spe_ps and spur_dbc come
-from run (a), power_mw from run (b), step_err_pct and the t50 and t10 rows from run (a) against the model started
-from run (a)'s own initial deviation about its settled value, each response read as a fraction of its own (an
-offset reads 0). Bench model (`bench/loop.py model`) measures every code at vcal, the window of the
+100 ps phase error takes to settle: (a) the settling runs, transistor bias, pfd, cp and lpf around an oscillator and
+divider fitted at that corner from short transistor runs, with one integration method and step at every corner,
+chosen by convergence (gear at 5 ps, within 0.03 ps and 0.2% of a run at 2.5 ps; `make loop-convergence`,
+`doc/convergence.md`): a step run with no mismatch from a 100 ps phase error, 120 periods, and three seed runs with
+the pfd's and pump's mismatch drawn at the three seeds of the largest offset in 16 short pfd and cp runs, each
+started at its settled error and run 30 periods; (b) ten reference periods of the whole saved_band on transistors,
+started in lock from 0 V with no operating point (the kit's models give none below about -25 C). A run counts as
+settled when its last two 10-period means agree within 0.2 ps. `locked` is 1 only when every run says so; spe_ps
+comes from the seed runs (the worst), spur_dbc from all four, power_mw from run (b), and step_err_pct, the t50 and
+t10 rows and the loop's own crossing (the model's crossing times t50_model / t50_tran) from the step run against the
+model started from its own initial deviation, each response read as a fraction of its own and each time error in
+% of the shorter time. Bench model (`bench/loop.py model`) measures every code at vcal, the window of the
 codes N = 16..20 choose, the pump's currents over the window, the pfd's delays, the divider's delay and the
 filter, writes the model's parameter file, and runs the model over N = 16..20, start phases and reference losses.
 
@@ -113,36 +118,38 @@ test and status with the figure and run. `doc/crossings.md` has each block at th
 
 ## Status
 
-**Not signed off.** The last whole run (CI run of 2026-12-21 09:09) ends **SIGNOFF OPEN**: every row of the
+**Not signed off.** The last whole run (CI run of 2026-12-21 16:18) ends **SIGNOFF OPEN**: every row of the
 specification is built and met at tt, ss and ff (the closed loop locks on transistors at all three, the band
-calibration chooses the bench's nearest code, jitter 2.51 ps at ss, the logic routed with no violation and positive
+calibration chooses the bench's nearest code, jitter 2.50 ps at ss, the logic routed with no violation and positive
 slack at its slow and fast corners), and the four planted faults are caught by signoff's own reruns. What stands
 unmet, each on `signoff/pending` with its figure and reason:
 
 - three of the project's block rows, each after three recorded attempts (doc/failures.md, Oscillator and Model
   bench): the oscillator's supply sensitivity (vco_supply, 4.3 to 6.5 times vctrl's against 1; the regulated ring
   supply of the plan's next step answers it), and two gain-flatness rows at ss (vco_gain_span_low 0.2877 /V against
-  0.288, span_gain_low 0.1902 against 0.2067; Kv/f falls across the top of the control window, where the ss bands
+  0.288, span_gain_low 0.1897 against 0.2067; Kv/f falls across the top of the control window, where the ss bands
   reach);
 - the pfd's reset pulse and t_ld at ss with doubled wires (no row asks the pfd at doubled wires), and five block
   rows at the crossings of the corners (doc/crossings.md);
-- the CI budget: 403.6 core-minutes against 200, bench loop at ff 42.6 minutes against 25 a bench, and bench flow's
-  28.6 minutes against the architecture's 8; bench cal, the calibration on transistors, is a make target for its
-  cost (30 core-minutes a corner). The specification's rows and faults alone take 292.9 core-minutes
-  (doc/ci-budget.md, The budget by bench).
+- the mm deck's ranking of the mismatch seeds for run (a)'s seed runs (loop-seed-ranking): positive seeds read
+  0.28-0.75 ps beyond their runs, which the worst seed's margin covers at every corner but which is not explained;
+- the CI budget: 418.1 core-minutes against 200 on this machine, bench loop 32.6 to 36.4 minutes against 25 a bench,
+  and bench flow's 30.2 minutes against the architecture's 8; bench cal, the calibration on transistors, is a make
+  target for its cost (30 core-minutes a corner). The specification's rows and faults alone take 297.8 core-minutes
+  (doc/ci-budget.md).
 
 ## CI time
 
-The CI run of 2026-12-21 09:09 (`.ci/run` with an empty HOME on a clean clone of commit c68e986, 8 cores, nothing
-else running) took 63.8 minutes wall (make test 3823 s; `signoff run`'s spec 2982 s and faults 764 s) and 403.6
-core-minutes (user 401.0 + sys 2.6 minutes), over the budget of 200 (CI may get 2 cores and 120 minutes): pending as
-ci-budget. Core-minutes by bench (tools/cpu_by_bench.py on that run): loop 147.5, model 33.8, osc 32.3, the four
-faults 32.6 (the pump fault's rerun of bench model 30.3), cnt_long 24.3, flow 24.0, ring 22.0, cnt 13.9, pfd_cp_mm
-13.7, osc_supply 10.2, div 8.8, osc_settle 8.4, ring_start 7.5, cp 6.6, pfd_dr1 4.0, pfd_cp 2.8, duty 2.1, bias
-1.0, bias_lpf 0.7, logic 0.7, pfd 0.6, the build and tests 2.3. Against the run before (CI run of 2026-12-21 01:16,
-333.8 core-minutes, 53.7 minutes wall), the cuts of the review's repairs saved about 60 core-minutes and the repairs
-R4-4 (the pump fault rerun on bench model) and R4-5 (run (a) at three mismatch seeds) added about 90.
-`doc/ci-budget.md` has the table by bench, the cuts made and those tried and not kept.
+The CI run of 2026-12-21 16:18 (`.ci/run` with an empty HOME on a clean clone of commit 1313e7c, this 8-core machine,
+nothing else running) took 65.5 minutes wall (make test 3928 s; `signoff run`'s spec 3028 s and faults 822 s) and
+418.1 core-minutes (user 415.4 + sys 2.7 minutes), over the budget of 200 (CI may get 2 cores and 120 minutes):
+pending as ci-budget. Core-minutes by bench (tools/cpu_by_bench.py on that run, 414.25 found): loop 146.6, the four
+faults 37.8 (the pump fault's rerun of bench model 35.2), osc 33.4, model 33.0, flow 24.4, cnt_long 23.9, ring 22.1,
+pfd_cp_mm 14.6, cnt 13.2, cp_pulse 11.1, osc_supply 8.7, div 8.4, cp 8.0, osc_settle 7.6, ring_start 7.0, pfd_dr1
+4.3, pfd_cp 3.1, duty 2.1, bias 0.8, bias_lpf 0.7, logic 0.6, pfd 0.6, the build and tests 2.3. The same machine ran
+the work before the second review's repairs in 403.6 (09:09) and 370.0 (10:18) core-minutes; the review ran it on
+another 8-core machine in 198.5, so core-minutes here are this machine's. `doc/ci-budget.md` has the table by bench,
+the cuts made and those tried and not kept.
 
 ## Use
 

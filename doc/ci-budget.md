@@ -4,7 +4,47 @@ Budget (architecture, CI budget, R4-8): the whole CI, fault reruns included, at 
 may get a machine of 2 cores and has 120 minutes; near 30 minutes wall on 8 cores; no bench over 25 minutes a
 corner. Status: **missed, out of reach with the specification's work** (signoff/pending, ci-budget).
 
-## The budget by bench
+## The latest run: CI run of 2026-12-21 16:18
+
+`.ci/run` with an empty HOME on a clean clone of commit 1313e7c (the second review's repairs, R5-1..R5-5), this
+8-core machine, nothing else running: exit 0, SIGNOFF OPEN (spec 140 of 143 items, the three failures on
+signoff/pending; faults 4 of 4 caught by signoff's own reruns), **65.5 minutes wall, 418.1 core-minutes**
+(`/usr/bin/time` of the whole run: user 24 923.0 s + sys 161.6 s), `make test` 3928 s, of which `signoff run`'s spec
+3028 s and faults 822 s. The clone lay in /tmp, with no ../shared beside it, so signoff's lock check read N/A; the
+project's copy of the lock equals ../shared/lock (the before-stop hook's comparison).
+
+Core-minutes by bench (`tools/cpu_by_bench.py watch` through that run, 414.25 of the 418.1 found), against the CI run
+of 2026-12-21 09:09 (the table below) on the same machine:
+
+| bench | rows | 09:09 | 16:18 | what changed |
+|---|---|---|---|---|
+| loop | spec | 147.5 | 146.55 | run (a) as a step run (120 periods) and three seed runs (30 periods each from their settled errors), gear at 5 ps everywhere, no trap retry at ff; the mm deck after fit (R5-1..R5-3). Per corner, CPU of the runs (tt / ss / ff): step 975 / 902 / 1045 s, seed runs 740 / 686 / 823 s, run (b) 709 / 662 / 1061 s; bench wall 34.2 / 32.6 / 36.4 minutes (42.6 at ff before) |
+| cp_mirror_x2 (fault) | spec | 30.31 | 35.22 | bench model's pump run now one short run a vctrl point from its own operating point (R5-4) |
+| osc | spec | 32.3 | 33.43 | none |
+| model | spec | 33.8 | 33.01 | the pump run as above |
+| flow | spec | 24.0 | 24.35 | none |
+| ring | spec | 22.0 | 22.11 | none |
+| the other three faults, logic | spec | 2.28 + 0.7 | 2.55 + 0.60 | none |
+| cnt_long | own | 24.3 | 23.89 | none |
+| pfd_cp_mm | own | 13.7 | 14.57 | the servo's offset per seed (R5-3) |
+| cnt | own | 13.9 | 13.17 | none |
+| cp_pulse | own | - | 11.14 | new (R5-4): two pulse trains and two loop-gain runs a corner |
+| osc_supply, div, osc_settle, ring_start | own | 34.9 | 31.72 | none |
+| cp | own | 6.6 | 8.00 | one short run a vctrl point from its operating point (R5-4) |
+| pfd_dr1, pfd_cp, duty, bias, bias_lpf, pfd, lpf | own | 11.3 | 11.65 | none |
+| tables, model build, tests | | 2.3 | 2.29 | |
+| **all** | | **399.7 (403.6 whole)** | **414.25 (418.1 whole)** | |
+
+By kind: the specification's rows and faults 297.8 core-minutes (loop 146.6, model 33.0, osc 33.4, faults 37.8, flow
+24.4, ring 22.1, logic 0.6), the project's own block decks 114.1, the build and tests 2.3. Of the 14.5 more than at
+09:09, the new bench cp_pulse is 11.1 and the pump's per-point runs (bench cp, bench model's pump run and its fault
+rerun) about 6; the loop's new runs cost the same as its old ones in this run (146.6 against 147.5), where bench
+loop alone on a quieter machine took 45.2 core-minutes at tt after against 36.8 before (loop@tt, signoff sim,
+2026-12-21, doc/convergence.md, Bench loop's cost). The review's clean-clone run of the landed main on another 8-core machine took
+198.5 core-minutes for the work that took 403.6 here: core-minutes differ about twofold between machines, and the
+figures here are this machine's.
+
+## The budget by bench, CI run of 2026-12-21 09:09
 
 CI run of 2026-12-21 09:09 (`.ci/run` with an empty HOME on a clean clone of commit c68e986, 8 cores, nothing
 else running): exit 0, SIGNOFF OPEN (spec 134 of 137 items, the three failures on signoff/pending; faults 4 of 4

@@ -59,20 +59,22 @@ settling run). Control window: vctrl in [0.20, vdd - 0.20] V.
 
 ## 2. Status and the runs of the figures
 
-**Status: not signed off.** The last whole sign-off run (CI run of 2026-12-21 09:09) ends SIGNOFF OPEN: 134 of
-137 spec items pass, and the four planted faults are caught by signoff's own reruns (4 of 4). The run before it
-(CI run of 2026-12-21 01:16) ended the same way, 128 of 131; the design's circuits are the same in both (the
-review's repairs changed benches, the pump's mismatch draw and the faults), and the figures of this datasheet name
-the run that made them. Every row of the specification that has a bench
-is met at tt, ss and ff, the logic's layout rows (flow_violations, flow_setup_slack, flow_hold_slack) included.
-Open (section 12): three of the project's block rows (supply sensitivity at every corner, two gain-flatness rows at
-ss), two pfd margins with doubled wires, block rows at the crossings of the corners, bench cal's cost, bench flow's
-time against its 8-minute share, and the CI budget.
+**Status: not signed off.** The last whole sign-off run (CI run of 2026-12-21 16:18) ends SIGNOFF OPEN: 140 of
+143 spec items pass, and the four planted faults are caught by signoff's own reruns (4 of 4). Against the run
+before it (CI run of 2026-12-21 09:09, 134 of 137), the pump's dummy node and servo are redesigned (R5-3, R5-4),
+the transistor loop's settling runs are converged and settled (R5-1..R5-3), and six project rows are new
+(loop_crossing, cp_dummy_swing, cp_pulse_memory, cp_servo_margin, cp_pulse_run, pump_servo_offset_3sigma); the
+figures of this datasheet name the run that made them. Every row of the specification that has a bench is met at
+tt, ss and ff, the logic's layout rows (flow_violations, flow_setup_slack, flow_hold_slack) included. Open (section
+12): three of the project's block rows (supply sensitivity at every corner, two gain-flatness rows at ss), two pfd
+margins with doubled wires, block rows at the crossings of the corners, the mm deck's ranking of the loop's seeds,
+bench cal's cost, bench flow's time against its 8-minute share, and the CI budget.
 
 How to read the figures. Each figure names its run:
 
 | run | what it is |
 |---|---|
+| CI run of 2026-12-21 16:18 | `.ci/run` with an empty HOME on a clean clone of commit 1313e7c: `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN (spec 140 of 143 items passed, faults 4 of 4 caught); 65.5 minutes wall on 8 cores, 418.1 core-minutes, of which `make test` 3928 s. Sections 6.5, 6.8, 7, 12 and 13 quote it by name |
 | CI run of 2026-12-21 09:09 | `.ci/run` with an empty HOME on a clean clone of commit c68e986: `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN (spec 134 of 137 items passed, faults 4 of 4 caught); 63.8 minutes wall on 8 cores, 403.6 core-minutes, of which `make test` 3823 s. Sections 6.5, 6.6, 12 and 13 quote it by name |
 | CI run of 2026-12-21 01:16 | `.ci/run` with an empty HOME on a clean clone of commit 89f708e: `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN (spec 128 of 131 items passed, faults 4 of 4 caught); 53.7 minutes wall on 8 cores, 333.8 core-minutes (user 330.75 + sys 3.03 minutes, `/usr/bin/time`), of which `make test` 3219 s. Its figures are quoted as its `spec/values.csv` prints them, and where no row holds a figure, as its bench run folders' logs print it. "CI run" alone names this run |
 | CI run of 2026-12-20 20:16 | the whole run before it, on commit ccc9e08 (56.0 minutes wall, 358 core-minutes): only the plots of section 7 that name it were drawn from it |
@@ -389,20 +391,26 @@ of its reference edge; relock is the same from the first returning edge.
 
 ### 6.5 Transistor loop (bench loop)
 
-The closed loop at N = 20 (5.0 GHz) by two runs: (a) the settling run, transistor bias, pfd, cp and lpf (pfd and
-cp mismatched at each of the three worst of 16 seeds of a short pfd and cp run, the worst settled error reported)
-around an oscillator and divider fitted at that corner, from a 100 ps step; (b) ten reference periods of the whole saved_band on transistors, started in lock from 0 V. The ring runs
+The closed loop at N = 20 (5.0 GHz) by two runs: (a) the settling runs, transistor bias, pfd, cp and lpf around an
+oscillator and divider fitted at that corner: a step run with no mismatch from a 100 ps step (120 periods; the step
+comparison, t50, t10 and the loop's crossing), and three seed runs with the pfd's and pump's mismatch drawn at the
+three seeds of the largest offset of 16 short pfd and cp runs, each started at its settled error (30 periods; the
+static phase error, the worst of the three); (b) ten reference periods of the whole saved_band on transistors,
+started in lock from 0 V. Every run (a) takes gear at a 5 ps largest step, chosen by convergence against 2.5 ps
+(`doc/convergence.md`), and counts as settled when its last two 10-period means agree within 0.2 ps. The ring runs
 (cal, fit, run (b)) take a 3 ps largest step at tt and ss, 2 ps at ff.
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
 | locked (both runs) | 1 | 1 | 1 | | 1 (spec) | schematic, runs (a) and (b) |
-| static phase error, untrimmed (worst of three seeds; CI run of 2026-12-21 09:09) | 5.152 | 6.048 | 3.025 | ps | <= 15 (spec) | schematic, run (a) |
-| reference spur | -76.51 | -72.97 | -82.87 | dBc | <= -32 (spec; stretch -35) | schematic, run (a) |
-| model agreement on the step response, from the same initial deviation (CI run of 2026-12-21 09:09) | 2.93 | 2.13 | 5.58 | % | <= 20 (spec) | run (a) against the model |
-| time to 50% / 10% of the initial deviation, model against run (a) (CI run of 2026-12-21 09:09) | 5.56 / 4.06 | 4.09 / 0.65 | 10.80 / 9.22 | % | <= 20 (project, R4-3) | run (a) against the model |
-| time to 50% / 10%, run (a) (CI run of 2026-12-21 09:09) | 11.55 / 24.79 | 15.13 / 31.32 | 9.95 / 21.67 | ns | | schematic, run (a) |
-| power at 5 GHz | 1.239 | see 5.9 | see 5.9 | mW | <= 20 at tt (spec) | schematic, run (b) |
+| static phase error, untrimmed (worst of three seed runs, seed 16 at each corner; CI run of 2026-12-21 16:18) | 2.467 | 2.821 | 1.697 | ps | <= 15 (spec) | schematic, run (a), seed runs |
+| largest drift of a seed run (its last two 10-period means) | 0.023 | 0.016 | 0.027 | ps | < 0.2 to count as settled | schematic, run (a), seed runs |
+| settled error of the step run, no mismatch | -0.805 | -1.022 | -0.292 | ps | | schematic, run (a), step run |
+| reference spur (worst of the four runs) | -79.37 | -79.04 | -79.83 | dBc | <= -32 (spec; stretch -35) | schematic, run (a) |
+| model agreement on the step response, from the same initial deviation (CI run of 2026-12-21 16:18) | 2.00 | 1.93 | 4.49 | % | <= 20 (spec) | step run against the model |
+| time to 50% / 10% of the initial deviation, model against the step run, in % of the shorter time (CI run of 2026-12-21 16:18) | 4.06 / 3.11 | 2.46 / 0.98 | 7.91 / 9.77 | % | <= 20 (project, R4-3, R5-1) | step run against the model |
+| open-loop crossing: the model's at the step run's lock point / the transistor loop's (the model's x t50_model / t50_tran) (CI run of 2026-12-21 16:18) | 9.472 / 9.102 | 7.635 / 7.452 | 10.773 / 9.983 | MHz | 7 .. 13 (project, R5-1: the second) | step run and the model |
+| power at 5 GHz | 1.246 | see 6.9 | see 6.9 | mW | <= 20 at tt (spec) | schematic, run (b) |
 
 ### 6.6 Random jitter (bench model, an estimate)
 
@@ -410,10 +418,12 @@ Integrated from 10 kHz to 100 MHz at N = 20, 5.0 GHz; the method is in section 1
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| jitter, rms | 1.823 | 2.511 | 1.382 | ps | <= 4 at ss (spec; stretch 3) | model (ISF and .noise) |
+| jitter, rms | 1.823 | 2.497 | 1.382 | ps | <= 4 at ss (spec; stretch 3) | model (ISF and .noise) |
 
-ss: the CI run of 2026-12-21 09:09, where bench model runs the jitter budget at ss only (the rows' corner); tt:
-`make jitter-budget CORNER=tt`, 2026-12-21 07:54; ff: bench model of 2026-12-20 20:01.
+ss: the CI run of 2026-12-21 16:18, where bench model runs the jitter budget at ss only (the rows' corner; by
+source there: ring 1.992, vco_vi 1.333, pump 0.519, R1 0.425, bias 0.207 ps; 2.511 at 09:09 with the pump before
+R5-4); tt: `make jitter-budget CORNER=tt`, 2026-12-21 07:54, and ff: bench model of 2026-12-20 20:01, both with the
+pump before R5-4.
 
 The budget by source, from bench model's own runs (signoff sim, 2026-12-20: tt and ss from 19:50, ff from 20:01;
 `doc/jitter.md`), whose totals are 1.825 / 2.517 / 1.384 ps:
@@ -442,19 +452,29 @@ Bench ring: the ring with vco_vi and the bias at the code and vctrl of 5.0 GHz, 
 
 ### 6.8 Charge pump and phase detector (benches cp, pfd_cp_mm, pfd_cp, pfd)
 
-Icp at isel 01 follows vdd / R_b by design, so Icp R1 is the held figure at ss and ff. The bias's and the filter's
+Icp at isel 01 follows vdd / R_b by design, so Icp R1 is the held figure at ss and ff. The dummy node is 15 pF and
+the servo's integrator 10 pF (R5-4; ideal capacitors, 617 to 936 um2 for the pump's 29 pF at the density measured
+from the models, `doc/pump.md`). Bench cp_pulse drives the pump with seeded trains of widths 40 ps to 1.2 ns at isel
+00 and 11 and writes each pulse's charge against its width and the width before it (pulse_charge.csv in its run
+folder) for the fractional mode's model. Figures: the CI run of 2026-12-21 16:18. The bias's and the filter's
 block figures are in `doc/pump.md`.
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| Icp at isel 01, vctrl = vdd / 2 | 50.9056 | - | - | uA | 45 .. 55 at tt (project) | schematic |
-| Icp R1 | 0.702498 | 0.696568 | 0.735548 | V | 0.562 .. 0.843 (project, DR5) | schematic |
-| Icp spread over the window, +- | 0.454846 | 0.906934 | 0.591502 | % | <= 2 (project, R3-10) | schematic |
-| up / dn mismatch over the window, worst isel | 1.31269 | 1.14894 | 1.63834 | % | <= 5 (project) | schematic |
-| leakage into vctrl, cp_en low | 0.0554792 | 0.340378 | 0.103682 | nA | <= 5 (project) | schematic |
-| sigma((Iup - Idn) / Icp), 16 seeds | 0.263498 | 0.387782 | 0.483584 | % | <= 4.2 (project, R3-11) | schematic |
-| pfd and pump offset, abs(mean) + 3 sigma, 16 seeds | 7.11952 | 8.92122 | 5.68694 | ps | <= 10 (project, R3-3) | schematic |
-| pfd and pump offset without mismatch | 0.169889 | 1.02517 | 0.289597 | ps | <= 5 (project) | schematic |
+| Icp at isel 01, vctrl = vdd / 2 | 50.7911 | - | - | uA | 45 .. 55 at tt (project) | schematic |
+| Icp R1 | 0.700917 | 0.693801 | 0.731402 | V | 0.562 .. 0.843 (project, DR5) | schematic |
+| Icp spread over the window, +- | 0.306878 | 0.679062 | 0.312706 | % | <= 2 (project, R3-10) | schematic |
+| up / dn mismatch over the window, worst isel | 0.0869473 | 0.25697 | 0.119132 | % | <= 5 (project) | schematic |
+| leakage into vctrl, cp_en low | 0.0518412 | 0.299674 | 0.101863 | nA | <= 5 (project) | schematic |
+| servo offset, dummy - vctrl, mm = 0, over the window | 1.29848 | 2.36091 | 1.08078 | mV | <= 10 (project) | schematic |
+| servo offset, abs(mean) + 3 sigma, 16 seeds | 5.70344 | 5.59227 | 5.58811 | mV | <= 10 (project, R5-3) | schematic |
+| dummy node's largest swing from vctrl, pulse trains 40 ps .. 1.2 ns at isel 11 | 10.596 | 10.0211 | 13.4872 | mV | <= 20 (project, R5-4) | schematic, bench cp_pulse |
+| a pulse's charge against the width before it, worst isel | 0.108346 | 0.0573173 | 0.249399 | % | <= 1 (project, R5-4) | schematic, bench cp_pulse |
+| servo's phase margin, worst isel | 73.255 | 70.056 | 76.068 | deg | >= 60 (project, R5-4) | schematic, bench cp_pulse |
+| pump power at isel 01, locked at 250 MHz | 61.1 | 52.631 | 78.3552 | uW | <= 150 (project) | schematic |
+| sigma((Iup - Idn) / Icp), 16 seeds | 0.0965363 | 0.117101 | 0.0845673 | % | <= 4.2 (project, R3-11) | schematic |
+| pfd and pump offset, abs(mean) + 3 sigma, 16 seeds | 3.48132 | 5.16883 | 2.2539 | ps | <= 10 (project, R3-3) | schematic |
+| pfd and pump offset without mismatch | 0.419868 | 1.14537 | 0.0722467 | ps | <= 5 (project) | schematic |
 | pfd reset pulse, up / dn | 42.34 / 42.273 | 55.6 / 55.503 | 33.198 / 33.153 | ps | 30 .. 60 (project) | schematic |
 | pfd t_ld (ref to the sampling edge of upl) | 97.324 | 123.876 | 79.56 | ps | 70 .. 130 (project) | schematic |
 | pfd path match, ref -> up against fb -> dn | 0.066 | 0.087 | 0.06 | ps | <= 2 (project) | schematic |
@@ -519,10 +539,10 @@ range 4.0 to 5.0 GHz dashed. Bench osc at tt by tools/hand, 2026-12-20 (committe
 
 ![tuning curves at tt](plots/tuning_tt.png)
 
-**Lock transient at tt.** fb - ref and vctrl after a 100 ps phase step at N = 20: run (a) of bench loop
-(transistor bias, pfd, cp and lpf, pfd and cp mismatch at the worst seed, 9; oscillator and divider fitted) against
-the loop model on the same step, the +-20 ps lock window dashed. Bench loop at tt in the CI run of 2026-12-20 20:16,
-`bench/plot_lock.py`.
+**Lock transient at tt.** fb - ref and vctrl after a 100 ps phase step at N = 20: the step run of bench loop's run
+(a) (transistor bias, pfd, cp and lpf with no mismatch; oscillator and divider fitted; gear at 5 ps) against the
+loop model from the same initial deviation, the +-20 ps lock window dashed. Bench loop at tt in the CI run of
+2026-12-21 16:18, `bench/plot_lock.py`.
 
 ![lock transient at tt](plots/lock_tt.png)
 
@@ -659,7 +679,7 @@ the pfd's delays, the divider's delay, the filter). Checks of the model against 
 
 | check | tt | ss | ff | run |
 |---|---|---|---|---|
-| step response, run (a) against the model from the same initial deviation | 2.93 % | 2.13 % | 5.58 % | loop, CI run of 2026-12-21 09:09 (row model_agreement, <= 20 %; times to 50% and 10% within 10.8 %) |
+| step response, run (a)'s step run against the model from the same initial deviation | 2.00 % | 1.93 % | 4.49 % | loop, CI run of 2026-12-21 16:18 (row model_agreement, <= 20 %; times to 50% and 10% within 9.77 % of the shorter; the loop's own crossing 9.102 / 7.452 / 9.983 MHz, row loop_crossing 7 .. 13) |
 | calibration on transistors: code against the model's | 19 = 19 | 7 = 7 | 43 = 43 | bench cal, `make cal-CORNER`, 2026-12-20 |
 | Icp at vdd / 2, bench model's pump run against bench cp | 50.906 / 50.91 | 42.063 / 42.06 | 66.623 / 66.62 uA | by hand and cp, 2026-12-20 (`doc/failures.md`, Model bench) |
 
@@ -683,9 +703,9 @@ the four crossings of the corners by `tools/crossings.py`, 2026-12-20 (`doc/cros
 
 | item | figure and reason |
 |---|---|
-| vco_supply (project) | 5.381 / 6.486 / 4.266 at tt / ss / ff against <= 1 (osc_supply, CI run of 2026-12-21 01:16): the oscillator follows the supply 4.3 to 6.5 times as much as vctrl; section 8 |
+| vco_supply (project) | 5.381 / 6.486 / 4.266 at tt / ss / ff against <= 1 (osc_supply, CI runs of 2026-12-21 01:16 and 16:18): the oscillator follows the supply 4.3 to 6.5 times as much as vctrl; section 8 |
 | vco_gain_span_low (project) | 0.2877 /V at ss against >= 0.288 (osc@ss, CI run of 2026-12-21 09:09, bench osc reading its levels settled; 0.2772 in the run of 01:16): Kv/f falls across the top of the window, where the ss bands reach |
-| span_gain_low (project) | 0.1902 at ss against >= 0.2067 (model@ss, CI run of 2026-12-21 09:09), at code 6, 5.2756 GHz, vctrl 0.420 V: the same gain slope. Bandwidth and margin over the span stay within their rows (7.248 MHz, 58.08 deg at ss) |
+| span_gain_low (project) | 0.1897 at ss against >= 0.2067 (model@ss, CI run of 2026-12-21 16:18; 0.1902 at 09:09, the pump before R5-4), at code 6, vctrl near 0.420 V: the same gain slope. Bandwidth and margin over the span stay within their rows |
 | wire2x-pfd-reset | pfd reset pulse 71.80 / 71.70 ps (up / dn) at ss with doubled wires against 30 .. 60 ps (bench pfd's deck at ss, wirex 2, ngspice, 2026-12-20 19:49); 55.60 ps with single wires |
 | wire2x-pfd-t-ld | pfd t_ld 155.09 ps at ss with doubled wires against 70 .. 130 ps (same run); 123.88 ps with single wires |
 | crossing-bias-currents | i_amp 3.2 .. 9.0 uA (row 4 .. 7) and i_vco 6.3 .. 16.7 uA (row 8 .. 12.5) across the four crossings: the beta multiplier's current follows temperature and R |
@@ -693,24 +713,25 @@ the four crossings of the corners by `tools/crossings.py`, 2026-12-20 (`doc/cros
 | crossing-lpf-leakage | cal switches' off leakage 2.0 nA at fast devices hot (row 1 nA) |
 | crossing-div-slow-end | divider wrong at its slow end (1.3 GHz) at fast devices hot: 8 wrong periods |
 | crossing-osc-gain | Kv/f over the span 0.180 /V and the window's floor 0.103 /V with ss devices and R, C -20 %; 0.476 /V (row 0.432) slow-cold |
+| loop-seed-ranking | run (a)'s seed runs settle -0.75 to +0.02 ps from the mm deck's offsets (positive seeds 0.28-0.75 ps nearer zero), as the step run with no mismatch itself settles at -0.805 / -1.022 / -0.292 ps (loop, CI run of 2026-12-21 16:18): positive seeds take two of the three places; the next negative seed lies 0.72-1.41 ps inside seed 16, the reported one, at every corner; the loop's own offset not explained |
 | cal-ci-cost | bench cal (rows cal_match, cal_count met at tt, ss, ff) takes 25:11 wall and 29.7 core-minutes at ss on an idle machine (signoff sim, 2026-12-20): a make target (`make cal-corners`), not a CI bench |
-| flow-time | bench flow takes 28.6 minutes wall and 24.0 core-minutes in the CI run of 2026-12-21 09:09 against the architecture's 8 minutes; detailed routing is most of it; the layout fault now stops at pin placement (1.4 core-minutes); section 6.10 |
-| ci-budget | the whole CI takes 403.6 core-minutes and 63.8 minutes wall on 8 cores against 200 (CI run of 2026-12-21 09:09; 333.8 in the run of 01:16); the specification's rows and faults alone take 292.9 of it (`doc/ci-budget.md`, The budget by bench), set by ngspice's device evaluation; bench loop at ff took 42.6 minutes against 25 a bench; on a 2-core machine it would pass 120 minutes |
+| flow-time | bench flow takes 30.2 minutes wall and 24.35 core-minutes in the CI run of 2026-12-21 16:18 against the architecture's 8 minutes; detailed routing is most of it; the layout fault stops at pin placement (1.57 core-minutes); section 6.10 |
+| ci-budget | the whole CI takes 418.1 core-minutes and 65.5 minutes wall on this 8-core machine against 200 (CI run of 2026-12-21 16:18; 403.6 at 09:09 for the work before R5, 198.5 for that work on the review's machine); the specification's rows and faults alone take 297.8 of it (`doc/ci-budget.md`), set by ngspice's device evaluation; bench loop took 32.6 to 36.4 minutes a corner against 25 a bench; on a 2-core machine it would pass 120 minutes |
 
 Other limitations: pre-layout on predictive models and jitter an estimate (section 11); the transistor loop
 judged by two runs (section 6.5); power measured for the whole and for bias and pump only (section 9); the
-closed-loop -3 dB bandwidth from the model only (section 6.3); fractional-N operation (a MASH 1-1-1 modulator) is later work.
+closed-loop -3 dB bandwidth from the model only (section 6.3); the loop model's pump has no dummy node, so the servo's recovery after long acquisition pulses (15 pF, Rz Cvbn 75 ns) is not in the model's lock times (not measured); fractional-N operation (a MASH 1-1-1 modulator) is later work.
 
 ## 13. Planted faults
 
 Four slips a designer could make, each a patch that signoff plants in a copy of the project; each must turn a row
 that passes on the clean project into a failure, caught by signoff rerunning that row on the copy (`doc/faults.md`;
 the layout fault in `doc/flow.md`, Layout fault). None is a switch in the product. In the CI run of 2026-12-21
-09:09 (its faults check: 4 of 4 caught, 764 s):
+16:18 (its faults check: 4 of 4 caught, 822 s):
 
-| fault | slip | caught by | CI run of 2026-12-21 09:09 |
+| fault | slip | caught by | CI run of 2026-12-21 16:18 |
 |---|---|---|---|
 | logic_late_upl_only | sb_lockdet's lock window sees up only (DR1's slip) | row logic_bench, bench logic | caught: 8 failed cases (at most 0) at tt |
 | pfd_no_reset_delay | the pfd's reset delay left out | row pfd_reset_up, bench pfd | caught: 22.621 ps (30 .. 60) at ff; 22.621 to 41.223 ps over tt, ss, ff, 2 of 3 outside |
-| cp_mirror_x2 | the pump's up sources at twice their fins | row bandwidth_high, bench model rerun on the copy at tt, ss, ff | caught: bw_max_mhz 18.47 to 21.37 MHz against at most 13, 3 of 3 outside |
+| cp_mirror_x2 | the pump's up sources at twice their fins | row bandwidth_high, bench model rerun on the copy at tt, ss, ff | caught: bw_max_mhz 18.34 to 21.32 MHz against at most 13, 3 of 3 outside |
 | flow_pin_spacing | the pin placer's spacing in um where tracks were meant | row flow_complete, bench flow | caught: the flow stops at pin placement, flow_complete 0 (at least 1) at tt |

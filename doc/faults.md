@@ -88,16 +88,19 @@ patched pump (design review R4-4).
 
 ## The faults run
 
-CI run of 2026-12-21 09:09 (`.ci/run` on a clean clone of commit c68e986, `signoff run` whole): check faults 4 of 4
-caught in 764 s, each by signoff's own rerun of its row on the patched copy; its report's lines, and each fault's
-CPU in that run (tools/cpu_by_bench.py, doc/ci-budget.md):
+CI run of 2026-12-21 16:18 (`.ci/run` on a clean clone of commit 1313e7c, `signoff run` whole, the pump of R5-4 and
+cp_mirror_x2 made again from it): check faults 4 of 4 caught in 822 s, each by signoff's own rerun of its row on the
+patched copy; its report's lines, and each fault's CPU in that run (tools/cpu_by_bench.py, doc/ci-budget.md):
 
 | fault | signoff's line | core-minutes |
 |---|---|---|
-| pfd_no_reset_delay | caught by spec:pfd_reset_up: 22.621 ps (at least 30, at most 60) at ff; 3 values from 22.621 to 41.223, 2 outside | 0.24 |
-| logic_late_upl_only | caught by spec:logic_bench: 8 (at most 0) at tt | 0.62 |
-| flow_pin_spacing | caught by spec:flow_complete: 0 (at least 1) at tt | 1.42 |
-| cp_mirror_x2 | caught by spec:bandwidth_high: 21.37 MHz (at most 13) at ff; 3 values from 18.47 to 21.37, 3 outside | 30.31 |
+| pfd_no_reset_delay | caught by spec:pfd_reset_up: 22.621 ps (at least 30, at most 60) at ff; 3 values from 22.621 to 41.223, 2 outside | 0.26 |
+| logic_late_upl_only | caught by spec:logic_bench: 8 (at most 0) at tt | 0.72 |
+| flow_pin_spacing | caught by spec:flow_complete: 0 (at least 1) at tt | 1.57 |
+| cp_mirror_x2 | caught by spec:bandwidth_high: 21.32 MHz (at most 13) at ff; 3 values from 18.34 to 21.32, 3 outside | 35.22 |
+
+The CI run of 2026-12-21 09:09 (commit c68e986) caught the same four in 764 s, cp_mirror_x2 at 18.47 to 21.37 MHz
+(30.31 core-minutes; bench model's pump run then stepped vctrl in one transient, now one short run a point).
 
 The run before (CI run of 2026-12-21 01:16, commit 89f708e) caught the four of then in 712 s: the layout fault
 flow_route_passes (routing capped at pass 2) by flow_violations (20, rerunning the whole flow), and cp_mirror_x2 by
