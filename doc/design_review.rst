@@ -385,7 +385,7 @@ Review of the review repairs (R5-1..R5-5)
        and current, degenerated mirrors) and judged over the sixteen seeds (row pump_servo_offset_3sigma, 10 mV).
      - ``make loop-convergence CORNER=tt`` and ``CORNER=ss`` (the step run at 5 and 2.5 ps; doc/convergence.md);
        bench pfd_cp_mm's servo offset per seed.
-     - fixed: gear at 5 ps against 2.5 ps on the step run, settled error 0.007 ps (tt) and 0.024 ps (ss) apart, t50 and t10 within 0.05% and 0.12% (make loop-convergence, 2026-12-21 14:08-14:31, on the pump before R5-4; doc/convergence.md); the step run's tail is the model's mode (15.2 against 15.1 periods at tt, 23.8 against 23.1 at ss); pending loop-settle-tail closed. Servo offset 5.70 / 5.59 / 5.59 mV at 3 sigma of 16 seeds (pfd_cp_mm, CI run of 2026-12-21 16:18; 23.46 mV at tt before), row pump_servo_offset_3sigma met.
+     - fixed: gear at 5 ps against 2.5 ps on the step run, settled error 0.007 ps (tt) and 0.024 ps (ss) apart, t50 and t10 within 0.05% and 0.12% (make loop-convergence, 2026-12-21 14:08-14:31, on the pump before R5-4), and 0.019 ps (tt) and 0.045 ps (ss), t50 and t10 within 0.06% and 0.15%, on the final tree with the pump of R5-4 (17:32-17:54; doc/convergence.md); the step run's tail is the model's mode (15.2 against 15.1 periods at tt, 23.8 against 23.1 at ss); pending loop-settle-tail closed. Servo offset 5.70 / 5.59 / 5.59 mV at 3 sigma of 16 seeds (pfd_cp_mm, CI run of 2026-12-21 16:18; 23.46 mV at tt before), row pump_servo_offset_3sigma met.
    * - R5-4
      - The dummy node was sized for 10 mV (100 fF): a 100 ps up pulse moved it 47 mV, and the fractional mode's
        unpaired pulses (up to 1.2 ns at isel 11, 160 fC at ff) would rail it, making each pulse's charge depend on

@@ -37,6 +37,28 @@ runs beside them (load average 4.3 to 6.9). Whole targets: tt 1362 s wall, 37.5 
 7.03 s sys); ss 1348 s wall, 35.7 core-minutes (2137.04 + 6.95 s), cal and fit included (code 19, locked vctrl
 0.3656 V at tt; code 7, 0.4033 V at ss).
 
+## The pair on the final tree
+
+The same pair on the merged tree (commit 207edb1: the pump of R5-4, its 15 pF dummy node and re-compensated servo),
+`make loop-convergence CORNER=tt` and `CORNER=ss` side by side, 2026-12-21 17:32-17:54, this 8-core machine with
+nothing else running. Whole targets: tt 1319 s wall, 36.0 core-minutes (2155.15 s user + 6.42 s sys); ss 1293 s,
+35.2 core-minutes (2108.16 + 6.34 s).
+
+| corner | largest step | undershoot | settled error | drift | t50 | t10 | periods | locked | wall (= CPU within 1%) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 5 ps | -13.855 ps | -0.805 ps | 0.029 ps | 11.291 ns | 24.331 ns | 120 | 1 | 834 s |
+| tt | 2.5 ps | -13.904 ps | -0.824 ps | 0.025 ps | 11.297 ns | 24.362 ns | 120 | 1 | 1240 s |
+| ss | 5 ps | -11.823 ps | -1.022 ps | 0.118 ps | 14.719 ns | 30.249 ns | 120 | 1 | 813 s |
+| ss | 2.5 ps | -11.856 ps | -1.067 ps | 0.135 ps | 14.725 ns | 30.295 ns | 120 | 1 | 1214 s |
+
+| corner | settled error apart | t50 apart (% of the shorter) | t10 apart | within 0.2 ps and 2% |
+|---|---|---|---|---|
+| tt | 0.019 ps | 0.057% | 0.127% | yes (cv_converged = 1) |
+| ss | 0.045 ps | 0.038% | 0.152% | yes (cv_converged = 1) |
+
+The 5 ps runs read what the CI run of 2026-12-21 16:18 read for the step run (settled -0.805 / -1.022 ps, t50 11.29 /
+14.72 ns at tt / ss). The new pump moved the undershoot by 1.3-1.6 ps and t50 by 0.3-0.4 ns against the pair above.
+
 ## The tail
 
 One exponential and a constant fitted to periods 52..119 of the same runs (by hand from loop.log, least squares over
