@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# cp_pulse: the pump's charge per pulse over trains of dither widths
+# cp_pulse: the pump's charge per pulse under dither trains
 # ----------------------------------------------------------------------------
 """Command bench cp_pulse (signoff/saved_band.pump.toml; R5-4).
 
@@ -37,6 +37,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+from sb.bench import signoff_paths
 
 SEED = 20261221          # the width sequence's seed, written into each deck's comment
 PERIODS = 36             # periods driven: WARM, then 24 for the fit (h to about 0.03% of the largest charge at tt)
@@ -90,20 +92,25 @@ def dn_spans(w):
     return [(t + wk, t + wk + T_RST) for t, wk in zip(starts(len(w)), w)]
 
 
-def deck(isel, header, netlist, w, step=STEP):
-    ups, dns = up_spans(w), dn_spans(w)
-    i1, i0 = isel[0], isel[1]
-    wlist = " ".join(f"{x * 1e12:.0f}" for x in w)
-    return f"""* cp_pulse: isel = {isel}, widths from random.Random({SEED}) over 40..1200 ps (bench/cp_pulse.py)
-* w_k, ps: {wlist}
-.include "{header}"
+def preamble(header, netlist):
+    """Both decks' first lines: the corner's header, the cells, the supply and the real bias with vco_vi's diode."""
+    return f""".include "{header}"
 .param mm=0
 .include "{netlist}"
 vdd vdd 0 {{vdd}}
 vpd pd 0 0
 xbias pd i_cp i_amp i_vco vcal vdd 0 bias
 * vco_vi's diode on i_vco, as in the loop
-Nvco i_vco i_vco vdd vdd pmos_lvt nfin=2 l=42n
+Nvco i_vco i_vco vdd vdd pmos_lvt nfin=2 l=42n"""
+
+
+def deck(isel, header, netlist, w, step=STEP):
+    ups, dns = up_spans(w), dn_spans(w)
+    i1, i0 = isel[0], isel[1]
+    wlist = " ".join(f"{x * 1e12:.0f}" for x in w)
+    return f"""* cp_pulse: isel = {isel}, widths from random.Random({SEED}) over 40..1200 ps (bench/cp_pulse.py)
+* w_k, ps: {wlist}
+{preamble(header, netlist)}
 vup up 0 pwl({pwl(ups, '{vdd}', '0')})
 vupb upb 0 pwl({pwl(ups, '0', '{vdd}')})
 vdn dn 0 pwl({pwl(dns, '{vdd}', '0')})
@@ -158,13 +165,7 @@ GATE_NODES = ("nsan", "nebnn", "nebnp", "necnn", "necnp")
 def loop_deck(isel, header, netlist):
     i1, i0 = isel[0], isel[1]
     return f"""* cp_pulse: the servo's loop gain at isel = {isel}, idle, vctrl = vdd/2 (bench/cp_pulse.py)
-.include "{header}"
-.param mm=0
-.include "{netlist}"
-vdd vdd 0 {{vdd}}
-vpd pd 0 0
-xbias pd i_cp i_amp i_vco vcal vdd 0 bias
-Nvco i_vco i_vco vdd vdd pmos_lvt nfin=2 l=42n
+{preamble(header, netlist)}
 vup up 0 0
 vupb upb 0 {{vdd}}
 vdn dn 0 0
@@ -330,16 +331,11 @@ def main(argv=None):
     ap.add_argument("--step", type=float, default=STEP)
     ap.add_argument("--jobs", type=int, default=2)
     args = ap.parse_args(argv)
-    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [n for n in need if not os.environ.get(n)]
-    if missing:
-        print(f"cp_pulse: {', '.join(missing)} not set: run through `signoff sim`", file=sys.stderr)
+    paths = signoff_paths("cp_pulse")
+    if paths is None:
         return 2
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    header, netlist, folder = paths
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    folder.mkdir(parents=True, exist_ok=True)
     start = time.time()
     w = widths()
     loop_net = folder / "cells_loop.spice"

@@ -29,6 +29,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from sb.bench import signoff_paths
+
 ROOT = Path(__file__).resolve().parent.parent
 STOP = 9.6e-9
 MAX_STEP = 8e-12        # Gear; every step of the 4 ps runs was the largest one ...
@@ -224,15 +226,10 @@ def main(argv=None):
     ap.add_argument("--seeds", type=int, default=16)
     ap.add_argument("--jobs", type=int, default=2)
     args = ap.parse_args(argv)
-    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
-    missing = [n for n in need if not os.environ.get(n)]
-    if missing:
-        print(f"pfd_cp_mm: {', '.join(missing)} not set: run through `signoff sim`", file=sys.stderr)
+    paths = signoff_paths("pfd_cp_mm")
+    if paths is None:
         return 2
-    header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-    netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist, folder = paths
     start = time.time()
     seeds = range(1, args.seeds + 1)
     try:

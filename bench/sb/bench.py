@@ -45,6 +45,19 @@ class Slots:
             self.cond.notify_all()
 
 
+def signoff_paths(name):
+    """A command bench's header, netlist and run folder (made) from signoff's environment; None, with the reason on
+    stderr, when one of them is not set."""
+    need = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [n for n in need if not os.environ.get(n)]
+    if missing:
+        print(f"{name}: {', '.join(missing)} not set: run through `signoff sim`", file=sys.stderr)
+        return None
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(), folder
+
+
 def fail(message, script="loop.py"):
     print(f"{script}: {message}", file=sys.stderr)
     sys.exit(1)
