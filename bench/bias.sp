@@ -25,7 +25,7 @@ vdd vdd 0 pwl(0 0 10n {vdd})
 vdl vdl 0 pwl(0 0 10n {vdd})
 vpd pd 0 pwl(0 0 200n 0 200.1n {vdd} 250n {vdd} 250.1n 0 330n 0 330.1n {vdd} 380n {vdd} 380.1n 0)
 vcl cal 0 pwl(0 0 100n 0 100.1n {vdd})
-xb pd i_cp i_amp i_vco vcal vdd 0 bias
+xb pd i_cp i_amp i_vco vcal vref vdd 0 bias
 xl vctrl vcal cal 0 lpf
 * the users: cp holds i_cp at vctrl (its reference loop; vdd/2 here) and i_amp with a 4-fin diode, vco_vi holds i_vco
 * with a 2-fin diode (l = 42n)

@@ -25,7 +25,7 @@
 .include spice/lpf.sp
 vdd vdd 0 pwl(0 0 20n {vdd})
 vpd pd 0 pwl(0 0 20n 0)
-xb pd i_cp i_amp i_vco vcal vdd 0 bias
+xb pd i_cp i_amp i_vco vcal vref vdd 0 bias
 xl vctrl vcal vdd 0 lpf
 * the users on the bias outputs: cp holds i_cp at vctrl (vdd/2 here), diodes on i_amp and i_vco
 buc i_cp 0 v = v(vdd)/2

@@ -99,7 +99,7 @@ def preamble(header, netlist):
 .include "{netlist}"
 vdd vdd 0 {{vdd}}
 vpd pd 0 0
-xbias pd i_cp i_amp i_vco vcal vdd 0 bias
+xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
 * vco_vi's diode on i_vco, as in the loop
 Nvco i_vco i_vco vdd vdd pmos_lvt nfin=2 l=42n"""
 

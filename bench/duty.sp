@@ -29,7 +29,7 @@ vb2 b2 0 {c2*vdd}
 vb3 b3 0 {c3*vdd}
 vb4 b4 0 {c4*vdd}
 vb5 b5 0 {c5*vdd}
-xb 0 i_cp i_amp i_vco vcal vdd 0 bias
+xb 0 i_cp i_amp i_vco vcal vref vdd 0 bias
 * the users' diodes: cp holds i_cp with 8 fins and i_amp with 4 (l = 42n)
 Nuc i_cp i_cp vdd vdd pmos_lvt nfin=8 l=42n
 Nua i_amp i_amp vdd vdd pmos_lvt nfin=4 l=42n

@@ -25,7 +25,7 @@ saved-band osc: 64 bands over the control window, bias + vco_vi + ring in one tr
 Vdd vdd 0 {vdd}
 Vsp sp 0 {osc_sp}
 Vpd pd 0 0
-Xb pd i_cp i_amp i_vco vcal vdd 0 bias
+Xb pd i_cp i_amp i_vco vcal vref vdd 0 bias
 Vicp i_cp 0 {vdd/2}
 Viamp i_amp 0 {vdd/2}
 Ccal vcal 0 {1p*cscale}

@@ -192,7 +192,7 @@ SPEED_PARAM
 Vdd vdd 0 {vdd}
 Vsp sp 0 {osc_sp}
 Vpd pd 0 0
-Xb pd i_cp i_amp i_vco vcal vdd 0 bias
+Xb pd i_cp i_amp i_vco vcal vref vdd 0 bias
 Vicp i_cp 0 {vdd/2}
 Viamp i_amp 0 {vdd/2}
 Ccal vcal 0 {1p*cscale}
@@ -319,7 +319,7 @@ SUP_BODY = '''.param mm=0
 .include spice/ring.sp
 .include spice/bias.sp
 
-Xb pd i_cp i_amp i_vco vcal vdd 0 bias
+Xb pd i_cp i_amp i_vco vcal vref vdd 0 bias
 Vicp i_cp 0 {vdd/2}
 Viamp i_amp 0 {vdd/2}
 Ccal vcal 0 {1p*cscale}

@@ -18,7 +18,7 @@ saved-band osc_probe: one band of bias + vco_vi + ring over five vctrl levels, t
 Vdd vsup 0 {vdd}
 Bdd vdd vsup V = pwl(time, 0, 0, 7e-9, 0, 7.1e-9, 0.01, 1e-6, 0.01)
 Vpd pd 0 0
-Xb pd i_cp i_amp i_vco vcal vdd 0 bias
+Xb pd i_cp i_amp i_vco vcal vref vdd 0 bias
 Vicp i_cp 0 {vdd/2}
 Viamp i_amp 0 {vdd/2}
 Cv vcal 0 {1p*cscale}

@@ -19,7 +19,7 @@ saved-band osc_settle: the oscillator's frequency after a bank code step, as the
 
 Vdd vdd 0 {vdd}
 Vpd pd 0 0
-Xb pd i_cp i_amp i_vco vcal vdd 0 bias
+Xb pd i_cp i_amp i_vco vcal vref vdd 0 bias
 Vicp i_cp 0 {vdd/2}
 Viamp i_amp 0 {vdd/2}
 Ccal vcal 0 {1p*cscale}

@@ -25,7 +25,7 @@ Bpd pd 0 V = pwl(time, 0.000e-9, 0, 51.600e-9, 0, 51.700e-9, {vdd}, 1000.000e-9,
 .include spice/ring.sp
 .include spice/bias.sp
 
-Xb pd i_cp i_amp i_vco vcal vdd 0 bias
+Xb pd i_cp i_amp i_vco vcal vref vdd 0 bias
 Vicp i_cp 0 {vdd/2}
 Viamp i_amp 0 {vdd/2}
 Ccal vcal 0 {1p*cscale}

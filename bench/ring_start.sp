@@ -30,9 +30,9 @@ Cw_vctrl vctrl 0 {0.15f*wirex*cscale}
 Vb b 0 {cb*vdd}
 Vpd pd 0 0
 Vicp icp 0 {vdd/2}
-Xba pd icp icp iva vcala vdd 0 bias
-Xbb pd icp icp ivb vcalb vdd 0 bias
-Xbd pd icp icp ivd vcald vdd 0 bias
+Xba pd icp icp iva vcala vrefa vdd 0 bias
+Xbb pd icp icp ivb vcalb vrefb vdd 0 bias
+Xbd pd icp icp ivd vcald vrefd vdd 0 bias
 Cca vcala 0 {1p*cscale}
 Ccb vcalb 0 {1p*cscale}
 Ccd vcald 0 {1p*cscale}

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
-* bias: reference currents, i_cp = vdd / R_b, and vcal
+* bias: reference currents, i_cp = vdd / R_b, vcal, and vref for vreg
 * ----------------------------------------------------------------------------
-.subckt bias pd i_cp i_amp i_vco vcal vdd vss
+.subckt bias pd i_cp i_amp i_vco vcal vref vdd vss
 * ---- pd inverter ----
 Npdp pdb pd vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd inverter, static
 Npdn pdb pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd inverter
@@ -17,17 +17,34 @@ Nst1 s vn vss vss nmos_lvt nfin=1 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1
 Nst2 vp s vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ kick: with s high it pulls vp low and the PMOS mirror feeds the NMOS diode
 Npd1 vp pdb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 holds vp at vdd
 Npd2 vn pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 holds vn at vss
-* ---- vref = vdd/2: divider cut from vdd by pd, so that vref falls to 0 and turns both amplifiers' inputs off ----
-Ndvp dt pd vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ top switch of the divider, 4 fins: about 0.5 kohm, 0.2 mV of vref at 0.7 uA
-Rd1 dt vref {500k*rscale} $ divider of 1 Mohm: 0.7 uA; only gates hang on vref
-Rd2 vref vss {500k*rscale} $ lower half of the divider
+* ---- vmid = vdd/2: divider cut from vdd by pd, so that vmid falls to 0 and turns both amplifiers' inputs off ----
+Ndvp dt pd vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ top switch of the divider, 4 fins: about 0.5 kohm, 0.2 mV of vmid at 0.7 uA
+Rd1 dt vmid {500k*rscale} $ divider of 1 Mohm: 0.7 uA; only gates hang on vmid
+Rd2 vmid vss {500k*rscale} $ lower half of the divider
+* ---- vref: the core's current into a resistor and a diode, filtered, with a fast charge at enable ----
+Ngp g vp vdd vdd pmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ copy of the core current, 1:1 with Nc3
+Rg g gd {80k*rscale} $ I R: PTAT / R x R, so rscale cancels; about 0.2 V
+Ngd gd gd vss vss nmos_lvt nfin=1 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ diode: its falling vgs against I R's rise in temperature
+Rf g vref {200Meg*rscale} $ filter resistor
+Cf vref vss {2p*cscale} $ filter capacitor
+Nfs g gsw vref vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ fast charge: shorts Rf while the one-shot runs
+* ---- one-shot from pd: gsw low for about 35 ns after pd falls ----
+Ros pdb od {300k*rscale} $ one-shot delay, with Cos about 20 ns to the inverter's trip
+Cos od vss {100f*cscale} $ one-shot delay capacitor
+Nosz od pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 empties Cos at once, so a short power-down still restarts the one-shot
+Nosip odb od vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ one-shot inverter
+Nosin odb od vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ one-shot inverter
+Nosa gsw pdb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ NAND(pdb, odb): low only while pdb is high and od not yet
+Nosb gsw odb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ NAND
+Nosc gsw pdb osm vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ NAND
+Nosd osm odb vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ NAND
 * ---- outputs from the core: i_amp, i_vco ----
 Noa i_amp vn vss vss nmos_lvt nfin=4 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ i_amp = 2x the core diode: 5 uA
 Nov i_vco vn vss vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ i_vco = 4x the core diode: 10 uA
-* ---- i_cp: Ab holds x = vref, so R_b carries vdd / (2 R_b) ----
+* ---- i_cp: Ab holds x = vmid, so R_b carries vdd / (2 R_b) ----
 Nabt abt vn vss vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ tail: 2.5 uA from the core
 Nab1 aba x abt vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ + input, 8 fins: 5 mV sigma, 1.4% of i_cp (was 2 fins, 2.9%; R3-3, the gain's spread)
-Nab2 gb vref abt vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ - input
+Nab2 gb vmid abt vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ - input
 Nab3 aba aba vdd vdd pmos_lvt nfin=4 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ PMOS mirror diode, strong inversion at l = 84n: little offset from its sigma
 Nab4 gb aba vdd vdd pmos_lvt nfin=4 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ PMOS mirror output
 Rb vdd x {70k*rscale} $ R_b: 0.35 V / 70 kohm = 5 uA at tt, doubled at the output; of R1's kind, so i_cp x R1 = (R1 / R_b) vdd
@@ -43,7 +60,7 @@ Nb3 gb pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1
 * ---- vcal: Ac drives the class-AB inverter whose output is vcal ----
 Nact act vn vss vss nmos_lvt nfin=4 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ tail: 5.0 uA from the core
 Nac1 aca vcal act vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ + input: weak inversion for gm/ID near 25
-Nac2 go vref act vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ - input
+Nac2 go vmid act vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ - input
 Nac3 aca aca vdd vdd pmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ PMOS mirror diode
 Nac4 go aca vdd vdd pmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ PMOS mirror output
 Rl go vtr {220k*rscale} $ first-stage load to the trip point: sets Ac's gain near 10, with its output pole far above the loop's crossing
@@ -65,7 +82,7 @@ Cw_vp vp vss {0.15f*wirex*cscale}
 Cw_cs cs vss {0.15f*wirex*cscale}
 Cw_s s vss {0.15f*wirex*cscale}
 Cw_dt dt vss {0.15f*wirex*cscale}
-Cw_vref vref vss {0.15f*wirex*cscale}
+Cw_vmid vmid vss {0.15f*wirex*cscale}
 Cw_x x vss {0.15f*wirex*cscale}
 Cw_gb gb vss {0.15f*wirex*cscale}
 Cw_go go vss {0.15f*wirex*cscale}
@@ -79,4 +96,11 @@ Cw_y1 y1 vss {0.15f*wirex*cscale}
 Cw_y2 y2 vss {0.15f*wirex*cscale}
 Cw_i_amp i_amp vss {0.15f*wirex*cscale}
 Cw_i_vco i_vco vss {0.15f*wirex*cscale}
+Cw_g g vss {0.15f*wirex*cscale}
+Cw_gd gd vss {0.15f*wirex*cscale}
+Cw_vref vref vss {0.15f*wirex*cscale}
+Cw_gsw gsw vss {0.15f*wirex*cscale}
+Cw_od od vss {0.15f*wirex*cscale}
+Cw_odb odb vss {0.15f*wirex*cscale}
+Cw_osm osm vss {0.15f*wirex*cscale}
 .ends bias

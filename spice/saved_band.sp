@@ -7,7 +7,7 @@
 .subckt saved_band ref pd cal cp_en pfd_rst div_rst cnt_en cnt_clr isel0 isel1 b0 b1 b2 b3 b4 b5 p0 p1 p2 p3
 + ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb up dn upl dnl qa qb qf q0 q1 q2 q3 cnt_clk vctrl vdd vss
 * reference currents for the pump, its dummy-node amplifier and the oscillator's starving bias; vcal = vdd/2
-xbias pd i_cp i_amp i_vco vcal vdd vss bias
+xbias pd i_cp i_amp i_vco vcal vref vdd vss bias
 * phase-frequency detector on ref and the divider's fb; pfd_rst holds it, upl/dnl feed the lock logic
 xpfd ref fb pfd_rst up upb dn dnb upl dnl vdd vss pfd
 * charge pump into vctrl; cp_en low steers both sources to the dummy node

@@ -173,7 +173,7 @@ def pump_deck(b):
     pts = pump_points(b.vdd)
     body = f"""vdd vdd 0 {{vdd}}
 vpd pd 0 0
-xbias pd i_cp i_amp i_vco vcal vdd 0 bias
+xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
 xvi pd vcal i_vco vtp vtn vdd 0 vco_vi
 * up and dn together 1-3 ns, up alone 3.5-5 ns of each point's transient
 vp1 p1 0 dc 0 pulse(0 {b.vdd} 1n 20p 20p 2n 10n)
@@ -210,7 +210,7 @@ def lpf_deck(b):
     half = b.vdd / 2
     body = f"""vdd vdd 0 {{vdd}}
 vpd pd 0 0
-xbias pd i_cp i_amp i_vco vcal vdd 0 bias
+xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
 xvi pd vcal i_vco vtp vtn vdd 0 vco_vi
 * the pump's and its amplifier's mirror inputs, held as a diode-connected PMOS would hold them (bench loads)
 rlcp vdd i_cp 30k
@@ -253,7 +253,7 @@ def pfd_deck(b):
     t_rst, t_edge, stop = 0.4e-9, 1.0e-9, 2.0e-9
     body = f"""vdd vdd 0 {{vdd}}
 vpd pd 0 0
-xbias pd i_cp i_amp i_vco vcal vdd 0 bias
+xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
 xvi pd vcal i_vco vtp vtn vdd 0 vco_vi
 ven en 0 {b.vdd}
 visel0 isel0 0 {circuit.level(b.vdd, ISEL[0])}

@@ -410,7 +410,7 @@ vpd pd 0 0
 * the pump's and its amplifier's mirror inputs, held as a diode-connected PMOS would hold them (bench loads)
 rlcp vdd i_cp 30k
 rlamp vdd i_amp 60k
-xbias pd i_cp i_amp i_vco vcal vdd 0 bias
+xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
 vctrl vctrl 0 dc {vctrl:.6g} ac 1
 vmvco i_vcox i_vco 0
 xvi pd vctrl i_vcox vtp vtn vdd 0 vco_vi"""
@@ -427,7 +427,7 @@ def pump_deck(b, vctrl):
     per_dec_top = int(round(math.log10(F_TOP / F_LO) * PER_DEC))
     body = f"""vdd vdd 0 {{vdd}}
 vpd pd 0 0
-xbias pd i_cp i_amp i_vco vcal vdd 0 bias
+xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
 xvi pd vcal i_vco vtp vtn vdd 0 vco_vi
 * up and dn on together, as while the pfd's reset pulse overlaps
 vup up 0 {b.vdd}

@@ -62,7 +62,7 @@ def circuit_text(vdd, vctrl_lines, code_lines):
     lanes = "\n".join(f"Cl{k} ck{k} 0 {LANE}" for k in range(8))
     return f"""vdd vdd 0 {vdd:.6g}
 {kick(vdd)}
-xb 0 i_cp i_amp i_vco vcal vdd 0 bias
+xb 0 i_cp i_amp i_vco vcal vref vdd 0 bias
 * the users' diodes: cp holds i_cp with 8 fins and i_amp with 4 (l = 42n), as bench duty
 Nuc i_cp i_cp vdd vdd pmos_lvt nfin=8 l=42n
 Nua i_amp i_amp vdd vdd pmos_lvt nfin=4 l=42n

@@ -97,7 +97,7 @@ def mm_deck(b, seed, vctrl):
     body = f"""{mm_wrappers()}
 vdd vdd 0 {{vdd}}
 vpd pd 0 0
-xbias pd i_cp i_amp i_vco vcal vdd 0 bias
+xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
 xpfd ref fb rst up upb dn dnb upl dnl vdd 0 pfd_mm
 xcp up upb dn dnb en isel0 isel1 i_cp i_amp vctrl vdd 0 cp_mm
 * vco_vi's diode on i_vco
@@ -205,7 +205,7 @@ visel1 isel1 0 {b.vdd if ISEL[1] else 0}
 {circuit.ref_source(b.vdd, t0)}
 * the pfd is released at {t_rel * 1e9:g} ns, while ref is low
 {circuit.steps("pfd_rst", [b.vdd, 0], [0, t_rel])}
-xbias pd i_cp i_amp i_vco vcal vdd 0 bias
+xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
 xpfd ref fb pfd_rst up upb dn dnb upl dnl vdd 0 {pfd}
 xcp up upb dn dnb cp_en isel0 isel1 i_cp i_amp vctrl vdd 0 {cp}
 xlpf vctrl vcal cal 0 lpf
@@ -317,7 +317,7 @@ visel1 isel1 0 {circuit.level(b.vdd, ISEL[1])}
 vrst pfd_rst 0 {b.vdd}
 vref ref 0 0
 vfb fb 0 0
-xbias pd i_cp i_amp i_vco vcal vdd 0 bias
+xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
 xpfd ref fb pfd_rst up upb dn dnb upl dnl vdd 0 pfd
 xcp up upb dn dnb cp_en isel0 isel1 i_cp i_amp vctrl vdd 0 cp
 xlpf vctrl vcal cal 0 lpf
