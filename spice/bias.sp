@@ -21,23 +21,10 @@ Npd2 vn pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 
 Ndvp dt pd vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ top switch of the divider, 4 fins: about 0.5 kohm, 0.2 mV of vmid at 0.7 uA
 Rd1 dt vmid {500k*rscale} $ divider of 1 Mohm: 0.7 uA; only gates hang on vmid
 Rd2 vmid vss {500k*rscale} $ lower half of the divider
-* ---- vref: the core's current into a resistor and a diode, filtered, with a fast charge at enable ----
-Ngp g vp vdd vdd pmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ copy of the core current, 1:1 with Nc3
-Rg g gd {80k*rscale} $ I R: PTAT / R x R, so rscale cancels; about 0.2 V
-Ngd gd gd vss vss nmos_lvt nfin=1 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ diode: its falling vgs against I R's rise in temperature
-Rf g vref {200Meg*rscale} $ filter resistor
-Cf vref vss {2p*cscale} $ filter capacitor
-Nfs g gsw vref vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ fast charge: shorts Rf while the one-shot runs
-* ---- one-shot from pd: gsw low for about 35 ns after pd falls ----
-Ros pdb od {300k*rscale} $ one-shot delay, with Cos about 20 ns to the inverter's trip
-Cos od vss {100f*cscale} $ one-shot delay capacitor
-Nosz od pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 empties Cos at once, so a short power-down still restarts the one-shot
-Nosip odb od vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ one-shot inverter
-Nosin odb od vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ one-shot inverter
-Nosa gsw pdb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ NAND(pdb, odb): low only while pdb is high and od not yet
-Nosb gsw odb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ NAND
-Nosc gsw pdb osm vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ NAND
-Nosd osm odb vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ NAND
+* ---- vref: the core's current into a resistor and a weak-inversion diode (no filter here: vreg filters it) ----
+Ngp vref vp vdd vdd pmos_lvt nfin=4 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ copy of the core current, about 2.5 uA (4 fins at l = 84n against the core diode's 2 at 42n)
+Rg vref gd {20k*rscale} $ I R: the core's PTAT / R current times R, rscale cancels; 20k puts vref within 1 mV at tt, ss and ff (28k: 0.315 .. 0.326 V; hand runs)
+Ngd gd gd vss vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ diode at 0.3 uA a fin, weak inversion: its falling vgs cancels I R's rise in temperature; vref about 0.32 V
 * ---- outputs from the core: i_amp, i_vco ----
 Noa i_amp vn vss vss nmos_lvt nfin=4 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ i_amp = 2x the core diode: 5 uA
 Nov i_vco vn vss vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ i_vco = 4x the core diode: 10 uA
@@ -96,11 +83,6 @@ Cw_y1 y1 vss {0.15f*wirex*cscale}
 Cw_y2 y2 vss {0.15f*wirex*cscale}
 Cw_i_amp i_amp vss {0.15f*wirex*cscale}
 Cw_i_vco i_vco vss {0.15f*wirex*cscale}
-Cw_g g vss {0.15f*wirex*cscale}
 Cw_gd gd vss {0.15f*wirex*cscale}
 Cw_vref vref vss {0.15f*wirex*cscale}
-Cw_gsw gsw vss {0.15f*wirex*cscale}
-Cw_od od vss {0.15f*wirex*cscale}
-Cw_odb odb vss {0.15f*wirex*cscale}
-Cw_osm osm vss {0.15f*wirex*cscale}
 .ends bias

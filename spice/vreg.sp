@@ -1,41 +1,86 @@
 * ----------------------------------------------------------------------------
-* vreg: low-dropout regulator for the ring, vreg = vref x (R1 + R2) / R2
+* vreg: low-dropout regulator of the ring's supply, vreg = vf x (R1 + R2) / R2
 * ----------------------------------------------------------------------------
-* PMOS pass device from vdd; a one-stage error amplifier (NMOS pair, PMOS mirror) drives its gate; vref on the
-* pair's output-side input, the divider's tap on the diode side. The decoupling capacitor on vreg sets the
-* dominant pole. pd = 1: tail and divider off, pass gate at vdd, vreg pulled to vss.
+* vref (bias, about 0.32 V) -> unity buffer -> Rf, Cf (vf; Rf shorted by a one-shot for its first tens of ns
+* after pd falls) -> error amplifier (PMOS pair, NMOS mirror) -> NMOS sink into a PMOS diode whose mirror output
+* is the pass device: the pass gate sits one vsg below vdd at every frequency, so vdd reaches vreg only through
+* the pass device's drain conductance. Cdec on vreg sets the loop's dominant pole. pd = 1: every branch off,
+* the pass gate at vdd, vreg pulled to vss.
 .subckt vreg pd vref vdd vreg vss
 * ---- pd inverter ----
 Npdp pdb pd vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd inverter, static
 Npdn pdb pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd inverter
-* ---- tail bias: (vdd - vgs) / Rt into a diode ----
-Ntsw tb pd vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ pd = 1 cuts the bias branch
-Rt tb td {80k*rscale} $ about 5 uA at tt: (0.7 - 0.3) V / 80 kohm
-Ntd td td vss vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ bias diode, 2.5 uA a fin
-Ntz td pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 holds the tail's gate at vss
-* ---- error amplifier ----
-Nta tail td vss vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ tail: 4x the diode, 20 uA
-Nin1 am fb tail vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ + input (divider tap): 10 uA, weak inversion for gm/ID near 20
-Nin2 gp vref tail vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ - input (vref)
-Nld1 am am vdd vdd pmos_lvt nfin=4 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ PMOS mirror diode, 2.5 uA a fin
-Nld2 gp am vdd vdd pmos_lvt nfin=4 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ PMOS mirror output: drives the pass gate
-Ngu gp pdb vdd vdd pmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ pd = 1 pulls the pass gate to vdd
-* ---- pass device ----
-Npass vreg gp vdd vdd pmos_lvt nfin=384 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(384), 1)} $ pass: 1.6 mA at 65 mV of dropout with the gate at 0.35 V or above (ff)
-* ---- divider and decoupling ----
-Rd1 vreg fb {100k*rscale} $ divider: vreg = vref (R1 + R2) / R2
-Rd2 fb dz {500k*rscale} $ lower half
-Ndz dz pdb vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 opens the divider
-Cdec vreg vss {300p*cscale} $ decoupling: the loop's dominant pole with the load
-Npull vreg pd vss vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ pd = 1 pulls vreg to vss
+* ---- bias: (vdd - vsg) / Rb through a PMOS diode; the tails mirror it ----
+Npb vbp vbp vdd vdd pmos_lvt nfin=4 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ bias diode, 1 uA a fin
+Rb vbp nb {100k*rscale} $ 4 uA at tt: (0.7 - 0.3) V / 100 kohm
+Nbz nb pdb vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 opens the bias branch
+Nbu vbp pdb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 holds vbp at vdd: both tails off
+* ---- vref buffer: unity follower, PMOS pair at 0.32 V in, NMOS mirror ----
+Nbt bt vbp vdd vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ tail: 8x the bias diode, 32 uA: slews Cf at 16 mV/ns
+Nb1 bm vref bt vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ + input (vref), 0.5 uA a fin: weak inversion, its source about 0.25 V above vref, so the tail keeps 0.1 V at vdd = 0.665
+Nb2 bo bo bt vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ - input, tied to the output bo
+Nb3 bm bm vss vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ NMOS mirror diode, 2 uA a fin
+Nb4 bo bm vss vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ NMOS mirror output
+* ---- filter: Rf, Cf; the one-shot's switch shorts Rf while os is high ----
+Rf bo vf {300Meg*rscale} $ filter: Rf Cf = 0.21 ms; Rf's own noise at vf is sqrt(4kT / Rf) / (2 pi f Cf): 19.5 nV/rtHz at 100 kHz, 2.0 at 1 MHz (125 C); the pair's gate leakage through Rf shifts vf
+Cf vf vss {0.7p*cscale} $ filter capacitor: 15 um2 at 47 fF/um2; 2 pF took 45 ns to charge, 1 pF left vreg 0.4 mV short at 60 ns at ss
+Nfs bo os vf vss nmos_lvt nfin=16 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ fast charge: with os at vdd its vgs is about 0.4 V; 16 fins put Ron Cf near 5 ns (2 fins left vf 9 mV short)
+Nfd vf osb vf vss nmos_lvt nfin=6 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(6), 1)} $ dummy on vf, driven by osb: takes back the switch's channel charge as os falls (8 fins overdid it: +0.09 mV on vf at ss)
+* ---- one-shot: os = NOT(od), high through power-down and until od (pdb through Ros, Cos) crosses the trip ----
+Ros pdb od {500k*rscale} $ one-shot width about 0.69 Ros Cos: about 33 ns at tt, 48 at ss, 21 at ff: the bias started and Cf charged
+Cos od vss {100f*cscale} $ one-shot delay capacitor
+Nosz od pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 empties Cos at once, so a short power-down still restarts the one-shot
+Nosp os od vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ one-shot inverter
+Nosn os od vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ one-shot inverter
+Nboz bo pd vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ pd = 1 pulls bo, and through the closed switch Cf, to 0 V: every enable charges Cf from 0 V; no switch hangs from vf to a rail, whose leakage through Rf would move vf
+Nobp osb os vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ os inverter for the dummy
+Nobn osb os vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ os inverter
+* ---- error amplifier: vf on the diode side, the divider's tap fb on the output side ----
+Nat at vbp vdd vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ tail: 8x the bias diode, 32 uA: the pair's noise (shot noise over gm) sets most of vreg's own
+Na1 am vf at vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ input (vf), 1 uA a fin: weak inversion for gm/ID near 25; 32 fins leaked twice the gate current into Rf
+Na2 ao fb at vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ input (fb)
+Na3 x3 am vss vss nmos_lvt nfin=8 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ NMOS mirror, input side, l = 84n at 2 uA a fin: lower gm/ID than the pair, so it adds little noise
+Na3c am vcn x3 vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ its cascode; the mirror's gates hang on its drain (low-voltage cascode mirror)
+Na4 x4 am vss vss nmos_lvt nfin=8 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ NMOS mirror, output side
+Na4c ao vcn x4 vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ its cascode: raised the rejection at ss from 21 to 23 dB at 1 MHz (hand runs)
+Ncnp vcn vbp vdd vdd pmos_lvt nfin=1 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ 1 uA from the bias into the cascodes' diode
+Rcn vcn cnd {150k*rscale} $ cascode bias: 1 uA x 150 kohm lifts vcn 0.15 V above the diode, so x3 and x4 sit about 0.1 V up
+Ncn cnd cnd vss vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ cascode bias diode, 0.5 uA a fin
+Naz ao pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 holds the sink's gate at vss
+* ---- driver and pass device: the pass is a 96:1 mirror output of Ndd ----
+Nsk gp ao vss vss nmos_lvt nfin=24 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(24), 1)} $ sink: up to about 40 uA into Ndd, 96 times that in the pass device
+Ndd gp gp vdd vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ diode: holds the pass gate one vsg below vdd; 1/gm against the gate's 40 fF puts that pole near 1 GHz
+Ngu gp pdb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 pulls the pass gate to vdd
+Npass vreg gp vdd vdd pmos_lvt nfin=1536 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1536), 1)} $ pass: 1.6 mA at 65 mV of dropout needs 4 uA a fin, gate about 0.33 V below vdd at ss
+* ---- divider, decoupling and pull-down ----
+Rd1 vreg fb {37.5k*rscale} $ divider: vreg = vf x 77.5 / 40 plus the amplifier's offset, about 0.575 V (0.60 left too little dropout at ss for 20 dB of rejection, doc/failures.md); 77.5 kohm in all puts the pole of the tap and the pair's gate near 2 GHz (775 kohm put it near 200 MHz, at the loop's crossing)
+Rd2 fb dz {40k*rscale} $ lower half: 7.5 uA through the divider
+Ndz dz pdb vss vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ pd = 1 opens the divider
+Cdec vreg vss {150p*cscale} $ decoupling on vreg itself, for the ring's fast current: 3191 um2 at 47 fF/um2
+Cdz vreg cz {350p*cscale} $ decoupling with a series resistor: with the load's 2-6 mS it sets the loop's dominant pole; 7447 um2 at 47 fF/um2; 500 pF more took vreg past 60 ns at ss, where the pass device's 10 mA charges it
+Rz cz vss {4.5*rscale} $ the zero 1 / (2 pi Rz Cdz) near 100 MHz lifts the phase at the crossing (45 deg at ff without it)
+Npull vreg pd vss vss nmos_lvt nfin=64 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(64), 1)} $ pd = 1 pulls vreg to vss: about 2 mA at first, Cdec near 0 V within 300 ns (8 fins left 0.37 V after 100 ns)
 * ---- wire loads ----
 Cw_pdb pdb vss {0.15f*wirex*cscale}
-Cw_tb tb vss {0.15f*wirex*cscale}
-Cw_td td vss {0.15f*wirex*cscale}
-Cw_tail tail vss {0.15f*wirex*cscale}
+Cw_vbp vbp vss {0.15f*wirex*cscale}
+Cw_nb nb vss {0.15f*wirex*cscale}
+Cw_bt bt vss {0.15f*wirex*cscale}
+Cw_bm bm vss {0.15f*wirex*cscale}
+Cw_bo bo vss {0.15f*wirex*cscale}
+Cw_vf vf vss {0.15f*wirex*cscale}
+Cw_od od vss {0.15f*wirex*cscale}
+Cw_os os vss {0.15f*wirex*cscale}
+Cw_osb osb vss {0.15f*wirex*cscale}
+Cw_at at vss {0.15f*wirex*cscale}
 Cw_am am vss {0.15f*wirex*cscale}
+Cw_x3 x3 vss {0.15f*wirex*cscale}
+Cw_x4 x4 vss {0.15f*wirex*cscale}
+Cw_vcn vcn vss {0.15f*wirex*cscale}
+Cw_cnd cnd vss {0.15f*wirex*cscale}
+Cw_ao ao vss {0.15f*wirex*cscale}
 Cw_gp gp vss {0.15f*wirex*cscale}
 Cw_fb fb vss {0.15f*wirex*cscale}
 Cw_dz dz vss {0.15f*wirex*cscale}
 Cw_vreg vreg vss {0.15f*wirex*cscale}
+Cw_cz cz vss {0.15f*wirex*cscale}
 .ends vreg
