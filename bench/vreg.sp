@@ -125,6 +125,19 @@ let rej[6] = rej_b_30
 let rej[7] = rej_b_100
 let rej_min_db = vecmin(rej)
 echo "rej_min_db = $&rej_min_db"
+* ---- noise: vreg's own (vref's, the buffer's, Rf's and the amplifier's), with the largest load; onoise_spectrum is in V/rtHz ----
+noise v(vra) vdd dec 10 1e5 1e8
+* the spectrum is this deck's second noise plot (op2 then noise2), 10 points a decade from 100 kHz
+setplot noise2
+let vn = onoise_spectrum*1e9
+let noise_100k_nv = vn[0]
+let noise_1m_nv = vn[10]
+let noise_10m_nv = vn[20]
+let noise_32m_nv = vn[25]
+echo "noise_100k_nv = $&noise_100k_nv"
+echo "noise_1m_nv = $&noise_1m_nv"
+echo "noise_10m_nv = $&noise_10m_nv"
+echo "noise_32m_nv = $&noise_32m_nv"
 * ---- tran: start-up, power-down, restart, load step ----
 alter vdd dc = 0
 tran 20p 1000n 0 50p

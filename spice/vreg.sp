@@ -1,11 +1,11 @@
 * ----------------------------------------------------------------------------
 * vreg: low-dropout regulator of the ring's supply, vreg = vf x (R1 + R2) / R2
 * ----------------------------------------------------------------------------
-* vref (bias, about 0.32 V) -> unity buffer -> Rf, Cf (vf; Rf shorted by a one-shot for its first tens of ns
-* after pd falls) -> error amplifier (PMOS pair, NMOS mirror) -> NMOS sink into a PMOS diode whose mirror output
-* is the pass device: the pass gate sits one vsg below vdd at every frequency, so vdd reaches vreg only through
-* the pass device's drain conductance. Cdec on vreg sets the loop's dominant pole. pd = 1: every branch off,
-* the pass gate at vdd, vreg pulled to vss.
+* vref (bias, about 0.30 V) -> unity buffer -> Rf, Cf (vf; Rf shorted by a one-shot for the first 21-48 ns
+* after pd falls) -> error amplifier (PMOS pair, cascoded NMOS mirror) -> NMOS sink into a PMOS diode whose
+* mirror output is the pass device: the pass gate sits one vsg below vdd at every frequency, so vdd reaches vreg
+* through the pass device's drain conductance. Cdec and Cdz on vreg set the loop's dominant pole. pd = 1: every
+* branch off, the pass gate at vdd, vreg and Cf pulled to vss.
 .subckt vreg pd vref vdd vreg vss
 * ---- pd inverter ----
 Npdp pdb pd vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd inverter, static
@@ -16,7 +16,7 @@ Rb vbp nb {100k*rscale} $ 4 uA at tt: (0.7 - 0.3) V / 100 kohm
 Nbz nb pdb vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 opens the bias branch
 Nbu vbp pdb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 holds vbp at vdd: both tails off
 * ---- vref buffer: unity follower, PMOS pair at 0.32 V in, NMOS mirror ----
-Nbt bt vbp vdd vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ tail: 8x the bias diode, 32 uA: slews Cf at 16 mV/ns
+Nbt bt vbp vdd vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ tail: 8x the bias diode, 32 uA: slews Cf at about 45 mV/ns
 Nb1 bm vref bt vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ + input (vref), 0.5 uA a fin: weak inversion, its source about 0.25 V above vref, so the tail keeps 0.1 V at vdd = 0.665
 Nb2 bo bo bt vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ - input, tied to the output bo
 Nb3 bm bm vss vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ NMOS mirror diode, 2 uA a fin
@@ -37,28 +37,28 @@ Nobp osb os vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1),
 Nobn osb os vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ os inverter
 * ---- error amplifier: vf on the diode side, the divider's tap fb on the output side ----
 Nat at vbp vdd vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ tail: 8x the bias diode, 32 uA: the pair's noise (shot noise over gm) sets most of vreg's own
-Na1 am vf at vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ input (vf), 1 uA a fin: weak inversion for gm/ID near 25; 32 fins leaked twice the gate current into Rf
+Na1 am vf at vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ input (vf), 0.5 uA a fin: weak inversion; its gate leakage through Rf lifts vf 1 to 4 mV above bo (doc/vreg.md)
 Na2 ao fb at vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ input (fb)
 Na3 x3 am vss vss nmos_lvt nfin=8 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ NMOS mirror, input side, l = 84n at 2 uA a fin: lower gm/ID than the pair, so it adds little noise
 Na3c am vcn x3 vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ its cascode; the mirror's gates hang on its drain (low-voltage cascode mirror)
 Na4 x4 am vss vss nmos_lvt nfin=8 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ NMOS mirror, output side
-Na4c ao vcn x4 vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ its cascode: raised the rejection at ss from 21 to 23 dB at 1 MHz (hand runs)
+Na4c ao vcn x4 vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ its cascode: the output's conductance is then the pair's alone
 Ncnp vcn vbp vdd vdd pmos_lvt nfin=1 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ 1 uA from the bias into the cascodes' diode
 Rcn vcn cnd {150k*rscale} $ cascode bias: 1 uA x 150 kohm lifts vcn 0.15 V above the diode, so x3 and x4 sit about 0.1 V up
 Ncn cnd cnd vss vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ cascode bias diode, 0.5 uA a fin
 Naz ao pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 holds the sink's gate at vss
-* ---- driver and pass device: the pass is a 96:1 mirror output of Ndd ----
-Nsk gp ao vss vss nmos_lvt nfin=24 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(24), 1)} $ sink: up to about 40 uA into Ndd, 96 times that in the pass device
-Ndd gp gp vdd vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ diode: holds the pass gate one vsg below vdd; 1/gm against the gate's 40 fF puts that pole near 1 GHz
+* ---- driver and pass device: the pass is a 48:1 mirror output of Ndd ----
+Nsk gp ao vss vss nmos_lvt nfin=24 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(24), 1)} $ sink into Ndd, 24 fins in weak inversion: its gm over Ndd's (1.4 at ss) is the driver's gain
+Ndd gp gp vdd vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ diode, 1/48 of the pass device at the same length: the pass gate sits one vsg below vdd
 Ngu gp pdb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 pulls the pass gate to vdd
-Npass vreg gp vdd vdd pmos_lvt nfin=1536 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1536), 1)} $ pass: 1.6 mA at 65 mV of dropout needs 4 uA a fin, gate about 0.33 V below vdd at ss
+Npass vreg gp vdd vdd pmos_lvt nfin=1536 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1536), 1)} $ pass: 1 uA a fin at 1.6 mA, weak inversion; 768 fins at l = 21n gave 16 dB of rejection at ss (drain conductance at 67 mV of dropout)
 * ---- divider, decoupling and pull-down ----
-Rd1 vreg fb {37.5k*rscale} $ divider: vreg = vf x 77.5 / 40 plus the amplifier's offset, about 0.575 V (0.60 left too little dropout at ss for 20 dB of rejection, doc/failures.md); 77.5 kohm in all puts the pole of the tap and the pair's gate near 2 GHz (775 kohm put it near 200 MHz, at the loop's crossing)
+Rd1 vreg fb {37.5k*rscale} $ divider: vreg = vf x 77.5 / 40 plus the amplifier's offset: 0.571, 0.586, 0.568 V at tt, ss, ff (0.60 left too little dropout at ss for 20 dB of rejection, doc/failures.md); 77.5 kohm in all puts the pole of the tap and the pair's gates far above the crossing (775 kohm put it near 200 MHz)
 Rd2 fb dz {40k*rscale} $ lower half: 7.5 uA through the divider
 Ndz dz pdb vss vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ pd = 1 opens the divider
-Cdec vreg vss {150p*cscale} $ decoupling on vreg itself, for the ring's fast current: 3191 um2 at 47 fF/um2
-Cdz vreg cz {350p*cscale} $ decoupling with a series resistor: with the load's 2-6 mS it sets the loop's dominant pole; 7447 um2 at 47 fF/um2; 500 pF more took vreg past 60 ns at ss, where the pass device's 10 mA charges it
-Rz cz vss {4.5*rscale} $ the zero 1 / (2 pi Rz Cdz) near 100 MHz lifts the phase at the crossing (45 deg at ff without it)
+Cdec vreg vss {350p*cscale} $ decoupling on vreg itself, for the ring's fast current; with the load's 2-6 mS it sets the loop's dominant pole: 7447 um2 at 47 fF/um2
+Cdz vreg cz {150p*cscale} $ decoupling through Rz: 3191 um2 at 47 fF/um2; 1 nF in all took vreg past 60 ns at ss, where the pass device's 10 mA charges it
+Rz cz vss {4.5*rscale} $ the zero 1 / (2 pi Rz Cdz) near 240 MHz damps the loop at ff: load-step ringing 38% (46% with 500 pF and no Rz, hand runs)
 Npull vreg pd vss vss nmos_lvt nfin=64 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(64), 1)} $ pd = 1 pulls vreg to vss: about 2 mA at first, Cdec near 0 V within 300 ns (8 fins left 0.37 V after 100 ns)
 * ---- wire loads ----
 Cw_pdb pdb vss {0.15f*wirex*cscale}
