@@ -1063,3 +1063,36 @@ inside the bench (search, vcal_a, vcal_b), or by hand through the bench's code w
   flow prints flow_complete = 0 when a step's log holds a tool's own `[ERROR ...]` line (row flow_complete), and
   the fault is the pin spacing in um where tracks were meant (PLACE_PINS_ARGS = -min_distance 4): the pin placer
   stops the flow at step 3_2 (PPL-0024, 36 positions for 59 pins), 1.96 core-minutes (doc/flow.md, Layout fault).
+
+## Regulator: vreg and bias's vref (issue 13)
+
+Hand runs with tools/hand on 2026-12-21 unless a bench is named; the figures are those of the failing design.
+
+- **vref from the core's current followed vdd** (first cut: a 2-fin copy into 80 kohm and a 1-fin diode, 0.51 V
+  at tt: 2.0 / 4.4 / 1.2 mV for 10 mV of vdd at tt / ss / ff, against 1 mV). Cause: the beta multiplier's current
+  rises 30-50% a volt with vdd (more at 125 C), and I R was 0.2 V of vref. Cascoding the core's mirrors did not
+  cure it at ss (the core's current still moved 47% a volt) and would have moved i_vco under h-ring. Fix: I R
+  small against the diode: 20 kohm and an 8-fin diode in weak inversion, vref 0.30 V; 0.40 / 0.68 / 0.31 mV for
+  10 mV (bench bias); its drift over -40..125 C at tt is 12 mV (a 0.44 V variant with more I R drifted 73 mV).
+- **vref's filter could not charge from the generator in 60 ns.** Cause: its 40-100 kohm against any Cf that
+  filters to a few nV/rtHz gives microseconds. Fix: a unity follower inside vreg drives Rf Cf, and the one-shot
+  shorts Rf (bias's power row had no room for the follower).
+- **Cf 9 mV short after the one-shot** (2 pF, a 2-fin switch). Cause: the switch's on-resistance against 2 pF.
+  Fix: 16-fin switch with a dummy, Cf 0.7 pF; 1 pF still left vreg 0.4 mV short at 60 ns at ss.
+- **A pd switch from vf to vss moved vf 33 mV** (vreg 0.52 V at tt, dc). Cause: its subthreshold leakage through
+  400 Mohm. Fix: no switch from vf to a rail; in power-down the one-shot's switch stays closed and the
+  follower's output is pulled to 0 V.
+- **Rejection 15-19 dB at ss** (vreg near 0.60 V, vdd 0.665, largest load). Cause: at 67 mV of dropout the pass
+  device in weak inversion at 125 C has a drain conductance above its gm (18.6 against 11.8 mS), and the
+  amplifier's gain was 11-19. Fix: cascoded NMOS mirror in the amplifier, 1536-fin pass at l = 42n, vreg set to
+  about 0.58 V at ss (0.57 at tt, ff): 23.3 dB (bench vreg).
+- **Loop rang at 65 MHz** (tt: 13 mV overshoot at start-up, then ringing with a 15 ns period). Cause: the divider's
+  775 kohm with the pair's gate put a pole near 200 MHz, at the crossing. Fix: divider of 77.5 kohm (7.5 uA).
+- **Start-up past 60 ns at ss** (1 nF, then 700 pF of decoupling: 21 mV, then 1.3 mV off at 60 ns). Cause: the
+  pass device gives about 10 mA at ss, so 1 nF takes 50 ns to charge. Fix: 500 pF in all (0.07 mV at ss).
+- **Ringing 46-61% at ff after a load step** (500 pF on vreg: 46%; 150 pF on vreg and 350 pF through 7 ohm: 61%). Cause: crossing near
+  400-500 MHz at ff, near the driver's poles. Partly fixed: 350 pF on vreg and 150 pF through 4.5 ohm: 38% at ff,
+  13% at tt, none at ss; over the 30% target at ff (doc/vreg.md).
+- **vreg's own noise 30-60 nV/rtHz** against a target near 5 (bench vreg, .noise). Cause: the amplifier's pair
+  at 16 uA a side (20 nV/rtHz at its input at tt) times the divider's 1.94. Not fixed: it needs about 30 times the
+  pair's current, or a divider of 1 with the pair at 0.58 V, neither inside 100 uW as built (doc/vreg.md).

@@ -1,0 +1,127 @@
+# vreg and vref: the ring's regulated supply
+
+`vreg` (spice/vreg.sp) is a low-dropout regulator that feeds the ring, vco_vi, tap_buf and the first stage of
+each phase_buf; `vref` is its reference, an output of `bias` (spice/bias.sp). Architecture: "The fourth plan",
+"The ring's supply (R4-1, R4-10)"; review: R4-1, R4-10.
+
+## 1. Ports
+
+| cell | ports, in order | senses |
+|---|---|---|
+| `vreg` | pd vref vdd vreg vss | pd = 1: every branch off, the pass gate at vdd, vreg and the filter node pulled to vss |
+| `bias` | pd i_cp i_amp i_vco vcal vref vdd vss | vref: about 0.30 V, high impedance (about 40 kohm); only gates may hang on it |
+
+## 2. How it works
+
+- **vref** (bias): a 4-fin, l = 84n copy of the beta multiplier's current (about 2.5 uA, PTAT / R) into 20 kohm and
+  an 8-fin diode in weak inversion. The resistor's I R rises with temperature as the diode's vgs falls; 20 kohm
+  puts the two within 12 mV of each other from -40 to 125 C and vref within 1 mV of 0.297 V at tt, ss and ff.
+  No filter in bias: the filter needs a driver to charge it at enable, and bias's power row (60 uW, 56 at ff)
+  has no room for one.
+- **Buffer and filter** (vreg): a unity follower (PMOS pair, 32 uA) drives Rf = 300 Mohm into Cf = 0.7 pF
+  (vf). A one-shot (os = NOT(od), od = pdb through Ros Cos) holds an NMOS switch across Rf closed through
+  power-down and for about 0.69 Ros Cos after pd falls (35 / 50 / 22 ns at tt / ss / ff by that formula), so the follower charges Cf from 0 V before
+  Rf takes over; a half-size dummy takes back the switch's charge. In power-down the follower's output and,
+  through the closed switch, Cf are pulled to 0 V: every enable starts from the same state.
+- **Error amplifier**: PMOS pair (32 uA) with vf on the diode side and the divider's tap on the output side,
+  into a low-voltage cascode NMOS mirror, so its output conductance is the pair's alone.
+- **Driver and pass device**: the amplifier drives an NMOS sink into a 32-fin PMOS diode; the 1536-fin pass
+  device (l = 42n) is its 48:1 mirror output. The pass gate sits one vsg below vdd at every frequency, so vdd
+  reaches vreg only through the pass device's drain conductance.
+- **Divider**: 37.5 k over 40 k (7.5 uA): vreg = 1.94 vf plus the amplifier's offset.
+- **Decoupling**: 350 pF on vreg, and 150 pF through 4.5 ohm (a zero near 240 MHz that damps the loop at ff).
+
+## 3. The load that stands for the ring
+
+vco_vi and the ring on an ideal source, with bias on vdd and its i_vco into vco_vi, the lanes' 8 fF loads and
+taps' 1 fF: a hand deck built from bench/osc_probe.sp (tools/hand, wirex = 1, 2026-12-21 19:23-19:24; not
+committed: it used private copies of ring and phase_buf with the agreed split supply, the ring and the first
+stage of each phase_buf on the source, the output stages on vdd). Mean current over 2-4 ns at 0.600 V, and
+dI/dV from the mean over 6-8 ns after a 10 mV step:
+
+| case | corner | f (tap0) | mean current | dI/dV | R | V0 | run (wall, user + sys) |
+|---|---|---|---|---|---|---|---|
+| largest: code 1, vctrl = vdd - 0.2 | ff | 10.71 GHz | 1.579 mA | 6.469 mS | 154.6 ohm | 0.3559 V | 27.2 s, 27.1 s |
+| | tt | 8.24 GHz | 1.187 mA | 4.546 mS | 220.0 ohm | 0.3389 V | 27.6 s, 27.6 s |
+| | ss | 6.22 GHz | 0.918 mA | 3.206 mS | 311.9 ohm | 0.3137 V | 22.6 s, 22.6 s |
+| smallest: code 63, vctrl = 0.2 | ff | 2.71 GHz | 1.096 mA | 4.278 mS | 233.8 ohm | 0.3437 V | 20.9 s, 20.9 s |
+| | tt | 1.72 GHz | 0.838 mA | 3.180 mS | 314.4 ohm | 0.3367 V | 21.0 s, 21.0 s |
+| | ss | 1.14 GHz | 0.671 mA | 2.406 mS | 415.6 ohm | 0.3210 V | 18.7 s, 18.6 s |
+
+Bench vreg's loads are I = max(v - V0, 0) / R: the largest of all (ff, code 1) and the smallest of all (ss,
+code 63), both at every corner. The ring's bank is being re-sized (h-ring); these currents are those of the bank
+at the time of the run.
+
+## 4. Electrical characteristics
+
+All from `signoff sim signoff/saved_band.toml BENCH --corner C` on this 8-core machine, 2026-12-21: bench bias at
+20:13-20:14, bench vreg at 20:14-20:15 (commit d80b2a7's spice/ and bench/). Load a: the largest; load b: the
+smallest.
+
+### 4.1 vref (bench bias)
+
+| figure | tt | ss | ff | unit | budget |
+|---|---|---|---|---|---|
+| vref at the corner's vdd | 0.2973 | 0.2980 | 0.2979 | V | row vref_level 0.27-0.33 |
+| vref's move for 10 mV of vdd (dc, about the corner's vdd) | 0.40 | 0.68 | 0.31 | mV | <= 1 (architecture; row vref_line) |
+| vref at vdd = 0.665 / 0.735 V | 295.8 / 298.6 | 298.0 / 302.4 | 295.6 / 297.9 | mV | |
+| vref at -40 / 125 C (the corner's models and vdd) | 302.1 / 290.1 | 309.5 / 298.0 | 297.9 / 287.5 | mV | |
+| drift over -40..125 C (max - min) | 12.0 | 11.6 | 10.4 | mV | stated |
+| noise at 0.1 / 1 / 10 MHz (.noise, raw, before vreg's filter) | 82 / 67 / 65 | 106 / 81 / 79 | 63 / 54 / 53 | nV/rtHz | |
+| bias's power, its own and the three output currents | 44.9 | 40.3 | 56.1 | uW | <= 60 (row bias_power) |
+| bias start-up from the ramp / after pd (vref included) | 12.1 / 2.8 | 15.6 / 2.1 | 10.6 / 2.8 | ns | <= 50 |
+
+### 4.2 vreg (bench vreg)
+
+| figure | tt | ss | ff | unit | budget |
+|---|---|---|---|---|---|
+| vreg, load a, vdd = 0.665 / 0.700 / 0.735 V | 0.5679 / 0.5713 / 0.5750 | 0.5804 / 0.5858 / 0.5919 | 0.5650 / 0.5676 / 0.5703 | V | about 0.60 (0.57-0.60 allowed) |
+| vreg, load b, vdd = 0.665 / 0.700 / 0.735 V | 0.5691 / 0.5726 / 0.5761 | 0.5844 / 0.5899 / 0.5961 | 0.5657 / 0.5684 / 0.5710 | V | |
+| regulation at 0.665 V: move 0.700 -> 0.665 over move 0.735 -> 0.700, load a | 0.95 | 0.90 | 0.98 | | <= 1.5 (row vreg_regulation) |
+| line: move for 10 mV of vdd about the corner's vdd, worse load | 1.09 | 0.71 | 0.77 | mV | 0.2 (design target, not met; no row) |
+| rejection vreg/vdd, load a, 1 / 10 / 30 / 100 MHz | 34.8 / 34.8 / 34.8 / 34.3 | 23.3 / 23.4 / 23.7 / 26.4 | 39.4 / 39.4 / 39.4 / 39.0 | dB | >= 20 at ss (row vreg_rejection) |
+| least rejection over the four points and both loads | 34.3 | 23.3 | 38.7 | dB | >= 20 at ss |
+| own noise at vreg, load a, 0.1 / 1 / 10 / 31.6 MHz (.noise) | 52 / 39 / 39 / 39 | 60 / 50 / 50 / 47 | 51 / 31 / 30 / 30 | nV/rtHz | near 5 (design target, not met) |
+| distance from the final value 60 ns after pd falls, worse load | 0.022 | 0.066 | 0.005 | mV | <= 0.3 (R4-10; row vreg_start) |
+| last time 0.3 mV or more off, after pd falls / after the ramp's start (load a) | 22.7 / 29.2 | 45.3 / 52.4 | 16.5 / 23.0 | ns | |
+| own power at the corner's vdd, load a / load b | 70.7 / 57.6 | 68.4 / 50.1 | 87.2 / 74.3 | uW | <= 100 (row vreg_power) |
+| own supply current with pd = 1 | 0.086 | 3.83 | 0.0018 | uA | row vreg_pd_current <= 5; the IP's < 10 |
+| vreg 300 ns into power-down | 1.25 | 21.9 | 0.012 | mV | |
+| load step of 30% of each load's current: fall, ringing above the new level (load a) | 0.79 mV, 13% | 1.61 mV, 0% | 0.65 mV, 38% | | about 30% (design target; ff over) |
+
+Cost of bench vreg (signoff sim, `/usr/bin/time`): tt 33.4 s wall, 0.57 core-minutes; ss 31.0 s, 0.53; ff 43.4 s,
+0.73. Bench bias with vref's analyses: tt 13.7 s, 0.23 core-minutes; ss 12.8 s, 0.22; ff 14.0 s, 0.24.
+
+Loop gain (hand deck, tools/hand, an ac source between the divider's tap and the pair's gate, load a,
+2026-12-21 20:17, this design): gain at 10 kHz 40.5 / 24.1 / 47.5 dB, crossing 200 / 64 / 341 MHz, phase margin
+68 / 90 / 48 deg (tt / ss / ff). The single injection holds only while the divider's 19 kohm is small against the
+pair's gate; read it as a guide.
+
+### 4.3 Area of the ideal capacitors (MOS capacitor at 47 fF/um2, doc/pump.md)
+
+| capacitor | value | area |
+|---|---|---|
+| Cdec (vreg) | 350 pF | 7447 um2 |
+| Cdz (vreg, through Rz = 4.5 ohm) | 150 pF | 3191 um2 |
+| Cf (vref filter) | 0.7 pF | 15 um2 |
+| Cos (one-shot) | 100 fF | 2.1 um2 |
+| all | 500.8 pF | 10655 um2 |
+
+## 5. Limitations
+
+- **vreg is 0.565-0.592 V, not 0.60 V.** With vreg near 0.60 V at ss (about 67 mV of dropout at vdd = 0.665 V)
+  the pass device's drain conductance in weak inversion held the rejection at ss to 16-19 dB (hand runs); at
+  0.580 V (85 mV) it is 23.3 dB. The ring's bank is to be sized at the measured vreg (h-ring).
+- **Own noise 30-60 nV/rtHz**, against a target near 5. Referred to the pair's input (over the divider's 1.94)
+  it is 20 nV/rtHz at tt, what the pair's and mirror's channel noise at 16 uA a side come to by hand; vref's own noise (53-106 nV/rtHz raw) reaches vf below 2 nV/rtHz
+  above 1 MHz through Rf and Cf. Reaching 5 nV/rtHz needs the pair's gm about 30 times larger (noise falls as
+  the square root of its current) or a divider of 1 with the pair at 0.58 V: neither fits the 100 uW budget as
+  built. The jitter budget's supply line (h-jit) must take these figures; the 4 ps jitter row is at risk.
+- **The line** is vref's own (0.3-0.7 mV for 10 mV) times 1.94 plus the loop's; 0.2 mV for 10 mV is not met.
+- **Slow drift of vf after enable**: the pair's gate leakage through Rf puts vf +0.70 / +3.00 / -0.37 mV off the
+  follower's output at dc (tt / ss / ff, .op by hand, 2026-12-21 20:18), reached over Rf Cf = 0.21 ms after the
+  switch opens; vreg follows by 1.94 times that (+1.4 / +5.8 / -0.7 mV), far slower than the band search's
+  windows, and the locked loop tracks it (about 1.2% of f at ss). The row reads vreg against its value 400 ns
+  later; the dc figures of 4.2 hold the drift. A smaller Rf trades it for more noise at 100 kHz.
+- **Power-down current at ss**: 3.8 uA, the pass device's leakage at 125 C; vreg holds 22 mV after 300 ns.
+- **Ringing at ff**: 38% after a 30% load step (100 ps), damped within about 5 ns.
