@@ -42,7 +42,10 @@ set num_threads=1
 op
 let vdn = v(nom)
 set vdns = "$&vdn"
+* ngspice's default reltol (1e-3) would blur these tenths of a mV; the sweep runs at 1e-4
+option reltol=1e-4
 dc vdd 0.665 0.735 0.005
+option reltol=1e-3
 let va = v(vra)
 let vb = v(vrb)
 let vreg_a_665 = va[0]

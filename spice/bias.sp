@@ -22,9 +22,9 @@ Ndvp dt pd vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 
 Rd1 dt vmid {500k*rscale} $ divider of 1 Mohm: 0.7 uA; only gates hang on vmid
 Rd2 vmid vss {500k*rscale} $ lower half of the divider
 * ---- vref: the core's current into a resistor and a weak-inversion diode (no filter here: vreg filters it) ----
-Ngp vref vp vdd vdd pmos_lvt nfin=4 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ copy of the core current, about 2.5 uA (4 fins at l = 84n against the core diode's 2 at 42n)
-Rg vref gd {20k*rscale} $ I R: the core's PTAT / R current times R, rscale cancels; 20k puts vref within 1 mV at tt, ss and ff (28k: 0.315 .. 0.326 V; hand runs)
-Ngd gd gd vss vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ diode at 0.3 uA a fin, weak inversion: its falling vgs cancels I R's rise in temperature; vref about 0.32 V
+Ngp vref vp vdd vdd pmos_lvt nfin=2 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ copy of the core current: 1.36 / 1.53 / 1.34 uA at tt / ss / ff (2 fins at l = 84n); 4 fins into half the resistor gave the same vref for 1 uW more (bias's power row is 60 uW)
+Rg vref gd {40k*rscale} $ I R: the core's PTAT / R current times R, rscale cancels; the value puts vref within 1 mV of 0.297 V at tt, ss and ff and its drift over -40..125 C near 12 mV (with I R 40% larger: 0.315 .. 0.326 V; hand runs)
+Ngd gd gd vss vss nmos_lvt nfin=4 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ diode at 0.3 uA a fin, weak inversion: its falling vgs about cancels I R's rise in temperature; vref about 0.30 V
 * ---- outputs from the core: i_amp, i_vco ----
 Noa i_amp vn vss vss nmos_lvt nfin=4 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ i_amp = 2x the core diode: 5 uA
 Nov i_vco vn vss vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ i_vco = 4x the core diode: 10 uA

@@ -13,10 +13,10 @@ each phase_buf; `vref` is its reference, an output of `bias` (spice/bias.sp). Ar
 
 ## 2. How it works
 
-- **vref** (bias): a 4-fin, l = 84n copy of the beta multiplier's current (about 2.5 uA, PTAT / R) into 20 kohm and
-  an 8-fin diode in weak inversion. The resistor's I R rises with temperature as the diode's vgs falls; 20 kohm
+- **vref** (bias): a 2-fin, l = 84n copy of the beta multiplier's current (1.36 / 1.53 / 1.34 uA at tt / ss / ff,
+  PTAT / R) into 40 kohm and a 4-fin diode in weak inversion. The resistor's I R rises with temperature as the diode's vgs falls; 20 kohm
   puts the two within 12 mV of each other from -40 to 125 C and vref within 1 mV of 0.297 V at tt, ss and ff.
-  No filter in bias: the filter needs a driver to charge it at enable, and bias's power row (60 uW, 56 at ff)
+  No filter in bias: the filter needs a driver to charge it at enable, and bias's power row (60 uW, 55 at ff)
   has no room for one.
 - **Buffer and filter** (vreg): a unity follower (PMOS pair, 32 uA) drives Rf = 300 Mohm into Cf = 0.7 pF
   (vf). A one-shot (os = NOT(od), od = pdb through Ros Cos) holds an NMOS switch across Rf closed through
@@ -55,8 +55,8 @@ at the time of the run.
 ## 4. Electrical characteristics
 
 All from `signoff sim signoff/saved_band.toml BENCH --corner C` on this 8-core machine, 2026-12-21: bench bias at
-20:13-20:14, bench vreg at 20:14-20:15 (commit d80b2a7's spice/ and bench/). Load a: the largest; load b: the
-smallest.
+20:20-20:21, bench vreg at 20:25-20:27, on the final spice/ and bench/ of branch h-vreg. Load a: the largest;
+load b: the smallest.
 
 ### 4.1 vref (bench bias)
 
@@ -67,30 +67,35 @@ smallest.
 | vref at vdd = 0.665 / 0.735 V | 295.8 / 298.6 | 298.0 / 302.4 | 295.6 / 297.9 | mV | |
 | vref at -40 / 125 C (the corner's models and vdd) | 302.1 / 290.1 | 309.5 / 298.0 | 297.9 / 287.5 | mV | |
 | drift over -40..125 C (max - min) | 12.0 | 11.6 | 10.4 | mV | stated |
-| noise at 0.1 / 1 / 10 MHz (.noise, raw, before vreg's filter) | 82 / 67 / 65 | 106 / 81 / 79 | 63 / 54 / 53 | nV/rtHz | |
-| bias's power, its own and the three output currents | 44.9 | 40.3 | 56.1 | uW | <= 60 (row bias_power) |
+| noise at 0.1 / 1 / 10 MHz (.noise, raw, before vreg's filter) | 88 / 73 / 71 | 114 / 90 / 87 | 68 / 59 / 58 | nV/rtHz | |
+| bias's power, its own and the three output currents | 43.9 | 39.3 | 55.1 | uW | <= 60 (row bias_power) |
 | bias start-up from the ramp / after pd (vref included) | 12.1 / 2.8 | 15.6 / 2.1 | 10.6 / 2.8 | ns | <= 50 |
 
 ### 4.2 vreg (bench vreg)
 
 | figure | tt | ss | ff | unit | budget |
 |---|---|---|---|---|---|
-| vreg, load a, vdd = 0.665 / 0.700 / 0.735 V | 0.5679 / 0.5713 / 0.5750 | 0.5804 / 0.5858 / 0.5919 | 0.5650 / 0.5676 / 0.5703 | V | about 0.60 (0.57-0.60 allowed) |
-| vreg, load b, vdd = 0.665 / 0.700 / 0.735 V | 0.5691 / 0.5726 / 0.5761 | 0.5844 / 0.5899 / 0.5961 | 0.5657 / 0.5684 / 0.5710 | V | |
-| regulation at 0.665 V: move 0.700 -> 0.665 over move 0.735 -> 0.700, load a | 0.95 | 0.90 | 0.98 | | <= 1.5 (row vreg_regulation) |
-| line: move for 10 mV of vdd about the corner's vdd, worse load | 1.09 | 0.71 | 0.77 | mV | 0.2 (design target, not met; no row) |
+| vreg, load a, vdd = 0.665 / 0.700 / 0.735 V | 0.5680 / 0.5714 / 0.5749 | 0.5804 / 0.5858 / 0.5918 | 0.5651 / 0.5677 / 0.5703 | V | about 0.60 (0.57-0.60 allowed) |
+| vreg, load b, vdd = 0.665 / 0.700 / 0.735 V | 0.5692 / 0.5727 / 0.5762 | 0.5844 / 0.5899 / 0.5960 | 0.5656 / 0.5684 / 0.5710 | V | |
+| regulation at 0.665 V: move 0.700 -> 0.665 over move 0.735 -> 0.700, load a | 0.95 | 0.89 | 1.00 | | <= 1.5 (row vreg_regulation) |
+| line: move for 10 mV of vdd about the corner's vdd, worse load | 1.12 | 0.72 | 0.75 | mV | 0.2 (design target, not met; no row) |
 | rejection vreg/vdd, load a, 1 / 10 / 30 / 100 MHz | 34.8 / 34.8 / 34.8 / 34.3 | 23.3 / 23.4 / 23.7 / 26.4 | 39.4 / 39.4 / 39.4 / 39.0 | dB | >= 20 at ss (row vreg_rejection) |
 | least rejection over the four points and both loads | 34.3 | 23.3 | 38.7 | dB | >= 20 at ss |
 | own noise at vreg, load a, 0.1 / 1 / 10 / 31.6 MHz (.noise) | 52 / 39 / 39 / 39 | 60 / 50 / 50 / 47 | 51 / 31 / 30 / 30 | nV/rtHz | near 5 (design target, not met) |
-| distance from the final value 60 ns after pd falls, worse load | 0.022 | 0.066 | 0.005 | mV | <= 0.3 (R4-10; row vreg_start) |
-| last time 0.3 mV or more off, after pd falls / after the ramp's start (load a) | 22.7 / 29.2 | 45.3 / 52.4 | 16.5 / 23.0 | ns | |
+| distance from the final value 60 ns after pd falls, worse load | 0.023 | 0.065 | 0.005 | mV | <= 0.3 (R4-10; row vreg_start) |
+| last time 0.3 mV or more off, after pd falls / after the ramp's start (load a) | 22.7 / 29.1 | 45.2 / 52.3 | 16.6 / 23.0 | ns | |
 | own power at the corner's vdd, load a / load b | 70.7 / 57.6 | 68.4 / 50.1 | 87.2 / 74.3 | uW | <= 100 (row vreg_power) |
 | own supply current with pd = 1 | 0.086 | 3.83 | 0.0018 | uA | row vreg_pd_current <= 5; the IP's < 10 |
 | vreg 300 ns into power-down | 1.25 | 21.9 | 0.012 | mV | |
 | load step of 30% of each load's current: fall, ringing above the new level (load a) | 0.79 mV, 13% | 1.61 mV, 0% | 0.65 mV, 38% | | about 30% (design target; ff over) |
 
-Cost of bench vreg (signoff sim, `/usr/bin/time`): tt 33.4 s wall, 0.57 core-minutes; ss 31.0 s, 0.53; ff 43.4 s,
-0.73. Bench bias with vref's analyses: tt 13.7 s, 0.23 core-minutes; ss 12.8 s, 0.22; ff 14.0 s, 0.24.
+Cost of bench vreg (signoff sim, `/usr/bin/time`, the machine shared with two other sessions): tt 44.0 s wall,
+0.74 core-minutes; ss 42.0 s, 0.70; ff 62.0 s, 1.04. Bench bias with vref's analyses: tt 14.9 s, 0.25
+core-minutes; ss 17.5 s, 0.30; ff 16.6 s, 0.28.
+
+At the crossing fast devices hot at 0.665 V (ff, 125 C, R and C x0.8; signoff sim 2026-12-21 20:28) bench bias
+reads 61.82 uW against its row's 60 (60.29 before vref, a hand run of the previous bias.sp the same day: vref's
+copy adds about 1.5 uW there), vref 0.2834 V and 0.64 mV for 10 mV.
 
 Loop gain (hand deck, tools/hand, an ac source between the divider's tap and the pair's gate, load a,
 2026-12-21 20:17, this design): gain at 10 kHz 40.5 / 24.1 / 47.5 dB, crossing 200 / 64 / 341 MHz, phase margin
