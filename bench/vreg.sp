@@ -8,12 +8,13 @@
 *     largest  code 1, vctrl = vdd - 0.2, ff: 1.579 mA, 6.469 mS -> R = 154.6 ohm, V0 = 0.3559 V
 *     smallest code 63, vctrl = 0.2, ss:     0.671 mA, 2.406 mS -> R = 415.6 ohm, V0 = 0.3210 V
 *   Both loads at every corner. Each load has a 0 V probe, so vreg's own current is the supply's less its load's.
-*   .dc   vdd at 0.665, 0.700 and 0.735 V: vreg with each load; the line (vreg's move for 10 mV of vdd, from the
-*         points vdd +- 5 mV about the corner's own); vreg's own power at the corner's vdd
+*   .dc   vdd from 0.665 to 0.735 V in 5 mV: vreg with each load at 0.665, 0.700, 0.735; the regulation ratio; the line
+*         (vreg's move for 10 mV of vdd about the corner's own); .op: vreg's own power at the corner's vdd
 *   .ac   vdd's small signal (bias's vref moves with it): vreg / vdd at 1, 10, 30 and 100 MHz with each load
-*   .tran 0-10 ns vdd ramps from 0 V with pd = 0: start-up; 300 ns pd rises (power-down current read at 390 ns);
-*         400 ns pd falls: restart, vreg read 60 ns later against its final value (mean of 690-700 ns, R4-10);
-*         700 ns each load steps up by 10% of its current in 100 ps: overshoot of vreg's dip past its new level
+*   .noise vreg's own, largest load, at 0.1, 1, 10 and 31.6 MHz
+*   .tran 0-10 ns vdd ramps from 0 V with pd = 0: start-up; 200 ns pd rises (power-down current read at 490 ns);
+*         500 ns pd falls: restart, vreg read 60 ns later against its final value (mean of 890-900 ns, R4-10);
+*         900 ns each load steps up by 30% of its current in 100 ps: vreg's fall and its ringing
 .param mm=0
 .param rbig=154.6 vbig=0.3559 rsmall=415.6 vsmall=0.3210
 .include spice/bias.sp

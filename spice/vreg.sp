@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * vreg: low-dropout regulator of the ring's supply, vreg = vf x (R1 + R2) / R2
 * ----------------------------------------------------------------------------
-* vref (bias, about 0.30 V) -> unity buffer -> Rf, Cf (vf; Rf shorted by a one-shot for the first 21-48 ns
+* vref (bias, about 0.30 V) -> unity buffer -> Rf, Cf (vf; Rf shorted by a one-shot for about 0.69 Ros Cos
 * after pd falls) -> error amplifier (PMOS pair, cascoded NMOS mirror) -> NMOS sink into a PMOS diode whose
 * mirror output is the pass device: the pass gate sits one vsg below vdd at every frequency, so vdd reaches vreg
 * through the pass device's drain conductance. Cdec and Cdz on vreg set the loop's dominant pole. pd = 1: every
@@ -27,7 +27,7 @@ Cf vf vss {0.7p*cscale} $ filter capacitor: 15 um2 at 47 fF/um2; 2 pF took 45 ns
 Nfs bo os vf vss nmos_lvt nfin=16 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ fast charge: with os at vdd its vgs is about 0.4 V; 16 fins put Ron Cf near 5 ns (2 fins left vf 9 mV short)
 Nfd vf osb vf vss nmos_lvt nfin=6 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(6), 1)} $ dummy on vf, driven by osb: takes back the switch's channel charge as os falls (8 fins overdid it: +0.09 mV on vf at ss)
 * ---- one-shot: os = NOT(od), high through power-down and until od (pdb through Ros, Cos) crosses the trip ----
-Ros pdb od {500k*rscale} $ one-shot width about 0.69 Ros Cos: about 33 ns at tt, 48 at ss, 21 at ff: the bias started and Cf charged
+Ros pdb od {500k*rscale} $ one-shot width about 0.69 Ros Cos: about 35 ns at tt, 50 at ss, 22 at ff: the bias started and Cf charged
 Cos od vss {100f*cscale} $ one-shot delay capacitor
 Nosz od pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 empties Cos at once, so a short power-down still restarts the one-shot
 Nosp os od vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ one-shot inverter

@@ -1072,7 +1072,7 @@ Hand runs with tools/hand on 2026-12-21 unless a bench is named; the figures are
   at tt: 2.0 / 4.4 / 1.2 mV for 10 mV of vdd at tt / ss / ff, against 1 mV). Cause: the beta multiplier's current
   rises 30-50% a volt with vdd (more at 125 C), and I R was 0.2 V of vref. Cascoding the core's mirrors did not
   cure it at ss (the core's current still moved 47% a volt) and would have moved i_vco under h-ring. Fix: I R
-  small against the diode: 20 kohm and an 8-fin diode in weak inversion, vref 0.30 V; 0.40 / 0.68 / 0.31 mV for
+  small against the diode: a 2-fin copy into 40 kohm and a 4-fin diode in weak inversion, vref 0.30 V; 0.40 / 0.68 / 0.31 mV for
   10 mV (bench bias); its drift over -40..125 C at tt is 12 mV (a 0.44 V variant with more I R drifted 73 mV).
 - **vref's filter could not charge from the generator in 60 ns.** Cause: its 40-100 kohm against any Cf that
   filters to a few nV/rtHz gives microseconds. Fix: a unity follower inside vreg drives Rf Cf, and the one-shot

@@ -89,7 +89,7 @@ load b: the smallest.
 | vreg 300 ns into power-down | 1.25 | 21.9 | 0.012 | mV | |
 | load step of 30% of each load's current: fall, ringing above the new level (load a) | 0.79 mV, 13% | 1.61 mV, 0% | 0.65 mV, 38% | | about 30% (design target; ff over) |
 
-Cost of bench vreg (signoff sim, `/usr/bin/time`, the machine shared with two other sessions): tt 44.0 s wall,
+Cost of bench vreg (signoff sim, `/usr/bin/time`, on the shared machine): tt 44.0 s wall,
 0.74 core-minutes; ss 42.0 s, 0.70; ff 62.0 s, 1.04. Bench bias with vref's analyses: tt 14.9 s, 0.25
 core-minutes; ss 17.5 s, 0.30; ff 16.6 s, 0.28.
 
