@@ -14,6 +14,7 @@
 #   make loop-convergence  bench loop's step run at its largest step and at half of it, at CORNER (doc/convergence.md)
 #   make flow     sb_ctrl through the stock OpenROAD flow (bench flow outside signoff), into build/flow/
 #   make pulse-plot  bench cp_pulse at tt and its plot, doc/plots/pulse_tt.png
+#   make vreg-plot   bench vreg at tt, ss and ff and its plot, doc/plots/vreg.png
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 CONFIGS := $(wildcard signoff/*.toml)
@@ -36,6 +37,13 @@ behavioural:
 plots:
 	python3 bench/plot_tuning.py build/signoff/saved_band.sim.osc/spec/osc/tt doc/plots/tuning_tt.png
 	python3 bench/plot_lock.py build/signoff/saved_band.sim.loop/spec/loop/tt doc/plots/lock_tt.png
+
+# vreg's rejection and restart at tt, ss and ff (bench vreg) and the committed plot
+.PHONY: vreg-plot
+vreg-plot:
+	for c in $(CORNERS); do signoff sim signoff/saved_band.toml vreg --corner $$c; mkdir -p build/vreg-plot/$$c; \
+	  cp build/signoff/saved_band.sim.vreg/spec/vreg/$$c/vreg_ac.txt build/signoff/saved_band.sim.vreg/spec/vreg/$$c/vreg_tran.txt build/vreg-plot/$$c/; done
+	python3 bench/plot_vreg.py build/vreg-plot doc/plots/vreg.png
 
 # The pump under a pulse train at tt (bench cp_pulse) and its committed plot
 .PHONY: pulse-plot

@@ -15,6 +15,7 @@
 *   .tran 0-10 ns vdd ramps from 0 V with pd = 0: start-up; 200 ns pd rises (power-down current read at 490 ns);
 *         500 ns pd falls: restart, vreg read 60 ns later against its final value (mean of 890-900 ns, R4-10);
 *         900 ns each load steps up by 30% of its current in 100 ps: vreg's fall and its ringing
+* Writes vreg_ac.txt and vreg_tran.txt in its run folder for bench/plot_vreg.py.
 .param mm=0
 .param rbig=154.6 vbig=0.3559 rsmall=415.6 vsmall=0.3210
 .include spice/bias.sp
@@ -128,6 +129,9 @@ let rej[5] = rej_b_10
 let rej[6] = rej_b_30
 let rej[7] = rej_b_100
 let rej_min_db = vecmin(rej)
+set wr_singlescale
+set wr_vecnames
+wrdata vreg_ac.txt ra rb
 echo "rej_min_db = $&rej_min_db"
 * ---- noise: vreg's own (vref's, the buffer's, Rf's and the amplifier's), with the largest load; onoise_spectrum is in V/rtHz ----
 noise v(vra) vdd dec 10 1e5 1e8
@@ -148,6 +152,7 @@ tran 20p 1000n 0 50p
 let t_end = time[length(time)-1]
 let reached = t_end gt 999.9e-9
 echo "run_complete = $&reached"
+wrdata vreg_tran.txt v(vra) v(vrb)
 meas tran fa avg v(vra) from=890n to=900n
 meas tran fb avg v(vrb) from=890n to=900n
 meas tran va60 find v(vra) at=560n
