@@ -102,7 +102,15 @@ Loop gain (hand deck, tools/hand, an ac source between the divider's tap and the
 68 / 90 / 48 deg (tt / ss / ff). The single injection holds only while the divider's 19 kohm is small against the
 pair's gate; read it as a guide.
 
-### 4.3 Area of the ideal capacitors (MOS capacitor at 47 fF/um2, doc/pump.md)
+### 4.3 Plot
+
+![rejection and restart](plots/vreg.png)
+
+Rejection vdd to vreg with the largest load, and vreg's distance from its final value after pd falls, at tt, ss
+and ff (`make vreg-plot`: bench vreg by signoff sim, 2026-12-21 20:30-20:32, through bench/plot_vreg.py). The
+dashed lines: the 20 dB row, and the 60 ns at which R4-10 reads vreg; dotted: +-0.3 mV.
+
+### 4.4 Area of the ideal capacitors (MOS capacitor at 47 fF/um2, doc/pump.md)
 
 | capacitor | value | area |
 |---|---|---|
