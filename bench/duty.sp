@@ -16,6 +16,7 @@
 .param c0={code - 2*floor(code/2)} c1={floor(code/2) - 2*floor(code/4)} c2={floor(code/4) - 2*floor(code/8)}
 .param c3={floor(code/8) - 2*floor(code/16)} c4={floor(code/16) - 2*floor(code/32)} c5={floor(code/32)}
 .include spice/bias.sp
+.include spice/vreg.sp
 .include spice/vco_vi.sp
 .include spice/vco_stage.sp
 .include spice/cap_bank.sp
@@ -30,11 +31,12 @@ vb3 b3 0 {c3*vdd}
 vb4 b4 0 {c4*vdd}
 vb5 b5 0 {c5*vdd}
 xb 0 i_cp i_amp i_vco vcal vref vdd 0 bias
+xvreg 0 vref vdd vreg 0 vreg
 * the users' diodes: cp holds i_cp with 8 fins and i_amp with 4 (l = 42n)
 Nuc i_cp i_cp vdd vdd pmos_lvt nfin=8 l=42n
 Nua i_amp i_amp vdd vdd pmos_lvt nfin=4 l=42n
-xvi 0 vcal i_vco vtp vtn vdd 0 vco_vi
-xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vdd 0 ring
+xvi 0 vcal i_vco vtp vtn vreg 0 vco_vi
+xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0 ring
 * four lanes' 2 fF clock inputs on each phase
 Cl0 ck0 0 {4*2f*cscale}
 Cl1 ck1 0 {4*2f*cscale}

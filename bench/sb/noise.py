@@ -134,21 +134,26 @@ def kick_source(node, times, charges, sigma=KICK_SIGMA):
     return f"bkick 0 {node} i = " + "\n+ + ".join(terms)
 
 
-def ring_deck(b, code, vctrl, i_vco, netlist_text, kicks=None, pd=0):
+def ring_deck(b, code, vctrl, i_vco, netlist_text, kicks=None, pd=0, vreg_v=None):
     """vco_vi and the inlined ring at (code, vctrl) with the lanes' loads, vco_vi's reference i_vco a current
     source at the bias's value (the vco run's operating point: the bias's 37 devices left out of the long run);
     with kicks (times, charges), the charge kicks into r0. Returns the body, the inlined ring's lines and
-    vco_stage's ports. pd = 1: the ring stopped (vco_vi's power-down), every stage output low."""
+    vco_stage's ports. pd = 1: the ring stopped (vco_vi's power-down), every stage output low. vreg_v: the ring's
+    supply, a source at vreg's value in the vco run's op (vreg's own noise is a line of its own)."""
+    if vreg_v is None:
+        raise BenchError("ring_deck: no vreg value")
     codes = "\n".join(f"vb{i} b{i} 0 {circuit.level(b.vdd, (code >> i) & 1)}" for i in range(6))
-    conns = "vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vdd 0".split()
+    conns = "vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0".split()
     ring_text = (ROOT / "spice" / "ring.sp").read_text()
     ring_lines = inline(ring_text, "ring", conns)
     body = f"""vdd vdd 0 {{vdd}}
 vpd pd 0 {circuit.level(b.vdd, pd)}
 * the bias's i_vco at this corner and vctrl (its sink, as the bias's output)
 ivco i_vco 0 dc {i_vco:.6g}
+* the ring's supply at vreg's value in the vco run's op
+vvreg vreg 0 dc {vreg_v:.6g}
 vctrl vctrl 0 {vctrl:.6g}
-xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
+xvi pd vctrl i_vco vtp vtn vreg 0 vco_vi
 * the ring, inlined from spice/ring.sp
 {ring_lines}
 {circuit.lane_loads()}
@@ -411,10 +416,11 @@ vpd pd 0 0
 rlcp vdd i_cp 30k
 rlamp vdd i_amp 60k
 xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
+xvreg pd vref vdd vreg 0 vreg
 vctrl vctrl 0 dc {vctrl:.6g} ac 1
 vmvco i_vcox i_vco 0
 xvi pd vctrl i_vcox vtp vtn vdd 0 vco_vi"""
-    ctl = (f"op\nlet ivco = i(vmvco)\necho i_vco_a = $&ivco\n"
+    ctl = (f"op\nlet ivco = i(vmvco)\necho i_vco_a = $&ivco\nlet vrg = v(vreg)\necho vreg_v = $&vrg\n"
            f"noise v(vtn, vtp) vctrl dec {PER_DEC} {F_LO:g} {F_HI:g} 1\n"
            f"setplot noise1\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
            f"wrdata vco_noise.dat all\necho analyses_done = 1")
@@ -428,7 +434,8 @@ def pump_deck(b, vctrl):
     body = f"""vdd vdd 0 {{vdd}}
 vpd pd 0 0
 xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
-xvi pd vcal i_vco vtp vtn vdd 0 vco_vi
+xvreg pd vref vdd vreg 0 vreg
+xvi pd vcal i_vco vtp vtn vreg 0 vco_vi
 * up and dn on together, as while the pfd's reset pulse overlaps
 vup up 0 {b.vdd}
 vupb upb 0 0
@@ -629,20 +636,23 @@ def measure(b, params, code, jobs, cost):
         i_vco = echoed((b.dir / "noise_vco.log").read_text(errors="replace"), "i_vco_a", "noise_vco")
         if not 1e-7 < i_vco < 1e-3:
             raise BenchError(f"noise_vco: i_vco {i_vco * 1e6:.3f} uA")
-        body, _, _ = ring_deck(b, code, vctrl, i_vco, netlist_text, pd=1)
+        vreg_v = echoed((b.dir / "noise_vco.log").read_text(errors="replace"), "vreg_v", "noise_vco")
+        if not 0.4 < vreg_v < 0.7:
+            raise BenchError(f"noise_vco: vreg {vreg_v:.4f} V")
+        body, _, _ = ring_deck(b, code, vctrl, i_vco, netlist_text, pd=1, vreg_v=vreg_v)
         body += f"\niac 0 {KICK_NODE} dc 0 ac 1"
         cost["noise_cnode"] = run_op_retry(b, "noise_cnode", "C(r0), the ring stopped", body, cnode_control(), 0)
         c_node = echoed((b.dir / "noise_cnode.log").read_text(errors="replace"), "c_node_f", "noise_cnode")
         if not 1e-15 < c_node < 1e-12:
             raise BenchError(f"noise_cnode: C(r0) {c_node * 1e15:.3f} fF")
         # the lead: the period and phase that the kicks are set by (the kicked run repeats it exactly)
-        body, _, _ = ring_deck(b, code, vctrl, i_vco, netlist_text)
+        body, _, _ = ring_deck(b, code, vctrl, i_vco, netlist_text, vreg_v=vreg_v)
         stop = T_LEAD + T_PHASE
         cost["noise_lead"] = run_op_retry(b, "noise_lead", "ring at the lock point, no kicks", body,
                                           b.control(stop, tmax_isf(b.vdd), RING_VECTORS, "lead.dat"), stop)
         period, t_rise = lead_timing(ring_edges(b.data("lead.dat"), b.vdd), T_LEAD, stop)
         times, charges = kick_plan(t_rise, period)
-        body, ring_lines, stage_ports = ring_deck(b, code, vctrl, i_vco, netlist_text, (times, charges))
+        body, ring_lines, stage_ports = ring_deck(b, code, vctrl, i_vco, netlist_text, (times, charges), vreg_v=vreg_v)
         stop = float(times[-1] + 2.2 * period)
         cost["noise_isf"] = run_op_retry(b, "noise_isf", "ring kicked at r0 (ISF)", body,
                                          b.control(stop, tmax_isf(b.vdd), RING_VECTORS, "isf.dat"), stop)

@@ -63,12 +63,13 @@ def circuit_text(vdd, vctrl_lines, code_lines):
     return f"""vdd vdd 0 {vdd:.6g}
 {kick(vdd)}
 xb 0 i_cp i_amp i_vco vcal vref vdd 0 bias
+xvreg 0 vref vdd vreg 0 vreg
 * the users' diodes: cp holds i_cp with 8 fins and i_amp with 4 (l = 42n), as bench duty
 Nuc i_cp i_cp vdd vdd pmos_lvt nfin=8 l=42n
 Nua i_amp i_amp vdd vdd pmos_lvt nfin=4 l=42n
 {vctrl_lines}
-xvi 0 vctrl i_vco vtp vtn vdd 0 vco_vi
-xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vdd 0 ring
+xvi 0 vctrl i_vco vtp vtn vreg 0 vco_vi
+xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0 ring
 {lanes}
 {code_lines}"""
 

@@ -206,11 +206,12 @@ visel1 isel1 0 {b.vdd if ISEL[1] else 0}
 * the pfd is released at {t_rel * 1e9:g} ns, while ref is low
 {circuit.steps("pfd_rst", [b.vdd, 0], [0, t_rel])}
 xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
+xvreg pd vref vdd vreg 0 vreg
 xpfd ref fb pfd_rst up upb dn dnb upl dnl vdd 0 {pfd}
 xcp up upb dn dnb cp_en isel0 isel1 i_cp i_amp vctrl vdd 0 {cp}
 xlpf vctrl vcal cal 0 lpf
 * the oscillator's starving-bias input: vco_vi loads vctrl as it does in saved_band
-xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
+xvi pd vctrl i_vco vtp vtn vreg 0 vco_vi
 * behavioural oscillator and divider FITTED at this corner: f(vctrl) of code {fit['code']} (run fit),
 * excess phase th in fb cycles integrates (f - N f_ref)/N; fb rises {tdiv * 1e12:.1f} ps (the divider's delay, run fit)
 * after the oscillator phase crosses a multiple of N
@@ -318,10 +319,11 @@ vrst pfd_rst 0 {b.vdd}
 vref ref 0 0
 vfb fb 0 0
 xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
+xvreg pd vref vdd vreg 0 vreg
 xpfd ref fb pfd_rst up upb dn dnb upl dnl vdd 0 pfd
 xcp up upb dn dnb cp_en isel0 isel1 i_cp i_amp vctrl vdd 0 cp
 xlpf vctrl vcal cal 0 lpf
-xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
+xvi pd vctrl i_vco vtp vtn vreg 0 vco_vi
 vvc vctrl 0 {vlock:.6f}"""
     ctl = "op\nlet tend = 0\necho tend_s = 0\n" + "\n".join(
         f"let h{k} = v({n})\necho hold {n} = $&h{k}" for k, n in enumerate(nodes)) + "\necho analyses_done = 1"
