@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
 * duty: duty of ck0..ck7 into the lanes near 5 GHz
 * ----------------------------------------------------------------------------
-* ring with vco_vi and the real bias block, vctrl tied to vcal (as in calibration), no mismatch (mm = 0)
-* band code near 5 GHz at vcal, chosen by the corner's supply (bench osc, 1/f linear in the code between
-* f(1, vcal) and f(63, vcal)): tt 18, ss 6, ff 40
+* ring with vco_vi, the real bias block and vreg, vctrl tied to vcal (as in calibration), no mismatch (mm = 0)
+* band code near 5 GHz at vcal, chosen by the corner's supply: tt 18, ss 6, ff 33 (the ring on vreg, bench osc's
+* tables at ss and ff, signoff sim, 2026-12-21; tt 18 read 5.03 GHz in bench duty)
 * loads: four lanes' 2 fF inputs on each ckK; the users' diodes on i_cp and i_amp (as bench/bias.sp)
 * ring starts from its DC operating point; 2 ns to settle, then 10 whole cycles of each phase
 * printed:
@@ -12,7 +12,7 @@
 *   duty_min_pct, duty_max_pct  least and largest over the eight phases
 *   run_complete                1 when the run reached its stop time
 .param mm=0
-.param code={vdd > 0.72 ? 40 : (vdd > 0.68 ? 18 : 6)}
+.param code={vdd > 0.72 ? 33 : (vdd > 0.68 ? 18 : 6)}
 .param c0={code - 2*floor(code/2)} c1={floor(code/2) - 2*floor(code/4)} c2={floor(code/4) - 2*floor(code/8)}
 .param c3={floor(code/8) - 2*floor(code/16)} c4={floor(code/16) - 2*floor(code/32)} c5={floor(code/32)}
 .include spice/bias.sp

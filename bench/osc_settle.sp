@@ -2,8 +2,11 @@ saved-band osc_settle: the oscillator's frequency after a bank code step, as the
 * ----------------------------------------------------------------------------
 * osc_settle: f in reference-period windows after code steps
 * ----------------------------------------------------------------------------
-* bias + vco_vi + ring at vctrl = vcal (held: the filter's part is the pump's); code 32 from the operating
-* point, stepped to 16 at 4 ns and to 24 at 24 ns, as the search steps b4 and b3 (R3-8). bench/osc_post.py
+* bias + vreg + vco_vi + ring at vctrl = vcal (held: the filter's part is the pump's); code 32 from the operating
+* point, stepped to 16 at 40 ns and to 24 at 60 ns, as the search steps b4 and b3 (R3-8). The first 40 ns let vreg
+* settle from the operating point under the running ring: with steps at 4 and 24 ns, f rose 0.7% over the windows
+* at ss while vreg climbed 11 mV from its op (settle_err 26.5 MHz, signoff sim osc_settle, 2026-12-21 19:43; the
+* search's first window opens 64 ns after enable, R4-10). bench/osc_post.py
 * (settle) measures f over 4 ns windows (one reference period each) from 4 ns after each step, the
 * calibration's apply period, to 20 ns, and prints the greatest departure of a window from the last
 * one, which stands for the settled frequency; settle_tail_mhz, the change over the last two windows, says
@@ -42,13 +45,13 @@ Ct2 tap2 0 {1f*cscale}
 Ct4 tap4 0 {1f*cscale}
 Ct6 tap6 0 {1f*cscale}
 
-* code: 32 (b5), then 16 (b4) at 4 ns, then 24 (b4 b3) at 24 ns
+* code: 32 (b5), then 16 (b4) at 40 ns, then 24 (b4 b3) at 60 ns
 Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 0
-Bb3 b3 0 V = pwl(time, 0, 0, 24e-9, 0, 24.01e-9, {vdd}, 1e-6, {vdd})
-Bb4 b4 0 V = pwl(time, 0, 0, 4e-9, 0, 4.01e-9, {vdd}, 1e-6, {vdd})
-Bb5 b5 0 V = pwl(time, 0, {vdd}, 4e-9, {vdd}, 4.01e-9, 0, 1e-6, 0)
+Bb3 b3 0 V = pwl(time, 0, 0, 60e-9, 0, 60.01e-9, {vdd}, 1e-6, {vdd})
+Bb4 b4 0 V = pwl(time, 0, 0, 40e-9, 0, 40.01e-9, {vdd}, 1e-6, {vdd})
+Bb5 b5 0 V = pwl(time, 0, {vdd}, 40e-9, {vdd}, 40.01e-9, 0, 1e-6, 0)
 
 .control
 set num_threads=1
@@ -59,10 +62,10 @@ if vsup > 0.72
   let tmax = 2e-12
 end
 set tm = "$&tmax"
-tran 1p 44n 0 $tm
+tran 1p 80n 0 $tm
 set wr_singlescale
 set wr_vecnames
-wrdata osc_settle_wave.txt v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7)
+wrdata osc_settle_wave.txt v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(vreg)
 let t_end = time[length(time)-1]*1e9
 echo "settle_t_end_ns = $&t_end"
 .endc

@@ -3,19 +3,22 @@ saved-band osc_supply: supply and control sensitivity over the span of lock poin
 * osc_supply: df/f for 10 mV of vdd and of vctrl; pd
 * ----------------------------------------------------------------------------
 * generated: python3 bench/osc_gen.py supply > bench/osc_supply.sp (edit the generator, not this file)
-* bands 6, 22, 44 (where the targets fall at ff, tt and ss), each at vctrl = vcal - 70 mV, vcal, vcal + 70 mV
+* bands 9, 23, 41 (where the targets fall at ff, tt and ss), each at vctrl = vcal - 70 mV, vcal, vcal + 70 mV
 * (the span of lock points about vcal); at each point three levels: vdd; vdd + 10 mV; vdd + 10 mV with
-* vctrl + 10 mV (R3-5). Then pd = 1 for 3 ns: the ring stops (vco_stage's keepers hold every node low);
-* bench/osc_post.py counts the lanes' edges over the last 2 ns and reads the supply current of bias,
-* vco_vi and ring over the last 1 ns, and over the ns before it to show it has settled.
+* vctrl + 10 mV (R3-5). vdd reaches the ring through vreg (R4-1): vdd and vdd + 10 mV are read with vreg
+* settled, 20 ns after each move to a point and after the vdd step. Then pd = 1 for 3 ns: the ring stops
+* (vco_stage's keepers hold every node low) and vreg is pulled to vss; bench/osc_post.py counts the lanes'
+* edges over the last 2 ns and reads the supply current of bias, vreg, vco_vi and ring over the last 1 ns,
+* and over the ns before it to show it has settled.
 Vdd vsup 0 {vdd}
-Bdd vdd vsup V = pwl(time, 0.000e-9, 0, 4.200e-9, 0, 4.300e-9, 0.01, 7.700e-9, 0.01, 7.800e-9, 0, 9.600e-9, 0, 9.700e-9, 0.01,
-+ 13.100e-9, 0.01, 13.200e-9, 0, 15.000e-9, 0, 15.100e-9, 0.01, 18.500e-9, 0.01, 18.600e-9, 0, 20.400e-9, 0,
-+ 20.500e-9, 0.01, 23.900e-9, 0.01, 24.000e-9, 0, 25.800e-9, 0, 25.900e-9, 0.01, 29.300e-9, 0.01, 29.400e-9, 0,
-+ 31.200e-9, 0, 31.300e-9, 0.01, 34.700e-9, 0.01, 34.800e-9, 0, 36.600e-9, 0, 36.700e-9, 0.01, 40.100e-9, 0.01,
-+ 40.200e-9, 0, 42.000e-9, 0, 42.100e-9, 0.01, 45.500e-9, 0.01, 45.600e-9, 0, 47.400e-9, 0, 47.500e-9, 0.01,
-+ 50.900e-9, 0.01, 51.000e-9, 0, 1000.000e-9, 0)
-Bpd pd 0 V = pwl(time, 0.000e-9, 0, 51.600e-9, 0, 51.700e-9, {vdd}, 1000.000e-9, {vdd})
+Bdd vdd vsup V = pwl(time, 0.000e-9, 0, 21.200e-9, 0, 21.300e-9, 0.01, 44.100e-9, 0.01, 44.200e-9, 0, 65.400e-9, 0, 65.500e-9, 0.01,
++ 88.300e-9, 0.01, 88.400e-9, 0, 109.600e-9, 0, 109.700e-9, 0.01, 132.500e-9, 0.01, 132.600e-9, 0,
++ 153.800e-9, 0, 153.900e-9, 0.01, 176.700e-9, 0.01, 176.800e-9, 0, 198.000e-9, 0, 198.100e-9, 0.01,
++ 220.900e-9, 0.01, 221.000e-9, 0, 242.200e-9, 0, 242.300e-9, 0.01, 265.100e-9, 0.01, 265.200e-9, 0,
++ 286.400e-9, 0, 286.500e-9, 0.01, 309.300e-9, 0.01, 309.400e-9, 0, 330.600e-9, 0, 330.700e-9, 0.01,
++ 353.500e-9, 0.01, 353.600e-9, 0, 374.800e-9, 0, 374.900e-9, 0.01, 397.700e-9, 0.01, 397.800e-9, 0,
++ 1000.000e-9, 0)
+Bpd pd 0 V = pwl(time, 0.000e-9, 0, 398.100e-9, 0, 398.200e-9, {vdd}, 1000.000e-9, {vdd})
 .param mm=0
 .include spice/vco_stage.sp
 .include spice/cap_bank.sp
@@ -46,22 +49,22 @@ Ct0 tap0 0 {1f*cscale}
 Ct2 tap2 0 {1f*cscale}
 Ct4 tap4 0 {1f*cscale}
 Ct6 tap6 0 {1f*cscale}
-Bb0 b0 0 V = 0
-Bb1 b1 0 V = pwl(time, 0.000e-9, {vdd}, 34.700e-9, {vdd}, 34.710e-9, 0, 1000.000e-9, 0)
-Bb2 b2 0 V = {vdd}
-Bb3 b3 0 V = pwl(time, 0.000e-9, 0, 34.700e-9, 0, 34.710e-9, {vdd}, 1000.000e-9, {vdd})
-Bb4 b4 0 V = pwl(time, 0.000e-9, 0, 18.500e-9, 0, 18.510e-9, {vdd}, 34.700e-9, {vdd}, 34.710e-9, 0, 1000.000e-9, 0)
-Bb5 b5 0 V = pwl(time, 0.000e-9, 0, 34.700e-9, 0, 34.710e-9, {vdd}, 1000.000e-9, {vdd})
-Bc vctrl 0 V = pwl(time, 0.000e-9, {vdd/2-0.07}, 6.100e-9, {vdd/2-0.07}, 6.200e-9, {vdd/2-0.07+0.01}, 7.700e-9, {vdd/2-0.07+0.01},
-+ 7.800e-9, {vdd/2}, 11.500e-9, {vdd/2}, 11.600e-9, {vdd/2+0.01}, 13.100e-9, {vdd/2+0.01},
-+ 13.200e-9, {vdd/2+0.07}, 16.900e-9, {vdd/2+0.07}, 17.000e-9, {vdd/2+0.07+0.01}, 18.500e-9, {vdd/2+0.07+0.01},
-+ 18.600e-9, {vdd/2-0.07}, 22.300e-9, {vdd/2-0.07}, 22.400e-9, {vdd/2-0.07+0.01}, 23.900e-9, {vdd/2-0.07+0.01},
-+ 24.000e-9, {vdd/2}, 27.700e-9, {vdd/2}, 27.800e-9, {vdd/2+0.01}, 29.300e-9, {vdd/2+0.01},
-+ 29.400e-9, {vdd/2+0.07}, 33.100e-9, {vdd/2+0.07}, 33.200e-9, {vdd/2+0.07+0.01}, 34.700e-9, {vdd/2+0.07+0.01},
-+ 34.800e-9, {vdd/2-0.07}, 38.500e-9, {vdd/2-0.07}, 38.600e-9, {vdd/2-0.07+0.01}, 40.100e-9, {vdd/2-0.07+0.01},
-+ 40.200e-9, {vdd/2}, 43.900e-9, {vdd/2}, 44.000e-9, {vdd/2+0.01}, 45.500e-9, {vdd/2+0.01},
-+ 45.600e-9, {vdd/2+0.07}, 49.300e-9, {vdd/2+0.07}, 49.400e-9, {vdd/2+0.07+0.01},
-+ 1000.000e-9, {vdd/2+0.07+0.01})
+Bb0 b0 0 V = {vdd}
+Bb1 b1 0 V = pwl(time, 0.000e-9, 0, 132.500e-9, 0, 132.510e-9, {vdd}, 265.100e-9, {vdd}, 265.110e-9, 0, 1000.000e-9, 0)
+Bb2 b2 0 V = pwl(time, 0.000e-9, 0, 132.500e-9, 0, 132.510e-9, {vdd}, 265.100e-9, {vdd}, 265.110e-9, 0, 1000.000e-9, 0)
+Bb3 b3 0 V = pwl(time, 0.000e-9, {vdd}, 132.500e-9, {vdd}, 132.510e-9, 0, 265.100e-9, 0, 265.110e-9, {vdd}, 1000.000e-9, {vdd})
+Bb4 b4 0 V = pwl(time, 0.000e-9, 0, 132.500e-9, 0, 132.510e-9, {vdd}, 265.100e-9, {vdd}, 265.110e-9, 0, 1000.000e-9, 0)
+Bb5 b5 0 V = pwl(time, 0.000e-9, 0, 265.100e-9, 0, 265.110e-9, {vdd}, 1000.000e-9, {vdd})
+Bc vctrl 0 V = pwl(time, 0.000e-9, {vdd/2-0.07}, 42.500e-9, {vdd/2-0.07}, 42.600e-9, {vdd/2-0.07+0.01}, 44.100e-9, {vdd/2-0.07+0.01},
++ 44.200e-9, {vdd/2}, 86.700e-9, {vdd/2}, 86.800e-9, {vdd/2+0.01}, 88.300e-9, {vdd/2+0.01},
++ 88.400e-9, {vdd/2+0.07}, 130.900e-9, {vdd/2+0.07}, 131.000e-9, {vdd/2+0.07+0.01},
++ 132.500e-9, {vdd/2+0.07+0.01}, 132.600e-9, {vdd/2-0.07}, 175.100e-9, {vdd/2-0.07},
++ 175.200e-9, {vdd/2-0.07+0.01}, 176.700e-9, {vdd/2-0.07+0.01}, 176.800e-9, {vdd/2}, 219.300e-9, {vdd/2},
++ 219.400e-9, {vdd/2+0.01}, 220.900e-9, {vdd/2+0.01}, 221.000e-9, {vdd/2+0.07}, 263.500e-9, {vdd/2+0.07},
++ 263.600e-9, {vdd/2+0.07+0.01}, 265.100e-9, {vdd/2+0.07+0.01}, 265.200e-9, {vdd/2-0.07},
++ 307.700e-9, {vdd/2-0.07}, 307.800e-9, {vdd/2-0.07+0.01}, 309.300e-9, {vdd/2-0.07+0.01}, 309.400e-9, {vdd/2},
++ 351.900e-9, {vdd/2}, 352.000e-9, {vdd/2+0.01}, 353.500e-9, {vdd/2+0.01}, 353.600e-9, {vdd/2+0.07},
++ 396.100e-9, {vdd/2+0.07}, 396.200e-9, {vdd/2+0.07+0.01}, 1000.000e-9, {vdd/2+0.07+0.01})
 
 .control
 set num_threads=1
@@ -73,10 +76,10 @@ if vsup > 0.72
   let tmax = 2e-12
 end
 set tm = "$&tmax"
-tran 1p 54.600n 0 $tm
+tran 1p 401.100n 0 $tm
 set wr_singlescale
 set wr_vecnames
-wrdata osc_supply_wave.txt v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(vdd) v(pd) i(Vdd)
+wrdata osc_supply_wave.txt v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(vdd) v(pd) v(vreg) i(Vdd)
 let t_end = time[length(time)-1]*1e9
 echo "supply_t_end_ns = $&t_end"
 .endc

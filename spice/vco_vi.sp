@@ -5,6 +5,8 @@
 *   It   device-tracking part (NMOS at vgs = vreg): follows the ring's own speed over the corners, which
 *        holds the gain there (design failures, Oscillator)
 *   vctrl / Rg: two amplifiers hold x at vctrl, linear over the whole window; mg = 2.8 by fins (2.5 in the op)
+* supply: every device on vreg, the ring's regulated supply (R4-1); It's gate (pdb) sits at vreg, so vdd reaches
+* the ring's current only through vreg
 * Kv/f 0.379 /V at tt and vcal, 0.341-0.414 over the span of lock points (bench osc at tt, by hand)
 .subckt vco_vi pd vctrl i_vco vtp vtn vreg vss
 * pd inverter
@@ -16,7 +18,7 @@ Nmpc nr i_vco vreg vreg pmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt
 Nmnr nr nr vss vss nmos_lvt nfin=10 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(10), 1)} $ reference diode: 1 uA a fin
 Npiv i_vco pdb vreg vreg pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd: i_vco to vreg, every copy off
 * device-tracking part
-Ndt2 vtp pdb vss vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ It: 195 uA at tt (op), 126 at ss, 297 at ff; gate at pdb, so pd turns it off
+Ndt2 vtp pdb vss vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ It: 134 uA at tt, 94 at ss, 144 at ff (op on vreg, by hand, 2026-12-21; 195, 126, 297 on vdd); gate at pdb (vreg), so pd turns it off
 * tuning part: two amplifiers, an NMOS pair and a PMOS pair into one output d, hold x at vctrl
 * (at least one pair alive anywhere in 0 .. vreg), so Rg carries vctrl / Rg
 Nta ta nr vss vss nmos_lvt nfin=10 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(10), 1)} $ NMOS pair's tail: 10 uA; with Cd, x settles in about 0.2 ns (quick runs)
@@ -36,7 +38,7 @@ Ngx x d vreg vreg pmos_lvt nfin=24 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(24),
 Rg x vss {6k*rscale} $ tuning resistor: dI/dvctrl = mg / Rg; 6k keeps x's pole far above the loop's crossing
 Ngc ng d vreg vreg pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ copy 32 : 24 of Ngx
 Nng ng ng vss vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ NMOS diode of the tuning current
-Ngo vtp ng vss vss nmos_lvt nfin=17 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(17), 1)} $ copy 17 : 8 into the vtp diode: mg = 32/24 x 17/8 = 2.8, 146 uA at tt and vcal (op)
+Ngo vtp ng vss vss nmos_lvt nfin=17 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(17), 1)} $ copy 17 : 8 into the vtp diode: mg = 32/24 x 17/8 = 2.8, 130 uA at tt and vcal (op on vreg)
 Npd d pdb vreg vreg pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd: d to vreg
 * ring bias diodes
 Nmpd vtp vtp vreg vreg pmos_lvt nfin=24 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(24), 1)} $ vtp diode: 24 fins for the ring's 32-fin starving PMOS, so the ring is starved
