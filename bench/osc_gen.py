@@ -200,7 +200,7 @@ Xvreg pd vref vdd vreg 0 vreg
 Vicp i_cp 0 {vdd/2}
 Viamp i_amp 0 {vdd/2}
 Ccal vcal 0 {1p*cscale}
-Xvi pd vctrl i_vco vtp vtn vreg 0 vco_vi
+Xvi pd vctrl i_vco vtp vtn vreg vdd 0 vco_vi
 Cw_vctrl vctrl 0 {0.15f*wirex*cscale}
 Xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0 ring
 Cl0 ck0 0 {4*2f*cscale}
@@ -241,8 +241,9 @@ echo "osc_t_stop_ns = $&t_stop_ns"
 SUP_CODES = (9, 23, 41)  # 4.5 GHz at vcal at ss, tt and ff on vreg (bench osc at ss and ff, signoff sim, 2026-12-21)
 SUP_SET_V = 0.30         # ns after a vctrl step of 10 mV: the ring's current moves about 15 uA, and vreg's droop
                          # from it over the read (under 0.05 mV) lowers s_vctrl, so the ratio reads high
-SUP_SET_REG = 20.0       # ns after a vdd step of 10 mV and after each move to a new point: vreg settles (its
-                         # step of 10 mV of vdd at tt, 1 mA of load, by hand: 93% in 10 ns, within 0.1% by 30 ns)
+SUP_SET_REG = 15.0       # ns after a vdd step of 10 mV and after each move to a new point: vreg settles (its
+                         # step of 10 mV of vdd at tt, 1 mA of load, by hand: 93% in 10 ns, within 0.1% by 30 ns);
+                         # supply_vreg_drift_uv shows what is left over each level read
 SUP_MEAS = 1.2           # ns measured a level
 SUP_EDGE = 0.1           # ns, vdd and vctrl steps
 SUP_START = 20.0         # ns: bias, vreg and ring from the operating point, vreg settled under the ring's load
@@ -314,7 +315,7 @@ SUP_HEAD = '''saved-band osc_supply: supply and control sensitivity over the spa
 * bands CODES (where the targets fall at ff, tt and ss), each at vctrl = vcal - 70 mV, vcal, vcal + 70 mV
 * (the span of lock points about vcal); at each point three levels: vdd; vdd + 10 mV; vdd + 10 mV with
 * vctrl + 10 mV (R3-5). vdd reaches the ring through vreg (R4-1): vdd and vdd + 10 mV are read with vreg
-* settled, 20 ns after each move to a point and after the vdd step. Then pd = 1 for 3 ns: the ring stops
+* settled, 15 ns after each move to a point and after the vdd step. Then pd = 1 for 3 ns: the ring stops
 * (vco_stage's keepers hold every node low) and vreg is pulled to vss; bench/osc_post.py counts the lanes'
 * edges over the last 2 ns and reads the supply current of bias, vreg, vco_vi and ring over the last 1 ns,
 * and over the ns before it to show it has settled.'''
@@ -334,7 +335,7 @@ Xvreg pd vref vdd vreg 0 vreg
 Vicp i_cp 0 {vdd/2}
 Viamp i_amp 0 {vdd/2}
 Ccal vcal 0 {1p*cscale}
-Xvi pd vctrl i_vco vtp vtn vreg 0 vco_vi
+Xvi pd vctrl i_vco vtp vtn vreg vdd 0 vco_vi
 Cw_vctrl vctrl 0 {0.15f*wirex*cscale}
 Xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0 ring
 Cl0 ck0 0 {4*2f*cscale}

@@ -153,7 +153,7 @@ ivco i_vco 0 dc {i_vco:.6g}
 * the ring's supply at vreg's value in the vco run's op
 vvreg vreg 0 dc {vreg_v:.6g}
 vctrl vctrl 0 {vctrl:.6g}
-xvi pd vctrl i_vco vtp vtn vreg 0 vco_vi
+xvi pd vctrl i_vco vtp vtn vreg vdd 0 vco_vi
 * the ring, inlined from spice/ring.sp
 {ring_lines}
 {circuit.lane_loads()}
@@ -419,7 +419,7 @@ xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
 xvreg pd vref vdd vreg 0 vreg
 vctrl vctrl 0 dc {vctrl:.6g} ac 1
 vmvco i_vcox i_vco 0
-xvi pd vctrl i_vcox vtp vtn vdd 0 vco_vi"""
+xvi pd vctrl i_vcox vtp vtn vreg vdd 0 vco_vi"""
     ctl = (f"op\nlet ivco = i(vmvco)\necho i_vco_a = $&ivco\nlet vrg = v(vreg)\necho vreg_v = $&vrg\n"
            f"noise v(vtn, vtp) vctrl dec {PER_DEC} {F_LO:g} {F_HI:g} 1\n"
            f"setplot noise1\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
@@ -435,7 +435,7 @@ def pump_deck(b, vctrl):
 vpd pd 0 0
 xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
 xvreg pd vref vdd vreg 0 vreg
-xvi pd vcal i_vco vtp vtn vreg 0 vco_vi
+xvi pd vcal i_vco vtp vtn vreg vdd 0 vco_vi
 * up and dn on together, as while the pfd's reset pulse overlaps
 vup up 0 {b.vdd}
 vupb upb 0 0

@@ -68,7 +68,7 @@ xvreg 0 vref vdd vreg 0 vreg
 Nuc i_cp i_cp vdd vdd pmos_lvt nfin=8 l=42n
 Nua i_amp i_amp vdd vdd pmos_lvt nfin=4 l=42n
 {vctrl_lines}
-xvi 0 vctrl i_vco vtp vtn vreg 0 vco_vi
+xvi 0 vctrl i_vco vtp vtn vreg vdd 0 vco_vi
 xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0 ring
 {lanes}
 {code_lines}"""

@@ -211,7 +211,7 @@ xpfd ref fb pfd_rst up upb dn dnb upl dnl vdd 0 {pfd}
 xcp up upb dn dnb cp_en isel0 isel1 i_cp i_amp vctrl vdd 0 {cp}
 xlpf vctrl vcal cal 0 lpf
 * the oscillator's starving-bias input: vco_vi loads vctrl as it does in saved_band
-xvi pd vctrl i_vco vtp vtn vreg 0 vco_vi
+xvi pd vctrl i_vco vtp vtn vreg vdd 0 vco_vi
 * behavioural oscillator and divider FITTED at this corner: f(vctrl) of code {fit['code']} (run fit),
 * excess phase th in fb cycles integrates (f - N f_ref)/N; fb rises {tdiv * 1e12:.1f} ps (the divider's delay, run fit)
 * after the oscillator phase crosses a multiple of N
@@ -323,7 +323,7 @@ xvreg pd vref vdd vreg 0 vreg
 xpfd ref fb pfd_rst up upb dn dnb upl dnl vdd 0 pfd
 xcp up upb dn dnb cp_en isel0 isel1 i_cp i_amp vctrl vdd 0 cp
 xlpf vctrl vcal cal 0 lpf
-xvi pd vctrl i_vco vtp vtn vreg 0 vco_vi
+xvi pd vctrl i_vco vtp vtn vreg vdd 0 vco_vi
 vvc vctrl 0 {vlock:.6f}"""
     ctl = "op\nlet tend = 0\necho tend_s = 0\n" + "\n".join(
         f"let h{k} = v({n})\necho hold {n} = $&h{k}" for k, n in enumerate(nodes)) + "\necho analyses_done = 1"
