@@ -13,7 +13,7 @@ saved-band osc: 64 bands over the control window, bias + vco_vi + ring in one tr
 * output: osc_wave.txt in the run folder; bench/osc_post.py prints the figures
 .param mm=0
 * windows: 1.1 osc_sp periods of the slowest case at ss with doubled wires (osc_sp by the corner's supply)
-.param osc_sp={vdd > 0.72 ? 0.55 : (vdd > 0.68 ? 0.61 : 1.0)}
+.param osc_sp={vdd > 0.72 ? 0.55 : (vdd > 0.68 ? 0.72 : 1.0)}
 .include spice/vco_stage.sp
 .include spice/cap_bank.sp
 .include spice/phase_buf.sp

@@ -41,9 +41,10 @@ FAST_STEP = (0.72, 2)   # ... and at a supply above 0.72 V (ff), where 3 ps stop
 # the steps' edges take: 1.12 periods at the least at ss with doubled wires (band 62 at 0.20); 0.61 at tt gives
 # 1.12 (62 at 0.20), 0.40 at ff 1.22 (1 at 0.20; with 0.365, 1.02 there, and a level had too few edges), bench osc
 # at tt and ff, signoff sim, 2026-12-21 08:04-08:19
-# On vreg (2026-12-21) the ring at ff, vreg 0.564 V there, ran at up to 0.446 of period() (doubled wires, code 0 at
-# vcal; the faster codes at 0.20 had too few edges with 0.40): 0.55 reads 1.12 periods or more there
-SPEEDS = ((0.72, 0.55), (0.68, 0.61))   # (vdd above, osc_sp); 1 below both
+# On vreg (2026-12-21) the ring ran at up to 0.474 of period() at ff (vreg 0.564 V, doubled wires, code 1 at 0.20;
+# 0.40 read too few edges) and 0.604 at tt (vreg 0.572 V, doubled wires, code 1 at 0.20; 0.61 read too few edges):
+# 0.55 and 0.72 read 1.12 periods or more there
+SPEEDS = ((0.72, 0.55), (0.68, 0.72))   # (vdd above, osc_sp); 1 below both
 
 
 def speed(vdd):

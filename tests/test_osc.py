@@ -314,8 +314,8 @@ def test_committed_decks_are_the_generators(capsys, args, deck):
 
 
 def test_speed_by_supply_and_its_deck_expression():
-    assert [osc_gen.speed(v) for v in (0.735, 0.70, 0.665)] == [0.55, 0.61, 1.0]
-    assert osc_gen.speed_param() == '.param osc_sp={vdd > 0.72 ? 0.55 : (vdd > 0.68 ? 0.61 : 1.0)}'
+    assert [osc_gen.speed(v) for v in (0.735, 0.70, 0.665)] == [0.55, 0.72, 1.0]
+    assert osc_gen.speed_param() == '.param osc_sp={vdd > 0.72 ? 0.55 : (vdd > 0.68 ? 0.72 : 1.0)}'
 
 
 def test_schedule_windows_scale_and_settling_does_not():

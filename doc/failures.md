@@ -128,6 +128,46 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   0.288-0.432 only if scaled by 1.036 to 1.043, too fine to set by fins. What would meet it: a flatter gain, for
   example a second, smaller transconductor that adds current only in the window's upper half.
 
+Ring on vreg (issue 13; R4-1), 2026-12-21:
+
+- **The bank sized on vdd was too large on vreg** (bench/osc_probe.sp with vco_vi and the ring on an ideal 0.60 V,
+  by hand: f(1, vcal) 5.199 GHz at ss with doubled wires, f(63, vcal) 2.933 GHz at ff, against 5.031 and 3.969).
+  Cause: at about 0.60 V the ring is slower and its corners spread less, so the 0.323 fF LSB put the low end far
+  below 4 GHz. Fix: LSB 0.221 fF (5.353 and 3.798 GHz in the same probe). Bench osc on the vreg block: f(1, vcal)
+  5.343 GHz at ss with doubled wires, f(63, vcal) 3.445 GHz at ff (signoff sim, 19:45 and 19:57).
+- **Carry 31 -> 32 stepped up with single wires** (bench osc at tt, signoff sim 19:32: mono_min_mhz -9.54 at code
+  31). Cause: with the smaller LSB, bit 0's capacitor is near its bottom plate's wire and switch (0.38 against 0.28
+  fF), so the wire factor in the weights counts for more; 1.8 x (sized for 0.323 fF) over-weights the small bits at
+  wirex = 1. Fix: weights solved with the wire at 1.4 x (carries 0.31 LSB and up at wirex 1, at most 2.15 LSB at
+  wirex 2, arithmetic): 25.66 / 23.27 MHz at tt, 18.13 / 15.60 at ss, 28.22 / 29.99 at ff (wirex 1 / 2).
+- **Duty off 50 % with the first stage on vreg** (bench duty at tt, signoff sim 19:26: 52.36 % with the output stage
+  at 10 : 8 fins). Cause: mid swings 0 .. vreg into an output inverter on vdd, whose threshold sits near vdd/2, so
+  mid's rise reaches it later than its fall; vdd - vreg is 0.065 V at ss and 0.171 V at ff (vreg's first cut, 0.564
+  V at ff). Attempts (by hand, bench duty's circuit, P : N of the output stage, first stage 3 : 3 unless named;
+  ss / ff): 8 : 8 50.02 / 51.59; 10 : 10 50.51 / 51.60 (ideal 0.60 V); 10 : 11 49.86 / 51.97; 12 : 13 50.41 /
+  52.13; 12 : 12 50.99 / 52.39; 10 : 12 49.20 / 51.69; first stage 5 : 5 with 10 : 11 49.28 / 51.44 (3.3 % off
+  the ring's speed); 6 : 6 with 12 : 13 49.56 / 51.34. Kept: 10 : 12 (bench duty at ss 49.22 %, signoff sim
+  19:48). Open: ff above 51 % on vreg's first cut; a level-restoring output stage, or vreg nearer 0.60 V at ff.
+- **Bench osc at ff read too few edges** (signoff sim osc at ff, 19:51: levels at codes 1..9 had no whole period).
+  Cause: with vreg 0.564 V at ff the ring ran at up to 0.474 of the schedule's period, and the windows were
+  0.40 of it. Fix: osc_sp 0.55 above 0.72 V: 1.17 periods or more read at ff with doubled wires (19:57).
+- **The window's top lost its gain at ff** (bench osc at ff, signoff sim 19:57: kvf_win_min 0.069 /V,
+  kvf_span_min 0.262 /V). Cause: the window's top, vdd - 0.20 V = 0.535 V, sits 0.03 V under vreg (0.564 V) at ff,
+  and Ngx, which feeds Rg from the supply, left saturation. Fix: Ngx, Ngc, the NMOS pair's mirror and d's pull-up on
+  vdd (vco_vi gains port vdd); x is still held at vctrl, so vctrl / Rg does not follow vdd. Probe on an ideal vreg
+  at ff, code 41: Kv/f of the window's top quarter 0.197 -> 0.249 /V (0.564 V). Bench osc at ff (signoff sim
+  20:14, vreg's first cut): kvf_span_min 0.303 /V (met), kvf_win_min 0.149 /V (row 0.18: still missed, at the
+  window's top, where the ring on about 0.57 V is least current-limited). Cost: 10 mV of vdd now moves f as 0.5 mV
+  of vctrl would (the amplifier's finite gain): 0.0186 against 0.0005 /V at tt, code 23 (same probe); 84 nm for
+  Ngx and Ngc left 0.0161 /V, and the NMOS pair's mirror on vreg 0.0308 /V, so neither was kept.
+- **osc_settle read vreg's settling, not the bank's** (signoff sim osc_settle at ss, 19:43: 26.5 MHz, f rising
+  0.7 % over 16 ns after each step). Cause: the bench stepped the code 4 ns after the operating point, and vreg
+  climbed 11 mV from its op value under the running ring (hand run, same deck: 0.5958 V at 0 ns, 0.6061 V at
+  42 ns). Fix: steps at 40 and 60 ns: 1.613 MHz at ss (19:47).
+- **osc_supply's vdd steps were read before vreg settled** (bench design): 0.6 ns after a 10 mV step of vdd is
+  enough for vdd alone, not for vreg (93 % in 10 ns at tt, by hand with a 1 mA load). Fix: each move to a point
+  and each vdd step settles 15 ns; the bench prints vreg's move and its drift over each level read.
+
 ## Ring mismatch: bench ring (seeds 1..16, mm = 1)
 
 - **The seeded ring was slow to start from its DC point** (first run of bench ring at tt, signoff sim,
