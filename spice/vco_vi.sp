@@ -40,7 +40,7 @@ Np3 bp bp vss vss nmos_lvt nfin=2 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1
 Np4 d bp vss vss nmos_lvt nfin=2 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ NMOS mirror output from d
 Cd d vdd {10f*cscale} $ dominant pole of the loop; 30 fF settled in 0.3 ns, 10 fF in 0.2 ns with 11% overshoot at ff
 Ngx x d vdd vdd pmos_lvt nfin=24 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(24), 1)} $ feeds Rg: 58 uA at tt and vcal (op); 24 fins keep it saturated at vsd = 0.2 V, the window's top
-Rg x vss {6k*rscale} $ tuning resistor: dI/dvctrl = mg / Rg; 6k keeps x's pole far above the loop's crossing
+Rg x vss {6k*rscale} $ tuning resistor: dI/dvctrl = mg / Rg; 6k keeps x's pole far above the loop's crossing; 5.4k lowered Kv/f (0.3347 -> 0.3185 /V at tt and vcal, bench osc, 20:26 and 20:33): more current, less current-limited
 Ngc ng d vdd vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ copy 32 : 24 of Ngx
 Nng ng ng vss vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ NMOS diode of the tuning current
 Ngo vtp ng vss vss nmos_lvt nfin=17 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(17), 1)} $ copy 17 : 8 into the vtp diode: mg = 32/24 x 17/8 = 2.8, 130 uA at tt and vcal (op on vreg)

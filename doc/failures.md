@@ -160,6 +160,12 @@ Ring on vreg (issue 13; R4-1), 2026-12-21:
   window's top, where the ring on about 0.57 V is least current-limited). Cost: 10 mV of vdd now moves f as 0.5 mV
   of vctrl would (the amplifier's finite gain): 0.0186 against 0.0005 /V at tt, code 23 (same probe); 84 nm for
   Ngx and Ngc left 0.0161 /V, and the NMOS pair's mirror on vreg 0.0308 /V, so neither was kept.
+- **The gain fell with vreg's redesign** (bench osc at tt, signoff sim: Kv/f at vcal 0.3449 /V, span 0.3019-0.3845,
+  window floor 0.1927 on vreg's first cut at 0.607 V, 20:08; 0.3347, 0.2827-0.3825 and 0.174 on the redesign at
+  0.572 V, 20:26). Cause: on a lower supply the ring is less current-limited, so the same tuning current moves f
+  less. Attempt: Rg 6k -> 5.4k for more tuning current: 0.3185, 0.2615-0.3679 and 0.150 (20:33), worse, as the added
+  current made the ring still less current-limited; Rg back at 6k. Open: rows vco_gain_span_low and
+  vco_gain_window_floor at tt on vreg at 0.572 V; vreg nearer 0.60 V (the plan's value) gave them.
 - **osc_settle read vreg's settling, not the bank's** (signoff sim osc_settle at ss, 19:43: 26.5 MHz, f rising
   0.7 % over 16 ns after each step). Cause: the bench stepped the code 4 ns after the operating point, and vreg
   climbed 11 mV from its op value under the running ring (hand run, same deck: 0.5958 V at 0 ns, 0.6061 V at
