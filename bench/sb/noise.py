@@ -164,7 +164,8 @@ xvi pd vctrl i_vco vtp vtn vreg vdd 0 vco_vi
     return body, ring_lines, stage_ports
 
 
-RING_VECTORS = [f"v(r{k})" for k in range(8)] + ["v(vtp)", "v(vtn)", "v(vctrl)"]
+# v(vreg): vco_stage's supply port is vreg, held in the stage deck at its value like the stage's other ports
+RING_VECTORS = [f"v(r{k})" for k in range(8)] + ["v(vtp)", "v(vtn)", "v(vctrl)", "v(vreg)"]
 F_CNODE = 1e9                  # Hz: C(r0) from the admittance at r0 here
 
 
