@@ -2,8 +2,8 @@
 * duty: duty of ck0..ck7 into the lanes near 5 GHz
 * ----------------------------------------------------------------------------
 * ring with vco_vi, the real bias block and vreg, vctrl tied to vcal (as in calibration), no mismatch (mm = 0)
-* band code near 5 GHz at vcal, chosen by the corner's supply: tt 18, ss 6, ff 33 (the ring on vreg, bench osc's
-* tables at ss and ff, signoff sim, 2026-12-21; tt 18 read 5.03 GHz in bench duty)
+* band code near 5 GHz at vcal, chosen by the corner's supply: tt 15, ss 5, ff 35 (the ring on vreg, bench osc's
+* tables, signoff sim, 2026-12-21 20:26, 20:47, 20:59: 4.98, 5.05, 4.99 GHz)
 * loads: four lanes' 2 fF inputs on each ckK; the users' diodes on i_cp and i_amp (as bench/bias.sp)
 * ring starts from its DC operating point; 2 ns to settle, then 10 whole cycles of each phase
 * printed:
@@ -12,7 +12,7 @@
 *   duty_min_pct, duty_max_pct  least and largest over the eight phases
 *   run_complete                1 when the run reached its stop time
 .param mm=0
-.param code={vdd > 0.72 ? 33 : (vdd > 0.68 ? 18 : 6)}
+.param code={vdd > 0.72 ? 35 : (vdd > 0.68 ? 15 : 5)}
 .param c0={code - 2*floor(code/2)} c1={floor(code/2) - 2*floor(code/4)} c2={floor(code/4) - 2*floor(code/8)}
 .param c3={floor(code/8) - 2*floor(code/16)} c4={floor(code/16) - 2*floor(code/32)} c5={floor(code/32)}
 .include spice/bias.sp

@@ -134,12 +134,15 @@ Ring on vreg (issue 13; R4-1), 2026-12-21:
   by hand: f(1, vcal) 5.199 GHz at ss with doubled wires, f(63, vcal) 2.933 GHz at ff, against 5.031 and 3.969).
   Cause: at about 0.60 V the ring is slower and its corners spread less, so the 0.323 fF LSB put the low end far
   below 4 GHz. Fix: LSB 0.221 fF (5.353 and 3.798 GHz in the same probe). Bench osc on the vreg block: f(1, vcal)
-  5.343 GHz at ss with doubled wires, f(63, vcal) 3.445 GHz at ff (signoff sim, 19:45 and 19:57).
+  5.343 GHz at ss with doubled wires, f(63, vcal) 3.445 GHz at ff on its first cut (signoff sim, 19:45 and 19:57);
+  5.218 and 3.541 GHz on its redesign, 0.582 / 0.571 V at ss / ff (20:47, 20:59).
 - **Carry 31 -> 32 stepped up with single wires** (bench osc at tt, signoff sim 19:32: mono_min_mhz -9.54 at code
   31). Cause: with the smaller LSB, bit 0's capacitor is near its bottom plate's wire and switch (0.38 against 0.28
   fF), so the wire factor in the weights counts for more; 1.8 x (sized for 0.323 fF) over-weights the small bits at
   wirex = 1. Fix: weights solved with the wire at 1.4 x (carries 0.31 LSB and up at wirex 1, at most 2.15 LSB at
-  wirex 2, arithmetic): 25.66 / 23.27 MHz at tt, 18.13 / 15.60 at ss, 28.22 / 29.99 at ff (wirex 1 / 2).
+  wirex 2, arithmetic): 22.98 / 21.34 MHz at tt, 17.97 / 14.99 at ss, 29.08 / 30.69 at ff (wirex 1 / 2; bench osc on
+  vreg's redesign, 20:26-20:59). Left over: the headroom at ss with doubled wires, 29.5 MHz at the carry 7 -> 8
+  (row 30; pending, not yet attempted).
 - **Duty off 50 % with the first stage on vreg** (bench duty at tt, signoff sim 19:26: 52.36 % with the output stage
   at 10 : 8 fins). Cause: mid swings 0 .. vreg into an output inverter on vdd, whose threshold sits near vdd/2, so
   mid's rise reaches it later than its fall; vdd - vreg is 0.065 V at ss and 0.171 V at ff (vreg's first cut, 0.564
@@ -147,7 +150,8 @@ Ring on vreg (issue 13; R4-1), 2026-12-21:
   ss / ff): 8 : 8 50.02 / 51.59; 10 : 10 50.51 / 51.60 (ideal 0.60 V); 10 : 11 49.86 / 51.97; 12 : 13 50.41 /
   52.13; 12 : 12 50.99 / 52.39; 10 : 12 49.20 / 51.69; first stage 5 : 5 with 10 : 11 49.28 / 51.44 (3.3 % off
   the ring's speed); 6 : 6 with 12 : 13 49.56 / 51.34. Kept: 10 : 12 (bench duty at ss 49.22 %, signoff sim
-  19:48). Open: ff above 51 % on vreg's first cut; a level-restoring output stage, or vreg nearer 0.60 V at ff.
+  19:48). On vreg's redesign (0.572 / 0.582 / 0.571 V): 51.233 / 49.77 / 51.57 % at tt / ss / ff (bench duty,
+  signoff sim, 21:11), tt and ff over 51 (pending). Open: a level-restoring output stage, or vreg nearer 0.60 V.
 - **Bench osc at ff read too few edges** (signoff sim osc at ff, 19:51: levels at codes 1..9 had no whole period).
   Cause: with vreg 0.564 V at ff the ring ran at up to 0.474 of the schedule's period, and the windows were
   0.40 of it. Fix: osc_sp 0.55 above 0.72 V: 1.17 periods or more read at ff with doubled wires (19:57).
