@@ -8,12 +8,14 @@
 *     largest  code 1, vctrl = vdd - 0.2, ff: 1.579 mA, 6.469 mS -> R = 154.6 ohm, V0 = 0.3559 V
 *     smallest code 63, vctrl = 0.2, ss:     0.671 mA, 2.406 mS -> R = 415.6 ohm, V0 = 0.3210 V
 *   Both loads at every corner. Each load has a 0 V probe, so vreg's own current is the supply's less its load's.
-*   .dc   vdd at 0.665, 0.700 and 0.735 V: vreg with each load; the line (vreg's move for 10 mV of vdd, from the
-*         points vdd +- 5 mV about the corner's own); vreg's own power at the corner's vdd
+*   .dc   vdd from 0.665 to 0.735 V in 5 mV: vreg with each load at 0.665, 0.700, 0.735; the regulation ratio; the line
+*         (vreg's move for 10 mV of vdd about the corner's own); .op: vreg's own power at the corner's vdd
 *   .ac   vdd's small signal (bias's vref moves with it): vreg / vdd at 1, 10, 30 and 100 MHz with each load
-*   .tran 0-10 ns vdd ramps from 0 V with pd = 0: start-up; 300 ns pd rises (power-down current read at 390 ns);
-*         400 ns pd falls: restart, vreg read 60 ns later against its final value (mean of 690-700 ns, R4-10);
-*         700 ns each load steps up by 10% of its current in 100 ps: overshoot of vreg's dip past its new level
+*   .noise vreg's own, largest load, at 0.1, 1, 10 and 31.6 MHz
+*   .tran 0-10 ns vdd ramps from 0 V with pd = 0: start-up; 200 ns pd rises (power-down current read at 490 ns);
+*         500 ns pd falls: restart, vreg read 60 ns later against its final value (mean of 890-900 ns, R4-10);
+*         900 ns each load steps up by 30% of its current in 100 ps: vreg's fall and its ringing
+* Writes vreg_ac.txt and vreg_tran.txt in its run folder for bench/plot_vreg.py.
 .param mm=0
 .param rbig=154.6 vbig=0.3559 rsmall=415.6 vsmall=0.3210
 .include spice/bias.sp
@@ -42,7 +44,10 @@ set num_threads=1
 op
 let vdn = v(nom)
 set vdns = "$&vdn"
+* ngspice's default reltol (1e-3) would blur these tenths of a mV; the sweep runs at 1e-4
+option reltol=1e-4
 dc vdd 0.665 0.735 0.005
+option reltol=1e-3
 let va = v(vra)
 let vb = v(vrb)
 let vreg_a_665 = va[0]
@@ -124,13 +129,30 @@ let rej[5] = rej_b_10
 let rej[6] = rej_b_30
 let rej[7] = rej_b_100
 let rej_min_db = vecmin(rej)
+set wr_singlescale
+set wr_vecnames
+wrdata vreg_ac.txt ra rb
 echo "rej_min_db = $&rej_min_db"
+* ---- noise: vreg's own (vref's, the buffer's, Rf's and the amplifier's), with the largest load; onoise_spectrum is in V/rtHz ----
+noise v(vra) vdd dec 10 1e5 1e8
+* the spectrum is this deck's second noise plot (op2 then noise2), 10 points a decade from 100 kHz
+setplot noise2
+let vn = onoise_spectrum*1e9
+let noise_100k_nv = vn[0]
+let noise_1m_nv = vn[10]
+let noise_10m_nv = vn[20]
+let noise_32m_nv = vn[25]
+echo "noise_100k_nv = $&noise_100k_nv"
+echo "noise_1m_nv = $&noise_1m_nv"
+echo "noise_10m_nv = $&noise_10m_nv"
+echo "noise_32m_nv = $&noise_32m_nv"
 * ---- tran: start-up, power-down, restart, load step ----
 alter vdd dc = 0
 tran 20p 1000n 0 50p
 let t_end = time[length(time)-1]
 let reached = t_end gt 999.9e-9
 echo "run_complete = $&reached"
+wrdata vreg_tran.txt v(vra) v(vrb)
 meas tran fa avg v(vra) from=890n to=900n
 meas tran fb avg v(vrb) from=890n to=900n
 meas tran va60 find v(vra) at=560n
