@@ -1014,6 +1014,10 @@ time, 2026-12-20); `model@ss` is `signoff sim signoff/saved_band.toml model --co
   a rail. Only Gamma's scale hangs on it (the jitter uses dphi / dq). Fix: C(r0) from the admittance into r0 at
   1 GHz with the ring stopped (pd = 1, every output low), a run of 2 to 3 s: 10.04, 6.83 and 15.0 fF (model@tt,
   ss 19:50, ff 20:01).
+- **Bench model's noise runs found no vreg (issue 13).** Run: model@ss (signoff sim, 2026-12-21 19:23, the tree
+  with h-vreg's ports): "no .subckt vreg in the netlist" at the noise runs' first deck. Cause: signoff hands a
+  command bench only the cells of its `cell` list, and bench model's list lacked the new leaf. Fix: vreg added to
+  bench model's cells (signoff/saved_band.model.toml).
 
 ## Calibration on transistors
 
