@@ -203,3 +203,18 @@ def test_ring_deck_on_an_ideal_vreg(monkeypatch, tmp_path):
     (volts, starts), _, _ = noise.supply_plan(0.6)
     body, _, _ = noise.ring_deck(b, 5, 0.4, op, NETLIST, levels=(volts, starts))
     assert "bvreg_s vreg_s 0 v = 0.595+" in body and "vsup" not in body
+
+
+def test_stage_deck_holds_the_stage_on_vreg():
+    """The stage copies of the ring's noise run: their supply port (vreg since the ring moved to it) on the source
+    at vreg's level, not on the corner's vdd; the other ports held at the bias points."""
+    ports = ["inp", "inn", "outp", "outn", "vtp", "vtn", "vreg", "vss"]
+    conns = dict(zip(ports, ["r7", "r3", "r4", "r0", "vtp", "vtn", "vreg", "0"]))
+    points = [{n: 0.05 * (k + m) for k, n in enumerate(["r7", "r3", "r4", "r0", "vtp", "vtn"])} for m in range(3)]
+    body, _ = noise.stage_deck(SimpleNamespace(vdd=0.665), ports, conns, "outn", points, {}, 0.6012)
+    lines = body.splitlines()
+    assert lines[0] == "vdd vdd 0 dc 0.6012 ac 1"
+    assert "xs2 inp_2 inn_2 outp_2 outn_2 vtp_2 vtn_2 vdd 0 vco_stage" in lines
+    assert "vhvtn_1 vtn_1 0 0.3" in lines and "vsense0 outns_0 outn_0 0" in lines
+    body, _ = noise.stage_deck(SimpleNamespace(vdd=0.665), ports, conns, "outn", points, {})
+    assert body.splitlines()[0] == "vdd vdd 0 dc {vdd} ac 1"

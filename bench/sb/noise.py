@@ -315,6 +315,7 @@ def vreg_noise(d, f):
     return own, ref, rest, tot
 
 
+STAGE_RAILS = ("vdd", "vreg", "vss")   # vco_stage's supply (vreg since the ring moved to it) and ground ports
 RING_VECTORS = [f"v(r{k})" for k in range(8)] + ["v(vtp)", "v(vtn)", "v(vctrl)"]
 F_CNODE = 1e9                  # Hz: C(r0) from the admittance at r0 here
 
@@ -532,11 +533,11 @@ def stage_deck(b, stage_ports, conns, sense_port, points, devices, v_supply=None
     (v_supply, V; None: the corner's vdd); the noise currents into the sensed port (r0) of all copies summed by
     chained CCVS: each device's own contribution is kept by ngspice."""
     lines = ["vdd vdd 0 dc {vdd} ac 1" if v_supply is None else f"vdd vdd 0 dc {v_supply:.6g} ac 1"]
-    signal = [p for p in stage_ports if p not in ("vdd", "vss")]
+    signal = [p for p in stage_ports if p not in STAGE_RAILS]
     for m, pt in enumerate(points):
         nets = []
         for p in stage_ports:
-            if p == "vdd":
+            if p in ("vdd", "vreg"):
                 nets.append("vdd")
             elif p == "vss":
                 nets.append("0")
@@ -902,10 +903,10 @@ def measure(b, params, code, jobs, cost):
     if len(before) == 0:
         raise BenchError("isf run: no r0 rise a period before the first kick")
     conns, sense = stage_of(ring_lines, stage_ports, KICK_NODE)
-    names = [conns[p] for p in stage_ports if p not in ("vdd", "vss")]
+    names = [conns[p] for p in stage_ports if p not in STAGE_RAILS]
     points = bias_points(d, float(before[-1]), period, theta, names)
-    sb, sc = stage_deck(b, stage_ports, conns, sense, points, devices,
-                        v_ring if conns.get("vdd") == "vreg" else None)
+    rail = [conns[p] for p in stage_ports if p in ("vdd", "vreg")]
+    sb, sc = stage_deck(b, stage_ports, conns, sense, points, devices, v_ring if rail == ["vreg"] else None)
     title = f"{len(points)} stages held at the cycle's bias points"
     cost["noise_stage"] = b.run("noise_stage", b.deck(title, sb, sc), 0)
     dev, _ = device_spectra(b.data("stage_noise.dat"), f, "noise_stage")
