@@ -15,7 +15,7 @@
 #           v(vtn) - v(vtp) (the ring's pull-down and pull-up starving gates weighed alike)
 #   pump    .noise of the pump, up and dn on together at the lock point's vctrl, with bias: the output current
 #           noise, averaged by the on fraction t_reset f_ref
-#   vreg_dc the op of bias and vreg with no ring load: the supply run's level, the bias's i_vco and vref
+#   vreg_dc the op of bias and vreg with a guess of the ring's load: the supply run's level, i_vco and vref
 #   supply  vco_vi and the ring on an ideal supply stepped -5, +5, -5 mV about it: K_s = df / dvreg, and the
 #           ring's mean current and its slope (its standing load on vreg)
 #   vreg    bias and vreg with that load: the op (vreg's level for the ring runs), H = vreg / vdd (.ac, bias's
@@ -68,6 +68,9 @@ T_SUPPLY_MEAS = 0.8e-9         # each level's measuring window: about 4 periods,
 T_SUPPLY_SETTLE = 0.3e-9       # after a step: vco_vi's mirrors settle in about 100 ps (bench model's vctrl steps)
 VDD_RMS = 1e-3                 # V rms: the supply line's stated white vdd noise, F_LO .. F_HI, one-sided
 VREG_SHIFT = SUPPLY_STEP       # vreg's loaded level this far from the supply run's: the supply run again, there
+LOAD_GUESS = 0.8e-3            # A: run vreg_dc's load, about the ring's mean current on vreg at the N = 20 lock point
+                               # (815.8 uA at ss, model@ss 2026-12-21 19:35); with no load vreg rose to 0.665 V (vdd)
+                               # there, 57.6 mV over its loaded level, and the supply run was made twice
 ROWS = ["jitter_ps", "jitter_ring_ps", "jitter_vcovi_ps", "jitter_bias_ps", "jitter_cp_ps", "jitter_r1_ps",
         "jitter_vreg_ps", "jitter_supply_ps"]
 
@@ -800,10 +803,11 @@ def measure(b, params, code, jobs, cost):
         return out
 
     def supply_job():
-        """vreg's level with no ring load, the ring's supply step there, then vreg with the ring's load (again
-        from the loaded level if it lies more than VREG_SHIFT away)."""
-        vb, vc = vreg_deck(netlist_text, vctrl, None, ac=False)
-        cost["noise_vreg_dc"] = run_op_retry(b, "noise_vreg_dc", "bias and vreg, op with no ring load", vb, vc, 0)
+        """vreg's level with a guess of the ring's load, the ring's supply step there, then vreg with the ring's
+        measured load (the step again from the loaded level if it lies more than VREG_SHIFT away)."""
+        vb, vc = vreg_deck(netlist_text, vctrl, (LOAD_GUESS, 0.0, 0.0), ac=False)
+        cost["noise_vreg_dc"] = run_op_retry(b, "noise_vreg_dc", "bias and vreg, op with a guess of the ring's load",
+                                             vb, vc, 0)
         op = op_values("noise_vreg_dc", ["vreg_v", "vref_v", "i_vco_a"])
         v_run = op["vreg_v"] if on_vreg else b.vdd
         for attempt in range(2):

@@ -1018,6 +1018,11 @@ time, 2026-12-20); `model@ss` is `signoff sim signoff/saved_band.toml model --co
   with h-vreg's ports): "no .subckt vreg in the netlist" at the noise runs' first deck. Cause: signoff hands a
   command bench only the cells of its `cell` list, and bench model's list lacked the new leaf. Fix: vreg added to
   bench model's cells (signoff/saved_band.model.toml).
+- **vreg with no load sat at vdd, and the supply run was made twice.** Run: model@ss (signoff sim, 2026-12-21
+  19:29, the ring on vreg): run vreg_dc, bias and vreg with no ring load, put vreg at 0.665 V, 57.6 mV over its
+  level with the ring's measured 815.8 uA (0.6071 V), so the supply run was repeated there (7.3 s of CPU more).
+  Cause: with only the divider's current, the 384-fin pass device's leakage at 125 C holds vreg at vdd. Fix: run
+  vreg_dc with a 0.8 mA load, about the ring's; the repeat stays for a level still 5 mV or more off.
 
 ## Calibration on transistors
 

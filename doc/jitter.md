@@ -6,6 +6,14 @@ charge kicks in a transient, each device's noise from ngspice's .noise (thermal 
 BSIM-CMG models, each source shaped by the loop's transfer functions in the loop model. It is not the jitter of a
 noiseless transient. Reference ideal; the pfd, the divider and the phase buffers add no noise in it.
 
+**What is in jitter_ps, and what is apart.** `jitter_ps` (rows `jitter` and `jitter_stretch`, the specification's
+random jitter) holds the IP's own noise sources: the ring's devices, vco_vi, the bias, the pump, R1, and since
+issue 13 vreg's own noise (its error amplifier, pass device and divider, and the bias's vref that it copies),
+which reaches the ring through its supply sensitivity K_s (`jitter_vreg_ps`). The **supply line**
+`jitter_supply_ps` is not in it: the rms jitter that a stated 1 mV rms of white noise on vdd, 10 kHz to 100 MHz,
+would add through vreg's rejection and K_s. It scales with the supply noise (ps per mV rms) and belongs to the
+user's supply, so it is a line of its own with its own row (`jitter_supply`, at most 1.5 ps at ss, R4-1).
+
 Bench model (`bench/loop.py model`, noise runs in `bench/sb/noise.py`) makes it at ss, where the locked rows `jitter`
 (4 ps) and `jitter_stretch` (3 ps) judge it, and prints `jitter_ps` and the budget by source. At tt and ff no row
 reads it, so CI leaves the noise runs out there; `make jitter-budget CORNER=tt` (or ff) runs the same bench through
@@ -70,6 +78,8 @@ the pump and the bias (through the pump's i_cp) lead, at levels that add little 
 | bias (`bias`) | the bias block's devices in the same two runs: through i_vco into the ring's current, through i_cp and i_amp into the pump | as vco_vi, and as the pump | both |
 | charge pump (`cp`) | .noise of the pump with up and dn on together at the lock point's vctrl, output current into vctrl, averaged by the on fraction | a current into vctrl | 2 pi Kv Z(s) / s / (1 + L): low-passed, 2 pi N / Icp in band |
 | R1 (`r1`) | 4 k T R1, R1 and T from the parameter file | a voltage in series with R1: C1 / (C1 + C2) / (1 + s tp) at vctrl | as vco_vi |
+| vreg (`vreg`) | .noise of bias and vreg at vreg's output with the ring's standing load: vreg's devices and the bias's (vref) | a voltage on the ring's supply (vco_vi's too) | 2 pi K_s / s / (1 + L): as vco_vi with K_s for Kv |
+| supply line (`supply`, not in jitter_ps) | white vdd noise, (1 mV)^2 / (100 MHz - 10 kHz) = 1.0e-14 V^2/Hz, through H = vreg / vdd (.ac of bias and vreg, bias's vref on the same vdd, the ring's standing load) | a voltage on the ring's supply, H S_vdd | as vreg: \|2 pi K_s / s / (1 + L)\|^2 \|H\|^2 S_vdd |
 
 L(s) = Icp Kv Z(s) / (N s) exp(-s T/2), Z(s) = (1 + s R1 C1) / (s (C1 + C2)(1 + s tp)), tp = R1 C1 C2 / (C1 + C2):
 the open loop of rows bw_min_mhz and pm_min_deg (model/loop.hpp, OpenLoop), taken at the N = 20 lock point of
@@ -78,15 +88,33 @@ the pump's mean there. jitter = sqrt(integral of S_phi) / (2 pi f0), f0 = N f_re
 40 points a decade (power law between the runs' 41 points) and integrated exactly for a power law between
 points (model/noise.hpp).
 
+K_s = df / dvreg is the ring's frequency per volt of its supply at the N = 20 lock point (code, vctrl), with vco_vi,
+the stages, the tap buffers and the phase buffers' first stages on that supply, as in the IP; the bias (i_vco, vref)
+held. 1 / (1 + L) = 1 - T is the loop's high-pass that every oscillator source sees.
+
 ## The runs (bench/sb/noise.py)
 
 All at the corner's models, temperature, supply and R, C scale, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`,
 after bench model's other runs (the lock point needs the window table).
 
+- **vreg_dc**: the op of bias and vreg with a guess of the ring's load, 0.8 mA (vco_vi sinks the bias's i_vco on a
+  copy of vreg that does not load it): vreg's level for the supply run, vref and i_vco.
+- **supply**: vco_vi and the ring (inlined, as in lead below) on an ideal supply through a 0 V probe, stepped
+  -5, +5, -5 mV about that level (tanh steps of 20 ps); 1.5 ns lead, then each level's frequency from the 16 edge
+  trains of r0..r7 (crossings of half the level) over 0.8 ns after 0.3 ns of settling, and its mean current over
+  r0's whole periods there. K_s = (f_hi - mean f_lo) / 10 mV and the load's slope g = dI/dv the same way (the two
+  lo levels cancel a slow drift of the ring); the ring's mean current I0 at the middle. 4.5 ns.
+- **vreg**: bias and vreg with the ring's standing load, a noiseless B source drawing I0 + g (v(vreg) - v0): the op
+  (vreg's loaded level, which every ring run below holds on an ideal source), the .ac from vdd to vreg (H, complex,
+  on the budget's 41 points, the bias's vref on the same vdd) and the .noise at vreg's output (vreg's devices and
+  the bias's, by device; vco_vi on its copy of vreg and the bench loads left out). If the loaded level lies more
+  than 5 mV from the supply run's, the supply run is made again there (once). The decoupling capacitor is vreg's
+  own; the ring's own capacitance on vreg is not in the load.
 - **lead**: vco_vi and the ring with the lanes' 8 fF loads, vctrl held at the lock point (where the window
   table gives N f_ref, by straight lines between its points), the ring inlined from spice/ring.sp so that its
   nodes r0..r7 are reachable; vco_vi's reference i_vco a current source at the bias's value from the vco run's
-  operating point; 2.0 ns, 3 ps steps at most below 0.72 V of supply (ss, tt), 2 ps at ff. Gives the period (16 edge trains, least squares over
+  operating point, vref a source at the bias's; the ring's supply vreg an ideal source at vreg's loaded level (run
+  vreg), so that vreg's noise enters once, through K_s; 2.0 ns, 3 ps steps at most below 0.72 V of supply (ss, tt), 2 ps at ff. Gives the period (16 edge trains, least squares over
   the last 0.5 ns) and r0's phase, by which the kicks are timed.
 - **isf**: the same deck with gaussian current pulses into r0 (sigma 1.5 ps, 1.8% of a period): at each of 16
   phases spread over 1.12 cycles from -0.06 after r0's rising crossing (the ring's period drifts by 0.1% over
@@ -99,17 +127,18 @@ after bench model's other runs (the lock point needs the window table).
   doc/failures.md, Jitter): the mean of the +q and -q readings at a phase cancels it. Linearity: the +-0.5 fC
   pairs read within 0.6, 1.8 and 3.3% of the peak of the +-0.25 fC pairs at the same phases (ff, tt, ss).
 - **cnode**: the lead's deck with the ring stopped (pd = 1, every stage output low) and an AC current into r0:
-  C(r0) = Im(Y) / omega at 1 GHz, Y the admittance into r0; q_max = C(r0) vdd.
+  C(r0) = Im(Y) / omega at 1 GHz, Y the admittance into r0; q_max = C(r0) vreg (the ring's swing).
 - **stage**: 16 copies of the vco_stage that drives r0 (inputs r7 and r3, outputs r4 and r0), each with its ports
-  and vtp, vtn held at the node voltages of the isf run's last cycle before the kicks, at the ISF's 16 phases;
+  and vtp, vtn held at the node voltages of the isf run's last cycle before the kicks, at the ISF's 16 phases, its
+  supply port at vreg's level;
   the internal nodes (the starved sources xa, ya, xb, yb) free, so their devices' noise reaches r0 through the
   stage as at that instant (quasi-static). The noise currents into r0 of all copies are summed by chained
   CCVS, and ngspice's per-device vectors give each device's total and flicker (`_1overf`) density at each bias
   point; white = total - flicker.
-- **vco**: bias and vco_vi, vctrl a source at the lock point (the .noise input), output v(vtn) - v(vtp) (the
-  ring's pull-down and pull-up starving gates weighed alike); each device's output density over the run's gain
-  refers it to vctrl.
-- **pump**: pump, bias and vco_vi as in bench model's pump run, up and dn held on together (as while the pfd's
+- **vco**: bias and vco_vi, vco_vi's supply an ideal source at vreg's loaded level, vctrl a source at the lock point
+  (the .noise input), output v(vtn) - v(vtp) (the ring's pull-down and pull-up starving gates weighed alike); each
+  device's output density over the run's gain refers it to vctrl.
+- **pump**: pump, bias, vreg and vco_vi (on vreg) as in bench model's pump run, up and dn held on together (as while the pfd's
   reset pulse overlaps), vctrl a source at the lock point; the current into vctrl through a CCVS, 10 kHz to
   10 GHz. Left out: the servo's amplifier and the dummy node's switches (with both sources on, the dummy node
   has no source and the servo runs open-loop, doc/failures.md, Jitter). Averaged by the on fraction
@@ -142,6 +171,11 @@ them too when the section is there.
 | `noise.vctrl_v2_hz.vcovi`, `.bias` | V^2/Hz | noise referred to vctrl |
 | `noise.pump_a2_hz.cp`, `.bias` | A^2/Hz | current into vctrl, averaged by the on fraction |
 | `noise.pump_on_fraction` | - | t_reset f_ref |
+| `noise.supply.ks_hz_v` | Hz/V | K_s = df / dvreg at the lock point (run supply) |
+| `noise.supply.h_re`, `h_im` | - | H = vreg / vdd on `noise.f_hz` (run vreg, .ac) |
+| `noise.supply.vdd_rms_v` | V rms | the supply line's white vdd noise over 10 kHz .. 100 MHz (1 mV) |
+| `noise.supply.i_load_a`, `g_load_s`, `v_supply_run_v`, `f_supply_run_hz`, `vreg_v`, `vref_v`, `ring_supply_v`, `on_vreg` | A, S, V, Hz, V, V, V, - | the ring's standing load, the supply run's level and frequency, vreg's loaded level, vref, the ring runs' supply (not used by the model) |
+| `noise.vreg_v2_hz.vreg`, `.vref` | V^2/Hz | vreg's output noise: its own devices', the bias's (vref) |
 
 ## Cost
 
@@ -173,6 +207,15 @@ figures to the last digit. tt and ff left out: 78 to 83 s of noise runs a corner
 (model@tt 06:55, model@ff 07:32, before).
 
 ## Not in the budget
+
+- Supply paths that pass vreg by: the bias stays on vdd, so vdd moves i_vco (into vco_vi), vcal and the pump's
+  i_cp and i_amp directly; the phase buffers' output stages (after the ring node). The supply line counts vdd
+  only through vreg / vdd (the bias's vref on the same vdd is inside H) and K_s; bench osc_supply measures the
+  whole path at dc.
+- The correlation of the bias's noise through vref (in `jitter_vreg_ps`) with the same devices' noise through
+  i_vco and i_cp (in `jitter_bias_ps`): the two are added as if independent.
+- The ring's own capacitance on vreg and its current's ripple at the ring's frequency (the standing load is its
+  mean current and slope); vreg's rejection and noise come from .ac and .noise at one operating point.
 
 - The reference (ideal), the pfd's and divider's noise, the phase buffers' (after the ring node), the cap
   bank switches' (through the bank capacitors: their Ron C is under 2 ps, so their thermal noise reaches the node
