@@ -29,7 +29,7 @@ def main():
     if not rows or "f_hz" not in rows[0] or "total" not in rows[0]:
         sys.exit(f"{sys.argv[1]}: no rows with f_hz and total")
     f = [float(r["f_hz"]) for r in rows]
-    fig, ax = plt.subplots(figsize=(6.4, 4.2))
+    fig, ax = plt.subplots(figsize=(8.0, 4.2))
     for key in rows[0]:
         if key == "f_hz":
             continue
@@ -43,7 +43,7 @@ def main():
     ax.set_xlim(f[0], f[-1])
     ax.set_ylim(-170, -60)
     ax.grid(True, which="both", lw=0.3)
-    ax.legend(fontsize=7, loc="upper right")
+    ax.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     if len(sys.argv) > 3:
         ax.set_title("\n".join(textwrap.wrap(sys.argv[3], 90)), fontsize=7)
     fig.tight_layout()
