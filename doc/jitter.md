@@ -22,6 +22,65 @@ PARAMS=RUN/params.json` (model/plot_noise.py) draws the phase noise by source fr
 
 ## Figures
 
+### The ring on vreg (issue 13)
+
+Run **model@ss 19:29**: bench model at ss on this branch with h-vreg's first cut of vreg and h-ring's ring on vreg
+merged (commit d0b403b), `signoff sim signoff/saved_band.toml model --corner ss --out build/model-ss-merged`,
+2026-12-21 19:29 to 19:35 UTC (parameters stamped 19:33), the machine shared with the other helpers' runs. Every
+figure is `model.NAME` of that run or a line of its model.log and sbmodel_jitter.log. At tt, `make jitter-budget
+CORNER=tt` (19:35) stopped in bench model's vcal runs before the noise runs: "f does not fall with the code" (f(31)
+3.8367 GHz, f(32) 3.8442 GHz on the re-sized bank at tt), so no tt column.
+
+| figure | ss | unit | row |
+|---|---|---|---|
+| jitter_ps, 10 kHz .. 100 MHz (vreg's own noise in it) | **3.358** | ps rms | at most 4 at ss: met; stretch 3: missed |
+| jitter_ring_ps (ring devices through the ISF) | 2.194 | ps | |
+| jitter_vcovi_ps (vco_vi) | 1.488 | ps | |
+| jitter_vreg_ps (vreg's own noise through K_s) | 1.931 | ps | |
+| jitter_cp_ps (charge pump, an overestimate) | 0.530 | ps | |
+| jitter_r1_ps (R1) | 0.442 | ps | |
+| jitter_bias_ps (bias, both paths) | 0.208 | ps | |
+| share of the variance: ring / vco_vi / vreg / cp / R1 / bias | 43 / 20 / 33 / 2 / 2 / 0 | % | |
+| **jitter_supply_ps: 1 mV rms of white vdd noise, not in jitter_ps** | **8.921** | ps per mV rms | at most 1.5 at ss: **missed** |
+| K_s = df / dvreg at the lock point; over f | 10.586; 2.110 | GHz/V; /V | |
+| vreg / vdd (ac, the ring's load) at 1, 10, 30, 100 MHz | -2.26, -5.78, -13.60, -23.33 | dB | (bench vreg's row: at least 20 dB, 1 to 100 MHz) |
+| vreg's output noise at 100 kHz, 1 MHz, 10 MHz: its devices; the bias's (vref) | 18.1, 16.8, 11.1; 1.59, 0.16, 0.01 | nV/rtHz | (at most about 5, issue 13) |
+| vreg's loaded level; vref | 0.6071; 0.5367 | V | |
+| the ring's standing load on vreg: current, slope | 815.8, 2.686 | uA, mS | |
+| lock point: code, vctrl (noise runs) | 6, 0.3237 | -, V | |
+| ring in the isf run | 5.01583 | GHz | |
+| loop at the lock point: fc, margin | 8.509, 61.3 | MHz, deg | |
+| Gamma rms, dc (of r0, 16 phases) | 0.225, +0.002 | | |
+| C(r0) (stopped ring, 1 GHz), q_max = C(r0) vreg | 5.57, 3.38 | fF, fC | |
+| linearity: +-0.5 against +-0.25 fC, of the peak | 4.2 | % | |
+| residual of the settled edges | 0.017 | ps rms | |
+| pump on fraction t_reset f_ref | 1.38 | % | |
+| ring free-running, L(1 MHz) | -80.0 | dBc/Hz | |
+| total, L(1 MHz) / L(10 MHz) | -97.4 / -96.0 | dBc/Hz | |
+| supply line, L(1 MHz) / L(10 MHz) | -87.6 / -87.6 | dBc/Hz | |
+
+Against the ring on vdd (model@ss 19:12 on this branch before the merges, below the next table), the ring's term
+rose 1.992 -> 2.194 ps (its swing is vreg's 0.607 V: q_max 4.54 -> 3.38 fC) and vco_vi's 1.333 -> 1.488 ps; vreg's
+own noise, 17 nV/rtHz at 1 MHz from its devices, is a third of the variance. The supply line misses its row by a
+factor of 6: this first cut of vreg rejects 2 to 6 dB from 1 to 10 MHz, where 1 / (1 + L) lets the ring's supply
+through, against the 20 dB that bench vreg's row asks (issue 13, item 4). Both hang on vreg's design, not on the
+budget's method.
+
+![phase noise by source at ss](plots/phase_noise_ss.png)
+
+L(f) = S_phi / 2 by source at ss (model@ss 19:29; sbmodel jitter's log), dBc/Hz; the supply line is not in the
+total:
+
+| offset | ring | vco_vi | vreg | bias | cp | R1 | total | ring free-running | supply line |
+|---|---|---|---|---|---|---|---|---|---|
+| 10 kHz | -131.1 | -126.6 | -133.8 | -103.3 | -107.1 | -154.9 | -101.8 | -29.7 | -126.1 |
+| 100 kHz | -118.7 | -116.1 | -118.7 | -116.7 | -111.1 | -134.9 | -108.2 | -57.2 | -106.2 |
+| 1 MHz | -102.8 | -104.5 | -100.8 | -119.0 | -110.7 | -116.3 | -97.4 | -80.0 | -87.6 |
+| 10 MHz | -99.7 | -103.2 | -100.9 | -120.1 | -112.0 | -113.1 | -96.0 | -100.4 | -87.6 |
+| 100 MHz | -120.3 | -124.0 | -139.1 | -150.6 | -141.9 | -142.9 | -118.7 | -120.4 | -125.7 |
+
+### The ring on vdd (before issue 13)
+
 Runs: bench model through `signoff sim signoff/saved_band.toml model --corner C --out build/signoff/model-C`,
 2026-12-20: tt and ss side by side from 19:50 (parameter files stamped 19:56), ff from 20:01 (stamped 20:10).
 Every figure is `model.NAME` of that run. The row judges ss only; tt and ff were printed by bench model then, and
@@ -52,22 +111,8 @@ ps; ff was not rerun.
 
 Gamma's scale hangs on q_max, whose C(r0) is a small-signal value with the ring stopped and r0 low (the bank's
 code differs by corner: 19 at tt, 7 at ss, 43 at ff); the jitter does not: it uses dphi/dq (Gamma / q_max) directly.
-
-![phase noise by source at ss](plots/phase_noise_ss.png)
-
-L(f) = S_phi / 2 by source at ss (the ss run above; sbmodel jitter's log), dBc/Hz:
-
-| offset | ring | vco_vi | bias | cp | R1 | total | ring free-running |
-|---|---|---|---|---|---|---|---|
-| 10 kHz | -130.1 | -125.9 | -110.2 | -106.3 | -155.0 | -104.8 | -29.3 |
-| 100 kHz | -118.2 | -115.6 | -120.1 | -109.5 | -135.0 | -107.8 | -57.4 |
-| 1 MHz | -103.0 | -104.5 | -123.7 | -109.2 | -116.3 | -100.0 | -80.9 |
-| 10 MHz | -100.5 | -104.3 | -123.4 | -111.0 | -113.6 | -98.6 | -101.4 |
-| 100 MHz | -121.4 | -125.5 | -147.1 | -141.0 | -143.6 | -119.9 | -121.5 |
-
-The ring dominates above the loop's crossing and vco_vi next to it: vco_vi's noise referred to vctrl is 49 nV/rtHz
-white at ss (518 nV/rtHz at 10 kHz), 2.7 times R1's 19 nV/rtHz, and it enters after the filter. Below 100 kHz
-the pump and the bias (through the pump's i_cp) lead, at levels that add little to the integral.
+On vdd, q_max was C(r0) vdd. The same bench at ss on this branch before the merges (commit 1a96bc7, model@ss
+2026-12-21 19:12) gave jitter_ps 2.497 (ring 1.992, vco_vi 1.333, cp 0.519, R1 0.425, bias 0.207 ps).
 
 ## Sources and their paths
 
@@ -179,7 +224,25 @@ them too when the section is there.
 
 ## Cost
 
-`signoff sim signoff/saved_band.toml model --corner C`, 2026-12-20, on this machine while other runs shared it
+**Issue 13's runs (vreg_dc, supply, vreg) at ss, before and after.** Bench model at ss through `signoff sim
+signoff/saved_band.toml model --corner ss`, wall and core (user + sys of the whole `signoff sim`) from
+`/usr/bin/time -f '%U %S %e'`, each run's CPU from its NAME.time in the run folder; the machine shared with the
+other helpers' runs (load average 2 to 4 on 8 cores), so the two whole-bench figures differ by more than the new
+runs:
+
+| run | bench model: wall | bench model: core | noise runs: core | the new runs: core |
+|---|---|---|---|---|
+| before: model@ss 19:12, commit 1a96bc7 (the ring on vdd) | 3 min 26 s | 5.80 core-min | 36.8 s | - |
+| after: model@ss 19:29, commit d0b403b (the ring on vreg) | 5 min 37 s | 8.91 core-min | 65.5 s | 17.2 s = 0.29 core-min |
+
+After, by run (s of CPU): noise_isf 36.7, noise_supply 7.9 + 7.3, noise_pump 6.1, noise_lead 3.4, noise_vreg 0.8 +
+0.9, noise_cnode 1.1, noise_vco 0.6, noise_stage 0.4, noise_vreg_dc 0.3. The supply and vreg runs were made twice
+there (vreg_dc had no load and put vreg at vdd: doc/failures.md, Jitter); with the 0.8 mA guess since, the new runs
+are one supply run (4.5 ns, about 8 s) and two ops with one .ac and one .noise (about 1.2 s): about 0.15
+core-minutes at ss. The rest of the growth is the ring on vreg and the machine's load: the vcal and window runs
+took 52 / 46 / 86 / 56 s before and 88 / 78 / 103 / 95 s after, noise_isf 28.7 and 36.7 s.
+
+**Earlier.** `signoff sim signoff/saved_band.toml model --corner C`, 2026-12-20, on this machine while other runs shared it
 (load average 5 to 10 on 8 cores); wall and core (user + sys of the whole `signoff sim`) from `/usr/bin/time -v`,
 the noise runs' seconds from the bench's log (cost lines):
 
