@@ -240,7 +240,7 @@ After, by run (s of CPU): noise_isf 36.7, noise_supply 7.9 + 7.3, noise_pump 6.1
 there (vreg_dc had no load and put vreg at vdd: doc/failures.md, Jitter); with the 0.8 mA guess since, the new runs
 are one supply run (4.5 ns, about 8 s) and two ops with one .ac and one .noise (about 1.2 s): about 0.15
 core-minutes at ss. The rest of the growth is the ring on vreg and the machine's load: the vcal and window runs
-took 52 / 46 / 86 / 56 s before and 88 / 78 / 103 / 95 s after, noise_isf 28.7 and 36.7 s.
+took 52 / 46 / 87 / 56 s before and 88 / 78 / 103 / 95 s after, noise_isf 28.7 and 36.7 s.
 
 **Earlier.** `signoff sim signoff/saved_band.toml model --corner C`, 2026-12-20, on this machine while other runs shared it
 (load average 5 to 10 on 8 cores); wall and core (user + sys of the whole `signoff sim`) from `/usr/bin/time -v`,
