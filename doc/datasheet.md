@@ -437,6 +437,20 @@ The budget by source, from bench model's own runs (signoff sim, 2026-12-20: tt a
 | bias | 0.078 | 0.146 | 0.060 |
 | total L(1 MHz) / L(10 MHz), dBc/Hz | -105.2 / -101.3 | -100.0 / -98.6 | -110.3 / -103.5 |
 
+**With the ring on vreg (issue 13).** jitter above now holds vreg's own noise (its amplifier, pass device and
+divider, and the bias's vref), through the ring's supply sensitivity K_s; the **supply line** is apart from it: the
+rms jitter for 1 mV rms of white vdd noise from 10 kHz to 100 MHz, through vreg's rejection vreg / vdd and K_s,
+shaped by the loop. It scales with the supply's noise. Bench model at ss on vreg's first cut and the ring on vreg
+(`signoff sim ... model --corner ss`, 2026-12-21 19:29; `doc/jitter.md`):
+
+| figure | ss | unit | limit | from |
+|---|---|---|---|---|
+| jitter, rms (vreg's own noise in it) | 3.358 | ps | <= 4 at ss (spec; stretch 3) | model (ISF and .noise) |
+| of it: ring 2.194, vco_vi 1.488, vreg 1.931, pump 0.530, R1 0.442, bias 0.208 | | ps | | |
+| supply line, per mV rms of white vdd noise (not in the jitter) | **8.921** | ps per mV rms | <= 1.5 at ss (project) | model (K_s, vreg / vdd) |
+| K_s = df / dvreg at the N = 20 lock point | 2.110 | /V of f | | supply run |
+| vreg / vdd at 1, 10, 30, 100 MHz, the ring's load | -2.3, -5.8, -13.6, -23.3 | dB | | ac |
+
 ### 6.7 Phases and duty (benches ring and duty)
 
 Bench ring: the ring with vco_vi and the bias at the code and vctrl of 5.0 GHz, each phase loaded by four lanes'
@@ -552,9 +566,10 @@ loop model from the same initial deviation, the +-20 ps lock window dashed. Benc
 
 ![the model's cold start at tt](plots/coldstart_tt.png)
 
-**Phase noise by source at ss.** L(f) of each source shaped by the loop, the total and the free-running ring,
-N = 20, 10 kHz to 100 MHz: an estimate from the ISF and .noise. Bench model at ss (parameters stamped 2026-12-20
-20:40, in the CI run of 20:16), `model/plot_noise.py` (`make noise-plot`).
+**Phase noise by source at ss.** L(f) of each source shaped by the loop (vreg's own noise among them), the total,
+the free-running ring and, dashed and not in the total, the supply line for 1 mV rms of white vdd noise through
+vreg; N = 20, 10 kHz to 100 MHz: an estimate from the ISF and .noise. Bench model at ss with the ring on vreg's
+first cut (signoff sim, 2026-12-21 19:29, parameters stamped 19:33), `model/plot_noise.py` (`make noise-plot`).
 
 ![phase noise by source at ss](plots/phase_noise_ss.png)
 
