@@ -1023,6 +1023,16 @@ time, 2026-12-20); `model@ss` is `signoff sim signoff/saved_band.toml model --co
   level with the ring's measured 815.8 uA (0.6071 V), so the supply run was repeated there (7.3 s of CPU more).
   Cause: with only the divider's current, the 384-fin pass device's leakage at 125 C holds vreg at vdd. Fix: run
   vreg_dc with a 0.8 mA load, about the ring's; the repeat stays for a level still 5 mV or more off.
+- **vreg's divider put 45 nV/rtHz on the ring's supply at tt (vreg's first cut).** Run: `make jitter-budget
+  CORNER=tt` (signoff sim --at jitter=1, 2026-12-21 19:56, commit 1882c6d): jitter_vreg_ps 8.70 of jitter_ps 8.94;
+  vreg's output noise 44.6 nV/rtHz at 1 MHz and 33.8 at 100 MHz, led by the divider (Rd1, 100 kohm: 38 nV/rtHz;
+  Rd2, 500 kohm: 16.8) ahead of the input pair (8.7 each). Cause: the regulator holds its divider's tap at vref, so
+  the divider's thermal noise reaches vreg with the loop's gain over the whole band (vreg / vdd is -25 dB flat to
+  100 MHz at tt: the loop is fast); 4 k T x 100 kohm alone is 40 nV/rtHz against the 5 nV/rtHz that issue 13
+  allows. At ss (model@ss 19:29) the same cut sits near dropout (vreg / vdd -2 to -6 dB from 1 to 10 MHz): its
+  noise is 16.8 nV/rtHz at 1 MHz, and the supply line misses instead (8.9 ps per mV rms). Not fixed here: vreg is
+  h-vreg's block; a divider far lower in resistance, or a capacitor across Rd1 that shorts its noise above the
+  loop's band, and headroom at ss, are what the two figures ask for.
 
 ## Calibration on transistors
 
