@@ -1028,7 +1028,7 @@ time, 2026-12-20); `model@ss` is `signoff sim signoff/saved_band.toml model --co
   vreg's output noise 44.6 nV/rtHz at 1 MHz and 33.8 at 100 MHz, led by the divider (Rd1, 100 kohm: 38 nV/rtHz;
   Rd2, 500 kohm: 16.8) ahead of the input pair (8.7 each). Cause: the regulator holds its divider's tap at vref, so
   the divider's thermal noise reaches vreg with the loop's gain over the whole band (vreg / vdd is -25 dB flat to
-  100 MHz at tt: the loop is fast); 4 k T x 100 kohm alone is 40 nV/rtHz, where about 7 nV/rtHz would match
+  100 MHz at tt: the loop is fast); 4 k T x 100 kohm alone is 40 nV/rtHz, where about 8 nV/rtHz would match
   vco_vi's term (its 64 nV/rtHz at vctrl, K_s 8 times Kv there). At ss (model@ss 19:29) the same cut sits near dropout (vreg / vdd -2 to -6 dB from 1 to 10 MHz): its
   noise is 16.8 nV/rtHz at 1 MHz, and the supply line misses instead (8.9 ps per mV rms). Not fixed here: vreg is
   h-vreg's block; a divider far lower in resistance, or a capacitor across Rd1 that shorts its noise above the
