@@ -15,7 +15,7 @@
 #           v(vtn) - v(vtp) (the ring's pull-down and pull-up starving gates weighed alike)
 #   pump    .noise of the pump, up and dn on together at the lock point's vctrl, with bias: the output current
 #           noise, averaged by the on fraction t_reset f_ref
-#   vreg_dc the op of bias and vreg with a guess of the ring's load: the supply run's level, i_vco and vref
+#   vreg_dc the op of bias and vreg with a guess of the ring's load: the supply and pump runs' level, i_vco, vref
 #   supply  vco_vi and the ring on an ideal supply stepped -5, +5, -5 mV about it: K_s = df / dvreg, and the
 #           ring's mean current and its slope (its standing load on vreg)
 #   vreg    bias and vreg with that load: the op (vreg's level for the ring runs), H = vreg / vdd (.ac, bias's
@@ -586,18 +586,17 @@ vmvco i_vcox i_vco 0
     return body, ctl
 
 
-def pump_deck(b, vctrl, netlist_text, with_vreg=False):
+def pump_deck(b, vctrl, netlist_text, v_ring=None):
     """The pump with up and dn on together at vctrl (held by a source), bias and vco_vi as in bench model's pump
-    run (vco_vi on vreg, which the vreg block makes from the bias's vref, when with_vreg); output: the current into
+    run, vco_vi (which sinks the bias's i_vco) on an ideal source at vreg's level v_ring (None: on vdd, before the
+    ring moved to vreg; the vreg block here stopped the op at ff, doc/failures.md, Jitter); output: the current into
     vctrl through a CCVS."""
     per_dec_top = int(round(math.log10(F_TOP / F_LO) * PER_DEC))
-    vreg = instance(netlist_text, "vreg", "xvreg", {"pd": "pd", "vref": "vref", "vdd": "vdd", "vreg": "vreg",
-                                                     "vss": "0"}) if with_vreg else ""
     body = f"""vdd vdd 0 {{vdd}}
 vpd pd 0 0
 {bias_line(netlist_text)}
-{vreg}
-{vco_vi_line(netlist_text, "vcal", "i_vco", "vreg" if with_vreg else "vdd")}
+{"" if v_ring is None else f"vsup vreg 0 {v_ring:.6g}"}
+{vco_vi_line(netlist_text, "vcal", "i_vco", "vdd" if v_ring is None else "vreg")}
 * up and dn on together, as while the pfd's reset pulse overlaps
 vup up 0 {b.vdd}
 vupb upb 0 0
@@ -802,13 +801,16 @@ def measure(b, params, code, jobs, cost):
             raise BenchError(f"{run}: i_vco {out['i_vco_a'] * 1e6:.3f} uA")
         return out
 
+    # vreg's level with a guess of the ring's load: the supply run's level, and the pump run's vco_vi supply
+    vb, vc = vreg_deck(netlist_text, vctrl, (LOAD_GUESS, 0.0, 0.0), ac=False)
+    cost["noise_vreg_dc"] = run_op_retry(b, "noise_vreg_dc", "bias and vreg, op with a guess of the ring's load",
+                                         vb, vc, 0)
+    op_dc = op_values("noise_vreg_dc", ["vreg_v", "vref_v", "i_vco_a"])
+
     def supply_job():
-        """vreg's level with a guess of the ring's load, the ring's supply step there, then vreg with the ring's
-        measured load (the step again from the loaded level if it lies more than VREG_SHIFT away)."""
-        vb, vc = vreg_deck(netlist_text, vctrl, (LOAD_GUESS, 0.0, 0.0), ac=False)
-        cost["noise_vreg_dc"] = run_op_retry(b, "noise_vreg_dc", "bias and vreg, op with a guess of the ring's load",
-                                             vb, vc, 0)
-        op = op_values("noise_vreg_dc", ["vreg_v", "vref_v", "i_vco_a"])
+        """The ring's supply step at vreg_dc's level, then vreg with the ring's measured load (the step again from
+        the loaded level if it lies more than VREG_SHIFT away)."""
+        op = dict(op_dc)
         v_run = op["vreg_v"] if on_vreg else b.vdd
         for attempt in range(2):
             levels, windows, stop = supply_plan(v_run)
@@ -873,7 +875,7 @@ def measure(b, params, code, jobs, cost):
                 (sup, op, da, dn, v_ring))
 
     def pump_job():
-        pb, pc, _ = pump_deck(b, vctrl, netlist_text, with_vreg=on_vreg)
+        pb, pc, _ = pump_deck(b, vctrl, netlist_text, op_dc["vreg_v"] if on_vreg else None)
         cost["noise_pump"] = run_op_retry(b, "noise_pump", "pump .noise, up and dn on", pb, pc, 0)
         return b.data("pump_noise.dat")
 

@@ -1033,6 +1033,12 @@ time, 2026-12-20); `model@ss` is `signoff sim signoff/saved_band.toml model --co
   noise is 16.8 nV/rtHz at 1 MHz, and the supply line misses instead (8.9 ps per mV rms). Not fixed here: vreg is
   h-vreg's block; a divider far lower in resistance, or a capacitor across Rd1 that shorts its noise above the
   loop's band, and headroom at ss, are what the two figures ask for.
+- **The pump's noise run stopped at its operating point at ff with vreg in it.** Run: `make jitter-budget
+  CORNER=ff` (2026-12-21 20:03, commit 1882c6d): run noise_pump, pump, bias, vreg and vco_vi on vreg, "timestep
+  too small; trouble with node xbias.pdb" at its op, and again from vcal = vdd/2 (the retry); bench model stopped
+  after 7:28 wall and 13.2 core-minutes. Cause not bisected: the deck at ff before issue 13 (vco_vi on vdd, no
+  vreg) solved, and xbias.pdb is where the cold ff op failed before (doc/failures.md, Model bench). Fix: vreg left
+  out of that run; vco_vi, which only sinks the bias's i_vco there, on an ideal source at vreg_dc's level.
 
 ## Calibration on transistors
 

@@ -143,7 +143,7 @@ All at the corner's models, temperature, supply and R, C scale, through `$SIGNOF
 after bench model's other runs (the lock point needs the window table).
 
 - **vreg_dc**: the op of bias and vreg with a guess of the ring's load, 0.8 mA (vco_vi sinks the bias's i_vco on a
-  copy of vreg that does not load it): vreg's level for the supply run, vref and i_vco.
+  copy of vreg that does not load it): vreg's level for the supply and pump runs, vref and i_vco. Made first, alone.
 - **supply**: vco_vi and the ring (inlined, as in lead below) on an ideal supply through a 0 V probe, stepped
   -5, +5, -5 mV about that level (tanh steps of 20 ps); 1.5 ns lead, then each level's frequency from the 16 edge
   trains of r0..r7 (crossings of half the level) over 0.8 ns after 0.3 ns of settling, and its mean current over
@@ -183,7 +183,8 @@ after bench model's other runs (the lock point needs the window table).
 - **vco**: bias and vco_vi, vco_vi's supply an ideal source at vreg's loaded level, vctrl a source at the lock point
   (the .noise input), output v(vtn) - v(vtp) (the ring's pull-down and pull-up starving gates weighed alike); each
   device's output density over the run's gain refers it to vctrl.
-- **pump**: pump, bias, vreg and vco_vi (on vreg) as in bench model's pump run, up and dn held on together (as while the pfd's
+- **pump**: pump, bias and vco_vi as in bench model's pump run (vco_vi, which sinks the bias's i_vco, on an ideal
+  source at vreg_dc's level), up and dn held on together (as while the pfd's
   reset pulse overlaps), vctrl a source at the lock point; the current into vctrl through a CCVS, 10 kHz to
   10 GHz. Left out: the servo's amplifier and the dummy node's switches (with both sources on, the dummy node
   has no source and the servo runs open-loop, doc/failures.md, Jitter). Averaged by the on fraction
