@@ -11,8 +11,9 @@
 //   pump:   phi = G(s) / (1 + L) i                               low-passed, N / Icp 2 pi in band
 //   vreg:   phi = 2 pi K_s / s / (1 + L) v                        vreg's own noise at the ring's supply
 // The supply line, apart from the budget: white vdd noise of v_rms over f1 .. f2, S_vdd = v_rms^2 / (f2 - f1),
-//   through vreg's rejection H(f) = vreg / vdd and the ring's supply sensitivity K_s = df / dvreg:
-//   S_phi,supply = |2 pi K_s / s / (1 + L)|^2 |H|^2 S_vdd
+//   through vreg's rejection H(f) = vreg / vdd and the ring's supply sensitivity K_s = df / dvreg, and the direct
+//   path K_d = df / dvdd with vreg held (vco_vi's tuning outputs, the phase buffers' output stages, the bank's bits):
+//   S_phi,supply = |2 pi / s / (1 + L)|^2 |K_s H + K_d|^2 S_vdd
 // jitter = sqrt(integral of S_phi from f1 to f2) / (2 pi f0), single-sided S_phi.
 #pragma once
 
@@ -142,12 +143,13 @@ inline Budget budget(const NoiseParams& nz, const OpenLoop& ol, double temp_c, d
     shaped("vreg", [&](double x, double w) {
         return lp.freq(w, nz.ks_hz_v) * (loglog(F, nz.vreg_sv, x) + loglog(F, nz.vref_sv, x));
     });
-    // the supply line: |H|^2 read as a power law between the table's points
+    // the supply line: |K_s H + K_d|^2 (Hz/V)^2 read as a power law between the table's points
     b.svdd = nz.vdd_rms_v * nz.vdd_rms_v / (kJitterF2 - kJitterF1);
-    std::vector<double> h2;
-    for (size_t i = 0; i < F.size(); ++i) h2.push_back(nz.h_re[i] * nz.h_re[i] + nz.h_im[i] * nz.h_im[i]);
+    std::vector<double> k2;
+    for (size_t i = 0; i < F.size(); ++i)
+        k2.push_back(std::norm(nz.ks_hz_v * std::complex<double>(nz.h_re[i], nz.h_im[i]) + nz.kd_hz_v));
     b.supply.name = "supply";
-    for (double x : b.f) b.supply.sphi.push_back(lp.freq(2 * M_PI * x, nz.ks_hz_v) * loglog(F, h2, x) * b.svdd);
+    for (double x : b.f) b.supply.sphi.push_back(lp.freq(2 * M_PI * x, 1.0) * loglog(F, k2, x) * b.svdd);
     b.supply.jitter_s = jitter_s(b.f, b.supply.sphi, f0);
     b.total.assign(b.f.size(), 0.0);
     for (const auto& s : b.sources)

@@ -82,11 +82,11 @@ void jitter_rows(const Params& P, Log& log, const std::string& csv_path) {
         rej += " " + fmt("%.2f", 10 * std::log10(nz.h_re[i] * nz.h_re[i] + nz.h_im[i] * nz.h_im[i]));
     }
     log.line("jitter: the ring's supply: K_s " + fmt("%.4g", nz.ks_hz_v) + " Hz/V (" +
-             fmt("%.4f", nz.ks_hz_v / f0) + " /V of f0), Kv " + fmt("%.4g", lp.kv) + " Hz/V; vreg / vdd at 1, 10, " +
-             "30, 100 MHz (dB):" + rej);
+             fmt("%.4f", nz.ks_hz_v / f0) + " /V of f0), the direct path K_d " + fmt("%.4g", nz.kd_hz_v) +
+             " Hz/V, Kv " + fmt("%.4g", lp.kv) + " Hz/V; vreg / vdd at 1, 10, 30, 100 MHz (dB):" + rej);
     log.line("jitter_supply_ps: the supply line, apart from jitter_ps: white vdd noise of " +
              fmt("%.3g", nz.vdd_rms_v * 1e3) + " mV rms over 10 kHz .. 100 MHz (" + fmt("%.4g", b.svdd) +
-             " V^2/Hz) through vreg / vdd and K_s, shaped by 1 / (1 + L): " + fmt("%.4f", b.supply.jitter_s * 1e12) +
+             " V^2/Hz) through K_s vreg / vdd + K_d, shaped by 1 / (1 + L): " + fmt("%.4f", b.supply.jitter_s * 1e12) +
              " ps, " + fmt("%.4f", b.supply.jitter_s * 1e12 / (nz.vdd_rms_v * 1e3)) + " ps per mV rms");
     for (double fx : {1e4, 1e5, 1e6, 1e7, 1e8}) {
         std::string at = "phase noise at " + fmt("%.0f", fx) + " Hz, dBc/Hz (L = S_phi / 2):";

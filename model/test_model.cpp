@@ -499,6 +499,14 @@ void test_noise_supply() {
           "supply: twice K_s moves the line " + num(r_k) + " x, twice H " + num(r_h) + " x (both 2)");
     double r_p = line(ks, 0.1, 0).supply.jitter_s / b.supply.jitter_s;
     check(std::fabs(r_p - 1) < 1e-9, "supply: H's phase does not move the line (" + num(r_p) + ")");
+    // the direct path adds to K_s H as complex numbers: |K_s H + K_d| = |1.3e10 (0.06 - 0.08 j) + 2e8| = 1.3e9 x
+    // sqrt(0.06^2 + 0.08^2 + 2 x 0.06 x 2e8 / 1.3e10 + (2e8 / 1.3e10)^2)
+    NoiseParams nd = quiet(ks, h_re, h_im, v);
+    nd.kd_hz_v = 2e8;
+    double k_abs = std::abs(ks * std::complex<double>(h_re, h_im) + 2e8);
+    double r_d = budget(nd, weak, 125.0, f0).supply.jitter_s / b.supply.jitter_s;
+    check(std::fabs(r_d - k_abs / (ks * 0.1)) < 1e-9,
+          "supply: K_d of 0.2 GHz/V with K_s H moves the line " + num(r_d) + " x, known " + num(k_abs / (ks * 0.1)));
     // the supply line stays out of the total: here only R1 through a loop too weak to act is left in it
     bool apart = b.sources.size() == 6 && b.jitter_s < 1e-6 * b.supply.jitter_s;
     for (const auto& src : b.sources) apart = apart && src.name != "supply";

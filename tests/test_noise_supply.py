@@ -158,6 +158,9 @@ R1 outp vss 1k
 def test_instance_lines_by_port_name():
     assert noise.bias_line(NETLIST) == "xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias"
     assert noise.vco_vi_line(NETLIST, "vctrl", "i_vco", "vreg") == "xvi pd vctrl i_vco vtp vtn vreg 0 vco_vi"
+    # vco_vi with both: the tuning part's outputs on vdd, the rest on the ring's supply
+    both = NETLIST.replace("vtn vreg vss\n", "vtn vreg vdd vss\n")
+    assert noise.vco_vi_line(both, "vctrl", "i_vcox", "vreg_copy") == "xvi pd vctrl i_vcox vtp vtn vreg_copy vdd 0 vco_vi"
     # vco_vi before the ring moved to vreg: its supply port named vdd takes the same net
     old = NETLIST.replace("vtn vreg vss\n", "vtn vdd vss\n")
     assert noise.vco_vi_line(old, "vcal", "i_vco", "vdd") == "xvi pd vcal i_vco vtp vtn vdd 0 vco_vi"
@@ -218,3 +221,29 @@ def test_stage_deck_holds_the_stage_on_vreg():
     assert "vhvtn_1 vtn_1 0 0.3" in lines and "vsense0 outns_0 outn_0 0" in lines
     body, _ = noise.stage_deck(SimpleNamespace(vdd=0.665), ports, conns, "outn", points, {})
     assert body.splitlines()[0] == "vdd vdd 0 dc {vdd} ac 1"
+
+
+def test_direct_plan_and_kd():
+    """vdd stepped +10 mV with vreg held at its lo level: K_d from levels 2..4, of either sign; the crossings at
+    half the ring's swing (vreg's), not half of vdd."""
+    (vreg, starts), (vdds, starts2), windows, stop = noise.direct_plan(V0, 0.665)
+    assert starts == starts2 and len(windows) == 5 and vreg[2:] == [V0 - 5e-3] * 3
+    assert vdds == pytest.approx([0.665, 0.665, 0.665, 0.675, 0.665])
+    kd = -2.0e8
+    t = np.arange(0, stop, 0.25e-12)
+    v = np.full_like(t, vreg[0])
+    u = np.full_like(t, vdds[0])
+    for s_, a, b in zip(starts[1:], vreg[:-1], vreg[1:]):
+        v += (b - a) / 2 * (1 + np.tanh((t - s_) / (noise.T_RAMP / 2.2)))
+    for s_, a, b in zip(starts[1:], vdds[:-1], vdds[1:]):
+        u += (b - a) / 2 * (1 + np.tanh((t - s_) / (noise.T_RAMP / 2.2)))
+    f = F0 + KS * (v - V0) + kd * (u - 0.665)
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(0.5 * (f[1:] + f[:-1]) * np.diff(t))])
+    waves = [v / 2 * (1 + np.sin(phase - k * np.pi / 4)) for k in range(8)]
+    cur = I0 + G * (v - V0)
+    r = noise.supply_step(t, waves, cur, vreg[:3], windows[:3])
+    d = noise.supply_step(t, waves, cur, vdds[2:], windows[2:], swing=vreg[2], direct=True)
+    assert r["ks"] == pytest.approx(KS, rel=2e-3)
+    assert d["ks"] == pytest.approx(kd, rel=2e-2)
+    with pytest.raises(BenchError, match="does not speed up"):
+        noise.supply_step(t, waves, cur, vdds[2:], windows[2:], swing=vreg[2])

@@ -17,7 +17,8 @@
 #           noise, averaged by the on fraction t_reset f_ref
 #   vreg_dc the op of bias and vreg with a guess of the ring's load: the supply and pump runs' level, i_vco, vref
 #   supply  vco_vi and the ring on an ideal supply stepped -5, +5, -5 mV about it: K_s = df / dvreg, and the
-#           ring's mean current and its slope (its standing load on vreg)
+#           ring's mean current and its slope (its standing load on vreg); then vdd +10 mV with vreg held: K_d =
+#           df / dvdd, the direct path (vco_vi's tuning outputs, the phase buffers' output stages, the bank's bits)
 #   vreg    bias and vreg with that load: the op (vreg's level for the ring runs), H = vreg / vdd (.ac, bias's
 #           vref on the same vdd) and vreg's own noise at its output (.noise: vreg's devices and the bias's)
 # The ring runs (supply, cnode, lead, isf, stage) and vco_vi's run hold the ring's supply on an ideal source at
@@ -128,10 +129,13 @@ def bias_line(netlist_text):
 
 
 def vco_vi_line(netlist_text, vctrl, i_vco, supply):
-    """vco_vi with its supply port (vreg; vdd before the ring moved to vreg) on `supply`."""
+    """vco_vi with its ring-side supply port vreg on `supply` and its vdd port (the tuning part's outputs) on vdd;
+    before the ring moved to vreg, its one supply port vdd on `supply`."""
+    ports, _ = subckt(netlist_text, "vco_vi")
+    on_vreg = "vreg" in [p.lower() for p in ports]
     return instance(netlist_text, "vco_vi", "xvi", {"pd": "pd", "vctrl": vctrl, "i_vco": i_vco, "vtp": "vtp",
-                                                     "vtn": "vtn", "vreg": supply, "vdd": supply, "vref": "vref",
-                                                     "vss": "0"})
+                                                     "vtn": "vtn", "vreg": supply, "vdd": "vdd" if on_vreg else supply,
+                                                     "vref": "vref", "vss": "0"})
 
 
 def ring_supply_net(ring_text):
@@ -181,14 +185,18 @@ def kick_source(node, times, charges, sigma=KICK_SIGMA):
     return f"bkick 0 {node} i = " + "\n+ + ".join(terms)
 
 
-def ring_deck(b, code, vctrl, op, netlist_text, kicks=None, pd=0, levels=None):
+def ring_deck(b, code, vctrl, op, netlist_text, kicks=None, pd=0, levels=None, vdd_levels=None):
     """vco_vi and the inlined ring at (code, vctrl) with the lanes' loads; vco_vi's reference i_vco a current
     source at the bias's value and vref a source at the bias's vref (the vreg_dc run's operating point: the bias's
     37 devices left out of the long runs); the ring's supply (vreg, which vco_vi shares) an ideal source at
     vreg's level op['vreg_v'] through a 0 V probe vmsup, or stepped through `levels` ((volts, starts): the supply
-    run). With kicks (times, charges), the charge kicks into r0. Returns the body, the inlined ring's lines and
-    vco_stage's ports. pd = 1: the ring stopped (vco_vi's power-down), every stage output low."""
-    codes = "\n".join(f"vb{i} b{i} 0 {circuit.level(b.vdd, (code >> i) & 1)}" for i in range(6))
+    run); vdd_levels (volts, starts): vdd stepped through a probe vmvdd, the bank's bits following it, as the
+    logic's outputs do. With kicks (times, charges), the charge kicks into r0. Returns the body, the inlined ring's
+    lines and vco_stage's ports. pd = 1: the ring stopped (vco_vi's power-down), every stage output low."""
+    if vdd_levels is None:
+        codes = "\n".join(f"vb{i} b{i} 0 {circuit.level(b.vdd, (code >> i) & 1)}" for i in range(6))
+    else:
+        codes = "\n".join(f"bb{i} b{i} 0 v = v(vdd)*{(code >> i) & 1}" for i in range(6))
     ring_text = (ROOT / "spice" / "ring.sp").read_text()
     ring_ports, _ = subckt(ring_text, "ring")
     net = ring_supply_net(ring_text)
@@ -198,6 +206,10 @@ def ring_deck(b, code, vctrl, op, netlist_text, kicks=None, pd=0, levels=None):
     else:
         sup = circuit.steps(f"{net}_s", *levels)
     vdd_line = "vdd vdd 0 {vdd}" if net != "vdd" else ""
+    if vdd_levels is not None:
+        if net == "vdd":
+            raise BenchError("ring deck: vdd stepped apart from the ring's supply, but the ring is on vdd")
+        vdd_line = circuit.steps("vdd_s", *vdd_levels) + "\nvmvdd vdd_s vdd 0"
     body = f"""{vdd_line}
 * the ring's supply (vco_vi's too), ideal, through a probe of its current
 {sup}
@@ -230,6 +242,20 @@ def supply_plan(v0, step=SUPPLY_STEP, lead=T_LEAD, settle=T_SUPPLY_SETTLE, meas=
     return (volts, starts), windows, t
 
 
+def direct_plan(v0, vdd, step=SUPPLY_STEP, lead=T_LEAD, settle=T_SUPPLY_SETTLE, meas=T_SUPPLY_MEAS):
+    """The supply run with vdd's own step after vreg's: vreg v0 - step, v0 + step, v0 - step, then held at v0 - step
+    while vdd goes to vdd + 2 step and back: five levels. Returns (vreg volts, starts), (vdd volts, starts), the
+    measuring windows and the stop time; levels 0..2 give K_s, levels 2..4 the direct path K_d = df / dvdd."""
+    starts, windows, t = [], [], 0.0
+    for k in range(5):
+        starts.append(t)
+        t += (lead if k == 0 else settle) + meas
+        windows.append((t - meas, t - (T_RAMP if k < 4 else 0.0)))
+    vreg = [v0 - step, v0 + step, v0 - step, v0 - step, v0 - step]
+    vdds = [vdd, vdd, vdd, vdd + 2 * step, vdd]
+    return (vreg, starts), (vdds, starts), windows, t
+
+
 def window_mean(t, y, t_a, t_b):
     """The mean of a sampled y over [t_a, t_b] (trapezoid on its own points, the ends interpolated)."""
     t, y = np.asarray(t, float), np.asarray(y, float)
@@ -239,25 +265,27 @@ def window_mean(t, y, t_a, t_b):
     return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)) / (t_b - t_a))
 
 
-def supply_step(t, waves, current, volts, windows, run="noise_supply"):
+def supply_step(t, waves, current, volts, windows, run="noise_supply", swing=None, direct=False):
     """The ring's frequency and mean supply current at each level of the supply run: f from the 16 edge trains
-    of the eight ring nodes in the level's window (crossings of half the level), the current averaged over the
-    whole periods of r0 (waves[0]) in that window. With levels lo, hi, lo: K_s = df/dv and g = dI/dv from hi
-    against the mean of the two lo levels (a slow drift of the ring cancels), f and I at the middle voltage.
-    Returns dict(ks, g, f_mid, i_mid, v_mid, f, i)."""
+    of the eight ring nodes in the level's window (crossings of half the ring's swing: the level itself, or
+    `swing` when another supply is stepped), the current averaged over the whole periods of r0 (waves[0]) in that
+    window. With levels lo, hi, lo: K_s = df/dv and g = dI/dv from hi against the mean of the two lo levels (a slow
+    drift of the ring cancels), f and I at the middle voltage. direct: the stepped supply is vdd (K_d, of either
+    sign). Returns dict(ks, g, f_mid, i_mid, v_mid, f, i)."""
     if len(volts) != 3 or len(windows) != 3 or not volts[0] == volts[2] < volts[1]:
         raise BenchError(f"run {run}: the levels are not lo, hi, lo: {volts}")
     fs, cur = [], []
     for v, (lo, hi) in zip(volts, windows):
-        fs.append(frequency_short(t, waves, v / 2, lo, hi, run, f"the ring at a supply of {v:.4f} V"))
-        r = rises(t, waves[0], v / 2, lo, hi)
+        half = (swing if swing is not None else v) / 2
+        fs.append(frequency_short(t, waves, half, lo, hi, run, f"the ring at a supply of {v:.4f} V"))
+        r = rises(t, waves[0], half, lo, hi)
         if len(r) < 2:
             raise BenchError(f"run {run}: r0 has {len(r)} rising edges between {lo * 1e9:.3f} and {hi * 1e9:.3f} ns")
         cur.append(window_mean(t, current, r[0], r[-1]))
     dv = volts[1] - volts[0]
     f_lo, i_lo = 0.5 * (fs[0] + fs[2]), 0.5 * (cur[0] + cur[2])
     ks, g = (fs[1] - f_lo) / dv, (cur[1] - i_lo) / dv
-    if not ks > 0:
+    if not direct and not ks > 0:
         raise BenchError(f"run {run}: the ring does not speed up with its supply (df/dv {ks:.4g} Hz/V)")
     if not min(cur) > 0:
         raise BenchError(f"run {run}: the ring's supply current {min(cur) * 1e6:.3f} uA is not a load")
@@ -813,14 +841,23 @@ def measure(b, params, code, jobs, cost):
         op = dict(op_dc)
         v_run = op["vreg_v"] if on_vreg else b.vdd
         for attempt in range(2):
-            levels, windows, stop = supply_plan(v_run)
-            body, _, _ = ring_deck(b, code, vctrl, op, netlist_text, levels=levels)
+            if on_vreg:
+                levels, vdd_levels, windows, stop = direct_plan(v_run, b.vdd)
+            else:
+                (levels, windows, stop), vdd_levels = supply_plan(v_run), None
+            body, _, _ = ring_deck(b, code, vctrl, op, netlist_text, levels=levels, vdd_levels=vdd_levels)
             vec = [f"v(r{k})" for k in range(8)] + ["i(vmsup)"]
             cost["noise_supply"] = cost.get("noise_supply", 0.0) + run_op_retry(
-                b, "noise_supply", f"ring on its supply stepped -5, +5, -5 mV about {v_run:.4f} V", body,
-                b.control(stop, tmax_isf(b.vdd), vec, "supply.dat"), stop)
+                b, "noise_supply", f"ring on its supply stepped -5, +5, -5 mV about {v_run:.4f} V, then vdd +10 mV",
+                body, b.control(stop, tmax_isf(b.vdd), vec, "supply.dat"), stop)
             d = b.data("supply.dat")
-            sup = supply_step(d["time"], [d[f"v(r{k})"] for k in range(8)], d["i(vmsup)"], levels[0], windows)
+            waves = [d[f"v(r{k})"] for k in range(8)]
+            sup = supply_step(d["time"], waves, d["i(vmsup)"], levels[0][:3], windows[:3])
+            sup["kd"] = 0.0
+            if vdd_levels is not None:
+                dire = supply_step(d["time"], waves, d["i(vmsup)"], vdd_levels[0][2:], windows[2:],
+                                   swing=levels[0][2], direct=True)
+                sup["kd"], sup["f_direct"] = dire["ks"], dire["f"]
             if not on_vreg:
                 b.note("noise: the ring is on vdd (no vreg port): vreg's load and H with the ring as it is")
             vb, vc = vreg_deck(netlist_text, vctrl, (sup["i_mid"], sup["g"], sup["v_mid"]))
@@ -840,6 +877,9 @@ def measure(b, params, code, jobs, cost):
                + " / ".join(f"{x * 1e6:.2f}" for x in sup["i"]) + f" uA: K_s {sup['ks'] / 1e9:.4f} GHz/V "
                f"(df/f {sup['ks'] / sup['f_mid']:.4f} /V at {sup['f_mid'] / 1e9:.5f} GHz), load {sup['i_mid'] * 1e6:.2f} uA, "
                f"slope {sup['g'] * 1e6:.2f} uA/V; vreg with it {op['vreg_v']:.5f} V, vref {op['vref_v']:.5f} V")
+        if "f_direct" in sup:
+            b.note(f"noise supply: vdd +10 mV with vreg held: " + " / ".join(f"{x / 1e9:.5f}" for x in sup["f_direct"])
+                   + f" GHz: K_d {sup['kd'] / 1e9:+.4f} GHz/V ({sup['kd'] / sup['f_mid']:+.4f} /V), the direct path")
         return sup, op, b.data("vreg_ac.dat"), b.data("vreg_noise.dat")
 
     def isf_job():
@@ -963,7 +1003,7 @@ def measure(b, params, code, jobs, cost):
         "vctrl_v2_hz": {"vcovi": [float(x) for x in s_vco], "bias": [float(x) for x in s_bias_v]},
         "pump_a2_hz": {"cp": [float(x) for x in s_cp], "bias": [float(x) for x in s_bias_i]},
         "pump_on_fraction": d_on,
-        "supply": {"ks_hz_v": sup["ks"], "f_supply_run_hz": sup["f_mid"], "v_supply_run_v": sup["v_mid"],
+        "supply": {"ks_hz_v": sup["ks"], "kd_hz_v": sup["kd"], "f_supply_run_hz": sup["f_mid"], "v_supply_run_v": sup["v_mid"],
                    "i_load_a": sup["i_mid"], "g_load_s": sup["g"], "vreg_v": vop["vreg_v"], "vref_v": vop["vref_v"],
                    "ring_supply_v": v_ring, "on_vreg": bool(on_vreg), "vdd_rms_v": VDD_RMS,
                    "h_re": [float(x) for x in hv.real], "h_im": [float(x) for x in hv.imag]},

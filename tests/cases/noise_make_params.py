@@ -24,8 +24,8 @@ noise = {
              "flicker_rad2_hz": ring_flicker},
     "vctrl_v2_hz": {"vcovi": [2.5e-15 * (1 + 1e6 / f) for f in F], "bias": [1e-18 * (1 + 1e5 / f) for f in F]},
     "pump_a2_hz": {"cp": [2e-25 * (1 + 1e5 / f) for f in F], "bias": [1e-26 for f in F]},
-    # the ring's supply: K_s 2.6 /V of 5 GHz; H = vreg / vdd, -26 dB at dc rising to -20 dB near 30 MHz
-    "supply": {"ks_hz_v": 1.3e10, "vdd_rms_v": 1e-3,
+    # the ring's supply: K_s 2.6 /V of 5 GHz, a direct path K_d of 0.03 /V; H = vreg / vdd, -26 dB at dc rising to -20 dB near 30 MHz
+    "supply": {"ks_hz_v": 1.3e10, "kd_hz_v": 1.5e8, "vdd_rms_v": 1e-3,
                "h_re": [(0.05 * (1 + 1j * f / 15e6) / (1 + 1j * f / 60e6)).real for f in F],
                "h_im": [(0.05 * (1 + 1j * f / 15e6) / (1 + 1j * f / 60e6)).imag for f in F]},
     # vreg's own output noise: 4 and 3 nV/rtHz white, flicker corners at 100 kHz and 1 MHz
