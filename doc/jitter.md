@@ -124,7 +124,7 @@ On vdd, q_max was C(r0) vdd. The same bench at ss on this branch before the merg
 | charge pump (`cp`) | .noise of the pump with up and dn on together at the lock point's vctrl, output current into vctrl, averaged by the on fraction | a current into vctrl | 2 pi Kv Z(s) / s / (1 + L): low-passed, 2 pi N / Icp in band |
 | R1 (`r1`) | 4 k T R1, R1 and T from the parameter file | a voltage in series with R1: C1 / (C1 + C2) / (1 + s tp) at vctrl | as vco_vi |
 | vreg (`vreg`) | .noise of bias and vreg at vreg's output with the ring's standing load: vreg's devices and the bias's (vref) | a voltage on the ring's supply (vco_vi's too) | 2 pi K_s / s / (1 + L): as vco_vi with K_s for Kv |
-| supply line (`supply`, not in jitter_ps) | white vdd noise, (1 mV)^2 / (100 MHz - 10 kHz) = 1.0e-14 V^2/Hz, through H = vreg / vdd (.ac of bias and vreg, bias's vref on the same vdd, the ring's standing load) | a voltage on the ring's supply, H S_vdd | as vreg: \|2 pi K_s / s / (1 + L)\|^2 \|H\|^2 S_vdd |
+| supply line (`supply`, not in jitter_ps) | white vdd noise, (1 mV)^2 / (100 MHz - 10 kHz) = 1.0e-14 V^2/Hz, through H = vreg / vdd (.ac of bias and vreg, bias's vref on the same vdd, the ring's standing load) and the direct path K_d | a voltage on the ring's supply, H S_vdd, and vdd itself on vco_vi's tuning outputs, the phase buffers' output stages and the bank's bits | \|2 pi / s / (1 + L)\|^2 \|K_s H + K_d\|^2 S_vdd |
 
 L(s) = Icp Kv Z(s) / (N s) exp(-s T/2), Z(s) = (1 + s R1 C1) / (s (C1 + C2)(1 + s tp)), tp = R1 C1 C2 / (C1 + C2):
 the open loop of rows bw_min_mhz and pm_min_deg (model/loop.hpp, OpenLoop), taken at the N = 20 lock point of
@@ -135,7 +135,10 @@ points (model/noise.hpp).
 
 K_s = df / dvreg is the ring's frequency per volt of its supply at the N = 20 lock point (code, vctrl), with vco_vi,
 the stages, the tap buffers and the phase buffers' first stages on that supply, as in the IP; the bias (i_vco, vref)
-held. 1 / (1 + L) = 1 - T is the loop's high-pass that every oscillator source sees.
+held. K_d = df / dvdd with vreg held is the path that passes vreg by: since h-ring's e210468 the tuning part of
+vco_vi has its output devices on vdd, and the phase buffers' output stages and the bank's bits (the logic's
+outputs) are on vdd too. The line adds the two as complex numbers, K_s H + K_d, as they act on one vdd. 1 / (1 + L)
+= 1 - T is the loop's high-pass that every oscillator source sees.
 
 ## The runs (bench/sb/noise.py)
 
@@ -148,7 +151,8 @@ after bench model's other runs (the lock point needs the window table).
   -5, +5, -5 mV about that level (tanh steps of 20 ps); 1.5 ns lead, then each level's frequency from the 16 edge
   trains of r0..r7 (crossings of half the level) over 0.8 ns after 0.3 ns of settling, and its mean current over
   r0's whole periods there. K_s = (f_hi - mean f_lo) / 10 mV and the load's slope g = dI/dv the same way (the two
-  lo levels cancel a slow drift of the ring); the ring's mean current I0 at the middle. 4.5 ns.
+  lo levels cancel a slow drift of the ring); the ring's mean current I0 at the middle. Then, vreg held at its lo
+  level, vdd +10 mV and back (the bank's bits following vdd): K_d the same way. Five levels, 6.7 ns.
 - **vreg**: bias and vreg with the ring's standing load, a noiseless B source drawing I0 + g (v(vreg) - v0): the op
   (vreg's loaded level, which every ring run below holds on an ideal source), the .ac from vdd to vreg (H, complex,
   on the budget's 41 points, the bias's vref on the same vdd) and the .noise at vreg's output (vreg's devices and
@@ -218,6 +222,7 @@ them too when the section is there.
 | `noise.pump_a2_hz.cp`, `.bias` | A^2/Hz | current into vctrl, averaged by the on fraction |
 | `noise.pump_on_fraction` | - | t_reset f_ref |
 | `noise.supply.ks_hz_v` | Hz/V | K_s = df / dvreg at the lock point (run supply) |
+| `noise.supply.kd_hz_v` | Hz/V | K_d = df / dvdd with vreg held, the direct path (run supply) |
 | `noise.supply.h_re`, `h_im` | - | H = vreg / vdd on `noise.f_hz` (run vreg, .ac) |
 | `noise.supply.vdd_rms_v` | V rms | the supply line's white vdd noise over 10 kHz .. 100 MHz (1 mV) |
 | `noise.supply.i_load_a`, `g_load_s`, `v_supply_run_v`, `f_supply_run_hz`, `vreg_v`, `vref_v`, `ring_supply_v`, `on_vreg` | A, S, V, Hz, V, V, V, - | the ring's standing load, the supply run's level and frequency, vreg's loaded level, vref, the ring runs' supply (not used by the model) |
@@ -272,10 +277,10 @@ figures to the last digit. tt and ff left out: 78 to 83 s of noise runs a corner
 
 ## Not in the budget
 
-- Supply paths that pass vreg by: the bias stays on vdd, so vdd moves i_vco (into vco_vi), vcal and the pump's
-  i_cp and i_amp directly; the phase buffers' output stages (after the ring node). The supply line counts vdd
-  only through vreg / vdd (the bias's vref on the same vdd is inside H) and K_s; bench osc_supply measures the
-  whole path at dc.
+- Supply paths through the bias: it stays on vdd, so vdd moves i_vco (into vco_vi), vcal and the pump's i_cp and
+  i_amp; the supply run holds i_vco as a current source. The supply line counts vdd through vreg / vdd (the bias's
+  vref on the same vdd is inside H) with K_s, and through K_d (vco_vi's tuning outputs, the phase buffers' output
+  stages, the bank's bits); bench osc_supply measures the whole path at dc.
 - The correlation of the bias's noise through vref (in `jitter_vreg_ps`) with the same devices' noise through
   i_vco and i_cp (in `jitter_bias_ps`): the two are added as if independent.
 - The ring's own capacitance on vreg and its current's ripple at the ring's frequency (the standing load is its
