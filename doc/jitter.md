@@ -239,14 +239,14 @@ runs:
 | run | bench model: wall | bench model: core | noise runs: core | the new runs: core |
 |---|---|---|---|---|
 | before: model@ss 19:12, commit 1a96bc7 (the ring on vdd) | 3 min 26 s | 5.80 core-min | 36.8 s | - |
-| after: model@ss 19:29, commit d0b403b (the ring on vreg) | 5 min 37 s | 8.91 core-min | 65.5 s | 17.2 s = 0.29 core-min |
+| model@ss 19:29, commit d0b403b (the ring on vreg's first cut) | 5 min 37 s | 8.91 core-min | 65.5 s | 17.2 s = 0.29 core-min |
+| after: model@ss 20:18, commit 5e7310c (the merged tree) | 4 min 48 s | 8.08 core-min | 60.4 s | 14.9 s = 0.25 core-min |
 
-After, by run (s of CPU): noise_isf 36.7, noise_supply 7.9 + 7.3, noise_pump 6.1, noise_lead 3.4, noise_vreg 0.8 +
-0.9, noise_cnode 1.1, noise_vco 0.6, noise_stage 0.4, noise_vreg_dc 0.3. The supply and vreg runs were made twice
-there (vreg_dc had no load and put vreg at vdd: doc/failures.md, Jitter); with the 0.8 mA guess since, the new runs
-are one supply run (4.5 ns, about 8 s) and two ops with one .ac and one .noise (about 1.2 s): about 0.15
-core-minutes at ss. The rest of the growth is the ring on vreg and the machine's load: the vcal and window runs
-took 52 / 46 / 87 / 56 s before and 88 / 78 / 103 / 95 s after, noise_isf 28.7 and 36.7 s.
+After, by run (s of CPU): noise_isf 35.3, noise_supply 13.0 (6.7 ns with vdd's own step), noise_lead 4.2,
+noise_pump 3.2, noise_cnode 2.1, noise_vreg_dc 1.0, noise_vreg 0.9, noise_stage 0.4, noise_vco 0.3. At 19:29 the
+supply and vreg runs were made twice (vreg_dc had no load and put vreg at vdd: doc/failures.md, Jitter); with the
+0.8 mA guess since, they run once. The rest of the growth is the ring on vreg and the machine's load (the other
+helpers' runs): the vcal and window runs took 52 / 46 / 87 / 56 s before, 88 / 78 / 103 / 95 s at 19:29 and 73 / 60 / 120 / 83 s after.
 
 **Earlier.** `signoff sim signoff/saved_band.toml model --corner C`, 2026-12-20, on this machine while other runs shared it
 (load average 5 to 10 on 8 cores); wall and core (user + sys of the whole `signoff sim`) from `/usr/bin/time -v`,
