@@ -24,60 +24,70 @@ PARAMS=RUN/params.json` (model/plot_noise.py) draws the phase noise by source fr
 
 ### The ring on vreg (issue 13)
 
-Run **model@ss 19:29**: bench model at ss on this branch with h-vreg's first cut of vreg and h-ring's ring on vreg
-merged (commit d0b403b), `signoff sim signoff/saved_band.toml model --corner ss --out build/model-ss-merged`,
-2026-12-21 19:29 to 19:35 UTC (parameters stamped 19:33), the machine shared with the other helpers' runs. Every
-figure is `model.NAME` of that run or a line of its model.log and sbmodel_jitter.log. At tt, `make jitter-budget
-CORNER=tt` (19:35) stopped in bench model's vcal runs before the noise runs: "f does not fall with the code" (f(31)
-3.8367 GHz, f(32) 3.8442 GHz on the re-sized bank at tt), so no tt column.
+Runs, 2026-12-21 UTC, on this branch with h-vreg's and h-ring's work merged, the machine shared with the other
+helpers' runs; every figure is `model.NAME` of the run or a line of its model.log and sbmodel_jitter.log:
 
-| figure | ss | unit | row |
-|---|---|---|---|
-| jitter_ps, 10 kHz .. 100 MHz (vreg's own noise in it) | **3.358** | ps rms | at most 4 at ss: met; stretch 3: missed |
-| jitter_ring_ps (ring devices through the ISF) | 2.194 | ps | |
-| jitter_vcovi_ps (vco_vi) | 1.488 | ps | |
-| jitter_vreg_ps (vreg's own noise through K_s) | 1.931 | ps | |
-| jitter_cp_ps (charge pump, an overestimate) | 0.530 | ps | |
-| jitter_r1_ps (R1) | 0.442 | ps | |
-| jitter_bias_ps (bias, both paths) | 0.208 | ps | |
-| share of the variance: ring / vco_vi / vreg / cp / R1 / bias | 43 / 20 / 33 / 2 / 2 / 0 | % | |
-| **jitter_supply_ps: 1 mV rms of white vdd noise, not in jitter_ps** | **8.921** | ps per mV rms | at most 1.5 at ss: **missed** |
-| K_s = df / dvreg at the lock point; over f | 10.586; 2.110 | GHz/V; /V | |
-| vreg / vdd (ac, the ring's load) at 1, 10, 30, 100 MHz | -2.26, -5.78, -13.60, -23.33 | dB | (bench vreg's row: at least 20 dB, 1 to 100 MHz) |
-| vreg's output noise at 100 kHz, 1 MHz, 10 MHz: its devices; the bias's (vref) | 18.1, 16.8, 11.1; 1.59, 0.16, 0.01 | nV/rtHz | (at most about 5, issue 13) |
-| vreg's loaded level; vref | 0.6071; 0.5367 | V | |
-| the ring's standing load on vreg: current, slope | 815.8, 2.686 | uA, mS | |
-| lock point: code, vctrl (noise runs) | 6, 0.3237 | -, V | |
-| ring in the isf run | 5.01583 | GHz | |
-| loop at the lock point: fc, margin | 8.509, 61.3 | MHz, deg | |
-| Gamma rms, dc (of r0, 16 phases) | 0.225, +0.002 | | |
-| C(r0) (stopped ring, 1 GHz), q_max = C(r0) vreg | 5.57, 3.38 | fF, fC | |
-| linearity: +-0.5 against +-0.25 fC, of the peak | 4.2 | % | |
-| residual of the settled edges | 0.017 | ps rms | |
-| pump on fraction t_reset f_ref | 1.38 | % | |
-| ring free-running, L(1 MHz) | -80.0 | dBc/Hz | |
-| total, L(1 MHz) / L(10 MHz) | -97.4 / -96.0 | dBc/Hz | |
-| supply line, L(1 MHz) / L(10 MHz) | -87.6 / -87.6 | dBc/Hz | |
+- **ss: model@ss 20:18**, commit 5e7310c (h-vreg's vreg redesign b91983e, h-ring's e210468: vco_vi's tuning outputs
+  on vdd, the lpf re-centred), `signoff sim signoff/saved_band.toml model --corner ss --out build/model-ss-final`,
+  20:18 to 20:23 (parameters stamped 20:21).
+- **tt: make jitter-budget CORNER=tt**, 20:24 to 20:31 (parameters stamped 20:29), commit 8c18d6e (5e7310c and
+  doc/jitter.md only).
+- **ss, vreg's first cut: model@ss 19:29**, commit d0b403b (h-vreg's 4f565d6 and h-ring's abf17df), 19:29 to 19:35,
+  before K_d was measured (the line there is K_s H alone).
+- ff: see below the table.
 
-Against the ring on vdd (model@ss 19:12 on this branch before the merges, below the next table), the ring's term
-rose 1.992 -> 2.194 ps (its swing is vreg's 0.607 V: q_max 4.54 -> 3.38 fC) and vco_vi's 1.333 -> 1.488 ps; vreg's
-own noise, 17 nV/rtHz at 1 MHz from its devices, is a third of the variance. The supply line misses its row by a
-factor of 6: this first cut of vreg rejects 2 to 6 dB from 1 to 10 MHz, where 1 / (1 + L) lets the ring's supply
-through, against the 20 dB that bench vreg's row asks (issue 13, item 4). Both hang on vreg's design, not on the
-budget's method.
+| figure | tt | **ss** | ss, vreg's first cut | unit | row |
+|---|---|---|---|---|---|
+| jitter_ps, 10 kHz .. 100 MHz (vreg's own noise in it) | 8.530 | **8.203** | 3.358 | ps rms | at most 4 at ss: **missed** (met at 19:29) |
+| jitter_vreg_ps (vreg's own noise through K_s) | 8.236 | 7.721 | 1.931 | ps | |
+| jitter_ring_ps (ring devices through the ISF) | 1.812 | 2.221 | 2.194 | ps | |
+| jitter_vcovi_ps (vco_vi) | 1.158 | 1.478 | 1.488 | ps | |
+| jitter_cp_ps (charge pump, an overestimate) | 0.420 | 0.549 | 0.530 | ps | |
+| jitter_r1_ps (R1) | 0.335 | 0.456 | 0.442 | ps | |
+| jitter_bias_ps (bias, both paths) | 0.165 | 0.211 | 0.208 | ps | |
+| share of the variance: vreg / ring / vco_vi / cp / R1 / bias | 93 / 5 / 2 / 0 / 0 / 0 | 89 / 7 / 3 / 0 / 0 / 0 | 33 / 43 / 20 / 2 / 2 / 0 | % | |
+| **jitter_supply_ps: 1 mV rms of white vdd noise, not in jitter_ps** | 0.430 | **1.163** | 8.921 | ps per mV rms | at most 1.5 at ss: **met** (missed at 19:29) |
+| K_s = df / dvreg at the lock point; over f | 13.727; 2.747 | 10.927; 2.191 | 10.586; 2.110 | GHz/V; /V | |
+| K_d = df / dvdd with vreg held (the direct path) | +0.028 | +0.115 | not measured | GHz/V | |
+| vreg / vdd (ac, the ring's load) at 1, 10, 30, 100 MHz | -34.8, -34.8, -35.0, -35.7 | -23.7, -24.1, -26.3, -30.1 | -2.3, -5.8, -13.6, -23.3 | dB | (bench vreg's row: at least 20 dB at ss) |
+| vreg's output noise at 100 kHz, 1 MHz, 10 MHz (its devices and the bias's) | 52.1, 39.2, 38.8 | 61.0, 51.3, 48.6 | 18.2, 16.8, 11.1 | nV/rtHz | (about 8 would match vco_vi's term) |
+| vreg's loaded level; vref | 0.5727; 0.2973 | 0.5843; 0.2980 | 0.6071; 0.5367 | V | |
+| the ring's standing load on vreg: current, slope | 798.0, 3.454 | 651.5, 2.475 | 815.8, 2.686 | uA, mS | |
+| lock point: code, vctrl (noise runs) | 15, 0.3638 | 5, 0.2957 | 6, 0.3237 | -, V | |
+| ring in the isf run | 4.99817 | 4.99657 | 5.01583 | GHz | |
+| loop at the lock point: fc, margin | 8.929, 61.2 | 9.649, 59.8 | 8.509, 61.3 | MHz, deg | |
+| Gamma rms, dc (of r0, 16 phases) | 0.225, +0.002 | 0.221, +0.002 | 0.225, +0.002 | | |
+| C(r0) (stopped ring, 1 GHz), q_max = C(r0) vreg | 7.06, 4.05 | 5.20, 3.04 | 5.57, 3.38 | fF, fC | |
+| linearity: +-0.5 against +-0.25 fC, of the peak | 2.6 | 3.6 | 4.2 | % | |
+| residual of the settled edges | 0.008 | 0.017 | 0.017 | ps rms | |
+| pump on fraction t_reset f_ref | 1.04 | 1.38 | 1.38 | % | |
+| ring free-running, L(1 MHz) | -81.3 | -79.5 | -80.0 | dBc/Hz | |
+| total, L(1 MHz) / L(10 MHz) | -93.4 / -87.8 | -91.5 / -87.8 | -97.4 / -96.0 | dBc/Hz | |
+| supply line, L(1 MHz) / L(10 MHz) | -119.5 / -113.8 | -108.6 / -104.7 | -87.6 / -87.6 | dBc/Hz | |
+
+The two cuts of vreg trade one row for the other. The first sat near dropout at ss (vreg / vdd -2 to -6 dB from 1 to
+10 MHz, where 1 / (1 + L) passes the ring's supply): the supply line missed by a factor of 6, and its own noise
+(17 nV/rtHz) was a third of the variance. The redesign rejects 24 dB at ss and 35 dB at tt and meets the supply
+line, but puts 39 to 51 nV/rtHz of its own on the ring's supply, amplified 1.94 times from its divider's tap
+(doc/failures.md, Jitter): with K_s 6.4 times Kv at ss, that alone is 7.7 ps, and jitter_ps misses the locked 4 ps
+row. The ring's own term rose 1.992 -> 2.221 ps against the ring on vdd (its swing is vreg's 0.584 V: q_max 4.54 ->
+3.04 fC at ss) and vco_vi's 1.333 -> 1.478 ps. K_d, the path that passes vreg by, is 1 % of K_s at ss, a sixth of
+K_s |H| near the loop's crossing; it is the least certain figure of the line: a 10 mV step moved the ring 1.15 MHz
+at ss, while its two lo levels differ by 0.78 MHz (a drift, taken out as a straight line). Both misses hang on
+vreg's design, not on the budget's method.
 
 ![phase noise by source at ss](plots/phase_noise_ss.png)
 
-L(f) = S_phi / 2 by source at ss (model@ss 19:29; sbmodel jitter's log), dBc/Hz; the supply line is not in the
+L(f) = S_phi / 2 by source at ss (model@ss 20:18; sbmodel jitter's log), dBc/Hz; the supply line is not in the
 total:
 
 | offset | ring | vco_vi | vreg | bias | cp | R1 | total | ring free-running | supply line |
 |---|---|---|---|---|---|---|---|---|---|
-| 10 kHz | -131.1 | -126.6 | -133.8 | -103.3 | -107.1 | -154.9 | -101.8 | -29.7 | -126.1 |
-| 100 kHz | -118.7 | -116.1 | -118.7 | -116.7 | -111.1 | -134.9 | -108.2 | -57.2 | -106.2 |
-| 1 MHz | -102.8 | -104.5 | -100.8 | -119.0 | -110.7 | -116.3 | -97.4 | -80.0 | -87.6 |
-| 10 MHz | -99.7 | -103.2 | -100.9 | -120.1 | -112.0 | -113.1 | -96.0 | -100.4 | -87.6 |
-| 100 MHz | -120.3 | -124.0 | -139.1 | -150.6 | -141.9 | -142.9 | -118.7 | -120.4 | -125.7 |
+| 10 kHz | -132.3 | -128.1 | -115.9 | -104.6 | -108.4 | -155.3 | -102.8 | -29.7 | -147.1 |
+| 100 kHz | -119.6 | -117.6 | -109.1 | -117.0 | -111.4 | -135.3 | -106.1 | -57.0 | -127.2 |
+| 1 MHz | -103.5 | -105.6 | -92.1 | -119.5 | -111.1 | -116.8 | -91.5 | -79.5 | -108.6 |
+| 10 MHz | -99.6 | -103.2 | -88.3 | -119.8 | -111.6 | -112.8 | -87.8 | -99.9 | -104.7 |
+| 100 MHz | -119.7 | -123.5 | -114.4 | -150.4 | -141.0 | -142.1 | -112.9 | -119.9 | -130.1 |
 
 ### The ring on vdd (before issue 13)
 
