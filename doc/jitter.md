@@ -34,38 +34,39 @@ helpers' runs; every figure is `model.NAME` of the run or a line of its model.lo
   doc/jitter.md only).
 - **ss, vreg's first cut: model@ss 19:29**, commit d0b403b (h-vreg's 4f565d6 and h-ring's abf17df), 19:29 to 19:35,
   before K_d was measured (the line there is K_s H alone).
-- ff: see below the table.
+- **ff: make jitter-budget CORNER=ff**, 20:31 to 20:41 (parameters stamped 20:39), commit 08ad471 (5e7310c and
+  docs only).
 
-| figure | tt | **ss** | ss, vreg's first cut | unit | row |
-|---|---|---|---|---|---|
-| jitter_ps, 10 kHz .. 100 MHz (vreg's own noise in it) | 8.530 | **8.203** | 3.358 | ps rms | at most 4 at ss: **missed** (met at 19:29) |
-| jitter_vreg_ps (vreg's own noise through K_s) | 8.236 | 7.721 | 1.931 | ps | |
-| jitter_ring_ps (ring devices through the ISF) | 1.812 | 2.221 | 2.194 | ps | |
-| jitter_vcovi_ps (vco_vi) | 1.158 | 1.478 | 1.488 | ps | |
-| jitter_cp_ps (charge pump, an overestimate) | 0.420 | 0.549 | 0.530 | ps | |
-| jitter_r1_ps (R1) | 0.335 | 0.456 | 0.442 | ps | |
-| jitter_bias_ps (bias, both paths) | 0.165 | 0.211 | 0.208 | ps | |
-| share of the variance: vreg / ring / vco_vi / cp / R1 / bias | 93 / 5 / 2 / 0 / 0 / 0 | 89 / 7 / 3 / 0 / 0 / 0 | 33 / 43 / 20 / 2 / 2 / 0 | % | |
-| **jitter_supply_ps: 1 mV rms of white vdd noise, not in jitter_ps** | 0.430 | **1.163** | 8.921 | ps per mV rms | at most 1.5 at ss: **met** (missed at 19:29) |
-| K_s = df / dvreg at the lock point; over f | 13.727; 2.747 | 10.927; 2.191 | 10.586; 2.110 | GHz/V; /V | |
-| K_d = df / dvdd with vreg held (the direct path) | +0.028 | +0.115 | not measured | GHz/V | |
-| vreg / vdd (ac, the ring's load) at 1, 10, 30, 100 MHz | -34.8, -34.8, -35.0, -35.7 | -23.7, -24.1, -26.3, -30.1 | -2.3, -5.8, -13.6, -23.3 | dB | (bench vreg's row: at least 20 dB at ss) |
-| vreg's output noise at 100 kHz, 1 MHz, 10 MHz (its devices and the bias's) | 52.1, 39.2, 38.8 | 61.0, 51.3, 48.6 | 18.2, 16.8, 11.1 | nV/rtHz | (about 8 would match vco_vi's term) |
-| vreg's loaded level; vref | 0.5727; 0.2973 | 0.5843; 0.2980 | 0.6071; 0.5367 | V | |
-| the ring's standing load on vreg: current, slope | 798.0, 3.454 | 651.5, 2.475 | 815.8, 2.686 | uA, mS | |
-| lock point: code, vctrl (noise runs) | 15, 0.3638 | 5, 0.2957 | 6, 0.3237 | -, V | |
-| ring in the isf run | 4.99817 | 4.99657 | 5.01583 | GHz | |
-| loop at the lock point: fc, margin | 8.929, 61.2 | 9.649, 59.8 | 8.509, 61.3 | MHz, deg | |
-| Gamma rms, dc (of r0, 16 phases) | 0.225, +0.002 | 0.221, +0.002 | 0.225, +0.002 | | |
-| C(r0) (stopped ring, 1 GHz), q_max = C(r0) vreg | 7.06, 4.05 | 5.20, 3.04 | 5.57, 3.38 | fF, fC | |
-| linearity: +-0.5 against +-0.25 fC, of the peak | 2.6 | 3.6 | 4.2 | % | |
-| residual of the settled edges | 0.008 | 0.017 | 0.017 | ps rms | |
-| pump on fraction t_reset f_ref | 1.04 | 1.38 | 1.38 | % | |
-| ring free-running, L(1 MHz) | -81.3 | -79.5 | -80.0 | dBc/Hz | |
-| total, L(1 MHz) / L(10 MHz) | -93.4 / -87.8 | -91.5 / -87.8 | -97.4 / -96.0 | dBc/Hz | |
-| supply line, L(1 MHz) / L(10 MHz) | -119.5 / -113.8 | -108.6 / -104.7 | -87.6 / -87.6 | dBc/Hz | |
+| figure | tt | **ss** | ff | ss, vreg's first cut | unit | row |
+|---|---|---|---|---|---|---|
+| jitter_ps, 10 kHz .. 100 MHz (vreg's own noise in it) | 8.530 | **8.203** | 6.934 | 3.358 | ps rms | at most 4 at ss: **missed** (met at 19:29) |
+| jitter_vreg_ps (vreg's own noise through K_s) | 8.236 | 7.721 | 6.719 | 1.931 | ps | |
+| jitter_ring_ps (ring devices through the ISF) | 1.812 | 2.221 | 1.362 | 2.194 | ps | |
+| jitter_vcovi_ps (vco_vi) | 1.158 | 1.478 | 0.961 | 1.488 | ps | |
+| jitter_cp_ps (charge pump, an overestimate) | 0.420 | 0.549 | 0.287 | 0.530 | ps | |
+| jitter_r1_ps (R1) | 0.335 | 0.456 | 0.268 | 0.442 | ps | |
+| jitter_bias_ps (bias, both paths) | 0.165 | 0.211 | 0.060 | 0.208 | ps | |
+| share of the variance: vreg / ring / vco_vi / cp / R1 / bias | 93 / 5 / 2 / 0 / 0 / 0 | 89 / 7 / 3 / 0 / 0 / 0 | 94 / 4 / 2 / 0 / 0 / 0 | 33 / 43 / 20 / 2 / 2 / 0 | % | |
+| **jitter_supply_ps: 1 mV rms of white vdd noise, not in jitter_ps** | 0.430 | **1.163** | 0.265 | 8.921 | ps per mV rms | at most 1.5 at ss: **met** (missed at 19:29) |
+| K_s = df / dvreg at the lock point; over f | 13.727; 2.747 | 10.927; 2.191 | 15.118; 3.022 | 10.586; 2.110 | GHz/V; /V | |
+| K_d = df / dvdd with vreg held (the direct path) | +0.028 | +0.115 | +0.018 | not measured | GHz/V | |
+| vreg / vdd (ac, the ring's load) at 1, 10, 30, 100 MHz | -34.8, -34.8, -35.0, -35.7 | -23.7, -24.1, -26.3, -30.1 | -39.4, -39.4, -39.4, -39.5 | -2.3, -5.8, -13.6, -23.3 | dB | (bench vreg's row: at least 20 dB at ss) |
+| vreg's output noise at 100 kHz, 1 MHz, 10 MHz (its devices and the bias's) | 52.1, 39.2, 38.8 | 61.0, 51.3, 48.6 | 50.8, 30.5, 30.1 | 18.2, 16.8, 11.1 | nV/rtHz | (about 8 would match vco_vi's term) |
+| vreg's loaded level; vref | 0.5727; 0.2973 | 0.5843; 0.2980 | 0.5708; 0.2979 | 0.6071; 0.5367 | V | |
+| the ring's standing load on vreg: current, slope | 798.0, 3.454 | 651.5, 2.475 | 1024.8, 4.704 | 815.8, 2.686 | uA, mS | |
+| lock point: code, vctrl (noise runs) | 15, 0.3638 | 5, 0.2957 | 35, 0.3723 | 6, 0.3237 | -, V | |
+| ring in the isf run | 4.99817 | 4.99657 | 5.00028 | 5.01583 | GHz | |
+| loop at the lock point: fc, margin | 8.929, 61.2 | 9.649, 59.8 | 9.986, 58.6 | 8.509, 61.3 | MHz, deg | |
+| Gamma rms, dc (of r0, 16 phases) | 0.225, +0.002 | 0.221, +0.002 | 0.227, -0.000 | 0.225, +0.002 | | |
+| C(r0) (stopped ring, 1 GHz), q_max = C(r0) vreg | 7.06, 4.05 | 5.20, 3.04 | 9.84, 5.62 | 5.57, 3.38 | fF, fC | |
+| linearity: +-0.5 against +-0.25 fC, of the peak | 2.6 | 3.6 | 1.2 | 4.2 | % | |
+| residual of the settled edges | 0.008 | 0.017 | 0.002 | 0.017 | ps rms | |
+| pump on fraction t_reset f_ref | 1.04 | 1.38 | 0.82 | 1.38 | % | |
+| ring free-running, L(1 MHz) | -81.3 | -79.5 | -83.2 | -80.0 | dBc/Hz | |
+| total, L(1 MHz) / L(10 MHz) | -93.4 / -87.8 | -91.5 / -87.8 | -98.9 / -89.4 | -97.4 / -96.0 | dBc/Hz | |
+| supply line, L(1 MHz) / L(10 MHz) | -119.5 / -113.8 | -108.6 / -104.7 | -127.4 / -117.7 | -87.6 / -87.6 | dBc/Hz | |
 
-The two cuts of vreg trade one row for the other. The first sat near dropout at ss (vreg / vdd -2 to -6 dB from 1 to
+jitter_ps at tt and ff is printed, not judged (the rows read ss). The two cuts of vreg trade one row for the other. The first sat near dropout at ss (vreg / vdd -2 to -6 dB from 1 to
 10 MHz, where 1 / (1 + L) passes the ring's supply): the supply line missed by a factor of 6, and its own noise
 (17 nV/rtHz) was a third of the variance. The redesign rejects 24 dB at ss and 35 dB at tt and meets the supply
 line, but puts 39 to 51 nV/rtHz of its own on the ring's supply, amplified 1.94 times from its divider's tap
