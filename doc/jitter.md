@@ -259,6 +259,11 @@ supply and vreg runs were made twice (vreg_dc had no load and put vreg at vdd: d
 0.8 mA guess since, they run once. The rest of the growth is the ring on vreg and the machine's load (the other
 helpers' runs): the vcal and window runs took 52 / 46 / 87 / 56 s before, 88 / 78 / 103 / 95 s at 19:29 and 73 / 60 / 120 / 83 s after.
 
+At tt and ff (`make jitter-budget`, the same tree as model@ss 20:18): tt 20:24, 7 min 06 s wall and 11.86
+core-minutes, noise runs 92.2 s of CPU (noise_supply 16.8, noise_vreg 1.7, noise_vreg_dc 1.0); ff 20:31, 9 min 32 s
+and 15.99 core-minutes, noise runs 77.8 s (noise_supply 19.1, noise_vreg 2.5, noise_vreg_dc 0.7). These are
+outside CI (the rows read ss).
+
 **Earlier.** `signoff sim signoff/saved_band.toml model --corner C`, 2026-12-20, on this machine while other runs shared it
 (load average 5 to 10 on 8 cores); wall and core (user + sys of the whole `signoff sim`) from `/usr/bin/time -v`,
 the noise runs' seconds from the bench's log (cost lines):
