@@ -27,68 +27,70 @@ PARAMS=RUN/params.json` (model/plot_noise.py) draws the phase noise by source fr
 Runs, 2026-12-21 UTC, on this branch with h-vreg's and h-ring's work merged, the machine shared with the other
 helpers' runs; every figure is `model.NAME` of the run or a line of its model.log and sbmodel_jitter.log:
 
-- **ss: model@ss 20:18**, commit 5e7310c (h-vreg's vreg redesign b91983e, h-ring's e210468: vco_vi's tuning outputs
-  on vdd, the lpf re-centred), `signoff sim signoff/saved_band.toml model --corner ss --out build/model-ss-final`,
-  20:18 to 20:23 (parameters stamped 20:21).
+- **ss: model@ss 20:42**, commit d119515: h-vreg's vreg redesign (b91983e and its later commits to 35469a4: vref's
+  copy at 2 fins) and h-ring's work to 0e75cf0 (e210468: vco_vi's tuning outputs on vdd; the lpf re-centred, R1
+  15.6k; Rg 6k), `signoff sim signoff/saved_band.toml model --corner ss --out build/model-ss-last`, 20:42 to 20:47
+  (parameters stamped 20:46). The same bench on commit 5e7310c (20:18, before those later commits) read jitter_ps
+  8.203 (vreg 7.721) and the supply line 1.163 ps per mV rms.
 - **tt: make jitter-budget CORNER=tt**, 20:24 to 20:31 (parameters stamped 20:29), commit 8c18d6e (5e7310c and
-  doc/jitter.md only).
+  doc/jitter.md only): a step behind ss.
 - **ss, vreg's first cut: model@ss 19:29**, commit d0b403b (h-vreg's 4f565d6 and h-ring's abf17df), 19:29 to 19:35,
   before K_d was measured (the line there is K_s H alone).
 - **ff: make jitter-budget CORNER=ff**, 20:31 to 20:41 (parameters stamped 20:39), commit 08ad471 (5e7310c and
-  docs only).
+  docs only): a step behind ss, as tt.
 
 | figure | tt | **ss** | ff | ss, vreg's first cut | unit | row |
 |---|---|---|---|---|---|---|
-| jitter_ps, 10 kHz .. 100 MHz (vreg's own noise in it) | 8.530 | **8.203** | 6.934 | 3.358 | ps rms | at most 4 at ss: **missed** (met at 19:29) |
-| jitter_vreg_ps (vreg's own noise through K_s) | 8.236 | 7.721 | 6.719 | 1.931 | ps | |
-| jitter_ring_ps (ring devices through the ISF) | 1.812 | 2.221 | 1.362 | 2.194 | ps | |
-| jitter_vcovi_ps (vco_vi) | 1.158 | 1.478 | 0.961 | 1.488 | ps | |
-| jitter_cp_ps (charge pump, an overestimate) | 0.420 | 0.549 | 0.287 | 0.530 | ps | |
+| jitter_ps, 10 kHz .. 100 MHz (vreg's own noise in it) | 8.530 | **8.309** | 6.934 | 3.358 | ps rms | at most 4 at ss: **missed** (met at 19:29) |
+| jitter_vreg_ps (vreg's own noise through K_s) | 8.236 | 7.846 | 6.719 | 1.931 | ps | |
+| jitter_ring_ps (ring devices through the ISF) | 1.812 | 2.186 | 1.362 | 2.194 | ps | |
+| jitter_vcovi_ps (vco_vi) | 1.158 | 1.463 | 0.961 | 1.488 | ps | |
+| jitter_cp_ps (charge pump, an overestimate) | 0.420 | 0.556 | 0.287 | 0.530 | ps | |
 | jitter_r1_ps (R1) | 0.335 | 0.456 | 0.268 | 0.442 | ps | |
-| jitter_bias_ps (bias, both paths) | 0.165 | 0.211 | 0.060 | 0.208 | ps | |
+| jitter_bias_ps (bias, both paths) | 0.165 | 0.216 | 0.060 | 0.208 | ps | |
 | share of the variance: vreg / ring / vco_vi / cp / R1 / bias | 93 / 5 / 2 / 0 / 0 / 0 | 89 / 7 / 3 / 0 / 0 / 0 | 94 / 4 / 2 / 0 / 0 / 0 | 33 / 43 / 20 / 2 / 2 / 0 | % | |
-| **jitter_supply_ps: 1 mV rms of white vdd noise, not in jitter_ps** | 0.430 | **1.163** | 0.265 | 8.921 | ps per mV rms | at most 1.5 at ss: **met** (missed at 19:29) |
-| K_s = df / dvreg at the lock point; over f | 13.727; 2.747 | 10.927; 2.191 | 15.118; 3.022 | 10.586; 2.110 | GHz/V; /V | |
+| **jitter_supply_ps: 1 mV rms of white vdd noise, not in jitter_ps** | 0.430 | **1.173** | 0.265 | 8.921 | ps per mV rms | at most 1.5 at ss: **met** (missed at 19:29) |
+| K_s = df / dvreg at the lock point; over f | 13.727; 2.747 | 10.932; 2.193 | 15.118; 3.022 | 10.586; 2.110 | GHz/V; /V | |
 | K_d = df / dvdd with vreg held (the direct path) | +0.028 | +0.115 | +0.018 | not measured | GHz/V | |
-| vreg / vdd (ac, the ring's load) at 1, 10, 30, 100 MHz | -34.8, -34.8, -35.0, -35.7 | -23.7, -24.1, -26.3, -30.1 | -39.4, -39.4, -39.4, -39.5 | -2.3, -5.8, -13.6, -23.3 | dB | (bench vreg's row: at least 20 dB at ss) |
-| vreg's output noise at 100 kHz, 1 MHz, 10 MHz (its devices and the bias's) | 52.1, 39.2, 38.8 | 61.0, 51.3, 48.6 | 50.8, 30.5, 30.1 | 18.2, 16.8, 11.1 | nV/rtHz | (about 8 would match vco_vi's term) |
-| vreg's loaded level; vref | 0.5727; 0.2973 | 0.5843; 0.2980 | 0.5708; 0.2979 | 0.6071; 0.5367 | V | |
-| the ring's standing load on vreg: current, slope | 798.0, 3.454 | 651.5, 2.475 | 1024.8, 4.704 | 815.8, 2.686 | uA, mS | |
-| lock point: code, vctrl (noise runs) | 15, 0.3638 | 5, 0.2957 | 35, 0.3723 | 6, 0.3237 | -, V | |
-| ring in the isf run | 4.99817 | 4.99657 | 5.00028 | 5.01583 | GHz | |
-| loop at the lock point: fc, margin | 8.929, 61.2 | 9.649, 59.8 | 9.986, 58.6 | 8.509, 61.3 | MHz, deg | |
-| Gamma rms, dc (of r0, 16 phases) | 0.225, +0.002 | 0.221, +0.002 | 0.227, -0.000 | 0.225, +0.002 | | |
+| vreg / vdd (ac, the ring's load) at 1, 10, 30, 100 MHz | -34.8, -34.8, -35.0, -35.7 | -23.7, -23.9, -25.6, -31.6 | -39.4, -39.4, -39.4, -39.5 | -2.3, -5.8, -13.6, -23.3 | dB | (bench vreg's row: at least 20 dB at ss) |
+| vreg's output noise at 100 kHz, 1 MHz, 10 MHz (its devices and the bias's) | 52.1, 39.2, 38.8 | 61.0, 51.3, 49.5 | 50.8, 30.5, 30.1 | 18.2, 16.8, 11.1 | nV/rtHz | (about 8 would match vco_vi's term) |
+| vreg's loaded level; vref | 0.5727; 0.2973 | 0.5842; 0.2980 | 0.5708; 0.2979 | 0.6071; 0.5367 | V | |
+| the ring's standing load on vreg: current, slope | 798.0, 3.454 | 651.4, 2.476 | 1024.8, 4.704 | 815.8, 2.686 | uA, mS | |
+| lock point: code, vctrl (noise runs) | 15, 0.3638 | 5, 0.2960 | 35, 0.3723 | 6, 0.3237 | -, V | |
+| ring in the isf run | 4.99817 | 4.99630 | 5.00028 | 5.01583 | GHz | |
+| loop at the lock point: fc, margin | 8.929, 61.2 | 9.872, 59.5 | 9.986, 58.6 | 8.509, 61.3 | MHz, deg | |
+| Gamma rms, dc (of r0, 16 phases) | 0.225, +0.002 | 0.219, +0.003 | 0.227, -0.000 | 0.225, +0.002 | | |
 | C(r0) (stopped ring, 1 GHz), q_max = C(r0) vreg | 7.06, 4.05 | 5.20, 3.04 | 9.84, 5.62 | 5.57, 3.38 | fF, fC | |
-| linearity: +-0.5 against +-0.25 fC, of the peak | 2.6 | 3.6 | 1.2 | 4.2 | % | |
-| residual of the settled edges | 0.008 | 0.017 | 0.002 | 0.017 | ps rms | |
+| linearity: +-0.5 against +-0.25 fC, of the peak | 2.6 | 2.9 | 1.2 | 4.2 | % | |
+| residual of the settled edges | 0.008 | 0.016 | 0.002 | 0.017 | ps rms | |
 | pump on fraction t_reset f_ref | 1.04 | 1.38 | 0.82 | 1.38 | % | |
-| ring free-running, L(1 MHz) | -81.3 | -79.5 | -83.2 | -80.0 | dBc/Hz | |
-| total, L(1 MHz) / L(10 MHz) | -93.4 / -87.8 | -91.5 / -87.8 | -98.9 / -89.4 | -97.4 / -96.0 | dBc/Hz | |
-| supply line, L(1 MHz) / L(10 MHz) | -119.5 / -113.8 | -108.6 / -104.7 | -127.4 / -117.7 | -87.6 / -87.6 | dBc/Hz | |
+| ring free-running, L(1 MHz) | -81.3 | -79.6 | -83.2 | -80.0 | dBc/Hz | |
+| total, L(1 MHz) / L(10 MHz) | -93.4 / -87.8 | -91.8 / -87.7 | -98.9 / -89.4 | -97.4 / -96.0 | dBc/Hz | |
+| supply line, L(1 MHz) / L(10 MHz) | -119.5 / -113.8 | -108.9 / -104.7 | -127.4 / -117.7 | -87.6 / -87.6 | dBc/Hz | |
 
 jitter_ps at tt and ff is printed, not judged (the rows read ss). The two cuts of vreg trade one row for the other. The first sat near dropout at ss (vreg / vdd -2 to -6 dB from 1 to
 10 MHz, where 1 / (1 + L) passes the ring's supply): the supply line missed by a factor of 6, and its own noise
-(17 nV/rtHz) was a third of the variance. The redesign rejects 24 dB at ss and 35 dB at tt and meets the supply
+(17 nV/rtHz) was a third of the variance. The redesign rejects 24 dB at ss and 35 to 39 dB at tt and ff and meets the supply
 line, but puts 39 to 51 nV/rtHz of its own on the ring's supply, amplified 1.94 times from its divider's tap
-(doc/failures.md, Jitter): with K_s 6.4 times Kv at ss, that alone is 7.7 ps, and jitter_ps misses the locked 4 ps
-row. The ring's own term rose 1.992 -> 2.221 ps against the ring on vdd (its swing is vreg's 0.584 V: q_max 4.54 ->
-3.04 fC at ss) and vco_vi's 1.333 -> 1.478 ps. K_d, the path that passes vreg by, is 1 % of K_s at ss, a sixth of
+(doc/failures.md, Jitter): with K_s 6.5 times Kv at ss, that alone is 7.8 ps, and jitter_ps misses the locked 4 ps
+row. The ring's own term rose 1.992 -> 2.186 ps against the ring on vdd (its swing is vreg's 0.584 V: q_max 4.54 ->
+3.04 fC at ss) and vco_vi's 1.333 -> 1.463 ps. K_d, the path that passes vreg by, is 1 % of K_s at ss, a sixth of
 K_s |H| near the loop's crossing; it is the least certain figure of the line: a 10 mV step moved the ring 1.15 MHz
-at ss, while its two lo levels differ by 0.78 MHz (a drift, taken out as a straight line). Both misses hang on
+at ss, while its two lo levels differ by 0.77 MHz (a drift, taken out as a straight line). Both misses hang on
 vreg's design, not on the budget's method.
 
 ![phase noise by source at ss](plots/phase_noise_ss.png)
 
-L(f) = S_phi / 2 by source at ss (model@ss 20:18; sbmodel jitter's log), dBc/Hz; the supply line is not in the
+L(f) = S_phi / 2 by source at ss (model@ss 20:42; sbmodel jitter's log), dBc/Hz; the supply line is not in the
 total:
 
 | offset | ring | vco_vi | vreg | bias | cp | R1 | total | ring free-running | supply line |
 |---|---|---|---|---|---|---|---|---|---|
-| 10 kHz | -132.3 | -128.1 | -115.9 | -104.6 | -108.4 | -155.3 | -102.8 | -29.7 | -147.1 |
-| 100 kHz | -119.6 | -117.6 | -109.1 | -117.0 | -111.4 | -135.3 | -106.1 | -57.0 | -127.2 |
-| 1 MHz | -103.5 | -105.6 | -92.1 | -119.5 | -111.1 | -116.8 | -91.5 | -79.5 | -108.6 |
-| 10 MHz | -99.6 | -103.2 | -88.3 | -119.8 | -111.6 | -112.8 | -87.8 | -99.9 | -104.7 |
-| 100 MHz | -119.7 | -123.5 | -114.4 | -150.4 | -141.0 | -142.1 | -112.9 | -119.9 | -130.1 |
+| 10 kHz | -132.6 | -128.4 | -116.2 | -104.6 | -108.4 | -155.5 | -102.8 | -29.7 | -147.3 |
+| 100 kHz | -119.9 | -117.8 | -109.4 | -116.9 | -111.4 | -135.5 | -106.3 | -57.1 | -127.4 |
+| 1 MHz | -103.8 | -105.8 | -92.3 | -119.4 | -111.1 | -116.9 | -91.8 | -79.6 | -108.9 |
+| 10 MHz | -99.8 | -103.3 | -88.2 | -119.6 | -111.5 | -112.8 | -87.7 | -99.9 | -104.7 |
+| 100 MHz | -119.8 | -123.5 | -115.9 | -150.0 | -140.8 | -142.0 | -113.9 | -120.0 | -132.0 |
 
 ### The ring on vdd (before issue 13)
 
@@ -251,15 +253,16 @@ runs:
 |---|---|---|---|---|
 | before: model@ss 19:12, commit 1a96bc7 (the ring on vdd) | 3 min 26 s | 5.80 core-min | 36.8 s | - |
 | model@ss 19:29, commit d0b403b (the ring on vreg's first cut) | 5 min 37 s | 8.91 core-min | 65.5 s | 17.2 s = 0.29 core-min |
-| after: model@ss 20:18, commit 5e7310c (the merged tree) | 4 min 48 s | 8.08 core-min | 60.4 s | 14.9 s = 0.25 core-min |
+| model@ss 20:18, commit 5e7310c | 4 min 48 s | 8.08 core-min | 60.4 s | 14.9 s = 0.25 core-min |
+| after: model@ss 20:42, commit d119515 (the merged tree) | 5 min 17 s | 8.56 core-min | 69.0 s | 17.4 s = 0.29 core-min |
 
-After, by run (s of CPU): noise_isf 35.3, noise_supply 13.0 (6.7 ns with vdd's own step), noise_lead 4.2,
-noise_pump 3.2, noise_cnode 2.1, noise_vreg_dc 1.0, noise_vreg 0.9, noise_stage 0.4, noise_vco 0.3. At 19:29 the
+After, by run (s of CPU): noise_isf 41.3, noise_supply 16.0 (6.7 ns with vdd's own step), noise_lead 4.5,
+noise_cnode 2.8, noise_pump 2.1, noise_vreg 0.9, noise_stage 0.6, noise_vco 0.5, noise_vreg_dc 0.5. At 19:29 the
 supply and vreg runs were made twice (vreg_dc had no load and put vreg at vdd: doc/failures.md, Jitter); with the
 0.8 mA guess since, they run once. The rest of the growth is the ring on vreg and the machine's load (the other
-helpers' runs): the vcal and window runs took 52 / 46 / 87 / 56 s before, 88 / 78 / 103 / 95 s at 19:29 and 73 / 60 / 120 / 83 s after.
+helpers' runs): the vcal and window runs took 52 / 46 / 87 / 56 s before, 88 / 78 / 103 / 95 s at 19:29 and 78 / 67 / 114 / 96 s after.
 
-At tt and ff (`make jitter-budget`, the same tree as model@ss 20:18): tt 20:24, 7 min 06 s wall and 11.86
+At tt and ff (`make jitter-budget`, the circuits of model@ss 20:18): tt 20:24, 7 min 06 s wall and 11.86
 core-minutes, noise runs 92.2 s of CPU (noise_supply 16.8, noise_vreg 1.7, noise_vreg_dc 1.0); ff 20:31, 9 min 32 s
 and 15.99 core-minutes, noise runs 77.8 s (noise_supply 19.1, noise_vreg 2.5, noise_vreg_dc 0.7). These are
 outside CI (the rows read ss).
