@@ -441,21 +441,22 @@ The budget by source, from bench model's own runs (signoff sim, 2026-12-20: tt a
 and the bias's vref), through the ring's supply sensitivity K_s; the **supply line** is apart from it: the rms
 jitter for 1 mV rms of white vdd noise from 10 kHz to 100 MHz, through vreg's rejection vreg / vdd and K_s (with
 the small direct path K_d that passes vreg by), shaped by the loop. It scales with the supply's noise. Bench model
-on this branch with the work of issue 13 merged (ss: `signoff sim ... model --corner ss`, 2026-12-21 20:18; tt:
-`make jitter-budget CORNER=tt`, 20:24; `doc/jitter.md`):
+on this branch with the work of issue 13 merged (ss: `signoff sim ... model --corner ss`, 2026-12-21 20:42, commit
+d119515; tt and ff: `make jitter-budget`, 20:24 and 20:31, on the circuits of commit 5e7310c, a step before;
+`doc/jitter.md`):
 
-| figure | tt | ss | unit | limit | from |
-|---|---|---|---|---|---|
-| jitter, rms (vreg's own noise in it) | 8.530 | **8.203** | ps | <= 4 at ss (spec; stretch 3): **missed** | model (ISF and .noise) |
-| of it: vreg's own noise | 8.236 | 7.721 | ps | | model |
-| of it: ring, vco_vi, pump, R1, bias | 1.812, 1.158, 0.420, 0.335, 0.165 | 2.221, 1.478, 0.549, 0.456, 0.211 | ps | | model |
-| supply line, per mV rms of white vdd noise (not in the jitter) | 0.430 | **1.163** | ps per mV rms | <= 1.5 at ss (project): met | model (K_s, vreg / vdd, K_d) |
-| K_s = df / dvreg at the N = 20 lock point | 2.747 | 2.191 | /V of f | | supply run |
-| vreg / vdd at 1, 10, 30, 100 MHz, the ring's load | -34.8, -34.8, -35.0, -35.7 | -23.7, -24.1, -26.3, -30.1 | dB | | ac |
-| vreg's output noise at 1 MHz | 39.2 | 51.3 | nV/rtHz | | .noise |
+| figure | tt | ss | ff | unit | limit | from |
+|---|---|---|---|---|---|---|
+| jitter, rms (vreg's own noise in it) | 8.530 | **8.309** | 6.934 | ps | <= 4 at ss (spec; stretch 3): **missed** | model (ISF and .noise) |
+| of it: vreg's own noise | 8.236 | 7.846 | 6.719 | ps | | model |
+| of it: ring, vco_vi, pump, R1, bias | 1.812, 1.158, 0.420, 0.335, 0.165 | 2.186, 1.463, 0.556, 0.456, 0.216 | 1.362, 0.961, 0.287, 0.268, 0.060 | ps | | model |
+| supply line, per mV rms of white vdd noise (not in the jitter) | 0.430 | **1.173** | 0.265 | ps per mV rms | <= 1.5 at ss (project): met | model (K_s, vreg / vdd, K_d) |
+| K_s = df / dvreg at the N = 20 lock point | 2.747 | 2.193 | 3.022 | /V of f | | supply run |
+| vreg / vdd at 1, 10, 30, 100 MHz, the ring's load | -34.8, -34.8, -35.0, -35.7 | -23.7, -23.9, -25.6, -31.6 | -39.4, -39.4, -39.4, -39.5 | dB | | ac |
+| vreg's output noise at 1 MHz | 39.2 | 51.3 | 30.5 | nV/rtHz | | .noise |
 
-vreg's own noise, 39 to 51 nV/rtHz on the ring's supply, is 89 to 93 % of the variance (doc/failures.md, Jitter);
-with vreg's first cut (model@ss 19:29) the jitter was 3.358 ps and the supply line 8.921 ps per mV rms.
+vreg's own noise, 31 to 51 nV/rtHz on the ring's supply at 1 MHz, is 89 to 94 % of the variance (doc/failures.md,
+Jitter); with vreg's first cut (model@ss 19:29) the jitter was 3.358 ps and the supply line 8.921 ps per mV rms.
 
 ### 6.7 Phases and duty (benches ring and duty)
 
@@ -575,7 +576,7 @@ loop model from the same initial deviation, the +-20 ps lock window dashed. Benc
 **Phase noise by source at ss.** L(f) of each source shaped by the loop (vreg's own noise among them), the total,
 the free-running ring and, dashed and not in the total, the supply line for 1 mV rms of white vdd noise through
 vreg; N = 20, 10 kHz to 100 MHz: an estimate from the ISF and .noise. Bench model at ss with the ring on vreg's
-redesign (signoff sim, 2026-12-21 20:18, parameters stamped 20:21), `model/plot_noise.py` (`make noise-plot`).
+redesign (signoff sim, 2026-12-21 20:42, parameters stamped 20:46), `model/plot_noise.py` (`make noise-plot`).
 
 ![phase noise by source at ss](plots/phase_noise_ss.png)
 

@@ -1082,7 +1082,8 @@ time, 2026-12-20); `model@ss` is `signoff sim signoff/saved_band.toml model --co
 - **vreg's redesign meets the supply line and fails the jitter row on its own noise.** Run: model@ss (signoff sim,
   2026-12-21 20:18, commit 5e7310c: h-vreg's b91983e, h-ring's e210468): vreg / vdd -23.7 to -30.1 dB from 1 to
   100 MHz, jitter_supply_ps 1.163 (row 1.5: met), but vreg's output noise 51.3 nV/rtHz at 1 MHz (48.6 at 10 MHz,
-  278 at 10 kHz): jitter_vreg_ps 7.72 of jitter_ps 8.20 against the locked 4 ps. By device at 1 MHz: the divider
+  278 at 10 kHz): jitter_vreg_ps 7.72 of jitter_ps 8.20 against the locked 4 ps (model@ss 20:42 on commit d119515,
+  with both branches' later commits: 7.85 of 8.31, the supply line 1.173). By device at 1 MHz: the divider
   Rd1 37.5 kohm 30.1 and Rd2 40 kohm 28.1 nV/rtHz, the input pair Na1, Na2 14.4 and 14.1, Na4 12.3, the cascode
   Ncnp 11.6; below 100 kHz the filter's Rf adds (25 nV/rtHz at 100 kHz). Cause: the loop copies vf to vreg with
   a gain of 77.5 / 40 = 1.94 over the whole band, so its input-referred noise and the divider's reach the ring's

@@ -71,7 +71,7 @@ helpers' runs; every figure is `model.NAME` of the run or a line of its model.lo
 jitter_ps at tt and ff is printed, not judged (the rows read ss). The two cuts of vreg trade one row for the other. The first sat near dropout at ss (vreg / vdd -2 to -6 dB from 1 to
 10 MHz, where 1 / (1 + L) passes the ring's supply): the supply line missed by a factor of 6, and its own noise
 (17 nV/rtHz) was a third of the variance. The redesign rejects 24 dB at ss and 35 to 39 dB at tt and ff and meets the supply
-line, but puts 39 to 51 nV/rtHz of its own on the ring's supply, amplified 1.94 times from its divider's tap
+line, but puts 31 to 51 nV/rtHz (at 1 MHz) of its own on the ring's supply, amplified 1.94 times from its divider's tap
 (doc/failures.md, Jitter): with K_s 6.5 times Kv at ss, that alone is 7.8 ps, and jitter_ps misses the locked 4 ps
 row. The ring's own term rose 1.992 -> 2.186 ps against the ring on vdd (its swing is vreg's 0.584 V: q_max 4.54 ->
 3.04 fC at ss) and vco_vi's 1.333 -> 1.463 ps. K_d, the path that passes vreg by, is 1 % of K_s at ss, a sixth of
