@@ -878,7 +878,7 @@ def measure(b, params, code, jobs, cost):
                f"(df/f {sup['ks'] / sup['f_mid']:.4f} /V at {sup['f_mid'] / 1e9:.5f} GHz), load {sup['i_mid'] * 1e6:.2f} uA, "
                f"slope {sup['g'] * 1e6:.2f} uA/V; vreg with it {op['vreg_v']:.5f} V, vref {op['vref_v']:.5f} V")
         if "f_direct" in sup:
-            b.note(f"noise supply: vdd +10 mV with vreg held: " + " / ".join(f"{x / 1e9:.5f}" for x in sup["f_direct"])
+            b.note("noise supply: vdd +10 mV with vreg held: " + " / ".join(f"{x / 1e9:.5f}" for x in sup["f_direct"])
                    + f" GHz: K_d {sup['kd'] / 1e9:+.4f} GHz/V ({sup['kd'] / sup['f_mid']:+.4f} /V), the direct path")
         return sup, op, b.data("vreg_ac.dat"), b.data("vreg_noise.dat")
 
