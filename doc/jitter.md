@@ -11,7 +11,7 @@ random jitter) holds the IP's own noise sources: the ring's devices, vco_vi, the
 issue 13 vreg's own noise (its error amplifier, pass device and divider, and the bias's vref that it copies),
 which reaches the ring through its supply sensitivity K_s (`jitter_vreg_ps`). The **supply line**
 `jitter_supply_ps` is not in it: the rms jitter that a stated 1 mV rms of white noise on vdd, 10 kHz to 100 MHz,
-would add through vreg's rejection and K_s. It scales with the supply noise (ps per mV rms) and belongs to the
+would add through vreg's rejection and K_s (and the small direct path K_d that passes vreg by). It scales with the supply noise (ps per mV rms) and belongs to the
 user's supply, so it is a line of its own with its own row (`jitter_supply`, at most 1.5 ps at ss, R4-1).
 
 Bench model (`bench/loop.py model`, noise runs in `bench/sb/noise.py`) makes it at ss, where the locked rows `jitter`
@@ -33,11 +33,11 @@ helpers' runs; every figure is `model.NAME` of the run or a line of its model.lo
   (parameters stamped 20:46). The same bench on commit 5e7310c (20:18, before those later commits) read jitter_ps
   8.203 (vreg 7.721) and the supply line 1.163 ps per mV rms.
 - **tt: make jitter-budget CORNER=tt**, 20:24 to 20:31 (parameters stamped 20:29), commit 8c18d6e (5e7310c and
-  doc/jitter.md only): a step behind ss.
+  doc/jitter.md only): without the later commits in the ss run.
+- **ff: make jitter-budget CORNER=ff**, 20:31 to 20:41 (parameters stamped 20:39), commit 08ad471 (5e7310c and
+  docs only): as tt.
 - **ss, vreg's first cut: model@ss 19:29**, commit d0b403b (h-vreg's 4f565d6 and h-ring's abf17df), 19:29 to 19:35,
   before K_d was measured (the line there is K_s H alone).
-- **ff: make jitter-budget CORNER=ff**, 20:31 to 20:41 (parameters stamped 20:39), commit 08ad471 (5e7310c and
-  docs only): a step behind ss, as tt.
 
 | figure | tt | **ss** | ff | ss, vreg's first cut | unit | row |
 |---|---|---|---|---|---|---|
@@ -68,16 +68,17 @@ helpers' runs; every figure is `model.NAME` of the run or a line of its model.lo
 | total, L(1 MHz) / L(10 MHz) | -93.4 / -87.8 | -91.8 / -87.7 | -98.9 / -89.4 | -97.4 / -96.0 | dBc/Hz | |
 | supply line, L(1 MHz) / L(10 MHz) | -119.5 / -113.8 | -108.9 / -104.7 | -127.4 / -117.7 | -87.6 / -87.6 | dBc/Hz | |
 
-jitter_ps at tt and ff is printed, not judged (the rows read ss). The two cuts of vreg trade one row for the other. The first sat near dropout at ss (vreg / vdd -2 to -6 dB from 1 to
-10 MHz, where 1 / (1 + L) passes the ring's supply): the supply line missed by a factor of 6, and its own noise
-(17 nV/rtHz) was a third of the variance. The redesign rejects 24 dB at ss and 35 to 39 dB at tt and ff and meets the supply
-line, but puts 31 to 51 nV/rtHz (at 1 MHz) of its own on the ring's supply, amplified 1.94 times from its divider's tap
-(doc/failures.md, Jitter): with K_s 6.5 times Kv at ss, that alone is 7.8 ps, and jitter_ps misses the locked 4 ps
-row. The ring's own term rose 1.992 -> 2.186 ps against the ring on vdd (its swing is vreg's 0.584 V: q_max 4.54 ->
-3.04 fC at ss) and vco_vi's 1.333 -> 1.463 ps. K_d, the path that passes vreg by, is 1 % of K_s at ss, a sixth of
-K_s |H| near the loop's crossing; it is the least certain figure of the line: a 10 mV step moved the ring 1.15 MHz
-at ss, while its two lo levels differ by 0.77 MHz (a drift, taken out as a straight line). Both misses hang on
-vreg's design, not on the budget's method.
+jitter_ps at tt and ff is printed, not judged (the rows read ss). The two cuts of vreg trade one row for the other.
+The first sat near dropout at ss (vreg / vdd -2 to -6 dB from 1 to 10 MHz, where 1 / (1 + L) passes the ring's
+supply): the supply line missed by a factor of 6, and its own noise (17 nV/rtHz) was a third of the variance. The
+redesign rejects 24 dB at ss and 35 to 39 dB at tt and ff and meets the supply line, but puts 31 to 51 nV/rtHz (at
+1 MHz) of its own on the ring's supply, amplified 1.94 times from its divider's tap (doc/failures.md, Jitter): with
+K_s 6.5 times Kv at ss, that alone is 7.8 ps, and jitter_ps misses the locked 4 ps row. The ring's own term rose
+1.992 -> 2.186 ps against the ring on vdd (its swing is vreg's 0.584 V: q_max 4.54 -> 3.04 fC at ss) and vco_vi's
+1.333 -> 1.463 ps. K_d, the path that passes vreg by, is 1 % of K_s at ss, a sixth of K_s |H| near the loop's
+crossing; it is the least certain figure of the line: a 10 mV step moved the ring 1.15 MHz at ss, while its two lo
+levels differ by 0.77 MHz (a drift, taken out as a straight line). Each miss hangs on vreg's design, not on the
+budget's method.
 
 ![phase noise by source at ss](plots/phase_noise_ss.png)
 
