@@ -1087,8 +1087,10 @@ time, 2026-12-20); `model@ss` is `signoff sim signoff/saved_band.toml model --co
   Rd1 37.5 kohm 30.1 and Rd2 40 kohm 28.1 nV/rtHz, the input pair Na1, Na2 14.4 and 14.1, Na4 12.3, the cascode
   Ncnp 11.6; below 100 kHz the filter's Rf adds (25 nV/rtHz at 100 kHz). Cause: the loop copies vf to vreg with
   a gain of 77.5 / 40 = 1.94 over the whole band, so its input-referred noise and the divider's reach the ring's
-  supply amplified, and K_s is 6.4 times Kv (10.93 against 1.70 GHz/V). Not fixed here (vreg is h-vreg's): the
-  budget asks for about 8 nV/rtHz at vreg from 100 kHz to 30 MHz.
+  supply amplified, and K_s is 6.4 times Kv (10.93 against 1.70 GHz/V). Not fixed here (vreg is h-vreg's). What
+  the row asks, from the 20:42 run: the other sources give sqrt(8.309^2 - 7.846^2) = 2.74 ps, so vreg's term may
+  be 2.92 ps for 4 ps, 0.37 of today's: about 19 nV/rtHz at 1 MHz with the same shape (about 8 for the 3 ps
+  stretch).
 - **The pump's noise run stopped at its operating point at ff with vreg in it.** Run: `make jitter-budget
   CORNER=ff` (2026-12-21 20:03, commit 1882c6d): run noise_pump, pump, bias, vreg and vco_vi on vreg, "timestep
   too small; trouble with node xbias.pdb" at its op, and again from vcal = vdd/2 (the retry); bench model stopped
