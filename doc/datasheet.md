@@ -442,17 +442,16 @@ and the bias's vref), through the ring's supply sensitivity K_s; the **supply li
 jitter for 1 mV rms of white vdd noise from 10 kHz to 100 MHz, through vreg's rejection vreg / vdd and K_s (with
 the small direct path K_d that passes vreg by), shaped by the loop. It scales with the supply's noise. Bench model
 on this branch with the work of issue 13 merged (ss: `signoff sim ... model --corner ss`, 2026-12-21 20:42, commit
-d119515; tt and ff: `make jitter-budget`, 20:24 and 20:31, on the circuits of commit 5e7310c, a step before;
-`doc/jitter.md`):
+d119515; tt and ff: `make jitter-budget`, 20:56 and 21:02, commit 57dac5c, the same circuits; `doc/jitter.md`):
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| jitter, rms (vreg's own noise in it) | 8.530 | **8.309** | 6.934 | ps | <= 4 at ss (spec; stretch 3): **missed** | model (ISF and .noise) |
-| of it: vreg's own noise | 8.236 | 7.846 | 6.719 | ps | | model |
-| of it: ring, vco_vi, pump, R1, bias | 1.812, 1.158, 0.420, 0.335, 0.165 | 2.186, 1.463, 0.556, 0.456, 0.216 | 1.362, 0.961, 0.287, 0.268, 0.060 | ps | | model |
-| supply line, per mV rms of white vdd noise (not in the jitter) | 0.430 | **1.173** | 0.265 | ps per mV rms | <= 1.5 at ss (project): met | model (K_s, vreg / vdd, K_d) |
-| K_s = df / dvreg at the N = 20 lock point | 2.747 | 2.193 | 3.022 | /V of f | | supply run |
-| vreg / vdd at 1, 10, 30, 100 MHz, the ring's load | -34.8, -34.8, -35.0, -35.7 | -23.7, -23.9, -25.6, -31.6 | -39.4, -39.4, -39.4, -39.5 | dB | | ac |
+| jitter, rms (vreg's own noise in it) | 8.556 | **8.309** | 6.859 | ps | <= 4 at ss (spec; stretch 3): **missed** | model (ISF and .noise) |
+| of it: vreg's own noise | 8.270 | 7.846 | 6.646 | ps | | model |
+| of it: ring, vco_vi, pump, R1, bias | 1.788, 1.141, 0.416, 0.334, 0.162 | 2.186, 1.463, 0.556, 0.456, 0.216 | 1.341, 0.956, 0.292, 0.270, 0.061 | ps | | model |
+| supply line, per mV rms of white vdd noise (not in the jitter) | 0.430 | **1.173** | 0.262 | ps per mV rms | <= 1.5 at ss (project): met | model (K_s, vreg / vdd, K_d) |
+| K_s = df / dvreg at the N = 20 lock point | 2.746 | 2.193 | 3.022 | /V of f | | supply run |
+| vreg / vdd at 1, 10, 30, 100 MHz, the ring's load | -34.8, -34.8, -34.7, -34.4 | -23.7, -23.9, -25.6, -31.6 | -39.4, -39.4, -39.4, -39.0 | dB | | ac |
 | vreg's output noise at 1 MHz | 39.2 | 51.3 | 30.5 | nV/rtHz | | .noise |
 
 vreg's own noise, 31 to 51 nV/rtHz on the ring's supply at 1 MHz, is 89 to 94 % of the variance (doc/failures.md,

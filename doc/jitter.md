@@ -35,39 +35,39 @@ helpers' runs; every figure is `model.NAME` of the run or a line of its model.lo
 - **tt: make jitter-budget CORNER=tt**, 20:56 to 21:02 (parameters stamped 21:01), commit 57dac5c (d119515 with
   docs, a no-op merge and a cosmetic line in noise.py). The same on the circuits of 5e7310c (20:24) read jitter_ps
   8.530 and the supply line 0.430 ps per mV rms.
-- **ff: make jitter-budget CORNER=ff**, 20:31 to 20:41 (parameters stamped 20:39), commit 08ad471 (5e7310c and
-  docs only): as tt.
+- **ff: make jitter-budget CORNER=ff**, 21:02 to 21:11 (parameters stamped 21:09), commit 57dac5c. The same on the
+  circuits of 5e7310c (20:31) read jitter_ps 6.934 and the supply line 0.265 ps per mV rms.
 - **ss, vreg's first cut: model@ss 19:29**, commit d0b403b (h-vreg's 4f565d6 and h-ring's abf17df), 19:29 to 19:35,
   before K_d was measured (the line there is K_s H alone).
 
 | figure | tt | **ss** | ff | ss, vreg's first cut | unit | row |
 |---|---|---|---|---|---|---|
-| jitter_ps, 10 kHz .. 100 MHz (vreg's own noise in it) | 8.556 | **8.309** | 6.934 | 3.358 | ps rms | at most 4 at ss: **missed** (met at 19:29) |
-| jitter_vreg_ps (vreg's own noise through K_s) | 8.270 | 7.846 | 6.719 | 1.931 | ps | |
-| jitter_ring_ps (ring devices through the ISF) | 1.788 | 2.186 | 1.362 | 2.194 | ps | |
-| jitter_vcovi_ps (vco_vi) | 1.141 | 1.463 | 0.961 | 1.488 | ps | |
-| jitter_cp_ps (charge pump, an overestimate) | 0.416 | 0.556 | 0.287 | 0.530 | ps | |
-| jitter_r1_ps (R1) | 0.334 | 0.456 | 0.268 | 0.442 | ps | |
-| jitter_bias_ps (bias, both paths) | 0.162 | 0.216 | 0.060 | 0.208 | ps | |
+| jitter_ps, 10 kHz .. 100 MHz (vreg's own noise in it) | 8.556 | **8.309** | 6.859 | 3.358 | ps rms | at most 4 at ss: **missed** (met at 19:29) |
+| jitter_vreg_ps (vreg's own noise through K_s) | 8.270 | 7.846 | 6.646 | 1.931 | ps | |
+| jitter_ring_ps (ring devices through the ISF) | 1.788 | 2.186 | 1.341 | 2.194 | ps | |
+| jitter_vcovi_ps (vco_vi) | 1.141 | 1.463 | 0.956 | 1.488 | ps | |
+| jitter_cp_ps (charge pump, an overestimate) | 0.416 | 0.556 | 0.292 | 0.530 | ps | |
+| jitter_r1_ps (R1) | 0.334 | 0.456 | 0.270 | 0.442 | ps | |
+| jitter_bias_ps (bias, both paths) | 0.162 | 0.216 | 0.061 | 0.208 | ps | |
 | share of the variance: vreg / ring / vco_vi / cp / R1 / bias | 93 / 4 / 2 / 0 / 0 / 0 | 89 / 7 / 3 / 0 / 0 / 0 | 94 / 4 / 2 / 0 / 0 / 0 | 33 / 43 / 20 / 2 / 2 / 0 | % | |
-| **jitter_supply_ps: 1 mV rms of white vdd noise, not in jitter_ps** | 0.430 | **1.173** | 0.265 | 8.921 | ps per mV rms | at most 1.5 at ss: **met** (missed at 19:29) |
-| K_s = df / dvreg at the lock point; over f | 13.726; 2.746 | 10.932; 2.193 | 15.118; 3.022 | 10.586; 2.110 | GHz/V; /V | |
+| **jitter_supply_ps: 1 mV rms of white vdd noise, not in jitter_ps** | 0.430 | **1.173** | 0.262 | 8.921 | ps per mV rms | at most 1.5 at ss: **met** (missed at 19:29) |
+| K_s = df / dvreg at the lock point; over f | 13.726; 2.746 | 10.932; 2.193 | 15.119; 3.022 | 10.586; 2.110 | GHz/V; /V | |
 | K_d = df / dvdd with vreg held (the direct path) | +0.028 | +0.115 | +0.018 | not measured | GHz/V | |
-| vreg / vdd (ac, the ring's load) at 1, 10, 30, 100 MHz | -34.8, -34.8, -34.7, -34.4 | -23.7, -23.9, -25.6, -31.6 | -39.4, -39.4, -39.4, -39.5 | -2.3, -5.8, -13.6, -23.3 | dB | (bench vreg's row: at least 20 dB at ss) |
-| vreg's output noise at 100 kHz, 1 MHz, 10 MHz (its devices and the bias's) | 52.1, 39.2, 38.9 | 61.0, 51.3, 49.5 | 50.8, 30.5, 30.1 | 18.2, 16.8, 11.1 | nV/rtHz | (about 8 would match vco_vi's term) |
+| vreg / vdd (ac, the ring's load) at 1, 10, 30, 100 MHz | -34.8, -34.8, -34.7, -34.4 | -23.7, -23.9, -25.6, -31.6 | -39.4, -39.4, -39.4, -39.0 | -2.3, -5.8, -13.6, -23.3 | dB | (bench vreg's row: at least 20 dB at ss) |
+| vreg's output noise at 100 kHz, 1 MHz, 10 MHz (its devices and the bias's) | 52.1, 39.2, 38.9 | 61.0, 51.3, 49.5 | 50.8, 30.5, 30.2 | 18.2, 16.8, 11.1 | nV/rtHz | (about 8 would match vco_vi's term) |
 | vreg's loaded level; vref | 0.5727; 0.2973 | 0.5842; 0.2980 | 0.5708; 0.2979 | 0.6071; 0.5367 | V | |
-| the ring's standing load on vreg: current, slope | 798.1, 3.453 | 651.4, 2.476 | 1024.8, 4.704 | 815.8, 2.686 | uA, mS | |
+| the ring's standing load on vreg: current, slope | 798.1, 3.453 | 651.4, 2.476 | 1024.8, 4.703 | 815.8, 2.686 | uA, mS | |
 | lock point: code, vctrl (noise runs) | 15, 0.3637 | 5, 0.2960 | 35, 0.3723 | 6, 0.3237 | -, V | |
-| ring in the isf run | 4.99789 | 4.99630 | 5.00028 | 5.01583 | GHz | |
-| loop at the lock point: fc, margin | 9.095, 61.2 | 9.872, 59.5 | 9.986, 58.6 | 8.509, 61.3 | MHz, deg | |
+| ring in the isf run | 4.99789 | 4.99630 | 4.99965 | 5.01583 | GHz | |
+| loop at the lock point: fc, margin | 9.095, 61.2 | 9.872, 59.5 | 10.331, 58.6 | 8.509, 61.3 | MHz, deg | |
 | Gamma rms, dc (of r0, 16 phases) | 0.223, +0.002 | 0.219, +0.003 | 0.227, -0.000 | 0.225, +0.002 | | |
-| C(r0) (stopped ring, 1 GHz), q_max = C(r0) vreg | 7.06, 4.05 | 5.20, 3.04 | 9.84, 5.62 | 5.57, 3.38 | fF, fC | |
+| C(r0) (stopped ring, 1 GHz), q_max = C(r0) vreg | 7.06, 4.05 | 5.20, 3.04 | 9.84, 5.61 | 5.57, 3.38 | fF, fC | |
 | linearity: +-0.5 against +-0.25 fC, of the peak | 2.4 | 2.9 | 1.2 | 4.2 | % | |
-| residual of the settled edges | 0.007 | 0.016 | 0.002 | 0.017 | ps rms | |
+| residual of the settled edges | 0.007 | 0.016 | 0.003 | 0.017 | ps rms | |
 | pump on fraction t_reset f_ref | 1.04 | 1.38 | 0.82 | 1.38 | % | |
 | ring free-running, L(1 MHz) | -81.3 | -79.6 | -83.2 | -80.0 | dBc/Hz | |
-| total, L(1 MHz) / L(10 MHz) | -93.6 / -87.9 | -91.8 / -87.7 | -98.9 / -89.4 | -97.4 / -96.0 | dBc/Hz | |
-| supply line, L(1 MHz) / L(10 MHz) | -119.7 / -113.8 | -108.9 / -104.7 | -127.4 / -117.7 | -87.6 / -87.6 | dBc/Hz | |
+| total, L(1 MHz) / L(10 MHz) | -93.6 / -87.9 | -91.8 / -87.7 | -99.2 / -89.5 | -97.4 / -96.0 | dBc/Hz | |
+| supply line, L(1 MHz) / L(10 MHz) | -119.7 / -113.8 | -108.9 / -104.7 | -127.8 / -117.9 | -87.6 / -87.6 | dBc/Hz | |
 
 jitter_ps at tt and ff is printed, not judged (the rows read ss). The two cuts of vreg trade one row for the other.
 The first sat near dropout at ss (vreg / vdd -2 to -6 dB from 1 to 10 MHz, where 1 / (1 + L) passes the ring's
@@ -265,7 +265,8 @@ supply and vreg runs were made twice (vreg_dc had no load and put vreg at vdd: d
 helpers' runs): the vcal and window runs took 52 / 46 / 87 / 56 s before, 88 / 78 / 103 / 95 s at 19:29 and 78 / 67 / 114 / 96 s after.
 
 At tt and ff (`make jitter-budget`, outside CI: the rows read ss): tt 20:56 (commit 57dac5c), 5 min 34 s wall and
-9.08 core-minutes, noise runs 60.2 s of CPU; on the circuits of 5e7310c, tt 20:24, 7 min 06 s and 11.86
+9.08 core-minutes, noise runs 60.2 s of CPU (noise_supply 12.3, noise_vreg 1.0, noise_vreg_dc 0.7); ff 21:02, 9 min
+14 s and 15.75 core-minutes, noise runs 86.7 s; on the circuits of 5e7310c, tt 20:24, 7 min 06 s and 11.86
 core-minutes, noise runs 92.2 s (noise_supply 16.8, noise_vreg 1.7, noise_vreg_dc 1.0); ff 20:31, 9 min 32 s and
 15.99 core-minutes, noise runs 77.8 s (noise_supply 19.1, noise_vreg 2.5, noise_vreg_dc 0.7).
 
