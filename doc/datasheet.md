@@ -441,6 +441,26 @@ The budget by source, from bench model's own runs (signoff sim, 2026-12-20: tt a
 | bias | 0.078 | 0.146 | 0.060 |
 | total L(1 MHz) / L(10 MHz), dBc/Hz | -105.2 / -101.3 | -100.0 / -98.6 | -110.3 / -103.5 |
 
+**With the ring on vreg (issue 13).** jitter now holds vreg's own noise (its amplifier, pass device and divider,
+and the bias's vref), through the ring's supply sensitivity K_s; the **supply line** is apart from it: the rms
+jitter for 1 mV rms of white vdd noise from 10 kHz to 100 MHz, through vreg's rejection vreg / vdd and K_s (with
+the small direct path K_d that passes vreg by), shaped by the loop. It scales with the supply's noise. Bench model
+on this branch with the work of issue 13 merged (ss: `signoff sim ... model --corner ss`, 2026-12-21 20:42, commit
+d119515; tt and ff: `make jitter-budget`, 20:56 and 21:02, commit 57dac5c, the same circuits; `doc/jitter.md`):
+
+| figure | tt | ss | ff | unit | limit | from |
+|---|---|---|---|---|---|---|
+| jitter, rms (vreg's own noise in it) | 8.556 | **8.309** | 6.859 | ps | <= 4 at ss (spec; stretch 3): **missed** | model (ISF and .noise) |
+| of it: vreg's own noise | 8.270 | 7.846 | 6.646 | ps | | model |
+| of it: ring, vco_vi, pump, R1, bias | 1.788, 1.141, 0.416, 0.334, 0.162 | 2.186, 1.463, 0.556, 0.456, 0.216 | 1.341, 0.956, 0.292, 0.270, 0.061 | ps | | model |
+| supply line, per mV rms of white vdd noise (not in the jitter) | 0.430 | **1.173** | 0.262 | ps per mV rms | <= 1.5 at ss (project): met | model (K_s, vreg / vdd, K_d) |
+| K_s = df / dvreg at the N = 20 lock point | 2.746 | 2.193 | 3.022 | /V of f | | supply run |
+| vreg / vdd at 1, 10, 30, 100 MHz, the ring's load | -34.8, -34.8, -34.7, -34.4 | -23.7, -23.9, -25.6, -31.6 | -39.4, -39.4, -39.4, -39.0 | dB | | ac |
+| vreg's output noise at 1 MHz | 39.2 | 51.3 | 30.5 | nV/rtHz | | .noise |
+
+vreg's own noise, 31 to 51 nV/rtHz on the ring's supply at 1 MHz, is 89 to 94 % of the variance (doc/failures.md,
+Jitter); with vreg's first cut (model@ss 19:29) the jitter was 3.358 ps and the supply line 8.921 ps per mV rms.
+
 ### 6.7 Phases and duty (benches ring and duty)
 
 Bench ring: the ring with vco_vi and the bias at the code and vctrl of 5.0 GHz, each phase loaded by four lanes'
@@ -556,9 +576,10 @@ loop model from the same initial deviation, the +-20 ps lock window dashed. Benc
 
 ![the model's cold start at tt](plots/coldstart_tt.png)
 
-**Phase noise by source at ss.** L(f) of each source shaped by the loop, the total and the free-running ring,
-N = 20, 10 kHz to 100 MHz: an estimate from the ISF and .noise. Bench model at ss (parameters stamped 2026-12-20
-20:40, in the CI run of 20:16), `model/plot_noise.py` (`make noise-plot`).
+**Phase noise by source at ss.** L(f) of each source shaped by the loop (vreg's own noise among them), the total,
+the free-running ring and, dashed and not in the total, the supply line for 1 mV rms of white vdd noise through
+vreg; N = 20, 10 kHz to 100 MHz: an estimate from the ISF and .noise. Bench model at ss with the ring on vreg's
+redesign (signoff sim, 2026-12-21 20:42, parameters stamped 20:46), `model/plot_noise.py` (`make noise-plot`).
 
 ![phase noise by source at ss](plots/phase_noise_ss.png)
 

@@ -1064,6 +1064,43 @@ time, 2026-12-20); `model@ss` is `signoff sim signoff/saved_band.toml model --co
   a rail. Only Gamma's scale hangs on it (the jitter uses dphi / dq). Fix: C(r0) from the admittance into r0 at
   1 GHz with the ring stopped (pd = 1, every output low), a run of 2 to 3 s: 10.04, 6.83 and 15.0 fF (model@tt,
   ss 19:50, ff 20:01).
+- **Bench model's noise runs found no vreg (issue 13).** Run: model@ss (signoff sim, 2026-12-21 19:23, the tree
+  with h-vreg's ports): "no .subckt vreg in the netlist" at the noise runs' first deck. Cause: signoff hands a
+  command bench only the cells of its `cell` list, and bench model's list lacked the new leaf. Fix: vreg added to
+  bench model's cells (signoff/saved_band.model.toml).
+- **vreg with no load sat at vdd, and the supply run was made twice.** Run: model@ss (signoff sim, 2026-12-21
+  19:29, the ring on vreg): run vreg_dc, bias and vreg with no ring load, put vreg at 0.665 V, 57.6 mV over its
+  level with the ring's measured 815.8 uA (0.6071 V), so the supply run was repeated there (7.3 s of CPU more).
+  Cause: with only the divider's current, the 384-fin pass device's leakage at 125 C holds vreg at vdd. Fix: run
+  vreg_dc with a 0.8 mA load, about the ring's; the repeat stays for a level still 5 mV or more off.
+- **vreg's divider put 45 nV/rtHz on the ring's supply at tt (vreg's first cut).** Run: `make jitter-budget
+  CORNER=tt` (signoff sim --at jitter=1, 2026-12-21 19:56, commit 1882c6d): jitter_vreg_ps 8.70 of jitter_ps 8.94;
+  vreg's output noise 44.6 nV/rtHz at 1 MHz and 33.8 at 100 MHz, led by the divider (Rd1, 100 kohm: 38 nV/rtHz;
+  Rd2, 500 kohm: 16.8) ahead of the input pair (8.7 each). Cause: the regulator holds its divider's tap at vref, so
+  the divider's thermal noise reaches vreg with the loop's gain over the whole band (vreg / vdd is -25 dB flat to
+  100 MHz at tt: the loop is fast); 4 k T x 100 kohm alone is 40 nV/rtHz, where about 8 nV/rtHz would match
+  vco_vi's term (its 64 nV/rtHz at vctrl, K_s 8 times Kv there). At ss (model@ss 19:29) the same cut sits near dropout (vreg / vdd -2 to -6 dB from 1 to 10 MHz): its
+  noise is 16.8 nV/rtHz at 1 MHz, and the supply line misses instead (8.9 ps per mV rms). Not fixed here: vreg is
+  h-vreg's block; a divider far lower in resistance, or a capacitor across Rd1 that shorts its noise above the
+  loop's band, and headroom at ss, are what the two figures ask for.
+- **vreg's redesign meets the supply line and fails the jitter row on its own noise.** Run: model@ss (signoff sim,
+  2026-12-21 20:18, commit 5e7310c: h-vreg's b91983e, h-ring's e210468): vreg / vdd -23.7 to -30.1 dB from 1 to
+  100 MHz, jitter_supply_ps 1.163 (row 1.5: met), but vreg's output noise 51.3 nV/rtHz at 1 MHz (48.6 at 10 MHz,
+  278 at 10 kHz): jitter_vreg_ps 7.72 of jitter_ps 8.20 against the locked 4 ps (model@ss 20:42 on commit d119515,
+  with both branches' later commits: 7.85 of 8.31, the supply line 1.173). By device at 1 MHz: the divider
+  Rd1 37.5 kohm 30.1 and Rd2 40 kohm 28.1 nV/rtHz, the input pair Na1, Na2 14.4 and 14.1, Na4 12.3, the cascode
+  Ncnp 11.6; below 100 kHz the filter's Rf adds (25 nV/rtHz at 100 kHz). Cause: the loop copies vf to vreg with
+  a gain of 77.5 / 40 = 1.94 over the whole band, so its input-referred noise and the divider's reach the ring's
+  supply amplified, and K_s is 6.4 times Kv (10.93 against 1.70 GHz/V). Not fixed here (vreg is h-vreg's). What
+  the row asks, from the 20:42 run: the other sources give sqrt(8.309^2 - 7.846^2) = 2.74 ps, so vreg's term may
+  be 2.92 ps for 4 ps, 0.37 of today's: about 19 nV/rtHz at 1 MHz with the same shape (about 8 for the 3 ps
+  stretch).
+- **The pump's noise run stopped at its operating point at ff with vreg in it.** Run: `make jitter-budget
+  CORNER=ff` (2026-12-21 20:03, commit 1882c6d): run noise_pump, pump, bias, vreg and vco_vi on vreg, "timestep
+  too small; trouble with node xbias.pdb" at its op, and again from vcal = vdd/2 (the retry); bench model stopped
+  after 7:28 wall and 13.2 core-minutes. Cause not bisected: the deck at ff before issue 13 (vco_vi on vdd, no
+  vreg) solved, and xbias.pdb is where the cold ff op failed before (doc/failures.md, Model bench). Fix: vreg left
+  out of that run; vco_vi, which only sinks the bias's i_vco there, on an ideal source at vreg_dc's level.
 
 ## Calibration on transistors
 
