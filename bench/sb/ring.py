@@ -75,9 +75,14 @@ xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6
 
 
 def kick(vdd):
-    """The start: stage 3's outputs r0 and r4 held at 0 and vdd in the operating point, released at t = 0. From
-    its DC point alone the ring with mismatch took 1.8 ns to start (seed 1 at tt); kicked, it runs at once."""
-    return f".ic v(xr.r0)=0 v(xr.r4)={vdd:.6g}"
+    """The start: stage 3's outputs r0 and r4 held at 0 and 0.75 vdd in the operating point, released at t = 0.
+    From its DC point alone the ring with mismatch took 1.8 ns to start (seed 1 at tt); kicked, it runs at once.
+    The ring runs from vreg (0.56-0.61 V): r4 held at vdd, above its own supply, left the operating point at ff
+    with doubled wires unsolved ('trouble with node xb.pdb'); 0.75 vdd (0.50-0.55 V) lies inside vreg everywhere."""
+    return (f".ic v(xr.r0)=0 v(xr.r4)={0.75 * vdd:.6g}\n"
+            f"* bias's pd inverter's output at its value (pd = 0): seed 16 at ff with doubled wires left the operating\n"
+            f"* point unsolved at xb.pdb (gmin and source stepping failed; by hand, 2026-12-21 21:35); this guess solves it\n"
+            f".nodeset v(xb.pdb)={vdd:.6g}")
 
 
 def held_code(vdd, code):
