@@ -4,8 +4,10 @@
 * vref (bias, about 0.30 V) -> unity buffer -> Rf, Cf (vf; Rf shorted by a one-shot for about 0.69 Ros Cos
 * after pd falls) -> error amplifier (PMOS pair, cascoded NMOS mirror) -> NMOS sink into a PMOS diode whose
 * mirror output is the pass device: the pass gate sits one vsg below vdd at every frequency, so vdd reaches vreg
-* through the pass device's drain conductance. Cdec and Cdz on vreg set the loop's dominant pole. pd = 1: every
-* branch off, the pass gate at vdd, vreg and Cf pulled to vss.
+* through the pass device's drain conductance. Cdec and Cdz on vreg set the loop's dominant pole. The divider is
+* compensated (Cff over Rd1, Cb over Rd2, equal time constants): its resistors' noise is shunted above about
+* 0.2 MHz while the tap still follows vreg x Rd2 / (Rd1 + Rd2) at every frequency, so start-up keeps no slow tail.
+* pd = 1: every branch off, the pass gate at vdd, vreg and Cf pulled to vss (the divider then carries nothing).
 .subckt vreg pd vref vdd vreg vss
 * ---- pd inverter ----
 Npdp pdb pd vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd inverter, static
@@ -16,7 +18,7 @@ Rb vbp nb {100k*rscale} $ 4 uA at tt: (0.7 - 0.3) V / 100 kohm
 Nbz nb pdb vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 opens the bias branch
 Nbu vbp pdb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 holds vbp at vdd: both tails off
 * ---- vref buffer: unity follower, PMOS pair at 0.32 V in, NMOS mirror ----
-Nbt bt vbp vdd vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ tail: 8x the bias diode, 32 uA: slews Cf at about 45 mV/ns
+Nbt bt vbp vdd vdd pmos_lvt nfin=16 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ tail: 4x the bias diode, 16 uA: charges Cf within the one-shot at ss (8 fins left vreg 0.53 mV off at 60 ns, bench vreg at ss); 32 fins' current went to the error amplifier
 Nb1 bm vref bt vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ + input (vref), 0.5 uA a fin: weak inversion, its source about 0.25 V above vref, so the tail keeps 0.1 V at vdd = 0.665
 Nb2 bo bo bt vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ - input, tied to the output bo
 Nb3 bm bm vss vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ NMOS mirror diode, 2 uA a fin
@@ -36,16 +38,16 @@ Nboz bo pd vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 
 Nobp osb os vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ os inverter for the dummy
 Nobn osb os vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ os inverter
 * ---- error amplifier: vf on the diode side, the divider's tap fb on the output side ----
-Nat at vbp vdd vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ tail: 8x the bias diode, 32 uA: the pair's noise (shot noise over gm) sets most of vreg's own
-Na1 am vf at vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ input (vf), 0.5 uA a fin: weak inversion; its gate leakage through Rf lifts vf 1 to 4 mV above bo (doc/vreg.md)
-Na2 ao fb at vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ input (fb)
-Na3 x3 am vss vss nmos_lvt nfin=8 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ NMOS mirror, input side, l = 84n at 2 uA a fin: lower gm/ID than the pair, so it adds little noise
-Na3c am vcn x3 vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ its cascode; the mirror's gates hang on its drain (low-voltage cascode mirror)
-Na4 x4 am vss vss nmos_lvt nfin=8 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ NMOS mirror, output side
-Na4c ao vcn x4 vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ its cascode: the output's conductance is then the pair's alone
-Ncnp vcn vbp vdd vdd pmos_lvt nfin=1 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ 1 uA from the bias into the cascodes' diode
-Rcn vcn cnd {150k*rscale} $ cascode bias: 1 uA x 150 kohm lifts vcn 0.15 V above the diode, so x3 and x4 sit about 0.1 V up
-Ncn cnd cnd vss vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ cascode bias diode, 0.5 uA a fin
+Nat at vbp vdd vdd pmos_lvt nfin=96 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(96), 1)} $ tail: 24x the bias diode, about 96 uA: the pair's shot noise over its gm sets vreg's own noise, which reaches the ring at about 2 /V (32 fins: 50 nV/rtHz at vreg and 7.7 ps of jitter at ss, doc/failures.md, Regulator)
+Na1 am vf at vdd pmos_lvt nfin=96 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(96), 1)} $ input (vf), 0.5 uA a fin: weak inversion, the most gm for the current; its gate leakage through Rf lifts vf 1 to 4 mV above bo (doc/vreg.md)
+Na2 ao fb at vdd pmos_lvt nfin=96 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(96), 1)} $ input (fb)
+Na3 x3 am vss vss nmos_lvt nfin=24 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(24), 1)} $ NMOS mirror, input side, l = 84n at 2 uA a fin: lower gm/ID than the pair, so it adds less noise
+Na3c am vcn x3 vss nmos_lvt nfin=24 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(24), 1)} $ its cascode; the mirror's gates hang on its drain (low-voltage cascode mirror)
+Na4 x4 am vss vss nmos_lvt nfin=24 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(24), 1)} $ NMOS mirror, output side
+Na4c ao vcn x4 vss nmos_lvt nfin=24 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(24), 1)} $ its cascode: the output's conductance is then the pair's alone
+Ncnp vcn vbp vdd vdd pmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ 2 uA from the bias into the cascodes' diode; its noise on vcn reached vreg (a third of it at 10 MHz, ss, .noise by device with 1 uA), so twice the current into half the resistor
+Rcn vcn cnd {75k*rscale} $ cascode bias: 2 uA x 75 kohm lifts vcn 0.15 V above the diode, so x3 and x4 sit about 0.1 V up
+Ncn cnd cnd vss vss nmos_lvt nfin=4 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ cascode bias diode, 0.5 uA a fin
 Naz ao pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 holds the sink's gate at vss
 * ---- driver and pass device: the pass is a 48:1 mirror output of Ndd ----
 Nsk gp ao vss vss nmos_lvt nfin=24 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(24), 1)} $ sink into Ndd, 24 fins in weak inversion: its gm over Ndd's (1.4 at ss) is the driver's gain
@@ -53,9 +55,10 @@ Ndd gp gp vdd vdd pmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32),
 Ngu gp pdb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 pulls the pass gate to vdd
 Npass vreg gp vdd vdd pmos_lvt nfin=1536 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1536), 1)} $ pass: 1 uA a fin at 1.6 mA, weak inversion; 768 fins at l = 21n gave 16 dB of rejection at ss (drain conductance at 67 mV of dropout)
 * ---- divider, decoupling and pull-down ----
-Rd1 vreg fb {37.5k*rscale} $ divider: vreg = vf x 77.5 / 40 plus the amplifier's offset: 0.571, 0.586, 0.568 V at tt, ss, ff (0.60 left too little dropout at ss for 20 dB of rejection, doc/failures.md); 77.5 kohm in all puts the pole of the tap and the pair's gates far above the crossing (775 kohm put it near 200 MHz)
-Rd2 fb dz {40k*rscale} $ lower half: 7.5 uA through the divider
-Ndz dz pdb vss vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ pd = 1 opens the divider
+Rd1 vreg fb {71.4k*rscale} $ divider: vreg = vf x 151.4 / 80 plus the amplifier's offset: 0.572, 0.588, 0.567 V at tt, ss, ff (0.60 left too little dropout at ss for 20 dB of rejection, doc/failures.md); 151 kohm in all: 3.8 uA
+Rd2 fb vss {80k*rscale} $ lower half; no pd switch in series: its on-resistance would spoil the compensation, and with vreg pulled to vss the divider carries nothing
+Cff vreg fb {10.5p*cscale} $ compensation over Rd1: Rd1 Cff = Rd2 Cb, so the tap follows vreg at every frequency; the resistors' noise falls above 1 / (2 pi (Rd1 || Rd2) (Cff + Cb)), about 0.2 MHz: 41 of vreg's 49 nV/rtHz at 1 MHz before (ss); 223 um2 at 47 fF/um2
+Cb fb vss {9.375p*cscale} $ compensation over Rd2 (Cff alone left vreg 61 mV low 60 ns after pd fell, the tap recovering through the divider, bench vreg at ss); 199 um2
 Cdec vreg vss {350p*cscale} $ decoupling on vreg itself, for the ring's fast current; with the load's 2-6 mS it sets the loop's dominant pole: 7447 um2 at 47 fF/um2
 Cdz vreg cz {150p*cscale} $ decoupling through Rz: 3191 um2 at 47 fF/um2; 1 nF in all took vreg past 60 ns at ss, where the pass device's 10 mA charges it
 Rz cz vss {4.5*rscale} $ the zero 1 / (2 pi Rz Cdz) near 240 MHz damps the loop at ff: load-step ringing 38% (46% with 500 pF and no Rz, hand runs)
@@ -80,7 +83,6 @@ Cw_cnd cnd vss {0.15f*wirex*cscale}
 Cw_ao ao vss {0.15f*wirex*cscale}
 Cw_gp gp vss {0.15f*wirex*cscale}
 Cw_fb fb vss {0.15f*wirex*cscale}
-Cw_dz dz vss {0.15f*wirex*cscale}
 Cw_vreg vreg vss {0.15f*wirex*cscale}
 Cw_cz cz vss {0.15f*wirex*cscale}
 .ends vreg
