@@ -41,7 +41,10 @@ plots:
 # vreg's rejection and restart at tt, ss and ff (bench vreg) and the committed plot
 .PHONY: vreg-plot
 vreg-plot:
-	for c in $(CORNERS); do signoff sim signoff/saved_band.toml vreg --corner $$c; mkdir -p build/vreg-plot/$$c; \
+	# a missed row (vreg_power at ff) makes signoff sim exit 1: said, and the plot still drawn from its data; a run
+	# that left no data stops the target at cp
+	for c in $(CORNERS); do signoff sim signoff/saved_band.toml vreg --corner $$c || echo "vreg-plot: a row missed at $$c"; \
+	  mkdir -p build/vreg-plot/$$c; \
 	  cp build/signoff/saved_band.sim.vreg/spec/vreg/$$c/vreg_ac.txt build/signoff/saved_band.sim.vreg/spec/vreg/$$c/vreg_tran.txt build/vreg-plot/$$c/; done
 	python3 bench/plot_vreg.py build/vreg-plot doc/plots/vreg.png
 

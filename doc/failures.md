@@ -1096,3 +1096,19 @@ Hand runs with tools/hand on 2026-12-21 unless a bench is named; the figures are
 - **vreg's own noise 30-60 nV/rtHz** against a target near 5 (bench vreg, .noise). Cause: the amplifier's pair
   at 16 uA a side (20 nV/rtHz at its input at tt) times the divider's 1.94. Not fixed: it needs about 30 times the
   pair's current, or a divider of 1 with the pair at 0.58 V, neither inside 100 uW as built (doc/vreg.md).
+- **vreg's own noise broke the jitter row once the ring ran from it.** With the ring on vreg (branch i13; bench
+  model at ss, signoff sim 2026-12-21 20:18-20:42) jitter_ps read 8.2-8.3 ps against the locked 4, jitter_vreg_ps
+  7.7-7.8 of it: vreg's output 50 nV/rtHz at 1 MHz at ss, reaching the ring at K_s = 2.2 /V (6.4 times Kv). By
+  device at 1 MHz: the divider's two resistors 30.1 and 28.1 nV/rtHz (amplified 1.94 times), the pair 14 each.
+  Freezing It's gate (Ndt2) in a hand copy of vco_vi cut K_s only from 2.29 to 1.99 /V at ss (tools/hand, 21:05):
+  the rest of the ring, not It, sets most of K_s, so the noise had to fall at vreg. Attempts (bench vreg, signoff
+  sim, 2026-12-21 20:40-21:17; the jitter by model@ss on i13): (1) a capacitor over the upper resistor alone: 17.4
+  nV/rtHz at 1 MHz and 29.7 dB of rejection at ss, but vreg 61 mV low 60 ns after pd fell, the tap recovering
+  through the divider's 388 ns; (2) the divider compensated (10 pF over 75k, 9.375 pF over 80k, the pd switch
+  out of its leg, where its 2 kohm had spoilt the match and left 73 mV at 60 ns) with the amplifier at twice its
+  current: 21.4 nV/rtHz at 10 MHz, start within 0.1 mV, 98.5 uW at ff, jitter_ps 4.29; (3) three times the current
+  and the cascode bias at 2 uA: 16.5 nV/rtHz, 124.6 uW at ff, jitter_ps 3.92 (model@ss on i13, 21:15-21:20).
+  Kept (3): the jitter row is the specification's, vreg's 100 uW is the plan's (pending vreg_power). Not kept: a
+  self-biased cascode in place of the cascode bias (rejection at ss 11.9 dB, the pair squeezed); the vref buffer
+  at 8 uA (vreg 0.53 mV off at 60 ns at ss: Cf not charged within the one-shot). At ff the 4x cascode bias once
+  stopped bench vreg's transient at pd's edge ('trouble with node xb.pdb'); at 2 uA it ran at every corner.

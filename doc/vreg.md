@@ -1,7 +1,10 @@
 # vreg and vref: the ring's regulated supply
 
-`vreg` (spice/vreg.sp) is a low-dropout regulator that feeds the ring, vco_vi, tap_buf and the first stage of
-each phase_buf; `vref` is its reference, an output of `bias` (spice/bias.sp). Architecture: "The fourth plan",
+`vreg` (spice/vreg.sp) is a low-dropout regulator for the ring, vco_vi, tap_buf and the first stage of each
+phase_buf; `vref` is its reference, an output of `bias` (spice/bias.sp). Status: vreg and vref are built and
+benched (bench vreg, bench bias); in this release the ring still runs from vdd and vref feeds nothing. The ring's
+move onto vreg is built on branch i13 and not landed: there the locked duty rows miss at ss and ff (signoff/pending,
+ring-on-vreg; branch i13, doc/failures.md). Architecture: "The fourth plan",
 "The ring's supply (R4-1, R4-10)"; review: R4-1, R4-10.
 
 ## 1. Ports
@@ -18,17 +21,22 @@ each phase_buf; `vref` is its reference, an output of `bias` (spice/bias.sp). Ar
   puts the two within 12 mV of each other from -40 to 125 C and vref within 1 mV of 0.297 V at tt, ss and ff.
   No filter in bias: the filter needs a driver to charge it at enable, and bias's power row (60 uW, 55 at ff)
   has no room for one.
-- **Buffer and filter** (vreg): a unity follower (PMOS pair, 32 uA) drives Rf = 300 Mohm into Cf = 0.7 pF
+- **Buffer and filter** (vreg): a unity follower (PMOS pair, 16 uA) drives Rf = 300 Mohm into Cf = 0.7 pF
   (vf). A one-shot (os = NOT(od), od = pdb through Ros Cos) holds an NMOS switch across Rf closed through
   power-down and for about 0.69 Ros Cos after pd falls (35 / 50 / 22 ns at tt / ss / ff by that formula), so the follower charges Cf from 0 V before
   Rf takes over; a half-size dummy takes back the switch's charge. In power-down the follower's output and,
   through the closed switch, Cf are pulled to 0 V: every enable starts from the same state.
-- **Error amplifier**: PMOS pair (32 uA) with vf on the diode side and the divider's tap on the output side,
-  into a low-voltage cascode NMOS mirror, so its output conductance is the pair's alone.
+- **Error amplifier**: PMOS pair (96 fins, about 96 uA) with vf on the diode side and the divider's tap on the
+  output side, into a low-voltage cascode NMOS mirror (cascode bias 2 uA), so its output conductance is the pair's
+  alone. Its current is set by noise: the pair's shot noise over its gm, times the divider's 1.94, is most of
+  vreg's own noise, which the ring takes at about 2 /V.
 - **Driver and pass device**: the amplifier drives an NMOS sink into a 32-fin PMOS diode; the 1536-fin pass
   device (l = 42n) is its 48:1 mirror output. The pass gate sits one vsg below vdd at every frequency, so vdd
   reaches vreg only through the pass device's drain conductance.
-- **Divider**: 37.5 k over 40 k (7.5 uA): vreg = 1.94 vf plus the amplifier's offset.
+- **Divider**: 71.4 k over 80 k (3.8 uA): vreg = 1.89 vf plus the amplifier's offset. Compensated: 10.5 pF over
+  the upper resistor and 9.375 pF over the lower (equal time constants, 750 ns at tt), so the tap is vreg x 80 /
+  151.4 at every frequency while the resistors' noise is shunted above about 0.2 MHz. No pd switch in series with
+  it (its resistance would spoil the compensation); with vreg pulled to vss in power-down it carries nothing.
 - **Decoupling**: 350 pF on vreg, and 150 pF through 4.5 ohm (a zero near 240 MHz that damps the loop at ff).
 
 ## 3. The load that stands for the ring
@@ -55,7 +63,7 @@ at the time of the run.
 ## 4. Electrical characteristics
 
 All from `signoff sim signoff/saved_band.toml BENCH --corner C` on this 8-core machine, 2026-12-21: bench bias at
-20:20-20:21, bench vreg at 20:25-20:27, on the final spice/ and bench/ of branch h-vreg. Load a: the largest;
+20:20-20:21 (branch h-vreg; bias.sp unchanged since), bench vreg at 21:34-21:35 (this release's spice/vreg.sp). Load a: the largest;
 load b: the smallest.
 
 ### 4.1 vref (bench bias)
@@ -75,22 +83,23 @@ load b: the smallest.
 
 | figure | tt | ss | ff | unit | budget |
 |---|---|---|---|---|---|
-| vreg, load a, vdd = 0.665 / 0.700 / 0.735 V | 0.5680 / 0.5714 / 0.5749 | 0.5804 / 0.5858 / 0.5918 | 0.5651 / 0.5677 / 0.5703 | V | about 0.60 (0.57-0.60 allowed) |
-| vreg, load b, vdd = 0.665 / 0.700 / 0.735 V | 0.5692 / 0.5727 / 0.5762 | 0.5844 / 0.5899 / 0.5960 | 0.5656 / 0.5684 / 0.5710 | V | |
-| regulation at 0.665 V: move 0.700 -> 0.665 over move 0.735 -> 0.700, load a | 0.95 | 0.89 | 1.00 | | <= 1.5 (row vreg_regulation) |
-| line: move for 10 mV of vdd about the corner's vdd, worse load | 1.12 | 0.72 | 0.75 | mV | 0.2 (design target, not met; no row) |
-| rejection vreg/vdd, load a, 1 / 10 / 30 / 100 MHz | 34.8 / 34.8 / 34.8 / 34.3 | 23.3 / 23.4 / 23.7 / 26.4 | 39.4 / 39.4 / 39.4 / 39.0 | dB | >= 20 at ss (row vreg_rejection) |
-| least rejection over the four points and both loads | 34.3 | 23.3 | 38.7 | dB | >= 20 at ss |
-| own noise at vreg, load a, 0.1 / 1 / 10 / 31.6 MHz (.noise) | 52 / 39 / 39 / 39 | 60 / 50 / 50 / 47 | 51 / 31 / 30 / 30 | nV/rtHz | near 5 (design target, not met) |
-| distance from the final value 60 ns after pd falls, worse load | 0.023 | 0.065 | 0.005 | mV | <= 0.3 (R4-10; row vreg_start) |
-| last time 0.3 mV or more off, after pd falls / after the ramp's start (load a) | 22.7 / 29.1 | 45.2 / 52.3 | 16.6 / 23.0 | ns | |
-| own power at the corner's vdd, load a / load b | 70.7 / 57.6 | 68.4 / 50.1 | 87.2 / 74.3 | uW | <= 100 (row vreg_power) |
-| own supply current with pd = 1 | 0.086 | 3.83 | 0.0018 | uA | row vreg_pd_current <= 5; the IP's < 10 |
-| vreg 300 ns into power-down | 1.25 | 21.9 | 0.012 | mV | |
-| load step of 30% of each load's current: fall, ringing above the new level (load a) | 0.79 mV, 13% | 1.61 mV, 0% | 0.65 mV, 38% | | about 30% (design target; ff over) |
+| vreg, load a, vdd = 0.665 / 0.700 / 0.735 V | 0.5684 / 0.5719 / 0.5754 | 0.5884 / 0.5945 / 0.6012 | 0.5620 / 0.5644 / 0.5670 | V | about 0.60 (0.57-0.60 allowed) |
+| vreg, load b, vdd = 0.665 / 0.700 / 0.735 V | 0.5696 / 0.5731 / 0.5767 | 0.5926 / 0.5988 / 0.6054 | 0.5626 / 0.5651 / 0.5676 | V | |
+| regulation at 0.665 V: move 0.700 -> 0.665 over move 0.735 -> 0.700, load a | 1.00 | 0.90 | 0.95 | | <= 1.5 (row vreg_regulation) |
+| line: move for 10 mV of vdd about the corner's vdd, worse load | 1.07 | 0.98 | 0.70 | mV | 0.2 (design target, not met; no row) |
+| rejection vreg/vdd, load a, 1 / 10 / 30 / 100 MHz | 38.1 / 38.1 / 38.1 / 38.2 | 23.3 / 23.4 / 23.9 / 27.1 | 42.3 / 42.3 / 42.3 / 42.2 | dB | >= 20 at ss (row vreg_rejection) |
+| rejection vreg/vdd, load b, 1 / 10 / 30 / 100 MHz | 37.9 / 37.9 / 38.0 / 38.8 | 24.2 / 24.5 / 26.1 / 32.1 | 42.2 / 42.2 / 42.2 / 42.1 | dB | |
+| least rejection over the four points and both loads | 37.9 | 23.3 | 42.1 | dB | >= 20 at ss |
+| own noise at vreg, load a, 0.1 / 1 / 10 / 31.6 MHz (.noise) | 55 / 15.0 / 10.8 / 10.7 | 57 / 19.0 / 16.5 / 15.3 | 54 / 14.6 / 7.7 / 7.6 | nV/rtHz | near 5 (design target, not met) |
+| distance from the final value 60 ns after pd falls, worse load | 0.010 | 0.079 | 0.020 | mV | <= 0.3 (R4-10; row vreg_start) |
+| last time 0.3 mV or more off, after pd falls / after the ramp's start (load a) | 31.0 / 37.7 | 50.2 / 57.7 | 17.7 / 24.5 | ns | |
+| own power at the corner's vdd, load a / load b | 98.7 / 85.5 | 94.5 / 73.4 | 124.6 / 112.0 | uW | <= 100 (row vreg_power): missed at ff |
+| own supply current with pd = 1 | 0.089 | 3.95 | 0.0020 | uA | row vreg_pd_current <= 5; the IP's < 10 |
+| vreg 300 ns into power-down | 1.31 | 22.3 | 0.013 | mV | |
+| load step of 30% of each load's current: fall, ringing above the new level (load a) | 0.54 mV, 5.7% | 1.58 mV, 0.0% | 0.40 mV, 21.1% | | about 30% (design target) |
 
-Cost of bench vreg (signoff sim, `/usr/bin/time`, on the shared machine): tt 44.0 s wall,
-0.74 core-minutes; ss 42.0 s, 0.70; ff 62.0 s, 1.04. Bench bias with vref's analyses: tt 14.9 s, 0.25
+Cost of bench vreg (signoff sim, `/usr/bin/time`, three benches at once on this machine, 21:34): tt 35.3 s wall,
+0.59 core-minutes; ss 36.6 s, 0.61; ff 37.3 s, 0.62. Bench bias with vref's analyses: tt 14.9 s, 0.25
 core-minutes; ss 17.5 s, 0.30; ff 16.6 s, 0.28.
 
 At the crossing fast devices hot at 0.665 V (ff, 125 C, R and C x0.8; signoff sim 2026-12-21 20:28) bench bias
@@ -98,7 +107,7 @@ reads 61.82 uW against its row's 60 (60.29 before vref, a hand run of the previo
 copy adds about 1.5 uW there), vref 0.2834 V and 0.64 mV for 10 mV.
 
 Loop gain (hand deck, tools/hand, an ac source between the divider's tap and the pair's gate, load a,
-2026-12-21 20:17, this design): gain at 10 kHz 40.5 / 24.1 / 47.5 dB, crossing 200 / 64 / 341 MHz, phase margin
+2026-12-21 20:17, the design before the amplifier's current tripled and the divider was compensated; not rerun): gain at 10 kHz 40.5 / 24.1 / 47.5 dB, crossing 200 / 64 / 341 MHz, phase margin
 68 / 90 / 48 deg (tt / ss / ff). The single injection holds only while the divider's 19 kohm is small against the
 pair's gate; read it as a guide.
 
@@ -107,7 +116,7 @@ pair's gate; read it as a guide.
 ![rejection and restart](plots/vreg.png)
 
 Rejection vdd to vreg with the largest load, and vreg's distance from its final value after pd falls, at tt, ss
-and ff (`make vreg-plot`: bench vreg by signoff sim, 2026-12-21 20:30-20:32, through bench/plot_vreg.py). The
+and ff (`make vreg-plot`: bench vreg by signoff sim, 2026-12-21 21:37-21:39, through bench/plot_vreg.py). The
 dashed lines: the 20 dB row, and the 60 ns at which R4-10 reads vreg; dotted: +-0.3 mV.
 
 ### 4.4 Area of the ideal capacitors (MOS capacitor at 47 fF/um2, doc/pump.md)
@@ -117,24 +126,26 @@ dashed lines: the 20 dB row, and the 60 ns at which R4-10 reads vreg; dotted: +-
 | Cdec (vreg) | 350 pF | 7447 um2 |
 | Cdz (vreg, through Rz = 4.5 ohm) | 150 pF | 3191 um2 |
 | Cf (vref filter) | 0.7 pF | 15 um2 |
+| Cff, Cb (the divider's compensation) | 10.5 pF, 9.375 pF | 223 um2, 199 um2 |
 | Cos (one-shot) | 100 fF | 2.1 um2 |
-| all | 500.8 pF | 10655 um2 |
+| all | 520.7 pF | 11077 um2 |
 
 ## 5. Limitations
 
 - **vreg is 0.565-0.592 V, not 0.60 V.** With vreg near 0.60 V at ss (about 67 mV of dropout at vdd = 0.665 V)
   the pass device's drain conductance in weak inversion held the rejection at ss to 16-19 dB (hand runs); at
-  0.580 V (85 mV) it is 23.3 dB. The ring's bank is to be sized at the measured vreg (h-ring).
-- **Own noise 30-60 nV/rtHz**, against a target near 5. Referred to the pair's input (over the divider's 1.94)
-  it is 20 nV/rtHz at tt, what the pair's and mirror's channel noise at 16 uA a side come to by hand; vref's own noise (53-106 nV/rtHz raw) reaches vf below 2 nV/rtHz
-  above 1 MHz through Rf and Cf. Reaching 5 nV/rtHz needs the pair's gm about 30 times larger (noise falls as
-  the square root of its current) or a divider of 1 with the pair at 0.58 V: neither fits the 100 uW budget as
-  built. The jitter budget's supply line (h-jit) must take these figures; the 4 ps jitter row is at risk.
-- **The line** is vref's own (0.3-0.7 mV for 10 mV) times 1.94 plus the loop's; 0.2 mV for 10 mV is not met.
+  0.580 V (85 mV) it is 23.3 dB. The ring's bank is to be sized at the measured vreg (branch i13 does).
+- **Own noise 15-19 nV/rtHz at 1 MHz, 8-17 at 10 MHz**, against a target near 5. At ss by device at 10 MHz
+  (.noise, 2026-12-21 21:00, the amplifier at twice its first current): the pair 9.8 and 9.7 nV/rtHz, the cascode
+  bias 9.6 and its resistor 6.5, the mirror 8.2 and 6.5; the compensated divider's own is shunted. The first cut
+  (32 uA, an uncompensated divider) gave 39-60 nV/rtHz: with the ring on vreg that was 7.8-8.3 ps of jitter, twice
+  the locked row. Three attempts (doc/failures.md, Regulator) set the current: 16.5 nV/rtHz at 10 MHz at ss gives
+  jitter_ps 3.92 with the ring on vreg (branch i13), at 124.6 uW of vreg's own at ff (row 100: missed).
+- **The line** is vref's own (0.3-0.7 mV for 10 mV) times 1.89 plus the loop's; 0.2 mV for 10 mV is not met.
 - **Slow drift of vf after enable**: the pair's gate leakage through Rf puts vf +0.70 / +3.00 / -0.37 mV off the
   follower's output at dc (tt / ss / ff, .op by hand, 2026-12-21 20:18), reached over Rf Cf = 0.21 ms after the
   switch opens; vreg follows by 1.94 times that (+1.4 / +5.8 / -0.7 mV), far slower than the band search's
   windows, and the locked loop tracks it (about 1.2% of f at ss). The row reads vreg against its value 400 ns
   later; the dc figures of 4.2 hold the drift. A smaller Rf trades it for more noise at 100 kHz.
 - **Power-down current at ss**: 3.8 uA, the pass device's leakage at 125 C; vreg holds 22 mV after 300 ns.
-- **Ringing at ff**: 38% after a 30% load step (100 ps), damped within about 5 ns.
+- **Ringing at ff**: 21% after a 30% load step (100 ps); 38% before the amplifier's current tripled.
