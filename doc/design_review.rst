@@ -264,7 +264,7 @@ Review of the built IP (R4-1..R4-14)
      - A regulated supply for the ring, vco_vi and the first buffer stages (vreg from a supply-independent vref);
        vco_supply tightened to 0.3; a supply line in the jitter budget (architecture, The ring's supply).
      - Bench vreg; osc_supply with vreg in the path; the jitter budget's supply line.
-     - open: the plan's next step (architecture, Order of work, step 6); vco_supply missed as before, 5.381 / 6.486 / 4.266 at tt / ss / ff (osc_supply, CI run of 2026-12-21 09:09; pending vco_supply).
+     - open, in part built: vref and vreg built and benched in this release (rejection at ss 23.3 dB, row 20; restart within 0.08 mV at 60 ns, row 0.3; vreg's own power 124.6 uW at ff against 100, pending vreg_power; bench vreg, signoff sim 2026-12-21 21:34-21:35, doc/vreg.md). The ring's move onto vreg is built on branch i13, not landed: there vco_supply reads 0.272 / 0.729 / 0.152 against 0.3 (osc_supply, signoff sim 2026-12-21 20:25-21:09), jitter_ps 3.92 and the supply line 1.171 ps per mV rms at ss (model@ss, 21:15-21:20), but the locked duty rows miss at ss and ff (44.80-52.88 % and 48.12-54.33 %, bench ring, 21:27-21:29; pending ring-on-vreg). On vdd vco_supply stays 5.381 / 6.486 / 4.266 (pending vco_supply).
    * - R4-2
      - The loop's gain follows the ring's current-limited share: slow devices, 125 C, R and C -20%: crossing
        5.40 MHz, margin 52.7 deg against 7-13 MHz.
@@ -337,7 +337,7 @@ Review of the built IP (R4-1..R4-14)
      - high
      - Folded into the plan (architecture, The fourth plan).
      - The tests the review names, with each part.
-     - open: architecture, Order of work, steps 6 to 9; no part built.
+     - open: architecture, Order of work, steps 6 to 9. R4-10's part built: bench vreg's row vreg_start holds vreg within 0.3 mV of its final value 60 ns after pd falls at tt, ss, ff (0.010 / 0.079 / 0.020 mV, signoff sim 2026-12-21 21:34-21:35); the model's cold start with vreg waits for the ring's move onto it.
 
 Review of the review repairs (R5-1..R5-5)
 -----------------------------------------

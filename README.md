@@ -118,38 +118,41 @@ test and status with the figure and run. `doc/crossings.md` has each block at th
 
 ## Status
 
-**Not signed off.** The last whole run (CI run of 2026-12-21 16:18) ends **SIGNOFF OPEN**: every row of the
-specification is built and met at tt, ss and ff (the closed loop locks on transistors at all three, the band
-calibration chooses the bench's nearest code, jitter 2.50 ps at ss, the logic routed with no violation and positive
-slack at its slow and fast corners), and the four planted faults are caught by signoff's own reruns. What stands
-unmet, each on `signoff/pending` with its figure and reason:
+**Not signed off.** The last whole run (CI run of 2026-12-21 21:39, commit 483c0a0) ends **SIGNOFF OPEN**: every row
+of the specification is built and met at tt, ss and ff (the closed loop locks on transistors at all three, static
+phase error 2.96 / 3.65 / 2.09 ps, the band calibration chooses the bench's nearest code, jitter 2.50 ps at ss, the
+logic routed with no violation and positive slack at its slow and fast corners), and the four planted faults are
+caught by signoff's own reruns. What stands unmet, each on `signoff/pending` with its figure and reason:
 
-- three of the project's block rows, each after three recorded attempts (doc/failures.md, Oscillator and Model
-  bench): the oscillator's supply sensitivity (vco_supply, 4.3 to 6.5 times vctrl's against 1; the regulated ring
-  supply of the plan's next step answers it), and two gain-flatness rows at ss (vco_gain_span_low 0.2877 /V against
-  0.288, span_gain_low 0.1897 against 0.2067; Kv/f falls across the top of the control window, where the ss bands
-  reach);
+- four of the project's block rows, each after three recorded attempts (doc/failures.md, Oscillator, Model bench
+  and Regulator): the oscillator's supply sensitivity (vco_supply, 4.3 to 6.5 times vctrl's against 1), two
+  gain-flatness rows at ss (vco_gain_span_low 0.2864 /V against 0.288, span_gain_low 0.1887 against 0.2067), and
+  vreg's own power at ff (124.6 uW against 100);
+- the ring's regulated supply (the plan's step 6) is half landed: vref (in bias) and the regulator vreg are built
+  and benched (doc/vreg.md: rejection 23.3 dB at ss, restart within 0.08 mV at 60 ns), but the ring still runs from
+  vdd. Its move onto vreg is built on branch i13 and held back: there the jitter (3.92 ps) and the supply line
+  (1.17 ps per mV rms) are met at ss, but the locked duty rows miss at ss and ff, from vreg's spread under the
+  reference's mismatch (ring-on-vreg);
 - the pfd's reset pulse and t_ld at ss with doubled wires (no row asks the pfd at doubled wires), and five block
   rows at the crossings of the corners (doc/crossings.md);
-- the mm deck's ranking of the mismatch seeds for run (a)'s seed runs (loop-seed-ranking): positive seeds read
-  0.28-0.75 ps beyond their runs, which the worst seed's margin covers at every corner but which is not explained;
-- the CI budget: 418.1 core-minutes against 200 on this machine, bench loop 32.6 to 36.4 minutes against 25 a bench,
-  and bench flow's 30.2 minutes against the architecture's 8; bench cal, the calibration on transistors, is a make
-  target for its cost (30 core-minutes a corner). The specification's rows and faults alone take 297.8 core-minutes
-  (doc/ci-budget.md).
+- the mm deck's ranking of the mismatch seeds for run (a)'s seed runs (loop-seed-ranking);
+- the CI budget: 350.9 core-minutes against 200 on this machine, bench loop 30.0 to 33.7 minutes against 25 a bench,
+  and bench flow's 27.1 minutes against the architecture's 8; bench cal, the calibration on transistors, is a make
+  target for its cost (30 core-minutes a corner) (doc/ci-budget.md).
 
 ## CI time
 
-The CI run of 2026-12-21 16:18 (`.ci/run` with an empty HOME on a clean clone of commit 1313e7c, this 8-core machine,
-nothing else running) took 65.5 minutes wall (make test 3928 s; `signoff run`'s spec 3028 s and faults 822 s) and
-418.1 core-minutes (user 415.4 + sys 2.7 minutes), over the budget of 200 (CI may get 2 cores and 120 minutes):
-pending as ci-budget. Core-minutes by bench (tools/cpu_by_bench.py on that run, 414.25 found): loop 146.6, the four
-faults 37.8 (the pump fault's rerun of bench model 35.2), osc 33.4, model 33.0, flow 24.4, cnt_long 23.9, ring 22.1,
-pfd_cp_mm 14.6, cnt 13.2, cp_pulse 11.1, osc_supply 8.7, div 8.4, cp 8.0, osc_settle 7.6, ring_start 7.0, pfd_dr1
-4.3, pfd_cp 3.1, duty 2.1, bias 0.8, bias_lpf 0.7, logic 0.6, pfd 0.6, the build and tests 2.3. The same machine ran
-the work before the second review's repairs in 403.6 (09:09) and 370.0 (10:18) core-minutes; the review ran it on
-another 8-core machine in 198.5, so core-minutes here are this machine's. `doc/ci-budget.md` has the table by bench,
-the cuts made and those tried and not kept.
+The CI run of 2026-12-21 21:39 (`.ci/run` with an empty HOME on a clean clone of commit 483c0a0, this 8-core machine;
+two other simulations of about one core each ran beside it for 35 of its minutes) took 54.2 minutes wall (make test
+3247 s; `signoff run`'s spec 2667 s and faults 518 s) and 350.9 core-minutes (user 348.5 + sys 2.4 minutes), over
+the budget of 200 (CI may get 2 cores and 120 minutes): pending as ci-budget. Core-minutes by bench
+(tools/cpu_by_bench.py on that run, 347.25 found): loop 129.5, osc 28.2, model 28.1, the pump fault's rerun of bench
+model 22.8, flow 21.1, ring 19.0, cnt_long 15.4, pfd_cp_mm 12.2, cp_pulse 9.6, cnt 9.4, osc_supply 8.3, div 7.1,
+osc_settle 6.7, cp 6.4, ring_start 6.2, pfd_dr1 3.6, vreg 2.6, pfd_cp 2.5, duty 2.3, the other faults 2.0, bias 0.8,
+bias_lpf 0.6, pfd 0.5, logic 0.5, the build and tests 1.9. The same work before vreg took 418.1 core-minutes at 16:18
+on the same machine (403.6 and 370.0 earlier that day); the review ran the work before R5 on another 8-core machine
+in 198.5, so core-minutes here are this machine's. `doc/ci-budget.md` has the table by bench, the cuts made and
+those tried and not kept.
 
 ## Use
 

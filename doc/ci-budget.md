@@ -4,7 +4,37 @@ Budget (architecture, CI budget, R4-8): the whole CI, fault reruns included, at 
 may get a machine of 2 cores and has 120 minutes; near 30 minutes wall on 8 cores; no bench over 25 minutes a
 corner. Status: **missed, out of reach with the specification's work** (signoff/pending, ci-budget).
 
-## The latest run: CI run of 2026-12-21 16:18
+## The latest run: CI run of 2026-12-21 21:39
+
+`.ci/run` with an empty HOME on a clean clone of commit 483c0a0 (vref and vreg with bench vreg, issue 13's first
+half), this 8-core machine; two other simulations of about one core each ran beside it for 35 of its minutes: exit 0,
+SIGNOFF OPEN (spec 147 of 151 items, the four failures on signoff/pending; faults 4 of 4), **54.2 minutes wall, 350.9
+core-minutes** (`/usr/bin/time` of the whole run: user 20 907.5 s + sys 144.3 s), `make test` 3247 s, of which
+`signoff run`'s spec 2667 s and faults 518 s. By bench (tools/cpu_by_bench.py, 347.25 of it found):
+
+| bench | runs | core-minutes | at 16:18 |
+|---|---|---|---|
+| loop | 3 | 129.51 | 146.55 |
+| osc | 6 | 28.20 | 33.43 |
+| model | 3 | 28.08 | 33.01 |
+| fault cp_mirror_x2 (bench model rerun) | 1 | 22.82 | 35.22 |
+| flow | 1 | 21.05 | 24.35 |
+| ring | 6 | 19.03 | 22.11 |
+| cnt_long | 4 | 15.37 | 23.89 |
+| pfd_cp_mm | 3 | 12.24 | 14.57 |
+| cp_pulse | 3 | 9.62 | 11.14 |
+| cnt | 7 | 9.37 | 13.17 |
+| osc_supply | 3 | 8.31 | 8.7 |
+| div | 4 | 7.12 | 8.4 |
+| vreg (new) | 3 | 2.55 | - |
+| the rest (osc_settle, cp, ring_start, pfd_dr1, pfd_cp, duty, bias, bias_lpf, pfd, logic, three faults, build) | | 33.98 | |
+
+The same benches took 4-36% fewer core-minutes than at 16:18 with nothing changed in them but bias's vref branch:
+the run-to-run spread of this machine (370.0 to 418.1 for like work the same day). Bench vreg adds 2.55. Not in CI
+yet: the ring's move onto vreg (branch i13), whose bench osc_supply settles 15 ns after each supply step and took
+45.5 core-minutes over the three corners there (signoff sim, 2026-12-21 20:25-21:09), about 37 more than now.
+
+## The run of 2026-12-21 16:18
 
 `.ci/run` with an empty HOME on a clean clone of commit 1313e7c (the second review's repairs, R5-1..R5-5), this
 8-core machine, nothing else running: exit 0, SIGNOFF OPEN (spec 140 of 143 items, the three failures on

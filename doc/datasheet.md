@@ -598,7 +598,7 @@ The blocks measured alone and the whole at 5 GHz:
 | block | tt | ss | ff | unit | budget | from (run) |
 |---|---|---|---|---|---|---|
 | bias (its own supply and the three output currents at vdd) | 42.9657 | 38.2722 | 54.1216 | uW | < 60 (project) | bias, schematic (CI run) |
-| vreg's own, largest ring load (h-vreg; vref's 2.5 uA in bias adds about 2 uW there) | 70.7 | 68.4 | 87.2 | uW | <= 100 (project) | vreg, signoff sim 2026-12-21 20:14-20:15, doc/vreg.md |
+| vreg's own, largest ring load (built and benched; not yet in the IP's supply path, so not in the total) | 98.7 | 94.5 | 124.6 | uW | <= 100 (project; missed at ff) | vreg, signoff sim 2026-12-21 21:34-21:35, doc/vreg.md |
 | cp at isel 01, locked at 250 MHz, its diodes' i_cp and i_amp included | 53.7177 | 44.8298 | 70.4885 | uW | < 150 (project) | cp, schematic (CI run) |
 | phase_buf, each at 5 GHz | not measured | not measured | not measured | | < 120 uW (architecture) | |
 | divider at 5 GHz, N = 20 | not recorded | not recorded | not recorded | | | bench div prints div_power_uw; no row holds it |

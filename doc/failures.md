@@ -1112,3 +1112,13 @@ Hand runs with tools/hand on 2026-12-21 unless a bench is named; the figures are
   self-biased cascode in place of the cascode bias (rejection at ss 11.9 dB, the pair squeezed); the vref buffer
   at 8 uA (vreg 0.53 mV off at 60 ns at ss: Cf not charged within the one-shot). At ff the 4x cascode bias once
   stopped bench vreg's transient at pd's edge ('trouble with node xb.pdb'); at 2 uA it ran at every corner.
+- **The ring on vreg misses the locked duty rows (branch i13, not landed).** Run: bench ring at ss and ff on the
+  merged branch (signoff sim, 2026-12-21 21:27-21:29): duty 44.80-52.88 % at ss and 48.12-54.33 % at ff at 3 sigma
+  of 16 seeds (row 47-53; 49.11-50.76 % with the ring on vdd, CI run of 21:39). Cause, by turning mismatch off one
+  group at a time in copies (bench ring at ss, 21:30-22:15): off in vco_vi, in phase_buf or in vco_stage the
+  spread stayed (44.8-52.9 %); off in bias and vreg it fell to 48.14-50.76 %. The reference's devices (vref from 2
+  and 4 fins, the buffer's mirror of 8) and the amplifier's offset move vreg by tens of mV at 3 sigma, and the
+  phase buffer's duty follows vdd - vreg (its first stage on vreg, its output stage on vdd). A phase buffer wholly
+  on vreg re-centred (14 : 8 fins) read 49.6 / 51.0 / 49.3 % with no mismatch but 48.15-54.87 % at ss with it.
+  Not fixed: vref's and the buffer's devices sized for matching, or a buffer whose duty does not follow vreg, is
+  the next step; the ring stays on vdd in this release.

@@ -33,14 +33,14 @@ current is 0 and `vcal` is left to the filter's own state.
 | `i_amp` | 5 uA | from the beta multiplier |
 | `i_vco` | 10 uA | from the beta multiplier |
 | `vcal` | vdd / 2 | low-impedance source, (R_vcal + Ron) x (C1 + C2) <= 5 ns (DR3) |
-| `vref` | 0.30 V | the core's current into 20 kohm and an 8-fin diode; vreg's reference (doc/vreg.md) |
+| `vref` | 0.30 V | the core's current into 40 kohm and a 4-fin diode; vreg's reference (doc/vreg.md); at the top it feeds nothing yet |
 
 ## Ports
 
 | cell | ports, in order | senses |
 |---|---|---|
 | `bias` | pd i_cp i_amp i_vco vcal vref vdd vss | pd = 1 turns all off; vref about 0.30 V, about 40 kohm, gates only |
-| `vreg` | pd vref vdd vreg vss | vreg about 0.57-0.59 V from vdd; pd = 1: off, vreg pulled to vss (doc/vreg.md) |
+| `vreg` | pd vref vdd vreg vss | vreg about 0.56-0.59 V from vdd; pd = 1: off, vreg pulled to vss (doc/vreg.md); not instantiated in saved_band yet |
 | `pfd` | ref fb rst up upb dn dnb upl dnl vdd vss | rising edges; up: ref leads; rst = 1 holds up and dn low; upl = up sampled at ref + t_ld, dnl = dn sampled at fb + t_ld |
 | `cp` | up upb dn dnb en isel0 isel1 i_cp i_amp vctrl vdd vss | up sources Icp into vctrl, dn sinks it; Icp = 25 uA x (1 + 2 isel1 + isel0); en = 0 steers both sources to the dummy |
 | `lpf` | vctrl vcal cal vss | R1 + C1 from vctrl to vss, C2 from vctrl to vss; cal = 1 ties vctrl and the R1-C1 node to vcal |

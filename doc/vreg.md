@@ -17,7 +17,7 @@ ring-on-vreg; branch i13, doc/failures.md). Architecture: "The fourth plan",
 ## 2. How it works
 
 - **vref** (bias): a 2-fin, l = 84n copy of the beta multiplier's current (1.36 / 1.53 / 1.34 uA at tt / ss / ff,
-  PTAT / R) into 40 kohm and a 4-fin diode in weak inversion. The resistor's I R rises with temperature as the diode's vgs falls; 20 kohm
+  PTAT / R) into 40 kohm and a 4-fin diode in weak inversion. The resistor's I R rises with temperature as the diode's vgs falls; 40 kohm
   puts the two within 12 mV of each other from -40 to 125 C and vref within 1 mV of 0.297 V at tt, ss and ff.
   No filter in bias: the filter needs a driver to charge it at enable, and bias's power row (60 uW, 55 at ff)
   has no room for one.
