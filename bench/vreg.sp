@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* vreg bench: regulation, rejection, start-up, power-down current, load step
+* vreg bench: regulation, rejection, restart, power-down, load step
 * ----------------------------------------------------------------------------
 * method
 *   bias drives vref into two vreg, one with the ring's largest load and one with its smallest; all three on vdd.

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* vreg: low-dropout regulator of the ring's supply, vreg = vf x (R1 + R2) / R2
+* vreg: low-dropout regulator for the ring's supply
 * ----------------------------------------------------------------------------
 * vref (bias, about 0.30 V) -> unity buffer -> Rf, Cf (vf; Rf shorted by a one-shot for about 0.69 Ros Cos
 * after pd falls) -> error amplifier (PMOS pair, cascoded NMOS mirror) -> NMOS sink into a PMOS diode whose

@@ -98,6 +98,9 @@ load b: the smallest.
 | vreg 300 ns into power-down | 1.31 | 22.3 | 0.013 | mV | |
 | load step of 30% of each load's current: fall, ringing above the new level (load a) | 0.54 mV, 5.7% | 1.58 mV, 0.0% | 0.40 mV, 21.1% | | about 30% (design target) |
 
+Convergence: the restart at ss with the transient's largest step halved (25 ps against 50; tools/hand on a copy of
+bench/vreg.sp, 2026-12-21 22:52) reads 0.0792 mV at 60 ns and 50.22 ns to 0.3 mV, against 0.0793 mV and 50.22 ns.
+
 Cost of bench vreg (signoff sim, `/usr/bin/time`, three benches at once on this machine, 21:34): tt 35.3 s wall,
 0.59 core-minutes; ss 36.6 s, 0.61; ff 37.3 s, 0.62. Bench bias with vref's analyses: tt 14.9 s, 0.25
 core-minutes; ss 17.5 s, 0.30; ff 16.6 s, 0.28.
