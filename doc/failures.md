@@ -1071,7 +1071,7 @@ Hand runs with tools/hand on 2026-12-21 unless a bench is named; the figures are
 - **vref from the core's current followed vdd** (first cut: a 2-fin copy into 80 kohm and a 1-fin diode, 0.51 V
   at tt: 2.0 / 4.4 / 1.2 mV for 10 mV of vdd at tt / ss / ff, against 1 mV). Cause: the beta multiplier's current
   rises 30-50% a volt with vdd (more at 125 C), and I R was 0.2 V of vref. Cascoding the core's mirrors did not
-  cure it at ss (the core's current still moved 47% a volt) and would have moved i_vco under h-ring. Fix: I R
+  cure it at ss (the core's current still moved 47% a volt) and would have moved i_vco, which the ring's sizing rests on. Fix: I R
   small against the diode: a 2-fin copy into 40 kohm and a 4-fin diode in weak inversion, vref 0.30 V; 0.40 / 0.68 / 0.31 mV for
   10 mV (bench bias); its drift over -40..125 C at tt is 12 mV (a 0.44 V variant with more I R drifted 73 mV).
 - **vref's filter could not charge from the generator in 60 ns.** Cause: its 40-100 kohm against any Cf that
@@ -1122,3 +1122,6 @@ Hand runs with tools/hand on 2026-12-21 unless a bench is named; the figures are
   on vreg re-centred (14 : 8 fins) read 49.6 / 51.0 / 49.3 % with no mismatch but 48.15-54.87 % at ss with it.
   Not fixed: vref's and the buffer's devices sized for matching, or a buffer whose duty does not follow vreg, is
   the next step; the ring stays on vdd in this release.
+- **make vreg-plot stopped at a missed row.** `signoff sim` exits 1 when a row misses (vreg_power at ff), and the
+  target's shell stops on it, so the plot was not redrawn (2026-12-21 21:37). Fix: the target says the missed row
+  and goes on; a run that left no data still stops it at the copy of its files.

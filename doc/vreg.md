@@ -57,13 +57,13 @@ dI/dV from the mean over 6-8 ns after a 10 mV step:
 | | ss | 1.14 GHz | 0.671 mA | 2.406 mS | 415.6 ohm | 0.3210 V | 18.7 s, 18.6 s |
 
 Bench vreg's loads are I = max(v - V0, 0) / R: the largest of all (ff, code 1) and the smallest of all (ss,
-code 63), both at every corner. The ring's bank is being re-sized (h-ring); these currents are those of the bank
+code 63), both at every corner. The ring's bank is re-sized for vreg on branch i13; these currents are those of the bank
 at the time of the run.
 
 ## 4. Electrical characteristics
 
 All from `signoff sim signoff/saved_band.toml BENCH --corner C` on this 8-core machine, 2026-12-21: bench bias at
-20:20-20:21 (branch h-vreg; bias.sp unchanged since), bench vreg at 21:34-21:35 (this release's spice/vreg.sp). Load a: the largest;
+20:20-20:21 (bias.sp as in this release), bench vreg at 21:34-21:35 (this release's spice/vreg.sp). Load a: the largest;
 load b: the smallest.
 
 ### 4.1 vref (bench bias)
