@@ -2,7 +2,8 @@
 * ring: eight-phase oscillator core with banks, buffers, taps
 * ----------------------------------------------------------------------------
 * four vco_stage in a loop with one crossing (eight inverting delays a period); on each of the eight nodes a
-* cap_bank, a phase_buf and a tap_buf; instances only
+* cap_bank, one side of a phase_buf (a cell a pair of opposite nodes: r0 and r4, r1 and r5, ...) and a tap_buf;
+* instances only
 * node rK: phase K x 45 degrees (K x T/8 after r0); ckK = rK through phase_buf
 * taps: tap0, tap2, tap4, tap6 = r0, r2, r4, r6 through tap_buf (divider and counter); d1, d3, d5, d7: the same
 * cell as a dummy, so all eight nodes carry one load
@@ -23,14 +24,10 @@ Xk4 r4 b0 b1 b2 b3 b4 b5 vss cap_bank
 Xk5 r5 b0 b1 b2 b3 b4 b5 vss cap_bank
 Xk6 r6 b0 b1 b2 b3 b4 b5 vss cap_bank
 Xk7 r7 b0 b1 b2 b3 b4 b5 vss cap_bank
-Xp0 r0 ck0 vreg vdd vss phase_buf
-Xp1 r1 ck1 vreg vdd vss phase_buf
-Xp2 r2 ck2 vreg vdd vss phase_buf
-Xp3 r3 ck3 vreg vdd vss phase_buf
-Xp4 r4 ck4 vreg vdd vss phase_buf
-Xp5 r5 ck5 vreg vdd vss phase_buf
-Xp6 r6 ck6 vreg vdd vss phase_buf
-Xp7 r7 ck7 vreg vdd vss phase_buf
+Xp0 r0 r4 ck0 ck4 vreg vdd vss phase_buf
+Xp1 r1 r5 ck1 ck5 vreg vdd vss phase_buf
+Xp2 r2 r6 ck2 ck6 vreg vdd vss phase_buf
+Xp3 r3 r7 ck3 ck7 vreg vdd vss phase_buf
 Xt0 r0 tap0 vreg vss tap_buf
 Xt1 r1 d1 vreg vss tap_buf
 Xt2 r2 tap2 vreg vss tap_buf

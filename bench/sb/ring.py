@@ -79,10 +79,15 @@ def kick(vdd):
     From its DC point alone the ring with mismatch took 1.8 ns to start (seed 1 at tt); kicked, it runs at once.
     The ring runs from vreg (0.56-0.61 V): r4 held at vdd, above its own supply, left the operating point at ff
     with doubled wires unsolved ('trouble with node xb.pdb'); 0.75 vdd (0.50-0.55 V) lies inside vreg everywhere."""
-    return (f".ic v(xr.r0)=0 v(xr.r4)={0.75 * vdd:.6g}\n"
+    hi = f"{0.75 * vdd:.6g}"
+    return (f".ic v(xr.r0)=0 v(xr.r4)={hi}\n"
             f"* bias's pd inverter's output at its value (pd = 0): seed 16 at ff with doubled wires left the operating\n"
             f"* point unsolved at xb.pdb (gmin and source stepping failed; by hand, 2026-12-21 21:35); this guess solves it\n"
-            f".nodeset v(xb.pdb)={vdd:.6g}")
+            f"* the other ring nodes at the levels that the held r0 and r4 drive them to, and vreg's buffer output and\n"
+            f"* filter node near vref (0.30 V): with bias's core at l = 336n, seeds 2 and 14 at ff came out NaN at every\n"
+            f"* node (the kit's trouble at -40 C, tool notes; by hand, 2026-12-22); these guesses solve them\n"
+            f".nodeset v(xb.pdb)={vdd:.6g} v(xvreg.bo)=0.3 v(xvreg.vf)=0.3\n"
+            f".nodeset v(xr.r1)=0 v(xr.r2)=0 v(xr.r3)=0 v(xr.r5)={hi} v(xr.r6)={hi} v(xr.r7)={hi}")
 
 
 def held_code(vdd, code):

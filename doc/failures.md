@@ -151,7 +151,8 @@ Ring on vreg (issue 13; R4-1), 2026-12-21:
   52.13; 12 : 12 50.99 / 52.39; 10 : 12 49.20 / 51.69; first stage 5 : 5 with 10 : 11 49.28 / 51.44 (3.3 % off
   the ring's speed); 6 : 6 with 12 : 13 49.56 / 51.34. Kept: 10 : 12 (bench duty at ss 49.22 %, signoff sim
   19:48). On vreg's redesign (0.572 / 0.582 / 0.571 V): 51.233 / 49.77 / 51.57 % at tt / ss / ff (bench duty,
-  signoff sim, 21:11), tt and ff over 51 (pending). Open: a level-restoring output stage, or vreg nearer 0.60 V.
+  signoff sim, 21:11), tt and ff over 51. Fixed by a pair cell with an output latch, 6 : 3 and 17 : 11 fins:
+  50.12 / 50.70 / 50.65 % at ss / tt / ff (Regulator, The ring on vreg missed the locked duty rows).
 - **Bench osc at ff read too few edges** (signoff sim osc at ff, 19:51: levels at codes 1..9 had no whole period).
   Cause: with vreg 0.564 V at ff the ring ran at up to 0.474 of the schedule's period, and the windows were
   0.40 of it. Fix: osc_sp 0.55 above 0.72 V: 1.17 periods or more read at ff with doubled wires (19:57).
@@ -1199,16 +1200,37 @@ Hand runs with tools/hand on 2026-12-21 unless a bench is named; the figures are
   self-biased cascode in place of the cascode bias (rejection at ss 11.9 dB, the pair squeezed); the vref buffer
   at 8 uA (vreg 0.53 mV off at 60 ns at ss: Cf not charged within the one-shot). At ff the 4x cascode bias once
   stopped bench vreg's transient at pd's edge ('trouble with node xb.pdb'); at 2 uA it ran at every corner.
-- **The ring on vreg misses the locked duty rows (branch i13, not landed).** Run: bench ring at ss and ff on the
-  merged branch (signoff sim, 2026-12-21 21:27-21:29): duty 44.80-52.88 % at ss and 48.12-54.33 % at ff at 3 sigma
-  of 16 seeds (row 47-53; 49.11-50.76 % with the ring on vdd, CI run of 21:39). Cause, by turning mismatch off one
-  group at a time in copies (bench ring at ss, 21:30-22:15): off in vco_vi, in phase_buf or in vco_stage the
-  spread stayed (44.8-52.9 %); off in bias and vreg it fell to 48.14-50.76 %. The reference's devices (vref from 2
-  and 4 fins, the buffer's mirror of 8) and the amplifier's offset move vreg by tens of mV at 3 sigma, and the
-  phase buffer's duty follows vdd - vreg (its first stage on vreg, its output stage on vdd). A phase buffer wholly
-  on vreg re-centred (14 : 8 fins) read 49.6 / 51.0 / 49.3 % with no mismatch but 48.15-54.87 % at ss with it.
-  Not fixed: vref's and the buffer's devices sized for matching, or a buffer whose duty does not follow vreg, is
-  the next step; the ring stays on vdd in this release.
+- **The ring on vreg missed the locked duty rows.** Run: bench ring at ss and ff on branch i13 (signoff sim,
+  2026-12-21 21:27-21:29): duty 44.80-52.88 % at ss and 48.12-54.33 % at ff at 3 sigma of 16 seeds (row 47-53;
+  49.11-50.76 % with the ring on vdd, CI run of 21:39). Cause, in three steps. (1) Mismatch off one block at a time
+  in copies (bench ring at ss): off in vco_vi, phase_buf or vco_stage the spread stayed; off in vreg alone it
+  stayed too (44.71-53.19 %, 2026-12-21 23:45); off in bias alone it fell to 47.26-51.25 %. (2) An operating point
+  of bias and vreg over seeds 1..16 at ss (1.5 mA load, by hand): vref's sigma 20.7 mV, vreg's 28.0 mV, i_vco's 24 %:
+  the core's 2-fin devices and vref's 2-fin copy and 4-fin diode. (3) The bench holds vctrl at the nominal solution,
+  so each seed runs where its vreg and i_vco put it: 4.65-5.66 GHz at ss (sigma 5.9 %; 2.4 % with bias's mismatch
+  off), and within the seeds the duty falls about 3.5 points a GHz (seed 1 4.65 GHz 50.6 %, seed 6 5.43 GHz
+  47.9 %). The earlier reading, that the phase buffer's duty follows vdd - vreg, holds for the corners (49.6 /
+  51.2 / 51.6 % at ss / tt / ff with no mismatch) but is not the spread. Fix: (a) bias's core, its copies and vref's
+  devices at eight times the fins and eight times the length, so the densities and the ratios stay and the
+  offsets' variance falls eightfold (Ngp 16 fins at 672n, Ngd 32 at 336n, Rg 53k for the same vref): vref's sigma
+  8.3 mV, vreg's 14.1 mV, i_vco's 9.5 %; the seeds at 4.79-5.42 GHz (sigma 3.3 %), duty 46.65-51.61 % at ss with the
+  old phase buffer (2026-12-21 23:55). (b) The phase buffer as a cell a pair of opposite ring nodes with a latch
+  between its two outputs, a first stage of 6 : 3 fins and an output stage of 17 : 11 (a sweep of 30 sets of sizes
+  by hand at tt, ss and ff with no mismatch; the pull-up's share of the output stage flattens the corners, the
+  first stage's ratio sets the level): duty without mismatch 50.12 / 50.70 / 50.65 % at ss / tt / ff (bench duty,
+  signoff sim 2026-12-22 00:33-00:40), and in bench ring 47.92-51.87 / 49.03-52.11 / 49.35-51.74 % at ss / tt / ff
+  (doubled wires 47.80-51.88 / 48.97-52.13 / 49.33-51.76 %), spacing 1.80 / 1.75 / 1.64 ps (signoff sim
+  00:35-00:42). Not kept: a first stage of 5 : 2 with 16 : 9 (spacing 2.75 ps at ss, row 2.5); 16 : 10 (tt at
+  51.00 % against the nominal row's 51); the single-ended buffer at 6 : 3 and 16 : 10 (47.37-51.92 % at ss).
+  vreg's own offsets (buffer mirror, cascode bias, pairs) leave about 6-10 mV of vreg's sigma; not resized.
+- **Operating points NaN at ff after bias's resizing.** Runs: bench ring at ff (seeds 2 and 14, and its nominal
+  cal_coarse run, 2026-12-22 00:05-00:30) and bench vreg at ff (reg_ratio 185.1: an op of the regulation sweep came
+  out NaN at every node). Cause: the kit's trouble at -40 C (tool notes); the singular node named first was the
+  internal drain of vreg's charge dummy, whose source and drain both sat on vf, the 300 Mohm filter node. Bisect:
+  with the dummy replaced by a capacitor both decks solved; with the old bias or the old phase buffer the ring's
+  solved. Fix: no dummy in vreg (the start is then 0.010 / 0.064 / 0.018 mV off at 60 ns, bench vreg, 2026-12-22
+  00:28), and bench ring's kick sets nodesets for the other ring nodes at the levels the held r0 and r4 drive
+  them to (seed 14 at ff solved with them, by hand).
 - **make vreg-plot stopped at a missed row.** `signoff sim` exits 1 when a row misses (vreg_power at ff), and the
   target's shell stops on it, so the plot was not redrawn (2026-12-21 21:37). Fix: the target says the missed row
   and goes on; a run that left no data still stops it at the copy of its files.
