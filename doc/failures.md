@@ -1231,6 +1231,24 @@ Hand runs with tools/hand on 2026-12-21 unless a bench is named; the figures are
   solved. Fix: no dummy in vreg (the start is then 0.010 / 0.064 / 0.018 mV off at 60 ns, bench vreg, 2026-12-22
   00:28), and bench ring's kick sets nodesets for the other ring nodes at the levels the held r0 and r4 drive
   them to (seed 14 at ff solved with them, by hand).
+- **The phase buffer's latch drew 0.6-1 mA in power-down.** Run: bench osc_supply at ss and tt (signoff sim,
+  2026-12-22 01:15-01:19): vco_pd_current 629.4 / 958.0 uA (row 10). Cause: in power-down vreg is at vss, so both
+  first stages of every pair rest low and both outputs are pulled high, and the latch between the outputs fights
+  its pull-ups. Fix: the latch's pull-downs through a footer whose gate is vreg (8 fins): off with vreg at vss. The
+  ring and bias with pd = 1 then draw 0.11 / 4.49 / 0.006 uA at tt / ss / ff (operating point by hand, 01:20); the
+  duty without mismatch moves to 50.29 / 50.85 / 50.79 % (bench duty, 01:19), and bench ring reads 47.62-52.05 % at
+  ss and 49.23-52.11 % at ff (doubled wires 47.49-52.07 and 49.22-52.12), spacing 1.77 and 1.59 ps (01:27-01:39).
+- **Run (b) read 10 fb edges for 10 periods at ff with the ring on vreg.** Run: bench loop at ff (signoff sim,
+  2026-12-22 00:44-01:12). Cause: run (b) starts the whole saved_band from 0 V and releases the divider at 6 ns,
+  but vreg takes about 60 ns from 0 V (bench vreg's start row), so the ring ran slow over the first periods. Fix:
+  vreg's slow nodes (vreg, its filter node, the divider's tap and the decoupling's node) held through the lead as
+  bias's and cp's are, at their values in run pump_op with 1.3 mA drawn from vreg for the ring, at 10 S (61 ps
+  with its 500 pF at ss).
+- **Benches osc_settle and osc_supply timed out at ff.** Runs: signoff sim osc_settle at ff (2026-12-22 00:52 and
+  01:14: not finished after 9 minutes) and osc_supply at ff (00:53: not finished after 40), beside the loop's
+  runs. Cause: with the waits for vreg the decks are 80 and 316 ns long, at 2 ps steps at ff; the first 15 ns of
+  osc_settle took 96 s of CPU (and 92 s with the earlier phase buffer, 103 s with the earlier bias: not a slower
+  circuit). Fix: their time-outs 20 and 90 minutes; the CI's cost grows with them (ci-budget).
 - **make vreg-plot stopped at a missed row.** `signoff sim` exits 1 when a row misses (vreg_power at ff), and the
   target's shell stops on it, so the plot was not redrawn (2026-12-21 21:37). Fix: the target says the missed row
   and goes on; a run that left no data still stops it at the copy of its files.
