@@ -59,10 +59,11 @@ G_HOLD = 0.1             # the hold's conductance (S): 67 ps with C1 at ss, so t
 HOLD_C = 1e-12           # run (b): inside bias and cp, the nodes on a capacitor of this or more (the integrators of the
                          # pump's loops, 4 pF, slewed by a few uA: hundreds of ns from 0 V) are also held, at their
                          # values in an operating point of run (a)'s circuit without the oscillator (run pump_op)
-HOLD_C_VREG = 0.5e-12    # inside vreg: its filter node vf (0.7 pF behind 300 Mohm), the divider's tap and vreg's own
-                         # 500 pF of decoupling; from 0 V vreg takes about 60 ns (bench vreg's start row), and with
-                         # the ring on vreg run (b) at ff read 10 fb edges for 10 periods (signoff sim loop at ff,
-                         # 2026-12-22 01:10), the ring slow while vreg rose
+HOLD_C_VREG = 0.09e-12   # inside vreg: its filter node vf (0.7 pF behind 300 Mohm), the one-shot's node (0.1 pF),
+                         # the divider's tap and vreg's own 500 pF of decoupling; from 0 V vreg takes about 60 ns
+                         # (bench vreg's start row), and with the ring on vreg run (b) at ff read 10 fb edges for 10
+                         # periods (signoff sim loop at ff, 2026-12-22 01:10), the ring slow while vreg rose. Their
+                         # values come from the end of run fit, the state f(vctrl) was read in (blocks.VREG_NODES)
 G_HOLD_VREG = 10.0       # the hold on vreg's nodes (S): 61 ps with its 500 pF at ss, as G_HOLD with C1
 I_HOLD_VREG = 1.3e-3     # run pump_op's load on vreg: about the ring's and vco_vi's current at 5 GHz (bench osc at
                          # vcal, 1.2-1.6 mA at tt, ss, ff); vreg's own regulation makes the held value's error a few mV
@@ -355,9 +356,14 @@ vvc vctrl 0 {vlock:.6f}"""
     return holds
 
 
-def tran_held(b, code, vlock, offset, periods, name):
-    """Run (b) with the slow nodes of bias, cp and vreg held through its lead (pump_op, then tran)."""
-    return tran(b, code, vlock, offset, periods, name, holds=pump_op(b, vlock))
+def tran_held(b, code, vlock, offset, periods, name, vreg_state=None):
+    """Run (b) with the slow nodes of bias, cp and vreg held through its lead (pump_op, then tran); vreg's at
+    vreg_state (run fit's end) where given."""
+    holds = pump_op(b, vlock)
+    if vreg_state:
+        holds.update(vreg_state)
+        b.note(f"tran: vreg's nodes held at run fit's end: {', '.join(f'{k} {v:.4f} V' for k, v in vreg_state.items())}")
+    return tran(b, code, vlock, offset, periods, name, holds=holds)
 
 
 def held(node, vdd, bit):

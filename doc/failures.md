@@ -1242,8 +1242,12 @@ Hand runs with tools/hand on 2026-12-21 unless a bench is named; the figures are
   2026-12-22 00:44-01:12). Cause: run (b) starts the whole saved_band from 0 V and releases the divider at 6 ns,
   but vreg takes about 60 ns from 0 V (bench vreg's start row), so the ring ran slow over the first periods. Fix:
   vreg's slow nodes (vreg, its filter node, the divider's tap and the decoupling's node) held through the lead as
-  bias's and cp's are, at their values in run pump_op with 1.3 mA drawn from vreg for the ring, at 10 S (61 ps
-  with its 500 pF at ss).
+  bias's and cp's are, at 10 S (61 ps with its 500 pF at ss). First at their values in run pump_op with 1.3 mA
+  drawn from vreg: run (b) then drifted at tt (fb - ref 62 to 297 ps over the 10 periods, vctrl +48 mV) and read 10
+  fb edges at ss (signoff sim loop, 01:14-01:46). Cause: from 0 V the one-shot fired and pulled vf to the buffer's
+  output, under the value that Na1's gate leakage through Rf sets in the operating point of run fit: vreg 4.6 mV
+  under run fit's by 11-14 ns (0.5688 against 0.5733 V at tt, by hand), the ring 1.4 % slow. Fix: vreg's nodes,
+  the one-shot's among them, held at their values at the end of run fit, the state f(vctrl) was read in.
 - **Benches osc_settle and osc_supply timed out at ff.** Runs: signoff sim osc_settle at ff (2026-12-22 00:52 and
   01:14: not finished after 9 minutes) and osc_supply at ff (00:53: not finished after 40), beside the loop's
   runs. Cause: with the waits for vreg the decks are 80 and 316 ns long, at 2 ps steps at ff; the first 15 ns of
