@@ -128,57 +128,6 @@ Each failure met while designing, with its cause and its fix, grouped by block. 
   0.288-0.432 only if scaled by 1.036 to 1.043, too fine to set by fins. What would meet it: a flatter gain, for
   example a second, smaller transconductor that adds current only in the window's upper half.
 
-Ring on vreg (issue 13; R4-1), 2026-12-21:
-
-- **The bank sized on vdd was too large on vreg** (bench/osc_probe.sp with vco_vi and the ring on an ideal 0.60 V,
-  by hand: f(1, vcal) 5.199 GHz at ss with doubled wires, f(63, vcal) 2.933 GHz at ff, against 5.031 and 3.969).
-  Cause: at about 0.60 V the ring is slower and its corners spread less, so the 0.323 fF LSB put the low end far
-  below 4 GHz. Fix: LSB 0.221 fF (5.353 and 3.798 GHz in the same probe). Bench osc on the vreg block: f(1, vcal)
-  5.343 GHz at ss with doubled wires, f(63, vcal) 3.445 GHz at ff on its first cut (signoff sim, 19:45 and 19:57);
-  5.218 and 3.541 GHz on its redesign, 0.582 / 0.571 V at ss / ff (20:47, 20:59).
-- **Carry 31 -> 32 stepped up with single wires** (bench osc at tt, signoff sim 19:32: mono_min_mhz -9.54 at code
-  31). Cause: with the smaller LSB, bit 0's capacitor is near its bottom plate's wire and switch (0.38 against 0.28
-  fF), so the wire factor in the weights counts for more; 1.8 x (sized for 0.323 fF) over-weights the small bits at
-  wirex = 1. Fix: weights solved with the wire at 1.4 x (carries 0.31 LSB and up at wirex 1, at most 2.15 LSB at
-  wirex 2, arithmetic): 22.98 / 21.34 MHz at tt, 17.97 / 14.99 at ss, 29.08 / 30.69 at ff (wirex 1 / 2; bench osc on
-  vreg's redesign, 20:26-20:59). Left over: the headroom at ss with doubled wires, 29.5 MHz at the carry 7 -> 8
-  (row 30; pending, not yet attempted).
-- **Duty off 50 % with the first stage on vreg** (bench duty at tt, signoff sim 19:26: 52.36 % with the output stage
-  at 10 : 8 fins). Cause: mid swings 0 .. vreg into an output inverter on vdd, whose threshold sits near vdd/2, so
-  mid's rise reaches it later than its fall; vdd - vreg is 0.065 V at ss and 0.171 V at ff (vreg's first cut, 0.564
-  V at ff). Attempts (by hand, bench duty's circuit, P : N of the output stage, first stage 3 : 3 unless named;
-  ss / ff): 8 : 8 50.02 / 51.59; 10 : 10 50.51 / 51.60 (ideal 0.60 V); 10 : 11 49.86 / 51.97; 12 : 13 50.41 /
-  52.13; 12 : 12 50.99 / 52.39; 10 : 12 49.20 / 51.69; first stage 5 : 5 with 10 : 11 49.28 / 51.44 (3.3 % off
-  the ring's speed); 6 : 6 with 12 : 13 49.56 / 51.34. Kept: 10 : 12 (bench duty at ss 49.22 %, signoff sim
-  19:48). On vreg's redesign (0.572 / 0.582 / 0.571 V): 51.233 / 49.77 / 51.57 % at tt / ss / ff (bench duty,
-  signoff sim, 21:11), tt and ff over 51. Fixed by a pair cell with an output latch, 6 : 3 and 17 : 11 fins:
-  50.12 / 50.70 / 50.65 % at ss / tt / ff (Regulator, The ring on vreg missed the locked duty rows).
-- **Bench osc at ff read too few edges** (signoff sim osc at ff, 19:51: levels at codes 1..9 had no whole period).
-  Cause: with vreg 0.564 V at ff the ring ran at up to 0.474 of the schedule's period, and the windows were
-  0.40 of it. Fix: osc_sp 0.55 above 0.72 V: 1.17 periods or more read at ff with doubled wires (19:57).
-- **The window's top lost its gain at ff** (bench osc at ff, signoff sim 19:57: kvf_win_min 0.069 /V,
-  kvf_span_min 0.262 /V). Cause: the window's top, vdd - 0.20 V = 0.535 V, sits 0.03 V under vreg (0.564 V) at ff,
-  and Ngx, which feeds Rg from the supply, left saturation. Fix: Ngx, Ngc, the NMOS pair's mirror and d's pull-up on
-  vdd (vco_vi gains port vdd); x is still held at vctrl, so vctrl / Rg does not follow vdd. Probe on an ideal vreg
-  at ff, code 41: Kv/f of the window's top quarter 0.197 -> 0.249 /V (0.564 V). Bench osc at ff (signoff sim
-  20:14, vreg's first cut): kvf_span_min 0.303 /V (met), kvf_win_min 0.149 /V (row 0.18: still missed, at the
-  window's top, where the ring on about 0.57 V is least current-limited). Cost: 10 mV of vdd now moves f as 0.5 mV
-  of vctrl would (the amplifier's finite gain): 0.0186 against 0.0005 /V at tt, code 23 (same probe); 84 nm for
-  Ngx and Ngc left 0.0161 /V, and the NMOS pair's mirror on vreg 0.0308 /V, so neither was kept.
-- **The gain fell with vreg's redesign** (bench osc at tt, signoff sim: Kv/f at vcal 0.3449 /V, span 0.3019-0.3845,
-  window floor 0.1927 on vreg's first cut at 0.607 V, 20:08; 0.3347, 0.2827-0.3825 and 0.174 on the redesign at
-  0.572 V, 20:26). Cause: on a lower supply the ring is less current-limited, so the same tuning current moves f
-  less. Attempt: Rg 6k -> 5.4k for more tuning current: 0.3185, 0.2615-0.3679 and 0.150 (20:33), worse, as the added
-  current made the ring still less current-limited; Rg back at 6k. Open: rows vco_gain_span_low and
-  vco_gain_window_floor at tt on vreg at 0.572 V; vreg nearer 0.60 V (the plan's value) gave them.
-- **osc_settle read vreg's settling, not the bank's** (signoff sim osc_settle at ss, 19:43: 26.5 MHz, f rising
-  0.7 % over 16 ns after each step). Cause: the bench stepped the code 4 ns after the operating point, and vreg
-  climbed 11 mV from its op value under the running ring (hand run, same deck: 0.5958 V at 0 ns, 0.6061 V at
-  42 ns). Fix: steps at 40 and 60 ns: 1.613 MHz at ss (19:47).
-- **osc_supply's vdd steps were read before vreg settled** (bench design): 0.6 ns after a 10 mV step of vdd is
-  enough for vdd alone, not for vreg (93 % in 10 ns at tt, by hand with a 1 mA load). Fix: each move to a point
-  and each vdd step settles 15 ns; the bench prints vreg's move and its drift over each level read.
-
 ## Ring mismatch: bench ring (seeds 1..16, mm = 1)
 
 - **The seeded ring was slow to start from its DC point** (first run of bench ring at tt, signoff sim,
@@ -1065,43 +1014,6 @@ time, 2026-12-20); `model@ss` is `signoff sim signoff/saved_band.toml model --co
   a rail. Only Gamma's scale hangs on it (the jitter uses dphi / dq). Fix: C(r0) from the admittance into r0 at
   1 GHz with the ring stopped (pd = 1, every output low), a run of 2 to 3 s: 10.04, 6.83 and 15.0 fF (model@tt,
   ss 19:50, ff 20:01).
-- **Bench model's noise runs found no vreg (issue 13).** Run: model@ss (signoff sim, 2026-12-21 19:23, the tree
-  with h-vreg's ports): "no .subckt vreg in the netlist" at the noise runs' first deck. Cause: signoff hands a
-  command bench only the cells of its `cell` list, and bench model's list lacked the new leaf. Fix: vreg added to
-  bench model's cells (signoff/saved_band.model.toml).
-- **vreg with no load sat at vdd, and the supply run was made twice.** Run: model@ss (signoff sim, 2026-12-21
-  19:29, the ring on vreg): run vreg_dc, bias and vreg with no ring load, put vreg at 0.665 V, 57.6 mV over its
-  level with the ring's measured 815.8 uA (0.6071 V), so the supply run was repeated there (7.3 s of CPU more).
-  Cause: with only the divider's current, the 384-fin pass device's leakage at 125 C holds vreg at vdd. Fix: run
-  vreg_dc with a 0.8 mA load, about the ring's; the repeat stays for a level still 5 mV or more off.
-- **vreg's divider put 45 nV/rtHz on the ring's supply at tt (vreg's first cut).** Run: `make jitter-budget
-  CORNER=tt` (signoff sim --at jitter=1, 2026-12-21 19:56, commit 1882c6d): jitter_vreg_ps 8.70 of jitter_ps 8.94;
-  vreg's output noise 44.6 nV/rtHz at 1 MHz and 33.8 at 100 MHz, led by the divider (Rd1, 100 kohm: 38 nV/rtHz;
-  Rd2, 500 kohm: 16.8) ahead of the input pair (8.7 each). Cause: the regulator holds its divider's tap at vref, so
-  the divider's thermal noise reaches vreg with the loop's gain over the whole band (vreg / vdd is -25 dB flat to
-  100 MHz at tt: the loop is fast); 4 k T x 100 kohm alone is 40 nV/rtHz, where about 8 nV/rtHz would match
-  vco_vi's term (its 64 nV/rtHz at vctrl, K_s 8 times Kv there). At ss (model@ss 19:29) the same cut sits near dropout (vreg / vdd -2 to -6 dB from 1 to 10 MHz): its
-  noise is 16.8 nV/rtHz at 1 MHz, and the supply line misses instead (8.9 ps per mV rms). Not fixed here: vreg is
-  h-vreg's block; a divider far lower in resistance, or a capacitor across Rd1 that shorts its noise above the
-  loop's band, and headroom at ss, are what the two figures ask for.
-- **vreg's redesign meets the supply line and fails the jitter row on its own noise.** Run: model@ss (signoff sim,
-  2026-12-21 20:18, commit 5e7310c: h-vreg's b91983e, h-ring's e210468): vreg / vdd -23.7 to -30.1 dB from 1 to
-  100 MHz, jitter_supply_ps 1.163 (row 1.5: met), but vreg's output noise 51.3 nV/rtHz at 1 MHz (48.6 at 10 MHz,
-  278 at 10 kHz): jitter_vreg_ps 7.72 of jitter_ps 8.20 against the locked 4 ps (model@ss 20:42 on commit d119515,
-  with both branches' later commits: 7.85 of 8.31, the supply line 1.173). By device at 1 MHz: the divider
-  Rd1 37.5 kohm 30.1 and Rd2 40 kohm 28.1 nV/rtHz, the input pair Na1, Na2 14.4 and 14.1, Na4 12.3, the cascode
-  Ncnp 11.6; below 100 kHz the filter's Rf adds (25 nV/rtHz at 100 kHz). Cause: the loop copies vf to vreg with
-  a gain of 77.5 / 40 = 1.94 over the whole band, so its input-referred noise and the divider's reach the ring's
-  supply amplified, and K_s is 6.4 times Kv (10.93 against 1.70 GHz/V). Not fixed here (vreg is h-vreg's). What
-  the row asks, from the 20:42 run: the other sources give sqrt(8.309^2 - 7.846^2) = 2.74 ps, so vreg's term may
-  be 2.92 ps for 4 ps, 0.37 of today's: about 19 nV/rtHz at 1 MHz with the same shape (about 8 for the 3 ps
-  stretch).
-- **The pump's noise run stopped at its operating point at ff with vreg in it.** Run: `make jitter-budget
-  CORNER=ff` (2026-12-21 20:03, commit 1882c6d): run noise_pump, pump, bias, vreg and vco_vi on vreg, "timestep
-  too small; trouble with node xbias.pdb" at its op, and again from vcal = vdd/2 (the retry); bench model stopped
-  after 7:28 wall and 13.2 core-minutes. Cause not bisected: the deck at ff before issue 13 (vco_vi on vdd, no
-  vreg) solved, and xbias.pdb is where the cold ff op failed before (doc/failures.md, Model bench). Fix: vreg left
-  out of that run; vco_vi, which only sinks the bias's i_vco there, on an ideal source at vreg_dc's level.
 
 ## Calibration on transistors
 
@@ -1200,59 +1112,16 @@ Hand runs with tools/hand on 2026-12-21 unless a bench is named; the figures are
   self-biased cascode in place of the cascode bias (rejection at ss 11.9 dB, the pair squeezed); the vref buffer
   at 8 uA (vreg 0.53 mV off at 60 ns at ss: Cf not charged within the one-shot). At ff the 4x cascode bias once
   stopped bench vreg's transient at pd's edge ('trouble with node xb.pdb'); at 2 uA it ran at every corner.
-- **The ring on vreg missed the locked duty rows.** Run: bench ring at ss and ff on branch i13 (signoff sim,
-  2026-12-21 21:27-21:29): duty 44.80-52.88 % at ss and 48.12-54.33 % at ff at 3 sigma of 16 seeds (row 47-53;
-  49.11-50.76 % with the ring on vdd, CI run of 21:39). Cause, in three steps. (1) Mismatch off one block at a time
-  in copies (bench ring at ss): off in vco_vi, phase_buf or vco_stage the spread stayed; off in vreg alone it
-  stayed too (44.71-53.19 %, 2026-12-21 23:45); off in bias alone it fell to 47.26-51.25 %. (2) An operating point
-  of bias and vreg over seeds 1..16 at ss (1.5 mA load, by hand): vref's sigma 20.7 mV, vreg's 28.0 mV, i_vco's 24 %:
-  the core's 2-fin devices and vref's 2-fin copy and 4-fin diode. (3) The bench holds vctrl at the nominal solution,
-  so each seed runs where its vreg and i_vco put it: 4.65-5.66 GHz at ss (sigma 5.9 %; 2.4 % with bias's mismatch
-  off), and within the seeds the duty falls about 3.5 points a GHz (seed 1 4.65 GHz 50.6 %, seed 6 5.43 GHz
-  47.9 %). The earlier reading, that the phase buffer's duty follows vdd - vreg, holds for the corners (49.6 /
-  51.2 / 51.6 % at ss / tt / ff with no mismatch) but is not the spread. Fix: (a) bias's core, its copies and vref's
-  devices at eight times the fins and eight times the length, so the densities and the ratios stay and the
-  offsets' variance falls eightfold (Ngp 16 fins at 672n, Ngd 32 at 336n, Rg 53k for the same vref): vref's sigma
-  8.3 mV, vreg's 14.1 mV, i_vco's 9.5 %; the seeds at 4.79-5.42 GHz (sigma 3.3 %), duty 46.65-51.61 % at ss with the
-  old phase buffer (2026-12-21 23:55). (b) The phase buffer as a cell a pair of opposite ring nodes with a latch
-  between its two outputs, a first stage of 6 : 3 fins and an output stage of 17 : 11 (a sweep of 30 sets of sizes
-  by hand at tt, ss and ff with no mismatch; the pull-up's share of the output stage flattens the corners, the
-  first stage's ratio sets the level): duty without mismatch 50.12 / 50.70 / 50.65 % at ss / tt / ff (bench duty,
-  signoff sim 2026-12-22 00:33-00:40), and in bench ring 47.92-51.87 / 49.03-52.11 / 49.35-51.74 % at ss / tt / ff
-  (doubled wires 47.80-51.88 / 48.97-52.13 / 49.33-51.76 %), spacing 1.80 / 1.75 / 1.64 ps (signoff sim
-  00:35-00:42). Not kept: a first stage of 5 : 2 with 16 : 9 (spacing 2.75 ps at ss, row 2.5); 16 : 10 (tt at
-  51.00 % against the nominal row's 51); the single-ended buffer at 6 : 3 and 16 : 10 (47.37-51.92 % at ss).
-  vreg's own offsets (buffer mirror, cascode bias, pairs) leave about 6-10 mV of vreg's sigma; not resized.
-- **Operating points NaN at ff after bias's resizing.** Runs: bench ring at ff (seeds 2 and 14, and its nominal
-  cal_coarse run, 2026-12-22 00:05-00:30) and bench vreg at ff (reg_ratio 185.1: an op of the regulation sweep came
-  out NaN at every node). Cause: the kit's trouble at -40 C (tool notes); the singular node named first was the
-  internal drain of vreg's charge dummy, whose source and drain both sat on vf, the 300 Mohm filter node. Bisect:
-  with the dummy replaced by a capacitor both decks solved; with the old bias or the old phase buffer the ring's
-  solved. Fix: no dummy in vreg (the start is then 0.010 / 0.064 / 0.018 mV off at 60 ns, bench vreg, 2026-12-22
-  00:28), and bench ring's kick sets nodesets for the other ring nodes at the levels the held r0 and r4 drive
-  them to (seed 14 at ff solved with them, by hand).
-- **The phase buffer's latch drew 0.6-1 mA in power-down.** Run: bench osc_supply at ss and tt (signoff sim,
-  2026-12-22 01:15-01:19): vco_pd_current 629.4 / 958.0 uA (row 10). Cause: in power-down vreg is at vss, so both
-  first stages of every pair rest low and both outputs are pulled high, and the latch between the outputs fights
-  its pull-ups. Fix: the latch's pull-downs through a footer whose gate is vreg (8 fins): off with vreg at vss. The
-  ring and bias with pd = 1 then draw 0.11 / 4.49 / 0.006 uA at tt / ss / ff (operating point by hand, 01:20); the
-  duty without mismatch moves to 50.29 / 50.85 / 50.79 % (bench duty, 01:19), and bench ring reads 47.62-52.05 % at
-  ss and 49.23-52.11 % at ff (doubled wires 47.49-52.07 and 49.22-52.12), spacing 1.77 and 1.59 ps (01:27-01:39).
-- **Run (b) read 10 fb edges for 10 periods at ff with the ring on vreg.** Run: bench loop at ff (signoff sim,
-  2026-12-22 00:44-01:12). Cause: run (b) starts the whole saved_band from 0 V and releases the divider at 6 ns,
-  but vreg takes about 60 ns from 0 V (bench vreg's start row), so the ring ran slow over the first periods. Fix:
-  vreg's slow nodes (vreg, its filter node, the divider's tap and the decoupling's node) held through the lead as
-  bias's and cp's are, at 10 S (61 ps with its 500 pF at ss). First at their values in run pump_op with 1.3 mA
-  drawn from vreg: run (b) then drifted at tt (fb - ref 62 to 297 ps over the 10 periods, vctrl +48 mV) and read 10
-  fb edges at ss (signoff sim loop, 01:14-01:46). Cause: from 0 V the one-shot fired and pulled vf to the buffer's
-  output, under the value that Na1's gate leakage through Rf sets in the operating point of run fit: vreg 4.6 mV
-  under run fit's by 11-14 ns (0.5688 against 0.5733 V at tt, by hand), the ring 1.4 % slow. Fix: vreg's nodes,
-  the one-shot's among them, held at their values at the end of run fit, the state f(vctrl) was read in.
-- **Benches osc_settle and osc_supply timed out at ff.** Runs: signoff sim osc_settle at ff (2026-12-22 00:52 and
-  01:14: not finished after 9 minutes) and osc_supply at ff (00:53: not finished after 40), beside the loop's
-  runs. Cause: with the waits for vreg the decks are 80 and 316 ns long, at 2 ps steps at ff; the first 15 ns of
-  osc_settle took 96 s of CPU (and 92 s with the earlier phase buffer, 103 s with the earlier bias: not a slower
-  circuit). Fix: their time-outs 20 and 90 minutes; the CI's cost grows with them (ci-budget).
+- **The ring on vreg misses the locked duty rows (branch i13, not landed).** Run: bench ring at ss and ff on the
+  merged branch (signoff sim, 2026-12-21 21:27-21:29): duty 44.80-52.88 % at ss and 48.12-54.33 % at ff at 3 sigma
+  of 16 seeds (row 47-53; 49.11-50.76 % with the ring on vdd, CI run of 21:39). Cause, by turning mismatch off one
+  group at a time in copies (bench ring at ss, 21:30-22:15): off in vco_vi, in phase_buf or in vco_stage the
+  spread stayed (44.8-52.9 %); off in bias and vreg it fell to 48.14-50.76 %. The reference's devices (vref from 2
+  and 4 fins, the buffer's mirror of 8) and the amplifier's offset move vreg by tens of mV at 3 sigma, and the
+  phase buffer's duty follows vdd - vreg (its first stage on vreg, its output stage on vdd). A phase buffer wholly
+  on vreg re-centred (14 : 8 fins) read 49.6 / 51.0 / 49.3 % with no mismatch but 48.15-54.87 % at ss with it.
+  Not fixed: vref's and the buffer's devices sized for matching, or a buffer whose duty does not follow vreg, is
+  the next step; the ring stays on vdd in this release.
 - **make vreg-plot stopped at a missed row.** `signoff sim` exits 1 when a row misses (vreg_power at ff), and the
   target's shell stops on it, so the plot was not redrawn (2026-12-21 21:37). Fix: the target says the missed row
   and goes on; a run that left no data still stops it at the copy of its files.
