@@ -130,9 +130,10 @@ caught by signoff's own reruns. What stands unmet, each on `signoff/pending` wit
   vreg's own power at ff (124.6 uW against 100);
 - the ring's regulated supply (the plan's step 6) is half landed: vref (in bias) and the regulator vreg are built
   and benched (doc/vreg.md: rejection 23.3 dB at ss, restart within 0.08 mV at 60 ns), but the ring still runs from
-  vdd. Its move onto vreg is built on branch i13 and held back: there the jitter (3.92 ps) and the supply line
-  (1.17 ps per mV rms) are met at ss, but the locked duty rows miss at ss and ff, from vreg's spread under the
-  reference's mismatch (ring-on-vreg);
+  vdd. Its move onto vreg is built on branch i13 and held back: its CI run (2026-12-22 01:52) locks the loop at
+  every corner, meets the duty rows, the jitter (3.917 ps) and the supply line (1.099 ps per mV rms) at ss, but
+  misses the power-down current (the phase buffer's new latch) and stopped one mismatch seed of bench ring
+  (ring-on-vreg);
 - the pfd's reset pulse and t_ld at ss with doubled wires (no row asks the pfd at doubled wires), and five block
   rows at the crossings of the corners (doc/crossings.md);
 - the mm deck's ranking of the mismatch seeds for run (a)'s seed runs (loop-seed-ranking);

@@ -1120,8 +1120,13 @@ Hand runs with tools/hand on 2026-12-21 unless a bench is named; the figures are
   and 4 fins, the buffer's mirror of 8) and the amplifier's offset move vreg by tens of mV at 3 sigma, and the
   phase buffer's duty follows vdd - vreg (its first stage on vreg, its output stage on vdd). A phase buffer wholly
   on vreg re-centred (14 : 8 fins) read 49.6 / 51.0 / 49.3 % with no mismatch but 48.15-54.87 % at ss with it.
-  Not fixed: vref's and the buffer's devices sized for matching, or a buffer whose duty does not follow vreg, is
-  the next step; the ring stays on vdd in this release.
+  Not fixed in this release; the ring stays on vdd. On branch i13 (2026-12-22): the spread is bias's, not the
+  phase buffer's: off in vreg alone the spread stayed, off in bias alone it fell to 47.26-51.25 %; vref's sigma over
+  seeds 1..16 at ss was 20.7 mV and i_vco's 24 %, and as bench ring holds vctrl, each seed ran at its own
+  frequency (4.65-5.66 GHz at ss), the duty falling about 3.5 points a GHz. There bias's core, its copies and
+  vref's devices at eight times the fins and the length (vref's sigma 8.3 mV) and the phase buffer as a latched
+  pair cell meet the duty rows (47.62-52.39 % over tt, ss, ff, CI run of 01:52 on the merge, reverted), but that
+  latch draws 0.6-1.5 mA just after power-down (doc/failures.md on branch i13, Regulator).
 - **make vreg-plot stopped at a missed row.** `signoff sim` exits 1 when a row misses (vreg_power at ff), and the
   target's shell stops on it, so the plot was not redrawn (2026-12-21 21:37). Fix: the target says the missed row
   and goes on; a run that left no data still stops it at the copy of its files.
