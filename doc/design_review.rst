@@ -264,7 +264,7 @@ Review of the built IP (R4-1..R4-14)
      - A regulated supply for the ring, vco_vi and the first buffer stages (vreg from a supply-independent vref);
        vco_supply tightened to 0.3; a supply line in the jitter budget (architecture, The ring's supply).
      - Bench vreg; osc_supply with vreg in the path; the jitter budget's supply line.
-     - open, in part built: vref and vreg built and benched in this release (rejection at ss 23.3 dB, row 20; restart within 0.08 mV at 60 ns, row 0.3; vreg's own power 124.6 uW at ff against 100, pending vreg_power; bench vreg, signoff sim 2026-12-21 21:34-21:35, doc/vreg.md). The ring's move onto vreg is built on branch i13, not landed: there vco_supply reads 0.272 / 0.729 / 0.152 against 0.3 (osc_supply, signoff sim 2026-12-21 20:25-21:09), jitter_ps 3.92 and the supply line 1.171 ps per mV rms at ss (model@ss, 21:15-21:20), but the locked duty rows miss at ss and ff (44.80-52.88 % and 48.12-54.33 %, bench ring, 21:27-21:29; pending ring-on-vreg). On vdd vco_supply stays 5.381 / 6.486 / 4.266 (pending vco_supply).
+     - open, in part built: vref and vreg built and benched in this release (rejection at ss 23.3 dB, row 20; restart within 0.08 mV at 60 ns, row 0.3; vreg's own power 124.6 uW at ff against 100, pending vreg_power; bench vreg, signoff sim 2026-12-21 21:34-21:35, doc/vreg.md). The ring's move onto vreg is built on branch i13, not landed: its CI run (2026-12-22 01:52, clean clone of the merge e981e9c, reverted) locks the loop at tt, ss, ff, meets the duty rows (47.62-52.39 % at 3 sigma, after bias's core and vref were sized for matching and the phase buffer became a latched pair cell), jitter 3.917 ps and the supply line 1.099 ps per mV rms at ss, and reads vco_supply 0.196 / 0.668 / 0.106 against 0.3, but misses vco_pd_current (629-1462 uA against 10: the latch just after power-down) and stopped one seed of bench ring at tt with doubled wires (pending ring-on-vreg). On vdd vco_supply stays 5.381 / 6.486 / 4.266 (pending vco_supply).
    * - R4-2
      - The loop's gain follows the ring's current-limited share: slow devices, 125 C, R and C -20%: crossing
        5.40 MHz, margin 52.7 deg against 7-13 MHz.
