@@ -165,7 +165,8 @@ logic: logic-build
 #   make model        model/build/sbmodel (modes in doc/interfaces.md, section "Loop model")
 #   make model-test   the model's tests with known answers (model/test_model.cpp, tests/cases/model_*)
 #   make model-plot PARAMS=RUN/params.json [MODEL_N=20]   doc/plots/coldstart_CORNER.png from bench model's file
-#   make noise-plot PARAMS=RUN/params.json   doc/plots/phase_noise_CORNER.png: the jitter budget by source
+#   make noise-plot PARAMS=RUN/params.json   doc/plots/phase_noise_CORNER.png: the jitter budget by source and
+#                     the supply line (1 mV rms of vdd noise through vreg)
 MODEL_RTL = $(wildcard rtl/*.sv)
 MODEL_CXX = g++ -std=c++17 -O2 -Wall
 VL_ROOT = $(shell verilator --getenv VERILATOR_ROOT)

@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------------
 * duty: duty of ck0..ck7 into the lanes near 5 GHz
 * ----------------------------------------------------------------------------
-* ring with vco_vi and the real bias block, vctrl tied to vcal (as in calibration), no mismatch (mm = 0)
-* band code near 5 GHz at vcal, chosen by the corner's supply (bench osc, 1/f linear in the code between
-* f(1, vcal) and f(63, vcal)): tt 18, ss 6, ff 40
+* ring with vco_vi, the real bias block and vreg, vctrl tied to vcal (as in calibration), no mismatch (mm = 0)
+* band code near 5 GHz at vcal, chosen by the corner's supply: tt 15, ss 5, ff 35 (the ring on vreg, bench osc's
+* tables, signoff sim, 2026-12-21 20:26, 20:47, 20:59: 4.98, 5.05, 4.99 GHz)
 * loads: four lanes' 2 fF inputs on each ckK; the users' diodes on i_cp and i_amp (as bench/bias.sp)
 * ring starts from its DC operating point; 2 ns to settle, then 10 whole cycles of each phase
 * printed:
@@ -12,10 +12,11 @@
 *   duty_min_pct, duty_max_pct  least and largest over the eight phases
 *   run_complete                1 when the run reached its stop time
 .param mm=0
-.param code={vdd > 0.72 ? 40 : (vdd > 0.68 ? 18 : 6)}
+.param code={vdd > 0.72 ? 35 : (vdd > 0.68 ? 15 : 5)}
 .param c0={code - 2*floor(code/2)} c1={floor(code/2) - 2*floor(code/4)} c2={floor(code/4) - 2*floor(code/8)}
 .param c3={floor(code/8) - 2*floor(code/16)} c4={floor(code/16) - 2*floor(code/32)} c5={floor(code/32)}
 .include spice/bias.sp
+.include spice/vreg.sp
 .include spice/vco_vi.sp
 .include spice/vco_stage.sp
 .include spice/cap_bank.sp
@@ -30,11 +31,12 @@ vb3 b3 0 {c3*vdd}
 vb4 b4 0 {c4*vdd}
 vb5 b5 0 {c5*vdd}
 xb 0 i_cp i_amp i_vco vcal vref vdd 0 bias
+xvreg 0 vref vdd vreg 0 vreg
 * the users' diodes: cp holds i_cp with 8 fins and i_amp with 4 (l = 42n)
 Nuc i_cp i_cp vdd vdd pmos_lvt nfin=8 l=42n
 Nua i_amp i_amp vdd vdd pmos_lvt nfin=4 l=42n
-xvi 0 vcal i_vco vtp vtn vdd 0 vco_vi
-xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vdd 0 ring
+xvi 0 vcal i_vco vtp vtn vreg vdd 0 vco_vi
+xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0 ring
 * four lanes' 2 fF clock inputs on each phase
 Cl0 ck0 0 {4*2f*cscale}
 Cl1 ck1 0 {4*2f*cscale}

@@ -13,7 +13,7 @@ saved-band osc: 64 bands over the control window, bias + vco_vi + ring in one tr
 * output: osc_wave.txt in the run folder; bench/osc_post.py prints the figures
 .param mm=0
 * windows: 1.1 osc_sp periods of the slowest case at ss with doubled wires (osc_sp by the corner's supply)
-.param osc_sp={vdd > 0.72 ? 0.4 : (vdd > 0.68 ? 0.61 : 1.0)}
+.param osc_sp={vdd > 0.72 ? 0.55 : (vdd > 0.68 ? 0.72 : 1.0)}
 .include spice/vco_stage.sp
 .include spice/cap_bank.sp
 .include spice/phase_buf.sp
@@ -21,17 +21,19 @@ saved-band osc: 64 bands over the control window, bias + vco_vi + ring in one tr
 .include spice/vco_vi.sp
 .include spice/ring.sp
 .include spice/bias.sp
+.include spice/vreg.sp
 
 Vdd vdd 0 {vdd}
 Vsp sp 0 {osc_sp}
 Vpd pd 0 0
 Xb pd i_cp i_amp i_vco vcal vref vdd 0 bias
+Xvreg pd vref vdd vreg 0 vreg
 Vicp i_cp 0 {vdd/2}
 Viamp i_amp 0 {vdd/2}
 Ccal vcal 0 {1p*cscale}
-Xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
+Xvi pd vctrl i_vco vtp vtn vreg vdd 0 vco_vi
 Cw_vctrl vctrl 0 {0.15f*wirex*cscale}
-Xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vdd 0 ring
+Xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0 ring
 Cl0 ck0 0 {4*2f*cscale}
 Cl1 ck1 0 {4*2f*cscale}
 Cl2 ck2 0 {4*2f*cscale}

@@ -41,7 +41,10 @@ FAST_STEP = (0.72, 2)   # ... and at a supply above 0.72 V (ff), where 3 ps stop
 # the steps' edges take: 1.12 periods at the least at ss with doubled wires (band 62 at 0.20); 0.61 at tt gives
 # 1.12 (62 at 0.20), 0.40 at ff 1.22 (1 at 0.20; with 0.365, 1.02 there, and a level had too few edges), bench osc
 # at tt and ff, signoff sim, 2026-12-21 08:04-08:19
-SPEEDS = ((0.72, 0.40), (0.68, 0.61))   # (vdd above, osc_sp); 1 below both
+# On vreg (2026-12-21) the ring ran at up to 0.474 of period() at ff (vreg 0.564 V, doubled wires, code 1 at 0.20;
+# 0.40 read too few edges) and 0.604 at tt (vreg 0.572 V, doubled wires, code 1 at 0.20; 0.61 read too few edges):
+# 0.55 and 0.72 read 1.12 periods or more there
+SPEEDS = ((0.72, 0.55), (0.68, 0.72))   # (vdd above, osc_sp); 1 below both
 
 
 def speed(vdd):
@@ -188,17 +191,19 @@ SPEED_PARAM
 .include spice/vco_vi.sp
 .include spice/ring.sp
 .include spice/bias.sp
+.include spice/vreg.sp
 
 Vdd vdd 0 {vdd}
 Vsp sp 0 {osc_sp}
 Vpd pd 0 0
 Xb pd i_cp i_amp i_vco vcal vref vdd 0 bias
+Xvreg pd vref vdd vreg 0 vreg
 Vicp i_cp 0 {vdd/2}
 Viamp i_amp 0 {vdd/2}
 Ccal vcal 0 {1p*cscale}
-Xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
+Xvi pd vctrl i_vco vtp vtn vreg vdd 0 vco_vi
 Cw_vctrl vctrl 0 {0.15f*wirex*cscale}
-Xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vdd 0 ring
+Xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0 ring
 Cl0 ck0 0 {4*2f*cscale}
 Cl1 ck1 0 {4*2f*cscale}
 Cl2 ck2 0 {4*2f*cscale}
@@ -234,12 +239,15 @@ echo "osc_t_stop_ns = $&t_stop_ns"
 .end'''
 
 
-SUP_CODES = (6, 22, 44)  # where the targets fall at ff, tt and ss (bench osc)
-SUP_SET_V = 0.30         # ns after a vctrl step
-SUP_SET_D = 0.60         # ns after a vdd step of 10 mV in 100 ps (bias and vco_vi)
+SUP_CODES = (9, 23, 41)  # 4.5 GHz at vcal at ss, tt and ff on vreg (bench osc at ss and ff, signoff sim, 2026-12-21)
+SUP_SET_V = 0.30         # ns after a vctrl step of 10 mV: the ring's current moves about 15 uA, and vreg's droop
+                         # from it over the read (under 0.05 mV) lowers s_vctrl, so the ratio reads high
+SUP_SET_REG = 15.0       # ns after a vdd step of 10 mV and after each move to a new point: vreg settles (its
+                         # step of 10 mV of vdd at tt, 1 mA of load, by hand: 93% in 10 ns, within 0.1% by 30 ns);
+                         # supply_vreg_drift_uv shows what is left over each level read
 SUP_MEAS = 1.2           # ns measured a level
 SUP_EDGE = 0.1           # ns, vdd and vctrl steps
-SUP_START = 3.0          # ns: bias and ring from the operating point
+SUP_START = 20.0         # ns: bias, vreg and ring from the operating point, vreg settled under the ring's load
 SUP_PD = 3.0             # ns in power-down
 
 
@@ -247,7 +255,8 @@ def supply_schedule():
     """(levels, vdd points, vctrl points, bit points, pd time, stop time), times in ns.
 
     levels: (code, point j, kind, t0, t1); point j: vctrl = vcal - 70 mV, vcal, vcal + 70 mV; kind: base (vdd),
-    vdd (vdd + 10 mV), vctrl (vdd + 10 mV and vctrl + 10 mV)."""
+    vdd (vdd + 10 mV), vctrl (vdd + 10 mV and vctrl + 10 mV). base and vdd are read after vreg has settled
+    (SUP_SET_REG after each move to a point and after the vdd step); vctrl SUP_SET_V after its step."""
     E = SUP_EDGE
     t = SUP_START
     vd = [(0.0, '{vdd}')]
@@ -268,12 +277,12 @@ def supply_schedule():
             if not first:
                 vd += [(t, '{vdd+0.01}'), (t + E, '{vdd}')]
                 vc += [(t, vc[-1][1]), (t + E, v)]
-                t += E + SUP_SET_D
+                t += E + SUP_SET_REG
             first = False
             lv.append((c, j, 'base', t, t + SUP_MEAS))
             t += SUP_MEAS
             vd += [(t, '{vdd}'), (t + E, '{vdd+0.01}')]
-            t += E + SUP_SET_D
+            t += E + SUP_SET_REG
             lv.append((c, j, 'vdd', t, t + SUP_MEAS))
             t += SUP_MEAS
             vc += [(t, v), (t + E, '{vdd/2' + dv + '+0.01}')]
@@ -281,7 +290,7 @@ def supply_schedule():
             lv.append((c, j, 'vctrl', t, t + SUP_MEAS))
             t += SUP_MEAS
     vd += [(t, '{vdd+0.01}'), (t + E, '{vdd}')]
-    pd = t + E + SUP_SET_D
+    pd = t + E + SUP_SET_V
     return lv, vd, vc, bits, pd, pd + SUP_PD
 
 
@@ -306,9 +315,11 @@ SUP_HEAD = '''saved-band osc_supply: supply and control sensitivity over the spa
 * generated: python3 bench/osc_gen.py supply > bench/osc_supply.sp (edit the generator, not this file)
 * bands CODES (where the targets fall at ff, tt and ss), each at vctrl = vcal - 70 mV, vcal, vcal + 70 mV
 * (the span of lock points about vcal); at each point three levels: vdd; vdd + 10 mV; vdd + 10 mV with
-* vctrl + 10 mV (R3-5). Then pd = 1 for 3 ns: the ring stops (vco_stage's keepers hold every node low);
-* bench/osc_post.py counts the lanes' edges over the last 2 ns and reads the supply current of bias,
-* vco_vi and ring over the last 1 ns, and over the ns before it to show it has settled.'''
+* vctrl + 10 mV (R3-5). vdd reaches the ring through vreg (R4-1): vdd and vdd + 10 mV are read with vreg
+* settled, 15 ns after each move to a point and after the vdd step. Then pd = 1 for 3 ns: the ring stops
+* (vco_stage's keepers hold every node low) and vreg is pulled to vss; bench/osc_post.py counts the lanes'
+* edges over the last 2 ns and reads the supply current of bias, vreg, vco_vi and ring over the last 1 ns,
+* and over the ns before it to show it has settled.'''
 
 SUP_BODY = '''.param mm=0
 .include spice/vco_stage.sp
@@ -318,14 +329,16 @@ SUP_BODY = '''.param mm=0
 .include spice/vco_vi.sp
 .include spice/ring.sp
 .include spice/bias.sp
+.include spice/vreg.sp
 
 Xb pd i_cp i_amp i_vco vcal vref vdd 0 bias
+Xvreg pd vref vdd vreg 0 vreg
 Vicp i_cp 0 {vdd/2}
 Viamp i_amp 0 {vdd/2}
 Ccal vcal 0 {1p*cscale}
-Xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
+Xvi pd vctrl i_vco vtp vtn vreg vdd 0 vco_vi
 Cw_vctrl vctrl 0 {0.15f*wirex*cscale}
-Xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vdd 0 ring
+Xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0 ring
 Cl0 ck0 0 {4*2f*cscale}
 Cl1 ck1 0 {4*2f*cscale}
 Cl2 ck2 0 {4*2f*cscale}
@@ -346,7 +359,7 @@ STEP_LINES
 tran 1p T_STOP 0 $tm
 set wr_singlescale
 set wr_vecnames
-wrdata osc_supply_wave.txt v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(vdd) v(pd) i(Vdd)
+wrdata osc_supply_wave.txt v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(vdd) v(pd) v(vreg) i(Vdd)
 let t_end = time[length(time)-1]*1e9
 echo "supply_t_end_ns = $&t_end"
 .endc

@@ -34,10 +34,12 @@ osc_supply (R3-5), at each of its points (bands 6, 22, 44; vcal - 70 mV, vcal, v
     s_vdd = (f(vdd + 10 mV) - f) / f,  s_vctrl = (f(vdd + 10 mV, vctrl + 10 mV) - f(vdd + 10 mV)) / f
     supply_ratio_max    greatest |s_vdd| / s_vctrl (at most 1: the supply moves f no more than vctrl)
     supply_svdd_max_pct, supply_svctrl_min_pct   greatest |s_vdd| and least s_vctrl, in % per 10 mV
+    supply_vreg_drift_uv  greatest move of vreg over a level read with it settled (base, vdd): ends' means
+    supply_vreg_move_mv   greatest move of vreg's mean from base to vdd + 10 mV (its rejection in the bench)
     pd_idd_ua           supply current of bias, vco_vi and ring over the last 1 ns of the 3 ns of power-down
     pd_idd_before_ua    the same over the ns before it (settled when the two agree)
     pd_edges            edges of the eight lanes' clocks over the last 2 ns of power-down
-osc_settle (R3-8): f over 4 ns windows from 4 to 20 ns after each code step (32 -> 16, 16 -> 24)
+osc_settle (R3-8): f over 4 ns windows from 4 to 20 ns after each code step (32 -> 16 at 40 ns, 16 -> 24 at 60 ns)
     settle_err_mhz      greatest |f(window) - f(last window)|
     settle_tail_mhz     greatest |f(last window) - f(window before it)|
 osc_carry (design deck, no rows): for each code step, f over 1.1 periods read from 50 ps .. 1.5 ns after it, in %
@@ -311,8 +313,8 @@ def sensitivity(base, up_vdd, up_vctrl):
 
 def main_supply(folder):
     try:
-        cols = [f'v(ck{k})' for k in range(8)] + ['v(vdd)', 'i(vdd)']
-        t, *ck, vdd, idd = load_named(folder, 'osc_supply_wave.txt', cols)
+        cols = [f'v(ck{k})' for k in range(8)] + ['v(vdd)', 'v(vreg)', 'i(vdd)']
+        t, *ck, vdd, vreg, idd = load_named(folder, 'osc_supply_wave.txt', cols)
     except (OSError, ValueError) as exc:
         fail(f'no usable waveforms: {exc}')
     lv, _, _, _, pd, stop = osc_gen.supply_schedule()
@@ -337,6 +339,24 @@ def main_supply(folder):
     print(f'supply_ratio_max = {worst:.3f}')
     print(f'supply_svdd_max_pct = {100 * svdd:.4f}')
     print(f'supply_svctrl_min_pct = {100 * svc:.4f}')
+    # vreg over the levels read with it settled (base, vdd): its drift over a level, and its move for 10 mV of vdd
+    drift, move = 0.0, 0.0
+    for c, j, kind, t0, t1 in lv:
+        if kind == 'vctrl':
+            continue
+        m = (t >= t0 * 1e-9) & (t <= t1 * 1e-9)
+        w = max(1, int(m.sum()) // 10)
+        a, b = float(np.mean(vreg[m][:w])), float(np.mean(vreg[m][-w:]))
+        drift = max(drift, abs(b - a))
+    for c, j, _, _, _ in [x for x in lv if x[2] == 'base']:
+        means = {}
+        for c2, j2, kind, t0, t1 in lv:
+            if (c2, j2) == (c, j) and kind in ('base', 'vdd'):
+                m = (t >= t0 * 1e-9) & (t <= t1 * 1e-9)
+                means[kind] = float(np.trapezoid(vreg[m], t[m]) / (t[m][-1] - t[m][0]))
+        move = max(move, abs(means['vdd'] - means['base']))
+    print(f'supply_vreg_drift_uv = {drift * 1e6:.2f}')
+    print(f'supply_vreg_move_mv = {move * 1e3:.4f}')
     t_end = stop * 1e-9
     for name, a, b in (('pd_idd_ua', t_end - 1e-9, t_end), ('pd_idd_before_ua', t_end - 2e-9, t_end - 1e-9)):
         m = (t >= a) & (t <= b)
@@ -359,12 +379,15 @@ def windows(edge_sets, steps, first=4e-9, width=4e-9, count=4):
     return out
 
 
+SETTLE_STEPS, SETTLE_STOP = (40e-9, 60e-9), 80e-9   # bench/osc_settle.sp's code steps and stop time
+
+
 def main_settle(folder):
     try:
         t, *ck = load_named(folder, 'osc_settle_wave.txt', [f'v(ck{k})' for k in range(8)])
     except (OSError, ValueError) as exc:
         fail(f'no usable waveforms: {exc}')
-    steps, stop = (4e-9, 24e-9), 44e-9
+    steps, stop = SETTLE_STEPS, SETTLE_STOP
     if t[-1] < stop - 1e-12:
         fail(f'run stopped at {t[-1] * 1e9:.3f} ns, short of {stop * 1e9:.1f} ns')
     level = max(v.max() for v in ck) / 2

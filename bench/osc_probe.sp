@@ -15,16 +15,18 @@ saved-band osc_probe: one band of bias + vco_vi + ring over five vctrl levels, t
 .include spice/vco_vi.sp
 .include spice/ring.sp
 .include spice/bias.sp
+.include spice/vreg.sp
 Vdd vsup 0 {vdd}
 Bdd vdd vsup V = pwl(time, 0, 0, 7e-9, 0, 7.1e-9, 0.01, 1e-6, 0.01)
 Vpd pd 0 0
 Xb pd i_cp i_amp i_vco vcal vref vdd 0 bias
+Xvreg pd vref vdd vreg 0 vreg
 Vicp i_cp 0 {vdd/2}
 Viamp i_amp 0 {vdd/2}
 Cv vcal 0 {1p*cscale}
-Xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
+Xvi pd vctrl i_vco vtp vtn vreg vdd 0 vco_vi
 Cw_vctrl vctrl 0 {0.15f*wirex*cscale}
-Xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vdd 0 ring
+Xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0 ring
 Cl0 ck0 0 {8f*cscale}
 Cl1 ck1 0 {8f*cscale}
 Cl2 ck2 0 {8f*cscale}
@@ -52,6 +54,6 @@ tran 1p 10n 0 2p
 set wr_singlescale
 set wr_vecnames
 wrdata osc_probe_wave.txt v(ck0) v(ck1) v(ck2) v(ck3) v(ck4) v(ck5) v(ck6) v(ck7) v(vdd)
-wrdata osc_probe_bias.txt v(xvi.x) v(xvi.d) v(vtp) v(vtn) v(vctrl)
+wrdata osc_probe_bias.txt v(xvi.x) v(xvi.d) v(vtp) v(vtn) v(vctrl) v(vreg) v(vref)
 .endc
 .end

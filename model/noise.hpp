@@ -9,6 +9,11 @@
 //   vctrl:  phi = 2 pi Kv / s / (1 + L) v                        a voltage at the oscillator's input
 //   R1:     v = e C1 / (C1 + C2) / (1 + s tp), then as vctrl      R1's 4 k T R1 in series with R1
 //   pump:   phi = G(s) / (1 + L) i                               low-passed, N / Icp 2 pi in band
+//   vreg:   phi = 2 pi K_s / s / (1 + L) v                        vreg's own noise at the ring's supply
+// The supply line, apart from the budget: white vdd noise of v_rms over f1 .. f2, S_vdd = v_rms^2 / (f2 - f1),
+//   through vreg's rejection H(f) = vreg / vdd and the ring's supply sensitivity K_s = df / dvreg, and the direct
+//   path K_d = df / dvdd with vreg held (vco_vi's tuning outputs, the phase buffers' output stages, the bank's bits):
+//   S_phi,supply = |2 pi / s / (1 + L)|^2 |K_s H + K_d|^2 S_vdd
 // jitter = sqrt(integral of S_phi from f1 to f2) / (2 pi f0), single-sided S_phi.
 #pragma once
 
@@ -44,7 +49,9 @@ struct NoiseLoop {
     cd one_plus_l(double w) const { return 1.0 + loop(w); }
     // |H|^2 from each kind of source to the output phase (rad)
     double ring(double w) const { return 1.0 / std::norm(one_plus_l(w)); }
-    double vctrl(double w) const { return std::norm(2 * M_PI * ol.kv / cd(0, w) / one_plus_l(w)); }
+    // a voltage that moves the oscillator by k Hz/V: vctrl (k = Kv), the ring's supply (k = K_s)
+    double freq(double w, double k) const { return std::norm(2 * M_PI * k / cd(0, w) / one_plus_l(w)); }
+    double vctrl(double w) const { return freq(w, ol.kv); }
     double r1(double w) const {
         double c = ol.c1 + ol.c2, tp = ol.r1 * ol.c1 * ol.c2 / c;
         return vctrl(w) * std::norm(ol.c1 / c / (1.0 + cd(0, w * tp)));
@@ -104,7 +111,10 @@ struct Budget {
     std::vector<Source> sources;
     std::vector<double> total, ring_free;
     double jitter_s = 0, f0 = 0, r1_sv = 0;
+    Source supply;             // the supply line: not a source of the total
+    double svdd = 0;           // its white vdd noise, V^2/Hz
 };
+
 
 // The sources of noise.hpp's header on a grid of kJitterPerDecade points a decade over the row's band.
 // temp_c: R1's temperature. f0: the carrier (N f_ref).
@@ -130,6 +140,17 @@ inline Budget budget(const NoiseParams& nz, const OpenLoop& ol, double temp_c, d
     });
     shaped("cp", [&](double x, double w) { return lp.pump(w) * loglog(F, nz.cp_si, x); });
     shaped("r1", [&](double, double w) { return lp.r1(w) * b.r1_sv; });
+    shaped("vreg", [&](double x, double w) {
+        return lp.freq(w, nz.ks_hz_v) * (loglog(F, nz.vreg_sv, x) + loglog(F, nz.vref_sv, x));
+    });
+    // the supply line: |K_s H + K_d|^2 (Hz/V)^2 read as a power law between the table's points
+    b.svdd = nz.vdd_rms_v * nz.vdd_rms_v / (kJitterF2 - kJitterF1);
+    std::vector<double> k2;
+    for (size_t i = 0; i < F.size(); ++i)
+        k2.push_back(std::norm(nz.ks_hz_v * std::complex<double>(nz.h_re[i], nz.h_im[i]) + nz.kd_hz_v));
+    b.supply.name = "supply";
+    for (double x : b.f) b.supply.sphi.push_back(lp.freq(2 * M_PI * x, 1.0) * loglog(F, k2, x) * b.svdd);
+    b.supply.jitter_s = jitter_s(b.f, b.supply.sphi, f0);
     b.total.assign(b.f.size(), 0.0);
     for (const auto& s : b.sources)
         for (size_t i = 0; i < b.f.size(); ++i) b.total[i] += s.sphi[i];

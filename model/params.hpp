@@ -42,6 +42,12 @@ struct NoiseParams {
     std::vector<double> ring_sphi, ring_white, ring_flicker;  // rad^2/Hz, the free-running ring
     std::vector<double> vcovi_sv, bias_sv;     // V^2/Hz, referred to vctrl
     std::vector<double> cp_si, bias_si;        // A^2/Hz into vctrl, averaged by the pump's on fraction
+    // the ring's supply (noise.supply, noise.vreg_v2_hz)
+    double ks_hz_v = 0;                        // K_s = df / dvreg at the lock point, Hz/V
+    double kd_hz_v = 0;                        // K_d = df / dvdd with vreg held: the direct path, Hz/V
+    double vdd_rms_v = 0;                      // the supply line's white vdd noise over 10 kHz .. 100 MHz, V rms
+    std::vector<double> h_re, h_im;            // H = vreg / vdd
+    std::vector<double> vreg_sv, vref_sv;      // V^2/Hz at vreg: vreg's own devices, the bias's (vref)
 };
 
 struct Params {
@@ -156,6 +162,21 @@ inline void parse_noise(const json::Value& nz, NoiseParams& n) {
     const json::Value& si = need(nz, "pump_a2_hz", "noise");
     n.cp_si = densities(si, "cp", "noise.pump_a2_hz", len);
     n.bias_si = densities(si, "bias", "noise.pump_a2_hz", len);
+    const json::Value& sup = need(nz, "supply", "noise");
+    n.ks_hz_v = number(sup, "ks_hz_v", "noise.supply");
+    if (n.ks_hz_v == 0) throw ParamError("parameters: noise.supply.ks_hz_v must not be 0");
+    n.kd_hz_v = number(sup, "kd_hz_v", "noise.supply");
+    n.vdd_rms_v = positive(sup, "vdd_rms_v", "noise.supply");
+    n.h_re = numbers(need(sup, "h_re", "noise.supply"), "noise.supply.h_re");
+    n.h_im = numbers(need(sup, "h_im", "noise.supply"), "noise.supply.h_im");
+    if (n.h_re.size() != len || n.h_im.size() != len)
+        throw ParamError("parameters: noise.supply.h_re or h_im is not as long as noise.f_hz");
+    for (size_t i = 0; i < len; ++i)
+        if (!(n.h_re[i] * n.h_re[i] + n.h_im[i] * n.h_im[i] > 0))
+            throw ParamError("parameters: noise.supply holds an H of 0 (vreg / vdd)");
+    const json::Value& sr = need(nz, "vreg_v2_hz", "noise");
+    n.vreg_sv = densities(sr, "vreg", "noise.vreg_v2_hz", len);
+    n.vref_sv = densities(sr, "vref", "noise.vreg_v2_hz", len);
 }
 
 }  // namespace detail

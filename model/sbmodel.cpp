@@ -76,12 +76,25 @@ void jitter_rows(const Params& P, Log& log, const std::string& csv_path) {
     log.line("jitter budget, 10 kHz .. 100 MHz, by source (share of the variance):" + parts);
     log.line("jitter_ps: estimate from simulated ISF and .noise device noise, not a noiseless run's jitter: " +
              fmt("%.4f", b.jitter_s * 1e12) + " ps");
+    std::string rej;
+    for (double fx : {1e6, 1e7, 3e7, 1e8}) {
+        size_t i = std::lower_bound(nz.f_hz.begin(), nz.f_hz.end(), fx * (1 - 1e-9)) - nz.f_hz.begin();
+        rej += " " + fmt("%.2f", 10 * std::log10(nz.h_re[i] * nz.h_re[i] + nz.h_im[i] * nz.h_im[i]));
+    }
+    log.line("jitter: the ring's supply: K_s " + fmt("%.4g", nz.ks_hz_v) + " Hz/V (" +
+             fmt("%.4f", nz.ks_hz_v / f0) + " /V of f0), the direct path K_d " + fmt("%.4g", nz.kd_hz_v) +
+             " Hz/V, Kv " + fmt("%.4g", lp.kv) + " Hz/V; vreg / vdd at 1, 10, 30, 100 MHz (dB):" + rej);
+    log.line("jitter_supply_ps: the supply line, apart from jitter_ps: white vdd noise of " +
+             fmt("%.3g", nz.vdd_rms_v * 1e3) + " mV rms over 10 kHz .. 100 MHz (" + fmt("%.4g", b.svdd) +
+             " V^2/Hz) through K_s vreg / vdd + K_d, shaped by 1 / (1 + L): " + fmt("%.4f", b.supply.jitter_s * 1e12) +
+             " ps, " + fmt("%.4f", b.supply.jitter_s * 1e12 / (nz.vdd_rms_v * 1e3)) + " ps per mV rms");
     for (double fx : {1e4, 1e5, 1e6, 1e7, 1e8}) {
         std::string at = "phase noise at " + fmt("%.0f", fx) + " Hz, dBc/Hz (L = S_phi / 2):";
         size_t i = std::lower_bound(b.f.begin(), b.f.end(), fx * (1 - 1e-9)) - b.f.begin();
         for (const auto& s : b.sources) at += " " + s.name + " " + fmt("%.1f", 10 * std::log10(s.sphi[i] / 2));
         at += " total " + fmt("%.1f", 10 * std::log10(b.total[i] / 2)) + ", ring free-running " +
-              fmt("%.1f", 10 * std::log10(b.ring_free[i] / 2));
+              fmt("%.1f", 10 * std::log10(b.ring_free[i] / 2)) + "; supply line " +
+              fmt("%.1f", 10 * std::log10(b.supply.sphi[i] / 2));
         log.line(at);
     }
     if (!csv_path.empty()) {
@@ -89,16 +102,17 @@ void jitter_rows(const Params& P, Log& log, const std::string& csv_path) {
         if (!csv) throw std::runtime_error("cannot write " + csv_path);
         std::fprintf(csv, "f_hz");
         for (const auto& s : b.sources) std::fprintf(csv, ",%s", s.name.c_str());
-        std::fprintf(csv, ",total,ring_free\n");
+        std::fprintf(csv, ",total,ring_free,supply\n");
         for (size_t i = 0; i < b.f.size(); ++i) {
             std::fprintf(csv, "%.6g", b.f[i]);
             for (const auto& s : b.sources) std::fprintf(csv, ",%.6g", s.sphi[i]);
-            std::fprintf(csv, ",%.6g,%.6g\n", b.total[i], b.ring_free[i]);
+            std::fprintf(csv, ",%.6g,%.6g,%.6g\n", b.total[i], b.ring_free[i], b.supply.sphi[i]);
         }
         std::fclose(csv);
     }
     row("jitter_ps", b.jitter_s * 1e12);
     for (const auto& s : b.sources) row(("jitter_" + s.name + "_ps").c_str(), s.jitter_s * 1e12);
+    row("jitter_supply_ps", b.supply.jitter_s * 1e12);
 }
 
 // ---- figures ----

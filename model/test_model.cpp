@@ -444,19 +444,30 @@ void test_noise_loop() {
     check(std::fabs(ratio / c_ratio - 1) < 1e-3, "jitter: R1's noise at 10 kHz is vctrl's x (C1/(C1+C2))^2: " + num(ratio));
 }
 
-// ---- jitter: the budget of a known white ring with a loop too weak to act ----
-void test_noise_budget() {
+// a noise section with every source 0 on a three-point grid, the supply's K_s, H and vdd noise set
+NoiseParams quiet(double ks, double h_re, double h_im, double vdd_rms) {
     NoiseParams nz;
     nz.present = true;
     nz.f_hz = {1e4, 1e6, 1e8};
+    nz.ring_sphi = nz.ring_white = nz.ring_flicker = {0, 0, 0};
+    nz.vcovi_sv = nz.bias_sv = nz.cp_si = nz.bias_si = nz.vreg_sv = nz.vref_sv = {0, 0, 0};
+    nz.ks_hz_v = ks;
+    nz.h_re = {h_re, h_re, h_re};
+    nz.h_im = {h_im, h_im, h_im};
+    nz.vdd_rms_v = vdd_rms;
+    return nz;
+}
+
+// ---- jitter: the budget of a known white ring with a loop too weak to act ----
+void test_noise_budget() {
+    NoiseParams nz = quiet(1e10, 0.1, 0, 1e-3);
     nz.ring_sphi = {1e-12, 1e-12, 1e-12};
     nz.ring_white = nz.ring_sphi;
-    nz.ring_flicker = {0, 0, 0};
-    nz.vcovi_sv = nz.bias_sv = nz.cp_si = nz.bias_si = {0, 0, 0};
     OpenLoop weak{1e-15, 13.8e3, 5.88e-12, 0.235e-12, 1e-3, 20, 4e-9};
     Budget b = budget(nz, weak, 125.0, 5e9);
+    // R1's thermal noise, through a loop this weak, adds under 1e-9 of the ring's
     double known = std::sqrt(1e-12 * (1e8 - 1e4)) / (2 * M_PI * 5e9);
-    check(std::fabs(b.jitter_s / known - 1) < 1e-6 && b.sources.size() == 5 && b.sources[0].name == "ring",
+    check(std::fabs(b.jitter_s / known - 1) < 1e-6 && b.sources.size() == 6 && b.sources[0].name == "ring",
           "jitter: a white ring of 1e-12 rad^2/Hz, loop open: " + num(b.jitter_s * 1e12) + " ps, known " +
               num(known * 1e12));
     check(std::fabs(b.r1_sv / (4 * 1.380649e-23 * 398.15 * 13.8e3) - 1) < 1e-12, "jitter: R1's 4 k T R at 125 C");
@@ -464,6 +475,62 @@ void test_noise_budget() {
     bool threw = false;
     try { budget(none, weak, 25, 5e9); } catch (const ParamError&) { threw = true; }
     check(threw, "jitter: no noise section is an error");
+}
+
+// ---- jitter: the supply line and vreg's own noise, closed forms with a loop too weak to act ----
+// Flat |H| = h0 and K_s: S_phi = (K_s / f)^2 h0^2 S_vdd, S_vdd = v^2 / (f2 - f1), so the integral over f1 .. f2 is
+// K_s^2 h0^2 S_vdd (1 / f1 - 1 / f2) and jitter = sqrt of it / (2 pi f0). vreg's flat output noise S_v: the same
+// with h0^2 S_vdd -> S_v. A factor of 2 in K_s or in H must move the line by exactly 2.
+void test_noise_supply() {
+    const double f1 = 1e4, f2 = 1e8, f0 = 5e9, v = 1e-3, ks = 1.3e10, s_v = 2.5e-17;
+    const double h_re = 0.06, h_im = -0.08;          // |H| = 0.1 (-20 dB), a phase of its own
+    OpenLoop weak{1e-15, 13.8e3, 5.88e-12, 0.235e-12, 1e-3, 20, 4e-9};
+    auto line = [&](double k, double re, double im) { return budget(quiet(k, re, im, v), weak, 125.0, f0); };
+    Budget b = line(ks, h_re, h_im);
+    double svdd = v * v / (f2 - f1);
+    double known = ks * 0.1 * std::sqrt(svdd * (1 / f1 - 1 / f2)) / (2 * M_PI * f0);
+    check(std::fabs(b.svdd / svdd - 1) < 1e-12, "supply: S_vdd " + num(b.svdd) + " V^2/Hz, known " + num(svdd));
+    check(std::fabs(b.supply.jitter_s / known - 1) < 1e-6,
+          "supply: K_s 13 GHz/V, |H| 0.1, 1 mV rms: " + num(b.supply.jitter_s * 1e12) + " ps, known " +
+              num(known * 1e12) + " ps");
+    double r_k = line(2 * ks, h_re, h_im).supply.jitter_s / b.supply.jitter_s;
+    double r_h = line(ks, 2 * h_re, 2 * h_im).supply.jitter_s / b.supply.jitter_s;
+    check(std::fabs(r_k - 2) < 1e-9 && std::fabs(r_h - 2) < 1e-9,
+          "supply: twice K_s moves the line " + num(r_k) + " x, twice H " + num(r_h) + " x (both 2)");
+    double r_p = line(ks, 0.1, 0).supply.jitter_s / b.supply.jitter_s;
+    check(std::fabs(r_p - 1) < 1e-9, "supply: H's phase does not move the line (" + num(r_p) + ")");
+    // the direct path adds to K_s H as complex numbers: |K_s H + K_d| = |1.3e10 (0.06 - 0.08 j) + 2e8| = 1.3e9 x
+    // sqrt(0.06^2 + 0.08^2 + 2 x 0.06 x 2e8 / 1.3e10 + (2e8 / 1.3e10)^2)
+    NoiseParams nd = quiet(ks, h_re, h_im, v);
+    nd.kd_hz_v = 2e8;
+    double k_abs = std::abs(ks * std::complex<double>(h_re, h_im) + 2e8);
+    double r_d = budget(nd, weak, 125.0, f0).supply.jitter_s / b.supply.jitter_s;
+    check(std::fabs(r_d - k_abs / (ks * 0.1)) < 1e-9,
+          "supply: K_d of 0.2 GHz/V with K_s H moves the line " + num(r_d) + " x, known " + num(k_abs / (ks * 0.1)));
+    // the supply line stays out of the total: here only R1 through a loop too weak to act is left in it
+    bool apart = b.sources.size() == 6 && b.jitter_s < 1e-6 * b.supply.jitter_s;
+    for (const auto& src : b.sources) apart = apart && src.name != "supply";
+    check(apart, "supply: the line is not a source of jitter_ps (total " + num(b.jitter_s * 1e12) + " ps)");
+    // vreg's own noise: a source of the total through K_s
+    NoiseParams nz = quiet(ks, h_re, h_im, v);
+    nz.vreg_sv = {0.6 * s_v, 0.6 * s_v, 0.6 * s_v};
+    nz.vref_sv = {0.4 * s_v, 0.4 * s_v, 0.4 * s_v};
+    Budget bv = budget(nz, weak, 125.0, f0);
+    double known_v = ks * std::sqrt(s_v * (1 / f1 - 1 / f2)) / (2 * M_PI * f0);
+    const Source& src = bv.sources.back();
+    check(src.name == "vreg" && std::fabs(src.jitter_s / known_v - 1) < 1e-6 &&
+              std::fabs(bv.jitter_s / known_v - 1) < 1e-6,
+          "vreg: its own flat 5 nV/rtHz through K_s: " + num(src.jitter_s * 1e12) + " ps (in the total " +
+              num(bv.jitter_s * 1e12) + "), known " + num(known_v * 1e12) + " ps");
+    // through a real loop: the supply is shaped as vctrl is, with K_s in place of Kv
+    OpenLoop ol{50e-6, 13.8e3, 5.88e-12, 0.235e-12, 1.75e9, 20, 4e-9};
+    NoiseLoop lp{ol};
+    bool same = true;
+    for (double fx : {1e4, 1e6, 1e7, 1e8}) {
+        double w = 2 * M_PI * fx;
+        same = same && std::fabs(lp.freq(w, 2 * ol.kv) / (4 * lp.vctrl(w)) - 1) < 1e-12;
+    }
+    check(same, "supply: the loop shapes K_s as it shapes Kv (twice the gain, four times the density)");
 }
 
 // ---- jitter mode on parameter files: known levels, and broken noise sections fail ----
@@ -474,6 +541,8 @@ void test_noise_files(const std::string& sbmodel, const std::string& cases) {
         {"noise_params_short.json", "not as long as noise.f_hz", false},
         {"noise_params_negative.json", "negative density", false},
         {"noise_params_missing.json", "missing key noise.vctrl_v2_hz", false},
+        {"noise_params_no_supply.json", "missing key noise.supply", false},
+        {"noise_params_h_short.json", "h_re or h_im is not as long", false},
         {"model_params_synthetic.json", "no noise section", false},
     };
     for (const auto& c : all) {
@@ -484,12 +553,14 @@ void test_noise_files(const std::string& sbmodel, const std::string& cases) {
         while (pipe && std::fgets(buf, sizeof buf, pipe)) out += buf;
         int rc = pipe ? pclose(pipe) : -1;
         bool rows = out.find("jitter_ps = ") != std::string::npos;
-        bool good = c.ok ? (rc == 0 && rows && out.find("jitter_ring_ps = ") != std::string::npos)
+        bool good = c.ok ? (rc == 0 && rows && out.find("jitter_ring_ps = ") != std::string::npos &&
+                            out.find("jitter_vreg_ps = ") != std::string::npos &&
+                            out.find("jitter_supply_ps = ") != std::string::npos)
                          : (rc != 0 && !rows && out.find(c.expect) != std::string::npos);
         if (c.ok && good) {
             double j = std::atof(out.c_str() + out.find("jitter_ps = ") + 12);
-            good = j > 1.5 && j < 2.5;   // the synthetic file's sources: 2.04 ps
-            check(good, c.file + ": jitter " + num(j) + " ps, the synthetic sources' 2.04 ps");
+            good = j > 2.15 && j < 2.35;   // the synthetic file's sources: 2.25 ps
+            check(good, c.file + ": jitter " + num(j) + " ps, the synthetic sources' 2.25 ps");
         } else {
             check(good, c.file + ": exit status " + std::to_string(rc) + ", message has \"" + c.expect + "\"");
         }
@@ -515,6 +586,7 @@ int main(int argc, char** argv) {
     test_noise_integral();
     test_noise_loop();
     test_noise_budget();
+    test_noise_supply();
     test_noise_files(argv[1], argv[2]);
     std::printf("%d failed\n", failures);
     return failures == 0 ? 0 : 1;

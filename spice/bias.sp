@@ -6,14 +6,14 @@
 Npdp pdb pd vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd inverter, static
 Npdn pdb pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd inverter
 * ---- beta multiplier core ----
-Nc1 vn vn vss vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ core diode: 2.5 uA, 1.25 uA a fin
-Nc2 vp vn cs vss nmos_lvt nfin=16 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ core: 8x the diode's fins; its source sits n VT ln 8 (about 70 mV) up on Rs
+Nc1 vn vn vss vss nmos_lvt nfin=16 l=336n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ core diode: 2.5 uA; 16 fins at l = 336n run the density of 2 fins at 42n with an eighth of the offset's variance (2 fins: vref 20.7 mV and i_vco 24% sigma, op over seeds 1..16 at ss)
+Nc2 vp vn cs vss nmos_lvt nfin=128 l=336n delvtrand={mm*agauss(0, 0.010/sqrt(128), 1)} $ core: 8x the diode's fins; its source sits n VT ln 8 (about 70 mV) up on Rs; 2.7 mV sigma against the diode
 Rs cs vss {30k*rscale} $ sets the core current, n VT ln 8 / Rs: 2.7 uA at tt (a sweep of 28k and 30k by bench/bias.sp)
-Nc3 vp vp vdd vdd pmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ PMOS diode of the core, 1.25 uA a fin
-Nc4 vn vp vdd vdd pmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ PMOS mirror into the NMOS diode, 1:1
+Nc3 vp vp vdd vdd pmos_lvt nfin=16 l=336n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ PMOS diode of the core: every copy from vp (vref, the cascode bias) follows its offset, 2.5 mV sigma
+Nc4 vn vp vdd vdd pmos_lvt nfin=16 l=336n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ PMOS mirror into the NMOS diode, 1:1, as Nc3
 * ---- start-up ----
 Rst pdb s {1Meg*rscale} $ 0.7 uA at most, below the sense NMOS's 1.25 uA, so s sits near 0 V while the core runs
-Nst1 s vn vss vss nmos_lvt nfin=1 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ sense: 1.25 uA when the core runs, above Rst's 0.7 uA, so s sits near 0
+Nst1 s vn vss vss nmos_lvt nfin=8 l=336n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ sense: half the diode, 1.25 uA when the core runs, above Rst's 0.7 uA, so s sits near 0
 Nst2 vp s vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ kick: with s high it pulls vp low and the PMOS mirror feeds the NMOS diode
 Npd1 vp pdb vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 holds vp at vdd
 Npd2 vn pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 holds vn at vss
@@ -22,14 +22,14 @@ Ndvp dt pd vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 
 Rd1 dt vmid {500k*rscale} $ divider of 1 Mohm: 0.7 uA; only gates hang on vmid
 Rd2 vmid vss {500k*rscale} $ lower half of the divider
 * ---- vref: the core's current into a resistor and a weak-inversion diode (no filter here: vreg filters it) ----
-Ngp vref vp vdd vdd pmos_lvt nfin=2 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ copy of the core current: 1.36 / 1.53 / 1.34 uA at tt / ss / ff (2 fins at l = 84n); 4 fins into half the resistor gave the same vref for 1 uW more (bias's power row is 60 uW)
-Rg vref gd {40k*rscale} $ I R: the core's PTAT / R current times R, rscale cancels; the value puts vref within 1 mV of 0.297 V at tt, ss and ff and its drift over -40..125 C near 12 mV (with I R 40% larger: 0.315 .. 0.326 V; hand runs)
-Ngd gd gd vss vss nmos_lvt nfin=4 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ diode at 0.3 uA a fin, weak inversion: its falling vgs about cancels I R's rise in temperature; vref about 0.30 V
+Ngp vref vp vdd vdd pmos_lvt nfin=16 l=672n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ copy of the core current: half Nc3's density at twice its length, about 1.4 uA; 16 fins for 2.5 mV sigma against Nc3's (2 fins at 84n: its copy error was most of vref's spread)
+Rg vref gd {53k*rscale} $ I R: the core's PTAT / R current times R, rscale cancels; 53k puts vref at 0.297 V at tt (0.294 at 50k, 0.300 at 55k), 0.295 at ss, 0.299 at ff; drift over -40..125 C at tt about 14 mV (op by hand, 2026-12-22)
+Ngd gd gd vss vss nmos_lvt nfin=32 l=336n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ diode at 0.04 uA a fin at l = 336n (0.3 uA a fin at 42n): weak inversion, its falling vgs about cancels I R's rise in temperature; vref about 0.30 V; 32 fins for 1.8 mV sigma
 * ---- outputs from the core: i_amp, i_vco ----
-Noa i_amp vn vss vss nmos_lvt nfin=4 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ i_amp = 2x the core diode: 5 uA
-Nov i_vco vn vss vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ i_vco = 4x the core diode: 10 uA
+Noa i_amp vn vss vss nmos_lvt nfin=32 l=336n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ i_amp = 2x the core diode: 5 uA; the core's length, so the ratio holds at every corner
+Nov i_vco vn vss vss nmos_lvt nfin=64 l=336n delvtrand={mm*agauss(0, 0.010/sqrt(64), 1)} $ i_vco = 4x the core diode: 10 uA; 64 fins: 1.3 mV sigma (8 fins at 42n: i_vco 24% sigma with the core)
 * ---- i_cp: Ab holds x = vmid, so R_b carries vdd / (2 R_b) ----
-Nabt abt vn vss vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ tail: 2.5 uA from the core
+Nabt abt vn vss vss nmos_lvt nfin=16 l=336n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ tail: 2.5 uA from the core, at the core's length
 Nab1 aba x abt vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ + input, 8 fins: 5 mV sigma, 1.4% of i_cp (was 2 fins, 2.9%; R3-3, the gain's spread)
 Nab2 gb vmid abt vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ - input
 Nab3 aba aba vdd vdd pmos_lvt nfin=4 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ PMOS mirror diode, strong inversion at l = 84n: little offset from its sigma
@@ -39,13 +39,13 @@ Nk1 x vk y1 vss nmos_lvt nfin=16 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1
 Nb1 y1 gb vss vss nmos_lvt nfin=64 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(64), 1)} $ carries R_b's current (5 uA), weak inversion (gm/ID near 25): 64 fins against the output's 128 give 3.8% sigma of i_cp (4 and 8 fins at l = 42n: 12%, the pump's gain spread, R3-3)
 Nb2 y2 gb vss vss nmos_lvt nfin=128 l=84n delvtrand={mm*agauss(0, 0.010/sqrt(128), 1)} $ i_cp output: twice Nb1, the same gate and drain voltage: 10 uA
 Nk2 i_cp vk y2 vss nmos_lvt nfin=32 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ cascode of the output: i_cp now sits at vctrl (0.2 V up) in the pump, and y2 stays with y1 (R3-10)
-Nkp vk vp vdd vdd pmos_lvt nfin=1 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ 1.25 uA from the core into the cascode's diode
+Nkp vk vp vdd vdd pmos_lvt nfin=8 l=336n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ 1.25 uA from the core into the cascode's diode, at the core's length
 Nkd vk vk vss vss nmos_lvt nfin=1 l=168n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ cascode bias: 1 fin at l = 168n runs 16x the cascodes' density, so y1 and y2 sit about 0.1 V up
 Nkz vk pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 holds vk at vss: no gate on a node that only leakage sets (slow-cold op)
 Ccb gb vss {50f*cscale} $ dominant pole of the i_cp loop: Ab (about 60 uS) into 50 fF; slews 0.3 V in 6 ns at start-up
 Nb3 gb pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd = 1 holds the i_cp gate at vss
 * ---- vcal: Ac drives the class-AB inverter whose output is vcal ----
-Nact act vn vss vss nmos_lvt nfin=4 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ tail: 5.0 uA from the core
+Nact act vn vss vss nmos_lvt nfin=32 l=336n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ tail: 5.0 uA from the core, at the core's length
 Nac1 aca vcal act vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ + input: weak inversion for gm/ID near 25
 Nac2 go vmid act vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ - input
 Nac3 aca aca vdd vdd pmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ PMOS mirror diode

@@ -9,25 +9,25 @@
 * equal; a latch of a quarter (8 : 32) or three eighths (12 : 32) of the main let that state hold at ss, half
 * breaks it (doc/failures.md; bench ring_start at every corner).
 * Inverting: outp falls as inp rises.
-.subckt vco_stage inp inn outp outn vtp vtn vdd vss
+.subckt vco_stage inp inn outp outn vtp vtn vreg vss
 * starving devices: 32 fins against the 24-fin diodes of vco_vi (4 : 3); they, not the switches, set the current
-Nps1 xa vtp vdd vdd pmos_lvt nfin=32 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ starved pull-up of outp; 32 fins: 1.8 mV sigma on the current that sets the delay
+Nps1 xa vtp vreg vreg pmos_lvt nfin=32 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ starved pull-up of outp; 32 fins: 1.8 mV sigma on the current that sets the delay
 Nns1 ya vtn vss vss nmos_lvt nfin=32 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ starved pull-down of outp
-Nps2 xb vtp vdd vdd pmos_lvt nfin=32 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ starved pull-up of outn
+Nps2 xb vtp vreg vreg pmos_lvt nfin=32 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ starved pull-up of outn
 Nns2 yb vtn vss vss nmos_lvt nfin=32 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ starved pull-down of outn
 * main inverters: half the starving devices' width, which halves the ring's own load per node against 32 fins
 * (f(1, vcal) 9.7 against 6.3 GHz at tt with the same bias, quick corner runs) while the starving devices
 * still set the current
-Npa outp inp xa vdd pmos_lvt nfin=16 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ main pull-up; twice the latch
+Npa outp inp xa vreg pmos_lvt nfin=16 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ main pull-up; twice the latch
 Nna outp inp ya vss nmos_lvt nfin=16 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ main pull-down
-Npb outn inn xb vdd pmos_lvt nfin=16 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ main pull-up
+Npb outn inn xb vreg pmos_lvt nfin=16 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ main pull-up
 Nnb outn inn yb vss nmos_lvt nfin=16 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ main pull-down
 * latch: half the main pair
-Npl1 outp outn xa vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ latch pull-up of outp; 8 fins, half the main
+Npl1 outp outn xa vreg pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ latch pull-up of outp; 8 fins, half the main
 Nnl1 outp outn ya vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ latch pull-down of outp
-Npl2 outn outp xb vdd pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ latch pull-up of outn
+Npl2 outn outp xb vreg pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ latch pull-up of outn
 Nnl2 outn outp yb vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ latch pull-down of outn
-* power-down keepers: vtp is at vdd only in pd, so these pull both outputs low and the stopped ring rests in one
+* power-down keepers: vtp is at vreg only in pd, so these pull both outputs low and the stopped ring rests in one
 * static state (no node left floating mid-rail under the phase buffers); running, vtp sits 0.2-0.26 V and each
 * leaks under 1 uA against the stage's hundreds
 Nkp outp vtp vss vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ 2 fins: about 30 uA in pd, so a node of 30 fF falls in 0.6 ns; under 1 uA running (vgs 0.2-0.26 V)

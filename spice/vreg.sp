@@ -26,8 +26,7 @@ Nb4 bo bm vss vss nmos_lvt nfin=8 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1
 * ---- filter: Rf, Cf; the one-shot's switch shorts Rf while os is high ----
 Rf bo vf {300Meg*rscale} $ filter: Rf Cf = 0.21 ms; Rf's own noise at vf is sqrt(4kT / Rf) / (2 pi f Cf): 19.5 nV/rtHz at 100 kHz, 2.0 at 1 MHz (125 C); the pair's gate leakage through Rf shifts vf
 Cf vf vss {0.7p*cscale} $ filter capacitor: 15 um2 at 47 fF/um2; 2 pF took 45 ns to charge, 1 pF left vreg 0.4 mV short at 60 ns at ss
-Nfs bo os vf vss nmos_lvt nfin=16 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ fast charge: with os at vdd its vgs is about 0.4 V; 16 fins put Ron Cf near 5 ns (2 fins left vf 9 mV short)
-Nfd vf osb vf vss nmos_lvt nfin=6 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(6), 1)} $ dummy on vf, driven by osb: takes back the switch's channel charge as os falls (8 fins overdid it: +0.09 mV on vf at ss)
+Nfs bo os vf vss nmos_lvt nfin=16 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(16), 1)} $ fast charge: with os at vdd its vgs is about 0.4 V; 16 fins put Ron Cf near 5 ns (2 fins left vf 9 mV short); no dummy: a dummy with source and drain on vf left ngspice's operating point unsolved at ff (singular at its internal drain node, bench vreg and bench ring, 2026-12-22), and without it the start is 0.010 / 0.064 / 0.018 mV off at tt / ss / ff (bench vreg)
 * ---- one-shot: os = NOT(od), high through power-down and until od (pdb through Ros, Cos) crosses the trip ----
 Ros pdb od {500k*rscale} $ one-shot width about 0.69 Ros Cos: about 35 ns at tt, 50 at ss, 22 at ff: the bias started and Cf charged
 Cos od vss {100f*cscale} $ one-shot delay capacitor
@@ -35,8 +34,6 @@ Nosz od pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 
 Nosp os od vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ one-shot inverter
 Nosn os od vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ one-shot inverter
 Nboz bo pd vss vss nmos_lvt nfin=2 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ pd = 1 pulls bo, and through the closed switch Cf, to 0 V: every enable charges Cf from 0 V; no switch hangs from vf to a rail, whose leakage through Rf would move vf
-Nobp osb os vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ os inverter for the dummy
-Nobn osb os vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ os inverter
 * ---- error amplifier: vf on the diode side, the divider's tap fb on the output side ----
 Nat at vbp vdd vdd pmos_lvt nfin=96 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(96), 1)} $ tail: 24x the bias diode, about 96 uA: the pair's shot noise over its gm sets vreg's own noise, which reaches the ring at about 2 /V (32 fins: 50 nV/rtHz at vreg and 7.7 ps of jitter at ss, doc/failures.md, Regulator)
 Na1 am vf at vdd pmos_lvt nfin=96 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(96), 1)} $ input (vf), 0.5 uA a fin: weak inversion, the most gm for the current; its gate leakage through Rf lifts vf 1 to 4 mV above bo (doc/vreg.md)
@@ -73,7 +70,6 @@ Cw_bo bo vss {0.15f*wirex*cscale}
 Cw_vf vf vss {0.15f*wirex*cscale}
 Cw_od od vss {0.15f*wirex*cscale}
 Cw_os os vss {0.15f*wirex*cscale}
-Cw_osb osb vss {0.15f*wirex*cscale}
 Cw_at at vss {0.15f*wirex*cscale}
 Cw_am am vss {0.15f*wirex*cscale}
 Cw_x3 x3 vss {0.15f*wirex*cscale}

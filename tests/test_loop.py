@@ -342,7 +342,13 @@ def test_slow_nodes_named_from_the_parent(tmp_path):
                                                "Cw vcal vss {0.15f*wirex*cscale}\n.ends\n")
     (tmp_path / "spice" / "cp.sp").write_text(".subckt cp vctrl vdd vss\nCa vbpz vdd {4p*cscale}\nCb vbz vss {4p*cscale}\n"
                                              "Cc dummy vss {100f*cscale}\n.ends\n")
-    assert runs.slow_nodes(tmp_path) == ["vcal", "xcp.vbpz", "xcp.vbz"]
+    (tmp_path / "spice" / "vreg.sp").write_text(".subckt vreg pd vref vdd vreg vss\nCf vf vss {0.7p*cscale}\n"
+                                               "Cdec vreg vss {350p*cscale}\nCff vreg fb {10.5p*cscale}\n"
+                                               "Cos od vss {100f*cscale}\n.ends\n")
+    assert runs.slow_nodes(tmp_path) == ["vcal", "xcp.vbpz", "xcp.vbz", "xvreg.vf", "vreg", "xvreg.fb", "xvreg.od"]
+    from sb import blocks
+    assert set(runs.slow_nodes(Path(__file__).resolve().parent.parent, cells=runs.HOLD_CELLS[2:])) == set(blocks.VREG_NODES)
+    assert runs.hold_g("vreg") == runs.hold_g("xvreg.vf") == runs.G_HOLD_VREG and runs.hold_g("vcal") == runs.G_HOLD
 
 
 def test_ring_step_by_supply_same_in_fit_and_tran(bench_env):

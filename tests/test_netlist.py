@@ -84,3 +84,43 @@ def test_every_finfet_of_spice_draws_its_own_fins():
         bad += [f"{path.name}:{k}: {why}" for k, why in faults(text)]
     assert count > 500, f"only {count} FinFET lines found in spice/"
     assert not bad, "\n".join(bad)
+
+
+# the ring's supply (issue 13): the agreed ports, and each instance line of spice/ with as many nodes as its subckt
+PORTS = {
+    "vco_vi": "pd vctrl i_vco vtp vtn vreg vdd vss",
+    "ring": "vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd vss",
+    "phase_buf": "a b ca cb vreg vdd vss",
+    "tap_buf": "in out vreg vss",
+    "vco_stage": "inp inn outp outn vtp vtn vreg vss",
+}
+
+
+def subckt_ports(name):
+    for _, line in lines((ROOT / "spice" / f"{name}.sp").read_text()):
+        w = line.split()
+        if w[0].lower() == ".subckt" and w[1] == name:
+            return w[2:]
+    raise AssertionError(f"no .subckt {name}")
+
+
+@pytest.mark.parametrize("name", sorted(PORTS))
+def test_ring_blocks_have_the_agreed_ports(name):
+    assert subckt_ports(name) == PORTS[name].split()
+
+
+@pytest.mark.parametrize("parent", ["ring", "saved_band"])
+def test_parent_instances_match_their_subckts(parent):
+    for _, line in lines((ROOT / "spice" / f"{parent}.sp").read_text()):
+        w = line.split()
+        if w[0][:1] in "Xx" and w[-1] in PORTS:
+            assert len(w) - 2 == len(PORTS[w[-1]].split()), line
+
+
+def test_ring_stages_and_buffers_run_from_vreg():
+    for _, line in lines((ROOT / "spice" / "ring.sp").read_text()):
+        w = line.split()
+        if w[0][:1] in "Xx" and w[-1] in ("vco_stage", "tap_buf"):
+            assert w[-3] == "vreg", line
+        if w[0][:1] in "Xx" and w[-1] == "phase_buf":
+            assert w[-4:-1] == ["vreg", "vdd", "vss"], line

@@ -314,8 +314,8 @@ def test_committed_decks_are_the_generators(capsys, args, deck):
 
 
 def test_speed_by_supply_and_its_deck_expression():
-    assert [osc_gen.speed(v) for v in (0.735, 0.70, 0.665)] == [0.40, 0.61, 1.0]
-    assert osc_gen.speed_param() == '.param osc_sp={vdd > 0.72 ? 0.4 : (vdd > 0.68 ? 0.61 : 1.0)}'
+    assert [osc_gen.speed(v) for v in (0.735, 0.70, 0.665)] == [0.55, 0.72, 1.0]
+    assert osc_gen.speed_param() == '.param osc_sp={vdd > 0.72 ? 0.55 : (vdd > 0.68 ? 0.72 : 1.0)}'
 
 
 def test_schedule_windows_scale_and_settling_does_not():
@@ -343,3 +343,51 @@ def test_carry_deck_steps_through_its_codes(capsys):
     # b5 (32) is on over the 2nd hold (code 32) and off over the 3rd (code 47)
     line = [ln for ln in out.split('\nBb5')[1].split('\nBb')[0].split('\nVc')[0].splitlines()]
     assert '3.000e-9, 0, 3.010e-9, {vdd}' in ' '.join(line)
+
+
+# bench osc_supply: a synthetic run of its schedule, vdd reaching the ring through vreg
+def write_supply_wave(folder, s_vdd=0.0005, s_vctrl=0.0033, vreg_move=0.3e-3, f0=5.0e9):
+    """The schedule of osc_supply with f = f0 (1 + s_vdd at vdd + 10 mV, + s_vctrl at vctrl + 10 mV), vreg 0.6 V
+    moving vreg_move at vdd + 10 mV, the ring stopped in power-down; 4 ps samples."""
+    lv, _, _, _, pd, stop = osc_gen.supply_schedule()
+    t = np.arange(0, stop * 1e-9, 4e-12)
+    t = np.append(t, stop * 1e-9)
+    f = np.full_like(t, f0)
+    vreg = np.full_like(t, 0.6)
+    for c, j, kind, t0, t1 in lv:
+        m = (t >= (t0 - 0.2) * 1e-9) & (t <= (t1 + 0.05) * 1e-9)
+        f[m] = f0 * (1 + (s_vdd if kind != 'base' else 0) + (s_vctrl if kind == 'vctrl' else 0))
+        vreg[m] = 0.6 + (vreg_move if kind != 'base' else 0)
+    ck = phases(t, lambda tt: f)
+    off = t >= pd * 1e-9
+    cols = {'time': t}
+    for n in range(8):
+        ck[n][off] = 0.0
+        cols[f'v(ck{n})'] = ck[n]
+    cols['v(vdd)'] = np.full_like(t, VDD)
+    cols['v(pd)'] = np.where(off, VDD, 0.0)
+    cols['v(vreg)'] = np.where(off, 0.0, vreg)
+    cols['i(Vdd)'] = np.where(off, -2e-6, -1e-3)
+    names = list(cols)
+    np.savetxt(os.path.join(folder, 'osc_supply_wave.txt'), np.column_stack([cols[n] for n in names]),
+               header=' '.join(names), comments='', fmt='%.9e')
+
+
+def test_supply_run_figures(tmp_path, capsys):
+    write_supply_wave(str(tmp_path))
+    r = run_main(capsys, 'supply', str(tmp_path))
+    assert r['supply_ratio_max'] == pytest.approx(0.0005 / 0.0033, rel=0.02)
+    assert r['supply_vreg_move_mv'] == pytest.approx(0.3, rel=1e-3)
+    assert r['supply_vreg_drift_uv'] < 0.01
+    assert r['pd_idd_ua'] == pytest.approx(2.0, rel=1e-3)
+    assert r['pd_edges'] == 0
+
+
+def test_supply_schedule_settles_vreg_before_base_and_vdd():
+    lv, _, _, _, _, _ = osc_gen.supply_schedule()
+    starts = [t0 for _, _, _, t0, _ in lv]
+    ends = [0.0] + [t1 for _, _, _, _, t1 in lv]
+    for (c, j, kind, t0, _), before in zip(lv, ends):
+        if kind != 'vctrl':
+            assert t0 - before >= osc_gen.SUP_SET_REG - 1e-9
+    assert len(starts) == 3 * 3 * len(osc_gen.SUP_CODES)

@@ -300,7 +300,7 @@ def test_mm_set_elsewhere_fails(signoff_env, tmp_path):
 
 def test_circuit_text_kick_code_and_loads():
     text = rb.circuit_text(VDD, "vvc vctrl 0 0.36", rb.held_code(VDD, 19))
-    assert ".ic v(xr.r0)=0 v(xr.r4)=0.7" in text
+    assert ".ic v(xr.r0)=0 v(xr.r4)=0.525" in text       # 0.75 vdd: inside vreg at every corner
     for i, bit in enumerate([1, 1, 0, 0, 1, 0]):           # 19 = 010011
         assert f"vb{i} b{i} 0 {VDD if bit else 0}" in text
     assert sum(line.startswith("Cl") and line.endswith("{4*2f*cscale}") for line in text.splitlines()) == 8

@@ -31,21 +31,28 @@ T_COLD = 4e-9            # a cold start's lead: from a supply ramp at ff -40 C, 
                          # steady by 4 ns (whole saved_band, by hand; doc/failures.md, Loop: the cold operating point)
 
 
-def ring_run(b, name, title, codes, dvs, divider=False, timing=(T_LEVEL, T_MEAS)):
+# vreg's nodes that run (b) holds at their values at the end of run fit (runs.slow_nodes names them alike): the
+# one-shot's node too, so that run (b)'s start from 0 V does not fire the one-shot and pull vf to the buffer's
+# output (vreg then 4.6 mV under its value in run fit, and the ring 1.4 % slow at tt: run (b) at tt and ss,
+# signoff sim loop, 2026-12-22 01:10-01:45)
+VREG_NODES = ("vreg", "xvreg.vf", "xvreg.fb", "xvreg.cz", "xvreg.od")
+
+
+def ring_run(b, name, title, codes, dvs, divider=False, timing=(T_LEVEL, T_MEAS), keep=()):
     """One ring run through levels of (code, vctrl - vcal); vctrl follows the bias's vcal. Returns f at each.
     When its operating point fails (cold: Newton diverges on the kit's FinFETs, doc/failures.md, Loop), the
     run is made again from every node at 0 V with no operating point: the supply ramps up first and every
     level follows it, and the schedule starts T_COLD later; its times are given back shifted, as from 0."""
     try:
-        return ring_run_from(b, name, title, codes, dvs, divider, timing, 0.0)
+        return ring_run_from(b, name, title, codes, dvs, divider, timing, 0.0, keep)
     except BenchError as error:
         if not OP_FAILED.search(str(error)):
             raise
         b.note(f"run {name}: {error}; run again from 0 V, supply ramped, no operating point")
-        return ring_run_from(b, name + "_cold", title + ", from 0 V", codes, dvs, divider, timing, T_COLD)
+        return ring_run_from(b, name + "_cold", title + ", from 0 V", codes, dvs, divider, timing, T_COLD, keep)
 
 
-def ring_run_from(b, name, title, codes, dvs, divider, timing, cold):
+def ring_run_from(b, name, title, codes, dvs, divider, timing, cold, keep=()):
     starts, windows, stop = circuit.schedule(codes, *timing)
     starts, stop = [t + cold for t in starts], stop + cold
     lines = [circuit.steps(f"b{i}", [circuit.level(b.vdd, (c >> i) & 1) for c in codes], starts) for i in range(6)]
@@ -56,7 +63,7 @@ def ring_run_from(b, name, title, codes, dvs, divider, timing, cold):
     body = circuit.ring_circuit(b.vdd, vctrl, "\n".join(lines), divider, cold=cold)
     phases = [f"v(ck{k})" for k in range(8)]
     extra = ["v(tap0)", "v(fb)"] if divider else []
-    ctl = b.control(stop, tmax_loop(b.vdd), phases + ["v(vctrl)"] + extra, f"{name}.dat")
+    ctl = b.control(stop, tmax_loop(b.vdd), phases + ["v(vctrl)"] + extra + [f"v({n})" for n in keep], f"{name}.dat")
     if cold:
         first, rest = ctl.split("\n", 1)
         ctl = f"{first} uic\n{rest}"
@@ -154,11 +161,15 @@ def fit(b, code):
     """f(vctrl) of the chosen code: a cubic through five levels about vcal; the locked vctrl and Kv there."""
     name = "fit"
     res, d = ring_run(b, name, f"ring at code {code}, vctrl stepped about vcal, divider running", [code] * len(FIT_DV),
-                      FIT_DV, divider=True)
+                      FIT_DV, divider=True, keep=VREG_NODES)
     tdiv, fb = divider_delay(d["time"], d["v(tap0)"], d["v(fb)"], b.vdd / 2, T_DIV_RELEASE, name)
     lock = fit_lock([r[1] for r in res], [r[0] for r in res], name, code)
     coef, vcal, vlock, kv, resid = (lock[k] for k in ("coef", "vcal", "vlock", "kv", "resid"))
     b.note(f"fit: f(v) = {circuit.poly(coef, 'x')} Hz, x = vctrl - {vcal:.4f} V "
            f"(largest residual {resid / 1e6:.3f} MHz); locked vctrl {vlock:.4f} V, Kv {kv / 1e9:.4f} GHz/V "
            f"(Kv/f {kv / FTARGET:.3f} /V); divider delay {tdiv * 1e12:.1f} ps (fb at {fb[0] * 1e9:.4f} ns)")
-    return dict(coef=coef, vcal=vcal, vlock=vlock, kv=kv, resid=resid, code=code, tdiv=tdiv)
+    # vreg's state under the running ring at the end of the run, the state f(vctrl) was read in: run (b) holds
+    # vreg's nodes there through its lead
+    vreg_state = {n: float(d[f"v({n})"][-1]) for n in VREG_NODES}
+    b.note(f"fit: vreg's nodes at the end: {', '.join(f'{n} {v:.4f} V' for n, v in vreg_state.items())}")
+    return dict(coef=coef, vcal=vcal, vlock=vlock, kv=kv, resid=resid, code=code, tdiv=tdiv, vreg_state=vreg_state)

@@ -142,7 +142,8 @@ def loop(b, full=False):
         # zero, fb late.
         e_eq = 0.0
         offset = e_eq + runs.TRAN_OFFSET
-        tran_job = pool.submit(runs.tran_held, b, code, fit["vlock"], offset, runs.TRAN_PERIODS, "tran")
+        tran_job = pool.submit(runs.tran_held, b, code, fit["vlock"], offset, runs.TRAN_PERIODS, "tran",
+                               fit.get("vreg_state"))
         ranked, offsets = pool.submit(runs.mm_seeds, b, fit["vlock"]).result()
         top = runs.top_seeds(offsets)
         b.figure("mm_seed_ranked", ranked, "mm", "{:d}")

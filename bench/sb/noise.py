@@ -15,6 +15,14 @@
 #           v(vtn) - v(vtp) (the ring's pull-down and pull-up starving gates weighed alike)
 #   pump    .noise of the pump, up and dn on together at the lock point's vctrl, with bias: the output current
 #           noise, averaged by the on fraction t_reset f_ref
+#   vreg_dc the op of bias and vreg with a guess of the ring's load: the supply and pump runs' level, i_vco, vref
+#   supply  vco_vi and the ring on an ideal supply stepped -5, +5, -5 mV about it: K_s = df / dvreg, and the
+#           ring's mean current and its slope (its standing load on vreg); then vdd +10 mV with vreg held: K_d =
+#           df / dvdd, the direct path (vco_vi's tuning outputs, the phase buffers' output stages, the bank's bits)
+#   vreg    bias and vreg with that load: the op (vreg's level for the ring runs), H = vreg / vdd (.ac, bias's
+#           vref on the same vdd) and vreg's own noise at its output (.noise: vreg's devices and the bias's)
+# The ring runs (supply, cnode, lead, isf, stage) and vco_vi's run hold the ring's supply on an ideal source at
+# vreg's level, so that vreg's noise enters once, through K_s (jitter_vreg_ps), and the supply line is apart.
 # The model (model/noise.hpp) shapes each source with the loop at N = 20 and integrates 10 kHz .. 100 MHz.
 import json
 import math
@@ -25,9 +33,10 @@ import time
 import numpy as np
 
 from . import circuit
+from .measure import frequency_short, rises
 from .bench import ROOT, BenchError
 from .common import SBMODEL, echoed, parse_figures, run_op_retry, run_pool
-from .params import FREF, ISEL, RING_VDD, TMAX_RING
+from .params import FREF, ISEL, RING_VDD, T_RAMP, TMAX_RING
 
 N_NOISE = 20                   # the lock point of the budget
 TMAX_ISF = 3e-12               # lead and isf runs' largest step below RING_VDD of supply (ss): the ring's phase noise
@@ -54,7 +63,17 @@ KICK_NODE = "r0"
 CP_SERVO = ["nstn", "nsn1", "nsn2", "nsa1", "nsc1", "nsa2", "nsc2", "nstp", "nsp1", "nsp2", "nsq1", "nsq2",
             "rsa1s", "rsc1s", "rsa2s", "rsc2s", "rsq1s", "rsq2s", "rsa1", "rsa2", "rsd", "rz"]
 CP_DUMMY_SWITCHES = [f"nt{u}{s}{t}" for u in "abc" for s in "vw" for t in "np"]
-ROWS = ["jitter_ps", "jitter_ring_ps", "jitter_vcovi_ps", "jitter_bias_ps", "jitter_cp_ps", "jitter_r1_ps"]
+# the supply line and vreg's own noise (doc/jitter.md, "The ring's supply")
+SUPPLY_STEP = 5e-3             # V: the supply run's levels -5, +5, -5 mV about vreg's level (the lead's hand run: 10 mV)
+T_SUPPLY_MEAS = 0.8e-9         # each level's measuring window: about 4 periods, 16 edge trains
+T_SUPPLY_SETTLE = 0.3e-9       # after a step: vco_vi's mirrors settle in about 100 ps (bench model's vctrl steps)
+VDD_RMS = 1e-3                 # V rms: the supply line's stated white vdd noise, F_LO .. F_HI, one-sided
+VREG_SHIFT = SUPPLY_STEP       # vreg's loaded level this far from the supply run's: the supply run again, there
+LOAD_GUESS = 0.8e-3            # A: run vreg_dc's load, about the ring's mean current on vreg at the N = 20 lock point
+                               # (815.8 uA at ss, model@ss 2026-12-21 19:35); with no load vreg rose to 0.665 V (vdd)
+                               # there, 57.6 mV over its loaded level, and the supply run was made twice
+ROWS = ["jitter_ps", "jitter_ring_ps", "jitter_vcovi_ps", "jitter_bias_ps", "jitter_cp_ps", "jitter_r1_ps",
+        "jitter_vreg_ps", "jitter_supply_ps"]
 
 
 def tmax_isf(vdd):
@@ -69,7 +88,8 @@ def grid(lo=F_LO, hi=F_HI, per_dec=PER_DEC):
 
 # ---- deck text ----
 def subckt(text, name):
-    """(ports, body lines) of .subckt NAME in a netlist's text; comments and continuation-free lines only."""
+    """(ports, body lines) of .subckt NAME in a netlist's text; comments dropped, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
     m = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)\n(.*?)^\.ends", text, re.M | re.S | re.I)
     if not m:
         raise BenchError(f"no .subckt {name} in the netlist")
@@ -91,6 +111,37 @@ def inline(parent_text, name, conns):
             raise BenchError(f"{name} holds a line that is not an instance: {ln}")
         out.append(" ".join([f[0]] + [mp.get(n, n) for n in f[1:-1]] + [f[-1]]))
     return "\n".join(out)
+
+
+def instance(netlist_text, cell, name, conns):
+    """An instance line of leaf CELL by port name: conns {port: net} names a net for each of its ports (more
+    names may be given: a port that a block does not have yet, as vco_vi's vref)."""
+    ports, _ = subckt(netlist_text, cell)
+    missing = [p for p in ports if p.lower() not in conns]
+    if missing:
+        raise BenchError(f"{cell}: no net for port {', '.join(missing)} (its ports: {' '.join(ports)})")
+    return f"{name} {' '.join(conns[p.lower()] for p in ports)} {cell}"
+
+
+def bias_line(netlist_text):
+    return instance(netlist_text, "bias", "xbias", {"pd": "pd", "i_cp": "i_cp", "i_amp": "i_amp", "i_vco": "i_vco",
+                                                     "vcal": "vcal", "vref": "vref", "vdd": "vdd", "vss": "0"})
+
+
+def vco_vi_line(netlist_text, vctrl, i_vco, supply):
+    """vco_vi with its ring-side supply port vreg on `supply` and its vdd port (the tuning part's outputs) on vdd;
+    before the ring moved to vreg, its one supply port vdd on `supply`."""
+    ports, _ = subckt(netlist_text, "vco_vi")
+    on_vreg = "vreg" in [p.lower() for p in ports]
+    return instance(netlist_text, "vco_vi", "xvi", {"pd": "pd", "vctrl": vctrl, "i_vco": i_vco, "vtp": "vtp",
+                                                     "vtn": "vtn", "vreg": supply, "vdd": "vdd" if on_vreg else supply,
+                                                     "vref": "vref", "vss": "0"})
+
+
+def ring_supply_net(ring_text):
+    """The net of the ring's stages' supply: vreg when the ring has that port, else vdd."""
+    ports, _ = subckt(ring_text, "ring")
+    return "vreg" if "vreg" in [p.lower() for p in ports] else "vdd"
 
 
 def stage_of(ring_lines, stage_ports, node):
@@ -134,21 +185,41 @@ def kick_source(node, times, charges, sigma=KICK_SIGMA):
     return f"bkick 0 {node} i = " + "\n+ + ".join(terms)
 
 
-def ring_deck(b, code, vctrl, i_vco, netlist_text, kicks=None, pd=0):
-    """vco_vi and the inlined ring at (code, vctrl) with the lanes' loads, vco_vi's reference i_vco a current
-    source at the bias's value (the vco run's operating point: the bias's 37 devices left out of the long run);
-    with kicks (times, charges), the charge kicks into r0. Returns the body, the inlined ring's lines and
-    vco_stage's ports. pd = 1: the ring stopped (vco_vi's power-down), every stage output low."""
-    codes = "\n".join(f"vb{i} b{i} 0 {circuit.level(b.vdd, (code >> i) & 1)}" for i in range(6))
-    conns = "vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vdd 0".split()
+def ring_deck(b, code, vctrl, op, netlist_text, kicks=None, pd=0, levels=None, vdd_levels=None):
+    """vco_vi and the inlined ring at (code, vctrl) with the lanes' loads; vco_vi's reference i_vco a current
+    source at the bias's value and vref a source at the bias's vref (the vreg_dc run's operating point: the bias's
+    37 devices left out of the long runs); the ring's supply (vreg, which vco_vi shares) an ideal source at
+    vreg's level op['vreg_v'] through a 0 V probe vmsup, or stepped through `levels` ((volts, starts): the supply
+    run); vdd_levels (volts, starts): vdd stepped through a probe vmvdd, the bank's bits following it, as the
+    logic's outputs do. With kicks (times, charges), the charge kicks into r0. Returns the body, the inlined ring's
+    lines and vco_stage's ports. pd = 1: the ring stopped (vco_vi's power-down), every stage output low."""
+    if vdd_levels is None:
+        codes = "\n".join(f"vb{i} b{i} 0 {circuit.level(b.vdd, (code >> i) & 1)}" for i in range(6))
+    else:
+        codes = "\n".join(f"bb{i} b{i} 0 v = v(vdd)*{(code >> i) & 1}" for i in range(6))
     ring_text = (ROOT / "spice" / "ring.sp").read_text()
-    ring_lines = inline(ring_text, "ring", conns)
-    body = f"""vdd vdd 0 {{vdd}}
+    ring_ports, _ = subckt(ring_text, "ring")
+    net = ring_supply_net(ring_text)
+    ring_lines = inline(ring_text, "ring", ["0" if p.lower() == "vss" else p.lower() for p in ring_ports])
+    if levels is None:
+        sup = f"vsup {net}_s 0 {op['vreg_v']:.6g}" if net != "vdd" else f"vsup {net}_s 0 {{vdd}}"
+    else:
+        sup = circuit.steps(f"{net}_s", *levels)
+    vdd_line = "vdd vdd 0 {vdd}" if net != "vdd" else ""
+    if vdd_levels is not None:
+        if net == "vdd":
+            raise BenchError("ring deck: vdd stepped apart from the ring's supply, but the ring is on vdd")
+        vdd_line = circuit.steps("vdd_s", *vdd_levels) + "\nvmvdd vdd_s vdd 0"
+    body = f"""{vdd_line}
+* the ring's supply (vco_vi's too), ideal, through a probe of its current
+{sup}
+vmsup {net}_s {net} 0
 vpd pd 0 {circuit.level(b.vdd, pd)}
-* the bias's i_vco at this corner and vctrl (its sink, as the bias's output)
-ivco i_vco 0 dc {i_vco:.6g}
+* the bias's i_vco and vref at this corner (i_vco's sink, as the bias's output)
+ivco i_vco 0 dc {op['i_vco_a']:.6g}
+vvref vref 0 {op['vref_v']:.6g}
 vctrl vctrl 0 {vctrl:.6g}
-xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
+{vco_vi_line(netlist_text, "vctrl", "i_vco", net)}
 * the ring, inlined from spice/ring.sp
 {ring_lines}
 {circuit.lane_loads()}
@@ -159,6 +230,123 @@ xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
     return body, ring_lines, stage_ports
 
 
+def supply_plan(v0, step=SUPPLY_STEP, lead=T_LEAD, settle=T_SUPPLY_SETTLE, meas=T_SUPPLY_MEAS):
+    """The supply run's levels v0 - step, v0 + step, v0 - step: (volts, starts), the measuring windows and the
+    stop time. The first level holds the lead and a window; each later one a settling time and a window."""
+    volts = [v0 - step, v0 + step, v0 - step]
+    starts, windows, t = [], [], 0.0
+    for k in range(3):
+        starts.append(t)
+        t += (lead if k == 0 else settle) + meas
+        windows.append((t - meas, t - (T_RAMP if k < 2 else 0.0)))
+    return (volts, starts), windows, t
+
+
+def direct_plan(v0, vdd, step=SUPPLY_STEP, lead=T_LEAD, settle=T_SUPPLY_SETTLE, meas=T_SUPPLY_MEAS):
+    """The supply run with vdd's own step after vreg's: vreg v0 - step, v0 + step, v0 - step, then held at v0 - step
+    while vdd goes to vdd + 2 step and back: five levels. Returns (vreg volts, starts), (vdd volts, starts), the
+    measuring windows and the stop time; levels 0..2 give K_s, levels 2..4 the direct path K_d = df / dvdd."""
+    starts, windows, t = [], [], 0.0
+    for k in range(5):
+        starts.append(t)
+        t += (lead if k == 0 else settle) + meas
+        windows.append((t - meas, t - (T_RAMP if k < 4 else 0.0)))
+    vreg = [v0 - step, v0 + step, v0 - step, v0 - step, v0 - step]
+    vdds = [vdd, vdd, vdd, vdd + 2 * step, vdd]
+    return (vreg, starts), (vdds, starts), windows, t
+
+
+def window_mean(t, y, t_a, t_b):
+    """The mean of a sampled y over [t_a, t_b] (trapezoid on its own points, the ends interpolated)."""
+    t, y = np.asarray(t, float), np.asarray(y, float)
+    sel = (t > t_a) & (t < t_b)
+    tt = np.concatenate([[t_a], t[sel], [t_b]])
+    yy = np.concatenate([[np.interp(t_a, t, y)], y[sel], [np.interp(t_b, t, y)]])
+    return float(np.sum(0.5 * (yy[1:] + yy[:-1]) * np.diff(tt)) / (t_b - t_a))
+
+
+def supply_step(t, waves, current, volts, windows, run="noise_supply", swing=None, direct=False):
+    """The ring's frequency and mean supply current at each level of the supply run: f from the 16 edge trains
+    of the eight ring nodes in the level's window (crossings of half the ring's swing: the level itself, or
+    `swing` when another supply is stepped), the current averaged over the whole periods of r0 (waves[0]) in that
+    window. With levels lo, hi, lo: K_s = df/dv and g = dI/dv from hi against the mean of the two lo levels (a slow
+    drift of the ring cancels), f and I at the middle voltage. direct: the stepped supply is vdd (K_d, of either
+    sign). Returns dict(ks, g, f_mid, i_mid, v_mid, f, i)."""
+    if len(volts) != 3 or len(windows) != 3 or not volts[0] == volts[2] < volts[1]:
+        raise BenchError(f"run {run}: the levels are not lo, hi, lo: {volts}")
+    fs, cur = [], []
+    for v, (lo, hi) in zip(volts, windows):
+        half = (swing if swing is not None else v) / 2
+        fs.append(frequency_short(t, waves, half, lo, hi, run, f"the ring at a supply of {v:.4f} V"))
+        r = rises(t, waves[0], half, lo, hi)
+        if len(r) < 2:
+            raise BenchError(f"run {run}: r0 has {len(r)} rising edges between {lo * 1e9:.3f} and {hi * 1e9:.3f} ns")
+        cur.append(window_mean(t, current, r[0], r[-1]))
+    dv = volts[1] - volts[0]
+    f_lo, i_lo = 0.5 * (fs[0] + fs[2]), 0.5 * (cur[0] + cur[2])
+    ks, g = (fs[1] - f_lo) / dv, (cur[1] - i_lo) / dv
+    if not direct and not ks > 0:
+        raise BenchError(f"run {run}: the ring does not speed up with its supply (df/dv {ks:.4g} Hz/V)")
+    if not min(cur) > 0:
+        raise BenchError(f"run {run}: the ring's supply current {min(cur) * 1e6:.3f} uA is not a load")
+    return dict(ks=ks, g=g, f_mid=0.5 * (fs[1] + f_lo), i_mid=0.5 * (cur[1] + i_lo),
+                v_mid=0.5 * (volts[0] + volts[1]), f=fs, i=cur)
+
+
+def vreg_deck(netlist_text, vctrl, load=None, ac=True):
+    """bias and vreg, bias's vref on the same vdd (the .ac and .noise input, AC 1); the ring, vco_vi and the
+    buffers on vreg as one standing load, a B source drawing the ring's mean current with its slope (load =
+    (i_mid, g, v_mid) from the supply run; None: no load); vco_vi sinks the bias's i_vco, on a copy of vreg that
+    does not load it (its current is in the load). op: vreg's level, vref and i_vco; ac: H = vreg / vdd from
+    F_LO to F_HI and vreg's output noise by device."""
+    i0, g, v0 = load or (0.0, 0.0, 0.0)
+    body = f"""vdd vdd 0 dc {{vdd}} ac 1
+vpd pd 0 0
+* the pump's and its amplifier's mirror inputs, held as a diode-connected PMOS would hold them (bench loads)
+rlcp vdd i_cp 30k
+rlamp vdd i_amp 60k
+{bias_line(netlist_text)}
+{instance(netlist_text, "vreg", "xvreg", {"pd": "pd", "vref": "vref", "vdd": "vdd", "vreg": "vreg", "vss": "0"})}
+* the ring's standing load at the lock point (noiseless)
+bload vreg 0 i = {i0:.6g}+{g:.6g}*(v(vreg)-{v0:.6g})
+evx vreg_copy 0 vreg 0 1
+vctrl vctrl 0 {vctrl:.6g}
+vmvco i_vcox i_vco 0
+{vco_vi_line(netlist_text, "vctrl", "i_vcox", "vreg_copy")}"""
+    ctl = ("op\nlet vr = v(vreg)\necho vreg_v = $&vr\nlet vf = v(vref)\necho vref_v = $&vf\n"
+           "let ivco = i(vmvco)\necho i_vco_a = $&ivco\n")
+    if ac:
+        ctl += (f"ac dec {PER_DEC} {F_LO:g} {F_HI:g}\nlet hre = real(v(vreg))\nlet him = imag(v(vreg))\n"
+                f"set wr_singlescale\nset wr_vecnames\noption numdgt=10\nwrdata vreg_ac.dat hre him\n"
+                f"noise v(vreg) vdd dec {PER_DEC} {F_LO:g} {F_HI:g} 1\n"
+                f"setplot noise1\nwrdata vreg_noise.dat all\n")
+    return body, ctl + "echo analyses_done = 1"
+
+
+def vreg_transfer(d, f):
+    """H = vreg / vdd on the grid f from the vreg run's .ac data (hre, him)."""
+    fa = np.asarray(d.get("frequency", []), float)
+    if len(fa) != len(f) or np.max(np.abs(fa / f - 1)) > 1e-6:
+        raise BenchError(f"run noise_vreg: {len(fa)} ac frequencies, not the {len(f)} of the grid")
+    if "hre" not in d or "him" not in d:
+        raise BenchError("run noise_vreg: no hre and him in its ac data")
+    h = np.asarray(d["hre"], float) + 1j * np.asarray(d["him"], float)
+    if not np.all(np.isfinite(h)) or np.any(np.abs(h) <= 0) or np.any(np.abs(h) > 10):
+        raise BenchError(f"run noise_vreg: |vreg / vdd| {np.min(np.abs(h)):.3g} .. {np.max(np.abs(h)):.3g}")
+    return h
+
+
+def vreg_noise(d, f):
+    """vreg's own output noise from the vreg run's .noise data: its devices' PSD and the bias's (vref's), and the
+    rest (vco_vi on its copy of vreg, the bench loads: left out)."""
+    dev, tot = device_spectra(d, f, "noise_vreg")
+    own = group(dev, "xvreg.")
+    ref = group(dev, "xbias.")
+    rest = tot - own - ref
+    return own, ref, rest, tot
+
+
+STAGE_RAILS = ("vdd", "vreg", "vss")   # vco_stage's supply (vreg since the ring moved to it) and ground ports
 RING_VECTORS = [f"v(r{k})" for k in range(8)] + ["v(vtp)", "v(vtn)", "v(vctrl)"]
 F_CNODE = 1e9                  # Hz: C(r0) from the admittance at r0 here
 
@@ -371,15 +559,16 @@ def bias_points(d, t_rise, period, theta, names):
 
 
 # ---- .noise decks and their data ----
-def stage_deck(b, stage_ports, conns, sense_port, points, devices):
-    """M copies of vco_stage, each with its ports held at one bias point; the noise currents into the sensed
-    port (r0) of all copies summed by chained CCVS: each device's own contribution is kept by ngspice."""
-    lines = ["vdd vdd 0 dc {vdd} ac 1"]
-    signal = [p for p in stage_ports if p not in ("vdd", "vss")]
+def stage_deck(b, stage_ports, conns, sense_port, points, devices, v_supply=None):
+    """M copies of vco_stage, each with its ports held at one bias point and its supply port at the ring's supply
+    (v_supply, V; None: the corner's vdd); the noise currents into the sensed port (r0) of all copies summed by
+    chained CCVS: each device's own contribution is kept by ngspice."""
+    lines = ["vdd vdd 0 dc {vdd} ac 1" if v_supply is None else f"vdd vdd 0 dc {v_supply:.6g} ac 1"]
+    signal = [p for p in stage_ports if p not in STAGE_RAILS]
     for m, pt in enumerate(points):
         nets = []
         for p in stage_ports:
-            if p == "vdd":
+            if p in ("vdd", "vreg"):
                 nets.append("vdd")
             elif p == "vss":
                 nets.append("0")
@@ -402,18 +591,22 @@ def stage_deck(b, stage_ports, conns, sense_port, points, devices):
     return "\n".join(lines), ctl
 
 
-def vco_deck(b, vctrl):
-    """bias and vco_vi at vctrl (the input, AC 1) with the ring's bench loads on i_cp and i_amp; output
-    v(vtn) - v(vtp); its op echoes i_vco, the bias's current into vco_vi (for the ring runs)."""
+def vco_deck(b, vctrl, netlist_text, v_ring=None):
+    """bias and vco_vi at vctrl (the input, AC 1) with the ring's bench loads on i_cp and i_amp, vco_vi's supply
+    (the ring's) an ideal source at vreg's level v_ring (None: vco_vi on vdd, before the ring moved to vreg), so
+    that vreg's noise stays out of vco_vi's (it enters through K_s); output v(vtn) - v(vtp); its op echoes
+    i_vco, the bias's current into vco_vi."""
+    ring_net = "vdd" if v_ring is None else "vreg"
     body = f"""vdd vdd 0 {{vdd}}
 vpd pd 0 0
 * the pump's and its amplifier's mirror inputs, held as a diode-connected PMOS would hold them (bench loads)
 rlcp vdd i_cp 30k
 rlamp vdd i_amp 60k
-xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
+{bias_line(netlist_text)}
+{"" if v_ring is None else f"vsup vreg 0 {v_ring:.6g}"}
 vctrl vctrl 0 dc {vctrl:.6g} ac 1
 vmvco i_vcox i_vco 0
-xvi pd vctrl i_vcox vtp vtn vdd 0 vco_vi"""
+{vco_vi_line(netlist_text, "vctrl", "i_vcox", ring_net)}"""
     ctl = (f"op\nlet ivco = i(vmvco)\necho i_vco_a = $&ivco\n"
            f"noise v(vtn, vtp) vctrl dec {PER_DEC} {F_LO:g} {F_HI:g} 1\n"
            f"setplot noise1\nset wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
@@ -421,14 +614,17 @@ xvi pd vctrl i_vcox vtp vtn vdd 0 vco_vi"""
     return body, ctl
 
 
-def pump_deck(b, vctrl):
+def pump_deck(b, vctrl, netlist_text, v_ring=None):
     """The pump with up and dn on together at vctrl (held by a source), bias and vco_vi as in bench model's pump
-    run; output: the current into vctrl through a CCVS."""
+    run, vco_vi (which sinks the bias's i_vco) on an ideal source at vreg's level v_ring (None: on vdd, before the
+    ring moved to vreg; the vreg block here stopped the op at ff, doc/failures.md, Jitter); output: the current into
+    vctrl through a CCVS."""
     per_dec_top = int(round(math.log10(F_TOP / F_LO) * PER_DEC))
     body = f"""vdd vdd 0 {{vdd}}
 vpd pd 0 0
-xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
-xvi pd vcal i_vco vtp vtn vdd 0 vco_vi
+{bias_line(netlist_text)}
+{"" if v_ring is None else f"vsup vreg 0 {v_ring:.6g}"}
+{vco_vi_line(netlist_text, "vcal", "i_vco", "vdd" if v_ring is None else "vreg")}
 * up and dn on together, as while the pfd's reset pulse overlaps
 vup up 0 {b.vdd}
 vupb upb 0 0
@@ -623,48 +819,116 @@ def measure(b, params, code, jobs, cost):
     f = grid()
     b.note(f"noise: N = {N_NOISE} lock point: code {code}, vctrl {vctrl:.4f} V (window table), {len(f)} frequencies")
 
+    ring_net = ring_supply_net((ROOT / "spice" / "ring.sp").read_text())
+    on_vreg = ring_net == "vreg"
+
+    def op_values(run, names):
+        log = (b.dir / f"{run}.log").read_text(errors="replace")
+        out = {n: echoed(log, n, run) for n in names}
+        if not 1e-7 < out["i_vco_a"] < 1e-3:
+            raise BenchError(f"{run}: i_vco {out['i_vco_a'] * 1e6:.3f} uA")
+        return out
+
+    # vreg's level with a guess of the ring's load: the supply run's level, and the pump run's vco_vi supply
+    vb, vc = vreg_deck(netlist_text, vctrl, (LOAD_GUESS, 0.0, 0.0), ac=False)
+    cost["noise_vreg_dc"] = run_op_retry(b, "noise_vreg_dc", "bias and vreg, op with a guess of the ring's load",
+                                         vb, vc, 0)
+    op_dc = op_values("noise_vreg_dc", ["vreg_v", "vref_v", "i_vco_a"])
+
+    def supply_job():
+        """The ring's supply step at vreg_dc's level, then vreg with the ring's measured load (the step again from
+        the loaded level if it lies more than VREG_SHIFT away)."""
+        op = dict(op_dc)
+        v_run = op["vreg_v"] if on_vreg else b.vdd
+        for attempt in range(2):
+            if on_vreg:
+                levels, vdd_levels, windows, stop = direct_plan(v_run, b.vdd)
+            else:
+                (levels, windows, stop), vdd_levels = supply_plan(v_run), None
+            body, _, _ = ring_deck(b, code, vctrl, op, netlist_text, levels=levels, vdd_levels=vdd_levels)
+            vec = [f"v(r{k})" for k in range(8)] + ["i(vmsup)"]
+            cost["noise_supply"] = cost.get("noise_supply", 0.0) + run_op_retry(
+                b, "noise_supply", f"ring on its supply stepped -5, +5, -5 mV about {v_run:.4f} V, then vdd +10 mV",
+                body, b.control(stop, tmax_isf(b.vdd), vec, "supply.dat"), stop)
+            d = b.data("supply.dat")
+            waves = [d[f"v(r{k})"] for k in range(8)]
+            sup = supply_step(d["time"], waves, d["i(vmsup)"], levels[0][:3], windows[:3])
+            sup["kd"] = 0.0
+            if vdd_levels is not None:
+                dire = supply_step(d["time"], waves, d["i(vmsup)"], vdd_levels[0][2:], windows[2:],
+                                   swing=levels[0][2], direct=True)
+                sup["kd"], sup["f_direct"] = dire["ks"], dire["f"]
+            if not on_vreg:
+                b.note("noise: the ring is on vdd (no vreg port): vreg's load and H with the ring as it is")
+            vb, vc = vreg_deck(netlist_text, vctrl, (sup["i_mid"], sup["g"], sup["v_mid"]))
+            cost["noise_vreg"] = cost.get("noise_vreg", 0.0) + run_op_retry(
+                b, "noise_vreg", "bias and vreg with the ring's load: op, ac, noise", vb, vc, 0)
+            op = op_values("noise_vreg", ["vreg_v", "vref_v", "i_vco_a"])
+            if not on_vreg or abs(op["vreg_v"] - v_run) <= VREG_SHIFT:
+                break
+            b.note(f"noise supply: vreg's loaded level {op['vreg_v']:.4f} V lies {1e3 * (op['vreg_v'] - v_run):+.2f} "
+                   f"mV from the supply run's: the supply run again there")
+            v_run = op["vreg_v"]
+        else:
+            raise BenchError(f"noise_vreg: vreg's loaded level {op['vreg_v']:.4f} V still {VREG_SHIFT * 1e3:g} mV "
+                             f"or more from the supply run's {v_run:.4f} V")
+        b.note(f"noise supply: at {v_run:.4f} V +-{SUPPLY_STEP * 1e3:g} mV the ring runs at "
+               + " / ".join(f"{x / 1e9:.5f}" for x in sup["f"]) + " GHz and draws "
+               + " / ".join(f"{x * 1e6:.2f}" for x in sup["i"]) + f" uA: K_s {sup['ks'] / 1e9:.4f} GHz/V "
+               f"(df/f {sup['ks'] / sup['f_mid']:.4f} /V at {sup['f_mid'] / 1e9:.5f} GHz), load {sup['i_mid'] * 1e6:.2f} uA, "
+               f"slope {sup['g'] * 1e6:.2f} uA/V; vreg with it {op['vreg_v']:.5f} V, vref {op['vref_v']:.5f} V")
+        if "f_direct" in sup:
+            b.note("noise supply: vdd +10 mV with vreg held: " + " / ".join(f"{x / 1e9:.5f}" for x in sup["f_direct"])
+                   + f" GHz: K_d {sup['kd'] / 1e9:+.4f} GHz/V ({sup['kd'] / sup['f_mid']:+.4f} /V), the direct path")
+        return sup, op, b.data("vreg_ac.dat"), b.data("vreg_noise.dat")
+
     def isf_job():
-        vb, vc = vco_deck(b, vctrl)
+        sup, op, da, dn = supply_job()
+        v_ring = op["vreg_v"] if on_vreg else b.vdd
+        vb, vc = vco_deck(b, vctrl, netlist_text, v_ring if on_vreg else None)
         cost["noise_vco"] = run_op_retry(b, "noise_vco", "bias and vco_vi .noise", vb, vc, 0)
         i_vco = echoed((b.dir / "noise_vco.log").read_text(errors="replace"), "i_vco_a", "noise_vco")
         if not 1e-7 < i_vco < 1e-3:
             raise BenchError(f"noise_vco: i_vco {i_vco * 1e6:.3f} uA")
-        body, _, _ = ring_deck(b, code, vctrl, i_vco, netlist_text, pd=1)
+        ring_op = {"i_vco_a": i_vco, "vref_v": op["vref_v"], "vreg_v": v_ring}
+        body, _, _ = ring_deck(b, code, vctrl, ring_op, netlist_text, pd=1)
         body += f"\niac 0 {KICK_NODE} dc 0 ac 1"
         cost["noise_cnode"] = run_op_retry(b, "noise_cnode", "C(r0), the ring stopped", body, cnode_control(), 0)
         c_node = echoed((b.dir / "noise_cnode.log").read_text(errors="replace"), "c_node_f", "noise_cnode")
         if not 1e-15 < c_node < 1e-12:
             raise BenchError(f"noise_cnode: C(r0) {c_node * 1e15:.3f} fF")
         # the lead: the period and phase that the kicks are set by (the kicked run repeats it exactly)
-        body, _, _ = ring_deck(b, code, vctrl, i_vco, netlist_text)
+        body, _, _ = ring_deck(b, code, vctrl, ring_op, netlist_text)
         stop = T_LEAD + T_PHASE
         cost["noise_lead"] = run_op_retry(b, "noise_lead", "ring at the lock point, no kicks", body,
                                           b.control(stop, tmax_isf(b.vdd), RING_VECTORS, "lead.dat"), stop)
-        period, t_rise = lead_timing(ring_edges(b.data("lead.dat"), b.vdd), T_LEAD, stop)
+        period, t_rise = lead_timing(ring_edges(b.data("lead.dat"), v_ring), T_LEAD, stop)
         times, charges = kick_plan(t_rise, period)
-        body, ring_lines, stage_ports = ring_deck(b, code, vctrl, i_vco, netlist_text, (times, charges))
+        body, ring_lines, stage_ports = ring_deck(b, code, vctrl, ring_op, netlist_text, (times, charges))
         stop = float(times[-1] + 2.2 * period)
         cost["noise_isf"] = run_op_retry(b, "noise_isf", "ring kicked at r0 (ISF)", body,
                                          b.control(stop, tmax_isf(b.vdd), RING_VECTORS, "isf.dat"), stop)
-        b.note(f"noise lead: i_vco {i_vco * 1e6:.3f} uA (noise_vco's op), period {period * 1e12:.3f} ps, r0 rise at "
-               f"{t_rise * 1e9:.4f} ns; {len(times)} kicks {times[0] * 1e9:.3f} .. {times[-1] * 1e9:.3f} ns")
-        return (b.data("isf.dat"), times, charges, ring_lines, stage_ports, period, c_node), b.data("vco_noise.dat")
+        b.note(f"noise lead: i_vco {i_vco * 1e6:.3f} uA (noise_vco's op), ring supply {v_ring:.5f} V, period "
+               f"{period * 1e12:.3f} ps, r0 rise at {t_rise * 1e9:.4f} ns; {len(times)} kicks {times[0] * 1e9:.3f} .. "
+               f"{times[-1] * 1e9:.3f} ns")
+        return ((b.data("isf.dat"), times, charges, ring_lines, stage_ports, period, c_node), b.data("vco_noise.dat"),
+                (sup, op, da, dn, v_ring))
 
     def pump_job():
-        pb, pc, _ = pump_deck(b, vctrl)
+        pb, pc, _ = pump_deck(b, vctrl, netlist_text, op_dc["vreg_v"] if on_vreg else None)
         cost["noise_pump"] = run_op_retry(b, "noise_pump", "pump .noise, up and dn on", pb, pc, 0)
         return b.data("pump_noise.dat")
 
     res = run_pool([("isf", isf_job), ("pump", pump_job)], jobs)
-    (d, kicks, charges, ring_lines, stage_ports, t_lead, c_node), dv = res["isf"]
+    (d, kicks, charges, ring_lines, stage_ports, t_lead, c_node), dv, (sup, vop, da, dn, v_ring) = res["isf"]
     dp = res["pump"]
 
     # ISF
-    edges = ring_edges(d, b.vdd)
+    edges = ring_edges(d, v_ring)
     isf = isf_from_kicks(edges, kicks, charges, T_LEAD, t_lead)
     period = isf["period"]
     theta, h, lin, step = combine(isf["theta"], isf["h"], charges)
-    q_max = c_node * b.vdd
+    q_max = c_node * v_ring
     g_rms, g_dc = isf_stats(theta, h * q_max)
     b.note(f"noise isf: f0 {1 / period / 1e9:.5f} GHz (the period moved {isf['drift'] * 1e12:+.3f} ps over the run), "
            f"residual {isf['residual'] * 1e12:.4f} ps rms, settled edges a "
@@ -685,9 +949,10 @@ def measure(b, params, code, jobs, cost):
     if len(before) == 0:
         raise BenchError("isf run: no r0 rise a period before the first kick")
     conns, sense = stage_of(ring_lines, stage_ports, KICK_NODE)
-    names = [conns[p] for p in stage_ports if p not in ("vdd", "vss")]
+    names = [conns[p] for p in stage_ports if p not in STAGE_RAILS]
     points = bias_points(d, float(before[-1]), period, theta, names)
-    sb, sc = stage_deck(b, stage_ports, conns, sense, points, devices)
+    rail = [conns[p] for p in stage_ports if p in ("vdd", "vreg")]
+    sb, sc = stage_deck(b, stage_ports, conns, sense, points, devices, v_ring if rail == ["vreg"] else None)
     title = f"{len(points)} stages held at the cycle's bias points"
     cost["noise_stage"] = b.run("noise_stage", b.deck(title, sb, sc), 0)
     dev, _ = device_spectra(b.data("stage_noise.dat"), f, "noise_stage")
@@ -714,6 +979,16 @@ def measure(b, params, code, jobs, cost):
            f"{math.sqrt(s_cp_on[40]) * 1e12:.3f} pA/rtHz, bias {math.sqrt(s_bias_on[0]) * 1e12:.3f} / "
            f"{math.sqrt(s_bias_on[40]) * 1e12:.3f} pA/rtHz; servo and dummy switches left out "
            f"({math.sqrt(left[40]) * 1e12:.3f} pA/rtHz at 100 MHz)")
+    # the supply line and vreg's own noise
+    hv = vreg_transfer(da, f)
+    s_own, s_ref, s_rest, s_tot = vreg_noise(dn, f)
+    at = [int(np.argmin(np.abs(f - x))) for x in (1e6, 1e7, 3e7, 1e8)]
+    b.note(f"noise vreg: vreg / vdd at 1 / 10 / 30 / 100 MHz "
+           + " / ".join(f"{20 * math.log10(abs(hv[i])):.2f}" for i in at) + " dB (ac, the ring's load); output noise at "
+           f"10 kHz / 100 kHz / 1 MHz / 10 MHz / 100 MHz: vreg's devices "
+           + " / ".join(f"{math.sqrt(s_own[i]) * 1e9:.2f}" for i in (0, 10, 20, 30, 40)) + " nV/rtHz, bias's (vref) "
+           + " / ".join(f"{math.sqrt(s_ref[i]) * 1e9:.2f}" for i in (0, 10, 20, 30, 40)) + " nV/rtHz; the rest "
+           f"(vco_vi on a copy of vreg, bench loads) {np.max(s_rest / s_tot) * 100:.2f}% (left out)")
     b.note(f"noise runs: {time.time() - t_all:.0f} s")
 
     return {
@@ -728,6 +1003,11 @@ def measure(b, params, code, jobs, cost):
         "vctrl_v2_hz": {"vcovi": [float(x) for x in s_vco], "bias": [float(x) for x in s_bias_v]},
         "pump_a2_hz": {"cp": [float(x) for x in s_cp], "bias": [float(x) for x in s_bias_i]},
         "pump_on_fraction": d_on,
+        "supply": {"ks_hz_v": sup["ks"], "kd_hz_v": sup["kd"], "f_supply_run_hz": sup["f_mid"], "v_supply_run_v": sup["v_mid"],
+                   "i_load_a": sup["i_mid"], "g_load_s": sup["g"], "vreg_v": vop["vreg_v"], "vref_v": vop["vref_v"],
+                   "ring_supply_v": v_ring, "on_vreg": bool(on_vreg), "vdd_rms_v": VDD_RMS,
+                   "h_re": [float(x) for x in hv.real], "h_im": [float(x) for x in hv.imag]},
+        "vreg_v2_hz": {"vreg": [float(x) for x in s_own], "vref": [float(x) for x in s_ref]},
     }
 
 

@@ -63,20 +63,31 @@ def circuit_text(vdd, vctrl_lines, code_lines):
     return f"""vdd vdd 0 {vdd:.6g}
 {kick(vdd)}
 xb 0 i_cp i_amp i_vco vcal vref vdd 0 bias
+xvreg 0 vref vdd vreg 0 vreg
 * the users' diodes: cp holds i_cp with 8 fins and i_amp with 4 (l = 42n), as bench duty
 Nuc i_cp i_cp vdd vdd pmos_lvt nfin=8 l=42n
 Nua i_amp i_amp vdd vdd pmos_lvt nfin=4 l=42n
 {vctrl_lines}
-xvi 0 vctrl i_vco vtp vtn vdd 0 vco_vi
-xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vdd 0 ring
+xvi 0 vctrl i_vco vtp vtn vreg vdd 0 vco_vi
+xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0 ring
 {lanes}
 {code_lines}"""
 
 
 def kick(vdd):
-    """The start: stage 3's outputs r0 and r4 held at 0 and vdd in the operating point, released at t = 0. From
-    its DC point alone the ring with mismatch took 1.8 ns to start (seed 1 at tt); kicked, it runs at once."""
-    return f".ic v(xr.r0)=0 v(xr.r4)={vdd:.6g}"
+    """The start: stage 3's outputs r0 and r4 held at 0 and 0.75 vdd in the operating point, released at t = 0.
+    From its DC point alone the ring with mismatch took 1.8 ns to start (seed 1 at tt); kicked, it runs at once.
+    The ring runs from vreg (0.56-0.61 V): r4 held at vdd, above its own supply, left the operating point at ff
+    with doubled wires unsolved ('trouble with node xb.pdb'); 0.75 vdd (0.50-0.55 V) lies inside vreg everywhere."""
+    hi = f"{0.75 * vdd:.6g}"
+    return (f".ic v(xr.r0)=0 v(xr.r4)={hi}\n"
+            f"* bias's pd inverter's output at its value (pd = 0): seed 16 at ff with doubled wires left the operating\n"
+            f"* point unsolved at xb.pdb (gmin and source stepping failed; by hand, 2026-12-21 21:35); this guess solves it\n"
+            f"* the other ring nodes at the levels that the held r0 and r4 drive them to, and vreg's buffer output and\n"
+            f"* filter node near vref (0.30 V): with bias's core at l = 336n, seeds 2 and 14 at ff came out NaN at every\n"
+            f"* node (the kit's trouble at -40 C, tool notes; by hand, 2026-12-22); these guesses solve them\n"
+            f".nodeset v(xb.pdb)={vdd:.6g} v(xvreg.bo)=0.3 v(xvreg.vf)=0.3\n"
+            f".nodeset v(xr.r1)=0 v(xr.r2)=0 v(xr.r3)=0 v(xr.r5)={hi} v(xr.r6)={hi} v(xr.r7)={hi}")
 
 
 def held_code(vdd, code):

@@ -59,6 +59,15 @@ G_HOLD = 0.1             # the hold's conductance (S): 67 ps with C1 at ss, so t
 HOLD_C = 1e-12           # run (b): inside bias and cp, the nodes on a capacitor of this or more (the integrators of the
                          # pump's loops, 4 pF, slewed by a few uA: hundreds of ns from 0 V) are also held, at their
                          # values in an operating point of run (a)'s circuit without the oscillator (run pump_op)
+HOLD_C_VREG = 0.09e-12   # inside vreg: its filter node vf (0.7 pF behind 300 Mohm), the one-shot's node (0.1 pF),
+                         # the divider's tap and vreg's own 500 pF of decoupling; from 0 V vreg takes about 60 ns
+                         # (bench vreg's start row), and with the ring on vreg run (b) at ff read 10 fb edges for 10
+                         # periods (signoff sim loop at ff, 2026-12-22 01:10), the ring slow while vreg rose. Their
+                         # values come from the end of run fit, the state f(vctrl) was read in (blocks.VREG_NODES)
+G_HOLD_VREG = 10.0       # the hold on vreg's nodes (S): 61 ps with its 500 pF at ss, as G_HOLD with C1
+I_HOLD_VREG = 1.3e-3     # run pump_op's load on vreg: about the ring's and vco_vi's current at 5 GHz (bench osc at
+                         # vcal, 1.2-1.6 mA at tt, ss, ff); vreg's own regulation makes the held value's error a few mV
+HOLD_CELLS = (("xbias", "bias", HOLD_C), ("xcp", "cp", HOLD_C), ("xvreg", "vreg", HOLD_C_VREG))
 T_TRAN_RELEASE = 6.0e-9  # the divider's release: bias, ring and i_cp settled by 5 ns at ff -40 C from the ramp (by hand)
 
 
@@ -206,11 +215,12 @@ visel1 isel1 0 {b.vdd if ISEL[1] else 0}
 * the pfd is released at {t_rel * 1e9:g} ns, while ref is low
 {circuit.steps("pfd_rst", [b.vdd, 0], [0, t_rel])}
 xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
+xvreg pd vref vdd vreg 0 vreg
 xpfd ref fb pfd_rst up upb dn dnb upl dnl vdd 0 {pfd}
 xcp up upb dn dnb cp_en isel0 isel1 i_cp i_amp vctrl vdd 0 {cp}
 xlpf vctrl vcal cal 0 lpf
 * the oscillator's starving-bias input: vco_vi loads vctrl as it does in saved_band
-xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
+xvi pd vctrl i_vco vtp vtn vreg vdd 0 vco_vi
 * behavioural oscillator and divider FITTED at this corner: f(vctrl) of code {fit['code']} (run fit),
 * excess phase th in fb cycles integrates (f - N f_ref)/N; fb rises {tdiv * 1e12:.1f} ps (the divider's delay, run fit)
 * after the oscillator phase crosses a multiple of N
@@ -287,20 +297,25 @@ def worst_settle(spe):
 
 
 # tran: run (b), the whole saved_band on transistors
-def slow_nodes(root, cells=(("xbias", "bias"), ("xcp", "cp")), cmin=HOLD_C):
-    """The nets inside the cells on a capacitor {VALUE*cscale} of at least cmin, as named from the circuit that
-    holds the cells (a port by its own name, as the instance lines name their nets; an inner node by
-    instance.node)."""
+def slow_nodes(root, cells=HOLD_CELLS):
+    """The nets inside the cells on a capacitor {VALUE*cscale} of at least the cell's cmin, as named from the
+    circuit that holds the cells (a port by its own name, as the instance lines name their nets; an inner node by
+    instance.node), each once."""
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
     out = []
-    for inst, cell in cells:
+    for inst, cell, cmin in cells:
         text = (root / "spice" / f"{cell}.sp").read_text()
         ports = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M).group(1).split()
         for line in text.splitlines():
             m = re.match(r"^C\S+\s+(\S+)\s+(\S+)\s+\{([0-9.]+)([fpn])\*cscale\}", line)
             if m and float(m.group(3)) * scale[m.group(4)] >= cmin:
                 out += [n if n in ports else f"{inst}.{n}" for n in m.group(1, 2) if n not in ("vss", "vdd", "0")]
-    return out
+    return list(dict.fromkeys(out))
+
+
+def hold_g(node):
+    """The hold's conductance on a held node: vreg's (its port vreg and its inner nodes) G_HOLD_VREG, others G_HOLD."""
+    return G_HOLD_VREG if node == "vreg" or node.startswith("xvreg.") else G_HOLD
 
 
 def pump_op(b, vlock):
@@ -318,10 +333,13 @@ vrst pfd_rst 0 {b.vdd}
 vref ref 0 0
 vfb fb 0 0
 xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
+xvreg pd vref vdd vreg 0 vreg
 xpfd ref fb pfd_rst up upb dn dnb upl dnl vdd 0 pfd
 xcp up upb dn dnb cp_en isel0 isel1 i_cp i_amp vctrl vdd 0 cp
 xlpf vctrl vcal cal 0 lpf
-xvi pd vctrl i_vco vtp vtn vdd 0 vco_vi
+xvi pd vctrl i_vco vtp vtn vreg vdd 0 vco_vi
+* the ring's load on vreg
+iring vreg 0 {I_HOLD_VREG:g}
 vvc vctrl 0 {vlock:.6f}"""
     ctl = "op\nlet tend = 0\necho tend_s = 0\n" + "\n".join(
         f"let h{k} = v({n})\necho hold {n} = $&h{k}" for k, n in enumerate(nodes)) + "\necho analyses_done = 1"
@@ -338,9 +356,14 @@ vvc vctrl 0 {vlock:.6f}"""
     return holds
 
 
-def tran_held(b, code, vlock, offset, periods, name):
-    """Run (b) with the slow nodes of bias and cp held through its lead (pump_op, then tran)."""
-    return tran(b, code, vlock, offset, periods, name, holds=pump_op(b, vlock))
+def tran_held(b, code, vlock, offset, periods, name, vreg_state=None):
+    """Run (b) with the slow nodes of bias, cp and vreg held through its lead (pump_op, then tran); vreg's at
+    vreg_state (run fit's end) where given."""
+    holds = pump_op(b, vlock)
+    if vreg_state:
+        holds.update(vreg_state)
+        b.note(f"tran: vreg's nodes held at run fit's end: {', '.join(f'{k} {v:.4f} V' for k, v in vreg_state.items())}")
+    return tran(b, code, vlock, offset, periods, name, holds=holds)
 
 
 def held(node, vdd, bit):
@@ -395,8 +418,8 @@ bfbw fbw 0 v = v(fb)*0.5*(1+tanh((time-{T_TRAN_RELEASE + 0.5e-9:.6g})/{tau:.4g})
 * they are 0 V at t = 0 with the rest (the run starts from all nodes at 0 V, uic, with no operating point)
 bhold1 0 vctrl i = {G_HOLD:g}*0.5*(1-tanh((time-{T_HOLD:.6g})/{tau:.4g}))*(v(vdd)*{vlock / b.vdd:.6f}-v(vctrl))
 bhold2 0 xdut.xlpf.n1 i = {G_HOLD:g}*0.5*(1-tanh((time-{T_HOLD:.6g})/{tau:.4g}))*(v(vdd)*{vlock / b.vdd:.6f}-v(xdut.xlpf.n1))
-* the slow nodes of bias and cp (run pump_op), held alike
-{chr(10).join(f"bhold{k + 3} 0 xdut.{n} i = {G_HOLD:g}*0.5*(1-tanh((time-{T_HOLD:.6g})/{tau:.4g}))*(v(vdd)*{v / b.vdd:.6f}-v(xdut.{n}))"
+* the slow nodes of bias, cp and vreg (run pump_op), held alike
+{chr(10).join(f"bhold{k + 3} 0 xdut.{n} i = {hold_g(n):g}*0.5*(1-tanh((time-{T_HOLD:.6g})/{tau:.4g}))*(v(vdd)*{v / b.vdd:.6f}-v(xdut.{n}))"
               for k, (n, v) in enumerate(sorted((holds or {}).items())))}"""
     vectors = ["v(ref)", "v(fb)", "v(xdut.tap0)", "v(vctrl)", "i(vdd)", "v(up)", "v(dn)", "v(xdut.xlpf.n1)"]
     ctl = (f"stop when v(fbw) > {half:.6g}\n"

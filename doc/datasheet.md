@@ -226,8 +226,8 @@ bias current off; vcal is left to the filter's own state.
 
 | figure | tt | ss | ff | limit | from (run) |
 |---|---|---|---|---|---|
-| supply current of bias, vco_vi and ring, last 1 ns of 3 ns with pd = 1 | 0.207 | 2.958 | 0.104 uA | <= 10 uA (project) | osc_supply, schematic (CI run) |
-| edges on the eight lanes' clocks in the last 2 ns of power-down | 0 | 0 | 0 | 0 (project) | osc_supply, schematic (CI run) |
+| supply current of bias, vreg, vco_vi and ring, last 1 ns of 3 ns with pd = 1 (vreg pulled to vss) | 3.475 | 9.482 | 3.995 uA | <= 10 uA (project) | osc_supply, schematic (signoff sim, 2026-12-21 20:48 / 20:25 / 21:09; on vdd 0.207 / 2.958 / 0.104) |
+| edges on the eight lanes' clocks in the last 2 ns of power-down | 0 | 0 | 0 | 0 (project) | osc_supply, schematic (the same runs) |
 | bias current with pd = 1 (leakage) | 7.04211 | 155.708 | 2.38625 nA | <= 1000 nA (project) | bias, schematic (CI run) |
 | bias start-up from pd falling, first / second time | 2.7541 / 2.7541 | 2.0942 / 2.0942 | 2.8033 / 2.7962 ns | <= 50 ns (project) | bias, schematic (CI run) |
 | bias start-up from a 0 V supply ramp (10 ns) | 12.05 | 15.59 | 10.57 ns | <= 50 ns (project) | bias, schematic (CI run) |
@@ -314,41 +314,45 @@ Figures at tt, ss and ff. Unless a row names another run, every figure is from t
 
 ### 6.1 Frequency range and bands (bench osc)
 
-The ring with vco_vi, the real bias and the banks in one transient, every code at vcal and at the window's ends:
+The ring with vco_vi, vreg, the real bias and the banks in one transient, every code at vcal and at the window's
+ends; the ring, vco_vi, the tap buffers and the phase buffers' first stages on vreg (issue 13). Runs: signoff sim osc, 2026-12-21, tt ended 20:26, ss 20:47, ff 20:59 (vreg's redesign merged at 20:12).
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| f(63, vcal): range bottom | 2.282 | 1.3626 | 3.8582 | GHz | <= 4.0 (spec) | schematic |
-| f(1, vcal): range top | 9.4364 | 6.7313 | 12.7396 | GHz | >= 5.0 (spec) | schematic |
-| least overlap of adjacent bands 1 .. 62 | 232.9 | 104.9 | 463.3 | MHz | >= 15.6 (spec) | schematic |
-| 3969 MHz - f(63, vcal) | 1687.0 | 2606.4 | 110.8 | MHz | >= 0 (project, DR8) | schematic |
-| f(1, vcal) - 5031 MHz | 4405.4 | 1700.3 | 7708.6 | MHz | >= 0 (project, DR8) | schematic |
-| least fall of f(vcal) from a code to the next | 12.07 | 8.59 | 13.82 | MHz | >= 0 (project) | schematic |
-| least band headroom spare | 128.0 | 53.8 | 178.1 | MHz | >= 30 (project, R3-1) | schematic |
-| f's departure after a code step of the search (bench osc_settle) | 0.246 | 0.299 | 0.201 | MHz | <= 2.4 (project, R3-8) | schematic |
+| f(63, vcal): range bottom | 2.2882 | 1.555 | 3.5405 | GHz | <= 4.0 (spec) | schematic |
+| f(1, vcal): range top | 7.6074 | 5.9647 | 9.788 | GHz | >= 5.0 (spec) | schematic |
+| least overlap of adjacent bands 1 .. 62 | 207.8 | 109.5 | 377.2 | MHz | >= 15.6 (spec) | schematic |
+| 3969 MHz - f(63, vcal) | 1680.8 | 2414 | 428.5 | MHz | >= 0 (project, DR8) | schematic |
+| f(1, vcal) - 5031 MHz | 2576.4 | 933.7 | 4757 | MHz | >= 0 (project, DR8) | schematic |
+| least fall of f(vcal) from a code to the next | 22.98 | 17.97 | 29.08 | MHz | >= 0 (project) | schematic |
+| least band headroom spare | 97.2 | 58.5 | 127.6 | MHz | >= 30 (project, R3-1) | schematic |
+| f's departure after a code step of the search (bench osc_settle; vreg's first cut, steps at 40 and 60 ns, signoff sim 19:47) | - | 1.613 | - | MHz | <= 2.4 (project, R3-8) | schematic |
 
-With every wire load doubled (the same bench, `wirex = 2`):
+With every wire load doubled (the same runs, `wirex = 2`):
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| f(63, vcal) | 2.2698 | 1.3549 | 3.8395 | GHz | <= 4.0 (spec) | schematic |
-| f(1, vcal) | 8.4609 | 5.8724 | 11.7512 | GHz | >= 5.0 (spec) | schematic |
-| least overlap | 233.2 | 103.5 | 462.5 | MHz | >= 15.6 (spec) | schematic |
-| 3969 MHz - f(63, vcal) / f(1, vcal) - 5031 MHz | 1699.2 / 3429.9 | 2614.1 / 841.4 | 129.5 / 6720.2 | MHz | >= 0 (project) | schematic |
-| least fall a code | 25.89 | 16.13 | 40.25 | MHz | >= 0 (project) | schematic |
-| least band headroom spare | 126.1 | 35.6 | 180.1 | MHz | >= 30 (project) | schematic |
+| f(63, vcal) | 2.2717 | 1.5432 | 3.5169 | GHz | <= 4.0 (spec) | schematic |
+| f(1, vcal) | 6.8157 | 5.2182 | 9.0003 | GHz | >= 5.0 (spec) | schematic |
+| least overlap | 208 | 106.4 | 376.9 | MHz | >= 15.6 (spec) | schematic |
+| 3969 MHz - f(63, vcal) | 1697.3 | 2425.8 | 452.1 | MHz | >= 0 (project) | schematic |
+| f(1, vcal) - 5031 MHz | 1784.7 | 187.2 | 3969.3 | MHz | >= 0 (project) | schematic |
+| least fall a code | 21.34 | 14.99 | 30.69 | MHz | >= 0 (project) | schematic |
+| least band headroom spare | 72.5 | **29.5** | 120 | MHz | >= 30 (project): missed at ss | schematic |
 
 ### 6.2 Oscillator gain (bench osc)
 
 Kv is given as Kv / f (per volt), the form in which the loop's gain Icp R1 Kv / f is held; Kv = (Kv / f) x f.
+The same runs as 6.1; on vdd (CI run of 2026-12-21 01:16) the figures were 0.3783 at tt and vcal, 0.3403 /
+0.2772 / 0.3657 and 0.4137 / 0.3927 / 0.4073 over the span, 0.2453 / 0.2415 / 0.248 over the window.
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| Kv/f at vcal, band nearest 4.5 GHz | 0.3783 | - | - | 1/V | 0.33 .. 0.40 at tt (project, R3-10) | schematic |
-| least Kv/f over the span of lock points | 0.3403 | **0.2772** | 0.3657 | 1/V | >= 0.288 (project, R3-2): missed at ss | schematic |
-| greatest Kv/f over the span | 0.4137 | 0.3927 | 0.4073 | 1/V | <= 0.432 (project) | schematic |
-| least Kv/f over the whole window | 0.2453 | 0.2415 | 0.248 | 1/V | >= 0.18 (project) | schematic |
-| Kv at the N = 20 lock point, run fit of bench loop (loop@ff, signoff sim, 2026-12-20; `doc/failures.md`, Loop) | - | - | 1.4564 | GHz/V | | schematic |
+| Kv/f at vcal, band nearest 4.5 GHz (band 20) | 0.3347 | - | - | 1/V | 0.33 .. 0.40 at tt (project, R3-10) | schematic |
+| least Kv/f over the span of lock points | **0.2827** | **0.2515** | 0.309 | 1/V | >= 0.288 (project, R3-2): missed at tt, ss | schematic |
+| greatest Kv/f over the span | 0.3825 | 0.3617 | 0.375 | 1/V | <= 0.432 (project) | schematic |
+| least Kv/f over the whole window | **0.174** | 0.2046 | **0.1563** | 1/V | >= 0.18 (project): missed at tt, ff | schematic |
+| supply current of bias, vreg, vco_vi and ring at vcal, band nearest 5.0 GHz | 1322 | 1236.2 | 1585.8 | uA | none | schematic |
 
 The span of lock points is each band from its lower to its upper decision point, +- 7.8 MHz; "-" is a figure the
 bench does not make at that corner.
@@ -437,6 +441,26 @@ The budget by source, from bench model's own runs (signoff sim, 2026-12-20: tt a
 | bias | 0.078 | 0.146 | 0.060 |
 | total L(1 MHz) / L(10 MHz), dBc/Hz | -105.2 / -101.3 | -100.0 / -98.6 | -110.3 / -103.5 |
 
+**With the ring on vreg (issue 13).** jitter now holds vreg's own noise (its amplifier, pass device and divider,
+and the bias's vref), through the ring's supply sensitivity K_s; the **supply line** is apart from it: the rms
+jitter for 1 mV rms of white vdd noise from 10 kHz to 100 MHz, through vreg's rejection vreg / vdd and K_s (with
+the small direct path K_d that passes vreg by), shaped by the loop. It scales with the supply's noise. Bench model
+on this branch with the work of issue 13 merged (ss: `signoff sim ... model --corner ss`, 2026-12-21 20:42, commit
+d119515; tt and ff: `make jitter-budget`, 20:56 and 21:02, commit 57dac5c, the same circuits; `doc/jitter.md`):
+
+| figure | tt | ss | ff | unit | limit | from |
+|---|---|---|---|---|---|---|
+| jitter, rms (vreg's own noise in it) | 8.556 | **8.309** | 6.859 | ps | <= 4 at ss (spec; stretch 3): **missed** | model (ISF and .noise) |
+| of it: vreg's own noise | 8.270 | 7.846 | 6.646 | ps | | model |
+| of it: ring, vco_vi, pump, R1, bias | 1.788, 1.141, 0.416, 0.334, 0.162 | 2.186, 1.463, 0.556, 0.456, 0.216 | 1.341, 0.956, 0.292, 0.270, 0.061 | ps | | model |
+| supply line, per mV rms of white vdd noise (not in the jitter) | 0.430 | **1.173** | 0.262 | ps per mV rms | <= 1.5 at ss (project): met | model (K_s, vreg / vdd, K_d) |
+| K_s = df / dvreg at the N = 20 lock point | 2.746 | 2.193 | 3.022 | /V of f | | supply run |
+| vreg / vdd at 1, 10, 30, 100 MHz, the ring's load | -34.8, -34.8, -34.7, -34.4 | -23.7, -23.9, -25.6, -31.6 | -39.4, -39.4, -39.4, -39.0 | dB | | ac |
+| vreg's output noise at 1 MHz | 39.2 | 51.3 | 30.5 | nV/rtHz | | .noise |
+
+vreg's own noise, 31 to 51 nV/rtHz on the ring's supply at 1 MHz, is 89 to 94 % of the variance (doc/failures.md,
+Jitter); with vreg's first cut (model@ss 19:29) the jitter was 3.358 ps and the supply line 8.921 ps per mV rms.
+
 ### 6.7 Phases and duty (benches ring and duty)
 
 Bench ring: the ring with vco_vi and the bias at the code and vctrl of 5.0 GHz, each phase loaded by four lanes'
@@ -448,7 +472,7 @@ Bench ring: the ring with vco_vi and the bias at the code and vctrl of 5.0 GHz, 
 | duty, lowest / highest, 3 sigma | 49.297 / 50.995 | 49.003 / 50.939 | 49.397 / 50.969 | % | 47 .. 53 (spec) | schematic |
 | phase spacing error, doubled wires | 1.523 | 1.888 | 1.355 | ps | <= 2.5 (spec) | schematic |
 | duty, doubled wires | 49.303 / 51.037 | 49.014 / 51.033 | 49.399 / 50.978 | % | 47 .. 53 (spec) | schematic |
-| duty without mismatch, lowest / highest | 50.1267 / 50.1272 | 49.936 / 49.9373 | 50.1772 / 50.1776 | % | 49 .. 51 (project, R3-4) | schematic |
+| duty without mismatch, lowest / highest (the ring on vreg: bench duty, signoff sim, 2026-12-21 21:11; on vdd 50.13 / 49.94 / 50.18) | **51.233 / 51.233** | 49.77 / 49.771 | **51.57 / 51.57** | % | 49 .. 51 (project, R3-4): missed at tt, ff | schematic |
 
 ### 6.8 Charge pump and phase detector (benches cp, pfd_cp_mm, pfd_cp, pfd)
 
@@ -552,9 +576,10 @@ loop model from the same initial deviation, the +-20 ps lock window dashed. Benc
 
 ![the model's cold start at tt](plots/coldstart_tt.png)
 
-**Phase noise by source at ss.** L(f) of each source shaped by the loop, the total and the free-running ring,
-N = 20, 10 kHz to 100 MHz: an estimate from the ISF and .noise. Bench model at ss (parameters stamped 2026-12-20
-20:40, in the CI run of 20:16), `model/plot_noise.py` (`make noise-plot`).
+**Phase noise by source at ss.** L(f) of each source shaped by the loop (vreg's own noise among them), the total,
+the free-running ring and, dashed and not in the total, the supply line for 1 mV rms of white vdd noise through
+vreg; N = 20, 10 kHz to 100 MHz: an estimate from the ISF and .noise. Bench model at ss with the ring on vreg's
+redesign (signoff sim, 2026-12-21 20:42, parameters stamped 20:46), `model/plot_noise.py` (`make noise-plot`).
 
 ![phase noise by source at ss](plots/phase_noise_ss.png)
 
@@ -572,24 +597,25 @@ run's 6_final.gds).
 
 ![the routed control logic](plots/flow_routed.png)
 
-## 8. Supply sensitivity (unmet)
+## 8. Supply sensitivity (unmet at ss)
 
-Row vco_supply (project, R3-5): the greatest ratio of abs(df/f) for 10 mV of vdd to df/f for 10 mV of vctrl, over
-the span of lock points, at most 1 (bench osc_supply):
+Row vco_supply (project, R3-5, R4-1): the greatest ratio of abs(df/f) for 10 mV of vdd to df/f for 10 mV of vctrl,
+over the span of lock points, at most 0.3 (bench osc_supply: bands 9, 23, 41 at vcal and vcal -+ 70 mV; vdd reaches
+the ring through vreg, and each vdd level is read 15 ns after its step, with vreg settled). Runs: signoff sim osc_supply, 2026-12-21, tt ended 20:48, ss 20:25, ff 21:09 (vreg's redesign).
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
-| df/f per 10 mV of vdd over df/f per 10 mV of vctrl | **5.381** | **6.486** | **4.266** | <= 1 | schematic, osc_supply (CI run of 2026-12-21 01:16) |
-| the same with doubled wires | 5.385 | 6.510 | 4.288 | <= 1 | schematic (`doc/wires.md`, signoff sim, 2026-12-20) |
+| df/f per 10 mV of vdd over df/f per 10 mV of vctrl | 0.272 | **0.729** | 0.152 | <= 0.3 | schematic, osc_supply |
+| greatest abs(df/f) for 10 mV of vdd | 0.0707 | 0.1908 | 0.0433 % | | schematic, osc_supply |
+| least df/f for 10 mV of vctrl | 0.2427 | 0.2424 | 0.2441 % | | schematic, osc_supply |
+| vreg's move for 10 mV of vdd, in the bench | 0.1776 | 0.6111 | 0.1051 mV | | schematic, osc_supply |
+| vreg's drift over a level read (settled) | 0.54 | 6.17 | 0.49 uV | | schematic, osc_supply |
 
-Missed at every corner after three recorded attempts (`doc/failures.md`, Oscillator): a ring current in proportion
-to vdd / R; three quarters from a device at vgs = vdd; the final vco_vi with its device-tracking current and the
-vctrl / Rg tuning part. Reason: the starved ring is only partly current-limited (a share of about 0.3 at ss to 0.5
-at ff), and the rest of its delay shrinks with vdd; the device-tracking current that the gain's spread over the
-corners needs rises about 3 % for 10 mV of vdd. What would meet it: a ring current from a device whose gate sits at
-a supply-independent voltage, or a regulated ring supply; the design has no such reference (i_vco is PTAT / R, vcal
-is vdd / 2). Supply the IP from a quiet, regulated rail: supply noise above the loop's bandwidth (section 6.3)
-reaches the clock as phase noise, 4.3 to 6.5 times as strongly as the same noise on vctrl would.
+On vdd (R3-5; CI run of 2026-12-21 01:16) the ratio was 5.381 / 6.486 / 4.266. The ring, It and the ring's bias
+diodes now run from vreg, so vdd reaches f by two paths: vreg's own move (the ring's f follows vreg at 2.1-2.8 /V,
+against 0.30-0.34 /V for vctrl) and vco_vi's tuning amplifier, whose output devices stay on vdd so that the window's
+top keeps its gain (about 0.05 of the ratio at tt: 0.0186 against 0.32 /V, osc_probe on an ideal vreg by hand).
+Where the row is missed, vreg's move for 10 mV of vdd is the larger part (`doc/failures.md`, Oscillator).
 
 ## 9. Power by block
 

@@ -110,7 +110,7 @@ with exit status 2 and a message naming the key.
 | command | prints (stdout) | exit |
 |---|---|---|
 | `sbmodel P.json figures [--log F]` | `name = number` rows: lock_ns, relock_ns, code_excess_mhz, cal_ns, bw_min_mhz, bw_max_mhz, pm_min_deg, span_bw_min_mhz, span_bw_max_mhz, span_pm_min_deg, gain_span_min, gain_span_max | 0; 3 when a row could not be formed (the row is left out and the log says why) |
-| `sbmodel P.json jitter [--csv F] [--log F]` | jitter_ps and each source's share (doc/jitter.md); the phase noise by source in the csv | 0; 2 when the file has no noise section |
+| `sbmodel P.json jitter [--csv F] [--log F]` | jitter_ps and each source's share, vreg's own noise among them, and the supply line jitter_supply_ps apart (doc/jitter.md); the phase noise by source and the supply line in the csv | 0; 2 when the file has no noise section or it lacks noise.supply |
 | `sbmodel TABLE.json calsearch --n N --k K [--phase P] [--log F]` | the Verilated sb_ctrl's search alone on a band table, f(code) at vcal whatever vctrl does (bench cal): the chosen code and the error flag (doc/cal.md) | 0 done; 1 not done |
 | `sbmodel P.json step --n N --code C --vctrl V --phase-ps PS --periods P [--csv F]` | `period t_ref_ns fb_minus_ref_ps` at each reference edge; header lines start with `#`, one of them `# crossing: fc_mhz = X pm_deg = Y (...)`, the open loop's crossing and margin at code C and vctrl V (as the bw rows compute them) | 0 |
 | `sbmodel P.json coldstart --n N --k K [--phase PH] [--csv F]` | code, cal_ns, cal_err, lock_ns (absent when it did not lock) | 0 locked, 1 not |

@@ -24,7 +24,8 @@ ring-on-vreg; branch i13, doc/failures.md). Architecture: "The fourth plan",
 - **Buffer and filter** (vreg): a unity follower (PMOS pair, 16 uA) drives Rf = 300 Mohm into Cf = 0.7 pF
   (vf). A one-shot (os = NOT(od), od = pdb through Ros Cos) holds an NMOS switch across Rf closed through
   power-down and for about 0.69 Ros Cos after pd falls (35 / 50 / 22 ns at tt / ss / ff by that formula), so the follower charges Cf from 0 V before
-  Rf takes over; a half-size dummy takes back the switch's charge. In power-down the follower's output and,
+  Rf takes over. No dummy switch takes back the switch's charge: one with source and drain on vf left ngspice's
+  operating point unsolved at ff, and without it the start row holds (0.064 mV at ss). In power-down the follower's output and,
   through the closed switch, Cf are pulled to 0 V: every enable starts from the same state.
 - **Error amplifier**: PMOS pair (96 fins, about 96 uA) with vf on the diode side and the divider's tap on the
   output side, into a low-voltage cascode NMOS mirror (cascode bias 2 uA), so its output conductance is the pair's

@@ -358,3 +358,25 @@ is the band headroom at ss, 5.8 MHz over its 30 MHz row.
 Outside the ring, bench model's pfd run shows two: the pfd's reset pulse and t_ld at ss (table above, and bench
 pfd's deck with wirex = 2). spice/pfd.sp is not mended here; both stand in signoff/pending as wire2x-pfd-reset and
 wire2x-pfd-t-ld with their figures. signoff judges the pfd's rows at wirex = 1 only, so its run does not see them.
+
+## The ring on vreg (issue 13)
+
+The ring, vco_vi, the tap buffers and the phase buffers' first stages run from vreg since issue 13, and the bank
+was sized again (LSB 0.221 fF, weights with the wire at 1.4 x). Bench osc at wirex 1 / 2 (runs: signoff sim osc, 2026-12-21, tt ended 20:26, ss 20:47, ff 20:59); the
+generated tables above are from the ring on vdd and are not regenerated here. vreg 0.572 / 0.582 / 0.571 V at
+tt / ss / ff (h-vreg's redesign; op by hand).
+
+| margin | limit | tt w1 / w2 | ss w1 / w2 | ff w1 / w2 | unit |
+|---|---|---|---|---|---|
+| f(1, vcal) - 5031 MHz | >= 0 | 2576.4 / 1784.7 | 933.7 / 187.2 | 4757 / 3969.3 | MHz |
+| 3969 MHz - f(63, vcal) | >= 0 | 1680.8 / 1697.3 | 2414 / 2425.8 | 428.5 / 452.1 | MHz |
+| least overlap | >= 15.6 | 207.8 / 208 | 109.5 / 106.4 | 377.2 / 376.9 | MHz |
+| least fall a code | >= 0 | 22.98 / 21.34 | 17.97 / 14.99 | 29.08 / 30.69 | MHz |
+| least band headroom spare | >= 30 | 97.2 / 72.5 | 58.5 / 29.5 | 127.6 / 120 | MHz |
+| least Kv/f over the span | >= 0.288 | 0.2827 / 0.2566 | 0.2515 / 0.2343 | 0.309 / 0.3021 | 1/V |
+| greatest Kv/f over the span | <= 0.432 | 0.3825 / 0.4002 | 0.3617 / 0.3701 | 0.375 / 0.381 | 1/V |
+| least Kv/f over the window | >= 0.18 | 0.174 / 0.1755 | 0.2046 / 0.2042 | 0.1563 / 0.1562 | 1/V |
+
+Doubled wires take f(1, vcal) at ss 12.5% down (5.965 to 5.218 GHz) and leave the band headroom at ss 29.5 MHz,
+under its 30 MHz row, at the carry 7 -> 8 (1.48 LSB with doubled wires from weights with the wire at 1.4 x); the
+other bank and gain margins move as on vdd. Pending: saved_band:spec:bank_headroom_wire2x (signoff/pending).
