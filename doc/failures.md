@@ -1231,13 +1231,25 @@ Hand runs with tools/hand on 2026-12-21 unless a bench is named; the figures are
   solved. Fix: no dummy in vreg (the start is then 0.010 / 0.064 / 0.018 mV off at 60 ns, bench vreg, 2026-12-22
   00:28), and bench ring's kick sets nodesets for the other ring nodes at the levels the held r0 and r4 drive
   them to (seed 14 at ff solved with them, by hand).
-- **The phase buffer's latch drew 0.6-1 mA in power-down.** Run: bench osc_supply at ss and tt (signoff sim,
-  2026-12-22 01:15-01:19): vco_pd_current 629.4 / 958.0 uA (row 10). Cause: in power-down vreg is at vss, so both
-  first stages of every pair rest low and both outputs are pulled high, and the latch between the outputs fights
-  its pull-ups. Fix: the latch's pull-downs through a footer whose gate is vreg (8 fins): off with vreg at vss. The
-  ring and bias with pd = 1 then draw 0.11 / 4.49 / 0.006 uA at tt / ss / ff (operating point by hand, 01:20); the
-  duty without mismatch moves to 50.29 / 50.85 / 50.79 % (bench duty, 01:19), and bench ring reads 47.62-52.05 % at
-  ss and 49.23-52.11 % at ff (doubled wires 47.49-52.07 and 49.22-52.12), spacing 1.77 and 1.59 ps (01:27-01:39).
+- **The phase buffer's latch draws 0.6-1.5 mA just after power-down (not fixed).** Runs: bench osc_supply at ss
+  and tt (signoff sim, 2026-12-22 01:15-01:19): vco_pd_current 629.4 / 958.0 uA (row 10); the CI run of 01:52
+  (clean clone of e981e9c) with the footer below: 629.36 uA at ss and up to 1462.1 at ff. Cause, read by hand (a
+  transient at ss from pd = 1 with vreg at 0.58 V, the current over 2-3 ns, 03:05): after pd the keepers pull both
+  outputs of every ring stage low while vreg discharges (about 300 ns), so both first stages of a pair sit high,
+  both outputs are pulled low, and the latch's pull-ups fight the output pull-downs: 628 uA with the latch, 13.4
+  uA with its pull-ups removed. An operating point with vreg already at vss (both outputs high) drew 0.11 / 4.49 /
+  0.006 uA once the latch's pull-downs ran through a footer on vreg (8 fins, kept), so the footer mends only that
+  state. 13.4 uA is also over the row: the 17-fin output pull-up with its gate at vreg (vsg 0.09 V at ss) leaks
+  where the 10-fin one read 9.48 uA. Open: keepers that leave each stage's outputs complementary in power-down
+  (outp low, outn high), so each pair's latch rests in one of its states, or a pull-up gated off by pd; and the
+  output pull-up's leak in power-down. With the footer the duty without mismatch is 50.29 / 50.85 / 50.79 % (bench
+  duty, 01:19), and bench ring reads 47.62-52.05 % at ss and 49.23-52.11 % at ff (doubled wires 47.49-52.07 and
+  49.22-52.12), spacing 1.77 and 1.59 ps (01:27-01:39).
+- **Bench ring at tt with doubled wires: seed 5 stopped at 0.13 ns (not fixed).** Run: the CI run of 2026-12-22
+  01:52 ('timestep too small' at a bank node, xr.xk6.p2). Cause: the nodesets on the ring nodes r1-r3, r5-r7 that
+  the kick gained for seed 14 at ff: seed 5's deck from that run ran to its end without them and stopped with them
+  (and with a 2 ps largest step), by hand at 03:04. Open: a start that solves seed 14 at ff without them (a
+  nodeset on bias's core nodes, or on vreg and the pass gate, each solved seed 14 by hand).
 - **Run (b) read 10 fb edges for 10 periods at ff with the ring on vreg.** Run: bench loop at ff (signoff sim,
   2026-12-22 00:44-01:12). Cause: run (b) starts the whole saved_band from 0 V and releases the divider at 6 ns,
   but vreg takes about 60 ns from 0 V (bench vreg's start row), so the ring ran slow over the first periods. Fix:

@@ -1,10 +1,9 @@
 # vreg and vref: the ring's regulated supply
 
 `vreg` (spice/vreg.sp) is a low-dropout regulator for the ring, vco_vi, tap_buf and the first stage of each
-phase_buf; `vref` is its reference, an output of `bias` (spice/bias.sp). Status: vreg and vref are built and
-benched (bench vreg, bench bias); in this release the ring still runs from vdd and vref feeds nothing. The ring's
-move onto vreg is built on branch i13 and not landed: there the locked duty rows miss at ss and ff (signoff/pending,
-ring-on-vreg; branch i13, doc/failures.md). Architecture: "The fourth plan",
+phase_buf; `vref` is its reference, an output of `bias` (spice/bias.sp). Status: built, benched (bench vreg, bench
+bias) and in the IP's supply path: the ring, vco_vi, the tap buffers and the phase buffers' first stages run from
+vreg in saved_band. Architecture: "The fourth plan",
 "The ring's supply (R4-1, R4-10)"; review: R4-1, R4-10.
 
 ## 1. Ports
@@ -12,13 +11,17 @@ ring-on-vreg; branch i13, doc/failures.md). Architecture: "The fourth plan",
 | cell | ports, in order | senses |
 |---|---|---|
 | `vreg` | pd vref vdd vreg vss | pd = 1: every branch off, the pass gate at vdd, vreg and the filter node pulled to vss |
-| `bias` | pd i_cp i_amp i_vco vcal vref vdd vss | vref: about 0.30 V, high impedance (about 40 kohm); only gates may hang on it |
+| `bias` | pd i_cp i_amp i_vco vcal vref vdd vss | vref: about 0.30 V, high impedance (about 80 kohm); only gates may hang on it |
 
 ## 2. How it works
 
-- **vref** (bias): a 2-fin, l = 84n copy of the beta multiplier's current (1.36 / 1.53 / 1.34 uA at tt / ss / ff,
-  PTAT / R) into 40 kohm and a 4-fin diode in weak inversion. The resistor's I R rises with temperature as the diode's vgs falls; 40 kohm
-  puts the two within 12 mV of each other from -40 to 125 C and vref within 1 mV of 0.297 V at tt, ss and ff.
+- **vref** (bias): a 16-fin, l = 672n copy of the beta multiplier's current (about 1.4 uA, PTAT / R) into 53 kohm
+  and a 32-fin diode at l = 336n in weak inversion. The resistor's I R rises with temperature as the diode's vgs
+  falls; 53 kohm puts vref at 0.297 V at tt and its drift from -40 to 125 C near 14 mV. The core, its copies and
+  vref's devices run at eight times the fins and the length of the first cut (2 fins at 42n and 84n): the
+  densities and ratios stay and the offsets' variance falls eightfold, so that vref's sigma over seeds 1..16 at ss
+  is 8.3 mV, not 20.7 (vreg's 14.1 mV, not 28.0), which had moved the ring by 5.9 % sigma (doc/failures.md,
+  Regulator).
   No filter in bias: the filter needs a driver to charge it at enable, and bias's power row (60 uW, 55 at ff)
   has no room for one.
 - **Buffer and filter** (vreg): a unity follower (PMOS pair, 16 uA) drives Rf = 300 Mohm into Cf = 0.7 pF
