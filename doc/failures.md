@@ -1240,9 +1240,12 @@ Hand runs with tools/hand on 2026-12-21 unless a bench is named; the figures are
   uA with its pull-ups removed. An operating point with vreg already at vss (both outputs high) drew 0.11 / 4.49 /
   0.006 uA once the latch's pull-downs ran through a footer on vreg (8 fins, kept), so the footer mends only that
   state. 13.4 uA is also over the row: the 17-fin output pull-up with its gate at vreg (vsg 0.09 V at ss) leaks
-  where the 10-fin one read 9.48 uA. Open: keepers that leave each stage's outputs complementary in power-down
-  (outp low, outn high), so each pair's latch rests in one of its states, or a pull-up gated off by pd; and the
-  output pull-up's leak in power-down. With the footer the duty without mismatch is 50.29 / 50.85 / 50.79 % (bench
+  where the 10-fin one read 9.48 uA. Open (analysis, not run): the output stage's inputs must rest low in
+  power-down, so that each output's pull-up is wholly on and its pull-down off: the ring's keepers pulling the
+  stage outputs up to vreg (a PMOS whose gate is vtn, at vss in power-down) rather than down, and the latch's
+  footer gated by vtn rather than vreg, so that the latch's pull-downs are off while both outputs rest high;
+  complementary keepers alone (outp low, outn high) would end the latch's fight but leave half the outputs'
+  pull-ups leaking. With the footer the duty without mismatch is 50.29 / 50.85 / 50.79 % (bench
   duty, 01:19), and bench ring reads 47.62-52.05 % at ss and 49.23-52.11 % at ff (doubled wires 47.49-52.07 and
   49.22-52.12), spacing 1.77 and 1.59 ps (01:27-01:39).
 - **Bench ring at tt with doubled wires: seed 5 stopped at 0.13 ns (not fixed).** Run: the CI run of 2026-12-22
