@@ -35,8 +35,8 @@ xvreg 0 vref vdd vreg 0 vreg
 * the users' diodes: cp holds i_cp with 8 fins and i_amp with 4 (l = 42n)
 Nuc i_cp i_cp vdd vdd pmos_lvt nfin=8 l=42n
 Nua i_amp i_amp vdd vdd pmos_lvt nfin=4 l=42n
-xvi 0 vcal i_vco vtp vtn vreg vdd 0 vco_vi
-xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0 ring
+xvi 0 vcal i_vco vtp vtn pdb vreg vdd 0 vco_vi
+xr vtp vtn pdb b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0 ring
 * four lanes' 2 fF clock inputs on each phase
 Cl0 ck0 0 {4*2f*cscale}
 Cl1 ck1 0 {4*2f*cscale}

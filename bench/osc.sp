@@ -31,9 +31,9 @@ Xvreg pd vref vdd vreg 0 vreg
 Vicp i_cp 0 {vdd/2}
 Viamp i_amp 0 {vdd/2}
 Ccal vcal 0 {1p*cscale}
-Xvi pd vctrl i_vco vtp vtn vreg vdd 0 vco_vi
+Xvi pd vctrl i_vco vtp vtn pdb vreg vdd 0 vco_vi
 Cw_vctrl vctrl 0 {0.15f*wirex*cscale}
-Xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0 ring
+Xr vtp vtn pdb b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0 ring
 Cl0 ck0 0 {4*2f*cscale}
 Cl1 ck1 0 {4*2f*cscale}
 Cl2 ck2 0 {4*2f*cscale}

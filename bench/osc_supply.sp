@@ -7,7 +7,7 @@ saved-band osc_supply: supply and control sensitivity over the span of lock poin
 * (the span of lock points about vcal); at each point three levels: vdd; vdd + 10 mV; vdd + 10 mV with
 * vctrl + 10 mV (R3-5). vdd reaches the ring through vreg (R4-1): vdd and vdd + 10 mV are read with vreg
 * settled, 15 ns after each move to a point and after the vdd step. Then pd = 1 for 3 ns: the ring stops
-* (vco_stage's keepers hold every node low) and vreg is pulled to vss; bench/osc_post.py counts the lanes'
+* (vco_stage's keepers hold every node at vreg) and vreg is pulled to vss; bench/osc_post.py counts the lanes'
 * edges over the last 2 ns and reads the supply current of bias, vreg, vco_vi and ring over the last 1 ns,
 * and over the ns before it to show it has settled.
 Vdd vsup 0 {vdd}
@@ -33,9 +33,9 @@ Xvreg pd vref vdd vreg 0 vreg
 Vicp i_cp 0 {vdd/2}
 Viamp i_amp 0 {vdd/2}
 Ccal vcal 0 {1p*cscale}
-Xvi pd vctrl i_vco vtp vtn vreg vdd 0 vco_vi
+Xvi pd vctrl i_vco vtp vtn pdb vreg vdd 0 vco_vi
 Cw_vctrl vctrl 0 {0.15f*wirex*cscale}
-Xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0 ring
+Xr vtp vtn pdb b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0 ring
 Cl0 ck0 0 {4*2f*cscale}
 Cl1 ck1 0 {4*2f*cscale}
 Cl2 ck2 0 {4*2f*cscale}

@@ -40,12 +40,12 @@ Xvrd pd vrefd vdd vregd 0 vreg
 Cca vcala 0 {1p*cscale}
 Ccb vcalb 0 {1p*cscale}
 Ccd vcald 0 {1p*cscale}
-Xvia 0 vctrl iva vtpa vtna vrega vdd 0 vco_vi
-Xvib 0 vctrl ivb vtpb vtnb vregb vdd 0 vco_vi
-Xvid 0 vctrl ivd vtpd vtnd vregd vdd 0 vco_vi
-Xra vtpa vtna b b b b b b ack0 ack1 ack2 ack3 ack4 ack5 ack6 ack7 atap0 atap2 atap4 atap6 vrega vdd 0 ring
-Xrb vtpb vtnb b b b b b b bck0 bck1 bck2 bck3 bck4 bck5 bck6 bck7 btap0 btap2 btap4 btap6 vregb vdd 0 ring
-Xrd vtpd vtnd b b b b b b dck0 dck1 dck2 dck3 dck4 dck5 dck6 dck7 dtap0 dtap2 dtap4 dtap6 vregd vdd 0 ring
+Xvia 0 vctrl iva vtpa vtna pdba vrega vdd 0 vco_vi
+Xvib 0 vctrl ivb vtpb vtnb pdbb vregb vdd 0 vco_vi
+Xvid 0 vctrl ivd vtpd vtnd pdbd vregd vdd 0 vco_vi
+Xra vtpa vtna pdba b b b b b b ack0 ack1 ack2 ack3 ack4 ack5 ack6 ack7 atap0 atap2 atap4 atap6 vrega vdd 0 ring
+Xrb vtpb vtnb pdbb b b b b b b bck0 bck1 bck2 bck3 bck4 bck5 bck6 bck7 btap0 btap2 btap4 btap6 vregb vdd 0 ring
+Xrd vtpd vtnd pdbd b b b b b b dck0 dck1 dck2 dck3 dck4 dck5 dck6 dck7 dtap0 dtap2 dtap4 dtap6 vregd vdd 0 ring
 Cla0 ack0 0 {4*2f*cscale}
 Cla1 ack1 0 {4*2f*cscale}
 Cla2 ack2 0 {4*2f*cscale}

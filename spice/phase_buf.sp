@@ -4,6 +4,8 @@
 * one cell a pair of opposite ring nodes (r0 and r4, r1 and r5, ...): a -> ca and b -> cb, each two inverters,
 * non-inverting (ckK keeps its ring node's phase); load 4 x 2 fF (the bench's) and wire on each output
 * supplies: the first stage on vreg with the ring, the output stage (the lanes' driver) on vdd
+* power-down: the ring's keepers hold a and b at vreg, so ma and mb rest at vss, both outputs high with their
+* pull-downs off, and pdb opens the latch's footer: no path from vdd while vreg discharges (about 300 ns)
 * duty: the output stage is driven 0 .. vreg from vdd, so its pull-up is not wholly off with its gate at vreg
 * and its switching point is not the middle of mid's swing; single-ended (one inverter pair a phase) the duty
 * followed vdd - vreg from 49.6 % at ss to 51.6 % at ff (bench duty by hand, 2026-12-22). The output latch
@@ -11,7 +13,7 @@
 * than the pull-down with a first stage whose pull-up leads its pull-down puts the duty at 50.29 / 50.85 / 50.79 %
 * at ss / tt / ff (bench duty, signoff sim 2026-12-22 01:19; sizes from 30 sets run by hand at the three corners;
 * doc/failures.md, Regulator: The ring on vreg missed the locked duty rows)
-.subckt phase_buf a b ca cb vreg vdd vss
+.subckt phase_buf a b ca cb pdb vreg vdd vss
 Npia ma a vreg vreg pmos_lvt nfin=6 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(6), 1)} $ first stage pull-up: 6 fins against 3 set the duty's level; 9 fins load the ring node (3 : 3 ran it 2 % faster)
 Nnia ma a vss vss nmos_lvt nfin=3 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(3), 1)} $ first stage pull-down: 3 fins into the output's 28; 2 fins (with 5 : 2) put the spacing error at 2.75 ps at ss (ring bench, row 2.5)
 Npib mb b vreg vreg pmos_lvt nfin=6 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(6), 1)} $ as Npia, the other side
@@ -24,7 +26,7 @@ Nlpa ca cb vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 
 Nlna ca cb lf vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ latch pull-down, through the footer
 Nlpb cb ca vdd vdd pmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ latch, the other side
 Nlnb cb ca lf vss nmos_lvt nfin=4 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(4), 1)} $ latch pull-down, the other side, through the footer
-Nlf lf vreg vss vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ latch footer, gate on vreg: in power-down vreg is at vss, both first stages rest low and both outputs high, and without it the latch's pull-downs fought the pull-ups (629 uA at ss, osc_supply 2026-12-22); 8 fins, twice a pull-down, at vgs = vreg while running
+Nlf lf pdb vss vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ latch footer, gate on pdb (vreg running, vss at once in pd): in pd both outputs rest high and the latch's pull-downs would fight its pull-ups; 8 fins, twice a pull-down, at vgs = vreg while running
 Cw_ma ma vss {0.15f*wirex*cscale}
 Cw_mb mb vss {0.15f*wirex*cscale}
 Cw_ca ca vss {0.15f*wirex*cscale}

@@ -17,9 +17,9 @@ xcp up upb dn dnb cp_en isel0 isel1 i_cp i_amp vctrl vdd vss cp
 * second-order filter; cal ties vctrl and the R1-C1 node to vcal during calibration
 xlpf vctrl vcal cal vss lpf
 * starving bias of the ring from vctrl
-xvi pd vctrl i_vco vtp vtn vreg vdd vss vco_vi
+xvi pd vctrl i_vco vtp vtn pdb vreg vdd vss vco_vi
 * four-stage ring with its banks, phase buffers into the lanes and the two taps
-xring vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd vss ring
+xring vtp vtn pdb b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd vss ring
 * divide by N = 16 + p from tap0 to fb
 xdiv tap0 p0 p1 p2 p3 div_rst fb vdd vss divider
 * calibration counter in quarter cycles of tap0, tap2, tap4, tap6

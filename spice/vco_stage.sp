@@ -9,7 +9,7 @@
 * equal; a latch of a quarter (8 : 32) or three eighths (12 : 32) of the main let that state hold at ss, half
 * breaks it (doc/failures.md; bench ring_start at every corner).
 * Inverting: outp falls as inp rises.
-.subckt vco_stage inp inn outp outn vtp vtn vreg vss
+.subckt vco_stage inp inn outp outn vtp vtn pdb vreg vss
 * starving devices: 32 fins against the 24-fin diodes of vco_vi (4 : 3); they, not the switches, set the current
 Nps1 xa vtp vreg vreg pmos_lvt nfin=32 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ starved pull-up of outp; 32 fins: 1.8 mV sigma on the current that sets the delay
 Nns1 ya vtn vss vss nmos_lvt nfin=32 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(32), 1)} $ starved pull-down of outp
@@ -27,11 +27,14 @@ Npl1 outp outn xa vreg pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(
 Nnl1 outp outn ya vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ latch pull-down of outp
 Npl2 outn outp xb vreg pmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ latch pull-up of outn
 Nnl2 outn outp yb vss nmos_lvt nfin=8 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(8), 1)} $ latch pull-down of outn
-* power-down keepers: vtp is at vreg only in pd, so these pull both outputs low and the stopped ring rests in one
-* static state (no node left floating mid-rail under the phase buffers); running, vtp sits 0.2-0.26 V and each
-* leaks under 1 uA against the stage's hundreds
-Nkp outp vtp vss vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ 2 fins: about 30 uA in pd, so a node of 30 fF falls in 0.6 ns; under 1 uA running (vgs 0.2-0.26 V)
-Nkn outn vtp vss vss nmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as Nkp, the other output, so both load alike
+* power-down keepers: pdb (vco_vi's pd inverted at vreg's level) falls to vss in pd, so these pull both outputs
+* up to vreg and the stopped ring rests in one static state that follows vreg down to vss (no node left floating
+* mid-rail under the phase buffers); high outputs put every phase buffer's driver input low, its pull-up on and
+* its pull-down off, so no driver on vdd conducts while vreg discharges (pulled low, the outputs left the drivers'
+* inputs at vreg and the drivers and their latch drew 629 to 1462 uA from vdd 2 ns into pd: CI run of 2026-12-22
+* 01:52, bench osc_supply); running, the gate sits at the source (vreg) and each leaks as an off device
+Nkp outp pdb vreg vreg pmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ 2 fins: every ring node at vreg 3 ns into pd (tt, ss, ff, by hand); off running (vgs = 0)
+Nkn outn pdb vreg vreg pmos_lvt nfin=2 l=42n delvtrand={mm*agauss(0, 0.010/sqrt(2), 1)} $ as Nkp, the other output, so both load alike
 Cw_outp outp vss {0.15f*wirex*cscale}
 Cw_outn outn vss {0.15f*wirex*cscale}
 Cw_xa xa vss {0.15f*wirex*cscale}

@@ -9,12 +9,14 @@
 * mirror and d's pd pull-up), on vdd: the window's top, vdd - 0.20 V, comes within 0.03-0.07 V of vreg at ff, where
 * Ngx on vreg left saturation (Kv/f 0.069 /V at the top at ff, bench osc). vctrl / Rg does not follow vdd, as x is
 * held at vctrl; the amplifier's finite gain lets 10 mV of vdd move f as about 0.5 mV of vctrl would (osc_probe on
-* an ideal vreg, by hand). It's gate (pdb) sits at vreg.
+* an ideal vreg, by hand). Its gate (pdb) sits at vreg.
+* pdb: pd inverted at vreg's level, an output: it turns off the ring's power-down keepers and the phase
+* buffers' latch footers while the ring runs (at vreg, so their gates sit at their sources or on)
 * Kv/f 0.379 /V at tt and vcal, 0.341-0.414 over the span of lock points (bench osc at tt, by hand)
-.subckt vco_vi pd vctrl i_vco vtp vtn vreg vdd vss
+.subckt vco_vi pd vctrl i_vco vtp vtn pdb vreg vdd vss
 * pd inverter
-Npdp pdb pd vreg vreg pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ static inverter
-Npdn pdb pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ static inverter
+Npdp pdb pd vreg vreg pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ static inverter; 1 fin: pdb rises with vreg, which restarts from 0 V at every enable
+Npdn pdb pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ static inverter; 1 fin at vgs = vdd empties the keepers' and footers' gates: pdb 0.57 -> 0.01 V within 0.15 ns of pd's 0.1 ns edge (tt, by hand)
 Nphp pdh pd vdd vdd pmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ pd inverter on vdd for Npd: pdb at vreg would leave it 0.1-0.17 V on
 Nphn pdh pd vss vss nmos_lvt nfin=1 l=21n delvtrand={mm*agauss(0, 0.010/sqrt(1), 1)} $ as Nphp
 * reference currents from i_vco (10 uA sunk by bias)

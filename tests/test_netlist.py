@@ -88,11 +88,11 @@ def test_every_finfet_of_spice_draws_its_own_fins():
 
 # the ring's supply (issue 13): the agreed ports, and each instance line of spice/ with as many nodes as its subckt
 PORTS = {
-    "vco_vi": "pd vctrl i_vco vtp vtn vreg vdd vss",
-    "ring": "vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd vss",
-    "phase_buf": "a b ca cb vreg vdd vss",
+    "vco_vi": "pd vctrl i_vco vtp vtn pdb vreg vdd vss",
+    "ring": "vtp vtn pdb b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd vss",
+    "phase_buf": "a b ca cb pdb vreg vdd vss",
     "tap_buf": "in out vreg vss",
-    "vco_stage": "inp inn outp outn vtp vtn vreg vss",
+    "vco_stage": "inp inn outp outn vtp vtn pdb vreg vss",
 }
 
 

@@ -98,8 +98,8 @@ rlamp vdd i_amp 60k
 xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
 xvreg pd vref vdd vreg 0 vreg
 {vctrl_line}
-xvi pd vctrl i_vco vtp vtn vreg vdd 0 vco_vi
-xring vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0 ring
+xvi pd vctrl i_vco vtp vtn pdb vreg vdd 0 vco_vi
+xring vtp vtn pdb b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0 ring
 {lane_loads()}
 {code_lines}""" + (f"""
 {rst}

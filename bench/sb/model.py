@@ -175,7 +175,7 @@ def pump_deck(b):
 vpd pd 0 0
 xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
 xvreg pd vref vdd vreg 0 vreg
-xvi pd vcal i_vco vtp vtn vreg vdd 0 vco_vi
+xvi pd vcal i_vco vtp vtn pdb vreg vdd 0 vco_vi
 * up and dn together 1-3 ns, up alone 3.5-5 ns of each point's transient
 vp1 p1 0 dc 0 pulse(0 {b.vdd} 1n 20p 20p 2n 10n)
 vp2 p2 0 dc 0 pulse(0 {b.vdd} 3.5n 20p 20p 1.5n 10n)
@@ -213,7 +213,7 @@ def lpf_deck(b):
 vpd pd 0 0
 xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
 xvreg pd vref vdd vreg 0 vreg
-xvi pd vcal i_vco vtp vtn vreg vdd 0 vco_vi
+xvi pd vcal i_vco vtp vtn pdb vreg vdd 0 vco_vi
 * the pump's and its amplifier's mirror inputs, held as a diode-connected PMOS would hold them (bench loads)
 rlcp vdd i_cp 30k
 rlamp vdd i_amp 60k
@@ -257,7 +257,7 @@ def pfd_deck(b):
 vpd pd 0 0
 xbias pd i_cp i_amp i_vco vcal vref vdd 0 bias
 xvreg pd vref vdd vreg 0 vreg
-xvi pd vcal i_vco vtp vtn vreg vdd 0 vco_vi
+xvi pd vcal i_vco vtp vtn pdb vreg vdd 0 vco_vi
 ven en 0 {b.vdd}
 visel0 isel0 0 {circuit.level(b.vdd, ISEL[0])}
 visel1 isel1 0 {circuit.level(b.vdd, ISEL[1])}

@@ -134,8 +134,8 @@ def vco_vi_line(netlist_text, vctrl, i_vco, supply):
     ports, _ = subckt(netlist_text, "vco_vi")
     on_vreg = "vreg" in [p.lower() for p in ports]
     return instance(netlist_text, "vco_vi", "xvi", {"pd": "pd", "vctrl": vctrl, "i_vco": i_vco, "vtp": "vtp",
-                                                     "vtn": "vtn", "vreg": supply, "vdd": "vdd" if on_vreg else supply,
-                                                     "vref": "vref", "vss": "0"})
+                                                     "vtn": "vtn", "pdb": "pdb", "vreg": supply,
+                                                     "vdd": "vdd" if on_vreg else supply, "vref": "vref", "vss": "0"})
 
 
 def ring_supply_net(ring_text):
@@ -192,7 +192,7 @@ def ring_deck(b, code, vctrl, op, netlist_text, kicks=None, pd=0, levels=None, v
     vreg's level op['vreg_v'] through a 0 V probe vmsup, or stepped through `levels` ((volts, starts): the supply
     run); vdd_levels (volts, starts): vdd stepped through a probe vmvdd, the bank's bits following it, as the
     logic's outputs do. With kicks (times, charges), the charge kicks into r0. Returns the body, the inlined ring's
-    lines and vco_stage's ports. pd = 1: the ring stopped (vco_vi's power-down), every stage output low."""
+    lines and vco_stage's ports. pd = 1: the ring stopped (vco_vi's power-down), every stage output at the supply."""
     if vdd_levels is None:
         codes = "\n".join(f"vb{i} b{i} 0 {circuit.level(b.vdd, (code >> i) & 1)}" for i in range(6))
     else:
@@ -346,7 +346,8 @@ def vreg_noise(d, f):
     return own, ref, rest, tot
 
 
-STAGE_RAILS = ("vdd", "vreg", "vss")   # vco_stage's supply (vreg since the ring moved to it) and ground ports
+STAGE_RAILS = ("vdd", "vreg", "vss", "pdb")   # vco_stage's supply (vreg since the ring moved to it), ground and
+                                               # keepers' gate (pdb, at the supply while the ring runs) ports
 RING_VECTORS = [f"v(r{k})" for k in range(8)] + ["v(vtp)", "v(vtn)", "v(vctrl)"]
 F_CNODE = 1e9                  # Hz: C(r0) from the admittance at r0 here
 
@@ -568,7 +569,7 @@ def stage_deck(b, stage_ports, conns, sense_port, points, devices, v_supply=None
     for m, pt in enumerate(points):
         nets = []
         for p in stage_ports:
-            if p in ("vdd", "vreg"):
+            if p in ("vdd", "vreg", "pdb"):
                 nets.append("vdd")
             elif p == "vss":
                 nets.append("0")

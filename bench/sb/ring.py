@@ -68,8 +68,8 @@ xvreg 0 vref vdd vreg 0 vreg
 Nuc i_cp i_cp vdd vdd pmos_lvt nfin=8 l=42n
 Nua i_amp i_amp vdd vdd pmos_lvt nfin=4 l=42n
 {vctrl_lines}
-xvi 0 vctrl i_vco vtp vtn vreg vdd 0 vco_vi
-xr vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0 ring
+xvi 0 vctrl i_vco vtp vtn pdb vreg vdd 0 vco_vi
+xr vtp vtn pdb b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd 0 ring
 {lanes}
 {code_lines}"""
 
@@ -83,11 +83,13 @@ def kick(vdd):
     return (f".ic v(xr.r0)=0 v(xr.r4)={hi}\n"
             f"* bias's pd inverter's output at its value (pd = 0): seed 16 at ff with doubled wires left the operating\n"
             f"* point unsolved at xb.pdb (gmin and source stepping failed; by hand, 2026-12-21 21:35); this guess solves it\n"
-            f"* the other ring nodes at the levels that the held r0 and r4 drive them to, and vreg's buffer output and\n"
+            f"* bias's core (vn, vp: 0.40 and 0.58 vdd in the operating points at tt, ss and ff), vreg's buffer output and\n"
             f"* filter node near vref (0.30 V): with bias's core at l = 336n, seeds 2 and 14 at ff came out NaN at every\n"
-            f"* node (the kit's trouble at -40 C, tool notes; by hand, 2026-12-22); these guesses solve them\n"
+            f"* node (the kit's trouble at -40 C, tool notes; by hand, 2026-12-22); these guesses solve them. Nodesets on\n"
+            f"* the other ring nodes solved them too, but stopped seed 5 at tt with doubled wires at 0.13 ns ('timestep\n"
+            f"* too small', CI run of 2026-12-22 01:52)\n"
             f".nodeset v(xb.pdb)={vdd:.6g} v(xvreg.bo)=0.3 v(xvreg.vf)=0.3\n"
-            f".nodeset v(xr.r1)=0 v(xr.r2)=0 v(xr.r3)=0 v(xr.r5)={hi} v(xr.r6)={hi} v(xr.r7)={hi}")
+            f".nodeset v(xb.vn)={0.40 * vdd:.6g} v(xb.vp)={0.58 * vdd:.6g}")
 
 
 def held_code(vdd, code):

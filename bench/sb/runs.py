@@ -220,7 +220,7 @@ xpfd ref fb pfd_rst up upb dn dnb upl dnl vdd 0 {pfd}
 xcp up upb dn dnb cp_en isel0 isel1 i_cp i_amp vctrl vdd 0 {cp}
 xlpf vctrl vcal cal 0 lpf
 * the oscillator's starving-bias input: vco_vi loads vctrl as it does in saved_band
-xvi pd vctrl i_vco vtp vtn vreg vdd 0 vco_vi
+xvi pd vctrl i_vco vtp vtn pdb vreg vdd 0 vco_vi
 * behavioural oscillator and divider FITTED at this corner: f(vctrl) of code {fit['code']} (run fit),
 * excess phase th in fb cycles integrates (f - N f_ref)/N; fb rises {tdiv * 1e12:.1f} ps (the divider's delay, run fit)
 * after the oscillator phase crosses a multiple of N
@@ -337,7 +337,7 @@ xvreg pd vref vdd vreg 0 vreg
 xpfd ref fb pfd_rst up upb dn dnb upl dnl vdd 0 pfd
 xcp up upb dn dnb cp_en isel0 isel1 i_cp i_amp vctrl vdd 0 cp
 xlpf vctrl vcal cal 0 lpf
-xvi pd vctrl i_vco vtp vtn vreg vdd 0 vco_vi
+xvi pd vctrl i_vco vtp vtn pdb vreg vdd 0 vco_vi
 * the ring's load on vreg
 iring vreg 0 {I_HOLD_VREG:g}
 vvc vctrl 0 {vlock:.6f}"""

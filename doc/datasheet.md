@@ -221,8 +221,9 @@ from SETTLE, CAL, WAIT, LOCKED and ERR; in CLOSE, HOLD, ACK and REALIGN it waits
 ### 5.1 Power-down
 
 CTRL.enable = 0 (the reset state): pd = 1, cal = 1, pump off, pfd and divider held, cnt_clr = 1; cal_done and
-cal_err cleared. pd stops the ring (vtp to vdd, vtn to vss, keepers pull the stage outputs low) and turns every
-bias current off; vcal is left to the filter's own state.
+cal_err cleared. pd stops the ring (vtp to vreg, vtn to vss, keepers pull the stage outputs up to vreg, so every
+lane's clock rests high), pulls vreg to vss and turns every bias current off; vcal is left to the filter's own
+state.
 
 | figure | tt | ss | ff | limit | from (run) |
 |---|---|---|---|---|---|

@@ -44,10 +44,10 @@ current is 0 and `vcal` is left to the filter's own state.
 | `pfd` | ref fb rst up upb dn dnb upl dnl vdd vss | rising edges; up: ref leads; rst = 1 holds up and dn low; upl = up sampled at ref + t_ld, dnl = dn sampled at fb + t_ld |
 | `cp` | up upb dn dnb en isel0 isel1 i_cp i_amp vctrl vdd vss | up sources Icp into vctrl, dn sinks it; Icp = 25 uA x (1 + 2 isel1 + isel0); en = 0 steers both sources to the dummy |
 | `lpf` | vctrl vcal cal vss | R1 + C1 from vctrl to vss, C2 from vctrl to vss; cal = 1 ties vctrl and the R1-C1 node to vcal |
-| `vco_vi` | pd vctrl i_vco vtp vtn vreg vdd vss | f rises with vctrl; its diodes on vreg, its tuning outputs on vdd |
-| `vco_stage` | inp inn outp outn vtp vtn vreg vss | inverting: outp falls as inp rises; on vreg |
+| `vco_vi` | pd vctrl i_vco vtp vtn pdb vreg vdd vss | f rises with vctrl; its diodes on vreg, its tuning outputs on vdd; pdb: pd inverted at vreg's level, for the ring's keepers and the phase buffers' footers |
+| `vco_stage` | inp inn outp outn vtp vtn pdb vreg vss | inverting: outp falls as inp rises; on vreg; pdb = 0 (pd): both outputs held at vreg |
 | `cap_bank` | node b0 b1 b2 b3 b4 b5 vss | bi = 1 connects the capacitor of weight 2^i: f falls as the code rises |
-| `phase_buf` | a b ca cb vreg vdd vss | a pair of opposite ring nodes (a, b) to two lanes' clocks (ca, cb), each non-inverting into four lanes' 2 fF inputs; first stages on vreg, the output stage and its latch on vdd |
+| `phase_buf` | a b ca cb pdb vreg vdd vss | a pair of opposite ring nodes (a, b) to two lanes' clocks (ca, cb), each non-inverting into four lanes' 2 fF inputs; first stages on vreg, the output stage and its latch on vdd; pdb = 0 (pd) opens the latch's footer, both outputs high |
 | `tap_buf` | in out vreg vss | the divider's and counter's taps, and the dummies on the other ring nodes; on vreg, so the taps swing 0 .. vreg |
 | `div23` | fin mod_in p rst fout mod_out vdd vss | TSPC 2/3 cell; chain of four gives N = 16 + p[3:0]; rst = 1 holds the cell at F = 0, M = 1 (the chain's state as fb rises), so the first period after the release is N |
 | `cnt_gate` | ck0 ck2 ck4 ck6 en clr qa qab qb qf vdd vss | en sampled on all four taps; counts a-edges (ck0, ck4) into qa and qab (the ripple's clock); qb, qf: the b-edges (ck2, ck6) in parity and first edge (R3-9) |
@@ -57,7 +57,7 @@ Parents:
 
 | cell | ports, in order |
 |---|---|
-| `ring` | vtp vtn b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd vss |
+| `ring` | vtp vtn pdb b0 b1 b2 b3 b4 b5 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 tap0 tap2 tap4 tap6 vreg vdd vss |
 | `divider` | fin p0 p1 p2 p3 rst fb vdd vss |
 | `ripple` | ck0 ck2 ck4 ck6 en clr qa qb qf q0 q1 q2 q3 cnt_clk vdd vss |
 | `saved_band` | ref pd cal cp_en pfd_rst div_rst cnt_en cnt_clr isel0 isel1 b0 b1 b2 b3 b4 b5 p0 p1 p2 p3 ck0 ck1 ck2 ck3 ck4 ck5 ck6 ck7 fb up dn upl dnl qa qb qf q0 q1 q2 q3 cnt_clk vctrl vdd vss |
