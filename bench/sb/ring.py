@@ -21,6 +21,7 @@ import numpy as np
 
 from . import circuit
 from .bench import ROOT, BenchError, read_data
+from .blocks import OP_FAILED
 from .measure import falls, frequency_short, rises
 from .params import FTARGET, RING_VDD, T_RAMP
 
@@ -90,6 +91,27 @@ def kick(vdd):
             f"* too small', CI run of 2026-12-22 01:52)\n"
             f".nodeset v(xb.pdb)={vdd:.6g} v(xvreg.bo)=0.3 v(xvreg.vf)=0.3\n"
             f".nodeset v(xb.vn)={0.40 * vdd:.6g} v(xb.vp)={0.58 * vdd:.6g}")
+
+
+# the second start when a deck's operating point fails: vreg and vco_vi's pdb (which follows it) near their levels
+# (0.54-0.59 V at tt, ss and ff). Seed 15 at ff failed with the first start ('timestep too small' at xb.pdb, CI run
+# of 2026-12-22 04:01) and ran with this one or with any of four other near guesses, by hand (05:25): the kit's
+# operating point at -40 C turns on small changes of the first guess (tool notes)
+RETRY_NODESET = ".nodeset v(vreg)=0.57 v(pdb)=0.57"
+
+
+def run_retry(b, name, text, stop, minutes=40):
+    """One deck; when its operating point fails, once more with RETRY_NODESET added, as NAME_b (its deck and log
+    apart; it writes the same data file, which the first run, stopped at its operating point, left unwritten or
+    short). Any other failure stands, and so does a second failure."""
+    try:
+        return b.run(name, text, stop, minutes=minutes)
+    except BenchError as error:
+        if not OP_FAILED.search(str(error)):
+            raise
+        b.note(f"run {name}: {error}; run again as {name}_b with {RETRY_NODESET}")
+        return b.run(f"{name}_b", text.replace("\n.control\n", f"\n{RETRY_NODESET}\n.control\n", 1), stop,
+                     minutes=minutes)
 
 
 def held_code(vdd, code):
@@ -281,7 +303,7 @@ class Ring:
         body = circuit_text(b.vdd, vctrl, code_lines)
         vectors = PHASES + ["v(vctrl)"]
         text = deck(b, f"ring through codes {codes}", body, control(stop, f"{name}.dat", vectors, tmax(b.vdd)))
-        b.run(name, text, stop)
+        run_retry(b, name, text, stop)
         d = read_phases(b.dir / f"{name}.dat", ["v(vctrl)"])
         out = []
         for (lo, hi), c in zip(windows, codes):
@@ -298,7 +320,7 @@ class Ring:
         body = circuit_text(b.vdd, f"vvc vctrl 0 {vctrl:.6f}", held_code(b.vdd, code))
         text = deck(b, f"ring at code {code}, vctrl {vctrl:.4f} V", body,
                     control(stop, f"{name}.dat", PHASES, tmax(b.vdd)))
-        b.run(name, text, stop)
+        run_retry(b, name, text, stop)
         d = read_phases(b.dir / f"{name}.dat")
         fc = frequency_short(d["time"], [d[p] for p in PHASES], b.vdd / 2, stop - window, stop - T_RAMP, name,
                              f"the ring at code {code}")
@@ -347,7 +369,7 @@ class Ring:
         body = circuit_text(b.vdd, f"vvc vctrl 0 {vctrl:.6f}", held_code(b.vdd, code))
         text = deck(b, f"ring at code {code}, vctrl {vctrl:.4f} V, mismatch seed {seed}", body,
                     control(stop, f"{name}.dat", PHASES, tmax(b.vdd)), seed=seed, mm=mm)
-        b.run(name, text, stop, minutes=15)
+        run_retry(b, name, text, stop, minutes=15)
         d = read_phases(b.dir / f"{name}.dat")
         s = seed_figures(d["time"], [d[p] for p in PHASES], b.vdd / 2, T_DROP, run=name)
         self.note(f"  {name}: f {1 / s['T'] / 1e9:.5f} GHz, spacing err (ps) "
