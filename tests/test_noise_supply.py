@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 from sb import noise  # noqa: E402
 from sb.bench import BenchError  # noqa: E402
+from test_noise import noise_data  # noqa: E402  (a .noise run's wrdata, built as test_noise builds it)
 
 V0 = 0.600
 F0 = 5.0e9
@@ -110,19 +111,6 @@ def test_vreg_transfer_known():
         noise.vreg_transfer({"frequency": F, "hre": np.real(H)}, F)
     with pytest.raises(BenchError):
         noise.vreg_transfer(ac_data(h=0 * H), F)
-
-
-def noise_data(f, devices):
-    """wrdata of a .noise run: onoise_DEV and onoise_DEV_1overf as densities (sqrt of PSD), and the total."""
-    d = {"frequency": f}
-    total = np.zeros_like(f)
-    for name, (white, flick) in devices.items():
-        psd = white + flick * 1e4 / f
-        d[f"onoise_{name}"] = np.sqrt(psd)
-        d[f"onoise_{name}_1overf"] = np.sqrt(flick * 1e4 / f)
-        total += psd
-    d["onoise_spectrum"] = np.sqrt(total)
-    return d
 
 
 def test_vreg_noise_groups():
