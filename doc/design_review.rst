@@ -264,7 +264,7 @@ Review of the built IP (R4-1..R4-14)
      - A regulated supply for the ring, vco_vi and the first buffer stages (vreg from a supply-independent vref);
        vco_supply tightened to 0.3; a supply line in the jitter budget (architecture, The ring's supply).
      - Bench vreg; osc_supply with vreg in the path; the jitter budget's supply line.
-     - open, in part built: vref and vreg built and benched in this release (rejection at ss 23.3 dB, row 20; restart within 0.08 mV at 60 ns, row 0.3; vreg's own power 124.6 uW at ff against 100, pending vreg_power; bench vreg, signoff sim 2026-12-21 21:34-21:35, doc/vreg.md). The ring's move onto vreg is built on branch i13, not landed: its CI run (2026-12-22 01:52, clean clone of the merge e981e9c, reverted) locks the loop at tt, ss, ff, meets the duty rows (47.62-52.39 % at 3 sigma, after bias's core and vref were sized for matching and the phase buffer became a latched pair cell), jitter 3.917 ps and the supply line 1.099 ps per mV rms at ss, and reads vco_supply 0.196 / 0.668 / 0.106 against 0.3, but misses vco_pd_current (629-1462 uA against 10: the latch just after power-down) and stopped one seed of bench ring at tt with doubled wires (pending ring-on-vreg). On vdd vco_supply stays 5.381 / 6.486 / 4.266 (pending vco_supply).
+     - built; vco_supply missed at ss. The ring, vco_vi, the tap buffers and the phase buffers' first stages run from vreg (CI run of 2026-12-22 05:36, clean clone of 60eaacc, SIGNOFF OPEN): vreg's rejection at ss 24.18 dB (row 20), its restart 0.0098 / 0.0641 / 0.018 mV at 60 ns (row 0.3), the supply line of the jitter budget 1.102 ps for 1 mV rms at ss (row 1.5), jitter 3.92 ps at ss with vreg's own noise 2.83 of it (row 4), the power-down current 0.432 / 4.223 / 0.421 uA (row 10, the stopped ring resting at vreg), the duty rows 47.51-52.40 % at 3 sigma over tt, ss, ff and doubled wires (after bias's core and vref were sized for matching and the phase buffer became a latched pair cell). vco_supply 0.199 / 0.667 / 0.107 against 0.3: missed at ss after four attempts, the best 0.438 on a branch (pending vco_supply; doc/failures.md, Regulator); on vdd it was 5.381 / 6.486 / 4.266. vreg's own power 124.75 uW at ff against 100 (pending vreg_power).
    * - R4-2
      - The loop's gain follows the ring's current-limited share: slow devices, 125 C, R and C -20%: crossing
        5.40 MHz, margin 52.7 deg against 7-13 MHz.
@@ -337,7 +337,7 @@ Review of the built IP (R4-1..R4-14)
      - high
      - Folded into the plan (architecture, The fourth plan).
      - The tests the review names, with each part.
-     - open: architecture, Order of work, steps 6 to 9. R4-10's part built: bench vreg's row vreg_start holds vreg within 0.3 mV of its final value 60 ns after pd falls at tt, ss, ff (0.010 / 0.079 / 0.020 mV, signoff sim 2026-12-21 21:34-21:35); the model's cold start with vreg waits for the ring's move onto it.
+     - open: architecture, Order of work, steps 6 to 9. R4-10's part built: bench vreg's row vreg_start holds vreg within 0.3 mV of its final value 60 ns after pd falls at tt, ss, ff (0.0098 / 0.0641 / 0.018 mV, CI run of 2026-12-22 05:36, the ring on vreg), so the band search's first window, 64 ns after the enable, reads a settled ring and the sequencer's wait stays as it was; the model's cold start does not model vreg's restart.
 
 Review of the review repairs (R5-1..R5-5)
 -----------------------------------------

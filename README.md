@@ -1,17 +1,18 @@
 # saved-band
 
-saved-band is an integer-N clock multiplier IP for a network-switch port. From a 250 MHz reference it
-multiplies by N = 16 to 20 and gives eight phases of a 4.0 to 5.0 GHz receive clock to four serial lanes. It is
-a charge-pump PLL of hand-written SPICE blocks in ASAP7 low-threshold FinFETs at 0.7 V: a dead-zone-free
-tri-state phase detector, a replica-biased charge pump whose dummy node a servo amplifier holds at the filter
-voltage, a second-order passive filter, a four-stage pseudo-differential current-starved ring with a 6-bit
-switched-capacitor bank on each of its eight nodes, a TSPC 2/3 divider chain, a ripple counter for the band
-calibration, and a beta-multiplier bias; around them a SystemVerilog controller (start-up sequencer, band
-calibration, lock and reference-loss detectors, APB registers). What sets it apart is a fast band calibration:
-the oscillator's quarter cycles are counted over k reference periods and a binary search over the bank keeps the
-code of least difference, in 6(k+2)+3 reference periods (444 ns at k = 16). It is a pre-layout design on the
-kit's predictive models; an event-driven C++17 model of the loop around the Verilated controller judges lock,
-relock, code choice, bandwidth and margin from block runs at each corner.
+saved-band is an integer-N clock multiplier IP for a network-switch port. From a 250 MHz reference it multiplies
+by N = 16 to 20 and gives eight phases of a 4.0 to 5.0 GHz receive clock to four serial lanes. It is a charge-pump
+PLL of hand-written SPICE blocks in ASAP7 low-threshold FinFETs at 0.7 V: a dead-zone-free tri-state phase
+detector, a replica-biased charge pump whose dummy node a servo amplifier holds at the filter voltage, a
+second-order passive filter, a four-stage pseudo-differential current-starved ring with a 6-bit switched-capacitor
+bank on each of its eight nodes, a TSPC 2/3 divider chain, a ripple counter for the band calibration, a
+beta-multiplier bias with a supply-independent reference, and a low-dropout regulator that supplies the ring;
+around them a SystemVerilog controller (start-up sequencer, band calibration, lock and reference-loss detectors,
+APB registers). What sets it apart is a fast band calibration: the oscillator's quarter cycles are counted over k
+reference periods and a binary search over the bank keeps the code of least difference, in 6(k+2)+3 reference
+periods (444 ns at k = 16). It is a pre-layout design on the kit's predictive models; an event-driven C++17 model
+of the loop around the Verilated controller judges lock, relock, code choice, bandwidth and margin from block runs
+at each corner.
 
 The datasheet, for a user of the IP (pins, registers, modes, electrical characteristics at tt, ss and ff with the
 run of each figure, plots, unmet rows): `doc/datasheet.md`.
@@ -30,6 +31,8 @@ run of each figure, plots, unmet rows): `doc/datasheet.md`.
            └──┴─────────────────── divider: 4 x div23 ◄────── ripple: cnt_gate + 4 x tff ──► qa qb qf q0..q3, cnt_clk
                                    (N = 16 + p[3:0])
                         bias: beta multiplier, i_cp = alpha vdd / R_b, vcal = vdd / 2 ──► cp, vco_vi, lpf
+                        bias's vref ──► vreg (LDO, 0.57-0.59 V) ──► vco_vi, ring: stages, tap buffers, phase
+                                        buffers' first stages (the buffers' output stages on vdd)
 ```
 
 The blocks, their ports, the current convention between them, the controller's ports, registers and sequence,
@@ -38,52 +41,60 @@ with the reason for its size; `doc/pump.md` is the pump group's datasheet.
 
 ## Results
 
-The figures below are from the CI run of 2026-12-21 16:18 (`.ci/run` with an empty HOME on a clean clone, commit
-1313e7c: 65.5 minutes wall on 8 cores, 418.1 core-minutes, SIGNOFF OPEN, the four faults caught by signoff's own
-reruns). Each names its bench (a row's figure is `bench.name`) and says whether it comes from the schematic (ngspice
-on the blocks' transistors) or from the model (the C++17 loop model on parameters that the same bench measured on
-the transistors at that corner). `make results` (`tools/results.py`) prints every row, the project's block rows
+The figures below are from the CI run of 2026-12-22 05:36 (`.ci/run` with an empty HOME on a clean clone of commit
+60eaacc, the ring on vreg: 84.6 minutes wall on 8 cores, 498.2 core-minutes, SIGNOFF OPEN, the four faults caught by signoff's own reruns). Each names
+its bench (a row's figure is `bench.name`) and says whether it comes from the schematic (ngspice on the blocks'
+transistors) or from the model (the C++17 loop model on parameters that the same bench measured on the
+transistors at that corner). `make results` (`tools/results.py`) prints every row, the project's block rows
 included, from a run's folder.
 
 | row | limit | tt | ss | ff | from | status |
 |---|---|---|---|---|---|---|
-| range_low: f(63, vcal) | <= 4.0 GHz | 2.282 | 1.363 | 3.859 | osc, schematic | met |
-| range_high: f(1, vcal) | >= 5.0 GHz | 9.438 | 6.732 | 12.739 | osc, schematic | met |
-| band_overlap | >= 15.6 MHz | 233.2 | 105.4 | 463.4 | osc, schematic | met |
-| range_low / range_high, doubled wires | as above | 2.270 / 8.462 | 1.355 / 5.873 | 3.840 / 11.750 | osc, schematic | met |
-| band_overlap, doubled wires | >= 15.6 MHz | 233.2 | 106.7 | 462.5 | osc, schematic | met |
-| lock_time (cold start, calibration included) | <= 1500 ns | 774 | 898 | 750 | model | met |
-| relock_time (1 us reference loss) | <= 600 ns | 336 | 340 | 308 | model | met |
-| code_choice: excess over the nearest code | <= 15.6 MHz | 0 | 0 | 0 | model | met |
+| range_low: f(63, vcal) | <= 4.0 GHz | 2.275 | 1.557 | 3.493 | osc, schematic | met |
+| range_high: f(1, vcal) | >= 5.0 GHz | 7.435 | 5.866 | 9.507 | osc, schematic | met |
+| band_overlap | >= 15.6 MHz | 206.7 | 110.7 | 371.4 | osc, schematic | met |
+| range_low / range_high, doubled wires | as above | 2.259 / 6.678 | 1.546 / 5.147 | 3.470 / 8.759 | osc, schematic | met |
+| band_overlap, doubled wires | >= 15.6 MHz | 206.9 | 107.8 | 371.2 | osc, schematic | met |
+| lock_time (cold start, calibration included) | <= 1500 ns | 802 | 850 | 758 | model | met |
+| relock_time (1 us reference loss) | <= 600 ns | 332 | 340 | 308 | model | met |
+| code_choice: excess over the nearest code | <= 15.6 MHz | 0 | 2.794 | 0 | model | met |
 | calibration_time (k = 16) | <= 444 ns | 444 | 444 | 444 | model | met |
-| bandwidth (least / greatest over N = 16..20) | 7 to 13 MHz | 9.45 / 10.45 | 7.97 / 10.11 | 10.53 / 11.28 | model | met |
-| phase_margin | >= 50 deg | 60.27 | 59.12 | 58.62 | model | met |
+| bandwidth (least / greatest over N = 16..20) | 7 to 13 MHz | 8.56 / 10.41 | 8.06 / 10.51 | 9.88 / 10.91 | model | met |
+| phase_margin | >= 50 deg | 60.29 | 58.52 | 58.56 | model | met |
 | lock (transistor loop, N = 20) | 1 | 1 | 1 | 1 | loop, schematic | met |
-| static_phase_error, untrimmed (worst of three mismatch seeds, each run from its settled error) | <= 15 ps | 2.47 | 2.82 | 1.70 | loop run (a), seed runs, schematic | met |
-| reference_spur | <= -32 dBc | -79.4 | -79.0 | -79.8 | loop run (a), schematic | met |
-| model_agreement: step response from the same initial deviation | <= 20 % | 2.00 | 1.93 | 4.49 | loop run (a), step run with no mismatch, and model | met |
-| model_agreement_t50 / _t10 (project rows, R4-3, R5-1): times to 50% and 10%, in % of the shorter | <= 20 % | 4.06 / 3.11 | 2.46 / 0.98 | 7.91 / 9.77 | loop run (a), step run, and model | met |
-| loop_crossing (project row, R5-1): the model's crossing x t50_model / t50_tran | 7 to 13 MHz | 9.102 | 7.452 | 9.983 | loop run (a), step run, and model | met |
-| power at 5 GHz | <= 20 mW | 1.246 | - | - | loop run (b), schematic | met |
-| phase_spacing, 3 sigma of 16 seeds | <= 2.5 ps | 1.478 | 1.804 | 1.325 | ring, schematic | met |
-| duty_low / duty_high, 3 sigma | 47 / 53 % | 49.29 / 50.99 | 49.01 / 50.94 | 49.40 / 50.97 | ring, schematic | met |
-| phase_spacing, doubled wires | <= 2.5 ps | 1.521 | 1.885 | 1.363 | ring, schematic | met |
-| duty_low / duty_high, doubled wires | 47 / 53 % | 49.30 / 51.03 | 49.02 / 51.03 | 49.40 / 50.98 | ring, schematic | met |
-| jitter, 10 kHz-100 MHz (an estimate) | <= 4 ps at ss | 1.823 (make jitter-budget, 2026-12-21 07:54, the pump before R5-4) | 2.497 | 1.382 (CI run of 2026-12-20 20:16) | model (ISF and .noise) | met at ss |
+| static_phase_error, untrimmed (worst of three mismatch seeds, each run from its settled error) | <= 15 ps | 1.90 | 3.13 | 1.04 | loop run (a), seed runs, schematic | met |
+| reference_spur | <= -32 dBc | -79.8 | -78.6 | -80.2 | loop run (a), schematic | met |
+| model_agreement: step response from the same initial deviation | <= 20 % | 2.23 | 1.71 | 4.97 | loop run (a), step run with no mismatch, and model | met |
+| model_agreement_t50 / _t10 (project rows, R4-3, R5-1): times to 50% and 10%, in % of the shorter | <= 20 % | 4.60 / 3.10 | 2.84 / 1.33 | 8.46 / 9.84 | loop run (a), step run, and model | met |
+| loop_crossing (project row, R5-1): the model's crossing x t50_model / t50_tran | 7 to 13 MHz | 9.795 | 8.671 | 9.244 | loop run (a), step run, and model | met |
+| power at 5 GHz (vreg's share included) | <= 20 mW | 1.062 | - | - | loop run (b), schematic | met |
+| phase_spacing, 3 sigma of 16 seeds | <= 2.5 ps | 1.675 | 1.758 | 1.593 | ring, schematic | met |
+| duty_low / duty_high, 3 sigma | 47 / 53 % | 48.80 / 52.39 | 47.64 / 52.07 | 49.23 / 52.11 | ring, schematic | met |
+| phase_spacing, doubled wires | <= 2.5 ps | 1.725 | 1.832 | 1.621 | ring, schematic | met |
+| duty_low / duty_high, doubled wires | 47 / 53 % | 48.73 / 52.40 | 47.51 / 52.08 | 49.21 / 52.12 | ring, schematic | met |
+| jitter, 10 kHz-100 MHz (an estimate) | <= 4 ps at ss | - | 3.92 | - | model (ISF and .noise) | met at ss |
+| jitter_supply (project row, R4-1): for 1 mV rms of white vdd noise to 100 MHz | <= 1.5 ps at ss | - | 1.102 | - | model (ISF, .ac and .noise) | met |
 | logic_bench failures / logic_reset unknowns | 0 / 0 | 0 / 0 | - | - | logic (no analog corner) | met |
 | flow_complete, flow_violations, setup and hold slack | 1, 0, >= 0 ns | 1, 0, 0.4097 ns, 0.0189 ns | - | - | flow (stock OpenROAD flow, its slow and fast corners in one run) | met |
-| vco_supply (project row, R3-5) | <= 1 | 5.38 | 6.49 | 4.27 | osc_supply, schematic | missed |
-| vco_gain_span_low (project row, R3-2) | >= 0.288 /V | 0.3395 | 0.2877 | 0.366 | osc, schematic | missed at ss |
-| span_gain_low (project row, R3-2) | >= 0.2067 | 0.2312 | 0.1897 | 0.2574 | model | missed at ss |
+| vco_pd_current (project row): supply current 2-3 ns into power-down | <= 10 uA | 0.432 | 4.223 | 0.421 | osc_supply, schematic | met |
+| vreg_rejection (project row, R4-1): vdd to vreg, 1-100 MHz | >= 20 dB at ss | - | 24.18 | - | vreg, schematic | met |
+| vreg_start (project row, R4-10): vreg's distance from its final value 60 ns after pd falls | <= 0.3 mV | 0.0098 | 0.0641 | 0.018 | vreg, schematic | met |
+| vreg_power (project row) | <= 100 uW | 98.70 | 92.31 | 124.75 | vreg, schematic | missed at ff |
+| vco_supply (project row, R3-5, R4-1): df/f for 10 mV of vdd over that for 10 mV of vctrl | <= 0.3 | 0.199 | 0.667 | 0.107 | osc_supply, schematic | missed at ss |
+| vco_gain_span_low (project row, R3-2) | >= 0.288 /V | 0.2844 | 0.2535 | 0.3081 | osc, schematic | missed at tt, ss |
+| vco_gain_window_floor (project row, R3-10) | >= 0.18 /V | 0.1736 | 0.2051 | 0.1547 | osc, schematic | missed at tt, ff |
+| span_gain_low (project row, R3-2) | >= 0.2067 | 0.2138 | 0.1912 | 0.2327 | model | missed at ss |
 
-Jitter by source at ss (ps rms, doc/jitter.md; CI run of 2026-12-21 16:18): ring devices 1.99, vco_vi 1.33, pump 0.52,
-R1 0.42, bias 0.21. Bench model runs the jitter budget at ss only, where the jitter rows are; `make jitter-budget
-CORNER=C` runs it at another corner.
+Jitter by source at ss (ps rms, doc/jitter.md; CI run of 2026-12-22 05:36): vreg 2.83, ring devices 2.24, vco_vi 1.36,
+pump 0.55, R1 0.42, bias 0.13; 3.92 in all. Bench model runs the jitter budget at ss only, where the jitter rows
+are; `make jitter-budget CORNER=C` runs it at another corner.
+
 The band calibration on transistors (bench cal: bias, vco_vi, ring, divider, ripple and lpf on transistors, sb_cal
 cosimulated through d_cosim, N = 20, k = 2, from code 32) chose codes 19 / 7 / 43 at tt / ss / ff, each the model's
 code on the same corner's band table, every trial's count within one quarter cycle of the ring's edges
 (`make cal-corners`, 2026-12-20, doc/cal.md). It is a make target, not a CI bench: 25 minutes and 30 core-minutes a
-run (pending cal-ci-cost).
+run (pending cal-ci-cost). Those runs had the ring on vdd; bench cal has not been run since the ring moved onto
+vreg.
 
 Bench loop (`bench/loop.py loop`) judges the closed loop at N = 20 (5.0 GHz) by the two runs of the
 architecture, since the whole saved_band (845 FinFETs) on transistors needs hours a corner for the 320 ns that a
@@ -118,42 +129,41 @@ test and status with the figure and run. `doc/crossings.md` has each block at th
 
 ## Status
 
-**Not signed off.** The last whole run (CI run of 2026-12-21 21:39, commit 483c0a0) ends **SIGNOFF OPEN**: every row
-of the specification is built and met at tt, ss and ff (the closed loop locks on transistors at all three, static
-phase error 2.96 / 3.65 / 2.09 ps, the band calibration chooses the bench's nearest code, jitter 2.50 ps at ss, the
-logic routed with no violation and positive slack at its slow and fast corners), and the four planted faults are
-caught by signoff's own reruns. What stands unmet, each on `signoff/pending` with its figure and reason:
+**Not signed off.** The last whole run (CI run of 2026-12-22 05:36, commit 60eaacc) ends **SIGNOFF OPEN**: every row
+of the specification is built and met at tt, ss and ff with the ring on its own regulated supply (the closed loop
+locks on transistors at all three, static phase error 1.90 / 3.13 / 1.04 ps, the band calibration chooses the
+bench's nearest code, jitter 3.92 ps at ss of which vreg's own noise is 2.83, the supply line 1.10 ps for 1 mV rms
+of vdd noise, the logic routed with no violation and positive slack at its slow and fast corners), and the four
+planted faults are caught by signoff's own reruns. What stands unmet, each on `signoff/pending` with its figure and
+reason:
 
-- four of the project's block rows, each after three recorded attempts (doc/failures.md, Oscillator, Model bench
-  and Regulator): the oscillator's supply sensitivity (vco_supply, 4.3 to 6.5 times vctrl's against 1), two
-  gain-flatness rows at ss (vco_gain_span_low 0.2864 /V against 0.288, span_gain_low 0.1887 against 0.2067), and
-  vreg's own power at ff (124.6 uW against 100);
-- the ring's regulated supply (the plan's step 6) is half landed: vref (in bias) and the regulator vreg are built
-  and benched (doc/vreg.md: rejection 23.3 dB at ss, restart within 0.08 mV at 60 ns), but the ring still runs from
-  vdd. Its move onto vreg is built on branch i13 and held back: its CI run (2026-12-22 01:52) locks the loop at
-  every corner, meets the duty rows, the jitter (3.917 ps) and the supply line (1.099 ps per mV rms) at ss, but
-  misses the power-down current (the phase buffer's new latch) and stopped one mismatch seed of bench ring
-  (ring-on-vreg);
+- five of the project's block rows, each after three or more recorded attempts (doc/failures.md, Oscillator, Model
+  bench and Regulator): the oscillator's supply sensitivity at ss (vco_supply 0.667 against 0.3, met at tt and ff;
+  four attempts with the ring on vreg, the best, on a branch, 0.438), two gain-flatness rows (vco_gain_span_low
+  0.2844 / 0.2535 /V at tt / ss against 0.288, span_gain_low 0.1912 at ss against 0.2067), the gain at the window's
+  top (vco_gain_window_floor 0.1736 / 0.1547 /V at tt / ff against 0.18), and vreg's own power at ff (124.75 uW
+  against 100); the gain rows are the next issue's (loop-gain calibration and a flatter gain);
+- vreg's own noise and line against their design targets (no rows);
 - the pfd's reset pulse and t_ld at ss with doubled wires (no row asks the pfd at doubled wires), and five block
   rows at the crossings of the corners (doc/crossings.md);
 - the mm deck's ranking of the mismatch seeds for run (a)'s seed runs (loop-seed-ranking);
-- the CI budget: 350.9 core-minutes against 200 on this machine, bench loop 30.0 to 33.7 minutes against 25 a bench,
-  and bench flow's 27.1 minutes against the architecture's 8; bench cal, the calibration on transistors, is a make
-  target for its cost (30 core-minutes a corner) (doc/ci-budget.md).
+- the CI budget: 498.2 core-minutes against 200 on this machine, bench loop 32 to 36 minutes wall a corner against
+  25 a bench, and bench flow's 27 minutes wall against the architecture's 8; bench cal, the calibration on transistors, is a make target for its cost
+  (30 core-minutes a corner) and has not been run since the ring moved onto vreg (doc/ci-budget.md).
 
 ## CI time
 
-The CI run of 2026-12-21 21:39 (`.ci/run` with an empty HOME on a clean clone of commit 483c0a0, this 8-core machine;
-two other simulations of about one core each ran beside it for 35 of its minutes) took 54.2 minutes wall (make test
-3247 s; `signoff run`'s spec 2667 s and faults 518 s) and 350.9 core-minutes (user 348.5 + sys 2.4 minutes), over
-the budget of 200 (CI may get 2 cores and 120 minutes): pending as ci-budget. Core-minutes by bench
-(tools/cpu_by_bench.py on that run, 347.25 found): loop 129.5, osc 28.2, model 28.1, the pump fault's rerun of bench
-model 22.8, flow 21.1, ring 19.0, cnt_long 15.4, pfd_cp_mm 12.2, cp_pulse 9.6, cnt 9.4, osc_supply 8.3, div 7.1,
-osc_settle 6.7, cp 6.4, ring_start 6.2, pfd_dr1 3.6, vreg 2.6, pfd_cp 2.5, duty 2.3, the other faults 2.0, bias 0.8,
-bias_lpf 0.6, pfd 0.5, logic 0.5, the build and tests 1.9. The same work before vreg took 418.1 core-minutes at 16:18
-on the same machine (403.6 and 370.0 earlier that day); the review ran the work before R5 on another 8-core machine
-in 198.5, so core-minutes here are this machine's. `doc/ci-budget.md` has the table by bench, the cuts made and
-those tried and not kept.
+The CI run of 2026-12-22 05:36 (`.ci/run` with an empty HOME on a clean clone of commit 60eaacc, this 8-core
+machine; one helper's simulations of at most 2 cores ran beside it for its first 35 minutes, and the fault stage
+of the CI run before it for its first 9) took 84.6 minutes wall (make test 5071 s; `signoff run`'s spec 4144 s and
+faults 857 s) and 498.2 core-minutes (user 495.6 + sys 2.6 minutes), over the budget of 200 (CI may get 2 cores
+and 120 minutes): pending as ci-budget. Core-minutes by bench (tools/cpu_by_bench.py on that run, 493.85 found):
+loop 142.7, osc_supply 60.6, osc 48.4, model 45.9, the pump fault's rerun of bench model 38.6, ring 31.4, flow
+22.1, cnt_long 20.4, osc_settle 17.5, cnt 10.4, pfd_cp_mm 10.4, ring_start 9.0, cp_pulse 8.3, div 6.3, vreg 2.0,
+the rest 19.9. The ring's move onto vreg added about 147 core-minutes to the 350.9 of the CI run of 2026-12-21
+21:39: osc_supply's and osc_settle's waits for vreg (+63) and the oscillator decks carrying vreg (+60-70% in osc,
+model, its fault rerun and ring). `doc/ci-budget.md` has the table by bench, the cuts made and those tried and not
+kept.
 
 ## Use
 

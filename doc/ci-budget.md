@@ -4,7 +4,43 @@ Budget (architecture, CI budget, R4-8): the whole CI, fault reruns included, at 
 may get a machine of 2 cores and has 120 minutes; near 30 minutes wall on 8 cores; no bench over 25 minutes a
 corner. Status: **missed, out of reach with the specification's work** (signoff/pending, ci-budget).
 
-## The latest run: CI run of 2026-12-21 21:39
+## The latest run: CI run of 2026-12-22 05:36
+
+`.ci/run` with an empty HOME on a clean clone of commit 60eaacc (the ring, vco_vi, the tap buffers and the phase
+buffers' first stages on vreg, issue 13), this 8-core machine; for its first 35 minutes one helper's simulations of
+vreg (at most 2 cores) ran beside it, and for its first 9 the fault stage of the CI run of 04:01: exit 0, SIGNOFF OPEN (spec 147 of 152 items, the five failures on
+signoff/pending; faults 4 of 4), **84.6 minutes wall, 498.2 core-minutes** (`/usr/bin/time` of the whole run: user
+29 736.8 s + sys 156.9 s), `make test` 5071 s, of which `signoff run`'s spec 4144 s and faults 857 s. By bench
+(tools/cpu_by_bench.py, 493.85 of it found):
+
+| bench | runs | core-minutes | at 2026-12-21 21:39 (the ring on vdd) |
+|---|---|---|---|
+| loop | 3 | 142.65 | 129.51 |
+| osc_supply | 3 | 60.60 | 8.31 |
+| osc | 6 | 48.35 | 28.20 |
+| model | 3 | 45.93 | 28.08 |
+| fault cp_mirror_x2 (bench model rerun) | 1 | 38.63 | 22.82 |
+| ring | 6 | 31.40 | 19.03 |
+| flow | 1 | 22.10 | 21.05 |
+| cnt_long | 4 | 20.38 | 15.37 |
+| osc_settle | 3 | 17.53 | 6.7 |
+| cnt | 7 | 10.40 | 9.37 |
+| pfd_cp_mm | 3 | 10.35 | 12.24 |
+| ring_start | 3 | 8.98 | 6.2 |
+| cp_pulse | 3 | 8.32 | 9.62 |
+| div | 4 | 6.33 | 7.12 |
+| vreg | 3 | 2.01 | 2.55 |
+| the rest (cp, pfd_dr1, duty, pfd_cp, bias, bias_lpf, logic, pfd, three faults, build) | | 19.89 | |
+
+What the ring's move onto vreg costs: osc_supply waits 15 ns for vreg after every point and supply step (316 ns a
+corner, 2 ps steps at ff): +52 core-minutes; osc_settle waits 40 ns for vreg after each code step: +11; the
+oscillator decks of osc, model (and its fault rerun) and ring carry vreg and its 500 pF, and their runs took 60-70%
+more CPU. The loop's runs (a), whose oscillator is fitted, took about what they took before (+10%). Bench loop at ff
+took 1774.5 s wall for run step alone (1001.8 s CPU): 30 of the 40 minutes a run may take. The run before it (04:01,
+clean clone of 69c81c5) ran past those 40 minutes at ff with about 4 cores of other simulations beside it
+(doc/failures.md, Regulator).
+
+## The run of 2026-12-21 21:39
 
 `.ci/run` with an empty HOME on a clean clone of commit 483c0a0 (vref and vreg with bench vreg, issue 13's first
 half), this 8-core machine; two other simulations of about one core each ran beside it for 35 of its minutes: exit 0,

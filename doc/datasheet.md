@@ -16,10 +16,13 @@ over k reference periods, and a binary search over the 6-bit bank keeps the code
 - Tri-state, dead-zone-free pfd with NAND reset, and two identical samplers (upl, dnl) for the detectors (DR1).
 - Replica-biased charge pump, Icp 25 / 50 / 75 / 100 uA by register, its dummy node held at vctrl by a servo
   amplifier; Icp = alpha vdd / R_b, so that Icp R1 follows neither R, process nor temperature (DR5).
-- Passive filter, R1 13.8 kohm, C1 5.88 pF, C2 0.235 pF at tt; two switches tie vctrl and the R1-C1 node to
+- Passive filter, R1 15.6 kohm, C1 5.19 pF, C2 0.208 pF at tt; two switches tie vctrl and the R1-C1 node to
   vcal = vdd / 2 during calibration (DR3).
 - Four-stage pseudo-differential current-starved ring, a 6-bit switched-capacitor bank on each of its eight nodes,
-  inverter phase buffers into the lanes; TSPC 2/3 divider chain; quarter-cycle ripple counter; beta-multiplier bias.
+  latched phase buffers into the lanes; TSPC 2/3 divider chain; quarter-cycle ripple counter; beta-multiplier bias
+  with a supply-independent vref.
+- The ring's own supply: a low-dropout regulator (vreg) from vref supplies the ring, vco_vi, the tap buffers and the
+  phase buffers' first stages, so that the supply's noise reaches the clock through vreg's rejection.
 - Controller `sb_ctrl`: start-up sequencer, band calibration (k in a register), lock detector, reference-loss
   detector that keeps the band and relocks without a new search, error flag for a target outside the bank (DR4),
   APB registers.
@@ -38,6 +41,8 @@ over k reference periods, and a binary search over the 6-bit bank keeps the code
            └──┴─────────────────── divider: 4 x div23 ◄────── ripple: cnt_gate + 4 x tff ──► qa qb qf q0..q3, cnt_clk
                                    (N = 16 + p[3:0])
                         bias: beta multiplier, i_cp = alpha vdd / R_b, vcal = vdd / 2 ──► cp, vco_vi, lpf
+                        bias's vref ──► vreg (LDO, 0.57-0.59 V) ──► vco_vi, ring: stages, tap buffers, phase
+                                        buffers' first stages (the buffers' output stages on vdd)
 ```
 
 Each analog block is one file in `spice/`; `spice/saved_band.sp` is the top parent. Block ports and the current
@@ -59,25 +64,27 @@ settling run). Control window: vctrl in [0.20, vdd - 0.20] V.
 
 ## 2. Status and the runs of the figures
 
-**Status: not signed off.** The last whole sign-off run (CI run of 2026-12-21 16:18) ends SIGNOFF OPEN: 140 of
-143 spec items pass, and the four planted faults are caught by signoff's own reruns (4 of 4). Against the run
-before it (CI run of 2026-12-21 09:09, 134 of 137), the pump's dummy node and servo are redesigned (R5-3, R5-4),
-the transistor loop's settling runs are converged and settled (R5-1..R5-3), and six project rows are new
-(loop_crossing, cp_dummy_swing, cp_pulse_memory, cp_servo_margin, cp_pulse_run, pump_servo_offset_3sigma); the
-figures of this datasheet name the run that made them. Every row of the specification that has a bench is met at
-tt, ss and ff, the logic's layout rows (flow_violations, flow_setup_slack, flow_hold_slack) included. Open (section
-12): three of the project's block rows (supply sensitivity at every corner, two gain-flatness rows at ss), two pfd
-margins with doubled wires, block rows at the crossings of the corners, the mm deck's ranking of the loop's seeds,
-bench cal's cost, bench flow's time against its 8-minute share, and the CI budget.
+**Status: not signed off.** The last whole sign-off run (CI run of 2026-12-22 05:36), the first with the ring,
+vco_vi, the tap buffers and the phase buffers' first stages on vreg (issue 13), ends SIGNOFF OPEN: 147 of 152 spec
+items pass, and the four planted faults are caught by signoff's own reruns (4 of 4). Against the CI run of
+2026-12-21 16:18 (140 of 143, the ring on vdd), the ring runs from its own regulator, bench vreg and its rows
+are new, the filter is resized for the ring's gain on vreg, and row vco_supply is met at tt and ff; the figures of
+this datasheet name the run that made them. Every row of the specification that has a bench is met at tt, ss and
+ff, the jitter at ss and the logic's layout rows (flow_violations, flow_setup_slack, flow_hold_slack) included. Open
+(section 12): five of the project's block rows (supply sensitivity at ss, the oscillator's least gain over the span
+at tt and ss and over the window at tt and ff, the loop's least gain over the span at ss, vreg's power at ff), two
+pfd margins with doubled wires, block rows at the crossings of the corners, vreg's noise and line against their
+design targets, the mm deck's ranking of the loop's seeds, bench cal's cost, bench flow's time against its 8-minute
+share, and the CI budget.
 
 How to read the figures. Each figure names its run:
 
 | run | what it is |
 |---|---|
-| CI run of 2026-12-21 16:18 | `.ci/run` with an empty HOME on a clean clone of commit 1313e7c: `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN (spec 140 of 143 items passed, faults 4 of 4 caught); 65.5 minutes wall on 8 cores, 418.1 core-minutes, of which `make test` 3928 s. Sections 6.5, 6.8, 7, 12 and 13 quote it by name |
-| CI run of 2026-12-21 09:09 | `.ci/run` with an empty HOME on a clean clone of commit c68e986: `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN (spec 134 of 137 items passed, faults 4 of 4 caught); 63.8 minutes wall on 8 cores, 403.6 core-minutes, of which `make test` 3823 s. Sections 6.5, 6.6, 12 and 13 quote it by name |
-| CI run of 2026-12-21 01:16 | `.ci/run` with an empty HOME on a clean clone of commit 89f708e: `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN (spec 128 of 131 items passed, faults 4 of 4 caught); 53.7 minutes wall on 8 cores, 333.8 core-minutes (user 330.75 + sys 3.03 minutes, `/usr/bin/time`), of which `make test` 3219 s. Its figures are quoted as its `spec/values.csv` prints them, and where no row holds a figure, as its bench run folders' logs print it. "CI run" alone names this run |
-| CI run of 2026-12-20 20:16 | the whole run before it, on commit ccc9e08 (56.0 minutes wall, 358 core-minutes): only the plots of section 7 that name it were drawn from it |
+| CI run of 2026-12-22 05:36 | `.ci/run` with an empty HOME on a clean clone of commit 60eaacc: `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN (spec 147 of 152 items passed, faults 4 of 4 caught, 857 s); 84.6 minutes wall on 8 cores, 498.2 core-minutes (user 495.6 + sys 2.6 minutes, `/usr/bin/time`), of which `make test` 5071 s; the CI run of 2026-12-22 04:01 (its fault stage) shared the machine for its first 9 minutes and one helper's simulations of vreg (at most 2 cores) for its first 35. The first whole run with the ring on vreg. Its figures are quoted as `tools/results.py` prints its rows, and where no row holds a figure, as its bench run folders' logs print it |
+| CI run of 2026-12-21 21:39 | `.ci/run` with an empty HOME on a clean clone of commit 483c0a0, the ring on vdd: 54.2 minutes wall, 350.9 core-minutes (other work on the machine at about 2 cores for 35 of its minutes). Section 12 quotes its flow figures |
+| CI run of 2026-12-21 16:18 | `.ci/run` with an empty HOME on a clean clone of commit 1313e7c: `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN (spec 140 of 143 items passed, faults 4 of 4 caught); 65.5 minutes wall on 8 cores, 418.1 core-minutes, of which `make test` 3928 s; the ring on vdd. Sections 6.6 and 12 quote it by name |
+| CI run of 2026-12-21 01:16 | `.ci/run` with an empty HOME on a clean clone of commit 89f708e: `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN (spec 128 of 131 items passed, faults 4 of 4 caught); 53.7 minutes wall on 8 cores, 333.8 core-minutes (user 330.75 + sys 3.03 minutes, `/usr/bin/time`), of which `make test` 3219 s. Sections 6.2, 6.9, 6.10 and 8 quote its figures with the ring on vdd by name |
 | `bench@corner, signoff sim, DATE` | one bench at one corner through `signoff sim signoff/saved_band.toml BENCH --corner C` |
 | `make cal-CORNER` | bench cal (the calibration on transistors), a make target, not a CI bench |
 | by hand | a deck through `tools/hand` or the bench's code on a corner's header, with its date |
@@ -98,7 +105,7 @@ ref_clk unless stated.
 | pin | direction | domain | function |
 |---|---|---|---|
 | ref | in | reference, 250 MHz | reference clock into the pfd (also sb_ctrl's ref_clk) |
-| pd | in | ref_clk | power-down: 1 turns every bias current off and stops the ring |
+| pd | in | ref_clk | power-down: 1 turns every bias current off, stops the ring and pulls vreg to vss |
 | cal | in | ref_clk | 1 ties vctrl and the R1-C1 node to vcal (calibration, settling, power-down, cal_err) |
 | cp_en | in | ref_clk; forced 0 by ref_lost without a clock | pump on; 0 steers both sources to the dummy node |
 | pfd_rst | in | ref_clk (released on a falling edge); forced 1 by ref_lost | 1 holds up and dn low |
@@ -195,8 +202,8 @@ RW read-write, RO read-only, WO write-only (reads 0), W1C write 1 to clear. Chec
 | 6 | LEASTDIFF | 0xFF | | 7:0 | RO | least abs(count - 4 N k) of the last calibration, in quarter cycles, saturating at 255 |
 | 7 | | 0x00 | | | | absent: reads 0, a write is refused |
 
-The ICP settings measured at tt (bench cp, CI run of 2026-12-21 01:16, schematic): 25.4638 / 50.9056 / 76.3416 /
-101.767 uA at isel 00 / 01 / 10 / 11.
+The ICP settings measured at tt (bench cp, CI run of 2026-12-22 05:36, schematic): 25.4015 / 50.7946 / 76.1901 /
+101.585 uA at isel 00 / 01 / 10 / 11.
 
 ## 5. Modes
 
@@ -223,15 +230,18 @@ from SETTLE, CAL, WAIT, LOCKED and ERR; in CLOSE, HOLD, ACK and REALIGN it waits
 CTRL.enable = 0 (the reset state): pd = 1, cal = 1, pump off, pfd and divider held, cnt_clr = 1; cal_done and
 cal_err cleared. pd stops the ring (vtp to vreg, vtn to vss, keepers pull the stage outputs up to vreg, so every
 lane's clock rests high), pulls vreg to vss and turns every bias current off; vcal is left to the filter's own
-state.
+state. vco_vi makes pdb, pd inverted at vreg's level: it turns the keepers off and closes the phase buffers' latch
+footers while the ring runs, and in power-down opens the footers, so no path from vdd remains while vreg
+discharges.
 
 | figure | tt | ss | ff | limit | from (run) |
 |---|---|---|---|---|---|
-| supply current of bias, vreg, vco_vi and ring, last 1 ns of 3 ns with pd = 1 (vreg pulled to vss) | 3.475 | 9.482 | 3.995 uA | <= 10 uA (project) | osc_supply, schematic (signoff sim, 2026-12-21 20:48 / 20:25 / 21:09; on vdd 0.207 / 2.958 / 0.104) |
-| edges on the eight lanes' clocks in the last 2 ns of power-down | 0 | 0 | 0 | 0 (project) | osc_supply, schematic (the same runs) |
-| bias current with pd = 1 (leakage) | 7.04211 | 155.708 | 2.38625 nA | <= 1000 nA (project) | bias, schematic (CI run) |
-| bias start-up from pd falling, first / second time | 2.7541 / 2.7541 | 2.0942 / 2.0942 | 2.8033 / 2.7962 ns | <= 50 ns (project) | bias, schematic (CI run) |
-| bias start-up from a 0 V supply ramp (10 ns) | 12.05 | 15.59 | 10.57 ns | <= 50 ns (project) | bias, schematic (CI run) |
+| supply current of bias, vreg, vco_vi and ring, last 1 ns of 3 ns with pd = 1 (vreg pulled to vss) | 0.432 | 4.223 | 0.421 uA | <= 10 uA (project) | osc_supply, schematic (CI run of 2026-12-22 05:36; the ns before it 1.561 / 8.250 / 0.684 uA) |
+| edges on the eight lanes' clocks in the last 2 ns of power-down | 0 | 0 | 0 | 0 (project) | osc_supply, schematic (the same run) |
+| vreg's own supply current with pd = 1 (the pass device's leakage into the pull-down) | 0.0884 | 3.941 | 0.0019 uA | <= 5 uA (project) | vreg, schematic (CI run of 2026-12-22 05:36) |
+| bias current with pd = 1 (leakage) | 9.47424 | 164.545 | 4.91909 nA | <= 1000 nA (project) | bias, schematic (CI run of 2026-12-22 05:36) |
+| bias start-up from pd falling, first / second time | 9.6173 / 9.6173 | 9.7484 / 9.7484 | 9.1556 / 9.1554 ns | <= 50 ns (project) | bias, schematic (CI run of 2026-12-22 05:36) |
+| bias start-up from a 0 V supply ramp (10 ns) | 15.43 | 16.39 | 15.11 ns | <= 50 ns (project) | bias, schematic (CI run of 2026-12-22 05:36) |
 
 ### 5.2 Calibration
 
@@ -273,8 +283,8 @@ and is cleared while pfd_rst or cal is high or a reference loss is seen (DR1).
 | lock falls | 4 periods in a row with late high: lock falls 5 periods after the first late up sample, up to 2 more when dn is late first |
 | after a loss of lock | LOCKED -> WAIT, STATUS.lol_sticky set; the 2 us timer restarts |
 
-Lock time from reset, calibration included: 774 / 898 / 750 ns at tt / ss / ff (model, CI run of 2026-12-21
-01:16; section 6.4).
+Lock time from reset, calibration included: 802 / 850 / 758 ns at tt / ss / ff (model, CI run of 2026-12-22
+05:36; section 6.4).
 
 ### 5.4 Reference loss (DR2)
 
@@ -288,8 +298,8 @@ Lock time from reset, calibration included: 774 / 898 / 750 ns at tt / ss / ff (
 | reference back | its toggle, synchronised to fb_clk, changes four times: back rises |
 | sequencer | HOLD (pump off, pfd held), ACK (handshake clears ref_lost and back), REALIGN (divider held one period), CLOSE as at start-up; the 2 us timer restarts in WAIT; no new search |
 
-Relock after a 1 us loss, from the first returning edge: 332 / 342 / 304 ns at tt / ss / ff (model, CI run of
-2026-12-21 01:16; limit 600 ns, spec).
+Relock after a 1 us loss, from the first returning edge: 332 / 340 / 308 ns at tt / ss / ff (model, CI run of
+2026-12-22 05:36; limit 600 ns, spec).
 
 ### 5.5 Forced band
 
@@ -311,49 +321,51 @@ recalibration for 10 us, left by CTRL.recal and by a new N.
 
 ## 6. Electrical characteristics
 
-Figures at tt, ss and ff. Unless a row names another run, every figure is from the CI run of 2026-12-21 01:16.
+Figures at tt, ss and ff. Unless a row or a table names another run, every figure is from the CI run of
+2026-12-22 05:36, with the ring, vco_vi, the tap buffers and the phase buffers' first stages on vreg.
 
 ### 6.1 Frequency range and bands (bench osc)
 
 The ring with vco_vi, vreg, the real bias and the banks in one transient, every code at vcal and at the window's
-ends; the ring, vco_vi, the tap buffers and the phase buffers' first stages on vreg (issue 13). Runs: signoff sim osc, 2026-12-21, tt ended 20:26, ss 20:47, ff 20:59 (vreg's redesign merged at 20:12).
+ends; the ring, vco_vi, the tap buffers and the phase buffers' first stages on vreg (issue 13). Run: benches osc and
+osc_settle in the CI run of 2026-12-22 05:36.
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| f(63, vcal): range bottom | 2.2882 | 1.555 | 3.5405 | GHz | <= 4.0 (spec) | schematic |
-| f(1, vcal): range top | 7.6074 | 5.9647 | 9.788 | GHz | >= 5.0 (spec) | schematic |
-| least overlap of adjacent bands 1 .. 62 | 207.8 | 109.5 | 377.2 | MHz | >= 15.6 (spec) | schematic |
-| 3969 MHz - f(63, vcal) | 1680.8 | 2414 | 428.5 | MHz | >= 0 (project, DR8) | schematic |
-| f(1, vcal) - 5031 MHz | 2576.4 | 933.7 | 4757 | MHz | >= 0 (project, DR8) | schematic |
-| least fall of f(vcal) from a code to the next | 22.98 | 17.97 | 29.08 | MHz | >= 0 (project) | schematic |
-| least band headroom spare | 97.2 | 58.5 | 127.6 | MHz | >= 30 (project, R3-1) | schematic |
-| f's departure after a code step of the search (bench osc_settle; vreg's first cut, steps at 40 and 60 ns, signoff sim 19:47) | - | 1.613 | - | MHz | <= 2.4 (project, R3-8) | schematic |
+| f(63, vcal): range bottom | 2.2748 | 1.5574 | 3.493 | GHz | <= 4.0 (spec) | schematic |
+| f(1, vcal): range top | 7.4349 | 5.8661 | 9.507 | GHz | >= 5.0 (spec) | schematic |
+| least overlap of adjacent bands 1 .. 62 | 206.7 | 110.7 | 371.4 | MHz | >= 15.6 (spec) | schematic |
+| 3969 MHz - f(63, vcal) | 1694.2 | 2411.6 | 476.0 | MHz | >= 0 (project, DR8) | schematic |
+| f(1, vcal) - 5031 MHz | 2403.9 | 835.1 | 4476.0 | MHz | >= 0 (project, DR8) | schematic |
+| least fall of f(vcal) from a code to the next | 22.63 | 17.95 | 27.94 | MHz | >= 0 (project) | schematic |
+| least band headroom spare | 96.3 | 59.4 | 128.2 | MHz | >= 30 (project, R3-1) | schematic |
+| f's departure after a code step of the search (bench osc_settle, steps at 40 and 60 ns) | 0.14 | 0.326 | 0.119 | MHz | <= 2.4 (project, R3-8) | schematic |
 
-With every wire load doubled (the same runs, `wirex = 2`):
+With every wire load doubled (the same run, `wirex = 2`):
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| f(63, vcal) | 2.2717 | 1.5432 | 3.5169 | GHz | <= 4.0 (spec) | schematic |
-| f(1, vcal) | 6.8157 | 5.2182 | 9.0003 | GHz | >= 5.0 (spec) | schematic |
-| least overlap | 208 | 106.4 | 376.9 | MHz | >= 15.6 (spec) | schematic |
-| 3969 MHz - f(63, vcal) | 1697.3 | 2425.8 | 452.1 | MHz | >= 0 (project) | schematic |
-| f(1, vcal) - 5031 MHz | 1784.7 | 187.2 | 3969.3 | MHz | >= 0 (project) | schematic |
-| least fall a code | 21.34 | 14.99 | 30.69 | MHz | >= 0 (project) | schematic |
-| least band headroom spare | 72.5 | **29.5** | 120 | MHz | >= 30 (project): missed at ss | schematic |
+| f(63, vcal) | 2.2586 | 1.5456 | 3.4699 | GHz | <= 4.0 (spec) | schematic |
+| f(1, vcal) | 6.6778 | 5.1468 | 8.7592 | GHz | >= 5.0 (spec) | schematic |
+| least overlap | 206.9 | 107.8 | 371.2 | MHz | >= 15.6 (spec) | schematic |
+| 3969 MHz - f(63, vcal) | 1710.4 | 2423.4 | 499.1 | MHz | >= 0 (project) | schematic |
+| f(1, vcal) - 5031 MHz | 1646.8 | 115.8 | 3728.2 | MHz | >= 0 (project) | schematic |
+| least fall a code | 20.95 | 14.92 | 30.01 | MHz | >= 0 (project) | schematic |
+| least band headroom spare | 72.8 | 31.7 | 117.8 | MHz | >= 30 (project) | schematic |
 
 ### 6.2 Oscillator gain (bench osc)
 
 Kv is given as Kv / f (per volt), the form in which the loop's gain Icp R1 Kv / f is held; Kv = (Kv / f) x f.
-The same runs as 6.1; on vdd (CI run of 2026-12-21 01:16) the figures were 0.3783 at tt and vcal, 0.3403 /
+The same run as 6.1; on vdd (CI run of 2026-12-21 01:16) the figures were 0.3783 at tt and vcal, 0.3403 /
 0.2772 / 0.3657 and 0.4137 / 0.3927 / 0.4073 over the span, 0.2453 / 0.2415 / 0.248 over the window.
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| Kv/f at vcal, band nearest 4.5 GHz (band 20) | 0.3347 | - | - | 1/V | 0.33 .. 0.40 at tt (project, R3-10) | schematic |
-| least Kv/f over the span of lock points | **0.2827** | **0.2515** | 0.309 | 1/V | >= 0.288 (project, R3-2): missed at tt, ss | schematic |
-| greatest Kv/f over the span | 0.3825 | 0.3617 | 0.375 | 1/V | <= 0.432 (project) | schematic |
-| least Kv/f over the whole window | **0.174** | 0.2046 | **0.1563** | 1/V | >= 0.18 (project): missed at tt, ff | schematic |
-| supply current of bias, vreg, vco_vi and ring at vcal, band nearest 5.0 GHz | 1322 | 1236.2 | 1585.8 | uA | none | schematic |
+| Kv/f at vcal, band nearest 4.5 GHz (band 19) | 0.3358 | - | - | 1/V | 0.33 .. 0.40 at tt (project, R3-10) | schematic |
+| least Kv/f over the span of lock points | **0.2844** | **0.2535** | 0.3081 | 1/V | >= 0.288 (project, R3-2): missed at tt, ss | schematic |
+| greatest Kv/f over the span | 0.3818 | 0.3626 | 0.3737 | 1/V | <= 0.432 (project) | schematic |
+| least Kv/f over the whole window | **0.1736** | 0.2051 | **0.1547** | 1/V | >= 0.18 (project): missed at tt, ff | schematic |
+| supply current of bias, vreg, vco_vi and ring at vcal, band nearest 5.0 GHz (band 14 / 5 / 34) | 1440.1 | 1340.9 | 1705.8 | uA | none | schematic |
 
 The span of lock points is each band from its lower to its upper decision point, +- 7.8 MHz; "-" is a figure the
 bench does not make at that corner.
@@ -365,18 +377,18 @@ each N's lock point of the chosen codes (N = 16 to 20), and over the whole span 
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| bandwidth, least over N = 16 .. 20 | 9.461 | 7.927 | 10.59 | MHz | >= 7 (spec) | model |
-| bandwidth, greatest | 10.46 | 10.19 | 11.33 | MHz | <= 13 (spec) | model |
-| phase margin, least | 60.25 | 59.01 | 58.61 | deg | >= 50 (spec) | model |
-| bandwidth over the span, least / greatest | 8.92 / 10.94 | 7.248 / 10.8 | 10.26 / 11.5 | MHz | 7 .. 13 (project, R3-2) | model |
-| phase margin over the span, least | 59.85 | 58.08 | 58.59 | deg | >= 50 (project) | model |
-| Icp R1 Kv/f over the span, least | 0.2312 | **0.1901** | 0.259 | | >= 0.2067 (project, R3-2): missed at ss | model |
-| Icp R1 Kv/f over the span, greatest | 0.2878 | 0.2928 | 0.2934 | | <= 0.3100 (project) | model |
-| closed-loop -3 dB bandwidth, least / greatest (1) | 15.784 / 17.948 | 13.147 / 18.001 | 17.556 / 19.100 | MHz | none | model |
+| bandwidth, least over N = 16 .. 20 | 8.564 | 8.062 | 9.881 | MHz | >= 7 (spec) | model |
+| bandwidth, greatest | 10.41 | 10.51 | 10.91 | MHz | <= 13 (spec) | model |
+| phase margin, least | 60.29 | 58.52 | 58.56 | deg | >= 50 (spec) | model |
+| bandwidth over the span, least / greatest | 8.297 / 11.28 | 7.289 / 11.22 | 9.31 / 11.53 | MHz | 7 .. 13 (project, R3-2) | model |
+| phase margin over the span, least | 59.53 | 57.41 | 58.38 | deg | >= 50 (project) | model |
+| Icp R1 Kv/f over the span, least | 0.2138 | **0.1912** | 0.2327 | | >= 0.2067 (project, R3-2): missed at ss | model |
+| Icp R1 Kv/f over the span, greatest | 0.2976 | 0.3055 | 0.2942 | | <= 0.3100 (project) | model |
+| closed-loop -3 dB bandwidth, least / greatest (1) | 13.940 / 17.821 | 13.429 / 18.700 | 16.140 / 18.210 | MHz | none | model |
 
 (1) |L/(1 + L)| = 1/sqrt(2) at the same lock points, from the model's log, not a row: bench model's run of the loop
 model (its log `sbmodel.log` in the run folder spec/model/CORNER/, one line "lock point N ... closed-loop -3 dB ...
-MHz" a lock point) in the CI run of 2026-12-21 01:16. Least / greatest at N = 19 / 17 (tt), 20 / 17 (ss), 18 / 19
+MHz" a lock point) in the CI run of 2026-12-22 05:36. Least / greatest at N = 17 / 20 (tt), 16 / 19 (ss), 17 / 18
 (ff).
 
 ### 6.4 Calibration, lock and relock times (bench model)
@@ -385,10 +397,10 @@ Worst over N = 16 to 20 and the oscillator's start phases, k = 16, from cold (ev
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| lock time, calibration included | 774 | 898 | 750 | ns | <= 1500 (spec) | model |
-| relock time after a 1 us reference loss | 332 | 342 | 304 | ns | <= 600 (spec) | model |
+| lock time, calibration included | 802 | 850 | 758 | ns | <= 1500 (spec) | model |
+| relock time after a 1 us reference loss | 332 | 340 | 308 | ns | <= 600 (spec) | model |
 | calibration time, k = 16 | 444 | 444 | 444 | ns | <= 444 (spec) | model |
-| chosen code's error beyond the nearest code's | 0 | 0 | 0 | MHz | <= 15.6 (spec) | model |
+| chosen code's error beyond the nearest code's | 0 | 2.794 | 0 | MHz | <= 15.6 (spec) | model |
 | code chosen on transistors, N = 20, k = 2 (bench cal, `make cal-CORNER`, 2026-12-20) | 19 | 7 | 43 | | the model's code (project) | schematic, logic cosimulated |
 
 Lock time is the later of the lock flag's last rise and the moment after which every fb edge stays within 20 ps
@@ -408,72 +420,62 @@ started in lock from 0 V. Every run (a) takes gear at a 5 ps largest step, chose
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
 | locked (both runs) | 1 | 1 | 1 | | 1 (spec) | schematic, runs (a) and (b) |
-| static phase error, untrimmed (worst of three seed runs, seed 16 at each corner; CI run of 2026-12-21 16:18) | 2.467 | 2.821 | 1.697 | ps | <= 15 (spec) | schematic, run (a), seed runs |
-| largest drift of a seed run (its last two 10-period means) | 0.023 | 0.016 | 0.027 | ps | < 0.2 to count as settled | schematic, run (a), seed runs |
-| settled error of the step run, no mismatch | -0.805 | -1.022 | -0.292 | ps | | schematic, run (a), step run |
-| reference spur (worst of the four runs) | -79.37 | -79.04 | -79.83 | dBc | <= -32 (spec; stretch -35) | schematic, run (a) |
-| model agreement on the step response, from the same initial deviation (CI run of 2026-12-21 16:18) | 2.00 | 1.93 | 4.49 | % | <= 20 (spec) | step run against the model |
-| time to 50% / 10% of the initial deviation, model against the step run, in % of the shorter time (CI run of 2026-12-21 16:18) | 4.06 / 3.11 | 2.46 / 0.98 | 7.91 / 9.77 | % | <= 20 (project, R4-3, R5-1) | step run against the model |
-| open-loop crossing: the model's at the step run's lock point / the transistor loop's (the model's x t50_model / t50_tran) (CI run of 2026-12-21 16:18) | 9.472 / 9.102 | 7.635 / 7.452 | 10.773 / 9.983 | MHz | 7 .. 13 (project, R5-1: the second) | step run and the model |
-| power at 5 GHz | 1.246 | see 6.9 | see 6.9 | mW | <= 20 at tt (spec) | schematic, run (b) |
+| static phase error, untrimmed (worst of three seed runs, seed 4 at each corner) | 1.896 | 3.131 | 1.044 | ps | <= 15 (spec) | schematic, run (a), seed runs |
+| largest drift of a seed run (its last two 10-period means) | 0.078 | 0.093 | 0.120 | ps | < 0.2 to count as settled | schematic, run (a), seed runs |
+| settled error of the step run, no mismatch (its drift 0.028 / 0.121 / 0.001 ps) | -0.947 | -1.772 | -0.275 | ps | | schematic, run (a), step run |
+| reference spur (worst of the four runs) | -79.77 | -78.56 | -80.24 | dBc | <= -32 (spec; stretch -35) | schematic, run (a) |
+| model agreement on the step response, from the same initial deviation | 2.23 | 1.71 | 4.97 | % | <= 20 (spec) | step run against the model |
+| time to 50% / 10% of the initial deviation, model against the step run, in % of the shorter time | 4.60 / 3.10 | 2.84 / 1.33 | 8.46 / 9.84 | % | <= 20 (project, R4-3, R5-1) | step run against the model |
+| open-loop crossing: the model's at the step run's lock point / the transistor loop's (the model's x t50_model / t50_tran) | 10.246 / 9.795 | 8.917 / 8.671 | 10.026 / 9.244 | MHz | 7 .. 13 (project, R5-1: the second) | step run and the model |
+| power at 5 GHz | 1.062 | 0.895 | 1.396 | mW | <= 20 at tt (spec; the row at tt only) | schematic, run (b) |
 
 ### 6.6 Random jitter (bench model, an estimate)
 
-Integrated from 10 kHz to 100 MHz at N = 20, 5.0 GHz; the method is in section 11.
+Integrated from 10 kHz to 100 MHz at N = 20, 5.0 GHz; the method is in section 11. With the ring on vreg (issue
+13), jitter holds vreg's own noise (its amplifier, pass device and divider, and the bias's vref), reaching the clock
+through the ring's supply sensitivity K_s; the **supply line** is apart from it: the rms jitter for 1 mV rms of white
+vdd noise from 10 kHz to 100 MHz, through vreg's rejection vreg / vdd and K_s (with the small direct path K_d that
+passes vreg by), shaped by the loop. It scales with the supply's noise. Bench model runs the jitter budget at ss
+only, the rows' corner: ss is the CI run of 2026-12-22 05:36. tt and ff are not made by that run: they are bench
+model's budget with vreg's first cut (50 nV/rtHz at 1 MHz, before the error amplifier's tripled current), `make
+jitter-budget`, 2026-12-21 20:56 and 21:02, commit 57dac5c (`doc/jitter.md`).
 
-| figure | tt | ss | ff | unit | limit | from |
+| figure | tt (vreg's first cut) | ss | ff (vreg's first cut) | unit | limit | from |
 |---|---|---|---|---|---|---|
-| jitter, rms | 1.823 | 2.497 | 1.382 | ps | <= 4 at ss (spec; stretch 3) | model (ISF and .noise) |
+| jitter, rms (vreg's own noise in it) | 8.556 | 3.92 | 6.859 | ps | <= 4 at ss (spec): met; stretch 3: missed | model (ISF and .noise) |
+| of it: ring devices, through the ISF | 1.788 | 2.239 | 1.341 | ps | | model |
+| of it: vreg's own noise | 8.270 | 2.830 | 6.646 | ps | | model |
+| of it: vco_vi | 1.141 | 1.359 | 0.956 | ps | | model |
+| of it: charge pump (an overestimate) | 0.416 | 0.546 | 0.292 | ps | | model |
+| of it: R1 | 0.334 | 0.424 | 0.270 | ps | | model |
+| of it: bias | 0.162 | 0.126 | 0.061 | ps | | model |
+| total L(1 MHz) / L(10 MHz) | | -96.9 / -94.4 | | dBc/Hz | | model |
+| supply line, per mV rms of white vdd noise (not in the jitter) | 0.430 | 1.102 | 0.262 | ps per mV rms | <= 1.5 at ss (project): met | model (K_s, vreg / vdd, K_d) |
+| K_s = df / dvreg at the N = 20 lock point, over f | 2.746 | 2.162 | 3.022 | /V | | supply run |
+| K_d, vdd to f with vreg held, over f | | 0.0243 | | /V | | supply run |
+| vreg / vdd at 1, 10, 30, 100 MHz, the ring's load | -34.8, -34.8, -34.7, -34.4 | -24.86, -25.10, -26.81, -32.43 | -39.4, -39.4, -39.4, -39.0 | dB | | ac |
+| vreg's output noise at 1 MHz (its own devices; bias's vref 0.09) | 39.2 | 19.89 | 30.5 | nV/rtHz | | .noise |
 
-ss: the CI run of 2026-12-21 16:18, where bench model runs the jitter budget at ss only (the rows' corner; by
-source there: ring 1.992, vco_vi 1.333, pump 0.519, R1 0.425, bias 0.207 ps; 2.511 at 09:09 with the pump before
-R5-4); tt: `make jitter-budget CORNER=tt`, 2026-12-21 07:54, and ff: bench model of 2026-12-20 20:01, both with the
-pump before R5-4.
-
-The budget by source, from bench model's own runs (signoff sim, 2026-12-20: tt and ss from 19:50, ff from 20:01;
-`doc/jitter.md`), whose totals are 1.825 / 2.517 / 1.384 ps:
-
-| source, ps rms | tt | ss | ff |
-|---|---|---|---|
-| ring devices, through the ISF | 1.311 | 2.002 | 0.898 |
-| vco_vi | 1.173 | 1.324 | 0.965 |
-| charge pump (an overestimate) | 0.310 | 0.611 | 0.297 |
-| R1 | 0.365 | 0.422 | 0.294 |
-| bias | 0.078 | 0.146 | 0.060 |
-| total L(1 MHz) / L(10 MHz), dBc/Hz | -105.2 / -101.3 | -100.0 / -98.6 | -110.3 / -103.5 |
-
-**With the ring on vreg (issue 13).** jitter now holds vreg's own noise (its amplifier, pass device and divider,
-and the bias's vref), through the ring's supply sensitivity K_s; the **supply line** is apart from it: the rms
-jitter for 1 mV rms of white vdd noise from 10 kHz to 100 MHz, through vreg's rejection vreg / vdd and K_s (with
-the small direct path K_d that passes vreg by), shaped by the loop. It scales with the supply's noise. Bench model
-on this branch with the work of issue 13 merged (ss: `signoff sim ... model --corner ss`, 2026-12-21 20:42, commit
-d119515; tt and ff: `make jitter-budget`, 20:56 and 21:02, commit 57dac5c, the same circuits; `doc/jitter.md`):
-
-| figure | tt | ss | ff | unit | limit | from |
-|---|---|---|---|---|---|---|
-| jitter, rms (vreg's own noise in it) | 8.556 | **8.309** | 6.859 | ps | <= 4 at ss (spec; stretch 3): **missed** | model (ISF and .noise) |
-| of it: vreg's own noise | 8.270 | 7.846 | 6.646 | ps | | model |
-| of it: ring, vco_vi, pump, R1, bias | 1.788, 1.141, 0.416, 0.334, 0.162 | 2.186, 1.463, 0.556, 0.456, 0.216 | 1.341, 0.956, 0.292, 0.270, 0.061 | ps | | model |
-| supply line, per mV rms of white vdd noise (not in the jitter) | 0.430 | **1.173** | 0.262 | ps per mV rms | <= 1.5 at ss (project): met | model (K_s, vreg / vdd, K_d) |
-| K_s = df / dvreg at the N = 20 lock point | 2.746 | 2.193 | 3.022 | /V of f | | supply run |
-| vreg / vdd at 1, 10, 30, 100 MHz, the ring's load | -34.8, -34.8, -34.7, -34.4 | -23.7, -23.9, -25.6, -31.6 | -39.4, -39.4, -39.4, -39.0 | dB | | ac |
-| vreg's output noise at 1 MHz | 39.2 | 51.3 | 30.5 | nV/rtHz | | .noise |
-
-vreg's own noise, 31 to 51 nV/rtHz on the ring's supply at 1 MHz, is 89 to 94 % of the variance (doc/failures.md,
-Jitter); with vreg's first cut (model@ss 19:29) the jitter was 3.358 ps and the supply line 8.921 ps per mV rms.
+At ss vreg's own noise is 52.1 % of the variance and the ring's devices 32.6 % (bench model's `sbmodel_jitter.log`,
+CI run of 2026-12-22 05:36); with vreg's first cut vreg's noise was 89 to 94 % of it and the jitter 8.2 to 8.6 ps
+(`doc/failures.md`, Regulator). With the ring on vdd the jitter was 1.823 / 2.497 / 1.382 ps at tt / ss / ff (ss:
+CI run of 2026-12-21 16:18; tt: `make jitter-budget CORNER=tt`, 2026-12-21 07:54; ff: bench model of 2026-12-20
+20:01), of it at ss ring 1.992, vco_vi 1.333, pump 0.519, R1 0.425, bias 0.207 ps.
 
 ### 6.7 Phases and duty (benches ring and duty)
 
-Bench ring: the ring with vco_vi and the bias at the code and vctrl of 5.0 GHz, each phase loaded by four lanes'
-2 fF, seeds 1 to 16, mean +- 3 sigma, untrimmed. Bench duty: the ring near 5 GHz at vcal, without mismatch.
+Bench ring: the ring with vco_vi, vreg and the bias at the code and vctrl of 5.0 GHz, each phase loaded by four
+lanes' 2 fF, seeds 1 to 16, mean +- 3 sigma, untrimmed. Bench duty: the ring near 5 GHz at vcal, without mismatch.
+Each phase buffer is a first stage on vreg and an output stage on vdd with a latch (`spice/phase_buf.sp`).
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| phase spacing error, 3 sigma | 1.48 | 1.806 | 1.325 | ps | <= 2.5 (spec) | schematic |
-| duty, lowest / highest, 3 sigma | 49.297 / 50.995 | 49.003 / 50.939 | 49.397 / 50.969 | % | 47 .. 53 (spec) | schematic |
-| phase spacing error, doubled wires | 1.523 | 1.888 | 1.355 | ps | <= 2.5 (spec) | schematic |
-| duty, doubled wires | 49.303 / 51.037 | 49.014 / 51.033 | 49.399 / 50.978 | % | 47 .. 53 (spec) | schematic |
-| duty without mismatch, lowest / highest (the ring on vreg: bench duty, signoff sim, 2026-12-21 21:11; on vdd 50.13 / 49.94 / 50.18) | **51.233 / 51.233** | 49.77 / 49.771 | **51.57 / 51.57** | % | 49 .. 51 (project, R3-4): missed at tt, ff | schematic |
+| phase spacing error, 3 sigma | 1.675 | 1.758 | 1.593 | ps | <= 2.5 (spec) | schematic |
+| duty, lowest / highest, 3 sigma | 48.8 / 52.386 | 47.644 / 52.066 | 49.233 / 52.105 | % | 47 .. 53 (spec) | schematic |
+| phase spacing error, doubled wires | 1.725 | 1.832 | 1.621 | ps | <= 2.5 (spec) | schematic |
+| duty, doubled wires | 48.729 / 52.403 | 47.514 / 52.079 | 49.214 / 52.121 | % | 47 .. 53 (spec) | schematic |
+| duty without mismatch, lowest / highest (bench duty; on vdd 50.13 / 49.94 / 50.18) | 50.848 / 50.848 | 50.301 / 50.303 | 50.786 / 50.786 | % | 49 .. 51 (project, R3-4) | schematic |
+| the ring's start: cases that oscillate, of 12 / least swing of ck0, share of vdd | 12 / 1.008 | 12 / 1.000 | 12 / 1.013 | | 12 / >= 0.8 (project) | schematic, bench ring_start |
 
 ### 6.8 Charge pump and phase detector (benches cp, pfd_cp_mm, pfd_cp, pfd)
 
@@ -481,25 +483,25 @@ Icp at isel 01 follows vdd / R_b by design, so Icp R1 is the held figure at ss a
 the servo's integrator 10 pF (R5-4; ideal capacitors, 617 to 936 um2 for the pump's 29 pF at the density measured
 from the models, `doc/pump.md`). Bench cp_pulse drives the pump with seeded trains of widths 40 ps to 1.2 ns at isel
 00 and 11 and writes each pulse's charge against its width and the width before it (pulse_charge.csv in its run
-folder) for the fractional mode's model. Figures: the CI run of 2026-12-21 16:18. The bias's and the filter's
+folder) for the fractional mode's model. Figures: the CI run of 2026-12-22 05:36. The bias's and the filter's
 block figures are in `doc/pump.md`.
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| Icp at isel 01, vctrl = vdd / 2 | 50.7911 | - | - | uA | 45 .. 55 at tt (project) | schematic |
-| Icp R1 | 0.700917 | 0.693801 | 0.731402 | V | 0.562 .. 0.843 (project, DR5) | schematic |
-| Icp spread over the window, +- | 0.306878 | 0.679062 | 0.312706 | % | <= 2 (project, R3-10) | schematic |
-| up / dn mismatch over the window, worst isel | 0.0869473 | 0.25697 | 0.119132 | % | <= 5 (project) | schematic |
-| leakage into vctrl, cp_en low | 0.0518412 | 0.299674 | 0.101863 | nA | <= 5 (project) | schematic |
-| servo offset, dummy - vctrl, mm = 0, over the window | 1.29848 | 2.36091 | 1.08078 | mV | <= 10 (project) | schematic |
-| servo offset, abs(mean) + 3 sigma, 16 seeds | 5.70344 | 5.59227 | 5.58811 | mV | <= 10 (project, R5-3) | schematic |
-| dummy node's largest swing from vctrl, pulse trains 40 ps .. 1.2 ns at isel 11 | 10.596 | 10.0211 | 13.4872 | mV | <= 20 (project, R5-4) | schematic, bench cp_pulse |
-| a pulse's charge against the width before it, worst isel | 0.108346 | 0.0573173 | 0.249399 | % | <= 1 (project, R5-4) | schematic, bench cp_pulse |
-| servo's phase margin, worst isel | 73.255 | 70.056 | 76.068 | deg | >= 60 (project, R5-4) | schematic, bench cp_pulse |
-| pump power at isel 01, locked at 250 MHz | 61.1 | 52.631 | 78.3552 | uW | <= 150 (project) | schematic |
-| sigma((Iup - Idn) / Icp), 16 seeds | 0.0965363 | 0.117101 | 0.0845673 | % | <= 4.2 (project, R3-11) | schematic |
-| pfd and pump offset, abs(mean) + 3 sigma, 16 seeds | 3.48132 | 5.16883 | 2.2539 | ps | <= 10 (project, R3-3) | schematic |
-| pfd and pump offset without mismatch | 0.419868 | 1.14537 | 0.0722467 | ps | <= 5 (project) | schematic |
+| Icp at isel 01, vctrl = vdd / 2 | 50.7946 | - | - | uA | 45 .. 55 at tt (project) | schematic |
+| Icp R1, as bench cp reckons it (R1 13.8 kohm x rscale, the filter before the move; with spice/lpf.sp's 15.6 kohm the same Icp gives 0.792 / 0.785 / 0.827 V, arithmetic, not a row) | 0.700965 | 0.694046 | 0.731426 | V | 0.562 .. 0.843 (project, DR5) | schematic |
+| Icp spread over the window, +- | 0.311989 | 0.656967 | 0.327372 | % | <= 2 (project, R3-10) | schematic |
+| up / dn mismatch over the window, worst isel | 0.0933969 | 0.282009 | 0.111772 | % | <= 5 (project) | schematic |
+| leakage into vctrl, cp_en low | 0.0516139 | 0.299932 | 0.102318 | nA | <= 5 (project) | schematic |
+| servo offset, dummy - vctrl, mm = 0, over the window | 1.35765 | 2.56731 | 1.12576 | mV | <= 10 (project) | schematic |
+| servo offset, abs(mean) + 3 sigma, 16 seeds | 6.51417 | 6.60766 | 6.44355 | mV | <= 10 (project, R5-3) | schematic |
+| dummy node's largest swing from vctrl, pulse trains 40 ps .. 1.2 ns at isel 11 | 10.6893 | 10.2126 | 13.7047 | mV | <= 20 (project, R5-4) | schematic, bench cp_pulse |
+| a pulse's charge against the width before it, worst isel | 0.0937408 | 0.05367 | 0.240044 | % | <= 1 (project, R5-4) | schematic, bench cp_pulse |
+| servo's phase margin, worst isel | 72.667 | 69.409 | 75.528 | deg | >= 60 (project, R5-4) | schematic, bench cp_pulse |
+| pump power at isel 01, locked at 250 MHz | 60.2851 | 51.7501 | 77.4055 | uW | <= 150 (project) | schematic |
+| sigma((Iup - Idn) / Icp), 16 seeds | 0.120011 | 0.141385 | 0.11658 | % | <= 4.2 (project, R3-11) | schematic |
+| pfd and pump offset, abs(mean) + 3 sigma, 16 seeds | 3.83172 | 5.23975 | 2.69424 | ps | <= 10 (project, R3-3) | schematic |
+| pfd and pump offset without mismatch | 0.434446 | 1.17543 | 0.0628258 | ps | <= 5 (project) | schematic |
 | pfd reset pulse, up / dn | 42.34 / 42.273 | 55.6 / 55.503 | 33.198 / 33.153 | ps | 30 .. 60 (project) | schematic |
 | pfd t_ld (ref to the sampling edge of upl) | 97.324 | 123.876 | 79.56 | ps | 70 .. 130 (project) | schematic |
 | pfd path match, ref -> up against fb -> dn | 0.066 | 0.087 | 0.06 | ps | <= 2 (project) | schematic |
@@ -508,7 +510,7 @@ block figures are in `doc/pump.md`.
 
 | figure | tt | ss | ff | unit | limit | from (run) |
 |---|---|---|---|---|---|---|
-| whole saved_band at 5 GHz, N = 20 | 1.239 | 0.924 | 1.762 | mW | <= 20 at tt (spec) | schematic, loop run (b): tt and ff in the CI run of 2026-12-21 01:16 (bench loop's log at each corner); ss by hand through the header and netlist of the CI run of 2026-12-20 17:30 (commit 46c26ff, the same spice/ as ccc9e08), 1 ps steps (`doc/failures.md`, Loop), 0.927 mW in the CI run of 2026-12-21 01:16 at 3 ps steps; only tt has a row |
+| whole saved_band at 5 GHz, N = 20 | 1.062 | 0.895 | 1.396 | mW | <= 20 at tt (spec) | schematic, loop run (b), the ring on vreg: CI run of 2026-12-22 05:36 (row power at tt; ss and ff from bench loop's `command.log` at each corner); on vdd 1.239 / 0.924 / 1.762 mW (CI run of 2026-12-21 01:16 and, at ss, by hand at 1 ps steps) |
 
 Power by block: section 9.
 
@@ -528,7 +530,9 @@ its rows are given at tt.
 | derate | 0.95 early, 1.05 late, cells and nets; hold repair margin 20 ps |
 | floorplan | core utilisation 30 %, aspect 1, core margin 2 um, placement density 0.45; routing M2 to M7 (clocks M4 to M7) |
 
-Figures of bench flow in the CI run of 2026-12-21 01:16 (`signoff run`, run folder spec/flow/tt):
+Figures of bench flow in the CI run of 2026-12-22 05:36 (run folder spec/flow/tt): cells, area, the violations
+and every slack, the same as in the CI run of 2026-12-21 01:16; the die, the routed wire and detailed routing's
+passes are that earlier run's (not read from the later one):
 
 | figure | value | limit |
 |---|---|---|
@@ -543,7 +547,7 @@ Figures of bench flow in the CI run of 2026-12-21 01:16 (`signoff run`, run fold
 | setup slack, worst | 0.4097 ns | flow_setup_slack: at least 0 (spec): met |
 | hold slack, slow / fast / the flow's final report | 0.0295 / 0.0199 / 0.0189 ns | |
 | hold slack, worst | 0.0189 ns | flow_hold_slack: at least 0 (spec): met |
-| bench's wall | 20.6 minutes (the flow's own count 20.46), detailed routing 10:10 of it (13:38 of CPU) | 8 minutes (architecture): missed, section 12 |
+| bench's wall | 27.35 minutes, the flow's own count (20.46 in the CI run of 2026-12-21 01:16, detailed routing 10:10 of it) | 8 minutes (architecture): missed, section 12 |
 
 - Worst setup path, both corners: dnl (280 ps after fb_clk at the port) into sb_refloss's dnl_f on fb_clk's
   falling edge, half a period (700 ps) of budget: 417.50 ps slow, 410.30 ps fast. The other groups at slow:
@@ -559,34 +563,34 @@ Figures of bench flow in the CI run of 2026-12-21 01:16 (`signoff run`, run fold
 Each plot is a committed PNG in `doc/plots/`, drawn by the script named from the run named.
 
 **Tuning curves at tt.** f against vctrl over the control window for every fourth code (1 to 61), the target
-range 4.0 to 5.0 GHz dashed. Bench osc at tt by tools/hand, 2026-12-20 (committed 15:39 UTC, before the CI run of
-20:16), `bench/plot_tuning.py`.
+range 4.0 to 5.0 GHz dashed. Bench osc at tt in the CI run of 2026-12-22 05:36 (the ring on vreg),
+`bench/plot_tuning.py`.
 
 ![tuning curves at tt](plots/tuning_tt.png)
 
 **Lock transient at tt.** fb - ref and vctrl after a 100 ps phase step at N = 20: the step run of bench loop's run
 (a) (transistor bias, pfd, cp and lpf with no mismatch; oscillator and divider fitted; gear at 5 ps) against the
 loop model from the same initial deviation, the +-20 ps lock window dashed. Bench loop at tt in the CI run of
-2026-12-21 16:18, `bench/plot_lock.py`.
+2026-12-22 05:36, `bench/plot_lock.py`.
 
 ![lock transient at tt](plots/lock_tt.png)
 
 **The model's cold start at tt.** f and the band code, vctrl with cal and lock, and fb - ref, from reset at N =
-20, k = 16, phase 0: the search's trials, the close, lock. Bench model at tt (parameters stamped
-2026-12-20 20:41, in the CI run of 20:16), `model/plot_coldstart.py` (`make model-plot`).
+20, k = 16, phase 0: the search's trials, the close, lock. Bench model at tt in the CI run of 2026-12-22 05:36
+(its parameter file; the model's run by hand from it), `model/plot_coldstart.py` (as `make model-plot`).
 
 ![the model's cold start at tt](plots/coldstart_tt.png)
 
 **Phase noise by source at ss.** L(f) of each source shaped by the loop (vreg's own noise among them), the total,
 the free-running ring and, dashed and not in the total, the supply line for 1 mV rms of white vdd noise through
-vreg; N = 20, 10 kHz to 100 MHz: an estimate from the ISF and .noise. Bench model at ss with the ring on vreg's
-redesign (signoff sim, 2026-12-21 20:42, parameters stamped 20:46), `model/plot_noise.py` (`make noise-plot`).
+vreg; N = 20, 10 kHz to 100 MHz: an estimate from the ISF and .noise. Bench model at ss in the CI run of
+2026-12-22 05:36 (parameters stamped 06:00), `model/plot_noise.py` (as `make noise-plot`).
 
 ![phase noise by source at ss](plots/phase_noise_ss.png)
 
 **The calibration's trials at tt, on transistors.** The count that the logic read at each of the six trials
 against the band table's 4 f(code) k / f_ref, target 4 N k = 160, N = 20, k = 2: code 19. Bench cal at tt
-(`make cal-tt`, run of 2026-12-20 from 20:37 UTC), `bench/cal/plot_cal.py`.
+(`make cal-tt`, run of 2026-12-20 from 20:37 UTC, the ring on vdd), `bench/cal/plot_cal.py`.
 
 ![the search's trials at tt](plots/cal_tt.png)
 
@@ -602,38 +606,57 @@ run's 6_final.gds).
 
 Row vco_supply (project, R3-5, R4-1): the greatest ratio of abs(df/f) for 10 mV of vdd to df/f for 10 mV of vctrl,
 over the span of lock points, at most 0.3 (bench osc_supply: bands 9, 23, 41 at vcal and vcal -+ 70 mV; vdd reaches
-the ring through vreg, and each vdd level is read 15 ns after its step, with vreg settled). Runs: signoff sim osc_supply, 2026-12-21, tt ended 20:48, ss 20:25, ff 21:09 (vreg's redesign).
+the ring through vreg, and each vdd level is read 15 ns after its step, with vreg settled). Run: bench osc_supply in
+the CI run of 2026-12-22 05:36, the ring, vco_vi, the tap buffers and the phase buffers' first stages on vreg.
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
-| df/f per 10 mV of vdd over df/f per 10 mV of vctrl | 0.272 | **0.729** | 0.152 | <= 0.3 | schematic, osc_supply |
-| greatest abs(df/f) for 10 mV of vdd | 0.0707 | 0.1908 | 0.0433 % | | schematic, osc_supply |
-| least df/f for 10 mV of vctrl | 0.2427 | 0.2424 | 0.2441 % | | schematic, osc_supply |
-| vreg's move for 10 mV of vdd, in the bench | 0.1776 | 0.6111 | 0.1051 mV | | schematic, osc_supply |
-| vreg's drift over a level read (settled) | 0.54 | 6.17 | 0.49 uV | | schematic, osc_supply |
+| df/f per 10 mV of vdd over df/f per 10 mV of vctrl | 0.199 | **0.667** | 0.107 | <= 0.3: missed at ss | schematic, osc_supply |
+| greatest abs(df/f) for 10 mV of vdd | 0.0537 | 0.1750 | 0.0310 % | | schematic, osc_supply |
+| least df/f for 10 mV of vctrl | 0.2455 | 0.2438 | 0.2437 % | | schematic, osc_supply |
+| vreg's move for 10 mV of vdd, in the bench | 0.1118 | 0.5308 | 0.0603 mV | | schematic, osc_supply |
+| vreg's drift over a level read (settled) | 0.23 | 4.06 | 0.18 uV | | schematic, osc_supply |
 
-On vdd (R3-5; CI run of 2026-12-21 01:16) the ratio was 5.381 / 6.486 / 4.266. The ring, It and the ring's bias
-diodes now run from vreg, so vdd reaches f by two paths: vreg's own move (the ring's f follows vreg at 2.1-2.8 /V,
-against 0.30-0.34 /V for vctrl) and vco_vi's tuning amplifier, whose output devices stay on vdd so that the window's
-top keeps its gain (about 0.05 of the ratio at tt: 0.0186 against 0.32 /V, osc_probe on an ideal vreg by hand).
-Where the row is missed, vreg's move for 10 mV of vdd is the larger part (`doc/failures.md`, Oscillator).
+On vdd (R3-5; CI run of 2026-12-21 01:16) the ratio was 5.381 / 6.486 / 4.266. The ring, its tuning current's
+devices, the tap buffers and the phase buffers' first stages now run from vreg, so vdd reaches f by two paths:
+vreg's own move, which the ring follows at K_s = 2.16 /V of f at ss (bench model's supply run, the same CI run)
+against 0.244 /V for vctrl in this bench, and the direct path through vco_vi's tuning amplifier, whose output
+devices and the phase buffers' output stages stay on vdd: K_d 0.024 /V at ss (the same run), about 0.05 of the
+ratio at tt (0.0186 against 0.32 /V, osc_probe on an ideal vreg by hand, 2026-12-21). At ss, vreg's move for 10 mV
+of vdd is the larger part.
+
+The attempts at ss with the ring on vreg (`doc/failures.md`, Regulator, "vco_supply with the ring on vreg: missed at
+ss after four attempts"):
+
+| attempt | vco_supply at ss | run | what it did |
+|---|---|---|---|
+| 1. vreg's redesign | 0.729 | osc_supply@ss, signoff sim, 2026-12-21 20:25 | |
+| 2. bias's core at eight times the fins and length | 0.669 | osc_supply@ss, signoff sim, 2026-12-22 01:15 | in the design; 0.667 in the CI run of 2026-12-22 05:36 |
+| 3. cascodes in bias's core and over vref's copy (branch h-vref, not landed) | 0.667 | osc_supply@ss on the branch, 2026-12-22 (bench bias and vreg 04:35-04:42) | vref's line at ss 0.554 -> 0.080 mV, bench vreg's line 0.661 -> 0.343 mV, every bias and vreg row met; but vreg's filter on vref (about 0.3 ms) holds vreg's reference still over the bench's 15 ns, so vref's line bears on slow drift, not on this row |
+| 4. vreg's driver diode Ndd reaching the pass gate through a PMOS cascode, with 1 pF at the pass gate for the loop's stability at ff (branch h-vreg, on 3, not landed) | 0.438 | osc_supply@ss, signoff sim, 2026-12-22 05:40-06:02 | vreg's own line with its reference held 0.551 -> 0.143 mV at ss, vreg's move 0.531 -> 0.317 mV; but the load-step ringing at ss 0 -> 22.5 % (tt 5.7 -> 20.0 %), rejection at 30 MHz 35.1 -> 27.9 dB, not run over mismatch seeds |
+
+Left: the error amplifier's tail current, which follows vdd (about 0.28 mV of vreg for 10 mV of vdd at ss; a
+current from bias would need a new port of vreg), and vreg's rejection at 10-30 MHz without the ringing.
 
 ## 9. Power by block
 
-The blocks measured alone and the whole at 5 GHz:
+The blocks measured alone and the whole at 5 GHz, the ring on vreg (CI run of 2026-12-22 05:36 unless named):
 
 | block | tt | ss | ff | unit | budget | from (run) |
 |---|---|---|---|---|---|---|
-| bias (its own supply and the three output currents at vdd) | 42.9657 | 38.2722 | 54.1216 | uW | < 60 (project) | bias, schematic (CI run) |
-| vreg's own, largest ring load (built and benched; not yet in the IP's supply path, so not in the total) | 98.7 | 94.5 | 124.6 | uW | <= 100 (project; missed at ff) | vreg, signoff sim 2026-12-21 21:34-21:35, doc/vreg.md |
-| cp at isel 01, locked at 250 MHz, its diodes' i_cp and i_amp included | 53.7177 | 44.8298 | 70.4885 | uW | < 150 (project) | cp, schematic (CI run) |
+| bias (its own supply and the three output currents at vdd) | 42.9718 | 38.2809 | 53.9899 | uW | < 60 (project) | bias, schematic |
+| vreg's own (amplifier, divider, bias of the pass device), at its larger ring load, 1.40 / 1.47 / 1.38 mA | 98.6993 | 92.3141 | **124.75** | uW | <= 100 (project): missed at ff | vreg, schematic |
+| bias, vreg, vco_vi and ring with its tap and phase buffers, at vcal, band nearest 5.0 GHz (supply current x vdd) | 1.008 | 0.892 | 1.254 | mW | none | osc, schematic (1440.1 / 1340.9 / 1705.8 uA) |
+| cp at isel 01, locked at 250 MHz, its diodes' i_cp and i_amp included | 60.2851 | 51.7501 | 77.4055 | uW | < 150 (project) | cp, schematic |
+| divider at 5 GHz, N = 20, over one fb period | 12.1745 | 11.6862 | 13.4922 | uW | none | div, schematic (printed, no row) |
 | phase_buf, each at 5 GHz | not measured | not measured | not measured | | < 120 uW (architecture) | |
-| divider at 5 GHz, N = 20 | not recorded | not recorded | not recorded | | | bench div prints div_power_uw; no row holds it |
-| ring with vco_vi, tap buffers, ripple, pfd, lpf | not measured | not measured | not measured | | | |
-| whole saved_band at 5 GHz | 1.239 mW | 0.924 mW | 1.762 mW | | 20 mW at tt (spec) | loop run (b), section 6.9 |
+| ripple, pfd, lpf | not measured | not measured | not measured | | | |
+| whole saved_band at 5 GHz | 1.062 mW | 0.895 mW | 1.396 mW | | 20 mW at tt (spec) | loop run (b), section 6.9 |
 
-Bias and pump together take under 0.1 mW of the 1.239 mW at tt (the bias's output currents count in both); the
-rest is the oscillator with its buffers and loads, the divider, the ripple and the pfd. Power-down: section 5.1.
+vreg's own power is 9.3 / 10.3 / 8.9 % of the whole at tt / ss / ff (its figure at the bench's larger load over loop
+run (b)'s whole; the ring's current that passes through vreg is counted with the ring). The oscillator with vreg,
+its buffers and loads takes most of the whole; bias and pump together take about 0.1 mW of the 1.062 mW at tt (the
+bias's output currents count in both), the divider 0.012 mW. Power-down: section 5.1.
 
 ## 10. The calibration's timing
 
@@ -657,7 +680,7 @@ By the formula, at f_ref = 250 MHz:
 | 16 (reset value) | 111 | 444 ns | 15.6 MHz (15.625) |
 | 31 (largest) | 201 | 804 ns | 8.06 MHz |
 
-The model's calibration_time row holds 444 ns at k = 16 at tt, ss and ff (CI run of 2026-12-21 01:16). A reference
+The model's calibration_time row holds 444 ns at k = 16 at tt, ss and ff (CI run of 2026-12-22 05:36). A reference
 stop lengthens a calibration: 1 + (b + 1)(k + 2) periods more for a voided window of bit b5 - b, 1 + 6(k + 2) for a
 whole search again, at most twice.
 
@@ -707,15 +730,15 @@ the pfd's delays, the divider's delay, the filter). Checks of the model against 
 
 | check | tt | ss | ff | run |
 |---|---|---|---|---|
-| step response, run (a)'s step run against the model from the same initial deviation | 2.00 % | 1.93 % | 4.49 % | loop, CI run of 2026-12-21 16:18 (row model_agreement, <= 20 %; times to 50% and 10% within 9.77 % of the shorter; the loop's own crossing 9.102 / 7.452 / 9.983 MHz, row loop_crossing 7 .. 13) |
+| step response, run (a)'s step run against the model from the same initial deviation | 2.23 % | 1.71 % | 4.97 % | loop, CI run of 2026-12-22 05:36 (row model_agreement, <= 20 %; times to 50% and 10% within 9.84 % of the shorter; the loop's own crossing 9.795 / 8.671 / 9.244 MHz, row loop_crossing 7 .. 13) |
 | calibration on transistors: code against the model's | 19 = 19 | 7 = 7 | 43 = 43 | bench cal, `make cal-CORNER`, 2026-12-20 |
-| Icp at vdd / 2, bench model's pump run against bench cp | 50.906 / 50.91 | 42.063 / 42.06 | 66.623 / 66.62 uA | by hand and cp, 2026-12-20 (`doc/failures.md`, Model bench) |
+| Icp at vdd / 2, bench model's pump run against bench cp | 50.795 / 50.795 | 41.911 / 41.911 | 66.252 / 66.252 uA | model and cp, CI run of 2026-12-22 05:36 |
 
 **No layout of the analog part.** Every block is simulated from its SPICE netlist, with no layout extracted. Each
 local net carries an ideal 0.15 fF x cscale wire load, and the ring, bank and loop-model benches run again with all
 wire loads doubled in its place (`doc/wires.md`). With doubled wires every ring, bank and loop margin met with
-single wires stays met; the smallest spare is the band headroom at ss, 35.6 MHz against 30 (CI run of 2026-12-21
-01:16). Outside the ring, the pfd's reset pulse and t_ld miss at ss with doubled wires (section 12). Resistors and
+single wires stays met; the smallest spare is the band headroom at ss, 31.7 MHz against 30 (CI run of 2026-12-22
+05:36, the ring on vreg). Outside the ring, the pfd's reset pulse and t_ld miss at ss with doubled wires (section 12). Resistors and
 capacitors are ideal, +-20 % over the corners.
 
 **Layout of the control logic.** sb_ctrl is placed and routed by the kit's stock OpenROAD flow and timed at the
@@ -731,35 +754,39 @@ the four crossings of the corners by `tools/crossings.py`, 2026-12-20 (`doc/cros
 
 | item | figure and reason |
 |---|---|
-| vco_supply (project) | 5.381 / 6.486 / 4.266 at tt / ss / ff against <= 1 (osc_supply, CI runs of 2026-12-21 01:16 and 16:18): the oscillator follows the supply 4.3 to 6.5 times as much as vctrl; section 8 |
-| vco_gain_span_low (project) | 0.2877 /V at ss against >= 0.288 (osc@ss, CI run of 2026-12-21 09:09, bench osc reading its levels settled; 0.2772 in the run of 01:16): Kv/f falls across the top of the window, where the ss bands reach |
-| span_gain_low (project) | 0.1897 at ss against >= 0.2067 (model@ss, CI run of 2026-12-21 16:18; 0.1902 at 09:09, the pump before R5-4), at code 6, vctrl near 0.420 V: the same gain slope. Bandwidth and margin over the span stay within their rows |
+| vco_supply (project) | 0.199 / **0.667** / 0.107 at tt / ss / ff against <= 0.3, missed at ss after four attempts with the ring on vreg (osc_supply, CI run of 2026-12-22 05:36): at ss vreg moves 0.53 mV for 10 mV of vdd and the ring follows vreg at 2.16 /V; the error amplifier's tail current follows vdd. On vdd it was 5.381 / 6.486 / 4.266; section 8 |
+| vco_gain_span_low (project) | **0.2844** / **0.2535** / 0.3081 /V at tt / ss / ff against >= 0.288, missed at tt and ss (osc, CI run of 2026-12-22 05:36; on vdd 0.2877 at ss): vreg at 0.57-0.59 V leaves the ring less current-limited, and Kv/f falls across the top of the window |
+| span_gain_low (project) | 0.2138 / **0.1912** / 0.2327 at tt / ss / ff against >= 0.2067, missed at ss (model, CI run of 2026-12-22 05:36; 0.1897 on vdd): the oscillator's gain slope, as row vco_gain_span_low. Bandwidth and margin over the span stay within their rows |
+| vco_gain_window_floor (project) | **0.1736** / 0.2051 / **0.1547** /V at tt / ss / ff against >= 0.18, missed at tt and ff (osc, CI run of 2026-12-22 05:36): at the window's top the ring on about 0.57 V is least current-limited; section 6.2 |
+| vreg_power (project) | 98.70 / 92.31 / **124.75** uW at tt / ss / ff against <= 100, missed at ff (vreg, CI run of 2026-12-22 05:36): the error amplifier at three times its current for the noise that the jitter row needs with the ring on vreg; its bias follows (vdd - vsg) / Rb, highest at ff; section 9 |
 | wire2x-pfd-reset | pfd reset pulse 71.80 / 71.70 ps (up / dn) at ss with doubled wires against 30 .. 60 ps (bench pfd's deck at ss, wirex 2, ngspice, 2026-12-20 19:49); 55.60 ps with single wires |
 | wire2x-pfd-t-ld | pfd t_ld 155.09 ps at ss with doubled wires against 70 .. 130 ps (same run); 123.88 ps with single wires |
 | crossing-bias-currents | i_amp 3.2 .. 9.0 uA (row 4 .. 7) and i_vco 6.3 .. 16.7 uA (row 8 .. 12.5) across the four crossings: the beta multiplier's current follows temperature and R |
-| crossing-bias-power | bias power 60.29 uW at fast devices hot (row 60) |
+| crossing-bias-power | bias power 61.82 uW at fast devices hot (row 60; signoff sim bias at ff with temp 125 C and vdd 0.665 V, 2026-12-21 20:28); 60.29 before vref's copy (issue 13) |
 | crossing-lpf-leakage | cal switches' off leakage 2.0 nA at fast devices hot (row 1 nA) |
 | crossing-div-slow-end | divider wrong at its slow end (1.3 GHz) at fast devices hot: 8 wrong periods |
 | crossing-osc-gain | Kv/f over the span 0.180 /V and the window's floor 0.103 /V with ss devices and R, C -20 %; 0.476 /V (row 0.432) slow-cold |
 | loop-seed-ranking | run (a)'s seed runs settle -0.75 to +0.02 ps from the mm deck's offsets (positive seeds 0.28-0.75 ps nearer zero), as the step run with no mismatch itself settles at -0.805 / -1.022 / -0.292 ps (loop, CI run of 2026-12-21 16:18): positive seeds take two of the three places; the next negative seed lies 0.72-1.41 ps inside seed 16, the reported one, at every corner; the loop's own offset not explained |
+| vreg-noise | vreg's own noise 15.01 / 19.39 / 14.62 nV/rtHz at 1 MHz and 10.79 / 16.87 / 7.75 at 10 MHz (tt / ss / ff; bench vreg, CI run of 2026-12-22 05:36) against a design target near 5: the error amplifier's pair and mirror times the divider's gain. It gives 2.83 ps of the jitter's 3.92 ps at ss (section 6.6), within the locked 4 ps |
+| vreg-line | vreg's move for 10 mV of vdd 1.1075 / 0.6607 / 0.8371 mV at its worse load (tt / ss / ff; bench vreg, CI run of 2026-12-22 05:36) against a design target of 0.2; no row. Row vco_supply is its consequence (section 8) |
 | cal-ci-cost | bench cal (rows cal_match, cal_count met at tt, ss, ff) takes 25:11 wall and 29.7 core-minutes at ss on an idle machine (signoff sim, 2026-12-20): a make target (`make cal-corners`), not a CI bench |
-| flow-time | bench flow takes 30.2 minutes wall and 24.35 core-minutes in the CI run of 2026-12-21 16:18 against the architecture's 8 minutes; detailed routing is most of it; the layout fault stops at pin placement (1.57 core-minutes); section 6.10 |
-| ci-budget | the whole CI takes 418.1 core-minutes and 65.5 minutes wall on this 8-core machine against 200 (CI run of 2026-12-21 16:18; 403.6 at 09:09 for the work before R5, 198.5 for that work on the review's machine); the specification's rows and faults alone take 297.8 of it (`doc/ci-budget.md`), set by ngspice's device evaluation; bench loop took 32.6 to 36.4 minutes a corner against 25 a bench; on a 2-core machine it would pass 120 minutes |
+| flow-time | bench flow takes 27.1 minutes wall and 21.05 core-minutes in the CI run of 2026-12-21 21:39 (30.2 and 24.35 at 16:18) against the architecture's 8 minutes; detailed routing is most of it; the layout fault stops at pin placement (1.24 core-minutes); section 6.10 |
+| ci-budget | the whole CI takes 498.2 core-minutes and 84.6 minutes wall on this 8-core machine against 200 (CI run of 2026-12-22 05:36, the first with the ring on vreg, the CI run of 04:01 sharing the machine for its first 9 minutes; 350.9 and 54.2 minutes in the CI run of 2026-12-21 21:39, the ring on vdd; 198.5 for the work before R5 on the review's machine); set by ngspice's device evaluation, bench loop the largest part (`doc/ci-budget.md`); on a 2-core machine it would pass 120 minutes |
 
 Other limitations: pre-layout on predictive models and jitter an estimate (section 11); the transistor loop
-judged by two runs (section 6.5); power measured for the whole and for bias and pump only (section 9); the
+judged by two runs (section 6.5); power measured for the whole and for bias, vreg, the oscillator group, the pump and the divider, not for the phase buffers, ripple, pfd and lpf (section 9); the
 closed-loop -3 dB bandwidth from the model only (section 6.3); the loop model's pump has no dummy node, so the servo's recovery after long acquisition pulses (15 pF, Rz Cvbn 75 ns) is not in the model's lock times (not measured); fractional-N operation (a MASH 1-1-1 modulator) is later work.
 
 ## 13. Planted faults
 
 Four slips a designer could make, each a patch that signoff plants in a copy of the project; each must turn a row
 that passes on the clean project into a failure, caught by signoff rerunning that row on the copy (`doc/faults.md`;
-the layout fault in `doc/flow.md`, Layout fault). None is a switch in the product. In the CI run of 2026-12-21
-16:18 (its faults check: 4 of 4 caught, 822 s):
+the layout fault in `doc/flow.md`, Layout fault). None is a switch in the product. In the CI run of 2026-12-22
+05:36 (its faults check: 4 of 4 caught, 857 s):
 
-| fault | slip | caught by | CI run of 2026-12-21 16:18 |
+| fault | slip | caught by | CI run of 2026-12-22 05:36 |
 |---|---|---|---|
 | logic_late_upl_only | sb_lockdet's lock window sees up only (DR1's slip) | row logic_bench, bench logic | caught: 8 failed cases (at most 0) at tt |
 | pfd_no_reset_delay | the pfd's reset delay left out | row pfd_reset_up, bench pfd | caught: 22.621 ps (30 .. 60) at ff; 22.621 to 41.223 ps over tt, ss, ff, 2 of 3 outside |
-| cp_mirror_x2 | the pump's up sources at twice their fins | row bandwidth_high, bench model rerun on the copy at tt, ss, ff | caught: bw_max_mhz 18.34 to 21.32 MHz against at most 13, 3 of 3 outside |
+| cp_mirror_x2 | the pump's up sources at twice their fins | row bandwidth_high, bench model rerun on the copy at tt, ss, ff | caught: bw_max_mhz 18.98 to 20.61 MHz against at most 13, 3 of 3 outside |
 | flow_pin_spacing | the pin placer's spacing in um where tracks were meant | row flow_complete, bench flow | caught: the flow stops at pin placement, flow_complete 0 (at least 1) at tt |

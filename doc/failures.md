@@ -1230,29 +1230,73 @@ Hand runs with tools/hand on 2026-12-21 unless a bench is named; the figures are
   with the dummy replaced by a capacitor both decks solved; with the old bias or the old phase buffer the ring's
   solved. Fix: no dummy in vreg (the start is then 0.010 / 0.064 / 0.018 mV off at 60 ns, bench vreg, 2026-12-22
   00:28), and bench ring's kick sets nodesets for the other ring nodes at the levels the held r0 and r4 drive
-  them to (seed 14 at ff solved with them, by hand).
-- **The phase buffer's latch draws 0.6-1.5 mA just after power-down (not fixed).** Runs: bench osc_supply at ss
-  and tt (signoff sim, 2026-12-22 01:15-01:19): vco_pd_current 629.4 / 958.0 uA (row 10); the CI run of 01:52
-  (clean clone of e981e9c) with the footer below: 629.36 uA at ss and up to 1462.1 at ff. Cause, read by hand (a
-  transient at ss from pd = 1 with vreg at 0.58 V, the current over 2-3 ns, 03:05): after pd the keepers pull both
-  outputs of every ring stage low while vreg discharges (about 300 ns), so both first stages of a pair sit high,
-  both outputs are pulled low, and the latch's pull-ups fight the output pull-downs: 628 uA with the latch, 13.4
-  uA with its pull-ups removed. An operating point with vreg already at vss (both outputs high) drew 0.11 / 4.49 /
-  0.006 uA once the latch's pull-downs ran through a footer on vreg (8 fins, kept), so the footer mends only that
-  state. 13.4 uA is also over the row: the 17-fin output pull-up with its gate at vreg (vsg 0.09 V at ss) leaks
-  where the 10-fin one read 9.48 uA. Open (analysis, not run): the output stage's inputs must rest low in
-  power-down, so that each output's pull-up is wholly on and its pull-down off: the ring's keepers pulling the
-  stage outputs up to vreg (a PMOS whose gate is vtn, at vss in power-down) rather than down, and the latch's
-  footer gated by vtn rather than vreg, so that the latch's pull-downs are off while both outputs rest high;
-  complementary keepers alone (outp low, outn high) would end the latch's fight but leave half the outputs'
-  pull-ups leaking. With the footer the duty without mismatch is 50.29 / 50.85 / 50.79 % (bench
-  duty, 01:19), and bench ring reads 47.62-52.05 % at ss and 49.23-52.11 % at ff (doubled wires 47.49-52.07 and
-  49.22-52.12), spacing 1.77 and 1.59 ps (01:27-01:39).
-- **Bench ring at tt with doubled wires: seed 5 stopped at 0.13 ns (not fixed).** Run: the CI run of 2026-12-22
-  01:52 ('timestep too small' at a bank node, xr.xk6.p2). Cause: the nodesets on the ring nodes r1-r3, r5-r7 that
-  the kick gained for seed 14 at ff: seed 5's deck from that run ran to its end without them and stopped with them
-  (and with a 2 ps largest step), by hand at 03:04. Open: a start that solves seed 14 at ff without them (a
-  nodeset on bias's core nodes, or on vreg and the pass gate, each solved seed 14 by hand).
+  them to (seed 14 at ff solved with them, by hand); those nodesets were later replaced (below, seed 5).
+- **The phase buffer's latch drew 0.6-1.5 mA just after power-down.** Runs: bench osc_supply at ss and tt (signoff
+  sim, 2026-12-22 01:15-01:19): vco_pd_current 629.4 / 958.0 uA (row 10); the CI run of 01:52 (clean clone of
+  e981e9c) with a footer on vreg under the latch's pull-downs: 629.36 uA at ss and up to 1462.1 at ff. Cause, read
+  by hand (a transient at ss from pd = 1 with vreg at 0.58 V, the current over 2-3 ns, 03:05): after pd the keepers
+  pulled both outputs of every ring stage low while vreg discharges (about 300 ns), so both first stages of a pair
+  sat high, both outputs were pulled low, and the latch's pull-ups fought the output pull-downs: 628 uA with the
+  latch, 13.4 uA with its pull-ups removed (the 17-fin output pull-up with its gate at vreg, vsg 0.09 V at ss,
+  leaking into its pull-down). The footer on vreg mended only the state with vreg already at vss. Fix: the stopped
+  ring rests high instead of low, so that every driver's input is low, its pull-up wholly on and its pull-down off:
+  vco_stage's keepers became PMOS from vreg to each output (2 fins, l = 42n), gated by pdb, vco_vi's pd inverter at
+  vreg's level, now a port of vco_vi, ring, vco_stage and phase_buf; the latch's footer is gated by pdb, so it opens
+  0.15 ns after pd's edge rather than when vreg has fallen. A PMOS keeper gated by vtn (at vss in pd) was the first
+  idea; running, vtn sits about 0.2 V below vreg (0.377 against 0.573 V at tt, by hand), which would leave it partly
+  on. Supply current 3 ns into pd, band 23 at vcal with no mismatch, by hand (2026-12-22 03:40): 0.42 / 4.10 / 0.41
+  uA at tt / ss / ff, every ring node at vreg and the drivers' inputs at vss; bench osc_supply in the CI run of
+  2026-12-22 05:36: vco_pd_current 0.432 / 4.223 / 0.421 uA, no edge on the lanes. Running, the keepers' gates sit
+  at their sources: duty without mismatch 50.85 % at tt as before (bench duty, 03:50), bench ring 47.64-52.07 % at
+  ss, doubled wires included (03:56-04:00), ring_start 12 of 12 at ss and ff (03:50-04:01).
+- **Bench ring at tt with doubled wires: seed 5 stopped at 0.13 ns.** Run: the CI run of 2026-12-22 01:52
+  ('timestep too small' at a bank node, xr.xk6.p2). Cause: the nodesets on the ring nodes r1-r3, r5-r7 that the
+  kick gained for seed 14 at ff: seed 5's deck from that run ran to its end without them and stopped with them
+  (and with a 2 ps largest step), by hand at 03:04. Fix: nodesets on bias's core (vn and vp at 0.40 and 0.58 vdd,
+  their levels in the operating points at tt, ss and ff) in place of the ring nodes' (with them seed 14 at ff
+  solved by hand): bench ring at tt and ff with doubled wires ran every seed (phase_spacing_wire2x 1.725 / 1.621 ps,
+  duty 48.73-52.40 / 49.21-52.12 %, signoff sim 2026-12-22 03:50-03:56), and at ss with single and doubled wires
+  (03:56-04:00).
+- **vco_supply with the ring on vreg: missed at ss after four attempts (row 0.3).** Bench osc_supply reads
+  df/f 15 ns after a 10 mV step of vdd against df/f for 10 mV of vctrl; with the ring on vreg it reads 0.199 /
+  0.667 / 0.107 at tt / ss / ff (CI run of 2026-12-22 04:01). Attempts at ss: (1) vreg's redesign, 0.729 (signoff
+  sim, 2026-12-21 20:25); (2) bias's core at eight times the fins and length, 0.669 (2026-12-22 01:15); (3) a
+  branch (h-vref, 533e662, not landed): PMOS cascodes over Nc3, Nc4 and vref's copy Ngp with their gates on vp, and
+  NMOS cascodes over Nc1 and Nc2 on a node I Rx above vn, after ideal cascodes one at a time put vref's line at ss
+  on Ngp's drain 0.249 mV, Nc4's 0.153, Nc2's 0.145 and the start-up's leak 0.005 of 0.553 mV for 10 mV (hand deck,
+  04:11): vref's line 0.554 -> 0.080 mV at ss (0.429 -> 0.031 at tt, 0.378 -> 0.026 at ff) and bench vreg's line
+  0.661 -> 0.343 mV at ss, every bias and vreg row met (bench bias and vreg, 04:35-04:42), but osc_supply at ss
+  0.667: vreg's filter on vref (Rf Cf, about 0.3 ms) holds vf still over the bench's 15 ns, and a hand transient
+  at ss (04:56) moved vreg 0.4188 mV with vref from bias and 0.4184 mV with vref held; vref's line bears on slow
+  drift, not on this row; (4) a branch (h-vreg, 584c4a3, on (3), not landed): with vf held, vreg's own line at ss
+  was 0.551 mV (hand deck at vf's operating point, 05:02-05:20): about 0.28 mV through the error amplifier's tail,
+  whose vsd follows vdd, and the rest through the driver, as the pass device's vsd rises with vdd and its gate must
+  follow while the diode Ndd's vsd falls; Ndd reaching gp through a PMOS cascode (gate on vcn, 32 fins) so that
+  its drain sits near vreg as the pass device's does, Ndd 64 fins (a 24 : 1 mirror) and 1 pF from gp to its drain
+  for the loop's stability at ff: the line with vf held 0.551 -> 0.143 mV at ss, rejection 24.19 -> 25.33 dB, power
+  at ff 124.6 -> 118.1 uW (bench vreg, 05:40-05:47), osc_supply at ss 0.438 (05:40-06:02; vreg's move 0.531 ->
+  0.317 mV, the 1 pF having lowered the rejection at 30 MHz from 35.1 to 27.9 dB), but the load-step ringing at ss
+  0.0 -> 22.5 % (tt 5.7 -> 20.0 %), vreg's noise at 10 MHz +1.7 % at ss, and its 0.143 mV a cancellation of the
+  tail's +0.31 mV by the driver's side, not run over mismatch seeds. Neither branch is in a CI run. Leads: a tail
+  current that does not follow vdd (vreg would need a current from bias, a new port), and the rejection at 10-30
+  MHz back without the ringing (a resistor in series with the 1 pF, not tried).
+- **Bench ring at ff: seed 15's operating point failed with the start on bias's core.** Run: the CI run of
+  2026-12-22 04:01 (clean clone of 69c81c5): 'timestep too small; initial timepoint: trouble with node xb.pdb'
+  after gmin and source stepping failed. Cause: the kit's operating point at -40 C (tool notes), which turns on
+  small changes of the first guess: the same deck by hand (05:25) solved with nodesets on vreg and vco_vi's pdb,
+  on the ring nodes, on vreg, the pass gate, vtp and vtn, on bias's vref and i_vco, or with the core's nodesets
+  taken out. Fix: bench ring runs a deck whose operating point fails once more, with nodesets on vreg and pdb
+  at 0.57 V (their levels are 0.54-0.59 V), as NAME_b beside it; any other failure, or a second one, stands.
+  Bench ring at ff (signoff sim, 05:29-05:35): seed 15 ran on the second start, every row met (spacing 1.593 ps,
+  duty 49.23-52.11 %; doubled wires 1.621 ps, 49.21-52.12 %).
+- **Bench loop at ff ran past its 40 minutes in the same CI run.** Run step at ff was stopped at 40 minutes wall;
+  at tt the same run took 2327 s wall for 1083.5 s of CPU (ss 2180 s for 981.8), against about 1000 s of CPU and
+  30-34 minutes for the whole bench a corner in the CI run of 2026-12-21 21:39. Cause: the machine was loaded
+  past its 8 cores (load average 14-17): two helpers' simulations of bias and vreg (about 4 cores) and benches
+  osc_supply, ring and ring_start run by hand beside the CI. Not a change of the loop: its runs (a) use the fitted
+  oscillator, which the ring's supply does not enter. Fix: less beside the CI: the next CI run (05:36) had one
+  helper's simulations of vreg (at most 2 cores, until about 06:10) beside it, and for its first 9 minutes the
+  fault stage of the run of 04:01; its run step at ff took 1774.5 s wall (1001.8 s CPU).
 - **Run (b) read 10 fb edges for 10 periods at ff with the ring on vreg.** Run: bench loop at ff (signoff sim,
   2026-12-22 00:44-01:12). Cause: run (b) starts the whole saved_band from 0 V and releases the divider at 6 ns,
   but vreg takes about 60 ns from 0 V (bench vreg's start row), so the ring ran slow over the first periods. Fix:

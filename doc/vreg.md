@@ -61,8 +61,8 @@ dI/dV from the mean over 6-8 ns after a 10 mV step:
 | | ss | 1.14 GHz | 0.671 mA | 2.406 mS | 415.6 ohm | 0.3210 V | 18.7 s, 18.6 s |
 
 Bench vreg's loads are I = max(v - V0, 0) / R: the largest of all (ff, code 1) and the smallest of all (ss,
-code 63), both at every corner. The ring's bank is re-sized for vreg on branch i13; these currents are those of the bank
-at the time of the run.
+code 63), both at every corner. The ring's bank was re-sized for vreg when the ring moved onto it (issue 13); these currents are those of the
+bank at the time of the run.
 
 ## 4. Electrical characteristics
 
@@ -120,6 +120,9 @@ pair's gate; read it as a guide.
 
 ### 4.3 Plot
 
+Rejection vreg / vdd against frequency and vreg's restart after pd falls, at tt, ss and ff: bench vreg in the CI run
+of 2026-12-22 05:36, `bench/plot_vreg.py` on its vreg_ac.txt and vreg_tran.txt (as `make vreg-plot`).
+
 ![rejection and restart](plots/vreg.png)
 
 Rejection vdd to vreg with the largest load, and vreg's distance from its final value after pd falls, at tt, ss
@@ -141,14 +144,17 @@ dashed lines: the 20 dB row, and the 60 ns at which R4-10 reads vreg; dotted: +-
 
 - **vreg is 0.565-0.592 V, not 0.60 V.** With vreg near 0.60 V at ss (about 67 mV of dropout at vdd = 0.665 V)
   the pass device's drain conductance in weak inversion held the rejection at ss to 16-19 dB (hand runs); at
-  0.580 V (85 mV) it is 23.3 dB. The ring's bank is to be sized at the measured vreg (branch i13 does).
+  0.580 V (85 mV) it is 23.3 dB. The ring's bank is sized at the measured vreg.
 - **Own noise 15-19 nV/rtHz at 1 MHz, 8-17 at 10 MHz**, against a target near 5. At ss by device at 10 MHz
   (.noise, 2026-12-21 21:00, the amplifier at twice its first current): the pair 9.8 and 9.7 nV/rtHz, the cascode
   bias 9.6 and its resistor 6.5, the mirror 8.2 and 6.5; the compensated divider's own is shunted. The first cut
   (32 uA, an uncompensated divider) gave 39-60 nV/rtHz: with the ring on vreg that was 7.8-8.3 ps of jitter, twice
   the locked row. Three attempts (doc/failures.md, Regulator) set the current: 16.5 nV/rtHz at 10 MHz at ss gives
-  jitter_ps 3.92 with the ring on vreg (branch i13), at 124.6 uW of vreg's own at ff (row 100: missed).
-- **The line** is vref's own (0.3-0.7 mV for 10 mV) times 1.89 plus the loop's; 0.2 mV for 10 mV is not met.
+  jitter_ps 3.92 with the ring on vreg, at 124.6 uW of vreg's own at ff (row 100: missed).
+- **The line** is vref's own (0.3-0.7 mV for 10 mV) times 1.89 plus the loop's; 0.2 mV for 10 mV is not met. Over
+  the 15 ns that bench osc_supply reads, vf holds still and vreg's own line rules: 0.551 mV for 10 mV with vf held
+  at ss, about half through the error amplifier's tail (doc/failures.md, Regulator: vco_supply after four
+  attempts).
 - **Slow drift of vf after enable**: the pair's gate leakage through Rf puts vf +0.70 / +3.00 / -0.37 mV off the
   follower's output at dc (tt / ss / ff, .op by hand, 2026-12-21 20:18), reached over Rf Cf = 0.21 ms after the
   switch opens; vreg follows by 1.94 times that (+1.4 / +5.8 / -0.7 mV), far slower than the band search's
