@@ -7,7 +7,8 @@
 * Schedule (ns), reference period 4 ns, k = 16:
 *   0-20      vdd ramps from 0 V; cal follows the supply (the logic holds cal = 1 in reset)
 *   20        reset release at the ramp's end
-*   20-84     16 periods for bias, ring and vcal to settle
+*   20-84     16 periods for bias, ring and vcal to settle (the sequencer waits 100 since vreg's filter, R4-10:
+*             this schedule, the first cut's, is the stricter)
 *   84-88     start
 *   then per bit from b5 down: 1 period apply, 16 periods counting (the trial window), 1 period decide (72 ns):
 *   b5 88-92 apply, 92-156 count, 156-160 decide; b4 window 164-228; b3 236-300; b2 308-372; b1 380-444;

@@ -6,7 +6,7 @@ saved-band osc_settle: the oscillator's frequency after a bank code step, as the
 * point, stepped to 16 at 40 ns and to 24 at 60 ns, as the search steps b4 and b3 (R3-8). The first 40 ns let vreg
 * settle from the operating point under the running ring: with steps at 4 and 24 ns, f rose 0.7% over the windows
 * at ss while vreg climbed 11 mV from its op (settle_err 26.5 MHz, signoff sim osc_settle, 2026-12-21 19:43; the
-* search's first window opens 64 ns after enable, R4-10). bench/osc_post.py
+* search's first window opens 400 ns after enable, R4-10). bench/osc_post.py
 * (settle) measures f over 4 ns windows (one reference period each) from 4 ns after each step, the
 * calibration's apply period, to 20 ns, and prints the greatest departure of a window from the last
 * one, which stands for the settled frequency; settle_tail_mhz, the change over the last two windows, says

@@ -23,7 +23,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
 T_PD = 500e-9          # pd falls (bench/vreg.sp)
-T_FINAL = (890e-9, 900e-9)
+T_FINAL = (1390e-9, 1400e-9)
+T_WINDOW = 400e-9      # the band search's first window after pd falls (the sequencer's settling wait)
 
 
 def columns(path):
@@ -46,7 +47,7 @@ def main(argv):
         tr = columns(folder / c / "vreg_tran.txt")
         t, v = tr["time"], tr["v(vra)"]
         final = v[(t >= T_FINAL[0]) & (t <= T_FINAL[1])].mean()
-        keep = (t >= T_PD) & (t <= T_PD + 100e-9)
+        keep = (t >= T_PD) & (t <= T_PD + 850e-9)
         ax2.plot((t[keep] - T_PD) * 1e9, (v[keep] - final) * 1e3, label=c)
     ax1.axhline(20, color="k", lw=0.8, ls="--")
     ax1.set_xlabel("frequency (Hz)")
@@ -55,7 +56,7 @@ def main(argv):
     ax1.set_xlim(1e5, 1e9)
     ax1.legend(fontsize=8)
     ax1.grid(True, which="both", lw=0.3)
-    ax2.axvline(60, color="k", lw=0.8, ls="--")
+    ax2.axvline(T_WINDOW * 1e9, color="k", lw=0.8, ls="--")
     ax2.axhline(0.3, color="k", lw=0.6, ls=":")
     ax2.axhline(-0.3, color="k", lw=0.6, ls=":")
     ax2.set_ylim(-2, 2)

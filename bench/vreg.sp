@@ -13,11 +13,11 @@
 *   .ac   vdd's small signal (bias's vref moves with it): vreg / vdd at 1, 10, 30 and 100 MHz with each load
 *   .noise vreg's own, largest load, at 0.1, 1, 10 and 31.6 MHz
 *   .tran 0-10 ns vdd ramps from 0 V with pd = 0: start-up; 200 ns pd rises (power-down current read at 490 ns);
-*         500 ns pd falls: restart, vreg read 60 ns later against its final value (mean of 890-900 ns, R4-10);
-*         and over the band search, 64 to 508 ns after pd falls (6 (k + 2) + 3 periods at k = 16 from the first
-*         window), against its dc operating point at the corner's vdd: the ring the search measures against the
-*         ring the loop runs on
-*         1100 ns each load steps up by 30% of its current in 100 ps: vreg's fall and its ringing
+*         500 ns pd falls: restart. The sequencer's settling wait (T_SETTLE, 100 periods, 400 ns) ends and the band
+*         search's first window opens at 900 ns: vreg read there against its final value (mean of 1390-1400 ns,
+*         R4-10); and over the search, 400 to 844 ns after pd falls (6 (k + 2) + 3 periods at k = 16), against its
+*         dc operating point at the corner's vdd: the ring the search measures against the ring the loop runs on
+*         1500 ns each load steps up by 30% of its current in 100 ps: vreg's fall and its ringing
 * Writes vreg_ac.txt and vreg_tran.txt in its run folder for bench/plot_vreg.py.
 .param mm=0
 .param rbig=154.6 vbig=0.3559 rsmall=415.6 vsmall=0.3210
@@ -38,8 +38,8 @@ xva pd vref sa vra 0 vreg
 xvb pd vref sb vrb 0 vreg
 vla vra la 0
 vlb vrb lb 0
-bla la 0 i = max(v(la) - {vbig}, 0)/{rbig} + 0.3*{(0.60 - vbig)/rbig}*min(max((time - 1100n)/100p, 0), 1)
-blb lb 0 i = max(v(lb) - {vsmall}, 0)/{rsmall} + 0.3*{(0.60 - vsmall)/rsmall}*min(max((time - 1100n)/100p, 0), 1)
+bla la 0 i = max(v(la) - {vbig}, 0)/{rbig} + 0.3*{(0.60 - vbig)/rbig}*min(max((time - 1500n)/100p, 0), 1)
+blb lb 0 i = max(v(lb) - {vsmall}, 0)/{rsmall} + 0.3*{(0.60 - vsmall)/rsmall}*min(max((time - 1500n)/100p, 0), 1)
 .options method=gear chgtol=1e-16
 .control
 set num_threads=1
@@ -159,22 +159,22 @@ echo "noise_10m_nv = $&noise_10m_nv"
 echo "noise_32m_nv = $&noise_32m_nv"
 * ---- tran: start-up, power-down, restart, load step ----
 alter vdd dc = 0
-tran 20p 1200n 0 50p
+tran 20p 1600n 0 50p
 let t_end = time[length(time)-1]
-let reached = t_end gt 1199.9e-9
+let reached = t_end gt 1599.9e-9
 echo "run_complete = $&reached"
 wrdata vreg_tran.txt v(vra) v(vrb)
-meas tran fa avg v(vra) from=890n to=900n
-meas tran fb avg v(vrb) from=890n to=900n
-* the band search's span, 564 to 1008 ns: vreg's greatest distance from its dc operating point, and its mean offset
+meas tran fa avg v(vra) from=1390n to=1400n
+meas tran fb avg v(vrb) from=1390n to=1400n
+* the band search's span, 900 to 1344 ns: vreg's greatest distance from its dc operating point, and its mean offset
 let opa = $opa
 let opb = $opb
 let da = abs(v(vra) - opa)
 let db = abs(v(vrb) - opb)
-meas tran cal_a max da from=564n to=1008n
-meas tran cal_b max db from=564n to=1008n
-meas tran cal_ma avg v(vra) from=564n to=1008n
-meas tran cal_mb avg v(vrb) from=564n to=1008n
+meas tran cal_a max da from=900n to=1344n
+meas tran cal_b max db from=900n to=1344n
+meas tran cal_ma avg v(vra) from=900n to=1344n
+meas tran cal_mb avg v(vrb) from=900n to=1344n
 let cal_a_mv = cal_a*1e3
 let cal_b_mv = cal_b*1e3
 let vreg_cal_mv = cal_a_mv
@@ -188,10 +188,10 @@ echo "cal_b_mv = $&cal_b_mv"
 echo "cal_shift_a_mv = $&cal_shift_a_mv"
 echo "cal_shift_b_mv = $&cal_shift_b_mv"
 echo "vreg_cal_mv = $&vreg_cal_mv"
-meas tran va60 find v(vra) at=560n
-meas tran vb60 find v(vrb) at=560n
-let start_a_mv = abs(va60 - fa)*1e3
-let start_b_mv = abs(vb60 - fb)*1e3
+meas tran va_w find v(vra) at=900n
+meas tran vb_w find v(vrb) at=900n
+let start_a_mv = abs(va_w - fa)*1e3
+let start_b_mv = abs(vb_w - fb)*1e3
 let vreg_start_mv = start_a_mv
 if (start_b_mv > start_a_mv)
   let vreg_start_mv = start_b_mv
@@ -202,7 +202,7 @@ echo "vreg_start_mv = $&vreg_start_mv"
 * the last moment vreg is 0.3 mV or more off its final value, counted from pd's fall, and from the ramp's start
 let erra = abs(v(vra) - fa)
 let bada = (erra ge 0.3e-3)*time
-meas tran tsa max bada from=500n to=890n
+meas tran tsa max bada from=500n to=1390n
 meas tran tra max bada from=0n to=199n
 let t_settle_pd_ns = (tsa - 500n)*1e9
 let t_settle_ramp_ns = tra*1e9
@@ -222,21 +222,21 @@ end
 let vreg_pd_mv = abs(vpda)*1e3
 echo "vreg_pd_ua = $&vreg_pd_ua"
 echo "vreg_pd_mv = $&vreg_pd_mv"
-meas tran vfa find v(xva.vf) at=890n
-meas tran boa find v(xva.bo) at=890n
-meas tran vra0 find v(vref) at=890n
+meas tran vfa find v(xva.vf) at=1390n
+meas tran boa find v(xva.bo) at=1390n
+meas tran vra0 find v(vref) at=1390n
 * load step: vreg falls from its level a0 to a dip, then settles at a1; the ringing is the rise above a1 after the
 * dip, as a fraction of the whole fall a0 - dip (0 for a response with no overshoot)
-meas tran a0 avg v(vra) from=1090n to=1100n
-meas tran a1 avg v(vra) from=1190n to=1200n
-meas tran amin min v(vra) from=1100n to=1200n
-meas tran tamin min_at v(vra) from=1100n to=1200n
-meas tran amax max v(vra) from=$&tamin to=1200n
-meas tran b0 avg v(vrb) from=1090n to=1100n
-meas tran b1 avg v(vrb) from=1190n to=1200n
-meas tran bmin min v(vrb) from=1100n to=1200n
-meas tran tbmin min_at v(vrb) from=1100n to=1200n
-meas tran bmax max v(vrb) from=$&tbmin to=1200n
+meas tran a0 avg v(vra) from=1490n to=1500n
+meas tran a1 avg v(vra) from=1590n to=1600n
+meas tran amin min v(vra) from=1500n to=1600n
+meas tran tamin min_at v(vra) from=1500n to=1600n
+meas tran amax max v(vra) from=$&tamin to=1600n
+meas tran b0 avg v(vrb) from=1490n to=1500n
+meas tran b1 avg v(vrb) from=1590n to=1600n
+meas tran bmin min v(vrb) from=1500n to=1600n
+meas tran tbmin min_at v(vrb) from=1500n to=1600n
+meas tran bmax max v(vrb) from=$&tbmin to=1600n
 let fall_a_mv = (a0 - amin)*1e3
 let fall_b_mv = (b0 - bmin)*1e3
 let ring_a_pct = (amax - a1)/(a0 - amin)*100

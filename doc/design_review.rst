@@ -337,7 +337,7 @@ Review of the built IP (R4-1..R4-14)
      - high
      - Folded into the plan (architecture, The fourth plan).
      - The tests the review names, with each part.
-     - open: architecture, Order of work, steps 6 to 9. R4-10's part built: bench vreg's row vreg_start holds vreg within 0.3 mV of its final value 60 ns after pd falls at tt, ss, ff (0.0098 / 0.0641 / 0.018 mV, CI run of 2026-12-22 05:36, the ring on vreg), so the band search's first window, 64 ns after the enable, reads a settled ring and the sequencer's wait stays as it was; the model's cold start does not model vreg's restart.
+     - open: architecture, Order of work, steps 6 to 9. R4-10's part built: a 100-period settling wait and vreg's small-Rf filter; row vreg_cal, vreg over the search against its dc value, 0.013 / 0.101 / 0.037 mV at tt / ss / ff (was 8.2 / 20.1 / 2.4; bench vreg, signoff sim 2026-12-22 21:26).
 
 Review of the review repairs (R5-1..R5-5)
 -----------------------------------------

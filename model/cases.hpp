@@ -91,7 +91,7 @@ struct ColdStart {
     Settle lock;
     int code = -1;             // code in use when the loop closed
     bool cal_err = false;
-    double cal_s = kInf;       // cal's fall - pd's fall - 16 periods
+    double cal_s = kInf;       // cal's fall - pd's fall - the settling wait
     Record rec;
 };
 
@@ -107,7 +107,7 @@ inline void finish_cold(ColdStart& c, const Loop& L, const Params& P) {
     c.lock = settle_after(r, 0.0, c.t_end);
     c.rec = r;
     double t_pd = first_change(r.pd, false), t_cal = first_change(r.cal, false);
-    c.cal_s = t_cal - t_pd - 16 / P.fref_hz;
+    c.cal_s = t_cal - t_pd - kSettlePeriods / P.fref_hz;
     c.cal_err = !r.cal_err.empty() && r.cal_err.back().level;
     // the code in use at the close (cal's first fall), else the last one set
     c.code = -1;

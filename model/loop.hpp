@@ -21,6 +21,7 @@ namespace sb {
 
 constexpr double kInf = std::numeric_limits<double>::infinity();
 constexpr double kWindowMarginV = 0.20;  // control window [0.20, vdd - 0.20] V (architecture)
+constexpr int kSettlePeriods = 100;      // sb_seq's T_SETTLE: reference periods from pd's fall to the calibration
 
 // ---- oscillator: f(code, vctrl) from the band tables ----
 class Osc {

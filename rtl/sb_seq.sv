@@ -2,7 +2,8 @@
 // sb_seq: start-up, close, lock, recalibration and reference-loss sequencer
 // ----------------------------------------------------------------------------
 module sb_seq #(
-  parameter int T_SETTLE = 16,      // periods for bias, ring and vcal to settle (DR3)
+  parameter int T_SETTLE = 100,     // periods for bias, vreg, ring and vcal to settle (DR3, R4-10): vreg's filter
+                                    // charges within its one-shot, 360 ns at ss
   parameter int T_WAIT   = 500      // 2 us at 250 MHz: auto_recal timeout (R2-2)
 ) (
   input  logic       clk,           // ref_clk

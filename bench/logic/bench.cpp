@@ -806,17 +806,17 @@ struct Bench {
         std::string why;
         auto fail = [&](const std::string& s) { why += (why.empty() ? "" : "; ") + s; };
         auto r = cold(flat(), 20, 16);
-        r->run_to(6e-6);
+        r->run_to(7e-6);
         const auto& runs = r->logic.cal_runs;
-        // close, then 2 us in the wait for lock, 16 periods of settling, the calibration's start
+        // close, then 2 us in the wait for lock, the settling wait, the calibration's start
         std::vector<double> gaps;
         for (size_t j = 1; j < runs.size(); ++j) gaps.push_back(runs[j].t0 - runs[j - 1].t1);
-        if (runs.size() != 3) fail(fmt("%zu calibrations in 6 us, not 3", runs.size()));
+        if (runs.size() != 3) fail(fmt("%zu calibrations in 7 us, not 3", runs.size()));
         for (double g : gaps)
-            if (std::fabs(g - (4e-9 + 2e-6 + 16 * 4e-9)) > 1e-9) fail(fmt("a calibration %.0f ns after the last", g * 1e9));
+            if (std::fabs(g - (4e-9 + 2e-6 + sb::kSettlePeriods * 4e-9)) > 1e-9) fail(fmt("a calibration %.0f ns after the last", g * 1e9));
         if (!r->logic.edges("lock", 1).empty()) fail("lock rose");
         report("band that never locks: 2 us timeout", why.empty(),
-               fmt("%zu calibrations in 6 us, each %.0f ns after the last closed, code %d%s%s", runs.size(),
+               fmt("%zu calibrations in 7 us, each %.0f ns after the last closed, code %d%s%s", runs.size(),
                    gaps.empty() ? 0.0 : gaps.front() * 1e9, r->loop.out().band, why.empty() ? "" : ": ", why.c_str()));
     }
 
@@ -867,11 +867,11 @@ struct Bench {
         bool again = r->run_until(6.2e-6, [&] { return r->logic.cal_runs.size() == 1 && r->loop.out().cal; });
         if (!again) fail("no calibration when auto_recal was set after the timeout");
         double t_again = r->loop.t();
-        r->run_to(t_again + 3.2e-6);
+        r->run_to(t_again + 4.0e-6);
         if (runs.size() != 3) fail(fmt("%zu calibrations, not 3 (the one set off, then the timeout's)", runs.size()));
         report("auto_recal off, then on", why.empty(),
                fmt("code %d held 4 us unlocked with auto_recal off; set at 6000 ns: calibration at %.0f ns, "
-                   "%zu calibrations by %.0f ns%s%s", code, t_again * 1e9, runs.size(), (t_again + 3.2e-6) * 1e9,
+                   "%zu calibrations by %.0f ns%s%s", code, t_again * 1e9, runs.size(), (t_again + 4.0e-6) * 1e9,
                    why.empty() ? "" : ": ", why.c_str()));
     }
 

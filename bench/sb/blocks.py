@@ -35,7 +35,7 @@ T_COLD = 4e-9            # a cold start's lead: from a supply ramp at ff -40 C, 
 # one-shot's node too, so that run (b)'s start from 0 V does not fire the one-shot and pull vf to the buffer's
 # output (vreg then 4.6 mV under its value in run fit, and the ring 1.4 % slow at tt: run (b) at tt and ss,
 # signoff sim loop, 2026-12-22 01:10-01:45)
-VREG_NODES = ("vreg", "xvreg.vf", "xvreg.fb", "xvreg.cz", "xvreg.od")
+VREG_NODES = ("vreg", "xvreg.vf", "xvreg.fb", "xvreg.cz", "xvreg.od", "xvreg.vcn")
 
 
 def ring_run(b, name, title, codes, dvs, divider=False, timing=(T_LEVEL, T_MEAS), keep=()):

@@ -102,7 +102,7 @@ def search_deck(b, tmax=TMAX_CAL):
 bcal cal 0 v = v(vdd)
 xlpf vctrl vcal cal 0 lpf
 * the start: vctrl and the R1-C1 node pulled to vdd/2 (vcal's design value, following the supply) until {T_HOLD * 1e9:g} ns,
-* near the state that the sequencer's 16 periods reach (bench bias_lpf tests that settling, DR3), so that the bias
+* near the state that the sequencer's settling wait reaches (bench bias_lpf tests that settling, DR3), so that the bias
 * does not slew C1 from 0 V; the filter's switches take them to vcal from then on
 {holds}"""
     body = circuit.ring_circuit(b.vdd, vctrl, "* bank code from the logic (below)", cold=T_SUPPLY_COLD)

@@ -59,11 +59,12 @@ G_HOLD = 0.1             # the hold's conductance (S): 67 ps with C1 at ss, so t
 HOLD_C = 1e-12           # run (b): inside bias and cp, the nodes on a capacitor of this or more (the integrators of the
                          # pump's loops, 4 pF, slewed by a few uA: hundreds of ns from 0 V) are also held, at their
                          # values in an operating point of run (a)'s circuit without the oscillator (run pump_op)
-HOLD_C_VREG = 0.09e-12   # inside vreg: its filter node vf (0.7 pF behind 300 Mohm), the one-shot's node (0.1 pF),
-                         # the divider's tap and vreg's own 500 pF of decoupling; from 0 V vreg takes about 60 ns
-                         # (bench vreg's start row), and with the ring on vreg run (b) at ff read 10 fb edges for 10
-                         # periods (signoff sim loop at ff, 2026-12-22 01:10), the ring slow while vreg rose. Their
-                         # values come from the end of run fit, the state f(vctrl) was read in (blocks.VREG_NODES)
+HOLD_C_VREG = 0.09e-12   # inside vreg: its filter node vf (2.5 pF behind 3.5 Mohm), the one-shot's node (0.1 pF), the
+                         # cascode bias (0.5 pF), the divider's tap and vreg's own 500 pF of decoupling; from 0 V vreg
+                         # takes its one-shot, about 250 ns (bench vreg), and with the ring on vreg run (b) at ff
+                         # read 10 fb edges for 10 periods (signoff sim loop at ff, 2026-12-22 01:10), the ring slow
+                         # while vreg rose. Their values come from the end of run fit, the state f(vctrl) was read in
+                         # (blocks.VREG_NODES)
 G_HOLD_VREG = 10.0       # the hold on vreg's nodes (S): 61 ps with its 500 pF at ss, as G_HOLD with C1
 I_HOLD_VREG = 1.3e-3     # run pump_op's load on vreg: about the ring's and vco_vi's current at 5 GHz (bench osc at
                          # vcal, 1.2-1.6 mA at tt, ss, ff); vreg's own regulation makes the held value's error a few mV

@@ -31,7 +31,7 @@ run of each figure, plots, unmet rows): `doc/datasheet.md`.
            └──┴─────────────────── divider: 4 x div23 ◄────── ripple: cnt_gate + 4 x tff ──► qa qb qf q0..q3, cnt_clk
                                    (N = 16 + p[3:0])
                         bias: beta multiplier, i_cp = alpha vdd / R_b, vcal = vdd / 2 ──► cp, vco_vi, lpf
-                        bias's vref ──► vreg (LDO, 0.57-0.59 V) ──► vco_vi, ring: stages, tap buffers, phase
+                        bias's vref ──► vreg (LDO, 0.58-0.60 V) ──► vco_vi, ring: stages, tap buffers, phase
                                         buffers' first stages (the buffers' output stages on vdd)
 ```
 

@@ -41,7 +41,7 @@ over k reference periods, and a binary search over the 6-bit bank keeps the code
            └──┴─────────────────── divider: 4 x div23 ◄────── ripple: cnt_gate + 4 x tff ──► qa qb qf q0..q3, cnt_clk
                                    (N = 16 + p[3:0])
                         bias: beta multiplier, i_cp = alpha vdd / R_b, vcal = vdd / 2 ──► cp, vco_vi, lpf
-                        bias's vref ──► vreg (LDO, 0.57-0.59 V) ──► vco_vi, ring: stages, tap buffers, phase
+                        bias's vref ──► vreg (LDO, 0.58-0.60 V) ──► vco_vi, ring: stages, tap buffers, phase
                                         buffers' first stages (the buffers' output stages on vdd)
 ```
 
@@ -212,7 +212,7 @@ The sequencer (`sb_seq`) runs on ref_clk. Its states and the outputs it drives, 
 | state | periods | pd | cal | cp_en | pfd_rst | div_rst | leaves for |
 |---|---|---|---|---|---|---|---|
 | OFF | until CTRL.enable | 1 | 1 | 0 | 1 | 1 | SETTLE |
-| SETTLE | 16: bias, ring and vcal settle (DR3); N and K taken each period | 0 | 1 | 0 | 1 | 1 | CAL, or CLOSE with force_band |
+| SETTLE | 100: bias, vreg's filter, ring and vcal settle (DR3, R4-10); N and K taken each period | 0 | 1 | 0 | 1 | 1 | CAL, or CLOSE with force_band |
 | CAL | 6(k+2)+3: 111 at k = 16, 444 ns | 0 | 1 | 0 | 1 | 1 | CLOSE, or ERR when R = 0 or 63 |
 | CLOSE | 1: divider released on its rising edge, pfd on the falling edge after it | 0 | 0 | 1 | 1 -> 0 | 0 | WAIT |
 | WAIT | until lock; after 500 (2 us) SETTLE when auto_recal | 0 | 0 | 1 | 0 | 0 | LOCKED, SETTLE, HOLD |
@@ -250,13 +250,15 @@ The outputs from the write of CTRL.enable = 1, in ref_clk periods after it, at k
 | period | state | outputs |
 |---|---|---|
 | 1 | SETTLE | pd falls; cal, div_rst, pfd_rst stay 1; cal_done, cal_err cleared |
-| 17 | CAL | band steps through the trial codes from 32; cnt_clr falls and cnt_en is high for k periods in each trial |
-| 128 | CLOSE | cal falls, cp_en rises, div_rst falls (divider released); band holds the chosen code; cal_done rises |
-| 128.5 | CLOSE | pfd_rst falls on the falling edge after the divider's release |
-| 129 | WAIT | the lock detector counts; the 2 us timer runs |
+| 101 | CAL | band steps through the trial codes from 32; cnt_clr falls and cnt_en is high for k periods in each trial |
+| 212 | CLOSE | cal falls, cp_en rises, div_rst falls (divider released); band holds the chosen code; cal_done rises |
+| 212.5 | CLOSE | pfd_rst falls on the falling edge after the divider's release |
+| 213 | WAIT | the lock detector counts; the 2 us timer runs |
 | 32 quiet periods later | LOCKED | lock rises, STATUS.lock with it |
 
-The pump is on 128 periods (512 ns) after the write. The calibration (`sb_cal`) tries each bit from b5 down, one
+The pump is on 212 periods (848 ns) after the write. The 100 settling periods (400 ns) cover vreg's restart:
+its reference filter is charged within a one-shot of up to 360 ns (ss), so that the search measures the ring at
+the supply the loop runs it on (section 8, vreg). The calibration (`sb_cal`) tries each bit from b5 down, one
 apply period, k counting periods and one read period a bit (section 10).
 
 The count is in quarter cycles of the oscillator: n = 4 (16 c + q) + 2 qa + d, c the wraps counted on cnt_clk, q
@@ -660,7 +662,7 @@ bias's output currents count in both), the divider 0.012 mW. Power-down: section
 
 ## 10. The calibration's timing
 
-The calibration takes 6(k+2)+3 reference periods after the 16 settling periods: a start period, six trials of
+The calibration takes 6(k+2)+3 reference periods after the 100 settling periods: a start period, six trials of
 apply, count and read (bits b5 to b0), a load and a finish period (`sb_cal`):
 
 | period | periods | cnt_clr | cnt_en | band |

@@ -1315,3 +1315,30 @@ Hand runs with tools/hand on 2026-12-21 unless a bench is named; the figures are
 - **make vreg-plot stopped at a missed row.** `signoff sim` exits 1 when a row misses (vreg_power at ff), and the
   target's shell stops on it, so the plot was not redrawn (2026-12-21 21:37). Fix: the target says the missed row
   and goes on; a run that left no data still stops it at the copy of its files.
+- **The band search measured the ring a band off the one the loop runs on (issue 25).** Run: bench vreg with
+  its new row vreg_cal, vreg over the search against its dc operating point (signoff sim vreg, 2026-12-22
+  20:52-20:54, the release of 05:36): 8.17 / 20.05 / 2.39 mV at tt / ss / ff, with vf 3.90 / 10.80 / 0.87 mV over
+  the follower's output at dc. Cause: the error amplifier's input pair (Na1, 96 fins) leaks 13 / 30 / 3 pA from
+  its gate; through Rf = 300 Mohm that sets vf's dc value, which vf reaches only over Rf Cf = 0.21 ms after the
+  one-shot, while the search runs within 850 ns of the enable. Row vreg_start read vreg against its value 400 ns
+  later and missed it; the model's band tables are settled operating points. Attempts (bench vreg by signoff sim
+  at tt / ss / ff, row vreg_cal):
+  1. Rf's twin on the tap's side (Rf2 and C2 from fb to Na2's gate, a twin switch), so that Na2's leakage offsets
+     Na1's: 1.61 / 5.08 / 0.68 mV. Na2's drain sits 90 mV under Na1's (ao against am), its leakage was 80-88 % of
+     Na1's, and the twin switch's charge landed on C2 a third as much as the first's on Cf.
+  2. The follower's feedback from vf, so that it servos the filter node: 0.77 / 1.71 / 0.67 mV; with os released
+     through an 11 ns RC, 0.53 / 1.22 / 0.49. The follower's gain of about 20 leaves I Rf / 20, and the residue
+     times the servo's bandwidth is fixed by the leakage and Cf: more gain passes the bias's noise further up.
+  3. Rf = 3.5 Mohm and Cf = 2.5 pF (the corner 18 kHz, Rf's noise at 1 MHz twice the old), the switch 48 fins,
+     the one-shot about 250 / 360 / 160 ns: vf within 0.02 / 0.11 / 0.02 mV of its dc value, but the NMOS
+     switch's charge on release left it 0.15 / 0.06 / 0.25 mV low. With a transmission gate (its PMOS half
+     takes the charge back): 0.013 / 0.101 / 0.037 mV, kept. The sequencer's settling wait (T_SETTLE) went from 16
+     to 100 periods, as R4-10 allows, so Cf is charged before the search's first window: lock time at ss 1194 ns
+     (model@ss by signoff sim, 21:32).
+  Side effects mended with it: without the leakage's lift vreg sat 18 mV lower at ss, so the divider went to
+  114.3 k over 120 k (vreg 0.583 V at ss, as the bank was sized); the higher vreg at tt drew more driver current,
+  vreg's own power at tt 100.6 uW against 100, so the driver diode went from 32 to 28 fins (55:1) and the divider
+  to 2.5 uA: 96.7 uW. Cf at 2.5 pF raised the cascode bias's share of vreg's noise (18.4 nV/rtHz at 10 MHz at ss
+  against 16.9): 0.5 pF on vcn, to vss first (16.1 nV/rtHz, but the rejection at ss fell to 18.4 dB), then to
+  vdd (16.1 nV/rtHz and 24.6 dB; vreg / vdd at 10-100 MHz at ss rose 10-12 dB). Bench logic's cases with a
+  second and third calibration read over windows 1.0 and 0.8 us longer (two settling waits more).

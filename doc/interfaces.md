@@ -302,8 +302,8 @@ STATUS.bad_write is set.
 
 From every state, CTRL.enable = 0 leads to OFF at the next edge. CTRL.recal or an accepted N write leads to
 SETTLE from SETTLE, CAL, WAIT, LOCKED and ERR; in CLOSE, HOLD, ACK and REALIGN it waits and acts in WAIT. From
-CTRL.enable's write: SETTLE at the next edge, calibration 16 periods later, the close 111 periods after that
-(k = 16): the pump is on 128 periods (512 ns) after the write.
+CTRL.enable's write: SETTLE at the next edge, calibration 100 periods later (sb_seq's T_SETTLE: vreg's filter
+charged, R4-10), the close 111 periods after that (k = 16): the pump is on 212 periods (848 ns) after the write.
 
 ### Calibration (`sb_cal`)
 
