@@ -190,7 +190,7 @@ Review of the first loop (R3-1..R3-13)
      - pd into vco_vi (tracking device, tuning path and amplifiers off; vtp to vdd, vtn to vss; keepers on the stage outputs).
      - Supply sensitivity row over the span of lock points; power-down row (ring stopped, no edge on the
        lanes, supply current under 10 uA).
-     - power-down fixed: 0.19 / 2.83 / 0.10 uA, no edge (osc_supply, 2026-12-20). Supply sensitivity missed after three attempts: 5.38 / 6.50 / 4.27 times vctrl's at tt / ss / ff (pending vco_supply; doc/failures.md, Oscillator).
+     - fixed: power-down 2.18 / 5.81 / 2.63 uA, no edge; supply sensitivity 0.058 / 0.111 / 0.053 times vctrl's at tt / ss / ff with the ring on vreg (osc_supply, CI run of 2026-12-22 21:50; on vdd 5.38 / 6.50 / 4.27).
    * - R3-6
      - The transistor loop at ff never runs its ten periods (op fails at xbias.pdb).
      - high
@@ -264,7 +264,7 @@ Review of the built IP (R4-1..R4-14)
      - A regulated supply for the ring, vco_vi and the first buffer stages (vreg from a supply-independent vref);
        vco_supply tightened to 0.3; a supply line in the jitter budget (architecture, The ring's supply).
      - Bench vreg; osc_supply with vreg in the path; the jitter budget's supply line.
-     - built; vco_supply missed at ss. The ring, vco_vi, the tap buffers and the phase buffers' first stages run from vreg (CI run of 2026-12-22 05:36, clean clone of 60eaacc, SIGNOFF OPEN): vreg's rejection at ss 24.18 dB (row 20), its restart 0.0098 / 0.0641 / 0.018 mV at 60 ns (row 0.3), the supply line of the jitter budget 1.102 ps for 1 mV rms at ss (row 1.5), jitter 3.92 ps at ss with vreg's own noise 2.83 of it (row 4), the power-down current 0.432 / 4.223 / 0.421 uA (row 10, the stopped ring resting at vreg), the duty rows 47.51-52.40 % at 3 sigma over tt, ss, ff and doubled wires (after bias's core and vref were sized for matching and the phase buffer became a latched pair cell). vco_supply 0.199 / 0.667 / 0.107 against 0.3: missed at ss after four attempts, the best 0.438 on a branch (pending vco_supply; doc/failures.md, Regulator); on vdd it was 5.381 / 6.486 / 4.266. vreg's own power 124.75 uW at ff against 100 (pending vreg_power).
+     - built (CI run of 2026-12-22 21:50, clean clone of a143bc8, SIGNOFF OPEN): vreg's rejection at ss 24.65 dB (row 20), its start 0.0071 / 0.1189 / 0.0114 mV at the search's first window (row 0.3), the supply line 0.448 ps for 1 mV rms at ss (row 1.5), jitter 3.865 ps at ss with vreg's own noise 2.748 of it (row 4), vco_supply 0.058 / 0.111 / 0.053 (row 0.3), the power-down current 2.18 / 5.81 / 2.63 uA (row 10), the duty rows 48.11-51.86 % at 3 sigma over tt, ss, ff and doubled wires. vreg's own power 122.59 uW at ff against 100 (pending vreg_power).
    * - R4-2
      - The loop's gain follows the ring's current-limited share: slow devices, 125 C, R and C -20%: crossing
        5.40 MHz, margin 52.7 deg against 7-13 MHz.
@@ -337,7 +337,7 @@ Review of the built IP (R4-1..R4-14)
      - high
      - Folded into the plan (architecture, The fourth plan).
      - The tests the review names, with each part.
-     - open: architecture, Order of work, steps 6 to 9. R4-10's part built: a 100-period settling wait and vreg's small-Rf filter; row vreg_cal, vreg over the search against its dc value, 0.013 / 0.101 / 0.037 mV at tt / ss / ff (was 8.2 / 20.1 / 2.4; bench vreg, signoff sim 2026-12-22 21:26).
+     - open: architecture, Order of work, steps 6 to 9. R4-10's part built: a 100-period settling wait and vreg's small-Rf filter; row vreg_cal, vreg over the search against its dc value, 0.013 / 0.101 / 0.037 mV at tt / ss / ff (was 8.2 / 20.1 / 2.4; bench vreg, CI run of 2026-12-22 21:50).
 
 Review of the review repairs (R5-1..R5-5)
 -----------------------------------------

@@ -41,8 +41,9 @@ with the reason for its size; `doc/pump.md` is the pump group's datasheet.
 
 ## Results
 
-The figures below are from the CI run of 2026-12-22 05:36 (`.ci/run` with an empty HOME on a clean clone of commit
-60eaacc, the ring on vreg: 84.6 minutes wall on 8 cores, 498.2 core-minutes, SIGNOFF OPEN, the four faults caught by signoff's own reruns). Each names
+The figures below are from the CI run of 2026-12-22 21:50 (`.ci/run` with an empty HOME on a clean clone of commit
+a143bc8, the ring on vreg with vreg's small-Rf filter and the 400 ns settling wait: 80.5 minutes wall on 8 cores,
+507.5 core-minutes, SIGNOFF OPEN, the four faults caught by signoff's own reruns). Each names
 its bench (a row's figure is `bench.name`) and says whether it comes from the schematic (ngspice on the blocks'
 transistors) or from the model (the C++17 loop model on parameters that the same bench measured on the
 transistors at that corner). `make results` (`tools/results.py`) prints every row, the project's block rows
@@ -50,43 +51,44 @@ included, from a run's folder.
 
 | row | limit | tt | ss | ff | from | status |
 |---|---|---|---|---|---|---|
-| range_low: f(63, vcal) | <= 4.0 GHz | 2.275 | 1.557 | 3.493 | osc, schematic | met |
-| range_high: f(1, vcal) | >= 5.0 GHz | 7.435 | 5.866 | 9.507 | osc, schematic | met |
-| band_overlap | >= 15.6 MHz | 206.7 | 110.7 | 371.4 | osc, schematic | met |
-| range_low / range_high, doubled wires | as above | 2.259 / 6.678 | 1.546 / 5.147 | 3.470 / 8.759 | osc, schematic | met |
-| band_overlap, doubled wires | >= 15.6 MHz | 206.9 | 107.8 | 371.2 | osc, schematic | met |
-| lock_time (cold start, calibration included) | <= 1500 ns | 802 | 850 | 758 | model | met |
-| relock_time (1 us reference loss) | <= 600 ns | 332 | 340 | 308 | model | met |
-| code_choice: excess over the nearest code | <= 15.6 MHz | 0 | 2.794 | 0 | model | met |
+| range_low: f(63, vcal) | <= 4.0 GHz | 2.345 | 1.557 | 3.669 | osc, schematic | met |
+| range_high: f(1, vcal) | >= 5.0 GHz | 7.632 | 5.861 | 9.908 | osc, schematic | met |
+| band_overlap | >= 15.6 MHz | 217.1 | 110.6 | 399.9 | osc, schematic | met |
+| range_low / range_high, doubled wires | as above | 2.328 / 6.860 | 1.544 / 5.143 | 3.645 / 9.138 | osc, schematic | met |
+| band_overlap, doubled wires | >= 15.6 MHz | 216.9 | 107.4 | 399.5 | osc, schematic | met |
+| lock_time (cold start, calibration included) | <= 1500 ns | 1114 | 1194 | 1074 | model | met |
+| relock_time (1 us reference loss) | <= 600 ns | 324 | 340 | 300 | model | met |
+| code_choice: excess over the nearest code | <= 15.6 MHz | 0 | 9.214 | 0 | model | met |
 | calibration_time (k = 16) | <= 444 ns | 444 | 444 | 444 | model | met |
-| bandwidth (least / greatest over N = 16..20) | 7 to 13 MHz | 8.56 / 10.41 | 8.06 / 10.51 | 9.88 / 10.91 | model | met |
-| phase_margin | >= 50 deg | 60.29 | 58.52 | 58.56 | model | met |
+| bandwidth (least / greatest over N = 16..20) | 7 to 13 MHz | 8.99 / 10.53 | 7.90 / 10.61 | 10.50 / 10.70 | model | met |
+| phase_margin | >= 50 deg | 60.19 | 58.37 | 58.64 | model | met |
 | lock (transistor loop, N = 20) | 1 | 1 | 1 | 1 | loop, schematic | met |
-| static_phase_error, untrimmed (worst of three mismatch seeds, each run from its settled error) | <= 15 ps | 1.90 | 3.13 | 1.04 | loop run (a), seed runs, schematic | met |
-| reference_spur | <= -32 dBc | -79.8 | -78.6 | -80.2 | loop run (a), schematic | met |
-| model_agreement: step response from the same initial deviation | <= 20 % | 2.23 | 1.71 | 4.97 | loop run (a), step run with no mismatch, and model | met |
-| model_agreement_t50 / _t10 (project rows, R4-3, R5-1): times to 50% and 10%, in % of the shorter | <= 20 % | 4.60 / 3.10 | 2.84 / 1.33 | 8.46 / 9.84 | loop run (a), step run, and model | met |
-| loop_crossing (project row, R5-1): the model's crossing x t50_model / t50_tran | 7 to 13 MHz | 9.795 | 8.671 | 9.244 | loop run (a), step run, and model | met |
-| power at 5 GHz (vreg's share included) | <= 20 mW | 1.062 | - | - | loop run (b), schematic | met |
-| phase_spacing, 3 sigma of 16 seeds | <= 2.5 ps | 1.675 | 1.758 | 1.593 | ring, schematic | met |
-| duty_low / duty_high, 3 sigma | 47 / 53 % | 48.80 / 52.39 | 47.64 / 52.07 | 49.23 / 52.11 | ring, schematic | met |
-| phase_spacing, doubled wires | <= 2.5 ps | 1.725 | 1.832 | 1.621 | ring, schematic | met |
-| duty_low / duty_high, doubled wires | 47 / 53 % | 48.73 / 52.40 | 47.51 / 52.08 | 49.21 / 52.12 | ring, schematic | met |
-| jitter, 10 kHz-100 MHz (an estimate) | <= 4 ps at ss | - | 3.92 | - | model (ISF and .noise) | met at ss |
-| jitter_supply (project row, R4-1): for 1 mV rms of white vdd noise to 100 MHz | <= 1.5 ps at ss | - | 1.102 | - | model (ISF, .ac and .noise) | met |
+| static_phase_error, untrimmed (worst of three mismatch seeds, each run from its settled error) | <= 15 ps | 1.14 | 1.86 | 1.04 | loop run (a), seed runs, schematic | met |
+| reference_spur | <= -32 dBc | -79.2 | -78.6 | -79.3 | loop run (a), schematic | met |
+| model_agreement: step response from the same initial deviation | <= 20 % | 2.22 | 1.74 | 4.86 | loop run (a), step run with no mismatch, and model | met |
+| model_agreement_t50 / _t10 (project rows, R4-3, R5-1): times to 50% and 10%, in % of the shorter | <= 20 % | 4.51 / 3.74 | 2.91 / 1.19 | 8.61 / 10.67 | loop run (a), step run, and model | met |
+| loop_crossing (project row, R5-1): the model's crossing x t50_model / t50_tran | 7 to 13 MHz | 8.677 | 8.615 | 9.863 | loop run (a), step run, and model | met |
+| power at 5 GHz (vreg's share included) | <= 20 mW | 1.109 | - | - | loop run (b), schematic | met |
+| phase_spacing, 3 sigma of 16 seeds | <= 2.5 ps | 1.988 | 2.115 | 1.881 | ring, schematic | met |
+| duty_low / duty_high, 3 sigma | 47 / 53 % | 49.02 / 51.84 | 48.22 / 51.79 | 49.23 / 51.59 | ring, schematic | met |
+| phase_spacing, doubled wires | <= 2.5 ps | 2.037 | 2.169 | 1.903 | ring, schematic | met |
+| duty_low / duty_high, doubled wires | 47 / 53 % | 48.93 / 51.86 | 48.11 / 51.80 | 49.20 / 51.61 | ring, schematic | met |
+| jitter, 10 kHz-100 MHz (an estimate) | <= 4 ps at ss | - | 3.865 | - | model (ISF and .noise) | met at ss |
+| jitter_supply (project row, R4-1): for 1 mV rms of white vdd noise to 100 MHz | <= 1.5 ps at ss | - | 0.448 | - | model (ISF, .ac and .noise) | met |
 | logic_bench failures / logic_reset unknowns | 0 / 0 | 0 / 0 | - | - | logic (no analog corner) | met |
-| flow_complete, flow_violations, setup and hold slack | 1, 0, >= 0 ns | 1, 0, 0.4097 ns, 0.0189 ns | - | - | flow (stock OpenROAD flow, its slow and fast corners in one run) | met |
-| vco_pd_current (project row): supply current 2-3 ns into power-down | <= 10 uA | 0.432 | 4.223 | 0.421 | osc_supply, schematic | met |
-| vreg_rejection (project row, R4-1): vdd to vreg, 1-100 MHz | >= 20 dB at ss | - | 24.18 | - | vreg, schematic | met |
-| vreg_start (project row, R4-10): vreg's distance from its final value 60 ns after pd falls | <= 0.3 mV | 0.0098 | 0.0641 | 0.018 | vreg, schematic | met |
-| vreg_power (project row) | <= 100 uW | 98.70 | 92.31 | 124.75 | vreg, schematic | missed at ff |
-| vco_supply (project row, R3-5, R4-1): df/f for 10 mV of vdd over that for 10 mV of vctrl | <= 0.3 | 0.199 | 0.667 | 0.107 | osc_supply, schematic | missed at ss |
-| vco_gain_span_low (project row, R3-2) | >= 0.288 /V | 0.2844 | 0.2535 | 0.3081 | osc, schematic | missed at tt, ss |
-| vco_gain_window_floor (project row, R3-10) | >= 0.18 /V | 0.1736 | 0.2051 | 0.1547 | osc, schematic | missed at tt, ff |
-| span_gain_low (project row, R3-2) | >= 0.2067 | 0.2138 | 0.1912 | 0.2327 | model | missed at ss |
+| flow_complete, flow_violations, setup and hold slack | 1, 0, >= 0 ns | 1, 0, 0.4093 ns, 0.0187 ns | - | - | flow (stock OpenROAD flow, its slow and fast corners in one run) | met |
+| vco_pd_current (project row): supply current 2-3 ns into power-down | <= 10 uA | 2.177 | 5.807 | 2.626 | osc_supply, schematic | met |
+| vco_supply (project row, R3-5, R4-1): df/f for 10 mV of vdd over that for 10 mV of vctrl | <= 0.3 | 0.058 | 0.111 | 0.053 | osc_supply, schematic | met |
+| vreg_rejection (project row, R4-1): vdd to vreg, 1-100 MHz | >= 20 dB at ss | - | 24.65 | - | vreg, schematic | met |
+| vreg_start (project row, R4-10): vreg's distance from its final value when the search's first window opens, 400 ns after pd falls | <= 0.3 mV | 0.0071 | 0.1189 | 0.0114 | vreg, schematic | met |
+| vreg_cal (project row, R4-10): vreg over the band search against its dc operating point | <= 0.35 mV | 0.0129 | 0.1011 | 0.0367 | vreg, schematic | met |
+| vreg_power (project row) | <= 100 uW | 96.68 | 88.05 | 122.59 | vreg, schematic | missed at ff |
+| vco_gain_span_low (project row, R3-2) | >= 0.288 /V | 0.2920 | 0.2547 | 0.3184 | osc, schematic | missed at ss |
+| vco_gain_window_floor (project row, R3-10) | >= 0.18 /V | 0.1819 | 0.2055 | 0.1680 | osc, schematic | missed at ff |
+| span_gain_low (project row, R3-2) | >= 0.2067 | 0.2196 | 0.1922 | 0.2465 | model | missed at ss |
 
-Jitter by source at ss (ps rms, doc/jitter.md; CI run of 2026-12-22 05:36): vreg 2.83, ring devices 2.24, vco_vi 1.36,
-pump 0.55, R1 0.42, bias 0.13; 3.92 in all. Bench model runs the jitter budget at ss only, where the jitter rows
+Jitter by source at ss (ps rms, doc/jitter.md; CI run of 2026-12-22 21:50): vreg 2.75, ring devices 2.24, vco_vi 1.36,
+pump 0.55, R1 0.42, bias 0.13; 3.87 in all. Bench model runs the jitter budget at ss only, where the jitter rows
 are; `make jitter-budget CORNER=C` runs it at another corner.
 
 The band calibration on transistors (bench cal: bias, vco_vi, ring, divider, ripple and lpf on transistors, sb_cal
@@ -129,41 +131,37 @@ test and status with the figure and run. `doc/crossings.md` has each block at th
 
 ## Status
 
-**Not signed off.** The last whole run (CI run of 2026-12-22 05:36, commit 60eaacc) ends **SIGNOFF OPEN**: every row
+**Not signed off.** The last whole run (CI run of 2026-12-22 21:50, commit a143bc8) ends **SIGNOFF OPEN**: every row
 of the specification is built and met at tt, ss and ff with the ring on its own regulated supply (the closed loop
-locks on transistors at all three, static phase error 1.90 / 3.13 / 1.04 ps, the band calibration chooses the
-bench's nearest code, jitter 3.92 ps at ss of which vreg's own noise is 2.83, the supply line 1.10 ps for 1 mV rms
-of vdd noise, the logic routed with no violation and positive slack at its slow and fast corners), and the four
-planted faults are caught by signoff's own reruns. What stands unmet, each on `signoff/pending` with its figure and
-reason:
+locks on transistors at all three, static phase error 1.14 / 1.86 / 1.04 ps, the band calibration chooses within
+9.2 MHz of the nearest code's error with vreg over the search within 0.11 mV of its settled value, lock in 1194 ns
+at ss, jitter 3.87 ps at ss of which vreg's own noise is 2.75, the supply line 0.45 ps for 1 mV rms of vdd noise,
+the logic routed with no violation and positive slack at its slow and fast corners), and the four planted faults
+are caught by signoff's own reruns. What stands unmet, each on `signoff/pending` with its figure and reason:
 
-- five of the project's block rows, each after three or more recorded attempts (doc/failures.md, Oscillator, Model
-  bench and Regulator): the oscillator's supply sensitivity at ss (vco_supply 0.667 against 0.3, met at tt and ff;
-  four attempts with the ring on vreg, the best, on a branch, 0.438), two gain-flatness rows (vco_gain_span_low
-  0.2844 / 0.2535 /V at tt / ss against 0.288, span_gain_low 0.1912 at ss against 0.2067), the gain at the window's
-  top (vco_gain_window_floor 0.1736 / 0.1547 /V at tt / ff against 0.18), and vreg's own power at ff (124.75 uW
-  against 100); the gain rows are the next issue's (loop-gain calibration and a flatter gain);
+- four of the project's block rows, each after three or more recorded attempts (doc/failures.md, Oscillator, Model
+  bench and Regulator): two gain-flatness rows (vco_gain_span_low 0.2547 /V at ss against 0.288, span_gain_low
+  0.1922 at ss against 0.2067), the gain at the window's top (vco_gain_window_floor 0.1680 /V at ff against 0.18),
+  and vreg's own power at ff (122.59 uW against 100); the gain rows are the next issue's (loop-gain calibration
+  and a flatter gain);
 - vreg's own noise and line against their design targets (no rows);
 - the pfd's reset pulse and t_ld at ss with doubled wires (no row asks the pfd at doubled wires), and five block
   rows at the crossings of the corners (doc/crossings.md);
 - the mm deck's ranking of the mismatch seeds for run (a)'s seed runs (loop-seed-ranking);
-- the CI budget: 498.2 core-minutes against 200 on this machine, bench loop 32 to 36 minutes wall a corner against
+- the CI budget: 507.5 core-minutes against 200 on this machine, bench loop 34 to 38 minutes wall a corner (its folder's first file to last) against
   25 a bench, and bench flow's 27 minutes wall against the architecture's 8; bench cal, the calibration on transistors, is a make target for its cost
   (30 core-minutes a corner) and has not been run since the ring moved onto vreg (doc/ci-budget.md).
 
 ## CI time
 
-The CI run of 2026-12-22 05:36 (`.ci/run` with an empty HOME on a clean clone of commit 60eaacc, this 8-core
-machine; one helper's simulations of at most 2 cores ran beside it for its first 35 minutes, and the fault stage
-of the CI run before it for its first 9) took 84.6 minutes wall (make test 5071 s; `signoff run`'s spec 4144 s and
-faults 857 s) and 498.2 core-minutes (user 495.6 + sys 2.6 minutes), over the budget of 200 (CI may get 2 cores
-and 120 minutes): pending as ci-budget. Core-minutes by bench (tools/cpu_by_bench.py on that run, 493.85 found):
-loop 142.7, osc_supply 60.6, osc 48.4, model 45.9, the pump fault's rerun of bench model 38.6, ring 31.4, flow
-22.1, cnt_long 20.4, osc_settle 17.5, cnt 10.4, pfd_cp_mm 10.4, ring_start 9.0, cp_pulse 8.3, div 6.3, vreg 2.0,
-the rest 19.9. The ring's move onto vreg added about 147 core-minutes to the 350.9 of the CI run of 2026-12-21
-21:39: osc_supply's and osc_settle's waits for vreg (+63) and the oscillator decks carrying vreg (+60-70% in osc,
-model, its fault rerun and ring). `doc/ci-budget.md` has the table by bench, the cuts made and those tried and not
-kept.
+The CI run of 2026-12-22 21:50 (`.ci/run` with an empty HOME on a clean clone of commit a143bc8, this 8-core
+machine, nothing else simulating beside it) took 80.5 minutes wall (make test 4826 s; `signoff run`'s spec 3864 s and
+faults 893 s) and 507.5 core-minutes (user 504.8 + sys 2.7 minutes), over the budget of 200 (CI may get 2 cores
+and 120 minutes): pending as ci-budget. The split by bench was not recorded for this run (tools/cpu_by_bench.py's
+watch was not run beside it); the last split, of the CI run of 2026-12-22 05:36 (498.2 core-minutes): loop 142.7,
+osc_supply 60.6, osc 48.4, model 45.9, the pump fault's rerun of bench model 38.6, ring 31.4, flow 22.1, cnt_long
+20.4, osc_settle 17.5, cnt 10.4, pfd_cp_mm 10.4, ring_start 9.0, cp_pulse 8.3, div 6.3, vreg 2.0, the rest 19.9.
+`doc/ci-budget.md` has the table by bench, the cuts made and those tried and not kept.
 
 ## Use
 

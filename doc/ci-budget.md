@@ -4,7 +4,18 @@ Budget (architecture, CI budget, R4-8): the whole CI, fault reruns included, at 
 may get a machine of 2 cores and has 120 minutes; near 30 minutes wall on 8 cores; no bench over 25 minutes a
 corner. Status: **missed, out of reach with the specification's work** (signoff/pending, ci-budget).
 
-## The latest run: CI run of 2026-12-22 05:36
+## The latest run: CI run of 2026-12-22 21:50
+
+`.ci/run` with an empty HOME on a clean clone of commit a143bc8 (vreg's small-Rf filter and the sequencer's 400 ns
+settling wait, issue 25), this 8-core machine, nothing else simulating beside it: exit 0, SIGNOFF OPEN (spec 149 of
+153 items, the four failures on signoff/pending; faults 4 of 4), **80.5 minutes wall, 507.5 core-minutes**
+(`/usr/bin/time` of the whole run: user 30 288.4 s + sys 163.8 s), `make test` 4826 s, of which `signoff run`'s
+spec 3864 s and faults 893 s. The split by bench was not recorded (tools/cpu_by_bench.py's watch was not run beside
+it). Wall time a corner, each bench's folder's first file to its last: loop 35.9 / 34.2 / 38.0 minutes at tt / ss
+/ ff, osc_supply 30.7 / 25.3 / 34.0, model 14.1 / 13.5 / 20.4, flow 27.7; bench vreg 1.5-1.6 minutes (its
+transient 1600 ns, was 1000). Against the run of 05:36 (498.2): +9.3 core-minutes.
+
+## The run of 2026-12-22 05:36
 
 `.ci/run` with an empty HOME on a clean clone of commit 60eaacc (the ring, vco_vi, the tap buffers and the phase
 buffers' first stages on vreg, issue 13), this 8-core machine; for its first 35 minutes one helper's simulations of

@@ -1342,3 +1342,12 @@ Hand runs with tools/hand on 2026-12-21 unless a bench is named; the figures are
   against 16.9): 0.5 pF on vcn, to vss first (16.1 nV/rtHz, but the rejection at ss fell to 18.4 dB), then to
   vdd (16.1 nV/rtHz and 24.6 dB; vreg / vdd at 10-100 MHz at ss rose 10-12 dB). Bench logic's cases with a
   second and third calibration read over windows 1.0 and 0.8 us longer (two settling waits more).
+  CI run of 2026-12-22 21:50 (clean clone of a143bc8): exit 0, SIGNOFF OPEN, spec 149 of 153, faults 4 of 4;
+  vreg_cal 0.0129 / 0.1011 / 0.0367 mV, lock 1114 / 1194 / 1074 ns, code_choice 0 / 9.214 / 0 MHz, jitter 3.865
+  ps at ss. With the same changes row vco_supply, missed at ss after four attempts, reads 0.058 / 0.111 / 0.053
+  (vreg's move over the bench's 15 ns at ss 0.223 mV for 10 mV of vdd, was 0.53); which of the changes moved it
+  (Rf, the bypass on vcn, the divider, the driver) was not separated by runs.
+- **A CI run started with a met row on the pending list.** The first CI run of the issue (2026-12-22 21:48) had
+  vco_supply still on signoff/pending though bench osc_supply at ss read it met (21:32); signoff fails a run in
+  which nothing fails under a pending row, so it was stopped after two minutes. Fix: the row removed before the
+  run of 21:50.

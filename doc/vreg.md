@@ -77,7 +77,8 @@ bank at the time of the run.
 ## 4. Electrical characteristics
 
 All from `signoff sim signoff/saved_band.toml BENCH --corner C` on this 8-core machine: bench bias on 2026-12-21 at
-20:20-20:21 (bias.sp as in this release), bench vreg on 2026-12-22 at 21:26 (this release's spice/vreg.sp). Load a:
+20:20-20:21 (bias.sp as in this release), bench vreg on 2026-12-22 at 21:26 (this release's spice/vreg.sp; every figure it prints is the same in the CI run of
+2026-12-22 21:50). Load a:
 the largest; load b: the smallest.
 
 ### 4.1 vref (bench bias)
