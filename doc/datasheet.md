@@ -64,24 +64,24 @@ settling run). Control window: vctrl in [0.20, vdd - 0.20] V.
 
 ## 2. Status and the runs of the figures
 
-**Status: not signed off.** The last whole sign-off run (CI run of 2026-12-22 05:36), the first with the ring,
-vco_vi, the tap buffers and the phase buffers' first stages on vreg (issue 13), ends SIGNOFF OPEN: 147 of 152 spec
-items pass, and the four planted faults are caught by signoff's own reruns (4 of 4). Against the CI run of
-2026-12-21 16:18 (140 of 143, the ring on vdd), the ring runs from its own regulator, bench vreg and its rows
-are new, the filter is resized for the ring's gain on vreg, and row vco_supply is met at tt and ff; the figures of
-this datasheet name the run that made them. Every row of the specification that has a bench is met at tt, ss and
-ff, the jitter at ss and the logic's layout rows (flow_violations, flow_setup_slack, flow_hold_slack) included. Open
-(section 12): five of the project's block rows (supply sensitivity at ss, the oscillator's least gain over the span
-at tt and ss and over the window at tt and ff, the loop's least gain over the span at ss, vreg's power at ff), two
-pfd margins with doubled wires, block rows at the crossings of the corners, vreg's noise and line against their
-design targets, the mm deck's ranking of the loop's seeds, bench cal's cost, bench flow's time against its 8-minute
-share, and the CI budget.
+**Status: not signed off.** The last whole sign-off run (CI run of 2026-12-22 21:50, commit a143bc8), with the ring,
+vco_vi, the tap buffers and the phase buffers' first stages on vreg (issue 13) and vreg's reference filter charged
+before the band search (issue 25), ends SIGNOFF OPEN: 149 of 153 spec items pass (row vreg_cal is the one more than
+in the CI run of 2026-12-22 05:36), and the four planted faults are caught by signoff's own reruns (4 of 4). Every
+row of the specification that has a bench is met at tt, ss and ff, the jitter at ss and the logic's layout rows
+(flow_violations, flow_setup_slack, flow_hold_slack) included; the project's row vco_supply (supply sensitivity) is
+met at every corner. Open (section 12): four of the project's block rows (the oscillator's least gain over the span
+at ss and over the window at ff, the loop's least gain over the span at ss, vreg's power at ff), two pfd margins
+with doubled wires, block rows at the crossings of the corners, vreg's noise and line against their design targets,
+the mm deck's ranking of the loop's seeds, bench cal's cost, bench flow's time against its 8-minute share, and the
+CI budget. The figures of this datasheet name the run that made them.
 
 How to read the figures. Each figure names its run:
 
 | run | what it is |
 |---|---|
-| CI run of 2026-12-22 05:36 | `.ci/run` with an empty HOME on a clean clone of commit 60eaacc: `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN (spec 147 of 152 items passed, faults 4 of 4 caught, 857 s); 84.6 minutes wall on 8 cores, 498.2 core-minutes (user 495.6 + sys 2.6 minutes, `/usr/bin/time`), of which `make test` 5071 s; the CI run of 2026-12-22 04:01 (its fault stage) shared the machine for its first 9 minutes and one helper's simulations of vreg (at most 2 cores) for its first 35. The first whole run with the ring on vreg. Its figures are quoted as `tools/results.py` prints its rows, and where no row holds a figure, as its bench run folders' logs print it |
+| CI run of 2026-12-22 21:50 | `.ci/run` with an empty HOME on a clean clone of commit a143bc8: `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN (spec 149 of 153 items passed, 3864 s; faults 4 of 4 caught, 893 s); 80.5 minutes wall on 8 cores, 507.5 core-minutes (user 30288.4 + sys 163.8 s), of which `make test` 4826 s. Its core-minutes were not split by bench (`tools/cpu_by_bench.py` did not watch it). Its figures are quoted as `tools/results.py` prints its rows, and where no row holds a figure, as its bench run folders' logs print it |
+| CI run of 2026-12-22 05:36 | `.ci/run` with an empty HOME on a clean clone of commit 60eaacc, the first whole run with the ring on vreg, before vreg's reference filter of issue 25: ending SIGNOFF OPEN (spec 147 of 152 items passed, faults 4 of 4 caught); 84.6 minutes wall on 8 cores, 498.2 core-minutes (user 495.6 + sys 2.6 minutes, `/usr/bin/time`), of which `make test` 5071 s; the CI run of 2026-12-22 04:01 (its fault stage) shared the machine for its first 9 minutes and one helper's simulations of vreg (at most 2 cores) for its first 35. Section 7's plots and section 12 (the CI budget) quote it by name |
 | CI run of 2026-12-21 21:39 | `.ci/run` with an empty HOME on a clean clone of commit 483c0a0, the ring on vdd: 54.2 minutes wall, 350.9 core-minutes (other work on the machine at about 2 cores for 35 of its minutes). Section 12 quotes its flow figures |
 | CI run of 2026-12-21 16:18 | `.ci/run` with an empty HOME on a clean clone of commit 1313e7c: `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN (spec 140 of 143 items passed, faults 4 of 4 caught); 65.5 minutes wall on 8 cores, 418.1 core-minutes, of which `make test` 3928 s; the ring on vdd. Sections 6.6 and 12 quote it by name |
 | CI run of 2026-12-21 01:16 | `.ci/run` with an empty HOME on a clean clone of commit 89f708e: `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN (spec 128 of 131 items passed, faults 4 of 4 caught); 53.7 minutes wall on 8 cores, 333.8 core-minutes (user 330.75 + sys 3.03 minutes, `/usr/bin/time`), of which `make test` 3219 s. Sections 6.2, 6.9, 6.10 and 8 quote its figures with the ring on vdd by name |
@@ -202,7 +202,7 @@ RW read-write, RO read-only, WO write-only (reads 0), W1C write 1 to clear. Chec
 | 6 | LEASTDIFF | 0xFF | | 7:0 | RO | least abs(count - 4 N k) of the last calibration, in quarter cycles, saturating at 255 |
 | 7 | | 0x00 | | | | absent: reads 0, a write is refused |
 
-The ICP settings measured at tt (bench cp, CI run of 2026-12-22 05:36, schematic): 25.4015 / 50.7946 / 76.1901 /
+The ICP settings measured at tt (bench cp, CI run of 2026-12-22 21:50, schematic): 25.4015 / 50.7946 / 76.1901 /
 101.585 uA at isel 00 / 01 / 10 / 11.
 
 ## 5. Modes
@@ -236,12 +236,12 @@ discharges.
 
 | figure | tt | ss | ff | limit | from (run) |
 |---|---|---|---|---|---|
-| supply current of bias, vreg, vco_vi and ring, last 1 ns of 3 ns with pd = 1 (vreg pulled to vss) | 0.432 | 4.223 | 0.421 uA | <= 10 uA (project) | osc_supply, schematic (CI run of 2026-12-22 05:36; the ns before it 1.561 / 8.250 / 0.684 uA) |
+| supply current of bias, vreg, vco_vi and ring, last 1 ns of 3 ns with pd = 1 (vreg pulled to vss) | 2.177 | 5.807 | 2.626 uA | <= 10 uA (project) | osc_supply, schematic (CI run of 2026-12-22 21:50; the ns before it 3.991 / 10.512 / 2.881 uA) |
 | edges on the eight lanes' clocks in the last 2 ns of power-down | 0 | 0 | 0 | 0 (project) | osc_supply, schematic (the same run) |
-| vreg's own supply current with pd = 1 (the pass device's leakage into the pull-down) | 0.0884 | 3.941 | 0.0019 uA | <= 5 uA (project) | vreg, schematic (CI run of 2026-12-22 05:36) |
-| bias current with pd = 1 (leakage) | 9.47424 | 164.545 | 4.91909 nA | <= 1000 nA (project) | bias, schematic (CI run of 2026-12-22 05:36) |
-| bias start-up from pd falling, first / second time | 9.6173 / 9.6173 | 9.7484 / 9.7484 | 9.1556 / 9.1554 ns | <= 50 ns (project) | bias, schematic (CI run of 2026-12-22 05:36) |
-| bias start-up from a 0 V supply ramp (10 ns) | 15.43 | 16.39 | 15.11 ns | <= 50 ns (project) | bias, schematic (CI run of 2026-12-22 05:36) |
+| vreg's own supply current with pd = 1 (the pass device's leakage into the pull-down) | 0.164936 | 4.07648 | 0.0442352 uA | <= 5 uA (project) | vreg, schematic (CI run of 2026-12-22 21:50) |
+| bias current with pd = 1 (leakage) | 9.47424 | 164.545 | 4.91909 nA | <= 1000 nA (project) | bias, schematic (CI run of 2026-12-22 21:50) |
+| bias start-up from pd falling, first / second time | 9.6173 / 9.6173 | 9.7484 / 9.7484 | 9.1556 / 9.1554 ns | <= 50 ns (project) | bias, schematic (CI run of 2026-12-22 21:50) |
+| bias start-up from a 0 V supply ramp (10 ns) | 15.43 | 16.39 | 15.11 ns | <= 50 ns (project) | bias, schematic (CI run of 2026-12-22 21:50) |
 
 ### 5.2 Calibration
 
@@ -285,8 +285,8 @@ and is cleared while pfd_rst or cal is high or a reference loss is seen (DR1).
 | lock falls | 4 periods in a row with late high: lock falls 5 periods after the first late up sample, up to 2 more when dn is late first |
 | after a loss of lock | LOCKED -> WAIT, STATUS.lol_sticky set; the 2 us timer restarts |
 
-Lock time from reset, calibration included: 802 / 850 / 758 ns at tt / ss / ff (model, CI run of 2026-12-22
-05:36; section 6.4).
+Lock time from reset, calibration included: 1114 / 1194 / 1074 ns at tt / ss / ff (model, CI run of 2026-12-22
+21:50; section 6.4).
 
 ### 5.4 Reference loss (DR2)
 
@@ -300,8 +300,8 @@ Lock time from reset, calibration included: 802 / 850 / 758 ns at tt / ss / ff (
 | reference back | its toggle, synchronised to fb_clk, changes four times: back rises |
 | sequencer | HOLD (pump off, pfd held), ACK (handshake clears ref_lost and back), REALIGN (divider held one period), CLOSE as at start-up; the 2 us timer restarts in WAIT; no new search |
 
-Relock after a 1 us loss, from the first returning edge: 332 / 340 / 308 ns at tt / ss / ff (model, CI run of
-2026-12-22 05:36; limit 600 ns, spec).
+Relock after a 1 us loss, from the first returning edge: 324 / 340 / 300 ns at tt / ss / ff (model, CI run of
+2026-12-22 21:50; limit 600 ns, spec).
 
 ### 5.5 Forced band
 
@@ -324,36 +324,36 @@ recalibration for 10 us, left by CTRL.recal and by a new N.
 ## 6. Electrical characteristics
 
 Figures at tt, ss and ff. Unless a row or a table names another run, every figure is from the CI run of
-2026-12-22 05:36, with the ring, vco_vi, the tap buffers and the phase buffers' first stages on vreg.
+2026-12-22 21:50, with the ring, vco_vi, the tap buffers and the phase buffers' first stages on vreg.
 
 ### 6.1 Frequency range and bands (bench osc)
 
 The ring with vco_vi, vreg, the real bias and the banks in one transient, every code at vcal and at the window's
 ends; the ring, vco_vi, the tap buffers and the phase buffers' first stages on vreg (issue 13). Run: benches osc and
-osc_settle in the CI run of 2026-12-22 05:36.
+osc_settle in the CI run of 2026-12-22 21:50.
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| f(63, vcal): range bottom | 2.2748 | 1.5574 | 3.493 | GHz | <= 4.0 (spec) | schematic |
-| f(1, vcal): range top | 7.4349 | 5.8661 | 9.507 | GHz | >= 5.0 (spec) | schematic |
-| least overlap of adjacent bands 1 .. 62 | 206.7 | 110.7 | 371.4 | MHz | >= 15.6 (spec) | schematic |
-| 3969 MHz - f(63, vcal) | 1694.2 | 2411.6 | 476.0 | MHz | >= 0 (project, DR8) | schematic |
-| f(1, vcal) - 5031 MHz | 2403.9 | 835.1 | 4476.0 | MHz | >= 0 (project, DR8) | schematic |
-| least fall of f(vcal) from a code to the next | 22.63 | 17.95 | 27.94 | MHz | >= 0 (project) | schematic |
-| least band headroom spare | 96.3 | 59.4 | 128.2 | MHz | >= 30 (project, R3-1) | schematic |
-| f's departure after a code step of the search (bench osc_settle, steps at 40 and 60 ns) | 0.14 | 0.326 | 0.119 | MHz | <= 2.4 (project, R3-8) | schematic |
+| f(63, vcal): range bottom | 2.3451 | 1.5565 | 3.6688 | GHz | <= 4.0 (spec) | schematic |
+| f(1, vcal): range top | 7.6324 | 5.8612 | 9.9082 | GHz | >= 5.0 (spec) | schematic |
+| least overlap of adjacent bands 1 .. 62 | 217.1 | 110.6 | 399.9 | MHz | >= 15.6 (spec) | schematic |
+| 3969 MHz - f(63, vcal) | 1623.9 | 2412.5 | 300.2 | MHz | >= 0 (project, DR8) | schematic |
+| f(1, vcal) - 5031 MHz | 2601.4 | 830.2 | 4877.2 | MHz | >= 0 (project, DR8) | schematic |
+| least fall of f(vcal) from a code to the next | 23.42 | 17.82 | 29.79 | MHz | >= 0 (project) | schematic |
+| least band headroom spare | 101.1 | 59.7 | 136.8 | MHz | >= 30 (project, R3-1) | schematic |
+| f's departure after a code step of the search (bench osc_settle, steps at 40 and 60 ns) | 0.147 | 0.386 | 0.132 | MHz | <= 2.4 (project, R3-8) | schematic |
 
 With every wire load doubled (the same run, `wirex = 2`):
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| f(63, vcal) | 2.2586 | 1.5456 | 3.4699 | GHz | <= 4.0 (spec) | schematic |
-| f(1, vcal) | 6.6778 | 5.1468 | 8.7592 | GHz | >= 5.0 (spec) | schematic |
-| least overlap | 206.9 | 107.8 | 371.2 | MHz | >= 15.6 (spec) | schematic |
-| 3969 MHz - f(63, vcal) | 1710.4 | 2423.4 | 499.1 | MHz | >= 0 (project) | schematic |
-| f(1, vcal) - 5031 MHz | 1646.8 | 115.8 | 3728.2 | MHz | >= 0 (project) | schematic |
-| least fall a code | 20.95 | 14.92 | 30.01 | MHz | >= 0 (project) | schematic |
-| least band headroom spare | 72.8 | 31.7 | 117.8 | MHz | >= 30 (project) | schematic |
+| f(63, vcal) | 2.3283 | 1.5444 | 3.6447 | GHz | <= 4.0 (spec) | schematic |
+| f(1, vcal) | 6.8597 | 5.1426 | 9.138 | GHz | >= 5.0 (spec) | schematic |
+| least overlap | 216.9 | 107.4 | 399.5 | MHz | >= 15.6 (spec) | schematic |
+| 3969 MHz - f(63, vcal) | 1640.7 | 2424.6 | 324.3 | MHz | >= 0 (project) | schematic |
+| f(1, vcal) - 5031 MHz | 1828.7 | 111.6 | 4107.0 | MHz | >= 0 (project) | schematic |
+| least fall a code | 21.66 | 15.06 | 31.36 | MHz | >= 0 (project) | schematic |
+| least band headroom spare | 79.7 | 31.9 | 131.8 | MHz | >= 30 (project) | schematic |
 
 ### 6.2 Oscillator gain (bench osc)
 
@@ -363,11 +363,11 @@ The same run as 6.1; on vdd (CI run of 2026-12-21 01:16) the figures were 0.3783
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| Kv/f at vcal, band nearest 4.5 GHz (band 19) | 0.3358 | - | - | 1/V | 0.33 .. 0.40 at tt (project, R3-10) | schematic |
-| least Kv/f over the span of lock points | **0.2844** | **0.2535** | 0.3081 | 1/V | >= 0.288 (project, R3-2): missed at tt, ss | schematic |
-| greatest Kv/f over the span | 0.3818 | 0.3626 | 0.3737 | 1/V | <= 0.432 (project) | schematic |
-| least Kv/f over the whole window | **0.1736** | 0.2051 | **0.1547** | 1/V | >= 0.18 (project): missed at tt, ff | schematic |
-| supply current of bias, vreg, vco_vi and ring at vcal, band nearest 5.0 GHz (band 14 / 5 / 34) | 1440.1 | 1340.9 | 1705.8 | uA | none | schematic |
+| Kv/f at vcal, band nearest 4.5 GHz (band 20) | 0.3397 | - | - | 1/V | 0.33 .. 0.40 at tt (project, R3-10) | schematic |
+| least Kv/f over the span of lock points | 0.292 | **0.2547** | 0.3184 | 1/V | >= 0.288 (project, R3-2): missed at ss | schematic |
+| greatest Kv/f over the span | 0.383 | 0.3606 | 0.3794 | 1/V | <= 0.432 (project) | schematic |
+| least Kv/f over the whole window | 0.1819 | 0.2055 | **0.168** | 1/V | >= 0.18 (project): missed at ff | schematic |
+| supply current of bias, vreg, vco_vi and ring at vcal, band nearest 5.0 GHz (band 16 / 5 / 37) | 1467.3 | 1342.3 | 1775.5 | uA | none | schematic |
 
 The span of lock points is each band from its lower to its upper decision point, +- 7.8 MHz; "-" is a figure the
 bench does not make at that corner.
@@ -379,18 +379,18 @@ each N's lock point of the chosen codes (N = 16 to 20), and over the whole span 
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| bandwidth, least over N = 16 .. 20 | 8.564 | 8.062 | 9.881 | MHz | >= 7 (spec) | model |
-| bandwidth, greatest | 10.41 | 10.51 | 10.91 | MHz | <= 13 (spec) | model |
-| phase margin, least | 60.29 | 58.52 | 58.56 | deg | >= 50 (spec) | model |
-| bandwidth over the span, least / greatest | 8.297 / 11.28 | 7.289 / 11.22 | 9.31 / 11.53 | MHz | 7 .. 13 (project, R3-2) | model |
-| phase margin over the span, least | 59.53 | 57.41 | 58.38 | deg | >= 50 (project) | model |
-| Icp R1 Kv/f over the span, least | 0.2138 | **0.1912** | 0.2327 | | >= 0.2067 (project, R3-2): missed at ss | model |
-| Icp R1 Kv/f over the span, greatest | 0.2976 | 0.3055 | 0.2942 | | <= 0.3100 (project) | model |
-| closed-loop -3 dB bandwidth, least / greatest (1) | 13.940 / 17.821 | 13.429 / 18.700 | 16.140 / 18.210 | MHz | none | model |
+| bandwidth, least over N = 16 .. 20 | 8.992 | 7.901 | 10.5 | MHz | >= 7 (spec) | model |
+| bandwidth, greatest | 10.53 | 10.61 | 10.7 | MHz | <= 13 (spec) | model |
+| phase margin, least | 60.19 | 58.37 | 58.64 | deg | >= 50 (spec) | model |
+| bandwidth over the span, least / greatest | 8.504 / 11.38 | 7.323 / 11.32 | 9.806 / 11.77 | MHz | 7 .. 13 (project, R3-2) | model |
+| phase margin over the span, least | 59.44 | 57.27 | 58.5 | deg | >= 50 (project) | model |
+| Icp R1 Kv/f over the span, least | 0.2196 | **0.1922** | 0.2465 | | >= 0.2067 (project, R3-2): missed at ss | model |
+| Icp R1 Kv/f over the span, greatest | 0.3002 | 0.3083 | 0.301 | | <= 0.3100 (project) | model |
+| closed-loop -3 dB bandwidth, least / greatest (1) | 14.809 / 18.085 | 13.094 / 18.929 | 17.382 / 17.788 | MHz | none | model |
 
 (1) |L/(1 + L)| = 1/sqrt(2) at the same lock points, from the model's log, not a row: bench model's run of the loop
 model (its log `sbmodel.log` in the run folder spec/model/CORNER/, one line "lock point N ... closed-loop -3 dB ...
-MHz" a lock point) in the CI run of 2026-12-22 05:36. Least / greatest at N = 17 / 20 (tt), 16 / 19 (ss), 17 / 18
+MHz" a lock point) in the CI run of 2026-12-22 21:50. Least / greatest at N = 20 / 18 (tt), 16 / 19 (ss), 19 / 20
 (ff).
 
 ### 6.4 Calibration, lock and relock times (bench model)
@@ -399,10 +399,10 @@ Worst over N = 16 to 20 and the oscillator's start phases, k = 16, from cold (ev
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| lock time, calibration included | 802 | 850 | 758 | ns | <= 1500 (spec) | model |
-| relock time after a 1 us reference loss | 332 | 340 | 308 | ns | <= 600 (spec) | model |
+| lock time, calibration included | 1114 | 1194 | 1074 | ns | <= 1500 (spec) | model |
+| relock time after a 1 us reference loss | 324 | 340 | 300 | ns | <= 600 (spec) | model |
 | calibration time, k = 16 | 444 | 444 | 444 | ns | <= 444 (spec) | model |
-| chosen code's error beyond the nearest code's | 0 | 2.794 | 0 | MHz | <= 15.6 (spec) | model |
+| chosen code's error beyond the nearest code's | 0 | 9.214 | 0 | MHz | <= 15.6 (spec) | model |
 | code chosen on transistors, N = 20, k = 2 (bench cal, `make cal-CORNER`, 2026-12-20) | 19 | 7 | 43 | | the model's code (project) | schematic, logic cosimulated |
 
 Lock time is the later of the lock flag's last rise and the moment after which every fb edge stays within 20 ps
@@ -422,14 +422,14 @@ started in lock from 0 V. Every run (a) takes gear at a 5 ps largest step, chose
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
 | locked (both runs) | 1 | 1 | 1 | | 1 (spec) | schematic, runs (a) and (b) |
-| static phase error, untrimmed (worst of three seed runs, seed 4 at each corner) | 1.896 | 3.131 | 1.044 | ps | <= 15 (spec) | schematic, run (a), seed runs |
-| largest drift of a seed run (its last two 10-period means) | 0.078 | 0.093 | 0.120 | ps | < 0.2 to count as settled | schematic, run (a), seed runs |
-| settled error of the step run, no mismatch (its drift 0.028 / 0.121 / 0.001 ps) | -0.947 | -1.772 | -0.275 | ps | | schematic, run (a), step run |
-| reference spur (worst of the four runs) | -79.77 | -78.56 | -80.24 | dBc | <= -32 (spec; stretch -35) | schematic, run (a) |
-| model agreement on the step response, from the same initial deviation | 2.23 | 1.71 | 4.97 | % | <= 20 (spec) | step run against the model |
-| time to 50% / 10% of the initial deviation, model against the step run, in % of the shorter time | 4.60 / 3.10 | 2.84 / 1.33 | 8.46 / 9.84 | % | <= 20 (project, R4-3, R5-1) | step run against the model |
-| open-loop crossing: the model's at the step run's lock point / the transistor loop's (the model's x t50_model / t50_tran) | 10.246 / 9.795 | 8.917 / 8.671 | 10.026 / 9.244 | MHz | 7 .. 13 (project, R5-1: the second) | step run and the model |
-| power at 5 GHz | 1.062 | 0.895 | 1.396 | mW | <= 20 at tt (spec; the row at tt only) | schematic, run (b) |
+| static phase error, untrimmed (worst of three seed runs: seed 10 at tt and ss, seed 6 at ff) | 1.141 | 1.859 | 1.035 | ps | <= 15 (spec) | schematic, run (a), seed runs |
+| largest drift of a seed run (its last two 10-period means) | 0.041 | 0.054 | 0.117 | ps | < 0.2 to count as settled | schematic, run (a), seed runs |
+| settled error of the step run, no mismatch (its drift 0.024 / 0.107 / 0.000 ps) | -0.818 | -1.770 | -0.361 | ps | | schematic, run (a), step run |
+| reference spur (worst of the four runs) | -79.18 | -78.56 | -79.3 | dBc | <= -32 (spec; stretch -35) | schematic, run (a) |
+| model agreement on the step response, from the same initial deviation | 2.22 | 1.74 | 4.86 | % | <= 20 (spec) | step run against the model |
+| time to 50% / 10% of the initial deviation, model against the step run, in % of the shorter time | 4.51 / 3.74 | 2.91 / 1.19 | 8.61 / 10.67 | % | <= 20 (project, R4-3, R5-1) | step run against the model |
+| open-loop crossing: the model's at the step run's lock point / the transistor loop's (the model's x t50_model / t50_tran) | 9.068 / 8.677 | 8.866 / 8.615 | 10.712 / 9.863 | MHz | 7 .. 13 (project, R5-1: the second) | step run and the model |
+| power at 5 GHz | 1.109 | 0.894 | 1.439 | mW | <= 20 at tt (spec; the row at tt only) | schematic, run (b) |
 
 ### 6.6 Random jitter (bench model, an estimate)
 
@@ -438,28 +438,28 @@ Integrated from 10 kHz to 100 MHz at N = 20, 5.0 GHz; the method is in section 1
 through the ring's supply sensitivity K_s; the **supply line** is apart from it: the rms jitter for 1 mV rms of white
 vdd noise from 10 kHz to 100 MHz, through vreg's rejection vreg / vdd and K_s (with the small direct path K_d that
 passes vreg by), shaped by the loop. It scales with the supply's noise. Bench model runs the jitter budget at ss
-only, the rows' corner: ss is the CI run of 2026-12-22 05:36. tt and ff are not made by that run: they are bench
+only, the rows' corner: ss is the CI run of 2026-12-22 21:50. tt and ff are not made by that run: they are bench
 model's budget with vreg's first cut (50 nV/rtHz at 1 MHz, before the error amplifier's tripled current), `make
 jitter-budget`, 2026-12-21 20:56 and 21:02, commit 57dac5c (`doc/jitter.md`).
 
 | figure | tt (vreg's first cut) | ss | ff (vreg's first cut) | unit | limit | from |
 |---|---|---|---|---|---|---|
-| jitter, rms (vreg's own noise in it) | 8.556 | 3.92 | 6.859 | ps | <= 4 at ss (spec): met; stretch 3: missed | model (ISF and .noise) |
-| of it: ring devices, through the ISF | 1.788 | 2.239 | 1.341 | ps | | model |
-| of it: vreg's own noise | 8.270 | 2.830 | 6.646 | ps | | model |
-| of it: vco_vi | 1.141 | 1.359 | 0.956 | ps | | model |
-| of it: charge pump (an overestimate) | 0.416 | 0.546 | 0.292 | ps | | model |
-| of it: R1 | 0.334 | 0.424 | 0.270 | ps | | model |
-| of it: bias | 0.162 | 0.126 | 0.061 | ps | | model |
-| total L(1 MHz) / L(10 MHz) | | -96.9 / -94.4 | | dBc/Hz | | model |
-| supply line, per mV rms of white vdd noise (not in the jitter) | 0.430 | 1.102 | 0.262 | ps per mV rms | <= 1.5 at ss (project): met | model (K_s, vreg / vdd, K_d) |
-| K_s = df / dvreg at the N = 20 lock point, over f | 2.746 | 2.162 | 3.022 | /V | | supply run |
+| jitter, rms (vreg's own noise in it) | 8.556 | 3.865 | 6.859 | ps | <= 4 at ss (spec): met; stretch 3: missed | model (ISF and .noise) |
+| of it: ring devices, through the ISF | 1.788 | 2.244 | 1.341 | ps | | model |
+| of it: vreg's own noise | 8.270 | 2.748 | 6.646 | ps | | model |
+| of it: vco_vi | 1.141 | 1.362 | 0.956 | ps | | model |
+| of it: charge pump (an overestimate) | 0.416 | 0.5473 | 0.292 | ps | | model |
+| of it: R1 | 0.334 | 0.4241 | 0.270 | ps | | model |
+| of it: bias | 0.162 | 0.1269 | 0.061 | ps | | model |
+| total L(1 MHz) / L(10 MHz) | | -96.1 / -94.6 | | dBc/Hz | | model |
+| supply line, per mV rms of white vdd noise (not in the jitter) | 0.430 | 0.4483 | 0.262 | ps per mV rms | <= 1.5 at ss (project): met | model (K_s, vreg / vdd, K_d) |
+| K_s = df / dvreg at the N = 20 lock point, over f | 2.746 | 2.1675 | 3.022 | /V | | supply run |
 | K_d, vdd to f with vreg held, over f | | 0.0243 | | /V | | supply run |
-| vreg / vdd at 1, 10, 30, 100 MHz, the ring's load | -34.8, -34.8, -34.7, -34.4 | -24.86, -25.10, -26.81, -32.43 | -39.4, -39.4, -39.4, -39.0 | dB | | ac |
-| vreg's output noise at 1 MHz (its own devices; bias's vref 0.09) | 39.2 | 19.89 | 30.5 | nV/rtHz | | .noise |
+| vreg / vdd at 1, 10, 30, 100 MHz, the ring's load | -34.8, -34.8, -34.7, -34.4 | -24.94, -31.51, -34.45, -40.20 | -39.4, -39.4, -39.4, -39.0 | dB | | ac |
+| vreg's output noise at 1 MHz, its own devices (bias's vref at ss: 2.06) | 39.2 | 22.88 | 30.5 | nV/rtHz | | .noise |
 
-At ss vreg's own noise is 52.1 % of the variance and the ring's devices 32.6 % (bench model's `sbmodel_jitter.log`,
-CI run of 2026-12-22 05:36); with vreg's first cut vreg's noise was 89 to 94 % of it and the jitter 8.2 to 8.6 ps
+At ss vreg's own noise is 50.5 % of the variance and the ring's devices 33.7 % (bench model's `sbmodel_jitter.log`,
+CI run of 2026-12-22 21:50); with vreg's first cut vreg's noise was 89 to 94 % of it and the jitter 8.2 to 8.6 ps
 (`doc/failures.md`, Regulator). With the ring on vdd the jitter was 1.823 / 2.497 / 1.382 ps at tt / ss / ff (ss:
 CI run of 2026-12-21 16:18; tt: `make jitter-budget CORNER=tt`, 2026-12-21 07:54; ff: bench model of 2026-12-20
 20:01), of it at ss ring 1.992, vco_vi 1.333, pump 0.519, R1 0.425, bias 0.207 ps.
@@ -472,12 +472,12 @@ Each phase buffer is a first stage on vreg and an output stage on vdd with a lat
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| phase spacing error, 3 sigma | 1.675 | 1.758 | 1.593 | ps | <= 2.5 (spec) | schematic |
-| duty, lowest / highest, 3 sigma | 48.8 / 52.386 | 47.644 / 52.066 | 49.233 / 52.105 | % | 47 .. 53 (spec) | schematic |
-| phase spacing error, doubled wires | 1.725 | 1.832 | 1.621 | ps | <= 2.5 (spec) | schematic |
-| duty, doubled wires | 48.729 / 52.403 | 47.514 / 52.079 | 49.214 / 52.121 | % | 47 .. 53 (spec) | schematic |
-| duty without mismatch, lowest / highest (bench duty; on vdd 50.13 / 49.94 / 50.18) | 50.848 / 50.848 | 50.301 / 50.303 | 50.786 / 50.786 | % | 49 .. 51 (project, R3-4) | schematic |
-| the ring's start: cases that oscillate, of 12 / least swing of ck0, share of vdd | 12 / 1.008 | 12 / 1.000 | 12 / 1.013 | | 12 / >= 0.8 (project) | schematic, bench ring_start |
+| phase spacing error, 3 sigma | 1.988 | 2.115 | 1.881 | ps | <= 2.5 (spec) | schematic |
+| duty, lowest / highest, 3 sigma | 49.023 / 51.843 | 48.222 / 51.788 | 49.225 / 51.591 | % | 47 .. 53 (spec) | schematic |
+| phase spacing error, doubled wires | 2.037 | 2.169 | 1.903 | ps | <= 2.5 (spec) | schematic |
+| duty, doubled wires | 48.933 / 51.864 | 48.114 / 51.799 | 49.198 / 51.607 | % | 47 .. 53 (spec) | schematic |
+| duty without mismatch, lowest / highest (bench duty; on vdd 50.13 / 49.94 / 50.18) | 50.6274 / 50.6293 | 50.3134 / 50.3152 | 50.5597 / 50.5604 | % | 49 .. 51 (project, R3-4) | schematic |
+| the ring's start: cases that oscillate, of 12 / least swing of ck0, share of vdd | 12 / 1.00947 | 12 / 0.999763 | 12 / 1.01346 | | 12 / >= 0.8 (project) | schematic, bench ring_start |
 
 ### 6.8 Charge pump and phase detector (benches cp, pfd_cp_mm, pfd_cp, pfd)
 
@@ -485,7 +485,7 @@ Icp at isel 01 follows vdd / R_b by design, so Icp R1 is the held figure at ss a
 the servo's integrator 10 pF (R5-4; ideal capacitors, 617 to 936 um2 for the pump's 29 pF at the density measured
 from the models, `doc/pump.md`). Bench cp_pulse drives the pump with seeded trains of widths 40 ps to 1.2 ns at isel
 00 and 11 and writes each pulse's charge against its width and the width before it (pulse_charge.csv in its run
-folder) for the fractional mode's model. Figures: the CI run of 2026-12-22 05:36. The bias's and the filter's
+folder) for the fractional mode's model. Figures: the CI run of 2026-12-22 21:50. The bias's and the filter's
 block figures are in `doc/pump.md`.
 
 | figure | tt | ss | ff | unit | limit | from |
@@ -512,7 +512,7 @@ block figures are in `doc/pump.md`.
 
 | figure | tt | ss | ff | unit | limit | from (run) |
 |---|---|---|---|---|---|---|
-| whole saved_band at 5 GHz, N = 20 | 1.062 | 0.895 | 1.396 | mW | <= 20 at tt (spec) | schematic, loop run (b), the ring on vreg: CI run of 2026-12-22 05:36 (row power at tt; ss and ff from bench loop's `command.log` at each corner); on vdd 1.239 / 0.924 / 1.762 mW (CI run of 2026-12-21 01:16 and, at ss, by hand at 1 ps steps) |
+| whole saved_band at 5 GHz, N = 20 | 1.109 | 0.894 | 1.439 | mW | <= 20 at tt (spec) | schematic, loop run (b), the ring on vreg: CI run of 2026-12-22 21:50 (row power at tt; ss and ff from bench loop's `command.log` at each corner); on vdd 1.239 / 0.924 / 1.762 mW (CI run of 2026-12-21 01:16 and, at ss, by hand at 1 ps steps) |
 
 Power by block: section 9.
 
@@ -532,37 +532,38 @@ its rows are given at tt.
 | derate | 0.95 early, 1.05 late, cells and nets; hold repair margin 20 ps |
 | floorplan | core utilisation 30 %, aspect 1, core margin 2 um, placement density 0.45; routing M2 to M7 (clocks M4 to M7) |
 
-Figures of bench flow in the CI run of 2026-12-22 05:36 (run folder spec/flow/tt): cells, area, the violations
-and every slack, the same as in the CI run of 2026-12-21 01:16; the die, the routed wire and detailed routing's
-passes are that earlier run's (not read from the later one):
+Figures of bench flow in the CI run of 2026-12-22 21:50 (run folder spec/flow/tt: the bench's figures, the flow's
+final report 6_report, its floorplan and detailed-routing logs, and the two corners' timing reports):
 
 | figure | value | limit |
 |---|---|---|
-| standard cells after routing (fillers and taps aside) | 2761, of which 230 DFFASRHQNx1 flip-flops and 56 hold buffers | |
-| cell area | 307.75 um2 | |
-| die; core | 34.515 x 34.515 um (1191 um2); core 921 um2, 33.4 % filled by cells | |
-| routed wire | 7479 um: M2 2897, M3 3744, M4 696, M5 141 um | |
-| detailed routing's violations after passes 0 / 1 / 2 / 3 | 502 / 29 / 20 / 0 | |
+| standard cells after routing (fillers aside; the 276 tap and end-cap cells in) | 2650, of which 230 DFFASRHQNx1 flip-flops and 57 hold buffers | |
+| cell area | 295.54 um2 | |
+| die; core | 33.896 x 33.896 um (1148.94 um2); core 885.298 um2, 33.4 % filled by cells | |
+| routed wire | 7038 um: M2 2841, M3 3348, M4 715, M5 132 um | |
+| detailed routing's violations after passes 0 / 1 / 2 / 3 | 450 / 28 / 20 / 0 | |
 | drc, antennas, slew, cap, fanout violations | 0, 0, 0, 0, 0 | |
 | violations | 0 | flow_violations: at most 0 (spec): met |
-| setup slack, slow / fast / the flow's final report | 0.4175 / 0.4103 / 0.4097 ns | |
-| setup slack, worst | 0.4097 ns | flow_setup_slack: at least 0 (spec): met |
-| hold slack, slow / fast / the flow's final report | 0.0295 / 0.0199 / 0.0189 ns | |
-| hold slack, worst | 0.0189 ns | flow_hold_slack: at least 0 (spec): met |
-| bench's wall | 27.35 minutes, the flow's own count (20.46 in the CI run of 2026-12-21 01:16, detailed routing 10:10 of it) | 8 minutes (architecture): missed, section 12 |
+| setup slack, slow / fast / the flow's final report | 0.4170 / 0.4099 / 0.4093 ns | |
+| setup slack, worst | 0.4093 ns | flow_setup_slack: at least 0 (spec): met |
+| hold slack, slow / fast / the flow's final report | 0.0286 / 0.0199 / 0.0187 ns | |
+| hold slack, worst | 0.0187 ns | flow_hold_slack: at least 0 (spec): met |
+| bench's wall | 27.44 minutes, the flow's own count, detailed routing 14:34 of it (20.46 in the CI run of 2026-12-21 01:16, detailed routing 10:10 of it) | 8 minutes (architecture): missed, section 12 |
 
 - Worst setup path, both corners: dnl (280 ps after fb_clk at the port) into sb_refloss's dnl_f on fb_clk's
-  falling edge, half a period (700 ps) of budget: 417.50 ps slow, 410.30 ps fast. The other groups at slow:
-  ref_clk 931.70 ps (to the pfd_rst port), cnt_clk 921.28 ps (sb_wraps' counter).
-- Worst hold path: a ref_clk register's own loop in sb_cal (n_keep_q[4]), 19.87 ps at fast, where the flow
-  repaired hold to its 20 ps margin; at slow, 29.54 ps (pwdata[1] into sb_regs' isel[1]); the flow's final report,
-  both corners loaded, 18.9 ps.
+  falling edge, half a period (700 ps) of budget: 417.00 ps slow, 409.90 ps fast. The other groups at slow:
+  ref_clk 939.97 ps (to the pfd_rst port), cnt_clk 905.90 ps (sb_wraps' counter).
+- Worst hold path: a ref_clk register's own loop in sb_cal (n_keep_q[8]), 19.95 ps at fast, where the flow
+  repaired hold to its 20 ps margin; at slow, 28.63 ps (pwdata[5] into sb_regs' band_force[5]); the flow's final
+  report, both corners loaded, 18.7 ps.
 - Antenna violations are 0 on this kit by construction: its LEFs carry no antenna rules.
 - The derate and the uncertainties are in every slack above.
 
 ## 7. Plots
 
-Each plot is a committed PNG in `doc/plots/`, drawn by the script named from the run named.
+Each plot is a committed PNG in `doc/plots/`, drawn by the script named from the run named. The plots of the CI
+run of 2026-12-22 05:36 were not redrawn from the run of 21:50: they show the design before issue 25 (the cold
+start with 16 settling periods).
 
 **Tuning curves at tt.** f against vctrl over the control window for every fourth code (1 to 61), the target
 range 4.0 to 5.0 GHz dashed. Bench osc at tt in the CI run of 2026-12-22 05:36 (the ring on vreg),
@@ -604,61 +605,66 @@ run's 6_final.gds).
 
 ![the routed control logic](plots/flow_routed.png)
 
-## 8. Supply sensitivity (unmet at ss)
+## 8. Supply sensitivity
 
 Row vco_supply (project, R3-5, R4-1): the greatest ratio of abs(df/f) for 10 mV of vdd to df/f for 10 mV of vctrl,
 over the span of lock points, at most 0.3 (bench osc_supply: bands 9, 23, 41 at vcal and vcal -+ 70 mV; vdd reaches
 the ring through vreg, and each vdd level is read 15 ns after its step, with vreg settled). Run: bench osc_supply in
-the CI run of 2026-12-22 05:36, the ring, vco_vi, the tap buffers and the phase buffers' first stages on vreg.
+the CI run of 2026-12-22 21:50, the ring, vco_vi, the tap buffers and the phase buffers' first stages on vreg.
 
 | figure | tt | ss | ff | limit | from |
 |---|---|---|---|---|---|
-| df/f per 10 mV of vdd over df/f per 10 mV of vctrl | 0.199 | **0.667** | 0.107 | <= 0.3: missed at ss | schematic, osc_supply |
-| greatest abs(df/f) for 10 mV of vdd | 0.0537 | 0.1750 | 0.0310 % | | schematic, osc_supply |
-| least df/f for 10 mV of vctrl | 0.2455 | 0.2438 | 0.2437 % | | schematic, osc_supply |
-| vreg's move for 10 mV of vdd, in the bench | 0.1118 | 0.5308 | 0.0603 mV | | schematic, osc_supply |
-| vreg's drift over a level read (settled) | 0.23 | 4.06 | 0.18 uV | | schematic, osc_supply |
+| df/f per 10 mV of vdd over df/f per 10 mV of vctrl | 0.058 | 0.111 | 0.053 | <= 0.3: met | schematic, osc_supply |
+| greatest abs(df/f) for 10 mV of vdd | 0.0238 | 0.0427 | 0.0209 % | | schematic, osc_supply |
+| least df/f for 10 mV of vctrl | 0.2523 | 0.2434 | 0.2539 % | | schematic, osc_supply |
+| vreg's move for 10 mV of vdd, in the bench | 0.0316 | 0.2234 | 0.0239 mV | | schematic, osc_supply |
+| vreg's drift over a level read (settled) | 2.65 | 7.72 | 1.36 uV | | schematic, osc_supply |
 
 On vdd (R3-5; CI run of 2026-12-21 01:16) the ratio was 5.381 / 6.486 / 4.266. The ring, its tuning current's
-devices, the tap buffers and the phase buffers' first stages now run from vreg, so vdd reaches f by two paths:
-vreg's own move, which the ring follows at K_s = 2.16 /V of f at ss (bench model's supply run, the same CI run)
-against 0.244 /V for vctrl in this bench, and the direct path through vco_vi's tuning amplifier, whose output
-devices and the phase buffers' output stages stay on vdd: K_d 0.024 /V at ss (the same run), about 0.05 of the
-ratio at tt (0.0186 against 0.32 /V, osc_probe on an ideal vreg by hand, 2026-12-21). At ss, vreg's move for 10 mV
-of vdd is the larger part.
+devices, the tap buffers and the phase buffers' first stages run from vreg, so vdd reaches f by two paths: vreg's
+own move, which the ring follows at K_s = 2.1675 /V of f at ss (bench model's supply run, the same CI run), and the
+direct path through vco_vi's tuning amplifier, whose output devices and the phase buffers' output stages stay on
+vdd: K_d 0.0243 /V at ss (the same run), about 0.05 of the ratio at tt (0.0186 against 0.32 /V, osc_probe on an
+ideal vreg by hand, 2026-12-21). The same paths in the jitter budget, for white vdd noise: section 6.6, supply
+line. The attempts on vco_supply at ss before vreg's present filter: "saved-band: design failures", Regulator.
 
-The attempts at ss with the ring on vreg (`doc/failures.md`, Regulator, "vco_supply with the ring on vreg: missed at
-ss after four attempts"):
+### 8.1 vreg at the band search (R4-10)
 
-| attempt | vco_supply at ss | run | what it did |
-|---|---|---|---|
-| 1. vreg's redesign | 0.729 | osc_supply@ss, signoff sim, 2026-12-21 20:25 | |
-| 2. bias's core at eight times the fins and length | 0.669 | osc_supply@ss, signoff sim, 2026-12-22 01:15 | in the design; 0.667 in the CI run of 2026-12-22 05:36 |
-| 3. cascodes in bias's core and over vref's copy (branch h-vref, not landed) | 0.667 | osc_supply@ss on the branch, 2026-12-22 (bench bias and vreg 04:35-04:42) | vref's line at ss 0.554 -> 0.080 mV, bench vreg's line 0.661 -> 0.343 mV, every bias and vreg row met; but vreg's filter on vref (about 0.3 ms) holds vreg's reference still over the bench's 15 ns, so vref's line bears on slow drift, not on this row |
-| 4. vreg's driver diode Ndd reaching the pass gate through a PMOS cascode, with 1 pF at the pass gate for the loop's stability at ff (branch h-vreg, on 3, not landed) | 0.438 | osc_supply@ss, signoff sim, 2026-12-22 05:40-06:02 | vreg's own line with its reference held 0.551 -> 0.143 mV at ss, vreg's move 0.531 -> 0.317 mV; but the load-step ringing at ss 0 -> 22.5 % (tt 5.7 -> 20.0 %), rejection at 30 MHz 35.1 -> 27.9 dB, not run over mismatch seeds |
+vreg is pulled to vss in power-down and restarts as pd falls, at the start of SETTLE. Its reference filter, a
+unity follower from vref driving Rf 3.5 Mohm into Cf 2.5 pF, is bridged by a transmission gate that a one-shot
+holds closed through power-down and for about 250 / 360 / 160 ns (tt / ss / ff) after pd falls, so that the
+follower charges Cf before Rf takes over. The band search waits the 100 settling periods (400 ns after pd falls,
+section 5.2), so that each trial counts the ring at the vreg the loop runs it on (row vreg_cal). Bench vreg, the CI
+run of 2026-12-22 21:50, with the ring's largest load (load a) and its smallest (load b):
 
-Left: the error amplifier's tail current, which follows vdd (about 0.28 mV of vreg for 10 mV of vdd at ss; a
-current from bias would need a new port of vreg), and vreg's rejection at 10-30 MHz without the ringing.
+| figure | tt | ss | ff | unit | limit | from |
+|---|---|---|---|---|---|---|
+| vreg at the corner's vdd, load a / load b | 0.583336 / 0.584564 | 0.583347 / 0.587565 | 0.585815 / 0.586438 | V | | schematic, vreg |
+| distance from the final value 400 ns after pd falls (the search's first window), worse load | 0.0071 | 0.1189 | 0.0114 | mV | <= 0.3 (project, R4-10; row vreg_start) | schematic, vreg |
+| greatest distance from the dc operating point over the search, 400-844 ns after pd falls, worse load | 0.0128541 | 0.10109 | 0.0367408 | mV | <= 0.35 (project, R4-10; row vreg_cal) | schematic, vreg |
+| last time 0.3 mV or more off, after pd falls (load a) | 128.02 | 300.903 | 59.1562 | ns | < 400 (the settling wait) | schematic, vreg |
+
+vreg's own rejection, noise, line and load step: "vreg and vref: the ring's regulated supply", section 4.2.
 
 ## 9. Power by block
 
-The blocks measured alone and the whole at 5 GHz, the ring on vreg (CI run of 2026-12-22 05:36 unless named):
+The blocks measured alone and the whole at 5 GHz, the ring on vreg (CI run of 2026-12-22 21:50 unless named):
 
 | block | tt | ss | ff | unit | budget | from (run) |
 |---|---|---|---|---|---|---|
 | bias (its own supply and the three output currents at vdd) | 42.9718 | 38.2809 | 53.9899 | uW | < 60 (project) | bias, schematic |
-| vreg's own (amplifier, divider, bias of the pass device), at its larger ring load, 1.40 / 1.47 / 1.38 mA | 98.6993 | 92.3141 | **124.75** | uW | <= 100 (project): missed at ff | vreg, schematic |
-| bias, vreg, vco_vi and ring with its tap and phase buffers, at vcal, band nearest 5.0 GHz (supply current x vdd) | 1.008 | 0.892 | 1.254 | mW | none | osc, schematic (1440.1 / 1340.9 / 1705.8 uA) |
+| vreg's own (amplifier, divider, bias of the pass device), at its larger ring load, 1.47113 / 1.47119 / 1.48716 mA | 96.6765 | 88.0474 | **122.587** | uW | <= 100 (project): missed at ff | vreg, schematic |
+| bias, vreg, vco_vi and ring with its tap and phase buffers, at vcal, band nearest 5.0 GHz (16 / 5 / 37): supply current at the corner's vdd | 1467.3 | 1342.3 | 1775.5 | uA | none | osc, schematic (printed, no row) |
 | cp at isel 01, locked at 250 MHz, its diodes' i_cp and i_amp included | 60.2851 | 51.7501 | 77.4055 | uW | < 150 (project) | cp, schematic |
 | divider at 5 GHz, N = 20, over one fb period | 12.1745 | 11.6862 | 13.4922 | uW | none | div, schematic (printed, no row) |
 | phase_buf, each at 5 GHz | not measured | not measured | not measured | | < 120 uW (architecture) | |
 | ripple, pfd, lpf | not measured | not measured | not measured | | | |
-| whole saved_band at 5 GHz | 1.062 mW | 0.895 mW | 1.396 mW | | 20 mW at tt (spec) | loop run (b), section 6.9 |
+| whole saved_band at 5 GHz | 1.109 mW | 0.894 mW | 1.439 mW | | 20 mW at tt (spec) | loop run (b), section 6.9 |
 
-vreg's own power is 9.3 / 10.3 / 8.9 % of the whole at tt / ss / ff (its figure at the bench's larger load over loop
-run (b)'s whole; the ring's current that passes through vreg is counted with the ring). The oscillator with vreg,
-its buffers and loads takes most of the whole; bias and pump together take about 0.1 mW of the 1.062 mW at tt (the
-bias's output currents count in both), the divider 0.012 mW. Power-down: section 5.1.
+vreg's own power is the bench's figure at its larger load; the ring's current that passes through vreg is counted
+with the ring. The oscillator with vreg, its buffers and loads takes most of the whole; of the 1.109 mW at tt, bias
+takes 42.97 uW and the pump 60.29 uW (the bias's output currents count in both), the divider 12.17 uW. Power-down:
+section 5.1.
 
 ## 10. The calibration's timing
 
@@ -682,7 +688,7 @@ By the formula, at f_ref = 250 MHz:
 | 16 (reset value) | 111 | 444 ns | 15.6 MHz (15.625) |
 | 31 (largest) | 201 | 804 ns | 8.06 MHz |
 
-The model's calibration_time row holds 444 ns at k = 16 at tt, ss and ff (CI run of 2026-12-22 05:36). A reference
+The model's calibration_time row holds 444 ns at k = 16 at tt, ss and ff (CI run of 2026-12-22 21:50). A reference
 stop lengthens a calibration: 1 + (b + 1)(k + 2) periods more for a voided window of bit b5 - b, 1 + 6(k + 2) for a
 whole search again, at most twice.
 
@@ -732,15 +738,15 @@ the pfd's delays, the divider's delay, the filter). Checks of the model against 
 
 | check | tt | ss | ff | run |
 |---|---|---|---|---|
-| step response, run (a)'s step run against the model from the same initial deviation | 2.23 % | 1.71 % | 4.97 % | loop, CI run of 2026-12-22 05:36 (row model_agreement, <= 20 %; times to 50% and 10% within 9.84 % of the shorter; the loop's own crossing 9.795 / 8.671 / 9.244 MHz, row loop_crossing 7 .. 13) |
+| step response, run (a)'s step run against the model from the same initial deviation | 2.22 % | 1.74 % | 4.86 % | loop, CI run of 2026-12-22 21:50 (row model_agreement, <= 20 %; times to 50% and 10% within 10.67 % of the shorter; the loop's own crossing 8.677 / 8.615 / 9.863 MHz, row loop_crossing 7 .. 13) |
 | calibration on transistors: code against the model's | 19 = 19 | 7 = 7 | 43 = 43 | bench cal, `make cal-CORNER`, 2026-12-20 |
-| Icp at vdd / 2, bench model's pump run against bench cp | 50.795 / 50.795 | 41.911 / 41.911 | 66.252 / 66.252 uA | model and cp, CI run of 2026-12-22 05:36 |
+| Icp at vdd / 2, bench model's pump run against bench cp | 50.795 / 50.795 | 41.911 / 41.911 | 66.252 / 66.252 uA | model and cp, CI run of 2026-12-22 21:50 |
 
 **No layout of the analog part.** Every block is simulated from its SPICE netlist, with no layout extracted. Each
 local net carries an ideal 0.15 fF x cscale wire load, and the ring, bank and loop-model benches run again with all
 wire loads doubled in its place (`doc/wires.md`). With doubled wires every ring, bank and loop margin met with
-single wires stays met; the smallest spare is the band headroom at ss, 31.7 MHz against 30 (CI run of 2026-12-22
-05:36, the ring on vreg). Outside the ring, the pfd's reset pulse and t_ld miss at ss with doubled wires (section 12). Resistors and
+single wires stays met; the smallest spare is the band headroom at ss, 31.9 MHz against 30 (CI run of 2026-12-22
+21:50, the ring on vreg). Outside the ring, the pfd's reset pulse and t_ld miss at ss with doubled wires (section 12). Resistors and
 capacitors are ideal, +-20 % over the corners.
 
 **Layout of the control logic.** sb_ctrl is placed and routed by the kit's stock OpenROAD flow and timed at the
@@ -756,11 +762,10 @@ the four crossings of the corners by `tools/crossings.py`, 2026-12-20 (`doc/cros
 
 | item | figure and reason |
 |---|---|
-| vco_supply (project) | 0.199 / **0.667** / 0.107 at tt / ss / ff against <= 0.3, missed at ss after four attempts with the ring on vreg (osc_supply, CI run of 2026-12-22 05:36): at ss vreg moves 0.53 mV for 10 mV of vdd and the ring follows vreg at 2.16 /V; the error amplifier's tail current follows vdd. On vdd it was 5.381 / 6.486 / 4.266; section 8 |
-| vco_gain_span_low (project) | **0.2844** / **0.2535** / 0.3081 /V at tt / ss / ff against >= 0.288, missed at tt and ss (osc, CI run of 2026-12-22 05:36; on vdd 0.2877 at ss): vreg at 0.57-0.59 V leaves the ring less current-limited, and Kv/f falls across the top of the window |
-| span_gain_low (project) | 0.2138 / **0.1912** / 0.2327 at tt / ss / ff against >= 0.2067, missed at ss (model, CI run of 2026-12-22 05:36; 0.1897 on vdd): the oscillator's gain slope, as row vco_gain_span_low. Bandwidth and margin over the span stay within their rows |
-| vco_gain_window_floor (project) | **0.1736** / 0.2051 / **0.1547** /V at tt / ss / ff against >= 0.18, missed at tt and ff (osc, CI run of 2026-12-22 05:36): at the window's top the ring on about 0.57 V is least current-limited; section 6.2 |
-| vreg_power (project) | 98.70 / 92.31 / **124.75** uW at tt / ss / ff against <= 100, missed at ff (vreg, CI run of 2026-12-22 05:36): the error amplifier at three times its current for the noise that the jitter row needs with the ring on vreg; its bias follows (vdd - vsg) / Rb, highest at ff; section 9 |
+| vco_gain_span_low (project) | 0.292 / **0.2547** / 0.3184 /V at tt / ss / ff against >= 0.288, missed at ss (osc, CI run of 2026-12-22 21:50; on vdd 0.2877 at ss): the ring on vreg (0.5833 V at ss, section 8) is less current-limited, and Kv/f falls across the top of the window |
+| span_gain_low (project) | 0.2196 / **0.1922** / 0.2465 at tt / ss / ff against >= 0.2067, missed at ss (model, CI run of 2026-12-22 21:50; 0.1897 on vdd): the oscillator's gain slope, as row vco_gain_span_low. Bandwidth and margin over the span stay within their rows |
+| vco_gain_window_floor (project) | 0.1819 / 0.2055 / **0.168** /V at tt / ss / ff against >= 0.18, missed at ff (osc, CI run of 2026-12-22 21:50): at the window's top the ring on vreg (0.5858 V at ff, section 8) is least current-limited; section 6.2 |
+| vreg_power (project) | 96.68 / 88.05 / **122.59** uW at tt / ss / ff against <= 100, missed at ff (vreg, CI run of 2026-12-22 21:50): the error amplifier at three times its current for the noise that the jitter row needs with the ring on vreg; its bias follows (vdd - vsg) / Rb, highest at ff; section 9 |
 | wire2x-pfd-reset | pfd reset pulse 71.80 / 71.70 ps (up / dn) at ss with doubled wires against 30 .. 60 ps (bench pfd's deck at ss, wirex 2, ngspice, 2026-12-20 19:49); 55.60 ps with single wires |
 | wire2x-pfd-t-ld | pfd t_ld 155.09 ps at ss with doubled wires against 70 .. 130 ps (same run); 123.88 ps with single wires |
 | crossing-bias-currents | i_amp 3.2 .. 9.0 uA (row 4 .. 7) and i_vco 6.3 .. 16.7 uA (row 8 .. 12.5) across the four crossings: the beta multiplier's current follows temperature and R |
@@ -769,11 +774,11 @@ the four crossings of the corners by `tools/crossings.py`, 2026-12-20 (`doc/cros
 | crossing-div-slow-end | divider wrong at its slow end (1.3 GHz) at fast devices hot: 8 wrong periods |
 | crossing-osc-gain | Kv/f over the span 0.180 /V and the window's floor 0.103 /V with ss devices and R, C -20 %; 0.476 /V (row 0.432) slow-cold |
 | loop-seed-ranking | run (a)'s seed runs settle -0.75 to +0.02 ps from the mm deck's offsets (positive seeds 0.28-0.75 ps nearer zero), as the step run with no mismatch itself settles at -0.805 / -1.022 / -0.292 ps (loop, CI run of 2026-12-21 16:18): positive seeds take two of the three places; the next negative seed lies 0.72-1.41 ps inside seed 16, the reported one, at every corner; the loop's own offset not explained |
-| vreg-noise | vreg's own noise 15.01 / 19.39 / 14.62 nV/rtHz at 1 MHz and 10.79 / 16.87 / 7.75 at 10 MHz (tt / ss / ff; bench vreg, CI run of 2026-12-22 05:36) against a design target near 5: the error amplifier's pair and mirror times the divider's gain. It gives 2.83 ps of the jitter's 3.92 ps at ss (section 6.6), within the locked 4 ps |
-| vreg-line | vreg's move for 10 mV of vdd 1.1075 / 0.6607 / 0.8371 mV at its worse load (tt / ss / ff; bench vreg, CI run of 2026-12-22 05:36) against a design target of 0.2; no row. Row vco_supply is its consequence (section 8) |
+| vreg-noise | vreg's own noise 18.96 / 22.43 / 20.28 nV/rtHz at 1 MHz and 11.09 / 16.14 / 8.08 at 10 MHz (tt / ss / ff; bench vreg, CI run of 2026-12-22 21:50) against a design target near 5: the error amplifier's pair and mirror times the divider's gain. It gives 2.748 ps of the jitter's 3.865 ps at ss (section 6.6), within the locked 4 ps |
+| vreg-line | vreg's move for 10 mV of vdd 0.9691 / 0.2153 / 0.8023 mV at its worse load (tt / ss / ff; bench vreg, CI run of 2026-12-22 21:50) against a design target of 0.2; no row. Row vco_supply, the whole path from vdd to f over the 15 ns that bench osc_supply reads, is met at every corner (section 8) |
 | cal-ci-cost | bench cal (rows cal_match, cal_count met at tt, ss, ff) takes 25:11 wall and 29.7 core-minutes at ss on an idle machine (signoff sim, 2026-12-20): a make target (`make cal-corners`), not a CI bench |
-| flow-time | bench flow takes 27.1 minutes wall and 21.05 core-minutes in the CI run of 2026-12-21 21:39 (30.2 and 24.35 at 16:18) against the architecture's 8 minutes; detailed routing is most of it; the layout fault stops at pin placement (1.24 core-minutes); section 6.10 |
-| ci-budget | the whole CI takes 498.2 core-minutes and 84.6 minutes wall on this 8-core machine against 200 (CI run of 2026-12-22 05:36, the first with the ring on vreg, the CI run of 04:01 sharing the machine for its first 9 minutes; 350.9 and 54.2 minutes in the CI run of 2026-12-21 21:39, the ring on vdd; 198.5 for the work before R5 on the review's machine); set by ngspice's device evaluation, bench loop the largest part (`doc/ci-budget.md`); on a 2-core machine it would pass 120 minutes |
+| flow-time | bench flow takes 27.1 minutes wall and 21.05 core-minutes in the CI run of 2026-12-21 21:39 (30.2 and 24.35 at 16:18) against the architecture's 8 minutes; 27.44 minutes by the flow's own count in the CI run of 2026-12-22 21:50, detailed routing 14:34 of it; the layout fault stops at pin placement (1.24 core-minutes); section 6.10 |
+| ci-budget | the whole CI takes 507.5 core-minutes and 80.5 minutes wall on this 8-core machine against 200 (CI run of 2026-12-22 21:50; 498.2 and 84.6 minutes in the CI run of 2026-12-22 05:36, the first with the ring on vreg; 350.9 and 54.2 minutes in the CI run of 2026-12-21 21:39, the ring on vdd; 198.5 for the work before R5 on the review's machine); set by ngspice's device evaluation. The split by bench was not recorded for the run of 21:50; in the CI run of 2026-12-22 05:36 bench loop was the largest part (`doc/ci-budget.md`); on a 2-core machine it would pass 120 minutes |
 
 Other limitations: pre-layout on predictive models and jitter an estimate (section 11); the transistor loop
 judged by two runs (section 6.5); power measured for the whole and for bias, vreg, the oscillator group, the pump and the divider, not for the phase buffers, ripple, pfd and lpf (section 9); the
@@ -784,11 +789,11 @@ closed-loop -3 dB bandwidth from the model only (section 6.3); the loop model's 
 Four slips a designer could make, each a patch that signoff plants in a copy of the project; each must turn a row
 that passes on the clean project into a failure, caught by signoff rerunning that row on the copy (`doc/faults.md`;
 the layout fault in `doc/flow.md`, Layout fault). None is a switch in the product. In the CI run of 2026-12-22
-05:36 (its faults check: 4 of 4 caught, 857 s):
+21:50 (its faults check: 4 of 4 caught, 893 s):
 
-| fault | slip | caught by | CI run of 2026-12-22 05:36 |
+| fault | slip | caught by | CI run of 2026-12-22 21:50 |
 |---|---|---|---|
 | logic_late_upl_only | sb_lockdet's lock window sees up only (DR1's slip) | row logic_bench, bench logic | caught: 8 failed cases (at most 0) at tt |
 | pfd_no_reset_delay | the pfd's reset delay left out | row pfd_reset_up, bench pfd | caught: 22.621 ps (30 .. 60) at ff; 22.621 to 41.223 ps over tt, ss, ff, 2 of 3 outside |
-| cp_mirror_x2 | the pump's up sources at twice their fins | row bandwidth_high, bench model rerun on the copy at tt, ss, ff | caught: bw_max_mhz 18.98 to 20.61 MHz against at most 13, 3 of 3 outside |
+| cp_mirror_x2 | the pump's up sources at twice their fins | row bandwidth_high, bench model rerun on the copy at tt, ss, ff | caught: bw_max_mhz 19.15 to 20.22 MHz against at most 13, 3 of 3 outside |
 | flow_pin_spacing | the pin placer's spacing in um where tracks were meant | row flow_complete, bench flow | caught: the flow stops at pin placement, flow_complete 0 (at least 1) at tt |

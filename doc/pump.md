@@ -43,7 +43,7 @@ span_gain_low at ss, 0.1897 against 0.2067 (on signoff/pending at 0.1902 from th
 |---|---|---|---|---|---|
 | Icp at isel 01, vctrl = vdd/2 | 50.79 | 41.90 | 66.25 | uA | 50 at tt |
 | Icp at isel 00 / 10 / 11 | 25.40 / 76.18 / 101.58 | 21.14 / 62.66 / 83.42 | 33.13 / 99.38 / 132.50 | uA | 25 / 75 / 100 at tt |
-| Icp x R1 as bench cp reckons it, R1 13.8 kohm x rscale (the filter on vdd), CI run of 2026-12-22 05:36 | 0.701 | 0.694 | 0.731 | V | 0.562 .. 0.843 |
+| Icp x R1 as bench cp reckons it, R1 13.8 kohm x rscale (the filter on vdd), CI run of 2026-12-22 21:50 | 0.701 | 0.694 | 0.731 | V | 0.562 .. 0.843 |
 | Icp x R1 with the filter's R1 15.6 kohm x rscale: the same run's Icp x 15.6 / 13.8 (arithmetic, no row) | 0.792 | 0.785 | 0.827 | V | 0.562 .. 0.843 |
 | Icp spread over vctrl 0.2 .. vdd - 0.2, +- | 0.31 | 0.68 | 0.31 | % | 2 |
 | up/dn mismatch over the window, worst isel | 0.087 | 0.26 | 0.12 | % | 5 |
@@ -261,10 +261,10 @@ the oscillator's measured Kv/f = 0.3345 /V at vcal, the ring on vreg (bench osc 
 0.75 / 1.0 / 1.2 x gain, the reference-sampling delay included; 8.6 to 11.3 MHz over 0.283-0.382 /V across the span
 of lock points at tt. With the ring on vdd (0.379 /V) the filter was 13.8 kohm, 5.88 pF, 0.235 pF. For another
 measured Kv/f, `python3 bench/lpf_values.py --kvf K`. The loop's figures with this filter (bench model and loop,
-CI run of 2026-12-22 05:36): bandwidth 8.564 .. 10.41 / 8.062 .. 10.51 / 9.881 .. 10.91 MHz, least margin 60.29 /
-58.52 / 58.56 deg at tt / ss / ff over N = 16 .. 20 (saved-band datasheet, section 6.3).
+CI run of 2026-12-22 21:50): bandwidth 8.992 .. 10.53 / 7.901 .. 10.61 / 10.5 .. 10.7 MHz, least margin 60.19 /
+58.37 / 58.64 deg at tt / ss / ff over N = 16 .. 20 (saved-band datasheet, section 6.3).
 
-| figure (benches lpf, bias_lpf, CI run of 2026-12-22 05:36) | tt | ss | ff | unit | budget |
+| figure (benches lpf, bias_lpf, CI run of 2026-12-22 21:50) | tt | ss | ff | unit | budget |
 |---|---|---|---|---|---|
 | on resistance, vctrl switch | 550 | 812 | 360 | ohm | 1000 |
 | on resistance, C1 switch | 73 | 107 | 38 | ohm | 1000 |
