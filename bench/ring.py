@@ -11,8 +11,12 @@
 # printed:
 #   code, vctrl_v, f_nom_ghz      the band nearest 5.0 GHz at vcal, the vctrl of 5.0 GHz in it, and f there
 #                                 with no mismatch
-#   f_seed_min_ghz, _max_ghz      the seeds' least and largest f at that code and vctrl
-#   spacing_err_ps                mean + 3 sigma over seeds 1..16 of the largest |spacing - T/8| of the eight
+#   seeds                         the seeds run: 1..48, 1..16 with doubled wires
+#   f_nom_seed_min_ghz, _max_ghz  the seeds' least and largest f at the nominal code and vctrl
+#   code_seed_min, _max, vctrl_seed_min_v, _max_v
+#                                 the codes and vctrl at which the seeds run at 5.0 GHz
+#   f_seed_min_ghz, _max_ghz      the seeds' least and largest f there (5.0 GHz within 10 MHz)
+#   spacing_err_ps                mean + 3 sigma over the seeds of the largest |spacing - T/8| of the eight
 #                                 adjacent rising-edge spacings ck0 -> ck1 -> ... -> ck7 -> ck0, 8 cycles
 #   duty_min_pct, duty_max_pct    mean - 3 sigma of the lowest, mean + 3 sigma of the highest duty of ck0..ck7
 import sys

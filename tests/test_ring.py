@@ -238,6 +238,30 @@ def test_solve_vctrl_known():
         rb.solve_vctrl([(v, fv(v) + 0.5e9) for v in (0.31, 0.35, 0.39)])
 
 
+def test_seed_target_known():
+    # bank 10 / (1 + 0.04 c) GHz at vcal 0.35 V: the nominal's 5.0 GHz at code 25; a seed 3 % slow has 5.0 GHz
+    # nearest at code 24 (9.7 / 1.96 = 4.949 GHz, against 5.052 at 23), its vctrl 0.35 + (5 / 4.949 - 1) / 0.3
+    f = {c: bank(c) for c in range(19, 32)}
+    v = {c: 0.35 for c in f}
+    code, vctrl = rb.seed_target(0.97, f, v, 0.3)
+    assert code == 24
+    assert vctrl == pytest.approx(0.35 + (5e9 / (0.97 * bank(24)) - 1) / 0.3, rel=1e-12)
+    assert rb.seed_target(1.0, f, v, 0.3) == (25, pytest.approx(0.35))
+    code, vctrl = rb.seed_target(1.08, f, v, 0.3)                  # fast seed: a higher code, vctrl near vcal
+    assert code > 25 and abs(vctrl - 0.35) < 0.08
+
+
+def test_seed_target_at_the_tables_end_or_unphysical_fails():
+    f = {c: bank(c) for c in range(19, 32)}
+    v = {c: 0.35 for c in f}
+    with pytest.raises(BenchError, match="end of the band table"):
+        rb.seed_target(0.7, f, v, 0.3)
+    with pytest.raises(BenchError, match="positive"):
+        rb.seed_target(1.0, f, v, 0.0)
+    f1 = {c: bank(c, 5.2e9) for c in range(1, 12)}                  # the bank's own end: code 1 is kept
+    assert rb.seed_target(0.95, f1, {c: 0.35 for c in f1}, 0.3)[0] == 1
+
+
 # ---- files: a run's wrdata ----
 def write_dat(path, t, ck, names=None):
     names = names or ["time"] + rb.PHASES
@@ -345,6 +369,30 @@ def test_seed_run_reads_its_seed(signoff_env, program, tmp_path, monkeypatch):
         assert ".option seed=%d" % seed in (signoff_env / f"seed{seed}.sp").read_text()
 
 
+def test_seed_at_target_reads_the_seed_at_5ghz(signoff_env, program, tmp_path, monkeypatch):
+    # the stand-in runs every deck at 5 GHz: the seed's ratio is 1, its code and vctrl the nominal's, one run read
+    stand_in(program, tmp_path, monkeypatch)
+    r = rb.Ring(bench.Bench("ring"), jobs=1)
+    f = {c: bank(c) for c in range(19, 32)}
+    v = {c: 0.35 for c in f}
+    s = r.seed_at_target(3, (25, 0.35, 5e9), (f, v), 0.3)
+    assert (s["code"], s["vctrl"]) == (25, pytest.approx(0.35))
+    assert s["f_nom"] == pytest.approx(5e9, rel=1e-6)
+    assert s["spacing_err"] == pytest.approx(0.3e-12, abs=0.02e-12)
+    assert (signoff_env / "seed3_nom.sp").exists() and (signoff_env / "seed3.sp").exists()
+    assert not (signoff_env / "seed3_2.sp").exists()
+    assert ".option seed=3" in (signoff_env / "seed3_nom.sp").read_text()
+
+
+def test_seed_at_target_outside_the_window_fails(signoff_env, program, tmp_path, monkeypatch):
+    stand_in(program, tmp_path, monkeypatch)
+    r = rb.Ring(bench.Bench("ring"), jobs=1)
+    f = {c: bank(c) for c in range(19, 32)}
+    v = {c: 0.15 for c in f}                                        # vcal under the window's 0.20 V
+    with pytest.raises(BenchError, match="outside the window"):
+        r.seed_at_target(1, (25, 0.15, 5e9), (f, v), 0.3)
+
+
 def test_seed_run_short_of_its_stop_fails(signoff_env, program, tmp_path, monkeypatch):
     stand_in(program, tmp_path, monkeypatch, short=0.9)
     r = rb.Ring(bench.Bench("ring"), jobs=1)
@@ -367,3 +415,37 @@ def test_command_needs_signoff(monkeypatch):
     done = subprocess.run([sys.executable, str(ROOT / "bench" / "ring.py"), "--jobs", "3"], capture_output=True,
                           text=True)
     assert done.returncode != 0 and "usage" in done.stderr
+
+
+# ---- a failed operating point: the later starts in turn ----
+class Starts:
+    """A stand-in Bench whose runs fail at the operating point `fails` times (or with another error)."""
+    def __init__(self, fails, other=False):
+        self.fails, self.other, self.decks, self.notes = fails, other, [], []
+
+    def run(self, name, text, stop, minutes=40):
+        self.decks.append((name, text))
+        if len(self.decks) <= self.fails:
+            raise BenchError("Error: Unknown subckt" if self.other else
+                             "Error: The operating point could not be simulated successfully.")
+        return 1.0
+
+    def note(self, text):
+        self.notes.append(text)
+
+
+def test_run_retry_tries_each_start_in_turn():
+    b = Starts(2)
+    assert rb.run_retry(b, "seed6", "body\n.control\nrun", 1e-9) == 1.0
+    assert [n for n, _ in b.decks] == ["seed6", "seed6_b", "seed6_c"]
+    for (_, text), nodeset in zip(b.decks[1:], rb.RETRY_NODESETS):
+        assert text.count(".nodeset v(vreg)") == 1 and f"{nodeset}\n.control\n" in text
+
+
+def test_run_retry_last_failure_or_other_error_stands():
+    with pytest.raises(BenchError, match="operating point"):
+        rb.run_retry(Starts(3), "seed6", "body\n.control\nrun", 1e-9)
+    b = Starts(1, other=True)
+    with pytest.raises(BenchError, match="Unknown subckt"):
+        rb.run_retry(b, "seed6", "body\n.control\nrun", 1e-9)
+    assert len(b.decks) == 1

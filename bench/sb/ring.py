@@ -8,8 +8,13 @@
 #            code of least |f(code, vcal) - 5.0 GHz| is chosen, vctrl solved in its band (a quadratic through
 #            three levels), then checked in a run with vctrl held, and a secant step when it misses by more
 #            than F_TOL
-#   seeds    one deck a seed, K = 1..16, .option seed=K above the header and mm = 1, vctrl held at the solved
-#            value; each drops the start-up and reads CYCLES whole cycles of ck0..ck7 at vdd/2
+#   band     nominal codes about the chosen one at vcal: the bank's nominal table near 5.0 GHz
+#   seeds    .option seed=K above the header and mm = 1, K = 1..48 (1..16 with doubled wires). A seed is read at
+#            5.0 GHz, where the locked loop runs it: a short run at the nominal code and vctrl gives its f there;
+#            scaled by that f's ratio to the nominal's, the band table gives the code nearest 5.0 GHz at vcal
+#            (as the calibration picks it) and the gain the vctrl of 5.0 GHz in it; the run there drops the
+#            start-up and reads CYCLES whole cycles of ck0..ck7 at vdd/2, and a secant step on vctrl follows while
+#            the seed misses 5.0 GHz by more than F_TOL
 #   step     every run at a largest step of TMAX_SLOW below RING_VDD of supply (tt, ss), TMAX_FAST above (ff)
 #   figures  per seed: the largest |spacing - T/8| of the eight adjacent rising-edge spacings, the lowest and
 #            the highest duty; over the seeds: mean + 3 sigma, mean - 3 sigma, mean + 3 sigma
@@ -25,7 +30,14 @@ from .blocks import OP_FAILED
 from .measure import falls, frequency_short, rises
 from .params import FTARGET, RING_VDD, T_RAMP
 
-SEEDS = list(range(1, 17))  # the mismatch run's fixed seeds
+SEEDS = list(range(1, 49))  # the mismatch run's fixed seeds: 48 leave about 0.2 points of sampling error on mean + 3
+                            # sigma of the highest duty (16 about 0.35)
+SEEDS_WIRE2X = list(range(1, 17))  # with doubled wires, where the rows hold with more margin
+BAND_SPAN = 10              # band: codes each side of the chosen one, 1.5-3 % a code: seeds ran 0.87 to 1.13 times
+                            # the nominal's f at ff (6 codes each side missed them; signoff sim ring, 2026-12-22)
+T_NOM = (0.4e-9, 3)         # a seed's run at the nominal code and vctrl: its f over 3 cycles after 0.4 ns, for the
+                            # ratio only (the secant on vctrl takes up its error)
+SEED_STEPS = 3              # runs at the seed's code before a seed that misses 5.0 GHz fails
 CYCLES = 8                  # whole cycles read per seed
 T_DROP = 1.0e-9             # start-up dropped. Kicked, a seed's ring runs from its first cycle, but its period and
                             # duties drift for about 3 ns (ss, doubled wires: +0.18 % and -0.13 points over 20
@@ -49,7 +61,8 @@ T_FINE = (0.7e-9, 0.4e-9)   # cal: level and window near 5.0 GHz (the ring settl
 T_FIRST = 0.2e-9            # cal: the first level's extra time, for the kicked start
 CAL_DV = [-0.08, 0.08]      # cal: vctrl levels about vcal at the predicted code (V), vcal itself the code's level:
                             # half a band (125 MHz at ss) over Kv (1.15 GHz/V at ss) is 110 mV
-F_TOL = 2e-3 * FTARGET      # check: the held vctrl gives 5.0 GHz within 10 MHz, else a secant step
+F_TOL = 2e-3 * FTARGET      # check and seeds: the held vctrl gives 5.0 GHz within 10 MHz, else a secant step
+WINDOW_MARGIN = 0.20        # a seed's vctrl inside the control window [0.20, vdd - 0.20] V, where the loop holds it
 CHECK = (1.1e-9, 0.6e-9)    # check run: length and window
 LANE = "{4*2f*cscale}"      # four lanes' 2 fF clock inputs on each phase, with the corner's C spread
 
@@ -93,25 +106,28 @@ def kick(vdd):
             f".nodeset v(xb.vn)={0.40 * vdd:.6g} v(xb.vp)={0.58 * vdd:.6g}")
 
 
-# the second start when a deck's operating point fails: vreg and vco_vi's pdb (which follows it) near their levels
-# (0.54-0.59 V at tt, ss and ff). Seed 15 at ff failed with the first start ('timestep too small' at xb.pdb, CI run
-# of 2026-12-22 04:01) and ran with this one or with any of four other near guesses, by hand (05:25): the kit's
-# operating point at -40 C turns on small changes of the first guess (tool notes)
-RETRY_NODESET = ".nodeset v(vreg)=0.57 v(pdb)=0.57"
+# the later starts when a deck's operating point fails: vreg and vco_vi's pdb (which follows it) near their levels
+# (0.57-0.59 V at tt, ss and ff). Seed 15 at ff failed with the first start ('timestep too small' at xb.pdb, CI run
+# of 2026-12-22 04:01) and ran with the first of these or with any of four other near guesses, by hand (05:25); seed
+# 6 at ff with doubled wires at its 5.0 GHz code failed with the first and with 0.585 V and ran with 0.59 and 0.60 V,
+# by hand (2026-12-22 23:59): the kit's operating point at -40 C turns on small changes of the first guess (tool
+# notes)
+RETRY_NODESETS = (".nodeset v(vreg)=0.57 v(pdb)=0.57", ".nodeset v(vreg)=0.60 v(pdb)=0.60")
 
 
 def run_retry(b, name, text, stop, minutes=40):
-    """One deck; when its operating point fails, once more with RETRY_NODESET added, as NAME_b (its deck and log
-    apart; it writes the same data file, which the first run, stopped at its operating point, left unwritten or
-    short). Any other failure stands, and so does a second failure."""
-    try:
-        return b.run(name, text, stop, minutes=minutes)
-    except BenchError as error:
-        if not OP_FAILED.search(str(error)):
-            raise
-        b.note(f"run {name}: {error}; run again as {name}_b with {RETRY_NODESET}")
-        return b.run(f"{name}_b", text.replace("\n.control\n", f"\n{RETRY_NODESET}\n.control\n", 1), stop,
-                     minutes=minutes)
+    """One deck; when its operating point fails, again with each of RETRY_NODESETS added in turn, as NAME_b,
+    NAME_c (each deck and log apart; they write the same data file, which a run stopped at its operating point
+    left unwritten or short). Any other failure stands, and so does the last start's."""
+    starts = [(name, text)] + [(f"{name}_{chr(ord('b') + k)}", text.replace("\n.control\n", f"\n{nodeset}\n.control\n", 1))
+                               for k, nodeset in enumerate(RETRY_NODESETS)]
+    for k, (run_name, deck_text) in enumerate(starts):
+        try:
+            return b.run(run_name, deck_text, stop, minutes=minutes)
+        except BenchError as error:
+            if not OP_FAILED.search(str(error)) or k == len(starts) - 1:
+                raise
+            b.note(f"run {run_name}: {error}; run again as {starts[k + 1][0]} with {RETRY_NODESETS[k]}")
 
 
 def held_code(vdd, code):
@@ -268,6 +284,22 @@ def solve_vctrl(points, ftarget=FTARGET):
     return root, float(np.polyval(np.polyder(coef), root))
 
 
+def seed_target(ratio, f_band, v_band, gain, ftarget=FTARGET):
+    """The code and vctrl of ftarget for a seed whose ring runs `ratio` times the nominal one: the code whose
+    ratio x f_band[c] (the nominal f at vcal, vctrl v_band[c]) is nearest ftarget, as the calibration picks it,
+    and vctrl = v_band[c] + (ftarget / (ratio f_band[c]) - 1) / gain, gain the nominal Kv/f (/V). A code at the
+    table's end fails, the nearest may lie beyond it, unless that end is the bank's own (1 or 62: the search keeps
+    its result inside 1..62)."""
+    if not ratio > 0 or not gain > 0:
+        raise BenchError(f"seed target: ratio {ratio} and gain {gain} must be positive")
+    scaled = {c: ratio * f for c, f in f_band.items()}
+    code = nearest_code(scaled, ftarget)
+    if code in (min(f_band), max(f_band)) and code not in (1, 62):
+        raise BenchError(f"seed target: code {code}, at the end of the band table {min(f_band)} .. {max(f_band)} "
+                         f"(ratio {ratio:.4f})")
+    return code, v_band[code] + (ftarget / scaled[code] - 1) / gain
+
+
 MM_PARAM = re.compile(r"^\s*\.param\b[^\n]*\bmm\s*=", re.I | re.M)
 
 
@@ -327,6 +359,12 @@ class Ring:
         self.note(f"  {name}: f(code {code}, vctrl {vctrl:.4f} V held) = {fc / 1e9:.5f} GHz")
         return fc
 
+    def band(self, code):
+        """f at vcal of the codes about `code`, no mismatch: {code: f}, {code: vctrl}."""
+        codes = list(range(max(1, code - BAND_SPAN), min(62, code + BAND_SPAN) + 1))
+        res = self.levels("cal_band", codes, [0.0] * len(codes), T_FINE)
+        return {c: fc for c, v, fc in res}, {c: v for c, v, fc in res}
+
     def calibrate(self):
         f, vpts = {}, {}
         for c, v, fc in self.levels("cal_coarse", CAL_COARSE, [0.0] * len(CAL_COARSE), T_COARSE):
@@ -355,17 +393,52 @@ class Ring:
         for k in range(1, 4):
             fn = self.check(f"check{k}", best, vctrl)
             if abs(fn - FTARGET) <= F_TOL:
-                return best, vctrl, fn
+                return best, vctrl, fn, kv
             vctrl -= (fn - FTARGET) / kv
             self.note(f"check{k}: {(fn - FTARGET) / 1e6:+.2f} MHz from 5.0 GHz; secant step to {vctrl:.4f} V")
         raise BenchError(f"cal: vctrl does not give 5.0 GHz within {F_TOL / 1e6:g} MHz after three checks "
                          f"(last {fn / 1e9:.5f} GHz)")
 
     # one seed's run with mismatch
-    def seed_run(self, seed, code, vctrl, f_nom, mm=1):
+    def seed_nominal(self, seed, code, vctrl, f_nom, mm=1):
+        """The seed at the nominal code and vctrl: its f, from a short run."""
         b = self.b
-        stop = T_DROP + (CYCLES + SPARE) / f_nom
-        name = f"seed{seed}"
+        after, cycles = T_NOM
+        stop = after + (cycles + SPARE) / (0.8 * f_nom)
+        name = f"seed{seed}_nom"
+        body = circuit_text(b.vdd, f"vvc vctrl 0 {vctrl:.6f}", held_code(b.vdd, code))
+        text = deck(b, f"ring at code {code}, vctrl {vctrl:.4f} V, mismatch seed {seed}", body,
+                    control(stop, f"{name}.dat", PHASES, tmax(b.vdd)), seed=seed, mm=mm)
+        run_retry(b, name, text, stop, minutes=15)
+        d = read_phases(b.dir / f"{name}.dat")
+        return frequency_short(d["time"], [d[p] for p in PHASES], b.vdd / 2, after, stop - T_RAMP, name,
+                               f"seed {seed}'s ring at code {code}")
+
+    def seed_at_target(self, seed, nominal, table, gain, mm=1):
+        """The seed at 5.0 GHz: its code and vctrl from its f at the nominal ones, then the reading run, a secant
+        step on vctrl while it misses by more than F_TOL. Returns the seed's figures with code, vctrl and f_nom."""
+        code0, vctrl0, f_nom = nominal
+        f0 = self.seed_nominal(seed, code0, vctrl0, f_nom, mm)
+        code, vctrl = seed_target(f0 / f_nom, *table, gain)
+        lo, hi = WINDOW_MARGIN, self.b.vdd - WINDOW_MARGIN
+        for k in range(1, SEED_STEPS + 1):
+            if not lo <= vctrl <= hi:
+                raise BenchError(f"seed {seed}: vctrl {vctrl:.4f} V of 5.0 GHz at code {code} lies outside the "
+                                 f"window {lo:.2f} .. {hi:.2f} V")
+            name = f"seed{seed}" if k == 1 else f"seed{seed}_{k}"
+            s = self.seed_run(seed, code, vctrl, FTARGET, name, mm)
+            f = 1 / s["T"]
+            if abs(f - FTARGET) <= F_TOL:
+                s.update(code=code, vctrl=vctrl, f_nom=f0)
+                return s
+            vctrl += (FTARGET - f) / (gain * f)
+        raise BenchError(f"seed {seed}: {f / 1e9:.5f} GHz at code {code} after {SEED_STEPS} runs, more than "
+                         f"{F_TOL / 1e6:g} MHz from 5.0 GHz")
+
+    def seed_run(self, seed, code, vctrl, f_expect, name=None, mm=1):
+        b = self.b
+        name = name or f"seed{seed}"
+        stop = T_DROP + (CYCLES + SPARE) / f_expect
         body = circuit_text(b.vdd, f"vvc vctrl 0 {vctrl:.6f}", held_code(b.vdd, code))
         text = deck(b, f"ring at code {code}, vctrl {vctrl:.4f} V, mismatch seed {seed}", body,
                     control(stop, f"{name}.dat", PHASES, tmax(b.vdd)), seed=seed, mm=mm)
@@ -379,27 +452,49 @@ class Ring:
 
     def run(self):
         b = self.b
+        try:
+            doubled = float(b.wirex) > 1
+        except (TypeError, ValueError):
+            raise BenchError(f"SIGNOFF_WIREX is {b.wirex!r}, not a number: the seeds depend on the wires")
+        seeds = SEEDS_WIRE2X if doubled else SEEDS
         b.note(f"bench ring at {b.corner}: vdd = {b.vdd} V, temp = {b.temp} C, rscale = {b.rscale}, "
-               f"cscale = {b.cscale}, wirex = {b.wirex}; seeds {SEEDS[0]}..{SEEDS[-1]}, {CYCLES} cycles a seed "
-               f"from {T_DROP * 1e9:g} ns, largest step {tmax(b.vdd) * 1e12:g} ps, {self.jobs} ngspice runs at a time")
-        code, vctrl, f_nom = self.calibrate()
+               f"cscale = {b.cscale}, wirex = {b.wirex}; seeds {seeds[0]}..{seeds[-1]} each at 5.0 GHz, {CYCLES} "
+               f"cycles a seed from {T_DROP * 1e9:g} ns, largest step {tmax(b.vdd) * 1e12:g} ps, {self.jobs} ngspice "
+               f"runs at a time")
+        code, vctrl, f_nom, kv = self.calibrate()
         b.figure("code", code, "cal", "{:d}")
         b.figure("vctrl_v", vctrl, "cal and check", "{:.4f}")
         b.figure("f_nom_ghz", f_nom / 1e9, "check (no mismatch)", "{:.5f}")
+        table = self.band(code)
+        gain = kv / f_nom
+        b.note(f"band: f at vcal " + ", ".join(f"{c}: {f / 1e9:.4f}" for c, f in table[0].items())
+               + f" GHz; gain Kv/f {gain:.4f} /V at the nominal 5.0 GHz")
         with ThreadPoolExecutor(max_workers=self.jobs) as pool:
-            per_seed = list(pool.map(lambda s: self.seed_run(s, code, vctrl, f_nom), SEEDS))
+            per_seed = list(pool.map(lambda s: self.seed_at_target(s, (code, vctrl, f_nom), table, gain), seeds))
         distinct = {round(s["spacing_err"] * 1e15) for s in per_seed}
         if len(distinct) < len(per_seed) // 2:
             raise BenchError(f"the seeds gave {len(distinct)} distinct spacing errors in {len(per_seed)}: "
                              f"the mismatch was not drawn anew for each seed")
         fs = [1 / s["T"] for s in per_seed]
+        f0s = [s["f_nom"] for s in per_seed]
+        codes = [s["code"] for s in per_seed]
+        vcs = [s["vctrl"] for s in per_seed]
+        b.note(f"seeds at the nominal code and vctrl: f {min(f0s) / 1e9:.4f} .. {max(f0s) / 1e9:.4f} GHz; at 5.0 GHz: "
+               f"codes {min(codes)} .. {max(codes)}, vctrl {min(vcs):.4f} .. {max(vcs):.4f} V")
         b.note(f"seeds: f {min(fs) / 1e9:.4f} .. {max(fs) / 1e9:.4f} GHz; largest |err| "
                f"{min(s['spacing_err'] for s in per_seed) * 1e12:.3f} .. "
                f"{max(s['spacing_err'] for s in per_seed) * 1e12:.3f} ps; duty "
                f"{min(s['duty_min'] for s in per_seed):.3f} .. {max(s['duty_max'] for s in per_seed):.3f} %")
         rows = summary(per_seed)
-        b.figure("f_seed_min_ghz", min(fs) / 1e9, "seeds", "{:.4f}")
-        b.figure("f_seed_max_ghz", max(fs) / 1e9, "seeds", "{:.4f}")
+        b.figure("seeds", len(per_seed), "seeds", "{:d}")
+        b.figure("f_nom_seed_min_ghz", min(f0s) / 1e9, "seeds at the nominal code and vctrl", "{:.4f}")
+        b.figure("f_nom_seed_max_ghz", max(f0s) / 1e9, "seeds at the nominal code and vctrl", "{:.4f}")
+        b.figure("code_seed_min", min(codes), "seeds at 5.0 GHz", "{:d}")
+        b.figure("code_seed_max", max(codes), "seeds at 5.0 GHz", "{:d}")
+        b.figure("vctrl_seed_min_v", min(vcs), "seeds at 5.0 GHz", "{:.4f}")
+        b.figure("vctrl_seed_max_v", max(vcs), "seeds at 5.0 GHz", "{:.4f}")
+        b.figure("f_seed_min_ghz", min(fs) / 1e9, "seeds at 5.0 GHz", "{:.4f}")
+        b.figure("f_seed_max_ghz", max(fs) / 1e9, "seeds at 5.0 GHz", "{:.4f}")
         b.figure("spacing_err_ps", rows["spacing_err_ps"], "seeds, mean + 3 sigma", "{:.3f}")
         b.figure("duty_min_pct", rows["duty_min_pct"], "seeds, mean - 3 sigma", "{:.3f}")
         b.figure("duty_max_pct", rows["duty_max_pct"], "seeds, mean + 3 sigma", "{:.3f}")
