@@ -69,7 +69,7 @@ included, from a run's folder.
 | model_agreement_t50 / _t10 (project rows, R4-3, R5-1): times to 50% and 10%, in % of the shorter | <= 20 % | 4.51 / 3.74 | 2.91 / 1.19 | 8.61 / 10.67 | loop run (a), step run, and model | met |
 | loop_crossing (project row, R5-1): the model's crossing x t50_model / t50_tran | 7 to 13 MHz | 8.677 | 8.615 | 9.863 | loop run (a), step run, and model | met |
 | power at 5 GHz (vreg's share included) | <= 20 mW | 1.109 | - | - | loop run (b), schematic | met |
-| phase_spacing, 3 sigma of 16 seeds | <= 2.5 ps | 1.988 | 2.115 | 1.881 | ring, schematic | met |
+| phase_spacing, 3 sigma of 48 seeds, each at 5.0 GHz | <= 2.5 ps | 1.988 | 2.115 | 1.881 | ring, schematic | met |
 | duty_low / duty_high, 3 sigma | 47 / 53 % | 49.02 / 51.84 | 48.22 / 51.79 | 49.23 / 51.59 | ring, schematic | met |
 | phase_spacing, doubled wires | <= 2.5 ps | 2.037 | 2.169 | 1.903 | ring, schematic | met |
 | duty_low / duty_high, doubled wires | 47 / 53 % | 48.93 / 51.86 | 48.11 / 51.80 | 49.20 / 51.61 | ring, schematic | met |
@@ -115,9 +115,10 @@ model started from its own initial deviation, each response read as a fraction o
 codes N = 16..20 choose, the pump's currents over the window, the pfd's delays, the divider's delay and the
 filter, writes the model's parameter file, and runs the model over N = 16..20, start phases and reference losses.
 
-Bench ring (`bench/ring.py`) is the mismatch run: the ring with vco_vi and the bias at the code and vctrl of 5.0
-GHz at the corner, each phase loaded by four lanes' 2 fF, seeds 1..16 with every FinFET's threshold drawn at 10 mV
-over the root of its fins, mean and 3 sigma over the seeds. Bench model also prints the jitter budget: the ring's
+Bench ring (`bench/ring.py`) is the mismatch run: the ring with vco_vi, vreg and the bias, each phase loaded by four
+lanes' 2 fF, seeds 1..48 (1..16 with doubled wires) with every FinFET's threshold drawn at 10 mV over the root of
+its fins, each seed read at 5.0 GHz, at the code and vctrl that give that seed 5.0 GHz as the locked loop would,
+mean and 3 sigma over the seeds. Bench model also prints the jitter budget: the ring's
 impulse sensitivity function from charge kicks, each device's noise from .noise at the cycle's bias points, the
 pump's, bias's and R1's noise, each shaped by the loop (`doc/jitter.md`). `doc/wires.md` sets every ring, bank and
 loop margin with single and doubled wire loads side by side.

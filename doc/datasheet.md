@@ -466,8 +466,11 @@ CI run of 2026-12-21 16:18; tt: `make jitter-budget CORNER=tt`, 2026-12-21 07:54
 
 ### 6.7 Phases and duty (benches ring and duty)
 
-Bench ring: the ring with vco_vi, vreg and the bias at the code and vctrl of 5.0 GHz, each phase loaded by four
-lanes' 2 fF, seeds 1 to 16, mean +- 3 sigma, untrimmed. Bench duty: the ring near 5 GHz at vcal, without mismatch.
+Bench ring: the ring with vco_vi, vreg and the bias, each phase loaded by four lanes' 2 fF, seeds 1 to 48 (1 to 16
+with doubled wires), each seed read at 5.0 GHz (within 10 MHz), at the code and vctrl that give that seed 5.0 GHz
+as the locked loop would; mean +- 3 sigma over the seeds, untrimmed. 48 seeds leave about 0.2 points of sampling
+error on the duty's mean + 3 sigma. The duty follows vdd - vreg (each phase buffer's output stage is on vdd,
+driven 0..vreg). Bench duty: the ring near 5 GHz at vcal, without mismatch.
 Each phase buffer is a first stage on vreg and an output stage on vdd with a latch (`spice/phase_buf.sp`).
 
 | figure | tt | ss | ff | unit | limit | from |

@@ -207,6 +207,23 @@ Ring on vreg (issue 13; R4-1), 2026-12-21:
 - **Same draws at every corner**: the draws follow the seed alone, so seed K carries the same device offsets at tt,
   ss and ff and with either wire load (seed 5's ck3 -> ck4 spacing, the largest error at tt, -1.22 ps, is -1.44 ps
   at ss). The 3-sigma figures of the corners are therefore not independent samples.
+- **The seeds were read at the nominal code and vctrl, not at 5.0 GHz (issue 26).** The row asks the duty at 5.0
+  GHz; every seed ran at the nominal code and vctrl of 5.0 GHz, where mismatch (vref's and vreg's offsets above
+  all) put it anywhere from 4.53 to 5.66 GHz (tt, the release of issue 25). The seeds with the highest duty are
+  those whose vreg sits lowest (phase_buf's output stage on vdd, driven 0..vreg: its duty follows vdd - vreg), and
+  they run slowest, where the same skew is a smaller share of the period; so the bench read them low. 16 seeds
+  also left about 0.35 points of sampling error on mean + 3 sigma. Fix: each seed read at the code and vctrl that
+  give it 5.0 GHz (a short run at the nominal ones, the band table scaled by its ratio, a secant step on vctrl),
+  over seeds 1..48. Runs (signoff sim ring): the design before issue 25 (commit 4e6bd91, vreg 0.573 V at tt) reads
+  52.851 % at tt (2026-12-23 00:04; the old bench's 16 seeds at the nominal code 52.39 %, the issue's own 48
+  samples 53.18 %); the design of issue 25 (vreg 0.583 V at tt, vdd - vreg 117 mV against 127) reads 52.394 /
+  52.352 / 52.022 % at tt / ss / ff (2026-12-22 23:22-00:19). The row holds at every corner with that regulator;
+  no other circuit change was made.
+- **A seed's operating point at ff failed twice.** Seed 6 at ff with doubled wires, at its own 5.0 GHz code (40),
+  failed with the bench's first start and with vreg and pdb guessed at 0.57 V ('timestep too small' at xb.pdb,
+  signoff sim ring, 2026-12-22 23:43); by hand it failed again at 0.585 V and ran at 0.59 and 0.60 V. Cause: the
+  kit's operating point at -40 C (tool notes), with vreg now at 0.586 V at ff. Fix: a third start at 0.60 V; the
+  run of 2026-12-23 00:03 took it at seed 6.
 
 ## Pump: bias, pfd, cp, lpf
 
@@ -1351,3 +1368,7 @@ Hand runs with tools/hand on 2026-12-21 unless a bench is named; the figures are
   vco_supply still on signoff/pending though bench osc_supply at ss read it met (21:32); signoff fails a run in
   which nothing fails under a pending row, so it was stopped after two minutes. Fix: the row removed before the
   run of 21:50.
+- **Bench ring timed out at ff in CI.** The CI run of 2026-12-23 00:24 (clean clone of 7fe73c5) stopped bench ring
+  at ff with single wires at its 30 minutes, 47 of 48 seeds read (29.9 minutes wall, 30.0 core-minutes of ngspice;
+  tt 18.6, ss 14.7), beside the loop's and the other benches' runs; spec ended ERROR on its three rows. Cause: 48
+  seeds, each in two or three runs, where 16 had one. Fix: the bench's time-out 60 minutes, as bench loop's.
