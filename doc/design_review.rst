@@ -182,7 +182,7 @@ Review of the first loop (R3-1..R3-13)
      - medium
      - phase_buf's output pull-up 10 fins against 8.
      - Bench duty: duty of ck0..ck7 into the lanes with mm = 0, every corner (50 +- 1%).
-     - fixed: duty 50.10 / 49.91 / 50.15 % at tt / ss / ff with mm = 0 (duty, 2026-12-20); with mismatch (16 seeds, mean +- 3 sigma) duty 49.30-51.00 / 49.00-50.94 / 49.41-50.98 % and spacing error 1.48 / 1.81 / 1.34 ps at tt / ss / ff (ring, signoff sim, 2026-12-20).
+     - fixed: 48 seeds, each read at its own 5.0 GHz (issue 26): duty 48.95-52.40 / 48.30-52.35 / 49.18-52.02 %, spacing 2.03 / 2.09 / 1.97 ps at tt / ss / ff (ring, CI run of 2026-12-23 08:38).
    * - R3-5
      - The oscillator follows the supply 5.6 times as much as vctrl, and runs in power-down (3.88 GHz,
        1.03 mA with pd = 1).

@@ -41,9 +41,10 @@ with the reason for its size; `doc/pump.md` is the pump group's datasheet.
 
 ## Results
 
-The figures below are from the CI run of 2026-12-22 21:50 (`.ci/run` with an empty HOME on a clean clone of commit
-a143bc8, the ring on vreg with vreg's small-Rf filter and the 400 ns settling wait: 80.5 minutes wall on 8 cores,
-507.5 core-minutes, SIGNOFF OPEN, the four faults caught by signoff's own reruns). Each names
+The figures below are from the CI run of 2026-12-23 08:38 (`.ci/run` with an empty HOME on a clean clone of commit
+667ba84, bench ring reading each seed at 5.0 GHz: 92.2 minutes wall on 8 cores, 603.6 core-minutes, SIGNOFF OPEN,
+the four faults caught by signoff's own reruns); every row but bench ring's reads as in the run of 2026-12-22 21:50
+(a143bc8), the circuit being the same. Each names
 its bench (a row's figure is `bench.name`) and says whether it comes from the schematic (ngspice on the blocks'
 transistors) or from the model (the C++17 loop model on parameters that the same bench measured on the
 transistors at that corner). `make results` (`tools/results.py`) prints every row, the project's block rows
@@ -69,10 +70,10 @@ included, from a run's folder.
 | model_agreement_t50 / _t10 (project rows, R4-3, R5-1): times to 50% and 10%, in % of the shorter | <= 20 % | 4.51 / 3.74 | 2.91 / 1.19 | 8.61 / 10.67 | loop run (a), step run, and model | met |
 | loop_crossing (project row, R5-1): the model's crossing x t50_model / t50_tran | 7 to 13 MHz | 8.677 | 8.615 | 9.863 | loop run (a), step run, and model | met |
 | power at 5 GHz (vreg's share included) | <= 20 mW | 1.109 | - | - | loop run (b), schematic | met |
-| phase_spacing, 3 sigma of 48 seeds, each at 5.0 GHz | <= 2.5 ps | 1.988 | 2.115 | 1.881 | ring, schematic | met |
-| duty_low / duty_high, 3 sigma | 47 / 53 % | 49.02 / 51.84 | 48.22 / 51.79 | 49.23 / 51.59 | ring, schematic | met |
-| phase_spacing, doubled wires | <= 2.5 ps | 2.037 | 2.169 | 1.903 | ring, schematic | met |
-| duty_low / duty_high, doubled wires | 47 / 53 % | 48.93 / 51.86 | 48.11 / 51.80 | 49.20 / 51.61 | ring, schematic | met |
+| phase_spacing, 3 sigma of 48 seeds, each at 5.0 GHz | <= 2.5 ps | 2.034 | 2.085 | 1.966 | ring, schematic | met |
+| duty_low / duty_high, 3 sigma of 48 seeds at 5.0 GHz | 47 / 53 % | 48.95 / 52.40 | 48.30 / 52.35 | 49.18 / 52.02 | ring, schematic | met |
+| phase_spacing, doubled wires, 16 seeds at 5.0 GHz | <= 2.5 ps | 2.032 | 2.168 | 1.908 | ring, schematic | met |
+| duty_low / duty_high, doubled wires, 16 seeds at 5.0 GHz | 47 / 53 % | 48.83 / 51.96 | 47.98 / 51.90 | 49.11 / 51.67 | ring, schematic | met |
 | jitter, 10 kHz-100 MHz (an estimate) | <= 4 ps at ss | - | 3.865 | - | model (ISF and .noise) | met at ss |
 | jitter_supply (project row, R4-1): for 1 mV rms of white vdd noise to 100 MHz | <= 1.5 ps at ss | - | 0.448 | - | model (ISF, .ac and .noise) | met |
 | logic_bench failures / logic_reset unknowns | 0 / 0 | 0 / 0 | - | - | logic (no analog corner) | met |
@@ -132,7 +133,7 @@ test and status with the figure and run. `doc/crossings.md` has each block at th
 
 ## Status
 
-**Not signed off.** The last whole run (CI run of 2026-12-22 21:50, commit a143bc8) ends **SIGNOFF OPEN**: every row
+**Not signed off.** The last whole run (CI run of 2026-12-23 08:38, commit 667ba84) ends **SIGNOFF OPEN**: every row
 of the specification is built and met at tt, ss and ff with the ring on its own regulated supply (the closed loop
 locks on transistors at all three, static phase error 1.14 / 1.86 / 1.04 ps, the band calibration chooses within
 9.2 MHz of the nearest code's error with vreg over the search within 0.11 mV of its settled value, lock in 1194 ns
@@ -149,19 +150,19 @@ are caught by signoff's own reruns. What stands unmet, each on `signoff/pending`
 - the pfd's reset pulse and t_ld at ss with doubled wires (no row asks the pfd at doubled wires), and five block
   rows at the crossings of the corners (doc/crossings.md);
 - the mm deck's ranking of the mismatch seeds for run (a)'s seed runs (loop-seed-ranking);
-- the CI budget: 507.5 core-minutes against 200 on this machine, bench loop 34 to 38 minutes wall a corner (its folder's first file to last) against
-  25 a bench, and bench flow's 27 minutes wall against the architecture's 8; bench cal, the calibration on transistors, is a make target for its cost
+- the CI budget: 603.6 core-minutes against 200 on this machine, bench loop 33 to 37 minutes wall a corner and bench ring
+  33 at ff (its folder's first file to last) against 25 a bench, and bench flow's 27 minutes wall against the architecture's 8; bench cal, the calibration on transistors, is a make target for its cost
   (30 core-minutes a corner) and has not been run since the ring moved onto vreg (doc/ci-budget.md).
 
 ## CI time
 
-The CI run of 2026-12-22 21:50 (`.ci/run` with an empty HOME on a clean clone of commit a143bc8, this 8-core
-machine, nothing else simulating beside it) took 80.5 minutes wall (make test 4826 s; `signoff run`'s spec 3864 s and
-faults 893 s) and 507.5 core-minutes (user 504.8 + sys 2.7 minutes), over the budget of 200 (CI may get 2 cores
-and 120 minutes): pending as ci-budget. The split by bench was not recorded for this run (tools/cpu_by_bench.py's
-watch was not run beside it); the last split, of the CI run of 2026-12-22 05:36 (498.2 core-minutes): loop 142.7,
-osc_supply 60.6, osc 48.4, model 45.9, the pump fault's rerun of bench model 38.6, ring 31.4, flow 22.1, cnt_long
-20.4, osc_settle 17.5, cnt 10.4, pfd_cp_mm 10.4, ring_start 9.0, cp_pulse 8.3, div 6.3, vreg 2.0, the rest 19.9.
+The CI run of 2026-12-23 08:38 (`.ci/run` with an empty HOME on a clean clone of commit 667ba84, this 8-core
+machine, nothing else simulating beside it) took 92.2 minutes wall (make test 5530 s; `signoff run`'s spec 4609 s and
+faults 839 s) and 603.6 core-minutes (user 600.6 + sys 3.0 minutes), over the budget of 200 (CI may get 2 cores
+and 120 minutes): pending as ci-budget. By bench (tools/cpu_by_bench.py, 598.1 of it found): loop 149.1, ring 113.0
+(31.4 in the run of 2026-12-22 05:36, which read 16 seeds at the nominal code; now 48 seeds, each at its own 5.0
+GHz in two or three runs), osc_supply 65.1, osc 50.6, model 46.4, the pump fault's rerun of bench model 33.5, flow 21.7, cnt_long 21.7,
+osc_settle 18.5, cnt 12.8, pfd_cp_mm 12.7, cp_pulse 10.2, ring_start 9.7, div 7.5, cp 7.1, vreg 3.5, the rest 15.1 (tools/cpu_by_bench.py's watch ran beside it, one Python process sampling once a second).
 `doc/ci-budget.md` has the table by bench, the cuts made and those tried and not kept.
 
 ## Use

@@ -4,7 +4,44 @@ Budget (architecture, CI budget, R4-8): the whole CI, fault reruns included, at 
 may get a machine of 2 cores and has 120 minutes; near 30 minutes wall on 8 cores; no bench over 25 minutes a
 corner. Status: **missed, out of reach with the specification's work** (signoff/pending, ci-budget).
 
-## The latest run: CI run of 2026-12-22 21:50
+## The latest run: CI run of 2026-12-23 08:38
+
+`.ci/run` with an empty HOME on a clean clone of commit 667ba84 (bench ring reading each of 48 seeds at its own 5.0
+GHz, issue 26; no circuit changed since a143bc8), this 8-core machine, nothing else simulating beside it: exit 0,
+SIGNOFF OPEN (spec 149 of 153 items, the four failures on signoff/pending; faults 4 of 4), **92.2 minutes wall,
+603.6 core-minutes** (`/usr/bin/time` of the whole run: user 36 035.3 s + sys 181.0 s), `make test` 5530 s, of which
+`signoff run`'s spec 4609 s and faults 839 s. By bench (tools/cpu_by_bench.py's watch beside it, 598.1 of it found):
+
+| bench | runs | core-minutes | at 2026-12-22 05:36 |
+|---|---|---|---|
+| loop | 3 | 149.05 | 142.65 |
+| ring | 6 | 113.01 | 31.40 |
+| osc_supply | 3 | 65.11 | 60.60 |
+| osc | 6 | 50.64 | 48.35 |
+| model | 3 | 46.42 | 45.93 |
+| fault cp_mirror_x2 (bench model rerun) | 1 | 33.45 | 38.63 |
+| flow | 1 | 21.68 | 22.10 |
+| cnt_long | 4 | 21.65 | 20.38 |
+| osc_settle | 3 | 18.46 | 17.53 |
+| cnt | 7 | 12.84 | 10.40 |
+| pfd_cp_mm | 3 | 12.70 | 10.35 |
+| cp_pulse | 3 | 10.15 | 8.32 |
+| ring_start | 3 | 9.74 | 8.98 |
+| div | 4 | 7.46 | 6.33 |
+| cp | 5 | 7.10 | (in the rest) |
+| vreg | 3 | 3.46 | 2.01 |
+| the rest (pfd_dr1, duty, pfd_cp, bias, bias_lpf, logic, pfd, three faults, build) | | 15.15 | |
+
+(The tool counts 7 ring runs: the six of 3 corners x 2 wires, 26.0 / 21.9 / 32.5 core-minutes at tt / ss / ff and
+10.1 / 9.5 / 13.0 with doubled wires, and a process in the bench's top folder with no CPU.) Bench ring's +81.6
+core-minutes are issue 26's method: 48 seeds with single wires (16 before), each in a short run at the nominal code
+and vctrl and one to three runs at its own 5.0 GHz, and the band table once a corner. Its wall time a corner: 20.9
+/ 16.5 / 33.4 minutes at tt / ss / ff, 11.0 / 9.6 / 15.1 with doubled wires (its folder's first file to last), under
+its 60-minute time-out and over the 25 a bench may take at ff. Wall time of the others: loop 34.6 / 33.2 / 36.8,
+osc_supply 28.2 / 25.6 / 34.6, model 14.3 / 14.1 / 21.8, flow 27.0. The other benches ran the same decks as at 21:50
+and read the same figures; their few per cent more CPU is the busier machine while ring's 48 seeds ran beside them.
+
+## The run of 2026-12-22 21:50
 
 `.ci/run` with an empty HOME on a clean clone of commit a143bc8 (vreg's small-Rf filter and the sequencer's 400 ns
 settling wait, issue 25), this 8-core machine, nothing else simulating beside it: exit 0, SIGNOFF OPEN (spec 149 of

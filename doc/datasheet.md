@@ -64,10 +64,10 @@ settling run). Control window: vctrl in [0.20, vdd - 0.20] V.
 
 ## 2. Status and the runs of the figures
 
-**Status: not signed off.** The last whole sign-off run (CI run of 2026-12-22 21:50, commit a143bc8), with the ring,
-vco_vi, the tap buffers and the phase buffers' first stages on vreg (issue 13) and vreg's reference filter charged
-before the band search (issue 25), ends SIGNOFF OPEN: 149 of 153 spec items pass (row vreg_cal is the one more than
-in the CI run of 2026-12-22 05:36), and the four planted faults are caught by signoff's own reruns (4 of 4). Every
+**Status: not signed off.** The last whole sign-off run (CI run of 2026-12-23 08:38, commit 667ba84), with the ring,
+vco_vi, the tap buffers and the phase buffers' first stages on vreg (issue 13), vreg's reference filter charged
+before the band search (issue 25) and bench ring reading each mismatch seed at 5.0 GHz (issue 26), ends SIGNOFF
+OPEN: 149 of 153 spec items pass, and the four planted faults are caught by signoff's own reruns (4 of 4). Every
 row of the specification that has a bench is met at tt, ss and ff, the jitter at ss and the logic's layout rows
 (flow_violations, flow_setup_slack, flow_hold_slack) included; the project's row vco_supply (supply sensitivity) is
 met at every corner. Open (section 12): four of the project's block rows (the oscillator's least gain over the span
@@ -80,6 +80,7 @@ How to read the figures. Each figure names its run:
 
 | run | what it is |
 |---|---|
+| CI run of 2026-12-23 08:38 | `.ci/run` with an empty HOME on a clean clone of commit 667ba84 (bench ring reading each seed at 5.0 GHz; no circuit changed since a143bc8): `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN (spec 149 of 153 items passed, 4609 s; faults 4 of 4 caught, 839 s); 92.2 minutes wall on 8 cores, 603.6 core-minutes (user 36035.3 + sys 181.0 s), of which `make test` 5530 s; split by bench with `tools/cpu_by_bench.py` (section 12). Every row outside bench ring reads as in the CI run of 2026-12-22 21:50, whose name the figures below keep; section 6.7 quotes this run |
 | CI run of 2026-12-22 21:50 | `.ci/run` with an empty HOME on a clean clone of commit a143bc8: `signoff run` whole at tt, ss, ff, ending SIGNOFF OPEN (spec 149 of 153 items passed, 3864 s; faults 4 of 4 caught, 893 s); 80.5 minutes wall on 8 cores, 507.5 core-minutes (user 30288.4 + sys 163.8 s), of which `make test` 4826 s. Its core-minutes were not split by bench (`tools/cpu_by_bench.py` did not watch it). Its figures are quoted as `tools/results.py` prints its rows, and where no row holds a figure, as its bench run folders' logs print it |
 | CI run of 2026-12-22 05:36 | `.ci/run` with an empty HOME on a clean clone of commit 60eaacc, the first whole run with the ring on vreg, before vreg's reference filter of issue 25: ending SIGNOFF OPEN (spec 147 of 152 items passed, faults 4 of 4 caught); 84.6 minutes wall on 8 cores, 498.2 core-minutes (user 495.6 + sys 2.6 minutes, `/usr/bin/time`), of which `make test` 5071 s; the CI run of 2026-12-22 04:01 (its fault stage) shared the machine for its first 9 minutes and one helper's simulations of vreg (at most 2 cores) for its first 35. Section 7's plots and section 12 (the CI budget) quote it by name |
 | CI run of 2026-12-21 21:39 | `.ci/run` with an empty HOME on a clean clone of commit 483c0a0, the ring on vdd: 54.2 minutes wall, 350.9 core-minutes (other work on the machine at about 2 cores for 35 of its minutes). Section 12 quotes its flow figures |
@@ -471,14 +472,17 @@ with doubled wires), each seed read at 5.0 GHz (within 10 MHz), at the code and 
 as the locked loop would; mean +- 3 sigma over the seeds, untrimmed. 48 seeds leave about 0.2 points of sampling
 error on the duty's mean + 3 sigma. The duty follows vdd - vreg (each phase buffer's output stage is on vdd,
 driven 0..vreg). Bench duty: the ring near 5 GHz at vcal, without mismatch.
-Each phase buffer is a first stage on vreg and an output stage on vdd with a latch (`spice/phase_buf.sp`).
+Each phase buffer is a first stage on vreg and an output stage on vdd with a latch (`spice/phase_buf.sp`). Figures:
+the CI run of 2026-12-23 08:38 (bench duty's and ring_start's read as in the run of 2026-12-22 21:50).
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
-| phase spacing error, 3 sigma | 1.988 | 2.115 | 1.881 | ps | <= 2.5 (spec) | schematic |
-| duty, lowest / highest, 3 sigma | 49.023 / 51.843 | 48.222 / 51.788 | 49.225 / 51.591 | % | 47 .. 53 (spec) | schematic |
-| phase spacing error, doubled wires | 2.037 | 2.169 | 1.903 | ps | <= 2.5 (spec) | schematic |
-| duty, doubled wires | 48.933 / 51.864 | 48.114 / 51.799 | 49.198 / 51.607 | % | 47 .. 53 (spec) | schematic |
+| phase spacing error, 3 sigma, 48 seeds | 2.034 | 2.085 | 1.966 | ps | <= 2.5 (spec) | schematic |
+| duty, lowest / highest, 3 sigma, 48 seeds | 48.946 / 52.395 | 48.303 / 52.352 | 49.180 / 52.022 | % | 47 .. 53 (spec) | schematic |
+| phase spacing error, doubled wires, 16 seeds | 2.032 | 2.168 | 1.908 | ps | <= 2.5 (spec) | schematic |
+| duty, doubled wires, 16 seeds | 48.828 / 51.955 | 47.984 / 51.900 | 49.110 / 51.669 | % | 47 .. 53 (spec) | schematic |
+| seeds' f at the nominal code and vctrl, least / greatest | 4.582 / 5.556 | 4.707 / 5.441 | 4.519 / 5.638 | GHz | (none) | schematic |
+| seeds' codes of 5.0 GHz / vctrl there | 12 .. 20 / 0.308 .. 0.387 | 3 .. 7 / 0.274 .. 0.389 | 30 .. 46 / 0.344 .. 0.387 | / V | (none) | schematic |
 | duty without mismatch, lowest / highest (bench duty; on vdd 50.13 / 49.94 / 50.18) | 50.6274 / 50.6293 | 50.3134 / 50.3152 | 50.5597 / 50.5604 | % | 49 .. 51 (project, R3-4) | schematic |
 | the ring's start: cases that oscillate, of 12 / least swing of ck0, share of vdd | 12 / 1.00947 | 12 / 0.999763 | 12 / 1.01346 | | 12 / >= 0.8 (project) | schematic, bench ring_start |
 
@@ -781,7 +785,7 @@ the four crossings of the corners by `tools/crossings.py`, 2026-12-20 (`doc/cros
 | vreg-line | vreg's move for 10 mV of vdd 0.9691 / 0.2153 / 0.8023 mV at its worse load (tt / ss / ff; bench vreg, CI run of 2026-12-22 21:50) against a design target of 0.2; no row. Row vco_supply, the whole path from vdd to f over the 15 ns that bench osc_supply reads, is met at every corner (section 8) |
 | cal-ci-cost | bench cal (rows cal_match, cal_count met at tt, ss, ff) takes 25:11 wall and 29.7 core-minutes at ss on an idle machine (signoff sim, 2026-12-20): a make target (`make cal-corners`), not a CI bench |
 | flow-time | bench flow takes 27.1 minutes wall and 21.05 core-minutes in the CI run of 2026-12-21 21:39 (30.2 and 24.35 at 16:18) against the architecture's 8 minutes; 27.44 minutes by the flow's own count in the CI run of 2026-12-22 21:50, detailed routing 14:34 of it; the layout fault stops at pin placement (1.24 core-minutes); section 6.10 |
-| ci-budget | the whole CI takes 507.5 core-minutes and 80.5 minutes wall on this 8-core machine against 200 (CI run of 2026-12-22 21:50; 498.2 and 84.6 minutes in the CI run of 2026-12-22 05:36, the first with the ring on vreg; 350.9 and 54.2 minutes in the CI run of 2026-12-21 21:39, the ring on vdd; 198.5 for the work before R5 on the review's machine); set by ngspice's device evaluation. The split by bench was not recorded for the run of 21:50; in the CI run of 2026-12-22 05:36 bench loop was the largest part (`doc/ci-budget.md`); on a 2-core machine it would pass 120 minutes |
+| ci-budget | the whole CI takes 603.6 core-minutes and 92.2 minutes wall on this 8-core machine against 200 (CI run of 2026-12-23 08:38; bench ring 113.0 of it since it reads 48 seeds, each at its own 5.0 GHz, and 33.4 minutes wall at ff against 25 a bench; 507.5 and 80.5 minutes in the CI run of 2026-12-22 21:50; 498.2 and 84.6 minutes in the CI run of 2026-12-22 05:36, the first with the ring on vreg; 350.9 and 54.2 minutes in the CI run of 2026-12-21 21:39, the ring on vdd; 198.5 for the work before R5 on the review's machine); set by ngspice's device evaluation. Bench loop is the largest part (149.1 core-minutes in the run of 08:38, `doc/ci-budget.md`); on a 2-core machine it would pass 120 minutes |
 
 Other limitations: pre-layout on predictive models and jitter an estimate (section 11); the transistor loop
 judged by two runs (section 6.5); power measured for the whole and for bias, vreg, the oscillator group, the pump and the divider, not for the phase buffers, ripple, pfd and lpf (section 9); the

@@ -179,7 +179,7 @@ Ring on vreg (issue 13; R4-1), 2026-12-21:
   enough for vdd alone, not for vreg (93 % in 10 ns at tt, by hand with a 1 mA load). Fix: each move to a point
   and each vdd step settles 15 ns; the bench prints vreg's move and its drift over each level read.
 
-## Ring mismatch: bench ring (seeds 1..16, mm = 1)
+## Ring mismatch: bench ring (mm = 1)
 
 - **The seeded ring was slow to start from its DC point** (first run of bench ring at tt, signoff sim,
   2026-12-20 17:37: seed 1's ck0 had 17 rising edges after 0.5 ns of a 5.06 ns run, not the 21 of 20 cycles; its
@@ -217,8 +217,9 @@ Ring on vreg (issue 13; R4-1), 2026-12-21:
   over seeds 1..48. Runs (signoff sim ring): the design before issue 25 (commit 4e6bd91, vreg 0.573 V at tt) reads
   52.851 % at tt (2026-12-23 00:04; the old bench's 16 seeds at the nominal code 52.39 %, the issue's own 48
   samples 53.18 %); the design of issue 25 (vreg 0.583 V at tt, vdd - vreg 117 mV against 127) reads 52.394 /
-  52.352 / 52.022 % at tt / ss / ff (2026-12-22 23:22-00:19). The row holds at every corner with that regulator;
-  no other circuit change was made.
+  52.352 / 52.022 % at tt / ss / ff (2026-12-22 23:22-00:19), and the CI run of 2026-12-23 08:38 (clean clone of
+  667ba84) 52.395 / 52.352 / 52.022 %. The row holds at every corner with that regulator; no other circuit change
+  was made.
 - **A seed's operating point at ff failed twice.** Seed 6 at ff with doubled wires, at its own 5.0 GHz code (40),
   failed with the bench's first start and with vreg and pdb guessed at 0.57 V ('timestep too small' at xb.pdb,
   signoff sim ring, 2026-12-22 23:43); by hand it failed again at 0.585 V and ran at 0.59 and 0.60 V. Cause: the
@@ -1371,4 +1372,6 @@ Hand runs with tools/hand on 2026-12-21 unless a bench is named; the figures are
 - **Bench ring timed out at ff in CI.** The CI run of 2026-12-23 00:24 (clean clone of 7fe73c5) stopped bench ring
   at ff with single wires at its 30 minutes, 47 of 48 seeds read (29.9 minutes wall, 30.0 core-minutes of ngspice;
   tt 18.6, ss 14.7), beside the loop's and the other benches' runs; spec ended ERROR on its three rows. Cause: 48
-  seeds, each in two or three runs, where 16 had one. Fix: the bench's time-out 60 minutes, as bench loop's.
+  seeds, each in two or three runs, where 16 had one. Fix: the bench's time-out 60 minutes, as bench loop's. The
+  CI run of 2026-12-23 08:38 ran it at ff in 33.4 minutes (20.9 at tt, 16.5 at ss) and 113.0 core-minutes over
+  the six runs, still over the 25 minutes a bench may take (pending ci-budget).
