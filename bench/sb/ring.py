@@ -406,11 +406,7 @@ class Ring:
         after, cycles = T_NOM
         stop = after + (cycles + SPARE) / (0.8 * f_nom)
         name = f"seed{seed}_nom"
-        body = circuit_text(b.vdd, f"vvc vctrl 0 {vctrl:.6f}", held_code(b.vdd, code))
-        text = deck(b, f"ring at code {code}, vctrl {vctrl:.4f} V, mismatch seed {seed}", body,
-                    control(stop, f"{name}.dat", PHASES, tmax(b.vdd)), seed=seed, mm=mm)
-        run_retry(b, name, text, stop, minutes=15)
-        d = read_phases(b.dir / f"{name}.dat")
+        d = self.seed_phases(seed, code, vctrl, name, stop, mm)
         return frequency_short(d["time"], [d[p] for p in PHASES], b.vdd / 2, after, stop - T_RAMP, name,
                                f"seed {seed}'s ring at code {code}")
 
@@ -435,15 +431,19 @@ class Ring:
         raise BenchError(f"seed {seed}: {f / 1e9:.5f} GHz at code {code} after {SEED_STEPS} runs, more than "
                          f"{F_TOL / 1e6:g} MHz from 5.0 GHz")
 
-    def seed_run(self, seed, code, vctrl, f_expect, name=None, mm=1):
+    def seed_phases(self, seed, code, vctrl, name, stop, mm=1):
+        """One deck of the seed with code and vctrl held, run to `stop`: its phases' data."""
         b = self.b
-        name = name or f"seed{seed}"
-        stop = T_DROP + (CYCLES + SPARE) / f_expect
         body = circuit_text(b.vdd, f"vvc vctrl 0 {vctrl:.6f}", held_code(b.vdd, code))
         text = deck(b, f"ring at code {code}, vctrl {vctrl:.4f} V, mismatch seed {seed}", body,
                     control(stop, f"{name}.dat", PHASES, tmax(b.vdd)), seed=seed, mm=mm)
         run_retry(b, name, text, stop, minutes=15)
-        d = read_phases(b.dir / f"{name}.dat")
+        return read_phases(b.dir / f"{name}.dat")
+
+    def seed_run(self, seed, code, vctrl, f_expect, name=None, mm=1):
+        b = self.b
+        name = name or f"seed{seed}"
+        d = self.seed_phases(seed, code, vctrl, name, T_DROP + (CYCLES + SPARE) / f_expect, mm)
         s = seed_figures(d["time"], [d[p] for p in PHASES], b.vdd / 2, T_DROP, run=name)
         self.note(f"  {name}: f {1 / s['T'] / 1e9:.5f} GHz, spacing err (ps) "
                   f"{' '.join(f'{e * 1e12:+.3f}' for e in s['err'])}, duty (%) "
