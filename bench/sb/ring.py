@@ -47,7 +47,9 @@ T_DROP = 1.0e-9             # start-up dropped. Kicked, a seed's ring runs from 
 TMAX_SLOW = 3e-12           # largest step below RING_VDD (tt, ss): 67 a cycle at 5 GHz, as benches osc and loop;
                             # against 2 ps every seed's spacing errors and duties within 0.012 ps and 0.008 % at ss
                             # with doubled wires, 0.040 ps and 0.012 % at tt, the rows within 0.003 ps and 0.006
-                            # points (ring@ss wirex 2, ring@tt, 2026-12-21 06:45-08:03)
+                            # points (ring@ss wirex 2, ring@tt, 2026-12-21 06:45-08:03); each seed at 5.0 GHz, half
+                            # of it (1.5 ps) moves the rows at tt 0.004 ps and 0.031 points, 0.002 ps and 0.028 with
+                            # doubled wires (ring@tt on a copy with 1.5 ps, 2026-12-23 12:21)
 TMAX_FAST = 2e-12           # at or above RING_VDD (ff), where 3 ps stopped the oscillator decks and bench loop's ring
                             # (doc/failures.md, CI budget); 2 ps against 1 ps at ss: every seed within 0.007 ps and
                             # 0.006 % (2026-12-20)

@@ -473,7 +473,10 @@ as the locked loop would; mean +- 3 sigma over the seeds, untrimmed. 48 seeds le
 error on the duty's mean + 3 sigma. The duty follows vdd - vreg (each phase buffer's output stage is on vdd,
 driven 0..vreg). Bench duty: the ring near 5 GHz at vcal, without mismatch.
 Each phase buffer is a first stage on vreg and an output stage on vdd with a latch (`spice/phase_buf.sp`). Figures:
-the CI run of 2026-12-23 08:38 (bench duty's and ring_start's read as in the run of 2026-12-22 21:50).
+the CI run of 2026-12-23 08:38 (bench duty's and ring_start's read as in the run of 2026-12-22 21:50). Convergence:
+at half the largest step (1.5 ps, tt; signoff sim ring on a copy of the bench with that step, 2026-12-23 12:21) the
+rows read 2.038 ps and 48.977 / 52.418 %, with doubled wires 2.034 ps and 48.856 / 51.980 %: within 0.004 ps and
+0.031 points of the 3 ps run, against about 0.2 points of sampling error.
 
 | figure | tt | ss | ff | unit | limit | from |
 |---|---|---|---|---|---|---|
